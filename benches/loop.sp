@@ -1,0 +1,157 @@
+* ebb-anchor loop bench: the whole PLL on transistors, from preset codes to lock at 800 MHz
+*
+* ebb_pll_core with every analog block as transistors (the leaf cells' xschem netlists with the
+* kit's junction areas and the estimated wire loads), fed by a 100 MHz REF through 50 ohm with
+* 80 ps edges, CLK_OUT loaded by the clock tree's root buffer (sky130_fd_sc_hd__clkbuf_16 driving
+* 200 fF of tree). Every control pin (band, pump words, N, PFD_EN, VINT_RST) is driven as data
+* through 1 kohm from the bench's own supply, which is kept apart from the IP's, so that
+* power_mw is the IP's alone.
+*
+* Sequence, all in the one deck:
+*   pass 1 and 2  open loop (PFD_EN low), N = 7, VINT held on C_INT at 0.95 V and at 1.10 V: the
+*                 feedback frequency at each gives the VINT preset for 100 MHz by interpolation
+*   pass 3        open loop at that preset: the time of a feedback edge, so that REF can be placed
+*                 ref_lead (1 ns) ahead of it
+*   main run      the same start; PFD_EN rises at t_en and the loop pulls in the 1 ns phase error;
+*                 at t_nstep N0..N3 step from 0111 to 1000 (N = 7 to 8) by 100 ps data edges, and
+*                 the loop settles at 800 MHz until tstop
+* Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle.
+* The post script scripts/loop_figures.tcl reads loop_edges.txt and prints locked and
+* static_phase_error_ps over the last 50 REF cycles; this deck prints power_mw over the same window.
+
+.include $ROOT/build/xschem/ebb_pfd.spice
+.include $ROOT/build/xschem/ebb_cp.spice
+.include $ROOT/build/xschem/ebb_pump_dac.spice
+.include $ROOT/build/xschem/ebb_lpf.spice
+.include $ROOT/build/xschem/ebb_vreg.spice
+.include $ROOT/build/xschem/ebb_decap.spice
+.include $ROOT/build/xschem/ebb_ring.spice
+.include $ROOT/build/xschem/ebb_bank.spice
+.include $ROOT/build/xschem/ebb_outbuf.spice
+.include $ROOT/build/xschem/ebb_div.spice
+.include $ROOT/build/xschem/ebb_bias.spice
+.include $ROOT/spice/ebb_vco.spice
+.include $ROOT/spice/ebb_pll_core.spice
+
+.param vdd=1.8
+.param fref=100e6 tedge=80p
+* preset codes: band and pump words (ICPI, ICPP); VINT's preset is found by passes 1 to 3
+.param band=3 icpi=8 icpp=10
+.param vint_pre=1.0
+* REF's first edge (set by pass 3), its lead on the feedback, the enable and the N step
+.param tref=5n ref_lead=1n
+.param t_en=40n t_nstep=1.2u tstop=2.8u tmeas=500n
+.param tpass=80n
+
+* supplies: the IP's (measured) and the bench drivers' (excluded from power_mw)
+Vsup vdd_ip 0 {vdd}
+Vbench vddb 0 {vdd}
+
+* REF: 100 MHz, 80 ps edges, 50 ohm source
+Vrefs refs 0 pulse(0 {vdd} {tref} {tedge} {tedge} {0.5/fref - tedge} {1/fref})
+Rref refs ref 50
+
+* data pins through 1 kohm: band bits, pump words, N (0111 then 1000 at t_nstep), PFD_EN, VINT_RST
+Vb0 b0s 0 {vdd*(band - 2*floor(band/2))}
+Vb1 b1s 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+Vb2 b2s 0 {vdd*floor(band/4)}
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Vi0 i0s 0 {vdd*(icpi - 2*floor(icpi/2))}
+Vi1 i1s 0 {vdd*(floor(icpi/2) - 2*floor(icpi/4))}
+Vi2 i2s 0 {vdd*(floor(icpi/4) - 2*floor(icpi/8))}
+Vi3 i3s 0 {vdd*floor(icpi/8)}
+Ri0 i0s icpi0 1k
+Ri1 i1s icpi1 1k
+Ri2 i2s icpi2 1k
+Ri3 i3s icpi3 1k
+Vp0 p0s 0 {vdd*(icpp - 2*floor(icpp/2))}
+Vp1 p1s 0 {vdd*(floor(icpp/2) - 2*floor(icpp/4))}
+Vp2 p2s 0 {vdd*(floor(icpp/4) - 2*floor(icpp/8))}
+Vp3 p3s 0 {vdd*floor(icpp/8)}
+Rp0 p0s icpp0 1k
+Rp1 p1s icpp1 1k
+Rp2 p2s icpp2 1k
+Rp3 p3s icpp3 1k
+Vn0 n0s 0 pwl(0 {vdd} {t_nstep} {vdd} {t_nstep + 100p} 0)
+Vn1 n1s 0 pwl(0 {vdd} {t_nstep} {vdd} {t_nstep + 100p} 0)
+Vn2 n2s 0 pwl(0 {vdd} {t_nstep} {vdd} {t_nstep + 100p} 0)
+Vn3 n3s 0 pwl(0 0 {t_nstep} 0 {t_nstep + 100p} {vdd})
+Rn0 n0s n0 1k
+Rn1 n1s n1 1k
+Rn2 n2s n2 1k
+Rn3 n3s n3 1k
+Ven ens 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
+Ren ens pfd_en 1k
+Vrst rsts 0 0
+Rrst rsts vint_rst 1k
+
+xdut vdd_ip 0 ref pfd_en vint_rst n0 n1 n2 n3 b0 b1 b2
++ icpi0 icpi1 icpi2 icpi3 icpp0 icpp1 icpp2 icpp3 clk_out fb vint ebb_pll_core
+
+* CLK_OUT's next stage: the clock tree's root buffer, on the bench supply, driving the tree
+xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
+Ctree tree 0 200f
+
+* preset: VINT on C_INT; the ring's supply and one ring node, so that the ring starts at once
+.ic v(vint)={vint_pre} v(xdut.vc)={vint_pre - 0.05} v(xdut.p1)=0
+
+.options method=trap
+.tran 25p {tstop} uic
+
+.control
+set num_threads=1
+* the control language cannot read .param values: these repeat fref, ref_lead, t_en, tstop, tmeas
+let fref_c = 100e6
+let lead_c = 1e-9
+let ten_c = 40e-9
+let tstop_c = 2.8e-6
+let tmeas_c = 500e-9
+* passes 1 and 2: open loop at two VINT values, feedback frequency at each
+alterparam t_en=1
+alterparam vint_pre=0.95
+reset
+tran 25p 80n uic
+let vth = v(vdd_ip)[0]/2
+set vth_s = $&vth
+meas tran fa_t1 when v(fb)=$vth_s rise=3
+meas tran fa_t2 when v(fb)=$vth_s rise=5
+let fa = 2/(fa_t2 - fa_t1)
+set fa_s = $&fa
+alterparam vint_pre=1.10
+reset
+tran 25p 80n uic
+meas tran fb_t1 when v(fb)=$vth_s rise=3
+meas tran fb_t2 when v(fb)=$vth_s rise=5
+let fb2 = 2/(fb_t2 - fb_t1)
+let vint_lock7 = 0.95 + (fref_c - $fa_s)*(1.10 - 0.95)/(fb2 - $fa_s)
+print fb2 vint_lock7
+set vp_s = $&vint_lock7
+* pass 3: open loop at the preset; REF leads the first feedback edge after the enable by ref_lead
+alterparam vint_pre=$vp_s
+reset
+tran 25p 80n uic
+meas tran fp_t1 when v(fb)=$vth_s rise=3
+meas tran fp_t2 when v(fb)=$vth_s rise=5
+let tper = (fp_t2 - fp_t1)/2
+let kfirst = ceil((ten_c + 2e-9 - fp_t1)/tper)
+let tfirst = fp_t1 + kfirst*tper
+let tr = tfirst - lead_c - floor((tfirst - lead_c)*fref_c)/fref_c
+print tper tfirst tr
+set tr_s = $&tr
+* main run: enable at t_en, N step at t_nstep, run to tstop
+alterparam t_en=40e-9
+alterparam tref=$tr_s
+reset
+tran 25p 2.8u uic
+set wr_singlescale
+set wr_vecnames
+wrdata loop_edges.txt v(ref) v(fb) v(clk_out) v(vint) v(xdut.vc)
+let tm1 = tstop_c - tmeas_c
+set tm1_s = $&tm1
+meas tran ivdd avg i(vsup) from=$tm1_s to=2.8e-6
+let power_mw = -ivdd*v(vdd_ip)[0]*1000
+print power_mw
+.endc
+.end
