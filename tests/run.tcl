@@ -1,0 +1,170 @@
+# ebb-anchor: the project's own tests.
+#
+#   tclsh tests/run.tcl
+#
+# Sources every tests/test_*.tcl, runs each proc ::tests::test_* that it defines (in name
+# order), and prints one line a test: "PASS NAME", "FAIL NAME: why", or "MISS NAME: why" for a
+# failing test that tests/known_misses.txt lists. The last line is "N passed, N failed" alone;
+# the exit status is non-zero on any failure.
+#
+# tests/known_misses.txt: one test a line, "NAME  reason"; blank lines and lines starting with #
+# are skipped. A listed test that fails is reported as a listed miss and does not fail the run.
+# A listed test that passes, a listed name that no test has, and a line with no reason each
+# count as a failure, so that the list holds only what still misses.
+#
+# A test passes when it returns, and fails on any error. These procs raise the errors:
+#   tests::near ACTUAL EXPECTED TOL WHAT   |ACTUAL - EXPECTED| <= TOL
+#   tests::equal ACTUAL EXPECTED WHAT      ACTUAL eq EXPECTED
+#   tests::fails PATTERN SCRIPT WHAT       SCRIPT (run in the caller) raises an error whose
+#                                          message matches the glob PATTERN
+#   tests::tmpdir                          a fresh folder for this test, removed after it
+#   tests::root                            the project's root
+
+namespace eval tests {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable tmp {}
+}
+
+proc tests::root {} {
+    variable root
+    return $root
+}
+
+proc tests::near {actual expected tol what} {
+    if {![string is double -strict $actual]} {
+        error "$what: \"$actual\" is not a number (expected $expected)"
+    }
+    if {!(abs($actual - $expected) <= $tol)} {
+        error "$what: $actual, expected $expected within $tol"
+    }
+}
+
+proc tests::equal {actual expected what} {
+    if {$actual ne $expected} {
+        error "$what: \"$actual\", expected \"$expected\""
+    }
+}
+
+proc tests::fails {pattern script what} {
+    set code [catch {uplevel 1 $script} msg]
+    if {$code != 1} {
+        error "$what: no error was raised (the result was \"$msg\")"
+    }
+    if {![string match $pattern $msg]} {
+        error "$what: the error \"$msg\" does not match \"$pattern\""
+    }
+}
+
+proc tests::tmpdir {} {
+    variable tmp
+    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    for {set i 0} {1} {incr i} {
+        set d [file join $base "ebb-tests-[pid]-[clock clicks]-$i"]
+        if {![file exists $d]} {
+            break
+        }
+    }
+    file mkdir $d
+    lappend tmp $d
+    return $d
+}
+
+proc tests::cleanup {} {
+    variable tmp
+    foreach d $tmp {
+        file delete -force -- $d
+    }
+    set tmp {}
+}
+
+proc tests::known_misses {path} {
+    set misses {}
+    set bad {}
+    if {![file exists $path]} {
+        return [list $misses $bad]
+    }
+    set f [open $path r]
+    set lineno 0
+    while {[gets $f line] >= 0} {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+            lappend bad "known_misses.txt:$lineno: \"$line\" gives no reason"
+            continue
+        }
+        dict set misses $name $reason
+    }
+    close $f
+    return [list $misses $bad]
+}
+
+proc tests::main {} {
+    set root [root]
+    cd $root
+    lassign [known_misses [file join $root tests known_misses.txt]] misses bad
+    set passed 0
+    set failed 0
+    set missed 0
+    foreach line $bad {
+        puts "FAIL $line"
+        incr failed
+    }
+    set seen {}
+    foreach file [lsort [glob -nocomplain -directory [file join $root tests] test_*.tcl]] {
+        set before [info procs ::tests::test_*]
+        if {[catch {uplevel #0 [list source $file]} msg]} {
+            puts "FAIL [file tail $file]: it could not be sourced: $msg"
+            incr failed
+            continue
+        }
+        set new {}
+        foreach p [info procs ::tests::test_*] {
+            if {$p ni $before} {
+                lappend new $p
+            }
+        }
+        if {[llength $new] == 0} {
+            puts "FAIL [file tail $file]: it defines no test"
+            incr failed
+            continue
+        }
+        foreach p [lsort $new] {
+            set name [namespace tail $p]
+            dict set seen $name 1
+            set code [catch {$p} msg]
+            cleanup
+            cd $root
+            if {$code == 1} {
+                if {[dict exists $misses $name]} {
+                    puts "MISS $name (listed: [dict get $misses $name]): $msg"
+                    incr missed
+                } else {
+                    puts "FAIL $name: $msg"
+                    incr failed
+                }
+            } elseif {[dict exists $misses $name]} {
+                puts "FAIL $name: passes, but tests/known_misses.txt lists it as a miss"
+                incr failed
+            } else {
+                puts "PASS $name"
+                incr passed
+            }
+        }
+    }
+    foreach name [dict keys $misses] {
+        if {![dict exists $seen $name]} {
+            puts "FAIL $name: tests/known_misses.txt lists a test that does not exist"
+            incr failed
+        }
+    }
+    if {$missed > 0} {
+        puts "[expr {$missed == 1 ? "1 listed miss" : "$missed listed misses"}] (tests/known_misses.txt)"
+    }
+    puts "$passed passed, $failed failed"
+    return [expr {$failed > 0}]
+}
+
+exit [tests::main]

@@ -1,6 +1,6 @@
 # Netlist conventions
 
-These hold for every circuit of ebb-anchor; the netlist scan (`tests/scan_netlists.tcl`) checks the
+These hold for every circuit of ebb-anchor; the netlist scan (`scripts/scan_netlists.tcl`) checks the
 parts that a script can see.
 
 ## Leaf cells (xschem, `xschem/ebb_*.sch`)
