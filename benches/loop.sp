@@ -8,7 +8,7 @@
 * power_mw is the IP's alone.
 *
 * Sequence, all in the one deck:
-*   pass 1 and 2  open loop (PFD_EN low), N = 7, VINT held on C_INT at 0.95 V and at 1.10 V: the
+*   pass 1 and 2  open loop (PFD_EN low), N = 7, VINT held on C_INT at 1.05 V and at 1.15 V: the
 *                 feedback frequency at each gives the VINT preset for 100 MHz by interpolation
 *   pass 3        open loop at that preset: the time of a feedback edge, so that REF can be placed
 *                 ref_lead (1 ns) ahead of it
@@ -36,12 +36,12 @@
 .param vdd=1.8
 .param fref=100e6 tedge=80p
 * preset codes: band and pump words (ICPI, ICPP); VINT's preset is found by passes 1 to 3
-.param band=3 icpi=8 icpp=10
+.param band=3 icpi=10 icpp=12
 .param vint_pre=1.0
 * REF's first edge (set by pass 3), its lead on the feedback, the enable and the N step
 .param tref=5n ref_lead=1n
-.param t_en=40n t_nstep=1.2u tstop=2.8u tmeas=500n
-.param tpass=80n
+.param t_en=40n t_nstep=0.7u tstop=1.9u tmeas=500n
+.param tpass=60n
 
 * supplies: the IP's (measured) and the bench drivers' (excluded from power_mw)
 Vsup vdd_ip 0 {vdd}
@@ -94,11 +94,13 @@ xdut vdd_ip 0 ref pfd_en vint_rst n0 n1 n2 n3 b0 b1 b2
 xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
 Ctree tree 0 200f
 
-* preset: VINT on C_INT; the ring's supply and one ring node, so that the ring starts at once
-.ic v(vint)={vint_pre} v(xdut.vc)={vint_pre - 0.05} v(xdut.p1)=0
+* preset: VINT on C_INT and one ring node held low while the operating point is found, so that
+* every bias (the bias cell, the DAC's mirrors, the regulator) starts at its operating point and the
+* ring starts at once when the transient releases P1
+.ic v(vint)={vint_pre} v(xdut.p1)=0
 
-.options method=trap
-.tran 25p {tstop} uic
+.options method=trap klu
+.tran 25p {tstop}
 
 .control
 set num_threads=1
@@ -106,34 +108,34 @@ set num_threads=1
 let fref_c = 100e6
 let lead_c = 1e-9
 let ten_c = 40e-9
-let tstop_c = 2.8e-6
+let tstop_c = 1.9e-6
 let tmeas_c = 500e-9
 * passes 1 and 2: open loop at two VINT values, feedback frequency at each
 alterparam t_en=1
-alterparam vint_pre=0.95
+alterparam vint_pre=1.05
 reset
-tran 25p 80n uic
+tran 25p 60n
 let vth = v(vdd_ip)[0]/2
 set vth_s = $&vth
-meas tran fa_t1 when v(fb)=$vth_s rise=3
-meas tran fa_t2 when v(fb)=$vth_s rise=5
+meas tran fa_t1 when v(fb)=$vth_s rise=2
+meas tran fa_t2 when v(fb)=$vth_s rise=4
 let fa = 2/(fa_t2 - fa_t1)
 set fa_s = $&fa
-alterparam vint_pre=1.10
+alterparam vint_pre=1.15
 reset
-tran 25p 80n uic
-meas tran fb_t1 when v(fb)=$vth_s rise=3
-meas tran fb_t2 when v(fb)=$vth_s rise=5
+tran 25p 60n
+meas tran fb_t1 when v(fb)=$vth_s rise=2
+meas tran fb_t2 when v(fb)=$vth_s rise=4
 let fb2 = 2/(fb_t2 - fb_t1)
-let vint_lock7 = 0.95 + (fref_c - $fa_s)*(1.10 - 0.95)/(fb2 - $fa_s)
+let vint_lock7 = 1.05 + (fref_c - $fa_s)*(1.15 - 1.05)/(fb2 - $fa_s)
 print fb2 vint_lock7
 set vp_s = $&vint_lock7
 * pass 3: open loop at the preset; REF leads the first feedback edge after the enable by ref_lead
 alterparam vint_pre=$vp_s
 reset
-tran 25p 80n uic
-meas tran fp_t1 when v(fb)=$vth_s rise=3
-meas tran fp_t2 when v(fb)=$vth_s rise=5
+tran 25p 60n
+meas tran fp_t1 when v(fb)=$vth_s rise=2
+meas tran fp_t2 when v(fb)=$vth_s rise=4
 let tper = (fp_t2 - fp_t1)/2
 let kfirst = ceil((ten_c + 2e-9 - fp_t1)/tper)
 let tfirst = fp_t1 + kfirst*tper
@@ -144,13 +146,13 @@ set tr_s = $&tr
 alterparam t_en=40e-9
 alterparam tref=$tr_s
 reset
-tran 25p 2.8u uic
+tran 25p 1.9u
 set wr_singlescale
 set wr_vecnames
 wrdata loop_edges.txt v(ref) v(fb) v(clk_out) v(vint) v(xdut.vc)
 let tm1 = tstop_c - tmeas_c
 set tm1_s = $&tm1
-meas tran ivdd avg i(vsup) from=$tm1_s to=2.8e-6
+meas tran ivdd avg i(vsup) from=$tm1_s to=1.9e-6
 let power_mw = -ivdd*v(vdd_ip)[0]*1000
 print power_mw
 .endc

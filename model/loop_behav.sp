@@ -18,12 +18,12 @@
 
 .param vdd=1.8
 .param fref=100e6 tref_err=1e-9
-.param f0=800e6 kv=1.5e9 vc0=1.10 vint7=1.033
-.param r_op=200 c_dec=15p c_int=20p
-.param i_u=2u vt_dac=0.45 vint0=1.10 kp=32
-.param icpi=8 icpp=10
+.param f0=800e6 kv=1.84e9 vc0=1.128 vint7=1.074
+.param r_op=122 c_dec=13.8p c_int=40.5p
+.param i_u=2.5u vt_dac=0.45 vint0=1.128 kp=32
+.param icpi=10 icpp=12
 .param tpfd_rst=200p
-.param t_nstep=1.2u tstop=3.0u
+.param t_nstep=0.7u tstop=1.9u
 
 * 100 MHz reference, early by tref_err with respect to the preset oscillator phase
 Vref ref 0 pulse(0 {vdd} {1/fref - tref_err} 50p 50p {0.5/fref - 50p} {1/fref})

@@ -13,9 +13,10 @@
 *     three ebb_bank loads set the band B2..B0
 *   ebb_outbuf turns the ring's swing into CLK_OUT; ebb_div divides CLK_OUT by N3..N0 into FB
 *   ebb_bias (always enabled here) biases the output buffer
-* The proportional pump is the same cell as the integral one with the instance multiplier 32, so
-* that its unit cells run at the integral pump's current density; the DAC's proportional leg is
-* 32 times its integral leg to match.
+* The proportional pump is the same cell as the integral one with the instance multiplier 32
+* (thirty-two unit cells in parallel): with the regulator's output impedance near 110 ohm, the
+* damping asks I_P R_OP of about 0.1 V, so I_P near 0.8 mA, about 25 uA a unit cell, the same
+* current density as the integral pump's; the DAC's proportional leg is 32 times its integral leg.
 *
 * Estimated wire loads between the blocks (basis: docs/conventions.md, about 0.1 fF per um of
 * routed met1/met2 with its neighbours):

@@ -1,0 +1,104 @@
+# ebb-anchor: the committed plots, drawn by gnuplot from fresh runs.
+#
+#   docs/plots/lock_tt.png     the loop bench at tt (signoff sim signoff/pll.toml loop --corner tt):
+#                              VINT and VC, and the REF-to-FB offset of each REF edge, against time
+#   docs/plots/tuning_tt.png   the oscillator bench at tt, 25 C (signoff sim ... vco --corner tt
+#                              --at temp=25): frequency against VINT for each of the eight bands
+#
+# Usage: tclsh scripts/plots.tcl [lock|tuning|lock:FOLDER|tuning:FOLDER ...]   (default: both).
+# A plain name makes its run afresh here; NAME:FOLDER draws from a run folder that the same
+# command made already (for example build/signoff/pll.sim.loop after `make run`). The command that
+# makes the run is written into the plot's title line.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+file mkdir docs/plots build/plots
+
+proc run_bench {bench args} {
+    set cmd [list signoff sim signoff/pll.toml $bench {*}$args]
+    puts "plots: $cmd"
+    if {[catch {exec {*}$cmd 2>@1} out]} { error "plots: $cmd failed:\n$out" }
+    puts $out
+    if {![regexp {runs in (\S+)} $out -> folder]} { error "plots: no run folder in the output of $cmd" }
+    return $folder
+}
+
+# The newest run folder under FOLDER that holds FILE.
+proc find_file {folder file} {
+    set hits [glob -nocomplain -directory $folder -type f -tails */$file */*/$file */*/*/$file $file]
+    if {$hits eq ""} { error "plots: no $file under $folder" }
+    set best ""; set bt -1
+    foreach h $hits {
+        set t [file mtime [file join $folder $h]]
+        if {$t > $bt} { set bt $t; set best [file join $folder $h] }
+    }
+    return $best
+}
+
+proc gnuplot {script} {
+    set f [open build/plots/plot.gp w]; puts $f $script; close $f
+    if {[catch {exec gnuplot build/plots/plot.gp 2>@1} out]} { error "plots: gnuplot failed:\n$out" }
+}
+
+proc lock_plot {{folder {}}} {
+    if {$folder eq ""} { set folder [run_bench loop --corner tt] }
+    set edges [find_file $folder loop_edges.txt]
+    set offsets [find_file $folder loop_offsets.txt]
+    # VINT and VC, every 20th time point (the run has tens of thousands)
+    set in [open $edges r]; set out [open build/plots/lock_v.dat w]
+    gets $in header
+    set names [regexp -all -inline {\S+} $header]
+    set iv [lsearch -exact $names v(vint)]; set ic [lsearch -exact $names v(xdut.vc)]
+    if {$iv < 0 || $ic < 0} { error "plots: $edges has no v(vint) or v(xdut.vc)" }
+    set k 0
+    while {[gets $in line] >= 0} {
+        if {[incr k] % 20} continue
+        set w [regexp -all -inline {\S+} $line]
+        puts $out "[expr {[lindex $w 0]*1e6}] [lindex $w $iv] [lindex $w $ic]"
+    }
+    close $in; close $out
+    gnuplot [subst {
+set terminal pngcairo size 900,640 font "Sans,10"
+set output "docs/plots/lock_tt.png"
+set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C, schematic: N = 7 from a 1 ns phase error, then N = 8\\n(scripts/plots.tcl: signoff sim signoff/pll.toml loop --corner tt)"
+set grid
+set ylabel "V"
+set key bottom right
+plot "build/plots/lock_v.dat" using 1:2 with lines lw 2 title "VINT", "" using 1:3 with lines title "VC"
+set xlabel "time (us)"
+set ylabel "REF-to-FB offset (ns)"
+set key top right
+plot "$offsets" using (\$1*1e6):(\$2*1e9) with linespoints pt 7 ps 0.4 title "offset of each REF edge"
+unset multiplot
+}]
+    puts "plots: docs/plots/lock_tt.png from $folder"
+}
+
+proc tuning_plot {{folder {}}} {
+    if {$folder eq ""} { set folder [run_bench vco --corner tt --at temp=25] }
+    set table [find_file $folder vco_table.txt]
+    gnuplot [subst {
+set terminal pngcairo size 800,520 font "Sans,10"
+set output "docs/plots/tuning_tt.png"
+set title "ebb-anchor oscillator bench, tt 1.8 V 25 C, schematic: CLK_OUT against VINT by band\\n(scripts/plots.tcl: signoff sim signoff/pll.toml vco --corner tt --at temp=25)"
+set grid
+set xlabel "VINT (V)"
+set ylabel "frequency (MHz)"
+set key outside right
+plot for \[b=0:7\] "$table" using 2:(\$1==b ? \$3 : 1/0) with linespoints pt 7 ps 0.5 title sprintf("band %d", b)
+}]
+    puts "plots: docs/plots/tuning_tt.png from $folder"
+}
+
+set which $argv
+if {$which eq ""} { set which {tuning lock} }
+foreach p $which {
+    set folder ""
+    regexp {^([a-z]+):(.+)$} $p -> p folder
+    if {$folder ne "" && ![file isdirectory $folder]} { error "plots: no run folder $folder" }
+    switch -- $p {
+        lock { lock_plot $folder }
+        tuning { tuning_plot $folder }
+        default { error "plots: unknown plot $p (lock, tuning)" }
+    }
+}

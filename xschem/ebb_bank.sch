@@ -1,0 +1,57 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ebb_bank: three-bit binary-weighted switched MIM load on one ring node.
+Topology: for bit k (k = 0, 1, 2) a cap_mim_m3_1 of 2^k unit squares from NODE to a switch node Sk,
+and an nfet switch from Sk to VSS with its gate on Bk. Bk high puts 2^k C_U on the node; Bk low
+leaves the MIM in series with the switch's drain junction (a small residue). Band code B2..B0 = 0
+is the fastest (all switches off), 7 the slowest. One instance on each ring node P1..P3.} -1400 -1400 0 0 0.4 0.4 {}
+C {iopin.sym} -1300 -600 0 0 {name=p1 lab=VSS}
+C {iopin.sym} -1300 -560 0 0 {name=p2 lab=NODE}
+C {ipin.sym} -1300 -520 0 0 {name=p3 lab=B0}
+C {ipin.sym} -1300 -480 0 0 {name=p4 lab=B1}
+C {ipin.sym} -1300 -440 0 0 {name=p5 lab=B2}
+T {Sizes. Unit MIM 2.8 um x 2.8 um, C_U = 2 fF/um2 x 2.95 x 2.95 = 17.4 fF;
+bit k is MF = 2^k identical units (matching). C_U is set so that band 7 at the low end of the
+control range stays under 400 MHz at ff, 125 C (355 MHz measured) and band 3 holds 800 MHz near the
+middle of the range at tt. Switches nfet L = 0.15 um, 2 um per finger, 1, 2 and 4 fingers
+(W = 2, 4, 8 um): R_ON about 300 ohm per unit, R_ON * C_U about 5 ps, well under the 100 ps stage
+delay, while the off-state junction residue stays near 3 fF per unit.} -1300 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 2 0 {name=l1 lab=NODE}
+C {lab_pin.sym} 0 30 2 0 {name=l2 lab=S0}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MS0 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 -30 2 0 {name=l3 lab=S0}
+C {lab_pin.sym} 280 30 2 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 240 0 0 0 {name=l5 lab=B0}
+C {lab_pin.sym} 280 0 2 0 {name=l6 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.8 L=2.8 MF=2 spiceprefix=X}
+C {lab_pin.sym} 520 -30 2 0 {name=l7 lab=NODE}
+C {lab_pin.sym} 520 30 2 0 {name=l8 lab=S1}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MS1 L=0.15 W=4.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 -30 2 0 {name=l9 lab=S1}
+C {lab_pin.sym} 800 30 2 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 760 0 0 0 {name=l11 lab=B1}
+C {lab_pin.sym} 800 0 2 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=C2 model=cap_mim_m3_1 W=2.8 L=2.8 MF=4 spiceprefix=X}
+C {lab_pin.sym} 1040 -30 2 0 {name=l13 lab=NODE}
+C {lab_pin.sym} 1040 30 2 0 {name=l14 lab=S2}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MS2 L=0.15 W=8.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 2 0 {name=l15 lab=S2}
+C {lab_pin.sym} 1320 30 2 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 1280 0 0 0 {name=l17 lab=B2}
+C {lab_pin.sym} 1320 0 2 0 {name=l18 lab=VSS}
+T {Estimated wire loads: each switch node Sk is a short local net between its
+MIM and its switch, under 10 um: 1 fF.} -1300 300 0 0 0.25 0.25 {}
+C {capa.sym} 0 400 0 0 {name=Cwire_S0 value=1f m=1}
+C {lab_pin.sym} 0 370 2 0 {name=l19 lab=S0}
+C {lab_pin.sym} 0 430 2 0 {name=l20 lab=VSS}
+C {capa.sym} 200 400 0 0 {name=Cwire_S1 value=1f m=1}
+C {lab_pin.sym} 200 370 2 0 {name=l21 lab=S1}
+C {lab_pin.sym} 200 430 2 0 {name=l22 lab=VSS}
+C {capa.sym} 400 400 0 0 {name=Cwire_S2 value=1f m=1}
+C {lab_pin.sym} 400 370 2 0 {name=l23 lab=S2}
+C {lab_pin.sym} 400 430 2 0 {name=l24 lab=VSS}

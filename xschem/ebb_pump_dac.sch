@@ -1,0 +1,181 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ebb_pump_dac: current-mirror DAC driven from VINT (the charge-pump bias of "Adaptive Bandwidth DLLs and
+PLLs using Regulated Supply CMOS Buffers", section PLL Design, Figure 8 and equation 5).
+Master: MR, the replica of the ring's current law: an nfet with gate VINT and source VSS, I_MR about
+beta (VINT - VT)^2, drains PD, a PMOS diode MPD (8 units) that MPM (1 unit) mirrors 8:1 into the nfet diode
+MND (node ND, 2 leg units). So I_u = I_MR / (8 * 2) = I_MR / 16.
+Floor: MF, a long thin pfet from VDD with its gate on ND, adds about 0.25 uA into ND (about 0.12 uA a unit)
+while ND is low (VINT near or below VT): I_u = 0.125 uA at VINT = 0.5 V (tt; 0.138 ss, 0.133 ff) where the
+replica alone gives 0.002 uA; as ND rises its VSG falls, and at 1.05 V it adds 2% (tt, ff) to 4% (ss) to I_u.
+Legs: each leg is a mult of one unit nfet (W=2 L=2, gate ND, source VSS) under a series nfet switch
+(gate = the word bit, a 0/VDD level) to its IREF pin. IREF_I = ICPI * I_u (legs of 1, 2, 4, 8 units);
+IREF_P = 32 * ICPP * I_u (legs of 8, 16, 32, 64 units of a proportional unit that carries 4 I_u: the
+proportional pump is thirty-two unit cells).
+Both pins SINK their current. I_u = 2.0 uA at VINT = 1.05 V at tt (1.65 ss, 2.56 ff).
+To change I_u: W of MR (I_u about proportional to W, e.g. W=0.85 -> 1.7 um doubles it; keep W >= 0.85 so the
+replica stays a wide device) or the mult of MR (integer steps); nothing else needs to change.
+The legs' overdrive is set by ND (about 0.2 V) and not by VINT: they stay saturated (within 0.5%) with the
+IREF nodes at VDD - 0.9 V and within 2% down to about VDD - 1.15 V.
+A bit at 0 turns its switch off: the leg's drain falls to VSS and the leg carries nothing (leak under 1 nA at 125 C).} -1400 -1900 0 0 0.3 0.3 {}
+C {iopin.sym} -1300 -700 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -1300 -660 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -1300 -620 0 0 {name=p3 lab=VINT}
+C {ipin.sym} -1300 -580 0 0 {name=p4 lab=ICPI0}
+C {ipin.sym} -1300 -540 0 0 {name=p5 lab=ICPI1}
+C {ipin.sym} -1300 -500 0 0 {name=p6 lab=ICPI2}
+C {ipin.sym} -1300 -460 0 0 {name=p7 lab=ICPI3}
+C {ipin.sym} -1300 -420 0 0 {name=p8 lab=ICPP0}
+C {ipin.sym} -1300 -380 0 0 {name=p9 lab=ICPP1}
+C {ipin.sym} -1300 -340 0 0 {name=p10 lab=ICPP2}
+C {ipin.sym} -1300 -300 0 0 {name=p11 lab=ICPP3}
+C {iopin.sym} -1300 -260 0 0 {name=p12 lab=IREF_I}
+C {iopin.sym} -1300 -220 0 0 {name=p13 lab=IREF_P}
+T {Master: MR 1 x (W=0.85 L=0.5): L=0.5 (3.3 x minimum, longer than the ring devices) follows the law of a ring-like device (nfet L=0.3, VGS = VDS = VINT) best: as bare devices at tt, the ratio replica/ring-like over VINT = 0.6..1.4 V, normalised at 1.0 V, ran 1.38..0.95 for L=0.5, 2.54..0.89 for L=1, 4.30..0.86 for L=8 (as built, with the floor: 1.46 at 0.8 V to 0.91 at 1.35 V); W=0.85 rather than 0.42 because the narrow device bends away from the law at high VINT. MPD 8 x (W=8 L=0.5), MPM 1 unit: low VSG so that PD stays high and MR saturated up to VINT = VDD - 0.45 V; 8:1 so that the replica can be a wide device. MND = 2 leg units. MF pfet W=0.42 L=8: the floor.} -1300 -160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=0.5 W=0.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=PD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VINT}
+C {lab_pin.sym} 20 30 2 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPD L=0.5 W=8.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 -30 2 0 {name=l5 lab=VDD}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=PD}
+C {lab_pin.sym} 280 30 2 0 {name=l7 lab=PD}
+C {lab_pin.sym} 280 0 2 0 {name=l8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MPM L=0.5 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 -30 2 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=PD}
+C {lab_pin.sym} 540 30 2 0 {name=l11 lab=ND}
+C {lab_pin.sym} 540 0 2 0 {name=l12 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MND L=2.0 W=2.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 -30 2 0 {name=l13 lab=ND}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=ND}
+C {lab_pin.sym} 800 30 2 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 800 0 2 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MF L=8.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 -30 2 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ND}
+C {lab_pin.sym} 1060 30 2 0 {name=l19 lab=ND}
+C {lab_pin.sym} 1060 0 2 0 {name=l20 lab=VDD}
+T {Legs: integral unit nfet W=2 L=2 (mult = weight); switch nfet L=0.15, W=0.5 um per two units (at least one W=0.5): its drop at the largest leg current is under 50 mV. Proportional unit nfet W=4 L=1: four times the integral unit's W/L at the same gate area, so that the 120 proportional units (up to about 1 mA) put about 4 pF rather than 16 pF on ND (ND's pole, C/g_m of MND, stays near 100 ns); its switches W=2 per two units keep the same drop. The shorter L moves the ratio IREF_P/IREF_I from 32 by a few percent (measured in the loop model).} -1300 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MUI0 L=2.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 290 2 0 {name=l21 lab=XI0}
+C {lab_pin.sym} -20 320 0 0 {name=l22 lab=ND}
+C {lab_pin.sym} 20 350 2 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 20 320 2 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 320 0 0 {name=MSI0 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 290 2 0 {name=l25 lab=IREF_I}
+C {lab_pin.sym} 240 320 0 0 {name=l26 lab=ICPI0}
+C {lab_pin.sym} 280 350 2 0 {name=l27 lab=XI0}
+C {lab_pin.sym} 280 320 2 0 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 320 0 0 {name=MUI1 L=2.0 W=2.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 290 2 0 {name=l29 lab=XI1}
+C {lab_pin.sym} 500 320 0 0 {name=l30 lab=ND}
+C {lab_pin.sym} 540 350 2 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 540 320 2 0 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 320 0 0 {name=MSI1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 290 2 0 {name=l33 lab=IREF_I}
+C {lab_pin.sym} 760 320 0 0 {name=l34 lab=ICPI1}
+C {lab_pin.sym} 800 350 2 0 {name=l35 lab=XI1}
+C {lab_pin.sym} 800 320 2 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 320 0 0 {name=MUI2 L=2.0 W=2.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 290 2 0 {name=l37 lab=XI2}
+C {lab_pin.sym} 1020 320 0 0 {name=l38 lab=ND}
+C {lab_pin.sym} 1060 350 2 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 1060 320 2 0 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 320 0 0 {name=MSI2 L=0.15 W=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 290 2 0 {name=l41 lab=IREF_I}
+C {lab_pin.sym} 1280 320 0 0 {name=l42 lab=ICPI2}
+C {lab_pin.sym} 1320 350 2 0 {name=l43 lab=XI2}
+C {lab_pin.sym} 1320 320 2 0 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MUI3 L=2.0 W=2.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 290 2 0 {name=l45 lab=XI3}
+C {lab_pin.sym} 1540 320 0 0 {name=l46 lab=ND}
+C {lab_pin.sym} 1580 350 2 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 1580 320 2 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 320 0 0 {name=MSI3 L=0.15 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 290 2 0 {name=l49 lab=IREF_I}
+C {lab_pin.sym} 1800 320 0 0 {name=l50 lab=ICPI3}
+C {lab_pin.sym} 1840 350 2 0 {name=l51 lab=XI3}
+C {lab_pin.sym} 1840 320 2 0 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MUP0 L=1.0 W=4.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 490 2 0 {name=l53 lab=XP0}
+C {lab_pin.sym} -20 520 0 0 {name=l54 lab=ND}
+C {lab_pin.sym} 20 550 2 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 20 520 2 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MSP0 L=0.15 W=2.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 490 2 0 {name=l57 lab=IREF_P}
+C {lab_pin.sym} 240 520 0 0 {name=l58 lab=ICPP0}
+C {lab_pin.sym} 280 550 2 0 {name=l59 lab=XP0}
+C {lab_pin.sym} 280 520 2 0 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MUP1 L=1.0 W=4.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 490 2 0 {name=l61 lab=XP1}
+C {lab_pin.sym} 500 520 0 0 {name=l62 lab=ND}
+C {lab_pin.sym} 540 550 2 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 540 520 2 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MSP1 L=0.15 W=2.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 490 2 0 {name=l65 lab=IREF_P}
+C {lab_pin.sym} 760 520 0 0 {name=l66 lab=ICPP1}
+C {lab_pin.sym} 800 550 2 0 {name=l67 lab=XP1}
+C {lab_pin.sym} 800 520 2 0 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MUP2 L=1.0 W=4.0 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 490 2 0 {name=l69 lab=XP2}
+C {lab_pin.sym} 1020 520 0 0 {name=l70 lab=ND}
+C {lab_pin.sym} 1060 550 2 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 1060 520 2 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MSP2 L=0.15 W=2.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 490 2 0 {name=l73 lab=IREF_P}
+C {lab_pin.sym} 1280 520 0 0 {name=l74 lab=ICPP2}
+C {lab_pin.sym} 1320 550 2 0 {name=l75 lab=XP2}
+C {lab_pin.sym} 1320 520 2 0 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=MUP3 L=1.0 W=4.0 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 490 2 0 {name=l77 lab=XP3}
+C {lab_pin.sym} 1540 520 0 0 {name=l78 lab=ND}
+C {lab_pin.sym} 1580 550 2 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 1580 520 2 0 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 520 0 0 {name=MSP3 L=0.15 W=2.0 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 490 2 0 {name=l81 lab=IREF_P}
+C {lab_pin.sym} 1800 520 0 0 {name=l82 lab=ICPP3}
+C {lab_pin.sym} 1840 550 2 0 {name=l83 lab=XP3}
+C {lab_pin.sym} 1840 520 2 0 {name=l84 lab=VSS}
+T {Estimated wire loads: ND runs along both leg rows (about 60 um, 6 fF); IREF_I and IREF_P leave the cell toward the pumps (counted with the pumps) and run along their rows, about 30 um, 3 fF; PD local, 1 fF; leg nodes X local, 1 fF.} -1300 760 0 0 0.25 0.25 {}
+C {capa.sym} 0 860 0 0 {name=Cwire_ND value=6f m=1}
+C {lab_pin.sym} 0 830 2 0 {name=l85 lab=ND}
+C {lab_pin.sym} 0 890 2 0 {name=l86 lab=VSS}
+C {capa.sym} 200 860 0 0 {name=Cwire_PD value=1f m=1}
+C {lab_pin.sym} 200 830 2 0 {name=l87 lab=PD}
+C {lab_pin.sym} 200 890 2 0 {name=l88 lab=VSS}
+C {capa.sym} 400 860 0 0 {name=Cwire_IREF_I value=3f m=1}
+C {lab_pin.sym} 400 830 2 0 {name=l89 lab=IREF_I}
+C {lab_pin.sym} 400 890 2 0 {name=l90 lab=VSS}
+C {capa.sym} 600 860 0 0 {name=Cwire_IREF_P value=3f m=1}
+C {lab_pin.sym} 600 830 2 0 {name=l91 lab=IREF_P}
+C {lab_pin.sym} 600 890 2 0 {name=l92 lab=VSS}
+C {capa.sym} 800 860 0 0 {name=Cwire_XI0 value=1f m=1}
+C {lab_pin.sym} 800 830 2 0 {name=l93 lab=XI0}
+C {lab_pin.sym} 800 890 2 0 {name=l94 lab=VSS}
+C {capa.sym} 1000 860 0 0 {name=Cwire_XI1 value=1f m=1}
+C {lab_pin.sym} 1000 830 2 0 {name=l95 lab=XI1}
+C {lab_pin.sym} 1000 890 2 0 {name=l96 lab=VSS}
+C {capa.sym} 1200 860 0 0 {name=Cwire_XI2 value=1f m=1}
+C {lab_pin.sym} 1200 830 2 0 {name=l97 lab=XI2}
+C {lab_pin.sym} 1200 890 2 0 {name=l98 lab=VSS}
+C {capa.sym} 1400 860 0 0 {name=Cwire_XI3 value=1f m=1}
+C {lab_pin.sym} 1400 830 2 0 {name=l99 lab=XI3}
+C {lab_pin.sym} 1400 890 2 0 {name=l100 lab=VSS}
+C {capa.sym} 1600 860 0 0 {name=Cwire_XP0 value=1f m=1}
+C {lab_pin.sym} 1600 830 2 0 {name=l101 lab=XP0}
+C {lab_pin.sym} 1600 890 2 0 {name=l102 lab=VSS}
+C {capa.sym} 1800 860 0 0 {name=Cwire_XP1 value=1f m=1}
+C {lab_pin.sym} 1800 830 2 0 {name=l103 lab=XP1}
+C {lab_pin.sym} 1800 890 2 0 {name=l104 lab=VSS}
+C {capa.sym} 2000 860 0 0 {name=Cwire_XP2 value=1f m=1}
+C {lab_pin.sym} 2000 830 2 0 {name=l105 lab=XP2}
+C {lab_pin.sym} 2000 890 2 0 {name=l106 lab=VSS}
+C {capa.sym} 2200 860 0 0 {name=Cwire_XP3 value=1f m=1}
+C {lab_pin.sym} 2200 830 2 0 {name=l107 lab=XP3}
+C {lab_pin.sym} 2200 890 2 0 {name=l108 lab=VSS}

@@ -1,0 +1,71 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ebb_ring: three inverters in a ring on the regulated virtual supply VC.
+Topology: P3 -> P1 -> P2 -> P3, each stage a pfet from VC (source and n-well on VC) and an nfet to VSS.
+The delay of a stage is R_ON * C_LD with R_ON = 1/[beta (VC - VT)] ("Adaptive Bandwidth DLLs and PLLs
+using Regulated Supply CMOS Buffers", section Delay Element Design, equations 1 to 3): VC sets the
+frequency, the load bank on each node (ebb_bank) sets the band. The ring's supply current is
+C_node * VC * f per node, the same in every band at one VC, so the regulator's VINT-driven bias
+can track it.
+Device choice: the pfet is pfet_01v8_lvt at its minimum length 0.35 um. The standard pfet_01v8 at
+L = 0.15 has |VT| = 0.75 to 0.95 V (tt to ss at -40 C); under VC <= VDD - 0.45 V its ring did not
+oscillate at all below VC = 1.05 V at ss and tt, -40 C, while at ff, 125 C it ran at 380 MHz at
+VC = 0.86 V: no single control range could hold both ends. With the lvt pfet the spread of f at
+VC = 1.0 V over corners is 770 to 960 MHz (design note on the ring's pfet threshold).} -1400 -1400 0 0 0.4 0.4 {}
+C {iopin.sym} -1300 -600 0 0 {name=p1 lab=VC}
+C {iopin.sym} -1300 -560 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -1300 -520 0 0 {name=p3 lab=P1}
+C {iopin.sym} -1300 -480 0 0 {name=p4 lab=P2}
+C {iopin.sym} -1300 -440 0 0 {name=p5 lab=P3}
+T {Sizes. pfet W = 32 um (8 fingers of 4 um), L = 0.35 um (the lvt minimum, about twice the kit
+minimum: flicker noise). nfet W = 8 um (4 fingers of 2 um), L = 0.30 um (twice the minimum, for
+flicker noise; the pfet limits the speed, not the nfet). W_p/W_n = 4 balances the rise and fall at
+VC near 1.1 V. The ring's own load is about 100 fF a node, so that the buffer input, the wires
+and the band-0 residue of the bank (together about 25 fF) cost little speed; ring current at
+800 MHz (tt) about 0.4 mA.} -1300 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 30 2 0 {name=l1 lab=P1}
+C {lab_pin.sym} 20 -30 2 0 {name=l2 lab=VC}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=P3}
+C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VC}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MN1 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 -30 2 0 {name=l5 lab=P1}
+C {lab_pin.sym} 280 30 2 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 240 0 0 0 {name=l7 lab=P3}
+C {lab_pin.sym} 280 0 2 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP2 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 30 2 0 {name=l9 lab=P2}
+C {lab_pin.sym} 540 -30 2 0 {name=l10 lab=VC}
+C {lab_pin.sym} 500 0 0 0 {name=l11 lab=P1}
+C {lab_pin.sym} 540 0 2 0 {name=l12 lab=VC}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN2 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 -30 2 0 {name=l13 lab=P2}
+C {lab_pin.sym} 800 30 2 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 760 0 0 0 {name=l15 lab=P1}
+C {lab_pin.sym} 800 0 2 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MP3 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 30 2 0 {name=l17 lab=P3}
+C {lab_pin.sym} 1060 -30 2 0 {name=l18 lab=VC}
+C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=P2}
+C {lab_pin.sym} 1060 0 2 0 {name=l20 lab=VC}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MN3 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 2 0 {name=l21 lab=P3}
+C {lab_pin.sym} 1320 30 2 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=P2}
+C {lab_pin.sym} 1320 0 2 0 {name=l24 lab=VSS}
+T {Estimated wire loads (0.1 fF/um with neighbours): each ring node runs
+from its stage to the next stage's gates across the ring, about 20 um: 2 fF. The nets to the banks
+and the buffer are loaded at the level above (spice/ebb_vco.spice).} -1300 300 0 0 0.25 0.25 {}
+C {capa.sym} 0 400 0 0 {name=Cwire_P1 value=2f m=1}
+C {lab_pin.sym} 0 370 2 0 {name=l25 lab=P1}
+C {lab_pin.sym} 0 430 2 0 {name=l26 lab=VSS}
+C {capa.sym} 200 400 0 0 {name=Cwire_P2 value=2f m=1}
+C {lab_pin.sym} 200 370 2 0 {name=l27 lab=P2}
+C {lab_pin.sym} 200 430 2 0 {name=l28 lab=VSS}
+C {capa.sym} 400 400 0 0 {name=Cwire_P3 value=2f m=1}
+C {lab_pin.sym} 400 370 2 0 {name=l29 lab=P3}
+C {lab_pin.sym} 400 430 2 0 {name=l30 lab=VSS}

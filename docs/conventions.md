@@ -7,12 +7,14 @@ parts that a script can see.
 - One cell a file, named as the cell; its ports are `ipin`/`opin`/`iopin` labels, in the order of
   the blocks page (`xschem` writes them in the order that the pins are placed in the file, so place
   them in port order).
-- Devices are the kit's symbols from `sky130_fd_pr/` (`nfet_01v8`, `pfet_01v8`, `nfet_01v8_lvt`,
+- Devices are the kit's symbols from `sky130_fd_pr/` (`nfet_01v8`, `pfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8_lvt`,
   `cap_mim_m3_1`, the kit's resistors) and the kit's standard cells from `sky130_stdcells/`. Drain and
   source junction areas and perimeters are the symbol's own expressions (`ad`, `as`, `pd`, `ps`), kept
   in every instance.
 - Nets are joined by `lab_pin` labels placed on the device pins; the label names are the net names.
-- `nfet_01v8_lvt` only where the slow corner needs the speed, never under 0.42 um wide.
+- `nfet_01v8_lvt` and `pfet_01v8_lvt` only where the slow corner needs the speed (the ring's pfets,
+  whose threshold sets the top of the range at ss and 125 C), never under 0.42 um wide; the cell's
+  text says why.
 - Lengths, widths, fingers and multipliers are ones that a layout can hold: W per finger at least
   0.42 um, L at least 0.15 um, MIM sides at least 2 um.
 - Text blocks (`T {...}`) at the top of the schematic give the topology and, beside each group of
