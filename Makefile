@@ -67,6 +67,7 @@ signoff: setup netlists
 test: unit signoff
 
 plots: setup netlists
+	@command -v gnuplot >/dev/null || apt-get install -y gnuplot-nox
 	tclsh scripts/plots.tcl
 
 clean:

@@ -8,11 +8,14 @@
 * power_mw is the IP's alone.
 *
 * Sequence, all in the one deck:
-*   pass 1 and 2  open loop (PFD_EN low), N = 7, VINT held on C_INT at 1.05 V and at 1.15 V: the
-*                 feedback frequency at each gives the VINT preset for 100 MHz by interpolation
+*   pass 1 and 2  open loop (PFD_EN low), N = 7, band 3, VINT held on C_INT at 1.05 V and at 1.15 V:
+*                 the feedback frequency at each gives the VINT preset for 100 MHz by interpolation;
+*                 where band 3 would put 800 MHz above the control range (or 700 MHz below it) the
+*                 preset band is 2 (or 4) and passes 1 and 2 are made again in it
 *   pass 3        open loop at that preset: the time of a feedback edge, so that REF can be placed
 *                 ref_lead (1 ns) ahead of it
-*   main run      the same start; PFD_EN rises at t_en and the loop pulls in the 1 ns phase error;
+*   main run      the same start; PFD_EN rises 2 ns before that REF edge (about 45 ns in) and the
+*                 loop pulls in the 1 ns phase error;
 *                 at t_nstep N0..N3 step from 0111 to 1000 (N = 7 to 8) by 100 ps data edges, and
 *                 the loop settles at 800 MHz until tstop
 * Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle.
@@ -110,13 +113,21 @@ let lead_c = 1e-9
 let ten_c = 40e-9
 let tstop_c = 1.9e-6
 let tmeas_c = 500e-9
-* passes 1 and 2: open loop at two VINT values, feedback frequency at each
+* passes 1 and 2: open loop in band 3 at two VINT values, the feedback frequency at each; VINT
+* for 700 MHz (N = 7) and for 800 MHz (N = 8) by linear interpolation
 alterparam t_en=1
+alterparam band=3
 alterparam vint_pre=1.05
 reset
 tran 25p 60n
 let vth = v(vdd_ip)[0]/2
 set vth_s = $&vth
+* the control range (docs/datasheet.md): VINT from 0.9 V to VDD - 0.45 V, here with 30 mV kept
+* inside each end so that the N step and the pull-in stay within it
+let vlo_c = 0.9 + 0.03
+let vhi_c = v(vdd_ip)[0] - 0.45 - 0.03
+set vlo_s = $&vlo_c
+set vhi_s = $&vhi_c
 meas tran fa_t1 when v(fb)=$vth_s rise=2
 meas tran fa_t2 when v(fb)=$vth_s rise=4
 let fa = 2/(fa_t2 - fa_t1)
@@ -128,22 +139,59 @@ meas tran fb_t1 when v(fb)=$vth_s rise=2
 meas tran fb_t2 when v(fb)=$vth_s rise=4
 let fb2 = 2/(fb_t2 - fb_t1)
 let vint_lock7 = 1.05 + (fref_c - $fa_s)*(1.15 - 1.05)/(fb2 - $fa_s)
-print fb2 vint_lock7
+let vint_lock8 = 1.05 + (fref_c*8/7 - $fa_s)*(1.15 - 1.05)/(fb2 - $fa_s)
+print fb2 vint_lock7 vint_lock8
 set vp_s = $&vint_lock7
+* the preset band: band 3 unless its VINT for 800 MHz lies above the control range (then the
+* faster band 2) or its VINT for 700 MHz below it (then the slower band 4), as the band search
+* of the start-up sequence would choose; passes 1 and 2 are then made again in that band
+let band_preset = 3
+if vint_lock8 > $vhi_s
+  let band_preset = 2
+end
+if vint_lock7 < $vlo_s
+  let band_preset = 4
+end
+print band_preset
+set bp_s = $&band_preset
+if band_preset <> 3
+  alterparam band=$bp_s
+  alterparam vint_pre=1.05
+  reset
+  tran 25p 60n
+  meas tran fc_t1 when v(fb)=$vth_s rise=2
+  meas tran fc_t2 when v(fb)=$vth_s rise=4
+  let fc = 2/(fc_t2 - fc_t1)
+  set fc_s = $&fc
+  alterparam vint_pre=1.15
+  reset
+  tran 25p 60n
+  meas tran fd_t1 when v(fb)=$vth_s rise=2
+  meas tran fd_t2 when v(fb)=$vth_s rise=4
+  let fd = 2/(fd_t2 - fd_t1)
+  let vint_lock7b = 1.05 + (fref_c - $fc_s)*(1.15 - 1.05)/(fd - $fc_s)
+  print fd vint_lock7b
+  set vp_s = $&vint_lock7b
+end
 * pass 3: open loop at the preset; REF leads the first feedback edge after the enable by ref_lead
 alterparam vint_pre=$vp_s
 reset
 tran 25p 60n
 meas tran fp_t1 when v(fb)=$vth_s rise=2
 meas tran fp_t2 when v(fb)=$vth_s rise=4
+* The first feedback edge after ten_c + 5 ns is the one that REF leads; the PFD is enabled 2 ns
+* before REF's edge, so that no feedback edge falls between the enable and that REF edge (the one
+* before it is 7 ns earlier)
 let tper = (fp_t2 - fp_t1)/2
-let kfirst = ceil((ten_c + 2e-9 - fp_t1)/tper)
+let kfirst = ceil((ten_c + 5e-9 - fp_t1)/tper)
 let tfirst = fp_t1 + kfirst*tper
 let tr = tfirst - lead_c - floor((tfirst - lead_c)*fref_c)/fref_c
-print tper tfirst tr
+let ten_main = tfirst - lead_c - 2e-9
+print tper tfirst tr ten_main
 set tr_s = $&tr
+set ten_s = $&ten_main
 * main run: enable at t_en, N step at t_nstep, run to tstop
-alterparam t_en=40e-9
+alterparam t_en=$ten_s
 alterparam tref=$tr_s
 reset
 tran 25p 1.9u

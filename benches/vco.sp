@@ -29,7 +29,9 @@
 *   overlap_min_pct  least overlap of adjacent bands b, b+1: (f_{b+1}(high end) - f_b(low end)) over
 *                    the narrower of the two bands' spans, in %
 *   kv_b0_mhz_v .. kv_b7_mhz_v  each band's gain at the centre of the range (points 2 and 3), MHz/V
-*   vint_800_b3      VINT giving 800 MHz in band 3: linear interpolation between the sweep points,
+*   band_800         the band of the 800 MHz operating point: the first of bands 3, 2, 4, 1, 5, 0, 6, 7
+*                    whose sweep holds 800 MHz
+*   vint_800         VINT giving 800 MHz in band_800: linear interpolation between the sweep points,
 *                    then one secant step from the frequency measured there (f_op_mhz)
 *   rop_ohm          the regulator's output impedance at the interpolated point: a 50 uA step into VC from a bench
 *                    current source, the change of mean VC over the step divided by the step
@@ -257,42 +259,63 @@ if nfail = 0
   print kv_b5_mhz_v
   print kv_b6_mhz_v
   print kv_b7_mhz_v
-* VINT for 800 MHz in band 3 by interpolation; outside band 3's range, the operating point for
-* rop_ohm is band 3's nearest end and vint_800_b3 is not printed
+* The band of the 800 MHz operating point: the first of bands 3, 2, 4, 1, 5, 0, 6, 7 whose sweep
+* holds 800 MHz (band 3 at the typical corner; a faster one where band 3 falls short), and VINT for
+* 800 MHz in it by interpolation. No band holding 800 MHz is a failed measurement.
+  let order = vector(8)
+  let order[0] = 3
+  let order[1] = 2
+  let order[2] = 4
+  let order[3] = 1
+  let order[4] = 5
+  let order[5] = 0
+  let order[6] = 6
+  let order[7] = 7
   let k800 = -1
-  let k = 0
-  while k < 5
-    if fv[8*k + 3] <= 800
-      if fv[8*(k + 1) + 3] > 800
-        let k800 = k
+  let bop = -1
+  let j = 0
+  while j < 8
+    if bop < 0
+      let bj = order[j]
+      let k = 0
+      while k < 5
+        if fv[8*k + bj] <= 800
+          if fv[8*(k + 1) + bj] > 800
+            let k800 = k
+            let bop = bj
+          end
+        end
+        let k = k + 1
       end
     end
-    let k = k + 1
+    let j = j + 1
   end
-  if k800 >= 0
-    let fa = fv[8*k800 + 3]
-    let fb = fv[8*(k800 + 1) + 3]
+  if bop >= 0
+    let fa = fv[8*k800 + bop]
+    let fb = fv[8*(k800 + 1) + bop]
     let vopc = vv[k800] + (800 - fa)*(vv[k800 + 1] - vv[k800])/(fb - fa)
     let slope = (fb - fa)/(vv[k800 + 1] - vv[k800])
+    let band_800 = bop
+    print band_800
   else
-    echo "ERROR: 800 MHz is outside band 3 at this corner; rop_ohm is taken at band 3's nearest end"
+    echo "ERROR: no band holds 800 MHz over the control range at this corner"
     let nfail = nfail + 1
-    let vopc = vv[0]
-    if fv[8*0 + 3] < 800
-      let vopc = vv[5]
-    end
+    let bop = 3
+    let vopc = vv[5]
   end
-* the operating point: band 3, VINT held at vopc, a 50 uA step into VC at 30 ns
+* the operating point: that band, VINT held at vopc, a 50 uA step into VC at 30 ns
   set vops = $&vopc
   alterparam mode = 1
   alterparam vop = $vops
   alterparam istep = 50u
   reset
-  let x0 = vddc
+  let x0 = vddc*(bop - 2*floor(bop/2))
+  let x1 = vddc*(floor(bop/2) - 2*floor(bop/4))
+  let x2 = vddc*floor(bop/4)
   alter vb0 dc = $&x0
-  alter vb1 dc = $&x0
-  alter vb2 dc = 0
-  let tmax = 1/(50*fv[8*5 + 2]*1e6)
+  alter vb1 dc = $&x1
+  alter vb2 dc = $&x2
+  let tmax = 1/(50*fv[8*5 + bop]*1e6)
   set tms = $&tmax
   tran 8p 50n 0 $tms uic
   let t1 = -1
@@ -311,8 +334,8 @@ if nfail = 0
       print f_op_mhz
 * VINT for 800 MHz: the interpolated point moved by one secant step from the frequency found there
       if k800 >= 0
-        let vint_800_b3 = vopc + (800 - f_op_mhz)/slope
-        print vint_800_b3
+        let vint_800 = vopc + (800 - f_op_mhz)/slope
+        print vint_800
       end
     else
       echo "ERROR: no frequency at the operating point"

@@ -18,15 +18,15 @@
 
 .param vdd=1.8
 .param fref=100e6 tref_err=1e-9
-.param f0=800e6 kv=1.84e9 vc0=1.128 vint7=1.074
-.param r_op=122 c_dec=13.8p c_int=40.5p
-.param i_u=2.5u vt_dac=0.45 vint0=1.128 kp=32
+.param f0=800e6 kv=1.758e9 vc0=1.161 vint7=1.104
+.param r_op=116.5 c_dec=13.8p c_int=40.5p
+.param i_u=2.7u vt_dac=0.45 vint0=1.161 kp=32
 .param icpi=10 icpp=12
 .param tpfd_rst=200p
 .param t_nstep=0.7u tstop=1.9u
 
 * 100 MHz reference, early by tref_err with respect to the preset oscillator phase
-Vref ref 0 pulse(0 {vdd} {1/fref - tref_err} 50p 50p {0.5/fref - 50p} {1/fref})
+Vref ref 0 pulse(0 {vdd} {0.45/fref - tref_err} 50p 50p {0.5/fref - 50p} {1/fref})
 
 * divide ratio as a voltage: 7, then 8 at t_nstep
 Vn nratio 0 pwl(0 7 {t_nstep} 7 {t_nstep + 1n} 8)
@@ -67,7 +67,9 @@ Cint vint 0 {c_int}
 Greg 0 vc cur='(v(vint) - v(vc))/{r_op}'
 Cdec vc 0 {c_dec}
 
-.ic v(vint)={vint7} v(vc)={vint7} v(phi)=0 v(phifb)=0
+* the divider starts 0.55 of a cycle in (FB low), so that its first edge comes 4.5 ns in, 1 ns after
+* the first REF edge (the loop bench places its REF the same way: 1 ns ahead of a FB edge)
+.ic v(vint)={vint7} v(vc)={vint7} v(phi)=0 v(phifb)=0.55
 
 .options method=trap
 .tran 10p {tstop} uic

@@ -58,7 +58,7 @@ proc lock_plot {{folder {}}} {
     }
     close $in; close $out
     gnuplot [subst {
-set terminal pngcairo size 900,640 font "Sans,10"
+set terminal pngcairo size 900,640 font "Sans,10" noenhanced
 set output "docs/plots/lock_tt.png"
 set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C, schematic: N = 7 from a 1 ns phase error, then N = 8\\n(scripts/plots.tcl: signoff sim signoff/pll.toml loop --corner tt)"
 set grid
@@ -78,7 +78,7 @@ proc tuning_plot {{folder {}}} {
     if {$folder eq ""} { set folder [run_bench vco --corner tt --at temp=25] }
     set table [find_file $folder vco_table.txt]
     gnuplot [subst {
-set terminal pngcairo size 800,520 font "Sans,10"
+set terminal pngcairo size 800,520 font "Sans,10" noenhanced
 set output "docs/plots/tuning_tt.png"
 set title "ebb-anchor oscillator bench, tt 1.8 V 25 C, schematic: CLK_OUT against VINT by band\\n(scripts/plots.tcl: signoff sim signoff/pll.toml vco --corner tt --at temp=25)"
 set grid

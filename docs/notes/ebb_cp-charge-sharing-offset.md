@@ -13,4 +13,4 @@
   0.84 um) give +2.8 to +3.0 fC at 0.9 V (tt, ss), zero near OUT = 1.2 to 1.3 V.
 - Left open: the remaining charge is the series-switch topology itself. The cure is steering
   each source, while off, into a dump node held at OUT by a unity-gain buffer (rail-to-rail
-  input over 0.4 to 1.4 V), so PS and NS never leave OUT's voltage. Runs: /tmp/work_pump/tr. Follow-up: a current-steering candidate with a dump follower is in the note "ebb_cp: current steering with a dump follower (candidate, not installed)"; it removes this charge sharing but was not installed (worse than this cell at OUT = 1.3 V, where this cell's offset passes through zero).
+  input over 0.4 to 1.4 V), so PS and NS never leave OUT's voltage. Runs: scratch decks, not kept. Follow-up: a current-steering candidate with a dump follower is in the note "ebb_cp: current steering with a dump follower (candidate, not installed)"; it removes this charge sharing but was not installed (worse than this cell at OUT = 1.3 V, where this cell's offset passes through zero).

@@ -15,4 +15,4 @@
   OUT 0.9 V) settles from about 80 ns on (-0.19 fC per cycle).
 - Left open: the follower needs an output that can source and sink the full IREF (class AB, or a second stage); a
   start-up or acquisition transient of many one-sided cycles leaves DMP off OUT for several cycles at low IREF.
-  Runs: /tmp/work_pump2/tr (wv, E, G, long) and /tmp/work_pump2/var/H.
+  Runs: scratch decks, not kept in the project.

@@ -6,8 +6,8 @@ Outcome: a steering cell was built and measured; it removes the charge sharing (
 fell with OUT is gone), but it is NOT installed in xschem/ebb_cp.sch, because the brief allows that
 only where the new cell is better at every measured point, and it is not at OUT = 1.3 V, where the old
 cell's offset happens to pass through zero (old tt 16 uA 1.3 V +38 ps, ss 16 uA +5 ps, ss 2 uA +8 ps,
-ff 30 uA +9 ps). The candidate stays in the scratch area: /tmp/work_pump2/ebb_cp_G.sch (generator
-/tmp/work_pump2/gen_cp2.py), its netlist /tmp/work_pump2/netG/ebb_cp_G.spice (21 kit FETs, ports
+ff 30 uA +9 ps). The candidate was built in a scratch area and is not kept in the project; its topology and sizes are
+below, enough to draw it again (21 kit FETs, ports
 VDD VSS UP UPB DN DNB IREF OUT as before, checked by listing every device and net).
 
 ## The candidate (ebb_cp_G)
@@ -25,9 +25,9 @@ VDD VSS UP UPB DN DNB IREF OUT as before, checked by listing every device and ne
   IREF more for the always-on source and IREF/2 for the follower.
 
 ## What was run
-- Static: /tmp/work_pump2/dc/cpdc.sh (one copy UP on, one DN on, one both off; OUT swept 0.3 to 1.5 V,
+- Static: a scratch deck (one copy UP on, one DN on, one both off; OUT swept 0.3 to 1.5 V,
   IREF 1/14/27/40 uA), tt 1.8 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C.
-- Transient: /tmp/work_pump2/tr/runc.sh (mk.sh + mkctl.py): ebb_pfd (netlisted from xschem/ebb_pfd.sch)
+- Transient: a scratch deck: ebb_pfd (netlisted from xschem/ebb_pfd.sch)
   drives the pump m=1 into VINT and m=8 into VC, both held by sources at OUT; REF 100 MHz through 50 ohm,
   80 ps edges; FB through a kit buf_2, shifted (tt -70 ps, ss -93 ps, ff -55 ps) so that REF and FB
   cross together at the PFD pins (measured within 0.6 ps). Qnet = integral of the VINT current over the
@@ -72,7 +72,7 @@ VDD VSS UP UPB DN DNB IREF OUT as before, checked by listing every device and ne
 | ff | 30 uA | 1.3 | +0.27 / +9 | -1.68 / -56 |
 
 (The 0.6 and 1.35 V rows are at 16 uA only. "Not settled": the charge of the cycle before differs by
-more than 0.05 fC. Longer runs of the same deck, 160 ns, ff 2 uA (/tmp/work_pump2/tr/long): OUT 0.9 V
+more than 0.05 fC. Longer runs of the same deck, 160 ns, ff 2 uA (a scratch deck): OUT 0.9 V
 -0.31 fC at 41 to 51 ns, then -0.19 fC from 81 ns on (DMP 5 mV below OUT), -95 ps settled; OUT 1.3 V
 -3.47 fC at 41 to 51 ns, -0.48 fC at 81 ns, -0.44 fC from 121 ns on (DMP 23 mV below OUT), -218 ps
 settled, against +708 ps for the old cell.)
