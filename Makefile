@@ -32,14 +32,14 @@ build/xschem:
 # What the project's runs need on a fresh machine (Debian): the tools that the image does not
 # bring are installed here; CI's .ci/run does the same before calling `make test`.
 setup:
-	@command -v tclsh >/dev/null || apt-get install -y tcl8.6 tcllib
+	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y tcl8.6 tcllib; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v xschem >/dev/null || { echo "xschem is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff (the project's sign-off tool) is not on PATH"; exit 1; }
 	@test -d $(PDK_ROOT)/sky130A || { echo "the sky130A kit is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
 
-# The transistor loop at the typical corner (about ten minutes on one core).
+# The transistor loop at the typical corner (about 22 minutes on one core).
 run: setup netlists
 	signoff sim signoff/pll.toml loop --corner tt
 
@@ -67,7 +67,7 @@ signoff: setup netlists
 test: unit signoff
 
 plots: setup netlists
-	@command -v gnuplot >/dev/null || apt-get install -y gnuplot-nox
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y gnuplot-nox; }
 	tclsh scripts/plots.tcl
 
 clean:

@@ -43,7 +43,7 @@
 .param vint_pre=1.0
 * REF's first edge (set by pass 3), its lead on the feedback, the enable and the N step
 .param tref=5n ref_lead=1n
-.param t_en=40n t_nstep=0.7u tstop=1.9u tmeas=500n
+.param t_en=40n t_nstep=0.6u tstop=2.2u tmeas=500n
 .param tpass=60n
 
 * supplies: the IP's (measured) and the bench drivers' (excluded from power_mw)
@@ -111,7 +111,7 @@ set num_threads=1
 let fref_c = 100e6
 let lead_c = 1e-9
 let ten_c = 40e-9
-let tstop_c = 1.9e-6
+let tstop_c = 2.2e-6
 let tmeas_c = 500e-9
 * passes 1 and 2: open loop in band 3 at two VINT values, the feedback frequency at each; VINT
 * for 700 MHz (N = 7) and for 800 MHz (N = 8) by linear interpolation
@@ -194,13 +194,13 @@ set ten_s = $&ten_main
 alterparam t_en=$ten_s
 alterparam tref=$tr_s
 reset
-tran 25p 1.9u
+tran 25p 2.2u
 set wr_singlescale
 set wr_vecnames
 wrdata loop_edges.txt v(ref) v(fb) v(clk_out) v(vint) v(xdut.vc)
 let tm1 = tstop_c - tmeas_c
 set tm1_s = $&tm1
-meas tran ivdd avg i(vsup) from=$tm1_s to=1.9e-6
+meas tran ivdd avg i(vsup) from=$tm1_s to=2.2e-6
 let power_mw = -ivdd*v(vdd_ip)[0]*1000
 print power_mw
 .endc

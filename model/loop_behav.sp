@@ -23,7 +23,7 @@
 .param i_u=2.7u vt_dac=0.45 vint0=1.161 kp=32
 .param icpi=10 icpp=12
 .param tpfd_rst=200p
-.param t_nstep=0.7u tstop=1.9u
+.param t_nstep=0.6u tstop=2.2u
 
 * 100 MHz reference, early by tref_err with respect to the preset oscillator phase
 Vref ref 0 pulse(0 {vdd} {0.45/fref - tref_err} 50p 50p {0.5/fref - 50p} {1/fref})

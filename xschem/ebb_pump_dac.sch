@@ -61,7 +61,7 @@ C {lab_pin.sym} 1060 -30 2 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ND}
 C {lab_pin.sym} 1060 30 2 0 {name=l19 lab=ND}
 C {lab_pin.sym} 1060 0 2 0 {name=l20 lab=VDD}
-T {Legs: integral unit nfet W=2 L=2 (mult = weight); switch nfet L=0.15, W=0.5 um per two units (at least one W=0.5): its drop at the largest leg current is under 50 mV. Proportional unit nfet W=4 L=1: four times the integral unit's W/L at the same gate area, so that the 120 proportional units (up to about 1 mA) put about 4 pF rather than 16 pF on ND (ND's pole, C/g_m of MND, stays near 100 ns); its switches W=2 per two units keep the same drop. The shorter L moves the ratio IREF_P/IREF_I from 32 by a few percent (measured in the loop model).} -1300 180 0 0 0.25 0.25 {}
+T {Legs: integral unit nfet W=2 L=2 (mult = weight); switch nfet L=0.15, W=0.5 um per two units (at least one W=0.5): its drop at the largest leg current is under 50 mV. Proportional unit nfet W=4 L=1: four times the integral unit's W/L at the same gate area, so that the 120 proportional units (up to about 1 mA) put about 4 pF rather than 16 pF on ND (ND's pole, C/g_m of MND, stays near 100 ns); its switches W=2 per two units keep the same drop. The shorter L may move the ratio IREF_P/IREF_I away from 32 by a few percent: not measured yet (the pump and DAC block bench will).} -1300 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MUI0 L=2.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 2 0 {name=l21 lab=XI0}
 C {lab_pin.sym} -20 320 0 0 {name=l22 lab=ND}
