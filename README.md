@@ -94,7 +94,8 @@ make test    # the project's own tests, then `signoff run` on each configuration
 `make run` takes about 21 minutes (one transient of the whole loop, on one core); `make test`
 runs the oscillator bench at six points and the loop bench at three corners side by side: 31
 minutes on 8 cores in CI (`.ci/run` on a clean clone, `make test` 1845 s), which ended SIGNOFF OPEN
-with every row above that has a figure met and the rest on `signoff/pending`.
+with every row that a bench of the configuration measures (range, overlap, lock, static phase
+error, power) met, and the rest on `signoff/pending`.
 
 `make model` runs the first form of the model (the behavioural loop and the linear loop's
 bandwidth and peaking); `make plots` redraws the committed plots from fresh runs.
