@@ -39,7 +39,7 @@ setup:
 	@test -d $(PDK_ROOT)/sky130A || { echo "the sky130A kit is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
 
-# The transistor loop at the typical corner (about 22 minutes on one core).
+# The transistor loop at the typical corner (about 21 minutes on one core).
 run: setup netlists
 	signoff sim signoff/pll.toml loop --corner tt
 

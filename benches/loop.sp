@@ -44,7 +44,6 @@
 * REF's first edge (set by pass 3), its lead on the feedback, the enable and the N step
 .param tref=5n ref_lead=1n
 .param t_en=40n t_nstep=0.6u tstop=2.2u tmeas=500n
-.param tpass=60n
 
 * supplies: the IP's (measured) and the bench drivers' (excluded from power_mw)
 Vsup vdd_ip 0 {vdd}
@@ -113,11 +112,17 @@ let lead_c = 1e-9
 let ten_c = 40e-9
 let tstop_c = 2.2e-6
 let tmeas_c = 500e-9
+set tstop_s = $&tstop_c
+* the two VINT points of the open-loop passes
+let va_c = 1.05
+let vb_c = 1.15
+set va_s = $&va_c
+set vb_s = $&vb_c
 * passes 1 and 2: open loop in band 3 at two VINT values, the feedback frequency at each; VINT
 * for 700 MHz (N = 7) and for 800 MHz (N = 8) by linear interpolation
 alterparam t_en=1
 alterparam band=3
-alterparam vint_pre=1.05
+alterparam vint_pre=$va_s
 reset
 tran 25p 60n
 let vth = v(vdd_ip)[0]/2
@@ -132,14 +137,14 @@ meas tran fa_t1 when v(fb)=$vth_s rise=2
 meas tran fa_t2 when v(fb)=$vth_s rise=4
 let fa = 2/(fa_t2 - fa_t1)
 set fa_s = $&fa
-alterparam vint_pre=1.15
+alterparam vint_pre=$vb_s
 reset
 tran 25p 60n
 meas tran fb_t1 when v(fb)=$vth_s rise=2
 meas tran fb_t2 when v(fb)=$vth_s rise=4
 let fb2 = 2/(fb_t2 - fb_t1)
-let vint_lock7 = 1.05 + (fref_c - $fa_s)*(1.15 - 1.05)/(fb2 - $fa_s)
-let vint_lock8 = 1.05 + (fref_c*8/7 - $fa_s)*(1.15 - 1.05)/(fb2 - $fa_s)
+let vint_lock7 = $va_s + (fref_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+let vint_lock8 = $va_s + (fref_c*8/7 - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
 print fb2 vint_lock7 vint_lock8
 set vp_s = $&vint_lock7
 * the preset band: band 3 unless its VINT for 800 MHz lies above the control range (then the
@@ -156,20 +161,20 @@ print band_preset
 set bp_s = $&band_preset
 if band_preset <> 3
   alterparam band=$bp_s
-  alterparam vint_pre=1.05
+  alterparam vint_pre=$va_s
   reset
   tran 25p 60n
   meas tran fc_t1 when v(fb)=$vth_s rise=2
   meas tran fc_t2 when v(fb)=$vth_s rise=4
   let fc = 2/(fc_t2 - fc_t1)
   set fc_s = $&fc
-  alterparam vint_pre=1.15
+  alterparam vint_pre=$vb_s
   reset
   tran 25p 60n
   meas tran fd_t1 when v(fb)=$vth_s rise=2
   meas tran fd_t2 when v(fb)=$vth_s rise=4
   let fd = 2/(fd_t2 - fd_t1)
-  let vint_lock7b = 1.05 + (fref_c - $fc_s)*(1.15 - 1.05)/(fd - $fc_s)
+  let vint_lock7b = $va_s + (fref_c - $fc_s)*($vb_s - $va_s)/(fd - $fc_s)
   print fd vint_lock7b
   set vp_s = $&vint_lock7b
 end
@@ -194,13 +199,13 @@ set ten_s = $&ten_main
 alterparam t_en=$ten_s
 alterparam tref=$tr_s
 reset
-tran 25p 2.2u
+tran 25p $tstop_s
 set wr_singlescale
 set wr_vecnames
 wrdata loop_edges.txt v(ref) v(fb) v(clk_out) v(vint) v(xdut.vc)
 let tm1 = tstop_c - tmeas_c
 set tm1_s = $&tm1
-meas tran ivdd avg i(vsup) from=$tm1_s to=2.2e-6
+meas tran ivdd avg i(vsup) from=$tm1_s to=$tstop_s
 let power_mw = -ivdd*v(vdd_ip)[0]*1000
 print power_mw
 .endc

@@ -14,9 +14,10 @@
 *   ebb_outbuf turns the ring's swing into CLK_OUT; ebb_div divides CLK_OUT by N3..N0 into FB
 *   ebb_bias (always enabled here) biases the output buffer
 * The proportional pump is the same cell as the integral one with the instance multiplier 32
-* (thirty-two unit cells in parallel): with the regulator's output impedance near 110 ohm, the
-* damping asks I_P R_OP of about 0.1 V, so I_P near 0.8 mA, about 25 uA a unit cell, the same
-* current density as the integral pump's; the DAC's proportional leg is 32 times its integral leg.
+* (thirty-two unit cells in parallel): with the regulator's output impedance near 117 ohm (the
+* oscillator bench at tt), damping near 1 asks I_P R_OP of about 0.12 V, so I_P near 1 mA at the
+* loop bench's words (ICPP = 12: about 32 uA a unit cell, near the integral pump's 27 uA at
+* ICPI = 10); the DAC's proportional leg is 32 times its integral leg.
 *
 * Estimated wire loads between the blocks (basis: docs/conventions.md, about 0.1 fF per um of
 * routed met1/met2 with its neighbours):
