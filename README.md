@@ -92,8 +92,9 @@ make test    # the project's own tests, then `signoff run` on each configuration
 ```
 
 `make run` takes about 21 minutes (one transient of the whole loop, on one core); `make test`
-runs the oscillator bench at six points and the loop bench at three corners side by side: 31
-minutes on 8 cores in CI (`.ci/run` on a clean clone, `make test` 1845 s), which ended SIGNOFF OPEN
+runs the oscillator bench at six points and the loop bench at three corners side by side: 21
+to 31 minutes on 8 cores in CI (two runs of `.ci/run` on clean clones: `make test` 1845 s, then
+1260 s with the same figures), each ending SIGNOFF OPEN
 with every row that a bench of the configuration measures (range, overlap, lock, static phase
 error, power) met, and the rest on `signoff/pending`.
 

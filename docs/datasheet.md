@@ -121,7 +121,8 @@ the rest is the divider, the output buffer (about 0.3 mW, scratch bench), the bi
 
 The loop bench's run time: 21 minutes at each corner on one core (tt, ss and ff run side by side
 here); the open-loop passes (three of 60 ns at tt and ff, five at ss) are a small part of it.
-In CI (`.ci/run` on a clean clone, 8 cores) `make test` took 1845 s: `signoff run` ran the
+In CI (`.ci/run` on a clean clone, 8 cores) `make test` took 1845 s in one run and 1260 s in a
+later one: `signoff run` ran the
 oscillator bench's six points and the loop bench's three corners side by side, the loop at ff
 starting last; its figures there equal those above.
 
