@@ -77,10 +77,20 @@ proc response::cdiv {a b} {
 proc response::cabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
 proc response::real {x} { list [expr {double($x)}] 0.0 }
 
+# The loop's figures from P into the caller's variables of the same names (P may hold more keys,
+# such as the operating point's own frequency f, which must not shadow a caller's variable).
+proc response::take {p} {
+    variable keys
+    foreach key $keys {
+        upvar 1 $key v
+        set v [dict get $p $key]
+    }
+}
+
 # L(j 2 pi f), continuous-time
 proc response::l_ct {p f} {
     variable pi
-    dict with p {}
+    take $p
     set s [list 0.0 [expr {2*$pi*$f}]]
     set filt [cadd [cdiv [real [expr {$g_f*$i_i/$c_int}]] $s] [real [expr {$i_p*$r_op}]]]
     set filt [cdiv $filt [cadd {1.0 0.0} [cmul $s [real [expr {$r_op*$c_dec}]]]]]
@@ -90,7 +100,7 @@ proc response::l_ct {p f} {
 # L(z) on z = exp(j 2 pi f T), the impulse-invariant sampled loop
 proc response::l_s {p f} {
     variable pi
-    dict with p {}
+    take $p
     set t [expr {1.0/$fref}]
     set a [expr {$g_f*$i_i/$c_int}]
     set b [expr {$i_p*$r_op}]
@@ -143,7 +153,7 @@ proc response::sweep {p which} {
 proc response::second_order {p} {
     variable pi
     check $p
-    dict with p {}
+    take $p
     set wn [expr {sqrt($kv_hz_v*$g_f*$i_i/($n*$c_int))}]
     set zeta [expr {0.5*$i_p*$r_op*sqrt($kv_hz_v*$c_int/($n*$g_f*$i_i))}]
     list [expr {$wn/(2*$pi)}] $zeta

@@ -25,6 +25,12 @@
 #   edges::require COUNT EDGES WHAT    -> EDGES, or an error when it holds fewer than COUNT
 #   edges::rising_in_file PATH NAME THRESHOLD COUNT
 #                                      -> read, find and require at least COUNT rising edges
+#   edges::phase_edges DATA NAME T0 T1 -> for a column that is a phase in cycles (the model's
+#                                         v(phi), rising), the times in [T0, T1] where it passes a
+#                                         whole number: the rising edges of the clock of that
+#                                         phase, linear between rows; an error where the phase
+#                                         falls between two rows, or where no row lies before T0
+#                                         or after T1
 
 namespace eval edges {
     # One value as ngspice writes it, in decimal or exponent form (no hexadecimal, nan or inf).
@@ -156,6 +162,35 @@ proc edges::require {count edges what} {
         fail "$what: [llength $edges] rising edges, fewer than the $count needed"
     }
     return $edges
+}
+
+proc edges::phase_edges {data name t0 t1} {
+    foreach x [list $t0 $t1] {
+        if {![string is double -strict $x]} { fail "time \"$x\" is not a number" }
+    }
+    set ts [column $data time]
+    set ps [column $data $name]
+    if {!([lindex $ts 0] <= $t0 && [lindex $ts end] >= $t1)} {
+        fail "[dict get $data path]: the rows of $name do not cover $t0 to $t1 s"
+    }
+    set out {}
+    set ta [lindex $ts 0]
+    set pa [lindex $ps 0]
+    foreach tb [lrange $ts 1 end] pb [lrange $ps 1 end] {
+        if {$pb < $pa} {
+            fail "[dict get $data path]: the phase $name falls from $pa to $pb at $tb s"
+        }
+        if {$tb >= $t0 && $ta <= $t1} {
+            # whole numbers k with pa < k <= pb
+            for {set k [expr {floor($pa) + 1}]} {$k <= $pb} {set k [expr {$k + 1}]} {
+                set t [expr {$ta + ($k - $pa) * ($tb - $ta) / ($pb - $pa)}]
+                if {$t >= $t0 && $t <= $t1} { lappend out $t }
+            }
+        }
+        set ta $tb
+        set pa $pb
+    }
+    return $out
 }
 
 proc edges::rising_in_file {path name threshold count} {

@@ -26,6 +26,28 @@
 #     target) / target * 1e6, signed, for the target --target-mhz.
 #   - locked = 1 when every offset in the window is within 1 ns (|offset| <= 1 ns), the spread is
 #     under 100 ps, and |fout_err_ppm| is at most 500 (0.05 %); else 0.
+#   - Deterministic jitter: period_pkpk_ps and ref_spur_dbc. The run is noiseless, so these are
+#     the deterministic part alone (chiefly the pumps' kick on VC at the reference rate), never
+#     random jitter, which a noiseless transient cannot show. Both are taken over the CLK_OUT
+#     edges t_i, i = 0 .. M-1, of the window (the same edges as fout_mhz).
+#   - period_pkpk_ps: the largest period t_(i+1) - t_i less the smallest (deterministic).
+#   - ref_spur_dbc: the reference spur (deterministic). The time-interval error TIE_i = t_i -
+#     (a + b i) is each edge's time against the ideal clock of the window's mean period b, where
+#     a + b i is the least-squares line through the points (i, t_i). Its component at the
+#     reference rate f_ref (--ref-mhz), from the TIE sampled at each CLK_OUT edge, is the DFT
+#         A_s = (2 / K) | sum_(i < K) TIE_i exp(-j 2 pi f_ref b i) |
+#     over the first K = min(M, round(W / b)) edges, W the time from the window's first REF edge
+#     to its last: K samples a whole number of reference periods when f_out / f_ref is a whole
+#     number (as when locked), so that A_s is the peak amplitude (s) of a TIE sinusoid at f_ref
+#     and harmonics of f_ref and of f_out / 2 add nothing (the line takes out a negligible part
+#     of the sinusoid, under 1e-3 of it over 49 periods). A TIE of peak A_s at f_ref is a phase
+#     modulation of the carrier f_out = 1 / b of peak beta = 2 pi f_out A_s rad, whose first
+#     sidebands, at f_out +- f_ref, stand J1(beta) / J0(beta), about beta / 2 (within 0.1 dB while
+#     beta < 0.3), from the carrier:
+#         ref_spur_dbc = 20 log10(beta / 2) = 20 log10(pi f_out A_s)
+#     the level of each of the two sidebands against the carrier. A_s is taken as no less than
+#     1e-21 s (the resolution of edge times near 1 us in double precision), so that an ideal clock
+#     reads about -232 dBc at 800 MHz rather than minus infinity.
 #
 # It prints those figures as "name = number" lines on stdout, and writes
 # $SIGNOFF_DIR/loop_offsets.txt: one line per REF edge of the whole run, "t_ref_s offset_s", for
@@ -34,9 +56,11 @@
 # It exits non-zero, with a message on stderr and no figures, on any fault of its input: a
 # missing option, option value or environment variable; a missing or unreadable edge file, a
 # missing column, a line that is not numbers, rows out of time order; fewer than CYCLES REF edges
-# in the window, no FB edge, fewer than two CLK_OUT edges in the window; and a REF whose mean
-# period over the window differs from 1 / --ref-mhz by more than 0.1 % (a bench that does not
-# run the reference that it states).
+# in the window, no FB edge, fewer than two CLK_OUT edges in the window (fewer than three for the
+# jitter figures); a mean CLK_OUT period over the window that is not under half the reference
+# period (a TIE sampled at CLK_OUT's edges cannot then show the reference rate); and a REF whose
+# mean period over the window differs from 1 / --ref-mhz by more than 0.1 % (a bench that does
+# not run the reference that it states).
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 
@@ -112,6 +136,75 @@ proc loopfig::offsets {ref fb} {
     return $out
 }
 
+# The deterministic jitter of a list of CLK_OUT edges (s, in time order, at least three) at the
+# reference frequency FREF (Hz), over a window of WSPAN seconds (first to last REF edge): a dict
+# of period_pkpk_ps, ref_spur_dbc, the TIE's amplitude at FREF, tie_ref_ps, the mean period,
+# period_ps, and the DFT's sample count, dft_edges (see the header for the definitions).
+proc loopfig::jitter {clk fref wspan} {
+    set m [llength $clk]
+    if {$m < 3} {
+        fail "$m CLK_OUT edges in the window, fewer than the three that the jitter figures need"
+    }
+    # Periods and their extremes.
+    set lo {}
+    set hi {}
+    set prev [lindex $clk 0]
+    foreach t [lrange $clk 1 end] {
+        set p [expr {$t - $prev}]
+        if {$lo eq {} || $p < $lo} { set lo $p }
+        if {$hi eq {} || $p > $hi} { set hi $p }
+        set prev $t
+    }
+    # The least-squares line t = a + b i, on times taken from the first edge for precision.
+    set t0 [lindex $clk 0]
+    set im [expr {($m - 1) / 2.0}]
+    set sum 0.0
+    foreach t $clk {
+        set sum [expr {$sum + ($t - $t0)}]
+    }
+    set tm [expr {$sum / $m}]
+    set sxy 0.0
+    set sxx 0.0
+    set i 0
+    foreach t $clk {
+        set sxy [expr {$sxy + ($i - $im) * ($t - $t0 - $tm)}]
+        set sxx [expr {$sxx + ($i - $im) * ($i - $im)}]
+        incr i
+    }
+    set b [expr {$sxy / $sxx}]
+    set a [expr {$tm - $b * $im}]
+    if {!($b > 0)} {
+        fail "the CLK_OUT edges in the window give a mean period of $b s"
+    }
+    if {!($b < 0.5 / $fref)} {
+        fail [format "the mean CLK_OUT period, %.6g ns, is not under half the reference period\
+                      (%.6g ns): the TIE at its edges cannot show the reference rate" \
+                  [expr {$b * 1e9}] [expr {0.5e9 / $fref}]]
+    }
+    # The TIE's DFT at the reference rate, over the first K edges.
+    set k [expr {min($m, int(round($wspan / $b)))}]
+    if {$k < 3} {
+        fail "the window spans $k CLK_OUT periods, too few for the reference spur"
+    }
+    set w [expr {2.0 * acos(-1) * $fref * $b}]
+    set re 0.0
+    set imag 0.0
+    for {set i 0} {$i < $k} {incr i} {
+        set tie [expr {[lindex $clk $i] - $t0 - ($a + $b * $i)}]
+        set re [expr {$re + $tie * cos($w * $i)}]
+        set imag [expr {$imag - $tie * sin($w * $i)}]
+    }
+    set as [expr {2.0 / $k * hypot($re, $imag)}]
+    set asf [expr {max($as, 1e-21)}]
+    set dbc [expr {20.0 * log10(acos(-1) * $asf / $b)}]
+    return [dict create \
+        period_pkpk_ps [expr {($hi - $lo) * 1e12}] \
+        ref_spur_dbc $dbc \
+        tie_ref_ps [expr {$as * 1e12}] \
+        period_ps [expr {$b * 1e12}] \
+        dft_edges $k]
+}
+
 # The figures, from the three edge lists (seconds, in time order) and the end time of the run.
 # Returns a dict: the printed figures, and offsets (every REF edge's offset, for the plot).
 proc loopfig::figures {ref fb clk tend target_mhz ref_mhz cycles} {
@@ -163,6 +256,7 @@ proc loopfig::figures {ref fb clk tend target_mhz ref_mhz cycles} {
     set mean [expr {$sum / $cycles}]
     set spread [expr {$hi - $lo}]
     set locked [expr {$absmax <= 1e-9 && $spread < 100e-12 && abs($err_ppm) <= 500.0}]
+    set jit [jitter $wclk [expr {$ref_mhz * 1e6}] [expr {$t1 - $t0}]]
     return [dict create \
         locked $locked \
         static_phase_error_ps [expr {abs($mean) * 1e12}] \
@@ -172,6 +266,9 @@ proc loopfig::figures {ref fb clk tend target_mhz ref_mhz cycles} {
         fout_mhz $fout_mhz \
         fout_err_ppm $err_ppm \
         window_ref_edges $cycles \
+        period_pkpk_ps [dict get $jit period_pkpk_ps] \
+        ref_spur_dbc [dict get $jit ref_spur_dbc] \
+        tie_ref_ps [dict get $jit tie_ref_ps] \
         offsets $all]
 }
 
@@ -219,6 +316,10 @@ proc loopfig::main {argv} {
     }
     puts [format "fout_mhz = %.6f" [dict get $fig fout_mhz]]
     puts [format "fout_err_ppm = %.3f" [dict get $fig fout_err_ppm]]
+    # deterministic jitter of this noiseless run (never random jitter)
+    puts [format "period_pkpk_ps = %.3f" [dict get $fig period_pkpk_ps]]
+    # deterministic: the reference spur, 20 log10(pi f_out A_s), A_s the TIE's amplitude at f_ref
+    puts [format "ref_spur_dbc = %.2f" [dict get $fig ref_spur_dbc]]
     return 0
 }
 

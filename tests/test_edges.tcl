@@ -439,7 +439,7 @@ proc tests::test_loop_script_locked {} {
     equal $code 0 "exit code ($out)"
     set d [figures_of $out]
     equal [lsort [dict keys $d]] [lsort {locked static_phase_error_ps offset_mean_ps offset_spread_ps
-        offset_abs_max_ps fout_mhz fout_err_ppm}] "the printed figures"
+        offset_abs_max_ps fout_mhz fout_err_ppm period_pkpk_ps ref_spur_dbc}] "the printed figures"
     equal [dict get $d locked] 1 "locked"
     near [dict get $d offset_mean_ps] 37 0.01 "offset_mean_ps"
     near [dict get $d static_phase_error_ps] 37 0.01 "static_phase_error_ps"
@@ -490,4 +490,204 @@ proc tests::test_loop_script_faults {} {
     if {$code == 0 || ![string match "*REF: 60 rising edges, fewer than the 70 needed*" $out]} {
         error "a window of 70 in 60 edges: exit $code, output \"$out\""
     }
+}
+
+# ---- loop_figures.tcl: deterministic jitter (period spread and reference spur) ---------------
+
+# CLK_OUT edges at 800 MHz from 0.4 ns to TEND, each moved by a TIE of A seconds peak at FM Hz
+# with phase PHI: t_i = t_i0 + A sin(2 pi FM t_i0 + PHI).
+proc tests::tie_clock {tend a fm phi} {
+    set clk {}
+    set tc 1.25e-9
+    set pi [expr {acos(-1)}]
+    for {set i 0} {0.4e-9 + $i * $tc <= $tend} {incr i} {
+        set t0 [expr {0.4e-9 + $i * $tc}]
+        lappend clk [expr {$t0 + $a * sin(2.0 * $pi * $fm * $t0 + $phi)}]
+    }
+    return $clk
+}
+
+# The figures of 60 REF edges (FB 30 ps late) with the clock CLK; the window is REF edges 10..59.
+proc tests::jit_figs {clk} {
+    lassign [loop_edges [lrepeat 60 30e-12] 800] ref fb clk0 tend
+    return [loopfig::figures $ref $fb $clk $tend 800 100 50]
+}
+
+# The sideband of a phase modulation of peak beta = 2 pi f_out A: 20 log10(beta / 2).
+proc tests::spur_dbc {a} {
+    return [expr {20.0 * log10(acos(-1) * 800e6 * $a)}]
+}
+
+# A sinusoidal TIE at the reference rate: 1 ps peak gives beta = 5.03 mrad at 800 MHz, -52.0 dBc;
+# 0.25 ps gives -64.0 dBc and 4 ps -40.0 dBc (a factor of 2 is 6 dB, twelve times the tolerance).
+# Any phase of the sinusoid reads the same.
+proc tests::test_jitter_ref_spur_known {} {
+    foreach {a phi} {1e-12 0.0 1e-12 1.0 1e-12 2.5 0.25e-12 0.7 4e-12 -1.2} {
+        set r [jit_figs [tie_clock 605e-9 $a 100e6 $phi]]
+        near [dict get $r ref_spur_dbc] [spur_dbc $a] 0.5 "ref_spur_dbc, $a s peak at phase $phi"
+        near [dict get $r tie_ref_ps] [expr {$a * 1e12}] [expr {$a * 1e12 * 0.01}] "tie_ref_ps, $a s at phase $phi"
+        # The periods of a sinusoidal TIE: T + 2 A sin(pi f_m T) cos(theta_k), theta_k = 2 pi f_m
+        # (t_k + T / 2) + phi, which takes eight phases pi / 4 apart from theta_0 (t_0 = 0.4 ns).
+        set pi [expr {acos(-1)}]
+        set c {}
+        for {set k 0} {$k < 8} {incr k} {
+            lappend c [expr {cos(2.0 * $pi * 100e6 * (0.4e-9 + 0.625e-9) + $phi + $k * $pi / 4)}]
+        }
+        set c [lsort -real $c]
+        set pkpk [expr {2e12 * $a * sin($pi / 8) * ([lindex $c end] - [lindex $c 0])}]
+        near [dict get $r period_pkpk_ps] $pkpk [expr {$a * 1e12 * 0.01}] "period_pkpk_ps, $a s at phase $phi"
+    }
+    equal [spur_dbc 1e-12] [expr {20.0 * log10(2.0 * acos(-1) * 800e6 * 1e-12 / 2.0)}] "the formula"
+    near [spur_dbc 1e-12] -51.995 0.001 "the expected dBc of 1 ps at 800 MHz"
+}
+
+# The same TIE at 50 MHz (half the reference rate) or at 200 MHz (its second harmonic) is not the
+# reference spur: each reads at least 20 dB under a 100 MHz TIE of the same size, which reads
+# -52 dBc. Only the frequency matters: the sign of the TIE does not.
+proc tests::test_jitter_ref_spur_other_rates {} {
+    foreach fm {50e6 200e6 400e6} {
+        set r [jit_figs [tie_clock 605e-9 1e-12 $fm 0.3]]
+        set d [dict get $r ref_spur_dbc]
+        if {!($d < [spur_dbc 1e-12] - 20.0)} {
+            error "a 1 ps TIE at $fm Hz reads $d dBc at the reference rate, not 20 dB under [spur_dbc 1e-12]"
+        }
+    }
+    set r [jit_figs [tie_clock 605e-9 -1e-12 100e6 0.3]]
+    near [dict get $r ref_spur_dbc] [spur_dbc 1e-12] 0.5 "ref_spur_dbc of a TIE of the other sign"
+    # An ideal clock reads at the floor of 1e-21 s: -232 dBc.
+    set r [jit_figs [tie_clock 605e-9 0.0 100e6 0.0]]
+    near [dict get $r ref_spur_dbc] [spur_dbc 1e-21] 0.01 "an ideal clock"
+    near [dict get $r period_pkpk_ps] 0 1e-6 "period_pkpk_ps of an ideal clock"
+}
+
+# Two alternating periods, 1.2 and 1.3 ns (mean 1.25 ns, 800 MHz): pk-pk 100 ps, in either order;
+# their TIE (25 ps peak) is at f_out / 2 and gives no reference spur (under -90 dBc, where a TIE
+# of 1 ps at the reference rate reads -52 dBc). One long period of 1.4 ns at the start
+# or at the end of the window among 1.25 ns ones: pk-pk 150 ps.
+proc tests::test_jitter_period_pkpk {} {
+    foreach {p1 p2} {1.2e-9 1.3e-9 1.3e-9 1.2e-9} {
+        set clk {}
+        set t 0.4e-9
+        for {set i 0} {$t <= 605e-9} {incr i} {
+            lappend clk $t
+            set t [expr {$t + ($i % 2 ? $p2 : $p1)}]
+        }
+        set r [jit_figs $clk]
+        near [dict get $r period_pkpk_ps] 100 1e-3 "period_pkpk_ps, $p1 first"
+        near [dict get $r fout_mhz] 800 0.2 "fout_mhz, $p1 first"
+        if {!([dict get $r ref_spur_dbc] < -90)} {
+            error "alternating periods read [dict get $r ref_spur_dbc] dBc at the reference rate"
+        }
+    }
+    # 393 edges over exactly 392 periods (a window whose first and last REF edges fall on CLK_OUT
+    # edges): the DFT takes the first 392, a whole number of reference periods, and the
+    # alternation still gives no spur (over all 393 it would read about -70 dBc).
+    set clk {}
+    for {set i 0} {$i <= 392} {incr i} {
+        lappend clk [expr {100e-9 + ($i / 2) * 2.5e-9 + ($i % 2) * 1.2e-9}]
+    }
+    set r [loopfig::jitter $clk 100e6 490e-9]
+    equal [dict get $r dft_edges] 392 "the DFT's edges of 393 over 490 ns"
+    near [dict get $r period_pkpk_ps] 100 1e-3 "period_pkpk_ps, 393 edges"
+    if {!([dict get $r ref_spur_dbc] < -90)} {
+        error "alternating periods, 393 edges, read [dict get $r ref_spur_dbc] dBc at the reference rate"
+    }
+    # The window's CLK_OUT edges lie from 105 ns to 595 ns (edges at 0.4 ns + i 1.25 ns): a long
+    # period from 105.4 ns (the first in the window) or from 592.9 ns (the last, to 594.3 ns);
+    # one from 100.4 ns, outside it, counts nothing.
+    foreach {where tlong expected} {first 105.4e-9 150 last 592.9e-9 150 outside 100.4e-9 0} {
+        set clk {}
+        set t 0.4e-9
+        while {$t <= 605e-9} {
+            lappend clk $t
+            set t [expr {$t + (abs($t - $tlong) < 1e-12 ? 1.4e-9 : 1.25e-9)}]
+        }
+        set r [jit_figs $clk]
+        near [dict get $r period_pkpk_ps] $expected 1e-3 "period_pkpk_ps, the long period $where"
+    }
+}
+
+proc tests::test_jitter_faults {} {
+    fails {*2 CLK_OUT edges in the window, fewer than the three*} {
+        loopfig::jitter {1e-9 2.25e-9} 100e6 10e-9
+    } "two edges"
+    fails {*is not under half the reference period*} {
+        loopfig::jitter {0 6e-9 12e-9 18e-9} 100e6 18e-9
+    } "a clock slower than twice the reference"
+    fails {*no such file*} {
+        loopfig::jitter [edges::rising_in_file [case nothing_here.txt] v(clk_out) 0.9 3] 100e6 1e-6
+    } "a missing file"
+}
+
+# A garbled edge file stops the script before any figure, the jitter figures too.
+proc tests::test_jitter_script_garbled {} {
+    set dir [tmpdir]
+    write_loop $dir 37e-12 800
+    set f [open [file join $dir loop_edges.txt]]
+    set lines [split [read $f] "\n"]
+    close $f
+    lset lines 1000 [string map {e-0 eO0} [lindex $lines 1000]]
+    set f [open [file join $dir loop_edges.txt] w]
+    puts -nonewline $f [join $lines "\n"]
+    close $f
+    lassign [run_loop_script $dir 1.8 --target-mhz 800 --ref-mhz 100 --cycles 50] code out
+    if {$code == 0 || ![string match "*loop_edges.txt:1001: not a number*" $out]
+        || [string match "*period_pkpk_ps*" $out] || [string match "*ref_spur_dbc*" $out]} {
+        error "a garbled loop_edges.txt: exit $code, output \"$out\""
+    }
+}
+
+# The script prints the two figures from the file: a 0.5 ps TIE at 100 MHz in a locked run.
+proc tests::test_jitter_script_figures {} {
+    set dir [tmpdir]
+    set pi [expr {acos(-1)}]
+    set tc 1.25e-9
+    write_wrdata [file join $dir loop_edges.txt] {time v(ref) v(fb) v(clk_out)} \
+        [grid 605e-9 20e-12 [list \
+             [list tests::sq 10e-9 5e-9 0.3 60e-12] \
+             [list tests::sq 10e-9 [expr {5e-9 + 37e-12}] 0.3 60e-12] \
+             [list tests::tie_sq $tc 0.4e-9 0.5e-12 100e6]]]
+    lassign [run_loop_script $dir 1.8 --target-mhz 800 --ref-mhz 100 --cycles 50] code out
+    equal $code 0 "exit code ($out)"
+    set d [figures_of $out]
+    near [dict get $d ref_spur_dbc] [spur_dbc 0.5e-12] 0.5 "ref_spur_dbc from the file"
+    near [dict get $d period_pkpk_ps] [expr {4 * 0.5 * sin($pi / 8)}] 0.05 "period_pkpk_ps from the file"
+    equal [dict get $d locked] 1 "locked"
+}
+
+# A square of period TC from PHASE (45 % duty, 60 ps edges) whose edges carry a TIE of A peak
+# at FM: the time is shifted back by the TIE of the nearest ideal edge.
+proc tests::tie_sq {tc phase a fm t} {
+    set k [expr {round(($t - $phase) / $tc)}]
+    set te [expr {$phase + $k * $tc}]
+    set shift [expr {$a * sin(2.0 * acos(-1) * $fm * $te)}]
+    return [square [expr {$t - $shift}] $tc $phase 0.45 60e-12 1.8]
+}
+
+# The clock of a phase in cycles (the model's v(phi)): a phase rising at a known frequency from a
+# known start gives its whole-number crossings at the known times; a phase of twice the frequency
+# gives twice the edges; a falling phase and a window outside the rows fail.
+proc tests::test_edges_phase_edges_known {} {
+    set dir [tmpdir]
+    set rows {}
+    # phi = 0.25 + 800 MHz * t, rows every 37 ps (not a divisor of the period) to 20 ns
+    for {set k 0} {$k <= 540} {incr k} {
+        set t [expr {$k * 37e-12}]
+        lappend rows [list $t [expr {0.25 + 8e8 * $t}] [expr {0.25 + 1.6e9 * $t}]]
+    }
+    write_wrdata [file join $dir p.txt] {time v(phi) v(phi2)} $rows
+    set data [edges::read_wrdata [file join $dir p.txt]]
+    set e [edges::phase_edges $data v(phi) 1e-9 19e-9]
+    # edges where 0.25 + 8e8 t = k: t = (k - 0.25) / 8e8, k = 2 .. 15 inside [1, 19] ns
+    equal [llength $e] 14 "edges of an 800 MHz phase over 18 ns"
+    near [lindex $e 0] [expr {1.75/8e8}] 1e-15 "first edge"
+    near [lindex $e end] [expr {14.75/8e8}] 1e-15 "last edge"
+    set e2 [edges::phase_edges $data v(phi2) 1e-9 19e-9]
+    equal [llength $e2] 29 "twice the frequency, twice the edges"
+    set rows2 [lreplace $rows 100 100 [list [lindex $rows 100 0] 0.0 0.0]]
+    write_wrdata [file join $dir f.txt] {time v(phi) v(phi2)} $rows2
+    set bad [edges::read_wrdata [file join $dir f.txt]]
+    fails "*falls*" { edges::phase_edges $bad v(phi) 1e-9 19e-9 } "a falling phase"
+    fails "*do not cover*" { edges::phase_edges $data v(phi) 1e-9 25e-9 } "a window past the rows"
+    fails "*no column*" { edges::phase_edges $data v(phase) 1e-9 19e-9 } "a missing column"
 }

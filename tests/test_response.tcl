@@ -76,3 +76,14 @@ proc tests::test_response_bad_points_fail {} {
     fails "*kv_hz_v = \"abc\"*" { response::figures [dict replace $p kv_hz_v abc] } "a garbled K_V"
     fails "*neither ct nor s*" { response::sweep $p z } "an unknown sweep"
 }
+
+# An operating point may carry more keys than the loop's (model::point gives the point's own
+# frequency f and VC): they change nothing.
+proc tests::test_response_extra_keys {} {
+    set p [resp_point]
+    set a [response::figures $p]
+    set b [response::figures [dict merge $p {f 8e8 vc 1.1 s 3 w 2}]]
+    foreach key {bw_ct_mhz peak_ct_db bw_s_mhz peak_s_db zeta} {
+        near [dict get $b $key] [dict get $a $key] 1e-12 "$key with extra keys"
+    }
+}

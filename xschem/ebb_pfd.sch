@@ -15,10 +15,20 @@ on every REF edge, longer than the time the pump switches need to turn fully on:
 charge is linear through zero phase error (no dead zone).
 Outputs: each flop output splits into a true path (kit inv + kit inv_4: two inversions -> UP, DN)
 and a complement path (an always-on transmission gate standing in for the first inverter's delay,
-then an equal kit inv_4 -> UPB, DNB), so UP and UPB (DN and DNB) cross within a few ps of each
-other: the pump's main switch and its complementary dummy switch at the same instant.
-Measured (PFD driving ebb_cp m=1 and m=8): UP and DN both high for 515 ps at tt, 713 ps at ss, about 380 ps at ff;
-pump charge linear through zero phase error over +-50 ps at tt and ss (no dead zone).} -1400 -1400 0 0 0.4 0.4 {}
+then an equal kit inv_4 -> UPB, DNB). The two paths match for equal loads, but in the core the loads
+differ: UPB and DN drive the full-size switches of the 33 unit pumps, UP and DNB their half-size
+dummies. So UPB crosses VDD/2 36 ps after UP as UP rises and 44 ps after it as UP falls at tt
+(ss 42 and 82 ps, ff 23 and 29 ps), and DNB crosses 24 and 35 ps before DN (ss 28 and 34, ff 33
+and 35 ps): the switch and its dummy do not turn at the same instant. Not corrected here: each
+complement driver would need sizing to its own load.
+Measured (scratch deck, schematic: the PFD driving the core's 33 unit pumps, ebb_cp m=1 into VINT and
+m=32 into VC, biased by ebb_pump_dac at ICPI = 10, ICPP = 12 with VINT held at the 800 MHz point,
+1.161 V tt, 1.245 V ss, 1.065 V ff, and VC 55 mV under it; the core's wire loads; REF and FB at
+100 MHz through 50 ohm with 80 ps edges): at zero REF-FB skew UP and DN are both above VDD/2 for
+488 ps at tt, 687 ps at ss, 358 ps at ff (the switch gates: UPB low 506 / 729 / 380 ps, DN high
+498 / 702 / 366 ps). The integral pump's charge per REF cycle is linear through zero phase error over
+-50 to +50 ps at tt, ss and ff (0.85 to 0.89 fC per 25 ps at tt, 0.78 to 0.82 at ss, 0.84 to 0.89 at
+ff: no dead zone); at zero skew it is +1.9 fC into VINT at tt (+1.0 ss, +2.8 ff).} -1400 -1400 0 0 0.4 0.4 {}
 C {iopin.sym} -1300 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1300 -660 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1300 -620 0 0 {name=p3 lab=REF}
@@ -39,7 +49,7 @@ C {lab_pin.sym} 310 -20 0 0 {name=l5 lab=FB}
 C {lab_pin.sym} 310 0 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 310 20 0 0 {name=l7 lab=RB}
 C {lab_pin.sym} 490 -20 2 0 {name=l8 lab=QD}
-T {Reset path: NAND2 of QU, QD; 2 kit buf_1 in series as the reset delay (about 130 ps for the two buffers, 240 ps NAND output to RB at tt, measured); AND2 with EN gives RB.} -1300 240 0 0 0.25 0.25 {}
+T {Reset path: NAND2 of QU, QD; 2 kit buf_1 in series as the reset delay; AND2 with EN gives RB. In the core's load at zero skew (the scratch deck of the top text): REF edge to the NAND's output falling 363 ps at tt (495 ss, 295 ff); the two buffers 130 ps (176 ss, 99 ff); NAND output to RB 240 ps (332 ss, 181 ff); RB to QU falling 169 ps (247 ss, 122 ff).} -1300 240 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 0 300 0 0 {name=XR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -60 280 0 0 {name=l9 lab=QU}
 C {lab_pin.sym} -60 320 0 0 {name=l10 lab=QD}
@@ -54,7 +64,7 @@ C {sky130_stdcells/and2_1.sym} 700 300 0 0 {name=XA VGND=VSS VNB=VSS VPB=VDD VPW
 C {lab_pin.sym} 640 280 0 0 {name=l16 lab=RD2}
 C {lab_pin.sym} 640 320 0 0 {name=l17 lab=EN}
 C {lab_pin.sym} 760 300 2 0 {name=l18 lab=RB}
-T {Output drivers, UP side: XIU1 (kit inv_1) then XIU2 (kit inv_4) -> UP; transmission gate MTU1/MTU2 (nfet 0.42 um, pfet 0.84 um, gates tied on) then XIU3 (kit inv_4) -> UPB. The gate's RC is chosen to equal the inv_1 delay into the inv_4 input, so UP and UPB cross together. inv_4: each output drives the switch gates of nine unit pumps (integral m=1, proportional m=8), about 40 fF.} -1300 540 0 0 0.25 0.25 {}
+T {Output drivers, UP side: XIU1 (kit inv_1) then XIU2 (kit inv_4) -> UP; transmission gate MTU1/MTU2 (nfet 0.42 um, pfet 0.84 um, gates tied on) then XIU3 (kit inv_4) -> UPB. The gate's RC was chosen to equal the inv_1 delay into the inv_4 input, for equal loads on UP and UPB. inv_4: each output drives the gates of the 33 unit pumps in the core (integral m=1, proportional m=32): UPB the PMOS switches, UP their half-size dummies, DN the NMOS switches, DNB their dummies. With the wire loads (the PFD's 5 fF and the core's 4 fF), small-signal at tt at each logic level: UPB 43 to 60 fF, UP 25 to 41 fF, DN 25 to 33 fF, DNB 21 to 22 fF (scratch deck, schematic). The unequal loads make UPB lag UP and DNB lead DN (the top text).} -1300 540 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 0 600 0 0 {name=XIU1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 600 0 0 {name=l19 lab=QU}
 C {lab_pin.sym} 40 600 2 0 {name=l20 lab=QUN}
