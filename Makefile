@@ -1,6 +1,10 @@
 # ebb-anchor: the build. Every target rebuilds what it needs from source.
 #   make netlists   xschem leaf cells -> build/xschem/CELL.spice (the netlists that every simulation reads)
-#   make run        the transistor loop at the typical corner, printing its figures
+#   make run        the transistor loop at the typical corner (bench loop: the characterisation, the
+#                   transistor loop and the model from the same preset), printing its figures
+#   make model      the model bench at the typical corner (characterisation, cold start, bandwidth)
+#   make logic      the logic bench (the controller around the model, and the Icarus reset test)
+#   make synth      the controller through Yosys (read_slang): no latch, no warning that matters
 #   make test       the project's own tests, then signoff run on each configuration in signoff/
 #   make plots      the committed PNG plots, from fresh runs
 
@@ -11,7 +15,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/ebb_*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists run test unit signoff plots clean
+.PHONY: all netlists run model logic synth test unit signoff plots clean
 
 all: netlists
 
@@ -39,16 +43,20 @@ setup:
 	@test -d $(PDK_ROOT)/sky130A || { echo "the sky130A kit is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
 
-# The transistor loop at the typical corner (about 21 minutes on one core).
+# The transistor loop at the typical corner, with the model beside it (about 22 minutes).
 run: setup netlists
 	signoff sim signoff/pll.toml loop --corner tt
 
-# The first form of the model: the behavioural loop, and the linear loop's bandwidth and peaking.
-model: setup
-	@mkdir -p build/model
-	ngspice -b model/loop_behav.sp > build/model/loop_behav.log 2>&1 || { tail -20 build/model/loop_behav.log; exit 1; }
-	SIGNOFF_DIR=build/model SIGNOFF_VDD=1.8 tclsh scripts/loop_figures.tcl --target-mhz 800 --ref-mhz 100 --cycles 50
-	tclsh model/loop_linear.tcl model/params_tt.tcl 4 7 8
+# The model bench at the typical corner (signoff sim ... --corner ss or ff for the others).
+model: setup netlists
+	signoff sim signoff/pll.toml model --corner tt
+
+# The logic bench: the controller's cases around the model, and the reset test in Icarus.
+logic: setup netlists
+	signoff sim signoff/pll.toml logic
+
+synth: setup
+	TMPDIR=/tmp tclsh scripts/synth_check.tcl
 
 # The project's own tests: the measurement's known answers and the scan of the IP's netlists.
 unit: setup netlists

@@ -39,7 +39,7 @@
 .param vdd=1.8
 .param fref=100e6 tedge=80p
 * preset codes: band and pump words (ICPI, ICPP); VINT's preset is found by passes 1 to 3
-.param band=3 icpi=10 icpp=12
+.param band=3 icpi=7 icpp=9
 .param vint_pre=1.0
 * REF's first edge (set by pass 3), its lead on the feedback, the enable and the N step
 .param tref=5n ref_lead=1n

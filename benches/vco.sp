@@ -13,11 +13,12 @@
 * ss, ff at -40 and 125 C); VC sits 35 to 100 mV below VINT.
 *
 * Sweep: one transient per band 0..7 (band bits set by alter). VINT steps through 6 points evenly
-* spaced over the control range (k = 0..5, both ends included), each held for a window (20, 13, 10,
-* 8, 8, 8 ns: the slow low end gets the long ones). In each window the frequency is one period at
-* CLK_OUT (from its first VDD/2 crossing to the third) taken 5, 4.5 and 4 ns after the step (7 ns after the start for
-* the first), when VC has settled (R_OP C_DEC is 1.5 ns at the top of the range, 3.5 ns at the
-* bottom). Each transient starts with uic and an .ic that puts VC near its final value and P1, P2, P3
+* spaced over the control range (k = 0..5, both ends included), each held for a window (24, 18, 13,
+* 13, 13, 13 ns: the slow low end gets the long ones). In each window the frequency is one period at
+* CLK_OUT (from its first VDD/2 crossing to the third) taken 9 ns after the step (12 ns after the start
+* for the first), when VC has settled to within about 3% of the step (R_OP C_DEC is 1.7 ns at tt and
+* up to 2.6 ns at ss at the bottom of the range: note "vco bench: VC measured before it had
+* settled"). Each transient starts with uic and an .ic that puts VC near its final value and P1, P2, P3
 * at 0, VC, 0,
 * so that the ring starts at once (and NB near its operating point, so that the buffer runs at
 * once). Trap; the largest step is 8 ps in band 0 (rerun at 1/(50 f) should band 0 pass 2.5 GHz)
@@ -37,7 +38,9 @@
 *                    current source, the change of mean VC over the step divided by the step
 *   f_op_mhz, vc_op, i_vco_ma, p_vco_mw  at that point: frequency, VC, ring + regulator supply
 *                    current and power
-* The table vco_table.txt (run folder): "band vint f_mhz", one row per point (VINT as measured).
+* The table vco_table.txt (run folder): "band vint vc f_mhz", one row per point: VINT the mean from
+* the measurement start to the window's end, VC the mean over the measured period itself (so that
+* each f is paired with the VC that made it), f in MHz.
 * A failed measurement prints an ERROR line, and no figure that depends on it is printed.
 * Run time about 5 minutes a corner on one core (the divider and the root buffer are most of it).
 
@@ -57,7 +60,7 @@
 .param l0={(1-mode)*(vlo) + mode*vop} l1={(1-mode)*(vlo + dv) + mode*vop}
 .param l2={(1-mode)*(vlo + 2*dv) + mode*vop} l3={(1-mode)*(vlo + 3*dv) + mode*vop}
 .param l4={(1-mode)*(vlo + 4*dv) + mode*vop} l5={(1-mode)*(vlo + 5*dv) + mode*vop}
-* window starts (ns): 0 20 33 43 51 59, end 67
+* window starts (ns): 0 24 42 55 68 81, end 94
 
 * supplies
 Vvco vdd_vco 0 {vdd}
@@ -65,8 +68,8 @@ Vip vdd_ip 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * VINT staircase and the band bits (set by alter; 0 at the start) through 1 kohm
-Vvint vints 0 pwl(0 {l0} 20n {l0} 20.1n {l1} 33n {l1} 33.1n {l2} 43n {l2} 43.1n {l3} 51n {l3} 51.1n {l4}
-+ 59n {l4} 59.1n {l5} 200n {l5})
+Vvint vints 0 pwl(0 {l0} 24n {l0} 24.1n {l1} 42n {l1} 42.1n {l2} 55n {l2} 55.1n {l3} 68n {l3} 68.1n {l4}
++ 81n {l4} 81.1n {l5} 200n {l5})
 Rvint vints vint 1k
 Vb0 b0s 0 0
 Vb1 b1s 0 0
@@ -106,24 +109,25 @@ Istep 0 vc pwl(0 0 {tstep} 0 {tstep + 0.1n} {istep})
 .ic v(vint)={l0} v(vc)={l0 - 0.04} v(p1)=0 v(p2)={l0 - 0.04} v(p3)=0 v(nb)=0.8
 
 .options method=trap
-.tran 10p 67n 0 10p uic
+.tran 10p 94n 0 10p uic
 
 .control
 set num_threads=1
 let nfail = 0
-echo band vint f_mhz > vco_table.txt
+echo band vint vc f_mhz > vco_table.txt
 * window starts and measurement starts (s)
 let tw = vector(7)
 let tw[0] = 0
-let tw[1] = 20e-9
-let tw[2] = 33e-9
-let tw[3] = 43e-9
-let tw[4] = 51e-9
-let tw[5] = 59e-9
-let tw[6] = 67e-9
+let tw[1] = 24e-9
+let tw[2] = 42e-9
+let tw[3] = 55e-9
+let tw[4] = 68e-9
+let tw[5] = 81e-9
+let tw[6] = 94e-9
 * fv[8*k + b]: frequency (MHz) of band b at point k; vv[k]: VINT at point k
 let fv = vector(48)
 let vv = vector(6)
+let vcv = vector(6)
 let tmax = 8e-12
 let vddc = 0
 * made here, before the first transient, so that they stay visible in every later plot
@@ -146,7 +150,7 @@ while b < 8
   let npass = 1
   let pass = 0
   while pass < npass
-    tran 10p 67n 0 $tms uic
+    tran 10p 94n 0 $tms uic
     let vddc = v(vdd_ip)[0]
     let vth = vddc/2
     set vth_s = $&vth
@@ -154,15 +158,9 @@ while b < 8
     let fhi = 0
     let k = 0
     while k < 6
-      let tfrom = tw[k] + 4e-9
+      let tfrom = tw[k] + 9e-9
       if k = 0
-        let tfrom = 7e-9
-      end
-      if k = 1
-        let tfrom = tw[k] + 5e-9
-      end
-      if k = 2
-        let tfrom = tw[k] + 4.5e-9
+        let tfrom = 12e-9
       end
       let tend = tw[k + 1]
       set tf_s = $&tfrom
@@ -170,6 +168,7 @@ while b < 8
       let t1 = -1
       let t2 = -1
       let vm = -1
+      let vcm = -1
       meas tran t1 when v(clk_out)=$vth_s cross=1 from=$tf_s
       meas tran t2 when v(clk_out)=$vth_s cross=3 from=$tf_s
       meas tran vm avg v(vint) from=$tf_s to=$te_s
@@ -178,11 +177,15 @@ while b < 8
         if t2 > t1
           if t2 < tend
             let fpt = 1/(t2 - t1)/1e6
+            set t1_s = $&t1
+            set t2_s = $&t2
+            meas tran vcm avg v(vc) from=$t1_s to=$t2_s
           end
         end
       end
       let fv[8*k + b] = fpt
       let vv[k] = vm
+      let vcv[k] = vcm
       if fpt > fhi
         let fhi = fpt
       end
@@ -204,14 +207,16 @@ while b < 8
   while k < 6
     let fpt = fv[8*k + b]
     let vm = vv[k]
+    let vcm = vcv[k]
     set fs = $&fpt
     set vs = $&vm
+    set vcs = $&vcm
     set ks = $&k
     if fpt < 0
       echo "ERROR: no frequency measured in band $bs at point $ks (VINT = $vs V)"
       let nfail = nfail + 1
     end
-    echo $bs $vs $fs >> vco_table.txt
+    echo $bs $vs $vcs $fs >> vco_table.txt
     let k = k + 1
   end
   if fhi > 0

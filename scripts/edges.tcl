@@ -29,8 +29,10 @@
 #                                         v(phi), rising), the times in [T0, T1] where it passes a
 #                                         whole number: the rising edges of the clock of that
 #                                         phase, linear between rows; an error where the phase
-#                                         falls between two rows, or where no row lies before T0
-#                                         or after T1
+#                                         falls between two rows inside the window by more than
+#                                         1e-9 of a cycle (a stopped oscillator's integrator may
+#                                         wander by rounding), or where no row lies before T0 or
+#                                         after T1
 
 namespace eval edges {
     # One value as ngspice writes it, in decimal or exponent form (no hexadecimal, nan or inf).
@@ -177,10 +179,10 @@ proc edges::phase_edges {data name t0 t1} {
     set ta [lindex $ts 0]
     set pa [lindex $ps 0]
     foreach tb [lrange $ts 1 end] pb [lrange $ps 1 end] {
-        if {$pb < $pa} {
-            fail "[dict get $data path]: the phase $name falls from $pa to $pb at $tb s"
-        }
         if {$tb >= $t0 && $ta <= $t1} {
+            if {$pb < $pa - 1e-9} {
+                fail "[dict get $data path]: the phase $name falls from $pa to $pb at $tb s"
+            }
             # whole numbers k with pa < k <= pb
             for {set k [expr {floor($pa) + 1}]} {$k <= $pb} {set k [expr {$k + 1}]} {
                 set t [expr {$ta + ($k - $pa) * ($tb - $ta) / ($pb - $pa)}]

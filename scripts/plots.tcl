@@ -4,8 +4,12 @@
 #                              VINT and VC, and the REF-to-FB offset of each REF edge, against time
 #   docs/plots/tuning_tt.png   the oscillator bench at tt, 25 C (signoff sim ... vco --corner tt
 #                              --at temp=25): frequency against VINT for each of the eight bands
+#   docs/plots/model_vs_loop_tt.png  the loop bench at tt: the model's and the transistors' REF-to-FB
+#                              offset after the phase step and output frequency by REF cycle after
+#                              the N step, on the same axes (the table loop_vs_model.txt that
+#                              scripts/compare.tcl writes in the run folder)
 #
-# Usage: tclsh scripts/plots.tcl [lock|tuning|lock:FOLDER|tuning:FOLDER ...]   (default: both).
+# Usage: tclsh scripts/plots.tcl [lock|tuning|overlay|NAME:FOLDER ...]   (default: all three).
 # A plain name makes its run afresh here; NAME:FOLDER draws from a run folder that the same
 # command made already (for example build/signoff/pll.sim.loop after `make run`). The command that
 # makes the run is written into the plot's title line.
@@ -14,12 +18,16 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 file mkdir docs/plots build/plots
 
+# One run of each bench and corner in one call of this script: the lock and overlay plots share it.
 proc run_bench {bench args} {
+    global made
     set cmd [list signoff sim signoff/pll.toml $bench {*}$args]
+    if {[info exists made($cmd)]} { return $made($cmd) }
     puts "plots: $cmd"
     if {[catch {exec {*}$cmd 2>@1} out]} { error "plots: $cmd failed:\n$out" }
     puts $out
     if {![regexp {runs in (\S+)} $out -> folder]} { error "plots: no run folder in the output of $cmd" }
+    set made($cmd) $folder
     return $folder
 }
 
@@ -90,8 +98,29 @@ plot for \[b=0:7\] "$table" using 2:(\$1==b ? \$3 : 1/0) with linespoints pt 7 p
     puts "plots: docs/plots/tuning_tt.png from $folder"
 }
 
+# The model against the transistors, from one run of the loop bench (the lock plot's run when
+# both are drawn from one folder).
+proc overlay_plot {{folder {}}} {
+    if {$folder eq ""} { set folder [run_bench loop --corner tt] }
+    set table [find_file $folder loop_vs_model.txt]
+    gnuplot [subst {
+set terminal pngcairo size 900,680 font "Sans,10" noenhanced
+set output "docs/plots/model_vs_loop_tt.png"
+set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C: the model (model/) against the transistors (schematic)\\n(scripts/plots.tcl: signoff sim signoff/pll.toml loop --corner tt)"
+set grid
+set ylabel "REF-to-FB offset (ns)"
+set key bottom right
+plot "$table" using (\$1*1e6):(\$2*1e9) with linespoints pt 7 ps 0.4 title "transistors", "" using (\$1*1e6):(\$3*1e9) with linespoints pt 6 ps 0.4 title "model"
+set xlabel "time (us)"
+set ylabel "output frequency by REF cycle (MHz)"
+plot "$table" using (\$1*1e6):(\$4*1e-6) with linespoints pt 7 ps 0.4 title "transistors", "" using (\$1*1e6):(\$5*1e-6) with linespoints pt 6 ps 0.4 title "model"
+unset multiplot
+}]
+    puts "plots: docs/plots/model_vs_loop_tt.png from $folder"
+}
+
 set which $argv
-if {$which eq ""} { set which {tuning lock} }
+if {$which eq ""} { set which {tuning lock overlay} }
 foreach p $which {
     set folder ""
     regexp {^([a-z]+):(.+)$} $p -> p folder
@@ -99,6 +128,7 @@ foreach p $which {
     switch -- $p {
         lock { lock_plot $folder }
         tuning { tuning_plot $folder }
-        default { error "plots: unknown plot $p (lock, tuning)" }
+        overlay { overlay_plot $folder }
+        default { error "plots: unknown plot $p (lock, tuning, overlay)" }
     }
 }

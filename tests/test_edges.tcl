@@ -688,6 +688,12 @@ proc tests::test_edges_phase_edges_known {} {
     write_wrdata [file join $dir f.txt] {time v(phi) v(phi2)} $rows2
     set bad [edges::read_wrdata [file join $dir f.txt]]
     fails "*falls*" { edges::phase_edges $bad v(phi) 1e-9 19e-9 } "a falling phase"
+    # a fall outside the window, and a rounding-sized one inside it, are not faults
+    equal [llength [edges::phase_edges $bad v(phi) 5e-9 19e-9]] [llength [edges::phase_edges $data v(phi) 5e-9 19e-9]] "a fall before the window"
+    set rows3 [lreplace $rows 200 200 [list [lindex $rows 200 0] [expr {[lindex $rows 199 1] - 1e-12}] [lindex $rows 200 2]]]
+    write_wrdata [file join $dir r.txt] {time v(phi) v(phi2)} $rows3
+    set r3 [edges::read_wrdata [file join $dir r.txt]]
+    if {[catch {edges::phase_edges $r3 v(phi) 1e-9 19e-9} msg]} { error "a rounding-sized fall failed: $msg" }
     fails "*do not cover*" { edges::phase_edges $data v(phi) 1e-9 25e-9 } "a window past the rows"
     fails "*no column*" { edges::phase_edges $data v(phase) 1e-9 19e-9 } "a missing column"
 }

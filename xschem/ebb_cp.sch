@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ebb_cp: unit charge pump (used as m=1 into VINT on C_INT and m=8 into VC).
+T {ebb_cp: unit charge pump (used as m=1 into VINT on C_INT and m=32 into VC).
 Topology: IREF is the pin the DAC sinks its current from. MP0 is a diode-connected PMOS (source VDD)
 that carries it; MP1 mirrors it 1:1 as the UP current source; MP2 mirrors it 1:1 into the NMOS diode
 MN0, which MN1 mirrors 1:1 as the DN current sink: Iup = Idn = I(IREF) in each unit cell.
@@ -18,7 +18,11 @@ or amplifier, draw no current while off, and the PFD supplies aligned complement
 Known limit (measured): while a switch is off its source node goes to the rail (PS to VDD, NS to VSS) and
 gives its charge to OUT at turn-on. The net charge per cycle at zero phase error is about
 (C_PS + C_NS) x (V0 - OUT) with C_PS + C_NS about 8 fF and V0 about 1.2 V: a static phase offset of
-Qnet/I that grows as IREF falls. The cure is a dump branch held at OUT by a unity-gain buffer.} -1400 -1400 0 0 0.4 0.4 {}
+Qnet/I that grows as IREF falls. The cure is a dump branch held at OUT by a unity-gain buffer.
+In the core (scratch deck of ebb_pfd's text: the PFD driving the 33 unit pumps at ICPI = 10, ICPP = 12,
+VINT held at the 800 MHz point) the integral pump's net charge at zero REF-FB skew is +1.9 fC at tt,
++1.0 fC at ss and +2.8 fC at ff, with the PFD's own edge skews in it (ebb_pfd's text): the loop
+settles with FB early by that charge over the pump's 0.85 to 0.89 fC per 25 ps, about 54 ps at tt.} -1400 -1400 0 0 0.4 0.4 {}
 C {iopin.sym} -1300 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1300 -660 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1300 -620 0 0 {name=p3 lab=UP}
@@ -53,7 +57,7 @@ C {lab_pin.sym} 1060 -30 2 0 {name=l17 lab=NS}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 1060 30 2 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1060 0 2 0 {name=l20 lab=VSS}
-T {Switches, minimum length for speed: MSP 1.5 um PMOS, MSN 0.84 um NMOS (each at most a few hundred mV of drop at 40 uA: 1.5 um keeps Iup within 6% of Idn at 40 uA and OUT = VDD - 0.4 V at ss, and smaller switches mean less charge on PS and NS, the source of the offset); dummies MDP 0.75 um and MDN 0.42 um, half the main switch, so their channel charge matches the half of the main switch's channel charge that goes to OUT.} -1300 240 0 0 0.25 0.25 {}
+T {Switches, minimum length for speed: MSP 1.5 um PMOS, MSN 0.84 um NMOS (each at most a few hundred mV of drop at 40 uA: with 1.5 um, Iup is 6.1% under Idn at 40 uA and OUT = VDD - 0.4 V at ss and 4.5% under it at tt, within 4% at OUT = 0.4 and 0.9 V (scratch deck, schematic: the unit pump alone, IREF sinking 40 uA, OUT held), and smaller switches mean less charge on PS and NS, the source of the offset); dummies MDP 0.75 um and MDN 0.42 um, half the main switch, so their channel charge matches the half of the main switch's channel charge that goes to OUT.} -1300 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MSP L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 2 0 {name=l21 lab=OUT}
 C {lab_pin.sym} -20 300 0 0 {name=l22 lab=UPB}
@@ -90,3 +94,9 @@ C {lab_pin.sym} 600 670 2 0 {name=l44 lab=VSS}
 C {capa.sym} 800 640 0 0 {name=Cwire_OUT value=2f m=1}
 C {lab_pin.sym} 800 610 2 0 {name=l45 lab=OUT}
 C {lab_pin.sym} 800 670 2 0 {name=l46 lab=VSS}
+T {Zero-charge compensation: PLACEHOLDER} -1300 840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=MCN L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 910 2 0 {name=l47 lab=VSS}
+C {lab_pin.sym} -20 940 0 0 {name=l48 lab=NS}
+C {lab_pin.sym} 20 970 2 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 20 940 2 0 {name=l50 lab=VSS}

@@ -1,0 +1,296 @@
+# ebb-anchor model and loop benches: one script, two benches (command benches of signoff).
+#
+#   tclsh benches/model.tcl model     bench model
+#   tclsh benches/model.tcl loop      bench loop
+#
+# Both start the same way: the blocks are measured at the corner (scripts/char.tcl, through
+# $SIGNOFF_HEADER and $SIGNOFF_NETLIST, every leaf cell on transistors) and the model's
+# parameters written to $SIGNOFF_DIR/params.tcl; the model (model/: the Verilog-A oscillator and
+# filter by OpenVAF, the XSPICE PFD, the Verilated controller through d_cosim) is built in the
+# run folder. Nothing is read from another bench or an earlier run.
+#
+# Bench model prints, from the model:
+#   cold_lock_us   from reset with every node at its power-up value (VINT = VC = 0): the
+#                  controller's VINT reset, band search, release and pull-in at N = 8 (800 MHz),
+#                  to the time the controller asserts locked; the loop bench's lock criterion
+#                  (scripts/loop_figures.tcl) must hold over the 50 REF cycles that follow, or the
+#                  figure is not printed and the bench fails
+#   bw_n4_mhz, peaking_n4_db, bw_n8_mhz, peaking_n8_db
+#                  the closed-loop response (model/response.tcl) of the sampled loop (the PFD
+#                  compares once a REF period: the impulse-invariant form) at N = 4 and N = 8,
+#                  each at the band and VINT where the model's own band search and pull-in put it
+#                  (cold-start runs at N = 4 and 8), with the words of the pump table; the
+#                  continuous-time figures are printed beside them as bw_nN_ct_mhz, peaking_nN_ct_db
+#   for every N from 4 to 8 (the datasheet's table): band_nN, vint_nN, kv_nN_mhz_v, zeta_nN,
+#                  fn_nN_mhz, bw_nN_mhz, peaking_nN_db, spe_nN_ps (the static phase error
+#                  estimate: the PFD and integral pump's net charge per cycle at zero skew, q0_i
+#                  at that VINT, over I_I); N = 5, 6 and 7 at the band that the search's rule picks
+#                  (scripts/char.tcl's operating points) rather than from a model run
+# Bench loop goes on to the corner's whole transistor deck (benches/loop.sp: every analog block
+# on transistors, from preset codes with a 1 ns phase error, N step 7 to 8 at 0.6 us), started
+# beside the characterisation, prints its figures (scripts/loop_figures.tcl: locked,
+# static_phase_error_ps, the deterministic period_pkpk_ps and ref_spur_dbc; power_mw), runs the
+# model from the same preset (band, VINT, pump words, REF and enable times, the first FB edge
+# after the enable) and compares the two (scripts/compare.tcl): phase_step_err_pct and
+# n_step_err_pct, with the table loop_vs_model.txt for the overlay plot.
+#
+# Any failed simulation, missing file or unparsed line ends the bench with an ERROR line and a
+# non-zero exit.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts char.tcl]
+source [file join $root model model.tcl]
+source [file join $root model response.tcl]
+source [file join $root scripts edges.tcl]
+source [file join $root scripts loop_figures.tcl]
+source [file join $root scripts compare.tcl]
+
+namespace eval bench {
+    variable root $::root
+}
+
+proc bench::fail {msg} {
+    return -code error -errorcode {BENCH FAULT} $msg
+}
+
+proc bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc bench::emit {name value {fmt %.6g}} {
+    puts [format "%s = $fmt" $name $value]
+}
+
+# The pump words by N, as the controller's table (rtl/ebb_pump_table.sv) states them: every N from
+# 4 to 8 exactly once, or an error.
+proc bench::pump_table {} {
+    variable root
+    set path [file join $root rtl ebb_pump_table.sv]
+    if {![file readable $path]} { fail "cannot read $path" }
+    set f [open $path]; set text [read $f]; close $f
+    set table {}
+    foreach {- n i p} [regexp -all -inline {4'd([0-9])\s*:\s*begin\s*icpi\s*=\s*4'd([0-9]+)\s*;\s*icpp\s*=\s*4'd([0-9]+)\s*;\s*end} $text] {
+        if {[dict exists $table $n]} { fail "$path: N = $n is in the table twice" }
+        dict set table $n [list $i $p]
+    }
+    foreach n {4 5 6 7 8} {
+        if {![dict exists $table $n]} { fail "$path: no row for N = $n" }
+    }
+    return $table
+}
+
+# The loop's linear operating point at band B and VINT V with the words ICPI, ICPP, for
+# model/response.tcl: every figure from the model's own fitted block laws (model::point).
+proc bench::point {params n band vint icpi icpp} {
+    set pt [model::point $params $band $vint $icpi $icpp]
+    dict set pt n $n
+    dict set pt fref [dict get $params fref]
+    return $pt
+}
+
+# The time where column NAME first rises through TH at or after T0, or "" when it never does.
+proc bench::first_rise {data name th {t0 0}} {
+    foreach t [edges::rising $data $name $th] {
+        if {$t >= $t0} { return $t }
+    }
+    return ""
+}
+
+# The mean of column NAME over [T0, T1] (samples, unweighted: the model's steps are bounded)
+proc bench::mean_over {data name t0 t1} {
+    set sum 0.0; set count 0
+    foreach t [edges::column $data time] v [edges::column $data $name] {
+        if {$t >= $t0 && $t <= $t1} { set sum [expr {$sum + $v}]; incr count }
+    }
+    if {$count == 0} { fail "no sample of $name between $t0 and $t1" }
+    expr {$sum / $count}
+}
+
+# One cold start of the model with the controller: reset, search, lock. Returns a dict: t_lock
+# (s), band, vint (mean over the 50 REF cycles after lock), the loop criterion's figures over
+# those cycles, and the words that the controller drove.
+proc bench::cold_start {dir params case n_expect target_mhz tstop} {
+    set vdd [dict get $params vdd]
+    set th [expr {$vdd / 2.0}]
+    set file [model::run $dir cold_n$n_expect $params [dict create logic 1 case $case tstop $tstop \
+        fref [dict get $params fref] tref 5e-9]]
+    set data [edges::read_wrdata $file]
+    set tlock [first_rise $data v(locked) 0.5]
+    if {$tlock eq ""} { fail "cold start at N = $n_expect: the controller never asserted locked in $tstop s" }
+    if {[bench::first_rise $data v(cal_fail) 0.5] ne ""} { fail "cold start at N = $n_expect: cal_fail rose" }
+    set tref [expr {1.0 / [dict get $params fref]}]
+    set t1 [expr {$tlock + 51 * $tref}]
+    if {$t1 > [lindex [edges::column $data time] end]} { fail "cold start at N = $n_expect: the run ends before 50 REF cycles after lock" }
+    set ref {}; foreach t [edges::rising $data v(ref) $th] { if {$t >= $tlock && $t <= $t1} { lappend ref $t } }
+    set fb {};  foreach t [edges::rising $data v(fb) $th] { if {$t <= $t1 + $tref} { lappend fb $t } }
+    set clk [edges::phase_edges $data v(phi) $tlock $t1]
+    set fig [loopfig::figures $ref $fb $clk [expr {$t1 + $tref}] $target_mhz [expr {1e-6 / $tref}] [llength $ref]]
+    set r [dict create t_lock $tlock locked [dict get $fig locked] fig $fig]
+    foreach key {band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0 n3 n2 n1 n0} {
+        dict set r $key [expr {[mean_over $data v($key) $tlock $t1] > 0.5 ? 1 : 0}]
+    }
+    dict with r {
+        dict set r band [expr {4*$band2 + 2*$band1 + $band0}]
+        dict set r icpi [expr {8*$icpi3 + 4*$icpi2 + 2*$icpi1 + $icpi0}]
+        dict set r icpp [expr {8*$icpp3 + 4*$icpp2 + 2*$icpp1 + $icpp0}]
+        dict set r n [expr {8*$n3 + 4*$n2 + 2*$n1 + $n0}]
+    }
+    if {[dict get $r n] != $n_expect} { fail "cold start: the controller drove N = [dict get $r n], not $n_expect" }
+    dict set r vint [mean_over $data v(vint) $tlock $t1]
+    return $r
+}
+
+proc bench::model_bench {dir params} {
+    set table [pump_table]
+    set runs [dict create]
+    # case 0: power-on defaults (N = 8); case 1: N = 4 written after reset (model/ebb_ctrl_cosim.v)
+    foreach {n case} {8 0 4 1} {
+        dict set runs $n [cold_start $dir $params $case $n [expr {100.0 * $n}] 20e-6]
+    }
+    set r8 [dict get $runs 8]
+    if {![dict get $r8 locked]} {
+        set f [dict get $r8 fig]
+        fail [format "cold start at N = 8: locked rose at %.3f us but the loop criterion fails over the next 50 REF cycles (offset spread %.1f ps, largest %.1f ps, %.1f ppm)" \
+            [expr {[dict get $r8 t_lock]*1e6}] [dict get $f offset_spread_ps] [dict get $f offset_abs_max_ps] [dict get $f fout_err_ppm]]
+    }
+    emit cold_lock_us [expr {[dict get $r8 t_lock] * 1e6}] %.4f
+    foreach n {4 5 6 7 8} {
+        lassign [dict get $table $n] icpi icpp
+        if {[dict exists $runs $n]} {
+            set r [dict get $runs $n]
+            if {[dict get $r icpi] != $icpi || [dict get $r icpp] != $icpp} {
+                fail "N = $n: the controller drove words [dict get $r icpi], [dict get $r icpp], the table says $icpi, $icpp"
+            }
+            set band [dict get $r band]
+            set vint [dict get $r vint]
+        } else {
+            set k [lsearch -exact [dict get $params op_n] $n]
+            if {$k < 0} { fail "the characterisation has no operating point for N = $n" }
+            set band [lindex [dict get $params op_b] $k]
+            set vint [lindex [dict get $params op_vint] $k]
+        }
+        set pt [point $params $n $band $vint $icpi $icpp]
+        set fig [response::figures $pt]
+        emit band_n$n $band %d
+        emit vint_n$n $vint %.4f
+        emit icpi_n$n $icpi %d
+        emit icpp_n$n $icpp %d
+        emit kv_n${n}_mhz_v [expr {[dict get $pt kv_hz_v] / 1e6}] %.1f
+        emit i_i_n${n}_ua [expr {[dict get $pt i_i] * 1e6}] %.3f
+        emit i_p_n${n}_ua [expr {[dict get $pt i_p] * 1e6}] %.1f
+        emit r_op_n${n}_ohm [dict get $pt r_op] %.2f
+        emit zeta_n$n [dict get $fig zeta] %.3f
+        emit fn_n${n}_mhz [dict get $fig fn_mhz] %.3f
+        emit bw_n${n}_mhz [dict get $fig bw_s_mhz] %.3f
+        emit peaking_n${n}_db [dict get $fig peak_s_db] %.3f
+        emit bw_n${n}_ct_mhz [dict get $fig bw_ct_mhz] %.3f
+        emit peaking_n${n}_ct_db [dict get $fig peak_ct_db] %.3f
+        emit pole_n${n}_mhz [dict get $fig pole_mhz] %.1f
+        emit spe_n${n}_ps [expr {abs([dict get $pt q0_i]) / [dict get $pt i_i] * 1e12}] %.1f
+    }
+}
+
+# ---- the transistor loop
+
+# benches/loop.sp as a deck of this run, made as the characterisation makes benches/vco.sp's: the
+# header, the cells of $SIGNOFF_NETLIST and the root buffer's kit cell in place of its .include
+# lines of the leaf cells, the corner's vdd from the header in place of its own.
+proc bench::loop_deck {dir} {
+    variable root
+    set f [open [file join $root benches loop.sp]]; set text [read $f]; close $f
+    set path [file join $dir loop.sp]
+    set f [open $path w]; puts -nonewline $f [char::vco_deck $text [char::context $dir]]; close $f
+    return $path
+}
+
+# name = value lines that ngspice printed
+proc bench::printed {log name} {
+    set f [open $log]; set text [read $f]; close $f
+    set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $text]
+    if {[llength $found] == 0} { return "" }
+    set v [lindex $found end]
+    if {![string is double -strict $v]} { fail "$log: $name = \"$v\" is not a number" }
+    return $v
+}
+
+proc bench::require_printed {log name} {
+    set v [printed $log $name]
+    if {$v eq ""} { fail "$log: ngspice printed no $name" }
+    return $v
+}
+
+proc bench::loop_bench {dir} {
+    variable root
+    set deck [loop_deck $dir]
+    # the transistor loop runs beside the characterisation (two ngspice runs, one thread each)
+    set log [file join $dir loop.log]
+    set chan [open "|sh -c {cd '$dir' && exec ngspice -b loop.sp > loop.log 2>&1}" r]
+    set params [char::run $dir]
+    model::build $dir
+    if {[catch {close $chan} msg]} { fail "the transistor loop's ngspice run failed: $msg; see $log" }
+    foreach err [model::log_errors $log] { fail "the transistor loop: $err" }
+    # its figures (the same script as the first loop bench's post)
+    set out [exec tclsh [file join $root scripts loop_figures.tcl] --target-mhz 800 --ref-mhz 100 --cycles 50]
+    puts $out
+    emit power_mw [require_printed $log power_mw] %.4f
+    # the preset that the transistor deck's passes chose
+    set band [require_printed $log band_preset]
+    set vp [printed $log vint_lock7b]
+    if {$vp eq ""} { set vp [require_printed $log vint_lock7] }
+    set tref [require_printed $log tr]
+    set ten [require_printed $log ten_main]
+    lassign [loop_words] icpi icpp t_nstep tstop tedge
+    # the deck's REF pulse starts at tr; its VDD/2 crossing, which the model's tref names, is half
+    # an edge later
+    set tref [expr {$tref + $tedge / 2.0}]
+    set data [edges::read_wrdata [file join $dir loop_edges.txt]]
+    set th [expr {[env SIGNOFF_VDD] / 2.0}]
+    set tfb [first_rise $data v(fb) $th $ten]
+    if {$tfb eq ""} { fail "the transistor loop has no FB edge after the enable" }
+    set mfile [model::run $dir model_loop $params [dict create logic 0 tstop $tstop fref [dict get $params fref] \
+        tref $tref band [expr {int($band)}] n 7 n2 8 t_n2 $t_nstep t_en $ten icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
+    set cmp [compare::compare [file join $dir loop_edges.txt] $mfile $ten $t_nstep [env SIGNOFF_VDD] [file join $dir loop_vs_model.txt]]
+    emit phase_step_err_pct [dict get $cmp phase_step_err_pct] %.2f
+    emit n_step_err_pct [dict get $cmp n_step_err_pct] %.2f
+}
+
+# The loop deck's pump words, its N-step and stop times and REF's edge time, from its own .param
+# lines.
+proc bench::loop_words {} {
+    variable root
+    set f [open [file join $root benches loop.sp]]; set text [read $f]; close $f
+    foreach name {icpi icpp t_nstep tstop tedge} {
+        if {![regexp -line "^\\.param .*\\m$name=(\\S+)" $text - v]} { fail "benches/loop.sp has no .param $name" }
+        lappend out [model::spice_number $v]
+    }
+    return $out
+}
+
+proc bench::main {argv} {
+    if {[llength $argv] != 1 || [lindex $argv 0] ni {model loop}} {
+        puts stderr "usage: tclsh benches/model.tcl model|loop"
+        return 2
+    }
+    try {
+        set dir [file normalize [env SIGNOFF_DIR]]
+        if {[lindex $argv 0] eq "model"} {
+            set params [char::run $dir]
+            puts [char::figures $params]
+            model::build $dir
+            model_bench $dir $params
+        } else {
+            loop_bench $dir
+        }
+    } on error {msg} {
+        puts "ERROR: $msg"
+        return 1
+    }
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [bench::main $::argv]
+}

@@ -1,0 +1,173 @@
+// ebb-anchor: the PLL's control logic, top level (synthesisable SystemVerilog).
+//
+// Ports (the blocks page): clk_ref (REF, 100 MHz), rst_n (asynchronous, active low), fb (the
+// divided clock, asynchronous to clk_ref), the register interface reg_addr[3:0], reg_wdata[7:0],
+// reg_we, reg_rdata[7:0] (ebb_regs), and what the analog core gets: n[3:0] (divide ratio),
+// band[2:0] (load bank, 0 fastest), icpi[3:0], icpp[3:0] (pump DAC words), vint_rst (VINT reset
+// switch), pfd_en (PFD enable); and the status outputs locked, lol, cal_fail.
+//
+// Blocks: ebb_seq (start-up sequencer), ebb_band_search, ebb_lock_det, ebb_regs, ebb_pump_table,
+// ebb_gray_cnt and ebb_sync. Power-on state: N = 8, automatic band search, pump words from the
+// table, auto-restart on loss of lock enabled.
+//
+// What the core gets:
+//   n          the N register (4..8 only: other writes are refused)
+//   band       BAND_OVR's value when BAND_OVR_EN is set, else the band search's band
+//   icpi, icpp PUMP_OVR's words when PUMP_OVR_EN is set, else the pump table's row for n
+// band, icpi and icpp are multiplexers of register outputs: they change only when a register or
+// the search's band changes.
+// A write of N takes effect at once and starts nothing by itself: the loop follows the new N or
+// loses lock (and, with auto-restart on, searches again); the restart command (CTRL bit 7)
+// recalibrates for the new N. N written during the VINT reset hold (the first 128 REF cycles
+// after reset) is the N that the first band search uses.
+//
+// Clock domains and crossings:
+//   1. fb -> clk_ref, the feedback count: "Gray-coded count, two-flop synchroniser". ebb_gray_cnt
+//      counts fb edges in the fb domain in a free-running CW-bit Gray code (one bit changes per
+//      fb edge, from a register); each bit goes through a two-flop synchroniser (ebb_sync) into
+//      clk_ref, is converted to binary, and the difference of successive samples (modulo 2^CW)
+//      is fb_delta, the fb edges of the last REF cycle. The band search and the lock detector add
+//      up fb_delta over their windows. The count is never cleared: no control crosses from
+//      clk_ref into the fb domain.
+//   2. rst_n -> clk_ref: asynchronous assertion, release through a two-flop reset synchroniser
+//      clocked by clk_ref (ebb_sync); every clk_ref flop resets from its output.
+//   3. rst_n -> fb: the same inside ebb_gray_cnt, a reset synchroniser clocked by fb.
+//   No other signal crosses: reg_* are synchronous to clk_ref (the host drives them from it).
+//
+// Parameters (defaults; REF cycles at 100 MHz):
+//   CW = 6 (Gray count width), ACCW = 12 (window count width)
+//   ebb_seq:         T_RST = 128 (1.28 us VINT reset settle)
+//   ebb_band_search: W = 64 (search window), T_SET = 16 (settle after each band change),
+//                    MARGIN_HI = 24, MARGIN_LO = 48 (cal_fail margins above band 0 and below
+//                    band 7, in counts of W: 3/8 and 3/4); at most 405 cycles (4.05 us)
+//   ebb_lock_det:    WL = 32 (lock window), K = 8 (good windows for lock), TOL = 1 (counts)
+//   CW = 6 and ACCW = 12 are what ebb_regs's SCNT registers read (12 bits).
+// Cold start at N = 8 to locked: 2 (reset synchroniser) + 128 + at most 405 + 1 cycles to the
+// PFD enable (5.4 us), then the loop's pull-in and 256 cycles of good windows (2.56 us). In the
+// logic bench's model run at tt (tests/cases/char/params_tt.tcl) locked rose 7.94 us after
+// rst_n.
+//
+// Every flop has an asynchronous active-low reset: no output is unknown once rst_n is low.
+`timescale 1ns/1ps
+
+module ebb_ctrl #(
+    parameter int CW     = 6,
+    parameter int ACCW   = 12,
+    parameter int T_RST  = 128,
+    parameter int W      = 64,
+    parameter int T_SET  = 16,
+    parameter int MARGIN_HI = 24,
+    parameter int MARGIN_LO = 48,
+    parameter int WL     = 32,
+    parameter int K      = 8,
+    parameter int TOL    = 1
+) (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       fb,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    output logic [3:0] n,
+    output logic [2:0] band,
+    output logic [3:0] icpi,
+    output logic [3:0] icpp,
+    output logic       vint_rst,
+    output logic       pfd_en,
+    output logic       locked,
+    output logic       lol,
+    output logic       cal_fail
+);
+    // ---- reset synchroniser (clk_ref domain)
+    logic rst_ref_n;
+    ebb_sync #(.WIDTH(1)) u_rst_sync (
+        .clk(clk_ref), .rst_n(rst_n), .d(1'b1), .q(rst_ref_n)
+    );
+
+    // ---- feedback count: Gray-coded count (fb domain), two-flop synchroniser into clk_ref
+    logic [CW-1:0] gray_fb, gray_ref, bin_ref, bin_prev, fb_delta;
+
+    ebb_gray_cnt #(.CW(CW)) u_gray (
+        .fb(fb), .rst_n(rst_n), .gray(gray_fb)
+    );
+
+    ebb_sync #(.WIDTH(CW)) u_gray_sync (
+        .clk(clk_ref), .rst_n(rst_ref_n), .d(gray_fb), .q(gray_ref)
+    );
+
+    // Gray to binary: bin[i] = XOR of gray[CW-1:i]
+    function automatic logic [CW-1:0] gray2bin(input logic [CW-1:0] g);
+        logic [CW-1:0] b;
+        b[CW-1] = g[CW-1];
+        for (int i = CW - 2; i >= 0; i--) begin
+            b[i] = b[i + 1] ^ g[i];
+        end
+        return b;
+    endfunction
+
+    assign bin_ref = gray2bin(gray_ref);
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            bin_prev <= '0;
+            fb_delta <= '0;
+        end else begin
+            bin_prev <= bin_ref;
+            fb_delta <= bin_ref - bin_prev;
+        end
+    end
+
+    // ---- register block
+    logic       band_ovr_en, pump_ovr_en, auto_restart, restart, lol_clr, lol_cnt_clr;
+    logic [2:0] band_ovr;
+    logic [3:0] icpi_ovr, icpp_ovr, icpi_tab, icpp_tab;
+    logic       searched, cal_high, lol_event, lock_en, search_start, search_abort;
+    logic       search_done;
+    logic [2:0] band_found, seq_state;
+    logic [7:0] lol_count;
+    logic [ACCW-1:0] search_count;
+
+    ebb_regs u_regs (
+        .clk(clk_ref), .rst_n(rst_ref_n),
+        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+        .n(n), .band_ovr_en(band_ovr_en), .band_ovr(band_ovr),
+        .pump_ovr_en(pump_ovr_en), .icpi_ovr(icpi_ovr), .icpp_ovr(icpp_ovr),
+        .auto_restart(auto_restart), .restart(restart), .lol_clr(lol_clr),
+        .lol_cnt_clr(lol_cnt_clr),
+        .locked(locked), .lol(lol), .cal_fail(cal_fail), .cal_high(cal_high),
+        .searched(searched), .pfd_en(pfd_en), .vint_rst(vint_rst),
+        .band_core(band), .band_found(band_found), .icpi_core(icpi), .icpp_core(icpp),
+        .lol_count(lol_count), .seq_state(seq_state), .search_count(search_count)
+    );
+
+    // ---- pump table and what the core gets
+    ebb_pump_table u_table (.n(n), .icpi(icpi_tab), .icpp(icpp_tab));
+
+    assign band = band_ovr_en ? band_ovr : band_found;
+    assign icpi = pump_ovr_en ? icpi_ovr : icpi_tab;
+    assign icpp = pump_ovr_en ? icpp_ovr : icpp_tab;
+
+    // ---- sequencer, band search, lock detector
+    ebb_seq #(.T_RST(T_RST)) u_seq (
+        .clk(clk_ref), .rst_n(rst_ref_n),
+        .restart(restart), .auto_restart(auto_restart), .band_ovr_en(band_ovr_en),
+        .search_done(search_done), .search_fail(cal_fail), .lol_event(lol_event),
+        .vint_rst(vint_rst), .pfd_en(pfd_en), .lock_en(lock_en),
+        .search_start(search_start), .search_abort(search_abort),
+        .searched(searched), .state_code(seq_state)
+    );
+
+    ebb_band_search #(.W(W), .T_SET(T_SET), .MARGIN_HI(MARGIN_HI), .MARGIN_LO(MARGIN_LO), .CW(CW), .ACCW(ACCW)) u_search (
+        .clk(clk_ref), .rst_n(rst_ref_n),
+        .start(search_start), .abort(search_abort), .fb_delta(fb_delta),
+        .band(band_found), .done(search_done),
+        .cal_fail(cal_fail), .cal_high(cal_high), .last_count(search_count)
+    );
+
+    ebb_lock_det #(.WL(WL), .K(K), .TOL(TOL), .CW(CW), .ACCW(ACCW)) u_lock (
+        .clk(clk_ref), .rst_n(rst_ref_n),
+        .en(lock_en), .fb_delta(fb_delta), .lol_clr(lol_clr), .cnt_clr(lol_cnt_clr),
+        .locked(locked), .lol(lol), .lol_event(lol_event), .lol_count(lol_count)
+    );
+endmodule

@@ -1,0 +1,686 @@
+# Tests of the block characterisation (scripts/char.tcl): its interpolation and fitting against
+# known answers, its readers of the decks' result files (good, garbled and missing input), its
+# waveform measurements on generated signals of known frequency, step, width, skew and charge,
+# the deck text it derives from the oscillator bench and the core, and params.tcl's round trip.
+# Hand-typed inputs are in tests/cases/char/ (README.md there gives their answers); the
+# committed params_tt.tcl, params_ss.tcl and params_ff.tcl there are copies of real runs' output.
+
+source [file join [tests::root] scripts char.tcl]
+
+namespace eval tests {}
+
+proc tests::char_case {name} {
+    return [file join [root] tests cases char $name]
+}
+
+# A wrdata-format file: NAMES (time first) and ROWS.
+proc tests::char_wrdata {path names rows} {
+    set f [open $path w]
+    set head ""
+    foreach n $names {
+        append head [format " %-17s" $n]
+    }
+    puts $f $head
+    foreach row $rows {
+        set line ""
+        foreach v $row {
+            append line [format " %.10e" $v]
+        }
+        puts $f $line
+    }
+    close $f
+}
+
+proc tests::test_char_interp {} {
+    near [char::interp {0 1 2} {0 10 40} 1.5] 25.0 1e-12 "interp between the second and third points"
+    near [char::interp {0 1 2} {0 10 40} 0.25] 2.5 1e-12 "interp in the first segment"
+    near [char::interp {0 1 2} {0 10 40} 2] 40.0 1e-12 "interp at the last point"
+    fails {*outside*} {char::interp {0 1 2} {0 10 40} 2.01} "above the span"
+    fails {*outside*} {char::interp {0 1 2} {0 10 40} -0.01} "below the span"
+    fails {*not strictly ascending*} {char::interp {0 2 1} {0 10 40} 0.5} "descending abscissae"
+    fails {*equal counts*} {char::interp {0 1 2} {0 10} 0.5} "unequal lengths"
+    fails {*not a number*} {char::interp {0 1 x} {0 10 40} 0.5} "a word"
+}
+
+proc tests::test_char_inverse {} {
+    # integer input: the answer must not be an integer quotient
+    near [char::inverse {0 1 2} {0 10 40} 25] 1.5 1e-12 "inverse in the second segment"
+    near [char::inverse {0.9 1.0 1.1} {400e6 600e6 900e6} 500e6] 0.95 1e-12 "VINT for 500 MHz"
+    fails {*outside*} {char::inverse {0 1 2} {0 10 40} 41} "a target above the sweep"
+    fails {*do not rise*} {char::inverse {0 1 2} {0 10 5} 3} "values that fall"
+}
+
+proc tests::test_char_deriv3 {} {
+    # a quadratic: exact anywhere
+    set xs {0 1 2 3 4}
+    set ys [lmap x $xs {expr {3.0 * $x * $x - 2.0 * $x + 1.0}}]
+    near [char::deriv3 $xs $ys 1.3] 5.8 1e-9 "slope of 3x^2 - 2x + 1 at 1.3"
+    # a cubic: the three points nearest decide; at 4.1 points 3, 4, 5 give (Newton's form)
+    # f[3,4] + f[3,4,5] (2 x - 7) = 37 + 12 * 1.2 = 51.4 (the true slope is 50.43)
+    set xs {0 1 2 3 4 5}
+    set ys [lmap x $xs {expr {$x * $x * $x}}]
+    near [char::deriv3 $xs $ys 4.1] 51.4 1e-9 "x^3 at 4.1 from points 3, 4, 5"
+    # at 0.5 points 0, 1, 2: 1 + 3 (1 - 1) = 1
+    near [char::deriv3 $xs $ys 0.5] 1.0 1e-9 "x^3 at 0.5 from points 0, 1, 2"
+    fails {*at least 3*} {char::deriv3 {0 1} {0 1} 0.5} "two points"
+    fails {*outside*} {char::deriv3 $xs $ys 5.5} "beyond the span"
+}
+
+proc tests::test_char_vc_law {} {
+    set vs {0.9 1.0 1.1}
+    set vcs {0.86 0.95 1.03}
+    near [char::vc_law $vs $vcs 0.95] 0.905 1e-12 "inside: interpolation"
+    near [char::vc_law $vs $vcs 0.5] 0.46 1e-12 "below: the low end's offset of 40 mV"
+    near [char::vc_law $vs $vcs 1.2] 1.13 1e-12 "above: the high end's offset of 70 mV"
+}
+
+proc tests::test_char_nearest_band {} {
+    set osc [dict create \
+        0 [dict create vint {0.9 1.1} vc {0.86 1.05} f {600e6 1000e6}] \
+        1 [dict create vint {0.9 1.1} vc {0.86 1.05} f {400e6 800e6}]]
+    # at 1.0 V: band 0 gives 800 MHz, band 1 600 MHz
+    equal [char::nearest_band $osc 1.0 790e6] 0 "790 MHz: band 0"
+    equal [char::nearest_band $osc 1.0 610e6] 1 "610 MHz: band 1"
+    # the same with the bands' curves swapped: the choice follows the curve, not the code
+    set sw [dict create 0 [dict get $osc 1] 1 [dict get $osc 0]]
+    equal [char::nearest_band $sw 1.0 790e6] 1 "swapped: 790 MHz in band 1"
+    equal [char::nearest_band $sw 1.0 610e6] 0 "swapped: 610 MHz in band 0"
+    equal [char::nearest_band $osc 1.0 700e6] 0 "a tie takes the lower code"
+    fails {*outside*} {char::nearest_band $osc 1.2 700e6} "VINT beyond the sweeps"
+}
+
+proc tests::test_char_read_table {} {
+    set osc [char::read_table [char_case vco_table_good.txt]]
+    equal [lsort -integer [dict keys $osc]] {0 1 2 3 4 5 6 7} "bands"
+    equal [llength [dict get $osc 3 vint]] 6 "rows of band 3"
+    near [lindex [dict get $osc 3 vint] 1] 0.99 1e-12 "band 3 VINT point 1"
+    near [lindex [dict get $osc 3 vc] 1] 0.9482 1e-12 "band 3 VC point 1"
+    # f in Hz: band 3, 0.99 V: 1.6 * 1000 * 0.39 = 624 MHz
+    near [lindex [dict get $osc 3 f] 1] 624e6 1 "band 3 f point 1 in Hz"
+    near [lindex [dict get $osc 0 f] end] 1537.5e6 1 "band 0 top"
+    fails {*header*} {char::read_table [char_case vco_table_old_header.txt]} "the old three-column table"
+    fails {*not a number*} {char::read_table [char_case vco_table_garbled.txt]} "a garbled value"
+    fails {*3 values where 4*} {char::read_table [char_case vco_table_short_row.txt]} "a short row"
+    fails {*no rows for band 5*} {char::read_table [char_case vco_table_missing_band.txt]} "a missing band"
+    fails {*not positive*} {char::read_table [char_case vco_table_failed.txt]} "a failed measurement (-1)"
+    fails {*does not ascend*} {char::read_table [char_case vco_table_descending.txt]} "VINT out of order"
+    fails {*band 2 has 5 rows*} {char::read_table [char_case vco_table_few.txt]} "five points in a band"
+    fails {*empty*} {char::read_table [char_case vco_table_empty.txt]} "an empty file"
+    fails {*no readable file*} {char::read_table [char_case no_such_table.txt]} "a missing file"
+}
+
+proc tests::test_char_read_values {} {
+    near [dict get [char::read_values [char_case rst_ok.txt] vint_rst] vint_rst] 1.04597 1e-12 "reset level"
+    fails {*not "name number"*} {char::read_values [char_case rst_garbled.txt] vint_rst} "a unit after the number"
+    fails {*no value for vint_rst*} {char::read_values [char_case rst_missing.txt] vint_rst} "a missing name"
+}
+
+proc tests::test_char_read_pumps {} {
+    set d [tmpdir]
+    set p [file join $d pumps.txt]
+    set f [open $p w]
+    puts $f ""
+    foreach k {0 1} {
+        for {set w 1} {$w <= 15} {incr w} {
+            # up: + into the held source, down: - (the reader keeps magnitudes)
+            puts $f "$k $w up [expr {$w * 1e-6 * ($k + 1)}] [expr {32 * $w * 1e-6 * ($k + 1)}]"
+            puts $f "$k $w dn [expr {-$w * 1.1e-6 * ($k + 1)}] [expr {-32 * $w * 1.1e-6 * ($k + 1)}]"
+        }
+    }
+    close $f
+    set t [char::read_pumps $p {0.5 1.0}]
+    near [lindex [dict get $t {1 7 up}] 0] 14e-6 1e-15 "integral up, word 7, second VINT"
+    near [lindex [dict get $t {0 3 dn}] 1] [expr {32 * 3.3e-6}] 1e-15 "proportional down magnitude"
+    fails {*no row for VINT 1.5 V*} {char::read_pumps $p {0.5 1.0 1.5}} "a VINT point with no rows"
+    set f [open $p a]
+    puts $f "1 7 up 1e-6 2e-6"
+    close $f
+    fails {*given twice*} {char::read_pumps $p {0.5 1.0}} "a row given twice"
+    set f [open $p w]
+    puts $f "0 1 up 1e-6"
+    close $f
+    fails {*4 values where 5*} {char::read_pumps $p {0.5}} "a short row"
+    set f [open $p w]
+    puts $f "0 16 up 1e-6 2e-6"
+    close $f
+    fails {*word "16"*} {char::read_pumps $p {0.5}} "word 16"
+}
+
+proc tests::test_char_log_errors {} {
+    equal [char::log_errors [char::read_text [char_case log_clean.txt] log]] {} "a clean log (gmin stepping notes, a redefinition warning)"
+    equal [llength [char::log_errors [char::read_text [char_case log_error.txt] log]]] 1 "an Error line"
+    equal [llength [char::log_errors [char::read_text [char_case log_timestep.txt] log]]] 2 "time step too small, aborted"
+    equal [llength [char::log_errors [char::read_text [char_case log_vco_error.txt] log]]] 1 "the oscillator bench's ERROR line"
+}
+
+proc tests::test_char_waveform_basics {} {
+    # a triangle 0 -> 2 -> 0 -> 2 at t = 0, 1, 2, 3
+    set ts {0 1 2 3}
+    set vs {0 2 0 2}
+    equal [char::crossings $ts $vs 1 rise] {0.5 2.5} "rising crossings"
+    equal [char::crossings $ts $vs 1 fall] {1.5} "falling crossing"
+    near [char::value_at $ts $vs 1.25] 1.5 1e-12 "value at 1.25"
+    near [char::integral $ts $vs 0.5 2.5] 2.0 1e-12 "integral from 0.5 to 2.5"
+    near [char::window_mean $ts $vs 0 2] 1.0 1e-12 "mean over one period"
+    fails {*outside*} {char::value_at $ts $vs 3.5} "a time past the end"
+    fails {*empty*} {char::integral $ts $vs 2 1} "a reversed window"
+    fails {*direction*} {char::crossings $ts $vs 1 up} "a bad direction"
+}
+
+# Samples of a + b exp(-(t - ts)/tau) (after ts; a + b before) plus a ripple of period PER and
+# amplitude R, every DT up to TEND; returns {ts vs edges}, the edges at k PER + PER/4.
+proc tests::char_step_wave {a b tau tstep per r dt tend} {
+    set ts {}
+    set vs {}
+    set n [expr {int(round($tend / $dt))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set t [expr {$i * $dt}]
+        set v [expr {$t < $tstep ? $a + $b : $a + $b * exp(-($t - $tstep) / $tau)}]
+        lappend ts $t
+        lappend vs [expr {$v + $r * sin(2.0 * acos(-1) * $t / $per)}]
+    }
+    set edges {}
+    for {set k 0} {$k * $per + 0.25 * $per <= $tend} {incr k} {
+        lappend edges [expr {$k * $per + 0.25 * $per}]
+    }
+    return [list $ts $vs $edges]
+}
+
+proc tests::test_char_fit_step {} {
+    # VC rises by 6 mV with tau = 1.5 ns after a step at 20 ns; ripple of 5 mV at 1.25 ns
+    lassign [char_step_wave 1.006 -0.006 1.5e-9 20e-9 1.25e-9 5e-3 5e-12 40e-9] ts vs edges
+    set post [char::cycles $ts $vs $edges 20e-9 40e-9]
+    set fit [char::fit_step $post 20e-9]
+    near [dict get $fit a] 1.006 2e-6 "final level"
+    near [dict get $fit tau] 1.5e-9 0.02e-9 "tau"
+    near [dict get $fit b] -0.006 0.1e-3 "step amplitude"
+    # a slower step: tau = 3 ns (twice), found as such
+    lassign [char_step_wave 1.006 -0.006 3e-9 20e-9 1.25e-9 5e-3 5e-12 40e-9] ts vs edges
+    set fit [char::fit_step [char::cycles $ts $vs $edges 20e-9 40e-9] 20e-9]
+    near [dict get $fit tau] 3e-9 0.04e-9 "tau of the slower step"
+    fails {*at least 4*} {char::fit_step [lrange $post 0 2] 20e-9} "three cycles"
+    fails {*does not lie after*} {char::fit_step [concat [list {19e-9 20.25e-9 1.0}] $post] 20e-9} "a cycle before the step"
+}
+
+proc tests::test_char_op_figures {} {
+    # CLK_OUT a 1.25 ns square (800 MHz), VC 1.0 V stepping to 1.006 V (tau 1.5 ns) at 20.05 ns,
+    # VINT 1.05 V, the ring supply drawing 2 mA (i(vvco) = -2 mA)
+    set d [tmpdir]
+    set per 1.25e-9
+    set rows {}
+    set dt 5e-12
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i * $dt}]
+        set u [expr {fmod($t, $per) / $per}]
+        set clk [expr {$u < 0.05 ? 1.8 * $u / 0.05 : ($u < 0.5 ? 1.8 : ($u < 0.55 ? 1.8 * (0.55 - $u) / 0.05 : 0.0))}]
+        set vc [expr {$t < 20.05e-9 ? 1.0 : 1.006 - 0.006 * exp(-($t - 20.05e-9) / 1.5e-9)}]
+        set vc [expr {$vc + 0.004 * sin(2.0 * acos(-1) * $t / $per)}]
+        lappend rows [list $t $clk $vc 1.05 -2e-3]
+    }
+    set p [file join $d op_wave.txt]
+    char_wrdata $p {time v(clk_out) v(vc) v(vint) i(vvco)} $rows
+    set r [char::op_figures [edges::read_wrdata $p] 1.8 12e-9 20e-9 20.05e-9 50e-6]
+    near [dict get $r f] 800e6 0.5e6 "frequency"
+    near [dict get $r vc] 1.0 1e-5 "VC before the step"
+    near [dict get $r rop] 120.0 0.2 "R_OP = 6 mV / 50 uA"
+    near [dict get $r tau] 1.5e-9 0.03e-9 "tau"
+    near [dict get $r i_vco] 2e-3 1e-9 "ring + regulator current (magnitude)"
+    near [dict get $r vint_meas] 1.05 1e-9 "VINT"
+    # VC falling under the step (a sign error in the bench) fails
+    set rows2 [lmap row $rows {lset row 2 [expr {2.0 - [lindex $row 2]}]; set row}]
+    char_wrdata $p {time v(clk_out) v(vc) v(vint) i(vvco)} $rows2
+    fails {*R_OP*} {char::op_figures [edges::read_wrdata $p] 1.8 12e-9 20e-9 20.05e-9 50e-6} "VC falling"
+    # no clock edges
+    set rows3 [lmap row $rows {lset row 1 0.0; set row}]
+    char_wrdata $p {time v(clk_out) v(vc) v(vint) i(vvco)} $rows3
+    fails {*0 whole CLK_OUT cycles*} {char::op_figures [edges::read_wrdata $p] 1.8 12e-9 20e-9 20.05e-9 50e-6} "a stopped ring"
+    char_wrdata $p {time v(clk_out) v(vcx) v(vint) i(vvco)} $rows
+    fails {*no column "v(vc)"*} {char::op_figures [edges::read_wrdata $p] 1.8 12e-9 20e-9 20.05e-9 50e-6} "a missing column"
+}
+
+# A trapezoid pulse 0 -> 1.8 V rising (20 ps ramp) at T0 and falling at T1; HIGH0 inverts it.
+proc tests::char_pulse {t t0 t1 {inv 0}} {
+    set r 20e-12
+    if {$t < $t0} {
+        set v 0.0
+    } elseif {$t < $t0 + $r} {
+        set v [expr {($t - $t0) / $r}]
+    } elseif {$t < $t1} {
+        set v 1.0
+    } elseif {$t < $t1 + $r} {
+        set v [expr {1.0 - ($t - $t1) / $r}]
+    } else {
+        set v 0.0
+    }
+    if {$inv} {
+        set v [expr {1.0 - $v}]
+    }
+    return [expr {1.8 * $v}]
+}
+
+proc tests::test_char_pfd_figures {} {
+    # REF edges at 2 + 10 k ns. In each cycle: UP from edge + 0.1 ns for 500 ps, UPB crossing
+    # 20 ps after UP on both edges; DN from edge + 0.1 ns for 480 ps, DNB crossing 15 ps before DN.
+    # Currents: +2 uA into VINT for 1 ns after each edge (2 fC a cycle), -50 uA into VC for 2 ns
+    # (-100 fC a cycle).
+    set d [tmpdir]
+    set rows {}
+    set dt 2e-12
+    for {set i 0} {$i <= 31000} {incr i} {
+        set t [expr {$i * $dt}]
+        set k [expr {max(0, int(floor(($t - 2e-9 + 5e-9) / 10e-9)))}]
+        set e [expr {2e-9 + $k * 10e-9}]
+        set up [char_pulse $t [expr {$e + 0.1e-9}] [expr {$e + 0.6e-9}]]
+        set upb [char_pulse $t [expr {$e + 0.12e-9}] [expr {$e + 0.62e-9}] 1]
+        set dn [char_pulse $t [expr {$e + 0.1e-9}] [expr {$e + 0.58e-9}]]
+        set dnb [char_pulse $t [expr {$e + 0.085e-9}] [expr {$e + 0.565e-9}] 1]
+        set ii [expr {$t >= $e && $t < $e + 1e-9 ? 2e-6 : 0.0}]
+        set ip [expr {$t >= $e && $t < $e + 2e-9 ? -50e-6 : 0.0}]
+        lappend rows [list $t $up $upb $dn $dnb $ii $ip]
+    }
+    set p [file join $d pfd_wave.txt]
+    set names {time v(xp.up) v(xp.upb) v(xp.dn) v(xp.dnb) i(vvint) i(vvc)}
+    char_wrdata $p $names $rows
+    set r [char::pfd_figures [edges::read_wrdata $p] 1.8 2e-9 10e-9 2 5]
+    near [dict get $r pfd_t_rst] 500e-12 0.5e-12 "UP pulse width"
+    near [dict get $r pfd_t_rst_dn] 480e-12 0.5e-12 "DN pulse width"
+    near [dict get $r pfd_up_skew] 20e-12 0.5e-12 "UPB after UP: positive"
+    near [dict get $r pfd_up_skew_rise] 20e-12 0.5e-12 "UPB after UP at UP's rise"
+    near [dict get $r pfd_dn_skew] -15e-12 0.5e-12 "DNB before DN: negative"
+    near [dict get $r q0_i] 2e-15 0.01e-15 "charge into VINT a cycle"
+    near [dict get $r q0_p] -100e-15 0.1e-15 "charge into VC a cycle (out of the node: negative)"
+    # the q0 runs' cycles (edges 1 and 2) give the same charges
+    set r12 [char::pfd_figures [edges::read_wrdata $p] 1.8 2e-9 10e-9 1 2]
+    near [dict get $r12 q0_i] 2e-15 0.01e-15 "charge into VINT, cycles 1 and 2"
+    near [dict get $r12 q0_p] -100e-15 0.1e-15 "charge into VC, cycles 1 and 2"
+    equal [llength [dict get $r12 q_i_cycles]] 2 "two cycles"
+    # parse_q0 on this run as q0 point 2 (VINT 1.1 V): VC from band 3's law of the good table
+    # (1.1 - 0.04 - 0.02 x 0.2 = 1.056 V)
+    set res [dict create sweep [char::read_table [char_case vco_table_good.txt]]]
+    set q [char::parse_q0 2 [dict create vdd 1.8] $d $res]
+    near [dict get $q vint] 1.1 1e-12 "q0 point 2's VINT"
+    near [dict get $q vc] 1.056 1e-12 "q0 point 2's VC (band 3's law)"
+    near [dict get $q q0_i] 2e-15 0.01e-15 "q0 point 2's charge into VINT"
+    # UP and UPB exchanged: the skew's sign turns
+    set names2 {time v(xp.upb) v(xp.up) v(xp.dn) v(xp.dnb) i(vvint) i(vvc)}
+    set rows2 [lmap row $rows {
+        lassign $row t up upb dn dnb ii ip
+        list $t [expr {1.8 - $upb}] [expr {1.8 - $up}] $dn $dnb $ii $ip
+    }]
+    char_wrdata $p {time v(xp.up) v(xp.upb) v(xp.dn) v(xp.dnb) i(vvint) i(vvc)} $rows2
+    set r2 [char::pfd_figures [edges::read_wrdata $p] 1.8 2e-9 10e-9 2 5]
+    near [dict get $r2 pfd_up_skew] -20e-12 0.5e-12 "the complement leading: negative"
+    # an UP that never rises
+    set rows3 [lmap row $rows {lset row 1 0.0; set row}]
+    char_wrdata $p $names $rows3
+    fails {*0 UP and 4 DN pulses*} {char::pfd_figures [edges::read_wrdata $p] 1.8 2e-9 10e-9 2 5} "no UP pulse"
+}
+
+proc tests::test_char_select_ops {} {
+    # band b: f = (1 + 0.15 (7 - b)) * 1000 MHz * (VINT - 0.6); at 1.0 V, 400 (1 + 0.15 (7 - b)) MHz
+    set osc [char::read_table [char_case vco_table_good.txt]]
+    set s [char::select_ops $osc 1.0]
+    # N = 8: 800 MHz needs 1 + 0.15 (7 - b) = 2 -> b = 0.33: band 0 (860 MHz) is nearer than band 1 (800 - 740)
+    equal [dict get $s 8 band] 0 "800 MHz: band 0"
+    near [dict get $s 8 vint] [expr {0.6 + 0.8 / 2.05}] 1e-9 "VINT for 800 MHz in band 0"
+    # N = 4: 400 MHz is band 7 exactly at 1.0 V
+    equal [dict get $s 4 band] 7 "400 MHz: band 7"
+    near [dict get $s 4 vint] 1.0 1e-9 "VINT for 400 MHz in band 7"
+    # N = 6: 600 MHz: 1 + 0.15 (7 - b) = 1.5 -> b = 3.67: band 4 (580) nearer than band 3 (640)
+    equal [dict get $s 6 band] 4 "600 MHz: band 4"
+    near [dict get $s 6 vc0] [expr {[dict get $s 6 vint] - 0.04 - 0.02 * ([dict get $s 6 vint] - 0.9)}] 1e-9 "VC there"
+    # a reset level above the sweeps fails
+    fails {*outside*} {char::select_ops $osc 1.4} "VINT_RST beyond the sweep"
+}
+
+proc tests::test_char_op2_vint {} {
+    set osc [char::read_table [char_case vco_table_good.txt]]
+    # band 0: dF/dVINT = 2.05 GHz/V; pass 1 gave 820 MHz for 800: step -20 MHz / 2.05 GHz/V
+    set p1 [dict create band 0 vint 1.0 target 800e6 f 820e6]
+    near [char::op2_vint $osc $p1] [expr {1.0 - 20e6 / 2.05e9}] 1e-9 "secant step down"
+    set p1 [dict create band 0 vint 1.0 target 800e6 f 780e6]
+    near [char::op2_vint $osc $p1] [expr {1.0 + 20e6 / 2.05e9}] 1e-9 "secant step up"
+    set p1 [dict create band 0 vint 1.34 target 800e6 f 100e6]
+    fails {*outside the sweep*} {char::op2_vint $osc $p1} "a step beyond the sweep"
+}
+
+proc tests::test_char_rop_points {} {
+    # band 3 of the good table: f = 1.6 GHz/V (VINT - 0.6), VC = VINT - 0.04 - 0.02 (VINT - 0.9)
+    set osc [char::read_table [char_case vco_table_good.txt]]
+    set pts [char::rop_points $osc]
+    equal [llength $pts] 4 "three VINT points and the 800 MHz point"
+    foreach pt $pts v {0.95 1.1 1.25 1.1} f {560e6 800e6 1040e6 800e6} {
+        equal [dict get $pt band] 3 "band of the point at $v V"
+        near [dict get $pt vint] $v 1e-9 "VINT of the point at $v V"
+        near [dict get $pt target] $f 1.0 "frequency at $v V"
+        near [dict get $pt vc0] [expr {$v - 0.04 - 0.02 * ($v - 0.9)}] 1e-9 "VC at $v V"
+    }
+    # band 3 at half its frequency (600 MHz at most): bands 2 and 4 both reach 800 MHz and are
+    # equally near; the lower code, band 2 (1.75 GHz/V: 800 MHz at 0.6 + 0.8 / 1.75 V)
+    set slow $osc
+    dict set slow 3 f [lmap f [dict get $osc 3 f] {expr {0.5 * $f}}]
+    set pt [lindex [char::rop_points $slow] 3]
+    equal [dict get $pt band] 2 "band 3 short of 800 MHz: band 2"
+    near [dict get $pt vint] [expr {0.6 + 0.8 / 1.75}] 1e-9 "VINT for 800 MHz in band 2"
+    near [dict get [lindex [char::rop_points $slow] 0] target] 280e6 1.0 "the VINT points stay in band 3"
+    # band 2 short of it too: band 4
+    dict set slow 2 f [lmap f [dict get $osc 2 f] {expr {0.5 * $f}}]
+    equal [dict get [lindex [char::rop_points $slow] 3] band] 4 "bands 2 and 3 short of 800 MHz: band 4"
+    equal [char::band_reaching $osc 3 1500e6] 0 "1.5 GHz: only band 0 (1537.5 MHz at the top) reaches it"
+    fails {*no band*} {char::band_reaching $osc 3 5e9} "a frequency that no band reaches"
+}
+
+proc tests::test_char_rop_lists {} {
+    # five points given out of VC order, two at one VC (kept in the given order)
+    set pts {}
+    foreach {b v vc r t} {7 1.02 0.98 150 1.65e-9 3 0.95 0.91 190 2.09e-9 3 1.17 1.11 116.5 1.3e-9 5 1.05 1.00 145 1.6e-9 3 1.05 1.00 146 1.61e-9} {
+        lappend pts [dict create band $b vint_meas $v vc $vc f 6e8 rop $r tau $t]
+    }
+    set l [char::rop_lists $pts]
+    equal [dict get $l rop_vc] {0.91 0.98 1.00 1.00 1.11} "VC ascending"
+    equal [dict get $l rop_ohm] {190 150 145 146 116.5} "R_OP in VC order, ties as given"
+    equal [dict get $l rop_b] {3 7 5 3 3} "bands in VC order"
+    equal [dict get $l rop_vint] {0.95 1.02 1.05 1.05 1.17} "VINT in VC order"
+    equal [dict get $l rop_tau] {2.09e-9 1.65e-9 1.6e-9 1.61e-9 1.3e-9} "tau in VC order"
+    set m [expr {(2.09e-9 / 190 + 1.65e-9 / 150 + 1.6e-9 / 145 + 1.61e-9 / 146 + 1.3e-9 / 116.5) / 5.0}]
+    near [dict get $l c_dec] $m 1e-18 "C_DEC: the mean of tau / R_OP over every point"
+    fails {*at least 3*} {char::rop_lists [lrange $pts 0 1]} "two points"
+    set bad [lreplace $pts 1 1 [dict create band 3 vint_meas 0.95 vc 0.91 f 6e8 rop -190 tau 2e-9]]
+    fails {*not positive*} {char::rop_lists $bad} "a negative R_OP"
+    set bad [lreplace $pts 1 1 [dict create band 3 vint_meas 0.95 f 6e8 rop 190 tau 2e-9]]
+    fails {*no number for vc*} {char::rop_lists $bad} "a point without VC"
+}
+
+proc tests::test_char_q0_deck {} {
+    set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8]
+    set res [dict create sweep [char::read_table [char_case vco_table_good.txt]]]
+    # point 0: VINT 0.95 V, VC from band 3's law (0.95 - 0.04 - 0.001 = 0.909 V); words 12 = 1100
+    set deck [char::make_q0 0 $ctx $res]
+    foreach want {"Vvint vint 0 0.95\n" "Vvc vc 0 0.909\n" "Vi0 icpi0_s 0 0\n" "Vi1 icpi1_s 0 0\n"
+                  "Vi2 icpi2_s 0 1.8\n" "Vi3 icpi3_s 0 1.8\n" "Vp0 icpp0_s 0 0\n" "Vp2 icpp2_s 0 1.8\n"
+                  "Vp3 icpp3_s 0 1.8\n" "tran 2p 2.8e-08 0 5e-12\n"} {
+        if {[string first [subst -nocommands -novariables $want] $deck] < 0} {
+            error "the q0 deck lacks \"[string trim [subst -nocommands -novariables $want]]\":\n$deck"
+        }
+    }
+    # the N = 8 deck keeps the loop's words (ICPI 7 = 0111, ICPP 9 = 1001) and its 62 ns, 2 ps run
+    set d8 [char::deck_pfd $ctx 1.03 0.98]
+    foreach want {"Vi0 icpi0_s 0 1.8\n" "Vi1 icpi1_s 0 1.8\n" "Vi3 icpi3_s 0 0\n" "Vp0 icpp0_s 0 1.8\n" "Vp2 icpp2_s 0 0\n" "Vp3 icpp3_s 0 1.8\n" "tran 2p 6.2e-08 0 2e-12\n"} {
+        if {[string first [subst -nocommands -novariables $want] $d8] < 0} {
+            error "the N = 8 PFD deck lacks \"[string trim [subst -nocommands -novariables $want]]\""
+        }
+    }
+    # point 4: VINT 1.25 V
+    if {![regexp {Vvint vint 0 1.25\n} [char::make_q0 4 $ctx $res]]} { error "q0 point 4 is not at 1.25 V" }
+}
+
+proc tests::test_char_pump_at {} {
+    # integral: w * 2 uA (up), w * 2.2 uA (down) at 1.0 V, half that at 0.5 V; proportional 25 times
+    set p [dict create dac_vint {0.5 1.0}]
+    for {set w 1} {$w <= 15} {incr w} {
+        dict set p pump_i_up_w$w [list [expr {$w * 1e-6}] [expr {$w * 2e-6}]]
+        dict set p pump_i_dn_w$w [list [expr {$w * 1.1e-6}] [expr {$w * 2.2e-6}]]
+        dict set p pump_p_up_w$w [list [expr {25 * $w * 1e-6}] [expr {25 * $w * 2e-6}]]
+        dict set p pump_p_dn_w$w [list [expr {25 * $w * 1.1e-6}] [expr {25 * $w * 2.2e-6}]]
+    }
+    set r [char::pump_at $p 1.0]
+    near [dict get $r i_u] 2.1e-6 1e-12 "unit current: mean of up and down"
+    near [dict get $r ratio] 25.0 1e-9 "proportional over integral"
+    near [dict get [char::pump_at $p 0.75] i_u] 1.575e-6 1e-12 "interpolated in VINT"
+    fails {*outside*} {char::pump_at $p 1.1} "beyond the sweep"
+}
+
+proc tests::test_char_parse_rst_cint {} {
+    # VINT_RST rises through 0.9 V at 1.05 ns; VINT = 1.04 (1 - exp(-(t - 1.05 ns)/3 ns)): 63.2% at 4.05 ns
+    set d [tmpdir]
+    set f [open [file join $d rst.txt] w]
+    puts $f "vint_rst 1.04"
+    close $f
+    set rows {}
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {$i * 10e-12}]
+        set r [expr {$t < 1e-9 ? 0.0 : ($t < 1.1e-9 ? 1.8 * ($t - 1e-9) / 0.1e-9 : 1.8)}]
+        set v [expr {$t < 1.05e-9 ? 0.0 : 1.04 * (1.0 - exp(-($t - 1.05e-9) / 3e-9))}]
+        lappend rows [list $t $v $r]
+    }
+    char_wrdata [file join $d rst_wave.txt] {time v(vint) v(vint_rst)} $rows
+    set ctx [dict create vdd 1.8]
+    set r [char::parse_rst $ctx $d {}]
+    near [dict get $r vint_rst] 1.04 1e-12 "reset level"
+    near [dict get $r tau_rst] 3e-9 0.01e-9 "time to 63.2%"
+    # a reset level that VINT never reaches
+    set f [open [file join $d rst.txt] w]
+    puts $f "vint_rst 1.7"
+    close $f
+    fails {*does not reach*} {char::parse_rst $ctx $d {}} "VINT short of its level"
+    file delete [file join $d rst.txt]
+    fails {*no readable file*} {char::parse_rst $ctx $d {}} "no result file"
+    # C_INT: VINT rises 0.1 V under 4 pC: 40 pF
+    set rows {}
+    for {set i 0} {$i <= 5400} {incr i} {
+        set t [expr {$i * 10e-12}]
+        set v [expr {$t < 8e-9 ? 1.0 : ($t < 48e-9 ? 1.0 + 0.1 * ($t - 8e-9) / 40e-9 : 1.1)}]
+        lappend rows [list $t $v]
+    }
+    char_wrdata [file join $d cint_wave.txt] {time v(vint)} $rows
+    near [dict get [char::parse_cint $ctx $d {}] c_int] 40e-12 0.01e-12 "C_INT"
+}
+
+proc tests::test_char_core_part {} {
+    set body [char::core_body [file join [root] spice ebb_pll_core.spice]]
+    set words {ICPI0 ICPI1 ICPI2 ICPI3 ICPP0 ICPP1 ICPP2 ICPP3}
+    set text [char::core_part $body char_pumps [concat {VDD VSS UP UPB DN DNB VINT VC} $words] \
+        {xdac xcpi xcpp} {IREF_I IREF_P} {UP UPB DN DNB IREF_I IREF_P VINT VC}]
+    if {![regexp {(?n)^xcpp .* IREF_P VC ebb_cp m=32$} $text]} {
+        error "the proportional pump's line (m = 32, into VC) is not in the part:\n$text"
+    }
+    if {![regexp {(?n)^xcpi .* IREF_I VINT ebb_cp$} $text]} {
+        error "the integral pump's line is not in the part:\n$text"
+    }
+    if {![regexp {(?n)^Cwire_UPB UPB VSS} $text] || [regexp {Cwire_CLK} $text]} {
+        error "the part's wire loads are not those of its nets:\n$text"
+    }
+    set body [char::core_body [char_case core_unknown_net.spice]]
+    fails {*uses net IREF_X*} {char::core_part $body p [concat {VDD VSS UP UPB DN DNB VINT VC} $words] \
+        {xdac xcpi xcpp} {IREF_I IREF_P} {UP}} "a net the part does not provide"
+    set body [char::core_body [char_case core_no_cpp.spice]]
+    fails {*0 instances named xcpp*} {char::core_part $body p [concat {VDD VSS UP UPB DN DNB VINT VC} $words] \
+        {xdac xcpi xcpp} {IREF_I IREF_P} {UP}} "a missing pump"
+    fails {*no complete .subckt*} {char::core_body [char_case core_unterminated.spice]} "no .ends"
+}
+
+proc tests::test_char_vco_deck {} {
+    set ctx [dict create header /h/header.spice netlist /h/cells.spice clkbuf /h/clkbuf.spice]
+    set text [char::read_text [file join [root] benches vco.sp] "vco.sp"]
+    set deck [char::vco_deck $text $ctx]
+    foreach want [list ".include /h/header.spice\n" ".include /h/cells.spice\n" ".include /h/clkbuf.spice\n" \
+        ".include [file join [root] spice ebb_vco.spice]\n" "echo band vint vc f_mhz > vco_table.txt"] {
+        if {[string first $want $deck] < 0} {
+            error "the deck lacks \"[string trim $want]\""
+        }
+    }
+    if {[regexp {(?n)^\.param vdd} $deck] || [string first {$ROOT} $deck] >= 0} {
+        error "the deck keeps its own .param vdd or a \$ROOT"
+    }
+    # the header's include comes before the first use of vdd
+    regexp -indices {(?n)^[^*\n][^\n]*\{vdd\}} $deck first
+    if {[string first "/h/header.spice" $deck] > [lindex $first 0]} {
+        error "the header is included after the first line that uses {vdd}"
+    }
+    fails {*no .include*} {char::vco_deck "* t\n.param vdd=1.8\n" $ctx} "no xschem include"
+    fails {*0 lines*} {char::vco_deck "* t\n.include \$ROOT/build/xschem/a.spice\n" $ctx} "no .param vdd"
+}
+
+proc tests::test_char_params_round_trip {} {
+    set p [dict create corner tt vdd 1.8 temp 25.0 vint_lo 0.9 vint_hi 1.35 c_dec 11.3e-12 fol_gain 0.92 \
+        pfd_t_rst 5.0e-10 pfd_up_skew 3.8e-11 q0_i 3.28e-15 q0_p 1.158e-13 c_int 40.6e-12 \
+        vint_rst 1.046 r_rst 70.0 fref 100e6 dac_vint {0.5 0.6 0.7 0.8 0.9 0.99 1.08}]
+    for {set b 0} {$b < 8} {incr b} {
+        dict set p osc_b${b}_vint {0.9 0.99 1.08 1.17 1.26 1.35}
+        dict set p osc_b${b}_vc {0.86 0.94 1.03 1.11 1.19 1.27}
+        dict set p osc_b${b}_f [list 3e8 4e8 5e8 6e8 7e8 [expr {8.001234e8 + 100 * $b}]]
+    }
+    foreach k {op_n op_b op_vint op_vc op_f op_rop op_tau} v {{4 5 6 7 8} {7 5 3 1 0} {1 1 1 1 1.04} {.95 .95 .95 .95 .99} {4e8 5e8 6e8 7e8 8e8} {150 150 150 150 149} {1.7e-9 1.7e-9 1.7e-9 1.7e-9 1.69e-9}} {
+        dict set p $k $v
+    }
+    foreach k {rop_vc rop_ohm rop_tau rop_b rop_vint} v {{.91 .95 1.05 1.11} {190 150 131 116.5} {2.1e-9 1.7e-9 1.5e-9 1.3e-9} {3 7 3 3} {.95 1 1.1 1.167}} {
+        dict set p $k $v
+    }
+    dict set p q0_vint {0.95 1.025 1.1 1.175 1.25}
+    dict set p q0_i_list {3.9e-15 3.2e-15 2.5e-15 1.6e-15 -8e-17}
+    dict set p q0_p_list {1.3e-13 1.1e-13 9.2e-14 6.7e-14 2.8e-14}
+    for {set w 1} {$w <= 15} {incr w} {
+        foreach k {pump_i_up pump_i_dn pump_p_up pump_p_dn} {
+            dict set p ${k}_w$w [lrepeat 7 [expr {$w * 1e-6}]]
+        }
+    }
+    set d [tmpdir]
+    set path [file join $d params.tcl]
+    char::write_params $path $p
+    set text [char::read_text $path params]
+    if {![string match "# Generated by scripts/char.tcl*corner tt*" [lindex [split $text "\n"] 0]]} {
+        error "the first line is not the generated-file comment: [lindex [split $text "\n"] 0]"
+    }
+    set r [char::read_params $path]
+    equal [dict get $r corner] tt "corner"
+    near [lindex [dict get $r osc_b7_f] end] 800124100.0 0.5 "a list's last value (7 digits kept)"
+    near [dict get $r c_int] 40.6e-12 1e-18 "c_int"
+    equal [llength [dict get $r pump_p_dn_w15]] 7 "pump list length"
+    equal [llength [dict keys $r]] [llength [char::param_keys]] "exactly the contract's keys"
+    equal [dict get $r rop_b] {3 7 3 3} "rop_b"
+    near [lindex [dict get $r q0_i_list] end] -8e-17 1e-30 "the last q0_i"
+    # one value of a new key in braces all the same
+    set p1 $p
+    dict set p1 q0_vint 1.1
+    dict set p1 q0_i_list 2e-15
+    dict set p1 q0_p_list 9e-14
+    char::write_params $path $p1
+    if {![regexp {(?n)^set q0_vint \{1.1\}$} [char::read_text $path params]]} { error "q0_vint with one point is not a braced list" }
+    foreach k {rop_vc q0_i_list} {
+        set q $p
+        dict unset q $k
+        fails "*no value for $k*" {char::write_params $path $q} "no $k"
+    }
+    set q $p
+    dict set q rop_ohm {190 150 x 116.5}
+    fails {*rop_ohm: "x" is not a number*} {char::write_params $path $q} "a garbled rop_ohm"
+    set q $p
+    dict set q q0_p_list {}
+    fails {*q0_p_list: an empty list*} {char::write_params $path $q} "an empty q0_p_list"
+    char::write_params $path $p
+    set text [char::read_text $path params]
+    set f [open $path w]
+    puts -nonewline $f [regsub {(?n)^set rop_vint .*\n} $text {}]
+    close $f
+    fails {*no value for rop_vint*} {char::read_params $path} "a params.tcl without rop_vint"
+    dict unset p q0_p
+    fails {*no value for q0_p*} {char::write_params $path $p} "a missing key"
+    set f [open $path w]
+    puts $f "set corner tt\nset vdd 1.8"
+    close $f
+    fails {*no value for temp*} {char::read_params $path} "a file without most keys"
+    set f [open $path w]
+    puts $f "set corner tt\nexec echo x"
+    close $f
+    fails {*invalid command name "exec"*} {char::read_params $path} "a command a safe interpreter lacks"
+}
+
+# The committed copies of real runs' params.tcl: every key, lists consistent, c_dec the mean of
+# tau / R_OP, the 800 MHz point within 0.5% of 800 MHz and C_INT near its 40 pF.
+proc tests::test_char_committed_params {} {
+    foreach c {tt ss ff} {
+        set p [char::read_params [char_case params_$c.tcl]]
+        equal [dict get $p corner] $c "corner of params_$c.tcl"
+        for {set b 0} {$b < 8} {incr b} {
+            set n [llength [dict get $p osc_b${b}_vint]]
+            if {$n < 6 || [llength [dict get $p osc_b${b}_vc]] != $n || [llength [dict get $p osc_b${b}_f]] != $n} {
+                error "params_$c.tcl: band $b's lists are not of one length of at least 6"
+            }
+        }
+        equal [dict get $p op_n] {4 5 6 7 8} "params_$c.tcl: operating points"
+        # the R_OP points: the operating points and four more at band 3 (or band 2 where band 3
+        # does not reach 800 MHz), in order of VC
+        set n [llength [dict get $p rop_vc]]
+        equal $n 9 "params_$c.tcl: R_OP points"
+        foreach k {rop_ohm rop_tau rop_b rop_vint} {
+            equal [llength [dict get $p $k]] $n "params_$c.tcl: length of $k"
+        }
+        set prev -Inf
+        foreach vc [dict get $p rop_vc] {
+            if {$vc < $prev} { error "params_$c.tcl: rop_vc does not ascend ($prev, $vc)" }
+            set prev $vc
+        }
+        foreach vc [dict get $p op_vc] r [dict get $p op_rop] {
+            set k [lsearch -exact -real [dict get $p rop_vc] $vc]
+            if {$k < 0} { error "params_$c.tcl: the operating point at VC $vc V is not an R_OP point" }
+            near [lindex [dict get $p rop_ohm] $k] $r 1e-9 "params_$c.tcl: the R_OP point at VC $vc V"
+        }
+        set m 0.0
+        foreach t [dict get $p rop_tau] r [dict get $p rop_ohm] {
+            set m [expr {$m + $t / $r / $n}]
+        }
+        near [dict get $p c_dec] $m 1e-15 "params_$c.tcl: c_dec = mean tau / R_OP over the R_OP points"
+        equal [dict get $p q0_vint] {0.95 1.025 1.1 1.175 1.25} "params_$c.tcl: q0's VINT points"
+        equal [llength [dict get $p q0_i_list]] 5 "params_$c.tcl: q0_i points"
+        equal [llength [dict get $p q0_p_list]] 5 "params_$c.tcl: q0_p points"
+        near [dict get $p c_int] 40e-12 6.5e-12 "params_$c.tcl: C_INT near its 40 pF (the kit's MIM corners move it by about 12%)"
+        near [lindex [dict get $p op_f] end] 800e6 4e6 "params_$c.tcl: the 800 MHz point"
+        equal [llength [dict get $p dac_vint]] [llength [dict get $p pump_i_up_w1]] "params_$c.tcl: pump list length"
+    }
+}
+
+proc tests::test_char_figures {} {
+    set p [dict create op_n {4 8} op_kv {1.5e9 2.0e9} op_rop {160 149} op_tau {2e-9 1.7e-9} op_i_u {1e-6 2.5e-6} \
+        op_b {7 0} op_vint {1.0 1.04} op_vc {0.96 0.99} op_f {400e6 800e6} op_i_vco {1e-3 1.7e-3} \
+        c_dec 11.3e-12 c_int 40.6e-12 vint_rst 1.046 tau_rst 2.84e-9 r_rst 70 pfd_t_rst 5.02e-10 \
+        pfd_up_skew 3.85e-11 pfd_dn_skew -2.9e-11 q0_i 3.28e-15 q0_p 1.158e-13 pump_ratio 25.4 \
+        dac_ratio 0.79375 fol_gain 0.92 rop_vc {0.91 0.99 1.11} rop_ohm {190 149 116.5} rop_tau {2.1e-9 1.7e-9 1.3e-9} \
+        rop_b {3 0 3} rop_vint {0.95 1.04 1.167} q0_vint {0.95 1.25} q0_i_list {3.9e-15 -8e-17} q0_p_list {1.3e-13 2.8e-14}]
+    set text [char::figures $p]
+    set got {}
+    foreach line [split [string trim $text] "\n"] {
+        if {![regexp {^(\S+) = (\S+)$} $line -> n v]} {
+            error "not a \"name = value\" line: $line"
+        }
+        dict set got $n $v
+    }
+    near [dict get $got kv_n8_mhz_v] 2000 1e-9 "kv in MHz/V"
+    near [dict get $got tau_n4_ns] 2.0 1e-9 "tau in ns"
+    near [dict get $got i_u_n8_ua] 2.5 1e-9 "I_u in uA"
+    near [dict get $got c_int_pf] 40.6 1e-9 "C_INT in pF"
+    near [dict get $got pfd_dn_skew_ps] -29 1e-9 "signed skew in ps"
+    near [dict get $got q0_p_fc] 115.8 1e-9 "charge in fC"
+    near [dict get $got rop_n4_ohm] 160 1e-9 "R_OP"
+    near [dict get $got rop_p2_ohm] 116.5 1e-9 "the third R_OP point's R_OP"
+    near [dict get $got rop_p2_vc] 1.11 1e-9 "its VC"
+    equal [dict get $got rop_p0_band] 3 "the first R_OP point's band"
+    near [dict get $got rop_p1_tau_ns] 1.7 1e-9 "the second R_OP point's tau in ns"
+    near [dict get $got q0_v1_i_fc] -0.08 1e-9 "q0_i at the second q0 point in fC"
+    near [dict get $got q0_v0_p_fc] 130 1e-9 "q0_p at the first q0 point in fC"
+    near [dict get $got q0_v1_vint] 1.25 1e-9 "the second q0 point's VINT"
+}
+
+proc tests::test_char_op_times {} {
+    # 800 MHz: 8 cycles (10 ns) before the step, which is longer than 8 ns; 20 ns after it
+    lassign [char::op_times 800e6] a ts te
+    near $a 14e-9 1e-15 "start of the cycles before the step"
+    near $ts 24e-9 1e-15 "step at 800 MHz"
+    near $te 44e-9 1e-15 "end at 800 MHz"
+    # 400 MHz: 20 ns before, 25 ns after
+    lassign [char::op_times 400e6] a ts te
+    near $ts 34e-9 1e-15 "step at 400 MHz"
+    near $te 59e-9 1e-15 "end at 400 MHz"
+    # 2 GHz: the 8 ns floor
+    lassign [char::op_times 2e9] a ts te
+    near $ts 22e-9 1e-15 "step at 2 GHz"
+    # the deck's step and end are these times
+    set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8]
+    set deck [char::deck_op $ctx 4 7 1.02 0.98 400e6]
+    if {![regexp {Istep 0 vc pwl\(0 0 3.4e-08 0 3.41e-08 5e-05\)} $deck] || ![regexp {tran 10p 5.9e-08 0 5e-11} $deck]} {
+        error "the operating-point deck's step or end is not op_times's:\n$deck"
+    }
+    # band 7 = 111 and N = 4 = 0100 from bench sources
+    if {![regexp {Vb2 b2_s 0 1.8} $deck] || ![regexp {Vn2 n2_s 0 1.8} $deck] || ![regexp {Vn3 n3_s 0 0\n} $deck]} {
+        error "the operating-point deck's band or N bits are wrong:\n$deck"
+    }
+}
