@@ -39,6 +39,7 @@ setup:
 	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y tcl8.6 tcllib; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v xschem >/dev/null || { echo "xschem is not on PATH"; exit 1; }
+	@for t in openvaf verilator g++ iverilog vvp yosys; do command -v $$t >/dev/null || { echo "$$t is not on PATH"; exit 1; }; done
 	@command -v signoff >/dev/null || { echo "signoff (the project's sign-off tool) is not on PATH"; exit 1; }
 	@test -d $(PDK_ROOT)/sky130A || { echo "the sky130A kit is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
@@ -62,6 +63,7 @@ synth: setup
 unit: setup netlists
 	tclsh tests/run.tcl
 	tclsh scripts/scan_netlists.tcl $(NETLISTS) spice/*.spice
+	TMPDIR=/tmp tclsh scripts/synth_check.tcl
 
 # Sign-off, whole, on each configuration in signoff/; its last line is the verdict.
 signoff: setup netlists
