@@ -64,11 +64,11 @@ proc bench::emit {name value {fmt %.6g}} {
     puts [format "%s = $fmt" $name $value]
 }
 
-# The pump words by N, as the controller's table (rtl/ebb_pump_table.sv) states them: every N from
-# 4 to 8 exactly once, or an error.
-proc bench::pump_table {} {
+# The pump words by N, as the controller's table (rtl/ebb_pump_table.sv, or PATH) states them:
+# every N from 4 to 8 exactly once, or an error.
+proc bench::pump_table {{path {}}} {
     variable root
-    set path [file join $root rtl ebb_pump_table.sv]
+    if {$path eq ""} { set path [file join $root rtl ebb_pump_table.sv] }
     if {![file readable $path]} { fail "cannot read $path" }
     set f [open $path]; set text [read $f]; close $f
     set table {}
@@ -206,6 +206,22 @@ proc bench::loop_deck {dir} {
     return $path
 }
 
+# The lines of a transistor deck's ngspice log that make its run worthless: an error, an aborted
+# run, a time step too small, a failed measure. A failed first try of the operating point
+# ("Warning: Dynamic gmin stepping failed") is not among them when ngspice then finds it by
+# another method; when every method fails ngspice says so in an error line, which is.
+proc bench::deck_errors {log} {
+    if {![file readable $log]} { fail "cannot read the log $log" }
+    set f [open $log]; set text [read $f]; close $f
+    set bad {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    return $bad
+}
+
 # name = value lines that ngspice printed
 proc bench::printed {log name} {
     set f [open $log]; set text [read $f]; close $f
@@ -231,7 +247,7 @@ proc bench::loop_bench {dir} {
     set params [char::run $dir]
     model::build $dir
     if {[catch {close $chan} msg]} { fail "the transistor loop's ngspice run failed: $msg; see $log" }
-    foreach err [model::log_errors $log] { fail "the transistor loop: $err" }
+    foreach err [deck_errors $log] { fail "the transistor loop: $err" }
     # its figures (the same script as the first loop bench's post)
     set out [exec tclsh [file join $root scripts loop_figures.tcl] --target-mhz 800 --ref-mhz 100 --cycles 50]
     puts $out

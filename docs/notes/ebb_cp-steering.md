@@ -3,7 +3,7 @@
 Task: remove the net charge per REF cycle that the series-switch ebb_cp leaves at zero phase error
 (charge sharing from its switch source nodes, note "ebb_cp: net charge at zero phase error").
 Outcome: a steering cell was built and measured; it removes the charge sharing (the +4 to +7 fC that
-fell with OUT is gone), but it is NOT installed in xschem/ebb_cp.sch, because the brief allows that
+fell with OUT is gone), but it is NOT installed in xschem/ebb_cp.sch, because the rule set for it allows that
 only where the new cell is better at every measured point, and it is not at OUT = 1.3 V, where the old
 cell's offset happens to pass through zero (old tt 16 uA 1.3 V +38 ps, ss 16 uA +5 ps, ss 2 uA +8 ps,
 ff 30 uA +9 ps). The candidate was built in a scratch area and is not kept in the project; its topology and sizes are

@@ -11,4 +11,4 @@ a defined operating point; the follower was widened to W=20 (nf=8). Same bench, 
 reset to within 20 mV of the 2 us value in 74 ns at ss (41 ns tt, 21 ns ff), level 0.99 V ss,
 1.04 V tt, 1.12 V ff (settled), bleed 19/35/59 uA (ss/tt/ff) only while RST is high; off leakage
 into VINT with RST low 0.13 nA at ss 125 C (VINT 0.6 to 1.35 V), 3 pA at tt.
-The level is lower than the "about 1.2 V" of the brief: VDD less the follower's VGS with body effect.
+The level is lower than the "about 1.2 V" of the first estimate: VDD less the follower's VGS with body effect.

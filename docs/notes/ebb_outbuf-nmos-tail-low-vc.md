@@ -10,5 +10,5 @@
 - Fix: NMOS pair W=2 (PMOS pair stays W=1): skew 25 ps (tt) and 37 ps (ff), OUT duty 49.9 / 50.4 / 49.7 % (tt / ss / ff)
   with that ring. Tried and not kept: NMOS tail 120 uA (6 units) gained 7 ps only, since the tail was not the limit;
   W=3 gained 7 ps more for another 0.5 fF per input.
-- The scratch ring of the brief (kit fets, 2/1 um at L=0.15, 8 fF per node) crosses at VC - 0.15 V and 0.09 V and so
+- The first scratch ring (kit fets, 2/1 um at L=0.15, 8 fF per node) crosses at VC - 0.15 V and 0.09 V and so
   skews the other way with W=2 (falling OUT 13 to 20 ps later); both rings stay inside 45 to 51 % at 800 MHz.
