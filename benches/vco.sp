@@ -13,8 +13,9 @@
 * ss, ff at -40 and 125 C); VC sits 35 to 100 mV below VINT.
 *
 * Sweep: one transient per band 0..7 (band bits set by alter). VINT steps through 6 points evenly
-* spaced over the control range (k = 0..5, both ends included), each held for a window (24, 18, 13,
-* 13, 13, 13 ns: the slow low end gets the long ones). In each window the frequency is one period at
+* spaced over the control range (k = 0..5, both ends included), each held for a window (24, 20, 17,
+* 15, 14, 14 ns: the slow low end gets the long ones, so that one and a half periods of the slowest
+* band at ss, -40 C fit after the settling time). In each window the frequency is one period at
 * CLK_OUT (from its first VDD/2 crossing to the third) taken 9 ns after the step (12 ns after the start
 * for the first), when VC has settled to within about 3% of the step (R_OP C_DEC is 1.7 ns at tt and
 * up to 2.6 ns at ss at the bottom of the range: note "vco bench: VC measured before it had
@@ -60,7 +61,7 @@
 .param l0={(1-mode)*(vlo) + mode*vop} l1={(1-mode)*(vlo + dv) + mode*vop}
 .param l2={(1-mode)*(vlo + 2*dv) + mode*vop} l3={(1-mode)*(vlo + 3*dv) + mode*vop}
 .param l4={(1-mode)*(vlo + 4*dv) + mode*vop} l5={(1-mode)*(vlo + 5*dv) + mode*vop}
-* window starts (ns): 0 24 42 55 68 81, end 94
+* window starts (ns): 0 24 44 61 76 90, end 104
 
 * supplies
 Vvco vdd_vco 0 {vdd}
@@ -68,8 +69,8 @@ Vip vdd_ip 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * VINT staircase and the band bits (set by alter; 0 at the start) through 1 kohm
-Vvint vints 0 pwl(0 {l0} 24n {l0} 24.1n {l1} 42n {l1} 42.1n {l2} 55n {l2} 55.1n {l3} 68n {l3} 68.1n {l4}
-+ 81n {l4} 81.1n {l5} 200n {l5})
+Vvint vints 0 pwl(0 {l0} 24n {l0} 24.1n {l1} 44n {l1} 44.1n {l2} 61n {l2} 61.1n {l3} 76n {l3} 76.1n {l4}
++ 90n {l4} 90.1n {l5} 200n {l5})
 Rvint vints vint 1k
 Vb0 b0s 0 0
 Vb1 b1s 0 0
@@ -109,7 +110,7 @@ Istep 0 vc pwl(0 0 {tstep} 0 {tstep + 0.1n} {istep})
 .ic v(vint)={l0} v(vc)={l0 - 0.04} v(p1)=0 v(p2)={l0 - 0.04} v(p3)=0 v(nb)=0.8
 
 .options method=trap
-.tran 10p 94n 0 10p uic
+.tran 10p 104n 0 10p uic
 
 .control
 set num_threads=1
@@ -119,11 +120,11 @@ echo band vint vc f_mhz > vco_table.txt
 let tw = vector(7)
 let tw[0] = 0
 let tw[1] = 24e-9
-let tw[2] = 42e-9
-let tw[3] = 55e-9
-let tw[4] = 68e-9
-let tw[5] = 81e-9
-let tw[6] = 94e-9
+let tw[2] = 44e-9
+let tw[3] = 61e-9
+let tw[4] = 76e-9
+let tw[5] = 90e-9
+let tw[6] = 104e-9
 * fv[8*k + b]: frequency (MHz) of band b at point k; vv[k]: VINT at point k
 let fv = vector(48)
 let vv = vector(6)
@@ -150,7 +151,7 @@ while b < 8
   let npass = 1
   let pass = 0
   while pass < npass
-    tran 10p 94n 0 $tms uic
+    tran 10p 104n 0 $tms uic
     let vddc = v(vdd_ip)[0]
     let vth = vddc/2
     set vth_s = $&vth

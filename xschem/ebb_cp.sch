@@ -15,14 +15,19 @@ the gate feedthrough that the main switch gives OUT when it turns off. Why serie
 than steering to a dummy branch: steering needs a node held at OUT's voltage (an amplifier) or the
 steered current lands on a node that drifts to a rail; series switches with dummies need no bias
 or amplifier, draw no current while off, and the PFD supplies aligned complements for the dummies.
-Known limit (measured): while a switch is off its source node goes to the rail (PS to VDD, NS to VSS) and
-gives its charge to OUT at turn-on. The net charge per cycle at zero phase error is about
-(C_PS + C_NS) x (V0 - OUT) with C_PS + C_NS about 8 fF and V0 about 1.2 V: a static phase offset of
-Qnet/I that grows as IREF falls. The cure is a dump branch held at OUT by a unity-gain buffer.
-In the core (scratch deck of ebb_pfd's text: the PFD driving the 33 unit pumps at ICPI = 10, ICPP = 12,
-VINT held at the 800 MHz point) the integral pump's net charge at zero REF-FB skew is +1.9 fC at tt,
-+1.0 fC at ss and +2.8 fC at ff, with the PFD's own edge skews in it (ebb_pfd's text): the loop
-settles with FB early by that charge over the pump's 0.85 to 0.89 fC per 25 ps, about 54 ps at tt.} -1400 -1400 0 0 0.4 0.4 {}
+Known limit (measured): while a switch is off its source node goes to the rail and gives its charge to
+OUT at turn-on. PS swings between VDD and OUT + 0.21 V at tt (0.24 V at OUT = 1.3 V), so its charge falls as
+OUT rises; NS swings between VSS and about 0.75 V, the level at which MSN's source follows DN's high
+level (0.69 V at OUT = 1.3 V, where the DAC's current is twice as large; tt), so its charge hardly
+moves with OUT. MCN (below) adds a nearly fixed charge on NS that puts the integral pump's zero-charge
+point at OUT = 1.05 V at tt. What is left is a slope, from the PS side and the up/down current
+mismatch: -5 to -8 fC/V from 0.95 to 1.1 V, steeper above, where the up current falls short (more
+so at higher current). In the core at zero REF-FB skew (scratch deck, schematic: the PFD driving
+both pumps, ICPI = ICPP = 12, VINT held) the integral pump's net charge per REF cycle over OUT =
+0.95 to 1.2 V runs from +0.77 to -1.42 fC at tt, +1.31 to -0.68 fC at ss, +0.55 to -1.73 fC at ff
+(-4.2 to -4.6 fC at 1.3 V): a static phase error q0 / I_I of at most 51, 100 and 34 ps over that
+range (-86, -123 and -63 ps at 1.3 V). A capacitor on PS steepens the slope and one on NS only
+shifts it; the cure is a dump branch held at OUT by a unity-gain buffer.} -1400 -1400 0 0 0.4 0.4 {}
 C {iopin.sym} -1300 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1300 -660 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1300 -620 0 0 {name=p3 lab=UP}
@@ -94,7 +99,7 @@ C {lab_pin.sym} 600 670 2 0 {name=l44 lab=VSS}
 C {capa.sym} 800 640 0 0 {name=Cwire_OUT value=2f m=1}
 C {lab_pin.sym} 800 610 2 0 {name=l45 lab=OUT}
 C {lab_pin.sym} 800 670 2 0 {name=l46 lab=VSS}
-T {Zero-charge compensation: PLACEHOLDER} -1300 840 0 0 0.25 0.25 {}
+T {Zero-charge compensation: MCN, nfet_01v8 W = 0.42 um, L = 2 um (0.84 um2), gate on NS, source, drain and body on VSS: a MOS capacitor, 2.1 fF at 0 V rising to 5.9 fF at 0.7 V (tt, ac). NS swings from VSS to about 0.75 V each cycle, so MCN takes a nearly fixed charge from OUT each cycle (2.9 fC at OUT = 0.95 V, 2.4 fC at 1.2 V, tt) and pulls the integral pump's zero-charge point down from about 1.23 V to the loop's operating region (the band search leaves the operating points near VINT's reset value, 0.99 / 1.04 / 1.12 V at ss / tt / ff). Length set for zero net charge at OUT = 1.05 V at tt, ICPI = ICPP = 12 (W = 0.42 um: L = 1, 2, 2.2 um gave +1.43, +0.06, -0.21 fC). Measured (scratch deck, schematic: ebb_pfd driving both pumps as in the core, ebb_pump_dac at ICPI = ICPP = 12 from a held VINT, VC held 50 mV below, REF and FB from 50 ohm with 80 ps edges at 100 MHz, zero skew), integral pump's net charge per REF cycle before / after at OUT = 0.95, 1.05, 1.2 V: tt +3.70 / +0.77, +2.79 / +0.06, +0.93 / -1.42 fC; ss +4.06 / +1.31, +3.33 / +0.79, +1.50 / -0.68 fC; ff +3.72 / +0.55, +2.73 / -0.32, +0.92 / -1.73 fC. DC up and down currents and the output compliance unchanged (no DC path); charge against skew still linear over -50 to +50 ps at OUT = 1.05 V (0.75 / 0.59 / 0.97 fC per 25 ps at tt / ss / ff, within 0.02 fC of a line). A pfet capacitor (gate on NS, source, drain and body on VDD, 0.42 / 1.25 um, the same zero point) left up to 0.18 fC more at the ends of the range (0.02 fC less only at ss 1.2 V).} -1300 840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=MCN L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 910 2 0 {name=l47 lab=VSS}
 C {lab_pin.sym} -20 940 0 0 {name=l48 lab=NS}

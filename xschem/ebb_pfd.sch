@@ -28,7 +28,11 @@ m=32 into VC, biased by ebb_pump_dac at ICPI = 10, ICPP = 12 with VINT held at t
 488 ps at tt, 687 ps at ss, 358 ps at ff (the switch gates: UPB low 506 / 729 / 380 ps, DN high
 498 / 702 / 366 ps). The integral pump's charge per REF cycle is linear through zero phase error over
 -50 to +50 ps at tt, ss and ff (0.85 to 0.89 fC per 25 ps at tt, 0.78 to 0.82 at ss, 0.84 to 0.89 at
-ff: no dead zone); at zero skew it is +1.9 fC into VINT at tt (+1.0 ss, +2.8 ff).} -1400 -1400 0 0 0.4 0.4 {}
+ff: no dead zone); at zero skew it was +1.9 fC into VINT at tt (+1.0 ss, +2.8 ff) before ebb_cp got
+its compensation capacitor MCN. With MCN the model bench's characterisation (scripts/char.tcl,
+signoff sim signoff/pll.toml model --corner C: this PFD with both pumps as in the core, words 7 and
+9, VINT at the N = 8 operating point) measures the reset pulse (UP above VDD/2) at 503 / 695 / 371
+ps and the integral pump's zero-skew charge at +0.49 / +0.44 / -0.48 fC (tt / ss / ff).} -1400 -1400 0 0 0.4 0.4 {}
 C {iopin.sym} -1300 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1300 -660 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1300 -620 0 0 {name=p3 lab=REF}

@@ -16,9 +16,12 @@ was still about 9% of the 90 mV step short, about 14 MHz at 1.8 GHz/V. The bench
 as its mean up to the window's end, later than the period that was timed, so each frequency was
 paired with a VC higher than the one that made it.
 
-**Fix.** The windows are 24, 18, 13, 13, 13, 13 ns (94 ns a band against 67) and each period is
-timed 9 ns after its step (12 ns after the start for the first), over 3.5 time constants at ss;
-VC is the mean over the timed period itself. `signoff sim signoff/pll.toml vco --corner tt --at
-temp=25`: band 3 reads 657.1 MHz at 1.080 V and 814.8 MHz at 1.170 V (646.8 and 805.0 before), so
+**Fix.** Each period is timed 9 ns after its step (12 ns after the start for the first), over 3.5
+time constants at ss, and VC is the mean over the timed period itself. The windows first became
+24, 18, 13, 13, 13, 13 ns; at ss, -40 C band 7's period at the third point (4 ns near VINT =
+1.04 V) then no longer fitted after the settling time ("no frequency measured in band 7 at point
+2"), and they are now 24, 20, 17, 15, 14, 14 ns (104 ns a band against 67 before), leaving one and
+a half periods of the slowest band at every point. `signoff sim signoff/pll.toml vco --corner tt --at
+temp=25` with the first windows: band 3 reads 657.1 MHz at 1.080 V and 814.8 MHz at 1.170 V (646.8 and 805.0 before), so
 that the law interpolates to 779.7 MHz at 1.15 V against the loop deck's 780.3; fmin_mhz 239.0 and
 fmax_mhz 1514.2 (240.2 and 1507.8 before), overlap 93.7%.
