@@ -19,6 +19,8 @@
 #                                          message matches the glob PATTERN
 #   tests::tmpdir                          a fresh folder for this test, removed after it
 #   tests::root                            the project's root
+#   tests::write_wrdata PATH NAMES ROWS    a file in ngspice's wrdata form (names, time first;
+#                                          rows of numbers), as the measurements read it
 
 namespace eval tests {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -53,6 +55,25 @@ proc tests::fails {pattern script what} {
     if {![string match $pattern $msg]} {
         error "$what: the error \"$msg\" does not match \"$pattern\""
     }
+}
+
+# Writes a wrdata-format file: NAMES (time first) and ROWS of numbers, spaced as ngspice
+# spaces them.
+proc tests::write_wrdata {path names rows} {
+    set f [open $path w]
+    set head ""
+    foreach n $names {
+        append head [format " %-15s" $n]
+    }
+    puts $f $head
+    foreach row $rows {
+        set line ""
+        foreach v $row {
+            append line [format "%15.8e " $v]
+        }
+        puts $f $line
+    }
+    close $f
 }
 
 proc tests::tmpdir {} {

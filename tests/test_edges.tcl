@@ -14,24 +14,6 @@ proc tests::case {name} {
     return [file join [root] tests cases edges $name]
 }
 
-# Writes a wrdata-format file: NAMES (time first) and ROWS of numbers, spaced as ngspice
-# spaces them.
-proc tests::write_wrdata {path names rows} {
-    set f [open $path w]
-    set head ""
-    foreach n $names {
-        append head [format " %-15s" $n]
-    }
-    puts $f $head
-    foreach row $rows {
-        set line ""
-        foreach v $row {
-            append line [format "%15.8e " $v]
-        }
-        puts $f $line
-    }
-    close $f
-}
 
 # A piecewise-linear square wave: low 0, high HI; a rising ramp of RAMP seconds starts at
 # PHASE + k * PERIOD (k >= 0), the falling ramp DUTY * PERIOD later. Low before PHASE.

@@ -14,23 +14,6 @@ proc tests::logic_case {name} {
     return [file join [root] tests cases logic $name]
 }
 
-# A wrdata file from NAMES (time first) and ROWS.
-proc tests::logic_wrdata {path names rows} {
-    set f [open $path w]
-    set head ""
-    foreach n $names {
-        append head [format " %-15s" $n]
-    }
-    puts $f $head
-    foreach row $rows {
-        set line ""
-        foreach v $row {
-            append line [format "%15.8e " $v]
-        }
-        puts $f $line
-    }
-    close $f
-}
 
 # ---- the controller's lines
 
@@ -84,7 +67,7 @@ proc tests::logic_wave {} {
         if {$t == 1} { set lol 0.0 }
         lappend rows [concat [expr {$t * 1e-9}] $n $lol [expr {double($t)}]]
     }
-    logic_wrdata $path {time v(n3) v(n2) v(n1) v(n0) v(lol) v(ramp)} $rows
+    write_wrdata $path {time v(n3) v(n2) v(n1) v(n0) v(lol) v(ramp)} $rows
     return [edges::read_wrdata $path]
 }
 
@@ -150,7 +133,7 @@ proc tests::test_logic_edges_after {} {
             [list [expr {$t0 + 5e-9}] 1.8] [list [expr {$t0 + 5.1e-9}] 0.0]
     }
     set path [file join [tmpdir] sq.txt]
-    logic_wrdata $path {time v(ref)} $rows
+    write_wrdata $path {time v(ref)} $rows
     set d [edges::read_wrdata $path]
     set e [logicb::edges_after $d v(ref) 0.9 20e-9]
     equal [llength $e] 2 "edges after 20 ns"
