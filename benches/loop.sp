@@ -43,7 +43,7 @@
 .param vint_pre=1.0
 * REF's first edge (set by pass 3), its lead on the feedback, the enable and the N step
 .param tref=5n ref_lead=1n
-.param t_en=40n t_nstep=0.6u tstop=2.2u tmeas=500n
+.param t_en=40n t_nstep=0.6u tstop=2.6u tmeas=500n
 
 * supplies: the IP's (measured) and the bench drivers' (excluded from power_mw)
 Vsup vdd_ip 0 {vdd}
@@ -110,7 +110,7 @@ set num_threads=1
 let fref_c = 100e6
 let lead_c = 1e-9
 let ten_c = 40e-9
-let tstop_c = 2.2e-6
+let tstop_c = 2.6e-6
 let tmeas_c = 500e-9
 set tstop_s = $&tstop_c
 * the two VINT points of the open-loop passes

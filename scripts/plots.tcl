@@ -93,7 +93,7 @@ set grid
 set xlabel "VINT (V)"
 set ylabel "frequency (MHz)"
 set key outside right
-plot for \[b=0:7\] "$table" using 2:(\$1==b ? \$3 : 1/0) with linespoints pt 7 ps 0.5 title sprintf("band %d", b)
+plot for \[b=0:7\] "$table" using 2:(\$1==b ? \$4 : 1/0) with linespoints pt 7 ps 0.5 title sprintf("band %d", b)
 }]
     puts "plots: docs/plots/tuning_tt.png from $folder"
 }

@@ -3,6 +3,11 @@
 #   tclsh scripts/tables.tcl model CORNER=FOLDER ...    the model bench's figures by N and corner
 #   tclsh scripts/tables.tcl char CORNER=FOLDER ...     the characterisation's block figures
 #   tclsh scripts/tables.tcl loop CORNER=FOLDER ...     the loop bench's figures (transistors, model)
+#   tclsh scripts/tables.tcl results FOLDER              the README's results table: every row of
+#                                                        signoff/pll.limits.toml with its figure at each
+#                                                        corner, from FOLDER/spec/values.csv of a whole
+#                                                        `signoff run`, and signoff/pending's reason
+#                                                        where a row has no figure
 #
 # FOLDER is a run folder of `signoff sim signoff/pll.toml BENCH --corner CORNER --out FOLDER` (or of
 # `signoff run`, build/signoff/pll); the figures are the "name = number" lines of its
@@ -29,7 +34,99 @@ proc get {d name corner} {
 
 proc row {cells} { return "| [join $cells { | }] |" }
 
+# The [[spec]] rows of the locked limits: name, figure, min, max, unit, stretch, corners.
+proc limit_rows {} {
+    set f [open signoff/pll.limits.toml]; set text [read $f]; close $f
+    set rows {}
+    foreach block [lrange [split [string map {"\[\[spec\]\]" "\x01"} $text] "\x01"] 1 end] {
+        set r [dict create min "" max "" unit "" stretch 0 corners ""]
+        foreach line [split $block "\n"] {
+            if {[regexp {^\[} $line]} break
+            if {[regexp {^(\w+) = "([^"]*)"} $line -> k v]} { dict set r $k $v }
+            if {[regexp {^(min|max) = ([-0-9.eE+]+)} $line -> k v]} { dict set r $k $v }
+            if {[regexp {^stretch = true} $line]} { dict set r stretch 1 }
+            if {[regexp {^corners = \[(.*)\]} $line -> v]} { dict set r corners [string map {\" "" , ""} $v] }
+        }
+        if {![dict exists $r name] || ![dict exists $r figure]} { fail "a \[\[spec\]\] row without name or figure" }
+        lappend rows $r
+    }
+    if {[llength $rows] == 0} { fail "signoff/pll.limits.toml has no \[\[spec\]\] row" }
+    return $rows
+}
+
+proc results {folder} {
+    set csv [file join $folder spec values.csv]
+    if {![file readable $csv]} { fail "no $csv" }
+    set f [open $csv]; set lines [split [string trim [read $f]] "\n"]; close $f
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "$csv: unexpected header" }
+    set vals {}
+    foreach line [lrange $lines 1 end] {
+        set w [split $line ,]
+        if {[llength $w] != 5 || ![string is double -strict [lindex $w 2]]} { fail "$csv: unparsed line \"$line\"" }
+        lassign $w row where value
+        set corner [lindex $where 0]
+        set temp [expr {[regexp {temp=(\S+)} $where -> t] ? $t : ""}]
+        dict lappend vals $row:$corner [list $value $temp]
+    }
+    set pend {}
+    if {[file readable signoff/pending]} {
+        set f [open signoff/pending]
+        foreach line [split [read $f] "\n"] {
+            if {[regexp {^pll:spec:(\w+)\s+(.*)$} $line -> r why]} { dict set pend $r $why }
+        }
+        close $f
+    }
+    puts [row {row figure limit tt ss ff source}]
+    puts [row {--- --- --- --- --- --- ---}]
+    foreach r [limit_rows] {
+        dict with r {}
+        set lim [expr {$min ne "" && $max ne "" ? "$min to $max" : ($min ne "" ? ">= $min" : "<= $max")}]
+        if {$unit ne ""} { append lim " $unit" }
+        if {$corners ne ""} { append lim " ($corners)" }
+        set cells [list [expr {$stretch ? "$name (stretch)" : $name}] $figure $lim]
+        set any 0
+        foreach c {tt ss ff} {
+            if {$corners ne "" && $c ni $corners} { lappend cells ""; continue }
+            if {![dict exists $vals $name:$c]} { lappend cells "not measured"; continue }
+            set any 1
+            # the worst of the temperatures: the least against a min, the largest against a max
+            set best ""
+            foreach vt [dict get $vals $name:$c] {
+                lassign $vt v t
+                if {$best eq "" || ($max ne "" && $min eq "" && $v > [lindex $best 0]) || ($min ne "" && $max eq "" && $v < [lindex $best 0])} {
+                    set best [list $v $t]
+                }
+            }
+            lassign $best v t
+            lappend cells [expr {$t ne "" ? "[format %.4g $v] ($t C)" : [format %.4g $v]}]
+        }
+        set bench [lindex [split $figure .] 0]
+        switch -- $bench {
+            model   { set src "model, bench model" }
+            logic   { set src "controller around the model, and Icarus; bench logic" }
+            loop    { set src [expr {[string match *err_pct $figure] ? "model against schematic, bench loop" : "schematic, bench loop"}] }
+            default { set src "schematic, bench $bench" }
+        }
+        if {!$any} {
+            if {[dict exists $pend $name]} {
+                set src [dict get $pend $name]
+            } elseif {$stretch} {
+                set src "a stretch row (printed, gates nothing): its bench is not built yet"
+            } else {
+                set src "no figure and no pending row"
+            }
+        }
+        lappend cells $src
+        puts [row $cells]
+    }
+}
+
 set which [lindex $argv 0]
+if {$which eq "results"} {
+    if {[llength $argv] != 2} { fail "usage: tclsh scripts/tables.tcl results FOLDER" }
+    results [lindex $argv 1]
+    exit 0
+}
 set runs {}
 foreach arg [lrange $argv 1 end] {
     if {![regexp {^(tt|ss|ff)=(.+)$} $arg -> c folder]} { fail "\"$arg\" is not CORNER=FOLDER" }
