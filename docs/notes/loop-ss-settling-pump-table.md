@@ -15,4 +15,5 @@ still 100 ps.
 
 **Fix.** The bench runs to 2.6 us (the N step still at 0.6 us), so that its window opens 1.5 us
 after the step. The design keeps its words: a larger ICPI at N = 8 would speed the tail at ss but
-take peaking at ff towards 2 dB (model, N = 8 at ff: 1.43 dB now).
+take peaking at ff towards 2 dB (model, N = 8 at ff: 1.43 dB now). The next CI run (`.ci/run` of commit 6854b8c) gave at ss a spread of
+13.1 ps, 32 ppm and `static_phase_error_ps = 30.05`; tt and ff 0.3 and 4.2 ps.
