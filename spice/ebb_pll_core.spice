@@ -14,10 +14,11 @@
 *   ebb_outbuf turns the ring's swing into CLK_OUT; ebb_div divides CLK_OUT by N3..N0 into FB
 *   ebb_bias (always enabled here) biases the output buffer
 * The proportional pump is the same cell as the integral one with the instance multiplier 32
-* (thirty-two unit cells in parallel): with the regulator's output impedance near 117 ohm (the
-* oscillator bench at tt), damping near 1 asks I_P R_OP of about 0.12 V, so I_P near 1 mA at the
-* loop bench's words (ICPP = 12: about 32 uA a unit cell, near the integral pump's 27 uA at
-* ICPI = 10); the DAC's proportional leg is 32 times its integral leg.
+* (thirty-two unit cells in parallel): the regulator's output impedance R_OP is low (92 to 231
+* ohm at the operating points, the model bench's characterisation), so damping near 1 asks I_P
+* R_OP of about 0.1 V, I_P of 0.4 to 1 mA: at the pump table's words (ICPP = 8 or 9) 376 to
+* 954 uA over N and corner, against I_I of 12 to 27 uA (ICPI = 7 to 9); the DAC's proportional leg
+* is 32 times its integral leg (the ratio measures 32.02 to 32.07 at the three corners).
 *
 * Estimated wire loads between the blocks (basis: docs/conventions.md, about 0.1 fF per um of
 * routed met1/met2 with its neighbours):

@@ -20,8 +20,8 @@
 *
 * Control range: VINT from 0.9 V to VDD - 0.45 V at every corner (VC is about 35 to 100 mV below VINT).
 * Schematic figures at tt, 1.8 V, 25 C (signoff sim signoff/pll.toml vco --corner tt --at temp=25):
-* 800 MHz in band 3 at VINT = 1.161 V (VC = 1.110 V), Kv (band 3, centre) 1758 MHz/V, R_OP = 116.5
-* ohm, ring + regulator 2.55 mA, 4.58 mW.
+* 800 MHz in band 3 at VINT = 1.161 V (VC = 1.105 V), Kv (band 3, centre) 1755 MHz/V, R_OP = 117.5
+* ohm, ring + regulator 2.51 mA, 4.51 mW.
 * The pfets of the ring and the regulator are pfet_01v8_lvt: the standard pfet's threshold (0.75 to
 * 0.95 V) stops the ring at the low end when cold (design note "the standard pfet's threshold stops the
 * ring at the low end when cold").
