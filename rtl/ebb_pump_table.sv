@@ -6,8 +6,9 @@
 // to change the table. The rows are chosen from the model (model/response.tcl on the block laws
 // that scripts/char.tcl measured at tt, ss and ff: the sampled loop's bandwidth and peaking and
 // the static phase error estimate q0_i / I_I at each N's operating point, the band and VINT that
-// the band search gives) for the widest margin to 3 and 8 MHz, 2 dB and 150 ps at every corner
-// at once; the figures by N and corner are in the datasheet:
+// the band search gives): a scan of both words at each N for the widest margin to 3 and 8 MHz,
+// 2 dB and 150 ps at the three corners at once, then rows near the scan's best that change
+// little from one N to the next; the figures by N and corner are in the datasheet:
 //
 // | N | ICPI | ICPP |
 // |---|------|------|

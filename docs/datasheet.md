@@ -113,8 +113,10 @@ registered):
 | 0x8 | SEQ | r | [2:0] sequencer state | 0x00 |
 | 0x9, 0xA | SCNT_LO, SCNT_HI | r | the last search window's FB count (12 bits) | 0x00 |
 
-**Pump table** (ebb_pump_table): the words that reach the DAC for each N, chosen from the model
-(below) for the widest margin to 3 and 8 MHz, 2 dB and 150 ps at every corner at once:
+**Pump table** (ebb_pump_table): the words that reach the DAC for each N, chosen from the model's
+figures at tt, ss and ff (a scan of both words at each N for the widest margin to 3 and 8 MHz, 2
+dB and 150 ps at all three corners at once, then rows near the scan's best that change little
+from one N to the next; the figures by N and corner are below):
 
 | N | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|
@@ -127,7 +129,7 @@ and N = 4, a target above every band (REF 300 MHz, N = 8) and one below every ba
 N = 4), both ending in cal_fail with STATUS 0x9C and 0x94, loss of lock held and with automatic
 restart after a +50% REF step, a +3% step tracked without loss of lock, registers with N = 3 and 9
 refused, the pump table, both margins, the band and pump overrides, a restart command),
-unreachable_flagged = 1, reset_unknown_outputs = 0; 357 s on one core in the CI run. A REF step of
+unreachable_flagged = 1, reset_unknown_outputs = 0; 323 s on one core in the CI run. A REF step of
 a few % is tracked by the loop without a slipped cycle and is not a loss of lock (note "Logic: a
 REF step of a few % is tracked, not a loss of lock").
 
@@ -157,11 +159,11 @@ R_OP as a quadratic in VC over all nine points.
 **Pump currents and the ring's current.** The DAC's replica is an nfet (gate VINT), while the
 ring's speed is set by its lvt pfets; what the loop needs is that the pump current follows the
 ring's current over the corners. At the operating points (bench model, characterisation figures
-i_u_nN_ua, the DAC's unit current, and i_vco_nN_ma, ring and regulator):
-the DAC's unit current per mA of the ring's current is 1.13 uA at tt
+i_u_nN_ua, the DAC's unit current, and i_vco_nN_ma, ring and regulator), the DAC's unit current per mA of the ring's current is 1.13 uA at tt
 at every N, 1.08 to 1.10 at ss and 1.15 to 1.20 at ff: the pump currents follow the ring's current
-within about 6% over the corners and N. The bandwidth's spread over the corners (table below) is mostly R_OP's (92 to 231
-ohm), which the DAC does not follow.
+within about 6% over the corners and N. R_OP moves by 2.5 times over N and corner (92 to 231
+ohm, table below) and the proportional current the other way (377 to 954 uA), so that I_P R_OP,
+which with K_V / N sets the bandwidth, stays within 0.060 to 0.101 V.
 
 Block figures (bench model, characterisation):
 
