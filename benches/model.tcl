@@ -99,14 +99,34 @@ proc bench::first_rise {data name th {t0 0}} {
     return ""
 }
 
-# The mean of column NAME over [T0, T1] (samples, unweighted: the model's steps are bounded)
-proc bench::mean_over {data name t0 t1} {
-    set sum 0.0; set count 0
-    foreach t [edges::column $data time] v [edges::column $data $name] {
-        if {$t >= $t0 && $t <= $t1} { set sum [expr {$sum + $v}]; incr count }
+# The means of columns NAMES over [T0, T1] (samples, unweighted: the model's steps are bounded),
+# in one pass over the rows: a dict name -> mean.
+proc bench::means_over {data names t0 t1} {
+    set ts [edges::column $data time]
+    set first -1; set last -1
+    for {set i 0} {$i < [llength $ts]} {incr i} {
+        set t [lindex $ts $i]
+        if {$t >= $t0 && $first < 0} { set first $i }
+        if {$t <= $t1} { set last $i }
     }
-    if {$count == 0} { fail "no sample of $name between $t0 and $t1" }
-    expr {$sum / $count}
+    if {$first < 0 || $last < $first} { fail "no sample between $t0 and $t1" }
+    set out {}
+    foreach name $names {
+        set sum 0.0
+        foreach v [lrange [edges::column $data $name] $first $last] { set sum [expr {$sum + $v}] }
+        dict set out $name [expr {$sum / ($last - $first + 1)}]
+    }
+    return $out
+}
+
+# The whole number that the 0/1-volt columns PREFIX3..PREFIX0 (or PREFIX2..PREFIX0) hold, from
+# their means M: a bit is 1 above 0.5 V.
+proc bench::word {m prefix bits} {
+    set w 0
+    for {set b [expr {$bits - 1}]} {$b >= 0} {incr b -1} {
+        set w [expr {2 * $w + ([dict get $m v($prefix$b)] > 0.5)}]
+    }
+    return $w
 }
 
 # One cold start of the model with the controller: reset, search, lock. Returns a dict: t_lock
@@ -120,7 +140,7 @@ proc bench::cold_start {dir params case n_expect target_mhz tstop} {
     set data [edges::read_wrdata $file]
     set tlock [first_rise $data v(locked) 0.5]
     if {$tlock eq ""} { fail "cold start at N = $n_expect: the controller never asserted locked in $tstop s" }
-    if {[bench::first_rise $data v(cal_fail) 0.5] ne ""} { fail "cold start at N = $n_expect: cal_fail rose" }
+    if {[first_rise $data v(cal_fail) 0.5] ne ""} { fail "cold start at N = $n_expect: cal_fail rose" }
     set tref [expr {1.0 / [dict get $params fref]}]
     set t1 [expr {$tlock + 51 * $tref}]
     if {$t1 > [lindex [edges::column $data time] end]} { fail "cold start at N = $n_expect: the run ends before 50 REF cycles after lock" }
@@ -129,17 +149,14 @@ proc bench::cold_start {dir params case n_expect target_mhz tstop} {
     set clk [edges::phase_edges $data v(phi) $tlock $t1]
     set fig [loopfig::figures $ref $fb $clk [expr {$t1 + $tref}] $target_mhz [expr {1e-6 / $tref}] [llength $ref]]
     set r [dict create t_lock $tlock locked [dict get $fig locked] fig $fig]
-    foreach key {band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0 n3 n2 n1 n0} {
-        dict set r $key [expr {[mean_over $data v($key) $tlock $t1] > 0.5 ? 1 : 0}]
+    set cols {v(vint)}
+    foreach {prefix bits} {band 3 icpi 4 icpp 4 n 4} {
+        for {set b 0} {$b < $bits} {incr b} { lappend cols v($prefix$b) }
     }
-    dict with r {
-        dict set r band [expr {4*$band2 + 2*$band1 + $band0}]
-        dict set r icpi [expr {8*$icpi3 + 4*$icpi2 + 2*$icpi1 + $icpi0}]
-        dict set r icpp [expr {8*$icpp3 + 4*$icpp2 + 2*$icpp1 + $icpp0}]
-        dict set r n [expr {8*$n3 + 4*$n2 + 2*$n1 + $n0}]
-    }
+    set m [means_over $data $cols $tlock $t1]
+    foreach {prefix bits} {band 3 icpi 4 icpp 4 n 4} { dict set r $prefix [word $m $prefix $bits] }
     if {[dict get $r n] != $n_expect} { fail "cold start: the controller drove N = [dict get $r n], not $n_expect" }
-    dict set r vint [mean_over $data v(vint) $tlock $t1]
+    dict set r vint [dict get $m v(vint)]
     return $r
 }
 
@@ -206,22 +223,6 @@ proc bench::loop_deck {dir} {
     return $path
 }
 
-# The lines of a transistor deck's ngspice log that make its run worthless: an error, an aborted
-# run, a time step too small, a failed measure. A failed first try of the operating point
-# ("Warning: Dynamic gmin stepping failed") is not among them when ngspice then finds it by
-# another method; when every method fails ngspice says so in an error line, which is.
-proc bench::deck_errors {log} {
-    if {![file readable $log]} { fail "cannot read the log $log" }
-    set f [open $log]; set text [read $f]; close $f
-    set bad {}
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter} $line]} {
-            lappend bad [string trim $line]
-        }
-    }
-    return $bad
-}
-
 # name = value lines that ngspice printed
 proc bench::printed {log name} {
     set f [open $log]; set text [read $f]; close $f
@@ -247,7 +248,8 @@ proc bench::loop_bench {dir} {
     set params [char::run $dir]
     model::build $dir
     if {[catch {close $chan} msg]} { fail "the transistor loop's ngspice run failed: $msg; see $log" }
-    foreach err [deck_errors $log] { fail "the transistor loop: $err" }
+    # judged as the characterisation judges its own transistor decks (char::log_errors)
+    foreach err [char::log_errors [char::read_text $log "the transistor loop's log"]] { fail "the transistor loop: $err" }
     # its figures (the same script as the first loop bench's post)
     set out [exec tclsh [file join $root scripts loop_figures.tcl] --target-mhz 800 --ref-mhz 100 --cycles 50]
     puts $out
@@ -276,11 +278,8 @@ proc bench::loop_bench {dir} {
 # The loop deck's pump words, its N-step and stop times and REF's edge time, from its own .param
 # lines.
 proc bench::loop_words {} {
-    variable root
-    set f [open [file join $root benches loop.sp]]; set text [read $f]; close $f
     foreach name {icpi icpp t_nstep tstop tedge} {
-        if {![regexp -line "^\\.param .*\\m$name=(\\S+)" $text - v]} { fail "benches/loop.sp has no .param $name" }
-        lappend out [model::spice_number $v]
+        lappend out [model::spice_number [char::loop_param $name]]
     }
     return $out
 }

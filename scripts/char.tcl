@@ -105,7 +105,7 @@ namespace eval char {
     variable num {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable fref 100e6
     # the loop's band and pump words: benches/loop.sp's preset (at N = 8), read from its .param
-    # line by char::loop_preset below
+    # lines by char::loop_param below
     variable band_loop
     variable icpi_loop
     variable icpp_loop
@@ -127,18 +127,25 @@ namespace eval char {
     variable pool_event {}
 }
 
-# benches/loop.sp's preset band and pump words (its line ".param band=B icpi=I icpp=P"), so that
-# the characterisation's PFD run uses the loop's own words.
-proc char::loop_preset {} {
+# The value of NAME on benches/loop.sp's .param lines, as written: the loop deck states its preset
+# once, and the characterisation (its band and pump words) and the loop bench (its times) read it
+# here.
+proc char::loop_param {name} {
     variable root
     set path [file join $root benches loop.sp]
     set f [open $path]; set text [read $f]; close $f
-    if {![regexp -line {^\.param band=([0-9]+) icpi=([0-9]+) icpp=([0-9]+)\s*$} $text - b i p]} {
-        return -code error "char: $path has no line \".param band=B icpi=I icpp=P\""
+    set found [regexp -all -inline -line "^\\.param .*\\m$name=(\\S+)" $text]
+    if {[llength $found] != 2} {
+        return -code error "char: $path has [expr {[llength $found] / 2}] .param values of $name (one expected)"
     }
-    list $b $i $p
+    return [lindex $found 1]
 }
-lassign [char::loop_preset] char::band_loop char::icpi_loop char::icpp_loop
+set char::band_loop [char::loop_param band]
+set char::icpi_loop [char::loop_param icpi]
+set char::icpp_loop [char::loop_param icpp]
+foreach char::w [list $char::band_loop $char::icpi_loop $char::icpp_loop] {
+    if {![string is integer -strict $char::w]} { error "char: benches/loop.sp's preset code \"$char::w\" is not a whole number" }
+}
 
 proc char::fail {msg} {
     return -code error -errorcode {CHAR FAULT} "char: $msg"

@@ -48,15 +48,47 @@ proc tests::test_bench_printed {} {
     fails "*is not a number*" { bench::printed $log bad } "a garbled value"
 }
 
-# The deck's log: a failed first try of the operating point that ngspice then finds is no fault;
-# errors, failed measures and a too-small time step are.
+# The transistor loop's log, judged as the loop bench judges it (char::log_errors on
+# char::read_text): a failed first try of the operating point that ngspice then finds is no
+# fault; errors, failed measures and a too-small time step are; a missing log fails.
 proc tests::test_bench_deck_errors {} {
     set dir [tmpdir]
     set ok [bench_write [file join $dir ok.log] "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\npower_mw = 8.5\n"]
-    equal [bench::deck_errors $ok] {} "a recovered operating point"
+    equal [char::log_errors [char::read_text $ok log]] {} "a recovered operating point"
     foreach line {"Error: no such vector v(x)" "meas tran t1 when v(fb)=0.9 rise=2 failed!" "doAnalyses: TRAN:  Timestep too small; time = 1e-9" "simulation(s) aborted"} {
         set p [bench_write [file join $dir bad.log] "Note: fine\n$line\n"]
-        if {[llength [bench::deck_errors $p]] != 1} { error "\"$line\" is not caught" }
+        if {[llength [char::log_errors [char::read_text $p log]]] != 1} { error "\"$line\" is not caught" }
     }
-    fails "*cannot read*" { bench::deck_errors [file join $dir none.log] } "no log"
+    fails "*no readable file*" { char::read_text [file join $dir none.log] log } "no log"
+}
+
+# The controller's bit columns: their means over a window, in one pass, and the word they hold,
+# MSB first (a swapped bit order reads 1 as 8).
+proc tests::test_bench_word_columns {} {
+    set dir [tmpdir]
+    set rows {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set t [expr {$k * 1e-9}]
+        # n = 1000b (8) from 40 ns on, 0111b (7) before; a ramp column for the mean
+        set hi [expr {$t >= 40e-9 ? 1.0 : 0.0}]
+        set lo [expr {1.0 - $hi}]
+        lappend rows [list $t $hi $lo $lo $lo $t]
+    }
+    write_wrdata [file join $dir w.txt] {time v(n3) v(n2) v(n1) v(n0) v(ramp)} $rows
+    set data [edges::read_wrdata [file join $dir w.txt]]
+    set m [bench::means_over $data {v(n3) v(n2) v(n1) v(n0) v(ramp)} 50e-9 90e-9]
+    equal [bench::word $m n 4] 8 "N = 8 after 40 ns"
+    near [dict get $m v(ramp)] 70e-9 1e-15 "the mean of a ramp over 50 to 90 ns"
+    equal [bench::word [bench::means_over $data {v(n3) v(n2) v(n1) v(n0)} 0 30e-9] n 4] 7 "N = 7 before"
+    fails "*no sample*" { bench::means_over $data {v(n3)} 200e-9 300e-9 } "a window past the run"
+    fails "*no column*" { bench::means_over $data {v(n4)} 0 30e-9 } "a missing column"
+}
+
+# The loop deck's .param values, read once for the characterisation and the loop bench.
+proc tests::test_bench_loop_param {} {
+    equal [char::loop_param tstop] 2.6u "the loop deck's tstop as written"
+    lassign [bench::loop_words] - - t_nstep tstop
+    near $t_nstep 0.6e-6 1e-18 "t_nstep as a number"
+    near $tstop 2.6e-6 1e-18 "tstop as a number"
+    fails "*0 .param values of no_such*" { char::loop_param no_such } "a name the deck does not set"
 }

@@ -13,23 +13,6 @@ proc tests::char_case {name} {
     return [file join [root] tests cases char $name]
 }
 
-# A wrdata-format file: NAMES (time first) and ROWS.
-proc tests::char_wrdata {path names rows} {
-    set f [open $path w]
-    set head ""
-    foreach n $names {
-        append head [format " %-17s" $n]
-    }
-    puts $f $head
-    foreach row $rows {
-        set line ""
-        foreach v $row {
-            append line [format " %.10e" $v]
-        }
-        puts $f $line
-    }
-    close $f
-}
 
 proc tests::test_char_interp {} {
     near [char::interp {0 1 2} {0 10 40} 1.5] 25.0 1e-12 "interp between the second and third points"
@@ -218,7 +201,7 @@ proc tests::test_char_op_figures {} {
         lappend rows [list $t $clk $vc 1.05 -2e-3]
     }
     set p [file join $d op_wave.txt]
-    char_wrdata $p {time v(clk_out) v(vc) v(vint) i(vvco)} $rows
+    write_wrdata $p {time v(clk_out) v(vc) v(vint) i(vvco)} $rows
     set r [char::op_figures [edges::read_wrdata $p] 1.8 12e-9 20e-9 20.05e-9 50e-6]
     near [dict get $r f] 800e6 0.5e6 "frequency"
     near [dict get $r vc] 1.0 1e-5 "VC before the step"
@@ -228,13 +211,13 @@ proc tests::test_char_op_figures {} {
     near [dict get $r vint_meas] 1.05 1e-9 "VINT"
     # VC falling under the step (a sign error in the bench) fails
     set rows2 [lmap row $rows {lset row 2 [expr {2.0 - [lindex $row 2]}]; set row}]
-    char_wrdata $p {time v(clk_out) v(vc) v(vint) i(vvco)} $rows2
+    write_wrdata $p {time v(clk_out) v(vc) v(vint) i(vvco)} $rows2
     fails {*R_OP*} {char::op_figures [edges::read_wrdata $p] 1.8 12e-9 20e-9 20.05e-9 50e-6} "VC falling"
     # no clock edges
     set rows3 [lmap row $rows {lset row 1 0.0; set row}]
-    char_wrdata $p {time v(clk_out) v(vc) v(vint) i(vvco)} $rows3
+    write_wrdata $p {time v(clk_out) v(vc) v(vint) i(vvco)} $rows3
     fails {*0 whole CLK_OUT cycles*} {char::op_figures [edges::read_wrdata $p] 1.8 12e-9 20e-9 20.05e-9 50e-6} "a stopped ring"
-    char_wrdata $p {time v(clk_out) v(vcx) v(vint) i(vvco)} $rows
+    write_wrdata $p {time v(clk_out) v(vcx) v(vint) i(vvco)} $rows
     fails {*no column "v(vc)"*} {char::op_figures [edges::read_wrdata $p] 1.8 12e-9 20e-9 20.05e-9 50e-6} "a missing column"
 }
 
@@ -280,7 +263,7 @@ proc tests::test_char_pfd_figures {} {
     }
     set p [file join $d pfd_wave.txt]
     set names {time v(xp.up) v(xp.upb) v(xp.dn) v(xp.dnb) i(vvint) i(vvc)}
-    char_wrdata $p $names $rows
+    write_wrdata $p $names $rows
     set r [char::pfd_figures [edges::read_wrdata $p] 1.8 2e-9 10e-9 2 5]
     near [dict get $r pfd_t_rst] 500e-12 0.5e-12 "UP pulse width"
     near [dict get $r pfd_t_rst_dn] 480e-12 0.5e-12 "DN pulse width"
@@ -307,12 +290,12 @@ proc tests::test_char_pfd_figures {} {
         lassign $row t up upb dn dnb ii ip
         list $t [expr {1.8 - $upb}] [expr {1.8 - $up}] $dn $dnb $ii $ip
     }]
-    char_wrdata $p {time v(xp.up) v(xp.upb) v(xp.dn) v(xp.dnb) i(vvint) i(vvc)} $rows2
+    write_wrdata $p {time v(xp.up) v(xp.upb) v(xp.dn) v(xp.dnb) i(vvint) i(vvc)} $rows2
     set r2 [char::pfd_figures [edges::read_wrdata $p] 1.8 2e-9 10e-9 2 5]
     near [dict get $r2 pfd_up_skew] -20e-12 0.5e-12 "the complement leading: negative"
     # an UP that never rises
     set rows3 [lmap row $rows {lset row 1 0.0; set row}]
-    char_wrdata $p $names $rows3
+    write_wrdata $p $names $rows3
     fails {*0 UP and 4 DN pulses*} {char::pfd_figures [edges::read_wrdata $p] 1.8 2e-9 10e-9 2 5} "no UP pulse"
 }
 
@@ -443,7 +426,7 @@ proc tests::test_char_parse_rst_cint {} {
         set v [expr {$t < 1.05e-9 ? 0.0 : 1.04 * (1.0 - exp(-($t - 1.05e-9) / 3e-9))}]
         lappend rows [list $t $v $r]
     }
-    char_wrdata [file join $d rst_wave.txt] {time v(vint) v(vint_rst)} $rows
+    write_wrdata [file join $d rst_wave.txt] {time v(vint) v(vint_rst)} $rows
     set ctx [dict create vdd 1.8]
     set r [char::parse_rst $ctx $d {}]
     near [dict get $r vint_rst] 1.04 1e-12 "reset level"
@@ -462,7 +445,7 @@ proc tests::test_char_parse_rst_cint {} {
         set v [expr {$t < 8e-9 ? 1.0 : ($t < 48e-9 ? 1.0 + 0.1 * ($t - 8e-9) / 40e-9 : 1.1)}]
         lappend rows [list $t $v]
     }
-    char_wrdata [file join $d cint_wave.txt] {time v(vint)} $rows
+    write_wrdata [file join $d cint_wave.txt] {time v(vint)} $rows
     near [dict get [char::parse_cint $ctx $d {}] c_int] 40e-12 0.01e-12 "C_INT"
 }
 
