@@ -1,7 +1,8 @@
 * ebb-anchor loop bench: the whole PLL on transistors, from preset codes to lock at 800 MHz
 *
-* ebb_pll_core with every analog block as transistors (the leaf cells' xschem netlists with the
-* kit's junction areas and the estimated wire loads), fed by a 100 MHz REF through 50 ohm with
+* ebb_pll_core with every analog block as transistors (the drawn regulated ring ebb_vco as
+* extracted from its layout, the other blocks as their leaf cells' xschem netlists with the kit's
+* junction areas and the estimated wire loads), fed by a 100 MHz REF through 50 ohm with
 * 80 ps edges, CLK_OUT loaded by the clock tree's root buffer (sky130_fd_sc_hd__clkbuf_16 driving
 * 200 fF of tree). Every control pin (band, pump words, N, PFD_EN, VINT_RST) is driven as data
 * through 1 kohm from the bench's own supply, which is kept apart from the IP's, so that
@@ -11,7 +12,8 @@
 *   pass 1 and 2  open loop (PFD_EN low), N = 7, band 3, VINT held on C_INT at 1.05 V and at 1.15 V:
 *                 the feedback frequency at each gives the VINT preset for 100 MHz by interpolation;
 *                 where band 3 would put 800 MHz above the control range (or 700 MHz below it) the
-*                 preset band is 2 (or 4) and passes 1 and 2 are made again in it
+*                 preset band moves to the next faster (or slower) band, as far as it must, and
+*                 passes 1 and 2 are made again in each
 *   pass 3        open loop at that preset: the time of a feedback edge, so that REF can be placed
 *                 ref_lead (1 ns) ahead of it
 *   main run      the same start; PFD_EN rises 2 ns before that REF edge (about 45 ns in) and the
@@ -26,14 +28,10 @@
 .include $ROOT/build/xschem/ebb_cp.spice
 .include $ROOT/build/xschem/ebb_pump_dac.spice
 .include $ROOT/build/xschem/ebb_lpf.spice
-.include $ROOT/build/xschem/ebb_vreg.spice
-.include $ROOT/build/xschem/ebb_decap.spice
-.include $ROOT/build/xschem/ebb_ring.spice
-.include $ROOT/build/xschem/ebb_bank.spice
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_div.spice
 .include $ROOT/build/xschem/ebb_bias.spice
-.include $ROOT/spice/ebb_vco.spice
+.include $ROOT/build/vco/ebb_vco.spice
 .include $ROOT/spice/ebb_pll_core.spice
 
 .param vdd=1.8
@@ -118,66 +116,75 @@ let va_c = 1.05
 let vb_c = 1.15
 set va_s = $&va_c
 set vb_s = $&vb_c
-* passes 1 and 2: open loop in band 3 at two VINT values, the feedback frequency at each; VINT
-* for 700 MHz (N = 7) and for 800 MHz (N = 8) by linear interpolation
+* passes 1 and 2: open loop in a band at two VINT values, the feedback frequency at each; VINT
+* for 700 MHz (N = 7) and for 800 MHz (N = 8) by linear interpolation. The preset band: band 3
+* unless its VINT for 800 MHz lies above the control range (then the next faster band, and so on
+* down to band 0) or its VINT for 700 MHz below it (then the next slower one, up to band 7), as the
+* band search of the start-up sequence would choose; passes 1 and 2 are made again in each band
+* tried, in one direction only. Each pass runs 80 ns: the second and fourth feedback edges at N = 7
+* when the ring runs at 420 MHz (band 3 at 1.05 V at ss, 125 C, extraction).
 alterparam t_en=1
-alterparam band=3
-alterparam vint_pre=$va_s
-reset
-tran 25p 60n
-let vth = v(vdd_ip)[0]/2
-set vth_s = $&vth
-* the control range (docs/datasheet.md): VINT from 0.9 V to VDD - 0.45 V, here with 30 mV kept
-* inside each end so that the N step and the pull-in stay within it
-let vlo_c = 0.9 + 0.03
-let vhi_c = v(vdd_ip)[0] - 0.45 - 0.03
-set vlo_s = $&vlo_c
-set vhi_s = $&vhi_c
-meas tran fa_t1 when v(fb)=$vth_s rise=2
-meas tran fa_t2 when v(fb)=$vth_s rise=4
-let fa = 2/(fa_t2 - fa_t1)
-set fa_s = $&fa
-alterparam vint_pre=$vb_s
-reset
-tran 25p 60n
-meas tran fb_t1 when v(fb)=$vth_s rise=2
-meas tran fb_t2 when v(fb)=$vth_s rise=4
-let fb2 = 2/(fb_t2 - fb_t1)
-let vint_lock7 = $va_s + (fref_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
-let vint_lock8 = $va_s + (fref_c*8/7 - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
-print fb2 vint_lock7 vint_lock8
-set vp_s = $&vint_lock7
-* the preset band: band 3 unless its VINT for 800 MHz lies above the control range (then the
-* faster band 2) or its VINT for 700 MHz below it (then the slower band 4), as the band search
-* of the start-up sequence would choose; passes 1 and 2 are then made again in that band
 let band_preset = 3
-if vint_lock8 > $vhi_s
-  let band_preset = 2
-end
-if vint_lock7 < $vlo_s
-  let band_preset = 4
-end
-print band_preset
-set bp_s = $&band_preset
-if band_preset <> 3
+let bdir = 0
+let searching = 1
+let ntry = 0
+while searching = 1
+  set bp_s = $&band_preset
   alterparam band=$bp_s
   alterparam vint_pre=$va_s
   reset
-  tran 25p 60n
-  meas tran fc_t1 when v(fb)=$vth_s rise=2
-  meas tran fc_t2 when v(fb)=$vth_s rise=4
-  let fc = 2/(fc_t2 - fc_t1)
-  set fc_s = $&fc
+  tran 25p 80n
+  let vth = v(vdd_ip)[0]/2
+  set vth_s = $&vth
+* the control range (docs/datasheet.md): VINT from 0.9 V to VDD - 0.45 V, here with 30 mV kept
+* inside each end so that the N step and the pull-in stay within it
+  let vlo_c = 0.9 + 0.03
+  let vhi_c = v(vdd_ip)[0] - 0.45 - 0.03
+  set vlo_s = $&vlo_c
+  set vhi_s = $&vhi_c
+  meas tran fa_t1 when v(fb)=$vth_s rise=2
+  meas tran fa_t2 when v(fb)=$vth_s rise=4
+  let fa = 2/(fa_t2 - fa_t1)
+  set fa_s = $&fa
   alterparam vint_pre=$vb_s
   reset
-  tran 25p 60n
-  meas tran fd_t1 when v(fb)=$vth_s rise=2
-  meas tran fd_t2 when v(fb)=$vth_s rise=4
-  let fd = 2/(fd_t2 - fd_t1)
-  let vint_lock7b = $va_s + (fref_c - $fc_s)*($vb_s - $va_s)/(fd - $fc_s)
-  print fd vint_lock7b
-  set vp_s = $&vint_lock7b
+  tran 25p 80n
+  meas tran fb_t1 when v(fb)=$vth_s rise=2
+  meas tran fb_t2 when v(fb)=$vth_s rise=4
+  let fb2 = 2/(fb_t2 - fb_t1)
+  let vint_lock7 = $va_s + (fref_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+  let vint_lock8 = $va_s + (fref_c*8/7 - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+  let searching = 0
+  let ntry = ntry + 1
+  if vint_lock8 > $vhi_s
+    if band_preset > 0
+      if bdir < 1
+        let band_preset = band_preset - 1
+        let bdir = -1
+        let searching = 1
+      end
+    end
+  end
+  if vint_lock7 < $vlo_s
+    if band_preset < 7
+      if bdir > -1
+        let band_preset = band_preset + 1
+        let bdir = 1
+        let searching = 1
+      end
+    end
+  end
+  if ntry > 7
+    let searching = 0
+  end
 end
+* one vector a print, so that each is printed as "name = value" (vectors of several plots in one
+* print are named plot.name)
+print band_preset
+print fb2
+print vint_lock7
+print vint_lock8
+set vp_s = $&vint_lock7
 * pass 3: open loop at the preset; REF leads the first feedback edge after the enable by ref_lead
 alterparam vint_pre=$vp_s
 reset

@@ -19,10 +19,12 @@
 * CLK_OUT (from its first VDD/2 crossing to the third) taken 9 ns after the step (12 ns after the start
 * for the first), when VC has settled to within about 3% of the step (R_OP C_DEC is 1.7 ns at tt and
 * up to 2.6 ns at ss at the bottom of the range: note "vco bench: VC measured before it had
-* settled"). Each transient starts with uic and an .ic that puts VC near its final value and P1, P2, P3
-* at 0, VC, 0,
-* so that the ring starts at once (and NB near its operating point, so that the buffer runs at
-* once). Trap; the largest step is 8 ps in band 0 (rerun at 1/(50 f) should band 0 pass 2.5 GHz)
+* settled"). Each transient starts from an operating point solved with an .ic that holds VC near its
+* final value and P1, P2, P3 at 0, VC, 0, released at time 0, so that the ring starts at once (and NB
+* near its operating point, so that the buffer runs at once). Not uic: from uic's all-zero start of
+* the other nodes the first time step failed to converge at -40 C and at 25 C on the extraction
+* (note "ebb_vco: the oscillator bench's uic start failed on the extraction"). Trap; the largest step
+* is 8 ps in band 0 (rerun at 1/(50 f) should band 0 pass 2.5 GHz)
 * and, in band b > 0, 1/(50 f) for the highest frequency f met in band b - 1 (band b is slower):
 * at least 50 steps a cycle at the run's highest frequency.
 * Figures:
@@ -45,14 +47,10 @@
 * A failed measurement prints an ERROR line, and no figure that depends on it is printed.
 * Run time about 5 minutes a corner on one core (the divider and the root buffer are most of it).
 
-.include $ROOT/build/xschem/ebb_vreg.spice
-.include $ROOT/build/xschem/ebb_decap.spice
-.include $ROOT/build/xschem/ebb_ring.spice
-.include $ROOT/build/xschem/ebb_bank.spice
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice
 .include $ROOT/build/xschem/ebb_div.spice
-.include $ROOT/spice/ebb_vco.spice
+.include $ROOT/build/vco/ebb_vco.spice
 
 .param vdd=1.8
 * control range: VINT from vlo to vdd - vtop in 6 points; mode = 1 holds VINT at vop (the rop run)
@@ -110,7 +108,7 @@ Istep 0 vc pwl(0 0 {tstep} 0 {tstep + 0.1n} {istep})
 .ic v(vint)={l0} v(vc)={l0 - 0.04} v(p1)=0 v(p2)={l0 - 0.04} v(p3)=0 v(nb)=0.8
 
 .options method=trap
-.tran 10p 104n 0 10p uic
+.tran 10p 104n 0 10p
 
 .control
 set num_threads=1
@@ -151,7 +149,7 @@ while b < 8
   let npass = 1
   let pass = 0
   while pass < npass
-    tran 10p 104n 0 $tms uic
+    tran 10p 104n 0 $tms
     let vddc = v(vdd_ip)[0]
     let vth = vddc/2
     set vth_s = $&vth
@@ -323,7 +321,7 @@ if nfail = 0
   alter vb2 dc = $&x2
   let tmax = 1/(50*fv[8*5 + bop]*1e6)
   set tms = $&tmax
-  tran 8p 50n 0 $tms uic
+  tran 8p 50n 0 $tms
   let t1 = -1
   let t2 = -1
   let va = -1

@@ -5,8 +5,9 @@
 #                                                char::figures as "name = value" lines)
 #
 # Every deck it writes includes $SIGNOFF_HEADER (the corner's models, .temp and .param vdd) and
-# $SIGNOFF_NETLIST (the leaf cells' netlists with the kit cells they use), and the SPICE levels
-# spice/ebb_vco.spice and spice/ebb_pll_core.spice where it needs them; the kit's
+# $SIGNOFF_NETLIST (the leaf cells' netlists with the kit cells they use, and the drawn block
+# ebb_vco: its extraction, or its schematic under --schematic), and the SPICE level
+# spice/ebb_pll_core.spice where it needs it; the kit's
 # sky130_fd_sc_hd__clkbuf_16 (the clock tree's root buffer, a bench load only) is copied from the
 # kit's library into the run folder. Each deck runs in its own folder DIR/char_NAME (deck NAME.sp,
 # log NAME.log); two run side by side at most. A deck's log with an error line, a non-zero exit,
@@ -14,7 +15,8 @@
 # is defaulted.
 #
 # The measurements (each made once):
-#   sweep  benches/vco.sp run as a deck (its `.include $ROOT/build/xschem/...` lines replaced by the
+#   sweep  benches/vco.sp run as a deck (its `.include $ROOT/build/xschem/...` and
+#          `.include $ROOT/build/vco/...` lines replaced by the
 #          header and netlist includes, its `.param vdd` left to the header): its vco_table.txt,
 #          "band vint vc f_mhz", gives osc_b<b>_vint/_vc/_f (VINT and VC the means over each
 #          measurement window, f at CLK_OUT with the divider and the root buffer as its load).
@@ -792,7 +794,7 @@ proc char::includes {ctx {levels {}}} {
     return $s
 }
 
-# benches/vco.sp's text as a deck here: its .include $ROOT/build/xschem/... lines replaced by
+# benches/vco.sp's text as a deck here: its .include $ROOT/build/xschem/... and build/vco/... lines replaced by
 # the includes (header, netlist, root buffer), $ROOT by the project's root, its .param vdd dropped.
 proc char::vco_deck {text ctx} {
     variable root
@@ -800,7 +802,7 @@ proc char::vco_deck {text ctx} {
     set nx 0
     set nvdd 0
     foreach line [split $text "\n"] {
-        if {[regexp {^\.include\s+\$ROOT/build/xschem/} $line]} {
+        if {[regexp {^\.include\s+\$ROOT/build/(xschem|vco)/} $line]} {
             if {$nx == 0} {
                 append out "* the corner's models and parameters, the leaf cells, the root buffer's kit cell\n"
                 append out [includes $ctx]
@@ -821,7 +823,8 @@ proc char::vco_deck {text ctx} {
     if {$nvdd != 1} {
         fail "benches/vco.sp: $nvdd lines \".param vdd=...\" (one expected)"
     }
-    if {[string first {$ROOT} $out] >= 0 || [string first {build/xschem} $out] >= 0} {
+    if {[string first {$ROOT} $out] >= 0 || [string first {build/xschem} $out] >= 0
+        || [string first {build/vco/} $out] >= 0} {
         fail "benches/vco.sp: a \$ROOT or build/xschem reference is left in the deck"
     }
     return $out
@@ -863,7 +866,7 @@ proc char::core_bench {ctx} {
 proc char::deck_rst {ctx} {
     set vdd [dict get $ctx vdd]
     set s "* char: VINT's reset level and reset time (the whole core, PFD_EN low)\n"
-    append s [includes $ctx {ebb_vco.spice ebb_pll_core.spice}]
+    append s [includes $ctx {ebb_pll_core.spice}]
     append s [core_bench $ctx]
     append s "* VINT_RST: a DC source (high for the operating point, then 0) in series with a step at 1 ns\n"
     append s "Vrsta rsts rstm 0\nVrstb rstm 0 pwl(0 0 1n 0 1.1n [fmt $vdd])\nRrst rsts vint_rst 1k\n"
@@ -880,7 +883,7 @@ proc char::deck_cint {ctx} {
     set vhi [dict get $ctx vint_hi]
     set v0 [expr {0.5 * ($vlo + $vhi) - 0.05}]
     set s "* char: C_INT, the capacitance on VINT (the whole core, VINT_RST and PFD_EN low)\n"
-    append s [includes $ctx {ebb_vco.spice ebb_pll_core.spice}]
+    append s [includes $ctx {ebb_pll_core.spice}]
     append s [core_bench $ctx]
     append s "Vrsts rsts 0 0\nRrst rsts vint_rst 1k\n"
     append s "* 100 uA into VINT from 8 ns to 48 ns (0.1 ns edges): 4 pC\n"
@@ -911,7 +914,7 @@ proc char::deck_op {ctx n b v0 vc0 f} {
     set tmax [expr {1.0 / (50.0 * $f)}]
     lassign [op_times $f] ta ts te
     set s "* char: operating point N = $n (band $b, VINT = [fmt $v0] V): f, VC, R_OP and tau from a 50 uA step into VC\n"
-    append s [includes $ctx {ebb_vco.spice}]
+    append s [includes $ctx]
     append s "Vvco vdd_vco 0 {vdd}\nVip vdd_ip 0 {vdd}\nVbench vddb 0 {vdd}\n"
     append s "Vvint vints 0 [fmt $v0]\nRvint vints vint 1k\n"
     append s [bit_sources b {b0 b1 b2} $b $vdd]

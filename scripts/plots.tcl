@@ -4,12 +4,14 @@
 #                              VINT and VC, and the REF-to-FB offset of each REF edge, against time
 #   docs/plots/tuning_tt.png   the oscillator bench at tt, 25 C (signoff sim ... vco --corner tt
 #                              --at temp=25): frequency against VINT for each of the eight bands
+#   docs/plots/layout_ebb_vco.png  the drawn block (make layout: build/layout/ebb_vco.gds), drawn
+#                              by KLayout's Python module (scripts/layout_png.py, run by $PYTHON_EXE)
 #   docs/plots/model_vs_loop_tt.png  the loop bench at tt: the model's and the transistors' REF-to-FB
 #                              offset after the phase step and output frequency by REF cycle after
 #                              the N step, on the same axes (the table loop_vs_model.txt that
 #                              scripts/compare.tcl writes in the run folder)
 #
-# Usage: tclsh scripts/plots.tcl [lock|tuning|overlay|NAME:FOLDER ...]   (default: all three).
+# Usage: tclsh scripts/plots.tcl [lock|tuning|overlay|layout|NAME:FOLDER ...]   (default: all four).
 # A plain name makes its run afresh here; NAME:FOLDER draws from a run folder that the same
 # command made already (for example build/signoff/pll.sim.loop after `make run`). The command that
 # makes the run is written into the plot's title line.
@@ -68,7 +70,7 @@ proc lock_plot {{folder {}}} {
     gnuplot [subst {
 set terminal pngcairo size 900,640 font "Sans,10" noenhanced
 set output "docs/plots/lock_tt.png"
-set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C, schematic: N = 7 from a 1 ns phase error, then N = 8\\n(scripts/plots.tcl: signoff sim signoff/pll.toml loop --corner tt)"
+set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C, ebb_vco extracted: N = 7 from a 1 ns phase error, then N = 8\\n(scripts/plots.tcl: signoff sim signoff/pll.toml loop --corner tt)"
 set grid
 set ylabel "V"
 set key bottom right
@@ -88,7 +90,7 @@ proc tuning_plot {{folder {}}} {
     gnuplot [subst {
 set terminal pngcairo size 800,520 font "Sans,10" noenhanced
 set output "docs/plots/tuning_tt.png"
-set title "ebb-anchor oscillator bench, tt 1.8 V 25 C, schematic: CLK_OUT against VINT by band\\n(scripts/plots.tcl: signoff sim signoff/pll.toml vco --corner tt --at temp=25)"
+set title "ebb-anchor oscillator bench, tt 1.8 V 25 C, ebb_vco extracted: CLK_OUT against VINT by band\\n(scripts/plots.tcl: signoff sim signoff/pll.toml vco --corner tt --at temp=25)"
 set grid
 set xlabel "VINT (V)"
 set ylabel "frequency (MHz)"
@@ -106,7 +108,7 @@ proc overlay_plot {{folder {}}} {
     gnuplot [subst {
 set terminal pngcairo size 900,680 font "Sans,10" noenhanced
 set output "docs/plots/model_vs_loop_tt.png"
-set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C: the model (model/) against the transistors (schematic)\\n(scripts/plots.tcl: signoff sim signoff/pll.toml loop --corner tt)"
+set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C: the model (model/) against the transistors (ebb_vco extracted)\\n(scripts/plots.tcl: signoff sim signoff/pll.toml loop --corner tt)"
 set grid
 set ylabel "REF-to-FB offset (ns)"
 set key bottom right
@@ -119,8 +121,18 @@ unset multiplot
     puts "plots: docs/plots/model_vs_loop_tt.png from $folder"
 }
 
+# The drawn block's picture, from the layout that `make layout` wrote.
+proc layout_plot {} {
+    global env
+    if {![info exists env(PYTHON_EXE)]} { error "plots: PYTHON_EXE (a Python with the klayout module) is not set" }
+    if {[catch {exec $env(PYTHON_EXE) scripts/layout_png.py build/layout/ebb_vco.gds docs/plots/layout_ebb_vco.png 2>@1} out]} {
+        error "plots: scripts/layout_png.py failed:\n$out"
+    }
+    puts $out
+}
+
 set which $argv
-if {$which eq ""} { set which {tuning lock overlay} }
+if {$which eq ""} { set which {tuning lock overlay layout} }
 foreach p $which {
     set folder ""
     regexp {^([a-z]+):(.+)$} $p -> p folder
@@ -129,6 +141,7 @@ foreach p $which {
         lock { lock_plot $folder }
         tuning { tuning_plot $folder }
         overlay { overlay_plot $folder }
-        default { error "plots: unknown plot $p (lock, tuning, overlay)" }
+        layout { layout_plot }
+        default { error "plots: unknown plot $p (lock, tuning, overlay, layout)" }
     }
 }

@@ -3,11 +3,13 @@
 #   tclsh scripts/tables.tcl model CORNER=FOLDER ...    the model bench's figures by N and corner
 #   tclsh scripts/tables.tcl char CORNER=FOLDER ...     the characterisation's block figures
 #   tclsh scripts/tables.tcl loop CORNER=FOLDER ...     the loop bench's figures (transistors, model)
-#   tclsh scripts/tables.tcl results FOLDER              the README's results table: every row of
+#   tclsh scripts/tables.tcl results FOLDER [CONFIG]     the README's results table: every row of
 #                                                        signoff/pll.limits.toml with its figure at each
 #                                                        corner, from FOLDER/spec/values.csv of a whole
 #                                                        `signoff run`, and signoff/pending's reason
-#                                                        where a row has no figure
+#                                                        where a row has no figure; the rows of the benches
+#                                                        that hold ebb_vco are labelled as its extraction
+#                                                        where CONFIG (signoff/pll.toml) gives it a layout
 #
 # FOLDER is a run folder of `signoff sim signoff/pll.toml BENCH --corner CORNER --out FOLDER` (or of
 # `signoff run`, build/signoff/pll); the figures are the "name = number" lines of its
@@ -46,6 +48,8 @@ proc limit_rows {} {
             if {[regexp {^(min|max) = ([-0-9.eE+]+)} $line -> k v]} { dict set r $k $v }
             if {[regexp {^stretch = true} $line]} { dict set r stretch 1 }
             if {[regexp {^corners = \[(.*)\]} $line -> v]} { dict set r corners [string map {\" "" , ""} $v] }
+            # a mismatch row is sampled at the typical corner
+            if {[regexp {^samples = \d+} $line] && [dict get $r corners] eq ""} { dict set r corners tt }
         }
         if {![dict exists $r name] || ![dict exists $r figure]} { fail "a \[\[spec\]\] row without name or figure" }
         lappend rows $r
@@ -54,7 +58,23 @@ proc limit_rows {} {
     return $rows
 }
 
-proc results {folder} {
+# The cells that CONFIG gives a layout: the name of each [[cell]] table with a non-empty layout key.
+proc drawn_cells {config} {
+    if {![file readable $config]} { fail "no configuration $config" }
+    set f [open $config]; set text [read $f]; close $f
+    set out {}
+    foreach part [lrange [split [regsub -all -line {^\[\[cell\]\]\s*$} $text "\x01"] "\x01"] 1 end] {
+        # the table ends at the next table header
+        set body [lindex [split [regsub -all -line {^\[} $part "\x02\["] "\x02"] 0]
+        if {[regexp -line {^name\s*=\s*"([^"]+)"} $body -> n] && [regexp -line {^layout\s*=\s*"([^"]+)"} $body]} {
+            lappend out $n
+        }
+    }
+    return $out
+}
+
+proc results {folder {config signoff/pll.toml}} {
+    set drawn [drawn_cells $config]
     set csv [file join $folder spec values.csv]
     if {![file readable $csv]} { fail "no $csv" }
     set f [open $csv]; set lines [split [string trim [read $f]] "\n"]; close $f
@@ -89,6 +109,13 @@ proc results {folder} {
             if {$corners ne "" && $c ni $corners} { lappend cells ""; continue }
             if {![dict exists $vals $name:$c]} { lappend cells "not measured"; continue }
             set any 1
+            # a row with both limits and several values (temperatures, mismatch samples): their span
+            set vs [dict get $vals $name:$c]
+            if {$min ne "" && $max ne "" && [llength $vs] > 1} {
+                set all [lsort -real [lmap vt $vs {lindex $vt 0}]]
+                lappend cells "[format %.4g [lindex $all 0]] to [format %.4g [lindex $all end]] ([llength $all] values)"
+                continue
+            }
             # the worst of the temperatures: the least against a min, the largest against a max
             set best ""
             foreach vt [dict get $vals $name:$c] {
@@ -101,11 +128,15 @@ proc results {folder} {
             lappend cells [expr {$t ne "" ? "[format %.4g $v] ($t C)" : [format %.4g $v]}]
         }
         set bench [lindex [split $figure .] 0]
+        # the transistors' source: the drawn block's extraction for the benches that hold it, where
+        # the configuration gives it a layout
+        set tr [expr {"ebb_vco" in $drawn && $bench in {vco duty loop model}
+                      ? "extraction of ebb_vco, schematic of the other blocks" : "schematic"}]
         switch -- $bench {
-            model   { set src "model, bench model" }
+            model   { set src [expr {$tr eq "schematic" ? "model, bench model" : "model on blocks measured on the $tr, bench model"}] }
             logic   { set src "controller around the model, and Icarus; bench logic" }
-            loop    { set src [expr {[string match *err_pct $figure] ? "model against schematic, bench loop" : "schematic, bench loop"}] }
-            default { set src "schematic, bench $bench" }
+            loop    { set src [expr {[string match *err_pct $figure] ? "model against the transistors ($tr), bench loop" : "$tr, bench loop"}] }
+            default { set src "$tr, bench $bench" }
         }
         if {!$any} {
             if {[dict exists $pend $name]} {
@@ -123,8 +154,8 @@ proc results {folder} {
 
 set which [lindex $argv 0]
 if {$which eq "results"} {
-    if {[llength $argv] != 2} { fail "usage: tclsh scripts/tables.tcl results FOLDER" }
-    results [lindex $argv 1]
+    if {[llength $argv] ni {2 3}} { fail "usage: tclsh scripts/tables.tcl results FOLDER [CONFIG]" }
+    results {*}[lrange $argv 1 end]
     exit 0
 }
 set runs {}

@@ -477,13 +477,17 @@ proc tests::test_char_vco_deck {} {
     set text [char::read_text [file join [root] benches vco.sp] "vco.sp"]
     set deck [char::vco_deck $text $ctx]
     foreach want [list ".include /h/header.spice\n" ".include /h/cells.spice\n" ".include /h/clkbuf.spice\n" \
-        ".include [file join [root] spice ebb_vco.spice]\n" "echo band vint vc f_mhz > vco_table.txt"] {
+        "echo band vint vc f_mhz > vco_table.txt"] {
         if {[string first $want $deck] < 0} {
             error "the deck lacks \"[string trim $want]\""
         }
     }
     if {[regexp {(?n)^\.param vdd} $deck] || [string first {$ROOT} $deck] >= 0} {
         error "the deck keeps its own .param vdd or a \$ROOT"
+    }
+    # the drawn block comes from the netlist (its extraction), never from its schematic file
+    if {[string first "build/vco/" $deck] >= 0 || [string first "spice/ebb_vco.spice" $deck] >= 0} {
+        error "the deck includes the drawn block's schematic"
     }
     # the header's include comes before the first use of vdd
     regexp -indices {(?n)^[^*\n][^\n]*\{vdd\}} $deck first

@@ -44,3 +44,52 @@ proc tests::test_tables_bad_input {} {
     fails "*unparsed line*" { tables_run $dir } "a garbled value"
     fails "*no *values.csv*" { tables_run [file join $dir none] } "no values file"
 }
+
+proc tests::test_tables_source_by_layout {} {
+    # the rows of the benches that hold the regulated ring are labelled as its extraction where
+    # the configuration gives ebb_vco a layout, and as the schematic where it does not (a layout
+    # key on another cell, or an empty one, does not count)
+    set dir [tmpdir]
+    tables_csv $dir {"range_high,tt,1000,MHz,schematic" "power,tt,8.5,mW,schematic" "logic_bench,tt,0,,configured"}
+    set drawn [file join $dir drawn.toml]
+    set f [open $drawn w]
+    puts $f "\[library\]\ncells = \[\"a\"\]\n\n\[\[cell\]\]\nname = \"ebb_lpf\"\nlayout = \"\"\n\n\[\[cell\]\]\nname = \"ebb_vco\"\nlayout = \"build/layout/ebb_vco.gds\"\n\n\[\[bench\]\]\nname = \"vco\""
+    close $f
+    set bare [file join $dir bare.toml]
+    set f [open $bare w]
+    puts $f "\[\[cell\]\]\nname = \"ebb_vco\"\nlayout = \"\"\n\n\[\[cell\]\]\nname = \"ebb_lpf\"\nlayout = \"x.gds\""
+    close $f
+    set out [tables_run_config $dir $drawn]
+    if {![regexp -line {^\| range_high \|.*\| extraction of ebb_vco, schematic of the other blocks, bench vco \|$} $out]} {
+        error "with a layout: range_high is not labelled as the extraction:\n$out"
+    }
+    if {![regexp -line {^\| power \|.*\| extraction of ebb_vco, schematic of the other blocks, bench loop \|$} $out]} {
+        error "with a layout: power is not labelled as the extraction"
+    }
+    set out [tables_run_config $dir $bare]
+    if {![regexp -line {^\| power \|.*\| schematic, bench loop \|$} $out]} { error "without a layout: power is not labelled as the schematic:\n$out" }
+    fails "*no configuration*" { tables_run_config $dir [file join $dir none.toml] } "a missing configuration"
+}
+
+proc tests::tables_run_config {dir config} {
+    set here [pwd]
+    cd [root]
+    try {
+        return [exec tclsh scripts/tables.tcl results $dir $config 2>@1]
+    } finally {
+        cd $here
+    }
+}
+
+proc tests::test_tables_two_sided_span {} {
+    # a row with a lower and an upper limit over several samples prints their span, in either order
+    foreach order {0 1} {
+        set dir [tmpdir]
+        set lines {"duty_mismatch,tt sample=1,47.5,%,schematic" "duty_mismatch,tt sample=2,52.5,%,schematic"
+                   "duty_mismatch,tt sample=3,50,%,schematic"}
+        if {$order} { set lines [lreverse $lines] }
+        tables_csv $dir $lines
+        set out [tables_run $dir]
+        if {![regexp -line {^\| duty_mismatch \|[^|]*\|[^|]*\| 47.5 to 52.5 \(3 values\) \|} $out]} { error "order $order: no span 47.5 to 52.5:\n$out" }
+    }
+}

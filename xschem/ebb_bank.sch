@@ -44,14 +44,3 @@ C {lab_pin.sym} 1320 -30 2 0 {name=l15 lab=S2}
 C {lab_pin.sym} 1320 30 2 0 {name=l16 lab=VSS}
 C {lab_pin.sym} 1280 0 0 0 {name=l17 lab=B2}
 C {lab_pin.sym} 1320 0 2 0 {name=l18 lab=VSS}
-T {Estimated wire loads: each switch node Sk is a short local net between its
-MIM and its switch, under 10 um: 1 fF.} -1300 300 0 0 0.25 0.25 {}
-C {capa.sym} 0 400 0 0 {name=Cwire_S0 value=1f m=1}
-C {lab_pin.sym} 0 370 2 0 {name=l19 lab=S0}
-C {lab_pin.sym} 0 430 2 0 {name=l20 lab=VSS}
-C {capa.sym} 200 400 0 0 {name=Cwire_S1 value=1f m=1}
-C {lab_pin.sym} 200 370 2 0 {name=l21 lab=S1}
-C {lab_pin.sym} 200 430 2 0 {name=l22 lab=VSS}
-C {capa.sym} 400 400 0 0 {name=Cwire_S2 value=1f m=1}
-C {lab_pin.sym} 400 370 2 0 {name=l23 lab=S2}
-C {lab_pin.sym} 400 430 2 0 {name=l24 lab=VSS}

@@ -57,15 +57,18 @@ C {lab_pin.sym} 1320 -30 2 0 {name=l21 lab=P3}
 C {lab_pin.sym} 1320 30 2 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=P2}
 C {lab_pin.sym} 1320 0 2 0 {name=l24 lab=VSS}
-T {Estimated wire loads (0.1 fF/um with neighbours): each ring node runs
-from its stage to the next stage's gates across the ring, about 20 um: 2 fF. The nets to the banks
-and the buffer are loaded at the level above (spice/ebb_vco.spice).} -1300 300 0 0 0.25 0.25 {}
-C {capa.sym} 0 400 0 0 {name=Cwire_P1 value=2f m=1}
-C {lab_pin.sym} 0 370 2 0 {name=l25 lab=P1}
-C {lab_pin.sym} 0 430 2 0 {name=l26 lab=VSS}
-C {capa.sym} 200 400 0 0 {name=Cwire_P2 value=2f m=1}
-C {lab_pin.sym} 200 370 2 0 {name=l27 lab=P2}
-C {lab_pin.sym} 200 430 2 0 {name=l28 lab=VSS}
-C {capa.sym} 400 400 0 0 {name=Cwire_P3 value=2f m=1}
-C {lab_pin.sym} 400 370 2 0 {name=l29 lab=P3}
-C {lab_pin.sym} 400 430 2 0 {name=l30 lab=VSS}
+T {Balance of the ring nodes. The output buffer (ebb_outbuf) takes P1 and P2 on its input pair
+(nfet_01v8 W = 2 um and pfet_01v8 W = 1 um, L = 0.15 um, on each). MDN and MDP put the same two
+gates on P3, channels tied to the gate's neighbours (MDN's source, drain and body on VSS, MDP's on
+VC), so that the three nodes carry equal loads, the three stage delays are equal and the duty cycle
+that the buffer sees does not lean on the unequal third stage.} -1300 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MDN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 2 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 20 630 2 0 {name=l32 lab=VSS}
+C {lab_pin.sym} -20 600 0 0 {name=l33 lab=P3}
+C {lab_pin.sym} 20 600 2 0 {name=l34 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=MDP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 570 2 0 {name=l35 lab=VC}
+C {lab_pin.sym} 280 630 2 0 {name=l36 lab=VC}
+C {lab_pin.sym} 240 600 0 0 {name=l37 lab=P3}
+C {lab_pin.sym} 280 600 2 0 {name=l38 lab=VC}

@@ -90,24 +90,3 @@ C {lab_pin.sym} 800 650 2 0 {name=l49 lab=VC}
 C {lab_pin.sym} 800 710 2 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 760 680 0 0 {name=l51 lab=d3}
 C {lab_pin.sym} 800 680 2 0 {name=l52 lab=VSS}
-T {Estimated wire loads (0.1 fF/um with neighbours): nb1 short local net 1 fF;
-nb2 and tail run along the tail mirror and the pair, about 20 um: 2 fF; d1 crosses M3 and MO gates,
-about 30 um: 3 fF; d2, d3 about 20 um: 2 fF. VINT and VC are loaded at the level above.} -1300 960 0 0 0.25 0.25 {}
-C {capa.sym} 0 1060 0 0 {name=Cwire_nb1 value=1f m=1}
-C {lab_pin.sym} 0 1030 2 0 {name=l53 lab=nb1}
-C {lab_pin.sym} 0 1090 2 0 {name=l54 lab=VSS}
-C {capa.sym} 200 1060 0 0 {name=Cwire_nb2 value=2f m=1}
-C {lab_pin.sym} 200 1030 2 0 {name=l55 lab=nb2}
-C {lab_pin.sym} 200 1090 2 0 {name=l56 lab=VSS}
-C {capa.sym} 400 1060 0 0 {name=Cwire_tail value=2f m=1}
-C {lab_pin.sym} 400 1030 2 0 {name=l57 lab=tail}
-C {lab_pin.sym} 400 1090 2 0 {name=l58 lab=VSS}
-C {capa.sym} 600 1060 0 0 {name=Cwire_d1 value=3f m=1}
-C {lab_pin.sym} 600 1030 2 0 {name=l59 lab=d1}
-C {lab_pin.sym} 600 1090 2 0 {name=l60 lab=VSS}
-C {capa.sym} 800 1060 0 0 {name=Cwire_d2 value=2f m=1}
-C {lab_pin.sym} 800 1030 2 0 {name=l61 lab=d2}
-C {lab_pin.sym} 800 1090 2 0 {name=l62 lab=VSS}
-C {capa.sym} 1000 1060 0 0 {name=Cwire_d3 value=2f m=1}
-C {lab_pin.sym} 1000 1030 2 0 {name=l63 lab=d3}
-C {lab_pin.sym} 1000 1090 2 0 {name=l64 lab=VSS}

@@ -1,0 +1,288 @@
+* ebb-anchor duty cycle bench: CLK_OUT's duty cycle at 800 MHz, the regulated ring and its output buffer on transistors
+*
+* Circuit (wired as in the oscillator bench): ebb_vco (the drawn block: under signoff its
+* extraction; build/vco/ebb_vco.spice, its schematic, for a hand run) with the output buffer ebb_outbuf (INP = P1, INN = P2, NB from an ebb_bias instance with EN = VDD).
+* CLK_OUT is loaded as in the loop: the divider ebb_div's CLK input (N = 8: N3..N0 = 1000 from 1 kohm-fed
+* bench sources) and a sky130_fd_sc_hd__clkbuf_16 root buffer on a separate bench supply driving
+* 200 fF of tree. Supplies from {vdd}: Vvco feeds ebb_vco alone, Vip the buffer, bias and divider,
+* Vbench the bench drivers and the root buffer. VINT from a bench source through 1 kohm; band bits
+* B0..B2 from bench sources (0 or VDD, from the parameter bnd) through 1 kohm.
+*
+* Operating point: 800 MHz within 0.5 % in the band of the 800 MHz operating point as the
+* oscillator and loop benches take it: the first of bands 3, 2, 4, 1, 5, 0, 6, 7 that holds 800 MHz
+* over the control range (VINT from 0.9 V to VDD - 0.45 V). The bands are monotonic in speed, so the
+* search starts in band 3 and moves only one way: to a faster band (2, 1, 0) when 800 MHz lies above
+* the band at the top of the range, to a slower one (4, 5, 6, 7) when it lies below the band at the
+* bottom. Each trial is one transient at one band and VINT; the next VINT is a secant step from the
+* last two trials in the same band (a first step with 1700 MHz/V, about band 3's gain at the centre
+* of the range), held to the control range; a trial at an end of the range that still misses 800 MHz
+* moves the band. At most 10 trials; no band holding 800 MHz, or no 800 MHz within 10 trials, is a
+* failed measurement.
+* Each trial starts from an operating point solved with an .ic that holds VC at VINT less the offset
+* the last trial measured (0.05 V at first), P1, P2, P3 at 0, VC, 0 (one stage out of step: the ring
+* starts at once at full swing) and NB near its operating point, released at time 0, as in the
+* oscillator bench (not uic, whose all-zero start of the other nodes failed to converge there); the measurement starts 12 ns
+* in, when VC has settled (R_OP C_DEC is 1.7 to 2.6 ns; in a scratch run at tt the duty read from
+* 14 ns and from 50 ns differed by 0.04 %). The first trial runs 32 ns (12 ns and ten periods at
+* 500 MHz), each later one 12 ns and dm_n + 2 periods at 0.8 times the lower of the last trial's
+* frequency and 800 MHz.
+*
+* Measurement (the lines between "duty measure: begin" and "end", which tests/test_duty.tcl runs on
+* known signals): over dm_n = 8 whole periods of CLK_OUT from its first rising VDD/2 crossing after
+* 12 ns, duty = the time CLK_OUT spends above VDD/2 over the time of those periods, each crossing by
+* linear interpolation between time points; the frequency is the periods' count over their time.
+* Every edge must be found and rising and falling edges must alternate, or the measure fails (ERROR
+* line, no figure). Trap, at most 10 ps a step (125 steps a period at 800 MHz; at most 2 ps moved
+* the duty by 0.02 % in a scratch run at tt).
+* Figures, of the trial that held 800 MHz:
+*   duty_pct  CLK_OUT's duty cycle, %
+*   f_mhz     the frequency held, MHz
+*   band      its band (0 fastest .. 7 slowest)
+*   vint_v    VINT (the bench source's value; no DC current flows in the 1 kohm)
+*   vc_v      the mean of VC over the measured periods
+*   trials    the number of trials the search took
+* No measure is expected to fail: every trial lies inside the control range, where the ring runs.
+* Run time on one core, schematic: 15 s at tt (2 trials), 25 s at ff (3), 37 s at ss (6: band 3 does
+* not reach 800 MHz at the top of the range there, band 2 does); on the extraction at ss band 0
+* holds it (7 trials).
+
+.include $ROOT/build/xschem/ebb_outbuf.spice
+.include $ROOT/build/xschem/ebb_bias.spice
+.include $ROOT/build/xschem/ebb_div.spice
+.include $ROOT/build/vco/ebb_vco.spice
+
+.param vdd=1.8
+* the trial's VINT, the offset VINT - VC for the .ic, and the band code (B2..B0)
+.param vop=1.16 dvc=0.05 bnd=3
+
+* supplies
+Vvco vdd_vco 0 {vdd}
+Vip vdd_ip 0 {vdd}
+Vbench vddb 0 {vdd}
+
+* VINT and the band bits through 1 kohm
+Vvint vints 0 {vop}
+Rvint vints vint 1k
+Vb0 b0s 0 {vdd*(bnd - 2*floor(bnd/2))}
+Vb1 b1s 0 {vdd*(floor(bnd/2) - 2*floor(bnd/4))}
+Vb2 b2s 0 {vdd*floor(bnd/4)}
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+
+* the regulated ring, its buffer and the buffer's bias
+xvco vdd_vco 0 vint b0 b1 b2 p1 p2 p3 vc ebb_vco
+xbias vdd_ip 0 vdd_ip nb pb ebb_bias
+xbuf vdd_ip 0 p1 p2 nb clk_out ebb_outbuf
+
+* CLK_OUT's loads: the divider (N = 8) and the clock tree's root buffer on the bench supply
+Vn0 n0s 0 0
+Vn1 n1s 0 0
+Vn2 n2s 0 0
+Vn3 n3s 0 {vdd}
+Rn0 n0s n0 1k
+Rn1 n1s n1 1k
+Rn2 n2s n2 1k
+Rn3 n3s n3 1k
+xdiv vdd_ip 0 clk_out n0 n1 n2 n3 fb ebb_div
+Cfb fb 0 5f
+xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
+Ctree tree 0 200f
+
+.ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0 v(nb)=0.8
+
+.options method=trap
+.tran 10p 32n 0 10p
+
+.control
+set num_threads=1
+let ftgt = 800
+let ftol = 0.005*ftgt
+let vlo = 0.9
+let vtop = 0.45
+let vhi = 1.35
+let slope = 1700
+let vt = 1.16
+let b = 3
+let dvcv = 0.05
+let dirb = 0
+let vp = -1
+let fp = -1
+let bp = -1
+let vcm = -1
+let ntry = 0
+let maxtry = 10
+let nheld = 0
+let done = 0
+let dm_n = 8
+let dm_duty = -1
+let dm_f = -1
+* the first trial's length: 12 ns and 10 periods at 500 MHz
+let tstop = 32e-9
+while ntry < maxtry
+  if done = 0
+    set vs = $&vt
+    set bs = $&b
+    set dvs = $&dvcv
+    alterparam vop = $vs
+    alterparam bnd = $bs
+    alterparam dvc = $dvs
+    reset
+    set tstops = $&tstop
+    tran 10p $tstops 0 10p
+    let vddc = v(vdd_ip)[0]
+    let vhi = vddc - vtop
+    let dm_vth = vddc/2
+    let dm_from = 12e-9
+* ---- duty measure: begin
+* In: dm_from (s), dm_n (whole periods), dm_vth (V). Out: dm_ok (1 when every edge was found, rising
+* and falling in turn), dm_duty (%), dm_f (MHz), dm_t1 and dm_tn (the first and last rising edge, as
+* strings). Rising crossings r1 .. r(n+1) of v(clk_out) at dm_vth after dm_from, and the n falling
+* crossings f1 .. fn after r1; duty = 100 sum(fk - rk) / (r(n+1) - r1), f = n / (r(n+1) - r1).
+    let dm_ok = 1
+    let dm_duty = -1
+    let dm_f = -1
+    let dm_hi = 0
+    let dm_r1 = -1
+    let dm_rn = -1
+    let dm_last = -1
+    set dm_th = $&dm_vth
+    set dm_t0 = $&dm_from
+    set dm_t1 = $&dm_from
+    let dm_k = 1
+    while dm_k <= dm_n + 1
+      if dm_ok = 1
+        set dm_ks = $&dm_k
+        let dm_tr = -1
+        meas tran dm_tr when v(clk_out)=$dm_th rise=$dm_ks from=$dm_t0
+        if dm_tr <= dm_last
+          let dm_ok = 0
+        end
+        if dm_k = 1
+          let dm_r1 = dm_tr
+          set dm_t1 = $&dm_r1
+        end
+        let dm_rn = dm_tr
+        let dm_last = dm_tr
+        if dm_k <= dm_n
+          if dm_ok = 1
+            let dm_tf = -1
+            meas tran dm_tf when v(clk_out)=$dm_th fall=$dm_ks from=$dm_t1
+            if dm_tf <= dm_last
+              let dm_ok = 0
+            end
+            let dm_hi = dm_hi + dm_tf - dm_tr
+            let dm_last = dm_tf
+          end
+        end
+      end
+      let dm_k = dm_k + 1
+    end
+    set dm_tn = $&dm_rn
+    if dm_ok = 1
+      let dm_duty = 100*dm_hi/(dm_rn - dm_r1)
+      let dm_f = dm_n/(dm_rn - dm_r1)/1e6
+    else
+      echo "ERROR: duty measure: CLK_OUT's edges were not all found, rising and falling in turn"
+    end
+* ---- duty measure: end
+    let ntry = ntry + 1
+    if dm_ok = 0
+      let done = 2
+    else
+      let vcm = -1
+      meas tran vcm avg v(vc) from=$dm_t1 to=$dm_tn
+      if vcm > 0
+        let dvcv = vt - vcm
+      end
+      let f = dm_f
+* the next trial's length: its measurement holds dm_n + 2 periods at 0.8 times the lower of this
+* trial's frequency and 800 MHz
+      let fnext = f
+      if f > ftgt
+        let fnext = ftgt
+      end
+      let tstop = dm_from + (dm_n + 2)/(0.8*fnext*1e6)
+      if abs(f - ftgt) <= ftol
+        let done = 1
+        let nheld = ntry
+      else
+        if b = bp
+          let sn = (f - fp)/(vt - vp)
+          if sn > 200
+            let slope = sn
+          end
+        end
+        let vn = vt + (ftgt - f)/slope
+        let bn = b
+        if vn > vhi
+          let vn = vhi
+          if vt > vhi - 1e-4
+* 800 MHz lies above this band at the top of the range: a faster band
+            if dirb > 0
+              let done = 3
+            else
+              let dirb = -1
+              let bn = b - 1
+              if bn < 0
+                let done = 3
+              end
+            end
+          end
+        end
+        if vn < vlo
+          let vn = vlo
+          if vt < vlo + 1e-4
+* 800 MHz lies below this band at the bottom of the range: a slower band
+            if dirb < 0
+              let done = 3
+            else
+              let dirb = 1
+              let bn = b + 1
+              if bn > 7
+                let done = 3
+              end
+            end
+          end
+        end
+        let vp = vt
+        let fp = f
+        let bp = b
+        let vt = vn
+        let b = bn
+      end
+    end
+  else
+    let ntry = ntry + 1
+  end
+end
+if done = 1
+  let duty_pct = dm_duty
+  let f_mhz = dm_f
+  let band = b
+  let vint_v = vt
+  let vc_v = vcm
+  let trials = nheld
+  print duty_pct
+  print f_mhz
+  print band
+  print vint_v
+  if vcm > 0
+    print vc_v
+  else
+    echo "ERROR: VC not measured at the operating point"
+  end
+  print trials
+else
+  if done = 3
+    echo "ERROR: no band holds 800 MHz over the control range"
+  end
+  if done = 2
+    echo "ERROR: duty bench: a trial's CLK_OUT edges were not found; no figures printed"
+  end
+  if done = 0
+    echo "ERROR: duty bench: 800 MHz within 0.5 % not found in 10 trials; no figures printed"
+  end
+end
+.endc
+.end

@@ -1,0 +1,77 @@
+* ebb-anchor drawn-block bench: the top of the drawn regulated ring's range
+*
+* Circuit: ebb_vco (the drawn block: under signoff its extracted netlist) in its fastest band
+* (B2..B0 = 000) with VINT at the top of the control range that the datasheet states, VDD - 0.45 V,
+* from a bench source through 1 kohm. Its next stage loads it as in the loop: the output buffer
+* ebb_outbuf on P1 and P2 (NB from an ebb_bias instance with EN = VDD), CLK_OUT loaded by the
+* divider ebb_div (N = 8) and a sky130_fd_sc_hd__clkbuf_16 root buffer driving 200 fF of tree, as on
+* the oscillator bench (benches/vco.sp). Supplies from {vdd}: Vvco feeds ebb_vco alone, Vip the
+* buffer, bias and divider, Vbench the root buffer.
+* Start: an operating point solved with an .ic that holds VC near its final value, the ring nodes at
+* 0, VC, 0 (one stage out of step, so that the ring starts at once) and NB near its operating point,
+* released at time 0 (not uic: see benches/vco.sp). VC settles in a few R_OP C_DEC (under 3 ns).
+* Figure: fmax_mhz, the mean frequency at CLK_OUT over four periods from its first VDD/2 crossing after
+* 12 ns (crossings 1 to 9, rising and falling). Trap, 5 ps steps (over 100 a cycle at 1.5 GHz).
+* A failed measurement prints an ERROR line and no figure. Under a minute a point on one core.
+
+.include $ROOT/build/xschem/ebb_outbuf.spice
+.include $ROOT/build/xschem/ebb_bias.spice
+.include $ROOT/build/xschem/ebb_div.spice
+
+.param vdd=1.8
+.param vtop={vdd - 0.45}
+
+Vvco vdd_vco 0 {vdd}
+Vip vdd_ip 0 {vdd}
+Vbench vddb 0 {vdd}
+Vvint vints 0 {vtop}
+Rvint vints vint 1k
+Vb0 b0s 0 0
+Vb1 b1s 0 0
+Vb2 b2s 0 0
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+
+xvco vdd_vco 0 vint b0 b1 b2 p1 p2 p3 vc ebb_vco
+xbias vdd_ip 0 vdd_ip nb pb ebb_bias
+xbuf vdd_ip 0 p1 p2 nb clk_out ebb_outbuf
+
+Vn0 n0s 0 0
+Vn1 n1s 0 0
+Vn2 n2s 0 0
+Vn3 n3s 0 {vdd}
+Rn0 n0s n0 1k
+Rn1 n1s n1 1k
+Rn2 n2s n2 1k
+Rn3 n3s n3 1k
+xdiv vdd_ip 0 clk_out n0 n1 n2 n3 fb ebb_div
+Cfb fb 0 5f
+xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
+Ctree tree 0 200f
+
+.ic v(vint)={vtop} v(vc)={vtop - 0.06} v(p1)=0 v(p2)={vtop - 0.06} v(p3)=0 v(nb)=0.8
+.options method=trap
+.tran 5p 24n 0 5p
+
+.control
+set num_threads=1
+run
+let vth = v(vdd_ip)[0]/2
+set vth_s = $&vth
+let t1 = -1
+let t9 = -1
+meas tran t1 when v(clk_out)=$vth_s cross=1 from=12n
+meas tran t9 when v(clk_out)=$vth_s cross=9 from=12n
+if t1 > 0
+  if t9 > t1
+    let fmax_mhz = 4/(t9 - t1)/1e6
+    print fmax_mhz
+  else
+    echo ERROR vcox: fewer than nine CLK_OUT crossings after 12 ns
+  end
+else
+  echo ERROR vcox: no CLK_OUT crossing after 12 ns
+end
+.endc
+.end

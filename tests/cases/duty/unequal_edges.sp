@@ -1,0 +1,18 @@
+* duty measure test case: 800 MHz, rise 200 ps, fall 40 ps, 400 ps flat top: 100 + 400 + 20 = 520 ps above 0.9 V, 41.6 %
+Vs clk_out 0 pulse(0 1.8 0.3n 200p 40p 400p 1.25n)
+R1 clk_out 0 1k
+.control
+set num_threads=1
+tran 5p 20n 0 5p
+let dm_vth = 0.9
+let dm_from = 2e-9
+let dm_n = 8
+* @DUTY_MEASURE@
+if dm_ok = 1
+  let duty_pct = dm_duty
+  let f_mhz = dm_f
+  print duty_pct
+  print f_mhz
+end
+.endc
+.end

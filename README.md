@@ -9,7 +9,9 @@ proportional charge pump, is the loop's stabilising resistor; an integral pump c
 capacitor to VINT; and a current-mirror DAC driven from VINT biases both pumps, so that the
 bandwidth tracks the oscillator and the damping stays constant. Around it: a tristate PFD of kit
 flip-flops with a delay in its reset, a TSPC divider by 4 to 8, a three-bit MIM load bank on each
-ring node (eight bands), a two-stage current-mirror output buffer and a bias with start-up.
+ring node (eight bands), a two-stage current-mirror output buffer and a bias with start-up. The
+regulated ring (`ebb_vco`: the ring, its three load banks, the regulator and the decoupling) is
+drawn, by one Magic Tcl script (`layout/ebb_vco.tcl`), and every bench simulates its extraction.
 
 ```
 REF ──►┌─────┐ UP,DN ┌──────┐ I_I        VINT  ┌──────┐  VC  ┌────────────────┐ P1,P2  ┌────────┐
@@ -29,36 +31,39 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the CI run of `signoff run signoff/pll.toml` on a clean clone (`.ci/run` of commit 6854b8c with an empty HOME); the
-oscillator rows give the worse of -40 and 125 C. Source: **schematic** is the transistors (the
-leaf cells' xschem netlists with the kit's junction areas and estimated wire loads); **model** is
-model/ with its parameters measured by the same run at the same corner; nothing is drawn yet, so
-nothing is from an extracted layout. The table is the output of `tclsh scripts/tables.tcl results
-build/signoff/pll` on that run. Where a row has no figure, it is on `signoff/pending` with its
-reason.
+each corner, from the runs of the sources of the commit that drew ebb_vco, in its working tree
+(the whole `signoff run signoff/pll.toml`, whose loop bench was stopped part way and run again
+alone by `signoff sim signoff/pll.toml loop --corner C` at each corner); the
+oscillator rows give the worse of -40 and 125 C. Source: **extraction of ebb_vco, schematic of the
+other blocks** is the transistors with the drawn regulated ring as extracted from its layout
+(`make pex`) and every other block as its leaf cells' xschem netlists with the kit's junction
+areas and estimated wire loads; **model** is model/ with its parameters measured by the same run
+at the same corner, on the same netlists. The table is the output of `tclsh scripts/tables.tcl
+results FOLDER` on those runs' figures (spec/values.csv). Where a row has no figure, it is on `signoff/pending` with
+its reason.
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low | vco.fmin_mhz | <= 400 MHz | 277.6 (125 C) | 205.9 (125 C) | 361.7 (125 C) | schematic, bench vco |
-| range_high | vco.fmax_mhz | >= 800 MHz | 1304 (125 C) | 1046 (125 C) | 1560 (125 C) | schematic, bench vco |
-| band_overlap | vco.overlap_min_pct | >= 10 % | 92.43 (125 C) | 89.43 (125 C) | 94.4 (125 C) | schematic, bench vco |
-| duty_mismatch | duty.duty_pct | 40 to 60 % | not measured | not measured | not measured | not built yet: the ring and buffer duty bench (benches/duty.sp) under mismatch |
-| duty_corners | duty.duty_pct | 40 to 60 % | not measured | not measured | not measured | not built yet: the ring and buffer duty bench (benches/duty.sp) |
-| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps | not measured | not measured | not measured | not built yet: the PFD and pump offset bench under mismatch |
+| range_low | vco.fmin_mhz | <= 400 MHz | 249.4 (125 C) | 179.4 (125 C) | 324.4 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_high | vco.fmax_mhz | >= 800 MHz | 1112 (125 C) | 876.9 (125 C) | 1351 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| band_overlap | vco.overlap_min_pct | >= 10 % | 93.74 (125 C) | 91.71 (125 C) | 95.14 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.21 to 52.08 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| duty_corners | duty.duty_pct | 40 to 60 % | 49.9 | 49.75 | 50.37 | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | not measured |  |  | not built yet: the PFD and pump offset bench under mismatch |
 | divider_fmax | div.fmax_mhz | >= 960 MHz | not measured | not measured | not measured | not built yet: the divider bench |
 | bias_startup | bias.started | >= 1 | not measured | not measured | not measured | not built yet: the bias start-up bench |
-| lock_tt | loop.locked | >= 1 (tt) | 1 |  |  | schematic, bench loop |
-| lock_all | loop.locked | >= 1 | 1 | 1 | 1 | schematic, bench loop |
-| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 15.97 | 30.05 | 5.749 | schematic, bench loop |
-| power | loop.power_mw | <= 12 mW (tt) | 8.81 |  |  | schematic, bench loop |
-| model_phase_step | loop.phase_step_err_pct | <= 20 % | 12.25 | 7 | 10.46 | model against schematic, bench loop |
-| model_n_step | loop.n_step_err_pct | <= 20 % | 7.14 | 5.99 | 4.3 | model against schematic, bench loop |
+| lock_tt | loop.locked | >= 1 (tt) | 1 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| lock_all | loop.locked | >= 1 | 1 | 1 | 1 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 31.11 | 13.8 | 16.36 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| power | loop.power_mw | <= 12 mW (tt) | 10.48 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| model_phase_step | loop.phase_step_err_pct | <= 20 % | 9.07 | 10.66 | 11.36 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| model_n_step | loop.n_step_err_pct | <= 20 % | 6.25 | 5.95 | 4.2 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
 | supply_step (stretch) | supply.period_dev_ps | <= 25 ps | not measured | not measured | not measured | a stretch row (printed, gates nothing): its bench is not built yet |
-| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 5.693 | 5.316 | 6.901 | model, bench model |
-| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 5.611 | 4.817 | 5.826 | model, bench model |
-| peaking_n4 | model.peaking_n4_db | <= 2 dB | 1.126 | 0.782 | 1.222 | model, bench model |
-| peaking_n8 | model.peaking_n8_db | <= 2 dB | 0.826 | 0.73 | 1.427 | model, bench model |
-| cold_lock | model.cold_lock_us | <= 20 us | 7.955 | 7.145 | 7.955 | model, bench model |
+| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 5.602 | 5.419 | 6.699 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 5.244 | 4.505 | 5.877 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n4 | model.peaking_n4_db | <= 2 dB | 1.206 | 0.759 | 1.364 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n8 | model.peaking_n8_db | <= 2 dB | 1.038 | 0.86 | 1.429 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| cold_lock | model.cold_lock_us | <= 20 us | 7.145 | 7.785 | 7.955 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | not measured |  | not built yet: the noise budget (bench noise: .noise and the impulse sensitivity function) |
 | jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | not measured |  | a stretch row (printed, gates nothing): its bench is not built yet |
 | logic_bench | logic.failures | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
@@ -72,20 +77,35 @@ reason.
 | flow_derate | flow.derate_pct | >= 5 % (tt) | not measured |  |  | not built yet: the logic's stock OpenROAD flow script |
 | flow_routed | flow.route_violations | <= 0 (tt) | not measured |  |  | not built yet: the logic's stock OpenROAD flow script |
 
+The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
+`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` of the same sources: SIGNOFF PASS): zero
+DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched, area 134.2 x 91.3 um =
+12,252 um2, and
+
+| row | figure | limit | tt | ss | ff | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1113 (125 C) | 877.8 (125 C) | 1351 (125 C) | extraction of ebb_vco, bench vcox |
+
+The extracted ring runs at 0.76 to 0.83 of its schematic (the datasheet's table by corner and
+temperature).
+
 The datasheet (`docs/datasheet.md`) has the figures by N and corner, the block figures that the
 model takes, the oscillator at each temperature, the controller's sequence and registers, and the
 runs. Plots (each names its run in its title; drawn by `scripts/plots.tcl`):
 
-- `docs/plots/tuning_tt.png`: frequency against VINT in each band, tt 25 C (bench vco, schematic).
+- `docs/plots/tuning_tt.png`: frequency against VINT in each band, tt 25 C (bench vco, ebb_vco
+  extracted).
+- `docs/plots/layout_ebb_vco.png`: the drawn block as `make layout` writes it (drawn by
+  `scripts/layout_png.py` with KLayout's Python module).
 - `docs/plots/lock_tt.png`: VINT, VC and the REF-to-FB offset of each REF edge against time, the
-  loop bench at tt (schematic): the 1 ns phase step at N = 7, then the N step to 8 at 0.6 us.
+  loop bench at tt (ebb_vco extracted): the 1 ns phase step at N = 7, then the N step to 8 at 0.6 us.
 - `docs/plots/model_vs_loop_tt.png`: the same run, the model from the same preset against the
   transistors: the REF-to-FB offset and the output frequency by REF cycle on the same axes.
 
 ## Set-up and the commands
 
 On a fresh machine of the project's kind (Debian, with ngspice, xschem, OpenVAF, Verilator,
-Icarus, Yosys, the SKY130 kit under `PDK_ROOT` and the sign-off tool on PATH), each command does
+Icarus, Yosys, Magic, Netgen, the SKY130 kit under `PDK_ROOT` and the sign-off tool on PATH), each command does
 its own set-up (`make setup` installs the Debian packages that are missing and checks the tools):
 
 ```
@@ -93,34 +113,42 @@ make run     # bench loop at the typical corner: the characterisation, the whole
 make test    # the project's own tests and the synthesis check, then `signoff run` on each configuration in signoff/ (what CI runs)
 ```
 
-`make model` runs the model bench at tt (the block characterisation, the model's cold start with
+`make layout` draws the regulated ring from `layout/ebb_vco.tcl` (Magic, batch) into
+`build/layout/ebb_vco.gds`, and `make pex` extracts it (`signoff extract`, which also matches it
+against its schematic) and joins each transistor's fingers into one device
+(`scripts/merge_fingers.tcl`: the netlist `build/vco/ebb_vco.pex.spice` that every bench of both
+configurations simulates); the benches' targets make both first. `make model` runs the model bench at tt (the block characterisation, the model's cold start with
 the controller at N = 8 and 4, bandwidth and peaking by N); `make logic` the controller's bench
 around the model and its Icarus reset test; `make synth` the controller through Yosys; `make
-plots` redraws the committed plots from fresh runs. `make run` takes about 15 minutes on one core
-(the transistor loop, with the characterisation beside it on a second). `make test` on 8 cores:
-23 minutes in CI (`.ci/run` on a clean clone: `make test` 1368 s; an earlier run of the
-same benches with the loop bench 0.4 us shorter took 1487 s), ending SIGNOFF OPEN with every row that
-a bench of the configuration measures met (range, overlap, lock, static phase error, power, the
-model's agreement with the transistors, bandwidth, peaking, cold lock, the logic bench), both
-planted slips caught, and the rest on `signoff/pending`.
+plots` redraws the committed plots from fresh runs. `make run` takes about 15 to 20 minutes on
+one core (the transistor loop, with the characterisation beside it on a second). `make test` on 8
+cores ends SIGNOFF PASS on `signoff/vco.toml` and SIGNOFF OPEN on `signoff/pll.toml`, with every
+row that a bench of the configuration measures met (range, overlap, duty cycle, lock, static phase
+error, power, the model's agreement with the transistors, bandwidth, peaking, cold lock, the logic
+bench), the planted slips caught, and the rest on `signoff/pending`; the whole `signoff run
+signoff/pll.toml` took 30 minutes on 8 cores in the working tree, with the three loop benches
+also running beside it.
 
-The project needs `signoff`, its sign-off tool: `make test` ends with `signoff run
-signoff/pll.toml`, whose last line is the verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF
-OPEN means that everything that failed is on `signoff/pending`, which CI prints after the run.
-Two planted slips (tests/faults/, each patch saying at its top that it is a deliberate test bug)
-must be caught by the run: the proportional DAC's largest leg drawn at bit 1's weight (row
-peaking_n8 of the model bench), and the band search's comparison turned round (the logic bench).
+The project needs `signoff`, its sign-off tool: `make test` ends with `signoff run` on
+`signoff/pll.toml` and on `signoff/vco.toml`, whose last lines are the verdicts. Only **SIGNOFF
+PASS** is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`,
+which CI prints after the run. Three planted slips (tests/faults/, each patch saying at its top
+that it is a deliberate test bug) must be caught: the proportional DAC's largest leg drawn at bit
+1's weight (row peaking_n8 of the model bench), the band search's comparison turned round (the
+logic bench), and the via from each bank switch's drain to its MIM left out of the layout (the
+drawn block's lvs check, `signoff/vco.toml`).
 
 ## Layout of the project
 
 | folder | holds |
 |---|---|
 | `xschem/` | the leaf cells, one xschem schematic a cell, with their topology and the reasons for their sizes |
+| `layout/` | `ebb_vco.tcl`: the one drawn block, the regulated ring, in Magic Tcl (floorplan, area and reasons in its header) |
 | `spice/` | the levels above, hand-written SPICE: `ebb_vco` (the regulated ring) and `ebb_pll_core` (every analog block) |
 | `rtl/` | the controller `ebb_ctrl` (SystemVerilog): sequencer, band search, lock detector, registers, pump table, Gray count and synchronisers |
-| `benches/` | ngspice decks `vco` (the oscillator bench) and `loop.sp` (the whole loop on transistors); the command benches `model.tcl` (benches model and loop) and `logic.tcl` with `logic/` (its reset test and wiring deck) |
+| `benches/` | ngspice decks `vco.sp` (the oscillator bench), `vcox.sp` (the drawn block's top frequency), `duty.sp` (CLK_OUT's duty cycle at 800 MHz) and `loop.sp` (the whole loop on transistors); the command benches `model.tcl` (benches model and loop) and `logic.tcl` with `logic/` (its reset test and wiring deck) |
 | `model/` | the model proper: `ebb_osc.va`, `ebb_filt.va` (OpenVAF), `model.tcl` (fits the measured laws, writes and runs the deck with the XSPICE PFD and the Verilated controller through `ebb_ctrl_cosim.v`), `response.tcl` (closed-loop response, continuous and sampled) |
-| `scripts/` | Tcl: the block characterisation (`char.tcl`), the edge measurement and loop figures, the model-against-transistors comparison, the netlist scan, the synthesis check, the plots, the datasheet's tables |
+| `scripts/` | Tcl: the block characterisation (`char.tcl`), the edge measurement and loop figures, the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables; Python: the layout's picture (`layout_png.py`, KLayout's module) |
 | `tests/` | the project's own tests (`tclsh tests/run.tcl`), their inputs in `tests/cases/`, the planted slips in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits' copies and the pending list |
+| `signoff/` | the sign-off configurations (`pll.toml`: every row; `vco.toml`: the drawn block alone, kind analog), the locked limits' copies and the pending list |
 | `docs/` | the datasheet, the netlist conventions, the plots and the design notes (`docs/notes/`) |

@@ -6,15 +6,20 @@ Regulated Supply CMOS Buffers" (sections Delay Element Design and PLL Design). R
 feedback divide N = 4 to 8, eight oscillator bands, a SystemVerilog controller that starts,
 calibrates and watches the loop, and a behavioural model that predicts the transistors.
 
-Every figure on this page names the run that made it and its source: **schematic** (the leaf
-cells' xschem netlists with the kit's junction areas and the estimated wire loads of
-docs/conventions.md), **model** (model/: the behavioural loop on block laws measured at the same
-corner in the same run), or **extraction** (none yet: nothing is drawn). Corners: tt 1.8 V 25 C,
-ss 1.71 V 125 C, ff 1.89 V -40 C; the oscillator rows also run each process at -40 and 125 C.
-Unless a scratch deck is named, the runs are those of the CI run of `signoff run
-signoff/pll.toml` on a clean clone (`.ci/run` on a clean clone of commit 6854b8c with an empty HOME: `make test` 1368 s,
-23 minutes in all), which makes every bench at every corner afresh;
-`signoff sim signoff/pll.toml BENCH --corner C` makes the same run of one bench.
+Every figure on this page names the run that made it and its source: **extraction** (the drawn
+regulated ring ebb_vco as extracted from its layout: `make pex`, capacitance only, each
+transistor's fingers joined into one device, with every other block as its schematic),
+**schematic** (the leaf cells' xschem netlists with the kit's junction areas and the estimated
+wire loads of docs/conventions.md), or **model** (model/: the behavioural loop on block laws
+measured at the same corner in the same run, on the same netlists). Every bench that holds the
+regulated ring (oscillator, duty, drawn-block, model and loop benches) simulates its extraction.
+Corners: tt 1.8 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C; the oscillator rows also run each
+process at -40 and 125 C. Unless a scratch deck is named, the runs are those of the sources of
+the commit that drew ebb_vco, made in its working tree: the whole `signoff run signoff/pll.toml`
+(every bench at every corner afresh, and the planted slips; its loop bench was stopped part way
+and run again alone), `signoff sim signoff/pll.toml loop --corner C` at each corner (the loop
+bench), and `signoff run signoff/vco.toml` (the drawn block); `signoff sim signoff/pll.toml BENCH --corner C`
+makes the same run of one bench.
 
 ## Ports as built
 
@@ -38,30 +43,124 @@ and the tail, +0.07 V at the bottom), and the pumps' up and down currents stay w
 other (their outputs' compliance is 0.2 V to 1.45 V or more: scratch deck of ebb_cp's text). VC
 sits 35 to 100 mV below VINT. The oscillator bench (benches/vco.sp) sweeps exactly this range.
 
-## Oscillator (bench `vco`, schematic)
+## Oscillator (bench `vco`, extraction)
 
 Frequency at CLK_OUT (the output buffer loaded by the divider and the clock tree's root buffer)
-against VINT, in every band; each point is one period timed 9 ns after its VINT step, when VC has
-settled (note "Oscillator bench: frequency read before VC had settled, the model 2% slow").
-Runs: the CI run (the rows' temperatures -40 and 125 C) and `signoff sim signoff/pll.toml vco
---corner tt --at temp=25` (the tt 25 C row and the tuning plot).
+against VINT, in every band, the regulated ring as extracted; each point is one period timed 9 ns
+after its VINT step, when VC has settled (note "Oscillator bench: frequency read before VC had
+settled, the model 2% slow"). Runs: the whole run (the rows' temperatures -40 and 125 C) and
+`signoff sim signoff/pll.toml vco --corner tt --at temp=25` (the tt 25 C row and the
+tuning plot).
 
 | corner | fmin_mhz (band 7, 0.9 V) | fmax_mhz (band 0, top) | overlap_min_pct | Kv band 3 (MHz/V) | band, VINT for 800 MHz | R_OP (ohm) | ring + regulator (mW) |
 |---|---|---|---|---|---|---|---|
-| tt 25 C | 239.0 | 1514.3 | 93.7 | 1755 | 3, 1.161 V | 117.5 | 4.51 |
-| tt -40 C | 204.6 | 1717.7 | 94.7 | 2151 | 3, 1.136 V | 107.9 | 4.23 |
-| tt 125 C | 277.6 | 1304.1 | 92.4 | 1364 | 3, 1.202 V | 131.4 | 4.94 |
-| ss -40 C | 136.2 | 1301.1 | 93.3 | 1890 | 3, 1.224 V | 111.3 | 4.25 |
-| ss 125 C | 205.9 | 1045.9 | 89.4 | 1258 | 2, 1.245 V | 147.0 | 4.26 |
-| ff -40 C | 291.9 | 2131.3 | 96.0 | 2346 | 3, 1.065 V | 104.5 | 4.29 |
-| ff 125 C | 361.7 | 1559.7 | 94.4 | 1460 | 3, 1.114 V | 125.4 | 5.14 |
+| tt 25 C | 212.7 | 1272.9 | 95.2 | 1576 | 3, 1.227 V | 104.2 | 5.48 |
+| tt -40 C | 180.4 | 1431.8 | 96.2 | 1923 | 3, 1.192 V | 94.9 | 5.18 |
+| tt 125 C | 249.4 | 1112.0 | 93.7 | 1234 | 3, 1.281 V | 118.5 | 5.91 |
+| ss -40 C | 120.3 | 1058.0 | 95.3 | 1678 | 2, 1.245 V | 104.4 | 4.65 |
+| ss 125 C | 179.4 | 876.9 | 91.7 | 1132 | 0, 1.204 V | 150.3 | 4.00 |
+| ff -40 C | 256.0 | 1813.7 | 96.9 | 2121 | 3, 1.116 V | 91.7 | 5.25 |
+| ff 125 C | 324.4 | 1350.5 | 95.1 | 1316 | 3, 1.184 V | 112.5 | 6.13 |
 
 The range rows (fmin at most 400 MHz, fmax at least 800 MHz, overlap at least 10%) are met at
-every point on the schematic. Margins: fmax at ss 125 C is 1046 MHz, so 800 MHz survives
-layout only if the drawn ring keeps 0.77 of its schematic speed (an extracted ring keeps
-0.45 to 0.8); fmin at ff 125 C is 361.7 (10% under its limit) MHz. The bands overlap by about 90% of their span:
-the bank's unit is small against the ring's own load, so the bands are fine steps for the start-up
-search. The tuning curves at tt 25 C are in `docs/plots/tuning_tt.png`.
+every point on the extraction. Margins: fmax at ss 125 C is 876.9 MHz (9.6% over its limit;
+1045.9 MHz on the schematic before the layout, with the estimated wire loads), and there 800 MHz
+lies only in band 0, at VINT = 1.204 V, 56 mV under the top of the control range; fmin at ff
+125 C is 324.4 MHz (19% under its limit). The extraction runs the ring at 0.76 to 0.83 of its
+schematic (table of the drawn block below), so it needs a higher VC for 800 MHz: the ring and
+regulator draw 4.0 to 6.1 mW there against 4.2 to 5.1 mW on the schematic. The bands overlap by
+about 90% of their span: the bank's unit is small against the ring's own load, so the bands are
+fine steps for the start-up search. The tuning curves at tt 25 C are in `docs/plots/tuning_tt.png`.
+
+## The drawn block: ebb_vco (layout/ebb_vco.tcl, extraction)
+
+The regulated ring (the ring, its three load banks, the regulator and the decoupling) is the one
+drawn block: one Magic Tcl script places the kit's own device generators as the schematics size
+them and paints the wires (`make layout`). **Area 134.2 um x 91.3 um = 12,252 um2** (signoff's
+figure ebb_vco.area_um2). Floorplan: the regulator (72.0 x 32.2 um, common-centroid pair and
+mirror loads, in a p+ guard ring on VSS with its pfets' n-well ring on VDD) at the lower left, the
+decoupling (60.2 x 50.9 um) at its right, and the ring standing on the decoupling in three equal
+columns (one a stage, 11.7 um pitch: pfet row in one n-well on VC, the three ring-node tracks,
+nfet row, bank switches, the stage's MIM bank), in its own p+ guard ring; VC a met3 + met4 strap
+from the regulator's output pad across the decoupling's VC edge to the ring's pfet sources and
+n-well; the ring nodes three met3 tracks of one length and width leaving at the right edge (P1
+and P2 to the output buffer at the level above); a matched dummy of the buffer's input gates on
+P3; VSS the only net that taps the substrate. The picture is `docs/plots/layout_ebb_vco.png`.
+The upper left of the bounding box, above the regulator, is empty.
+
+The decoupling's gates are 2 um long (10 devices of 9 fingers of 10 um): its series resistance,
+R_sq L / (12 W) a finger, is about 2 ohm, small against R_OP (80 to 230 ohm); the earlier 10 um
+gates gave about 40 ohm (note "ebb_decap: long MOS-capacitor gates hide a series resistance").
+
+**Sign-off of the block alone** (`signoff run signoff/vco.toml`, kind analog): zero markers
+in the kit's KLayout deck and in Magic's full rules, LVS matched (40 devices and 10 ports), and
+the drawn-block row met at every corner and both ends of temperature. Bench vcox: band 0, VINT at
+the top of the control range (VDD - 0.45 V), P1 and P2 loaded by the output buffer (which drives
+the divider and the clock tree's root buffer), frequency at CLK_OUT. Extraction against the
+schematic (`signoff sim signoff/vco.toml vcox --corner C --schematic`, the same bench):
+
+| corner | temp | schematic (MHz) | extraction (MHz) | extraction / schematic |
+| --- | --- | --- | --- | --- |
+| tt | -40 C | 1819.7 | 1434.6 | 0.788 |
+| tt | 125 C | 1367.2 | 1112.8 | 0.814 |
+| ss | -40 C | 1387.1 | 1060.1 | 0.764 |
+| ss | 125 C | 1101.3 | 877.8 | 0.797 |
+| ff | -40 C | 2247.3 | 1815.8 | 0.808 |
+| ff | 125 C | 1629.4 | 1351.2 | 0.829 |
+
+The row drawn_range_high (at least 800 MHz) holds with 9.7% to spare at ss 125 C. The extraction's
+wiring on the ring nodes (signoff extract's netlist, its capacitors summed by net: a scratch
+count) is 30.0 / 30.3 / 30.9 fF on P1 / P2 / P3 (within 3% of each other), 567 fF on VC, 24 fF on
+VINT and 9 to 14 fF on the band bits. Where the speed goes (scratch runs of vcox at tt 125 C on
+the extraction with one group of its capacitors taken out at a time): the node-to-ground wiring
+about 9.5%, the banks' bottom plates to the substrate (the band-0 residue) about 6.3%, and the
+coupling between ring nodes about 6.1%, most of it the generator's gate-to-contact fringe inside
+each stage; with every wiring capacitor taken out the extraction runs 1397 MHz against the
+schematic's 1365. Magic also gives each MIM unit about 1.25 fF of plate-to-plate capacitance
+beside the kit's model, which makes each band step about 7% larger than on the schematic.
+
+The benches simulate Magic's extraction with each transistor's fingers joined (`make pex`:
+scripts/merge_fingers.tcl; the 393 fingers come out as one device each and made the loop bench
+several times slower: note "ebb_vco: the extraction's one device a finger made the benches
+several times slower"). On vcox the joined netlist and Magic's own agree within 0.03% at tt and
+within 0.4 to 0.8% at ff and ss, where the kit's corner shift of VT has a 1/w term that reads a
+finger's width when the fingers stand apart and the device's when they are joined, as in the
+schematics.
+
+**Planted slip** (tests/faults/layout_switch_drain_open.patch, entry `layout_switch_drain_open` of
+signoff/vco.toml): the via from each bank switch's drain to its MIM's bottom plate left out. The
+layout still builds and passes DRC; the lvs check fails (the nine bottom plates float).
+
+## Output duty cycle (bench `duty`, extraction)
+
+CLK_OUT's duty cycle at 800 MHz (benches/duty.sp): the regulated ring as extracted and its output
+buffer, CLK_OUT loaded by the divider and the clock tree's root buffer; the deck finds the band
+(the first of 3, 2, 4, 1, 5, 0, 6, 7 that holds 800 MHz, as the oscillator and loop benches choose
+it) and VINT (secant steps, within 0.5% of 800 MHz) itself, then reads the high time over 8 whole
+periods at VDD/2. The whole run:
+
+| corner | duty_pct | f (MHz) | band, VINT |
+| --- | --- | --- | --- |
+| tt | 49.90 | 799.9 | 3, 1.226 V |
+| ss | 49.75 | 800.3 | 0, 1.204 V |
+| ff | 50.37 | 800.1 | 3, 1.116 V |
+
+Under mismatch (20 fixed-seed samples at tt, row duty_mismatch): 47.21 to 52.08%, mean 49.93%,
+sigma 1.11%. Both rows (40 to 60%) are met with about 8 points to spare. The spread comes from the
+buffer's input stage, not the ring (scratch runs on the schematic at tt: the ring nodes' own duty
+cycles varied by sigma 0.16 to 0.18% over the samples, the buffer's first internal node by 1.0%).
+Each ring node spends 54 to 55% of the period above VC/2 (its rise, about 150 ps, is faster than
+its fall, about 260 ps); the fraction of time P1 is above P2 is 51 to 52%, and the buffer's second
+stage brings CLK_OUT to about 50%.
+
+**The balance of the ring's nodes.** The buffer loads P1 and P2 with its input pair and not P3: a
+matched dummy of those gates sits on P3 (MDN, MDP in ebb_ring, drawn beside stage 3). Scratch
+runs on the schematic with the dummy's gates taken off P3 (the same mismatch draws): the dummy
+lowers the duty cycle by 0.09 to 0.15 points in every sample, and at ss it narrows the spread of
+the three stage delays (rise plus fall) from 6.4 ps to 2.4 ps (415.9 / 420.2 / 413.8 ps without it,
+415.3 / 417.7 / 416.8 ps with it). The drawn ring's three node tracks carry 30.0 / 30.3 / 30.9 fF.
+Outside the rows' corners (schematic, scratch): 49.3% at tt -40 C, 51.1% at tt 125 C, 47.8% at
+ss -40 C (the buffer's rising output edge 44 ps late there), 50.8% at ff 125 C.
 
 ## The controller (rtl/, SystemVerilog)
 
@@ -144,8 +243,9 @@ OpenVAF; the tristate PFD in XSPICE (two d_dff and the reset delay, every delay 
 controller Verilated through d_cosim. Its equations are in model/model.tcl's deck header, with
 the reference's names. The model is not the IP: its sources, integrators and gates are ideal.
 
-Its parameters are measured at the corner, in the same run, by scripts/char.tcl (every leaf cell
-on transistors): every band's F against VC and VINT (the oscillator bench's sweep), R_OP and the
+Its parameters are measured at the corner, in the same run, by scripts/char.tcl (every block on
+transistors, the regulated ring as extracted, so that its gain, R_OP and C_DEC are the drawn
+block's): every band's F against VC and VINT (the oscillator bench's sweep), R_OP and the
 C_DEC pole at the operating points of N = 4..8 and at four points of band 3 (a 50 uA step into
 VC), C_INT, the reset level and its time constant, both pumps' up and down currents for every
 word against VINT, and the PFD's reset pulse and zero-skew charges at five VINT points.
@@ -159,48 +259,49 @@ R_OP as a quadratic in VC over all nine points.
 **Pump currents and the ring's current.** The DAC's replica is an nfet (gate VINT), while the
 ring's speed is set by its lvt pfets; what the loop needs is that the pump current follows the
 ring's current over the corners. At the operating points (bench model, characterisation figures
-i_u_nN_ua, the DAC's unit current, and i_vco_nN_ma, ring and regulator), the DAC's unit current per mA of the ring's current is 1.13 uA at tt
-at every N, 1.08 to 1.10 at ss and 1.15 to 1.20 at ff: the pump currents follow the ring's current
-within about 6% over the corners and N. R_OP moves by 2.5 times over N and corner (92 to 231
-ohm, table below) and the proportional current the other way (377 to 954 uA), so that I_P R_OP,
-which with K_V / N sets the bandwidth, stays within 0.060 to 0.101 V.
+i_u_nN_ua, the DAC's unit current, and i_vco_nN_ma, ring and regulator), the DAC's unit current
+per mA of the ring's current is 1.11 to 1.13 uA at tt, 1.06 to 1.10 at ss and 1.14 to 1.17 at ff:
+the pump currents follow the ring's current within about 5% over the corners and N. R_OP moves
+by 2.4 times over N and corner (91 to 222 ohm, table below) and the proportional current the other
+way (348 to 944 uA), so that I_P R_OP, which with K_V / N sets the bandwidth, stays within 0.062
+to 0.111 V.
 
 Block figures (bench model, characterisation):
 
 | figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| c_dec_pf | 11.422 | 11.46 | 11.077 |
-| c_int_pf | 40.667 | 45.654 | 35.945 |
+| c_dec_pf | 11.561 | 11.705 | 11.064 |
+| c_int_pf | 40.681 | 45.666 | 35.96 |
 | vint_rst | 1.046 | 1.0158 | 1.1119 |
-| tau_rst_ns | 2.8446 | 4.7853 | 1.8947 |
-| pfd_t_rst_ps | 502.7 | 695.15 | 371.3 |
-| pfd_up_skew_ps | 38.39 | 59 | 25.97 |
-| pfd_dn_skew_ps | -29.68 | -31.62 | -33.29 |
-| q0_i_fc | 0.48837 | 0.4356 | -0.48342 |
-| q0_p_fc | 25.125 | 37.599 | -8.4334 |
-| pump_ratio | 32.019 | 32.065 | 32.02 |
-| dac_ratio | 1.0006 | 1.002 | 1.0006 |
-| fol_gain | 0.92984 | 0.91725 | 0.91718 |
-| rop_n4_ohm | 153.83 | 213.35 | 138.91 |
-| tau_n4_ns | 1.7797 | 2.447 | 1.6004 |
-| i_u_n4_ua | 1.8105 | 1.4673 | 1.6529 |
-| i_vco_n4_ma | 1.599 | 1.3495 | 1.4334 |
-| rop_n5_ohm | 145.63 | 212.97 | 118.23 |
-| tau_n5_ns | 1.6643 | 2.4412 | 1.3348 |
-| i_u_n5_ua | 1.9849 | 1.4851 | 2.1444 |
-| i_vco_n5_ma | 1.7436 | 1.3654 | 1.8525 |
-| rop_n6_ohm | 145.73 | 230.62 | 103.7 |
-| tau_n6_ns | 1.667 | 2.6181 | 1.1502 |
-| i_u_n6_ua | 1.9859 | 1.3364 | 2.7271 |
-| i_vco_n6_ma | 1.7444 | 1.234 | 2.2977 |
-| rop_n7_ohm | 153.02 | 199.61 | 93.059 |
-| tau_n7_ns | 1.7586 | 2.2765 | 1.0013 |
-| i_u_n7_ua | 1.8327 | 1.643 | 3.3227 |
-| i_vco_n7_ma | 1.6173 | 1.5055 | 2.7673 |
-| rop_n8_ohm | 151.66 | 178.67 | 93.193 |
-| tau_n8_ns | 1.7248 | 2.0648 | 1.0169 |
-| i_u_n8_ua | 1.8646 | 1.98 | 3.3191 |
-| i_vco_n8_ma | 1.6436 | 1.7939 | 2.7647 |
+| tau_rst_ns | 2.8461 | 4.7875 | 1.8959 |
+| pfd_t_rst_ps | 500.08 | 691.16 | 371.51 |
+| pfd_up_skew_ps | 38.73 | 60.12 | 25.96 |
+| pfd_dn_skew_ps | -30.04 | -31.95 | -33.27 |
+| q0_i_fc | -0.00018723 | -0.24325 | -0.43988 |
+| q0_p_fc | 11.561 | 21.577 | -7.0363 |
+| pump_ratio | 32.032 | 32.125 | 32.018 |
+| dac_ratio | 1.001 | 1.0039 | 1.0006 |
+| fol_gain | 0.91833 | 0.8949 | 0.91537 |
+| rop_n4_ohm | 144.74 | 203.92 | 124.77 |
+| tau_n4_ns | 1.7011 | 2.3925 | 1.4529 |
+| i_u_n4_ua | 1.9284 | 1.5164 | 1.8949 |
+| i_vco_n4_ma | 1.7329 | 1.4247 | 1.6695 |
+| rop_n5_ohm | 146.21 | 220.49 | 106.4 |
+| tau_n5_ns | 1.6918 | 2.5741 | 1.1957 |
+| i_u_n5_ua | 1.8949 | 1.3618 | 2.4923 |
+| i_vco_n5_ma | 1.7043 | 1.2837 | 2.1594 |
+| rop_n6_ohm | 145.92 | 188.13 | 93.654 |
+| tau_n6_ns | 1.6916 | 2.194 | 1.0378 |
+| i_u_n6_ua | 1.9043 | 1.7278 | 3.1256 |
+| i_vco_n6_ma | 1.7123 | 1.6133 | 2.6766 |
+| rop_n7_ohm | 139.88 | 166.68 | 91.055 |
+| tau_n7_ns | 1.6357 | 1.9621 | 0.97313 |
+| i_u_n7_ua | 2.0453 | 2.1293 | 3.2866 |
+| i_vco_n7_ma | 1.8339 | 1.9644 | 2.8077 |
+| rop_n8_ohm | 126.26 | 150.7 | 91.763 |
+| tau_n8_ns | 1.4391 | 1.7556 | 0.99663 |
+| i_u_n8_ua | 2.4453 | 2.5634 | 3.2428 |
+| i_vco_n8_ma | 2.1698 | 2.3351 | 2.7749 |
 
 ## Loop by N and corner (bench model: model)
 
@@ -215,32 +316,34 @@ at that VINT over I_I.
 
 | N | corner | band | VINT | ICPI,ICPP | K_V (MHz/V) | I_I (uA) | I_P (uA) | R_OP (ohm) | zeta | f_n (MHz) | bandwidth, sampled (MHz) | peaking, sampled (dB) | bandwidth, continuous (MHz) | peaking, continuous (dB) | static phase error estimate (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 4 | tt | 7 | 1.0250 | 9, 8 | 1420.4 | 16.271 | 463.6 | 154.97 | 1.116 | 1.820 | 5.693 | 1.126 | 5.069 | 1.087 | 28.0 |
-| 4 | ss | 4 | 1.0194 | 9, 8 | 1242.0 | 13.203 | 376.8 | 216.33 | 1.393 | 1.445 | 5.316 | 0.782 | 4.828 | 0.762 | 94.5 |
-| 4 | ff | 7 | 0.9595 | 9, 8 | 1984.8 | 15.071 | 427.8 | 139.08 | 1.067 | 2.201 | 6.901 | 1.222 | 5.953 | 1.168 | 39.0 |
-| 5 | tt | 5 | 1.0475 | 9, 8 | 1639.3 | 17.771 | 506.5 | 146.48 | 1.059 | 1.828 | 5.477 | 1.221 | 4.894 | 1.179 | 16.4 |
-| 5 | ss | 2 | 1.0214 | 9, 8 | 1519.0 | 13.301 | 379.6 | 215.70 | 1.376 | 1.439 | 5.223 | 0.798 | 4.753 | 0.778 | 93.1 |
-| 5 | ff | 7 | 1.0144 | 9, 8 | 1996.7 | 19.601 | 556.6 | 119.80 | 0.940 | 2.254 | 6.390 | 1.481 | 5.567 | 1.415 | 5.1 |
-| 6 | tt | 3 | 1.0476 | 9, 9 | 1928.6 | 17.780 | 568.9 | 146.45 | 1.177 | 1.811 | 5.934 | 1.034 | 5.235 | 0.996 | 16.3 |
-| 6 | ss | 0 | 0.9935 | 9, 9 | 1916.9 | 11.987 | 383.9 | 231.28 | 1.622 | 1.392 | 5.923 | 0.608 | 5.323 | 0.592 | 114.6 |
-| 6 | ff | 7 | 1.0684 | 9, 9 | 2000.3 | 24.507 | 782.4 | 104.30 | 0.941 | 2.302 | 6.562 | 1.480 | 5.665 | 1.409 | 13.4 |
-| 7 | tt | 1 | 1.0275 | 8, 9 | 2330.1 | 14.632 | 525.7 | 154.28 | 1.285 | 1.672 | 5.846 | 0.895 | 5.168 | 0.865 | 29.8 |
-| 7 | ss | 0 | 1.0505 | 8, 9 | 1894.3 | 13.119 | 472.0 | 201.16 | 1.512 | 1.353 | 5.314 | 0.680 | 4.803 | 0.663 | 82.1 |
-| 7 | ff | 7 | 1.1227 | 8, 9 | 1995.8 | 26.555 | 953.6 | 92.22 | 0.902 | 2.213 | 6.061 | 1.568 | 5.282 | 1.497 | 29.9 |
-| 8 | tt | 0 | 1.0325 | 7, 9 | 2578.9 | 13.089 | 536.3 | 152.42 | 1.346 | 1.557 | 5.611 | 0.826 | 4.979 | 0.799 | 30.6 |
-| 8 | ss | 0 | 1.1097 | 7, 9 | 1863.0 | 13.917 | 570.8 | 176.58 | 1.444 | 1.293 | 4.817 | 0.730 | 4.375 | 0.711 | 50.2 |
-| 8 | ff | 5 | 1.1226 | 7, 9 | 2252.8 | 23.276 | 953.3 | 92.27 | 0.957 | 2.060 | 5.826 | 1.427 | 5.092 | 1.365 | 34.1 |
+| 4 | tt | 6 | 1.0404 | 9, 8 | 1386.4 | 17.293 | 492.8 | 145.54 | 1.068 | 1.852 | 5.602 | 1.206 | 4.993 | 1.163 | 19.8 |
+| 4 | ss | 2 | 1.0009 | 9, 8 | 1332.2 | 12.329 | 351.8 | 220.20 | 1.420 | 1.446 | 5.419 | 0.759 | 4.920 | 0.740 | 108.5 |
+| 4 | ff | 7 | 0.9872 | 9, 8 | 1821.5 | 17.293 | 490.9 | 126.14 | 0.994 | 2.259 | 6.699 | 1.364 | 5.795 | 1.302 | 19.8 |
+| 5 | tt | 3 | 1.0357 | 9, 8 | 1719.5 | 16.975 | 483.7 | 147.41 | 1.067 | 1.828 | 5.513 | 1.206 | 4.926 | 1.164 | 22.2 |
+| 5 | ss | 0 | 0.9983 | 9, 8 | 1630.3 | 12.207 | 348.3 | 221.91 | 1.409 | 1.424 | 5.280 | 0.768 | 4.809 | 0.749 | 110.6 |
+| 5 | ff | 7 | 1.0466 | 9, 8 | 1843.2 | 22.481 | 638.7 | 107.68 | 0.871 | 2.316 | 6.231 | 1.660 | 5.445 | 1.585 | 7.2 |
+| 6 | tt | 1 | 1.0369 | 9, 9 | 2018.1 | 17.057 | 545.7 | 147.09 | 1.185 | 1.813 | 5.980 | 1.024 | 5.273 | 0.987 | 21.6 |
+| 6 | ss | 0 | 1.0652 | 9, 9 | 1620.1 | 15.471 | 495.9 | 189.92 | 1.378 | 1.468 | 5.352 | 0.795 | 4.831 | 0.773 | 64.3 |
+| 6 | ff | 7 | 1.1053 | 9, 9 | 1853.6 | 28.088 | 897.3 | 93.45 | 0.871 | 2.367 | 6.400 | 1.660 | 5.545 | 1.580 | 22.3 |
+| 7 | tt | 0 | 1.0554 | 8, 9 | 2202.1 | 16.308 | 586.0 | 140.54 | 1.201 | 1.716 | 5.669 | 0.997 | 5.021 | 0.962 | 14.3 |
+| 7 | ss | 0 | 1.1337 | 8, 9 | 1598.3 | 17.023 | 612.8 | 165.64 | 1.308 | 1.410 | 4.858 | 0.862 | 4.406 | 0.838 | 26.5 |
+| 7 | ff | 5 | 1.1198 | 8, 9 | 2058.4 | 26.285 | 943.9 | 90.58 | 0.896 | 2.233 | 6.098 | 1.584 | 5.308 | 1.511 | 29.1 |
+| 8 | tt | 0 | 1.1053 | 7, 9 | 2198.0 | 17.098 | 700.5 | 125.09 | 1.168 | 1.641 | 5.244 | 1.038 | 4.670 | 1.003 | 8.7 |
+| 8 | ss | 0 | 1.2028 | 7, 9 | 1565.4 | 18.026 | 739.5 | 150.06 | 1.306 | 1.323 | 4.505 | 0.860 | 4.101 | 0.837 | 37.8 |
+| 8 | ff | 3 | 1.1163 | 7, 9 | 2343.9 | 22.772 | 932.6 | 91.29 | 0.956 | 2.075 | 5.877 | 1.429 | 5.128 | 1.366 | 32.2 |
 
 | corner | cold_lock_us |
 | --- | --- |
-| tt | 7.9551 |
-| ss | 7.1451 |
+| tt | 7.1451 |
+| ss | 7.7851 |
 | ff | 7.9551 |
 
-The lock point in each band and corner: the search leaves every N within about 0.1 V of the reset
-VINT (table above), so VINT has 0.1 to 0.3 V to each end of the control range (0.9 V and VDD -
-0.45 V) for temperature to move the ring after lock: band 3's VINT for 800 MHz moves by 66 mV from
--40 to 125 C at tt (oscillator table above).
+The lock point in each band and corner (table above): the search leaves N = 4 to 7 within about
+0.1 V of the reset VINT; at N = 8 VINT sits at 1.105 V at tt, 1.116 V at ff and 1.203 V at ss,
+where band 0 is the only band that reaches 800 MHz on the extraction and VINT has 57 mV to the top
+of the control range (VDD - 0.45 V = 1.26 V). Temperature moves the ring after lock: band 3's
+VINT for 800 MHz moves by 89 mV from -40 to 125 C at tt (oscillator table above); at ss the lock
+point is at 125 C already, the slow end, so that colder only asks a lower VINT.
 
 **Cold start** (row cold_lock, bench model: model with the controller): from reset with VINT =
 VC = 0, through the VINT reset, the band search, release and pull-in to 800 MHz, to the time that
@@ -272,62 +375,66 @@ scripts/loop_figures.tcl) judges the last 50 REF cycles of its run:
   transistors' largest change from the cycle before the N step, after it.
 
 The run: open-loop passes (PFD_EN low) find the VINT preset for 700 MHz at N = 7 in the preset band
-(3, or 2 or 4 where band 3 would put 800 MHz or 700 MHz outside the control range); the main
+(3, or the next faster band, as far as needed, where band 3 would put 800 MHz above the control
+range, or the next slower where it would put 700 MHz below it); the main
 transient starts there with the pump table's N = 8 words (7, 9), REF 1 ns ahead of the feedback,
 enables the PFD 2 ns before that REF edge, steps N from 7 to 8 at 0.6 us by 100 ps data edges on
-N0..N3, and ends at 2.2 us. Trap, at most 25 ps a step, KLU.
+N0..N3, and ends at 2.6 us. Trap, at most 25 ps a step, KLU.
 
-## Loop results (bench `loop`: schematic, and the model beside it)
+## Loop results (bench `loop`: extraction, and the model beside it)
 
 | figure | tt | ss | ff |
 | --- | --- | --- | --- |
 | locked | 1 | 1 | 1 |
-| static_phase_error_ps | 15.968 | 30.050 | 5.749 |
-| offset_mean_ps | 15.968 | 30.050 | 5.749 |
-| offset_spread_ps | 0.301 | 13.058 | 4.234 |
-| fout_mhz | 800.003475 | 800.025366 | 799.999716 |
-| power_mw | 8.8104 | 8.2310 | 8.5279 |
-| period_pkpk_ps | 4.239 | 4.579 | 5.753 |
-| ref_spur_dbc | -50.41 | -44.55 | -53.66 |
-| phase_step_err_pct | 12.25 | 7.00 | 10.46 |
-| n_step_err_pct | 7.14 | 5.99 | 4.30 |
+| static_phase_error_ps | 31.113 | 13.802 | 16.362 |
+| offset_mean_ps | 31.113 | 13.802 | 16.362 |
+| offset_spread_ps | 0.058 | 14.361 | 0.986 |
+| fout_mhz | 800.003457 | 800.024408 | 800.002372 |
+| power_mw | 10.4826 | 7.6721 | 10.1895 |
+| period_pkpk_ps | 4.785 | 5.431 | 5.497 |
+| ref_spur_dbc | -49.48 | -45.16 | -57.03 |
+| phase_step_err_pct | 9.07 | 10.66 | 11.36 |
+| n_step_err_pct | 6.25 | 5.95 | 4.20 |
 
-Preset band 3 at tt and ff and 2 at ss (the deck's passes), VINT for 700 MHz at N = 7: 1.104 V
-at tt; words 7 and 9 at every corner. The lock is real: `docs/plots/lock_tt.png` (the tt run of
-this CI run) shows the 1 ns phase error at N = 7 pulled in within about 0.1 us with a small
-undershoot, VINT moving by a few mV, then the N step at 0.6 us: the offset peaks at 4.3 ns, VINT
-rises from 1.104 to 1.161 V without slipping a cycle and settles by about 1.3 us. VC carries the
-proportional pump's pulses on top of VINT less the regulator's offset of about 55 mV. At ss the
-loop is the most damped (zeta 1.44 at N = 8 in the model) and its slow tail sets the run's length
-(note "Loop bench: at ss the N step's tail still moved in the window with the pump table's
-words").
+Runs: `signoff sim signoff/pll.toml loop --corner C` at each corner. Preset band 3 at tt
+and ff and 0 at ss (the deck's passes), VINT for 700 MHz at N = 7: 1.162 V at tt, 1.134 V at ss,
+1.070 V at ff; words 7 and 9 at every corner. The lock is real: `docs/plots/lock_tt.png` (the tt
+run) shows the 1 ns phase error at N = 7 pulled in within about 0.1 us with a small undershoot,
+VINT moving by a few mV, then the N step at 0.6 us: the offset peaks at 4.43 ns (0.69 us), VINT
+rises from about 1.16 to 1.23 V without slipping a cycle and settles by about 1.4 us. VC carries
+the proportional pump's pulses on top of VINT less the regulator's offset of about 60 mV. At ss
+the loop is the most damped (zeta 1.31 at N = 8 in the model) and its slow tail sets the run's
+length (note "Loop bench: at ss the N step's tail still moved in the window with the pump
+table's words").
 
-The static phase error (15.97 / 30.05 / 5.75 ps, FB late) is the pump's zero-skew charge per cycle
-over I_I at the preset's VINT; with ebb_cp's compensation capacitor MCN that charge crosses zero
-near 1.06 V at tt (note "ebb_cp: the zero-charge point sat above the loop's operating region").
-Power at tt, 8.81 mW, is mostly the ring and regulator (4.5 mW on the oscillator bench at the same
-point) and the proportional pump's static mirror current (about 2 I_P, 1.1 mA at the N = 8 words);
-the rest is the divider, the output buffer, the bias and the DAC.
+The static phase error (31.1 / 13.8 / 16.4 ps at tt / ss / ff, FB late) is the pump's zero-skew
+charge per cycle over I_I at the lock's VINT; with ebb_cp's compensation capacitor MCN that charge
+crosses zero near 1.06 V at tt (note "ebb_cp: the zero-charge point sat above the loop's
+operating region"), and on the extraction the lock's VINT at tt is 1.23 V, above it. Power at tt,
+10.48 mW (12 mW allowed), is mostly the ring and regulator (5.5 mW on the oscillator bench at the
+same point, tt 25 C: the extracted ring needs a higher VC than the schematic's 4.5 mW) and the
+proportional pump's static mirror current (about 2 I_P, 1.4 mA at the N = 8 words); the rest is
+the divider, the output buffer, the bias and the DAC.
 
 **Deterministic jitter** (noiseless runs; never random jitter, which is the noise budget's, not
-built yet): CLK_OUT's periods over the last 50 REF cycles spread by 4.24 / 4.58 / 5.75 ps
-(tt / ss / ff), and the time-interval error's component at the reference rate is -50.4 / -44.6 /
--53.7 dBc: the proportional pump's kick on VC at every REF edge.
+built yet): CLK_OUT's periods over the last 50 REF cycles spread by 4.79 / 5.43 / 5.50 ps
+(tt / ss / ff), and the time-interval error's component at the reference rate is -49.5 / -45.2 /
+-57.0 dBc: the proportional pump's kick on VC at every REF edge.
 
 **The model against the transistors** (rows model_phase_step and model_n_step): the model from
-the same preset follows the transistors within 12.3 / 7.0 / 10.5% on the phase step and 7.1 / 6.0
-/ 4.3% on the N step's frequency response (`docs/plots/model_vs_loop_tt.png`, the tt run). Its
-N-step offset peaks 11% higher than the transistors' at tt (4.74 against 4.28 ns), and its
-frequency overshoots to 815.5 MHz against 814.3.
+the same preset follows the transistors within 9.1 / 10.7 / 11.4% on the phase step and 6.3 / 6.0
+/ 4.2% on the N step's frequency response (`docs/plots/model_vs_loop_tt.png`, the tt run). Its
+N-step offset peaks 7% higher than the transistors' at tt (4.75 against 4.43 ns), and its
+frequency overshoots to 816.5 MHz against 815.9.
 
-Run times in the CI run (8 cores, every bench side by side): the loop bench 13 to 15 minutes a
-corner (the transistor deck on one core, the characterisation beside it on up to two), the model
-bench 8 to 9, the logic bench 6, the oscillator bench about 3 a point; the two planted slips
-(faults) 7 minutes more.
+Run times (8 cores): the loop bench 20 to 21 minutes a corner on the extraction with the whole run
+beside it on the same cores (13 to 15 minutes on the schematic in the earlier CI runs; the
+transistor deck on one core, the characterisation beside it on up to two),
+the model bench 8 to 10, the logic bench 6, the oscillator bench about 3 a point, the duty bench
+under a minute a run (23 runs); the planted slips (faults) about 10 minutes more.
 
 ## What is not built yet
 
-Everything that `signoff/pending` lists: the noise budget, the drawn block, the flow, the block
-benches `pfdcp`, `duty`, `div`, `bias` and `supply`, and the second circuit fault and the layout
-fault. The controller's flow will need the fb domain's own clock in its constraints (FB reaches
+Everything that `signoff/pending` lists: the noise budget, the flow, the block benches `pfdcp`,
+`div`, `bias` and `supply`, and the second circuit fault. The controller's flow will need the fb domain's own clock in its constraints (FB reaches
 about 300 MHz at ff during the search) and a bound on the Gray bus's skew.
