@@ -21,9 +21,10 @@
 *            small series resistance
 *
 * Control range: VINT from 0.9 V to VDD - 0.45 V at every corner (VC is about 35 to 100 mV below VINT).
-* Schematic figures at tt, 1.8 V, 25 C (signoff sim signoff/pll.toml vco --corner tt --at temp=25):
-* 800 MHz in band 3 at VINT = 1.161 V (VC = 1.105 V), Kv (band 3, centre) 1755 MHz/V, R_OP = 117.5
-* ohm, ring + regulator 2.51 mA, 4.51 mW.
+* Figures at tt, 1.8 V, 25 C (signoff sim signoff/pll.toml vco --corner tt --at temp=25), on the
+* schematic: 800 MHz in band 3 at VINT = 1.148 V (VC = 1.093 V), Kv (band 3, centre) 1805 MHz/V,
+* R_OP = 120.0 ohm, ring + regulator 2.41 mA, 4.35 mW; on the extraction (the drawn block): 800 MHz
+* in band 3 at VINT = 1.227 V (VC = 1.164 V), Kv 1576 MHz/V, R_OP = 104.2 ohm, 3.04 mA, 5.48 mW.
 * The pfets of the ring and the regulator are pfet_01v8_lvt: the standard pfet's threshold (0.75 to
 * 0.95 V) stops the ring at the low end when cold (design note "the standard pfet's threshold stops the
 * ring at the low end when cold").

@@ -24,9 +24,11 @@ C {iopin.sym} -1300 -440 0 0 {name=p5 lab=P3}
 T {Sizes. pfet W = 32 um (8 fingers of 4 um), L = 0.35 um (the lvt minimum, about twice the kit
 minimum: flicker noise). nfet W = 8 um (4 fingers of 2 um), L = 0.30 um (twice the minimum, for
 flicker noise; the pfet limits the speed, not the nfet). W_p/W_n = 4 balances the rise and fall at
-VC near 1.1 V. The ring's own load is about 100 fF a node, so that the buffer input, the wires
-and the band-0 residue of the bank (together about 25 fF) cost little speed; ring current at
-800 MHz (tt) about 0.4 mA.} -1300 -60 0 0 0.25 0.25 {}
+VC near 1.1 V. The ring's own load is about 100 fF a node. As drawn (layout/ebb_vco.tcl) the
+extraction adds about 30 fF of wiring to each node (30.0 / 30.3 / 30.9 fF on P1 / P2 / P3) besides
+the buffer input and the bank's band-0 residue, and the drawn ring keeps 0.76 to 0.83 of this
+schematic's top frequency over corners (bench vcox; datasheet, the drawn block), which the
+control range and the bands still cover: 800 MHz at ss 125 C in band 0, 877 MHz at the top.} -1300 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 2 0 {name=l1 lab=P1}
 C {lab_pin.sym} 20 -30 2 0 {name=l2 lab=VC}

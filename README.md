@@ -31,15 +31,13 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the runs of the sources of the commit that drew ebb_vco, in its working tree
-(the whole `signoff run signoff/pll.toml`, whose loop bench was stopped part way and run again
-alone by `signoff sim signoff/pll.toml loop --corner C` at each corner); the
+each corner, from the CI run of `signoff run signoff/pll.toml` on a clean clone (`.ci/run` of commit 083b5a8 with an empty HOME (`make test` 1796 s)), which gave the same figures as the runs of the same sources in the working tree; the
 oscillator rows give the worse of -40 and 125 C. Source: **extraction of ebb_vco, schematic of the
 other blocks** is the transistors with the drawn regulated ring as extracted from its layout
 (`make pex`) and every other block as its leaf cells' xschem netlists with the kit's junction
 areas and estimated wire loads; **model** is model/ with its parameters measured by the same run
 at the same corner, on the same netlists. The table is the output of `tclsh scripts/tables.tcl
-results FOLDER` on those runs' figures (spec/values.csv). Where a row has no figure, it is on `signoff/pending` with
+results build/signoff/pll` on that run. Where a row has no figure, it is on `signoff/pending` with
 its reason.
 
 | row | figure | limit | tt | ss | ff | source |
@@ -78,7 +76,7 @@ its reason.
 | flow_routed | flow.route_violations | <= 0 (tt) | not measured |  |  | not built yet: the logic's stock OpenROAD flow script |
 
 The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
-`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` of the same sources: SIGNOFF PASS): zero
+`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the same CI run: SIGNOFF PASS): zero
 DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched, area 134.2 x 91.3 um =
 12,252 um2, and
 
@@ -125,9 +123,9 @@ one core (the transistor loop, with the characterisation beside it on a second).
 cores ends SIGNOFF PASS on `signoff/vco.toml` and SIGNOFF OPEN on `signoff/pll.toml`, with every
 row that a bench of the configuration measures met (range, overlap, duty cycle, lock, static phase
 error, power, the model's agreement with the transistors, bandwidth, peaking, cold lock, the logic
-bench), the planted slips caught, and the rest on `signoff/pending`; the whole `signoff run
-signoff/pll.toml` took 30 minutes on 8 cores in the working tree, with the three loop benches
-also running beside it.
+bench), the planted slips caught, and the rest on `signoff/pending`: 30 minutes in CI (`.ci/run`
+on a clean clone of commit 083b5a8: `make test` 1796 s; the loop bench about 18 minutes a corner
+on the extraction).
 
 The project needs `signoff`, its sign-off tool: `make test` ends with `signoff run` on
 `signoff/pll.toml` and on `signoff/vco.toml`, whose last lines are the verdicts. Only **SIGNOFF

@@ -15,10 +15,13 @@ measured at the same corner in the same run, on the same netlists). Every bench 
 regulated ring (oscillator, duty, drawn-block, model and loop benches) simulates its extraction.
 Corners: tt 1.8 V 25 C, ss 1.71 V 125 C, ff 1.89 V -40 C; the oscillator rows also run each
 process at -40 and 125 C. Unless a scratch deck is named, the runs are those of the sources of
-the commit that drew ebb_vco, made in its working tree: the whole `signoff run signoff/pll.toml`
-(every bench at every corner afresh, and the planted slips; its loop bench was stopped part way
-and run again alone), `signoff sim signoff/pll.toml loop --corner C` at each corner (the loop
-bench), and `signoff run signoff/vco.toml` (the drawn block); `signoff sim signoff/pll.toml BENCH --corner C`
+commit 083b5a8 (the commit that drew ebb_vco), made in its working tree: the whole `signoff run
+signoff/pll.toml` (every bench at every corner afresh, and the planted slips; its loop bench was
+stopped part way and run again alone), `signoff sim signoff/pll.toml loop --corner C` at each
+corner (the loop bench), and `signoff run signoff/vco.toml` (the drawn block). The CI run of the
+same commit, `.ci/run` on a clean clone of commit 083b5a8 with an empty HOME (`make test` 1796 s), gave every figure of the README's
+results table and of this page's tables by N and corner, block figures and loop results equal to
+those runs'; `signoff sim signoff/pll.toml BENCH --corner C`
 makes the same run of one bench.
 
 ## Ports as built
@@ -427,11 +430,11 @@ the same preset follows the transistors within 9.1 / 10.7 / 11.4% on the phase s
 N-step offset peaks 7% higher than the transistors' at tt (4.75 against 4.43 ns), and its
 frequency overshoots to 816.5 MHz against 815.9.
 
-Run times (8 cores): the loop bench 20 to 21 minutes a corner on the extraction with the whole run
-beside it on the same cores (13 to 15 minutes on the schematic in the earlier CI runs; the
-transistor deck on one core, the characterisation beside it on up to two),
-the model bench 8 to 10, the logic bench 6, the oscillator bench about 3 a point, the duty bench
-under a minute a run (23 runs); the planted slips (faults) about 10 minutes more.
+Run times in the CI run (8 cores, every bench side by side): the loop bench about 18 minutes a
+corner on the extraction (13 to 15 on the schematic in the earlier CI runs; the transistor deck on
+one core, the characterisation beside it on up to two), the model bench 10 to 13, the logic bench
+8, the oscillator bench 2.5 to 7 a point, the duty bench under a minute a run (2.6 minutes at ss;
+23 runs); the planted slips (faults) 7 minutes more; `make test` 1796 s in all.
 
 ## What is not built yet
 
