@@ -18,7 +18,9 @@
 #     three ring-node tracks, the nfet row, a VSS tap strip, the bank switches, the band-bit
 #     lines and the stage's MIM bank on top. Stage k drives track Pk and takes its gates from
 #     track Pk-1 (P3 for stage 1); bank k hangs on track Pk by one met4 riser. The columns are
-#     copies, so the three stages and their banks see the same wiring.
+#     copies; what differs is the tracks' place: the extraction puts 30.0 / 30.3 / 30.9 fF of
+#     wiring on P1 / P2 / P3 (P1's track is the lowest and its bank's riser the longest; P3 also
+#     takes the dummy's wiring), within 3% of each other.
 #   - The ring nodes: three met3 tracks of one length and width, from stage 1 to the block's
 #     right edge, where they leave it (the output buffer takes P1 and P2 at the level above; P3
 #     is a port). Each stage reaches them by two met2 risers (its output, its gates). A ring

@@ -67,11 +67,13 @@ tuning plot).
 
 The range rows (fmin at most 400 MHz, fmax at least 800 MHz, overlap at least 10%) are met at
 every point on the extraction. Margins: fmax at ss 125 C is 876.9 MHz (9.6% over its limit;
-1045.9 MHz on the schematic before the layout, with the estimated wire loads), and there 800 MHz
+1045.9 MHz on the schematic before the layout, with the estimated wire loads, in the CI run of
+commit f8be4fc), and there 800 MHz
 lies only in band 0, at VINT = 1.204 V, 56 mV under the top of the control range; fmin at ff
 125 C is 324.4 MHz (19% under its limit). The extraction runs the ring at 0.76 to 0.83 of its
 schematic (table of the drawn block below), so it needs a higher VC for 800 MHz: the ring and
-regulator draw 4.0 to 6.1 mW there against 4.2 to 5.1 mW on the schematic. The bands overlap by
+regulator draw 4.0 to 6.1 mW there against 4.2 to 5.1 mW on the schematic (the same CI run of
+f8be4fc). The bands overlap by
 about 90% of their span: the bank's unit is small against the ring's own load, so the bands are
 fine steps for the start-up search. The tuning curves at tt 25 C are in `docs/plots/tuning_tt.png`.
 
@@ -415,7 +417,7 @@ charge per cycle over I_I at the lock's VINT; with ebb_cp's compensation capacit
 crosses zero near 1.06 V at tt (note "ebb_cp: the zero-charge point sat above the loop's
 operating region"), and on the extraction the lock's VINT at tt is 1.23 V, above it. Power at tt,
 10.48 mW (12 mW allowed), is mostly the ring and regulator (5.5 mW on the oscillator bench at the
-same point, tt 25 C: the extracted ring needs a higher VC than the schematic's 4.5 mW) and the
+same point, tt 25 C: the extracted ring needs a higher VC than the schematic's 4.5 mW in the CI run of f8be4fc) and the
 proportional pump's static mirror current (about 2 I_P, 1.4 mA at the N = 8 words); the rest is
 the divider, the output buffer, the bias and the DAC.
 
