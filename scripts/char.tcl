@@ -825,7 +825,7 @@ proc char::vco_deck {text ctx} {
     }
     if {[string first {$ROOT} $out] >= 0 || [string first {build/xschem} $out] >= 0
         || [string first {build/vco/} $out] >= 0} {
-        fail "benches/vco.sp: a \$ROOT or build/xschem reference is left in the deck"
+        fail "benches/vco.sp: a \$ROOT, build/xschem or build/vco reference is left in the deck"
     }
     return $out
 }

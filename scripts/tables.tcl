@@ -118,7 +118,7 @@ proc results {folder {config signoff/pll.toml}} {
             }
             # the worst of the temperatures: the least against a min, the largest against a max
             set best ""
-            foreach vt [dict get $vals $name:$c] {
+            foreach vt $vs {
                 lassign $vt v t
                 if {$best eq "" || ($max ne "" && $min eq "" && $v > [lindex $best 0]) || ($min ne "" && $max eq "" && $v < [lindex $best 0])} {
                     set best [list $v $t]

@@ -21,6 +21,9 @@
 #   tests::root                            the project's root
 #   tests::write_wrdata PATH NAMES ROWS    a file in ngspice's wrdata form (names, time first;
 #                                          rows of numbers), as the measurements read it
+#   tests::ngspice_deck NAME TEXT          TEXT written as deck NAME in a fresh folder and run by
+#                                          ngspice -b there; its output (a missing ngspice, or a
+#                                          run that did not reach its .control section, fails)
 
 namespace eval tests {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -74,6 +77,24 @@ proc tests::write_wrdata {path names rows} {
         puts $f $line
     }
     close $f
+}
+
+proc tests::ngspice_deck {name text} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set deck [file join [tmpdir] $name]
+    set f [open $deck w]
+    puts -nonewline $f $text
+    close $f
+    set dir [pwd]
+    cd [file dirname $deck]
+    set code [catch {exec ngspice -b $deck 2>@1} out]
+    cd $dir
+    if {$code && ![string match "*Simulation executed from .control section*" $out]} {
+        error "ngspice did not run $name: [string range $out end-300 end]"
+    }
+    return $out
 }
 
 proc tests::tmpdir {} {

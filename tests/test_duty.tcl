@@ -49,21 +49,7 @@ proc tests::duty_run {case} {
     if {[string first $mark $text] < 0} {
         error "$path has no line \"$mark\""
     }
-    set deck [file join [tmpdir] $case]
-    set f [open $deck w]
-    puts -nonewline $f [string map [list $mark [duty_block]] $text]
-    close $f
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    set dir [pwd]
-    cd [file dirname $deck]
-    set code [catch {exec ngspice -b $deck 2>@1} out]
-    cd $dir
-    if {$code && ![string match "*Simulation executed from .control section*" $out]} {
-        error "ngspice did not run $case: [string range $out end-300 end]"
-    }
-    return $out
+    return [ngspice_deck $case [string map [list $mark [duty_block]] $text]]
 }
 
 # {duty_pct V f_mhz V errors {LINE ...}} from the output: the figures as printed, each once at

@@ -9,12 +9,7 @@ proc tests::vcox_run {case} {
         error "benches/vcox.sp has no .control block"
     }
     set f [open [file join [root] tests cases vcox $case]]; set circuit [read $f]; close $f
-    set dir [tmpdir]
-    set f [open [file join $dir t.sp] w]
-    puts $f "$circuit\n$control\n.end"
-    close $f
-    catch {exec sh -c "cd '$dir' && ngspice -b t.sp 2>&1"} out
-    return $out
+    return [ngspice_deck $case "$circuit\n$control\n.end\n"]
 }
 
 proc tests::vcox_figure {out} {
