@@ -10,8 +10,11 @@
 #   make model      the model bench at the typical corner (characterisation, cold start, bandwidth)
 #   make logic      the logic bench (the controller around the model, and the Icarus reset test)
 #   make synth      the controller through Yosys (read_slang): no latch, no warning that matters
+#   make flow       the controller through the kit's stock OpenROAD flow (flow/run.tcl; about 6 minutes):
+#                   slack at the slow and fast corners, the derate read back, route violations
 #   make test       the project's own tests, then signoff run on each configuration in signoff/
 #   make plots      the committed PNG plots, from fresh runs
+#   make sweep-n    the transistor loop at every N from 4 to 8 (scripts/sweep_n.tcl) -> docs/sweep_n.md
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -22,7 +25,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/ebb_*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout pex run model logic synth test unit signoff plots clean
+.PHONY: all netlists layout pex run model logic synth flow test unit signoff plots sweep-n clean
 
 all: netlists
 
@@ -73,7 +76,7 @@ setup:
 	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y tcl8.6 tcllib; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v xschem >/dev/null || { echo "xschem is not on PATH"; exit 1; }
-	@for t in openvaf verilator g++ iverilog vvp yosys magic netgen; do command -v $$t >/dev/null || { echo "$$t is not on PATH"; exit 1; }; done
+	@for t in openvaf verilator g++ iverilog vvp yosys magic netgen openroad python3; do command -v $$t >/dev/null || { echo "$$t is not on PATH"; exit 1; }; done
 	@command -v signoff >/dev/null || { echo "signoff (the project's sign-off tool) is not on PATH"; exit 1; }
 	@test -d $(PDK_ROOT)/sky130A || { echo "the sky130A kit is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
@@ -93,6 +96,11 @@ logic: setup netlists
 synth: setup
 	TMPDIR=/tmp tclsh scripts/synth_check.tcl
 
+# The controller through the kit's stock OpenROAD flow, then its final layout timed one corner at a
+# time (about 6 minutes: one core, two while routing); run folder build/flow/work.
+flow: setup
+	tclsh flow/run.tcl
+
 # The project's own tests: the measurement's known answers and the scan of the IP's netlists.
 unit: setup netlists
 	tclsh tests/run.tcl
@@ -109,6 +117,15 @@ signoff: setup netlists layout pex
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: unit signoff
+
+# The transistor loop at every N from 4 to 8 (scripts/sweep_n.tcl): each N from preset codes with a
+# 1 ns phase error and the pump table's words, target N x 100 MHz; results, failures too, in
+# docs/sweep_n.md. SWEEP_CORNERS=tt,ss,ff for more corners; SWEEP_JOBS runs side by side, one core
+# each (27 minutes at tt with 2).
+SWEEP_CORNERS ?= tt
+SWEEP_JOBS    ?= 2
+sweep-n: setup netlists layout pex
+	tclsh scripts/sweep_n.tcl run --corners $(SWEEP_CORNERS) --jobs $(SWEEP_JOBS) --out build/sweep_n --doc docs/sweep_n.md
 
 plots: setup netlists layout pex
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y gnuplot-nox; }

@@ -21,6 +21,10 @@
 *                 at t_nstep N0..N3 step from 0111 to 1000 (N = 7 to 8) by 100 ps data edges, and
 *                 the loop settles at 800 MHz until tstop
 * Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle.
+* Options: the values below are the loop bench's. scripts/loop_deck.tcl makes this deck with other
+* values of a few of them (the pump words, N from the main run's start and after t_nstep, REF's
+* lead, tstop, tmeas, a step of the IP's supply) for the supply bench (benches/supply.tcl) and the
+* sweep over N (scripts/sweep_n.tcl); passes 1 and 2 run at N = 7 whatever the options.
 * The post script scripts/loop_figures.tcl reads loop_edges.txt and prints locked and
 * static_phase_error_ps over the last 50 REF cycles; this deck prints power_mw over the same window.
 
@@ -39,19 +43,27 @@
 * preset codes: band and pump words (ICPI, ICPP); VINT's preset is found by passes 1 to 3
 .param band=3 icpi=7 icpp=9
 .param vint_pre=1.0
+* N on N3..N0: n_now until t_nstep, n_end after it; the control block sets both before each run
+* (the passes at N = 7, the main run from nstart_c to nend_c)
+.param n_now=7 n_end=8
 * REF's first edge (set by pass 3), its lead on the feedback, the enable and the N step
 .param tref=5n ref_lead=1n
 .param t_en=40n t_nstep=0.6u tstop=2.6u tmeas=500n
+* a step of the IP's supply: by the fraction dvdd of vdd at t_vup, rising in t_vrise, and back at
+* t_vdown; none here (dvdd = 0, and both times after tstop)
+.param dvdd=0 t_vup=10u t_vdown=20u t_vrise=1n
 
 * supplies: the IP's (measured) and the bench drivers' (excluded from power_mw)
-Vsup vdd_ip 0 {vdd}
+Vsup vdd_ip 0 pwl(0 {vdd} {t_vup} {vdd} {t_vup + t_vrise} {vdd*(1 + dvdd)}
++ {t_vdown} {vdd*(1 + dvdd)} {t_vdown + t_vrise} {vdd})
 Vbench vddb 0 {vdd}
 
 * REF: 100 MHz, 80 ps edges, 50 ohm source
 Vrefs refs 0 pulse(0 {vdd} {tref} {tedge} {tedge} {0.5/fref - tedge} {1/fref})
 Rref refs ref 50
 
-* data pins through 1 kohm: band bits, pump words, N (0111 then 1000 at t_nstep), PFD_EN, VINT_RST
+* data pins through 1 kohm: band bits, pump words, N (n_now, then n_end at t_nstep: 0111 then 1000
+* in the loop bench's main run), PFD_EN, VINT_RST
 Vb0 b0s 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1s 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2s 0 {vdd*floor(band/4)}
@@ -74,10 +86,13 @@ Rp0 p0s icpp0 1k
 Rp1 p1s icpp1 1k
 Rp2 p2s icpp2 1k
 Rp3 p3s icpp3 1k
-Vn0 n0s 0 pwl(0 {vdd} {t_nstep} {vdd} {t_nstep + 100p} 0)
-Vn1 n1s 0 pwl(0 {vdd} {t_nstep} {vdd} {t_nstep + 100p} 0)
-Vn2 n2s 0 pwl(0 {vdd} {t_nstep} {vdd} {t_nstep + 100p} 0)
-Vn3 n3s 0 pwl(0 0 {t_nstep} 0 {t_nstep + 100p} {vdd})
+Vn0 n0s 0 pwl(0 {vdd*(n_now - 2*floor(n_now/2))} {t_nstep} {vdd*(n_now - 2*floor(n_now/2))}
++ {t_nstep + 100p} {vdd*(n_end - 2*floor(n_end/2))})
+Vn1 n1s 0 pwl(0 {vdd*(floor(n_now/2) - 2*floor(n_now/4))} {t_nstep} {vdd*(floor(n_now/2) - 2*floor(n_now/4))}
++ {t_nstep + 100p} {vdd*(floor(n_end/2) - 2*floor(n_end/4))})
+Vn2 n2s 0 pwl(0 {vdd*(floor(n_now/4) - 2*floor(n_now/8))} {t_nstep} {vdd*(floor(n_now/4) - 2*floor(n_now/8))}
++ {t_nstep + 100p} {vdd*(floor(n_end/4) - 2*floor(n_end/8))})
+Vn3 n3s 0 pwl(0 {vdd*floor(n_now/8)} {t_nstep} {vdd*floor(n_now/8)} {t_nstep + 100p} {vdd*floor(n_end/8)})
 Rn0 n0s n0 1k
 Rn1 n1s n1 1k
 Rn2 n2s n2 1k
@@ -105,25 +120,37 @@ Ctree tree 0 200f
 .control
 set num_threads=1
 * the control language cannot read .param values: these repeat fref, ref_lead, t_en, tstop, tmeas
+* (scripts/loop_deck.tcl sets lead_c, tstop_c and tmeas_c with the .param values that they repeat)
 let fref_c = 100e6
 let lead_c = 1e-9
 let ten_c = 40e-9
 let tstop_c = 2.6e-6
 let tmeas_c = 500e-9
 set tstop_s = $&tstop_c
+* N: in the open-loop passes 1 and 2 (npass_c), from the main run's start (and in pass 3: nstart_c)
+* and after t_nstep (nend_c, at least nstart_c)
+let npass_c = 7
+let nstart_c = 7
+let nend_c = 8
+set npass_s = $&npass_c
+set nstart_s = $&nstart_c
+set nend_s = $&nend_c
 * the two VINT points of the open-loop passes
 let va_c = 1.05
 let vb_c = 1.15
 set va_s = $&va_c
 set vb_s = $&vb_c
-* passes 1 and 2: open loop in a band at two VINT values, the feedback frequency at each; VINT
-* for 700 MHz (N = 7) and for 800 MHz (N = 8) by linear interpolation. The preset band: band 3
-* unless its VINT for 800 MHz lies above the control range (then the next faster band, and so on
-* down to band 0) or its VINT for 700 MHz below it (then the next slower one, up to band 7), as the
+* passes 1 and 2: open loop at N = 7 in a band at two VINT values, the feedback frequency at each;
+* VINT for nstart_c x 100 MHz (vint_start: 700 MHz in the loop bench) and for nend_c x 100 MHz
+* (vint_end: 800 MHz) by linear interpolation. The preset band: band 3
+* unless its vint_end lies above the control range (then the next faster band, and so on
+* down to band 0) or its vint_start below it (then the next slower one, up to band 7), as the
 * band search of the start-up sequence would choose; passes 1 and 2 are made again in each band
 * tried, in one direction only. Each pass runs 80 ns: the second and fourth feedback edges at N = 7
 * when the ring runs at 420 MHz (band 3 at 1.05 V at ss, 125 C, extraction).
 alterparam t_en=1
+alterparam n_now=$npass_s
+alterparam n_end=$npass_s
 let band_preset = 3
 let bdir = 0
 let searching = 1
@@ -152,11 +179,11 @@ while searching = 1
   meas tran fb_t1 when v(fb)=$vth_s rise=2
   meas tran fb_t2 when v(fb)=$vth_s rise=4
   let fb2 = 2/(fb_t2 - fb_t1)
-  let vint_lock7 = $va_s + (fref_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
-  let vint_lock8 = $va_s + (fref_c*8/7 - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+  let vint_start = $va_s + (fref_c*nstart_c/npass_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+  let vint_end = $va_s + (fref_c*nend_c/npass_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
   let searching = 0
   let ntry = ntry + 1
-  if vint_lock8 > $vhi_s
+  if vint_end > $vhi_s
     if band_preset > 0
       if bdir < 1
         let band_preset = band_preset - 1
@@ -165,7 +192,7 @@ while searching = 1
       end
     end
   end
-  if vint_lock7 < $vlo_s
+  if vint_start < $vlo_s
     if band_preset < 7
       if bdir > -1
         let band_preset = band_preset + 1
@@ -182,11 +209,14 @@ end
 * print are named plot.name)
 print band_preset
 print fb2
-print vint_lock7
-print vint_lock8
-set vp_s = $&vint_lock7
-* pass 3: open loop at the preset; REF leads the first feedback edge after the enable by ref_lead
+print vint_start
+print vint_end
+set vp_s = $&vint_start
+* pass 3: open loop at the preset, at N = nstart_c; REF leads the first feedback edge after the
+* enable by ref_lead
 alterparam vint_pre=$vp_s
+alterparam n_now=$nstart_s
+alterparam n_end=$nend_s
 reset
 tran 25p 60n
 meas tran fp_t1 when v(fb)=$vth_s rise=2
@@ -202,14 +232,16 @@ let ten_main = tfirst - lead_c - 2e-9
 print tper tfirst tr ten_main
 set tr_s = $&tr
 set ten_s = $&ten_main
-* main run: enable at t_en, N step at t_nstep, run to tstop
+* main run: enable at t_en, N step at t_nstep (nstart_c to nend_c), run to tstop
 alterparam t_en=$ten_s
 alterparam tref=$tr_s
 reset
 tran 25p $tstop_s
 set wr_singlescale
 set wr_vecnames
-wrdata loop_edges.txt v(ref) v(fb) v(clk_out) v(vint) v(xdut.vc)
+* the edges and voltages that the figures read; P1 (the ring node that drives the output buffer)
+* and the IP's supply besides, for the supply bench's reading of the buffer's delay
+wrdata loop_edges.txt v(ref) v(fb) v(clk_out) v(vint) v(xdut.vc) v(xdut.p1) v(vdd_ip)
 let tm1 = tstop_c - tmeas_c
 set tm1_s = $&tm1
 meas tran ivdd avg i(vsup) from=$tm1_s to=$tstop_s

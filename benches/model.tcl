@@ -256,7 +256,7 @@ proc bench::loop_bench {dir} {
     emit power_mw [require_printed $log power_mw] %.4f
     # the preset that the transistor deck's passes chose
     set band [require_printed $log band_preset]
-    set vp [require_printed $log vint_lock7]
+    set vp [require_printed $log vint_start]
     set tref [require_printed $log tr]
     set ten [require_printed $log ten_main]
     lassign [loop_words] icpi icpp t_nstep tstop tedge

@@ -16,9 +16,14 @@
 // frequency (63 times at CW = 6; the band search sees at most about 22 times, REF at 25 MHz and
 // the fastest band at N = 4).
 //
-// Timing: the incrementer is CW bits wide and runs at fb's rate (up to about 550 MHz during the
-// band search: fastest band, N = 4). The path from gray to the first synchroniser flops must have
-// a skew between bits under one fb period (a max-delay or max-skew constraint in the flow).
+// Timing: the incrementer is CW bits wide and runs at fb's rate: at most about 303 MHz in use,
+// during the band search (VINT held at its reset level, band 0, N = 4, fast corner: band 0 runs at
+// about 1.21 GHz at the reset VINT in the fast corner's characterisation), 100 MHz once locked.
+// The flow times fb at 3.3 ns (flow/ebb_ctrl.sdc); the ripple carry reaches about 344 MHz at the
+// slow corner, not the 550 MHz that the fastest band would give at the top of the control range
+// (note "Logic: the fb count's carry chain does not run at 550 MHz at the slow corner"). The path
+// from gray to the first synchroniser flops must have a skew between bits under one fb period
+// (the flow's max-delay of half the period on each bit).
 `timescale 1ns/1ps
 
 module ebb_gray_cnt #(

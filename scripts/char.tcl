@@ -20,8 +20,9 @@
 #          header and netlist includes, its `.param vdd` left to the header): its vco_table.txt,
 #          "band vint vc f_mhz", gives osc_b<b>_vint/_vc/_f (VINT and VC the means over each
 #          measurement window, f at CLK_OUT with the divider and the root buffer as its load).
-#   rst    the whole core (spice/ebb_pll_core.spice, PFD_EN low, band 3, words 10 and 12, N = 8)
-#          with VINT at 0 V and VINT_RST rising at 1 ns (1 kohm from a bench source, 100 ps edge):
+#   rst    the whole core (spice/ebb_pll_core.spice, PFD_EN low, band and words of the loop bench,
+#          benches/loop.sp: 3, 7 and 9; N = 8) with VINT at 0 V and VINT_RST rising at 1 ns (1 kohm
+#          from a bench source, 100 ps edge):
 #          vint_rst is VINT's DC value with VINT_RST high (an operating point: nothing but the reset
 #          follower and its bleed sets VINT's DC value), tau_rst the time from VINT_RST's crossing
 #          of VDD/2 to VINT's reaching 63.2% of vint_rst; r_rst = tau_rst / c_int (the resistance of
@@ -69,9 +70,9 @@
 #          dac_ratio = pump_ratio / 32. Both at op_vint of N = 8, by linear interpolation in VINT.
 #   pfd    ebb_pfd with the DAC and both pumps, wired as in spice/ebb_pll_core.spice (its lines),
 #          PFD_EN high, REF and FB from equal 50-ohm sources (0 to VDD, 80 ps edges, 100 MHz, first
-#          rising edge at 2 ns: zero skew), words ICPI = 10, ICPP = 12 (the loop's words at N = 8),
-#          VINT held at op_vint of N = 8 and VC at op_vc of N = 8 by bench sources. Over the REF
-#          cycles of edges 2..5 (each cycle from 5 ns before its edge to 5 ns after):
+#          rising edge at 2 ns: zero skew), words ICPI and ICPP of the loop bench (benches/loop.sp:
+#          7 and 9, N = 8's), VINT held at op_vint of N = 8 and VC at op_vc of N = 8 by bench
+#          sources. Over the REF cycles of edges 2..5 (each cycle from 5 ns before its edge to 5 ns after):
 #          q0_i, q0_p   the mean charge per cycle into the VINT and VC sources (signed, + into the node)
 #          pfd_t_rst    the mean UP pulse width (UP rising through VDD/2 to its next fall through it)
 #          pfd_up_skew  the mean over both edges of each UP pulse of t(UPB's opposite crossing of

@@ -10,8 +10,12 @@
 #                              offset after the phase step and output frequency by REF cycle after
 #                              the N step, on the same axes (the table loop_vs_model.txt that
 #                              scripts/compare.tcl writes in the run folder)
+#   docs/plots/phase_noise_ss.png  the noise budget at ss (signoff sim signoff/pll.toml noise --corner
+#                              ss): the estimated phase noise by source, free-running and closed-loop
+#                              (the table noise_by_source.txt that scripts/noise_budget.py writes in
+#                              the run folder); the title names the folder
 #
-# Usage: tclsh scripts/plots.tcl [lock|tuning|overlay|layout|NAME:FOLDER ...]   (default: all four).
+# Usage: tclsh scripts/plots.tcl [lock|tuning|overlay|layout|noise|NAME:FOLDER ...]   (default: all five).
 # A plain name makes its run afresh here; NAME:FOLDER draws from a run folder that the same
 # command made already (for example build/signoff/pll.sim.loop after `make run`). The command that
 # makes the run is written into the plot's title line.
@@ -131,8 +135,47 @@ proc layout_plot {} {
     puts $out
 }
 
+# The noise budget's phase noise by source (estimates), from one run of the noise bench at ss.
+proc noise_plot {{folder {}}} {
+    if {$folder eq ""} { set folder [run_bench noise --corner ss] }
+    set table [find_file $folder noise_by_source.txt]
+    # the run folder as the project names it (relative to the project's root)
+    set run [file dirname [file normalize $table]]
+    set here [file normalize [pwd]]
+    if {[string first "$here/" $run] == 0} { set run [string range $run [expr {[string length $here] + 1}] end] }
+    set in [open $table r]; set text [read $in]; close $in
+    if {![regexp -line {^# f_hz (.*)$} $text -> cols]} { error "plots: $table has no column line" }
+    set names [concat f_hz [regexp -all -inline {\S+} $cols]]
+    set plots {}
+    foreach {src label colour} {ring "ring" "#1f77b4" reg "regulator (VC)" "#ff7f0e" bias "bias (NB into the buffer)" "#2ca02c" pump_i "integral pump" "#d62728" pump_p "proportional pump" "#9467bd" dac "pump DAC" "#8c564b" ref "REF input, PFD" "#e377c2"} {
+        set io [lsearch -exact $names ol_$src]; set ic [lsearch -exact $names cl_$src]
+        if {$io < 0 || $ic < 0} { error "plots: $table has no columns ol_$src, cl_$src" }
+        lappend plots "\"$table\" using 1:[expr {$ic + 1}] with lines lw 2 lc rgb \"$colour\" title \"$label, closed loop\""
+        if {$src in {ring reg bias}} {
+            lappend plots "\"$table\" using 1:[expr {$io + 1}] with lines dt 2 lc rgb \"$colour\" title \"$label, free-running\""
+        }
+    }
+    set it [lsearch -exact $names cl_total]
+    if {$it < 0} { error "plots: $table has no column cl_total" }
+    lappend plots "\"$table\" using 1:[expr {$it + 1}] with lines lw 3 lc rgb \"black\" title \"total, closed loop\""
+    gnuplot [subst {
+set terminal pngcairo size 1100,680 font "Sans,10" noenhanced
+set output "docs/plots/phase_noise_ss.png"
+set title "ebb-anchor noise budget, ss 1.71 V 125 C, 800 MHz, N = 8, ebb_vco extracted: phase noise by source\\nESTIMATES from simulated sensitivities and device noise (scripts/noise_budget.py)\\n(scripts/plots.tcl: signoff sim signoff/pll.toml noise --corner ss; run folder $run)"
+set yrange \[-180:-30\]
+set grid
+set logscale x
+set xlabel "offset frequency (Hz)"
+set ylabel "L(f) (dBc/Hz)"
+set xrange \[1e4:5e7\]
+set key inside left bottom font "Sans,8" box opaque
+plot [join $plots ", "]
+}]
+    puts "plots: docs/plots/phase_noise_ss.png from $folder"
+}
+
 set which $argv
-if {$which eq ""} { set which {tuning lock overlay layout} }
+if {$which eq ""} { set which {tuning lock overlay layout noise} }
 foreach p $which {
     set folder ""
     regexp {^([a-z]+):(.+)$} $p -> p folder
@@ -142,6 +185,7 @@ foreach p $which {
         tuning { tuning_plot $folder }
         overlay { overlay_plot $folder }
         layout { layout_plot }
-        default { error "plots: unknown plot $p (lock, tuning, overlay, layout)" }
+        noise { noise_plot $folder }
+        default { error "plots: unknown plot $p (lock, tuning, overlay, layout, noise)" }
     }
 }

@@ -130,11 +130,13 @@ proc results {folder {config signoff/pll.toml}} {
         set bench [lindex [split $figure .] 0]
         # the transistors' source: the drawn block's extraction for the benches that hold it, where
         # the configuration gives it a layout
-        set tr [expr {"ebb_vco" in $drawn && $bench in {vco duty loop model}
+        set tr [expr {"ebb_vco" in $drawn && $bench in {vco duty loop model pfdcp supply noise}
                       ? "extraction of ebb_vco, schematic of the other blocks" : "schematic"}]
         switch -- $bench {
             model   { set src [expr {$tr eq "schematic" ? "model, bench model" : "model on blocks measured on the $tr, bench model"}] }
             logic   { set src "controller around the model, and Icarus; bench logic" }
+            flow    { set src "the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow" }
+            noise   { set src "estimate from .noise and the impulse sensitivity function ($tr), shaped by the model's loop, bench noise" }
             loop    { set src [expr {[string match *err_pct $figure] ? "model against the transistors ($tr), bench loop" : "$tr, bench loop"}] }
             default { set src "$tr, bench $bench" }
         }

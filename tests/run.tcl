@@ -21,6 +21,11 @@
 #   tests::root                            the project's root
 #   tests::write_wrdata PATH NAMES ROWS    a file in ngspice's wrdata form (names, time first;
 #                                          rows of numbers), as the measurements read it
+#   tests::marked_block DECK WHAT          the lines of bench DECK from "* ---- WHAT: begin" to
+#                                          "* ---- WHAT: end", markers included (each marker once)
+#   tests::case_with_block DIR CASE MARK BLOCK
+#                                          ngspice's output for test case tests/cases/DIR/CASE with
+#                                          its line MARK replaced by BLOCK (run by ngspice_deck)
 #   tests::ngspice_deck NAME TEXT          TEXT written as deck NAME in a fresh folder and run by
 #                                          ngspice -b there; its output (a missing ngspice, or a
 #                                          run that did not reach its .control section, fails)
@@ -48,6 +53,49 @@ proc tests::equal {actual expected what} {
     if {$actual ne $expected} {
         error "$what: \"$actual\", expected \"$expected\""
     }
+}
+
+# A bench's measurement lines between its markers "* ---- WHAT: begin" and "* ---- WHAT: end"
+# (markers included). A missing deck, or a marker missing, doubled or out of order, fails.
+proc tests::marked_block {deck what} {
+    if {[catch {open $deck r} f]} {
+        error "cannot read the bench $deck: $f"
+    }
+    set lines [split [read $f] \n]
+    close $f
+    set b {}
+    set e {}
+    set i 0
+    foreach line $lines {
+        if {[string trim $line] eq "* ---- $what: begin"} {
+            lappend b $i
+        } elseif {[string trim $line] eq "* ---- $what: end"} {
+            lappend e $i
+        }
+        incr i
+    }
+    if {[llength $b] != 1 || [llength $e] != 1} {
+        error "$deck: the $what markers are found [llength $b] and [llength $e] times, not once each"
+    }
+    if {[lindex $e 0] <= [lindex $b 0]} {
+        error "$deck: the $what end marker comes before its beginning"
+    }
+    return [join [lrange $lines [lindex $b 0] [lindex $e 0]] \n]
+}
+
+# Test case tests/cases/DIR/CASE with its line MARK replaced by BLOCK, run by ngspice_deck; its
+# output. A missing case, or one without MARK, fails.
+proc tests::case_with_block {dir case mark block} {
+    set path [file join [root] tests cases $dir $case]
+    if {[catch {open $path r} f]} {
+        error "cannot read the test case $path: $f"
+    }
+    set text [read $f]
+    close $f
+    if {[string first $mark $text] < 0} {
+        error "$path has no line \"$mark\""
+    }
+    return [ngspice_deck $case [string map [list $mark $block] $text]]
 }
 
 proc tests::fails {pattern script what} {

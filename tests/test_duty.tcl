@@ -10,46 +10,13 @@ proc tests::duty_block {{deck ""}} {
     if {$deck eq ""} {
         set deck [file join [root] benches duty.sp]
     }
-    if {[catch {open $deck r} f]} {
-        error "cannot read the duty bench $deck: $f"
-    }
-    set text [read $f]
-    close $f
-    set begin "* ---- duty measure: begin"
-    set end "* ---- duty measure: end"
-    set lines [split $text \n]
-    set b {}
-    set e {}
-    set i 0
-    foreach line $lines {
-        if {[string trim $line] eq $begin} {
-            lappend b $i
-        } elseif {[string trim $line] eq $end} {
-            lappend e $i
-        }
-        incr i
-    }
-    if {[llength $b] != 1 || [llength $e] != 1} {
-        error "$deck: the measurement's markers are found [llength $b] and [llength $e] times, not once each"
-    }
-    if {[lindex $e 0] <= [lindex $b 0]} {
-        error "$deck: the measurement's end marker comes before its beginning"
-    }
-    return [join [lrange $lines [lindex $b 0] [lindex $e 0]] \n]
+    return [marked_block $deck "duty measure"]
 }
 
 # Runs test case CASE (tests/cases/duty/CASE) with the bench's measurement lines in it; returns
 # ngspice's output. A missing ngspice or case, or a case without its placeholder, fails.
 proc tests::duty_run {case} {
-    set path [file join [root] tests cases duty $case]
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set mark "* @DUTY_MEASURE@"
-    if {[string first $mark $text] < 0} {
-        error "$path has no line \"$mark\""
-    }
-    return [ngspice_deck $case [string map [list $mark [duty_block]] $text]]
+    return [case_with_block duty $case "* @DUTY_MEASURE@" [duty_block]]
 }
 
 # {duty_pct V f_mhz V errors {LINE ...}} from the output: the figures as printed, each once at

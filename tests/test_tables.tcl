@@ -46,11 +46,12 @@ proc tests::test_tables_bad_input {} {
 }
 
 proc tests::test_tables_source_by_layout {} {
-    # the rows of the benches that hold the regulated ring are labelled as its extraction where
-    # the configuration gives ebb_vco a layout, and as the schematic where it does not (a layout
-    # key on another cell, or an empty one, does not count)
+    # the rows of the benches that hold the regulated ring (vco, duty, loop, model, pfdcp, supply,
+    # noise) are
+    # labelled as its extraction where the configuration gives ebb_vco a layout, and as the
+    # schematic where it does not (a layout key on another cell, or an empty one, does not count)
     set dir [tmpdir]
-    tables_csv $dir {"range_high,tt,1000,MHz,schematic" "power,tt,8.5,mW,schematic" "logic_bench,tt,0,,configured"}
+    tables_csv $dir {"range_high,tt,1000,MHz,schematic" "power,tt,8.5,mW,schematic" "pfd_cp_offset,tt,29.7,ps,schematic" "jitter,ss,3.5,ps,schematic" "divider_fmax,tt,2000,MHz,schematic" "logic_bench,tt,0,,configured"}
     set drawn [file join $dir drawn.toml]
     set f [open $drawn w]
     puts $f "\[library\]\ncells = \[\"a\"\]\n\n\[\[cell\]\]\nname = \"ebb_lpf\"\nlayout = \"\"\n\n\[\[cell\]\]\nname = \"ebb_vco\"\nlayout = \"build/layout/ebb_vco.gds\"\n\n\[\[bench\]\]\nname = \"vco\""
@@ -65,6 +66,15 @@ proc tests::test_tables_source_by_layout {} {
     }
     if {![regexp -line {^\| power \|.*\| extraction of ebb_vco, schematic of the other blocks, bench loop \|$} $out]} {
         error "with a layout: power is not labelled as the extraction"
+    }
+    if {![regexp -line {^\| pfd_cp_offset \|.*\| extraction of ebb_vco, schematic of the other blocks, bench pfdcp \|$} $out]} {
+        error "with a layout: pfd_cp_offset is not labelled as the extraction"
+    }
+    if {![regexp -line {^\| jitter \|.*\| estimate from .noise and the impulse sensitivity function \(extraction of ebb_vco, schematic of the other blocks\), shaped by the model's loop, bench noise \|$} $out]} {
+        error "with a layout: jitter is not labelled as an estimate on the extraction:\n$out"
+    }
+    if {![regexp -line {^\| divider_fmax \|.*\| schematic, bench div \|$} $out]} {
+        error "with a layout: divider_fmax (no ebb_vco in its bench) is not labelled as the schematic:\n$out"
     }
     set out [tables_run_config $dir $bare]
     if {![regexp -line {^\| power \|.*\| schematic, bench loop \|$} $out]} { error "without a layout: power is not labelled as the schematic:\n$out" }

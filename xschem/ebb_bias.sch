@@ -15,7 +15,9 @@ the gate voltage at which a user's pfet W=4 L=1 (source VDD) sources I.
 Why L=8 for MN2: in a plain beta multiplier (MN2 at L=1) I goes as 1/(mu R1^2) and rose by 1.37 at
 ss 125 C and fell to 0.75 at ff -40 C; with MN2 long, the difference of threshold between the L=8 and
 L=1 devices carries most of I*R1 (about 30 mV) and its temperature and process drift cancels that of
-the overdrive term: I is within a few percent over the three corners (measured, see the report).
+the overdrive term: I is within a few percent over the transistors' three corners with the resistor
+typical; the kit resistor's own corner (high at ss, low at ff) then moves I to 20.55 / 18.54 / 23.11 uA
+(tt / ss / ff, bias bench, note "ebb_bias: a plain beta multiplier misses +-30% over the corners").
 Why 4 units in MN1: I*R1 is small, so the VT mismatch of MN1 sets the spread of I; 4 units halve it.
 Enable: EN high runs. EN low: MNd1 pulls NB to VSS, MPd1 pulls PC to VDD, MPd2 pulls PB to VDD;
 every branch is then off (no current), and the start-up branch is cut by MNs3 (gate EN).

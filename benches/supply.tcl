@@ -1,0 +1,127 @@
+# ebb-anchor supply bench: the locked transistor loop under a 5% step of the IP's supply
+# (bench supply, a command bench of signoff; stretch row supply_step).
+#
+#   tclsh benches/supply.tcl
+#
+# Drives: the whole PLL on transistors, the transistor loop deck benches/loop.sp itself
+# (ebb_pll_core, every analog block as transistors, the drawn regulated ring ebb_vco as extracted,
+# through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), made a deck of this run by scripts/loop_deck.tcl
+# with the options below: REF 100 MHz through 50 ohm with 80 ps edges, every control pin as data
+# through 1 kohm from the bench's own supply, N = 8 from the start with the pump table's words for
+# N = 8 (rtl/ebb_pump_table.sv, read by bench::pump_table), and the IP's supply Vsup stepped from
+# VDD to 1.05 VDD at t_up = 0.5 us with a 1 ns rise (a linear ramp) and back to VDD at t_down =
+# 1.0 us with a 1 ns fall: a 5% step in each direction in the one run. The bench's drivers and the
+# load are on the bench's own supply, which does not step.
+# Loads: CLK_OUT drives the divider inside the core and the clock tree's root buffer
+# (sky130_fd_sc_hd__clkbuf_16 on the bench supply) with 200 fF of tree, as in the loop bench.
+# Sequence (all loop.sp's): open-loop passes 1 and 2 at N = 7 find the preset band and the VINT
+# for 800 MHz (vint_end), pass 3 at N = 8 from that VINT finds the feedback's phase, and REF is
+# placed with no lead on that feedback edge (ref_lead = 0); the main run starts at that lock point
+# (VINT on C_INT, VC from the operating point), enables the PFD 48 to 51 ns in (2 ns before the
+# REF edge that pass 3 placed) and runs closed-loop to 1.5 us: about 450 ns before the first step,
+# 500 ns after each. The passes' preset leaves the feedback within 0.31% of 100 MHz (pass 3's
+# period at tt, ss and ff), so the loop is close to lock from the start.
+# Prints (scripts/supply_figures.tcl for the definitions; edges at VDD/2 of the nominal VDD):
+#   period_dev_ps          the larger magnitude of the two windows' worst deviation of a CLK_OUT
+#                          period from the locked mean (the row's figure)
+#   period_dev_sign        +1 when that period is longer than the locked mean, -1 when shorter
+#   period_dev_up_ps, period_dev_down_ps   each window's worst deviation, signed
+#   t_worst_up_ns, t_worst_down_ns         the ending edge of each window's worst period
+#   period_locked_ps       the mean CLK_OUT period over the locked window, 0.3 to 0.5 us
+#   period_locked_pkpk_ps  its spread (deterministic: the pumps' kick at the reference rate)
+#   locked_before_step, static_phase_error_before_ps, fout_before_mhz   the loop bench's lock
+#                          criterion (scripts/loop_figures.tcl) over the 20 REF cycles before
+#                          t_up; the bench fails, with no period figure, when it is not locked
+#   band_preset, vint_preset   the preset that the passes chose
+# Run time: one ngspice run, 1.5 us of the whole loop after the passes (about 0.4 us of open
+# loop): 7.7, 10.0 and 9.9 minutes at tt, ss and ff on one core (signoff sim, two corners side by
+# side).
+#
+# Any failed simulation, missing file or unparsed line ends the bench with an ERROR line and a
+# non-zero exit.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches model.tcl]
+source [file join $root scripts loop_deck.tcl]
+source [file join $root scripts supply_figures.tcl]
+
+namespace eval supply {
+    variable n 8
+    variable t_up 0.5e-6
+    variable t_down 1.0e-6
+    variable t_rise 1e-9
+    variable step 0.05
+    variable tstop 1.5e-6
+    # the locked window before t_up and the windows after each step
+    variable pre 200e-9
+    variable post 500e-9
+    variable lock_cycles 20
+}
+
+proc supply::main {} {
+    variable n
+    variable t_up
+    variable t_down
+    variable t_rise
+    variable step
+    variable tstop
+    variable pre
+    variable post
+    variable lock_cycles
+    try {
+        set dir [file normalize [bench::env SIGNOFF_DIR]]
+        set vdd [bench::env SIGNOFF_VDD]
+        set ctx [char::context $dir]
+        lassign [dict get [bench::pump_table] $n] icpi icpp
+        set deck [loopdeck::write [file join $dir supply.sp] $ctx [dict create \
+            icpi $icpi icpp $icpp n_start $n n_end $n ref_lead 0 tstop $tstop \
+            dvdd $step t_vup $t_up t_vdown $t_down t_vrise $t_rise]]
+        set log [file join $dir supply.log]
+        if {[catch {exec sh -c "cd '$dir' && exec ngspice -b supply.sp > supply.log 2>&1"} msg]} {
+            bench::fail "the supply deck's ngspice run failed: $msg; see $log"
+        }
+        foreach err [char::log_errors [char::read_text $log "the supply deck's log"]] {
+            bench::fail "the supply deck: $err"
+        }
+        set band [bench::require_printed $log band_preset]
+        set vp [bench::require_printed $log vint_start]
+        set file [file join $dir loop_edges.txt]
+        set th [expr {$vdd / 2.0}]
+        set data [edges::read_wrdata $file]
+        set ref [edges::rising $data v(ref) $th]
+        set fb [edges::rising $data v(fb) $th]
+        set clk [edges::rising $data v(clk_out) $th]
+        set tend [lindex [edges::column $data time] end]
+        if {$tend < $t_down + $post} { bench::fail "$file ends at $tend s, before the down window's end" }
+        # locked before the step: the loop bench's criterion over the REF cycles before t_up
+        set before {}
+        foreach t $clk { if {$t <= $t_up} { lappend before $t } }
+        set lk [loopfig::figures $ref $fb $before $t_up [expr {100.0 * $n}] 100 $lock_cycles]
+        bench::emit band_preset [expr {int(round($band))}] %d
+        bench::emit vint_preset $vp %.4f
+        bench::emit locked_before_step [dict get $lk locked] %d
+        bench::emit static_phase_error_before_ps [dict get $lk static_phase_error_ps] %.3f
+        bench::emit fout_before_mhz [dict get $lk fout_mhz] %.6f
+        if {![dict get $lk locked]} {
+            bench::fail [format "the loop is not locked before the step (offset spread %.1f ps, largest %.1f ps, %.1f ppm over the %d REF cycles before %.3g us)" \
+                [dict get $lk offset_spread_ps] [dict get $lk offset_abs_max_ps] [dict get $lk fout_err_ppm] $lock_cycles [expr {$t_up * 1e6}]]
+        }
+        set fig [supplyfig::figures $clk $t_up $t_down $pre $post]
+        bench::emit period_locked_ps [dict get $fig period_locked_ps] %.3f
+        bench::emit period_locked_pkpk_ps [dict get $fig period_locked_pkpk_ps] %.3f
+        bench::emit period_dev_up_ps [dict get $fig period_dev_up_ps] %.3f
+        bench::emit t_worst_up_ns [dict get $fig t_worst_up_ns] %.3f
+        bench::emit period_dev_down_ps [dict get $fig period_dev_down_ps] %.3f
+        bench::emit t_worst_down_ns [dict get $fig t_worst_down_ns] %.3f
+        bench::emit period_dev_sign [dict get $fig period_dev_sign] %d
+        bench::emit period_dev_ps [dict get $fig period_dev_ps] %.3f
+    } on error {msg} {
+        puts "ERROR: $msg"
+        return 1
+    }
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [supply::main]
+}

@@ -1,0 +1,52 @@
+# ebb-anchor: the control logic ebb_ctrl through the kit's stock OpenROAD flow (ORFS), sky130hd.
+#
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk     (flow/run.tcl does this, with
+#                                                                 WORK_HOME outside the repository)
+#
+# The RTL is SystemVerilog (rtl/*.sv): read by Yosys's built-in slang front end
+# (SYNTH_HDL_FRONTEND = slang, which hands every file to read_slang at once). The flow repairs at
+# the slow and the fast corner (CORNERS) with a hold margin; timing repair after the clock tree
+# runs in flow/post_cts.tcl, after the SDC is read again against the built tree (port budgets
+# count from the mean clock arrival: see flow/ebb_ctrl.sdc).
+
+EBB_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+EBB_ROOT     := $(abspath $(EBB_FLOW_DIR)/..)
+PDK_ROOT     ?= /opt/pdk
+EBB_SC_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = ebb_ctrl
+export DESIGN_NICKNAME = ebb_ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(sort $(wildcard $(EBB_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(EBB_FLOW_DIR)/ebb_ctrl.sdc
+# SDC_FILE is not set in the clock-tree step any more: the hook reads the SDC under this name
+export EBB_SDC_FILE       = $(EBB_FLOW_DIR)/ebb_ctrl.sdc
+
+# Corners: the kit's slowest and fastest Liberty of sky130_fd_sc_hd for 1.8 V +-5% and -40 to
+# 125 C (ss at 1.60 V and 100 C, ff at 1.95 V and -40 C: the Liberty set holds none at 1.71 V or
+# 125 C, and these lie beyond the range on the slow and the fast side).
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(EBB_SC_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(EBB_SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Repair overshoots, hold by 0.1 ns and setup by 0.2 ns: the per-corner timing after the flow
+# (flow/run.tcl) reads the layout one corner at a time, as sign-off does, and the multi-corner
+# timing's latencies differ slightly from it; the routes drawn after the last repair (global
+# routing's estimate) move the delays again. Without the setup margin the fb count's carry path
+# ended 0.099 ns from its limit at the slow corner (run build/flow/run1).
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.2
+
+# Timing repair after the tree runs in the hook, after the SDC is read again with the tree built.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(EBB_FLOW_DIR)/post_cts.tcl
+
+# Floorplan: a small block (909 cells, 9200 um2 after synthesis, half of it flops) with 44 pins;
+# 35% utilisation in a square core (a die of 166 um a side) leaves room for the repair buffers
+# and the tree (42% at the end) and for the pins along the edge.
+export CORE_UTILIZATION  = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60

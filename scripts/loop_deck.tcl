@@ -1,0 +1,138 @@
+# ebb-anchor: the transistor loop deck (benches/loop.sp) as a deck of one run, with options.
+#
+#   source scripts/loop_deck.tcl
+#   loopdeck::text CTX OPTIONS        -> the deck's text
+#   loopdeck::write PATH CTX OPTIONS  -> PATH, that text written there
+#
+# The deck is benches/loop.sp made a deck of the run as the loop bench makes it (char::vco_deck:
+# the corner's header, the netlist of $SIGNOFF_NETLIST and the root buffer's kit cell in place of
+# its .include lines, the corner's vdd from the header; CTX is char::context's), then OPTIONS, a
+# dict of option -> value (numbers, SI units), set in it. One deck text serves the loop bench
+# (no options: benches/model.tcl loop), the supply bench (benches/supply.tcl) and the sweep over
+# N (scripts/sweep_n.tcl): the open-loop passes that find the preset band, VINT and REF's phase
+# are loop.sp's own in all three.
+#
+# Each option sets the lines of loop.sp named here, and each of those must be found exactly once
+# (a .param value by its name on a .param line, a control vector by its "let NAME = VALUE" line):
+#   icpi, icpp               .param icpi, icpp            the pump words
+#   n_start                  let nstart_c                 N from the main run's start (and in
+#                                                          pass 3); a whole number, 4 to 8
+#   n_end                    let nend_c                   N after t_nstep; 4 to 8, at least n_start
+#   ref_lead                 .param ref_lead, let lead_c  REF's lead on the feedback edge (s)
+#   tstop, tmeas             .param tstop, tmeas and let tstop_c, tmeas_c   (s)
+#   dvdd, t_vup, t_vdown, t_vrise   .param                the step of the IP's supply
+# Any other option, a value that is not a number, or a line that is not found exactly once is an
+# error (LOOPDECK FAULT); nothing is defaulted.
+
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+
+namespace eval loopdeck {
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+    # option -> {.param names} {control vectors}
+    variable table {
+        icpi     {icpi {}}
+        icpp     {icpp {}}
+        n_start  {{} nstart_c}
+        n_end    {{} nend_c}
+        ref_lead {ref_lead lead_c}
+        tstop    {tstop tstop_c}
+        tmeas    {tmeas tmeas_c}
+        dvdd     {dvdd {}}
+        t_vup    {t_vup {}}
+        t_vdown  {t_vdown {}}
+        t_vrise  {t_vrise {}}
+    }
+}
+
+proc loopdeck::fail {msg} {
+    return -code error -errorcode {LOOPDECK FAULT} "loop_deck: $msg"
+}
+
+# TEXT with the value of .param NAME set to VALUE (one .param line holds NAME=...).
+proc loopdeck::set_param {text name value} {
+    set lines [split $text "\n"]
+    set hits 0
+    set out {}
+    foreach line $lines {
+        if {[regexp {^\.param\s} $line] && [regexp "\\m$name=\\S+" $line]} {
+            incr hits
+            regsub "\\m$name=\\S+" $line "$name=$value" line
+        }
+        lappend out $line
+    }
+    if {$hits != 1} {
+        fail "benches/loop.sp: $hits .param lines hold $name= (one expected)"
+    }
+    return [join $out "\n"]
+}
+
+# TEXT with the control line "let NAME = ..." set to VALUE (exactly one such line).
+proc loopdeck::set_let {text name value} {
+    set lines [split $text "\n"]
+    set hits 0
+    set out {}
+    foreach line $lines {
+        if {[regexp "^let $name = \\S+\\s*\$" $line]} {
+            incr hits
+            set line "let $name = $value"
+        }
+        lappend out $line
+    }
+    if {$hits != 1} {
+        fail "benches/loop.sp: $hits control lines \"let $name = ...\" (one expected)"
+    }
+    return [join $out "\n"]
+}
+
+# The deck's text with OPTIONS set in TEXT (loop.sp's text, or a deck made from it).
+proc loopdeck::apply {text options} {
+    variable table
+    foreach {name value} $options {
+        if {![dict exists $table $name]} {
+            fail "unknown option \"$name\" (the options are [join [dict keys $table] {, }])"
+        }
+        if {![string is double -strict $value]} {
+            fail "option $name: \"$value\" is not a number"
+        }
+        if {$name in {n_start n_end icpi icpp}} {
+            if {![string is integer -strict $value]} {
+                fail "option $name: \"$value\" is not a whole number"
+            }
+        }
+        if {$name in {n_start n_end} && ($value < 4 || $value > 8)} {
+            fail "option $name: $value is outside the divider's 4 to 8"
+        }
+        if {$name in {icpi icpp} && ($value < 0 || $value > 15)} {
+            fail "option $name: $value is not a 4-bit word"
+        }
+        lassign [dict get $table $name] param vec
+        set v [format %.6g $value]
+        if {$param ne ""} { set text [set_param $text $param $v] }
+        if {$vec ne ""} { set text [set_let $text $vec $v] }
+    }
+    # the deck's N from the main run's start and after t_nstep, as now set
+    foreach vec {nstart_c nend_c} {
+        if {![regexp -line "^let $vec = (\\S+)\\s*\$" $text - n($vec)]} {
+            fail "benches/loop.sp: no control line \"let $vec = ...\""
+        }
+    }
+    set ns $n(nstart_c)
+    set ne $n(nend_c)
+    if {$ne < $ns} {
+        fail "n_end ($ne) is below n_start ($ns): the deck's band rule takes n_end's VINT as the higher"
+    }
+    return $text
+}
+
+proc loopdeck::text {ctx options} {
+    variable root
+    set text [char::read_text [file join $root benches loop.sp] "the transistor loop deck"]
+    return [apply [char::vco_deck $text $ctx] $options]
+}
+
+proc loopdeck::write {path ctx options} {
+    set f [open $path w]
+    puts -nonewline $f [text $ctx $options]
+    close $f
+    return $path
+}

@@ -1,0 +1,1106 @@
+#!/usr/bin/env python3
+# ebb-anchor noise budget (bench noise): phase noise and random jitter at 800 MHz, N = 8, as
+# ESTIMATES from simulated sensitivities and device noise. ngspice has no periodic noise
+# analysis and its devices are silent in transient: nothing here is a measurement of random
+# jitter, and the jitter of a noiseless run is never given as random jitter.
+#
+#   python3 scripts/noise_budget.py                 the bench (a command bench of signoff): works in
+#                                                   $SIGNOFF_DIR, every deck includes $SIGNOFF_HEADER
+#                                                   and $SIGNOFF_NETLIST (the drawn ebb_vco as
+#                                                   extracted, or its schematic under --schematic)
+#   python3 scripts/noise_budget.py isf WAVE KICKS  the impulse sensitivity extraction alone, on a
+#                                                   wrdata file (time, the kicked node) and a kick
+#                                                   list ("t_start t_end charge" a line)
+#   python3 scripts/noise_budget.py integrate PROFILE F0
+#                                                   jitter_rms_ps of a phase-noise profile ("f_hz
+#                                                   dbc_hz" a line), 10 kHz to 50 MHz, at F0 (Hz)
+#   python3 scripts/noise_budget.py shape POINT FREQ
+#                                                   the loop's transfers at one frequency for an
+#                                                   operating point file ("key value" lines)
+#
+# What the bench does (run folder $SIGNOFF_DIR; two ngspice runs at once at most):
+#  1. The characterisation (scripts/char.tcl through scripts/noise_model.tcl char, in char/):
+#     the model's block laws at the corner, params.tcl. Its N = 8 operating point gives the band
+#     (the controller's rule: nearest the reset VINT) and the first VINT.
+#  2. Deck op: the 800 MHz operating point at N = 8 in that band, the ring loaded as in the core
+#     (ebb_outbuf, ebb_div at N = 8, the clock tree's root buffer sky130_fd_sc_hd__clkbuf_16 and
+#     200 fF), VINT from a bench source through 1 kohm; VINT moved by secant steps (as the duty
+#     bench does) until CLK_OUT is within 0.05% of 800 MHz (at most 6 trials of 30 ns, trap, 5 ps
+#     steps). Then one run at that VINT (48 ns) gives one cycle of P1, P2, P3, VC after 20 ns (the
+#     bias points) and steps 5 uA from a bench current source into NB at 34 ns: the buffer's delay
+#     sensitivity to NB (mean CLK_OUT-after-P1 delay and NB over 10 periods before, 8 after).
+#     Deck bias runs beside it: NB's noise (.noise, ebb_bias loaded by ebb_outbuf). Then deck ref
+#     (a REF edge through 50 ohm, 80 ps, into ebb_pfd: the slope of the REF flip-flop's first clock
+#     inverter output at VDD/2; .noise of that node, integrated 1 kHz to 100 GHz, with REF held at
+#     the inverter's threshold) beside deck pumps (step 4).
+#  3. Decks isf_p, isf_n (side by side), then isf_0: the loaded oscillator alone, 24 charge
+#     kicks into P1 from a bench current source (0.5 mA for 3 ps between 1 ps ramps: 2 fC; isf_n
+#     -2 fC; isf_0 the same source and time points at 0 A, the unkicked reference), kicks 5
+#     periods apart at successive phases (1/24 of a period on), trap, 200 steps a period. Each
+#     run's P1 mid-swing crossings from 8 ns on, those within 2.5 periods after a kick left out,
+#     are fitted by one period, a slow drift and one time shift a kick (isf_extract); the kick's
+#     phase shift is its shift in the kicked run less the same kick's in isf_0 (which holds the
+#     drift and the time points' own numerical shift); Gamma(x) = dphi q_max / dq, x the kick's
+#     phase after P1's rising crossing. Linearity: the two signs' Gamma at each phase (the -2 fC
+#     run's interpolated to the +2 fC run's phases); the budget takes their mean.
+#  4. Deck noise (.options sparse: KLU breaks .noise; beside isf_0): the ring held at 24 bias points of the
+#     cycle (P1, P2, P3 and VC from 0.1-ohm noiseless resistors to bench sources at the values of
+#     the op run's cycle): each device's noise current into P1 (.noise at v(p1) over the node's
+#     impedance from .ac), the thermal and flicker parts apart, and with VC free each device's
+#     noise voltage on VC. Deck pumps: the DAC and both pumps (the core's xdac, xcpi, xcpp, with
+#     the pump table's N = 8 words), both pumps on (UP and DN high, as during the PFD's reset
+#     pulse), VINT and VC held at the lock point by 0.1-ohm noiseless resistors: the output noise
+#     currents of each pump and of the DAC.
+#  5. The sources to phase noise:
+#     ring      Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators"
+#               (section on cyclostationary noise sources): for each device d, the effective ISF
+#               Gamma_d(x) alpha_d(x), with Gamma_d the kick ISF (a pfet, whose noise flows from VC
+#               to P1, adds the VC side: dphi/dq = -2 pi K_V R_OP, the charge drawn from VC),
+#               white  L = sum_d mean_x(g_d^2 S_w,d) / (8 pi^2 df^2),
+#               flicker L = sum_d (mean_x(g_d sqrt(S_f,d(df))))^2 / (8 pi^2 df^2), g = Gamma/q_max;
+#               the three stages taken as equal (the sum over P1's devices times 3)
+#     regulator K_V^2 S_vc / (2 df^2), S_vc the mean over the bias points of the regulator's and
+#               decoupling's noise on VC (the ring's own devices excluded: their VC side is in the
+#               ring's ISF)
+#     bias      NB's noise through the buffer's delay sensitivity: L = (2 pi f0 k_NB)^2 S_NB / 2
+#     pumps     each pump's output current noise, its thermal part times the on-time fraction
+#               t_rst f_ref and its flicker part times that fraction squared (a slow noise gated by
+#               the reset pulse), into the loop at its own node; the DAC's noise (the same source
+#               in both pumps) with the two paths' magnitudes added
+#     REF/PFD   the REF flip-flop's first clock inverter: its output noise at threshold over its
+#               slope, a white timing noise sampled at f_ref, taken for both PFD inputs
+#     The loop: model/response.tcl's open loop L(s) at the model's operating point for this band
+#     and VINT (model::point of the characterisation's laws, the pump table's N = 8 words), from
+#     the Tcl procs themselves (scripts/noise_model.tcl loop: response::l_ct and l_s, and each
+#     pump's part of them). From the header's equations, theta_out (1 + L) = N L theta_ref +
+#     theta_osc + T_I n_I + T_P n_P with T_I = N L_I 2 pi / I_I and T_P = N L_P 2 pi / I_P:
+#     oscillator-side sources times |1/(1 + L)|^2 (1 - H), the REF path times |N L/(1 + L)|^2,
+#     the pumps times |T/(1 + L)|^2. The budget's figures use the continuous-time loop (exact for
+#     continuous noise, and the narrower of the two); the sampled loop's total is printed beside.
+#  6. jitter = sqrt(2 integral(10^(L/10) df, 10 kHz..50 MHz)) / (2 pi f0), each segment of the
+#     integral a power law between the table's points.
+# Prints (each line says that it is an estimate): jitter_rms_ps and each source's jitter, the
+# phase noise at 1 MHz (closed loop and free-running), Gamma_rms, Gamma_dc, q_max, the ISF's
+# linearity, the operating point. Writes $SIGNOFF_DIR/noise_by_source.txt (frequency, open-loop
+# and closed-loop phase noise by source, dBc/Hz) for scripts/plots.tcl (plot noise).
+# Any failed simulation, missing file or unparsed line: an ERROR line, exit 1, no figure.
+# Run time at ss (a working-tree run on 2 cores): the characterisation about 4 minutes (two decks
+# side by side), the decks of this script about 3.5 more.
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+EST = "(estimate from simulated sensitivities and device noise)"
+F_LO, F_HI = 1e4, 5e7
+N_DIV = 8
+F_TARGET = 800e6
+KICK_I = 0.5e-3          # A, the kick's current
+KICK_FLAT = 3e-12        # s, flat top; ramps of 1 ps each way: charge = I (flat + 1 ps)
+KICK_RAMP = 1e-12
+N_KICKS = 24
+KICK_GAP = 5             # periods between kicks
+ISF_T0 = 14e-9           # s, the first kick (the fit reads crossings from ISF_FROM)
+ISF_FROM = 8e-9
+N_BIAS = 24              # bias points over the cycle
+R_HOLD = 0.1             # ohm, the holding resistors (noiseless)
+NB_STEP = 5e-6           # A into NB for the buffer's delay sensitivity
+KB = 1.380649e-23
+
+
+class Fail(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- numbers and files
+
+def read_text(path, what):
+    if not os.path.isfile(path):
+        raise Fail(f"{what}: no file {path}")
+    with open(path, errors="replace") as f:
+        return f.read()
+
+
+def read_wrdata(path, names=None):
+    """An ngspice wrdata file (wr_singlescale, wr_vecnames): dict name -> array. Every row must
+    hold one number a column; NAMES, if given, must all be there."""
+    text = read_text(path, "waveform")
+    lines = [l for l in text.split("\n") if l.strip()]
+    if len(lines) < 3:
+        raise Fail(f"{path}: fewer than two rows of data")
+    head = lines[0].split()
+    rows = []
+    for k, line in enumerate(lines[1:], start=2):
+        w = line.split()
+        if len(w) != len(head):
+            raise Fail(f"{path}:{k}: {len(w)} columns, the header has {len(head)}")
+        try:
+            rows.append([float(x) for x in w])
+        except ValueError:
+            raise Fail(f"{path}:{k}: not a row of numbers: {line.strip()[:80]}")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise Fail(f"{path}: a value is not finite")
+    data = {n.lower(): a[:, i] for i, n in enumerate(head)}
+    t = a[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise Fail(f"{path}: time does not ascend strictly")
+    for n in names or []:
+        if n.lower() not in data:
+            raise Fail(f"{path}: no column {n}")
+    return data
+
+
+def read_columns(path, ncol, what):
+    """Whitespace-separated rows of NCOL numbers; '#' lines skipped; anything else fails."""
+    text = read_text(path, what)
+    rows = []
+    for k, line in enumerate(text.split("\n"), start=1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        w = s.split()
+        if len(w) != ncol:
+            raise Fail(f"{path}:{k}: {len(w)} values, {ncol} expected")
+        try:
+            rows.append([float(x) for x in w])
+        except ValueError:
+            raise Fail(f"{path}:{k}: not numbers: {s[:80]}")
+    if not rows:
+        raise Fail(f"{path}: no rows")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise Fail(f"{path}: a value is not finite")
+    return a
+
+
+def read_keyvals(text, what):
+    out = {}
+    for line in text.split("\n"):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        w = s.split()
+        if len(w) != 2:
+            raise Fail(f"{what}: not a line 'key value': {s[:80]}")
+        try:
+            out[w[0]] = float(w[1])
+        except ValueError:
+            raise Fail(f"{what}: {w[0]} = '{w[1]}' is not a number")
+    return out
+
+
+def crossings(t, v, th):
+    """Times where V crosses TH (linear interpolation), and +1 rising / -1 falling."""
+    s = v - th
+    k = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) | (s[:-1] >= 0) & (s[1:] < 0))[0]
+    tc = t[k] + (t[k + 1] - t[k]) * (-s[k]) / (s[k + 1] - s[k])
+    d = np.where(s[k + 1] > s[k], 1, -1)
+    return tc, d
+
+
+def integrate_powerlaw(f, s):
+    """The integral of S over F, each segment a power law between its points (exact for a flat
+    or a 1/f^n profile)."""
+    f = np.asarray(f, float)
+    s = np.asarray(s, float)
+    if len(f) < 2 or np.any(np.diff(f) <= 0) or np.any(f <= 0):
+        raise Fail("integration: frequencies must be positive and ascend strictly")
+    if np.any(~np.isfinite(s)) or np.any(s <= 0):
+        raise Fail("integration: a density is not a positive number")
+    total = 0.0
+    for f1, f2, s1, s2 in zip(f[:-1], f[1:], s[:-1], s[1:]):
+        r = math.log(f2 / f1)
+        k = math.log(s2 / s1) / r
+        if abs(k + 1) < 1e-9:
+            total += s1 * f1 * r
+        else:
+            total += s1 * f1 / (k + 1) * ((f2 / f1) ** (k + 1) - 1)
+    return total
+
+
+def jitter_ps(f, l_dbc, f0):
+    """sigma = sqrt(2 integral 10^(L/10) df) / (2 pi f0), over [F_LO, F_HI] of the table (which
+    must cover it), in ps."""
+    f = np.asarray(f, float)
+    l_dbc = np.asarray(l_dbc, float)
+    if f[0] > F_LO * (1 + 1e-9) or f[-1] < F_HI * (1 - 1e-9):
+        raise Fail(f"integration: the profile spans {f[0]:.4g} to {f[-1]:.4g} Hz, not {F_LO:.4g} to {F_HI:.4g}")
+    lin = 10 ** (l_dbc / 10)
+    # the profile between its points as power laws; clipped to the band
+    fs = np.concatenate(([F_LO], f[(f > F_LO) & (f < F_HI)], [F_HI]))
+    ls = np.exp(np.interp(np.log(fs), np.log(f), np.log(lin)))
+    return math.sqrt(2 * integrate_powerlaw(fs, ls)) / (2 * math.pi * f0) * 1e12
+
+
+def periodic_interp(xs, ys, x):
+    """Linear interpolation of Y(X) on a cycle (X in cycles, [0, 1))."""
+    o = np.argsort(xs)
+    xs = np.asarray(xs)[o]
+    ys = np.asarray(ys)[o]
+    xe = np.concatenate((xs[-1:] - 1, xs, xs[:1] + 1))
+    ye = np.concatenate((ys[-1:], ys, ys[:1]))
+    return np.interp(np.mod(x, 1.0), xe, ye)
+
+
+# ---------------------------------------------------------------- the ISF
+
+def isf_extract(t, v, kicks, t_from, settle=2.5):
+    """Phase shift of each kick on one node V of a kicked run, against the run's own unkicked
+    oscillation: every mid-swing crossing after T_FROM that lies outside [kick start - 0.2 T,
+    kick end + SETTLE T] is fitted (least squares) by
+        t_i = c_dir + m_i T + beta m_i^2 - sum over the kicks before it of delta_k
+    (c_dir one offset for the rising and one for the falling crossings, m_i the crossing's
+    cycle count, beta a slow drift of the period); dphi_k = 2 pi delta_k / T, positive when the
+    node crosses earlier after the kick. KICKS: list of (t_start, t_end, charge). Returns the
+    period, the threshold, the fit's rms residual (s) and a dict a kick: phase (cycles after
+    the node's last rising crossing before the kick's middle), dphi (rad), dq."""
+    sel = t >= t_from
+    lo, hi = np.min(v[sel]), np.max(v[sel])
+    if not hi - lo > 0.1:
+        raise Fail(f"isf: the node swings {hi - lo:.3g} V only")
+    th = 0.5 * (lo + hi)
+    tc, dc = crossings(t, v, th)
+    keep = tc >= t_from
+    tc, dc = tc[keep], dc[keep]
+    kicks = sorted(kicks)
+    if not kicks:
+        raise Fail("isf: no kick")
+    rises = tc[dc > 0]
+    pre = rises[rises < kicks[0][0]]
+    if len(pre) < 3:
+        raise Fail("isf: fewer than three periods before the first kick")
+    period0 = (pre[-1] - pre[0]) / (len(pre) - 1)
+    # cycle counts: rising and falling crossings numbered apart, each from its first
+    m = np.zeros(len(tc))
+    for d in (1, -1):
+        idx = np.nonzero(dc == d)[0]
+        m[idx] = np.round((tc[idx] - tc[idx[0]]) / period0)
+        if np.any(np.diff(m[idx]) != 1):
+            raise Fail("isf: the node's crossings do not come once a period")
+    use = np.ones(len(tc), bool)
+    after = np.zeros((len(tc), len(kicks)))
+    for k, (ts, te, dq) in enumerate(kicks):
+        use &= ~((tc >= ts - 0.2 * period0) & (tc <= te + settle * period0))
+        after[:, k] = tc > te
+    for k in range(len(kicks)):
+        nxt = kicks[k + 1][0] if k + 1 < len(kicks) else np.inf
+        n_in = np.sum(use & (tc > kicks[k][1]) & (tc < nxt))
+        if n_in < 2:
+            raise Fail(f"isf: kick {k} at {kicks[k][0]:.4g} s: {n_in} usable crossings after it (two needed)")
+    mc = m - np.mean(m)
+    cols = [(dc > 0).astype(float), (dc < 0).astype(float), mc, mc ** 2] + [-after[:, k] for k in range(len(kicks))]
+    a = np.array(cols).T[use]
+    sol, *_ = np.linalg.lstsq(a, tc[use], rcond=None)
+    resid = tc[use] - a @ sol
+    period = sol[2]
+    out = []
+    for k, (ts, te, dq) in enumerate(kicks):
+        tmid = 0.5 * (ts + te)
+        rk = tc[(dc > 0) & (tc <= tmid)]
+        if len(rk) == 0:
+            raise Fail(f"isf: no rising crossing before kick {k}")
+        phase = (tmid - rk[-1]) / period
+        out.append({"phase": phase % 1.0, "dphi": float(2 * math.pi * sol[4 + k] / period), "dq": dq, "t": ts})
+    return period, th, float(np.sqrt(np.mean(resid ** 2))), out
+
+
+def kick_schedule(t_first, period, charge_sign):
+    """Kick k (k = 0..N_KICKS-1) starts at t_first + k (KICK_GAP + 1/N_KICKS) periods. A sign of
+    0 gives the unkicked reference: the same source and time points at 0 A."""
+    dq = charge_sign * KICK_I * (KICK_FLAT + KICK_RAMP) if charge_sign else 1.0
+    out = []
+    for k in range(N_KICKS):
+        ts = t_first + k * (KICK_GAP + 1.0 / N_KICKS) * period
+        out.append((ts, ts + 2 * KICK_RAMP + KICK_FLAT, dq))
+    return out
+
+
+# ---------------------------------------------------------------- the bench's context and runs
+
+def env(name):
+    v = os.environ.get(name, "")
+    if not v:
+        raise Fail(f"environment variable {name} is not set")
+    return v
+
+
+def fmt(v):
+    return f"{v:.8g}"
+
+
+class Bench:
+    def __init__(self):
+        self.dir = os.path.abspath(env("SIGNOFF_DIR"))
+        self.header = env("SIGNOFF_HEADER")
+        self.netlist = env("SIGNOFF_NETLIST")
+        for p in (self.header, self.netlist):
+            if not os.path.isfile(p):
+                raise Fail(f"{p} does not exist")
+            if re.search(r"\s", p):
+                raise Fail(f"the path {p} holds a blank, which an ngspice .include cannot take")
+        try:
+            self.vdd = float(env("SIGNOFF_VDD"))
+        except ValueError:
+            raise Fail("SIGNOFF_VDD is not a number")
+        self.corner = env("SIGNOFF_CORNER")
+        os.makedirs(self.dir, exist_ok=True)
+        self.clkbuf = self.copy_clkbuf()
+        self.check_netlist()
+
+    def copy_clkbuf(self):
+        lib = os.path.join(env("PDK_ROOT"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+        text = read_text(lib, "the kit's standard-cell library")
+        m = re.search(r"(?ms)^\.subckt sky130_fd_sc_hd__clkbuf_16 .*?^\.ends[^\n]*", text)
+        if not m:
+            raise Fail(f"{lib}: no .subckt sky130_fd_sc_hd__clkbuf_16 block")
+        path = os.path.join(self.dir, "sky130_fd_sc_hd__clkbuf_16.spice")
+        with open(path, "w") as f:
+            f.write(f"* sky130_fd_sc_hd__clkbuf_16, copied from {lib} (the clock tree's root buffer: a bench load)\n{m.group(0)}\n")
+        return path
+
+    def check_netlist(self):
+        """No fully-on nfet_g5v0d10v5 (its negative thermal noise) in any noise run; the ring
+        devices of the extraction (drain or source on P1, P2 or P3) named for the grouping."""
+        text = read_text(self.netlist, "the netlist")
+        if re.search(r"g5v0d10v5", text, re.I):
+            raise Fail(f"{self.netlist} holds a g5v0d10v5 device, whose thermal noise the kit gives negative")
+        self.ring_devices = set()
+        m = re.search(r"(?ims)^\.subckt\s+ebb_vco\s.*?^\.ends", text)
+        if not m:
+            raise Fail(f"{self.netlist}: no .subckt ebb_vco")
+        body = re.sub(r"\n\+", " ", m.group(0))
+        self.flat_vco = False
+        for line in body.split("\n"):
+            w = line.split()
+            if len(w) >= 6 and w[0].lower().startswith("x") and re.match(r"sky130_fd_pr__[np]fet", w[5], re.I):
+                self.flat_vco = True
+                d, s = w[1].upper(), w[3].upper()
+                if d in ("P1", "P2", "P3") or s in ("P1", "P2", "P3"):
+                    if d != s:
+                        self.ring_devices.add(w[0].lower())
+
+    def includes(self, levels=()):
+        s = f".include {self.header}\n.include {self.netlist}\n.include {self.clkbuf}\n"
+        for l in levels:
+            s += f".include {os.path.join(ROOT, 'spice', l)}\n"
+        return s
+
+    def bits(self, prefix, nets, code, noiseless=False):
+        s = ""
+        for i, net in enumerate(nets):
+            b = (code >> i) & 1
+            s += f"V{prefix}{i} {net}_s 0 {fmt(b * self.vdd)}\nR{prefix}{i} {net}_s {net} 1k{' noisy=0' if noiseless else ''}\n"
+        return s
+
+    def oscillator(self, sfx, band, vint_param):
+        """One loaded oscillator as in the core (the oscillator bench's wiring), nets suffixed SFX."""
+        x = sfx
+        s = f"Vvint{x} vints{x} 0 {vint_param}\nRvint{x} vints{x} vint{x} 1k\n"
+        s += self.bits(f"b{x}", [f"b0{x}", f"b1{x}", f"b2{x}"], band)
+        s += f"xvco{x} vdd_vco 0 vint{x} b0{x} b1{x} b2{x} p1{x} p2{x} p3{x} vc{x} ebb_vco\n"
+        s += f"xbias{x} vdd_ip 0 vdd_ip nb{x} pb{x} ebb_bias\nxbuf{x} vdd_ip 0 p1{x} p2{x} nb{x} clk_out{x} ebb_outbuf\n"
+        s += self.bits(f"n{x}", [f"n0{x}", f"n1{x}", f"n2{x}", f"n3{x}"], N_DIV)
+        s += f"xdiv{x} vdd_ip 0 clk_out{x} n0{x} n1{x} n2{x} n3{x} fb{x} ebb_div\nCfb{x} fb{x} 0 5f\n"
+        s += f"xroot{x} clk_out{x} 0 0 vddb vddb tree{x} sky130_fd_sc_hd__clkbuf_16\nCtree{x} tree{x} 0 200f\n"
+        return s
+
+    def supplies(self):
+        return "Vvco vdd_vco 0 {vdd}\nVip vdd_ip 0 {vdd}\nVbench vddb 0 {vdd}\n"
+
+    # ---- running decks
+
+    def start(self, name, text):
+        d = os.path.join(self.dir, name)
+        shutil.rmtree(d, ignore_errors=True)
+        os.makedirs(d)
+        with open(os.path.join(d, name + ".sp"), "w") as f:
+            f.write(text)
+        log = open(os.path.join(d, name + ".log"), "w")
+        p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+        return (name, d, p, log)
+
+    def finish(self, job):
+        name, d, p, log = job
+        rc = p.wait()
+        log.close()
+        path = os.path.join(d, name + ".log")
+        text = read_text(path, f"log of {name}")
+        if rc != 0:
+            raise Fail(f"ngspice on {name}.sp ended with exit code {rc}; see {path}")
+        bad = log_errors(text)
+        if bad:
+            raise Fail(f"ngspice on {name}.sp: {bad[0]} (and {len(bad) - 1} more lines; see {path})")
+        return d, text
+
+    def run(self, decks):
+        """DECKS: list of (name, text), at most two at once; returns {name: (folder, log text)}."""
+        if len(decks) > 2:
+            raise Fail("more than two decks at once")
+        jobs = [self.start(n, t) for n, t in decks]
+        out = {}
+        try:
+            for j in jobs:
+                out[j[0]] = self.finish(j)
+        finally:
+            for j in jobs:
+                if j[2].poll() is None:
+                    j[2].kill()
+                    j[2].wait()
+        return out
+
+
+def log_errors(text):
+    bad = []
+    for line in text.split("\n"):
+        if re.match(r"(?i)^\s*warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s*$", line):
+            continue
+        if re.search(r"(?i)error|fail|abort|too small|singular|no such|unknown|undefined|not found|cannot|can't|could not", line):
+            bad.append(line.strip())
+    return bad
+
+
+def printed(text, name, what):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise Fail(f"{what}: ngspice printed no {name}")
+    try:
+        v = float(found[-1])
+    except ValueError:
+        raise Fail(f"{what}: {name} = '{found[-1]}' is not a number")
+    if not math.isfinite(v):
+        raise Fail(f"{what}: {name} is not finite")
+    return v
+
+
+def tcl(args, what):
+    p = subprocess.run(["tclsh", os.path.join(ROOT, "scripts", "noise_model.tcl")] + [str(a) for a in args],
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        raise Fail(f"{what}: {(p.stderr.strip() or p.stdout.strip())[-400:]}")
+    return p.stdout
+
+
+# ---------------------------------------------------------------- the decks
+
+def deck_op(b, band, v0, slope):
+    """Secant steps in VINT at BAND to 800 MHz within 0.05%, then the bias-point and NB-step run."""
+    vlo, vhi = 0.9, b.vdd - 0.45
+    s = "* noise: the 800 MHz operating point at N = 8 (secant steps in VINT), the bias points and the buffer's NB sensitivity\n"
+    s += b.includes() + b.supplies()
+    s += ".param vop=" + fmt(v0) + " dvc=0.05 inb=0\n"
+    s += b.oscillator("", band, "{vop}")
+    s += "Inb 0 nb pwl(0 0 34n 0 34.1n {inb})\n"
+    s += ".ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0 v(nb)=0.8\n"
+    s += ".options method=trap\n.tran 5p 30n 0 5p\n"
+    s += f"""
+.control
+set num_threads=1
+let ftgt = {F_TARGET:.6g}
+let ftol = 5e-4*ftgt
+let vt = {fmt(v0)}
+let slope = {fmt(slope)}
+let dvcv = 0.05
+let vp = -1
+let fp = -1
+let ntry = 0
+let done = 0
+let nclip = 0
+let nheld = 0
+let vth = {fmt(b.vdd / 2)}
+while ntry < 6
+  if done = 0
+    set vs = $&vt
+    set dvs = $&dvcv
+    alterparam vop = $vs
+    alterparam dvc = $dvs
+    reset
+    tran 5p 30n 0 5p
+    let ta = -1
+    let tb = -1
+    let vcm = -1
+    meas tran ta when v(clk_out)=$&vth rise=1 from=12n
+    meas tran tb when v(clk_out)=$&vth rise=13 from=12n
+    let ntry = ntry + 1
+    if tb > ta
+      if ta > 0
+        let f = 12/(tb - ta)
+        meas tran vcm avg v(vc) from=$&ta to=$&tb
+        let dvcv = vt - vcm
+        echo trial $&ntry vint $&vt f_hz $&f
+        if abs(f - ftgt) <= ftol
+          let done = 1
+          let nheld = ntry
+        else
+          if fp > 0
+            let sn = (f - fp)/(vt - vp)
+            if sn > 2e8
+              let slope = sn
+            end
+          end
+          let vp = vt
+          let fp = f
+          let vt = vt + (ftgt - f)/slope
+          if vt > {fmt(vhi)}
+            let vt = {fmt(vhi)}
+            let nclip = nclip + 1
+          end
+          if vt < {fmt(vlo)}
+            let vt = {fmt(vlo)}
+            let nclip = nclip + 1
+          end
+          if nclip > 1
+            let done = 3
+          end
+        end
+      else
+        let done = 2
+      end
+    else
+      let done = 2
+    end
+  else
+    let ntry = ntry + 1
+  end
+end
+if done = 1
+  let op_vint = vt
+  let op_f_hz = f
+  let op_vc = vcm
+  print op_vint
+  print op_f_hz
+  print op_vc
+  let op_trials = nheld
+  print op_trials
+  set vs = $&vt
+  set dvs = $&dvcv
+  alterparam vop = $vs
+  alterparam dvc = $dvs
+  alterparam inb = {NB_STEP:.6g}
+  reset
+  tran 5p 48n 0 5p
+  set wr_singlescale
+  set wr_vecnames
+  wrdata op_wave.txt v(p1) v(p2) v(p3) v(vc) v(clk_out) v(nb) v(vint)
+else
+  if done = 2
+    echo "ERROR: op: CLK_OUT's edges were not found in a trial"
+  end
+  if done = 3
+    echo "ERROR: op: 800 MHz lies outside band {band}'s control range"
+  end
+  if done = 0
+    echo "ERROR: op: 800 MHz within 0.05% not found in 6 trials"
+  end
+end
+.endc
+.end
+"""
+    return s
+
+
+def deck_isf(b, band, vint, vc, period, sign):
+    kicks = kick_schedule(ISF_T0, period, sign)
+    tstop = kicks[-1][1] + (KICK_GAP - 0.2) * period
+    tmax = period / 200
+    s = f"* noise: impulse sensitivity of P1, {N_KICKS} kicks of {sign * KICK_I * (KICK_FLAT + KICK_RAMP):.3g} C into P1 of the loaded oscillator\n"
+    s += b.includes() + b.supplies()
+    s += b.oscillator("", band, fmt(vint))
+    pts = ["0 0"]
+    for ts, te, dq in kicks:
+        i = fmt(sign * KICK_I)
+        pts += [f"{fmt(ts)} 0", f"{fmt(ts + KICK_RAMP)} {i}", f"{fmt(ts + KICK_RAMP + KICK_FLAT)} {i}", f"{fmt(te)} 0"]
+    s += "Ikick 0 p1 pwl(" + "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4)) + ")\n"
+    s += f".ic v(vint)={fmt(vint)} v(vc)={fmt(vc)} v(p1)=0 v(p2)={fmt(vc)} v(p3)=0 v(nb)=0.8\n"
+    s += f".options method=trap\n.tran 1p {fmt(tstop)} 0 {fmt(tmax)}\n"
+    s += ".control\nset num_threads=1\nsave v(p1)\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    s += "wrdata isf_wave.txt v(p1)\n.endc\n.end\n"
+    return s, kicks
+
+
+def hold(name, node, v):
+    return f"Vh{name} h{name} 0 {fmt(v)}\nRh{name} h{name} {node} {R_HOLD} noisy=0\n"
+
+
+NOISE_SWEEP = "dec 10 1e3 1e10"
+
+
+def deck_noise(b, band, vint, points):
+    """POINTS: list of (p1, p2, p3, vc). For each: .ac at P1 (1 A into it) at 100 MHz; .noise at
+    v(p1) with VC held; .noise at v(vc) with VC free (its holding resistor 1e12 ohm)."""
+    s = "* noise: the ring held at its bias points: noise currents into P1 and noise voltages on VC\n"
+    s += b.includes() + b.supplies()
+    s += f"Vvints vints 0 {fmt(vint)}\nRvint vints vint 1k noisy=0\n"
+    s += b.bits("b", ["b0", "b1", "b2"], band, noiseless=True)
+    s += "xvco vdd_vco 0 vint b0 b1 b2 p1 p2 p3 vc ebb_vco\n"
+    s += "xbias vdd_ip 0 vdd_ip nb pb ebb_bias\nxbuf vdd_ip 0 p1 p2 nb clk_out ebb_outbuf\nCout clk_out 0 20f\n"
+    p0 = points[0]
+    s += hold("1", "p1", p0[0]) + hold("2", "p2", p0[1]) + hold("3", "p3", p0[2]) + hold("c", "vc", p0[3])
+    s += "Iac 0 p1 dc 0 ac 1\nIacc 0 vc dc 0 ac 1\n"
+    s += ".options sparse\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    for j, (a1, a2, a3, ac) in enumerate(points):
+        s += f"alter vh1 dc = {fmt(a1)}\nalter vh2 dc = {fmt(a2)}\nalter vh3 dc = {fmt(a3)}\nalter vhc dc = {fmt(ac)}\n"
+        s += f"alter rhc = {R_HOLD}\n"
+        s += "ac lin 1 1e8 1e8\nlet zr = real(v(p1))\nlet zi = imag(v(p1))\n"
+        s += f"echo zp1 {j} $&zr $&zi\n"
+        s += f"noise v(p1) iac {NOISE_SWEEP} 1\nsetplot noise1\nwrdata ring_{j}.txt all\ndestroy all\n"
+        s += "alter rhc = 1e12\n"
+        s += f"noise v(vc) iacc {NOISE_SWEEP} 1\nsetplot noise1\nwrdata vc_{j}.txt all\ndestroy all\n"
+    s += ".endc\n.end\n"
+    return s
+
+
+def deck_pumps(b, vint, vc, icpi, icpp, part):
+    s = "* noise: the DAC and both pumps on (as in the PFD's reset pulse), VINT and VC held: output noise currents\n"
+    s += b.includes() + part
+    s += "Vsup vdd_ip 0 {vdd}\n"
+    s += hold("i", "vint", vint) + hold("c", "vc", vc)
+    for net, lv in (("up", b.vdd), ("upb", 0), ("dn", b.vdd), ("dnb", 0)):
+        s += f"V{net} {net}_s 0 {fmt(lv)}\nR{net} {net}_s {net} 1k noisy=0\n"
+    s += b.bits("i", ["icpi0", "icpi1", "icpi2", "icpi3"], icpi, noiseless=True)
+    s += b.bits("p", ["icpp0", "icpp1", "icpp2", "icpp3"], icpp, noiseless=True)
+    s += "xp vdd_ip 0 up upb dn dnb vint vc icpi0 icpi1 icpi2 icpi3 icpp0 icpp1 icpp2 icpp3 char_pumps\n"
+    s += "Iai 0 vint dc 0 ac 1\nIap 0 vc dc 0 ac 1\n"
+    s += ".options sparse\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    s += "op\nlet ii = i(vhi)\nlet ip = i(vhc)\necho pump_dc $&ii $&ip\n"
+    s += f"noise v(vint) iai {NOISE_SWEEP} 1\nsetplot noise1\nwrdata pump_i.txt all\ndestroy all\n"
+    s += f"noise v(vc) iap {NOISE_SWEEP} 1\nsetplot noise1\nwrdata pump_p.txt all\ndestroy all\n"
+    s += ".endc\n.end\n"
+    return s
+
+
+def deck_bias(b, vc):
+    s = "* noise: NB of ebb_bias loaded by ebb_outbuf (its inputs held at VC/2)\n"
+    s += b.includes() + "Vip vdd_ip 0 {vdd}\n"
+    s += "xbias vdd_ip 0 vdd_ip nb pb ebb_bias\nxbuf vdd_ip 0 inp inn nb clk_out ebb_outbuf\nCout clk_out 0 20f\n"
+    s += f"Vinp inps 0 {fmt(vc / 2)}\nRinp inps inp 1k noisy=0\nVinn inns 0 {fmt(vc / 2)}\nRinn inns inn 1k noisy=0\n"
+    s += "Inb 0 nb dc 0 ac 1\n"
+    s += ".options sparse\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    s += f"noise v(nb) inb {NOISE_SWEEP} 1\nsetplot noise1\nwrdata nb_noise.txt all\n.endc\n.end\n"
+    return s
+
+
+REF_NODE = "xpfd.xu.a_27_47#"
+
+
+def edge_slope(path, name, th):
+    """|dV/dt| (V/s) of column NAME at its first crossing of TH, from the two points around it."""
+    w = read_wrdata(path, [name])
+    t, v = w["time"], w[name.lower()]
+    k = np.nonzero(np.sign(v[:-1] - th) != np.sign(v[1:] - th))[0]
+    if len(k) == 0:
+        raise Fail(f"{path}: {name} never crosses {th:.4g} V")
+    i = k[0]
+    return abs((v[i + 1] - v[i]) / (t[i + 1] - t[i]))
+
+
+def deck_ref(b):
+    """A REF rising edge through 50 ohm (80 ps) into ebb_pfd: the slope of the REF flip-flop's
+    first clock inverter output at VDD/2; then its threshold (dc sweep) and .noise there."""
+    vdd = b.vdd
+    s = "* noise: the REF input: the PFD's REF flip-flop's first clock inverter, slope and noise at threshold\n"
+    s += b.includes() + "Vsup vdd_ip 0 {vdd}\n"
+    s += f"Vrefs refs 0 dc 0 ac 1 pulse(0 {fmt(vdd)} 1n 80p 80p 4n 10n)\nRref refs ref 50\n"
+    s += "Vfbs fbs 0 0\nRfb fbs fb 50\n"
+    s += f"Vens ens 0 {fmt(vdd)}\nRen ens pfd_en 1k noisy=0\n"
+    s += "xpfd vdd_ip 0 ref fb pfd_en up upb dn dnb ebb_pfd\n"
+    for n in ("up", "upb", "dn", "dnb"):
+        s += f"C{n} {n} 0 20f\n"
+    s += ".options sparse\n.control\nset num_threads=1\n"
+    s += f"tran 0.2p 2n 0 0.2p\nset wr_singlescale\nset wr_vecnames\nwrdata ref_wave.txt v(ref) v({REF_NODE})\n"
+    s += f"dc vrefs 0 {fmt(vdd)} 0.001\nlet vtrip = -1\nmeas dc vtrip when v({REF_NODE})={fmt(vdd / 2)} fall=1\nprint vtrip\n"
+    s += "alter vrefs dc = $&vtrip\n"
+    s += f"noise v({REF_NODE}) vrefs dec 10 1e3 1e11 1\nsetplot noise2\nlet sig_node = onoise_total\nprint sig_node\n"
+    s += ".endc\n.end\n"
+    return s
+
+
+# ---------------------------------------------------------------- noise file readers
+
+def noise_file(path):
+    """A wrdata file of ngspice's noise1 plot ('wrdata FILE all' after setplot noise1): the
+    frequency, onoise_spectrum and each device's generators, onoise.DEVICE.GENERATOR
+    (V/sqrt(Hz)). Returns (f, total V^2/Hz, {device: (white V^2/Hz, flicker V^2/Hz)}): a BSIM4
+    device's 1overf generator is its flicker part, the others (id, rd, rs, rg, rb.., ig..) white;
+    a device of one generator (onoise.DEVICE alone) is white."""
+    d = read_wrdata(path)
+    if "frequency" not in d or "onoise_spectrum" not in d:
+        raise Fail(f"{path}: no frequency or onoise_spectrum column")
+    f = d["frequency"]
+    total = np.abs(d["onoise_spectrum"]) ** 2
+    names = [n[len("onoise."):] for n in d if n.startswith("onoise.")]
+    gens = {}
+    for n in names:
+        if any(o.startswith(n + ".") for o in names):
+            continue            # a device's total
+        parent, _, gen = n.rpartition(".")
+        if parent in names:
+            dev = parent
+        else:
+            dev, gen = n, "white"
+        s = np.abs(d["onoise." + n]) ** 2
+        w, fl = gens.get(dev, (np.zeros_like(f), np.zeros_like(f)))
+        if gen == "1overf":
+            fl = fl + s
+        else:
+            w = w + s
+        gens[dev] = (w, fl)
+    if not gens:
+        raise Fail(f"{path}: no device's contribution (onoise.DEVICE columns)")
+    return f, total, gens
+
+
+# ---------------------------------------------------------------- the loop
+
+def loop_transfers(point, freqs, workdir):
+    """Complex L_ct, L_ct,I, L_ct,P, L_s, L_s,I, L_s,P at FREQS, from model/response.tcl."""
+    path = os.path.join(workdir, "loop_freqs.txt")
+    with open(path, "w") as f:
+        f.write("\n".join(f"{x:.10g}" for x in freqs) + "\n")
+    keys = ["n", "kv_hz_v", "g_f", "i_i", "i_p", "r_op", "c_dec", "c_int", "fref"]
+    args = ["loop", path]
+    for k in keys:
+        if k not in point:
+            raise Fail(f"the operating point has no {k}")
+        args += [k, f"{point[k]:.12g}"]
+    text = tcl(args, "the loop's transfer functions (model/response.tcl)")
+    rows = []
+    for line in text.strip().split("\n"):
+        w = line.split()
+        if len(w) != 13:
+            raise Fail(f"noise_model.tcl loop: unparsed line '{line[:80]}'")
+        rows.append([float(x) for x in w])
+    a = np.array(rows)
+    if len(a) != len(freqs) or np.any(np.abs(a[:, 0] / np.asarray(freqs) - 1) > 1e-8):
+        raise Fail("noise_model.tcl loop: the frequencies came back changed")
+    c = lambda i: a[:, 1 + 2 * i] + 1j * a[:, 2 + 2 * i]
+    return {"ct": (c(0), c(1), c(2)), "s": (c(3), c(4), c(5))}
+
+
+def shapes(point, lp):
+    """From L, L_I, L_P: the power transfers of each injection to the output phase."""
+    n = point["n"]
+    l, li, lp_ = lp
+    d = 1 + l
+    return {"osc": np.abs(1 / d) ** 2,
+            "ref": np.abs(n * l / d) ** 2,
+            "pump_i": np.abs(n * li * 2 * math.pi / point["i_i"] / d) ** 2,
+            "pump_p": np.abs(n * lp_ * 2 * math.pi / point["i_p"] / d) ** 2,
+            "amp_i": np.abs(n * li * 2 * math.pi / point["i_i"] / d),
+            "amp_p": np.abs(n * lp_ * 2 * math.pi / point["i_p"] / d)}
+
+
+# ---------------------------------------------------------------- the bench
+
+def interp_loglog(f, s, fq):
+    s = np.maximum(np.asarray(s, float), 1e-300)
+    return np.exp(np.interp(np.log(fq), np.log(f), np.log(s)))
+
+
+def bench():
+    b = Bench()
+    say = lambda m: print(m, flush=True)
+    # 1. the characterisation
+    chardir = os.path.join(b.dir, "char")
+    out = tcl(["char", chardir], "the characterisation (scripts/char.tcl)")
+    m = re.search(r"(?m)^params (\S+)$", out)
+    if not m:
+        raise Fail("the characterisation printed no params path")
+    params_path = m.group(1)
+    ptxt = read_text(params_path, "params.tcl")
+    op = {}
+    for key in ("op_n", "op_b", "op_vint"):
+        mm = re.search(rf"(?m)^set {key} \{{([^}}]*)\}}", ptxt) or re.search(rf"(?m)^set {key} (\S+)", ptxt)
+        if not mm:
+            raise Fail(f"{params_path}: no {key}")
+        op[key] = mm.group(1).split()
+    try:
+        k8 = [int(float(x)) for x in op["op_n"]].index(N_DIV)
+        band = int(float(op["op_b"][k8]))
+        v0 = float(op["op_vint"][k8])
+    except (ValueError, IndexError):
+        raise Fail(f"{params_path}: no operating point for N = {N_DIV}")
+    pt0 = read_keyvals(tcl(["point", params_path, band, v0, N_DIV], "the model's operating point"), "point")
+    slope = pt0["kv_hz_v"] * pt0["g_f"]
+    say(f"noise (estimates to follow): band {band}, first VINT {v0:.4f} V, dF/dVINT {slope / 1e6:.0f} MHz/V (the characterisation's N = 8 point)")
+
+    # 2. operating point, beside the NB and REF noise decks
+    r = b.run([("op", deck_op(b, band, v0, slope)), ("bias", deck_bias(b, pt0["vc"]))])
+    opdir, oplog = r["op"]
+    vint = printed(oplog, "op_vint", "op")
+    f0 = printed(oplog, "op_f_hz", "op")
+    vc = printed(oplog, "op_vc", "op")
+    ntry = printed(oplog, "op_trials", "op")
+    pt = read_keyvals(tcl(["point", params_path, band, vint, N_DIV], "the model's operating point"), "point")
+    part = tcl(["part", "pumps"], "the pumps' part of the core")
+    r2 = b.run([("ref", deck_ref(b)), ("pumps", deck_pumps(b, vint, vc, int(pt["icpi"]), int(pt["icpp"]), part))])
+    refdir, reflog = r2["ref"]
+    w = read_wrdata(os.path.join(opdir, "op_wave.txt"), ["v(p1)", "v(p2)", "v(p3)", "v(vc)", "v(clk_out)", "v(nb)"])
+    t = w["time"]
+    period = 1 / f0
+    # bias points: one cycle from P1's first rising mid-swing crossing after 20 ns
+    p1 = w["v(p1)"]
+    sel = t > 14e-9
+    th1 = 0.5 * (p1[sel].min() + p1[sel].max())
+    c1, d1 = crossings(t, p1, th1)
+    r1 = c1[(d1 > 0) & (c1 > 20e-9)]
+    if len(r1) < 2:
+        raise Fail("op: no whole cycle of P1 after 20 ns")
+    tb = r1[0] + np.arange(N_BIAS) / N_BIAS * period
+    points = [tuple(float(np.interp(x, t, w[n])) for n in ("v(p1)", "v(p2)", "v(p3)", "v(vc)")) for x in tb]
+    swing = float(p1[(t > r1[0]) & (t < r1[0] + period)].max() - p1[(t > r1[0]) & (t < r1[0] + period)].min())
+    # the buffer's delay sensitivity to NB: CLK_OUT's rising crossing after each P1 rising crossing
+    ck, dk = crossings(t, w["v(clk_out)"], b.vdd / 2)
+    cr = ck[dk > 0]
+    def mean_delay(t0, t1_):
+        ds = []
+        for tr in c1[(d1 > 0) & (c1 >= t0) & (c1 < t1_)]:
+            nxt = cr[cr > tr]
+            if len(nxt) == 0:
+                raise Fail("op: no CLK_OUT edge after a P1 edge")
+            ds.append(nxt[0] - tr)
+        if len(ds) < 6:
+            raise Fail("op: fewer than six P1 edges in a delay window")
+        return float(np.mean(ds))
+    tnb = 34e-9
+    dl0 = mean_delay(tnb - 10 * period, tnb)
+    dl1 = mean_delay(tnb + 3e-9, tnb + 3e-9 + 8 * period)
+    nb0 = float(np.mean(w["v(nb)"][(t > tnb - 10 * period) & (t < tnb)]))
+    nb1 = float(np.mean(w["v(nb)"][(t > tnb + 3e-9) & (t < tnb + 3e-9 + 8 * period)]))
+    if not abs(nb1 - nb0) > 1e-4:
+        raise Fail(f"op: the NB step moved NB by {nb1 - nb0:.3g} V only")
+    k_nb = (dl1 - dl0) / (nb1 - nb0)
+
+    # 3. the ISF: both signs side by side, then the unkicked reference beside the noise deck
+    decks, kicks = {}, {}
+    for name, sign in (("isf_p", 1), ("isf_n", -1), ("isf_0", 0)):
+        decks[name], kicks[name] = deck_isf(b, band, vint, vc, period, sign)
+    r3 = b.run([("isf_p", decks["isf_p"]), ("isf_n", decks["isf_n"])])
+    r4 = b.run([("isf_0", decks["isf_0"]), ("noise", deck_noise(b, band, vint, points))])
+    r3.update(r4)
+    res = {}
+    for name in ("isf_p", "isf_n", "isf_0"):
+        wv = read_wrdata(os.path.join(r3[name][0], "isf_wave.txt"), ["v(p1)"])
+        res[name] = isf_extract(wv["time"], wv["v(p1)"], kicks[name], ISF_FROM)
+    d0 = np.array([k["dphi"] for k in res["isf_0"][3]])
+    q = KICK_I * (KICK_FLAT + KICK_RAMP)
+    g_p = (np.array([k["dphi"] for k in res["isf_p"][3]]) - d0) / q      # rad/C
+    g_n = (np.array([k["dphi"] for k in res["isf_n"][3]]) - d0) / (-q)
+    x_p = np.array([k["phase"] for k in res["isf_p"][3]])
+    x_n = np.array([k["phase"] for k in res["isf_n"][3]])
+    fit_rms = max(res[n][2] for n in res)
+    if np.max(np.abs(np.mod(x_p - x_n + 0.5, 1) - 0.5)) > 0.05:
+        raise Fail("isf: the two signs' kicks fell more than 0.05 periods apart")
+    g_n_at_p = periodic_interp(x_n, g_n, x_p)
+    g = 0.5 * (g_p + g_n_at_p)
+    lin_pct = 100 * np.max(np.abs(g_p - g_n_at_p)) / np.max(np.abs(g))
+    with open(os.path.join(b.dir, "isf.txt"), "w") as f:
+        f.write(f"# generated by scripts/noise_budget.py: the impulse sensitivity of P1 {EST}\n")
+        f.write("# phase(cycles) dphi_dq_pos(rad/C) dphi_dq_neg_at_that_phase(rad/C) mean(rad/C)\n")
+        for i in np.argsort(x_p):
+            f.write(f"{x_p[i]:.5f} {g_p[i]:.6g} {g_n_at_p[i]:.6g} {g[i]:.6g}\n")
+
+    # 4. noise at the bias points, and the pumps
+    ndir, nlog = r4["noise"]
+    zs = re.findall(r"(?m)^zp1 (\d+) (\S+) (\S+)", nlog)
+    if len(zs) != N_BIAS:
+        raise Fail(f"noise: {len(zs)} impedances of P1 printed, {N_BIAS} expected")
+    z = np.array([complex(float(a), float(c)) for _, a, c in zs])
+    cnode = np.mean(np.imag(1 / z - 1 / R_HOLD)) / (2 * math.pi * 1e8)
+    qmax = cnode * swing
+    kv, rop = pt["kv_hz_v"], pt["r_op"]
+    g_vc = -2 * math.pi * kv * rop      # rad/C: a charge drawn from VC
+    fq = np.exp(np.linspace(math.log(F_LO), math.log(F_HI), 75))
+    xb = np.arange(N_BIAS) / N_BIAS
+    gb = periodic_interp(x_p, g, xb)
+    white = 0.0
+    flick_amp = {}
+    svc = np.zeros_like(fq)
+    for j in range(N_BIAS):
+        fr, _, gens = noise_file(os.path.join(ndir, f"ring_{j}.txt"))
+        z2 = abs(z[j]) ** 2
+        for dev, (sw, sf) in gens.items():
+            gd = gb[j] + (g_vc if "pfet" in dev else 0.0)
+            # the white generators read at 100 MHz (flat there: the node is held at 0.1 ohm)
+            white += gd ** 2 * float(interp_loglog(fr, sw, [1e8])[0]) / z2 / N_BIAS
+            if np.any(sf > 0):
+                flick_amp[dev] = flick_amp.get(dev, 0.0) + gd * np.sqrt(interp_loglog(fr, sf, fq) / z2) / N_BIAS
+        fv, _, gv = noise_file(os.path.join(ndir, f"vc_{j}.txt"))
+        tot = np.zeros_like(fv)
+        for dev, (sw, sf) in gv.items():
+            if not b.is_ring(dev):
+                tot = tot + sw + sf
+        svc += interp_loglog(fv, tot, fq) / N_BIAS
+    flick = sum(a ** 2 for a in flick_amp.values()) if flick_amp else np.zeros_like(fq)
+    l_ring = 3 * (white + flick) / (8 * math.pi ** 2 * fq ** 2)
+    l_reg = kv ** 2 * svc / (2 * fq ** 2)
+    fb_, snb_tot, _ = noise_file(os.path.join(r["bias"][0], "nb_noise.txt"))
+    snb = interp_loglog(fb_, snb_tot, fq)
+    l_bias = (2 * math.pi * f0 * k_nb) ** 2 * snb / 2
+    # pumps
+    pdir = r2["pumps"][0]
+    duty = pt["pfd_t_rst"] * pt["fref"]
+    pumps = {}
+    for node, fn in (("i", "pump_i.txt"), ("p", "pump_p.txt")):
+        fpn, _, gp = noise_file(os.path.join(pdir, fn))
+        grp = {"pump": np.zeros_like(fq), "dac": np.zeros_like(fq)}
+        for dev, (sw, sf) in gp.items():
+            key = "dac" if ".xdac." in dev else ("pump" if (".xcp" + node + ".") in dev else None)
+            if key is None:
+                continue
+            s_ = duty * interp_loglog(fpn, sw, fq) + duty ** 2 * interp_loglog(fpn, sf, fq)
+            grp[key] = grp[key] + s_ / R_HOLD ** 2
+        pumps[node] = grp
+    # REF input
+    sl_node = edge_slope(os.path.join(refdir, "ref_wave.txt"), "v(" + REF_NODE + ")", b.vdd / 2)
+    sig_node = printed(reflog, "sig_node", "ref")
+    sig_t = sig_node / sl_node
+    s_ref_in = 2 * (2 * math.pi * pt["fref"]) ** 2 * 2 * sig_t ** 2 / pt["fref"] * np.ones_like(fq)
+
+    # 5. the loop
+    lps = loop_transfers(pt, fq, b.dir)
+    results = {}
+    for which in ("ct", "s"):
+        sh = shapes(pt, lps[which])
+        n = pt["n"]
+        src = {
+            "ring": (l_ring, l_ring * sh["osc"]),
+            "reg": (l_reg, l_reg * sh["osc"]),
+            "bias": (l_bias, l_bias * sh["osc"]),
+            "pump_i": (n ** 2 * (2 * math.pi / pt["i_i"]) ** 2 * pumps["i"]["pump"] / 2, sh["pump_i"] * pumps["i"]["pump"] / 2),
+            "pump_p": (n ** 2 * (2 * math.pi / pt["i_p"]) ** 2 * pumps["p"]["pump"] / 2, sh["pump_p"] * pumps["p"]["pump"] / 2),
+            "dac": (n ** 2 * ((2 * math.pi / pt["i_i"]) * np.sqrt(pumps["i"]["dac"]) + (2 * math.pi / pt["i_p"]) * np.sqrt(pumps["p"]["dac"])) ** 2 / 2,
+                    (sh["amp_i"] * np.sqrt(pumps["i"]["dac"]) + sh["amp_p"] * np.sqrt(pumps["p"]["dac"])) ** 2 / 2),
+            "ref": (n ** 2 * s_ref_in / 2, sh["ref"] * s_ref_in / 2),
+        }
+        results[which] = src
+    order = ["ring", "reg", "bias", "pump_i", "pump_p", "dac", "ref"]
+    src = results["ct"]
+    tot_cl = sum(src[k][1] for k in order)
+    tot_ol = src["ring"][0] + src["reg"][0] + src["bias"][0]
+    tot_s = sum(results["s"][k][1] for k in order)
+    db = lambda x: 10 * np.log10(np.maximum(x, 1e-300))
+    with open(os.path.join(b.dir, "noise_by_source.txt"), "w") as f:
+        f.write("# generated by scripts/noise_budget.py (bench noise): phase noise at CLK_OUT, 800 MHz, N = 8, "
+                f"corner {b.corner}, run folder {b.dir}\n")
+        f.write(f"# ESTIMATES {EST}: dBc/Hz. open-loop: the oscillator-side sources free-running; the in-loop\n")
+        f.write("# sources (pumps, DAC, REF) referred to the PFD input times N^2 (their level in band). closed-loop: with\n")
+        f.write("# the loop of model/response.tcl (continuous-time), its sampled form in the last column (total only)\n")
+        f.write("# f_hz " + " ".join(f"ol_{k} cl_{k}" for k in order) + " ol_oscillator cl_total cl_total_sampled\n")
+        for i, fr_ in enumerate(fq):
+            vals = []
+            for k in order:
+                vals += [db(src[k][0][i]), db(src[k][1][i])]
+            vals += [db(tot_ol[i]), db(tot_cl[i]), db(tot_s[i])]
+            f.write(f"{fr_:.6g} " + " ".join(f"{v:.3f}" for v in vals) + "\n")
+
+    # 6. figures
+    jt = jitter_ps(fq, db(tot_cl), f0)
+    say(f"NOTE: every figure below is an ESTIMATE {EST}; none is a measured random jitter")
+    say(f"jitter_rms_ps = {jt:.4f}  estimate: integrated 10 kHz to 50 MHz at {f0 / 1e6:.2f} MHz, continuous-time loop")
+    say(f"jitter_rms_sampled_ps = {jitter_ps(fq, db(tot_s), f0):.4f}  estimate: the same with the sampled loop")
+    for k in order:
+        say(f"jitter_{k}_ps = {jitter_ps(fq, db(src[k][1]), f0):.4f}  estimate: closed loop, this source alone")
+    say(f"jitter_free_running_ps = {jitter_ps(fq, db(tot_ol), f0):.4f}  estimate: the oscillator-side sources without the loop")
+    i1 = int(np.argmin(np.abs(np.log(fq / 1e6))))
+    lcl = float(np.interp(0.0, np.log(fq / 1e6), db(tot_cl)))
+    lol = float(np.interp(0.0, np.log(fq / 1e6), db(tot_ol)))
+    say(f"pn_1mhz_dbc = {lcl:.2f}  estimate: closed-loop phase noise at 1 MHz, dBc/Hz")
+    say(f"pn_ol_1mhz_dbc = {lol:.2f}  estimate: free-running oscillator at 1 MHz, dBc/Hz")
+    say(f"pn_ring_ol_1mhz_dbc = {float(np.interp(0.0, np.log(fq / 1e6), db(l_ring))):.2f}  estimate: the ring alone, free-running, 1 MHz")
+    gam = g * qmax
+    xs = np.linspace(0, 1, 2000, endpoint=False)
+    gi = periodic_interp(x_p, gam, xs)
+    say(f"gamma_rms = {math.sqrt(np.mean(gi ** 2)):.4f}  estimate: the ISF of P1 (kicks), q_max = C_node x swing")
+    say(f"gamma_dc = {np.mean(gi):.4f}  estimate: the ISF's mean over the cycle")
+    say(f"gamma_vc = {g_vc * qmax:.4f}  estimate: a pfet's added VC side, -2 pi K_V R_OP q_max")
+    say(f"q_max_fc = {qmax * 1e15:.2f}  estimate: C_node {cnode * 1e15:.1f} fF (from .ac at the bias points) x swing {swing:.3f} V")
+    say(f"isf_linearity_pct = {lin_pct:.2f}  estimate: largest difference of Gamma from +2 fC and -2 fC kicks over the largest |Gamma|")
+    say(f"isf_fit_rms_ps = {fit_rms * 1e12:.4f}  estimate: rms residual of the crossing-time fit of the ISF runs")
+    say(f"k_nb_ps_per_mv = {k_nb * 1e9:.4f}  estimate: the buffer's delay against NB (5 uA step into NB)")
+    say(f"sigma_ref_input_ps = {sig_t * 1e12:.4f}  estimate: a PFD input edge's timing noise (first clock inverter)")
+    say(f"pump_on_fraction = {duty:.4f}  estimate input: the PFD reset pulse over the REF period (characterisation)")
+    say(f"op_band = {band}  the operating point of these estimates (transistors)")
+    say(f"op_vint_v = {vint:.4f}  the operating point of these estimates (transistors)")
+    say(f"op_f_mhz = {f0 / 1e6:.3f}  the operating point of these estimates (transistors)")
+    say(f"op_trials = {int(ntry)}  secant trials to the operating point")
+    return 0
+
+
+def bench_is_ring(self, dev):
+    """A device of the ring (drain or source on a ring node): by the extraction's instance name,
+    or, in the schematic, by its place under xring."""
+    if ".xring." in dev:
+        return True
+    for name in self.ring_devices:
+        if f".{name}." in dev + ".":
+            return True
+    return False
+
+
+Bench.is_ring = bench_is_ring
+
+
+# ---------------------------------------------------------------- the other commands (tests)
+
+def cmd_isf(wave, kickfile):
+    w = read_wrdata(wave)
+    cols = [k for k in w if k != "time"]
+    if len(cols) != 1:
+        raise Fail(f"{wave}: {len(cols)} signal columns, one expected (the kicked node)")
+    k = read_columns(kickfile, 3, "kick list")
+    period, th, rms, out = isf_extract(w["time"], w[cols[0]], [tuple(r) for r in k], 0.0)
+    print(f"period_ps = {period * 1e12:.6f}")
+    print(f"fit_rms_ps = {rms * 1e12:.6f}")
+    for i, o in enumerate(out):
+        print(f"kick {i} phase {o['phase']:.5f} dphi {o['dphi']:.6e} dphi_dq {o['dphi'] / o['dq']:.6e}")
+    return 0
+
+
+def cmd_integrate(profile, f0):
+    a = read_columns(profile, 2, "phase-noise profile")
+    print(f"jitter_rms_ps = {jitter_ps(a[:, 0], a[:, 1], float(f0)):.6f}")
+    return 0
+
+
+def cmd_shape(pointfile, freq):
+    import tempfile
+    pt = read_keyvals(read_text(pointfile, "operating point"), pointfile)
+    f = float(freq)
+    with tempfile.TemporaryDirectory() as tmp:
+        lps = loop_transfers(pt, [f], tmp)
+    for which in ("ct", "s"):
+        sh = shapes(pt, lps[which])
+        for k in ("osc", "ref", "pump_i", "pump_p"):
+            print(f"{which}_{k} = {sh[k][0]:.8e}")
+    return 0
+
+
+def main(argv):
+    try:
+        if len(argv) == 0:
+            return bench()
+        if argv[0] == "isf" and len(argv) == 3:
+            return cmd_isf(argv[1], argv[2])
+        if argv[0] == "integrate" and len(argv) == 3:
+            return cmd_integrate(argv[1], argv[2])
+        if argv[0] == "shape" and len(argv) == 3:
+            return cmd_shape(argv[1], argv[2])
+        print("usage: noise_budget.py [isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ]", file=sys.stderr)
+        return 2
+    except Fail as e:
+        print(f"ERROR: {e}", flush=True)
+        return 1
+    except (OSError, ValueError, subprocess.SubprocessError) as e:
+        print(f"ERROR: {type(e).__name__}: {e}", flush=True)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

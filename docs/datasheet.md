@@ -167,6 +167,88 @@ the three stage delays (rise plus fall) from 6.4 ps to 2.4 ps (415.9 / 420.2 / 4
 Outside the rows' corners (schematic, scratch): 49.3% at tt -40 C, 51.1% at tt 125 C, 47.8% at
 ss -40 C (the buffer's rising output edge 44 ps late there), 50.8% at ff 125 C.
 
+## PFD and pump offset (bench `pfdcp`, extraction)
+
+The REF-to-FB skew at which the integral pump's net charge per REF cycle is zero, untrimmed, at
+the 800 MHz lock point (benches/pfdcp.sp). Circuit: ebb_pfd, ebb_pump_dac, the integral pump into
+VINT and the proportional pump (32 unit cells) into VC, with the core's instance lines and wire
+loads (a test compares them line by line with spice/ebb_pll_core.spice); ebb_lpf with its reset
+off; the regulated ring as extracted (its regulator drives VC, the ring loads it); the output
+buffer with its bias; the divider at N = 8, CLK_OUT loaded by the clock tree's root buffer. REF
+and FB from 50 ohm sources with 80 ps edges at 100 MHz, FB delayed by the skew; the pump words of
+N = 8 (ICPI = 7, ICPP = 9) and every other pin as data through 1 kohm; VINT held by a bench
+source. The deck finds the band and VINT for 800 MHz within 0.2% (as the duty bench does), then
+integrates the held source's current over two whole REF cycles (which must agree within 0.05 fC)
+at zero skew and at secant steps on the skew until a step is under 0.5 ps. offset_ps =
+|skew_zero_ps|; skew_zero_ps is positive when FB lags REF (the loop bench's sign). Source: the leaf
+cells' schematics with the estimated wire loads, and the extraction of ebb_vco. Runs (working
+tree): `signoff sim` of the bench at tt, ss and ff without mismatch (build/pfdcp/run-corners), and
+`--samples 20` at tt (build/pfdcp/run-mc, 28.5 minutes on two cores).
+
+| corner | offset_ps | skew_zero_ps | charge at zero skew (fC) | charge slope (uA) | band, VINT |
+| --- | --- | --- | --- | --- | --- |
+| tt | 29.71 | +29.71 | -0.918 | 30.18 | 3, 1.2265 V |
+| ss | 10.79 | +10.79 | -0.239 | 22.12 | 0, 1.2034 V |
+| ff | 14.13 | +14.13 | -0.437 | 30.82 | 3, 1.1159 V |
+
+Under mismatch (row pfd_cp_offset, 20 fixed-seed samples at tt): offset_ps 0.70 to 58.35 ps, mean
+25.68, sigma 16.86; FB lags in every sample; the charge at zero skew -1.86 to -0.02 fC (mean -0.80,
+sigma 0.53); slope 28.0 to 33.1 uA; band 3, VINT 1.221 to 1.231 V. Met with 142 ps to spare. The
+loop bench's static phase error (31.1 / 13.8 / 16.4 ps at tt / ss / ff) lies 1.4 to 3.0 ps above
+these figures (the loop bench reads the mean offset of the locked loop's edges, this bench the
+zero of the charge with VINT held; the difference was not analysed further).
+
+## Divider (bench `div`, schematic)
+
+benches/div.sp: the TSPC divider ebb_div clocked by the output buffer ebb_outbuf's real edge (the
+buffer biased by an ebb_bias as in the core; its inputs INP and INN, the ring's nodes P1 and P2,
+from bench pulse sources through 50 ohm with the ring's swing, 0 to 1.1 V, and its shape: rise
+0.12 T, fall 0.21 T, INN 2/3 T after INP), CLK_OUT loaded by the divider, 6 fF of route and the
+clock tree's root buffer (sky130_fd_sc_hd__clkbuf_16 driving 200 fF), FB by the PFD's FB input.
+A trial at frequency f runs N = 4 to 8, one transient each, and passes when each of 8 output
+periods holds N input periods within 0.25; the search steps up from 1000 MHz by 250 MHz to the top
+of the search, 2000 MHz, then bisects to 10 MHz. Source: schematic (ebb_div, ebb_outbuf,
+ebb_bias). Runs: `signoff sim` of the bench at each corner on one core (working tree, folders
+build/divbias/div-tt, div-ss, div-ff).
+
+| corner | fmax_mhz | lowest failing | trials | run time |
+| --- | --- | --- | --- | --- |
+| tt 25 C | 2000 (the top of the search: a bound) | none | 5 | 8.9 min |
+| ss 125 C | 1625 | 1633 MHz (N = 6: an FB edge stops) | 9 | 10.5 min |
+| ff -40 C | 2000 (a bound) | none | 5 | 9.9 min |
+
+Row divider_fmax (at least 960 MHz, 20% above the top of the range) is met at every corner, 69%
+over its limit at ss 125 C. The other end of temperature (ss -40 C, ff 125 C) was not run.
+
+## Bias start-up (bench `bias`, schematic)
+
+benches/bias.sp: ebb_bias as the core has it (EN tied to its VDD, NB into the output buffer's bias
+input and the core's 5 fF of route), and a second copy whose EN rises through 1 kohm at 1.5 us,
+half a microsecond after its supply has settled; the supplies ramp from 0 V to VDD in 1 us (a slow
+ramp, the harder case for a start-up); transient with uic and no initial condition, every node at
+0 V at t = 0, no operating point solved. The reading: a kit nfet W = 2, L = 1 mirrored on NB (the
+unit whose current NB sets), its drain at half the supply; **started = 1** when it stays within
+25% of the cell's design current, 20 uA, from 1 us after the supply has settled to the end of the
+3 us run (judged against the design value, so that a circuit that stays off reads 0). Source:
+schematic. Runs: `signoff sim` of the bench at each corner (working tree, build/divbias/bias-tt,
+bias-ss, bias-ff; the other temperature ends with `--at temp=-40,125`).
+
+| corner | started | time to start (us, from the ramp's start) | NB reading (uA) | PB reading (uA) | EN after the supply: started, ns after EN |
+| --- | --- | --- | --- | --- | --- |
+| tt 25 C | 1 | 0.816 | 20.55 | 19.26 | 1, 31.9 |
+| ss 125 C | 1 | 0.849 | 18.54 | 17.42 | 1, 68.8 |
+| ff -40 C | 1 | 0.780 | 23.11 | 21.72 | 1, 8.4 |
+
+At the other temperature ends it starts too: tt -40 C 0.833 us (20.65 uA), tt 125 C 0.787 us
+(20.44 uA), ss -40 C 0.892 us (18.72 uA), ff 125 C 0.732 us (22.84 uA); with a 10 ns ramp
+(`--at trise=1e-8`, tt) at 0.043 us. The current follows the kit resistor's corner (-10% at ss,
++12% at ff; note "ebb_bias: a plain beta multiplier misses +-30% over the corners").
+
+**Planted slip** bias_startup_left_out (tests/faults/, a deliberate test bug applied to a copy):
+the start-up device MNs2 left out of ebb_bias. The bias then stays in its zero-current state
+(NB reading under 0.001 uA) and the bench reads started = 0 at tt, ss and ff, at -40 and 125 C
+and with the 10 ns ramp (runs in a patched copy of the tree, `make netlists` there).
+
 ## The controller (rtl/, SystemVerilog)
 
 Synthesises in Yosys (`read_slang`, `make synth`: scripts/synth_check.tcl): 956 cells, 179 flops (sky130_fd_sc_hd is not mapped here: Yosys's generic cells), one harmless warning (ABC: "the network is combinational"), no latch;
@@ -236,6 +318,57 @@ refused, the pump table, both margins, the band and pump overrides, a restart co
 unreachable_flagged = 1, reset_unknown_outputs = 0; 323 s on one core in the CI run. A REF step of
 a few % is tracked by the loop without a slipped cycle and is not a loss of lock (note "Logic: a
 REF step of a few % is tracked, not a loss of lock").
+
+## The controller through the stock OpenROAD flow (flow/)
+
+`make flow` (`tclsh flow/run.tcl`, bench `flow`): the controller as it is in rtl/ through the
+kit's stock OpenROAD-flow-scripts flow as installed (`make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk`, platform sky130hd), then its final layout (6_final.odb, with the
+flow's own OpenRCX extraction 6_final.spef) timed by OpenSTA in openroad (flow/sta.tcl) with
+flow/ebb_ctrl.sdc, one corner's Liberty loaded at a time.
+
+**Settings** (flow/config.mk): the SystemVerilog read by Yosys's built-in slang front end
+(SYNTH_HDL_FRONTEND = slang); CORNERS = slow fast, with sky130_fd_sc_hd__ss_100C_1v60 and
+sky130_fd_sc_hd__ff_n40C_1v95 (the kit's Liberty set has none at 1.71 V or 125 C: these lie beyond
+the range on the slow and the fast side); HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0.2 ns;
+SKIP_CTS_REPAIR_TIMING = 1, with the repair after the tree in flow/post_cts.tcl (the SDC read
+again with the tree built, repair_timing, detailed placement); floorplan CORE_UTILIZATION 35%,
+aspect ratio 1, core margin 2 um, PLACE_DENSITY 0.60. Synthesis gives 909 cells (9200 um2, 49% of
+it flops); the die is 166.1 um a side, and the final cell area 10857 um2 (42%). One core, two for
+global and detailed routing.
+
+**Figures** (run build/flow/sim3: `signoff sim build/flow/pll.toml flow --out build/flow/sim3`,
+the configuration signoff/pll.toml with the bench `flow` below; build/flow/sim1 and sim2 gave the
+same figures; source: the routed layout with the flow's extraction, OpenSTA one corner at a time):
+
+| figure | value | limit | worst path |
+|---|---|---|---|
+| setup_slack_ss_ns | 0.3021 | at least 0 | the fb count's carry, u_gray.bin[1] to bin[5] (fb at 3.3 ns) |
+| hold_slack_ss_ns | 0.3575 | at least 0 | removal at u_gray_sync.meta[3] from the clk_ref reset synchroniser |
+| setup_slack_ff_ns | 1.3014 | at least 0 | the Gray bit bin[5] into u_gray_sync.meta[5] (max delay 1.65 ns) |
+| hold_slack_ff_ns | 0.1404 | at least 0 | removal at u_gray_sync.meta[3], as at slow |
+| derate_pct | 5.00 | at least 5 | read back: the worst max and min path of each corner timed with and without the derates (late 5.00%, early 5.00%) |
+| route_violations | 0 | at most 0 | the detailed router's last count, and an empty DRC report |
+
+The flow takes 330 s in that run (make up to the tree 50 s, routing 259 s, the final step 18 s,
+the two timing runs a few seconds; 5 min 32 s for the whole `signoff sim`; 317 s and 356 s in
+sim1 and sim2), 331 s in the earlier run build/flow/run1 (before the setup margin: setup slack at slow 0.0985 ns, note "Logic:
+the fb count's carry chain does not run at 550 MHz at the slow corner").
+
+**Constraints** (flow/ebb_ctrl.sdc, in words): clk_ref is REF at 10 ns. fb, the divided clock, is
+100 MHz at lock and asynchronous to clk_ref; it is timed at 3.3 ns (303 MHz), the fastest it runs
+in use (band 0 at the reset VINT at ff, N = 4, during the band search). Both clocks carry 0.2 ns
+of setup and 0.05 ns of hold uncertainty; every input is driven by a kit buf_2 and every output
+loads 10 fF; a 5% derate, early 0.95 and late 1.05, is on every cell and net. The only crossing
+fb -> clk_ref, the Gray-coded count into its two-flop synchronisers, keeps a bound: each bit's
+delay, clock latencies aside, is at most 1.65 ns (half the shortest fb period), so that the bits'
+spread stays under one fb period and a sample is the count before or after the edge in flight;
+its hold is cut (asynchronous clocks). rst_n reaches only the asynchronous clears of the two reset
+synchronisers, whose flops retime its release: it is bounded at 3.3 ns and its removal against
+either clock cut. reg_* arrive from the host 0.1 to 2.0 ns after REF; every output (reg_rdata to
+the host, the static controls n, band, icpi, icpp, vint_rst, pfd_en and the status to the core)
+must settle 2 ns before the next REF edge. Port budgets count from the mean clock arrival at the
+registers once the tree is built (signoff's sdc.tcl, at_mean_arrival).
 
 ## The model (model/)
 
@@ -438,8 +571,118 @@ one core, the characterisation beside it on up to two), the model bench 10 to 13
 8, the oscillator bench 2.5 to 7 a point, the duty bench under a minute a run (2.6 minutes at ss;
 23 runs); the planted slips (faults) 7 minutes more; `make test` 1796 s in all.
 
-## What is not built yet
+## Supply step (bench `supply`: extraction; stretch row supply_step)
 
-Everything that `signoff/pending` lists: the noise budget, the flow, the block benches `pfdcp`,
-`div`, `bias` and `supply`, and the second circuit fault. The controller's flow will need the fb domain's own clock in its constraints (FB reaches
-about 300 MHz at ff during the search) and a bound on the Gray bus's skew.
+The locked loop under a 5% step of the IP's supply with a 1 ns rise (benches/supply.tcl, a command
+bench): the whole transistor loop deck of the loop bench (benches/loop.sp: ebb_pll_core with every
+analog block on transistors and the drawn regulated ring ebb_vco as extracted, REF through 50 ohm
+with 80 ps edges, control pins through 1 kohm, CLK_OUT loaded by the divider and the clock tree's
+root buffer with 200 fF), made a deck of the run by scripts/loop_deck.tcl with N = 8 from the start
+and the pump table's words for N = 8 (7, 9). It starts at the lock point that the loop deck's own
+open-loop passes find (the preset band, VINT for 800 MHz, VC from the operating point, REF placed on
+the feedback edge), closes the loop about 45 ns in, steps the IP's supply from VDD to 1.05 VDD at
+0.5 us (a 1 ns linear ramp) and back to VDD at 1.0 us (1 ns), and ends at 1.5 us. The bench's own
+supply (drivers, root buffer) does not step. Both directions are in the one run: the worse is the
+row's figure.
+
+**Method** (scripts/supply_figures.tcl): CLK_OUT's rising crossings of VDD/2 of the corner's nominal
+VDD (where the root buffer, on its own supply, switches), by linear interpolation; a period belongs
+to a window when its ending edge lies in it. The locked mean, period_locked_ps, is the mean period
+over 0.3 to 0.5 us (both edges inside; about 160 periods, 20 REF cycles); the loop bench's lock
+criterion holds over the same 20 REF cycles before the step (locked_before_step = 1 at every corner),
+or the bench fails. The windows after the steps are (0.5, 1.0] us and (1.0, 1.5] us: the period in
+which the supply starts to move is counted. **period_dev_ps** is the largest magnitude of a
+period's deviation from the locked mean over both windows; period_dev_sign is +1 for a longer
+period, -1 for a shorter one; period_dev_up_ps and period_dev_down_ps are each window's worst,
+signed, with the time of that period's ending edge. The run is noiseless: these are deterministic.
+
+| corner | band, VINT preset | period_locked_ps (spread) | period_dev_up_ps (at) | period_dev_down_ps (at) | **period_dev_ps** | sign | run folder |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt 1.8 V 25 C | 3, 1.2257 V | 1249.842 (7.561) | -20.300 (501.224 ns) | +25.344 (1001.268 ns) | **25.344** | +1 (down step) | build/supply/run-tt |
+| ss 1.71 V 125 C | 0, 1.2023 V | 1249.855 (5.431) | +24.321 (592.679 ns) | +21.671 (1001.603 ns) | **24.321** | +1 (up step) | build/supply/run-ss |
+| ff 1.89 V -40 C | 3, 1.1163 V | 1250.013 (7.613) | +22.827 (603.425 ns) | -27.033 (1073.684 ns) | **27.033** | -1 (down step) | build/supply/run-ff |
+
+Runs: `signoff sim build/supply/pll.toml supply --corner C --out build/supply/run-C` (the working
+tree's sources; 7.7, 10.0 and 9.9 minutes at tt, ss and ff on one core each). Source: transistors,
+the regulated ring as extracted. The stretch row (at most 25 ps) is met at ss only; it gates
+nothing.
+
+**What sets it** (note "Supply bench: the 5% step moves a CLK_OUT period by 24 to 27 ps"; a scratch
+reading of the same runs' ring node P1 and CLK_OUT edges): the output buffer runs on VDD, and its
+delay (421 / 495 / 370 ps at tt / ss / ff) moves by about 5% of itself (20.6 / 23.4 / 17.6 ps) with
+the step, once, in the period or two that hold the ramp: the worst at tt (+25.3 ps on the down
+step: the buffer +22.0, the ring +3.3). The regulator passes 1.8 to 2.5 mV of the 85 to 95 mV step
+onto VC over the first REF cycle (about -31 to -35 dB), which shortens the ring's periods by 6 to
+8 ps until the loop pulls VC back; the phase that the clock gains meanwhile (REF-to-FB offset to
+-156 to -215 ps) comes back as the proportional pump's pulse on VC at each REF edge, which
+lengthens (or, after the down step, shortens) one period of each REF cycle: the worst at ss
+(+24.3 ps, 93 ns after the up step) and ff (-27.0 ps, 74 ns after the down step).
+
+## Loop by N on transistors (make sweep-n)
+
+`make sweep-n` (scripts/sweep_n.tcl) runs the whole transistor loop deck (benches/loop.sp, ebb_vco
+extracted) at every N from 4 to 8, each from preset codes with a 1 ns phase error and the pump
+table's words for that N, target N x 100 MHz, and records each point, failures too, in the
+generated docs/sweep_n.md (the command, the run folders and the commit are at its top). At tt
+(`SWEEP_CORNERS=tt`, the run named there) every N locked: static phase error 46.4 / 22.4 / 1.6 /
+15.1 / 31.0 ps and power 4.55 / 5.79 / 7.43 / 8.92 / 10.48 mW at N = 4 / 5 / 6 / 7 / 8 (FB
+ahead of REF at N = 4 to 6), all in band 3. Source: transistors, ebb_vco extracted. It is not
+part of CI (about 27 minutes at tt on two cores).
+
+## Noise budget (bench `noise`: estimates)
+
+Phase noise and random jitter at 800 MHz, N = 8, ss 1.71 V 125 C, with the regulated ring as
+extracted. These are **estimates from simulated sensitivities and device noise**: ngspice has no
+periodic noise analysis and its devices are silent in transient, so none of these figures is a
+measured random jitter, and the deterministic jitter of the noiseless loop run (section above) is
+not random jitter. Run: `signoff sim signoff/pll.toml noise --corner ss` (working tree, folder
+build/noise/run1; 7.6 minutes on two cores).
+
+Method (scripts/noise_budget.py, with scripts/noise_model.tcl):
+- The blocks are measured at the corner (scripts/char.tcl), and the 800 MHz point found in the
+  bench's own deck: band 0, VINT 1.2034 V, the ring loaded by the output buffer, the divider and
+  the root buffer.
+- The ring's impulse sensitivity function from 24 charge kicks of +2 fC and of -2 fC into P1 at
+  successive phases, 5 periods apart, each kick's phase shift against an unkicked run of the same
+  deck: Gamma_rms = 0.643, Gamma_dc = -0.016, q_max = 117 fC; the two signs agree within 2.85%
+  (the kicks are small enough to be linear).
+- Device noise from `.noise` (`.options sparse`) at 24 bias points of the cycle, each device's
+  thermal and flicker parts apart, turned into phase noise by "A General Theory of Phase Noise in
+  Electrical Oscillators" (section on cyclostationary noise sources: each device's effective ISF);
+  a ring pfet's noise also draws charge from VC, counted through K_V R_OP; the three stages are
+  taken as equal.
+- The regulator's and decoupling's noise on VC through K_V; NB's noise through the output buffer's
+  delay sensitivity; each pump's output noise while it is on (the PFD's reset pulse: fraction
+  0.069 of the cycle), the DAC's through both pumps; the REF input as the REF flip-flop's first
+  clock inverter's noise over its slope.
+- The loop: model/response.tcl's at the model's operating point for this band and VINT (the pump
+  table's N = 8 words), continuous-time (the narrower of the two forms; the sampled loop's total
+  is 3.60 ps): oscillator-side sources shaped by 1/(1 + L), the REF path by N L/(1 + L), each pump
+  by its own injection's transfer.
+- Integrated 10 kHz to 50 MHz: jitter = sqrt(2 integral L(f) df) / (2 pi f0).
+
+| source | free-running at 1 MHz (dBc/Hz) | closed-loop at 1 MHz (dBc/Hz) | integrated jitter (ps rms) |
+| --- | --- | --- | --- |
+| ring devices | -94.4 | -105.4 | 2.66 |
+| regulator and decoupling (VC) | -95.9 | -106.9 | 2.16 |
+| integral pump | (in band -111.1) | -117.2 | 0.75 |
+| proportional pump | (-127.6) | -127.7 | 0.27 |
+| REF input, PFD | (-133.8) | -133.0 | 0.14 |
+| bias (NB into the buffer) | -135.1 | -146.0 | 0.10 |
+| pump DAC | (-143.9) | -147.5 | 0.02 |
+| **total** | -92.1 | **-102.9** | **3.52** (row jitter: at most 10; stretch 8) |
+
+For the in-loop sources, the figure in parentheses is the source referred to the PFD input times
+N squared, its level in band. The ring's flicker noise and the regulator's (its tail and bias
+nfets) set the total; inside the loop's bandwidth the integral pump's noise dominates. Not in the
+estimate: the output buffer's and the divider's own device noise, the PFD's flip-flops beyond the
+first clock inverter, the reference source's own jitter, supply and substrate noise.
+`docs/plots/phase_noise_ss.png`: phase noise by source, free-running and closed-loop.
+
+## What is not met
+
+Every part of the specification is built, and every binding row has a bench. `signoff/pending`
+holds one row: the stretch row supply_step (at most 25 ps, printed by signoff and gating nothing),
+met at ss (24.3 ps) and not at tt (25.3 ps) or ff (27.0 ps); section "Supply step" above gives
+what sets it. The stretch row jitter_stretch (at most 8 ps) is met by the estimate (3.52 ps at
+ss).

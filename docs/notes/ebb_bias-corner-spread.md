@@ -13,3 +13,9 @@ scratch showed the ratio falling from 1.8 to 1.1. As built (R1 res_high_po_1p41 
 20.7 / 20.5 uA, PB 19.4 / 19.2 / 19.4 uA (tt / ss / ff). Cost: I*R1 is only about 30 mV, so the VT
 mismatch of MN1 matters; MN1 is 4 units (80 uA) for that. Mismatch, 30 samples at tt_mm (with the
 user devices mismatched too): sigma 9% (NB), 8.5% (PB).
+
+Later (the bias start-up bench, benches/bias.sp, `signoff sim` at each corner, where the kit
+resistor takes its corner with the transistors: res high at ss, low at ff): NB 20.55 / 18.54 /
+23.11 uA, PB 19.26 / 17.42 / 21.72 uA (tt / ss / ff), -10% and +12%. The figures above were taken
+with the resistor at its typical value; the spread that remains follows the resistor's corner. No
+row judges the bias current's accuracy, and every block bench and the loop run with these corners.

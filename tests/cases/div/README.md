@@ -1,0 +1,31 @@
+# Inputs of tests/test_div.tcl (the divider bench's measurement)
+
+Small ngspice decks, each a known input clock on the node clk_out and a known output on the node
+fb, from bench sources (1 kohm loads), 50 to 70 ns transients (5 ps steps at most), and the
+measurement's inputs as the divider bench sets them (threshold dv_vth = 0.9 V, measurement from
+dv_from = 2 ns, dv_np = 8 output periods, dv_n the N under test). The test puts the bench's own
+measurement lines (benches/div.sp, from "div measure: begin" to "div measure: end") in place of
+the line `* @DIV_MEASURE@`, runs the deck and reads div_ok (the measurement's dv_ok: 1 divides by
+N, 0 every edge found and a count off, -1 an edge not found) and, when div_ok >= 0, tin_ps (the
+input's mean period), count_min and count_max (the least and greatest number of input periods in
+an output period), and the measurement's own "div measure:" lines.
+
+Every clk_out below is 0 to 1.8 V with 50 ps edges; "1 GHz" is `pulse(0 1.8 0.1n 50p 50p 450p 1n)`
+(rising crossings at 0.125 + k ns). Every fb pulse rises 0.2 ns after a clk_out crossing, and
+is high for about 1 ns.
+
+| file | signal | dv_n | answer |
+|---|---|---|---|
+| `div5.sp` | 1 GHz; fb every 5 ns | 5 | div_ok 1, tin 1000 ps, counts 5 and 5 |
+| `div8_700ps.sp` | 0.7 ns period (1428.6 MHz); fb every 5.6 ns, 0.45 ns after its input edge | 8 | div_ok 1, tin 700 ps, counts 8 and 8 |
+| `wrong_n.sp` | 1 GHz; fb every 6 ns | 5 | div_ok 0, tin 1000 ps, counts 6 and 6 |
+| `div4_as_5.sp` | 1 GHz; fb every 4 ns | 5 | div_ok 0, tin 1000 ps, counts 4 and 4 |
+| `one_long.sp` | 1 GHz; fb every 5 ns but the second measured period 6 ns | 5 | div_ok 0, tin 1000 ps, counts 5 and 6 |
+| `one_short.sp` | 1 GHz; fb every 5 ns but the seventh measured period 4 ns | 5 | div_ok 0, tin 1000 ps, counts 4 and 5 |
+| `stops.sp` | 1 GHz; fb for four periods (three rising edges after 2 ns), then 0 V | 5 | div_ok -1, no count |
+| `no_output.sp` | 1 GHz; fb at 0 V | 5 | div_ok -1, no count |
+| `no_clock.sp` | clk_out at 0 V; fb every 5 ns | 5 | div_ok -1, no count |
+| `low_swing.sp` | 1 GHz; fb every 5 ns from 0 to 0.8 V, under the threshold | 5 | div_ok -1, no count |
+
+An input period taken twice or half reads counts of 10 or 2.5 (16 or 4 at N = 8); a count taken
+over the wrong pair of edges, or only the first period, misses the one long or short period.

@@ -1,0 +1,47 @@
+# Inputs of tests/test_pfdcp.tcl (the PFD and pump offset bench's measurements)
+
+Small ngspice decks. The test puts the bench's own measurement lines (benches/pfdcp.sp, from
+"charge measure: begin" to "charge measure: end", or from "frequency measure: begin" to
+"frequency measure: end") in place of the line `* @PFDCP_CHARGE@` or `* @PFDCP_FREQUENCY@`, runs
+the deck and reads the figures, printed as the bench prints them, or the measurement's ERROR line.
+
+## Charge measure
+
+Each deck holds the node vint at 1 V by the source Vvint and feeds it from two pulse current
+sources that start at every REF edge of the bench (5 ns + k 10 ns, 1 ps edges): an up current into
+vint whose width moves with the parameter skew, and a down current out of it. The measurement's
+inputs are the bench's (REF at 5 ns, 10 ns period, the cycles of edges 1 and 2, 10 to 30 ns, first
+slope guess 20 uA, first step 20 ps to 2 ns, zero accepted within 2 ns, 0.5 ps step to end, cycles
+within 0.05 fC of each other, 6 runs; each run `tran 5p 31n 0 5p`). The net charge a cycle is the up current times its width less the down
+current times its width (the 1 ps edges cancel).
+
+| file | signal | answer |
+|---|---|---|
+| `linear_lag.sp` | 20 uA up for 3 ns + skew, 20 uA down for 3.037 ns | skew_zero_ps = +37, q0_fc = -0.74, slope_ua = 20 |
+| `linear_lead.sp` | 15 uA up for 3 ns + skew, 15 uA down for 2.939 ns | skew_zero_ps = -61, q0_fc = +0.915, slope_ua = 15, at least 3 runs |
+| `bent.sp` | 20 uA up for 3 ns + skew + skew^2 / 100 ps, 20 uA down for 3.05 ns | skew_zero_ps = (sqrt(3) - 1) x 50 = +36.603, q0_fc = -1.0, slope about the tangent there, 20 uA x (1 + 2 x 0.366) = 34.6 |
+| `flat.sp` | 20 uA up for 3.05 ns, 20 uA down for 3 ns, whatever the skew | ERROR (does not rise: no zero crossing), no figure |
+| `falling.sp` | the pumps swapped: 20 uA up for 3.037 ns, down for 3 ns + skew | ERROR (does not rise), no figure |
+| `far.sp` | 20 uA up for 3 ns + skew, 20 uA down for 6 ns: zero at +3 ns | ERROR (beyond the skews searched), no figure |
+| `missing.sp` | `linear_lag.sp`'s currents, vint held by a source named Vhold | ERROR (current not found), no figure |
+| `short_run.sp` | `linear_lag.sp`, each run to 25 ns, before the last cycle ends (30 ns) | ERROR (ends before its last cycle), no figure |
+| `unsettled.sp` | `linear_lag.sp` and 0.08 fC more in the second measured cycle (20 uA, 1 ps edges, 3 ps flat, at 25 ns) | ERROR (not settled: the cycles differ by more than 0.05 fC), no figure |
+| `nearly_settled.sp` | `linear_lag.sp` and 0.03 fC more in the second measured cycle (10 uA, 1 ps edges, 2 ps flat) | skew_zero_ps = +36.25 (the mean charge 0.015 fC higher: 0.75 ps earlier), q0_fc = -0.725, slope_ua = 20 |
+
+A swapped sign reads -37 for +37 ps (and +61 for -61 ps); the charge of two cycles not divided
+reads -1.48 fC, of half a cycle -0.37 fC; one secant step from the first two runs of `bent.sp`
+reads 33.3 ps.
+
+## Frequency measure
+
+A known clock on the node clk_out (1 kohm load), a 30 ns transient (5 ps steps at most), and the
+bench's inputs: 10 whole periods from the first rising 0.9 V crossing after 12 ns.
+
+| file | signal | answer |
+|---|---|---|
+| `clock_800.sp` | 800 MHz, 50 ps edges, 575 ps flat top | f_mhz = 800 |
+| `clock_625.sp` | 625 MHz, 50 ps edges, 200 ps flat top | f_mhz = 625 |
+| `clock_flat.sp` | 0 V throughout | ERROR, no figure |
+| `clock_stops.sp` | the 800 MHz clock until 20 ns (a PWL), then 0 V: 6 rising edges after 12 ns | ERROR, no figure (11 needed) |
+
+A period counted twice or half reads 400 or 1600 MHz (312.5 or 1250 MHz).
