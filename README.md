@@ -31,14 +31,19 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the CI run of `signoff run signoff/pll.toml` on a clean clone (`.ci/run` of commit 083b5a8 with an empty HOME (`make test` 1796 s)), which gave the same figures as the runs of the same sources in the working tree; the
-oscillator rows give the worse of -40 and 125 C. Source: **extraction of ebb_vco, schematic of the
-other blocks** is the transistors with the drawn regulated ring as extracted from its layout
-(`make pex`) and every other block as its leaf cells' xschem netlists with the kit's junction
-areas and estimated wire loads; **model** is model/ with its parameters measured by the same run
-at the same corner, on the same netlists. The table is the output of `tclsh scripts/tables.tcl
-results build/signoff/pll` on that run. Where a row has no figure, it is on `signoff/pending` with
-its reason.
+each corner, from the CI run of `signoff run signoff/pll.toml` on a clean clone (`.ci/run` of
+commit 508f401 with an empty HOME, `make test` 2671 s): **SIGNOFF PASS** on both configurations,
+every binding row met, the four planted slips caught. The oscillator rows give the worse of -40
+and 125 C. Source: **extraction of ebb_vco, schematic of the other blocks** is the transistors
+with the drawn regulated ring as extracted from its layout (`make pex`) and every other block as
+its leaf cells' xschem netlists with the kit's junction areas and estimated wire loads;
+**schematic** is the leaf cells alone; **model** is model/ with its parameters measured by the
+same run at the same corner, on the same netlists; the jitter rows are **estimates** from
+simulated sensitivities and device noise (ngspice has no periodic noise analysis); the flow rows
+are the controller's routed layout. The table is the output of `tclsh scripts/tables.tcl results
+build/signoff/pll` on that run (the datasheet's summary is the same table). Stretch rows are
+printed and gate nothing: supply_step misses its 25 ps at tt and ff, and stands on
+`signoff/pending` with its figures.
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -47,33 +52,33 @@ its reason.
 | band_overlap | vco.overlap_min_pct | >= 10 % | 93.74 (125 C) | 91.71 (125 C) | 95.14 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
 | duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.21 to 52.08 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
 | duty_corners | duty.duty_pct | 40 to 60 % | 49.9 | 49.75 | 50.37 | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | not measured |  |  | not built yet: the PFD and pump offset bench under mismatch |
-| divider_fmax | div.fmax_mhz | >= 960 MHz | not measured | not measured | not measured | not built yet: the divider bench |
-| bias_startup | bias.started | >= 1 | not measured | not measured | not measured | not built yet: the bias start-up bench |
+| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 58.35 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
+| divider_fmax | div.fmax_mhz | >= 960 MHz | 2000 | 1625 | 2000 | schematic, bench div |
+| bias_startup | bias.started | >= 1 | 1 | 1 | 1 | schematic, bench bias |
 | lock_tt | loop.locked | >= 1 (tt) | 1 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | lock_all | loop.locked | >= 1 | 1 | 1 | 1 | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | static_phase_error | loop.static_phase_error_ps | <= 150 ps | 31.11 | 13.8 | 16.36 | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | power | loop.power_mw | <= 12 mW (tt) | 10.48 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | model_phase_step | loop.phase_step_err_pct | <= 20 % | 9.07 | 10.66 | 11.36 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
 | model_n_step | loop.n_step_err_pct | <= 20 % | 6.25 | 5.95 | 4.2 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | not measured | not measured | not measured | a stretch row (printed, gates nothing): its bench is not built yet |
+| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 25.34 | 24.32 | 27.03 | extraction of ebb_vco, schematic of the other blocks, bench supply |
 | bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 5.602 | 5.419 | 6.699 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 5.244 | 4.505 | 5.877 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | peaking_n4 | model.peaking_n4_db | <= 2 dB | 1.206 | 0.759 | 1.364 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | peaking_n8 | model.peaking_n8_db | <= 2 dB | 1.038 | 0.86 | 1.429 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | cold_lock | model.cold_lock_us | <= 20 us | 7.145 | 7.785 | 7.955 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | not measured |  | not built yet: the noise budget (bench noise: .noise and the impulse sensitivity function) |
-| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | not measured |  | a stretch row (printed, gates nothing): its bench is not built yet |
+| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 3.523 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 3.523 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 | logic_bench | logic.failures | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
 | logic_cases | logic.cases | >= 6 (tt) | 16 |  |  | controller around the model, and Icarus; bench logic |
 | logic_unreachable | logic.unreachable_flagged | >= 1 (tt) | 1 |  |  | controller around the model, and Icarus; bench logic |
 | logic_reset | logic.reset_unknown_outputs | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
-| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | not measured |  |  | not built yet: the logic's stock OpenROAD flow script (the logic, rtl/, is built and synthesises in Yosys: scripts/synth_check.tcl) |
-| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | not measured |  |  | not built yet: the logic's stock OpenROAD flow script |
-| flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | not measured |  |  | not built yet: the logic's stock OpenROAD flow script |
-| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | not measured |  |  | not built yet: the logic's stock OpenROAD flow script |
-| flow_derate | flow.derate_pct | >= 5 % (tt) | not measured |  |  | not built yet: the logic's stock OpenROAD flow script |
-| flow_routed | flow.route_violations | <= 0 (tt) | not measured |  |  | not built yet: the logic's stock OpenROAD flow script |
+| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.3021 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.3575 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | 1.301 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.1404 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_derate | flow.derate_pct | >= 5 % (tt) | 5 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_routed | flow.route_violations | <= 0 (tt) | 0 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 
 The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
 `signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the same CI run: SIGNOFF PASS): zero
@@ -99,16 +104,26 @@ runs. Plots (each names its run in its title; drawn by `scripts/plots.tcl`):
   loop bench at tt (ebb_vco extracted): the 1 ns phase step at N = 7, then the N step to 8 at 0.6 us.
 - `docs/plots/model_vs_loop_tt.png`: the same run, the model from the same preset against the
   transistors: the REF-to-FB offset and the output frequency by REF cycle on the same axes.
+- `docs/plots/phase_noise_ss.png`: the noise budget at ss (bench noise): the estimated phase noise
+  by source, free-running and closed-loop (estimates from simulated sensitivities and device
+  noise).
+
+The transistor loop at every N from 4 to 8 (`make sweep-n`, not part of CI) is recorded in
+`docs/sweep_n.md`, generated by that target, failures too: on commit 508f401 at tt, ss and ff
+every one of the 15 points locked.
 
 ## Set-up and the commands
 
 On a fresh machine of the project's kind (Debian, with ngspice, xschem, OpenVAF, Verilator,
-Icarus, Yosys, Magic, Netgen, the SKY130 kit under `PDK_ROOT` and the sign-off tool on PATH), each command does
+Icarus, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3
+with NumPy, the SKY130 kit under `PDK_ROOT` and the sign-off tool on PATH), each command does
 its own set-up (`make setup` installs the Debian packages that are missing and checks the tools):
 
 ```
 make run     # bench loop at the typical corner: the characterisation, the whole transistor loop and the model beside it
 make test    # the project's own tests and the synthesis check, then `signoff run` on each configuration in signoff/ (what CI runs)
+make flow    # the controller through the kit's stock OpenROAD flow (sky130hd): slack at the slow and fast corners, route violations
+make sweep-n # the transistor loop at every N from 4 to 8 (SWEEP_CORNERS=tt,ss,ff for more corners) -> docs/sweep_n.md
 ```
 
 `make layout` draws the regulated ring from `layout/ebb_vco.tcl` (Magic, batch) into
@@ -120,21 +135,24 @@ the controller at N = 8 and 4, bandwidth and peaking by N); `make logic` the con
 around the model and its Icarus reset test; `make synth` the controller through Yosys; `make
 plots` redraws the committed plots from fresh runs. `make run` takes about 15 to 20 minutes on
 one core (the transistor loop, with the characterisation beside it on a second). `make test` on 8
-cores ends SIGNOFF PASS on `signoff/vco.toml` and SIGNOFF OPEN on `signoff/pll.toml`, with every
-row that a bench of the configuration measures met (range, overlap, duty cycle, lock, static phase
-error, power, the model's agreement with the transistors, bandwidth, peaking, cold lock, the logic
-bench), the planted slips caught, and the rest on `signoff/pending`: 30 minutes in CI (`.ci/run`
-on a clean clone of commit 083b5a8: `make test` 1796 s; the loop bench about 18 minutes a corner
-on the extraction).
+cores ends SIGNOFF PASS on `signoff/pll.toml` (every row of the specification measured and every
+binding row met; the stretch row supply_step printed, unmet at tt and ff, and listed on
+`signoff/pending`) and on `signoff/vco.toml`, with the planted slips caught: 45 minutes in CI
+(`.ci/run` on a clean clone of commit 508f401: `make test` 2671 s, above the 30 minutes that CI
+aims at; the loop bench about 15 minutes a corner on the extraction, the divider bench 11 to 14,
+the supply-step bench 9 to 10, the PFD and pump offset bench's 20 samples 2 to 3 minutes each).
+`make flow` takes about 6 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes
+for tt, ss and ff on 8 cores).
 
 The project needs `signoff`, its sign-off tool: `make test` ends with `signoff run` on
 `signoff/pll.toml` and on `signoff/vco.toml`, whose last lines are the verdicts. Only **SIGNOFF
 PASS** is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`,
-which CI prints after the run. Three planted slips (tests/faults/, each patch saying at its top
+which CI prints after the run. Four planted slips (tests/faults/, each patch saying at its top
 that it is a deliberate test bug) must be caught: the proportional DAC's largest leg drawn at bit
-1's weight (row peaking_n8 of the model bench), the band search's comparison turned round (the
-logic bench), and the via from each bank switch's drain to its MIM left out of the layout (the
-drawn block's lvs check, `signoff/vco.toml`).
+1's weight (row peaking_n8 of the model bench), the bias's start-up device left out (row
+bias_startup of the bias bench), the band search's comparison turned round (the logic bench), and
+the via from each bank switch's drain to its MIM left out of the layout (the drawn block's lvs
+check, `signoff/vco.toml`).
 
 ## Layout of the project
 
@@ -144,9 +162,10 @@ drawn block's lvs check, `signoff/vco.toml`).
 | `layout/` | `ebb_vco.tcl`: the one drawn block, the regulated ring, in Magic Tcl (floorplan, area and reasons in its header) |
 | `spice/` | the levels above, hand-written SPICE: `ebb_vco` (the regulated ring) and `ebb_pll_core` (every analog block) |
 | `rtl/` | the controller `ebb_ctrl` (SystemVerilog): sequencer, band search, lock detector, registers, pump table, Gray count and synchronisers |
-| `benches/` | ngspice decks `vco.sp` (the oscillator bench), `vcox.sp` (the drawn block's top frequency), `duty.sp` (CLK_OUT's duty cycle at 800 MHz) and `loop.sp` (the whole loop on transistors); the command benches `model.tcl` (benches model and loop) and `logic.tcl` with `logic/` (its reset test and wiring deck) |
+| `benches/` | ngspice decks `vco.sp` (the oscillator bench), `vcox.sp` (the drawn block's top frequency), `duty.sp` (CLK_OUT's duty cycle at 800 MHz), `pfdcp.sp` (the PFD and pump offset at 800 MHz), `div.sp` (the divider's highest frequency), `bias.sp` (the bias's start-up) and `loop.sp` (the whole loop on transistors); the command benches `model.tcl` (benches model and loop), `supply.tcl` (the locked loop under a supply step) and `logic.tcl` with `logic/` (its reset test and wiring deck) |
+| `flow/` | the controller through the kit's stock OpenROAD flow: `config.mk`, the constraints `ebb_ctrl.sdc`, the hook after the clock tree, the per-corner timing of the final layout (`sta.tcl`) and the bench's script `run.tcl` |
 | `model/` | the model proper: `ebb_osc.va`, `ebb_filt.va` (OpenVAF), `model.tcl` (fits the measured laws, writes and runs the deck with the XSPICE PFD and the Verilated controller through `ebb_ctrl_cosim.v`), `response.tcl` (closed-loop response, continuous and sampled) |
-| `scripts/` | Tcl: the block characterisation (`char.tcl`), the edge measurement and loop figures, the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables; Python: the layout's picture (`layout_png.py`, KLayout's module) |
+| `scripts/` | Tcl: the block characterisation (`char.tcl`), the edge measurement and loop figures, the loop deck's run options (`loop_deck.tcl`), the supply step's figures, the N sweep (`sweep_n.tcl`), the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables; Python: the noise budget (`noise_budget.py`, with `noise_model.tcl`) and the layout's picture (`layout_png.py`, KLayout's module) |
 | `tests/` | the project's own tests (`tclsh tests/run.tcl`), their inputs in `tests/cases/`, the planted slips in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`pll.toml`: every row; `vco.toml`: the drawn block alone, kind analog), the locked limits' copies and the pending list |
 | `docs/` | the datasheet, the netlist conventions, the plots and the design notes (`docs/notes/`) |
