@@ -39,6 +39,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts char.tcl]
+source [file join $root scripts loop_deck.tcl]
 source [file join $root model model.tcl]
 source [file join $root model response.tcl]
 source [file join $root scripts edges.tcl]
@@ -212,15 +213,11 @@ proc bench::model_bench {dir params} {
 
 # ---- the transistor loop
 
-# benches/loop.sp as a deck of this run, made as the characterisation makes benches/vco.sp's: the
-# header, the cells of $SIGNOFF_NETLIST and the root buffer's kit cell in place of its .include
-# lines of the leaf cells, the corner's vdd from the header in place of its own.
+# benches/loop.sp as a deck of this run (scripts/loop_deck.tcl with no options: the header, the
+# cells of $SIGNOFF_NETLIST and the root buffer's kit cell in place of its .include lines of the
+# leaf cells, the corner's vdd from the header in place of its own).
 proc bench::loop_deck {dir} {
-    variable root
-    set f [open [file join $root benches loop.sp]]; set text [read $f]; close $f
-    set path [file join $dir loop.sp]
-    set f [open $path w]; puts -nonewline $f [char::vco_deck $text [char::context $dir]]; close $f
-    return $path
+    return [loopdeck::write [file join $dir loop.sp] [char::context $dir] {}]
 }
 
 # name = value lines that ngspice printed

@@ -41,8 +41,8 @@
 # non-zero exit.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+# benches/model.tcl brings scripts/char.tcl and scripts/loop_deck.tcl with it
 source [file join $root benches model.tcl]
-source [file join $root scripts loop_deck.tcl]
 source [file join $root scripts supply_figures.tcl]
 
 namespace eval supply {
@@ -76,13 +76,7 @@ proc supply::main {} {
         set deck [loopdeck::write [file join $dir supply.sp] $ctx [dict create \
             icpi $icpi icpp $icpp n_start $n n_end $n ref_lead 0 tstop $tstop \
             dvdd $step t_vup $t_up t_vdown $t_down t_vrise $t_rise]]
-        set log [file join $dir supply.log]
-        if {[catch {exec sh -c "cd '$dir' && exec ngspice -b supply.sp > supply.log 2>&1"} msg]} {
-            bench::fail "the supply deck's ngspice run failed: $msg; see $log"
-        }
-        foreach err [char::log_errors [char::read_text $log "the supply deck's log"]] {
-            bench::fail "the supply deck: $err"
-        }
+        set log [loopdeck::run $dir supply.sp "the supply deck"]
         set band [bench::require_printed $log band_preset]
         set vp [bench::require_printed $log vint_start]
         set file [file join $dir loop_edges.txt]

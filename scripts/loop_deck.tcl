@@ -3,6 +3,9 @@
 #   source scripts/loop_deck.tcl
 #   loopdeck::text CTX OPTIONS        -> the deck's text
 #   loopdeck::write PATH CTX OPTIONS  -> PATH, that text written there
+#   loopdeck::run DIR DECK WHAT       -> the log DIR/NAME.log of ngspice -b DECK run in DIR (one
+#                                        thread), judged as the characterisation judges its decks
+#                                        (char::log_errors); a failed run or an error line fails
 #
 # The deck is benches/loop.sp made a deck of the run as the loop bench makes it (char::vco_deck:
 # the corner's header, the netlist of $SIGNOFF_NETLIST and the root buffer's kit cell in place of
@@ -24,7 +27,9 @@
 # Any other option, a value that is not a number, or a line that is not found exactly once is an
 # error (LOOPDECK FAULT); nothing is defaulted.
 
-source [file join [file dirname [file normalize [info script]]] char.tcl]
+if {[info commands char::vco_deck] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] char.tcl]
+}
 
 namespace eval loopdeck {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
@@ -135,4 +140,15 @@ proc loopdeck::write {path ctx options} {
     puts -nonewline $f [text $ctx $options]
     close $f
     return $path
+}
+
+proc loopdeck::run {dir deck what} {
+    set log [file join $dir [file rootname $deck].log]
+    if {[catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck' > '[file tail $log]' 2>&1"} msg]} {
+        fail "$what: the ngspice run failed: $msg; see $log"
+    }
+    foreach err [char::log_errors [char::read_text $log "$what's log"]] {
+        fail "$what: $err"
+    }
+    return $log
 }

@@ -30,8 +30,8 @@
 # exits non-zero.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+# benches/model.tcl brings scripts/char.tcl and scripts/loop_deck.tcl with it
 source [file join $root benches model.tcl]
-source [file join $root scripts loop_deck.tcl]
 
 namespace eval sweep {
     variable root $::root
@@ -61,13 +61,7 @@ proc sweep::point {} {
     lassign [dict get [bench::pump_table] $n] icpi icpp
     loopdeck::write [file join $dir loop.sp] $ctx [dict create \
         icpi $icpi icpp $icpp n_start $n n_end $n tstop $tstop]
-    set log [file join $dir loop.log]
-    if {[catch {exec sh -c "cd '$dir' && exec ngspice -b loop.sp > loop.log 2>&1"} msg]} {
-        fail "the transistor loop's ngspice run at N = $n failed: $msg; see $log"
-    }
-    foreach err [char::log_errors [char::read_text $log "the transistor loop's log"]] {
-        fail "the transistor loop at N = $n: $err"
-    }
+    set log [loopdeck::run $dir loop.sp "the transistor loop at N = $n"]
     set band [bench::require_printed $log band_preset]
     set vp [bench::require_printed $log vint_start]
     set power [bench::require_printed $log power_mw]

@@ -26,6 +26,11 @@
 #   tests::case_with_block DIR CASE MARK BLOCK
 #                                          ngspice's output for test case tests/cases/DIR/CASE with
 #                                          its line MARK replaced by BLOCK (run by ngspice_deck)
+#   tests::printed_figures OUT NAMES [PATTERN KEY]
+#                                          {NAME VALUE ... KEY {LINE ...}}: the figures NAMES that
+#                                          OUT prints as "name = value" (a name printed twice
+#                                          fails), and the lines matching the glob PATTERN
+#                                          (default ERROR*) under KEY (default errors)
 #   tests::ngspice_deck NAME TEXT          TEXT written as deck NAME in a fresh folder and run by
 #                                          ngspice -b there; its output (a missing ngspice, or a
 #                                          run that did not reach its .control section, fails)
@@ -53,6 +58,23 @@ proc tests::equal {actual expected what} {
     if {$actual ne $expected} {
         error "$what: \"$actual\", expected \"$expected\""
     }
+}
+
+# The figures NAMES printed in OUT as "name = value", each once at most, and the lines of OUT that
+# match the glob PATTERN under KEY.
+proc tests::printed_figures {out names {pattern ERROR*} {key errors}} {
+    set r [dict create $key {}]
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value] && $name in $names} {
+            if {[dict exists $r $name]} {
+                error "$name printed twice"
+            }
+            dict set r $name $value
+        } elseif {[string match $pattern $line]} {
+            dict lappend r $key $line
+        }
+    }
+    return $r
 }
 
 # A bench's measurement lines between its markers "* ---- WHAT: begin" and "* ---- WHAT: end"

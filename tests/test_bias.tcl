@@ -23,17 +23,7 @@ proc tests::bias_run {case} {
 # {bias_ok V started V tstart_us V iend_ua V errors {LINE ...}} from the output: the figures as
 # printed, each once at most, and the ERROR lines.
 proc tests::bias_figures {out} {
-    set r [dict create errors {}]
-    foreach line [split $out \n] {
-        if {[regexp {^(bias_ok|started|tstart_us|iend_ua) = (\S+)\s*$} $line -> name value]} {
-            if {[dict exists $r $name]} {
-                error "$name printed twice"
-            }
-            dict set r $name $value
-        } elseif {[string match "ERROR*" $line]} {
-            dict lappend r errors $line
-        }
-    }
+    set r [printed_figures $out {bias_ok started tstart_us iend_ua}]
     if {![dict exists $r bias_ok]} {
         error "no bias_ok printed"
     }

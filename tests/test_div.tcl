@@ -22,17 +22,7 @@ proc tests::div_run {case} {
 # {div_ok V tin_ps V count_min V count_max V notes {LINE ...}} from the output: the figures as
 # printed, each once at most, and the measurement's own "div measure:" lines.
 proc tests::div_figures {out} {
-    set r [dict create notes {}]
-    foreach line [split $out \n] {
-        if {[regexp {^(div_ok|tin_ps|count_min|count_max) = (\S+)\s*$} $line -> name value]} {
-            if {[dict exists $r $name]} {
-                error "$name printed twice"
-            }
-            dict set r $name $value
-        } elseif {[string match "div measure:*" $line]} {
-            dict lappend r notes $line
-        }
-    }
+    set r [printed_figures $out {div_ok tin_ps count_min count_max} "div measure:*" notes]
     if {![dict exists $r div_ok]} {
         error "no div_ok printed"
     }

@@ -22,18 +22,7 @@ proc tests::duty_run {case} {
 # {duty_pct V f_mhz V errors {LINE ...}} from the output: the figures as printed, each once at
 # most, and the measurement's ERROR lines.
 proc tests::duty_figures {out} {
-    set r [dict create errors {}]
-    foreach line [split $out \n] {
-        if {[regexp {^(duty_pct|f_mhz) = (\S+)\s*$} $line -> name value]} {
-            if {[dict exists $r $name]} {
-                error "$name printed twice"
-            }
-            dict set r $name $value
-        } elseif {[string match "ERROR*" $line]} {
-            dict lappend r errors $line
-        }
-    }
-    return $r
+    return [printed_figures $out {duty_pct f_mhz}]
 }
 
 proc tests::duty_good {case duty f} {

@@ -24,18 +24,7 @@ proc tests::pfdcp_run {case what mark} {
 # {NAME VALUE ... errors {LINE ...}} from the output: the figures NAMES as printed, each once at
 # most, and the ERROR lines.
 proc tests::pfdcp_figures {out names} {
-    set r [dict create errors {}]
-    foreach line [split $out \n] {
-        if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value] && $name in $names} {
-            if {[dict exists $r $name]} {
-                error "$name printed twice"
-            }
-            dict set r $name $value
-        } elseif {[string match "ERROR*" $line]} {
-            dict lappend r errors $line
-        }
-    }
-    return $r
+    return [printed_figures $out $names]
 }
 
 proc tests::pfdcp_charge {case} {
