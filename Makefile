@@ -107,11 +107,13 @@ unit: setup netlists
 	tclsh scripts/scan_netlists.tcl $(NETLISTS) spice/*.spice
 	TMPDIR=/tmp tclsh scripts/synth_check.tcl
 
-# Sign-off, whole, on each configuration in signoff/; its last line is the verdict.
+# Sign-off, whole, on each configuration in signoff/; its last line is the verdict. It runs as many
+# benches at once as this process may use cores (nproc: a taskset or a container's limit counts).
+JOBS ?= $(shell nproc)
 signoff: setup netlists layout pex
 	@for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  echo "== signoff run $$c (-j $(JOBS))"; \
+	  signoff run $$c -j $(JOBS) | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
