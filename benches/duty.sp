@@ -19,32 +19,53 @@
 * moves the band. At most 10 trials; no band holding 800 MHz, or no 800 MHz within 10 trials, is a
 * failed measurement.
 * Each trial starts from an operating point solved with an .ic that holds VC at VINT less the offset
-* the last trial measured (0.05 V at first), P1, P2, P3 at 0, VC, 0 (one stage out of step: the ring
-* starts at once at full swing) and NB near its operating point, released at time 0, as in the
-* oscillator bench (not uic, whose all-zero start of the other nodes failed to converge there); the measurement starts 12 ns
-* in, when VC has settled (R_OP C_DEC is 1.7 to 2.6 ns; in a scratch run at tt the duty read from
-* 14 ns and from 50 ns differed by 0.04 %). The first trial runs 32 ns (12 ns and ten periods at
-* 500 MHz), each later one 12 ns and dm_n + 2 periods at 0.8 times the lower of the last trial's
-* frequency and 800 MHz.
+* the last trial measured (0.05 V at first) and P1, P2, P3 at 0, VC, 0 (one stage out of step: the
+* ring starts at once at full swing), released at time 0, as in the oscillator bench (not uic, whose
+* all-zero start of the other nodes failed to converge there). The buffer's bias is solved, not
+* held: a .nodeset of NB at 0.87 V (about its running level) only steers the solution to the
+* bias's running state; NB runs at 0.866 to 0.893 V over the six points. (An .ic of NB at 0.8 V,
+* as this bench had, left the bias to creep to its level with a time constant of about 30 ns: the
+* duty read 12 to 26 ns in was up to 1.7 points off at ss -40 C; note "duty bench: the buffer's
+* bias held by the .ic".) The measurement starts t_settle = 6 ns in: VC settles with R_OP C_DEC (1.7
+* to 2.6 ns); with VC started 21 to 27 mV off (the first trial's 0.05 V) at the operating points of
+* tt 125 C, ss -40 C and ss 125 C, the duty read from 6 ns and from 12 ns differed by 0.003 to 0.009
+* points, the frequency by 0.03 % or less; a later trial starts VC within a few mV.
+* A trial is one transient that stops early unless it holds 800 MHz: it pauses (stop when time)
+* after n_search = 3 periods and one more at 0.8 fnext (fnext: 625 MHz for the first trial, then
+* the lower of the last trial's frequency and 800 MHz), where the duty measure's lines give the
+* frequency over those 3 periods. Within 0.5 % of 800 MHz it resumes to t_settle and n_duty + 1.5
+* periods at 795.5 MHz (the lowest frequency it accepts: 17.9 ns), and the lines are run again over
+* n_duty = 8 periods from the same first edge; that frequency must be within 0.5 % too, or the
+* search goes on from it. Otherwise the trial ends at its pause and its frequency makes the next
+* step. A trial's pause past its full length (a slow trial) runs it whole to the pause.
+* delete all clears the stop (and the save with it, listed again for each trial).
 *
 * Measurement (the lines between "duty measure: begin" and "end", which tests/test_duty.tcl runs on
-* known signals): over dm_n = 8 whole periods of CLK_OUT from its first rising VDD/2 crossing after
-* 12 ns, duty = the time CLK_OUT spends above VDD/2 over the time of those periods, each crossing by
-* linear interpolation between time points; the frequency is the periods' count over their time.
+* known signals): over dm_n whole periods of CLK_OUT from its first rising VDD/2 crossing after
+* t_settle, duty = the time CLK_OUT spends above VDD/2 over the time of those periods, each crossing
+* by linear interpolation between time points; the frequency is the periods' count over their time.
 * Every edge must be found and rising and falling edges must alternate, or the measure fails (ERROR
-* line, no figure). Trap, at most 10 ps a step (125 steps a period at 800 MHz; at most 2 ps moved
-* the duty by 0.02 % in a scratch run at tt).
-* Figures, of the trial that held 800 MHz:
+* line, no figure). Trap, at most 10 ps a step (125 steps a period at 800 MHz; the six points run
+* again at 5 ps for 40 ns, read from 25 ns, gave duty 0.009 to 0.019 points above this bench's
+* figure and frequencies within 0.01 %; 20 and 25 ps moved the duty by up to 0.04 points and the
+* frequency by -0.07 % at tt 125 C, so the step stays at 10 ps). The deck saves only the four
+* vectors it reads (CLK_OUT, VC, NB, the buffer's supply).
+* Figures, of the trial that held 800 MHz (duty_pct and f_mhz over its 8 periods):
 *   duty_pct  CLK_OUT's duty cycle, %
 *   f_mhz     the frequency held, MHz
 *   band      its band (0 fastest .. 7 slowest)
 *   vint_v    VINT (the bench source's value; no DC current flows in the 1 kohm)
 *   vc_v      the mean of VC over the measured periods
+*   nb_v      the mean of NB (the buffer's bias) over the measured periods
 *   trials    the number of trials the search took
 * No measure is expected to fail: every trial lies inside the control range, where the ring runs.
-* Run time on one core, schematic: 15 s at tt (2 trials), 25 s at ff (3), 37 s at ss (6: band 3 does
-* not reach 800 MHz at the top of the range there, band 2 does); on the extraction at ss band 0
-* holds it (7 trials).
+* Tolerance: duty_pct within 0.02 points of the same operating point settled and at 5 ps (the
+* check above), f_mhz within 0.01 %.
+* Run time, one core, the extraction (signoff sim, both temperatures, processor): 34 s at tt (3 + 3
+* trials), 48 s at ss (4 trials at -40 C, 7 at 125 C: at ss the top of the control range, VDD -
+* 0.45 V = 1.26 V, leaves bands 3, 2 and 1 short of 800 MHz, and the search moves one band a
+* trial, each at the top of the range), 36 s at ff; before the pause, the shorter settle and the
+* saves, 60 / 96 / 59 s.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice
@@ -89,10 +110,11 @@ Cfb fb 0 5f
 xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
 Ctree tree 0 200f
 
-.ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0 v(nb)=0.8
+.ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0
+.nodeset v(nb)=0.87
 
 .options method=trap
-.tran 10p 32n 0 10p
+.tran 10p 26n 0 10p
 
 .control
 set num_threads=1
@@ -110,15 +132,19 @@ let vp = -1
 let fp = -1
 let bp = -1
 let vcm = -1
+let nbm = -1
 let ntry = 0
 let maxtry = 10
 let nheld = 0
 let done = 0
-let dm_n = 8
 let dm_duty = -1
 let dm_f = -1
-* the first trial's length: 12 ns and 10 periods at 500 MHz
-let tstop = 32e-9
+* the settle, the periods of the duty measure and of the search's frequency
+let t_settle = 6e-9
+let n_duty = 8
+let n_search = 3
+* the first trial's frequency bound for its search length: 0.8 fnext = 500 MHz
+let fnext = 625
 while ntry < maxtry
   if done = 0
     set vs = $&vt
@@ -128,82 +154,125 @@ while ntry < maxtry
     alterparam bnd = $bs
     alterparam dvc = $dvs
     reset
+* the trial's two lengths: the search's, n_search + 1 periods at 0.8 fnext after the settle, and
+* the duty measure's, n_duty + 1.5 periods at the lowest frequency that it accepts (ftgt - ftol)
+    let tpause = t_settle + (n_search + 1)/(0.8*fnext*1e6)
+    let tstop = t_settle + (n_duty + 1.5)/((ftgt - ftol)*1e6)
+    let paused = 0
+* only the vectors that the deck reads; delete all (below) clears the save with the stop
+    save v(clk_out) v(vc) v(nb) v(vdd_ip)
+    if tpause < tstop
+      let paused = 1
+      set tps = $&tpause
+      stop when time > $tps
+    else
+      let tstop = tpause
+    end
     set tstops = $&tstop
     tran 10p $tstops 0 10p
     let vddc = v(vdd_ip)[0]
     let vhi = vddc - vtop
     let dm_vth = vddc/2
-    let dm_from = 12e-9
+    let dm_from = t_settle
+    let dm_n = n_search
+    let pass = 1
+    let held = 0
+    while pass <= 2
 * ---- duty measure: begin
 * In: dm_from (s), dm_n (whole periods), dm_vth (V). Out: dm_ok (1 when every edge was found, rising
 * and falling in turn), dm_duty (%), dm_f (MHz), dm_t1 and dm_tn (the first and last rising edge, as
 * strings). Rising crossings r1 .. r(n+1) of v(clk_out) at dm_vth after dm_from, and the n falling
 * crossings f1 .. fn after r1; duty = 100 sum(fk - rk) / (r(n+1) - r1), f = n / (r(n+1) - r1).
-    let dm_ok = 1
-    let dm_duty = -1
-    let dm_f = -1
-    let dm_hi = 0
-    let dm_r1 = -1
-    let dm_rn = -1
-    let dm_last = -1
-    set dm_th = $&dm_vth
-    set dm_t0 = $&dm_from
-    set dm_t1 = $&dm_from
-    let dm_k = 1
-    while dm_k <= dm_n + 1
-      if dm_ok = 1
-        set dm_ks = $&dm_k
-        let dm_tr = -1
-        meas tran dm_tr when v(clk_out)=$dm_th rise=$dm_ks from=$dm_t0
-        if dm_tr <= dm_last
-          let dm_ok = 0
-        end
-        if dm_k = 1
-          let dm_r1 = dm_tr
-          set dm_t1 = $&dm_r1
-        end
-        let dm_rn = dm_tr
-        let dm_last = dm_tr
-        if dm_k <= dm_n
-          if dm_ok = 1
-            let dm_tf = -1
-            meas tran dm_tf when v(clk_out)=$dm_th fall=$dm_ks from=$dm_t1
-            if dm_tf <= dm_last
-              let dm_ok = 0
+      let dm_ok = 1
+      let dm_duty = -1
+      let dm_f = -1
+      let dm_hi = 0
+      let dm_r1 = -1
+      let dm_rn = -1
+      let dm_last = -1
+      set dm_th = $&dm_vth
+      set dm_t0 = $&dm_from
+      set dm_t1 = $&dm_from
+      let dm_k = 1
+      while dm_k <= dm_n + 1
+        if dm_ok = 1
+          set dm_ks = $&dm_k
+          let dm_tr = -1
+          meas tran dm_tr when v(clk_out)=$dm_th rise=$dm_ks from=$dm_t0
+          if dm_tr <= dm_last
+            let dm_ok = 0
+          end
+          if dm_k = 1
+            let dm_r1 = dm_tr
+            set dm_t1 = $&dm_r1
+          end
+          let dm_rn = dm_tr
+          let dm_last = dm_tr
+          if dm_k <= dm_n
+            if dm_ok = 1
+              let dm_tf = -1
+              meas tran dm_tf when v(clk_out)=$dm_th fall=$dm_ks from=$dm_t1
+              if dm_tf <= dm_last
+                let dm_ok = 0
+              end
+              let dm_hi = dm_hi + dm_tf - dm_tr
+              let dm_last = dm_tf
             end
-            let dm_hi = dm_hi + dm_tf - dm_tr
-            let dm_last = dm_tf
           end
         end
+        let dm_k = dm_k + 1
       end
-      let dm_k = dm_k + 1
-    end
-    set dm_tn = $&dm_rn
-    if dm_ok = 1
-      let dm_duty = 100*dm_hi/(dm_rn - dm_r1)
-      let dm_f = dm_n/(dm_rn - dm_r1)/1e6
-    else
-      echo "ERROR: duty measure: CLK_OUT's edges were not all found, rising and falling in turn"
-    end
+      set dm_tn = $&dm_rn
+      if dm_ok = 1
+        let dm_duty = 100*dm_hi/(dm_rn - dm_r1)
+        let dm_f = dm_n/(dm_rn - dm_r1)/1e6
+      else
+        echo "ERROR: duty measure: CLK_OUT's edges were not all found, rising and falling in turn"
+      end
 * ---- duty measure: end
+      if dm_ok = 0
+        let pass = 3
+      else
+        let vcm = -1
+        meas tran vcm avg v(vc) from=$dm_t1 to=$dm_tn
+        let nbm = -1
+        meas tran nbm avg v(nb) from=$dm_t1 to=$dm_tn
+        let f = dm_f
+        if pass = 1
+* the search's frequency: within the tolerance, the run goes on to the duty measure's periods
+          if abs(f - ftgt) <= ftol
+            if paused = 1
+              delete all
+              resume
+            end
+            let dm_n = n_duty
+            let pass = 2
+          else
+            let pass = 3
+          end
+        else
+          if abs(f - ftgt) <= ftol
+            let held = 1
+          end
+          let pass = 3
+        end
+      end
+    end
+    delete all
     let ntry = ntry + 1
     if dm_ok = 0
       let done = 2
     else
-      let vcm = -1
-      meas tran vcm avg v(vc) from=$dm_t1 to=$dm_tn
       if vcm > 0
         let dvcv = vt - vcm
       end
-      let f = dm_f
-* the next trial's length: its measurement holds dm_n + 2 periods at 0.8 times the lower of this
-* trial's frequency and 800 MHz
+* the next trial's frequency bound for its search length: 0.8 times the lower of this trial's
+* frequency and 800 MHz
       let fnext = f
       if f > ftgt
         let fnext = ftgt
       end
-      let tstop = dm_from + (dm_n + 2)/(0.8*fnext*1e6)
-      if abs(f - ftgt) <= ftol
+      if held = 1
         let done = 1
         let nheld = ntry
       else
@@ -262,6 +331,7 @@ if done = 1
   let band = b
   let vint_v = vt
   let vc_v = vcm
+  let nb_v = nbm
   let trials = nheld
   print duty_pct
   print f_mhz
@@ -271,6 +341,11 @@ if done = 1
     print vc_v
   else
     echo "ERROR: VC not measured at the operating point"
+  end
+  if nbm > 0
+    print nb_v
+  else
+    echo "ERROR: NB not measured at the operating point"
   end
   print trials
 else
