@@ -194,33 +194,56 @@ layout still builds and passes DRC; the lvs check fails (the nine bottom plates 
 ## Output duty cycle (bench `duty`, extraction)
 
 CLK_OUT's duty cycle at 800 MHz (benches/duty.sp): the regulated ring as extracted and its output
-buffer, CLK_OUT loaded by the divider and the clock tree's root buffer; the deck finds the band
-(the first of 3, 2, 4, 1, 5, 0, 6, 7 that holds 800 MHz, as the oscillator and loop benches choose
-it) and VINT (secant steps, within 0.5% of 800 MHz) itself, then reads the high time over 8 whole
-periods at VDD/2. The whole run:
+buffer, CLK_OUT loaded by the divider and the clock tree's root buffer; the buffer's bias (an
+ebb_bias) solved by each trial's operating point; the deck finds the band (the first of 3, 2, 4,
+1, 5, 0, 6, 7 that holds 800 MHz, as the oscillator and loop benches choose it) and VINT (secant
+steps, within 0.5% of 800 MHz; each trial stops after 3 periods unless it holds 800 MHz) itself,
+then reads the high time over 8 whole periods at VDD/2 from 6 ns in. Row duty_corners runs each
+corner at -40 and 125 C, row duty_mismatch the 20 samples at tt 25 C. Source: extraction of
+ebb_vco, schematic of the other blocks. Runs (commit 19bdaa4, working tree): `signoff sim
+signoff/pll.toml duty --corner tt -j 2` (build/dutybias/duty-final-tt: both temperatures and the
+20 samples, 284 s processor for the 22 runs) and `--corner ss` / `ff --samples 0 --at temp=T -j 1`
+(build/dutybias/duty-final1-ss-40, -ss125, -ff-40, -ff125).
 
-| corner | duty_pct | f (MHz) | band, VINT |
-| --- | --- | --- | --- |
-| tt | 49.90 | 799.9 | 3, 1.226 V |
-| ss | 49.75 | 800.3 | 0, 1.204 V |
-| ff | 50.37 | 800.1 | 3, 1.116 V |
+| corner | duty_pct | f (MHz) | band, VINT | NB (V) | trials | processor |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt -40 C | 49.71 | 800.0 | 3, 1.1925 V | 0.882 | 3 | 13 s (the mean of the 22 tt runs) |
+| tt 125 C | 51.06 | 798.9 | 3, 1.2802 V | 0.869 | 3 | 13 s (the same mean) |
+| ss -40 C | 49.44 | 797.9 | 2, 1.2435 V | 0.893 | 4 | 17 s |
+| ss 125 C | 50.04 | 800.4 | 0, 1.2041 V | 0.875 | 7 | 27 s |
+| ff -40 C | 50.36 | 800.4 | 3, 1.1164 V | 0.874 | 3 | 16 s |
+| ff 125 C | 51.24 | 800.0 | 3, 1.1842 V | 0.866 | 3 | 15 s |
 
-Under mismatch (20 fixed-seed samples at tt, row duty_mismatch): 47.21 to 52.08%, mean 49.93%,
-sigma 1.11%. Both rows (40 to 60%) are met with about 8 points to spare. The spread comes from the
-buffer's input stage, not the ring (scratch runs on the schematic at tt: the ring nodes' own duty
-cycles varied by sigma 0.16 to 0.18% over the samples, the buffer's first internal node by 1.0%).
-Each ring node spends 54 to 55% of the period above VC/2 (its rise, about 150 ps, is faster than
-its fall, about 260 ps); the fraction of time P1 is above P2 is 51 to 52%, and the buffer's second
-stage brings CLK_OUT to about 50%.
+Under mismatch (20 fixed-seed samples at tt 25 C, row duty_mismatch): 47.57 to 52.15%, mean
+50.31%, sigma 1.09%; band 3 in every sample, VINT 1.220 to 1.232 V, NB 0.852 to 0.900 V. Both rows
+(40 to 60%) are met with 7.6 points to spare (sample 6). The bench's figure lies within 0.02
+points of the same operating point settled (each of the six points run again for 40 ns at 5 ps
+steps and read from 25 ns: 0.009 to 0.019 points above, scratch decks build/dutybias/ref/r_*).
+The same 20 samples at ss -40 C, which no row asks for (build/dutybias/duty-final-ss-40, the same
+command without --samples 0): 46.10 to 51.53%.
+
+The bench before this change (commit 67311ca) held NB at 0.8 V by its operating point's .ic and
+read it 12 to 26 ns in, while the bias crept to its level (0.87 to 0.89 V) for about 150 ns: it
+read 49.12 / 50.82 (tt), 47.69 / 49.75 (ss), 50.37 / 51.39% (ff) at -40 / 125 C and 47.21 to
+52.08% under mismatch (each sample 0.06 to 0.68 points below this bench's). Its own operating
+points run for 300 ns read this bench's figures once settled: 49.44% from 150 ns on at ss -40 C
+(this bench 49.44%), 50.28% for sample 7, the sample that moved most (this bench 50.28%) (note
+"duty bench: the buffer's bias held by the .ic").
+
+The spread under mismatch comes from the buffer's input stage, not the ring (scratch runs on the
+schematic at tt with the bench's old NB start: the ring nodes' own duty cycles varied by sigma
+0.16 to 0.18% over the samples, the buffer's first internal node by 1.0%). Each ring node spends
+54 to 55% of the period above VC/2 (its rise, about 150 ps, is faster than its fall, about 260
+ps); the fraction of time P1 is above P2 is 51 to 52%, and the buffer's second stage brings
+CLK_OUT to about 50%.
 
 **The balance of the ring's nodes.** The buffer loads P1 and P2 with its input pair and not P3: a
 matched dummy of those gates sits on P3 (MDN, MDP in ebb_ring, drawn beside stage 3). Scratch
-runs on the schematic with the dummy's gates taken off P3 (the same mismatch draws): the dummy
-lowers the duty cycle by 0.09 to 0.15 points in every sample, and at ss it narrows the spread of
-the three stage delays (rise plus fall) from 6.4 ps to 2.4 ps (415.9 / 420.2 / 413.8 ps without it,
-415.3 / 417.7 / 416.8 ps with it). The drawn ring's three node tracks carry 30.0 / 30.3 / 30.9 fF.
-Outside the rows' corners (schematic, scratch): 49.3% at tt -40 C, 51.1% at tt 125 C, 47.8% at
-ss -40 C (the buffer's rising output edge 44 ps late there), 50.8% at ff 125 C.
+runs on the schematic with the dummy's gates taken off P3 (the same mismatch draws, the bench's
+old NB start): the dummy lowers the duty cycle by 0.09 to 0.15 points in every sample, and at ss
+it narrows the spread of the three stage delays (rise plus fall) from 6.4 ps to 2.4 ps (415.9 /
+420.2 / 413.8 ps without it, 415.3 / 417.7 / 416.8 ps with it). The drawn ring's three node
+tracks carry 30.0 / 30.3 / 30.9 fF.
 
 ## PFD and pump offset (bench `pfdcp`, extraction)
 
@@ -281,30 +304,51 @@ benches/bias.sp: ebb_bias as the core has it (EN tied to its VDD, NB into the ou
 input and the core's 5 fF of route), and a second copy whose EN rises through 1 kohm at 1.5 us,
 half a microsecond after its supply has settled; the supplies ramp from 0 V to VDD in 1 us (a slow
 ramp, the harder case for a start-up); transient with uic and no initial condition, every node at
-0 V at t = 0, no operating point solved. The reading: a kit nfet W = 2, L = 1 mirrored on NB (the
-unit whose current NB sets), its drain at half the supply; **started = 1** when it stays within
-25% of the cell's design current, 20 uA, from 1 us after the supply has settled to the end of the
-3 us run (judged against the design value, so that a circuit that stays off reads 0). Source:
-schematic. Runs: `signoff sim` of the bench at each corner (working tree, build/divbias/bias-tt,
-bias-ss, bias-ff; the other temperature ends with `--at temp=-40,125`).
+0 V at t = 0, no operating point solved (trap with xmu = 0.49, at most 1 ns a step). The reading:
+a kit nfet W = 2, L = 1 mirrored on NB (the unit whose current NB sets), its drain at half the
+supply. **started = 1** when it stays within 25% of the cell's design current, 20 uA, from 1 us
+after the supply has settled to the end of the 3 us run (judged against the design value, so that
+a circuit that stays off reads 0) **and** the start-up device is then off: the start-up branch's
+current (read at MNs3, EN's switch in series with the start-up device MNs2) stays under 1e-3 of
+the settled reading over the same window. su_frac is that branch's largest current over the
+settled reading. Source: schematic. Runs (commit 19bdaa4, working tree): `signoff sim
+signoff/pll.toml bias --corner C -j 1` at tt, ss and ff, each at -40 and 125 C
+(build/dutybias/bias-final-tt, -ss, -ff; 6.5 to 7.1 s processor a corner, two runs).
 
-| corner | started | time to start (us, from the ramp's start) | NB reading (uA) | PB reading (uA) | EN after the supply: started, ns after EN |
-| --- | --- | --- | --- | --- | --- |
-| tt 25 C | 1 | 0.816 | 20.55 | 19.26 | 1, 31.9 |
-| ss 125 C | 1 | 0.849 | 18.54 | 17.42 | 1, 68.8 |
-| ff -40 C | 1 | 0.780 | 23.11 | 21.72 | 1, 8.4 |
+| corner | started | time to start (us, from the ramp's start) | NB reading (uA) | PB reading (uA) | su_frac | EN after the supply: started, ns after EN, su_frac_en |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt -40 C | 1 | 0.833 | 20.65 | 19.14 | 1.3e-11 | 1, 19.7, 1.3e-11 |
+| tt 125 C | 1 | 0.787 | 20.44 | 19.45 | 5.1e-7 | 1, 47.0, 5.1e-7 |
+| ss -40 C | 1 | 0.892 | 18.72 | 16.95 | 7.6e-12 | 1, 35.4, 7.6e-12 |
+| ss 125 C | 1 | 0.849 | 18.54 | 17.42 | 4.0e-7 | 1, 69.0, 4.0e-7 |
+| ff -40 C | 1 | 0.780 | 23.11 | 21.72 | 2.4e-11 | 1, 8.5, 2.4e-11 |
+| ff 125 C | 1 | 0.732 | 22.84 | 21.93 | 7.0e-7 | 1, 29.7, 7.0e-7 |
 
-At the other temperature ends it starts too: tt -40 C 0.833 us (20.65 uA), tt 125 C 0.787 us
-(20.44 uA), ss -40 C 0.892 us (18.72 uA), ff 125 C 0.732 us (22.84 uA); with a 10 ns ramp
-(`--at trise=1e-8`, tt) at 0.043 us. The current follows the kit resistor's corner (-10% at ss,
-+12% at ff; note "ebb_bias: a plain beta multiplier misses +-30% over the corners").
+The start-up device is off at every point: its branch carries at most 7.0e-7 of the bias current
+(16 pA, ff 125 C), 1400 times under the bench's bound. The bound, 1e-3: a current that the start-up
+device leaves flowing into PC is amplified about five times into the bias current, so 1e-3 holds
+its effect to about 0.5% (note "ebb_bias: the start-up device judged off, not only the current").
+The bench before this change (commit 67311ca, the reading alone, pure trap) gave the same started,
+times to start and currents (within 0.01 ns and 0.001 uA) and start_en_ns 0.06 to 0.39 ns shorter
+(19.4, 46.8, 35.1, 68.8, 8.4, 29.3 ns; 9.2 ns at ff -40 C with 0.1 ns steps). With a 10 ns ramp
+(`--at trise=1e-8`, tt, build/dutybias/bias-final-tt-ramp10n) it starts at 0.033 us (-40 C) and
+0.058 us (125 C), su_frac as with the slow ramp. The current follows
+the kit resistor's corner (-10% at ss, +12% at ff; note "ebb_bias: a plain beta multiplier misses
++-30% over the corners").
+
+**A start-up device left half on** (a scratch copy of the tree, not a product switch: MNs2's gate
+wired to PC in place of ST, a diode from PC to SX): started = 0 at tt 125 C, ss 125 C, ff -40 C
+(readings 23.17, 19.16 and 23.22 uA, inside the band; su_frac 0.026, 0.0074 and 0.0012) and at
+ff 125 C (30.0 uA, 0.053); started = 1 at tt and ss -40 C, where the device is nearly off (su_frac
+3.8e-5 and 9.1e-7). The reading alone would have passed it at five of the six points.
 
 **Planted slip** bias_startup_left_out (tests/faults/, a deliberate test bug applied to a copy):
 the start-up device MNs2 left out of ebb_bias. The bias then stays in its zero-current state
 (NB reading under 0.001 uA) and the bench reads started = 0 at tt, ss and ff, at -40 and 125 C
-and with the 10 ns ramp (runs in a patched copy of the tree, `make netlists` there); in the CI run
-of commit 508f401 signoff's fault check caught it at all three corners ("caught by
-spec:bias_startup: 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside").
+(a patched copy of the tree at commit 19bdaa4, `make netlists` there, `signoff sim` of the bias
+bench at each corner: MNs3 stays, carries no current, su_frac 0); in the CI run of commit 508f401
+signoff's fault check caught it at all three corners ("caught by spec:bias_startup: 0 (at least
+1) at tt; 3 values from 0 to 0, 3 outside").
 
 ## The controller (rtl/, SystemVerilog)
 
