@@ -336,8 +336,9 @@ times to start and currents (within 0.01 ns and 0.001 uA) and start_en_ns 0.06 t
 the kit resistor's corner (-10% at ss, +12% at ff; note "ebb_bias: a plain beta multiplier misses
 +-30% over the corners").
 
-**A start-up device left half on** (a scratch copy of the tree, not a product switch: MNs2's gate
-wired to PC in place of ST, a diode from PC to SX): started = 0 at tt 125 C, ss 125 C, ff -40 C
+**A start-up device left half on** (a scratch copy of the tree at commit 35bf973, not a product
+switch: MNs2's gate wired to PC in place of ST, a diode from PC to SX; `make netlists` and
+`signoff sim` of the bias bench at each corner there): started = 0 at tt 125 C, ss 125 C, ff -40 C
 (readings 23.17, 19.16 and 23.22 uA, inside the band; su_frac 0.026, 0.0074 and 0.0012) and at
 ff 125 C (30.0 uA, 0.053); started = 1 at tt and ss -40 C, where the device is nearly off (su_frac
 3.8e-5 and 9.1e-7). The reading alone would have passed it at five of the six points.
@@ -345,7 +346,7 @@ ff 125 C (30.0 uA, 0.053); started = 1 at tt and ss -40 C, where the device is n
 **Planted slip** bias_startup_left_out (tests/faults/, a deliberate test bug applied to a copy):
 the start-up device MNs2 left out of ebb_bias. The bias then stays in its zero-current state
 (NB reading under 0.001 uA) and the bench reads started = 0 at tt, ss and ff, at -40 and 125 C
-(a patched copy of the tree at commit 19bdaa4, `make netlists` there, `signoff sim` of the bias
+(a patched copy of the tree at commit 35bf973, `make netlists` there, `signoff sim` of the bias
 bench at each corner: MNs3 stays, carries no current, su_frac 0); in the CI run of commit 508f401
 signoff's fault check caught it at all three corners ("caught by spec:bias_startup: 0 (at least
 1) at tt; 3 values from 0 to 0, 3 outside").

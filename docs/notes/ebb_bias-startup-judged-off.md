@@ -21,9 +21,9 @@ that fraction (su_frac, su_frac_en for copy B). The cell as drawn turns its star
 the six points: 8e-12 (ss -40 C) to 7.0e-7 (ff 125 C, 16 pA, subthreshold leakage with ST at VSS)
 of the bias current, so the cell is unchanged. 1e-3 is 1400 times the largest of these and holds a
 start-up current's effect on the bias current to about 0.5 %. With the fix, the gate-on-PC
-variant reads started = 0 at tt 125 C, ss 125 C, ff -40 C and ff 125 C (scratch copy, `signoff
-sim` of the bias bench at each corner; at tt and ss -40 C the device is nearly off, 3.8e-5 and
-9e-7). The planted slip bias_startup_left_out still reads started = 0 at all six points (MNs3
+variant reads started = 0 at tt 125 C, ss 125 C, ff -40 C and ff 125 C (a scratch copy of the tree
+at commit 35bf973, `make netlists` and `signoff sim` of the bias bench at each corner there; at tt
+and ss -40 C the device is nearly off, 3.8e-5 and 9e-7). The planted slip bias_startup_left_out still reads started = 0 at all six points (MNs3
 is there, carries no current, and the reading stays off).
 
 **Also seen.** Reading the branch at MNs3 showed copy B (EN rising at 1.5 us) at 5 nA where MNs2
