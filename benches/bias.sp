@@ -68,8 +68,8 @@
 *   su_frac_en   copy B: the same
 * A run that does not reach bs_tj, or a reading or start-up current with no samples or not on the
 * time scale, prints an ERROR line and no figure. The deck saves only the five vectors it reads.
-* Run time on one core: about 4 s a run, 8 to 9 s processor for both temperatures at a corner in
-* signoff sim (schematic; before the saves were listed, 25 s).
+* Run time on one core: about 3 s a run, 6.5 to 7 s processor for both temperatures at a corner in
+* signoff sim (schematic; saving every vector, as before the saves were listed, 17 to 25 s).
 
 .include $ROOT/build/xschem/ebb_bias.spice
 .include $ROOT/build/xschem/ebb_outbuf.spice
