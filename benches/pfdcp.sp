@@ -1,10 +1,11 @@
-* ebb-anchor PFD and pump offset bench: the REF-to-FB skew at which the integral pump's net charge per REF cycle is zero, at 800 MHz, untrimmed
+* ebb-anchor PFD and pump offset bench: the REF-to-FB skew at which the integral pump's net charge per REF cycle is zero, at the N = 8 and N = 4 lock points (800 and 400 MHz), untrimmed
 *
 * Drives: REF and FB, 100 MHz from 50 ohm bench sources (0 to VDD, 80 ps edges), FB's source
-* delayed by the parameter skew from REF's; PFD_EN high, VINT_RST low, the pump words of N = 8
-* from the pump table (rtl/ebb_pump_table.sv: ICPI = 7, ICPP = 9), N3..N0 = 1000 and the band bits
-* B2..B0, each as data from a bench source through 1 kohm; supplies from {vdd}: Vsup feeds the IP,
-* Vbench the clock tree's root buffer.
+* delayed by the parameter skew from REF's; PFD_EN high, VINT_RST low, N3..N0 (the parameter nn)
+* and each N's pump words from the pump table (rtl/ebb_pump_table.sv: N = 8: ICPI = 7, ICPP = 9,
+* N3..N0 = 1000; N = 4: ICPI = 9, ICPP = 8, N3..N0 = 0100) and the band bits B2..B0, each as data
+* from a bench source through 1 kohm; supplies from {vdd}: Vsup feeds the IP, Vbench the clock
+* tree's root buffer.
 * Device under test: the subcircuit pfdcp_core below holds the lines of spice/ebb_pll_core.spice
 * as the core has them (tests/test_pfdcp.tcl compares them line by line): ebb_pfd, ebb_pump_dac,
 * the integral pump xcpi into VINT and the proportional pump xcpp (m = 32) into VC, ebb_lpf
@@ -16,55 +17,77 @@
 * supply) and 200 fF of tree, as in the loop bench; VINT is held by the bench source Vvint, whose
 * current is the net current into VINT (both pumps' integral output, the DAC's and the
 * regulator's gates, ebb_lpf's off switch and bleed).
+* Time step: trap; every run is bounded by benches/pfdcp_step.va (compiled by openvaf into the
+* run's folder at the start, loaded by pre_osdi; one terminal on ground, no current): 5 ps from
+* 0.2 ns before each measured REF edge (15 and 25 ns) to 1.5 ns after it, widened by the skew on
+* its side (FB's edge, the PFD's and both pumps' pulses and their recovery), 25 ps elsewhere (the
+* ring: 50 steps a period at 800 MHz), a step before a window ending at its start. Only the
+* vectors that the control section reads are kept (.save).
 *
-* Sequence: 1. the lock point. The band and VINT at which the ring runs at 800 MHz (N = 8 from
-* 100 MHz) within 0.2 %, found as the duty cycle bench finds them: the first of bands 3, 2, 4, 1,
-* 5, 0, 6, 7 that holds 800 MHz over the control range (VINT from 0.9 V to VDD - 0.45 V), one
-* direction only, each trial one transient at one band and VINT, the next VINT a secant step from
-* the last two trials in the same band (a first step with 1700 MHz/V), held to the range; a trial at
-* an end of the range that still misses moves the band; at most 10 trials. Every trial runs the PFD
-* and both pumps at zero skew (the circuit is the same in every run). Each trial starts from an
-* operating point with an .ic that holds VC at VINT less the offset the last trial measured
-* (0.05 V at first), P1, P2, P3 at 0, VC, 0 (the ring starts at once) and NB near its operating
-* point, released at time 0; trap, 10 ps steps at most; the first trial runs 32 ns, each later one
-* 12 ns and fm_n + 2 periods at 0.8 times the lower of the last trial's frequency and 800 MHz.
+* Sequence: the same two steps at each lock point, N = 8 first, then N = 4, in one run (one
+* mismatch sample).
+* 1. the lock point. The band and VINT at which the ring runs at N x 100 MHz within 0.2 %, found
+* as the duty cycle bench finds them: the first of bands 3, 2, 4, 1, 5, 0, 6, 7 that holds the
+* target over the control range (VINT from 0.9 V to VDD - 0.45 V), one direction only, each trial
+* one transient at one band and VINT, the next VINT a secant step from the last two trials in the
+* same band (a first step with the point's slope at tt: 1515 MHz/V at N = 8, 1610 at N = 4), held
+* to the range; a trial at an end of the range that still misses moves the band; at most 10
+* trials. The first trial at N = 8 is at N = 8's lock VINT at tt (1.2266 V, band 3); the first at
+* N = 4 is at N = 4's (0.9714 V) moved by as much as N = 8's lock moved from its first trial (when
+* both are in band 3): the sample's mismatch moves both alike. Every trial is the charge measure's
+* run at zero skew (the same circuit, .ic and tran), so the trial that holds is that run. Each
+* trial starts from an operating point with an .ic that holds VC at VINT less the offset the last
+* trial measured (at first the point's tt offset, 63.3 mV at N = 8, 40.4 mV at N = 4, N = 4's moved
+* as N = 8's), P1, P2, P3 at 0, VC, 0 (the ring starts at once) and NB near its operating point,
+* released at time 0; each trial runs to 30.1 ns (the charge measure's run) or longer where its
+* frequency window needs it: 12 ns and fm_n + 1.5 periods at 0.8 times the lower of the last
+* trial's frequency and the target.
 * Frequency measure (the lines between "frequency measure: begin" and "end", which
-* tests/test_pfdcp.tcl runs on known signals): fm_n = 10 whole periods of CLK_OUT from its first
-* rising VDD/2 crossing after 12 ns (VC settled: the duty cycle bench's 12 ns), f = 10 over their
-* time; an edge not found fails.
+* tests/test_pfdcp.tcl runs on known signals): fm_n whole periods of CLK_OUT (10 at 800 MHz, 5 at
+* 400 MHz: 12.5 ns) from its first rising VDD/2 crossing after 12 ns (VC settled: the duty cycle
+* bench's 12 ns), f = fm_n over their time; an edge not found fails.
 * 2. the zero-charge skew, at that band and VINT (charge measure: the lines between "charge
 * measure: begin" and "end", tested the same way). Each run is a transient at one skew from the
-* same .ic, trap, 5 ps steps at most, to 31 ns; REF's first rising edge at 5 ns; the charge per
-* cycle is the integral of Vvint's current (positive: into VINT, the integral pump's up direction)
-* over the REF cycles of edges 1 and 2 (each from half a period before its edge to half a period
-* after: 10 to 30 ns, after the first edges have set the PFD's state), divided by 2; the two cycles
-* must agree within 0.05 fC (settled), or the measure fails. Runs: skew 0 (q0), then skew
-* -q0 / 20 uA (a first guess of the charge's slope, at least 20 ps and at most 2 ns from zero), then
-* secant steps on the last two runs until a step is under 0.5 ps; at most 6 runs. The charge must
-* rise with skew (slope > 0) and the zero must lie within 2 ns of zero skew, or the measure fails;
-* so does a window that the run does not cover or a current that is not found. A failed measure
-* prints an ERROR line and no figure.
-* Step and window (scratch runs of this deck at tt, no mismatch, extraction): 10 ps steps at most
-* against 5 ps moved the zero by 0.4 ps (q0 by 0.06 fC); the cycles of edges 1, 2 and 3 agreed
-* within 0.002 fC.
+* same .ic to 30.1 ns; REF's first rising edge at 5 ns; the charge per cycle is the integral of
+* Vvint's current (positive: into VINT, the integral pump's up direction) over the REF cycles of
+* edges 1 and 2 (each from half a period before its edge to half a period after: 10 to 30 ns,
+* after the first edges have set the PFD's state), divided by 2; the two cycles must agree within
+* 0.05 fC (settled), or the measure fails. Runs: skew 0 (q0: the trial that held, pq_have0 = 1),
+* then skew -q0 / g0 (g0 a first guess of the charge's slope, the point's at tt: 31 uA at N = 8,
+* 18 uA at N = 4; at least 20 ps and at most 2 ns from zero), then secant steps on the last two
+* runs until a step is under 0.5 ps; at most 6 runs. The charge must rise with skew (slope > 0)
+* and the zero must lie within 2 ns of zero skew, or the measure fails; so does a window that the
+* run does not cover or a current that is not found. A failed measure prints an ERROR line and no
+* figure, and the next lock point is not run.
+* Step and window (scratch runs of this deck's circuit at tt, no mismatch, extraction, against a
+* run with 5 ps steps throughout, q at N = 8's zero and N = 4's): the bound's windows and 25 ps
+* outside them move q by 0.0013 and 0.0006 fC (0.05 and 0.03 ps of skew), 7.5 ps in the windows
+* by 0.0019 fC, 10 ps by 0.0052; windows that start 0.2 ns after the edge in place of 0.2 ns
+* before moved it by 0.061 fC (2 ps); 40 ps outside by 0.012 fC (0.4 ps) at N = 8, 50 ps by
+* 0.007 fC (0.33 ps) at N = 4; 50 ps before the first window by 0.012 fC in the first cycle (the
+* ring's phase at 10 ns); a first REF edge at 2 ns in place of 5 ns by 0.008 fC: none of these is
+* taken. Earlier: 10 ps steps throughout against 5 ps moved the zero by 0.4 ps. The cycles of
+* edges 1 to 4 agree within 0.0014 fC (N = 4).
 * Sign: skew = t(FB's source edge) - t(REF's source edge), positive when FB lags REF (the loop
 * bench's sign of the REF-to-FB offset); the loop settles where the integral pump's net charge
-* per cycle is zero, so skew_zero_ps is the static phase error that the PFD and pumps give the
-* loop with REF and FB driven alike (the other charge into VINT in lock, the leakage of ebb_lpf,
-* is in the bench too).
-* Figures (printed only when both searches succeeded):
-*   offset_ps       |skew_zero_ps|, the row's figure
-*   skew_zero_ps    the signed zero-charge skew, ps (positive: FB lags REF)
-*   q0_fc           the integral pump's net charge per REF cycle at zero skew, fC (+ into VINT)
-*   slope_ua        the charge per cycle per unit of skew at the zero, fC/ns = uA (last secant)
-*   q_spread_fc     the largest difference between the two measured cycles' charges of any run, fC
-*   f_mhz, band, vint_v, vc_v, trials   the lock point: its frequency (MHz), band, VINT (the held
-*                   source's value), VC (the mean over the frequency window, V) and search trials
-*   runs            the runs of the charge search
+* per cycle is zero, so skew_zero is the static phase error that the PFD and pumps give the loop
+* with REF and FB driven alike (the other charge into VINT in lock, the leakage of ebb_lpf, is in
+* the bench too).
+* Figures (printed for a lock point when both of its searches succeeded):
+*   offset_ps           |skew_zero| of each lock point, printed once for each (N = 8, then
+*                       N = 4): the row's figure, every value judged
+*   offset_nN_ps        the same, under the point's own name (N = 8 or 4)
+*   skew_zero_nN_ps     the signed zero-charge skew, ps (positive: FB lags REF)
+*   q0_nN_fc            the integral pump's net charge per REF cycle at zero skew, fC (+ into VINT)
+*   slope_nN_ua         the charge per cycle per unit of skew at the zero, fC/ns = uA (last secant)
+*   q_spread_nN_fc      the largest difference between the two measured cycles' charges of any
+*                       run, fC
+*   f_nN_mhz, band_nN, vint_nN_v, vc_nN_v, trials_nN   the lock point: its frequency (MHz), band,
+*                       VINT (the held source's value), VC (the mean over the frequency window, V)
+*                       and search trials
+*   runs_nN             the runs of the charge search, the trial that held included
 * No measure is expected to fail (may_fail empty): every trial lies in the control range.
-* Run time on one core, extraction, two runs side by side: 2 to 6 minutes a run (no mismatch: tt
-* 3 trials and 3 runs, ss 7 trials, band 0, and 3 runs, ff 3 and 3; the 20 samples at tt 3 trials
-* and 3 or 4 runs each, 28.5 minutes for the 20 on two cores).
+* Run time on one core, extraction (a loaded machine): RUNTIME
 
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice
@@ -78,9 +101,12 @@
 .param vdd=1.8
 .param fref=100e6 tedge=80p tref=5n
 * the trial's VINT, the offset VINT - VC for the .ic, the band code (B2..B0), FB's skew
-.param vop=1.16 dvc=0.05 bnd=3 skew=0
-* the pump words of N = 8 (rtl/ebb_pump_table.sv)
-.param icpi=7 icpp=9
+.param vop=1.2265 dvc=0.05 bnd=3 skew=0
+* the lock point's N (N3..N0) and its pump words, set by the control section for each point
+.param nn=8 icpi=7 icpp=9
+* the time step's bound (benches/pfdcp_step.va): the first measured REF edge, the windows' count,
+* their start and end after each edge (widened by the skew), the steps inside and outside them
+.param gov_t0=15n gov_nw=2 gov_wa=-0.2n gov_wb=1.5n gov_fine=5p gov_coarse=25p
 
 * ---- pfdcp core: begin
 * the lines of spice/ebb_pll_core.spice, as the core has them; the divider's output is FBDIV
@@ -120,15 +146,15 @@ Rref refs ref 50
 Vfbs fbs 0 pulse(0 {vdd} {tref + skew} {tedge} {tedge} {0.5/fref - tedge} {1/fref})
 Rfb fbs fb 50
 
-* data pins through 1 kohm: PFD_EN high, VINT_RST low, N = 8, the band, the pump words
+* data pins through 1 kohm: PFD_EN high, VINT_RST low, N, the band, the pump words
 Ven ens 0 {vdd}
 Ren ens pfd_en 1k
 Vrst rsts 0 0
 Rrst rsts vint_rst 1k
-Vn0 n0s 0 0
-Vn1 n1s 0 0
-Vn2 n2s 0 0
-Vn3 n3s 0 {vdd}
+Vn0 n0s 0 {vdd*(nn - 2*floor(nn/2))}
+Vn1 n1s 0 {vdd*(floor(nn/2) - 2*floor(nn/4))}
+Vn2 n2s 0 {vdd*(floor(nn/4) - 2*floor(nn/8))}
+Vn3 n3s 0 {vdd*floor(nn/8)}
 Rn0 n0s n0 1k
 Rn1 n1s n1 1k
 Rn2 n2s n2 1k
@@ -171,19 +197,45 @@ Ctree tree 0 200f
 
 .ic v(vc)={vop - dvc} v(xc.p1)=0 v(xc.p2)={vop - dvc} v(xc.p3)=0 v(xc.nb)=0.8
 
-.options method=trap
-.tran 10p 42n 0 10p
+* the time step's bound: no current, no node but ground (benches/pfdcp_step.va)
+Nstep 0 pfdcp_stepm
+.model pfdcp_stepm pfdcp_step t0={gov_t0} per={1/fref} nw={gov_nw} wa={gov_wa + min(0, skew)}
++ wb={gov_wb + max(0, skew)} fine={gov_fine} coarse={gov_coarse}
+
+* only the vectors that the control section reads
+.save v(clk_out) v(vc) i(vvint) v(vdd_ip)
+
+.options method=trap noopiter
+.tran 5p 30.1n 0 25p
 
 .control
 set num_threads=1
+* the time step's bound, compiled into the run's folder and loaded before the circuit is read
+pre_shell openvaf --target_cpu generic $ROOT/benches/pfdcp_step.va -o pfdcp_step.osdi
+pre_osdi ./pfdcp_step.osdi
 * every vector is made here, before the first run, so that each run's plot sees it
+* the lock points (set for each by the lock points block)
+let ipt = 0
+let npt = 2
+let pok = 1
+let pn = 8
+let picpi = 7
+let picpp = 9
+let pv0 = 1.2266
+let pdv0 = 0.0633
+let ps0 = 1515
+let pg0 = 31e-6
+let pfmn = 10
+let pshift = 0
+let pdshift = 0
+* the lock point search
 let ftgt = 800
-let ftol = 0.002*ftgt
+let ftol = 1.6
 let vlo = 0.9
 let vtop = 0.45
 let vhi = 1.35
-let slope = 1700
-let vt = 1.16
+let slope = 1530
+let vt = 1.2265
 let b = 3
 let dvcv = 0.05
 let dirb = 0
@@ -201,10 +253,10 @@ let maxtry = 10
 let nheld = 0
 let done = 0
 let vddc = 1.8
+let trun = 30.1e-9
 * frequency measure: inputs and outputs
 let fm_n = 10
-* the first trial's length: 12 ns and 12 periods at 600 MHz
-let tstop = 32e-9
+let tstop = 30.1e-9
 let fm_from = 12e-9
 let fm_vth = 0.9
 let fm_ok = 0
@@ -217,314 +269,449 @@ let pq_tref = 5e-9
 let pq_per = 10e-9
 let pq_k0 = 1
 let pq_nc = 2
-let pq_g0 = 20e-6
+let pq_g0 = 31e-6
 let pq_s1min = 20e-12
 let pq_smax = 2e-9
 let pq_tol = 0.5e-12
 let pq_settle = 0.05e-15
 let pq_maxrun = 6
+let pq_have0 = 1
+let pq_ok = 0
 set pq_tstep = 5p
-set pq_tstop = 31n
-set pq_tmax = 5p
-alterparam skew = 0
+set pq_tstop = 30.1n
+set pq_tmax = 25p
+* the step bound's windows: the measured REF edges
+let gov_t0v = pq_tref + pq_k0*pq_per
+set gts = $&gov_t0v
+alterparam gov_t0 = $gts
+set gns = $&pq_nc
+alterparam gov_nw = $gns
+while ipt < npt
+  if pok = 1
+* ---- lock points: begin
+* For each lock point: N (N3..N0), its pump words ICPI and ICPP (rtl/ebb_pump_table.sv), the first
+* trial's VINT (V), VINT - VC (V, for the .ic) and slope (MHz/V), the point's in band 3 at tt
+* without mismatch, the charge's first slope guess (A), and the frequency measure's periods
+* (12.5 ns of CLK_OUT at the target).
+    if ipt = 0
+      let pn = 8
+      let picpi = 7
+      let picpp = 9
+      let pv0 = 1.2266
+      let pdv0 = 0.0633
+      let ps0 = 1515
+      let pg0 = 31e-6
+      let pfmn = 10
+    else
+      let pn = 4
+      let picpi = 9
+      let picpp = 8
+      let pv0 = 0.9714
+      let pdv0 = 0.0404
+      let ps0 = 1610
+      let pg0 = 18e-6
+      let pfmn = 5
+    end
+* ---- lock points: end
+* The second point starts where the first one's mismatch moved it: its VINT and VINT - VC moved as
+* the first point's moved from their tt values (both in band 3; in another band, from tt's).
+    if ipt = 1
+      let pv0 = pv0 + pshift
+      let pdv0 = pdv0 + pdshift
+    end
+    let ftgt = pn*100
+    let ftol = 0.002*ftgt
+    let pq_g0 = pg0
+    set ns = $&pn
+    alterparam nn = $ns
+    set ns = $&picpi
+    alterparam icpi = $ns
+    set ns = $&picpp
+    alterparam icpp = $ns
+    alterparam skew = 0
+    let fm_n = pfmn
+    let slope = ps0
+    let vt = pv0
+    let b = 3
+    let dvcv = pdv0
+    let dirb = 0
+    let vp = -1
+    let fp = -1
+    let bp = -1
+    let vcm = -1
+    let f = -1
+    let ntry = 0
+    let nheld = 0
+    let done = 0
+    let fnext = ftgt
 * ---- 1. the lock point
-while ntry < maxtry
-  if done = 0
-    set vs = $&vt
-    set bs = $&b
-    set dvs = $&dvcv
-    alterparam vop = $vs
-    alterparam bnd = $bs
-    alterparam dvc = $dvs
-    reset
-    set tstops = $&tstop
-    tran 10p $tstops 0 10p
-    let vddc = v(vdd_ip)[0]
-    let vhi = vddc - vtop
-    let fm_vth = vddc/2
+    while ntry < maxtry
+      if done = 0
+        set vs = $&vt
+        set bs = $&b
+        set dvs = $&dvcv
+        alterparam vop = $vs
+        alterparam bnd = $bs
+        alterparam dvc = $dvs
+        reset
+* the run: the charge measure's run (the same tran), long enough for fm_n + 1.5 periods at 0.8
+* times the lower of the last trial's frequency and the target
+        let tstop = fm_from + (fm_n + 1.5)/(0.8*fnext*1e6)
+        if tstop < trun
+          let tstop = trun
+        end
+        set tstops = $&tstop
+        tran $pq_tstep $tstops 0 $pq_tmax
+        let vddc = v(vdd_ip)[0]
+        let vhi = vddc - vtop
+        let fm_vth = vddc/2
 * ---- frequency measure: begin
 * In: fm_from (s), fm_n (whole periods), fm_vth (V). Out: fm_ok (1 when both edges were found),
 * fm_f (MHz), fm_t1 and fm_tn (the first and last rising edge). Rising crossings r1 and r(n+1)
 * of v(clk_out) at fm_vth after fm_from; f = n / (r(n+1) - r1). A failed meas keeps its old
 * value: each is set to -1 first, and a value not after fm_from fails.
-    let fm_ok = 1
-    let fm_f = -1
-    let fm_t1 = -1
-    let fm_tn = -1
-    let fm_np = fm_n + 1
-    set fm_th = $&fm_vth
-    set fm_t0 = $&fm_from
-    set fm_ns = $&fm_np
-    meas tran fm_t1 when v(clk_out)=$fm_th rise=1 from=$fm_t0
-    meas tran fm_tn when v(clk_out)=$fm_th rise=$fm_ns from=$fm_t0
-    if fm_t1 < fm_from
-      let fm_ok = 0
-    end
-    if fm_tn <= fm_t1
-      let fm_ok = 0
-    end
-    if fm_ok = 1
-      let fm_f = fm_n/(fm_tn - fm_t1)/1e6
-    else
-      echo "ERROR: frequency measure: CLK_OUT's rising edges were not found"
-    end
+        let fm_ok = 1
+        let fm_f = -1
+        let fm_t1 = -1
+        let fm_tn = -1
+        let fm_np = fm_n + 1
+        set fm_th = $&fm_vth
+        set fm_t0 = $&fm_from
+        set fm_ns = $&fm_np
+        meas tran fm_t1 when v(clk_out)=$fm_th rise=1 from=$fm_t0
+        meas tran fm_tn when v(clk_out)=$fm_th rise=$fm_ns from=$fm_t0
+        if fm_t1 < fm_from
+          let fm_ok = 0
+        end
+        if fm_tn <= fm_t1
+          let fm_ok = 0
+        end
+        if fm_ok = 1
+          let fm_f = fm_n/(fm_tn - fm_t1)/1e6
+        else
+          echo "ERROR: frequency measure: CLK_OUT's rising edges were not found"
+        end
 * ---- frequency measure: end
-    let ntry = ntry + 1
-    if fm_ok = 0
-      let done = 2
-    else
-      let vcm = -1
-      set fm_t1s = $&fm_t1
-      set fm_tns = $&fm_tn
-      meas tran vcm avg v(vc) from=$fm_t1s to=$fm_tns
-      if vcm > 0
-        let dvcv = vt - vcm
-      end
-      let f = fm_f
-* the next trial's length: its window holds fm_n + 2 periods at 0.8 times the lower of this
-* trial's frequency and 800 MHz
-      let fnext = f
-      if f > ftgt
-        let fnext = ftgt
-      end
-      let tstop = fm_from + (fm_n + 2)/(0.8*fnext*1e6)
-      if abs(f - ftgt) <= ftol
-        let done = 1
-        let nheld = ntry
+        let ntry = ntry + 1
+        if fm_ok = 0
+          let done = 2
+        else
+          let vcm = -1
+          set fm_t1s = $&fm_t1
+          set fm_tns = $&fm_tn
+          meas tran vcm avg v(vc) from=$fm_t1s to=$fm_tns
+          if vcm > 0
+            let dvcv = vt - vcm
+          end
+          let f = fm_f
+          let fnext = f
+          if f > ftgt
+            let fnext = ftgt
+          end
+          if abs(f - ftgt) <= ftol
+            let done = 1
+            let nheld = ntry
+          else
+            if b = bp
+              let sn = (f - fp)/(vt - vp)
+              if sn > 200
+                let slope = sn
+              end
+            end
+            let vn = vt + (ftgt - f)/slope
+            let bn = b
+            if vn > vhi
+              let vn = vhi
+              if vt > vhi - 1e-4
+* the target lies above this band at the top of the range: a faster band
+                if dirb > 0
+                  let done = 3
+                else
+                  let dirb = -1
+                  let bn = b - 1
+                  if bn < 0
+                    let done = 3
+                  end
+                end
+              end
+            end
+            if vn < vlo
+              let vn = vlo
+              if vt < vlo + 1e-4
+* the target lies below this band at the bottom of the range: a slower band
+                if dirb < 0
+                  let done = 3
+                else
+                  let dirb = 1
+                  let bn = b + 1
+                  if bn > 7
+                    let done = 3
+                  end
+                end
+              end
+            end
+            let vp = vt
+            let fp = f
+            let bp = b
+            let vt = vn
+            let b = bn
+          end
+        end
       else
-        if b = bp
-          let sn = (f - fp)/(vt - vp)
-          if sn > 200
-            let slope = sn
-          end
-        end
-        let vn = vt + (ftgt - f)/slope
-        let bn = b
-        if vn > vhi
-          let vn = vhi
-          if vt > vhi - 1e-4
-* 800 MHz lies above this band at the top of the range: a faster band
-            if dirb > 0
-              let done = 3
-            else
-              let dirb = -1
-              let bn = b - 1
-              if bn < 0
-                let done = 3
-              end
-            end
-          end
-        end
-        if vn < vlo
-          let vn = vlo
-          if vt < vlo + 1e-4
-* 800 MHz lies below this band at the bottom of the range: a slower band
-            if dirb < 0
-              let done = 3
-            else
-              let dirb = 1
-              let bn = b + 1
-              if bn > 7
-                let done = 3
-              end
-            end
-          end
-        end
-        let vp = vt
-        let fp = f
-        let bp = b
-        let vt = vn
-        let b = bn
+        let ntry = ntry + 1
       end
     end
-  else
-    let ntry = ntry + 1
-  end
-end
-if done = 3
-  echo "ERROR: pfdcp bench: no band holds 800 MHz over the control range; no figures printed"
-end
-if done = 2
-  echo "ERROR: pfdcp bench: a trial's CLK_OUT edges were not found; no figures printed"
-end
-if done = 0
-  echo "ERROR: pfdcp bench: 800 MHz within 0.2 % not found in 10 trials; no figures printed"
-end
-if vcm <= 0
-  if done = 1
-    echo "ERROR: pfdcp bench: VC not measured at the lock point; no figures printed"
-    let done = 4
-  end
-end
-* ---- 2. the zero-charge skew at the lock point (VINT, band and .ic of the trial that held it)
-if done = 1
+    if done = 3
+      echo "ERROR: pfdcp bench: no band holds the target over the control range; no figures printed"
+    end
+    if done = 2
+      echo "ERROR: pfdcp bench: a trial's CLK_OUT edges were not found; no figures printed"
+    end
+    if done = 0
+      echo "ERROR: pfdcp bench: the target within 0.2 % not found in 10 trials; no figures printed"
+    end
+    if vcm <= 0
+      if done = 1
+        echo "ERROR: pfdcp bench: VC not measured at the lock point; no figures printed"
+        let done = 4
+      end
+    end
+    if done = 1
+* ---- 2. the zero-charge skew at the lock point (VINT, band and .ic of the trial that held it;
+* its run, the current plot, is the run at zero skew)
 * ---- charge measure: begin
 * In: pq_tref (s, REF's first rising source edge), pq_per (s, REF's period), pq_k0 (the first
 * measured REF edge, counted from 0), pq_nc (cycles), pq_g0 (A, the first guess of the slope),
 * pq_s1min (s, the least first step), pq_smax (s, the largest first step and the largest zero
 * accepted), pq_tol (s, the step under which the search ends), pq_settle (C, the largest
-* difference between the cycles of one run: settled), pq_maxrun, and the strings
-* pq_tstep, pq_tstop, pq_tmax (each run's tran). Runs the circuit at skews (alterparam skew,
-* reset, tran); each run's charge per cycle is the integral of i(vvint) over the cycles of REF edges
-* pq_k0 .. pq_k0 + pq_nc - 1 (from half a period before each edge to half a period after) over
-* pq_nc. Out: pq_ok (1 when the zero was found), pq_zero (s), pq_q0 (C, at skew 0), pq_slope (A,
-* the last secant), pq_spread (C, the largest cycle-to-cycle difference of any run), pq_runs.
-* Its own vectors are made in the const plot, so that every run's plot sees them.
-    setplot const
-    let pq_zero = 0
-    let pq_q0 = 0
-    let pq_slope = 0
-    let pq_sp = 0
-    let pq_q = 0
-    let pq_qp = 0
-    let pq_z = 0
-    let pq_k = 0
-    let pq_c0 = 0
-    let pq_c1 = 0
-    let pq_qc = 0
-    let pq_sum = 0
-    let pq_min = 0
-    let pq_max = 0
-    let pq_tend = 0
-    let pq_need = 0
-    let pq_none = 1e30
-    let pq_ok = 1
-    let pq_done = 0
-    let pq_runs = 0
-    let pq_s = 0
-    let pq_spread = 0
-    while pq_runs < pq_maxrun
-      if pq_done = 0
-        if pq_ok = 1
-          set pq_ss = $&pq_s
-          alterparam skew = $pq_ss
-          reset
-          tran $pq_tstep $pq_tstop 0 $pq_tmax
-          let pq_tend = time[length(time) - 1]
-          let pq_need = pq_tref + (pq_k0 + pq_nc - 0.5)*pq_per
-          if pq_tend < pq_need
-            echo "ERROR: charge measure: the run ends before its last cycle"
-            let pq_ok = 0
-          end
-          let pq_sum = 0
-          let pq_k = 0
-          while pq_k < pq_nc
-            if pq_ok = 1
-              let pq_c0 = pq_tref + (pq_k0 + pq_k - 0.5)*pq_per
-              let pq_c1 = pq_c0 + pq_per
-              set pq_c0s = $&pq_c0
-              set pq_c1s = $&pq_c1
-              let pq_qc = pq_none
-              meas tran pq_qc integ i(vvint) from=$pq_c0s to=$pq_c1s
-              if pq_qc = pq_none
-                echo "ERROR: charge measure: the current into VINT was not found"
-                let pq_ok = 0
-              else
-                if pq_k = 0
-                  let pq_min = pq_qc
-                  let pq_max = pq_qc
-                end
-                if pq_qc < pq_min
-                  let pq_min = pq_qc
-                end
-                if pq_qc > pq_max
-                  let pq_max = pq_qc
-                end
-                let pq_sum = pq_sum + pq_qc
+* difference between the cycles of one run: settled), pq_maxrun, pq_have0 (1: the current plot
+* is the run at skew 0, made by the caller with the same circuit and tran; 0: the block makes
+* it), and the strings pq_tstep, pq_tstop, pq_tmax (each run's tran). Runs the circuit at skews
+* (alterparam skew, reset, tran); each run's charge per cycle is the integral of i(vvint) over the
+* cycles of REF edges pq_k0 .. pq_k0 + pq_nc - 1 (from half a period before each edge to half a
+* period after) over pq_nc. Out: pq_ok (1 when the zero was found), pq_zero (s), pq_q0 (C, at
+* skew 0), pq_slope (A, the last secant), pq_spread (C, the largest cycle-to-cycle difference of
+* any run), pq_runs (runs measured, the one at skew 0 included). Its own vectors are made in the
+* const plot, so that every run's plot sees them.
+      set pq_plot = $curplot
+      setplot const
+      let pq_zero = 0
+      let pq_q0 = 0
+      let pq_slope = 0
+      let pq_sp = 0
+      let pq_q = 0
+      let pq_qp = 0
+      let pq_z = 0
+      let pq_k = 0
+      let pq_c0 = 0
+      let pq_c1 = 0
+      let pq_qc = 0
+      let pq_sum = 0
+      let pq_min = 0
+      let pq_max = 0
+      let pq_tend = 0
+      let pq_need = 0
+      let pq_none = 1e30
+      let pq_ok = 1
+      let pq_done = 0
+      let pq_runs = 0
+      let pq_s = 0
+      let pq_spread = 0
+      let pq_old = 0
+      while pq_runs < pq_maxrun
+        if pq_done = 0
+          if pq_ok = 1
+            let pq_old = 0
+            if pq_runs = 0
+              if pq_have0 = 1
+                let pq_old = 1
               end
             end
-            let pq_k = pq_k + 1
-          end
-          if pq_ok = 1
-            if pq_max - pq_min > pq_settle
-              echo "ERROR: charge measure: the cycles' charges differ by more than pq_settle (not settled)"
+            if pq_old = 1
+              setplot $pq_plot
+            else
+              set pq_ss = $&pq_s
+              alterparam skew = $pq_ss
+              reset
+              tran $pq_tstep $pq_tstop 0 $pq_tmax
+            end
+            let pq_tend = time[length(time) - 1]
+            let pq_need = pq_tref + (pq_k0 + pq_nc - 0.5)*pq_per
+            if pq_tend < pq_need
+              echo "ERROR: charge measure: the run ends before its last cycle"
               let pq_ok = 0
             end
-          end
-          if pq_ok = 1
-            let pq_q = pq_sum/pq_nc
-            if pq_max - pq_min > pq_spread
-              let pq_spread = pq_max - pq_min
-            end
-            if pq_runs = 0
-              let pq_q0 = pq_q
-              let pq_z = -pq_q/pq_g0
-              if abs(pq_z) < pq_s1min
-                let pq_z = pq_s1min
-                if pq_q > 0
-                  let pq_z = -pq_s1min
-                end
-              end
-              if pq_z > pq_smax
-                let pq_z = pq_smax
-              end
-              if pq_z < -pq_smax
-                let pq_z = -pq_smax
-              end
-            else
-              let pq_slope = (pq_q - pq_qp)/(pq_s - pq_sp)
-              if pq_slope > 0
-                let pq_z = pq_s - pq_q/pq_slope
-                if abs(pq_z) > pq_smax
-                  echo "ERROR: charge measure: the charge's zero lies beyond the skews searched"
+            let pq_sum = 0
+            let pq_k = 0
+            while pq_k < pq_nc
+              if pq_ok = 1
+                let pq_c0 = pq_tref + (pq_k0 + pq_k - 0.5)*pq_per
+                let pq_c1 = pq_c0 + pq_per
+                set pq_c0s = $&pq_c0
+                set pq_c1s = $&pq_c1
+                let pq_qc = pq_none
+                meas tran pq_qc integ i(vvint) from=$pq_c0s to=$pq_c1s
+                if pq_qc = pq_none
+                  echo "ERROR: charge measure: the current into VINT was not found"
                   let pq_ok = 0
+                else
+                  if pq_k = 0
+                    let pq_min = pq_qc
+                    let pq_max = pq_qc
+                  end
+                  if pq_qc < pq_min
+                    let pq_min = pq_qc
+                  end
+                  if pq_qc > pq_max
+                    let pq_max = pq_qc
+                  end
+                  let pq_sum = pq_sum + pq_qc
                 end
-                if abs(pq_z - pq_s) < pq_tol
-                  let pq_done = 1
-                  let pq_zero = pq_z
-                end
-              else
-                echo "ERROR: charge measure: the charge does not rise with the skew (no zero crossing)"
+              end
+              let pq_k = pq_k + 1
+            end
+            if pq_ok = 1
+              if pq_max - pq_min > pq_settle
+                echo "ERROR: charge measure: the cycles' charges differ by more than pq_settle (not settled)"
                 let pq_ok = 0
               end
             end
-            let pq_sp = pq_s
-            let pq_qp = pq_q
-            let pq_s = pq_z
+            if pq_ok = 1
+              let pq_q = pq_sum/pq_nc
+              if pq_max - pq_min > pq_spread
+                let pq_spread = pq_max - pq_min
+              end
+              if pq_runs = 0
+                let pq_q0 = pq_q
+                let pq_z = -pq_q/pq_g0
+                if abs(pq_z) < pq_s1min
+                  let pq_z = pq_s1min
+                  if pq_q > 0
+                    let pq_z = -pq_s1min
+                  end
+                end
+                if pq_z > pq_smax
+                  let pq_z = pq_smax
+                end
+                if pq_z < -pq_smax
+                  let pq_z = -pq_smax
+                end
+              else
+                let pq_slope = (pq_q - pq_qp)/(pq_s - pq_sp)
+                if pq_slope > 0
+                  let pq_z = pq_s - pq_q/pq_slope
+                  if abs(pq_z) > pq_smax
+                    echo "ERROR: charge measure: the charge's zero lies beyond the skews searched"
+                    let pq_ok = 0
+                  end
+                  if abs(pq_z - pq_s) < pq_tol
+                    let pq_done = 1
+                    let pq_zero = pq_z
+                  end
+                else
+                  echo "ERROR: charge measure: the charge does not rise with the skew (no zero crossing)"
+                  let pq_ok = 0
+                end
+              end
+              let pq_sp = pq_s
+              let pq_qp = pq_q
+              let pq_s = pq_z
+            end
+            let pq_runs = pq_runs + 1
           end
-          let pq_runs = pq_runs + 1
+        end
+        if pq_ok = 0
+          break
+        end
+        if pq_done = 1
+          break
         end
       end
-      if pq_ok = 0
-        break
+      if pq_done = 0
+        if pq_ok = 1
+          echo "ERROR: charge measure: the search did not end within its runs"
+        end
+        let pq_ok = 0
       end
-      if pq_done = 1
-        break
-      end
-    end
-    if pq_done = 0
-      if pq_ok = 1
-        echo "ERROR: charge measure: the search did not end within its runs"
-      end
-      let pq_ok = 0
-    end
 * ---- charge measure: end
-  if pq_ok = 1
-    let offset_ps = abs(pq_zero)*1e12
-    let skew_zero_ps = pq_zero*1e12
-    let q0_fc = pq_q0*1e15
-    let slope_ua = pq_slope*1e6
-    let q_spread_fc = pq_spread*1e15
-    let f_mhz = fm_f
-    let band = b
-    let vint_v = vt
-    let vc_v = vcm
-    let trials = nheld
-    let runs = pq_runs
-    print offset_ps
-    print skew_zero_ps
-    print q0_fc
-    print slope_ua
-    print q_spread_fc
-    print f_mhz
-    print band
-    print vint_v
-    print vc_v
-    print trials
-    print runs
-  else
-    echo "ERROR: pfdcp bench: the zero-charge skew was not found; no figures printed"
+    end
+    if pq_ok = 1
+      if done = 1
+        let offset_ps = abs(pq_zero)*1e12
+        print offset_ps
+      end
+    end
+    let pok = 0
+    if pq_ok = 1
+      if done = 1
+        let pok = 1
+      end
+    end
+* the shift of this point's lock from its first trial's values (band 3 only): the next point's
+    let pshift = 0
+    let pdshift = 0
+    if pok = 1
+      if b = 3
+        let pshift = vt - pv0
+        let pdshift = vt - vcm - pdv0
+      end
+    end
+* ---- figures: begin
+    if pok = 1
+      if pn = 8
+        let offset_n8_ps = abs(pq_zero)*1e12
+        let skew_zero_n8_ps = pq_zero*1e12
+        let q0_n8_fc = pq_q0*1e15
+        let slope_n8_ua = pq_slope*1e6
+        let q_spread_n8_fc = pq_spread*1e15
+        let f_n8_mhz = fm_f
+        let band_n8 = b
+        let vint_n8_v = vt
+        let vc_n8_v = vcm
+        let trials_n8 = nheld
+        let runs_n8 = pq_runs
+        print offset_n8_ps
+        print skew_zero_n8_ps
+        print q0_n8_fc
+        print slope_n8_ua
+        print q_spread_n8_fc
+        print f_n8_mhz
+        print band_n8
+        print vint_n8_v
+        print vc_n8_v
+        print trials_n8
+        print runs_n8
+      end
+      if pn = 4
+        let offset_n4_ps = abs(pq_zero)*1e12
+        let skew_zero_n4_ps = pq_zero*1e12
+        let q0_n4_fc = pq_q0*1e15
+        let slope_n4_ua = pq_slope*1e6
+        let q_spread_n4_fc = pq_spread*1e15
+        let f_n4_mhz = fm_f
+        let band_n4 = b
+        let vint_n4_v = vt
+        let vc_n4_v = vcm
+        let trials_n4 = nheld
+        let runs_n4 = pq_runs
+        print offset_n4_ps
+        print skew_zero_n4_ps
+        print q0_n4_fc
+        print slope_n4_ua
+        print q_spread_n4_fc
+        print f_n4_mhz
+        print band_n4
+        print vint_n4_v
+        print vc_n4_v
+        print trials_n4
+        print runs_n4
+      end
+    else
+      echo "ERROR: pfdcp bench: the zero-charge skew was not found; no figures printed"
+    end
+* ---- figures: end
   end
+  let ipt = ipt + 1
 end
 .endc
 .end

@@ -1,8 +1,11 @@
 # Tests of the PFD and pump offset bench (benches/pfdcp.sp): its two measurements, the lines
 # from "charge measure: begin" to "charge measure: end" and from "frequency measure: begin" to
 # "frequency measure: end", run by ngspice on known signals (tests/cases/pfdcp/, whose README
-# gives each answer), with cases that must fail with an ERROR line and no figure; and the bench's
-# circuit against the core's lines and the pump table's words of N = 8.
+# gives each answer), with cases that must fail with an ERROR line and no figure; the time step's
+# bound (benches/pfdcp_step.va, compiled by openvaf) on a known circuit, with the bench's own
+# lines; the bench's circuit against the core's lines; its lock points' N and pump words against
+# the pump table (rtl/ebb_pump_table.sv), and the N and word pins that they set; and its figures'
+# names, one set for each lock point.
 
 namespace eval tests {}
 
@@ -116,6 +119,24 @@ proc tests::test_pfdcp_charge_nearly_settled {} {
     pfdcp_charge_good nearly_settled.sp 36.25 -0.725 20.0
 }
 
+# The run at zero skew made before the measure (pq_have0 = 1, as the bench's lock search leaves
+# the run that held): the measure reads that plot and does not run skew 0 again. That run carries
+# 0.2 fC more a cycle than the runs the measure makes, so q0_fc reads -0.54 fC (-0.74 if skew 0
+# were run again), the zero +37 ps (the measure's own runs), and the runs count that plot: 4.
+proc tests::test_pfdcp_charge_run_given {} {
+    set r [pfdcp_charge have0.sp]
+    equal [dict get $r errors] {} "have0.sp: ERROR lines"
+    near [dict get $r q0_fc] -0.54 0.005 "have0.sp: q0_fc (the given run's)"
+    near [dict get $r skew_zero_ps] 37.0 0.5 "have0.sp: skew_zero_ps"
+    near [dict get $r slope_ua] 20.0 0.4 "have0.sp: slope_ua"
+    equal [expr {int([dict get $r runs])}] 4 "have0.sp: runs"
+}
+
+# pq_have0 = 1 with no run made: the current plot holds no transient, which fails.
+proc tests::test_pfdcp_charge_run_given_missing {} {
+    pfdcp_charge_bad have0_no_run.sp "*ends before its last cycle*"
+}
+
 proc tests::pfdcp_freq {case} {
     return [pfdcp_figures [pfdcp_run $case "frequency measure" "* @PFDCP_FREQUENCY@"] {f_mhz}]
 }
@@ -219,38 +240,133 @@ proc tests::test_pfdcp_core_lines {} {
     }
 }
 
-# The bench's pump words are the pump table's row for N = 8.
-proc tests::test_pfdcp_pump_words {} {
+# The pump table's words by N (rtl/ebb_pump_table.sv): {N {ICPI ICPP} ...}.
+proc tests::pfdcp_table {} {
     set f [open [file join [root] rtl ebb_pump_table.sv] r]
     set sv [read $f]
     close $f
-    if {![regexp {4'd8:\s*begin\s+icpi\s*=\s*4'd(\d+);\s*icpp\s*=\s*4'd(\d+);} $sv -> ti tp]} {
-        error "rtl/ebb_pump_table.sv: no row for N = 8"
+    set t {}
+    foreach {-> n i p} [regexp -all -inline {4'd(\d+):\s*begin\s+icpi\s*=\s*4'd(\d+);\s*icpp\s*=\s*4'd(\d+);} $sv] {
+        dict set t $n [list $i $p]
+    }
+    return $t
+}
+
+# The bench's lock points (the "lock points" block): N, ICPI and ICPP of each, in order.
+proc tests::pfdcp_points {{text ""}} {
+    if {$text eq ""} {
+        set text [pfdcp_block "lock points"]
+    }
+    set pts {}
+    foreach {-> n i p} [regexp -all -inline {let pn = (\d+)\s*\n\s*let picpi = (\d+)\s*\n\s*let picpp = (\d+)\s*\n} $text] {
+        lappend pts [list $n $i $p]
+    }
+    return $pts
+}
+
+# The bench's lock points are N = 8 and N = 4, in that order, each with the pump table's words
+# for its N; the deck's default .param line holds the first point's. The reader is checked on a
+# garbled block (a point's words swapped) too.
+proc tests::test_pfdcp_pump_words {} {
+    set t [pfdcp_table]
+    foreach n {4 8} {
+        if {![dict exists $t $n]} {
+            error "rtl/ebb_pump_table.sv: no row for N = $n"
+        }
+    }
+    set pts [pfdcp_points]
+    equal [llength $pts] 2 "the bench's lock points"
+    equal [lindex $pts 0 0] 8 "the first lock point's N"
+    equal [lindex $pts 1 0] 4 "the second lock point's N"
+    foreach pt $pts {
+        lassign $pt n i p
+        equal [list $i $p] [dict get $t $n] "ICPI, ICPP of the lock point N = $n"
     }
     set f [open [file join [root] benches pfdcp.sp] r]
     set deck [read $f]
     close $f
-    set rows [regexp -all -inline -line {^\.param icpi=(\d+) icpp=(\d+)\s*$} $deck]
-    if {[llength $rows] != 3} {
-        error "benches/pfdcp.sp: [expr {[llength $rows] / 3}] lines \".param icpi=N icpp=N\" (one expected)"
+    set rows [regexp -all -inline -line {^\.param nn=(\d+) icpi=(\d+) icpp=(\d+)\s*$} $deck]
+    if {[llength $rows] != 4} {
+        error "benches/pfdcp.sp: [expr {[llength $rows] / 4}] lines \".param nn=N icpi=N icpp=N\" (one expected)"
     }
-    equal [lindex $rows 1] $ti "ICPI of N = 8"
-    equal [lindex $rows 2] $tp "ICPP of N = 8"
+    equal [lrange $rows 1 3] [concat 8 [dict get $t 8]] "the deck's default N and words"
+    # a block with N = 4's words swapped reads as such (the comparison above would fail on it)
+    set bad [string map {"let picpi = 9\n      let picpp = 8" "let picpi = 8\n      let picpp = 9"} [pfdcp_block "lock points"]]
+    set swapped [pfdcp_points $bad]
+    if {[lrange [lindex $swapped 1] 1 2] eq [dict get $t 4]} {
+        error "the lock points' reader does not see N = 4's words swapped"
+    }
 }
 
-# The bench prints the measurement's own zero as offset_ps (its magnitude) and skew_zero_ps, once
-# each, and a deck without an end marker fails.
+# The data pins that N and the words set: the bench's own source lines for N3..N0, ICPI3..0 and
+# ICPP3..0 and the band, run by ngspice at each lock point's values (and band 5), read at their
+# pins' sources: N = 8 is 1000, N = 4 is 0100, 9 is 1001, 8 is 1000, 7 is 0111, band 5 is 101.
+proc tests::test_pfdcp_word_pins {} {
+    set f [open [file join [root] benches pfdcp.sp] r]
+    set deck [read $f]
+    close $f
+    set src {}
+    foreach pre {Vn Vi Vp Vb} {
+        set found [regexp -all -inline -line "^${pre}\\d \\S+s 0 .*\$" $deck]
+        if {[llength $found] != ($pre eq "Vb" ? 3 : 4)} {
+            error "benches/pfdcp.sp: [llength $found] source lines $pre*"
+        }
+        lappend src {*}$found
+    }
+    foreach {nn icpi icpp bnd want} {
+        8 7 9 5 {n 1000 i 0111 p 1001 b 101}
+        4 9 8 3 {n 0100 i 1001 p 1000 b 011}
+    } {
+        set text "* pfdcp word pins\n.param vdd=1.8 nn=$nn icpi=$icpi icpp=$icpp bnd=$bnd\n"
+        foreach line $src {
+            set node [lindex $line 1]
+            append text "$line\nR$node $node 0 1k\n"
+        }
+        append text ".control\nset num_threads=1\nop\n"
+        foreach k {n i p} { foreach b {3 2 1 0} { append text "print v(${k}${b}s)\n" } }
+        foreach b {2 1 0} { append text "print v(b${b}s)\n" }
+        append text ".endc\n.end\n"
+        set out [ngspice_deck words_$nn.sp $text]
+        dict for {k bits} $want {
+            set top [expr {$k eq "b" ? 2 : 3}]
+            set got ""
+            for {set b $top} {$b >= 0} {incr b -1} {
+                if {![regexp "v\\(${k}${b}s\\) = (\\S+)" $out -> v]} {
+                    error "N = $nn: v(${k}${b}s) not printed"
+                }
+                append got [expr {$v > 0.9 ? 1 : 0}]
+            }
+            equal $got $bits "N = $nn: the pins ${k}[expr {$top}]..${k}0"
+        }
+    }
+}
+
+# The deck's text: the bench's charge measure's own zero printed as offset_ps (its magnitude) by
+# one print line, run once for each lock point, and each lock point's figures under names that
+# say its N, each printed once; a deck without an end marker fails.
 proc tests::test_pfdcp_prints {} {
     set f [open [file join [root] benches pfdcp.sp] r]
     set text [read $f]
     close $f
-    if {![regexp {\n\s*let offset_ps = abs\(pq_zero\)\*1e12\s*\n} $text]
-        || ![regexp {\n\s*let skew_zero_ps = pq_zero\*1e12\s*\n} $text]
-        || ![regexp {\n\s*let q0_fc = pq_q0\*1e15\s*\n} $text]} {
-        error "benches/pfdcp.sp does not print the measurement's pq_zero and pq_q0 as offset_ps, skew_zero_ps and q0_fc"
+    if {![regexp {\n\s*let offset_ps = abs\(pq_zero\)\*1e12\s*\n} $text]} {
+        error "benches/pfdcp.sp does not print the measurement's pq_zero as offset_ps"
     }
-    foreach name {offset_ps skew_zero_ps q0_fc} {
-        equal [regexp -all "\n\\s*print $name\\s*\n" $text] 1 "$name printed once in the bench"
+    equal [regexp -all "\n\\s*print offset_ps\\s*\n" $text] 1 "print offset_ps lines in the bench"
+    set fig [pfdcp_block "figures"]
+    foreach n {8 4} {
+        foreach {name expr} [list offset_n${n}_ps {abs(pq_zero)*1e12} skew_zero_n${n}_ps {pq_zero*1e12} \
+                                 q0_n${n}_fc {pq_q0*1e15} slope_n${n}_ua {pq_slope*1e6} \
+                                 q_spread_n${n}_fc {pq_spread*1e15} f_n${n}_mhz fm_f band_n${n} b \
+                                 vint_n${n}_v vt vc_n${n}_v vcm trials_n${n} nheld runs_n${n} pq_runs] {
+            equal [regexp -all "\n\\s*let $name = [string map {( \\( ) \\) * \\*} $expr]\\s*\n" $fig] 1 "let $name in the figures block"
+            equal [regexp -all "\n\\s*print $name\\s*\n" $fig] 1 "print $name in the figures block"
+        }
+        # the names of N are printed under the test of that N
+        set at [string first "if pn = $n\n" $fig]
+        set first [string first "print offset_n${n}_ps" $fig]
+        if {$at < 0 || $first < $at} {
+            error "the figures of N = $n are not under \"if pn = $n\""
+        }
     }
     set dir [tmpdir]
     set p [file join $dir nomark.sp]
@@ -258,4 +374,120 @@ proc tests::test_pfdcp_prints {} {
     puts $f [string map {"charge measure: end" "charge measure end"} $text]
     close $f
     fails "*charge measure markers are found 1 and 0 times*" { pfdcp_block "charge measure" $p } "a deck without its end marker"
+}
+
+# benches/pfdcp_step.va compiled by openvaf (as the bench compiles it), with the bench's own
+# .param lines, step-bound instance and .model line, on a resistor driven by a sine (no step
+# limit of its own), run to 40 ns at skew SKEW; the accepted time points.
+proc tests::pfdcp_step_times {skew} {
+    if {[auto_execok openvaf] eq ""} {
+        error "openvaf is not on PATH"
+    }
+    set dir [tmpdir]
+    set osdi [file join $dir pfdcp_step.osdi]
+    if {[catch {exec openvaf --target_cpu generic [file join [root] benches pfdcp_step.va] -o $osdi 2>@1} msg] || ![file exists $osdi]} {
+        error "openvaf failed on benches/pfdcp_step.va: $msg"
+    }
+    set f [open [file join [root] benches pfdcp.sp] r]
+    set deck [read $f]
+    close $f
+    set text [string map {"\n+" " "} $deck]
+    set keep {}
+    foreach pat {{^\.param fref=.*$} {^\.param gov_t0=.*$} {^Nstep .*$} {^\.model pfdcp_stepm .*$}} {
+        set found [regexp -all -inline -line $pat $text]
+        if {[llength $found] != 1} {
+            error "benches/pfdcp.sp: [llength $found] lines matching $pat (one expected)"
+        }
+        lappend keep [lindex $found 0]
+    }
+    set out [ngspice_deck step.sp "* pfdcp step bound\n.param skew=$skew\n[join $keep \n]\nV1 a 0 sin(0 1 300meg)\nR1 a 0 1k\n.control\npre_osdi $osdi\nset num_threads=1\ntran 5p 40n 0 25p\nwrdata [file join $dir step.txt] v(a)\n.endc\n.end\n"]
+    set f [open [file join $dir step.txt] r]
+    set times {}
+    foreach line [split [read $f] \n] {
+        if {[llength $line] >= 2 && [string is double -strict [lindex $line 0]]} {
+            lappend times [lindex $line 0]
+        }
+    }
+    close $f
+    if {[llength $times] < 100} {
+        error "the step bound's run wrote [llength $times] time points: [string range $out end-300 end]"
+    }
+    return $times
+}
+
+# The bench's bound on known windows: REF's edges at 15 and 25 ns (the measured ones, gov_t0 and
+# gov_nw), each window from 0.2 ns before the edge to 1.5 ns after, widened by the skew. Every
+# step that overlaps a window is at most 5 ps; outside, the steps reach 25 ps and none exceeds
+# it, also at 5 and 35 ns (the edges before and after the measured ones, coarse); a window with
+# its skew's side left out would show steps of 25 ps there.
+proc tests::pfdcp_step_check {skew} {
+    set times [pfdcp_step_times ${skew}e-12]
+    set s [expr {$skew * 1e-12}]
+    set wins {}
+    foreach t0 {15e-9 25e-9} {
+        lappend wins [list [expr {$t0 - 0.2e-9 + min(0.0, $s)}] [expr {$t0 + 1.5e-9 + max(0.0, $s)}]]
+    }
+    set maxin 0
+    set maxout 0
+    set coarse_seen {}
+    set prev [lindex $times 0]
+    foreach t [lrange $times 1 end] {
+        set h [expr {$t - $prev}]
+        set inside 0
+        foreach w $wins {
+            lassign $w a z
+            if {$t > $a && $prev < $z} {
+                set inside 1
+            }
+        }
+        if {$inside} {
+            set maxin [expr {max($maxin, $h)}]
+        } else {
+            set maxout [expr {max($maxout, $h)}]
+            foreach {lo hi} {4.5e-9 7e-9 13e-9 14.5e-9 34.5e-9 37e-9} {
+                if {$prev >= $lo && $t <= $hi && $h > 24e-12} {
+                    dict set coarse_seen $lo 1
+                }
+            }
+        }
+        set prev $t
+    }
+    if {$maxin > 5.0001e-12} {
+        error "skew $skew ps: a step of [expr {$maxin * 1e12}] ps overlaps a window (at most 5 ps)"
+    }
+    if {$maxout > 25.0001e-12} {
+        error "skew $skew ps: a step of [expr {$maxout * 1e12}] ps outside the windows (at most 25 ps)"
+    }
+    foreach lo {4.5e-9 13e-9 34.5e-9} {
+        if {![dict exists $coarse_seen $lo]} {
+            error "skew $skew ps: no 25 ps step near [expr {$lo * 1e9}] ns (the bound is fine outside its windows)"
+        }
+    }
+    # the windows' own edges are fine: a step in the first and last 50 ps of each
+    foreach w $wins {
+        lassign $w a z
+        foreach {lo hi} [list $a [expr {$a + 50e-12}] [expr {$z - 50e-12}] $z] {
+            set n 0
+            foreach t $times {
+                if {$t > $lo && $t <= $hi} {
+                    incr n
+                }
+            }
+            if {$n < 9} {
+                error "skew $skew ps: $n time points in [expr {$lo * 1e9}] .. [expr {$hi * 1e9}] ns (a 5 ps step gives 10)"
+            }
+        }
+    }
+}
+
+proc tests::test_pfdcp_step_zero_skew {} {
+    pfdcp_step_check 0
+}
+
+proc tests::test_pfdcp_step_fb_lags {} {
+    pfdcp_step_check 300
+}
+
+proc tests::test_pfdcp_step_fb_leads {} {
+    pfdcp_step_check -300
 }

@@ -15,6 +15,7 @@ let pq_smax = 2e-9
 let pq_tol = 0.5e-12
 let pq_settle = 0.05e-15
 let pq_maxrun = 6
+let pq_have0 = 0
 set pq_tstep = 5p
 set pq_tstop = 31n
 set pq_tmax = 5p

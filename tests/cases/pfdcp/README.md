@@ -13,7 +13,9 @@ vint whose width moves with the parameter skew, and a down current out of it. Th
 inputs are the bench's (REF at 5 ns, 10 ns period, the cycles of edges 1 and 2, 10 to 30 ns, first
 slope guess 20 uA, first step 20 ps to 2 ns, zero accepted within 2 ns, 0.5 ps step to end, cycles
 within 0.05 fC of each other, 6 runs; each run `tran 5p 31n 0 5p`). The net charge a cycle is the up current times its width less the down
-current times its width (the 1 ps edges cancel).
+current times its width (the 1 ps edges cancel). Each deck sets `pq_have0` (0: the measure makes
+every run, skew 0 first; 1: the current plot is the run at skew 0, as the bench's lock search
+leaves it).
 
 | file | signal | answer |
 |---|---|---|
@@ -27,6 +29,8 @@ current times its width (the 1 ps edges cancel).
 | `short_run.sp` | `linear_lag.sp`, each run to 25 ns, before the last cycle ends (30 ns) | ERROR (ends before its last cycle), no figure |
 | `unsettled.sp` | `linear_lag.sp` and 0.08 fC more in the second measured cycle (20 uA, 1 ps edges, 3 ps flat, at 25 ns) | ERROR (not settled: the cycles differ by more than 0.05 fC), no figure |
 | `nearly_settled.sp` | `linear_lag.sp` and 0.03 fC more in the second measured cycle (10 uA, 1 ps edges, 2 ps flat) | skew_zero_ps = +36.25 (the mean charge 0.015 fC higher: 0.75 ps earlier), q0_fc = -0.725, slope_ua = 20 |
+| `have0.sp` | `linear_lag.sp`, pq_have0 = 1: the deck runs skew 0 itself before the measure, with 0.2 fC more into vint in each cycle (20 uA for 10 ps at 17 and 27 ns, the param xtra = 1), then sets xtra = 0 for the measure's own runs | q0_fc = -0.54 (the given run's; -0.74 if skew 0 were run again), skew_zero_ps = +37, slope_ua = 20, runs = 4 (the given run counted) |
+| `have0_no_run.sp` | `linear_lag.sp`, pq_have0 = 1, and only an operating point before the measure (no transient, no time vector) | ERROR (ends before its last cycle), no figure |
 
 A swapped sign reads -37 for +37 ps (and +61 for -61 ps); the charge of two cycles not divided
 reads -1.48 fC, of half a cycle -0.37 fC; one secant step from the first two runs of `bent.sp`
