@@ -39,9 +39,12 @@
 * trial starts from an operating point with an .ic that holds VC at VINT less the offset the last
 * trial measured (at first the point's tt offset, 63.3 mV at N = 8, 40.4 mV at N = 4, N = 4's moved
 * as N = 8's), P1, P2, P3 at 0, VC, 0 (the ring starts at once) and NB near its operating point,
-* released at time 0; each trial runs to 30.1 ns (the charge measure's run) or longer where its
-* frequency window needs it: 12 ns and fm_n + 1.5 periods at 0.8 times the lower of the last
-* trial's frequency and the target.
+* released at time 0; a trial that holds the target but whose .ic offset lies more than 1 mV
+* (dvtol) from the offset it measured is run again at the same band and VINT with the measured
+* one (a first trial that holds, mostly), so that the run taken is started as the earlier trials'
+* are. Each trial runs to 30.1 ns (the charge measure's run) or longer where its frequency window
+* needs it: 12 ns and fm_n + 1.5 periods at 0.8 times the lower of the last trial's frequency and
+* the target.
 * Frequency measure (the lines between "frequency measure: begin" and "end", which
 * tests/test_pfdcp.tcl runs on known signals): fm_n whole periods of CLK_OUT (10 at 800 MHz, 5 at
 * 400 MHz: 12.5 ns) from its first rising VDD/2 crossing after 12 ns (VC settled: the duty cycle
@@ -238,6 +241,8 @@ let slope = 1530
 let vt = 1.2265
 let b = 3
 let dvcv = 0.05
+let dvcu = 0.05
+let dvtol = 1e-3
 let dirb = 0
 let vp = -1
 let fp = -1
@@ -350,6 +355,7 @@ while ipt < npt
         set vs = $&vt
         set bs = $&b
         set dvs = $&dvcv
+        let dvcu = dvcv
         alterparam vop = $vs
         alterparam bnd = $bs
         alterparam dvc = $dvs
@@ -409,8 +415,12 @@ while ipt < npt
             let fnext = ftgt
           end
           if abs(f - ftgt) <= ftol
-            let done = 1
-            let nheld = ntry
+* held; its run is the charge measure's run at zero skew only when its .ic held VC within dvtol
+* of where the trial found it; else the same band and VINT again, with the offset just measured
+            if abs(dvcv - dvcu) <= dvtol
+              let done = 1
+              let nheld = ntry
+            end
           else
             if b = bp
               let sn = (f - fp)/(vt - vp)
