@@ -64,8 +64,8 @@
 * figure, and the next lock point is not run.
 * Step and window (scratch runs of this deck's circuit at tt, no mismatch, extraction, against a
 * run with 5 ps steps throughout, q at N = 8's zero and N = 4's): the bound's windows and 25 ps
-* outside them move q by 0.0013 and 0.0006 fC (0.05 and 0.03 ps of skew), 7.5 ps in the windows
-* by 0.0019 fC, 10 ps by 0.0052; windows that start 0.2 ns after the edge in place of 0.2 ns
+* outside them move q by 0.0014 and 0.0006 fC (0.05 and 0.03 ps of skew), 7.5 ps in the windows
+* by 0.0020 fC, 10 ps by 0.0053; windows that start 0.2 ns after the edge in place of 0.2 ns
 * before moved it by 0.061 fC (2 ps); 40 ps outside by 0.012 fC (0.4 ps) at N = 8, 50 ps by
 * 0.007 fC (0.33 ps) at N = 4; 50 ps before the first window by 0.012 fC in the first cycle (the
 * ring's phase at 10 ns); a first REF edge at 2 ns in place of 5 ns by 0.008 fC: none of these is
@@ -90,7 +90,17 @@
 *                       and search trials
 *   runs_nN             the runs of the charge search, the trial that held included
 * No measure is expected to fail (may_fail empty): every trial lies in the control range.
-* Run time on one core, extraction (a loaded machine): RUNTIME
+* Tolerance against this bench before (N = 8 alone, commit 7f58336, 5 ps throughout, three
+* trials): offset_ps within 0.25 ps (tt, ss, ff without mismatch +0.01, +0.16, +0.01 ps; samples
+* 1, 2, 11 and 13 -0.03 to +0.24 ps; the 20 samples' mean +0.10 ps): the trial that holds lies
+* elsewhere in the 0.2 % window and starts from another .ic. slope_nN_ua is the last secant over
+* runs now a few ps apart, and scatters by a few uA.
+* Run time on one core, extraction, processor time on a loaded machine (commit 00a7078): the 20
+* samples at tt 57.6 s each on average (46 to 69 s of wall time each, two side by side; 6 to 8
+* transients: 1 or 2 lock trials and 1 or 2 charge runs at each point; 19.2 minutes in all, 9.8 on
+* two cores); without mismatch tt 38.7 s (5 transients), ss 122 s (16: N = 8 in band 0 after 8
+* trials), ff 113 s (12). Before, N = 8 alone (commit 7f58336): 110 to 190 s a run (6 transients:
+* 3 trials and 3 charge runs at 5 ps).
 
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice

@@ -224,34 +224,75 @@ ss -40 C (the buffer's rising output edge 44 ps late there), 50.8% at ff 125 C.
 
 ## PFD and pump offset (bench `pfdcp`, extraction)
 
-The REF-to-FB skew at which the integral pump's net charge per REF cycle is zero, untrimmed, at
-the 800 MHz lock point (benches/pfdcp.sp). Circuit: ebb_pfd, ebb_pump_dac, the integral pump into
-VINT and the proportional pump (32 unit cells) into VC, with the core's instance lines and wire
-loads (a test compares them line by line with spice/ebb_pll_core.spice); ebb_lpf with its reset
-off; the regulated ring as extracted (its regulator drives VC, the ring loads it); the output
-buffer with its bias; the divider at N = 8, CLK_OUT loaded by the clock tree's root buffer. REF
-and FB from 50 ohm sources with 80 ps edges at 100 MHz, FB delayed by the skew; the pump words of
-N = 8 (ICPI = 7, ICPP = 9) and every other pin as data through 1 kohm; VINT held by a bench
-source. The deck finds the band and VINT for 800 MHz within 0.2% (as the duty bench does), then
-integrates the held source's current over two whole REF cycles (which must agree within 0.05 fC)
-at zero skew and at secant steps on the skew until a step is under 0.5 ps. offset_ps =
-|skew_zero_ps|; skew_zero_ps is positive when FB lags REF (the loop bench's sign). Source: the leaf
-cells' schematics with the estimated wire loads, and the extraction of ebb_vco. Runs (working
-tree): `signoff sim` of the bench at tt, ss and ff without mismatch (build/pfdcp/run-corners), and
-`--samples 20` at tt (build/pfdcp/run-mc, 28.5 minutes on two cores).
+The REF-to-FB skew at which the integral pump's net charge per REF cycle is zero, untrimmed, at two
+lock points in one run (one mismatch sample): N = 8 (800 MHz from 100 MHz, the pump table's ICPI =
+7, ICPP = 9, N3..N0 = 1000) and N = 4 (400 MHz, ICPI = 9, ICPP = 8, N3..N0 = 0100), each with its
+own band and VINT (benches/pfdcp.sp). Circuit: ebb_pfd, ebb_pump_dac, the integral pump into VINT
+and the proportional pump (32 unit cells) into VC, with the core's instance lines and wire loads (a
+test compares them line by line with spice/ebb_pll_core.spice); ebb_lpf with its reset off; the
+regulated ring as extracted (its regulator drives VC, the ring loads it); the output buffer with its
+bias; the divider at the point's N, CLK_OUT loaded by the clock tree's root buffer. REF and FB from
+50 ohm sources with 80 ps edges at 100 MHz, FB delayed by the skew; the pump words and every other
+pin as data through 1 kohm; VINT held by a bench source. At each point the deck finds the band and
+VINT for N x 100 MHz within 0.2% (as the duty bench does; the first trial at the point's tt lock
+VINT, N = 4's moved as far as N = 8's lock moved), then integrates the held source's current over
+two whole REF cycles (10 to 30 ns, which must agree within 0.05 fC) at zero skew (the lock trial
+that held) and at secant steps on the skew until a step is under 0.5 ps. offset_ps = |skew_zero| is
+printed once for each point (the row judges both); skew_zero is positive when FB lags REF (the loop
+bench's sign). The time step is 5 ps from 0.2 ns before each measured REF edge to 1.5 ns after it
+(widened by the skew) and 25 ps elsewhere (benches/pfdcp_step.va); against 5 ps throughout, scratch
+runs of the deck's circuit at tt moved the charge at each point's zero by 0.0014 fC at N = 8 and
+0.0006 fC at N = 4 (0.05 and 0.03 ps of skew). Source: the leaf cells' schematics with the estimated
+wire loads, and the extraction of ebb_vco. Runs (commit 00a7078, working tree): `signoff sim
+signoff/pll.toml pfdcp --corner C -j 1 --samples 0` at tt, ss and ff without mismatch
+(build/pfdcp/f-tt, f-ss, f-ff), and `--corner tt -j 2 --samples 20` (build/pfdcp/run-mc2). Before:
+the same bench at N = 8 alone, commit 7f58336 (tt: its baseline run; ss and ff: this section's table
+of commit 508f401).
 
-| corner | offset_ps | skew_zero_ps | charge at zero skew (fC) | charge slope (uA) | band, VINT |
-| --- | --- | --- | --- | --- | --- |
-| tt | 29.71 | +29.71 | -0.918 | 30.18 | 3, 1.2265 V |
-| ss | 10.79 | +10.79 | -0.239 | 22.12 | 0, 1.2034 V |
-| ff | 14.13 | +14.13 | -0.437 | 30.82 | 3, 1.1159 V |
+| corner | N | offset_ps | skew_zero (ps) | charge at zero skew (fC) | charge slope (uA) | band, VINT | trials, runs | offset_ps before |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 8 | 29.72 | +29.72 | -0.922 | 31.02 | 3, 1.2266 V | 1, 2 | 29.71 |
+| tt | 4 | 47.01 | -47.01 | +0.873 | 18.49 | 3, 0.9714 V | 1, 3 | (not measured) |
+| ss | 8 | 10.95 | +10.95 | -0.245 | 22.75 | 0, 1.2036 V | 8, 3 | 10.79 |
+| ss | 4 | 60.29 | -60.29 | +1.071 | 17.66 | 3, 1.0259 V | 4, 3 | (not measured) |
+| ff | 8 | 14.14 | +14.14 | -0.437 | 30.41 | 3, 1.1165 V | 4, 3 | 14.13 |
+| ff | 4 | 51.11 | -51.11 | +1.009 | 19.51 | 3, 0.9295 V | 4, 3 | (not measured) |
 
-Under mismatch (row pfd_cp_offset, 20 fixed-seed samples at tt): offset_ps 0.70 to 58.35 ps, mean
-25.68, sigma 16.86; FB lags in every sample; the charge at zero skew -1.86 to -0.02 fC (mean -0.80,
-sigma 0.53); slope 28.0 to 33.1 uA; band 3, VINT 1.221 to 1.231 V. Met with 142 ps to spare. The
-loop bench's static phase error (31.1 / 13.8 / 16.4 ps at tt / ss / ff) lies 1.4 to 3.0 ps above
-these figures (the loop bench reads the mean offset of the locked loop's edges, this bench the
-zero of the charge with VINT held; the difference was not analysed further).
+Under mismatch (row pfd_cp_offset, 20 fixed-seed samples at tt, both points in each):
+
+| N | offset_ps min to max | mean, sigma | skew_zero sign | charge at zero skew (fC) | slope (uA) | VINT (V), band | before (N = 8 alone) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 8 | 0.85 to 58.48 | 25.78, 16.85 | + (FB lags) in every sample | -1.86 to -0.03 (mean -0.81, sigma 0.53) | 24.9 to 33.6 | 1.2215 to 1.2313, 3 | 0.70 to 58.35, mean 25.68, sigma 16.86; charge -1.86 to -0.02 (mean -0.80, sigma 0.53); slope 28.0 to 33.1; VINT 1.221 to 1.231, band 3 |
+| 4 | 6.78 to 88.50 | 52.52, 22.26 | - (FB leads) in every sample | +0.13 to +1.53 (mean +0.96, sigma 0.38) | 16.8 to 19.9 | 0.9663 to 0.9761, 3 | (not measured) |
+
+The row's worst value is 88.50 ps (N = 4, sample 13), met with 111.5 ps to spare; at N = 8 it is
+58.48 ps (sample 15). The two points' zeros move together from sample to sample (correlation 0.97 of
+the signed zeros); N = 4's lies 65 to 92 ps below N = 8's (mean 78 ps). The loop at every N on
+transistors (docs/sweep_n.md, the locked loop's mean REF-to-FB offset) gives -46.4 / -64.8 / -46.8
+ps at N = 4 at tt / ss / ff against this bench's -47.0 / -60.3 / -51.1 ps, and +31.0 / +4.7 / +16.4
+ps at N = 8 against +29.7 / +10.9 / +14.1 (the loop bench reads the locked loop's edges, this bench
+the zero of the charge with VINT held; the difference was not analysed further).
+
+**Tolerance, before to after (N = 8).** Without mismatch: tt 29.71 to 29.72 ps, ss 10.79 to 10.95,
+ff 14.13 to 14.14. The samples that were run with the deck of commit 7f58336 too (the same seeds,
+extraction; build/pfdcp/old-mc2 for 1 and 2, hand runs of that folder's sample-2 deck with the seed
+changed for 11 and 13, build/pfdcp/old-seed11 and old-seed13): sample 1 39.67 to 39.64 ps, 2 0.70 to
+0.85, 11 10.11 to 10.31, 13 3.15 to 3.39. Over the 20: 0.70 to 58.35 ps, mean 25.68, sigma 16.86
+before; 0.85 to 58.48, mean 25.78, sigma 16.85 after. The bench states a tolerance of 0.25 ps on
+offset_ps: its trial that holds lies elsewhere in the 0.2% window than the old deck's (VINT 0.78 and
+0.87 mV lower in samples 11 and 13; a scratch step of VINT by 10 mV at tt moved the charge by about
+0.009 fC a mV, 0.3 ps), and it starts from another .ic. The charge at zero skew agrees within 0.007
+fC, the lock VINT within 1 mV. The charge slope is the last secant of the search: with the first
+slope guess now each point's tt slope, the last two runs lie within a few ps of each other and the
+secant scatters more (24.9 to 33.6 uA at N = 8, 28.0 to 33.1 before); it is a reading, not a limit.
+
+**Run time** (processor time, `/usr/bin/time`, a loaded machine): the 20 samples at tt, both points,
+1152 s in all (57.6 s, 0.96 minutes a sample; 9:47 wall on two cores; 6 to 8 transients a sample,
+6.8 on average: N = 8 1.85 lock trials and 2.85 charge runs, N = 4 1.25 and 2.85, the trial that
+held counted in both); without mismatch tt 38.7 s (5 transients), ss 122.1 s (16: ss's N = 8 point
+is in band 0, 8 trials), ff 113.1 s (12). Before, N = 8 alone (commit 7f58336): tt without mismatch
+188.6 s (6 transients, the baseline run), samples 1 and 2 131.7 s each (build/pfdcp/old-mc2), 11 and
+13 110 and 118 s; the 20 samples took 28.5 minutes on two cores.
 
 ## Divider (bench `div`, schematic)
 
