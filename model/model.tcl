@@ -20,8 +20,8 @@
 #                                   DIR/ebb_osc.osdi and DIR/ebb_filt.osdi and, when the wrapper
 #                                   (default model/ebb_ctrl_cosim.v) and rtl/*.sv exist, Verilates
 #                                   them into DIR/ebb_ctrl_cosim.so (ngspice vlnggen, run in DIR,
-#                                   +1800-2017ext+v). Returns the list of files built; raises on any
-#                                   failure.
+#                                   +1800-2017ext+v, the C++ at -O0). Returns the list of files
+#                                   built; raises on any failure.
 #   model::run DIR NAME PARAMS OPTS
 #                                -> DIR/NAME.txt. Writes DIR/NAME.sp, runs `ngspice -b` in DIR (log
 #                                   DIR/NAME.log) and raises on any error line, an aborted run or an
@@ -68,14 +68,26 @@
 #            initial frequency before and after it: the first one when t_fb0 is within one period)
 #   logic 1: case (0..15); VINT = VC = 0, phi = 0, the divided phase a quarter of a cycle before
 #            its rising edge (FB low), rst_n rises at 20 ns
-#   optional for both: h_edge (the step bound at a FB rising edge, default 0.2 ps), events (1: the
-#            deck also writes DIR/NAME.events.txt, ngspice's eprint of the PFD's digital nodes
-#            d_ref d_fb d_up d_dn: each change with its time),
+#   optional for both: h_edge (the step bound at a FB rising edge, default 0.2 ps), h_ramp (the
+#            step bound while UP or DN ramps, default 1 ps, a tenth of the pump bridges' ramps;
+#            those bridges post a breakpoint at the start and at the end of every ramp, so that
+#            the ramp is one linear step and a bound at or above tmax leaves the charge as it is:
+#            the 3 us preset run's REF-to-FB offsets move by 0.25 ps at most without it),
+#            events (1: the deck also writes DIR/NAME.events.txt, ngspice's eprint of the PFD's
+#            digital nodes d_ref d_fb d_up d_dn: each change with its time),
 #            pump_words (used | all: the words whose measured currents make the pumps' per-unit
-#            fits; default used for logic 0, all for logic 1)
+#            fits; default used for logic 0, all for logic 1),
+#            columns (the output columns to write and save, a list of names from those below;
+#            default every one; they are written in the order below, time first)
+#   optional for logic 1: stop_after {NODE DT} (NODE one of the controller's outputs below, DT in
+#            s, at least 0): the run ends at the first time point DT after NODE first rises
+#            through 0.5 V, or at tstop when that comes first (ngspice's stop and resume); NODE's
+#            column is saved whether or not it is written
 # Output columns (wrdata, wr_singlescale, wr_vecnames): time v(ref) v(fb) v(vint) v(vc) v(fosc)
 # v(phi), and with logic 1: v(band2) v(band1) v(band0) v(n3)..v(n0) v(icpi3)..v(icpi0)
 # v(icpp3)..v(icpp0) v(vint_rst) v(pfd_en) v(locked) v(lol) v(cal_fail) v(rd7)..v(rd0) v(done).
+# The deck prints "model_end = T": the time at which the run was to end (tstop, or the stop_after
+# time before it); model::run checks that the output reaches it.
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -486,15 +498,16 @@ proc model::vint_for {params band f {opts {}}} {
 # The filter's .model card (model/ebb_filt.va, model name filt), wrapped: C_INT, C_DEC, the
 # overlap T_OV, the reset path, R_OP(VC), the q0 table, the pumps' per-unit fits and VC_b of
 # every band, from PARAMS and the fitted curves FITS (model::fits).
-proc model::filt_card {params fits t_ov} {
+proc model::filt_card {params fits t_ov {h_ramp {}}} {
     variable t_pump
+    if {$h_ramp eq ""} { set h_ramp [expr {$t_pump/10.0}] }
     set c_int [num $params c_int PARAMS]
     set c_dec [num $params c_dec PARAMS]
     set vint_rst [num $params vint_rst PARAMS]
     set r_rst [num $params r_rst PARAMS]
     set rop [rop_law $params]
     lassign [dict get $rop c] rc0 rc1 rc2
-    set m ".model filt ebb_filt c_int=[g $c_int] c_dec=[g $c_dec] t_ov=[g $t_ov] h_ramp=[g [expr {$t_pump/10.0}]]"
+    set m ".model filt ebb_filt c_int=[g $c_int] c_dec=[g $c_dec] t_ov=[g $t_ov] h_ramp=[g $h_ramp]"
     append m " vint_rst=[g $vint_rst] r_rst=[g $r_rst]"
     append m " rop_xc=[g [dict get $rop xc]] rop_xlo=[g [dict get $rop xlo]] rop_xhi=[g [dict get $rop xhi]]"
     append m " rop_c0=[g $rc0] rop_c1=[g $rc1] rop_c2=[g $rc2]"
@@ -579,6 +592,10 @@ proc model::deck {params opts} {
     if {$h_edge <= 0} {
         fail "OPTS: h_edge must be positive"
     }
+    set h_ramp [expr {[dict exists $opts h_ramp] ? [opt $opts h_ramp] : $t_pump/10.0}]
+    if {$h_ramp <= 0} {
+        fail "OPTS: h_ramp must be positive"
+    }
     set has_f2 [expr {[dict exists $opts fref2] || [dict exists $opts t_fref2]}]
     if {$has_f2} {
         set fref2 [opt $opts fref2]
@@ -646,6 +663,43 @@ proc model::deck {params opts} {
                     vint_rst pfd_en locked lol cal_fail rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 done} {
             lappend wr "v($nd)"
         }
+    }
+    if {[dict exists $opts columns]} {
+        set want [dict get $opts columns]
+        if {[catch {llength $want} nw] || $nw == 0} {
+            fail "OPTS: columns names no column"
+        }
+        foreach c $want {
+            if {$c ni $wr} {
+                fail "OPTS: columns holds \"$c\", not an output column of logic $logic ([join $wr {, }])"
+            }
+        }
+        set kept {}
+        foreach c $wr {
+            if {$c in $want} { lappend kept $c }
+        }
+        set wr $kept
+    }
+    set stop_node {}
+    if {[dict exists $opts stop_after]} {
+        if {$logic != 1} {
+            fail "OPTS: stop_after is for logic 1 (the controller's outputs)"
+        }
+        set sa [dict get $opts stop_after]
+        if {[catch {llength $sa} nsa] || $nsa != 2} {
+            fail "OPTS: stop_after = \"$sa\" is not {NODE DT}"
+        }
+        lassign $sa stop_node stop_dt
+        if {$stop_node ni $ctrl_nodes} {
+            fail "OPTS: stop_after names \"$stop_node\", not an output of the controller"
+        }
+        if {![isnum $stop_dt] || $stop_dt < 0} {
+            fail "OPTS: stop_after's DT \"$stop_dt\" is not a time of at least 0 s"
+        }
+    }
+    set saved $wr
+    if {$stop_node ne "" && "v($stop_node)" ni $saved} {
+        lappend saved "v($stop_node)"
     }
     set ps [expr {1e12}]
     set d ""
@@ -812,7 +866,7 @@ proc model::deck {params opts} {
     append d [wrap $m] "\n\n"
     append d "* pumps, C_INT, regulator and C_DEC (model/ebb_filt.va)\n"
     append d [wrap "Nfilt up dn vint_rst icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0 band2 band1 band0 vint vc filt"] "\n"
-    append d [filt_card $params $fits $t_ov] "\n\n"
+    append d [filt_card $params $fits $t_ov $h_ramp] "\n\n"
 
     # ------------------------------------------------------------------ PFD
     append d "* PFD (XSPICE): REF and FB to logic, two flip-flops with D = 1, reset by AND(UP, DN) through\n"
@@ -859,11 +913,33 @@ proc model::deck {params opts} {
     append d ".ic v(vint)=[g $vint0] v(vc)=[g $vc0]\n"
     append d ".options method=trap reltol=1e-6 vntol=1e-9\n"
     append d ".tran [g $tmax] [g $tstop] 0 [g $tmax] uic\n"
+    append d [wrap ".save $saved"] "\n"
     append d ".control\n"
     append d "set num_threads=1\n"
     append d "pre_osdi ./ebb_osc.osdi\n"
     append d "pre_osdi ./ebb_filt.osdi\n"
-    append d "run\n"
+    if {$stop_node eq ""} {
+        append d "run\n"
+        append d "let model_end = [g $tstop]\n"
+    } else {
+        append d "* the run ends [g $stop_dt] s after $stop_node first rises, or at tstop\n"
+        append d "stop when v($stop_node) > 0.5\n"
+        append d "run\n"
+        append d "let model_end = [g $tstop]\n"
+        append d "let t_hit = time\[length(time) - 1\]\n"
+        append d "if t_hit < [g [expr {$tstop*(1.0 - 1e-9)}]]\n"
+        append d "  let model_end = t_hit + [g $stop_dt]\n"
+        append d "  delete all\n"
+        append d "  if model_end < [g $tstop]\n"
+        append d "    stop when time > model_end\n"
+        append d "  else\n"
+        append d "    let model_end = [g $tstop]\n"
+        append d "  end\n"
+        append d "  resume\n"
+        append d "end\n"
+    }
+    append d "set numdgt=15\n"
+    append d "print model_end\n"
     append d "set wr_singlescale\n"
     append d "set wr_vecnames\n"
     append d [wrap "wrdata @NAME@.txt $wr"] "\n"
@@ -920,7 +996,10 @@ proc model::build {dir args} {
         set here [pwd]
         cd $dir
         try {
-            set rc [catch {exec ngspice vlnggen $wrapper {*}$rtl +1800-2017ext+v >& $log} msg]
+            # the C++ compiled without optimisation (-O0: 12 s of compiling in place of 14; the
+            # controller runs a few thousand events a run, a negligible part of it)
+            set rc [catch {exec ngspice vlnggen $wrapper {*}$rtl +1800-2017ext+v \
+                -- -MAKEFLAGS OPT_GLOBAL=-O0 -MAKEFLAGS OPT_FAST=-O0 -MAKEFLAGS OPT_SLOW=-O0 >& $log} msg]
         } finally {
             cd $here
         }
@@ -1090,16 +1169,25 @@ proc model::run {dir name params opts} {
     if {![file exists $out]} {
         fail "model::run: ngspice wrote no $out (see $log)"
     }
-    # the output must reach tstop
+    # the output must reach the end that the deck printed (tstop, or the stop_after time)
+    set f [open $log r]; set ltext [read $f]; close $f
+    set ends [regexp -all -inline -line {model_end\s*=\s*(\S+)\s*$} $ltext]
+    if {[llength $ends] != 2 || ![isnum [lindex $ends 1]]} {
+        fail "model::run: $log holds no single model_end line (the deck's end time)"
+    }
+    set tend [lindex $ends 1]
+    set tstop [opt $opts tstop]
+    if {$tend > $tstop*(1.0 + 1e-9) || ($tend < $tstop*(1.0 - 1e-9) && ![dict exists $opts stop_after])} {
+        fail "model::run: the deck's end $tend s is not tstop = $tstop s (see $log)"
+    }
     set f [open $out r]
     seek $f [expr {max(0, [file size $out] - 4096)}]
     set tail [read $f]
     close $f
     set last [lindex [split [string trim $tail] "\n"] end]
     set tlast [lindex $last 0]
-    set tstop [opt $opts tstop]
-    if {![isnum $tlast] || $tlast < $tstop*(1.0 - 1e-9)} {
-        fail "model::run: $out ends at \"$tlast\", before tstop = $tstop s (see $log)"
+    if {![isnum $tlast] || $tlast < $tend*(1.0 - 1e-9)} {
+        fail "model::run: $out ends at \"$tlast\", before the deck's end $tend s (see $log)"
     }
     return $out
 }

@@ -569,3 +569,58 @@ proc tests::test_model_logic1_stub_from_power_up {} {
         near [lindex [edges::column $data9 $nm] end] $v 1e-9 "$nm with case 9"
     }
 }
+
+# OPTS columns and stop_after, with the stand-in controller: locked rises at the 150th REF edge
+# after rst_n (REF's edges at 4 ns + 10 ns k, the first after rst_n's rise at 20 ns at 24 ns, so
+# the 150th at 1514 ns), through REF's bridge (fired at the end of REF's ramp, 25 ps after the
+# crossing, plus 1 ps), d_cosim (10 ps) and a 100 ps ramp (0.5 V at its middle): 1514.086 ns. The
+# run ends at the first time point 200 ns after that; written columns are those asked for, in
+# the deck's order; a stop after tstop, or on an output that never rises, ends at tstop.
+proc tests::test_model_columns_and_stop_after {} {
+    set dir [model_dir]
+    set p [model_params]
+    set o {logic 1 case 0 tstop 3e-6 tmax 2e-9 h_ramp 2e-9 h_edge 10e-12 fref 100e6 tref 4e-9}
+    dict set o columns {v(locked) v(vint) v(ref)}
+    dict set o stop_after {locked 200e-9}
+    set data [edges::read_wrdata [model::run $dir stop $p $o]]
+    equal [dict get $data names] {time v(ref) v(vint) v(locked)} "the written columns"
+    set tl [lindex [edges::rising $data v(locked) 0.5] 0]
+    near $tl 1514.086e-9 5e-12 "locked's rise"
+    set tend [lindex [edges::column $data time] end]
+    if {!($tend >= $tl + 200e-9 - 1e-15 && $tend <= $tl + 200e-9 + 2e-9)} {
+        error "the run ends at $tend s, not within one step after locked + 200 ns ([expr {$tl + 200e-9}] s)"
+    }
+    # a stop past tstop, and a stop on an output that never rises: the run goes to tstop
+    foreach {name sa} {late {locked 5e-6} never {lol 1e-9}} {
+        dict set o tstop 1.6e-6
+        dict set o stop_after $sa
+        dict set o columns {v(ref) v(locked)}
+        set d2 [edges::read_wrdata [model::run $dir $name $p $o]]
+        near [lindex [edges::column $d2 time] end] 1.6e-6 1e-15 "the end with stop_after $sa"
+    }
+    # the header of a full run names every column (the default)
+    set d0 [model::deck $p {logic 1 case 0 tstop 1e-7 fref 100e6 tref 4e-9}]
+    if {![regexp {wrdata @NAME@.txt v\(ref\) v\(fb\) v\(vint\) v\(vc\) v\(fosc\) v\(phi\) v\(band2\)} $d0]} {
+        error "the default deck does not write every column"
+    }
+    if {![regexp {\nprint model_end\n} $d0] || [regexp {stop when} $d0]} {
+        error "the default deck's end: no model_end line, or a stop condition"
+    }
+}
+
+proc tests::test_model_columns_stop_after_and_h_ramp_faults {} {
+    set p [model_params]
+    set o {logic 1 case 0 tstop 1e-6 fref 100e6 tref 4e-9}
+    fails {*columns holds "v(nope)"*} { model::deck $p [dict merge $o {columns {v(ref) v(nope)}}] } "an unknown column"
+    fails {*columns names no column*} { model::deck $p [dict merge $o {columns {}}] } "no column"
+    fails {*not an output of the controller*} { model::deck $p [dict merge $o {stop_after {vint 1e-9}}] } "a stop on a node that is not the controller's"
+    fails {*not a time of at least 0 s*} { model::deck $p [dict merge $o {stop_after {locked -1e-9}}] } "a negative stop time"
+    fails {*not {NODE DT}*} { model::deck $p [dict merge $o {stop_after locked}] } "a stop without its time"
+    set q [model_preset $p]
+    fails {*stop_after is for logic 1*} { model::deck $p [dict merge $q {stop_after {locked 1e-9}}] } "a stop in logic 0"
+    fails {*columns holds "v(locked)"*} { model::deck $p [dict merge $q {columns {v(ref) v(locked)}}] } "a controller column in logic 0"
+    fails {*h_ramp must be positive*} { model::deck $p [dict merge $q {h_ramp 0}] } "a zero ramp bound"
+    # the ramp bound reaches the filter's card: 1 ps by default, as given otherwise
+    if {![regexp {h_ramp=1e-12\s} [model::deck $p $q]]} { error "the default ramp bound is not 1 ps" }
+    if {![regexp {h_ramp=2e-09\s} [model::deck $p [dict merge $q {h_ramp 2e-9}]]]} { error "h_ramp 2 ns is not on the filter's card" }
+}
