@@ -5,7 +5,9 @@
 #
 # (a) The model (model/model.tcl: Verilog-A oscillator and filter, XSPICE PFD, and ebb_ctrl
 # Verilated through d_cosim with the register host of model/ebb_ctrl_cosim.v, whose program is
-# chosen by its case) is built in $SIGNOFF_DIR/model and run once for each case below. The
+# chosen by its case) is built once in $SIGNOFF_DIR/model and run once for each case below, with
+# the step settings lb::step (steps of up to 2 ns, FB rising edges within 10 ps, no bound while
+# UP or DN ramps) and only the output columns that the case reads written (lb::run). The
 # parameters are the typical corner's, from tests/cases/char/params_tt.tcl (a params.tcl that the
 # characterisation, scripts/char.tcl, wrote at tt and that is committed as a test input). The logic's settings that the expectations use are its
 # defaults: the search window W and the cal_fail margins MARGIN_HI and MARGIN_LO (counts of W
@@ -99,8 +101,10 @@
 #   unreachable_flagged = 0|1   1 when cal_fail rose in both above and below
 #   reset_unknown_outputs = N   the reset test's count
 # Any tool failure (a missing tool, an ngspice or Verilator error, a missing or garbled output)
-# prints an ERROR line and exits non-zero. Run time: about 5 minutes on one core (the model
-# runs, one after another, and the reading of their waveforms).
+# prints an ERROR line and exits non-zero. Run time: about 2 minutes on one core (2.2 processor
+# minutes on the loaded machine, from 5.0 with steps of 0.5 ns, FB edges within 0.2 ps, 1 ps steps
+# through the pump ramps and every column written: the same lines and figures; about 1.4 minutes
+# in the model runs, one after another, 0.5 in reading their waveforms, 0.2 in the build).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
@@ -122,6 +126,10 @@ namespace eval lb {
     # the pump table, restated (ICPI ICPP by N)
     variable table {4 {9 8} 5 {9 8} 6 {9 9} 7 {8 9} 8 {7 9}}
     variable t_rstn 20e-9
+    # the model's step settings for every case (model/model.tcl's OPTS): steps of up to 2 ns; FB
+    # rising edges within 10 ps (the checks read REF-to-FB offsets to 1 ns and their spread to
+    # 100 ps); no bound while UP or DN ramps (the pump bridges' breakpoints bound each ramp)
+    variable step {tmax 2e-9 h_edge 10e-12 h_ramp 2e-9}
     variable band_cols {v(band2) v(band1) v(band0)}
     variable n_cols {v(n3) v(n2) v(n1) v(n0)}
     variable icpi_cols {v(icpi3) v(icpi2) v(icpi1) v(icpi0)}
@@ -149,11 +157,17 @@ proc lb::us {t} { format %.3f [expr {$t * 1e6}] }
 
 # ---- runs
 
-# One model run: the dict {name data lines refs fbs tstop opts}.
-proc lb::run {name opts} {
+# One model run with the case's OPTS and the bench's step settings (lb::step): the dict {name data
+# lines refs fbs tstop opts}. COLS: the output columns that the case reads besides v(ref) and
+# v(fb) (which every case reads); only those are written (a check that reads another column
+# fails, naming it).
+proc lb::run {name opts cols} {
     variable dir
     variable params
     variable t_rstn
+    variable step
+    set opts [dict merge $opts $step]
+    dict set opts columns [concat {v(ref) v(fb)} $cols]
     set t0 [clock milliseconds]
     set path [model::run $dir $name $params $opts]
     set t1 [clock milliseconds]
@@ -379,7 +393,7 @@ proc lb::case_start_up {} {
     variable ctrl_cols
     variable band_cols
     variable t_rstn
-    set r [run c0_n8 {logic 1 case 0 fref 100e6 tref 5e-9 tstop 12e-6 tmax 0.5e-9}]
+    set r [run c0_n8 {logic 1 case 0 fref 100e6 tref 5e-9 tstop 12e-6} [concat v(vint) $ctrl_cols]]
     set probs {}
     set t_rel [one_change $r v(vint_rst) $t_rstn 0 probs]
     if {[lev $r v(vint_rst) $t_rstn] != 1} {
@@ -478,7 +492,7 @@ proc lb::case_search_n4 {} {
     variable icpp_cols
     variable table
     variable t_rstn
-    set r [run c1_n4 {logic 1 case 1 fref 100e6 tref 5e-9 tstop 12e-6 tmax 0.5e-9}]
+    set r [run c1_n4 {logic 1 case 1 fref 100e6 tref 5e-9 tstop 12e-6} [concat v(vint) $band_cols $n_cols $icpi_cols $icpp_cols {v(vint_rst) v(pfd_en) v(locked) v(cal_fail)}]]
     set probs {}
     set wins [logicb::pick [dict get $r lines] search]
     if {[llength $wins] < 4} {
@@ -516,7 +530,7 @@ proc lb::case_search_n4 {} {
 }
 
 # above and below: the target beyond every band. Returns 1 when cal_fail rose.
-proc lb::case_unreachable {name case fref n tstop tmax band status} {
+proc lb::case_unreachable {name case fref n tstop band status} {
     variable params
     variable band_cols
     variable rd_cols
@@ -524,7 +538,7 @@ proc lb::case_unreachable {name case fref n tstop tmax band status} {
     variable MARGIN_HI
     variable MARGIN_LO
     variable t_rstn
-    set r [run $name [list logic 1 case $case fref $fref tref 2e-9 tstop $tstop tmax $tmax]]
+    set r [run $name [list logic 1 case $case fref $fref tref 2e-9 tstop $tstop] [concat $band_cols $rd_cols {v(vint_rst) v(pfd_en) v(cal_fail)}]]
     set probs {}
     set ft [expr {$n * $fref}]
     set vr [p vint_rst]
@@ -558,7 +572,7 @@ proc lb::case_unreachable {name case fref n tstop tmax band status} {
 proc lb::case_lol_stays {} {
     variable t_rstn
     set tf2 9e-6
-    set r [run lol4 [list logic 1 case 4 fref 100e6 fref2 150e6 t_fref2 $tf2 tref 5e-9 tstop 14.5e-6 tmax 0.5e-9]]
+    set r [run lol4 [list logic 1 case 4 fref 100e6 fref2 150e6 t_fref2 $tf2 tref 5e-9 tstop 14.5e-6] {v(vint_rst) v(pfd_en) v(locked) v(lol)}]
     set probs {}
     if {[lev $r v(locked) $tf2] != 1 || [lev $r v(lol) $tf2] != 0} {
         lappend probs "not locked (or lol set) just before the step"
@@ -598,7 +612,7 @@ proc lb::case_lol_restart {} {
     variable band_cols
     variable t_rstn
     set tf2 9e-6
-    set r [run lol1 [list logic 1 case 1 fref 100e6 fref2 150e6 t_fref2 $tf2 tref 5e-9 tstop 16e-6 tmax 0.5e-9]]
+    set r [run lol1 [list logic 1 case 1 fref 100e6 fref2 150e6 t_fref2 $tf2 tref 5e-9 tstop 16e-6] [concat v(vint) $band_cols {v(vint_rst) v(pfd_en) v(locked) v(lol)}]]
     set probs {}
     if {[lev $r v(locked) $tf2] != 1 || [lev $r v(lol) $tf2] != 0} {
         lappend probs "not locked (or lol set) just before the step"
@@ -647,7 +661,7 @@ proc lb::case_lol_restart {} {
 
 proc lb::case_tracking {} {
     set tf2 9e-6
-    set r [run trk [list logic 1 case 4 fref 100e6 fref2 103e6 t_fref2 $tf2 tref 5e-9 tstop 12e-6 tmax 0.5e-9]]
+    set r [run trk [list logic 1 case 4 fref 100e6 fref2 103e6 t_fref2 $tf2 tref 5e-9 tstop 12e-6] {v(locked) v(lol)}]
     set probs {}
     stays $r v(locked) [expr {$tf2 - 0.5e-6}] 1 probs
     stays $r v(lol) [expr {$tf2 - 0.5e-6}] 0 probs
@@ -659,7 +673,7 @@ proc lb::case_registers {} {
     variable n_cols
     variable rd_cols
     variable t_rstn
-    set r [run regs {logic 1 case 2 fref 100e6 tref 5e-9 tstop 1e-6 tmax 0.5e-9}]
+    set r [run regs {logic 1 case 2 fref 100e6 tref 5e-9 tstop 1e-6} [concat $n_cols $rd_cols]]
     set probs {}
     set nr [reads $r 0]
     if {$nr ne {8 8 7}} {
@@ -700,7 +714,7 @@ proc lb::case_pump_table {} {
     variable n_cols
     variable icpi_cols
     variable icpp_cols
-    set r [run pump {logic 1 case 3 fref 100e6 tref 5e-9 tstop 1e-6 tmax 0.5e-9}]
+    set r [run pump {logic 1 case 3 fref 100e6 tref 5e-9 tstop 1e-6} [concat $n_cols $icpi_cols $icpp_cols]]
     set probs {}
     set nr [reads $r 0]
     set pr [logicb::pick [dict get $r lines] read addr 6]
@@ -743,7 +757,7 @@ proc lb::case_margin {name case n which} {
     set fref [expr {$ft / $n}]
     # 11 us at REF 100 MHz or faster, longer in proportion below it (the logic counts REF cycles)
     set tstop [expr {11e-6 * max(1.0, 100e6 / $fref)}]
-    set r [run $name [list logic 1 case $case fref $fref tref 5e-9 tstop $tstop tmax 0.5e-9]]
+    set r [run $name [list logic 1 case $case fref $fref tref 5e-9 tstop $tstop] [concat v(vint) $band_cols {v(locked) v(cal_fail)}]]
     set probs {}
     stays $r v(cal_fail) $t_rstn 0 probs
     set t_lock [one_change $r v(locked) $t_rstn 1 probs]
@@ -761,7 +775,7 @@ proc lb::case_margin {name case n which} {
 
 proc lb::case_band_override {} {
     variable band_cols
-    set r [run ovr {logic 1 case 5 fref 100e6 tref 5e-9 tstop 3e-6 tmax 0.5e-9}]
+    set r [run ovr {logic 1 case 5 fref 100e6 tref 5e-9 tstop 3e-6} [concat $band_cols v(pfd_en)]]
     set probs {}
     set t_w [tcyc $r 6]
     set ch [logicb::word_changes [dict get $r data] $band_cols]
@@ -789,7 +803,7 @@ proc lb::case_band_override {} {
 proc lb::case_pump_override {} {
     variable icpi_cols
     variable icpp_cols
-    set r [run povr {logic 1 case 6 fref 100e6 tref 5e-9 tstop 0.5e-6 tmax 0.5e-9}]
+    set r [run povr {logic 1 case 6 fref 100e6 tref 5e-9 tstop 0.5e-6} [concat $icpi_cols $icpp_cols]]
     set probs {}
     set pr [logicb::pick [dict get $r lines] read addr 6]
     if {[llength $pr] != 2} {
@@ -808,7 +822,7 @@ proc lb::case_pump_override {} {
 proc lb::case_restart {} {
     variable band_cols
     variable n_cols
-    set r [run rst {logic 1 case 7 fref 100e6 tref 5e-9 tstop 19e-6 tmax 0.5e-9}]
+    set r [run rst {logic 1 case 7 fref 100e6 tref 5e-9 tstop 19e-6} [concat v(vint) $band_cols $n_cols {v(vint_rst) v(locked) v(lol)}]]
     set probs {}
     set t_w [tcyc $r 1002]
     if {[lev $r v(locked) $t_w] != 1} {
@@ -908,8 +922,8 @@ proc lb::main {} {
     case_wiring
     case_start_up
     case_search_n4
-    set above [case_unreachable above 0 300e6 8 3e-6 0.5e-9 0 0x9C]
-    set below [case_unreachable below 1 25e6 4 19e-6 1e-9 7 0x94]
+    set above [case_unreachable above 0 300e6 8 3e-6 0 0x9C]
+    set below [case_unreachable below 1 25e6 4 19e-6 7 0x94]
     case_lol_stays
     case_lol_restart
     case_tracking

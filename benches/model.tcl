@@ -14,7 +14,14 @@
 #                  controller's VINT reset, band search, release and pull-in at N = 8 (800 MHz),
 #                  to the time the controller asserts locked; the loop bench's lock criterion
 #                  (scripts/loop_figures.tcl) must hold over the 50 REF cycles that follow, or the
-#                  figure is not printed and the bench fails
+#                  figure is not printed and the bench fails. Each cold-start run ends 53 REF
+#                  cycles after locked rises (the window, the FB edge after it and one cycle to
+#                  spare), or 53 cycles after 20 us (the specification's limit) when it never
+#                  does; steps of up to 2 ns, FB edges within 10 ps, only the columns read
+#                  written (bench::cold_step). The figures are those of 20 us runs at 200 ps and
+#                  0.2 ps (tt, ss, ff: every figure equal but for one unit of the last printed
+#                  digit in two of them); the model's part, build included, about 25 processor
+#                  seconds a corner (from about 80)
 #   bw_n4_mhz, peaking_n4_db, bw_n8_mhz, peaking_n8_db
 #                  the closed-loop response (model/response.tcl) of the sampled loop (the PFD
 #                  compares once a REF period: the impulse-invariant form) at N = 4 and N = 8,
@@ -130,19 +137,37 @@ proc bench::word {m prefix bits} {
     return $w
 }
 
-# One cold start of the model with the controller: reset, search, lock. Returns a dict: t_lock
-# (s), band, vint (mean over the 50 REF cycles after lock), the loop criterion's figures over
-# those cycles, and the words that the controller drove.
-proc bench::cold_start {dir params case n_expect target_mhz tstop} {
+# The model's step settings for the cold starts (model/model.tcl's OPTS): steps of up to 2 ns; FB
+# rising edges within 10 ps (the lock criterion reads REF-to-FB offsets to 1 ns and their spread
+# to 100 ps; the figures read the time of locked, the words and the mean VINT); no bound while UP
+# or DN ramps (the pump bridges' breakpoints bound each ramp).
+namespace eval bench {
+    variable cold_step {tmax 2e-9 h_edge 10e-12 h_ramp 2e-9}
+}
+
+# One cold start of the model with the controller: reset, search, lock. The run ends 53 REF
+# cycles after the controller asserts locked (the 50 cycles that the criterion reads, the FB edge
+# after the last, and one to spare), or at TLOCK_MAX and 53 cycles when locked never rises.
+# Returns a dict: t_lock (s), band, vint (mean over the 50 REF cycles after lock), the loop
+# criterion's figures over those cycles, and the words that the controller drove.
+proc bench::cold_start {dir params case n_expect target_mhz tlock_max} {
+    variable cold_step
     set vdd [dict get $params vdd]
     set th [expr {$vdd / 2.0}]
-    set file [model::run $dir cold_n$n_expect $params [dict create logic 1 case $case tstop $tstop \
-        fref [dict get $params fref] tref 5e-9]]
+    set tref [expr {1.0 / [dict get $params fref]}]
+    set cols {v(ref) v(fb) v(vint) v(phi) v(locked) v(cal_fail)}
+    foreach {prefix bits} {band 3 icpi 4 icpp 4 n 4} {
+        for {set b 0} {$b < $bits} {incr b} { lappend cols v($prefix$b) }
+    }
+    set opts [dict merge [dict create logic 1 case $case tstop [expr {$tlock_max + 53 * $tref}] \
+        fref [dict get $params fref] tref 5e-9 stop_after [list locked [expr {53 * $tref}]] \
+        columns $cols] $cold_step]
+    set file [model::run $dir cold_n$n_expect $params $opts]
     set data [edges::read_wrdata $file]
     set tlock [first_rise $data v(locked) 0.5]
-    if {$tlock eq ""} { fail "cold start at N = $n_expect: the controller never asserted locked in $tstop s" }
+    if {$tlock eq ""} { fail "cold start at N = $n_expect: the controller never asserted locked in $tlock_max s" }
+    if {$tlock > $tlock_max} { fail "cold start at N = $n_expect: locked rose at [expr {$tlock*1e6}] us, after [expr {$tlock_max*1e6}] us" }
     if {[first_rise $data v(cal_fail) 0.5] ne ""} { fail "cold start at N = $n_expect: cal_fail rose" }
-    set tref [expr {1.0 / [dict get $params fref]}]
     set t1 [expr {$tlock + 51 * $tref}]
     if {$t1 > [lindex [edges::column $data time] end]} { fail "cold start at N = $n_expect: the run ends before 50 REF cycles after lock" }
     set ref {}; foreach t [edges::rising $data v(ref) $th] { if {$t >= $tlock && $t <= $t1} { lappend ref $t } }
