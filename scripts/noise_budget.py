@@ -17,6 +17,11 @@
 #   python3 scripts/noise_budget.py shape POINT FREQ
 #                                                   the loop's transfers at one frequency for an
 #                                                   operating point file ("key value" lines)
+#   python3 scripts/noise_budget.py noisefile PATH  a .noise wrdata file as the budget reads it:
+#                                                   its points and devices, or the fault
+#   python3 scripts/noise_budget.py threshold NODE SOURCE VMAX LEVEL
+#                                                   the control lines of the threshold search
+#                                                   (threshold_lines), for its test
 #
 # What the bench does (run folder $SIGNOFF_DIR; two ngspice runs at once at most):
 #  1. The characterisation (scripts/char.tcl through scripts/noise_model.tcl char, in char/):
@@ -26,13 +31,18 @@
 #     (ebb_outbuf, ebb_div at N = 8, the clock tree's root buffer sky130_fd_sc_hd__clkbuf_16 and
 #     200 fF), VINT from a bench source through 1 kohm; VINT moved by secant steps (as the duty
 #     bench does) until CLK_OUT is within 0.05% of 800 MHz (at most 6 trials of 30 ns, trap, 5 ps
-#     steps). Then one run at that VINT (48 ns) gives one cycle of P1, P2, P3, VC after 20 ns (the
-#     bias points) and steps 5 uA from a bench current source into NB at 34 ns: the buffer's delay
-#     sensitivity to NB (mean CLK_OUT-after-P1 delay and NB over 10 periods before, 8 after).
-#     Deck bias runs beside it: NB's noise (.noise, ebb_bias loaded by ebb_outbuf). Then deck ref
-#     (a REF edge through 50 ohm, 80 ps, into ebb_pfd: the slope of the REF flip-flop's first clock
-#     inverter output at VDD/2; .noise of that node, integrated 1 kHz to 100 GHz, with REF held at
-#     the inverter's threshold) beside deck pumps (step 4).
+#     steps; each stopped at 30 ns). The trial that gets there goes on to 48 ns (ngspice's stop and
+#     resume; a 5 uA step from a bench current source into NB at 34 ns, after every trial's
+#     measurement, which ends by 28.5 ns): one cycle of P1, P2, P3, VC after 20 ns (the bias
+#     points) and the buffer's delay sensitivity to NB (mean CLK_OUT-after-P1 delay and NB over 10
+#     periods before the step, 8 after). Deck bias runs beside it: NB's noise (.noise, ebb_bias
+#     loaded by ebb_outbuf). Then deck ref (a REF edge through 50 ohm, 80 ps, into ebb_pfd: the
+#     slope of the REF flip-flop's first clock inverter output at VDD/2; .noise of that node,
+#     integrated 1 kHz to 100 GHz, with REF held at the inverter's threshold, found by a 10 mV dc
+#     sweep and a 1 mV sweep around it: threshold_lines) beside deck pumps (step 4). The .noise
+#     runs whose spectra the budget reads sweep 10 kHz to 120 MHz, 10 points a decade
+#     (NOISE_SWEEP: the band integrated and the ring's white part at 100 MHz; a file that does not
+#     span them fails).
 #  3. Decks isf_p, isf_n (side by side), then isf_0: the loaded oscillator alone, 24 charge
 #     kicks into P1 from a bench current source (0.5 mA for 3 ps between 1 ps ramps: 2 fC; isf_n
 #     -2 fC; isf_0 the same source and time points at 0 A, the unkicked reference), kicks 5
@@ -99,6 +109,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EST = "(estimate from simulated sensitivities and device noise)"
 F_LO, F_HI = 1e4, 5e7
+F_WHITE = 1e8            # Hz, where the ring's white noise is read
 N_DIV = 8
 F_TARGET = 800e6
 KICK_I = 0.5e-3          # A, the kick's current
@@ -490,15 +501,18 @@ def tcl(args, what):
 # ---------------------------------------------------------------- the decks
 
 def deck_op(b, band, v0, slope):
-    """Secant steps in VINT at BAND to 800 MHz within 0.05%, then the bias-point and NB-step run."""
+    """Secant steps in VINT at BAND to 800 MHz within 0.05%; the trial that gets there goes on to
+    48 ns as the bias-point and NB-step run (the NB step at 34 ns comes after every trial's
+    measurement, which ends by 28.5 ns: each trial stops at 30 ns unless it is the one)."""
     vlo, vhi = 0.9, b.vdd - 0.45
     s = "* noise: the 800 MHz operating point at N = 8 (secant steps in VINT), the bias points and the buffer's NB sensitivity\n"
     s += b.includes() + b.supplies()
-    s += ".param vop=" + fmt(v0) + " dvc=0.05 inb=0\n"
+    s += ".param vop=" + fmt(v0) + f" dvc=0.05 inb={NB_STEP:.6g}\n"
     s += b.oscillator("", band, "{vop}")
     s += "Inb 0 nb pwl(0 0 34n 0 34.1n {inb})\n"
     s += ".ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0 v(nb)=0.8\n"
-    s += ".options method=trap\n.tran 5p 30n 0 5p\n"
+    s += ".options method=trap\n.tran 5p 48n 0 5p\n"
+    s += ".save v(p1) v(p2) v(p3) v(vc) v(clk_out) v(nb) v(vint)\n"
     s += f"""
 .control
 set num_threads=1
@@ -521,7 +535,9 @@ while ntry < 6
     alterparam vop = $vs
     alterparam dvc = $dvs
     reset
-    tran 5p 30n 0 5p
+    delete all
+    stop when time > 30n
+    tran 5p 48n 0 5p
     let ta = -1
     let tb = -1
     let vcm = -1
@@ -578,13 +594,8 @@ if done = 1
   print op_vc
   let op_trials = nheld
   print op_trials
-  set vs = $&vt
-  set dvs = $&dvcv
-  alterparam vop = $vs
-  alterparam dvc = $dvs
-  alterparam inb = {NB_STEP:.6g}
-  reset
-  tran 5p 48n 0 5p
+  delete all
+  resume
   set wr_singlescale
   set wr_vecnames
   wrdata op_wave.txt v(p1) v(p2) v(p3) v(vc) v(clk_out) v(nb) v(vint)
@@ -628,7 +639,9 @@ def hold(name, node, v):
     return f"Vh{name} h{name} 0 {fmt(v)}\nRh{name} h{name} {node} {R_HOLD} noisy=0\n"
 
 
-NOISE_SWEEP = "dec 10 1e3 1e10"
+# the sweep of the .noise runs whose spectra the budget reads: 10 kHz to 50 MHz, and 100 MHz for the
+# ring's white part (the points of the decade grid from 1e4 Hz; 1.2e8 keeps 1e8 inside the sweep)
+NOISE_SWEEP = "dec 10 1e4 1.2e8"
 
 
 def deck_noise(b, band, vint, points):
@@ -700,23 +713,38 @@ def edge_slope(path, name, th):
     return abs((v[i + 1] - v[i]) / (t[i + 1] - t[i]))
 
 
+def threshold_lines(node, source, vmax, level):
+    """Control lines that leave in the vector vtrip the value of SOURCE (swept 0..VMAX) at which
+    NODE first falls through LEVEL, interpolated between the points of a 1 mV grid from 0 V: a
+    10 mV sweep finds the crossing (vtc), then a 1 mV sweep over the 40 mV around it, on the same
+    grid, gives it as one sweep of 0..VMAX at 1 mV would. A crossing not found fails the measure
+    (ngspice's error line) and leaves vtrip at -1."""
+    return (f"dc {source} 0 {fmt(vmax)} 0.01\nlet vtc = -1\nmeas dc vtc when {node}={fmt(level)} fall=1\n"
+            "let vlo = floor(vtc*1000 - 20)/1000\nlet vhi = vlo + 0.04\n"
+            f"dc {source} $&vlo $&vhi 0.001\nlet vtrip = -1\nmeas dc vtrip when {node}={fmt(level)} fall=1\n")
+
+
 def deck_ref(b):
-    """A REF rising edge through 50 ohm (80 ps) into ebb_pfd: the slope of the REF flip-flop's
-    first clock inverter output at VDD/2; then its threshold (dc sweep) and .noise there."""
+    """A REF rising edge through 50 ohm (80 ps, from 0.1 ns: the circuit is at its operating
+    point before it) into ebb_pfd: the slope of the REF flip-flop's first clock inverter output
+    at VDD/2, which it crosses about 0.1 ns after the edge starts (the run ends at 0.4 ns); then
+    its threshold: a 10 mV dc sweep finds the crossing, and a 1 mV sweep over 40 mV around it on
+    the 1 mV grid from 0 V gives it as the whole 0..VDD sweep at 1 mV would (the same points);
+    .noise there (the current plot after .noise is its integrated noise)."""
     vdd = b.vdd
     s = "* noise: the REF input: the PFD's REF flip-flop's first clock inverter, slope and noise at threshold\n"
     s += b.includes() + "Vsup vdd_ip 0 {vdd}\n"
-    s += f"Vrefs refs 0 dc 0 ac 1 pulse(0 {fmt(vdd)} 1n 80p 80p 4n 10n)\nRref refs ref 50\n"
+    s += f"Vrefs refs 0 dc 0 ac 1 pulse(0 {fmt(vdd)} 0.1n 80p 80p 4n 10n)\nRref refs ref 50\n"
     s += "Vfbs fbs 0 0\nRfb fbs fb 50\n"
     s += f"Vens ens 0 {fmt(vdd)}\nRen ens pfd_en 1k noisy=0\n"
     s += "xpfd vdd_ip 0 ref fb pfd_en up upb dn dnb ebb_pfd\n"
     for n in ("up", "upb", "dn", "dnb"):
         s += f"C{n} {n} 0 20f\n"
     s += ".options sparse\n.control\nset num_threads=1\n"
-    s += f"tran 0.2p 2n 0 0.2p\nset wr_singlescale\nset wr_vecnames\nwrdata ref_wave.txt v(ref) v({REF_NODE})\n"
-    s += f"dc vrefs 0 {fmt(vdd)} 0.001\nlet vtrip = -1\nmeas dc vtrip when v({REF_NODE})={fmt(vdd / 2)} fall=1\nprint vtrip\n"
-    s += "alter vrefs dc = $&vtrip\n"
-    s += f"noise v({REF_NODE}) vrefs dec 10 1e3 1e11 1\nsetplot noise2\nlet sig_node = onoise_total\nprint sig_node\n"
+    s += f"tran 0.2p 0.4n 0 0.2p\nset wr_singlescale\nset wr_vecnames\nwrdata ref_wave.txt v(ref) v({REF_NODE})\n"
+    s += threshold_lines(f"v({REF_NODE})", "vrefs", vdd, vdd / 2)
+    s += "print vtrip\nalter vrefs dc = $&vtrip\n"
+    s += f"noise v({REF_NODE}) vrefs dec 10 1e3 1e11 1\nlet sig_node = onoise_total\nprint sig_node\n"
     s += ".endc\n.end\n"
     return s
 
@@ -733,6 +761,8 @@ def noise_file(path):
     if "frequency" not in d or "onoise_spectrum" not in d:
         raise Fail(f"{path}: no frequency or onoise_spectrum column")
     f = d["frequency"]
+    if f[0] > F_LO * (1 + 1e-9) or f[-1] < F_WHITE * (1 - 1e-9):
+        raise Fail(f"{path}: the sweep spans {f[0]:.4g} to {f[-1]:.4g} Hz, not {F_LO:.4g} to {F_WHITE:.4g} Hz (the points the budget reads)")
     total = np.abs(d["onoise_spectrum"]) ** 2
     names = [n[len("onoise."):] for n in d if n.startswith("onoise.")]
     gens = {}
@@ -928,7 +958,7 @@ def bench():
         for dev, (sw, sf) in gens.items():
             gd = gb[j] + (g_vc if "pfet" in dev else 0.0)
             # the white generators read at 100 MHz (flat there: the node is held at 0.1 ohm)
-            white += gd ** 2 * float(interp_loglog(fr, sw, [1e8])[0]) / z2 / N_BIAS
+            white += gd ** 2 * float(interp_loglog(fr, sw, [F_WHITE])[0]) / z2 / N_BIAS
             if np.any(sf > 0):
                 flick_amp[dev] = flick_amp.get(dev, 0.0) + gd * np.sqrt(interp_loglog(fr, sf, fq) / z2) / N_BIAS
         fv, _, gv = noise_file(os.path.join(ndir, f"vc_{j}.txt"))
@@ -1082,17 +1112,33 @@ def cmd_shape(pointfile, freq):
     return 0
 
 
+def cmd_noisefile(path):
+    f, total, gens = noise_file(path)
+    print(f"points = {len(f)}")
+    print(f"devices = {len(gens)}")
+    return 0
+
+
+def cmd_threshold(node, source, vmax, level):
+    print(threshold_lines(node, source, float(vmax), float(level)), end="")
+    return 0
+
+
 def main(argv):
     try:
         if len(argv) == 0:
             return bench()
+        if argv[0] == "noisefile" and len(argv) == 2:
+            return cmd_noisefile(argv[1])
+        if argv[0] == "threshold" and len(argv) == 5:
+            return cmd_threshold(*argv[1:])
         if argv[0] == "isf" and len(argv) == 3:
             return cmd_isf(argv[1], argv[2])
         if argv[0] == "integrate" and len(argv) == 3:
             return cmd_integrate(argv[1], argv[2])
         if argv[0] == "shape" and len(argv) == 3:
             return cmd_shape(argv[1], argv[2])
-        print("usage: noise_budget.py [isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ]", file=sys.stderr)
+        print("usage: noise_budget.py [isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL]", file=sys.stderr)
         return 2
     except Fail as e:
         print(f"ERROR: {e}", flush=True)

@@ -148,3 +148,49 @@ proc tests::test_noise_shape_fails {} {
     equal $code 1 "missing point: exit code"
     if {![string match "*ERROR: *no file*" $out]} { error "missing point: $out" }
 }
+
+# The REF input's threshold search (threshold_lines, deck ref): a node that falls as
+# 0.9 (1 - tanh((vin - 0.80037) / 0.05)) V crosses 0.9 V at vin = 0.80037 V; the two sweeps (10 mV,
+# then 1 mV over 40 mV on the grid from 0 V) give the value that one 1 mV sweep of 0..1.8 V gives,
+# within 1e-9 V, and the crossing within 1 uV (the interpolation between 1 mV points). A node that
+# never reaches the level fails its measure.
+proc tests::test_noise_threshold_known {} {
+    lassign [noise_py threshold v(out) vin 1.8 0.9] code lines
+    equal $code 0 "exit code ($lines)"
+    set deck "* threshold search\nVin in 0 dc 0\nRin in 0 1k\nBout out 0 v = 0.9*(1 - tanh((v(in) - 0.80037)/0.05))\nRout out 0 1k\n"
+    append deck ".control\n$lines\nprint vtrip\n"
+    append deck "dc vin 0 1.8 0.001\nlet vfull = -1\nmeas dc vfull when v(out)=0.9 fall=1\nprint vfull\n.endc\n.end\n"
+    set out [ngspice_deck thr.sp $deck]
+    if {![regexp -line {^vfull = (\S+)} $out -> vf] || ![regexp -line {^vtrip = (\S+)} $out -> vt]} {
+        error "no vfull and vtrip printed: [string range $out end-400 end]"
+    }
+    near $vt $vf 1e-9 "two sweeps against one"
+    near $vt 0.80037 1e-6 "the crossing"
+    set bad [string map {0.80037 5.0} $deck]
+    set out [ngspice_deck thr_bad.sp $bad]
+    if {![regexp -nocase {fail|error} $out] || ![regexp -line {^vtrip = -1} $out]} {
+        error "a node that never crosses gave no failed measure: [string range $out end-400 end]"
+    }
+}
+
+# The .noise files as the budget reads them must span 10 kHz to 100 MHz: a sweep that stops short
+# fails; a good one gives its points and devices.
+proc tests::test_noise_file_span {} {
+    set dir [tmpdir]
+    set rows {}
+    foreach f {1e4 1e5 1e6 1e7 1e8} { lappend rows [list $f 1e-8 2.2e-9 1e-9 2e-9] }
+    set good [file join $dir good.txt]
+    write_wrdata $good {frequency onoise_spectrum onoise.m1 onoise.m1.id onoise.m1.1overf} $rows
+    lassign [noise_py noisefile $good] code out
+    equal $code 0 "exit code ($out)"
+    near [noise_value $out points] 5 0 "points"
+    near [noise_value $out devices] 1 0 "devices"
+    set short [file join $dir short.txt]
+    write_wrdata $short {frequency onoise_spectrum onoise.m1 onoise.m1.id onoise.m1.1overf} [lrange $rows 0 3]
+    lassign [noise_py noisefile $short] code out
+    if {$code == 0 || ![string match "ERROR:*spans*" $out]} { error "a sweep to 10 MHz only was read: $out" }
+    set late [file join $dir late.txt]
+    write_wrdata $late {frequency onoise_spectrum onoise.m1 onoise.m1.id onoise.m1.1overf} [lrange $rows 1 end]
+    lassign [noise_py noisefile $late] code out
+    if {$code == 0 || ![string match "ERROR:*spans*" $out]} { error "a sweep from 100 kHz was read: $out" }
+}
