@@ -938,14 +938,15 @@ proc model::deck {params opts} {
         append d "  resume\n"
         append d "end\n"
     }
-    append d "set numdgt=15\n"
-    append d "print model_end\n"
     append d "set wr_singlescale\n"
     append d "set wr_vecnames\n"
     append d [wrap "wrdata @NAME@.txt $wr"] "\n"
     if {[dict exists $opts events] && [dict get $opts events]} {
         append d "eprint d_ref d_fb d_up d_dn > @NAME@.events.txt\n"
     }
+    # the end time in full (after wrdata, whose digits numdgt would change)
+    append d "set numdgt=15\n"
+    append d "print model_end\n"
     append d ".endc\n"
     append d ".end\n"
     return $d
