@@ -101,10 +101,10 @@
 #   unreachable_flagged = 0|1   1 when cal_fail rose in both above and below
 #   reset_unknown_outputs = N   the reset test's count
 # Any tool failure (a missing tool, an ngspice or Verilator error, a missing or garbled output)
-# prints an ERROR line and exits non-zero. Run time: about 2 minutes on one core (2.2 processor
+# prints an ERROR line and exits non-zero. Run time: about 2 minutes on one core (1.8 processor
 # minutes on the loaded machine, from 5.0 with steps of 0.5 ns, FB edges within 0.2 ps, 1 ps steps
-# through the pump ramps and every column written: the same lines and figures; about 1.4 minutes
-# in the model runs, one after another, 0.5 in reading their waveforms, 0.2 in the build).
+# through the pump ramps and every column written: the same lines and figures; about 1.2 minutes
+# in the model runs, one after another, 0.35 in reading their waveforms, 0.2 in the build).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]

@@ -20,7 +20,7 @@
 #                  does; steps of up to 2 ns, FB edges within 10 ps, only the columns read
 #                  written (bench::cold_step). The figures are those of 20 us runs at 200 ps and
 #                  0.2 ps (tt, ss, ff: every figure equal but for one unit of the last printed
-#                  digit in two of them); the model's part, build included, about 25 processor
+#                  digit in two of them); the model's part, build included, about 20 processor
 #                  seconds a corner (from about 80)
 #   bw_n4_mhz, peaking_n4_db, bw_n8_mhz, peaking_n8_db
 #                  the closed-loop response (model/response.tcl) of the sampled loop (the PFD

@@ -94,8 +94,10 @@
 # linearity, the operating point. Writes $SIGNOFF_DIR/noise_by_source.txt (frequency, open-loop
 # and closed-loop phase noise by source, dBc/Hz) for scripts/plots.tcl (plot noise).
 # Any failed simulation, missing file or unparsed line: an ERROR line, exit 1, no figure.
-# Run time at ss (a working-tree run on 2 cores): the characterisation about 4 minutes (two decks
-# side by side), the decks of this script about 3.5 more.
+# Run time at ss (a working-tree run on 2 cores, the loaded machine): 6.0 minutes, 8.5 processor
+# minutes; the characterisation about 3 minutes (two decks side by side), the decks of this
+# script about 3 more, about 4 processor minutes: the three ISF runs 1 minute each, op 0.5, the
+# rest under 10 s each (from 8.2 minutes and 11.8 processor minutes, op 0.8, ref 0.3).
 
 import math
 import os

@@ -372,7 +372,14 @@ and N = 4, a target above every band (REF 300 MHz, N = 8) and one below every ba
 N = 4), both ending in cal_fail with STATUS 0x9C and 0x94, loss of lock held and with automatic
 restart after a +50% REF step, a +3% step tracked without loss of lock, registers with N = 3 and 9
 refused, the pump table, both margins, the band and pump overrides, a restart command),
-unreachable_flagged = 1, reset_unknown_outputs = 0; 323 s on one core in the CI run. A REF step of
+unreachable_flagged = 1, reset_unknown_outputs = 0; 323 s on one core in the CI run of commit
+508f401. Since commit 5bed3df every case's model run takes steps of up to 2 ns, places FB's rising
+edges within 10 ps (the cases read REF-to-FB offsets to 1 ns and their spread to 100 ps), takes
+no bound through the pump bridges' ramps (the bridges post breakpoints at both ends) and writes
+only the columns that the case reads: the same figures and the same lines of every case (a
+working-tree run of `signoff sim signoff/pll.toml logic --corner tt` on commit fe32b7e, folder
+build/model/logic2: 1.8 processor minutes, 1:54 wall on the loaded machine, against 5.0 and 5:06
+for the same run on commit 67311ca); the planted band_search_compare fails 9 cases there. A REF step of
 a few % is tracked by the loop without a slipped cycle and is not a loss of lock (note "Logic: a
 REF step of a few % is tracked, not a loss of lock").
 
@@ -544,6 +551,24 @@ point is at 125 C already, the slow end, so that colder only asks a lower VINT.
 VC = 0, through the VINT reset, the band search, release and pull-in to 800 MHz, to the time that
 `locked` rises; the loop bench's lock criterion holds over the 50 REF cycles after it.
 
+**The model's runs** (model/model.tcl's OPTS): the cold starts and the logic bench's cases take
+steps of up to 2 ns, FB rising edges within 10 ps and no step bound through the pump bridges'
+10 ps ramps (the bridges post a breakpoint at both ends of each ramp, so that a ramp is one
+linear step), and write only the columns that they read; each cold start ends 53 REF cycles after
+`locked` rises (stop_after). On the same block parameters these give the figures of the 20 us
+runs at 200 ps steps and 0.2 ps edges that they replace: every figure of the bench equal at tt,
+ss and ff but I_I at N = 8, ss (18.027 uA for 18.026) and the continuous-time bandwidth at N = 4,
+ff (5.953 MHz for 5.954), one unit of the last digit (model: bench::model_bench of commits
+fe32b7e and 67311ca, working-tree runs on the same parameters: the characterisation at tt of a run
+of commit 7f58336 and at ss of the noise bench's run of commit 67311ca, which give the figures of
+the table above, and the test input tests/cases/char/params_ff.tcl at ff). `signoff sim
+signoff/pll.toml model --corner tt` on commit fe32b7e (folder build/model/model1, the loaded
+machine) prints every figure as the same command on commit 7f58336 did, in 5.3 processor minutes
+(3:45 wall) against 10.5 (13:27, under a heavier load), most of both the characterisation's; the
+model part of the bench (the build, both cold starts, the figures) takes about 20 processor
+seconds a corner in place of about 80. The loop bench's model run keeps the finer settings
+(0.2 ps edges, 1 ps through the ramps, 200 ps steps) for its comparison with the transistors.
+
 ## Loop figures: definitions
 
 The loop bench (benches/model.tcl loop: the transistor deck benches/loop.sp with
@@ -710,7 +735,13 @@ periodic noise analysis and its devices are silent in transient, so none of thes
 measured random jitter, and the deterministic jitter of the noiseless loop run (section above) is
 not random jitter. Runs: the CI run of commit 508f401 (8.1 minutes); first made by `signoff sim
 signoff/pll.toml noise --corner ss` in the working tree (folder build/noise/run1, 7.6 minutes on
-two cores), with the same figures.
+two cores), with the same figures. Since commit 41169d3 the op deck's trial that reaches 800 MHz
+goes on as the bias-point run and the REF input's threshold comes from two short sweeps; the same
+command on commit fe32b7e (folder build/model/noise1: 6.0 minutes on two cores, 8.5 processor
+minutes, on the loaded machine; 8.2 and 11.8 for it on commit 67311ca, folder build/model/noise0)
+gives the same total, 3.5234 ps, every source's jitter within 0.0001 ps, q_max 117.48 fC for
+117.49 and the buffer's NB sensitivity -0.3054 ps/mV for -0.3052 (the bias points from a run whose
+VC started 0.1 mV apart).
 
 Method (scripts/noise_budget.py, with scripts/noise_model.tcl):
 - The blocks are measured at the corner (scripts/char.tcl), and the 800 MHz point found in the
@@ -744,7 +775,7 @@ Method (scripts/noise_budget.py, with scripts/noise_model.tcl):
 | REF input, PFD | (-133.8) | -133.0 | 0.14 |
 | bias (NB into the buffer) | -135.1 | -146.0 | 0.10 |
 | pump DAC | (-143.9) | -147.5 | 0.02 |
-| **total** | -92.1 | **-102.9** | **3.52** (row jitter: at most 10; stretch 8) |
+| **total** | -92.1 | **-102.9** | **3.52** (row jitter: at most 10; stretch rows 8, met, and 3 (jitter_goal), not met) |
 
 For the in-loop sources, the figure in parentheses is the source referred to the PFD input times
 N squared, its level in band. The ring's flicker noise and the regulator's (its tail and bias
