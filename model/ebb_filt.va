@@ -200,8 +200,10 @@ module ebb_filt(up, dn, rst, icpi3, icpi2, icpi1, icpi0, icpp3, icpp2, icpp1, ic
         I(vc) <+ c_dec*ddt(V(vc));
         I(vc) <+ -((vcb - V(vc))/r_op + i_p*(w_up - w_dn) + (q0p/t_ov)*min(w_up, w_dn));
 
-        // while UP or DN ramps between 0 and 1, small steps: the pump charge is integrated over
-        // the ramp itself (the bridges set no breakpoint at a ramp's end)
+        // while UP or DN ramps between 0 and 1, steps of at most h_ramp (model/model.tcl: 1 ps by
+        // default). ngspice's dac_bridge posts a breakpoint at the start and at the end of each
+        // ramp, so that trap takes a ramp as one linear step; the bound refines the steps inside
+        // it (without it the loop bench's 3 us preset run moves by 0.25 ps at most)
         if ((w_up > 0.0 && w_up < 1.0) || (w_dn > 0.0 && w_dn < 1.0))
             $bound_step(h_ramp);
     end
