@@ -12,21 +12,34 @@
 * Over it the regulator stays saturated (scratch sweeps of vds - vdsat of each of its devices, tt,
 * ss, ff at -40 and 125 C); VC sits 35 to 100 mV below VINT.
 *
-* Sweep: one transient per band 0..7 (band bits set by alter). VINT steps through 6 points evenly
-* spaced over the control range (k = 0..5, both ends included), each held for a window (24, 20, 17,
-* 15, 14, 14 ns: the slow low end gets the long ones, so that one and a half periods of the slowest
-* band at ss, -40 C fit after the settling time). In each window the frequency is one period at
-* CLK_OUT (from its first VDD/2 crossing to the third) taken 9 ns after the step (12 ns after the start
-* for the first), when VC has settled to within about 3% of the step (R_OP C_DEC is 1.7 ns at tt and
-* up to 2.6 ns at ss at the bottom of the range: note "vco bench: VC measured before it had
-* settled"). Each transient starts from an operating point solved with an .ic that holds VC near its
-* final value and P1, P2, P3 at 0, VC, 0, released at time 0, so that the ring starts at once (and NB
-* near its operating point, so that the buffer runs at once). Not uic: from uic's all-zero start of
-* the other nodes the first time step failed to converge at -40 C and at 25 C on the extraction
-* (note "ebb_vco: the oscillator bench's uic start failed on the extraction"). Trap; the largest step
-* is 8 ps in band 0 (rerun at 1/(50 f) should band 0 pass 2.5 GHz)
-* and, in band b > 0, 1/(50 f) for the highest frequency f met in band b - 1 (band b is slower):
-* at least 50 steps a cycle at the run's highest frequency.
+* Sweep: 6 VINT points evenly spaced from vlo to VDD - 0.45 V (k = 0..5, both ends included; vlo is
+* 0.9 V, the control range's low end: the characterisation, scripts/char.tcl, starts its copy of
+* this sweep at its reset level where that lies lower). One transient a point, points in rising
+* VINT: VINT held at the point by its bench source, the bands 0 to 7 in turn (band bits set by alter
+* while the transient is paused: `stop when time > T` and `resume`). Each transient starts from an
+* operating point solved with an .ic that holds VC at its expected value (VINT less the VINT - VC
+* offset measured at the points before, 40 mV at the first) and P1, P2, P3 at 0, VC, 0, released at
+* time 0, so that the ring starts at once (and NB near its operating point, so that the buffer runs
+* at once). Not uic: from uic's all-zero start of the other nodes the first time step failed to
+* converge at -40 C and at 25 C on the extraction (note "ebb_vco: the oscillator bench's uic start
+* failed on the extraction").
+* Band b's frequency is one period at CLK_OUT, from its first VDD/2 crossing (either direction) at
+* or after the window's start to the third, the window starting 12 ns after time 0 for band 0 of the
+* first two points and 8 ns after it for band 0 of the others (VC within 0.1 mV of its level from the
+* .ic's error, 5 R_OP C_DEC and more at ss: note "vco bench: VC measured before it had settled"),
+* and 2 ns after the band's switch for bands 1 to 7 (a band switch moves VC by under 1 mV: the ring's
+* current follows VC, not its load). The transient pauses 1.6 periods of the band at the point
+* before (a bound: the frequency rises with VINT) after the window's start, or more (doubled, up
+* to 6 times) until three crossings are found; the next band is switched in there. The crossings and
+* the means are the deck's own vector arithmetic over the saved time points (linear interpolation
+* between them, the window's ends included exactly), not `meas`: `meas ... when ... from=` returned a
+* crossing before `from`, or skipped the first one, when `from` fell in the step before a crossing
+* (note "vco bench: meas returned a crossing before its window"), and `meas avg` leaves out the
+* window's part-steps.
+* Trap; the largest step 1/(50 f_est) for the highest frequency f_est expected at the point: 650 MHz
+* at the first point, twice the highest measured at the first at the second, and the highest at the
+* point before plus 1.3 times its rise from the point before that further on. A point whose highest
+* frequency exceeds f_est (fewer than 50 steps a cycle) is run again once with f_est at 1.05 times it.
 * Figures:
 *   fmin_mhz         band 7 at the low end of the control range
 *   fmax_mhz         band 0 at the high end
@@ -41,11 +54,18 @@
 *                    current source, the change of mean VC over the step divided by the step
 *   f_op_mhz, vc_op, i_vco_ma, p_vco_mw  at that point: frequency, VC, ring + regulator supply
 *                    current and power
-* The table vco_table.txt (run folder): "band vint vc f_mhz", one row per point: VINT the mean from
-* the measurement start to the window's end, VC the mean over the measured period itself (so that
-* each f is paired with the VC that made it), f in MHz.
+* The operating-point run: band_800, VINT held at the interpolated point, VC started at the VC
+* interpolated there, 10 ns to settle; f over 8 CLK_OUT periods (rising crossings 1 to 9 from 10 ns),
+* VC and the ring + regulator current the means over 10..22 ns; the 50 uA step at 22 ns (0.1 ns
+* edge); VC after it the mean over 30..42 ns (8 ns after the step, as long as before it); its
+* largest step 1/(50 f) for the frequency f of the sweep point above it.
+* The table vco_table.txt (run folder): "band vint vc f_mhz", one row per point, band by band in
+* rising VINT: VINT and VC the means over the measured period itself (so that each f is paired with
+* the VC that made it), f in MHz.
 * A failed measurement prints an ERROR line, and no figure that depends on it is printed.
-* Run time about 5 minutes a corner on one core (the divider and the root buffer are most of it).
+* Run time (signoff sim, one core): about 1 minute a run at tt (the divider and the root buffer
+* are still most of each step's work; 6 transients of 40 to 70 ns and the 42 ns operating-point run,
+* against 8 of 104 ns and one of 50 ns before, at 8 to 25 ps steps throughout).
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice
@@ -53,22 +73,17 @@
 .include $ROOT/build/vco/ebb_vco.spice
 
 .param vdd=1.8
-* control range: VINT from vlo to vdd - vtop in 6 points; mode = 1 holds VINT at vop (the rop run)
-.param vlo=0.9 vtop=0.45 mode=0 vop=1.1 istep=0
-.param dv={(vdd - vtop - vlo)/5}
-.param l0={(1-mode)*(vlo) + mode*vop} l1={(1-mode)*(vlo + dv) + mode*vop}
-.param l2={(1-mode)*(vlo + 2*dv) + mode*vop} l3={(1-mode)*(vlo + 3*dv) + mode*vop}
-.param l4={(1-mode)*(vlo + 4*dv) + mode*vop} l5={(1-mode)*(vlo + 5*dv) + mode*vop}
-* window starts (ns): 0 24 44 61 76 90, end 104
+* one transient: VINT held at vk, VC started at vck; the 50 uA step (istep) at tstep in the
+* operating-point run alone (set by alterparam in the .control section)
+.param vk=0.9 vck=0.86 istep=0 tstep=10u
 
 * supplies
 Vvco vdd_vco 0 {vdd}
 Vip vdd_ip 0 {vdd}
 Vbench vddb 0 {vdd}
 
-* VINT staircase and the band bits (set by alter; 0 at the start) through 1 kohm
-Vvint vints 0 pwl(0 {l0} 24n {l0} 24.1n {l1} 44n {l1} 44.1n {l2} 61n {l2} 61.1n {l3} 76n {l3} 76.1n {l4}
-+ 90n {l4} 90.1n {l5} 200n {l5})
+* VINT and the band bits (set by alter; 0 at the start) through 1 kohm
+Vvint vints 0 {vk}
 Rvint vints vint 1k
 Vb0 b0s 0 0
 Vb1 b1s 0 0
@@ -96,120 +111,209 @@ Cfb fb 0 5f
 xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
 Ctree tree 0 200f
 
-* current step into VC (a bench source; zero except in the rop run)
-* (the step's time is past the end of the sweep's runs, so that it adds no breakpoint there)
-.param tstep={mode*30n + (1-mode)*1u}
+* current step into VC (a bench source; zero except in the operating-point run, whose step is at
+* tstep; elsewhere tstep lies past every run's end, so that it adds no breakpoint)
 Istep 0 vc pwl(0 0 {tstep} 0 {tstep + 0.1n} {istep})
 
 * start: VINT and VC near their values, the ring nodes at 0, VC, 0 (one stage out of step, so that
 * the ring starts at once at full swing: from a symmetric start it grows slowly when cold), NB near its
 * operating point (0.75 to 0.9 V): from 0 V the bias's own start-up takes about 20 ns at ss, 125 C,
 * which the bias's start-up bench judges; here the buffer must run from the first window on
-.ic v(vint)={l0} v(vc)={l0 - 0.04} v(p1)=0 v(p2)={l0 - 0.04} v(p3)=0 v(nb)=0.8
+.ic v(vint)={vk} v(vc)={vck} v(p1)=0 v(p2)={vck} v(p3)=0 v(nb)=0.8
 
 .options method=trap
-.tran 10p 104n 0 10p
+* what the measurements read, and nothing else
+.save v(clk_out) v(vc) v(vint) i(vvco)
 
 .control
 set num_threads=1
+* the sweep's low end (the control range's, 0.9 V) and whether the figures and the operating-point
+* run are wanted (1) or the table alone (0): scripts/char.tcl rewrites these two lines
+let vlo = 0.9
+let figures = 1
 let nfail = 0
+let vddc = @vip[dc]
+let vth = vddc/2
+let dv = (vddc - 0.45 - vlo)/5
 echo band vint vc f_mhz > vco_table.txt
-* window starts and measurement starts (s)
-let tw = vector(7)
-let tw[0] = 0
-let tw[1] = 24e-9
-let tw[2] = 44e-9
-let tw[3] = 61e-9
-let tw[4] = 76e-9
-let tw[5] = 90e-9
-let tw[6] = 104e-9
-* fv[8*k + b]: frequency (MHz) of band b at point k; vv[k]: VINT at point k
+* made here, before the first transient, so that they stay visible in every later plot:
+* fv[8*k + b] the frequency (MHz) of band b at point k, vv and vcv its VINT and VC; per[b] the
+* period of band b at the point before (s); fpk[k] the highest frequency at point k (MHz); offk[k]
+* VINT - VC in band 0 at point k
 let fv = vector(48)
-let vv = vector(6)
-let vcv = vector(6)
-let tmax = 8e-12
-let vddc = 0
-* made here, before the first transient, so that they stay visible in every later plot
+let vv = vector(48)
+let vcv = vector(48)
+let per = vector(8)
+let fpk = vector(6)
+let offk = vector(6)
+let fv = fv*0 - 1
+let per = per*0 + 5e-9
+* the bands in the order measured at each point: slowest first, so that each band's period at the
+* first point is bounded by the one measured before it
+let bseq = vector(8)
+let bseq = 7 - bseq
+let ssw = 2e-9
+let s0a = 12e-9
+let s0b = 8e-9
 let k800 = -1
 let vopc = 0
 let slope = 1
 let fa = 0
 let fb = 0
+let bop = -1
+let fest = 650
+let npass = 0
+let nrun = 0
+let ms = 0
+let mb = 0
+let mean_y = 0
+let c1 = 1e3
+let c2 = 1e3
+let c3 = 1e3
+let k = 0
+while k < 6
+  let vkp = vlo + k*dv
+  let off = 0.04
+  let s0 = s0a
+  if k = 1
+    let fest = 2*fpk[0]
+    let off = offk[0]
+  end
+  if k > 1
+    let fest = fpk[k - 1] + 1.3*(fpk[k - 1] - fpk[k - 2])
+    let off = 2*offk[k - 1] - offk[k - 2]
+    let s0 = s0b
+  end
+  let npass = 0
+  while npass < 2
+    let tmax = 1/(50*fest*1e6)
+    let vckp = vkp - off
+    set tms = $&tmax
+    set vks = $&vkp
+    set vcks = $&vckp
+    alterparam vk = $vks
+    alterparam vck = $vcks
+    alterparam istep = 0
+    alterparam tstep = 10u
+    reset
+    delete all
+    stop when time > 0.1n
+    let tsw = 0
+    let j = 0
+    while j < 8
+      let b = bseq[j]
+      let x0 = vddc*(b - 2*floor(b/2))
+      let x1 = vddc*(floor(b/2) - 2*floor(b/4))
+      let x2 = vddc*floor(b/4)
+      alter vb0 dc = $&x0
+      alter vb1 dc = $&x1
+      alter vb2 dc = $&x2
+      let tfrom = tsw + ssw
+      if j = 0
+        tran 10p 10u 0 $tms
+        let tfrom = s0
+      end
+      let test = per[b]
+      if k = 0
+        if j > 0
+          let test = per[bseq[j - 1]]
+        end
+      end
+* ---- crossings: begin
+* pause one estimated period after the window's start (or at once when already past), then look
+* for three VDD/2 crossings of CLK_OUT at or after tfrom; else pause later by 0.15 of the estimate,
+* the increment doubling at each try (10 tries: up to 150 estimated periods)
+      let c3 = 1e3
+      let ntry = 0
+      let tnext = tfrom + test
+      let tinc = 0.15*test
+      while ntry < 10
+        set tns = $&tnext
+        delete all
+        stop when time > $tns
+        resume
+        let nn = length(time)
+        let x0 = time[0, nn - 2]
+        let x1 = time[1, nn - 1]
+        let y0 = v(clk_out)[0, nn - 2]
+        let y1 = v(clk_out)[1, nn - 1]
+        let cr = (y0 lt vth)*(y1 ge vth) + (y0 gt vth)*(y1 le vth)
+        let tc = x0 + (vth - y0)*(x1 - x0)/(y1 - y0 + (y1 eq y0))
+        let ok = cr*(tc ge tfrom)
+        let c1 = vecmin(tc*ok + 1e3*(1 - ok))
+        let ok = ok*(tc gt c1)
+        let c2 = vecmin(tc*ok + 1e3*(1 - ok))
+        let ok = ok*(tc gt c2)
+        let c3 = vecmin(tc*ok + 1e3*(1 - ok))
+        if c3 < 1
+          let ntry = 99
+        else
+          let tnext = tnext + tinc
+          let tinc = 2*tinc
+          let ntry = ntry + 1
+        end
+      end
+* ---- crossings: end
+      if c3 < 1
+        let fv[8*k + b] = 1/(c3 - c1)/1e6
+        let per[b] = c3 - c1
+        let ms = c1
+        let mb = c3
+* ---- mean: begin
+* mean_y: the mean of yy over [ms, mb], the waveform linear between its saved points
+        let yy = v(vc)
+        let q0 = yy[0, nn - 2]
+        let q1 = yy[1, nn - 1]
+        let lo = x0 + (ms - x0)*(ms gt x0)
+        let hi = x1 + (mb - x1)*(mb lt x1)
+        let wd = (hi - lo)*(hi gt lo)
+        let dx = x1 - x0 + (x1 eq x0)
+        let qlo = q0 + (q1 - q0)*(lo - x0)/dx
+        let qhi = q0 + (q1 - q0)*(hi - x0)/dx
+        let mean_y = mean(wd*(qlo + qhi))*length(wd)/(2*(mb - ms))
+* ---- mean: end
+        let vcv[8*k + b] = mean_y
+        let yy = v(vint)
+        let q0 = yy[0, nn - 2]
+        let q1 = yy[1, nn - 1]
+        let qlo = q0 + (q1 - q0)*(lo - x0)/dx
+        let qhi = q0 + (q1 - q0)*(hi - x0)/dx
+        let vv[8*k + b] = mean(wd*(qlo + qhi))*length(wd)/(2*(mb - ms))
+      else
+        let fv[8*k + b] = -1
+      end
+      let tsw = time[length(time) - 1]
+      let j = j + 1
+    end
+* the point's highest frequency; fewer than 50 steps a cycle there: once more with f_est above it
+    let fpk[k] = vecmax(fv[8*k, 8*k + 7])
+    let npass = npass + 1
+    let nrun = npass
+    if fpk[k] > fest
+      let fest = 1.05*fpk[k]
+    else
+      let npass = 2
+    end
+  end
+  let offk[k] = vv[8*k + bseq[0]] - vcv[8*k + bseq[0]]
+  let vcfirst = vcv[8*k + bseq[0]]
+  let tend = tsw*1e9
+  let tmaxp = tmax*1e12
+  echo "point $&k: VINT $&vkp V, VC started at $&vckp V and $&vcfirst V in the first band, largest step $&tmaxp ps, run to $&tend ns, $&nrun run(s)"
+  let k = k + 1
+end
+* the table, band by band, and the failed points
 let b = 0
 while b < 8
-  set tms = $&tmax
-  if b > 0
-    let x0 = vddc*(b - 2*floor(b/2))
-    let x1 = vddc*(floor(b/2) - 2*floor(b/4))
-    let x2 = vddc*floor(b/4)
-    alter vb0 dc = $&x0
-    alter vb1 dc = $&x1
-    alter vb2 dc = $&x2
-  end
-  let npass = 1
-  let pass = 0
-  while pass < npass
-    tran 10p 104n 0 $tms
-    let vddc = v(vdd_ip)[0]
-    let vth = vddc/2
-    set vth_s = $&vth
-    set bs = $&b
-    let fhi = 0
-    let k = 0
-    while k < 6
-      let tfrom = tw[k] + 9e-9
-      if k = 0
-        let tfrom = 12e-9
-      end
-      let tend = tw[k + 1]
-      set tf_s = $&tfrom
-      set te_s = $&tend
-      let t1 = -1
-      let t2 = -1
-      let vm = -1
-      let vcm = -1
-      meas tran t1 when v(clk_out)=$vth_s cross=1 from=$tf_s
-      meas tran t2 when v(clk_out)=$vth_s cross=3 from=$tf_s
-      meas tran vm avg v(vint) from=$tf_s to=$te_s
-      let fpt = -1
-      if t1 > 0
-        if t2 > t1
-          if t2 < tend
-            let fpt = 1/(t2 - t1)/1e6
-            set t1_s = $&t1
-            set t2_s = $&t2
-            meas tran vcm avg v(vc) from=$t1_s to=$t2_s
-          end
-        end
-      end
-      let fv[8*k + b] = fpt
-      let vv[k] = vm
-      let vcv[k] = vcm
-      if fpt > fhi
-        let fhi = fpt
-      end
-      let k = k + 1
-    end
-    let pass = pass + 1
-    if b = 0
-      if pass = 1
-        if fhi > 2500
-          let tmax = 1/(50*fhi*1e6)
-          set tms = $&tmax
-          let npass = 2
-        end
-      end
-    end
-  end
-* the band's rows of the table, and its failed points
   let k = 0
   while k < 6
     let fpt = fv[8*k + b]
-    let vm = vv[k]
-    let vcm = vcv[k]
+    let vm = vv[8*k + b]
+    let vcm = vcv[8*k + b]
     set fs = $&fpt
     set vs = $&vm
     set vcs = $&vcm
+    set bs = $&b
     set ks = $&k
     if fpt < 0
       echo "ERROR: no frequency measured in band $bs at point $ks (VINT = $vs V)"
@@ -218,11 +322,12 @@ while b < 8
     echo $bs $vs $vcs $fs >> vco_table.txt
     let k = k + 1
   end
-  if fhi > 0
-    let tmax = 1/(50*fhi*1e6)
-  end
   let b = b + 1
 end
+if nfail > 0
+  echo "ERROR: the sweep has failed points; no figures printed"
+end
+if figures > 0
 if nfail = 0
   let fmin_mhz = fv[8*0 + 7]
   let fmax_mhz = fv[8*5 + 0]
@@ -247,14 +352,14 @@ if nfail = 0
   let overlap_min_pct = ovmin
   print overlap_min_pct
 * centre gain of each band: points 2 and 3 of 0..5 (the centre lies between them)
-  let kv_b0_mhz_v = (fv[8*3 + 0] - fv[8*2 + 0])/(vv[3] - vv[2])
-  let kv_b1_mhz_v = (fv[8*3 + 1] - fv[8*2 + 1])/(vv[3] - vv[2])
-  let kv_b2_mhz_v = (fv[8*3 + 2] - fv[8*2 + 2])/(vv[3] - vv[2])
-  let kv_b3_mhz_v = (fv[8*3 + 3] - fv[8*2 + 3])/(vv[3] - vv[2])
-  let kv_b4_mhz_v = (fv[8*3 + 4] - fv[8*2 + 4])/(vv[3] - vv[2])
-  let kv_b5_mhz_v = (fv[8*3 + 5] - fv[8*2 + 5])/(vv[3] - vv[2])
-  let kv_b6_mhz_v = (fv[8*3 + 6] - fv[8*2 + 6])/(vv[3] - vv[2])
-  let kv_b7_mhz_v = (fv[8*3 + 7] - fv[8*2 + 7])/(vv[3] - vv[2])
+  let kv_b0_mhz_v = (fv[8*3 + 0] - fv[8*2 + 0])/(vv[8*3 + 0] - vv[8*2 + 0])
+  let kv_b1_mhz_v = (fv[8*3 + 1] - fv[8*2 + 1])/(vv[8*3 + 1] - vv[8*2 + 1])
+  let kv_b2_mhz_v = (fv[8*3 + 2] - fv[8*2 + 2])/(vv[8*3 + 2] - vv[8*2 + 2])
+  let kv_b3_mhz_v = (fv[8*3 + 3] - fv[8*2 + 3])/(vv[8*3 + 3] - vv[8*2 + 3])
+  let kv_b4_mhz_v = (fv[8*3 + 4] - fv[8*2 + 4])/(vv[8*3 + 4] - vv[8*2 + 4])
+  let kv_b5_mhz_v = (fv[8*3 + 5] - fv[8*2 + 5])/(vv[8*3 + 5] - vv[8*2 + 5])
+  let kv_b6_mhz_v = (fv[8*3 + 6] - fv[8*2 + 6])/(vv[8*3 + 6] - vv[8*2 + 6])
+  let kv_b7_mhz_v = (fv[8*3 + 7] - fv[8*2 + 7])/(vv[8*3 + 7] - vv[8*2 + 7])
   print kv_b0_mhz_v
   print kv_b1_mhz_v
   print kv_b2_mhz_v
@@ -297,83 +402,113 @@ if nfail = 0
   if bop >= 0
     let fa = fv[8*k800 + bop]
     let fb = fv[8*(k800 + 1) + bop]
-    let vopc = vv[k800] + (800 - fa)*(vv[k800 + 1] - vv[k800])/(fb - fa)
-    let slope = (fb - fa)/(vv[k800 + 1] - vv[k800])
+    let va = vv[8*k800 + bop]
+    let vb = vv[8*(k800 + 1) + bop]
+    let vopc = va + (800 - fa)*(vb - va)/(fb - fa)
+    let vcopc = vcv[8*k800 + bop] + (800 - fa)*(vcv[8*(k800 + 1) + bop] - vcv[8*k800 + bop])/(fb - fa)
+    let slope = (fb - fa)/(vb - va)
     let band_800 = bop
     print band_800
-  else
-    echo "ERROR: no band holds 800 MHz over the control range at this corner"
-    let nfail = nfail + 1
-    let bop = 3
-    let vopc = vv[5]
-  end
-* the operating point: that band, VINT held at vopc, a 50 uA step into VC at 30 ns
-  set vops = $&vopc
-  alterparam mode = 1
-  alterparam vop = $vops
-  alterparam istep = 50u
-  reset
-  let x0 = vddc*(bop - 2*floor(bop/2))
-  let x1 = vddc*(floor(bop/2) - 2*floor(bop/4))
-  let x2 = vddc*floor(bop/4)
-  alter vb0 dc = $&x0
-  alter vb1 dc = $&x1
-  alter vb2 dc = $&x2
-  let tmax = 1/(50*fv[8*5 + bop]*1e6)
-  set tms = $&tmax
-  tran 8p 50n 0 $tms
-  let t1 = -1
-  let t2 = -1
-  let va = -1
-  let vb = -1
-  let ivco = 0
-  meas tran t1 when v(clk_out)=$vth_s rise=1 from=18n
-  meas tran t2 when v(clk_out)=$vth_s rise=9 from=18n
-  meas tran va avg v(vc) from=18n to=30n
-  meas tran vb avg v(vc) from=38n to=50n
-  meas tran ivco avg i(vvco) from=18n to=30n
-  if t1 > 0
-    if t2 > t1
-      let f_op_mhz = 8/(t2 - t1)/1e6
+* the operating point: that band, VINT held at vopc, VC started at vcopc, a 50 uA step at 22 ns
+    let tmax = 1/(50*fb*1e6)
+    set tms = $&tmax
+    set vops = $&vopc
+    set vcops = $&vcopc
+    alterparam vk = $vops
+    alterparam vck = $vcops
+    alterparam istep = 50u
+    alterparam tstep = 22n
+    reset
+    delete all
+    let x0 = vddc*(bop - 2*floor(bop/2))
+    let x1 = vddc*(floor(bop/2) - 2*floor(bop/4))
+    let x2 = vddc*floor(bop/4)
+    alter vb0 dc = $&x0
+    alter vb1 dc = $&x1
+    alter vb2 dc = $&x2
+    tran 10p 42n 0 $tms
+    let nn = length(time)
+    let x0 = time[0, nn - 2]
+    let x1 = time[1, nn - 1]
+    let y0 = v(clk_out)[0, nn - 2]
+    let y1 = v(clk_out)[1, nn - 1]
+* rising crossings 1 and 9 from 10 ns: eight periods
+    let cr = (y0 lt vth)*(y1 ge vth)
+    let tc = x0 + (vth - y0)*(x1 - x0)/(y1 - y0 + (y1 eq y0))
+    let ok = cr*(tc ge 10e-9)
+    let r1 = vecmin(tc*ok + 1e3*(1 - ok))
+    let rn = r1
+    let j = 1
+    while j < 9
+      let ok = ok*(tc gt rn)
+      let rn = vecmin(tc*ok + 1e3*(1 - ok))
+      let j = j + 1
+    end
+    if rn < 22e-9
+      let f_op_mhz = 8/(rn - r1)/1e6
       print f_op_mhz
 * VINT for 800 MHz: the interpolated point moved by one secant step from the frequency found there
-      if k800 >= 0
-        let vint_800 = vopc + (800 - f_op_mhz)/slope
-        print vint_800
-      end
+      let vint_800 = vopc + (800 - f_op_mhz)/slope
+      print vint_800
     else
-      echo "ERROR: no frequency at the operating point"
+      echo "ERROR: no frequency at the operating point (fewer than nine rising CLK_OUT crossings in 10..22 ns)"
       let nfail = nfail + 1
     end
-  else
-    echo "ERROR: no frequency at the operating point"
-    let nfail = nfail + 1
-  end
-  if va > 0
-    if vb > 0
-      let rop_ohm = abs(vb - va)/50e-6
-      let vc_op = va
+    let dx = x1 - x0 + (x1 eq x0)
+    let mwin = vector(3)
+    let mwin[0] = 10e-9
+    let mwin[1] = 22e-9
+    let mwin[2] = 30e-9
+    let mres = vector(3)
+    let j = 0
+    while j < 3
+      let ms = mwin[j]
+      let mb = ms + 12e-9
+      if j = 2
+        let mb = 42e-9
+      end
+      let yy = v(vc)
+      if j = 1
+        let ms = 10e-9
+        let mb = 22e-9
+        let yy = i(vvco)
+      end
+      let q0 = yy[0, nn - 2]
+      let q1 = yy[1, nn - 1]
+      let lo = x0 + (ms - x0)*(ms gt x0)
+      let hi = x1 + (mb - x1)*(mb lt x1)
+      let wd = (hi - lo)*(hi gt lo)
+      let qlo = q0 + (q1 - q0)*(lo - x0)/dx
+      let qhi = q0 + (q1 - q0)*(hi - x0)/dx
+      let mres[j] = mean(wd*(qlo + qhi))*length(wd)/(2*(mb - ms))
+      let j = j + 1
+    end
+    let vca = mres[0]
+    let ivco = mres[1]
+    let vcb = mres[2]
+    if time[nn - 1] > 41.9e-9
+      let rop_ohm = abs(vcb - vca)/50e-6
+      let vc_op = vca
       print rop_ohm
       print vc_op
     else
-      echo "ERROR: VC not measured at the operating point"
+      echo "ERROR: VC not measured at the operating point (the run ended early)"
+      let nfail = nfail + 1
+    end
+    if ivco < 0
+      let i_vco_ma = abs(ivco)*1000
+      let p_vco_mw = abs(ivco)*vddc*1000
+      print i_vco_ma
+      print p_vco_mw
+    else
+      echo "ERROR: ring and regulator current not measured"
       let nfail = nfail + 1
     end
   else
-    echo "ERROR: VC not measured at the operating point"
+    echo "ERROR: no band holds 800 MHz over the control range at this corner"
     let nfail = nfail + 1
   end
-  if ivco < 0
-    let i_vco_ma = abs(ivco)*1000
-    let p_vco_mw = abs(ivco)*vddc*1000
-    print i_vco_ma
-    print p_vco_mw
-  else
-    echo "ERROR: ring and regulator current not measured"
-    let nfail = nfail + 1
-  end
-else
-  echo "ERROR: the sweep has failed points; no figures printed"
+end
 end
 if nfail > 0
   echo "ERROR: vco bench: failed measurements"

@@ -113,6 +113,10 @@ namespace eval char {
     variable icpi_loop
     variable icpp_loop
     variable istep 50e-6
+    # an operating-point run: the cycles before the step from op_settle after time 0 (VC started
+    # from the sweep's VC for that VINT by the .ic), and at least op_post after it
+    variable op_settle 8e-9
+    variable op_post 20e-9
     # the R_OP points besides the operating points: band_loop at these VINT (V), and the
     # rop_target point (Hz) of band_loop (or of the nearest band whose sweep reaches it), all with
     # the divider at rop_n
@@ -125,8 +129,17 @@ namespace eval char {
     variable q0_icpi 12
     variable q0_icpp 12
     variable q0_tstop 28e-9
-    variable q0_tmax 5e-12
+    variable q0_tmax 100e-12
     variable q0_cycles {1 2}
+    # the PFD run at the loop's words: its end, largest step and REF cycles (edges 1 and 2, as the
+    # q0 runs); both PFD decks bound their step by the local truncation error with trtol =
+    # pfd_trtol, so that the steps are fine at the edges alone
+    variable pfd_tstop 28e-9
+    variable pfd_tmax 100e-12
+    variable pfd_cycles {1 2}
+    variable pfd_trtol 0.01
+    # the reset run's end: VINT passes 63.2% of its level within 6 ns of VINT_RST at every corner
+    variable rst_tstop 24e-9
     variable pool_event {}
 }
 
@@ -865,6 +878,7 @@ proc char::core_bench {ctx} {
 }
 
 proc char::deck_rst {ctx} {
+    variable rst_tstop
     set vdd [dict get $ctx vdd]
     set s "* char: VINT's reset level and reset time (the whole core, PFD_EN low)\n"
     append s [includes $ctx {ebb_pll_core.spice}]
@@ -874,7 +888,7 @@ proc char::deck_rst {ctx} {
     append s ".ic v(vint)=0\n.options method=trap\n"
     append s ".control\nset num_threads=1\n"
     append s "alter vrsta dc = [fmt $vdd]\nop\nlet vr = v(vint)\nset vrs = \$&vr\necho vint_rst \$vrs > rst.txt\n"
-    append s "alter vrsta dc = 0\ntran 20p 60n 0 50p\n"
+    append s "alter vrsta dc = 0\ntran 20p [fmt $rst_tstop] 0 50p\n"
     append s "set wr_singlescale\nset wr_vecnames\nwrdata rst_wave.txt v(vint) v(vint_rst)\n.endc\n.end\n"
     return $s
 }
@@ -887,10 +901,10 @@ proc char::deck_cint {ctx} {
     append s [includes $ctx {ebb_pll_core.spice}]
     append s [core_bench $ctx]
     append s "Vrsts rsts 0 0\nRrst rsts vint_rst 1k\n"
-    append s "* 100 uA into VINT from 8 ns to 48 ns (0.1 ns edges): 4 pC\n"
-    append s "Iint 0 vint pwl(0 0 8n 0 8.1n 100u 48n 100u 48.1n 0)\n"
+    append s "* 400 uA into VINT from 8 ns to 18 ns (0.1 ns edges): 4 pC\n"
+    append s "Iint 0 vint pwl(0 0 8n 0 8.1n 400u 18n 400u 18.1n 0)\n"
     append s ".ic v(vint)=[fmt $v0] v(xdut.p1)=0\n.options method=trap\n"
-    append s ".control\nset num_threads=1\ntran 25p 54n 0 25p\n"
+    append s ".control\nset num_threads=1\ntran 25p 24n 0 25p\n"
     append s "set wr_singlescale\nset wr_vecnames\nwrdata cint_wave.txt v(vint)\n.endc\n.end\n"
     return $s
 }
@@ -900,20 +914,25 @@ proc char::deck_cint {ctx} {
 # (at least 8 ns and 8 cycles later), the step at TSTEP (its edge 0.1 ns), the end at least 20 ns
 # and 10 cycles after it.
 proc char::op_times {f} {
-    set a 14e-9
+    variable op_settle
+    variable op_post
+    set a $op_settle
     set ts [expr {$a + max(8e-9, 8.0 / $f)}]
     set ts [expr {round($ts * 1e11) / 1e11}]
-    set te [expr {$ts + max(20e-9, 10.0 / $f)}]
+    set te [expr {$ts + max($op_post, 10.0 / $f)}]
     set te [expr {round($te * 1e11) / 1e11}]
     return [list $a $ts $te]
 }
 
 # One operating point: band B, N, VINT V0 (VC near VC0), target frequency F.
-proc char::deck_op {ctx n b v0 vc0 f} {
+proc char::deck_op {ctx n b v0 vc0 f {step 1}} {
     variable istep
     set vdd [dict get $ctx vdd]
     set tmax [expr {1.0 / (50.0 * $f)}]
     lassign [op_times $f] ta ts te
+    if {!$step} {
+        set te $ts
+    }
     set s "* char: operating point N = $n (band $b, VINT = [fmt $v0] V): f, VC, R_OP and tau from a 50 uA step into VC\n"
     append s [includes $ctx]
     append s "Vvco vdd_vco 0 {vdd}\nVip vdd_ip 0 {vdd}\nVbench vddb 0 {vdd}\n"
@@ -924,8 +943,10 @@ proc char::deck_op {ctx n b v0 vc0 f} {
     append s [bit_sources n {n0 n1 n2 n3} $n $vdd]
     append s "xdiv vdd_ip 0 clk_out n0 n1 n2 n3 fb ebb_div\nCfb fb 0 5f\n"
     append s "xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16\nCtree tree 0 200f\n"
-    append s "Istep 0 vc pwl(0 0 [fmt $ts] 0 [fmt [expr {$ts + 0.1e-9}]] [fmt $istep])\n"
-    append s ".ic v(p1)=0\n.options method=trap\n"
+    if {$step} {
+        append s "Istep 0 vc pwl(0 0 [fmt $ts] 0 [fmt [expr {$ts + 0.1e-9}]] [fmt $istep])\n"
+    }
+    append s ".ic v(vc)=[fmt $vc0] v(p1)=0\n.options method=trap\n.save v(clk_out) v(vc) v(vint) i(vvco)\n"
     append s ".control\nset num_threads=1\ntran 10p [fmt $te] 0 [fmt $tmax]\n"
     append s "set wr_singlescale\nset wr_vecnames\nwrdata op_wave.txt v(clk_out) v(vc) v(vint) i(vvco)\n.endc\n.end\n"
     return $s
@@ -975,7 +996,7 @@ proc char::deck_pumps {ctx vints vcs} {
                     append s "alter vi$i dc = $l\nalter vp$i dc = $l\n"
                 }
                 append s "op\nlet ia = i(vvint)\nlet pa = i(vvc)\nset ias = \$&ia\nset pas = \$&pa\n"
-                append s "echo $k $w $dir \$ias \$pas >> pumps.txt\n"
+                append s "echo $k $w $dir \$ias \$pas >> pumps.txt\ndestroy all\n"
             }
         }
         incr k
@@ -986,10 +1007,19 @@ proc char::deck_pumps {ctx vints vcs} {
 
 # The PFD deck: VINT and VC held at VINT, VC; words ICPI, ICPP (default the loop's at N = 8); a
 # transient to TSTOP with the largest step TMAX.
-proc char::deck_pfd {ctx vint vc {icpi {}} {icpp {}} {tstop 62e-9} {tmax 2e-12}} {
+proc char::deck_pfd {ctx vint vc {icpi {}} {icpp {}} {tstop {}} {tmax {}}} {
     variable fref
     variable icpi_loop
     variable icpp_loop
+    variable pfd_tstop
+    variable pfd_tmax
+    variable pfd_trtol
+    if {$tstop eq {}} {
+        set tstop $pfd_tstop
+    }
+    if {$tmax eq {}} {
+        set tmax $pfd_tmax
+    }
     if {$icpi eq {}} {
         set icpi $icpi_loop
     }
@@ -1010,7 +1040,7 @@ proc char::deck_pfd {ctx vint vc {icpi {}} {icpp {}} {tstop 62e-9} {tmax 2e-12}}
     append s [bit_sources i {icpi0 icpi1 icpi2 icpi3} $icpi $vdd]
     append s [bit_sources p {icpp0 icpp1 icpp2 icpp3} $icpp $vdd]
     append s "xp vdd_ip 0 ref fb pfd_en vint vc icpi0 icpi1 icpi2 icpi3 icpp0 icpp1 icpp2 icpp3 char_pfd\n"
-    append s ".options method=trap\n"
+    append s ".options method=trap trtol=[fmt $pfd_trtol]\n"
     append s ".control\nset num_threads=1\ntran 2p [fmt $tstop] 0 [fmt $tmax]\n"
     append s "set wr_singlescale\nset wr_vecnames\n"
     append s "wrdata pfd_wave.txt v(xp.up) v(xp.upb) v(xp.dn) v(xp.dnb) i(vvint) i(vvc) v(ref)\n.endc\n.end\n"
@@ -1127,9 +1157,41 @@ proc char::pool {ctx jobs width {results {}}} {
 
 # ---------------------------------------------------------------- the stages
 
+# The sweep's low end: the control range's (VINT_LO), or 5 mV under the reset level VINT_RST where
+# that lies lower (VINT through the bench's 1 kohm reads a few uV off its source), so that the
+# sweep holds the reset level, where the band search starts.
+proc char::sweep_lo {vint_lo vint_rst} {
+    foreach v [list $vint_lo $vint_rst] {
+        if {![string is double -strict $v]} {
+            fail "sweep's low end: \"$v\" is not a number"
+        }
+    }
+    set v [expr {$vint_rst - 0.005}]
+    if {$v < $vint_lo} {
+        return [expr {round($v * 1e4) / 1e4}]
+    }
+    return [expr {double($vint_lo)}]
+}
+
+# benches/vco.sp as the characterisation's sweep deck (char::vco_deck), starting at VLO and
+# writing the table alone: its lines "let vlo = 0.9" and "let figures = 1" (each once) set to VLO
+# and 0 (no figures and no operating-point run: the operating points are measured here).
+proc char::sweep_deck {text ctx vlo} {
+    set out [vco_deck $text $ctx]
+    foreach {line repl} [list {let vlo = 0.9} "let vlo = [fmt $vlo]" {let figures = 1} {let figures = 0}] {
+        set n [regexp -all -line "^[string map {. \\.} $line]\s*$" $out]
+        if {$n != 1} {
+            fail "benches/vco.sp: $n lines \"$line\" (one expected)"
+        }
+        regsub -line "^[string map {. \\.} $line]\s*$" $out $repl out
+    }
+    return $out
+}
+
 proc char::make_sweep {ctx results} {
     variable root
-    return [vco_deck [read_text [file join $root benches vco.sp] "the oscillator bench"] $ctx]
+    set vlo [sweep_lo [dict get $ctx vint_lo] [dict get $results rst vint_rst]]
+    return [sweep_deck [read_text [file join $root benches vco.sp] "the oscillator bench"] $ctx $vlo]
 }
 
 proc char::parse_sweep {ctx dir results} {
@@ -1171,11 +1233,11 @@ proc char::parse_cint {ctx dir results} {
     set ts [edges::column $w time]
     set vs [edges::column $w v(vint)]
     set va [window_mean $ts $vs 5e-9 8e-9]
-    set vb [window_mean $ts $vs 49e-9 54e-9]
+    set vb [window_mean $ts $vs 19e-9 24e-9]
     if {!($vb - $va > 0.01)} {
         fail "VINT rose by [expr {$vb - $va}] V under 4 pC (at least 10 mV expected)"
     }
-    return [dict create c_int [expr {100e-6 * 40e-9 / ($vb - $va)}] va $va vb $vb]
+    return [dict create c_int [expr {400e-6 * 10e-9 / ($vb - $va)}] va $va vb $vb]
 }
 
 # The operating points' bands and VINT: a dict N -> {band vint vc0}.
@@ -1192,18 +1254,20 @@ proc char::select_ops {osc vint_rst} {
     return $out
 }
 
-# Pass 1 of an operating point: VINT from the sweep by linear interpolation.
+# Pass 1 of an operating point: VINT from the sweep by linear interpolation; the run ends at the
+# step's time, with no step (only its frequency is used: the secant step to pass 2).
 proc char::make_op1 {n ctx results} {
     set sel [dict get [select_ops [dict get $results sweep] [dict get $results rst vint_rst]] $n]
-    return [deck_op $ctx $n [dict get $sel band] [dict get $sel vint] [dict get $sel vc0] [dict get $sel target]]
+    return [deck_op $ctx $n [dict get $sel band] [dict get $sel vint] [dict get $sel vc0] [dict get $sel target] 0]
 }
 
 proc char::parse_op1 {n ctx dir results} {
-    variable istep
     set sel [dict get [select_ops [dict get $results sweep] [dict get $results rst vint_rst]] $n]
     set w [edges::read_wrdata [file join $dir op_wave.txt]]
     lassign [op_times [dict get $sel target]] ta ts te
-    return [dict merge $sel [op_figures $w [dict get $ctx vdd] $ta $ts [expr {$ts + 0.05e-9}] $istep]]
+    set r [op_pre $w [dict get $ctx vdd] $ta $ts]
+    dict unset r edges
+    return [dict merge $sel $r]
 }
 
 # Pass 2: VINT moved from pass 1's by one secant step, (target - f1) / (dF/dVINT), the slope of
@@ -1246,6 +1310,26 @@ proc char::parse_op {n ctx dir results} {
 # The figures of one operating-point run, from its wrdata W: CLK_OUT cycles in [A, TSTEP) before
 # the step and after TSTEP (the step's mid-edge) to the end.
 proc char::op_figures {w vdd a b tstep istep} {
+    set r [op_pre $w $vdd $a $b]
+    set ts [edges::column $w time]
+    set vc [edges::column $w v(vc)]
+    set e [dict get $r edges]
+    set vcb [dict get $r vc]
+    dict unset r edges
+    set post [cycles $ts $vc $e $tstep [lindex $ts end]]
+    set fit [fit_step $post $tstep]
+    set rop [expr {([dict get $fit a] - $vcb) / $istep}]
+    if {!($rop > 0)} {
+        fail "operating point: VC fell under a current into it (R_OP = $rop ohm)"
+    }
+    return [dict merge $r [dict create rop $rop tau [dict get $fit tau] fit_rms [dict get $fit rms]]]
+}
+
+# The figures before the step of an operating-point run, from its wrdata W: the whole CLK_OUT
+# cycles (rising VDD/2 crossings) in [A, B]: f, the time means of VC, VINT and the ring +
+# regulator current over them, VC's drift (the last two cycles' VC mean less the first two's), and
+# the rising crossings (edges).
+proc char::op_pre {w vdd a b} {
     set ts [edges::column $w time]
     set clk [edges::column $w v(clk_out)]
     set vc [edges::column $w v(vc)]
@@ -1262,16 +1346,8 @@ proc char::op_figures {w vdd a b tstep istep} {
     set vcb [window_mean $ts $vc $t0 $t1]
     set vi [window_mean $ts $vint $t0 $t1]
     set iv [expr {abs([window_mean $ts $ivco $t0 $t1])}]
-    # drift over the pre-step window: the last two cycles' VC mean less the first two's
     set drift [expr {([lindex $pre end 2] + [lindex $pre end-1 2] - [lindex $pre 0 2] - [lindex $pre 1 2]) / 2.0}]
-    set post [cycles $ts $vc $e $tstep [lindex $ts end]]
-    set fit [fit_step $post $tstep]
-    set rop [expr {([dict get $fit a] - $vcb) / $istep}]
-    if {!($rop > 0)} {
-        fail "operating point: VC fell under a current into it (R_OP = $rop ohm)"
-    }
-    return [dict create f $f vc $vcb vint_meas $vi i_vco $iv rop $rop tau [dict get $fit tau] \
-        fit_rms [dict get $fit rms] drift $drift]
+    return [dict create f $f vc $vcb vint_meas $vi i_vco $iv drift $drift edges $e]
 }
 
 proc char::dac_vints {ctx} {
@@ -1336,8 +1412,10 @@ proc char::make_pfd {ctx results} {
 
 proc char::parse_pfd {ctx dir results} {
     variable fref
+    variable pfd_cycles
     set w [edges::read_wrdata [file join $dir pfd_wave.txt]]
-    return [pfd_figures $w [dict get $ctx vdd] 2e-9 [expr {1.0 / $fref}] 2 5]
+    lassign $pfd_cycles k0 k1
+    return [pfd_figures $w [dict get $ctx vdd] 2e-9 [expr {1.0 / $fref}] $k0 $k1]
 }
 
 # The band of the R_OP point at frequency TARGET: band B if its sweep reaches TARGET, else the
@@ -1511,9 +1589,9 @@ proc char::context {dir} {
 proc char::run {dir} {
     set ctx [context $dir]
     set jobs [list \
-        [list sweep {} char::make_sweep char::parse_sweep] \
         [list rst {} {char::const deck_rst} char::parse_rst] \
-        [list cint {} {char::const deck_cint} char::parse_cint]]
+        [list cint {} {char::const deck_cint} char::parse_cint] \
+        [list sweep {rst} char::make_sweep char::parse_sweep]]
     foreach n {8 7 6 5 4} {
         lappend jobs [list op1_$n {sweep rst} [list char::make_op1 $n] [list char::parse_op1 $n]]
         lappend jobs [list op_$n [list sweep op1_$n] [list char::make_op $n] [list char::parse_op $n]]

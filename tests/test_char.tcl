@@ -381,14 +381,15 @@ proc tests::test_char_q0_deck {} {
     set deck [char::make_q0 0 $ctx $res]
     foreach want {"Vvint vint 0 0.95\n" "Vvc vc 0 0.909\n" "Vi0 icpi0_s 0 0\n" "Vi1 icpi1_s 0 0\n"
                   "Vi2 icpi2_s 0 1.8\n" "Vi3 icpi3_s 0 1.8\n" "Vp0 icpp0_s 0 0\n" "Vp2 icpp2_s 0 1.8\n"
-                  "Vp3 icpp3_s 0 1.8\n" "tran 2p 2.8e-08 0 5e-12\n"} {
+                  "Vp3 icpp3_s 0 1.8\n" "tran 2p 2.8e-08 0 1e-10\n" ".options method=trap trtol=0.01\n"} {
         if {[string first [subst -nocommands -novariables $want] $deck] < 0} {
             error "the q0 deck lacks \"[string trim [subst -nocommands -novariables $want]]\":\n$deck"
         }
     }
-    # the N = 8 deck keeps the loop's words (ICPI 7 = 0111, ICPP 9 = 1001) and its 62 ns, 2 ps run
+    # the N = 8 deck keeps the loop's words (ICPI 7 = 0111, ICPP 9 = 1001); its run as the q0
+    # runs': 28 ns, the step bounded by trtol = 0.01 (100 ps at most)
     set d8 [char::deck_pfd $ctx 1.03 0.98]
-    foreach want {"Vi0 icpi0_s 0 1.8\n" "Vi1 icpi1_s 0 1.8\n" "Vi3 icpi3_s 0 0\n" "Vp0 icpp0_s 0 1.8\n" "Vp2 icpp2_s 0 0\n" "Vp3 icpp3_s 0 1.8\n" "tran 2p 6.2e-08 0 2e-12\n"} {
+    foreach want {"Vi0 icpi0_s 0 1.8\n" "Vi1 icpi1_s 0 1.8\n" "Vi3 icpi3_s 0 0\n" "Vp0 icpp0_s 0 1.8\n" "Vp2 icpp2_s 0 0\n" "Vp3 icpp3_s 0 1.8\n" "tran 2p 2.8e-08 0 1e-10\n" ".options method=trap trtol=0.01\n"} {
         if {[string first [subst -nocommands -novariables $want] $d8] < 0} {
             error "the N = 8 PFD deck lacks \"[string trim [subst -nocommands -novariables $want]]\""
         }
@@ -438,15 +439,20 @@ proc tests::test_char_parse_rst_cint {} {
     fails {*does not reach*} {char::parse_rst $ctx $d {}} "VINT short of its level"
     file delete [file join $d rst.txt]
     fails {*no readable file*} {char::parse_rst $ctx $d {}} "no result file"
-    # C_INT: VINT rises 0.1 V under 4 pC: 40 pF
-    set rows {}
-    for {set i 0} {$i <= 5400} {incr i} {
-        set t [expr {$i * 10e-12}]
-        set v [expr {$t < 8e-9 ? 1.0 : ($t < 48e-9 ? 1.0 + 0.1 * ($t - 8e-9) / 40e-9 : 1.1)}]
-        lappend rows [list $t $v]
+    # C_INT: VINT rises 0.1 V under 4 pC (400 uA from 8 to 18 ns): 40 pF; 0.05 V: 80 pF
+    foreach rise {0.1 0.05} want {40e-12 80e-12} {
+        set rows {}
+        for {set i 0} {$i <= 2400} {incr i} {
+            set t [expr {$i * 10e-12}]
+            set v [expr {$t < 8e-9 ? 1.0 : ($t < 18e-9 ? 1.0 + $rise * ($t - 8e-9) / 10e-9 : 1.0 + $rise)}]
+            lappend rows [list $t $v]
+        }
+        write_wrdata [file join $d cint_wave.txt] {time v(vint)} $rows
+        near [dict get [char::parse_cint $ctx $d {}] c_int] $want 0.01e-12 "C_INT for a $rise V rise"
     }
-    write_wrdata [file join $d cint_wave.txt] {time v(vint)} $rows
-    near [dict get [char::parse_cint $ctx $d {}] c_int] 40e-12 0.01e-12 "C_INT"
+    # a waveform that ends before the second window
+    write_wrdata [file join $d cint_wave.txt] {time v(vint)} [lrange $rows 0 1500]
+    fails {*outside the waveform*} {char::parse_cint $ctx $d {}} "a run that ended at 15 ns"
 }
 
 proc tests::test_char_core_part {} {
@@ -650,24 +656,76 @@ proc tests::test_char_figures {} {
 proc tests::test_char_op_times {} {
     # 800 MHz: 8 cycles (10 ns) before the step, which is longer than 8 ns; 20 ns after it
     lassign [char::op_times 800e6] a ts te
-    near $a 14e-9 1e-15 "start of the cycles before the step"
-    near $ts 24e-9 1e-15 "step at 800 MHz"
-    near $te 44e-9 1e-15 "end at 800 MHz"
+    near $a 8e-9 1e-15 "start of the cycles before the step"
+    near $ts 18e-9 1e-15 "step at 800 MHz"
+    near $te 38e-9 1e-15 "end at 800 MHz"
     # 400 MHz: 20 ns before, 25 ns after
     lassign [char::op_times 400e6] a ts te
-    near $ts 34e-9 1e-15 "step at 400 MHz"
-    near $te 59e-9 1e-15 "end at 400 MHz"
+    near $ts 28e-9 1e-15 "step at 400 MHz"
+    near $te 53e-9 1e-15 "end at 400 MHz"
     # 2 GHz: the 8 ns floor
     lassign [char::op_times 2e9] a ts te
-    near $ts 22e-9 1e-15 "step at 2 GHz"
-    # the deck's step and end are these times
+    near $ts 16e-9 1e-15 "step at 2 GHz"
+    # the deck's step and end are these times; VC starts at the given 0.98 V
     set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8]
     set deck [char::deck_op $ctx 4 7 1.02 0.98 400e6]
-    if {![regexp {Istep 0 vc pwl\(0 0 3.4e-08 0 3.41e-08 5e-05\)} $deck] || ![regexp {tran 10p 5.9e-08 0 5e-11} $deck]} {
+    if {![regexp {Istep 0 vc pwl\(0 0 2.8e-08 0 2.81e-08 5e-05\)} $deck] || ![regexp {tran 10p 5.3e-08 0 5e-11} $deck]} {
         error "the operating-point deck's step or end is not op_times's:\n$deck"
+    }
+    if {![regexp {(?n)^\.ic v\(vc\)=0.98 v\(p1\)=0$} $deck]} {
+        error "the operating-point deck does not start VC at 0.98 V:\n$deck"
+    }
+    # pass 1: no step, the run ends at the step's time
+    set d1 [char::deck_op $ctx 4 7 1.02 0.98 400e6 0]
+    if {[regexp {Istep} $d1] || ![regexp {tran 10p 2.8e-08 0 5e-11} $d1]} {
+        error "the first pass's deck has a step or does not end at 28 ns:\n$d1"
     }
     # band 7 = 111 and N = 4 = 0100 from bench sources
     if {![regexp {Vb2 b2_s 0 1.8} $deck] || ![regexp {Vn2 n2_s 0 1.8} $deck] || ![regexp {Vn3 n3_s 0 0\n} $deck]} {
         error "the operating-point deck's band or N bits are wrong:\n$deck"
+    }
+}
+
+proc tests::test_char_sweep_lo {} {
+    # the reset level above the control range's low end: the low end; below it: 5 mV under it
+    near [char::sweep_lo 0.9 1.046] 0.9 1e-12 "reset level 1.046 V"
+    near [char::sweep_lo 0.9 0.8893] 0.8843 1e-12 "reset level 0.8893 V"
+    near [char::sweep_lo 0.9 0.9049] 0.8999 1e-12 "reset level 4.9 mV over the low end"
+    near [char::sweep_lo 0.9 0.905] 0.9 1e-12 "reset level 5 mV over the low end"
+    # the other order of unequal values: a low end above the reset level
+    near [char::sweep_lo 1.1 1.0] 0.995 1e-12 "low end 1.1 V, reset level 1.0 V"
+    fails {*not a number*} {char::sweep_lo 0.9 x} "a garbled reset level"
+}
+
+proc tests::test_char_sweep_deck {} {
+    set ctx [dict create header /h/header.spice netlist /h/cells.spice clkbuf /h/clkbuf.spice]
+    set text [char::read_text [file join [root] benches vco.sp] "vco.sp"]
+    set deck [char::sweep_deck $text $ctx 0.8843]
+    if {![regexp {(?n)^let vlo = 0.8843$} $deck] || ![regexp {(?n)^let figures = 0$} $deck]} {
+        error "the sweep deck does not start at 0.8843 V or still wants the figures"
+    }
+    if {[regexp {(?n)^let vlo = 0.9$} $deck] || [regexp {(?n)^let figures = 1$} $deck]} {
+        error "the sweep deck keeps the bench's own low end or figures line"
+    }
+    # the bench itself: the control range's low end and its figures
+    if {![regexp {(?n)^let vlo = 0.9$} $text] || ![regexp {(?n)^let figures = 1$} $text]} {
+        error "benches/vco.sp does not sweep from 0.9 V with its figures"
+    }
+    set two [string map [list "let figures = 1\n" "let figures = 1\nlet figures = 1\n"] $text]
+    fails {*2 lines "let figures = 1"*} {char::sweep_deck $two $ctx 0.9} "the figures line twice"
+    set none [string map [list "let vlo = 0.9\n" ""] $text]
+    fails {*0 lines "let vlo = 0.9"*} {char::sweep_deck $none $ctx 0.9} "no low-end line"
+}
+
+# The characterisation's order: the reset run before the sweep, which starts from its level.
+proc tests::test_char_sweep_after_rst {} {
+    set ctx [dict create header /h/header.spice netlist /h/cells.spice clkbuf /h/clkbuf.spice vint_lo 0.9]
+    set deck [char::make_sweep $ctx [dict create rst [dict create vint_rst 0.8893]]]
+    if {![regexp {(?n)^let vlo = 0.8843$} $deck]} {
+        error "the sweep does not start 5 mV under a reset level of 0.8893 V"
+    }
+    set deck [char::make_sweep $ctx [dict create rst [dict create vint_rst 1.12]]]
+    if {![regexp {(?n)^let vlo = 0.9$} $deck]} {
+        error "the sweep does not start at the control range's low end under a reset level of 1.12 V"
     }
 }
