@@ -3,6 +3,9 @@
 #   source scripts/char.tcl; char::run DIR      -> dict of the figures; writes DIR/params.tcl
 #   tclsh scripts/char.tcl                      (a command bench: char::run $SIGNOFF_DIR, then prints
 #                                                char::figures as "name = value" lines)
+#   tclsh scripts/char.tcl rst                  (the reset run alone, char::run_rst: vint_rst,
+#                                                tau_rst_ns, the control range's ends vint_lo and
+#                                                vint_hi, and the sweep's low end sweep_lo)
 #
 # Every deck it writes includes $SIGNOFF_HEADER (the corner's models, .temp and .param vdd) and
 # $SIGNOFF_NETLIST (the leaf cells' netlists with the kit cells they use, and the drawn block
@@ -116,7 +119,8 @@ namespace eval char {
     # an operating-point run: the cycles before the step from op_settle after time 0 (VC started
     # from the sweep's VC for that VINT by the .ic), and at least op_post after it
     variable op_settle 8e-9
-    variable op_post 20e-9
+    variable op_post 14e-9
+    variable op_post_cycles 6.0
     # the R_OP points besides the operating points: band_loop at these VINT (V), and the
     # rop_target point (Hz) of band_loop (or of the nearest band whose sweep reaches it), all with
     # the divider at rop_n
@@ -138,8 +142,10 @@ namespace eval char {
     variable pfd_tmax 100e-12
     variable pfd_cycles {1 2}
     variable pfd_trtol 0.01
-    # the reset run's end: VINT passes 63.2% of its level within 6 ns of VINT_RST at every corner
-    variable rst_tstop 24e-9
+    # the reset run: it stops once VINT passes rst_stop of its level (63.2% comes within 6 ns of
+    # VINT_RST at every corner), or at rst_tstop
+    variable rst_stop 0.8
+    variable rst_tstop 40e-9
     variable pool_event {}
 }
 
@@ -879,6 +885,7 @@ proc char::core_bench {ctx} {
 
 proc char::deck_rst {ctx} {
     variable rst_tstop
+    variable rst_stop
     set vdd [dict get $ctx vdd]
     set s "* char: VINT's reset level and reset time (the whole core, PFD_EN low)\n"
     append s [includes $ctx {ebb_pll_core.spice}]
@@ -888,6 +895,8 @@ proc char::deck_rst {ctx} {
     append s ".ic v(vint)=0\n.options method=trap\n"
     append s ".control\nset num_threads=1\n"
     append s "alter vrsta dc = [fmt $vdd]\nop\nlet vr = v(vint)\nset vrs = \$&vr\necho vint_rst \$vrs > rst.txt\n"
+    append s "* the run stops once VINT passes rst_stop of its level (past the 63.2% that tau_rst reads)\n"
+    append s "let vst = [fmt $rst_stop]*vr\nset vsts = \$&vst\nstop when v(vint) > \$vsts\n"
     append s "alter vrsta dc = 0\ntran 20p [fmt $rst_tstop] 0 50p\n"
     append s "set wr_singlescale\nset wr_vecnames\nwrdata rst_wave.txt v(vint) v(vint_rst)\n.endc\n.end\n"
     return $s
@@ -901,10 +910,10 @@ proc char::deck_cint {ctx} {
     append s [includes $ctx {ebb_pll_core.spice}]
     append s [core_bench $ctx]
     append s "Vrsts rsts 0 0\nRrst rsts vint_rst 1k\n"
-    append s "* 400 uA into VINT from 8 ns to 18 ns (0.1 ns edges): 4 pC\n"
-    append s "Iint 0 vint pwl(0 0 8n 0 8.1n 400u 18n 400u 18.1n 0)\n"
+    append s "* 800 uA into VINT from 4 ns to 9 ns (0.1 ns edges): 4 pC\n"
+    append s "Iint 0 vint pwl(0 0 4n 0 4.1n 800u 9n 800u 9.1n 0)\n"
     append s ".ic v(vint)=[fmt $v0] v(xdut.p1)=0\n.options method=trap\n"
-    append s ".control\nset num_threads=1\ntran 25p 24n 0 25p\n"
+    append s ".control\nset num_threads=1\ntran 25p 15n 0 25p\n"
     append s "set wr_singlescale\nset wr_vecnames\nwrdata cint_wave.txt v(vint)\n.endc\n.end\n"
     return $s
 }
@@ -916,10 +925,11 @@ proc char::deck_cint {ctx} {
 proc char::op_times {f} {
     variable op_settle
     variable op_post
+    variable op_post_cycles
     set a $op_settle
     set ts [expr {$a + max(8e-9, 8.0 / $f)}]
     set ts [expr {round($ts * 1e11) / 1e11}]
-    set te [expr {$ts + max($op_post, 10.0 / $f)}]
+    set te [expr {$ts + max($op_post, $op_post_cycles / $f)}]
     set te [expr {round($te * 1e11) / 1e11}]
     return [list $a $ts $te]
 }
@@ -1111,6 +1121,7 @@ proc char::kill {job} {
 # Runs JOBS (a list of {name needs make parse}), WIDTH at a time: MAKE is called with the context
 # and the results so far and returns the deck's text; PARSE with the context, the job's folder and
 # the results, and returns the job's result. A job starts once every job it needs has its result.
+# A MAKE that returns an empty text runs no deck: PARSE is called at once with an empty folder.
 # RESULTS: results known before (none in a run).
 proc char::pool {ctx jobs width {results {}}} {
     variable pool_event
@@ -1119,6 +1130,7 @@ proc char::pool {ctx jobs width {results {}}} {
     try {
         while {[llength $pending] > 0 || [dict size $running] > 0} {
             set still {}
+            set done 0
             foreach j $pending {
                 lassign $j name needs make parse
                 set ready [expr {[dict size $running] < $width}]
@@ -1129,13 +1141,24 @@ proc char::pool {ctx jobs width {results {}}} {
                 }
                 if {$ready} {
                     set text [{*}$make $ctx $results]
-                    dict set running $name [list [start $ctx $name $text] $parse]
+                    if {$text eq ""} {
+                        dict set results $name [{*}$parse $ctx {} $results]
+                        incr done
+                    } else {
+                        dict set running $name [list [start $ctx $name $text] $parse]
+                    }
                 } else {
                     lappend still $j
                 }
             }
             set pending $still
             if {[dict size $running] == 0} {
+                if {$done > 0} {
+                    continue
+                }
+                if {[llength $pending] == 0} {
+                    break
+                }
                 fail "jobs [join [lmap j $pending {lindex $j 0}] {, }] wait for results that no job gives"
             }
             set pool_event {}
@@ -1232,12 +1255,12 @@ proc char::parse_cint {ctx dir results} {
     set w [edges::read_wrdata [file join $dir cint_wave.txt]]
     set ts [edges::column $w time]
     set vs [edges::column $w v(vint)]
-    set va [window_mean $ts $vs 5e-9 8e-9]
-    set vb [window_mean $ts $vs 19e-9 24e-9]
+    set va [window_mean $ts $vs 2e-9 4e-9]
+    set vb [window_mean $ts $vs 10e-9 15e-9]
     if {!($vb - $va > 0.01)} {
         fail "VINT rose by [expr {$vb - $va}] V under 4 pC (at least 10 mV expected)"
     }
-    return [dict create c_int [expr {400e-6 * 10e-9 / ($vb - $va)}] va $va vb $vb]
+    return [dict create c_int [expr {800e-6 * 5e-9 / ($vb - $va)}] va $va vb $vb]
 }
 
 # The operating points' bands and VINT: a dict N -> {band vint vc0}.
@@ -1457,15 +1480,40 @@ proc char::rop_points {osc} {
     return $out
 }
 
+# Whether R_OP point PT (rop_points's) is the N = 8 operating point OP8 (parse_op's result): the
+# same band, the divider at N = 8 in both, the same target frequency. That point is then measured
+# once, by op_8's run (the secant's VINT, a better realisation of the same point).
+proc char::rop_is_op {pt op8} {
+    variable rop_n
+    return [expr {$rop_n == 8 && [dict get $pt band] == [dict get $op8 band]
+        && abs([dict get $pt target] - [dict get $op8 target]) < 1.0}]
+}
+
 proc char::make_rop {k ctx results} {
     variable rop_n
+    variable rop_vints
     set pt [lindex [rop_points [dict get $results sweep]] $k]
+    if {$k == [llength $rop_vints] && [rop_is_op $pt [dict get $results op_8]]} {
+        return ""
+    }
     return [deck_op $ctx $rop_n [dict get $pt band] [dict get $pt vint] [dict get $pt vc0] [dict get $pt target]]
 }
 
 proc char::parse_rop {k ctx dir results} {
     variable istep
     set pt [lindex [rop_points [dict get $results sweep]] $k]
+    if {$dir eq ""} {
+        variable rop_vints
+        set op8 [dict get $results op_8]
+        if {$k != [llength $rop_vints] || ![rop_is_op $pt $op8]} {
+            fail "R_OP point $k has no run of its own and is not the N = 8 operating point"
+        }
+        set r [dict create from op_8]
+        foreach key {vint f vc vint_meas i_vco drift rop tau fit_rms} {
+            dict set r $key [dict get $op8 $key]
+        }
+        return [dict merge $pt $r]
+    }
     set w [edges::read_wrdata [file join $dir op_wave.txt]]
     lassign [op_times [dict get $pt target]] ta ts te
     return [dict merge $pt [op_figures $w [dict get $ctx vdd] $ta $ts [expr {$ts + 0.05e-9}] $istep]]
@@ -1602,9 +1650,11 @@ proc char::run {dir} {
     }
     variable rop_vints
     variable q0_vints
-    for {set k 0} {$k <= [llength $rop_vints]} {incr k} {
+    for {set k 0} {$k < [llength $rop_vints]} {incr k} {
         lappend jobs [list rop_$k {sweep} [list char::make_rop $k] [list char::parse_rop $k]]
     }
+    # the rop_target point: op_8's own where op_8 is that point (char::rop_is_op)
+    lappend jobs [list rop_$k {sweep op_8} [list char::make_rop $k] [list char::parse_rop $k]]
     for {set k 0} {$k < [llength $q0_vints]} {incr k} {
         lappend jobs [list q0_$k {sweep} [list char::make_q0 $k] [list char::parse_q0 $k]]
     }
@@ -1883,10 +1933,30 @@ proc char::figures {p} {
 
 # ---------------------------------------------------------------- command line
 
+# The reset run alone (deck rst, as char::run makes and reads it), in DIR: a dict of vint_rst,
+# tau_rst (s), the control range's ends and the sweep's low end there.
+proc char::run_rst {dir} {
+    set ctx [context $dir]
+    set r [dict get [pool $ctx [list [list rst {} {char::const deck_rst} char::parse_rst]] 1] rst]
+    return [dict create vint_rst [dict get $r vint_rst] tau_rst [dict get $r tau_rst] \
+        vint_lo [dict get $ctx vint_lo] vint_hi [dict get $ctx vint_hi] \
+        sweep_lo [sweep_lo [dict get $ctx vint_lo] [dict get $r vint_rst]]]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {
-        set p [char::run [char::env SIGNOFF_DIR]]
-        puts -nonewline [char::figures $p]
+        if {$::argv eq "rst"} {
+            set r [char::run_rst [char::env SIGNOFF_DIR]]
+            foreach k {vint_rst vint_lo vint_hi sweep_lo} {
+                puts "$k = [format %.5g [dict get $r $k]]"
+            }
+            puts "tau_rst_ns = [format %.5g [expr {[dict get $r tau_rst] * 1e9}]]"
+        } elseif {$::argv eq ""} {
+            set p [char::run [char::env SIGNOFF_DIR]]
+            puts -nonewline [char::figures $p]
+        } else {
+            error "usage: tclsh scripts/char.tcl ?rst?"
+        }
     } msg]} {
         puts stderr $msg
         exit 1

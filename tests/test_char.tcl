@@ -439,20 +439,20 @@ proc tests::test_char_parse_rst_cint {} {
     fails {*does not reach*} {char::parse_rst $ctx $d {}} "VINT short of its level"
     file delete [file join $d rst.txt]
     fails {*no readable file*} {char::parse_rst $ctx $d {}} "no result file"
-    # C_INT: VINT rises 0.1 V under 4 pC (400 uA from 8 to 18 ns): 40 pF; 0.05 V: 80 pF
+    # C_INT: VINT rises 0.1 V under 4 pC (800 uA from 4 to 9 ns): 40 pF; 0.05 V: 80 pF
     foreach rise {0.1 0.05} want {40e-12 80e-12} {
         set rows {}
-        for {set i 0} {$i <= 2400} {incr i} {
+        for {set i 0} {$i <= 1500} {incr i} {
             set t [expr {$i * 10e-12}]
-            set v [expr {$t < 8e-9 ? 1.0 : ($t < 18e-9 ? 1.0 + $rise * ($t - 8e-9) / 10e-9 : 1.0 + $rise)}]
+            set v [expr {$t < 4e-9 ? 1.0 : ($t < 9e-9 ? 1.0 + $rise * ($t - 4e-9) / 5e-9 : 1.0 + $rise)}]
             lappend rows [list $t $v]
         }
         write_wrdata [file join $d cint_wave.txt] {time v(vint)} $rows
         near [dict get [char::parse_cint $ctx $d {}] c_int] $want 0.01e-12 "C_INT for a $rise V rise"
     }
     # a waveform that ends before the second window
-    write_wrdata [file join $d cint_wave.txt] {time v(vint)} [lrange $rows 0 1500]
-    fails {*outside the waveform*} {char::parse_cint $ctx $d {}} "a run that ended at 15 ns"
+    write_wrdata [file join $d cint_wave.txt] {time v(vint)} [lrange $rows 0 1200]
+    fails {*outside the waveform*} {char::parse_cint $ctx $d {}} "a run that ended at 12 ns"
 }
 
 proc tests::test_char_core_part {} {
@@ -654,22 +654,22 @@ proc tests::test_char_figures {} {
 }
 
 proc tests::test_char_op_times {} {
-    # 800 MHz: 8 cycles (10 ns) before the step, which is longer than 8 ns; 20 ns after it
+    # 800 MHz: 8 cycles (10 ns) before the step, which is longer than 8 ns; 14 ns after it
     lassign [char::op_times 800e6] a ts te
     near $a 8e-9 1e-15 "start of the cycles before the step"
     near $ts 18e-9 1e-15 "step at 800 MHz"
-    near $te 38e-9 1e-15 "end at 800 MHz"
-    # 400 MHz: 20 ns before, 25 ns after
+    near $te 32e-9 1e-15 "end at 800 MHz"
+    # 400 MHz: 20 ns before, 6 cycles (15 ns) after
     lassign [char::op_times 400e6] a ts te
     near $ts 28e-9 1e-15 "step at 400 MHz"
-    near $te 53e-9 1e-15 "end at 400 MHz"
+    near $te 43e-9 1e-15 "end at 400 MHz"
     # 2 GHz: the 8 ns floor
     lassign [char::op_times 2e9] a ts te
     near $ts 16e-9 1e-15 "step at 2 GHz"
     # the deck's step and end are these times; VC starts at the given 0.98 V
     set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8]
     set deck [char::deck_op $ctx 4 7 1.02 0.98 400e6]
-    if {![regexp {Istep 0 vc pwl\(0 0 2.8e-08 0 2.81e-08 5e-05\)} $deck] || ![regexp {tran 10p 5.3e-08 0 5e-11} $deck]} {
+    if {![regexp {Istep 0 vc pwl\(0 0 2.8e-08 0 2.81e-08 5e-05\)} $deck] || ![regexp {tran 10p 4.3e-08 0 5e-11} $deck]} {
         error "the operating-point deck's step or end is not op_times's:\n$deck"
     }
     if {![regexp {(?n)^\.ic v\(vc\)=0.98 v\(p1\)=0$} $deck]} {
@@ -728,4 +728,42 @@ proc tests::test_char_sweep_after_rst {} {
     if {![regexp {(?n)^let vlo = 0.9$} $deck]} {
         error "the sweep does not start at the control range's low end under a reset level of 1.12 V"
     }
+}
+
+# A job whose deck text is empty runs no ngspice: its parse gets an empty folder at once, and the
+# jobs that need it follow.
+proc tests::test_char_pool_no_deck {} {
+    set ctx [dict create dir [tmpdir]]
+    set jobs [list [list a {} {apply {{ctx r} {return ""}}} {apply {{ctx dir r} {return [list dir $dir]}}}] \
+        [list b {a} {apply {{ctx r} {return ""}}} {apply {{ctx dir r} {return [expr {[dict get $r a] eq {dir {}}}]}}}]]
+    set r [char::pool $ctx $jobs 2]
+    equal [dict get $r a] {dir {}} "the first job's parse: an empty folder"
+    equal [dict get $r b] 1 "the second job after the first"
+    set jobs [list [list c {d} {apply {{ctx r} {return ""}}} {apply {{ctx dir r} {return 1}}}]]
+    fails {*wait for results that no job gives*} {char::pool $ctx $jobs 2} "a job that needs a missing one"
+}
+
+# The R_OP point at band 3's 800 MHz point is op_8's run where op_8 is that point (as at ff), and
+# has a run of its own otherwise (op_8 in another band, as at tt).
+proc tests::test_char_rop_is_op {} {
+    set osc [char::read_table [char_case vco_table_good.txt]]
+    set pts [char::rop_points $osc]
+    set op8 [dict create band 3 target 800e6 vint 1.1002 f 800.1e6 vc 1.056 vint_meas 1.10021 i_vco 2e-3 \
+        drift 1e-6 rop 116.5 tau 1.3e-9 fit_rms 1e-6]
+    equal [char::rop_is_op [lindex $pts 3] $op8] 1 "band 3 at 800 MHz: op_8's point"
+    equal [char::rop_is_op [lindex $pts 0] $op8] 0 "band 3 at VINT 0.95 V (560 MHz): not op_8's"
+    set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8]
+    set res [dict create sweep $osc op_8 $op8]
+    equal [char::make_rop 3 $ctx $res] "" "no deck for the point that op_8 measured"
+    set r [char::parse_rop 3 $ctx {} $res]
+    near [dict get $r rop] 116.5 1e-9 "op_8's R_OP taken"
+    near [dict get $r vint_meas] 1.10021 1e-9 "op_8's VINT taken"
+    equal [dict get $r band] 3 "band 3"
+    dict set res op_8 band 0
+    if {![string match "* char: operating point N = 8 (band 3,*" "* [char::make_rop 3 $ctx $res]"]} {
+        error "op_8 in band 0: the 800 MHz point of band 3 gets no deck of its own"
+    }
+    fails {*no run of its own*} {char::parse_rop 3 $ctx {} $res} "a point without a run that op_8 did not measure"
+    dict set res op_8 band 3
+    fails {*no run of its own*} {char::parse_rop 1 $ctx {} $res} "a VINT point (its target 800 MHz here) is never taken from op_8"
 }
