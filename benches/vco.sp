@@ -14,32 +14,43 @@
 *
 * Sweep: 6 VINT points evenly spaced from vlo to VDD - 0.45 V (k = 0..5, both ends included; vlo is
 * 0.9 V, the control range's low end: the characterisation, scripts/char.tcl, starts its copy of
-* this sweep at its reset level where that lies lower). One transient a point, points in rising
-* VINT: VINT held at the point by its bench source, the bands 0 to 7 in turn (band bits set by alter
-* while the transient is paused: `stop when time > T` and `resume`). Each transient starts from an
-* operating point solved with an .ic that holds VC at its expected value (VINT less the VINT - VC
-* offset measured at the points before, 40 mV at the first) and P1, P2, P3 at 0, VC, 0, released at
-* time 0, so that the ring starts at once (and NB near its operating point, so that the buffer runs
-* at once). Not uic: from uic's all-zero start of the other nodes the first time step failed to
-* converge at -40 C and at 25 C on the extraction (note "ebb_vco: the oscillator bench's uic start
-* failed on the extraction").
-* Band b's frequency is one period at CLK_OUT, from its first VDD/2 crossing (either direction) at
-* or after the window's start to the third, the window starting 12 ns after time 0 for band 0 of the
-* first two points and 8 ns after it for band 0 of the others (VC within 0.1 mV of its level from the
-* .ic's error, 5 R_OP C_DEC and more at ss: note "vco bench: VC measured before it had settled"),
-* and 2 ns after the band's switch for bands 1 to 7 (a band switch moves VC by under 1 mV: the ring's
-* current follows VC, not its load). The transient pauses 1.6 periods of the band at the point
-* before (a bound: the frequency rises with VINT) after the window's start, or more (doubled, up
-* to 6 times) until three crossings are found; the next band is switched in there. The crossings and
-* the means are the deck's own vector arithmetic over the saved time points (linear interpolation
-* between them, the window's ends included exactly), not `meas`: `meas ... when ... from=` returned a
-* crossing before `from`, or skipped the first one, when `from` fell in the step before a crossing
-* (note "vco bench: meas returned a crossing before its window"), and `meas avg` leaves out the
-* window's part-steps.
+* this sweep 5 mV under its reset level where that lies lower). One transient a point, points in
+* rising VINT: VINT held at the point by its bench source, the bands measured in turn from 7 (the
+* slowest) to 0, the band bits set by alter while the transient is paused (`stop when time > T`,
+* `resume`). Each transient starts from an operating point solved with an .ic that holds VC at its
+* expected value (VINT less the VINT - VC offset of the first band measured: 40 mV at the first
+* point, from the first point's at the second, extrapolated from the two points before further on) and
+* P1, P2, P3 at 0, VC, 0, released at time 0, so that the ring starts at once (and NB near its
+* operating point, so that the buffer runs at once). The offset grows by about 0.08 V a volt of
+* VINT: the second point's is the first's plus 0.08 of the step. Not uic: from uic's all-zero start of the
+* other nodes the first time step failed to converge at -40 C and at 25 C on the extraction (note
+* "ebb_vco: the oscillator bench's uic start failed on the extraction").
+* Each band's frequency is one period at CLK_OUT, from its first VDD/2 crossing (either direction)
+* at or after the window's start to the third. The first band's window starts 15 ns after time 0
+* at the first point (the .ic's VC within 11 mV of its level at every corner), 12 ns at the second
+* and 8 ns further on (within 4 mV): at least 4 R_OP C_DEC at each point (R_OP C_DEC is 2.9 ns at
+* most, at ss at the low end), VC left within 0.1 mV (note "Oscillator bench: frequency read before
+* VC had settled, the model 2% slow"); each next band's 2 ns after its switch (a band
+* switch moves VC by under 2 mV and back within R_OP C_DEC; the bank that a switch turns off leaves
+* its MIM plate floating, and that band's frequency then drifts by 0.1 to 0.3% over the next 100 ns:
+* note "vco bench: band switches and the floating bank plates"). The transient pauses one estimated
+* period after the window's start, then later by 0.15 of the estimate, the increment doubling at
+* each try (10 tries), until three crossings are found; the next band is switched in there. The
+* estimate is the band's period at the point before (a bound: the frequency rises with VINT), at
+* the first point the period of the band measured just before (slower: a bound), 5 ns for band 7
+* there. The crossings and the means are the deck's own vector arithmetic over the saved time
+* points (linear interpolation between them, the window's ends included exactly), not `meas`:
+* `meas ... when ... from=` returned a crossing before `from`, or skipped the first one, when
+* `from` fell in the step before a crossing (note "Oscillator bench: meas ... when ... from=
+* returned a crossing before its window"), and `meas avg` leaves out the window's part-steps.
 * Trap; the largest step 1/(50 f_est) for the highest frequency f_est expected at the point: 650 MHz
 * at the first point, twice the highest measured at the first at the second, and the highest at the
 * point before plus 1.3 times its rise from the point before that further on. A point whose highest
 * frequency exceeds f_est (fewer than 50 steps a cycle) is run again once with f_est at 1.05 times it.
+* Against the old bench (one transient of 104 ns a band, VINT stepped through the points, one period
+* 9 ns after each step; commit 7f58336): every point within 0.7% (that bench read the second point
+* 0.6 to 3 mV of VC short of settled, and `meas` misplaced edges), within 0.35% of a run with
+* 14 ns settles after every switch and 24 ns after the start.
 * Figures:
 *   fmin_mhz         band 7 at the low end of the control range
 *   fmax_mhz         band 0 at the high end
@@ -63,9 +74,10 @@
 * rising VINT: VINT and VC the means over the measured period itself (so that each f is paired with
 * the VC that made it), f in MHz.
 * A failed measurement prints an ERROR line, and no figure that depends on it is printed.
-* Run time (signoff sim, one core): about 1 minute a run at tt (the divider and the root buffer
-* are still most of each step's work; 6 transients of 40 to 70 ns and the 42 ns operating-point run,
-* against 8 of 104 ns and one of 50 ns before, at 8 to 25 ps steps throughout).
+* Run time (signoff sim, one core, processor time): 52 s a run at tt, 36 s at ss, 44 s at ff (a
+* loaded 8-core machine; each corner's two temperatures are two runs): 6 transients of 30 to 75 ns
+* and the 42 ns operating-point run, against 8 of 104 ns and one of 50 ns before (226 s a run at
+* tt on the same machine). The divider and the root buffer are still most of each step's work.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice
@@ -153,8 +165,9 @@ let per = per*0 + 5e-9
 let bseq = vector(8)
 let bseq = 7 - bseq
 let ssw = 2e-9
-let s0a = 12e-9
-let s0b = 8e-9
+let s0a = 15e-9
+let s0b = 12e-9
+let s0c = 8e-9
 let k800 = -1
 let vopc = 0
 let slope = 1
@@ -177,12 +190,13 @@ while k < 6
   let s0 = s0a
   if k = 1
     let fest = 2*fpk[0]
-    let off = offk[0]
+    let off = offk[0] + 0.08*dv
+    let s0 = s0b
   end
   if k > 1
     let fest = fpk[k - 1] + 1.3*(fpk[k - 1] - fpk[k - 2])
     let off = 2*offk[k - 1] - offk[k - 2]
-    let s0 = s0b
+    let s0 = s0c
   end
   let npass = 0
   while npass < 2

@@ -17,43 +17,51 @@
 # a missing or garbled result file, or a figure that cannot be found fails the whole run: nothing
 # is defaulted.
 #
-# The measurements (each made once):
-#   sweep  benches/vco.sp run as a deck (its `.include $ROOT/build/xschem/...` and
-#          `.include $ROOT/build/vco/...` lines replaced by the
-#          header and netlist includes, its `.param vdd` left to the header): its vco_table.txt,
-#          "band vint vc f_mhz", gives osc_b<b>_vint/_vc/_f (VINT and VC the means over each
-#          measurement window, f at CLK_OUT with the divider and the root buffer as its load).
+# The measurements (each made once; the reset run first, for the sweep starts from its level):
 #   rst    the whole core (spice/ebb_pll_core.spice, PFD_EN low, band and words of the loop bench,
 #          benches/loop.sp: 3, 7 and 9; N = 8) with VINT at 0 V and VINT_RST rising at 1 ns (1 kohm
-#          from a bench source, 100 ps edge):
+#          from a bench source, 100 ps edge), the run stopping once VINT passes 80% of vint_rst
+#          (rst_stop; at rst_tstop, 40 ns, at the latest):
 #          vint_rst is VINT's DC value with VINT_RST high (an operating point: nothing but the reset
 #          follower and its bleed sets VINT's DC value), tau_rst the time from VINT_RST's crossing
 #          of VDD/2 to VINT's reaching 63.2% of vint_rst; r_rst = tau_rst / c_int (the resistance of
 #          a linear reset path that reaches 63.2% at the same time; the real follower's approach is
 #          faster at first and slower at the end).
+#   sweep  benches/vco.sp run as a deck (char::sweep_deck: its `.include $ROOT/build/xschem/...` and
+#          `.include $ROOT/build/vco/...` lines replaced by the
+#          header and netlist includes, its `.param vdd` left to the header, its low end set to
+#          char::sweep_lo, the control range's 0.9 V or 5 mV under vint_rst where that lies lower,
+#          as at ss, -40 C, and its figures and operating-point run left out): its vco_table.txt,
+#          "band vint vc f_mhz", gives osc_b<b>_vint/_vc/_f (VINT and VC the means over each
+#          measured period, f at CLK_OUT with the divider and the root buffer as its load).
 #   cint   the same core, VINT_RST and PFD_EN low, VINT starting 50 mV below the centre of the
-#          control range: 100 uA from a bench current source into VINT from 8 ns to 48 ns (0.1 ns
-#          edges, charge 4 pC); c_int = charge / (mean VINT over 49..54 ns less over 5..8 ns): the
+#          control range: 800 uA from a bench current source into VINT from 4 ns to 9 ns (0.1 ns
+#          edges, charge 4 pC); c_int = charge / (mean VINT over 10..15 ns less over 2..4 ns): the
 #          whole capacitance on VINT (C_INT, the pump's output, the DAC's and the regulator's gates).
 #   op_N   N = 4..8, target N * 100 MHz: the band whose sweep frequency at vint_rst (linear
 #          interpolation in VINT) is nearest the target (the lower code on a tie); VINT for the
 #          target in that band by linear interpolation of its sweep (a target outside the band's
-#          sweep fails), run once (pass 1), then moved by one secant step, (target - f1) over the
-#          sweep's dF/dVINT there, and run again (pass 2, whose figures are kept). The oscillator
-#          as on the oscillator bench (ebb_vco, ebb_bias, ebb_outbuf, ebb_div set to N, the root
-#          buffer and 200 fF of tree; ring + regulator on their own supply), VINT from a bench
-#          source through 1 kohm, P1 held at 0 V for the operating point (the ring starts at once);
-#          50 uA from a bench current source into VC from t_step = 14 ns + max(8 ns, 8 cycles)
-#          (0.1 ns edge), run to t_step + max(20 ns, 10 cycles). The whole CLK_OUT cycles (rising
-#          VDD/2 crossings) from 14 ns to t_step give f, VC and VINT (time means) and the ring +
-#          regulator current; the VC means of the cycles after the step are fitted (least squares)
-#          by the cycle means of a + b exp(-(t - t_step)/tau), t_step at the step's mid-edge:
-#          R_OP = (a - VC before) / 50 uA, tau the fitted tau.
+#          sweep fails), run once (pass 1: to t_step, with no step; only its frequency f1 is used),
+#          then moved by one secant step, (target - f1) over the sweep's dF/dVINT there, and run
+#          again (pass 2, whose figures are kept). The oscillator as on the oscillator bench
+#          (ebb_vco, ebb_bias, ebb_outbuf, ebb_div set to N, the root buffer and 200 fF of tree;
+#          ring + regulator on their own supply), VINT from a bench source through 1 kohm, P1 held
+#          at 0 V and VC at the sweep's VC for that VINT for the operating point (the ring starts at
+#          once, VC within about 1 mV of its level); 50 uA from a bench current source into VC from
+#          t_step = 8 ns + max(8 ns, 8 cycles) (0.1 ns edge), run to t_step + max(14 ns, 6 cycles).
+#          The whole CLK_OUT cycles (rising VDD/2 crossings) from 8 ns to t_step give f, VC and VINT
+#          (time means) and the ring + regulator current; the VC means of the cycles after the step
+#          are fitted (least squares) by the cycle means of a + b exp(-(t - t_step)/tau), t_step at
+#          the step's mid-edge: R_OP = (a - VC before) / 50 uA, tau the fitted tau. (Before, the
+#          cycles started at 14 ns from an operating point with VC free, which left VC still rising
+#          by up to 0.5 mV over them at ss; the step's run was max(20 ns, 10 cycles): cut to
+#          max(14 ns, 6 cycles), R_OP moves by under 0.1% and tau by under 0.4%.)
 #   rop_K  K = 0..3: the same run (one pass, the divider at N = 8) at band 3 (the loop's band) with
 #          VINT = 0.95, 1.1 and 1.25 V, and at band 3's 800 MHz point (VINT by linear interpolation
 #          of its sweep; where band 3's sweep does not reach 800 MHz, as at ss, in the band nearest
 #          3 in code whose sweep does, the lower code of two): R_OP and tau as op_N's, at VC spread
-#          over the control range. R_OP = 1/(g_m of the regulator's output device + the ring's
+#          over the control range. Where op_8 is that 800 MHz point itself (the same band, as at
+#          ff), rop_3 is op_8's run (char::rop_is_op), not a second run of the same point. R_OP = 1/(g_m of the regulator's output device + the ring's
 #          incremental conductance), both set by the ring's current, a function of VC (the band's
 #          load sets the frequency, hardly the current): R_OP is measured against VC, not the band.
 #          The operating points and these points together are the R_OP points, listed in order of
@@ -71,11 +79,17 @@
 #          (2 * 120); pump_ratio: the sum over w of the proportional pump's up + down over the same
 #          sum of the integral pump's, i.e. (I_P/ICPP)/(I_I/ICPI) over all words (nominal 32);
 #          dac_ratio = pump_ratio / 32. Both at op_vint of N = 8, by linear interpolation in VINT.
+#          Each operating point's plot is destroyed once read (ngspice kept all 300, and each op
+#          after the first hundred took several times as long: 12.3 s against 1.4 s at tt).
 #   pfd    ebb_pfd with the DAC and both pumps, wired as in spice/ebb_pll_core.spice (its lines),
 #          PFD_EN high, REF and FB from equal 50-ohm sources (0 to VDD, 80 ps edges, 100 MHz, first
 #          rising edge at 2 ns: zero skew), words ICPI and ICPP of the loop bench (benches/loop.sp:
 #          7 and 9, N = 8's), VINT held at op_vint of N = 8 and VC at op_vc of N = 8 by bench
-#          sources. Over the REF cycles of edges 2..5 (each cycle from 5 ns before its edge to 5 ns after):
+#          sources; run to 28 ns, its step bounded by the local truncation error with trtol = 0.01
+#          (100 ps at most: fine steps at the edges alone, where a 2 ps bound over the whole run
+#          took 12 times as long and gave the same figures within 0.16%). Over the REF cycles of
+#          edges 1 and 2 (each cycle from 5 ns before its edge to 5 ns after; cycles 1 to 5 agree
+#          within 1e-5 at tt):
 #          q0_i, q0_p   the mean charge per cycle into the VINT and VC sources (signed, + into the node)
 #          pfd_t_rst    the mean UP pulse width (UP rising through VDD/2 to its next fall through it)
 #          pfd_up_skew  the mean over both edges of each UP pulse of t(UPB's opposite crossing of
@@ -83,11 +97,10 @@
 #                       pfd_dn_skew the same for DN and DNB
 #   q0_K   K = 0..4: the same PFD deck with VINT held at 0.95, 1.025, 1.1, 1.175 and 1.25 V (q0_vint)
 #          and VC at band 3's sweep law for that VINT (as the pump sweep's VC), words ICPI = 12,
-#          ICPP = 12, run to 28 ns with a largest step of 5 ps; the mean charges per cycle over the
-#          REF cycles of edges 1 and 2 give q0_i_list and q0_p_list (the charge shared by the
-#          pumps' switch nodes moves with the output's voltage: C_PS (VDD - OUT) - C_NS OUT). At
-#          tt, the pfd run's cycles 1 to 5 agree within 1e-5, and a 5 ps step against 2 ps moves
-#          q0_i by 0.15%, q0_p by 0.13% and the reset pulse by 0.07%.
+#          ICPP = 12, run to 28 ns with the pfd run's step (trtol = 0.01, 100 ps at most; within 0.1%
+#          of a 2 ps bound, closer than the 5 ps bound of before); the mean charges per cycle over
+#          the REF cycles of edges 1 and 2 give q0_i_list and q0_p_list (the charge shared by the
+#          pumps' switch nodes moves with the output's voltage: C_PS (VDD - OUT) - C_NS OUT).
 #   From these: c_dec = mean of tau / R_OP over the R_OP points; kv (dF/dVC) at each operating point and fol_gain
 #   (dVC/dVINT) at the 800 MHz point, each the slope there of the quadratic through the three
 #   sweep points of its band nearest it (VC or VINT as the abscissa).
@@ -934,31 +947,75 @@ proc char::op_times {f} {
     return [list $a $ts $te]
 }
 
-# One operating point: band B, N, VINT V0 (VC near VC0), target frequency F.
+# One operating point: band B, N, VINT V0 (VC near VC0), target frequency F; STEP 0: no step, the
+# run ends at the step's time (pass 1). A deck of its own (its wave op_wave.txt).
 proc char::deck_op {ctx n b v0 vc0 f {step 1}} {
+    return [deck_ops $ctx [list [dict create name {} n $n b $b v0 $v0 vc0 $vc0 f $f step $step]]]
+}
+
+# Operating points SPECS (dicts name n b v0 vc0 f step, as deck_op's arguments) run in turn in one
+# deck: the circuit once, each run's VINT, VC start and step set by alterparam and reset, its band
+# and N bits by alter; run NAME's wave is NAME_op_wave.txt (op_wave.txt for an empty NAME).
+proc char::deck_ops {ctx specs} {
     variable istep
     set vdd [dict get $ctx vdd]
-    set tmax [expr {1.0 / (50.0 * $f)}]
-    lassign [op_times $f] ta ts te
-    if {!$step} {
-        set te $ts
+    set runs {}
+    foreach sp $specs {
+        dict with sp {
+            lassign [op_times $f] ta ts te
+            set tmax [expr {1.0 / (50.0 * $f)}]
+            if {$step} {
+                set i $istep
+            } else {
+                set te $ts
+                # no step: its time lies past the run's end, so that it adds no breakpoint
+                set ts 1.0
+                set i 0
+            }
+            set wave [expr {$name eq {} ? "op_wave.txt" : "${name}_op_wave.txt"}]
+            lappend runs [dict create n $n b $b v0 $v0 vc0 $vc0 ts $ts i $i te $te tmax $tmax wave $wave]
+        }
     }
-    set s "* char: operating point N = $n (band $b, VINT = [fmt $v0] V): f, VC, R_OP and tau from a 50 uA step into VC\n"
+    set r0 [lindex $runs 0]
+    set s "* char: operating point[expr {[llength $runs] > 1 ? "s" : ""}]"
+    foreach r $runs {
+        append s " N = [dict get $r n] (band [dict get $r b], VINT = [fmt [dict get $r v0]] V);"
+    }
+    append s " f, VC, R_OP and tau from a 50 uA step into VC\n"
     append s [includes $ctx]
+    append s ".param v0=[fmt [dict get $r0 v0]] vc0=[fmt [dict get $r0 vc0]] tsp=[fmt [dict get $r0 ts]] isp=[fmt [dict get $r0 i]]\n"
     append s "Vvco vdd_vco 0 {vdd}\nVip vdd_ip 0 {vdd}\nVbench vddb 0 {vdd}\n"
-    append s "Vvint vints 0 [fmt $v0]\nRvint vints vint 1k\n"
-    append s [bit_sources b {b0 b1 b2} $b $vdd]
+    append s "Vvint vints 0 {v0}\nRvint vints vint 1k\n"
+    append s [bit_sources b {b0 b1 b2} [dict get $r0 b] $vdd]
     append s "xvco vdd_vco 0 vint b0 b1 b2 p1 p2 p3 vc ebb_vco\n"
     append s "xbias vdd_ip 0 vdd_ip nb pb ebb_bias\nxbuf vdd_ip 0 p1 p2 nb clk_out ebb_outbuf\n"
-    append s [bit_sources n {n0 n1 n2 n3} $n $vdd]
+    append s [bit_sources n {n0 n1 n2 n3} [dict get $r0 n] $vdd]
     append s "xdiv vdd_ip 0 clk_out n0 n1 n2 n3 fb ebb_div\nCfb fb 0 5f\n"
     append s "xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16\nCtree tree 0 200f\n"
-    if {$step} {
-        append s "Istep 0 vc pwl(0 0 [fmt $ts] 0 [fmt [expr {$ts + 0.1e-9}]] [fmt $istep])\n"
+    append s "Istep 0 vc pwl(0 0 {tsp} 0 {tsp + 0.1n} {isp})\n"
+    append s ".ic v(vc)={vc0} v(p1)=0\n.options method=trap\n.save v(clk_out) v(vc) v(vint) i(vvco)\n"
+    append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    set first 1
+    foreach r $runs {
+        if {!$first} {
+            foreach {p k} {v0 v0 vc0 vc0 tsp ts isp i} {
+                append s "alterparam $p = [fmt [dict get $r $k]]\n"
+            }
+            append s "reset\n"
+            foreach {prefix code nbits} [list b [dict get $r b] 3 n [dict get $r n] 4] {
+                for {set k 0} {$k < $nbits} {incr k} {
+                    append s "alter v$prefix$k dc = [fmt [expr {(($code >> $k) & 1) * $vdd}]]\n"
+                }
+            }
+        }
+        append s "tran 10p [fmt [dict get $r te]] 0 [fmt [dict get $r tmax]]\n"
+        append s "wrdata [dict get $r wave] v(clk_out) v(vc) v(vint) i(vvco)\n"
+        if {!$first} {
+            append s "destroy all\n"
+        }
+        set first 0
     }
-    append s ".ic v(vc)=[fmt $vc0] v(p1)=0\n.options method=trap\n.save v(clk_out) v(vc) v(vint) i(vvco)\n"
-    append s ".control\nset num_threads=1\ntran 10p [fmt $te] 0 [fmt $tmax]\n"
-    append s "set wr_singlescale\nset wr_vecnames\nwrdata op_wave.txt v(clk_out) v(vc) v(vint) i(vvco)\n.endc\n.end\n"
+    append s ".endc\n.end\n"
     return $s
 }
 
@@ -1018,6 +1075,12 @@ proc char::deck_pumps {ctx vints vcs} {
 # The PFD deck: VINT and VC held at VINT, VC; words ICPI, ICPP (default the loop's at N = 8); a
 # transient to TSTOP with the largest step TMAX.
 proc char::deck_pfd {ctx vint vc {icpi {}} {icpp {}} {tstop {}} {tmax {}}} {
+    return [deck_pfds $ctx [list [dict create name {} vint $vint vc $vc]] $icpi $icpp $tstop $tmax]
+}
+
+# PFD runs SPECS (dicts name vint vc) in turn in one deck, the held VINT and VC sources set by
+# alter between them; run NAME's wave is NAME_pfd_wave.txt (pfd_wave.txt for an empty NAME).
+proc char::deck_pfds {ctx specs {icpi {}} {icpp {}} {tstop {}} {tmax {}}} {
     variable fref
     variable icpi_loop
     variable icpp_loop
@@ -1046,14 +1109,25 @@ proc char::deck_pfd {ctx vint vc {icpi {}} {icpp {}} {tstop {}} {tmax {}}} {
     append s "Vrefs refs 0 pulse(0 [fmt $vdd] 2n 80p 80p $pw [fmt $per])\nRref refs ref 50\n"
     append s "Vfbs fbs 0 pulse(0 [fmt $vdd] 2n 80p 80p $pw [fmt $per])\nRfb fbs fb 50\n"
     append s "Vens ens 0 [fmt $vdd]\nRen ens pfd_en 1k\n"
-    append s "Vvint vint 0 [fmt $vint]\nVvc vc 0 [fmt $vc]\n"
+    set s0 [lindex $specs 0]
+    append s "Vvint vint 0 [fmt [dict get $s0 vint]]\nVvc vc 0 [fmt [dict get $s0 vc]]\n"
     append s [bit_sources i {icpi0 icpi1 icpi2 icpi3} $icpi $vdd]
     append s [bit_sources p {icpp0 icpp1 icpp2 icpp3} $icpp $vdd]
     append s "xp vdd_ip 0 ref fb pfd_en vint vc icpi0 icpi1 icpi2 icpi3 icpp0 icpp1 icpp2 icpp3 char_pfd\n"
     append s ".options method=trap trtol=[fmt $pfd_trtol]\n"
-    append s ".control\nset num_threads=1\ntran 2p [fmt $tstop] 0 [fmt $tmax]\n"
-    append s "set wr_singlescale\nset wr_vecnames\n"
-    append s "wrdata pfd_wave.txt v(xp.up) v(xp.upb) v(xp.dn) v(xp.dnb) i(vvint) i(vvc) v(ref)\n.endc\n.end\n"
+    append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    set first 1
+    foreach sp $specs {
+        if {!$first} {
+            append s "alter vvint dc = [fmt [dict get $sp vint]]\nalter vvc dc = [fmt [dict get $sp vc]]\n"
+        }
+        set name [dict get $sp name]
+        set wave [expr {$name eq {} ? "pfd_wave.txt" : "${name}_pfd_wave.txt"}]
+        append s "tran 2p [fmt $tstop] 0 [fmt $tmax]\n"
+        append s "wrdata $wave v(xp.up) v(xp.upb) v(xp.dn) v(xp.dnb) i(vvint) i(vvc) v(ref)\ndestroy all\n"
+        set first 0
+    }
+    append s ".endc\n.end\n"
     return $s
 }
 
@@ -1118,10 +1192,12 @@ proc char::kill {job} {
     catch {close [dict get $job log]}
 }
 
-# Runs JOBS (a list of {name needs make parse}), WIDTH at a time: MAKE is called with the context
-# and the results so far and returns the deck's text; PARSE with the context, the job's folder and
-# the results, and returns the job's result. A job starts once every job it needs has its result.
-# A MAKE that returns an empty text runs no deck: PARSE is called at once with an empty folder.
+# Runs JOBS (a list of {name needs make parse ?members?}), WIDTH at a time: MAKE is called with the
+# context and the results so far and returns the deck's text; PARSE with the context, the job's
+# folder and the results, and returns the job's result. A job starts once every job it needs has
+# its result. A MAKE that returns an empty text runs no deck: PARSE is called at once with an empty
+# folder. A job with MEMBERS runs their decks as one (char::make_group) and its PARSE returns a
+# dict member -> result: each member's result is stored under its own name.
 # RESULTS: results known before (none in a run).
 proc char::pool {ctx jobs width {results {}}} {
     variable pool_event
@@ -1132,7 +1208,7 @@ proc char::pool {ctx jobs width {results {}}} {
             set still {}
             set done 0
             foreach j $pending {
-                lassign $j name needs make parse
+                lassign $j name needs make parse members
                 set ready [expr {[dict size $running] < $width}]
                 foreach n $needs {
                     if {![dict exists $results $n]} {
@@ -1142,10 +1218,10 @@ proc char::pool {ctx jobs width {results {}}} {
                 if {$ready} {
                     set text [{*}$make $ctx $results]
                     if {$text eq ""} {
-                        dict set results $name [{*}$parse $ctx {} $results]
+                        set results [store $results $name $members [{*}$parse $ctx {} $results]]
                         incr done
                     } else {
-                        dict set running $name [list [start $ctx $name $text] $parse]
+                        dict set running $name [list [start $ctx $name $text] $parse $members]
                     }
                 } else {
                     lappend still $j
@@ -1164,10 +1240,10 @@ proc char::pool {ctx jobs width {results {}}} {
             set pool_event {}
             vwait ::char::pool_event
             set name $pool_event
-            lassign [dict get $running $name] job parse
+            lassign [dict get $running $name] job parse members
             dict unset running $name
             finish $job
-            dict set results $name [{*}$parse $ctx [dict get $job dir] $results]
+            set results [store $results $name $members [{*}$parse $ctx [dict get $job dir] $results]]
         }
     } on error {msg opts} {
         dict for {n r} $running {
@@ -1176,6 +1252,57 @@ proc char::pool {ctx jobs width {results {}}} {
         return -options $opts $msg
     }
     return $results
+}
+
+# RESULTS with job NAME's result R: under NAME, or, for a job with MEMBERS, each member's (R a dict
+# member -> result holding every member).
+proc char::store {results name members r} {
+    if {[llength $members] == 0} {
+        dict set results $name $r
+        return $results
+    }
+    foreach m $members {
+        if {![dict exists $r $m]} {
+            fail "job $name gave no result for $m"
+        }
+        dict set results $m [dict get $r $m]
+    }
+    return $results
+}
+
+# A group job's deck: the members' runs in one deck. SPEC is called with each member's ARG, the
+# context and the results, and returns its run (a deck_ops or a deck_pfds spec); KIND is ops or
+# pfds (with the q0 runs' words, end and step).
+proc char::make_group {kind spec names args ctx results} {
+    variable q0_icpi
+    variable q0_icpp
+    variable q0_tstop
+    variable q0_tmax
+    set specs {}
+    foreach m $names a $args {
+        lappend specs [dict merge [{*}$spec $a $ctx $results] [dict create name $m]]
+    }
+    if {$kind eq "ops"} {
+        return [deck_ops $ctx $specs]
+    }
+    return [deck_pfds $ctx $specs $q0_icpi $q0_icpp $q0_tstop $q0_tmax]
+}
+
+# A group job's results: each member's wave file (NAME_WAVE in the group's folder DIR) moved to
+# its own folder DIR/NAME/WAVE, and PARSE called with each member's ARG there.
+proc char::parse_group {wave parse names args ctx dir results} {
+    set out {}
+    foreach m $names a $args {
+        set d [file join $dir $m]
+        file mkdir $d
+        set from [file join $dir ${m}_$wave]
+        if {![file isfile $from]} {
+            fail "the group deck in $dir wrote no ${m}_$wave"
+        }
+        file rename -force $from [file join $d $wave]
+        dict set out $m [{*}$parse $a $ctx $d $results]
+    }
+    return $out
 }
 
 # ---------------------------------------------------------------- the stages
@@ -1279,9 +1406,14 @@ proc char::select_ops {osc vint_rst} {
 
 # Pass 1 of an operating point: VINT from the sweep by linear interpolation; the run ends at the
 # step's time, with no step (only its frequency is used: the secant step to pass 2).
-proc char::make_op1 {n ctx results} {
+proc char::op1_spec {n ctx results} {
     set sel [dict get [select_ops [dict get $results sweep] [dict get $results rst vint_rst]] $n]
-    return [deck_op $ctx $n [dict get $sel band] [dict get $sel vint] [dict get $sel vc0] [dict get $sel target] 0]
+    return [dict create n $n b [dict get $sel band] v0 [dict get $sel vint] vc0 [dict get $sel vc0] \
+        f [dict get $sel target] step 0]
+}
+
+proc char::make_op1 {n ctx results} {
+    return [deck_ops $ctx [list [dict merge [op1_spec $n $ctx $results] {name {}}]]]
 }
 
 proc char::parse_op1 {n ctx dir results} {
@@ -1310,13 +1442,17 @@ proc char::op2_vint {osc p1} {
     return $v2
 }
 
-proc char::make_op {n ctx results} {
+proc char::op_spec {n ctx results} {
     set osc [dict get $results sweep]
     set p1 [dict get $results op1_$n]
     set b [dict get $p1 band]
     set v2 [op2_vint $osc $p1]
     set vc0 [interp [dict get $osc $b vint] [dict get $osc $b vc] $v2]
-    return [deck_op $ctx $n $b $v2 $vc0 [dict get $p1 target]]
+    return [dict create n $n b $b v0 $v2 vc0 $vc0 f [dict get $p1 target] step 1]
+}
+
+proc char::make_op {n ctx results} {
+    return [deck_ops $ctx [list [dict merge [op_spec $n $ctx $results] {name {}}]]]
 }
 
 proc char::parse_op {n ctx dir results} {
@@ -1489,14 +1625,20 @@ proc char::rop_is_op {pt op8} {
         && abs([dict get $pt target] - [dict get $op8 target]) < 1.0}]
 }
 
-proc char::make_rop {k ctx results} {
+proc char::rop_spec {k ctx results} {
     variable rop_n
+    set pt [lindex [rop_points [dict get $results sweep]] $k]
+    return [dict create n $rop_n b [dict get $pt band] v0 [dict get $pt vint] vc0 [dict get $pt vc0] \
+        f [dict get $pt target] step 1]
+}
+
+proc char::make_rop {k ctx results} {
     variable rop_vints
     set pt [lindex [rop_points [dict get $results sweep]] $k]
     if {$k == [llength $rop_vints] && [rop_is_op $pt [dict get $results op_8]]} {
         return ""
     }
-    return [deck_op $ctx $rop_n [dict get $pt band] [dict get $pt vint] [dict get $pt vc0] [dict get $pt target]]
+    return [deck_ops $ctx [list [dict merge [rop_spec $k $ctx $results] {name {}}]]]
 }
 
 proc char::parse_rop {k ctx dir results} {
@@ -1527,6 +1669,11 @@ proc char::q0_point {k ctx results} {
     set b [dict get $results sweep $band_loop]
     set v [lindex $q0_vints $k]
     return [list $v [vc_law [dict get $b vint] [dict get $b vc] $v]]
+}
+
+proc char::q0_spec {k ctx results} {
+    lassign [q0_point $k $ctx $results] v vc
+    return [dict create vint $v vc $vc]
 }
 
 proc char::make_q0 {k ctx results} {
@@ -1640,24 +1787,30 @@ proc char::run {dir} {
         [list rst {} {char::const deck_rst} char::parse_rst] \
         [list cint {} {char::const deck_cint} char::parse_cint] \
         [list sweep {rst} char::make_sweep char::parse_sweep]]
-    foreach n {8 7 6 5 4} {
-        lappend jobs [list op1_$n {sweep rst} [list char::make_op1 $n] [list char::parse_op1 $n]]
-        lappend jobs [list op_$n [list sweep op1_$n] [list char::make_op $n] [list char::parse_op $n]]
-        if {$n == 8} {
-            lappend jobs [list pfd {op_8} char::make_pfd char::parse_pfd]
-            lappend jobs [list pumps {sweep} char::make_pumps char::parse_pumps]
-        }
-    }
+    # runs of one circuit share a deck (char::make_group): the five first passes, the five
+    # operating points, the R_OP points at fixed VINT, the q0 runs
     variable rop_vints
     variable q0_vints
-    for {set k 0} {$k < [llength $rop_vints]} {incr k} {
-        lappend jobs [list rop_$k {sweep} [list char::make_rop $k] [list char::parse_rop $k]]
-    }
+    set ns {8 7 6 5 4}
+    set m1 [lmap n $ns {string cat op1_ $n}]
+    set m2 [lmap n $ns {string cat op_ $n}]
+    set kr [lsearch -all [lrepeat [llength $rop_vints] x] x]
+    set mr [lmap k $kr {string cat rop_ $k}]
+    set kq [lsearch -all [lrepeat [llength $q0_vints] x] x]
+    set mq [lmap k $kq {string cat q0_ $k}]
+    lappend jobs [list op1 {sweep rst} [list char::make_group ops char::op1_spec $m1 $ns] \
+        [list char::parse_group op_wave.txt char::parse_op1 $m1 $ns] $m1]
+    lappend jobs [list q0 {sweep} [list char::make_group pfds char::q0_spec $mq $kq] \
+        [list char::parse_group pfd_wave.txt char::parse_q0 $mq $kq] $mq]
+    lappend jobs [list pumps {sweep} char::make_pumps char::parse_pumps]
+    lappend jobs [list rop {sweep} [list char::make_group ops char::rop_spec $mr $kr] \
+        [list char::parse_group op_wave.txt char::parse_rop $mr $kr] $mr]
+    lappend jobs [list op [concat sweep $m1] [list char::make_group ops char::op_spec $m2 $ns] \
+        [list char::parse_group op_wave.txt char::parse_op $m2 $ns] $m2]
+    lappend jobs [list pfd {op_8} char::make_pfd char::parse_pfd]
     # the rop_target point: op_8's own where op_8 is that point (char::rop_is_op)
+    set k [llength $rop_vints]
     lappend jobs [list rop_$k {sweep op_8} [list char::make_rop $k] [list char::parse_rop $k]]
-    for {set k 0} {$k < [llength $q0_vints]} {incr k} {
-        lappend jobs [list q0_$k {sweep} [list char::make_q0 $k] [list char::parse_q0 $k]]
-    }
     set r [pool $ctx $jobs 2]
     set p [assemble $ctx $r]
     write_params [file join [dict get $ctx dir] params.tcl] $p

@@ -669,16 +669,27 @@ proc tests::test_char_op_times {} {
     # the deck's step and end are these times; VC starts at the given 0.98 V
     set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8]
     set deck [char::deck_op $ctx 4 7 1.02 0.98 400e6]
-    if {![regexp {Istep 0 vc pwl\(0 0 2.8e-08 0 2.81e-08 5e-05\)} $deck] || ![regexp {tran 10p 4.3e-08 0 5e-11} $deck]} {
+    if {![regexp {(?n)^\.param v0=1.02 vc0=0.98 tsp=2.8e-08 isp=5e-05$} $deck] || ![regexp {tran 10p 4.3e-08 0 5e-11} $deck]
+        || ![regexp {(?n)^Istep 0 vc pwl\(0 0 \{tsp\} 0 \{tsp \+ 0.1n\} \{isp\}\)$} $deck]} {
         error "the operating-point deck's step or end is not op_times's:\n$deck"
     }
-    if {![regexp {(?n)^\.ic v\(vc\)=0.98 v\(p1\)=0$} $deck]} {
-        error "the operating-point deck does not start VC at 0.98 V:\n$deck"
+    if {![regexp {(?n)^\.ic v\(vc\)=\{vc0\} v\(p1\)=0$} $deck] || ![regexp {(?n)^wrdata op_wave.txt } $deck]} {
+        error "the operating-point deck does not start VC at vc0 or write op_wave.txt:\n$deck"
     }
-    # pass 1: no step, the run ends at the step's time
+    # pass 1: no step (none within the run), the run ends at the step's time
     set d1 [char::deck_op $ctx 4 7 1.02 0.98 400e6 0]
-    if {[regexp {Istep} $d1] || ![regexp {tran 10p 2.8e-08 0 5e-11} $d1]} {
+    if {![regexp {(?n)^\.param v0=1.02 vc0=0.98 tsp=1 isp=0$} $d1] || ![regexp {tran 10p 2.8e-08 0 5e-11} $d1]} {
         error "the first pass's deck has a step or does not end at 28 ns:\n$d1"
+    }
+    # two runs in one deck: the second's VINT, VC, step and bits by alterparam, reset and alter
+    set d2 [char::deck_ops $ctx [list [dict create name a n 4 b 7 v0 1.02 vc0 0.98 f 400e6 step 0] \
+        [dict create name b n 8 b 3 v0 1.1 vc0 1.05 f 800e6 step 1]]]
+    foreach want {"wrdata a_op_wave.txt " "alterparam v0 = 1.1\n" "alterparam vc0 = 1.05\n" "alterparam tsp = 1.8e-08\n"
+                  "alterparam isp = 5e-05\n" "reset\n" "alter vb0 dc = 1.8\n" "alter vb2 dc = 0\n" "alter vn3 dc = 1.8\n"
+                  "alter vn2 dc = 0\n" "tran 10p 3.2e-08 0 2.5e-11\n" "wrdata b_op_wave.txt "} {
+        if {[string first [subst -nocommands -novariables $want] $d2] < 0} {
+            error "the two-run deck lacks \"[string trim [subst -nocommands -novariables $want]]\":\n$d2"
+        }
     }
     # band 7 = 111 and N = 4 = 0100 from bench sources
     if {![regexp {Vb2 b2_s 0 1.8} $deck] || ![regexp {Vn2 n2_s 0 1.8} $deck] || ![regexp {Vn3 n3_s 0 0\n} $deck]} {
@@ -766,4 +777,32 @@ proc tests::test_char_rop_is_op {} {
     fails {*no run of its own*} {char::parse_rop 3 $ctx {} $res} "a point without a run that op_8 did not measure"
     dict set res op_8 band 3
     fails {*no run of its own*} {char::parse_rop 1 $ctx {} $res} "a VINT point (its target 800 MHz here) is never taken from op_8"
+}
+
+# A group job: its members' runs in one deck, each member's wave moved to its own folder and read
+# by the member's own parse; a member without its wave fails.
+proc tests::test_char_group {} {
+    set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8]
+    set res [dict create sweep [char::read_table [char_case vco_table_good.txt]]]
+    set deck [char::make_group ops char::rop_spec {rop_0 rop_1 rop_2} {0 1 2} $ctx $res]
+    equal [regexp -all -line {^tran } $deck] 3 "three runs in the R_OP points' deck"
+    equal [regexp -all -line {^reset$} $deck] 2 "the second and third after a reset"
+    foreach m {rop_0 rop_1 rop_2} {
+        if {![regexp -line "^wrdata ${m}_op_wave.txt " $deck]} { error "no wave for $m:\n$deck" }
+    }
+    set q [char::make_group pfds char::q0_spec {q0_0 q0_4} {0 4} $ctx $res]
+    if {![regexp {(?n)^Vvint vint 0 0.95$} $q] || ![regexp {(?n)^alter vvint dc = 1.25$} $q] || ![regexp {(?n)^wrdata q0_4_pfd_wave.txt } $q]} {
+        error "the q0 runs' deck does not hold VINT at 0.95 V, then 1.25 V:\n$q"
+    }
+    set d [tmpdir]
+    foreach m {a b} { set f [open [file join $d ${m}_w.txt] w]; puts $f $m; close $f }
+    set r [char::parse_group w.txt {apply {{x ctx dir results} {
+        set f [open [file join $dir w.txt]]; set t [string trim [read $f]]; close $f
+        return "$x:$t:[file tail $dir]"
+    }}} {a b} {1 2} $ctx $d {}]
+    equal [dict get $r a] "1:a:a" "member a read in its own folder"
+    equal [dict get $r b] "2:b:b" "member b read in its own folder"
+    fails {*wrote no c_w.txt*} {char::parse_group w.txt {apply {{x ctx dir results} {return 1}}} {c} {1} $ctx $d {}} "a member without its wave"
+    fails {*gave no result for op_7*} {char::store {} op {op_8 op_7} {op_8 1}} "a group result without a member"
+    equal [char::store {} op {op_8} {op_8 5}] {op_8 5} "a member's result under its own name"
 }
