@@ -74,10 +74,16 @@
 * rising VINT: VINT and VC the means over the measured period itself (so that each f is paired with
 * the VC that made it), f in MHz.
 * A failed measurement prints an ERROR line, and no figure that depends on it is printed.
-* Run time (signoff sim, one core, processor time): 52 s a run at tt, 36 s at ss, 44 s at ff (a
-* loaded 8-core machine; each corner's two temperatures are two runs): 6 transients of 30 to 75 ns
-* and the 42 ns operating-point run, against 8 of 104 ns and one of 50 ns before (226 s a run at
-* tt on the same machine). The divider and the root buffer are still most of each step's work.
+* Tolerances against the bench before (commit 7f58336), figure by figure: fmin_mhz and fmax_mhz
+* 0.5%, overlap_min_pct 0.3 points, kv_b*_mhz_v 2%, band_800 the same, vint_800 2 mV, f_op_mhz 0.3%,
+* rop_ohm 1%, vc_op 1 mV, i_vco_ma and p_vco_mw 0.5%; each point of vco_table.txt 0.7% in f and
+* 3 mV in VC (where the old bench's `meas` misplaced an edge the old figure is wrong: fmin_mhz at
+* ss, 125 C was 179.4 MHz, 185.4 MHz by its own waveform's crossings).
+* Run time (signoff sim, one core, processor time): 35 to 52 s a run at tt, ss and ff (two runs a
+* corner, -40 and 125 C; the spread is the machine's load: commit 2adc1cf, build/char/vco-*-f and
+* vco-*-1), 47 s at tt 25 C: 6 transients of 30 to 75 ns and the 42 ns operating-point run, against
+* 8 of 104 ns and one of 50 ns before (226 s a run at tt on the same machine, "about 5 minutes" in
+* this header). The divider and the root buffer are still most of each step's work.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice

@@ -13,7 +13,9 @@
 # spice/ebb_pll_core.spice where it needs it; the kit's
 # sky130_fd_sc_hd__clkbuf_16 (the clock tree's root buffer, a bench load only) is copied from the
 # kit's library into the run folder. Each deck runs in its own folder DIR/char_NAME (deck NAME.sp,
-# log NAME.log); two run side by side at most. A deck's log with an error line, a non-zero exit,
+# log NAME.log); two run side by side at most. Runs of one circuit share a deck (char::make_group:
+# op1, the five first passes; op, the five operating points; rop, the R_OP points at fixed VINT;
+# q0, the five q0 runs), each run's wave moved to its own folder DIR/char_GROUP/RUN afterwards. A deck's log with an error line, a non-zero exit,
 # a missing or garbled result file, or a figure that cannot be found fails the whole run: nothing
 # is defaulted.
 #
@@ -60,8 +62,9 @@
 #          VINT = 0.95, 1.1 and 1.25 V, and at band 3's 800 MHz point (VINT by linear interpolation
 #          of its sweep; where band 3's sweep does not reach 800 MHz, as at ss, in the band nearest
 #          3 in code whose sweep does, the lower code of two): R_OP and tau as op_N's, at VC spread
-#          over the control range. Where op_8 is that 800 MHz point itself (the same band, as at
-#          ff), rop_3 is op_8's run (char::rop_is_op), not a second run of the same point. R_OP = 1/(g_m of the regulator's output device + the ring's
+#          over the control range. Where op_8 is that 800 MHz point itself (the same band: band 0
+#          at ss, band 3 at ff), rop_3 is op_8's run (char::rop_is_op), not a second run of the same
+#          point. R_OP = 1/(g_m of the regulator's output device + the ring's
 #          incremental conductance), both set by the ring's current, a function of VC (the band's
 #          load sets the frequency, hardly the current): R_OP is measured against VC, not the band.
 #          The operating points and these points together are the R_OP points, listed in order of
@@ -111,11 +114,11 @@
 #   charge of each cycle (q_i_cycles, q_p_cycles), rop_f (each R_OP point's frequency), and for
 #   the q0 runs q0_vc_list (VC held) and q0_t_rst_list (their reset pulses).
 #
-# Run time (signoff sim, two decks side by side, the whole command): 3.6 minutes at tt, 2.9 at ss,
-# 4.3 at ff (-40 C: the fastest sweep), of which the sweep alone is about 2.1 at tt; 5.5, 4.6 and
-# 6.9 minutes of processor time. The R_OP and q0 points (1.3 minutes of processor time at tt,
-# run beside the operating points after the sweep) add about 0.2 minutes at tt: the decks took
-# 3.55 minutes from the first start to the last end, 3.35 before those points were added.
+# Run time (two decks side by side, the whole of char::run; `build/char/runchar.sh` with the model
+# bench's header and netlist of each corner, commit 2adc1cf, a loaded 8-core machine): 93 to 115 s
+# of processor time at tt, 93 s at ss and 123 s at ff (1:08 to 1:30 wall), of which the sweep is
+# 35 to 42 s; before, 5.5, 4.6 and 6.9 minutes (the sweep 2.1 minutes at tt). What each deck took
+# before and what cut it: note "Characterisation: run time, deck by deck".
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 

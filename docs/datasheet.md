@@ -101,36 +101,84 @@ and the tail, +0.07 V at the bottom), and the pumps' up and down currents stay w
 other (their outputs' compliance is 0.2 V to 1.45 V or more: scratch deck of ebb_cp's text). VC
 sits 35 to 100 mV below VINT. The oscillator bench (benches/vco.sp) sweeps exactly this range.
 
+**The VINT reset level against the control range.** The reset level (ebb_lpf's reset follower:
+about one threshold below the supply, with its bleed) is where the band search holds VINT; it moves
+with process, supply and temperature, from 0.886 V (ss, -40 C: 14 mV under the control range's low
+end) to 1.232 V (ff, 125 C). The characterisation (scripts/char.tcl) therefore runs its reset deck
+first and starts its copy of the oscillator sweep at the lower of the control range's low end and
+5 mV under the reset level, so that the model's tuning curves hold the search's starting point at
+every point of the specification's range; the oscillator bench's own figures stay those of the
+control range (range_low's fmin_mhz is band 7 at 0.9 V). Each row is the characterisation's own
+reset run alone (`tclsh scripts/char.tcl rst`: deck rst as char::run makes and reads it, the whole
+core with VINT_RST high for the level and rising from VINT = 0 for tau_rst), run as a command bench
+of a scratch configuration (build/char/rst.toml: signoff/pll.toml plus that bench) by `signoff sim
+build/char/rst.toml rst --corner C --at temp=T`, run folders `build/char/rst-C-T`, commit b6f1735
+(the reset deck is the same at 2adc1cf); extraction of ebb_vco, schematic of the other blocks. The
+25 C and own-corner rows equal the model bench's vint_rst and tau_rst_ns.
+
+| corner | temperature | VDD | control range (V) | vint_rst (V) | vint_rst - 0.9 V | tau_rst (ns) | the characterisation's sweep (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -40 C | 1.80 V | 0.9 to 1.35 | 0.9949 | +94.9 mV | 2.387 | 0.9 to 1.35 |
+| tt | 25 C | 1.80 V | 0.9 to 1.35 | 1.0460 | +146.0 mV | 2.846 | 0.9 to 1.35 |
+| tt | 125 C | 1.80 V | 0.9 to 1.35 | 1.1199 | +219.9 mV | 3.604 | 0.9 to 1.35 |
+| ss | -40 C | 1.71 V | 0.9 to 1.26 | 0.8856 | -14.4 mV | 3.058 | 0.8806 to 1.26 |
+| ss | 125 C | 1.71 V | 0.9 to 1.26 | 1.0158 | +115.8 mV | 4.788 | 0.9 to 1.26 |
+| ff | -40 C | 1.89 V | 0.9 to 1.44 | 1.1119 | +211.9 mV | 1.896 | 0.9 to 1.44 |
+| ff | 125 C | 1.89 V | 0.9 to 1.44 | 1.2321 | +332.1 mV | 2.755 | 0.9 to 1.44 |
+
+At ss, -40 C the characterisation now runs through (`signoff sim signoff/pll.toml model --corner
+ss --at temp=-40`, run folder `build/char/model-ss-m40-f`, commit 2adc1cf: params.tcl written, the
+sweep from 0.8806 V), but the model's cold start at N = 8 ends in cal_fail: band 0 runs at about
+225 MHz at that reset level (the search's count 18 of 64), so 800 MHz lies above the fastest band
+by more than the search's margin (MARGIN_HI = 24 of 64 counts: at least 500 MHz at the reset
+level), and the model bench prints no figure there (note "Characterisation: the reset level below
+the sweep at ss, -40 C"). That point is outside the rows' corners (the model rows run at ss 125 C).
+
 ## Oscillator (bench `vco`, extraction)
 
 Frequency at CLK_OUT (the output buffer loaded by the divider and the clock tree's root buffer)
-against VINT, in every band, the regulated ring as extracted; each point is one period timed 9 ns
-after its VINT step, when VC has settled (note "Oscillator bench: frequency read before VC had
-settled, the model 2% slow"). Runs: the whole run (the rows' temperatures -40 and 125 C) and
-`signoff sim signoff/pll.toml vco --corner tt --at temp=25` (the tt 25 C row and the
-tuning plot).
+against VINT, in every band, the regulated ring as extracted. One transient a VINT point: VINT
+held by its bench source, the bands measured in turn from 7 to 0 (band bits switched while the
+transient is paused), each band's frequency one CLK_OUT period, its first crossing 15, 12 or 8 ns
+after the start for the first band of a point and 2 ns after the switch for the others, VC the
+mean over that period; crossings and means are the deck's own arithmetic over the saved time points
+(benches/vco.sp's header). Runs: `signoff sim signoff/pll.toml vco --corner C` (both temperatures)
+into run folders `build/char/vco-tt-f`, `vco-ss-f`, `vco-ff-f`, and `--corner tt --at temp=25` into
+`build/char/vco-tt25-f` (the tt 25 C row), commit 2adc1cf.
 
 | corner | fmin_mhz (band 7, 0.9 V) | fmax_mhz (band 0, top) | overlap_min_pct | Kv band 3 (MHz/V) | band, VINT for 800 MHz | R_OP (ohm) | ring + regulator (mW) |
 |---|---|---|---|---|---|---|---|
-| tt 25 C | 212.7 | 1272.9 | 95.2 | 1576 | 3, 1.227 V | 104.2 | 5.48 |
-| tt -40 C | 180.4 | 1431.8 | 96.2 | 1923 | 3, 1.192 V | 94.9 | 5.18 |
-| tt 125 C | 249.4 | 1112.0 | 93.7 | 1234 | 3, 1.281 V | 118.5 | 5.91 |
-| ss -40 C | 120.3 | 1058.0 | 95.3 | 1678 | 2, 1.245 V | 104.4 | 4.65 |
-| ss 125 C | 179.4 | 876.9 | 91.7 | 1132 | 0, 1.204 V | 150.3 | 4.00 |
-| ff -40 C | 256.0 | 1813.7 | 96.9 | 2121 | 3, 1.116 V | 91.7 | 5.25 |
-| ff 125 C | 324.4 | 1350.5 | 95.1 | 1316 | 3, 1.184 V | 112.5 | 6.13 |
+| tt 25 C | 212.5 | 1269.2 | 95.16 | 1561 | 3, 1.2266 V | 104.2 | 5.483 |
+| tt -40 C | 180.4 | 1428.0 | 96.29 | 1912 | 3, 1.1918 V | 94.8 | 5.179 |
+| tt 125 C | 249.7 | 1108.5 | 93.84 | 1223 | 3, 1.2811 V | 118.6 | 5.906 |
+| ss -40 C | 120.3 | 1055.2 | 95.35 | 1673 | 2, 1.2435 V | 104.2 | 4.655 |
+| ss 125 C | 185.4 | 874.5 | 91.85 | 1125 | 0, 1.2036 V | 149.6 | 4.006 |
+| ff -40 C | 256.1 | 1809.6 | 96.90 | 2125 | 3, 1.1158 V | 91.6 | 5.249 |
+| ff 125 C | 324.4 | 1346.6 | 95.21 | 1327 | 3, 1.1842 V | 112.5 | 6.135 |
+
+Against the bench before (one transient of 104 ns a band, VINT stepped through the points, one
+period 9 ns after each step; commit 7f58336: the runs `/work/base/build/base/vco-tt` at tt -40 and
+125 C and the CI run of 508f401 at ss and ff, as this table stood): fmin and fmax within 0.35%,
+overlap within 0.15 points, Kv within 1.7%, VINT for 800 MHz within 1.5 mV, R_OP within 0.5%,
+power within 0.2%, every table point within 0.7% (the bench's stated tolerances), but fmin at ss
+125 C: 179.4 MHz before, 185.4 MHz now. That figure was `meas`'s: its crossing came before its
+window's start, and the period timed was 3% too long (note "Oscillator bench: meas ... when ...
+from= returned a crossing before its window"; the waveform's own crossings give 185.43 MHz). The
+old bench also read its second point with VC 0.6 to 3 mV short of settled (up to 1% low at ss).
+A band whose banks are off drifts by 0.1 to 0.3% over the first 100 ns after they switch off (the
+floating MIM plates: note "Oscillator bench: band switches and the floating bank plates"); every
+bench's frequency of such a band carries that spread.
 
 The range rows (fmin at most 400 MHz, fmax at least 800 MHz, overlap at least 10%) are met at
-every point on the extraction. Margins: fmax at ss 125 C is 876.9 MHz (9.6% over its limit;
+every point on the extraction. Margins: fmax at ss 125 C is 874.5 MHz (9.3% over its limit;
 1045.9 MHz on the schematic before the layout, with the estimated wire loads, in the CI run of
-commit f8be4fc), and there 800 MHz
-lies only in band 0, at VINT = 1.204 V, 56 mV under the top of the control range; fmin at ff
-125 C is 324.4 MHz (19% under its limit). The extraction runs the ring at 0.76 to 0.83 of its
-schematic (table of the drawn block below), so it needs a higher VC for 800 MHz: the ring and
-regulator draw 4.0 to 6.1 mW there against 4.2 to 5.1 mW on the schematic (the same CI run of
-f8be4fc). The bands overlap by
-about 90% of their span: the bank's unit is small against the ring's own load, so the bands are
-fine steps for the start-up search. The tuning curves at tt 25 C are in `docs/plots/tuning_tt.png`.
+commit f8be4fc), and there 800 MHz lies only in band 0, at VINT = 1.2036 V, 56 mV under the top of
+the control range; fmin at ff 125 C is 324.4 MHz (19% under its limit). The extraction runs the
+ring at 0.76 to 0.83 of its schematic (table of the drawn block below), so it needs a higher VC
+for 800 MHz: the ring and regulator draw 4.0 to 6.1 mW there against 4.2 to 5.1 mW on the
+schematic (the same CI run of f8be4fc). The bands overlap by about 90% of their span: the bank's
+unit is small against the ring's own load, so the bands are fine steps for the start-up search.
+The tuning curves at tt 25 C are in `docs/plots/tuning_tt.png` (drawn from the bench before).
 
 ## The drawn block: ebb_vco (layout/ebb_vco.tcl, extraction)
 
@@ -440,10 +488,15 @@ the reference's names. The model is not the IP: its sources, integrators and gat
 
 Its parameters are measured at the corner, in the same run, by scripts/char.tcl (every block on
 transistors, the regulated ring as extracted, so that its gain, R_OP and C_DEC are the drawn
-block's): every band's F against VC and VINT (the oscillator bench's sweep), R_OP and the
-C_DEC pole at the operating points of N = 4..8 and at four points of band 3 (a 50 uA step into
-VC), C_INT, the reset level and its time constant, both pumps' up and down currents for every
-word against VINT, and the PFD's reset pulse and zero-skew charges at five VINT points.
+block's): the reset level and its time constant first, then every band's F against VC and VINT
+(the oscillator bench's sweep, from the lower of 0.9 V and 5 mV under the reset level: section
+"Oscillator control range"), R_OP and the C_DEC pole at the operating points of N = 4..8 and at
+four points of band 3 (a 50 uA step into VC), C_INT, both pumps' up and down currents for every
+word against VINT, and the PFD's reset pulse and zero-skew charges at five VINT points. Runs of
+one circuit share a deck (the first passes, the operating points, the R_OP points at fixed VINT,
+the q0 runs), two decks side by side: 93 to 115 s of processor time at tt, 93 s at ss and 123 s at
+ff (1:08 to 1:30 wall) on a loaded 8-core machine (`build/char/runchar.sh` on the model runs'
+headers: folders `build/char/g-tt`, `f-tt`, `f-ss`, `f-ff`), against 5.5 to 6.9 minutes before.
 
 **R_OP as measured** is the small-signal resistance at VC with the ring running: the regulator's
 output impedance 1/g_mOP in parallel with the ring's own incremental resistance (VC over the
@@ -461,42 +514,64 @@ by 2.4 times over N and corner (91 to 222 ohm, table below) and the proportional
 way (348 to 944 uA), so that I_P R_OP, which with K_V / N sets the bandwidth, stays within 0.062
 to 0.111 V.
 
-Block figures (bench model, characterisation):
+Block figures (bench model, characterisation: `signoff sim signoff/pll.toml model --corner C`, run
+folders `build/char/model-tt-f`, `model-ss-f`, `model-ff-f`, commit 2adc1cf; the table is `tclsh
+scripts/tables.tcl char tt=build/char/model-tt-f ss=build/char/model-ss-f ff=build/char/model-ff-f`):
 
 | figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| c_dec_pf | 11.561 | 11.705 | 11.064 |
-| c_int_pf | 40.681 | 45.666 | 35.96 |
+| c_dec_pf | 11.527 | 11.91 | 11.141 |
+| c_int_pf | 40.663 | 45.647 | 35.948 |
 | vint_rst | 1.046 | 1.0158 | 1.1119 |
 | tau_rst_ns | 2.8461 | 4.7875 | 1.8959 |
-| pfd_t_rst_ps | 500.08 | 691.16 | 371.51 |
-| pfd_up_skew_ps | 38.73 | 60.12 | 25.96 |
-| pfd_dn_skew_ps | -30.04 | -31.95 | -33.27 |
-| q0_i_fc | -0.00018723 | -0.24325 | -0.43988 |
-| q0_p_fc | 11.561 | 21.577 | -7.0363 |
-| pump_ratio | 32.032 | 32.125 | 32.018 |
+| pfd_t_rst_ps | 500.14 | 691.26 | 371.51 |
+| pfd_up_skew_ps | 38.74 | 60.13 | 25.97 |
+| pfd_dn_skew_ps | -30.03 | -31.95 | -33.25 |
+| q0_i_fc | -0.00057611 | -0.24134 | -0.4411 |
+| q0_p_fc | 11.551 | 21.633 | -7.0626 |
+| pump_ratio | 32.031 | 32.124 | 32.018 |
 | dac_ratio | 1.001 | 1.0039 | 1.0006 |
-| fol_gain | 0.91833 | 0.8949 | 0.91537 |
-| rop_n4_ohm | 144.74 | 203.92 | 124.77 |
-| tau_n4_ns | 1.7011 | 2.3925 | 1.4529 |
-| i_u_n4_ua | 1.9284 | 1.5164 | 1.8949 |
-| i_vco_n4_ma | 1.7329 | 1.4247 | 1.6695 |
-| rop_n5_ohm | 146.21 | 220.49 | 106.4 |
-| tau_n5_ns | 1.6918 | 2.5741 | 1.1957 |
-| i_u_n5_ua | 1.8949 | 1.3618 | 2.4923 |
-| i_vco_n5_ma | 1.7043 | 1.2837 | 2.1594 |
-| rop_n6_ohm | 145.92 | 188.13 | 93.654 |
-| tau_n6_ns | 1.6916 | 2.194 | 1.0378 |
-| i_u_n6_ua | 1.9043 | 1.7278 | 3.1256 |
-| i_vco_n6_ma | 1.7123 | 1.6133 | 2.6766 |
-| rop_n7_ohm | 139.88 | 166.68 | 91.055 |
-| tau_n7_ns | 1.6357 | 1.9621 | 0.97313 |
-| i_u_n7_ua | 2.0453 | 2.1293 | 3.2866 |
-| i_vco_n7_ma | 1.8339 | 1.9644 | 2.8077 |
-| rop_n8_ohm | 126.26 | 150.7 | 91.763 |
-| tau_n8_ns | 1.4391 | 1.7556 | 0.99663 |
-| i_u_n8_ua | 2.4453 | 2.5634 | 3.2428 |
-| i_vco_n8_ma | 2.1698 | 2.3351 | 2.7749 |
+| fol_gain | 0.91397 | 0.89082 | 0.91441 |
+| rop_n4_ohm | 144.67 | 201.88 | 124.75 |
+| tau_n4_ns | 1.7036 | 2.4163 | 1.454 |
+| i_u_n4_ua | 1.928 | 1.5157 | 1.8952 |
+| i_vco_n4_ma | 1.7325 | 1.424 | 1.6698 |
+| rop_n5_ohm | 146.02 | 215.5 | 106.44 |
+| tau_n5_ns | 1.7083 | 2.5769 | 1.2087 |
+| i_u_n5_ua | 1.8944 | 1.36 | 2.4921 |
+| i_vco_n5_ma | 1.7038 | 1.2822 | 2.1592 |
+| rop_n6_ohm | 145.56 | 186.22 | 93.658 |
+| tau_n6_ns | 1.6935 | 2.2044 | 1.0321 |
+| i_u_n6_ua | 1.9036 | 1.7268 | 3.1259 |
+| i_vco_n6_ma | 1.7117 | 1.6125 | 2.6768 |
+| rop_n7_ohm | 139.47 | 165.28 | 91.015 |
+| tau_n7_ns | 1.61 | 1.9399 | 0.97687 |
+| i_u_n7_ua | 2.0447 | 2.1291 | 3.2877 |
+| i_vco_n7_ma | 1.8335 | 1.9642 | 2.8086 |
+| rop_n8_ohm | 126.01 | 149.86 | 91.7 |
+| tau_n8_ns | 1.4345 | 1.8073 | 0.98899 |
+| i_u_n8_ua | 2.4453 | 2.5626 | 3.2441 |
+| i_vco_n8_ma | 2.1698 | 2.3344 | 2.7758 |
+
+Against the characterisation before (commit 7f58336: `/work/base/build/base/model-tt` at tt,
+the noise bench's characterisation `/work/base/build/base/noise-ss` at ss, and this table as it
+stood at ff), the tolerances it states: c_int within 0.1%, vint_rst and tau_rst unchanged, the PFD's
+reset pulse within 0.05% and its skews within 0.05 ps, q0_i within 0.005 fC and q0_p within 0.4%,
+pump_ratio and dac_ratio within 0.01%, each I_u and ring current within 0.1%, fol_gain within 0.5%,
+each operating point's VINT within 0.4 mV and frequency within 0.05% (tt, ss); R_OP within 2.5%, tau within
+3% and c_dec within 2%: at ss the runs before measured VC while it still rose by up to 0.5 mV over
+the cycles before the step (R_OP 2.3% high at the point of N = 5), and a tau fit moves by up to 1%
+from run to run of the same point; each band's sweep within 1% of before (3.3% at ss for band 7 at
+0.9 V, which `meas` misplaced before: section "Oscillator"). The model bench at tt
+(`build/char/model-tt-f`): bw_n4 5.567 MHz (5.602 before), bw_n8 5.206 (5.244), peaking_n4
+1.211 dB (1.206), peaking_n8 1.042 dB (1.038), within the stated 1% and 0.01 dB; cold_lock_us
+7.4651 (7.1451): locked rose 32 REF cycles later, one lock-detector window (the figure moves in
+steps of 0.32 us: the same band search, its counts one apart, and the same band 0), the stated
+tolerance. At ff every model figure is within 0.15% of before; at ss bw_n8 4.468 MHz (4.505),
+peaking_n8 0.868 dB (0.86), cold_lock_us 7.7851 (the same), and at N = 4 the model's band search
+now takes band 3 at VINT 1.0267 V where it took band 2 at 1.0009 V (counts that tied before: band 3
+measured 0.5% faster at the reset level), so that bw_n4 is 5.121 MHz (5.419) and peaking_n4
+0.849 dB (0.759).
 
 ## Loop by N and corner (bench model: model)
 
