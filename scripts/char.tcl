@@ -117,7 +117,8 @@
 # Run time (two decks side by side, the whole of char::run; `build/char/runchar.sh` with the model
 # bench's header and netlist of each corner, commit 2adc1cf, a loaded 8-core machine): 93 to 115 s
 # of processor time at tt, 93 s at ss and 123 s at ff (1:08 to 1:30 wall), of which the sweep is
-# 35 to 42 s; before, 5.5, 4.6 and 6.9 minutes (the sweep 2.1 minutes at tt). What each deck took
+# 35 to 42 s; before, 5.5, 4.6 and 6.9 minutes (the sweep 2.1 minutes at tt; 300 s at tt rerun
+# beside the new runs, build/char/old-tt). What each deck took
 # before and what cut it: note "Characterisation: run time, deck by deck".
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]

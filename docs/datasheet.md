@@ -496,7 +496,8 @@ word against VINT, and the PFD's reset pulse and zero-skew charges at five VINT 
 one circuit share a deck (the first passes, the operating points, the R_OP points at fixed VINT,
 the q0 runs), two decks side by side: 93 to 115 s of processor time at tt, 93 s at ss and 123 s at
 ff (1:08 to 1:30 wall) on a loaded 8-core machine (`build/char/runchar.sh` on the model runs'
-headers: folders `build/char/g-tt`, `f-tt`, `f-ss`, `f-ff`), against 5.5 to 6.9 minutes before.
+headers: folders `build/char/g-tt`, `f-tt`, `f-ss`, `f-ff`), against 5.5 to 6.9 minutes before
+(commit 7f58336's char::run rerun at tt beside them: 300 s, 3:30 wall, folder `build/char/old-tt`).
 
 **R_OP as measured** is the small-signal resistance at VC with the ring running: the regulator's
 output impedance 1/g_mOP in parallel with the ring's own incremental resistance (VC over the

@@ -29,5 +29,6 @@ circuit share a deck (alterparam and reset between them: 0.2 s against 1.2 s for
 the 800 MHz R_OP point taken from op_8's run where op_8 is that point (ss, ff). Processor time of
 char::run alone (`build/char/runchar.sh`, the model bench's header and netlist of each corner,
 commit 2adc1cf, a loaded 8-core machine): 93 to 115 s at tt (`build/char/g-tt`, `f-tt`), 93 s at
-ss (`f-ss`), 123 s at ff (`f-ff`); the model bench at tt 184 s in all (`build/char/model-tt-f`,
-with the model's part of commit 7f58336), against 609 s before on the loaded machine.
+ss (`f-ss`), 123 s at ff (`f-ff`), against 300 s (3:30 wall) for commit 7f58336's char::run
+rerun at tt beside them (`build/char/old-tt`); the model bench at tt 184 s in all
+(`build/char/model-tt-f`, with the model's part of commit 7f58336), against 609 s before.
