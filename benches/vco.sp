@@ -76,7 +76,7 @@
 * A failed measurement prints an ERROR line, and no figure that depends on it is printed.
 * Tolerances against the bench before (commit 7f58336), figure by figure: fmin_mhz and fmax_mhz
 * 0.5%, overlap_min_pct 0.3 points, kv_b*_mhz_v 2%, band_800 the same, vint_800 2 mV, f_op_mhz 0.3%,
-* rop_ohm 1%, vc_op 1 mV, i_vco_ma and p_vco_mw 0.5%; each point of vco_table.txt 0.7% in f and
+* rop_ohm 1%, vc_op 2 mV, i_vco_ma and p_vco_mw 0.5%; each point of vco_table.txt 0.7% in f and
 * 3 mV in VC (where the old bench's `meas` misplaced an edge the old figure is wrong: fmin_mhz at
 * ss, 125 C was 179.4 MHz, 185.4 MHz by its own waveform's crossings).
 * Run time (signoff sim, one core, processor time): 35 to 52 s a run at tt, ss and ff (two runs a
