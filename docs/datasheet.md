@@ -159,7 +159,7 @@ into run folders `build/char/vco-tt-f`, `vco-ss-f`, `vco-ff-f`, and `--corner tt
 Against the bench before (one transient of 104 ns a band, VINT stepped through the points, one
 period 9 ns after each step; commit 7f58336: the runs `/work/base/build/base/vco-tt` at tt -40 and
 125 C and the CI run of 508f401 at ss and ff, as this table stood): fmin and fmax within 0.35%,
-overlap within 0.15 points, Kv within 1.7%, VINT for 800 MHz within 1.5 mV, R_OP within 0.5%,
+overlap within 0.15 points, each band's Kv within 2%, VINT for 800 MHz within 1.5 mV, R_OP within 0.5%,
 power within 0.2%, every table point within 0.7% (the bench's stated tolerances), but fmin at ss
 125 C: 179.4 MHz before, 185.4 MHz now. That figure was `meas`'s: its crossing came before its
 window's start, and the period timed was 3% too long (note "Oscillator bench: meas ... when ...
