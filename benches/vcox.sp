@@ -11,7 +11,8 @@
 * 0, VC, 0 (one stage out of step, so that the ring starts at once) and NB near its operating point,
 * released at time 0 (not uic: see benches/vco.sp). VC settles in a few R_OP C_DEC (under 3 ns).
 * Figure: fmax_mhz, the mean frequency at CLK_OUT over four periods from its first VDD/2 crossing after
-* 12 ns (crossings 1 to 9, rising and falling). Trap, 5 ps steps (over 100 a cycle at 1.5 GHz).
+* 12 ns (crossings 1 to 9, rising and falling), the crossings interpolated between the saved points
+* by the deck's own vector arithmetic. Trap, 5 ps steps (over 100 a cycle at 1.5 GHz).
 * A failed measurement prints an ERROR line and no figure. Under a minute a point on one core.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
@@ -56,16 +57,34 @@ Ctree tree 0 200f
 
 .control
 set num_threads=1
+save v(clk_out) v(vdd_ip)
 run
 let vth = v(vdd_ip)[0]/2
-set vth_s = $&vth
-let t1 = -1
-let t9 = -1
-meas tran t1 when v(clk_out)=$vth_s cross=1 from=12n
-meas tran t9 when v(clk_out)=$vth_s cross=9 from=12n
-if t1 > 0
-  if t9 > t1
-    let fmax_mhz = 4/(t9 - t1)/1e6
+* ---- crossings: begin
+* every VDD/2 crossing of CLK_OUT between two saved points, linearly interpolated, and the first
+* nine at or after 12 ns picked in order (meas ... when ... from= can return a crossing before its
+* window or skip the first: note "Oscillator bench: meas ... when ... from= returned a crossing
+* before its window")
+let nn = length(time)
+let x0 = time[0, nn - 2]
+let x1 = time[1, nn - 1]
+let y0 = v(clk_out)[0, nn - 2]
+let y1 = v(clk_out)[1, nn - 1]
+let cr = (y0 lt vth)*(y1 ge vth) + (y0 gt vth)*(y1 le vth)
+let tc = x0 + (vth - y0)*(x1 - x0)/(y1 - y0 + (y1 eq y0))
+let ok = cr*(tc ge 12e-9)
+let cx = vector(9)
+let j = 0
+while j < 9
+  let cj = vecmin(tc*ok + 1e3*(1 - ok))
+  let cx[j] = cj
+  let ok = ok*(tc gt cj)
+  let j = j + 1
+end
+* ---- crossings: end
+if cx[0] < 1
+  if cx[8] < 1
+    let fmax_mhz = 4/(cx[8] - cx[0])/1e6
     print fmax_mhz
   else
     echo ERROR vcox: fewer than nine CLK_OUT crossings after 12 ns
