@@ -31,14 +31,19 @@
 *     0.65 / 1.00 ns; the others lie between. The slowest edges and the lowest swing are used at
 *     every point. The edges fit a period down to 4 ns: the fmin search stays at or below 225 MHz.
 *
-* Trial at input frequency f: N = 4, 5, 6, 7, 8 in turn, one transient each (N pins static; the
-* N that failed last in the same search runs first), until one fails; it passes when every N
-* divides correctly (below). Each transient starts from an operating point with the bias started
-* (.nodeset on NB, released once the point is solved: NB runs at its own level, 0.86 to 0.89 V, from
-* time 0; an NB under 0.5 V at time 0 fails the run), runs dv_set + (dv_np + 1) N + 2 = 8 + 3 N + 2
-* input periods (the divider enters its cycle within 8 input periods from any state; the first FB
-* edge after them comes within N periods; the last CLK_OUT edge that the measurement reads within
-* one period after the last FB edge), trap, at most T/25 a step (pulse corners are breakpoints).
+* Trial at input frequency f: N = 4, 5, 6, 7, 8 in turn, one transient each (N pins static, set
+* by alter; the N that failed last in the same search runs first), until one fails; it passes when
+* every N divides correctly (below). Each transient starts from an operating point with the bias
+* started (.nodeset on NB, released once the point is solved, so that NB runs at its own level,
+* 0.86 to 0.89 V, from time 0; an NB under 0.5 V at time 0 fails the run) and runs dv_set + dv_entry
+* + dv_np N + 2 = 2 + 8 + 2 N + 2 input periods: the clock's start from the operating point, the
+* counter's entry into its cycle (from any of its 16 states it reaches S = 1 and raises Z, the
+* first FB edge, within 8 input periods: the schematic's note), the two measured output periods,
+* and the period in which the last CLK_OUT edge that the measurement reads follows the last FB
+* edge. Trap, at most T/50 a step in the fmax search and T/25 in the fmin search, whose input
+* edges are 0.95 and 2.2 ns long (scratch runs at ss 125 C with an 8-period settle: at T/25 1627 MHz
+* passed, at T/50 and at T/100 1620 passed and 1627 failed; at tt 25 C, N = 8, the counts at 50 and
+* 150 MHz were the same at T/10, T/25 and T/50). The pulses' corners are breakpoints.
 *
 * Searches: each looks for the highest passing x, with x = f (fmax) or x = -f (fmin), from the
 * row's limit x0 to an end x1 (lines between "div search: begin" and "end", which
@@ -55,16 +60,19 @@
 * and the search's limit; it tests no frequency beyond the end it reached.
 *
 * Measurement (the lines between "div measure: begin" and "end", which tests/test_div.tcl runs on
-* known signals): from dv_from = 8 input periods, the first dv_np + 1 = 3 rising VDD/2 crossings
+* known signals): from dv_from = 2 input periods, the first dv_np + 1 = 3 rising VDD/2 crossings
 * of FB, r1 .. r3, each by linear interpolation between time points, bound dv_np = 2 output
 * periods. The input period Tin is the mean period of CLK_OUT over the N dv_np periods that follow
 * its first rising crossing after r1. Each output period's count is (r(k+1) - r(k)) / Tin; the
 * division is correct when every count is within 0.25 of N (a period one input period long or
 * short is off by 1). An edge of FB or CLK_OUT not found (a stopped output, a missing clock) also
 * fails the trial; the measures dv_tr, dv_c1 and dv_cm then fail, as the searches expect (the
-* bench's may_fail). Two output periods: the run is noiseless and periodic, and a divider that
-* miscounts does so from its first period (at ss 125 C, 1650 MHz, N = 6 divided by 10 in each of
-* 6 periods in a row; at ff 125 C, 10 MHz, every N miscounted within its first 3 periods).
+* bench's may_fail). Two output periods, where the bench had eight: the run is noiseless and
+* periodic, and the miscounts met show in the first period after the counter's entry (at ss 125
+* C, N = 6 counted 10 in the first of 8 periods at 1627 MHz, then 6; at 1650 MHz 10 in each of 6
+* periods after a 12-period settle); scratch runs of this bench with 8 periods put the edges where
+* 2 periods do: fmax at ss 125 C 1624 MHz passing and 1627 failing, fmin at ff 125 C (searched
+* below the floor) 45 MHz passing and 40 failing, N = 4.
 * Figures:
 *   fmax_mhz        the highest frequency found at which every N divides (MHz): within res under
 *                   the lowest frequency found to fail; with fmax_bound = 1, the divider still
@@ -153,9 +161,12 @@ XMP2 X a_110_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=16
 .control
 set num_threads=1
 save v(fb) v(clk_out) v(vdd_ip) v(nb)
-* the measurement's window: dv_np output periods after dv_set input periods of settling
+* the measurement's window: dv_np output periods from the first FB edge after dv_set input periods
+* (the clock's start from the operating point); the counter's first FB edge comes within dv_entry
+* input periods from any state
 let dv_np = 2
-let dv_set = 8
+let dv_set = 2
+let dv_entry = 8
 * the stimuli: 1 the 800 MHz point's (edges in fractions of the period), 2 the slowest band's
 * low end (edges in seconds)
 let st_vcs = vector(2)
@@ -167,6 +178,11 @@ let st_tf[0] = 0.21
 let st_vcs[1] = 0.85
 let st_tr[1] = 0.95e-9
 let st_tf[1] = 2.2e-9
+* the largest time step, T over st_div: 50 steps an input period in the fmax search, 25 in the fmin
+* search (its input edges are 0.95 and 2.2 ns long, many steps at either)
+let st_div = vector(2)
+let st_div[0] = 50
+let st_div[1] = 25
 * the searches (Hz), in x = f for fmax and x = -f for fmin, so that both look for the highest
 * passing x: the limit sr_x0, the end sr_x1, steps of sr_step below the limit down to sr_xb, and
 * the resolution sr_res
@@ -259,8 +275,8 @@ while se < 2
           alter vn1 dc = $s_b1
           alter vn2 dc = $s_b2
           alter vn3 dc = $s_b3
-          let tstopc = (dv_set + (dv_np + 1)*nc + 2)*tp
-          let tmaxc = tp/25
+          let tstopc = (dv_set + dv_entry + dv_np*nc + 2)*tp
+          let tmaxc = tp/st_div[se]
           set tstops = $&tstopc
           set tmaxs = $&tmaxc
           tran $tmaxs $tstops 0 $tmaxs
@@ -453,16 +469,17 @@ else
     if se_lo[0] > -sr_none
       let fmax_mhz = se_lo[0]/1e6
       print fmax_mhz
+      let fmax_bound = 1
       if se_hi[0] < sr_none
         let fmax_bound = 0
+      end
+      print fmax_bound
+      if fmax_bound = 0
         let ffail_mhz = se_hi[0]/1e6
         let fail_n = se_hin[0]
-        print fmax_bound
         print ffail_mhz
         print fail_n
       else
-        let fmax_bound = 1
-        print fmax_bound
         echo "div bench: the divider still divides at the top of the fmax search: fmax_mhz is a bound (at least)"
       end
       print fmax_trials
@@ -476,16 +493,17 @@ else
     if se_lo[1] > -sr_none
       let fmin_mhz = -se_lo[1]/1e6
       print fmin_mhz
+      let fmin_bound = 1
       if se_hi[1] < sr_none
         let fmin_bound = 0
+      end
+      print fmin_bound
+      if fmin_bound = 0
         let fmin_ffail_mhz = -se_hi[1]/1e6
         let fmin_fail_n = se_hin[1]
-        print fmin_bound
         print fmin_ffail_mhz
         print fmin_fail_n
       else
-        let fmin_bound = 1
-        print fmin_bound
         echo "div bench: the divider still divides at the floor of the fmin search: fmin_mhz is a bound (at most)"
       end
       print fmin_trials

@@ -1,4 +1,4 @@
-# Inputs of tests/test_div.tcl (the divider bench's measurement)
+# Inputs of tests/test_div.tcl (the divider bench's measurement and search)
 
 Small ngspice decks, each a known input clock on the node clk_out and a known output on the node
 fb, from bench sources (1 kohm loads), 50 to 70 ns transients (5 ps steps at most), and the
@@ -26,6 +26,26 @@ is high for about 1 ns.
 | `no_output.sp` | 1 GHz; fb at 0 V | 5 | div_ok -1, no count |
 | `no_clock.sp` | clk_out at 0 V; fb every 5 ns | 5 | div_ok -1, no count |
 | `low_swing.sp` | 1 GHz; fb every 5 ns from 0 to 0.8 V, under the threshold | 5 | div_ok -1, no count |
+| `first_long.sp` | 1 GHz; fb every 5 ns but the first measured period 9 ns | 5 | div_ok 0, tin 1000 ps, counts 5 and 9 |
+| `first_short.sp` | 1 GHz; fb every 5 ns but the first measured period 4 ns | 5 | div_ok 0, tin 1000 ps, counts 4 and 5 |
+| `second_short.sp` | 1 GHz; fb every 5 ns but the second measured period 4 ns | 5 | div_ok 0, tin 1000 ps, counts 4 and 5 |
+| `two_edges.sp` | 1 GHz; fb for three periods (two rising edges after 2 ns), then 0 V; dv_np = 2 | 5 | div_ok -1, no count |
+
+The bench reads dv_np = 2 output periods: the tests also run `div5.sp`, `first_long.sp`,
+`one_long.sp`, `first_short.sp`, `second_short.sp`, `one_short.sp` and `wrong_n.sp` with their
+line `let dv_np = 8` made `let dv_np = 2` (the bench's value, read from benches/div.sp). The
+answers then: div5 1, counts 5 and 5; first_long 0, 5 and 9; one_long 0, 5 and 6; first_short and
+second_short 0, 4 and 5; one_short 1, 5 and 5 (its short period, the seventh, lies outside two
+periods); wrong_n 0, 6 and 6.
+
+`search.sp` is the bench's search lines ("div search") on a known answer: the test puts the
+search's constants in place of @X0@, @X1@, @STEP@, @XB@ and @RES@ (Hz, in the search's x: x = f
+for fmax, x = -f for fmin), a known edge in place of @EDGE@ (a trial passes when x <= EDGE, and
+otherwise fails with N = @NFAIL@), and the bench's lines in place of `* @DIV_SEARCH@`; it reads
+the frequencies tried in order with their results ("search trials: X:PASS ..."), search_ntr,
+search_over, search_nfirst, and search_lo_mhz (the highest passing x) and search_hi_mhz with
+search_hin (the lowest failing x and its N) when there are such. Each test's answer is in its
+comment in tests/test_div.tcl, worked from the search's rules (each midpoint rounded to 1 MHz).
 
 An input period taken twice or half reads counts of 10 or 2.5 (16 or 4 at N = 8); a count taken
 over the wrong pair of edges, or only the first period, misses the one long or short period.
