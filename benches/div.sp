@@ -40,10 +40,11 @@
 * counter's entry into its cycle (from any of its 16 states it reaches S = 1 and raises Z, the
 * first FB edge, within 8 input periods: the schematic's note), the two measured output periods,
 * and the period in which the last CLK_OUT edge that the measurement reads follows the last FB
-* edge. Trap, at most T/50 a step in the fmax search and T/25 in the fmin search, whose input
-* edges are 0.95 and 2.2 ns long (scratch runs at ss 125 C with an 8-period settle: at T/25 1627 MHz
-* passed, at T/50 and at T/100 1620 passed and 1627 failed; at tt 25 C, N = 8, the counts at 50 and
-* 150 MHz were the same at T/10, T/25 and T/50). The pulses' corners are breakpoints.
+* edge. Trap, at most T/50 a step and at most 200 ps (the slow edges of the fmin search: scratch
+* runs at 50 MHz with T/25, 800 ps, miscounted at tt -40 C, N = 4, and with T/50, 400 ps, at
+* ss -40 C, N = 5, where 200 ps and finer steps (100 ps there, 50 ps at tt -40 C) counted right; at
+* ss 125 C the fmax edge lay between 1620 and 1627 MHz at T/50 and at T/100, and T/25 let 1627 MHz
+* pass). The pulses' corners are breakpoints.
 *
 * Searches: each looks for the highest passing x, with x = f (fmax) or x = -f (fmin), from the
 * row's limit x0 to an end x1 (lines between "div search: begin" and "end", which
@@ -72,7 +73,7 @@
 * C, N = 6 counted 10 in the first of 8 periods at 1627 MHz, then 6; at 1650 MHz 10 in each of 6
 * periods after a 12-period settle); scratch runs of this bench with 8 periods put the edges where
 * 2 periods do: fmax at ss 125 C 1624 MHz passing and 1627 failing, fmin at ff 125 C (searched
-* below the floor) 45 MHz passing and 40 failing, N = 4.
+* below the floor) 40 MHz passing and 35 failing (N = 4: FB stops).
 * Figures:
 *   fmax_mhz        the highest frequency found at which every N divides (MHz): within res under
 *                   the lowest frequency found to fail; with fmax_bound = 1, the divider still
@@ -178,11 +179,8 @@ let st_tf[0] = 0.21
 let st_vcs[1] = 0.85
 let st_tr[1] = 0.95e-9
 let st_tf[1] = 2.2e-9
-* the largest time step, T over st_div: 50 steps an input period in the fmax search, 25 in the fmin
-* search (its input edges are 0.95 and 2.2 ns long, many steps at either)
-let st_div = vector(2)
-let st_div[0] = 50
-let st_div[1] = 25
+* the largest time step: T/50, and at most st_tmax (the fmin search's slow input edges)
+let st_tmax = 200e-12
 * the searches (Hz), in x = f for fmax and x = -f for fmin, so that both look for the highest
 * passing x: the limit sr_x0, the end sr_x1, steps of sr_step below the limit down to sr_xb, and
 * the resolution sr_res
@@ -276,7 +274,10 @@ while se < 2
           alter vn2 dc = $s_b2
           alter vn3 dc = $s_b3
           let tstopc = (dv_set + dv_entry + dv_np*nc + 2)*tp
-          let tmaxc = tp/st_div[se]
+          let tmaxc = tp/50
+          if tmaxc > st_tmax
+            let tmaxc = st_tmax
+          end
           set tstops = $&tstopc
           set tmaxs = $&tmaxc
           tran $tmaxs $tstops 0 $tmaxs
