@@ -29,7 +29,7 @@
 *     P1's swing over 0.6. ss -40 C is the slowest (120.2 MHz, rise 0.95 ns, fall 2.20 ns, VC
 *     0.870 V); ss 125 C 185.4 MHz, 0.90 / 1.68 ns, VC 0.856 V (the lowest VC); ff 125 C 324.3 MHz,
 *     0.65 / 1.00 ns; the others lie between. The slowest edges and the lowest swing are used at
-*     every point. The edges fit a period down to 4 ns: the fmin search stays at or below 225 MHz.
+*     every point. The edges fit a period down to 4 ns: the fmin search stays at or below 250 MHz.
 *
 * Trial at input frequency f: N = 4, 5, 6, 7, 8 in turn, one transient each (N pins static, set
 * by alter; the N that failed last in the same search runs first), until one fails; it passes when
@@ -46,19 +46,21 @@
 * ss 125 C the fmax edge lay between 1620 and 1627 MHz at T/50 and at T/100, and T/25 let 1627 MHz
 * pass). The pulses' corners are breakpoints.
 *
-* Searches: each looks for the highest passing x, with x = f (fmax) or x = -f (fmin), from the
-* row's limit x0 to an end x1 (lines between "div search: begin" and "end", which
-* tests/test_div.tcl runs on known answers): a trial at x0; if it passes, a trial at x1, and if
-* that passes too the figure is a bound; if x1 fails, bisection between the highest passing and
-* the lowest failing x (each midpoint rounded to 1 MHz) until they are at most res apart. If x0
-* fails, steps below it (by step, down to xb) until one passes, then the bisection; if none
-* passes, no figure.
-*   fmax: x0 = 960 MHz (the row's limit), x1 = 2000 MHz (the top), res = 10 MHz; below the limit
+* Searches: each looks for the highest passing x, with x = f (fmax) or x = -f (fmin), by the lines
+* between "div search: begin" and "end" (which tests/test_div.tcl runs on known answers): a trial
+* at its first x0; if that passes, a trial at its end x1 (if it has one beyond x0), and if that
+* passes too the figure is a bound; if x1 fails, bisection between the highest passing and the
+* lowest failing x (each midpoint rounded to 1 MHz) until they are at most res apart. If x0 fails,
+* steps below it (by step, down to xb) until one passes, then the bisection; if none passes, no
+* figure. A search ends after 24 trials at most (sr_over: no figure).
+*   fmax: x0 = 960 MHz (the row's limit), x1 = 2000 MHz (the top), res = 10 MHz; below the limit,
 *         steps of 240 MHz down to 240 MHz.
-*   fmin: x0 = 150 MHz (the row's limit), x1 = 50 MHz (the floor), res = 10 MHz; above the limit
-*         steps of 75 MHz up to 225 MHz.
-* Each search assumes that a divider that divides at f also divides at every frequency between f
-* and the search's limit; it tests no frequency beyond the end it reached.
+*   fmin: x0 = 50 MHz (the floor, a third of the row's limit) and no trial beyond: a pass there
+*         shows the row and the figure, a bound, in one trial; if the floor fails, steps of 100 MHz
+*         up, to the row's limit (150 MHz) and then 250 MHz, and bisection to res = 10 MHz.
+* The searches assume that a divider that divides at two frequencies also divides at every one
+* between them (from the fmin figure to the fmax figure; the fmin search's own slow edges at 50
+* MHz, the fmax search's fast ones from 960 MHz); they test no frequency beyond the end each reached.
 *
 * Measurement (the lines between "div measure: begin" and "end", which tests/test_div.tcl runs on
 * known signals): from dv_from = 2 input periods, the first dv_np + 1 = 3 rising VDD/2 crossings
@@ -182,8 +184,8 @@ let st_tf[1] = 2.2e-9
 * the largest time step: T/50, and at most st_tmax (the fmin search's slow input edges)
 let st_tmax = 200e-12
 * the searches (Hz), in x = f for fmax and x = -f for fmin, so that both look for the highest
-* passing x: the limit sr_x0, the end sr_x1, steps of sr_step below the limit down to sr_xb, and
-* the resolution sr_res
+* passing x: the first trial sr_x0, the end sr_x1, steps of sr_step below the first down to sr_xb,
+* and the resolution sr_res
 let se_x0 = vector(2)
 let se_x1 = vector(2)
 let se_step = vector(2)
@@ -194,10 +196,10 @@ let se_x1[0] = 2000e6
 let se_step[0] = 240e6
 let se_xb[0] = 240e6
 let se_res[0] = 10e6
-let se_x0[1] = -150e6
+let se_x0[1] = -50e6
 let se_x1[1] = -50e6
-let se_step[1] = 75e6
-let se_xb[1] = -225e6
+let se_step[1] = 100e6
+let se_xb[1] = -250e6
 let se_res[1] = 10e6
 * results by search: highest passing x, lowest failing x, the N that failed there, trials
 let se_lo = vector(2)
@@ -391,14 +393,15 @@ while se < 2
     end
 * ---- div search: begin
 * In: sr_pass (1: the trial at sr_x passed, 0: it failed) and sr_nfail (the N that failed); the
-* search's constants sr_x0 (the limit), sr_x1 (the search's end beyond it, sr_x1 > sr_x0), sr_step
-* and sr_xb (when sr_x0 fails: steps of sr_step below it, down to sr_xb at most), sr_res (the
-* bisection's last width). State, set before the first trial: sr_phase = 1, sr_x = sr_x0, sr_lo =
-* -sr_none, sr_hi = sr_none (none yet), sr_ntr = 0, sr_over = 0, sr_nfirst = -1. sr_phase: 1 the
-* limit, 2 the end, 3 below the limit, 4 bisection, 0 done. Out: sr_lo (the highest x that passed),
-* sr_hi (the lowest x that failed) and sr_hin (the N that failed there), sr_nfirst (the N for the
-* next trial to run first: the last that failed), sr_ntr (trials so far), and the next sr_x while
-* sr_phase > 0. More than 24 trials end the search with sr_over = 1 (no figure).
+* search's constants sr_x0 (its first trial), sr_x1 (its end beyond the first; sr_x1 = sr_x0: no
+* trial beyond the first), sr_step and sr_xb (when sr_x0 fails: steps of sr_step below it, down to
+* sr_xb at most), sr_res (the bisection's last width). State, set before the first trial:
+* sr_phase = 1, sr_x = sr_x0, sr_lo = -sr_none, sr_hi = sr_none (none yet), sr_ntr = 0,
+* sr_over = 0, sr_nfirst = -1. sr_phase: 1 the first trial, 2 the end, 3 below the first,
+* 4 bisection, 0 done. Out: sr_lo (the highest x that passed), sr_hi (the lowest x that failed) and
+* sr_hin (the N that failed there), sr_nfirst (the N for the next trial to run first: the last
+* that failed), sr_ntr (trials so far), and the next sr_x while sr_phase > 0. More than 24 trials
+* end the search with sr_over = 1 (no figure).
     let sr_ntr = sr_ntr + 1
     if sr_pass = 1
       let sr_lo = sr_x
@@ -410,8 +413,11 @@ while se < 2
     let sr_next = sr_phase
     if sr_phase = 1
       if sr_pass = 1
-        let sr_next = 2
-        let sr_x = sr_x1
+        let sr_next = 0
+        if sr_x1 > sr_x0
+          let sr_next = 2
+          let sr_x = sr_x1
+        end
       else
         let sr_next = 3
       end
@@ -509,7 +515,7 @@ else
       end
       print fmin_trials
     else
-      echo "ERROR: div bench: no frequency of the fmin search, 150 to 225 MHz, divides by every N; no fmin figure printed"
+      echo "ERROR: div bench: no frequency of the fmin search, 50 to 250 MHz, divides by every N; no fmin figure printed"
     end
   end
   print transients

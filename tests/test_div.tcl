@@ -279,9 +279,10 @@ proc tests::div_fmax_search {edge {nfail 6}} {
     return [div_search 960e6 2000e6 240e6 240e6 10e6 $edge $nfail]
 }
 
-# The bench's fmin search (x = -f): limit 150 MHz, floor 50, steps of 75 MHz up to 225, 10 MHz.
+# The bench's fmin search (x = -f): the floor, 50 MHz, alone first; steps of 100 MHz up to 250,
+# 10 MHz.
 proc tests::div_fmin_search {fmin {nfail 4}} {
-    return [div_search -150e6 -50e6 75e6 -225e6 10e6 [expr {-$fmin}] $nfail]
+    return [div_search -50e6 -50e6 100e6 -250e6 10e6 [expr {-$fmin}] $nfail]
 }
 
 # The search's constants as the bench sets them: a changed constant must change these tests too.
@@ -290,7 +291,7 @@ proc tests::test_div_search_bench_constants {} {
     set text [read $f]
     close $f
     foreach {name value} {se_x0\\[0\\] 960e6 se_x1\\[0\\] 2000e6 se_step\\[0\\] 240e6 se_xb\\[0\\] 240e6 se_res\\[0\\] 10e6
-            se_x0\\[1\\] -150e6 se_x1\\[1\\] -50e6 se_step\\[1\\] 75e6 se_xb\\[1\\] -225e6 se_res\\[1\\] 10e6} {
+            se_x0\\[1\\] -50e6 se_x1\\[1\\] -50e6 se_step\\[1\\] 100e6 se_xb\\[1\\] -250e6 se_res\\[1\\] 10e6} {
         if {[regexp -all -line "^let $name = (\\S+)\\s*\$" $text] != 1 ||
                 ![regexp -line "^let $name = (\\S+)\\s*\$" $text -> got]} {
             error "benches/div.sp does not set $name once"
@@ -328,25 +329,26 @@ proc tests::test_div_search_fmax_none {} {
     div_search_is [div_fmax_search 100e6] {960:0 720:0 480:0 240:0} none 240 6 6 "fmax, nothing divides"
 }
 
-# fmin: the divider divides down to 45 MHz (as at ff 125 C): the limit, then the floor; fmin the
-# floor, a bound.
+# fmin: the divider divides down to 40 MHz (as at ff 125 C): the floor alone, and fmin the floor,
+# a bound.
 proc tests::test_div_search_fmin_bound {} {
-    div_search_is [div_fmin_search 45e6] {-150:1 -50:1} -50 none -1 -1 "fmin, 45 MHz"
+    div_search_is [div_fmin_search 40e6] {-50:1} -50 none -1 -1 "fmin, 40 MHz"
 }
 
-# fmin at 80 MHz: the floor fails, bisection upward from it: fmin 81 MHz, 75 MHz failing.
+# fmin at 80 MHz: the floor fails, then the row's limit, 150 MHz, passes; bisection: fmin 81 MHz,
+# 75 MHz failing.
 proc tests::test_div_search_fmin_inside {} {
-    div_search_is [div_fmin_search 80e6] {-150:1 -50:0 -100:1 -75:0 -87:1 -81:1} -81 -75 4 4 "fmin, 80 MHz"
+    div_search_is [div_fmin_search 80e6] {-50:0 -150:1 -100:1 -75:0 -87:1 -81:1} -81 -75 4 4 "fmin, 80 MHz"
 }
 
-# fmin at 200 MHz: the limit fails, a step of 75 MHz up, then bisection: fmin 206, 196 failing.
+# fmin at 210 MHz: the floor and the limit fail, 250 MHz passes; bisection: fmin 212, 206 failing.
 proc tests::test_div_search_fmin_above_limit {} {
-    div_search_is [div_fmin_search 200e6 7] {-150:0 -225:1 -187:0 -206:1 -196:0} -206 -196 7 7 "fmin, 200 MHz"
+    div_search_is [div_fmin_search 210e6 7] {-50:0 -150:0 -250:1 -200:0 -225:1 -212:1 -206:0} -212 -206 7 7 "fmin, 210 MHz"
 }
 
-# fmin at 300 MHz: nothing divides up to 225 MHz: no figure.
+# fmin at 300 MHz: nothing divides up to 250 MHz: no figure.
 proc tests::test_div_search_fmin_none {} {
-    div_search_is [div_fmin_search 300e6] {-150:0 -225:0} none -225 4 4 "fmin, nothing divides"
+    div_search_is [div_fmin_search 300e6] {-50:0 -150:0 -250:0} none -250 4 4 "fmin, nothing divides"
 }
 
 # A resolution under the 1 MHz rounding never closes: the search stops at 24 trials with sr_over.
