@@ -43,8 +43,8 @@
 * edge. Trap, at most T/50 a step and at most 200 ps (the slow edges of the fmin search: scratch
 * runs at 50 MHz with T/25, 800 ps, miscounted at tt -40 C, N = 4, and with T/50, 400 ps, at
 * ss -40 C, N = 5, where 200 ps and finer steps (100 ps there, 50 ps at tt -40 C) counted right; at
-* ss 125 C the fmax edge lay between 1620 and 1627 MHz at T/50 and at T/100, and T/25 let 1627 MHz
-* pass). The pulses' corners are breakpoints.
+* ss 125 C, with an 8-period settle, the fmax edge lay between 1620 and 1627 MHz at T/50 and at
+* T/100, and T/25 let 1627 MHz pass). The pulses' corners are breakpoints.
 *
 * Searches: each looks for the highest passing x, with x = f (fmax) or x = -f (fmin), by the lines
 * between "div search: begin" and "end" (which tests/test_div.tcl runs on known answers): a trial
@@ -94,7 +94,11 @@
 *   fmin_trials     the frequencies the fmin search tried
 *   transients      the transients run
 * A search in which no frequency divides prints an ERROR line and not its figures.
-* Run time on one core (schematic): @RUNTIMES@
+* Run time on one core (schematic; build/div/final, commit f95df85, whose deck differs from this
+* one in comments only): 55 / 78 s at tt 125 / -40 C, 104 / 107 s at ss 125 / -40 C (9 fmax
+* trials: the bisection), 67 / 93 s at ff 125 / -40 C; 8.4 minutes for the six runs (503 s of
+* processor time). A trial of five N takes 3 to 5 x 10^4 Newton iterations at 960 MHz and 1.25 x
+* 10^5 at 50 MHz at ff -40 C (scratch runs), about 0.5 ms each.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice

@@ -256,24 +256,60 @@ zero of the charge with VINT held; the difference was not analysed further).
 ## Divider (bench `div`, schematic)
 
 benches/div.sp: the TSPC divider ebb_div clocked by the output buffer ebb_outbuf's real edge (the
-buffer biased by an ebb_bias as in the core; its inputs INP and INN, the ring's nodes P1 and P2,
-from bench pulse sources through 50 ohm with the ring's swing, 0 to 1.1 V, and its shape: rise
-0.12 T, fall 0.21 T, INN 2/3 T after INP), CLK_OUT loaded by the divider, 6 fF of route and the
-clock tree's root buffer (sky130_fd_sc_hd__clkbuf_16 driving 200 fF), FB by the PFD's FB input.
-A trial at frequency f runs N = 4 to 8, one transient each, and passes when each of 8 output
-periods holds N input periods within 0.25; the search steps up from 1000 MHz by 250 MHz to the top
-of the search, 2000 MHz, then bisects to 10 MHz. Source: schematic (ebb_div, ebb_outbuf,
-ebb_bias). Runs: `signoff sim` of the bench at each corner on one core (working tree, folders
-build/divbias/div-tt, div-ss, div-ff).
+buffer biased by an ebb_bias as in the core, NB at its own operating point; its inputs INP and INN,
+the ring's nodes P1 and P2, from bench pulse sources through 50 ohm, INN 2/3 T after INP), CLK_OUT
+loaded by the divider, 6 fF of route and the clock tree's root buffer (sky130_fd_sc_hd__clkbuf_16
+driving 200 fF, its parallel fingers joined), FB by the PFD's FB input (the clock pin of its FB
+flip-flop, the one gate on FB in ebb_pfd) and 3 fF. Two figures, each found by a search:
 
-| corner | fmax_mhz | lowest failing | trials | run time |
-| --- | --- | --- | --- | --- |
-| tt 25 C | 2000 (the top of the search: a bound) | none | 5 | 8.9 min |
-| ss 125 C | 1625 | 1633 MHz (N = 6: an FB edge stops) | 9 | 10.5 min |
-| ff -40 C | 2000 (a bound) | none | 5 | 9.9 min |
+- **fmax_mhz**, the highest input frequency at which every N from 4 to 8 divides correctly, with
+  the ring's shape at the 800 MHz point (0 to 1.1 V, edges 0.12 T and 0.21 T): a trial at the row's
+  limit, 960 MHz, then at the top of the search, 2000 MHz; if the top fails, bisection to 10 MHz.
+  Where the divider still divides at 2000 MHz the figure is that top, a bound (fmax_bound = 1):
+  **at least** 2000 MHz.
+- **fmin_mhz**, the lowest input frequency at which every N divides correctly, with the edges the
+  ring makes at its slowest band's low end, which do not scale with its period (0 to 0.85 V, rise
+  0.95 ns, fall 2.2 ns: the slowest edges and the lowest swing of scratch runs of the extracted ring
+  in band 7 at VINT = 0.9 V at the six points, ss -40 C the slowest at 120.2 MHz): a trial at the
+  floor, 50 MHz, a third of the row's limit; where it divides there the figure is the floor, a bound
+  (fmin_bound = 1): **at most** 50 MHz. (Were the floor to fail, steps of 100 MHz up through the
+  row's limit, 150 MHz, and bisection to 10 MHz.)
 
-Row divider_fmax (at least 960 MHz, 20% above the top of the range) is met at every corner, 69%
-over its limit at ss 125 C. The other end of temperature (ss -40 C, ff 125 C) was not run.
+A trial runs N = 4 to 8, one transient each, from an operating point; it passes when each of 2
+output periods, counted from the first FB edge after 2 + 8 input periods (the clock's start and the
+counter's entry into its cycle from any state), holds N input periods within 0.25. Trap, at most T/50
+and 200 ps a step. Source: schematic (ebb_div, ebb_outbuf, ebb_bias, the kit's cells). Run:
+`signoff sim signoff/pll.toml div --corner tt,ss,ff -j 1 --out build/div/final` (commit f95df85,
+working tree: every row's point, -40 and 125 C at each corner, one after another on one core;
+processor time 503 s in all, each run's from its log's times) and the same bench at tt 25 C
+(`--at temp=25`, build/div/tt25, 62.8 s).
+
+| corner | temp | fmax_mhz | lowest failing (N) | fmax trials | fmin_mhz | fmin trials | run time |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -40 C | at least 2000 (bound) | none | 2 | at most 50 (bound) | 1 | 78 s |
+| tt | 125 C | at least 2000 (bound) | none | 2 | at most 50 (bound) | 1 | 55 s |
+| ss | -40 C | 1545 | 1554 MHz (N = 6) | 9 | at most 50 (bound) | 1 | 107 s |
+| ss | 125 C | 1619 | 1627 MHz (N = 6) | 9 | at most 50 (bound) | 1 | 104 s |
+| ff | -40 C | at least 2000 (bound) | none | 2 | at most 50 (bound) | 1 | 93 s |
+| ff | 125 C | at least 2000 (bound) | none | 2 | at most 50 (bound) | 1 | 67 s |
+| tt | 25 C | at least 2000 (bound) | none | 2 | at most 50 (bound) | 1 | 63 s |
+
+Row divider_fmax (at least 960 MHz, 20% above the top of the range) is met at every point, 61% over
+its limit at ss -40 C, the least; row divider_fmin (at most 150 MHz, below the slowest band's low
+end) is met at every point with the floor, a third of the limit. Below the floor (a scratch run of
+this bench at ff 125 C, the fast and hot point where a TSPC divider's dynamic nodes leak most, with
+its fmin search taken down to 10 MHz): every N divides at 40 MHz, and at 35 MHz N = 4 stops (FB
+holds still); 2 output periods and 8 gave the same edge there, and at ss 125 C for fmax (1624 MHz
+divides over 8 periods, 1627 does not). At ss 125 C the miscount near fmax is N = 6 counting 10: at
+1627 MHz in the first period after the counter's entry and then 6, at 1650 MHz in every period.
+
+Against the bench before (8 output periods after 12 input periods of settling, NB held at 0.8 V by
+an .ic, T/50, the search from 1000 MHz by 250 MHz: tt 25 C 2000 (a bound, 5 trials), ss 125 C 1625
+with 1633 MHz failing (N = 6), ff -40 C 2000 (a bound); 8.9 / 10.5 / 9.9 minutes): the same figures
+within the bisection's 10 MHz, 1619 against 1625 MHz at ss 125 C, and the same bounds at tt and ff;
+a run now takes 1 to 2 minutes with both searches (notes "Divider bench: run time of a trial",
+"Divider bench: the .ic on NB left the buffer's bias creeping through every transient", "Divider
+bench: a largest step of T/25 or T/50 miscounted at low rates").
 
 ## Bias start-up (bench `bias`, schematic)
 
