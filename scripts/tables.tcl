@@ -9,7 +9,10 @@
 #                                                        `signoff run`, and signoff/pending's reason
 #                                                        where a row has no figure; the rows of the benches
 #                                                        that hold ebb_vco are labelled as its extraction
-#                                                        where CONFIG (signoff/pll.toml) gives it a layout
+#                                                        where CONFIG (signoff/pll.toml) gives it a layout;
+#                                                        a figure that its run flags as the end of its
+#                                                        search (STEM_bound = 1) is printed as a bound:
+#                                                        "at least" against a min, "at most" against a max
 #
 # FOLDER is a run folder of `signoff sim signoff/pll.toml BENCH --corner CORNER --out FOLDER` (or of
 # `signoff run`, build/signoff/pll); the figures are the "name = number" lines of its
@@ -73,12 +76,36 @@ proc drawn_cells {config} {
     return $out
 }
 
+# 1 when the run of FIGURE (BENCH.NAME) at WHERE (values.csv's "tt" or "ss temp=125") printed
+# STEM_bound = 1, STEM being NAME less its unit (fmax_mhz: fmax_bound): the figure is then the end
+# of the bench's search, a bound; 0 when it printed STEM_bound = 0 or no such line. The run's log
+# is FOLDER/spec/BENCH/WHERE/run.log (a deck) or command.log (a command), WHERE's spaces and = as _.
+proc is_bound {folder figure where} {
+    lassign [split $figure .] bench name
+    set stem [regsub {_[a-z]+$} $name ""]
+    set sub [string map {" " _ = _} $where]
+    set flags {}
+    foreach log {run.log command.log} {
+        set path [file join $folder spec $bench $sub $log]
+        if {![file readable $path]} continue
+        set f [open $path]; set text [read $f]; close $f
+        foreach {- v} [regexp -all -inline -line "^${stem}_bound\\s*=\\s*(\\S+)\\s*\$" $text] {
+            if {![string is double -strict $v] || ($v != 0 && $v != 1)} { fail "$path: ${stem}_bound = \"$v\" is neither 0 nor 1" }
+            lappend flags [expr {$v == 1}]
+        }
+    }
+    if {[llength $flags] > 1} { fail "$bench at $where printed ${stem}_bound [llength $flags] times" }
+    return [expr {[llength $flags] == 1 && [lindex $flags 0]}]
+}
+
 proc results {folder {config signoff/pll.toml}} {
     set drawn [drawn_cells $config]
     set csv [file join $folder spec values.csv]
     if {![file readable $csv]} { fail "no $csv" }
     set f [open $csv]; set lines [split [string trim [read $f]] "\n"]; close $f
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "$csv: unexpected header" }
+    set figs {}
+    foreach r [limit_rows] { dict set figs [dict get $r name] [dict get $r figure] }
     set vals {}
     foreach line [lrange $lines 1 end] {
         set w [split $line ,]
@@ -86,7 +113,7 @@ proc results {folder {config signoff/pll.toml}} {
         lassign $w row where value
         set corner [lindex $where 0]
         set temp [expr {[regexp {temp=(\S+)} $where -> t] ? $t : ""}]
-        dict lappend vals $row:$corner [list $value $temp]
+        dict lappend vals $row:$corner [list $value $temp [is_bound $folder [dict get $figs $row] $where]]
     }
     set pend {}
     if {[file readable signoff/pending]} {
@@ -121,11 +148,14 @@ proc results {folder {config signoff/pll.toml}} {
             foreach vt $vs {
                 lassign $vt v t
                 if {$best eq "" || ($max ne "" && $min eq "" && $v > [lindex $best 0]) || ($min ne "" && $max eq "" && $v < [lindex $best 0])} {
-                    set best [list $v $t]
+                    set best $vt
                 }
             }
-            lassign $best v t
-            lappend cells [expr {$t ne "" ? "[format %.4g $v] ($t C)" : [format %.4g $v]}]
+            lassign $best v t b
+            # a search's bound: the figure lies beyond it, on the side away from the limit
+            set txt [format %.4g $v]
+            if {$b} { set txt [expr {$min ne "" ? "at least $txt" : "at most $txt"}] }
+            lappend cells [expr {$t ne "" ? "$txt ($t C)" : $txt}]
         }
         set bench [lindex [split $figure .] 0]
         # the transistors' source: the drawn block's extraction for the benches that hold it, where

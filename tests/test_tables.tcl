@@ -103,3 +103,47 @@ proc tests::test_tables_two_sided_span {} {
         if {![regexp -line {^\| duty_mismatch \|[^|]*\|[^|]*\| 47.5 to 52.5 \(3 values\) \|} $out]} { error "order $order: no span 47.5 to 52.5:\n$out" }
     }
 }
+
+# A run log under FOLDER/spec/BENCH/SUB (a deck's run.log) with TEXT.
+proc tests::tables_log {dir bench sub text} {
+    file mkdir [file join $dir spec $bench $sub]
+    set f [open [file join $dir spec $bench $sub run.log] w]
+    puts $f $text
+    close $f
+}
+
+proc tests::test_tables_search_bound {} {
+    # a figure whose run printed STEM_bound = 1 is a bound: "at least" against a min (fmax), "at
+    # most" against a max (fmin); STEM_bound = 0 or no such line leaves the figure as it is; the
+    # worst of two temperatures is still the worst value, bound or not, in either order
+    foreach order {0 1} {
+        set dir [tmpdir]
+        set lines {"divider_fmax,tt temp=-40,2000,MHz,schematic" "divider_fmax,tt temp=125,2000,MHz,schematic"
+                   "divider_fmax,ss temp=-40,1545,MHz,schematic" "divider_fmax,ss temp=125,1619,MHz,schematic"
+                   "divider_fmin,tt temp=-40,50,MHz,schematic" "divider_fmin,tt temp=125,50,MHz,schematic"
+                   "divider_fmin,ss temp=-40,50,MHz,schematic" "divider_fmin,ss temp=125,80,MHz,schematic"}
+        if {$order} { set lines [lreverse $lines] }
+        tables_csv $dir $lines
+        tables_log $dir div tt_temp_-40 "fmax_mhz = 2.0e+03\nfmax_bound = 1.0e+00\nfmin_mhz = 50\nfmin_bound = 1"
+        tables_log $dir div tt_temp_125 "fmax_mhz = 2.0e+03\nfmax_bound = 1\nfmin_mhz = 50\nfmin_bound = 1"
+        tables_log $dir div ss_temp_-40 "fmax_mhz = 1545\nfmax_bound = 0\nfmin_mhz = 50\nfmin_bound = 1"
+        tables_log $dir div ss_temp_125 "fmax_mhz = 1619\nfmax_bound = 0\nfmin_mhz = 80\nfmin_bound = 0"
+        set out [tables_run $dir]
+        if {![regexp -line {^\| divider_fmax \|[^|]*\|[^|]*\| at least 2000 \((-40|125) C\) \| 1545 \(-40 C\) \|} $out]} {
+            error "order $order: divider_fmax is not a bound at tt and 1545 at ss:\n$out"
+        }
+        if {![regexp -line {^\| divider_fmin \|[^|]*\|[^|]*\| at most 50 \((-40|125) C\) \| 80 \(125 C\) \|} $out]} {
+            error "order $order: divider_fmin is not a bound at tt and 80 at ss:\n$out"
+        }
+    }
+}
+
+proc tests::test_tables_bad_bound {} {
+    # a bound flag that is neither 0 nor 1, or printed twice, fails
+    set dir [tmpdir]
+    tables_csv $dir {"divider_fmax,tt temp=-40,2000,MHz,schematic"}
+    tables_log $dir div tt_temp_-40 "fmax_bound = yes"
+    fails "*neither 0 nor 1*" { tables_run $dir } "a garbled bound flag"
+    tables_log $dir div tt_temp_-40 "fmax_bound = 1\nfmax_bound = 0"
+    fails "*printed fmax_bound 2 times*" { tables_run $dir } "a bound flag printed twice"
+}
