@@ -16,17 +16,29 @@
 *                 passes 1 and 2 are made again in each
 *   pass 3        open loop at that preset: the time of a feedback edge, so that REF can be placed
 *                 ref_lead (1 ns) ahead of it
+*                 Each pass reads FB's second and fourth rising edges and stops at the fourth (the
+*                 control block's stop conditions, an edge at a time), never later than its 80 ns
+*                 (60 ns for pass 3); what it computes is that of the whole pass, point for point.
 *   main run      the same start; PFD_EN rises 2 ns before that REF edge (about 45 ns in) and the
-*                 loop pulls in the 1 ns phase error;
-*                 at t_nstep N0..N3 step from 0111 to 1000 (N = 7 to 8) by 100 ps data edges, and
-*                 the loop settles at 800 MHz until tstop
-* Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle.
+*                 loop pulls in the 1 ns phase error (over by about 0.15 us: the model comparison's
+*                 largest departure comes about 0.1 us in);
+*                 at t_nstep = 0.3 us N0..N3 step from 0111 to 1000 (N = 7 to 8) by 100 ps data
+*                 edges, and the loop settles at 800 MHz until tstop = 2.3 us: the figures' window,
+*                 the last 50 REF cycles, opens 1.5 us after the N step (the slow tail at ss: note
+*                 "Loop bench: at ss the N step's tail still moved in the window with the pump
+*                 table's words")
+* Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle. The deck saves only the vectors that
+* it and the figures read.
 * Options: the values below are the loop bench's. scripts/loop_deck.tcl makes this deck with other
 * values of a few of them (the pump words, N from the main run's start and after t_nstep, REF's
-* lead, tstop, tmeas, a step of the IP's supply) for the supply bench (benches/supply.tcl) and the
-* sweep over N (scripts/sweep_n.tcl); passes 1 and 2 run at N = 7 whatever the options.
+* lead, tstop, tmeas, a step of the IP's supply, a grid that bounds the time step in given windows)
+* for the supply bench (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl); passes 1
+* and 2 run at N = 7 whatever the options.
 * The post script scripts/loop_figures.tcl reads loop_edges.txt and prints locked and
 * static_phase_error_ps over the last 50 REF cycles; this deck prints power_mw over the same window.
+* Run time: about 8 minutes of one core at tt (ngspice's own account of the run folder's deck by
+* hand, the machine loaded); 14.5 before the passes stopped at their edges, the deck saved only
+* what it reads and the N step moved from 0.6 to 0.3 us (and the run from 2.6 to 2.3 us).
 
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice
@@ -48,7 +60,7 @@
 .param n_now=7 n_end=8
 * REF's first edge (set by pass 3), its lead on the feedback, the enable and the N step
 .param tref=5n ref_lead=1n
-.param t_en=40n t_nstep=0.6u tstop=2.6u tmeas=500n
+.param t_en=40n t_nstep=0.3u tstop=2.3u tmeas=500n
 * a step of the IP's supply: by the fraction dvdd of vdd at t_vup, rising in t_vrise, and back at
 * t_vdown; none here (dvdd = 0, and both times after tstop)
 .param dvdd=0 t_vup=10u t_vdown=20u t_vrise=1n
@@ -57,6 +69,10 @@
 Vsup vdd_ip 0 pwl(0 {vdd} {t_vup} {vdd} {t_vup + t_vrise} {vdd*(1 + dvdd)}
 + {t_vdown} {vdd*(1 + dvdd)} {t_vdown + t_vrise} {vdd})
 Vbench vddb 0 {vdd}
+* the time-step grid: none in this deck (scripts/loop_deck.tcl's options fine_step and fine_windows
+* put on this line a bench-only source with a PWL corner, a breakpoint, every fine_step through each
+* window: ngspice takes no step across a corner, so the step there is at most fine_step)
+* grid: none
 
 * REF: 100 MHz, 80 ps edges, 50 ohm source
 Vrefs refs 0 pulse(0 {vdd} {tref} {tedge} {tedge} {0.5/fref - tedge} {1/fref})
@@ -114,6 +130,10 @@ Ctree tree 0 200f
 * ring starts at once when the transient releases P1
 .ic v(vint)={vint_pre} v(xdut.p1)=0
 
+* the vectors that the control block and the figures read, and no others (ngspice keeps every node
+* of the netlist otherwise: about 1 GB over the main run)
+.save v(ref) v(fb) v(clk_out) v(vint) v(xdut.vc) v(xdut.p1) v(vdd_ip) i(vsup)
+
 .options method=trap klu
 .tran 25p {tstop}
 
@@ -124,7 +144,7 @@ set num_threads=1
 let fref_c = 100e6
 let lead_c = 1e-9
 let ten_c = 40e-9
-let tstop_c = 2.6e-6
+let tstop_c = 2.3e-6
 let tmeas_c = 500e-9
 set tstop_s = $&tstop_c
 * N: in the open-loop passes 1 and 2 (npass_c), from the main run's start (and in pass 3: nstart_c)
@@ -146,8 +166,13 @@ set vb_s = $&vb_c
 * unless its vint_end lies above the control range (then the next faster band, and so on
 * down to band 0) or its vint_start below it (then the next slower one, up to band 7), as the
 * band search of the start-up sequence would choose; passes 1 and 2 are made again in each band
-* tried, in one direction only. Each pass runs 80 ns: the second and fourth feedback edges at N = 7
-* when the ring runs at 420 MHz (band 3 at 1.05 V at ss, 125 C, extraction).
+* tried, in one direction only. Each pass runs until the fourth feedback edge, at most 80 ns: the
+* second and fourth feedback edges at N = 7 when the ring runs at 420 MHz (band 3 at 1.05 V at ss,
+* 125 C, extraction). The first stop (time > 0) gives VDD for the edges' threshold; then the pass
+* runs on from stop to stop, FB below vth, above, below ... until its fourth rising edge, where it
+* is left (a new pass or the main run starts afresh after reset). A stop moves no time point: the
+* points up to it are those of the whole pass. A pass that reaches its end first is not resumed,
+* and its measures fail.
 alterparam t_en=1
 alterparam n_now=$npass_s
 alterparam n_end=$npass_s
@@ -160,9 +185,29 @@ while searching = 1
   alterparam band=$bp_s
   alterparam vint_pre=$va_s
   reset
+  stop when time > 0
   tran 25p 80n
   let vth = v(vdd_ip)[0]/2
   set vth_s = $&vth
+  let tpass_c = 80e-9
+  set tpass_s = $&tpass_c
+* ---- pass 1 stops: begin
+  let nrise = 0
+  while nrise < 4
+    delete all
+    stop when v(fb) < $vth_s
+    if time[length(time)-1] < $tpass_s*0.999
+      resume
+    end
+    delete all
+    stop when v(fb) > $vth_s
+    if time[length(time)-1] < $tpass_s*0.999
+      resume
+    end
+    let nrise = nrise + 1
+  end
+  delete all
+* ---- pass 1 stops: end
 * the control range (docs/datasheet.md): VINT from 0.9 V to VDD - 0.45 V, here with 30 mV kept
 * inside each end so that the N step and the pull-in stay within it
   let vlo_c = 0.9 + 0.03
@@ -175,7 +220,25 @@ while searching = 1
   set fa_s = $&fa
   alterparam vint_pre=$vb_s
   reset
+  stop when time > 0
   tran 25p 80n
+* ---- pass 2 stops: begin
+  let nrise = 0
+  while nrise < 4
+    delete all
+    stop when v(fb) < $vth_s
+    if time[length(time)-1] < $tpass_s*0.999
+      resume
+    end
+    delete all
+    stop when v(fb) > $vth_s
+    if time[length(time)-1] < $tpass_s*0.999
+      resume
+    end
+    let nrise = nrise + 1
+  end
+  delete all
+* ---- pass 2 stops: end
   meas tran fb_t1 when v(fb)=$vth_s rise=2
   meas tran fb_t2 when v(fb)=$vth_s rise=4
   let fb2 = 2/(fb_t2 - fb_t1)
@@ -218,7 +281,27 @@ alterparam vint_pre=$vp_s
 alterparam n_now=$nstart_s
 alterparam n_end=$nend_s
 reset
+let tpass_c = 60e-9
+set tpass_s = $&tpass_c
+stop when time > 0
 tran 25p 60n
+* ---- pass 3 stops: begin
+let nrise = 0
+while nrise < 4
+  delete all
+  stop when v(fb) < $vth_s
+  if time[length(time)-1] < $tpass_s*0.999
+    resume
+  end
+  delete all
+  stop when v(fb) > $vth_s
+  if time[length(time)-1] < $tpass_s*0.999
+    resume
+  end
+  let nrise = nrise + 1
+end
+delete all
+* ---- pass 3 stops: end
 meas tran fp_t1 when v(fb)=$vth_s rise=2
 meas tran fp_t2 when v(fb)=$vth_s rise=4
 * The first feedback edge after ten_c + 5 ns is the one that REF leads; the PFD is enabled 2 ns

@@ -51,11 +51,32 @@ namespace eval supply {
     variable t_down 1.0e-6
     variable t_rise 1e-9
     variable step 0.05
-    variable tstop 1.5e-6
-    # the locked window before t_up and the windows after each step
+    # the locked window before t_up and the windows after each step; the run ends with the down
+    # window
     variable pre 200e-9
-    variable post 500e-9
+    variable post 250e-9
+    variable tstop 1.25e-6
     variable lock_cycles 20
+    # the time step is at most fine_step from fine_before ahead of each ramp's start to fine_after
+    # after its end (loop_deck.tcl's grid), 25 ps elsewhere
+    variable fine_step 5e-12
+    variable fine_before 1.5e-9
+    variable fine_after 3e-9
+}
+
+# The grid's windows: one around each ramp, from fine_before ahead of its start to fine_after
+# after its end.
+proc supply::fine_windows {} {
+    variable t_up
+    variable t_down
+    variable t_rise
+    variable fine_before
+    variable fine_after
+    set ws {}
+    foreach t [list $t_up $t_down] {
+        lappend ws [expr {$t - $fine_before}] [expr {$t + $t_rise + $fine_after}]
+    }
+    return $ws
 }
 
 proc supply::main {} {
@@ -68,6 +89,7 @@ proc supply::main {} {
     variable pre
     variable post
     variable lock_cycles
+    variable fine_step
     try {
         set dir [file normalize [bench::env SIGNOFF_DIR]]
         set vdd [bench::env SIGNOFF_VDD]
@@ -75,7 +97,8 @@ proc supply::main {} {
         lassign [dict get [bench::pump_table] $n] icpi icpp
         set deck [loopdeck::write [file join $dir supply.sp] $ctx [dict create \
             icpi $icpi icpp $icpp n_start $n n_end $n ref_lead 0 tstop $tstop \
-            dvdd $step t_vup $t_up t_vdown $t_down t_vrise $t_rise]]
+            dvdd $step t_vup $t_up t_vdown $t_down t_vrise $t_rise \
+            fine_step $fine_step fine_windows [fine_windows]]]
         set log [loopdeck::run $dir supply.sp "the supply deck"]
         set band [bench::require_printed $log band_preset]
         set vp [bench::require_printed $log vint_start]

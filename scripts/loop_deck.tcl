@@ -92,9 +92,16 @@ proc loopdeck::set_let {text name value} {
 # The deck's text with OPTIONS set in TEXT (loop.sp's text, or a deck made from it).
 proc loopdeck::apply {text options} {
     variable table
+    # the time-step grid's two options are read apart from the table's
+    set grid {}
     foreach {name value} $options {
+        if {$name in {fine_step fine_windows}} {
+            if {[dict exists $grid $name]} { fail "option $name given twice" }
+            dict set grid $name $value
+            continue
+        }
         if {![dict exists $table $name]} {
-            fail "unknown option \"$name\" (the options are [join [dict keys $table] {, }])"
+            fail "unknown option \"$name\" (the options are [join [dict keys $table] {, }], fine_step, fine_windows)"
         }
         if {![string is double -strict $value]} {
             fail "option $name: \"$value\" is not a number"
@@ -115,6 +122,9 @@ proc loopdeck::apply {text options} {
         if {$param ne ""} { set text [set_param $text $param $v] }
         if {$vec ne ""} { set text [set_let $text $vec $v] }
     }
+    if {[dict size $grid] > 0} {
+        set text [set_grid $text $grid]
+    }
     # the deck's N from the main run's start and after t_nstep, as now set
     foreach vec {nstart_c nend_c} {
         if {![regexp -line "^let $vec = (\\S+)\\s*\$" $text - n($vec)]} {
@@ -127,6 +137,64 @@ proc loopdeck::apply {text options} {
         fail "n_end ($ne) is below n_start ($ns): the deck's band rule takes n_end's VINT as the higher"
     }
     return $text
+}
+
+# TEXT with its line "* grid: none" (exactly one) replaced by the bench-only source Vgrid, whose
+# PWL has a corner every fine_step (s) from the start of each window of fine_windows (a list of
+# start and end times, s, in order, windows apart) to its end: ngspice makes each corner a
+# breakpoint and takes no step across one, so that no step there exceeds fine_step. Vgrid's value
+# is 0 V throughout and it drives no node but its own.
+proc loopdeck::set_grid {text grid} {
+    foreach name {fine_step fine_windows} {
+        if {![dict exists $grid $name]} {
+            fail "option $name is missing (fine_step and fine_windows come together)"
+        }
+    }
+    set h [dict get $grid fine_step]
+    set ws [dict get $grid fine_windows]
+    if {![string is double -strict $h] || !($h > 0)} {
+        fail "option fine_step: \"$h\" is not a positive number"
+    }
+    if {[llength $ws] == 0 || [llength $ws] % 2 != 0} {
+        fail "option fine_windows: \"$ws\" is not a list of window starts and ends"
+    }
+    set prev {}
+    foreach t $ws {
+        if {![string is double -strict $t] || $t < 0} {
+            fail "option fine_windows: \"$t\" is not a time at or after 0"
+        }
+        if {$prev ne {} && !($t > $prev)} {
+            fail "option fine_windows: the times \"$ws\" are not in increasing order"
+        }
+        set prev $t
+    }
+    set corners {}
+    foreach {t0 t1} $ws {
+        set n [expr {int(ceil(($t1 - $t0) / $h - 1e-9))}]
+        for {set k 0} {$k <= $n} {incr k} {
+            lappend corners [format %.9e [expr {$k < $n ? $t0 + $k * $h : $t1}]]
+        }
+    }
+    if {[llength $corners] > 100000} {
+        fail "the grid would have [llength $corners] corners (at most 100000)"
+    }
+    set src "* grid: corners every [format %g $h] s through [join [lmap {a b} $ws {format {%g to %g s} $a $b}] {, }]\nVgrid grid 0 pwl("
+    set line ""
+    foreach c $corners {
+        set pair "$c 0"
+        if {[string length $line] + [string length $pair] > 90} {
+            append src "$line\n+ "
+            set line ""
+        }
+        append line [expr {$line eq "" ? "" : " "}] $pair
+    }
+    append src "$line)"
+    set lines [split $text "\n"]
+    set hits [lsearch -all -exact $lines "* grid: none"]
+    if {[llength $hits] != 1} {
+        fail "benches/loop.sp: [llength $hits] lines \"* grid: none\" (one expected)"
+    }
+    return [join [lreplace $lines [lindex $hits 0] [lindex $hits 0] $src] "\n"]
 }
 
 proc loopdeck::text {ctx options} {

@@ -111,7 +111,7 @@ proc tests::test_supply_loop_deck_options {} {
         {^let nend_c = 4$} "N after the step"
         {^\.param tref=5n ref_lead=0$} "REF's lead (.param)"
         {^let lead_c = 0$} "REF's lead (control)"
-        {^\.param t_en=40n t_nstep=0.6u tstop=2e-06 tmeas=5e-07$} "tstop and tmeas (.param)"
+        {^\.param t_en=40n t_nstep=0.3u tstop=2e-06 tmeas=5e-07$} "tstop and tmeas (.param)"
         {^let tstop_c = 2e-06$} "tstop (control)"
         {^let tmeas_c = 5e-07$} "tmeas (control)"
         {^\.param dvdd=0.05 t_vup=5e-07 t_vdown=1e-06 t_vrise=1e-09$} "the supply step"
@@ -158,4 +158,135 @@ proc tests::test_supply_sweep_point_reader {} {
     set r [sweep::read_point [file join $dir none.log]]
     equal [dict get $r ok] 0 "no log"
     if {![string match "*did not run*" [dict get $r error]]} { error "reason: [dict get $r error]" }
+}
+
+# ---- the loop deck's mechanics: the passes' stops and the time-step grid (tests/cases/loop/)
+
+# The three passes' stop blocks of benches/loop.sp, one text (indentation aside): the block.
+proc tests::pass_stops_block {} {
+    set deck [file join [root] benches loop.sp]
+    set blocks {}
+    foreach n {1 2 3} {
+        set b [marked_block $deck "pass $n stops"]
+        lappend blocks [join [lmap l [lrange [split $b \n] 1 end-1] {string trim $l}] \n]
+    }
+    foreach b [lrange $blocks 1 end] {
+        if {$b ne [lindex $blocks 0]} { error "benches/loop.sp: the passes' stop blocks differ" }
+    }
+    return [lindex $blocks 0]
+}
+
+proc tests::pass_case {case} {
+    set out [case_with_block loop $case "* @PASS_STOPS@" [pass_stops_block]]
+    set figs [printed_figures $out {tend s2 s4 w2 w4} {*failed*} failures]
+    return $figs
+}
+
+# FB starting low: the pass stops at the first point after its fourth rising edge (33.11 ns), and
+# the edges that the stopped pass measures are the whole pass's, to the digit. A stop after the
+# third or fifth edge reads 23 or 43 ns.
+proc tests::test_supply_pass_stops_at_fourth_edge {} {
+    set g [pass_case pass_edges.sp]
+    near [dict get $g s4] 33.11e-9 0.02e-9 "the fourth rising edge"
+    near [dict get $g s2] 13.11e-9 0.02e-9 "the second rising edge"
+    if {!([dict get $g tend] > [dict get $g s4] && [dict get $g tend] <= [dict get $g s4] + 25.001e-12)} {
+        error "the pass ends at [dict get $g tend] s, not at the first point after its fourth edge ([dict get $g s4] s)"
+    }
+    equal [dict get $g s2] [dict get $g w2] "the second edge, stopped and whole"
+    equal [dict get $g s4] [dict get $g w4] "the fourth edge, stopped and whole"
+    equal [llength [dict get $g failures]] 0 "failed measures"
+}
+
+# FB starting high: its first rise is at 8 ns, as meas counts; the pass stops after the one at
+# 38.11 ns, not after 28 (the start counted as an edge) or 48.
+proc tests::test_supply_pass_stops_starting_high {} {
+    set g [pass_case pass_starts_high.sp]
+    near [dict get $g s4] 38.11e-9 0.02e-9 "the fourth rising edge"
+    if {!([dict get $g tend] > [dict get $g s4] && [dict get $g tend] <= [dict get $g s4] + 25.001e-12)} {
+        error "the pass ends at [dict get $g tend] s, not just after [dict get $g s4] s"
+    }
+    equal [dict get $g s4] [dict get $g w4] "the fourth edge, stopped and whole"
+}
+
+# Three rising edges in 80 ns: the pass runs to its end and no further, and the fourth edge's
+# measure fails (as the deck's own measure then fails the bench).
+proc tests::test_supply_pass_too_few_edges {} {
+    set g [pass_case pass_few_edges.sp]
+    near [dict get $g tend] 80e-9 1e-15 "the pass's end"
+    if {[dict exists $g s4]} { error "a fourth edge was measured: [dict get $g s4]" }
+    if {![string match "*s4*" [join [dict get $g failures]]]} { error "no failed measure of s4: [dict get $g failures]" }
+}
+
+# The grid: no step over 5 ps inside either window, 25 ps steps outside; a grid of 10 ps would
+# fail the first, a grid across the whole run the second.
+proc tests::test_supply_grid_bounds_the_step {} {
+    set path [file join [root] tests cases loop grid_step.sp]
+    set f [open $path]; set text [read $f]; close $f
+    set deck [loopdeck::set_grid $text {fine_step 5e-12 fine_windows {20e-9 25e-9 60e-9 61e-9}}]
+    ngspice_deck grid_step.sp $deck
+    variable tmp
+    set data [edges::read_wrdata [file join [lindex $tmp end] grid_points.txt]]
+    set ts [edges::column $data time]
+    set inmax {0 0}
+    set outmax 0
+    set prev {}
+    foreach t $ts {
+        if {$prev ne {}} {
+            set h [expr {$t - $prev}]
+            set w -1
+            foreach {a b} {20e-9 25e-9 60e-9 61e-9} k {0 1} {
+                if {$prev >= $a - 1e-18 && $t <= $b + 1e-18} { set w $k }
+            }
+            if {$w >= 0} {
+                lset inmax $w [expr {max([lindex $inmax $w], $h)}]
+            } elseif {$prev > 1e-9} {
+                set outmax [expr {max($outmax, $h)}]
+            }
+        }
+        set prev $t
+    }
+    foreach k {0 1} {
+        if {!([lindex $inmax $k] > 0 && [lindex $inmax $k] <= 5.001e-12)} {
+            error "window $k: the longest step is [lindex $inmax $k] s (at most 5 ps)"
+        }
+    }
+    near $outmax 25e-12 0.01e-12 "the longest step outside the windows"
+}
+
+# The grid's options: the source replaces the one line "* grid: none", with a corner every step
+# from each window's start to its end; the options come together, in order, as numbers.
+proc tests::test_supply_grid_options {} {
+    set f [open [file join [root] benches loop.sp]]; set text [read $f]; close $f
+    set out [loopdeck::apply $text {fine_step 5e-12 fine_windows {1e-9 1.1e-9 2e-9 2.02e-9}}]
+    set a [split $text \n]
+    set b [split $out \n]
+    set i [lsearch -exact $a "* grid: none"]
+    if {$i < 0} { error "benches/loop.sp has no line \"* grid: none\"" }
+    equal [lrange $b 0 [expr {$i - 1}]] [lrange $a 0 [expr {$i - 1}]] "the lines before the grid"
+    if {![regexp {(?n)^Vgrid grid 0 pwl\(} $out]} { error "no Vgrid source" }
+    set src [string range $out [string first "Vgrid" $out] [string first ")" $out [string first "Vgrid" $out]]]
+    set corners [lmap {t v} [regexp -all -inline {[0-9.]+e-[0-9]+ 0} $src] {lindex [split $t] 0}]
+    set ts [regexp -all -inline {[0-9.]+e-[0-9]+(?= 0)} $src]
+    equal [llength $ts] 26 "corners: 21 over 100 ps and 5 over 20 ps"
+    near [lindex $ts 0] 1e-9 1e-21 "the first corner"
+    near [lindex $ts 20] 1.1e-9 1e-21 "the first window's end"
+    near [lindex $ts 21] 2e-9 1e-21 "the second window's start"
+    near [lindex $ts end] 2.02e-9 1e-21 "the last corner"
+    set prev {}
+    foreach t $ts {
+        if {$prev ne {}} {
+            set h [expr {$t - $prev}]
+            if {$h > 5.0001e-12 && !($prev < 1.5e-9 && $t > 1.5e-9)} { error "a step of $h s between corners" }
+        }
+        set prev $t
+    }
+    equal [lrange $b end-[expr {[llength $a] - $i - 2}] end] [lrange $a [expr {$i + 1}] end] "the lines after the grid"
+    fails "*fine_windows is missing*" { loopdeck::apply $text {fine_step 5e-12} } "a step without windows"
+    fails "*fine_step is missing*" { loopdeck::apply $text {fine_windows {1e-9 2e-9}} } "windows without a step"
+    fails "*not a list of window starts and ends*" { loopdeck::apply $text {fine_step 5e-12 fine_windows {1e-9 2e-9 3e-9}} } "an odd count"
+    fails "*not in increasing order*" { loopdeck::apply $text {fine_step 5e-12 fine_windows {2e-9 1e-9}} } "a window backwards"
+    fails "*not a time*" { loopdeck::apply $text {fine_step 5e-12 fine_windows {1n 2n}} } "a suffix"
+    fails "*not a positive number*" { loopdeck::apply $text {fine_step 0 fine_windows {1e-9 2e-9}} } "a zero step"
+    fails "*2 lines \"\\* grid: none\"*" { loopdeck::apply "$text\n* grid: none\n" {fine_step 5e-12 fine_windows {1e-9 2e-9}} } "the line twice"
+    fails "*given twice*" { loopdeck::apply $text {fine_step 5e-12 fine_step 4e-12 fine_windows {1e-9 2e-9}} } "an option twice"
 }
