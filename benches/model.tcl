@@ -27,7 +27,8 @@
 #                  at that VINT, over I_I); N = 5, 6 and 7 at the band that the search's rule picks
 #                  (scripts/char.tcl's operating points) rather than from a model run
 # Bench loop goes on to the corner's whole transistor deck (benches/loop.sp: every analog block
-# on transistors, from preset codes with a 1 ns phase error, N step 7 to 8 at 0.6 us), started
+# on transistors, from preset codes with a 1 ns phase error, N step 7 to 8 at 0.3 us, to 2.3 us;
+# its open-loop passes stop at their edges and it saves only the vectors that it reads), started
 # beside the characterisation, prints its figures (scripts/loop_figures.tcl: locked,
 # static_phase_error_ps, the deterministic period_pkpk_ps and ref_spur_dbc; power_mw), runs the
 # model from the same preset (band, VINT, pump words, REF and enable times, the first FB edge

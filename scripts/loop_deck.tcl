@@ -10,10 +10,11 @@
 # The deck is benches/loop.sp made a deck of the run as the loop bench makes it (char::vco_deck:
 # the corner's header, the netlist of $SIGNOFF_NETLIST and the root buffer's kit cell in place of
 # its .include lines, the corner's vdd from the header; CTX is char::context's), then OPTIONS, a
-# dict of option -> value (numbers, SI units), set in it. One deck text serves the loop bench
-# (no options: benches/model.tcl loop), the supply bench (benches/supply.tcl) and the sweep over
-# N (scripts/sweep_n.tcl): the open-loop passes that find the preset band, VINT and REF's phase
-# are loop.sp's own in all three.
+# dict of option -> value (numbers, SI units; fine_windows a list of numbers), set in it. One deck
+# text serves the loop bench (no options: benches/model.tcl loop), the supply bench
+# (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl): the open-loop passes that find
+# the preset band, VINT and REF's phase (each stopped at FB's fourth rising edge), and the
+# vectors saved, are loop.sp's own in all three.
 #
 # Each option sets the lines of loop.sp named here, and each of those must be found exactly once
 # (a .param value by its name on a .param line, a control vector by its "let NAME = VALUE" line):
@@ -24,8 +25,18 @@
 #   ref_lead                 .param ref_lead, let lead_c  REF's lead on the feedback edge (s)
 #   tstop, tmeas             .param tstop, tmeas and let tstop_c, tmeas_c   (s)
 #   dvdd, t_vup, t_vdown, t_vrise   .param                the step of the IP's supply
+#   fine_step, fine_windows  the line "* grid: none"      a bound on the time step in windows:
+#                                                          a bench-only source Vgrid (0 V, on a
+#                                                          node of its own) whose PWL has a corner
+#                                                          every fine_step (s) through each window
+#                                                          of fine_windows (start and end times,
+#                                                          s, in increasing order); ngspice takes
+#                                                          no step across a corner. The two come
+#                                                          together.
 # Any other option, a value that is not a number, or a line that is not found exactly once is an
-# error (LOOPDECK FAULT); nothing is defaulted.
+# error (LOOPDECK FAULT); nothing is defaulted. The grid costs about one time point a picosecond
+# inside its windows: after each corner ngspice cuts the step to a tenth of the last one and
+# grows it again.
 
 if {[info commands char::vco_deck] eq ""} {
     source [file join [file dirname [file normalize [info script]]] char.tcl]

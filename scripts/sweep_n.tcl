@@ -18,16 +18,18 @@
 # SIGNOFF_NETLIST from signoff): the transistor loop deck benches/loop.sp, made a deck of this run by
 # scripts/loop_deck.tcl with N from the main run's start to its end (no N step), the pump table's
 # words for N (rtl/ebb_pump_table.sv, bench::pump_table), REF's 1 ns lead on the feedback (the loop
-# bench's phase error) and a run to tstop = 2.0 us (the loop bench's 2.6 us less its 0.6 us before
+# bench's phase error) and a run to tstop = 2.0 us (the loop bench's 2.3 us less its 0.3 us before
 # the N step). loop.sp's open-loop passes find the preset: band 3 unless its VINT for N x 100 MHz
-# lies outside the control range (then the next band, as far as it must), and that VINT. Prints
+# lies outside the control range (then the next band, as far as it must), and that VINT; each
+# pass stops at FB's fourth rising edge, and the deck saves only the vectors that it reads. Prints
 # n, icpi, icpp, band_preset, vint_preset (V), the loop bench's lock figures over the last 50 REF
 # cycles for the target N x 100 MHz (scripts/loop_figures.tcl: locked, static_phase_error_ps,
 # offset_mean_ps, offset_spread_ps, offset_abs_max_ps, fout_mhz, fout_err_ppm and the
 # deterministic period_pkpk_ps, ref_spur_dbc) and power_mw over the same 500 ns. 7.9 to 10.1
 # minutes a point on one core at tt (N = 4 the shortest), 27 minutes for the five at tt with two
-# side by side. Any failed simulation, missing file or unparsed line prints an ERROR line and
-# exits non-zero.
+# side by side, on commit 508f401, before the passes stopped at their edges and the deck saved
+# only what it reads (the same 2.0 us run; not timed since). Any failed simulation, missing file
+# or unparsed line prints an ERROR line and exits non-zero.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 # benches/model.tcl brings scripts/char.tcl and scripts/loop_deck.tcl with it
