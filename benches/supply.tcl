@@ -8,19 +8,28 @@
 # through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), made a deck of this run by scripts/loop_deck.tcl
 # with the options below: REF 100 MHz through 50 ohm with 80 ps edges, every control pin as data
 # through 1 kohm from the bench's own supply, N = 8 from the start with the pump table's words for
-# N = 8 (rtl/ebb_pump_table.sv, read by bench::pump_table), and the IP's supply Vsup stepped from
+# N = 8 (rtl/ebb_pump_table.sv, read by bench::pump_table; the deck's N step put after the run, so
+# that the N pins' PWL corners fall outside it), and the IP's supply Vsup stepped from
 # VDD to 1.05 VDD at t_up = 0.5 us with a 1 ns rise (a linear ramp) and back to VDD at t_down =
 # 1.0 us with a 1 ns fall: a 5% step in each direction in the one run. The bench's drivers and the
 # load are on the bench's own supply, which does not step.
 # Loads: CLK_OUT drives the divider inside the core and the clock tree's root buffer
 # (sky130_fd_sc_hd__clkbuf_16 on the bench supply) with 200 fF of tree, as in the loop bench.
 # Sequence (all loop.sp's): open-loop passes 1 and 2 at N = 7 find the preset band and the VINT
-# for 800 MHz (vint_end), pass 3 at N = 8 from that VINT finds the feedback's phase, and REF is
-# placed with no lead on that feedback edge (ref_lead = 0); the main run starts at that lock point
-# (VINT on C_INT, VC from the operating point), enables the PFD 48 to 51 ns in (2 ns before the
-# REF edge that pass 3 placed) and runs closed-loop to 1.5 us: about 450 ns before the first step,
-# 500 ns after each. The passes' preset leaves the feedback within 0.31% of 100 MHz (pass 3's
-# period at tt, ss and ff), so the loop is close to lock from the start.
+# for 800 MHz (vint_end), pass 3 at N = 8 from that VINT finds the feedback's phase (each pass
+# stopped at FB's fourth rising edge), and REF is placed with no lead on that feedback edge
+# (ref_lead = 0); the main run starts at that lock point (VINT on C_INT, VC from the operating
+# point), enables the PFD 48 to 51 ns in (2 ns before the REF edge that pass 3 placed) and runs
+# closed-loop to 1.25 us: about 450 ns before the first step, 500 ns from the up step to the down
+# step, 250 ns after the down step. The passes' preset leaves the feedback within 0.31% of 100 MHz
+# (pass 3's period at tt, ss and ff), so the loop is close to lock from the start.
+# Time step: at most 5 ps from 1.5 ns before each ramp's start to 3 ns after its end (the grid of
+# loop_deck.tcl's fine_step and fine_windows: the period that holds the ramp and the two or three
+# after it), so that those edges are resolved to a fraction of a picosecond; at most 25 ps
+# elsewhere (loop.sp's 50 steps of the 800 MHz cycle).
+# Windows: each step's window holds the 250 ns after it. The worst period came 1 to 103 ns after a
+# step at every corner (the datasheet's section "Supply step"), and 250 ns after a step the
+# periods were within 11 ps of the locked mean at tt, against the worst 20 to 25 ps.
 # Prints (scripts/supply_figures.tcl for the definitions; edges at VDD/2 of the nominal VDD):
 #   period_dev_ps          the larger magnitude of the two windows' worst deviation of a CLK_OUT
 #                          period from the locked mean (the row's figure)
@@ -33,9 +42,10 @@
 #                          criterion (scripts/loop_figures.tcl) over the 20 REF cycles before
 #                          t_up; the bench fails, with no period figure, when it is not locked
 #   band_preset, vint_preset   the preset that the passes chose
-# Run time: one ngspice run, 1.5 us of the whole loop after the passes (about 0.4 us of open
-# loop): 7.7, 10.0 and 9.9 minutes at tt, ss and ff on one core (signoff sim, two corners side by
-# side).
+# Run time: one ngspice run, 1.25 us of the whole loop after the passes (about 0.4 us of open
+# loop, less at tt and ff where the passes stop at their edges): SUPPLY_TIMES. Before the grid,
+# the 250 ns windows and the passes' stops (a run to 1.5 us at 25 ps throughout, every node
+# saved): 7.7, 10.0 and 9.9 minutes at tt, ss and ff (signoff sim, two corners side by side).
 #
 # Any failed simulation, missing file or unparsed line ends the bench with an ERROR line and a
 # non-zero exit.
@@ -96,7 +106,7 @@ proc supply::main {} {
         set ctx [char::context $dir]
         lassign [dict get [bench::pump_table] $n] icpi icpp
         set deck [loopdeck::write [file join $dir supply.sp] $ctx [dict create \
-            icpi $icpi icpp $icpp n_start $n n_end $n ref_lead 0 tstop $tstop \
+            icpi $icpi icpp $icpp n_start $n n_end $n t_nstep 10e-6 ref_lead 0 tstop $tstop \
             dvdd $step t_vup $t_up t_vdown $t_down t_vrise $t_rise \
             fine_step $fine_step fine_windows [fine_windows]]]
         set log [loopdeck::run $dir supply.sp "the supply deck"]

@@ -22,6 +22,10 @@
 #   n_start                  let nstart_c                 N from the main run's start (and in
 #                                                          pass 3); a whole number, 4 to 8
 #   n_end                    let nend_c                   N after t_nstep; 4 to 8, at least n_start
+#   t_nstep                  .param t_nstep               the N step's time (s); a deck with no N
+#                                                          step puts it after tstop, so that the N
+#                                                          pins' PWL corners (breakpoints) fall
+#                                                          outside the run
 #   ref_lead                 .param ref_lead, let lead_c  REF's lead on the feedback edge (s)
 #   tstop, tmeas             .param tstop, tmeas and let tstop_c, tmeas_c   (s)
 #   dvdd, t_vup, t_vdown, t_vrise   .param                the step of the IP's supply
@@ -50,6 +54,7 @@ namespace eval loopdeck {
         icpp     {icpp {}}
         n_start  {{} nstart_c}
         n_end    {{} nend_c}
+        t_nstep  {t_nstep {}}
         ref_lead {ref_lead lead_c}
         tstop    {tstop tstop_c}
         tmeas    {tmeas tmeas_c}

@@ -16,7 +16,8 @@
 #
 # point (the bench's command; SIGNOFF_N, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_HEADER and
 # SIGNOFF_NETLIST from signoff): the transistor loop deck benches/loop.sp, made a deck of this run by
-# scripts/loop_deck.tcl with N from the main run's start to its end (no N step), the pump table's
+# scripts/loop_deck.tcl with N from the main run's start to its end (no N step: its time put after
+# the run, so that the N pins' PWL corners fall outside it), the pump table's
 # words for N (rtl/ebb_pump_table.sv, bench::pump_table), REF's 1 ns lead on the feedback (the loop
 # bench's phase error) and a run to tstop = 2.0 us (the loop bench's 2.3 us less its 0.3 us before
 # the N step). loop.sp's open-loop passes find the preset: band 3 unless its VINT for N x 100 MHz
@@ -62,7 +63,7 @@ proc sweep::point {} {
     set ctx [char::context $dir]
     lassign [dict get [bench::pump_table] $n] icpi icpp
     loopdeck::write [file join $dir loop.sp] $ctx [dict create \
-        icpi $icpi icpp $icpp n_start $n n_end $n tstop $tstop]
+        icpi $icpi icpp $icpp n_start $n n_end $n t_nstep 10e-6 tstop $tstop]
     set log [loopdeck::run $dir loop.sp "the transistor loop at N = $n"]
     set band [bench::require_printed $log band_preset]
     set vp [bench::require_printed $log vint_start]

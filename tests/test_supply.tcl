@@ -104,14 +104,14 @@ proc tests::test_supply_arguments {} {
 # falling, and a line found twice fail.
 proc tests::test_supply_loop_deck_options {} {
     set f [open [file join [root] benches loop.sp]]; set text [read $f]; close $f
-    set out [loopdeck::apply $text {icpi 9 icpp 8 n_start 4 n_end 4 ref_lead 0 tstop 2e-6 tmeas 5e-7 dvdd 0.05 t_vup 5e-7 t_vdown 1e-6 t_vrise 1e-9}]
+    set out [loopdeck::apply $text {icpi 9 icpp 8 n_start 4 n_end 4 t_nstep 1e-5 ref_lead 0 tstop 2e-6 tmeas 5e-7 dvdd 0.05 t_vup 5e-7 t_vdown 1e-6 t_vrise 1e-9}]
     foreach {pattern what} {
         {^\.param band=3 icpi=9 icpp=8$} "pump words"
         {^let nstart_c = 4$} "N from the start"
         {^let nend_c = 4$} "N after the step"
         {^\.param tref=5n ref_lead=0$} "REF's lead (.param)"
         {^let lead_c = 0$} "REF's lead (control)"
-        {^\.param t_en=40n t_nstep=0.3u tstop=2e-06 tmeas=5e-07$} "tstop and tmeas (.param)"
+        {^\.param t_en=40n t_nstep=1e-05 tstop=2e-06 tmeas=5e-07$} "the N step's time, tstop and tmeas (.param)"
         {^let tstop_c = 2e-06$} "tstop (control)"
         {^let tmeas_c = 5e-07$} "tmeas (control)"
         {^\.param dvdd=0.05 t_vup=5e-07 t_vdown=1e-06 t_vrise=1e-09$} "the supply step"

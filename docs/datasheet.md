@@ -571,38 +571,50 @@ scripts/loop_figures.tcl) judges the last 50 REF cycles of its run:
 
 The run: open-loop passes (PFD_EN low) find the VINT preset for 700 MHz at N = 7 in the preset band
 (3, or the next faster band, as far as needed, where band 3 would put 800 MHz above the control
-range, or the next slower where it would put 700 MHz below it); the main
+range, or the next slower where it would put 700 MHz below it), each stopped at the fourth FB
+rising edge that it reads; the main
 transient starts there with the pump table's N = 8 words (7, 9), REF 1 ns ahead of the feedback,
-enables the PFD 2 ns before that REF edge, steps N from 7 to 8 at 0.6 us by 100 ps data edges on
-N0..N3, and ends at 2.6 us. Trap, at most 25 ps a step, KLU.
+enables the PFD 2 ns before that REF edge, steps N from 7 to 8 at 0.3 us by 100 ps data edges on
+N0..N3, and ends at 2.3 us: the window opens 1.5 us after the N step. Trap, at most 25 ps a step,
+KLU; the deck saves only the eight vectors that it and the figures read.
 
 ## Loop results (bench `loop`: extraction, and the model beside it)
 
-| figure | tt | ss | ff |
-| --- | --- | --- | --- |
-| locked | 1 | 1 | 1 |
-| static_phase_error_ps | 31.113 | 13.802 | 16.362 |
-| offset_mean_ps | 31.113 | 13.802 | 16.362 |
-| offset_spread_ps | 0.058 | 14.361 | 0.986 |
-| fout_mhz | 800.003457 | 800.024408 | 800.002372 |
-| power_mw | 10.4826 | 7.6721 | 10.1895 |
-| period_pkpk_ps | 4.785 | 5.431 | 5.497 |
-| ref_spur_dbc | -49.48 | -45.16 | -57.03 |
-| phase_step_err_pct | 9.07 | 10.66 | 11.36 |
-| n_step_err_pct | 6.25 | 5.95 | 4.20 |
+| figure | tt | ss | ff | before (508f401): tt / ss / ff | tolerance |
+| --- | --- | --- | --- | --- | --- |
+| locked | 1 | 1 | 1 | 1 / 1 / 1 | the same |
+| static_phase_error_ps | 31.073 | 13.422 | 16.357 | 31.113 / 13.802 / 16.362 | 0.5 ps |
+| offset_mean_ps | 31.073 | 13.422 | 16.357 | 31.113 / 13.802 / 16.362 | 0.5 ps |
+| offset_spread_ps | 0.045 | 13.756 | 1.140 | 0.058 / 14.361 / 0.986 | 1 ps |
+| fout_mhz | 800.003423 | 800.023376 | 800.002255 | 800.003457 / 800.024408 / 800.002372 | 5 ppm |
+| power_mw | 10.4827 | 7.6725 | 10.1896 | 10.4826 / 7.6721 / 10.1895 | 0.001 mW |
+| period_pkpk_ps | 4.778 | 5.438 | 5.511 | 4.785 / 5.431 / 5.497 | 0.05 ps |
+| ref_spur_dbc | -49.49 | -45.26 | -57.20 | -49.48 / -45.16 / -57.03 | 0.3 dB |
+| phase_step_err_pct | 9.07 | 10.66 | 11.36 | 9.07 / 10.66 / 11.36 | 0.05 |
+| n_step_err_pct | 6.47 | 6.10 | 4.34 | 6.25 / 5.95 / 4.20 | 0.3 |
 
-Runs: `signoff sim signoff/pll.toml loop --corner C` at each corner. Preset band 3 at tt
-and ff and 0 at ss (the deck's passes), VINT for 700 MHz at N = 7: 1.162 V at tt, 1.134 V at ss,
-1.070 V at ff; words 7 and 9 at every corner. The lock is real: `docs/plots/lock_tt.png` (the tt
-run) shows the 1 ns phase error at N = 7 pulled in within about 0.1 us with a small undershoot,
-VINT moving by a few mV, then the N step at 0.6 us: the offset peaks at 4.43 ns (0.69 us), VINT
-rises from about 1.16 to 1.23 V without slipping a cycle and settles by about 1.4 us. VC carries
-the proportional pump's pulses on top of VINT less the regulator's offset of about 60 mV. At ss
-the loop is the most damped (zeta 1.31 at N = 8 in the model) and its slow tail sets the run's
-length (note "Loop bench: at ss the N step's tail still moved in the window with the pump
-table's words").
+Runs: `signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1` at each corner, tt
+on commit 43512ff and ss and ff on 51d4369, which differ in comments only (the deck as now: passes stopped at their edges, eight vectors saved, the N step at
+0.3 us, the run to 2.3 us). Before: the CI run of 508f401 (the same circuits; the deck's passes of
+a fixed 80 / 60 ns, every node saved, the N step at 0.6 us, the run to 2.6 us). The tolerance is
+what this bench holds its figures to across such a change of run: the passes' results are the same
+to the digit, and the rest moves only by the phase step's tail that the N step now meets (at tt
+-56 ps at 0.3 us against +4 ps at 0.6 us), which the 1.5 us before the window takes down to under
+0.4 ps of static phase error (the most at ss, the slowest tail) and which moves the first REF cycle
+after the N step by a fraction of a MHz (n_step_err_pct 0.14 to 0.22 higher). Preset band 3 at tt
+and ff and 0 at ss (the deck's passes), VINT for 700 MHz at N = 7: 1.1623 V at tt, 1.1337 V at ss,
+1.0698 V at ff, as before; words 7 and 9 at every corner. The lock is real: `docs/plots/lock_tt.png`
+(the tt run of 508f401, N step at 0.6 us) shows the 1 ns phase error at N = 7 pulled in within
+about 0.1 us with a small undershoot, VINT moving by a few mV, then the N step: the offset peaks
+at 4.43 ns (0.09 us after the step; 4.38 ns in the run of 43512ff), VINT rises from about 1.16
+to 1.23 V without slipping a cycle, and the offset falls under 50 ps about 0.8 us after the step
+and to within 0.1 ps of its final value about 1.4 us after it. VC carries the proportional pump's
+pulses on top of VINT less the regulator's offset of about 60 mV. At ss the loop is the most damped
+(zeta 1.31 at N = 8 in the model) and its slow tail sets the run's length (note "Loop bench: at ss
+the N step's tail still moved in the window with the pump table's words"): its offsets still spread
+by 13.8 ps over the window.
 
-The static phase error (31.1 / 13.8 / 16.4 ps at tt / ss / ff, FB late) is the pump's zero-skew
+The static phase error (31.1 / 13.4 / 16.4 ps at tt / ss / ff, FB late) is the pump's zero-skew
 charge per cycle over I_I at the lock's VINT; with ebb_cp's compensation capacitor MCN that charge
 crosses zero near 1.06 V at tt (note "ebb_cp: the zero-charge point sat above the loop's
 operating region"), and on the extraction the lock's VINT at tt is 1.23 V, above it. Power at tt,
@@ -612,17 +624,21 @@ proportional pump's static mirror current (about 2 I_P, 1.4 mA at the N = 8 word
 the divider, the output buffer, the bias and the DAC.
 
 **Deterministic jitter** (noiseless runs; never random jitter, which is the noise budget's
-estimate, section "Noise budget"): CLK_OUT's periods over the last 50 REF cycles spread by 4.79 / 5.43 / 5.50 ps
-(tt / ss / ff), and the time-interval error's component at the reference rate is -49.5 / -45.2 /
--57.0 dBc: the proportional pump's kick on VC at every REF edge.
+estimate, section "Noise budget"): CLK_OUT's periods over the last 50 REF cycles spread by 4.78 / 5.44 / 5.51 ps
+(tt / ss / ff), and the time-interval error's component at the reference rate is -49.5 / -45.3 /
+-57.2 dBc: the proportional pump's kick on VC at every REF edge.
 
 **The model against the transistors** (rows model_phase_step and model_n_step): the model from
-the same preset follows the transistors within 9.1 / 10.7 / 11.4% on the phase step and 6.3 / 6.0
-/ 4.2% on the N step's frequency response (`docs/plots/model_vs_loop_tt.png`, the tt run). Its
-N-step offset peaks 7% higher than the transistors' at tt (4.75 against 4.43 ns), and its
-frequency overshoots to 816.5 MHz against 815.9.
+the same preset follows the transistors within 9.1 / 10.7 / 11.4% on the phase step and 6.5 / 6.1
+/ 4.3% on the N step's frequency response (`docs/plots/model_vs_loop_tt.png`, the tt run of
+508f401). Its N-step offset peaks 7% higher than the transistors' at tt (4.75 against 4.43 ns in
+that run), and its frequency overshoots to 816.5 MHz against 815.9.
 
-Run times in the CI run of commit 508f401 (8 cores, every bench side by side; from the run
+Run times of the loop bench (from the run folders' file times and /usr/bin/time; the machine
+loaded by other runs): the transistor deck 7.6 / 8.2 / 7.7 minutes at tt / ss / ff on one core
+(DECK_BEFORE_AFTER), the whole bench 7.7 / 8.4 / 7.9 minutes of wall time and 13.3 / 13.3 / 14.5
+minutes of processor time (the characterisation's runs, on a second core beside the deck, and the
+model). In the CI run of commit 508f401 (8 cores, every bench side by side; from the run
 folders' file times): the loop bench 14.7 / 15.3 / 16.2 minutes at tt / ss / ff on the extraction
 (the transistor deck on one core, the characterisation beside it on up to two), the model bench 6
 to 8, the supply-step bench 9 to 10, the divider bench 11 to 14, the PFD and pump offset bench 2 to
