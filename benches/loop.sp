@@ -36,9 +36,11 @@
 * and 2 run at N = 7 whatever the options.
 * The post script scripts/loop_figures.tcl reads loop_edges.txt and prints locked and
 * static_phase_error_ps over the last 50 REF cycles; this deck prints power_mw over the same window.
-* Run time: about 8 minutes of one core at tt (ngspice's own account of the run folder's deck by
-* hand, the machine loaded); 14.5 before the passes stopped at their edges, the deck saved only
-* what it reads and the N step moved from 0.6 to 0.3 us (and the run from 2.6 to 2.3 us).
+* Run time: 6.4 minutes of one core at tt, against 7.8 for this deck before its passes stopped at
+* their edges, it saved only what it reads and the N step moved from 0.6 to 0.3 us (the run from
+* 2.6 to 2.3 us): the two run by hand side by side on the same inputs, the machine lightly loaded
+* (/usr/bin/time). In signoff sim, the machine loaded, 7.6 / 8.2 / 7.7 minutes of wall time at tt /
+* ss / ff; the cost moves by up to a factor of two with the machine's load.
 
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice

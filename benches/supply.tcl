@@ -27,9 +27,9 @@
 # loop_deck.tcl's fine_step and fine_windows: the period that holds the ramp and the two or three
 # after it), so that those edges are resolved to a fraction of a picosecond; at most 25 ps
 # elsewhere (loop.sp's 50 steps of the 800 MHz cycle).
-# Windows: each step's window holds the 250 ns after it. The worst period came 1 to 103 ns after a
-# step at every corner (the datasheet's section "Supply step"), and 250 ns after a step the
-# periods were within 11 ps of the locked mean at tt, against the worst 20 to 25 ps.
+# Windows: each step's window holds the 250 ns after it. The worst period came 1 to 104 ns after a
+# step at every corner (the datasheet's section "Supply step"), and from 250 ns after a step on
+# the periods were within 9.1 ps of the locked mean at tt, against the worst 20 to 25 ps.
 # Prints (scripts/supply_figures.tcl for the definitions; edges at VDD/2 of the nominal VDD):
 #   period_dev_ps          the larger magnitude of the two windows' worst deviation of a CLK_OUT
 #                          period from the locked mean (the row's figure)
@@ -42,10 +42,12 @@
 #                          criterion (scripts/loop_figures.tcl) over the 20 REF cycles before
 #                          t_up; the bench fails, with no period figure, when it is not locked
 #   band_preset, vint_preset   the preset that the passes chose
-# Run time: one ngspice run, 1.25 us of the whole loop after the passes (about 0.4 us of open
-# loop, less at tt and ff where the passes stop at their edges): SUPPLY_TIMES. Before the grid,
-# the 250 ns windows and the passes' stops (a run to 1.5 us at 25 ps throughout, every node
-# saved): 7.7, 10.0 and 9.9 minutes at tt, ss and ff (signoff sim, two corners side by side).
+# Run time: one ngspice run, 1.25 us of the whole loop after the passes (0.12 to 0.46 us of open
+# loop: three passes at tt and ff, nine at ss): 4.0, 5.0 and 5.1 minutes of processor time at tt,
+# ss and ff (signoff sim, the machine loaded; build/loop/sup2_C). Before the grid, the 250 ns
+# windows and the passes' stops (a run to 1.5 us at 25 ps throughout, every node saved): 7.7,
+# 10.0 and 9.9 minutes at tt, ss and ff (signoff sim, two corners side by side, a loaded machine);
+# at tt 4.6 minutes of processor time against this deck's 3.9, the two run by hand side by side.
 #
 # Any failed simulation, missing file or unparsed line ends the bench with an ERROR line and a
 # non-zero exit.

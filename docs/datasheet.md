@@ -594,8 +594,8 @@ KLU; the deck saves only the eight vectors that it and the figures read.
 | n_step_err_pct | 6.47 | 6.10 | 4.34 | 6.25 / 5.95 / 4.20 | 0.3 |
 
 Runs: `signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1` at each corner, tt
-on commit 43512ff and ss and ff on 51d4369, which differ in comments only (the deck as now: passes stopped at their edges, eight vectors saved, the N step at
-0.3 us, the run to 2.3 us). Before: the CI run of 508f401 (the same circuits; the deck's passes of
+on commit 43512ff and ss and ff on 51d4369, which differ in comments only (the deck as now:
+passes stopped at their edges, eight vectors saved, the N step at 0.3 us, the run to 2.3 us). Before: the CI run of 508f401 (the same circuits; the deck's passes of
 a fixed 80 / 60 ns, every node saved, the N step at 0.6 us, the run to 2.6 us). The tolerance is
 what this bench holds its figures to across such a change of run: the passes' results are the same
 to the digit, and the rest moves only by the phase step's tail that the N step now meets (at tt
@@ -636,7 +636,9 @@ that run), and its frequency overshoots to 816.5 MHz against 815.9.
 
 Run times of the loop bench (from the run folders' file times and /usr/bin/time; the machine
 loaded by other runs): the transistor deck 7.6 / 8.2 / 7.7 minutes at tt / ss / ff on one core
-(DECK_BEFORE_AFTER), the whole bench 7.7 / 8.4 / 7.9 minutes of wall time and 13.3 / 13.3 / 14.5
+(the new tt deck and the old one run by hand at once on the same inputs, build/loop/P1 and P0,
+the machine lightly loaded: 6.4 against 7.8 minutes of processor time, 18% less; the deck's cost
+moves by a factor of two with the machine's load, so that only runs side by side compare), the whole bench 7.7 / 8.4 / 7.9 minutes of wall time and 13.3 / 13.3 / 14.5
 minutes of processor time (the characterisation's runs, on a second core beside the deck, and the
 model). In the CI run of commit 508f401 (8 cores, every bench side by side; from the run
 folders' file times): the loop bench 14.7 / 15.3 / 16.2 minutes at tt / ss / ff on the extraction
@@ -648,7 +650,7 @@ spec check 1878 s in all, the planted slips (faults) 701 s more, `make test` 267
 minutes that CI aims at (the runs' wall times add up to about 230 minutes, each run on one to
 three cores).
 
-## Supply step (bench `supply`: extraction; stretch row supply_step)
+## Supply step (bench `supply`: extraction; stretch rows supply_step and supply_step_goal)
 
 The locked loop under a 5% step of the IP's supply with a 1 ns rise (benches/supply.tcl, a command
 bench): the whole transistor loop deck of the loop bench (benches/loop.sp: ebb_pll_core with every
@@ -658,42 +660,71 @@ root buffer with 200 fF), made a deck of the run by scripts/loop_deck.tcl with N
 and the pump table's words for N = 8 (7, 9). It starts at the lock point that the loop deck's own
 open-loop passes find (the preset band, VINT for 800 MHz, VC from the operating point, REF placed on
 the feedback edge), closes the loop about 45 ns in, steps the IP's supply from VDD to 1.05 VDD at
-0.5 us (a 1 ns linear ramp) and back to VDD at 1.0 us (1 ns), and ends at 1.5 us. The bench's own
+0.5 us (a 1 ns linear ramp) and back to VDD at 1.0 us (1 ns), and ends at 1.25 us. The bench's own
 supply (drivers, root buffer) does not step. Both directions are in the one run: the worse is the
-row's figure.
+row's figure. The time step is at most 5 ps from 1.5 ns before each ramp's start to 3 ns after its
+end (a grid of breakpoints, loop_deck.tcl's fine_step and fine_windows: the period that holds the
+ramp and the two or three after it), 25 ps elsewhere.
 
 **Method** (scripts/supply_figures.tcl): CLK_OUT's rising crossings of VDD/2 of the corner's nominal
 VDD (where the root buffer, on its own supply, switches), by linear interpolation; a period belongs
 to a window when its ending edge lies in it. The locked mean, period_locked_ps, is the mean period
 over 0.3 to 0.5 us (both edges inside; about 160 periods, 20 REF cycles); the loop bench's lock
 criterion holds over the same 20 REF cycles before the step (locked_before_step = 1 at every corner),
-or the bench fails. The windows after the steps are (0.5, 1.0] us and (1.0, 1.5] us: the period in
-which the supply starts to move is counted. **period_dev_ps** is the largest magnitude of a
+or the bench fails. The windows after the steps are (0.5, 0.75] us and (1.0, 1.25] us: the period
+in which the supply starts to move is counted. **period_dev_ps** is the largest magnitude of a
 period's deviation from the locked mean over both windows; period_dev_sign is +1 for a longer
 period, -1 for a shorter one; period_dev_up_ps and period_dev_down_ps are each window's worst,
 signed, with the time of that period's ending edge. The run is noiseless: these are deterministic.
+The windows held 500 ns before; every corner's worst then lay within 104 ns of its step, and at tt
+the periods 250 to 500 ns after a step were within 9.1 ps of the locked mean (the worst 20 to 25
+ps; a run of the bench on commit 7f58336 at tt, 25 ps steps).
 
 | corner | band, VINT preset | period_locked_ps (spread) | period_dev_up_ps (at) | period_dev_down_ps (at) | **period_dev_ps** | sign | run folder |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt 1.8 V 25 C | 3, 1.2257 V | 1249.842 (7.561) | -20.300 (501.224 ns) | +25.344 (1001.268 ns) | **25.344** | +1 (down step) | build/supply/run-tt |
-| ss 1.71 V 125 C | 0, 1.2023 V | 1249.855 (5.431) | +24.321 (592.679 ns) | +21.671 (1001.603 ns) | **24.321** | +1 (up step) | build/supply/run-ss |
-| ff 1.89 V -40 C | 3, 1.1163 V | 1250.013 (7.613) | +22.827 (603.425 ns) | -27.033 (1073.684 ns) | **27.033** | -1 (down step) | build/supply/run-ff |
+| tt 1.8 V 25 C | 3, 1.2257 V | 1249.823 (7.561) | -21.598 (501.219 ns) | +24.530 (1001.264 ns) | **24.530** | +1 (down step) | build/loop/sup2_tt |
+| ss 1.71 V 125 C | 0, 1.2023 V | 1249.840 (5.431) | +24.319 (592.680 ns) | +20.657 (1001.599 ns) | **24.319** | +1 (up step) | build/loop/sup2_ss |
+| ff 1.89 V -40 C | 3, 1.1163 V | 1249.997 (7.613) | +23.517 (573.400 ns) | -26.856 (1073.685 ns) | **26.856** | -1 (down step) | build/loop/sup2_ff |
+| before: tt | 3, 1.2257 V | 1249.842 (7.561) | -20.300 (501.224 ns) | +25.344 (1001.268 ns) | **25.344** | +1 (down step) | build/supply/run-tt |
+| before: ss | 0, 1.2023 V | 1249.855 (5.431) | +24.321 (592.679 ns) | +21.671 (1001.603 ns) | **24.321** | +1 (up step) | build/supply/run-ss |
+| before: ff | 3, 1.1163 V | 1250.013 (7.613) | +22.827 (603.425 ns) | -27.033 (1073.684 ns) | **27.033** | -1 (down step) | build/supply/run-ff |
 
-Runs: `signoff sim build/supply/pll.toml supply --corner C --out build/supply/run-C` (the working
-tree's sources; 7.7, 10.0 and 9.9 minutes at tt, ss and ff on one core each). Source: transistors,
-the regulated ring as extracted. The stretch row (at most 25 ps) is met at ss only; it gates
-nothing.
+Runs: `signoff sim signoff/pll.toml supply --corner C -j 1 --out build/loop/sup2_C` on commit
+2f6b2c0, 4.0 / 5.0 / 5.1 minutes of processor time at tt / ss / ff (ss runs nine open-loop passes
+for its band search; the machine loaded); at tt the deck took 3.9 minutes against 4.6 for the old
+deck, the two run by hand side by side on the same inputs (build/loop/Q1 and Q0), the grid's
+points included. Before: `signoff sim build/supply/pll.toml supply --corner
+C --out build/supply/run-C` (the sources of 508f401's time: 25 ps steps throughout, 500 ns windows,
+the run to 1.5 us; 7.7, 10.0 and 9.9 minutes at tt, ss and ff on one core each). Source:
+transistors, the regulated ring as extracted. The stretch row supply_step (at most 25 ps) is now
+met at tt and ss and missed at ff; supply_step_goal (at most 10 ps) is missed at every corner; they
+gate nothing.
+
+**What changed, and why.** The ramp periods (the worst at tt, and the down step's at ss) now come
+from edges at a step of at most 5 ps: at tt -21.598 against -20.300 ps (up) and +24.530 against
++25.344 (down), at ss +20.657 against +21.671 (down). A 2 ps grid read the tt periods within 0.03 ps
+of the 5 ps grid's (hand run, build/loop/S3): at 25 ps the linear reading of those crossings was
+about a picosecond off (note "Supply bench: at 25 ps a step the periods around the ramps were about
+1 ps off"). The worst periods at ss (up) and ff (both) are the loop's correction 73 to 93 ns after a
+step, outside the grid: the ss one reads as before (+24.319 against +24.321); at ff the down step's
+reads -26.856 against -27.033, and the up window's worst is now the kick at 573.4 ns (+23.517)
+where it was the one at 603.4 ns (+22.827): the kicks alternate by 2 to 4 ps from one REF cycle to
+the next (+22.1, +20.0, +23.5, +19.9, +21.2, +19.0 ps at 553 to 603 ns) with where the REF edge falls
+in the CLK_OUT period, so that a shift of the loop's phase by a picosecond or two (the ramp's
+periods, and the old deck's N-pin PWL corner at 0.6 us, in the up window) reorders them. The
+locked means moved by 0.015 to 0.019 ps (the last locked periods now on the grid).
 
 **What sets it** (note "Supply bench: the 5% step moves a CLK_OUT period by 24 to 27 ps"; a scratch
-reading of the same runs' ring node P1 and CLK_OUT edges): the output buffer runs on VDD, and its
-delay (421 / 495 / 370 ps at tt / ss / ff) moves by about 5% of itself (20.6 / 23.4 / 17.6 ps) with
-the step, once, in the period or two that hold the ramp: the worst at tt (+25.3 ps on the down
-step: the buffer +22.0, the ring +3.3). The regulator passes 1.8 to 2.5 mV of the 85 to 95 mV step
-onto VC over the first REF cycle (about -31 to -35 dB), which shortens the ring's periods by 6 to
-8 ps until the loop pulls VC back; the phase that the clock gains meanwhile (REF-to-FB offset to
--156 to -215 ps) comes back as the proportional pump's pulse on VC at each REF edge, which
-lengthens (or, after the down step, shortens) one period of each REF cycle: the worst at ss
-(+24.3 ps, 93 ns after the up step) and ff (-27.0 ps, 74 ns after the down step).
+reading of the old runs' ring node P1 and CLK_OUT edges, at 25 ps steps): the output buffer runs on
+VDD, and its delay (421 / 495 / 370 ps at tt / ss / ff) moves by about 5% of itself (20.6 / 23.4 /
+17.6 ps) with the step, once, in the period or two that hold the ramp: the worst at tt (+24.5 ps
+on the down step now; +25.3 then: the buffer +22.0, the ring +3.3). The regulator passes 1.8 to 2.5
+mV of the 85 to 95 mV step onto VC over the first REF cycle (about -31 to -35 dB), which shortens
+the ring's periods by 6 to 8 ps until the loop pulls VC back; the phase that the clock gains
+meanwhile (REF-to-FB offset to -156 to -215 ps) comes back as the proportional pump's pulse on VC
+at each REF edge, which lengthens (or, after the down step, shortens) one period of each REF
+cycle: the worst at ss (+24.3 ps, 93 ns after the up step) and ff (-26.9 ps, 74 ns after the down
+step).
 
 ## Loop by N on transistors (make sweep-n)
 

@@ -33,9 +33,13 @@ at 2.3 us, so that the window (the last 50 REF cycles) still opens 1.5 us after 
 largest step stays 25 ps.
 
 Runs (`signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1`, extraction of
-ebb_vco): the transistor deck took 7.6 / 8.2 / FF_DECK minutes of wall time at tt / ss / ff (the
-machine loaded, the characterisation beside it), and a hand run of the new tt deck beside the old
-one (both by hand, the same run folder, at once) OLD_NEW. The figures against 508f401's CI run:
+ebb_vco): the transistor deck took 7.6 / 8.2 / 7.7 minutes of wall time at tt / ss / ff (the
+machine loaded, the characterisation beside it). The new tt deck and the old one run by hand at
+once on the same inputs (build/loop/P1 and P0, the machine lightly loaded) took 384 and 471 s of
+processor time (6.4 and 7.8 minutes; 293 MB and 1.31 GB): 18% less. The old deck's 14.7 minutes in
+the CI run, and its 860 s in the first hand run, were a loaded machine's: on this machine a
+Newton iteration of the deck costs from 0.8 to 1.7 ms with the load, so that only runs made side
+by side compare. The figures against 508f401's CI run:
 the static figures within 0.04 ps (tt) and 0.38 ps (ss) of static phase error, the same lock, power
 within 0.001 mW; phase_step_err_pct the same (9.07, 10.66), n_step_err_pct 6.47 against 6.25 at tt
 and 6.10 against 5.95 at ss (the N step now meets the phase step's tail, -56 ps at 0.3 us against
