@@ -25,8 +25,11 @@
 # (pass 3's period at tt, ss and ff), so the loop is close to lock from the start.
 # Time step: at most 5 ps from 1.5 ns before each ramp's start to 3 ns after its end (the grid of
 # loop_deck.tcl's fine_step and fine_windows: the period that holds the ramp and the two or three
-# after it), so that those edges are resolved to a fraction of a picosecond; at most 25 ps
-# elsewhere (loop.sp's 50 steps of the 800 MHz cycle).
+# after it), so that those edges are resolved to a few hundredths of a picosecond (a 2 ps grid read
+# the tt periods within 0.03 ps); at most 25 ps elsewhere (loop.sp's 50 steps of the 800 MHz
+# cycle), where the loop's correction kicks, the worst at ss and ff 73 to 93 ns after a step, read
+# 1 to 2 ps off (note "Supply bench: at 25 ps a step the periods around the ramps were about 1 ps
+# off").
 # Windows: each step's window holds the 250 ns after it. The worst period came 1 to 104 ns after a
 # step at every corner (the datasheet's section "Supply step"), and from 250 ns after a step on
 # the periods were within 9.1 ps of the locked mean at tt, against the worst 20 to 25 ps.

@@ -708,11 +708,19 @@ about a picosecond off (note "Supply bench: at 25 ps a step the periods around t
 1 ps off"). The worst periods at ss (up) and ff (both) are the loop's correction 73 to 93 ns after a
 step, outside the grid: the ss one reads as before (+24.319 against +24.321); at ff the down step's
 reads -26.856 against -27.033, and the up window's worst is now the kick at 573.4 ns (+23.517)
-where it was the one at 603.4 ns (+22.827): the kicks alternate by 2 to 4 ps from one REF cycle to
-the next (+22.1, +20.0, +23.5, +19.9, +21.2, +19.0 ps at 553 to 603 ns) with where the REF edge falls
-in the CLK_OUT period, so that a shift of the loop's phase by a picosecond or two (the ramp's
-periods, and the old deck's N-pin PWL corner at 0.6 us, in the up window) reorders them. The
-locked means moved by 0.015 to 0.019 ps (the last locked periods now on the grid).
+where it was the one at 603.4 ns (+22.827). The old deck run again by hand at ff (build/loop/F0,
+its figures the same to the digit) shows why: its kicks at 553 to 603 ns read +20.3, +20.3, +22.0,
++21.4, +21.3, +22.8 ps, the new deck's +22.1, +20.0, +23.5, +19.9, +21.2, +19.0 ps. The kicks' periods
+are not resolved at 25 ps: a hand run of the new ff deck with the 5 ps grid also over 565 to 580 ns
+and 1065 to 1080 ns (build/loop/F1) read the kick at 573.4 ns as +24.723 ps (+23.517 at 25 ps), and
+the down window's worst as -27.059 ps at 1083.7 ns (-26.856 at 1073.7 ns at 25 ps), the periods
+after each grid differing by up to 2 ps. The pump's pulse at each REF edge is 100 to 200 ps long
+and lands at a CLK_OUT edge (FB is CLK_OUT divided), and at 25 ps its charge and the split of its
+effect between two periods are read coarsely. So the figures at ss and ff, which are such kicks,
+carry about 1 to 2 ps of the step's error; the ramp periods (the figure at tt) a few hundredths of
+a picosecond. A 5 ps bound over the 150 ns after each step, where the worst kicks lie, would cost
+about five times the run. The locked means moved by 0.015 to 0.019 ps (the last locked periods now
+on the grid).
 
 **What sets it** (note "Supply bench: the 5% step moves a CLK_OUT period by 24 to 27 ps"; a scratch
 reading of the old runs' ring node P1 and CLK_OUT edges, at 25 ps steps): the output buffer runs on

@@ -22,6 +22,10 @@ a corner, and cuts the step to a tenth after each: about one point a picosecond 
 benches/supply.tcl sets them from 1.5 ns before each ramp (one period ahead, so that the period
 that holds the ramp has both edges on the grid) to 3 ns after it. It costs 9,690 of the main run's
 60,902 points at tt. The worst periods at ss and ff lie 73 to 93 ns after a step (the loop's
-correction), outside the grid; their edges stay at 25 ps, where the locked periods' spread moved
-by 0.1 to 0.2 ps with a change of the step sequence alone (a PWL corner of the N pins inside the
-window, now put after the run).
+correction, the proportional pump's pulse at each REF edge), outside the grid, and they are not
+resolved at 25 ps either: a hand run at ff with the grid also over 565 to 580 ns and 1065 to
+1080 ns (build/loop/F1) read the kick at 573.4 ns as +24.723 ps against +23.517 ps at 25 ps, and
+the down window's worst as -27.059 ps (at 1083.7 ns) against -26.856 ps (at 1073.7 ns). The figure
+at ss and ff therefore carries 1 to 2 ps of the step's error. Not fixed: a 5 ps bound over the
+150 ns after each step would cost about five times the run; it stands as an open point of the
+bench, and the same pump kick sets the loop bench's period_pkpk_ps and ref_spur_dbc at 25 ps.
