@@ -593,26 +593,27 @@ KLU; the deck saves only the eight vectors that it and the figures read.
 | phase_step_err_pct | 9.07 | 10.66 | 11.36 | 9.07 / 10.66 / 11.36 | 0.05 |
 | n_step_err_pct | 6.47 | 6.10 | 4.34 | 6.25 / 5.95 / 4.20 | 0.3 |
 
-Runs: `signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1` at each corner, tt
-on commit 43512ff and ss and ff on 51d4369, which differ in comments only (the deck as now:
-passes stopped at their edges, eight vectors saved, the N step at 0.3 us, the run to 2.3 us). Before: the CI run of 508f401 (the same circuits; the deck's passes of
-a fixed 80 / 60 ns, every node saved, the N step at 0.6 us, the run to 2.6 us). The tolerance is
-what this bench holds its figures to across such a change of run: the passes' results are the same
-to the digit, and the rest moves only by the phase step's tail that the N step now meets (at tt
--56 ps at 0.3 us against +4 ps at 0.6 us), which the 1.5 us before the window takes down to under
-0.4 ps of static phase error (the most at ss, the slowest tail) and which moves the first REF cycle
-after the N step by a fraction of a MHz (n_step_err_pct 0.14 to 0.22 higher). Preset band 3 at tt
-and ff and 0 at ss (the deck's passes), VINT for 700 MHz at N = 7: 1.1623 V at tt, 1.1337 V at ss,
-1.0698 V at ff, as before; words 7 and 9 at every corner. The lock is real: `docs/plots/lock_tt.png`
-(the tt run of 508f401, N step at 0.6 us) shows the 1 ns phase error at N = 7 pulled in within
-about 0.1 us with a small undershoot, VINT moving by a few mV, then the N step: the offset peaks
-at 4.43 ns (0.09 us after the step; 4.38 ns in the run of 43512ff), VINT rises from about 1.16
-to 1.23 V without slipping a cycle, and the offset falls under 50 ps about 0.8 us after the step
-and to within 0.1 ps of its final value about 1.4 us after it. VC carries the proportional pump's
-pulses on top of VINT less the regulator's offset of about 60 mV. At ss the loop is the most damped
-(zeta 1.31 at N = 8 in the model) and its slow tail sets the run's length (note "Loop bench: at ss
-the N step's tail still moved in the window with the pump table's words"): its offsets still spread
-by 13.8 ps over the window.
+Runs: `signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1` at each corner, tt on
+commit 43512ff and ss and ff on 51d4369, which differ in comments only (the deck as now: passes
+stopped at their edges, eight vectors saved, the N step at 0.3 us, the run to 2.3 us). Before: the
+CI run of 508f401 (the same circuits: a run of 7f58336 at tt gives its figures to the digit; the
+deck's passes of a fixed 80 / 60 ns, every node saved, the N step at 0.6 us, the run to 2.6 us). The
+tolerance is what this bench holds its figures to across such a change of run: the passes' results
+are the same to the digit, and the rest moves only by the phase step's tail that the N step now
+meets (at tt -56 ps at 0.3 us against +4 ps at 0.6 us), which the 1.5 us before the window takes
+down to under 0.4 ps of static phase error (the most at ss, the slowest tail) and which moves the
+first REF cycle after the N step by a fraction of a MHz (n_step_err_pct 0.14 to 0.22 higher). Preset
+band 3 at tt and ff and 0 at ss (the deck's passes), VINT for 700 MHz at N = 7: 1.1623 V at tt,
+1.1337 V at ss, 1.0698 V at ff, as before; words 7 and 9 at every corner. The lock is real:
+`docs/plots/lock_tt.png` (the tt run of 508f401, N step at 0.6 us) shows the 1 ns phase error at N =
+7 pulled in within about 0.1 us with a small undershoot, VINT moving by a few mV, then the N step:
+the offset peaks at 4.43 ns (0.09 us after the step; 4.38 ns in the run of 43512ff), VINT rises from
+about 1.16 to 1.23 V without slipping a cycle, and the offset falls under 50 ps about 0.8 us after
+the step and to within 0.1 ps of its final value about 1.4 us after it. VC carries the proportional
+pump's pulses on top of VINT less the regulator's offset of about 60 mV. At ss the loop is the most
+damped (zeta 1.31 at N = 8 in the model) and its slow tail sets the run's length (note "Loop bench:
+at ss the N step's tail still moved in the window with the pump table's words"): its offsets still
+spread by 13.8 ps over the window.
 
 The static phase error (31.1 / 13.4 / 16.4 ps at tt / ss / ff, FB late) is the pump's zero-skew
 charge per cycle over I_I at the lock's VINT; with ebb_cp's compensation capacitor MCN that charge
@@ -634,21 +635,21 @@ the same preset follows the transistors within 9.1 / 10.7 / 11.4% on the phase s
 508f401). Its N-step offset peaks 7% higher than the transistors' at tt (4.75 against 4.43 ns in
 that run), and its frequency overshoots to 816.5 MHz against 815.9.
 
-Run times of the loop bench (from the run folders' file times and /usr/bin/time; the machine
-loaded by other runs): the transistor deck 7.6 / 8.2 / 7.7 minutes at tt / ss / ff on one core
-(the new tt deck and the old one run by hand at once on the same inputs, build/loop/P1 and P0,
-the machine lightly loaded: 6.4 against 7.8 minutes of processor time, 18% less; the deck's cost
-moves by a factor of two with the machine's load, so that only runs side by side compare), the whole bench 7.7 / 8.4 / 7.9 minutes of wall time and 13.3 / 13.3 / 14.5
-minutes of processor time (the characterisation's runs, on a second core beside the deck, and the
-model). In the CI run of commit 508f401 (8 cores, every bench side by side; from the run
-folders' file times): the loop bench 14.7 / 15.3 / 16.2 minutes at tt / ss / ff on the extraction
-(the transistor deck on one core, the characterisation beside it on up to two), the model bench 6
-to 8, the supply-step bench 9 to 10, the divider bench 11 to 14, the PFD and pump offset bench 2 to
-3 a sample (20 samples), the noise budget 8, the flow 6, the logic bench 5, the oscillator bench 2.3
-to 4.2 a point, the duty bench under a minute a run (23 runs), the bias bench 10 s a corner; the
-spec check 1878 s in all, the planted slips (faults) 701 s more, `make test` 2671 s: above the 30
-minutes that CI aims at (the runs' wall times add up to about 230 minutes, each run on one to
-three cores).
+Run times of the loop bench (from the run folders' file times and /usr/bin/time; the machine loaded
+by other runs): the transistor deck 7.6 / 8.2 / 7.7 minutes at tt / ss / ff on one core (the new tt
+deck and the old one run by hand at once on the same inputs, build/loop/P1 and P0, the machine
+lightly loaded: 6.4 against 7.8 minutes of processor time, 18% less; the deck's cost moves by a
+factor of two with the machine's load, so that only runs side by side compare), the whole
+bench 7.7 / 8.4 / 7.9 minutes of wall time and 13.3 / 13.3 / 14.5 minutes of processor time (the
+characterisation's runs, on a second core beside the deck, and the model). In the CI run of commit
+508f401 (8 cores, every bench side by side; from the run folders' file times): the loop bench
+14.7 / 15.3 / 16.2 minutes at tt / ss / ff on the extraction (the transistor deck on one core, the
+characterisation beside it on up to two), the model bench 6 to 8, the supply-step bench 9 to 10, the
+divider bench 11 to 14, the PFD and pump offset bench 2 to 3 a sample (20 samples), the noise budget
+8, the flow 6, the logic bench 5, the oscillator bench 2.3 to 4.2 a point, the duty bench under a
+minute a run (23 runs), the bias bench 10 s a corner; the spec check 1878 s in all, the planted
+slips (faults) 701 s more, `make test` 2671 s: above the 30 minutes that CI aims at (the runs' wall
+times add up to about 230 minutes, each run on one to three cores).
 
 ## Supply step (bench `supply`: extraction; stretch rows supply_step and supply_step_goal)
 
@@ -693,12 +694,13 @@ Runs: `signoff sim signoff/pll.toml supply --corner C -j 1 --out build/loop/sup2
 2f6b2c0, 4.0 / 5.0 / 5.1 minutes of processor time at tt / ss / ff (ss runs nine open-loop passes
 for its band search; the machine loaded); at tt the deck took 3.9 minutes against 4.6 for the old
 deck, the two run by hand side by side on the same inputs (build/loop/Q1 and Q0), the grid's
-points included. Before: `signoff sim build/supply/pll.toml supply --corner
-C --out build/supply/run-C` (the sources of 508f401's time: 25 ps steps throughout, 500 ns windows,
-the run to 1.5 us; 7.7, 10.0 and 9.9 minutes at tt, ss and ff on one core each). Source:
+points included. Before: `signoff sim build/supply/pll.toml supply --corner C --out
+build/supply/run-C` (the working tree's sources then: 25 ps steps throughout, 500 ns windows, the
+run to 1.5 us; 7.7, 10.0 and 9.9 minutes at tt, ss and ff on one core each; the deck of 7f58336
+gives the same figures to the digit, in its run at tt and by hand at ff, build/loop/F0). Source:
 transistors, the regulated ring as extracted. The stretch row supply_step (at most 25 ps) is now
-met at tt and ss and missed at ff; supply_step_goal (at most 10 ps) is missed at every corner; they
-gate nothing.
+met at tt and ss (at ss by less than the figure's own error, below) and missed at ff;
+supply_step_goal (at most 10 ps) is missed at every corner; they gate nothing.
 
 **What changed, and why.** The ramp periods (the worst at tt, and the down step's at ss) now come
 from edges at a step of at most 5 ps: at tt -21.598 against -20.300 ps (up) and +24.530 against
@@ -707,20 +709,21 @@ of the 5 ps grid's (hand run, build/loop/S3): at 25 ps the linear reading of tho
 about a picosecond off (note "Supply bench: at 25 ps a step the periods around the ramps were about
 1 ps off"). The worst periods at ss (up) and ff (both) are the loop's correction 73 to 93 ns after a
 step, outside the grid: the ss one reads as before (+24.319 against +24.321); at ff the down step's
-reads -26.856 against -27.033, and the up window's worst is now the kick at 573.4 ns (+23.517)
-where it was the one at 603.4 ns (+22.827). The old deck run again by hand at ff (build/loop/F0,
-its figures the same to the digit) shows why: its kicks at 553 to 603 ns read +20.3, +20.3, +22.0,
-+21.4, +21.3, +22.8 ps, the new deck's +22.1, +20.0, +23.5, +19.9, +21.2, +19.0 ps. The kicks' periods
-are not resolved at 25 ps: a hand run of the new ff deck with the 5 ps grid also over 565 to 580 ns
-and 1065 to 1080 ns (build/loop/F1) read the kick at 573.4 ns as +24.723 ps (+23.517 at 25 ps), and
-the down window's worst as -27.059 ps at 1083.7 ns (-26.856 at 1073.7 ns at 25 ps), the periods
-after each grid differing by up to 2 ps. The pump's pulse at each REF edge is 100 to 200 ps long
-and lands at a CLK_OUT edge (FB is CLK_OUT divided), and at 25 ps its charge and the split of its
-effect between two periods are read coarsely. So the figures at ss and ff, which are such kicks,
-carry about 1 to 2 ps of the step's error; the ramp periods (the figure at tt) a few hundredths of
-a picosecond. A 5 ps bound over the 150 ns after each step, where the worst kicks lie, would cost
-about five times the run. The locked means moved by 0.015 to 0.019 ps (the last locked periods now
-on the grid).
+reads -26.856 against -27.033, and the up window's worst is now the kick at 573.4 ns (+23.517) where
+it was the one at 603.4 ns (+22.827). The old deck run again by hand at ff (build/loop/F0, its
+figures the same to the digit) shows why: its kicks at 553 to 603 ns read +20.3, +20.3, +22.0,
++21.4, +21.3, +22.8 ps, the new deck's +22.1, +20.0, +23.5, +19.9, +21.2, +19.0 ps. The kicks'
+periods are not resolved at 25 ps: a hand run of the new ff deck with the 5 ps grid also over 565 to
+580 ns and 1065 to 1080 ns (build/loop/F1) read the kick at 573.4 ns as +24.723 ps (+23.517 at 25
+ps), and the down window's worst as -27.059 ps at 1083.7 ns (-26.856 at 1073.7 ns at 25 ps), the
+periods after each grid differing by up to 2 ps. The kick is the proportional pump's pulse at each
+REF edge, as long as the phase error (up to about 200 ps), and it lands at a CLK_OUT edge (FB is
+CLK_OUT divided): at 25 ps a step its effect on the two periods around that edge is simulated
+coarsely (read from these runs; not taken apart further). So the figures at ss and ff, which are
+such kicks, carry about 1 to 2 ps of the step's error; the ramp periods (the figure at tt) a few
+hundredths of a picosecond. A 5 ps bound over the 150 ns after each step, where the worst kicks lie,
+would cost about five times the run. The locked means moved by 0.015 to 0.019 ps (the last locked
+periods now on the grid).
 
 **What sets it** (note "Supply bench: the 5% step moves a CLK_OUT period by 24 to 27 ps"; a scratch
 reading of the old runs' ring node P1 and CLK_OUT edges, at 25 ps steps): the output buffer runs on
