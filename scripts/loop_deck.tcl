@@ -10,10 +10,11 @@
 # The deck is benches/loop.sp made a deck of the run as the loop bench makes it (char::vco_deck:
 # the corner's header, the netlist of $SIGNOFF_NETLIST and the root buffer's kit cell in place of
 # its .include lines, the corner's vdd from the header; CTX is char::context's), then OPTIONS, a
-# dict of option -> value (numbers, SI units), set in it. One deck text serves the loop bench
-# (no options: benches/model.tcl loop), the supply bench (benches/supply.tcl) and the sweep over
-# N (scripts/sweep_n.tcl): the open-loop passes that find the preset band, VINT and REF's phase
-# are loop.sp's own in all three.
+# dict of option -> value (numbers, SI units; fine_windows a list of numbers), set in it. One deck
+# text serves the loop bench (no options: benches/model.tcl loop), the supply bench
+# (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl): the open-loop passes that find
+# the preset band, VINT and REF's phase (each stopped at FB's fourth rising edge), and the
+# vectors saved, are loop.sp's own in all three.
 #
 # Each option sets the lines of loop.sp named here, and each of those must be found exactly once
 # (a .param value by its name on a .param line, a control vector by its "let NAME = VALUE" line):
@@ -21,11 +22,25 @@
 #   n_start                  let nstart_c                 N from the main run's start (and in
 #                                                          pass 3); a whole number, 4 to 8
 #   n_end                    let nend_c                   N after t_nstep; 4 to 8, at least n_start
+#   t_nstep                  .param t_nstep               the N step's time (s); a deck with no N
+#                                                          step puts it after tstop, so that the N
+#                                                          pins' PWL corners (breakpoints) fall
+#                                                          outside the run
 #   ref_lead                 .param ref_lead, let lead_c  REF's lead on the feedback edge (s)
 #   tstop, tmeas             .param tstop, tmeas and let tstop_c, tmeas_c   (s)
 #   dvdd, t_vup, t_vdown, t_vrise   .param                the step of the IP's supply
+#   fine_step, fine_windows  the line "* grid: none"      a bound on the time step in windows:
+#                                                          a bench-only source Vgrid (0 V, on a
+#                                                          node of its own) whose PWL has a corner
+#                                                          every fine_step (s) through each window
+#                                                          of fine_windows (start and end times,
+#                                                          s, in increasing order); ngspice takes
+#                                                          no step across a corner. The two come
+#                                                          together.
 # Any other option, a value that is not a number, or a line that is not found exactly once is an
-# error (LOOPDECK FAULT); nothing is defaulted.
+# error (LOOPDECK FAULT); nothing is defaulted. The grid costs about one time point a picosecond
+# inside its windows: after each corner ngspice cuts the step to a tenth of the last one and
+# grows it again.
 
 if {[info commands char::vco_deck] eq ""} {
     source [file join [file dirname [file normalize [info script]]] char.tcl]
@@ -39,6 +54,7 @@ namespace eval loopdeck {
         icpp     {icpp {}}
         n_start  {{} nstart_c}
         n_end    {{} nend_c}
+        t_nstep  {t_nstep {}}
         ref_lead {ref_lead lead_c}
         tstop    {tstop tstop_c}
         tmeas    {tmeas tmeas_c}
@@ -92,9 +108,16 @@ proc loopdeck::set_let {text name value} {
 # The deck's text with OPTIONS set in TEXT (loop.sp's text, or a deck made from it).
 proc loopdeck::apply {text options} {
     variable table
+    # the time-step grid's two options are read apart from the table's
+    set grid {}
     foreach {name value} $options {
+        if {$name in {fine_step fine_windows}} {
+            if {[dict exists $grid $name]} { fail "option $name given twice" }
+            dict set grid $name $value
+            continue
+        }
         if {![dict exists $table $name]} {
-            fail "unknown option \"$name\" (the options are [join [dict keys $table] {, }])"
+            fail "unknown option \"$name\" (the options are [join [dict keys $table] {, }], fine_step, fine_windows)"
         }
         if {![string is double -strict $value]} {
             fail "option $name: \"$value\" is not a number"
@@ -115,6 +138,9 @@ proc loopdeck::apply {text options} {
         if {$param ne ""} { set text [set_param $text $param $v] }
         if {$vec ne ""} { set text [set_let $text $vec $v] }
     }
+    if {[dict size $grid] > 0} {
+        set text [set_grid $text $grid]
+    }
     # the deck's N from the main run's start and after t_nstep, as now set
     foreach vec {nstart_c nend_c} {
         if {![regexp -line "^let $vec = (\\S+)\\s*\$" $text - n($vec)]} {
@@ -127,6 +153,64 @@ proc loopdeck::apply {text options} {
         fail "n_end ($ne) is below n_start ($ns): the deck's band rule takes n_end's VINT as the higher"
     }
     return $text
+}
+
+# TEXT with its line "* grid: none" (exactly one) replaced by the bench-only source Vgrid, whose
+# PWL has a corner every fine_step (s) from the start of each window of fine_windows (a list of
+# start and end times, s, in order, windows apart) to its end: ngspice makes each corner a
+# breakpoint and takes no step across one, so that no step there exceeds fine_step. Vgrid's value
+# is 0 V throughout and it drives no node but its own.
+proc loopdeck::set_grid {text grid} {
+    foreach name {fine_step fine_windows} {
+        if {![dict exists $grid $name]} {
+            fail "option $name is missing (fine_step and fine_windows come together)"
+        }
+    }
+    set h [dict get $grid fine_step]
+    set ws [dict get $grid fine_windows]
+    if {![string is double -strict $h] || !($h > 0)} {
+        fail "option fine_step: \"$h\" is not a positive number"
+    }
+    if {[llength $ws] == 0 || [llength $ws] % 2 != 0} {
+        fail "option fine_windows: \"$ws\" is not a list of window starts and ends"
+    }
+    set prev {}
+    foreach t $ws {
+        if {![string is double -strict $t] || $t < 0} {
+            fail "option fine_windows: \"$t\" is not a time at or after 0"
+        }
+        if {$prev ne {} && !($t > $prev)} {
+            fail "option fine_windows: the times \"$ws\" are not in increasing order"
+        }
+        set prev $t
+    }
+    set corners {}
+    foreach {t0 t1} $ws {
+        set n [expr {int(ceil(($t1 - $t0) / $h - 1e-9))}]
+        for {set k 0} {$k <= $n} {incr k} {
+            lappend corners [format %.9e [expr {$k < $n ? $t0 + $k * $h : $t1}]]
+        }
+    }
+    if {[llength $corners] > 100000} {
+        fail "the grid would have [llength $corners] corners (at most 100000)"
+    }
+    set src "* grid: corners every [format %g $h] s through [join [lmap {a b} $ws {format {%g to %g s} $a $b}] {, }]\nVgrid grid 0 pwl("
+    set line ""
+    foreach c $corners {
+        set pair "$c 0"
+        if {[string length $line] + [string length $pair] > 90} {
+            append src "$line\n+ "
+            set line ""
+        }
+        append line [expr {$line eq "" ? "" : " "}] $pair
+    }
+    append src "$line)"
+    set lines [split $text "\n"]
+    set hits [lsearch -all -exact $lines "* grid: none"]
+    if {[llength $hits] != 1} {
+        fail "benches/loop.sp: [llength $hits] lines \"* grid: none\" (one expected)"
+    }
+    return [join [lreplace $lines [lindex $hits 0] [lindex $hits 0] $src] "\n"]
 }
 
 proc loopdeck::text {ctx options} {

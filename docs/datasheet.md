@@ -794,38 +794,51 @@ scripts/loop_figures.tcl) judges the last 50 REF cycles of its run:
 
 The run: open-loop passes (PFD_EN low) find the VINT preset for 700 MHz at N = 7 in the preset band
 (3, or the next faster band, as far as needed, where band 3 would put 800 MHz above the control
-range, or the next slower where it would put 700 MHz below it); the main
+range, or the next slower where it would put 700 MHz below it), each stopped at the fourth FB
+rising edge that it reads; the main
 transient starts there with the pump table's N = 8 words (7, 9), REF 1 ns ahead of the feedback,
-enables the PFD 2 ns before that REF edge, steps N from 7 to 8 at 0.6 us by 100 ps data edges on
-N0..N3, and ends at 2.6 us. Trap, at most 25 ps a step, KLU.
+enables the PFD 2 ns before that REF edge, steps N from 7 to 8 at 0.3 us by 100 ps data edges on
+N0..N3, and ends at 2.3 us: the window opens 1.5 us after the N step. Trap, at most 25 ps a step,
+KLU; the deck saves only the eight vectors that it and the figures read.
 
 ## Loop results (bench `loop`: extraction, and the model beside it)
 
-| figure | tt | ss | ff |
-| --- | --- | --- | --- |
-| locked | 1 | 1 | 1 |
-| static_phase_error_ps | 31.113 | 13.802 | 16.362 |
-| offset_mean_ps | 31.113 | 13.802 | 16.362 |
-| offset_spread_ps | 0.058 | 14.361 | 0.986 |
-| fout_mhz | 800.003457 | 800.024408 | 800.002372 |
-| power_mw | 10.4826 | 7.6721 | 10.1895 |
-| period_pkpk_ps | 4.785 | 5.431 | 5.497 |
-| ref_spur_dbc | -49.48 | -45.16 | -57.03 |
-| phase_step_err_pct | 9.07 | 10.66 | 11.36 |
-| n_step_err_pct | 6.25 | 5.95 | 4.20 |
+| figure | tt | ss | ff | before (508f401): tt / ss / ff | tolerance |
+| --- | --- | --- | --- | --- | --- |
+| locked | 1 | 1 | 1 | 1 / 1 / 1 | the same |
+| static_phase_error_ps | 31.073 | 13.422 | 16.357 | 31.113 / 13.802 / 16.362 | 0.5 ps |
+| offset_mean_ps | 31.073 | 13.422 | 16.357 | 31.113 / 13.802 / 16.362 | 0.5 ps |
+| offset_spread_ps | 0.045 | 13.756 | 1.140 | 0.058 / 14.361 / 0.986 | 1 ps |
+| fout_mhz | 800.003423 | 800.023376 | 800.002255 | 800.003457 / 800.024408 / 800.002372 | 5 ppm |
+| power_mw | 10.4827 | 7.6725 | 10.1896 | 10.4826 / 7.6721 / 10.1895 | 0.001 mW |
+| period_pkpk_ps | 4.778 | 5.438 | 5.511 | 4.785 / 5.431 / 5.497 | 0.05 ps |
+| ref_spur_dbc | -49.49 | -45.26 | -57.20 | -49.48 / -45.16 / -57.03 | 0.3 dB |
+| phase_step_err_pct | 9.07 | 10.66 | 11.36 | 9.07 / 10.66 / 11.36 | 0.05 |
+| n_step_err_pct | 6.47 | 6.10 | 4.34 | 6.25 / 5.95 / 4.20 | 0.3 |
 
-Runs: `signoff sim signoff/pll.toml loop --corner C` at each corner. Preset band 3 at tt
-and ff and 0 at ss (the deck's passes), VINT for 700 MHz at N = 7: 1.162 V at tt, 1.134 V at ss,
-1.070 V at ff; words 7 and 9 at every corner. The lock is real: `docs/plots/lock_tt.png` (the tt
-run) shows the 1 ns phase error at N = 7 pulled in within about 0.1 us with a small undershoot,
-VINT moving by a few mV, then the N step at 0.6 us: the offset peaks at 4.43 ns (0.69 us), VINT
-rises from about 1.16 to 1.23 V without slipping a cycle and settles by about 1.4 us. VC carries
-the proportional pump's pulses on top of VINT less the regulator's offset of about 60 mV. At ss
-the loop is the most damped (zeta 1.31 at N = 8 in the model) and its slow tail sets the run's
-length (note "Loop bench: at ss the N step's tail still moved in the window with the pump
-table's words").
+Runs: `signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1` at each corner, tt on
+commit 43512ff and ss and ff on 51d4369, which differ in comments only (the deck as now: passes
+stopped at their edges, eight vectors saved, the N step at 0.3 us, the run to 2.3 us). Before: the
+CI run of 508f401 (the same circuits: a run of 7f58336 at tt gives its figures to the digit; the
+deck's passes of a fixed 80 / 60 ns, every node saved, the N step at 0.6 us, the run to 2.6 us). The
+tolerance is what this bench holds its figures to across such a change of run: the passes' results
+are the same to the digit, and the rest moves only by the phase step's tail that the N step now
+meets (at tt -56 ps at 0.3 us against +4 ps at 0.6 us), which the 1.5 us before the window takes
+down to under 0.4 ps of static phase error (the most at ss, the slowest tail) and which moves the
+first REF cycle after the N step by a fraction of a MHz (n_step_err_pct 0.14 to 0.22 higher). Preset
+band 3 at tt and ff and 0 at ss (the deck's passes), VINT for 700 MHz at N = 7: 1.1623 V at tt,
+1.1337 V at ss, 1.0698 V at ff, as before; words 7 and 9 at every corner. The lock is real:
+`docs/plots/lock_tt.png` (the tt run of 508f401, N step at 0.6 us) shows the 1 ns phase error at N =
+7 pulled in within about 0.1 us with a small undershoot, VINT moving by a few mV, then the N step:
+the offset peaks at 4.43 ns (0.09 us after the step; 4.38 ns in the run of 43512ff), VINT rises from
+about 1.16 to 1.23 V without slipping a cycle, and the offset falls under 50 ps about 0.8 us after
+the step and to within 0.1 ps of its final value about 1.4 us after it. VC carries the proportional
+pump's pulses on top of VINT less the regulator's offset of about 60 mV. At ss the loop is the most
+damped (zeta 1.31 at N = 8 in the model) and its slow tail sets the run's length (note "Loop bench:
+at ss the N step's tail still moved in the window with the pump table's words"): its offsets still
+spread by 13.8 ps over the window.
 
-The static phase error (31.1 / 13.8 / 16.4 ps at tt / ss / ff, FB late) is the pump's zero-skew
+The static phase error (31.1 / 13.4 / 16.4 ps at tt / ss / ff, FB late) is the pump's zero-skew
 charge per cycle over I_I at the lock's VINT; with ebb_cp's compensation capacitor MCN that charge
 crosses zero near 1.06 V at tt (note "ebb_cp: the zero-charge point sat above the loop's
 operating region"), and on the extraction the lock's VINT at tt is 1.23 V, above it. Power at tt,
@@ -835,27 +848,33 @@ proportional pump's static mirror current (about 2 I_P, 1.4 mA at the N = 8 word
 the divider, the output buffer, the bias and the DAC.
 
 **Deterministic jitter** (noiseless runs; never random jitter, which is the noise budget's
-estimate, section "Noise budget"): CLK_OUT's periods over the last 50 REF cycles spread by 4.79 / 5.43 / 5.50 ps
-(tt / ss / ff), and the time-interval error's component at the reference rate is -49.5 / -45.2 /
--57.0 dBc: the proportional pump's kick on VC at every REF edge.
+estimate, section "Noise budget"): CLK_OUT's periods over the last 50 REF cycles spread by 4.78 / 5.44 / 5.51 ps
+(tt / ss / ff), and the time-interval error's component at the reference rate is -49.5 / -45.3 /
+-57.2 dBc: the proportional pump's kick on VC at every REF edge.
 
 **The model against the transistors** (rows model_phase_step and model_n_step): the model from
-the same preset follows the transistors within 9.1 / 10.7 / 11.4% on the phase step and 6.3 / 6.0
-/ 4.2% on the N step's frequency response (`docs/plots/model_vs_loop_tt.png`, the tt run). Its
-N-step offset peaks 7% higher than the transistors' at tt (4.75 against 4.43 ns), and its
-frequency overshoots to 816.5 MHz against 815.9.
+the same preset follows the transistors within 9.1 / 10.7 / 11.4% on the phase step and 6.5 / 6.1
+/ 4.3% on the N step's frequency response (`docs/plots/model_vs_loop_tt.png`, the tt run of
+508f401). Its N-step offset peaks 7% higher than the transistors' at tt (4.75 against 4.43 ns in
+that run), and its frequency overshoots to 816.5 MHz against 815.9.
 
-Run times in the CI run of commit 508f401 (8 cores, every bench side by side; from the run
-folders' file times): the loop bench 14.7 / 15.3 / 16.2 minutes at tt / ss / ff on the extraction
-(the transistor deck on one core, the characterisation beside it on up to two), the model bench 6
-to 8, the supply-step bench 9 to 10, the divider bench 11 to 14, the PFD and pump offset bench 2 to
-3 a sample (20 samples), the noise budget 8, the flow 6, the logic bench 5, the oscillator bench 2.3
-to 4.2 a point, the duty bench under a minute a run (23 runs), the bias bench 10 s a corner; the
-spec check 1878 s in all, the planted slips (faults) 701 s more, `make test` 2671 s: above the 30
-minutes that CI aims at (the runs' wall times add up to about 230 minutes, each run on one to
-three cores).
+Run times of the loop bench (from the run folders' file times and /usr/bin/time; the machine loaded
+by other runs): the transistor deck 7.6 / 8.2 / 7.7 minutes at tt / ss / ff on one core (the new tt
+deck and the old one run by hand at once on the same inputs, build/loop/P1 and P0, the machine
+lightly loaded: 6.4 against 7.8 minutes of processor time, 18% less; the deck's cost moves by a
+factor of two with the machine's load, so that only runs side by side compare), the whole
+bench 7.7 / 8.4 / 7.9 minutes of wall time and 13.3 / 13.3 / 14.5 minutes of processor time (the
+characterisation's runs, on a second core beside the deck, and the model). In the CI run of commit
+508f401 (8 cores, every bench side by side; from the run folders' file times): the loop bench
+14.7 / 15.3 / 16.2 minutes at tt / ss / ff on the extraction (the transistor deck on one core, the
+characterisation beside it on up to two), the model bench 6 to 8, the supply-step bench 9 to 10, the
+divider bench 11 to 14, the PFD and pump offset bench 2 to 3 a sample (20 samples), the noise budget
+8, the flow 6, the logic bench 5, the oscillator bench 2.3 to 4.2 a point, the duty bench under a
+minute a run (23 runs), the bias bench 10 s a corner; the spec check 1878 s in all, the planted
+slips (faults) 701 s more, `make test` 2671 s: above the 30 minutes that CI aims at (the runs' wall
+times add up to about 230 minutes, each run on one to three cores).
 
-## Supply step (bench `supply`: extraction; stretch row supply_step)
+## Supply step (bench `supply`: extraction; stretch rows supply_step and supply_step_goal)
 
 The locked loop under a 5% step of the IP's supply with a 1 ns rise (benches/supply.tcl, a command
 bench): the whole transistor loop deck of the loop bench (benches/loop.sp: ebb_pll_core with every
@@ -865,42 +884,81 @@ root buffer with 200 fF), made a deck of the run by scripts/loop_deck.tcl with N
 and the pump table's words for N = 8 (7, 9). It starts at the lock point that the loop deck's own
 open-loop passes find (the preset band, VINT for 800 MHz, VC from the operating point, REF placed on
 the feedback edge), closes the loop about 45 ns in, steps the IP's supply from VDD to 1.05 VDD at
-0.5 us (a 1 ns linear ramp) and back to VDD at 1.0 us (1 ns), and ends at 1.5 us. The bench's own
+0.5 us (a 1 ns linear ramp) and back to VDD at 1.0 us (1 ns), and ends at 1.25 us. The bench's own
 supply (drivers, root buffer) does not step. Both directions are in the one run: the worse is the
-row's figure.
+row's figure. The time step is at most 5 ps from 1.5 ns before each ramp's start to 3 ns after its
+end (a grid of breakpoints, loop_deck.tcl's fine_step and fine_windows: the period that holds the
+ramp and the two or three after it), 25 ps elsewhere.
 
 **Method** (scripts/supply_figures.tcl): CLK_OUT's rising crossings of VDD/2 of the corner's nominal
 VDD (where the root buffer, on its own supply, switches), by linear interpolation; a period belongs
 to a window when its ending edge lies in it. The locked mean, period_locked_ps, is the mean period
 over 0.3 to 0.5 us (both edges inside; about 160 periods, 20 REF cycles); the loop bench's lock
 criterion holds over the same 20 REF cycles before the step (locked_before_step = 1 at every corner),
-or the bench fails. The windows after the steps are (0.5, 1.0] us and (1.0, 1.5] us: the period in
-which the supply starts to move is counted. **period_dev_ps** is the largest magnitude of a
+or the bench fails. The windows after the steps are (0.5, 0.75] us and (1.0, 1.25] us: the period
+in which the supply starts to move is counted. **period_dev_ps** is the largest magnitude of a
 period's deviation from the locked mean over both windows; period_dev_sign is +1 for a longer
 period, -1 for a shorter one; period_dev_up_ps and period_dev_down_ps are each window's worst,
 signed, with the time of that period's ending edge. The run is noiseless: these are deterministic.
+The windows held 500 ns before; every corner's worst then lay within 104 ns of its step, and at tt
+the periods 250 to 500 ns after a step were within 9.1 ps of the locked mean (the worst 20 to 25
+ps; a run of the bench on commit 7f58336 at tt, 25 ps steps).
 
 | corner | band, VINT preset | period_locked_ps (spread) | period_dev_up_ps (at) | period_dev_down_ps (at) | **period_dev_ps** | sign | run folder |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt 1.8 V 25 C | 3, 1.2257 V | 1249.842 (7.561) | -20.300 (501.224 ns) | +25.344 (1001.268 ns) | **25.344** | +1 (down step) | build/supply/run-tt |
-| ss 1.71 V 125 C | 0, 1.2023 V | 1249.855 (5.431) | +24.321 (592.679 ns) | +21.671 (1001.603 ns) | **24.321** | +1 (up step) | build/supply/run-ss |
-| ff 1.89 V -40 C | 3, 1.1163 V | 1250.013 (7.613) | +22.827 (603.425 ns) | -27.033 (1073.684 ns) | **27.033** | -1 (down step) | build/supply/run-ff |
+| tt 1.8 V 25 C | 3, 1.2257 V | 1249.823 (7.561) | -21.598 (501.219 ns) | +24.530 (1001.264 ns) | **24.530** | +1 (down step) | build/loop/sup2_tt |
+| ss 1.71 V 125 C | 0, 1.2023 V | 1249.840 (5.431) | +24.319 (592.680 ns) | +20.657 (1001.599 ns) | **24.319** | +1 (up step) | build/loop/sup2_ss |
+| ff 1.89 V -40 C | 3, 1.1163 V | 1249.997 (7.613) | +23.517 (573.400 ns) | -26.856 (1073.685 ns) | **26.856** | -1 (down step) | build/loop/sup2_ff |
+| before: tt | 3, 1.2257 V | 1249.842 (7.561) | -20.300 (501.224 ns) | +25.344 (1001.268 ns) | **25.344** | +1 (down step) | build/supply/run-tt |
+| before: ss | 0, 1.2023 V | 1249.855 (5.431) | +24.321 (592.679 ns) | +21.671 (1001.603 ns) | **24.321** | +1 (up step) | build/supply/run-ss |
+| before: ff | 3, 1.1163 V | 1250.013 (7.613) | +22.827 (603.425 ns) | -27.033 (1073.684 ns) | **27.033** | -1 (down step) | build/supply/run-ff |
 
-Runs: `signoff sim build/supply/pll.toml supply --corner C --out build/supply/run-C` (the working
-tree's sources; 7.7, 10.0 and 9.9 minutes at tt, ss and ff on one core each). Source: transistors,
-the regulated ring as extracted. The stretch row (at most 25 ps) is met at ss only; it gates
-nothing.
+Runs: `signoff sim signoff/pll.toml supply --corner C -j 1 --out build/loop/sup2_C` on commit
+2f6b2c0, 4.0 / 5.0 / 5.1 minutes of processor time at tt / ss / ff (ss runs nine open-loop passes
+for its band search; the machine loaded); at tt the deck took 3.9 minutes against 4.6 for the old
+deck, the two run by hand side by side on the same inputs (build/loop/Q1 and Q0), the grid's
+points included. Before: `signoff sim build/supply/pll.toml supply --corner C --out
+build/supply/run-C` (the working tree's sources then: 25 ps steps throughout, 500 ns windows, the
+run to 1.5 us; 7.7, 10.0 and 9.9 minutes at tt, ss and ff on one core each; the deck of 7f58336
+gives the same figures to the digit, in its run at tt and by hand at ff, build/loop/F0). Source:
+transistors, the regulated ring as extracted. The stretch row supply_step (at most 25 ps) is now
+met at tt and ss (at ss by less than the figure's own error, below) and missed at ff;
+supply_step_goal (at most 10 ps) is missed at every corner; they gate nothing.
+
+**What changed, and why.** The ramp periods (the worst at tt, and the down step's at ss) now come
+from edges at a step of at most 5 ps: at tt -21.598 against -20.300 ps (up) and +24.530 against
++25.344 (down), at ss +20.657 against +21.671 (down). A 2 ps grid read the tt periods within 0.03 ps
+of the 5 ps grid's (hand run, build/loop/S3): at 25 ps the linear reading of those crossings was
+about a picosecond off (note "Supply bench: at 25 ps a step the periods around the ramps were about
+1 ps off"). The worst periods at ss (up) and ff (both) are the loop's correction 73 to 93 ns after a
+step, outside the grid: the ss one reads as before (+24.319 against +24.321); at ff the down step's
+reads -26.856 against -27.033, and the up window's worst is now the kick at 573.4 ns (+23.517) where
+it was the one at 603.4 ns (+22.827). The old deck run again by hand at ff (build/loop/F0, its
+figures the same to the digit) shows why: its kicks at 553 to 603 ns read +20.3, +20.3, +22.0,
++21.4, +21.3, +22.8 ps, the new deck's +22.1, +20.0, +23.5, +19.9, +21.2, +19.0 ps. The kicks'
+periods are not resolved at 25 ps: a hand run of the new ff deck with the 5 ps grid also over 565 to
+580 ns and 1065 to 1080 ns (build/loop/F1) read the kick at 573.4 ns as +24.723 ps (+23.517 at 25
+ps), and the down window's worst as -27.059 ps at 1083.7 ns (-26.856 at 1073.7 ns at 25 ps), the
+periods after each grid differing by up to 2 ps. The kick is the proportional pump's pulse at each
+REF edge, as long as the phase error (up to about 200 ps), and it lands at a CLK_OUT edge (FB is
+CLK_OUT divided): at 25 ps a step its effect on the two periods around that edge is simulated
+coarsely (read from these runs; not taken apart further). So the figures at ss and ff, which are
+such kicks, carry about 1 to 2 ps of the step's error; the ramp periods (the figure at tt) a few
+hundredths of a picosecond. A 5 ps bound over the 150 ns after each step, where the worst kicks lie,
+would cost about five times the run. The locked means moved by 0.015 to 0.019 ps (the last locked
+periods now on the grid).
 
 **What sets it** (note "Supply bench: the 5% step moves a CLK_OUT period by 24 to 27 ps"; a scratch
-reading of the same runs' ring node P1 and CLK_OUT edges): the output buffer runs on VDD, and its
-delay (421 / 495 / 370 ps at tt / ss / ff) moves by about 5% of itself (20.6 / 23.4 / 17.6 ps) with
-the step, once, in the period or two that hold the ramp: the worst at tt (+25.3 ps on the down
-step: the buffer +22.0, the ring +3.3). The regulator passes 1.8 to 2.5 mV of the 85 to 95 mV step
-onto VC over the first REF cycle (about -31 to -35 dB), which shortens the ring's periods by 6 to
-8 ps until the loop pulls VC back; the phase that the clock gains meanwhile (REF-to-FB offset to
--156 to -215 ps) comes back as the proportional pump's pulse on VC at each REF edge, which
-lengthens (or, after the down step, shortens) one period of each REF cycle: the worst at ss
-(+24.3 ps, 93 ns after the up step) and ff (-27.0 ps, 74 ns after the down step).
+reading of the old runs' ring node P1 and CLK_OUT edges, at 25 ps steps): the output buffer runs on
+VDD, and its delay (421 / 495 / 370 ps at tt / ss / ff) moves by about 5% of itself (20.6 / 23.4 /
+17.6 ps) with the step, once, in the period or two that hold the ramp: the worst at tt (+24.5 ps
+on the down step now; +25.3 then: the buffer +22.0, the ring +3.3). The regulator passes 1.8 to 2.5
+mV of the 85 to 95 mV step onto VC over the first REF cycle (about -31 to -35 dB), which shortens
+the ring's periods by 6 to 8 ps until the loop pulls VC back; the phase that the clock gains
+meanwhile (REF-to-FB offset to -156 to -215 ps) comes back as the proportional pump's pulse on VC
+at each REF edge, which lengthens (or, after the down step, shortens) one period of each REF
+cycle: the worst at ss (+24.3 ps, 93 ns after the up step) and ff (-26.9 ps, 74 ns after the down
+step).
 
 ## Loop by N on transistors (make sweep-n)
 
