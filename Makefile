@@ -15,6 +15,8 @@
 #   make test       the project's own tests, then signoff run on each configuration in signoff/
 #   make plots      the committed PNG plots, from fresh runs
 #   make sweep-n    the transistor loop at every N from 4 to 8 (scripts/sweep_n.tcl) -> docs/sweep_n.md
+#   make times      make test with its programs timed (scripts/run_times.tcl): each bench's runs, wall and
+#                   processor minutes -> build/times/CONFIG.md
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -25,7 +27,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/ebb_*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout pex run model logic synth flow test unit signoff plots sweep-n clean
+.PHONY: all netlists layout pex run model logic synth flow test unit signoff plots sweep-n times clean
 
 all: netlists
 
@@ -119,6 +121,16 @@ signoff: setup netlists layout pex
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: unit signoff
+
+# make test with every simulator and tool that the benches start run under GNU time
+# (scripts/run_times.tcl wrap), then the time that each bench took: build/times/CONFIG.md
+times: setup
+	tclsh scripts/run_times.tcl wrap build/times/bin
+	rm -f build/times/tools.log
+	PATH=$(CURDIR)/build/times/bin:$$PATH EBB_TIMES_LOG=$(CURDIR)/build/times/tools.log $(MAKE) test
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  tclsh scripts/run_times.tcl table build/signoff/$$n build/times/tools.log > build/times/$$n.md || exit 1; \
+	  echo "== $$n"; cat build/times/$$n.md; done
 
 # The transistor loop at every N from 4 to 8 (scripts/sweep_n.tcl): each N from preset codes with a
 # 1 ns phase error and the pump table's words, target N x 100 MHz; results, failures too, in
