@@ -18,7 +18,8 @@
 # Usage: tclsh scripts/plots.tcl [lock|tuning|overlay|layout|noise|NAME:FOLDER ...]   (default: all five).
 # A plain name makes its run afresh here; NAME:FOLDER draws from a run folder that the same
 # command made already (for example build/signoff/pll.sim.loop after `make run`). The command that
-# makes the run is written into the plot's title line.
+# makes the run is written into the plot's title line, or, for NAME:FOLDER, the run folder from its
+# build/ on (for example build/signoff/pll/spec/loop/tt of a CI run).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -49,12 +50,24 @@ proc find_file {folder file} {
     return $best
 }
 
+# The title's source line: the command that made the run here, or, for a run folder named on the
+# command line (GIVEN), that folder from its build/ on (the project's own naming of run folders,
+# whichever clone made it).
+proc source_line {given folder cmd} {
+    if {!$given} { return "(scripts/plots.tcl: $cmd)" }
+    set f [file normalize $folder]
+    set k [string first /build/ $f]
+    if {$k >= 0} { set f [string range $f [expr {$k + 1}] end] }
+    return "(scripts/plots.tcl from run folder $f)"
+}
+
 proc gnuplot {script} {
     set f [open build/plots/plot.gp w]; puts $f $script; close $f
     if {[catch {exec gnuplot build/plots/plot.gp 2>@1} out]} { error "plots: gnuplot failed:\n$out" }
 }
 
 proc lock_plot {{folder {}}} {
+    set src [source_line [expr {$folder ne ""}] $folder "signoff sim signoff/pll.toml loop --corner tt"]
     if {$folder eq ""} { set folder [run_bench loop --corner tt] }
     set edges [find_file $folder loop_edges.txt]
     set offsets [find_file $folder loop_offsets.txt]
@@ -74,7 +87,7 @@ proc lock_plot {{folder {}}} {
     gnuplot [subst {
 set terminal pngcairo size 900,640 font "Sans,10" noenhanced
 set output "docs/plots/lock_tt.png"
-set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C, ebb_vco extracted: N = 7 from a 1 ns phase error, then N = 8\\n(scripts/plots.tcl: signoff sim signoff/pll.toml loop --corner tt)"
+set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C, ebb_vco extracted: N = 7 from a 1 ns phase error, then N = 8\\n$src"
 set grid
 set ylabel "V"
 set key bottom right
@@ -89,12 +102,13 @@ unset multiplot
 }
 
 proc tuning_plot {{folder {}}} {
+    set src [source_line [expr {$folder ne ""}] $folder "signoff sim signoff/pll.toml vco --corner tt --at temp=25"]
     if {$folder eq ""} { set folder [run_bench vco --corner tt --at temp=25] }
     set table [find_file $folder vco_table.txt]
     gnuplot [subst {
 set terminal pngcairo size 800,520 font "Sans,10" noenhanced
 set output "docs/plots/tuning_tt.png"
-set title "ebb-anchor oscillator bench, tt 1.8 V 25 C, ebb_vco extracted: CLK_OUT against VINT by band\\n(scripts/plots.tcl: signoff sim signoff/pll.toml vco --corner tt --at temp=25)"
+set title "ebb-anchor oscillator bench, tt 1.8 V 25 C, ebb_vco extracted: CLK_OUT against VINT by band\\n$src"
 set grid
 set xlabel "VINT (V)"
 set ylabel "frequency (MHz)"
@@ -107,12 +121,13 @@ plot for \[b=0:7\] "$table" using 2:(\$1==b ? \$4 : 1/0) with linespoints pt 7 p
 # The model against the transistors, from one run of the loop bench (the lock plot's run when
 # both are drawn from one folder).
 proc overlay_plot {{folder {}}} {
+    set src [source_line [expr {$folder ne ""}] $folder "signoff sim signoff/pll.toml loop --corner tt"]
     if {$folder eq ""} { set folder [run_bench loop --corner tt] }
     set table [find_file $folder loop_vs_model.txt]
     gnuplot [subst {
 set terminal pngcairo size 900,680 font "Sans,10" noenhanced
 set output "docs/plots/model_vs_loop_tt.png"
-set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C: the model (model/) against the transistors (ebb_vco extracted)\\n(scripts/plots.tcl: signoff sim signoff/pll.toml loop --corner tt)"
+set multiplot layout 2,1 title "ebb-anchor loop bench, tt 1.8 V 25 C: the model (model/) against the transistors (ebb_vco extracted)\\n$src"
 set grid
 set ylabel "REF-to-FB offset (ns)"
 set key bottom right
@@ -137,12 +152,9 @@ proc layout_plot {} {
 
 # The noise budget's phase noise by source (estimates), from one run of the noise bench at ss.
 proc noise_plot {{folder {}}} {
+    set src [source_line [expr {$folder ne ""}] $folder "signoff sim signoff/pll.toml noise --corner ss"]
     if {$folder eq ""} { set folder [run_bench noise --corner ss] }
     set table [find_file $folder noise_by_source.txt]
-    # the run folder as the project names it (relative to the project's root)
-    set run [file dirname [file normalize $table]]
-    set here [file normalize [pwd]]
-    if {[string first "$here/" $run] == 0} { set run [string range $run [expr {[string length $here] + 1}] end] }
     set in [open $table r]; set text [read $in]; close $in
     if {![regexp -line {^# f_hz (.*)$} $text -> cols]} { error "plots: $table has no column line" }
     set names [concat f_hz [regexp -all -inline {\S+} $cols]]
@@ -161,7 +173,7 @@ proc noise_plot {{folder {}}} {
     gnuplot [subst {
 set terminal pngcairo size 1100,680 font "Sans,10" noenhanced
 set output "docs/plots/phase_noise_ss.png"
-set title "ebb-anchor noise budget, ss 1.71 V 125 C, 800 MHz, N = 8, ebb_vco extracted: phase noise by source\\nESTIMATES from simulated sensitivities and device noise (scripts/noise_budget.py)\\n(scripts/plots.tcl: signoff sim signoff/pll.toml noise --corner ss; run folder $run)"
+set title "ebb-anchor noise budget, ss 1.71 V 125 C, 800 MHz, N = 8, ebb_vco extracted: phase noise by source\\nESTIMATES from simulated sensitivities and device noise (scripts/noise_budget.py)\\n$src"
 set yrange \[-180:-30\]
 set grid
 set logscale x
