@@ -31,44 +31,53 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the CI run of `signoff run signoff/pll.toml` on a clean clone (`.ci/run` of
-commit 508f401 with an empty HOME, `make test` 2671 s): **SIGNOFF PASS** on both configurations,
-every binding row met, the four planted slips caught. The oscillator rows give the worse of -40
-and 125 C. Source: **extraction of ebb_vco, schematic of the other blocks** is the transistors
-with the drawn regulated ring as extracted from its layout (`make pex`) and every other block as
-its leaf cells' xschem netlists with the kit's junction areas and estimated wire loads;
-**schematic** is the leaf cells alone; **model** is model/ with its parameters measured by the
-same run at the same corner, on the same netlists; the jitter rows are **estimates** from
-simulated sensitivities and device noise (ngspice has no periodic noise analysis); the flow rows
-are the controller's routed layout. The table is the output of `tclsh scripts/tables.tcl results
-build/signoff/pll` on that run (the datasheet's summary is the same table). Stretch rows are
-printed and gate nothing: supply_step misses its 25 ps at tt and ff, and stands on
-`signoff/pending` with its figures.
+each corner, from the two-core CI run: `.ci/run` on a clean clone of commit 1a3b2cb with an empty
+HOME under `taskset -c 0,1` (`make test` 3980 s; section "Run time" below): **SIGNOFF PASS** on both
+configurations, every binding row met at every corner and temperature it names, the four planted
+slips caught. The rows that run at -40 and 125 C (range, overlap, duty, divider, bias) give the
+worse of the two, or the span of both for a row with two limits; a figure printed "at least" or
+"at most" is the end of its bench's search, a bound (the divider divides at the top of its fmax
+search, 2000 MHz, and at the floor of its fmin search, 50 MHz). pfd_cp_offset is the worst of the
+N = 8 and N = 4 lock points over the 20 samples (88.5 ps at N = 4). Source: **extraction of
+ebb_vco, schematic of the other blocks** is the transistors with the drawn regulated ring as
+extracted from its layout (`make pex`) and every other block as its leaf cells' xschem netlists
+with the kit's junction areas and estimated wire loads; **schematic** is the leaf cells alone;
+**model** is model/ with its parameters measured by the same run at the same corner, on the same
+netlists; the jitter rows are **estimates** from simulated sensitivities and device noise (ngspice
+has no periodic noise analysis); the flow rows are the controller's routed layout. The table is the
+output of `tclsh scripts/tables.tcl results build/signoff/pll` on that run (the datasheet's summary
+is the same table). Stretch rows (the design's aims beyond the binding rows) are printed and gate
+nothing; those not met stand on `signoff/pending` with their figures: range_high_margin at ss 125 C
+(874.5 against 880 MHz), power_goal, supply_step at ff, supply_step_goal, period_spread, ref_spur and
+jitter_goal. The 8-core run of the same benches (`.ci/run` on a clean clone of commit 4ee7bdb,
+which differs from 1a3b2cb only in four benches' time-outs: `make test` 1387 s) gave every figure of
+this table to its last digit.
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low | vco.fmin_mhz | <= 400 MHz | 249.4 (125 C) | 179.4 (125 C) | 324.4 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| range_high | vco.fmax_mhz | >= 800 MHz | 1112 (125 C) | 876.9 (125 C) | 1351 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| band_overlap | vco.overlap_min_pct | >= 10 % | 93.74 (125 C) | 91.71 (125 C) | 95.14 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.21 to 52.08 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| duty_corners | duty.duty_pct | 40 to 60 % | 49.9 | 49.75 | 50.37 | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 58.35 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
-| divider_fmax | div.fmax_mhz | >= 960 MHz | 2000 | 1625 | 2000 | schematic, bench div |
-| bias_startup | bias.started | >= 1 | 1 | 1 | 1 | schematic, bench bias |
+| range_low | vco.fmin_mhz | <= 400 MHz | 249.7 (125 C) | 185.4 (125 C) | 324.4 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_high | vco.fmax_mhz | >= 800 MHz | 1108 (125 C) | 874.5 (125 C) | 1347 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| band_overlap | vco.overlap_min_pct | >= 10 % | 93.84 (125 C) | 91.85 (125 C) | 95.21 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.57 to 52.15 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| duty_corners | duty.duty_pct | 40 to 60 % | 49.71 to 51.06 (2 values) | 49.44 to 50.04 (2 values) | 50.36 to 51.24 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 88.5 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
+| divider_fmax | div.fmax_mhz | >= 960 MHz | at least 2000 (-40 C) | 1545 (-40 C) | at least 2000 (-40 C) | schematic, bench div |
+| divider_fmin | div.fmin_mhz | <= 150 MHz | at most 50 (-40 C) | at most 50 (-40 C) | at most 50 (-40 C) | schematic, bench div |
+| bias_startup | bias.started | >= 1 | 1 (-40 C) | 1 (-40 C) | 1 (-40 C) | schematic, bench bias |
 | lock_tt | loop.locked | >= 1 (tt) | 1 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | lock_all | loop.locked | >= 1 | 1 | 1 | 1 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 31.11 | 13.8 | 16.36 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 31.07 | 13.42 | 16.36 | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | power | loop.power_mw | <= 12 mW (tt) | 10.48 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| model_phase_step | loop.phase_step_err_pct | <= 20 % | 9.07 | 10.66 | 11.36 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| model_n_step | loop.n_step_err_pct | <= 20 % | 6.25 | 5.95 | 4.2 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 25.34 | 24.32 | 27.03 | extraction of ebb_vco, schematic of the other blocks, bench supply |
-| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 5.602 | 5.419 | 6.699 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 5.244 | 4.505 | 5.877 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| peaking_n4 | model.peaking_n4_db | <= 2 dB | 1.206 | 0.759 | 1.364 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| peaking_n8 | model.peaking_n8_db | <= 2 dB | 1.038 | 0.86 | 1.429 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| cold_lock | model.cold_lock_us | <= 20 us | 7.145 | 7.785 | 7.955 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 3.523 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
-| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 3.523 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| model_phase_step | loop.phase_step_err_pct | <= 20 % | 9.06 | 14.44 | 11.76 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| model_n_step | loop.n_step_err_pct | <= 20 % | 6.58 | 6.43 | 4.32 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 24.53 | 24.32 | 26.86 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 5.567 | 5.121 | 6.707 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 5.206 | 4.468 | 5.879 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n4 | model.peaking_n4_db | <= 2 dB | 1.211 | 0.849 | 1.363 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n8 | model.peaking_n8_db | <= 2 dB | 1.042 | 0.868 | 1.429 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| cold_lock | model.cold_lock_us | <= 20 us | 7.465 | 7.785 | 7.955 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 | logic_bench | logic.failures | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
 | logic_cases | logic.cases | >= 6 (tt) | 16 |  |  | controller around the model, and Icarus; bench logic |
 | logic_unreachable | logic.unreachable_flagged | >= 1 (tt) | 1 |  |  | controller around the model, and Icarus; bench logic |
@@ -79,6 +88,13 @@ printed and gate nothing: supply_step misses its 25 ps at tt and ff, and stands 
 | flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.1404 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_derate | flow.derate_pct | >= 5 % (tt) | 5 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_routed | flow.route_violations | <= 0 (tt) | 0 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| range_high_margin (stretch) | vco.fmax_mhz | >= 880 MHz | 1108 (125 C) | 874.5 (125 C) | 1347 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_low_margin (stretch) | vco.fmin_mhz | <= 360 MHz | 249.7 (125 C) | 185.4 (125 C) | 324.4 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 10.48 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 24.53 | 24.32 | 26.86 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 4.778 | 5.438 | 5.511 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -49.49 | -45.26 | -57.2 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| jitter_goal (stretch) | noise.jitter_rms_ps | <= 3 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 
 The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
 `signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the same CI run: SIGNOFF PASS): zero
@@ -97,20 +113,79 @@ model takes, the oscillator at each temperature, the controller's sequence and r
 runs. Plots (each names its run in its title; drawn by `scripts/plots.tcl`):
 
 - `docs/plots/tuning_tt.png`: frequency against VINT in each band, tt 25 C (bench vco, ebb_vco
-  extracted).
+  extracted; a working-tree `signoff sim` run of the bench as the two-core CI run has it).
 - `docs/plots/layout_ebb_vco.png`: the drawn block as `make layout` writes it (drawn by
   `scripts/layout_png.py` with KLayout's Python module).
 - `docs/plots/lock_tt.png`: VINT, VC and the REF-to-FB offset of each REF edge against time, the
-  loop bench at tt (ebb_vco extracted): the 1 ns phase step at N = 7, then the N step to 8 at 0.6 us.
+  loop bench at tt (ebb_vco extracted) of the two-core CI run: the 1 ns phase step at N = 7, then the
+  N step to 8 at 0.3 us.
 - `docs/plots/model_vs_loop_tt.png`: the same run, the model from the same preset against the
   transistors: the REF-to-FB offset and the output frequency by REF cycle on the same axes.
-- `docs/plots/phase_noise_ss.png`: the noise budget at ss (bench noise): the estimated phase noise
+- `docs/plots/phase_noise_ss.png`: the noise budget at ss (bench noise, the two-core CI run): the
+  estimated phase noise
   by source, free-running and closed-loop (estimates from simulated sensitivities and device
   noise).
 
 The transistor loop at every N from 4 to 8 (`make sweep-n`, not part of CI) is recorded in
-`docs/sweep_n.md`, generated by that target, failures too: on commit 508f401 at tt, ss and ff
+`docs/sweep_n.md`, generated by that target, failures too: on commit 508f401 (its loop deck still
+stepped N at 0.6 us and ran to 2.6 us) at tt, ss and ff
 every one of the 15 points locked.
+
+## Run time
+
+CI must fit a 2-core machine: the one whole recorded run is the two-core one, `.ci/run` on a clean
+clone of commit 1a3b2cb with an empty HOME under `taskset -c 0,1` (`make signoff` runs `signoff run
+-j $(nproc)`, here 2): `make test` **3980 s (66.3 minutes)**, the whole `.ci/run` 66.4 minutes and
+125.9 processor-minutes (user and system, GNU time over `.ci/run`): the build, the project's
+tests and the synthesis check 1.3 minutes, `signoff run signoff/pll.toml` 64.2 minutes (its spec
+check 3482 s, the planted slips 368 s), `signoff run signoff/vco.toml` 0.9 minutes (from the run
+folders' and logs' file times). On 8 cores the same benches took
+`make test` 1387 s (23.1 minutes; `.ci/run` on a clean clone of commit 4ee7bdb, 137 processor-
+minutes); the 8-core figure of the commit that lands is the CI run that follows it. Before this
+work CI took 2671 to 2734 s on an idle 8-core machine and did not finish within its time-outs on a
+loaded one (about 470 processor-minutes).
+
+Each bench in that two-core run, from `make times`'s table (`tclsh scripts/run_times.tcl table
+build/signoff/pll LOG`: every ngspice, OpenVAF, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen
+and KLayout run under GNU time by the wrappers that `scripts/run_times.tcl wrap` writes; wall time
+of a run from its folder's birth to its log's last change). A run is one corner and temperature
+(or one mismatch sample); a planted slip reruns its bench. Processor minutes count the simulators
+and tools alone, not the Tcl and Python between them; the flow's own OpenROAD and Yosys runs start
+from the flow's install path, outside the wrappers, so its line counts only its timing and
+KLayout runs (its wall time is about one core's).
+
+| bench | runs | longest wall (min) | wall, summed (min) | processor (min) |
+| --- | --- | --- | --- | --- |
+| bias | 6 | 0.1 | 0.3 | 0.3 |
+| div | 6 | 2.1 | 9.3 | 9.3 |
+| duty | 26 | 0.4 | 5.0 | 5.0 |
+| fault band_search_compare (bench logic) | 1 | 2.1 | 2.1 | 1.7 |
+| fault bias_startup_left_out (bench bias) | 6 | 0.2 | 0.8 | 0.4 |
+| fault dac_prop_msb_leg (bench model) | 3 | 4.2 | 10.3 | 7.4 |
+| flow | 1 | 5.3 | 5.3 | 0.3 |
+| logic | 1 | 2.6 | 2.6 | 1.6 |
+| loop | 3 | 10.6 | 30.0 | 31.1 |
+| model | 3 | 3.5 | 8.4 | 8.9 |
+| noise | 1 | 6.1 | 6.1 | 6.5 |
+| pfdcp | 20 | 1.3 | 21.1 | 21.0 |
+| supply | 3 | 6.6 | 18.3 | 17.1 |
+| vco | 6 | 0.8 | 4.5 | 4.4 |
+| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  | 0.1 |
+| all of the above |  |  |  | 115.1 |
+
+`signoff/vco.toml` (the drawn block alone):
+
+| bench | runs | longest wall (min) | wall, summed (min) | processor (min) |
+| --- | --- | --- | --- | --- |
+| vcox | 6 | 0.4 | 1.5 | 1.2 |
+| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  | 0.3 |
+| all of the above |  |  |  | 1.5 |
+
+Each bench's `minutes` in `signoff/pll.toml` and `signoff/vco.toml` is at least twice its longest
+run above (loop 60 against 10.6, supply 25 against 6.6, noise 35 against 6.1, model 30 against 4.2
+under its planted slip, flow 15 against 5.3, logic 8 against 2.6, div 12 against 2.1, pfdcp 10
+against 1.3, vco 6 against 0.8, duty 4 against 0.4, bias 2 against 0.2, vcox 5 against 0.4), so
+that a busy machine slows CI without failing it.
 
 ## Set-up and the commands
 
@@ -124,6 +199,7 @@ make run     # bench loop at the typical corner: the characterisation, the whole
 make test    # the project's own tests and the synthesis check, then `signoff run` on each configuration in signoff/ (what CI runs)
 make flow    # the controller through the kit's stock OpenROAD flow (sky130hd): slack at the slow and fast corners, route violations
 make sweep-n # the transistor loop at every N from 4 to 8 (SWEEP_CORNERS=tt,ss,ff for more corners) -> docs/sweep_n.md
+make times   # make test with every simulator and tool timed: each bench's runs, wall and processor minutes
 ```
 
 `make layout` draws the regulated ring from `layout/ebb_vco.tcl` (Magic, batch) into
@@ -133,16 +209,17 @@ against its schematic) and joins each transistor's fingers into one device
 configurations simulates); the benches' targets make both first. `make model` runs the model bench at tt (the block characterisation, the model's cold start with
 the controller at N = 8 and 4, bandwidth and peaking by N); `make logic` the controller's bench
 around the model and its Icarus reset test; `make synth` the controller through Yosys; `make
-plots` redraws the committed plots from fresh runs. `make run` takes about 15 to 20 minutes on
-one core (the transistor loop, with the characterisation beside it on a second). `make test` on 8
-cores ends SIGNOFF PASS on `signoff/pll.toml` (every row of the specification measured and every
-binding row met; the stretch row supply_step printed, unmet at tt and ff, and listed on
-`signoff/pending`) and on `signoff/vco.toml`, with the planted slips caught: 45 minutes in CI
-(`.ci/run` on a clean clone of commit 508f401: `make test` 2671 s, above the 30 minutes that CI
-aims at; the loop bench about 15 minutes a corner on the extraction, the divider bench 11 to 14,
-the supply-step bench 9 to 10, the PFD and pump offset bench's 20 samples 2 to 3 minutes each).
-`make flow` takes about 6 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes
-for tt, ss and ff on 8 cores).
+plots` redraws the committed plots from fresh runs (or from run folders named on its command
+line); `make times` runs `make test` with its simulators and tools timed and writes the run-time
+tables above (build/times/). In the two-core run the loop bench took 10.6 minutes of wall time at
+its longest corner (about 10 processor-minutes a corner: the transistor deck on one core, the
+characterisation beside it); `make run` alone took 7.7 minutes (a working-tree `signoff sim` of the
+loop bench at tt on a loaded 8-core machine). `make test` ends
+SIGNOFF PASS on `signoff/pll.toml` (every row of the specification measured and every binding row
+met; the stretch rows printed, those unmet listed on `signoff/pending`) and on `signoff/vco.toml`,
+with the planted slips caught, in 66 minutes on 2 cores and 23 on 8 (section "Run time"). `make
+flow` takes about 6 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes for
+tt, ss and ff on 8 cores, measured before the loop deck's run was shortened).
 
 The project needs `signoff`, its sign-off tool: `make test` ends with `signoff run` on
 `signoff/pll.toml` and on `signoff/vco.toml`, whose last lines are the verdicts. Only **SIGNOFF
@@ -162,10 +239,10 @@ check, `signoff/vco.toml`).
 | `layout/` | `ebb_vco.tcl`: the one drawn block, the regulated ring, in Magic Tcl (floorplan, area and reasons in its header) |
 | `spice/` | the levels above, hand-written SPICE: `ebb_vco` (the regulated ring) and `ebb_pll_core` (every analog block) |
 | `rtl/` | the controller `ebb_ctrl` (SystemVerilog): sequencer, band search, lock detector, registers, pump table, Gray count and synchronisers |
-| `benches/` | ngspice decks `vco.sp` (the oscillator bench), `vcox.sp` (the drawn block's top frequency), `duty.sp` (CLK_OUT's duty cycle at 800 MHz), `pfdcp.sp` (the PFD and pump offset at 800 MHz), `div.sp` (the divider's highest frequency), `bias.sp` (the bias's start-up) and `loop.sp` (the whole loop on transistors); the command benches `model.tcl` (benches model and loop), `supply.tcl` (the locked loop under a supply step) and `logic.tcl` with `logic/` (its reset test and wiring deck) |
+| `benches/` | ngspice decks `vco.sp` (the oscillator bench), `vcox.sp` (the drawn block's top frequency), `duty.sp` (CLK_OUT's duty cycle at 800 MHz), `pfdcp.sp` (the PFD and pump offset at the N = 8 and N = 4 lock points, 800 and 400 MHz, with `pfdcp_step.va`, the Verilog-A element that bounds its time step where the charge is made), `div.sp` (the divider's highest and lowest frequency), `bias.sp` (the bias's start-up, with its start-up device off after it) and `loop.sp` (the whole loop on transistors); the command benches `model.tcl` (benches model and loop), `supply.tcl` (the locked loop under a supply step) and `logic.tcl` with `logic/` (its reset test and wiring deck) |
 | `flow/` | the controller through the kit's stock OpenROAD flow: `config.mk`, the constraints `ebb_ctrl.sdc`, the hook after the clock tree, the per-corner timing of the final layout (`sta.tcl`) and the bench's script `run.tcl` |
 | `model/` | the model proper: `ebb_osc.va`, `ebb_filt.va` (OpenVAF), `model.tcl` (fits the measured laws, writes and runs the deck with the XSPICE PFD and the Verilated controller through `ebb_ctrl_cosim.v`), `response.tcl` (closed-loop response, continuous and sampled) |
-| `scripts/` | Tcl: the block characterisation (`char.tcl`), the edge measurement and loop figures, the loop deck's run options (`loop_deck.tcl`), the supply step's figures, the N sweep (`sweep_n.tcl`), the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables; Python: the noise budget (`noise_budget.py`, with `noise_model.tcl`) and the layout's picture (`layout_png.py`, KLayout's module) |
+| `scripts/` | Tcl: the block characterisation (`char.tcl`), the edge measurement and loop figures, the loop deck's run options (`loop_deck.tcl`), the supply step's figures, the N sweep (`sweep_n.tcl`), the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables, the run-time tables (`run_times.tcl`); Python: the noise budget (`noise_budget.py`, with `noise_model.tcl`) and the layout's picture (`layout_png.py`, KLayout's module) |
 | `tests/` | the project's own tests (`tclsh tests/run.tcl`), their inputs in `tests/cases/`, the planted slips in `tests/faults/` |
-| `signoff/` | the sign-off configurations (`pll.toml`: every row; `vco.toml`: the drawn block alone, kind analog), the locked limits' copies and the pending list |
+| `signoff/` | the sign-off configurations (`pll.toml`: every row; `vco.toml`: the drawn block alone, kind analog), the locked limits' copies (`pump.limits.toml` is the second drawn block's, not drawn yet: on `signoff/pending`) and the pending list |
 | `docs/` | the datasheet, the netlist conventions, the plots and the design notes (`docs/notes/`) |
