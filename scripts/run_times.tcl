@@ -16,15 +16,16 @@
 # (FOLDER/faults/NAME/run/spec/BENCH/WHERE/), where each WHERE folder that holds a run.log (a deck)
 # or a command.log (a command) is one run:
 #   runs              the number of such folders
-#   longest wall      the largest of the runs' wall times: the log's last change less the folder's
-#                     birth (stat %W), in minutes
+#   longest wall      the largest of the runs' wall times: the last change of a file in the run's
+#                     folder less the first (signoff writes the deck or the command line there
+#                     first and the log last), in minutes
 #   wall, summed      their sum
 #   processor         USER + SYS of every LOG line whose CWD is a run folder of that line's bench or
 #                     a folder under it, in minutes: the programs of TOOLS that the run started
 #                     (Tcl, Python and signoff's own work between them are not counted)
 # and a last line for LOG's lines under FOLDER but in no run folder (signoff's own extraction,
-# DRC, LVS and fault builds). A LOG line that cannot be parsed, a run folder whose birth time the
-# file system does not keep, a missing FOLDER or LOG fails: nothing is left out silently.
+# DRC, LVS and fault builds). A LOG line that cannot be parsed, a missing FOLDER or LOG, or a FOLDER
+# with no run fails: nothing is left out silently.
 
 namespace eval runtimes {
     variable tools {ngspice openvaf verilator iverilog vvp yosys openroad magic netgen klayout}
@@ -98,11 +99,15 @@ proc runtimes::runs {folder} {
         set parts [file split $d]
         set bench [lindex $parts end-1]
         set group [expr {$kind eq "spec" ? $bench : "fault [lindex $parts end-4] (bench $bench)"}]
-        set birth [exec stat -c %W $d]
-        if {![string is integer -strict $birth] || $birth <= 0} { fail "$d: the file system keeps no birth time" }
-        set wall [expr {[file mtime $log] - $birth}]
-        if {$wall < 0} { fail "$log changed before its folder was made" }
-        lappend out [list $group $d $wall]
+        # from the first file that signoff wrote there (the deck, the command line) to the last
+        # change of any file in it (the log, as a rule)
+        set first ""; set last ""
+        foreach f [glob -nocomplain -type f -directory $d *] {
+            set t [file mtime $f]
+            if {$first eq "" || $t < $first} { set first $t }
+            if {$last eq "" || $t > $last} { set last $t }
+        }
+        lappend out [list $group $d [expr {$last - $first}]]
     }
     if {[llength $out] == 0} { fail "$folder holds no run (spec/BENCH/WHERE with a run.log or command.log)" }
     return $out

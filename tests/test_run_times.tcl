@@ -4,14 +4,16 @@
 namespace eval tests {}
 source [file join [tests::root] scripts run_times.tcl]
 
-# A run folder DIR/REL holding LOGNAME whose last change lies WALL seconds after the folder's birth.
+# A run folder DIR/REL holding a deck written first and LOGNAME changed WALL seconds later.
 proc tests::rt_run {dir rel logname wall} {
     set d [file join $dir {*}[split $rel /]]
     file mkdir $d
+    set deck [file join $d run.sp]
     set log [file join $d $logname]
-    set f [open $log w]; puts $f "done"; close $f
-    set birth [exec stat -c %W $d]
-    file mtime $log [expr {$birth + $wall}]
+    foreach path [list $deck $log] { set f [open $path w]; puts $f "text"; close $f }
+    set t0 [expr {[clock seconds] - 1000}]
+    file mtime $deck $t0
+    file mtime $log [expr {$t0 + $wall}]
     return $d
 }
 

@@ -148,7 +148,8 @@ loaded one (about 470 processor-minutes).
 Each bench in that two-core run, from `make times`'s table (`tclsh scripts/run_times.tcl table
 build/signoff/pll LOG`: every ngspice, OpenVAF, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen
 and KLayout run under GNU time by the wrappers that `scripts/run_times.tcl wrap` writes; wall time
-of a run from its folder's birth to its log's last change). A run is one corner and temperature
+of a run from the first to the last change of the files in its folder: the deck or command line
+that signoff writes first, the log last). A run is one corner and temperature
 (or one mismatch sample); a planted slip reruns its bench. Processor minutes count the simulators
 and tools alone, not the Tcl and Python between them; the flow's own OpenROAD and Yosys runs start
 from the flow's install path, outside the wrappers, so its line counts only its timing and
@@ -161,7 +162,7 @@ KLayout runs (its wall time is about one core's).
 | duty | 26 | 0.4 | 5.0 | 5.0 |
 | fault band_search_compare (bench logic) | 1 | 2.1 | 2.1 | 1.7 |
 | fault bias_startup_left_out (bench bias) | 6 | 0.2 | 0.8 | 0.4 |
-| fault dac_prop_msb_leg (bench model) | 3 | 4.2 | 10.3 | 7.4 |
+| fault dac_prop_msb_leg (bench model) | 3 | 4.2 | 10.2 | 7.4 |
 | flow | 1 | 5.3 | 5.3 | 0.3 |
 | logic | 1 | 2.6 | 2.6 | 1.6 |
 | loop | 3 | 10.6 | 30.0 | 31.1 |
@@ -169,7 +170,7 @@ KLayout runs (its wall time is about one core's).
 | noise | 1 | 6.1 | 6.1 | 6.5 |
 | pfdcp | 20 | 1.3 | 21.1 | 21.0 |
 | supply | 3 | 6.6 | 18.3 | 17.1 |
-| vco | 6 | 0.8 | 4.5 | 4.4 |
+| vco | 6 | 0.8 | 4.4 | 4.4 |
 | signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  | 0.1 |
 | all of the above |  |  |  | 115.1 |
 
