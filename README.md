@@ -178,14 +178,14 @@ KLayout runs (its wall time is about one core's).
 
 | bench | runs | longest wall (min) | wall, summed (min) | processor (min) |
 | --- | --- | --- | --- | --- |
-| vcox | 6 | 0.4 | 1.5 | 1.2 |
+| vcox | 6 | 0.2 | 1.2 | 1.2 |
 | signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  | 0.3 |
 | all of the above |  |  |  | 1.5 |
 
 Each bench's `minutes` in `signoff/pll.toml` and `signoff/vco.toml` is at least twice its longest
 run above (loop 60 against 10.6, supply 25 against 6.6, noise 35 against 6.1, model 30 against 4.2
 under its planted slip, flow 15 against 5.3, logic 8 against 2.6, div 12 against 2.1, pfdcp 10
-against 1.3, vco 6 against 0.8, duty 4 against 0.4, bias 2 against 0.2, vcox 5 against 0.4), so
+against 1.3, vco 6 against 0.8, duty 4 against 0.4, bias 2 against 0.2, vcox 5 against 0.2), so
 that a busy machine slows CI without failing it.
 
 ## Set-up and the commands
