@@ -104,8 +104,9 @@ proc results {folder {config signoff/pll.toml}} {
     if {![file readable $csv]} { fail "no $csv" }
     set f [open $csv]; set lines [split [string trim [read $f]] "\n"]; close $f
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "$csv: unexpected header" }
+    set limits [limit_rows]
     set figs {}
-    foreach r [limit_rows] { dict set figs [dict get $r name] [dict get $r figure] }
+    foreach r $limits { dict set figs [dict get $r name] [dict get $r figure] }
     set vals {}
     foreach line [lrange $lines 1 end] {
         set w [split $line ,]
@@ -125,7 +126,7 @@ proc results {folder {config signoff/pll.toml}} {
     }
     puts [row {row figure limit tt ss ff source}]
     puts [row {--- --- --- --- --- --- ---}]
-    foreach r [limit_rows] {
+    foreach r $limits {
         dict with r {}
         set lim [expr {$min ne "" && $max ne "" ? "$min to $max" : ($min ne "" ? ">= $min" : "<= $max")}]
         if {$unit ne ""} { append lim " $unit" }
