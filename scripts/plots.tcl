@@ -50,11 +50,11 @@ proc find_file {folder file} {
     return $best
 }
 
-# The title's source line: the command that made the run here, or, for a run folder named on the
-# command line (GIVEN), that folder from its build/ on (the project's own naming of run folders,
-# whichever clone made it).
-proc source_line {given folder cmd} {
-    if {!$given} { return "(scripts/plots.tcl: $cmd)" }
+# The title's source line: the command that makes the run here (FOLDER empty), or the run folder
+# named on the command line, from its build/ on (the project's own naming of run folders, whichever
+# clone made it).
+proc source_line {folder cmd} {
+    if {$folder eq ""} { return "(scripts/plots.tcl: $cmd)" }
     set f [file normalize $folder]
     set k [string first /build/ $f]
     if {$k >= 0} { set f [string range $f [expr {$k + 1}] end] }
@@ -67,7 +67,7 @@ proc gnuplot {script} {
 }
 
 proc lock_plot {{folder {}}} {
-    set src [source_line [expr {$folder ne ""}] $folder "signoff sim signoff/pll.toml loop --corner tt"]
+    set src [source_line $folder "signoff sim signoff/pll.toml loop --corner tt"]
     if {$folder eq ""} { set folder [run_bench loop --corner tt] }
     set edges [find_file $folder loop_edges.txt]
     set offsets [find_file $folder loop_offsets.txt]
@@ -102,7 +102,7 @@ unset multiplot
 }
 
 proc tuning_plot {{folder {}}} {
-    set src [source_line [expr {$folder ne ""}] $folder "signoff sim signoff/pll.toml vco --corner tt --at temp=25"]
+    set src [source_line $folder "signoff sim signoff/pll.toml vco --corner tt --at temp=25"]
     if {$folder eq ""} { set folder [run_bench vco --corner tt --at temp=25] }
     set table [find_file $folder vco_table.txt]
     gnuplot [subst {
@@ -121,7 +121,7 @@ plot for \[b=0:7\] "$table" using 2:(\$1==b ? \$4 : 1/0) with linespoints pt 7 p
 # The model against the transistors, from one run of the loop bench (the lock plot's run when
 # both are drawn from one folder).
 proc overlay_plot {{folder {}}} {
-    set src [source_line [expr {$folder ne ""}] $folder "signoff sim signoff/pll.toml loop --corner tt"]
+    set src [source_line $folder "signoff sim signoff/pll.toml loop --corner tt"]
     if {$folder eq ""} { set folder [run_bench loop --corner tt] }
     set table [find_file $folder loop_vs_model.txt]
     gnuplot [subst {
@@ -152,7 +152,7 @@ proc layout_plot {} {
 
 # The noise budget's phase noise by source (estimates), from one run of the noise bench at ss.
 proc noise_plot {{folder {}}} {
-    set src [source_line [expr {$folder ne ""}] $folder "signoff sim signoff/pll.toml noise --corner ss"]
+    set src [source_line $folder "signoff sim signoff/pll.toml noise --corner ss"]
     if {$folder eq ""} { set folder [run_bench noise --corner ss] }
     set table [find_file $folder noise_by_source.txt]
     set in [open $table r]; set text [read $in]; close $in
