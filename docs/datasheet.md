@@ -167,7 +167,7 @@ into run folders `build/char/vco-tt-f`, `vco-ss-f`, `vco-ff-f`, and `--corner tt
 | ff 125 C | 324.4 | 1346.6 | 95.21 | 1327 | 3, 1.1842 V | 112.5 | 6.135 |
 
 Against the bench before (one transient of 104 ns a band, VINT stepped through the points, one
-period 9 ns after each step; commit 7f58336: the runs `/work/base/build/base/vco-tt` at tt -40 and
+period 9 ns after each step; commit 7f58336: the runs `build/base/vco-tt` at tt -40 and
 125 C and the CI run of 508f401 at ss and ff, as this table stood): fmin and fmax within 0.35%,
 overlap within 0.15 points, each band's Kv within 2%, VINT for 800 MHz within 1.5 mV, R_OP within 0.5%,
 power within 0.2%, every table point within 0.7% (the bench's stated tolerances), but fmin at ss
@@ -694,8 +694,8 @@ the same command on the two-core CI run of commit 1a3b2cb gives this table to th
 | i_u_n8_ua | 2.4453 | 2.5626 | 3.2441 |
 | i_vco_n8_ma | 2.1698 | 2.3344 | 2.7758 |
 
-Against the characterisation before (commit 7f58336: `/work/base/build/base/model-tt` at tt,
-the noise bench's characterisation `/work/base/build/base/noise-ss` at ss, and this table as it
+Against the characterisation before (commit 7f58336: `build/base/model-tt` at tt,
+the noise bench's characterisation `build/base/noise-ss` at ss, and this table as it
 stood at ff), the tolerances it states: c_int within 0.1%, vint_rst and tau_rst unchanged, the PFD's
 reset pulse within 0.05% and its skews within 0.05 ps, q0_i within 0.005 fC and q0_p within 0.4%,
 pump_ratio and dac_ratio within 0.01%, each I_u and ring current within 0.1%, fol_gain within 0.5%,

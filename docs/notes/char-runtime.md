@@ -1,8 +1,8 @@
 # Characterisation: run time, deck by deck
 
 **Seen.** scripts/char.tcl as of commit 7f58336 took 5.5 to 6.9 minutes of processor time a corner
-(its header), and the model bench that runs it 10.1 minutes at tt (`/work/base/build/base/
-model-tt.time`, a loaded machine). Its decks, rerun one by one on this machine with `rusage`
+(its header), and the model bench that runs it 10.1 minutes at tt (`build/base/model-tt.time`
+of a checkout of that commit, a loaded machine). Its decks, rerun one by one on this machine with `rusage`
 (`build/char/scr/*/`, tt, extraction): the oscillator sweep 3 to 4 minutes, the PFD run 41.2 s (62 ns
 at a 2 ps largest step: 31,080 time points), the 300 pump operating points 12.3 s, C_INT 21.2 s
 (54 ns of the whole core), the reset run 12.9 s (60 ns of the whole core), each of the ten

@@ -2,7 +2,7 @@
 
 **Seen.** The bench took 8.9 / 10.5 / 9.9 minutes at tt / ss / ff on one core (fmax alone, one
 temperature; 11.0 minutes of processor time at tt 25 C in the baseline run of commit 7f58336 on a
-loaded machine, /work/base/build/base/div-tt), 10 to 25 s a transient, 25 to 45 transients a run;
+loaded machine, build/base/div-tt), 10 to 25 s a transient, 25 to 45 transients a run;
 the rows now ask for six runs (tt, ss, ff at -40 and 125 C) and a second figure, fmin_mhz.
 
 **Cause.** Scratch runs of the bench's 1 GHz, N = 8 transient at tt 25 C (86 ns, trap, 20 ps

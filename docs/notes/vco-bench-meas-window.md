@@ -2,7 +2,7 @@
 
 **Seen.** The oscillator bench (benches/vco.sp as of commit 7f58336) printed fmin_mhz = 179.4 MHz at
 ss, 125 C (band 7 at VINT = 0.9 V: the README's range_low at ss), and the characterisation's copy
-of the same deck at ss 125 C (`/work/base/build/base/noise-ss/spec/noise/ss/char/char_sweep`) gave
+of the same deck at ss 125 C (`build/base/noise-ss/spec/noise/ss/char/char_sweep`) gave
 179.42 MHz there, while band 6 beside it agreed within 0.03% with later runs. A copy of that deck
 cut to band 7 (`build/char/ss7/s7.sp`, the same header and netlist, largest step 38.9 ps) printed
 t1 = 11.987 ns for `meas tran t1 when v(clk_out)=0.855 cross=1 from=12n`: a time before `from`.
