@@ -16,19 +16,23 @@
 //   icpi, icpp PUMP_OVR's words when PUMP_OVR_EN is set, else the pump table's row for n
 // band, icpi and icpp are multiplexers of register outputs: they change only when a register or
 // the search's band changes.
-// A write of N takes effect at once and starts nothing by itself: the loop follows the new N or
-// loses lock (and, with auto-restart on, searches again); the restart command (CTRL bit 7)
-// recalibrates for the new N. N written during the VINT reset hold (the first 128 REF cycles
-// after reset) is the N that the first band search uses.
+// A write of N (accepted) or of BAND_OVR takes effect at the core at once and restarts the
+// sequence (ebb_seq: VINT reset, band search unless the band is overridden, release, lock watch)
+// one REF cycle later, in any state: a search or a lock never runs on an N or band changed under
+// it. N written during the VINT reset hold starts the hold again and is the N that the search
+// uses. A restart command (CTRL bit 7) restarts the same way and changes no other bit of CTRL.
 //
 // Clock domains and crossings:
 //   1. fb -> clk_ref, the feedback count: "Gray-coded count, two-flop synchroniser". ebb_gray_cnt
-//      counts fb edges in the fb domain in a free-running CW-bit Gray code (one bit changes per
-//      fb edge, from a register); each bit goes through a two-flop synchroniser (ebb_sync) into
-//      clk_ref, is converted to binary, and the difference of successive samples (modulo 2^CW)
-//      is fb_delta, the fb edges of the last REF cycle. The band search and the lock detector add
-//      up fb_delta over their windows. The count is never cleared: no control crosses from
-//      clk_ref into the fb domain.
+//      divides fb by 2 (one toggle flop, fb2) and counts fb2's edges in the fb domain in a
+//      free-running CW-bit Gray code (one bit changes per fb2 edge, from a register); each bit
+//      goes through a two-flop synchroniser (ebb_sync) into clk_ref, is converted to binary, and
+//      the difference of successive samples (modulo 2^CW) is fb_delta, the fb/2 edges of the last
+//      REF cycle. The band search and the lock detector add up fb_delta over their windows and
+//      compare the sums with half the window's length. The count is never cleared: no control
+//      crosses from clk_ref into the fb domain. The divide-by-2 keeps the count's carry chain at
+//      half of fb's rate, and fb's fastest (452 MHz: band 0 at the top of the control range,
+//      N = 4, ff -40 C) within what the flow times (ebb_gray_cnt's header, flow/ebb_ctrl.sdc).
 //   2. rst_n -> clk_ref: asynchronous assertion, release through a two-flop reset synchroniser
 //      clocked by clk_ref (ebb_sync); every clk_ref flop resets from its output.
 //   3. rst_n -> fb: the same inside ebb_gray_cnt, a reset synchroniser clocked by fb.
@@ -36,16 +40,17 @@
 //
 // Parameters (defaults; REF cycles at 100 MHz):
 //   CW = 6 (Gray count width), ACCW = 12 (window count width)
-//   ebb_seq:         T_RST = 128 (1.28 us VINT reset settle)
-//   ebb_band_search: W = 64 (search window), T_SET = 16 (settle after each band change),
-//                    MARGIN_HI = 24, MARGIN_LO = 48 (cal_fail margins above band 0 and below
-//                    band 7, in counts of W: 3/8 and 3/4); at most 405 cycles (4.05 us)
-//   ebb_lock_det:    WL = 32 (lock window), K = 8 (good windows for lock), TOL = 1 (counts)
+//   ebb_seq:         T_RST = 128 (1.28 us VINT reset settle), TLOCK_W = 8 (lock timeout: 8 lock
+//                    windows, 512 cycles, 5.12 us, from the PFD enable)
+//   ebb_band_search: W = 64 (search window: the target counts W/2 = 32), T_SET = 16 (settle
+//                    after each band change); at most 405 cycles (4.05 us)
+//   ebb_lock_det:    WL = 64 (lock window), K = 4 (good windows for lock), TOL = 1 (counts)
 //   CW = 6 and ACCW = 12 are what ebb_regs's SCNT registers read (12 bits).
-// Cold start at N = 8 to locked: 2 (reset synchroniser) + 128 + at most 405 + 1 cycles to the
-// PFD enable (5.4 us), then the loop's pull-in and 256 cycles of good windows (2.56 us). In the
-// logic bench's model run at tt (tests/cases/char/params_tt.tcl) locked rose 7.94 us after
-// rst_n.
+// Cold start at N = 8 to locked, when the search's band locks: 2 (reset synchroniser) + 128 +
+// at most 405 + 1 cycles to the PFD enable (5.4 us), then the loop's pull-in and 256 cycles of
+// good windows (2.56 us). Each retry in the next band adds at most 512 (the timeout) + 128 (the
+// VINT reset) + 1 cycles before that band's release (6.4 us). A target that no band reaches ends
+// in cal_fail at most 8 tries after the search.
 //
 // Every flop has an asynchronous active-low reset: no output is unknown once rst_n is low.
 `timescale 1ns/1ps
@@ -55,11 +60,10 @@ module ebb_ctrl #(
     parameter int ACCW   = 12,
     parameter int T_RST  = 128,
     parameter int W      = 64,
+    parameter int TLOCK_W = 8,
     parameter int T_SET  = 16,
-    parameter int MARGIN_HI = 24,
-    parameter int MARGIN_LO = 48,
-    parameter int WL     = 32,
-    parameter int K      = 8,
+    parameter int WL     = 64,
+    parameter int K      = 4,
     parameter int TOL    = 1
 ) (
     input  logic       clk_ref,
@@ -123,7 +127,7 @@ module ebb_ctrl #(
     logic [2:0] band_ovr;
     logic [3:0] icpi_ovr, icpp_ovr, icpi_tab, icpp_tab;
     logic       searched, cal_high, lol_event, lock_en, search_start, search_abort;
-    logic       search_done;
+    logic       search_done, step, step_slower, win_end, win_slow;
     logic [2:0] band_found, seq_state;
     logic [7:0] lol_count;
     logic [ACCW-1:0] search_count;
@@ -149,25 +153,27 @@ module ebb_ctrl #(
     assign icpp = pump_ovr_en ? icpp_ovr : icpp_tab;
 
     // ---- sequencer, band search, lock detector
-    ebb_seq #(.T_RST(T_RST)) u_seq (
+    ebb_seq #(.T_RST(T_RST), .TLOCK_W(TLOCK_W)) u_seq (
         .clk(clk_ref), .rst_n(rst_ref_n),
         .restart(restart), .auto_restart(auto_restart), .band_ovr_en(band_ovr_en),
-        .search_done(search_done), .search_fail(cal_fail), .lol_event(lol_event),
+        .band(band_found), .search_done(search_done), .lol_event(lol_event),
+        .locked(locked), .win_end(win_end), .win_slow(win_slow),
         .vint_rst(vint_rst), .pfd_en(pfd_en), .lock_en(lock_en),
         .search_start(search_start), .search_abort(search_abort),
-        .searched(searched), .state_code(seq_state)
+        .step(step), .step_slower(step_slower),
+        .searched(searched), .cal_fail(cal_fail), .cal_high(cal_high), .state_code(seq_state)
     );
 
-    ebb_band_search #(.W(W), .T_SET(T_SET), .MARGIN_HI(MARGIN_HI), .MARGIN_LO(MARGIN_LO), .CW(CW), .ACCW(ACCW)) u_search (
+    ebb_band_search #(.W(W), .T_SET(T_SET), .CW(CW), .ACCW(ACCW)) u_search (
         .clk(clk_ref), .rst_n(rst_ref_n),
-        .start(search_start), .abort(search_abort), .fb_delta(fb_delta),
-        .band(band_found), .done(search_done),
-        .cal_fail(cal_fail), .cal_high(cal_high), .last_count(search_count)
+        .start(search_start), .abort(search_abort), .step(step), .step_slower(step_slower),
+        .fb_delta(fb_delta), .band(band_found), .done(search_done), .last_count(search_count)
     );
 
     ebb_lock_det #(.WL(WL), .K(K), .TOL(TOL), .CW(CW), .ACCW(ACCW)) u_lock (
         .clk(clk_ref), .rst_n(rst_ref_n),
         .en(lock_en), .fb_delta(fb_delta), .lol_clr(lol_clr), .cnt_clr(lol_cnt_clr),
-        .locked(locked), .lol(lol), .lol_event(lol_event), .lol_count(lol_count)
+        .locked(locked), .lol(lol), .lol_event(lol_event), .lol_count(lol_count),
+        .win_end(win_end), .win_slow(win_slow)
     );
 endmodule

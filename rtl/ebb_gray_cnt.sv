@@ -1,29 +1,37 @@
-// ebb-anchor: free-running Gray-coded count of feedback edges, in the fb domain.
+// ebb-anchor: free-running Gray-coded count of feedback edges, in the fb domain, behind a
+// divide-by-2.
 //
-// Counts rising edges of fb (the divided clock, asynchronous to clk_ref) in a CW-bit binary
-// register and holds the same count Gray-coded in a second register, gray = bin ^ (bin >> 1),
-// both updated on the same fb edge from bin + 1, so that gray is a flop output (no glitches) and
-// changes in exactly one bit per fb edge. clk_ref reads it through a two-flop synchroniser
-// (ebb_sync in ebb_ctrl) and takes differences of successive samples: the count is never cleared
-// from the clk_ref side, so no control crosses from clk_ref into the fb domain.
+// fb (the divided clock, asynchronous to clk_ref) first drives a divide-by-2: one flop, fb2,
+// toggling on every rising edge of fb. The count runs on fb2's rising edges, one every second fb
+// edge: a CW-bit binary register, and the same count Gray-coded in a second register,
+// gray = bin ^ (bin >> 1), both updated on the same fb2 edge from bin + 1, so that gray is a flop
+// output (no glitches) and changes in exactly one bit per fb2 edge. clk_ref reads it through a
+// two-flop synchroniser (ebb_sync in ebb_ctrl) and takes differences of successive samples: the
+// count is never cleared from the clk_ref side, so no control crosses from clk_ref into the fb
+// domain. The clk_ref side therefore counts fb/2 edges: at lock (fb = REF) one every second REF
+// cycle, and the windows of ebb_band_search and ebb_lock_det compare their counts with half their
+// length in REF cycles.
+//
+// Why the divide-by-2: the count's incrementer is a CW-bit carry chain; the toggle flop is one
+// flop and an inverter. The fastest fb that any state of the controller allows is band 0 at the
+// top of the control range with N = 4: at ff, 1.89 V, -40 C the oscillator bench gives band 0
+// 1809.6 MHz at VINT = VDD - 0.45 V (run folder build/signoff/pll/spec/vco/ff_temp_-40 of the
+// two-core CI run of commit 1a3b2cb, extraction), so fb 452 MHz (2.21 ns) and fb2 226 MHz
+// (4.42 ns). At ss, 1.71 V the fastest is at -40 C, band 0 1055.2 MHz, fb 264 MHz (3.79 ns),
+// fb2 132 MHz (7.58 ns). Without the divider the carry chain would have to run at 452 MHz at the
+// fast corner and 264 MHz at the slow one, the rate that the band search's old timing of 3.3 ns
+// (303 MHz) did not cover once the loop is released (a lock timeout with VINT at the top of its
+// range). flow/ebb_ctrl.sdc times fb at each corner's fastest period and fb2 as the clock that it
+// generates (divide by 2).
 //
 // Reset: rst_n (the chip's reset pin, not a clk_ref signal) asserts asynchronously and is released
-// on the second fb edge after it rises, through a reset synchroniser clocked by fb. If fb is not
-// running, the count simply stays at 0.
+// on the second fb edge after it rises, through a reset synchroniser clocked by fb; the divider
+// and the count reset from it. If fb is not running, the count simply stays at 0.
 //
 // Parameters: CW, the count's width (bits, default 6). The count wraps modulo 2^CW; clk_ref must
-// sample it at least once per 2^CW - 1 fb edges, i.e. fb below (2^CW - 1) times clk_ref's
-// frequency (63 times at CW = 6; the band search sees at most about 22 times, REF at 25 MHz and
-// the fastest band at N = 4).
-//
-// Timing: the incrementer is CW bits wide and runs at fb's rate: at most about 303 MHz in use,
-// during the band search (VINT held at its reset level, band 0, N = 4, fast corner: band 0 runs at
-// about 1.21 GHz at the reset VINT in the fast corner's characterisation), 100 MHz once locked.
-// The flow times fb at 3.3 ns (flow/ebb_ctrl.sdc); the ripple carry reaches about 344 MHz at the
-// slow corner, not the 550 MHz that the fastest band would give at the top of the control range
-// (note "Logic: the fb count's carry chain does not run at 550 MHz at the slow corner"). The path
-// from gray to the first synchroniser flops must have a skew between bits under one fb period
-// (the flow's max-delay of half the period on each bit).
+// sample it at least once per 2^CW - 1 fb2 edges, i.e. fb below 2 (2^CW - 1) times clk_ref's
+// frequency (126 times at CW = 6; at most about 18 times in any state: REF at 25 MHz, the
+// logic bench's lowest, and fb at 452 MHz).
 `timescale 1ns/1ps
 
 module ebb_gray_cnt #(
@@ -34,6 +42,7 @@ module ebb_gray_cnt #(
     output logic [CW-1:0] gray
 );
     logic          frst_n;
+    logic          fb2;
     logic [CW-1:0] bin;
     logic [CW-1:0] bin_next;
 
@@ -45,9 +54,18 @@ module ebb_gray_cnt #(
         .q    (frst_n)
     );
 
+    // Divide-by-2: fb2 toggles on every fb rising edge.
+    always_ff @(posedge fb or negedge frst_n) begin
+        if (!frst_n) begin
+            fb2 <= 1'b0;
+        end else begin
+            fb2 <= ~fb2;
+        end
+    end
+
     assign bin_next = bin + CW'(1);
 
-    always_ff @(posedge fb or negedge frst_n) begin
+    always_ff @(posedge fb2 or negedge frst_n) begin
         if (!frst_n) begin
             bin  <= '0;
             gray <= '0;

@@ -10,9 +10,11 @@
 // |------|-----------|--------|---------------------------------------------------------|-------|
 // | 0x0  | N         | rw     | [3:0] feedback divide N, 4..8. A write of any other     | 0x08  |
 // |      |           |        | value is refused: N keeps its old value and ERR_N is set|       |
+// |      |           |        | An accepted write restarts the sequence (as RESTART)    |       |
 // | 0x1  | BAND_OVR  | rw     | [7] BAND_OVR_EN: the core gets [2:0] in place of the     | 0x00  |
 // |      |           |        | search's band, and the sequencer skips the band search  |       |
 // |      |           |        | [2:0] band override value (0 fastest, 7 slowest)        |       |
+// |      |           |        | Every write restarts the sequence (as RESTART)          |       |
 // | 0x2  | PUMP_OVR  | rw     | [7:4] ICPI override, [3:0] ICPP override, used when     | 0x79  |
 // |      |           |        | PUMP_OVR_EN is set                                      |       |
 // | 0x3  | CTRL      | rw     | [0] AUTO_RESTART: on loss of lock, restart from the     | 0x01  |
@@ -20,23 +22,34 @@
 // |      |           |        | [1] PUMP_OVR_EN: the core gets PUMP_OVR's words in      |       |
 // |      |           |        |     place of the pump table's                           |       |
 // |      |           |        | [7] RESTART: writing 1 restarts the sequence from the   |       |
-// |      |           |        |     VINT reset (band search included); reads 0          |       |
+// |      |           |        |     VINT reset (band search included) and leaves bits   |       |
+// |      |           |        |     [1:0] as they were (the write changes nothing       |       |
+// |      |           |        |     else); reads 0                                      |       |
 // | 0x4  | STATUS    | r, w1c | [0] LOCKED  [1] LOL (sticky; write 1 clears)            | 0x80  |
-// |      |           |        | [2] CAL_FAIL (the last band search found no band)       |       |
-// |      |           |        | [3] CAL_HIGH (with CAL_FAIL: 1 = the target is above    |       |
-// |      |           |        |     the fastest band, 0 = below the slowest)            |       |
+// |      |           |        | [2] CAL_FAIL (no band locked: the sequencer's failure   |       |
+// |      |           |        |     state; cleared by every restart)                    |       |
+// |      |           |        | [3] CAL_HIGH (with CAL_FAIL: 1 = FB was slow in the last|       |
+// |      |           |        |     band tried, the target above what the bands reach;  |       |
+// |      |           |        |     0 = FB fast, the target below)                      |       |
 // |      |           |        | [4] SEARCH_DONE (a band search ended since the last     |       |
 // |      |           |        |     restart)                                            |       |
 // |      |           |        | [5] ERR_N (sticky: an N write was refused; write 1      |       |
 // |      |           |        |     clears)  [6] PFD_EN  [7] VINT_RST                   |       |
-// | 0x5  | BAND      | r      | [2:0] band at the core, [6:4] band the last search chose| 0x44  |
+// | 0x5  | BAND      | r      | [2:0] band at the core, [6:4] the calibration's band    | 0x44  |
+// |      |           |        | (the last search's, moved by the retries)               |       |
 // | 0x6  | PUMP      | r      | [7:4] ICPI at the core, [3:0] ICPP at the core          | table |
 // | 0x7  | LOL_COUNT | r, w   | [7:0] loss-of-lock events, saturating at 255; any write | 0x00  |
 // |      |           |        | clears it                                               |       |
 // | 0x8  | SEQ       | r      | [2:0] sequencer state: 0 VINT reset, 1 band search,     | 0x00  |
 // |      |           |        | 2 release, 3 run, 4 calibration failed                  |       |
 // | 0x9  | SCNT_LO   | r      | [7:0] FB count of the band search's last window, low    | 0x00  |
-// | 0xA  | SCNT_HI   | r      | [3:0] the same count's bits 11..8 (REF count: 64)       | 0x00  |
+// | 0xA  | SCNT_HI   | r      | [3:0] the same count's bits 11..8 (fb/2 edges: the      | 0x00  |
+// |      |           |        | target counts 32 in the window of 64 REF cycles)        |       |
+//
+// Restart: the one-cycle pulse restart goes to the sequencer (ebb_seq) on a write of CTRL with
+// bit 7 set, on an accepted write of N and on any write of BAND_OVR; the written value is at
+// the core from the write's edge, and the sequencer is in its VINT reset one REF cycle later, so
+// that a search or a lock never runs on an N or band that changed under it.
 //
 // The words at the core: PUMP reads the words that reach the pump DAC (the pump table's row for
 // N, or PUMP_OVR when PUMP_OVR_EN is set). Every flop has the asynchronous active-low reset rst_n.
@@ -57,7 +70,7 @@ module ebb_regs (
     output logic [3:0] icpi_ovr,
     output logic [3:0] icpp_ovr,
     output logic       auto_restart,
-    output logic       restart,      // one-cycle pulse
+    output logic       restart,      // one-cycle pulse: RESTART, or a write of N or BAND_OVR
     output logic       lol_clr,      // one-cycle pulse
     output logic       lol_cnt_clr,  // one-cycle pulse
     // status
@@ -138,21 +151,29 @@ module ebb_regs (
             if (reg_we) begin
                 case (reg_addr)
                     A_N: begin
-                        if (n_ok) n <= reg_wdata[3:0];
-                        else      err_n <= 1'b1;
+                        if (n_ok) begin
+                            n       <= reg_wdata[3:0];
+                            restart <= 1'b1;
+                        end else begin
+                            err_n <= 1'b1;
+                        end
                     end
                     A_BAND_OVR: begin
                         band_ovr_en <= reg_wdata[7];
                         band_ovr    <= reg_wdata[2:0];
+                        restart     <= 1'b1;
                     end
                     A_PUMP_OVR: begin
                         icpi_ovr <= reg_wdata[7:4];
                         icpp_ovr <= reg_wdata[3:0];
                     end
                     A_CTRL: begin
-                        auto_restart <= reg_wdata[0];
-                        pump_ovr_en  <= reg_wdata[1];
-                        restart      <= reg_wdata[7];
+                        if (reg_wdata[7]) begin
+                            restart <= 1'b1;
+                        end else begin
+                            auto_restart <= reg_wdata[0];
+                            pump_ovr_en  <= reg_wdata[1];
+                        end
                     end
                     A_STATUS: begin
                         lol_clr <= reg_wdata[1];
