@@ -35,15 +35,27 @@
 //           200 read BAND. done at 203.
 //   case 6  4 write PUMP_OVR 0x5A; 6 write CTRL 0x03 (pump override on); 8 read PUMP;
 //           11 write CTRL 0x01 (override off); 13 read PUMP. done at 16.
-//   case 7  1000 write N = 4; 1002 write CTRL 0x81 (restart: VINT reset and a new band search,
-//           auto-restart kept on); 1004 read STATUS. done at 1007.
+//   case 7  1000 write N = 4 (a restart by itself); 1002 write CTRL 0x81 (restart: VINT reset and
+//           a new band search); 1004 read STATUS; 1006 read CTRL. done at 1009.
+//   case 8  1200 write N = 4 (while locked: the write restarts the sequence); 1202 read STATUS;
+//           1204 read N; 1206 read LOL_COUNT. done at 1209.
+//   case 9  250 write CTRL 0x81 (restart during the band search); 252 read CTRL; 254 read STATUS.
+//           done at 257.
+//   case 10 250 write N = 4 (during the band search); 350 write BAND_OVR 0x00 (during the new
+//           VINT reset hold); 352 read N; 354 read BAND_OVR. done at 357.
+//   case 11 4 write CTRL 0x00 (auto-restart off); 1200 write CTRL 0x80 (restart); 1202 read CTRL;
+//           1204 read STATUS. done at 1207.
+//   case 12 1400 read STATUS; 1402 write CTRL 0x81 (restart); 1404 read STATUS; 1406 read CTRL.
+//           done at 1409.
 //   other   as case 0.
 //
 // Lines printed (ngspice's standard output), every one starting "ebb_ctrl_cosim: cycle C":
 //   ... case K start                                   the first cycle after reset
 //   ... write 0xA = 0xD | read 0xA = 0xD               each access of the program (hex)
-//   ... search band B count C                          each band-search window: band, FB count
-//                                                      (REF count 64)
+//   ... search band B count C                          each band-search window: band, count of
+//                                                      fb/2 edges (the target counts 32)
+//   ... timeout band B slow S                          each lock timeout: the band that did not
+//                                                      lock, S = 1 when its last window was slow
 //   ... vint_rst V pfd_en P locked L lol O cal_fail F band B n N icpi I icpp J
 //                                                      at each change of any of these
 //   ... case K done
@@ -151,7 +163,42 @@ module ebb_ctrl_cosim (
                 5'd0: r = {16'd1000, OP_WR, A_N, 8'd4};
                 5'd1: r = {16'd1002, OP_WR, A_CTRL, 8'h81};
                 5'd2: r = {16'd1004, OP_RD, A_STATUS, 8'd0};
-                default: r = {16'd1007, OP_END, 4'h0, 8'h00};
+                5'd3: r = {16'd1006, OP_RD, A_CTRL, 8'd0};
+                default: r = {16'd1009, OP_END, 4'h0, 8'h00};
+            endcase
+            4'd8: case (k)
+                5'd0: r = {16'd1200, OP_WR, A_N, 8'd4};
+                5'd1: r = {16'd1202, OP_RD, A_STATUS, 8'd0};
+                5'd2: r = {16'd1204, OP_RD, A_N, 8'd0};
+                5'd3: r = {16'd1206, OP_RD, A_LOL_COUNT, 8'd0};
+                default: r = {16'd1209, OP_END, 4'h0, 8'h00};
+            endcase
+            4'd9: case (k)
+                5'd0: r = {16'd250, OP_WR, A_CTRL, 8'h81};
+                5'd1: r = {16'd252, OP_RD, A_CTRL, 8'd0};
+                5'd2: r = {16'd254, OP_RD, A_STATUS, 8'd0};
+                default: r = {16'd257, OP_END, 4'h0, 8'h00};
+            endcase
+            4'd10: case (k)
+                5'd0: r = {16'd250, OP_WR, A_N, 8'd4};
+                5'd1: r = {16'd350, OP_WR, A_BAND_OVR, 8'h00};
+                5'd2: r = {16'd352, OP_RD, A_N, 8'd0};
+                5'd3: r = {16'd354, OP_RD, A_BAND_OVR, 8'd0};
+                default: r = {16'd357, OP_END, 4'h0, 8'h00};
+            endcase
+            4'd11: case (k)
+                5'd0: r = {16'd4,    OP_WR, A_CTRL, 8'h00};
+                5'd1: r = {16'd1200, OP_WR, A_CTRL, 8'h80};
+                5'd2: r = {16'd1202, OP_RD, A_CTRL, 8'd0};
+                5'd3: r = {16'd1204, OP_RD, A_STATUS, 8'd0};
+                default: r = {16'd1207, OP_END, 4'h0, 8'h00};
+            endcase
+            4'd12: case (k)
+                5'd0: r = {16'd1400, OP_RD, A_STATUS, 8'd0};
+                5'd1: r = {16'd1402, OP_WR, A_CTRL, 8'h81};
+                5'd2: r = {16'd1404, OP_RD, A_STATUS, 8'd0};
+                5'd3: r = {16'd1406, OP_RD, A_CTRL, 8'd0};
+                default: r = {16'd1409, OP_END, 4'h0, 8'h00};
             endcase
             default: r = {16'd2, OP_END, 4'h0, 8'h00};
         endcase
@@ -223,6 +270,11 @@ module ebb_ctrl_cosim (
             if (u_ctrl.u_search.state == 2'd3) begin
                 $display("ebb_ctrl_cosim: cycle %0d search band %0d count %0d", cyc,
                          u_ctrl.u_search.band, u_ctrl.u_search.acc);
+            end
+            // each lock timeout: the band that did not lock and its last window's side
+            if (u_ctrl.u_seq.timeout) begin
+                $display("ebb_ctrl_cosim: cycle %0d timeout band %0d slow %0d", cyc,
+                         u_ctrl.u_search.band, u_ctrl.u_lock.win_slow);
             end
             mon_prev <= mon_now;
             if (mon_now != mon_prev) begin
