@@ -19,8 +19,8 @@ proc tests::logic_case {name} {
 
 proc tests::test_logic_cosim_parse {} {
     set l [logicb::cosim_parse [logic_case cosim_ok.log]]
-    equal [llength $l] 8 "controller lines"
-    equal [lmap d $l {dict get $d kind}] {start state write read search state read done} "kinds in order"
+    equal [llength $l] 10 "controller lines"
+    equal [lmap d $l {dict get $d kind}] {start state write read search state read timeout timeout done} "kinds in order"
     set d [lindex $l 0]
     equal [dict get $d case] 3 "start: case"
     set d [lindex [logicb::pick $l read addr 6] 0]
@@ -28,8 +28,12 @@ proc tests::test_logic_cosim_parse {} {
     equal [dict get $d cycle] 10 "read 0x6: cycle"
     equal [dict get [lindex [logicb::pick $l read addr 7] 0] data] 1 "read 0x7 = 0x01"
     set s [lindex [logicb::pick $l search] 0]
-    equal [list [dict get $s cycle] [dict get $s band] [dict get $s count]] {211 4 48} \
+    equal [list [dict get $s cycle] [dict get $s band] [dict get $s count]] {211 4 24} \
         "search line after ngspice's progress text"
+    set t [logicb::pick $l timeout]
+    equal [lmap d $t {list [dict get $d cycle] [dict get $d band] [dict get $d slow]}] {{969 0 1} {1611 6 0}} \
+        "timeout lines: cycle, band, side (the first after ngspice's progress text)"
+    equal [llength [logicb::pick $l timeout slow 0]] 1 "pick a timeout by its side"
     set st [lindex [logicb::pick $l state] 1]
     foreach k {vint_rst pfd_en locked lol cal_fail band n icpi icpp} want {1 0 0 1 0 2 5 12 10} {
         equal [dict get $st $k] $want "second state line: $k"
@@ -47,6 +51,15 @@ proc tests::test_logic_cosim_faults {} {
     puts $f "ebb_ctrl_cosim: case 3 start"
     close $f
     fails "*without its cycle*" {logicb::cosim_parse [file join $d short.log]} "a line without a cycle"
+    # garbled timeout lines: a band out of 0..7, a side that is not 0 or 1, a missing side, text
+    # after the side, a missing band
+    foreach body {"timeout band 8 slow 1" "timeout band 3 slow 2" "timeout band 3" \
+                  "timeout band 3 slow 1 x" "timeout slow 1" "timeout band x slow 0"} {
+        set f [open [file join $d to.log] w]
+        puts $f "ebb_ctrl_cosim: cycle 0 case 0 start\nebb_ctrl_cosim: cycle 969 $body"
+        close $f
+        fails "*:2: a controller line that does not parse*" {logicb::cosim_parse [file join $d to.log]} "\"$body\""
+    }
 }
 
 # ---- waveform columns
@@ -194,6 +207,32 @@ proc tests::test_logic_nearest_band {} {
     }
 }
 
+# The band search's rule: nearest at the reset VINT, or the next nearest within two counts (a
+# count of fb/2 edges over W REF cycles is 2 F / W in frequency). At 1.0 V the straight-line
+# parameters give band 0 820, band 1 760, band 4 580, band 3 640 MHz.
+proc tests::test_logic_band_rule {} {
+    set p [logic_line_params]
+    equal [logicb::band_rule $p 0 810e6 1.0 64] {} "810 MHz: band 0, nearest"
+    # band 1 is 40 MHz further than band 0: two counts at W = 64 are 50.6 MHz (taken), at W = 128
+    # 25.3 MHz (refused); one count at W = 64 (25.3 MHz) would refuse it, four at W = 128 take it
+    equal [logicb::band_rule $p 1 810e6 1.0 64] {} "810 MHz: band 1 within two counts at W = 64"
+    if {[logicb::band_rule $p 1 810e6 1.0 128] eq ""} {
+        error "810 MHz: band 1 taken at W = 128 (40 MHz further, two counts 25.3 MHz)"
+    }
+    if {![string match "band 2, but band 0 is nearest*" [logicb::band_rule $p 2 810e6 1.0 64]]} {
+        error "810 MHz: band 2 (third nearest) not refused with its reason"
+    }
+    # both orders: 600 MHz nearest band 4 (20 MHz off), 620 MHz nearest band 3 (20 MHz off)
+    equal [logicb::band_rule $p 4 600e6 1.0 256] {} "600 MHz: band 4"
+    if {[logicb::band_rule $p 3 600e6 1.0 256] eq ""} {
+        error "600 MHz: band 3 taken at W = 256 (20 MHz further, two counts 9.4 MHz)"
+    }
+    equal [logicb::band_rule $p 3 620e6 1.0 256] {} "620 MHz: band 3"
+    if {[logicb::band_rule $p 4 620e6 1.0 256] eq ""} {
+        error "620 MHz: band 4 taken at W = 256"
+    }
+}
+
 # ---- the reset test's output
 
 proc tests::test_logic_reset_count {} {
@@ -203,6 +242,59 @@ proc tests::test_logic_reset_count {} {
     fails "*2 lines*" {logicb::reset_count "reset_unknown_outputs = 0\nreset_unknown_outputs = 0\n"} "two counts"
     fails "*not a count*" {logicb::reset_count "reset_unknown_outputs = x\n"} "a garbled count"
     fails "*not a count*" {logicb::reset_count "reset_unknown_outputs = -1\n"} "a negative count"
+}
+
+proc tests::test_logic_reset_stopped_count {} {
+    set f [open [logic_case reset_stopped.log]]; set t [read $f]; close $f
+    equal [logicb::reset_stopped_count $t] 2 "the case file: two bits wrong"
+    equal [logicb::reset_count $t] 0 "the case file: no unknown bit"
+    equal [logicb::reset_stopped_count "reset_clocks_stopped_wrong = 0\n"] 0 "zero"
+    fails "*0 lines*" {logicb::reset_stopped_count "reset_unknown_outputs = 0\n"} "no line (the test before the stopped clocks)"
+    fails "*2 lines*" {logicb::reset_stopped_count "reset_clocks_stopped_wrong = 0\nreset_clocks_stopped_wrong = 0\n"} "two lines"
+    fails "*not a count*" {logicb::reset_stopped_count "reset_clocks_stopped_wrong = 1.5\n"} "a garbled count"
+    fails "*not a count*" {logicb::reset_stopped_count "reset_clocks_stopped_wrong = -1\n"} "a negative count"
+}
+
+# ---- the directed test's output
+
+proc tests::logic_text {name} {
+    set f [open [logic_case $name]]; set t [read $f]; close $f
+    return $t
+}
+
+proc tests::test_logic_directed_parse {} {
+    set l [logicb::directed_parse [logic_text directed_ok.log]]
+    equal [lmap d $l {dict get $d name}] {retry_faster fail_high fastest_fb} "case names in order"
+    equal [lmap d $l {dict get $d pass}] {1 0 1} "verdicts"
+    equal [dict get [lindex $l 1] why] "cal_fail not set; STATUS 0x80;" "the failure's reason"
+    fails "*directed_cases = 4 but 3 case lines*" {logicb::directed_parse [logic_text directed_count.log]} "a case count that does not match"
+    fails "*directed_failures = 0 but 1 FAIL lines*" {logicb::directed_parse [logic_text directed_failcount.log]} "a failure count that does not match"
+    fails "*no line directed_cases*" {logicb::directed_parse [logic_text directed_nosum.log]} "no summary"
+    fails "*does not parse*" {logicb::directed_parse [logic_text directed_garbled.log]} "a garbled case line"
+    fails "*retry_faster twice*" {logicb::directed_parse [logic_text directed_twice.log]} "a case twice"
+    fails "*no case line*" {logicb::directed_parse "directed_cases = 0\ndirected_failures = 0\n"} "no case at all"
+    fails "*directed_cases twice*" {logicb::directed_parse "[logic_text directed_ok.log]directed_cases = 3\n"} "a summary twice"
+    fails "*line 1 does not parse*" {logicb::directed_parse "directed: case x FAIL:\ndirected_cases = 1\ndirected_failures = 1\n"} "a failure without its reason"
+}
+
+# ---- the list of known misses
+
+proc tests::test_logic_known_misses {} {
+    set d [tmpdir]
+    set p [file join $d km.txt]
+    set f [open $p w]
+    puts $f "# comment\n\nabove   the model's VINT runs past the control range\n  below@ss  the same  \n"
+    close $f
+    set m [logicb::known_misses $p]
+    equal [dict keys $m] {above below@ss} "names in order, comments and blank lines skipped"
+    equal [dict get $m below@ss] "the same" "a reason, trimmed"
+    set f [open $p w]; puts $f "above"; close $f
+    fails "*not a case name and a reason*" {logicb::known_misses $p} "a name without a reason"
+    set f [open $p w]; puts $f "above x\nabove y"; close $f
+    fails "*above is listed twice*" {logicb::known_misses $p} "a name twice"
+    fails "*cannot read*" {logicb::known_misses [file join $d none.txt]} "a missing list"
+    # the committed list reads
+    logicb::known_misses [file join [root] benches logic known_misses.txt]
 }
 
 # ---- the synthesis check's judge
@@ -262,7 +354,8 @@ proc tests::test_logic_rtl_param {} {
     set f [open [file join [root] rtl ebb_ctrl.sv]]
     set text [read $f]
     close $f
-    foreach name {W MARGIN_HI MARGIN_LO} {
+    # the defaults that the bench reads
+    foreach name {W T_SET WL K TOL TLOCK_W T_RST} {
         if {![string is integer -strict [logicb::rtl_param $text $name]]} {
             error "rtl/ebb_ctrl.sv: $name does not read"
         }

@@ -6,10 +6,14 @@
 #     "ebb_ctrl_cosim: cycle C " (ngspice's own progress text may come before it on the same line);
 #   - waveform files of ngspice's wrdata (scripts/edges.tcl reads them), whose controller columns
 #     are 0/1 V levels (the model's dac_bridges) and whose v(ref) swings 0..VDD;
-#   - the Icarus reset test's output.
+#   - the Icarus reset test's output and the directed test's (benches/logic/reset_tb.sv,
+#     benches/logic/directed_tb.sv);
+#   - the bench's list of known misses (benches/logic/known_misses.txt).
 # Every fault is a Tcl error naming the file (and line where there is one): a missing file, a
 # controller line that does not parse, no controller line at all, a missing column, a time
-# outside the waveform, a reset-test output without exactly one count. Nothing is defaulted.
+# outside the waveform, a reset-test output without exactly one count, a directed-test output
+# whose summary is missing or does not match its case lines, a miss listed without a reason or
+# twice. Nothing is defaulted.
 #
 # Procs:
 #   logicb::cosim_parse PATH        -> list of dicts, one a controller line, in order; every dict
@@ -17,6 +21,7 @@
 #                                        start, done: case
 #                                        write, read: addr, data (integers)
 #                                        search:      band, count
+#                                        timeout:     band, slow (0 or 1)
 #                                        state:       vint_rst pfd_en locked lol cal_fail band n icpi icpp
 #   logicb::pick LINES KIND ?KEY VALUE ...? -> the lines of KIND whose KEYs equal the VALUEs
 #   logicb::row_at DATA T           -> index of the first row at or after time T
@@ -37,7 +42,22 @@
 #   logicb::nearest_band PARAMS FTARGET VINT -> {band dist band2 dist2}: the band whose model
 #                                      frequency at VINT (model::freq) is nearest FTARGET, its
 #                                      distance (Hz), and the next nearest with its distance
+#   logicb::band_rule PARAMS BAND FTARGET VINT W
+#                                   -> {} when BAND is the band search's rule for FTARGET at the
+#                                      reset VINT: the band nearest FTARGET (model::freq at VINT),
+#                                      or the next nearest when the two distances differ by less
+#                                      than two counts of the window (a count of fb/2 edges over W
+#                                      REF cycles is 2 FTARGET / W in frequency); else the reason
 #   logicb::reset_count TEXT        -> the N of the one line "reset_unknown_outputs = N"
+#   logicb::reset_stopped_count TEXT -> the N of the one line "reset_clocks_stopped_wrong = N"
+#   logicb::directed_parse TEXT     -> list of dicts {name pass why}, one a line "directed: case
+#                                      NAME PASS" or "directed: case NAME FAIL: why", in order;
+#                                      "directed_cases = C" and "directed_failures = F" must each be
+#                                      printed once and equal the count of case lines and of FAIL
+#                                      lines; a case name twice, a case line that does not parse,
+#                                      or no case line fails
+#   logicb::known_misses PATH       -> dict NAME -> reason, from lines "NAME reason" (blank lines
+#                                      and lines starting with # skipped)
 #   logicb::rtl_param TEXT NAME     -> the default of "parameter int NAME = VALUE" in SystemVerilog
 #                                      text (one such line, a decimal integer)
 
@@ -82,6 +102,10 @@ proc logicb::cosim_parse {path} {
             dict set d kind search
             dict set d band [scan $b %d]
             dict set d count [scan $c %d]
+        } elseif {[regexp {^timeout band ([0-7]) slow ([01])$} $body -> b w]} {
+            dict set d kind timeout
+            dict set d band [scan $b %d]
+            dict set d slow [scan $w %d]
         } elseif {[regexp "^$st\$" $body -> v p l o c b n i j]} {
             dict set d kind state
             foreach k {vint_rst pfd_en locked lol cal_fail band n icpi icpp} x [list $v $p $l $o $c $b $n $i $j] {
@@ -271,6 +295,18 @@ proc logicb::nearest_band {params ftarget vint} {
     return [concat [lindex $ds 0] [lindex $ds 1]]
 }
 
+proc logicb::band_rule {params band ftarget vint w} {
+    lassign [nearest_band $params $ftarget $vint] b1 d1 b2 d2
+    if {$band == $b1} {
+        return {}
+    }
+    set two [expr {2.0 * 2.0 * $ftarget / $w}]
+    if {$band == $b2 && $d2 - $d1 < $two} {
+        return {}
+    }
+    return "band $band, but band $b1 is nearest [format %.4g [expr {$ftarget / 1e6}]] MHz at VINT [format %.4g $vint] V (off by [format %.4g [expr {$d1 / 1e6}]] MHz; band $b2 by [format %.4g [expr {$d2 / 1e6}]] MHz; two counts are [format %.4g [expr {$two / 1e6}]] MHz)"
+}
+
 # ---- the reset test's output
 
 proc logicb::reset_count {text} {
@@ -287,6 +323,105 @@ proc logicb::reset_count {text} {
         fail "the reset test printed [llength $found] lines reset_unknown_outputs = N (one expected)"
     }
     return [lindex $found 0]
+}
+
+proc logicb::reset_stopped_count {text} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^reset_clocks_stopped_wrong\s*=\s*(.*)$} [string trim $line] -> v]} {
+            if {![string is integer -strict $v] || $v < 0} {
+                fail "the reset test printed \"[string trim $line]\": not a count"
+            }
+            lappend found $v
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "the reset test printed [llength $found] lines reset_clocks_stopped_wrong = N (one expected)"
+    }
+    return [lindex $found 0]
+}
+
+# ---- the directed test's output
+
+proc logicb::directed_parse {text} {
+    set out {}
+    set names {}
+    set nfail 0
+    set sums {}
+    set lineno 0
+    foreach line [split $text "\n"] {
+        incr lineno
+        set line [string trimright $line]
+        if {[regexp {^(directed_cases|directed_failures)\s*=\s*(.*)$} $line -> key v]} {
+            if {![string is integer -strict $v] || $v < 0} {
+                fail "the directed test printed \"$line\" (line $lineno): not a count"
+            }
+            if {[dict exists $sums $key]} {
+                fail "the directed test printed $key twice"
+            }
+            dict set sums $key $v
+            continue
+        }
+        if {![string match "directed: case *" $line]} {
+            continue
+        }
+        if {[regexp {^directed: case (\S+) PASS$} $line -> name]} {
+            set d [dict create name $name pass 1 why {}]
+        } elseif {[regexp {^directed: case (\S+) FAIL:\s*(\S.*)$} $line -> name why]} {
+            set d [dict create name $name pass 0 why $why]
+            incr nfail
+        } else {
+            fail "the directed test's line $lineno does not parse: \"$line\""
+        }
+        if {$name in $names} {
+            fail "the directed test printed case $name twice"
+        }
+        lappend names $name
+        lappend out $d
+    }
+    foreach key {directed_cases directed_failures} {
+        if {![dict exists $sums $key]} {
+            fail "the directed test printed no line $key = N"
+        }
+    }
+    if {[llength $out] == 0} {
+        fail "the directed test printed no case line"
+    }
+    if {[dict get $sums directed_cases] != [llength $out]} {
+        fail "the directed test printed directed_cases = [dict get $sums directed_cases] but [llength $out] case lines"
+    }
+    if {[dict get $sums directed_failures] != $nfail} {
+        fail "the directed test printed directed_failures = [dict get $sums directed_failures] but $nfail FAIL lines"
+    }
+    return $out
+}
+
+# ---- the list of known misses
+
+proc logicb::known_misses {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set out {}
+    set lineno 0
+    foreach line [split $text "\n"] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+            fail "$path:$lineno: \"$line\" is not a case name and a reason"
+        }
+        if {[dict exists $out $name]} {
+            fail "$path:$lineno: $name is listed twice"
+        }
+        dict set out $name $reason
+    }
+    return $out
 }
 
 # ---- a parameter's default in the RTL
