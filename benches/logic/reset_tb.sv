@@ -15,18 +15,28 @@
 //
 // So that the check covers the design's states and not its reset values alone, after release the
 // stimulus runs the sequence through its states: fb at 11.3 ns during the VINT reset and the
-// band search (the search ends in band 0, no calibration failure: 64 x 10/11.3 = 56.6 counts,
-// above the margin's 40); fb at 10.0 ns from cycle 800 (the lock detector locks); fb at 17.0 ns
-// from cycle 1400 (loss of lock, automatic restart, a new search that ends in calibration
-// failure: 64 x 10/17 = 37.6 counts in band 0, under 40). These counts take ebb_ctrl's
-// defaults W = 64 and MARGIN_HI = 24; with other values the run still checks every output, but
-// may not reach the same states. Meanwhile the register
-// interface writes N = 4, a refused N = 9, clears the error, and reads every address in turn
-// (reg_addr steps through 0..15, one address a cycle, outside the writes).
+// band search (fb/2 counts 64 x 10/11.3/2 = 28.3 in each window, under the target's 32: the
+// search ends in band 0); the loop is released in band 0 with fb still slow; fb at 10.0 ns from
+// cycle 600 (the lock detector locks before the lock timeout, 512 cycles after the release);
+// fb at 17.0 ns from cycle 1400 (loss of lock, automatic restart, a new search that ends in band
+// 0, a release, the lock timeout with fb slow in band 0: the failure state, cal_fail = 1). These
+// follow ebb_ctrl's defaults (W = 64, WL = 64, K = 4, TLOCK_W = 8, T_RST = 128); with other
+// values the run still checks every output, but may not reach the same states. Meanwhile the
+// register interface writes N = 4 (which restarts the sequence), a refused N = 9, clears the
+// error, and reads every address in turn (reg_addr steps through 0..15, one address a cycle,
+// outside the writes).
+//
+// Then the clocks stop (both held low from cycle CHECK_CYCLES on) and rst_n falls with no clock
+// edge: an asynchronous assertion. 2 ns later every output must hold its reset value (reg_rdata
+// 0x00, n 8, band 4, icpi 7, icpp 9, vint_rst 1, pfd_en 0, locked 0, lol 0, cal_fail 0); the
+// bits that do not are counted and named, and the line
+//     reset_clocks_stopped_wrong = COUNT
+// is printed before the last line. The clocks then start again with rst_n low for 20 REF
+// cycles, rst_n is released, and the unknown-bit check runs for 200 more REF cycles.
 `timescale 1ns/1ps
 
 module reset_tb;
-    localparam int CHECK_CYCLES = 2000;
+    localparam int CHECK_CYCLES = 2600;
     localparam int NBITS = 28;
 
     logic       clk_ref = 1'b0;
@@ -51,8 +61,9 @@ module reset_tb;
         .vint_rst(vint_rst), .pfd_en(pfd_en), .locked(locked), .lol(lol), .cal_fail(cal_fail)
     );
 
-    always #5 clk_ref = ~clk_ref;
-    always #(fb_half) fb = ~fb;
+    logic clocks_on = 1'b1;
+    always #5 clk_ref = clocks_on ? ~clk_ref : 1'b0;
+    always #(fb_half) fb = clocks_on ? ~fb : 1'b0;
 
     // ---- the output bits and their names
     wire [NBITS-1:0] outs = {reg_rdata, n, band, icpi, icpp, vint_rst, pfd_en, locked, lol, cal_fail};
@@ -71,6 +82,9 @@ module reset_tb;
             default: return "cal_fail";
         endcase
     endfunction
+
+    // the reset values, in the order of outs
+    wire [NBITS-1:0] reset_values = {8'h00, 4'd8, 3'd4, 4'd7, 4'd9, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
 
     logic [NBITS-1:0] ever_unknown = '0;
     logic             checking = 1'b0;
@@ -110,21 +124,47 @@ module reset_tb;
     end
 
     initial begin
+        logic [NBITS-1:0] wrong;
+        int nwrong;
         #50  rst_n = 1'b0;
         #199.999;
         checking = 1'b1;          // the end of reset: the last time step with rst_n low
         check_now();
         #0.001 rst_n = 1'b1;      // released at 250 ns
-        repeat (800) @(posedge clk_ref);
-        fb_half = 5.0;
         repeat (600) @(posedge clk_ref);
+        fb_half = 5.0;
+        repeat (800) @(posedge clk_ref);
         fb_half = 8.5;
         repeat (CHECK_CYCLES - 1400) @(posedge clk_ref);
+        #1;
+        $display("reset_tb: locked %0d lol %0d cal_fail %0d band %0d n %0d seq %0d", locked, lol, cal_fail, band, n, dut.u_seq.state);
+        // ---- the clocks stop; rst_n falls with no clock edge
+        clocks_on = 1'b0;
+        #20;
+        rst_n = 1'b0;
+        #2;
+        check_now();
+        wrong = outs ^ reset_values;
+        nwrong = 0;
+        for (int i = NBITS - 1; i >= 0; i--) begin
+            if (wrong[i] !== 1'b0) begin
+                nwrong++;
+                $display("reset_tb: clocks stopped: output bit %s not at its reset value", bit_name(i));
+            end
+        end
+        #20;
+        // ---- the clocks start again under reset, then release
+        clocks_on = 1'b1;
+        repeat (20) @(posedge clk_ref);
+        @(negedge clk_ref);
+        rst_n = 1'b1;
+        repeat (200) @(posedge clk_ref);
         #1 checking = 1'b0;
         $display("reset_tb: locked %0d lol %0d cal_fail %0d band %0d n %0d", locked, lol, cal_fail, band, n);
         for (int i = NBITS - 1; i >= 0; i--) begin
             if (ever_unknown[i]) $display("reset_tb: unknown output bit %s", bit_name(i));
         end
+        $display("reset_clocks_stopped_wrong = %0d", nwrong);
         $display("reset_unknown_outputs = %0d", $countones(ever_unknown));
         $finish;
     end
