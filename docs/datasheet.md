@@ -488,53 +488,75 @@ signoff's fault check caught it at all three corners ("caught by spec:bias_start
 
 ## The controller (rtl/, SystemVerilog)
 
-Synthesises in Yosys (`read_slang`, `make synth`: scripts/synth_check.tcl): 956 cells, 179 flops (sky130_fd_sc_hd is not mapped here: Yosys's generic cells), one harmless warning (ABC: "the network is combinational"), no latch;
+Synthesises in Yosys (`read_slang`, `make synth`: scripts/synth_check.tcl): 1139 cells, 206 flops (`make synth` on commit 9fac513) (sky130_fd_sc_hd is not mapped here: Yosys's generic cells), one harmless warning (ABC: "the network is combinational"), no latch;
 every flop has the asynchronous reset rst_n. Lint: `verilator --lint-only -Wall` clean.
 
-**Sequence** (ebb_seq; times in REF cycles at 100 MHz):
-1. After reset: `vint_rst` = 1 (VINT held one threshold below VDD by ebb_lpf's reset follower:
-   the characterisation measures 1.046 / 1.016 / 1.112 V at tt / ss / ff, inside
-   the control range), `pfd_en` = 0, for T_RST = 128 cycles (1.28 us).
-2. Band search (ebb_band_search), VINT still held, PFD off: a binary search over the three band
-   bits, one window of W = 64 REF cycles after T_SET = 16 cycles of settling per step, keeping a
-   bit while the FB count is at least the REF count; then the found band and its neighbour are
-   compared and the one whose count is nearer W is kept: the band that puts the target nearest the
-   reset VINT, so that the loop locks inside the control range with room at both ends. At most
-   five windows: 405 cycles (4.05 us).
-3. Calibration failure: band 0 counting fewer than W - MARGIN_HI (MARGIN_HI = 24, 3/8 of W: the
-   target above the fastest band by more than the control range above the reset VINT can cover)
-   or band 7 counting more than W + MARGIN_LO (48, 3/4: below the slowest) ends in `cal_fail` = 1,
-   the band held at 0 or 7, VINT held at reset and the PFD off, STATUS showing CAL_FAIL and its
-   side; only a restart command or reset leaves it. The margins' basis at each corner is in
-   rtl/ebb_band_search.sv's header and the note "Logic: a cal_fail margin of 3/16 below the slowest
-   band refuses 400 MHz at ff": at ss a target from about 173 to 209 MHz (below the specified
-   range) is taken although band 7 cannot reach it.
-4. Release: `vint_rst` falls, and one cycle later `pfd_en` rises.
-5. Lock watch (ebb_lock_det): windows of WL = 32 REF cycles; a window is good when the FB count is
-   within TOL = 1 of WL; `locked` after K = 8 good windows in a row (2.56 us) and falls on a bad
-   one; a bad window while locked sets `lol` (sticky, cleared by a write of STATUS bit 1) and counts
-   in LOL_COUNT. With AUTO_RESTART (default on) a loss of lock restarts from step 1.
+**States** (ebb_seq; the SEQ register's code; times in REF cycles at 100 MHz):
 
-**Clock crossings**: FB into clk_ref by a free-running 6-bit Gray-coded count in the fb domain and
-a two-flop synchroniser, the difference of successive samples giving the FB edges of each REF
-cycle (nothing crosses from clk_ref into fb); rst_n's release through a two-flop reset
-synchroniser in each domain. The register interface is synchronous to clk_ref.
+| code | state | vint_rst | pfd_en | what happens | leaves to |
+|---|---|---|---|---|---|
+| 0 | VINT reset | 1 | 0 | VINT held at its reset level (ebb_lpf's reset follower, one threshold below VDD: 0.886 to 1.232 V over the specification's range, the reset-level table above) for T_RST = 128 cycles (1.28 us) | band search; release when the band is overridden or the pass is a retry |
+| 1 | band search | 1 | 0 | ebb_band_search: a binary search over the three band bits, one window of W = 64 cycles after T_SET = 16 of settling per step, keeping a bit while the window's count of fb/2 edges is at least W/2 = 32 (the target's); then the found band and its neighbour are compared and the one whose count is nearer 32 is kept: the band that puts the target nearest the reset VINT. At most five windows, 405 cycles (4.05 us). The search always ends with a band: it does not judge whether the target is within reach | release |
+| 2 | release | 0 | 0 | one cycle: VINT released before the PFD is enabled | run |
+| 3 | run | 0 | 1 | the loop runs; the lock watch (ebb_lock_det) counts fb/2 edges in windows of WL = 64 cycles: a window is good within TOL = 1 of 32; `locked` after K = 4 good windows in a row whose counts together are within 1 of 128 (2.56 us), and falls on a bad window | VINT reset on a lock timeout with a band left to try, or on a loss of lock with AUTO_RESTART; failure on a lock timeout with none left |
+| 4 | failure | 1 | 0 | `cal_fail` = 1 with its side CAL_HIGH; VINT at reset, the PFD off, the band where the last try left it | VINT reset, on a restart only |
+
+**Lock timeout and retry order.** If `locked` has not risen by the end of the 8th lock window
+after the PFD enable (TLOCK_W = 8: 512 cycles, 5.12 us), the band did not lock. The last
+window's count gives the side: under 32 (FB slow, the target above what the band reaches) the
+next band tried is the faster one, band - 1; otherwise the slower one, band + 1. VINT is reset
+(T_RST) and the loop released in the new band without a new search. Retries keep the direction of
+the first; the sequence ends in the failure state when the side asks for a band past 0 or 7, when
+it turns round (the target between what two neighbouring bands reach), or when the band is
+overridden. CAL_HIGH = 1 when the last window was slow ("the target above the fastest band that
+can be tried"), 0 when fast. Each retry adds at most 641 cycles (6.4 us) before its band's
+release; from the search's band to the failure there are at most 8 tries. Once `locked` has risen
+after a release the timeout no longer applies: a loss of lock sets `lol` (sticky, cleared by a
+write of STATUS bit 1) and counts in LOL_COUNT (saturating at 255); with AUTO_RESTART (default
+on) it restarts from the VINT reset with a new search, and without it the loop keeps running.
+The lock watch's resolution: a loop held at an end of its range closer than TOL/(K WL/2) = 0.8%
+to its target (6.4 MHz at 800 MHz) can read locked while it slips (note "Logic: a lock window of
+one count's tolerance passes a loop that slips").
+
+**Restarts and writes.** A restart goes to the VINT reset from any state, aborts a search, clears
+`cal_fail`, CAL_HIGH and the retry direction, and the next pass searches again (unless the band is
+overridden). A restart comes from: a write of CTRL with bit 7 set (which changes no other bit of
+CTRL: AUTO_RESTART and PUMP_OVR_EN keep their values); an accepted write of N; any write of
+BAND_OVR; a loss of lock with AUTO_RESTART. The new N or band is at the core from the write's
+edge, and the sequencer is in its VINT reset one cycle later, so that no search or lock runs on an
+N or band changed under it; in the VINT reset a write starts the hold again. A write of N outside
+4..8 is refused (N kept, ERR_N set) and restarts nothing. Writes of PUMP_OVR and of CTRL's bits
+0 and 1 act at once and restart nothing.
+
+**Cold start.** From rst_n's release at N = 8: 2 (reset synchroniser) + 128 + at most 405 + 1
+cycles to the PFD enable (5.4 us), then the loop's pull-in and 256 cycles of good windows
+(2.56 us) when the search's band locks; one retry adds at most 6.4 us.
+
+**Clock crossings**: fb is divided by 2 (one toggle flop, fb2) ahead of a free-running 6-bit
+Gray-coded count clocked by fb2; each bit goes through a two-flop synchroniser into clk_ref, and
+the difference of successive samples gives the fb/2 edges of each REF cycle (nothing crosses from
+clk_ref into fb). The divide-by-2 keeps the count's carry chain at half of fb's rate: fb is at
+most 452 MHz in any state (band 0 at the top of the control range, N = 4, ff -40 C: the
+oscillator bench's fmax_mhz of 1809.6 MHz on the extraction, run folder
+build/signoff/pll/spec/vco/ff_temp_-40 of the two-core CI run of commit 1a3b2cb), the count at
+most 226 MHz. rst_n's release goes through a two-flop reset synchroniser in each domain. The
+register interface is synchronous to clk_ref.
 
 **Registers** (ebb_regs; a write takes place at the clk_ref edge where reg_we is high, reads are
 registered):
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x0 | N | rw | [3:0] divide ratio 4..8; any other value is refused (N kept, ERR_N set) | 0x08 |
-| 0x1 | BAND_OVR | rw | [7] enable (the search is skipped), [2:0] band | 0x00 |
+| 0x0 | N | rw | [3:0] divide ratio 4..8; any other value is refused (N kept, ERR_N set); an accepted write restarts | 0x08 |
+| 0x1 | BAND_OVR | rw | [7] enable (the search is skipped), [2:0] band; a write restarts | 0x00 |
 | 0x2 | PUMP_OVR | rw | [7:4] ICPI, [3:0] ICPP, used with CTRL bit 1 | 0x79 |
-| 0x3 | CTRL | rw | [0] AUTO_RESTART, [1] PUMP_OVR_EN, [7] RESTART (write 1) | 0x01 |
+| 0x3 | CTRL | rw | [0] AUTO_RESTART, [1] PUMP_OVR_EN, [7] RESTART (a write with bit 7 set restarts and leaves [1:0]) | 0x01 |
 | 0x4 | STATUS | r, w1c | [0] LOCKED [1] LOL [2] CAL_FAIL [3] CAL_HIGH [4] SEARCH_DONE [5] ERR_N [6] PFD_EN [7] VINT_RST | 0x80 |
-| 0x5 | BAND | r | [2:0] band at the core, [6:4] band the last search chose | 0x44 |
+| 0x5 | BAND | r | [2:0] band at the core, [6:4] the calibration's band (the search's, moved by retries) | 0x44 |
 | 0x6 | PUMP | r | [7:4] ICPI, [3:0] ICPP at the core | table |
 | 0x7 | LOL_COUNT | r, w | [7:0] loss-of-lock events, saturating; a write clears | 0x00 |
-| 0x8 | SEQ | r | [2:0] sequencer state | 0x00 |
-| 0x9, 0xA | SCNT_LO, SCNT_HI | r | the last search window's FB count (12 bits) | 0x00 |
+| 0x8 | SEQ | r | [2:0] sequencer state (the states table) | 0x00 |
+| 0x9, 0xA | SCNT_LO, SCNT_HI | r | the last search window's count of fb/2 edges (12 bits; the target counts 32) | 0x00 |
 
 **Pump table** (ebb_pump_table): the words that reach the DAC for each N, chosen from the model's
 figures at tt, ss and ff (a scan of both words at each N for the widest margin to 3 and 8 MHz, 2
