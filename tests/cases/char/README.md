@@ -40,3 +40,13 @@ it, in order of VC) and the zero-skew charges against VINT (q0_vint, q0_i_list, 
 ICPI = ICPP = 12). The tests check their form (every key, list lengths, VC ascending, each
 operating point among the R_OP points, c_dec the mean of tau / R_OP over the R_OP points), not
 their values beyond the 800 MHz point's frequency and C_INT's range.
+
+## params_ss_m40.tcl, params_ff_125.tcl
+Copies of the params.tcl that char::run wrote at the two ends of the VINT reset level over the
+specification's range, each from the model bench under `signoff sim` at commit 9919236 (its header
+gives the command and run folder): ss, -40 C, 1.71 V, the lowest level (vint_rst 0.8856 V, below the
+control range's 0.9 V, so the sweep starts at 0.8806 V; the bench then stopped at the model's cold
+start, the controller's cal_fail at N = 8), and ff, 125 C, 1.89 V, the highest (vint_rst 1.2321 V).
+Generated files, committed as test inputs of the calibration at those ends: do not edit. Their keys
+are those of params_tt.tcl; tests/test_skew.tcl checks their corner, supply, temperature, reset
+level and that each band's sweep holds the reset level.
