@@ -1279,7 +1279,7 @@ proc lb::case_reset {} {
     variable reset_count
     set out [icarus_out reset]
     foreach line [split $out "\n"] {
-        if {[string match "reset_tb: unknown*" $line] || [string match "reset_tb: wrong*" $line]} {
+        if {[string match "reset_tb: unknown*" $line] || [string match "reset_tb: clocks stopped*" $line]} {
             puts "logic: $line"
         }
     }
@@ -1423,12 +1423,15 @@ proc lb::judge_ready {} {
         }
         if {!$ready} continue
         set r {}
+        set t0 [clock milliseconds]
         foreach id [dict get $u ids] {
             if {[dict get $jobs $id kind] eq "model"} {
                 dict set r $id [load $id]
             }
         }
+        set t1 [clock milliseconds]
         apply [list {r} [dict get $u script] lb] $r
+        puts "logic: judged [dict get $u ids]: read [format %.1f [expr {($t1 - $t0) / 1000.0}]] s, judged [format %.1f [expr {([clock milliseconds] - $t1) / 1000.0}]] s"
         foreach id [dict get $u ids] {
             forget $id
         }
@@ -1736,7 +1739,8 @@ proc lb::main {} {
         lappend printed $n
         if {[dict exists $misses $n]} {
             if {[llength $probs] > 0} {
-                puts "logic: case $n MISS (listed): [dict get $misses $n] (now: [join $probs {; }])"
+                puts "logic: $n: [join $probs {; }]"
+                puts "logic: case $n MISS (listed): [dict get $misses $n]"
                 incr nmiss
             } else {
                 puts "logic: case $n FAIL: listed as a miss but passes"

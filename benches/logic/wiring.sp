@@ -12,10 +12,12 @@
 *   out [done rd7 .. rd0 cal_fail lol locked pfd_en vint_rst icpp3..icpp0 icpi3..icpi0 n3..n0
 *        band2 band1 band0]
 * Known answers (checked by benches/logic.tcl from this deck's output): the controller prints
-* case 3; its first band-search window (band 4) counts 48 FB edges against 64 REF cycles
-* (75/100 of 64, +-1); from 40 cycles on n = 8, icpi = 10, icpp = 12 (the table's N = 8 row);
-* band = 4 (100) during the first window and 2 (010) during the second. A swapped bit order, a
-* swapped REF and FB or a wrong case wiring each changes one of these.
+* case 3; its first band-search window (band 4) counts 24 edges of fb/2 (the controller divides
+* FB by 2 ahead of its count) against 64 REF cycles (75/100 of 32, +-1); from 40 cycles on
+* n = 8, icpi = 7, icpp = 9 (the pump table's N = 8 row); band = 4 (100) during the first window
+* and 2 (010) during the second (24 is under the target's 32: bit 2 cleared, bit 1 tried). A
+* swapped bit order, a swapped REF and FB, FB's edges counted without the divide-by-2 (48) or a
+* wrong case wiring each changes one of these.
 * Run: ngspice -b wiring.sp (3.5 us; writes wiring.txt).
 
 Vref ref_a 0 pulse(0 1 4.95n 0.1n 0.1n 4.9n 10n)
