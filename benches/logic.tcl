@@ -58,7 +58,9 @@
 #                   or 1 a quarter REF period after every REF edge; over the 50 REF cycles after
 #                   locked rises every REF-to-FB offset is within 1 ns and their spread under
 #                   100 ps (the loop bench's lock criterion: the loop has settled when locked
-#                   rises). Also start_up@ss, start_up@ff, start_up@ss_m40, start_up@ff_125.
+#                   rises). Also start_up@ss, start_up@ff, start_up@ss_m40, start_up@ff_125,
+#                   without the level check (the levels are the model's bridges', the same at
+#                   every set).
 #   search_n8       (the same run) the band at the PFD enable is the band rule's for 800 MHz; in
 #                   range and phase lock at the end. Also @ss, @ff, @ss_m40, @ff_125.
 #   search_n4       (case 1, N = 4 written during the VINT reset hold, 100 MHz: 400 MHz) n reads 4
@@ -617,7 +619,7 @@ proc lb::case_wiring {} {
 }
 
 # start_up and search_n8 from one run (case 0, N = 8, 100 MHz); SUF is the case names' suffix.
-proc lb::case_start_up {r suf} {
+proc lb::case_start_up {r suf clean} {
     variable W
     variable ctrl_cols
     variable band_cols
@@ -676,14 +678,16 @@ proc lb::case_start_up {r suf} {
             lappend probs "VINT [fmt $vrel] V when vint_rst falls ([fmt $vr] V +-10 mV expected)"
         }
     }
-    set fref [dict get $r opts fref]
-    set ts {}
-    foreach t [lrange [dict get $r refs] 0 end-1] {
-        lappend ts [expr {$t + 0.25 / $fref}]
-    }
-    set bad [logicb::unclean [dict get $r data] $ctrl_cols $ts]
-    if {$bad > 0} {
-        lappend probs "$bad controller levels not within 0.05 V of 0 or 1 a quarter period after REF edges"
+    if {$clean} {
+        set fref [dict get $r opts fref]
+        set ts {}
+        foreach t [lrange [dict get $r refs] 0 end-1] {
+            lappend ts [expr {$t + 0.25 / $fref}]
+        }
+        set bad [logicb::unclean [dict get $r data] $ctrl_cols $ts]
+        if {$bad > 0} {
+            lappend probs "$bad controller levels not within 0.05 V of 0 or 1 a quarter period after REF edges"
+        }
     }
     if {$t_lock ne ""} {
         set refs [dict get $r refs]
@@ -1470,9 +1474,15 @@ proc lb::plan {} {
     set lockstop [list locked [expr {60 / 100e6}]]
     foreach set {tt ss ff ss_m40 ff_125} {
         set suf [expr {$set eq "tt" ? "" : "@$set"}]
-        set id [model_job c0_n8 $set [list logic 1 case 0 fref 100e6 tstop [expr {$t_rstn + 20e-6}] stop_after $lockstop] \
-            [concat v(vint) [set ::lb::ctrl_cols]]]
-        unit [list $id] "case_start_up \[dict get \$r $id\] [list $suf]"
+        # every controller column at tt (the level check); the columns that start-up reads at the
+        # other sets (the levels are the bridges' and the same at every set)
+        if {$set eq "tt"} {
+            set cols [concat v(vint) [set ::lb::ctrl_cols]]
+        } else {
+            set cols [concat v(vint) [set ::lb::band_cols] {v(vint_rst) v(pfd_en) v(locked) v(lol) v(cal_fail)}]
+        }
+        set id [model_job c0_n8 $set [list logic 1 case 0 fref 100e6 tstop [expr {$t_rstn + 20e-6}] stop_after $lockstop] $cols]
+        unit [list $id] "case_start_up \[dict get \$r $id\] [list $suf] [expr {$set eq "tt"}]"
         if {$set in {tt ss ff}} {
             set id [model_job c1_n4 $set [list logic 1 case 1 fref 100e6 tstop [tplan 100e6 [expr {$c_lock + 60}]] stop_after $lockstop] \
                 [concat v(vint) [set ::lb::band_cols] [set ::lb::n_cols] [set ::lb::icpi_cols] [set ::lb::icpp_cols] {v(vint_rst) v(pfd_en) v(locked) v(cal_fail)}]]
