@@ -180,7 +180,10 @@
 # garbled output) prints an ERROR line and exits non-zero.
 # Runs: the model runs two at a time (each a child tclsh of this script, --run, that runs one
 # ngspice), the bench reading a finished run's waveform while at most one other runs, so that no
-# more than two processes work at once. Run time: see signoff/pll.toml's comment on the bench.
+# more than two processes work at once. Run time on the loaded 8-core machine (build/logic/RUN2,
+# commit 1d52abf): 5.6 processor minutes (ngspice 214 s over the 38 runs, the longest 12 s; reading
+# and judging the waveforms 103 s; the build and Icarus the rest), 3.1 minutes wall; under the
+# planted band_search_compare, whose runs go to their bounds, 7.1 processor minutes.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
