@@ -15,6 +15,8 @@
 #   make test       the project's own tests, then signoff run on each configuration in signoff/
 #   make plots      the committed PNG plots, from fresh runs
 #   make sweep-n    the transistor loop at every N from 4 to 8 (scripts/sweep_n.tcl) -> docs/sweep_n.md
+#   make skew       the model bench at the process corners that CI does not run (scripts/skew.tcl):
+#                   sf and fs at -40 C and 125 C, ss at -40 C -> docs/skew.md
 #   make times      make test with its programs timed (scripts/run_times.tcl): each bench's runs, wall and
 #                   processor minutes -> build/times/CONFIG.md
 
@@ -27,7 +29,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/ebb_*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout pex run model logic synth flow test unit signoff plots sweep-n times clean
+.PHONY: all netlists layout pex run model logic synth flow test unit signoff plots sweep-n skew times clean
 
 all: netlists
 
@@ -140,6 +142,16 @@ SWEEP_CORNERS ?= tt
 SWEEP_JOBS    ?= 2
 sweep-n: setup netlists layout pex
 	tclsh scripts/sweep_n.tcl run --corners $(SWEEP_CORNERS) --jobs $(SWEEP_JOBS) --out build/sweep_n --doc docs/sweep_n.md
+
+# The model bench (characterisation, cold start with the controller at N = 8 and 4, bandwidth and
+# peaking) at the points that CI does not run: sf and fs at -40 C (1.71 V) and 125 C (1.89 V), ss at
+# -40 C (1.71 V), which bracket the VINT reset level at each process corner; res and cap as signoff's
+# corners pair them. Each point `signoff sim build/skew/skew.toml model --corner P -j 1` into
+# build/skew/model-P; results, failures too, in docs/skew.md. SKEW_JOBS points side by side (1 or 2;
+# each point's characterisation runs two ngspice decks at once). Not part of CI.
+SKEW_JOBS ?= 2
+skew: setup netlists layout pex
+	tclsh scripts/skew.tcl run --jobs $(SKEW_JOBS)
 
 plots: setup netlists layout pex
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y gnuplot-nox; }
