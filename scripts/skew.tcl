@@ -251,19 +251,22 @@ proc skew::read_time {path} {
 
 # The limits of the rows whose figure is model.NAME for each NAME of NAMES, from the locked limits
 # file PATH: a dict NAME -> {row ROW min MIN max MAX unit UNIT} (MIN or MAX "" when the row has
-# none). Fails when a name has no row, or two, or a row has neither bound.
+# none); stretch rows, which gate nothing, are left out. Fails when a name has no row, or two, or a
+# row has neither bound.
 proc skew::limits {path names} {
     variable num
     set text [read_file $path "limits file"]
     set out [dict create]
     foreach block [lrange [split [string map {"\[\[spec\]\]" "\x01"} $text] "\x01"] 1 end] {
         set r [dict create min "" max "" unit "" row "" figure ""]
+        set stretch 0
         foreach line [split $block "\n"] {
             if {[regexp {^\[} $line]} break
+            if {[regexp {^stretch = true} $line]} { set stretch 1 }
             if {[regexp {^(name|figure|unit) = "([^"]*)"} $line - k v]} { dict set r [expr {$k eq "name" ? "row" : $k}] $v }
             if {[regexp "^(min|max) = ($num)\\s*\$" $line - k v]} { dict set r $k $v }
         }
-        if {![regexp {^model\.(\w+)$} [dict get $r figure] - name] || $name ni $names} { continue }
+        if {$stretch || ![regexp {^model\.(\w+)$} [dict get $r figure] - name] || $name ni $names} { continue }
         if {[dict exists $out $name]} { fail "[rel $path]: two rows give model.$name" }
         if {[dict get $r min] eq "" && [dict get $r max] eq ""} { fail "[rel $path]: row [dict get $r row] has neither min nor max" }
         dict unset r figure
@@ -524,6 +527,11 @@ proc skew::run {argv} {
     variable spec_figures
     if {![file executable /usr/bin/time]} { fail "/usr/bin/time (GNU time) is not installed" }
     set opts [options $argv]
+    # the sources that the points run: the commit at the start
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
+        append commit " with changes not yet committed"
+    }
     set out [dict get $opts out]
     file mkdir $out
     set config [file join $out skew.toml]
@@ -552,10 +560,6 @@ proc skew::run {argv} {
         } else {
             puts "skew: $name: failure: [dict get $r error][expr {[dict get $r cause] ne "" ? " ([dict get $r cause])" : ""}]"
         }
-    }
-    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-    if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
-        append commit " with changes not yet committed"
     }
     set cmdline [string trim "tclsh scripts/skew.tcl run [join $argv]"]
     set f [open [dict get $opts doc] w]
