@@ -138,11 +138,13 @@ build/char/rst.toml rst --corner C --at temp=T`, run folders `build/char/rst-C-T
 
 At ss, -40 C the characterisation now runs through (`signoff sim signoff/pll.toml model --corner
 ss --at temp=-40`, run folder `build/char/model-ss-m40-f`, commit 2adc1cf: params.tcl written, the
-sweep from 0.8806 V), but the model's cold start at N = 8 ends in cal_fail: band 0 runs at about
-225 MHz at that reset level (the search's count 18 of 64), so 800 MHz lies above the fastest band
-by more than the search's margin (MARGIN_HI = 24 of 64 counts: at least 500 MHz at the reset
-level), and the model bench prints no figure there (note "Characterisation: the reset level below
-the sweep at ss, -40 C"). That point is outside the rows' corners (the model rows run at ss 125 C).
+sweep from 0.8806 V). Band 0 runs at about 227 MHz at that reset level; the band search of that
+time judged 800 MHz out of reach with its fixed margin and the cold start ended in cal_fail. The
+controller since commit 3d9afd0 releases the loop in the search's band and judges by the lock
+timeout: `make skew` (docs/skew.md, model on the extraction of ebb_vco and the schematic of the
+other blocks, commit 5f83e54) locks the cold start at N = 8 at ss, -40 C, 1.71 V in band 0 at VINT
+1.146 V in 9.065 us, and likewise at the other reset-level extreme points (fs, -40 C: 0.886 V;
+sf, 125 C: 1.228 V). That point is outside the rows' corners (the model rows run at ss 125 C).
 
 ## Oscillator (bench `vco`, extraction)
 

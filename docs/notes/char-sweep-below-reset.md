@@ -18,7 +18,12 @@ still sweeps the control range (0.9 V to VDD - 0.45 V), so its figures stay thos
 `build/char/model-ss-m40`, commit a6f42b0): the characterisation ran through (vint_rst 0.88556 V,
 sweep from 0.8806 V, params.tcl written); the model's cold start then ended in cal_fail (below).
 
-**Left open.** At ss, -40 C band 0 runs at about 225 MHz at the reset level (the band search's
+**Then left open, since closed.** At ss, -40 C band 0 runs at about 225 MHz at the reset level (the band search's
 count 18 of 64 at N = 8), so 800 MHz lies above the fastest band by more than the search's
 MARGIN_HI (24 of 64 counts: 500 MHz at least is needed) and the controller ends the search in
 cal_fail (cold_n8.log in that run folder); the model bench prints no figure there.
+Closed by the controller's lock timeout and retries (commit 3d9afd0; note "Logic: the band
+search's fixed margins refused 800 MHz where the reset level is low"): the search no longer
+judges reach, and `make skew` on commit 5f83e54 (docs/skew.md, point ss_m40, run folder
+build/skew/model-ss_m40) locks the model's cold start at N = 8 in band 0 at VINT 1.146 V in
+9.065 us, and at N = 4 in band 0 at 0.970 V.
