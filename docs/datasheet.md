@@ -1105,3 +1105,14 @@ corner; period_spread (4.78 / 5.44 / 5.51 against 3 ps) and ref_spur (-49.5 / -4
 -60 dBc), both the proportional pump's kick on VC at each REF edge; jitter_goal (the estimate 3.54
 against 3 ps at ss). The stretch rows range_low_margin (at most 360 MHz: 324.4 MHz at worst, ff
 125 C) and jitter_stretch (at most 8 ps) are met.
+
+**Outside the specification's corners** (`make skew`, not in CI: docs/skew.md, the model on the
+blocks measured at each point, commit 5f83e54): at sf, -40 C, 1.71 V the bandwidth at N = 4 is
+8.128 MHz, above the bw_n4 row's 8 MHz (every other figure of the five points within its row's
+limits, and every cold start locks). The pump table's N = 4 words were chosen at tt, ss and ff;
+there 400 MHz is taken in a lightly loaded band near the bottom of the control range, where the
+oscillator's gain is 1.6 times tt's. A scratch calculation with the model's response (no bench
+run) gives ICPI 9, ICPP 7 at N = 4 within 4.15 to 7.10 MHz and 1.66 dB at worst over those five
+points and tt, ss and ff; the table is unchanged until a bench run of that row (note "Model: the
+bandwidth at N = 4 above 8 MHz at sf, -40 C, 1.71 V"). At fs, -40 C the static phase error
+estimate at N = 4 is 149.8 ps, against the 150 ps to which the table's rows were chosen.
