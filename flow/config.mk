@@ -5,9 +5,10 @@
 #
 # The RTL is SystemVerilog (rtl/*.sv): read by Yosys's built-in slang front end
 # (SYNTH_HDL_FRONTEND = slang, which hands every file to read_slang at once). The flow repairs at
-# the slow and the fast corner (CORNERS) with a hold margin; timing repair after the clock tree
-# runs in flow/post_cts.tcl, after the SDC is read again against the built tree (port budgets
-# count from the mean clock arrival: see flow/ebb_ctrl.sdc).
+# the slow and the fast corner (CORNERS) with a hold margin, with the one SDC (fb at its tightest
+# period, the fast corner's, at both); timing repair after the clock tree runs in
+# flow/post_cts.tcl, after the SDC is read again against the built tree (port budgets count from
+# the mean clock arrival: see flow/ebb_ctrl.sdc).
 
 EBB_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 EBB_ROOT     := $(abspath $(EBB_FLOW_DIR)/..)
@@ -25,11 +26,30 @@ export SDC_FILE           = $(EBB_FLOW_DIR)/ebb_ctrl.sdc
 export EBB_SDC_FILE       = $(EBB_FLOW_DIR)/ebb_ctrl.sdc
 
 # Corners: the kit's slowest and fastest Liberty of sky130_fd_sc_hd for 1.8 V +-5% and -40 to
-# 125 C (ss at 1.60 V and 100 C, ff at 1.95 V and -40 C: the Liberty set holds none at 1.71 V or
-# 125 C, and these lie beyond the range on the slow and the fast side).
+# 125 C. Fast: ff at 1.95 V and -40 C. Slow: ss at 1.60 V, at -40 C (repaired here) and at 100 C
+# (the Liberty set holds none at 1.71 V or 125 C; these lie beyond the range). At 1.60 V the
+# kit's cells are slower cold than hot: on the same final layout every setup path group (REF's
+# logic, the Gray count fb2 -> bin, the divider's toggle, the Gray bits' max delay) has less
+# slack at ss -40 C than at ss 100 C, and a layout repaired at ss 100 C alone missed its REF
+# paths and the old fb count at ss -40 C (note "Flow: the slow corner timed at 100 C hid failing
+# paths at -40 C"; the figures by corner and clock are in the datasheet's flow section). Hold is
+# lower at -40 C in the REF and fb domains and at 100 C in fb2's, so the per-corner sign-off times
+# both ss corners and the bench's ss figures are the worse of the two.
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(EBB_SC_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(EBB_SC_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(EBB_SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Timed in the per-corner sign-off (flow/run.tcl, flow/sta.tcl) beside the two above, not in the
+# flow's repair: ss at 1.60 V and 100 C.
+export EBB_SLOW_HOT_LIB_FILES = $(EBB_SC_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+
+# Adders: the platform maps Yosys's full adders onto the kit's fa and ha cells (ADDER_MAP_FILE),
+# which gives ripple carries; left empty, ABC maps the adders from Yosys's own carry-lookahead
+# (a Brent-Kung tree), in gates. The lock detector's window sum and the run's sum of K windows
+# (ebb_lock_det: a 12-bit and a 16-bit add in series, then two compares) took 18.2 ns at
+# ss 100 C and 20.5 ns at ss -40 C in ripple carries (synthesis alone, no wires), against REF's
+# 10 ns, and 7.5 and 8.4 ns in gates, for 4% more cell area (note "Flow: the lock detector's sums
+# in ripple carries miss REF's period").
+export ADDER_MAP_FILE =
 
 # Repair overshoots, hold by 0.1 ns and setup by 0.2 ns: the per-corner timing after the flow
 # (flow/run.tcl) reads the layout one corner at a time, as sign-off does, and the multi-corner
@@ -43,9 +63,9 @@ export SETUP_SLACK_MARGIN = 0.2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(EBB_FLOW_DIR)/post_cts.tcl
 
-# Floorplan: a small block (909 cells, 9200 um2 after synthesis, half of it flops) with 44 pins;
-# 35% utilisation in a square core (a die of 166 um a side) leaves room for the repair buffers
-# and the tree (42% at the end) and for the pins along the edge.
+# Floorplan: a small block (1261 cells, 11640 um2 after synthesis, 45% of it flops) with 44 pins;
+# 35% utilisation in a square core (a die of about 186 um a side) leaves room for the repair
+# buffers and the tree (about 42% at the end) and for the pins along the edge.
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
