@@ -569,50 +569,86 @@ REF step of a few % is tracked, not a loss of lock").
 kit's stock OpenROAD-flow-scripts flow as installed (`make -f $FLOW_HOME/Makefile
 DESIGN_CONFIG=flow/config.mk`, platform sky130hd), then its final layout (6_final.odb, with the
 flow's own OpenRCX extraction 6_final.spef) timed by OpenSTA in openroad (flow/sta.tcl) with
-flow/ebb_ctrl.sdc, one corner's Liberty loaded at a time.
+flow/ebb_ctrl.sdc, one corner's Liberty loaded at a time: ss_n40C_1v60, ss_100C_1v60 and
+ff_n40C_1v95.
+
+**Clocks and their periods** (flow/ebb_ctrl.sdc): clk_ref, REF, at 10 ns; fb, the divided clock,
+at the fastest period that any state of the controller allows, band 0 at the top of the control
+range (VINT = VDD - 0.45 V) with N = 4, from the oscillator bench's fmax_mhz (extraction of
+ebb_vco, the two-core CI run of commit 1a3b2cb, run folders build/signoff/pll/spec/vco/CORNER_temp_-40):
+ss -40 C 1055.2 MHz (fb 263.8 MHz, 3.79 ns), ff -40 C 1809.6 MHz (fb 452.4 MHz, 2.21 ns), the
+fastest of each corner; with a 5% margin on the frequency and rounded down to 50 ps, fb is timed at
+3.60 ns at both ss corners and 2.10 ns at ff; fb2, the divide-by-2 that clocks the Gray count, is a
+clock generated from fb at the divider flop's output (u_gray.fb2$_DFF_PN0_/Q: the SDC stops if it
+is not found), 7.20 and 4.20 ns. The flow itself, multi-corner with the one SDC, times fb at its
+tightest (2.10 ns) at both of its corners. Uncertainty 0.2 ns setup and 0.05 ns hold on every
+clock; every input driven by a kit buf_2 and every output loading 10 fF; a 5% derate, early 0.95
+and late 1.05, on every cell and net.
+
+**Crossings and exceptions** (what each covers is reported at every corner and checked by
+flow/run.tcl): the Gray bits, fb2 -> clk_ref, bounded by a max delay of one fb period (half fb2's,
+clock latencies aside; 6 endpoints, u_gray_sync.meta[0..5]), their hold cut; rst_n bounded by one
+fb period into the four flops of the two reset synchronisers, its removal cut; the fb-domain reset
+into the count's 11 clears (fb -> fb2) timed for recovery as it stands and for removal against the
+fb2 edge one fb period before the release (multicycle hold, note "Flow: the count's clears failed
+removal against fb2 on the edge that releases them"); the divider's toggle (fb2's source pin to
+its own D, fb2 -> fb) timed; nothing crosses from clk_ref into fb2 or from fb into clk_ref.
+reg_* arrive from the host 0.1 to 2.0 ns after REF; every output must settle 2 ns before the next
+REF edge; port budgets count from the mean clock arrival at the registers once the tree is built
+(signoff's sdc.tcl, at_mean_arrival).
+
+**The slow corner.** At 1.60 V the kit's cells are slower at -40 C than at 100 C on every setup
+path group of this block, and a layout repaired at ss 100 C alone had -0.205 ns at ss -40 C (note
+"Flow: the slow corner timed at 100 C hid failing paths at -40 C"). The flow repairs at
+ss_n40C_1v60 and ff_n40C_1v95 (CORNERS = slow fast), and sign-off times ss_n40C_1v60,
+ss_100C_1v60 and ff_n40C_1v95; the bench's ss figures are the worse of the two ss corners.
 
 **Settings** (flow/config.mk): the SystemVerilog read by Yosys's built-in slang front end
-(SYNTH_HDL_FRONTEND = slang); CORNERS = slow fast, with sky130_fd_sc_hd__ss_100C_1v60 and
-sky130_fd_sc_hd__ff_n40C_1v95 (the kit's Liberty set has none at 1.71 V or 125 C: these lie beyond
-the range on the slow and the fast side); HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0.2 ns;
-SKIP_CTS_REPAIR_TIMING = 1, with the repair after the tree in flow/post_cts.tcl (the SDC read
-again with the tree built, repair_timing, detailed placement); floorplan CORE_UTILIZATION 35%,
-aspect ratio 1, core margin 2 um, PLACE_DENSITY 0.60. Synthesis gives 909 cells (9200 um2, 49% of
-it flops); the die is 166.1 um a side, and the final cell area 10857 um2 (42%). One core, two for
-global and detailed routing.
+(SYNTH_HDL_FRONTEND = slang); adders mapped by ABC from Yosys's carry-lookahead in gates
+(ADDER_MAP_FILE empty: the kit's full-adder cells gave ripple carries that missed REF's period by
+about 5 ns at ss, note "Flow: the lock detector's sums in ripple carries miss REF's period");
+HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0.2 ns; SKIP_CTS_REPAIR_TIMING = 1, with the repair
+after the tree in flow/post_cts.tcl (the SDC read again with the tree built, repair_timing,
+detailed placement); floorplan CORE_UTILIZATION 35%, aspect ratio 1, core margin 2 um,
+PLACE_DENSITY 0.60. Synthesis gives 1261 cells (11639 um2, 45% of it flops); the die is 186.4 um
+a side (34728 um2), and the final layout holds 1330 cells and 442 tap cells, 13563 um2 with the
+taps (42%). One core, two for global and detailed routing.
 
-**Figures** (the CI run of commit 508f401, bench `flow`; first made in the working-tree runs
-build/flow/sim1 to sim3 of the same sources, which gave the same figures; source: the routed
-layout with the flow's extraction, OpenSTA one corner at a time):
+**Figures** (the working-tree run build/flow/RUN1 of commit eef2a89, `signoff sim signoff/pll.toml
+flow --corner tt -j 1`; source: the routed layout with the flow's extraction, OpenSTA one corner
+at a time):
 
 | figure | value | limit | worst path |
 |---|---|---|---|
-| setup_slack_ss_ns | 0.3021 | at least 0 | the fb count's carry, u_gray.bin[1] to bin[5] (fb at 3.3 ns) |
-| hold_slack_ss_ns | 0.3575 | at least 0 | removal at u_gray_sync.meta[3] from the clk_ref reset synchroniser |
-| setup_slack_ff_ns | 1.3014 | at least 0 | the Gray bit bin[5] into u_gray_sync.meta[5] (max delay 1.65 ns) |
-| hold_slack_ff_ns | 0.1404 | at least 0 | removal at u_gray_sync.meta[3], as at slow |
-| derate_pct | 5.00 | at least 5 | read back: the worst max and min path of each corner timed with and without the derates (late 5.00%, early 5.00%) |
+| setup_slack_ss_ns | 0.6147 | at least 0 | ss -40 C: REF's logic, the lock detector's sum into u_lock.locked |
+| hold_slack_ss_ns | 0.0374 | at least 0 | ss -40 C: removal at the divider flop's clear (u_gray.fb2) from the fb reset synchroniser |
+| setup_slack_ss_n40c_ns | 0.6147 | (printed) | as setup_slack_ss_ns |
+| hold_slack_ss_n40c_ns | 0.0374 | (printed) | as hold_slack_ss_ns |
+| setup_slack_ss_100c_ns | 1.7125 | (printed) | REF's logic, u_lock.run_sum[1] |
+| hold_slack_ss_100c_ns | 0.1418 | (printed) | the divider flop's clear, as at -40 C |
+| setup_slack_ff_ns | 1.4696 | at least 0 | the divider's toggle (fb2's source to u_gray.fb2/D, fb at 2.10 ns) |
+| hold_slack_ff_ns | 0.0753 | at least 0 | the divider flop's clear, as at ss |
+| derate_pct | 5.00 | at least 5 | read back: the worst max and min path of each corner timed with and without the derates |
 | route_violations | 0 | at most 0 | the detailed router's last count, and an empty DRC report |
 
-The flow takes 5.8 minutes in the CI run (in the working-tree run sim3: make up to the tree 50 s,
-routing 259 s, the final step 18 s, the two timing runs a few seconds); the earlier run
-build/flow/run1, before the setup margin, ended with 0.0985 ns of setup slack at slow (note
-"Logic: the fb count's carry chain does not run at 550 MHz at the slow corner").
+Worst setup and hold slack by launching and capturing clock (ns), the same run:
 
-**Constraints** (flow/ebb_ctrl.sdc, in words): clk_ref is REF at 10 ns. fb, the divided clock, is
-100 MHz at lock and asynchronous to clk_ref; it is timed at 3.3 ns (303 MHz), the fastest it runs
-in use (band 0 at the reset VINT at ff, N = 4, during the band search). Both clocks carry 0.2 ns
-of setup and 0.05 ns of hold uncertainty; every input is driven by a kit buf_2 and every output
-loads 10 fF; a 5% derate, early 0.95 and late 1.05, is on every cell and net. The only crossing
-fb -> clk_ref, the Gray-coded count into its two-flop synchronisers, keeps a bound: each bit's
-delay, clock latencies aside, is at most 1.65 ns (half the shortest fb period), so that the bits'
-spread stays under one fb period and a sample is the count before or after the edge in flight;
-its hold is cut (asynchronous clocks). rst_n reaches only the asynchronous clears of the two reset
-synchronisers, whose flops retime its release: it is bounded at 3.3 ns and its removal against
-either clock cut. reg_* arrive from the host 0.1 to 2.0 ns after REF; every output (reg_rdata to
-the host, the static controls n, band, icpi, icpp, vint_rst, pfd_en and the status to the core)
-must settle 2 ns before the next REF edge. Port budgets count from the mean clock arrival at the
-registers once the tree is built (signoff's sdc.tcl, at_mean_arrival).
+| clocks | ss -40 C setup | ss 100 C setup | ff setup | ss -40 C hold | ss 100 C hold | ff hold |
+|---|---|---|---|---|---|---|
+| clk_ref > clk_ref (REF's logic, rst_n's bound) | 0.615 | 1.713 | 1.528 | 0.356 | 0.415 | 0.122 |
+| fb2 > fb2 (the Gray count, bin and gray) | 4.036 | 4.223 | 3.094 | 0.960 | 0.933 | 0.261 |
+| fb2 > clk_ref (the Gray bits, max delay) | 2.339 | 2.418 | 1.747 | (cut) | (cut) | (cut) |
+| fb2 > fb (the divider's toggle) | 1.922 | 2.057 | 1.470 | 1.063 | 1.013 | 0.303 |
+| fb > fb (reset synchroniser, the divider's clear) | 2.234 | 2.341 | 1.535 | 0.037 | 0.142 | 0.075 |
+| fb > fb2 (the count's clears) | 3.267 | 3.435 | 1.851 | 2.084 | 2.260 | 1.660 |
+| clk_ref > fb (rst_n into fb's synchroniser, max delay) | 2.065 | 2.353 | 1.556 | (cut) | (cut) | (cut) |
+
+The run took 7.0 minutes of wall time and 10.8 processor minutes (GNU time over `signoff sim`;
+make up to the tree 51 s, routing 339 s, the final step 18 s, the three timing runs a few seconds
+each). Before this (the two-core CI run of commit 1a3b2cb, the controller before the divide-by-2,
+fb at 3.3 ns, slow = ss_100C_1v60): setup 0.3021 / hold 0.3575 ns at ss 100 C, 1.3014 / 0.1404 ns
+at ff, 983 cells and 335 taps, 10857 um2, a die of 166.1 um, 5.35 minutes of wall time; that
+layout timed at ss -40 C gives -0.205 ns.
 
 ## The model (model/)
 
