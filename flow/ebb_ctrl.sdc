@@ -159,9 +159,10 @@ set_false_path -hold -from [get_clocks fb2] -to [get_clocks clk_ref]
 # timed as it stands: frst_n releases on a fb edge and fb2's next rising edge comes one fb period
 # later (the divider was held at 0, so it rises on the following fb edge), which is the default
 # relation. Removal: fb2 never rises on the fb edge that releases frst_n (the divider is still
-# held then), so the same-edge check that the timer would make is no requirement; the one that is
-# comes from the fb2 edge before it, which is one fb period earlier at the least: the hold check's
-# launch moves on by one fb period (-start, fb's cycles).
+# held at 0 on it), so the timer's same-edge check is no requirement. The check is made instead
+# against the fb2 edge one fb period earlier (the hold check's launch moved on by one fb cycle,
+# -start), itself a bound: fb2 does not toggle at all while frst_n is low. (The divider flop's own
+# clear, fb -> fb on the releasing edge, is a real requirement and stays timed as it is.)
 set_multicycle_path -hold 1 -start -from [get_clocks fb] -to [get_clocks fb2]
 # rst_n: it reaches only the asynchronous clears of the two reset synchronisers (clk_ref's in
 # ebb_ctrl, fb's in ebb_gray_cnt), whose two flops retime its release, so its recovery against

@@ -1,6 +1,6 @@
 # ebb-anchor: the control logic ebb_ctrl through the kit's stock OpenROAD flow, and its figures.
 #
-#   tclsh flow/run.tcl                 (from anywhere; bench `flow`; about 5.5 minutes)
+#   tclsh flow/run.tcl                 (from anywhere; bench `flow`; about 7 minutes)
 #
 # Runs: the stock OpenROAD-flow-scripts Makefile ($FLOW_HOME, default /opt/orfs/flow) on
 # flow/config.mk (platform sky130hd, corners slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
