@@ -19,7 +19,17 @@
 //                            down, over the word), straight beyond the measured VINT, clamped at 0
 //   I_I  = ICPI i_ui(VINT)                 the integral pump current (the DAC follows VINT)
 //   I_P  = ICPP i_up(VINT)                 the proportional pump current
-//   C_INT dVINT/dt = I_I (up - dn) + (q0_i(VINT) / t_ov) min(up, dn) - rst (VINT - vint_rst) / r_rst
+//   C_INT dVINT/dt = I_I (up g_up - dn g_dn) + (q0_i(VINT) / t_ov) min(up, dn) g_q
+//                    - rst (VINT - vint_rst) / r_rst
+//   g_up = min(max((vint_max - VINT) / v_end, 0), 1), g_dn = min(max((VINT - vint_min) / v_end, 0), 1),
+//   g_q = g_up where q0_i > 0, else g_dn: VINT's ends. The integral pump's currents fade to 0 over
+//                  the last v_end = 5 mV inside the characterised VINT range [vint_min, vint_max]
+//                  (the oscillator sweep's, from model/model.tcl), so that VINT never leaves it. The
+//                  model knows the blocks only there; in the circuit the pumps' compliance (0.2 to
+//                  1.45 V or more) and the regulator's headroom end VINT's travel somewhat outside
+//                  the control range, so the model's reach at either end is the characterised one, a
+//                  little short of the circuit's, never beyond it. The proportional pump is not
+//                  stopped: with VINT at an end its charge still moves VC, as in the circuit.
 //   C_DEC dVC/dt   = (VC_b(VINT) - VC) / R_OP(VC) + I_P (up - dn) + (q0_p(VINT) / t_ov) min(up, dn)
 //   VC_b(VINT)     band b's measured VC against VINT (the regulator's follower under the ring's load),
 //                  a cubic on the measured points, a straight line above them, and below them a
@@ -59,6 +69,9 @@ module ebb_filt(up, dn, rst, icpi3, icpi2, icpi1, icpi0, icpp3, icpp2, icpp1, ic
     parameter real vint_rst = 1.3;                  // VINT with VINT_RST high (V)
     parameter real r_rst = 1e3 from (0:inf);        // the reset path's resistance (ohm)
     parameter real h_ramp = 1e-12 from (0:inf);     // the step bound while UP or DN ramps (s)
+    parameter real vint_min = -1e3;                 // the characterised VINT range's ends (V)
+    parameter real vint_max = 1e3;
+    parameter real v_end = 5e-3 from (0:inf);       // the integral pump's fade at either end (V)
 
     // R_OP(VC) (ohm): centre, the points' VC range (V), quadratic coefficients (ohm/V^k)
     parameter real rop_xc = 1.0;  parameter real rop_xlo = 0.9;  parameter real rop_xhi = 1.2;
@@ -150,6 +163,7 @@ module ebb_filt(up, dn, rst, icpi3, icpi2, icpi1, icpi0, icpp3, icpp2, icpp1, ic
     endfunction
 
     real vi, s2, s1, s0, w_up, w_dn, icpi_w, icpp_w, i_i, i_p, vcb, r_op, u_op, q0i, q0p;
+    real g_up, g_dn, g_q;
 
     analog begin
         vi = V(vint);
@@ -191,9 +205,15 @@ module ebb_filt(up, dn, rst, icpi3, icpi2, icpi1, icpi0, icpp3, icpp2, icpp1, ic
             + seg(vi, q0_x4, q0_x5, q0_p4, q0_p5) + seg(vi, q0_x5, q0_x6, q0_p5, q0_p6)
             + seg(vi, q0_x6, q0_x7, q0_p6, q0_p7);
 
-        // C_INT dVINT/dt = I_I (up - dn) + (q0_i(VINT)/t_ov) min(up, dn) - rst (VINT - vint_rst)/r_rst
+        // VINT's ends: the integral pump fades over the last v_end inside [vint_min, vint_max]
+        g_up = min(max((vint_max - vi)/v_end, 0.0), 1.0);
+        g_dn = min(max((vi - vint_min)/v_end, 0.0), 1.0);
+        g_q = (q0i > 0.0) ? g_up : g_dn;
+
+        // C_INT dVINT/dt = I_I (up g_up - dn g_dn) + (q0_i(VINT)/t_ov) min(up, dn) g_q
+        //                  - rst (VINT - vint_rst)/r_rst
         I(vint) <+ c_int*ddt(vi);
-        I(vint) <+ -(i_i*(w_up - w_dn) + (q0i/t_ov)*min(w_up, w_dn));
+        I(vint) <+ -(i_i*(w_up*g_up - w_dn*g_dn) + (q0i/t_ov)*min(w_up, w_dn)*g_q);
         I(vint) <+ bit(V(rst))*(vi - vint_rst)/r_rst;
 
         // C_DEC dVC/dt = (VC_b(VINT) - VC)/R_OP(VC) + I_P (up - dn) + (q0_p(VINT)/t_ov) min(up, dn)

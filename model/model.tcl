@@ -509,6 +509,9 @@ proc model::filt_card {params fits t_ov {h_ramp {}}} {
     lassign [dict get $rop c] rc0 rc1 rc2
     set m ".model filt ebb_filt c_int=[g $c_int] c_dec=[g $c_dec] t_ov=[g $t_ov] h_ramp=[g $h_ramp]"
     append m " vint_rst=[g $vint_rst] r_rst=[g $r_rst]"
+    # VINT's ends: the oscillator sweep's range (every band's VC_b fit spans the same points)
+    set vcb0 [dict get $fits vcb0]
+    append m " vint_min=[g [dict get $vcb0 xlo]] vint_max=[g [dict get $vcb0 xhi]]"
     append m " rop_xc=[g [dict get $rop xc]] rop_xlo=[g [dict get $rop xlo]] rop_xhi=[g [dict get $rop xhi]]"
     append m " rop_c0=[g $rc0] rop_c1=[g $rc1] rop_c2=[g $rc2]"
     append m [q0_pars [q0_law $params]]
@@ -722,7 +725,9 @@ proc model::deck {params opts} {
 *   ICPI, ICPP the DAC words (8 b3 + 4 b2 + 2 b1 + b0 of their 0/1 V bits)
 *   I_I        = ICPI i_ui(VINT)     i_ui: the integral pump's current per word unit (fit below)
 *   I_P        = ICPP i_up(VINT)     i_up: the proportional pump's current per word unit
-*   C_INT dVINT/dt = I_I (up - dn) + (q0_i(VINT)/t_ov) min(up, dn) - rst (VINT - vint_rst)/r_rst
+*   C_INT dVINT/dt = I_I (up g_up - dn g_dn) + (q0_i(VINT)/t_ov) min(up, dn) g_q - rst (VINT - vint_rst)/r_rst
+*              g_up, g_dn (g_q by q0_i's sign): the integral pump faded to 0 over the last 5 mV inside
+*              the characterised VINT range (the oscillator sweep's): VINT stays in it
 *   C_DEC dVC/dt   = (VC_b(VINT) - VC)/R_OP(VC) + I_P (up - dn) + (q0_p(VINT)/t_ov) min(up, dn)
 *              up, dn: UP and DN as 0..1 V; rst: VINT_RST as 0/1 V; q0_i, q0_p: the measured net
 *              charges per REF cycle at zero skew against VINT (q0_vint, q0_i_list, q0_p_list;
