@@ -81,6 +81,15 @@
 #                   Also @ss, @ff.
 #   reach_bottom_out (case 1, N = 4, the target 0.97 f_7(lo)) fails with band 7, slow 0, STATUS
 #                   0x94. Also @ss, @ff.
+#   top_far         (case 0, N = 8, the target f_0(hi) + 2 dF_P, dF_P = K_V R_OP I_P at band 0 and
+#                   vint_hi with the table's words: what the proportional pump alone moves the
+#                   frequency with the pump on for a whole cycle and VINT at the range's end)
+#                   fails with band 0, slow 1, STATUS 0x9C. Also @ss, @ff.
+#   bottom_far      (case 1, N = 4, the target f_7(lo) - 2 dF_P at band 7 and vint_lo) fails with
+#                   band 7, slow 0, STATUS 0x94. Also @ss, @ff. (reach_top_out, reach_bottom_out
+#                   and below lie within dF_P of the range's end: the model's proportional pump
+#                   holds them there with VINT stopped at the end and a static phase error of ns,
+#                   which the lock detector, counting edges, reads as locked: listed misses.)
 #   retry           (case 0, N = 8, 100 MHz; REF steps half a cycle after the latest last search
 #                   window, 2 + T_RST + 5 S, to F / 8: F = sqrt(f_b+1(lo) f_b(lo)), below what the
 #                   searched band b, the band rule's for 800 MHz, reaches and above band b + 1's
@@ -173,8 +182,8 @@
 #   failures = F                cases that failed (misses not among them)
 #   cases = C                   cases run
 #   misses = M                  listed cases that failed
-#   unreachable_flagged = 0|1   1 when above and below (the typical parameters) each end in
-#                               cal_fail with the right side (CAL_HIGH 1 above, 0 below)
+#   unreachable_flagged = 0|1   1 when above and bottom_far (the typical parameters) each end
+#                               in cal_fail with the right side (CAL_HIGH 1 above, 0 below)
 #   reset_unknown_outputs = N   the reset test's count
 # Any tool failure (a missing tool or input, an ngspice, Verilator or Icarus error, a missing or
 # garbled output) prints an ERROR line and exits non-zero.
@@ -774,7 +783,17 @@ proc lb::fail_problems {r band slow status pvar {c_after 0}} {
     variable TLOCK_W
     variable WL
     variable t_rstn
-    set t0 [expr {$c_after > 0 ? [tcyc $r $c_after] : $t_rstn}]
+    # from the host's cycle C_AFTER, or a quarter REF period after cycle 0: the Verilated
+    # controller's outputs read 0 until its first input event, which at REF under 45 MHz is
+    # cycle 0's REF edge, 2 ns after rst_n's rise (no REF edge comes before it)
+    if {$c_after > 0} {
+        set t0 [tcyc $r $c_after]
+    } else {
+        set t0 [expr {[tcyc $r 0] + 0.25 * ([tcyc $r 1] - [tcyc $r 0])}]
+        if {[lev $r v(vint_rst) $t0] != 1} {
+            lappend probs "vint_rst is not high a quarter REF period after the host's cycle 0"
+        }
+    }
     set wins [windows_after $r $c_after]
     if {[llength $wins] < 4} {
         lappend probs "[llength $wins] band-search windows (at least 4 expected)"
@@ -1542,6 +1561,34 @@ proc lb::plan {} {
         }
     }
 
+    # the far cases, at tt, ss and ff: beyond the range's end by twice what the proportional pump
+    # alone moves the frequency there (kv R_OP I_P: the pump on for the whole cycle, VINT at the end)
+    foreach set {tt ss ff} {
+        set suf [expr {$set eq "tt" ? "" : "@$set"}]
+        foreach {name band n cs vk} {top_far 0 8 0 vint_hi bottom_far 7 4 1 vint_lo} {
+            lassign [dict get $::lb::table $n] icpi icpp
+            set pt [model::point [set ::lb::P($set)] $band [p $set $vk] $icpi $icpp]
+            set dfp [expr {[dict get $pt kv_hz_v] * [dict get $pt r_op] * [dict get $pt i_p]}]
+            set fe [dict get $pt f]
+            set ft [expr {$band == 0 ? $fe + 2 * $dfp : $fe - 2 * $dfp}]
+            set pre {}
+            if {!($ft > 0)} {
+                lappend pre "premise: no positive target twice the proportional reach ([mhz $dfp] MHz) under band 7's bottom [mhz $fe] MHz"
+                set ft [expr {0.5 * $fe}]
+            }
+            set fr [expr {$ft / $n}]
+            puts "logic: $name$suf: target [mhz $ft] MHz (REF [mhz $fr] MHz), band $band's [expr {$band == 0 ? "top" : "bottom"}] [mhz $fe] MHz, the proportional pump's reach there [mhz $dfp] MHz"
+            set slow [expr {$band == 0 ? 1 : 0}]
+            set st [expr {$band == 0 ? 0x9C : 0x94}]
+            set id [model_job $name $set [list logic 1 case $cs fref $fr tstop [tplan $fr [expr {$c_fail + 40}]] stop_after [list cal_fail [expr {20 / $fr}]]] $fcols]
+            if {$name eq "bottom_far" && $set eq "tt"} {
+                unit [list $id] "set probs [list $pre]; dict set ::lb::flags below_far \[fail_problems \[dict get \$r $id\] $band $slow $st probs\]; record $name$suf \$probs"
+            } else {
+                unit [list $id] "set probs [list $pre]; fail_problems \[dict get \$r $id\] $band $slow $st probs; record $name$suf \$probs"
+            }
+        }
+    }
+
     # retry: the search for 800 MHz, then REF to a target the searched band cannot reach
     set vr [p tt vint_rst]
     lassign [logicb::nearest_band $P(tt) 800e6 $vr] bs
@@ -1620,7 +1667,7 @@ proc lb::case_order {} {
     foreach s {ss ff} { lappend o start_up@$s search_n8@$s search_n4@$s }
     foreach s {ss_m40 ff_125} { lappend o start_up@$s search_n8@$s }
     lappend o above
-    foreach c {below reach_top_in reach_top_out reach_bottom_in reach_bottom_out} {
+    foreach c {below reach_top_in reach_top_out reach_bottom_in reach_bottom_out top_far bottom_far} {
         foreach s {"" @ss @ff} { lappend o $c$s }
     }
     lappend o retry lol_stays lol_restart tracking registers pump_table band_override \
@@ -1777,7 +1824,7 @@ proc lb::main {} {
     puts "failures = $failures"
     puts "cases = [llength $printed]"
     puts "misses = $nmiss"
-    set fl [expr {[dict exists $flags above] && [dict get $flags above] && [dict exists $flags below] && [dict get $flags below] ? 1 : 0}]
+    set fl [expr {[dict exists $flags above] && [dict get $flags above] && [dict exists $flags below_far] && [dict get $flags below_far] ? 1 : 0}]
     puts "unreachable_flagged = $fl"
     puts "reset_unknown_outputs = $reset_count"
 }
