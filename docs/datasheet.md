@@ -570,22 +570,39 @@ from one N to the next; the figures by N and corner are below):
 | ICPI | 9 | 9 | 9 | 8 | 7 |
 | ICPP | 8 | 8 | 9 | 9 | 9 |
 
-**Logic bench** (bench `logic`, benches/logic.tcl, the controller Verilated into the model with
-the typical corner's committed block parameters, and Icarus for the reset test): failures = 0, cases = 16 (wiring, start-up, band search at N = 8
-and N = 4, a target above every band (REF 300 MHz, N = 8) and one below every band (REF 25 MHz,
-N = 4), both ending in cal_fail with STATUS 0x9C and 0x94, loss of lock held and with automatic
-restart after a +50% REF step, a +3% step tracked without loss of lock, registers with N = 3 and 9
-refused, the pump table, both margins, the band and pump overrides, a restart command),
-unreachable_flagged = 1, reset_unknown_outputs = 0; 323 s on one core in the CI run of commit
-508f401. Since commit 5bed3df every case's model run takes steps of up to 2 ns, places FB's rising
-edges within 10 ps (the cases read REF-to-FB offsets to 1 ns and their spread to 100 ps), takes
-no bound through the pump bridges' ramps (the bridges post breakpoints at both ends) and writes
-only the columns that the case reads: the same figures and the same lines of every case (a
-working-tree run of `signoff sim signoff/pll.toml logic --corner tt` on commit fe32b7e, folder
-build/model/logic2: 1.8 processor minutes, 1:54 wall on the loaded machine, against 5.0 and 5:06
-for the same run on commit 67311ca); the planted band_search_compare fails 9 cases there. A REF step of
-a few % is tracked by the loop without a slipped cycle and is not a loss of lock (note "Logic: a
-REF step of a few % is tracked, not a loss of lock").
+**Logic bench** (bench `logic`, benches/logic.tcl: the controller Verilated into the model with
+committed block parameters, and Icarus for the reset test and the directed cases). Working-tree
+run `signoff sim signoff/pll.toml logic --corner tt -j 1 --out build/me/logic-d` of commit e207fd3
+(source: the model on the characterisation's parameter files tests/cases/char/params_tt, _ss, _ff,
+_ss_m40 and _ff_125.tcl; Icarus): failures = 0, cases = 68, misses = 10 (listed),
+unreachable_flagged = 1, reset_unknown_outputs = 0; 44 model runs two at a time, 4.6
+processor-minutes in them and about 4 minutes of wall time on the loaded machine. What each kind
+of case shows (every case and its expectation: the bench's header):
+
+| what | cases | result |
+|---|---|---|
+| cold start at N = 8 from reset, locked within 20 us, then phase lock | start_up at tt, ss, ff, ss_m40 (reset level 0.886 V), ff_125 (1.232 V) | locked 7.93 / 7.12 / 7.93 / 9.04 / 7.93 us after rst_n |
+| the search's band (nearest 800 or 400 MHz at the reset VINT) | search_n8 at the five sets, search_n4 at tt, ss, ff | bands 0 / 0 / 5 / 0 / 4 at N = 8; 7 / 4 / 7 at N = 4 |
+| a band's end inside the range locks | reach_top_in (0.97 of band 0's top), reach_bottom_in (1.03 of band 7's bottom) at tt, ss, ff | locked in band 0 / 7, VINT inside the control range; the longest about 384 REF cycles from the PFD enable to locked (the timeout: 512) |
+| a target beyond every band: the lock timeout, its side, the failure state | above (2.4 GHz), top_far and bottom_far (twice the proportional pump's reach beyond the range's end) at tt, ss, ff | one timeout, 512 cycles after the enable, slow 1 above and 0 below; cal_fail within 3 cycles; STATUS 0x9C / 0x94 |
+| restart from the failure state clears cal_fail | restart_clears (host case 12) | STATUS shows CAL_FAIL before the restart and not after; locks |
+| writes of N, BAND_OVR and RESTART | restart (case 7), n_while_locked (8), restart_search (9), writes_search (10), restart_keeps (11) | VINT reset within 5 REF cycles of the write, a new search, lock; CTRL keeps AUTO_RESTART (0x01, and 0x00 when it was off); LOL 0 |
+| loss of lock | lol_stays (auto-restart off), lol_restart (on; relock), tracking (a +3% REF step is not a loss of lock) | lol 0.155 us after a +50% step; a new search and relock with auto-restart |
+| registers and words | registers, pump_table, band_override, pump_override, wiring | as the register map |
+| reset | the Icarus reset test; reset_clocks_stopped (rst_n asserted with both clocks stopped) | no output bit unknown after reset; every output at its reset value 2 ns after the asynchronous assertion |
+| retry order, direction, saturation (Icarus, a frequency-domain stand-in for the loop) | directed: retry_faster, retry_slower, fail_high, fail_low, turn_round, walk (three retries), slip_short, ovr_timeout, restart_clears, restart_keeps, restart_search, write_n_search, write_ovr_search, n_while_locked, relock_lol, lol_saturate (300 losses: LOL_COUNT 255), fastest_fb (fb at 452 MHz: the count 144 of 144.8) | 17 of 17 pass |
+
+**Listed misses** (benches/logic/known_misses.txt; each still runs and prints): below, reach_top_out
+and reach_bottom_out at tt, ss and ff, and retry. Each puts the target just beyond a band's end
+(within the proportional pump's reach, 22 to 28% of the end frequency at tt) and expects a lock
+timeout; instead the loop locks with VINT stopped at the range's end and a static phase error of
+several ns (-4.10 ns in the retry case), held by the proportional pump alone, and the lock
+detector, which counts REF and FB edges only, reads it locked (note "Logic bench: a target just
+beyond the range's end is held with a static phase error and reads locked"). Telling such a loop
+from a locked one needs the PFD's pulse widths, which the controller's ports do not carry. Every
+target of the specified range lies inside the control range at every corner (the range rows), so
+this bears only outside it. The planted band_search_compare fails 30 cases (working-tree run
+build/logic/FAULT1 of the bench before its far cases).
 
 ## The controller through the stock OpenROAD flow (flow/)
 
