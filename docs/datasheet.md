@@ -142,7 +142,7 @@ sweep from 0.8806 V). Band 0 runs at about 227 MHz at that reset level; the band
 time judged 800 MHz out of reach with its fixed margin and the cold start ended in cal_fail. The
 controller since commit 3d9afd0 releases the loop in the search's band and judges by the lock
 timeout: `make skew` (docs/skew.md, model on the extraction of ebb_vco and the schematic of the
-other blocks, commit 5f83e54) locks the cold start at N = 8 at ss, -40 C, 1.71 V in band 0 at VINT
+other blocks, commit 280b00b) locks the cold start at N = 8 at ss, -40 C, 1.71 V in band 0 at VINT
 1.146 V in 9.065 us, and likewise at the other reset-level extreme points (fs, -40 C: 0.886 V;
 sf, 125 C: 1.228 V). That point is outside the rows' corners (the model rows run at ss 125 C).
 
