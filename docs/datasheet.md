@@ -1160,7 +1160,7 @@ against 3 ps at ss). The stretch rows range_low_margin (at most 360 MHz: 324.4 M
 125 C) and jitter_stretch (at most 8 ps) are met.
 
 **Outside the specification's corners** (`make skew`, not in CI: docs/skew.md, the model on the
-blocks measured at each point, commit 5f83e54): at sf, -40 C, 1.71 V the bandwidth at N = 4 is
+blocks measured at each point, commit 280b00b, the same figures as on 5f83e54): at sf, -40 C, 1.71 V the bandwidth at N = 4 is
 8.128 MHz, above the bw_n4 row's 8 MHz (every other figure of the five points within its row's
 limits, and every cold start locks). The pump table's N = 4 words were chosen at tt, ss and ff;
 there 400 MHz is taken in a lightly loaded band near the bottom of the control range, where the
