@@ -125,11 +125,14 @@ signoff: setup netlists layout pex
 test: unit signoff
 
 # make test with every simulator and tool that the benches start run under GNU time
-# (scripts/run_times.tcl wrap), then the time that each bench took: build/times/CONFIG.md
+# (scripts/run_times.tcl wrap), then the time that each bench took: build/times/CONFIG.md. The
+# project's tests run first, untimed: they run their tools in a cleared environment, which the
+# wrappers' log (EBB_TIMES_LOG) does not reach, and a wrapper without its log fails.
 times: setup
 	tclsh scripts/run_times.tcl wrap build/times/bin
 	rm -f build/times/tools.log
-	PATH=$(CURDIR)/build/times/bin:$$PATH EBB_TIMES_LOG=$(CURDIR)/build/times/tools.log $(MAKE) test
+	$(MAKE) unit
+	PATH=$(CURDIR)/build/times/bin:$$PATH EBB_TIMES_LOG=$(CURDIR)/build/times/tools.log $(MAKE) signoff
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  tclsh scripts/run_times.tcl table build/signoff/$$n build/times/tools.log > build/times/$$n.md || exit 1; \
 	  echo "== $$n"; cat build/times/$$n.md; done
