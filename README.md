@@ -151,60 +151,63 @@ in cal_fail.
 
 ## Run time
 
-CI must fit a 2-core machine: the one whole recorded run is the two-core one, `.ci/run` on a clean
-clone of commit 1a3b2cb with an empty HOME under `taskset -c 0,1` (`make signoff` runs `signoff run
--j $(nproc)`, here 2): `make test` **3980 s (66.3 minutes)**, the whole `.ci/run` 66.4 minutes and
-125.9 processor-minutes (user and system, GNU time over `.ci/run`): the build, the project's
-tests and the synthesis check 1.3 minutes, `signoff run signoff/pll.toml` 64.2 minutes (its spec
-check 3482 s, the planted slips 368 s), `signoff run signoff/vco.toml` 0.9 minutes (from the run
-folders' and logs' file times). On 8 cores the same benches took
-`make test` 1387 s (23.1 minutes; `.ci/run` on a clean clone of commit 4ee7bdb, 137 processor-
-minutes); the 8-core figure of the commit that lands is the CI run that follows it. Before this
-work CI took 2671 to 2734 s on an idle 8-core machine and did not finish within its time-outs on a
-loaded one (about 470 processor-minutes).
+CI must fit a 2-core machine: the recorded run is the two-core one, `.ci/run` on a clean clone of
+commit e207fd3 with an empty HOME under `taskset -c 0,1` (`make signoff` runs `signoff run
+-j $(nproc)`, here 2): `make test` **4491 s (74.9 minutes)**, the whole `.ci/run` 74.9 minutes and
+144.2 processor-minutes (user and system, GNU time over `.ci/run`): the build, the project's tests
+and the synthesis check 1.3 minutes, `signoff run signoff/pll.toml` 72.6 minutes (its spec check
+3799 s, the planted slips 558 s), `signoff run signoff/vco.toml` 1.0 minute (from the run folders'
+and logs' file times). On 8 cores, `make times` on a clean clone of commit d423413 (the same
+benches; the project's tests untimed, then the sign-off with every simulator and tool under GNU
+time) took **25.6 minutes** and 147.3 processor-minutes (GNU time over the target), a little over
+the 25 minutes aimed at; the 8-core figure of the commit that lands is the CI run that follows it.
+Against the two-core run of commit 1a3b2cb (66.3 minutes, 125.9 processor-minutes; 23.1 minutes on
+8 cores), the controller's rework added the logic bench's cases (68 from 16, two model runs at a
+time) and the flow's larger controller.
 
-Each bench in that two-core run, from `make times`'s table (`tclsh scripts/run_times.tcl table
+Each bench, from `make times`'s table on 8 cores (`tclsh scripts/run_times.tcl table
 build/signoff/pll LOG`: every ngspice, OpenVAF, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen
 and KLayout run under GNU time by the wrappers that `scripts/run_times.tcl wrap` writes; wall time
 of a run from the first to the last change of the files in its folder: the deck or command line
-that signoff writes first, the log last). A run is one corner and temperature
-(or one mismatch sample); a planted slip reruns its bench. Processor minutes count the simulators
-and tools alone, not the Tcl and Python between them; the flow's own OpenROAD and Yosys runs start
-from the flow's install path, outside the wrappers, so its line counts only its timing and
-KLayout runs (its wall time is about one core's).
+that signoff writes first, the log last), and the longest wall of each bench in the two-core run
+(the same file times in its run folders). A run is one corner and temperature (or one mismatch
+sample); a planted slip reruns its bench. Processor minutes count the simulators and tools alone,
+not the Tcl and Python between them; the flow's own OpenROAD and Yosys runs start from the flow's
+install path, outside the wrappers, so its line counts only its timing and KLayout runs (its wall
+time is about one core's, two while routing).
 
-| bench | runs | longest wall (min) | wall, summed (min) | processor (min) |
-| --- | --- | --- | --- | --- |
-| bias | 6 | 0.1 | 0.3 | 0.3 |
-| div | 6 | 2.1 | 9.3 | 9.3 |
-| duty | 26 | 0.4 | 5.0 | 5.0 |
-| fault band_search_compare (bench logic) | 1 | 2.1 | 2.1 | 1.7 |
-| fault bias_startup_left_out (bench bias) | 6 | 0.2 | 0.8 | 0.4 |
-| fault dac_prop_msb_leg (bench model) | 3 | 4.2 | 10.2 | 7.4 |
-| flow | 1 | 5.3 | 5.3 | 0.3 |
-| logic | 1 | 2.6 | 2.6 | 1.6 |
-| loop | 3 | 10.6 | 30.0 | 31.1 |
-| model | 3 | 3.5 | 8.4 | 8.9 |
-| noise | 1 | 6.1 | 6.1 | 6.5 |
-| pfdcp | 20 | 1.3 | 21.1 | 21.0 |
-| supply | 3 | 6.6 | 18.3 | 17.1 |
-| vco | 6 | 0.8 | 4.4 | 4.4 |
-| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  | 0.1 |
-| all of the above |  |  |  | 115.1 |
+| bench | runs | longest wall, 2 cores (min) | longest wall, 8 cores (min) | wall, summed, 8 cores (min) | processor, 8 cores (min) |
+| --- | --- | --- | --- | --- | --- |
+| bias | 6 | 0.1 | 0.1 | 0.4 | 0.3 |
+| div | 6 | 2.4 | 2.9 | 12.3 | 9.8 |
+| duty | 26 | 0.4 | 0.3 | 5.3 | 5.2 |
+| fault band_search_compare (bench logic) | 1 | 7.9 | 4.9 | 4.9 | 6.1 |
+| fault bias_startup_left_out (bench bias) | 6 | 0.2 | 0.1 | 0.2 | 0.2 |
+| fault dac_prop_msb_leg (bench model) | 3 | 6.3 | 2.6 | 5.7 | 7.8 |
+| flow | 1 | 6.7 | 7.8 | 7.8 | 0.3 |
+| logic | 1 | 6.0 | 4.9 | 4.9 | 5.5 |
+| loop | 3 | 12.8 | 12.2 | 34.3 | 36.6 |
+| model | 3 | 2.7 | 2.2 | 6.3 | 7.6 |
+| noise | 1 | 6.4 | 5.2 | 5.2 | 6.2 |
+| pfdcp | 20 | 1.7 | 1.1 | 19.2 | 19.2 |
+| supply | 3 | 5.6 | 7.8 | 21.8 | 18.2 |
+| vco | 6 | 0.9 | 1.0 | 4.7 | 4.7 |
+| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  |  | 0.1 |
+| all of the above |  |  |  |  | 127.7 |
 
 `signoff/vco.toml` (the drawn block alone):
 
-| bench | runs | longest wall (min) | wall, summed (min) | processor (min) |
-| --- | --- | --- | --- | --- |
-| vcox | 6 | 0.2 | 1.2 | 1.2 |
-| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  | 0.3 |
-| all of the above |  |  |  | 1.5 |
+| bench | runs | longest wall, 2 cores (min) | longest wall, 8 cores (min) | wall, summed, 8 cores (min) | processor, 8 cores (min) |
+| --- | --- | --- | --- | --- | --- |
+| vcox | 6 | 0.3 | 0.3 | 1.4 | 1.4 |
+| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  |  | 0.4 |
+| all of the above |  |  |  |  | 1.8 |
 
 Each bench's `minutes` in `signoff/pll.toml` and `signoff/vco.toml` is at least twice its longest
-run above (loop 60 against 10.6, supply 25 against 6.6, noise 35 against 6.1, model 30 against 4.2
-under its planted slip, flow 15 against 5.3, logic 8 against 2.6, div 12 against 2.1, pfdcp 10
-against 1.3, vco 6 against 0.8, duty 4 against 0.4, bias 2 against 0.2, vcox 5 against 0.2), so
-that a busy machine slows CI without failing it.
+run above (loop 60 against 12.8, supply 25 against 7.8, noise 35 against 6.4, model 30 against 6.3
+under its planted slip, flow 45 against 7.8, logic 30 against 7.9 under its planted slip, div 12
+against 2.9, pfdcp 10 against 1.7, vco 6 against 1.0, duty 4 against 0.4, bias 2 against 0.2,
+vcox 5 against 0.3), so that a busy machine slows CI without failing it.
 
 ## Set-up and the commands
 
@@ -219,7 +222,7 @@ make test    # the project's own tests and the synthesis check, then `signoff ru
 make flow    # the controller through the kit's stock OpenROAD flow (sky130hd): slack at the slow and fast corners, route violations
 make sweep-n # the transistor loop at every N from 4 to 8 (SWEEP_CORNERS=tt,ss,ff for more corners) -> docs/sweep_n.md
 make skew    # the model bench's cold start at sf and fs (-40 and 125 C) and ss -40 C, the corners CI does not run -> docs/skew.md
-make times   # make test with every simulator and tool timed: each bench's runs, wall and processor minutes
+make times   # the project's tests, then the sign-off with every simulator and tool timed: each bench's runs, wall and processor minutes
 ```
 
 `make layout` draws the regulated ring from `layout/ebb_vco.tcl` (Magic, batch) into
@@ -231,14 +234,14 @@ the controller at N = 8 and 4, bandwidth and peaking by N); `make logic` the con
 around the model (at the committed block parameters of tt, ss, ff and the VINT reset level's two
 ends), its directed cases and its reset test in Icarus; `make synth` the controller through Yosys; `make
 plots` redraws the committed plots from fresh runs (or from run folders named on its command
-line); `make times` runs `make test` with its simulators and tools timed and writes the run-time
-tables above (build/times/). In the two-core run the loop bench took 10.6 minutes of wall time at
+line); `make times` runs the project's tests, then the sign-off with its simulators and tools
+timed, and writes the run-time tables above (build/times/). In the two-core run the loop bench took 12.8 minutes of wall time at
 its longest corner (about 10 processor-minutes a corner: the transistor deck on one core, the
 characterisation beside it); `make run` alone took 7.7 minutes (a working-tree `signoff sim` of the
 loop bench at tt on a loaded 8-core machine). `make test` ends
 SIGNOFF PASS on `signoff/pll.toml` (every row of the specification measured and every binding row
 met; the stretch rows printed, those unmet listed on `signoff/pending`) and on `signoff/vco.toml`,
-with the planted slips caught, in 66 minutes on 2 cores and 23 on 8 (section "Run time"). `make
+with the planted slips caught, in 75 minutes on 2 cores and 26 on 8 (section "Run time"). `make
 flow` takes about 7 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes for
 tt, ss and ff on 8 cores, measured before the loop deck's run was shortened).
 
