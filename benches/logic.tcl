@@ -1468,6 +1468,22 @@ proc lb::judge_ready {} {
 
 # ---- the runs and their cases
 
+# A case that must end in the failure state: host case CS at REF FREF (the parameter set SET),
+# run to 40 cycles after the latest failure C_FAIL with the columns COLS, judged by fail_problems
+# for BAND (its side and STATUS follow from it), with the premise problems PRE. FLAG, when given,
+# is the key of lb::flags that keeps whether cal_fail came with the right side.
+proc lb::plan_fail {name set cs fref band pre c_fail cols {flag {}}} {
+    set suf [expr {$set eq "tt" ? "" : "@$set"}]
+    set slow [expr {$band == 0 ? 1 : 0}]
+    set st [expr {$band == 0 ? 0x9C : 0x94}]
+    set id [model_job $name $set [list logic 1 case $cs fref $fref tstop [tplan $fref [expr {$c_fail + 40}]] stop_after [list cal_fail [expr {20 / $fref}]]] $cols]
+    set judge "fail_problems \[dict get \$r $id\] $band $slow $st probs"
+    if {$flag ne ""} {
+        set judge "dict set ::lb::flags $flag \[$judge\]"
+    }
+    unit [list $id] "set probs [list $pre]; $judge; record $name$suf \$probs"
+}
+
 proc lb::plan {} {
     variable P
     variable W
@@ -1523,8 +1539,7 @@ proc lb::plan {} {
         lappend pre "premise: the target [mhz [expr {8 * $fr}]] MHz is not above band 0's top [mhz $f0hi] MHz"
     }
     puts "logic: above: target [mhz [expr {8 * $fr}]] MHz, [fmt [expr {8 * $fr / $f0hi}]] times band 0's top"
-    set id [model_job above tt [list logic 1 case 0 fref $fr tstop [tplan $fr [expr {$c_fail + 40}]] stop_after [list cal_fail [expr {20 / $fr}]]] $fcols]
-    unit [list $id] "set probs [list $pre]; dict set ::lb::flags above \[fail_problems \[dict get \$r $id\] 0 1 0x9C probs\]; record above \$probs"
+    plan_fail above tt 0 $fr 0 $pre $c_fail $fcols above
 
     # below, and the reach cases, at tt, ss and ff
     foreach set {tt ss ff} {
@@ -1541,9 +1556,7 @@ proc lb::plan {} {
             lappend pre "premise: the target [mhz $ft] MHz is not below band 7's bottom [mhz $f7lo] MHz"
         }
         puts "logic: below$suf: target [mhz $ft] MHz (REF [mhz $fr] MHz), band 7's bottom [mhz $f7lo] MHz"
-        set id [model_job below $set [list logic 1 case 1 fref $fr tstop [tplan $fr [expr {$c_fail + 40}]] stop_after [list cal_fail [expr {20 / $fr}]]] $fcols]
-        set flag [expr {$set eq "tt" ? "dict set ::lb::flags below \[fail_problems \[dict get \$r $id\] 7 0 0x94 probs\]" : "fail_problems \[dict get \$r $id\] 7 0 0x94 probs"}]
-        unit [list $id] "set probs [list $pre]; $flag; record below$suf \$probs"
+        plan_fail below $set 1 $fr 7 $pre $c_fail $fcols [expr {$set eq "tt" ? "below" : ""}]
         foreach {name k band n cs} {reach_top_in 0.97 0 8 0 reach_top_out 1.03 0 8 0 reach_bottom_in 1.03 7 4 1 reach_bottom_out 0.97 7 4 1} {
             set fe [expr {$band == 0 ? $f0hi : $f7lo}]
             set ft [expr {$k * $fe}]
@@ -1553,10 +1566,7 @@ proc lb::plan {} {
                 set id [model_job $name $set [list logic 1 case $cs fref $fr tstop [tplan $fr [expr {$c_lock_end + 60}]] stop_after [list locked [expr {60 / $fr}]]] $icols]
                 unit [list $id] "set probs {}; reach_in_problems \[dict get \$r $id\] $band probs; record $name$suf \$probs"
             } else {
-                set slow [expr {$band == 0 ? 1 : 0}]
-                set st [expr {$band == 0 ? 0x9C : 0x94}]
-                set id [model_job $name $set [list logic 1 case $cs fref $fr tstop [tplan $fr [expr {$c_fail + 40}]] stop_after [list cal_fail [expr {20 / $fr}]]] $fcols]
-                unit [list $id] "set probs {}; fail_problems \[dict get \$r $id\] $band $slow $st probs; record $name$suf \$probs"
+                plan_fail $name $set $cs $fr $band {} $c_fail $fcols
             }
         }
     }
@@ -1578,14 +1588,7 @@ proc lb::plan {} {
             }
             set fr [expr {$ft / $n}]
             puts "logic: $name$suf: target [mhz $ft] MHz (REF [mhz $fr] MHz), band $band's [expr {$band == 0 ? "top" : "bottom"}] [mhz $fe] MHz, the proportional pump's reach there [mhz $dfp] MHz"
-            set slow [expr {$band == 0 ? 1 : 0}]
-            set st [expr {$band == 0 ? 0x9C : 0x94}]
-            set id [model_job $name $set [list logic 1 case $cs fref $fr tstop [tplan $fr [expr {$c_fail + 40}]] stop_after [list cal_fail [expr {20 / $fr}]]] $fcols]
-            if {$name eq "bottom_far" && $set eq "tt"} {
-                unit [list $id] "set probs [list $pre]; dict set ::lb::flags below_far \[fail_problems \[dict get \$r $id\] $band $slow $st probs\]; record $name$suf \$probs"
-            } else {
-                unit [list $id] "set probs [list $pre]; fail_problems \[dict get \$r $id\] $band $slow $st probs; record $name$suf \$probs"
-            }
+            plan_fail $name $set $cs $fr $band $pre $c_fail $fcols [expr {$name eq "bottom_far" && $set eq "tt" ? "below_far" : ""}]
         }
     }
 

@@ -92,8 +92,9 @@ module ebb_seq #(
     logic          dir_slower;   // its direction
 
     // The lock timeout and the retry's decision.
-    logic timeout, want_slower, at_end, can_step;
+    logic timeout, want_slower, at_end, can_step, lol_restart;
     assign timeout     = (state == S_RUN) && !locked_once && win_end && !locked && (wins == TLOCK_M1);
+    assign lol_restart = (state == S_RUN) && !timeout && lol_event && auto_restart;
     assign want_slower = !win_slow;
     assign at_end      = want_slower ? (band == 3'd7) : (band == 3'd0);
     assign can_step    = !band_ovr_en && !at_end && (!dir_set || (dir_slower == want_slower));
@@ -116,7 +117,7 @@ module ebb_seq #(
                     if (timeout) begin
                         if (can_step) state_nx = S_RST;
                         else          state_nx = S_FAIL;
-                    end else if (lol_event && auto_restart) begin
+                    end else if (lol_restart) begin
                         state_nx = S_RST;
                     end
                 end
@@ -158,7 +159,7 @@ module ebb_seq #(
             end
             // a restart (command, write of N or BAND_OVR, loss of lock with auto_restart):
             // a new search, the flags and the retry direction cleared
-            if (restart || (state == S_RUN && !timeout && lol_event && auto_restart)) begin
+            if (restart || lol_restart) begin
                 retry    <= 1'b0;
                 dir_set  <= 1'b0;
                 searched <= 1'b0;
