@@ -59,7 +59,12 @@ corner's fastest period and the slow corner at ss -40 C: datasheet, "The control
 stock OpenROAD flow"). The logic bench lists 10 cases as known misses
 (benches/logic/known_misses.txt: a target just beyond a band's end is held at the range's end by
 the proportional pump with a static phase error that the edge-counting lock detector reads as
-locked; datasheet, "The controller"), which it prints and does not count as failures.
+locked; datasheet, "The controller"), which it prints and does not count as failures. The commit after that run, 4c494f6 (the
+sequencer's loss-of-lock restart written once, and the logic bench's failure cases planned by one
+procedure; the same behaviour, two cells fewer), ran `.ci/run` whole again on 8 cores (clean
+clone, empty HOME: `make test` 1604 s, SIGNOFF PASS on both): every figure of the table the same
+but the flow's, whose layout moved with the two cells: setup / hold slack 0.5208 / 0.0103 ns at
+ss -40 C and 1.4701 / 0.0636 ns at ff (the datasheet's flow section).
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |

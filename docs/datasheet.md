@@ -676,7 +676,15 @@ at a time):
 | derate_pct | 5.00 | at least 5 | read back: the worst max and min path of each corner timed with and without the derates |
 | route_violations | 0 | at most 0 | the detailed router's last count, and an empty DRC report |
 
-Worst setup and hold slack by launching and capturing clock (ns), the same run:
+Commit 4c494f6 (the sequencer's loss-of-lock restart written once: the same behaviour, 1137
+cells in Yosys against 1139) routes to a slightly different layout: its 8-core CI run (`.ci/run` on
+a clean clone, `make test` 1604 s, SIGNOFF PASS on both configurations, every other figure equal
+to the two-core run of e207fd3) gives setup / hold slack 0.5208 / 0.0103 ns at ss -40 C,
+1.4029 / 0.1138 ns at ss 100 C and 1.4701 / 0.0636 ns at ff. The hold slack at ss -40 C, at the
+divider flop's clear, is the thinnest figure of the flow: 10 ps, under the flow's 0.1 ns repair
+margin, which its repair did not reach there (note "Flow: the count's clears failed removal against fb2 on the edge that releases them").
+
+Worst setup and hold slack by launching and capturing clock (ns), the run of eef2a89:
 
 | clocks | ss -40 C setup | ss 100 C setup | ff setup | ss -40 C hold | ss 100 C hold | ff hold |
 |---|---|---|---|---|---|---|

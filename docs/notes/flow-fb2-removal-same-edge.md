@@ -19,3 +19,9 @@ fb_fb2: 11 recovery and 11 removal endpoints, checked by flow/run.tcl). In the w
 build/flow/RUN1 (commit eef2a89) the removal slack is 2.084 ns at ss -40 C and 1.660 ns at ff.
 The divider flop's own clear (fb to fb, same edge, a real requirement) is the worst hold of the
 block: 0.037 ns at ss -40 C, 0.075 ns at ff.
+
+**Still thin.** The flow's hold repair (HOLD_SLACK_MARGIN 0.1 ns) does not bring that clear to its
+margin. In the 8-core CI run of commit 4c494f6 (a layout two cells smaller) it is 0.0103 ns at
+ss -40 C and 0.0636 ns at ff: met, but by 10 ps. Not looked into further; a delay on the fb reset
+synchroniser's output into the divider flop's clear, or a hold repair aimed at that pin, is where
+to start.
