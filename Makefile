@@ -17,6 +17,7 @@
 #   make sweep-n    the transistor loop at every N from 4 to 8 (scripts/sweep_n.tcl) -> docs/sweep_n.md
 #   make skew       the model bench at the process corners that CI does not run (scripts/skew.tcl):
 #                   sf and fs at -40 C and 125 C, ss at -40 C -> docs/skew.md
+#   make power      the IP's supply power by block at tt, 800 MHz (scripts/power_table.tcl) -> docs/power.md
 #   make times      make test with its programs timed (scripts/run_times.tcl): each bench's runs, wall and
 #                   processor minutes -> build/times/CONFIG.md
 
@@ -155,6 +156,17 @@ sweep-n: setup netlists layout pex
 SKEW_JOBS ?= 2
 skew: setup netlists layout pex
 	tclsh scripts/skew.tcl run --jobs $(SKEW_JOBS)
+
+# The IP's supply power by block at tt, locked at 800 MHz (scripts/power_table.tcl: the loop deck with
+# each block's VDD pin on a bench source of its own, the ring and the regulator apart by the
+# extraction's device currents; one ngspice run, build/power), its sum against the loop bench's
+# power_mw at tt: of the loop run folder POWER_LOOP (spec/loop/tt/command.log: a signoff run, or
+# signoff sim ... loop --corner tt), or POWER_LOOP_MW with the run that made it in POWER_LOOP_RUN.
+# Results, failures too, in docs/power.md. Not part of CI.
+POWER_LOOP ?= build/signoff/pll
+.PHONY: power
+power: setup netlists layout pex
+	tclsh scripts/power_table.tcl run $(if $(POWER_LOOP_MW),--loop-mw $(POWER_LOOP_MW) --loop-run "$(POWER_LOOP_RUN)",--loop $(POWER_LOOP))
 
 plots: setup netlists layout pex
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y gnuplot-nox; }
