@@ -71,12 +71,12 @@ namespace eval power {
     variable cells {ebb_pfd ebb_cp ebb_pump_dac ebb_lpf ebb_vco ebb_outbuf ebb_div ebb_bias}
     # row labels by cell (a cell not named here is labelled by its name)
     variable labels {
-        ebb_outbuf  "output buffer (ebb_outbuf)"
-        ebb_div     "divider (ebb_div)"
-        ebb_pfd     "PFD (ebb_pfd)"
-        ebb_pump_dac "pump DAC (ebb_pump_dac)"
-        ebb_lpf     "loop filter (ebb_lpf: C_INT and its reset switch)"
-        ebb_bias    "bias (ebb_bias)"
+        ebb_outbuf  "output buffer"
+        ebb_div     "divider"
+        ebb_pfd     "PFD"
+        ebb_pump_dac "pump DAC"
+        ebb_lpf     "loop filter (C_INT and its reset switch)"
+        ebb_bias    "bias"
     }
     variable num {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
@@ -397,7 +397,8 @@ proc power::device_current {vec dev term path maps} {
 # The deck's text for the run: the loop deck TEXT (loopdeck::text's) with the core replaced by
 # ebb_pll_core_power from CORE_PATH, a bench source for each block's VDD, the vectors saved and the
 # measures appended to the control block. PINS: supply_pins'; GROUPS: {vco G pump G cpp INST}.
-# Returns {text measures}, measures a list of the printed names.
+# Returns {text measures devices}, measures a list of the printed names, devices a list of
+# {figure device terminal description} for each device current that the deck averages.
 proc power::deck_text {text core_path pins groups} {
     set lines [split $text "\n"]
     # the core's include
@@ -438,6 +439,7 @@ proc power::deck_text {text core_path pins groups} {
     set ctl {}
     set saves {}
     set meas {}
+    set devices {}
     set vdd_of [dict create]
     foreach p $pins {
         set i [dict get $p inst]
@@ -473,6 +475,10 @@ proc power::deck_text {text core_path pins groups} {
                 set vec pw_${gkey}_${part}_$j
                 lassign [device_current $vec $dev $term $path $maps] line sv
                 lappend ctl $line
+                lappend ctl "meas tran pw_i_${gkey}_${part}_$j avg $vec from=\$tm1_s to=\$tstop_s"
+                lappend meas pw_i_${gkey}_${part}_$j
+                lappend devices [list pw_i_${gkey}_${part}_$j [join $path .].[dict get $dev name] $term \
+                    [format "d=%s g=%s s=%s b=%s %s" [dict get $dev d] [dict get $dev g] [dict get $dev s] [dict get $dev b] [dict get $dev model]]]
                 lappend saves {*}$sv
                 lappend terms $vec
                 incr j
@@ -496,7 +502,7 @@ proc power::deck_text {text core_path pins groups} {
     if {[llength $k] != 1} { fail "the loop deck: [llength $k] lines \"print power_mw\" (one expected)" }
     set block [concat [list "* ---- power by block: begin"] $ctl [list "* ---- power by block: end"]]
     set lines [linsert $lines [expr {$k + 1}] {*}$block]
-    return [list [join $lines "\n"] $meas]
+    return [list [join $lines "\n"] $meas $devices]
 }
 
 # ---- the table (its arithmetic: tests/test_power.tcl)
@@ -542,9 +548,9 @@ proc power::table {figs pins vco_inst cpp_inst} {
     set i_st $f(pw_i_pump_static)
     set i_sw $f(pw_i_pump_switched)
     set rows {}
-    lappend rows [list ring "ring (ebb_ring: the current it draws from VC, at VDD)" [expr {$mw * $i_ring}]]
-    lappend rows [list regulator "regulator (ebb_vreg: ebb_vco's VDD current less the ring's and the decoupling's)" [expr {$mw * $i_reg}]]
-    lappend rows [list decap "decoupling (ebb_decap: gate current; none in the kit's model)" [expr {$mw * $i_decap}]]
+    lappend rows [list ring "ring ($vco_inst: ebb_ring, the current it draws from VC, at VDD)" [expr {$mw * $i_ring}]]
+    lappend rows [list regulator "regulator ($vco_inst: ebb_vreg, ebb_vco's VDD current less the ring's and the decoupling's)" [expr {$mw * $i_reg}]]
+    lappend rows [list decap "decoupling ($vco_inst: ebb_decap, its gate current; none in the kit's model)" [expr {$mw * $i_decap}]]
     foreach p $pins {
         set i [dict get $p inst]
         set cell [dict get $p cell]
@@ -558,7 +564,7 @@ proc power::table {figs pins vco_inst cpp_inst} {
         if {$cell eq "ebb_cp"} {
             set label "integral pump ($i, ebb_cp)"
         } elseif {[dict exists $labels $cell]} {
-            set label "[dict get $labels $cell] ($i)"
+            set label "[dict get $labels $cell] ($i, $cell)"
         } else {
             set label "$cell ($i)"
         }
@@ -669,8 +675,13 @@ proc power::bench {} {
     lassign [dict get [bench::pump_table] $n] icpi icpp
     set text [loopdeck::text $ctx [dict create icpi $icpi icpp $icpp n_start $n n_end $n \
         t_nstep 10e-6 ref_lead 0 tstop $tstop tmeas $tmeas]]
-    lassign [deck_text $text $core_path $pins $groups] deck meas
+    lassign [deck_text $text $core_path $pins $groups] deck meas devices
     set f [open [file join $dir power.sp] w]; puts -nonewline $f $deck; close $f
+    # the devices whose currents the deck averages, for the record (write_doc)
+    set f [open [file join $dir power_devices.txt] w]
+    puts $f "# generated by scripts/power_table.tcl bench: figure, device, terminal, nets and model"
+    foreach d $devices { puts $f [join $d "\t"] }
+    close $f
     set t0 [clock milliseconds]
     set log [loopdeck::run $dir power.sp "the power deck"]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -767,49 +778,52 @@ proc power::write_doc {doc log ref simline cmdline} {
     variable tstop
     variable tmeas
     variable cycles
+    set dir [file dirname $log]
     set text [read_file $log "the power bench's command log"]
     set errs [regexp -all -inline -line {^ERROR:.*$} $text]
     set figs [figures $text [rel $log]]
-    set ctext [read_file [file join [file dirname $log] ebb_pll_core_power.spice] "the run's core netlist"]
+    set ctext [read_file [file join $dir ebb_pll_core_power.spice] "the run's core netlist"]
     set pins {}
+    set cells [dict create]
     foreach line [logical_lines $ctext] {
         if {[regexp {^\.subckt ebb_pll_core_power} $line]} {
             foreach tok [lrange $line 2 end] { if {[regexp {^VDD_(\S+)$} $tok - i]} { lappend pins [string tolower $i] } }
         }
+        if {[regexp -nocase {^x} $line]} {
+            set inst [instance $line]
+            dict set cells [string tolower [dict get $inst name]] [dict get $inst cell]
+        }
     }
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
     set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne "" ? " with changes not yet committed" : ""}]
+    # the last commit that changed the circuits, the layout or the deck
+    set circ [string trim [exec git -C $root log -1 --format=%h -- xschem spice layout benches/loop.sp rtl/ebb_pump_table.sv scripts/merge_fingers.tcl]]
     set f [open $doc w]
     puts $f "<!-- generated by scripts/power_table.tcl (make power); do not edit: run it again -->"
     puts $f "# Supply power by block at tt (generated)"
     puts $f ""
     puts $f "Generated by `$cmdline` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, from the"
-    puts $f "sources of commit $commit$dirty, which ran `$simline`. Run folder: `[rel [file dirname $log]]/`"
-    puts $f "(the deck power.sp, its log power.log, the core with each block's VDD on a pin of its own"
-    puts $f "ebb_pll_core_power.spice, and the figures command.log)."
+    puts $f "sources of commit $commit$dirty (the circuits, layout and loop deck as last changed in commit"
+    puts $f "$circ), which ran `$simline`. Run folder: `[rel $dir]/` (the deck power.sp, its log"
+    puts $f "power.log, the core with each block's VDD on a pin of its own ebb_pll_core_power.spice, the"
+    puts $f "devices read power_devices.txt, and the figures command.log)."
     puts $f ""
     if {[llength $errs]} {
         puts $f "**The bench failed:** [string map {| /} [join $errs {; }]]"
         puts $f ""
     }
     set ok 0
-    if {[dict exists $figs p_sum_mw] || [dict exists $figs sum_mw]} {
+    if {[dict exists $figs sum_mw]} {
         set pw [dict create]
         foreach k [dict keys $figs pw_*] { dict set pw $k [dict get $figs $k] }
-        # the table again from the raw currents, so that the record's arithmetic is power::table's
         # the roles as the run's core states them: the instance of ebb_vco, and the pump whose
-        # static row the bench printed
-        set cells [dict create]
-        foreach line [logical_lines $ctext] {
-            if {[regexp -nocase {^x} $line]} {
-                set inst [instance $line]
-                dict set cells [string tolower [dict get $inst name]] [dict get $inst cell]
-            }
-        }
+        # static row the bench printed; the table again from the raw currents (power::table)
         set vco_inst ""; set cpp_inst ""
         foreach k [dict keys $figs p_*_static_mw] { regexp {^p_(.*)_static_mw$} $k - cpp_inst }
-        foreach i $pins { if {[dict exists $cells $i] && [dict get $cells $i] eq "ebb_vco"} { set vco_inst $i } }
-        foreach i $pins { if {![dict exists $cells $i]} { fail "the run's core has no instance $i" } }
+        foreach i $pins {
+            if {![dict exists $cells $i]} { fail "the run's core has no instance $i" }
+            if {[dict get $cells $i] eq "ebb_vco"} { set vco_inst $i }
+        }
         set pl [lmap i $pins {dict create inst $i cell [dict get $cells $i] pos 0}]
         set t [table $pw $pl $vco_inst $cpp_inst]
         set refmw [dict get $ref mw]
@@ -820,37 +834,64 @@ proc power::write_doc {doc log ref simline cmdline} {
         puts $f "leaf cells' schematics (the kit's junction areas, the estimated wire loads). Not the model."
         puts $f ""
         puts $f "**Method.** The loop bench's deck (benches/loop.sp) as the supply bench makes it: N = 8 from the"
-        puts $f "start with the pump table's words ([dict get $figs band_preset] is the preset band, VINT preset [format %.4f [dict get $figs vint_preset]] V),"
-        puts $f "REF placed on the feedback edge, run to [format %.2f [expr {$tstop * 1e6}]] us; each block's VDD pin on a bench source of its own at"
-        puts $f "the same voltage (nothing stands between the blocks: each source is the IP's supply as the"
-        puts $f "loop bench's Vsup is). Every figure is the mean over the last [format %.2f [expr {$tmeas * 1e6}]] us, $cycles whole REF cycles,"
-        puts $f "over which the loop is locked by the loop bench's criterion (locked [dict get $figs locked], static phase error"
-        puts $f "[format %.1f [dict get $figs static_phase_error_ps]] ps, f_out [format %.4f [dict get $figs fout_mhz]] MHz). A row's power is VDD ([format %.3f [dict get $t vdd]] V) times its current."
+        puts $f "start with the pump table's words, the preset band [dict get $figs band_preset] and VINT [format %.4f [dict get $figs vint_preset]] V from the deck's own passes,"
+        puts $f "REF placed on the feedback edge, run to [format %.2f [expr {$tstop * 1e6}]] us. Each block's VDD pin is on a bench source of its"
+        puts $f "own at the same voltage (nothing stands between the blocks: each source is the IP's supply as"
+        puts $f "the loop bench's Vsup is; each row holds what its block spends driving its next stage's inputs)."
+        puts $f "Every figure is the mean over the last [format %.2f [expr {$tmeas * 1e6}]] us, $cycles whole REF cycles, over which the loop is"
+        puts $f "locked by the loop bench's criterion (locked [dict get $figs locked], static phase error [format %.1f [dict get $figs static_phase_error_ps]] ps, f_out"
+        puts $f "[format %.4f [dict get $figs fout_mhz]] MHz). A row's power is VDD ([format %.3f [dict get $t vdd]] V) times its current. Inside the drawn block the"
+        puts $f "ring and the regulator share the VDD pin: the ring's current is read from the extraction's devices."
         puts $f ""
         puts $f "| block | power (mW) | share |"
         puts $f "| --- | --- | --- |"
         set sum [dict get $t sum_mw]
         foreach r [dict get $t rows] {
-            puts $f [format "| %s | %.3f | %.1f%% |" [lindex $r 1] [lindex $r 2] [expr {100.0 * [lindex $r 2] / $sum}]]
+            puts $f [format "| %s | %s | %s |" [lindex $r 1] [mw3 [lindex $r 2]] [share [lindex $r 2] $sum]]
         }
         puts $f [format "| **sum** | **%.3f** | |" $sum]
         puts $f [format "| the loop bench's power_mw (%s) | %.3f | |" [string map {| /} [dict get $ref run]] $refmw]
         puts $f [format "| sum against it | %+.2f%% (tolerance %.0f%%: %s) | |" $dev $tol_pct [expr {$ok ? "agrees" : "FAILS"}]]
         puts $f ""
-        puts $f "**VC's split.** The ring draws [format %.3f [dict get $t i_ring_ma]] mA from VC (mean VC [format %.4f [dict get $t vc]] V). Its row charges it"
-        puts $f "at VDD, as the supply delivers it: [format %.3f [dict get $t p_ring_in_ring_mw]] mW of that is dissipated in the ring (VC times its"
-        puts $f "current) and [format %.3f [dict get $t p_ring_in_reg_mw]] mW in the regulator's output device ((VDD - VC) times it). Into VC: the"
-        puts $f "regulator's devices [format %.3f [dict get $t i_reg_vc_ma]] mA, the proportional pump's output [format %+.1f [dict get $t i_pump_vc_ua]] uA (its net over the"
-        puts $f "window, which the regulator's row carries: the pump's VDD current is in the pump's rows). The"
-        puts $f "decoupling ([dict get $t n_decap] device(s), gate on VC, the rest on VSS) draws no current in the kit's model (its"
-        puts $f "gate-current model is off): its row is 0."
+        puts $f "**VC's split.** The ring draws [format %.3f [dict get $t i_ring_ma]] mA from VC (mean VC [format %.4f [dict get $t vc]] V). Its row charges"
+        puts $f "it at VDD, as the supply delivers it: [format %.3f [dict get $t p_ring_in_ring_mw]] mW of that is dissipated in the ring (VC times its"
+        puts $f "current) and [format %.3f [dict get $t p_ring_in_reg_mw]] mW in the regulator's output device ((VDD - VC) times it). Into VC, net"
+        puts $f "over the window: the regulator's devices [format %.3f [dict get $t i_reg_vc_ma]] mA, the proportional pump's output [format %+.1f [dict get $t i_pump_vc_ua]] uA"
+        puts $f "(which the regulator's output then does not deliver: the regulator's row is lower by that"
+        puts $f "current at VDD, and the pump's rows hold it). The decoupling ([dict get $t n_decap] device(s), gate on VC, the rest on VSS)"
+        puts $f "draws no current in the kit's model (its gate-current model is off): its row is 0."
+        puts $f ""
+        # the devices' own means
+        set dpath [file join $dir power_devices.txt]
+        set drows {}
+        foreach line [split [read_file $dpath "the run's device list"] "\n"] {
+            if {$line eq "" || [string index $line 0] eq "#"} { continue }
+            set parts [split $line "\t"]
+            if {[llength $parts] != 4} { fail "[rel $dpath]: a garbled line \"$line\"" }
+            lassign $parts name devname term desc
+            if {![dict exists $figs $name]} { fail "[rel $log] has no $name (device $devname)" }
+            lappend drows [list $name $devname $term $desc [dict get $figs $name]]
+        }
+        puts $f "**The devices read** (mean current into the terminal named, mA; positive into the device):"
+        puts $f ""
+        puts $f "| group | device | terminal | nets, model | mean (mA) |"
+        puts $f "| --- | --- | --- | --- | --- |"
+        foreach r $drows {
+            lassign $r name devname term desc v
+            regsub {^pw_i_} $name "" grp
+            regsub {_[0-9]+$} $grp "" grp
+            set gl [dict get {vco_ring "ring, from VC" vco_reg_vc "regulator, at VC" vco_vdd "ebb_vco, from VDD"
+                pump_static "pump, static mirror" pump_switched "pump, switched source" pump_out "pump, at its output (VC)"} $grp]
+            puts $f [format "| %s | %s | %s | %s | %.4f |" $gl $devname $term $desc [expr {1e3 * $v}]]
+        }
         puts $f ""
         puts $f "**Closures** (device currents against the sources; tolerance [format %.0f $tol_pct]%): ebb_vco's devices from VDD"
         puts $f [format "against its source %+.3f%%; the proportional pump's static mirror and switched source against" [dict get $t closure_vco_vdd_pct]]
         puts $f [format "its source %+.3f%% (the rest is its row \"the rest\"); VC's balance, in against out, %+.3f%%." [dict get $t closure_pump_pct] [dict get $t closure_vc_pct]]
         puts $f "The sum of the rows equals the sum of the sources ([format %.4f [dict get $t total_mw]] mW) by construction. The device"
-        puts $f "currents are the kit's channel currents signed by each device's drain-source voltage"
-        puts $f "(scripts/power_table.tcl's header); capacitive currents average to zero over whole cycles."
+        puts $f "currents are the kit's channel currents signed by each device's drain-source voltage (note"
+        puts $f "\"Power table: the kit's device current id does not turn with the device\"); capacitive currents"
+        puts $f "average to zero over whole cycles; junction and gate currents are left out."
         puts $f ""
         puts $f "Deck run time: [format %.1f [expr {[dict get $figs deck_seconds] / 60.0}]] minutes of wall time on one core (the machine shared)."
     } else {
@@ -858,6 +899,22 @@ proc power::write_doc {doc log ref simline cmdline} {
     }
     close $f
     return $ok
+}
+
+# A row's figure: three decimals, a figure under 0.5 uW as 0.000 (never -0.000).
+proc power::mw3 {v} {
+    if {abs($v) < 5e-4} { return "0.000" }
+    return [format %.3f $v]
+}
+
+proc power::share {v sum} {
+    if {abs($v) < 5e-4} { return "0.0%" }
+    return [format %.1f%% [expr {100.0 * $v / $sum}]]
+}
+
+# ARGV as a command line: words with blanks quoted.
+proc power::cmdline {words} {
+    return [join [lmap w $words {expr {[regexp {\s} $w] ? "\"$w\"" : $w}}] " "]
 }
 
 proc power::run {argv} {
@@ -879,7 +936,7 @@ proc power::run {argv} {
     cd $here
     set log [file join $runs spec power tt command.log]
     if {![file exists $log]} { fail "signoff sim left no [rel $log]: $msg; see [rel $simlog]" }
-    set ok [write_doc [dict get $opts doc] $log $ref [join $sim] "tclsh scripts/power_table.tcl run [join $argv]"]
+    set ok [write_doc [dict get $opts doc] $log $ref [join $sim] "tclsh scripts/power_table.tcl run [cmdline $argv]"]
     puts "power_table: wrote [rel [dict get $opts doc]]"
     if {!$ok} { fail "the bench failed or the sum does not agree with the loop bench's power_mw: see [rel [dict get $opts doc]]" }
 }
@@ -888,7 +945,7 @@ proc power::doc {argv} {
     set opts [options $argv]
     if {[dict get $opts runs] eq ""} { fail "doc needs --runs FOLDER (a run's OUT/runs)" }
     set log [file join [dict get $opts runs] spec power tt command.log]
-    set ok [write_doc [dict get $opts doc] $log [loop_reference $opts] "signoff sim (its run folder [rel [dict get $opts runs]])" "tclsh scripts/power_table.tcl doc [join $argv]"]
+    set ok [write_doc [dict get $opts doc] $log [loop_reference $opts] "signoff sim (its run folder [rel [dict get $opts runs]])" "tclsh scripts/power_table.tcl doc [cmdline $argv]"]
     puts "power_table: wrote [rel [dict get $opts doc]]"
     if {!$ok} { fail "the bench failed or the sum does not agree with the loop bench's power_mw" }
 }
