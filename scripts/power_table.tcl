@@ -75,7 +75,7 @@ namespace eval power {
         ebb_div     "divider"
         ebb_pfd     "PFD"
         ebb_pump_dac "pump DAC"
-        ebb_lpf     "loop filter (C_INT and its reset switch)"
+        ebb_lpf     "loop filter, C_INT and its reset switch"
         ebb_bias    "bias"
     }
     variable num {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -556,7 +556,7 @@ proc power::table {figs pins vco_inst cpp_inst} {
         set cell [dict get $p cell]
         if {$i eq $vco_inst} { continue }
         if {$i eq $cpp_inst} {
-            lappend rows [list ${i}_static "proportional pump ($i, ebb_cp x32): static mirror" [expr {$mw * $i_st}]]
+            lappend rows [list ${i}_static "proportional pump ($i, ebb_cp): static mirror" [expr {$mw * $i_st}]]
             lappend rows [list ${i}_switched "proportional pump ($i): switched source" [expr {$mw * $i_sw}]]
             lappend rows [list ${i}_rest "proportional pump ($i): the rest of its VDD current (junctions)" [expr {$mw * ($i_cpp - $i_st - $i_sw)}]]
             continue
@@ -685,7 +685,7 @@ proc power::bench {} {
     set t0 [clock milliseconds]
     set log [loopdeck::run $dir power.sp "the power deck"]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set figs [figures [read_file $log "the power deck's log"] [rel $log] pw_*]
+    set figs [figures [read_file $log "log of the power deck"] [rel $log] pw_*]
     foreach m $meas {
         if {![dict exists $figs $m]} { fail "the power deck printed no $m (see [rel $log])" }
     }
@@ -779,10 +779,10 @@ proc power::write_doc {doc log ref simline cmdline} {
     variable tmeas
     variable cycles
     set dir [file dirname $log]
-    set text [read_file $log "the power bench's command log"]
+    set text [read_file $log "command log of the power bench"]
     set errs [regexp -all -inline -line {^ERROR:.*$} $text]
     set figs [figures $text [rel $log]]
-    set ctext [read_file [file join $dir ebb_pll_core_power.spice] "the run's core netlist"]
+    set ctext [read_file [file join $dir ebb_pll_core_power.spice] "core netlist of the run"]
     set pins {}
     set cells [dict create]
     foreach line [logical_lines $ctext] {
@@ -864,7 +864,7 @@ proc power::write_doc {doc log ref simline cmdline} {
         # the devices' own means
         set dpath [file join $dir power_devices.txt]
         set drows {}
-        foreach line [split [read_file $dpath "the run's device list"] "\n"] {
+        foreach line [split [read_file $dpath "device list of the run"] "\n"] {
             if {$line eq "" || [string index $line 0] eq "#"} { continue }
             set parts [split $line "\t"]
             if {[llength $parts] != 4} { fail "[rel $dpath]: a garbled line \"$line\"" }

@@ -193,3 +193,45 @@ proc tests::test_power_device_current_sign {} {
     near [expr {[dict get $g inm] / $s}] 1.0 0.001 "nfet's signed drain current over the supply's"
     if {!([dict get $g iraw] / $s > 1.03)} { error "the unsigned id reads [dict get $g iraw] against $s: the case does not run the devices reversed" }
 }
+
+# The record from a known run folder (the known set as the bench prints it): the sum against the
+# loop bench's figure within 1% agrees, 1.5% off fails, and a folder without its device list fails.
+proc tests::power_folder {} {
+    set dir [file join [tmpdir] runs spec power tt]
+    file mkdir $dir
+    set f [open [file join $dir command.log] w]
+    foreach {k v} {locked 1 static_phase_error_ps 31.0 fout_mhz 800.01 band_preset 3 vint_preset 1.2257 deck_seconds 160} {
+        puts $f "$k = $v"
+    }
+    foreach {k v} [power_known] { puts $f "$k = $v" }
+    foreach k {pw_i_vco_ring_0 pw_i_vco_vdd_0} { puts $f "$k = 1e-3" }
+    puts $f "p_xcpp_static_mw = 2.16"
+    puts $f "sum_mw = 9.8280018"
+    close $f
+    set f [open [file join $dir ebb_pll_core_power.spice] w]
+    puts $f ".subckt ebb_pll_core_power VDD VSS [join [lmap p [power_pins] {string cat VDD_ [string toupper [dict get $p inst]]}]]"
+    foreach p [power_pins] { puts $f "[dict get $p inst] VDD_[string toupper [dict get $p inst]] VSS [dict get $p cell]" }
+    puts $f ".ends ebb_pll_core_power"
+    close $f
+    set f [open [file join $dir power_devices.txt] w]
+    puts $f "# known"
+    puts $f "pw_i_vco_ring_0\txdut.xvco.xm3\ts\td=P1 g=P3 s=VC b=VC sky130_fd_pr__pfet_01v8_lvt"
+    puts $f "pw_i_vco_vdd_0\txdut.xvco.xm10\ts\td=VC g=xreg_d1 s=VDD b=VDD sky130_fd_pr__pfet_01v8_lvt"
+    close $f
+    return $dir
+}
+
+proc tests::test_power_doc_against_loop {} {
+    set dir [power_folder]
+    set doc [file join [tmpdir] power.md]
+    set log [file join $dir command.log]
+    equal [power::write_doc $doc $log [dict create mw 9.80 run known] sim cmd] 1 "0.29% off agrees"
+    set f [open $doc]; set text [read $f]; close $f
+    if {![regexp {\| \*\*sum\*\* \| \*\*9\.828\*\* \|} $text]} { error "no sum row 9.828 in the record" }
+    if {![regexp {\| ring \(xvco: [^|]*\| 3\.600 \| 36\.6% \|} $text]} { error "no ring row 3.600 mW in the record" }
+    if {![regexp {\+0\.29% \(tolerance 1%: agrees\)} $text]} { error "no agreement line in the record" }
+    equal [power::write_doc $doc $log [dict create mw 9.68 run known] sim cmd] 0 "1.53% off fails"
+    equal [power::write_doc $doc $log [dict create mw 9.98 run known] sim cmd] 0 "-1.52% off fails"
+    file delete [file join $dir power_devices.txt]
+    fails "*no device list of the run*" { power::write_doc $doc $log [dict create mw 9.80 run known] sim cmd } "no device list"
+}
