@@ -980,6 +980,54 @@ load, so that only runs side by side compare. Before this deck and the character
 the CI run of commit 508f401 (8 cores, every bench side by side) took the loop bench 14.7 / 15.3 /
 16.2 minutes at tt / ss / ff and `make test` 2671 s.
 
+## Power by block (make power: extraction)
+
+The IP's supply power at tt (1.8 V, 25 C), locked at 800 MHz (N = 8), by block: `make power`
+(scripts/power_table.tcl; its generated record docs/power.md gives the method, every device read
+and the closures). The loop bench's deck as the supply bench makes it (N = 8 from the start with
+the pump table's words, the deck's own preset, REF on the feedback edge), run to 0.8 us, with each
+block's VDD pin on a bench source of its own at the same voltage; each row is VDD times its
+source's mean current over the last 40 whole REF cycles (0.4 to 0.8 us; locked by the loop bench's
+criterion, static phase error 33.8 ps, f_out 800.0258 MHz). The drawn block has one VDD pin for
+the ring and the regulator: the ring's row is its current from VC, read from the extraction's
+device currents (the kit's channel currents signed by each device's drain-source voltage: note
+"Power table: the kit's device current id does not turn with the device"), charged at VDD, and
+the regulator's row the rest of ebb_vco's VDD current; the proportional pump's static mirror and
+switched source likewise from its cell's devices. Source: extraction (ebb_vco as drawn, the other
+blocks as their schematics). Before: the circuits of commit abc9efd (`tclsh scripts/power_table.tcl
+run --loop-mw 10.48 ...` on commit c1333bb, which changes no circuit; run folder
+build/power/runs, 2.9 minutes on one core). After: the redesigned regulator and output buffer,
+not run yet (`make power` on those circuits fills it).
+
+| block | before (mW) | share | after (mW) |
+| --- | --- | --- | --- |
+| ring (its current from VC, 0.559 mA, at VDD) | 1.006 | 9.6% | not run |
+| regulator (ebb_vco's VDD current less the ring's) | 4.467 | 42.6% | not run |
+| decoupling (gate current: none in the kit's model) | 0.000 | 0.0% | not run |
+| output buffer | 0.320 | 3.0% | not run |
+| divider | 0.259 | 2.5% | not run |
+| PFD | 0.084 | 0.8% | not run |
+| proportional pump, static mirror | 3.710 | 35.4% | not run |
+| proportional pump, switched source | 0.169 | 1.6% | not run |
+| integral pump | 0.095 | 0.9% | not run |
+| pump DAC | 0.156 | 1.5% | not run |
+| loop filter (C_INT and its reset switch) | 0.000 | 0.0% | not run |
+| bias | 0.220 | 2.1% | not run |
+| **sum** | **10.484** | | not run |
+| the loop bench's power_mw (the 8-core CI run of commit 4c494f6) | 10.48 | | |
+| sum against it (tolerance 1%) | +0.04% | | |
+
+VC's split: of the ring's 1.006 mW at VDD, 0.650 mW is dissipated in the ring (VC, 1.164 V, times
+its current) and 0.355 mW in the regulator's output device (VDD - VC times it); the proportional
+pump adds a net 2.5 uA into VC over the window. The regulator's 2.48 mA besides the ring's current
+is its first stage (the pair's loads, 1.35 mA: 2.4 times the ring's current), its output stage's
+mirror (0.385 mA), the output device's current beyond the ring's (0.382 mA of its 0.941 mA: the
+output stage's pull-down takes 0.384 mA back from VC, the pump adds 2.5 uA), and its tail's bias
+branch (0.365 mA). The
+proportional pump's static mirror is its two legs of I_P (1.032 and 1.028 mA: the reference leg
+that the DAC sinks, and the leg that feeds the sink's mirror), which conduct all the time; its
+switched source carries 0.094 mA on average. The regulator and that mirror are 78% of the sum.
+
 ## Supply step (bench `supply`: extraction; stretch rows supply_step and supply_step_goal)
 
 The locked loop under a 5% step of the IP's supply with a 1 ns rise (benches/supply.tcl, a command
