@@ -52,8 +52,9 @@
 # their arithmetic are power::table's. Any failed simulation, missing file, unparsed line or closure
 # outside tol_pct ends the bench with an ERROR line and a non-zero exit.
 #
-# Run time: one ngspice run, 0.8 us of the whole loop after the open-loop passes (see docs/power.md
-# for the run's own time).
+# Run time: one ngspice run, 0.8 us of the whole loop after the open-loop passes: 2.7 and 2.9
+# minutes of wall time at tt on a shared machine (build/power/runs on commits 5141258 and c1333bb;
+# docs/power.md gives its run's own time).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {[info commands bench::env] eq ""} {
