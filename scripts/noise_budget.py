@@ -453,20 +453,32 @@ class Bench:
         return d, text
 
     def run(self, decks):
-        """DECKS: list of (name, text), at most two at once; returns {name: (folder, log text)}."""
+        """DECKS: list of (name, text), at most two at once (one after the other where
+        EBB_NOISE_JOBS is 1); returns {name: (folder, log text)}."""
         if len(decks) > 2:
             raise Fail("more than two decks at once")
-        jobs = [self.start(n, t) for n, t in decks]
         out = {}
-        try:
-            for j in jobs:
-                out[j[0]] = self.finish(j)
-        finally:
-            for j in jobs:
-                if j[2].poll() is None:
-                    j[2].kill()
-                    j[2].wait()
+        groups = [decks] if jobs_width() > 1 else [[d] for d in decks]
+        for group in groups:
+            jobs = [self.start(n, t) for n, t in group]
+            try:
+                for j in jobs:
+                    out[j[0]] = self.finish(j)
+            finally:
+                for j in jobs:
+                    if j[2].poll() is None:
+                        j[2].kill()
+                        j[2].wait()
         return out
+
+
+def jobs_width():
+    """How many ngspice runs at once: 2 (the bench's default), or 1 where the environment's
+    EBB_NOISE_JOBS says 1 (a run on a machine shared by others); anything else fails."""
+    v = os.environ.get("EBB_NOISE_JOBS", "2")
+    if v not in ("1", "2"):
+        raise Fail(f"EBB_NOISE_JOBS = '{v}': 1 or 2")
+    return int(v)
 
 
 def log_errors(text):
@@ -508,12 +520,13 @@ def deck_op(b, band, v0, slope):
     measurement, which ends by 28.5 ns: each trial stops at 30 ns unless it is the one)."""
     vlo, vhi = 0.9, b.vdd - 0.45
     s = "* noise: the 800 MHz operating point at N = 8 (secant steps in VINT), the bias points and the buffer's NB sensitivity\n"
-    s += b.includes() + b.supplies()
+    s += b.includes()
+    s += f"Vvco vdd_vco 0 {{vdd}}\nVip vdd_ip 0 pwl(0 {{vdd}} 48n {{vdd}} 48.1n {{vdd + {VDD_STEP:g}}})\nVbench vddb 0 {{vdd}}\n"
     s += ".param vop=" + fmt(v0) + f" dvc=0.05 inb={NB_STEP:.6g}\n"
     s += b.oscillator("", band, "{vop}")
     s += "Inb 0 nb pwl(0 0 34n 0 34.1n {inb})\n"
     s += ".ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0 v(nb)=0.8\n"
-    s += ".options method=trap\n.tran 5p 48n 0 5p\n"
+    s += ".options method=trap\n.tran 5p 62n 0 5p\n"
     s += ".save v(p1) v(p2) v(p3) v(vc) v(clk_out) v(nb) v(vint)\n"
     s += f"""
 .control
@@ -539,7 +552,7 @@ while ntry < 6
     reset
     delete all
     stop when time > 30n
-    tran 5p 48n 0 5p
+    tran 5p 62n 0 5p
     let ta = -1
     let tb = -1
     let vcm = -1
@@ -648,9 +661,10 @@ NOISE_SWEEP = "dec 10 1e4 1.2e8"
 
 def deck_noise(b, band, vint, points):
     """POINTS: list of (p1, p2, p3, vc). For each: .ac at P1 (1 A into it) at 100 MHz; .noise at
-    v(p1) with VC held; .noise at v(vc) with VC free (its holding resistor 1e12 ohm)."""
-    s = "* noise: the ring held at its bias points: noise currents into P1 and noise voltages on VC\n"
-    s += b.includes() + b.supplies()
+    v(p1) with VC held; .noise at v(vc) with VC free (its holding resistor 1e12 ohm); .ac from the
+    regulator's supply vdd_vco to VC, VC free (hvc_J.txt: frequency, re, im)."""
+    s = "* noise: the ring held at its bias points: noise currents into P1, noise voltages on VC, VDD to VC\n"
+    s += b.includes() + "Vvco vdd_vco 0 dc {vdd} ac 0\nVip vdd_ip 0 {vdd}\nVbench vddb 0 {vdd}\n"
     s += f"Vvints vints 0 {fmt(vint)}\nRvint vints vint 1k noisy=0\n"
     s += b.bits("b", ["b0", "b1", "b2"], band, noiseless=True)
     s += "xvco vdd_vco 0 vint b0 b1 b2 p1 p2 p3 vc ebb_vco\n"
@@ -667,6 +681,10 @@ def deck_noise(b, band, vint, points):
         s += f"noise v(p1) iac {NOISE_SWEEP} 1\nsetplot noise1\nwrdata ring_{j}.txt all\ndestroy all\n"
         s += "alter rhc = 1e12\n"
         s += f"noise v(vc) iacc {NOISE_SWEEP} 1\nsetplot noise1\nwrdata vc_{j}.txt all\ndestroy all\n"
+        # the regulator's rejection: VDD (vdd_vco, 1 V ac) to VC free, the other ac sources off
+        s += "alter vvco acmag = 1\nalter iac acmag = 0\nalter iacc acmag = 0\n"
+        s += f"ac {NOISE_SWEEP}\nlet hr = real(v(vc))\nlet hi = imag(v(vc))\nwrdata hvc_{j}.txt hr hi\ndestroy all\n"
+        s += "alter vvco acmag = 0\nalter iac acmag = 1\nalter iacc acmag = 1\n"
     s += ".endc\n.end\n"
     return s
 
@@ -908,6 +926,12 @@ def bench():
     if not abs(nb1 - nb0) > 1e-4:
         raise Fail(f"op: the NB step moved NB by {nb1 - nb0:.3g} V only")
     k_nb = (dl1 - dl0) / (nb1 - nb0)
+    # the buffer's delay sensitivity to its supply: VDD_STEP on vdd_ip (the buffer, its bias, the
+    # divider) at 48 ns, after the NB windows
+    tvd = 48e-9
+    dv0 = mean_delay(tvd - 8 * period, tvd)
+    dv1 = mean_delay(tvd + 3e-9, tvd + 3e-9 + 8 * period)
+    k_vdd = (dv1 - dv0) / VDD_STEP
 
     # 3. the ISF: both signs side by side, then the unkicked reference beside the noise deck
     decks, kicks = {}, {}
@@ -938,131 +962,332 @@ def bench():
         for i in np.argsort(x_p):
             f.write(f"{x_p[i]:.5f} {g_p[i]:.6g} {g_n_at_p[i]:.6g} {g[i]:.6g}\n")
 
-    # 4. noise at the bias points, and the pumps
-    ndir, nlog = r4["noise"]
-    zs = re.findall(r"(?m)^zp1 (\d+) (\S+) (\S+)", nlog)
-    if len(zs) != N_BIAS:
-        raise Fail(f"noise: {len(zs)} impedances of P1 printed, {N_BIAS} expected")
-    z = np.array([complex(float(a), float(c)) for _, a, c in zs])
-    cnode = np.mean(np.imag(1 / z - 1 / R_HOLD)) / (2 * math.pi * 1e8)
-    qmax = cnode * swing
-    kv, rop = pt["kv_hz_v"], pt["r_op"]
-    g_vc = -2 * math.pi * kv * rop      # rad/C: a charge drawn from VC
-    fq = np.exp(np.linspace(math.log(F_LO), math.log(F_HI), 75))
-    xb = np.arange(N_BIAS) / N_BIAS
-    gb = periodic_interp(x_p, g, xb)
-    white = 0.0
-    flick_amp = {}
-    svc = np.zeros_like(fq)
-    for j in range(N_BIAS):
-        fr, _, gens = noise_file(os.path.join(ndir, f"ring_{j}.txt"))
-        z2 = abs(z[j]) ** 2
-        for dev, (sw, sf) in gens.items():
-            gd = gb[j] + (g_vc if "pfet" in dev else 0.0)
-            # the white generators read at 100 MHz (flat there: the node is held at 0.1 ohm)
-            white += gd ** 2 * float(interp_loglog(fr, sw, [F_WHITE])[0]) / z2 / N_BIAS
-            if np.any(sf > 0):
-                flick_amp[dev] = flick_amp.get(dev, 0.0) + gd * np.sqrt(interp_loglog(fr, sf, fq) / z2) / N_BIAS
-        fv, _, gv = noise_file(os.path.join(ndir, f"vc_{j}.txt"))
-        tot = np.zeros_like(fv)
-        for dev, (sw, sf) in gv.items():
-            if not b.is_ring(dev):
-                tot = tot + sw + sf
-        svc += interp_loglog(fv, tot, fq) / N_BIAS
-    flick = sum(a ** 2 for a in flick_amp.values()) if flick_amp else np.zeros_like(fq)
-    l_ring = 3 * (white + flick) / (8 * math.pi ** 2 * fq ** 2)
-    l_reg = kv ** 2 * svc / (2 * fq ** 2)
-    fb_, snb_tot, _ = noise_file(os.path.join(r["bias"][0], "nb_noise.txt"))
-    snb = interp_loglog(fb_, snb_tot, fq)
-    l_bias = (2 * math.pi * f0 * k_nb) ** 2 * snb / 2
-    # pumps
-    pdir = r2["pumps"][0]
-    duty = pt["pfd_t_rst"] * pt["fref"]
-    pumps = {}
-    for node, fn in (("i", "pump_i.txt"), ("p", "pump_p.txt")):
-        fpn, _, gp = noise_file(os.path.join(pdir, fn))
-        grp = {"pump": np.zeros_like(fq), "dac": np.zeros_like(fq)}
-        for dev, (sw, sf) in gp.items():
-            key = "dac" if ".xdac." in dev else ("pump" if (".xcp" + node + ".") in dev else None)
-            if key is None:
-                continue
-            s_ = duty * interp_loglog(fpn, sw, fq) + duty ** 2 * interp_loglog(fpn, sf, fq)
-            grp[key] = grp[key] + s_ / R_HOLD ** 2
-        pumps[node] = grp
-    # REF input
-    sl_node = edge_slope(os.path.join(refdir, "ref_wave.txt"), "v(" + REF_NODE + ")", b.vdd / 2)
-    sig_node = printed(reflog, "sig_node", "ref")
-    sig_t = sig_node / sl_node
-    s_ref_in = 2 * (2 * math.pi * pt["fref"]) ** 2 * 2 * sig_t ** 2 / pt["fref"] * np.ones_like(fq)
-
-    # 5. the loop
-    lps = loop_transfers(pt, fq, b.dir)
-    results = {}
-    for which in ("ct", "s"):
-        sh = shapes(pt, lps[which])
-        n = pt["n"]
-        src = {
-            "ring": (l_ring, l_ring * sh["osc"]),
-            "reg": (l_reg, l_reg * sh["osc"]),
-            "bias": (l_bias, l_bias * sh["osc"]),
-            "pump_i": (n ** 2 * (2 * math.pi / pt["i_i"]) ** 2 * pumps["i"]["pump"] / 2, sh["pump_i"] * pumps["i"]["pump"] / 2),
-            "pump_p": (n ** 2 * (2 * math.pi / pt["i_p"]) ** 2 * pumps["p"]["pump"] / 2, sh["pump_p"] * pumps["p"]["pump"] / 2),
-            "dac": (n ** 2 * ((2 * math.pi / pt["i_i"]) * np.sqrt(pumps["i"]["dac"]) + (2 * math.pi / pt["i_p"]) * np.sqrt(pumps["p"]["dac"])) ** 2 / 2,
-                    (sh["amp_i"] * np.sqrt(pumps["i"]["dac"]) + sh["amp_p"] * np.sqrt(pumps["p"]["dac"])) ** 2 / 2),
-            "ref": (n ** 2 * s_ref_in / 2, sh["ref"] * s_ref_in / 2),
-        }
-        results[which] = src
-    order = ["ring", "reg", "bias", "pump_i", "pump_p", "dac", "ref"]
-    src = results["ct"]
-    tot_cl = sum(src[k][1] for k in order)
-    tot_ol = src["ring"][0] + src["reg"][0] + src["bias"][0]
-    tot_s = sum(results["s"][k][1] for k in order)
-    db = lambda x: 10 * np.log10(np.maximum(x, 1e-300))
-    with open(os.path.join(b.dir, "noise_by_source.txt"), "w") as f:
-        f.write("# generated by scripts/noise_budget.py (bench noise): phase noise at CLK_OUT, 800 MHz, N = 8, "
-                f"corner {b.corner}, run folder {b.dir}\n")
-        f.write(f"# ESTIMATES {EST}: dBc/Hz. open-loop: the oscillator-side sources free-running; the in-loop\n")
-        f.write("# sources (pumps, DAC, REF) referred to the PFD input times N^2 (their level in band). closed-loop: with\n")
-        f.write("# the loop of model/response.tcl (continuous-time), its sampled form in the last column (total only)\n")
-        f.write("# f_hz " + " ".join(f"ol_{k} cl_{k}" for k in order) + " ol_oscillator cl_total cl_total_sampled\n")
-        for i, fr_ in enumerate(fq):
-            vals = []
-            for k in order:
-                vals += [db(src[k][0][i]), db(src[k][1][i])]
-            vals += [db(tot_ol[i]), db(tot_cl[i]), db(tot_s[i])]
-            f.write(f"{fr_:.6g} " + " ".join(f"{v:.3f}" for v in vals) + "\n")
-
-    # 6. figures
-    jt = jitter_ps(fq, db(tot_cl), f0)
+    # 4. the conversion's inputs, as files of the run folder (convert reads them back)
+    sl_node = edge_slope(os.path.join(r2["ref"][0], "ref_wave.txt"), "v(" + REF_NODE + ")", b.vdd / 2)
+    sig_t = printed(reflog, "sig_node", "ref") / sl_node
+    inputs = {"f0_hz": f0, "swing_v": swing, "k_nb_s_per_v": k_nb, "k_vdd_s_per_v": k_vdd, "sig_t_s": sig_t,
+              "band": band, "vint_v": vint, "op_trials": ntry}
+    for key in LOOP_KEYS + ["pfd_t_rst"]:
+        inputs[key] = pt[key]
+    with open(os.path.join(b.dir, INPUTS), "w") as f:
+        f.write(f"# generated by scripts/noise_budget.py (bench noise, corner {b.corner}): the scalars of the conversion\n")
+        for key, v in inputs.items():
+            f.write(f"{key} {v:.12g}\n")
+    with open(os.path.join(b.dir, RING_LIST), "w") as f:
+        f.write("# generated by scripts/noise_budget.py: the ring's devices of the extraction (drain or source on P1..P3),\n"
+                "# read from the netlist; a device under xring (the schematic) is a ring device too\n")
+        for name in sorted(b.ring_devices):
+            f.write(name + "\n")
     say(f"NOTE: every figure below is an ESTIMATE {EST}; none is a measured random jitter")
-    say(f"jitter_rms_ps = {jt:.4f}  estimate: integrated 10 kHz to 50 MHz at {f0 / 1e6:.2f} MHz, continuous-time loop")
-    say(f"jitter_rms_sampled_ps = {jitter_ps(fq, db(tot_s), f0):.4f}  estimate: the same with the sampled loop")
-    for k in order:
-        say(f"jitter_{k}_ps = {jitter_ps(fq, db(src[k][1]), f0):.4f}  estimate: closed loop, this source alone")
-    say(f"jitter_free_running_ps = {jitter_ps(fq, db(tot_ol), f0):.4f}  estimate: the oscillator-side sources without the loop")
-    i1 = int(np.argmin(np.abs(np.log(fq / 1e6))))
-    lcl = float(np.interp(0.0, np.log(fq / 1e6), db(tot_cl)))
-    lol = float(np.interp(0.0, np.log(fq / 1e6), db(tot_ol)))
-    say(f"pn_1mhz_dbc = {lcl:.2f}  estimate: closed-loop phase noise at 1 MHz, dBc/Hz")
-    say(f"pn_ol_1mhz_dbc = {lol:.2f}  estimate: free-running oscillator at 1 MHz, dBc/Hz")
-    say(f"pn_ring_ol_1mhz_dbc = {float(np.interp(0.0, np.log(fq / 1e6), db(l_ring))):.2f}  estimate: the ring alone, free-running, 1 MHz")
-    gam = g * qmax
-    xs = np.linspace(0, 1, 2000, endpoint=False)
-    gi = periodic_interp(x_p, gam, xs)
-    say(f"gamma_rms = {math.sqrt(np.mean(gi ** 2)):.4f}  estimate: the ISF of P1 (kicks), q_max = C_node x swing")
-    say(f"gamma_dc = {np.mean(gi):.4f}  estimate: the ISF's mean over the cycle")
-    say(f"gamma_vc = {g_vc * qmax:.4f}  estimate: a pfet's added VC side, -2 pi K_V R_OP q_max")
-    say(f"q_max_fc = {qmax * 1e15:.2f}  estimate: C_node {cnode * 1e15:.1f} fF (from .ac at the bias points) x swing {swing:.3f} V")
+    report(convert(b.dir, b.corner), say)
     say(f"isf_linearity_pct = {lin_pct:.2f}  estimate: largest difference of Gamma from +2 fC and -2 fC kicks over the largest |Gamma|")
     say(f"isf_fit_rms_ps = {fit_rms * 1e12:.4f}  estimate: rms residual of the crossing-time fit of the ISF runs")
-    say(f"k_nb_ps_per_mv = {k_nb * 1e9:.4f}  estimate: the buffer's delay against NB (5 uA step into NB)")
-    say(f"sigma_ref_input_ps = {sig_t * 1e12:.4f}  estimate: a PFD input edge's timing noise (first clock inverter)")
-    say(f"pump_on_fraction = {duty:.4f}  estimate input: the PFD reset pulse over the REF period (characterisation)")
-    say(f"op_band = {band}  the operating point of these estimates (transistors)")
-    say(f"op_vint_v = {vint:.4f}  the operating point of these estimates (transistors)")
-    say(f"op_f_mhz = {f0 / 1e6:.3f}  the operating point of these estimates (transistors)")
-    say(f"op_trials = {int(ntry)}  secant trials to the operating point")
     return 0
+
+
+# ---------------------------------------------------------------- the conversion (bench and tests)
+
+LOOP_KEYS = ["n", "kv_hz_v", "g_f", "i_i", "i_p", "r_op", "c_dec", "c_int", "fref"]
+INPUTS = "budget_inputs.txt"
+RING_LIST = "ring_devices.txt"
+ORDER = ["ring", "reg", "bias", "pump_i", "pump_p", "dac", "ref"]
+LABEL = {"ring": "the ring's devices", "reg": "the regulator and decoupling on VC", "bias": "NB into the buffer",
+         "pump_i": "the integral pump", "pump_p": "the proportional pump", "dac": "the pump DAC",
+         "ref": "the REF input (PFD)", "supply": "the supply VDD"}
+# The supply's noise (VDD, V^2/Hz one-sided), the spectrum that the datasheet states: a white
+# density, and a band at the package-to-board resonance of a processor's power delivery
+SUPPLY_WHITE = 1e-6              # V/sqrt(Hz)
+SUPPLY_BAND = (1e6, 1e7, 10e-6)  # Hz, Hz, V/sqrt(Hz)
+VDD_STEP = 0.01                  # V, the op run's step of the buffer's supply
+
+
+def freq_grid():
+    """75 points a log grid from F_LO to F_HI, with 1 MHz and the supply band's edges (each edge
+    twice: just outside the band, and on it), so that the band's power is integrated whole."""
+    lo, hi, _ = SUPPLY_BAND
+    f = np.concatenate((np.exp(np.linspace(math.log(F_LO), math.log(F_HI), 75)), [1e6, lo * (1 - 1e-4), lo, hi, hi * (1 + 1e-4)]))
+    return np.unique(f[(f >= F_LO) & (f <= F_HI)])
+
+
+def supply_density(f):
+    f = np.asarray(f, float)
+    lo, hi, d = SUPPLY_BAND
+    return SUPPLY_WHITE ** 2 + np.where((f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9)), d ** 2, 0.0)
+
+
+def split(gens, pick=None):
+    """The sum of the generators' white and flicker parts of the devices that PICK accepts."""
+    w = fl = 0.0
+    for dev, (sw, sf) in gens.items():
+        if pick is None or pick(dev):
+            w = w + sw
+            fl = fl + sf
+    return w, fl
+
+
+def printed_lines(text, tag, n, what):
+    """Lines 'TAG J RE IM' for J = 0..N-1, each once: complex numbers in J's order."""
+    found = {}
+    for j, a, c in re.findall(rf"(?m)^{tag} (\S+) (\S+) (\S+)\s*$", text):
+        try:
+            jj, v = int(j), complex(float(a), float(c))
+        except ValueError:
+            raise Fail(f"{what}: a line '{tag} {j} {a} {c}' is not of numbers")
+        if jj in found or not 0 <= jj < n:
+            raise Fail(f"{what}: '{tag} {j}' doubled or out of 0..{n - 1}")
+        if not (math.isfinite(v.real) and math.isfinite(v.imag)):
+            raise Fail(f"{what}: '{tag} {j}' is not finite")
+        found[jj] = v
+    if len(found) != n:
+        raise Fail(f"{what}: {len(found)} lines '{tag} J RE IM', {n} expected")
+    return np.array([found[j] for j in range(n)])
+
+
+def ac_file(path):
+    """A wrdata file of an .ac sweep of one node, 'frequency re im' columns (the scale's imaginary
+    part dropped): (f, complex)."""
+    d = read_wrdata(path)
+    cols = [k for k in d if k != "frequency"]
+    if "frequency" not in d or len(cols) != 2:
+        raise Fail(f"{path}: not the columns frequency, re, im")
+    f = d["frequency"]
+    if f[0] > F_LO * (1 + 1e-9) or f[-1] < F_HI * (1 - 1e-9):
+        raise Fail(f"{path}: the sweep spans {f[0]:.4g} to {f[-1]:.4g} Hz, not {F_LO:.4g} to {F_HI:.4g} Hz")
+    return f, d[cols[0]] + 1j * d[cols[1]]
+
+
+def ring_conversion(x_isf, g_isf, z, gens, fq, g_vc, is_pfet):
+    """The ring's phase noise per device (Hajimiri and Lee, cyclostationary sources): X_ISF, G_ISF
+    the ISF of P1 (cycles, rad/C), Z the node's impedance at each bias point (bias point j at
+    phase j/len(Z) after P1's rising crossing), GENS a list (one a bias point) of
+    {device: (white V^2/Hz at F_WHITE, flicker V^2/Hz at FQ)} at v(p1). A pfet's effective ISF adds
+    G_VC (its current is drawn from VC). Returns {device: (white, flicker)}, free-running L (1/Hz)
+    at FQ, the three stages summed: 3 mean_j(g^2 S_w) / (8 pi^2 f^2), 3 (mean_j(g sqrt(S_f)))^2 /
+    (8 pi^2 f^2)."""
+    nb = len(z)
+    if len(gens) != nb:
+        raise Fail(f"ring: {len(gens)} bias points of noise, {nb} of impedance")
+    xb = np.arange(nb) / nb
+    gb = periodic_interp(x_isf, g_isf, xb)
+    wsum, famp = {}, {}
+    for j in range(nb):
+        z2 = abs(z[j]) ** 2
+        for dev, (sw, sf) in gens[j].items():
+            gd = gb[j] + (g_vc if is_pfet(dev) else 0.0)
+            wsum[dev] = wsum.get(dev, 0.0) + gd ** 2 * sw / z2 / nb
+            famp[dev] = famp.get(dev, 0.0) + gd * np.sqrt(sf / z2) / nb
+    k = 3 / (8 * math.pi ** 2 * np.asarray(fq, float) ** 2)
+    return {dev: (k * wsum[dev], k * famp[dev] ** 2) for dev in wsum}
+
+
+def corner_freq(fq, white, flick):
+    """Where FLICK falls through WHITE (log interpolation on FQ), or a bound at the grid's end
+    (returned as (f, '') or (f, 'below') / (f, 'above'))."""
+    r = np.log(np.maximum(flick, 1e-300)) - np.log(np.maximum(white, 1e-300))
+    lf = np.log(fq)
+    if r[0] <= 0:
+        return float(fq[0]), "below"
+    k = np.nonzero((r[:-1] > 0) & (r[1:] <= 0))[0]
+    if len(k) == 0:
+        return float(fq[-1]), "above"
+    i = k[0]
+    x = r[i] / (r[i] - r[i + 1])
+    return float(math.exp(lf[i] + x * (lf[i + 1] - lf[i]))), ""
+
+
+def convert(d, corner=""):
+    """The sources to phase noise and jitter, from the run folder D's files (the bench's, or a
+    test's synthetic set). Returns a dict of the figures and the curves."""
+    inp = read_keyvals(read_text(os.path.join(d, INPUTS), "the conversion's inputs"), INPUTS)
+    for key in ["f0_hz", "swing_v", "k_nb_s_per_v", "k_vdd_s_per_v", "sig_t_s", "pfd_t_rst"] + LOOP_KEYS:
+        if key not in inp:
+            raise Fail(f"{INPUTS}: no {key}")
+    for key in ["f0_hz", "swing_v", "sig_t_s", "pfd_t_rst"] + LOOP_KEYS:
+        if not inp[key] > 0:
+            raise Fail(f"{INPUTS}: {key} = {inp[key]} is not positive")
+    f0, n = inp["f0_hz"], inp["n"]
+    ring_names = [l.strip() for l in read_text(os.path.join(d, RING_LIST), "the ring's device list").split("\n")
+                  if l.strip() and not l.startswith("#")]
+    is_ring = lambda dev: ".xring." in dev or any(f".{nm}." in dev + "." for nm in ring_names)
+    is_pfet = lambda dev: "pfet" in dev.lower()
+    isf = read_columns(os.path.join(d, "isf.txt"), 4, "the ISF")
+    x_isf, g_isf = isf[:, 0], isf[:, 3]
+    if np.any((x_isf < 0) | (x_isf >= 1)):
+        raise Fail("isf.txt: a phase outside [0, 1) cycles")
+    nlog = read_text(os.path.join(d, "noise", "noise.log"), "the noise deck's log")
+    nb = len(re.findall(r"(?m)^zp1 ", nlog))
+    if nb < 4:
+        raise Fail(f"noise.log: {nb} bias points (lines 'zp1 J RE IM'), at least 4 expected")
+    z = printed_lines(nlog, "zp1", nb, "noise.log")
+    fq = freq_grid()
+    cnode = float(np.mean(np.imag(1 / z - 1 / R_HOLD)) / (2 * math.pi * 1e8))
+    if not cnode > 0:
+        raise Fail(f"noise.log: the node's capacitance from the impedances is {cnode:.3g} F")
+    qmax = cnode * inp["swing_v"]
+    kv, rop = inp["kv_hz_v"], inp["r_op"]
+    g_vc = -2 * math.pi * kv * rop      # rad/C: a charge drawn from VC
+    ring_gens, svc_w, svc_f, hvc = [], 0.0, 0.0, 0.0
+    for j in range(nb):
+        fr, _, gens = noise_file(os.path.join(d, "noise", f"ring_{j}.txt"))
+        ring_gens.append({dev: (float(interp_loglog(fr, sw, [F_WHITE])[0]), interp_loglog(fr, sf, fq) if np.any(sf > 0) else np.zeros_like(fq))
+                          for dev, (sw, sf) in gens.items()})
+        fv, _, gv = noise_file(os.path.join(d, "noise", f"vc_{j}.txt"))
+        w, fl = split(gv, lambda dev: not is_ring(dev))
+        svc_w = svc_w + interp_loglog(fv, w + 1e-300, fq) / nb
+        svc_f = svc_f + (interp_loglog(fv, fl, fq) if np.any(fl > 0) else 0.0) / nb
+        fh, h = ac_file(os.path.join(d, "noise", f"hvc_{j}.txt"))
+        hvc = hvc + (np.interp(np.log(fq), np.log(fh), h.real) + 1j * np.interp(np.log(fq), np.log(fh), h.imag)) / nb
+    ring = ring_conversion(x_isf, g_isf, z, ring_gens, fq, g_vc, is_pfet)
+    zero = np.zeros_like(fq)
+    ol = {}   # source -> (white, flicker): free-running, or for in-loop sources referred in band
+    ol["ring"] = (sum(v[0] for v in ring.values()), sum(v[1] for v in ring.values()))
+    ol["reg"] = (kv ** 2 * svc_w / (2 * fq ** 2), kv ** 2 * svc_f / (2 * fq ** 2))
+    fb_, _, gb_ = noise_file(os.path.join(d, "bias", "nb_noise.txt"))
+    w, fl = split(gb_)
+    k_nb = inp["k_nb_s_per_v"]
+    ol["bias"] = tuple((2 * math.pi * f0 * k_nb) ** 2 * (interp_loglog(fb_, s_, fq) if np.any(s_ > 0) else zero) / 2 for s_ in (w, fl))
+    duty = inp["pfd_t_rst"] * inp["fref"]
+    if not duty < 1:
+        raise Fail(f"{INPUTS}: the pumps' on-time fraction {duty:.4g} is not below 1")
+    pumps = {}
+    for node in ("i", "p"):
+        fpn, _, gp = noise_file(os.path.join(d, "pumps", f"pump_{node}.txt"))
+        for key, pick in (("pump", lambda dev: f".xcp{node}." in dev), ("dac", lambda dev: ".xdac." in dev)):
+            w, fl = split(gp, pick)
+            if not np.any(np.asarray(w) > 0):
+                raise Fail(f"pump_{node}.txt: no device of the {'DAC' if key == 'dac' else 'pump'} (xdac, xcp{node})")
+            pumps[(node, key)] = (duty * interp_loglog(fpn, w, fq) / R_HOLD ** 2,
+                                  duty ** 2 * (interp_loglog(fpn, fl, fq) if np.any(fl > 0) else zero) / R_HOLD ** 2)
+    t_i, t_p = 2 * math.pi / inp["i_i"], 2 * math.pi / inp["i_p"]
+    ol["pump_i"] = tuple(n ** 2 * t_i ** 2 * pumps[("i", "pump")][m] / 2 for m in (0, 1))
+    ol["pump_p"] = tuple(n ** 2 * t_p ** 2 * pumps[("p", "pump")][m] / 2 for m in (0, 1))
+    ol["dac"] = tuple(n ** 2 * (t_i * np.sqrt(pumps[("i", "dac")][m]) + t_p * np.sqrt(pumps[("p", "dac")][m])) ** 2 / 2 for m in (0, 1))
+    fref = inp["fref"]
+    s_ref_in = 2 * (2 * math.pi * fref) ** 2 * 2 * inp["sig_t_s"] ** 2 / fref * np.ones_like(fq)
+    ol["ref"] = (n ** 2 * s_ref_in / 2, zero)
+    # the supply: through the regulator to VC (K_V), and the buffer's delay (both shaped as the oscillator)
+    sv = supply_density(fq)
+    a_ring = kv * hvc / (1j * fq)                     # rad/V, phase advanced by a VC rise
+    a_buf = -2 * math.pi * f0 * inp["k_vdd_s_per_v"]  # rad/V, phase retarded by a longer delay
+    sup = {"supply": np.abs(a_ring + a_buf) ** 2 * sv / 2, "supply_ring": np.abs(a_ring) ** 2 * sv / 2,
+           "supply_buffer": a_buf ** 2 * sv / 2 + zero}
+    # the loop, both forms
+    pt = {k: inp[k] for k in LOOP_KEYS}
+    lps = loop_transfers(pt, fq, d)
+    cl = {}
+    for which in ("ct", "s"):
+        sh = shapes(pt, lps[which])
+        c = {}
+        for k in ("ring", "reg", "bias"):
+            c[k] = tuple(ol[k][m] * sh["osc"] for m in (0, 1))
+        c["pump_i"] = tuple(sh["pump_i"] * pumps[("i", "pump")][m] / 2 for m in (0, 1))
+        c["pump_p"] = tuple(sh["pump_p"] * pumps[("p", "pump")][m] / 2 for m in (0, 1))
+        c["dac"] = tuple((sh["amp_i"] * np.sqrt(pumps[("i", "dac")][m]) + sh["amp_p"] * np.sqrt(pumps[("p", "dac")][m])) ** 2 / 2 for m in (0, 1))
+        c["ref"] = (sh["ref"] * s_ref_in / 2, zero)
+        for k in sup:
+            c[k] = (sup[k] * sh["osc"], zero)
+        cl[which] = c
+    tot = {w_: sum(cl[w_][k][0] + cl[w_][k][1] for k in ORDER) for w_ in cl}
+    jit = {w_: jitter_ps(fq, db(tot[w_]), f0) for w_ in tot}
+    worse = "s" if jit["s"] >= jit["ct"] else "ct"
+    corner_f, bound = corner_freq(fq, ol["ring"][0], ol["ring"][1])
+    gam = g_isf * qmax
+    xs = np.linspace(0, 1, 2000, endpoint=False)
+    gi = periodic_interp(x_isf, gam, xs)
+    return {"fq": fq, "ol": ol, "cl": cl, "sup": sup, "tot": tot, "jit": jit, "worse": worse, "f0": f0,
+            "corner_hz": corner_f, "corner_bound": bound, "ring": ring, "qmax": qmax, "cnode": cnode,
+            "gamma_rms": math.sqrt(np.mean(gi ** 2)), "gamma_dc": float(np.mean(gi)), "gamma_vc": g_vc * qmax,
+            "hvc": hvc, "duty": duty, "inp": inp, "dir": d, "corner": corner}
+
+
+def db(x):
+    return 10 * np.log10(np.maximum(x, 1e-300))
+
+
+def at_1mhz(fq, x):
+    return float(np.interp(0.0, np.log(fq / 1e6), db(x)))
+
+
+def report(r, say):
+    """Prints the figures of a conversion R; writes noise_by_source.txt into its folder."""
+    fq, ol, cl, f0 = r["fq"], r["ol"], r["cl"][r["worse"]], r["f0"]
+    loopname = {"ct": "continuous-time", "s": "sampled"}
+    other = "ct" if r["worse"] == "s" else "s"
+    with open(os.path.join(r["dir"], "noise_by_source.txt"), "w") as f:
+        f.write("# generated by scripts/noise_budget.py (bench noise): phase noise at CLK_OUT, N = 8, "
+                f"corner {r['corner']}, run folder {r['dir']}\n")
+        f.write(f"# ESTIMATES {EST}: dBc/Hz. ol_: the oscillator-side sources free-running; the in-loop\n")
+        f.write("# sources (pumps, DAC, REF) referred to the PFD input times N^2 (their level in band); _white, _flicker:\n")
+        f.write(f"# the two parts. cl_: closed loop, the {loopname[r['worse']]} loop (model/response.tcl; the worse of\n")
+        f.write("# the two forms); cl_total_ct and cl_total_sampled both forms' totals. The supply (the datasheet's\n")
+        f.write("# spectrum through the regulator and the buffer) is its own line, not in the totals\n")
+        cols = []
+        for k in ORDER:
+            cols += [f"ol_{k}", f"cl_{k}"]
+        cols += ["ol_oscillator", "cl_total", "cl_total_sampled", "cl_total_ct", "ol_supply", "cl_supply"]
+        for k in ORDER:
+            cols += [f"ol_{k}_white", f"ol_{k}_flicker"]
+        f.write("# f_hz " + " ".join(cols) + "\n")
+        tot_ol = sum(ol[k][0] + ol[k][1] for k in ("ring", "reg", "bias"))
+        for i, fr_ in enumerate(fq):
+            vals = []
+            for k in ORDER:
+                vals += [ol[k][0][i] + ol[k][1][i], cl[k][0][i] + cl[k][1][i]]
+            vals += [tot_ol[i], r["tot"][r["worse"]][i], r["tot"]["s"][i], r["tot"]["ct"][i], r["sup"]["supply"][i], cl["supply"][0][i]]
+            for k in ORDER:
+                vals += [ol[k][0][i], ol[k][1][i]]
+            f.write(f"{fr_:.6g} " + " ".join(f"{v:.3f}" for v in db(np.array(vals))) + "\n")
+    jt = r["jit"][r["worse"]]
+    say(f"jitter_rms_ps = {jt:.4f}  estimate: integrated 10 kHz to 50 MHz at {f0 / 1e6:.2f} MHz, device noise, "
+        f"the worse loop ({loopname[r['worse']]})")
+    say(f"jitter_rms_ct_ps = {r['jit']['ct']:.4f}  estimate: the same with the continuous-time loop")
+    say(f"jitter_rms_sampled_ps = {r['jit']['s']:.4f}  estimate: the same with the sampled loop")
+    say(f"jitter_sampled_worse = {1 if r['worse'] == 's' else 0}  the figure's loop: 1 the sampled, 0 the continuous-time "
+        f"({loopname[r['worse']]} {jt:.4f} ps against {loopname[other]} {r['jit'][other]:.4f} ps)")
+    for k in ORDER:
+        say(f"jitter_{k}_ps = {jitter_ps(fq, db(cl[k][0] + cl[k][1]), f0):.4f}  estimate: closed loop, {LABEL[k]} alone")
+        say(f"jitter_{k}_white_ps = {jitter_ps(fq, db(cl[k][0]), f0):.4f}  estimate: closed loop, {LABEL[k]}, white part")
+        if np.any(cl[k][1] > 0):
+            say(f"jitter_{k}_flicker_ps = {jitter_ps(fq, db(cl[k][1]), f0):.4f}  estimate: closed loop, {LABEL[k]}, flicker part")
+        ref = "free-running" if k in ("ring", "reg", "bias") else "referred in band (PFD input times N^2)"
+        say(f"pn_{k}_white_1mhz_dbc = {at_1mhz(fq, ol[k][0]):.2f}  estimate: {LABEL[k]}, white part, {ref}, dBc/Hz")
+        if np.any(ol[k][1] > 0):
+            say(f"pn_{k}_flicker_1mhz_dbc = {at_1mhz(fq, ol[k][1]):.2f}  estimate: {LABEL[k]}, flicker part, {ref}, dBc/Hz")
+        say(f"pn_{k}_cl_1mhz_dbc = {at_1mhz(fq, cl[k][0] + cl[k][1]):.2f}  estimate: {LABEL[k]}, closed loop, dBc/Hz")
+    word = {"": "", "below": " (at most: the flicker part lies under the white at 10 kHz)",
+            "above": " (at least: the flicker part lies over the white to 50 MHz)"}[r["corner_bound"]]
+    say(f"ring_corner_1f3_hz = {r['corner_hz']:.4g}  estimate: the ring's 1/f^3 corner, where its flicker part meets its white part{word}")
+    tot_ol = sum(ol[k][0] + ol[k][1] for k in ("ring", "reg", "bias"))
+    say(f"jitter_free_running_ps = {jitter_ps(fq, db(tot_ol), f0):.4f}  estimate: the oscillator-side sources without the loop")
+    say(f"pn_1mhz_dbc = {at_1mhz(fq, r['tot'][r['worse']]):.2f}  estimate: closed-loop phase noise at 1 MHz, dBc/Hz ({loopname[r['worse']]} loop)")
+    say(f"pn_ol_1mhz_dbc = {at_1mhz(fq, tot_ol):.2f}  estimate: free-running oscillator at 1 MHz, dBc/Hz")
+    # the supply
+    js = jitter_ps(fq, db(cl["supply"][0]), f0)
+    say(f"jitter_supply_ps = {js:.4f}  estimate: the supply's noise (datasheet's spectrum: {SUPPLY_WHITE * 1e6:g} uV/rtHz white, "
+        f"{SUPPLY_BAND[2] * 1e6:g} uV/rtHz from {SUPPLY_BAND[0] / 1e6:g} to {SUPPLY_BAND[1] / 1e6:g} MHz) through the regulator and the buffer, closed loop; not in jitter_rms_ps")
+    say(f"jitter_supply_regulator_ps = {jitter_ps(fq, db(cl['supply_ring'][0]), f0):.4f}  estimate: the supply through the regulator to VC alone")
+    say(f"jitter_supply_buffer_ps = {jitter_ps(fq, db(cl['supply_buffer'][0]), f0):.4f}  estimate: the supply through the buffer's delay alone")
+    say(f"jitter_with_supply_ps = {math.sqrt(jt ** 2 + js ** 2):.4f}  estimate: device noise and supply noise together (uncorrelated)")
+    say(f"pn_supply_1mhz_dbc = {at_1mhz(fq, r['sup']['supply']):.2f}  estimate: the supply's phase noise, free-running, dBc/Hz")
+    say(f"pn_supply_cl_1mhz_dbc = {at_1mhz(fq, cl['supply'][0]):.2f}  estimate: the supply's phase noise, closed loop, dBc/Hz")
+    h = np.abs(r["hvc"])
+    for fx, nm in ((1e4, "10khz"), (1e6, "1mhz"), (1e7, "10mhz"), (F_HI, "50mhz")):
+        say(f"vc_per_vdd_{nm}_db = {float(np.interp(math.log(fx), np.log(fq), 20 * np.log10(np.maximum(h, 1e-300)))):.2f}  "
+            "estimate input: the regulator's VDD-to-VC transfer (mean over the bias points)")
+    say(f"k_vdd_ps_per_mv = {r['inp']['k_vdd_s_per_v'] * 1e9:.4f}  estimate input: the buffer's delay against its VDD ({VDD_STEP * 1e3:g} mV step)")
+    say(f"gamma_rms = {r['gamma_rms']:.4f}  estimate: the ISF of P1 (kicks), q_max = C_node x swing")
+    say(f"gamma_dc = {r['gamma_dc']:.4f}  estimate: the ISF's mean over the cycle")
+    say(f"gamma_vc = {r['gamma_vc']:.4f}  estimate: a pfet's added VC side, -2 pi K_V R_OP q_max")
+    say(f"q_max_fc = {r['qmax'] * 1e15:.2f}  estimate: C_node {r['cnode'] * 1e15:.1f} fF (from .ac at the bias points) x swing {r['inp']['swing_v']:.3f} V")
+    say(f"k_nb_ps_per_mv = {r['inp']['k_nb_s_per_v'] * 1e9:.4f}  estimate: the buffer's delay against NB (5 uA step into NB)")
+    say(f"sigma_ref_input_ps = {r['inp']['sig_t_s'] * 1e12:.4f}  estimate: a PFD input edge's timing noise (first clock inverter)")
+    say(f"pump_on_fraction = {r['duty']:.4f}  estimate input: the PFD reset pulse over the REF period (characterisation)")
+    for key, fmt_, what in (("band", "{:.0f}", "op_band"), ("vint_v", "{:.4f}", "op_vint_v")):
+        if key in r["inp"]:
+            say(f"{what} = {fmt_.format(r['inp'][key])}  the operating point of these estimates (transistors)")
+    say(f"op_f_mhz = {f0 / 1e6:.3f}  the operating point of these estimates (transistors)")
+    if "op_trials" in r["inp"]:
+        say(f"op_trials = {int(r['inp']['op_trials'])}  secant trials to the operating point")
 
 
 def bench_is_ring(self, dev):
@@ -1121,6 +1346,11 @@ def cmd_noisefile(path):
     return 0
 
 
+def cmd_convert(d):
+    report(convert(os.path.abspath(d)), lambda m: print(m, flush=True))
+    return 0
+
+
 def cmd_threshold(node, source, vmax, level):
     print(threshold_lines(node, source, float(vmax), float(level)), end="")
     return 0
@@ -1132,6 +1362,8 @@ def main(argv):
             return bench()
         if argv[0] == "noisefile" and len(argv) == 2:
             return cmd_noisefile(argv[1])
+        if argv[0] == "convert" and len(argv) == 2:
+            return cmd_convert(argv[1])
         if argv[0] == "threshold" and len(argv) == 5:
             return cmd_threshold(*argv[1:])
         if argv[0] == "isf" and len(argv) == 3:
@@ -1140,7 +1372,7 @@ def main(argv):
             return cmd_integrate(argv[1], argv[2])
         if argv[0] == "shape" and len(argv) == 3:
             return cmd_shape(argv[1], argv[2])
-        print("usage: noise_budget.py [isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL]", file=sys.stderr)
+        print("usage: noise_budget.py [convert DIR | isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL]", file=sys.stderr)
         return 2
     except Fail as e:
         print(f"ERROR: {e}", flush=True)

@@ -194,3 +194,215 @@ proc tests::test_noise_file_span {} {
     lassign [noise_py noisefile $late] code out
     if {$code == 0 || ![string match "ERROR:*spans*" $out]} { error "a sweep from 100 kHz was read: $out" }
 }
+
+# ---- the conversion (python3 scripts/noise_budget.py convert DIR) on a synthetic run folder
+#
+# A run folder as the bench leaves it, written with known sources: 8 bias points, the ISF of P1
+# Gamma(x) = G0 + G1 cos(2 pi x) (16 phases, in units of q_max), P1's impedance that of
+# C_node = 50 fF beside the 0.1-ohm hold (q_max = C_node x 1.5 V swing = 75 fC), and in ring_J.txt
+# (v(p1) = i |z|) an nfet of the ring whose white current density is S_N (1 + cos(2 pi j / 8))
+# (cyclostationary) and whose flicker current is alpha_j sqrt(K_N / f), alpha_j = 1 + 0.5 cos, and
+# a pfet of the ring, white S_P and flicker K_P / f, both stationary. Known answers, per stage
+# then times 3 (Hajimiri and Lee, cyclostationary sources; L = S_phi / 2):
+#   white   L = 3 mean_j(g_j^2 S_j) / (8 pi^2 f^2), g_j = Gamma_j / q_max (+ g_VC for the pfet)
+#   flicker L = 3 (mean_j(g_j alpha_j))^2 K / f / (8 pi^2 f^2)
+# with g_VC = -2 pi K_V R_OP (a pfet's current is drawn from VC). For the nfet:
+#   mean(Gamma^2 (1 + c)) = G0^2 + G1^2 / 2 + G0 G1;  mean(Gamma alpha) = G0 + G1 / 4.
+# For the pfet: mean((Gamma + Gamma_VC)^2) = (G0 + Gamma_VC)^2 + G1^2 / 2, Gamma_VC = g_VC q_max;
+#   flicker through (G0 + Gamma_VC)^2 (Gamma_dc with the VC side).
+# VC (vc_J.txt): a regulator nfet of white S_V and flicker K_V_f / f (V^2/Hz), and a ring device
+# (under xring) whose VC noise must be left out (it is in the ring's ISF): L = K_V^2 S / (2 f^2).
+# The pumps: the integral pump's device white S_I and flicker K_I / f (A^2/Hz, as v / 0.1 ohm) in
+# pump_i.txt, referred in band as N^2 (2 pi / I_I)^2 (d S_I + d^2 K_I / f) / 2, d = t_rst f_ref.
+# The supply: VDD to VC a flat H0 and the buffer's k_VDD: L = (K_V^2 H0^2 / f^2 + (2 pi f0 k)^2) S_VDD / 2.
+namespace eval tests {
+    variable synth [dict create G0 -0.2 G1 0.8 SN 4e-24 KN 2e-17 SP 3e-24 KP 1.5e-17 pdev pfet \
+        SV 1e-16 KVF 1e-11 SI 2e-23 KI 1e-16 SDAC 1e-24 SB 1e-16 KB 1e-12 H0 0.05 \
+        kv 1.5e9 rop 200 kvdd 2e-13 knb -3e-13 sig 5e-14 fref 1e8 trst 1e-9 cdec 2e-12 \
+        ii 27e-6 ip 0.94e-3 cint 40.5e-12 n 8 gf 0.9]
+}
+
+proc tests::noise_synth_write {path names rows} {
+    write_wrdata $path $names $rows
+}
+
+# Writes the synthetic run folder into DIR with the parameters of tests::synth as changed by
+# OVERRIDES (a dict); returns DIR.
+proc tests::noise_synth {dir {overrides {}}} {
+    variable synth
+    set p [dict merge $synth $overrides]
+    dict with p {}
+    set pi [expr {acos(-1)}]
+    set c 50e-15
+    set qmax [expr {$c * 1.5}]
+    file mkdir [file join $dir noise] [file join $dir bias] [file join $dir pumps]
+    set f [open [file join $dir budget_inputs.txt] w]
+    puts $f "# a synthetic run folder (tests/test_noise.tcl)"
+    foreach {k v} [list f0_hz 8e8 swing_v 1.5 k_nb_s_per_v $knb k_vdd_s_per_v $kvdd sig_t_s $sig \
+        n $n kv_hz_v $kv g_f $gf i_i $ii i_p $ip r_op $rop c_dec $cdec c_int $cint fref $fref pfd_t_rst $trst] {
+        puts $f "$k $v"
+    }
+    close $f
+    set f [open [file join $dir ring_devices.txt] w]; puts $f "# none: the ring's devices are under xring"; close $f
+    set f [open [file join $dir isf.txt] w]
+    puts $f "# phase g_pos g_neg mean (rad/C)"
+    for {set k 0} {$k < 16} {incr k} {
+        set x [expr {$k / 16.0}]
+        set g [expr {($G0 + $G1 * cos(2 * $pi * $x)) / $qmax}]
+        puts $f [format "%.5f %.10g %.10g %.10g" $x $g $g $g]
+    }
+    close $f
+    # the .noise sweep's points: 10 a decade from 10 kHz to 120 MHz
+    set freqs {}
+    for {set k 0} {$k <= 40} {incr k} { lappend freqs [expr {1e4 * pow(10, $k / 10.0)}] }
+    lappend freqs 1.2e8
+    set log [open [file join $dir noise noise.log] w]
+    puts $log "synthetic noise deck log"
+    set dn m.xvco.xring.xmn1.msky130_fd_pr__nfet_01v8
+    set dp m.xvco.xring.xmp1.msky130_fd_pr__${pdev}_01v8
+    set dv m.xvco.xreg.xm3.msky130_fd_pr__nfet_01v8
+    for {set j 0} {$j < 8} {incr j} {
+        set cj [expr {cos(2 * $pi * $j / 8.0)}]
+        # z = 1 / (1 / 0.1 + j w C) at 100 MHz
+        set yr 10.0; set yi [expr {2 * $pi * 1e8 * $c}]
+        set d2 [expr {$yr * $yr + $yi * $yi}]
+        set zr [expr {$yr / $d2}]; set zi [expr {-$yi / $d2}]
+        set zm [expr {sqrt($zr * $zr + $zi * $zi)}]
+        puts $log [format "zp1 %d %.15g %.15g" $j $zr $zi]
+        set rows {}
+        foreach fr $freqs {
+            set nw [expr {sqrt($SN * (1 + $cj)) * $zm}]
+            set nf [expr {(1 + 0.5 * $cj) * sqrt($KN / $fr) * $zm}]
+            set pw [expr {sqrt($SP) * $zm}]
+            set pf [expr {sqrt($KP / $fr) * $zm}]
+            set tot [expr {sqrt($nw**2 + $nf**2 + $pw**2 + $pf**2)}]
+            lappend rows [list $fr $tot [expr {hypot($nw, $nf)}] $nw $nf [expr {hypot($pw, $pf)}] $pw $pf]
+        }
+        noise_synth_write [file join $dir noise ring_$j.txt] [list frequency onoise_spectrum \
+            onoise.$dn onoise.$dn.id onoise.$dn.1overf onoise.$dp onoise.$dp.id onoise.$dp.1overf] $rows
+        set rows {}
+        foreach fr $freqs {
+            set vw [expr {sqrt($SV)}]; set vf [expr {sqrt($KVF / $fr)}]
+            set rw 1e-6
+            lappend rows [list $fr [expr {sqrt($SV + $KVF / $fr + 1e-12)}] [expr {hypot($vw, $vf)}] $vw $vf $rw $rw 0.0]
+        }
+        noise_synth_write [file join $dir noise vc_$j.txt] [list frequency onoise_spectrum \
+            onoise.$dv onoise.$dv.id onoise.$dv.1overf onoise.$dn onoise.$dn.id onoise.$dn.1overf] $rows
+        set rows {}
+        foreach fr $freqs { lappend rows [list $fr $H0 0.0] }
+        noise_synth_write [file join $dir noise hvc_$j.txt] {frequency hr hi} $rows
+    }
+    close $log
+    set db m.xbias.xm1.msky130_fd_pr__nfet_01v8
+    set rows {}
+    foreach fr $freqs {
+        set tb [expr {sqrt($SB + $KB / $fr)}]
+        lappend rows [list $fr $tb $tb [expr {sqrt($SB)}] [expr {sqrt($KB / $fr)}]]
+    }
+    noise_synth_write [file join $dir bias nb_noise.txt] [list frequency onoise_spectrum onoise.$db onoise.$db.id onoise.$db.1overf] $rows
+    foreach node {i p} {
+        set dd m.xp.xcp$node.xmcn.msky130_fd_pr__nfet_01v8
+        set dc m.xp.xdac.xm1.msky130_fd_pr__nfet_01v8
+        set rows {}
+        foreach fr $freqs {
+            # current densities as the voltage across the 0.1-ohm hold
+            set iw [expr {sqrt($SI) * 0.1}]; set if [expr {sqrt($KI / $fr) * 0.1}]
+            set cw [expr {sqrt($SDAC) * 0.1}]
+            lappend rows [list $fr [expr {sqrt($iw**2 + $if**2 + $cw**2)}] [expr {hypot($iw, $if)}] $iw $if $cw $cw]
+        }
+        noise_synth_write [file join $dir pumps pump_$node.txt] [list frequency onoise_spectrum \
+            onoise.$dd onoise.$dd.id onoise.$dd.1overf onoise.$dc onoise.$dc.id] $rows
+    }
+    return $dir
+}
+
+# The answers of the synthetic set (free-running or referred in band, at F), as a dict.
+proc tests::noise_synth_answers {{overrides {}} {f 1e6}} {
+    variable synth
+    set p [dict merge $synth $overrides]
+    dict with p {}
+    set pi [expr {acos(-1)}]
+    set qmax [expr {50e-15 * 1.5}]
+    set gvc [expr {$pdev eq "pfet" ? -2 * $pi * $kv * $rop * $qmax : 0.0}]
+    set k [expr {3.0 / (8 * $pi**2 * $f**2 * $qmax**2)}]
+    set wn [expr {$k * ($G0**2 + $G1**2 / 2 + $G0 * $G1) * $SN}]
+    set wp [expr {$k * (($G0 + $gvc)**2 + $G1**2 / 2) * $SP}]
+    set fn [expr {$k * ($G0 + $G1 / 4.0)**2 * $KN / $f}]
+    set fp [expr {$k * ($G0 + $gvc)**2 * $KP / $f}]
+    set d [expr {$trst * $fref}]
+    set ti [expr {$n**2 * (2 * $pi / $ii)**2 / 2}]
+    set sv [expr {1e-12 + (($f >= 1e6 && $f <= 1e7) ? 1e-10 : 0.0)}]
+    set db {x {expr {10 * log10($x)}}}
+    dict create \
+        ring_white [apply $db [expr {$wn + $wp}]] ring_flicker [apply $db [expr {$fn + $fp}]] \
+        reg_white [apply $db [expr {$kv**2 * $SV / (2 * $f**2)}]] reg_flicker [apply $db [expr {$kv**2 * $KVF / $f / (2 * $f**2)}]] \
+        pump_i_white [apply $db [expr {$ti * $d * $SI}]] pump_i_flicker [apply $db [expr {$ti * $d**2 * $KI / $f}]] \
+        supply [apply $db [expr {($kv**2 * $H0**2 / $f**2 + (2 * $pi * 8e8 * $kvdd)**2) * $sv / 2}]] \
+        corner [expr {(($G0 + $G1 / 4.0)**2 * $KN + ($G0 + $gvc)**2 * $KP) / (($G0**2 + $G1**2 / 2 + $G0 * $G1) * $SN + (($G0 + $gvc)**2 + $G1**2 / 2) * $SP)}] \
+        gamma_vc $gvc
+}
+
+proc tests::test_noise_convert_known {} {
+    set dir [noise_synth [tmpdir]]
+    lassign [noise_py convert $dir] code out
+    equal $code 0 "exit code ($out)"
+    set a [noise_synth_answers]
+    # dB to 0.05 (a factor of 2 is 3 dB); the sign of the VC path moves ring_white by 0.9 dB and
+    # ring_flicker by 7 dB here
+    foreach {name key} {pn_ring_white_1mhz_dbc ring_white pn_ring_flicker_1mhz_dbc ring_flicker
+        pn_reg_white_1mhz_dbc reg_white pn_reg_flicker_1mhz_dbc reg_flicker
+        pn_pump_i_white_1mhz_dbc pump_i_white pn_pump_i_flicker_1mhz_dbc pump_i_flicker
+        pn_supply_1mhz_dbc supply} {
+        near [noise_value $out $name] [dict get $a $key] 0.05 $name
+    }
+    near [noise_value $out gamma_vc] [dict get $a gamma_vc] 1e-4 "Gamma of the VC side"
+    set fc [noise_value $out ring_corner_1f3_hz]
+    near $fc [dict get $a corner] [expr {0.01 * [dict get $a corner]}] "the ring's 1/f^3 corner"
+    near [noise_value $out q_max_fc] 75.0 0.01 "q_max"
+    # Gamma_rms of the ISF as its 16 points interpolated linearly: 0.593 for the cosine's 0.6
+    near [noise_value $out gamma_rms] [expr {sqrt(0.04 + 0.32)}] 0.01 "Gamma_rms"
+    near [noise_value $out gamma_dc] -0.2 1e-3 "Gamma_dc"
+    near [noise_value $out pump_on_fraction] 0.1 1e-6 "the pumps' on-time"
+    # the figure is the worse of the two loops, and says which
+    set ct [noise_value $out jitter_rms_ct_ps]
+    set s [noise_value $out jitter_rms_sampled_ps]
+    set w [noise_value $out jitter_sampled_worse]
+    near [noise_value $out jitter_rms_ps] [expr {max($ct, $s)}] 1e-4 "the figure, the worse loop"
+    equal $w [expr {$s >= $ct ? 1 : 0}] "the worse loop's flag"
+    if {![file exists [file join $dir noise_by_source.txt]]} { error "no noise_by_source.txt written" }
+}
+
+# The three stages' sum, the on-time factor and the VC path's sign, each moved apart: the ring's
+# white part follows S_N and S_P (3 stages: 10 log10(3) = 4.77 dB over one), a device named nfet
+# where the pfet was loses its VC side, and the pumps' white part scales with d and the flicker
+# part with d^2.
+proc tests::test_noise_convert_parts {} {
+    foreach ov {{pdev nfet} {trst 2e-9} {G0 0.2}} {
+        set dir [noise_synth [tmpdir] $ov]
+        lassign [noise_py convert $dir] code out
+        equal $code 0 "$ov: exit code ($out)"
+        set a [noise_synth_answers $ov]
+        foreach {name key} {pn_ring_white_1mhz_dbc ring_white pn_ring_flicker_1mhz_dbc ring_flicker
+            pn_pump_i_white_1mhz_dbc pump_i_white pn_pump_i_flicker_1mhz_dbc pump_i_flicker} {
+            near [noise_value $out $name] [dict get $a $key] 0.05 "$ov: $name"
+        }
+    }
+}
+
+# Missing or garbled input: an ERROR line, exit 1, no figure.
+proc tests::test_noise_convert_fails {} {
+    foreach {what script pattern} {
+        "a missing VC noise file" {file delete [file join $dir noise vc_3.txt]} "*ERROR: *no file*vc_3.txt*"
+        "a garbled input" {set f [open [file join $dir budget_inputs.txt] a]; puts $f "r_op two-hundred"; close $f} "*ERROR: *is not a number*"
+        "a missing input" {set t [exec grep -v ^kv_hz_v [file join $dir budget_inputs.txt]]; set f [open [file join $dir budget_inputs.txt] w]; puts $f $t; close $f} "*ERROR: *no kv_hz_v*"
+        "a bias point's impedance missing" {set t [exec grep -v "^zp1 5 " [file join $dir noise noise.log]]; set f [open [file join $dir noise noise.log] w]; puts $f $t; close $f} "*ERROR: *noise.log*"
+        "a garbled ISF" {set f [open [file join $dir isf.txt] a]; puts $f "0.5 1e12 x 1e12"; close $f} "*ERROR: *not numbers*"
+        "no pump device" {file copy -force [file join $dir bias nb_noise.txt] [file join $dir pumps pump_p.txt]} "*ERROR: *pump_p.txt*"
+    } {
+        set dir [noise_synth [tmpdir]]
+        eval $script
+        lassign [noise_py convert $dir] code out
+        equal $code 1 "$what: exit code"
+        if {![string match $pattern $out] || [regexp -line {^jitter_rms_ps} $out]} { error "$what: $out" }
+    }
+}
