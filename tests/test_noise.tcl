@@ -406,3 +406,19 @@ proc tests::test_noise_convert_fails {} {
         if {![string match $pattern $out] || [regexp -line {^jitter_rms_ps} $out]} { error "$what: $out" }
     }
 }
+
+# The figure is the worse loop's, in both orders: the synthetic set's sampled loop is the worse
+# (its ring and regulator noise, 2.03 against 1.89 ps); with the integral pump's flicker noise
+# 10^4 times as large and C_INT halved, the continuous-time loop is (81.02 against 80.86 ps).
+proc tests::test_noise_convert_worse_loop {} {
+    foreach ov {{} {KI 1e-12 cint 20e-12}} want {1 0} {
+        set dir [noise_synth [tmpdir] $ov]
+        lassign [noise_py convert $dir] code out
+        equal $code 0 "$ov: exit code ($out)"
+        set ct [noise_value $out jitter_rms_ct_ps]
+        set s [noise_value $out jitter_rms_sampled_ps]
+        if {!(abs($ct - $s) > 0.05)} { error "$ov: the two loops' totals ($ct, $s) are not apart" }
+        equal [noise_value $out jitter_sampled_worse] $want "$ov: the worse loop's flag"
+        near [noise_value $out jitter_rms_ps] [expr {$want ? $s : $ct}] 1e-4 "$ov: the figure"
+    }
+}
