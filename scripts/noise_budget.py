@@ -366,10 +366,12 @@ class Bench:
         os.makedirs(self.dir, exist_ok=True)
         self.clkbuf = self.copy_clkbuf()
         self.check_netlist()
+        self.ref_node = ref_node(read_text(self.netlist, "the netlist"), self.kitlib)
 
     def copy_clkbuf(self):
         lib = os.path.join(env("PDK_ROOT"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
         text = read_text(lib, "the kit's standard-cell library")
+        self.kitlib = text
         m = re.search(r"(?ms)^\.subckt sky130_fd_sc_hd__clkbuf_16 .*?^\.ends[^\n]*", text)
         if not m:
             raise Fail(f"{lib}: no .subckt sky130_fd_sc_hd__clkbuf_16 block")
@@ -719,7 +721,53 @@ def deck_bias(b, vc):
     return s
 
 
-REF_NODE = "xpfd.xu.a_27_47#"
+def subckt_lines(text, name, what):
+    """The ports and the element lines (continuations joined) of .subckt NAME in TEXT."""
+    m = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s([^\n]*(?:\n\+[^\n]*)*)(.*?)^\.ends", text)
+    if not m:
+        raise Fail(f"{what}: no .subckt {name}")
+    ports = [w for w in re.sub(r"\n\+", " ", m.group(1)).split() if "=" not in w]
+    body = re.sub(r"\n\+", " ", m.group(2))
+    return ports, [l.split() for l in body.split("\n") if l.strip() and not l.lstrip().startswith("*")]
+
+
+def ref_node(netlist, kitlib):
+    """The REF flip-flop's first clock inverter's output, as the noise deck names it (under the
+    instance xpfd): in ebb_pfd of NETLIST the kit cell whose pin takes the PFD's REF port (its
+    third), and in that cell of KITLIB the node that the transistors gated by that pin drive (one
+    node, the other side on a supply pin)."""
+    ports, lines = subckt_lines(netlist, "ebb_pfd", "the netlist")
+    if len(ports) < 3:
+        raise Fail("the netlist: ebb_pfd has fewer than three ports")
+    ref = ports[2]
+    found = []
+    for w in lines:
+        if w[0].lower().startswith("x"):
+            nets = [x for x in w[1:] if "=" not in x]
+            if len(nets) >= 2 and ref in nets[:-1] and nets[-1].lower().startswith("sky130_fd_sc_"):
+                found.append((w[0], nets[:-1].index(ref), nets[-1]))
+    if len(found) != 1:
+        raise Fail(f"the netlist: {len(found)} kit cells of ebb_pfd take its port {ref}, one expected")
+    inst, pin, cell = found[0]
+    cports, clines = subckt_lines(kitlib, cell, "the kit's standard-cell library")
+    if pin >= len(cports):
+        raise Fail(f"the kit's {cell}: no pin {pin + 1}")
+    gate = cports[pin]
+    supplies = {p for p in cports if re.match(r"(?i)^(VGND|VPWR|VNB|VPB)$", p)}
+    outs = set()
+    for w in clines:
+        if len(w) >= 5 and w[0].lower().startswith("x") and re.match(r"(?i)sky130_fd_pr__[np]fet", w[5] if len(w) > 5 else ""):
+            d, g, s_ = w[1], w[2], w[3]
+            if g == gate:
+                if s_ in supplies and d not in supplies:
+                    outs.add(d)
+                elif d in supplies and s_ not in supplies:
+                    outs.add(s_)
+    if len(outs) != 1:
+        raise Fail(f"the kit's {cell}: {len(outs)} nodes driven by the pin {gate} from a supply, one expected")
+    return f"xpfd.{inst}.{outs.pop()}".lower()
+
+
 
 
 def edge_slope(path, name, th):
@@ -761,10 +809,10 @@ def deck_ref(b):
     for n in ("up", "upb", "dn", "dnb"):
         s += f"C{n} {n} 0 20f\n"
     s += ".options sparse\n.control\nset num_threads=1\n"
-    s += f"tran 0.2p 0.4n 0 0.2p\nset wr_singlescale\nset wr_vecnames\nwrdata ref_wave.txt v(ref) v({REF_NODE})\n"
-    s += threshold_lines(f"v({REF_NODE})", "vrefs", vdd, vdd / 2)
+    s += f"tran 0.2p 0.4n 0 0.2p\nset wr_singlescale\nset wr_vecnames\nwrdata ref_wave.txt v(ref) v({b.ref_node})\n"
+    s += threshold_lines(f"v({b.ref_node})", "vrefs", vdd, vdd / 2)
     s += "print vtrip\nalter vrefs dc = $&vtrip\n"
-    s += f"noise v({REF_NODE}) vrefs dec 10 1e3 1e11 1\nlet sig_node = onoise_total\nprint sig_node\n"
+    s += f"noise v({b.ref_node}) vrefs dec 10 1e3 1e11 1\nlet sig_node = onoise_total\nprint sig_node\n"
     s += ".endc\n.end\n"
     return s
 
@@ -963,7 +1011,7 @@ def bench():
             f.write(f"{x_p[i]:.5f} {g_p[i]:.6g} {g_n_at_p[i]:.6g} {g[i]:.6g}\n")
 
     # 4. the conversion's inputs, as files of the run folder (convert reads them back)
-    sl_node = edge_slope(os.path.join(r2["ref"][0], "ref_wave.txt"), "v(" + REF_NODE + ")", b.vdd / 2)
+    sl_node = edge_slope(os.path.join(r2["ref"][0], "ref_wave.txt"), "v(" + b.ref_node + ")", b.vdd / 2)
     sig_t = printed(reflog, "sig_node", "ref") / sl_node
     inputs = {"f0_hz": f0, "swing_v": swing, "k_nb_s_per_v": k_nb, "k_vdd_s_per_v": k_vdd, "sig_t_s": sig_t,
               "band": band, "vint_v": vint, "op_trials": ntry}
@@ -1346,6 +1394,11 @@ def cmd_noisefile(path):
     return 0
 
 
+def cmd_refnode(netlist, kitlib):
+    print(f"ref_node {ref_node(read_text(netlist, 'the netlist'), read_text(kitlib, 'the kit library'))}")
+    return 0
+
+
 def cmd_convert(d):
     report(convert(os.path.abspath(d)), lambda m: print(m, flush=True))
     return 0
@@ -1362,6 +1415,8 @@ def main(argv):
             return bench()
         if argv[0] == "noisefile" and len(argv) == 2:
             return cmd_noisefile(argv[1])
+        if argv[0] == "refnode" and len(argv) == 3:
+            return cmd_refnode(argv[1], argv[2])
         if argv[0] == "convert" and len(argv) == 2:
             return cmd_convert(argv[1])
         if argv[0] == "threshold" and len(argv) == 5:
@@ -1372,7 +1427,7 @@ def main(argv):
             return cmd_integrate(argv[1], argv[2])
         if argv[0] == "shape" and len(argv) == 3:
             return cmd_shape(argv[1], argv[2])
-        print("usage: noise_budget.py [convert DIR | isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL]", file=sys.stderr)
+        print("usage: noise_budget.py [convert DIR | refnode NETLIST KITLIB | isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL]", file=sys.stderr)
         return 2
     except Fail as e:
         print(f"ERROR: {e}", flush=True)

@@ -422,3 +422,41 @@ proc tests::test_noise_convert_worse_loop {} {
         near [noise_value $out jitter_rms_ps] [expr {$want ? $s : $ct}] 1e-4 "$ov: the figure"
     }
 }
+
+# The REF input's node read from the netlists: in ebb_pfd the kit cell on its third port (REF), and
+# in that cell the node that the devices gated by that pin drive from a supply. A PFD whose
+# flip-flop takes REF on its second pin gives that pin's inverter; a cell whose clock pin drives
+# two nodes, or no cell on REF, fails.
+proc tests::test_noise_ref_node {} {
+    set dir [tmpdir]
+    set kit ".subckt sky130_fd_sc_hd__dfx CLK D VGND VNB VPB VPWR Q\nX1 n_clk CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+    append kit "X2 n_clk CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1\nX3 n_d D VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+    append kit "X4 VPWR D n_d VPB sky130_fd_pr__pfet_01v8 w=1 l=1\nX5 Q n_clk n_d VNB sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+    set f [open [file join $dir kit.spice] w]; puts $f $kit; close $f
+    foreach {pfd want} {
+        "XU REF EN VSS VSS VDD VDD QU sky130_fd_sc_hd__dfx\nXD FB EN VSS VSS VDD VDD QD sky130_fd_sc_hd__dfx" xpfd.xu.n_clk
+        "XD FB EN VSS VSS VDD VDD QD sky130_fd_sc_hd__dfx\nXF EN\n+ REF VSS VSS VDD VDD QU sky130_fd_sc_hd__dfx" xpfd.xf.n_d
+        "XD FB EN VSS VSS VDD VDD QD sky130_fd_sc_hd__dfx" ""
+    } {
+        set f [open [file join $dir net.spice] w]
+        puts $f ".subckt ebb_pfd VDD VSS REF FB EN UP UPB DN DNB\n$pfd\n.ends ebb_pfd"
+        close $f
+        lassign [noise_py refnode [file join $dir net.spice] [file join $dir kit.spice]] code out
+        if {$want eq ""} {
+            equal $code 1 "no cell on REF: exit code ($out)"
+            if {![string match "*ERROR: *0 kit cells*" $out]} { error "no cell on REF: $out" }
+        } else {
+            equal $code 0 "exit code ($out)"
+            equal [string trim $out] "ref_node $want" "the REF node"
+        }
+    }
+    # a clock pin that drives two nodes from the supplies
+    set f [open [file join $dir kit.spice] a]
+    puts $f ".subckt sky130_fd_sc_hd__dfy CLK D VGND VNB VPB VPWR Q\nX1 n_a CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1\nX2 n_b CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends"
+    close $f
+    set f [open [file join $dir net.spice] w]
+    puts $f ".subckt ebb_pfd VDD VSS REF FB EN UP UPB DN DNB\nXU REF EN VSS VSS VDD VDD QU sky130_fd_sc_hd__dfy\n.ends ebb_pfd"
+    close $f
+    lassign [noise_py refnode [file join $dir net.spice] [file join $dir kit.spice]] code out
+    equal $code 1 "two driven nodes: exit code ($out)"
+}
