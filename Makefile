@@ -17,6 +17,8 @@
 #   make sweep-n    the transistor loop at every N from 4 to 8 (scripts/sweep_n.tcl) -> docs/sweep_n.md
 #   make skew       the model bench at the process corners that CI does not run (scripts/skew.tcl):
 #                   sf and fs at -40 C and 125 C, ss at -40 C -> docs/skew.md
+#   make noise-corners  the noise budget (bench noise) at tt, ss and ff, one corner after the other
+#                   (scripts/noise_corners.tcl) -> docs/noise_corners.md; not in CI
 #   make times      make test with its programs timed (scripts/run_times.tcl): each bench's runs, wall and
 #                   processor minutes -> build/times/CONFIG.md
 
@@ -29,7 +31,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/ebb_*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout pex run model logic synth flow test unit signoff plots sweep-n skew times clean
+.PHONY: all netlists layout pex run model logic synth flow test unit signoff plots sweep-n skew noise-corners times clean
 
 all: netlists
 
@@ -155,6 +157,14 @@ sweep-n: setup netlists layout pex
 SKEW_JOBS ?= 2
 skew: setup netlists layout pex
 	tclsh scripts/skew.tcl run --jobs $(SKEW_JOBS)
+
+# The noise budget (scripts/noise_budget.py, estimates) at every corner: `signoff sim signoff/pll.toml
+# noise --corner C -j 1` into build/noise_corners/C for C = tt, ss, ff, one after the other; results,
+# failures too, in docs/noise_corners.md. NOISE_JOBS: the bench's decks side by side (2) or one at a
+# time (1: one ngspice run at once). Not part of CI (which runs the bench at ss).
+NOISE_JOBS ?= 2
+noise-corners: setup netlists layout pex
+	tclsh scripts/noise_corners.tcl run --jobs $(NOISE_JOBS) --out build/noise_corners --doc docs/noise_corners.md
 
 plots: setup netlists layout pex
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y gnuplot-nox; }
