@@ -22,8 +22,14 @@
 #   python3 scripts/noise_budget.py threshold NODE SOURCE VMAX LEVEL
 #                                                   the control lines of the threshold search
 #                                                   (threshold_lines), for its test
+#   python3 scripts/noise_budget.py convert DIR     steps 5 and 6 alone (convert, report) on a run
+#                                                   folder's files: the bench's, or a test's
+#                                                   synthetic set; prints the bench's figures
+#   python3 scripts/noise_budget.py refnode NETLIST KITLIB
+#                                                   the REF input's node (ref_node), for its test
 #
-# What the bench does (run folder $SIGNOFF_DIR; two ngspice runs at once at most):
+# What the bench does (run folder $SIGNOFF_DIR; two ngspice runs at once at most, one where the
+# environment's EBB_NOISE_JOBS is 1, the characterisation's decks too):
 #  1. The characterisation (scripts/char.tcl through scripts/noise_model.tcl char, in char/):
 #     the model's block laws at the corner, params.tcl. Its N = 8 operating point gives the band
 #     (the controller's rule: nearest the reset VINT) and the first VINT.
@@ -31,13 +37,15 @@
 #     (ebb_outbuf, ebb_div at N = 8, the clock tree's root buffer sky130_fd_sc_hd__clkbuf_16 and
 #     200 fF), VINT from a bench source through 1 kohm; VINT moved by secant steps (as the duty
 #     bench does) until CLK_OUT is within 0.05% of 800 MHz (at most 6 trials of 30 ns, trap, 5 ps
-#     steps; each stopped at 30 ns). The trial that gets there goes on to 48 ns (ngspice's stop and
+#     steps; each stopped at 30 ns). The trial that gets there goes on to 62 ns (ngspice's stop and
 #     resume; a 5 uA step from a bench current source into NB at 34 ns, after every trial's
-#     measurement, which ends by 28.5 ns): one cycle of P1, P2, P3, VC after 20 ns (the bias
-#     points) and the buffer's delay sensitivity to NB (mean CLK_OUT-after-P1 delay and NB over 10
-#     periods before the step, 8 after). Deck bias runs beside it: NB's noise (.noise, ebb_bias
+#     measurement, which ends by 28.5 ns, and a 10 mV step of the supply vdd_ip (the buffer, the
+#     bias, the divider) at 48 ns): one cycle of P1, P2, P3, VC after 20 ns (the bias points), the
+#     buffer's delay sensitivity to NB (mean CLK_OUT-after-P1 delay and NB over 10 periods before
+#     the step, 8 after) and to its VDD (the mean delay over 8 periods before the step, 8 after). Deck bias runs beside it: NB's noise (.noise, ebb_bias
 #     loaded by ebb_outbuf). Then deck ref (a REF edge through 50 ohm, 80 ps, into ebb_pfd: the
-#     slope of the REF flip-flop's first clock inverter output at VDD/2; .noise of that node,
+#     slope of the REF flip-flop's first clock inverter output at VDD/2 (the node read from
+#     ebb_pfd's netlist and the kit's cell: ref_node); .noise of that node,
 #     integrated 1 kHz to 100 GHz, with REF held at the inverter's threshold, found by a 10 mV dc
 #     sweep and a 1 mV sweep around it: threshold_lines) beside deck pumps (step 4). The .noise
 #     runs whose spectra the budget reads sweep 10 kHz to 120 MHz, 10 points a decade
@@ -57,7 +65,7 @@
 #     cycle (P1, P2, P3 and VC from 0.1-ohm noiseless resistors to bench sources at the values of
 #     the op run's cycle): each device's noise current into P1 (.noise at v(p1) over the node's
 #     impedance from .ac), the thermal and flicker parts apart, and with VC free each device's
-#     noise voltage on VC. Deck pumps: the DAC and both pumps (the core's xdac, xcpi, xcpp, with
+#     noise voltage on VC and the regulator's transfer from its supply (vdd_vco, .ac) to VC. Deck pumps: the DAC and both pumps (the core's xdac, xcpi, xcpp, with
 #     the pump table's N = 8 words), both pumps on (UP and DN high, as during the PFD's reset
 #     pulse), VINT and VC held at the lock point by 0.1-ohm noiseless resistors: the output noise
 #     currents of each pump and of the DAC.
@@ -85,14 +93,26 @@
 #     pump's part of them). From the header's equations, theta_out (1 + L) = N L theta_ref +
 #     theta_osc + T_I n_I + T_P n_P with T_I = N L_I 2 pi / I_I and T_P = N L_P 2 pi / I_P:
 #     oscillator-side sources times |1/(1 + L)|^2 (1 - H), the REF path times |N L/(1 + L)|^2,
-#     the pumps times |T/(1 + L)|^2. The budget's figures use the continuous-time loop (exact for
-#     continuous noise, and the narrower of the two); the sampled loop's total is printed beside.
+#     the pumps times |T/(1 + L)|^2. Both the continuous-time and the sampled loop are applied;
+#     the figures are the worse loop's (the larger total jitter), and jitter_sampled_worse says
+#     which (both totals printed).
+#     supply    the supply spectrum that the datasheet states (supply_density: SUPPLY_WHITE, and
+#               SUPPLY_BAND), through the regulator, phi = K_V H_VC v / (j f) with H_VC the mean
+#               over the bias points of VDD-to-VC, and through the buffer's delay, phi = -2 pi f0
+#               k_VDD v, the two added as complex numbers, shaped as the oscillator's sources: its
+#               own line, not in jitter_rms_ps (jitter_with_supply_ps adds the two as uncorrelated)
+#     Steps 5 and 6 read their inputs back from the run folder (budget_inputs.txt, the scalars;
+#     ring_devices.txt; isf.txt; noise/, bias/, pumps/): convert, report.
 #  6. jitter = sqrt(2 integral(10^(L/10) df, 10 kHz..50 MHz)) / (2 pi f0), each segment of the
 #     integral a power law between the table's points.
-# Prints (each line says that it is an estimate): jitter_rms_ps and each source's jitter, the
-# phase noise at 1 MHz (closed loop and free-running), Gamma_rms, Gamma_dc, q_max, the ISF's
-# linearity, the operating point. Writes $SIGNOFF_DIR/noise_by_source.txt (frequency, open-loop
-# and closed-loop phase noise by source, dBc/Hz) for scripts/plots.tcl (plot noise).
+# Prints (each line says that it is an estimate): jitter_rms_ps (the worse loop's), both loops'
+# totals and which is the worse, each source's jitter and its white and flicker parts (closed
+# loop) and phase noise at 1 MHz (each part free-running, or referred in band for the in-loop
+# sources, and closed loop), the ring's 1/f^3 corner, the phase noise at 1 MHz (closed loop and
+# free-running), the supply's line (jitter, its two paths, VDD-to-VC at 10 kHz, 1, 10 and 50 MHz,
+# the buffer's k_VDD), Gamma_rms, Gamma_dc, q_max, the ISF's linearity, the operating point.
+# Writes $SIGNOFF_DIR/noise_by_source.txt (frequency, open-loop and closed-loop phase noise by
+# source, their white and flicker parts, the supply, dBc/Hz) for scripts/plots.tcl (plot noise).
 # Any failed simulation, missing file or unparsed line: an ERROR line, exit 1, no figure.
 # Run time at ss (a working-tree run on 2 cores, the loaded machine): 6.0 minutes, 8.5 processor
 # minutes; the characterisation about 3 minutes (two decks side by side), the decks of this
@@ -1042,8 +1062,13 @@ ORDER = ["ring", "reg", "bias", "pump_i", "pump_p", "dac", "ref"]
 LABEL = {"ring": "the ring's devices", "reg": "the regulator and decoupling on VC", "bias": "NB into the buffer",
          "pump_i": "the integral pump", "pump_p": "the proportional pump", "dac": "the pump DAC",
          "ref": "the REF input (PFD)", "supply": "the supply VDD"}
-# The supply's noise (VDD, V^2/Hz one-sided), the spectrum that the datasheet states: a white
-# density, and a band at the package-to-board resonance of a processor's power delivery
+# The supply's noise (VDD, V^2/Hz one-sided), the spectrum that the datasheet states (section
+# "Noise budget"): a white density of 1 uV/sqrt(Hz) (10 mV rms from 10 kHz to 100 MHz: the cores'
+# switching noise as it reaches a shared 1.8 V rail after the package's decoupling), and
+# 10 uV/sqrt(Hz) from 1 to 10 MHz (30 mV rms: the package-to-board resonance of a many-core
+# processor's power delivery, whose droops sit in that band, and which straddles this loop's
+# bandwidth, where the loop rejects the oscillator's noise least). The whole, 32 mV rms, puts three
+# standard deviations at the specification's supply tolerance of 5% (90 mV).
 SUPPLY_WHITE = 1e-6              # V/sqrt(Hz)
 SUPPLY_BAND = (1e6, 1e7, 10e-6)  # Hz, Hz, V/sqrt(Hz)
 VDD_STEP = 0.01                  # V, the op run's step of the buffer's supply
