@@ -38,11 +38,12 @@
 #     200 fF), VINT from a bench source through 1 kohm; VINT moved by secant steps (as the duty
 #     bench does) until CLK_OUT is within 0.05% of 800 MHz (at most 6 trials of 30 ns, trap, 5 ps
 #     steps; each stopped at 30 ns). The trial that gets there goes on to 62 ns (ngspice's stop and
-#     resume; a 5 uA step from a bench current source into NB at 34 ns, after every trial's
-#     measurement, which ends by 28.5 ns, and a 10 mV step of the supply vdd_ip (the buffer, the
-#     bias, the divider) at 48 ns): one cycle of P1, P2, P3, VC after 20 ns (the bias points), the
-#     buffer's delay sensitivity to NB (mean CLK_OUT-after-P1 delay and NB over 10 periods before
-#     the step, 8 after) and to its VDD (the mean delay over 8 periods before the step, 8 after). Deck bias runs beside it: NB's noise (.noise, ebb_bias
+#     resume; a 10 mV step of the supply vdd_ip (the buffer, the bias, the divider) at 34 ns, after
+#     every trial's measurement, which ends by 28.5 ns, and a 5 uA step from a bench current source
+#     into NB at 48 ns; NB from the operating point, steered by a .nodeset): one cycle of P1, P2,
+#     P3, VC after 20 ns (the bias points), the buffer's delay sensitivity to its VDD (the mean
+#     CLK_OUT-after-P1 delay over 8 periods before the step, and over 8 from 3 ns after it) and to
+#     NB (the mean delay and NB over 8 periods before its step, 8 after). Deck bias runs beside it: NB's noise (.noise, ebb_bias
 #     loaded by ebb_outbuf). Then deck ref (a REF edge through 50 ohm, 80 ps, into ebb_pfd: the
 #     slope of the REF flip-flop's first clock inverter output at VDD/2 (the node read from
 #     ebb_pfd's netlist and the kit's cell: ref_node); .noise of that node,
@@ -538,16 +539,19 @@ def tcl(args, what):
 
 def deck_op(b, band, v0, slope):
     """Secant steps in VINT at BAND to 800 MHz within 0.05%; the trial that gets there goes on to
-    48 ns as the bias-point and NB-step run (the NB step at 34 ns comes after every trial's
-    measurement, which ends by 28.5 ns: each trial stops at 30 ns unless it is the one)."""
+    62 ns as the bias-point, supply-step and NB-step run (the supply's step at 34 ns and NB's at
+    48 ns come after every trial's measurement, which ends by 28.5 ns: each trial stops at 30 ns
+    unless it is the one)."""
     vlo, vhi = 0.9, b.vdd - 0.45
-    s = "* noise: the 800 MHz operating point at N = 8 (secant steps in VINT), the bias points and the buffer's NB sensitivity\n"
+    s = "* noise: the 800 MHz operating point at N = 8 (secant steps in VINT), the bias points, the buffer's VDD and NB sensitivities\n"
     s += b.includes()
-    s += f"Vvco vdd_vco 0 {{vdd}}\nVip vdd_ip 0 pwl(0 {{vdd}} 48n {{vdd}} 48.1n {{vdd + {VDD_STEP:g}}})\nVbench vddb 0 {{vdd}}\n"
+    s += f"Vvco vdd_vco 0 {{vdd}}\nVip vdd_ip 0 pwl(0 {{vdd}} 34n {{vdd}} 34.1n {{vdd + {VDD_STEP:g}}})\nVbench vddb 0 {{vdd}}\n"
     s += ".param vop=" + fmt(v0) + f" dvc=0.05 inb={NB_STEP:.6g}\n"
     s += b.oscillator("", band, "{vop}")
-    s += "Inb 0 nb pwl(0 0 34n 0 34.1n {inb})\n"
-    s += ".ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0 v(nb)=0.8\n"
+    s += "Inb 0 nb pwl(0 0 48n 0 48.1n {inb})\n"
+    # NB (the buffer's bias) from the operating point, steered to the bias's running state by a
+    # .nodeset, not held by the .ic: held at 0.8 V it crept to its level over the whole run
+    s += ".ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0\n.nodeset v(nb)=0.87\n"
     s += ".options method=trap\n.tran 5p 62n 0 5p\n"
     s += ".save v(p1) v(p2) v(p3) v(vc) v(clk_out) v(nb) v(vint)\n"
     s += f"""
@@ -665,7 +669,7 @@ def deck_isf(b, band, vint, vc, period, sign):
         i = fmt(sign * KICK_I)
         pts += [f"{fmt(ts)} 0", f"{fmt(ts + KICK_RAMP)} {i}", f"{fmt(ts + KICK_RAMP + KICK_FLAT)} {i}", f"{fmt(te)} 0"]
     s += "Ikick 0 p1 pwl(" + "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4)) + ")\n"
-    s += f".ic v(vint)={fmt(vint)} v(vc)={fmt(vc)} v(p1)=0 v(p2)={fmt(vc)} v(p3)=0 v(nb)=0.8\n"
+    s += f".ic v(vint)={fmt(vint)} v(vc)={fmt(vc)} v(p1)=0 v(p2)={fmt(vc)} v(p3)=0\n.nodeset v(nb)=0.87\n"
     s += f".options method=trap\n.tran 1p {fmt(tstop)} 0 {fmt(tmax)}\n"
     s += ".control\nset num_threads=1\nsave v(p1)\nrun\nset wr_singlescale\nset wr_vecnames\n"
     s += "wrdata isf_wave.txt v(p1)\n.endc\n.end\n"
@@ -986,17 +990,20 @@ def bench():
         if len(ds) < 6:
             raise Fail("op: fewer than six P1 edges in a delay window")
         return float(np.mean(ds))
-    tnb = 34e-9
-    dl0 = mean_delay(tnb - 10 * period, tnb)
+    # (the NB step at 48 ns, after the supply's windows: ebb_bias settles over about 30 ns, so NB
+    # still creeps in both windows; the ratio of the delay's change to NB's holds all the same)
+    tnb = 48e-9
+    dl0 = mean_delay(tnb - 8 * period, tnb)
     dl1 = mean_delay(tnb + 3e-9, tnb + 3e-9 + 8 * period)
-    nb0 = float(np.mean(w["v(nb)"][(t > tnb - 10 * period) & (t < tnb)]))
+    nb0 = float(np.mean(w["v(nb)"][(t > tnb - 8 * period) & (t < tnb)]))
     nb1 = float(np.mean(w["v(nb)"][(t > tnb + 3e-9) & (t < tnb + 3e-9 + 8 * period)]))
     if not abs(nb1 - nb0) > 1e-4:
         raise Fail(f"op: the NB step moved NB by {nb1 - nb0:.3g} V only")
     k_nb = (dl1 - dl0) / (nb1 - nb0)
     # the buffer's delay sensitivity to its supply: VDD_STEP on vdd_ip (the buffer, its bias, the
-    # divider) at 48 ns, after the NB windows
-    tvd = 48e-9
+    # divider) at 34 ns, NB settled before it (its .nodeset); the window after it, 3 to 13 ns on,
+    # holds the buffer's own response and the start of its bias's (a 30 ns creep)
+    tvd = 34e-9
     dv0 = mean_delay(tvd - 8 * period, tvd)
     dv1 = mean_delay(tvd + 3e-9, tvd + 3e-9 + 8 * period)
     k_vdd = (dv1 - dv0) / VDD_STEP
