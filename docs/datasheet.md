@@ -1095,67 +1095,93 @@ N step after the run's end: checked dry, decks written for N = 4 to 8, not run).
 ## Noise budget (bench `noise`: estimates)
 
 Phase noise and random jitter at 800 MHz, N = 8, ss 1.71 V 125 C, with the regulated ring as
-extracted. These are **estimates from simulated sensitivities and device noise**: ngspice has no
-periodic noise analysis and its devices are silent in transient, so none of these figures is a
-measured random jitter, and the deterministic jitter of the noiseless loop run (section above) is
-not random jitter. Runs: the CI run of commit 508f401 (8.1 minutes); first made by `signoff sim
-signoff/pll.toml noise --corner ss` in the working tree (folder build/noise/run1, 7.6 minutes on
-two cores), with the same figures. Since commit 41169d3 the op deck's trial that reaches 800 MHz
-goes on as the bias-point run and the REF input's threshold comes from two short sweeps; the same
-command on commit fe32b7e (folder build/model/noise1: 6.0 minutes on two cores, 8.5 processor
-minutes, on the loaded machine; 8.2 and 11.8 for it on commit 67311ca, folder build/model/noise0)
-gives the same total, 3.5234 ps, every source's jitter within 0.0001 ps, q_max 117.48 fC for
-117.49 and the buffer's NB sensitivity -0.3054 ps/mV for -0.3052 (the bias points from a run whose
-VC started 0.1 mV apart).
+extracted and every other block as its schematic. These are **estimates from simulated
+sensitivities and device noise**: ngspice has no periodic noise analysis and its devices are silent
+in transient, so none of these figures is a measured random jitter, and the deterministic jitter of
+the noiseless loop run (section above) is not random jitter. Run: `EBB_NOISE_JOBS=1 signoff sim
+signoff/pll.toml noise --corner ss -j 1 --out build/me/nb2-ss` on commit b54bef6 in the working
+tree (the bench's decks one at a time: 5.4 minutes on one core; CI runs them two at a time). The
+same conversion, `python3 scripts/noise_budget.py convert FOLDER`, recomputes every figure below
+from that run folder's files. The other corners: docs/noise_corners.md (`make noise-corners`, not
+in CI).
 
 Method (scripts/noise_budget.py, with scripts/noise_model.tcl):
 - The blocks are measured at the corner (scripts/char.tcl), and the 800 MHz point found in the
-  bench's own deck: band 0, VINT 1.2034 V, the ring loaded by the output buffer, the divider and
-  the root buffer.
+  bench's own deck: band 0, VINT 1.2041 V, 800.40 MHz, the ring loaded by the output buffer, the
+  divider and the root buffer; the buffer's bias NB from the operating point (note "Noise budget:
+  the buffer's bias held by the .ic, its NB and VDD sensitivities off").
 - The ring's impulse sensitivity function from 24 charge kicks of +2 fC and of -2 fC into P1 at
   successive phases, 5 periods apart, each kick's phase shift against an unkicked run of the same
-  deck: Gamma_rms = 0.643, Gamma_dc = -0.016, q_max = 117 fC; the two signs agree within 2.5%
-  (2.52% in the two-core CI run; the kicks are small enough to be linear).
+  deck: Gamma_rms = 0.643, Gamma_dc = -0.016, q_max = 117.6 fC; the two signs agree within 2.7%.
 - Device noise from `.noise` (`.options sparse`) at 24 bias points of the cycle, each device's
   thermal and flicker parts apart, turned into phase noise by "A General Theory of Phase Noise in
-  Electrical Oscillators" (section on cyclostationary noise sources: each device's effective ISF);
-  a ring pfet's noise also draws charge from VC, counted through K_V R_OP; the three stages are
-  taken as equal.
+  Electrical Oscillators" (section on cyclostationary noise sources: each device's effective ISF;
+  white L = Gamma_rms^2 i_n^2 / (8 pi^2 f^2 q_max^2), flicker through the effective Gamma_dc); a
+  ring pfet's noise also draws charge from VC, counted through K_V R_OP (Gamma_VC = -0.172); the
+  three stages are taken as equal (the sum over P1's devices times 3).
 - The regulator's and decoupling's noise on VC through K_V; NB's noise through the output buffer's
-  delay sensitivity; each pump's output noise while it is on (the PFD's reset pulse: fraction
-  0.069 of the cycle), the DAC's through both pumps; the REF input as the REF flip-flop's first
-  clock inverter's noise over its slope.
+  delay sensitivity (-0.246 ps/mV); each pump's output noise while it is on (the PFD's reset pulse:
+  fraction 0.069 of the cycle; the thermal part times that fraction, the flicker part times its
+  square), the DAC's through both pumps; the REF input as the REF flip-flop's first clock
+  inverter's noise over its slope (the node read from ebb_pfd's netlist and the kit's cell).
 - The loop: model/response.tcl's at the model's operating point for this band and VINT (the pump
-  table's N = 8 words), continuous-time (the narrower of the two forms; the sampled loop's total
-  is 3.62 ps): oscillator-side sources shaped by 1/(1 + L), the REF path by N L/(1 + L), each pump
-  by its own injection's transfer.
+  table's N = 8 words), in both forms, continuous-time and sampled at the reference rate:
+  oscillator-side sources shaped by 1/(1 + L), the REF path by N L/(1 + L), each pump by its own
+  injection's transfer. **The figure is the worse loop's: the sampled loop, 3.60 ps against 3.53
+  ps for the continuous-time one**: the sampled loop passes more of every source, the ring's share
+  2.73 ps against 2.67 and the regulator's 2.20 against 2.16 (the integral pump's by 0.0001 ps
+  alone); where in frequency it does so was not taken apart.
 - Integrated 10 kHz to 50 MHz: jitter = sqrt(2 integral L(f) df) / (2 pi f0).
+- The code's tests (tests/test_noise.tcl): a synthetic run folder whose ISF, device noise, pumps and
+  supply have a phase noise known in closed form, each part tight enough to catch a factor of 2
+  (the three stages, the on-time factor, the VC path's sign, the ring's VC noise kept out of the
+  regulator's, the supply's factor); the worse loop picked in both orders; missing and garbled
+  inputs fail.
 
-| source | free-running at 1 MHz (dBc/Hz) | closed-loop at 1 MHz (dBc/Hz) | integrated jitter (ps rms) |
-| --- | --- | --- | --- |
-| ring devices | -94.4 | -105.3 | 2.69 |
-| regulator and decoupling (VC) | -96.0 | -106.8 | 2.16 |
-| integral pump | (in band -111.1) | -117.2 | 0.75 |
-| proportional pump | (-127.6) | -127.7 | 0.27 |
-| REF input, PFD | (-133.8) | -133.0 | 0.14 |
-| bias (NB into the buffer) | -135.1 | -145.9 | 0.10 |
-| pump DAC | (-143.9) | -147.5 | 0.02 |
-| **total** | -92.1 | **-102.8** | **3.54** (row jitter: at most 10; stretch rows 8, met, and 3 (jitter_goal), not met) |
+By source, device noise (the row jitter; ss, build/me/nb2-ss). The free-running columns are the
+oscillator-side sources without the loop; for the in-loop sources (pumps, DAC, REF) the figure in
+parentheses is the source referred to the PFD input times N squared, its level in band. Closed loop:
+the sampled loop.
 
-The table is the two-core CI run of commit 1a3b2cb (build/signoff/pll/spec/noise/ss: its printed
-figures and noise_by_source.txt at 998.7 kHz, the grid point nearest 1 MHz). The runs above, with
-the characterisation of commit 67311ca, gave 3.5234 ps in all; with the newer characterisation
-(its per-point oscillator sweep, shorter operating-point runs and shared decks: scripts/char.tcl's
-header) the ring's part is 2.69 ps against 2.66 (which of its changes moves it was not run apart).
+| source | white at 1 MHz, free-running (dBc/Hz) | flicker at 1 MHz, free-running (dBc/Hz) | closed loop at 1 MHz (dBc/Hz) | jitter, white part (ps rms) | jitter, flicker part (ps rms) | jitter (ps rms) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ring devices | -103.0 | -95.1 | -105.4 | 1.40 | 2.35 | 2.73 |
+| regulator and decoupling (VC) | -107.5 | -96.3 | -106.9 | 0.83 | 2.04 | 2.20 |
+| integral pump | (-111.5) | (-122.9) | -117.2 | 0.67 | 0.34 | 0.75 |
+| proportional pump | (-127.9) | (-138.7) | -127.8 | 0.28 | 0.05 | 0.28 |
+| REF input, PFD | (-133.8) | (white: the edge's sampled noise) | -132.9 | 0.15 | - | 0.15 |
+| bias (NB into the buffer) | -139.4 | -140.9 | -148.0 | 0.07 | 0.03 | 0.08 |
+| pump DAC | (-144.2) | (-154.9) | -147.5 | 0.02 | 0.01 | 0.02 |
+| **total** | -92.1 (the oscillator-side sources) | | **-102.9** | | | **3.60** (continuous-time loop 3.53; row jitter: at most 10; stretch rows 8, met, and 3 (jitter_goal), not met) |
 
-For the in-loop sources, the figure in parentheses is the source referred to the PFD input times
-N squared, its level in band. The ring's flicker noise and the regulator's (its tail and bias
-nfets) set the total; inside the loop's bandwidth the integral pump's noise dominates. Not in the
-estimate: the output buffer's and the divider's own device noise, the PFD's flip-flops beyond the
-first clock inverter, the reference source's own jitter, supply and substrate noise.
+The ring's **1/f^3 corner**, where its flicker part meets its white part: **8.8 MHz** (an estimate);
+below it, which is all of the loop's bandwidth, the ring's flicker noise leads, and with the
+regulator's (its tail and bias nfets) it sets the total; inside the loop's bandwidth the integral
+pump's noise is the largest in-loop source.
+
+**The supply** (its own line, not in the row jitter). The estimate takes a supply noise that the
+IP may meet in a many-core processor: a white density of **1 uV/sqrt(Hz)** (10 mV rms from 10 kHz
+to 100 MHz: the cores' switching noise as it reaches a shared 1.8 V rail after the package's
+decoupling), and **10 uV/sqrt(Hz) from 1 to 10 MHz** (30 mV rms: the band of the package-to-board
+resonance of a processor's power delivery, where its droops sit, and which straddles this loop's
+bandwidth, 4.5 MHz at N = 8 at ss (model bench), where the loop rejects the oscillator's noise
+least). The whole,
+32 mV rms, puts three standard deviations at the specification's supply tolerance of 5%. Two paths
+are counted, added as complex numbers and shaped as the oscillator's sources: the regulator, from
+its supply to VC (`.ac` at the 24 bias points, VC free, their mean): **-29.6 dB** from 10 kHz to
+10 MHz, -29.9 dB at 50 MHz, through K_V; and the output buffer's delay against its VDD, **-0.259
+ps/mV** (a 10 mV step of its supply in the op run; the supply bench's 5% step gives about
+-0.27 ps/mV at ss). With that spectrum: **61.6 ps rms** (the regulator's path 61.3, the buffer's
+7.3), -68.7 dBc/Hz free-running and -79.6 dBc/Hz closed-loop at 1 MHz; with the device noise,
+61.7 ps. A quieter supply scales it: the jitter is proportional to the supply's noise amplitude.
+Not counted: the supply's path into the pumps, the DAC, the bias, the divider and the PFD.
+
+Not in the estimate: the output buffer's and the divider's own device noise, the PFD's flip-flops
+beyond the first clock inverter, the reference source's own jitter, substrate noise.
 `docs/plots/phase_noise_ss.png`: phase noise by source, free-running and closed-loop, drawn from
-the two-core CI run's folder (`tclsh scripts/plots.tcl noise:FOLDER` with that run's
-build/signoff/pll/spec/noise/ss).
+the two-core CI run of commit 1a3b2cb (`tclsh scripts/plots.tcl noise:FOLDER` with that run's
+build/signoff/pll/spec/noise/ss), before the white and flicker parts, the worse loop and the NB
+operating point: its total is the continuous-time loop's 3.54 ps.
 
 ## What is not met
 
