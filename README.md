@@ -227,6 +227,7 @@ make test    # the project's own tests and the synthesis check, then `signoff ru
 make flow    # the controller through the kit's stock OpenROAD flow (sky130hd): slack at the slow and fast corners, route violations
 make sweep-n # the transistor loop at every N from 4 to 8 (SWEEP_CORNERS=tt,ss,ff for more corners) -> docs/sweep_n.md
 make skew    # the model bench's cold start at sf and fs (-40 and 125 C) and ss -40 C, the corners CI does not run -> docs/skew.md
+make noise-corners # the noise budget (estimates) at tt, ss and ff, one after the other (NOISE_JOBS=1: one ngspice run at once) -> docs/noise_corners.md
 make times   # the project's tests, then the sign-off with every simulator and tool timed: each bench's runs, wall and processor minutes
 ```
 
