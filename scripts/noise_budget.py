@@ -43,8 +43,8 @@
 #     into NB at 48 ns; NB from the operating point, steered by a .nodeset): one cycle of P1, P2,
 #     P3, VC after 20 ns (the bias points), the buffer's delay sensitivity to its VDD (the mean
 #     CLK_OUT-after-P1 delay over 8 periods before the step, and over 8 from 3 ns after it) and to
-#     NB (the mean delay and NB over 8 periods before its step, 8 after). Deck bias runs beside it: NB's noise (.noise, ebb_bias
-#     loaded by ebb_outbuf). Then deck ref (a REF edge through 50 ohm, 80 ps, into ebb_pfd: the
+#     NB (the mean delay and NB over 8 periods before its step, 8 after). Deck bias runs beside
+#     it: NB's noise (.noise, ebb_bias loaded by ebb_outbuf). Then deck ref (a REF edge through 50 ohm, 80 ps, into ebb_pfd: the
 #     slope of the REF flip-flop's first clock inverter output at VDD/2 (the node read from
 #     ebb_pfd's netlist and the kit's cell: ref_node); .noise of that node,
 #     integrated 1 kHz to 100 GHz, with REF held at the inverter's threshold, found by a 10 mV dc
@@ -66,8 +66,8 @@
 #     cycle (P1, P2, P3 and VC from 0.1-ohm noiseless resistors to bench sources at the values of
 #     the op run's cycle): each device's noise current into P1 (.noise at v(p1) over the node's
 #     impedance from .ac), the thermal and flicker parts apart, and with VC free each device's
-#     noise voltage on VC and the regulator's transfer from its supply (vdd_vco, .ac) to VC. Deck pumps: the DAC and both pumps (the core's xdac, xcpi, xcpp, with
-#     the pump table's N = 8 words), both pumps on (UP and DN high, as during the PFD's reset
+#     noise voltage on VC and the regulator's transfer from its supply (vdd_vco, .ac) to VC. Deck
+#     pumps: the DAC and both pumps (the core's xdac, xcpi, xcpp, with the pump table's N = 8 words), both pumps on (UP and DN high, as during the PFD's reset
 #     pulse), VINT and VC held at the lock point by 0.1-ohm noiseless resistors: the output noise
 #     currents of each pump and of the DAC.
 #  5. The sources to phase noise:
