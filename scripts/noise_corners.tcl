@@ -141,7 +141,7 @@ proc ncorners::doc {corners out docpath cmdline times} {
     foreach c $corners {
         lassign [dict get $runs $c header] vdd temp
         set errs [dict get $runs $c errors]
-        set res [expr {[llength $errs] ? "FAILED: [string map {| /} [lindex $errs 0]]" : "[llength [dict get $runs $c order]] figures"}]
+        set res [expr {[llength $errs] ? "FAILED: [string map {| \\|} [lindex $errs 0]]" : "[llength [dict get $runs $c order]] figures"}]
         set t [read_time [file join $out time-$c.txt]]
         if {$t eq "" && [dict exists $times $c]} { set t [dict get $times $c] }
         if {$t eq ""} { set t "not timed" }
@@ -154,7 +154,7 @@ proc ncorners::doc {corners out docpath cmdline times} {
             set f [dict get $runs $c figures]
             append row [expr {[dict exists $f $n] ? " [lindex [dict get $f $n] 0] |" : " - |"}]
         }
-        append row " [string map {| /} [dict get $words $n]] |"
+        append row " [string map {| \\|} [dict get $words $n]] |"
         append s "$row\n"
     }
     if {[catch {

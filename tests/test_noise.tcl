@@ -377,13 +377,16 @@ proc tests::test_noise_convert_known {} {
 # where the pfet was loses its VC side, and the pumps' white part scales with d and the flicker
 # part with d^2.
 proc tests::test_noise_convert_parts {} {
-    foreach ov {{pdev nfet} {trst 2e-9} {G0 0.2}} {
+    # and the supply's two paths: with VDD to VC 1e-9 the buffer's delay (k_VDD 20 ps/V) is the
+    # supply's phase noise, 10 log10((2 pi f0 k)^2 S / 2)
+    foreach ov {{pdev nfet} {trst 2e-9} {G0 0.2} {H0 1e-9 kvdd 2e-11}} {
         set dir [noise_synth [tmpdir] $ov]
         lassign [noise_py convert $dir] code out
         equal $code 0 "$ov: exit code ($out)"
         set a [noise_synth_answers $ov]
         foreach {name key} {pn_ring_white_1mhz_dbc ring_white pn_ring_flicker_1mhz_dbc ring_flicker
-            pn_pump_i_white_1mhz_dbc pump_i_white pn_pump_i_flicker_1mhz_dbc pump_i_flicker} {
+            pn_pump_i_white_1mhz_dbc pump_i_white pn_pump_i_flicker_1mhz_dbc pump_i_flicker
+            pn_supply_1mhz_dbc supply} {
             near [noise_value $out $name] [dict get $a $key] 0.05 "$ov: $name"
         }
     }
