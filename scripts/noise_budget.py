@@ -1075,7 +1075,7 @@ LABEL = {"ring": "the ring's devices", "reg": "the regulator and decoupling on V
 # 10 uV/sqrt(Hz) from 1 to 10 MHz (30 mV rms: the package-to-board resonance of a many-core
 # processor's power delivery, whose droops sit in that band, and which straddles this loop's
 # bandwidth, where the loop rejects the oscillator's noise least). The whole, 32 mV rms, puts three
-# standard deviations at the specification's supply tolerance of 5% (90 mV).
+# standard deviations (96 mV) at about the specification's supply tolerance of 5% (90 mV).
 SUPPLY_WHITE = 1e-6              # V/sqrt(Hz)
 SUPPLY_BAND = (1e6, 1e7, 10e-6)  # Hz, Hz, V/sqrt(Hz)
 VDD_STEP = 0.01                  # V, the op run's step of the buffer's supply

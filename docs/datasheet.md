@@ -1155,18 +1155,18 @@ the sampled loop.
 | **total** | -92.1 (the oscillator-side sources) | | **-102.9** | | | **3.60** (continuous-time loop 3.53; row jitter: at most 10; stretch rows 8, met, and 3 (jitter_goal), not met) |
 
 The ring's **1/f^3 corner**, where its flicker part meets its white part: **8.8 MHz** (an estimate);
-below it, which is all of the loop's bandwidth, the ring's flicker noise leads, and with the
-regulator's (its tail and bias nfets) it sets the total; inside the loop's bandwidth the integral
-pump's noise is the largest in-loop source.
+below it, which holds all of the loop's bandwidth, the ring's flicker part leads, and with the
+regulator's flicker part it sets the total; of the in-loop sources the integral pump's is the
+largest in band.
 
 **The supply** (its own line, not in the row jitter). The estimate takes a supply noise that the
 IP may meet in a many-core processor: a white density of **1 uV/sqrt(Hz)** (10 mV rms from 10 kHz
 to 100 MHz: the cores' switching noise as it reaches a shared 1.8 V rail after the package's
 decoupling), and **10 uV/sqrt(Hz) from 1 to 10 MHz** (30 mV rms: the band of the package-to-board
 resonance of a processor's power delivery, where its droops sit, and which straddles this loop's
-bandwidth, 4.5 MHz at N = 8 at ss (model bench), where the loop rejects the oscillator's noise
-least). The whole,
-32 mV rms, puts three standard deviations at the specification's supply tolerance of 5%. Two paths
+bandwidth, 4.5 MHz at N = 8 at ss (model bench, the two-core CI run of commit e207fd3), where the
+loop rejects the oscillator's noise least). The whole, 32 mV rms, puts three standard deviations
+(96 mV) at about the specification's supply tolerance of 5% (90 mV). Two paths
 are counted, added as complex numbers and shaped as the oscillator's sources: the regulator, from
 its supply to VC (`.ac` at the 24 bias points, VC free, their mean): **-29.6 dB** from 10 kHz to
 10 MHz, -29.9 dB at 50 MHz, through K_V; and the output buffer's delay against its VDD, **-0.259
