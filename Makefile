@@ -169,6 +169,7 @@ POWER_LOOP ?= build/signoff/pll
 .PHONY: power
 power: setup netlists layout pex
 	tclsh scripts/power_table.tcl run $(if $(POWER_LOOP_MW),--loop-mw $(POWER_LOOP_MW) --loop-run "$(POWER_LOOP_RUN)",--loop $(POWER_LOOP))
+
 # The noise budget (scripts/noise_budget.py, estimates) at every corner: `signoff sim signoff/pll.toml
 # noise --corner C -j 1` into build/noise_corners/C for C = tt, ss, ff, one after the other; results,
 # failures too, in docs/noise_corners.md. NOISE_JOBS: the bench's decks side by side (2) or one at a
