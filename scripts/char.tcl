@@ -615,8 +615,11 @@ proc char::read_table {path {minpts 6}} {
         if {!($f > 0)} {
             fail "$path:$ln: frequency $f MHz is not positive (a failed measurement)"
         }
-        if {!($vc > 0) || !($vc < $v)} {
-            fail "$path:$ln: VC = $vc V does not lie between 0 and VINT = $v V (a failed measurement)"
+        # VC may sit a little above VINT: ebb_vreg's feed-forward current can exceed the ring's at
+        # the cold low end of the range (the amplifier then sinks the difference); 0.1 V above is a
+        # failed measurement
+        if {!($vc > 0) || !($vc < $v + 0.1)} {
+            fail "$path:$ln: VC = $vc V does not lie between 0 and VINT + 0.1 V = [expr {$v + 0.1}] V (a failed measurement)"
         }
         if {![dict exists $osc $b]} {
             dict set osc $b [dict create vint {} vc {} f {}]

@@ -15,8 +15,10 @@
 *   ring     pfet_01v8_lvt W = 32 um L = 0.35 um, nfet_01v8 W = 8 um L = 0.3 um, each stage; on P3 a
 *            dummy of the output buffer's input gates (P1 and P2 drive the buffer)
 *   bank     unit MIM 2.8 um x 2.8 um (17.4 fF), bits x1 x2 x4; nfet switches W = 2, 4, 8 um L = 0.15 um
-*   vreg     pair nfet 120/0.3 um; loads and M_O pfet_01v8_lvt 160/0.5 um (R_M = 1); tail x8 mirror
-*            from an nfet 1.7/0.3 um on VINT (tail about 2.3 times the ring current)
+*   vreg     feed-forward pfet MFF (30 units of pfet_01v8_lvt 8/1 um) into VC from the VINT-driven bias
+*            (law device nfet 18/6 um), which supplies most of the ring's current; the amplifier:
+*            pair nfet 240/0.5 um, loads pfet_01v8_lvt 40/0.5 um, M_O twice that (R_M = 2), tail
+*            3 x nfet 16/2 um, about 0.3 of the ring's current
 *   decap    10 x nfet_01v8 W = 90 um (9 fingers of 10 um), L = 2 um: C_DEC about 14 pF, short gates for a
 *            small series resistance
 *

@@ -88,6 +88,9 @@ proc tests::test_char_read_table {} {
     fails {*not positive*} {char::read_table [char_case vco_table_failed.txt]} "a failed measurement (-1)"
     fails {*does not ascend*} {char::read_table [char_case vco_table_descending.txt]} "VINT out of order"
     fails {*band 2 has 5 rows*} {char::read_table [char_case vco_table_few.txt]} "five points in a band"
+    set up [char::read_table [char_case vco_table_vc_above.txt]]
+    near [lindex [dict get $up 3 vc] 0] 0.92 1e-12 "band 3 VC 20 mV above VINT read"
+    fails {*VINT + 0.1 V*} {char::read_table [char_case vco_table_vc_far_above.txt]} "VC 0.15 V above VINT"
     fails {*empty*} {char::read_table [char_case vco_table_empty.txt]} "an empty file"
     fails {*no readable file*} {char::read_table [char_case no_such_table.txt]} "a missing file"
 }

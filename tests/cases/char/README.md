@@ -14,7 +14,9 @@ tests themselves.
   (a row of three values), `vco_table_missing_band.txt` (no band 5), `vco_table_failed.txt`
   (f = -1, the bench's mark of a failed measurement, in band 3), `vco_table_descending.txt`
   (band 0's second and third rows swapped), `vco_table_few.txt` (band 2 with five rows),
-  `vco_table_empty.txt`.
+  `vco_table_empty.txt`, `vco_table_vc_far_above.txt` (band 3's first VC 0.15 V above its VINT).
+- `vco_table_vc_above.txt`: the good table with band 3's first VC at 0.92 V, 20 mV above its VINT
+  (the feed-forward regulator at the cold low end): it reads.
 
 ## Result files
 - `rst_ok.txt`: "vint_rst 1.04597"; `rst_garbled.txt` (a unit after the number) and
