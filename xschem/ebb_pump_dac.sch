@@ -113,42 +113,42 @@ C {lab_pin.sym} 1840 290 2 0 {name=l49 lab=IREF_I}
 C {lab_pin.sym} 1800 320 0 0 {name=l50 lab=ICPI3}
 C {lab_pin.sym} 1840 350 2 0 {name=l51 lab=XI3}
 C {lab_pin.sym} 1840 320 2 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MUP0 L=2.0 W=2.0 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MUP0 L=2.0 W=2.0 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 2 0 {name=l53 lab=XP0}
 C {lab_pin.sym} -20 520 0 0 {name=l54 lab=ND}
 C {lab_pin.sym} 20 550 2 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 520 2 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MSP0 L=0.15 W=2.25 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MSP0 L=0.15 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 490 2 0 {name=l57 lab=IREF_P}
 C {lab_pin.sym} 240 520 0 0 {name=l58 lab=ICPP0}
 C {lab_pin.sym} 280 550 2 0 {name=l59 lab=XP0}
 C {lab_pin.sym} 280 520 2 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MUP1 L=2.0 W=2.0 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MUP1 L=2.0 W=2.0 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 490 2 0 {name=l61 lab=XP1}
 C {lab_pin.sym} 500 520 0 0 {name=l62 lab=ND}
 C {lab_pin.sym} 540 550 2 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 540 520 2 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MSP1 L=0.15 W=2.25 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MSP1 L=0.15 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 490 2 0 {name=l65 lab=IREF_P}
 C {lab_pin.sym} 760 520 0 0 {name=l66 lab=ICPP1}
 C {lab_pin.sym} 800 550 2 0 {name=l67 lab=XP1}
 C {lab_pin.sym} 800 520 2 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MUP2 L=2.0 W=2.0 nf=1 mult=72 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MUP2 L=2.0 W=2.0 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 490 2 0 {name=l69 lab=XP2}
 C {lab_pin.sym} 1020 520 0 0 {name=l70 lab=ND}
 C {lab_pin.sym} 1060 550 2 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1060 520 2 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MSP2 L=0.15 W=2.25 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MSP2 L=0.15 W=2.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 490 2 0 {name=l73 lab=IREF_P}
 C {lab_pin.sym} 1280 520 0 0 {name=l74 lab=ICPP2}
 C {lab_pin.sym} 1320 550 2 0 {name=l75 lab=XP2}
 C {lab_pin.sym} 1320 520 2 0 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=MUP3 L=2.0 W=2.0 nf=1 mult=144 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=MUP3 L=2.0 W=2.0 nf=1 mult=160 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 490 2 0 {name=l77 lab=XP3}
 C {lab_pin.sym} 1540 520 0 0 {name=l78 lab=ND}
 C {lab_pin.sym} 1580 550 2 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1580 520 2 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 520 0 0 {name=MSP3 L=0.15 W=2.25 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 520 0 0 {name=MSP3 L=0.15 W=2.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 490 2 0 {name=l81 lab=IREF_P}
 C {lab_pin.sym} 1800 520 0 0 {name=l82 lab=ICPP3}
 C {lab_pin.sym} 1840 550 2 0 {name=l83 lab=XP3}
