@@ -16,13 +16,15 @@ replica alone gives 0.002 uA; as ND rises its VSG falls, and at 1.05 V it adds 2
 the same to four digits, scratch deck, schematic).
 Legs: every leg is a mult of the one unit nfet (W=2 L=2, gate ND, source VSS) under a series nfet switch
 (gate = the word bit, a 0/VDD level) to its IREF pin. IREF_I = ICPI * I_u (legs of 1, 2, 4, 8 units);
-IREF_P = 18 * ICPP * I_u (legs of 18, 36, 72, 144 units; the proportional pump is thirty-two unit cells, each
-thus carrying 18/32 ICPP * I_u). The proportional legs were 32, 64, 128 and 256 units until the regulator's output
+IREF_P = 20 * ICPP * I_u (legs of 20, 40, 80, 160 units; the proportional pump is thirty-two unit cells, each
+thus carrying 20/32 ICPP * I_u). The proportional legs were 32, 64, 128 and 256 units until the regulator's output
 impedance R_OP rose 1.8 to 2.7 times (ebb_vreg's feed-forward cut, its tail a third of before): the loop's
-proportional gain goes as I_P R_OP, so I_P is cut by 32/18 with the pump table's words unchanged, and the
+proportional gain goes as I_P R_OP, so I_P is cut by 32/20 with the pump table's words unchanged, and the
 proportional pump's static mirror current (about 2 I_P) with it. Halved legs (16 to 128) left zeta 0.81 and peaking
-1.84 dB at ff, N = 8 (model bench, schematic, build/me/model-ff-c); 18/16 of that current raises zeta by about as much.
-Both pins' legs are the same device, so IREF_P / IREF_I = 18 ICPP / ICPI by matching: with the legs at 32 to 256
+1.84 dB at ff, N = 8 (model bench, schematic, build/me/model-ff-c); 20 units a step keep the bandwidth up (the
+oscillator's flicker noise is suppressed inside it) within the 8 MHz row at ff, N = 4: bw 6.92 / 5.65 MHz and
+peaking 0.93 / 1.36 dB at N = 4 / 8, ff (build/me/model-ff-f).
+Both pins' legs are the same device, so IREF_P / IREF_I = 20 ICPP / ICPI by matching: with the legs at 32 to 256
 units it measured 0.999 to 1.003 of 32 ICPP / ICPI at VINT = 0.9, 1.0, 1.05, 1.16 and 1.3 V, words ICPI, ICPP = 10, 12 and 12, 9 and 15, 15, at tt, ss
 and ff (scratch deck, schematic: the DAC into ebb_cp m=1 on IREF_I and m=32 on IREF_P as in the core, pumps
 idle). The model bench's characterisation (scripts/char.tcl) measures both pumps' currents over VINT at each
@@ -46,7 +48,7 @@ C {ipin.sym} -1300 -340 0 0 {name=p10 lab=ICPP2}
 C {ipin.sym} -1300 -300 0 0 {name=p11 lab=ICPP3}
 C {iopin.sym} -1300 -260 0 0 {name=p12 lab=IREF_I}
 C {iopin.sym} -1300 -220 0 0 {name=p13 lab=IREF_P}
-T {Master: MR 1 x (W=0.85 L=0.5): L=0.5 (3.3 x minimum, longer than the ring devices) follows the law of a ring-like device (nfet L=0.3, VGS = VDS = VINT) best: as bare devices at tt, the ratio replica/ring-like over VINT = 0.6..1.4 V, normalised at 1.0 V, ran 1.38..0.95 for L=0.5, 2.54..0.89 for L=1, 4.30..0.86 for L=8 (as built, with the floor: 1.46 at 0.8 V to 0.91 at 1.35 V); W=0.85 rather than 0.42 because the narrow device bends away from the law at high VINT. MPD 8 x (W=8 L=0.5), MPM 4 units: low VSG so that PD stays high and MR saturated up to VINT = VDD - 0.45 V; MPD at 8 units so that the replica can be a wide device. MND = 8 leg units and MF 4 x (W=0.42 L=8, the floor), so that ND's pole is short against the loop's settling: ND carried the gates of 503 units (about 11 to 12.7 pF) with the proportional legs at 32 to 256 units, now 285 units (about 0.57 of the capacitance), and the pole tau = C_ND / g_m (g_m of MND with MF and MPM's output) is 84 ns at VINT = 0.9 V to 35 ns at 1.3 V at tt (ss 109 to 47 ns, ff 67 to 26 ns; scratch deck, schematic: an AC current into ND, the -3 dB point of its impedance). With MND at 2 units it was 332 ns (tt) and 428 ns (ss) at 0.9 V. These tau figures are for the 503 units; with 285 the pole is shorter.} -1300 -160 0 0 0.25 0.25 {}
+T {Master: MR 1 x (W=0.85 L=0.5): L=0.5 (3.3 x minimum, longer than the ring devices) follows the law of a ring-like device (nfet L=0.3, VGS = VDS = VINT) best: as bare devices at tt, the ratio replica/ring-like over VINT = 0.6..1.4 V, normalised at 1.0 V, ran 1.38..0.95 for L=0.5, 2.54..0.89 for L=1, 4.30..0.86 for L=8 (as built, with the floor: 1.46 at 0.8 V to 0.91 at 1.35 V); W=0.85 rather than 0.42 because the narrow device bends away from the law at high VINT. MPD 8 x (W=8 L=0.5), MPM 4 units: low VSG so that PD stays high and MR saturated up to VINT = VDD - 0.45 V; MPD at 8 units so that the replica can be a wide device. MND = 8 leg units and MF 4 x (W=0.42 L=8, the floor), so that ND's pole is short against the loop's settling: ND carried the gates of 503 units (about 11 to 12.7 pF) with the proportional legs at 32 to 256 units, now 323 units (about 0.64 of the capacitance), and the pole tau = C_ND / g_m (g_m of MND with MF and MPM's output) is 84 ns at VINT = 0.9 V to 35 ns at 1.3 V at tt (ss 109 to 47 ns, ff 67 to 26 ns; scratch deck, schematic: an AC current into ND, the -3 dB point of its impedance). With MND at 2 units it was 332 ns (tt) and 428 ns (ss) at 0.9 V. These tau figures are for the 503 units; with 323 the pole is shorter.} -1300 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=0.5 W=0.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=PD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VINT}
@@ -72,7 +74,7 @@ C {lab_pin.sym} 1060 -30 2 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ND}
 C {lab_pin.sym} 1060 30 2 0 {name=l19 lab=ND}
 C {lab_pin.sym} 1060 0 2 0 {name=l20 lab=VDD}
-T {Legs: one unit nfet W=2 L=2 on both pins (mult = weight: 1, 2, 4, 8 on IREF_I; 18, 36, 72, 144 on IREF_P); switch nfet L=0.15, W=0.5 um per two units on IREF_I (at least one W=0.5) and W=2 um per eight units on IREF_P (W=2.25 um per nine units since the legs are 18 to 144 units: switch mult 2, 4, 8, 16), the same current per um. Their drop at the top of the control range (VINT = VDD - 0.45 V), every bit on, pins at VDD - 0.9 V: up to 138 mV on IREF_I (its source near 0.76 V raises its threshold) and 108 mV on IREF_P at tt (ss 115 and 84, ff 162 and 125 mV); the legs' VDS stays 0.7 to 0.86 V against a VDSAT near 0.2 V. A proportional unit of W=4 L=1 (four times the W/L at the same gate area, a quarter of the ND load) gave 0.70 to 0.86 of 32 ICPP / ICPI, moving with VINT and corner (the shorter device's threshold): hence the one unit for both pins (scratch deck, schematic).} -1300 180 0 0 0.25 0.25 {}
+T {Legs: one unit nfet W=2 L=2 on both pins (mult = weight: 1, 2, 4, 8 on IREF_I; 20, 40, 80, 160 on IREF_P); switch nfet L=0.15, W=0.5 um per two units on IREF_I (at least one W=0.5) and W=2 um per eight units on IREF_P (W=2.5 um per ten units since the legs are 20 to 160 units: switch mult 2, 4, 8, 16), the same current per um. Their drop at the top of the control range (VINT = VDD - 0.45 V), every bit on, pins at VDD - 0.9 V: up to 138 mV on IREF_I (its source near 0.76 V raises its threshold) and 108 mV on IREF_P at tt (ss 115 and 84, ff 162 and 125 mV); the legs' VDS stays 0.7 to 0.86 V against a VDSAT near 0.2 V. A proportional unit of W=4 L=1 (four times the W/L at the same gate area, a quarter of the ND load) gave 0.70 to 0.86 of 32 ICPP / ICPI, moving with VINT and corner (the shorter device's threshold): hence the one unit for both pins (scratch deck, schematic).} -1300 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MUI0 L=2.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 2 0 {name=l21 lab=XI0}
 C {lab_pin.sym} -20 320 0 0 {name=l22 lab=ND}
@@ -153,7 +155,7 @@ C {lab_pin.sym} 1840 490 2 0 {name=l81 lab=IREF_P}
 C {lab_pin.sym} 1800 520 0 0 {name=l82 lab=ICPP3}
 C {lab_pin.sym} 1840 550 2 0 {name=l83 lab=XP3}
 C {lab_pin.sym} 1840 520 2 0 {name=l84 lab=VSS}
-T {Estimated wire loads: ND runs along every leg row (the 285 units of W=2 L=2, about 1140 um2 of gate, folded into rows of about 60 um: at most 120 um, 12 fF, the estimate kept from the 503 units before, small against the 6.5 pF or so of gates on ND); IREF_I leaves the cell toward the pumps (counted with the pumps) and runs along its row, about 30 um, 3 fF; IREF_P runs along the proportional rows, about 60 um, 6 fF; PD local, 1 fF; leg nodes X local, 1 fF.} -1300 760 0 0 0.25 0.25 {}
+T {Estimated wire loads: ND runs along every leg row (the 323 units of W=2 L=2, about 1290 um2 of gate, folded into rows of about 60 um: at most 120 um, 12 fF, the estimate kept from the 503 units before, small against the 7 pF or so of gates on ND); IREF_I leaves the cell toward the pumps (counted with the pumps) and runs along its row, about 30 um, 3 fF; IREF_P runs along the proportional rows, about 60 um, 6 fF; PD local, 1 fF; leg nodes X local, 1 fF.} -1300 760 0 0 0.25 0.25 {}
 C {capa.sym} 0 860 0 0 {name=Cwire_ND value=12f m=1}
 C {lab_pin.sym} 0 830 2 0 {name=l85 lab=ND}
 C {lab_pin.sym} 0 890 2 0 {name=l86 lab=VSS}
