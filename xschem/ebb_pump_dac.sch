@@ -16,15 +16,16 @@ replica alone gives 0.002 uA; as ND rises its VSG falls, and at 1.05 V it adds 2
 the same to four digits, scratch deck, schematic).
 Legs: every leg is a mult of the one unit nfet (W=2 L=2, gate ND, source VSS) under a series nfet switch
 (gate = the word bit, a 0/VDD level) to its IREF pin. IREF_I = ICPI * I_u (legs of 1, 2, 4, 8 units);
-IREF_P = 20 * ICPP * I_u (legs of 20, 40, 80, 160 units; the proportional pump is thirty-two unit cells, each
-thus carrying 20/32 ICPP * I_u). The proportional legs were 32, 64, 128 and 256 units until the regulator's output
+IREF_P = 22 * ICPP * I_u (legs of 22, 44, 88, 176 units; the proportional pump is thirty-two unit cells, each
+thus carrying 22/32 ICPP * I_u). The proportional legs were 32, 64, 128 and 256 units until the regulator's output
 impedance R_OP rose 1.8 to 2.7 times (ebb_vreg's feed-forward cut, its tail a third of before): the loop's
-proportional gain goes as I_P R_OP, so I_P is cut by 32/20 with the pump table's words unchanged, and the
+proportional gain goes as I_P R_OP, so I_P is cut by 32/22 with the pump table's words unchanged, and the
 proportional pump's static mirror current (about 2 I_P) with it. Halved legs (16 to 128) left zeta 0.81 and peaking
-1.84 dB at ff, N = 8 (model bench, schematic, build/me/model-ff-c); 20 units a step keep the bandwidth up (the
-oscillator's flicker noise is suppressed inside it) within the 8 MHz row at ff, N = 4: bw 6.92 / 5.65 MHz and
-peaking 0.93 / 1.36 dB at N = 4 / 8, ff (build/me/model-ff-f).
-Both pins' legs are the same device, so IREF_P / IREF_I = 20 ICPP / ICPI by matching: with the legs at 32 to 256
+1.84 dB at ff, N = 8 (model bench, schematic, build/me/model-ff-c); 22 units a step keep the bandwidth up (the
+oscillator's flicker noise is suppressed inside it) within the 8 MHz row at ff, N = 4: at 20 units bw 6.92 / 5.65 MHz
+and peaking 0.93 / 1.36 dB at N = 4 / 8, ff (build/me/model-ff-f), and the jitter estimate at ss 3.30 ps at 18 units,
+3.11 ps at 20 (noise bench, schematic, build/me/noise-ss-e, noise-ss-f).
+Both pins' legs are the same device, so IREF_P / IREF_I = 22 ICPP / ICPI by matching: with the legs at 32 to 256
 units it measured 0.999 to 1.003 of 32 ICPP / ICPI at VINT = 0.9, 1.0, 1.05, 1.16 and 1.3 V, words ICPI, ICPP = 10, 12 and 12, 9 and 15, 15, at tt, ss
 and ff (scratch deck, schematic: the DAC into ebb_cp m=1 on IREF_I and m=32 on IREF_P as in the core, pumps
 idle). The model bench's characterisation (scripts/char.tcl) measures both pumps' currents over VINT at each
@@ -48,7 +49,7 @@ C {ipin.sym} -1300 -340 0 0 {name=p10 lab=ICPP2}
 C {ipin.sym} -1300 -300 0 0 {name=p11 lab=ICPP3}
 C {iopin.sym} -1300 -260 0 0 {name=p12 lab=IREF_I}
 C {iopin.sym} -1300 -220 0 0 {name=p13 lab=IREF_P}
-T {Master: MR 1 x (W=0.85 L=0.5): L=0.5 (3.3 x minimum, longer than the ring devices) follows the law of a ring-like device (nfet L=0.3, VGS = VDS = VINT) best: as bare devices at tt, the ratio replica/ring-like over VINT = 0.6..1.4 V, normalised at 1.0 V, ran 1.38..0.95 for L=0.5, 2.54..0.89 for L=1, 4.30..0.86 for L=8 (as built, with the floor: 1.46 at 0.8 V to 0.91 at 1.35 V); W=0.85 rather than 0.42 because the narrow device bends away from the law at high VINT. MPD 8 x (W=8 L=0.5), MPM 4 units: low VSG so that PD stays high and MR saturated up to VINT = VDD - 0.45 V; MPD at 8 units so that the replica can be a wide device. MND = 8 leg units and MF 4 x (W=0.42 L=8, the floor), so that ND's pole is short against the loop's settling: ND carried the gates of 503 units (about 11 to 12.7 pF) with the proportional legs at 32 to 256 units, now 323 units (about 0.64 of the capacitance), and the pole tau = C_ND / g_m (g_m of MND with MF and MPM's output) is 84 ns at VINT = 0.9 V to 35 ns at 1.3 V at tt (ss 109 to 47 ns, ff 67 to 26 ns; scratch deck, schematic: an AC current into ND, the -3 dB point of its impedance). With MND at 2 units it was 332 ns (tt) and 428 ns (ss) at 0.9 V. These tau figures are for the 503 units; with 323 the pole is shorter.} -1300 -160 0 0 0.25 0.25 {}
+T {Master: MR 1 x (W=0.85 L=0.5): L=0.5 (3.3 x minimum, longer than the ring devices) follows the law of a ring-like device (nfet L=0.3, VGS = VDS = VINT) best: as bare devices at tt, the ratio replica/ring-like over VINT = 0.6..1.4 V, normalised at 1.0 V, ran 1.38..0.95 for L=0.5, 2.54..0.89 for L=1, 4.30..0.86 for L=8 (as built, with the floor: 1.46 at 0.8 V to 0.91 at 1.35 V); W=0.85 rather than 0.42 because the narrow device bends away from the law at high VINT. MPD 8 x (W=8 L=0.5), MPM 4 units: low VSG so that PD stays high and MR saturated up to VINT = VDD - 0.45 V; MPD at 8 units so that the replica can be a wide device. MND = 8 leg units and MF 4 x (W=0.42 L=8, the floor), so that ND's pole is short against the loop's settling: ND carried the gates of 503 units (about 11 to 12.7 pF) with the proportional legs at 32 to 256 units, now 353 units (about 0.7 of the capacitance), and the pole tau = C_ND / g_m (g_m of MND with MF and MPM's output) is 84 ns at VINT = 0.9 V to 35 ns at 1.3 V at tt (ss 109 to 47 ns, ff 67 to 26 ns; scratch deck, schematic: an AC current into ND, the -3 dB point of its impedance). With MND at 2 units it was 332 ns (tt) and 428 ns (ss) at 0.9 V. These tau figures are for the 503 units; with 353 the pole is shorter.} -1300 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=0.5 W=0.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=PD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VINT}
@@ -74,7 +75,7 @@ C {lab_pin.sym} 1060 -30 2 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ND}
 C {lab_pin.sym} 1060 30 2 0 {name=l19 lab=ND}
 C {lab_pin.sym} 1060 0 2 0 {name=l20 lab=VDD}
-T {Legs: one unit nfet W=2 L=2 on both pins (mult = weight: 1, 2, 4, 8 on IREF_I; 20, 40, 80, 160 on IREF_P); switch nfet L=0.15, W=0.5 um per two units on IREF_I (at least one W=0.5) and W=2 um per eight units on IREF_P (W=2.5 um per ten units since the legs are 20 to 160 units: switch mult 2, 4, 8, 16), the same current per um. Their drop at the top of the control range (VINT = VDD - 0.45 V), every bit on, pins at VDD - 0.9 V: up to 138 mV on IREF_I (its source near 0.76 V raises its threshold) and 108 mV on IREF_P at tt (ss 115 and 84, ff 162 and 125 mV); the legs' VDS stays 0.7 to 0.86 V against a VDSAT near 0.2 V. A proportional unit of W=4 L=1 (four times the W/L at the same gate area, a quarter of the ND load) gave 0.70 to 0.86 of 32 ICPP / ICPI, moving with VINT and corner (the shorter device's threshold): hence the one unit for both pins (scratch deck, schematic).} -1300 180 0 0 0.25 0.25 {}
+T {Legs: one unit nfet W=2 L=2 on both pins (mult = weight: 1, 2, 4, 8 on IREF_I; 22, 44, 88, 176 on IREF_P); switch nfet L=0.15, W=0.5 um per two units on IREF_I (at least one W=0.5) and W=2 um per eight units on IREF_P (W=2.75 um per eleven units since the legs are 22 to 176 units: switch mult 2, 4, 8, 16), the same current per um. Their drop at the top of the control range (VINT = VDD - 0.45 V), every bit on, pins at VDD - 0.9 V: up to 138 mV on IREF_I (its source near 0.76 V raises its threshold) and 108 mV on IREF_P at tt (ss 115 and 84, ff 162 and 125 mV); the legs' VDS stays 0.7 to 0.86 V against a VDSAT near 0.2 V. A proportional unit of W=4 L=1 (four times the W/L at the same gate area, a quarter of the ND load) gave 0.70 to 0.86 of 32 ICPP / ICPI, moving with VINT and corner (the shorter device's threshold): hence the one unit for both pins (scratch deck, schematic).} -1300 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MUI0 L=2.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 2 0 {name=l21 lab=XI0}
 C {lab_pin.sym} -20 320 0 0 {name=l22 lab=ND}
@@ -115,47 +116,47 @@ C {lab_pin.sym} 1840 290 2 0 {name=l49 lab=IREF_I}
 C {lab_pin.sym} 1800 320 0 0 {name=l50 lab=ICPI3}
 C {lab_pin.sym} 1840 350 2 0 {name=l51 lab=XI3}
 C {lab_pin.sym} 1840 320 2 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MUP0 L=2.0 W=2.0 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MUP0 L=2.0 W=2.0 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 2 0 {name=l53 lab=XP0}
 C {lab_pin.sym} -20 520 0 0 {name=l54 lab=ND}
 C {lab_pin.sym} 20 550 2 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 520 2 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MSP0 L=0.15 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MSP0 L=0.15 W=2.75 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 490 2 0 {name=l57 lab=IREF_P}
 C {lab_pin.sym} 240 520 0 0 {name=l58 lab=ICPP0}
 C {lab_pin.sym} 280 550 2 0 {name=l59 lab=XP0}
 C {lab_pin.sym} 280 520 2 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MUP1 L=2.0 W=2.0 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MUP1 L=2.0 W=2.0 nf=1 mult=44 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 490 2 0 {name=l61 lab=XP1}
 C {lab_pin.sym} 500 520 0 0 {name=l62 lab=ND}
 C {lab_pin.sym} 540 550 2 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 540 520 2 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MSP1 L=0.15 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MSP1 L=0.15 W=2.75 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 490 2 0 {name=l65 lab=IREF_P}
 C {lab_pin.sym} 760 520 0 0 {name=l66 lab=ICPP1}
 C {lab_pin.sym} 800 550 2 0 {name=l67 lab=XP1}
 C {lab_pin.sym} 800 520 2 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MUP2 L=2.0 W=2.0 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MUP2 L=2.0 W=2.0 nf=1 mult=88 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 490 2 0 {name=l69 lab=XP2}
 C {lab_pin.sym} 1020 520 0 0 {name=l70 lab=ND}
 C {lab_pin.sym} 1060 550 2 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1060 520 2 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MSP2 L=0.15 W=2.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MSP2 L=0.15 W=2.75 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 490 2 0 {name=l73 lab=IREF_P}
 C {lab_pin.sym} 1280 520 0 0 {name=l74 lab=ICPP2}
 C {lab_pin.sym} 1320 550 2 0 {name=l75 lab=XP2}
 C {lab_pin.sym} 1320 520 2 0 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=MUP3 L=2.0 W=2.0 nf=1 mult=160 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=MUP3 L=2.0 W=2.0 nf=1 mult=176 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 490 2 0 {name=l77 lab=XP3}
 C {lab_pin.sym} 1540 520 0 0 {name=l78 lab=ND}
 C {lab_pin.sym} 1580 550 2 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1580 520 2 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 520 0 0 {name=MSP3 L=0.15 W=2.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 520 0 0 {name=MSP3 L=0.15 W=2.75 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 490 2 0 {name=l81 lab=IREF_P}
 C {lab_pin.sym} 1800 520 0 0 {name=l82 lab=ICPP3}
 C {lab_pin.sym} 1840 550 2 0 {name=l83 lab=XP3}
 C {lab_pin.sym} 1840 520 2 0 {name=l84 lab=VSS}
-T {Estimated wire loads: ND runs along every leg row (the 323 units of W=2 L=2, about 1290 um2 of gate, folded into rows of about 60 um: at most 120 um, 12 fF, the estimate kept from the 503 units before, small against the 7 pF or so of gates on ND); IREF_I leaves the cell toward the pumps (counted with the pumps) and runs along its row, about 30 um, 3 fF; IREF_P runs along the proportional rows, about 60 um, 6 fF; PD local, 1 fF; leg nodes X local, 1 fF.} -1300 760 0 0 0.25 0.25 {}
+T {Estimated wire loads: ND runs along every leg row (the 353 units of W=2 L=2, about 1410 um2 of gate, folded into rows of about 60 um: at most 120 um, 12 fF, the estimate kept from the 503 units before, small against the 7 pF or so of gates on ND); IREF_I leaves the cell toward the pumps (counted with the pumps) and runs along its row, about 30 um, 3 fF; IREF_P runs along the proportional rows, about 60 um, 6 fF; PD local, 1 fF; leg nodes X local, 1 fF.} -1300 760 0 0 0.25 0.25 {}
 C {capa.sym} 0 860 0 0 {name=Cwire_ND value=12f m=1}
 C {lab_pin.sym} 0 830 2 0 {name=l85 lab=ND}
 C {lab_pin.sym} 0 890 2 0 {name=l86 lab=VSS}

@@ -11,7 +11,7 @@ mirrored 1:2 (R_M = 2) to the output pfet MO, which sources current into VC; M4 
 M7 out of VC. The amplifier's output current is R_M (I1 - I2), its output conductance g_mOP = R_M g_mIN, and R_OP = 1/g_mOP (equation 9)
 is the loop's stabilising resistor.
 Bias from VINT: MB1 (gate VINT, the law device, its current about beta (VINT - VT)^2 like the ring's) into the pfet diode MB2, which feeds
-two copies: MFF (30/8 of MB2) straight into VC, the feed-forward current, and MB3 (3/8) into the nfet diode MB4, which MT copies 3 times as
+two copies: MFF (30/12 of MB2) straight into VC, the feed-forward current, and MB3 (3/12) into the nfet diode MB4, which MT copies 3 times as
 the tail. Why the feed-forward: the ring's current must come from VDD in any case; a class-A follower that supplies all of it needs a tail
 of a few times that current (the cell before drew 4.6 times the ring's current from VDD, its tail 2.3 times, R_M = 1). MFF supplies most of
 the ring's current (0.75 to 1.23 of it over corners and the control range) at the cost of that current alone; the amplifier supplies or
@@ -24,19 +24,21 @@ C {iopin.sym} -1300 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1300 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1300 -520 0 0 {name=p3 lab=VINT}
 C {opin.sym} -1300 -480 0 0 {name=p4 lab=VC}
-T {Bias. MB1 nfet W = 18 um (4 x 4.5 um), L = 6 um: long and large (108 um2) for its flicker noise, which reaches VC both through MFF and the
-tail; about 0.1 mA at tt, VINT = 1.15 V. Its current follows the ring's current less closely than a short device's would (the cell before used
+T {Bias. MB1 nfet W = 27 um (6 x 4.5 um), L = 6 um: long and large (162 um2) for its flicker noise, which reaches VC both through MFF and the
+tail; about 0.2 mA at tt, VINT = 1.15 V (ring loaded). Its current follows the ring's current less closely than a short device's would (the cell before used
 L = 0.3 um, 0.5 um2, the largest flicker source on VC): the feed-forward share runs from 0.75 (ff, 125 C, top of the range) to 1.23 (ss,
--40 C, bottom), and the amplifier covers the rest. MB2, MFF, MB3 one pfet_01v8_lvt unit, W = 8 um (2 x 4 um), L = 1 um, mult 8, 30 and 3:
+-40 C, bottom), and the amplifier covers the rest. MB2, MFF, MB3 one pfet_01v8_lvt unit, W = 8 um (2 x 4 um), L = 1 um, mult 12, 30 and 3 (the copy ratio 30/12 rather than 30/8: the
+thermal noise of a mirrored source grows with the ratio; MB1 at 18/6 um with MB2 at 8 units gave 1.62 ps of the jitter estimate's
+regulator line, 1.49 ps in the scratch deck's scaling at 27/6 um and 12 units, for 65 uA more):
 the unit carries about 15 uA at tt (overdrive near 0.25 V) so that MFF stays saturated at the top of the range (VSD = VDD - VC near 0.45 V),
 L = 1 um for the copy's accuracy and the flicker. MB4 nfet W = 16 um (4 x 4 um), L = 2 um, and MT the same device x 3: L = 2 um for the
 flicker, W/L = 8 a device so that MT's VDSAT stays near 0.2 V at the bottom of the range.} -1300 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=6 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=6 W=27 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=nb1}
 C {lab_pin.sym} 20 30 2 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VINT}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MB2 L=1 W=8 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MB2 L=1 W=8 nf=2 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 30 2 0 {name=l5 lab=nb1}
 C {lab_pin.sym} 280 -30 2 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 240 0 0 0 {name=l7 lab=nb1}
