@@ -12,9 +12,9 @@
 * P1 and P2 go to the output buffer (ebb_outbuf INP = P1, INN = P2) at the level above.
 *
 * Sizes (the reasons are in each cell's schematic):
-*   ring     pfet_01v8_lvt W = 32 um L = 0.35 um, nfet_01v8 W = 8 um L = 0.3 um, each stage; on P3 a
+*   ring     pfet_01v8_lvt W = 32 um L = 0.35 um, nfet_01v8 W = 9.4 um L = 0.35 um, each stage; on P3 a
 *            dummy of the output buffer's input gates (P1 and P2 drive the buffer)
-*   bank     unit MIM 2.8 um x 2.8 um (17.4 fF), bits x1 x2 x4; nfet switches W = 2, 4, 8 um L = 0.15 um
+*   bank     unit MIM 3.0 um x 3.0 um (19.8 fF), bits x1 x2 x4; nfet switches W = 2, 4, 8 um L = 0.15 um
 *   vreg     feed-forward pfet MFF (30 units of pfet_01v8_lvt 8/1 um) into VC from the VINT-driven bias
 *            (law device nfet 18/6 um), which supplies most of the ring's current; the amplifier:
 *            pair nfet 240/0.5 um, loads pfet_01v8_lvt 40/0.5 um, M_O twice that (R_M = 2), tail
@@ -22,11 +22,15 @@
 *   decap    10 x nfet_01v8 W = 90 um (9 fingers of 10 um), L = 2 um: C_DEC about 14 pF, short gates for a
 *            small series resistance
 *
-* Control range: VINT from 0.9 V to VDD - 0.45 V at every corner (VC is about 35 to 100 mV below VINT).
-* Figures at tt, 1.8 V, 25 C (signoff sim signoff/pll.toml vco --corner tt --at temp=25), on the
-* schematic: 800 MHz in band 3 at VINT = 1.148 V (VC = 1.093 V), Kv (band 3, centre) 1805 MHz/V,
-* R_OP = 120.0 ohm, ring + regulator 2.41 mA, 4.35 mW; on the extraction (the drawn block): 800 MHz
-* in band 3 at VINT = 1.227 V (VC = 1.164 V), Kv 1576 MHz/V, R_OP = 104.2 ohm, 3.04 mA, 5.48 mW.
+* Control range: VINT from 0.9 V to VDD - 0.45 V at every corner (VC from about 80 mV below VINT, hot at
+* the top, to about 20 mV above it, cold at the bottom, where the feed-forward current exceeds the ring's).
+* Figures at tt, 1.8 V, 25 C (signoff sim signoff/pll.toml vco --corner tt --at temp=25 --schematic,
+* run build/me/vco-tt25-g), on the schematic: 800 MHz in band 3 at VINT = 1.124 V (VC = 1.111 V), Kv
+* (band 3, centre) 1745 MHz/V, R_OP = 226.9 ohm, ring + regulator 1.014 mA, 1.83 mW. The cells before
+* (regulator class A, R_M = 1, tail 2.3 times the ring's current; ring nfets 8/0.3 um; bank unit
+* 2.8 um): on the schematic 800 MHz in band 3 at VINT = 1.148 V, R_OP = 120.0 ohm, 2.41 mA, 4.35 mW;
+* on the extraction of the first layout 800 MHz in band 3 at VINT = 1.227 V, R_OP = 104.2 ohm,
+* 3.04 mA, 5.48 mW.
 * The pfets of the ring and the regulator are pfet_01v8_lvt: the standard pfet's threshold (0.75 to
 * 0.95 V) stops the ring at the low end when cold (design note "the standard pfet's threshold stops the
 * ring at the low end when cold").
