@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ebb_cp: unit charge pump (used as m=1 into VINT on C_INT and m=32 into VC).
+T {ebb_cp: unit charge pump (used as m=1 into VINT on C_INT and m=32 into VC). The figures in this cell's texts were
+measured with the proportional DAC's legs at 32 to 256 units (each proportional unit then carried ICPP * I_u); since the
+regulator's second cut they are 22 to 176 units (22/32 of that current a unit), not re-measured here.
 Topology: IREF is the pin the DAC sinks its current from. MP0 is a diode-connected PMOS (source VDD)
 that carries it; MP1 mirrors it 1:1 as the UP current source; MP2 mirrors it 1:1 into the NMOS diode
 MN0, which MN1 mirrors 1:1 as the DN current sink: Iup = Idn = I(IREF) in each unit cell.
