@@ -38,6 +38,21 @@
 
 # ---------------------------------------------------------------- set-up
 snap internal
+
+# ---------------------------------------------------------------- device sizes (the schematics')
+# per finger: w (um), l (um), nf fingers; where a device is drawn in two halves, nf is a half's
+set S(load)  {w 4 l 0.5 nf 20}     ;# ebb_vreg M3 M4 M5 MO: pfet_01v8_lvt 160/0.5, nf 40, in halves
+set S(pair)  {w 5 l 0.3 nf 12}     ;# ebb_vreg M1 M2: nfet_01v8 120/0.3, nf 24, in halves
+set S(tail)  {w 3 l 0.3 nf 24}     ;# ebb_vreg MT: nfet_01v8 9/0.3 nf 3 x 8, as one row of 24
+set S(mb1)   {w 1.7 l 0.3 nf 1}    ;# ebb_vreg MB1
+set S(mb23)  {w 4 l 0.35 nf 2}     ;# ebb_vreg MB2 MB3: pfet_01v8_lvt 8/0.35 nf 2
+set S(mb4)   {w 3 l 0.3 nf 3}      ;# ebb_vreg MB4: 9/0.3 nf 3
+set S(m67)   {w 2 l 0.3 nf 2}      ;# ebb_vreg M6 M7: 4/0.3 nf 2
+set S(decap) {w 10 l 2}            ;# ebb_decap: nfet_01v8 fingers of 10 um, L 2 um (90 of them)
+# the decoupling's 90 fingers: rows (bottom up) of segments between tap bars
+set DECB_ROWS {{9 9 8} {9 8 8}}    ;# the wide part, over the regulator: 51
+set DECA_ROWS {{7 6} {7 6} {7 6}}  ;# beside the ring: 39
+set SPINE 2.8                      ;# width of the VSS spine (met4) along the left edge
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 
 # um -> Magic internal units (5 nm)
@@ -269,12 +284,23 @@ proc ring {XR Yd} {
     tap p $XG0 $YG0 [expr {$XG0+0.5}] $YG1
     tap p [expr {$XG1-0.5}] $YG0 $XG1 $YG1
 
+    # --- VSS bar (met3) over the nfets' source plates and the VSS strip, via2 onto each stage's
+    # source plate and MDN's; at the left end, via3 onto the ground bus (met4) that leaves the ring
+    rect m3 [expr {$XG0+0.3}] [expr {$yn+0.45}] [expr {$XG1-0.3}] [expr {$yn+2.2}]
+    foreach k {1 2 3} {
+        set xc [expr {$xc1 + ($k-1)*$PITCH}]
+        cut via2 [expr {$xc-1.1}] [expr {$yn+0.6}] [expr {$xc+1.1}] [expr {$yn+2.05}] h
+    }
+    cut via2 [expr {$xd-0.2}] [expr {$yn+0.6}] [expr {$xd+0.2}] [expr {$yn+2.05}] h
+    rect m4 [expr {$XG0+0.3}] [expr {$yn+0.45}] [expr {$XG0+3.2}] [expr {$yn+2.2}]
+    cut via3 [expr {$XG0+0.5}] [expr {$yn+0.6}] [expr {$XG0+3.0}] [expr {$yn+2.05}] h
+
     # --- VC strap (met3 and met4) along the ring's foot, over the n-tap strip and the pfet sources
     rect m3 [expr {$xn0}] [expr {$Yd-1.0}] [expr {$xn1}] [expr {$yp-1.2}]
     cut via3 [expr {$xn0+0.3}] [expr {$Yd-0.7}] [expr {$xn1-0.3}] [expr {$yp-1.5}] h
     # what the block's wiring needs: the guard ring's corner, the n-well's right end, the tracks
     # and the bit lines
-    return [list $XG0 $YG0 $xn1 $t(1) $t(2) $t(3) $bl(0) $bl(1) $bl(2)]
+    return [list $XG0 $YG0 $xn1 $t(1) $t(2) $t(3) $bl(0) $bl(1) $bl(2) [expr {$yn-0.2}] [expr {$yn+2.8}]]
 }
 
 # ---------------------------------------------------------------- the block
@@ -315,10 +341,14 @@ namespace eval lr {
     # gates: top, bot or both (where the poly contacts are). Returns a dict of its geometry:
     # x0 x1 yb yt (diffusion), c0 (first source/drain column centre), p (finger pitch),
     # nf, gy0 gy1 (top gate contact metal), by0 by1 (bottom gate contact metal).
-    proc dev {parent name type w l nf x y {gates top}} {
+    # dum: l or r draws one dummy finger more at that end, sharing the device's outer stripe:
+    # x is then the dummy's diffusion edge, c0 and nf stay the active device's, and the dict
+    # also has dc (the dummy's outer column) and dg (its gate's centre).
+    proc dev {parent name type w l nf x y {gates top} {dum ""}} {
         set tc [expr {$gates ne "bot"}]
         set bc [expr {$gates ne "top"}]
-        set c [gen $type w $w l $l nf $nf guard 0 topc $tc botc $bc]
+        set nt [expr {$dum eq "" ? $nf : $nf + 1}]
+        set c [gen $type w $w l $l nf $nt guard 0 topc $tc botc $bc]
         load $c
         box values -1000um -1000um 1000um 1000um
         select area m1
@@ -340,16 +370,19 @@ namespace eval lr {
         select clear
         set p [expr {$l + 0.29}]
         set yt [expr {$y + $w}]
-        return [dict create x0 $x x1 [expr {$x + $nf * $p + 0.29}] yb $y yt $yt \
-            c0 [expr {$x + 0.145}] p $p nf $nf \
+        set c0 [expr {$x + 0.145 + ($dum eq "l" ? $p : 0)}]
+        set dc [expr {$dum eq "l" ? $x + 0.145 : $c0 + ($nf + 1) * $p}]
+        set dg [expr {$dum eq "l" ? $c0 - $p / 2.0 : $c0 + $nf * $p + $p / 2.0}]
+        return [dict create x0 $x x1 [expr {$x + $nt * $p + 0.29}] yb $y yt $yt \
+            c0 $c0 p $p nf $nf dc $dc dg $dg \
             gy0 [expr {$yt + $ext - 0.23}] gy1 [expr {$yt + $ext}] \
             by0 [expr {$y - $ext}] by1 [expr {$y - $ext + 0.23}]]
     }
-    # centres of the columns: d (even: drains), s (odd: sources), all
+    # centres of the columns: e (even: the outer ones and every second), o (odd), all
     proc cols {D kind} {
         set out {}
         for {set i 0} {$i <= [dict get $D nf]} {incr i} {
-            if {$kind eq "all" || ($kind eq "d" && $i % 2 == 0) || ($kind eq "s" && $i % 2 == 1)} {
+            if {$kind eq "all" || ($kind eq "e" && $i % 2 == 0) || ($kind eq "o" && $i % 2 == 1)} {
                 lappend out [expr {[dict get $D c0] + $i * [dict get $D p]}]
             }
         }
@@ -424,161 +457,250 @@ namespace eval lr {
 }
 
 # ---------------------------------------------------------------------------------------------
-# ebb_vco_reg: the regulator (ebb_vreg), 72 x 32.2 um.
-# Floor plan, bottom to top, mirror-symmetric about x = PC (35.94) where it matters:
+# ebb_vco_reg: the regulator (ebb_vreg). Its size follows the device sizes at the script's top
+# (73.58 x 32.2 um at today's). Floor plan, bottom to top, mirror-symmetric about x = PC where it
+# matters:
 #   y 0..3     VSS rail (met1, the guard ring's bottom side) with the VDD rail (met2) over it
-#   row N2     bias: MB1, the n-well island with MB2/MB3 (on VDD), MB4; M6 and M7 near PC
-#   row N1     M1a M2a | MT | M2b M1b: the pair common-centroid (mirrored halves, same
-#              orientation), the tail MT between its halves; sources down to the tail rail
-#   n-well     on VDD, n-tap ring; row P2: M3a M4a M4b M3b, gates up; row P1: MOa M5a M5b MOb,
-#              gates down, so that each mirror shares one gate strap with its copy (M3-MO, M4-M5)
+#   row N2     bias: MB1, the n-well island with MB2/MB3 (on VDD), MB4; M6 and M7 at PC
+#   row N1     dummy | M1a M2a | MT | M2b M1b | dummy: the pair common-centroid (mirrored halves,
+#              same orientation), the tail MT between its halves; sources down to the tail rail
+#   n-well     on VDD, n-tap ring; row P2: dummy M3a M4a M4b M3b dummy, gates up; row P1: dummy MOa
+#              M5a M5b MOb dummy, gates down, so that each mirror shares one gate strap with its
+#              copy (M3-MO, M4-M5)
 #   top        VC pad (met3) over MOa and MOb and along the top edge
-# The p+ guard ring on VSS runs around all of it. Long links run vertically on met3 over the
-# rows (d1, d2 from N1 up to P2; d3 from P1 down to M6; VC down to the pair's VC gate strap
-# and to M7); met2 carries the drain strips and two horizontal gate links above N1 (VINT, VC).
+# Every row ends in a dummy finger at each end (the kit's generator drawing one finger more, so that
+# it shares the end device's outer stripe), its gate tied to that stripe: a P-row dummy is all VDD,
+# an N1 dummy all on the tail; so the end fingers of M1, M3 and MO see the same neighbours as the
+# inner ones. Sources (VDD, tail; VSS for MT, M6, M7, MB2, MB3) are on the outer stripes and every
+# second one, drains on the inner ones, as the schematic's areas count them.
+# The p+ guard ring on VSS runs around all of it; on its left side a met1-met4 stack brings VSS up
+# to the block's met4 spine. Long links run vertically on met3 over the rows (d1, d2 from N1 up to
+# P2; d3 from P1 down to M6; VC down to the pair's VC gate strap and to M7); met2 carries the drain
+# strips and two horizontal gate links above N1 (VINT, VC).
 namespace eval vco_reg {
     namespace import ::lr::*
-    # the axis of symmetry (the middle of the P rows)
-    variable PC 35.94
+    # the axis of symmetry (the middle of the P rows), set by draw
+    variable PC 0
     # x mirrored about it
     proc mx {x} {variable PC; expr {2 * $PC - $x}}
+    # tie a dummy finger's gate to its outer column (met1): D1 the device with its gate contacts
+    # on top, D2 (or "") the one above it with its contacts below; side l or r
+    proc tie {D1 D2 side} {
+        set dc [dict get $D1 dc] ; set dg [dict get $D1 dg]
+        lassign [expr {$side eq "l" ? [list [expr {$dc - 0.115}] [expr {$dg + 0.1}]] \
+                                    : [list [expr {$dg - 0.1}] [expr {$dc + 0.115}]]}] xa xb
+        set ytop [expr {$D2 eq "" ? [dict get $D1 gy1] : [dict get $D2 by1]}]
+        r m1 $xa [dict get $D1 gy0] $xb $ytop
+        r m1 [expr {$dc - 0.115}] [expr {[dict get $D1 yt] - 0.1}] [expr {$dc + 0.115}] [dict get $D1 gy0]
+        if {$D2 ne ""} {
+            r m1 [expr {$dc - 0.115}] [dict get $D2 by1] [expr {$dc + 0.115}] [expr {[dict get $D2 yb] + 0.1}]
+        }
+    }
     proc draw {} {
         variable PC
+        global S
         set u [units]
         units microns
         cellname create ebb_vco_reg
         load ebb_vco_reg
         set C ebb_vco_reg
-        set W 72.0 ; set H 32.2
-        # P rows: left edge of the diffusion, width of one 20-finger half (20 x 0.79 + 0.29)
-        set PL 2.86 ; set pw 16.09
         set pf sky130_fd_pr__pfet_01v8_lvt ; set nf sky130_fd_pr__nfet_01v8
+        foreach k {w l nf} { set L$k [dict get $S(load) $k]; set N$k [dict get $S(pair) $k]
+                             set T$k [dict get $S(tail) $k] }
+        # P rows: the four halves' diffusions (the end ones with their dummy), 0.6 um apart
+        set lp [expr {$Ll + 0.29}]
+        set pw [expr {$Lnf * $lp + 0.29}]
+        set X0 2.86
+        set X1 [expr {$X0 + $pw + $lp + 0.6}]
+        set X2 [expr {$X1 + $pw + 0.6}]
+        set X3 [expr {$X2 + $pw + 0.6}]
+        set XE [expr {$X3 + $pw + $lp}]
+        set PC [expr {($X0 + $XE) / 2.0}]
+        set W [expr {$XE + 2.98}]
+        # rows in y
+        set N1y 11.0 ; set N1t [expr {$N1y + $Nw}]
+        set P2y [expr {$N1t + 3.7}] ; set P2t [expr {$P2y + $Lw}]
+        set P1y [expr {$P2t + 1.9}] ; set P1t [expr {$P1y + $Lw}]
+        set H [expr {$P1t + 2.6}]
+        set rb [expr {$N1t + 2.7}]   ;# n-tap ring, bottom edge
+        set rt [expr {$P1t + 1.01}]  ;# n-tap ring, top edge
 
         # --- rings, wells, rails -------------------------------------------------------------
         ring psd 0.2 0.2 [expr {$W-0.2}] [expr {$H-0.2}]
         r m1 0 0 0.8 $H ; r m1 [expr {$W-0.8}] 0 $W $H ; r m1 0 [expr {$H-0.8}] $W $H
         pin VSS m1 0 0 $W 3.0
         pin VDD m2 0 0 $W 2.0
-        r nwell 1.65 18.5 [expr {$W-1.77}] 30.81
-        ring nsd 1.85 18.7 [expr {$W-1.97}] 30.61
-        r m1 1.85 18.55 [expr {$W-1.97}] 19.4 ; r m1 1.85 30.1 [expr {$W-1.97}] 30.9
+        r nwell 1.65 [expr {$rb-0.2}] [expr {$W-1.77}] [expr {$rt+0.2}]
+        ring nsd 1.85 $rb [expr {$W-1.97}] $rt
+        r m1 1.85 [expr {$rb-0.15}] [expr {$W-1.97}] [expr {$rb+0.7}]
+        r m1 1.85 [expr {$rt-0.51}] [expr {$W-1.97}] [expr {$rt+0.29}]
         # VDD along the n-tap ring's top and bottom (met2 over met1; the sources of P1 and P2)
         # and down both sides to the rail
-        r m2 1.85 30.1 [expr {$W-1.97}] 30.9 ; r via1 2.3 30.3 [expr {$W-2.4}] 30.7
-        r m2 0.9 18.55 [expr {$W-1.97}] 19.4 ; r via1 2.3 18.7 [expr {$W-2.4}] 19.25
-        r m2 69.6 0 71.6 30.9 ; r m3 69.6 0 71.6 29.6
-        r via1 69.66 19.5 69.97 30.0 ; r via2 69.8 0.3 71.4 1.7 ; r via2 69.8 19.5 71.4 29.3
-        r m3 0.9 0 1.6 29.6 ; r m2 0.9 18.55 2.26 29.6
-        r via1 1.91 20.0 2.2 29.5 ; r via2 1.0 20.0 1.5 29.5 ; r via2 1.0 0.3 1.5 1.7
+        r m2 1.85 [expr {$rt-0.51}] [expr {$W-1.97}] [expr {$rt+0.29}]
+        r via1 2.3 [expr {$rt-0.31}] [expr {$W-2.4}] [expr {$rt+0.09}]
+        r m2 0.9 [expr {$rb-0.15}] [expr {$W-1.97}] [expr {$rb+0.7}]
+        r via1 2.3 $rb [expr {$W-2.4}] [expr {$rb+0.55}]
+        r m2 [expr {$W-2.4}] 0 [expr {$W-0.4}] [expr {$rt+0.29}] ; r m3 [expr {$W-2.4}] 0 [expr {$W-0.4}] $P1t
+        r via1 [expr {$W-2.34}] [expr {$rb+0.8}] [expr {$W-2.03}] [expr {$rt-0.61}]
+        r via2 [expr {$W-2.2}] 0.3 [expr {$W-0.6}] 1.7 ; r via2 [expr {$W-2.2}] [expr {$rb+0.8}] [expr {$W-0.6}] [expr {$P1t-0.3}]
+        r m3 0.9 0 1.6 $P1t ; r m2 0.9 [expr {$rb-0.15}] 2.26 $P1t
+        r via1 1.91 [expr {$rb+1.3}] 2.2 [expr {$P1t-0.1}] ; r via2 1.0 [expr {$rb+1.3}] 1.5 [expr {$P1t-0.1}]
+        r via2 1.0 0.3 1.5 1.7
+        # VSS up the left side (met1 guard ring side, met2, met3, met4) to the block's spine; the
+        # met2 steps round the VINT link
+        set v0 [expr {$N1t+0.76}] ; set v1 [expr {$N1t+1.54}]
+        foreach {a b} [list 3.2 $v0 $v1 $P1t] {
+            r m2 0.05 $a 0.6 $b ; r via1 0.15 [expr {$a+0.1}] 0.45 [expr {$b-0.1}]
+            r via2 0.1 [expr {$a+0.1}] 0.5 [expr {$b-0.1}]
+        }
+        r m3 0.05 3.2 0.6 $P1t ; r m4 0.05 3.2 0.6 $P1t
+        r via3 0.1 3.4 0.5 [expr {$P1t-0.2}]
 
         # --- P rows (n-well): mirrors and their copies ----------------------------------------
-        set i 0
-        foreach {a b} {M3a MOa M4a M5a M4b M5b M3b MOb} {
-            set x [expr {$PL + $i * ($pw + 0.6)}]
-            set P2($a) [dev $C X$a $pf 4 0.5 20 $x 19.7 top]
-            set P1($b) [dev $C X$b $pf 4 0.5 20 $x 25.6 bot]
-            colext $P2($a) s 19.0
-            colext $P1($b) s 30.3
+        foreach {a b} {M3a MOa M4a M5a M4b M5b M3b MOb} x [list $X0 $X1 $X2 $X3] dm {l "" "" r} {
+            set P2($a) [dev $C X$a $pf $Lw $Ll $Lnf $x $P2y top $dm]
+            set P1($b) [dev $C X$b $pf $Lw $Ll $Lnf $x $P1y bot $dm]
+            colext $P2($a) e [expr {$rb+0.3}]
+            colext $P1($b) e [expr {$rt-0.31}]
             # one gate strap for the mirror and its copy
             gstrap $P2($a) [dict get $P2($a) gy0] [dict get $P1($b) by1]
-            incr i
+            if {$dm ne ""} {
+                # the dummies: their outer columns to the VDD rails, their gates to those
+                set dc [dict get $P2($a) dc]
+                r m1 [expr {$dc-0.115}] [expr {$rb+0.3}] [expr {$dc+0.115}] $P2y
+                r m1 [expr {$dc-0.115}] $P1t [expr {$dc+0.115}] [expr {$rt-0.31}]
+                tie $P2($a) $P1($b) $dm
+            }
         }
         # drain strips: d1 (M3), d2 (M4), VC (MO, wide), d3 (M5)
-        foreach a {M3a M4a M4b M3b} {strip $P2($a) d 21.45 21.95}
-        foreach b {MOa MOb} {strip $P1($b) d 27.1 28.1}
-        foreach b {M5a M5b} {strip $P1($b) d 27.35 27.85}
-        r m2 [expr {[dict get $P2(M4a) x1]-0.2}] 21.45 [expr {[dict get $P2(M4b) x0]+0.2}] 21.95
-        r m2 [expr {[dict get $P1(M5a) x1]-0.2}] 27.35 [expr {[dict get $P1(M5b) x0]+0.2}] 27.85
+        set ys [expr {$P2y + $Lw/2.0}] ; set yo [expr {$P1y + $Lw/2.0}]
+        foreach a {M3a M4a M4b M3b} {strip $P2($a) o [expr {$ys-0.25}] [expr {$ys+0.25}]}
+        foreach b {MOa MOb} {strip $P1($b) o [expr {$yo-0.5}] [expr {$yo+0.5}]}
+        foreach b {M5a M5b} {strip $P1($b) o [expr {$yo-0.25}] [expr {$yo+0.25}]}
+        r m2 [expr {[dict get $P2(M4a) x1]-0.2}] [expr {$ys-0.25}] [expr {[dict get $P2(M4b) x0]+0.2}] [expr {$ys+0.25}]
+        r m2 [expr {[dict get $P1(M5a) x1]-0.2}] [expr {$yo-0.25}] [expr {[dict get $P1(M5b) x0]+0.2}] [expr {$yo+0.25}]
         # d2 strap joined across the middle; d1 straps linked over it on met2
-        r m1 [expr {[dict get $P2(M4a) x1]-0.5}] 23.905 [expr {[dict get $P2(M4b) x0]+0.5}] 25.395
-        r m2 [expr {$PL+1.0}] 24.85 [mx [expr {$PL+1.0}]] 25.35
-        foreach x [list [expr {$PL+1.0}] [mx [expr {$PL+1.5}]]] {
+        set sg0 [dict get $P2(M4a) gy0] ; set sg1 [dict get $P1(M5a) by1]
+        r m1 [expr {[dict get $P2(M4a) x1]-0.5}] $sg0 [expr {[dict get $P2(M4b) x0]+0.5}] $sg1
+        set xd1 [expr {[dict get $P2(M3a) c0] + 0.855}]
+        r m2 $xd1 [expr {$sg1-0.545}] [mx $xd1] [expr {$sg1-0.045}]
+        foreach x [list $xd1 [mx [expr {$xd1+0.5}]]] {
             # M3 diode: drain strip up to the d1 link
-            r m2 $x 21.45 [expr {$x+0.5}] 25.35
-            via via1 [expr {$x+0.06}] 24.91 [expr {$x+0.44}] 25.29
+            r m2 $x [expr {$ys-0.25}] [expr {$x+0.5}] [expr {$sg1-0.045}]
+            via via1 [expr {$x+0.06}] [expr {$sg1-0.485}] [expr {$x+0.44}] [expr {$sg1-0.105}]
         }
         foreach x [list [expr {$PC-3.0}] [mx [expr {$PC-2.5}]]] {
             # M4 diode: drain strip up to the lower part of the d2 strap
-            r m2 $x 21.45 [expr {$x+0.5}] 24.4
-            via via1 [expr {$x+0.06}] 23.98 [expr {$x+0.44}] 24.34
+            r m2 $x [expr {$ys-0.25}] [expr {$x+0.5}] [expr {$sg0+0.495}]
+            via via1 [expr {$x+0.06}] [expr {$sg0+0.075}] [expr {$x+0.44}] [expr {$sg0+0.435}]
         }
         # VC pad: MO's drains straight up on met3 to the top edge
         foreach b {MOa MOb} {
-            set x0 [dict get $P1($b) x0]
-            r m3 $x0 26.9 [expr {$x0 + $pw}] $H
+            set x0 [expr {[dict get $P1($b) c0] - 0.145}]
+            r m3 $x0 [expr {$yo-0.7}] [expr {$x0 + $pw}] $H
             for {set x [expr {$x0+0.6}]} {$x < $x0+$pw-1.0} {set x [expr {$x+2.0}]} {
-                via via2 $x 27.2 [expr {$x+0.8}] 28.0
+                via via2 $x [expr {$yo-0.4}] [expr {$x+0.8}] [expr {$yo+0.4}]
             }
         }
-        pin VC m3 0 30.0 $W $H
+        pin VC m3 0 [expr {$P1t+0.4}] $W $H
 
         # --- row N1: the pair and the tail -----------------------------------------------------
         # M1a and M1b lie under M3a and M3b, M2a and M2b under M4a and M4b, so that d1 and d2
         # rise straight up on met3; MT sits between the halves, on the axis, its drains down
         # to the same tail rail (met1, y 10..10.5) as the pair's sources.
-        set N(M1a) [dev $C XM1a $nf 5 0.3 12 11.68 11.0 top]
-        set N(M2a) [dev $C XM2a $nf 5 0.3 12 19.55 11.0 top]
-        set N(MT)  [dev $C XMT  $nf 3 0.3 24 28.715 11.0 top]
-        set N(M2b) [dev $C XM2b $nf 5 0.3 12 44.96 11.0 top]
-        set N(M1b) [dev $C XM1b $nf 5 0.3 12 52.83 11.0 top]
-        r m1 11.68 10.0 60.2 10.5
-        foreach a {M1a M2a M2b M1b} {colext $N($a) s 10.25 ; strip $N($a) d 13.25 13.75}
-        colext $N(MT) d 10.25 ; strip $N(MT) s 12.2 13.2
+        set np [expr {$Nl + 0.29}] ; set nw [expr {$Nnf * $np + 0.29}]
+        set tw [expr {$Tnf * ($Tl + 0.29) + 0.29}]
+        set xt [expr {$PC - $tw / 2.0}]
+        set x2a [expr {$xt - 1.795 - $nw}]
+        set x1a [expr {$x2a - 0.5 - $nw - $np}]
+        set N(M1a) [dev $C XM1a $nf $Nw $Nl $Nnf $x1a $N1y top l]
+        set N(M2a) [dev $C XM2a $nf $Nw $Nl $Nnf $x2a $N1y top]
+        set N(MT)  [dev $C XMT  $nf $Tw $Tl $Tnf $xt $N1y top]
+        set N(M2b) [dev $C XM2b $nf $Nw $Nl $Nnf [mx [expr {$x2a + $nw}]] $N1y top]
+        set N(M1b) [dev $C XM1b $nf $Nw $Nl $Nnf [mx [expr {$x1a + $nw + $np}]] $N1y top r]
+        r m1 $x1a 10.0 [mx $x1a] 10.5
+        set yd [expr {$N1y + $Nw/2.0}]
+        foreach a {M1a M2a M2b M1b} {colext $N($a) e 10.25 ; strip $N($a) o [expr {$yd-0.25}] [expr {$yd+0.25}]}
+        foreach a {M1a M1b} s {l r} {
+            set dc [dict get $N($a) dc]
+            r m1 [expr {$dc-0.115}] 10.25 [expr {$dc+0.115}] $N1y
+            tie $N($a) "" $s
+        }
+        colext $N(MT) o 10.25 ; strip $N(MT) e [expr {$N1y+1.2}] [expr {$N1y+2.2}]
         set gy [dict get $N(M1a) gy0]
-        foreach a {M1a M1b} {gstrap $N($a) $gy 17.4}
-        foreach a {M2a M2b} {gstrap $N($a) $gy 18.2}
-        gstrap $N(MT) [dict get $N(MT) gy0] 16.6
-        # gate links above N1 on met2: VINT (y 16.9..17.4) joins M1a and M1b and leaves at the
-        # left edge; VC (y 17.7..18.2) joins M2a and M2b and takes VC from the pad
-        pin VINT m2 0 16.9 1.0 17.4
-        r m2 0 16.9 59.5 17.4
-        foreach a {M1a M1b} {set xm [expr {([dict get $N($a) x0]+[dict get $N($a) x1])/2}]
-            via via1 [expr {$xm-0.3}] 16.96 [expr {$xm+0.3}] 17.34}
-        r m2 6.4 17.7 64.8 18.2
+        foreach a {M1a M1b} {gstrap $N($a) $gy [expr {$N1t+1.4}]}
+        foreach a {M2a M2b} {gstrap $N($a) $gy [expr {$N1t+2.2}]}
+        gstrap $N(MT) [dict get $N(MT) gy0] [expr {$N1t+0.6}]
+        # gate links above N1 on met2: VINT joins M1a and M1b and leaves at the left edge; VC
+        # joins M2a and M2b and takes VC from the pad
+        set xvl [expr {[dict get $P1(MOa) c0] + 3.395}]
+        set xvr [mx [expr {$xvl + 1.0}]]
+        pin VINT m2 0 [expr {$N1t+0.9}] 1.0 [expr {$N1t+1.4}]
+        set xm1b [expr {([dict get $N(M1b) x0]+[dict get $N(M1b) x1])/2}]
+        r m2 0 [expr {$N1t+0.9}] [expr {$xm1b+0.5}] [expr {$N1t+1.4}]
+        foreach a {M1a M1b} {set xm [expr {([dict get $N($a) c0]+[dict get $N($a) c0]+$nw-0.29)/2}]
+            via via1 [expr {$xm-0.3}] [expr {$N1t+0.96}] [expr {$xm+0.3}] [expr {$N1t+1.34}]}
+        r m2 $xvl [expr {$N1t+1.7}] [expr {$xvr+1.0}] [expr {$N1t+2.2}]
         foreach a {M2a M2b} {set xm [expr {([dict get $N($a) x0]+[dict get $N($a) x1])/2}]
-            via via1 [expr {$xm-0.3}] 17.76 [expr {$xm+0.3}] 18.14}
+            via via1 [expr {$xm-0.3}] [expr {$N1t+1.76}] [expr {$xm+0.3}] [expr {$N1t+2.14}]}
         # VC from the pad (met3): on the left down to the VC gate link, on the right down to it
         # and on to M7's drain in N2
-        r m3 6.4 17.7 7.4 28.0 ; via via2 6.5 17.76 7.3 18.14
-        r m3 63.8 4.0 64.8 28.0 ; via via2 63.9 17.76 64.7 18.14
-        # d1 and d2 up from the pair's drains to the mirrors' drains (met3)
-        foreach {x a b} [list 14.8 M1a M3a 22.9 M2a M4a [mx 23.5] M2b M4b [mx 15.4] M1b M3b] {
-            r m3 $x 13.25 [expr {$x+0.6}] 21.95
-            via via2 [expr {$x+0.05}] 13.31 [expr {$x+0.55}] 13.69
-            via via2 [expr {$x+0.05}] 21.51 [expr {$x+0.55}] 21.89
+        r m3 $xvl [expr {$N1t+1.7}] [expr {$xvl+1.0}] [expr {$yo+0.4}]
+        via via2 [expr {$xvl+0.1}] [expr {$N1t+1.76}] [expr {$xvl+0.9}] [expr {$N1t+2.14}]
+        r m3 $xvr 4.0 [expr {$xvr+1.0}] [expr {$yo+0.4}]
+        via via2 [expr {$xvr+0.1}] [expr {$N1t+1.76}] [expr {$xvr+0.9}] [expr {$N1t+2.14}]
+        # d1 and d2 up from the pair's drains to the mirrors' drains (met3), each where the two
+        # devices overlap
+        foreach {a b} {M1a M3a M2a M4a} {
+            set lo [expr {max([dict get $N($a) c0], [dict get $P2($b) c0])}]
+            set hi [expr {min([dict get $N($a) c0] + $nw - 0.29, [dict get $P2($b) c0] + $pw - 0.29)}]
+            set x [expr {($lo + $hi) / 2.0 - 0.3}]
+            foreach xx [list $x [mx [expr {$x + 0.6}]]] {
+                r m3 $xx [expr {$yd-0.25}] [expr {$xx+0.6}] [expr {$ys+0.25}]
+                via via2 [expr {$xx+0.05}] [expr {$yd-0.19}] [expr {$xx+0.55}] [expr {$yd+0.19}]
+                via via2 [expr {$xx+0.05}] [expr {$ys-0.19}] [expr {$xx+0.55}] [expr {$ys+0.19}]
+            }
         }
         # MT's sources: met2 down to the VSS rail, and out to two p+ tap bars beside MT
         # (no n-diffusion of the pair is more than 15 um from a substrate tap)
-        r m2 42.2 2.36 43.0 13.2 ; via via1 42.3 2.42 42.9 2.88
-        r m2 27.5 12.2 [mx 27.5] 13.2
-        foreach x [list 27.615 [mx 28.025]] {
-            tapbar psd $x 11.0 [expr {$x+0.41}] 16.0
-            r via1 [expr {$x+0.075}] 12.3 [expr {$x+0.335}] 13.1
+        set xt1 [dict get $N(MT) x1]
+        r m2 [expr {$xt1-0.965}] 2.36 [expr {$xt1-0.165}] [expr {$N1y+2.2}]
+        via via1 [expr {$xt1-0.865}] 2.42 [expr {$xt1-0.265}] 2.88
+        r m2 [expr {$xt-1.215}] [expr {$N1y+1.2}] [mx [expr {$xt-1.215}]] [expr {$N1y+2.2}]
+        foreach x [list [expr {$xt-1.1}] [mx [expr {$xt-0.69}]]] {
+            tapbar psd $x $N1y [expr {$x+0.41}] $N1t
+            r via1 [expr {$x+0.075}] [expr {$N1y+1.3}] [expr {$x+0.335}] [expr {$N1y+2.1}]
         }
         # MT's gate (nb2): via stack at its strap, met3 down to MB4
-        via via1 29.3 16.22 29.8 16.54 ; r m2 29.24 15.6 29.86 16.6
-        via via2 29.3 15.66 29.8 16.1 ; r m3 29.2 5.3 29.9 16.16
+        set xg [expr {$xt + 0.585}]
+        via via1 $xg [expr {$N1t+0.22}] [expr {$xg+0.5}] [expr {$N1t+0.54}]
+        r m2 [expr {$xg-0.06}] [expr {$N1t-0.4}] [expr {$xg+0.56}] [expr {$N1t+0.6}]
+        via via2 $xg [expr {$N1t-0.34}] [expr {$xg+0.5}] [expr {$N1t+0.1}]
+        r m3 [expr {$xg-0.1}] 5.3 [expr {$xg+0.6}] [expr {$N1t+0.16}]
 
         # --- row N2: bias and the d3 mirror ----------------------------------------------------
         # MB1 -> MB2 -> MB3 -> MB4 left to right, so that nb1 and nb2 are each one short met2
         # strip (MB2 and MB3 in their own VDD n-well island, next to the VDD rail); M6 and M7
         # on the axis under M5's drains, so that d3 comes straight down.
-        set B(MB1) [dev $C XMB1 $nf 1.7 0.3 1 11.0 3.3 top]
-        set B(MB2) [dev $C XMB2 $pf 4 0.35 2 13.51 4.31 top]
-        set B(MB3) [dev $C XMB3 $pf 4 0.35 2 15.68 4.31 top]
-        set B(MB4) [dev $C XMB4 $nf 3 0.3 3 18.9 3.3 top]
-        set B(M6)  [dev $C XM6 $nf 2 0.3 2 35.04 3.3 top]
-        set B(M7)  [dev $C XM7 $nf 2 0.3 2 37.3 3.3 top]
+        foreach a {MB1 MB23 MB4 M67} { foreach k {w l nf} { set $a$k [dict get $S([string tolower $a]) $k] } }
+        set B(MB1) [dev $C XMB1 $nf $MB1w $MB1l $MB1nf 11.0 3.3 top]
+        set B(MB2) [dev $C XMB2 $pf $MB23w $MB23l $MB23nf 13.51 4.31 top]
+        set B(MB3) [dev $C XMB3 $pf $MB23w $MB23l $MB23nf 15.68 4.31 top]
+        set B(MB4) [dev $C XMB4 $nf $MB4w $MB4l $MB4nf 18.9 3.3 top]
+        set B(M6)  [dev $C XM6 $nf $M67w $M67l $M67nf [expr {$PC-0.9}] 3.3 top]
+        set B(M7)  [dev $C XM7 $nf $M67w $M67l $M67nf [expr {$PC+1.36}] 3.3 top]
         r nwell 12.3 3.1 18.46 9.71
         ring nsd 12.5 3.3 18.26 9.51
-        foreach a {MB1 MB4 M6 M7} {colext $B($a) s 2.9}
-        foreach a {MB2 MB3} {colext $B($a) s 3.5}
+        foreach a {MB1 MB4} {colext $B($a) o 2.9}
+        foreach a {M6 M7} {colext $B($a) e 2.9}
+        foreach a {MB2 MB3} {colext $B($a) e 3.5}
         # island VDD down to the rail
         r m2 13.0 0 17.7 3.7 ; r via1 13.1 3.38 17.6 3.64
         # nb1: MB1's drain to MB2's drain; nb2: MB3's drain to MB4's drain (met2)
         r m2 [expr {[dict get $B(MB1) c0]-0.19}] 4.4 [expr {[dict get $B(MB2) x1]+0.045}] 4.9
         r m2 [expr {[dict get $B(MB3) c0]-0.19}] 4.4 [expr {[dict get $B(MB4) x1]+0.045}] 4.9
-        foreach a {MB1 MB2 MB3 MB4} {cvia $B($a) d 4.4 4.9}
+        foreach a {MB1 MB4} {cvia $B($a) e 4.4 4.9}
+        foreach a {MB2 MB3} {cvia $B($a) o 4.4 4.9}
         # gate straps: MB2+MB3 (nb1), MB4 (nb2), M6+M7 (d3), MB1 (VINT, from the left)
         set gp [dict get $B(MB2) gy0]
         r m1 [expr {[dict get $B(MB2) c0]+0.22}] $gp [expr {[dict get $B(MB3) x1]-0.365}] 8.9
@@ -586,146 +708,184 @@ namespace eval vco_reg {
         r m1 [expr {[dict get $B(M6) c0]+0.195}] [dict get $B(M6) gy0] [expr {[dict get $B(M7) x1]-0.34}] 6.0
         set gb [dict get $B(MB1) gy0]
         r m1 10.3 $gb 11.54 [expr {$gb+0.44}]
-        r m2 10.3 $gb 10.8 17.4 ; via via1 10.36 [expr {$gb+0.06}] 10.74 [expr {$gb+0.38}]
+        r m2 10.3 $gb 10.8 [expr {$N1t+1.4}] ; via via1 10.36 [expr {$gb+0.06}] 10.74 [expr {$gb+0.38}]
         # diodes: MB2 (nb1), MB4 (nb2), M6 (d3): drain strip up to the gate strap
         r m2 13.9 4.4 14.3 8.9 ; via via1 13.95 8.52 14.25 8.84
         r m2 19.5 4.4 20.1 7.0 ; via via1 19.55 6.55 20.05 6.95
-        via via2 19.55 5.36 20.05 5.84 ; r m3 19.5 5.3 29.9 5.9
-        foreach a {M6 M7} {strip $B($a) d 4.05 4.55}
-        r m2 36.1 4.05 36.5 6.0 ; via via1 36.15 5.56 36.45 5.94
+        via via2 19.55 5.36 20.05 5.84 ; r m3 19.5 5.3 [expr {$xg+0.6}] 5.9
+        foreach a {M6 M7} {strip $B($a) o 4.05 4.55}
+        r m2 [expr {$PC+0.16}] 4.05 [expr {$PC+0.56}] 6.0 ; via via1 [expr {$PC+0.21}] 5.56 [expr {$PC+0.51}] 5.94
         # d3 from M5's drains down the middle (met3) to M6; VC along N2 to M7's drain
-        via via2 [expr {$PC-0.25}] 27.41 [expr {$PC+0.25}] 27.79
-        r m3 [expr {$PC-0.4}] 3.99 [expr {$PC+0.4}] 27.85
+        via via2 [expr {$PC-0.25}] [expr {$yo-0.19}] [expr {$PC+0.25}] [expr {$yo+0.19}]
+        r m3 [expr {$PC-0.4}] 3.99 [expr {$PC+0.4}] [expr {$yo+0.25}]
         via via2 [expr {$PC-0.25}] 4.11 [expr {$PC+0.25}] 4.49
-        r m3 37.9 4.0 64.8 4.9 ; via via2 38.0 4.11 38.5 4.49
+        r m3 [expr {$PC+1.96}] 4.0 [expr {$xvr+1.0}] 4.9 ; via via2 [expr {$PC+2.06}] 4.11 [expr {$PC+2.56}] 4.49
 
         select clear
         units {*}$u
-        return [list $W $H]
+        return [list $W $H $PC]
     }
 }
 
 # ---------------------------------------------------------------------------------------------
-# ebb_vco_dec: the decoupling (ebb_decap), 60.2 x 50.9 um: nfet_01v8 MOS capacitors, L = 2 um,
-# fingers of 10 um, 90 fingers (W = 900 um) in four rows, each row two devices (12 or 11
-# fingers) either side of a p+ tap bar down the middle (no n-diffusion more than 15 um from a
-# substrate tap).
+# The decoupling (ebb_decap) in two cells, ebb_vco_deca and ebb_vco_decb, drawn by one proc:
+# nfet_01v8 MOS capacitors, L = 2 um, fingers of 10 um, in rows; each row in segments of at most
+# 9 fingers with a p+ tap bar between two segments (no n-diffusion more than 15 um from a
+# substrate tap: LU.2), the p+ guard ring round the cell.
 # Gates (VC) are contacted at both ends of every finger: the contacts of facing rows share one
 # met1 band (with a met2 line on it), so each finger's poly is fed from both ends. Sources and
-# drains (VSS) are met1 columns under a 4 um met2 strip per row. Vertical met3 stripes,
-# alternating VC and VSS every 4.58 um, join the VC lines up to the VC port (met3, the full top
-# edge) and the VSS strips down to the VSS rails (met1 and met2, the bottom edge). The p+ guard
-# ring and the bar (VSS) tie the substrate.
+# drains (VSS) are met1 columns under a 4 um met2 strip per row, which runs on over the tap bars
+# and the guard ring's sides (via1: the substrate ties). Vertical met3 stripes, alternating VC and
+# VSS every 4.58 um: the VC ones join the VC lines from the bottom edge to the top edge, each edge a
+# met3 VC band (the cell's VC on both edges: the regulator's pad below, the ring's VC strap above);
+# the VSS ones join the rows' strips, and a met4 strap over each row (via3 onto every VSS stripe)
+# takes VSS to the block's spine at the left edge.
 namespace eval vco_dec {
     namespace import ::lr::*
-    proc draw {} {
+    # rows: one list a row, bottom up, of the fingers in each segment, left to right. Returns
+    # {width height {x of each VSS stripe}}.
+    proc draw {name rows} {
+        global S
         set u [units]
         units microns
-        cellname create ebb_vco_dec
-        load ebb_vco_dec
-        set C ebb_vco_dec
-        set W 60.2 ; set H 50.9 ; set xc [expr {$W / 2.0}]
-        set nf sky130_fd_pr__nfet_01v8
+        cellname create $name
+        load $name
+        set C $name
+        set fw [dict get $S(decap) w] ; set fl [dict get $S(decap) l]
+        set p [expr {$fl + 0.29}]
+        set nfe sky130_fd_pr__nfet_01v8
+        # segment k's widest, over the rows, sets its x
+        set nseg [llength [lindex $rows 0]]
+        set xs {} ; set bars {}
+        set x 1.525
+        for {set k 0} {$k < $nseg} {incr k} {
+            set m 0
+            foreach row $rows { set m [expr {max($m, [lindex $row $k])}] }
+            lappend xs $x
+            set x [expr {$x + $m * $p + 0.29}]
+            if {$k < $nseg - 1} { lappend bars [expr {$x + 0.805}] ; set x [expr {$x + 1.61}] }
+        }
+        set W [expr {$x + 1.525}]
+        set nr [llength $rows]
+        set rp [expr {$fw + 1.6}]
+        set H [expr {3.9 + ($nr - 1) * $rp + $fw + 2.2}]
         ring psd 0.2 0.2 [expr {$W-0.2}] [expr {$H-0.2}]
-        r m1 0 0 0.8 $H ; r m1 [expr {$W-0.8}] 0 $W $H ; r m1 0 [expr {$H-0.8}] $W $H
-        pin VSS m1 0 0 $W 2.5
-        r m2 0 0 $W 2.5 ; r via1 0.3 0.3 [expr {$W-0.3}] 2.2
-        label VSS c m2
-        tapbar psd [expr {$xc-0.205}] 0.9 [expr {$xc+0.205}] [expr {$H-0.9}]
-        r m1 [expr {$xc-0.205}] [expr {$H-1.0}] [expr {$xc+0.205}] $H
-        # rows, bottom up (fingers left and right of the bar); their VSS strips; VC bands
-        set bands {}
+        r m1 0 0 0.8 $H ; r m1 [expr {$W-0.8}] 0 $W $H
+        r m1 0 [expr {$H-0.8}] $W $H ; r m1 0 0 $W 0.8
+        foreach bx $bars {
+            tapbar psd [expr {$bx-0.205}] 0.9 [expr {$bx+0.205}] [expr {$H-0.9}]
+            r m1 [expr {$bx-0.205}] 0 [expr {$bx+0.205}] 1.0
+            r m1 [expr {$bx-0.205}] [expr {$H-1.0}] [expr {$bx+0.205}] $H
+        }
+        # rows, bottom up; their VSS strips (met2, over the bars and the ring's sides); VC bands
+        set bands {} ; set vss {}
         set i 0
-        foreach {nl nr} {12 11 11 12 11 11 11 11} {
-            set yb [expr {3.9 + $i * 11.6}]
-            set DL [dev $C XMC${i}L $nf 10 2 $nl [expr {$xc - 0.805 - ($nl*2.29+0.29)}] $yb both]
-            set DR [dev $C XMC${i}R $nf 10 2 $nr [expr {$xc + 0.805}] $yb both]
-            strip $DL all [expr {$yb + 3.0}] [expr {$yb + 7.0}]
-            strip $DR all [expr {$yb + 3.0}] [expr {$yb + 7.0}]
-            r m2 [expr {$xc - 1.0}] [expr {$yb + 3.0}] [expr {$xc + 1.0}] [expr {$yb + 7.0}]
-            r via1 [expr {$xc - 0.13}] [expr {$yb + 3.1}] [expr {$xc + 0.13}] [expr {$yb + 6.9}]
+        foreach row $rows {
+            set yb [expr {3.9 + $i * $rp}]
+            set k 0
+            foreach n $row x $xs {
+                set D [dev $C XMC${i}_$k $nfe $fw $fl $n $x $yb both]
+                strip $D all [expr {$yb + 3.0}] [expr {$yb + 7.0}]
+                incr k
+            }
+            r m2 0.1 [expr {$yb + 3.0}] [expr {$W-0.1}] [expr {$yb + 7.0}]
+            foreach bx [concat 0.4 $bars [expr {$W-0.4}]] {
+                r via1 [expr {$bx - 0.13}] [expr {$yb + 3.1}] [expr {$bx + 0.13}] [expr {$yb + 6.9}]
+            }
             lappend vss [list [expr {$yb + 3.0}] [expr {$yb + 7.0}]]
-            lappend bands [list [expr {$i == 0 ? 2.8 : $top}] [dict get $DL by1]]
-            set top [dict get $DL gy0]
+            lappend bands [list [expr {$i == 0 ? 2.8 : $top}] [dict get $D by1]]
+            set top [dict get $D gy0]
             incr i
         }
         lappend bands [list $top [expr {$top + 0.94}]]
-        # met1 bands (split at the bar), met2 VC lines on them, via1 between
+        # met1 bands (split at the bars), met2 VC lines on them, via1 between
+        set cuts [concat 1.7 [lmap b $bars {list [expr {$b-0.5}] [expr {$b+0.5}]}] [expr {$W-1.7}]]
+        set cuts [concat {*}$cuts]
+        set vcl {}
         foreach b $bands {
             lassign $b y0 y1
             set v0 [expr {$y0 == 2.8 ? 2.8 : $y0 + 0.14}]
             set v1 [expr {$y0 == 2.8 ? 3.5 : $y1 - 0.14}]
             r m2 1.7 $v0 [expr {$W-1.7}] $v1
-            foreach {a c} [list 1.7 [expr {$xc-0.5}] [expr {$xc+0.5}] [expr {$W-1.7}]] {
+            foreach {a c} $cuts {
                 r m1 $a $y0 $c $y1
                 r via1 [expr {$a+0.2}] [expr {$v0 + 0.06}] [expr {$c-0.2}] [expr {$v1 - 0.06}]
             }
             lappend vcl [list $v0 $v1]
         }
-        # met3 stripes: VC from the lowest band to the top edge, VSS from the rails up
-        pin VC m3 0 [expr {$H - 2.0}] $W $H
-        for {set k 0} {$k < 12} {incr k} {
+        # met3: the VC bands along both edges, the stripes (VC edge to edge, VSS over the rows)
+        r m3 0 0 $W 1.6
+        r m3 0 [expr {$H-1.6}] $W $H
+        label VC c m3
+        set ys0 [lindex $vss 0 0] ; set ys1 [lindex $vss end 1]
+        set xss {}
+        for {set k 0} {2.965 + 4.58 * $k + 1.6 <= $W - 1.7} {incr k} {
             set xv [expr {2.965 + 4.58 * $k}] ; set xs [expr {$xv + 2.29}]
-            r m3 $xv 2.8 [expr {$xv + 1.6}] $H
+            r m3 $xv 0 [expr {$xv + 1.6}] $H
             foreach b $vcl {lassign $b y0 y1
                 via via2 [expr {$xv + 0.1}] [expr {$y0 + 0.1}] [expr {$xv + 1.5}] [expr {$y1 - 0.1}]}
-            r m3 $xs 0.3 [expr {$xs + 1.6}] [expr {$H - 2.6}]
-            foreach b [concat {{0 2.5}} $vss] {lassign $b y0 y1
-                via via2 [expr {$xs + 0.1}] [expr {$y0 + 0.1}] [expr {$xs + 1.5}] [expr {$y1 - 0.1}]}
+            if {$xs + 1.6 > $W - 1.7} break
+            lappend xss $xs
+            r m3 $xs $ys0 [expr {$xs + 1.6}] $ys1
+            foreach b $vss {lassign $b y0 y1
+                via via2 [expr {$xs + 0.1}] [expr {$y0 + 0.1}] [expr {$xs + 1.5}] [expr {$y1 - 0.1}]
+                via via3 [expr {$xs + 0.1}] [expr {$y0 + 0.1}] [expr {$xs + 1.5}] [expr {$y1 - 0.1}]}
         }
+        # met4 VSS straps over the rows, from the left edge (the spine)
+        foreach b $vss {lassign $b y0 y1 ; r m4 0 $y0 [expr {$W - 1.7}] $y1}
+        label VSS c m4
         select clear
         units {*}$u
-        return [list $W $H]
+        return [list $W $H $xss]
     }
 }
 # ================================================================ end of the regulator and the decoupling
 
-lassign [vco_reg::draw] RW RH
-lassign [vco_dec::draw] DW DH
+# ================================================================ the block
+lassign [vco_reg::draw] RW RH PC
+lassign [vco_dec::draw ebb_vco_decb $DECB_ROWS] BW BH BXS
+lassign [vco_dec::draw ebb_vco_deca $DECA_ROWS] AW AH AXS
 load ebb_vco
 select top cell
 
-# bottom row: the regulator at the left, the decoupling at its right, their top edges level
-# (the regulator's VC pad and the decoupling's VC edge meet the VC strap there)
-set GAP 2.0
-set HT [expr {max($RH, $DH)}]
-set XD [expr {$RW + $GAP}]
-box values [u 0] [u [expr {$HT - $RH}]] [u 0] [u [expr {$HT - $RH}]]
-getcell ebb_vco_reg child 0 0
-identify xreg
-box values [u $XD] [u [expr {$HT - $DH}]] [u $XD] [u [expr {$HT - $DH}]]
-getcell ebb_vco_dec child 0 0
-identify xdec
-# the ring over the decoupling, 0.5 um clear of its top edge, flush with its right edge (the
-# block's), where the ring nodes leave: so the tracks are no longer than the ring needs
-set YR [expr {$HT + 0.5}]
-set XR [expr {$XD + $DW}]
-lassign [ring $XR $YR] XG0 YG0 xn1 t1 t2 t3 b0 b1 b2
+# the regulator at the foot, the decoupling's wide part on it, and over that the rest of the
+# decoupling at the left and the ring at the right (the block's right edge, where the ring nodes
+# and band bits leave); the cells abut, so that their guard rings' met1 and their VC bands meet
+set W $RW
+set YB $RH
+set YA [expr {$RH + $BH}]
+foreach {c x y id} [list ebb_vco_reg 0 0 xreg ebb_vco_decb 0 $YB xdecb ebb_vco_deca 0 $YA xdeca] {
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $c child 0 0
+    identify $id
+}
+# the ring: its VC strap (its foot, met3 and met4) on the wide decoupling's top VC band
+set YR [expr {$YA + 0.5}]
+set XR $W
+lassign [ring $XR $YR] XG0 YG0 xn1 t1 t2 t3 b0 b1 b2 yv0 yv1
 
-# VC strap (met3 + met4): from the regulator's pad over the decoupling's VC edge to the ring's
-rect m3 1.0 [expr {$HT - 1.5}] $xn1 [expr {$YR + 1.0}]
-rect m4 1.0 [expr {$HT - 1.5}] $xn1 [expr {$YR + 1.0}]
-cut via3 1.3 [expr {$HT - 1.2}] [expr {$xn1 - 0.3}] [expr {$YR + 0.7}] h
-# VSS: the ring's guard ring to the regulator's guard ring (met1, over its top edge), and the
-# regulator's VSS rail along the block's foot under the decoupling's VSS edge
-rect m1 [expr {$RW - 2.0}] [expr {$HT - 0.8}] [expr {$RW - 1.0}] [expr {$YG0 + 0.5}]
-rect m1 [expr {$RW - 2.0}] $YG0 [expr {$XG0 + 0.5}] [expr {$YG0 + 0.5}]
-set YB [expr {$HT - $RH}]
-rect m1 [expr {$RW - 1.0}] [expr {$HT - $DH}] [expr {$XD + $DW}] [expr {$HT - $DH + 1.0}]
-rect m1 [expr {$RW - 1.0}] $YB [expr {$RW}] [expr {$HT - $DH + 1.0}]
+# VSS: the ring's ground bus (met4) from the ring's VSS bar over the decoupling at its left, with
+# via3 onto each of that cell's VSS stripes, to the spine (met4, the block's left edge, the VSS
+# port), which also takes the decoupling's row straps and the regulator's VSS stack
+rect m4 0 $yv0 [expr {$XG0 + 0.3}] $yv1
+foreach xs $AXS {
+    cut via3 [expr {$xs + 0.1}] [expr {$yv0 + 0.15}] [expr {$xs + 1.5}] [expr {$yv1 - 0.15}] h
+}
+select top cell
+set HT [expr {[lindex [box values] 3] / 200.0}]
+rect m4 0 0 $SPINE $HT
 
 # the ten ports, labelled on metal in this cell
-# VDD from the regulator's rail down to the block's foot
-pin VDD  1 m2 4.0 0.0 10.0 [expr {$YB + 2.0}]
-pin VSS  2 m1 [expr {$RW - 1.0}] [expr {$HT - $DH}] [expr {$XD + 2.0}] [expr {$HT - $DH + 1.0}]
-pin VINT 3 m2 0.0 [expr {$YB + 16.9}] 1.0 [expr {$YB + 17.4}]
+pin VDD  1 m2 1.0 0.0 [expr {$W - 2.6}] 2.0
+pin VSS  2 m4 0 0 $SPINE $HT
+pin VINT 3 m2 0.0 [expr {11.0 + [dict get $S(pair) w] + 0.9}] 1.0 [expr {11.0 + [dict get $S(pair) w] + 1.4}]
 foreach n {B0 B1 B2} y [list $b0 $b1 $b2] i {4 5 6} {
     pin $n $i m2 [expr {$XR - 0.5}] [expr {$y - 0.15}] $XR [expr {$y + 0.15}]
 }
 foreach n {P1 P2 P3} y [list $t1 $t2 $t3] i {7 8 9} {
     pin $n $i m3 [expr {$XR - 0.5}] [expr {$y - 0.15}] $XR [expr {$y + 0.15}]
 }
-pin VC 10 m3 2.0 [expr {$HT - 1.5}] 8.0 [expr {$YR + 1.0}]
+pin VC 10 m3 0 [expr {$YA - 1.6}] 1.5 $YA
 
 select top cell
 set bb [box values]
