@@ -1,7 +1,8 @@
 # ebb-anchor: the build. Every target rebuilds what it needs from source.
 #   make netlists   xschem leaf cells -> build/xschem/CELL.spice (the netlists that every simulation reads)
-#   make layout     the drawn block ebb_vco from layout/ebb_vco.tcl (Magic, batch) -> build/layout/ebb_vco.gds,
-#                   and its LVS schematic build/vco/ebb_vco.spice (spice/ebb_vco.spice with its leaf cells)
+#   make layout     the drawn block ebb_vco from layout/ebb_vco.tcl (Magic, batch) -> build/layout/ebb_vco.gds
+#                   and its LEF build/layout/ebb_vco.lef, and its LVS schematic build/vco/ebb_vco.spice
+#                   (spice/ebb_vco.spice with its leaf cells)
 #   make pex        the drawn block's extraction (signoff extract: Magic and Netgen), its fingers joined
 #                   into devices by scripts/merge_fingers.tcl -> build/vco/ebb_vco.pex.spice, the netlist
 #                   that every bench of both configurations simulates
@@ -48,14 +49,19 @@ build/xschem:
 	mkdir -p $@
 
 # The drawn block: Magic runs the layout script in build/layout (its gencell subcells land there).
-layout: build/layout/ebb_vco.gds build/vco/ebb_vco.spice
+layout: build/layout/ebb_vco.gds build/layout/ebb_vco.lef build/vco/ebb_vco.spice
 
+# One Magic run writes both the GDS and the LEF (the script's last steps).
 build/layout/ebb_vco.gds: layout/ebb_vco.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/ebb_vco.gds
+	rm -f build/layout/*.mag build/layout/ebb_vco.gds build/layout/ebb_vco.lef
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ebb_vco.tcl < /dev/null > magic.log 2>&1 \
 	  || { tail -n 30 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -n 30 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+	@test -s build/layout/ebb_vco.lef || { tail -n 30 build/layout/magic.log; echo "Magic wrote no build/layout/ebb_vco.lef"; exit 1; }
+
+build/layout/ebb_vco.lef: build/layout/ebb_vco.gds
+	@test -s $@ || { echo "no $@: make layout again (rm build/layout/ebb_vco.gds)"; exit 1; }
 
 # The drawn block's extraction: signoff's (capacitance only; it also matches the layout against
 # the schematic, and fails on a mismatch), then one device for each transistor's fingers.

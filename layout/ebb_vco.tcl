@@ -158,7 +158,7 @@ proc ring {XR Yd} {
         # --- pfet MPk: W 32 = 8 fingers of 4 um, L 0.35; gate contacts on top (toward the tracks).
         # Its nine diffusion stripes (0.64 um pitch): the five outer/even ones are the source
         # (VC), the four odd ones the drain (Pk), as the schematic's areas count them.
-        place MP$k $xc $yp pfet_01v8_lvt w 4 l 0.35 nf 8 guard 0 topc 1 botc 0
+        place MP$k $xc $yp pfet_01v8_lvt w 4 l 0.35 nf 8 guard 0 topc 1 botc 0 viadrn +40 viasrc -40
         for {set i 0} {$i <= 8} {incr i} {
             set x [expr {$xc + ($i-4)*0.64}]
             if {$i % 2 == 0} {
@@ -179,7 +179,7 @@ proc ring {XR Yd} {
 
         # --- nfet MNk: W 8 = 4 fingers of 2 um, L 0.3; gate contacts below (toward the tracks).
         # Stripes at 0.59 um pitch: even ones source (VSS), odd ones drain (Pk).
-        place MN$k $xc $yn nfet_01v8 w 2 l 0.3 nf 4 guard 0 topc 0 botc 1
+        place MN$k $xc $yn nfet_01v8 w 2 l 0.3 nf 4 guard 0 topc 0 botc 1 viadrn -50 viasrc +50
         for {set i 0} {$i <= 4} {incr i} {
             set x [expr {$xc + ($i-2)*0.59}]
             if {$i % 2 == 0} {
@@ -895,5 +895,15 @@ drc check
 drc catchup
 puts "Magic DRC (full) count: [drc list count total]"
 foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]" }
+# the block's LEF (CLASS BLOCK, its size, each port on its own net's metal, everything else as
+# obstructions): ebb_vco.lef beside the GDS
+foreach {n use cls} {VDD power inout VSS ground inout VINT signal input B0 signal input \
+                     B1 signal input B2 signal input P1 signal output P2 signal output \
+                     P3 signal output VC signal inout} {
+    port $n use $use
+    port $n class $cls
+}
+property LEFclass BLOCK
+lef write ebb_vco.lef
 gds write ebb_vco.gds
 quit -noprompt
