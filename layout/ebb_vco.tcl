@@ -40,19 +40,22 @@
 snap internal
 
 # ---------------------------------------------------------------- device sizes (the schematics')
-# per finger: w (um), l (um), nf fingers; where a device is drawn in two halves, nf is a half's
-set S(load)  {w 4 l 0.5 nf 20}     ;# ebb_vreg M3 M4 M5 MO: pfet_01v8_lvt 160/0.5, nf 40, in halves
-set S(pair)  {w 5 l 0.3 nf 12}     ;# ebb_vreg M1 M2: nfet_01v8 120/0.3, nf 24, in halves
-set S(tail)  {w 3 l 0.3 nf 24}     ;# ebb_vreg MT: nfet_01v8 9/0.3 nf 3 x 8, as one row of 24
-set S(mb1)   {w 1.7 l 0.3 nf 1}    ;# ebb_vreg MB1
-set S(mb23)  {w 4 l 0.35 nf 2}     ;# ebb_vreg MB2 MB3: pfet_01v8_lvt 8/0.35 nf 2
-set S(mb4)   {w 3 l 0.3 nf 3}      ;# ebb_vreg MB4: 9/0.3 nf 3
-set S(m67)   {w 2 l 0.3 nf 2}      ;# ebb_vreg M6 M7: 4/0.3 nf 2
-set S(decap) {w 10 l 2}            ;# ebb_decap: nfet_01v8 fingers of 10 um, L 2 um (90 of them)
+# Per finger: w (um), l (um). A unit is one schematic device (nf fingers); n_X its multiplier.
+set S(pl1)   {w 4 l 1}            ;# ebb_vreg MB2 MFF MB3: pfet_01v8_lvt W 8 L 1 nf 2, a unit 2 fingers
+set S(n_mb2) 8 ; set S(n_mff) 30 ; set S(n_mb3) 3
+set S(pl05)  {w 4 l 0.5 nf 10}    ;# ebb_vreg M3 M4 M5: pfet_01v8_lvt W 40 L 0.5 nf 10; MO n_mo of them
+set S(n_mo)  2
+set S(pair)  {w 5 l 0.5 nf 48}    ;# ebb_vreg M1 M2: nfet_01v8 W 240 L 0.5 nf 48
+set S(nl2)   {w 4 l 2}            ;# ebb_vreg MB4 (one unit) and MT: nfet_01v8 W 16 L 2 nf 4
+set S(n_mt)  3
+set S(nl4)   {w 4 l 4}            ;# ebb_vreg M6 M7: nfet_01v8 W 4 L 4 nf 1
+set S(n_m6)  2 ; set S(n_m7) 4
+set S(mb1)   {w 4.5 l 6 nf 4}     ;# ebb_vreg MB1: nfet_01v8 W 18 L 6 nf 4
+set S(decap) {w 10 l 2}           ;# ebb_decap: nfet_01v8 fingers of 10 um, L 2 um (90 of them)
 # the decoupling's 90 fingers: rows (bottom up) of segments between tap bars
-set DECB_ROWS {{9 9 8} {9 8 8}}    ;# the wide part, over the regulator: 51
-set DECA_ROWS {{7 6} {7 6} {7 6}}  ;# beside the ring: 39
-set SPINE 2.8                      ;# width of the VSS spine (met4) along the left edge
+set DECS_ROWS {{10} {10} {10} {9} {9}}  ;# beside the regulator: 48
+set DECA_ROWS {{7 7} {7 7} {7 7}}       ;# beside the ring: 42
+set SPINE 2.8                           ;# width of the VSS spine (met4) along the left edge
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 
 # um -> Magic internal units (5 nm)
@@ -347,7 +350,7 @@ namespace eval lr {
     proc dev {parent name type w l nf x y {gates top} {dum ""}} {
         set tc [expr {$gates ne "bot"}]
         set bc [expr {$gates ne "top"}]
-        set nt [expr {$dum eq "" ? $nf : $nf + 1}]
+        set nt [expr {$nf + ($dum eq "" ? 0 : ($dum eq "b" ? 2 : 1))}]
         set c [gen $type w $w l $l nf $nt guard 0 topc $tc botc $bc]
         load $c
         box values -1000um -1000um 1000um 1000um
@@ -370,11 +373,13 @@ namespace eval lr {
         select clear
         set p [expr {$l + 0.29}]
         set yt [expr {$y + $w}]
-        set c0 [expr {$x + 0.145 + ($dum eq "l" ? $p : 0)}]
+        set c0 [expr {$x + 0.145 + ($dum eq "l" || $dum eq "b" ? $p : 0)}]
         set dc [expr {$dum eq "l" ? $x + 0.145 : $c0 + ($nf + 1) * $p}]
         set dg [expr {$dum eq "l" ? $c0 - $p / 2.0 : $c0 + $nf * $p + $p / 2.0}]
         return [dict create x0 $x x1 [expr {$x + $nt * $p + 0.29}] yb $y yt $yt \
-            c0 $c0 p $p nf $nf dc $dc dg $dg \
+            c0 $c0 p $p nf $nf dc $dc dg $dg ext $ext \
+            dcl [expr {$x + 0.145}] dgl [expr {$c0 - $p / 2.0}] \
+            dcr [expr {$c0 + ($nf + 1) * $p}] dgr [expr {$c0 + $nf * $p + $p / 2.0}] \
             gy0 [expr {$yt + $ext - 0.23}] gy1 [expr {$yt + $ext}] \
             by0 [expr {$y - $ext}] by1 [expr {$y - $ext + 0.23}]]
     }
@@ -457,47 +462,177 @@ namespace eval lr {
 }
 
 # ---------------------------------------------------------------------------------------------
-# ebb_vco_reg: the regulator (ebb_vreg). Its size follows the device sizes at the script's top
-# (73.58 x 32.2 um at today's). Floor plan, bottom to top, mirror-symmetric about x = PC where it
-# matters:
-#   y 0..3     VSS rail (met1, the guard ring's bottom side) with the VDD rail (met2) over it
-#   row N2     bias: MB1, the n-well island with MB2/MB3 (on VDD), MB4; M6 and M7 at PC
-#   row N1     dummy | M1a M2a | MT | M2b M1b | dummy: the pair common-centroid (mirrored halves,
-#              same orientation), the tail MT between its halves; sources down to the tail rail
-#   n-well     on VDD, n-tap ring; row P2: dummy M3a M4a M4b M3b dummy, gates up; row P1: dummy MOa
-#              M5a M5b MOb dummy, gates down, so that each mirror shares one gate strap with its
-#              copy (M3-MO, M4-M5)
-#   top        VC pad (met3) over MOa and MOb and along the top edge
-# Every row ends in a dummy finger at each end (the kit's generator drawing one finger more, so that
-# it shares the end device's outer stripe), its gate tied to that stripe: a P-row dummy is all VDD,
-# an N1 dummy all on the tail; so the end fingers of M1, M3 and MO see the same neighbours as the
-# inner ones. Sources (VDD, tail; VSS for MT, M6, M7, MB2, MB3) are on the outer stripes and every
-# second one, drains on the inner ones, as the schematic's areas count them.
-# The p+ guard ring on VSS runs around all of it; on its left side a met1-met4 stack brings VSS up
-# to the block's met4 spine. Long links run vertically on met3 over the rows (d1, d2 from N1 up to
-# P2; d3 from P1 down to M6; VC down to the pair's VC gate strap and to M7); met2 carries the drain
-# strips and two horizontal gate links above N1 (VINT, VC).
+# ebb_vco_reg: the regulator (ebb_vreg), its size from the device counts at the script's top.
+# Rows of the kit's generator cells, each row one diffusion whose stripes are shared by the
+# devices in it: sources (VDD, VSS or the tail) on the outer stripes and every second one, so that
+# a row holds devices of one source net side by side, each device an even number of fingers; a
+# dummy finger at each end of every row (the generator drawing one finger more at each end), its
+# gate tied to its outer stripe, which is on the row's source rail: a dummy is all VDD, all VSS
+# or all tail, a shorted device, and the row's end fingers see the same neighbours as the inner
+# ones. Bottom to top:
+#   y 0..3     VSS rail (the guard ring's bottom side; met1 to met4, the met4 on to the spine)
+#   NE         MB1 (VINT), gates up; sources down to the rail
+#   ND         M7 M6 M7 (d3), gates down; sources up to a p+ tap rail shared with NC
+#   NC         MT MB4 MT (nb2: MT's units either side of the diode), gates up
+#   (p+ tap strip)
+#   NB         M2 M1 M1 M2 (pair, gates down) } sources on one tail rail between them: the pair
+#   NA         M1 M2 M2 M1 (pair, gates up)   } common-centroid over two rows
+#   (p+ tap strip, then the n-well on VDD with its n-tap ring)
+#   PA         MFF MB2 MB3 MB2 MFF (nb1), gates down; sources up to an n-tap rail shared with PB
+#   PB, PC     the same mix, gates facing: one nb1 strap between them
+#   PD         MO M3 MO (d1) and M5 M4 M5 (d2), gates up; sources down to an n-tap rail with PC
+#   top        VC pad (met3) along the top edge, fed by MO's drains
+# Each row's drains of one net share a met2 strip across the row (one height a net); each gate
+# net has a met1 strap over its devices' contacts and a met2 line in the gate band. The nets
+# cross rows on eight met3 risers side by side at the middle of the block (VINT nb1 nb2 tail VC
+# d3 d1 d2), each strip and line running to its riser.
 namespace eval vco_reg {
     namespace import ::lr::*
-    # the axis of symmetry (the middle of the P rows), set by draw
-    variable PC 0
-    # x mirrored about it
-    proc mx {x} {variable PC; expr {2 * $PC - $x}}
-    # tie a dummy finger's gate to its outer column (met1): D1 the device with its gate contacts
-    # on top, D2 (or "") the one above it with its contacts below; side l or r
-    proc tie {D1 D2 side} {
-        set dc [dict get $D1 dc] ; set dg [dict get $D1 dg]
-        lassign [expr {$side eq "l" ? [list [expr {$dc - 0.115}] [expr {$dg + 0.1}]] \
-                                    : [list [expr {$dg - 0.1}] [expr {$dc + 0.115}]]}] xa xb
-        set ytop [expr {$D2 eq "" ? [dict get $D1 gy1] : [dict get $D2 by1]}]
-        r m1 $xa [dict get $D1 gy0] $xb $ytop
-        r m1 [expr {$dc - 0.115}] [expr {[dict get $D1 yt] - 0.1}] [expr {$dc + 0.115}] [dict get $D1 gy0]
-        if {$D2 ne ""} {
+    variable XR ; array set XR {}
+    # drain columns (odd stripes) of the fingers f0 .. f0+n-1 of a row
+    proc dcols {D f0 n} {
+        set out {}
+        for {set j [expr {$f0 + 1}]} {$j < $f0 + $n} {incr j 2} {
+            lappend out [expr {[dict get $D c0] + $j * [dict get $D p]}]
+        }
+        return $out
+    }
+    # gate centre of finger f
+    proc gx {D f} { expr {[dict get $D c0] + ($f + 0.5) * [dict get $D p]} }
+    # a row: one generator device of all its segments' fingers (segs: tag fingers ...), dummies
+    # at both ends; returns the device's dict with segs {tag f0 n ...}
+    proc mrow {C name model w l x y gates segs} {
+        set n 0 ; set sg {}
+        foreach {t k} $segs { lappend sg $t $n $k ; incr n $k }
+        set D [dev $C $name $model $w $l $n $x $y $gates b]
+        dict set D segs $sg
+        return $D
+    }
+    # x extent of a row (its diffusion, dummies included) for a count of fingers, centred on xc
+    proc rowx {xc nfing l} { expr {$xc - (($nfing + 2) * ($l + 0.29) + 0.29) / 2.0} }
+    # the drain columns of every segment tagged t
+    proc tagcols {D t} {
+        set out {}
+        foreach {tt f0 n} [dict get $D segs] { if {$tt eq $t} { lappend out {*}[dcols $D $f0 $n] } }
+        return $out
+    }
+    # met2 strip for net's drains (segments in tags) at y0..y1, to the net's riser; via1 on them
+    proc dstrip {D net tags y0 y1} {
+        variable XR
+        set cs {}
+        foreach t $tags { lappend cs {*}[tagcols $D $t] }
+        set cs [lsort -real $cs]
+        lassign $XR($net) rx0 rx1
+        set a [expr {min([lindex $cs 0] - 0.19, $rx0 - 0.1)}]
+        set b [expr {max([lindex $cs end] + 0.19, $rx1 + 0.1)}]
+        r m2 $a $y0 $b $y1
+        foreach c $cs {
+            r m1 [expr {$c - 0.13}] [expr {$y0 - 0.03}] [expr {$c + 0.13}] [expr {$y1 + 0.03}]
+            r via1 [expr {$c - 0.13}] $y0 [expr {$c + 0.13}] $y1
+        }
+        rvia $net $y0 $y1
+    }
+    # via2 from a met2 strip or line at y0..y1 onto net's riser
+    proc rvia {net y0 y1} {
+        variable XR
+        lassign $XR($net) rx0 rx1
+        via via2 [expr {$rx0 + 0.05}] [expr {$y0 + 0.06}] [expr {$rx1 - 0.05}] [expr {$y1 - 0.06}]
+    }
+    # met1 strap over the gate contacts of the fingers of segments tagged t (contiguous), y0..y1;
+    # returns its x extent
+    proc gstrapt {D tags y0 y1} {
+        set lo 1e9 ; set hi -1e9
+        foreach {tt f0 n} [dict get $D segs] {
+            if {$tt in $tags} {
+                set lo [expr {min($lo, [gx $D $f0])}] ; set hi [expr {max($hi, [gx $D [expr {$f0+$n-1}]])}]
+            }
+        }
+        r m1 [expr {$lo - 0.1}] $y0 [expr {$hi + 0.1}] $y1
+        return [list [expr {$lo - 0.1}] [expr {$hi + 0.1}]]
+    }
+    # a gate net's met2 line at y0..y1 over strap extents (a list of {x0 x1}), via1 onto each,
+    # on to the net's riser
+    proc gline {net straps y0 y1} {
+        variable XR
+        lassign $XR($net) rx0 rx1
+        set a [expr {$rx0 - 0.1}] ; set b [expr {$rx1 + 0.1}]
+        foreach s $straps {
+            lassign $s x0 x1
+            set a [expr {min($a, $x0)}] ; set b [expr {max($b, $x1)}]
+            r via1 [expr {$x0 + 0.1}] [expr {$y0 + 0.03}] [expr {$x1 - 0.1}] [expr {$y1 - 0.03}]
+        }
+        r m2 $a $y0 $b $y1
+        rvia $net $y0 $y1
+    }
+    # the row's sources (even stripes) and both dummies' outer columns to a rail at y; the
+    # dummies' gates tied to their outer columns (pads on the side given by gates)
+    proc srcs {D y} {
+        colext $D e $y
+        set up [expr {$y > [dict get $D yt]}]
+        foreach s {l r} {
+            set dc [dict get $D dc$s] ; set dg [dict get $D dg$s]
+            if {$up} { r m1 [expr {$dc-0.115}] [dict get $D yt] [expr {$dc+0.115}] $y } \
+            else     { r m1 [expr {$dc-0.115}] $y [expr {$dc+0.115}] [dict get $D yb] }
+        }
+    }
+    proc dtie {D side} {
+        foreach s {l r} {
+            set dc [dict get $D dc$s] ; set dg [dict get $D dg$s]
+            lassign [expr {$s eq "l" ? [list [expr {$dc - 0.115}] [expr {$dg + 0.1}]] \
+                                     : [list [expr {$dg - 0.1}] [expr {$dc + 0.115}]]}] xa xb
+            if {$side eq "top"} {
+                r m1 $xa [dict get $D gy0] $xb [dict get $D gy1]
+                r m1 [expr {$dc - 0.115}] [expr {[dict get $D yt] - 0.1}] [expr {$dc + 0.115}] [dict get $D gy0]
+            } else {
+                r m1 $xa [dict get $D by0] $xb [dict get $D by1]
+                r m1 [expr {$dc - 0.115}] [dict get $D by1] [expr {$dc + 0.115}] [expr {[dict get $D yb] + 0.1}]
+            }
+        }
+    }
+    # one dummy tie across a shared gate band: D1's pads on top, D2's below (the same x)
+    proc dtie2 {D1 D2} {
+        foreach s {l r} {
+            set dc [dict get $D1 dc$s] ; set dg [dict get $D1 dg$s]
+            lassign [expr {$s eq "l" ? [list [expr {$dc - 0.115}] [expr {$dg + 0.1}]] \
+                                     : [list [expr {$dg - 0.1}] [expr {$dc + 0.115}]]}] xa xb
+            r m1 $xa [dict get $D1 gy0] $xb [dict get $D2 by1]
+            r m1 [expr {$dc - 0.115}] [expr {[dict get $D1 yt] - 0.1}] [expr {$dc + 0.115}] [dict get $D1 gy0]
             r m1 [expr {$dc - 0.115}] [dict get $D2 by1] [expr {$dc + 0.115}] [expr {[dict get $D2 yb] + 0.1}]
         }
     }
+    # a tap strip (psd or nsd) x0..x1 at y0..y1 with its contacts, li, met1 (and met2 for VDD)
+    proc tstrip {tap x0 y0 x1 y1 {m2 0}} {
+        set ct [dict get {psd psc nsd nsc} $tap]
+        set ym [expr {($y0 + $y1) / 2.0}]
+        r $tap $x0 $y0 $x1 $y1
+        r li [expr {$x0+0.04}] [expr {$ym-0.165}] [expr {$x1-0.04}] [expr {$ym+0.165}]
+        r $ct [expr {$x0+0.12}] [expr {$ym-0.085}] [expr {$x1-0.12}] [expr {$ym+0.085}]
+        r mcon [expr {$x0+0.12}] [expr {$ym-0.085}] [expr {$x1-0.12}] [expr {$ym+0.085}]
+        r m1 $x0 [expr {$ym-0.25}] $x1 [expr {$ym+0.25}]
+        if {$m2} {
+            r m2 $x0 [expr {$ym-0.25}] $x1 [expr {$ym+0.25}]
+            r via1 [expr {$x0+0.3}] [expr {$ym-0.13}] [expr {$x1-0.3}] [expr {$ym+0.13}]
+        }
+    }
+    # spread n units over k rows (sizes given), device by device: returns per row a dict tag -> units
+    proc spread {sizes devs} {
+        set k [llength $sizes]
+        set rows {} ; foreach s $sizes { lappend rows [dict create] }
+        set left $sizes
+        foreach {t n} $devs {
+            if {$t eq "MFF"} continue
+            for {set i 0} {$i < $k} {incr i} {
+                set m [expr {($n * ($i + 1)) / $k - ($n * $i) / $k}]
+                lset rows $i [dict replace [lindex $rows $i] $t $m]
+                lset left $i [expr {[lindex $left $i] - $m}]
+            }
+        }
+        for {set i 0} {$i < $k} {incr i} { lset rows $i [dict replace [lindex $rows $i] MFF [lindex $left $i]] }
+        return $rows
+    }
+
     proc draw {} {
-        variable PC
+        variable XR
         global S
         set u [units]
         units microns
@@ -505,225 +640,213 @@ namespace eval vco_reg {
         load ebb_vco_reg
         set C ebb_vco_reg
         set pf sky130_fd_pr__pfet_01v8_lvt ; set nf sky130_fd_pr__nfet_01v8
-        foreach k {w l nf} { set L$k [dict get $S(load) $k]; set N$k [dict get $S(pair) $k]
-                             set T$k [dict get $S(tail) $k] }
-        # P rows: the four halves' diffusions (the end ones with their dummy), 0.6 um apart
-        set lp [expr {$Ll + 0.29}]
-        set pw [expr {$Lnf * $lp + 0.29}]
-        set X0 2.86
-        set X1 [expr {$X0 + $pw + $lp + 0.6}]
-        set X2 [expr {$X1 + $pw + 0.6}]
-        set X3 [expr {$X2 + $pw + 0.6}]
-        set XE [expr {$X3 + $pw + $lp}]
-        set PC [expr {($X0 + $XE) / 2.0}]
-        set W [expr {$XE + 2.98}]
+        foreach k {pl1 pl05 pair nl2 nl4 mb1} { foreach q {w l} { set $k$q [dict get $S($k) $q] } }
+        # units of 2 fingers: the L = 1 um group in rows PA, PB, PC (PB and PC of one width)
+        set U [expr {$S(n_mb2) + $S(n_mff) + $S(n_mb3)}]
+        set ub [expr {($U + 2) / 3}] ; set ua [expr {$U - 2 * $ub}]
+        set lrows [spread [list $ua $ub $ub] [list MB2 $S(n_mb2) MB3 $S(n_mb3) MFF $S(n_mff)]]
+        # PD: MO M3 MO | M5 M4 M5 in fingers (M3 M4 M5: pl05 nf each; MO n_mo of them)
+        set f05 [dict get $S(pl05) nf] ; set fmo [expr {$S(n_mo) * $f05}]
+        set mo1 [expr {2 * (($fmo / 2 + 1) / 2)}] ; set mo2 [expr {$fmo - $mo1}]
+        set m5a [expr {2 * (($f05 / 2 + 1) / 2)}] ; set m5b [expr {$f05 - $m5a}]
+        set pdsegs [list MO $mo1 M3 $f05 MO $mo2 M5 $m5a M4 $f05 M5 $m5b]
+        set pdn [expr {$fmo + 3 * $f05}]
+        # NA, NB: the pair, each device's fingers in four quarters
+        set pq [expr {[dict get $S(pair) nf] / 4}]
+        # NC: MT's units either side of MB4's
+        set ft [expr {4 * $S(n_mt)}] ; set mta [expr {4 * (($S(n_mt) + 1) / 2)}] ; set mtb [expr {$ft - $mta}]
+        # ND: M7 M6 M7 (one finger a unit)
+        set m7a [expr {2 * (($S(n_m7) / 2 + 1) / 2)}] ; set m7b [expr {$S(n_m7) - $m7a}]
+        # widths: the widest row sets the cell (P rows 2.86 um in from each side, N rows 1.5)
+        set wp [expr {max(($pdn + 2) * ($pl05l + 0.29), (2 * $ub + 2) * ($pl1l + 0.29)) + 0.29}]
+        set wn [expr {max((2 * $pq * 2 + 2) * ($pairl + 0.29), ($ft + 6) * ($nl2l + 0.29), \
+                          ($S(n_m6) + $S(n_m7) + 2) * ($nl4l + 0.29), 6 * ($mb1l + 0.29)) + 0.29}]
+        set W [expr {max($wp + 5.84, $wn + 3.0)}]
+        set xc [expr {$W / 2.0}]
+        # the risers (met3): x extents, VC wider (it carries MFF's and MO's current)
+        set k 0
+        foreach {net wd} {VINT 0.4 nb1 0.4 nb2 0.4 tail 0.4 VC 1.0 d3 0.4 d1 0.4 d2 0.4} {
+            set x [expr {$xc - 3.6 + $k}]
+            set XR($net) [list $x [expr {$x + $wd}]]
+            set k [expr {$k + $wd + 0.4}]
+        }
         # rows in y
-        set N1y 11.0 ; set N1t [expr {$N1y + $Nw}]
-        set P2y [expr {$N1t + 3.7}] ; set P2t [expr {$P2y + $Lw}]
-        set P1y [expr {$P2t + 1.9}] ; set P1t [expr {$P1y + $Lw}]
-        set H [expr {$P1t + 2.6}]
-        set rb [expr {$N1t + 2.7}]   ;# n-tap ring, bottom edge
-        set rt [expr {$P1t + 1.01}]  ;# n-tap ring, top edge
+        set yNE 3.6
+        set yND [expr {$yNE + $mb1w + 2.0}]
+        set yT1 [expr {$yND + $nl4w + 0.45}]            ;# p+ tap rail ND / NC
+        set yNC [expr {$yT1 + 0.95}]
+        set yT2 [expr {$yNC + $nl2w + 1.1}]             ;# p+ tap strip NC / NB
+        set yNB [expr {$yT2 + 2.1}]
+        set yTl [expr {$yNB + $pairw + 0.45}]           ;# tail rail
+        set yNA [expr {$yTl + 0.95}]
+        set yT3 [expr {$yNA + $pairw + 1.65}]           ;# p+ tap strip over NA
+        set yNW [expr {$yT3 + 1.7}]                     ;# n-well's lower edge
+        set rb  [expr {$yNW + 0.2}]                     ;# n-tap ring's lower edge
+        set yPA [expr {$rb + 1.9}]
+        set yR1 [expr {$yPA + $pl1w + 0.45}]            ;# n-tap rail PA / PB
+        set yPB [expr {$yR1 + 0.95}]
+        set yPC [expr {$yPB + $pl1w + 1.9}]
+        set yR2 [expr {$yPC + $pl1w + 0.45}]            ;# n-tap rail PC / PD
+        set yPD [expr {$yR2 + 0.95}]
+        set rt  [expr {$yPD + $pl05w + 2.3}]            ;# n-tap ring's upper edge
+        set H   [expr {$rt + 1.4}]
 
         # --- rings, wells, rails -------------------------------------------------------------
         ring psd 0.2 0.2 [expr {$W-0.2}] [expr {$H-0.2}]
         r m1 0 0 0.8 $H ; r m1 [expr {$W-0.8}] 0 $W $H ; r m1 0 [expr {$H-0.8}] $W $H
-        pin VSS m1 0 0 $W 3.0
-        pin VDD m2 0 0 $W 2.0
-        r nwell 1.65 [expr {$rb-0.2}] [expr {$W-1.77}] [expr {$rt+0.2}]
+        # VSS rail: met1 to met4 along the foot (the met4 runs on to the block's spine)
+        r m1 0 0 $W 3.0 ; r m2 0 0.2 $W 2.8 ; r m3 0 0.2 $W 2.8 ; r m4 0 0 $W 3.0
+        r via1 0.3 0.4 [expr {$W-0.3}] 2.6 ; r via2 0.3 0.4 [expr {$W-0.3}] 2.6 ; r via3 0.3 0.4 [expr {$W-0.3}] 2.6
+        label VSS c m4
+        r nwell 1.65 $yNW [expr {$W-1.77}] [expr {$rt+0.2}]
         ring nsd 1.85 $rb [expr {$W-1.97}] $rt
-        r m1 1.85 [expr {$rb-0.15}] [expr {$W-1.97}] [expr {$rb+0.7}]
-        r m1 1.85 [expr {$rt-0.51}] [expr {$W-1.97}] [expr {$rt+0.29}]
-        # VDD along the n-tap ring's top and bottom (met2 over met1; the sources of P1 and P2)
-        # and down both sides to the rail
-        r m2 1.85 [expr {$rt-0.51}] [expr {$W-1.97}] [expr {$rt+0.29}]
-        r via1 2.3 [expr {$rt-0.31}] [expr {$W-2.4}] [expr {$rt+0.09}]
-        r m2 0.9 [expr {$rb-0.15}] [expr {$W-1.97}] [expr {$rb+0.7}]
-        r via1 2.3 $rb [expr {$W-2.4}] [expr {$rb+0.55}]
-        r m2 [expr {$W-2.4}] 0 [expr {$W-0.4}] [expr {$rt+0.29}] ; r m3 [expr {$W-2.4}] 0 [expr {$W-0.4}] $P1t
-        r via1 [expr {$W-2.34}] [expr {$rb+0.8}] [expr {$W-2.03}] [expr {$rt-0.61}]
-        r via2 [expr {$W-2.2}] 0.3 [expr {$W-0.6}] 1.7 ; r via2 [expr {$W-2.2}] [expr {$rb+0.8}] [expr {$W-0.6}] [expr {$P1t-0.3}]
-        r m3 0.9 0 1.6 $P1t ; r m2 0.9 [expr {$rb-0.15}] 2.26 $P1t
-        r via1 1.91 [expr {$rb+1.3}] 2.2 [expr {$P1t-0.1}] ; r via2 1.0 [expr {$rb+1.3}] 1.5 [expr {$P1t-0.1}]
-        r via2 1.0 0.3 1.5 1.7
-        # VSS up the left side (met1 guard ring side, met2, met3, met4) to the block's spine; the
-        # met2 steps round the VINT link
-        set v0 [expr {$N1t+0.76}] ; set v1 [expr {$N1t+1.54}]
-        foreach {a b} [list 3.2 $v0 $v1 $P1t] {
-            r m2 0.05 $a 0.6 $b ; r via1 0.15 [expr {$a+0.1}] 0.45 [expr {$b-0.1}]
-            r via2 0.1 [expr {$a+0.1}] 0.5 [expr {$b-0.1}]
+        # the n-tap ring's top and bottom sides widened on met1 and met2 (VDD rails of PA and PD)
+        foreach {a b} [list [expr {$rb-0.15}] [expr {$rb+0.7}] [expr {$rt-0.7}] [expr {$rt+0.15}]] {
+            r m1 1.85 $a [expr {$W-1.97}] $b ; r m2 1.85 $a [expr {$W-1.97}] $b
+            r via1 2.3 [expr {$a+0.15}] [expr {$W-2.4}] [expr {$b-0.15}]
         }
-        r m3 0.05 3.2 0.6 $P1t ; r m4 0.05 3.2 0.6 $P1t
-        r via3 0.1 3.4 0.5 [expr {$P1t-0.2}]
+        # VDD down both sides of the n-tap ring on met2 and met3 (the right one the block's VDD port)
+        foreach {x0 x1} [list 0.9 2.26 [expr {$W-2.4}] [expr {$W-0.9}]] {
+            r m2 $x0 [expr {$rb-0.15}] $x1 [expr {$rt+0.15}] ; r m3 $x0 [expr {$rb-0.15}] $x1 [expr {$rt-0.7}]
+            r via2 [expr {$x0+0.1}] [expr {$rb+0.3}] [expr {$x1-0.1}] [expr {$rt-0.9}]
+        }
+        r via1 1.91 [expr {$rb+0.3}] 2.2 [expr {$rt-0.4}]
+        r via1 [expr {$W-2.34}] [expr {$rb+0.3}] [expr {$W-2.03}] [expr {$rt-0.4}]
+        # the p+ tap strips (VSS, to the guard ring's sides) and n-tap rails (VDD, to the ring's)
+        foreach y [list $yT1 $yT2 $yT3] { tstrip psd 0.2 $y [expr {$W-0.2}] [expr {$y+0.5}] }
+        foreach y [list $yR1 $yR2] { tstrip nsd 1.85 $y [expr {$W-1.97}] [expr {$y+0.5}] 1 }
+        # the risers (met3), each over the rows its net joins
+        set ytop [expr {$yPD + $pl05w}]
+        foreach {net y0 y1} [list VINT [expr {$yNE+$mb1w}] [expr {$yNA+$pairw+1.0}] \
+                                  nb1 $yNE [expr {$yPC+$pl1w}] nb2 $yNC [expr {$yPC+$pl1w}] \
+                                  tail $yNC [expr {$yTl+0.5}] VC $yND $H d3 [expr {$yND-1.0}] $ytop \
+                                  d1 $yNB [expr {$ytop+1.35}] d2 $yNB [expr {$ytop+1.35}]] {
+            lassign $XR($net) x0 x1
+            r m3 $x0 $y0 $x1 $y1
+        }
 
-        # --- P rows (n-well): mirrors and their copies ----------------------------------------
-        foreach {a b} {M3a MOa M4a M5a M4b M5b M3b MOb} x [list $X0 $X1 $X2 $X3] dm {l "" "" r} {
-            set P2($a) [dev $C X$a $pf $Lw $Ll $Lnf $x $P2y top $dm]
-            set P1($b) [dev $C X$b $pf $Lw $Ll $Lnf $x $P1y bot $dm]
-            colext $P2($a) e [expr {$rb+0.3}]
-            colext $P1($b) e [expr {$rt-0.31}]
-            # one gate strap for the mirror and its copy
-            gstrap $P2($a) [dict get $P2($a) gy0] [dict get $P1($b) by1]
-            if {$dm ne ""} {
-                # the dummies: their outer columns to the VDD rails, their gates to those
-                set dc [dict get $P2($a) dc]
-                r m1 [expr {$dc-0.115}] [expr {$rb+0.3}] [expr {$dc+0.115}] $P2y
-                r m1 [expr {$dc-0.115}] $P1t [expr {$dc+0.115}] [expr {$rt-0.31}]
-                tie $P2($a) $P1($b) $dm
-            }
-        }
-        # drain strips: d1 (M3), d2 (M4), VC (MO, wide), d3 (M5)
-        set ys [expr {$P2y + $Lw/2.0}] ; set yo [expr {$P1y + $Lw/2.0}]
-        foreach a {M3a M4a M4b M3b} {strip $P2($a) o [expr {$ys-0.25}] [expr {$ys+0.25}]}
-        foreach b {MOa MOb} {strip $P1($b) o [expr {$yo-0.5}] [expr {$yo+0.5}]}
-        foreach b {M5a M5b} {strip $P1($b) o [expr {$yo-0.25}] [expr {$yo+0.25}]}
-        r m2 [expr {[dict get $P2(M4a) x1]-0.2}] [expr {$ys-0.25}] [expr {[dict get $P2(M4b) x0]+0.2}] [expr {$ys+0.25}]
-        r m2 [expr {[dict get $P1(M5a) x1]-0.2}] [expr {$yo-0.25}] [expr {[dict get $P1(M5b) x0]+0.2}] [expr {$yo+0.25}]
-        # d2 strap joined across the middle; d1 straps linked over it on met2
-        set sg0 [dict get $P2(M4a) gy0] ; set sg1 [dict get $P1(M5a) by1]
-        r m1 [expr {[dict get $P2(M4a) x1]-0.5}] $sg0 [expr {[dict get $P2(M4b) x0]+0.5}] $sg1
-        set xd1 [expr {[dict get $P2(M3a) c0] + 0.855}]
-        r m2 $xd1 [expr {$sg1-0.545}] [mx $xd1] [expr {$sg1-0.045}]
-        foreach x [list $xd1 [mx [expr {$xd1+0.5}]]] {
-            # M3 diode: drain strip up to the d1 link
-            r m2 $x [expr {$ys-0.25}] [expr {$x+0.5}] [expr {$sg1-0.045}]
-            via via1 [expr {$x+0.06}] [expr {$sg1-0.485}] [expr {$x+0.44}] [expr {$sg1-0.105}]
-        }
-        foreach x [list [expr {$PC-3.0}] [mx [expr {$PC-2.5}]]] {
-            # M4 diode: drain strip up to the lower part of the d2 strap
-            r m2 $x [expr {$ys-0.25}] [expr {$x+0.5}] [expr {$sg0+0.495}]
-            via via1 [expr {$x+0.06}] [expr {$sg0+0.075}] [expr {$x+0.44}] [expr {$sg0+0.435}]
-        }
-        # VC pad: MO's drains straight up on met3 to the top edge
-        foreach b {MOa MOb} {
-            set x0 [expr {[dict get $P1($b) c0] - 0.145}]
-            r m3 $x0 [expr {$yo-0.7}] [expr {$x0 + $pw}] $H
-            for {set x [expr {$x0+0.6}]} {$x < $x0+$pw-1.0} {set x [expr {$x+2.0}]} {
-                via via2 $x [expr {$yo-0.4}] [expr {$x+0.8}] [expr {$yo+0.4}]
-            }
-        }
-        pin VC m3 0 [expr {$P1t+0.4}] $W $H
+        # --- NE: MB1 ---------------------------------------------------------------------------
+        set D [mrow $C XNE $nf $mb1w $mb1l [rowx $xc 4 $mb1l] $yNE top [list MB1 [dict get $S(mb1) nf]]]
+        srcs $D 2.9 ; dtie $D top
+        set ym [expr {$yNE + $mb1w / 2.0}]
+        dstrip $D nb1 MB1 [expr {$ym-0.25}] [expr {$ym+0.25}]
+        set g0 [dict get $D gy0]
+        set s1 [gstrapt $D MB1 $g0 [expr {$g0+0.6}]]
+        gline VINT [list $s1] [expr {$g0+0.1}] [expr {$g0+0.5}]
+        # VINT leaves at the block's right edge on this line
+        r m2 [lindex $XR(VINT) 0] [expr {$g0+0.1}] $W [expr {$g0+0.5}]
+        set vint [list [expr {$g0+0.1}] [expr {$g0+0.5}]]
 
-        # --- row N1: the pair and the tail -----------------------------------------------------
-        # M1a and M1b lie under M3a and M3b, M2a and M2b under M4a and M4b, so that d1 and d2
-        # rise straight up on met3; MT sits between the halves, on the axis, its drains down
-        # to the same tail rail (met1, y 10..10.5) as the pair's sources.
-        set np [expr {$Nl + 0.29}] ; set nw [expr {$Nnf * $np + 0.29}]
-        set tw [expr {$Tnf * ($Tl + 0.29) + 0.29}]
-        set xt [expr {$PC - $tw / 2.0}]
-        set x2a [expr {$xt - 1.795 - $nw}]
-        set x1a [expr {$x2a - 0.5 - $nw - $np}]
-        set N(M1a) [dev $C XM1a $nf $Nw $Nl $Nnf $x1a $N1y top l]
-        set N(M2a) [dev $C XM2a $nf $Nw $Nl $Nnf $x2a $N1y top]
-        set N(MT)  [dev $C XMT  $nf $Tw $Tl $Tnf $xt $N1y top]
-        set N(M2b) [dev $C XM2b $nf $Nw $Nl $Nnf [mx [expr {$x2a + $nw}]] $N1y top]
-        set N(M1b) [dev $C XM1b $nf $Nw $Nl $Nnf [mx [expr {$x1a + $nw + $np}]] $N1y top r]
-        r m1 $x1a 10.0 [mx $x1a] 10.5
-        set yd [expr {$N1y + $Nw/2.0}]
-        foreach a {M1a M2a M2b M1b} {colext $N($a) e 10.25 ; strip $N($a) o [expr {$yd-0.25}] [expr {$yd+0.25}]}
-        foreach a {M1a M1b} s {l r} {
-            set dc [dict get $N($a) dc]
-            r m1 [expr {$dc-0.115}] 10.25 [expr {$dc+0.115}] $N1y
-            tie $N($a) "" $s
-        }
-        colext $N(MT) o 10.25 ; strip $N(MT) e [expr {$N1y+1.2}] [expr {$N1y+2.2}]
-        set gy [dict get $N(M1a) gy0]
-        foreach a {M1a M1b} {gstrap $N($a) $gy [expr {$N1t+1.4}]}
-        foreach a {M2a M2b} {gstrap $N($a) $gy [expr {$N1t+2.2}]}
-        gstrap $N(MT) [dict get $N(MT) gy0] [expr {$N1t+0.6}]
-        # gate links above N1 on met2: VINT joins M1a and M1b and leaves at the left edge; VC
-        # joins M2a and M2b and takes VC from the pad
-        set xvl [expr {[dict get $P1(MOa) c0] + 3.395}]
-        set xvr [mx [expr {$xvl + 1.0}]]
-        pin VINT m2 0 [expr {$N1t+0.9}] 1.0 [expr {$N1t+1.4}]
-        set xm1b [expr {([dict get $N(M1b) x0]+[dict get $N(M1b) x1])/2}]
-        r m2 0 [expr {$N1t+0.9}] [expr {$xm1b+0.5}] [expr {$N1t+1.4}]
-        foreach a {M1a M1b} {set xm [expr {([dict get $N($a) c0]+[dict get $N($a) c0]+$nw-0.29)/2}]
-            via via1 [expr {$xm-0.3}] [expr {$N1t+0.96}] [expr {$xm+0.3}] [expr {$N1t+1.34}]}
-        r m2 $xvl [expr {$N1t+1.7}] [expr {$xvr+1.0}] [expr {$N1t+2.2}]
-        foreach a {M2a M2b} {set xm [expr {([dict get $N($a) x0]+[dict get $N($a) x1])/2}]
-            via via1 [expr {$xm-0.3}] [expr {$N1t+1.76}] [expr {$xm+0.3}] [expr {$N1t+2.14}]}
-        # VC from the pad (met3): on the left down to the VC gate link, on the right down to it
-        # and on to M7's drain in N2
-        r m3 $xvl [expr {$N1t+1.7}] [expr {$xvl+1.0}] [expr {$yo+0.4}]
-        via via2 [expr {$xvl+0.1}] [expr {$N1t+1.76}] [expr {$xvl+0.9}] [expr {$N1t+2.14}]
-        r m3 $xvr 4.0 [expr {$xvr+1.0}] [expr {$yo+0.4}]
-        via via2 [expr {$xvr+0.1}] [expr {$N1t+1.76}] [expr {$xvr+0.9}] [expr {$N1t+2.14}]
-        # d1 and d2 up from the pair's drains to the mirrors' drains (met3), each where the two
-        # devices overlap
-        foreach {a b} {M1a M3a M2a M4a} {
-            set lo [expr {max([dict get $N($a) c0], [dict get $P2($b) c0])}]
-            set hi [expr {min([dict get $N($a) c0] + $nw - 0.29, [dict get $P2($b) c0] + $pw - 0.29)}]
-            set x [expr {($lo + $hi) / 2.0 - 0.3}]
-            foreach xx [list $x [mx [expr {$x + 0.6}]]] {
-                r m3 $xx [expr {$yd-0.25}] [expr {$xx+0.6}] [expr {$ys+0.25}]
-                via via2 [expr {$xx+0.05}] [expr {$yd-0.19}] [expr {$xx+0.55}] [expr {$yd+0.19}]
-                via via2 [expr {$xx+0.05}] [expr {$ys-0.19}] [expr {$xx+0.55}] [expr {$ys+0.19}]
-            }
-        }
-        # MT's sources: met2 down to the VSS rail, and out to two p+ tap bars beside MT
-        # (no n-diffusion of the pair is more than 15 um from a substrate tap)
-        set xt1 [dict get $N(MT) x1]
-        r m2 [expr {$xt1-0.965}] 2.36 [expr {$xt1-0.165}] [expr {$N1y+2.2}]
-        via via1 [expr {$xt1-0.865}] 2.42 [expr {$xt1-0.265}] 2.88
-        r m2 [expr {$xt-1.215}] [expr {$N1y+1.2}] [mx [expr {$xt-1.215}]] [expr {$N1y+2.2}]
-        foreach x [list [expr {$xt-1.1}] [mx [expr {$xt-0.69}]]] {
-            tapbar psd $x $N1y [expr {$x+0.41}] $N1t
-            r via1 [expr {$x+0.075}] [expr {$N1y+1.3}] [expr {$x+0.335}] [expr {$N1y+2.1}]
-        }
-        # MT's gate (nb2): via stack at its strap, met3 down to MB4
-        set xg [expr {$xt + 0.585}]
-        via via1 $xg [expr {$N1t+0.22}] [expr {$xg+0.5}] [expr {$N1t+0.54}]
-        r m2 [expr {$xg-0.06}] [expr {$N1t-0.4}] [expr {$xg+0.56}] [expr {$N1t+0.6}]
-        via via2 $xg [expr {$N1t-0.34}] [expr {$xg+0.5}] [expr {$N1t+0.1}]
-        r m3 [expr {$xg-0.1}] 5.3 [expr {$xg+0.6}] [expr {$N1t+0.16}]
+        # --- ND: M7 M6 M7 ---------------------------------------------------------------------
+        set D [mrow $C XND $nf $nl4w $nl4l [rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl4l] $yND bot \
+                  [list M7 $m7a M6 $S(n_m6) M7 $m7b]]
+        srcs $D [expr {$yT1+0.25}] ; dtie $D bot
+        set ym [expr {$yND + $nl4w / 2.0}]
+        dstrip $D d3 M6 [expr {$ym-0.65}] [expr {$ym-0.15}]
+        dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        set b1 [dict get $D by1]
+        set s1 [gstrapt $D {M7 M6} [expr {$b1-0.6}] $b1]
+        gline d3 [list $s1] [expr {$b1-0.5}] [expr {$b1-0.1}]
 
-        # --- row N2: bias and the d3 mirror ----------------------------------------------------
-        # MB1 -> MB2 -> MB3 -> MB4 left to right, so that nb1 and nb2 are each one short met2
-        # strip (MB2 and MB3 in their own VDD n-well island, next to the VDD rail); M6 and M7
-        # on the axis under M5's drains, so that d3 comes straight down.
-        foreach a {MB1 MB23 MB4 M67} { foreach k {w l nf} { set $a$k [dict get $S([string tolower $a]) $k] } }
-        set B(MB1) [dev $C XMB1 $nf $MB1w $MB1l $MB1nf 11.0 3.3 top]
-        set B(MB2) [dev $C XMB2 $pf $MB23w $MB23l $MB23nf 13.51 4.31 top]
-        set B(MB3) [dev $C XMB3 $pf $MB23w $MB23l $MB23nf 15.68 4.31 top]
-        set B(MB4) [dev $C XMB4 $nf $MB4w $MB4l $MB4nf 18.9 3.3 top]
-        set B(M6)  [dev $C XM6 $nf $M67w $M67l $M67nf [expr {$PC-0.9}] 3.3 top]
-        set B(M7)  [dev $C XM7 $nf $M67w $M67l $M67nf [expr {$PC+1.36}] 3.3 top]
-        r nwell 12.3 3.1 18.46 9.71
-        ring nsd 12.5 3.3 18.26 9.51
-        foreach a {MB1 MB4} {colext $B($a) o 2.9}
-        foreach a {M6 M7} {colext $B($a) e 2.9}
-        foreach a {MB2 MB3} {colext $B($a) e 3.5}
-        # island VDD down to the rail
-        r m2 13.0 0 17.7 3.7 ; r via1 13.1 3.38 17.6 3.64
-        # nb1: MB1's drain to MB2's drain; nb2: MB3's drain to MB4's drain (met2)
-        r m2 [expr {[dict get $B(MB1) c0]-0.19}] 4.4 [expr {[dict get $B(MB2) x1]+0.045}] 4.9
-        r m2 [expr {[dict get $B(MB3) c0]-0.19}] 4.4 [expr {[dict get $B(MB4) x1]+0.045}] 4.9
-        foreach a {MB1 MB4} {cvia $B($a) e 4.4 4.9}
-        foreach a {MB2 MB3} {cvia $B($a) o 4.4 4.9}
-        # gate straps: MB2+MB3 (nb1), MB4 (nb2), M6+M7 (d3), MB1 (VINT, from the left)
-        set gp [dict get $B(MB2) gy0]
-        r m1 [expr {[dict get $B(MB2) c0]+0.22}] $gp [expr {[dict get $B(MB3) x1]-0.365}] 8.9
-        gstrap $B(MB4) [dict get $B(MB4) gy0] 7.0
-        r m1 [expr {[dict get $B(M6) c0]+0.195}] [dict get $B(M6) gy0] [expr {[dict get $B(M7) x1]-0.34}] 6.0
-        set gb [dict get $B(MB1) gy0]
-        r m1 10.3 $gb 11.54 [expr {$gb+0.44}]
-        r m2 10.3 $gb 10.8 [expr {$N1t+1.4}] ; via via1 10.36 [expr {$gb+0.06}] 10.74 [expr {$gb+0.38}]
-        # diodes: MB2 (nb1), MB4 (nb2), M6 (d3): drain strip up to the gate strap
-        r m2 13.9 4.4 14.3 8.9 ; via via1 13.95 8.52 14.25 8.84
-        r m2 19.5 4.4 20.1 7.0 ; via via1 19.55 6.55 20.05 6.95
-        via via2 19.55 5.36 20.05 5.84 ; r m3 19.5 5.3 [expr {$xg+0.6}] 5.9
-        foreach a {M6 M7} {strip $B($a) o 4.05 4.55}
-        r m2 [expr {$PC+0.16}] 4.05 [expr {$PC+0.56}] 6.0 ; via via1 [expr {$PC+0.21}] 5.56 [expr {$PC+0.51}] 5.94
-        # d3 from M5's drains down the middle (met3) to M6; VC along N2 to M7's drain
-        via via2 [expr {$PC-0.25}] [expr {$yo-0.19}] [expr {$PC+0.25}] [expr {$yo+0.19}]
-        r m3 [expr {$PC-0.4}] 3.99 [expr {$PC+0.4}] [expr {$yo+0.25}]
-        via via2 [expr {$PC-0.25}] 4.11 [expr {$PC+0.25}] 4.49
-        r m3 [expr {$PC+1.96}] 4.0 [expr {$xvr+1.0}] 4.9 ; via via2 [expr {$PC+2.06}] 4.11 [expr {$PC+2.56}] 4.49
+        # --- NC: MT MB4 MT --------------------------------------------------------------------
+        set D [mrow $C XNC $nf $nl2w $nl2l [rowx $xc [expr {$ft+4}] $nl2l] $yNC top [list MT $mta MB4 4 MT $mtb]]
+        srcs $D [expr {$yT1+0.25}] ; dtie $D top
+        set ym [expr {$yNC + $nl2w / 2.0}]
+        dstrip $D tail MT [expr {$ym-0.65}] [expr {$ym-0.15}]
+        dstrip $D nb2 MB4 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        set g0 [dict get $D gy0]
+        set s1 [gstrapt $D {MT MB4} $g0 [expr {$g0+0.6}]]
+        gline nb2 [list $s1] [expr {$g0+0.1}] [expr {$g0+0.5}]
+
+        # --- NB (gates down) and NA (gates up): the pair, sources on the tail rail between ------
+        set xp [rowx $xc [expr {4*$pq}] $pairl]
+        set DB [mrow $C XNB $nf $pairw $pairl $xp $yNB bot [list M2 $pq M1 [expr {2*$pq}] M2 $pq]]
+        set DA [mrow $C XNA $nf $pairw $pairl $xp $yNA top [list M1 $pq M2 [expr {2*$pq}] M1 $pq]]
+        r m1 $xp $yTl [expr {[dict get $DA x1]}] [expr {$yTl+0.5}]
+        lassign $XR(tail) x0 x1
+        via via1 [expr {$x0+0.05}] [expr {$yTl+0.1}] [expr {$x1-0.05}] [expr {$yTl+0.4}]
+        via via2 [expr {$x0+0.05}] [expr {$yTl+0.1}] [expr {$x1-0.05}] [expr {$yTl+0.4}]
+        srcs $DB [expr {$yTl+0.25}] ; srcs $DA [expr {$yTl+0.25}]
+        dtie $DB bot ; dtie $DA top
+        foreach D [list $DB $DA] y0 [list $yNB $yNA] {
+            set ym [expr {$y0 + $pairw / 2.0}]
+            dstrip $D d1 M1 [expr {$ym-0.65}] [expr {$ym-0.15}]
+            dstrip $D d2 M2 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        }
+        # NB's band: straps from by1 down; the VC line (the outer M2 quarters) and the VINT line
+        set b1 [dict get $DB by1]
+        set sg [dict get $DB segs]
+        set sl [gstrapt [dict replace $DB segs [lrange $sg 0 2]] M2 [expr {$b1-1.1}] $b1]
+        set sr [gstrapt [dict replace $DB segs [lrange $sg 6 8]] M2 [expr {$b1-1.1}] $b1]
+        set sm [gstrapt $DB M1 [expr {$b1-1.1}] $b1]
+        gline VC [list $sl $sr] [expr {$b1-1.05}] [expr {$b1-0.65}]
+        gline VINT [list $sm] [expr {$b1-0.45}] [expr {$b1-0.05}]
+        # NA's band: straps from gy0 up; the VINT line (outer M1 quarters) and the VC line
+        set g0 [dict get $DA gy0]
+        set sg [dict get $DA segs]
+        set sl [gstrapt [dict replace $DA segs [lrange $sg 0 2]] M1 $g0 [expr {$g0+1.1}]]
+        set sr [gstrapt [dict replace $DA segs [lrange $sg 6 8]] M1 $g0 [expr {$g0+1.1}]]
+        set sm [gstrapt $DA M2 $g0 [expr {$g0+1.1}]]
+        gline VINT [list $sl $sr] [expr {$g0+0.05}] [expr {$g0+0.45}]
+        gline VC [list $sm] [expr {$g0+0.65}] [expr {$g0+1.05}]
+
+        # --- PA, PB, PC: MB2 MB3 MFF (nb1) --------------------------------------------------------
+        set i 0
+        foreach y [list $yPA $yPB $yPC] gates {bot top bot} rl {0 1 1} {
+            set rd [lindex $lrows $i]
+            set nm [dict get $rd MFF] ; set nb [dict get $rd MB2] ; set n3 [dict get $rd MB3]
+            set ma [expr {($nm + 1) / 2}] ; set ba [expr {($nb + 1) / 2}]
+            set segs [list MFF [expr {2*$ma}] MB2 [expr {2*$ba}] MB3 [expr {2*$n3}] \
+                           MB2 [expr {2*($nb-$ba)}] MFF [expr {2*($nm-$ma)}]]
+            set nfi [expr {2 * ($nm + $nb + $n3)}]
+            set D [mrow $C XP$i $pf $pl1w $pl1l [rowx $xc $nfi $pl1l] $y $gates $segs]
+            set P($i) $D
+            set ym [expr {$y + $pl1w / 2.0}]
+            dstrip $D VC MFF [expr {$ym-1.05}] [expr {$ym-0.55}]
+            dstrip $D nb1 MB2 [expr {$ym-0.25}] [expr {$ym+0.25}]
+            dstrip $D nb2 MB3 [expr {$ym+0.55}] [expr {$ym+1.05}]
+            incr i
+        }
+        srcs $P(0) [expr {$yR1+0.25}] ; srcs $P(1) [expr {$yR1+0.25}] ; srcs $P(2) [expr {$yR2+0.25}]
+        # PA's gates (below it), and the strap shared by PB and PC
+        set b1 [dict get $P(0) by1]
+        set s1 [gstrapt $P(0) {MFF MB2 MB3} [expr {$b1-0.6}] $b1]
+        gline nb1 [list $s1] [expr {$b1-0.5}] [expr {$b1-0.1}]
+        dtie $P(0) bot
+        set s1 [gstrapt $P(1) {MFF MB2 MB3} [dict get $P(1) gy0] [dict get $P(2) by1]]
+        set gm [expr {([dict get $P(1) gy1] + [dict get $P(2) by0]) / 2.0}]
+        gline nb1 [list $s1] [expr {$gm-0.25}] [expr {$gm+0.25}]
+        dtie2 $P(1) $P(2)
+
+        # --- PD: MO M3 MO (d1) and M5 M4 M5 (d2) ------------------------------------------------
+        set D [mrow $C XPD $pf $pl05w $pl05l [rowx $xc $pdn $pl05l] $yPD top $pdsegs]
+        srcs $D [expr {$yR2+0.25}] ; dtie $D top
+        set ym [expr {$yPD + $pl05w / 2.0}]
+        dstrip $D d1 M3 [expr {$ym-1.45}] [expr {$ym-0.95}]
+        dstrip $D d2 M4 [expr {$ym-0.65}] [expr {$ym-0.15}]
+        dstrip $D d3 M5 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        dstrip $D VC MO [expr {$ym+0.95}] [expr {$ym+1.45}]
+        set g0 [dict get $D gy0]
+        set s1 [gstrapt $D {MO M3} $g0 [expr {$g0+1.1}]]
+        set s2 [gstrapt [dict replace $D segs [lrange [dict get $D segs] 9 end]] {M5 M4} $g0 [expr {$g0+1.1}]]
+        gline d1 [list $s1] [expr {$g0+0.05}] [expr {$g0+0.45}]
+        gline d2 [list $s2] [expr {$g0+0.65}] [expr {$g0+1.05}]
+        # VC pad: met3 along the top edge, fed from MO's drain strip by met3 fingers
+        pin VC m3 0 [expr {$H-1.6}] $W $H
+        set ch0 [expr {[lindex $XR(VINT) 0] - 0.5}] ; set ch1 [expr {[lindex $XR(d2) 1] + 0.5}]
+        foreach {t f0 n} [dict get $D segs] {
+            if {$t ne "MO"} continue
+            set cs [dcols $D $f0 $n]
+            set a [expr {[lindex $cs 0] - 0.2}] ; set b [expr {[lindex $cs end] + 0.2}]
+            # not over the risers
+            if {$b > $ch0 && $a < $ch1} continue
+            r m3 $a [expr {$ym+0.95}] $b $H
+            via via2 [expr {$a+0.05}] [expr {$ym+1.01}] [expr {$b-0.05}] [expr {$ym+1.39}]
+        }
 
         select clear
         units {*}$u
-        return [list $W $H $PC]
+        return [dict create W $W H $H vdd [list [expr {$rb-0.15}] [expr {$rt-0.7}]] vint $vint]
     }
 }
 
@@ -744,7 +867,9 @@ namespace eval vco_dec {
     namespace import ::lr::*
     # rows: one list a row, bottom up, of the fingers in each segment, left to right. Returns
     # {width height {x of each VSS stripe}}.
-    proc draw {name rows} {
+    # trim: how far the top VC band stops short of the right edge (a MIM's spacing beyond it);
+    # bot: 0 leaves out the bottom VC band (where the cell's foot meets another net's met3)
+    proc draw {name rows {trim 0} {bot 1}} {
         global S
         set u [units]
         units microns
@@ -814,14 +939,14 @@ namespace eval vco_dec {
             lappend vcl [list $v0 $v1]
         }
         # met3: the VC bands along both edges, the stripes (VC edge to edge, VSS over the rows)
-        r m3 0 0 $W 1.6
-        r m3 0 [expr {$H-1.6}] $W $H
+        if {$bot} { r m3 0 0 $W 1.6 }
+        r m3 0 [expr {$H-1.6}] [expr {$W - $trim}] $H
         label VC c m3
         set ys0 [lindex $vss 0 0] ; set ys1 [lindex $vss end 1]
         set xss {}
         for {set k 0} {2.965 + 4.58 * $k + 1.6 <= $W - 1.7} {incr k} {
             set xv [expr {2.965 + 4.58 * $k}] ; set xs [expr {$xv + 2.29}]
-            r m3 $xv 0 [expr {$xv + 1.6}] $H
+            r m3 $xv [expr {$bot ? 0 : 2.4}] [expr {$xv + 1.6}] $H
             foreach b $vcl {lassign $b y0 y1
                 via via2 [expr {$xv + 0.1}] [expr {$y0 + 0.1}] [expr {$xv + 1.5}] [expr {$y1 - 0.1}]}
             if {$xs + 1.6 > $W - 1.7} break
@@ -842,24 +967,34 @@ namespace eval vco_dec {
 # ================================================================ end of the regulator and the decoupling
 
 # ================================================================ the block
-lassign [vco_reg::draw] RW RH PC
-lassign [vco_dec::draw ebb_vco_decb $DECB_ROWS] BW BH BXS
-lassign [vco_dec::draw ebb_vco_deca $DECA_ROWS] AW AH AXS
+set RG [vco_reg::draw]
+set RW [dict get $RG W] ; set RH [dict get $RG H]
+lassign [vco_dec::draw ebb_vco_decs $DECS_ROWS 0 0] SW SH SXS
+lassign [vco_dec::draw ebb_vco_deca $DECA_ROWS 0.6] AW AH AXS
 load ebb_vco
 select top cell
 
-# the regulator at the foot, the decoupling's wide part on it, and over that the rest of the
-# decoupling at the left and the ring at the right (the block's right edge, where the ring nodes
-# and band bits leave); the cells abut, so that their guard rings' met1 and their VC bands meet
-set W $RW
-set YB $RH
-set YA [expr {$RH + $BH}]
-foreach {c x y id} [list ebb_vco_reg 0 0 xreg ebb_vco_decb 0 $YB xdecb ebb_vco_deca 0 $YA xdeca] {
+# The lower part: the decoupling's first cell at the left and the regulator at the right, their
+# top edges level (the cells' VC bands meet there); over them the rest of the decoupling at the
+# left and the ring at the right (the block's right edge, where the ring nodes and band bits
+# leave), standing on the regulator's VC pad. The cells abut, so that their guard rings' met1
+# and their VC bands meet.
+set RINGW 35.4
+set W [expr {max($SW + $RW, $AW + 0.9 + $RINGW)}]
+set XREG [expr {$W - $RW}]
+set HL [expr {max($RH, $SH)}]
+puts "sizes: reg $RW x $RH, decs $SW x $SH, deca $AW x $AH, block $W"
+set YREG [expr {$HL - $RH}]
+set YA $HL
+foreach {c x y id} [list ebb_vco_reg $XREG $YREG xreg ebb_vco_decs [expr {$XREG - $SW}] [expr {$HL - $SH}] xdecs \
+                         ebb_vco_deca 0 $YA xdeca] {
     box values [u $x] [u $y] [u $x] [u $y]
     getcell $c child 0 0
     identify $id
 }
-# the ring: its VC strap (its foot, met3 and met4) on the wide decoupling's top VC band
+# the regulator's VSS rail (met4) on to the spine, under the decoupling's first cell
+rect m4 0 $YREG $XREG [expr {$YREG + 3.0}]
+# the ring: its VC strap (its foot, met3 and met4) on the regulator's VC pad
 set YR [expr {$YA + 0.5}]
 set XR $W
 lassign [ring $XR $YR] XG0 YG0 xn1 t1 t2 t3 b0 b1 b2 yv0 yv1
@@ -876,16 +1011,18 @@ set HT [expr {[lindex [box values] 3] / 200.0}]
 rect m4 0 0 $SPINE $HT
 
 # the ten ports, labelled on metal in this cell
-pin VDD  1 m2 1.0 0.0 [expr {$W - 2.6}] 2.0
+lassign [dict get $RG vdd] a b
+pin VDD  1 m3 [expr {$W - 2.4}] [expr {$YREG + $a}] [expr {$W - 0.9}] [expr {$YREG + $b}]
 pin VSS  2 m4 0 0 $SPINE $HT
-pin VINT 3 m2 0.0 [expr {11.0 + [dict get $S(pair) w] + 0.9}] 1.0 [expr {11.0 + [dict get $S(pair) w] + 1.4}]
+lassign [dict get $RG vint] a b
+pin VINT 3 m2 [expr {$W - 1.0}] [expr {$YREG + $a}] $W [expr {$YREG + $b}]
 foreach n {B0 B1 B2} y [list $b0 $b1 $b2] i {4 5 6} {
     pin $n $i m2 [expr {$XR - 0.5}] [expr {$y - 0.15}] $XR [expr {$y + 0.15}]
 }
 foreach n {P1 P2 P3} y [list $t1 $t2 $t3] i {7 8 9} {
     pin $n $i m3 [expr {$XR - 0.5}] [expr {$y - 0.15}] $XR [expr {$y + 0.15}]
 }
-pin VC 10 m3 0 [expr {$YA - 1.6}] 1.5 $YA
+pin VC 10 m3 [expr {$XREG - $SW}] [expr {$YA - 1.6}] [expr {$XREG - $SW + 1.5}] $YA
 
 select top cell
 set bb [box values]
