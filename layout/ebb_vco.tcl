@@ -2,38 +2,62 @@
 #
 # Run from build/layout (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ebb_vco.tcl
-# Writes ebb_vco.gds in the current folder. Ports, in order: VDD VSS VINT B0 B1 B2 P1 P2 P3 VC.
-# Devices are the kit's generator cells, sized as the schematics (ebb_ring, ebb_bank, ebb_vreg,
-# ebb_decap); wires are painted here.
+# Writes ebb_vco.gds and the block's LEF ebb_vco.lef in the current folder. Ports, in order:
+# VDD VSS VINT B0 B1 B2 P1 P2 P3 VC. Devices are the kit's generator cells, sized as the schematics
+# (ebb_ring, ebb_bank, ebb_vreg, ebb_decap; the sizes as parameters below); wires are painted here.
 #
-# Area: 134.2 um x 91.3 um = 12252 um2 (the written layout's bounding box).
+# Area: 73.6 um x 104.35 um = 7680 um2 (the written layout's bounding box; signoff's figure
+# ebb_vco.area_um2). The layout before was 134.2 x 91.3 um = 12252 um2, 42% of its box empty.
 #
 # Floorplan (x to the right, y up):
-#   - Bottom row: the regulator (ebb_vco_reg, 72.0 x 32.2) at the left and the decoupling
-#     (ebb_vco_dec, 60.2 x 50.9) at its right, top edges level: the regulator's VC pad and the
-#     decoupling's VC edge both meet the VC strap that runs along the ring's foot above them.
-#   - The ring stands on the decoupling, flush with its right edge (the block's), in three equal
-#     columns, one per stage. From the bottom: the VC strap (met3 + met4), the pfet row (one
-#     n-well on VC, n-taps along its foot, the pfet sources straight down onto the strap), the
-#     three ring-node tracks, the nfet row, a VSS tap strip, the bank switches, the band-bit
-#     lines and the stage's MIM bank on top. Stage k drives track Pk and takes its gates from
-#     track Pk-1 (P3 for stage 1); bank k hangs on track Pk by one met4 riser. The columns are
-#     copies; what differs is the tracks' place: the extraction puts 30.0 / 30.3 / 30.9 fF of
-#     wiring on P1 / P2 / P3 (P1's track is the lowest and its bank's riser the longest; P3 also
-#     takes the dummy's wiring), within 3% of each other.
-#   - The ring nodes: three met3 tracks of one length and width, from stage 1 to the block's
-#     right edge, where they leave it (the output buffer takes P1 and P2 at the level above; P3
-#     is a port). Each stage reaches them by two met2 risers (its output, its gates). A ring
-#     node's capacitance sets the ring's top frequency, and the balance of the three sets the
-#     stage delays and the duty cycle: the tracks are as short as the three columns allow,
-#     narrow, and 2 um apart (the coupling between two nodes loads a stage twice, as Miller).
+#   - Lower part, 63.95 um: the decoupling's first cell (48 fingers, 26.24 um wide) at the left
+#     and the regulator (47.21 um wide) at the right, their top edges level. Upper part: the rest
+#     of the decoupling (42 fingers, 37.3 um) at the left and the ring (35.4 um, three columns
+#     with their banks) at the right, at the block's right edge, where the ring nodes and band
+#     bits leave. The widest row of the regulator (PD) and the ring with the decoupling's second
+#     cell beside it set the width; the decoupling's two cells take the 90 fingers in the shapes
+#     left over, so no part of the box is empty beyond the spacing between cells.
+#   - VC: the regulator's output devices (MFF, MO) are its top rows and its VC pad is its top
+#     edge (met3), on which the ring's VC strap (met3 + met4, its foot) stands: the ring's supply
+#     comes straight from the regulator's output. Both decoupling cells meet the same edge with
+#     their VC bands (met3), the lower cell at its top, the upper at its foot.
+#   - VSS, the ring's ground return: the ring's nfet sources (met2 plates) go by via2 onto a met3
+#     bar across the ring, 1.75 um wide, and from its left end by via3 onto a met4 bus, 3.0 um
+#     wide, that runs left over the upper decoupling cell with via3 onto each of its VSS stripes
+#     (the decoupling's ground, 1 to 25 um from the ring) and on to the spine: met4, 2.8 um, up
+#     the block's left edge, the VSS port, which also takes both decoupling cells' row straps
+#     (met4) and the regulator's VSS rail (met1 to met4 along its foot). VSS is the only net that
+#     taps the substrate (the guard rings, the tap bars and strips).
+#   - Current density. The kit's technology LEF ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/
+#     techlef/sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY AVERAGE) gives, at Tj = 90 C: met1 and
+#     met2 2.8 mA/um, met3 and met4 6.8 mA/um; per cut mcon 0.36, via 0.29, via2 and via3 0.48 mA.
+#     It gives no figure at 125 C; here each is taken at 0.28 of its 90 C value at 125 C (Black's
+#     law with n = 2 and Ea = 0.9 eV: an assumption, not the kit's): met1/met2 0.78 mA/um,
+#     met3/met4 1.9 mA/um, via 0.081 mA, via2/via3 0.134 mA. The ring's average supply current at
+#     125 C is at most 1.00 mA (ff, vcox's top of the range, 1409 MHz; the block's 1.72 mA; scratch
+#     runs with a 0 V source in the ring's supply, build/me/vcox-ff125-c): the bar carries it at
+#     0.57 mA/um (met3), the bus at 0.33 and the spine at 0.36 mA/um (met4); the bar's end has
+#     about 18 via3 cuts (0.056 mA each), each stage's source plate about 15 via2 cuts and its three
+#     source stripes six via1 cuts (0.06 mA each at a third of the current); the ground return
+#     before (0.5 um of met1) carried it at about 1.3 mA/um.
+#   - The ring: three equal columns, one per stage. From the bottom: the VC strap, the pfet row
+#     (one n-well on VC, n-taps along its foot, the pfet sources straight down onto the strap),
+#     the three ring-node tracks, the nfet row, the VSS bar, the bank switches, the band-bit lines
+#     and the stage's MIM bank on top. Stage k drives track Pk and takes its gates from track Pk-1
+#     (P3 for stage 1); bank k hangs on track Pk by one met4 riser. The ring nodes' columns in
+#     each stage carry met1 only where their via1 are (the generator's via coverage, 40% of the
+#     pfet's stripes, 50% of the nfet's), so that a ring node's met1 does not run beside the VC and
+#     VSS columns the whole finger: the extraction puts 26.8 / 27.1 / 27.8 fF of wiring on P1 / P2 /
+#     P3 (30.2 / 30.6 / 31.3 fF with met1 the whole finger), within 4% of each other (P3 also takes
+#     the output buffer's dummy input).
+#   - The ring nodes: three met3 tracks of one length and width from stage 1 to the block's right
+#     edge, where they leave it (the output buffer takes P1 and P2 at the level above; P3 is a
+#     port). They are as short as the three columns allow, narrow, and 2 um apart (the coupling
+#     between two nodes loads a stage twice, as Miller).
 #   - The column pitch (11.7 um) is one bank: two MIM columns at the kit's own pitch, plus the
-#     1.34 um a MIM keeps from another net's met3 (capm.11). The pfet and nfet rows fit in it.
-#   - The output buffer's dummy input (MDN, MDP on P3) sits at the right of column 3.
-#   - A p+ guard ring on VSS encloses the ring's devices; the regulator has its own (VSS) and
-#     its pfets' n-well ring (VDD), and the decoupling its own (VSS). VSS is the only net that
-#     taps the substrate: the ring's guard ring is tied by met1 over the regulator's top edge to
-#     the regulator's, and the regulator's VSS rail runs on under the decoupling's VSS edge.
+#     1.34 um a MIM keeps from another net's met3 (capm.11).
+#   - The regulator: rows of the kit's generator cells, each row one diffusion; sources on the
+#     outer stripes, a dummy finger at each row end (see ebb_vco_reg below).
 #   - Band bits B0..B2: met2 lines across the three banks' switch gates, out at the right edge.
 
 # ---------------------------------------------------------------- set-up
@@ -186,12 +210,12 @@ proc ring {XR Yd} {
         for {set i 0} {$i <= 4} {incr i} {
             set x [expr {$xc + ($i-2)*0.59}]
             if {$i % 2 == 0} {
-                cut via1 [expr {$x-0.13}] [expr {$yn+0.5}] [expr {$x+0.13}] [expr {$yn+1.0}]
+                cut via1 [expr {$x-0.13}] [expr {$yn+0.32}] [expr {$x+0.13}] [expr {$yn+1.08}]
             } else {
                 cut via1 [expr {$x-0.13}] [expr {$yn-0.6}] [expr {$x+0.13}] [expr {$yn-0.1}]
             }
         }
-        rect m2 [expr {$xc-1.31}] [expr {$yn+0.44}] [expr {$xc+1.31}] [expr {$yn+2.2}]
+        rect m2 [expr {$xc-1.31}] [expr {$yn+0.26}] [expr {$xc+1.31}] [expr {$yn+2.2}]
         rect m2 [expr {$xc-0.72}] [expr {$yn-0.66}] [expr {$xc+1.4}] [expr {$yn-0.04}]
         rect li [expr {$xc-1.05}] [expr {$yn-1.205}] [expr {$xc+1.05}] [expr {$yn-1.035}]
         rect m1 [expr {$xc-1.175}] [expr {$yn-1.27}] [expr {$xc+1.175}] [expr {$yn-1.005}]
