@@ -35,7 +35,8 @@ def main(gds, png, width=1200, height=900):
     box = top.dbbox()
     # the title, as a text in a layer of its own above the block (in the view only: the GDS is not written)
     title = layout.layer(255, 0)
-    text = db.DText(f"{top.name}  {box.width():.1f} x {box.height():.1f} um  (scripts/layout_png.py)",
+    text = db.DText(f"{top.name}  {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2"
+                    f"  (layout/ebb_vco.tcl, make layout; scripts/layout_png.py)",
                     box.center().x, box.top + 0.04 * box.height())
     text.size = 0.014 * box.width()
     text.halign = db.HAlign.HAlignCenter
