@@ -6,16 +6,18 @@
 # VDD VSS VINT B0 B1 B2 P1 P2 P3 VC. Devices are the kit's generator cells, sized as the schematics
 # (ebb_ring, ebb_bank, ebb_vreg, ebb_decap; the sizes as parameters below); wires are painted here.
 #
-# Area: 73.6 um x 104.35 um = 7680 um2 (the written layout's bounding box; signoff's figure
-# ebb_vco.area_um2). The layout before was 134.2 x 91.3 um = 12252 um2, 42% of its box empty.
+# Area: 74.6 um x 105.5 um = 7870 um2 (the written layout's bounding box; signoff's figure
+# ebb_vco.area_um2). The layout before was 134.2 x 91.3 um = 12252 um2, 42% of its box empty,
+# with a regulator of less than half the gate area of today's (about 420 against 1090 um2).
 #
 # Floorplan (x to the right, y up):
 #   - Lower part, 63.95 um: the decoupling's first cell (48 fingers, 26.24 um wide) at the left
-#     and the regulator (47.21 um wide) at the right, their top edges level. Upper part: the rest
-#     of the decoupling (42 fingers, 37.3 um) at the left and the ring (35.4 um, three columns
+#     and the regulator (47.41 um wide) at the right, their top edges level. Upper part: the rest
+#     of the decoupling (42 fingers, 37.3 um) at the left and the ring (36.4 um, three columns
 #     with their banks) at the right, at the block's right edge, where the ring nodes and band
-#     bits leave. The widest row of the regulator (PD) and the ring with the decoupling's second
-#     cell beside it set the width; the decoupling's two cells take the 90 fingers in the shapes
+#     bits leave. The ring with the decoupling's second cell beside it sets the width (74.6 um;
+#     the lower part is 73.65 um, the 0.95 um left over lies under the VSS spine at the left
+#     edge), the ring the height; the decoupling's two cells take the 90 fingers in the shapes
 #     left over, so no part of the box is empty beyond the spacing between cells.
 #   - VC: the regulator's output devices (MFF, MO) are its top rows and its VC pad is its top
 #     edge (met3), on which the ring's VC strap (met3 + met4, its foot) stands: the ring's supply
@@ -47,15 +49,17 @@
 #     (P3 for stage 1); bank k hangs on track Pk by one met4 riser. The ring nodes' columns in
 #     each stage carry met1 only where their via1 are (the generator's via coverage, 40% of the
 #     pfet's stripes, 50% of the nfet's), so that a ring node's met1 does not run beside the VC and
-#     VSS columns the whole finger: the extraction puts 26.8 / 27.1 / 27.8 fF of wiring on P1 / P2 /
-#     P3 (30.2 / 30.6 / 31.3 fF with met1 the whole finger), within 4% of each other (P3 also takes
-#     the output buffer's dummy input).
+#     VSS columns the whole finger: the extraction puts 28.1 / 28.4 / 29.0 fF of wiring on P1 / P2 /
+#     P3 (with the 3.0 um MIM units and 9.4/0.35 um nfets; 3.5 fF more a node with met1 the whole
+#     finger, as the layout before had it), within 3.5% of each other (P3 also takes the output
+#     buffer's dummy input). The resistance extraction puts 9.5 ohm more between a stage's pfet
+#     and nfet drains for it (45.6 against 36.2 ohm, the devices' li and contacts included).
 #   - The ring nodes: three met3 tracks of one length and width from stage 1 to the block's right
 #     edge, where they leave it (the output buffer takes P1 and P2 at the level above; P3 is a
 #     port). They are as short as the three columns allow, narrow, and 2 um apart (the coupling
 #     between two nodes loads a stage twice, as Miller).
-#   - The column pitch (11.7 um) is one bank: two MIM columns at the kit's own pitch, plus the
-#     1.34 um a MIM keeps from another net's met3 (capm.11).
+#   - The column pitch (12.1 um with 3.0 um units) is one bank: two MIM columns at the kit's own
+#     pitch, plus the 1.34 um a MIM keeps from another net's met3 (capm.11).
 #   - The regulator: rows of the kit's generator cells, each row one diffusion; sources on the
 #     outer stripes, a dummy finger at each row end (see ebb_vco_reg below).
 #   - Band bits B0..B2: met2 lines across the three banks' switch gates, out at the right edge.
@@ -66,7 +70,7 @@ snap internal
 # ---------------------------------------------------------------- device sizes (the schematics')
 # Per finger: w (um), l (um). A unit is one schematic device (nf fingers); n_X its multiplier.
 set S(pl1)   {w 4 l 1}            ;# ebb_vreg MB2 MFF MB3: pfet_01v8_lvt W 8 L 1 nf 2, a unit 2 fingers
-set S(n_mb2) 8 ; set S(n_mff) 30 ; set S(n_mb3) 3
+set S(n_mb2) 12 ; set S(n_mff) 30 ; set S(n_mb3) 3
 set S(pl05)  {w 4 l 0.5 nf 10}    ;# ebb_vreg M3 M4 M5: pfet_01v8_lvt W 40 L 0.5 nf 10; MO n_mo of them
 set S(n_mo)  2
 set S(pair)  {w 5 l 0.5 nf 48}    ;# ebb_vreg M1 M2: nfet_01v8 W 240 L 0.5 nf 48
@@ -74,7 +78,11 @@ set S(nl2)   {w 4 l 2}            ;# ebb_vreg MB4 (one unit) and MT: nfet_01v8 W
 set S(n_mt)  3
 set S(nl4)   {w 4 l 4}            ;# ebb_vreg M6 M7: nfet_01v8 W 4 L 4 nf 1
 set S(n_m6)  2 ; set S(n_m7) 4
-set S(mb1)   {w 4.5 l 6 nf 4}     ;# ebb_vreg MB1: nfet_01v8 W 18 L 6 nf 4
+set S(mb1)   {w 4.5 l 6 nf 6}     ;# ebb_vreg MB1: nfet_01v8 W 27 L 6 nf 6
+set S(ring_n) {w 2.35 l 0.35 nf 4} ;# ebb_ring MN1..MN3: nfet_01v8 W 9.4 L 0.35 nf 4 (the pfets MP1..MP3,
+                                   ;# pfet_01v8_lvt W 32 L 0.35 nf 8, are drawn at that size below)
+set S(mim)    {w 3.0 l 3.0}        ;# ebb_bank C0 C1 C2: cap_mim_m3_1 3.0 x 3.0 um, MF 1, 2, 4
+set MIMX [expr {[dict get $S(mim) w] + 3.06}]   ;# the kit's MIM column pitch (cap_draw: w + 1.86 + 1.2)
 set S(decap) {w 10 l 2}           ;# ebb_decap: nfet_01v8 fingers of 10 um, L 2 um (90 of them)
 # the decoupling's 90 fingers: rows (bottom up) of segments between tap bars
 set DECS_ROWS {{10} {10} {10} {9} {9}}  ;# beside the regulator: 48
@@ -146,17 +154,27 @@ proc pin {name idx layer x1 y1 x2 y2} {
 # Coordinates are um in the block. Yd: the ring's foot, just over the decoupling's top edge.
 proc ring {XR Yd} {
     # XR: the block's right edge, where the ring-node tracks and the band bits leave it
-    set PITCH 11.7          ;# column pitch: one bank (two MIM columns at the kit's 5.86 um, 10.52 um
-                            ;# wide) and the 1.34 um from a MIM to an unrelated plate (capm.11)
+    global S MIMX
+    set mw [dict get $S(mim) w] ; set ml [dict get $S(mim) l]
+    set mdx $MIMX                       ;# the kit's MIM column pitch (w + 3.06 um)
+    set mfw [expr {$mw + 1.86}]         ;# a MIM column's met3 width
+    set PITCH [expr {2*$mdx - 0.02}]    ;# column pitch: one bank (two MIM columns at the kit's
+                                        ;# pitch) and the 1.34 um from a MIM to an unrelated
+                                        ;# plate (capm.11)
+    set mdy [expr {$ml + 1.6}] ; set mfh [expr {$ml + 0.4}]   ;# the kit's MIM row pitch, a row's met3
     set yp  [expr {$Yd + 4.9}]      ;# pfet origin (diffusion from yp-2.18 to yp+1.82)
     set yn  [expr {$yp + 8.6}]      ;# nfet origin (diffusion from yn-0.845 to yn+1.155): the
                                     ;# three tracks at 2 um between the two rows' gate rows
-    set ysw [expr {$yn + 3.8}]      ;# bank switches (diffusion ysw+-1.0), over the VSS strip
+    foreach {k v} $S(ring_n) { set N$k $v }
+    set np  [expr {$Nl + 0.29}]     ;# nfet finger pitch
+    set dN  [expr {$Nw - 2.0}]      ;# the nfets' fingers beyond 2 um: what lies over them moves up
+    set ynt [expr {$yn + $dN}]
+    set ysw [expr {$ynt + 3.8}]     ;# bank switches (diffusion ysw+-1.0), over the VSS strip
     set ybk [expr {$ysw + 5.6}]     ;# foot of the MIM banks, over the bit lines and NODE bars
     set xc3 [expr {$XR - 6.7}]      ;# stage 3's centre: bank 3 and the guard ring end at XR
     set xc1 [expr {$xc3 - 2*$PITCH}]
     set xd  [expr {$xc3 + 4.0}]     ;# dummy pair on P3
-    set XG0 [expr {$xc1 - 5.3}]     ;# guard ring, outer x
+    set XG0 [expr {$xc1 - $mdx/2.0 - $mfw/2.0 - 0.04}]   ;# guard ring, outer x (under bank 1's left MIMs)
     set XG1 [expr {$xc3 + 5.9}]
     # ring-node tracks (met3), one length for all three: narrow (0.3 um) and 2 um apart, as
     # each track's coupling to the next is a Miller load across a stage
@@ -204,21 +222,24 @@ proc ring {XR Yd} {
         rect m1 [expr {$xc-2.4}] [expr {$yp+2.025}] [expr {$xc+2.4}] [expr {$yp+2.255}]
         cut via1 [expr {$xc-1.33}] [expr {$yp+2.01}] [expr {$xc-1.07}] [expr {$yp+2.27}] h
 
-        # --- nfet MNk: W 8 = 4 fingers of 2 um, L 0.3; gate contacts below (toward the tracks).
-        # Stripes at 0.59 um pitch: even ones source (VSS), odd ones drain (Pk).
-        place MN$k $xc $yn nfet_01v8 w 2 l 0.3 nf 4 guard 0 topc 0 botc 1 viadrn -50 viasrc +50
-        for {set i 0} {$i <= 4} {incr i} {
-            set x [expr {$xc + ($i-2)*0.59}]
+        # --- nfet MNk (S(ring_n): 4 fingers, L 0.35, pitch 0.64 um); gate contacts below (toward
+        # the tracks), its diffusion's foot at yn-0.845 whatever its width. Even stripes source
+        # (VSS), odd ones drain (Pk).
+        place MN$k $xc [expr {$yn + $dN/2.0}] nfet_01v8 w $Nw l $Nl nf $Nnf guard 0 topc 0 botc 1 viadrn -50 viasrc +50
+        for {set i 0} {$i <= $Nnf} {incr i} {
+            set x [expr {$xc + ($i-$Nnf/2.0)*$np}]
             if {$i % 2 == 0} {
-                cut via1 [expr {$x-0.13}] [expr {$yn+0.32}] [expr {$x+0.13}] [expr {$yn+1.08}]
+                cut via1 [expr {$x-0.13}] [expr {$ynt+0.32}] [expr {$x+0.13}] [expr {$ynt+1.08}]
             } else {
                 cut via1 [expr {$x-0.13}] [expr {$yn-0.6}] [expr {$x+0.13}] [expr {$yn-0.1}]
             }
         }
-        rect m2 [expr {$xc-1.31}] [expr {$yn+0.26}] [expr {$xc+1.31}] [expr {$yn+2.2}]
-        rect m2 [expr {$xc-0.72}] [expr {$yn-0.66}] [expr {$xc+1.4}] [expr {$yn-0.04}]
-        rect li [expr {$xc-1.05}] [expr {$yn-1.205}] [expr {$xc+1.05}] [expr {$yn-1.035}]
-        rect m1 [expr {$xc-1.175}] [expr {$yn-1.27}] [expr {$xc+1.175}] [expr {$yn-1.005}]
+        set ex [expr {$Nnf/2.0*$np + 0.13}]
+        set gl [expr {($Nnf-1)/2.0*$np}]
+        rect m2 [expr {$xc-$ex}] [expr {$ynt+0.26}] [expr {$xc+$ex}] [expr {$ynt+2.2}]
+        rect m2 [expr {$xc-($Nnf/2-1)*$np-0.13}] [expr {$yn-0.66}] [expr {$xc+1.4}] [expr {$yn-0.04}]
+        rect li [expr {$xc-$gl-0.165}] [expr {$yn-1.205}] [expr {$xc+$gl+0.165}] [expr {$yn-1.035}]
+        rect m1 [expr {$xc-$gl-0.29}] [expr {$yn-1.27}] [expr {$xc+$gl+0.29}] [expr {$yn-1.005}]
         cut via1 [expr {$xc-1.33}] [expr {$yn-1.27}] [expr {$xc-1.07}] [expr {$yn-1.01}] h
 
         # --- the stage's two risers (met2): output x+1.0..1.4 from drain bar to drain bar,
@@ -232,10 +253,12 @@ proc ring {XR Yd} {
         # and above it C0 (1) at the right, 1.14 um apart (capm.11). Bottom plates (met3) stand on
         # ybk over their switches; the top plates (NODE) are joined by met4 under the bank and
         # hang on track Pk by one met4 riser.
-        set xa [expr {$xc - 2.93}]; set xb [expr {$xc + 2.93}]
-        foreach {bit cx cy ny nf sx} [list 2 $xa 8.2 4 4 $xa  1 $xb 3.8 2 2 [expr {$xb-1.0}] \
-                                           0 $xb 10.34 1 1 [expr {$xb+1.2}]] {
-            place C${bit}_$k $cx [expr {$ybk + $cy}] cap_mim_m3_1 w 2.8 l 2.8 nx 1 ny $ny
+        set xa [expr {$xc - $mdx/2.0}]; set xb [expr {$xc + $mdx/2.0}]
+        set c2y [expr {(3*$mdy + $mfh)/2.0}] ; set c1y [expr {($mdy + $mfh)/2.0}]
+        set c0y [expr {$mdy + $mfh + 1.14 + $mfh/2.0}] ; set c0b [expr {$ybk + $c0y - $mfh/2.0}]
+        foreach {bit cx cy ny nf sx} [list 2 $xa $c2y 4 4 $xa  1 $xb $c1y 2 2 [expr {$xb-1.0}] \
+                                           0 $xb $c0y 1 1 [expr {$xb+1.2}]] {
+            place C${bit}_$k $cx [expr {$ybk + $cy}] cap_mim_m3_1 w $mw l $ml nx 1 ny $ny
             # switch MS<bit>: nfet L 0.15, nf fingers of 2 um; with L under 0.26 the kit
             # alternates its gate contacts, so both gate rows are drawn and strapped at the left.
             place MS${bit}_$k $sx $ysw nfet_01v8 w 2 l 0.15 nf $nf guard 0 topc 1 botc 1
@@ -262,7 +285,7 @@ proc ring {XR Yd} {
             # source plate (VSS, met2) down to the tap strip; drain bar (met2) to the bottom plate
             set xa1 [expr {$x0 - 0.13}]
             set xa2 [expr {$x0 + 2*($nf/2)*$p + 0.13}]
-            rect m2 $xa1 [expr {$yn+1.5}] $xa2 [expr {$ysw-0.19}]
+            rect m2 $xa1 [expr {$ynt+1.5}] $xa2 [expr {$ysw-0.19}]
             set xr [expr {([lindex $xsd 0] + [lindex $xsd end]) / 2.0}]
             rect m2 [expr {min([lindex $xsd 0]-0.13, $xr-0.2)}] [expr {$ysw+0.19}] \
                     [expr {max([lindex $xsd end]+0.13, $xr+0.2)}] [expr {$ysw+0.91}]
@@ -273,13 +296,13 @@ proc ring {XR Yd} {
                 # C0 stands above C1: met3 up to 1.3 um short of C1, then met2 under C1's plate
                 rect m3 [expr {$xr-0.25}] [expr {$ysw+0.3}] [expr {$xr+0.25}] [expr {$ybk-1.3}]
                 cut via2 [expr {$xr-0.14}] [expr {$ybk-1.6}] [expr {$xr+0.14}] [expr {$ybk-1.32}] h
-                rect m2 [expr {$xr-0.2}] [expr {$ybk-1.66}] [expr {$xr+0.2}] [expr {$ybk+9.64}]
-                cut via2 [expr {$xr-0.14}] [expr {$ybk+9.3}] [expr {$xr+0.14}] [expr {$ybk+9.58}] h
+                rect m2 [expr {$xr-0.2}] [expr {$ybk-1.66}] [expr {$xr+0.2}] [expr {$c0b+0.9}]
+                cut via2 [expr {$xr-0.14}] [expr {$c0b+0.56}] [expr {$xr+0.14}] [expr {$c0b+0.84}] h
             }
         }
         # top plates: the columns' met4 straps down to the NODE bar; C0's pad down to C1's strap
         foreach cx [list $xa $xb] { rect m4 [expr {$cx-0.99}] [expr {$ybk-1.4}] [expr {$cx-0.47}] [expr {$ybk+0.5}] }
-        rect m4 [expr {$xb-0.99}] [expr {$ybk+7.5}] [expr {$xb-0.47}] [expr {$ybk+9.5}]
+        rect m4 [expr {$xb-0.99}] [expr {$ybk+$c1y+$mdy-0.7}] [expr {$xb-0.47}] [expr {$c0b+0.8}]
         rect m4 [expr {$xa-0.99}] [expr {$ybk-1.4}] [expr {$xb-0.47}] [expr {$ybk-1.0}]
         rect m4 [expr {$xc+1.8}] [expr {$t($k)-0.17}] [expr {$xc+2.2}] [expr {$ybk-1.0}]
         cut via3 [expr {$xc+1.84}] [expr {$t($k)-0.16}] [expr {$xc+2.16}] [expr {$t($k)+0.16}] h
@@ -289,7 +312,7 @@ proc ring {XR Yd} {
     # gates on track P3
     place MDN $xd $yn nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1
     foreach s {-1 1} { cut via1 [expr {$xd+$s*0.22-0.13}] [expr {$yn+0.5}] [expr {$xd+$s*0.22+0.13}] [expr {$yn+1.0}] }
-    rect m2 [expr {$xd-0.35}] [expr {$yn+0.44}] [expr {$xd+0.35}] [expr {$yn+2.2}]
+    rect m2 [expr {$xd-0.35}] [expr {$yn+0.44}] [expr {$xd+0.35}] [expr {$ynt+2.2}]
     cut via1 [expr {$xd-0.13}] [expr {$yn-1.27}] [expr {$xd+0.13}] [expr {$yn-1.01}] h
     rect m2 [expr {$xd-0.2}] [expr {$t(3)-0.2}] [expr {$xd+0.2}] [expr {$yn-1.01}]
     cut via2 [expr {$xd-0.14}] [expr {$t(3)-0.14}] [expr {$xd+0.14}] [expr {$t(3)+0.14}] h
@@ -303,8 +326,8 @@ proc ring {XR Yd} {
 
     # --- VSS: the tap strip over the nfets (the nfet and switch sources land on its met2) and
     # the p+ guard ring round the ring
-    tap p $XG0 [expr {$yn+1.6}] $XG1 [expr {$yn+2.1}] 1
-    rect m2 [expr {$XG0+0.3}] [expr {$yn+1.5}] [expr {$XG1-0.3}] [expr {$yn+2.2}]
+    tap p $XG0 [expr {$ynt+1.6}] $XG1 [expr {$ynt+2.1}] 1
+    rect m2 [expr {$XG0+0.3}] [expr {$ynt+1.5}] [expr {$XG1-0.3}] [expr {$ynt+2.2}]
     set YG0 [expr {$Yd+0.3}]; set YG1 [expr {$ysw+4.35}]
     tap p $XG0 $YG0 $XG1 [expr {$YG0+0.5}]
     tap p $XG0 [expr {$YG1-0.5}] $XG1 $YG1
@@ -313,21 +336,21 @@ proc ring {XR Yd} {
 
     # --- VSS bar (met3) over the nfets' source plates and the VSS strip, via2 onto each stage's
     # source plate and MDN's; at the left end, via3 onto the ground bus (met4) that leaves the ring
-    rect m3 [expr {$XG0+0.3}] [expr {$yn+0.45}] [expr {$XG1-0.3}] [expr {$yn+2.2}]
+    rect m3 [expr {$XG0+0.3}] [expr {$ynt+0.45}] [expr {$XG1-0.3}] [expr {$ynt+2.2}]
     foreach k {1 2 3} {
         set xc [expr {$xc1 + ($k-1)*$PITCH}]
-        cut via2 [expr {$xc-1.1}] [expr {$yn+0.6}] [expr {$xc+1.1}] [expr {$yn+2.05}] h
+        cut via2 [expr {$xc-1.1}] [expr {$ynt+0.6}] [expr {$xc+1.1}] [expr {$ynt+2.05}] h
     }
-    cut via2 [expr {$xd-0.2}] [expr {$yn+0.6}] [expr {$xd+0.2}] [expr {$yn+2.05}] h
-    rect m4 [expr {$XG0+0.3}] [expr {$yn+0.45}] [expr {$XG0+3.2}] [expr {$yn+2.2}]
-    cut via3 [expr {$XG0+0.5}] [expr {$yn+0.6}] [expr {$XG0+3.0}] [expr {$yn+2.05}] h
+    cut via2 [expr {$xd-0.2}] [expr {$ynt+0.6}] [expr {$xd+0.2}] [expr {$ynt+2.05}] h
+    rect m4 [expr {$XG0+0.3}] [expr {$ynt+0.45}] [expr {$XG0+3.2}] [expr {$ynt+2.2}]
+    cut via3 [expr {$XG0+0.5}] [expr {$ynt+0.6}] [expr {$XG0+3.0}] [expr {$ynt+2.05}] h
 
     # --- VC strap (met3 and met4) along the ring's foot, over the n-tap strip and the pfet sources
     rect m3 [expr {$xn0}] [expr {$Yd-1.0}] [expr {$xn1}] [expr {$yp-1.2}]
     cut via3 [expr {$xn0+0.3}] [expr {$Yd-0.7}] [expr {$xn1-0.3}] [expr {$yp-1.5}] h
     # what the block's wiring needs: the guard ring's corner, the n-well's right end, the tracks
     # and the bit lines
-    return [list $XG0 $YG0 $xn1 $t(1) $t(2) $t(3) $bl(0) $bl(1) $bl(2) [expr {$yn-0.2}] [expr {$yn+2.8}]]
+    return [list $XG0 $YG0 $xn1 $t(1) $t(2) $t(3) $bl(0) $bl(1) $bl(2) [expr {$ynt-0.2}] [expr {$ynt+2.8}]]
 }
 
 # ---------------------------------------------------------------- the block
@@ -525,11 +548,12 @@ namespace eval vco_reg {
     proc gx {D f} { expr {[dict get $D c0] + ($f + 0.5) * [dict get $D p]} }
     # a row: one generator device of all its segments' fingers (segs: tag fingers ...), dummies
     # at both ends; returns the device's dict with segs {tag f0 n ...}
-    proc mrow {C name model w l x y gates segs} {
+    proc mrow {C name model w l x y gates segs {dum b}} {
         set n 0 ; set sg {}
         foreach {t k} $segs { lappend sg $t $n $k ; incr n $k }
-        set D [dev $C $name $model $w $l $n $x $y $gates b]
+        set D [dev $C $name $model $w $l $n $x $y $gates $dum]
         dict set D segs $sg
+        dict set D dum $dum
         return $D
     }
     # x extent of a row (its diffusion, dummies included) for a count of fingers, centred on xc
@@ -593,6 +617,7 @@ namespace eval vco_reg {
     proc srcs {D y} {
         colext $D e $y
         set up [expr {$y > [dict get $D yt]}]
+        if {[dict get $D dum] eq ""} return
         foreach s {l r} {
             set dc [dict get $D dc$s] ; set dg [dict get $D dg$s]
             if {$up} { r m1 [expr {$dc-0.115}] [dict get $D yt] [expr {$dc+0.115}] $y } \
@@ -600,6 +625,7 @@ namespace eval vco_reg {
         }
     }
     proc dtie {D side} {
+        if {[dict get $D dum] eq ""} return
         foreach s {l r} {
             set dc [dict get $D dc$s] ; set dg [dict get $D dg$s]
             lassign [expr {$s eq "l" ? [list [expr {$dc - 0.115}] [expr {$dg + 0.1}]] \
@@ -684,7 +710,7 @@ namespace eval vco_reg {
         # widths: the widest row sets the cell (P rows 2.86 um in from each side, N rows 1.5)
         set wp [expr {max(($pdn + 2) * ($pl05l + 0.29), (2 * $ub + 2) * ($pl1l + 0.29)) + 0.29}]
         set wn [expr {max((2 * $pq * 2 + 2) * ($pairl + 0.29), ($ft + 6) * ($nl2l + 0.29), \
-                          ($S(n_m6) + $S(n_m7) + 2) * ($nl4l + 0.29), 6 * ($mb1l + 0.29)) + 0.29}]
+                          ($S(n_m6) + $S(n_m7) + 2) * ($nl4l + 0.29), [dict get $S(mb1) nf] * ($mb1l + 0.29)) + 0.29}]
         set W [expr {max($wp + 5.84, $wn + 3.0)}]
         set xc [expr {$W / 2.0}]
         # the risers (met3): x extents, VC wider (it carries MFF's and MO's current)
@@ -749,8 +775,10 @@ namespace eval vco_reg {
             r m3 $x0 $y0 $x1 $y1
         }
 
-        # --- NE: MB1 ---------------------------------------------------------------------------
-        set D [mrow $C XNE $nf $mb1w $mb1l [rowx $xc 4 $mb1l] $yNE top [list MB1 [dict get $S(mb1) nf]]]
+        # --- NE: MB1 (no dummies: its fingers are 6 um long and match no other device, and two
+        # more of them would make this row 3 um wider than the widest other row) ---------------
+        set n1 [dict get $S(mb1) nf]
+        set D [mrow $C XNE $nf $mb1w $mb1l [rowx $xc [expr {$n1-2}] $mb1l] $yNE top [list MB1 $n1] ""]
         srcs $D 2.9 ; dtie $D top
         set ym [expr {$yNE + $mb1w / 2.0}]
         dstrip $D nb1 MB1 [expr {$ym-0.25}] [expr {$ym+0.25}]
@@ -1003,7 +1031,7 @@ select top cell
 # left and the ring at the right (the block's right edge, where the ring nodes and band bits
 # leave), standing on the regulator's VC pad. The cells abut, so that their guard rings' met1
 # and their VC bands meet.
-set RINGW 35.4
+set RINGW [expr {6.7 + 2 * (2 * $MIMX - 0.02) + $MIMX / 2.0 + ([dict get $S(mim) w] + 1.86) / 2.0 + 0.04}]
 set W [expr {max($SW + $RW, $AW + 0.9 + $RINGW)}]
 set XREG [expr {$W - $RW}]
 set HL [expr {max($RH, $SH)}]

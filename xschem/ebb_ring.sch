@@ -22,19 +22,26 @@ C {iopin.sym} -1300 -520 0 0 {name=p3 lab=P1}
 C {iopin.sym} -1300 -480 0 0 {name=p4 lab=P2}
 C {iopin.sym} -1300 -440 0 0 {name=p5 lab=P3}
 T {Sizes. pfet W = 32 um (8 fingers of 4 um), L = 0.35 um (the lvt minimum, about twice the kit
-minimum: flicker noise). nfet W = 8 um (4 fingers of 2 um), L = 0.30 um (twice the minimum, for
-flicker noise; the pfet limits the speed, not the nfet). W_p/W_n = 4 balances the rise and fall at
-VC near 1.1 V. The ring's own load is about 100 fF a node. As drawn (layout/ebb_vco.tcl) the
-extraction adds about 30 fF of wiring to each node (30.0 / 30.3 / 30.9 fF on P1 / P2 / P3) besides
-the buffer input and the bank's band-0 residue, and the drawn ring keeps 0.76 to 0.83 of this
+minimum: flicker noise). nfet W = 9.4 um (4 fingers of 2.35 um), L = 0.35 um: the nfets' flicker noise
+set the ring's part of the jitter estimate (2.3 of its 2.69 ps at ss; the pfets' 0.16: noise bench,
+build/me/noise-ss-base, the budget's device terms regrouped), so the nfet is 1.37 times the area of
+the 8/0.3 um before at the same W/L (the pfet limits the speed, not the nfet). It cost 3 to 4% of the
+top frequency (band 0 and 1 at ss, 125 C, VINT = VDD - 0.45 V) and 1% at the bottom (band 7, ff,
+125 C, 0.9 V) in a scratch deck (schematic, with the regulator's feed-forward cut); 10.7/0.4 um cost
+7 to 9% at the top, more than the range's margin for band 1 at ss, 125 C, leaves. With it (noise bench at
+ss, schematic, build/me/noise-ss-g) the nfets' flicker gave 1.93 of the ring's 2.39 ps, the pfets' 0.05. The pfet-to-nfet W/L ratio (3.4, as with 8/0.3 um: W_p/W_n = 4 then) balances the rise and fall at
+VC near 1.1 V. The ring's own load is about 100 fF a node. As drawn before this cut (layout/ebb_vco.tcl of the first layout) the
+extraction added about 30 fF of wiring to each node (30.0 / 30.3 / 30.9 fF on P1 / P2 / P3) besides
+the buffer input and the bank's band-0 residue, and the drawn ring kept 0.76 to 0.83 of its
 schematic's top frequency over corners (bench vcox; datasheet, the drawn block), which the
-control range and the bands still cover: 800 MHz at ss 125 C in band 0, 877 MHz at the top.} -1300 -60 0 0 0.25 0.25 {}
+control range and the bands covered: 800 MHz at ss 125 C in band 0, 877 MHz at the top. With this cut
+(schematic, bench vco, build/me/vco-ss-e): 1128.6 MHz at the top at ss 125 C, band 1 998 MHz there.} -1300 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 2 0 {name=l1 lab=P1}
 C {lab_pin.sym} 20 -30 2 0 {name=l2 lab=VC}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=P3}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VC}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MN1 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MN1 L=0.35 W=9.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 2 0 {name=l5 lab=P1}
 C {lab_pin.sym} 280 30 2 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 240 0 0 0 {name=l7 lab=P3}
@@ -44,7 +51,7 @@ C {lab_pin.sym} 540 30 2 0 {name=l9 lab=P2}
 C {lab_pin.sym} 540 -30 2 0 {name=l10 lab=VC}
 C {lab_pin.sym} 500 0 0 0 {name=l11 lab=P1}
 C {lab_pin.sym} 540 0 2 0 {name=l12 lab=VC}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN2 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN2 L=0.35 W=9.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 -30 2 0 {name=l13 lab=P2}
 C {lab_pin.sym} 800 30 2 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 760 0 0 0 {name=l15 lab=P1}
@@ -54,7 +61,7 @@ C {lab_pin.sym} 1060 30 2 0 {name=l17 lab=P3}
 C {lab_pin.sym} 1060 -30 2 0 {name=l18 lab=VC}
 C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=P2}
 C {lab_pin.sym} 1060 0 2 0 {name=l20 lab=VC}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MN3 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MN3 L=0.35 W=9.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 2 0 {name=l21 lab=P3}
 C {lab_pin.sym} 1320 30 2 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=P2}

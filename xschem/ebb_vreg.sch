@@ -11,10 +11,10 @@ mirrored 1:2 (R_M = 2) to the output pfet MO, which sources current into VC; M4 
 M7 out of VC. The amplifier's output current is R_M (I1 - I2), its output conductance g_mOP = R_M g_mIN, and R_OP = 1/g_mOP (equation 9)
 is the loop's stabilising resistor.
 Bias from VINT: MB1 (gate VINT, the law device, its current about beta (VINT - VT)^2 like the ring's) into the pfet diode MB2, which feeds
-two copies: MFF (30/8 of MB2) straight into VC, the feed-forward current, and MB3 (3/8) into the nfet diode MB4, which MT copies 3 times as
+two copies: MFF (30/12 of MB2) straight into VC, the feed-forward current, and MB3 (3/12) into the nfet diode MB4, which MT copies 3 times as
 the tail. Why the feed-forward: the ring's current must come from VDD in any case; a class-A follower that supplies all of it needs a tail
 of a few times that current (the cell before drew 4.6 times the ring's current from VDD, its tail 2.3 times, R_M = 1). MFF supplies most of
-the ring's current (0.75 to 1.23 of it over corners and the control range) at the cost of that current alone; the amplifier supplies or
+the ring's current (0.74 to 1.18 of it over corners and the control range) at the cost of that current alone; the amplifier supplies or
 sinks the rest with a tail of about 0.3 of the ring's current, and the VINT - VC offset (the amplifier's share times R_OP) is smaller
 than before, which raises VC at the top of the range. MFF's current follows VINT and not VC: it adds no conductance at VC, so that R_OP
 is the amplifier's 1/g_mOP in parallel with the ring's own. The mirror ratios are low (1 and 2), so that the internal poles sit well above
@@ -24,19 +24,21 @@ C {iopin.sym} -1300 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1300 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1300 -520 0 0 {name=p3 lab=VINT}
 C {opin.sym} -1300 -480 0 0 {name=p4 lab=VC}
-T {Bias. MB1 nfet W = 18 um (4 x 4.5 um), L = 6 um: long and large (108 um2) for its flicker noise, which reaches VC both through MFF and the
-tail; about 0.1 mA at tt, VINT = 1.15 V. Its current follows the ring's current less closely than a short device's would (the cell before used
-L = 0.3 um, 0.5 um2, the largest flicker source on VC): the feed-forward share runs from 0.75 (ff, 125 C, top of the range) to 1.23 (ss,
--40 C, bottom), and the amplifier covers the rest. MB2, MFF, MB3 one pfet_01v8_lvt unit, W = 8 um (2 x 4 um), L = 1 um, mult 8, 30 and 3:
+T {Bias. MB1 nfet W = 27 um (6 x 4.5 um), L = 6 um: long and large (162 um2) for its flicker noise, which reaches VC both through MFF and the
+tail; about 0.2 mA at tt, VINT = 1.15 V (ring loaded). Its current follows the ring's current less closely than a short device's would (the cell before used
+L = 0.3 um, 0.5 um2, the largest flicker source on VC): the feed-forward share runs from 0.74 (ff, 125 C, top of the range) to 1.18 (ss,
+-40 C, bottom), and the amplifier covers the rest. MB2, MFF, MB3 one pfet_01v8_lvt unit, W = 8 um (2 x 4 um), L = 1 um, mult 12, 30 and 3 (the copy ratio 30/12 rather than 30/8: the
+thermal noise of a mirrored source grows with the ratio; MB1 at 18/6 um with MB2 at 8 units gave 1.62 ps of the jitter estimate's
+regulator line, 1.49 ps in the scratch deck's scaling at 27/6 um and 12 units, for 65 uA more):
 the unit carries about 15 uA at tt (overdrive near 0.25 V) so that MFF stays saturated at the top of the range (VSD = VDD - VC near 0.45 V),
 L = 1 um for the copy's accuracy and the flicker. MB4 nfet W = 16 um (4 x 4 um), L = 2 um, and MT the same device x 3: L = 2 um for the
 flicker, W/L = 8 a device so that MT's VDSAT stays near 0.2 V at the bottom of the range.} -1300 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=6 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=6 W=27 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=nb1}
 C {lab_pin.sym} 20 30 2 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VINT}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MB2 L=1 W=8 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MB2 L=1 W=8 nf=2 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 30 2 0 {name=l5 lab=nb1}
 C {lab_pin.sym} 280 -30 2 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 240 0 0 0 {name=l7 lab=nb1}
@@ -109,3 +111,18 @@ C {lab_pin.sym} 800 650 2 0 {name=l53 lab=VC}
 C {lab_pin.sym} 800 710 2 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 760 680 0 0 {name=l55 lab=d3}
 C {lab_pin.sym} 800 680 2 0 {name=l56 lab=VSS}
+T {Figures (schematic; the drawn block's extraction replaces them once drawn).
+Bench vco, 800 MHz point (signoff sim signoff/pll.toml vco --corner C --schematic; runs build/me/vco-tt25-g, vco-tt-g, vco-ss-e): ring +
+regulator 1.014 mA, 1.826 mW at tt 25 C (band 3, VINT 1.124 V, VC 1.111 V, R_OP 227 ohm); the cell before 2.415 mA, 4.346 mW, R_OP 120 ohm
+(build/me/vco-base-tt25s). 1.85 mW at tt -40 and 125 C, 1.76 mW at ss 125 C (R_OP 200, 277, 271 ohm). Model bench's operating points
+(build/me/model-tt-g, model-ss-g, model-ff-g): R_OP 294 / 396 / 167 ohm at N = 8, 320 / 428 / 285 ohm at N = 4 (tt / ss / ff), against 125 / 149
+/ 91 at N = 8 on the extraction before; with the proportional DAC's legs at 22/32 of before, bw 6.47 / 6.43 / 6.14 MHz and peaking
+0.58 / 0.40 / 1.15 dB at N = 8, bw 6.59 / 6.59 / 7.42 MHz and peaking 0.74 / 0.51 / 0.84 dB at N = 4.
+Noise bench at ss (schematic, build/me/noise-ss-g): jitter estimate 2.89 ps, of it the regulator 1.35 ps (the cell before: 2.16 of 3.54 ps,
+on the extraction, build/me/noise-ss-base); on VC at 1 MHz MB1 and MB2 lead, then the pair.
+Scratch decks (schematic; the cell with ring and banks in band 3, tt 25 and 125 C, ss and ff at -40 and 125 C, VINT = 0.9 V, the middle and
+VDD - 0.45 V): vds - vdsat at least 124 mV (MFF, ff -40 C, top), 143 mV (MT, ss -40 C, bottom), 160 mV (MO), 354 mV (the pair); the
+feed-forward share 0.74 (ff 125 C, top) to 1.18 (ss -40 C, bottom); VC 11 to 80 mV under VINT, but 0 to 20 mV over it at -40 C near the
+bottom (the amplifier sinking). Ring as 714 ohm to VINT - 0.4 V with the decoupling: |Z(VC)| falls monotonically (no peaking: the internal
+poles stay above the VC pole), -3 dB at 53 to 84 MHz (tt, ss 125 C, ff -40 C); a 5% VDD step (1 ns) moves VC by 2.4 to 3.0 mV at its peak
+and 0.6 to 2.5 mV settled (the cell before in the same deck: 2.4 to 3.7 mV, at its peak and settled).} -1300 900 0 0 0.25 0.25 {}
