@@ -21,7 +21,9 @@ the extraction) and band 1 still reaches 800 MHz at the top at ss, 125 C. It was
 (17.4 fF) until ebb_vreg's feed-forward cut raised VC at the low end: band 7 at VINT = 0.9 V, ff,
 125 C, then read 397.8 MHz on the schematic (bench vco, build/me/vco-ff-e). In a scratch deck
 (schematic, that regulator and ring) 3.0 um took band 7 there from 427 to 401 MHz (-6%) and band 1
-at the top at ss, 125 C from 1059 to 1042 MHz (-1.7%); 2.95 um took 4.1% and 1.3%. Switches nfet L = 0.15 um, 2 um per finger, 1, 2 and 4 fingers
+at the top at ss, 125 C from 1059 to 1042 MHz (-1.7%); 2.95 um took 4.1% and 1.3%. Bench vco with
+3.0 um (schematic, build/me/vco-ff-h, vco-ss-h): band 7 at 0.9 V 374.1 MHz at ff 125 C, 355.4 MHz at ff -40 C;
+band 1 at the top at ss 125 C 981.6 MHz; overlap at least 85.3%. Switches nfet L = 0.15 um, 2 um per finger, 1, 2 and 4 fingers
 (W = 2, 4, 8 um): R_ON about 300 ohm per unit, R_ON * C_U about 6 ps, well under the 100 ps stage
 delay, while the off-state junction residue stays near 3 fF per unit.} -1300 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}

@@ -35,7 +35,8 @@ extraction added about 30 fF of wiring to each node (30.0 / 30.3 / 30.9 fF on P1
 the buffer input and the bank's band-0 residue, and the drawn ring kept 0.76 to 0.83 of its
 schematic's top frequency over corners (bench vcox; datasheet, the drawn block), which the
 control range and the bands covered: 800 MHz at ss 125 C in band 0, 877 MHz at the top. With this cut
-(schematic, bench vco, build/me/vco-ss-e): 1128.6 MHz at the top at ss 125 C, band 1 998 MHz there.} -1300 -60 0 0 0.25 0.25 {}
+(schematic, bench vco, build/me/vco-ss-h, the bank's unit at 3.0 um): 1129.0 MHz at the top at ss 125 C, band 1
+981.6 MHz there, 800 MHz in band 2 at VINT = 1.209 V.} -1300 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 2 0 {name=l1 lab=P1}
 C {lab_pin.sym} 20 -30 2 0 {name=l2 lab=VC}
