@@ -199,60 +199,105 @@ The tuning curves at tt 25 C are in `docs/plots/tuning_tt.png` (drawn from the b
 
 The regulated ring (the ring, its three load banks, the regulator and the decoupling) is the one
 drawn block: one Magic Tcl script places the kit's own device generators as the schematics size
-them and paints the wires (`make layout`). **Area 134.2 um x 91.3 um = 12,252 um2** (signoff's
-figure ebb_vco.area_um2). Floorplan: the regulator (72.0 x 32.2 um, common-centroid pair and
-mirror loads, in a p+ guard ring on VSS with its pfets' n-well ring on VDD) at the lower left, the
-decoupling (60.2 x 50.9 um) at its right, and the ring standing on the decoupling in three equal
-columns (one a stage, 11.7 um pitch: pfet row in one n-well on VC, the three ring-node tracks,
-nfet row, bank switches, the stage's MIM bank), in its own p+ guard ring; VC a met3 + met4 strap
-from the regulator's output pad across the decoupling's VC edge to the ring's pfet sources and
-n-well; the ring nodes three met3 tracks of one length and width leaving at the right edge (P1
-and P2 to the output buffer at the level above); a matched dummy of the buffer's input gates on
-P3; VSS the only net that taps the substrate. The picture is `docs/plots/layout_ebb_vco.png`.
-The upper left of the bounding box, above the regulator, is empty.
+them (their sizes as parameters at the script's top) and paints the wires (`make layout`, which
+also writes the block's LEF, `build/layout/ebb_vco.lef`: CLASS BLOCK, each port on its own net's
+metal, the rest as obstructions; signoff's lef check passes). **Area 74.6 um x 105.5 um = 7,870
+um2** (signoff's figure ebb_vco.area_um2, commit 03bee33; the layout before was 134.2 x 91.3 um =
+12,252 um2, 42% of its box empty, with a regulator of less than half today's gate area).
+Floorplan: the regulator (47.41 x 63.95 um) at the lower right and the first decoupling cell (48
+of the 90 fingers) at its left, their top edges level; over them the second decoupling cell (42
+fingers) at the left and the ring (three equal columns, one a stage, 12.1 um pitch: pfet row in
+one n-well on VC, the three ring-node tracks, nfet row, the VSS bar, bank switches, the stage's
+MIM bank) at the right edge, where the ring nodes and band bits leave. The ring's VC strap stands
+on the regulator's VC pad (its top edge, fed by its output devices MFF and MO), which both
+decoupling cells' VC bands meet. The script's header gives the reasons. The picture is
+`docs/plots/layout_ebb_vco.png`.
 
-The decoupling's gates are 2 um long (10 devices of 9 fingers of 10 um): its series resistance,
-R_sq L / (12 W) a finger, is about 2 ohm, small against R_OP (80 to 230 ohm); the earlier 10 um
-gates gave about 40 ohm (note "ebb_decap: long MOS-capacitor gates hide a series resistance").
+**Ground return.** The ring's nfet sources go by via2 onto a met3 bar (1.75 um) across the ring,
+from its left end by 18 via3 onto a met4 bus (3.0 um) straight over the second decoupling cell
+(via3 onto each of its VSS stripes) and on to the VSS port, a met4 spine (2.8 um) up the block's
+left edge that also takes both decoupling cells' row straps and the regulator's VSS rail (met1 to
+met4). The kit's technology LEF gives each layer's average-current limit at Tj = 90 C (met1 and
+met2 2.8 mA/um, met3 and met4 6.8 mA/um; per cut via 0.29, via2 and via3 0.48 mA); taken at 0.28
+of those at 125 C (an assumption stated in the script's header, not the kit's), the ring's
+current at 125 C, at most 1.00 mA (ff, vcox's top of the range; a scratch run with a 0 V source in
+the ring's supply, build/me/vcox-ff125-c), loads the bar with 0.57 mA/um, the bus with 0.33, a
+via3 with 0.056 mA and each stage's source via1 with 0.056 mA, all within; the 0.5 um met1 link
+before carried it at about 1.3 mA/um. A resistance extraction (a scratch configuration with
+`parasitics = "rc"`, build/me/rc; each figure the resistor network between two groups of device
+terminals solved for one ampere, the devices' li and contacts included), this layout against the
+one before (commit abc9efd, build/me/old):
 
-**Sign-off of the block alone** (`signoff run signoff/vco.toml`, kind analog): zero markers
-in the kit's KLayout deck and in Magic's full rules, LVS matched (40 devices and 10 ports), and
-the drawn-block row met at every corner and both ends of temperature. Bench vcox: band 0, VINT at
-the top of the control range (VDD - 0.45 V), P1 and P2 loaded by the output buffer (which drives
-the divider and the clock tree's root buffer), frequency at CLK_OUT. Extraction against the
-schematic (`signoff sim signoff/vco.toml vcox --corner C --schematic`, the same bench):
+| between | before (ohm) | now (ohm) |
+| --- | --- | --- |
+| the ring nfets' sources and the decoupling fingers' VSS terminals | 19.3 | 6.0 |
+| the ring pfets' sources and the decoupling fingers' gates (VC) | 5.3 | 6.9 |
+| the regulator's output devices (MO; now MO and MFF) and the ring pfets' sources (VC) | 7.9 | 8.0 |
+
+Of the 6.0 ohm, most lies inside the devices (about 100 ohm a finger terminal through the
+generator's li and contacts). On VC, 1.4 ohm of the 6.9 is the ring's met1 kept off the VC
+columns (below): with met1 the whole finger the same solve gives 5.5 ohm (build/me/rc/varB).
+
+**Ring nodes.** Each stage's ring-node columns carry met1 only where their via1 are (the
+generator's via coverage: 40% of the pfet's stripes, 50% of the nfet's), so a ring node's met1
+does not run beside the VC and VSS columns the whole finger. The extraction's wiring on the ring
+nodes (signoff extract's netlist, its capacitors summed by net: a scratch count, commit 03bee33)
+is 28.1 / 28.4 / 29.0 fF on P1 / P2 / P3, within 3.5% of each other (P3 also takes the output
+buffer's dummy input), with the 3.0 um MIM units and the 9.4/0.35 um nfets of this cut; with met1
+the whole finger, as before, each node had 3.5 fF more (30.2 / 30.6 / 31.3 fF on the cut before
+against 26.7 / 27.1 / 27.8, and vcox at ss 125 C 876.0 against 896.3 MHz: build/me/vcox-ss125-a,
+-b). The resistance extraction puts 9.5 ohm more between a stage's pfet and nfet drains for it
+(45.6 against 36.2 ohm). VC carries 626 fF of wiring, VINT 74 fF, the band bits 9 to 14 fF; the
+regulator's d1 / d2 / d3 83 / 72 / 38 fF, nb1 113 fF, tail 91 fF.
+
+**Regulator rows.** Every row of the regulator is one diffusion of the kit's generator with a
+dummy finger at each end, tied to its outer stripe on the row's source rail (all VDD, VSS or tail:
+shorted devices, which the match drops), except MB1's row (its 6 um fingers match no other device,
+and two more would make it the widest row by 3 um); sources lie on the outer stripes and every
+second one. The drain junctions are now the schematic's: d1, d2, d3 and VC take 5.8, 5.8, 5.8 and
+11.6 um2 from M3, M4, M5 and MO in the extraction, as their schematic areas count them (10 to 17%
+more on the layout before).
+
+**Sign-off of the block alone** (`signoff run signoff/vco.toml -j 1`, build/me/vco-run, commit
+03bee33, kind analog): SIGNOFF PASS: zero markers in the kit's KLayout deck and in Magic's full
+rules, LVS matched (429 fingers in 37 devices after joining, 10 ports), pex, lef, the drawn-block
+row met at every corner and both ends of temperature, and the planted slip caught. Bench vcox:
+band 0, VINT at the top of the control range (VDD - 0.45 V), P1 and P2 loaded by the output buffer
+(which drives the divider and the clock tree's root buffer), frequency at CLK_OUT. Extraction
+(build/me/vco-run) against the schematic (`signoff sim signoff/vco.toml vcox --corner C
+--schematic`, build/me/vcox-sch-tt, -ss, -ff), the same bench and cells:
 
 | corner | temp | schematic (MHz) | extraction (MHz) | extraction / schematic |
 | --- | --- | --- | --- | --- |
-| tt | -40 C | 1819.7 | 1434.6 | 0.788 |
-| tt | 125 C | 1367.2 | 1112.8 | 0.814 |
-| ss | -40 C | 1387.1 | 1060.1 | 0.764 |
-| ss | 125 C | 1101.3 | 877.8 | 0.797 |
-| ff | -40 C | 2247.3 | 1815.8 | 0.808 |
-| ff | 125 C | 1629.4 | 1351.2 | 0.829 |
+| tt | -40 C | 1965.5 | 1599.4 | 0.814 |
+| tt | 125 C | 1375.5 | 1141.7 | 0.830 |
+| ss | -40 C | 1549.0 | 1229.8 | 0.794 |
+| ss | 125 C | 1136.1 | 927.4 | 0.816 |
+| ff | -40 C | 2381.7 | 1978.6 | 0.831 |
+| ff | 125 C | 1613.5 | 1359.7 | 0.843 |
 
-The row drawn_range_high (at least 800 MHz) holds with 9.7% to spare at ss 125 C. The extraction's
-wiring on the ring nodes (signoff extract's netlist, its capacitors summed by net: a scratch
-count) is 30.0 / 30.3 / 30.9 fF on P1 / P2 / P3 (within 3% of each other), 567 fF on VC, 24 fF on
-VINT and 9 to 14 fF on the band bits. Where the speed goes (scratch runs of vcox at tt 125 C on
-the extraction with one group of its capacitors taken out at a time): the node-to-ground wiring
-about 9.5%, the banks' bottom plates to the substrate (the band-0 residue) about 6.3%, and the
-coupling between ring nodes about 6.1%, most of it the generator's gate-to-contact fringe inside
-each stage; with every wiring capacitor taken out the extraction runs 1397 MHz against the
-schematic's 1365. Magic also gives each MIM unit about 1.25 fF of plate-to-plate capacitance
-beside the kit's model, which makes each band step about 7% larger than on the schematic.
+(0.764 to 0.829 on the layout before.) The row drawn_range_high (at least 800 MHz) holds with 15.9%
+to spare at ss 125 C. On the oscillator bench (`signoff sim signoff/pll.toml vco --corner ss -j 1`,
+build/me/vco-ss, ebb_vco extracted, the other blocks' schematics as on this branch): fmax 1224.2 /
+923.2 MHz and fmin 176.3 / 212.3 MHz at -40 / 125 C, overlap at least 89.2%, 800 MHz in band 1 at
+ss 125 C (VINT = 1.2382 V): the rows range_high_margin (at least 880 MHz) and range_low_margin (at
+most 360 MHz) met at ss.
+
+RC_PLACEHOLDER
 
 The benches simulate Magic's extraction with each transistor's fingers joined (`make pex`:
-scripts/merge_fingers.tcl; the 393 fingers come out as one device each and made the loop bench
-several times slower: note "ebb_vco: the extraction's one device a finger made the benches
-several times slower"). On vcox the joined netlist and Magic's own agree within 0.03% at tt and
-within 0.4 to 0.8% at ff and ss, where the kit's corner shift of VT has a 1/w term that reads a
-finger's width when the fingers stand apart and the device's when they are joined, as in the
-schematics.
+scripts/merge_fingers.tcl; Magic's one device a finger made the loop bench several times slower:
+note "ebb_vco: the extraction's one device a finger made the benches several times slower"). On
+vcox the joined netlist and Magic's own agreed within 0.03% at tt and within 0.4 to 0.8% at ff and
+ss on the layout before, where the kit's corner shift of VT has a 1/w term that reads a finger's
+width when the fingers stand apart and the device's when they are joined, as in the schematics.
+Magic gives each MIM unit about 1.25 fF of plate-to-plate capacitance beside the kit's model,
+which makes each band step about 7% larger than on the schematic (measured on the layout before).
 
 **Planted slip** (tests/faults/layout_switch_drain_open.patch, entry `layout_switch_drain_open` of
 signoff/vco.toml): the via from each bank switch's drain to its MIM's bottom plate left out. The
-layout still builds and passes DRC; the lvs check fails (the nine bottom plates float).
+layout still builds and passes DRC; the lvs check fails (the nine bottom plates float; build/me/
+vco-run).
 
 ## Output duty cycle (bench `duty`, extraction)
 

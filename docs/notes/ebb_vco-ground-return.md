@@ -13,7 +13,7 @@
 - Fix: the ring's nfet source plates go by via2 onto a met3 bar (1.75 um) across the ring, whose
   left end drops by 18 via3 onto a met4 bus (3.0 um) straight over the decoupling cell beside the
   ring, with via3 onto each of its VSS stripes, and on to a met4 spine (2.8 um) up the block's left
-  edge (the VSS port). The same extraction and solve on the redrawn block (build/me/rc) give
-  9.3 ohm; the rest is inside the devices (the generator's li and contacts, about 100 ohm a
-  finger terminal). The widths and cut counts against the derated limits are in the layout
-  script's header.
+  edge (the VSS port). The same extraction and solve on the redrawn block (commit 03bee33,
+  build/me/rc) give 6.0 ohm; most of the rest is inside the devices (the generator's li and
+  contacts, about 100 ohm a finger terminal). The widths and cut counts against the derated
+  limits are in the layout script's header.
