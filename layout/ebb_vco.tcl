@@ -249,7 +249,7 @@ proc ring {XR Yd} {
         cut via2 [expr {$xc+1.06}] [expr {$t($k)-0.14}] [expr {$xc+1.34}] [expr {$t($k)+0.14}] h
         cut via2 [expr {$xc-1.34}] [expr {$t($kin)-0.14}] [expr {$xc-1.06}] [expr {$t($kin)+0.14}] h
 
-        # --- bank k: two MIM columns at the kit's pitch (5.86 um): C2 (4 units) at the left; C1 (2)
+        # --- bank k: two MIM columns at the kit's pitch (MIMX): C2 (4 units) at the left; C1 (2)
         # and above it C0 (1) at the right, 1.14 um apart (capm.11). Bottom plates (met3) stand on
         # ybk over their switches; the top plates (NODE) are joined by met4 under the bank and
         # hang on track Pk by one met4 riser.
@@ -357,9 +357,10 @@ proc ring {XR Yd} {
 # The regulator and the decoupling (procs vco_reg::draw and vco_dec::draw, each drawing its cell
 # with its origin at its lower left corner and returning {width height}).
 # ================================================================ the regulator and the decoupling
-# ebb_vco_reg (the regulator ebb_vreg) and ebb_vco_dec (the decoupling ebb_decap), two sub-cells
+# ebb_vco_reg (the regulator ebb_vreg) and ebb_vco_decs, ebb_vco_deca (the decoupling ebb_decap), sub-cells
 # drawn before the top cell (after the set-up above: tech sky130A, snap internal). Each draw proc creates and
-# fills its cell and returns {width height} in um; origin at the lower left corner (0,0).
+# fills its cell and returns its size in um (and the regulator its port heights); origin at the
+# lower left corner (0,0).
 # Devices are the kit's own generator cells (magic::gencell_makecell); wires are painted here.
 # Layers: met1 device columns, gate straps, rails; met2 drain strips and short links; met3 long
 # vertical links and the VC pad; met1/li taps in the guard rings.
@@ -903,10 +904,10 @@ namespace eval vco_reg {
 }
 
 # ---------------------------------------------------------------------------------------------
-# The decoupling (ebb_decap) in two cells, ebb_vco_deca and ebb_vco_decb, drawn by one proc:
-# nfet_01v8 MOS capacitors, L = 2 um, fingers of 10 um, in rows; each row in segments of at most
-# 9 fingers with a p+ tap bar between two segments (no n-diffusion more than 15 um from a
-# substrate tap: LU.2), the p+ guard ring round the cell.
+# The decoupling (ebb_decap) in two cells, ebb_vco_decs (beside the regulator) and ebb_vco_deca
+# (beside the ring), drawn by one proc: nfet_01v8 MOS capacitors, L = 2 um, fingers of 10 um, in
+# rows; each row in segments of at most 10 fingers with a p+ tap bar between two segments (no
+# n-diffusion more than 15 um from a substrate tap: LU.2), the p+ guard ring round the cell.
 # Gates (VC) are contacted at both ends of every finger: the contacts of facing rows share one
 # met1 band (with a met2 line on it), so each finger's poly is fed from both ends. Sources and
 # drains (VSS) are met1 columns under a 4 um met2 strip per row, which runs on over the tap bars
