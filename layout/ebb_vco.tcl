@@ -2,42 +2,92 @@
 #
 # Run from build/layout (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ebb_vco.tcl
-# Writes ebb_vco.gds in the current folder. Ports, in order: VDD VSS VINT B0 B1 B2 P1 P2 P3 VC.
-# Devices are the kit's generator cells, sized as the schematics (ebb_ring, ebb_bank, ebb_vreg,
-# ebb_decap); wires are painted here.
+# Writes ebb_vco.gds and the block's LEF ebb_vco.lef in the current folder. Ports, in order:
+# VDD VSS VINT B0 B1 B2 P1 P2 P3 VC. Devices are the kit's generator cells, sized as the schematics
+# (ebb_ring, ebb_bank, ebb_vreg, ebb_decap; the sizes as parameters below); wires are painted here.
 #
-# Area: 134.2 um x 91.3 um = 12252 um2 (the written layout's bounding box).
+# Area: 74.6 um x 105.5 um = 7870 um2 (the written layout's bounding box; signoff's figure
+# ebb_vco.area_um2). The layout before was 134.2 x 91.3 um = 12252 um2, 42% of its box empty,
+# with a regulator of less than half the gate area of today's (about 420 against 1090 um2).
 #
 # Floorplan (x to the right, y up):
-#   - Bottom row: the regulator (ebb_vco_reg, 72.0 x 32.2) at the left and the decoupling
-#     (ebb_vco_dec, 60.2 x 50.9) at its right, top edges level: the regulator's VC pad and the
-#     decoupling's VC edge both meet the VC strap that runs along the ring's foot above them.
-#   - The ring stands on the decoupling, flush with its right edge (the block's), in three equal
-#     columns, one per stage. From the bottom: the VC strap (met3 + met4), the pfet row (one
-#     n-well on VC, n-taps along its foot, the pfet sources straight down onto the strap), the
-#     three ring-node tracks, the nfet row, a VSS tap strip, the bank switches, the band-bit
-#     lines and the stage's MIM bank on top. Stage k drives track Pk and takes its gates from
-#     track Pk-1 (P3 for stage 1); bank k hangs on track Pk by one met4 riser. The columns are
-#     copies; what differs is the tracks' place: the extraction puts 30.0 / 30.3 / 30.9 fF of
-#     wiring on P1 / P2 / P3 (P1's track is the lowest and its bank's riser the longest; P3 also
-#     takes the dummy's wiring), within 3% of each other.
-#   - The ring nodes: three met3 tracks of one length and width, from stage 1 to the block's
-#     right edge, where they leave it (the output buffer takes P1 and P2 at the level above; P3
-#     is a port). Each stage reaches them by two met2 risers (its output, its gates). A ring
-#     node's capacitance sets the ring's top frequency, and the balance of the three sets the
-#     stage delays and the duty cycle: the tracks are as short as the three columns allow,
-#     narrow, and 2 um apart (the coupling between two nodes loads a stage twice, as Miller).
-#   - The column pitch (11.7 um) is one bank: two MIM columns at the kit's own pitch, plus the
-#     1.34 um a MIM keeps from another net's met3 (capm.11). The pfet and nfet rows fit in it.
-#   - The output buffer's dummy input (MDN, MDP on P3) sits at the right of column 3.
-#   - A p+ guard ring on VSS encloses the ring's devices; the regulator has its own (VSS) and
-#     its pfets' n-well ring (VDD), and the decoupling its own (VSS). VSS is the only net that
-#     taps the substrate: the ring's guard ring is tied by met1 over the regulator's top edge to
-#     the regulator's, and the regulator's VSS rail runs on under the decoupling's VSS edge.
+#   - Lower part, 63.95 um: the decoupling's first cell (48 fingers, 26.24 um wide) at the left
+#     and the regulator (47.41 um wide) at the right, their top edges level. Upper part: the rest
+#     of the decoupling (42 fingers, 37.3 um) at the left and the ring (36.4 um, three columns
+#     with their banks) at the right, at the block's right edge, where the ring nodes and band
+#     bits leave. The ring with the decoupling's second cell beside it sets the width (74.6 um;
+#     the lower part is 73.65 um, the 0.95 um left over lies under the VSS spine at the left
+#     edge), the ring the height; the decoupling's two cells take the 90 fingers in the shapes
+#     left over, so no part of the box is empty beyond the spacing between cells.
+#   - VC: the regulator's output devices (MFF, MO) are its top rows and its VC pad is its top
+#     edge (met3), on which the ring's VC strap (met3 + met4, its foot) stands: the ring's supply
+#     comes straight from the regulator's output. Both decoupling cells meet the same edge with
+#     their VC bands (met3), the lower cell at its top, the upper at its foot.
+#   - VSS, the ring's ground return: the ring's nfet sources (met2 plates) go by via2 onto a met3
+#     bar across the ring, 1.75 um wide, and from its left end by via3 onto a met4 bus, 3.0 um
+#     wide, that runs left over the upper decoupling cell with via3 onto each of its VSS stripes
+#     (the decoupling's ground, 1 to 25 um from the ring) and on to the spine: met4, 2.8 um, up
+#     the block's left edge, the VSS port, which also takes both decoupling cells' row straps
+#     (met4) and the regulator's VSS rail (met1 to met4 along its foot). VSS is the only net that
+#     taps the substrate (the guard rings, the tap bars and strips).
+#   - Current density. The kit's technology LEF ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/
+#     techlef/sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY AVERAGE) gives, at Tj = 90 C: met1 and
+#     met2 2.8 mA/um, met3 and met4 6.8 mA/um; per cut mcon 0.36, via 0.29, via2 and via3 0.48 mA.
+#     It gives no figure at 125 C; here each is taken at 0.28 of its 90 C value at 125 C (Black's
+#     law with n = 2 and Ea = 0.9 eV: an assumption, not the kit's): met1/met2 0.78 mA/um,
+#     met3/met4 1.9 mA/um, via 0.081 mA, via2/via3 0.134 mA. The ring's average supply current at
+#     125 C is at most 1.00 mA (ff, vcox's top of the range, 1409 MHz; the block's 1.72 mA; scratch
+#     runs with a 0 V source in the ring's supply, build/me/vcox-ff125-c): the bar carries it at
+#     0.57 mA/um (met3), the bus at 0.33 and the spine at 0.36 mA/um (met4); the bar's end has
+#     about 18 via3 cuts (0.056 mA each), each stage's source plate about 15 via2 cuts and its three
+#     source stripes six via1 cuts (0.06 mA each at a third of the current); the ground return
+#     before (0.5 um of met1) carried it at about 1.3 mA/um.
+#   - The ring: three equal columns, one per stage. From the bottom: the VC strap, the pfet row
+#     (one n-well on VC, n-taps along its foot, the pfet sources straight down onto the strap),
+#     the three ring-node tracks, the nfet row, the VSS bar, the bank switches, the band-bit lines
+#     and the stage's MIM bank on top. Stage k drives track Pk and takes its gates from track Pk-1
+#     (P3 for stage 1); bank k hangs on track Pk by one met4 riser. The ring nodes' columns in
+#     each stage carry met1 only where their via1 are (the generator's via coverage, 40% of the
+#     pfet's stripes, 50% of the nfet's), so that a ring node's met1 does not run beside the VC and
+#     VSS columns the whole finger: the extraction puts 28.1 / 28.4 / 29.0 fF of wiring on P1 / P2 /
+#     P3 (with the 3.0 um MIM units and 9.4/0.35 um nfets; 3.5 fF more a node with met1 the whole
+#     finger, as the layout before had it), within 3.5% of each other (P3 also takes the output
+#     buffer's dummy input). The resistance extraction puts 9.5 ohm more between a stage's pfet
+#     and nfet drains for it (45.6 against 36.2 ohm, the devices' li and contacts included).
+#   - The ring nodes: three met3 tracks of one length and width from stage 1 to the block's right
+#     edge, where they leave it (the output buffer takes P1 and P2 at the level above; P3 is a
+#     port). They are as short as the three columns allow, narrow, and 2 um apart (the coupling
+#     between two nodes loads a stage twice, as Miller).
+#   - The column pitch (12.1 um with 3.0 um units) is one bank: two MIM columns at the kit's own
+#     pitch, plus the 1.34 um a MIM keeps from another net's met3 (capm.11).
+#   - The regulator: rows of the kit's generator cells, each row one diffusion; sources on the
+#     outer stripes, a dummy finger at each row end (see ebb_vco_reg below).
 #   - Band bits B0..B2: met2 lines across the three banks' switch gates, out at the right edge.
 
 # ---------------------------------------------------------------- set-up
 snap internal
+
+# ---------------------------------------------------------------- device sizes (the schematics')
+# Per finger: w (um), l (um). A unit is one schematic device (nf fingers); n_X its multiplier.
+set S(pl1)   {w 4 l 1}            ;# ebb_vreg MB2 MFF MB3: pfet_01v8_lvt W 8 L 1 nf 2, a unit 2 fingers
+set S(n_mb2) 12 ; set S(n_mff) 30 ; set S(n_mb3) 3
+set S(pl05)  {w 4 l 0.5 nf 10}    ;# ebb_vreg M3 M4 M5: pfet_01v8_lvt W 40 L 0.5 nf 10; MO n_mo of them
+set S(n_mo)  2
+set S(pair)  {w 5 l 0.5 nf 48}    ;# ebb_vreg M1 M2: nfet_01v8 W 240 L 0.5 nf 48
+set S(nl2)   {w 4 l 2}            ;# ebb_vreg MB4 (one unit) and MT: nfet_01v8 W 16 L 2 nf 4
+set S(n_mt)  3
+set S(nl4)   {w 4 l 4}            ;# ebb_vreg M6 M7: nfet_01v8 W 4 L 4 nf 1
+set S(n_m6)  2 ; set S(n_m7) 4
+set S(mb1)   {w 4.5 l 6 nf 6}     ;# ebb_vreg MB1: nfet_01v8 W 27 L 6 nf 6
+set S(ring_n) {w 2.35 l 0.35 nf 4} ;# ebb_ring MN1..MN3: nfet_01v8 W 9.4 L 0.35 nf 4 (the pfets MP1..MP3,
+                                   ;# pfet_01v8_lvt W 32 L 0.35 nf 8, are drawn at that size below)
+set S(mim)    {w 3.0 l 3.0}        ;# ebb_bank C0 C1 C2: cap_mim_m3_1 3.0 x 3.0 um, MF 1, 2, 4
+set MIMX [expr {[dict get $S(mim) w] + 3.06}]   ;# the kit's MIM column pitch (cap_draw: w + 1.86 + 1.2)
+set S(decap) {w 10 l 2}           ;# ebb_decap: nfet_01v8 fingers of 10 um, L 2 um (90 of them)
+# the decoupling's 90 fingers: rows (bottom up) of segments between tap bars
+set DECS_ROWS {{10} {10} {10} {9} {9}}  ;# beside the regulator: 48
+set DECA_ROWS {{7 7} {7 7} {7 7}}       ;# beside the ring: 42
+set SPINE 2.8                           ;# width of the VSS spine (met4) along the left edge
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 
 # um -> Magic internal units (5 nm)
@@ -104,17 +154,27 @@ proc pin {name idx layer x1 y1 x2 y2} {
 # Coordinates are um in the block. Yd: the ring's foot, just over the decoupling's top edge.
 proc ring {XR Yd} {
     # XR: the block's right edge, where the ring-node tracks and the band bits leave it
-    set PITCH 11.7          ;# column pitch: one bank (two MIM columns at the kit's 5.86 um, 10.52 um
-                            ;# wide) and the 1.34 um from a MIM to an unrelated plate (capm.11)
+    global S MIMX
+    set mw [dict get $S(mim) w] ; set ml [dict get $S(mim) l]
+    set mdx $MIMX                       ;# the kit's MIM column pitch (w + 3.06 um)
+    set mfw [expr {$mw + 1.86}]         ;# a MIM column's met3 width
+    set PITCH [expr {2*$mdx - 0.02}]    ;# column pitch: one bank (two MIM columns at the kit's
+                                        ;# pitch) and the 1.34 um from a MIM to an unrelated
+                                        ;# plate (capm.11)
+    set mdy [expr {$ml + 1.6}] ; set mfh [expr {$ml + 0.4}]   ;# the kit's MIM row pitch, a row's met3
     set yp  [expr {$Yd + 4.9}]      ;# pfet origin (diffusion from yp-2.18 to yp+1.82)
     set yn  [expr {$yp + 8.6}]      ;# nfet origin (diffusion from yn-0.845 to yn+1.155): the
                                     ;# three tracks at 2 um between the two rows' gate rows
-    set ysw [expr {$yn + 3.8}]      ;# bank switches (diffusion ysw+-1.0), over the VSS strip
+    foreach {k v} $S(ring_n) { set N$k $v }
+    set np  [expr {$Nl + 0.29}]     ;# nfet finger pitch
+    set dN  [expr {$Nw - 2.0}]      ;# the nfets' fingers beyond 2 um: what lies over them moves up
+    set ynt [expr {$yn + $dN}]
+    set ysw [expr {$ynt + 3.8}]     ;# bank switches (diffusion ysw+-1.0), over the VSS strip
     set ybk [expr {$ysw + 5.6}]     ;# foot of the MIM banks, over the bit lines and NODE bars
     set xc3 [expr {$XR - 6.7}]      ;# stage 3's centre: bank 3 and the guard ring end at XR
     set xc1 [expr {$xc3 - 2*$PITCH}]
     set xd  [expr {$xc3 + 4.0}]     ;# dummy pair on P3
-    set XG0 [expr {$xc1 - 5.3}]     ;# guard ring, outer x
+    set XG0 [expr {$xc1 - $mdx/2.0 - $mfw/2.0 - 0.04}]   ;# guard ring, outer x (under bank 1's left MIMs)
     set XG1 [expr {$xc3 + 5.9}]
     # ring-node tracks (met3), one length for all three: narrow (0.3 um) and 2 um apart, as
     # each track's coupling to the next is a Miller load across a stage
@@ -143,7 +203,7 @@ proc ring {XR Yd} {
         # --- pfet MPk: W 32 = 8 fingers of 4 um, L 0.35; gate contacts on top (toward the tracks).
         # Its nine diffusion stripes (0.64 um pitch): the five outer/even ones are the source
         # (VC), the four odd ones the drain (Pk), as the schematic's areas count them.
-        place MP$k $xc $yp pfet_01v8_lvt w 4 l 0.35 nf 8 guard 0 topc 1 botc 0
+        place MP$k $xc $yp pfet_01v8_lvt w 4 l 0.35 nf 8 guard 0 topc 1 botc 0 viadrn +40 viasrc -40
         for {set i 0} {$i <= 8} {incr i} {
             set x [expr {$xc + ($i-4)*0.64}]
             if {$i % 2 == 0} {
@@ -162,21 +222,24 @@ proc ring {XR Yd} {
         rect m1 [expr {$xc-2.4}] [expr {$yp+2.025}] [expr {$xc+2.4}] [expr {$yp+2.255}]
         cut via1 [expr {$xc-1.33}] [expr {$yp+2.01}] [expr {$xc-1.07}] [expr {$yp+2.27}] h
 
-        # --- nfet MNk: W 8 = 4 fingers of 2 um, L 0.3; gate contacts below (toward the tracks).
-        # Stripes at 0.59 um pitch: even ones source (VSS), odd ones drain (Pk).
-        place MN$k $xc $yn nfet_01v8 w 2 l 0.3 nf 4 guard 0 topc 0 botc 1
-        for {set i 0} {$i <= 4} {incr i} {
-            set x [expr {$xc + ($i-2)*0.59}]
+        # --- nfet MNk (S(ring_n): 4 fingers, L 0.35, pitch 0.64 um); gate contacts below (toward
+        # the tracks), its diffusion's foot at yn-0.845 whatever its width. Even stripes source
+        # (VSS), odd ones drain (Pk).
+        place MN$k $xc [expr {$yn + $dN/2.0}] nfet_01v8 w $Nw l $Nl nf $Nnf guard 0 topc 0 botc 1 viadrn -50 viasrc +50
+        for {set i 0} {$i <= $Nnf} {incr i} {
+            set x [expr {$xc + ($i-$Nnf/2.0)*$np}]
             if {$i % 2 == 0} {
-                cut via1 [expr {$x-0.13}] [expr {$yn+0.5}] [expr {$x+0.13}] [expr {$yn+1.0}]
+                cut via1 [expr {$x-0.13}] [expr {$ynt+0.32}] [expr {$x+0.13}] [expr {$ynt+1.08}]
             } else {
                 cut via1 [expr {$x-0.13}] [expr {$yn-0.6}] [expr {$x+0.13}] [expr {$yn-0.1}]
             }
         }
-        rect m2 [expr {$xc-1.31}] [expr {$yn+0.44}] [expr {$xc+1.31}] [expr {$yn+2.2}]
-        rect m2 [expr {$xc-0.72}] [expr {$yn-0.66}] [expr {$xc+1.4}] [expr {$yn-0.04}]
-        rect li [expr {$xc-1.05}] [expr {$yn-1.205}] [expr {$xc+1.05}] [expr {$yn-1.035}]
-        rect m1 [expr {$xc-1.175}] [expr {$yn-1.27}] [expr {$xc+1.175}] [expr {$yn-1.005}]
+        set ex [expr {$Nnf/2.0*$np + 0.13}]
+        set gl [expr {($Nnf-1)/2.0*$np}]
+        rect m2 [expr {$xc-$ex}] [expr {$ynt+0.26}] [expr {$xc+$ex}] [expr {$ynt+2.2}]
+        rect m2 [expr {$xc-($Nnf/2-1)*$np-0.13}] [expr {$yn-0.66}] [expr {$xc+1.4}] [expr {$yn-0.04}]
+        rect li [expr {$xc-$gl-0.165}] [expr {$yn-1.205}] [expr {$xc+$gl+0.165}] [expr {$yn-1.035}]
+        rect m1 [expr {$xc-$gl-0.29}] [expr {$yn-1.27}] [expr {$xc+$gl+0.29}] [expr {$yn-1.005}]
         cut via1 [expr {$xc-1.33}] [expr {$yn-1.27}] [expr {$xc-1.07}] [expr {$yn-1.01}] h
 
         # --- the stage's two risers (met2): output x+1.0..1.4 from drain bar to drain bar,
@@ -186,14 +249,16 @@ proc ring {XR Yd} {
         cut via2 [expr {$xc+1.06}] [expr {$t($k)-0.14}] [expr {$xc+1.34}] [expr {$t($k)+0.14}] h
         cut via2 [expr {$xc-1.34}] [expr {$t($kin)-0.14}] [expr {$xc-1.06}] [expr {$t($kin)+0.14}] h
 
-        # --- bank k: two MIM columns at the kit's pitch (5.86 um): C2 (4 units) at the left; C1 (2)
+        # --- bank k: two MIM columns at the kit's pitch (MIMX): C2 (4 units) at the left; C1 (2)
         # and above it C0 (1) at the right, 1.14 um apart (capm.11). Bottom plates (met3) stand on
         # ybk over their switches; the top plates (NODE) are joined by met4 under the bank and
         # hang on track Pk by one met4 riser.
-        set xa [expr {$xc - 2.93}]; set xb [expr {$xc + 2.93}]
-        foreach {bit cx cy ny nf sx} [list 2 $xa 8.2 4 4 $xa  1 $xb 3.8 2 2 [expr {$xb-1.0}] \
-                                           0 $xb 10.34 1 1 [expr {$xb+1.2}]] {
-            place C${bit}_$k $cx [expr {$ybk + $cy}] cap_mim_m3_1 w 2.8 l 2.8 nx 1 ny $ny
+        set xa [expr {$xc - $mdx/2.0}]; set xb [expr {$xc + $mdx/2.0}]
+        set c2y [expr {(3*$mdy + $mfh)/2.0}] ; set c1y [expr {($mdy + $mfh)/2.0}]
+        set c0y [expr {$mdy + $mfh + 1.14 + $mfh/2.0}] ; set c0b [expr {$ybk + $c0y - $mfh/2.0}]
+        foreach {bit cx cy ny nf sx} [list 2 $xa $c2y 4 4 $xa  1 $xb $c1y 2 2 [expr {$xb-1.0}] \
+                                           0 $xb $c0y 1 1 [expr {$xb+1.2}]] {
+            place C${bit}_$k $cx [expr {$ybk + $cy}] cap_mim_m3_1 w $mw l $ml nx 1 ny $ny
             # switch MS<bit>: nfet L 0.15, nf fingers of 2 um; with L under 0.26 the kit
             # alternates its gate contacts, so both gate rows are drawn and strapped at the left.
             place MS${bit}_$k $sx $ysw nfet_01v8 w 2 l 0.15 nf $nf guard 0 topc 1 botc 1
@@ -220,7 +285,7 @@ proc ring {XR Yd} {
             # source plate (VSS, met2) down to the tap strip; drain bar (met2) to the bottom plate
             set xa1 [expr {$x0 - 0.13}]
             set xa2 [expr {$x0 + 2*($nf/2)*$p + 0.13}]
-            rect m2 $xa1 [expr {$yn+1.5}] $xa2 [expr {$ysw-0.19}]
+            rect m2 $xa1 [expr {$ynt+1.5}] $xa2 [expr {$ysw-0.19}]
             set xr [expr {([lindex $xsd 0] + [lindex $xsd end]) / 2.0}]
             rect m2 [expr {min([lindex $xsd 0]-0.13, $xr-0.2)}] [expr {$ysw+0.19}] \
                     [expr {max([lindex $xsd end]+0.13, $xr+0.2)}] [expr {$ysw+0.91}]
@@ -231,13 +296,13 @@ proc ring {XR Yd} {
                 # C0 stands above C1: met3 up to 1.3 um short of C1, then met2 under C1's plate
                 rect m3 [expr {$xr-0.25}] [expr {$ysw+0.3}] [expr {$xr+0.25}] [expr {$ybk-1.3}]
                 cut via2 [expr {$xr-0.14}] [expr {$ybk-1.6}] [expr {$xr+0.14}] [expr {$ybk-1.32}] h
-                rect m2 [expr {$xr-0.2}] [expr {$ybk-1.66}] [expr {$xr+0.2}] [expr {$ybk+9.64}]
-                cut via2 [expr {$xr-0.14}] [expr {$ybk+9.3}] [expr {$xr+0.14}] [expr {$ybk+9.58}] h
+                rect m2 [expr {$xr-0.2}] [expr {$ybk-1.66}] [expr {$xr+0.2}] [expr {$c0b+0.9}]
+                cut via2 [expr {$xr-0.14}] [expr {$c0b+0.56}] [expr {$xr+0.14}] [expr {$c0b+0.84}] h
             }
         }
         # top plates: the columns' met4 straps down to the NODE bar; C0's pad down to C1's strap
         foreach cx [list $xa $xb] { rect m4 [expr {$cx-0.99}] [expr {$ybk-1.4}] [expr {$cx-0.47}] [expr {$ybk+0.5}] }
-        rect m4 [expr {$xb-0.99}] [expr {$ybk+7.5}] [expr {$xb-0.47}] [expr {$ybk+9.5}]
+        rect m4 [expr {$xb-0.99}] [expr {$ybk+$c1y+$mdy-0.7}] [expr {$xb-0.47}] [expr {$c0b+0.8}]
         rect m4 [expr {$xa-0.99}] [expr {$ybk-1.4}] [expr {$xb-0.47}] [expr {$ybk-1.0}]
         rect m4 [expr {$xc+1.8}] [expr {$t($k)-0.17}] [expr {$xc+2.2}] [expr {$ybk-1.0}]
         cut via3 [expr {$xc+1.84}] [expr {$t($k)-0.16}] [expr {$xc+2.16}] [expr {$t($k)+0.16}] h
@@ -247,7 +312,7 @@ proc ring {XR Yd} {
     # gates on track P3
     place MDN $xd $yn nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1
     foreach s {-1 1} { cut via1 [expr {$xd+$s*0.22-0.13}] [expr {$yn+0.5}] [expr {$xd+$s*0.22+0.13}] [expr {$yn+1.0}] }
-    rect m2 [expr {$xd-0.35}] [expr {$yn+0.44}] [expr {$xd+0.35}] [expr {$yn+2.2}]
+    rect m2 [expr {$xd-0.35}] [expr {$yn+0.44}] [expr {$xd+0.35}] [expr {$ynt+2.2}]
     cut via1 [expr {$xd-0.13}] [expr {$yn-1.27}] [expr {$xd+0.13}] [expr {$yn-1.01}] h
     rect m2 [expr {$xd-0.2}] [expr {$t(3)-0.2}] [expr {$xd+0.2}] [expr {$yn-1.01}]
     cut via2 [expr {$xd-0.14}] [expr {$t(3)-0.14}] [expr {$xd+0.14}] [expr {$t(3)+0.14}] h
@@ -261,29 +326,41 @@ proc ring {XR Yd} {
 
     # --- VSS: the tap strip over the nfets (the nfet and switch sources land on its met2) and
     # the p+ guard ring round the ring
-    tap p $XG0 [expr {$yn+1.6}] $XG1 [expr {$yn+2.1}] 1
-    rect m2 [expr {$XG0+0.3}] [expr {$yn+1.5}] [expr {$XG1-0.3}] [expr {$yn+2.2}]
+    tap p $XG0 [expr {$ynt+1.6}] $XG1 [expr {$ynt+2.1}] 1
+    rect m2 [expr {$XG0+0.3}] [expr {$ynt+1.5}] [expr {$XG1-0.3}] [expr {$ynt+2.2}]
     set YG0 [expr {$Yd+0.3}]; set YG1 [expr {$ysw+4.35}]
     tap p $XG0 $YG0 $XG1 [expr {$YG0+0.5}]
     tap p $XG0 [expr {$YG1-0.5}] $XG1 $YG1
     tap p $XG0 $YG0 [expr {$XG0+0.5}] $YG1
     tap p [expr {$XG1-0.5}] $YG0 $XG1 $YG1
 
+    # --- VSS bar (met3) over the nfets' source plates and the VSS strip, via2 onto each stage's
+    # source plate and MDN's; at the left end, via3 onto the ground bus (met4) that leaves the ring
+    rect m3 [expr {$XG0+0.3}] [expr {$ynt+0.45}] [expr {$XG1-0.3}] [expr {$ynt+2.2}]
+    foreach k {1 2 3} {
+        set xc [expr {$xc1 + ($k-1)*$PITCH}]
+        cut via2 [expr {$xc-1.1}] [expr {$ynt+0.6}] [expr {$xc+1.1}] [expr {$ynt+2.05}] h
+    }
+    cut via2 [expr {$xd-0.2}] [expr {$ynt+0.6}] [expr {$xd+0.2}] [expr {$ynt+2.05}] h
+    rect m4 [expr {$XG0+0.3}] [expr {$ynt+0.45}] [expr {$XG0+3.2}] [expr {$ynt+2.2}]
+    cut via3 [expr {$XG0+0.5}] [expr {$ynt+0.6}] [expr {$XG0+3.0}] [expr {$ynt+2.05}] h
+
     # --- VC strap (met3 and met4) along the ring's foot, over the n-tap strip and the pfet sources
     rect m3 [expr {$xn0}] [expr {$Yd-1.0}] [expr {$xn1}] [expr {$yp-1.2}]
     cut via3 [expr {$xn0+0.3}] [expr {$Yd-0.7}] [expr {$xn1-0.3}] [expr {$yp-1.5}] h
     # what the block's wiring needs: the guard ring's corner, the n-well's right end, the tracks
     # and the bit lines
-    return [list $XG0 $YG0 $xn1 $t(1) $t(2) $t(3) $bl(0) $bl(1) $bl(2)]
+    return [list $XG0 $YG0 $xn1 $t(1) $t(2) $t(3) $bl(0) $bl(1) $bl(2) [expr {$ynt-0.2}] [expr {$ynt+2.8}]]
 }
 
 # ---------------------------------------------------------------- the block
 # The regulator and the decoupling (procs vco_reg::draw and vco_dec::draw, each drawing its cell
 # with its origin at its lower left corner and returning {width height}).
 # ================================================================ the regulator and the decoupling
-# ebb_vco_reg (the regulator ebb_vreg) and ebb_vco_dec (the decoupling ebb_decap), two sub-cells
+# ebb_vco_reg (the regulator ebb_vreg) and ebb_vco_decs, ebb_vco_deca (the decoupling ebb_decap), sub-cells
 # drawn before the top cell (after the set-up above: tech sky130A, snap internal). Each draw proc creates and
-# fills its cell and returns {width height} in um; origin at the lower left corner (0,0).
+# fills its cell and returns its size in um (and the regulator its port heights); origin at the
+# lower left corner (0,0).
 # Devices are the kit's own generator cells (magic::gencell_makecell); wires are painted here.
 # Layers: met1 device columns, gate straps, rails; met2 drain strips and short links; met3 long
 # vertical links and the VC pad; met1/li taps in the guard rings.
@@ -315,10 +392,14 @@ namespace eval lr {
     # gates: top, bot or both (where the poly contacts are). Returns a dict of its geometry:
     # x0 x1 yb yt (diffusion), c0 (first source/drain column centre), p (finger pitch),
     # nf, gy0 gy1 (top gate contact metal), by0 by1 (bottom gate contact metal).
-    proc dev {parent name type w l nf x y {gates top}} {
+    # dum: l or r draws one dummy finger more at that end, sharing the device's outer stripe:
+    # x is then the dummy's diffusion edge, c0 and nf stay the active device's, and the dict
+    # also has dc (the dummy's outer column) and dg (its gate's centre).
+    proc dev {parent name type w l nf x y {gates top} {dum ""}} {
         set tc [expr {$gates ne "bot"}]
         set bc [expr {$gates ne "top"}]
-        set c [gen $type w $w l $l nf $nf guard 0 topc $tc botc $bc]
+        set nt [expr {$nf + ($dum eq "" ? 0 : ($dum eq "b" ? 2 : 1))}]
+        set c [gen $type w $w l $l nf $nt guard 0 topc $tc botc $bc]
         load $c
         box values -1000um -1000um 1000um 1000um
         select area m1
@@ -340,16 +421,21 @@ namespace eval lr {
         select clear
         set p [expr {$l + 0.29}]
         set yt [expr {$y + $w}]
-        return [dict create x0 $x x1 [expr {$x + $nf * $p + 0.29}] yb $y yt $yt \
-            c0 [expr {$x + 0.145}] p $p nf $nf \
+        set c0 [expr {$x + 0.145 + ($dum eq "l" || $dum eq "b" ? $p : 0)}]
+        set dc [expr {$dum eq "l" ? $x + 0.145 : $c0 + ($nf + 1) * $p}]
+        set dg [expr {$dum eq "l" ? $c0 - $p / 2.0 : $c0 + $nf * $p + $p / 2.0}]
+        return [dict create x0 $x x1 [expr {$x + $nt * $p + 0.29}] yb $y yt $yt \
+            c0 $c0 p $p nf $nf dc $dc dg $dg ext $ext \
+            dcl [expr {$x + 0.145}] dgl [expr {$c0 - $p / 2.0}] \
+            dcr [expr {$c0 + ($nf + 1) * $p}] dgr [expr {$c0 + $nf * $p + $p / 2.0}] \
             gy0 [expr {$yt + $ext - 0.23}] gy1 [expr {$yt + $ext}] \
             by0 [expr {$y - $ext}] by1 [expr {$y - $ext + 0.23}]]
     }
-    # centres of the columns: d (even: drains), s (odd: sources), all
+    # centres of the columns: e (even: the outer ones and every second), o (odd), all
     proc cols {D kind} {
         set out {}
         for {set i 0} {$i <= [dict get $D nf]} {incr i} {
-            if {$kind eq "all" || ($kind eq "d" && $i % 2 == 0) || ($kind eq "s" && $i % 2 == 1)} {
+            if {$kind eq "all" || ($kind eq "e" && $i % 2 == 0) || ($kind eq "o" && $i % 2 == 1)} {
                 lappend out [expr {[dict get $D c0] + $i * [dict get $D p]}]
             }
         }
@@ -424,308 +510,572 @@ namespace eval lr {
 }
 
 # ---------------------------------------------------------------------------------------------
-# ebb_vco_reg: the regulator (ebb_vreg), 72 x 32.2 um.
-# Floor plan, bottom to top, mirror-symmetric about x = PC (35.94) where it matters:
-#   y 0..3     VSS rail (met1, the guard ring's bottom side) with the VDD rail (met2) over it
-#   row N2     bias: MB1, the n-well island with MB2/MB3 (on VDD), MB4; M6 and M7 near PC
-#   row N1     M1a M2a | MT | M2b M1b: the pair common-centroid (mirrored halves, same
-#              orientation), the tail MT between its halves; sources down to the tail rail
-#   n-well     on VDD, n-tap ring; row P2: M3a M4a M4b M3b, gates up; row P1: MOa M5a M5b MOb,
-#              gates down, so that each mirror shares one gate strap with its copy (M3-MO, M4-M5)
-#   top        VC pad (met3) over MOa and MOb and along the top edge
-# The p+ guard ring on VSS runs around all of it. Long links run vertically on met3 over the
-# rows (d1, d2 from N1 up to P2; d3 from P1 down to M6; VC down to the pair's VC gate strap
-# and to M7); met2 carries the drain strips and two horizontal gate links above N1 (VINT, VC).
+# ebb_vco_reg: the regulator (ebb_vreg), its size from the device counts at the script's top.
+# Rows of the kit's generator cells, each row one diffusion whose stripes are shared by the
+# devices in it: sources (VDD, VSS or the tail) on the outer stripes and every second one, so that
+# a row holds devices of one source net side by side, each device an even number of fingers; a
+# dummy finger at each end of every row (the generator drawing one finger more at each end), its
+# gate tied to its outer stripe, which is on the row's source rail: a dummy is all VDD, all VSS
+# or all tail, a shorted device, and the row's end fingers see the same neighbours as the inner
+# ones. Bottom to top:
+#   y 0..3     VSS rail (the guard ring's bottom side; met1 to met4, the met4 on to the spine)
+#   NE         MB1 (VINT), gates up; sources down to the rail
+#   ND         M7 M6 M7 (d3), gates down; sources up to a p+ tap rail shared with NC
+#   NC         MT MB4 MT (nb2: MT's units either side of the diode), gates up
+#   (p+ tap strip)
+#   NB         M2 M1 M1 M2 (pair, gates down) } sources on one tail rail between them: the pair
+#   NA         M1 M2 M2 M1 (pair, gates up)   } common-centroid over two rows
+#   (p+ tap strip, then the n-well on VDD with its n-tap ring)
+#   PA         MFF MB2 MB3 MB2 MFF (nb1), gates down; sources up to an n-tap rail shared with PB
+#   PB, PC     the same mix, gates facing: one nb1 strap between them
+#   PD         MO M3 MO (d1) and M5 M4 M5 (d2), gates up; sources down to an n-tap rail with PC
+#   top        VC pad (met3) along the top edge, fed by MO's drains
+# Each row's drains of one net share a met2 strip across the row (one height a net); each gate
+# net has a met1 strap over its devices' contacts and a met2 line in the gate band. The nets
+# cross rows on eight met3 risers side by side at the middle of the block (VINT nb1 nb2 tail VC
+# d3 d1 d2), each strip and line running to its riser.
 namespace eval vco_reg {
     namespace import ::lr::*
-    # the axis of symmetry (the middle of the P rows)
-    variable PC 35.94
-    # x mirrored about it
-    proc mx {x} {variable PC; expr {2 * $PC - $x}}
+    variable XR ; array set XR {}
+    # drain columns (odd stripes) of the fingers f0 .. f0+n-1 of a row
+    proc dcols {D f0 n} {
+        set out {}
+        for {set j [expr {$f0 + 1}]} {$j < $f0 + $n} {incr j 2} {
+            lappend out [expr {[dict get $D c0] + $j * [dict get $D p]}]
+        }
+        return $out
+    }
+    # gate centre of finger f
+    proc gx {D f} { expr {[dict get $D c0] + ($f + 0.5) * [dict get $D p]} }
+    # a row: one generator device of all its segments' fingers (segs: tag fingers ...), dummies
+    # at both ends; returns the device's dict with segs {tag f0 n ...}
+    proc mrow {C name model w l x y gates segs {dum b}} {
+        set n 0 ; set sg {}
+        foreach {t k} $segs { lappend sg $t $n $k ; incr n $k }
+        set D [dev $C $name $model $w $l $n $x $y $gates $dum]
+        dict set D segs $sg
+        dict set D dum $dum
+        return $D
+    }
+    # x extent of a row (its diffusion, dummies included) for a count of fingers, centred on xc
+    proc rowx {xc nfing l} { expr {$xc - (($nfing + 2) * ($l + 0.29) + 0.29) / 2.0} }
+    # the drain columns of every segment tagged t
+    proc tagcols {D t} {
+        set out {}
+        foreach {tt f0 n} [dict get $D segs] { if {$tt eq $t} { lappend out {*}[dcols $D $f0 $n] } }
+        return $out
+    }
+    # met2 strip for net's drains (segments in tags) at y0..y1, to the net's riser; via1 on them
+    proc dstrip {D net tags y0 y1} {
+        variable XR
+        set cs {}
+        foreach t $tags { lappend cs {*}[tagcols $D $t] }
+        set cs [lsort -real $cs]
+        lassign $XR($net) rx0 rx1
+        set a [expr {min([lindex $cs 0] - 0.19, $rx0 - 0.1)}]
+        set b [expr {max([lindex $cs end] + 0.19, $rx1 + 0.1)}]
+        r m2 $a $y0 $b $y1
+        foreach c $cs {
+            r m1 [expr {$c - 0.13}] [expr {$y0 - 0.03}] [expr {$c + 0.13}] [expr {$y1 + 0.03}]
+            r via1 [expr {$c - 0.13}] $y0 [expr {$c + 0.13}] $y1
+        }
+        rvia $net $y0 $y1
+    }
+    # via2 from a met2 strip or line at y0..y1 onto net's riser
+    proc rvia {net y0 y1} {
+        variable XR
+        lassign $XR($net) rx0 rx1
+        via via2 [expr {$rx0 + 0.05}] [expr {$y0 + 0.06}] [expr {$rx1 - 0.05}] [expr {$y1 - 0.06}]
+    }
+    # met1 strap over the gate contacts of the fingers of segments tagged t (contiguous), y0..y1;
+    # returns its x extent
+    proc gstrapt {D tags y0 y1} {
+        set lo 1e9 ; set hi -1e9
+        foreach {tt f0 n} [dict get $D segs] {
+            if {$tt in $tags} {
+                set lo [expr {min($lo, [gx $D $f0])}] ; set hi [expr {max($hi, [gx $D [expr {$f0+$n-1}]])}]
+            }
+        }
+        r m1 [expr {$lo - 0.1}] $y0 [expr {$hi + 0.1}] $y1
+        return [list [expr {$lo - 0.1}] [expr {$hi + 0.1}]]
+    }
+    # a gate net's met2 line at y0..y1 over strap extents (a list of {x0 x1}), via1 onto each,
+    # on to the net's riser
+    proc gline {net straps y0 y1} {
+        variable XR
+        lassign $XR($net) rx0 rx1
+        set a [expr {$rx0 - 0.1}] ; set b [expr {$rx1 + 0.1}]
+        foreach s $straps {
+            lassign $s x0 x1
+            set a [expr {min($a, $x0)}] ; set b [expr {max($b, $x1)}]
+            r via1 [expr {$x0 + 0.1}] [expr {$y0 + 0.03}] [expr {$x1 - 0.1}] [expr {$y1 - 0.03}]
+        }
+        r m2 $a $y0 $b $y1
+        rvia $net $y0 $y1
+    }
+    # the row's sources (even stripes) and both dummies' outer columns to a rail at y; the
+    # dummies' gates tied to their outer columns (pads on the side given by gates)
+    proc srcs {D y} {
+        colext $D e $y
+        set up [expr {$y > [dict get $D yt]}]
+        if {[dict get $D dum] eq ""} return
+        foreach s {l r} {
+            set dc [dict get $D dc$s] ; set dg [dict get $D dg$s]
+            if {$up} { r m1 [expr {$dc-0.115}] [dict get $D yt] [expr {$dc+0.115}] $y } \
+            else     { r m1 [expr {$dc-0.115}] $y [expr {$dc+0.115}] [dict get $D yb] }
+        }
+    }
+    proc dtie {D side} {
+        if {[dict get $D dum] eq ""} return
+        foreach s {l r} {
+            set dc [dict get $D dc$s] ; set dg [dict get $D dg$s]
+            lassign [expr {$s eq "l" ? [list [expr {$dc - 0.115}] [expr {$dg + 0.1}]] \
+                                     : [list [expr {$dg - 0.1}] [expr {$dc + 0.115}]]}] xa xb
+            if {$side eq "top"} {
+                r m1 $xa [dict get $D gy0] $xb [dict get $D gy1]
+                r m1 [expr {$dc - 0.115}] [expr {[dict get $D yt] - 0.1}] [expr {$dc + 0.115}] [dict get $D gy0]
+            } else {
+                r m1 $xa [dict get $D by0] $xb [dict get $D by1]
+                r m1 [expr {$dc - 0.115}] [dict get $D by1] [expr {$dc + 0.115}] [expr {[dict get $D yb] + 0.1}]
+            }
+        }
+    }
+    # one dummy tie across a shared gate band: D1's pads on top, D2's below (the same x)
+    proc dtie2 {D1 D2} {
+        foreach s {l r} {
+            set dc [dict get $D1 dc$s] ; set dg [dict get $D1 dg$s]
+            lassign [expr {$s eq "l" ? [list [expr {$dc - 0.115}] [expr {$dg + 0.1}]] \
+                                     : [list [expr {$dg - 0.1}] [expr {$dc + 0.115}]]}] xa xb
+            r m1 $xa [dict get $D1 gy0] $xb [dict get $D2 by1]
+            r m1 [expr {$dc - 0.115}] [expr {[dict get $D1 yt] - 0.1}] [expr {$dc + 0.115}] [dict get $D1 gy0]
+            r m1 [expr {$dc - 0.115}] [dict get $D2 by1] [expr {$dc + 0.115}] [expr {[dict get $D2 yb] + 0.1}]
+        }
+    }
+    # a tap strip (psd or nsd) x0..x1 at y0..y1 with its contacts, li, met1 (and met2 for VDD)
+    proc tstrip {tap x0 y0 x1 y1 {m2 0}} {
+        set ct [dict get {psd psc nsd nsc} $tap]
+        set ym [expr {($y0 + $y1) / 2.0}]
+        r $tap $x0 $y0 $x1 $y1
+        r li [expr {$x0+0.04}] [expr {$ym-0.165}] [expr {$x1-0.04}] [expr {$ym+0.165}]
+        r $ct [expr {$x0+0.12}] [expr {$ym-0.085}] [expr {$x1-0.12}] [expr {$ym+0.085}]
+        r mcon [expr {$x0+0.12}] [expr {$ym-0.085}] [expr {$x1-0.12}] [expr {$ym+0.085}]
+        r m1 $x0 [expr {$ym-0.25}] $x1 [expr {$ym+0.25}]
+        if {$m2} {
+            r m2 $x0 [expr {$ym-0.25}] $x1 [expr {$ym+0.25}]
+            r via1 [expr {$x0+0.3}] [expr {$ym-0.13}] [expr {$x1-0.3}] [expr {$ym+0.13}]
+        }
+    }
+    # spread n units over k rows (sizes given), device by device: returns per row a dict tag -> units
+    proc spread {sizes devs} {
+        set k [llength $sizes]
+        set rows {} ; foreach s $sizes { lappend rows [dict create] }
+        set left $sizes
+        foreach {t n} $devs {
+            if {$t eq "MFF"} continue
+            for {set i 0} {$i < $k} {incr i} {
+                set m [expr {($n * ($i + 1)) / $k - ($n * $i) / $k}]
+                lset rows $i [dict replace [lindex $rows $i] $t $m]
+                lset left $i [expr {[lindex $left $i] - $m}]
+            }
+        }
+        for {set i 0} {$i < $k} {incr i} { lset rows $i [dict replace [lindex $rows $i] MFF [lindex $left $i]] }
+        return $rows
+    }
+
     proc draw {} {
-        variable PC
+        variable XR
+        global S
         set u [units]
         units microns
         cellname create ebb_vco_reg
         load ebb_vco_reg
         set C ebb_vco_reg
-        set W 72.0 ; set H 32.2
-        # P rows: left edge of the diffusion, width of one 20-finger half (20 x 0.79 + 0.29)
-        set PL 2.86 ; set pw 16.09
         set pf sky130_fd_pr__pfet_01v8_lvt ; set nf sky130_fd_pr__nfet_01v8
+        foreach k {pl1 pl05 pair nl2 nl4 mb1} { foreach q {w l} { set $k$q [dict get $S($k) $q] } }
+        # units of 2 fingers: the L = 1 um group in rows PA, PB, PC (PB and PC of one width)
+        set U [expr {$S(n_mb2) + $S(n_mff) + $S(n_mb3)}]
+        set ub [expr {($U + 2) / 3}] ; set ua [expr {$U - 2 * $ub}]
+        set lrows [spread [list $ua $ub $ub] [list MB2 $S(n_mb2) MB3 $S(n_mb3) MFF $S(n_mff)]]
+        # PD: MO M3 MO | M5 M4 M5 in fingers (M3 M4 M5: pl05 nf each; MO n_mo of them)
+        set f05 [dict get $S(pl05) nf] ; set fmo [expr {$S(n_mo) * $f05}]
+        set mo1 [expr {2 * (($fmo / 2 + 1) / 2)}] ; set mo2 [expr {$fmo - $mo1}]
+        set m5a [expr {2 * (($f05 / 2 + 1) / 2)}] ; set m5b [expr {$f05 - $m5a}]
+        set pdsegs [list MO $mo1 M3 $f05 MO $mo2 M5 $m5a M4 $f05 M5 $m5b]
+        set pdn [expr {$fmo + 3 * $f05}]
+        # NA, NB: the pair, each device's fingers in four quarters
+        set pq [expr {[dict get $S(pair) nf] / 4}]
+        # NC: MT's units either side of MB4's
+        set ft [expr {4 * $S(n_mt)}] ; set mta [expr {4 * (($S(n_mt) + 1) / 2)}] ; set mtb [expr {$ft - $mta}]
+        # ND: M7 M6 M7 (one finger a unit)
+        set m7a [expr {2 * (($S(n_m7) / 2 + 1) / 2)}] ; set m7b [expr {$S(n_m7) - $m7a}]
+        # widths: the widest row sets the cell (P rows 2.86 um in from each side, N rows 1.5)
+        set wp [expr {max(($pdn + 2) * ($pl05l + 0.29), (2 * $ub + 2) * ($pl1l + 0.29)) + 0.29}]
+        set wn [expr {max((2 * $pq * 2 + 2) * ($pairl + 0.29), ($ft + 6) * ($nl2l + 0.29), \
+                          ($S(n_m6) + $S(n_m7) + 2) * ($nl4l + 0.29), [dict get $S(mb1) nf] * ($mb1l + 0.29)) + 0.29}]
+        set W [expr {max($wp + 5.84, $wn + 3.0)}]
+        set xc [expr {$W / 2.0}]
+        # the risers (met3): x extents, VC wider (it carries MFF's and MO's current)
+        set k 0
+        foreach {net wd} {VINT 0.4 nb1 0.4 nb2 0.4 tail 0.4 VC 1.0 d3 0.4 d1 0.4 d2 0.4} {
+            set x [expr {$xc - 3.6 + $k}]
+            set XR($net) [list $x [expr {$x + $wd}]]
+            set k [expr {$k + $wd + 0.4}]
+        }
+        # rows in y
+        set yNE 3.6
+        set yND [expr {$yNE + $mb1w + 2.0}]
+        set yT1 [expr {$yND + $nl4w + 0.45}]            ;# p+ tap rail ND / NC
+        set yNC [expr {$yT1 + 0.95}]
+        set yT2 [expr {$yNC + $nl2w + 1.1}]             ;# p+ tap strip NC / NB
+        set yNB [expr {$yT2 + 2.1}]
+        set yTl [expr {$yNB + $pairw + 0.45}]           ;# tail rail
+        set yNA [expr {$yTl + 0.95}]
+        set yT3 [expr {$yNA + $pairw + 1.65}]           ;# p+ tap strip over NA
+        set yNW [expr {$yT3 + 1.7}]                     ;# n-well's lower edge
+        set rb  [expr {$yNW + 0.2}]                     ;# n-tap ring's lower edge
+        set yPA [expr {$rb + 1.9}]
+        set yR1 [expr {$yPA + $pl1w + 0.45}]            ;# n-tap rail PA / PB
+        set yPB [expr {$yR1 + 0.95}]
+        set yPC [expr {$yPB + $pl1w + 1.9}]
+        set yR2 [expr {$yPC + $pl1w + 0.45}]            ;# n-tap rail PC / PD
+        set yPD [expr {$yR2 + 0.95}]
+        set rt  [expr {$yPD + $pl05w + 2.3}]            ;# n-tap ring's upper edge
+        set H   [expr {$rt + 1.4}]
 
         # --- rings, wells, rails -------------------------------------------------------------
         ring psd 0.2 0.2 [expr {$W-0.2}] [expr {$H-0.2}]
         r m1 0 0 0.8 $H ; r m1 [expr {$W-0.8}] 0 $W $H ; r m1 0 [expr {$H-0.8}] $W $H
-        pin VSS m1 0 0 $W 3.0
-        pin VDD m2 0 0 $W 2.0
-        r nwell 1.65 18.5 [expr {$W-1.77}] 30.81
-        ring nsd 1.85 18.7 [expr {$W-1.97}] 30.61
-        r m1 1.85 18.55 [expr {$W-1.97}] 19.4 ; r m1 1.85 30.1 [expr {$W-1.97}] 30.9
-        # VDD along the n-tap ring's top and bottom (met2 over met1; the sources of P1 and P2)
-        # and down both sides to the rail
-        r m2 1.85 30.1 [expr {$W-1.97}] 30.9 ; r via1 2.3 30.3 [expr {$W-2.4}] 30.7
-        r m2 0.9 18.55 [expr {$W-1.97}] 19.4 ; r via1 2.3 18.7 [expr {$W-2.4}] 19.25
-        r m2 69.6 0 71.6 30.9 ; r m3 69.6 0 71.6 29.6
-        r via1 69.66 19.5 69.97 30.0 ; r via2 69.8 0.3 71.4 1.7 ; r via2 69.8 19.5 71.4 29.3
-        r m3 0.9 0 1.6 29.6 ; r m2 0.9 18.55 2.26 29.6
-        r via1 1.91 20.0 2.2 29.5 ; r via2 1.0 20.0 1.5 29.5 ; r via2 1.0 0.3 1.5 1.7
+        # VSS rail: met1 to met4 along the foot (the met4 runs on to the block's spine)
+        r m1 0 0 $W 3.0 ; r m2 0 0.2 $W 2.8 ; r m3 0 0.2 $W 2.8 ; r m4 0 0 $W 3.0
+        r via1 0.3 0.4 [expr {$W-0.3}] 2.6 ; r via2 0.3 0.4 [expr {$W-0.3}] 2.6 ; r via3 0.3 0.4 [expr {$W-0.3}] 2.6
+        label VSS c m4
+        r nwell 1.65 $yNW [expr {$W-1.77}] [expr {$rt+0.2}]
+        ring nsd 1.85 $rb [expr {$W-1.97}] $rt
+        # the n-tap ring's top and bottom sides widened on met1 and met2 (VDD rails of PA and PD)
+        foreach {a b} [list [expr {$rb-0.15}] [expr {$rb+0.7}] [expr {$rt-0.7}] [expr {$rt+0.15}]] {
+            r m1 1.85 $a [expr {$W-1.97}] $b ; r m2 1.85 $a [expr {$W-1.97}] $b
+            r via1 2.3 [expr {$a+0.15}] [expr {$W-2.4}] [expr {$b-0.15}]
+        }
+        # VDD down both sides of the n-tap ring on met2 and met3 (the right one the block's VDD port)
+        foreach {x0 x1} [list 0.9 2.26 [expr {$W-2.4}] [expr {$W-0.9}]] {
+            r m2 $x0 [expr {$rb-0.15}] $x1 [expr {$rt+0.15}] ; r m3 $x0 [expr {$rb-0.15}] $x1 [expr {$rt-0.7}]
+            r via2 [expr {$x0+0.1}] [expr {$rb+0.3}] [expr {$x1-0.1}] [expr {$rt-0.9}]
+        }
+        r via1 1.91 [expr {$rb+0.3}] 2.2 [expr {$rt-0.4}]
+        r via1 [expr {$W-2.34}] [expr {$rb+0.3}] [expr {$W-2.03}] [expr {$rt-0.4}]
+        # the p+ tap strips (VSS, to the guard ring's sides) and n-tap rails (VDD, to the ring's)
+        foreach y [list $yT1 $yT2 $yT3] { tstrip psd 0.2 $y [expr {$W-0.2}] [expr {$y+0.5}] }
+        foreach y [list $yR1 $yR2] { tstrip nsd 1.85 $y [expr {$W-1.97}] [expr {$y+0.5}] 1 }
+        # the risers (met3), each over the rows its net joins
+        set ytop [expr {$yPD + $pl05w}]
+        foreach {net y0 y1} [list VINT [expr {$yNE+$mb1w}] [expr {$yNA+$pairw+1.0}] \
+                                  nb1 $yNE [expr {$yPC+$pl1w}] nb2 $yNC [expr {$yPC+$pl1w}] \
+                                  tail $yNC [expr {$yTl+0.5}] VC $yND $H d3 [expr {$yND-1.0}] $ytop \
+                                  d1 $yNB [expr {$ytop+1.35}] d2 $yNB [expr {$ytop+1.35}]] {
+            lassign $XR($net) x0 x1
+            r m3 $x0 $y0 $x1 $y1
+        }
 
-        # --- P rows (n-well): mirrors and their copies ----------------------------------------
+        # --- NE: MB1 (no dummies: its fingers are 6 um long and match no other device, and two
+        # more of them would make this row 3 um wider than the widest other row) ---------------
+        set n1 [dict get $S(mb1) nf]
+        set D [mrow $C XNE $nf $mb1w $mb1l [rowx $xc [expr {$n1-2}] $mb1l] $yNE top [list MB1 $n1] ""]
+        srcs $D 2.9 ; dtie $D top
+        set ym [expr {$yNE + $mb1w / 2.0}]
+        dstrip $D nb1 MB1 [expr {$ym-0.25}] [expr {$ym+0.25}]
+        set g0 [dict get $D gy0]
+        set s1 [gstrapt $D MB1 $g0 [expr {$g0+0.6}]]
+        gline VINT [list $s1] [expr {$g0+0.1}] [expr {$g0+0.5}]
+        # VINT leaves at the block's right edge on this line
+        r m2 [lindex $XR(VINT) 0] [expr {$g0+0.1}] $W [expr {$g0+0.5}]
+        set vint [list [expr {$g0+0.1}] [expr {$g0+0.5}]]
+
+        # --- ND: M7 M6 M7 ---------------------------------------------------------------------
+        set D [mrow $C XND $nf $nl4w $nl4l [rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl4l] $yND bot \
+                  [list M7 $m7a M6 $S(n_m6) M7 $m7b]]
+        srcs $D [expr {$yT1+0.25}] ; dtie $D bot
+        set ym [expr {$yND + $nl4w / 2.0}]
+        dstrip $D d3 M6 [expr {$ym-0.65}] [expr {$ym-0.15}]
+        dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        set b1 [dict get $D by1]
+        set s1 [gstrapt $D {M7 M6} [expr {$b1-0.6}] $b1]
+        gline d3 [list $s1] [expr {$b1-0.5}] [expr {$b1-0.1}]
+
+        # --- NC: MT MB4 MT --------------------------------------------------------------------
+        set D [mrow $C XNC $nf $nl2w $nl2l [rowx $xc [expr {$ft+4}] $nl2l] $yNC top [list MT $mta MB4 4 MT $mtb]]
+        srcs $D [expr {$yT1+0.25}] ; dtie $D top
+        set ym [expr {$yNC + $nl2w / 2.0}]
+        dstrip $D tail MT [expr {$ym-0.65}] [expr {$ym-0.15}]
+        dstrip $D nb2 MB4 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        set g0 [dict get $D gy0]
+        set s1 [gstrapt $D {MT MB4} $g0 [expr {$g0+0.6}]]
+        gline nb2 [list $s1] [expr {$g0+0.1}] [expr {$g0+0.5}]
+
+        # --- NB (gates down) and NA (gates up): the pair, sources on the tail rail between ------
+        set xp [rowx $xc [expr {4*$pq}] $pairl]
+        set DB [mrow $C XNB $nf $pairw $pairl $xp $yNB bot [list M2 $pq M1 [expr {2*$pq}] M2 $pq]]
+        set DA [mrow $C XNA $nf $pairw $pairl $xp $yNA top [list M1 $pq M2 [expr {2*$pq}] M1 $pq]]
+        r m1 $xp $yTl [expr {[dict get $DA x1]}] [expr {$yTl+0.5}]
+        lassign $XR(tail) x0 x1
+        via via1 [expr {$x0+0.05}] [expr {$yTl+0.1}] [expr {$x1-0.05}] [expr {$yTl+0.4}]
+        via via2 [expr {$x0+0.05}] [expr {$yTl+0.1}] [expr {$x1-0.05}] [expr {$yTl+0.4}]
+        srcs $DB [expr {$yTl+0.25}] ; srcs $DA [expr {$yTl+0.25}]
+        dtie $DB bot ; dtie $DA top
+        foreach D [list $DB $DA] y0 [list $yNB $yNA] {
+            set ym [expr {$y0 + $pairw / 2.0}]
+            dstrip $D d1 M1 [expr {$ym-0.65}] [expr {$ym-0.15}]
+            dstrip $D d2 M2 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        }
+        # NB's band: straps from by1 down; the VC line (the outer M2 quarters) and the VINT line
+        set b1 [dict get $DB by1]
+        set sg [dict get $DB segs]
+        set sl [gstrapt [dict replace $DB segs [lrange $sg 0 2]] M2 [expr {$b1-1.1}] $b1]
+        set sr [gstrapt [dict replace $DB segs [lrange $sg 6 8]] M2 [expr {$b1-1.1}] $b1]
+        set sm [gstrapt $DB M1 [expr {$b1-1.1}] $b1]
+        gline VC [list $sl $sr] [expr {$b1-1.05}] [expr {$b1-0.65}]
+        gline VINT [list $sm] [expr {$b1-0.45}] [expr {$b1-0.05}]
+        # NA's band: straps from gy0 up; the VINT line (outer M1 quarters) and the VC line
+        set g0 [dict get $DA gy0]
+        set sg [dict get $DA segs]
+        set sl [gstrapt [dict replace $DA segs [lrange $sg 0 2]] M1 $g0 [expr {$g0+1.1}]]
+        set sr [gstrapt [dict replace $DA segs [lrange $sg 6 8]] M1 $g0 [expr {$g0+1.1}]]
+        set sm [gstrapt $DA M2 $g0 [expr {$g0+1.1}]]
+        gline VINT [list $sl $sr] [expr {$g0+0.05}] [expr {$g0+0.45}]
+        gline VC [list $sm] [expr {$g0+0.65}] [expr {$g0+1.05}]
+
+        # --- PA, PB, PC: MB2 MB3 MFF (nb1) --------------------------------------------------------
         set i 0
-        foreach {a b} {M3a MOa M4a M5a M4b M5b M3b MOb} {
-            set x [expr {$PL + $i * ($pw + 0.6)}]
-            set P2($a) [dev $C X$a $pf 4 0.5 20 $x 19.7 top]
-            set P1($b) [dev $C X$b $pf 4 0.5 20 $x 25.6 bot]
-            colext $P2($a) s 19.0
-            colext $P1($b) s 30.3
-            # one gate strap for the mirror and its copy
-            gstrap $P2($a) [dict get $P2($a) gy0] [dict get $P1($b) by1]
+        foreach y [list $yPA $yPB $yPC] gates {bot top bot} rl {0 1 1} {
+            set rd [lindex $lrows $i]
+            set nm [dict get $rd MFF] ; set nb [dict get $rd MB2] ; set n3 [dict get $rd MB3]
+            set ma [expr {($nm + 1) / 2}] ; set ba [expr {($nb + 1) / 2}]
+            set segs [list MFF [expr {2*$ma}] MB2 [expr {2*$ba}] MB3 [expr {2*$n3}] \
+                           MB2 [expr {2*($nb-$ba)}] MFF [expr {2*($nm-$ma)}]]
+            set nfi [expr {2 * ($nm + $nb + $n3)}]
+            set D [mrow $C XP$i $pf $pl1w $pl1l [rowx $xc $nfi $pl1l] $y $gates $segs]
+            set P($i) $D
+            set ym [expr {$y + $pl1w / 2.0}]
+            dstrip $D VC MFF [expr {$ym-1.05}] [expr {$ym-0.55}]
+            dstrip $D nb1 MB2 [expr {$ym-0.25}] [expr {$ym+0.25}]
+            dstrip $D nb2 MB3 [expr {$ym+0.55}] [expr {$ym+1.05}]
             incr i
         }
-        # drain strips: d1 (M3), d2 (M4), VC (MO, wide), d3 (M5)
-        foreach a {M3a M4a M4b M3b} {strip $P2($a) d 21.45 21.95}
-        foreach b {MOa MOb} {strip $P1($b) d 27.1 28.1}
-        foreach b {M5a M5b} {strip $P1($b) d 27.35 27.85}
-        r m2 [expr {[dict get $P2(M4a) x1]-0.2}] 21.45 [expr {[dict get $P2(M4b) x0]+0.2}] 21.95
-        r m2 [expr {[dict get $P1(M5a) x1]-0.2}] 27.35 [expr {[dict get $P1(M5b) x0]+0.2}] 27.85
-        # d2 strap joined across the middle; d1 straps linked over it on met2
-        r m1 [expr {[dict get $P2(M4a) x1]-0.5}] 23.905 [expr {[dict get $P2(M4b) x0]+0.5}] 25.395
-        r m2 [expr {$PL+1.0}] 24.85 [mx [expr {$PL+1.0}]] 25.35
-        foreach x [list [expr {$PL+1.0}] [mx [expr {$PL+1.5}]]] {
-            # M3 diode: drain strip up to the d1 link
-            r m2 $x 21.45 [expr {$x+0.5}] 25.35
-            via via1 [expr {$x+0.06}] 24.91 [expr {$x+0.44}] 25.29
-        }
-        foreach x [list [expr {$PC-3.0}] [mx [expr {$PC-2.5}]]] {
-            # M4 diode: drain strip up to the lower part of the d2 strap
-            r m2 $x 21.45 [expr {$x+0.5}] 24.4
-            via via1 [expr {$x+0.06}] 23.98 [expr {$x+0.44}] 24.34
-        }
-        # VC pad: MO's drains straight up on met3 to the top edge
-        foreach b {MOa MOb} {
-            set x0 [dict get $P1($b) x0]
-            r m3 $x0 26.9 [expr {$x0 + $pw}] $H
-            for {set x [expr {$x0+0.6}]} {$x < $x0+$pw-1.0} {set x [expr {$x+2.0}]} {
-                via via2 $x 27.2 [expr {$x+0.8}] 28.0
-            }
-        }
-        pin VC m3 0 30.0 $W $H
+        srcs $P(0) [expr {$yR1+0.25}] ; srcs $P(1) [expr {$yR1+0.25}] ; srcs $P(2) [expr {$yR2+0.25}]
+        # PA's gates (below it), and the strap shared by PB and PC
+        set b1 [dict get $P(0) by1]
+        set s1 [gstrapt $P(0) {MFF MB2 MB3} [expr {$b1-0.6}] $b1]
+        gline nb1 [list $s1] [expr {$b1-0.5}] [expr {$b1-0.1}]
+        dtie $P(0) bot
+        set s1 [gstrapt $P(1) {MFF MB2 MB3} [dict get $P(1) gy0] [dict get $P(2) by1]]
+        set gm [expr {([dict get $P(1) gy1] + [dict get $P(2) by0]) / 2.0}]
+        gline nb1 [list $s1] [expr {$gm-0.25}] [expr {$gm+0.25}]
+        dtie2 $P(1) $P(2)
 
-        # --- row N1: the pair and the tail -----------------------------------------------------
-        # M1a and M1b lie under M3a and M3b, M2a and M2b under M4a and M4b, so that d1 and d2
-        # rise straight up on met3; MT sits between the halves, on the axis, its drains down
-        # to the same tail rail (met1, y 10..10.5) as the pair's sources.
-        set N(M1a) [dev $C XM1a $nf 5 0.3 12 11.68 11.0 top]
-        set N(M2a) [dev $C XM2a $nf 5 0.3 12 19.55 11.0 top]
-        set N(MT)  [dev $C XMT  $nf 3 0.3 24 28.715 11.0 top]
-        set N(M2b) [dev $C XM2b $nf 5 0.3 12 44.96 11.0 top]
-        set N(M1b) [dev $C XM1b $nf 5 0.3 12 52.83 11.0 top]
-        r m1 11.68 10.0 60.2 10.5
-        foreach a {M1a M2a M2b M1b} {colext $N($a) s 10.25 ; strip $N($a) d 13.25 13.75}
-        colext $N(MT) d 10.25 ; strip $N(MT) s 12.2 13.2
-        set gy [dict get $N(M1a) gy0]
-        foreach a {M1a M1b} {gstrap $N($a) $gy 17.4}
-        foreach a {M2a M2b} {gstrap $N($a) $gy 18.2}
-        gstrap $N(MT) [dict get $N(MT) gy0] 16.6
-        # gate links above N1 on met2: VINT (y 16.9..17.4) joins M1a and M1b and leaves at the
-        # left edge; VC (y 17.7..18.2) joins M2a and M2b and takes VC from the pad
-        pin VINT m2 0 16.9 1.0 17.4
-        r m2 0 16.9 59.5 17.4
-        foreach a {M1a M1b} {set xm [expr {([dict get $N($a) x0]+[dict get $N($a) x1])/2}]
-            via via1 [expr {$xm-0.3}] 16.96 [expr {$xm+0.3}] 17.34}
-        r m2 6.4 17.7 64.8 18.2
-        foreach a {M2a M2b} {set xm [expr {([dict get $N($a) x0]+[dict get $N($a) x1])/2}]
-            via via1 [expr {$xm-0.3}] 17.76 [expr {$xm+0.3}] 18.14}
-        # VC from the pad (met3): on the left down to the VC gate link, on the right down to it
-        # and on to M7's drain in N2
-        r m3 6.4 17.7 7.4 28.0 ; via via2 6.5 17.76 7.3 18.14
-        r m3 63.8 4.0 64.8 28.0 ; via via2 63.9 17.76 64.7 18.14
-        # d1 and d2 up from the pair's drains to the mirrors' drains (met3)
-        foreach {x a b} [list 14.8 M1a M3a 22.9 M2a M4a [mx 23.5] M2b M4b [mx 15.4] M1b M3b] {
-            r m3 $x 13.25 [expr {$x+0.6}] 21.95
-            via via2 [expr {$x+0.05}] 13.31 [expr {$x+0.55}] 13.69
-            via via2 [expr {$x+0.05}] 21.51 [expr {$x+0.55}] 21.89
+        # --- PD: MO M3 MO (d1) and M5 M4 M5 (d2) ------------------------------------------------
+        set D [mrow $C XPD $pf $pl05w $pl05l [rowx $xc $pdn $pl05l] $yPD top $pdsegs]
+        srcs $D [expr {$yR2+0.25}] ; dtie $D top
+        set ym [expr {$yPD + $pl05w / 2.0}]
+        dstrip $D d1 M3 [expr {$ym-1.45}] [expr {$ym-0.95}]
+        dstrip $D d2 M4 [expr {$ym-0.65}] [expr {$ym-0.15}]
+        dstrip $D d3 M5 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        dstrip $D VC MO [expr {$ym+0.95}] [expr {$ym+1.45}]
+        set g0 [dict get $D gy0]
+        set s1 [gstrapt $D {MO M3} $g0 [expr {$g0+1.1}]]
+        set s2 [gstrapt [dict replace $D segs [lrange [dict get $D segs] 9 end]] {M5 M4} $g0 [expr {$g0+1.1}]]
+        gline d1 [list $s1] [expr {$g0+0.05}] [expr {$g0+0.45}]
+        gline d2 [list $s2] [expr {$g0+0.65}] [expr {$g0+1.05}]
+        # VC pad: met3 along the top edge, fed from MO's drain strip by met3 fingers
+        pin VC m3 0 [expr {$H-1.6}] $W $H
+        set ch0 [expr {[lindex $XR(VINT) 0] - 0.5}] ; set ch1 [expr {[lindex $XR(d2) 1] + 0.5}]
+        foreach {t f0 n} [dict get $D segs] {
+            if {$t ne "MO"} continue
+            set cs [dcols $D $f0 $n]
+            set a [expr {[lindex $cs 0] - 0.2}] ; set b [expr {[lindex $cs end] + 0.2}]
+            # not over the risers
+            if {$b > $ch0 && $a < $ch1} continue
+            r m3 $a [expr {$ym+0.95}] $b $H
+            via via2 [expr {$a+0.05}] [expr {$ym+1.01}] [expr {$b-0.05}] [expr {$ym+1.39}]
         }
-        # MT's sources: met2 down to the VSS rail, and out to two p+ tap bars beside MT
-        # (no n-diffusion of the pair is more than 15 um from a substrate tap)
-        r m2 42.2 2.36 43.0 13.2 ; via via1 42.3 2.42 42.9 2.88
-        r m2 27.5 12.2 [mx 27.5] 13.2
-        foreach x [list 27.615 [mx 28.025]] {
-            tapbar psd $x 11.0 [expr {$x+0.41}] 16.0
-            r via1 [expr {$x+0.075}] 12.3 [expr {$x+0.335}] 13.1
-        }
-        # MT's gate (nb2): via stack at its strap, met3 down to MB4
-        via via1 29.3 16.22 29.8 16.54 ; r m2 29.24 15.6 29.86 16.6
-        via via2 29.3 15.66 29.8 16.1 ; r m3 29.2 5.3 29.9 16.16
-
-        # --- row N2: bias and the d3 mirror ----------------------------------------------------
-        # MB1 -> MB2 -> MB3 -> MB4 left to right, so that nb1 and nb2 are each one short met2
-        # strip (MB2 and MB3 in their own VDD n-well island, next to the VDD rail); M6 and M7
-        # on the axis under M5's drains, so that d3 comes straight down.
-        set B(MB1) [dev $C XMB1 $nf 1.7 0.3 1 11.0 3.3 top]
-        set B(MB2) [dev $C XMB2 $pf 4 0.35 2 13.51 4.31 top]
-        set B(MB3) [dev $C XMB3 $pf 4 0.35 2 15.68 4.31 top]
-        set B(MB4) [dev $C XMB4 $nf 3 0.3 3 18.9 3.3 top]
-        set B(M6)  [dev $C XM6 $nf 2 0.3 2 35.04 3.3 top]
-        set B(M7)  [dev $C XM7 $nf 2 0.3 2 37.3 3.3 top]
-        r nwell 12.3 3.1 18.46 9.71
-        ring nsd 12.5 3.3 18.26 9.51
-        foreach a {MB1 MB4 M6 M7} {colext $B($a) s 2.9}
-        foreach a {MB2 MB3} {colext $B($a) s 3.5}
-        # island VDD down to the rail
-        r m2 13.0 0 17.7 3.7 ; r via1 13.1 3.38 17.6 3.64
-        # nb1: MB1's drain to MB2's drain; nb2: MB3's drain to MB4's drain (met2)
-        r m2 [expr {[dict get $B(MB1) c0]-0.19}] 4.4 [expr {[dict get $B(MB2) x1]+0.045}] 4.9
-        r m2 [expr {[dict get $B(MB3) c0]-0.19}] 4.4 [expr {[dict get $B(MB4) x1]+0.045}] 4.9
-        foreach a {MB1 MB2 MB3 MB4} {cvia $B($a) d 4.4 4.9}
-        # gate straps: MB2+MB3 (nb1), MB4 (nb2), M6+M7 (d3), MB1 (VINT, from the left)
-        set gp [dict get $B(MB2) gy0]
-        r m1 [expr {[dict get $B(MB2) c0]+0.22}] $gp [expr {[dict get $B(MB3) x1]-0.365}] 8.9
-        gstrap $B(MB4) [dict get $B(MB4) gy0] 7.0
-        r m1 [expr {[dict get $B(M6) c0]+0.195}] [dict get $B(M6) gy0] [expr {[dict get $B(M7) x1]-0.34}] 6.0
-        set gb [dict get $B(MB1) gy0]
-        r m1 10.3 $gb 11.54 [expr {$gb+0.44}]
-        r m2 10.3 $gb 10.8 17.4 ; via via1 10.36 [expr {$gb+0.06}] 10.74 [expr {$gb+0.38}]
-        # diodes: MB2 (nb1), MB4 (nb2), M6 (d3): drain strip up to the gate strap
-        r m2 13.9 4.4 14.3 8.9 ; via via1 13.95 8.52 14.25 8.84
-        r m2 19.5 4.4 20.1 7.0 ; via via1 19.55 6.55 20.05 6.95
-        via via2 19.55 5.36 20.05 5.84 ; r m3 19.5 5.3 29.9 5.9
-        foreach a {M6 M7} {strip $B($a) d 4.05 4.55}
-        r m2 36.1 4.05 36.5 6.0 ; via via1 36.15 5.56 36.45 5.94
-        # d3 from M5's drains down the middle (met3) to M6; VC along N2 to M7's drain
-        via via2 [expr {$PC-0.25}] 27.41 [expr {$PC+0.25}] 27.79
-        r m3 [expr {$PC-0.4}] 3.99 [expr {$PC+0.4}] 27.85
-        via via2 [expr {$PC-0.25}] 4.11 [expr {$PC+0.25}] 4.49
-        r m3 37.9 4.0 64.8 4.9 ; via via2 38.0 4.11 38.5 4.49
 
         select clear
         units {*}$u
-        return [list $W $H]
+        return [dict create W $W H $H vdd [list [expr {$rb-0.15}] [expr {$rt-0.7}]] vint $vint]
     }
 }
 
 # ---------------------------------------------------------------------------------------------
-# ebb_vco_dec: the decoupling (ebb_decap), 60.2 x 50.9 um: nfet_01v8 MOS capacitors, L = 2 um,
-# fingers of 10 um, 90 fingers (W = 900 um) in four rows, each row two devices (12 or 11
-# fingers) either side of a p+ tap bar down the middle (no n-diffusion more than 15 um from a
-# substrate tap).
+# The decoupling (ebb_decap) in two cells, ebb_vco_decs (beside the regulator) and ebb_vco_deca
+# (beside the ring), drawn by one proc: nfet_01v8 MOS capacitors, L = 2 um, fingers of 10 um, in
+# rows; each row in segments of at most 10 fingers with a p+ tap bar between two segments (no
+# n-diffusion more than 15 um from a substrate tap: LU.2), the p+ guard ring round the cell.
 # Gates (VC) are contacted at both ends of every finger: the contacts of facing rows share one
 # met1 band (with a met2 line on it), so each finger's poly is fed from both ends. Sources and
-# drains (VSS) are met1 columns under a 4 um met2 strip per row. Vertical met3 stripes,
-# alternating VC and VSS every 4.58 um, join the VC lines up to the VC port (met3, the full top
-# edge) and the VSS strips down to the VSS rails (met1 and met2, the bottom edge). The p+ guard
-# ring and the bar (VSS) tie the substrate.
+# drains (VSS) are met1 columns under a 4 um met2 strip per row, which runs on over the tap bars
+# and the guard ring's sides (via1: the substrate ties). Vertical met3 stripes, alternating VC and
+# VSS every 4.58 um: the VC ones join the VC lines from the bottom edge to the top edge, each edge a
+# met3 VC band (the cell's VC on both edges: the regulator's pad below, the ring's VC strap above);
+# the VSS ones join the rows' strips, and a met4 strap over each row (via3 onto every VSS stripe)
+# takes VSS to the block's spine at the left edge.
 namespace eval vco_dec {
     namespace import ::lr::*
-    proc draw {} {
+    # rows: one list a row, bottom up, of the fingers in each segment, left to right. Returns
+    # {width height {x of each VSS stripe}}.
+    # trim: how far the top VC band stops short of the right edge (a MIM's spacing beyond it);
+    # bot: 0 leaves out the bottom VC band (where the cell's foot meets another net's met3)
+    proc draw {name rows {trim 0} {bot 1}} {
+        global S
         set u [units]
         units microns
-        cellname create ebb_vco_dec
-        load ebb_vco_dec
-        set C ebb_vco_dec
-        set W 60.2 ; set H 50.9 ; set xc [expr {$W / 2.0}]
-        set nf sky130_fd_pr__nfet_01v8
+        cellname create $name
+        load $name
+        set C $name
+        set fw [dict get $S(decap) w] ; set fl [dict get $S(decap) l]
+        set p [expr {$fl + 0.29}]
+        set nfe sky130_fd_pr__nfet_01v8
+        # segment k's widest, over the rows, sets its x
+        set nseg [llength [lindex $rows 0]]
+        set xs {} ; set bars {}
+        set x 1.525
+        for {set k 0} {$k < $nseg} {incr k} {
+            set m 0
+            foreach row $rows { set m [expr {max($m, [lindex $row $k])}] }
+            lappend xs $x
+            set x [expr {$x + $m * $p + 0.29}]
+            if {$k < $nseg - 1} { lappend bars [expr {$x + 0.805}] ; set x [expr {$x + 1.61}] }
+        }
+        set W [expr {$x + 1.525}]
+        set nr [llength $rows]
+        set rp [expr {$fw + 1.6}]
+        set H [expr {3.9 + ($nr - 1) * $rp + $fw + 2.2}]
         ring psd 0.2 0.2 [expr {$W-0.2}] [expr {$H-0.2}]
-        r m1 0 0 0.8 $H ; r m1 [expr {$W-0.8}] 0 $W $H ; r m1 0 [expr {$H-0.8}] $W $H
-        pin VSS m1 0 0 $W 2.5
-        r m2 0 0 $W 2.5 ; r via1 0.3 0.3 [expr {$W-0.3}] 2.2
-        label VSS c m2
-        tapbar psd [expr {$xc-0.205}] 0.9 [expr {$xc+0.205}] [expr {$H-0.9}]
-        r m1 [expr {$xc-0.205}] [expr {$H-1.0}] [expr {$xc+0.205}] $H
-        # rows, bottom up (fingers left and right of the bar); their VSS strips; VC bands
-        set bands {}
+        r m1 0 0 0.8 $H ; r m1 [expr {$W-0.8}] 0 $W $H
+        r m1 0 [expr {$H-0.8}] $W $H ; r m1 0 0 $W 0.8
+        foreach bx $bars {
+            tapbar psd [expr {$bx-0.205}] 0.9 [expr {$bx+0.205}] [expr {$H-0.9}]
+            r m1 [expr {$bx-0.205}] 0 [expr {$bx+0.205}] 1.0
+            r m1 [expr {$bx-0.205}] [expr {$H-1.0}] [expr {$bx+0.205}] $H
+        }
+        # rows, bottom up; their VSS strips (met2, over the bars and the ring's sides); VC bands
+        set bands {} ; set vss {}
         set i 0
-        foreach {nl nr} {12 11 11 12 11 11 11 11} {
-            set yb [expr {3.9 + $i * 11.6}]
-            set DL [dev $C XMC${i}L $nf 10 2 $nl [expr {$xc - 0.805 - ($nl*2.29+0.29)}] $yb both]
-            set DR [dev $C XMC${i}R $nf 10 2 $nr [expr {$xc + 0.805}] $yb both]
-            strip $DL all [expr {$yb + 3.0}] [expr {$yb + 7.0}]
-            strip $DR all [expr {$yb + 3.0}] [expr {$yb + 7.0}]
-            r m2 [expr {$xc - 1.0}] [expr {$yb + 3.0}] [expr {$xc + 1.0}] [expr {$yb + 7.0}]
-            r via1 [expr {$xc - 0.13}] [expr {$yb + 3.1}] [expr {$xc + 0.13}] [expr {$yb + 6.9}]
+        foreach row $rows {
+            set yb [expr {3.9 + $i * $rp}]
+            set k 0
+            foreach n $row x $xs {
+                set D [dev $C XMC${i}_$k $nfe $fw $fl $n $x $yb both]
+                strip $D all [expr {$yb + 3.0}] [expr {$yb + 7.0}]
+                incr k
+            }
+            r m2 0.1 [expr {$yb + 3.0}] [expr {$W-0.1}] [expr {$yb + 7.0}]
+            foreach bx [concat 0.4 $bars [expr {$W-0.4}]] {
+                r via1 [expr {$bx - 0.13}] [expr {$yb + 3.1}] [expr {$bx + 0.13}] [expr {$yb + 6.9}]
+            }
             lappend vss [list [expr {$yb + 3.0}] [expr {$yb + 7.0}]]
-            lappend bands [list [expr {$i == 0 ? 2.8 : $top}] [dict get $DL by1]]
-            set top [dict get $DL gy0]
+            lappend bands [list [expr {$i == 0 ? 2.8 : $top}] [dict get $D by1]]
+            set top [dict get $D gy0]
             incr i
         }
         lappend bands [list $top [expr {$top + 0.94}]]
-        # met1 bands (split at the bar), met2 VC lines on them, via1 between
+        # met1 bands (split at the bars), met2 VC lines on them, via1 between
+        set cuts [concat 1.7 [lmap b $bars {list [expr {$b-0.5}] [expr {$b+0.5}]}] [expr {$W-1.7}]]
+        set cuts [concat {*}$cuts]
+        set vcl {}
         foreach b $bands {
             lassign $b y0 y1
             set v0 [expr {$y0 == 2.8 ? 2.8 : $y0 + 0.14}]
             set v1 [expr {$y0 == 2.8 ? 3.5 : $y1 - 0.14}]
             r m2 1.7 $v0 [expr {$W-1.7}] $v1
-            foreach {a c} [list 1.7 [expr {$xc-0.5}] [expr {$xc+0.5}] [expr {$W-1.7}]] {
+            foreach {a c} $cuts {
                 r m1 $a $y0 $c $y1
                 r via1 [expr {$a+0.2}] [expr {$v0 + 0.06}] [expr {$c-0.2}] [expr {$v1 - 0.06}]
             }
             lappend vcl [list $v0 $v1]
         }
-        # met3 stripes: VC from the lowest band to the top edge, VSS from the rails up
-        pin VC m3 0 [expr {$H - 2.0}] $W $H
-        for {set k 0} {$k < 12} {incr k} {
+        # met3: the VC bands along both edges, the stripes (VC edge to edge, VSS over the rows)
+        if {$bot} { r m3 0 0 $W 1.6 }
+        r m3 0 [expr {$H-1.6}] [expr {$W - $trim}] $H
+        label VC c m3
+        set ys0 [lindex $vss 0 0] ; set ys1 [lindex $vss end 1]
+        set xss {}
+        for {set k 0} {2.965 + 4.58 * $k + 1.6 <= $W - 1.7} {incr k} {
             set xv [expr {2.965 + 4.58 * $k}] ; set xs [expr {$xv + 2.29}]
-            r m3 $xv 2.8 [expr {$xv + 1.6}] $H
+            r m3 $xv [expr {$bot ? 0 : 2.4}] [expr {$xv + 1.6}] $H
             foreach b $vcl {lassign $b y0 y1
                 via via2 [expr {$xv + 0.1}] [expr {$y0 + 0.1}] [expr {$xv + 1.5}] [expr {$y1 - 0.1}]}
-            r m3 $xs 0.3 [expr {$xs + 1.6}] [expr {$H - 2.6}]
-            foreach b [concat {{0 2.5}} $vss] {lassign $b y0 y1
-                via via2 [expr {$xs + 0.1}] [expr {$y0 + 0.1}] [expr {$xs + 1.5}] [expr {$y1 - 0.1}]}
+            if {$xs + 1.6 > $W - 1.7} break
+            lappend xss $xs
+            r m3 $xs $ys0 [expr {$xs + 1.6}] $ys1
+            foreach b $vss {lassign $b y0 y1
+                via via2 [expr {$xs + 0.1}] [expr {$y0 + 0.1}] [expr {$xs + 1.5}] [expr {$y1 - 0.1}]
+                via via3 [expr {$xs + 0.1}] [expr {$y0 + 0.1}] [expr {$xs + 1.5}] [expr {$y1 - 0.1}]}
         }
+        # met4 VSS straps over the rows, from the left edge (the spine)
+        foreach b $vss {lassign $b y0 y1 ; r m4 0 $y0 [expr {$W - 1.7}] $y1}
+        label VSS c m4
         select clear
         units {*}$u
-        return [list $W $H]
+        return [list $W $H $xss]
     }
 }
 # ================================================================ end of the regulator and the decoupling
 
-lassign [vco_reg::draw] RW RH
-lassign [vco_dec::draw] DW DH
+# ================================================================ the block
+set RG [vco_reg::draw]
+set RW [dict get $RG W] ; set RH [dict get $RG H]
+lassign [vco_dec::draw ebb_vco_decs $DECS_ROWS 0 0] SW SH SXS
+lassign [vco_dec::draw ebb_vco_deca $DECA_ROWS 0.6] AW AH AXS
 load ebb_vco
 select top cell
 
-# bottom row: the regulator at the left, the decoupling at its right, their top edges level
-# (the regulator's VC pad and the decoupling's VC edge meet the VC strap there)
-set GAP 2.0
-set HT [expr {max($RH, $DH)}]
-set XD [expr {$RW + $GAP}]
-box values [u 0] [u [expr {$HT - $RH}]] [u 0] [u [expr {$HT - $RH}]]
-getcell ebb_vco_reg child 0 0
-identify xreg
-box values [u $XD] [u [expr {$HT - $DH}]] [u $XD] [u [expr {$HT - $DH}]]
-getcell ebb_vco_dec child 0 0
-identify xdec
-# the ring over the decoupling, 0.5 um clear of its top edge, flush with its right edge (the
-# block's), where the ring nodes leave: so the tracks are no longer than the ring needs
-set YR [expr {$HT + 0.5}]
-set XR [expr {$XD + $DW}]
-lassign [ring $XR $YR] XG0 YG0 xn1 t1 t2 t3 b0 b1 b2
+# The lower part: the decoupling's first cell at the left and the regulator at the right, their
+# top edges level (the cells' VC bands meet there); over them the rest of the decoupling at the
+# left and the ring at the right (the block's right edge, where the ring nodes and band bits
+# leave), standing on the regulator's VC pad. The cells abut, so that their guard rings' met1
+# and their VC bands meet.
+set RINGW [expr {6.7 + 2 * (2 * $MIMX - 0.02) + $MIMX / 2.0 + ([dict get $S(mim) w] + 1.86) / 2.0 + 0.04}]
+set W [expr {max($SW + $RW, $AW + 0.9 + $RINGW)}]
+set XREG [expr {$W - $RW}]
+set HL [expr {max($RH, $SH)}]
+puts "sizes: reg $RW x $RH, decs $SW x $SH, deca $AW x $AH, block $W"
+set YREG [expr {$HL - $RH}]
+set YA $HL
+foreach {c x y id} [list ebb_vco_reg $XREG $YREG xreg ebb_vco_decs [expr {$XREG - $SW}] [expr {$HL - $SH}] xdecs \
+                         ebb_vco_deca 0 $YA xdeca] {
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $c child 0 0
+    identify $id
+}
+# the regulator's VSS rail (met4) on to the spine, under the decoupling's first cell
+rect m4 0 $YREG $XREG [expr {$YREG + 3.0}]
+# the ring: its VC strap (its foot, met3 and met4) on the regulator's VC pad
+set YR [expr {$YA + 0.5}]
+set XR $W
+lassign [ring $XR $YR] XG0 YG0 xn1 t1 t2 t3 b0 b1 b2 yv0 yv1
 
-# VC strap (met3 + met4): from the regulator's pad over the decoupling's VC edge to the ring's
-rect m3 1.0 [expr {$HT - 1.5}] $xn1 [expr {$YR + 1.0}]
-rect m4 1.0 [expr {$HT - 1.5}] $xn1 [expr {$YR + 1.0}]
-cut via3 1.3 [expr {$HT - 1.2}] [expr {$xn1 - 0.3}] [expr {$YR + 0.7}] h
-# VSS: the ring's guard ring to the regulator's guard ring (met1, over its top edge), and the
-# regulator's VSS rail along the block's foot under the decoupling's VSS edge
-rect m1 [expr {$RW - 2.0}] [expr {$HT - 0.8}] [expr {$RW - 1.0}] [expr {$YG0 + 0.5}]
-rect m1 [expr {$RW - 2.0}] $YG0 [expr {$XG0 + 0.5}] [expr {$YG0 + 0.5}]
-set YB [expr {$HT - $RH}]
-rect m1 [expr {$RW - 1.0}] [expr {$HT - $DH}] [expr {$XD + $DW}] [expr {$HT - $DH + 1.0}]
-rect m1 [expr {$RW - 1.0}] $YB [expr {$RW}] [expr {$HT - $DH + 1.0}]
+# VSS: the ring's ground bus (met4) from the ring's VSS bar over the decoupling at its left, with
+# via3 onto each of that cell's VSS stripes, to the spine (met4, the block's left edge, the VSS
+# port), which also takes the decoupling's row straps and the regulator's VSS stack
+rect m4 0 $yv0 [expr {$XG0 + 0.3}] $yv1
+foreach xs $AXS {
+    cut via3 [expr {$xs + 0.1}] [expr {$yv0 + 0.15}] [expr {$xs + 1.5}] [expr {$yv1 - 0.15}] h
+}
+select top cell
+set HT [expr {[lindex [box values] 3] / 200.0}]
+rect m4 0 0 $SPINE $HT
 
 # the ten ports, labelled on metal in this cell
-# VDD from the regulator's rail down to the block's foot
-pin VDD  1 m2 4.0 0.0 10.0 [expr {$YB + 2.0}]
-pin VSS  2 m1 [expr {$RW - 1.0}] [expr {$HT - $DH}] [expr {$XD + 2.0}] [expr {$HT - $DH + 1.0}]
-pin VINT 3 m2 0.0 [expr {$YB + 16.9}] 1.0 [expr {$YB + 17.4}]
+lassign [dict get $RG vdd] a b
+pin VDD  1 m3 [expr {$W - 2.4}] [expr {$YREG + $a}] [expr {$W - 0.9}] [expr {$YREG + $b}]
+pin VSS  2 m4 0 0 $SPINE $HT
+lassign [dict get $RG vint] a b
+pin VINT 3 m2 [expr {$W - 1.0}] [expr {$YREG + $a}] $W [expr {$YREG + $b}]
 foreach n {B0 B1 B2} y [list $b0 $b1 $b2] i {4 5 6} {
     pin $n $i m2 [expr {$XR - 0.5}] [expr {$y - 0.15}] $XR [expr {$y + 0.15}]
 }
 foreach n {P1 P2 P3} y [list $t1 $t2 $t3] i {7 8 9} {
     pin $n $i m3 [expr {$XR - 0.5}] [expr {$y - 0.15}] $XR [expr {$y + 0.15}]
 }
-pin VC 10 m3 2.0 [expr {$HT - 1.5}] 8.0 [expr {$YR + 1.0}]
+pin VC 10 m3 [expr {$XREG - $SW}] [expr {$YA - 1.6}] [expr {$XREG - $SW + 1.5}] $YA
 
 select top cell
 set bb [box values]
@@ -735,5 +1085,15 @@ drc check
 drc catchup
 puts "Magic DRC (full) count: [drc list count total]"
 foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]" }
+# the block's LEF (CLASS BLOCK, its size, each port on its own net's metal, everything else as
+# obstructions): ebb_vco.lef beside the GDS
+foreach {n use cls} {VDD power inout VSS ground inout VINT signal input B0 signal input \
+                     B1 signal input B2 signal input P1 signal output P2 signal output \
+                     P3 signal output VC signal inout} {
+    port $n use $use
+    port $n class $cls
+}
+property LEFclass BLOCK
+lef write ebb_vco.lef
 gds write ebb_vco.gds
 quit -noprompt
