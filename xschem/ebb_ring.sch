@@ -15,12 +15,70 @@ Device choice: the pfet is pfet_01v8_lvt at its minimum length 0.35 um. The stan
 L = 0.15 has |VT| = 0.75 to 0.95 V (tt to ss at -40 C); under VC <= VDD - 0.45 V its ring did not
 oscillate at all below VC = 1.05 V at ss and tt, -40 C, while at ff, 125 C it ran at 380 MHz at
 VC = 0.86 V: no single control range could hold both ends. With the lvt pfet the spread of f at
-VC = 1.0 V over corners is 770 to 960 MHz (design note on the ring's pfet threshold).} -1400 -1400 0 0 0.4 0.4 {}
-C {iopin.sym} -1300 -600 0 0 {name=p1 lab=VC}
-C {iopin.sym} -1300 -560 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -1300 -520 0 0 {name=p3 lab=P1}
-C {iopin.sym} -1300 -480 0 0 {name=p4 lab=P2}
-C {iopin.sym} -1300 -440 0 0 {name=p5 lab=P3}
+VC = 1.0 V over corners is 770 to 960 MHz (design note on the ring's pfet threshold).} -160 -780 0 0 0.4 0.4 {}
+C {iopin.sym} -100 -200 2 0 {name=p1 lab=VC}
+C {iopin.sym} -100 200 2 0 {name=p2 lab=VSS}
+C {iopin.sym} 160 -40 3 0 {name=p3 lab=P1}
+C {iopin.sym} 480 -40 3 0 {name=p4 lab=P2}
+C {iopin.sym} 800 -40 3 0 {name=p5 lab=P3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -100 0 0 {name=MP2 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 0 {name=MN2 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -100 0 0 {name=MP3 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=MN3 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 100 0 0 {name=MDN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -100 0 0 {name=MDP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -100 -200 1010 -200 {lab=VC}
+N -100 200 1010 200 {lab=VSS}
+N 20 -200 20 -130 {lab=VC}
+N 20 -70 20 0 {lab=P1}
+N 20 0 20 70 {lab=P1}
+N 20 130 20 200 {lab=VSS}
+N -20 -100 -20 0 {lab=P3}
+N -20 0 -20 100 {lab=P3}
+N 20 0 160 0 {lab=P1}
+N 160 0 300 0 {lab=P1}
+N 160 0 160 -40 {lab=P1}
+N 340 -200 340 -130 {lab=VC}
+N 340 -70 340 0 {lab=P2}
+N 340 0 340 70 {lab=P2}
+N 340 130 340 200 {lab=VSS}
+N 300 -100 300 0 {lab=P1}
+N 300 0 300 100 {lab=P1}
+N 340 0 480 0 {lab=P2}
+N 480 0 620 0 {lab=P2}
+N 480 0 480 -40 {lab=P2}
+N 660 -200 660 -130 {lab=VC}
+N 660 -70 660 0 {lab=P3}
+N 660 0 660 70 {lab=P3}
+N 660 130 660 200 {lab=VSS}
+N 620 -100 620 0 {lab=P2}
+N 620 0 620 100 {lab=P2}
+N 660 0 800 0 {lab=P3}
+N 800 0 940 0 {lab=P3}
+N 800 0 800 -40 {lab=P3}
+N 940 -100 940 0 {lab=P3}
+N 940 0 940 100 {lab=P3}
+N 980 -200 980 -130 {lab=VC}
+N 980 -70 1010 -70 {lab=VC}
+N 1010 -70 1010 -200 {lab=VC}
+N 980 130 980 200 {lab=VSS}
+N 980 70 1010 70 {lab=VSS}
+N 1010 70 1010 200 {lab=VSS}
+N 940 0 1080 0 {lab=P3}
+N 1080 0 1080 260 {lab=P3}
+N 1080 260 -140 260 {lab=P3}
+N -140 260 -140 0 {lab=P3}
+N -140 0 -20 0 {lab=P3}
+C {lab_pin.sym} 20 -100 2 0 {name=l1 lab=VC}
+C {lab_pin.sym} 20 100 2 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 340 -100 2 0 {name=l3 lab=VC}
+C {lab_pin.sym} 340 100 2 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 660 -100 2 0 {name=l5 lab=VC}
+C {lab_pin.sym} 660 100 2 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 980 -100 2 0 {name=l7 lab=VC}
+C {lab_pin.sym} 980 100 2 0 {name=l8 lab=VSS}
 T {Sizes. pfet W = 32 um (8 fingers of 4 um), L = 0.35 um (the lvt minimum, about twice the kit
 minimum: flicker noise). nfet W = 8 um (4 fingers of 2 um), L = 0.30 um (twice the minimum, for
 flicker noise; the pfet limits the speed, not the nfet). W_p/W_n = 4 balances the rise and fall at
@@ -28,49 +86,9 @@ VC near 1.1 V. The ring's own load is about 100 fF a node. As drawn (layout/ebb_
 extraction adds about 30 fF of wiring to each node (30.0 / 30.3 / 30.9 fF on P1 / P2 / P3) besides
 the buffer input and the bank's band-0 residue, and the drawn ring keeps 0.76 to 0.83 of this
 schematic's top frequency over corners (bench vcox; datasheet, the drawn block), which the
-control range and the bands still cover: 800 MHz at ss 125 C in band 0, 877 MHz at the top.} -1300 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 2 0 {name=l1 lab=P1}
-C {lab_pin.sym} 20 -30 2 0 {name=l2 lab=VC}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=P3}
-C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VC}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MN1 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 -30 2 0 {name=l5 lab=P1}
-C {lab_pin.sym} 280 30 2 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 240 0 0 0 {name=l7 lab=P3}
-C {lab_pin.sym} 280 0 2 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP2 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 30 2 0 {name=l9 lab=P2}
-C {lab_pin.sym} 540 -30 2 0 {name=l10 lab=VC}
-C {lab_pin.sym} 500 0 0 0 {name=l11 lab=P1}
-C {lab_pin.sym} 540 0 2 0 {name=l12 lab=VC}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN2 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 -30 2 0 {name=l13 lab=P2}
-C {lab_pin.sym} 800 30 2 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 760 0 0 0 {name=l15 lab=P1}
-C {lab_pin.sym} 800 0 2 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MP3 L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 30 2 0 {name=l17 lab=P3}
-C {lab_pin.sym} 1060 -30 2 0 {name=l18 lab=VC}
-C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=P2}
-C {lab_pin.sym} 1060 0 2 0 {name=l20 lab=VC}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MN3 L=0.3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -30 2 0 {name=l21 lab=P3}
-C {lab_pin.sym} 1320 30 2 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=P2}
-C {lab_pin.sym} 1320 0 2 0 {name=l24 lab=VSS}
+control range and the bands still cover: 800 MHz at ss 125 C in band 0, 877 MHz at the top.} -160 320 0 0 0.25 0.25 {}
 T {Balance of the ring nodes. The output buffer (ebb_outbuf) takes P1 and P2 on its input pair
 (nfet_01v8 W = 2 um and pfet_01v8 W = 1 um, L = 0.15 um, on each). MDN and MDP put the same two
 gates on P3, channels tied to the gate's neighbours (MDN's source, drain and body on VSS, MDP's on
 VC), so that the three nodes carry equal loads, the three stage delays are equal and the duty cycle
-that the buffer sees does not lean on the unequal third stage.} -1300 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MDN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 2 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 20 630 2 0 {name=l32 lab=VSS}
-C {lab_pin.sym} -20 600 0 0 {name=l33 lab=P3}
-C {lab_pin.sym} 20 600 2 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=MDP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 570 2 0 {name=l35 lab=VC}
-C {lab_pin.sym} 280 630 2 0 {name=l36 lab=VC}
-C {lab_pin.sym} 240 600 0 0 {name=l37 lab=P3}
-C {lab_pin.sym} 280 600 2 0 {name=l38 lab=VC}
+that the buffer sees does not lean on the unequal third stage.} 1140 -200 0 0 0.25 0.25 {}
