@@ -11,7 +11,12 @@ parts that a script can see.
   `cap_mim_m3_1`, the kit's resistors) and the kit's standard cells from `sky130_stdcells/`. Drain and
   source junction areas and perimeters are the symbol's own expressions (`ad`, `as`, `pd`, `ps`), kept
   in every instance.
-- Nets are joined by `lab_pin` labels placed on the device pins; the label names are the net names.
+- Nets are drawn as wires between the device pins, as the circuit reads: signal left to right, the
+  supply (VDD, or VC for the ring) at the top, VSS at the bottom, mirrors side by side, pairs
+  symmetric. Labels only where a net leaves the drawing (the port pins, and `lab_pin` labels of the
+  supply port on device bodies); an internal net that keeps a name (one that a text, a note or the
+  layout script uses) carries a `lab_wire` name tag on its wire. Cells not yet redrawn join their
+  nets by `lab_pin` labels placed on the device pins; the label names are the net names.
 - `nfet_01v8_lvt` and `pfet_01v8_lvt` only where the slow corner needs the speed (the ring's pfets,
   whose threshold sets the top of the range at ss and 125 C), never under 0.42 um wide; the cell's
   text says why.
