@@ -37,12 +37,17 @@ N 520 60 580 60 {lab=B2}
 C {lab_wire.sym} 20 -20 1 0 {name=l1 lab=S0}
 C {lab_wire.sym} 320 -20 1 0 {name=l2 lab=S1}
 C {lab_wire.sym} 620 -20 1 0 {name=l3 lab=S2}
-C {lab_pin.sym} 20 60 2 0 {name=l4 lab=VSS}
-C {lab_pin.sym} 320 60 2 0 {name=l5 lab=VSS}
-C {lab_pin.sym} 620 60 2 0 {name=l6 lab=VSS}
+N 20 60 20 90 {lab=VSS}
+N 320 60 320 90 {lab=VSS}
+N 620 60 620 90 {lab=VSS}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/op-tt-a: band 3 and VINT = 1.2266
+V from the vco bench run build/me/vco-tt25, held; the extraction of ebb_vco; means over 16 periods):
+MS0, MS1 on (B0, B1 high), in the triode region at V_DS = 0: R_ON = 1/g_ds = 325 and 163 ohm, peak
+current 0.11 and 0.23 mA (the node's swing through C0 and C1); MS2 off, S2 floating at a mean 0.57 /
+0.10 / 0.57 V on P1 / P2 / P3.} -160 260 0 0 0.25 0.25 {}
 T {Sizes. Unit MIM 2.8 um x 2.8 um, C_U = 2 fF/um2 x 2.95 x 2.95 = 17.4 fF;
 bit k is MF = 2^k identical units (matching). C_U is set so that band 7 at the low end of the
 control range stays under 400 MHz at ff, 125 C (355 MHz measured) and band 3 holds 800 MHz near the
 middle of the range at tt. Switches nfet L = 0.15 um, 2 um per finger, 1, 2 and 4 fingers
 (W = 2, 4, 8 um): R_ON about 300 ohm per unit, R_ON * C_U about 5 ps, well under the 100 ps stage
-delay, while the off-state junction residue stays near 3 fF per unit.} -160 260 0 0 0.25 0.25 {}
+delay, while the off-state junction residue stays near 3 fF per unit.} -160 400 0 0 0.25 0.25 {}

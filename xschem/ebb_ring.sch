@@ -71,14 +71,20 @@ N 1080 0 1080 260 {lab=P3}
 N 1080 260 -140 260 {lab=P3}
 N -140 260 -140 0 {lab=P3}
 N -140 0 -20 0 {lab=P3}
-C {lab_pin.sym} 20 -100 2 0 {name=l1 lab=VC}
-C {lab_pin.sym} 20 100 2 0 {name=l2 lab=VSS}
-C {lab_pin.sym} 340 -100 2 0 {name=l3 lab=VC}
-C {lab_pin.sym} 340 100 2 0 {name=l4 lab=VSS}
-C {lab_pin.sym} 660 -100 2 0 {name=l5 lab=VC}
-C {lab_pin.sym} 660 100 2 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 980 -100 2 0 {name=l7 lab=VC}
-C {lab_pin.sym} 980 100 2 0 {name=l8 lab=VSS}
+N 20 -100 20 -130 {lab=VC}
+N 20 100 20 130 {lab=VSS}
+N 340 -100 340 -130 {lab=VC}
+N 340 100 340 130 {lab=VSS}
+N 660 -100 660 -130 {lab=VC}
+N 660 100 660 130 {lab=VSS}
+N 980 -100 980 -130 {lab=VC}
+N 980 100 980 130 {lab=VSS}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/op-tt-a: band 3 and VINT = 1.2266
+V from the vco bench run build/me/vco-tt25, held; the extraction of ebb_vco; means over 16 periods):
+VC = 1.1634 V (2.2 mV peak to peak), f = 799.9 MHz. The stages switch between 0 and VC: no static
+bias, so no gm/Id or V_DS - V_DSAT. Drain current of each stage, mean / peak: MP1..MP3 0.20 / 1.16
+mA, MN1..MN3 0.19 / 0.66 mA. The ring's supply current, MO less M7 of ebb_vreg into VC: 0.56 mA. MDN
+and MDP carry no current (gate loads of 1.4 and 0.8 fF, cgg).} -160 320 0 0 0.25 0.25 {}
 T {Sizes. pfet W = 32 um (8 fingers of 4 um), L = 0.35 um (the lvt minimum, about twice the kit
 minimum: flicker noise). nfet W = 8 um (4 fingers of 2 um), L = 0.30 um (twice the minimum, for
 flicker noise; the pfet limits the speed, not the nfet). W_p/W_n = 4 balances the rise and fall at
@@ -86,7 +92,7 @@ VC near 1.1 V. The ring's own load is about 100 fF a node. As drawn (layout/ebb_
 extraction adds about 30 fF of wiring to each node (30.0 / 30.3 / 30.9 fF on P1 / P2 / P3) besides
 the buffer input and the bank's band-0 residue, and the drawn ring keeps 0.76 to 0.83 of this
 schematic's top frequency over corners (bench vcox; datasheet, the drawn block), which the
-control range and the bands still cover: 800 MHz at ss 125 C in band 0, 877 MHz at the top.} -160 320 0 0 0.25 0.25 {}
+control range and the bands still cover: 800 MHz at ss 125 C in band 0, 877 MHz at the top.} -160 480 0 0 0.25 0.25 {}
 T {Balance of the ring nodes. The output buffer (ebb_outbuf) takes P1 and P2 on its input pair
 (nfet_01v8 W = 2 um and pfet_01v8 W = 1 um, L = 0.15 um, on each). MDN and MDP put the same two
 gates on P3, channels tied to the gate's neighbours (MDN's source, drain and body on VSS, MDP's on
