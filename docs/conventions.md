@@ -13,8 +13,9 @@ parts that a script can see.
   in every instance.
 - Nets are drawn as wires between the device pins, as the circuit reads: signal left to right, the
   supply (VDD, or VC for the ring) at the top, VSS at the bottom, mirrors side by side, pairs
-  symmetric. Labels only where a net leaves the drawing (the port pins, and `lab_pin` labels of the
-  supply port on device bodies); an internal net that keeps a name (one that a text, a note or the
+  symmetric. A body on its own source is tied to it by a wire from B to S; a body on another net
+  takes a `lab_pin` label of the supply port. Labels only where a net leaves the drawing (the port
+  pins, and the port nets where a wire would cross the drawing); an internal net that keeps a name (one that a text, a note or the
   layout script uses) carries a `lab_wire` name tag on its wire. Cells not yet redrawn join their
   nets by `lab_pin` labels placed on the device pins; the label names are the net names.
 - `nfet_01v8_lvt` and `pfet_01v8_lvt` only where the slow corner needs the speed (the ring's pfets,
