@@ -146,3 +146,13 @@ integral pump's net charge per REF cycle before / after at OUT = 0.95, 1.05, 1.2
 (no DC path); charge against skew still linear over -50 to +50 ps at OUT = 1.05 V (0.75 / 0.59 / 0.97 fC per 25 ps at tt / ss / ff, within 0.02 fC of
 a line). A pfet capacitor (gate on NS, source, drain and body on VDD, 0.42 / 1.25 um, the same zero point) left up to 0.18 fC more at the ends of the
 range (0.02 fC less only at ss 1.2 V).} -200 800 0 0 0.25 0.25 {}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/op-tt-a: band 3 and VINT = 1.2266
+V from the vco bench run build/me/vco-tt25, held; the pumps static between REF edges (UP, DN low),
+ICPI 7, ICPP 9 (the N = 8 words); this cell on its schematic, the regulated ring on the extraction
+of ebb_vco; means over 16 periods): the integral pump (m = 1) at IREF = 25.1 uA, the proportional
+one (m = 32) at 32.2 uA a cell (1.03 mA in all). Per cell, current, gm/Id, V_DS - V_DSAT:
+  MP0 25.1 uA, gm/Id 10.5 /V, V_DS - V_DSAT 1.00 V (integral); 32.2 uA, 9.6 /V, 1.01 V (proportional, a cell)
+  MP2 25 uA, gm/Id 10.5 /V, V_DS - V_DSAT 0.90 V (integral); 32.1 uA, 9.6 /V, 0.85 V (proportional, a cell)
+  MN0 25 uA, gm/Id 11.7 /V, V_DS - V_DSAT 0.59 V (integral); 32.1 uA, 10.5 /V, 0.60 V (proportional, a cell)
+MP1 and MN1 carry under 1 nA: with MSP and MSN off, PS sits at VDD and NS at VSS. Static current
+from VDD, 2 x IREF a cell: 50.2 uA (integral), 2.06 mA (proportional).} 1400 -380 0 0 0.25 0.25 {}

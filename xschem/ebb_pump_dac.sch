@@ -27,7 +27,12 @@ To change I_u: W of MR (I_u about proportional to W, e.g. W=0.85 -> 1.7 um doubl
 replica stays a wide device) or the mult of MR (integer steps); nothing else needs to change.
 The legs' overdrive is set by ND (about 0.2 V) and not by VINT: at VINT = 1.16 V, IREF pins at VDD - 0.9 V
 give 99.6 to 99.7% of the current at VDD - 0.6 V, and at VDD - 1.15 V 98.2 to 98.5% (tt, ss, ff; scratch).
-A bit at 0 turns its switch off: the leg's drain falls to VSS and the leg carries nothing (leak under 1 nA at 125 C).} -200 -1180 0 0 0.3 0.3 {}
+A bit at 0 turns its switch off: the leg's drain falls to VSS and the leg carries nothing (leak under 1 nA at 125 C).} -200 -1250 0 0 0.3 0.3 {}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/op-tt-a: band 3 and VINT = 1.2266
+V from the vco bench run build/me/vco-tt25, held; this cell on its schematic, the regulated ring on
+the extraction of ebb_vco; means over 16 periods): words ICPI = 7 (legs MUI0, MUI1, MUI2 on), ICPP =
+9 (legs MUP0, MUP3 on), the N = 8 words; I_u = 3.59 uA a unit; IREF_I = 25.1 uA, IREF_P = 1.03 mA
+(into ebb_cp m = 1 and m = 32). Each device: current, gm/Id, V_DS - V_DSAT.} -200 -540 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -400 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 300 0 0 {name=p3 lab=VINT}
@@ -243,3 +248,16 @@ um2 of gate, folded into rows of about 60 um: about 120 um, 12 fF, small against
 12.7 pF of gates on ND); IREF_I leaves the cell toward the pumps (counted with the pumps)
 and runs along its row, about 30 um, 3 fF; IREF_P runs along the proportional rows, about
 60 um, 6 fF; PD local, 1 fF; leg nodes X local, 1 fF.} 2340 460 0 0 0.25 0.25 {}
+T {Operating point (above):
+  MR 57.5 uA, gm/Id 3.0 /V, V_DS - V_DSAT 0.32 V
+  MPD 57.5 uA, gm/Id 13.6 /V, V_DS - V_DSAT 0.95 V
+  MPM 28.7 uA, gm/Id 13.6 /V, V_DS - V_DSAT 0.95 V
+  MND 29 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.58 V
+  MF 0.226 uA, gm/Id 9.7 /V, V_DS - V_DSAT 0.90 V} -200 840 0 0 0.25 0.25 {}
+T {Operating point (above), legs on:
+  MUI0 3.59 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.46 V; MSI0 V_DS 15 mV (triode)
+  MUI1 7.17 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.44 V; MSI1 V_DS 30 mV (triode)
+  MUI2 14.3 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.44 V; MSI2 V_DS 30 mV (triode)
+  MUP0 115 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.42 V; MSP0 V_DS 22 mV (triode)
+  MUP3 917 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.42 V; MSP3 V_DS 22 mV (triode)
+  off: MUI3, MUP1, MUP2 (their drains at VSS, no current)} 900 660 0 0 0.25 0.25 {}
