@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ebb_cp: unit charge pump (used as m=1 into VINT on C_INT and m=32 into VC).
+T {ebb_cp: unit charge pump (used as m=1 into VINT on C_INT and m=32 into VC). The figures in this cell's texts were
+measured with the proportional DAC's legs at 32 to 256 units (each proportional unit then carried ICPP * I_u); since the
+regulator's second cut they are 22 to 176 units (22/32 of that current a unit), not re-measured here.
 Topology: IREF is the pin the DAC sinks its current from. MP0 is a diode-connected PMOS (source VDD)
 that carries it; MP1 mirrors it 1:1 as the UP current source; MP2 mirrors it 1:1 into the NMOS diode
 MN0, which MN1 mirrors 1:1 as the DN current sink: Iup = Idn = I(IREF) in each unit cell.
@@ -146,13 +148,13 @@ integral pump's net charge per REF cycle before / after at OUT = 0.95, 1.05, 1.2
 (no DC path); charge against skew still linear over -50 to +50 ps at OUT = 1.05 V (0.75 / 0.59 / 0.97 fC per 25 ps at tt / ss / ff, within 0.02 fC of
 a line). A pfet capacitor (gate on NS, source, drain and body on VDD, 0.42 / 1.25 um, the same zero point) left up to 0.18 fC more at the ends of the
 range (0.02 fC less only at ss 1.2 V).} -200 800 0 0 0.25 0.25 {}
-T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/op-tt-a: band 3 and VINT = 1.2266
-V from the vco bench run build/me/vco-tt25, held; the pumps static between REF edges (UP, DN low),
-ICPI 7, ICPP 9 (the N = 8 words); this cell on its schematic, the regulated ring on the extraction
-of ebb_vco; means over 16 periods): the integral pump (m = 1) at IREF = 25.1 uA, the proportional
-one (m = 32) at 32.2 uA a cell (1.03 mA in all). Per cell, current, gm/Id, V_DS - V_DSAT:
-  MP0 25.1 uA, gm/Id 10.5 /V, V_DS - V_DSAT 1.00 V (integral); 32.2 uA, 9.6 /V, 1.01 V (proportional, a cell)
-  MP2 25 uA, gm/Id 10.5 /V, V_DS - V_DSAT 0.90 V (integral); 32.1 uA, 9.6 /V, 0.85 V (proportional, a cell)
-  MN0 25 uA, gm/Id 11.7 /V, V_DS - V_DSAT 0.59 V (integral); 32.1 uA, 10.5 /V, 0.60 V (proportional, a cell)
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-s1/op: band 3 and VINT =
+1.1239 V from the vco bench run build/me/merge-s1/tree/build/vco-tt25s, held; the pumps static
+between REF edges (UP, DN low), ICPI 7, ICPP 9 (the N = 8 words); every cell on its schematic; means
+over 16 periods): the integral pump (m = 1) at IREF = 18.4 uA, the proportional one (m = 32) at 16.3
+uA a cell (522 uA in all). Per cell, current, gm/Id, V_DS - V_DSAT:
+  MP0 18.4 uA, gm/Id 11.7 /V, V_DS - V_DSAT 0.99 V (integral); 16.3 uA, 12.2 /V, 0.99 V (proportional, a cell)
+  MP2 18.4 uA, gm/Id 11.7 /V, V_DS - V_DSAT 0.94 V (integral); 16.3 uA, 12.2 /V, 0.96 V (proportional, a cell)
+  MN0 18.4 uA, gm/Id 13.2 /V, V_DS - V_DSAT 0.59 V (integral); 16.3 uA, 13.7 /V, 0.58 V (proportional, a cell)
 MP1 and MN1 carry under 1 nA: with MSP and MSN off, PS sits at VDD and NS at VSS. Static current
-from VDD, 2 x IREF a cell: 50.2 uA (integral), 2.06 mA (proportional).} 1400 -380 0 0 0.25 0.25 {}
+from VDD, 2 x IREF a cell: 36.9 uA (integral), 1.04 mA (proportional).} 1400 -380 0 0 0.25 0.25 {}

@@ -19,10 +19,10 @@ N 20 -30 20 -60 {lab=VSS}
 N 20 -60 260 -60 {lab=VSS}
 N 260 -60 260 100 {lab=VSS}
 N 20 0 20 30 {lab=VSS}
-T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/op-tt-a: band 3 and VINT = 1.2266
-V from the vco bench run build/me/vco-tt25, held; the extraction of ebb_vco; means over 16 periods):
-VC = 1.1634 V mean, 2.2 mV peak to peak; MC1's gate capacitance (cgg) 13.63 pF; with R_OP = 104.2
-ohm (the vco bench run, same point) the pole 1/(2 pi R_OP C) is at 112 MHz.} 320 -80 0 0 0.25 0.25 {}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-s1/op: band 3 and VINT =
+1.1239 V from the vco bench run build/me/merge-s1/tree/build/vco-tt25s, held; the schematic; means
+over 16 periods): VC = 1.1100 V mean, 2.0 mV peak to peak; MC1's gate capacitance (cgg) 13.58 pF;
+with R_OP = 227.1 ohm (the vco bench run, same point) the pole 1/(2 pi R_OP C) is at 52 MHz.} 320 -80 0 0 0.25 0.25 {}
 T {Size. 10 nfet_01v8 W = 90 um in 9 fingers of 10 um, L = 2 um (mult = 10): 1800 um2 of gate, C_DEC about 14 pF.
 The gates are short because a MOS capacitor is a distributed RC line: with source and drain both contacted,
 one finger's series resistance is R_ch L / (12 W) with R_ch = 1/(u Cox (VC - VT)), about 8 kohm a square at VC

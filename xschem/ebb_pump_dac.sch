@@ -16,9 +16,17 @@ replica alone gives 0.002 uA; as ND rises its VSG falls, and at 1.05 V it adds 2
 the same to four digits, scratch deck, schematic).
 Legs: every leg is a mult of the one unit nfet (W=2 L=2, gate ND, source VSS) under a series nfet switch
 (gate = the word bit, a 0/VDD level) to its IREF pin. IREF_I = ICPI * I_u (legs of 1, 2, 4, 8 units);
-IREF_P = 32 * ICPP * I_u (legs of 32, 64, 128, 256 units: the proportional pump is thirty-two unit cells).
-Both pins' legs are the same device, so IREF_P / IREF_I = 32 ICPP / ICPI by matching: measured 0.999 to
-1.003 of it at VINT = 0.9, 1.0, 1.05, 1.16 and 1.3 V, words ICPI, ICPP = 10, 12 and 12, 9 and 15, 15, at tt, ss
+IREF_P = 22 * ICPP * I_u (legs of 22, 44, 88, 176 units; the proportional pump is thirty-two unit cells, each
+thus carrying 22/32 ICPP * I_u). The proportional legs were 32, 64, 128 and 256 units until the regulator's output
+impedance R_OP rose 1.8 to 2.7 times (ebb_vreg's feed-forward cut, its tail a third of before): the loop's
+proportional gain goes as I_P R_OP, so I_P is cut by 32/22 with the pump table's words unchanged, and the
+proportional pump's static mirror current (about 2 I_P) with it. Halved legs (16 to 128) left zeta 0.81 and peaking
+1.84 dB at ff, N = 8 (model bench, schematic, build/me/model-ff-c); 22 units a step keep the bandwidth up (the
+oscillator's flicker noise is suppressed inside it) within the 8 MHz row at ff, N = 4: at 20 units bw 6.92 / 5.65 MHz
+and peaking 0.93 / 1.36 dB at N = 4 / 8, ff (build/me/model-ff-f), and the jitter estimate at ss 3.30 ps at 18 units,
+3.11 ps at 20 (noise bench, schematic, build/me/noise-ss-e, noise-ss-f).
+Both pins' legs are the same device, so IREF_P / IREF_I = 22 ICPP / ICPI by matching: with the legs at 32 to 256
+units it measured 0.999 to 1.003 of 32 ICPP / ICPI at VINT = 0.9, 1.0, 1.05, 1.16 and 1.3 V, words ICPI, ICPP = 10, 12 and 12, 9 and 15, 15, at tt, ss
 and ff (scratch deck, schematic: the DAC into ebb_cp m=1 on IREF_I and m=32 on IREF_P as in the core, pumps
 idle). The model bench's characterisation (scripts/char.tcl) measures both pumps' currents over VINT at each
 corner; the figures on this cell are the scratch deck's.
@@ -28,11 +36,11 @@ replica stays a wide device) or the mult of MR (integer steps); nothing else nee
 The legs' overdrive is set by ND (about 0.2 V) and not by VINT: at VINT = 1.16 V, IREF pins at VDD - 0.9 V
 give 99.6 to 99.7% of the current at VDD - 0.6 V, and at VDD - 1.15 V 98.2 to 98.5% (tt, ss, ff; scratch).
 A bit at 0 turns its switch off: the leg's drain falls to VSS and the leg carries nothing (leak under 1 nA at 125 C).} -200 -1250 0 0 0.3 0.3 {}
-T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/op-tt-a: band 3 and VINT = 1.2266
-V from the vco bench run build/me/vco-tt25, held; this cell on its schematic, the regulated ring on
-the extraction of ebb_vco; means over 16 periods): words ICPI = 7 (legs MUI0, MUI1, MUI2 on), ICPP =
-9 (legs MUP0, MUP3 on), the N = 8 words; I_u = 3.59 uA a unit; IREF_I = 25.1 uA, IREF_P = 1.03 mA
-(into ebb_cp m = 1 and m = 32). Each device: current, gm/Id, V_DS - V_DSAT.} -200 -540 0 0 0.25 0.25 {}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-s1/op: band 3 and VINT =
+1.1239 V from the vco bench run build/me/merge-s1/tree/build/vco-tt25s, held; every cell on its
+schematic; means over 16 periods): words ICPI = 7 (legs MUI0, MUI1, MUI2 on), ICPP = 9 (legs MUP0,
+MUP3 on), the N = 8 words; I_u = 2.64 uA a unit; IREF_I = 18.4 uA, IREF_P = 522 uA (into ebb_cp m =
+1 and m = 32). Each device: current, gm/Id, V_DS - V_DSAT.} -200 -540 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -400 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 300 0 0 {name=p3 lab=VINT}
@@ -59,14 +67,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 1620 300 0 0 {name=MUI2 L=2.0 W=2.0 nf=1 mult=4 a
 C {sky130_fd_pr/nfet_01v8.sym} 1620 0 0 0 {name=MSI2 L=0.15 W=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 300 0 0 {name=MUI3 L=2.0 W=2.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 0 0 0 {name=MSI3 L=0.15 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 300 0 0 {name=MUP0 L=2.0 W=2.0 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 0 0 0 {name=MSP0 L=0.15 W=2.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=MUP1 L=2.0 W=2.0 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MSP1 L=0.15 W=2.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3060 300 0 0 {name=MUP2 L=2.0 W=2.0 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3060 0 0 0 {name=MSP2 L=0.15 W=2.0 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3420 300 0 0 {name=MUP3 L=2.0 W=2.0 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3420 0 0 0 {name=MSP3 L=0.15 W=2.0 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 300 0 0 {name=MUP0 L=2.0 W=2.0 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 0 0 0 {name=MSP0 L=0.15 W=2.75 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=MUP1 L=2.0 W=2.0 nf=1 mult=44 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MSP1 L=0.15 W=2.75 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 300 0 0 {name=MUP2 L=2.0 W=2.0 nf=1 mult=88 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 0 0 0 {name=MSP2 L=0.15 W=2.75 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 300 0 0 {name=MUP3 L=2.0 W=2.0 nf=1 mult=176 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 0 0 0 {name=MSP3 L=0.15 W=2.75 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 460 270 0 0 {name=Cwire_ND value=12f m=1}
 C {capa.sym} 80 30 0 0 {name=Cwire_PD value=1f m=1}
 C {capa.sym} 1120 -130 2 0 {name=Cwire_IREF_I value=3f m=1}
@@ -229,35 +237,40 @@ narrow device bends away from the law at high VINT. MPD 8 x (W=8
 L=0.5), MPM 4 units: low VSG so that PD stays high and MR saturated up
 to VINT = VDD - 0.45 V; MPD at 8 units so that the replica can be a
 wide device. MND = 8 leg units and MF 4 x (W=0.42 L=8, the floor), so
-that ND's pole is short against the loop's settling: ND carries the
-gates of 503 units (about 11 to 12.7 pF), and the pole tau = C_ND /
-g_m (g_m of MND with MF and MPM's output) is 84 ns at VINT = 0.9 V to
-35 ns at 1.3 V at tt (ss 109 to 47 ns, ff 67 to 26 ns; scratch deck,
-schematic: an AC current into ND, the -3 dB point of its impedance).
-With MND at 2 units it was 332 ns (tt) and 428 ns (ss) at 0.9 V.} -200 460 0 0 0.25 0.25 {}
-T {Legs: one unit nfet W=2 L=2 on both pins (mult = weight: 1, 2, 4, 8 on IREF_I; 32, 64, 128, 256 on IREF_P);
-switch nfet L=0.15, W=0.5 um per two units on IREF_I (at least one W=0.5) and W=2 um per eight units on
-IREF_P, the same current per um. Their drop at the top of the control range (VINT = VDD - 0.45 V), every bit
-on, pins at VDD - 0.9 V: up to 138 mV on IREF_I (its source near 0.76 V raises its threshold) and 108 mV on
-IREF_P at tt (ss 115 and 84, ff 162 and 125 mV); the legs' VDS stays 0.7 to 0.86 V against a VDSAT near 0.2 V.
-A proportional unit of W=4 L=1 (four times the W/L at the same gate area, a quarter of the ND load) gave 0.70
-to 0.86 of 32 ICPP / ICPI, moving with VINT and corner (the shorter device's threshold): hence the one unit
-for both pins (scratch deck, schematic).} 900 460 0 0 0.25 0.25 {}
-T {Estimated wire loads: ND runs along every leg row (the 503 units of W=2 L=2, about 2000
-um2 of gate, folded into rows of about 60 um: about 120 um, 12 fF, small against the 11 to
-12.7 pF of gates on ND); IREF_I leaves the cell toward the pumps (counted with the pumps)
-and runs along its row, about 30 um, 3 fF; IREF_P runs along the proportional rows, about
-60 um, 6 fF; PD local, 1 fF; leg nodes X local, 1 fF.} 2340 460 0 0 0.25 0.25 {}
+that ND's pole is short against the loop's settling: ND carried the
+gates of 503 units (about 11 to 12.7 pF) with the proportional legs at
+32 to 256 units, now 353 units (about 0.7 of the capacitance), and the
+pole tau = C_ND / g_m (g_m of MND with MF and MPM's output) is 84 ns
+at VINT = 0.9 V to 35 ns at 1.3 V at tt (ss 109 to 47 ns, ff 67 to 26
+ns; scratch deck, schematic: an AC current into ND, the -3 dB point of
+its impedance). With MND at 2 units it was 332 ns (tt) and 428 ns (ss)
+at 0.9 V. These tau figures are for the 503 units; with 353 the pole
+is shorter.} -200 460 0 0 0.25 0.25 {}
+T {Legs: one unit nfet W=2 L=2 on both pins (mult = weight: 1, 2, 4, 8 on IREF_I; 22, 44, 88, 176 on IREF_P);
+switch nfet L=0.15, W=0.5 um per two units on IREF_I (at least one W=0.5) and W=2 um per eight units on IREF_P
+(W=2.75 um per eleven units since the legs are 22 to 176 units: switch mult 2, 4, 8, 16), the same current per
+um. Their drop at the top of the control range (VINT = VDD - 0.45 V), every bit on, pins at VDD - 0.9 V: up to
+138 mV on IREF_I (its source near 0.76 V raises its threshold) and 108 mV on IREF_P at tt (ss 115 and 84, ff
+162 and 125 mV); the legs' VDS stays 0.7 to 0.86 V against a VDSAT near 0.2 V. A proportional unit of W=4 L=1
+(four times the W/L at the same gate area, a quarter of the ND load) gave 0.70 to 0.86 of 32 ICPP / ICPI,
+moving with VINT and corner (the shorter device's threshold): hence the one unit for both pins (scratch deck,
+schematic).} 900 460 0 0 0.25 0.25 {}
+T {Estimated wire loads: ND runs along every leg row (the 353 units of W=2 L=2, about 1410
+um2 of gate, folded into rows of about 60 um: at most 120 um, 12 fF, the estimate kept
+from the 503 units before, small against the 7 pF or so of gates on ND); IREF_I leaves the
+cell toward the pumps (counted with the pumps) and runs along its row, about 30 um, 3 fF;
+IREF_P runs along the proportional rows, about 60 um, 6 fF; PD local, 1 fF; leg nodes X
+local, 1 fF.} 2340 460 0 0 0.25 0.25 {}
 T {Operating point (above):
-  MR 57.5 uA, gm/Id 3.0 /V, V_DS - V_DSAT 0.32 V
-  MPD 57.5 uA, gm/Id 13.6 /V, V_DS - V_DSAT 0.95 V
-  MPM 28.7 uA, gm/Id 13.6 /V, V_DS - V_DSAT 0.95 V
-  MND 29 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.58 V
-  MF 0.226 uA, gm/Id 9.7 /V, V_DS - V_DSAT 0.90 V} -200 840 0 0 0.25 0.25 {}
+  MR 41.6 uA, gm/Id 3.7 /V, V_DS - V_DSAT 0.40 V
+  MPD 41.6 uA, gm/Id 14.6 /V, V_DS - V_DSAT 0.94 V
+  MPM 20.9 uA, gm/Id 14.6 /V, V_DS - V_DSAT 0.99 V
+  MND 21.2 uA, gm/Id 12.5 /V, V_DS - V_DSAT 0.57 V
+  MF 0.289 uA, gm/Id 8.8 /V, V_DS - V_DSAT 0.91 V} -200 840 0 0 0.25 0.25 {}
 T {Operating point (above), legs on:
-  MUI0 3.59 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.46 V; MSI0 V_DS 15 mV (triode)
-  MUI1 7.17 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.44 V; MSI1 V_DS 30 mV (triode)
-  MUI2 14.3 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.44 V; MSI2 V_DS 30 mV (triode)
-  MUP0 115 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.42 V; MSP0 V_DS 22 mV (triode)
-  MUP3 917 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.42 V; MSP3 V_DS 22 mV (triode)
+  MUI0 2.64 uA, gm/Id 12.6 /V, V_DS - V_DSAT 0.51 V; MSI0 V_DS 13 mV (triode)
+  MUI1 5.27 uA, gm/Id 12.6 /V, V_DS - V_DSAT 0.49 V; MSI1 V_DS 25 mV (triode)
+  MUI2 10.5 uA, gm/Id 12.6 /V, V_DS - V_DSAT 0.49 V; MSI2 V_DS 25 mV (triode)
+  MUP0 58 uA, gm/Id 12.6 /V, V_DS - V_DSAT 0.51 V; MSP0 V_DS 19 mV (triode)
+  MUP3 464 uA, gm/Id 12.6 /V, V_DS - V_DSAT 0.51 V; MSP3 V_DS 19 mV (triode)
   off: MUI3, MUP1, MUP2 (their drains at VSS, no current)} 900 660 0 0 0.25 0.25 {}
