@@ -8,7 +8,7 @@ T {ebb_bank: three-bit binary-weighted switched MIM load on one ring node.
 Topology: for bit k (k = 0, 1, 2) a cap_mim_m3_1 of 2^k unit squares from NODE to a switch node Sk,
 and an nfet switch from Sk to VSS with its gate on Bk. Bk high puts 2^k C_U on the node; Bk low
 leaves the MIM in series with the switch's drain junction (a small residue). Band code B2..B0 = 0
-is the fastest (all switches off), 7 the slowest. One instance on each ring node P1..P3.} -160 -560 0 0 0.4 0.4 {}
+is the fastest (all switches off), 7 the slowest. One instance on each ring node P1..P3.} -160 -384 0 0 0.4 0.4 {}
 C {iopin.sym} -100 200 2 0 {name=p1 lab=VSS}
 C {iopin.sym} -100 -200 2 0 {name=p2 lab=NODE}
 C {ipin.sym} -80 60 0 0 {name=p3 lab=B0}

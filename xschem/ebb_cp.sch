@@ -29,7 +29,7 @@ both pumps, ICPI = ICPP = 12, VINT held) the integral pump's net charge per REF 
 0.95 to 1.2 V runs from +0.77 to -1.42 fC at tt, +1.31 to -0.68 fC at ss, +0.55 to -1.73 fC at ff
 (-4.2 to -4.6 fC at 1.3 V): a static phase error q0 / I_I of at most 51, 100 and 34 ps over that
 range (-86, -123 and -63 ps at 1.3 V). A capacitor on PS steepens the slope and one on NS only
-shifts it; the cure is a dump branch held at OUT by a unity-gain buffer.} -200 -1400 0 0 0.4 0.4 {}
+shifts it; the cure is a dump branch held at OUT by a unity-gain buffer.} -200 -1084 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -400 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} 920 -100 0 0 {name=p3 lab=UP}

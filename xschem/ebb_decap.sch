@@ -8,7 +8,7 @@ T {ebb_decap: decoupling of the virtual supply VC.
 Topology: nfet_01v8 MOS capacitors, gate on VC, source, drain and body on VSS (inverted channel:
 VC >= 0.85 V is above VT at every corner, so the full oxide capacitance holds over the control range).
 With the regulator's output impedance R_OP it sets the loop's higher pole 1/(2 pi R_OP C_DEC)
-("Adaptive Bandwidth DLLs and PLLs using Regulated Supply CMOS Buffers", section PLL Design).} -160 -330 0 0 0.4 0.4 {}
+("Adaptive Bandwidth DLLs and PLLs using Regulated Supply CMOS Buffers", section PLL Design).} -160 -244 0 0 0.4 0.4 {}
 C {iopin.sym} -100 0 2 0 {name=p1 lab=VC}
 C {iopin.sym} -100 100 2 0 {name=p2 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MC1 L=2 W=90 nf=9 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

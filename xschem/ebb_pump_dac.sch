@@ -35,12 +35,12 @@ To change I_u: W of MR (I_u about proportional to W, e.g. W=0.85 -> 1.7 um doubl
 replica stays a wide device) or the mult of MR (integer steps); nothing else needs to change.
 The legs' overdrive is set by ND (about 0.2 V) and not by VINT: at VINT = 1.16 V, IREF pins at VDD - 0.9 V
 give 99.6 to 99.7% of the current at VDD - 0.6 V, and at VDD - 1.15 V 98.2 to 98.5% (tt, ss, ff; scratch).
-A bit at 0 turns its switch off: the leg's drain falls to VSS and the leg carries nothing (leak under 1 nA at 125 C).} -200 -1250 0 0 0.3 0.3 {}
+A bit at 0 turns its switch off: the leg's drain falls to VSS and the leg carries nothing (leak under 1 nA at 125 C).} -200 -1195 0 0 0.3 0.3 {}
 T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-s1/op: band 3 and VINT =
 1.1239 V from the vco bench run build/me/merge-s1/tree/build/vco-tt25s, held; every cell on its
 schematic; means over 16 periods): words ICPI = 7 (legs MUI0, MUI1, MUI2 on), ICPP = 9 (legs MUP0,
 MUP3 on), the N = 8 words; I_u = 2.64 uA a unit; IREF_I = 18.4 uA, IREF_P = 522 uA (into ebb_cp m =
-1 and m = 32). Each device: current, gm/Id, V_DS - V_DSAT.} -200 -540 0 0 0.25 0.25 {}
+1 and m = 32). Each device: current, gm/Id, V_DS - V_DSAT.} -200 -507 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -400 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 300 0 0 {name=p3 lab=VINT}

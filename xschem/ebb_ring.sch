@@ -15,7 +15,7 @@ Device choice: the pfet is pfet_01v8_lvt at its minimum length 0.35 um. The stan
 L = 0.15 has |VT| = 0.75 to 0.95 V (tt to ss at -40 C); under VC <= VDD - 0.45 V its ring did not
 oscillate at all below VC = 1.05 V at ss and tt, -40 C, while at ff, 125 C it ran at 380 MHz at
 VC = 0.86 V: no single control range could hold both ends. With the lvt pfet the spread of f at
-VC = 1.0 V over corners is 770 to 960 MHz (design note on the ring's pfet threshold).} -160 -780 0 0 0.4 0.4 {}
+VC = 1.0 V over corners is 770 to 960 MHz (design note on the ring's pfet threshold).} -160 -557 0 0 0.4 0.4 {}
 C {iopin.sym} -100 -200 2 0 {name=p1 lab=VC}
 C {iopin.sym} -100 200 2 0 {name=p2 lab=VSS}
 C {iopin.sym} 160 -40 3 0 {name=p3 lab=P1}

@@ -19,11 +19,11 @@ sinks the rest with a tail of about 0.3 of the ring's current, and the VINT - VC
 than before, which raises VC at the top of the range. MFF's current follows VINT and not VC: it adds no conductance at VC, so that R_OP
 is the amplifier's 1/g_mOP in parallel with the ring's own. The mirror ratios are low (1 and 2), so that the internal poles sit well above
 the VC pole g_mOP / C_DEC: no compensation.
-Control range: VINT from 0.9 V to VDD - 0.45 V; over it every device here stays saturated (figures below).} -160 -1120 0 0 0.4 0.4 {}
+Control range: VINT from 0.9 V to VDD - 0.45 V; over it every device here stays saturated (figures below).} -160 -976 0 0 0.4 0.4 {}
 T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-s1/op: band 3 and VINT =
 1.1239 V from the vco bench run build/me/merge-s1/tree/build/vco-tt25s, held; the schematic; means
 over 16 periods): VINT = 1.1239 V, VC = 1.1100 V (VINT - VC = 13.9 mV), R_OP = 227.1 ohm (the vco
-bench run), ring and regulator 1.01 mA from VDD. Each device: current, gm/Id, V_DS - V_DSAT.} -160 -540 0 0 0.25 0.25 {}
+bench run), ring and regulator 1.01 mA from VDD. Each device: current, gm/Id, V_DS - V_DSAT.} -160 -492 0 0 0.25 0.25 {}
 C {iopin.sym} -120 -400 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -120 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -120 300 0 0 {name=p3 lab=VINT}
