@@ -40,11 +40,11 @@ C {lab_wire.sym} 620 -20 1 0 {name=l3 lab=S2}
 N 20 60 20 90 {lab=VSS}
 N 320 60 320 90 {lab=VSS}
 N 620 60 620 90 {lab=VSS}
-T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-s1/op: band 3 and VINT =
-1.1239 V from the vco bench run build/me/merge-s1/tree/build/vco-tt25s, held; the schematic; means
-over 16 periods): MS0, MS1 on (B0, B1 high), in the triode region at V_DS = 0: R_ON = 1/g_ds = 325
-and 163 ohm, peak current 0.11 and 0.23 mA (the node's swing through C0 and C1); MS2 off, S2
-floating at a mean 0.58 / 0.12 / 0.58 V on P1 / P2 / P3.} -160 260 0 0 0.25 0.25 {}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-x1/op: band 3 and VINT =
+1.1940 V from the vco bench run build/me/merge-x1/tree/build/vco-tt25, held; the extraction of
+ebb_vco; means over 16 periods): MS0, MS1 on (B0, B1 high), in the triode region at V_DS = 0: R_ON =
+1/g_ds = 326 and 163 ohm, peak current 0.12 and 0.25 mA (the node's swing through C0 and C1); MS2
+off, S2 floating at a mean 0.57 / 0.11 / 0.57 V on P1 / P2 / P3.} -160 260 0 0 0.25 0.25 {}
 T {Sizes. Unit MIM 3.0 um x 3.0 um, C_U = 2 fF/um2 x 3.15 x 3.15 = 19.8 fF;
 bit k is MF = 2^k identical units (matching). C_U is set so that band 7 at the low end of the
 control range stays under 400 MHz at ff, 125 C (the specification's row; the stretch aim 360 MHz on

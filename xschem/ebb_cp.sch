@@ -148,13 +148,14 @@ integral pump's net charge per REF cycle before / after at OUT = 0.95, 1.05, 1.2
 (no DC path); charge against skew still linear over -50 to +50 ps at OUT = 1.05 V (0.75 / 0.59 / 0.97 fC per 25 ps at tt / ss / ff, within 0.02 fC of
 a line). A pfet capacitor (gate on NS, source, drain and body on VDD, 0.42 / 1.25 um, the same zero point) left up to 0.18 fC more at the ends of the
 range (0.02 fC less only at ss 1.2 V).} -200 800 0 0 0.25 0.25 {}
-T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-s1/op: band 3 and VINT =
-1.1239 V from the vco bench run build/me/merge-s1/tree/build/vco-tt25s, held; the pumps static
-between REF edges (UP, DN low), ICPI 7, ICPP 9 (the N = 8 words); every cell on its schematic; means
-over 16 periods): the integral pump (m = 1) at IREF = 18.4 uA, the proportional one (m = 32) at 16.3
-uA a cell (522 uA in all). Per cell, current, gm/Id, V_DS - V_DSAT:
-  MP0 18.4 uA, gm/Id 11.7 /V, V_DS - V_DSAT 0.99 V (integral); 16.3 uA, 12.2 /V, 0.99 V (proportional, a cell)
-  MP2 18.4 uA, gm/Id 11.7 /V, V_DS - V_DSAT 0.94 V (integral); 16.3 uA, 12.2 /V, 0.96 V (proportional, a cell)
-  MN0 18.4 uA, gm/Id 13.2 /V, V_DS - V_DSAT 0.59 V (integral); 16.3 uA, 13.7 /V, 0.58 V (proportional, a cell)
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-x1/op: band 3 and VINT =
+1.1940 V from the vco bench run build/me/merge-x1/tree/build/vco-tt25, held; the pumps static
+between REF edges (UP, DN low), ICPI 7, ICPP 9 (the N = 8 words); this cell on its schematic, the
+regulated ring on the extraction of ebb_vco; means over 16 periods): the integral pump (m = 1) at
+IREF = 22.9 uA, the proportional one (m = 32) at 20.3 uA a cell (649 uA in all). Per cell, current,
+gm/Id, V_DS - V_DSAT:
+  MP0 22.9 uA, gm/Id 10.9 /V, V_DS - V_DSAT 1.00 V (integral); 20.3 uA, 11.3 /V, 1.00 V (proportional, a cell)
+  MP2 22.9 uA, gm/Id 10.9 /V, V_DS - V_DSAT 0.91 V (integral); 20.3 uA, 11.3 /V, 0.93 V (proportional, a cell)
+  MN0 22.9 uA, gm/Id 12.1 /V, V_DS - V_DSAT 0.59 V (integral); 20.3 uA, 12.7 /V, 0.59 V (proportional, a cell)
 MP1 and MN1 carry under 1 nA: with MSP and MSN off, PS sits at VDD and NS at VSS. Static current
-from VDD, 2 x IREF a cell: 36.9 uA (integral), 1.04 mA (proportional).} 1400 -380 0 0 0.25 0.25 {}
+from VDD, 2 x IREF a cell: 45.9 uA (integral), 1.3 mA (proportional).} 1400 -380 0 0 0.25 0.25 {}

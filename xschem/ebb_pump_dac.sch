@@ -36,11 +36,12 @@ replica stays a wide device) or the mult of MR (integer steps); nothing else nee
 The legs' overdrive is set by ND (about 0.2 V) and not by VINT: at VINT = 1.16 V, IREF pins at VDD - 0.9 V
 give 99.6 to 99.7% of the current at VDD - 0.6 V, and at VDD - 1.15 V 98.2 to 98.5% (tt, ss, ff; scratch).
 A bit at 0 turns its switch off: the leg's drain falls to VSS and the leg carries nothing (leak under 1 nA at 125 C).} -200 -1195 0 0 0.3 0.3 {}
-T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-s1/op: band 3 and VINT =
-1.1239 V from the vco bench run build/me/merge-s1/tree/build/vco-tt25s, held; every cell on its
-schematic; means over 16 periods): words ICPI = 7 (legs MUI0, MUI1, MUI2 on), ICPP = 9 (legs MUP0,
-MUP3 on), the N = 8 words; I_u = 2.64 uA a unit; IREF_I = 18.4 uA, IREF_P = 522 uA (into ebb_cp m =
-1 and m = 32). Each device: current, gm/Id, V_DS - V_DSAT.} -200 -507 0 0 0.25 0.25 {}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-x1/op: band 3 and VINT =
+1.1940 V from the vco bench run build/me/merge-x1/tree/build/vco-tt25, held; this cell on its
+schematic, the regulated ring on the extraction of ebb_vco; means over 16 periods): words ICPI = 7
+(legs MUI0, MUI1, MUI2 on), ICPP = 9 (legs MUP0, MUP3 on), the N = 8 words; I_u = 3.28 uA a unit;
+IREF_I = 22.9 uA, IREF_P = 649 uA (into ebb_cp m = 1 and m = 32). Each device: current, gm/Id, V_DS
+- V_DSAT.} -200 -523 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -400 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 300 0 0 {name=p3 lab=VINT}
@@ -262,15 +263,15 @@ cell toward the pumps (counted with the pumps) and runs along its row, about 30 
 IREF_P runs along the proportional rows, about 60 um, 6 fF; PD local, 1 fF; leg nodes X
 local, 1 fF.} 2340 460 0 0 0.25 0.25 {}
 T {Operating point (above):
-  MR 41.6 uA, gm/Id 3.7 /V, V_DS - V_DSAT 0.40 V
-  MPD 41.6 uA, gm/Id 14.6 /V, V_DS - V_DSAT 0.94 V
-  MPM 20.9 uA, gm/Id 14.6 /V, V_DS - V_DSAT 0.99 V
-  MND 21.2 uA, gm/Id 12.5 /V, V_DS - V_DSAT 0.57 V
-  MF 0.289 uA, gm/Id 8.8 /V, V_DS - V_DSAT 0.91 V} -200 840 0 0 0.25 0.25 {}
+  MR 52.3 uA, gm/Id 3.2 /V, V_DS - V_DSAT 0.34 V
+  MPD 52.3 uA, gm/Id 13.9 /V, V_DS - V_DSAT 0.94 V
+  MPM 26.2 uA, gm/Id 13.9 /V, V_DS - V_DSAT 0.96 V
+  MND 26.4 uA, gm/Id 11.4 /V, V_DS - V_DSAT 0.57 V
+  MF 0.244 uA, gm/Id 9.5 /V, V_DS - V_DSAT 0.90 V} -200 840 0 0 0.25 0.25 {}
 T {Operating point (above), legs on:
-  MUI0 2.64 uA, gm/Id 12.6 /V, V_DS - V_DSAT 0.51 V; MSI0 V_DS 13 mV (triode)
-  MUI1 5.27 uA, gm/Id 12.6 /V, V_DS - V_DSAT 0.49 V; MSI1 V_DS 25 mV (triode)
-  MUI2 10.5 uA, gm/Id 12.6 /V, V_DS - V_DSAT 0.49 V; MSI2 V_DS 25 mV (triode)
-  MUP0 58 uA, gm/Id 12.6 /V, V_DS - V_DSAT 0.51 V; MSP0 V_DS 19 mV (triode)
-  MUP3 464 uA, gm/Id 12.6 /V, V_DS - V_DSAT 0.51 V; MSP3 V_DS 19 mV (triode)
+  MUI0 3.28 uA, gm/Id 11.5 /V, V_DS - V_DSAT 0.47 V; MSI0 V_DS 14 mV (triode)
+  MUI1 6.55 uA, gm/Id 11.5 /V, V_DS - V_DSAT 0.45 V; MSI1 V_DS 28 mV (triode)
+  MUI2 13.1 uA, gm/Id 11.5 /V, V_DS - V_DSAT 0.45 V; MSI2 V_DS 28 mV (triode)
+  MUP0 72.1 uA, gm/Id 11.5 /V, V_DS - V_DSAT 0.47 V; MSP0 V_DS 22 mV (triode)
+  MUP3 577 uA, gm/Id 11.5 /V, V_DS - V_DSAT 0.47 V; MSP3 V_DS 22 mV (triode)
   off: MUI3, MUP1, MUP2 (their drains at VSS, no current)} 900 660 0 0 0.25 0.25 {}

@@ -79,12 +79,13 @@ N 660 -100 660 -130 {lab=VC}
 N 660 100 660 130 {lab=VSS}
 N 980 -100 980 -130 {lab=VC}
 N 980 100 980 130 {lab=VSS}
-T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-s1/op: band 3 and VINT =
-1.1239 V from the vco bench run build/me/merge-s1/tree/build/vco-tt25s, held; the schematic; means
-over 16 periods): VC = 1.1100 V (2.0 mV peak to peak), f = 800.2 MHz. The stages switch between 0
-and VC: no static bias, so no gm/Id or V_DS - V_DSAT. Drain current of each stage, mean / peak:
-MP1..MP3 0.18 / 0.99 mA, MN1..MN3 0.16 / 0.57 mA. The ring's supply current, MO and MFF less M7 of
-ebb_vreg into VC: 0.47 mA. MDN and MDP carry no current (gate loads of 1.4 and 0.8 fF, cgg).} -160 320 0 0 0.25 0.25 {}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-x1/op: band 3 and VINT =
+1.1940 V from the vco bench run build/me/merge-x1/tree/build/vco-tt25, held; the extraction of
+ebb_vco; means over 16 periods): VC = 1.1733 V (2.4 mV peak to peak), f = 800.1 MHz. The stages
+switch between 0 and VC: no static bias, so no gm/Id or V_DS - V_DSAT. Drain current of each stage,
+mean / peak: MP1..MP3 0.22 / 1.21 mA, MN1..MN3 0.20 / 0.72 mA. The ring's supply current, MO and MFF
+less M7 of ebb_vreg into VC: 0.60 mA. MDN and MDP carry no current (gate loads of 1.4 and 0.8 fF,
+cgg).} -160 320 0 0 0.25 0.25 {}
 T {Sizes. pfet W = 32 um (8 fingers of 4 um), L = 0.35 um (the lvt minimum, about twice the kit
 minimum: flicker noise). nfet W = 9.4 um (4 fingers of 2.35 um), L = 0.35 um: the nfets' flicker noise
 set the ring's part of the jitter estimate (2.3 of its 2.69 ps at ss; the pfets' 0.16: noise bench,

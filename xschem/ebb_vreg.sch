@@ -20,10 +20,11 @@ than before, which raises VC at the top of the range. MFF's current follows VINT
 is the amplifier's 1/g_mOP in parallel with the ring's own. The mirror ratios are low (1 and 2), so that the internal poles sit well above
 the VC pole g_mOP / C_DEC: no compensation.
 Control range: VINT from 0.9 V to VDD - 0.45 V; over it every device here stays saturated (figures below).} -160 -976 0 0 0.4 0.4 {}
-T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-s1/op: band 3 and VINT =
-1.1239 V from the vco bench run build/me/merge-s1/tree/build/vco-tt25s, held; the schematic; means
-over 16 periods): VINT = 1.1239 V, VC = 1.1100 V (VINT - VC = 13.9 mV), R_OP = 227.1 ohm (the vco
-bench run), ring and regulator 1.01 mA from VDD. Each device: current, gm/Id, V_DS - V_DSAT.} -160 -492 0 0 0.25 0.25 {}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-x1/op: band 3 and VINT =
+1.1940 V from the vco bench run build/me/merge-x1/tree/build/vco-tt25, held; the extraction of
+ebb_vco; means over 16 periods): VINT = 1.1940 V, VC = 1.1733 V (VINT - VC = 20.7 mV), R_OP = 196.8
+ohm (the vco bench run), ring and regulator 1.24 mA from VDD. Each device: current, gm/Id, V_DS -
+V_DSAT.} -160 -507 0 0 0.25 0.25 {}
 C {iopin.sym} -120 -400 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -120 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -120 300 0 0 {name=p3 lab=VINT}
@@ -139,12 +140,12 @@ the copy's accuracy and the flicker. MB4 nfet W = 16 um (4 x
 the flicker, W/L = 8 a device so that MT's VDSAT stays near
 0.2 V at the bottom of the range.} -160 470 0 0 0.25 0.25 {}
 T {Operating point (above):
-  MB1 175 uA, gm/Id 3.2 /V, V_DS - V_DSAT 0.60 V
-  MB2 175 uA, gm/Id 7.3 /V, V_DS - V_DSAT 0.47 V
-  MFF 437 uA, gm/Id 7.3 /V, V_DS - V_DSAT 0.45 V
-  MB3 45.3 uA, gm/Id 7.3 /V, V_DS - V_DSAT 0.79 V
-  MB4 45.3 uA, gm/Id 9.2 /V, V_DS - V_DSAT 0.58 V
-  MT 133 uA, gm/Id 9.2 /V, V_DS - V_DSAT 0.25 V} -160 794.0 0 0 0.25 0.25 {}
+  MB1 217 uA, gm/Id 2.8 /V, V_DS - V_DSAT 0.52 V
+  MB2 217 uA, gm/Id 6.8 /V, V_DS - V_DSAT 0.48 V
+  MFF 534 uA, gm/Id 6.8 /V, V_DS - V_DSAT 0.37 V
+  MB3 55.6 uA, gm/Id 6.7 /V, V_DS - V_DSAT 0.75 V
+  MB4 55.6 uA, gm/Id 8.3 /V, V_DS - V_DSAT 0.58 V
+  MT 164 uA, gm/Id 8.3 /V, V_DS - V_DSAT 0.28 V} -160 794.0 0 0 0.25 0.25 {}
 T {Pair and loads. M1, M2 nfet W = 240 um (48 x 5 um), L = 0.5
 um: deep in weak inversion (about 0.25 uA/um) for g_m / I
 and a VGS near VT (headroom for MT at VINT = 0.9 V), and 120
@@ -155,10 +156,10 @@ top of the range, the same current density as the cell
 before (about 2.5 uA/um), L = 0.5 um for the copies (at 0.35
 um they erred by 1.4 to 1.9 times with their unequal VSD).} 760 470 0 0 0.25 0.25 {}
 T {Operating point (above):
-  M1 76.6 uA, gm/Id 22.2 /V, V_DS - V_DSAT 0.72 V
-  M2 56.5 uA, gm/Id 22.7 /V, V_DS - V_DSAT 0.76 V
-  M3 76.6 uA, gm/Id 9.0 /V, V_DS - V_DSAT 0.40 V
-  M4 56.5 uA, gm/Id 10.0 /V, V_DS - V_DSAT 0.39 V} 760 626.0 0 0 0.25 0.25 {}
+  M1 100 uA, gm/Id 21.7 /V, V_DS - V_DSAT 0.64 V
+  M2 63.8 uA, gm/Id 22.6 /V, V_DS - V_DSAT 0.69 V
+  M3 100 uA, gm/Id 8.2 /V, V_DS - V_DSAT 0.41 V
+  M4 63.8 uA, gm/Id 9.6 /V, V_DS - V_DSAT 0.39 V} 760 626.0 0 0 0.25 0.25 {}
 T {Output. MO = 2 x M3 (R_M = 2), M5 = M4. M6 nfet W = 4 um, L
 = 4 um x 2 and M7 the same device x 4 (1:2): long for their
 flicker noise, which reaches VC as current; the diode M6 at
@@ -168,10 +169,10 @@ every bias device seen at VC, which goes as R_OP) for an
 added half of the tail current, where doubling the tail
 costs twice the tail.} 1380 470 0 0 0.25 0.25 {}
 T {Operating point (above):
-  MO 160 uA, gm/Id 8.9 /V, V_DS - V_DSAT 0.51 V
-  M5 61.2 uA, gm/Id 9.7 /V, V_DS - V_DSAT 0.58 V
-  M6 61.2 uA, gm/Id 3.6 /V, V_DS - V_DSAT 0.63 V
-  M7 123 uA, gm/Id 3.6 /V, V_DS - V_DSAT 0.68 V} 1380 612.0 0 0 0.25 0.25 {}
+  MO 201 uA, gm/Id 8.2 /V, V_DS - V_DSAT 0.42 V
+  M5 67.9 uA, gm/Id 9.4 /V, V_DS - V_DSAT 0.54 V
+  M6 67.9 uA, gm/Id 3.4 /V, V_DS - V_DSAT 0.64 V
+  M7 136 uA, gm/Id 3.4 /V, V_DS - V_DSAT 0.73 V} 1380 612.0 0 0 0.25 0.25 {}
 T {Figures (schematic; the drawn block's extraction replaces them once drawn).
 Bench vco, 800 MHz point (signoff sim signoff/pll.toml vco --corner C --schematic; runs build/me/vco-tt25-g, vco-tt-g, vco-ss-e): ring +
 regulator 1.014 mA, 1.826 mW at tt 25 C (band 3, VINT 1.124 V, VC 1.111 V, R_OP 227 ohm); the cell before 2.415 mA, 4.346 mW, R_OP 120 ohm
