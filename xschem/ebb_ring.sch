@@ -87,21 +87,23 @@ mean / peak: MP1..MP3 0.22 / 1.21 mA, MN1..MN3 0.20 / 0.72 mA. The ring's supply
 less M7 of ebb_vreg into VC: 0.60 mA. MDN and MDP carry no current (gate loads of 1.4 and 0.8 fF,
 cgg).} -160 320 0 0 0.25 0.25 {}
 T {Sizes. pfet W = 32 um (8 fingers of 4 um), L = 0.35 um (the lvt minimum, about twice the kit
-minimum: flicker noise). nfet W = 9.4 um (4 fingers of 2.35 um), L = 0.35 um: the nfets' flicker noise
-set the ring's part of the jitter estimate (2.3 of its 2.69 ps at ss; the pfets' 0.16: noise bench,
-build/me/noise-ss-base, the budget's device terms regrouped), so the nfet is 1.37 times the area of
-the 8/0.3 um before at the same W/L (the pfet limits the speed, not the nfet). It cost 3 to 4% of the
-top frequency (band 0 and 1 at ss, 125 C, VINT = VDD - 0.45 V) and 1% at the bottom (band 7, ff,
-125 C, 0.9 V) in a scratch deck (schematic, with the regulator's feed-forward cut); 10.7/0.4 um cost
-7 to 9% at the top, more than the range's margin for band 1 at ss, 125 C, leaves. With it (noise bench at
-ss, schematic, build/me/noise-ss-g) the nfets' flicker gave 1.93 of the ring's 2.39 ps, the pfets' 0.05. The pfet-to-nfet W/L ratio (3.4, as with 8/0.3 um: W_p/W_n = 4 then) balances the rise and fall at
-VC near 1.1 V. The ring's own load is about 100 fF a node. As drawn before this cut (layout/ebb_vco.tcl of the first layout) the
-extraction added about 30 fF of wiring to each node (30.0 / 30.3 / 30.9 fF on P1 / P2 / P3) besides
-the buffer input and the bank's band-0 residue, and the drawn ring kept 0.76 to 0.83 of its
-schematic's top frequency over corners (bench vcox; datasheet, the drawn block), which the
-control range and the bands covered: 800 MHz at ss 125 C in band 0, 877 MHz at the top. With this cut
-(schematic, bench vco, build/me/vco-ss-h, the bank's unit at 3.0 um): 1129.0 MHz at the top at ss 125 C, band 1
-981.6 MHz there, 800 MHz in band 2 at VINT = 1.209 V.} -160 480 0 0 0.25 0.25 {}
+minimum: flicker noise). nfet W = 9.4 um (4 fingers of 2.35 um), L = 0.35 um: the nfets' flicker
+noise set the ring's part of the jitter estimate (2.3 of its 2.69 ps at ss; the pfets' 0.16: noise
+bench, build/me/noise-ss-base, the budget's device terms regrouped), so the nfet is 1.37 times the
+area of the 8/0.3 um before at the same W/L (the pfet limits the speed, not the nfet). It cost 3 to
+4% of the top frequency (band 0 and 1 at ss, 125 C, VINT = VDD - 0.45 V) and 1% at the bottom (band
+7, ff, 125 C, 0.9 V) in a scratch deck (schematic, with the regulator's feed-forward cut); 10.7/0.4
+um cost 7 to 9% at the top, more than the range's margin for band 1 at ss, 125 C, leaves. With it
+(noise bench at ss, schematic, build/me/noise-ss-g) the nfets' flicker gave 1.93 of the ring's 2.39
+ps, the pfets' 0.05. The pfet-to-nfet W/L ratio (3.4, as with 8/0.3 um: W_p/W_n = 4 then) balances
+the rise and fall at VC near 1.1 V. The ring's own load is about 100 fF a node. As drawn before this
+cut (layout/ebb_vco.tcl of the first layout) the extraction added about 30 fF of wiring to each node
+(30.0 / 30.3 / 30.9 fF on P1 / P2 / P3) besides the buffer input and the bank's band-0 residue, and
+the drawn ring kept 0.76 to 0.83 of its schematic's top frequency over corners (bench vcox;
+datasheet, the drawn block), which the control range and the bands covered: 800 MHz at ss 125 C in
+band 0, 877 MHz at the top. With this cut (schematic, bench vco, build/me/vco-ss-h, the bank's unit
+at 3.0 um): 1129.0 MHz at the top at ss 125 C, band 1 981.6 MHz there, 800 MHz in band 2 at VINT =
+1.209 V.} -160 448.0 0 0 0.25 0.25 {}
 T {Balance of the ring nodes. The output buffer (ebb_outbuf) takes P1 and P2 on its input pair
 (nfet_01v8 W = 2 um and pfet_01v8 W = 1 um, L = 0.15 um, on each). MDN and MDP put the same two
 gates on P3, channels tied to the gate's neighbours (MDN's source, drain and body on VSS, MDP's on
