@@ -31,24 +31,24 @@ the NMOS-pair tail; M2 = 1 x (W=2 L=1) on NB, 20 uA into the PMOS diode M3 (W=4 
 the PMOS-pair tail. 80 uA per pair slews o1 (about 8 fF) at about 10 V/ns.} -1300 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=tn}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbf}
 C {lab_pin.sym} 20 30 2 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 2 0 {name=l5 lab=pb}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=NB}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=nbf}
 C {lab_pin.sym} 280 30 2 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 280 0 2 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 30 2 0 {name=l9 lab=pb}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=pb}
-C {lab_pin.sym} 540 -30 2 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 540 0 2 0 {name=l12 lab=VDD}
+C {lab_pin.sym} 540 -30 2 0 {name=l11 lab=vq}
+C {lab_pin.sym} 540 0 2 0 {name=l12 lab=vq}
 C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M4 L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 30 2 0 {name=l13 lab=tp}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=pb}
-C {lab_pin.sym} 800 -30 2 0 {name=l15 lab=VDD}
-C {lab_pin.sym} 800 0 2 0 {name=l16 lab=VDD}
+C {lab_pin.sym} 800 -30 2 0 {name=l15 lab=vq}
+C {lab_pin.sym} 800 0 2 0 {name=l16 lab=vq}
 T {Stage 1: input pairs at minimum length keep each ring node's load near 2.5 fF. PMOS pair M9, M10 W=1. NMOS pair M5, M6 W=2:
 with the project ring at 800 MHz VC is only about 0.9 V at ff -40 C, the high crossing is near 0.89 V and the NMOS tail node sits
 at 0.05 V (tail in triode); W=2 lowers the pair's Vgs and cut the edge skew there from 54 to 37 ps (W=3 gave 30 ps for more load).
@@ -103,8 +103,8 @@ the output inverter M17/M18 (4 x 2 um pfet, 4 x 1 um nfet) drives 10 fF + a clkb
 C {sky130_fd_pr/pfet_01v8.sym} 0 680 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 710 2 0 {name=l49 lab=o2}
 C {lab_pin.sym} -20 680 0 0 {name=l50 lab=o1}
-C {lab_pin.sym} 20 650 2 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 20 680 2 0 {name=l52 lab=VDD}
+C {lab_pin.sym} 20 650 2 0 {name=l51 lab=vq}
+C {lab_pin.sym} 20 680 2 0 {name=l52 lab=vq}
 C {sky130_fd_pr/nfet_01v8.sym} 260 680 0 0 {name=M14 L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 650 2 0 {name=l53 lab=o2}
 C {lab_pin.sym} 240 680 0 0 {name=l54 lab=o1}
@@ -113,8 +113,8 @@ C {lab_pin.sym} 280 680 2 0 {name=l56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 520 680 0 0 {name=M15 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 710 2 0 {name=l57 lab=o3}
 C {lab_pin.sym} 500 680 0 0 {name=l58 lab=o2}
-C {lab_pin.sym} 540 650 2 0 {name=l59 lab=VDD}
-C {lab_pin.sym} 540 680 2 0 {name=l60 lab=VDD}
+C {lab_pin.sym} 540 650 2 0 {name=l59 lab=vq}
+C {lab_pin.sym} 540 680 2 0 {name=l60 lab=vq}
 C {sky130_fd_pr/nfet_01v8.sym} 780 680 0 0 {name=M16 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 650 2 0 {name=l61 lab=o3}
 C {lab_pin.sym} 760 680 0 0 {name=l62 lab=o2}
@@ -156,3 +156,46 @@ C {lab_pin.sym} 1200 1070 2 0 {name=l86 lab=VSS}
 C {capa.sym} 1400 1040 0 0 {name=Cwire_dp value=1f m=1}
 C {lab_pin.sym} 1400 1010 2 0 {name=l87 lab=dp}
 C {lab_pin.sym} 1400 1070 2 0 {name=l88 lab=VSS}
+T {SUPPLY_TEXT} -1300 1260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1400 0 0 {name=MF L=0.9 W=10 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 1370 2 0 {name=l101 lab=VDD}
+C {lab_pin.sym} -20 1400 0 0 {name=l102 lab=g}
+C {lab_pin.sym} 20 1430 2 0 {name=l103 lab=vq}
+C {lab_pin.sym} 20 1400 2 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 1400 0 0 {name=RF L=136 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 1370 2 0 {name=l105 lab=VDD}
+C {lab_pin.sym} 260 1430 2 0 {name=l106 lab=g}
+C {lab_pin.sym} 240 1400 0 0 {name=l107 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=MCG L=10 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1370 2 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 500 1400 0 0 {name=l109 lab=g}
+C {lab_pin.sym} 540 1430 2 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 540 1400 2 0 {name=l111 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1400 0 0 {name=MSU L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1370 2 0 {name=l112 lab=VDD}
+C {lab_pin.sym} 760 1400 0 0 {name=l113 lab=g}
+C {lab_pin.sym} 800 1430 2 0 {name=l114 lab=g}
+C {lab_pin.sym} 800 1400 2 0 {name=l115 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1400 0 0 {name=MCQ L=5 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1370 2 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 1020 1400 0 0 {name=l117 lab=vq}
+C {lab_pin.sym} 1060 1430 2 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 1060 1400 2 0 {name=l119 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 1400 0 0 {name=RN L=136 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 1370 2 0 {name=l120 lab=NB}
+C {lab_pin.sym} 1300 1430 2 0 {name=l121 lab=nbf}
+C {lab_pin.sym} 1280 1400 0 0 {name=l122 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1400 0 0 {name=MCN L=10 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1370 2 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 1540 1400 0 0 {name=l124 lab=nbf}
+C {lab_pin.sym} 1580 1430 2 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 1580 1400 2 0 {name=l126 lab=VSS}
+C {capa.sym} 1600 1040 0 0 {name=Cwire_vq value=2f m=1}
+C {lab_pin.sym} 1600 1010 2 0 {name=l127 lab=vq}
+C {lab_pin.sym} 1600 1070 2 0 {name=l128 lab=VSS}
+C {capa.sym} 1800 1040 0 0 {name=Cwire_g value=1f m=1}
+C {lab_pin.sym} 1800 1010 2 0 {name=l129 lab=g}
+C {lab_pin.sym} 1800 1070 2 0 {name=l130 lab=VSS}
+C {capa.sym} 2000 1040 0 0 {name=Cwire_nbf value=1f m=1}
+C {lab_pin.sym} 2000 1010 2 0 {name=l131 lab=nbf}
+C {lab_pin.sym} 2000 1070 2 0 {name=l132 lab=VSS}
