@@ -14,27 +14,27 @@ NMOS mirror load (M11, M12). o1 is high while INN > INP. Both pairs are needed: 
 rails, once high (one node near VC, the other falling through it: VC - 0.03 V with the project ring, VC - 0.15 V with the
 brief's scratch ring) and once low (0.18 to 0.28 V, and 0.05 to 0.14 V, likewise).
 The NMOS pair resolves the high crossing and is off at the low one; the PMOS pair resolves the low crossing (from vq it is off
-at the high one: its tail node cannot rise above vq, 1.33 to 1.51 V).
+at the high one: its tail node cannot rise above vq, 1.38 to 1.58 V).
 Stage 2: three inverters o1 -> o2 -> o3 -> OUT. The first two on vq, the output inverter on VDD (full swing at CLK_OUT for the
-divider and the clock tree's root buffer; its pfet's gate swings 0 to vq, off by VDD - vq = 0.3 to 0.4 V).
+divider and the clock tree's root buffer; its pfet's gate swings 0 to vq, off by VDD - vq = 0.24 to 0.33 V).
 Why vq: with every stage on VDD the buffer's delay (INP = INN to CLK_OUT rising, 282 / 342 / 238 ps at tt / ss 125 C / ff -40 C)
 fell by 20.0 / 22.4 / 16.2 ps for a 5% step of VDD, within the step's 1 ns ramp (o1 swings rail to rail, the inverters' drive and
-thresholds follow VDD, and NB moves by 3.7 mV: ebb_bias's own rejection at tt). Now -1.0 / -3.5 / +1.1 ps (-4.6 ps at ss -40 C),
-the delay 384 / 456 / 332 ps (564 ps at ss -40 C): scratch runs A7_* against b0_* (the extracted ring on a supply of its own at
+thresholds follow VDD, and NB moves by 3.7 mV: ebb_bias's own rejection at tt). Now +0.4 / -1.7 / +1.3 ps (-3.1 ps at ss -40 C),
+the delay 338 / 392 / 296 ps (481 ps at ss -40 C): scratch runs W9_* against b0_* in build/me/scr (the extracted ring on a supply of its own at
 about 865 MHz, this cell, ebb_bias and the divider on a supply stepped by 5% in 1 ns, CLK_OUT into the divider and a clkbuf_16 on
 the bench supply). What is left cancels: o1 still rises to VDD (M8) and falls from it at the pairs' currents to the first
-inverter's threshold, which vq sets (+8 ps at tt for the step), and the output inverter's pull-up on VDD speeds CLK_OUT's rising
-edge (-7 ps). With M7/M8 on vq too (scratch A6) stage 1 moved by +1 ps only, but the output's -8 ps stood alone and the duty
+inverter's threshold, which vq sets (+8.6 ps at o1's mid-swing at tt for the step, +6.0 ps at o3), and the output inverter's
+pull-up on VDD speeds CLK_OUT's rising edge (-5.6 ps). With M7/M8 on vq too (scratch A6) stage 1 moved by +1 ps only, but the output's -8 ps stood alone and the duty
 went to 56%; M3/M4 on VDD (scratch A3a) left the PMOS pair's tail in triode at the high crossing, following VDD: -11.9 ps.
 Bias: NB is the gate voltage at which an nfet_01v8 W=2 L=1 sinks 20 uA (from ebb_bias); the tails take it through RN onto MCN
 (nbf, about 90 ns, so that NB's 3.7 mV with the step reaches them over some 70 periods). M1 = 4 such units (80 uA);
 M2 = 1 unit (20 uA) into the PMOS diode M3, mirrored 1:4 by M4 (80 uA). NB -> tails: 1:4 and 1:4 (1:1:4 via M3/M4).
 Input load on each of P1, P2: one nfet W=2 L=0.15 and one pfet W=1 L=0.15 gate, as before: Cgg 1.75 fF (node low) to 2.36 fF
 (node high), tt op; about 3.2 fF effective in a running ring (tt, ring frequency against known capacitors, Miller included).
-Supply current at 800 MHz into the divider + clkbuf_16: 141 / 133 / 150 uA, 0.25 / 0.23 / 0.28 mW at tt / ss 125 C / ff -40 C
-(scratch P_A7_*; 174 / 160 / 192 uA, 0.31 / 0.27 / 0.36 mW with every stage on VDD, P_buf0_*): the PMOS pair's tail on vq is
+Supply current at 800 MHz into the divider + clkbuf_16: 152 / 144 / 160 uA, 0.27 / 0.25 / 0.30 mW at tt / ss 125 C / ff -40 C
+(scratch W9_*; 174 / 160 / 192 uA, 0.31 / 0.27 / 0.36 mW with every stage on VDD, P_buf0_*): the PMOS pair's tail on vq is
 off at the high crossing, and the inner inverters swing to vq.
-Mismatch: MISMATCH_TEXT} -1400 -1500 0 0 0.4 0.4 {}
+Mismatch: the duty bench's 20 samples at tt (the datasheet's section "Output duty cycle").} -1400 -1500 0 0 0.4 0.4 {}
 C {iopin.sym} -1300 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1300 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1300 -520 0 0 {name=p3 lab=INP}
@@ -110,10 +110,11 @@ C {lab_pin.sym} 1840 310 2 0 {name=l45 lab=o1}
 C {lab_pin.sym} 1800 340 0 0 {name=l46 lab=dp}
 C {lab_pin.sym} 1840 370 2 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1840 340 2 0 {name=l48 lab=VSS}
-T {Stage 2: inverter M13/M14 (1/0.65, on vq) keeps the o1 load small; its nfet evens the two edges (1/0.5 made the falling OUT
-17 to 28 ps late on VDD). M15/M16 (2.5/1.25, on vq) fans out about 3; the output inverter M17/M18 (4 x 2 um pfet, 4 x 1 um nfet,
-on VDD) drives 10 fF + a clkbuf_16 input + wire with 33 to 66 ps edges (10 to 90 %) at the corners. Scratch V1 (M13/M14 1.5/1.0):
-15 to 31 ps less delay, the step's shift within 2.3 ps as here, but the duty at ss -40 C 53.7 % against 51.6 %: kept 1/0.65.} -1300 620 0 0 0.25 0.25 {}
+T {Stage 2: inverter M13/M14 (1.5/0.8, on vq) keeps the o1 load small; its nfet evens the two edges (on VDD, 1/0.5 made the falling
+OUT 17 to 28 ps late; 1/0.65 was the old size). M15/M16 (3/1.5, on vq) fans out about 3; the output inverter M17/M18 (4 x 2 um pfet,
+4 x 1 um nfet, on VDD) drives 10 fF + a clkbuf_16 input + wire with 33 to 66 ps edges (10 to 90 %) at the corners.
+Scratch (build/me/scr): with 1/0.65 and 2.5/1.25 on vq the delay was 384 / 456 ps at tt / ss 125 C (A7); 1.5/1.0 and 3/1.5 (W8)
+398 ps at ss 125 C and duty 49.1 %; 1.5/0.8 (W9, kept) 392 ps and 50.5 %; 2/0.65 with 3/1.5 (W6) 374 ps but 54 %.} -1300 620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 680 0 0 {name=M13 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 710 2 0 {name=l49 lab=o2}
 C {lab_pin.sym} -20 680 0 0 {name=l50 lab=o1}
@@ -172,14 +173,15 @@ C {capa.sym} 1400 1040 0 0 {name=Cwire_dp value=1f m=1}
 C {lab_pin.sym} 1400 1010 2 0 {name=l87 lab=dp}
 C {lab_pin.sym} 1400 1070 2 0 {name=l88 lab=VSS}
 T {Supply vq: MF, nfet_03v3_nvt (the kit's native nfet; the one 3.3 V device of the IP: thick gate oxide, drawn as such),
-W=10 L=0.9 m=2, drain VDD, gate g, source vq, body VSS. Native for headroom: at 50 uA its gate-source drop is 0.3 to 0.5 V
+W=10 L=0.9 m=10, drain VDD, gate g, source vq, body VSS. Native for headroom: at 50 uA its gate-source drop is 0.3 to 0.5 V
 where an nfet_01v8_lvt's is about 0.9 V with the body effect at a source near 1.4 V (DC scratch dc*.sp). L=0.9, the longest of
 its model's bins (0.5 to 0.9 um), for drain rejection: a 90 mV step of its drain moved its source by 4.4 to 6 mV at L=0.9
-and 50 uA, 13 to 36 mV at L=0.5 (tt and ss, -40 and 125 C). vq = 1.44 V at tt (1.33 V ss -40 C to 1.51 V ff -40 C) and rose by
-6 mV in the step's first 12 ns at tt (scratch A7_tt_25); about 30 mV pk-pk of ripple at 800 MHz on MCQ (nfet W=5 L=5 m=2, about
+and 50 uA, 13 to 36 mV at L=0.5 (tt and ss, -40 and 125 C). m=10 (m=2 first: 1.33 to 1.51 V and 30 to 110 ps more delay, scratch A7_*):
+vq = 1.52 V at tt (1.38 V ss -40 C to 1.58 V ff -40 C) and rose by 10 mV in the 3 to 15 ns after the step at tt (scratch W9t: of it
+5 mV on g, mostly MF's gate-drain capacitance against MCG); about 30 mV pk-pk of ripple at 800 MHz on MCQ (nfet W=5 L=5 m=2, about
 0.4 pF). g: RF res_xhigh_po_0p35 L=136 (about 1.0 Mohm) from VDD onto MCG (nfet W=5 L=10 m=2, about 0.85 pF): tau about 0.9 us,
 so vq follows a step of VDD over microseconds (in the supply bench the P1-to-CLK_OUT delay drifts by 4 to 8 ps over the 250 ns
-after the step: a few hundredths of a picosecond a period). g sits up to about 8 mV under VDD (gate leakage through RF).
+after the step: a few hundredths of a picosecond a period). g sits about 15 mV under VDD at tt (leakage through RF).
 MSU (pfet W=0.42 L=1, a diode from VDD to g) charges g to VDD less a threshold while the supply ramps up from 0 V; after that
 VDD - g is at most the step's 90 mV and MSU is off. RN res_xhigh_po_0p35 L=14 (about 100 kohm) and MCN (nfet W=5 L=10 m=2,
 about 0.85 pF): nbf, the tails' bias, about 90 ns; no DC current flows in RN or RF.} -1300 1260 0 0 0.25 0.25 {}
