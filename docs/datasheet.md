@@ -254,6 +254,58 @@ schematics.
 signoff/vco.toml): the via from each bank switch's drain to its MIM's bottom plate left out. The
 layout still builds and passes DRC; the lvs check fails (the nine bottom plates float).
 
+## Output buffer (ebb_outbuf, schematic)
+
+The two-stage current-mirror buffer of "Adaptive Bandwidth DLLs and PLLs using Regulated Supply CMOS
+Buffers" (section PLL Design) turns the ring's swing (0 to VC; INP = P1, INN = P2) into CLK_OUT.
+Stage 1 is two current-mirror amplifiers on one output o1 (an NMOS pair for the ring's high
+crossing, a PMOS pair for its low one; 80 uA tails from NB, 20 uA units of ebb_bias), then three
+inverters. Since the supply-step work its inner stages run on a local supply, vq, that a fast step of
+VDD does not reach:
+
+- vq is the source of a native follower (nfet_03v3_nvt W = 10 L = 0.9 m = 10, the IP's one 3.3 V
+  thick-oxide device) whose gate g is VDD through about 1 Mohm (res_xhigh_po_0p35 L = 136) onto a
+  0.85 pF MOS capacitor: tau about 0.9 us. A pfet diode (W = 0.42 L = 1) from VDD to g brings g up
+  within the supply's ramp at start-up and is off after it. vq is 1.52 V at tt (1.38 V ss -40 C to
+  1.58 V ff -40 C) with about 0.4 pF of MOS decoupling.
+- On vq: the first two inverters and the PMOS pair's tail mirror. On VDD: the NMOS pair's pfet mirror
+  (its headroom at the high crossing) and the output inverter (CLK_OUT's full swing for the divider
+  and the clock tree's root buffer; its pfet's gate swings 0 to vq, off by 0.24 to 0.33 V).
+- The tails' bias is NB through about 100 kohm onto 0.85 pF (about 90 ns): NB moves by 3.7 mV with a
+  90 mV step of VDD (ebb_bias's own rejection, tt).
+- The input devices on P1 and P2 (an nfet W = 2 and a pfet W = 1, L = 0.15, on each) are unchanged,
+  so the ring's load and P3's matched dummy stay as drawn.
+
+What is left of VDD's fast reach cancels: o1 still rises to VDD and falls from it at the pairs'
+currents to the first inverter's threshold, which vq sets (that edge comes later with a higher VDD),
+while the output inverter's pull-up on VDD brings CLK_OUT's rising edge earlier. Cell text and notes
+"ebb_outbuf: the buffer's delay followed VDD", "ebb_outbuf: a native follower at L = 0.5 passed a
+fifth of the step" and "ebb_outbuf: the PMOS pair's tail on VDD followed the step".
+
+The buffer alone against its old form, in a scratch bench (schematic of the buffer, ebb_bias and
+the divider on a supply stepped by 5% in 1 ns at 15 ns and back at 30 ns; the extracted ring on a
+supply of its own at 845 to 866 MHz; CLK_OUT into the divider and a clkbuf_16 on the bench supply;
+2 ps steps; runs build/me/scr/W9_* and b0_*, not part of the project). Delay: from INP = INN to
+CLK_OUT's rising VDD/2 crossing; shift: its change 3 to 15 ns after the up step; worst period: the
+largest change of a CLK_OUT period after either step (the ring's own periods do not move here);
+current: the buffer's mean supply current before the step.
+
+| point | delay (ps) | shift (ps) | worst period (ps) | duty (%) | current (uA) | vq (V) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt 1.8 V 25 C | 338.4 (281.5) | +0.35 (-20.00) | 1.65 (13.24) | 50.58 (50.25) | 151.6 (174.2) | 1.516 |
+| tt -40 C | 363.4 | +0.75 | 1.43 | 51.36 | 135.8 | 1.477 |
+| tt 125 C | 309.9 | -0.87 | 0.45 | 50.95 | 168.3 | 1.573 |
+| ss 1.71 V 125 C | 392.3 (341.8) | -1.65 (-22.36) | 1.73 (17.53) | 50.50 (50.11) | 144.0 (160.2) | 1.475 |
+| ss -40 C | 480.5 (354.4) | -3.05 (-25.54) | 2.51 (26.08) | 52.31 (49.22) | 116.0 | 1.380 |
+| ff 1.89 V -40 C | 295.6 (237.9) | +1.32 (-16.23) | 1.39 (9.36) | 50.09 (50.18) | 160.2 (191.9) | 1.576 |
+
+In brackets, the buffer before this change (every stage on VDD) at the same point. Power at 800 MHz:
+0.27 / 0.25 / 0.30 mW at tt / ss / ff (0.31 / 0.27 / 0.36 mW before). The price is delay: 50 to
+126 ps more, from the inverters' lower supply; in the locked loop a constant delay moves only where
+the ring's edges fall against REF's (section "Supply step": at ss this puts more of the proportional
+pump's kick into one period). The buffer's own device noise is not in the noise budget (section
+"Noise budget").
+
 ## Output duty cycle (bench `duty`, extraction)
 
 CLK_OUT's duty cycle at 800 MHz (benches/duty.sp): the regulated ring as extracted and its output
@@ -1012,12 +1064,36 @@ ps; a run of the bench on commit 7f58336 at tt, 25 ps steps).
 
 | corner | band, VINT preset | period_locked_ps (spread) | period_dev_up_ps (at) | period_dev_down_ps (at) | **period_dev_ps** | sign | run folder |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt 1.8 V 25 C | 3, 1.2257 V | 1249.823 (7.561) | -21.598 (501.219 ns) | +24.530 (1001.264 ns) | **24.530** | +1 (down step) | build/loop/sup2_tt |
-| ss 1.71 V 125 C | 0, 1.2023 V | 1249.840 (5.431) | +24.319 (592.680 ns) | +20.657 (1001.599 ns) | **24.319** | +1 (up step) | build/loop/sup2_ss |
-| ff 1.89 V -40 C | 3, 1.1163 V | 1249.997 (7.613) | +23.517 (573.400 ns) | -26.856 (1073.685 ns) | **26.856** | -1 (down step) | build/loop/sup2_ff |
-| before: tt | 3, 1.2257 V | 1249.842 (7.561) | -20.300 (501.224 ns) | +25.344 (1001.268 ns) | **25.344** | +1 (down step) | build/supply/run-tt |
-| before: ss | 0, 1.2023 V | 1249.855 (5.431) | +24.321 (592.679 ns) | +21.671 (1001.603 ns) | **24.321** | +1 (up step) | build/supply/run-ss |
-| before: ff | 3, 1.1163 V | 1250.013 (7.613) | +22.827 (603.425 ns) | -27.033 (1073.684 ns) | **27.033** | -1 (down step) | build/supply/run-ff |
+| tt 1.8 V 25 C | 3, 1.2256 V | 1249.9 (5.679) | +17.046 (582.38 ns) | -16.133 (1132.7 ns) | **17.046** | +1 (up step) | build/me/sup2-tt |
+| ss 1.71 V 125 C | 0, 1.2019 V | 1249.8 (5.639) | +26.292 (592.73 ns) | -17.636 (1143.1 ns) | **26.292** | +1 (up step) | build/me/sup2-ss |
+| ff 1.89 V -40 C | 3, 1.116 V | 1250.0 (3.308) | +19.268 (593.48 ns) | -27.355 (1073.8 ns) | **27.355** | -1 (down step) | build/me/sup2-ff |
+| buffer on VDD: ss (the same base, run beside them) | 0, 1.2023 V | 1249.8 (5.431) | +24.319 (592.68 ns) | +20.657 (1001.6 ns) | **24.319** | +1 (up step) | build/base/build/sup-ss |
+| buffer on VDD: tt | 3, 1.2257 V | 1249.823 (7.561) | -21.598 (501.219 ns) | +24.530 (1001.264 ns) | **24.530** | +1 (down step) | build/loop/sup2_tt |
+| buffer on VDD: ss | 0, 1.2023 V | 1249.840 (5.431) | +24.319 (592.680 ns) | +20.657 (1001.599 ns) | **24.319** | +1 (up step) | build/loop/sup2_ss |
+| buffer on VDD: ff | 3, 1.1163 V | 1249.997 (7.613) | +23.517 (573.400 ns) | -26.856 (1073.685 ns) | **26.856** | -1 (down step) | build/loop/sup2_ff |
+| older deck: tt | 3, 1.2257 V | 1249.842 (7.561) | -20.300 (501.224 ns) | +25.344 (1001.268 ns) | **25.344** | +1 (down step) | build/supply/run-tt |
+| older deck: ss | 0, 1.2023 V | 1249.855 (5.431) | +24.321 (592.679 ns) | +21.671 (1001.603 ns) | **24.321** | +1 (up step) | build/supply/run-ss |
+| older deck: ff | 3, 1.1163 V | 1250.013 (7.613) | +22.827 (603.425 ns) | -27.033 (1073.684 ns) | **27.033** | -1 (down step) | build/supply/run-ff |
+
+With the output buffer's inner stages on their own supply (section "Output buffer"; the first three
+rows): `signoff sim signoff/pll.toml supply --corner C -j 1 --out build/me/sup2-C` on commit 3789767's
+sources (schematic of ebb_outbuf as frozen; the regulated ring as extracted), 4 to 5 minutes of
+processor time a corner; the fourth row is the same bench on the sources before the change (commit
+abc9efd, in a copy under build/base), run the same hour. The buffer no longer moves the periods that
+hold the ramps: at tt those read -7.91 / -8.38 ps (up) and +5.23 / +6.64 ps (down) where the ring's
+node P1 reads -6.18 / -8.28 and +7.28 / +6.39 ps, and at ss the up ramp's largest is -5.34 ps
+(-18.88 ps with the buffer on VDD, P1 -8.70 ps). Every corner's figure is now the proportional pump's
+kick, 74 to 133 ns after a step; the phase that the loop takes back is as before (REF-to-FB offset
+from its locked value: -205 / -241 / -193 ps at tt / ss / ff after the up step; -238 ps at ss with the
+buffer on VDD). The kick's figure depends on where the ring's edges fall against the pump's pulse, and
+the buffer's delay moves them (in the locked loop CLK_OUT keeps its place against REF, so 48 ps more
+delay from P1 to CLK_OUT puts the ring's edges 48 ps earlier): at ss the kick's shift of the ring's
+phase now falls more wholly in one CLK_OUT period (-4.8 / +26.3 ps in the two periods after the pulse,
+against -3.8 / +24.3 ps with the buffer on VDD), at ff less wholly with the buffer's first sizes
+(-24.7 / -10.2 ps, 33 ps more delay) than with the final ones (-27.4 / -8.2 ps), and at tt the kick
+is split (+10.3 / +17.0 ps) (note "Supply bench: the pump's kick lands by the buffer's delay").
+So tt meets the 25 ps row and ss and ff miss it; the goal (10 ps) is missed at every corner, by the
+kick alone.
 
 Runs: `signoff sim signoff/pll.toml supply --corner C -j 1 --out build/loop/sup2_C` on commit
 2f6b2c0, 4.0 / 5.0 / 5.1 minutes of processor time at tt / ss / ff (ss runs nine open-loop passes
@@ -1054,7 +1130,7 @@ hundredths of a picosecond. A 5 ps bound over the 150 ns after each step, where 
 would cost about five times the run. The locked means moved by 0.015 to 0.019 ps (the last locked
 periods now on the grid).
 
-**What sets it** (note "Supply bench: the 5% step moves a CLK_OUT period by 24 to 27 ps"; a scratch
+**What set it with the buffer on VDD** (note "Supply bench: the 5% step moves a CLK_OUT period by 24 to 27 ps"; a scratch
 reading of the old runs' ring node P1 and CLK_OUT edges, at 25 ps steps): the output buffer runs on
 VDD, and its delay (421 / 495 / 370 ps at tt / ss / ff) moves by about 5% of itself (20.6 / 23.4 /
 17.6 ps) with the step, once, in the period or two that hold the ramp: the worst at tt (+24.5 ps
@@ -1163,10 +1239,10 @@ Every binding row of the specification has a bench and is met at every corner an
 names in the two-core CI run of commit e207fd3. `signoff/pending` holds the parts and the stretch
 rows (printed by signoff, gating nothing) that are not met, each with its figures: the second drawn
 block (the pump group, signoff/pump.limits.toml) is not drawn yet; range_high_margin misses 880 MHz
-at ss 125 C only (874.5 MHz); power_goal (10.48 against 6 mW at tt); supply_step misses 25 ps at ff
-(26.86 ps; tt 24.53 and ss 24.32 meet it, ss by less than the 1 to 2 ps that the supply bench's
-25 ps step leaves on the correction kicks: section "Supply step"); supply_step_goal (10 ps) at every
-corner; period_spread (4.78 / 5.44 / 5.51 against 3 ps) and ref_spur (-49.5 / -45.3 / -57.2 against
+at ss 125 C only (874.5 MHz); power_goal (10.48 against 6 mW at tt); supply_step misses 25 ps at ss and ff
+(26.29 and 27.36 ps, tt 17.05 ps, with the output buffer's inner stages on their own supply; 24.32 /
+26.86 ps at ss / ff and 24.53 ps at tt before, in the CI run: section "Supply step"; each now the proportional pump's kick,
+read 1 to 2 ps coarse at 25 ps steps); supply_step_goal (10 ps) at every corner; period_spread (4.78 / 5.44 / 5.51 against 3 ps) and ref_spur (-49.5 / -45.3 / -57.2 against
 -60 dBc), both the proportional pump's kick on VC at each REF edge; jitter_goal (the estimate 3.54
 against 3 ps at ss). The stretch rows range_low_margin (at most 360 MHz: 324.4 MHz at worst, ff
 125 C) and jitter_stretch (at most 8 ps) are met.
