@@ -34,7 +34,8 @@ Input load on each of P1, P2: one nfet W=2 L=0.15 and one pfet W=1 L=0.15 gate, 
 Supply current at 800 MHz into the divider + clkbuf_16: 152 / 144 / 160 uA, 0.27 / 0.25 / 0.30 mW at tt / ss 125 C / ff -40 C
 (scratch W9_*; 174 / 160 / 192 uA, 0.31 / 0.27 / 0.36 mW with every stage on VDD, P_buf0_*): the PMOS pair's tail on vq is
 off at the high crossing, and the inner inverters swing to vq.
-Mismatch: the duty bench's 20 samples at tt (the datasheet's section "Output duty cycle").} -1400 -1500 0 0 0.4 0.4 {}
+Mismatch (the duty bench's 20 fixed-seed samples at tt 25 C, the extracted ring, build/me/duty2-tt): duty 47.90 to 52.88 %, mean
+50.82 %, sigma 1.18 % (47.57 to 52.15 %, sigma 1.09 % with every stage on VDD, the CI run of e207fd3).} -1400 -1500 0 0 0.4 0.4 {}
 C {iopin.sym} -1300 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1300 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1300 -520 0 0 {name=p3 lab=INP}
