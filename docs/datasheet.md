@@ -299,7 +299,9 @@ current: the buffer's mean supply current before the step.
 | ss -40 C | 480.5 (354.4) | -3.05 (-25.54) | 2.51 (26.08) | 52.31 (49.22) | 116.0 | 1.380 |
 | ff 1.89 V -40 C | 295.6 (237.9) | +1.32 (-16.23) | 1.39 (9.36) | 50.09 (50.18) | 160.2 (191.9) | 1.576 |
 
-In brackets, the buffer before this change (every stage on VDD) at the same point. Power at 800 MHz:
+In brackets, the buffer before this change (every stage on VDD) at the same point. In the duty bench
+(the extracted ring at 800 MHz) CLK_OUT's duty is 50.21 to 52.64% over the corners and temperatures
+and 47.90 to 52.88% under mismatch at tt (section "Output duty cycle"). Power at 800 MHz:
 0.27 / 0.25 / 0.30 mW at tt / ss / ff (0.31 / 0.27 / 0.36 mW before). The price is delay: 50 to
 126 ps more, from the inverters' lower supply; in the locked loop a constant delay moves only where
 the ring's edges fall against REF's (section "Supply step": at ss this puts more of the proportional
@@ -319,6 +321,27 @@ ebb_vco, schematic of the other blocks. Runs (commit 19bdaa4, working tree): `si
 signoff/pll.toml duty --corner tt -j 2` (build/dutybias/duty-final-tt: both temperatures and the
 20 samples, 284 s processor for the 22 runs) and `--corner ss` / `ff --samples 0 --at temp=T -j 1`
 (build/dutybias/duty-final1-ss-40, -ss125, -ff-40, -ff125).
+
+With the output buffer's inner stages on their own supply (section "Output buffer"; commit 2b620c7's
+sources): `signoff sim signoff/pll.toml duty --corner C -j 1 --out build/me/duty2-C` for tt and ss
+(both temperatures and 20 samples), `--corner ff --samples 0 -j 1 --out build/me/duty3-ff`.
+
+| corner | duty_pct | f (MHz) | band, VINT | NB (V) | trials | before (the table below) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt -40 C | 51.69 | 800.0 | 3, 1.1921 V | 0.883 | 3 | 49.71 |
+| tt 125 C | 50.90 | 798.8 | 3, 1.2799 V | 0.870 | 3 | 51.06 |
+| ss -40 C | 52.64 | 797.9 | 2, 1.2429 V | 0.893 | 4 | 49.44 |
+| ss 125 C | 50.52 | 800.4 | 0, 1.2037 V | 0.876 | 7 | 50.04 |
+| ff -40 C | 50.21 | 800.1 | 3, 1.1160 V | 0.875 | 3 | 50.36 |
+| ff 125 C | 51.29 | 799.9 | 3, 1.1841 V | 0.866 | 3 | 51.24 |
+
+Under mismatch (row duty_mismatch, 20 samples at tt 25 C): 47.90 to 52.88%, mean 50.82%, sigma
+1.18% (sample 3 the highest, 7.1 points inside 60%); at ss 125 C, which no row asks for, 47.58 to
+52.33%, sigma 1.09%. Both rows are met at every corner and temperature. The buffer's first
+inverter and its second now run on vq (1.38 to 1.58 V), and their slower edges add to the spread
+(sigma 1.09% before at tt).
+
+Before the buffer's change (commit 19bdaa4):
 
 | corner | duty_pct | f (MHz) | band, VINT | NB (V) | trials | processor |
 | --- | --- | --- | --- | --- | --- | --- |
