@@ -496,6 +496,12 @@ processor time 503 s in all, each run's from its log's times) and the same bench
 | ff | 125 C | at least 2000 (bound) | none | 2 | at most 50 (bound) | 1 | 67 s |
 | tt | 25 C | at least 2000 (bound) | none | 2 | at most 50 (bound) | 1 | 63 s |
 
+With the output buffer's inner stages on their own supply (section "Output buffer"; commit 2b620c7's
+sources: `signoff sim signoff/pll.toml div --corner C -j 1 --out build/me/div2-C`, tt and ss): tt at
+-40 and 125 C at least 2000 MHz (a bound) and at most 50 MHz (a bound), as above; ss -40 C 1545 MHz
+(1554 failing, N = 6), as above; ss 125 C 1635 MHz (1643 failing, N = 6; 1619 above) and at most 50 MHz.
+ff was not run with it.
+
 Row divider_fmax (at least 960 MHz, 20% above the top of the range) is met at every point, 61% over
 its limit at ss -40 C, the least; row divider_fmin (at most 150 MHz, below the slowest band's low
 end) is met at every point with the floor, a third of the limit. Below the floor (a scratch run of
