@@ -13,11 +13,11 @@ kick (the pump's pulse 208 to 217 ps long at ss).
 **Cause.** The kick shifts the ring's phase over about a nanosecond after the pump's pulse (VC's dip
 and its recovery), and a CLK_OUT period takes the part of that shift that falls between the two ring
 edges it comes from. In the locked loop CLK_OUT keeps its place against REF (FB is CLK_OUT divided),
-so a longer buffer delay puts the ring's edges earlier against the pulse: at ss 48 ps more delay from
-P1 to CLK_OUT moved the next P1 edge after the pulse's start from 410 to 343 ps (276 ps with the first
-sizes, 61 ps more), and the two periods after the pulse read -4.8 / +26.3 ps (-6.1 / +28.1 ps) against
--3.8 / +24.3 ps. At ff, after the down step, the shorter delay of the final sizes does the opposite
-(-27.4 / -8.2 ps against -24.7 / -10.2 ps). At tt the kick splits (+10.3 / +17.0 ps). The direction
+so a longer buffer delay puts the ring's edges earlier against the pulse: at ss the delay from P1's
+VC/2 crossing to CLK_OUT is 543 ps (607 ps with the first sizes) against 495 ps with the buffer on
+VDD, the next P1 edge after the pulse's start comes 343 ps (276 ps) after it against 410 ps, and the
+two periods after the pulse read -4.8 / +26.3 ps (-6.1 / +28.1 ps) against -3.8 / +24.3 ps. At ff, after the down step, the shorter delay of the final sizes does the opposite
+(P1 to CLK_OUT 428 against 461 ps; -27.4 / -8.2 ps against -24.7 / -10.2 ps). At tt the kick splits (+10.3 / +17.0 ps). The direction
 that helps differs by corner, so no buffer delay within reach takes the kick off every corner.
 
 **Fix.** None in the buffer: the final sizes (less delay than the first: the worse corner 27.355 ps
