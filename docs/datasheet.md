@@ -1115,8 +1115,9 @@ node P1 reads -6.18 / -8.28 and +7.28 / +6.39 ps, and at ss the up ramp's larges
 kick, 74 to 133 ns after a step; the phase that the loop takes back is as before (REF-to-FB offset
 from its locked value: -205 / -241 / -193 ps at tt / ss / ff after the up step; -238 ps at ss with the
 buffer on VDD). The kick's figure depends on where the ring's edges fall against the pump's pulse, and
-the buffer's delay moves them (in the locked loop CLK_OUT keeps its place against REF, so 48 ps more
-delay from P1 to CLK_OUT puts the ring's edges 48 ps earlier): at ss the kick's shift of the ring's
+the buffer's delay moves them (in the locked loop CLK_OUT keeps its place against REF, so more delay
+from P1 to CLK_OUT puts the ring's edges earlier against the pulse: at ss 543 against 495 ps, and the
+next P1 edge comes 343 against 410 ps after the pulse's start): at ss the kick's shift of the ring's
 phase now falls more wholly in one CLK_OUT period (-4.8 / +26.3 ps in the two periods after the pulse,
 against -3.8 / +24.3 ps with the buffer on VDD), at ff less wholly with the buffer's first sizes
 (-24.7 / -10.2 ps, 33 ps more delay) than with the final ones (-27.4 / -8.2 ps), and at tt the kick
