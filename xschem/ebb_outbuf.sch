@@ -183,8 +183,9 @@ vq = 1.52 V at tt (1.38 V ss -40 C to 1.58 V ff -40 C) and rose by 10 mV in the 
 0.4 pF). g: RF res_xhigh_po_0p35 L=136 (about 1.0 Mohm) from VDD onto MCG (nfet W=5 L=10 m=2, about 0.85 pF): tau about 0.9 us,
 so vq follows a step of VDD over microseconds (in the supply bench the P1-to-CLK_OUT delay drifts by 4 to 8 ps over the 250 ns
 after the step: a few hundredths of a picosecond a period). g sits about 15 mV under VDD at tt (leakage through RF).
-MSU (pfet W=0.42 L=1, a diode from VDD to g) charges g to VDD less a threshold while the supply ramps up from 0 V; after that
-VDD - g is at most the step's 90 mV and MSU is off. RN res_xhigh_po_0p35 L=14 (about 100 kohm) and MCN (nfet W=5 L=10 m=2,
+MSU (pfet W=0.42 L=1, a diode from VDD to g) charges g to VDD less a threshold while the supply ramps up from 0 V (scratch su.sp,
+a 1 us ramp with every node at 0 V: g 0.93 / 0.86 / 1.06 V at the ramp's end at tt / ss -40 C / ff 125 C, vq 1.33 / 1.20 / 1.50 V
+1 us later and 1.51 / 1.38 / 1.64 V 3 us later); after that VDD - g is at most the step's 90 mV and MSU is off. RN res_xhigh_po_0p35 L=14 (about 100 kohm) and MCN (nfet W=5 L=10 m=2,
 about 0.85 pF): nbf, the tails' bias, about 90 ns; no DC current flows in RN or RF.} -1300 1260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1400 0 0 {name=MF L=0.9 W=10 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 2 0 {name=l101 lab=VDD}
