@@ -268,8 +268,8 @@ VDD does not reach:
   0.85 pF MOS capacitor: tau about 0.9 us. A pfet diode (W = 0.42 L = 1) from VDD to g brings g to VDD
   less a threshold while the supply ramps up and is off after it; from a 1 us ramp with every node
   at 0 V (scratch build/me/scr/su.sp, inputs at 0 V) vq reaches 1.33 / 1.20 / 1.50 V (tt / ss -40 C /
-  ff 125 C) 1 us after the ramp and 1.51 / 1.38 / 1.64 V 3 us after it, within 10 mV of its running
-  level: the buffer comes to its operating point some microseconds after the supply. vq is 1.52 V at tt (1.38 V ss -40 C to
+  ff 125 C) 1 us after the ramp and 1.51 / 1.38 / 1.64 V 3 us after it (10 and 4 mV under its running
+  level at tt and ss -40 C): the buffer comes to its operating point some microseconds after the supply. vq is 1.52 V at tt (1.38 V ss -40 C to
   1.58 V ff -40 C) with about 0.4 pF of MOS decoupling.
 - On vq: the first two inverters and the PMOS pair's tail mirror. On VDD: the NMOS pair's pfet mirror
   (its headroom at the high crossing) and the output inverter (CLK_OUT's full swing for the divider
