@@ -12,7 +12,7 @@ Stage 1: a rail-to-rail comparator of INP with INN. Two current-mirror (five-tra
 an NMOS pair (M5, M6, tail M1) with a PMOS mirror load (M7, M8) on VDD, and a PMOS pair (M9, M10, tail M4 from vq) with an
 NMOS mirror load (M11, M12). o1 is high while INN > INP. Both pairs are needed: in the ring the two nodes cross near the
 rails, once high (one node near VC, the other falling through it: VC - 0.03 V with the project ring, VC - 0.15 V with the
-brief's scratch ring) and once low (0.18 to 0.28 V, and 0.05 to 0.14 V, likewise).
+first scratch ring of kit fets) and once low (0.18 to 0.28 V, and 0.05 to 0.14 V, likewise).
 The NMOS pair resolves the high crossing and is off at the low one; the PMOS pair resolves the low crossing (from vq it is off
 at the high one: its tail node cannot rise above vq, 1.38 to 1.58 V).
 Stage 2: three inverters o1 -> o2 -> o3 -> OUT. The first two on vq, the output inverter on VDD (full swing at CLK_OUT for the

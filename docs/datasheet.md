@@ -260,8 +260,7 @@ The two-stage current-mirror buffer of "Adaptive Bandwidth DLLs and PLLs using R
 Buffers" (section PLL Design) turns the ring's swing (0 to VC; INP = P1, INN = P2) into CLK_OUT.
 Stage 1 is two current-mirror amplifiers on one output o1 (an NMOS pair for the ring's high
 crossing, a PMOS pair for its low one; 80 uA tails from NB, 20 uA units of ebb_bias), then three
-inverters. Since the supply-step work its inner stages run on a local supply, vq, that a fast step of
-VDD does not reach:
+inverters. Its inner stages run on a local supply, vq, that a fast step of VDD does not reach:
 
 - vq is the source of a native follower (nfet_03v3_nvt W = 10 L = 0.9 m = 10, the IP's one 3.3 V
   thick-oxide device) whose gate g is VDD through about 1 Mohm (res_xhigh_po_0p35 L = 136) onto a
@@ -269,8 +268,9 @@ VDD does not reach:
   less a threshold while the supply ramps up and is off after it; from a 1 us ramp with every node
   at 0 V (scratch build/me/scr/su.sp, inputs at 0 V) vq reaches 1.33 / 1.20 / 1.50 V (tt / ss -40 C /
   ff 125 C) 1 us after the ramp and 1.51 / 1.38 / 1.64 V 3 us after it (10 and 4 mV under its running
-  level at tt and ss -40 C): the buffer comes to its operating point some microseconds after the supply. vq is 1.52 V at tt (1.38 V ss -40 C to
-  1.58 V ff -40 C) with about 0.4 pF of MOS decoupling.
+  level at tt and ss -40 C): the buffer comes to its operating point some microseconds after the
+  supply. Running, vq is 1.52 V at tt (1.38 V ss -40 C to 1.58 V ff -40 C), with about 0.4 pF of
+  MOS decoupling.
 - On vq: the first two inverters and the PMOS pair's tail mirror. On VDD: the NMOS pair's pfet mirror
   (its headroom at the high crossing) and the output inverter (CLK_OUT's full swing for the divider
   and the clock tree's root buffer; its pfet's gate swings 0 to vq, off by 0.24 to 0.33 V).
