@@ -309,7 +309,11 @@ and 47.90 to 52.88% under mismatch at tt (section "Output duty cycle"). Power at
 126 ps more, from the inverters' lower supply; in the locked loop a constant delay moves only where
 the ring's edges fall against REF's (section "Supply step": at ss this puts more of the proportional
 pump's kick into one period). The buffer's own device noise is not in the noise budget (section
-"Noise budget").
+"Noise budget"). The loop bench at tt on these sources (`signoff sim signoff/pll.toml loop --corner tt -j 1
+--out build/me/loop-tt`; the regulated ring as extracted): locked, static phase error 31.00 ps,
+power 10.43 mW, the model within 7.95% (phase step) and 6.56% (N step), period_pkpk 4.42 ps,
+ref_spur -50.01 dBc (the CI run of e207fd3: 31.07 ps, 10.48 mW, 9.06 and 6.58%, 4.78 ps, -49.49 dBc).
+The loop was not run at ss and ff with it (the supply bench's lock criterion holds at all three).
 
 ## Output duty cycle (bench `duty`, extraction)
 
