@@ -12,7 +12,7 @@ Stage 1: a rail-to-rail comparator of INP with INN. Two current-mirror (five-tra
 an NMOS pair (M5, M6, tail M1) with a PMOS mirror load (M7, M8) on VDD, and a PMOS pair (M9, M10, tail M4 from vq) with an
 NMOS mirror load (M11, M12). o1 is high while INN > INP. Both pairs are needed: in the ring the two nodes cross near the
 rails, once high (one node near VC, the other falling through it: VC - 0.03 V with the project ring, VC - 0.15 V with the
-brief's scratch ring) and once low (0.18 to 0.28 V, and 0.05 to 0.14 V, likewise).
+first scratch ring of kit fets) and once low (0.18 to 0.28 V, and 0.05 to 0.14 V, likewise).
 The NMOS pair resolves the high crossing and is off at the low one; the PMOS pair resolves the low crossing (from vq it is off
 at the high one: its tail node cannot rise above vq, 1.38 to 1.58 V).
 Stage 2: three inverters o1 -> o2 -> o3 -> OUT. The first two on vq, the output inverter on VDD (full swing at CLK_OUT for the
@@ -290,7 +290,10 @@ over the 250 ns after the step: a few hundredths of a
 picosecond a period). g sits about 15 mV under VDD at tt
 (leakage through RF). MSU (pfet W=0.42 L=1, a diode from VDD
 to g) charges g to VDD less a threshold while the supply
-ramps up from 0 V; after that VDD - g is at most the step's
+ramps up from 0 V (scratch su.sp, a 1 us ramp with every node
+at 0 V: g 0.93 / 0.86 / 1.06 V at the ramp's end at tt / ss
+-40 C / ff 125 C, vq 1.33 / 1.20 / 1.50 V 1 us later and 1.51 /
+1.38 / 1.64 V 3 us later); after that VDD - g is at most the step's
 90 mV and MSU is off. RN res_xhigh_po_0p35 L=14 (about 100
 kohm) and MCN (nfet W=5 L=10 m=2, about 0.85 pF): nbf, the
 tails' bias, about 90 ns; no DC current flows in RN or RF.} 2400 530 0 0 0.25 0.25 {}

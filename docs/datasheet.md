@@ -305,14 +305,17 @@ The two-stage current-mirror buffer of "Adaptive Bandwidth DLLs and PLLs using R
 Buffers" (section PLL Design) turns the ring's swing (0 to VC; INP = P1, INN = P2) into CLK_OUT.
 Stage 1 is two current-mirror amplifiers on one output o1 (an NMOS pair for the ring's high
 crossing, a PMOS pair for its low one; 80 uA tails from NB, 20 uA units of ebb_bias), then three
-inverters. Since the supply-step work its inner stages run on a local supply, vq, that a fast step of
-VDD does not reach:
+inverters. Its inner stages run on a local supply, vq, that a fast step of VDD does not reach:
 
 - vq is the source of a native follower (nfet_03v3_nvt W = 10 L = 0.9 m = 10, the IP's one 3.3 V
   thick-oxide device) whose gate g is VDD through about 1 Mohm (res_xhigh_po_0p35 L = 136) onto a
-  0.85 pF MOS capacitor: tau about 0.9 us. A pfet diode (W = 0.42 L = 1) from VDD to g brings g up
-  within the supply's ramp at start-up and is off after it. vq is 1.52 V at tt (1.38 V ss -40 C to
-  1.58 V ff -40 C) with about 0.4 pF of MOS decoupling.
+  0.85 pF MOS capacitor: tau about 0.9 us. A pfet diode (W = 0.42 L = 1) from VDD to g brings g to VDD
+  less a threshold while the supply ramps up and is off after it; from a 1 us ramp with every node
+  at 0 V (scratch build/me/scr/su.sp, inputs at 0 V) vq reaches 1.33 / 1.20 / 1.50 V (tt / ss -40 C /
+  ff 125 C) 1 us after the ramp and 1.51 / 1.38 / 1.64 V 3 us after it (10 and 4 mV under its running
+  level at tt and ss -40 C): the buffer comes to its operating point some microseconds after the
+  supply. Running, vq is 1.52 V at tt (1.38 V ss -40 C to 1.58 V ff -40 C), with about 0.4 pF of
+  MOS decoupling.
 - On vq: the first two inverters and the PMOS pair's tail mirror. On VDD: the NMOS pair's pfet mirror
   (its headroom at the high crossing) and the output inverter (CLK_OUT's full swing for the divider
   and the clock tree's root buffer; its pfet's gate swings 0 to vq, off by 0.24 to 0.33 V).
@@ -351,7 +354,11 @@ and 47.90 to 52.88% under mismatch at tt (section "Output duty cycle"). Power at
 126 ps more, from the inverters' lower supply; in the locked loop a constant delay moves only where
 the ring's edges fall against REF's (section "Supply step": at ss this puts more of the proportional
 pump's kick into one period). The buffer's own device noise is not in the noise budget (section
-"Noise budget").
+"Noise budget"). The loop bench at tt on these sources (`signoff sim signoff/pll.toml loop --corner tt -j 1
+--out build/me/loop-tt`; the regulated ring as extracted): locked, static phase error 31.00 ps,
+power 10.43 mW, the model within 7.95% (phase step) and 6.56% (N step), period_pkpk 4.42 ps,
+ref_spur -50.01 dBc (the CI run of e207fd3: 31.07 ps, 10.48 mW, 9.06 and 6.58%, 4.78 ps, -49.49 dBc).
+The loop was not run at ss and ff with it (the supply bench's lock criterion holds at all three).
 
 ## Output duty cycle (bench `duty`, extraction)
 
@@ -540,6 +547,12 @@ processor time 503 s in all, each run's from its log's times) and the same bench
 | ff | -40 C | at least 2000 (bound) | none | 2 | at most 50 (bound) | 1 | 93 s |
 | ff | 125 C | at least 2000 (bound) | none | 2 | at most 50 (bound) | 1 | 67 s |
 | tt | 25 C | at least 2000 (bound) | none | 2 | at most 50 (bound) | 1 | 63 s |
+
+With the output buffer's inner stages on their own supply (section "Output buffer"; commit 2b620c7's
+sources: `signoff sim signoff/pll.toml div --corner C -j 1 --out build/me/div2-C`, tt and ss): tt at
+-40 and 125 C at least 2000 MHz (a bound) and at most 50 MHz (a bound), as above; ss -40 C 1545 MHz
+(1554 failing, N = 6), as above; ss 125 C 1635 MHz (1643 failing, N = 6; 1619 above) and at most 50 MHz.
+ff was not run with it.
 
 Row divider_fmax (at least 960 MHz, 20% above the top of the range) is met at every point, 61% over
 its limit at ss -40 C, the least; row divider_fmin (at most 150 MHz, below the slowest band's low
@@ -1202,8 +1215,9 @@ node P1 reads -6.18 / -8.28 and +7.28 / +6.39 ps, and at ss the up ramp's larges
 kick, 74 to 133 ns after a step; the phase that the loop takes back is as before (REF-to-FB offset
 from its locked value: -205 / -241 / -193 ps at tt / ss / ff after the up step; -238 ps at ss with the
 buffer on VDD). The kick's figure depends on where the ring's edges fall against the pump's pulse, and
-the buffer's delay moves them (in the locked loop CLK_OUT keeps its place against REF, so 48 ps more
-delay from P1 to CLK_OUT puts the ring's edges 48 ps earlier): at ss the kick's shift of the ring's
+the buffer's delay moves them (in the locked loop CLK_OUT keeps its place against REF, so more delay
+from P1 to CLK_OUT puts the ring's edges earlier against the pulse: at ss 543 against 495 ps, and the
+next P1 edge comes 343 against 410 ps after the pulse's start): at ss the kick's shift of the ring's
 phase now falls more wholly in one CLK_OUT period (-4.8 / +26.3 ps in the two periods after the pulse,
 against -3.8 / +24.3 ps with the buffer on VDD), at ff less wholly with the buffer's first sizes
 (-24.7 / -10.2 ps, 33 ps more delay) than with the final ones (-27.4 / -8.2 ps), and at tt the kick
