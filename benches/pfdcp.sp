@@ -42,7 +42,7 @@
 * released at time 0; a trial that holds the target but whose .ic offset lies more than 1 mV
 * (dvtol) from the offset it measured is run again at the same band and VINT with the measured
 * one (a first trial that holds, mostly), so that the run taken is started as the earlier trials'
-* are. Each trial runs to 30.1 ns (the charge measure's run) or longer where its frequency window
+* are. Each trial runs to 40.1 ns (the charge measure's run) or longer where its frequency window
 * needs it: 12 ns and fm_n + 1.5 periods at 0.8 times the lower of the last trial's frequency and
 * the target.
 * Frequency measure (the lines between "frequency measure: begin" and "end", which
@@ -51,10 +51,14 @@
 * bench's 12 ns), f = fm_n over their time; an edge not found fails.
 * 2. the zero-charge skew, at that band and VINT (charge measure: the lines between "charge
 * measure: begin" and "end", tested the same way). Each run is a transient at one skew from the
-* same .ic to 30.1 ns; REF's first rising edge at 5 ns; the charge per cycle is the integral of
+* same .ic to 40.1 ns; REF's first rising edge at 5 ns; the charge per cycle is the integral of
 * Vvint's current (positive: into VINT, the integral pump's up direction) over the REF cycles of
-* edges 1 and 2 (each from half a period before its edge to half a period after: 10 to 30 ns,
-* after the first edges have set the PFD's state), divided by 2; the two cycles must agree within
+* edges 2 and 3 (each from half a period before its edge to half a period after: 20 to 40 ns,
+* after the first edges have set the PFD's state and VC has settled: with the regulator's
+* feed-forward cut, R_OP C_DEC is 3.4 to 5 ns, and edges 1 and 2 (10 to 30 ns) differed by 0.03
+* to 0.052 fC at N = 4 in every sample at tt (2 of 20 over 0.05: build/me/pfdcp-tt-h, schematic);
+* edges 2 and 3 by at most 0.022 fC and 3 and 4 by 0.005 fC in the worst of them, its offset 130.2
+* and 129.3 ps), divided by 2; the two cycles must agree within
 * 0.05 fC (settled), or the measure fails. Runs: skew 0 (q0: the trial that held, pq_have0 = 1),
 * then skew -q0 / g0 (g0 a first guess of the charge's slope, the point's at tt: 31 uA at N = 8,
 * 18 uA at N = 4; at least 20 ps and at most 2 ns from zero), then secant steps on the last two
@@ -219,7 +223,7 @@ Nstep 0 pfdcp_stepm
 .save v(clk_out) v(vc) i(vvint) v(vdd_ip)
 
 .options method=trap noopiter
-.tran 5p 30.1n 0 25p
+.tran 5p 40.1n 0 25p
 
 .control
 set num_threads=1
@@ -268,10 +272,10 @@ let maxtry = 10
 let nheld = 0
 let done = 0
 let vddc = 1.8
-let trun = 30.1e-9
+let trun = 40.1e-9
 * frequency measure: inputs and outputs
 let fm_n = 10
-let tstop = 30.1e-9
+let tstop = 40.1e-9
 let fm_from = 12e-9
 let fm_vth = 0.9
 let fm_ok = 0
@@ -282,7 +286,7 @@ let fm_np = 0
 * charge measure: inputs and outputs
 let pq_tref = 5e-9
 let pq_per = 10e-9
-let pq_k0 = 1
+let pq_k0 = 2
 let pq_nc = 2
 let pq_g0 = 31e-6
 let pq_s1min = 20e-12
@@ -293,7 +297,7 @@ let pq_maxrun = 6
 let pq_have0 = 1
 let pq_ok = 0
 set pq_tstep = 5p
-set pq_tstop = 30.1n
+set pq_tstop = 40.1n
 set pq_tmax = 25p
 * the step bound's windows: the measured REF edges
 let gov_t0v = pq_tref + pq_k0*pq_per
