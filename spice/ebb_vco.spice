@@ -26,7 +26,13 @@
 * the top, to about 20 mV above it, cold at the bottom, where the feed-forward current exceeds the ring's).
 * Figures at tt, 1.8 V, 25 C (signoff sim signoff/pll.toml vco --corner tt --at temp=25 --schematic,
 * run build/me/vco-tt25-g), on the schematic: 800 MHz in band 3 at VINT = 1.124 V (VC = 1.111 V), Kv
-* (band 3, centre) 1745 MHz/V, R_OP = 226.9 ohm, ring + regulator 1.014 mA, 1.83 mW. The cells before
+* (band 3, centre) 1745 MHz/V, R_OP = 226.9 ohm, ring + regulator 1.014 mA, 1.83 mW. On the
+* extraction (the redrawn layout; signoff sim signoff/pll.toml vco --corner C, runs build/me/vco-tt-x,
+* vco-ss-x, vco-ff-x): 800 MHz in band 3 at VINT = 1.145 / 1.277 V at tt -40 / 125 C (R_OP 169.9 /
+* 249.0 ohm, 2.28 / 2.25 mW), in band 1 at VINT = 1.238 V at ss 125 C (R_OP 277.9 ohm, 1.81 mW;
+* band 0 and band 1 both reach it there: 923.2 and 824.9 MHz at the top); fmax at least 923.2 MHz
+* (ss 125 C), fmin at most 335.1 MHz (ff 125 C), overlap at least 89.2% over tt, ss, ff at -40 and
+* 125 C. The cells before
 * (regulator class A, R_M = 1, tail 2.3 times the ring's current; ring nfets 8/0.3 um; bank unit
 * 2.8 um): on the schematic 800 MHz in band 3 at VINT = 1.148 V, R_OP = 120.0 ohm, 2.41 mA, 4.35 mW;
 * on the extraction of the first layout 800 MHz in band 3 at VINT = 1.227 V, R_OP = 104.2 ohm,
