@@ -283,7 +283,20 @@ build/me/vco-ss, ebb_vco extracted, the other blocks' schematics as on this bran
 ss 125 C (VINT = 1.2382 V): the rows range_high_margin (at least 880 MHz) and range_low_margin (at
 most 360 MHz) met at ss.
 
-RC_PLACEHOLDER
+**Resistance extraction** (not in CI: a scratch configuration with `parasitics = "rc"`,
+build/me/rc/vco_rc2.toml, signoff's own extraction of commit 03bee33's layout with every wire's
+resistance beside its capacitance, one device a finger): vcox at ss 125 C gives 873.6 MHz
+(build/me/vcox-rc-final; 38 minutes of one core) against 923.7 MHz on the capacitance-only
+extraction of the same layout with the fingers apart (build/me/vcox-c-fingers) and 927.4 MHz on
+the joined netlist that the benches simulate (build/me/vco-run): the wires' and contacts'
+resistance takes 5.4% off the top frequency, most of it inside the devices (the generator's li
+and contacts) rather than in the ground return and VC (the table above). On this extraction the
+block's top frequency at ss 125 C lies under the 880 MHz that the range rows aim at on the
+oscillator bench; the sign-off, like every bench, simulates the capacitance-only extraction. On
+the draft regulator's layout (commit 279db53) the same pair was 897.0 against 957.6 MHz
+(build/me/vcox-rc-c, build/me/vcox-ss125-c). Ports (LEF): VDD on met3 at the right edge, VSS the
+met4 spine at the left edge, VINT on met2 at the right edge, VC on met3 at the left edge, B0..B2
+(met2) and P1..P3 (met3) at the right edge.
 
 The benches simulate Magic's extraction with each transistor's fingers joined (`make pex`:
 scripts/merge_fingers.tcl; Magic's one device a finger made the loop bench several times slower:
