@@ -247,7 +247,9 @@ buffer's dummy input), with the 3.0 um MIM units and the 9.4/0.35 um nfets of th
 the whole finger, as before, each node had 3.5 fF more (30.2 / 30.6 / 31.3 fF on the cut before
 against 26.7 / 27.1 / 27.8, and vcox at ss 125 C 876.0 against 896.3 MHz: build/me/vcox-ss125-a,
 -b). The resistance extraction puts 9.5 ohm more between a stage's pfet and nfet drains for it
-(45.6 against 36.2 ohm). VC carries 626 fF of wiring, VINT 74 fF, the band bits 9 to 14 fF; the
+(45.6 against 36.2 ohm), yet on the resistance extraction the block is still the faster for it:
+vcox at ss 125 C 873.6 MHz against 862.0 with met1 the whole finger (build/me/vcox-rc-final,
+build/me/vcox-rc-varB, the same layout otherwise). VC carries 626 fF of wiring, VINT 74 fF, the band bits 9 to 14 fF; the
 regulator's d1 / d2 / d3 83 / 72 / 38 fF, nb1 113 fF, tail 91 fF.
 
 **Regulator rows.** Every row of the regulator is one diffusion of the kit's generator with a
