@@ -7,9 +7,13 @@
 * divider ebb_div (N = 8) and a sky130_fd_sc_hd__clkbuf_16 root buffer driving 200 fF of tree, as on
 * the oscillator bench (benches/vco.sp). Supplies from {vdd}: Vvco feeds ebb_vco alone, Vip the
 * buffer, bias and divider, Vbench the root buffer.
-* Start: an operating point solved with an .ic that holds VC near its final value, the ring nodes at
-* 0, VC, 0 (one stage out of step, so that the ring starts at once) and NB near its operating point,
-* released at time 0 (not uic: see benches/vco.sp). VC settles in a few R_OP C_DEC (under 3 ns).
+* Start: an operating point solved with an .ic that holds VC near its final value and the ring nodes
+* at 0, VC, 0 (one stage out of step, so that the ring starts at once), released at time 0 (not uic:
+* see benches/vco.sp). NB is solved, not held: a .nodeset at 0.87 V (about its running level) only
+* steers the operating point, as in the duty bench; the output buffer's tails take NB through a
+* 90 ns filter, so an NB held at 0.8 V by an .ic stayed at their gates for the whole run (note "vcox
+* bench: NB held by the .ic starved the output buffer at ss -40 C"). VC settles in a few R_OP C_DEC
+* (3.4 to 5 ns with the feed-forward regulator).
 * Figure: fmax_mhz, the mean frequency at CLK_OUT over four periods from its first VDD/2 crossing after
 * 12 ns (crossings 1 to 9, rising and falling), the crossings interpolated between the saved points
 * by the deck's own vector arithmetic. Trap, 5 ps steps (over 100 a cycle at 1.5 GHz).
@@ -51,7 +55,8 @@ Cfb fb 0 5f
 xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
 Ctree tree 0 200f
 
-.ic v(vint)={vtop} v(vc)={vtop - 0.06} v(p1)=0 v(p2)={vtop - 0.06} v(p3)=0 v(nb)=0.8
+.ic v(vint)={vtop} v(vc)={vtop - 0.06} v(p1)=0 v(p2)={vtop - 0.06} v(p3)=0
+.nodeset v(nb)=0.87
 .options method=trap
 .tran 5p 24n 0 5p
 
