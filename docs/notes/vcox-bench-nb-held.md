@@ -19,5 +19,6 @@ up to 1.7 points off") and the noise budget (note "Noise budget: the buffer's bi
 temp=-40 -j 1` and `--at temp=125` (working tree, build/me/vcox-ss-40, vcox-ss125): 1227.7 and
 927.04 MHz (927.4 at 125 C in the layout's run with the earlier buffer).
 
-**Not changed.** benches/vco.sp keeps its `.ic v(nb)=0.8`: its runs are longer (the buffer's filter
-settles within its first point's window) and every point gave its figures in the same CI run.
+**Not changed.** benches/vco.sp keeps its `.ic v(nb)=0.8`, and its buffer's tails take that held
+bias through the same filter; the bench's figures are the ring's frequencies, and every point gave
+them in the same CI run. Not checked further.
