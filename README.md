@@ -4,12 +4,15 @@ ebb-anchor is a 400 to 800 MHz core-clock PLL for a many-core processor, built a
 SKY130 at 1.8 V (5% either way, -40 to 125 C) from a 100 MHz reference. It is the
 adaptive-bandwidth regulated-supply ring PLL of "Adaptive Bandwidth DLLs and PLLs using Regulated
 Supply CMOS Buffers" (section PLL Design): a single-pole two-stage current-mirror regulator sets
-the virtual supply VC of a three-inverter ring; the regulator's output impedance, fed by a
-proportional charge pump, is the loop's stabilising resistor; an integral pump charges a MIM
+the virtual supply VC of a three-inverter ring, with a feed-forward current from a VINT-driven
+bias that supplies most of the ring's current (the amplifier supplies or sinks the rest); the
+regulator's output impedance, fed by a proportional charge pump, is the loop's stabilising
+resistor; an integral pump charges a MIM
 capacitor to VINT; and a current-mirror DAC driven from VINT biases both pumps, so that the
 bandwidth tracks the oscillator and the damping stays constant. Around it: a tristate PFD of kit
 flip-flops with a delay in its reset, a TSPC divider by 4 to 8, a three-bit MIM load bank on each
-ring node (eight bands), a two-stage current-mirror output buffer and a bias with start-up. The
+ring node (eight bands), a two-stage current-mirror output buffer (its inner stages on a local
+supply from an RC-filtered VDD through a native follower) and a bias with start-up. The
 regulated ring (`ebb_vco`: the ring, its three load banks, the regulator and the decoupling) is
 drawn, by one Magic Tcl script (`layout/ebb_vco.tcl`), and every bench simulates its extraction.
 
@@ -227,7 +230,8 @@ make test    # the project's own tests and the synthesis check, then `signoff ru
 make flow    # the controller through the kit's stock OpenROAD flow (sky130hd): slack at the slow and fast corners, route violations
 make sweep-n # the transistor loop at every N from 4 to 8 (SWEEP_CORNERS=tt,ss,ff for more corners) -> docs/sweep_n.md
 make skew    # the model bench's cold start at sf and fs (-40 and 125 C) and ss -40 C, the corners CI does not run -> docs/skew.md
-make noise-corners # the noise budget (estimates) at tt, ss and ff, one after the other (NOISE_JOBS=1: one ngspice run at once) -> docs/noise_corners.md
+make power   # the IP's supply power by block at tt, locked at 800 MHz (POWER_LOOP=FOLDER: the loop run whose power_mw it is checked against) -> docs/power.md
+make noise-corners # the noise budget (estimates) at tt, ss and ff, one after the other (the bench's decks two at a time; NOISE_JOBS=1: one ngspice run at once) -> docs/noise_corners.md
 make times   # the project's tests, then the sign-off with every simulator and tool timed: each bench's runs, wall and processor minutes
 ```
 
@@ -272,7 +276,7 @@ check, `signoff/vco.toml`).
 | `benches/` | ngspice decks `vco.sp` (the oscillator bench), `vcox.sp` (the drawn block's top frequency), `duty.sp` (CLK_OUT's duty cycle at 800 MHz), `pfdcp.sp` (the PFD and pump offset at the N = 8 and N = 4 lock points, 800 and 400 MHz, with `pfdcp_step.va`, the Verilog-A element that bounds its time step where the charge is made), `div.sp` (the divider's highest and lowest frequency), `bias.sp` (the bias's start-up, with its start-up device off after it) and `loop.sp` (the whole loop on transistors); the command benches `model.tcl` (benches model and loop), `supply.tcl` (the locked loop under a supply step) and `logic.tcl` with `logic/` (its reset test, directed cases, wiring deck and known misses) |
 | `flow/` | the controller through the kit's stock OpenROAD flow: `config.mk`, the constraints `ebb_ctrl.sdc`, the hook after the clock tree, the per-corner timing of the final layout (`sta.tcl`) and the bench's script `run.tcl` |
 | `model/` | the model proper: `ebb_osc.va`, `ebb_filt.va` (OpenVAF), `model.tcl` (fits the measured laws, writes and runs the deck with the XSPICE PFD and the Verilated controller through `ebb_ctrl_cosim.v`), `response.tcl` (closed-loop response, continuous and sampled) |
-| `scripts/` | Tcl: the block characterisation (`char.tcl`), the edge measurement and loop figures, the loop deck's run options (`loop_deck.tcl`), the supply step's figures, the N sweep (`sweep_n.tcl`), the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables, the run-time tables (`run_times.tcl`); Python: the noise budget (`noise_budget.py`, with `noise_model.tcl`) and the layout's picture (`layout_png.py`, KLayout's module) |
+| `scripts/` | Tcl: the block characterisation (`char.tcl`), the edge measurement and loop figures, the loop deck's run options (`loop_deck.tcl`), the supply step's figures, the N sweep (`sweep_n.tcl`), the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables, the run-time tables (`run_times.tcl`), the power by block (`power_table.tcl`, `make power`), the noise budget at every corner (`noise_corners.tcl`, `make noise-corners`); Python: the noise budget (`noise_budget.py`, with `noise_model.tcl`) and the layout's picture (`layout_png.py`, KLayout's module) |
 | `tests/` | the project's own tests (`tclsh tests/run.tcl`), their inputs in `tests/cases/`, the planted slips in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`pll.toml`: every row; `vco.toml`: the drawn block alone, kind analog), the locked limits' copies (`pump.limits.toml` is the second drawn block's, not drawn yet: on `signoff/pending`) and the pending list |
 | `docs/` | the datasheet, the netlist conventions, the plots and the design notes (`docs/notes/`) |

@@ -107,12 +107,39 @@ The controller `ebb_ctrl` (rtl/): `clk_ref` (REF), `rst_n` (asynchronous, active
 ## Oscillator control range
 
 **VINT from 0.9 V to VDD - 0.45 V at every corner** (0.9 to 1.35 V at tt, 0.9 to 1.26 V at ss,
-0.9 to 1.44 V at ff). Over it the regulator's devices stay saturated (scratch sweeps of each
-device's V_DS - V_DSAT at tt 25 C, ss -40 and 125 C, ff -40 and 125 C; tt at -40 and 125 C was not
-swept; the least margins are the output device M_O, +0.04 V at ff 125 C at the top of the range,
-and the tail, +0.07 V at the bottom), and the pumps' up and down currents stay within 10% of each
-other (their outputs' compliance is 0.2 V to 1.45 V or more: scratch deck of ebb_cp's text). VC
-sits 35 to 100 mV below VINT. The oscillator bench (benches/vco.sp) sweeps exactly this range.
+0.9 to 1.44 V at ff). Over it the regulator's devices stay saturated (ebb_vreg's scratch decks,
+schematic: the cell with the ring and banks in band 3, tt 25 and 125 C, ss and ff at -40 and
+125 C, VINT at 0.9 V, the middle and VDD - 0.45 V; tt at -40 C was not swept; the least V_DS -
+V_DSAT margins are the feed-forward device MFF, 124 mV at ff -40 C at the top of the range, the
+tail MT, 143 mV at ss -40 C at the bottom, the output device MO, 160 mV, and the pair, 354 mV),
+and the pumps' up and down currents stay within 10% of each other (their outputs' compliance is
+0.2 V to 1.45 V or more: scratch deck of ebb_cp's text). The oscillator bench (benches/vco.sp)
+sweeps exactly this range.
+
+**The regulator** (ebb_vreg: "Adaptive Bandwidth DLLs and PLLs using Regulated Supply CMOS
+Buffers", section Delay Element Design, Figure 2, with a feed-forward current). A bias from VINT
+(the law device MB1, an nfet 27/6 um, gate VINT, into the pfet diode MB2) feeds two copies: MFF
+straight into VC, the feed-forward current, which supplies most of the ring's current (0.74 to
+1.18 of it over the corners and the control range, ebb_vreg's scratch decks), and the tail of a
+single-pole two-stage current-mirror amplifier (an nfet pair 240/0.5 um, gates VINT and VC, R_M =
+2, its tail about 0.3 of the ring's current), which supplies or sinks the rest and makes VC follow
+VINT. MFF's current follows VINT, not VC, so it adds no conductance at VC: R_OP is the amplifier's
+1/g_mOP = 1/(R_M g_mIN) in parallel with the ring's own incremental resistance. The cell before
+supplied the whole of the ring's current through a class-A amplifier (R_M = 1, its tail 2.3 times
+the ring's current, 4.6 times that current from VDD); the feed-forward one draws about twice the
+ring's current from VDD, at about twice the R_OP: at the 800 MHz point at tt 25 C (band 3, the
+extraction; ebb_vreg's operating point, run build/me/merge-x1) ring and regulator draw 1.24 mA
+against the ring's 0.60 mA, and R_OP is 196.8 ohm (104.2 ohm before, oscillator table of the cut
+before). The bias devices are long (MB1 L = 6 um, the pfet units L = 1 um, the tail
+mirror L = 2 um) for their flicker noise, which reaches VC through MFF and the tail (notes "ebb_vreg:
+the feed-forward current put its bias chain's noise on VC" and "ebb_vreg: a long law device follows
+the ring's current poorly; VC above VINT when cold").
+
+**VC against VINT.** VC sits under VINT by the amplifier's share of the ring's current times R_OP:
+11 to 80 mV under it on the schematic (the scratch decks above), and 0 to 20 mV **above** it at
+-40 C near the bottom of the range, where the long law device's current exceeds the ring's and the
+amplifier sinks the difference. The characterisation (scripts/char.tcl) therefore accepts VC up to
+VINT + 0.1 V (more is a failed measurement). VC_AGAINST_VINT_CI
 
 **The VINT reset level against the control range.** The reset level (ebb_lpf's reset follower:
 about one threshold below the supply, with its bleed) is where the band search holds VINT; it moves
@@ -150,6 +177,16 @@ other blocks, commit 280b00b) locks the cold start at N = 8 at ss, -40 C, 1.71 V
 sf, 125 C: 1.228 V). That point is outside the rows' corners (the model rows run at ss 125 C).
 
 ## Oscillator (bench `vco`, extraction)
+
+**The ring and its banks.** Three inverters on VC (ebb_ring): pfet_01v8_lvt W = 32 um (8 x 4 um),
+L = 0.35 um, its source and n-well on VC; nfet_01v8 W = 9.4 um (4 x 2.35 um), L = 0.35 um (8/0.3
+um before this cut: the nfets' flicker noise led the ring's part of the jitter estimate, and the
+larger device cost 3 to 4% of the top frequency in a scratch deck; ebb_ring's text); a matched dummy
+of the output buffer's input gates on P3. On each ring node a three-bit bank (ebb_bank) of
+cap_mim_m3_1 units, 3.0 x 3.0 um (C_U = 19.8 fF; 2.8 um, 17.4 fF, before this cut), 1, 2 and 4 units
+for bits 0 to 2, each bit switched to VSS by an nfet of L = 0.15 um and 2, 4, 8 um: the larger unit
+keeps band 7 at the bottom of the range under 400 MHz at ff 125 C now that the feed-forward
+regulator raises VC there (ebb_bank's text). Band code 0 is the fastest band, 7 the slowest.
 
 Frequency at CLK_OUT (the output buffer loaded by the divider and the clock tree's root buffer)
 against VINT, in every band, the regulated ring as extracted. One transient a VINT point: VINT
