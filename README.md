@@ -121,8 +121,9 @@ DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched, area 1
 | --- | --- | --- | --- | --- | --- | --- |
 | drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1113 (125 C) | 877.8 (125 C) | 1351 (125 C) | extraction of ebb_vco, bench vcox |
 
-The extracted ring runs at 0.76 to 0.83 of its schematic (the datasheet's table by corner and
-temperature).
+The redrawn ring runs at 0.79 to 0.84 of its schematic on bench vcox (0.76 to 0.83 on the layout
+before; the datasheet's table by corner and temperature, working-tree runs of commit 03bee33's
+layout).
 
 The datasheet (`docs/datasheet.md`) has the figures by N and corner, the block figures that the
 model takes, the oscillator at each temperature, the controller's sequence and registers, and the
