@@ -194,9 +194,36 @@ held by its bench source, the bands measured in turn from 7 to 0 (band bits swit
 transient is paused), each band's frequency one CLK_OUT period, its first crossing 15, 12 or 8 ns
 after the start for the first band of a point and 2 ns after the switch for the others, VC the
 mean over that period; crossings and means are the deck's own arithmetic over the saved time points
-(benches/vco.sp's header). Runs: `signoff sim signoff/pll.toml vco --corner C` (both temperatures)
-into run folders `build/char/vco-tt-f`, `vco-ss-f`, `vco-ff-f`, and `--corner tt --at temp=25` into
-`build/char/vco-tt25-f` (the tt 25 C row), commit 2adc1cf.
+(benches/vco.sp's header). Run: the 8-core CI run of commit 10b3337 (its folders
+build/signoff/pll/spec/vco/C_temp_T, the figures printed in each run.log; VC - VINT the extremes of
+vco_table.txt over every band and point), and for the tt 25 C row TT25_RUN.
+
+| corner | fmin_mhz (band 7, 0.9 V) | fmax_mhz (band 0, top) | overlap_min_pct | Kv band 3 (MHz/V) | band, VINT for 800 MHz | R_OP (ohm) | ring + regulator (mW) | VC - VINT over the range (mV) |
+|---|---|---|---|---|---|---|---|---|
+TT25_ROW
+| tt -40 C | 239.2 | 1599.3 | 94.81 | 1981 | 3, 1.1446 V | 170.2 | 2.269 | -9.9 to +11.9 |
+| tt 125 C | 270.1 | 1138.1 | 92.27 | 1155 | 3, 1.2765 V | 249.1 | 2.248 | -64.3 to -17.0 |
+| ss -40 C | 176.3 | 1259.8 | 92.76 | 1708 | 3, 1.2242 V | 161.4 | 2.484 | +1.6 to +21.0 |
+| ss 125 C | 212.3 | 923.4 | 89.14 | 1057 | 1, 1.2379 V | 278.1 | 1.804 | -45.1 to -7.5 |
+| ff -40 C | 313.3 | 1973.7 | 96.03 | 2168 | 3, 1.0791 V | 177.1 | 2.123 | -20.0 to +4.1 |
+| ff 125 C | 335.1 | 1357.0 | 94.18 | 1245 | 3, 1.1897 V | 258.7 | 2.155 | -84.0 to -25.5 |
+
+The range rows (fmin at most 400 MHz, fmax at least 800 MHz, overlap at least 10%) are met at
+every point on the extraction, and so are the stretch rows range_high_margin (at least 880 MHz)
+and range_low_margin (at most 360 MHz): fmax at ss 125 C is 923.4 MHz (15.4% over the binding
+limit, 43.4 MHz over the stretch one), and there 800 MHz lies in two bands, band 1 at VINT = 1.2379
+V (22 mV under the top of the control range; band 1 reaches 825.5 MHz at the top) and band 0
+(923.4 MHz at the top); fmin at ff 125 C is 335.1 MHz (16% under 400 MHz, 24.9 MHz under 360).
+The ring and regulator draw 1.8 to 2.5 mW at the 800 MHz point against 4.0 to 6.1 mW before this
+cut (the feed-forward regulator: section "Oscillator control range"), and R_OP there is 161 to
+278 ohm against 92 to 150. VC lies up to 21.0 mV above VINT at ss -40 C (at the bottom of the
+range, where the feed-forward current exceeds the ring's) and up to 84 mV under it at ff 125 C
+(the top). The bands overlap by about 90% of their span: the bank's unit is small against the
+ring's own load, so the bands are fine steps for the start-up search.
+
+Before this cut (the circuits of commit abc9efd, the bench as now: `signoff sim signoff/pll.toml vco
+--corner C` (both temperatures) into run folders `build/char/vco-tt-f`, `vco-ss-f`, `vco-ff-f`, and
+`--corner tt --at temp=25` into `build/char/vco-tt25-f`, commit 2adc1cf):
 
 | corner | fmin_mhz (band 7, 0.9 V) | fmax_mhz (band 0, top) | overlap_min_pct | Kv band 3 (MHz/V) | band, VINT for 800 MHz | R_OP (ohm) | ring + regulator (mW) |
 |---|---|---|---|---|---|---|---|
@@ -221,16 +248,14 @@ A band whose banks are off drifts by 0.1 to 0.3% over the first 100 ns after the
 floating MIM plates: note "Oscillator bench: band switches and the floating bank plates"); every
 bench's frequency of such a band carries that spread.
 
-The range rows (fmin at most 400 MHz, fmax at least 800 MHz, overlap at least 10%) are met at
-every point on the extraction. Margins: fmax at ss 125 C is 874.5 MHz (9.3% over its limit;
+On that cut: fmax at ss 125 C was 874.5 MHz (9.3% over its limit;
 1045.9 MHz on the schematic before the layout, with the estimated wire loads, in the CI run of
-commit f8be4fc), and there 800 MHz lies only in band 0, at VINT = 1.2036 V, 56 mV under the top of
-the control range; fmin at ff 125 C is 324.4 MHz (19% under its limit). The extraction runs the
-ring at 0.76 to 0.83 of its schematic (table of the drawn block below), so it needs a higher VC
-for 800 MHz: the ring and regulator draw 4.0 to 6.1 mW there against 4.2 to 5.1 mW on the
-schematic (the same CI run of f8be4fc). The bands overlap by about 90% of their span: the bank's
-unit is small against the ring's own load, so the bands are fine steps for the start-up search.
-The tuning curves at tt 25 C are in `docs/plots/tuning_tt.png` (drawn from the bench before).
+commit f8be4fc), and there 800 MHz lay only in band 0, at VINT = 1.2036 V, 56 mV under the top of
+the control range; fmin at ff 125 C was 324.4 MHz (19% under its limit). That extraction ran the
+ring at 0.76 to 0.83 of its schematic (0.79 to 0.84 on the redrawn layout: table of the drawn block
+below), so it needed a higher VC for 800 MHz: the ring and regulator drew 4.0 to 6.1 mW there
+against 4.2 to 5.1 mW on the schematic (the same CI run of f8be4fc). The tuning curves at tt 25 C in
+`docs/plots/tuning_tt.png` are of the cut before (drawn from the bench before).
 
 ## The drawn block: ebb_vco (layout/ebb_vco.tcl, extraction)
 
