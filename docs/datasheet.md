@@ -139,7 +139,11 @@ the ring's current poorly; VC above VINT when cold").
 11 to 80 mV under it on the schematic (the scratch decks above), and 0 to 20 mV **above** it at
 -40 C near the bottom of the range, where the long law device's current exceeds the ring's and the
 amplifier sinks the difference. The characterisation (scripts/char.tcl) therefore accepts VC up to
-VINT + 0.1 V (more is a failed measurement). VC_AGAINST_VINT_CI
+VINT + 0.1 V (more is a failed measurement). On the extraction (the oscillator bench of the 8-core
+CI run of commit 10b3337, every band and VINT point; section "Oscillator"), VC - VINT runs from
+-84.0 mV (ff 125 C, the top of the range) to +21.0 mV (ss -40 C, the bottom); at -40 C VC rises
+above VINT at the bottom at every corner (by up to 11.9 / 21.0 / 4.1 mV at tt / ss / ff), and at
+125 C it stays under it (7.5 to 84.0 mV).
 
 **The VINT reset level against the control range.** The reset level (ebb_lpf's reset follower:
 about one threshold below the supply, with its bleed) is where the band search holds VINT; it moves
