@@ -949,53 +949,61 @@ R_OP as a quadratic in VC over all nine points.
 ring's speed is set by its lvt pfets; what the loop needs is that the pump current follows the
 ring's current over the corners. At the operating points (bench model, characterisation figures
 i_u_nN_ua, the DAC's unit current, and i_vco_nN_ma, ring and regulator), the DAC's unit current
-per mA of the ring's current is 1.11 to 1.13 uA at tt, 1.06 to 1.10 at ss and 1.14 to 1.17 at ff:
-the pump currents follow the ring's current within about 5% over the corners and N. R_OP moves
-by 2.4 times over N and corner (91 to 222 ohm, table below) and the proportional current the other
-way (348 to 944 uA), so that I_P R_OP, which with K_V / N sets the bandwidth, stays within 0.062
-to 0.111 V.
+per mA of the ring and regulator's current is 2.48 to 2.51 uA at tt, 2.46 to 2.61 at ss and 2.39 to
+2.54 at ff (1.06 to 1.17 before this cut, whose regulator drew about twice the current): the pump
+currents follow that current within about 5% over the corners and N. The proportional DAC's legs
+are 22, 44, 88 and 176 units (32 to 256 before), so that I_P = 22 ICPP I_u, 22/32 of before at the
+same words (pump_ratio 22.2, dac_ratio 0.693 in the table below), since the feed-forward regulator
+about doubled R_OP; the proportional pump's static mirror current, about 2 I_P, falls with it.
+R_OP moves by 2.7 times over N and corner (167 to 450 ohm, table below; 91 to 222 before) and the
+proportional current the other way (238 to 639 uA; 348 to 944 before), so that I_P R_OP, which
+with K_V / N sets the bandwidth, stays within 0.074 to 0.152 V (0.062 to 0.111 before). The
+decoupling pole 1/(2 pi tau_nN), tau = R_OP C_DEC measured at each operating point, lies at 50 to
+57 MHz at tt, 28 to 39 MHz at ss and 58 to 125 MHz at ff (62 to 163 MHz before), 3.8 times the
+loop's bandwidth at worst (ss, N = 5: 28.0 against 6.7 MHz).
 
-Block figures (bench model, characterisation: `signoff sim signoff/pll.toml model --corner C`, run
-folders `build/char/model-tt-f`, `model-ss-f`, `model-ff-f`, commit 2adc1cf; the table is `tclsh
-scripts/tables.tcl char tt=build/char/model-tt-f ss=build/char/model-ss-f ff=build/char/model-ff-f`;
-the same command on the two-core CI runs of commits 1a3b2cb and e207fd3 gives this table to the last digit):
+Block figures (bench model, characterisation), the 8-core CI run of commit 10b3337 (`tclsh
+scripts/tables.tcl char tt=F ss=F ff=F`, F its build/signoff/pll; the extraction of ebb_vco and
+the schematics of the other blocks), and beside it the same table of the cut before (run folders
+`build/char/model-tt-f`, `model-ss-f`, `model-ff-f`, commit 2adc1cf, which the two-core CI runs of
+commits 1a3b2cb and e207fd3 gave to the last digit):
 
-| figure | tt | ss | ff |
-| --- | --- | --- | --- |
-| c_dec_pf | 11.527 | 11.91 | 11.141 |
-| c_int_pf | 40.663 | 45.647 | 35.948 |
-| vint_rst | 1.046 | 1.0158 | 1.1119 |
-| tau_rst_ns | 2.8461 | 4.7875 | 1.8959 |
-| pfd_t_rst_ps | 500.14 | 691.26 | 371.51 |
-| pfd_up_skew_ps | 38.74 | 60.13 | 25.97 |
-| pfd_dn_skew_ps | -30.03 | -31.95 | -33.25 |
-| q0_i_fc | -0.00057611 | -0.24134 | -0.4411 |
-| q0_p_fc | 11.551 | 21.633 | -7.0626 |
-| pump_ratio | 32.031 | 32.124 | 32.018 |
-| dac_ratio | 1.001 | 1.0039 | 1.0006 |
-| fol_gain | 0.91397 | 0.89082 | 0.91441 |
-| rop_n4_ohm | 144.67 | 201.88 | 124.75 |
-| tau_n4_ns | 1.7036 | 2.4163 | 1.454 |
-| i_u_n4_ua | 1.928 | 1.5157 | 1.8952 |
-| i_vco_n4_ma | 1.7325 | 1.424 | 1.6698 |
-| rop_n5_ohm | 146.02 | 215.5 | 106.44 |
-| tau_n5_ns | 1.7083 | 2.5769 | 1.2087 |
-| i_u_n5_ua | 1.8944 | 1.36 | 2.4921 |
-| i_vco_n5_ma | 1.7038 | 1.2822 | 2.1592 |
-| rop_n6_ohm | 145.56 | 186.22 | 93.658 |
-| tau_n6_ns | 1.6935 | 2.2044 | 1.0321 |
-| i_u_n6_ua | 1.9036 | 1.7268 | 3.1259 |
-| i_vco_n6_ma | 1.7117 | 1.6125 | 2.6768 |
-| rop_n7_ohm | 139.47 | 165.28 | 91.015 |
-| tau_n7_ns | 1.61 | 1.9399 | 0.97687 |
-| i_u_n7_ua | 2.0447 | 2.1291 | 3.2877 |
-| i_vco_n7_ma | 1.8335 | 1.9642 | 2.8086 |
-| rop_n8_ohm | 126.01 | 149.86 | 91.7 |
-| tau_n8_ns | 1.4345 | 1.8073 | 0.98899 |
-| i_u_n8_ua | 2.4453 | 2.5626 | 3.2441 |
-| i_vco_n8_ma | 2.1698 | 2.3344 | 2.7758 |
+| figure | tt | ss | ff | before: tt / ss / ff |
+| --- | --- | --- | --- | --- |
+| c_dec_pf | 10.62 | 12.018 | 8.8409 | 11.527 / 11.91 / 11.141 |
+| c_int_pf | 41.772 | 46.764 | 37.001 | 40.663 / 45.647 / 35.948 |
+| vint_rst | 1.046 | 1.0158 | 1.1119 | 1.046 / 1.0158 / 1.1119 |
+| tau_rst_ns | 2.9048 | 4.8824 | 1.9387 | 2.8461 / 4.7875 / 1.8959 |
+| pfd_t_rst_ps | 500.39 | 691.39 | 370.38 | 500.14 / 691.26 / 371.51 |
+| pfd_up_skew_ps | 38.14 | 60.16 | 25.32 | 38.74 / 60.13 / 25.97 |
+| pfd_dn_skew_ps | -29.79 | -31.66 | -33.25 | -30.03 / -31.95 / -33.25 |
+| q0_i_fc | 0.30803 | 0.10081 | -0.39691 | -0.00057611 / -0.24134 / -0.4411 |
+| q0_p_fc | 13.291 | 11.972 | -9.4674 | 11.551 / 21.633 / -7.0626 |
+| pump_ratio | 22.175 | 22.241 | 22.181 | 32.031 / 32.124 / 32.018 |
+| dac_ratio | 0.69296 | 0.69502 | 0.69315 | 1.001 / 1.0039 / 1.0006 |
+| fol_gain | 0.93652 | 0.90635 | 0.96241 | 0.91397 / 0.89082 / 0.91441 |
+| rop_n4_ohm | 286.77 | 411 | 257.73 | 144.67 / 201.88 / 124.75 |
+| tau_n4_ns | 3.1016 | 4.9312 | 2.7323 | 1.7036 / 2.4163 / 1.454 |
+| i_u_n4_ua | 1.8557 | 1.573 | 1.6101 | 1.928 / 1.5157 / 1.8952 |
+| i_vco_n4_ma | 0.74801 | 0.62949 | 0.67333 | 1.7325 / 1.424 / 1.6698 |
+| rop_n5_ohm | 288.89 | 452.12 | 216.82 | 146.02 / 215.5 / 106.44 |
+| tau_n5_ns | 3.2049 | 5.6766 | 2.1627 | 1.7083 / 2.5769 / 1.2087 |
+| i_u_n5_ua | 1.8855 | 1.3755 | 2.1597 | 1.8944 / 1.36 / 2.4921 |
+| i_vco_n5_ma | 0.7587 | 0.56018 | 0.88016 | 1.7038 / 1.2822 / 2.1592 |
+| rop_n6_ohm | 283.36 | 418.86 | 183.18 | 145.56 / 186.22 / 93.658 |
+| tau_n6_ns | 2.9821 | 5.0594 | 1.5448 | 1.6935 / 2.2044 / 1.0321 |
+| i_u_n6_ua | 1.8975 | 1.5074 | 2.8005 | 1.9036 / 1.7268 / 3.1259 |
+| i_vco_n6_ma | 0.76311 | 0.60616 | 1.1068 | 1.7117 / 1.6125 / 2.6768 |
+| rop_n7_ohm | 273.05 | 365.85 | 167.6 | 139.47 / 165.28 / 91.015 |
+| tau_n7_ns | 2.8056 | 4.2709 | 1.29 | 1.61 / 1.9399 / 0.97687 |
+| i_u_n7_ua | 2.0215 | 1.9069 | 3.2131 | 2.0447 / 2.1291 / 3.2877 |
+| i_vco_n7_ma | 0.80769 | 0.74442 | 1.2647 | 1.8335 / 1.9642 / 2.8086 |
+| rop_n8_ohm | 270.1 | 328.04 | 168.19 | 126.01 / 149.86 / 91.7 |
+| tau_n8_ns | 3.0911 | 4.0368 | 1.2721 | 1.4345 / 1.8073 / 0.98899 |
+| i_u_n8_ua | 2.0984 | 2.3373 | 3.2065 | 2.4453 / 2.5626 / 3.2441 |
+| i_vco_n8_ma | 0.83589 | 0.89478 | 1.2623 | 2.1698 / 2.3344 / 2.7758 |
 
-Against the characterisation before (commit 7f58336: `build/base/model-tt` at tt,
+On the cut before, against the characterisation before it (commit 7f58336: `build/base/model-tt` at tt,
 the noise bench's characterisation `build/base/noise-ss` at ss, and this table as it
 stood at ff), the tolerances it states: c_int within 0.1%, vint_rst and tau_rst unchanged, the PFD's
 reset pulse within 0.05% and its skews within 0.05 ps, q0_i within 0.005 fC and q0_p within 0.4%,
@@ -1026,27 +1034,27 @@ that the rows judge; the continuous-time approximation is beside them (the sampl
 pole left out. The static phase error estimate is the integral pump's zero-skew charge per cycle
 at that VINT over I_I.
 
-The tables are the two-core CI run of commit e207fd3 (`tclsh scripts/tables.tcl model tt=F ss=F ff=F`,
-F its build/signoff/pll); model, on blocks measured on the extraction of ebb_vco and the
-schematics of the other blocks.
+The tables are the 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME;
+`tclsh scripts/tables.tcl model tt=F ss=F ff=F`, F its build/signoff/pll); model, on blocks
+measured on the extraction of ebb_vco and the schematics of the other blocks.
 
 | N | corner | band | VINT | ICPI,ICPP | K_V (MHz/V) | I_I (uA) | I_P (uA) | R_OP (ohm) | zeta | f_n (MHz) | bandwidth, sampled (MHz) | peaking, sampled (dB) | bandwidth, continuous (MHz) | peaking, continuous (dB) | static phase error estimate (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 4 | tt | 6 | 1.0394 | 9, 8 | 1384.5 | 17.229 | 491.0 | 145.37 | 1.065 | 1.847 | 5.567 | 1.211 | 4.965 | 1.169 | 20.2 |
-| 4 | ss | 2 | 0.9986 | 9, 8 | 1335.1 | 12.222 | 348.7 | 216.75 | 1.392 | 1.442 | 5.300 | 0.784 | 4.825 | 0.764 | 110.5 |
-| 4 | ff | 7 | 0.9868 | 9, 8 | 1826.4 | 17.261 | 490.0 | 126.19 | 0.994 | 2.260 | 6.707 | 1.363 | 5.802 | 1.301 | 20.0 |
-| 5 | tt | 3 | 1.0356 | 9, 8 | 1716.4 | 16.970 | 483.6 | 146.84 | 1.062 | 1.826 | 5.483 | 1.214 | 4.901 | 1.172 | 22.2 |
-| 5 | ss | 0 | 0.9979 | 9, 8 | 1625.7 | 12.192 | 347.9 | 217.23 | 1.374 | 1.423 | 5.152 | 0.800 | 4.705 | 0.780 | 111.1 |
-| 5 | ff | 7 | 1.0466 | 9, 8 | 1847.5 | 22.479 | 638.7 | 107.63 | 0.872 | 2.319 | 6.242 | 1.659 | 5.454 | 1.584 | 7.2 |
-| 6 | tt | 1 | 1.0368 | 9, 9 | 2015.5 | 17.051 | 545.5 | 146.52 | 1.180 | 1.811 | 5.948 | 1.031 | 5.247 | 0.993 | 21.6 |
-| 6 | ss | 0 | 1.0650 | 9, 9 | 1609.9 | 15.462 | 495.6 | 186.90 | 1.362 | 1.452 | 5.223 | 0.810 | 4.728 | 0.788 | 64.5 |
-| 6 | ff | 7 | 1.1053 | 9, 9 | 1857.8 | 28.091 | 897.4 | 93.42 | 0.872 | 2.370 | 6.412 | 1.658 | 5.555 | 1.578 | 22.4 |
-| 7 | tt | 0 | 1.0553 | 8, 9 | 2193.5 | 16.304 | 585.8 | 139.96 | 1.196 | 1.710 | 5.621 | 1.004 | 4.983 | 0.969 | 14.3 |
-| 7 | ss | 0 | 1.1336 | 8, 9 | 1586.6 | 17.021 | 612.7 | 164.10 | 1.302 | 1.393 | 4.769 | 0.867 | 4.335 | 0.844 | 26.7 |
-| 7 | ff | 5 | 1.1199 | 8, 9 | 2061.6 | 26.293 | 944.2 | 90.53 | 0.896 | 2.235 | 6.106 | 1.583 | 5.315 | 1.510 | 29.3 |
-| 8 | tt | 0 | 1.1058 | 7, 9 | 2188.2 | 17.124 | 701.6 | 124.60 | 1.165 | 1.634 | 5.206 | 1.042 | 4.639 | 1.006 | 8.9 |
-| 8 | ss | 0 | 1.2046 | 7, 9 | 1555.4 | 18.108 | 742.8 | 149.07 | 1.298 | 1.320 | 4.468 | 0.868 | 4.072 | 0.845 | 39.9 |
-| 8 | ff | 3 | 1.1163 | 7, 9 | 2345.6 | 22.776 | 932.8 | 91.23 | 0.957 | 2.076 | 5.879 | 1.429 | 5.130 | 1.366 | 32.3 |
+| 4 | tt | 7 | 1.0300 | 9, 8 | 1245.0 | 16.598 | 327.3 | 289.43 | 1.374 | 1.707 | 6.447 | 0.815 | 5.802 | 0.793 | 27.1 |
+| 4 | ss | 3 | 0.9949 | 9, 8 | 1169.9 | 12.052 | 237.9 | 449.55 | 1.897 | 1.312 | 6.851 | 0.478 | 6.310 | 0.470 | 117.4 |
+| 4 | ff | 7 | 0.9540 | 9, 8 | 1734.7 | 14.640 | 287.6 | 259.04 | 1.276 | 2.015 | 7.314 | 0.924 | 6.362 | 0.889 | 43.9 |
+| 5 | tt | 4 | 1.0344 | 9, 8 | 1516.3 | 16.893 | 333.1 | 286.40 | 1.352 | 1.703 | 6.321 | 0.836 | 5.700 | 0.814 | 24.8 |
+| 5 | ss | 1 | 1.0008 | 9, 8 | 1418.5 | 12.327 | 243.4 | 443.93 | 1.868 | 1.306 | 6.678 | 0.491 | 6.162 | 0.483 | 112.6 |
+| 5 | ff | 7 | 1.0158 | 9, 8 | 1754.7 | 19.725 | 387.6 | 217.59 | 1.111 | 2.120 | 6.824 | 1.150 | 5.958 | 1.104 | 5.0 |
+| 6 | tt | 2 | 1.0360 | 9, 9 | 1782.5 | 16.998 | 376.3 | 285.53 | 1.502 | 1.691 | 6.984 | 0.704 | 6.208 | 0.684 | 24.0 |
+| 6 | ss | 0 | 1.0256 | 9, 9 | 1568.1 | 13.503 | 299.4 | 422.41 | 2.000 | 1.315 | 7.261 | 0.435 | 6.620 | 0.428 | 94.3 |
+| 6 | ff | 7 | 1.0752 | 9, 9 | 1764.9 | 25.153 | 555.7 | 184.50 | 1.089 | 2.204 | 7.034 | 1.186 | 6.063 | 1.134 | 14.3 |
+| 7 | tt | 1 | 1.0523 | 8, 9 | 1963.2 | 16.117 | 400.8 | 274.77 | 1.534 | 1.602 | 6.664 | 0.676 | 5.943 | 0.657 | 18.2 |
+| 7 | ss | 0 | 1.0962 | 8, 9 | 1548.0 | 15.217 | 379.1 | 368.40 | 1.910 | 1.287 | 6.599 | 0.466 | 6.030 | 0.458 | 58.6 |
+| 7 | ff | 6 | 1.1134 | 8, 9 | 1850.9 | 25.714 | 639.1 | 166.92 | 1.059 | 2.119 | 6.543 | 1.231 | 5.679 | 1.178 | 26.3 |
+| 8 | tt | 0 | 1.0627 | 7, 9 | 2149.1 | 14.699 | 416.8 | 268.22 | 1.594 | 1.499 | 6.384 | 0.630 | 5.712 | 0.613 | 15.0 |
+| 8 | ss | 0 | 1.1683 | 7, 9 | 1521.9 | 16.464 | 467.8 | 325.23 | 1.857 | 1.240 | 6.044 | 0.485 | 5.534 | 0.476 | 9.7 |
+| 8 | ff | 4 | 1.1121 | 7, 9 | 2094.6 | 22.445 | 636.2 | 167.51 | 1.127 | 1.970 | 6.324 | 1.112 | 5.505 | 1.066 | 29.6 |
 
 | corner | cold_lock_us |
 | --- | --- |
@@ -1055,13 +1063,16 @@ schematics of the other blocks.
 | ff | 7.9551 |
 
 The lock point in each band and corner (table above): the search leaves N = 4 to 7 within about
-0.1 V of the reset VINT; at N = 8 VINT sits at 1.106 V at tt, 1.116 V at ff and 1.205 V at ss,
-where band 0 is the only band that reaches 800 MHz on the extraction and VINT has 55 mV to the top
-of the control range (VDD - 0.45 V = 1.26 V). At ss N = 4 the search picks band 2 (band 3 in the two-core CI run of commit 1a3b2cb, before
-the controller counted fb/2 edges: the two bands are nearly equally near 400 MHz at the reset
-level, and the count's resolution is now 1/32), hence that row's other bandwidth and peaking. Temperature moves the ring after lock: band 3's
-VINT for 800 MHz moves by 89 mV from -40 to 125 C at tt (oscillator table above); at ss the lock
-point is at 125 C already, the slow end, so that colder only asks a lower VINT.
+0.1 V of the reset VINT; at N = 8 VINT sits at 1.063 V at tt (band 0), 1.112 V at ff (band 4) and
+1.168 V at ss (band 0), 92 mV under the top of the control range (VDD - 0.45 V = 1.26 V). Every
+bandwidth lies within 6.04 to 7.31 MHz (the most at ff, N = 4: 0.69 MHz under the 8 MHz limit) and
+every peaking within 0.44 to 1.23 dB: zeta is 1.06 to 2.00 with R_OP about twice before and I_P
+22/32 of it (before this cut: 4.47 to 6.71 MHz and 0.78 to 1.66 dB, zeta 0.87 to 1.39; the two-core
+CI run of commit e207fd3). The cold start locks at 7.1451 / 7.7851 / 7.9551 us at tt / ss / ff, the
+same figures as before (the lock detector's windows step the figure by 0.32 us). Temperature moves
+the ring after lock: band 3's VINT for 800 MHz moves by 132 mV from -40 to 125 C at tt (oscillator
+table above); at ss the lock point is at 125 C already, the slow end, so that colder only asks a
+lower VINT.
 
 **Cold start** (row cold_lock, bench model: model with the controller): from reset with VINT =
 VC = 0, through the VINT reset, the band search, release and pull-in to 800 MHz, to the time that
