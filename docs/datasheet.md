@@ -1029,8 +1029,8 @@ Each N at the band and VINT where the band search's rule puts it (N = 4 and 8: t
 cold start with the controller; N = 5, 6, 7: the characterisation's operating points, by the same
 rule), with the pump table's words. Bandwidth and peaking are those of the **sampled** loop (the
 PFD compares once a REF period: the impulse-invariant form of model/response.tcl), the figures
-that the rows judge; the continuous-time approximation is beside them (the sampled loop has 10 to
-14% more bandwidth at this design's pole ratio). zeta and f_n are equation 8's, the decoupling
+that the rows judge; the continuous-time approximation is beside them (the sampled loop has 8 to
+16% more bandwidth at this design's pole ratio; 10 to 14% before this cut). zeta and f_n are equation 8's, the decoupling
 pole left out. The static phase error estimate is the integral pump's zero-skew charge per cycle
 at that VINT over I_I.
 
