@@ -1132,66 +1132,65 @@ KLU; the deck saves only the eight vectors that it and the figures read.
 
 ## Loop results (bench `loop`: extraction, and the model beside it)
 
-| figure | tt | ss | ff | before (508f401): tt / ss / ff | tolerance |
-| --- | --- | --- | --- | --- | --- |
-| locked | 1 | 1 | 1 | 1 / 1 / 1 | the same |
-| static_phase_error_ps | 31.073 | 13.422 | 16.357 | 31.113 / 13.802 / 16.362 | 0.5 ps |
-| offset_mean_ps | 31.073 | 13.422 | 16.357 | 31.113 / 13.802 / 16.362 | 0.5 ps |
-| offset_spread_ps | 0.045 | 13.756 | 1.140 | 0.058 / 14.361 / 0.986 | 1 ps |
-| fout_mhz | 800.003423 | 800.023376 | 800.002255 | 800.003457 / 800.024408 / 800.002372 | 5 ppm |
-| power_mw | 10.4827 | 7.6725 | 10.1896 | 10.4826 / 7.6721 / 10.1895 | 0.001 mW |
-| period_pkpk_ps | 4.778 | 5.438 | 5.511 | 4.785 / 5.431 / 5.497 | 0.05 ps |
-| ref_spur_dbc | -49.49 | -45.26 | -57.20 | -49.48 / -45.16 / -57.03 | 0.3 dB |
-| phase_step_err_pct | 9.07 | 10.66 | 11.36 | 9.07 / 10.66 / 11.36 | 0.05 |
-| n_step_err_pct | 6.47 | 6.10 | 4.34 | 6.25 / 5.95 / 4.20 | 0.3 |
+The 8-core CI run of commit 10b3337 (`tclsh scripts/tables.tcl loop tt=F ss=F ff=F`, F its
+build/signoff/pll; the transistors with ebb_vco extracted, the model beside them). Before this cut:
+the table as it stood (`signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1`, tt on
+commit 43512ff and ss and ff on 51d4369, the circuits of commit abc9efd and the deck as now; the
+two-core CI run of commit e207fd3 gave the same figures within the bench's tolerances but
+phase_step_err_pct and n_step_err_pct, 9.06 / 14.44 / 11.76 and 6.58 / 6.43 / 4.32, with the
+characterisation of that run).
 
-Runs: `signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1` at each corner, tt on
-commit 43512ff and ss and ff on 51d4369, which differ in comments only (the deck as now: passes
-stopped at their edges, eight vectors saved, the N step at 0.3 us, the run to 2.3 us). Before: the
-CI run of 508f401 (the same circuits: a run of 7f58336 at tt gives its figures to the digit; the
-deck's passes of a fixed 80 / 60 ns, every node saved, the N step at 0.6 us, the run to 2.6 us). The
-tolerance is what this bench holds its figures to across such a change of run: the passes' results
-are the same to the digit, and the rest moves only by the phase step's tail that the N step now
-meets (at tt -56 ps at 0.3 us against +4 ps at 0.6 us), which the 1.5 us before the window takes
-down to under 0.4 ps of static phase error (the most at ss, the slowest tail) and which moves the
-first REF cycle after the N step by a fraction of a MHz (n_step_err_pct 0.14 to 0.22 higher). Preset
-band 3 at tt and ff and 0 at ss (the deck's passes), VINT for 700 MHz at N = 7: 1.1623 V at tt,
-1.1337 V at ss, 1.0698 V at ff, as before; words 7 and 9 at every corner. The lock is real:
-`docs/plots/lock_tt.png` (the tt run of the two-core CI run of 1a3b2cb, N step at 0.3 us; the
-figures that follow are the tt run of 508f401, N step at 0.6 us, where the run of 43512ff is not
-named) shows the 1 ns phase error at N =
-7 pulled in within about 0.1 us with a small undershoot, VINT moving by a few mV, then the N step:
-the offset peaks at 4.43 ns (0.09 us after the step; 4.38 ns in the run of 43512ff), VINT rises from
-about 1.16 to 1.23 V without slipping a cycle, and the offset falls under 50 ps about 0.8 us after
-the step and to within 0.1 ps of its final value about 1.4 us after it. VC carries the proportional
-pump's pulses on top of VINT less the regulator's offset of about 60 mV. At ss the loop is the most
-damped (zeta 1.31 at N = 8 in the model) and its slow tail sets the run's length (note "Loop bench:
-at ss the N step's tail still moved in the window with the pump table's words"): its offsets still
-spread by 13.8 ps over the window.
+| figure | tt | ss | ff | before this cut: tt / ss / ff |
+| --- | --- | --- | --- | --- |
+| locked | 1 | 1 | 1 | 1 / 1 / 1 |
+| static_phase_error_ps | 23.313 | 53.840 | 9.061 | 31.073 / 13.422 / 16.357 |
+| offset_mean_ps | 23.313 | 53.840 | 9.061 | 31.073 / 13.422 / 16.357 |
+| offset_spread_ps | 4.851 | 82.953 | 0.656 | 0.045 / 13.756 / 1.140 |
+| fout_mhz | 800.010631 | 800.142209 | 800.002817 | 800.003423 / 800.023376 / 800.002255 |
+| power_mw | 5.7742 | 4.1801 | 5.5344 | 10.4827 / 7.6725 / 10.1896 |
+| period_pkpk_ps | 2.485 | 9.413 | 1.775 | 4.778 / 5.438 / 5.511 |
+| ref_spur_dbc | -54.19 | -42.57 | -57.93 | -49.49 / -45.26 / -57.20 |
+| phase_step_err_pct | 5.78 | 8.35 | 10.54 | 9.07 / 10.66 / 11.36 |
+| n_step_err_pct | 6.55 | 7.08 | 8.84 | 6.47 / 6.10 / 4.34 |
 
-The static phase error (31.1 / 13.4 / 16.4 ps at tt / ss / ff, FB late) is the pump's zero-skew
-charge per cycle over I_I at the lock's VINT; with ebb_cp's compensation capacitor MCN that charge
-crosses zero near 1.06 V at tt (note "ebb_cp: the zero-charge point sat above the loop's
-operating region"), and on the extraction the lock's VINT at tt is 1.23 V, above it. Power at tt,
-10.48 mW (12 mW allowed), is mostly the ring and regulator (5.5 mW on the oscillator bench at the
-same point, tt 25 C: the extracted ring needs a higher VC than the schematic's 4.5 mW in the CI run of f8be4fc) and the
-proportional pump's static mirror current (about 2 I_P, 1.4 mA at the N = 8 words); the rest is
-the divider, the output buffer, the bias and the DAC.
+The deck: passes stopped at their edges, eight vectors saved, the N step at 0.3 us, the run to
+2.3 us; words 7 and 9 at every corner. Every corner locks. After the N step from 7 to 8 the
+REF-to-FB offset peaks at 3.81 / 4.17 / 3.26 ns (tt / ss / ff, 0.07 to 0.10 us after the step)
+without slipping a cycle, and comes within 50 ps of its final value 0.97 / 1.62 / 0.74 us after the
+step (loop_offsets.txt of each run). The loop is more damped than before (zeta 1.59 / 1.86 / 1.13 at
+N = 8 in the model, 1.17 / 1.30 / 0.96 before): at ss its slow tail still moves in the window
+(1.8 to 2.3 us), so that the offsets there spread by 83.0 ps (the lock criterion's bound is 100 ps;
+13.8 ps before), the mean offset over the window is 53.8 ps while the last REF edge's is 22.1 ps,
+and f_out is 178 ppm above 800 MHz (the criterion's bound 500 ppm). The lock at ss therefore holds
+with less margin than before; the row lock_all is met (note "Loop bench: at ss the N step's tail
+still moved in the window with the pump table's words" has the same effect with the cut before).
+
+The static phase error (23.3 / 53.8 / 9.1 ps at tt / ss / ff, FB late; at ss mostly the tail above)
+is the pump's zero-skew charge per cycle over I_I at the lock's VINT; with ebb_cp's compensation
+capacitor MCN that charge crosses zero near 1.06 V at tt (note "ebb_cp: the zero-charge point sat
+above the loop's operating region"). **Power at tt, 5.774 mW** (12 mW allowed; the stretch row
+power_goal, 6 mW, met by 0.23 mW; 10.48 mW before): the ring and regulator draw about 2.2 mW at the
+800 MHz point (oscillator table) against 5.5 mW before, and the proportional pump's static mirror
+current (about 2 I_P) is 22/32 of before at the same words; section "Power by block" has the split.
 
 **Deterministic jitter** (noiseless runs; never random jitter, which is the noise budget's
-estimate, section "Noise budget"): CLK_OUT's periods over the last 50 REF cycles spread by 4.78 / 5.44 / 5.51 ps
-(tt / ss / ff), and the time-interval error's component at the reference rate is -49.5 / -45.3 /
--57.2 dBc: the proportional pump's kick on VC at every REF edge.
+estimate, section "Noise budget"): CLK_OUT's periods over the last 50 REF cycles spread by 2.49 /
+9.41 / 1.78 ps (tt / ss / ff; 4.78 / 5.44 / 5.51 before), and the time-interval error's component
+at the reference rate is -54.2 / -42.6 / -57.9 dBc (-49.5 / -45.3 / -57.2 before): the proportional
+pump's kick on VC at every REF edge, which now decays with R_OP C_DEC over 3 to 4 ns at tt and ss
+(tau_n8 of the characterisation) where it did over 1.4 to 1.8 ns. The stretch rows period_spread
+(at most 3 ps) and ref_spur (at most -60 dBc) are met at tt and ff and missed at ss for the first,
+and missed at every corner for the second.
 
-**The model against the transistors** (rows model_phase_step and model_n_step): in the two-core
-CI run of commit 1a3b2cb the model from the same preset follows the transistors within 9.06 /
-14.44 / 11.76% on the phase step and 6.58 / 6.43 / 4.32% on the N step's frequency response at tt /
-ss / ff (`docs/plots/model_vs_loop_tt.png`, that run's tt folder). Its N-step offset peaks 8% higher
-than the transistors' at tt (4.71 against 4.38 ns), and its frequency overshoots to 816.3 MHz
-against 815.9. The phase-step figure at ss was 10.66% with the characterisation of commit 7f58336
-(the loop deck as now, `build/loop/ss1`): the settled oscillator sweep lowered the model's gain in
-band 0 at ss by 1 to 2% (note "Loop bench: the model's phase-step agreement at ss moved from 10.7%
-to 14.4% with the new sweep", which traces it key group by key group).
+**The model against the transistors** (rows model_phase_step and model_n_step): in the 8-core CI
+run of commit 10b3337 the model from the same preset follows the transistors within 5.78 / 8.35 /
+10.54% on the phase step and 6.55 / 7.08 / 8.84% on the N step's frequency response at tt / ss /
+ff (20% allowed; 9.06 / 14.44 / 11.76% and 6.58 / 6.43 / 4.32% in the two-core CI run of commit
+e207fd3). `docs/plots/model_vs_loop_tt.png` is of the two-core CI run of commit 1a3b2cb, the cut
+before (its N-step offset then peaked 8% higher than the transistors' at tt, 4.71 against 4.38 ns).
+The phase-step figure at ss was 10.66% on the cut before with the characterisation of commit
+7f58336 and 14.44% with the settled oscillator sweep (note "Loop bench: the model's phase-step
+agreement at ss moved from 10.7% to 14.4% with the new sweep").
 
 Run times of the loop bench: in the two-core CI run (README, section "Run time": every bench's runs,
 wall and processor minutes) 10.6 minutes of wall time at its longest corner and 31.1
