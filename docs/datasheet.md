@@ -1393,39 +1393,40 @@ Phase noise and random jitter at 800 MHz, N = 8, ss 1.71 V 125 C, with the regul
 extracted and every other block as its schematic. These are **estimates from simulated
 sensitivities and device noise**: ngspice has no periodic noise analysis and its devices are silent
 in transient, so none of these figures is a measured random jitter, and the deterministic jitter of
-the noiseless loop run (section above) is not random jitter. Run: `EBB_NOISE_JOBS=1 signoff sim
-signoff/pll.toml noise --corner ss -j 1 --out build/me/nb2-ss` on commit b54bef6 in the working
-tree (the bench's decks one at a time: 5.4 minutes on one core; CI runs them two at a time). The
+the noiseless loop run (section above) is not random jitter. Run: the 8-core CI run of commit
+10b3337 (bench noise at ss, its decks two at a time; folder build/signoff/pll/spec/noise/ss). The
 same conversion, `python3 scripts/noise_budget.py convert FOLDER`, recomputes every figure below
-from that run folder's files. The other corners: docs/noise_corners.md (`make noise-corners`, not
+from that run folder's files. Before this cut: `signoff sim signoff/pll.toml noise --corner ss -j 1
+--out build/me/nb2-ss` on commit b54bef6 (the circuits of commit abc9efd), in brackets below where
+a figure moved. The other corners: docs/noise_corners.md (`make noise-corners`, not
 in CI).
 
 Method (scripts/noise_budget.py, with scripts/noise_model.tcl):
 - The blocks are measured at the corner (scripts/char.tcl), and the 800 MHz point found in the
-  bench's own deck: band 0, VINT 1.2041 V, 800.40 MHz, the ring loaded by the output buffer, the
+  bench's own deck: band 0, VINT 1.1675 V, 799.79 MHz (1.2041 V, 800.40 MHz before), the ring loaded by the output buffer, the
   divider and the root buffer; the buffer's bias NB from the operating point (note "Noise budget:
   the buffer's bias held by the .ic, its NB and VDD sensitivities off").
 - The ring's impulse sensitivity function from 24 charge kicks of +2 fC and of -2 fC into P1 at
   successive phases, 5 periods apart, each kick's phase shift against an unkicked run of the same
-  deck: Gamma_rms = 0.643, Gamma_dc = -0.016, q_max = 117.6 fC; the two signs agree within 2.7%.
+  deck: Gamma_rms = 0.644, Gamma_dc = 0.003, q_max = 127.4 fC (0.643, -0.016, 117.6 fC); the two
+  signs agree within 3.7%.
 - Device noise from `.noise` (`.options sparse`) at 24 bias points of the cycle, each device's
   thermal and flicker parts apart, turned into phase noise by "A General Theory of Phase Noise in
   Electrical Oscillators" (section on cyclostationary noise sources: each device's effective ISF;
   white L = Gamma_rms^2 i_n^2 / (8 pi^2 f^2 q_max^2), flicker through the effective Gamma_dc); a
-  ring pfet's noise also draws charge from VC, counted through K_V R_OP (Gamma_VC = -0.172); the
+  ring pfet's noise also draws charge from VC, counted through K_V R_OP (Gamma_VC = -0.397, -0.172 before: R_OP about twice); the
   three stages are taken as equal (the sum over P1's devices times 3).
 - The regulator's and decoupling's noise on VC through K_V; NB's noise through the output buffer's
-  delay sensitivity (-0.246 ps/mV); each pump's output noise while it is on (the PFD's reset pulse:
+  delay sensitivity (-0.032 ps/mV; -0.246 before, when the buffer's tails took NB unfiltered); each pump's output noise while it is on (the PFD's reset pulse:
   fraction 0.069 of the cycle; the thermal part times that fraction, the flicker part times its
   square), the DAC's through both pumps; the REF input as the REF flip-flop's first clock
   inverter's noise over its slope (the node read from ebb_pfd's netlist and the kit's cell).
 - The loop: model/response.tcl's at the model's operating point for this band and VINT (the pump
   table's N = 8 words), in both forms, continuous-time and sampled at the reference rate:
   oscillator-side sources shaped by 1/(1 + L), the REF path by N L/(1 + L), each pump by its own
-  injection's transfer. **The figure is the worse loop's: the sampled loop, 3.60 ps against 3.53
-  ps for the continuous-time one**: the sampled loop passes more of every source, the ring's share
-  2.73 ps against 2.67 and the regulator's 2.20 against 2.16 (the integral pump's by 0.0001 ps
-  alone); where in frequency it does so was not taken apart.
+  injection's transfer. **The figure is the worse loop's: the sampled loop, 2.42 ps against 2.37
+  ps for the continuous-time one** (3.60 against 3.53 ps before); where in frequency the sampled
+  loop passes more was not taken apart.
 - Integrated 10 kHz to 50 MHz: jitter = sqrt(2 integral L(f) df) / (2 pi f0).
 - The code's tests (tests/test_noise.tcl): a synthetic run folder whose ISF, device noise, pumps and
   supply have a phase noise known in closed form, each part tight enough to catch a factor of 2
@@ -1433,25 +1434,32 @@ Method (scripts/noise_budget.py, with scripts/noise_model.tcl):
   regulator's, the supply's factor); the worse loop picked in both orders; missing and garbled
   inputs fail.
 
-By source, device noise (the row jitter; ss, build/me/nb2-ss). The free-running columns are the
+By source, device noise (the row jitter; ss, the 8-core CI run of commit 10b3337). The free-running columns are the
 oscillator-side sources without the loop; for the in-loop sources (pumps, DAC, REF) the figure in
 parentheses is the source referred to the PFD input times N squared, its level in band. Closed loop:
 the sampled loop.
 
 | source | white at 1 MHz, free-running (dBc/Hz) | flicker at 1 MHz, free-running (dBc/Hz) | closed loop at 1 MHz (dBc/Hz) | jitter, white part (ps rms) | jitter, flicker part (ps rms) | jitter (ps rms) |
 | --- | --- | --- | --- | --- | --- | --- |
-| ring devices | -103.0 | -95.1 | -105.4 | 1.40 | 2.35 | 2.73 |
-| regulator and decoupling (VC) | -107.5 | -96.3 | -106.9 | 0.83 | 2.04 | 2.20 |
-| integral pump | (-111.5) | (-122.9) | -117.2 | 0.67 | 0.34 | 0.75 |
-| proportional pump | (-127.9) | (-138.7) | -127.8 | 0.28 | 0.05 | 0.28 |
-| REF input, PFD | (-133.8) | (white: the edge's sampled noise) | -132.9 | 0.15 | - | 0.15 |
-| bias (NB into the buffer) | -139.4 | -140.9 | -148.0 | 0.07 | 0.03 | 0.08 |
-| pump DAC | (-144.2) | (-154.9) | -147.5 | 0.02 | 0.01 | 0.02 |
-| **total** | -92.1 (the oscillator-side sources) | | **-102.9** | | | **3.60** (continuous-time loop 3.53; row jitter: at most 10; stretch rows 8, met, and 3 (jitter_goal), not met) |
+| ring devices | -103.9 | -96.6 | -109.2 | 1.11 | 1.65 | 1.99 |
+| regulator and decoupling (VC) | -104.6 | -108.9 | -116.5 | 1.03 | 0.40 | 1.10 |
+| integral pump | (-110.9) | (-122.6) | -120.2 | 0.58 | 0.32 | 0.66 |
+| proportional pump | (-125.3) | (-137.3) | -125.1 | 0.44 | 0.07 | 0.45 |
+| REF input, PFD | (-133.8) | (white: the edge's sampled noise) | -133.3 | 0.17 | - | 0.17 |
+| bias (NB into the buffer) | -157.3 | -158.8 | -168.2 | 0.01 | 0.00 | 0.01 |
+| pump DAC | (-144.0) | (-154.5) | -148.0 | 0.03 | 0.01 | 0.03 |
+| **total** | -95.1 (the oscillator-side sources) | | **-108.0** | | | **2.42** (continuous-time loop 2.37; row jitter: at most 10; stretch rows 8 and 3 (jitter_goal), both met) |
 
-The ring's **1/f^3 corner**, where its flicker part meets its white part: **8.8 MHz** (an estimate);
-below it, which holds all of the loop's bandwidth, the ring's flicker part leads, and with the
-regulator's flicker part it sets the total; of the in-loop sources the integral pump's is the
+Before this cut (build/me/nb2-ss): the ring 2.73 ps (its flicker part 2.35), the regulator 2.20 ps
+(flicker 2.04), the integral pump 0.75, the proportional pump 0.28, NB 0.08, total 3.60 ps. The
+regulator's line fell by half with its long bias devices and R_M = 2 and is now mostly white; the
+ring's fell with its larger nfets and the higher loop bandwidth (6.0 against 4.5 MHz at N = 8, ss);
+NB's with the buffer's filtered tails; the proportional pump's rose (0.45 against 0.28 ps), the
+higher R_OP putting more of its current noise on VC.
+
+The ring's **1/f^3 corner**, where its flicker part meets its white part: **7.5 MHz** (an estimate;
+8.8 MHz before); below it, which holds all of the loop's bandwidth, the ring's flicker part leads
+the total, then the regulator's white part; of the in-loop sources the integral pump's is the
 largest in band.
 
 **The supply** (its own line, not in the row jitter). The estimate takes a supply noise that the
@@ -1459,16 +1467,16 @@ IP may meet in a many-core processor: a white density of **1 uV/sqrt(Hz)** (10 m
 to 100 MHz: the cores' switching noise as it reaches a shared 1.8 V rail after the package's
 decoupling), and **10 uV/sqrt(Hz) from 1 to 10 MHz** (30 mV rms: the band of the package-to-board
 resonance of a processor's power delivery, where its droops sit, and which straddles this loop's
-bandwidth, 4.5 MHz at N = 8 at ss (model bench, the two-core CI run of commit e207fd3), where the
+bandwidth, 6.0 MHz at N = 8 at ss (model bench, the 8-core CI run of commit 10b3337), where the
 loop rejects the oscillator's noise least). The whole, 32 mV rms, puts three standard deviations
 (96 mV) at about the specification's supply tolerance of 5% (90 mV). Two paths
 are counted, added as complex numbers and shaped as the oscillator's sources: the regulator, from
-its supply to VC (`.ac` at the 24 bias points, VC free, their mean): **-29.6 dB** from 10 kHz to
-10 MHz, -29.9 dB at 50 MHz, through K_V; and the output buffer's delay against its VDD, **-0.259
-ps/mV** (a 10 mV step of its supply in the op run; the supply bench's 5% step gives about
--0.27 ps/mV at ss). With that spectrum: **61.6 ps rms** (the regulator's path 61.3, the buffer's
-7.3), -68.7 dBc/Hz free-running and -79.6 dBc/Hz closed-loop at 1 MHz; with the device noise,
-61.7 ps. A quieter supply scales it: the jitter is proportional to the supply's noise amplitude.
+its supply to VC (`.ac` at the 24 bias points, VC free, their mean): **-35.0 dB** at 10 kHz and
+1 MHz, -33.9 dB at 10 MHz, -27.4 dB at 50 MHz, through K_V (-29.6 dB to 10 MHz before); and the
+output buffer's delay against its VDD, **-0.026 ps/mV** (a 10 mV step of its supply in the op run;
+-0.259 ps/mV before, the buffer's inner stages then on VDD). With that spectrum: **28.5 ps rms**
+(the regulator's path 28.3, the buffer's 0.69; 61.6 ps before, 61.3 and 7.3), -74.3 dBc/Hz
+free-running and -87.6 dBc/Hz closed-loop at 1 MHz; with the device noise, 28.6 ps. A quieter supply scales it: the jitter is proportional to the supply's noise amplitude.
 Not counted: the supply's path into the pumps, the DAC, the bias, the divider and the PFD.
 
 **At every corner** (docs/noise_corners.md, generated by `make noise-corners` from
