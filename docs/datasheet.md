@@ -1452,10 +1452,11 @@ the sampled loop.
 
 Before this cut (build/me/nb2-ss): the ring 2.73 ps (its flicker part 2.35), the regulator 2.20 ps
 (flicker 2.04), the integral pump 0.75, the proportional pump 0.28, NB 0.08, total 3.60 ps. The
-regulator's line fell by half with its long bias devices and R_M = 2 and is now mostly white; the
-ring's fell with its larger nfets and the higher loop bandwidth (6.0 against 4.5 MHz at N = 8, ss);
-NB's with the buffer's filtered tails; the proportional pump's rose (0.45 against 0.28 ps), the
-higher R_OP putting more of its current noise on VC.
+regulator's line fell by half and is now mostly white (its long bias devices, R_M = 2); the
+ring's fell (its larger nfets, and the higher loop bandwidth: 6.0 against 4.5 MHz at N = 8, ss);
+NB's with the buffer's filtered tails; the proportional pump's rose (0.45 against 0.28 ps: its
+current noise meets about twice the R_OP on VC). Each cause is the design's reason for the change;
+the estimate was not taken apart by cause.
 
 The ring's **1/f^3 corner**, where its flicker part meets its white part: **7.5 MHz** (an estimate;
 8.8 MHz before); below it, which holds all of the loop's bandwidth, the ring's flicker part leads
