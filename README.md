@@ -34,83 +34,81 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the two-core CI run: `.ci/run` on a clean clone of commit e207fd3 with an empty
-HOME under `taskset -c 0,1` (`make test` 4491 s; section "Run time" below): **SIGNOFF PASS** on both
-configurations, every binding row met at every corner and temperature it names, the four planted
-slips caught. The rows that run at -40 and 125 C (range, overlap, duty, divider, bias) give the
-worse of the two, or the span of both for a row with two limits; a figure printed "at least" or
-"at most" is the end of its bench's search, a bound (the divider divides at the top of its fmax
-search, 2000 MHz, and at the floor of its fmin search, 50 MHz). pfd_cp_offset is the worst of the
-N = 8 and N = 4 lock points over the 20 samples (88.5 ps at N = 4). Source: **extraction of
-ebb_vco, schematic of the other blocks** is the transistors with the drawn regulated ring as
-extracted from its layout (`make pex`) and every other block as its leaf cells' xschem netlists
-with the kit's junction areas and estimated wire loads; **schematic** is the leaf cells alone;
-**model** is model/ with its parameters measured by the same run at the same corner, on the same
-netlists; the jitter rows are **estimates** from simulated sensitivities and device noise (ngspice
-has no periodic noise analysis); the flow rows are the controller's routed layout. The table is the
-output of `tclsh scripts/tables.tcl results build/signoff/pll` on that run (the datasheet's summary
-is the same table). Stretch rows (the design's aims beyond the binding rows) are printed and gate
-nothing; those not met stand on `signoff/pending` with their figures: range_high_margin at ss 125 C
-(874.5 against 880 MHz), power_goal, supply_step at ff, supply_step_goal, period_spread, ref_spur and
-jitter_goal. Against the two-core run of commit 1a3b2cb, before the controller's rework (the lock
-timeout and retries, the fb divide-by-2, the write rules), every figure is the same to its last
-digit but the model's at ss N = 4 (bw_n4 5.121 -> 5.300 MHz, peaking_n4 0.849 -> 0.784 dB: the
-search, counting fb/2 edges at half the resolution, now takes band 2 there where it took band 3,
-the two nearly equally near 400 MHz at the reset VINT), cold_lock at tt (7.465 -> 7.145 us: the lock watch's 4 windows of 64 against 8 of 32), the
-logic bench's cases (16 -> 68) and the flow's slacks (the controller's new logic, fb timed at each
-corner's fastest period and the slow corner at ss -40 C: datasheet, "The controller through the
-stock OpenROAD flow"). The logic bench lists 10 cases as known misses
-(benches/logic/known_misses.txt: a target just beyond a band's end is held at the range's end by
-the proportional pump with a static phase error that the edge-counting lock detector reads as
-locked; datasheet, "The controller"), which it prints and does not count as failures. The commit after that run, 4c494f6 (the
-sequencer's loss-of-lock restart written once, and the logic bench's failure cases planned by one
-procedure; the same behaviour, two cells fewer), ran `.ci/run` whole again on 8 cores (clean
-clone, empty HOME: `make test` 1604 s, SIGNOFF PASS on both): every figure of the table the same
-but the flow's, whose layout moved with the two cells: setup / hold slack 0.5208 / 0.0103 ns at
-ss -40 C and 1.4701 / 0.0636 ns at ff (the datasheet's flow section).
+each corner, from the 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME,
+`make test` MAKE_TEST_S s; section "Run time" below): CI_VERDICT The rows that run at -40 and 125 C (range,
+overlap, duty, divider, bias) give the worse of the two, or the span of both for a row with two
+limits; a figure printed "at least" or "at most" is the end of its bench's search, a bound (the
+divider divides at the top of its fmax search, 2000 MHz, and at the floor of its fmin search, 50
+MHz). pfd_cp_offset is the worst of the N = 8 and N = 4 lock points over the 20 samples (115.8 ps
+at N = 4, sample 13; at most 6.8 ps at N = 8). Source: **extraction of ebb_vco, schematic of the
+other blocks** is the transistors with the drawn regulated ring as extracted from its layout (`make
+pex`) and every other block as its leaf cells' xschem netlists with the kit's junction areas and
+estimated wire loads; **schematic** is the leaf cells alone; **model** is model/ with its
+parameters measured by the same run at the same corner, on the same netlists; the jitter rows are
+**estimates** from simulated sensitivities and device noise (ngspice has no periodic noise
+analysis); the flow rows are the controller's routed layout. The table is the output of `tclsh
+scripts/tables.tcl results build/signoff/pll` on that run (the datasheet's summary is the same
+table); signoff's own notes label the rows "on the schematic" for a kind-models run, while the
+benches that hold ebb_vco simulate its extraction (`signoff/pll.toml`'s layout key).
+
+Stretch rows (the design's aims beyond the binding rows) are printed in the table and gate nothing.
+Met in this run: range_high_margin (923.4 MHz at ss 125 C against 880), range_low_margin (335.1
+MHz at ff 125 C against 360), power_goal (5.774 against 6 mW at tt), supply_step (10.56 / 9.93 /
+12.59 ps against 25 at tt / ss / ff), jitter_stretch and jitter_goal (2.416 ps at ss, an
+estimate, against 8 and 3). Not met, on `signoff/pending` with their figures: supply_step_goal (10
+ps: missed at tt by 0.56 ps and at ff by 2.59 ps, met at ss), period_spread (3 ps: 9.41 ps at ss,
+met at tt and ff) and ref_spur (-60 dBc: -54.2 / -42.6 / -57.9 dBc), each set by the proportional
+pump's kick on VC at each REF edge (datasheet, "Loop results" and "Supply step"). The binding
+rows' thinnest margins in this run: lock_all at ss, where the N step's slow tail (zeta 1.86) leaves
+the offsets spread by 83.0 ps over the lock window against the criterion's 100 ps; bw_n4 at ff,
+7.314 against 8 MHz; pfd_cp_offset, 115.8 against 200 ps. The logic bench lists 10 cases as known
+misses (benches/logic/known_misses.txt: a target just beyond a band's end is held at the range's
+end by the proportional pump with a static phase error that the edge-counting lock detector reads
+as locked; datasheet, "The controller"), which it prints and does not count as failures. The
+flow's figures equal those of the 8-core CI run of commit 4c494f6 (rtl/ and flow/ unchanged since).
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low | vco.fmin_mhz | <= 400 MHz | 249.7 (125 C) | 185.4 (125 C) | 324.4 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| range_high | vco.fmax_mhz | >= 800 MHz | 1108 (125 C) | 874.5 (125 C) | 1347 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| band_overlap | vco.overlap_min_pct | >= 10 % | 93.84 (125 C) | 91.85 (125 C) | 95.21 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.57 to 52.15 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| duty_corners | duty.duty_pct | 40 to 60 % | 49.71 to 51.06 (2 values) | 49.44 to 50.04 (2 values) | 50.36 to 51.24 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 88.5 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
+| range_low | vco.fmin_mhz | <= 400 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_high | vco.fmax_mhz | >= 800 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| band_overlap | vco.overlap_min_pct | >= 10 % | 92.27 (125 C) | 89.14 (125 C) | 94.18 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.71 to 52.39 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| duty_corners | duty.duty_pct | 40 to 60 % | 50.91 to 51.69 (2 values) | 50.81 to 52.32 (2 values) | 50.15 to 51.35 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 115.8 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
 | divider_fmax | div.fmax_mhz | >= 960 MHz | at least 2000 (-40 C) | 1545 (-40 C) | at least 2000 (-40 C) | schematic, bench div |
 | divider_fmin | div.fmin_mhz | <= 150 MHz | at most 50 (-40 C) | at most 50 (-40 C) | at most 50 (-40 C) | schematic, bench div |
 | bias_startup | bias.started | >= 1 | 1 (-40 C) | 1 (-40 C) | 1 (-40 C) | schematic, bench bias |
 | lock_tt | loop.locked | >= 1 (tt) | 1 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | lock_all | loop.locked | >= 1 | 1 | 1 | 1 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 31.07 | 13.42 | 16.36 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| power | loop.power_mw | <= 12 mW (tt) | 10.48 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| model_phase_step | loop.phase_step_err_pct | <= 20 % | 9.06 | 14.44 | 11.76 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| model_n_step | loop.n_step_err_pct | <= 20 % | 6.58 | 6.43 | 4.32 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 24.53 | 24.32 | 26.86 | extraction of ebb_vco, schematic of the other blocks, bench supply |
-| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 5.567 | 5.3 | 6.707 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 5.206 | 4.468 | 5.879 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| peaking_n4 | model.peaking_n4_db | <= 2 dB | 1.211 | 0.784 | 1.363 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| peaking_n8 | model.peaking_n8_db | <= 2 dB | 1.042 | 0.868 | 1.429 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 23.31 | 53.84 | 9.061 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| power | loop.power_mw | <= 12 mW (tt) | 5.774 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| model_phase_step | loop.phase_step_err_pct | <= 20 % | 5.78 | 8.35 | 10.54 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| model_n_step | loop.n_step_err_pct | <= 20 % | 6.55 | 7.08 | 8.84 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 10.56 | 9.93 | 12.59 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 6.447 | 6.851 | 7.314 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 6.384 | 6.044 | 6.324 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n4 | model.peaking_n4_db | <= 2 dB | 0.815 | 0.478 | 0.924 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n8 | model.peaking_n8_db | <= 2 dB | 0.63 | 0.485 | 1.112 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | cold_lock | model.cold_lock_us | <= 20 us | 7.145 | 7.785 | 7.955 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
-| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 | logic_bench | logic.failures | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
 | logic_cases | logic.cases | >= 6 (tt) | 68 |  |  | controller around the model, and Icarus; bench logic |
 | logic_unreachable | logic.unreachable_flagged | >= 1 (tt) | 1 |  |  | controller around the model, and Icarus; bench logic |
 | logic_reset | logic.reset_unknown_outputs | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
-| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.6147 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.0374 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.5208 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.0103 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | 1.47 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.0753 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.0636 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_derate | flow.derate_pct | >= 5 % (tt) | 5 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_routed | flow.route_violations | <= 0 (tt) | 0 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| range_high_margin (stretch) | vco.fmax_mhz | >= 880 MHz | 1108 (125 C) | 874.5 (125 C) | 1347 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| range_low_margin (stretch) | vco.fmin_mhz | <= 360 MHz | 249.7 (125 C) | 185.4 (125 C) | 324.4 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 10.48 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 24.53 | 24.32 | 26.86 | extraction of ebb_vco, schematic of the other blocks, bench supply |
-| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 4.778 | 5.438 | 5.511 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -49.49 | -45.26 | -57.2 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| jitter_goal (stretch) | noise.jitter_rms_ps | <= 3 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| range_high_margin (stretch) | vco.fmax_mhz | >= 880 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_low_margin (stretch) | vco.fmin_mhz | <= 360 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 5.774 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 10.56 | 9.93 | 12.59 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 2.485 | 9.413 | 1.775 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -54.19 | -42.57 | -57.93 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| jitter_goal (stretch) | noise.jitter_rms_ps | <= 3 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 
 The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
 `signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the same CI run: SIGNOFF PASS): zero

@@ -42,46 +42,46 @@ met").
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low | vco.fmin_mhz | <= 400 MHz | 249.7 (125 C) | 185.4 (125 C) | 324.4 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| range_high | vco.fmax_mhz | >= 800 MHz | 1108 (125 C) | 874.5 (125 C) | 1347 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| band_overlap | vco.overlap_min_pct | >= 10 % | 93.84 (125 C) | 91.85 (125 C) | 95.21 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.57 to 52.15 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| duty_corners | duty.duty_pct | 40 to 60 % | 49.71 to 51.06 (2 values) | 49.44 to 50.04 (2 values) | 50.36 to 51.24 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 88.5 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
+| range_low | vco.fmin_mhz | <= 400 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_high | vco.fmax_mhz | >= 800 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| band_overlap | vco.overlap_min_pct | >= 10 % | 92.27 (125 C) | 89.14 (125 C) | 94.18 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.71 to 52.39 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| duty_corners | duty.duty_pct | 40 to 60 % | 50.91 to 51.69 (2 values) | 50.81 to 52.32 (2 values) | 50.15 to 51.35 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 115.8 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
 | divider_fmax | div.fmax_mhz | >= 960 MHz | at least 2000 (-40 C) | 1545 (-40 C) | at least 2000 (-40 C) | schematic, bench div |
 | divider_fmin | div.fmin_mhz | <= 150 MHz | at most 50 (-40 C) | at most 50 (-40 C) | at most 50 (-40 C) | schematic, bench div |
 | bias_startup | bias.started | >= 1 | 1 (-40 C) | 1 (-40 C) | 1 (-40 C) | schematic, bench bias |
 | lock_tt | loop.locked | >= 1 (tt) | 1 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | lock_all | loop.locked | >= 1 | 1 | 1 | 1 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 31.07 | 13.42 | 16.36 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| power | loop.power_mw | <= 12 mW (tt) | 10.48 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| model_phase_step | loop.phase_step_err_pct | <= 20 % | 9.06 | 14.44 | 11.76 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| model_n_step | loop.n_step_err_pct | <= 20 % | 6.58 | 6.43 | 4.32 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 24.53 | 24.32 | 26.86 | extraction of ebb_vco, schematic of the other blocks, bench supply |
-| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 5.567 | 5.3 | 6.707 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 5.206 | 4.468 | 5.879 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| peaking_n4 | model.peaking_n4_db | <= 2 dB | 1.211 | 0.784 | 1.363 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| peaking_n8 | model.peaking_n8_db | <= 2 dB | 1.042 | 0.868 | 1.429 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 23.31 | 53.84 | 9.061 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| power | loop.power_mw | <= 12 mW (tt) | 5.774 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| model_phase_step | loop.phase_step_err_pct | <= 20 % | 5.78 | 8.35 | 10.54 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| model_n_step | loop.n_step_err_pct | <= 20 % | 6.55 | 7.08 | 8.84 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 10.56 | 9.93 | 12.59 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 6.447 | 6.851 | 7.314 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 6.384 | 6.044 | 6.324 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n4 | model.peaking_n4_db | <= 2 dB | 0.815 | 0.478 | 0.924 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n8 | model.peaking_n8_db | <= 2 dB | 0.63 | 0.485 | 1.112 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | cold_lock | model.cold_lock_us | <= 20 us | 7.145 | 7.785 | 7.955 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
-| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 | logic_bench | logic.failures | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
 | logic_cases | logic.cases | >= 6 (tt) | 68 |  |  | controller around the model, and Icarus; bench logic |
 | logic_unreachable | logic.unreachable_flagged | >= 1 (tt) | 1 |  |  | controller around the model, and Icarus; bench logic |
 | logic_reset | logic.reset_unknown_outputs | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
-| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.6147 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.0374 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.5208 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.0103 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | 1.47 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.0753 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.0636 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_derate | flow.derate_pct | >= 5 % (tt) | 5 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_routed | flow.route_violations | <= 0 (tt) | 0 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| range_high_margin (stretch) | vco.fmax_mhz | >= 880 MHz | 1108 (125 C) | 874.5 (125 C) | 1347 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| range_low_margin (stretch) | vco.fmin_mhz | <= 360 MHz | 249.7 (125 C) | 185.4 (125 C) | 324.4 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 10.48 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 24.53 | 24.32 | 26.86 | extraction of ebb_vco, schematic of the other blocks, bench supply |
-| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 4.778 | 5.438 | 5.511 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -49.49 | -45.26 | -57.2 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| jitter_goal (stretch) | noise.jitter_rms_ps | <= 3 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| range_high_margin (stretch) | vco.fmax_mhz | >= 880 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_low_margin (stretch) | vco.fmin_mhz | <= 360 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 5.774 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 10.56 | 9.93 | 12.59 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 2.485 | 9.413 | 1.775 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -54.19 | -42.57 | -57.93 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| jitter_goal (stretch) | noise.jitter_rms_ps | <= 3 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 
 Plots (each names its run in its title; drawn by scripts/plots.tcl from a fresh run or a named
 run folder):
