@@ -1508,17 +1508,16 @@ corner (-54.2 / -42.6 / -57.9 dBc), both the proportional pump's kick on VC at e
 decays with R_OP C_DEC (3 to 4 ns at tt and ss since this cut's regulator). The stretch rows
 range_high_margin (923.4 MHz at ss 125 C, 800 MHz inside bands 0 and 1 there), range_low_margin
 (335.1 MHz at ff 125 C), power_goal (5.774 mW at tt), supply_step (12.59 ps at worst, ff),
-jitter_stretch and jitter_goal (2.416 ps at ss, an estimate) are met. `signoff/pending`'s rows
-name working-tree runs (build/me/supply-*-x, loop-*-x) whose figures differ from this run's; it
-is the integrator's file and is left as it stands here.
+jitter_stretch and jitter_goal (2.416 ps at ss, an estimate) are met.
 
 The binding rows' thinnest margins in that run: lock_all at ss (the offsets spread by 83.0 ps
 over the lock window against the criterion's 100 ps: the N step's slow tail, zeta 1.86 at N = 8;
 section "Loop results"), bw_n4 at ff (7.314 against 8 MHz) and pfd_cp_offset (115.8 against 200
 ps, N = 4).
 
-**Outside the specification's corners** (`make skew`, not in CI: docs/skew.md, the model on the
-blocks measured at each point, commit 280b00b, the same figures as on 5f83e54): at sf, -40 C, 1.71 V the bandwidth at N = 4 is
+**Outside the specification's corners** (`make skew`, not in CI, and not run on this cut's
+circuits: docs/skew.md, the model on the blocks measured at each point, commit 280b00b, the same
+figures as on 5f83e54, the cut before): at sf, -40 C, 1.71 V the bandwidth at N = 4 is
 8.128 MHz, above the bw_n4 row's 8 MHz (every other figure of the five points within its row's
 limits, and every cold start locks). The pump table's N = 4 words were chosen at tt, ss and ff;
 there 400 MHz is taken in a lightly loaded band near the bottom of the control range, where the
