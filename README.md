@@ -123,6 +123,34 @@ The redrawn ring runs at 0.79 to 0.84 of its schematic on bench vcox (0.76 to 0.
 before; the datasheet's table by corner and temperature, working-tree runs of commit 03bee33's
 layout).
 
+### The second cut against commit 7f58336
+
+The regulated ring's second cut (the feed-forward regulator, the ring's larger nfets and the
+banks' larger MIM unit, the proportional DAC's legs at 22/32, the output buffer's inner stages on
+a filtered local supply, the redrawn ebb_vco) against commit 7f58336, whose figures come from the
+CI run of commit 508f401 (the same circuits; 8 cores; its README and datasheet). Now: the 8-core
+CI run of commit 10b3337 (this section's results table; fmin and fmax from its vco bench at each
+temperature, build/signoff/pll/spec/vco/C_temp_T, and the area from its `signoff run
+signoff/vco.toml`). Every figure is on the extraction of ebb_vco with the other blocks' schematics;
+the jitter is an estimate. Goal: the stretch row (or, for the area, the redraw's aim).
+
+| figure | goal | 7f58336 (CI run of 508f401) | 10b3337 (8-core CI run) | goal |
+| --- | --- | --- | --- | --- |
+| power at tt, loop.power_mw (mW) | power_goal <= 6 (binding row 12) | 10.48 | 5.774 | met |
+| supply step at tt, supply.period_dev_ps (ps) | supply_step <= 25; supply_step_goal <= 10 | 25.34 | 10.56 | 25 met; 10 missed by 0.56 ps: the period that holds the down step's ramp (ending 2.6 ns after it starts), the step's direct reach onto the ring and the buffer's output stage, no longer the pump's kick |
+| supply step at ss (ps) | the same | 24.32 | 9.93 | both met (the down step's ramp, 4.4 ns after it starts) |
+| supply step at ff (ps) | the same | 27.03 | 12.59 | 25 met; 10 missed by 2.59 ps: the period that holds the up step's ramp (ending 2.5 ns after it starts) |
+| fmax at tt -40 C / 125 C (MHz) | range_high_margin >= 880 | 1431.8 / 1112.0 | 1599.3 / 1138.1 | met |
+| fmax at ss -40 C / 125 C (MHz) | >= 880; 800 MHz inside two bands at ss 125 C | 1058.0 / 876.9 (800 MHz in band 0 alone) | 1259.8 / 923.4 (800 MHz in bands 0 and 1: band 1 reaches 825.5 MHz) | met |
+| fmax at ff -40 C / 125 C (MHz) | >= 880 | 1813.7 / 1350.5 | 1973.7 / 1357.0 | met |
+| fmin at tt -40 C / 125 C (MHz) | range_low_margin <= 360 | 180.4 / 249.4 | 239.2 / 270.1 | met |
+| fmin at ss -40 C / 125 C (MHz) | <= 360 | 120.3 / 179.4 (185.4 with the bench's crossings read right: datasheet, "Oscillator") | 176.3 / 212.3 | met |
+| fmin at ff -40 C / 125 C (MHz) | <= 360 | 256.0 / 324.4 | 313.3 / 335.1 | met, 24.9 MHz to spare (the bank's 3.0 um unit sets it) |
+| jitter at ss, noise.jitter_rms_ps (ps, estimate) | jitter_goal <= 3 | 3.523 | 2.416 | met |
+| ebb_vco's area, ebb_vco.area_um2 (um2) | <= 8000 | 12,252 (134.2 x 91.3 um) | AREA_NOW | met |
+| period spread at tt / ss / ff, loop.period_pkpk_ps (ps) | period_spread <= 3 | 4.785 / 5.431 / 5.497 | 2.485 / 9.413 / 1.775 | missed at ss by 6.41 ps: the proportional pump's kick on VC at each REF edge, whose pulse is as long as the REF-to-FB offset; at ss the offset is largest (mean 53.8 ps over the window, the N step's slow tail still in it; not taken apart further) |
+| reference spur at tt / ss / ff, loop.ref_spur_dbc (dBc) | ref_spur <= -60 | -49.48 / -45.16 / -57.03 | -54.19 / -42.57 / -57.93 | missed at every corner, by 2.1 dB at best (ff): the proportional pump's kick on VC, which decays with R_OP C_DEC (1.3 to 4.0 ns at N = 8) |
+
 The datasheet (`docs/datasheet.md`) has the figures by N and corner, the block figures that the
 model takes, the oscillator at each temperature, the controller's sequence and registers, and the
 runs. Plots (each names its run in its title; drawn by `scripts/plots.tcl`):
