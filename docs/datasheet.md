@@ -1281,6 +1281,9 @@ ps; a run of the bench on commit 7f58336 at tt, 25 ps steps).
 
 | corner | band, VINT preset | period_locked_ps (spread) | period_dev_up_ps (at) | period_dev_down_ps (at) | **period_dev_ps** | sign | run folder |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt 1.8 V 25 C, this cut | 3, 1.1937 V | 1249.949 (3.245) | +7.469 (603.818 ns) | +10.559 (1002.642 ns) | **10.559** | +1 (down step) | CI run of 10b3337 |
+| ss 1.71 V 125 C, this cut | 0, 1.1621 V | 1249.539 (14.121) | -8.582 (505.654 ns) | +9.930 (1004.374 ns) | **9.930** | +1 (down step) | CI run of 10b3337 |
+| ff 1.89 V -40 C, this cut | 3, 1.0791 V | 1249.994 (2.888) | -12.589 (502.452 ns) | +11.577 (1002.486 ns) | **12.589** | -1 (up step) | CI run of 10b3337 |
 | tt 1.8 V 25 C | 3, 1.2256 V | 1249.9 (5.679) | +17.046 (582.38 ns) | -16.133 (1132.7 ns) | **17.046** | +1 (up step) | build/me/sup2-tt |
 | ss 1.71 V 125 C | 0, 1.2019 V | 1249.8 (5.639) | +26.292 (592.73 ns) | -17.636 (1143.1 ns) | **26.292** | +1 (up step) | build/me/sup2-ss |
 | ff 1.89 V -40 C | 3, 1.116 V | 1250.0 (3.308) | +19.268 (593.48 ns) | -27.355 (1073.8 ns) | **27.355** | -1 (down step) | build/me/sup2-ff |
@@ -1292,10 +1295,23 @@ ps; a run of the bench on commit 7f58336 at tt, 25 ps steps).
 | older deck: ss | 0, 1.2023 V | 1249.855 (5.431) | +24.321 (592.679 ns) | +21.671 (1001.603 ns) | **24.321** | +1 (up step) | build/supply/run-ss |
 | older deck: ff | 3, 1.1163 V | 1250.013 (7.613) | +22.827 (603.425 ns) | -27.033 (1073.684 ns) | **27.033** | -1 (down step) | build/supply/run-ff |
 
-With the output buffer's inner stages on their own supply (section "Output buffer"; the first three
-rows): `signoff sim signoff/pll.toml supply --corner C -j 1 --out build/me/sup2-C` on commit 3789767's
+**This cut** (the first three rows: the 8-core CI run of commit 10b3337, folders
+build/signoff/pll/spec/supply/C; the feed-forward regulator, I_P at 22/32, the buffer's inner stages
+on vq, the redrawn ebb_vco): 10.56 / 9.93 / 12.59 ps at tt / ss / ff, the stretch row supply_step
+(25 ps) met at every corner and supply_step_goal (10 ps) met at ss alone. The worst period is now,
+at every corner, one of the periods that hold a ramp (ending 2.5 to 4.4 ns after the ramp's start,
+inside the 5 ps grid), no longer the proportional pump's kick 70 to 130 ns later: the smaller I_P
+and the longer R_OP C_DEC made the kick smaller (at tt the up window's worst, +7.47 ps at 603.8 ns,
+is such a kick). What is left of the ramp periods was not taken apart in this run (the VDD-to-VC
+path through the regulator, -35 dB at 1 MHz in the noise bench's `.ac`, and the buffer's output
+inverter on VDD). At ss the loop had not wholly settled when the step came: the locked mean's
+periods spread by 14.1 ps and the static phase error before the step is 117.5 ps (27.8 / 6.9 ps at
+tt / ff), with f_out 390 ppm above 800 MHz; the bench's lock criterion held (within 500 ppm).
+
+The rows after them: with the output buffer's inner stages on their own supply alone, on the
+regulator before (section "Output buffer"; rows 4 to 6): `signoff sim signoff/pll.toml supply --corner C -j 1 --out build/me/sup2-C` on commit 3789767's
 sources (schematic of ebb_outbuf as frozen; the regulated ring as extracted), 4 to 5 minutes of
-processor time a corner; the fourth row is the same bench on the sources before the change (commit
+processor time a corner; the seventh row is the same bench on the sources before the change (commit
 abc9efd, in a copy under build/base), run the same hour. The buffer no longer moves the periods that
 hold the ramps: at tt those read -7.91 / -8.38 ps (up) and +5.23 / +6.64 ps (down) where the ring's
 node P1 reads -6.18 / -8.28 and +7.28 / +6.39 ps, and at ss the up ramp's largest is -5.34 ps
