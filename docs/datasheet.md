@@ -1326,7 +1326,7 @@ phase now falls more wholly in one CLK_OUT period (-4.8 / +26.3 ps in the two pe
 against -3.8 / +24.3 ps with the buffer on VDD), at ff less wholly with the buffer's first sizes
 (-24.7 / -10.2 ps, 33 ps more delay) than with the final ones (-27.4 / -8.2 ps), and at tt the kick
 is split (+10.3 / +17.0 ps) (note "Supply bench: the pump's kick lands by the buffer's delay").
-So tt meets the 25 ps row and ss and ff miss it; the goal (10 ps) is missed at every corner, by the
+So on those sources tt met the 25 ps row and ss and ff missed it; the goal (10 ps) was missed at every corner, by the
 kick alone.
 
 Runs: `signoff sim signoff/pll.toml supply --corner C -j 1 --out build/loop/sup2_C` on commit
@@ -1337,9 +1337,9 @@ points included. Before: `signoff sim build/supply/pll.toml supply --corner C --
 build/supply/run-C` (the working tree's sources then: 25 ps steps throughout, 500 ns windows, the
 run to 1.5 us; 7.7, 10.0 and 9.9 minutes at tt, ss and ff on one core each; the deck of 7f58336
 gives the same figures to the digit, in its run at tt and by hand at ff, build/loop/F0). Source:
-transistors, the regulated ring as extracted. The stretch row supply_step (at most 25 ps) is now
-met at tt and ss (at ss by less than the figure's own error, below) and missed at ff;
-supply_step_goal (at most 10 ps) is missed at every corner; they gate nothing.
+transistors, the regulated ring as extracted. On those sources (the buffer on VDD) the stretch row
+supply_step (at most 25 ps) was met at tt and ss (at ss by less than the figure's own error, below)
+and missed at ff; supply_step_goal (at most 10 ps) was missed at every corner; they gate nothing.
 
 **What changed, and why.** The ramp periods (the worst at tt, and the down step's at ss) now come
 from edges at a step of at most 5 ps: at tt -21.598 against -20.300 ps (up) and +24.530 against
