@@ -440,6 +440,12 @@ The loop was not run at ss and ff with it (the supply bench's lock criterion hol
 
 ## Output duty cycle (bench `duty`, extraction)
 
+**This cut** (the 8-core CI run of commit 10b3337, the summary's rows): duty_corners 50.91 to
+51.69% at tt, 50.81 to 52.32% at ss and 50.15 to 51.35% at ff (-40 and 125 C), duty_mismatch
+47.71 to 52.39% over the 20 samples at tt; both rows met with at least 7.6 points to spare. The
+tables below are of the working-tree runs named with them (the buffer's change, on the regulator
+before).
+
 CLK_OUT's duty cycle at 800 MHz (benches/duty.sp): the regulated ring as extracted and its output
 buffer, CLK_OUT loaded by the divider and the clock tree's root buffer; the buffer's bias (an
 ebb_bias) solved by each trial's operating point; the deck finds the band (the first of 3, 2, 4,
@@ -514,6 +520,12 @@ it narrows the spread of the three stage delays (rise plus fall) from 6.4 ps to 
 tracks carry 30.0 / 30.3 / 30.9 fF.
 
 ## PFD and pump offset (bench `pfdcp`, extraction)
+
+**This cut** (the 8-core CI run of commit 10b3337, the bench's charge cycles of REF edges 2 and 3
+as benches/pfdcp.sp now has them, I_P at 22/32): over the 20 samples at tt the worst offset_ps is
+115.82 ps at N = 4 (sample 13; row pfd_cp_offset met with 84 ps to spare), and at N = 8 at most
+6.79 ps (58.48 ps before). The tables and figures below are of the cut before (commit 00a7078's
+working-tree runs), not rerun here without mismatch.
 
 The REF-to-FB skew at which the integral pump's net charge per REF cycle is zero, untrimmed, at two
 lock points in one run (one mismatch sample): N = 8 (800 MHz from 100 MHz, the pump table's ICPI =
