@@ -35,7 +35,11 @@ FB ───►└─────┘       └──▲───┘         │ 
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
 each corner, from the 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME,
-`make test` MAKE_TEST_S s; section "Run time" below): CI_VERDICT The rows that run at -40 and 125 C (range,
+no time line of its own: `make test` stopped at the failure below after about 1830 s by the
+log's file times; section "Run time" below): **SIGNOFF PASS** on `signoff/pll.toml` (every
+binding row met at every corner and temperature it names, its three planted slips caught) and
+**SIGNOFF FAIL** on `signoff/vco.toml`, whose row drawn_range_high gave no figure at ss -40 C (the
+drawn block's table below), so that the CI run failed (rc 2). The rows that run at -40 and 125 C (range,
 overlap, duty, divider, bias) give the worse of the two, or the span of both for a row with two
 limits; a figure printed "at least" or "at most" is the end of its bench's search, a bound (the
 divider divides at the top of its fmax search, 2000 MHz, and at the floor of its fmin search, 50
@@ -111,13 +115,20 @@ flow's figures equal those of the 8-core CI run of commit 4c494f6 (rtl/ and flow
 | jitter_goal (stretch) | noise.jitter_rms_ps | <= 3 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 
 The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
-`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the same CI run: SIGNOFF PASS): zero
-DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched, area 134.2 x 91.3 um =
-12,252 um2, and
+`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the same CI run: **SIGNOFF FAIL**):
+zero DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched, lef and pex passed,
+the planted slip caught, area 74.6 x 105.5 um = 7,870 um2 (ebb_vco.area_um2 = 7870.3; 12,252 um2
+before the redraw), and its one row measured at five of its six points: at ss -40 C the vcox run
+printed "ERROR vcox: no CLK_OUT crossing after 12 ns" (build/signoff/vco/spec/vcox/ss_temp_-40),
+so the spec check ended in ERROR (1 of 2 items). The bench's `.ic v(nb)=0.8` holds the output
+buffer's filtered tail bias (about 90 ns behind NB since this cut) at 0.8 V through its 24 ns run;
+the same deck started with NB and the filtered node at 0.893 V, the bias's level there, gives
+1227.7 MHz at ss -40 C (a scratch hand run; note "vcox bench: the .ic on NB left the buffer's
+filtered tails starved at ss -40 C"). benches/vcox.sp is not changed here.
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1113 (125 C) | 877.8 (125 C) | 1351 (125 C) | extraction of ebb_vco, bench vcox |
+| drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1142 (125 C) | 927.9 (125 C); no figure at -40 C | 1360 (125 C) | extraction of ebb_vco, bench vcox |
 
 The redrawn ring runs at 0.79 to 0.84 of its schematic on bench vcox (0.76 to 0.83 on the layout
 before; the datasheet's table by corner and temperature, working-tree runs of commit 03bee33's
