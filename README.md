@@ -197,7 +197,50 @@ in cal_fail.
 
 ## Run time
 
-CI must fit a 2-core machine: the recorded run is the two-core one, `.ci/run` on a clean clone of
+**This commit, 10b3337, on 8 cores** (`.ci/run` on a clean clone, empty HOME, 8 cores shared with
+other work on the machine): `make test` ran about **1830 s (30.5 minutes)** until it stopped at
+`signoff/vco.toml`'s SIGNOFF FAIL (the log's file times, 09:59:37 to 10:30:10 UTC, with
+`apt-get`'s check; make having failed, the run printed no time of its own): the build, the
+project's tests and the synthesis check 1.6 minutes, `signoff run signoff/pll.toml` 28.3 minutes
+(its spec check 1431 s, the planted slips 268 s), `signoff run signoff/vco.toml` 0.6 minute. The
+8-core CI run of commit 4c494f6 took 1604 s (26.7 minutes) for `make test`. No processor time was
+taken in this run (no GNU time, no `make times`). Each bench's runs and wall times, from the run
+folders' file times (a run from signoff's first file in its folder to its last; processor time not
+measured):
+
+| bench | runs | longest wall, 8 cores (min) | wall, summed, 8 cores (min) | wall, summed, `make times` of d423413 (min) |
+| --- | --- | --- | --- | --- |
+| bias | 6 | 0.1 | 0.5 | 0.4 |
+| div | 6 | 3.6 | 15.3 | 12.3 |
+| duty | 26 | 0.6 | 8.5 | 5.3 |
+| fault band_search_compare (bench logic) | 1 | 3.4 | 3.4 | 4.9 |
+| fault bias_startup_left_out (bench bias) | 6 | 0.1 | 0.3 | 0.2 |
+| fault dac_prop_msb_leg (bench model) | 3 | 1.8 | 5.0 | 5.7 |
+| flow | 1 | 7.4 | 7.4 | 7.8 |
+| logic | 1 | 4.8 | 4.8 | 4.9 |
+| loop | 3 | 13.6 | 38.9 | 34.3 |
+| model | 3 | 3.2 | 8.5 | 6.3 |
+| noise | 1 | 6.1 | 6.1 | 5.2 |
+| pfdcp | 20 | 2.3 | 40.9 | 19.2 |
+| supply | 3 | 9.4 | 26.0 | 21.8 |
+| vco | 6 | 1.5 | 6.9 | 4.7 |
+| vcox (`signoff/vco.toml`) | 6 | 0.3 | 1.6 | 1.4 |
+| all of the above |  |  | 174.1 | 134.4 |
+
+**The two-core run was not repeated for this commit.** An estimate of it: the pfdcp bench's
+samples now run their charge cycles on REF edges 2 and 3, to 40.1 ns, and take about 1.8 minutes
+of one core a sample (`signoff/pll.toml`'s comment on the bench; 2.05 minutes of wall time on
+average in this run) against 0.96 before, about 17 processor-minutes more for the 20 samples.
+With that alone, the two-core run of commit e207fd3 (74.9 minutes, 144.2 processor-minutes) would
+take about 84 minutes; the other benches' summed wall times in this run are 16% above `make
+times`'s of commit d423413 (131.6 against 113.8 minutes, pfdcp and vcox left out), a share of it
+the machine's other load, which cannot be told apart from file times: were all of it the benches'
+own, about 94 minutes. So about 84 to 94 minutes on two cores, over the 75 minutes recorded
+before; a timed run (`make times`, or `.ci/run` under `taskset -c 0,1`) would settle it. Each
+bench's `minutes` in `signoff/pll.toml` stays at least twice its longest wall in this run (pfdcp
+40 against 2.3, loop 60 against 13.6, supply 25 against 9.4).
+
+**Before this commit.** CI must fit a 2-core machine: the recorded run is the two-core one, `.ci/run` on a clean clone of
 commit e207fd3 with an empty HOME under `taskset -c 0,1` (`make signoff` runs `signoff run
 -j $(nproc)`, here 2): `make test` **4491 s (74.9 minutes)**, the whole `.ci/run` 74.9 minutes and
 144.2 processor-minutes (user and system, GNU time over `.ci/run`): the build, the project's tests
