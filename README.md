@@ -329,10 +329,12 @@ line); `make times` runs the project's tests, then the sign-off with its simulat
 timed, and writes the run-time tables above (build/times/). In the two-core run the loop bench took 12.8 minutes of wall time at
 its longest corner (about 10 processor-minutes a corner: the transistor deck on one core, the
 characterisation beside it); `make run` alone took 7.7 minutes (a working-tree `signoff sim` of the
-loop bench at tt on a loaded 8-core machine). `make test` ends
-SIGNOFF PASS on `signoff/pll.toml` (every row of the specification measured and every binding row
-met; the stretch rows printed, those unmet listed on `signoff/pending`) and on `signoff/vco.toml`,
-with the planted slips caught, in 75 minutes on 2 cores and 26 on 8 (section "Run time"). `make
+loop bench at tt on a loaded 8-core machine). `make test` ran
+`signoff/pll.toml` to SIGNOFF PASS on commit 10b3337 (every row of the specification measured and
+every binding row met; the stretch rows printed, those unmet listed on `signoff/pending`; the
+planted slips caught) and `signoff/vco.toml` to SIGNOFF FAIL (the vcox bench gave no figure at ss
+-40 C: section "Results"), in about 30.5 minutes on 8 cores (75 minutes on 2 cores for commit
+e207fd3, both SIGNOFF PASS; section "Run time"). `make
 flow` takes about 7 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes for
 tt, ss and ff on 8 cores, measured before the loop deck's run was shortened).
 
