@@ -159,7 +159,9 @@ core with VINT_RST high for the level and rising from VINT = 0 for tau_rst), run
 of a scratch configuration (build/char/rst.toml: signoff/pll.toml plus that bench) by `signoff sim
 build/char/rst.toml rst --corner C --at temp=T`, run folders `build/char/rst-C-T`, commit b6f1735
 (the reset deck is the same at 2adc1cf); extraction of ebb_vco, schematic of the other blocks. The
-25 C and own-corner rows equal the model bench's vint_rst and tau_rst_ns.
+25 C and own-corner rows equal the model bench's vint_rst and tau_rst_ns of that commit; in the
+8-core CI run of commit 10b3337 vint_rst is the same to the digit and tau_rst_ns 2.905 / 4.882 /
+1.939 at tt / ss / ff (2.0 to 2.3% longer; the characterisation's C_INT 2.4 to 2.9% larger).
 
 | corner | temperature | VDD | control range (V) | vint_rst (V) | vint_rst - 0.9 V | tau_rst (ns) | the characterisation's sweep (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -448,7 +450,9 @@ pump's kick into one period). The buffer's own device noise is not in the noise 
 --out build/me/loop-tt`; the regulated ring as extracted): locked, static phase error 31.00 ps,
 power 10.43 mW, the model within 7.95% (phase step) and 6.56% (N step), period_pkpk 4.42 ps,
 ref_spur -50.01 dBc (the CI run of e207fd3: 31.07 ps, 10.48 mW, 9.06 and 6.58%, 4.78 ps, -49.49 dBc).
-The loop was not run at ss and ff with it (the supply bench's lock criterion holds at all three).
+The loop was not run at ss and ff with it (the supply bench's lock criterion holds at all three);
+with every part of this cut, the CI run of commit 10b3337 ran it at all three (section "Loop
+results").
 
 ## Output duty cycle (bench `duty`, extraction)
 
