@@ -203,11 +203,12 @@ after the start for the first band of a point and 2 ns after the switch for the 
 mean over that period; crossings and means are the deck's own arithmetic over the saved time points
 (benches/vco.sp's header). Run: the 8-core CI run of commit 10b3337 (its folders
 build/signoff/pll/spec/vco/C_temp_T, the figures printed in each run.log; VC - VINT the extremes of
-vco_table.txt over every band and point), and for the tt 25 C row TT25_RUN.
+vco_table.txt over every band and point), and for the tt 25 C row `signoff sim signoff/pll.toml vco --corner tt --at temp=25 -j 1 --out
+build/me/vco-tt25` on commit 10b3337's sources (working tree, after the CI run).
 
 | corner | fmin_mhz (band 7, 0.9 V) | fmax_mhz (band 0, top) | overlap_min_pct | Kv band 3 (MHz/V) | band, VINT for 800 MHz | R_OP (ohm) | ring + regulator (mW) | VC - VINT over the range (mV) |
 |---|---|---|---|---|---|---|---|---|
-TT25_ROW
+| tt 25 C | 253.5 | 1367.1 | 93.73 | 1564 | 3, 1.1940 V | 196.8 | 2.231 | -31.0 to +0.6 |
 | tt -40 C | 239.2 | 1599.3 | 94.81 | 1981 | 3, 1.1446 V | 170.2 | 2.269 | -9.9 to +11.9 |
 | tt 125 C | 270.1 | 1138.1 | 92.27 | 1155 | 3, 1.2765 V | 249.1 | 2.248 | -64.3 to -17.0 |
 | ss -40 C | 176.3 | 1259.8 | 92.76 | 1708 | 3, 1.2242 V | 161.4 | 2.484 | +1.6 to +21.0 |
@@ -1196,8 +1197,8 @@ The static phase error (23.3 / 53.8 / 9.1 ps at tt / ss / ff, FB late; at ss mos
 is the pump's zero-skew charge per cycle over I_I at the lock's VINT; with ebb_cp's compensation
 capacitor MCN that charge crosses zero near 1.06 V at tt (note "ebb_cp: the zero-charge point sat
 above the loop's operating region"). **Power at tt, 5.774 mW** (12 mW allowed; the stretch row
-power_goal, 6 mW, met by 0.23 mW; 10.48 mW before): the ring and regulator draw about 2.2 mW at the
-800 MHz point (oscillator table) against 5.5 mW before, and the proportional pump's static mirror
+power_goal, 6 mW, met by 0.23 mW; 10.48 mW before): the ring and regulator draw 2.231 mW at the
+800 MHz point at tt 25 C (oscillator table) against 5.483 mW before, and the proportional pump's static mirror
 current (about 2 I_P) is 22/32 of before at the same words; section "Power by block" has the split.
 
 **Deterministic jitter** (noiseless runs; never random jitter, which is the noise budget's
