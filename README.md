@@ -34,9 +34,9 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME,
-no time line of its own: `make test` stopped at the failure below after about 1830 s by the
-log's file times; section "Run time" below): **SIGNOFF PASS** on `signoff/pll.toml` (every
+each corner, from the 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME;
+`make test` stopped at the failure below after about 1830 s by the log's file times, printing no
+time of its own; section "Run time" below): **SIGNOFF PASS** on `signoff/pll.toml` (every
 binding row met at every corner and temperature it names, its three planted slips caught) and
 **SIGNOFF FAIL** on `signoff/vco.toml`, whose row drawn_range_high gave no figure at ss -40 C (the
 drawn block's table below), so that the CI run failed (rc 2). The rows that run at -40 and 125 C (range,
@@ -59,10 +59,11 @@ Stretch rows (the design's aims beyond the binding rows) are printed in the tabl
 Met in this run: range_high_margin (923.4 MHz at ss 125 C against 880), range_low_margin (335.1
 MHz at ff 125 C against 360), power_goal (5.774 against 6 mW at tt), supply_step (10.56 / 9.93 /
 12.59 ps against 25 at tt / ss / ff), jitter_stretch and jitter_goal (2.416 ps at ss, an
-estimate, against 8 and 3). Not met, on `signoff/pending` with their figures: supply_step_goal (10
-ps: missed at tt by 0.56 ps and at ff by 2.59 ps, met at ss), period_spread (3 ps: 9.41 ps at ss,
-met at tt and ff) and ref_spur (-60 dBc: -54.2 / -42.6 / -57.9 dBc), each set by the proportional
-pump's kick on VC at each REF edge (datasheet, "Loop results" and "Supply step"). The binding
+estimate, against 8 and 3). Not met, each on `signoff/pending`: supply_step_goal (10 ps: missed at
+tt by 0.56 ps and at ff by 2.59 ps, met at ss; the worst periods are now those that hold the
+supply's ramps: datasheet, "Supply step"), period_spread (3 ps: 9.41 ps at ss, met at tt and ff)
+and ref_spur (-60 dBc: -54.2 / -42.6 / -57.9 dBc), both the proportional pump's kick on VC at each
+REF edge (datasheet, "Loop results"). The binding
 rows' thinnest margins in this run: lock_all at ss, where the N step's slow tail (zeta 1.86) leaves
 the offsets spread by 83.0 ps over the lock window against the criterion's 100 ps; bw_n4 at ff,
 7.314 against 8 MHz; pfd_cp_offset, 115.8 against 200 ps. The logic bench lists 10 cases as known
