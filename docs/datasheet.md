@@ -1246,26 +1246,29 @@ the regulator's row the rest of ebb_vco's VDD current; the proportional pump's s
 switched source likewise from its cell's devices. Source: extraction (ebb_vco as drawn, the other
 blocks as their schematics). Before: the circuits of commit abc9efd (`tclsh scripts/power_table.tcl
 run --loop-mw 10.48 ...` on commit c1333bb, which changes no circuit; run folder
-build/power/runs, 2.9 minutes on one core). After: the redesigned regulator and output buffer,
-not run yet (`make power` on those circuits fills it).
+build/power/runs, 2.9 minutes on one core). After: this cut, the circuits of commit 10b3337 (`make
+netlists layout pex`, then `make power POWER_LOOP=F` with F the 8-core CI run's build/signoff/pll,
+whose loop bench's power_mw the sum is checked against; run folder build/power/runs, 3.5 minutes
+on one core; docs/power.md as that run wrote it: band 3 and VINT 1.1937 V from the deck's passes,
+locked, static phase error 23.8 ps, f_out 800.0164 MHz).
 
-| block | before (mW) | share | after (mW) |
-| --- | --- | --- | --- |
-| ring (its current from VC, 0.559 mA, at VDD) | 1.006 | 9.6% | not run |
-| regulator (ebb_vco's VDD current less the ring's) | 4.467 | 42.6% | not run |
-| decoupling (gate current: none in the kit's model) | 0.000 | 0.0% | not run |
-| output buffer | 0.320 | 3.0% | not run |
-| divider | 0.259 | 2.5% | not run |
-| PFD | 0.084 | 0.8% | not run |
-| proportional pump, static mirror | 3.710 | 35.4% | not run |
-| proportional pump, switched source | 0.169 | 1.6% | not run |
-| integral pump | 0.095 | 0.9% | not run |
-| pump DAC | 0.156 | 1.5% | not run |
-| loop filter (C_INT and its reset switch) | 0.000 | 0.0% | not run |
-| bias | 0.220 | 2.1% | not run |
-| **sum** | **10.484** | | not run |
-| the loop bench's power_mw (the 8-core CI run of commit 4c494f6) | 10.48 | | |
-| sum against it (tolerance 1%) | +0.04% | | |
+| block | before (mW) | share | after (mW) | share |
+| --- | --- | --- | --- | --- |
+| ring (its current from VC, 0.559 mA before, 0.600 mA after, at VDD) | 1.006 | 9.6% | 1.080 | 18.7% |
+| regulator (ebb_vco's VDD current less the ring's) | 4.467 | 42.6% | 1.152 | 20.0% |
+| decoupling (gate current: none in the kit's model) | 0.000 | 0.0% | 0.000 | 0.0% |
+| output buffer | 0.320 | 3.0% | 0.279 | 4.8% |
+| divider | 0.259 | 2.5% | 0.259 | 4.5% |
+| PFD | 0.084 | 0.8% | 0.084 | 1.4% |
+| proportional pump, static mirror | 3.710 | 35.4% | 2.338 | 40.5% |
+| proportional pump, switched source | 0.169 | 1.6% | 0.133 | 2.3% |
+| integral pump | 0.095 | 0.9% | 0.087 | 1.5% |
+| pump DAC | 0.156 | 1.5% | 0.142 | 2.5% |
+| loop filter (C_INT and its reset switch) | 0.000 | 0.0% | 0.000 | 0.0% |
+| bias | 0.220 | 2.1% | 0.220 | 3.8% |
+| **sum** | **10.484** | | **5.774** | |
+| the loop bench's power_mw (the 8-core CI runs of commits 4c494f6 and 10b3337) | 10.48 | | 5.774 | |
+| sum against it (tolerance 1%) | +0.04% | | -0.00% | |
 
 VC's split: of the ring's 1.006 mW at VDD, 0.650 mW is dissipated in the ring (VC, 1.164 V, times
 its current) and 0.355 mW in the regulator's output device (VDD - VC times it); the proportional
@@ -1277,6 +1280,15 @@ branch (0.365 mA). The
 proportional pump's static mirror is its two legs of I_P (1.032 and 1.028 mA: the reference leg
 that the DAC sinks, and the leg that feeds the sink's mirror), which conduct all the time; its
 switched source carries 0.094 mA on average. The regulator and that mirror are 78% of the sum.
+
+After this cut: 5.774 mW, 45% less. The regulator's row fell from 4.467 to 1.152 mW (the
+feed-forward device MFF supplies 0.534 mA of the ring's 0.600 mA, at the cost of that current, and
+the amplifier's tail is about 0.3 of the ring's current), the proportional pump's static mirror
+from 3.710 to 2.338 mW (its two legs 0.650 and 0.649 mA: I_P at 22/32 of before, and a lower VINT
+at the lock, 1.1937 against 1.2257 V), and the output buffer's from 0.320 to 0.279 mW; the ring's
+rose from 1.006 to 1.080 mW (0.600 against 0.559 mA: VC at 1.1737 against 1.164 V, 0.704 mW in
+the ring and 0.376 mW in the regulator's output devices). The proportional pump's mirror is now
+the largest row (40.5%), then the regulator (20.0%) and the ring (18.7%).
 
 ## Supply step (bench `supply`: extraction; stretch rows supply_step and supply_step_goal)
 
