@@ -159,11 +159,12 @@ proc noise_plot {{folder {}}} {
     if {![regexp -line {^# f_hz (.*)$} $text -> cols]} { error "plots: $table has no column line" }
     set names [concat f_hz [regexp -all -inline {\S+} $cols]]
     set plots {}
-    foreach {src label colour} {ring "ring" "#1f77b4" reg "regulator (VC)" "#ff7f0e" bias "bias (NB into the buffer)" "#2ca02c" pump_i "integral pump" "#d62728" pump_p "proportional pump" "#9467bd" dac "pump DAC" "#8c564b" ref "REF input, PFD" "#e377c2"} {
-        set io [lsearch -exact $names ol_$src]; set ic [lsearch -exact $names cl_$src]
-        if {$io < 0 || $ic < 0} { error "plots: $table has no columns ol_$src, cl_$src" }
+    # (the loop's variable is not src: src is the title's source line)
+    foreach {key label colour} {ring "ring" "#1f77b4" reg "regulator (VC)" "#ff7f0e" bias "bias (NB into the buffer)" "#2ca02c" pump_i "integral pump" "#d62728" pump_p "proportional pump" "#9467bd" dac "pump DAC" "#8c564b" ref "REF input, PFD" "#e377c2"} {
+        set io [lsearch -exact $names ol_$key]; set ic [lsearch -exact $names cl_$key]
+        if {$io < 0 || $ic < 0} { error "plots: $table has no columns ol_$key, cl_$key" }
         lappend plots "\"$table\" using 1:[expr {$ic + 1}] with lines lw 2 lc rgb \"$colour\" title \"$label, closed loop\""
-        if {$src in {ring reg bias}} {
+        if {$key in {ring reg bias}} {
             lappend plots "\"$table\" using 1:[expr {$io + 1}] with lines dt 2 lc rgb \"$colour\" title \"$label, free-running\""
         }
     }

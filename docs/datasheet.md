@@ -263,7 +263,8 @@ the control range; fmin at ff 125 C was 324.4 MHz (19% under its limit). That ex
 ring at 0.76 to 0.83 of its schematic (0.79 to 0.84 on the redrawn layout: table of the drawn block
 below), so it needed a higher VC for 800 MHz: the ring and regulator drew 4.0 to 6.1 mW there
 against 4.2 to 5.1 mW on the schematic (the same CI run of f8be4fc). The tuning curves at tt 25 C in
-`docs/plots/tuning_tt.png` are of the cut before (drawn from the bench before).
+`docs/plots/tuning_tt.png` are this cut's (`tclsh scripts/plots.tcl tuning:build/me/vco-tt25`,
+the tt 25 C row's run).
 
 ## The drawn block: ebb_vco (layout/ebb_vco.tcl, extraction)
 
@@ -1214,8 +1215,9 @@ and missed at every corner for the second.
 run of commit 10b3337 the model from the same preset follows the transistors within 5.78 / 8.35 /
 10.54% on the phase step and 6.55 / 7.08 / 8.84% on the N step's frequency response at tt / ss /
 ff (20% allowed; 9.06 / 14.44 / 11.76% and 6.58 / 6.43 / 4.32% in the two-core CI run of commit
-e207fd3). `docs/plots/model_vs_loop_tt.png` is of the two-core CI run of commit 1a3b2cb, the cut
-before (its N-step offset then peaked 8% higher than the transistors' at tt, 4.71 against 4.38 ns).
+e207fd3). `docs/plots/model_vs_loop_tt.png` is this run's tt folder: the model's N-step offset peaks 14%
+higher than the transistors' (4.34 against 3.81 ns; 8% on the cut before, 4.71 against 4.38 ns),
+and its frequency overshoots to 812.4 MHz against 810.2.
 The phase-step figure at ss was 10.66% on the cut before with the characterisation of commit
 7f58336 and 14.44% with the settled oscillator sweep (note "Loop bench: the model's phase-step
 agreement at ss moved from 10.7% to 14.4% with the new sweep").
@@ -1549,9 +1551,8 @@ row names, is not the worst of the three for device noise: tt is, by 0.4 ps.
 Not in the estimate: the output buffer's and the divider's own device noise, the PFD's flip-flops
 beyond the first clock inverter, the reference source's own jitter, substrate noise.
 `docs/plots/phase_noise_ss.png`: phase noise by source, free-running and closed-loop, drawn from
-the two-core CI run of commit 1a3b2cb (`tclsh scripts/plots.tcl noise:FOLDER` with that run's
-build/signoff/pll/spec/noise/ss), before the white and flicker parts, the worse loop and the NB
-operating point: its total is the continuous-time loop's 3.54 ps.
+the 8-core CI run of commit 10b3337 (`tclsh scripts/plots.tcl noise:FOLDER` with that run's
+build/signoff/pll/spec/noise/ss; estimates); its closed-loop total is the sampled loop's.
 
 ## What is not met
 
