@@ -1426,7 +1426,8 @@ extracted) at every N from 4 to 8, each from preset codes with a 1 ns phase erro
 table's words for that N, target N x 100 MHz, no N step, to 2.0 us, and records each point,
 failures too, in the generated docs/sweep_n.md (the command, the run folders and the commit are
 at its top). Run: `make sweep-n SWEEP_CORNERS=tt,ss,ff SWEEP_JOBS=8` on the clean clone of commit
-508f401 after its CI run (15 points, 17 minutes on 8 cores). Every point locked. Source:
+508f401 after its CI run (15 points, 17 minutes on 8 cores), the circuits before this cut; not
+rerun on this cut's circuits. Every point locked. Source:
 transistors, ebb_vco extracted; not the model. Not part of CI.
 
 | N | static phase error tt / ss / ff (ps) | power tt / ss / ff (mW) | preset band tt / ss / ff |
