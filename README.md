@@ -159,7 +159,7 @@ the jitter is an estimate. Goal: the stretch row (or, for the area, the redraw's
 | fmin at ss -40 C / 125 C (MHz) | <= 360 | 120.3 / 179.4 (185.4 with the bench's crossings read right: datasheet, "Oscillator") | 176.3 / 212.3 | met |
 | fmin at ff -40 C / 125 C (MHz) | <= 360 | 256.0 / 324.4 | 313.3 / 335.1 | met, 24.9 MHz to spare (the bank's 3.0 um unit sets it) |
 | jitter at ss, noise.jitter_rms_ps (ps, estimate) | jitter_goal <= 3 | 3.523 | 2.416 | met |
-| ebb_vco's area, ebb_vco.area_um2 (um2) | <= 8000 | 12,252 (134.2 x 91.3 um) | AREA_NOW | met |
+| ebb_vco's area, ebb_vco.area_um2 (um2) | <= 8000 | 12,252 (134.2 x 91.3 um) | 7,870 (74.6 x 105.5 um; ebb_vco.area_um2 = 7870.3 in the CI run's `signoff run signoff/vco.toml`, which ended SIGNOFF FAIL on its vcox row at ss -40 C) | met |
 | period spread at tt / ss / ff, loop.period_pkpk_ps (ps) | period_spread <= 3 | 4.785 / 5.431 / 5.497 | 2.485 / 9.413 / 1.775 | missed at ss by 6.41 ps: the proportional pump's kick on VC at each REF edge, whose pulse is as long as the REF-to-FB offset; at ss the offset is largest (mean 53.8 ps over the window, the N step's slow tail still in it; not taken apart further) |
 | reference spur at tt / ss / ff, loop.ref_spur_dbc (dBc) | ref_spur <= -60 | -49.48 / -45.16 / -57.03 | -54.19 / -42.57 / -57.93 | missed at every corner, by 2.1 dB at best (ff): the proportional pump's kick on VC, which decays with R_OP C_DEC (1.3 to 4.0 ns at N = 8) |
 
