@@ -146,12 +146,12 @@ temperature, build/signoff/pll/spec/vco/C_temp_T, and the area from its `signoff
 signoff/vco.toml`). Every figure is on the extraction of ebb_vco with the other blocks' schematics;
 the jitter is an estimate. Goal: the stretch row (or, for the area, the redraw's aim).
 
-| figure | goal | 7f58336 (CI run of 508f401) | 10b3337 (8-core CI run) | goal |
+| figure | goal | 7f58336 (CI run of 508f401) | 10b3337 (8-core CI run) | verdict; for a goal missed, its best figure and what sets it |
 | --- | --- | --- | --- | --- |
 | power at tt, loop.power_mw (mW) | power_goal <= 6 (binding row 12) | 10.48 | 5.774 | met |
-| supply step at tt, supply.period_dev_ps (ps) | supply_step <= 25; supply_step_goal <= 10 | 25.34 | 10.56 | 25 met; 10 missed by 0.56 ps: the period that holds the down step's ramp (ending 2.6 ns after it starts), the step's direct reach onto the ring and the buffer's output stage, no longer the pump's kick |
+| supply step at tt, supply.period_dev_ps (ps) | supply_step <= 25; supply_step_goal <= 10 | 25.34 | 10.56 | 25 met; 10 missed by 0.56 ps (10.56 ps, this run's): the period that holds the down step's ramp (ending 2.6 ns after it starts), the step's direct path onto the ring and the buffer (not taken apart), no longer the pump's kick |
 | supply step at ss (ps) | the same | 24.32 | 9.93 | both met (the down step's ramp, 4.4 ns after it starts) |
-| supply step at ff (ps) | the same | 27.03 | 12.59 | 25 met; 10 missed by 2.59 ps: the period that holds the up step's ramp (ending 2.5 ns after it starts) |
+| supply step at ff (ps) | the same | 27.03 | 12.59 | 25 met; 10 missed by 2.59 ps (12.59 ps, this run's): the period that holds the up step's ramp (ending 2.5 ns after it starts), likewise |
 | fmax at tt -40 C / 125 C (MHz) | range_high_margin >= 880 | 1431.8 / 1112.0 | 1599.3 / 1138.1 | met |
 | fmax at ss -40 C / 125 C (MHz) | >= 880; 800 MHz inside two bands at ss 125 C | 1058.0 / 876.9 (800 MHz in band 0 alone) | 1259.8 / 923.4 (800 MHz in bands 0 and 1: band 1 reaches 825.5 MHz) | met |
 | fmax at ff -40 C / 125 C (MHz) | >= 880 | 1813.7 / 1350.5 | 1973.7 / 1357.0 | met |
