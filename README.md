@@ -293,7 +293,7 @@ time is about one core's, two while routing).
 Each bench's `minutes` in `signoff/pll.toml` and `signoff/vco.toml` is at least twice its longest
 run above (loop 60 against 12.8, supply 25 against 7.8, noise 35 against 6.4, model 30 against 6.3
 under its planted slip, flow 45 against 7.8, logic 30 against 7.9 under its planted slip, div 12
-against 2.9, pfdcp 10 against 1.7, vco 6 against 1.0, duty 4 against 0.4, bias 2 against 0.2,
+against 2.9, pfdcp 40 against 1.7 (since its charge cycles moved to REF edges 2 and 3), vco 6 against 1.0, duty 4 against 0.4, bias 2 against 0.2,
 vcox 5 against 0.3), so that a busy machine slows CI without failing it.
 
 ## Set-up and the commands
