@@ -4,12 +4,15 @@ ebb-anchor is a 400 to 800 MHz core-clock PLL for a many-core processor, built a
 SKY130 at 1.8 V (5% either way, -40 to 125 C) from a 100 MHz reference. It is the
 adaptive-bandwidth regulated-supply ring PLL of "Adaptive Bandwidth DLLs and PLLs using Regulated
 Supply CMOS Buffers" (section PLL Design): a single-pole two-stage current-mirror regulator sets
-the virtual supply VC of a three-inverter ring; the regulator's output impedance, fed by a
-proportional charge pump, is the loop's stabilising resistor; an integral pump charges a MIM
+the virtual supply VC of a three-inverter ring, with a feed-forward current from a VINT-driven
+bias that supplies most of the ring's current (the amplifier supplies or sinks the rest); the
+regulator's output impedance, fed by a proportional charge pump, is the loop's stabilising
+resistor; an integral pump charges a MIM
 capacitor to VINT; and a current-mirror DAC driven from VINT biases both pumps, so that the
 bandwidth tracks the oscillator and the damping stays constant. Around it: a tristate PFD of kit
 flip-flops with a delay in its reset, a TSPC divider by 4 to 8, a three-bit MIM load bank on each
-ring node (eight bands), a two-stage current-mirror output buffer and a bias with start-up. The
+ring node (eight bands), a two-stage current-mirror output buffer (its inner stages on a local
+supply from an RC-filtered VDD through a native follower) and a bias with start-up. The
 regulated ring (`ebb_vco`: the ring, its three load banks, the regulator and the decoupling) is
 drawn, by one Magic Tcl script (`layout/ebb_vco.tcl`), and every bench simulates its extraction.
 
@@ -31,124 +34,160 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the two-core CI run: `.ci/run` on a clean clone of commit e207fd3 with an empty
-HOME under `taskset -c 0,1` (`make test` 4491 s; section "Run time" below): **SIGNOFF PASS** on both
-configurations, every binding row met at every corner and temperature it names, the four planted
-slips caught. The rows that run at -40 and 125 C (range, overlap, duty, divider, bias) give the
-worse of the two, or the span of both for a row with two limits; a figure printed "at least" or
-"at most" is the end of its bench's search, a bound (the divider divides at the top of its fmax
-search, 2000 MHz, and at the floor of its fmin search, 50 MHz). pfd_cp_offset is the worst of the
-N = 8 and N = 4 lock points over the 20 samples (88.5 ps at N = 4). Source: **extraction of
-ebb_vco, schematic of the other blocks** is the transistors with the drawn regulated ring as
-extracted from its layout (`make pex`) and every other block as its leaf cells' xschem netlists
-with the kit's junction areas and estimated wire loads; **schematic** is the leaf cells alone;
-**model** is model/ with its parameters measured by the same run at the same corner, on the same
-netlists; the jitter rows are **estimates** from simulated sensitivities and device noise (ngspice
-has no periodic noise analysis); the flow rows are the controller's routed layout. The table is the
-output of `tclsh scripts/tables.tcl results build/signoff/pll` on that run (the datasheet's summary
-is the same table). Stretch rows (the design's aims beyond the binding rows) are printed and gate
-nothing; those not met stand on `signoff/pending` with their figures: range_high_margin at ss 125 C
-(874.5 against 880 MHz), power_goal, supply_step at ff, supply_step_goal, period_spread, ref_spur and
-jitter_goal. Against the two-core run of commit 1a3b2cb, before the controller's rework (the lock
-timeout and retries, the fb divide-by-2, the write rules), every figure is the same to its last
-digit but the model's at ss N = 4 (bw_n4 5.121 -> 5.300 MHz, peaking_n4 0.849 -> 0.784 dB: the
-search, counting fb/2 edges at half the resolution, now takes band 2 there where it took band 3,
-the two nearly equally near 400 MHz at the reset VINT), cold_lock at tt (7.465 -> 7.145 us: the lock watch's 4 windows of 64 against 8 of 32), the
-logic bench's cases (16 -> 68) and the flow's slacks (the controller's new logic, fb timed at each
-corner's fastest period and the slow corner at ss -40 C: datasheet, "The controller through the
-stock OpenROAD flow"). The logic bench lists 10 cases as known misses
-(benches/logic/known_misses.txt: a target just beyond a band's end is held at the range's end by
-the proportional pump with a static phase error that the edge-counting lock detector reads as
-locked; datasheet, "The controller"), which it prints and does not count as failures. The commit after that run, 4c494f6 (the
-sequencer's loss-of-lock restart written once, and the logic bench's failure cases planned by one
-procedure; the same behaviour, two cells fewer), ran `.ci/run` whole again on 8 cores (clean
-clone, empty HOME: `make test` 1604 s, SIGNOFF PASS on both): every figure of the table the same
-but the flow's, whose layout moved with the two cells: setup / hold slack 0.5208 / 0.0103 ns at
-ss -40 C and 1.4701 / 0.0636 ns at ff (the datasheet's flow section).
+each corner, from the 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME;
+`make test` stopped at the failure below after about 1830 s by the log's file times, printing no
+time of its own; section "Run time" below): **SIGNOFF PASS** on `signoff/pll.toml` (every
+binding row met at every corner and temperature it names, its three planted slips caught) and
+**SIGNOFF FAIL** on `signoff/vco.toml`, whose row drawn_range_high gave no figure at ss -40 C (the
+drawn block's table below), so that the CI run failed (rc 2). The rows that run at -40 and 125 C (range,
+overlap, duty, divider, bias) give the worse of the two, or the span of both for a row with two
+limits; a figure printed "at least" or "at most" is the end of its bench's search, a bound (the
+divider divides at the top of its fmax search, 2000 MHz, and at the floor of its fmin search, 50
+MHz). pfd_cp_offset is the worst of the N = 8 and N = 4 lock points over the 20 samples (115.8 ps
+at N = 4, sample 13; at most 6.8 ps at N = 8). Source: **extraction of ebb_vco, schematic of the
+other blocks** is the transistors with the drawn regulated ring as extracted from its layout (`make
+pex`) and every other block as its leaf cells' xschem netlists with the kit's junction areas and
+estimated wire loads; **schematic** is the leaf cells alone; **model** is model/ with its
+parameters measured by the same run at the same corner, on the same netlists; the jitter rows are
+**estimates** from simulated sensitivities and device noise (ngspice has no periodic noise
+analysis); the flow rows are the controller's routed layout. The table is the output of `tclsh
+scripts/tables.tcl results build/signoff/pll` on that run (the datasheet's summary is the same
+table); signoff's own notes label the rows "on the schematic" for a kind-models run, while the
+benches that hold ebb_vco simulate its extraction (`signoff/pll.toml`'s layout key).
+
+Stretch rows (the design's aims beyond the binding rows) are printed in the table and gate nothing.
+Met in this run: range_high_margin (923.4 MHz at ss 125 C against 880), range_low_margin (335.1
+MHz at ff 125 C against 360), power_goal (5.774 against 6 mW at tt), supply_step (10.56 / 9.93 /
+12.59 ps against 25 at tt / ss / ff), jitter_stretch and jitter_goal (2.416 ps at ss, an
+estimate, against 8 and 3). Not met, each on `signoff/pending`: supply_step_goal (10 ps: missed at
+tt by 0.56 ps and at ff by 2.59 ps, met at ss; the worst periods are now those that hold the
+supply's ramps: datasheet, "Supply step"), period_spread (3 ps: 9.41 ps at ss, met at tt and ff)
+and ref_spur (-60 dBc: -54.2 / -42.6 / -57.9 dBc), both the proportional pump's kick on VC at each
+REF edge (datasheet, "Loop results"). The binding
+rows' thinnest margins in this run: lock_all at ss, where the N step's slow tail (zeta 1.86) leaves
+the offsets spread by 83.0 ps over the lock window against the criterion's 100 ps; bw_n4 at ff,
+7.314 against 8 MHz; pfd_cp_offset, 115.8 against 200 ps. The logic bench lists 10 cases as known
+misses (benches/logic/known_misses.txt: a target just beyond a band's end is held at the range's
+end by the proportional pump with a static phase error that the edge-counting lock detector reads
+as locked; datasheet, "The controller"), which it prints and does not count as failures. The
+flow's figures equal those of the 8-core CI run of commit 4c494f6 (rtl/ and flow/ unchanged since).
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low | vco.fmin_mhz | <= 400 MHz | 249.7 (125 C) | 185.4 (125 C) | 324.4 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| range_high | vco.fmax_mhz | >= 800 MHz | 1108 (125 C) | 874.5 (125 C) | 1347 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| band_overlap | vco.overlap_min_pct | >= 10 % | 93.84 (125 C) | 91.85 (125 C) | 95.21 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.57 to 52.15 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| duty_corners | duty.duty_pct | 40 to 60 % | 49.71 to 51.06 (2 values) | 49.44 to 50.04 (2 values) | 50.36 to 51.24 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 88.5 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
+| range_low | vco.fmin_mhz | <= 400 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_high | vco.fmax_mhz | >= 800 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| band_overlap | vco.overlap_min_pct | >= 10 % | 92.27 (125 C) | 89.14 (125 C) | 94.18 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.71 to 52.39 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| duty_corners | duty.duty_pct | 40 to 60 % | 50.91 to 51.69 (2 values) | 50.81 to 52.32 (2 values) | 50.15 to 51.35 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 115.8 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
 | divider_fmax | div.fmax_mhz | >= 960 MHz | at least 2000 (-40 C) | 1545 (-40 C) | at least 2000 (-40 C) | schematic, bench div |
 | divider_fmin | div.fmin_mhz | <= 150 MHz | at most 50 (-40 C) | at most 50 (-40 C) | at most 50 (-40 C) | schematic, bench div |
 | bias_startup | bias.started | >= 1 | 1 (-40 C) | 1 (-40 C) | 1 (-40 C) | schematic, bench bias |
 | lock_tt | loop.locked | >= 1 (tt) | 1 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | lock_all | loop.locked | >= 1 | 1 | 1 | 1 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 31.07 | 13.42 | 16.36 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| power | loop.power_mw | <= 12 mW (tt) | 10.48 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| model_phase_step | loop.phase_step_err_pct | <= 20 % | 9.06 | 14.44 | 11.76 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| model_n_step | loop.n_step_err_pct | <= 20 % | 6.58 | 6.43 | 4.32 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 24.53 | 24.32 | 26.86 | extraction of ebb_vco, schematic of the other blocks, bench supply |
-| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 5.567 | 5.3 | 6.707 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 5.206 | 4.468 | 5.879 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| peaking_n4 | model.peaking_n4_db | <= 2 dB | 1.211 | 0.784 | 1.363 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| peaking_n8 | model.peaking_n8_db | <= 2 dB | 1.042 | 0.868 | 1.429 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 23.31 | 53.84 | 9.061 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| power | loop.power_mw | <= 12 mW (tt) | 5.774 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| model_phase_step | loop.phase_step_err_pct | <= 20 % | 5.78 | 8.35 | 10.54 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| model_n_step | loop.n_step_err_pct | <= 20 % | 6.55 | 7.08 | 8.84 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 10.56 | 9.93 | 12.59 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 6.447 | 6.851 | 7.314 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 6.384 | 6.044 | 6.324 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n4 | model.peaking_n4_db | <= 2 dB | 0.815 | 0.478 | 0.924 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n8 | model.peaking_n8_db | <= 2 dB | 0.63 | 0.485 | 1.112 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | cold_lock | model.cold_lock_us | <= 20 us | 7.145 | 7.785 | 7.955 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
-| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 | logic_bench | logic.failures | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
 | logic_cases | logic.cases | >= 6 (tt) | 68 |  |  | controller around the model, and Icarus; bench logic |
 | logic_unreachable | logic.unreachable_flagged | >= 1 (tt) | 1 |  |  | controller around the model, and Icarus; bench logic |
 | logic_reset | logic.reset_unknown_outputs | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
-| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.6147 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.0374 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.5208 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.0103 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | 1.47 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.0753 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.0636 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_derate | flow.derate_pct | >= 5 % (tt) | 5 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_routed | flow.route_violations | <= 0 (tt) | 0 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| range_high_margin (stretch) | vco.fmax_mhz | >= 880 MHz | 1108 (125 C) | 874.5 (125 C) | 1347 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| range_low_margin (stretch) | vco.fmin_mhz | <= 360 MHz | 249.7 (125 C) | 185.4 (125 C) | 324.4 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 10.48 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 24.53 | 24.32 | 26.86 | extraction of ebb_vco, schematic of the other blocks, bench supply |
-| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 4.778 | 5.438 | 5.511 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -49.49 | -45.26 | -57.2 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| jitter_goal (stretch) | noise.jitter_rms_ps | <= 3 ps (ss) |  | 3.544 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| range_high_margin (stretch) | vco.fmax_mhz | >= 880 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_low_margin (stretch) | vco.fmin_mhz | <= 360 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 5.774 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 10.56 | 9.93 | 12.59 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 2.485 | 9.413 | 1.775 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -54.19 | -42.57 | -57.93 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| jitter_goal (stretch) | noise.jitter_rms_ps | <= 3 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 
 The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
-`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the same CI run: SIGNOFF PASS): zero
-DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched, area 134.2 x 91.3 um =
-12,252 um2, and
+`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the same CI run: **SIGNOFF FAIL**):
+zero DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched, lef and pex passed,
+the planted slip caught, area 74.6 x 105.5 um = 7,870 um2 (ebb_vco.area_um2 = 7870.3; 12,252 um2
+before the redraw), and its one row measured at five of its six points: at ss -40 C the vcox run
+printed "ERROR vcox: no CLK_OUT crossing after 12 ns" (build/signoff/vco/spec/vcox/ss_temp_-40),
+so the spec check ended in ERROR (1 of 2 items). The bench's `.ic v(nb)=0.8` holds the output
+buffer's filtered tail bias (about 90 ns behind NB since this cut) at 0.8 V through its 24 ns run;
+the same deck started with NB and the filtered node at 0.893 V, the bias's level there, gives
+1227.7 MHz at ss -40 C (a scratch hand run; note "vcox bench: the .ic on NB left the buffer's
+filtered tails starved at ss -40 C"). benches/vcox.sp is not changed here.
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1113 (125 C) | 877.8 (125 C) | 1351 (125 C) | extraction of ebb_vco, bench vcox |
+| drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1142 (125 C) | 927.9 (125 C); no figure at -40 C | 1360 (125 C) | extraction of ebb_vco, bench vcox |
 
-The extracted ring runs at 0.76 to 0.83 of its schematic (the datasheet's table by corner and
-temperature).
+The redrawn ring runs at 0.79 to 0.84 of its schematic on bench vcox (0.76 to 0.83 on the layout
+before; the datasheet's table by corner and temperature, working-tree runs of commit 03bee33's
+layout).
+
+### The second cut against commit 7f58336
+
+The regulated ring's second cut (the feed-forward regulator, the ring's larger nfets and the
+banks' larger MIM unit, the proportional DAC's legs at 22/32, the output buffer's inner stages on
+a filtered local supply, the redrawn ebb_vco) against commit 7f58336, whose figures come from the
+CI run of commit 508f401 (the same circuits; 8 cores; its README and datasheet). Now: the 8-core
+CI run of commit 10b3337 (this section's results table; fmin and fmax from its vco bench at each
+temperature, build/signoff/pll/spec/vco/C_temp_T, and the area from its `signoff run
+signoff/vco.toml`). Every figure is on the extraction of ebb_vco with the other blocks' schematics;
+the jitter is an estimate. Goal: the stretch row (or, for the area, the redraw's aim).
+
+| figure | goal | 7f58336 (CI run of 508f401) | 10b3337 (8-core CI run) | verdict; for a goal missed, its best figure and what sets it |
+| --- | --- | --- | --- | --- |
+| power at tt, loop.power_mw (mW) | power_goal <= 6 (binding row 12) | 10.48 | 5.774 | met |
+| supply step at tt, supply.period_dev_ps (ps) | supply_step <= 25; supply_step_goal <= 10 | 25.34 | 10.56 | 25 met; 10 missed by 0.56 ps (10.56 ps, this run's): the period that holds the down step's ramp (ending 2.6 ns after it starts), the step's direct path onto the ring and the buffer (not taken apart), no longer the pump's kick |
+| supply step at ss (ps) | the same | 24.32 | 9.93 | both met (the down step's ramp, 4.4 ns after it starts) |
+| supply step at ff (ps) | the same | 27.03 | 12.59 | 25 met; 10 missed by 2.59 ps (12.59 ps, this run's): the period that holds the up step's ramp (ending 2.5 ns after it starts), likewise |
+| fmax at tt -40 C / 125 C (MHz) | range_high_margin >= 880 | 1431.8 / 1112.0 | 1599.3 / 1138.1 | met |
+| fmax at ss -40 C / 125 C (MHz) | >= 880; 800 MHz inside two bands at ss 125 C | 1058.0 / 876.9 (800 MHz in band 0 alone) | 1259.8 / 923.4 (800 MHz in bands 0 and 1: band 1 reaches 825.5 MHz) | met |
+| fmax at ff -40 C / 125 C (MHz) | >= 880 | 1813.7 / 1350.5 | 1973.7 / 1357.0 | met |
+| fmin at tt -40 C / 125 C (MHz) | range_low_margin <= 360 | 180.4 / 249.4 | 239.2 / 270.1 | met |
+| fmin at ss -40 C / 125 C (MHz) | <= 360 | 120.3 / 179.4 (185.4 with the bench's crossings read right: datasheet, "Oscillator") | 176.3 / 212.3 | met |
+| fmin at ff -40 C / 125 C (MHz) | <= 360 | 256.0 / 324.4 | 313.3 / 335.1 | met, 24.9 MHz to spare (the bank's 3.0 um unit sets it) |
+| jitter at ss, noise.jitter_rms_ps (ps, estimate) | jitter_goal <= 3 | 3.523 | 2.416 | met |
+| ebb_vco's area, ebb_vco.area_um2 (um2) | <= 8000 | 12,252 (134.2 x 91.3 um) | 7,870 (74.6 x 105.5 um; ebb_vco.area_um2 = 7870.3 in the CI run's `signoff run signoff/vco.toml`, which ended SIGNOFF FAIL on its vcox row at ss -40 C) | met |
+| period spread at tt / ss / ff, loop.period_pkpk_ps (ps) | period_spread <= 3 | 4.785 / 5.431 / 5.497 | 2.485 / 9.413 / 1.775 | missed at ss by 6.41 ps: the proportional pump's kick on VC at each REF edge, whose pulse is as long as the REF-to-FB offset; at ss the offset is largest (mean 53.8 ps over the window, the N step's slow tail still in it; not taken apart further) |
+| reference spur at tt / ss / ff, loop.ref_spur_dbc (dBc) | ref_spur <= -60 | -49.48 / -45.16 / -57.03 | -54.19 / -42.57 / -57.93 | missed at every corner, by 2.1 dB at best (ff): the proportional pump's kick on VC, which decays with R_OP C_DEC (1.3 to 4.0 ns at N = 8) |
 
 The datasheet (`docs/datasheet.md`) has the figures by N and corner, the block figures that the
 model takes, the oscillator at each temperature, the controller's sequence and registers, and the
 runs. Plots (each names its run in its title; drawn by `scripts/plots.tcl`):
 
 - `docs/plots/tuning_tt.png`: frequency against VINT in each band, tt 25 C (bench vco, ebb_vco
-  extracted; a working-tree `signoff sim` run of the bench as the two-core CI run has it).
+  extracted; a working-tree `signoff sim` run of the bench on commit 10b3337's sources).
 - `docs/plots/layout_ebb_vco.png`: the drawn block as `make layout` writes it (drawn by
   `scripts/layout_png.py` with KLayout's Python module).
 - `docs/plots/lock_tt.png`: VINT, VC and the REF-to-FB offset of each REF edge against time, the
-  loop bench at tt (ebb_vco extracted) of the two-core CI run of commit 1a3b2cb (its figures the
-  same in the run of e207fd3): the 1 ns phase step at N = 7, then the
-  N step to 8 at 0.3 us.
+  loop bench at tt (ebb_vco extracted) of the 8-core CI run of commit 10b3337: the 1 ns phase step
+  at N = 7, then the N step to 8 at 0.3 us.
 - `docs/plots/model_vs_loop_tt.png`: the same run, the model from the same preset against the
   transistors: the REF-to-FB offset and the output frequency by REF cycle on the same axes.
-- `docs/plots/phase_noise_ss.png`: the noise budget at ss (bench noise, the two-core CI run of
-  commit 1a3b2cb, its figures the same in the run of e207fd3): the
-  estimated phase noise
-  by source, free-running and closed-loop (estimates from simulated sensitivities and device
-  noise).
+- `docs/plots/phase_noise_ss.png`: the noise budget at ss (bench noise, the same CI run): the
+  estimated phase noise by source, free-running and closed-loop (estimates from simulated
+  sensitivities and device noise).
 
 The transistor loop at every N from 4 to 8 (`make sweep-n`, not part of CI) is recorded in
-`docs/sweep_n.md`, generated by that target, failures too: on commit 508f401 (its loop deck still
+`docs/sweep_n.md`, generated by that target, failures too (not rerun on this cut's circuits): on commit 508f401 (its loop deck still
 stepped N at 0.6 us and ran to 2.6 us) at tt, ss and ff
 every one of the 15 points locked.
 
 The model bench at the process corners that CI does not run (`make skew`: sf and fs at -40 C,
 1.71 V and at 125 C, 1.89 V, and ss at -40 C, 1.71 V; the model on blocks measured at each point)
-is recorded in `docs/skew.md`, generated by that target, failures too: on commit 280b00b every
+is recorded in `docs/skew.md`, generated by that target, failures too (not rerun on this cut's circuits): on commit 280b00b every
 cold start locks (7.785 to 9.065 us at N = 8), and at sf, -40 C the bandwidth at N = 4 is 8.128 MHz,
 above the bw_n4 row's 8 MHz (the datasheet's "What is not met"). With the controller before its lock
 timeout (`make skew` on commit f61be66, whose rtl/ is that of 9919236), the three cold points ended
@@ -156,7 +195,50 @@ in cal_fail.
 
 ## Run time
 
-CI must fit a 2-core machine: the recorded run is the two-core one, `.ci/run` on a clean clone of
+**This commit, 10b3337, on 8 cores** (`.ci/run` on a clean clone, empty HOME, 8 cores shared with
+other work on the machine): `make test` ran about **1830 s (30.5 minutes)** until it stopped at
+`signoff/vco.toml`'s SIGNOFF FAIL (the log's file times, 09:59:37 to 10:30:10 UTC, with
+`apt-get`'s check; make having failed, the run printed no time of its own): the build, the
+project's tests and the synthesis check 1.6 minutes, `signoff run signoff/pll.toml` 28.3 minutes
+(its spec check 1431 s, the planted slips 268 s), `signoff run signoff/vco.toml` 0.6 minute. The
+8-core CI run of commit 4c494f6 took 1604 s (26.7 minutes) for `make test`. No processor time was
+taken in this run (no GNU time, no `make times`). Each bench's runs and wall times, from the run
+folders' file times (a run from signoff's first file in its folder to its last; processor time not
+measured):
+
+| bench | runs | longest wall, 8 cores (min) | wall, summed, 8 cores (min) | wall, summed, `make times` of d423413 (min) |
+| --- | --- | --- | --- | --- |
+| bias | 6 | 0.1 | 0.5 | 0.4 |
+| div | 6 | 3.6 | 15.3 | 12.3 |
+| duty | 26 | 0.6 | 8.5 | 5.3 |
+| fault band_search_compare (bench logic) | 1 | 3.4 | 3.4 | 4.9 |
+| fault bias_startup_left_out (bench bias) | 6 | 0.1 | 0.3 | 0.2 |
+| fault dac_prop_msb_leg (bench model) | 3 | 1.8 | 5.0 | 5.7 |
+| flow | 1 | 7.4 | 7.4 | 7.8 |
+| logic | 1 | 4.8 | 4.8 | 4.9 |
+| loop | 3 | 13.6 | 38.9 | 34.3 |
+| model | 3 | 3.2 | 8.5 | 6.3 |
+| noise | 1 | 6.1 | 6.1 | 5.2 |
+| pfdcp | 20 | 2.3 | 40.9 | 19.2 |
+| supply | 3 | 9.4 | 26.0 | 21.8 |
+| vco | 6 | 1.5 | 6.9 | 4.7 |
+| vcox (`signoff/vco.toml`) | 6 | 0.3 | 1.6 | 1.4 |
+| all of the above |  |  | 174.1 | 134.4 |
+
+**The two-core run was not repeated for this commit.** An estimate of it: the pfdcp bench's
+samples now run their charge cycles on REF edges 2 and 3, to 40.1 ns, and take about 1.8 minutes
+of one core a sample (`signoff/pll.toml`'s comment on the bench; 2.05 minutes of wall time on
+average in this run) against 0.96 before, about 17 processor-minutes more for the 20 samples.
+With that alone, the two-core run of commit e207fd3 (74.9 minutes, 144.2 processor-minutes) would
+take about 84 minutes; the other benches' summed wall times in this run are 16% above `make
+times`'s of commit d423413 (131.6 against 113.8 minutes, pfdcp and vcox left out), a share of it
+the machine's other load, which cannot be told apart from file times: were all of it the benches'
+own, about 94 minutes. So about 84 to 94 minutes on two cores, over the 75 minutes recorded
+before; a timed run (`make times`, or `.ci/run` under `taskset -c 0,1`) would settle it. Each
+bench's `minutes` in `signoff/pll.toml` stays at least twice its longest wall in this run (pfdcp
+40 against 2.3, loop 60 against 13.6, supply 25 against 9.4).
+
+**Before this commit.** CI must fit a 2-core machine: the recorded run is the two-core one, `.ci/run` on a clean clone of
 commit e207fd3 with an empty HOME under `taskset -c 0,1` (`make signoff` runs `signoff run
 -j $(nproc)`, here 2): `make test` **4491 s (74.9 minutes)**, the whole `.ci/run` 74.9 minutes and
 144.2 processor-minutes (user and system, GNU time over `.ci/run`): the build, the project's tests
@@ -211,7 +293,7 @@ time is about one core's, two while routing).
 Each bench's `minutes` in `signoff/pll.toml` and `signoff/vco.toml` is at least twice its longest
 run above (loop 60 against 12.8, supply 25 against 7.8, noise 35 against 6.4, model 30 against 6.3
 under its planted slip, flow 45 against 7.8, logic 30 against 7.9 under its planted slip, div 12
-against 2.9, pfdcp 10 against 1.7, vco 6 against 1.0, duty 4 against 0.4, bias 2 against 0.2,
+against 2.9, pfdcp 40 against 1.7 (since its charge cycles moved to REF edges 2 and 3), vco 6 against 1.0, duty 4 against 0.4, bias 2 against 0.2,
 vcox 5 against 0.3), so that a busy machine slows CI without failing it.
 
 ## Set-up and the commands
@@ -227,7 +309,8 @@ make test    # the project's own tests and the synthesis check, then `signoff ru
 make flow    # the controller through the kit's stock OpenROAD flow (sky130hd): slack at the slow and fast corners, route violations
 make sweep-n # the transistor loop at every N from 4 to 8 (SWEEP_CORNERS=tt,ss,ff for more corners) -> docs/sweep_n.md
 make skew    # the model bench's cold start at sf and fs (-40 and 125 C) and ss -40 C, the corners CI does not run -> docs/skew.md
-make noise-corners # the noise budget (estimates) at tt, ss and ff, one after the other (NOISE_JOBS=1: one ngspice run at once) -> docs/noise_corners.md
+make power   # the IP's supply power by block at tt, locked at 800 MHz (POWER_LOOP=FOLDER: the loop run whose power_mw it is checked against) -> docs/power.md
+make noise-corners # the noise budget (estimates) at tt, ss and ff, one after the other (the bench's decks two at a time; NOISE_JOBS=1: one ngspice run at once) -> docs/noise_corners.md
 make times   # the project's tests, then the sign-off with every simulator and tool timed: each bench's runs, wall and processor minutes
 ```
 
@@ -244,10 +327,12 @@ line); `make times` runs the project's tests, then the sign-off with its simulat
 timed, and writes the run-time tables above (build/times/). In the two-core run the loop bench took 12.8 minutes of wall time at
 its longest corner (about 10 processor-minutes a corner: the transistor deck on one core, the
 characterisation beside it); `make run` alone took 7.7 minutes (a working-tree `signoff sim` of the
-loop bench at tt on a loaded 8-core machine). `make test` ends
-SIGNOFF PASS on `signoff/pll.toml` (every row of the specification measured and every binding row
-met; the stretch rows printed, those unmet listed on `signoff/pending`) and on `signoff/vco.toml`,
-with the planted slips caught, in 75 minutes on 2 cores and 26 on 8 (section "Run time"). `make
+loop bench at tt on a loaded 8-core machine). `make test` ran
+`signoff/pll.toml` to SIGNOFF PASS on commit 10b3337 (every row of the specification measured and
+every binding row met; the stretch rows printed, those unmet listed on `signoff/pending`; the
+planted slips caught) and `signoff/vco.toml` to SIGNOFF FAIL (the vcox bench gave no figure at ss
+-40 C: section "Results"), in about 30.5 minutes on 8 cores (75 minutes on 2 cores for commit
+e207fd3, both SIGNOFF PASS; section "Run time"). `make
 flow` takes about 7 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes for
 tt, ss and ff on 8 cores, measured before the loop deck's run was shortened).
 
@@ -272,7 +357,7 @@ check, `signoff/vco.toml`).
 | `benches/` | ngspice decks `vco.sp` (the oscillator bench), `vcox.sp` (the drawn block's top frequency), `duty.sp` (CLK_OUT's duty cycle at 800 MHz), `pfdcp.sp` (the PFD and pump offset at the N = 8 and N = 4 lock points, 800 and 400 MHz, with `pfdcp_step.va`, the Verilog-A element that bounds its time step where the charge is made), `div.sp` (the divider's highest and lowest frequency), `bias.sp` (the bias's start-up, with its start-up device off after it) and `loop.sp` (the whole loop on transistors); the command benches `model.tcl` (benches model and loop), `supply.tcl` (the locked loop under a supply step) and `logic.tcl` with `logic/` (its reset test, directed cases, wiring deck and known misses) |
 | `flow/` | the controller through the kit's stock OpenROAD flow: `config.mk`, the constraints `ebb_ctrl.sdc`, the hook after the clock tree, the per-corner timing of the final layout (`sta.tcl`) and the bench's script `run.tcl` |
 | `model/` | the model proper: `ebb_osc.va`, `ebb_filt.va` (OpenVAF), `model.tcl` (fits the measured laws, writes and runs the deck with the XSPICE PFD and the Verilated controller through `ebb_ctrl_cosim.v`), `response.tcl` (closed-loop response, continuous and sampled) |
-| `scripts/` | Tcl: the block characterisation (`char.tcl`), the edge measurement and loop figures, the loop deck's run options (`loop_deck.tcl`), the supply step's figures, the N sweep (`sweep_n.tcl`), the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables, the run-time tables (`run_times.tcl`); Python: the noise budget (`noise_budget.py`, with `noise_model.tcl`) and the layout's picture (`layout_png.py`, KLayout's module) |
+| `scripts/` | Tcl: the block characterisation (`char.tcl`), the edge measurement and loop figures, the loop deck's run options (`loop_deck.tcl`), the supply step's figures, the N sweep (`sweep_n.tcl`), the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables, the run-time tables (`run_times.tcl`), the power by block (`power_table.tcl`, `make power`), the noise budget at every corner (`noise_corners.tcl`, `make noise-corners`); Python: the noise budget (`noise_budget.py`, with `noise_model.tcl`) and the layout's picture (`layout_png.py`, KLayout's module) |
 | `tests/` | the project's own tests (`tclsh tests/run.tcl`), their inputs in `tests/cases/`, the planted slips in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`pll.toml`: every row; `vco.toml`: the drawn block alone, kind analog), the locked limits' copies (`pump.limits.toml` is the second drawn block's, not drawn yet: on `signoff/pending`) and the pending list |
 | `docs/` | the datasheet, the netlist conventions, the plots and the design notes (`docs/notes/`) |
