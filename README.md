@@ -34,12 +34,12 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME;
-`make test` stopped at the failure below after about 1830 s by the log's file times, printing no
-time of its own; section "Run time" below): **SIGNOFF PASS** on `signoff/pll.toml` (every
-binding row met at every corner and temperature it names, its three planted slips caught) and
-**SIGNOFF FAIL** on `signoff/vco.toml`, whose row drawn_range_high gave no figure at ss -40 C (the
-drawn block's table below), so that the CI run failed (rc 2). The rows that run at -40 and 125 C (range,
+each corner, from the 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME):
+**SIGNOFF PASS** on `signoff/pll.toml` (every binding row met at every corner and temperature it
+names, its three planted slips caught); its `signoff/vco.toml` failed on one vcox run (below), and
+after the vcox bench's fix (commit 713f12b) the 8-core CI run of commit cffe47a (`make test` 2139 s;
+section "Run time" below) ended **SIGNOFF PASS** on both configurations, every figure of
+`signoff/pll.toml` the same to its last digit as 10b3337's. The rows that run at -40 and 125 C (range,
 overlap, duty, divider, bias) give the worse of the two, or the span of both for a row with two
 limits; a figure printed "at least" or "at most" is the end of its bench's search, a bound (the
 divider divides at the top of its fmax search, 2000 MHz, and at the floor of its fmin search, 50
@@ -116,20 +116,22 @@ flow's figures equal those of the 8-core CI run of commit 4c494f6 (rtl/ and flow
 | jitter_goal (stretch) | noise.jitter_rms_ps | <= 3 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 
 The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
-`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the same CI run: **SIGNOFF FAIL**):
-zero DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched, lef and pex passed,
-the planted slip caught, area 74.6 x 105.5 um = 7,870 um2 (ebb_vco.area_um2 = 7870.3; 12,252 um2
-before the redraw), and its one row measured at five of its six points: at ss -40 C the vcox run
-printed "ERROR vcox: no CLK_OUT crossing after 12 ns" (build/signoff/vco/spec/vcox/ss_temp_-40),
-so the spec check ended in ERROR (1 of 2 items). The bench's `.ic v(nb)=0.8` holds the output
-buffer's filtered tail bias (about 90 ns behind NB since this cut) at 0.8 V through its 24 ns run;
-the same deck started with NB and the filtered node at 0.893 V, the bias's level there, gives
-1227.7 MHz at ss -40 C (a scratch hand run; note "vcox bench: the .ic on NB left the buffer's
-filtered tails starved at ss -40 C"). benches/vcox.sp is not changed here.
+`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the 8-core CI run of commit cffe47a:
+**SIGNOFF PASS**): zero DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched,
+lef and pex passed, the planted slip caught, area 74.6 x 105.5 um = 7,870 um2 (ebb_vco.area_um2 =
+7870.3; 12,252 um2 before the redraw), and its one row met at all six points (table below). In
+the CI run of commit 10b3337 the vcox run at ss -40 C had printed "ERROR vcox: no CLK_OUT crossing
+after 12 ns": the bench's `.ic v(nb)=0.8` held the output buffer's filtered tail bias (about 90 ns
+behind NB since this cut) at 0.8 V through its 24 ns run. The bench now solves NB with a `.nodeset`
+(commit 713f12b; note "vcox bench: NB held by the .ic starved the output buffer at ss -40 C").
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1142 (125 C) | 927.9 (125 C); no figure at -40 C | 1360 (125 C) | extraction of ebb_vco, bench vcox |
+| drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1142 (125 C) | 927.0 (125 C) | 1359 (125 C) | extraction of ebb_vco, bench vcox |
+
+The row's figures are the worse of -40 and 125 C at each corner, from the CI run of commit cffe47a
+(build/signoff/vco/spec/values.csv: 1597.7 / 1141.5, 1227.7 / 927.0 and 1977.9 / 1359.3 MHz at
+tt, ss and ff, -40 / 125 C).
 
 The redrawn ring runs at 0.79 to 0.84 of its schematic on bench vcox (0.76 to 0.83 on the layout
 before; the datasheet's table by corner and temperature, working-tree runs of commit 03bee33's
@@ -159,7 +161,7 @@ the jitter is an estimate. Goal: the stretch row (or, for the area, the redraw's
 | fmin at ss -40 C / 125 C (MHz) | <= 360 | 120.3 / 179.4 (185.4 with the bench's crossings read right: datasheet, "Oscillator") | 176.3 / 212.3 | met |
 | fmin at ff -40 C / 125 C (MHz) | <= 360 | 256.0 / 324.4 | 313.3 / 335.1 | met, 24.9 MHz to spare (the bank's 3.0 um unit sets it) |
 | jitter at ss, noise.jitter_rms_ps (ps, estimate) | jitter_goal <= 3 | 3.523 | 2.416 | met |
-| ebb_vco's area, ebb_vco.area_um2 (um2) | <= 8000 | 12,252 (134.2 x 91.3 um) | 7,870 (74.6 x 105.5 um; ebb_vco.area_um2 = 7870.3 in the CI run's `signoff run signoff/vco.toml`, which ended SIGNOFF FAIL on its vcox row at ss -40 C) | met |
+| ebb_vco's area, ebb_vco.area_um2 (um2) | <= 8000 | 12,252 (134.2 x 91.3 um) | 7,870 (74.6 x 105.5 um; ebb_vco.area_um2 = 7870.3 in the CI run of cffe47a's `signoff run signoff/vco.toml`, SIGNOFF PASS) | met |
 | period spread at tt / ss / ff, loop.period_pkpk_ps (ps) | period_spread <= 3 | 4.785 / 5.431 / 5.497 | 2.485 / 9.413 / 1.775 | missed at ss by 6.41 ps: the proportional pump's kick on VC at each REF edge, whose pulse is as long as the REF-to-FB offset; at ss the offset is largest (mean 53.8 ps over the window, the N step's slow tail still in it; not taken apart further) |
 | reference spur at tt / ss / ff, loop.ref_spur_dbc (dBc) | ref_spur <= -60 | -49.48 / -45.16 / -57.03 | -54.19 / -42.57 / -57.93 | missed at every corner, by 2.1 dB at best (ff): the proportional pump's kick on VC, which decays with R_OP C_DEC (1.3 to 4.0 ns at N = 8) |
 
@@ -195,15 +197,21 @@ in cal_fail.
 
 ## Run time
 
-**This commit, 10b3337, on 8 cores** (`.ci/run` on a clean clone, empty HOME, 8 cores shared with
-other work on the machine): `make test` ran about **1830 s (30.5 minutes)** until it stopped at
-`signoff/vco.toml`'s SIGNOFF FAIL (the log's file times, 09:59:37 to 10:30:10 UTC, with
-`apt-get`'s check; make having failed, the run printed no time of its own): the build, the
-project's tests and the synthesis check 1.6 minutes, `signoff run signoff/pll.toml` 28.3 minutes
-(its spec check 1431 s, the planted slips 268 s), `signoff run signoff/vco.toml` 0.6 minute. The
-8-core CI run of commit 4c494f6 took 1604 s (26.7 minutes) for `make test`. No processor time was
-taken in this run (no GNU time, no `make times`). Each bench's runs and wall times, from the run
-folders' file times (a run from signoff's first file in its folder to its last; processor time not
+**This cut on 8 cores.** The 8-core CI run of commit cffe47a (`.ci/run` on a clean clone, empty
+HOME; other runs shared the machine: `make noise-corners` with two decks at a time and `make power`
+ran beside it for about its first 25 minutes): `make test` **2139 s (35.7 minutes)**, both
+configurations SIGNOFF PASS (`signoff run signoff/pll.toml`: spec 1714 s, planted slips 291 s;
+`signoff run signoff/vco.toml`: spec 27 s, its slip 7 s). The CI run of commit 10b3337 just before
+it (the same benches but vcox, one other ngspice run beside it) stopped after about 1830 s (30.5
+minutes, the log's file times, 09:59:37 to 10:30:10 UTC, with `apt-get`'s check) at
+`signoff/vco.toml`'s failure (section "Results"): the build, the project's tests and the synthesis
+check 1.6 minutes, `signoff run signoff/pll.toml` 28.3 minutes (its spec check 1431 s, the planted
+slips 268 s), `signoff run signoff/vco.toml` 0.6 minute. Both are over the 25 minutes aimed at on 8
+cores: the 8-core CI run of commit 4c494f6 took 1604 s (26.7 minutes) for `make test`, and this cut
+adds chiefly the PFD and pump bench's longer samples (its charge cycles at REF edges 2 and 3, runs
+to 40.1 ns: about 1.8 processor-minutes a sample against 0.96). No processor time was taken in
+either run (no GNU time, no `make times`). Each bench's runs and wall times in the run of commit
+10b3337, from the run folders' file times (a run from signoff's first file in its folder to its last; processor time not
 measured):
 
 | bench | runs | longest wall, 8 cores (min) | wall, summed, 8 cores (min) | wall, summed, `make times` of d423413 (min) |
@@ -328,11 +336,11 @@ timed, and writes the run-time tables above (build/times/). In the two-core run 
 its longest corner (about 10 processor-minutes a corner: the transistor deck on one core, the
 characterisation beside it); `make run` alone took 7.7 minutes (a working-tree `signoff sim` of the
 loop bench at tt on a loaded 8-core machine). `make test` ran
-`signoff/pll.toml` to SIGNOFF PASS on commit 10b3337 (every row of the specification measured and
-every binding row met; the stretch rows printed, those unmet listed on `signoff/pending`; the
-planted slips caught) and `signoff/vco.toml` to SIGNOFF FAIL (the vcox bench gave no figure at ss
--40 C: section "Results"), in about 30.5 minutes on 8 cores (75 minutes on 2 cores for commit
-e207fd3, both SIGNOFF PASS; section "Run time"). `make
+`signoff/pll.toml` and `signoff/vco.toml` to SIGNOFF PASS on commit cffe47a (every row of the
+specification measured and every binding row met; the stretch rows printed, those unmet listed on
+`signoff/pending`; the planted slips caught) in 35.7 minutes on 8 cores shared with other runs (75
+minutes on 2 cores for commit e207fd3, both SIGNOFF PASS, not repeated for this cut; section "Run
+time"). `make
 flow` takes about 7 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes for
 tt, ss and ff on 8 cores, measured before the loop deck's run was shortened).
 

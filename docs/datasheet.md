@@ -18,10 +18,11 @@ loop, supply-step and noise benches) simulates its extraction. Corners: tt 1.8 V
 125 C, ff 1.89 V -40 C; the oscillator, duty, divider and bias rows run each process at -40 and
 125 C instead.
 
-**The runs.** The 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME; `make
-test` stopped after about 1830 s by the log's file times; `signoff run signoff/pll.toml` SIGNOFF
-PASS, spec 31 of 31 in 1431 s, faults 3 of 3 in 268 s; `signoff run signoff/vco.toml` **SIGNOFF
-FAIL**: its row drawn_range_high gave no figure at ss -40 C, section "The drawn block"; the
+**The runs.** The 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME;
+`signoff run signoff/pll.toml` SIGNOFF PASS, spec 31 of 31 in 1431 s, faults 3 of 3 in 268 s;
+`signoff run signoff/vco.toml` failed on one vcox run, section "The drawn block"; after the vcox
+bench's fix, the 8-core CI run of commit cffe47a: `make test` 2139 s, SIGNOFF PASS on both, every
+figure of signoff/pll.toml the same to its last digit; the
 README's section "Run time") made the summary table below and the tables that name it (oscillator, model, loop, noise
 at ss). The tables of the cut before name their runs: the two-core CI run of commit e207fd3
 (`taskset -c 0,1`, `make test` 4491 s, SIGNOFF PASS on both configurations) and the working-tree
@@ -331,15 +332,15 @@ second one. The drain junctions are now the schematic's: d1, d2, d3 and VC take 
 11.6 um2 from M3, M4, M5 and MO in the extraction, as their schematic areas count them (10 to 17%
 more on the layout before).
 
-**Sign-off of the block alone in the 8-core CI run of commit 10b3337** (`signoff run
-signoff/vco.toml`, build/signoff/vco): **SIGNOFF FAIL**. DRC, LVS, lef, pex and the planted slip
-passed, ebb_vco.area_um2 = 7870.3; the row drawn_range_high read 1610.3 / 1142.3 MHz at tt -40 /
-125 C, 927.9 MHz at ss 125 C and 1980.2 / 1360.3 MHz at ff -40 / 125 C, and at ss -40 C gave no
-figure ("ERROR vcox: no CLK_OUT crossing after 12 ns"). benches/vcox.sp's `.ic v(nb)=0.8` holds
-the output buffer's filtered tail bias (nbf, about 90 ns behind NB since this cut) at 0.8 V through
-its 24 ns run; started with NB and nbf at 0.893 V, the bias's level at ss -40 C, the same deck
-gives 1227.7 MHz there (a scratch hand run, build/me/vcox-nb; note "vcox bench: the .ic on NB left
-the buffer's filtered tails starved at ss -40 C"). The bench is not changed here.
+**Sign-off of the block alone in the 8-core CI run of commit cffe47a** (`signoff run
+signoff/vco.toml`, build/signoff/vco): **SIGNOFF PASS**. DRC, LVS, lef, pex and the planted slip
+passed, ebb_vco.area_um2 = 7870.3; the row drawn_range_high read 1597.7 / 1141.5 MHz at tt -40 /
+125 C, 1227.7 / 927.0 MHz at ss and 1977.9 / 1359.3 MHz at ff. In the CI run of commit 10b3337
+the ss -40 C run gave no figure ("ERROR vcox: no CLK_OUT crossing after 12 ns"; 1610.3 / 1142.3,
+927.9 and 1980.2 / 1360.3 MHz at the other points): benches/vcox.sp's `.ic v(nb)=0.8` held the
+output buffer's filtered tail bias (nbf, about 90 ns behind NB since this cut) at 0.8 V through its
+24 ns run. The bench now solves NB with a `.nodeset` at 0.87 V (commit 713f12b; note "vcox bench:
+NB held by the .ic starved the output buffer at ss -40 C").
 
 **Sign-off of the block alone** (`signoff run signoff/vco.toml -j 1`, build/me/vco-run, commit
 03bee33, kind analog): SIGNOFF PASS: zero markers in the kit's KLayout deck and in Magic's full
