@@ -197,7 +197,11 @@ in cal_fail.
 
 ## Run time
 
-**This cut on 8 cores.** The 8-core CI run of commit cffe47a (`.ci/run` on a clean clone, empty
+**This cut on 8 cores.** The 8-core CI run of commit 8efd0c6 (the docs of this cut on cffe47a's
+sources; `.ci/run` on a clean clone, empty HOME, nothing else running on the machine): `make test`
+**1812 s (30.2 minutes)**, both configurations SIGNOFF PASS (`signoff run signoff/pll.toml`: spec
+1371 s, planted slips 302 s; `signoff run signoff/vco.toml`: spec 27 s, its slip 10 s), every figure
+the same to its last digit as cffe47a's. The 8-core CI run of commit cffe47a (`.ci/run` on a clean clone, empty
 HOME; other runs shared the machine: `make noise-corners` with two decks at a time and `make power`
 ran beside it for about its first 25 minutes): `make test` **2139 s (35.7 minutes)**, both
 configurations SIGNOFF PASS (`signoff run signoff/pll.toml`: spec 1714 s, planted slips 291 s;
