@@ -1788,7 +1788,8 @@ proc char::context {dir} {
     return $ctx
 }
 
-proc char::run {dir} {
+# width: how many of the characterisation's decks run side by side (char::pool), 2 unless given
+proc char::run {dir {width 2}} {
     set ctx [context $dir]
     set jobs [list \
         [list rst {} {char::const deck_rst} char::parse_rst] \
@@ -1818,7 +1819,7 @@ proc char::run {dir} {
     # the rop_target point: op_8's own where op_8 is that point (char::rop_is_op)
     set k [llength $rop_vints]
     lappend jobs [list rop_$k {sweep op_8} [list char::make_rop $k] [list char::parse_rop $k]]
-    set r [pool $ctx $jobs 2]
+    set r [pool $ctx $jobs $width]
     set p [assemble $ctx $r]
     write_params [file join [dict get $ctx dir] params.tcl] $p
     return $p

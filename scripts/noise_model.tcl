@@ -43,15 +43,13 @@ proc noisemodel::main {argv} {
         char {
             if {[llength $argv] != 2} { error "usage: noise_model.tcl char DIR" }
             set dir [file normalize [lindex $argv 1]]
-            # EBB_NOISE_JOBS 1: the characterisation's decks one at a time (char::pool's width)
+            # EBB_NOISE_JOBS 1: the characterisation's decks one at a time (char::run's width)
+            set width 2
             if {[info exists ::env(EBB_NOISE_JOBS)] && $::env(EBB_NOISE_JOBS) ne "2"} {
                 if {$::env(EBB_NOISE_JOBS) ne "1"} { error "EBB_NOISE_JOBS = \"$::env(EBB_NOISE_JOBS)\": 1 or 2" }
-                rename ::char::pool ::char::pool_wide
-                proc ::char::pool {ctx jobs width {results {}}} {
-                    ::char::pool_wide $ctx $jobs 1 $results
-                }
+                set width 1
             }
-            char::run $dir
+            char::run $dir $width
             set path [file join $dir params.tcl]
             if {![file readable $path]} { error "the characterisation wrote no $path" }
             puts "params $path"
