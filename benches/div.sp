@@ -229,6 +229,8 @@ while se < 2
   let sr_ntr = 0
   let sr_over = 0
   let sr_nfirst = -1
+  let pn_lo = vector(9)
+  let pn_lo = pn_lo*0 - sr_none
   let sr_phase = 1
   let sr_x = sr_x0
   while sr_phase > 0
@@ -265,6 +267,19 @@ while se < 2
           let nc = -1
         end
       end
+* an N that passed in this search's bisection at an x beyond this one, x lying between that x
+* and the highest x at which every N passed, is not run again (below: the searches' assumption,
+* taken for each N)
+      if sr_phase = 4
+        if nc > 0
+          if sr_x > sr_lo
+            if sr_x <= pn_lo[nc]
+              echo "div trial: N = $&nc divided at a frequency beyond this one in this search's bisection; not run again"
+              let nc = -1
+            end
+          end
+        end
+      end
       if sr_pass = 1
         if nc > 0
           let vb0 = vdd_ip0*(nc - 2*floor(nc/2))
@@ -279,23 +294,71 @@ while se < 2
           alter vn1 dc = $s_b1
           alter vn2 dc = $s_b2
           alter vn3 dc = $s_b3
-          let tstopc = (dv_set + dv_entry + dv_np*nc + 2)*tp
-          let tmaxc = tp/50
-          if tmaxc > st_tmax
-            let tmaxc = st_tmax
+          let dv_tfull = (dv_set + dv_entry + dv_np*nc + 2)*tp
+          let dv_tmax = tp/50
+          if dv_tmax > st_tmax
+            let dv_tmax = st_tmax
           end
-          set tstops = $&tstopc
-          set tmaxs = $&tmaxc
-          tran $tmaxs $tstops 0 $tmaxs
+          let dv_n = nc
+* ---- div run: begin
+* In: tp (s, the input period), dv_n (N), dv_np (output periods), dv_set (input periods),
+* dv_tfull (s, the transient's full length) and dv_tmax (s, its largest step). Runs the transient
+* (tran dv_tmax dv_tfull 0 dv_tmax, saving FB, CLK_OUT, the supply and NB) and pauses it at
+* dv_from = dv_set tp, then at FB's first rising crossing of dv_vth = VDD/2 after dv_from (a stop
+* at the first time point with FB below dv_vth, then at the first above it), and runs it on from
+* that point, dv_r1p, to dv_tend = dv_r1p + (dv_n dv_np + 1.5) tp, where it is left: a stop moves
+* no time point, so the points up to dv_tend are those of the whole transient. A divider that
+* divides holds its dv_np output periods and the dv_n dv_np input periods that follow its first
+* CLK_OUT edge after r1 inside dv_tend (r(np+1) at r1 + dv_n dv_np tp, the last CLK_OUT edge
+* within tp after it); one that does not either shows a wrong count inside dv_tend or misses an
+* edge there, and fails either way, as it fails on the whole transient. A transient that reaches
+* dv_tfull first (FB not rising) is not resumed. Out: dv_vth, dv_from, dv_r1p (-1 when FB did not
+* rise after dv_from), dv_tend (the last time point), and the transient's plot.
+          delete all
+          save v(fb) v(clk_out) v(vdd_ip) v(nb)
+          let dv_from = dv_set*tp
+          set dv_s = $&dv_from
+          stop when time > $dv_s
+          set dv_tfs = $&dv_tfull
+          set dv_tms = $&dv_tmax
+          tran $dv_tms $dv_tfs 0 $dv_tms
+          let dv_vth = v(vdd_ip)[0]/2
+          set dv_th = $&dv_vth
+          let dv_r1p = -1
+          let dv_tend = time[length(time) - 1]
+          if dv_tend < dv_tfull*0.999
+            delete all
+            stop when v(fb) < $dv_th
+            resume
+            let dv_tend = time[length(time) - 1]
+          end
+          if dv_tend < dv_tfull*0.999
+            delete all
+            stop when v(fb) > $dv_th
+            resume
+            let dv_tend = time[length(time) - 1]
+            if dv_tend < dv_tfull*0.999
+              let dv_r1p = dv_tend
+            end
+          end
+          if dv_r1p > 0
+            let dv_tstop = dv_r1p + (dv_n*dv_np + 1.5)*tp
+            delete all
+            if dv_tstop < dv_tfull*0.999
+              set dv_ss = $&dv_tstop
+              stop when time > $dv_ss
+            end
+            resume
+            let dv_tend = time[length(time) - 1]
+          end
+          delete all
+* ---- div run: end
           let ntran = ntran + 1
           let nb0 = v(nb)[0]
           if nb0 < 0.5
             let nb_bad = nb_bad + 1
             echo "ERROR: div bench: the bias is off in the operating point (NB $&nb0 V)"
           end
-          let dv_vth = v(vdd_ip)[0]/2
-          let dv_from = dv_set*tp
-          let dv_n = nc
 * ---- div measure: begin
 * In: dv_from (s), dv_n (N), dv_np (output periods), dv_vth (V), on v(fb) (output) and v(clk_out)
 * (input). Out: dv_ok = 1 (every output period holds N input periods, within 0.25), 0 (every edge
@@ -379,6 +442,12 @@ while se < 2
           if dv_ok < 1
             let sr_pass = 0
             let sr_nfail = nc
+          else
+            if nb_bad = 0
+              if sr_x > pn_lo[nc]
+                let pn_lo[nc] = sr_x
+              end
+            end
           end
           if nb_bad > 0
             let sr_pass = 0

@@ -187,13 +187,94 @@ proc tests::test_div_block_markers {} {
         equal [regexp -all "\n\\s*print $name\\s*\n" $text] 1 "$name printed once in the bench"
     }
     set dir [tmpdir]
-    foreach what {"div measure" "div search"} {
+    foreach what {"div measure" "div search" "div run"} {
         set p [file join $dir nomark.sp]
         set f [open $p w]
         puts $f [string map [list "$what: end" "$what end"] $text]
         close $f
         fails "*markers are found 1 and 0 times*" { marked_block $p $what } "a deck without its $what end marker"
     }
+}
+
+# ---- the run (the lines from "div run: begin" to "div run: end"): the transient paused after
+# dv_from, at FB's first rising edge after it, and left dv_n dv_np + 1.5 input periods after
+# that edge; the bench's measurement then reads the run as it is left.
+
+# Runs CASE (tests/cases/div/) with the bench's run and measurement lines in it, FB's period
+# FBPER (for the cases that have @FBPER@); returns {run_r1p_ns V run_tend_ns V div_ok V ...}.
+proc tests::div_run_case {case {fbper ""}} {
+    set path [file join [root] tests cases div $case]
+    if {[catch {open $path r} f]} {
+        error "cannot read the test case $path: $f"
+    }
+    set text [read $f]
+    close $f
+    foreach mark {"* @DIV_RUN@" "* @DIV_MEASURE@"} {
+        if {[string first $mark $text] < 0} {
+            error "$path has no line \"$mark\""
+        }
+    }
+    set map [list "* @DIV_RUN@" [marked_block [file join [root] benches div.sp] "div run"] \
+        "* @DIV_MEASURE@" [div_block]]
+    if {$fbper ne ""} {
+        lappend map @FBPER@ $fbper
+    }
+    set out [ngspice_deck $case [string map $map $text]]
+    set r [printed_figures $out {run_r1p_ns run_tend_ns div_ok tin_ps count_min count_max}]
+    foreach name {run_r1p_ns run_tend_ns div_ok} {
+        if {![dict exists $r $name]} {
+            error "$case: no $name printed: [string range $out end-300 end]"
+        }
+    }
+    return $r
+}
+
+# A division by 5 at 1 GHz, FB low at dv_from: paused at FB's first rising crossing after 2 ns
+# (5.325 ns), left 11.5 ns later (16.825 ns, within a 5 ps step), and the measurement reads 5 and
+# 5 from what was run.
+proc tests::test_div_run_divides {} {
+    set r [div_run_case run_divides.sp 5n]
+    near [dict get $r run_r1p_ns] 5.33 0.01 "run_divides: the pause at FB's edge (ns)"
+    near [dict get $r run_tend_ns] 16.83 0.015 "run_divides: the run's end (ns)"
+    near [dict get $r div_ok] 1 0 "run_divides: div_ok"
+    near [dict get $r count_min] 5.0 0.001 "run_divides: count_min"
+    near [dict get $r count_max] 5.0 0.001 "run_divides: count_max"
+    near [dict get $r tin_ps] 1000.0 0.5 "run_divides: tin_ps"
+}
+
+# FB high at dv_from: the pause waits for it to fall and rise again (6.525 ns), the end 11.5 ns on.
+proc tests::test_div_run_fb_high_at_start {} {
+    set r [div_run_case run_high.sp]
+    near [dict get $r run_r1p_ns] 6.53 0.01 "run_high: the pause at FB's edge (ns)"
+    near [dict get $r run_tend_ns] 18.03 0.015 "run_high: the run's end (ns)"
+    near [dict get $r div_ok] 1 0 "run_high: div_ok"
+    near [dict get $r count_min] 5.0 0.001 "run_high: count_min"
+}
+
+# A division by 6 read as N = 5 (one input period long in each output period) and by 4 (one
+# short): each fails on the shortened run, as on the whole one; the short one with its counts.
+proc tests::test_div_run_long_fails {} {
+    set r [div_run_case run_divides.sp 6n]
+    near [dict get $r run_tend_ns] 17.83 0.015 "run (6 ns): the run's end (ns)"
+    if {[dict get $r div_ok] > 0} {
+        error "run (6 ns): div_ok [dict get $r div_ok] on a division by 6 read as 5"
+    }
+}
+
+proc tests::test_div_run_short_fails {} {
+    set r [div_run_case run_divides.sp 4n]
+    near [dict get $r run_tend_ns] 15.83 0.015 "run (4 ns): the run's end (ns)"
+    near [dict get $r div_ok] 0 0 "run (4 ns): div_ok"
+    near [dict get $r count_min] 4.0 0.001 "run (4 ns): count_min"
+    near [dict get $r count_max] 4.0 0.001 "run (4 ns): count_max"
+}
+
+# FB never rising: the run goes to its full length, 22 ns, with no pause at an edge, and fails.
+proc tests::test_div_run_no_fb {} {
+    set r [div_run_case run_no_fb.sp]
+    near [dict get $r run_r1p_ns] -1e9 1 "run_no_fb: no FB edge (dv_r1p)"
+    near [dict get $r run_tend_ns] 22.0 0.001 "run_no_fb: the run's end (ns)"
+    near [dict get $r div_ok] -1 0 "run_no_fb: div_ok"
 }
 
 # ---- the search
