@@ -123,11 +123,111 @@ let ftol = 0.005*ftgt
 let vlo = 0.9
 let vtop = 0.45
 let vhi = 1.35
-let slope = 1700
+let dirb = 0
+* the point: the supply as set (the buffer's, the same as the ring's) and the temperature
+let ds_vdd = @vip[dc]
+let ds_temp = -999
+if $?temp
+  let ds_temp = $temp
+end
+* ---- duty start: begin
+* In: ds_vdd (V, the supply) and ds_temp (C). Out: vt, dvcv, slope (the first trial's VINT, its
+* offset VINT - VC for the .ic, and the first secant step's gain, MHz/V), b (the first trial's
+* band), and tab_b, tab_v, tab_dvc, tab_s (the point's band, VINT, offset and gain, with tab_pend
+* = 1 while a band other than 3 waits for the trial that shows the band before it short of 800
+* MHz). At the seven points of the table (supply within 5 mV, temperature within 0.5 C) the
+* first trial starts at the point's operating point as the run of commit b23ccea found it (its
+* held trial's VINT and VINT - VC, and the secant gain of its last two trials); in band 3 that is
+* the first trial; in another band the first trial is the band before it in the search's order at
+* the end of the control range where the search would have left it (band 2 at VINT = vhi for
+* band 1), and the point's own trial follows once that trial moves the band (below). Elsewhere the
+* search starts as it always did: band 3, 1.16 V, 0.05 V, 1700 MHz/V.
 let vt = 1.16
 let b = 3
 let dvcv = 0.05
-let dirb = 0
+let slope = 1700
+let tab_b = 3
+let tab_v = vt
+let tab_dvc = dvcv
+let tab_s = slope
+let tab_pend = 0
+* supply, temperature, band, VINT, VINT - VC, gain: tt, ss, ff at -40 and 125 C, and tt 25 C
+* (the 20 mismatch samples' mean VINT and offset, their VINT from 1.1917 to 1.1980 V)
+let tb_vdd = vector(7)
+let tb_vdd[0] = 1.8
+let tb_vdd[1] = 1.8
+let tb_vdd[2] = 1.8
+let tb_vdd[3] = 1.71
+let tb_vdd[4] = 1.71
+let tb_vdd[5] = 1.89
+let tb_vdd[6] = 1.89
+let tb_t = vector(7)
+let tb_t[0] = -40
+let tb_t[1] = 125
+let tb_t[2] = 25
+let tb_t[3] = -40
+let tb_t[4] = 125
+let tb_t[5] = -40
+let tb_t[6] = 125
+let tb_b = vector(7)
+let tb_b[0] = 3
+let tb_b[1] = 3
+let tb_b[2] = 3
+let tb_b[3] = 3
+let tb_b[4] = 1
+let tb_b[5] = 3
+let tb_b[6] = 3
+let tb_v = vector(7)
+let tb_v[0] = 1.14456
+let tb_v[1] = 1.27613
+let tb_v[2] = 1.1945
+let tb_v[3] = 1.22322
+let tb_v[4] = 1.23757
+let tb_v[5] = 1.07877
+let tb_v[6] = 1.18957
+let tb_dvc = vector(7)
+let tb_dvc[0] = 0.0018
+let tb_dvc[1] = 0.0552
+let tb_dvc[2] = 0.0205
+let tb_dvc[3] = -0.0038
+let tb_dvc[4] = 0.0419
+let tb_dvc[5] = 0.0069
+let tb_dvc[6] = 0.0556
+let tb_s = vector(7)
+let tb_s[0] = 2008
+let tb_s[1] = 1132
+let tb_s[2] = 1614
+let tb_s[3] = 1644
+let tb_s[4] = 1240
+let tb_s[5] = 2168
+let tb_s[6] = 1251
+let ds_k = 0
+while ds_k < 7
+  if abs(ds_vdd - tb_vdd[ds_k]) < 0.005
+    if abs(ds_temp - tb_t[ds_k]) < 0.5
+      let tab_b = tb_b[ds_k]
+      let tab_v = tb_v[ds_k]
+      let tab_dvc = tb_dvc[ds_k]
+      let tab_s = tb_s[ds_k]
+      let vt = tab_v
+      let dvcv = tab_dvc
+      let slope = tab_s
+      let b = tab_b
+      if tab_b < 3
+        let tab_pend = 1
+        let b = tab_b + 1
+        let vt = ds_vdd - vtop
+      end
+      if tab_b > 3
+        let tab_pend = 1
+        let b = tab_b - 1
+        let vt = vlo
+      end
+    end
+  end
+  let ds_k = ds_k + 1
+end
+* ---- duty start: end
 let vp = -1
 let fp = -1
 let bp = -1
@@ -154,22 +254,55 @@ while ntry < maxtry
     alterparam bnd = $bs
     alterparam dvc = $dvs
     reset
-* the trial's two lengths: the search's, n_search + 1 periods at 0.8 fnext after the settle, and
-* the duty measure's, n_duty + 1.5 periods at the lowest frequency that it accepts (ftgt - ftol)
+* the trial's length: the duty measure's, n_duty + 1.5 periods at the lowest frequency that it
+* accepts (ftgt - ftol), or, when longer, the search's bound, n_search + 1 periods at 0.8 fnext
     let tpause = t_settle + (n_search + 1)/(0.8*fnext*1e6)
     let tstop = t_settle + (n_duty + 1.5)/((ftgt - ftol)*1e6)
-    let paused = 0
-* only the vectors that the deck reads; delete all (below) clears the save with the stop
-    save v(clk_out) v(vc) v(nb) v(vdd_ip)
-    if tpause < tstop
-      let paused = 1
-      set tps = $&tpause
-      stop when time > $tps
-    else
+    if tpause > tstop
       let tstop = tpause
     end
-    set tstops = $&tstop
-    tran 10p $tstops 0 10p
+    let tp_vth = ds_vdd/2
+    let tp_settle = t_settle
+    let tp_n = n_search + 1
+    let tp_stop = tstop
+* ---- duty pause: begin
+* In: tp_settle (s), tp_n (rising edges), tp_vth (V), tp_stop (s, the trial's length). Runs the
+* trial's transient (tran 10p tp_stop 0 10p, saving CLK_OUT, VC, NB and the buffer's supply) and
+* pauses it at tp_settle, then at each crossing of CLK_OUT through tp_vth in turn (a stop at the
+* first time point below, then at the first above) until tp_n rising crossings after tp_settle
+* have passed: it is left at the first time point past the last. A stop moves no time point. A
+* transient that reaches tp_stop first ends there. Out: paused (1 when left at the pause, 0 when
+* the transient ended), tp_end (its last time point).
+    delete all
+    save v(clk_out) v(vc) v(nb) v(vdd_ip)
+    set tp_s = $&tp_settle
+    stop when time > $tp_s
+    set tp_ss = $&tp_stop
+    tran 10p $tp_ss 0 10p
+    set tp_th = $&tp_vth
+    let tp_end = time[length(time) - 1]
+    let tp_k = 0
+    while tp_k < tp_n
+      if tp_end < tp_stop*0.999
+        delete all
+        stop when v(clk_out) < $tp_th
+        resume
+        let tp_end = time[length(time) - 1]
+      end
+      if tp_end < tp_stop*0.999
+        delete all
+        stop when v(clk_out) > $tp_th
+        resume
+        let tp_end = time[length(time) - 1]
+      end
+      let tp_k = tp_k + 1
+    end
+    delete all
+    let paused = 0
+    if tp_end < tp_stop*0.999
+      let paused = 1
+    end
+* ---- duty pause: end
     let vddc = v(vdd_ip)[0]
     let vhi = vddc - vtop
     let dm_vth = vddc/2
@@ -319,6 +452,15 @@ while ntry < maxtry
         let bp = b
         let vt = vn
         let b = bn
+* the table's point once its band is reached (duty start, above)
+        if tab_pend = 1
+          if b = tab_b
+            let vt = tab_v
+            let dvcv = tab_dvc
+            let slope = tab_s
+            let tab_pend = 0
+          end
+        end
       end
     end
   else
