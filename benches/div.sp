@@ -163,7 +163,7 @@ XMP2 X a_110_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=16
 * the point is solved, so that the bias runs at its own level from time 0
 .nodeset v(nb)=0.85
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1

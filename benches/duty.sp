@@ -14,10 +14,21 @@
 * search starts in band 3 and moves only one way: to a faster band (2, 1, 0) when 800 MHz lies above
 * the band at the top of the range, to a slower one (4, 5, 6, 7) when it lies below the band at the
 * bottom. Each trial is one transient at one band and VINT; the next VINT is a secant step from the
-* last two trials in the same band (a first step with 1700 MHz/V, about band 3's gain at the centre
-* of the range), held to the control range; a trial at an end of the range that still misses 800 MHz
-* moves the band. At most 10 trials; no band holding 800 MHz, or no 800 MHz within 10 trials, is a
-* failed measurement.
+* last two trials in the same band (a first step with the start's gain), held to the control range;
+* a trial at an end of the range that still misses 800 MHz moves the band. At most 10 trials; no
+* band holding 800 MHz, or no 800 MHz within 10 trials, is a failed measurement.
+* The start (the lines between "duty start: begin" and "end", which tests/test_duty.tcl runs on
+* known points): at the seven points that the rows run (tt, ss, ff at -40 and 125 C, chosen by the
+* supply and the temperature, and tt 25 C, where the mismatch samples run) the first trial is the
+* operating point that the run of commit b23ccea (signoff run, extraction of ebb_vco) held: its
+* band and VINT, its VINT - VC for the .ic, and the gain of its last two trials for the first
+* secant step (tt 25 C: the 20 samples' mean VINT, 1.1945 V, theirs lying from 1.1917 to 1.1980 V).
+* Where that band is not band 3 (band 1 at ss 125 C), the first trial is the one that the search
+* makes before it moves into that band (band 2 at the top of the range, 1.26 V), and the band's
+* own trial at the table's point follows when that trial moves the band; the bands before it in
+* the order are then short of 800 MHz as well (they are slower). A sample or a design that moved
+* the point only costs trials: the search goes on from the first trial as it always did. At any
+* other point the search starts as it did before the table: band 3, 1.16 V, 0.05 V, 1700 MHz/V.
 * Each trial starts from an operating point solved with an .ic that holds VC at VINT less the offset
 * the last trial measured (0.05 V at first) and P1, P2, P3 at 0, VC, 0 (one stage out of step: the
 * ring starts at once at full swing), released at time 0, as in the oscillator bench (not uic, whose
@@ -30,15 +41,19 @@
 * to 2.6 ns); with VC started 21 to 27 mV off (the first trial's 0.05 V) at the operating points of
 * tt 125 C, ss -40 C and ss 125 C, the duty read from 6 ns and from 12 ns differed by 0.003 to 0.009
 * points, the frequency by 0.03 % or less; a later trial starts VC within a few mV.
-* A trial is one transient that stops early unless it holds 800 MHz: it pauses (stop when time)
-* after n_search = 3 periods and one more at 0.8 fnext (fnext: 625 MHz for the first trial, then
-* the lower of the last trial's frequency and 800 MHz), where the duty measure's lines give the
+* A trial is one transient that stops early unless it holds 800 MHz (the lines between "duty pause:
+* begin" and "end", which tests/test_duty.tcl runs on known signals): it pauses at t_settle, then
+* at each CLK_OUT crossing of VDD/2 in turn, and is left at the time point just past the
+* n_search + 1 = 4th rising crossing after t_settle, where the duty measure's lines give the
 * frequency over those 3 periods. Within 0.5 % of 800 MHz it resumes to t_settle and n_duty + 1.5
 * periods at 795.5 MHz (the lowest frequency it accepts: 17.9 ns), and the lines are run again over
 * n_duty = 8 periods from the same first edge; that frequency must be within 0.5 % too, or the
 * search goes on from it. Otherwise the trial ends at its pause and its frequency makes the next
-* step. A trial's pause past its full length (a slow trial) runs it whole to the pause.
-* delete all clears the stop (and the save with it, listed again for each trial).
+* step. A trial is at least n_search + 1 periods at 0.8 fnext after t_settle long (fnext: 625 MHz
+* for the first trial, then the lower of the last trial's frequency and 800 MHz), so that a slow
+* trial still holds its 4 edges. A stop moves no time point. (Before the edge stops, the pause was
+* at a time, t_settle plus those 4 periods at 0.8 fnext: 12.25 to 14 ns, where the 4th edge comes
+* at about 9.9 ns.) delete all clears the stop (and the save with it, listed again for each trial).
 *
 * Measurement (the lines between "duty measure: begin" and "end", which tests/test_duty.tcl runs on
 * known signals): over dm_n whole periods of CLK_OUT from its first rising VDD/2 crossing after
@@ -113,7 +128,7 @@ Ctree tree 0 200f
 .ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0
 .nodeset v(nb)=0.87
 
-.options method=trap
+.options method=trap klu
 .tran 10p 26n 0 10p
 
 .control
