@@ -33,18 +33,27 @@
 *
 * Trial at input frequency f: N = 4, 5, 6, 7, 8 in turn, one transient each (N pins static, set
 * by alter; the N that failed last in the same search runs first), until one fails; it passes when
-* every N divides correctly (below). Each transient starts from an operating point with the bias
-* started (.nodeset on NB, released once the point is solved, so that NB runs at its own level,
-* 0.86 to 0.89 V, from time 0; an NB under 0.5 V at time 0 fails the run) and runs dv_set + dv_entry
-* + dv_np N + 2 = 2 + 8 + 2 N + 2 input periods: the clock's start from the operating point, the
-* counter's entry into its cycle (from any of its 16 states it reaches S = 1 and raises Z, the
-* first FB edge, within 8 input periods: the schematic's note), the two measured output periods,
-* and the period in which the last CLK_OUT edge that the measurement reads follows the last FB
-* edge. Trap, at most T/50 a step and at most 200 ps (the slow edges of the fmin search: scratch
+* every N divides correctly (below). In a bisection (below) an N that divided at a higher x of the
+* same search is not run again: x lies between that x and the highest x at which every N divided,
+* and the searches' assumption (below), taken for each N, has it divide there too. Each transient
+* starts from an operating point with the bias started (.nodeset on NB, released once the point is
+* solved, so that NB runs at its own level, 0.86 to 0.89 V, from time 0; an NB under 0.5 V at time
+* 0 fails the run). Its full length is dv_set + dv_entry + dv_np N + 2 = 2 + 8 + 2 N + 2 input
+* periods: the clock's start from the operating point, the counter's entry into its cycle (from any
+* of its 16 states it reaches S = 1 and raises Z, the first FB edge, within 8 input periods: the
+* schematic's note), the two measured output periods, and the period in which the last CLK_OUT
+* edge that the measurement reads follows the last FB edge. It is run (the lines between "div run:
+* begin" and "end", which tests/test_div.tcl runs on known signals) only as far as the
+* measurement reads: paused at FB's first rising edge after dv_set input periods (the counter
+* raises it about N input periods in, from the operating point's state), and left dv_n dv_np + 1.5
+* input periods later, where a divider that divides has given every edge the measurement reads; one
+* that does not shows a wrong count there or misses an edge, and fails as it did on the whole
+* transient. Trap, at most T/50 a step and at most 200 ps (the slow edges of the fmin search: scratch
 * runs at 50 MHz with T/25, 800 ps, miscounted at tt -40 C, N = 4, and with T/50, 400 ps, at
 * ss -40 C, N = 5, where 200 ps and finer steps (100 ps there, 50 ps at tt -40 C) counted right; at
 * ss 125 C, with an 8-period settle, the fmax edge lay between 1620 and 1627 MHz at T/50 and at
-* T/100, and T/25 let 1627 MHz pass). The pulses' corners are breakpoints.
+* T/100, and T/25 let 1627 MHz pass). The pulses' corners are breakpoints. KLU solves the matrix
+* (ngspice ran this bench with SPARSE 1.3 before: the same edges to the last printed digit).
 *
 * Searches: each looks for the highest passing x, with x = f (fmax) or x = -f (fmin), by the lines
 * between "div search: begin" and "end" (which tests/test_div.tcl runs on known answers): a trial
@@ -94,11 +103,25 @@
 *   fmin_trials     the frequencies the fmin search tried
 *   transients      the transients run
 * A search in which no frequency divides prints an ERROR line and not its figures.
-* Run time on one core (schematic; build/div/final, commit f95df85, whose deck differs from this
-* one in comments only): 55 / 78 s at tt 125 / -40 C, 104 / 107 s at ss 125 / -40 C (9 fmax
-* trials: the bisection), 67 / 93 s at ff 125 / -40 C; 8.4 minutes for the six runs (503 s of
-* processor time). A trial of five N takes 3 to 5 x 10^4 Newton iterations at 960 MHz and 1.25 x
-* 10^5 at 50 MHz at ff -40 C (scratch runs), about 0.5 ms each.
+* Tolerance: fmax_mhz, ffail_mhz, fail_n, fmin_mhz and the bounds are the whole transients'
+* (commit b23ccea): the same trials, each passing or failing as there, so the same figures; FB's
+* and CLK_OUT's edges as the measurement reads them within 1 ps of the whole transients' (0.2 ps
+* at tt -40 C and ss 125 C, 0.9 ps at ff 125 C, build/me/sbs: a stop moves the following time
+* points a little). The six runs of this bench
+* (build/me/div-final) against the reference run of commit b23ccea: every figure the same (fmax
+* 2000 MHz, a bound, at tt and ff; 1545 MHz, 1554 failing at N = 6, at ss -40 C; 1635 MHz, 1643
+* failing at N = 6, at ss 125 C; fmin 50 MHz, a bound, at all six); 26 and 30 transients at ss -40
+* and 125 C against 28 and 36 (the skip), 15 elsewhere.
+* Run time on one core (schematic; ngspice's processor time, the decks of this bench and of commit
+* b23ccea run side by side by hand, build/me/sbs, a loaded machine): tt -40 C 70.8 s against 99.7 s,
+* ss 125 C 109.8 s against 168.5 s, ff 125 C 53.8 s against 73.0 s. The reference run of commit
+* b23ccea (signoff run, each run's ngspice under GNU time): 80.3 to 169.9 s a run, 710 s for the
+* six. A trial of five N runs about 97 input periods (3 N + 1.5 each) where it ran 120; at 960 MHz
+* about 80 time points a period (T/50 and the steps after each of the pulses' 8 corners), at 50 MHz
+* about 130 (200 ps). Not taken: a bound of 200 ps only in windows around CLK_OUT's edges at
+* 50 MHz, 1 to 2 ns elsewhere (a step module as the PFD bench has): 26 % fewer time points, but
+* FB's edges 41 ps from a 50 ps run against 5 ps with 200 ps throughout (tt -40 C, N = 4; the counts
+* the same): a coarser edge.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice
@@ -267,9 +290,10 @@ while se < 2
           let nc = -1
         end
       end
-* an N that passed in this search's bisection at an x beyond this one, x lying between that x
-* and the highest x at which every N passed, is not run again (below: the searches' assumption,
-* taken for each N)
+* ---- div skip: begin
+* In: nc (the N to run; -1 none), sr_phase, sr_x, sr_lo, pn_lo (by N: the highest x at which that
+* N divided in this search). Out: nc, -1 when this N is not run: in a bisection (sr_phase = 4), at
+* an x above sr_lo (every N divided there) and not above pn_lo[nc] (this N divided there).
       if sr_phase = 4
         if nc > 0
           if sr_x > sr_lo
@@ -280,6 +304,7 @@ while se < 2
           end
         end
       end
+* ---- div skip: end
       if sr_pass = 1
         if nc > 0
           let vb0 = vdd_ip0*(nc - 2*floor(nc/2))

@@ -75,12 +75,21 @@
 *   trials    the number of trials the search took
 * No measure is expected to fail: every trial lies inside the control range, where the ring runs.
 * Tolerance: duty_pct within 0.02 points of the same operating point settled and at 5 ps (the
-* check above), f_mhz within 0.01 %.
-* Run time, one core, the extraction (signoff sim, both temperatures, processor): 34 s at tt (3 + 3
-* trials), 48 s at ss (4 trials at -40 C, 7 at 125 C: at ss the top of the control range, VDD -
-* 0.45 V = 1.26 V, leaves bands 3, 2 and 1 short of 800 MHz, and the search moves one band a
-* trial, each at the top of the range), 36 s at ff; before the pause, the shorter settle and the
-* saves, 60 / 96 / 59 s.
+* check above), f_mhz within 0.01 %. Against the search as it was before its start from the table
+* (commit b23ccea): duty_pct within 0.05 points. The trial that holds may now lie anywhere in the
+* 0.5 % window, where that search's last secant step put it at 800.5 to 800.7 MHz at tt 25 C, and
+* the duty falls by about 0.007 points a MHz there (the trials of that run at tt 25 C and ss 125 C):
+* 0.03 points across the window's half, and a few thousandths from the .ic's offset. The 26 runs of
+* this bench against that run's: within 0.025 points (sample 7: 47.686 against 47.711 %, held at
+* 803.48 MHz; the six points within 0.004), the band the same at all 26.
+* Run time, one core, the extraction (ngspice's processor time, the decks of this bench and of
+* commit b23ccea run side by side by hand, build/me/sbs, a loaded machine): ss 125 C (band 1, two
+* trials) 9.4 s against 23.7 s; ff -40 C (one trial) 7.1 against 22.9 s; tt 25 C, sample 7 (one
+* trial) 5.5 against 13.1 s, sample 1 (two trials) 7.0 against 12.7 s. 15 of the 20 samples and
+* five of the six points hold at the first trial. The six points in one `signoff sim` (-j 2,
+* build/me/duty-final6): 35.5 s of processor time, signoff's own work included. The reference
+* run of commit b23ccea (signoff run, each run's ngspice under GNU time): 8.6 to 20.3 s a run,
+* 311 s for the 26.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice

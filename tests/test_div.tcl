@@ -187,7 +187,7 @@ proc tests::test_div_block_markers {} {
         equal [regexp -all "\n\\s*print $name\\s*\n" $text] 1 "$name printed once in the bench"
     }
     set dir [tmpdir]
-    foreach what {"div measure" "div search" "div run"} {
+    foreach what {"div measure" "div search" "div run" "div skip"} {
         set p [file join $dir nomark.sp]
         set f [open $p w]
         puts $f [string map [list "$what: end" "$what end"] $text]
@@ -275,6 +275,45 @@ proc tests::test_div_run_no_fb {} {
     near [dict get $r run_r1p_ns] -1e9 1 "run_no_fb: no FB edge (dv_r1p)"
     near [dict get $r run_tend_ns] 22.0 0.001 "run_no_fb: the run's end (ns)"
     near [dict get $r div_ok] -1 0 "run_no_fb: div_ok"
+}
+
+# ---- the skip (the lines from "div skip: begin" to "div skip: end"): in a bisection, an N that
+# divided at a higher x of the same search, above the highest x at which every N divided, is not
+# run again; every other N is.
+proc tests::div_skip {lo x phase n} {
+    set path [file join [root] tests cases div skip.sp]
+    if {[catch {open $path r} f]} {
+        error "cannot read the test case $path: $f"
+    }
+    set text [read $f]
+    close $f
+    set map [list @LO@ $lo @X@ $x @PHASE@ $phase @N@ $n \
+        "* @DIV_SKIP@" [marked_block [file join [root] benches div.sp] "div skip"]]
+    set r [printed_figures [ngspice_deck skip.sp [string map $map $text]] {skip_nc}]
+    if {![dict exists $r skip_nc]} {
+        error "skip ($lo, $x, phase $phase, N = $n): no skip_nc printed"
+    }
+    return [dict get $r skip_nc]
+}
+
+proc tests::test_div_skip_known {} {
+    # N = 5 divided at 1740, N = 6 at 1610; every N at 1480
+    near [div_skip 1480 1610 4 5] -1 0 "N = 5 at 1610 (divided at 1740)"
+    near [div_skip 1480 1610 4 6] -1 0 "N = 6 at 1610 (divided there)"
+    near [div_skip 1480 1675 4 6] 6 0 "N = 6 at 1675 (divided only lower)"
+    near [div_skip 1480 1675 4 5] -1 0 "N = 5 at 1675"
+    near [div_skip 1480 1610 4 7] 7 0 "N = 7 (no record)"
+    near [div_skip 1480 1800 4 5] 5 0 "N = 5 at 1800 (above its 1740)"
+}
+
+# Outside a bisection (the first trial, the end, the steps below the first) every N runs, and at
+# or under the highest x at which every N divided as well; no N (-1) stays none.
+proc tests::test_div_skip_elsewhere {} {
+    foreach phase {1 2 3} {
+        near [div_skip 1480 1610 $phase 5] 5 0 "N = 5 at 1610 in phase $phase"
+    }
+    near [div_skip 1610 1610 4 5] 5 0 "N = 5 at sr_lo"
+    near [div_skip 1480 1610 4 -1] -1 0 "no N"
 }
 
 # ---- the search
