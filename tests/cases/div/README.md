@@ -49,3 +49,20 @@ comment in tests/test_div.tcl, worked from the search's rules (each midpoint rou
 
 An input period taken twice or half reads counts of 10 or 2.5 (16 or 4 at N = 8); a count taken
 over the wrong pair of edges, or only the first period, misses the one long or short period.
+
+The bench's run lines ("div run"): `run_divides.sp` (its FB period @FBPER@ set by the test),
+`run_high.sp` and `run_no_fb.sp` put them, then the measurement, on bench sources (no circuit;
+tp = 1 ns, dv_n = 5, dv_np = 2, dv_set = 2, full length 22 ns, 5 ps steps) and read the pause at
+FB's first rising edge after 2 ns (run_r1p_ns), the run's end (run_tend_ns) and the measurement:
+
+| file | signal | answer |
+|---|---|---|
+| `run_divides.sp`, FB every 5 ns | FB low at 2 ns, rising at 0.325 + 5 k ns | pause 5.33 ns, end 16.83 ns, div_ok 1, counts 5 and 5 |
+| `run_divides.sp`, FB every 6 ns | a division by 6 read as 5 | end 17.83 ns, div_ok 0 or -1 (fails) |
+| `run_divides.sp`, FB every 4 ns | a division by 4 read as 5 | end 15.83 ns, div_ok 0, counts 4 and 4 |
+| `run_high.sp` | FB high at 2 ns, rising at 1.525 + 5 k ns | pause 6.53 ns, end 18.03 ns, div_ok 1 |
+| `run_no_fb.sp` | FB at 0 V | no pause (dv_r1p -1), end 22 ns, div_ok -1 |
+
+`skip.sp` is the bench's skip lines ("div skip") on known records (N = 5 divided at 1740 MHz, N = 6
+at 1610 MHz, every N at @LO@): the test sets the trial's x, phase and N and reads skip_nc (-1 when
+the N is not run); tests/test_div.tcl has each answer in its comment.

@@ -19,3 +19,13 @@ as the bench prints them, or the measurement's ERROR line.
 
 A swapped edge reads 70 % for 30 % (and 35 % for 65 %); a period taken twice or half reads 15 or
 60 % and 400 or 1600 MHz; a threshold of 0.45 V in place of 0.9 V reads 46.4 % in the unequal-edge case (580 ps).
+
+The bench's start lines ("duty start"): `start.sp` sets the supply (@VDD@) and temperature
+(@TEMP@) and reads the first trial's VINT, band, offset and gain and the table's point; the seven
+points of the table and three points outside it are in tests/test_duty.tcl with their answers.
+
+The bench's pause lines ("duty pause"): `pause.sp` puts them and then the measurement over 3
+periods from 6 ns on a bench clock (@CLK@; settle 6 ns, 4 rising edges, length 17.93 ns, 10 ps
+steps): 800 MHz, 30 %, low at 6 ns: paused just past 10.125 ns, 30 %, 800 MHz; 800 MHz, 40 %, high
+at 6 ns: paused just past 10.525 ns, 40 %, 800 MHz; two rising edges after 6 ns, then 0 V: not
+paused, the run to 17.93 ns, no figure.
