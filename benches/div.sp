@@ -114,7 +114,7 @@
 * and 125 C against 28 and 36 (the skip), 15 elsewhere.
 * Run time on one core (schematic; ngspice's processor time, the decks of this bench and of commit
 * b23ccea run side by side by hand, build/me/sbs, a loaded machine): tt -40 C 70.8 s against 99.7 s,
-* ss 125 C 109.8 s against 168.5 s, ff 125 C 53.8 s against 73.0 s. The reference run of commit
+* ss -40 C 110.2 s against 165.0 s, ss 125 C 109.8 s against 168.5 s, ff 125 C 53.8 s against 73.0 s. The reference run of commit
 * b23ccea (signoff run, each run's ngspice under GNU time): 80.3 to 169.9 s a run, 710 s for the
 * six. A trial of five N runs about 97 input periods (3 N + 1.5 each) where it ran 120; at 960 MHz
 * about 80 time points a period (T/50 and the steps after each of the pulses' 8 corners), at 50 MHz

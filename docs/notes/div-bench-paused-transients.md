@@ -35,7 +35,8 @@ FB's and CLK_OUT's edges as the measurement reads them moved by up to 0.9 ps aga
 transients (0.2 ps at tt -40 C and ss 125 C, 0.9 ps at ff 125 C; ss 125 C, 960 MHz, N = 4: r1
 4.070815 against 4.070616 ns; a stop does move the next time points a little). The decks of
 that run and of commit b23ccea run side by side by hand (build/me/sbs, GNU time, processor time):
-tt -40 C 70.8 s against 99.7 s, ss 125 C 109.8 s against 168.5 s, ff 125 C 53.8 s against 73.0 s
+tt -40 C 70.8 s against 99.7 s, ss -40 C 110.2 s against 165.0 s, ss 125 C 109.8 s against 168.5 s,
+ff 125 C 53.8 s against 73.0 s
 (this bench's decks with `.options klu`).
 KLU against SPARSE on the same deck (tt -40 C, side by side): 81.1 s against 86.9 s, every printed
 edge the same to its last digit.
