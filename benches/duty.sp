@@ -14,10 +14,21 @@
 * search starts in band 3 and moves only one way: to a faster band (2, 1, 0) when 800 MHz lies above
 * the band at the top of the range, to a slower one (4, 5, 6, 7) when it lies below the band at the
 * bottom. Each trial is one transient at one band and VINT; the next VINT is a secant step from the
-* last two trials in the same band (a first step with 1700 MHz/V, about band 3's gain at the centre
-* of the range), held to the control range; a trial at an end of the range that still misses 800 MHz
-* moves the band. At most 10 trials; no band holding 800 MHz, or no 800 MHz within 10 trials, is a
-* failed measurement.
+* last two trials in the same band (a first step with the start's gain), held to the control range;
+* a trial at an end of the range that still misses 800 MHz moves the band. At most 10 trials; no
+* band holding 800 MHz, or no 800 MHz within 10 trials, is a failed measurement.
+* The start (the lines between "duty start: begin" and "end", which tests/test_duty.tcl runs on
+* known points): at the seven points that the rows run (tt, ss, ff at -40 and 125 C, chosen by the
+* supply and the temperature, and tt 25 C, where the mismatch samples run) the first trial is the
+* operating point that the run of commit b23ccea (signoff run, extraction of ebb_vco) held: its
+* band and VINT, its VINT - VC for the .ic, and the gain of its last two trials for the first
+* secant step (tt 25 C: the 20 samples' mean VINT, 1.1945 V, theirs lying from 1.1917 to 1.1980 V).
+* Where that band is not band 3 (band 1 at ss 125 C), the first trial is the one that the search
+* makes before it moves into that band (band 2 at the top of the range, 1.26 V), and the band's
+* own trial at the table's point follows when that trial moves the band; the bands before it in
+* the order are then short of 800 MHz as well (they are slower). A sample or a design that moved
+* the point only costs trials: the search goes on from the first trial as it always did. At any
+* other point the search starts as it did before the table: band 3, 1.16 V, 0.05 V, 1700 MHz/V.
 * Each trial starts from an operating point solved with an .ic that holds VC at VINT less the offset
 * the last trial measured (0.05 V at first) and P1, P2, P3 at 0, VC, 0 (one stage out of step: the
 * ring starts at once at full swing), released at time 0, as in the oscillator bench (not uic, whose
@@ -30,15 +41,19 @@
 * to 2.6 ns); with VC started 21 to 27 mV off (the first trial's 0.05 V) at the operating points of
 * tt 125 C, ss -40 C and ss 125 C, the duty read from 6 ns and from 12 ns differed by 0.003 to 0.009
 * points, the frequency by 0.03 % or less; a later trial starts VC within a few mV.
-* A trial is one transient that stops early unless it holds 800 MHz: it pauses (stop when time)
-* after n_search = 3 periods and one more at 0.8 fnext (fnext: 625 MHz for the first trial, then
-* the lower of the last trial's frequency and 800 MHz), where the duty measure's lines give the
+* A trial is one transient that stops early unless it holds 800 MHz (the lines between "duty pause:
+* begin" and "end", which tests/test_duty.tcl runs on known signals): it pauses at t_settle, then
+* at each CLK_OUT crossing of VDD/2 in turn, and is left at the time point just past the
+* n_search + 1 = 4th rising crossing after t_settle, where the duty measure's lines give the
 * frequency over those 3 periods. Within 0.5 % of 800 MHz it resumes to t_settle and n_duty + 1.5
 * periods at 795.5 MHz (the lowest frequency it accepts: 17.9 ns), and the lines are run again over
 * n_duty = 8 periods from the same first edge; that frequency must be within 0.5 % too, or the
 * search goes on from it. Otherwise the trial ends at its pause and its frequency makes the next
-* step. A trial's pause past its full length (a slow trial) runs it whole to the pause.
-* delete all clears the stop (and the save with it, listed again for each trial).
+* step. A trial is at least n_search + 1 periods at 0.8 fnext after t_settle long (fnext: 625 MHz
+* for the first trial, then the lower of the last trial's frequency and 800 MHz), so that a slow
+* trial still holds its 4 edges. A stop moves no time point. (Before the edge stops, the pause was
+* at a time, t_settle plus those 4 periods at 0.8 fnext: 12.25 to 14 ns, where the 4th edge comes
+* at about 9.9 ns.) delete all clears the stop (and the save with it, listed again for each trial).
 *
 * Measurement (the lines between "duty measure: begin" and "end", which tests/test_duty.tcl runs on
 * known signals): over dm_n whole periods of CLK_OUT from its first rising VDD/2 crossing after
@@ -60,12 +75,21 @@
 *   trials    the number of trials the search took
 * No measure is expected to fail: every trial lies inside the control range, where the ring runs.
 * Tolerance: duty_pct within 0.02 points of the same operating point settled and at 5 ps (the
-* check above), f_mhz within 0.01 %.
-* Run time, one core, the extraction (signoff sim, both temperatures, processor): 34 s at tt (3 + 3
-* trials), 48 s at ss (4 trials at -40 C, 7 at 125 C: at ss the top of the control range, VDD -
-* 0.45 V = 1.26 V, leaves bands 3, 2 and 1 short of 800 MHz, and the search moves one band a
-* trial, each at the top of the range), 36 s at ff; before the pause, the shorter settle and the
-* saves, 60 / 96 / 59 s.
+* check above), f_mhz within 0.01 %. Against the search as it was before its start from the table
+* (commit b23ccea): duty_pct within 0.05 points. The trial that holds may now lie anywhere in the
+* 0.5 % window, where that search's last secant step put it at 800.5 to 800.7 MHz at tt 25 C, and
+* the duty falls by about 0.007 points a MHz there (the trials of that run at tt 25 C and ss 125 C):
+* 0.03 points across the window's half, and a few thousandths from the .ic's offset. The 26 runs of
+* this bench against that run's: within 0.025 points (sample 7: 47.686 against 47.711 %, held at
+* 803.48 MHz; the six points within 0.004), the band the same at all 26.
+* Run time, one core, the extraction (ngspice's processor time, the decks of this bench and of
+* commit b23ccea run side by side by hand, build/me/sbs, a loaded machine): ss 125 C (band 1, two
+* trials) 9.4 s against 23.7 s; ff -40 C (one trial) 7.1 against 22.9 s; tt 25 C, sample 7 (one
+* trial) 5.5 against 13.1 s, sample 1 (two trials) 7.0 against 12.7 s. 15 of the 20 samples and
+* five of the six points hold at the first trial. The six points in one `signoff sim` (-j 2,
+* build/me/duty-final6): 35.5 s of processor time, signoff's own work included. The reference
+* run of commit b23ccea (signoff run, each run's ngspice under GNU time): 8.6 to 20.3 s a run,
+* 311 s for the 26.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice
@@ -113,7 +137,7 @@ Ctree tree 0 200f
 .ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0
 .nodeset v(nb)=0.87
 
-.options method=trap
+.options method=trap klu
 .tran 10p 26n 0 10p
 
 .control
@@ -123,11 +147,111 @@ let ftol = 0.005*ftgt
 let vlo = 0.9
 let vtop = 0.45
 let vhi = 1.35
-let slope = 1700
+let dirb = 0
+* the point: the supply as set (the buffer's, the same as the ring's) and the temperature
+let ds_vdd = @vip[dc]
+let ds_temp = -999
+if $?temp
+  let ds_temp = $temp
+end
+* ---- duty start: begin
+* In: ds_vdd (V, the supply) and ds_temp (C). Out: vt, dvcv, slope (the first trial's VINT, its
+* offset VINT - VC for the .ic, and the first secant step's gain, MHz/V), b (the first trial's
+* band), and tab_b, tab_v, tab_dvc, tab_s (the point's band, VINT, offset and gain, with tab_pend
+* = 1 while a band other than 3 waits for the trial that shows the band before it short of 800
+* MHz). At the seven points of the table (supply within 5 mV, temperature within 0.5 C) the
+* first trial starts at the point's operating point as the run of commit b23ccea found it (its
+* held trial's VINT and VINT - VC, and the secant gain of its last two trials); in band 3 that is
+* the first trial; in another band the first trial is the band before it in the search's order at
+* the end of the control range where the search would have left it (band 2 at VINT = vhi for
+* band 1), and the point's own trial follows once that trial moves the band (below). Elsewhere the
+* search starts as it always did: band 3, 1.16 V, 0.05 V, 1700 MHz/V.
 let vt = 1.16
 let b = 3
 let dvcv = 0.05
-let dirb = 0
+let slope = 1700
+let tab_b = 3
+let tab_v = vt
+let tab_dvc = dvcv
+let tab_s = slope
+let tab_pend = 0
+* supply, temperature, band, VINT, VINT - VC, gain: tt, ss, ff at -40 and 125 C, and tt 25 C
+* (the 20 mismatch samples' mean VINT and offset, their VINT from 1.1917 to 1.1980 V)
+let tb_vdd = vector(7)
+let tb_vdd[0] = 1.8
+let tb_vdd[1] = 1.8
+let tb_vdd[2] = 1.8
+let tb_vdd[3] = 1.71
+let tb_vdd[4] = 1.71
+let tb_vdd[5] = 1.89
+let tb_vdd[6] = 1.89
+let tb_t = vector(7)
+let tb_t[0] = -40
+let tb_t[1] = 125
+let tb_t[2] = 25
+let tb_t[3] = -40
+let tb_t[4] = 125
+let tb_t[5] = -40
+let tb_t[6] = 125
+let tb_b = vector(7)
+let tb_b[0] = 3
+let tb_b[1] = 3
+let tb_b[2] = 3
+let tb_b[3] = 3
+let tb_b[4] = 1
+let tb_b[5] = 3
+let tb_b[6] = 3
+let tb_v = vector(7)
+let tb_v[0] = 1.14456
+let tb_v[1] = 1.27613
+let tb_v[2] = 1.1945
+let tb_v[3] = 1.22322
+let tb_v[4] = 1.23757
+let tb_v[5] = 1.07877
+let tb_v[6] = 1.18957
+let tb_dvc = vector(7)
+let tb_dvc[0] = 0.0018
+let tb_dvc[1] = 0.0552
+let tb_dvc[2] = 0.0205
+let tb_dvc[3] = -0.0038
+let tb_dvc[4] = 0.0419
+let tb_dvc[5] = 0.0069
+let tb_dvc[6] = 0.0556
+let tb_s = vector(7)
+let tb_s[0] = 2008
+let tb_s[1] = 1132
+let tb_s[2] = 1614
+let tb_s[3] = 1644
+let tb_s[4] = 1240
+let tb_s[5] = 2168
+let tb_s[6] = 1251
+let ds_k = 0
+while ds_k < 7
+  if abs(ds_vdd - tb_vdd[ds_k]) < 0.005
+    if abs(ds_temp - tb_t[ds_k]) < 0.5
+      let tab_b = tb_b[ds_k]
+      let tab_v = tb_v[ds_k]
+      let tab_dvc = tb_dvc[ds_k]
+      let tab_s = tb_s[ds_k]
+      let vt = tab_v
+      let dvcv = tab_dvc
+      let slope = tab_s
+      let b = tab_b
+      if tab_b < 3
+        let tab_pend = 1
+        let b = tab_b + 1
+        let vt = ds_vdd - vtop
+      end
+      if tab_b > 3
+        let tab_pend = 1
+        let b = tab_b - 1
+        let vt = vlo
+      end
+    end
+  end
+  let ds_k = ds_k + 1
+end
+* ---- duty start: end
 let vp = -1
 let fp = -1
 let bp = -1
@@ -154,22 +278,55 @@ while ntry < maxtry
     alterparam bnd = $bs
     alterparam dvc = $dvs
     reset
-* the trial's two lengths: the search's, n_search + 1 periods at 0.8 fnext after the settle, and
-* the duty measure's, n_duty + 1.5 periods at the lowest frequency that it accepts (ftgt - ftol)
+* the trial's length: the duty measure's, n_duty + 1.5 periods at the lowest frequency that it
+* accepts (ftgt - ftol), or, when longer, the search's bound, n_search + 1 periods at 0.8 fnext
     let tpause = t_settle + (n_search + 1)/(0.8*fnext*1e6)
     let tstop = t_settle + (n_duty + 1.5)/((ftgt - ftol)*1e6)
-    let paused = 0
-* only the vectors that the deck reads; delete all (below) clears the save with the stop
-    save v(clk_out) v(vc) v(nb) v(vdd_ip)
-    if tpause < tstop
-      let paused = 1
-      set tps = $&tpause
-      stop when time > $tps
-    else
+    if tpause > tstop
       let tstop = tpause
     end
-    set tstops = $&tstop
-    tran 10p $tstops 0 10p
+    let tp_vth = ds_vdd/2
+    let tp_settle = t_settle
+    let tp_n = n_search + 1
+    let tp_stop = tstop
+* ---- duty pause: begin
+* In: tp_settle (s), tp_n (rising edges), tp_vth (V), tp_stop (s, the trial's length). Runs the
+* trial's transient (tran 10p tp_stop 0 10p, saving CLK_OUT, VC, NB and the buffer's supply) and
+* pauses it at tp_settle, then at each crossing of CLK_OUT through tp_vth in turn (a stop at the
+* first time point below, then at the first above) until tp_n rising crossings after tp_settle
+* have passed: it is left at the first time point past the last. A stop moves no time point. A
+* transient that reaches tp_stop first ends there. Out: paused (1 when left at the pause, 0 when
+* the transient ended), tp_end (its last time point).
+    delete all
+    save v(clk_out) v(vc) v(nb) v(vdd_ip)
+    set tp_s = $&tp_settle
+    stop when time > $tp_s
+    set tp_ss = $&tp_stop
+    tran 10p $tp_ss 0 10p
+    set tp_th = $&tp_vth
+    let tp_end = time[length(time) - 1]
+    let tp_k = 0
+    while tp_k < tp_n
+      if tp_end < tp_stop*0.999
+        delete all
+        stop when v(clk_out) < $tp_th
+        resume
+        let tp_end = time[length(time) - 1]
+      end
+      if tp_end < tp_stop*0.999
+        delete all
+        stop when v(clk_out) > $tp_th
+        resume
+        let tp_end = time[length(time) - 1]
+      end
+      let tp_k = tp_k + 1
+    end
+    delete all
+    let paused = 0
+    if tp_end < tp_stop*0.999
+      let paused = 1
+    end
+* ---- duty pause: end
     let vddc = v(vdd_ip)[0]
     let vhi = vddc - vtop
     let dm_vth = vddc/2
@@ -319,6 +476,15 @@ while ntry < maxtry
         let bp = b
         let vt = vn
         let b = bn
+* the table's point once its band is reached (duty start, above)
+        if tab_pend = 1
+          if b = tab_b
+            let vt = tab_v
+            let dvcv = tab_dvc
+            let slope = tab_s
+            let tab_pend = 0
+          end
+        end
       end
     end
   else
