@@ -97,11 +97,22 @@
 #     the pumps times |T/(1 + L)|^2. Both the continuous-time and the sampled loop are applied;
 #     the figures are the worse loop's (the larger total jitter), and jitter_sampled_worse says
 #     which (both totals printed).
-#     supply    the supply spectrum that the datasheet states (supply_density: SUPPLY_WHITE, and
-#               SUPPLY_BAND), through the regulator, phi = K_V H_VC v / (j f) with H_VC the mean
+#     supply    an ASSUMED supply spectrum (supply_density: SUPPLY_WHITE, 1 uV/sqrt(Hz) white, and
+#               SUPPLY_BAND, 10 uV/sqrt(Hz) from 1 to 10 MHz; neither specified nor measured: a
+#               spectrum that the IP may meet, which the datasheet states as this assumption),
+#               through the regulator, phi = K_V H_VC v / (j f) with H_VC the mean
 #               over the bias points of VDD-to-VC, and through the buffer's delay, phi = -2 pi f0
 #               k_VDD v, the two added as complex numbers, shaped as the oscillator's sources: its
-#               own line, not in jitter_rms_ps (jitter_with_supply_ps adds the two as uncorrelated)
+#               own line, not in jitter_rms_ps (jitter_with_supply_ps adds the two as uncorrelated).
+#               So that another supply can be scaled: the sensitivity per decade, the jitter that
+#               1 uV/sqrt(Hz) of white supply noise confined to one decade gives (10 kHz to 100 kHz,
+#               ..., 100 MHz to 1 GHz; the phase noise integrated over that decade of offsets, the
+#               decades above 50 MHz beyond the band of jitter_rms_ps; the loop's shaping, the worse
+#               loop's to f_ref/2 and the continuous-time loop's above, where the sampled form is
+#               not defined): supply_sens_FA_FB_ps_per_uv, ps rms per uV/sqrt(Hz). A supply of
+#               densities v_d (uV/sqrt(Hz), flat over decade d) gives sqrt(sum_d (sens_d v_d)^2) ps.
+#               VDD-to-VC from .ac to 1.2 GHz (HVC_SWEEP); k_VDD is the step's static sensitivity,
+#               taken at every frequency (an estimate, coarsest near f0)
 #     Steps 5 and 6 read their inputs back from the run folder (budget_inputs.txt, the scalars;
 #     ring_devices.txt; isf.txt; noise/, bias/, pumps/): convert, report.
 #  6. jitter = sqrt(2 integral(10^(L/10) df, 10 kHz..50 MHz)) / (2 pi f0), each segment of the
@@ -110,8 +121,9 @@
 # totals and which is the worse, each source's jitter and its white and flicker parts (closed
 # loop) and phase noise at 1 MHz (each part free-running, or referred in band for the in-loop
 # sources, and closed loop), the ring's 1/f^3 corner, the phase noise at 1 MHz (closed loop and
-# free-running), the supply's line (jitter, its two paths, VDD-to-VC at 10 kHz, 1, 10 and 50 MHz,
-# the buffer's k_VDD), Gamma_rms, Gamma_dc, q_max, the ISF's linearity, the operating point.
+# free-running), the supply's line (the assumed spectrum's jitter, its two paths, VDD-to-VC at
+# 10 kHz, 1, 10, 50, 100 MHz and 1 GHz and its largest over 10 kHz to 1 GHz with the frequency
+# there, the buffer's k_VDD, the sensitivity per decade), Gamma_rms, Gamma_dc, q_max, the ISF's linearity, the operating point.
 # Writes $SIGNOFF_DIR/noise_by_source.txt (frequency, open-loop and closed-loop phase noise by
 # source, their white and flicker parts, the supply, dBc/Hz) for scripts/plots.tcl (plot noise).
 # Any failed simulation, missing file or unparsed line: an ERROR line, exit 1, no figure.
@@ -683,12 +695,15 @@ def hold(name, node, v):
 # the sweep of the .noise runs whose spectra the budget reads: 10 kHz to 50 MHz, and 100 MHz for the
 # ring's white part (the points of the decade grid from 1e4 Hz; 1.2e8 keeps 1e8 inside the sweep)
 NOISE_SWEEP = "dec 10 1e4 1.2e8"
+# the regulator's VDD-to-VC .ac: the same points, on to 1.2 GHz (the supply's sensitivity per decade to
+# 1 GHz, where the regulator rejects least; an .ac of 51 points, against 41, at each bias point)
+HVC_SWEEP = "dec 10 1e4 1.2e9"
 
 
 def deck_noise(b, band, vint, points):
     """POINTS: list of (p1, p2, p3, vc). For each: .ac at P1 (1 A into it) at 100 MHz; .noise at
     v(p1) with VC held; .noise at v(vc) with VC free (its holding resistor 1e12 ohm); .ac from the
-    regulator's supply vdd_vco to VC, VC free (hvc_J.txt: frequency, re, im)."""
+    regulator's supply vdd_vco to VC, VC free, to 1.2 GHz (hvc_J.txt: frequency, re, im)."""
     s = "* noise: the ring held at its bias points: noise currents into P1, noise voltages on VC, VDD to VC\n"
     s += b.includes() + "Vvco vdd_vco 0 dc {vdd} ac 0\nVip vdd_ip 0 {vdd}\nVbench vddb 0 {vdd}\n"
     s += f"Vvints vints 0 {fmt(vint)}\nRvint vints vint 1k noisy=0\n"
@@ -709,7 +724,7 @@ def deck_noise(b, band, vint, points):
         s += f"noise v(vc) iacc {NOISE_SWEEP} 1\nsetplot noise1\nwrdata vc_{j}.txt all\ndestroy all\n"
         # the regulator's rejection: VDD (vdd_vco, 1 V ac) to VC free, the other ac sources off
         s += "alter vvco acmag = 1\nalter iac acmag = 0\nalter iacc acmag = 0\n"
-        s += f"ac {NOISE_SWEEP}\nlet hr = real(v(vc))\nlet hi = imag(v(vc))\nwrdata hvc_{j}.txt hr hi\ndestroy all\n"
+        s += f"ac {HVC_SWEEP}\nlet hr = real(v(vc))\nlet hi = imag(v(vc))\nwrdata hvc_{j}.txt hr hi\ndestroy all\n"
         s += "alter vvco acmag = 0\nalter iac acmag = 1\nalter iacc acmag = 1\n"
     s += ".endc\n.end\n"
     return s
@@ -1069,8 +1084,8 @@ ORDER = ["ring", "reg", "bias", "pump_i", "pump_p", "dac", "ref"]
 LABEL = {"ring": "the ring's devices", "reg": "the regulator and decoupling on VC", "bias": "NB into the buffer",
          "pump_i": "the integral pump", "pump_p": "the proportional pump", "dac": "the pump DAC",
          "ref": "the REF input (PFD)", "supply": "the supply VDD"}
-# The supply's noise (VDD, V^2/Hz one-sided), the spectrum that the datasheet states (section
-# "Noise budget"): a white density of 1 uV/sqrt(Hz) (10 mV rms from 10 kHz to 100 MHz: the cores'
+# The supply's noise (VDD, V^2/Hz one-sided): an ASSUMED spectrum, neither specified nor measured,
+# which the datasheet states as this assumption (section "Noise budget"): a white density of 1 uV/sqrt(Hz) (10 mV rms from 10 kHz to 100 MHz: the cores'
 # switching noise as it reaches a shared 1.8 V rail after the package's decoupling), and
 # 10 uV/sqrt(Hz) from 1 to 10 MHz (30 mV rms: the package-to-board resonance of a many-core
 # processor's power delivery, whose droops sit in that band, and which straddles this loop's
@@ -1078,6 +1093,10 @@ LABEL = {"ring": "the ring's devices", "reg": "the regulator and decoupling on V
 # standard deviations (96 mV) at about the specification's supply tolerance of 5% (90 mV).
 SUPPLY_WHITE = 1e-6              # V/sqrt(Hz)
 SUPPLY_BAND = (1e6, 1e7, 10e-6)  # Hz, Hz, V/sqrt(Hz)
+# the sensitivity per decade: 1 uV/sqrt(Hz) of white supply noise in each decade, SENS_POINTS a decade
+SENS_DECADES = [(1e4, 1e5), (1e5, 1e6), (1e6, 1e7), (1e7, 1e8), (1e8, 1e9)]
+SENS_POINTS = 40
+SENS_DENSITY = 1e-6              # V/sqrt(Hz)
 VDD_STEP = 0.01                  # V, the op run's step of the buffer's supply
 
 
@@ -1093,6 +1112,30 @@ def supply_density(f):
     f = np.asarray(f, float)
     lo, hi, d = SUPPLY_BAND
     return SUPPLY_WHITE ** 2 + np.where((f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9)), d ** 2, 0.0)
+
+
+def sens_grid():
+    """SENS_POINTS log points a decade over the decades of SENS_DECADES, each decade's edges on it."""
+    f = np.concatenate([np.exp(np.linspace(math.log(a), math.log(b), SENS_POINTS + 1)) for a, b in SENS_DECADES])
+    return np.unique(np.round(f, 6))
+
+
+def supply_sensitivity(pt, d, fs, a_total, worse, f0):
+    """The jitter (ps rms) that SENS_DENSITY of white supply noise confined to each decade of
+    SENS_DECADES gives: A_TOTAL the supply's complex transfer to the output phase (rad/V) at FS,
+    free-running; L = |A|^2 v^2 / 2 shaped by the oscillator's closed-loop transfer, the WORSE loop's
+    to f_ref / 2 and the continuous-time loop's above (the sampled form holds to f_ref / 2 only);
+    integrated over the decade. Returns a list of (f_a, f_b, ps)."""
+    lps = loop_transfers(pt, fs, d)
+    osc = shapes(pt, lps["ct"])["osc"]
+    if worse == "s":
+        osc = np.where(fs <= pt["fref"] / 2, shapes(pt, lps["s"])["osc"], osc)
+    l_sup = np.abs(a_total) ** 2 * SENS_DENSITY ** 2 / 2 * osc
+    out = []
+    for a, b in SENS_DECADES:
+        k = (fs >= a * (1 - 1e-9)) & (fs <= b * (1 + 1e-9))
+        out.append((a, b, math.sqrt(2 * integrate_powerlaw(fs[k], l_sup[k])) / (2 * math.pi * f0) * 1e12))
+    return out
 
 
 def split(gens, pick=None):
@@ -1206,7 +1249,8 @@ def convert(d, corner=""):
     qmax = cnode * inp["swing_v"]
     kv, rop = inp["kv_hz_v"], inp["r_op"]
     g_vc = -2 * math.pi * kv * rop      # rad/C: a charge drawn from VC
-    ring_gens, svc_w, svc_f, hvc = [], 0.0, 0.0, 0.0
+    ring_gens, svc_w, svc_f, hvc, hvc_s = [], 0.0, 0.0, 0.0, 0.0
+    fs = sens_grid()
     for j in range(nb):
         fr, _, gens = noise_file(os.path.join(d, "noise", f"ring_{j}.txt"))
         ring_gens.append({dev: (float(interp_loglog(fr, sw, [F_WHITE])[0]), interp_loglog(fr, sf, fq) if np.any(sf > 0) else np.zeros_like(fq))
@@ -1215,8 +1259,13 @@ def convert(d, corner=""):
         w, fl = split(gv, lambda dev: not is_ring(dev))
         svc_w = svc_w + interp_loglog(fv, w + 1e-300, fq) / nb
         svc_f = svc_f + (interp_loglog(fv, fl, fq) if np.any(fl > 0) else 0.0) / nb
-        fh, h = ac_file(os.path.join(d, "noise", f"hvc_{j}.txt"))
+        hpath = os.path.join(d, "noise", f"hvc_{j}.txt")
+        fh, h = ac_file(hpath)
+        if fh[0] > fs[0] * (1 + 1e-9) or fh[-1] < fs[-1] * (1 - 1e-9):
+            raise Fail(f"{hpath}: the sweep spans {fh[0]:.4g} to {fh[-1]:.4g} Hz, not {fs[0]:.4g} to {fs[-1]:.4g} Hz "
+                       "(the supply's sensitivity per decade)")
         hvc = hvc + (np.interp(np.log(fq), np.log(fh), h.real) + 1j * np.interp(np.log(fq), np.log(fh), h.imag)) / nb
+        hvc_s = hvc_s + (np.interp(np.log(fs), np.log(fh), h.real) + 1j * np.interp(np.log(fs), np.log(fh), h.imag)) / nb
     ring = ring_conversion(x_isf, g_isf, z, ring_gens, fq, g_vc, is_pfet)
     zero = np.zeros_like(fq)
     ol = {}   # source -> (white, flicker): free-running, or for in-loop sources referred in band
@@ -1270,6 +1319,7 @@ def convert(d, corner=""):
     tot = {w_: sum(cl[w_][k][0] + cl[w_][k][1] for k in ORDER) for w_ in cl}
     jit = {w_: jitter_ps(fq, db(tot[w_]), f0) for w_ in tot}
     worse = "s" if jit["s"] >= jit["ct"] else "ct"
+    sens = supply_sensitivity(pt, d, fs, kv * hvc_s / (1j * fs) + a_buf, worse, f0)
     corner_f, bound = corner_freq(fq, ol["ring"][0], ol["ring"][1])
     gam = g_isf * qmax
     xs = np.linspace(0, 1, 2000, endpoint=False)
@@ -1277,7 +1327,7 @@ def convert(d, corner=""):
     return {"fq": fq, "ol": ol, "cl": cl, "sup": sup, "tot": tot, "jit": jit, "worse": worse, "f0": f0,
             "corner_hz": corner_f, "corner_bound": bound, "ring": ring, "qmax": qmax, "cnode": cnode,
             "gamma_rms": math.sqrt(np.mean(gi ** 2)), "gamma_dc": float(np.mean(gi)), "gamma_vc": g_vc * qmax,
-            "hvc": hvc, "duty": duty, "inp": inp, "dir": d, "corner": corner}
+            "hvc": hvc, "hvc_s": hvc_s, "fs": fs, "sens": sens, "duty": duty, "inp": inp, "dir": d, "corner": corner}
 
 
 def db(x):
@@ -1286,6 +1336,18 @@ def db(x):
 
 def at_1mhz(fq, x):
     return float(np.interp(0.0, np.log(fq / 1e6), db(x)))
+
+
+def assumed_words():
+    lo, hi, band = SUPPLY_BAND
+    return (f"{SUPPLY_WHITE * 1e6:g} uV/rtHz white plus {band * 1e6:g} uV/rtHz from {hz_words(lo)} to {hz_words(hi)}")
+
+
+def hz_words(f):
+    for unit, div in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
+        if f >= div:
+            return f"{f / div:g} {unit}"
+    return f"{f:g} Hz"
 
 
 def report(r, say):
@@ -1298,8 +1360,8 @@ def report(r, say):
         f.write(f"# ESTIMATES {EST}: dBc/Hz. ol_: the oscillator-side sources free-running; the in-loop\n")
         f.write("# sources (pumps, DAC, REF) referred to the PFD input times N^2 (their level in band); _white, _flicker:\n")
         f.write(f"# the two parts. cl_: closed loop, the {loopname[r['worse']]} loop (model/response.tcl; the worse of\n")
-        f.write("# the two forms); cl_total_ct and cl_total_sampled both forms' totals. The supply (the datasheet's\n")
-        f.write("# spectrum through the regulator and the buffer) is its own line, not in the totals\n")
+        f.write("# the two forms); cl_total_ct and cl_total_sampled both forms' totals. The supply (an ASSUMED\n")
+        f.write(f"# spectrum, {assumed_words()}, through the regulator and the buffer) is its own line, not in the totals\n")
         cols = []
         for k in ORDER:
             cols += [f"ol_{k}", f"cl_{k}"]
@@ -1342,17 +1404,25 @@ def report(r, say):
     say(f"pn_ol_1mhz_dbc = {at_1mhz(fq, tot_ol):.2f}  estimate: free-running oscillator at 1 MHz, dBc/Hz")
     # the supply
     js = jitter_ps(fq, db(cl["supply"][0]), f0)
-    say(f"jitter_supply_ps = {js:.4f}  estimate: the supply's noise (datasheet's spectrum: {SUPPLY_WHITE * 1e6:g} uV/rtHz white, "
-        f"{SUPPLY_BAND[2] * 1e6:g} uV/rtHz from {SUPPLY_BAND[0] / 1e6:g} to {SUPPLY_BAND[1] / 1e6:g} MHz) through the regulator and the buffer, closed loop; not in jitter_rms_ps")
-    say(f"jitter_supply_regulator_ps = {jitter_ps(fq, db(cl['supply_ring'][0]), f0):.4f}  estimate: the supply through the regulator to VC alone")
-    say(f"jitter_supply_buffer_ps = {jitter_ps(fq, db(cl['supply_buffer'][0]), f0):.4f}  estimate: the supply through the buffer's delay alone")
-    say(f"jitter_with_supply_ps = {math.sqrt(jt ** 2 + js ** 2):.4f}  estimate: device noise and supply noise together (uncorrelated)")
-    say(f"pn_supply_1mhz_dbc = {at_1mhz(fq, r['sup']['supply']):.2f}  estimate: the supply's phase noise, free-running, dBc/Hz")
-    say(f"pn_supply_cl_1mhz_dbc = {at_1mhz(fq, cl['supply'][0]):.2f}  estimate: the supply's phase noise, closed loop, dBc/Hz")
-    h = np.abs(r["hvc"])
-    for fx, nm in ((1e4, "10khz"), (1e6, "1mhz"), (1e7, "10mhz"), (F_HI, "50mhz")):
-        say(f"vc_per_vdd_{nm}_db = {float(np.interp(math.log(fx), np.log(fq), 20 * np.log10(np.maximum(h, 1e-300)))):.2f}  "
+    say(f"NOTE: the supply's lines take an ASSUMED supply spectrum ({assumed_words()}), neither specified nor measured; "
+        "supply_sens_* scale the estimate to another supply")
+    say(f"jitter_supply_ps = {js:.4f}  estimate on an ASSUMED supply spectrum ({assumed_words()}) through the regulator "
+        "and the buffer, closed loop; not in jitter_rms_ps")
+    say(f"jitter_supply_regulator_ps = {jitter_ps(fq, db(cl['supply_ring'][0]), f0):.4f}  estimate: the assumed supply spectrum through the regulator to VC alone")
+    say(f"jitter_supply_buffer_ps = {jitter_ps(fq, db(cl['supply_buffer'][0]), f0):.4f}  estimate: the assumed supply spectrum through the buffer's delay alone")
+    say(f"jitter_with_supply_ps = {math.sqrt(jt ** 2 + js ** 2):.4f}  estimate: device noise and the assumed supply spectrum together (uncorrelated)")
+    say(f"pn_supply_1mhz_dbc = {at_1mhz(fq, r['sup']['supply']):.2f}  estimate: the assumed supply spectrum's phase noise, free-running, dBc/Hz")
+    say(f"pn_supply_cl_1mhz_dbc = {at_1mhz(fq, cl['supply'][0]):.2f}  estimate: the assumed supply spectrum's phase noise, closed loop, dBc/Hz")
+    for a, b, ps in r["sens"]:
+        say(f"supply_sens_1e{round(math.log10(a))}_1e{round(math.log10(b))}_ps_per_uv = {ps:.4g}  estimate: ps rms of jitter per "
+            f"1 uV/rtHz of white supply noise from {hz_words(a)} to {hz_words(b)} (that decade's offsets, closed loop); decades add as squares")
+    fs, hs = r["fs"], 20 * np.log10(np.maximum(np.abs(r["hvc_s"]), 1e-300))
+    for fx, nm in ((1e4, "10khz"), (1e6, "1mhz"), (1e7, "10mhz"), (F_HI, "50mhz"), (1e8, "100mhz"), (1e9, "1ghz")):
+        say(f"vc_per_vdd_{nm}_db = {float(np.interp(math.log(fx), np.log(fs), hs)):.2f}  "
             "estimate input: the regulator's VDD-to-VC transfer (mean over the bias points)")
+    k = int(np.argmax(hs))
+    say(f"vc_per_vdd_max_db = {hs[k]:.2f}  estimate input: the regulator's weakest rejection of its supply, 10 kHz to 1 GHz (at vc_per_vdd_max_hz)")
+    say(f"vc_per_vdd_max_hz = {fs[k]:.4g}  estimate input: where the regulator rejects its supply least, 10 kHz to 1 GHz")
     say(f"k_vdd_ps_per_mv = {r['inp']['k_vdd_s_per_v'] * 1e9:.4f}  estimate input: the buffer's delay against its VDD ({VDD_STEP * 1e3:g} mV step)")
     say(f"gamma_rms = {r['gamma_rms']:.4f}  estimate: the ISF of P1 (kicks), q_max = C_node x swing")
     say(f"gamma_dc = {r['gamma_dc']:.4f}  estimate: the ISF's mean over the cycle")

@@ -1,6 +1,8 @@
 # ebb-anchor: the noise budget (bench noise, scripts/noise_budget.py) at every corner of the
 # configuration, recorded in a generated result file (docs/noise_corners.md). CI runs the bench at
-# ss alone (rows jitter, jitter_stretch, jitter_goal); this is `make noise-corners`, not CI.
+# ss alone (rows jitter, jitter_stretch, jitter_goal, jitter_aim); this is `make noise-corners`, not
+# CI. The record calls the supply's line what it is: an estimate on an ASSUMED supply spectrum, with
+# the bench's sensitivity per decade beside it for another supply.
 #
 #   tclsh scripts/noise_corners.tcl run [--corners tt,ss,ff] [--jobs 1|2] [--out build/noise_corners]
 #                                       [--doc docs/noise_corners.md]
@@ -134,9 +136,12 @@ proc ncorners::doc {corners out docpath cmdline times} {
     append s "(scripts/noise_budget.py: .noise at the ring's bias points and the impulse sensitivity function from\n"
     append s "charge kicks, on the extraction of ebb_vco and the schematic of the other blocks, shaped by the\n"
     append s "model's loop, model/response.tcl); none is a measured random jitter. CI runs this bench at ss alone\n"
-    append s "(rows jitter, jitter_stretch and jitter_goal); tt and ff are recorded here only. The supply line\n"
-    append s "(jitter_supply_ps and the rows after it) is the supply spectrum that the datasheet states (section\n"
-    append s "\"Noise budget\"), not in jitter_rms_ps.\n\n"
+    append s "(rows jitter, jitter_stretch, jitter_goal and jitter_aim); tt and ff are recorded here only. The supply\n"
+    append s "line (jitter_supply_ps, its two paths, jitter_with_supply_ps and pn_supply_*) rests on an ASSUMED supply\n"
+    append s "spectrum, 1 uV/rtHz white plus 10 uV/rtHz from 1 to 10 MHz, neither specified nor measured (the datasheet,\n"
+    append s "section \"Noise budget\", states it as this assumption); it is not in jitter_rms_ps. To scale it to another\n"
+    append s "supply: supply_sens_FA_FB_ps_per_uv, the ps rms that 1 uV/rtHz of white supply noise in each decade from\n"
+    append s "10 kHz to 1 GHz gives (the decades add as squares), and vc_per_vdd_*, the regulator's rejection.\n\n"
     append s "| corner | VDD (V) | temperature (C) | wall time | result |\n| --- | --- | --- | --- | --- |\n"
     foreach c $corners {
         lassign [dict get $runs $c header] vdd temp

@@ -289,7 +289,8 @@ proc tests::noise_synth {dir {overrides {}}} {
         noise_synth_write [file join $dir noise vc_$j.txt] [list frequency onoise_spectrum \
             onoise.$dv onoise.$dv.id onoise.$dv.1overf onoise.$dn onoise.$dn.id onoise.$dn.1overf] $rows
         set rows {}
-        foreach fr $freqs { lappend rows [list $fr $H0 0.0] }
+        # VDD to VC: the .ac sweep goes on to 1.2 GHz (the supply's sensitivity per decade)
+        foreach fr [concat $freqs {1e9 1.2e9}] { lappend rows [list $fr $H0 0.0] }
         noise_synth_write [file join $dir noise hvc_$j.txt] {frequency hr hi} $rows
     }
     close $log
@@ -513,4 +514,303 @@ proc tests::test_noise_corners_record {} {
     lassign [noise_corners_doc $out $doc] code msg
     equal $code 1 "a missing log: exit code"
     if {![string match "*no file*command.log*" $msg]} { error "a missing log: $msg" }
+}
+
+# ---- the known-answer run folder: tests/cases/noise/known (README there gives the values and the
+# formulas; the answers below are those formulas, worked here from the values, not from the files).
+# Every source's phase noise, free-running (or, for the in-loop sources, referred in band) with its
+# white and flicker parts and closed loop, at every row of noise_by_source.txt (10 kHz to 50 MHz:
+# below, inside and above the loop's bandwidth, about 6 MHz, f_n 1.69 MHz) to 0.02 dB (a factor of
+# 2 is 3 dB; a flipped sign leaves a negative density, -3000 dB); each printed figure; the supply
+# through a VDD-to-VC transfer of phase 60 degrees, so that the sign of either path shows; the
+# sensitivity per decade to 1 GHz.
+namespace eval tests {
+    variable known [dict create f0 8e8 q 75e-15 G0 0.1 G1 0.8 SN 4e-24 KN 2e-17 SP 3e-24 KP 1.5e-17 \
+        SV 1e-16 KVF 1e-11 SB 1e-13 KB 1e-7 knb -1e-9 SI 2e-23 KI 1e-16 SPP 5e-22 KPP 2e-15 \
+        SDI 1e-24 KDI 4e-18 SDP 1e-22 KDP 1e-16 H0 0.005 PHI 60.0 kvdd 5e-10 sig 5e-14 \
+        n 8 kv 1.5e9 gf 0.9 ii 27e-6 ip 0.94e-3 rop 200 cdec 2e-12 cint 40.5e-12 fref 1e12 trst 1e-13]
+    variable known_order {ring reg bias pump_i pump_p dac ref}
+}
+
+# complex numbers as {re im}
+proc tests::cx_mul {a b} {
+    lassign $a ar ai; lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc tests::cx_div {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+proc tests::cx_add {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc tests::cx_abs2 {a} { expr {[lindex $a 0] ** 2 + [lindex $a 1] ** 2} }
+
+# The known answers at F (Hz), as L (1/Hz, one-sided S_phi / 2): a dict of KEY_white and KEY_flicker
+# (free-running, or referred in band: N^2 times the PFD input), cl_KEY (closed loop), and supply,
+# cl_supply, cl_supply_reg, cl_supply_buf, osc (|1 / (1 + L)|^2). BAND: the supply's 1-10 MHz band
+# counted (1), not (0), or by F (auto).
+proc tests::known_at {f {band auto}} {
+    variable known
+    dict with known {}
+    set pi [expr {acos(-1)}]
+    set r [dict create]
+    set w [expr {2 * $pi * $f}]
+    # the ring: Gamma_j at the bias points j / 4, the pfet's effective ISF with the VC side
+    set gvc [expr {-2 * $pi * $kv * $rop * $q}]
+    set mw 0.0; set mn 0.0; set mp 0.0
+    foreach c {1 0 -1 0} {
+        set g [expr {$G0 + $G1 * $c}]
+        set mw [expr {$mw + ($g ** 2 * $SN * (1 + $c) + ($g + $gvc) ** 2 * $SP) / 4}]
+        set mn [expr {$mn + $g * (1 + 0.5 * $c) / 4}]
+        set mp [expr {$mp + ($g + $gvc) / 4}]
+    }
+    set k [expr {3.0 / (8 * $pi ** 2 * $f ** 2 * $q ** 2)}]
+    dict set r ring_white [expr {$k * $mw}]
+    dict set r ring_flicker [expr {$k * ($mn ** 2 * $KN + $mp ** 2 * $KP) / $f}]
+    dict set r reg_white [expr {$kv ** 2 * $SV / (2 * $f ** 2)}]
+    dict set r reg_flicker [expr {$kv ** 2 * $KVF / $f / (2 * $f ** 2)}]
+    set kb [expr {(2 * $pi * $f0 * $knb) ** 2 / 2}]
+    dict set r bias_white [expr {$kb * $SB}]
+    dict set r bias_flicker [expr {$kb * $KB / $f}]
+    set d [expr {$trst * $fref}]
+    set ti [expr {2 * $pi / $ii}]; set tp [expr {2 * $pi / $ip}]
+    set pw [dict create pump_i [expr {$d * $SI}] pump_p [expr {$d * $SPP}]]
+    set pf [dict create pump_i [expr {$d ** 2 * $KI / $f}] pump_p [expr {$d ** 2 * $KPP / $f}]]
+    dict set r pump_i_white [expr {$n ** 2 * $ti ** 2 * [dict get $pw pump_i] / 2}]
+    dict set r pump_i_flicker [expr {$n ** 2 * $ti ** 2 * [dict get $pf pump_i] / 2}]
+    dict set r pump_p_white [expr {$n ** 2 * $tp ** 2 * [dict get $pw pump_p] / 2}]
+    dict set r pump_p_flicker [expr {$n ** 2 * $tp ** 2 * [dict get $pf pump_p] / 2}]
+    set dw [list [expr {sqrt($d * $SDI)}] [expr {sqrt($d * $SDP)}]]
+    set df [list [expr {sqrt($d ** 2 * $KDI / $f)}] [expr {sqrt($d ** 2 * $KDP / $f)}]]
+    dict set r dac_white [expr {$n ** 2 * ($ti * [lindex $dw 0] + $tp * [lindex $dw 1]) ** 2 / 2}]
+    dict set r dac_flicker [expr {$n ** 2 * ($ti * [lindex $df 0] + $tp * [lindex $df 1]) ** 2 / 2}]
+    set sref [expr {2 * (2 * $pi * $fref) ** 2 * 2 * $sig ** 2 / $fref}]
+    dict set r ref_white [expr {$n ** 2 * $sref / 2}]
+    dict set r ref_flicker 0.0
+    # the loop: L(s) = (K_V / (N s)) (g_F I_I / (s C_INT) + I_P R_OP) / (1 + s R_OP C_DEC)
+    set s [list 0.0 $w]
+    set one {1.0 0.0}
+    set lag [cx_add $one [list 0.0 [expr {$w * $rop * $cdec}]]]
+    set filt [cx_add [cx_div [list [expr {$gf * $ii / $cint}] 0.0] $s] [list [expr {$ip * $rop}] 0.0]]
+    set l [cx_div [cx_mul [cx_div [list [expr {$kv / $n}] 0.0] $s] $filt] $lag]
+    set den [cx_add $one $l]
+    set osc [expr {1.0 / [cx_abs2 $den]}]
+    dict set r osc $osc
+    set ai [expr {sqrt([cx_abs2 [cx_div [list [expr {2 * $pi * $kv * $gf / $cint}] 0.0] [cx_mul [cx_mul [cx_mul $s $s] $lag] $den]]])}]
+    set ap [expr {sqrt([cx_abs2 [cx_div [list [expr {2 * $pi * $kv * $rop}] 0.0] [cx_mul [cx_mul $s $lag] $den]]])}]
+    foreach key {ring reg bias} {
+        dict set r cl_${key}_white [expr {[dict get $r ${key}_white] * $osc}]
+        dict set r cl_${key}_flicker [expr {[dict get $r ${key}_flicker] * $osc}]
+    }
+    dict set r cl_pump_i_white [expr {$ai ** 2 * [dict get $pw pump_i] / 2}]
+    dict set r cl_pump_i_flicker [expr {$ai ** 2 * [dict get $pf pump_i] / 2}]
+    dict set r cl_pump_p_white [expr {$ap ** 2 * [dict get $pw pump_p] / 2}]
+    dict set r cl_pump_p_flicker [expr {$ap ** 2 * [dict get $pf pump_p] / 2}]
+    dict set r cl_dac_white [expr {($ai * [lindex $dw 0] + $ap * [lindex $dw 1]) ** 2 / 2}]
+    dict set r cl_dac_flicker [expr {($ai * [lindex $df 0] + $ap * [lindex $df 1]) ** 2 / 2}]
+    dict set r cl_ref_white [expr {$n ** 2 * [cx_abs2 [cx_div $l $den]] * $sref / 2}]
+    dict set r cl_ref_flicker 0.0
+    foreach key {ring reg bias pump_i pump_p dac ref} {
+        dict set r cl_$key [expr {[dict get $r cl_${key}_white] + [dict get $r cl_${key}_flicker]}]
+    }
+    # the supply: A = K_V H / (j f), H = H0 e^(j PHI); B = -2 pi f0 k_VDD; both shaped as the oscillator
+    if {$band eq "auto"} { set band [expr {$f >= 1e6 && $f <= 1e7}] }
+    set sv [expr {1e-12 + ($band ? 1e-10 : 0.0)}]
+    set h [list [expr {$H0 * cos($PHI * $pi / 180)}] [expr {$H0 * sin($PHI * $pi / 180)}]]
+    set a [cx_div [cx_mul [list $kv 0.0] $h] [list 0.0 $f]]
+    set b [list [expr {-2 * $pi * $f0 * $kvdd}] 0.0]
+    dict set r supply [expr {[cx_abs2 [cx_add $a $b]] * $sv / 2}]
+    dict set r cl_supply [expr {[dict get $r supply] * $osc}]
+    dict set r cl_supply_reg [expr {[cx_abs2 $a] * $sv / 2 * $osc}]
+    dict set r cl_supply_buf [expr {[cx_abs2 $b] * $sv / 2 * $osc}]
+    dict set r sens [expr {[cx_abs2 [cx_add $a $b]] * 1e-12 / 2 * $osc}]
+    return $r
+}
+
+# The integrals of the known answers' KEYS from FA to FB (1/Hz times Hz), trapezoids in log f at
+# PER points a decade; the supply's band edges are breaks. Returns a dict KEY -> integral.
+proc tests::known_integrals {keys fa fb {per 800}} {
+    set out [dict create]
+    foreach k $keys { dict set out $k 0.0 }
+    set breaks [list $fa]
+    foreach e {1e6 1e7} { if {$e > $fa && $e < $fb} { lappend breaks $e } }
+    lappend breaks $fb
+    foreach a [lrange $breaks 0 end-1] b [lrange $breaks 1 end] {
+        set band [expr {$a >= 1e6 && $b <= 1e7}]
+        set m [expr {max(4, int(ceil($per * log10($b / $a))))}]
+        set h [expr {log($b / $a) / $m}]
+        for {set i 0} {$i <= $m} {incr i} {
+            set f [expr {$a * exp($i * $h)}]
+            set wt [expr {($i == 0 || $i == $m ? 0.5 : 1.0) * $h * $f}]
+            set v [known_at $f $band]
+            foreach k $keys { dict set out $k [expr {[dict get $out $k] + $wt * [dict get $v $k]}] }
+        }
+    }
+    return $out
+}
+
+# The known-answer folder converted in a fresh copy: {output folder}.
+proc tests::known_convert {} {
+    set dir [file join [tmpdir] known]
+    file copy [file join [root] tests cases noise known] $dir
+    lassign [noise_py convert $dir] code out
+    equal $code 0 "known folder: exit code ($out)"
+    return [list $out $dir]
+}
+
+proc tests::known_db {x} { expr {$x > 0 ? 10 * log10($x) : -3000.0} }
+
+# Every column of noise_by_source.txt at every row against the formulas.
+proc tests::test_noise_known_by_source {} {
+    variable known_order
+    lassign [known_convert] out dir
+    set f [open [file join $dir noise_by_source.txt]]; set text [read $f]; close $f
+    set cols {}
+    set nrows 0
+    set seen {}
+    foreach line [split $text \n] {
+        if {[regexp {^# f_hz (.*)$} $line -> c]} { set cols $c; continue }
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {$cols eq ""} { error "noise_by_source.txt: no column line before the data" }
+        set vals [lassign $line fr]
+        equal [llength $vals] [llength $cols] "columns at $fr Hz"
+        set a [known_at $fr]
+        set want [dict create ol_oscillator 0.0 cl_total 0.0 ol_supply [dict get $a supply] cl_supply [dict get $a cl_supply]]
+        foreach k $known_order {
+            dict set want ol_${k}_white [dict get $a ${k}_white]
+            dict set want ol_${k}_flicker [dict get $a ${k}_flicker]
+            dict set want ol_$k [expr {[dict get $a ${k}_white] + [dict get $a ${k}_flicker]}]
+            dict set want cl_$k [dict get $a cl_$k]
+            dict set want cl_total [expr {[dict get $want cl_total] + [dict get $a cl_$k]}]
+            if {$k in {ring reg bias}} { dict set want ol_oscillator [expr {[dict get $want ol_oscillator] + [dict get $want ol_$k]}] }
+        }
+        # the sampled loop at f_ref 1 THz is the continuous-time one (to 1e-4 dB here)
+        dict set want cl_total_sampled [dict get $want cl_total]
+        dict set want cl_total_ct [dict get $want cl_total]
+        foreach c $cols v $vals {
+            if {![dict exists $want $c]} { error "noise_by_source.txt: a column $c with no known answer" }
+            set x [dict get $want $c]
+            if {$x == 0} {
+                if {!($v <= -2999)} { error "$c at $fr Hz: $v dBc/Hz, expected none (-3000)" }
+            } else {
+                near $v [known_db $x] 0.02 "$c at $fr Hz (dBc/Hz)"
+            }
+        }
+        lappend seen $fr
+        incr nrows
+    }
+    # the rows reach from 10 kHz to 50 MHz, with the supply band's edges
+    if {$nrows < 75} { error "noise_by_source.txt: $nrows rows" }
+    near [lindex $seen 0] 1e4 1e-3 "the first row"
+    near [lindex $seen end] 5e7 1 "the last row"
+    foreach e {999900 1e6 1e7 1.0001e7} {
+        if {[lsearch -exact -real $seen $e] < 0} { error "no row at the supply band's edge $e Hz" }
+    }
+}
+
+# The printed figures: each source's phase noise at 1 MHz (free-running parts, closed loop) and its
+# jitter (closed loop, its parts), the totals, the supply's lines, each to 0.02 dB or 0.5 %.
+proc tests::test_noise_known_figures {} {
+    variable known_order
+    variable known
+    lassign [known_convert] out dir
+    set pi [expr {acos(-1)}]
+    set f0 [dict get $known f0]
+    set a [known_at 1e6]
+    foreach k $known_order {
+        near [noise_value $out pn_${k}_white_1mhz_dbc] [known_db [dict get $a ${k}_white]] 0.01 "pn_${k}_white_1mhz_dbc"
+        if {$k ne "ref"} {
+            near [noise_value $out pn_${k}_flicker_1mhz_dbc] [known_db [dict get $a ${k}_flicker]] 0.01 "pn_${k}_flicker_1mhz_dbc"
+        } elseif {[regexp -line {^pn_ref_flicker_1mhz_dbc} $out]} {
+            error "a flicker part printed for the REF input, which has none"
+        }
+        near [noise_value $out pn_${k}_cl_1mhz_dbc] [known_db [dict get $a cl_$k]] 0.01 "pn_${k}_cl_1mhz_dbc"
+    }
+    # the jitters, integrated 10 kHz to 50 MHz (trapezoids in log f, 800 points a decade): each
+    # source's closed-loop part apart, the totals
+    set keys {cl_supply cl_supply_reg cl_supply_buf}
+    foreach k $known_order { lappend keys cl_$k cl_${k}_white cl_${k}_flicker }
+    foreach k {ring reg bias} { lappend keys ${k}_white ${k}_flicker }
+    set in [known_integrals $keys 1e4 5e7]
+    set ps {x {expr {sqrt(2 * $x) / (2 * acos(-1) * 8e8) * 1e12}}}
+    set tot 0.0
+    foreach k $known_order {
+        set tot [expr {$tot + [dict get $in cl_$k]}]
+        foreach name [list jitter_${k}_ps jitter_${k}_white_ps jitter_${k}_flicker_ps] key [list cl_$k cl_${k}_white cl_${k}_flicker] {
+            set want [apply $ps [dict get $in $key]]
+            if {$want == 0} {
+                if {[regexp -line "^$name = " $out]} { error "$name printed, for a part that is not there" }
+                continue
+            }
+            near [noise_value $out $name] $want [expr {0.005 * $want}] $name
+        }
+    }
+    set free 0.0
+    foreach k {ring reg bias} { set free [expr {$free + [dict get $in ${k}_white] + [dict get $in ${k}_flicker]}] }
+    set jt [apply $ps $tot]
+    foreach name {jitter_rms_ps jitter_rms_ct_ps jitter_rms_sampled_ps} {
+        near [noise_value $out $name] $jt [expr {0.005 * $jt}] $name
+    }
+    near [noise_value $out jitter_free_running_ps] [apply $ps $free] [expr {0.005 * [apply $ps $free]}] "jitter_free_running_ps"
+    set js [apply $ps [dict get $in cl_supply]]
+    near [noise_value $out jitter_supply_ps] $js [expr {0.005 * $js}] "jitter_supply_ps"
+    near [noise_value $out jitter_supply_regulator_ps] [apply $ps [dict get $in cl_supply_reg]] [expr {0.005 * [apply $ps [dict get $in cl_supply_reg]]}] "jitter_supply_regulator_ps"
+    near [noise_value $out jitter_supply_buffer_ps] [apply $ps [dict get $in cl_supply_buf]] [expr {0.005 * [apply $ps [dict get $in cl_supply_buf]]}] "jitter_supply_buffer_ps"
+    near [noise_value $out jitter_with_supply_ps] [expr {hypot($jt, $js)}] [expr {0.005 * hypot($jt, $js)}] "jitter_with_supply_ps"
+    near [noise_value $out pn_supply_1mhz_dbc] [known_db [dict get $a supply]] 0.01 "pn_supply_1mhz_dbc"
+    near [noise_value $out pn_supply_cl_1mhz_dbc] [known_db [dict get $a cl_supply]] 0.01 "pn_supply_cl_1mhz_dbc"
+    set tot1 0.0
+    foreach k $known_order { set tot1 [expr {$tot1 + [dict get $a cl_$k]}] }
+    near [noise_value $out pn_1mhz_dbc] [known_db $tot1] 0.01 "pn_1mhz_dbc"
+    set ol1 0.0
+    foreach k {ring reg bias} { set ol1 [expr {$ol1 + [dict get $a ${k}_white] + [dict get $a ${k}_flicker]}] }
+    near [noise_value $out pn_ol_1mhz_dbc] [known_db $ol1] 0.01 "pn_ol_1mhz_dbc"
+    near [noise_value $out k_vdd_ps_per_mv] 0.5 1e-4 "k_vdd_ps_per_mv"
+    near [noise_value $out k_nb_ps_per_mv] -1.0 1e-4 "k_nb_ps_per_mv"
+    near [noise_value $out pump_on_fraction] 0.1 1e-6 "pump_on_fraction"
+    foreach nm {10khz 1mhz 10mhz 50mhz 100mhz 1ghz} {
+        near [noise_value $out vc_per_vdd_${nm}_db] [expr {20 * log10(0.005)}] 0.01 "vc_per_vdd_${nm}_db"
+    }
+}
+
+# The supply's sensitivity per decade (1 uV/rtHz of white supply noise in each decade from 10 kHz
+# to 1 GHz, that decade's phase noise integrated, closed loop) to 0.5 %; the regulator's weakest
+# rejection and where it lies, a peak of VDD-to-VC put at 100 MHz and then at 100 kHz (unequal
+# values in both orders); a VDD-to-VC sweep that stops at 120 MHz fails.
+proc tests::test_noise_known_supply {} {
+    lassign [known_convert] out dir
+    foreach {fa fb} {1e4 1e5 1e5 1e6 1e6 1e7 1e7 1e8 1e8 1e9} {
+        set in [known_integrals sens $fa $fb 400]
+        set want [expr {sqrt(2 * [dict get $in sens]) / (2 * acos(-1) * 8e8) * 1e12}]
+        set name "supply_sens_1e[expr {round(log10($fa))}]_1e[expr {round(log10($fb))}]_ps_per_uv"
+        near [noise_value $out $name] $want [expr {0.005 * $want}] $name
+    }
+    near [noise_value $out vc_per_vdd_max_db] [expr {20 * log10(0.005)}] 0.01 "vc_per_vdd_max_db, a flat transfer"
+    foreach {peak other} {1e8 1e5 1e5 1e8} {
+        set d2 [file join [tmpdir] peak_$peak]
+        file copy [file join [root] tests cases noise known] $d2
+        for {set j 0} {$j < 4} {incr j} {
+            set path [file join $d2 noise hvc_$j.txt]
+            set f [open $path]; set lines [split [string trim [read $f]] \n]; close $f
+            set rows {}
+            foreach line [lrange $lines 1 end] {
+                lassign $line fr hr hi
+                set m [expr {$fr == $peak ? 10.0 : ($fr == $other ? 4.0 : 1.0)}]
+                lappend rows [list $fr [expr {$m * $hr}] [expr {$m * $hi}]]
+            }
+            write_wrdata $path {frequency hr hi} $rows
+        }
+        lassign [noise_py convert $d2] code o2
+        equal $code 0 "peak at $peak Hz: exit code ($o2)"
+        near [noise_value $o2 vc_per_vdd_max_hz] $peak [expr {1e-4 * $peak}] "peak at $peak Hz: vc_per_vdd_max_hz"
+        near [noise_value $o2 vc_per_vdd_max_db] [expr {20 * log10(0.05)}] 0.01 "peak at $peak Hz: vc_per_vdd_max_db"
+    }
+    set d3 [file join [tmpdir] short_hvc]
+    file copy [file join [root] tests cases noise known] $d3
+    set path [file join $d3 noise hvc_2.txt]
+    set f [open $path]; set lines [split [string trim [read $f]] \n]; close $f
+    set f [open $path w]; puts $f [join [lrange $lines 0 end-2] \n]; close $f
+    lassign [noise_py convert $d3] code o3
+    equal $code 1 "a VDD-to-VC sweep to 100 MHz: exit code"
+    if {![string match "*ERROR: *hvc_2.txt*sensitivity per decade*" $o3] || [regexp -line {^jitter_rms_ps} $o3]} { error "a VDD-to-VC sweep to 100 MHz: $o3" }
 }
