@@ -1,8 +1,11 @@
 # Tests of the noise budget's measurements (scripts/noise_budget.py): the impulse sensitivity
 # extraction on a synthetic signal with known phase steps, the integration of known phase-noise
-# profiles, the loop's transfers on a known loop, and missing and garbled inputs, which must fail
-# with an ERROR line and a non-zero exit. Inputs: tests/cases/noise/ (README there gives each
-# answer); the synthetic signals are written here.
+# profiles, the loop's transfers on a known loop, the conversion on a known-answer run folder
+# (tests/cases/noise/known: every source free-running and closed loop at every offset of
+# noise_by_source.txt, each printed figure, the supply's two paths at 30 degrees so that a sign
+# shows, the supply's sensitivity per decade), and missing and garbled inputs, which must fail
+# with an ERROR line and a non-zero exit. Inputs: tests/cases/noise/ (README there, and in known/,
+# gives each answer); the synthetic signals are written here.
 
 namespace eval tests {}
 

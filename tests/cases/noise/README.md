@@ -30,3 +30,9 @@ steps); phase shifts +0.01, -0.004, +0.02 rad (positive: the node crosses earlie
 5e12, -2e12 and -1e13 rad/C. A sign error reads -0.01 for +0.01; a phase taken in half periods reads
 0.02; a charge taken twice reads 2.5e12. Missing, garbled and flat (never crossing) signals must
 fail with an ERROR line and no figure.
+
+The conversion's known-answer run folder (`python3 scripts/noise_budget.py convert DIR` on a copy):
+`known/`, written by `known/write_known.tcl`; `known/README.md` gives its values, each answer's
+formula and the answers at 20 kHz, 1 MHz and 30 MHz. The tests check every column of
+noise_by_source.txt at every row (10 kHz to 50 MHz) to 0.02 dB, each printed figure, and the
+supply's sensitivity per decade to 1 GHz.
