@@ -102,7 +102,7 @@
 #     which (both totals printed).
 #     supply    an ASSUMED supply spectrum (supply_density: SUPPLY_WHITE, 1 uV/sqrt(Hz) white, and
 #               SUPPLY_BAND, 10 uV/sqrt(Hz) from 1 to 10 MHz; neither specified nor measured: a
-#               spectrum that the IP may meet, which the datasheet states as this assumption),
+#               spectrum that the IP may meet, taken as an assumption),
 #               through the regulator, phi = K_V H_VC v / (j f) with H_VC the mean
 #               over the bias points of VDD-to-VC, and through the buffer's delay, phi = -2 pi f0
 #               k_VDD v, the two added as complex numbers, shaped as the oscillator's sources: its
@@ -1107,8 +1107,11 @@ ORDER = ["ring", "reg", "bias", "pump_i", "pump_p", "dac", "ref"]
 LABEL = {"ring": "the ring's devices", "reg": "the regulator and decoupling on VC", "bias": "NB into the buffer",
          "pump_i": "the integral pump", "pump_p": "the proportional pump", "dac": "the pump DAC",
          "ref": "the REF input (PFD)", "supply": "the supply VDD"}
-# The supply's noise (VDD, V^2/Hz one-sided): an ASSUMED spectrum, neither specified nor measured,
-# which the datasheet states as this assumption (section "Noise budget"): a white density of 1 uV/sqrt(Hz) (10 mV rms from 10 kHz to 100 MHz: the cores'
+# The supply's noise (VDD, V^2/Hz one-sided): an ASSUMED spectrum, neither specified nor measured
+# (the datasheet's section "Noise budget" gives it and its reasons), so that the supply's line is
+# an estimate on an assumption; supply_sens_* scale it to another supply, and only the regulator's
+# and the buffer's paths are counted (not the pumps', the DAC's, the bias's, the divider's or the
+# PFD's). A white density of 1 uV/sqrt(Hz) (10 mV rms from 10 kHz to 100 MHz: the cores'
 # switching noise as it reaches a shared 1.8 V rail after the package's decoupling), and
 # 10 uV/sqrt(Hz) from 1 to 10 MHz (30 mV rms: the package-to-board resonance of a many-core
 # processor's power delivery, whose droops sit in that band, and which straddles this loop's
