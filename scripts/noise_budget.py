@@ -171,8 +171,10 @@ N_BIAS = 24              # bias points over the cycle
 # F: CLK_OUT's load in the ISF runs, in place of the divider at N = 8 and the clock tree's root
 # buffer (sky130_fd_sc_hd__clkbuf_16 and its 200 fF): their charge per rising edge of CLK_OUT over
 # VDD, 15.68 fC at 1.71 V (the same to 1e-5 on each of 8 successive edges; ss, scratch deck
-# build/me/cap/cap.sp on the characterisation's netlists of run build/me/noise-before). P1 meets
-# CLK_OUT only through the buffer's five stages
+# build/me/cap/cap.sp on the characterisation's netlists of run build/me/noise-before), the same
+# capacitor at every corner. P1 meets CLK_OUT only through the buffer's five stages (the op run's
+# frequency at CLK_OUT came out the same to 11 digits with either load); the divider's and the
+# root buffer's fast edges set most of the ISF runs' time steps
 CLK_LOAD_ISF = 9.2e-15
 R_HOLD = 0.1             # ohm, the holding resistors (noiseless)
 NB_STEP = 5e-6           # A into NB for the buffer's delay sensitivity

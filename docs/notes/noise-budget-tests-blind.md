@@ -21,7 +21,7 @@ row, 10 kHz to 50 MHz (below, inside and above the loop's bandwidth of about 6 M
 against the formulas worked in the test; test_noise_known_figures each printed figure (phase noise
 at 1 MHz to 0.01 dB, each jitter and part to 0.5 % of a numerical integral); test_noise_known_supply
 the sensitivity per decade and the regulator's weakest rejection in both orders. The seven errors
-and 64 more (a factor of 2 and a flipped sign in each source's line, free-running and closed loop,
+and 64 more (71 in all: a factor of 2 and a flipped sign in each source's line, free-running and closed loop,
 each path of the DAC and the supply, the loop's shapes, the report's lines), planted one at a time
 in copies under build/me/mut (not committed), each failed at least one test; the budget as
 committed passes them all (tclsh tests/run.tcl on test_noise.tcl: 17 passed).
