@@ -53,9 +53,8 @@
 #     (NOISE_SWEEP: the band integrated and the ring's white part at 100 MHz; a file that does not
 #     span them fails).
 #  3. Decks isf_p, isf_n (side by side), then isf_0: the loaded oscillator alone (ebb_vco,
-#     ebb_bias, ebb_outbuf; CLK_OUT loaded by CLK_LOAD_ISF, 9.2 fF, the charge per edge of the
-#     divider at N = 8 and the root buffer with its tree, in place of them: P1 meets CLK_OUT only
-#     through the buffer's five stages, and their fast edges set most of the runs' time steps), 24 charge
+#     ebb_bias, ebb_outbuf, CLK_OUT loaded by its next stages, the divider at N = 8 and the clock
+#     tree's root buffer with its 200 fF, as in the core), 24 charge
 #     kicks into P1 from a bench current source (0.5 mA for 3 ps between 1 ps ramps: 2 fC; isf_n
 #     -2 fC; isf_0 the same source and time points at 0 A, the unkicked reference), kicks 5
 #     periods apart at successive phases (1/24 of a period on), trap, 200 steps a period. Each
@@ -134,16 +133,12 @@
 # source's jitter within 1 %; Gamma_rms within 0.1 %, Gamma_dc within 0.002 (of Gamma_rms 0.64);
 # isf_linearity_pct within 1 point (it is the difference of the +2 fC and -2 fC runs, at the
 # level of the method's own numerical spread); every other figure unchanged to its printed digit.
-# Run time at ss (working-tree runs of `signoff sim signoff/pll.toml noise --corner ss -j 1`, 2
-# decks at once, on the loaded machine): 3.4 minutes, 4.2 processor minutes (build/me/noise-after;
-# the characterisation, scripts/char.tcl, about 2.3 of them; op 0.9 and the three ISF runs 0.9
-# together in runs of those decks alone on the run's operating point, build/me/isf; the rest under
-# 0.3). Before the ISF runs' CLK_OUT load (the divider and the root buffer, whose
-# edges set most of their time steps): 5.7 minutes, 7.0 processor minutes (build/me/noise-before,
-# the three ISF runs 3.8 processor minutes; a run of those decks alone on the same operating point
-# gave 228 s and, with the capacitor, 52 s), jitter_rms_ps 2.4163 ps, after 2.4189 (+0.11 %), the
-# ring's line 1.9894 and 1.9925 ps (+0.16 %), Gamma_rms 0.6439 and 0.6437, Gamma_dc 0.0030 and
-# 0.0016, isf_linearity_pct 3.69 and 3.08, the other sources' lines and every other figure the same.
+# Run time at ss (a working-tree run of `signoff sim signoff/pll.toml noise --corner ss -j 1`, 2
+# decks at once, on the loaded machine; build/me/noise-before of the work that added the known
+# answers): 5.7 minutes, 7.0 processor minutes, the three ISF runs 3.8 of them (their CLK_OUT
+# loaded by the divider and the root buffer, whose fast edges set most of their time steps: a
+# capacitor in their place cut them to a quarter and was not taken, since every block here is
+# loaded by its next stage), the characterisation (scripts/char.tcl) about 2.3, op 0.9.
 
 import math
 import os
@@ -168,14 +163,6 @@ KICK_GAP = 5             # periods between kicks
 ISF_T0 = 14e-9           # s, the first kick (the fit reads crossings from ISF_FROM)
 ISF_FROM = 8e-9
 N_BIAS = 24              # bias points over the cycle
-# F: CLK_OUT's load in the ISF runs, in place of the divider at N = 8 and the clock tree's root
-# buffer (sky130_fd_sc_hd__clkbuf_16 and its 200 fF): their charge per rising edge of CLK_OUT over
-# VDD, 15.68 fC at 1.71 V (the same to 1e-5 on each of 8 successive edges; ss, scratch deck
-# build/me/cap/cap.sp on the characterisation's netlists of run build/me/noise-before), the same
-# capacitor at every corner. P1 meets CLK_OUT only through the buffer's five stages (the op run's
-# frequency at CLK_OUT came out the same to 11 digits with either load); the divider's and the
-# root buffer's fast edges set most of the ISF runs' time steps
-CLK_LOAD_ISF = 9.2e-15
 R_HOLD = 0.1             # ohm, the holding resistors (noiseless)
 NB_STEP = 5e-6           # A into NB for the buffer's delay sensitivity
 KB = 1.380649e-23
@@ -468,17 +455,13 @@ class Bench:
             s += f"V{prefix}{i} {net}_s 0 {fmt(b * self.vdd)}\nR{prefix}{i} {net}_s {net} 1k{' noisy=0' if noiseless else ''}\n"
         return s
 
-    def oscillator(self, sfx, band, vint_param, clk_load=None):
-        """One loaded oscillator as in the core (the oscillator bench's wiring), nets suffixed SFX;
-        with CLK_LOAD (F), CLK_OUT loaded by that capacitor in place of the divider and the clock
-        tree's root buffer (the ISF runs: CLK_LOAD_ISF)."""
+    def oscillator(self, sfx, band, vint_param):
+        """One loaded oscillator as in the core (the oscillator bench's wiring), nets suffixed SFX."""
         x = sfx
         s = f"Vvint{x} vints{x} 0 {vint_param}\nRvint{x} vints{x} vint{x} 1k\n"
         s += self.bits(f"b{x}", [f"b0{x}", f"b1{x}", f"b2{x}"], band)
         s += f"xvco{x} vdd_vco 0 vint{x} b0{x} b1{x} b2{x} p1{x} p2{x} p3{x} vc{x} ebb_vco\n"
         s += f"xbias{x} vdd_ip 0 vdd_ip nb{x} pb{x} ebb_bias\nxbuf{x} vdd_ip 0 p1{x} p2{x} nb{x} clk_out{x} ebb_outbuf\n"
-        if clk_load is not None:
-            return s + f"Cclk{x} clk_out{x} 0 {clk_load:.6g}\n"
         s += self.bits(f"n{x}", [f"n0{x}", f"n1{x}", f"n2{x}", f"n3{x}"], N_DIV)
         s += f"xdiv{x} vdd_ip 0 clk_out{x} n0{x} n1{x} n2{x} n3{x} fb{x} ebb_div\nCfb{x} fb{x} 0 5f\n"
         s += f"xroot{x} clk_out{x} 0 0 vddb vddb tree{x} sky130_fd_sc_hd__clkbuf_16\nCtree{x} tree{x} 0 200f\n"
@@ -700,7 +683,7 @@ def deck_isf(b, band, vint, vc, period, sign):
     tmax = period / 200
     s = f"* noise: impulse sensitivity of P1, {N_KICKS} kicks of {sign * KICK_I * (KICK_FLAT + KICK_RAMP):.3g} C into P1 of the loaded oscillator\n"
     s += b.includes() + b.supplies()
-    s += b.oscillator("", band, fmt(vint), clk_load=CLK_LOAD_ISF)
+    s += b.oscillator("", band, fmt(vint))
     pts = ["0 0"]
     for ts, te, dq in kicks:
         i = fmt(sign * KICK_I)
