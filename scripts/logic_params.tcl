@@ -209,6 +209,11 @@ proc lp::run {set out} {
     return [write $set $dir]
 }
 
+proc lp::said {w} {
+    lassign $w dest r
+    puts "logic_params: wrote [rel $dest] (set [dict get $r set], [dict get $r cpu_s] processor seconds, [dict get $r wall_s] s wall)"
+}
+
 # The record of a run: a dict set command commit tree cpu_s wall_s netlists {PATH SHA ...}.
 proc lp::read_record {dir} {
     variable record
@@ -304,8 +309,7 @@ proc lp::write {set dir {dest {}}} {
     fconfigure $f -translation binary
     puts -nonewline $f $text
     close $f
-    puts "logic_params: wrote [rel $dest] (set $set, run [rel $dir], [dict get $r cpu_s] processor seconds)"
-    return $dest
+    return [list $dest $r]
 }
 
 # ---------------------------------------------------------------- the check
@@ -416,11 +420,11 @@ proc lp::main {argv} {
             set set [lindex $args 0]
             set_info $set
             set out [expr {[llength $args] == 3 ? [lindex $args 2] : [file join $root build logic_params $set]}]
-            run $set $out
+            said [run $set $out]
         }
         write {
             if {[llength $args] != 2} { fail "usage: write SET DIR" }
-            write {*}$args
+            said [write {*}$args]
         }
         check {
             set files $args
