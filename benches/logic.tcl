@@ -12,7 +12,14 @@
 # (the typical corner; a case without a suffix uses it), params_ss and params_ff (the slow and
 # fast corners; suffix @ss, @ff), params_ss_m40 and params_ff_125 (the VINT reset level's two ends
 # over the specification's range: ss at -40 C and 1.71 V, ff at 125 C and 1.89 V; @ss_m40,
-# @ff_125). The model is the same at every set; only its parameters change.
+# @ff_125). The model is the same at every set; only its parameters change. Each file is made by
+# scripts/logic_params.tcl from a named run of the characterisation (the model bench at that set)
+# and names in its header the run, its commit and each netlist's hash; before any run the bench
+# checks every file against the netlists of the build now (lp::check: build/xschem/*.spice,
+# build/vco/ebb_vco.pex.spice, spice/ebb_pll_core.spice) and prints one line a set
+# ("logic: params SET: run DIR, commit C, the build's netlists"); a file made from other netlists,
+# or missing or garbled, ends the bench with an ERROR (rerun tclsh scripts/logic_params.tcl run
+# SET). So the bench needs make netlists layout pex before it.
 # The logic's settings that the expectations use are its defaults, read from rtl/ebb_ctrl.sv:
 # W (search window), T_SET (settle after a band change), WL (lock window), K (good windows for
 # lock), TOL (counts), TLOCK_W (lock timeout, windows), T_RST (VINT reset hold). With
@@ -198,6 +205,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
 source [file join $root scripts edges.tcl]
 source [file join $root benches logic lib.tcl]
+if {[lindex $argv 0] ni {--run --wiring --icarus} && [catch {source [file join $root scripts logic_params.tcl]} msg]} {
+    puts "ERROR: logic bench: $msg"
+    exit 1
+}
 
 namespace eval lb {
     variable root $::root
@@ -1761,8 +1772,14 @@ proc lb::main {} {
     }
     set rundir [file normalize $::env(SIGNOFF_DIR)]
     set dir [file join $rundir model]
+    # each parameter set generated from a run on the netlists of the build now (lp::check)
+    set now [lp::hashes]
     foreach s $sets {
-        set P($s) [model::load_params [file join $root tests cases char params_$s.tcl]]
+        set path [file join $root tests cases char params_$s.tcl]
+        lp::check $path $now
+        set h [lp::parse $path]
+        puts "logic: params $s: run [dict get $h run], commit [string range [dict get $h commit] 0 6], the build's netlists"
+        set P($s) [model::load_params $path]
     }
     set f [open [file join $root rtl ebb_ctrl.sv]]
     set text [read $f]
