@@ -199,7 +199,13 @@
 # more than two processes work at once. Run time on the loaded 8-core machine (build/logic/RUN2,
 # commit 1d52abf): 5.6 processor minutes (ngspice 214 s over the 38 runs, the longest 12 s; reading
 # and judging the waveforms 103 s; the build and Icarus the rest), 3.1 minutes wall; under the
-# planted band_search_compare, whose runs go to their bounds, 7.1 processor minutes.
+# planted band_search_compare, whose runs go to their bounds, 7.1 processor minutes. On the
+# parameter files of the current netlists (signoff sim signoff/pll.toml logic -j 1, GNU time, the
+# machine loaded at 18 to 23): build/me/logic-A (commit 16aeaca) 4.9 processor minutes, 4.2 wall
+# (ngspice 167 s over the 44 runs, the longest 9.1 s; the model build 8 s); build/me/logic-B
+# (commit 4a4814d, with the parameter check) 5.5 and 4.2 (ngspice 183 s). Reading the waveforms
+# (edges::read_wrdata, 35 to 54 MB of text for the longest runs, about 1.7 s of one core for a 35
+# MB file on its own) is most of the bench's own time.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
