@@ -285,6 +285,8 @@ proc lp::header {set dir r ppath} {
     append s "#   [dict get $r command]\n"
     append s "# at commit $c ([expr {$tree eq "clean" ? "no change to tracked files" : "with changes to tracked files not committed"}]):\n"
     append s "# [rel $ppath].\n"
+    append s "# Source: the characterisation's decks on ebb_vco as extracted (build/vco/ebb_vco.pex.spice) and the\n"
+    append s "# other blocks' schematics (build/xschem/), at the corner's models.\n"
     append s "# The netlists that it ran on are listed below, each with the SHA-256 of its lines that the\n"
     append s "# simulator reads (comments and blank lines left out: lp::hash); tests/test_logic_params.tcl and\n"
     append s "# the logic bench fail when the build's netlists are not these. A generated file, committed as a\n"

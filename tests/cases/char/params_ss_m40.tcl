@@ -4,6 +4,8 @@
 #   signoff sim signoff/pll.toml model --corner ss --at temp=-40 -j 1 --out build/logic_params/ss_m40
 # at commit b08f0cc (no change to tracked files):
 # build/logic_params/ss_m40/spec/model/ss_temp_-40.0/params.tcl.
+# Source: the characterisation's decks on ebb_vco as extracted (build/vco/ebb_vco.pex.spice) and the
+# other blocks' schematics (build/xschem/), at the corner's models.
 # The netlists that it ran on are listed below, each with the SHA-256 of its lines that the
 # simulator reads (comments and blank lines left out: lp::hash); tests/test_logic_params.tcl and
 # the logic bench fail when the build's netlists are not these. A generated file, committed as a
