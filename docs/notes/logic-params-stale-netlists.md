@@ -33,7 +33,13 @@ The VINT reset level stayed where it was at every set (tt 1.04597 V; ss -40 C 0.
 build/logic_params/ss_m40), where the old file's run had stopped at cal_fail: band 0 at the reset
 level is now 355 MHz (226.9 before).
 
-The logic bench on the new files (`signoff sim signoff/pll.toml logic --out build/me/logic-A -j 1`,
-commit 16aeaca) gave failures 0, cases 68, misses 10 (the same ten listed cases, each failing as
-its stated cause says: locked rises with VINT held at the range's end), unreachable_flagged 1,
-reset_unknown_outputs 0.
+The logic bench on the old files (the CI-style run of commit b23ccea, `make times`, folder
+build/signoff/pll/spec/logic of that checkout) gave failures 0, cases 68, misses 10,
+unreachable_flagged 1, reset_unknown_outputs 0. On the new files (`signoff sim signoff/pll.toml
+logic --out build/me/logic-A -j 1`, commit 16aeaca; again as build/me/logic-B of 4a4814d and
+build/me/logic-C of a0c83f9) it gives the same five figures and every case the same verdict: the
+same ten listed misses, each failing as its stated cause says (locked rises with VINT held at the
+range's end: 0.9001 to 0.9013 V at band 7, 1.348 / 1.258 / 1.438 V at band 0 at tt / ss / ff).
+No case that passed before fails now. Under the planted slip band_search_compare (a copy of
+4a4814d with its build, build/me/slip) the bench gives failures 42, unreachable_flagged 0: the
+parameter check passes in the copy and the slip is still caught.
