@@ -206,6 +206,9 @@
 # (commit 4a4814d, with the parameter check) 5.5 and 4.2 (ngspice 183 s). Reading the waveforms
 # (edges::read_wrdata, 35 to 54 MB of text for the longest runs, about 1.7 s of one core for a 35
 # MB file on its own) is most of the bench's own time.
+# Tolerance: the printed figures are counts (failures, cases, misses, unreachable_flagged,
+# reset_unknown_outputs) and are kept exact; a change that makes the bench cheaper must leave
+# every case's verdict as it was (the case lines' PASS, FAIL and MISS the same).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
