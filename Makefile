@@ -86,7 +86,8 @@ build/vco/ebb_vco.spice: spice/ebb_vco.spice $(addprefix build/xschem/,$(addsuff
 # What the project's runs need on a fresh machine (Debian): the tools that the image does not
 # bring are installed here; CI's .ci/run does the same before calling `make test`.
 setup:
-	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y tcl8.6 tcllib; }
+	@command -v tclsh >/dev/null && echo 'package require sha256; package require json' | tclsh >/dev/null 2>&1 \
+	  || { apt-get update -qq && apt-get install -y tcl8.6 tcllib; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v xschem >/dev/null || { echo "xschem is not on PATH"; exit 1; }
 	@for t in openvaf verilator g++ iverilog vvp yosys magic netgen openroad python3; do command -v $$t >/dev/null || { echo "$$t is not on PATH"; exit 1; }; done
@@ -103,7 +104,7 @@ model: setup netlists layout pex
 	signoff sim signoff/pll.toml model --corner tt
 
 # The logic bench: the controller's cases around the model, and the reset test in Icarus.
-logic: setup netlists
+logic: setup netlists layout pex
 	signoff sim signoff/pll.toml logic
 
 synth: setup
@@ -115,7 +116,7 @@ flow: setup
 	tclsh flow/run.tcl
 
 # The project's own tests: the measurement's known answers and the scan of the IP's netlists.
-unit: setup netlists
+unit: setup netlists layout pex
 	tclsh tests/run.tcl
 	tclsh scripts/scan_netlists.tcl $(NETLISTS) spice/*.spice
 	TMPDIR=/tmp tclsh scripts/synth_check.tcl
