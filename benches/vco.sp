@@ -115,7 +115,8 @@ xvco vdd_vco 0 vint b0 b1 b2 p1 p2 p3 vc ebb_vco
 xbias vdd_ip 0 vdd_ip nb pb ebb_bias
 xbuf vdd_ip 0 p1 p2 nb clk_out ebb_outbuf
 
-* CLK_OUT's loads: the divider (N = 8) and the clock tree's root buffer on the bench supply
+* CLK_OUT's loads: the divider (N = 8) and the clock tree's root buffer on the bench supply (the
+* kit's sky130_fd_sc_hd__clkbuf_16 with its parallel devices joined: vco_clkbuf_16_joined below)
 Vn0 n0s 0 0
 Vn1 n1s 0 0
 Vn2 n2s 0 0
@@ -126,8 +127,25 @@ Rn2 n2s n2 1k
 Rn3 n3s n3 1k
 xdiv vdd_ip 0 clk_out n0 n1 n2 n3 fb ebb_div
 Cfb fb 0 5f
-xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
+xroot clk_out 0 0 vddb vddb tree vco_clkbuf_16_joined
 Ctree tree 0 200f
+
+* sky130_fd_sc_hd__clkbuf_16 as the kit's netlist has it, each group of its parallel devices (one
+* model, width and length, the same gate and bulk, the channel between the same two nets; no
+* junction areas given) joined into one device of that multiplicity, as scripts/char.tcl's
+* char::join_parallel joins it (tests/test_vco.tcl compares the two): the same circuit, a tenth of
+* the devices to evaluate. The kit models' m scales each current and charge; their mismatch term
+* reads mult, not m (one draw a group under mismatch sampling; none at the corners).
+.subckt vco_clkbuf_16_joined A VGND VNB VPB VPWR X
+* X0, X4, X5, X13, X20, X21, X22, X23, X24, X26, X28, X31, X32, X33, X35, X37
+XJ0 VPWR a_110_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u m=16
+* X1, X2, X8, X10, X11, X14, X16, X17, X18, X19, X25, X27, X29, X30, X38, X39
+XJ1 X a_110_47# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u m=16
+* X3, X7, X12, X15
+XJ2 a_110_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u m=4
+* X6, X9, X34, X36
+XJ3 a_110_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u m=4
+.ends vco_clkbuf_16_joined
 
 * current step into VC (a bench source; zero except in the operating-point run, whose step is at
 * tstep; elsewhere tstep lies past every run's end, so that it adds no breakpoint)

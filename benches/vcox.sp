@@ -52,8 +52,22 @@ Rn2 n2s n2 1k
 Rn3 n3s n3 1k
 xdiv vdd_ip 0 clk_out n0 n1 n2 n3 fb ebb_div
 Cfb fb 0 5f
-xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
+xroot clk_out 0 0 vddb vddb tree vcox_clkbuf_16_joined
 Ctree tree 0 200f
+
+* sky130_fd_sc_hd__clkbuf_16 as the kit's netlist has it, each group of its parallel devices joined
+* into one device of that multiplicity, as benches/vco.sp has it (and scripts/char.tcl's
+* char::join_parallel joins it; tests/test_vcox.tcl compares the two)
+.subckt vcox_clkbuf_16_joined A VGND VNB VPB VPWR X
+* X0, X4, X5, X13, X20, X21, X22, X23, X24, X26, X28, X31, X32, X33, X35, X37
+XJ0 VPWR a_110_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u m=16
+* X1, X2, X8, X10, X11, X14, X16, X17, X18, X19, X25, X27, X29, X30, X38, X39
+XJ1 X a_110_47# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u m=16
+* X3, X7, X12, X15
+XJ2 a_110_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u m=4
+* X6, X9, X34, X36
+XJ3 a_110_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u m=4
+.ends vcox_clkbuf_16_joined
 
 .ic v(vint)={vtop} v(vc)={vtop - 0.06} v(p1)=0 v(p2)={vtop - 0.06} v(p3)=0
 .nodeset v(nb)=0.87

@@ -88,21 +88,24 @@
 #          PFD_EN high, REF and FB from equal 50-ohm sources (0 to VDD, 80 ps edges, 100 MHz, first
 #          rising edge at 2 ns: zero skew), words ICPI and ICPP of the loop bench (benches/loop.sp:
 #          7 and 9, N = 8's), VINT held at op_vint of N = 8 and VC at op_vc of N = 8 by bench
-#          sources; run to 28 ns, its step bounded by the local truncation error with trtol = 0.01
+#          sources; run to 18 ns, its step bounded by the local truncation error with trtol = 0.01
 #          (100 ps at most: fine steps at the edges alone, where a 2 ps bound over the whole run
-#          took 12 times as long and gave the same figures within 0.16%). Over the REF cycles of
-#          edges 1 and 2 (each cycle from 5 ns before its edge to 5 ns after; cycles 1 to 5 agree
-#          within 1e-5 at tt):
-#          q0_i, q0_p   the mean charge per cycle into the VINT and VC sources (signed, + into the node)
-#          pfd_t_rst    the mean UP pulse width (UP rising through VDD/2 to its next fall through it)
-#          pfd_up_skew  the mean over both edges of each UP pulse of t(UPB's opposite crossing of
+#          took 12 times as long and gave the same figures within 0.16%). Over the REF cycle of
+#          edge 1 (from 5 ns before the edge to 5 ns after; edge 0 at 2 ns, from the operating
+#          point, sets the switch nodes' charge; the runs to 28 ns of before read the mean of the
+#          cycles of edges 1 and 2, which agree with edge 1's within 4e-4 of q0_i, 1e-3 of q0_p
+#          (0.3 and 6 aC), 2e-5 of the reset pulse and 2e-4 of the skews at tt, the runs of
+#          build/me/model-base, commit c0152f7):
+#          q0_i, q0_p   the charge in that cycle into the VINT and VC sources (signed, + into the node)
+#          pfd_t_rst    the UP pulse width (UP rising through VDD/2 to its next fall through it)
+#          pfd_up_skew  the mean over both edges of the UP pulse of t(UPB's opposite crossing of
 #                       VDD/2 nearest) - t(UP's crossing): positive when UPB crosses after UP;
 #                       pfd_dn_skew the same for DN and DNB
 #   q0_K   K = 0..4: the same PFD deck with VINT held at 0.95, 1.025, 1.1, 1.175 and 1.25 V (q0_vint)
 #          and VC at band 3's sweep law for that VINT (as the pump sweep's VC), words ICPI = 12,
-#          ICPP = 12, run to 28 ns with the pfd run's step (trtol = 0.01, 100 ps at most; within 0.1%
-#          of a 2 ps bound, closer than the 5 ps bound of before); the mean charges per cycle over
-#          the REF cycles of edges 1 and 2 give q0_i_list and q0_p_list (the charge shared by the
+#          ICPP = 12, run to 18 ns with the pfd run's step (trtol = 0.01, 100 ps at most; within 0.1%
+#          of a 2 ps bound, closer than the 5 ps bound of before); the charges in the REF cycle of
+#          edge 1, as the pfd run's, give q0_i_list and q0_p_list (the charge shared by the
 #          pumps' switch nodes moves with the output's voltage: C_PS (VDD - OUT) - C_NS OUT).
 #   From these: c_dec = mean of tau / R_OP over the R_OP points; kv (dF/dVC) at each operating point and fol_gain
 #   (dVC/dVINT) at the 800 MHz point, each the slope there of the quadratic through the three
@@ -149,15 +152,15 @@ namespace eval char {
     variable q0_vints {0.95 1.025 1.1 1.175 1.25}
     variable q0_icpi 12
     variable q0_icpp 12
-    variable q0_tstop 28e-9
+    variable q0_tstop 18e-9
     variable q0_tmax 100e-12
-    variable q0_cycles {1 2}
-    # the PFD run at the loop's words: its end, largest step and REF cycles (edges 1 and 2, as the
-    # q0 runs); both PFD decks bound their step by the local truncation error with trtol =
-    # pfd_trtol, so that the steps are fine at the edges alone
-    variable pfd_tstop 28e-9
+    variable q0_cycles {1 1}
+    # the PFD run at the loop's words: its end, largest step and REF cycles (first and last: edge
+    # 1 alone, as the q0 runs); both PFD decks bound their step by the local truncation error with
+    # trtol = pfd_trtol, so that the steps are fine at the edges alone
+    variable pfd_tstop 18e-9
     variable pfd_tmax 100e-12
-    variable pfd_cycles {1 2}
+    variable pfd_cycles {1 1}
     variable pfd_trtol 0.01
     # the reset run: it stops once VINT passes rst_stop of its level (63.2% comes within 6 ns of
     # VINT_RST at every corner), or at rst_tstop
@@ -899,7 +902,7 @@ proc char::core_bench {ctx} {
     append s "Vens ens 0 0\nRen ens pfd_en 1k\n"
     append s "xdut vdd_ip 0 ref pfd_en vint_rst n0 n1 n2 n3 b0 b1 b2\n"
     append s "+ icpi0 icpi1 icpi2 icpi3 icpp0 icpp1 icpp2 icpp3 clk_out fb vint ebb_pll_core\n"
-    append s "xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16\nCtree tree 0 200f\n"
+    append s "xroot clk_out 0 0 vddb vddb tree char_clkbuf_16_joined\nCtree tree 0 200f\n"
     return $s
 }
 
@@ -936,6 +939,47 @@ proc char::deck_cint {ctx} {
     append s ".control\nset num_threads=1\ntran 25p 15n 0 25p\n"
     append s "set wr_singlescale\nset wr_vecnames\nwrdata cint_wave.txt v(vint)\n.endc\n.end\n"
     return $s
+}
+
+# The reset run and the C_INT run (deck_rst's and deck_cint's, as they are alone) in one deck of the
+# whole core: the circuit loaded once. Both runs' bench sources are in it, each idle in the other
+# run with its breakpoints past that run's end (VINT_RST's step at 1 ns in the reset run, the
+# 800 uA into VINT from 4 ns in the C_INT run; alterparam and reset between them); the .ic holds
+# P1 at 0 in both (the reset run alone had no .ic on P1: at VINT = 0 the ring is off and P1 sits
+# at 0 V, and the reset run's figures are the same within 2e-6, build/me/model-2 against
+# build/me/model-1 at tt). rst.txt, rst_wave.txt and cint_wave.txt as the two decks write them.
+proc char::deck_core {ctx} {
+    variable rst_tstop
+    variable rst_stop
+    set vdd [dict get $ctx vdd]
+    set v0 [expr {0.5 * ([dict get $ctx vint_lo] + [dict get $ctx vint_hi]) - 0.05}]
+    set s "* char: VINT's reset level and reset time, then C_INT (the whole core, PFD_EN low)\n"
+    append s [includes $ctx {ebb_pll_core.spice}]
+    append s [core_bench $ctx]
+    append s "* the runs' settings: VINT's start, the reset step's time, the current's start and level\n"
+    append s ".param vic=0 trs=1n tis=1 iis=0\n"
+    append s "* VINT_RST: a DC source (high for the operating point, then 0) in series with a step at trs\n"
+    append s "Vrsta rsts rstm 0\nVrstb rstm 0 pwl(0 0 {trs} 0 {trs + 0.1n} [fmt $vdd])\nRrst rsts vint_rst 1k\n"
+    append s "* iis into VINT from tis for 5 ns (0.1 ns edges): 4 pC at 800 uA\n"
+    append s "Iint 0 vint pwl(0 0 {tis} 0 {tis + 0.1n} {iis} {tis + 5n} {iis} {tis + 5.1n} 0)\n"
+    append s ".ic v(vint)={vic} v(xdut.p1)=0\n.options method=trap\n"
+    append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append s "* the reset run\n"
+    append s "alter vrsta dc = [fmt $vdd]\nop\nlet vr = v(vint)\nset vrs = \$&vr\necho vint_rst \$vrs > rst.txt\n"
+    append s "* it stops once VINT passes rst_stop of its level (past the 63.2% that tau_rst reads)\n"
+    append s "let vst = [fmt $rst_stop]*vr\nset vsts = \$&vst\nstop when v(vint) > \$vsts\n"
+    append s "alter vrsta dc = 0\ntran 20p [fmt $rst_tstop] 0 50p\n"
+    append s "wrdata rst_wave.txt v(vint) v(vint_rst)\n"
+    append s "* the C_INT run (delete all: the stop condition goes)\n"
+    append s "delete all\ndestroy all\n"
+    append s "alterparam vic = [fmt $v0]\nalterparam trs = 1\nalterparam tis = 4n\nalterparam iis = 800u\nreset\n"
+    append s "tran 25p 15n 0 25p\n"
+    append s "wrdata cint_wave.txt v(vint)\n.endc\n.end\n"
+    return $s
+}
+
+proc char::parse_core {ctx dir results} {
+    return [dict create rst [parse_rst $ctx $dir $results] cint [parse_cint $ctx $dir $results]]
 }
 
 # The times of an operating-point run at frequency F: {A TSTEP TEND}: the cycles before the step
@@ -998,7 +1042,7 @@ proc char::deck_ops {ctx specs} {
     append s "xbias vdd_ip 0 vdd_ip nb pb ebb_bias\nxbuf vdd_ip 0 p1 p2 nb clk_out ebb_outbuf\n"
     append s [bit_sources n {n0 n1 n2 n3} [dict get $r0 n] $vdd]
     append s "xdiv vdd_ip 0 clk_out n0 n1 n2 n3 fb ebb_div\nCfb fb 0 5f\n"
-    append s "xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16\nCtree tree 0 200f\n"
+    append s "xroot clk_out 0 0 vddb vddb tree char_clkbuf_16_joined\nCtree tree 0 200f\n"
     append s "Istep 0 vc pwl(0 0 {tsp} 0 {tsp + 0.1n} {isp})\n"
     append s ".ic v(vc)={vc0} v(p1)=0\n.options method=trap\n.save v(clk_out) v(vc) v(vint) i(vvco)\n"
     append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
@@ -1281,13 +1325,33 @@ proc char::store {results name members r} {
 # context and the results, and returns its run (a deck_ops or a deck_pfds spec); KIND is ops or
 # pfds (with the q0 runs' words, end and step).
 proc char::make_group {kind spec names args ctx results} {
+    set entries {}
+    foreach m $names a $args {
+        lappend entries [list $m $spec $a]
+    }
+    return [make_entries $kind $entries $ctx $results]
+}
+
+# A group job's deck from ENTRIES, each {member specproc arg}: the runs of members of one circuit
+# whose specs differ in kind of run (the first passes with the R_OP points, the second passes with
+# the rop_target point). A SPEC that returns an empty dict runs nothing in the deck (that member's
+# parse is then called with no folder).
+proc char::make_entries {kind entries ctx results} {
     variable q0_icpi
     variable q0_icpp
     variable q0_tstop
     variable q0_tmax
     set specs {}
-    foreach m $names a $args {
-        lappend specs [dict merge [{*}$spec $a $ctx $results] [dict create name $m]]
+    foreach e $entries {
+        lassign $e m spec a
+        set sp [{*}$spec $a $ctx $results]
+        if {[dict size $sp] == 0} {
+            continue
+        }
+        lappend specs [dict merge $sp [dict create name $m]]
+    }
+    if {[llength $specs] == 0} {
+        fail "a group deck with no run"
     }
     if {$kind eq "ops"} {
         return [deck_ops $ctx $specs]
@@ -1298,16 +1362,36 @@ proc char::make_group {kind spec names args ctx results} {
 # A group job's results: each member's wave file (NAME_WAVE in the group's folder DIR) moved to
 # its own folder DIR/NAME/WAVE, and PARSE called with each member's ARG there.
 proc char::parse_group {wave parse names args ctx dir results} {
-    set out {}
+    set entries {}
     foreach m $names a $args {
-        set d [file join $dir $m]
-        file mkdir $d
+        lappend entries [list $m $parse $a]
+    }
+    return [parse_entries $wave $entries $ctx $dir $results]
+}
+
+# The same for ENTRIES, each {member parseproc arg}, in order; a member that ran nothing in the
+# deck (no wave file, and its spec gave none: SKIP lists it) is parsed with an empty folder and the
+# results so far, the group's earlier members' included.
+proc char::parse_entries {wave entries ctx dir results {skip {}}} {
+    set out {}
+    foreach e $entries {
+        lassign $e m parse a
         set from [file join $dir ${m}_$wave]
-        if {![file isfile $from]} {
-            fail "the group deck in $dir wrote no ${m}_$wave"
+        if {$m in $skip} {
+            if {[file exists $from]} {
+                fail "the group deck in $dir ran $m, which it was to skip"
+            }
+            set r [{*}$parse $a $ctx {} [dict merge $results $out]]
+        } else {
+            set d [file join $dir $m]
+            file mkdir $d
+            if {![file isfile $from]} {
+                fail "the group deck in $dir wrote no ${m}_$wave"
+            }
+            file rename -force $from [file join $d $wave]
+            set r [{*}$parse $a $ctx $d [dict merge $results $out]]
         }
-        file rename -force $from [file join $d $wave]
-        dict set out $m [{*}$parse $a $ctx $d $results]
+        dict set out $m $r
     }
     return $out
 }
@@ -1648,6 +1732,29 @@ proc char::make_rop {k ctx results} {
     return [deck_ops $ctx [list [dict merge [rop_spec $k $ctx $results] {name {}}]]]
 }
 
+# The rop_target point's run in the second passes' deck: none (an empty dict) where op_8 is that
+# point (char::rop_is_op, judged from op1_8: the same band and target as op_8), else its run.
+proc char::rop_target_spec {k ctx results} {
+    set pt [lindex [rop_points [dict get $results sweep]] $k]
+    if {[rop_is_op $pt [dict get $results op1_8]]} {
+        return {}
+    }
+    return [rop_spec $k $ctx $results]
+}
+
+# The second passes' deck's results (char::parse_entries): the rop_target point skipped where
+# char::rop_target_spec ran nothing for it, and then taken from op_8's run by char::parse_rop.
+proc char::parse_op_group {entries ctx dir results} {
+    set skip {}
+    foreach e $entries {
+        lassign $e m parse a
+        if {[lindex $parse 0] eq "char::parse_rop" && [dict size [rop_target_spec $a $ctx $results]] == 0} {
+            lappend skip $m
+        }
+    }
+    return [parse_entries op_wave.txt $entries $ctx $dir $results $skip]
+}
+
 proc char::parse_rop {k ctx dir results} {
     variable istep
     set pt [lindex [rop_points [dict get $results sweep]] $k]
@@ -1746,17 +1853,85 @@ proc char::env {name} {
     return $::env($name)
 }
 
-# The kit's sky130_fd_sc_hd__clkbuf_16 .subckt block, copied into DIR.
+# The .subckt block TEXT (one cell of the kit's standard-cell library) as subckt NAME with each
+# group of its parallel devices joined into one device of that multiplicity (m): devices of one
+# model, one w and one l whose gate and bulk nets are the same and whose two channel ends join the
+# same two nets (in either order; the kit's MOS models are symmetric in source and drain). Every
+# device line must be "Xname d g s b model w=W l=L" with nothing else (no junction areas, no
+# multiplicity of its own, no continued lines): anything else fails. The sky130 models'
+# multiplicity m scales every current and charge of the instance exactly; their mismatch term
+# reads the subckt parameter mult, not m, so that under mismatch sampling a joined group takes one
+# draw where the fingers took one each (the corners, whose mismatch switch is 0, are the same
+# circuit). Returns the joined block, the groups in the order of their first device, each line
+# commented with the devices it joins.
+proc char::join_parallel {text name} {
+    set lines [split [string trim $text] "\n"]
+    set head [lindex $lines 0]
+    if {![regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $head -> cell ports]} {
+        fail "join: the block does not start with a .subckt line: \"$head\""
+    }
+    if {![regexp -nocase {^\.ends} [string trim [lindex $lines end]]]} {
+        fail "join: the block of $cell does not end with .ends"
+    }
+    set groups {}
+    set order {}
+    foreach line [lrange $lines 1 end-1] {
+        set l [string trim $line]
+        if {$l eq "" || [string match {\**} $l]} {
+            continue
+        }
+        if {[string match "+*" $l]} {
+            fail "join: $cell has a continued line \"$l\""
+        }
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] != 8 || ![string match -nocase x* [lindex $w 0]]
+            || ![regexp {^sky130_fd_pr__[np]fet_\w+$} [lindex $w 5]]
+            || ![regexp {^w=(\S+)$} [lindex $w 6] -> wv] || ![regexp {^l=(\S+)$} [lindex $w 7] -> lv]} {
+            fail "join: $cell: \"$l\" is not a device line \"Xname d g s b model w=W l=L\""
+        }
+        lassign $w dev d g s b model
+        set key [list $model $wv $lv $g $b {*}[lsort [list $d $s]]]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            dict set groups $key [dict create d $d s $s devs {}]
+        }
+        dict with groups $key { lappend devs $dev }
+    }
+    if {[llength $order] == 0} {
+        fail "join: $cell has no device"
+    }
+    set out "* $cell with each group of its parallel devices joined (scripts/char.tcl, char::join_parallel)\n"
+    append out ".subckt $name $ports\n"
+    set k 0
+    foreach key $order {
+        lassign $key model wv lv g b
+        set grp [dict get $groups $key]
+        append out "* [join [dict get $grp devs] {, }]\n"
+        append out "XJ$k [dict get $grp d] $g [dict get $grp s] $b $model w=$wv l=$lv m=[llength [dict get $grp devs]]\n"
+        incr k
+    }
+    append out ".ends $name\n"
+    return $out
+}
+
+# The kit's sky130_fd_sc_hd__clkbuf_16 .subckt block, copied into DIR as it is (the loop deck's
+# root buffer), and after it the same cell with its parallel devices joined (char::join_parallel:
+# 4 groups of the 40 devices), subckt char_clkbuf_16_joined, which the characterisation's decks
+# use: the same circuit at a tenth of the devices to evaluate (a scratch run of the N = 8
+# operating point at tt: the same 739 time points, f and VC the same to 7 digits, 2.3 s of
+# processor time against 3.2 s).
 proc char::copy_clkbuf {dir} {
     set lib [file join [env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set text [read_text $lib "the kit's standard-cell library"]
     if {![regexp {(?w)^\.subckt sky130_fd_sc_hd__clkbuf_16 .*?^\.ends[^\n]*} $text block]} {
         fail "$lib: no .subckt sky130_fd_sc_hd__clkbuf_16 block"
     }
+    set joined [join_parallel $block char_clkbuf_16_joined]
     set path [file join $dir sky130_fd_sc_hd__clkbuf_16.spice]
     set f [open $path w]
     puts $f "* sky130_fd_sc_hd__clkbuf_16, copied from $lib (the clock tree's root buffer: a bench load)"
     puts $f $block
+    puts $f $joined
     close $f
     return $path
 }
@@ -1792,11 +1967,11 @@ proc char::context {dir} {
 proc char::run {dir {width 2}} {
     set ctx [context $dir]
     set jobs [list \
-        [list rst {} {char::const deck_rst} char::parse_rst] \
-        [list cint {} {char::const deck_cint} char::parse_cint] \
+        [list core {} {char::const deck_core} char::parse_core {rst cint}] \
         [list sweep {rst} char::make_sweep char::parse_sweep]]
-    # runs of one circuit share a deck (char::make_group): the five first passes, the five
-    # operating points, the R_OP points at fixed VINT, the q0 runs
+    # runs of one circuit share a deck (char::make_entries, char::make_group): the five first
+    # passes with the R_OP points at fixed VINT, the five operating points with the rop_target
+    # point, the q0 runs
     variable rop_vints
     variable q0_vints
     set ns {8 7 6 5 4}
@@ -1806,19 +1981,29 @@ proc char::run {dir {width 2}} {
     set mr [lmap k $kr {string cat rop_ $k}]
     set kq [lsearch -all [lrepeat [llength $q0_vints] x] x]
     set mq [lmap k $kq {string cat q0_ $k}]
-    lappend jobs [list op1 {sweep rst} [list char::make_group ops char::op1_spec $m1 $ns] \
-        [list char::parse_group op_wave.txt char::parse_op1 $m1 $ns] $m1]
+    # the first passes with the R_OP points at fixed VINT (both from the sweep alone), then the
+    # second passes with the rop_target point (op_8's run where op_8 is that point)
+    set e1 {}
+    foreach n $ns m $m1 { lappend e1 [list $m char::op1_spec $n] }
+    foreach k $kr m $mr { lappend e1 [list $m char::rop_spec $k] }
+    set p1 {}
+    foreach n $ns m $m1 { lappend p1 [list $m char::parse_op1 $n] }
+    foreach k $kr m $mr { lappend p1 [list $m char::parse_rop $k] }
+    lappend jobs [list op1 {sweep rst} [list char::make_entries ops $e1] \
+        [list char::parse_entries op_wave.txt $p1] [concat $m1 $mr]]
     lappend jobs [list q0 {sweep} [list char::make_group pfds char::q0_spec $mq $kq] \
         [list char::parse_group pfd_wave.txt char::parse_q0 $mq $kq] $mq]
     lappend jobs [list pumps {sweep} char::make_pumps char::parse_pumps]
-    lappend jobs [list rop {sweep} [list char::make_group ops char::rop_spec $mr $kr] \
-        [list char::parse_group op_wave.txt char::parse_rop $mr $kr] $mr]
-    lappend jobs [list op [concat sweep $m1] [list char::make_group ops char::op_spec $m2 $ns] \
-        [list char::parse_group op_wave.txt char::parse_op $m2 $ns] $m2]
-    lappend jobs [list pfd {op_8} char::make_pfd char::parse_pfd]
-    # the rop_target point: op_8's own where op_8 is that point (char::rop_is_op)
     set k [llength $rop_vints]
-    lappend jobs [list rop_$k {sweep op_8} [list char::make_rop $k] [list char::parse_rop $k]]
+    set e2 {}
+    foreach n $ns m $m2 { lappend e2 [list $m char::op_spec $n] }
+    lappend e2 [list rop_$k char::rop_target_spec $k]
+    set p2 {}
+    foreach n $ns m $m2 { lappend p2 [list $m char::parse_op $n] }
+    lappend p2 [list rop_$k char::parse_rop $k]
+    lappend jobs [list op [concat sweep $m1] [list char::make_entries ops $e2] \
+        [list char::parse_op_group $p2] [concat $m2 rop_$k]]
+    lappend jobs [list pfd {op_8} char::make_pfd char::parse_pfd]
     set r [pool $ctx $jobs $width]
     set p [assemble $ctx $r]
     write_params [file join [dict get $ctx dir] params.tcl] $p
