@@ -143,7 +143,7 @@ proc bench::word {m prefix bits} {
 # to 100 ps; the figures read the time of locked, the words and the mean VINT); no bound while UP
 # or DN ramps (the pump bridges' breakpoints bound each ramp).
 namespace eval bench {
-    variable cold_step {tmax 2e-9 h_edge 10e-12 h_ramp 2e-9}
+    variable cold_step {tmax 2e-9 h_edge 10e-12 h_ramp 2e-9 cosim icarus}
 }
 
 # One cold start of the model with the controller: reset, search, lock. The run ends 53 REF
@@ -269,7 +269,7 @@ proc bench::loop_bench {dir} {
     set log [file join $dir loop.log]
     set chan [open "|sh -c {cd '$dir' && exec ngspice -b loop.sp > loop.log 2>&1}" r]
     set params [char::run $dir]
-    model::build $dir
+    model::build $dir -cosim icarus
     if {[catch {close $chan} msg]} { fail "the transistor loop's ngspice run failed: $msg; see $log" }
     # judged as the characterisation judges its own transistor decks (char::log_errors)
     foreach err [char::log_errors [char::read_text $log "the transistor loop's log"]] { fail "the transistor loop: $err" }
@@ -316,7 +316,7 @@ proc bench::main {argv} {
         if {[lindex $argv 0] eq "model"} {
             set params [char::run $dir]
             puts [char::figures $params]
-            model::build $dir
+            model::build $dir -cosim icarus
             model_bench $dir $params
         } else {
             loop_bench $dir

@@ -809,3 +809,112 @@ proc tests::test_char_group {} {
     fails {*gave no result for op_7*} {char::store {} op {op_8 op_7} {op_8 1}} "a group result without a member"
     equal [char::store {} op {op_8} {op_8 5}] {op_8 5} "a member's result under its own name"
 }
+
+# Parallel devices joined: one model, w and l, the same gate and bulk, the channel between the same
+# two nets in either order make one device of that multiplicity; a different width, gate or pair of
+# channel nets is a group of its own; anything the join cannot carry fails.
+proc tests::test_char_join_parallel {} {
+    set block ".subckt cell A VGND VNB VPB VPWR X
+X0 VPWR a X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 X a VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 X a VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X3 a A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X4 VGND a X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X5 X a VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X6 VPWR a X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends"
+    set out [char::join_parallel $block joined]
+    set devs [regexp -all -inline -line {^XJ.*$} $out]
+    equal [llength $devs] 4 "four groups of seven devices"
+    equal [lindex $devs 0] "XJ0 VPWR a X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3" "X0, X2 (ends swapped) and X6"
+    equal [lindex $devs 1] "XJ1 X a VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2" "X1 and X4 (ends swapped)"
+    equal [lindex $devs 2] "XJ2 a A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1" "X3: another gate net"
+    equal [lindex $devs 3] "XJ3 X a VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1" "X5: another width"
+    if {![regexp -line {^\.subckt joined A VGND VNB VPB VPWR X$} $out] || ![regexp -line {^\.ends joined$} $out]} {
+        error "the joined block is not subckt joined with the cell's ports:\n$out"
+    }
+    fails {*is not a device line*} {char::join_parallel [string map {"l=0.15\nX1" "l=0.15 ad=1\nX1"} $block] j} "a junction area"
+    fails {*is not a device line*} {char::join_parallel [string map {"w=1 l=0.15\nX3" "w=1 l=0.15 m=2\nX3"} $block] j} "a multiplicity of its own"
+    fails {*continued line*} {char::join_parallel [string map {"\nX3" "\n+ nf=2\nX3"} $block] j} "a continued line"
+    fails {*does not start with a .subckt*} {char::join_parallel [string range $block 1 end] j} "no .subckt line"
+    fails {*does not end with .ends*} {char::join_parallel [string range $block 0 end-5] j} "no .ends line"
+}
+
+# The kit's root buffer as the characterisation copies it: the kit's block unchanged (the loop
+# deck's), then its 40 devices in 4 groups of 16, 16, 4 and 4 (char_clkbuf_16_joined).
+proc tests::test_char_copy_clkbuf {} {
+    set path [char::copy_clkbuf [tmpdir]]
+    set f [open $path]; set text [read $f]; close $f
+    equal [regexp -all -line {^\.subckt sky130_fd_sc_hd__clkbuf_16 A VGND VNB VPB VPWR X$} $text] 1 "the kit's block"
+    equal [regexp -all -line {^X[0-9]+ } $text] 40 "its 40 devices"
+    if {![regexp {(?s)\.subckt char_clkbuf_16_joined (.*?)\.ends char_clkbuf_16_joined} $text -> body]} {
+        error "no char_clkbuf_16_joined in $path"
+    }
+    set ms [lsort -integer [lmap l [regexp -all -inline -line {^XJ.* m=[0-9]+$} $body] {lindex [split $l =] end}]]
+    equal $ms {4 4 16 16} "groups of 4, 4, 16 and 16"
+}
+
+# The reset and C_INT runs in one deck: each run's source idle in the other, its breakpoints past
+# that run's end; the second run's settings by alterparam and reset; the stop condition deleted.
+proc tests::test_char_deck_core {} {
+    set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8 vint_lo 0.9 vint_hi 1.35]
+    set d [char::deck_core $ctx]
+    foreach want {
+        {^\.param vic=0 trs=1n tis=1 iis=0$}
+        {^Vrstb rstm 0 pwl\(0 0 \{trs\} 0 \{trs \+ 0\.1n\} 1\.8\)$}
+        {^Iint 0 vint pwl\(0 0 \{tis\} 0 \{tis \+ 0\.1n\} \{iis\} \{tis \+ 5n\} \{iis\} \{tis \+ 5\.1n\} 0\)$}
+        {^\.ic v\(vint\)=\{vic\} v\(xdut\.p1\)=0$}
+        {^xroot clk_out 0 0 vddb vddb tree char_clkbuf_16_joined$}
+    } {
+        if {![regexp -line $want $d]} { error "the core deck lacks /$want/:\n$d" }
+    }
+    # in order: the reset level, the stopped reset run, its wave, then the C_INT run at 1.075 V
+    set order {}
+    foreach line [split $d "\n"] {
+        if {[regexp {^(op|tran .*|delete all|reset|alterparam .*|stop when .*)$} $line]} { lappend order $line }
+        if {[regexp {^wrdata (\S+)} $line -> w]} { lappend order "wrdata $w" }
+    }
+    equal $order [list op {stop when v(vint) > $vsts} "tran 20p 4e-08 0 50p" "wrdata rst_wave.txt" "delete all" \
+        "alterparam vic = 1.075" "alterparam trs = 1" "alterparam tis = 4n" "alterparam iis = 800u" reset \
+        "tran 25p 15n 0 25p" "wrdata cint_wave.txt"] "the runs' order"
+}
+
+# The first passes' deck holds the R_OP points at fixed VINT (their steps on); the second passes'
+# deck the rop_target point, unless op_8 is that point: then no run, and its parse takes op_8's
+# figures from the same group.
+proc tests::test_char_op_groups {} {
+    set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8]
+    set osc [char::read_table [char_case vco_table_good.txt]]
+    set res [dict create sweep $osc rst [dict create vint_rst 1.0]]
+    set e1 [list {op1_8 char::op1_spec 8} {rop_0 char::rop_spec 0} {rop_2 char::rop_spec 2}]
+    set d1 [char::make_entries ops $e1 $ctx $res]
+    equal [regexp -all -line {^tran } $d1] 3 "three runs"
+    foreach m {op1_8 rop_0 rop_2} {
+        if {![regexp -line "^wrdata ${m}_op_wave.txt " $d1]} { error "no wave for $m:\n$d1" }
+    }
+    # the first pass has no step (isp 0), the R_OP points' runs have theirs (50 uA)
+    if {![regexp -line {^\.param .* isp=0$} $d1] || [regexp -all -line {^alterparam isp = 5e-05$} $d1] != 2} {
+        error "the first pass without a step and both R_OP points with theirs:\n$d1"
+    }
+    set op1 [dict create band 3 target 800e6]
+    dict set res op1_8 $op1
+    equal [char::rop_target_spec 3 $ctx $res] {} "op_8 is band 3's 800 MHz point: no run"
+    dict set res op1_8 band 0
+    equal [dict get [char::rop_target_spec 3 $ctx $res] b] 3 "op_8 in band 0: band 3's point runs"
+    fails {*a group deck with no run*} {char::make_entries ops [list {rop_3 char::rop_target_spec 3}] $ctx [dict replace $res op1_8 $op1]} "a deck of nothing"
+    # the skipped point's parse: op_8's figures, read from the group's own results
+    dict set res op1_8 $op1
+    set d [tmpdir]
+    set op8 [dict create band 3 target 800e6 vint 1.1002 f 800.1e6 vc 1.056 vint_meas 1.10021 i_vco 2e-3 \
+        drift 1e-6 rop 116.5 tau 1.3e-9 fit_rms 1e-6]
+    set f [open [file join $d op_8_op_wave.txt] w]; puts $f x; close $f
+    set r [char::parse_op_group [list [list op_8 [list apply [list {n ctx dir results} [list return $op8]]] 8] \
+        {rop_3 char::parse_rop 3}] $ctx $d $res]
+    near [dict get $r rop_3 rop] 116.5 1e-9 "rop_3 from op_8"
+    equal [file exists [file join $d op_8 op_wave.txt]] 1 "op_8's wave in its own folder"
+    # a run of the skipped point in the deck is a fault
+    set f [open [file join $d rop_3_op_wave.txt] w]; puts $f x; close $f
+    set f [open [file join $d op_8_op_wave.txt] w]; puts $f x; close $f
+    fails {*to skip*} {char::parse_op_group [list [list op_8 [list apply [list {n ctx dir results} [list return $op8]]] 8] \
+        {rop_3 char::parse_rop 3}] $ctx $d $res} "a wave of the skipped point"
+}

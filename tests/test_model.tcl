@@ -624,3 +624,40 @@ proc tests::test_model_columns_stop_after_and_h_ramp_faults {} {
     if {![regexp {h_ramp=1e-12\s} [model::deck $p $q]]} { error "the default ramp bound is not 1 ps" }
     if {![regexp {h_ramp=2e-09\s} [model::deck $p [dict merge $q {h_ramp 2e-9}]]]} { error "h_ramp 2 ns is not on the filter's card" }
 }
+
+# The controller in Icarus (model::build -cosim icarus, OPTS cosim icarus: d_cosim through
+# ngspice's ivlng): the stand-in's words bit by bit, MSB first as listed, as the Verilated build
+# gives them (test_model_logic1_stub_from_power_up), and case 9's band; an unknown simulator and
+# a run without the compiled controller fail.
+proc tests::test_model_logic1_stub_icarus {} {
+    set dir [file join [tmpdir] ivl]
+    set p [model_params]
+    set built [model::build $dir -wrapper [file join [root] tests cases model ebb_ctrl_stub.v] -rtl {} -cosim icarus]
+    equal [lsort [lmap f $built {file tail $f}]] {ebb_ctrl_cosim.vvp ebb_filt.osdi ebb_osc.osdi} "the files built"
+    set o {logic 1 case 0 tstop 1.2e-6 tmax 200e-12 fref 100e6 tref 4e-9 cosim icarus}
+    if {![regexp {d_cosim\(simulation="ivlng" sim_args=\["ebb_ctrl_cosim.vvp"\] delay=} [model::deck $p $o]]} {
+        error "no ivlng d_cosim model with OPTS cosim icarus"
+    }
+    set data [edges::read_wrdata [model::run $dir cold $p $o]]
+    set t [edges::column $data time]
+    set at {{data t nm tt} {
+        set i 0
+        while {[lindex $t $i] < $tt} { incr i }
+        lindex [edges::column $data $nm] $i
+    }}
+    foreach {nm v} {v(band2) 0 v(band1) 1 v(band0) 1 v(n3) 1 v(n2) 0 v(n1) 0 v(n0) 0
+                    v(icpi3) 1 v(icpi2) 0 v(icpi1) 1 v(icpi0) 0 v(icpp3) 1 v(icpp2) 1 v(icpp1) 0 v(icpp0) 0} {
+        near [apply $at $data $t $nm 1e-6] $v 1e-9 "$nm at 1 us"
+    }
+    near [apply $at $data $t v(vint_rst) 100e-9] 1.0 1e-9 "VINT_RST at 100 ns"
+    near [apply $at $data $t v(vint_rst) 1e-6] 0.0 1e-9 "VINT_RST at 1 us"
+    near [apply $at $data $t v(pfd_en) 1e-6] 1.0 1e-9 "PFD_EN at 1 us"
+    set data9 [edges::read_wrdata [model::run $dir case9 $p {logic 1 case 9 tstop 200e-9 tmax 200e-12 fref 100e6 tref 4e-9 cosim icarus}]]
+    foreach {nm v} {v(band2) 0 v(band1) 0 v(band0) 1} {
+        near [lindex [edges::column $data9 $nm] end] $v 1e-9 "$nm with case 9"
+    }
+    fails {*neither verilator nor icarus*} { model::build $dir -cosim vcs } "an unknown simulator"
+    fails {*neither verilator nor icarus*} { model::deck $p [dict replace $o cosim vcs] } "an unknown simulator in OPTS"
+    file delete [file join $dir ebb_ctrl_cosim.vvp]
+    fails {*ebb_ctrl_cosim.vvp is missing*} { model::run $dir x $p $o } "logic 1 in Icarus without its build"
+}

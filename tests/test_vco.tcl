@@ -130,3 +130,30 @@ proc tests::test_vco_no_800 {} {
         error "no ERROR lines for the missing 800 MHz point:\n[join [dict get $r errors] \n]"
     }
 }
+
+# The kit's sky130_fd_sc_hd__clkbuf_16 joined by char::join_parallel as subckt NAME: its device
+# lines (a missing kit library fails).
+proc tests::kit_clkbuf_joined {name} {
+    set lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set f [open $lib]; set text [read $f]; close $f
+    if {![regexp {(?w)^\.subckt sky130_fd_sc_hd__clkbuf_16 .*?^\.ends[^\n]*} $text block]} {
+        error "$lib: no sky130_fd_sc_hd__clkbuf_16"
+    }
+    return [regexp -all -inline -line {^XJ.*$} [char::join_parallel $block $name]]
+}
+
+# A bench's joined root buffer NAME in DECK: the same devices as the kit's cell joined, and the
+# bench's root buffer instance is it.
+proc tests::check_joined_root {deck name} {
+    set f [open [file join [root] benches $deck]]; set text [read $f]; close $f
+    if {![regexp "(?s)\n\\.subckt $name A VGND VNB VPB VPWR X\n(.*?)\n\\.ends $name\n" $text -> body]} {
+        error "$deck has no subckt $name"
+    }
+    equal [regexp -all -inline -line {^XJ.*$} $body] [kit_clkbuf_joined $name] "$deck: $name against the kit's cell joined"
+    equal [regexp -all -line "^xroot clk_out 0 0 vddb vddb tree $name\$" $text] 1 "$deck: the root buffer is $name"
+    equal [regexp -all -line {sky130_fd_sc_hd__clkbuf_16$} $text] 0 "$deck: no instance of the kit's cell itself"
+}
+
+proc tests::test_vco_root_buffer_joined {} {
+    check_joined_root vco.sp vco_clkbuf_16_joined
+}

@@ -37,3 +37,7 @@ proc tests::test_vcox_no_signal {} {
     equal [vcox_figure $out] "" "no figure from a CLK_OUT that stops after two periods"
     if {![regexp -line {^ERROR vcox} $out]} { error "no ERROR line from a clock that stops:\n$out" }
 }
+
+proc tests::test_vcox_root_buffer_joined {} {
+    check_joined_root vcox.sp vcox_clkbuf_16_joined
+}
