@@ -6,8 +6,12 @@
 # Both start the same way: the blocks are measured at the corner (scripts/char.tcl, through
 # $SIGNOFF_HEADER and $SIGNOFF_NETLIST, every leaf cell on transistors) and the model's
 # parameters written to $SIGNOFF_DIR/params.tcl; the model (model/: the Verilog-A oscillator and
-# filter by OpenVAF, the XSPICE PFD, the Verilated controller through d_cosim) is built in the
-# run folder. Nothing is read from another bench or an earlier run.
+# filter by OpenVAF, the XSPICE PFD, the controller, rtl/*.sv in its d_cosim wrapper, compiled by
+# Icarus's iverilog and run through d_cosim's ivlng: model::build -cosim icarus) is built in the
+# run folder. Nothing is read from another bench or an earlier run. (The controller was Verilated
+# before: 9 s of processor time to build, against under 0.1 s; the cold starts print the same
+# figures to the last digit either way, build/me/mb-ivl against mb-vl at tt. The loop bench's
+# model run, logic 0, does not use the controller.)
 #
 # Bench model prints, from the model:
 #   cold_lock_us   from reset with every node at its power-up value (VINT = VC = 0): the
@@ -20,8 +24,8 @@
 #                  does; steps of up to 2 ns, FB edges within 10 ps, only the columns read
 #                  written (bench::cold_step). The figures are those of 20 us runs at 200 ps and
 #                  0.2 ps (tt, ss, ff: every figure equal but for one unit of the last printed
-#                  digit in two of them); the model's part, build included, about 20 processor
-#                  seconds a corner (from about 80)
+#                  digit in two of them); the model's part, build included, about 11 processor
+#                  seconds a corner (about 18 with the Verilated controller, about 80 before that)
 #   bw_n4_mhz, peaking_n4_db, bw_n8_mhz, peaking_n8_db
 #                  the closed-loop response (model/response.tcl) of the sampled loop (the PFD
 #                  compares once a REF period: the impulse-invariant form) at N = 4 and N = 8,

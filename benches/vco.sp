@@ -3,7 +3,9 @@
 * Circuit: ebb_vco (ebb_vreg, ebb_decap, ebb_ring, three ebb_bank) with the output buffer ebb_outbuf
 * (INP = P1, INN = P2, NB from an ebb_bias instance with EN = VDD). CLK_OUT is loaded as in the loop:
 * the divider ebb_div's CLK input (N = 8: N3..N0 = 1000 from 1 kohm-fed bench sources) and a
-* sky130_fd_sc_hd__clkbuf_16 root buffer on a separate bench supply driving 200 fF of tree.
+* sky130_fd_sc_hd__clkbuf_16 root buffer on a separate bench supply driving 200 fF of tree (its 40
+* parallel devices joined into 4 of the same multiplicity, vco_clkbuf_16_joined below: the same
+* circuit, as the divider bench has it).
 * Supplies from {vdd}: Vvco feeds ebb_vco alone (ring + regulator, so that its current is reported
 * apart), Vip the buffer, bias and divider, Vbench the bench drivers and the root buffer.
 * VINT from a bench source through 1 kohm; band bits B0..B2 from bench sources through 1 kohm.
@@ -79,11 +81,18 @@
 * rop_ohm 1%, vc_op 2 mV, i_vco_ma and p_vco_mw 0.5%; each point of vco_table.txt 0.7% in f and
 * 3 mV in VC (where the old bench's `meas` misplaced an edge the old figure is wrong: fmin_mhz at
 * ss, 125 C was 179.4 MHz, 185.4 MHz by its own waveform's crossings).
-* Run time (signoff sim, one core, processor time): 35 to 52 s a run at tt, ss and ff (two runs a
-* corner, -40 and 125 C; the spread is the machine's load: commit 2adc1cf, build/char/vco-*-f and
-* vco-*-1), 47 s at tt 25 C: 6 transients of 30 to 75 ns and the 42 ns operating-point run, against
-* 8 of 104 ns and one of 50 ns before (226 s a run at tt on the same machine, "about 5 minutes" in
-* this header). The divider and the root buffer are still most of each step's work.
+* Tolerance kept by the root buffer's joined devices (against commit c0152f7, whose bench had the
+* kit's 40 devices): every figure and every point of vco_table.txt within 1e-5 (the same circuit:
+* the differences are the solver's rounding; at tt -40 and 125 C every figure within 1.2e-6, the
+* tables' f within 1.3e-6 and VC equal to the printed digits, build/me/P-base-vco-tt against
+* P-new-vco-tt).
+* Run time (signoff sim, one core, processor time, a loaded 8-core machine: load average 15):
+* 40.5 s a run at tt (80.9 s for the -40 and 125 C runs, build/me/P-new-vco-tt) against 50.6 s
+* with the kit's 40 devices (build/me/P-base-vco-tt, commit c0152f7, run just before); before
+* that, 35 to 52 s a run at tt, ss and ff on a less loaded machine (commit 2adc1cf, build/char/vco-*-f
+* and vco-*-1), 226 s with one transient of 104 ns a band (commit 7f58336): 6 transients of 30 to
+* 75 ns and the 42 ns operating-point run, the sweep's steps bound by the fastest band of each
+* point. The divider (122 of the 201 devices) is now most of each step's work.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice

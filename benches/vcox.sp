@@ -5,8 +5,8 @@
 * from a bench source through 1 kohm. Its next stage loads it as in the loop: the output buffer
 * ebb_outbuf on P1 and P2 (NB from an ebb_bias instance with EN = VDD), CLK_OUT loaded by the
 * divider ebb_div (N = 8) and a sky130_fd_sc_hd__clkbuf_16 root buffer driving 200 fF of tree, as on
-* the oscillator bench (benches/vco.sp). Supplies from {vdd}: Vvco feeds ebb_vco alone, Vip the
-* buffer, bias and divider, Vbench the root buffer.
+* the oscillator bench (benches/vco.sp), its parallel devices joined as there. Supplies from
+* {vdd}: Vvco feeds ebb_vco alone, Vip the buffer, bias and divider, Vbench the root buffer.
 * Start: an operating point solved with an .ic that holds VC near its final value and the ring nodes
 * at 0, VC, 0 (one stage out of step, so that the ring starts at once), released at time 0 (not uic:
 * see benches/vco.sp). NB is solved, not held: a .nodeset at 0.87 V (about its running level) only
@@ -17,7 +17,13 @@
 * Figure: fmax_mhz, the mean frequency at CLK_OUT over four periods from its first VDD/2 crossing after
 * 12 ns (crossings 1 to 9, rising and falling), the crossings interpolated between the saved points
 * by the deck's own vector arithmetic. Trap, 5 ps steps (over 100 a cycle at 1.5 GHz).
-* A failed measurement prints an ERROR line and no figure. Under a minute a point on one core.
+* A failed measurement prints an ERROR line and no figure.
+* The root buffer's 40 parallel devices are joined into 4 of the same multiplicity
+* (vcox_clkbuf_16_joined below, as benches/vco.sp has it): the same circuit. Tolerance kept against
+* commit c0152f7 (the kit's 40 devices): fmax_mhz within 1e-5 (6.2e-7 at tt -40 C, 4.0e-6 at tt
+* 125 C: the solver's rounding; build/me/P-base-vcox-tt against P-new-vcox-tt). Run time (signoff
+* sim, one core, processor time, a loaded 8-core machine: load average 15): 13.7 s a run at tt
+* (27.5 s for -40 and 125 C) against 17.6 s with the kit's 40 devices, run just before.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice

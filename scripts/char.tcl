@@ -12,18 +12,23 @@
 # ebb_vco: its extraction, or its schematic under --schematic), and the SPICE level
 # spice/ebb_pll_core.spice where it needs it; the kit's
 # sky130_fd_sc_hd__clkbuf_16 (the clock tree's root buffer, a bench load only) is copied from the
-# kit's library into the run folder. Each deck runs in its own folder DIR/char_NAME (deck NAME.sp,
-# log NAME.log); two run side by side at most. Runs of one circuit share a deck (char::make_group:
-# op1, the five first passes; op, the five operating points; rop, the R_OP points at fixed VINT;
-# q0, the five q0 runs), each run's wave moved to its own folder DIR/char_GROUP/RUN afterwards. A deck's log with an error line, a non-zero exit,
-# a missing or garbled result file, or a figure that cannot be found fails the whole run: nothing
-# is defaulted.
+# kit's library into the run folder, and after it the same cell with its 40 parallel devices joined
+# into 4 of the same multiplicity (char::join_parallel: char_clkbuf_16_joined, which the decks
+# here use; the sweep's deck has benches/vco.sp's own joined copy): the same circuit at a fifth
+# less device evaluation a step. Each deck runs in its own folder DIR/char_NAME (deck NAME.sp,
+# log NAME.log); two run side by side at most. Runs of one circuit share a deck (char::make_entries,
+# char::make_group: core, the reset and C_INT runs; op1, the five first passes and the R_OP points
+# at fixed VINT; op, the five operating points and the rop_target point; q0, the five q0 runs),
+# each run's wave moved to its own folder DIR/char_GROUP/RUN afterwards. A deck's log with an
+# error line, a non-zero exit, a missing or garbled result file, or a figure that cannot be found
+# fails the whole run: nothing is defaulted.
 #
 # The measurements (each made once; the reset run first, for the sweep starts from its level):
 #   rst    the whole core (spice/ebb_pll_core.spice, PFD_EN low, band and words of the loop bench,
-#          benches/loop.sp: 3, 7 and 9; N = 8) with VINT at 0 V and VINT_RST rising at 1 ns (1 kohm
-#          from a bench source, 100 ps edge), the run stopping once VINT passes 80% of vint_rst
-#          (rst_stop; at rst_tstop, 40 ns, at the latest):
+#          benches/loop.sp: 3, 7 and 9; N = 8) with VINT at 0 V and P1 at 0 V (the .ic; the ring
+#          is off at VINT = 0) and VINT_RST rising at 1 ns (1 kohm from a bench source, 100 ps
+#          edge), in one deck with the cint run after it (char::deck_core), the run stopping once
+#          VINT passes 80% of vint_rst (rst_stop; at rst_tstop, 40 ns, at the latest):
 #          vint_rst is VINT's DC value with VINT_RST high (an operating point: nothing but the reset
 #          follower and its bleed sets VINT's DC value), tau_rst the time from VINT_RST's crossing
 #          of VDD/2 to VINT's reaching 63.2% of vint_rst; r_rst = tau_rst / c_int (the resistance of
@@ -117,12 +122,24 @@
 #   charge of each cycle (q_i_cycles, q_p_cycles), rop_f (each R_OP point's frequency), and for
 #   the q0 runs q0_vc_list (VC held) and q0_t_rst_list (their reset pulses).
 #
-# Run time (two decks side by side, the whole of char::run; `build/char/runchar.sh` with the model
-# bench's header and netlist of each corner, commit 2adc1cf, a loaded 8-core machine): 93 to 115 s
-# of processor time at tt, 93 s at ss and 123 s at ff (1:08 to 1:30 wall), of which the sweep is
-# 35 to 42 s; before, 5.5, 4.6 and 6.9 minutes (the sweep 2.1 minutes at tt; 300 s at tt rerun
-# beside the new runs, build/char/old-tt). What each deck took
-# before and what cut it: note "Characterisation: run time, deck by deck".
+# Tolerance kept (against commit c0152f7, the characterisation with the kit's 40-device root
+# buffer, PFD runs to 28 ns and a deck for each of rst, cint, op1, op, rop and rop_3; the runs
+# build/me/P-base-model-CORNER against P-new-model-CORNER, tt, ss and ff): the sweep's table, the
+# operating points, the R_OP points (R_OP, tau, VC, f, I_VCO), c_dec, fol_gain, the pump currents by
+# word, dac_ratio and c_int within 1e-5 (the same circuits; the differences are the solver's
+# rounding); vint_rst within 1e-5 and tau_rst (so r_rst) within 0.1% (the reset run now starts
+# with P1 held at 0 V as the C_INT run does: 2.9048 against 2.907 ns at tt); q0_i and q0_p (pfd and
+# q0_K) within 1e-3 or 0.002 fC, whichever is larger, pfd_t_rst within 1e-4, the skews within
+# 1e-3 (edge 1's cycle alone in place of the mean of edges 1 and 2).
+# Run time (two decks side by side, the whole of the model bench less its model part; signoff sim,
+# a loaded 8-core machine, load average 15, the runs of commit c0152f7 and of this one in turn): at
+# tt, build/me/P-new-model-tt against P-base-model-tt: see the model bench's header
+# (benches/model.tcl) for the bench's figures. The ngspice decks of the tt run rerun one by one
+# (build/me/prof/n, processor time): the sweep 35.1 s, op1 19.5 s, op 21.7 s, q0 9.3 s, core 6.0 s,
+# pfd 2.5 s, pumps 1.2 s (95 s in all). Before: 93 to 115 s of processor time at tt, 93 s at ss and
+# 123 s at ff on a less loaded machine (commit 2adc1cf), 5.5, 4.6 and 6.9 minutes before that. What
+# each deck took before and what cut it: notes "Characterisation: run time, deck by deck" and
+# "Characterisation and oscillator benches: the root buffer's parallel devices".
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 
