@@ -46,6 +46,22 @@
 # after the enable) and compares the two (scripts/compare.tcl): phase_step_err_pct and
 # n_step_err_pct, with the table loop_vs_model.txt for the overlay plot.
 #
+# Tolerance kept against commit c0152f7 (the characterisation with the kit's 40-device root buffer,
+# PFD runs to 28 ns and more decks, the controller Verilated; its tolerances: scripts/char.tcl's
+# header): cold_lock_us, bw_n4_mhz, bw_n8_mhz, peaking_n4_db and peaking_n8_db within one unit of
+# their last printed digit (bw_n4_mhz 6.851 against 6.852 at ss, the rest equal at tt, ss and ff),
+# every other figure of the model's within 0.4% or one unit of its last printed digit (spe_n7_ps
+# 26.3 against 26.4 at ff, r_op_n4_ohm 259.04 against 259.02), the characterisation's figures
+# (printed first) within scripts/char.tcl's tolerances; runs build/me/P-base-model-CORNER against
+# P-new-model-CORNER.
+# Run time of bench model (signoff sim, -j 1, processor time: user + system of the bench and its
+# ngspice runs, two side by side in the characterisation; a loaded 8-core machine, load average
+# 12 to 19, commit c0152f7 and this one run in turn): tt 121.4 s against 148.1 s, ss 104.3 against
+# 123.9 s, ff 185.3 against 223.1 s; 123 s at tt for commit c0152f7 with the machine at load
+# average 7 (build/me/model-base). Of the tt run's ngspice decks rerun one by one: the sweep
+# 35.1 s, the passes' decks 19.5 and 21.7 s, q0 9.3 s, the core's 6.0 s, pfd 2.5 s, pumps 1.2 s;
+# the model's part about 11 s.
+#
 # Any failed simulation, missing file or unparsed line ends the bench with an ERROR line and a
 # non-zero exit.
 

@@ -125,18 +125,22 @@
 # Tolerance kept (against commit c0152f7, the characterisation with the kit's 40-device root
 # buffer, PFD runs to 28 ns and a deck for each of rst, cint, op1, op, rop and rop_3; the runs
 # build/me/P-base-model-CORNER against P-new-model-CORNER, tt, ss and ff): the sweep's table, the
-# operating points, the R_OP points (R_OP, tau, VC, f, I_VCO), c_dec, fol_gain, the pump currents by
-# word, dac_ratio and c_int within 1e-5 (the same circuits; the differences are the solver's
-# rounding); vint_rst within 1e-5 and tau_rst (so r_rst) within 0.1% (the reset run now starts
-# with P1 held at 0 V as the C_INT run does: 2.9048 against 2.907 ns at tt); q0_i and q0_p (pfd and
-# q0_K) within 1e-3 or 0.002 fC, whichever is larger, pfd_t_rst within 1e-4, the skews within
-# 1e-3 (edge 1's cycle alone in place of the mean of edges 1 and 2).
-# Run time (two decks side by side, the whole of the model bench less its model part; signoff sim,
-# a loaded 8-core machine, load average 15, the runs of commit c0152f7 and of this one in turn): at
-# tt, build/me/P-new-model-tt against P-base-model-tt: see the model bench's header
-# (benches/model.tcl) for the bench's figures. The ngspice decks of the tt run rerun one by one
-# (build/me/prof/n, processor time): the sweep 35.1 s, op1 19.5 s, op 21.7 s, q0 9.3 s, core 6.0 s,
-# pfd 2.5 s, pumps 1.2 s (95 s in all). Before: 93 to 115 s of processor time at tt, 93 s at ss and
+# pump currents by word, dac_ratio, fol_gain and c_int within 1e-5 (the same circuits; the
+# differences are the solver's rounding); the operating points and the R_OP points (VINT, VC, f,
+# I_VCO, R_OP) and c_dec within 2e-4 (a second pass lands where the first pass's rounding puts
+# it: f_n4 400.00 against 399.976 MHz at ff), tau (the step fit's) within 1e-3 (2.7323 against
+# 2.7346 ns at ff, N = 4); vint_rst within 1e-5 and tau_rst (so r_rst) within
+# 0.1% (the reset run now starts with P1 held at 0 V as the C_INT run does: 2.9048 against
+# 2.907 ns at tt); q0_i (pfd and q0_K) within 0.001 fC and q0_p within 0.02 fC (0.04% of the
+# table's largest, 51 fC at ss; 0.0003 and 0.012 fC seen), pfd_t_rst within 1e-4, the skews
+# within 1e-3 (edge 1's cycle alone in place of the mean of edges 1 and 2). The model bench's
+# figures from these: benches/model.tcl's header.
+# Run time (processor time; a loaded 8-core machine, load average 12 to 19): the model bench, of
+# which this is all but about 11 s, at tt 121 s against 148 s for commit c0152f7 run just before
+# it, ss 104 against 124 s, ff 185 against 223 s (benches/model.tcl's header). The tt run's decks
+# rerun one by one (build/me/prof/n): the sweep 35.1 s, op1 19.5 s, op 21.7 s, q0 9.3 s, core
+# 6.0 s, pfd 2.5 s, pumps 1.2 s (95 s in all); the sweep's deck 41.7 s against 55.0 s for commit
+# c0152f7's, the two run side by side (build/me/prof/ab). Before: 93 to 115 s at tt, 93 s at ss and
 # 123 s at ff on a less loaded machine (commit 2adc1cf), 5.5, 4.6 and 6.9 minutes before that. What
 # each deck took before and what cut it: notes "Characterisation: run time, deck by deck" and
 # "Characterisation and oscillator benches: the root buffer's parallel devices".
