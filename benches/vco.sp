@@ -82,17 +82,20 @@
 * 3 mV in VC (where the old bench's `meas` misplaced an edge the old figure is wrong: fmin_mhz at
 * ss, 125 C was 179.4 MHz, 185.4 MHz by its own waveform's crossings).
 * Tolerance kept by the root buffer's joined devices (against commit c0152f7, whose bench had the
-* kit's 40 devices): every figure and every point of vco_table.txt within 1e-5 (the same circuit:
-* the differences are the solver's rounding; at tt -40 and 125 C every figure within 1.2e-6, the
-* tables' f within 1.3e-6 and VC equal to the printed digits, build/me/P-base-vco-tt against
-* P-new-vco-tt).
-* Run time (signoff sim, one core, processor time, a loaded 8-core machine: load average 15):
-* 40.5 s a run at tt (80.9 s for the -40 and 125 C runs, build/me/P-new-vco-tt) against 50.6 s
-* with the kit's 40 devices (build/me/P-base-vco-tt, commit c0152f7, run just before); before
-* that, 35 to 52 s a run at tt, ss and ff on a less loaded machine (commit 2adc1cf, build/char/vco-*-f
-* and vco-*-1), 226 s with one transient of 104 ns a band (commit 7f58336): 6 transients of 30 to
-* 75 ns and the 42 ns operating-point run, the sweep's steps bound by the fastest band of each
-* point. The divider (122 of the 201 devices) is now most of each step's work.
+* kit's 40 devices; the same circuit, the differences are the solver's rounding): every point of
+* vco_table.txt within 1e-5 in f and 0.01 mV in VC, every figure within 1e-4 (the kv_b*_mhz_v,
+* differences of two points, the most: 1.7e-5 at ss 125 C; fmin_mhz, fmax_mhz, overlap_min_pct and
+* the operating point's figures within 2e-7). Runs build/me/P-base-vco-CORNER against
+* P-new-vco-CORNER, tt, ss and ff, each at -40 and 125 C: the tables' f within 2.3e-6, VC equal
+* to the printed digits.
+* Run time (signoff sim, one core, processor time; commit c0152f7 and this one run in turn on a
+* loaded 8-core machine): the -40 and 125 C runs together 80.9 s at tt against 101.3 s (load
+* average 15), 86.3 against 100.5 s at ss (load 7 to 10), 91.5 against 113.4 s at ff (load 8):
+* 40 to 46 s a run against 50 to 57 s; before that, 35 to 52 s a run on a less loaded machine
+* (commit 2adc1cf, build/char/vco-*-f and vco-*-1), 226 s with one transient of 104 ns a band
+* (commit 7f58336). 6 transients of 30 to 75 ns and the 42 ns operating-point run, the sweep's
+* steps bound by the fastest band of each point. The divider (122 of the 201 devices) is now most
+* of each step's work.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice

@@ -34,7 +34,13 @@ and C_INT runs), op1 (first passes and the R_OP points at fixed VINT), op (secon
 rop_target point, none where op_8 is that point). The model bench's and the loop bench's
 controller compiled by iverilog (under 0.1 s) and run through ngspice's ivlng (model::build -cosim
 icarus, OPTS cosim icarus); the cold starts print the same figures to the last digit
-(build/me/mb-ivl against mb-vl). In turn on the loaded machine (load average 15, signoff sim,
--j 1): the oscillator bench at tt 80.9 against 101.3 processor-seconds for its two runs
-(build/me/P-new-vco-tt, P-base-vco-tt), every figure within 1.2e-6; the drawn-block bench 27.5
-against 35.3 s, fmax within 4e-6; the model bench: its header (benches/model.tcl).
+(build/me/mb-ivl against mb-vl). Commit c0152f7 and this one in turn on the loaded machine
+(signoff sim, -j 1, processor time, load average 7 to 19; build/me/P-base-*, P-new-*): the
+oscillator bench's two runs a corner 80.9 against 101.3 s at tt, 86.3 against 100.5 s at ss, 91.5
+against 113.4 s at ff, every figure within 1.7e-5 (kv_b3 at ss 125 C; the rest within 2e-7);
+the drawn-block bench 27.5 against 35.3 s at tt, fmax within 4e-6; the model bench 121 against
+148 s at tt, 104 against 124 s at ss, 185 against 223 s at ff, cold_lock_us, bw and peaking
+within one unit of their last digit; the sweep's deck alone 41.7 against 55.0 s, the two run side
+by side (build/me/prof/ab). The targets of half the characterisation's time and 1.5 minutes for
+the model bench are not reached by these: the divider (122 of the 201 devices left) and the
+Newton iterations (4.3 a time point, not moved by abstol or chgtol in a scratch run) set the rest.
