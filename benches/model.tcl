@@ -6,8 +6,12 @@
 # Both start the same way: the blocks are measured at the corner (scripts/char.tcl, through
 # $SIGNOFF_HEADER and $SIGNOFF_NETLIST, every leaf cell on transistors) and the model's
 # parameters written to $SIGNOFF_DIR/params.tcl; the model (model/: the Verilog-A oscillator and
-# filter by OpenVAF, the XSPICE PFD, the Verilated controller through d_cosim) is built in the
-# run folder. Nothing is read from another bench or an earlier run.
+# filter by OpenVAF, the XSPICE PFD, the controller, rtl/*.sv in its d_cosim wrapper, compiled by
+# Icarus's iverilog and run through d_cosim's ivlng: model::build -cosim icarus) is built in the
+# run folder. Nothing is read from another bench or an earlier run. (The controller was Verilated
+# before: 9 s of processor time to build, against under 0.1 s; the cold starts print the same
+# figures to the last digit either way, build/me/mb-ivl against mb-vl at tt. The loop bench's
+# model run, logic 0, does not use the controller.)
 #
 # Bench model prints, from the model:
 #   cold_lock_us   from reset with every node at its power-up value (VINT = VC = 0): the
@@ -20,8 +24,8 @@
 #                  does; steps of up to 2 ns, FB edges within 10 ps, only the columns read
 #                  written (bench::cold_step). The figures are those of 20 us runs at 200 ps and
 #                  0.2 ps (tt, ss, ff: every figure equal but for one unit of the last printed
-#                  digit in two of them); the model's part, build included, about 20 processor
-#                  seconds a corner (from about 80)
+#                  digit in two of them); the model's part, build included, about 11 processor
+#                  seconds a corner (about 18 with the Verilated controller, about 80 before that)
 #   bw_n4_mhz, peaking_n4_db, bw_n8_mhz, peaking_n8_db
 #                  the closed-loop response (model/response.tcl) of the sampled loop (the PFD
 #                  compares once a REF period: the impulse-invariant form) at N = 4 and N = 8,
@@ -41,6 +45,22 @@
 # model from the same preset (band, VINT, pump words, REF and enable times, the first FB edge
 # after the enable) and compares the two (scripts/compare.tcl): phase_step_err_pct and
 # n_step_err_pct, with the table loop_vs_model.txt for the overlay plot.
+#
+# Tolerance kept against commit c0152f7 (the characterisation with the kit's 40-device root buffer,
+# PFD runs to 28 ns and more decks, the controller Verilated; its tolerances: scripts/char.tcl's
+# header): cold_lock_us, bw_n4_mhz, bw_n8_mhz, peaking_n4_db and peaking_n8_db within one unit of
+# their last printed digit (bw_n4_mhz 6.851 against 6.852 at ss, the rest equal at tt, ss and ff),
+# every other figure of the model's within 0.4% or one unit of its last printed digit (spe_n7_ps
+# 26.3 against 26.4 at ff, r_op_n4_ohm 259.04 against 259.02), the characterisation's figures
+# (printed first) within scripts/char.tcl's tolerances; runs build/me/P-base-model-CORNER against
+# P-new-model-CORNER.
+# Run time of bench model (signoff sim, -j 1, processor time: user + system of the bench and its
+# ngspice runs, two side by side in the characterisation; a loaded 8-core machine, load average
+# 12 to 19, commit c0152f7 and this one run in turn): tt 121.4 s against 148.1 s, ss 104.3 against
+# 123.9 s, ff 185.3 against 223.1 s; 123 s at tt for commit c0152f7 with the machine at load
+# average 7 (build/me/model-base). Of the tt run's ngspice decks rerun one by one: the sweep
+# 35.1 s, the passes' decks 19.5 and 21.7 s, q0 9.3 s, the core's 6.0 s, pfd 2.5 s, pumps 1.2 s;
+# the model's part about 11 s.
 #
 # Any failed simulation, missing file or unparsed line ends the bench with an ERROR line and a
 # non-zero exit.
@@ -143,7 +163,7 @@ proc bench::word {m prefix bits} {
 # to 100 ps; the figures read the time of locked, the words and the mean VINT); no bound while UP
 # or DN ramps (the pump bridges' breakpoints bound each ramp).
 namespace eval bench {
-    variable cold_step {tmax 2e-9 h_edge 10e-12 h_ramp 2e-9}
+    variable cold_step {tmax 2e-9 h_edge 10e-12 h_ramp 2e-9 cosim icarus}
 }
 
 # One cold start of the model with the controller: reset, search, lock. The run ends 53 REF
@@ -269,7 +289,7 @@ proc bench::loop_bench {dir} {
     set log [file join $dir loop.log]
     set chan [open "|sh -c {cd '$dir' && exec ngspice -b loop.sp > loop.log 2>&1}" r]
     set params [char::run $dir]
-    model::build $dir
+    model::build $dir -cosim icarus
     if {[catch {close $chan} msg]} { fail "the transistor loop's ngspice run failed: $msg; see $log" }
     # judged as the characterisation judges its own transistor decks (char::log_errors)
     foreach err [char::log_errors [char::read_text $log "the transistor loop's log"]] { fail "the transistor loop: $err" }
@@ -316,7 +336,7 @@ proc bench::main {argv} {
         if {[lindex $argv 0] eq "model"} {
             set params [char::run $dir]
             puts [char::figures $params]
-            model::build $dir
+            model::build $dir -cosim icarus
             model_bench $dir $params
         } else {
             loop_bench $dir

@@ -3,7 +3,9 @@
 * Circuit: ebb_vco (ebb_vreg, ebb_decap, ebb_ring, three ebb_bank) with the output buffer ebb_outbuf
 * (INP = P1, INN = P2, NB from an ebb_bias instance with EN = VDD). CLK_OUT is loaded as in the loop:
 * the divider ebb_div's CLK input (N = 8: N3..N0 = 1000 from 1 kohm-fed bench sources) and a
-* sky130_fd_sc_hd__clkbuf_16 root buffer on a separate bench supply driving 200 fF of tree.
+* sky130_fd_sc_hd__clkbuf_16 root buffer on a separate bench supply driving 200 fF of tree (its 40
+* parallel devices joined into 4 of the same multiplicity, vco_clkbuf_16_joined below: the same
+* circuit, as the divider bench has it).
 * Supplies from {vdd}: Vvco feeds ebb_vco alone (ring + regulator, so that its current is reported
 * apart), Vip the buffer, bias and divider, Vbench the bench drivers and the root buffer.
 * VINT from a bench source through 1 kohm; band bits B0..B2 from bench sources through 1 kohm.
@@ -79,11 +81,21 @@
 * rop_ohm 1%, vc_op 2 mV, i_vco_ma and p_vco_mw 0.5%; each point of vco_table.txt 0.7% in f and
 * 3 mV in VC (where the old bench's `meas` misplaced an edge the old figure is wrong: fmin_mhz at
 * ss, 125 C was 179.4 MHz, 185.4 MHz by its own waveform's crossings).
-* Run time (signoff sim, one core, processor time): 35 to 52 s a run at tt, ss and ff (two runs a
-* corner, -40 and 125 C; the spread is the machine's load: commit 2adc1cf, build/char/vco-*-f and
-* vco-*-1), 47 s at tt 25 C: 6 transients of 30 to 75 ns and the 42 ns operating-point run, against
-* 8 of 104 ns and one of 50 ns before (226 s a run at tt on the same machine, "about 5 minutes" in
-* this header). The divider and the root buffer are still most of each step's work.
+* Tolerance kept by the root buffer's joined devices (against commit c0152f7, whose bench had the
+* kit's 40 devices; the same circuit, the differences are the solver's rounding): every point of
+* vco_table.txt within 1e-5 in f and 0.01 mV in VC, every figure within 1e-4 (the kv_b*_mhz_v,
+* differences of two points, the most: 1.7e-5 at ss 125 C; fmin_mhz, fmax_mhz, overlap_min_pct and
+* the operating point's figures within 2e-7). Runs build/me/P-base-vco-CORNER against
+* P-new-vco-CORNER, tt, ss and ff, each at -40 and 125 C: the tables' f within 2.3e-6, VC equal
+* to the printed digits.
+* Run time (signoff sim, one core, processor time; commit c0152f7 and this one run in turn on a
+* loaded 8-core machine): the -40 and 125 C runs together 80.9 s at tt against 101.3 s (load
+* average 15), 86.3 against 100.5 s at ss (load 7 to 10), 91.5 against 113.4 s at ff (load 8):
+* 40 to 46 s a run against 50 to 57 s; before that, 35 to 52 s a run on a less loaded machine
+* (commit 2adc1cf, build/char/vco-*-f and vco-*-1), 226 s with one transient of 104 ns a band
+* (commit 7f58336). 6 transients of 30 to 75 ns and the 42 ns operating-point run, the sweep's
+* steps bound by the fastest band of each point. The divider (122 of the 201 devices) is now most
+* of each step's work.
 
 .include $ROOT/build/xschem/ebb_outbuf.spice
 .include $ROOT/build/xschem/ebb_bias.spice
@@ -115,7 +127,8 @@ xvco vdd_vco 0 vint b0 b1 b2 p1 p2 p3 vc ebb_vco
 xbias vdd_ip 0 vdd_ip nb pb ebb_bias
 xbuf vdd_ip 0 p1 p2 nb clk_out ebb_outbuf
 
-* CLK_OUT's loads: the divider (N = 8) and the clock tree's root buffer on the bench supply
+* CLK_OUT's loads: the divider (N = 8) and the clock tree's root buffer on the bench supply (the
+* kit's sky130_fd_sc_hd__clkbuf_16 with its parallel devices joined: vco_clkbuf_16_joined below)
 Vn0 n0s 0 0
 Vn1 n1s 0 0
 Vn2 n2s 0 0
@@ -126,8 +139,25 @@ Rn2 n2s n2 1k
 Rn3 n3s n3 1k
 xdiv vdd_ip 0 clk_out n0 n1 n2 n3 fb ebb_div
 Cfb fb 0 5f
-xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
+xroot clk_out 0 0 vddb vddb tree vco_clkbuf_16_joined
 Ctree tree 0 200f
+
+* sky130_fd_sc_hd__clkbuf_16 as the kit's netlist has it, each group of its parallel devices (one
+* model, width and length, the same gate and bulk, the channel between the same two nets; no
+* junction areas given) joined into one device of that multiplicity, as scripts/char.tcl's
+* char::join_parallel joins it (tests/test_vco.tcl compares the two): the same circuit, a tenth of
+* the devices to evaluate. The kit models' m scales each current and charge; their mismatch term
+* reads mult, not m (one draw a group under mismatch sampling; none at the corners).
+.subckt vco_clkbuf_16_joined A VGND VNB VPB VPWR X
+* X0, X4, X5, X13, X20, X21, X22, X23, X24, X26, X28, X31, X32, X33, X35, X37
+XJ0 VPWR a_110_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u m=16
+* X1, X2, X8, X10, X11, X14, X16, X17, X18, X19, X25, X27, X29, X30, X38, X39
+XJ1 X a_110_47# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u m=16
+* X3, X7, X12, X15
+XJ2 a_110_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u m=4
+* X6, X9, X34, X36
+XJ3 a_110_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u m=4
+.ends vco_clkbuf_16_joined
 
 * current step into VC (a bench source; zero except in the operating-point run, whose step is at
 * tstep; elsewhere tstep lies past every run's end, so that it adds no breakpoint)
