@@ -6,12 +6,12 @@
 # Both start the same way: the blocks are measured at the corner (scripts/char.tcl, through
 # $SIGNOFF_HEADER and $SIGNOFF_NETLIST, every leaf cell on transistors) and the model's
 # parameters written to $SIGNOFF_DIR/params.tcl; the model (model/: the Verilog-A oscillator and
-# filter by OpenVAF, the XSPICE PFD, the controller, rtl/*.sv in its d_cosim wrapper, compiled by
-# Icarus's iverilog and run through d_cosim's ivlng: model::build -cosim icarus) is built in the
-# run folder. Nothing is read from another bench or an earlier run. (The controller was Verilated
-# before: 9 s of processor time to build, against under 0.1 s; the cold starts print the same
-# figures to the last digit either way, build/me/mb-ivl against mb-vl at tt. The loop bench's
-# model run, logic 0, does not use the controller.)
+# filter by OpenVAF, the XSPICE PFD, the controller, rtl/*.sv in its d_cosim wrapper, Verilated
+# through ngspice's vlnggen, as the specification has it) is built in the run folder. Nothing is
+# read from another bench or an earlier run. (model::build -cosim icarus builds the controller in
+# Icarus in under 0.1 s of processor time against about 9 s, and the cold starts printed the same
+# figures to the last digit either way, build/me/mb-ivl against mb-vl at tt; the benches keep the
+# Verilated logic. The loop bench's model run, logic 0, does not use the controller.)
 #
 # Bench model prints, from the model:
 #   cold_lock_us   from reset with every node at its power-up value (VINT = VC = 0): the
@@ -163,7 +163,7 @@ proc bench::word {m prefix bits} {
 # to 100 ps; the figures read the time of locked, the words and the mean VINT); no bound while UP
 # or DN ramps (the pump bridges' breakpoints bound each ramp).
 namespace eval bench {
-    variable cold_step {tmax 2e-9 h_edge 10e-12 h_ramp 2e-9 cosim icarus}
+    variable cold_step {tmax 2e-9 h_edge 10e-12 h_ramp 2e-9}
 }
 
 # One cold start of the model with the controller: reset, search, lock. The run ends 53 REF
@@ -289,7 +289,7 @@ proc bench::loop_bench {dir} {
     set log [file join $dir loop.log]
     set chan [open "|sh -c {cd '$dir' && exec ngspice -b loop.sp > loop.log 2>&1}" r]
     set params [char::run $dir]
-    model::build $dir -cosim icarus
+    model::build $dir
     if {[catch {close $chan} msg]} { fail "the transistor loop's ngspice run failed: $msg; see $log" }
     # judged as the characterisation judges its own transistor decks (char::log_errors)
     foreach err [char::log_errors [char::read_text $log "the transistor loop's log"]] { fail "the transistor loop: $err" }
@@ -336,7 +336,7 @@ proc bench::main {argv} {
         if {[lindex $argv 0] eq "model"} {
             set params [char::run $dir]
             puts [char::figures $params]
-            model::build $dir -cosim icarus
+            model::build $dir
             model_bench $dir $params
         } else {
             loop_bench $dir
