@@ -619,7 +619,7 @@ proc tests::test_char_committed_params {} {
         equal [dict get $p q0_vint] {0.95 1.025 1.1 1.175 1.25} "params_$c.tcl: q0's VINT points"
         equal [llength [dict get $p q0_i_list]] 5 "params_$c.tcl: q0_i points"
         equal [llength [dict get $p q0_p_list]] 5 "params_$c.tcl: q0_p points"
-        near [dict get $p c_int] 40e-12 6.5e-12 "params_$c.tcl: C_INT near its 40 pF (the kit's MIM corners move it by about 12%)"
+        near [dict get $p c_int] 41.8e-12 6.5e-12 "params_$c.tcl: C_INT near its 41.8 pF at tt (the 40 pF MIM with the reset switch and wires; the kit's MIM corners move it by about 12%: 37.0 pF at ff, 46.8 pF at ss)"
         near [lindex [dict get $p op_f] end] 800e6 4e6 "params_$c.tcl: the 800 MHz point"
         equal [llength [dict get $p dac_vint]] [llength [dict get $p pump_i_up_w1]] "params_$c.tcl: pump list length"
     }
