@@ -16,8 +16,8 @@
 #   make test       the project's own tests, then signoff run on each configuration in signoff/
 #   make plots      the committed PNG plots, from fresh runs
 #   make sweep-n    the transistor loop at every N from 4 to 8 (scripts/sweep_n.tcl) -> docs/sweep_n.md
-#   make skew       the model bench at the process corners that CI does not run (scripts/skew.tcl):
-#                   sf and fs at -40 C and 125 C, ss at -40 C -> docs/skew.md
+#   make skew       signoff's spec check at the skewed corners that CI does not run (sf and fs at -40 C
+#                   and 125 C, ss at -40 C; signoff/skew.limits.toml): its verdicts -> docs/skew.md
 #   make power      the IP's supply power by block at tt, 800 MHz (scripts/power_table.tcl) -> docs/power.md
 #   make noise-corners  the noise budget (bench noise) at tt, ss and ff, one corner after the other
 #                   (scripts/noise_corners.tcl) -> docs/noise_corners.md; not in CI
@@ -155,12 +155,17 @@ SWEEP_JOBS    ?= 2
 sweep-n: setup netlists layout pex
 	tclsh scripts/sweep_n.tcl run --corners $(SWEEP_CORNERS) --jobs $(SWEEP_JOBS) --out build/sweep_n --doc docs/sweep_n.md
 
-# The model bench (characterisation, cold start with the controller at N = 8 and 4, bandwidth and
-# peaking) at the points that CI does not run: sf and fs at -40 C (1.71 V) and 125 C (1.89 V), ss at
-# -40 C (1.71 V), which bracket the VINT reset level at each process corner; res and cap as signoff's
-# corners pair them. Each point `signoff sim build/skew/skew.toml model --corner P -j 1` into
-# build/skew/model-P; results, failures too, in docs/skew.md. SKEW_JOBS points side by side (1 or 2;
-# each point's characterisation runs two ngspice decks at once). Not part of CI.
+# The specification's oscillator, model and transistor-loop rows at the skewed corners' locked limits
+# (signoff/skew.limits.toml: sf and fs at -40 C 1.71 V and at 125 C 1.89 V, ss at -40 C 1.71 V),
+# judged by signoff: scripts/skew.tcl runs `signoff run signoff/pll.toml -D spec=skew --only spec
+# -j $(SKEW_JOBS) --out build/signoff/skew` (the benches vco, model and loop, five runs each), then
+# writes docs/skew.md from that run folder: signoff's verdict, status, words and values for every row
+# and corner, failures and open rows too; the script judges nothing. Not timed as a whole yet: from
+# the benches' CI runs about 90 processor-minutes (loop about 14 a run, model about 3, vco under 1),
+# so roughly 45 to 60 minutes of wall time on two free cores. SKEW_JOBS: bench runs side by side
+# (signoff's -j); a model run starts up to two ngspice decks at once (the characterisation) and a
+# loop run up to three (its deck beside the characterisation's two), so SKEW_JOBS = 2 may mean six
+# at once. The run's stamp, output and GNU time record: build/skew/. Not part of CI.
 SKEW_JOBS ?= 2
 skew: setup netlists layout pex
 	tclsh scripts/skew.tcl run --jobs $(SKEW_JOBS)

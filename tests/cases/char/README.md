@@ -50,5 +50,5 @@ gives the command and run folder): ss, -40 C, 1.71 V, the lowest level (vint_rst
 control range's 0.9 V, so the sweep starts at 0.8806 V; the bench then stopped at the model's cold
 start, the controller's cal_fail at N = 8), and ff, 125 C, 1.89 V, the highest (vint_rst 1.2321 V).
 Generated files, committed as test inputs of the calibration at those ends: do not edit. Their keys
-are those of params_tt.tcl; tests/test_skew.tcl checks their corner, supply, temperature, reset
-level and that each band's sweep holds the reset level.
+are those of params_tt.tcl; tests/test_skew.tcl (test_skew_committed_params) checks their corner,
+supply, temperature, reset level and that each band's sweep holds the reset level.
