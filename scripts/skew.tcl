@@ -358,7 +358,10 @@ proc skew::doc_text {data} {
     append s "    [dict get $st last_line]\n\n"
     append s "report.json: verdict [dict get $rep verdict]"
     if {[llength [dict get $rep not_run]]} { append s "; not run: [join [dict get $rep not_run] {, }] (`--only spec`: no sign-off)" }
-    append s ".\n\n"
+    append s ".\nA check is open when all that failed in it is covered by rows of signoff/pending (under the key\n"
+    append s "pll, the configuration's file name, which covers this run too, or skew, the run's name); with\n"
+    append s "`--only` the verdict is PARTIAL when every check run passed or is open, FAIL otherwise (signoff's\n"
+    append s "help, \"The verdict\").\n\n"
     append s "| check | status | items passed | seconds |\n| --- | --- | --- | --- |\n"
     dict for {check c} [dict get $rep checks] {
         set items [dict get $c items]
