@@ -31,10 +31,11 @@ proc tests::skew_write {path text} {
     set f [open $path w]; fconfigure $f -translation binary; puts -nonewline $f $text; close $f
 }
 
-# A copy of the good folder in a fresh folder, with FILE (report.json, spec/table.md,
-# spec/values.csv, run.txt) given the text of the committed case CASE, or a text made by the
-# string map MAP, or removed (CASE "-"); the stamp's report hash then follows report.json unless
-# KEEP_HASH. Returns the folder (its stamp: FOLDER/run.txt).
+# A copy of the good folder in a fresh folder, edited by EDITS, triples FILE HOW ARG (FILE one of
+# report.json, spec/table.md, spec/values.csv, run.txt): "case CASE" the committed case CASE in its
+# place, "map MAP" its text through the string map MAP, "text TEXT" TEXT in its place, "delete -"
+# removed. The stamp's report hash then follows report.json unless KEEP_HASH. Returns the folder
+# (its stamp: FOLDER/run.txt).
 proc tests::skew_folder {{edits {}} {keep_hash 0}} {
     set dir [file join [tmpdir] run]
     file copy [skew_case good] $dir
@@ -45,6 +46,7 @@ proc tests::skew_folder {{edits {}} {keep_hash 0}} {
             map { skew_write $path [string map $arg [skew_read $path]] }
             delete { file delete $path }
             text { skew_write $path $arg }
+            default { error "skew_folder: no edit \"$how\"" }
         }
     }
     if {!$keep_hash && [file exists [file join $dir report.json]] && [file exists [file join $dir run.txt]]} {
