@@ -287,6 +287,9 @@ proc skew::read_run {dir stamp_path} {
     foreach t $table {
         if {[dict get $t stretch]} {
             set s [lindex $stretch $is]; incr is
+            if {[dict get $s status] ne [dict get $t status]} {
+                fail "stretch row [dict get $s name]: \"[dict get $s status]\" in [rel $rpath], \"[dict get $t status]\" in [rel $tpath]: the files' rows do not match"
+            }
             set r [dict create name [dict get $s name] stretch 1 status [dict get $s status] words [dict get $s words] pending "" may_stand 0]
         } else {
             set i [lindex $binding $ib]; incr ib

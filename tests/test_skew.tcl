@@ -166,6 +166,12 @@ proc tests::test_skew_disagreeing_files {} {
     # a stretch row's note missing: the table's rows are not the report's
     set dir [skew_folder {report.json map {{"stretch row damping_n8, missed} {"damping_n8, missed}}}]
     fails {*gives 4 binding and 1 stretch rows*table.md 4 and 2*} {skew_doc $dir} "a stretch note missing"
+    # two stretch rows' lines swapped in table.md: their statuses no longer those of the notes
+    set tm [skew_read [file join [skew_case good] spec table.md]]
+    set l4 [lindex [split $tm "\n"] 3]
+    set l7 [lindex [split $tm "\n"] 7]
+    set dir [skew_folder [list spec/table.md map [list $l4 $l7 $l7 $l4]]]
+    fails {*stretch row damping_n4: "met on the schematic" in*"missed on the schematic" in*} {skew_doc $dir} "stretch rows out of order"
     # a row that table.md says is not measured, with values
     set dir [skew_folder {spec/table.md map {{| 8.128 | MHz | sf_cold | 4.571 | 8.128 | missed on the schematic |} {|  | MHz |  |  |  | not measured |}}}]
     fails {*says bw_n4 is not measured, and*values.csv gives its values*} {skew_doc $dir} "values of a row not measured"
