@@ -34,7 +34,7 @@
 #     the model's block laws at the corner, params.tcl. Its N = 8 operating point gives the band
 #     (the controller's rule: nearest the reset VINT) and the first VINT.
 #  2. Deck op: the 800 MHz operating point at N = 8 in that band, the ring loaded as in the core
-#     (ebb_outbuf, ebb_div at N = 8, the clock tree's root buffer sky130_fd_sc_hd__clkbuf_16 and
+#     (ebb_outbuf, ebb_div at N = 8, the clock tree's root buffer sky130_fd_sc_hd__clkbuf_16, its parallel devices joined (join_parallel), and
 #     200 fF), VINT from a bench source through 1 kohm; VINT moved by secant steps (as the duty
 #     bench does) until CLK_OUT is within 0.05% of 800 MHz (at most 6 trials of 30 ns, trap, 5 ps
 #     steps; each stopped at 30 ns). The trial that gets there goes on to 62 ns (ngspice's stop and
@@ -389,6 +389,61 @@ def fmt(v):
     return f"{v:.8g}"
 
 
+# The clock tree's root buffer (a bench load on the bench's own supply): the kit's
+# sky130_fd_sc_hd__clkbuf_16 with each group of its parallel devices (one model, width and length,
+# the same gate and bulk, the channel between the same two nets) joined into one device of that
+# multiplicity, as scripts/char.tcl's char::join_parallel joins it (tests/test_noise.tcl compares
+# the two): the same circuit with 4 devices to evaluate in place of 40. The kit models' m scales
+# each current, charge and noise source; the noise runs are at corners, with no mismatch.
+CLKBUF_JOINED = "noise_clkbuf_16_joined"
+
+
+def join_parallel(block, name):
+    """The .subckt BLOCK with its parallel devices joined, as subckt NAME (char::join_parallel)."""
+    lines = block.strip().split("\n")
+    head = re.match(r"(?i)^\.subckt\s+(\S+)\s+(.*)$", lines[0].strip())
+    if not head:
+        raise Fail(f'join: the block does not start with a .subckt line: "{lines[0]}"')
+    cell, ports = head.group(1), head.group(2)
+    if not re.match(r"(?i)^\.ends", lines[-1].strip()):
+        raise Fail(f"join: the block of {cell} does not end with .ends")
+    groups, order = {}, []
+    for line in lines[1:-1]:
+        l = line.strip()
+        if not l or l.startswith("*"):
+            continue
+        if l.startswith("+"):
+            raise Fail(f'join: {cell} has a continued line "{l}"')
+        w = l.split()
+        mw = re.match(r"^w=(\S+)$", w[6]) if len(w) == 8 else None
+        ml = re.match(r"^l=(\S+)$", w[7]) if len(w) == 8 else None
+        if len(w) != 8 or not w[0].lower().startswith("x") or not re.match(r"^sky130_fd_pr__[np]fet_\w+$", w[5]) or not mw or not ml:
+            raise Fail(f'join: {cell}: "{l}" is not a device line "Xname d g s b model w=W l=L"')
+        dev, d, g, src, b, model = w[:6]
+        key = (model, mw.group(1), ml.group(1), g, b) + tuple(sorted([d, src]))
+        if key not in groups:
+            order.append(key)
+            groups[key] = {"d": d, "s": src, "devs": []}
+        groups[key]["devs"].append(dev)
+    if not order:
+        raise Fail(f"join: {cell} has no device")
+    out = f"* {cell} with each group of its parallel devices joined (scripts/noise_budget.py, join_parallel)\n"
+    out += f".subckt {name} {ports}\n"
+    for k, key in enumerate(order):
+        model, wv, lv, g, b = key[:5]
+        grp = groups[key]
+        out += f"* {', '.join(grp['devs'])}\n"
+        out += f"XJ{k} {grp['d']} {g} {grp['s']} {b} {model} w={wv} l={lv} m={len(grp['devs'])}\n"
+    out += f".ends {name}\n"
+    return out
+
+
+def cmd_joinbuf(path, name):
+    """Prints the .subckt block in PATH with its parallel devices joined as NAME (for the tests)."""
+    print(join_parallel(read_text(path, "the block"), name), end="")
+    return 0
+
+
 class Bench:
     def __init__(self):
         self.dir = os.path.abspath(env("SIGNOFF_DIR"))
@@ -419,6 +474,7 @@ class Bench:
         path = os.path.join(self.dir, "sky130_fd_sc_hd__clkbuf_16.spice")
         with open(path, "w") as f:
             f.write(f"* sky130_fd_sc_hd__clkbuf_16, copied from {lib} (the clock tree's root buffer: a bench load)\n{m.group(0)}\n")
+            f.write(join_parallel(m.group(0), CLKBUF_JOINED))
         return path
 
     def check_netlist(self):
@@ -464,7 +520,7 @@ class Bench:
         s += f"xbias{x} vdd_ip 0 vdd_ip nb{x} pb{x} ebb_bias\nxbuf{x} vdd_ip 0 p1{x} p2{x} nb{x} clk_out{x} ebb_outbuf\n"
         s += self.bits(f"n{x}", [f"n0{x}", f"n1{x}", f"n2{x}", f"n3{x}"], N_DIV)
         s += f"xdiv{x} vdd_ip 0 clk_out{x} n0{x} n1{x} n2{x} n3{x} fb{x} ebb_div\nCfb{x} fb{x} 0 5f\n"
-        s += f"xroot{x} clk_out{x} 0 0 vddb vddb tree{x} sky130_fd_sc_hd__clkbuf_16\nCtree{x} tree{x} 0 200f\n"
+        s += f"xroot{x} clk_out{x} 0 0 vddb vddb tree{x} {CLKBUF_JOINED}\nCtree{x} tree{x} 0 200f\n"
         return s
 
     def supplies(self):
@@ -1541,7 +1597,9 @@ def main(argv):
             return cmd_integrate(argv[1], argv[2])
         if argv[0] == "shape" and len(argv) == 3:
             return cmd_shape(argv[1], argv[2])
-        print("usage: noise_budget.py [convert DIR | refnode NETLIST KITLIB | isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL]", file=sys.stderr)
+        if argv[0] == "joinbuf" and len(argv) == 3:
+            return cmd_joinbuf(argv[1], argv[2])
+        print("usage: noise_budget.py [convert DIR | refnode NETLIST KITLIB | isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL | joinbuf BLOCK NAME]", file=sys.stderr)
         return 2
     except Fail as e:
         print(f"ERROR: {e}", flush=True)
