@@ -27,8 +27,14 @@
 *                 the last 50 REF cycles, opens 1.5 us after the N step (the slow tail at ss: note
 *                 "Loop bench: at ss the N step's tail still moved in the window with the pump
 *                 table's words")
-* Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle. The deck saves only the vectors that
-* it and the figures read.
+* Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle, through every pass and the whole main
+* run. A step left to the truncation-error control before the figures' window (bounded in it
+* alone) moved the window's figures by up to 9 ps at tt: the ring's simulated period follows the
+* step's rule, and the loop is still settling when the window opens (note "Loop and supply decks:
+* the step cannot be left free outside the windows that are read"). The deck saves only the
+* vectors that it and the figures read.
+* Tolerance: none is taken; the figures are this deck's own at the bound above (a hand run of the
+* tt deck, build/me/tt_base, read the CI run's figures to the printed digit).
 * Options: the values below are the loop bench's. scripts/loop_deck.tcl makes this deck with other
 * values of a few of them (the pump words, N from the main run's start and after t_nstep, REF's
 * lead, tstop, tmeas, a step of the IP's supply, a grid that bounds the time step in given windows)
@@ -40,7 +46,10 @@
 * their edges, it saved only what it reads and the N step moved from 0.6 to 0.3 us (the run from
 * 2.6 to 2.3 us): the two run by hand side by side on the same inputs, the machine lightly loaded
 * (/usr/bin/time). In signoff sim, the machine loaded, 7.6 / 8.2 / 7.7 minutes of wall time at tt /
-* ss / ff; the cost moves by up to a factor of two with the machine's load.
+* ss / ff; the cost moves by up to a factor of two with the machine's load. Hand runs of the deck
+* (SPICE_USERINIT_DIR the run folders', the machine loaded): 477 s of processor time at tt and
+* 517 s at ss (build/me/tt_base, build/me/ss_base), the passes 27 s and 84 s of them (nine passes
+* at ss, where the band search walks from band 3 to band 0).
 
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice

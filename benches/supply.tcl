@@ -29,7 +29,13 @@
 # the tt periods within 0.03 ps); at most 25 ps elsewhere (loop.sp's 50 steps of the 800 MHz
 # cycle), where the loop's correction kicks, the worst at ss and ff 73 to 93 ns after a step, read
 # 1 to 2 ps off (note "Supply bench: at 25 ps a step the periods around the ramps were about 1 ps
-# off").
+# off"). Both bounds hold through the whole run: a grid of XSPICE temporary breakpoints in place of
+# the PWL corners moved the periods in it by 3 to 5 ps (period_dev_ps 13.54 against 10.56 at tt),
+# and in the loop bench a step left free before its window moved the window's figures by up to
+# 9 ps (note "Loop and supply decks: the step cannot be left free outside the windows that are
+# read").
+# Tolerance: none is taken; the figures are this deck's own (a hand run of the tt deck,
+# build/me/sup_tt_base, read the CI run's period_dev_ps, 10.559 ps, to the printed digit).
 # Windows: each step's window holds the 250 ns after it. The worst period came 1 to 104 ns after a
 # step at every corner (the datasheet's section "Supply step"), and from 250 ns after a step on
 # the periods were within 9.1 ps of the locked mean at tt, against the worst 20 to 25 ps.
@@ -51,6 +57,7 @@
 # windows and the passes' stops (a run to 1.5 us at 25 ps throughout, every node saved): 7.7,
 # 10.0 and 9.9 minutes at tt, ss and ff (signoff sim, two corners side by side, a loaded machine);
 # at tt 4.6 minutes of processor time against this deck's 3.9, the two run by hand side by side.
+# A hand run at tt on the loaded machine: 300 s of processor time (build/me/sup_tt_base).
 #
 # Any failed simulation, missing file or unparsed line ends the bench with an ERROR line and a
 # non-zero exit.
