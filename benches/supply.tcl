@@ -20,8 +20,8 @@
 # stopped at FB's fourth rising edge), and REF is placed with no lead on that feedback edge
 # (ref_lead = 0); the main run starts at that lock point (VINT on C_INT, VC from the operating
 # point), enables the PFD 48 to 51 ns in (2 ns before the REF edge that pass 3 placed) and runs
-# closed-loop to 1.25 us: about 450 ns before the first step, 500 ns from the up step to the down
-# step, 250 ns after the down step. The passes' preset leaves the feedback within 0.31% of 100 MHz
+# closed-loop to 1.15 us: about 450 ns before the first step, 500 ns from the up step to the down
+# step, 150 ns after the down step. The passes' preset leaves the feedback within 0.31% of 100 MHz
 # (pass 3's period at tt, ss and ff), so the loop is close to lock from the start.
 # Time step: at most 5 ps from 1.5 ns before each ramp's start to 3 ns after its end (the grid of
 # loop_deck.tcl's fine_step and fine_windows: the period that holds the ramp and the two or three
@@ -34,11 +34,22 @@
 # and in the loop bench a step left free before its window moved the window's figures by up to
 # 9 ps (note "Loop and supply decks: the step cannot be left free outside the windows that are
 # read").
-# Tolerance: none is taken; the figures are this deck's own (a hand run of the tt deck,
-# build/me/sup_tt_base, read the CI run's period_dev_ps, 10.559 ps, to the printed digit).
-# Windows: each step's window holds the 250 ns after it. The worst period came 1 to 104 ns after a
-# step at every corner (the datasheet's section "Supply step"), and from 250 ns after a step on
-# the periods were within 9.1 ps of the locked mean at tt, against the worst 20 to 25 ps.
+# Windows: each step's window holds the 150 ns after it (250 ns before; the run then went on to
+# 1.25 us). In the reference run of the 250 ns windows (signoff sim at tt, ss and ff, commit
+# c0152f7, /work/base/build/signoff/pll/spec/supply/C) every window's worst period ended within
+# 104 ns of its step (2.5 to 5.7 ns, the ramp's period, at ss and ff and in tt's down window;
+# 103.8 ns in tt's up window, the correction kick), and no period from 150 to 250 ns after a step
+# came within 1.9 ps of its window's worst (tt: 5.5 against 7.5 ps up, 5.9 against 10.6 down; ss:
+# 5.4 against 8.6, 4.6 against 9.9; ff: 8.0 against 12.6, 5.5 against 11.6): the 150 ns windows
+# give every printed figure of the 250 ns ones, digit for digit (the run to 1.15 us is the same
+# run, point for point, up to its end). Earlier cuts of the design had their worst up to 143 ns
+# after a step (the datasheet's section "Supply step"): the bench fails, with no period figure,
+# when a window's worst period ends within 30 ns of the window's end (supplyfig::settled), so that
+# a worst pushed later asks for longer windows rather than being cut off.
+# Tolerance: none is taken; the figures are this deck's own at the bounds above. Hand runs of this
+# deck at tt, ss and ff (build/me/sup_C_150, the run folders' start-up file) printed every figure
+# of the reference run of the 250 ns form, digit for digit (period_dev_ps 10.559 / 9.930 / 12.589);
+# note "Supply bench: the last 100 ns of the run were read for nothing".
 # Prints (scripts/supply_figures.tcl for the definitions; edges at VDD/2 of the nominal VDD):
 #   period_dev_ps          the larger magnitude of the two windows' worst deviation of a CLK_OUT
 #                          period from the locked mean (the row's figure)
@@ -51,13 +62,16 @@
 #                          criterion (scripts/loop_figures.tcl) over the 20 REF cycles before
 #                          t_up; the bench fails, with no period figure, when it is not locked
 #   band_preset, vint_preset   the preset that the passes chose
-# Run time: one ngspice run, 1.25 us of the whole loop after the passes (0.12 to 0.46 us of open
-# loop: three passes at tt and ff, nine at ss): 4.0, 5.0 and 5.1 minutes of processor time at tt,
-# ss and ff (signoff sim, the machine loaded; build/loop/sup2_C). Before the grid, the 250 ns
-# windows and the passes' stops (a run to 1.5 us at 25 ps throughout, every node saved): 7.7,
-# 10.0 and 9.9 minutes at tt, ss and ff (signoff sim, two corners side by side, a loaded machine);
-# at tt 4.6 minutes of processor time against this deck's 3.9, the two run by hand side by side.
-# A hand run at tt on the loaded machine: 300 s of processor time (build/me/sup_tt_base).
+# Run time: one ngspice run, 1.15 us of the whole loop after the passes (0.12 to 0.46 us of open
+# loop: three passes at tt and ff, nine at ss). The deck and its 1.25 us form run by hand side by
+# side at tt on the loaded machine: 310 and 339 s of processor time (build/me/sbs_tt_150 and
+# sbs_tt_250), 8.5% less; the 1.25 us form took 391 / 448 / 445 s at tt / ss / ff in the reference
+# run (signoff sim, six benches at once). Before that: 4.0, 5.0 and 5.1 minutes of processor time
+# at tt, ss and ff (signoff sim, the machine loaded; build/loop/sup2_C). Before the grid, the
+# 250 ns windows and the passes' stops (a run to 1.5 us at 25 ps throughout, every node saved):
+# 7.7, 10.0 and 9.9 minutes at tt, ss and ff (signoff sim, two corners side by side, a loaded
+# machine); at tt 4.6 minutes of processor time against that deck's 3.9, the two run by hand side
+# by side.
 #
 # Any failed simulation, missing file or unparsed line ends the bench with an ERROR line and a
 # non-zero exit.
@@ -76,8 +90,11 @@ namespace eval supply {
     # the locked window before t_up and the windows after each step; the run ends with the down
     # window
     variable pre 200e-9
-    variable post 250e-9
-    variable tstop 1.25e-6
+    variable post 150e-9
+    # each window's worst period must end this long before the window's end, or the bench fails
+    # (supplyfig::settled): the windows must then be made longer
+    variable settle_margin 30e-9
+    variable tstop 1.15e-6
     variable lock_cycles 20
     # the time step is at most fine_step from fine_before ahead of each ramp's start to fine_after
     # after its end (loop_deck.tcl's grid), 25 ps elsewhere
@@ -111,6 +128,7 @@ proc supply::main {} {
     variable pre
     variable post
     variable lock_cycles
+    variable settle_margin
     variable fine_step
     try {
         set dir [file normalize [bench::env SIGNOFF_DIR]]
@@ -146,6 +164,7 @@ proc supply::main {} {
                 [dict get $lk offset_spread_ps] [dict get $lk offset_abs_max_ps] [dict get $lk fout_err_ppm] $lock_cycles [expr {$t_up * 1e6}]]
         }
         set fig [supplyfig::figures $clk $t_up $t_down $pre $post]
+        supplyfig::settled $fig $t_up $t_down $post $settle_margin
         bench::emit period_locked_ps [dict get $fig period_locked_ps] %.3f
         bench::emit period_locked_pkpk_ps [dict get $fig period_locked_pkpk_ps] %.3f
         bench::emit period_dev_up_ps [dict get $fig period_dev_up_ps] %.3f

@@ -4,6 +4,8 @@
 #   supplyfig::figures CLK T_UP T_DOWN PRE POST   -> dict of figures (CLK: edge times, s)
 #   supplyfig::from_file PATH COLUMN TH T_UP T_DOWN PRE POST
 #                                                 -> the same from a wrdata file (scripts/edges.tcl)
+#   supplyfig::settled FIG T_UP T_DOWN POST MARGIN -> an error unless each window's worst period
+#                                                 ends MARGIN or more before the window's end
 #
 # Definitions (the datasheet quotes these):
 #   - An edge is a rising crossing of CLK_OUT through the threshold TH (VDD / 2 of the corner's
@@ -135,6 +137,23 @@ proc supplyfig::figures {clk t_up t_down pre post} {
     dict set fig period_dev_sign [expr {$d > 0 ? 1 : ($d < 0 ? -1 : 0)}]
     dict set fig worst_step $w
     return $fig
+}
+
+# The windows are long enough only while each one's worst period ends MARGIN (s) or more before
+# its end: an error otherwise (the worst may then lie beyond the window). FIG is figures' dict.
+proc supplyfig::settled {fig t_up t_down post margin} {
+    foreach {name x} [list T_UP $t_up T_DOWN $t_down POST $post MARGIN $margin] {
+        if {![string is double -strict $x]} { fail "$name \"$x\" is not a number" }
+    }
+    if {!($margin >= 0) || !($margin < $post)} { fail "MARGIN ($margin) must lie from 0 to under POST ($post)" }
+    foreach {dir t0} [list up $t_up down $t_down] {
+        if {![dict exists $fig t_worst_${dir}_ns]} { fail "the figures hold no t_worst_${dir}_ns" }
+        set after [expr {[dict get $fig t_worst_${dir}_ns] * 1e-9 - $t0}]
+        if {$after > $post - $margin} {
+            fail [format "the %s window's worst period ends %.3f ns after its step, within %.6g ns of the window's end (%.6g ns): the window is too short to hold the worst" \
+                      $dir [expr {$after * 1e9}] [expr {$margin * 1e9}] [expr {$post * 1e9}]]
+        }
+    }
 }
 
 proc supplyfig::from_file {path column th t_up t_down pre post} {

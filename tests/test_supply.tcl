@@ -59,6 +59,26 @@ proc tests::test_supply_step_down_worst {} {
     equal [dict get $g worst_step] down "window of the worst"
 }
 
+# The windows' length check: step_down_worst's worst periods end 5.503 ns (up) and 5.643 ns
+# (down) after their steps, in windows of 15 ns. With a margin of 9.2 ns both lie inside; 9.4 ns
+# (the worst must end by 5.6 ns) cuts off the down window's, 9.6 ns (5.4 ns) the up window's
+# too, and each failure names its window; with the two times swapped, 9.4 ns cuts off the up
+# window's. A margin of POST or more, a missing figure and a word fail.
+proc tests::test_supply_windows_hold_the_worst {} {
+    set g [supply_figs step_down_worst]
+    near [expr {[dict get $g t_worst_down_ns] - 40.0}] 5.643 0.005 "the down window's worst, after its step"
+    supplyfig::settled $g 20e-9 40e-9 15e-9 9.2e-9
+    fails "*down window's worst period ends 5.6*" { supplyfig::settled $g 20e-9 40e-9 15e-9 9.4e-9 } "the down window's worst cut off"
+    fails "*up window's worst period ends 5.503*" { supplyfig::settled $g 20e-9 40e-9 15e-9 9.6e-9 } "the up window's worst cut off"
+    set swapped [dict merge $g [dict create t_worst_up_ns [expr {20.0 + [dict get $g t_worst_down_ns] - 40.0}] \
+        t_worst_down_ns [expr {40.0 + [dict get $g t_worst_up_ns] - 20.0}]]]
+    supplyfig::settled $swapped 20e-9 40e-9 15e-9 9.2e-9
+    fails "*up window's worst period ends 5.6*" { supplyfig::settled $swapped 20e-9 40e-9 15e-9 9.4e-9 } "the order turned round"
+    fails "*must lie from 0 to under POST*" { supplyfig::settled $g 20e-9 40e-9 15e-9 15e-9 } "a margin of the whole window"
+    fails "*hold no t_worst_down_ns*" { supplyfig::settled [dict remove $g t_worst_down_ns] 20e-9 40e-9 15e-9 1e-9 } "a missing figure"
+    fails "*is not a number*" { supplyfig::settled $g 20e-9 40e-9 15e-9 1n } "a margin with a suffix"
+}
+
 # No edge after 19.2 ns: the up window holds no period.
 proc tests::test_supply_window_without_edges {} {
     set file [supply_case stops_before_up]

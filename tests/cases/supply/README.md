@@ -20,6 +20,10 @@ and down window (40, 55] ns (the periods whose ending edge lies inside).
 | `stops_in_down.sp` | the phase stops at 44.7 ns: the last edge is edge 35 at 44.4 ns | error: the clock stops in the down window (10.6 ns from its last edge to the window's end, more than two locked periods) |
 | `no_clk_out.sp` | the step_long clock on a node named clk | error: the file has no v(clk_out) column |
 
+The windows' length check (supplyfig::settled) reads step_down_worst's figures: its worst periods
+end 5.503 ns (up) and 5.643 ns (down) after their steps, so that a margin of 9.2 ns of the 15 ns
+windows passes, 9.4 ns fails the down window and 9.6 ns the up window.
+
 A factor of 2 reads 40 or 10 ps in step_long; a sign turned round reads +20 / -1 in step_short;
 a worst taken as the first deviation of a window reads -12 in step_down_worst's up window, and a
 worst taken from the up window alone reads 15 for 30 there.
