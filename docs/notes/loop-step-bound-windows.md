@@ -25,7 +25,8 @@ deck unchanged (build/me/tt_base: 477 s; its figures those of the CI run, to the
 
 **Cause.** The ring's simulated period depends on how the step is chosen. At most 25 ps (50 steps
 of the 800 MHz cycle) it is within 0.03% of the result at 5 ps; at the truncation control's own
-step (trtol 7: about 56 ps on average in this circuit, which always has some node switching) it
+step (trtol 7: about 56 ps on average in this circuit, which always has some node switching, in a
+300 ns main run with the step free, build/me/tt_dbg) it
 is 0.39% long. A change of the step's rule in the middle of a run is therefore a step of the
 ring's frequency, and the loop answers it as it answers any frequency step: a phase transient that
 decays on its slow pole, about 0.2 us at tt and 0.38 us at ss (the N step's own offset, 4.2 ns at
@@ -36,8 +37,8 @@ is not a clean bound either: where the truncation control wants a step near the 
 landing leaves a short step and the step grows back by at most a factor of two at a time (8 ps on
 average through a 25 ps grid), and in the 5 ps grid the periods came 0.3% short, ten times what a
 uniform 5 ps step does. A step that is fine enough for the ring (trtol 1: 17.7 ps on average) costs
-more points than the 25 ps bound; one left coarse throughout would save about a third of the
-processor time (the passes: 28%, with many rejected steps) and make every edge coarser.
+more points than the 25 ps bound; one left coarse throughout saved 28% of the
+processor time on the passes (with many rejected steps) and makes every edge coarser.
 Besides: any XSPICE `A` device makes ngspice cut trtol from 7 to 1 for the whole circuit
 ("Reducing trtol to 1 for xspice 'A' devices"), unless the control block sets `xtrtol`.
 
