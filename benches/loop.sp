@@ -33,8 +33,9 @@
 * step's rule, and the loop is still settling when the window opens (note "Loop and supply decks:
 * the step cannot be left free outside the windows that are read"). The deck saves only the
 * vectors that it and the figures read.
-* Tolerance: none is taken; the figures are this deck's own at the bound above (a hand run of the
-* tt deck, build/me/tt_base, read the CI run's figures to the printed digit).
+* Tolerance: none is taken; the figures are this deck's own at the bound above (hand runs of the tt
+* and ss decks, build/me/tt_base and ss_base, read locked, static_phase_error_ps, period_pkpk_ps,
+* ref_spur_dbc and power_mw of the reference run of commit c0152f7 to the printed digit).
 * Options: the values below are the loop bench's. scripts/loop_deck.tcl makes this deck with other
 * values of a few of them (the pump words, N from the main run's start and after t_nstep, REF's
 * lead, tstop, tmeas, a step of the IP's supply, a grid that bounds the time step in given windows)
