@@ -4,9 +4,11 @@
 * extracted from its layout, the other blocks as their leaf cells' xschem netlists with the kit's
 * junction areas and the estimated wire loads), fed by a 100 MHz REF through 50 ohm with
 * 80 ps edges, CLK_OUT loaded by the clock tree's root buffer (sky130_fd_sc_hd__clkbuf_16 driving
-* 200 fF of tree). Every control pin (band, pump words, N, PFD_EN, VINT_RST) is driven as data
-* through 1 kohm from the bench's own supply, which is kept apart from the IP's, so that
-* power_mw is the IP's alone.
+* 200 fF of tree; its 40 parallel devices joined into 4 of the same multiplicity,
+* char_clkbuf_16_joined, which scripts/char.tcl writes beside the kit's cell: the same circuit).
+* Every control pin (band, pump words, N, PFD_EN, VINT_RST) is driven as data through 1 kohm
+* from the bench's own supply, which is kept apart from the IP's, so that power_mw is the IP's
+* alone.
 *
 * Sequence, all in the one deck:
 *   pass 1 and 2  open loop (PFD_EN low), N = 7, band 3, VINT held on C_INT at 1.05 V and at 1.15 V:
@@ -133,8 +135,14 @@ Rrst rsts vint_rst 1k
 xdut vdd_ip 0 ref pfd_en vint_rst n0 n1 n2 n3 b0 b1 b2
 + icpi0 icpi1 icpi2 icpi3 icpp0 icpp1 icpp2 icpp3 clk_out fb vint ebb_pll_core
 
-* CLK_OUT's next stage: the clock tree's root buffer, on the bench supply, driving the tree
-xroot clk_out 0 0 vddb vddb tree sky130_fd_sc_hd__clkbuf_16
+* CLK_OUT's next stage: the clock tree's root buffer, on the bench supply, driving the tree (the
+* kit's sky130_fd_sc_hd__clkbuf_16, each group of its parallel devices one device of that
+* multiplicity: char_clkbuf_16_joined, scripts/char.tcl's char::copy_clkbuf; the loop and supply
+* benches run at corners, without mismatch, where the two are the same circuit. A hand run of the
+* loop deck at tt to 0.7 us, side by side on the loaded machine: 147.3 s of processor time against
+* 170.5 s with the kit's 40 devices, every REF-to-FB offset the same to 9 digits and power_mw the
+* same to 7)
+xroot clk_out 0 0 vddb vddb tree char_clkbuf_16_joined
 Ctree tree 0 200f
 
 * preset: VINT on C_INT and one ring node held low while the operating point is found, so that
