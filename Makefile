@@ -13,7 +13,8 @@
 #   make synth      the controller through Yosys (read_slang): no latch, no warning that matters
 #   make flow       the controller through the kit's stock OpenROAD flow (flow/run.tcl; about 6 minutes):
 #                   slack at the slow and fast corners, the derate read back, route violations
-#   make test       the project's own tests, then signoff run on each configuration in signoff/
+#   make test       the project's own tests, then signoff run on each configuration in signoff/, its
+#                   simulators and tools timed: each bench's runs, wall and processor minutes
 #   make plots      the committed PNG plots, from fresh runs
 #   make sweep-n    the transistor loop at every N from 4 to 8 (scripts/sweep_n.tcl) -> docs/sweep_n.md
 #   make skew       signoff's spec check at the skewed corners that CI does not run (sf and fs at -40 C
@@ -21,8 +22,8 @@
 #   make power      the IP's supply power by block at tt, 800 MHz (scripts/power_table.tcl) -> docs/power.md
 #   make noise-corners  the noise budget (bench noise) at tt, ss and ff, one corner after the other
 #                   (scripts/noise_corners.tcl) -> docs/noise_corners.md; not in CI
-#   make times      make test with its programs timed (scripts/run_times.tcl): each bench's runs, wall and
-#                   processor minutes -> build/times/CONFIG.md
+#   make times      the same as make test (its programs timed by scripts/run_times.tcl: each bench's
+#                   runs, wall and processor minutes -> build/times/CONFIG.md)
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -132,12 +133,14 @@ signoff: setup netlists layout pex
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: unit signoff
+# The project's tests, then the sign-off with every simulator and tool that the benches start run
+# under GNU time (scripts/run_times.tcl wrap), then the time that each bench took:
+# build/times/CONFIG.md, printed after each configuration's verdict (the README's run-time table).
+# The project's tests run first, untimed: they run their tools in a cleared environment, which the
+# wrappers' log (EBB_TIMES_LOG) does not reach, and a wrapper without its log fails. `make times`
+# is the same target.
+test: times
 
-# make test with every simulator and tool that the benches start run under GNU time
-# (scripts/run_times.tcl wrap), then the time that each bench took: build/times/CONFIG.md. The
-# project's tests run first, untimed: they run their tools in a cleared environment, which the
-# wrappers' log (EBB_TIMES_LOG) does not reach, and a wrapper without its log fails.
 times: setup
 	tclsh scripts/run_times.tcl wrap build/times/bin
 	rm -f build/times/tools.log
