@@ -273,6 +273,8 @@ let nheld = 0
 let done = 0
 let vddc = 1.8
 let trun = 40.1e-9
+let tpause = 0
+let paused = 0
 * frequency measure: inputs and outputs
 let fm_n = 10
 let tstop = 40.1e-9
@@ -283,15 +285,19 @@ let fm_f = -1
 let fm_t1 = -1
 let fm_tn = -1
 let fm_np = 0
+let fm_ck1 = -1
+let fm_ck2 = -1
+let fm_need = 0
 * charge measure: inputs and outputs
 let pq_tref = 5e-9
 let pq_per = 10e-9
 let pq_k0 = 2
 let pq_nc = 2
 let pq_g0 = 31e-6
-let pq_s1min = 20e-12
+let pq_s1min = 2e-12
 let pq_smax = 2e-9
 let pq_tol = 0.5e-12
+let pq_rel = 0.1
 let pq_settle = 0.05e-15
 let pq_maxrun = 6
 let pq_have0 = 1
@@ -316,19 +322,19 @@ while ipt < npt
       let pn = 8
       let picpi = 7
       let picpp = 9
-      let pv0 = 1.2266
-      let pdv0 = 0.0633
-      let ps0 = 1515
-      let pg0 = 31e-6
+      let pv0 = 1.1935
+      let pdv0 = 0.0210
+      let ps0 = 1550
+      let pg0 = 30e-6
       let pfmn = 10
     else
       let pn = 4
       let picpi = 9
       let picpp = 8
-      let pv0 = 0.9714
-      let pdv0 = 0.0404
+      let pv0 = 0.9344
+      let pdv0 = 0.0025
       let ps0 = 1610
-      let pg0 = 18e-6
+      let pg0 = 16e-6
       let pfmn = 5
     end
 * ---- lock points: end
@@ -381,10 +387,39 @@ while ipt < npt
           let tstop = trun
         end
         set tstops = $&tstop
+* the run pauses where the frequency window ends at fnext, with a period to spare (fm_n + 2.5
+* periods after fm_from); it runs on to tstop when the window has not ended by then (CLK_OUT's
+* first period after fm_from times fm_n + 1 from its first edge, a period to spare) and when the
+* trial holds (the charge measure's run)
+        let tpause = fm_from + (fm_n + 2.5)/(fnext*1e6)
+        set tps = $&tpause
+        delete all
+        save v(clk_out) v(vc) i(vvint) v(vdd_ip)
+        stop when time > $tps
         tran $pq_tstep $tstops 0 $pq_tmax
+        let paused = 1
         let vddc = v(vdd_ip)[0]
         let vhi = vddc - vtop
         let fm_vth = vddc/2
+        let fm_ck1 = -1
+        let fm_ck2 = -1
+        set fm_th = $&fm_vth
+        set fm_t0 = $&fm_from
+        meas tran fm_ck1 when v(clk_out)=$fm_th rise=1 from=$fm_t0
+        meas tran fm_ck2 when v(clk_out)=$fm_th rise=2 from=$fm_t0
+        let fm_need = fm_ck1 + (fm_n + 1)*(fm_ck2 - fm_ck1)
+        if fm_ck1 < fm_from
+          let fm_need = tstop
+        end
+        if fm_ck2 <= fm_ck1
+          let fm_need = tstop
+        end
+        if fm_need > time[length(time) - 1]
+          delete all
+          save v(clk_out) v(vc) i(vvint) v(vdd_ip)
+          resume
+          let paused = 0
+        end
 * ---- frequency measure: begin
 * In: fm_from (s), fm_n (whole periods), fm_vth (V). Out: fm_ok (1 when both edges were found),
 * fm_f (MHz), fm_t1 and fm_tn (the first and last rising edge). Rising crossings r1 and r(n+1)
@@ -434,6 +469,12 @@ while ipt < npt
             if abs(dvcv - dvcu) <= dvtol
               let done = 1
               let nheld = ntry
+              if paused = 1
+                delete all
+                save v(clk_out) v(vc) i(vvint) v(vdd_ip)
+                resume
+                let paused = 0
+              end
             end
           else
             if b = bp
@@ -542,6 +583,7 @@ while ipt < npt
       let pq_s = 0
       let pq_spread = 0
       let pq_old = 0
+      let pq_w = 0
       while pq_runs < pq_maxrun
         if pq_done = 0
           if pq_ok = 1
@@ -628,7 +670,11 @@ while ipt < npt
                     echo "ERROR: charge measure: the charge's zero lies beyond the skews searched"
                     let pq_ok = 0
                   end
-                  if abs(pq_z - pq_s) < pq_tol
+                  let pq_w = pq_rel*abs(pq_z)
+                  if pq_w < pq_tol
+                    let pq_w = pq_tol
+                  end
+                  if abs(pq_z - pq_s) < pq_w
                     let pq_done = 1
                     let pq_zero = pq_z
                   end
@@ -671,12 +717,14 @@ while ipt < npt
         let pok = 1
       end
     end
-* the shift of this point's lock from its first trial's values (band 3 only): the next point's
+* the shift of this point's lock from its first trial's values (band 3 only): the next point's;
+* the VINT is the held trial's moved to the target by the point's slope (the held trial lies
+* anywhere in the 0.2 % window)
     let pshift = 0
     let pdshift = 0
     if pok = 1
       if b = 3
-        let pshift = vt - pv0
+        let pshift = vt + (ftgt - fm_f)/slope - pv0
         let pdshift = vt - vcm - pdv0
       end
     end

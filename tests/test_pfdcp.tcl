@@ -491,3 +491,15 @@ proc tests::test_pfdcp_step_fb_lags {} {
 proc tests::test_pfdcp_step_fb_leads {} {
     pfdcp_step_check -300
 }
+
+# The relative end of the search (pq_rel = 0.1, as the bench has it): bent.sp's charge ends after
+# three runs (0, 50 and 33.33 ps), its zero 36.36 ps from the last secant (a step of 3.0 ps, under
+# 10 % of the zero); the search that ends only under 0.5 ps reads 36.603 (bent.sp) in more runs,
+# and so does a rule left out; a step compared with 1 % of the zero takes one run more.
+proc tests::test_pfdcp_charge_relative_end {} {
+    set r [pfdcp_charge bent_rel.sp]
+    equal [dict get $r errors] {} "bent_rel.sp: ERROR lines"
+    near [dict get $r skew_zero_ps] 36.36 0.05 "bent_rel.sp: skew_zero_ps"
+    near [dict get $r q0_fc] -1.0 0.005 "bent_rel.sp: q0_fc"
+    equal [expr {int([dict get $r runs])}] 3 "bent_rel.sp: runs"
+}

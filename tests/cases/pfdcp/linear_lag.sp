@@ -13,6 +13,7 @@ let pq_g0 = 20e-6
 let pq_s1min = 20e-12
 let pq_smax = 2e-9
 let pq_tol = 0.5e-12
+let pq_rel = 0
 let pq_settle = 0.05e-15
 let pq_maxrun = 6
 let pq_have0 = 0
