@@ -11,7 +11,7 @@ Each deck holds the node vint at 1 V by the source Vvint and feeds it from two p
 sources that start at every REF edge of the bench (5 ns + k 10 ns, 1 ps edges): an up current into
 vint whose width moves with the parameter skew, and a down current out of it. The measurement's
 inputs are the bench's (REF at 5 ns, 10 ns period, the cycles of edges 1 and 2, 10 to 30 ns, first
-slope guess 20 uA, first step 20 ps to 2 ns, zero accepted within 2 ns, 0.5 ps step to end, cycles
+slope guess 20 uA, first step 20 ps to 2 ns, zero accepted within 2 ns, 0.5 ps step to end (pq_rel = 0: no step relative to the zero), cycles
 within 0.05 fC of each other, 6 runs; each run `tran 5p 31n 0 5p`). The net charge a cycle is the up current times its width less the down
 current times its width (the 1 ps edges cancel). Each deck sets `pq_have0` (0: the measure makes
 every run, skew 0 first; 1: the current plot is the run at skew 0, as the bench's lock search
@@ -30,6 +30,7 @@ leaves it).
 | `unsettled.sp` | `linear_lag.sp` and 0.08 fC more in the second measured cycle (20 uA, 1 ps edges, 3 ps flat, at 25 ns) | ERROR (not settled: the cycles differ by more than 0.05 fC), no figure |
 | `nearly_settled.sp` | `linear_lag.sp` and 0.03 fC more in the second measured cycle (10 uA, 1 ps edges, 2 ps flat) | skew_zero_ps = +36.25 (the mean charge 0.015 fC higher: 0.75 ps earlier), q0_fc = -0.725, slope_ua = 20 |
 | `have0.sp` | `linear_lag.sp`, pq_have0 = 1: the deck runs skew 0 itself before the measure, with 0.2 fC more into vint in each cycle (20 uA for 10 ps at 17 and 27 ns, the param xtra = 1), then sets xtra = 0 for the measure's own runs | q0_fc = -0.54 (the given run's; -0.74 if skew 0 were run again), skew_zero_ps = +37, slope_ua = 20, runs = 4 (the given run counted) |
+| `bent_rel.sp` | `bent.sp`, the search ending when its step is under 10 % of the zero (pq_rel = 0.1, as the bench has it; the other decks set pq_rel = 0: a step under 0.5 ps) | runs at 0, 50 and 33.33 ps, the last secant's zero skew_zero_ps = +36.36 (step 3.0 ps, under 3.6), q0_fc = -1.0, runs = 3 |
 | `have0_no_run.sp` | `linear_lag.sp`, pq_have0 = 1, and only an operating point before the measure (no transient, no time vector) | ERROR (ends before its last cycle), no figure |
 
 A swapped sign reads -37 for +37 ps (and +61 for -61 ps); the charge of two cycles not divided
