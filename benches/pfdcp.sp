@@ -26,35 +26,35 @@
 *
 * Sequence: the same two steps at each lock point, N = 8 first, then N = 4, in one run (one
 * mismatch sample).
-* 1. the lock point. The band and VINT at which the ring runs at N x 100 MHz within 0.2 %, found
-* as the duty cycle bench finds them: the first of bands 3, 2, 4, 1, 5, 0, 6, 7 that holds the
-* target over the control range (VINT from 0.9 V to VDD - 0.45 V), one direction only, each trial
-* one transient at one band and VINT, the next VINT a secant step from the last two trials in the
-* same band (a first step with the point's slope: 1550 MHz/V at N = 8, 1610 at N = 4), held to
-* the range; a trial at an end of the range that still misses moves the band; at most 10 trials.
-* The first trial at N = 8 is at the mean of the 20 tt samples' lock VINTs (each the held trial's
-* moved to the target by its slope: 1.1942 V, band 3, sigma 1.8 mV; build/me/pfd-d20, a run of
-* this bench's search with first guesses 0.7 mV lower); the first at N = 4 at the mean of theirs
+* 1. the lock point. The band and VINT at which the ring runs at N x 100 MHz within 0.2 %, found as
+* the duty cycle bench finds them: the first of bands 3, 2, 4, 1, 5, 0, 6, 7 that holds the target
+* over the control range (VINT from 0.9 V to VDD - 0.45 V), one direction only, each trial one
+* transient at one band and VINT, the next VINT a secant step from the last two trials in the same
+* band (a first step with the point's slope: 1550 MHz/V at N = 8, 1610 at N = 4), held to the range;
+* a trial at an end of the range that still misses moves the band; at most 10 trials. The first
+* trial at N = 8 is at the mean of the 20 tt samples' lock VINTs (each the held trial's moved to the
+* target by its slope: 1.1942 V, band 3, sigma 1.8 mV; build/me/pfd-d20 of commit b6ced03, this
+* bench's search with first guesses 0.7 mV lower); the first at N = 4 at the mean of theirs
 * (0.9342 V) moved by as much as N = 8's lock moved from its first trial (when both are in band 3;
 * N = 8's held VINT first moved to its target by the slope, as the held trial lies anywhere in the
-* 0.2 % window): the sample's mismatch moves both alike (VINT at N = 8 less VINT at N = 4 over
-* those 20 samples: 260.02 mV, sigma 0.36 mV). Every trial
-* is the charge measure's run at zero skew (the same circuit, .ic and tran), so the trial that
-* holds is that run. Each trial starts from an operating point with an .ic that holds VC at VINT
-* less the offset the last trial measured (at first the mean of those samples' offsets, 21.0 mV
-* at N = 8 (sigma 1.7 mV), 2.5 mV at N = 4, N = 4's moved as N = 8's (sigma 0.37 mV)), P1, P2, P3 at 0, VC, 0 (the ring starts at
-* once) and NB near its operating point, released at time 0; a trial that holds the target but
-* whose .ic offset lies more than 1 mV (dvtol) from the offset it measured is run again at the
-* same band and VINT with the measured one, so that the run taken is started as the earlier
-* trials' are (an .ic 2.3 mV off gave cycles 0.28 fC apart at N = 8, sample 1). Each trial's
-* transient is set to end at 40.1 ns (the charge measure's run), or later where its frequency
-* window needs it (12 ns and fm_n + 1.5 periods at 0.8 times the lower of the last trial's
-* frequency and the target), and pauses (stop) where that window has ended at the lower of the
-* two with a period to spare (12 ns and fm_n + 2.5 periods: 27.6 ns at N = 8, 30.75 ns at N = 4),
-* or runs on first when CLK_OUT's first period after 12 ns says the window is not over; only the
-* trial that holds runs on (resume) to its end, and a trial that misses ends there. A pause leaves
-* the run as it was (scratch runs: sample 1 at N = 4 paused at 28.25 ns moved q by 0.0006 fC at
-* zero skew and 0.0003 fC at the zero; sample 1 at N = 8 paused at 30 ns, under 1e-7 fC).
+* 0.2 % window): the sample's mismatch moves both alike (VINT at N = 8 less VINT at N = 4 over those
+* 20 samples: 260.02 mV, sigma 0.36 mV). Every trial is the charge measure's run at zero skew (the
+* same circuit, .ic and tran), so the trial that holds is that run. Each trial starts from an
+* operating point with an .ic that holds VC at VINT less the offset the last trial measured (at
+* first the mean of those samples' offsets, 21.0 mV at N = 8 (sigma 1.7 mV), 2.5 mV at N = 4,
+* N = 4's moved as N = 8's (sigma 0.37 mV)), P1, P2, P3 at 0, VC, 0 (the ring starts at once) and NB
+* near its operating point, released at time 0; a trial that holds the target but whose .ic offset
+* lies more than 1 mV (dvtol) from the offset it measured is run again at the same band and VINT
+* with the measured one, so that the run taken is started as the earlier trials' are (an .ic 2.3 mV
+* off gave cycles 0.28 fC apart at N = 8, sample 1). Each trial's transient is set to end at 40.1 ns
+* (the charge measure's run), or later where its frequency window needs it (12 ns and fm_n + 1.5
+* periods at 0.8 times the lower of the last trial's frequency and the target), and pauses (stop)
+* where that window has ended at the lower of the two with a period to spare (12 ns and fm_n + 2.5
+* periods: 27.6 ns at N = 8, 30.75 ns at N = 4), or runs on first when CLK_OUT's first period after
+* 12 ns says the window is not over; only the trial that holds runs on (resume) to its end, and a
+* trial that misses ends there. A pause leaves the run as it was (scratch runs: sample 1 at N = 4
+* paused at 28.25 ns moved q by 0.0006 fC at zero skew and 0.0003 fC at the zero; sample 1 at N = 8
+* paused at 30 ns, under 1e-7 fC).
 * Frequency measure (the lines between "frequency measure: begin" and "end", which
 * tests/test_pfdcp.tcl runs on known signals): fm_n whole periods of CLK_OUT (10 at 800 MHz, 5 at
 * 400 MHz: 12.5 ns) from its first rising VDD/2 crossing after 12 ns (VC settled: the duty cycle
@@ -72,29 +72,33 @@
 * 0.05 fC (settled), or the measure fails. Runs: skew 0 (q0: the trial that held, pq_have0 = 1),
 * then skew -q0 / g0 (g0 a first guess of the charge's slope, the mean of -q0 / skew_zero over the
 * 20 tt samples of the bench before (commit b23ccea's CI run, build/signoff/pll/spec/pfdcp): 30 uA
-* at N = 8 (sigma 1.3), 16 uA at N = 4 (sigma 0.7); at least 2 ps and at
-* most 2 ns from zero), then secant steps on the last two runs until a step is under 0.5 ps or
-* under 10 % of the zero (pq_rel), whichever is larger; at most 6 runs. The charge is linear in the
-* skew on the zero's side within a few %: scratch runs at tt, sample 1 at N = 8 (skews 0, 15, 29,
-* 31.3, 34 ps: secants 29.7, 28.8, 28.9, 27.9 uA) and sample 4 at N = 4 (0, -60, -110, -115,
-* -120 ps: 14.6, 14.7, 14.3, 14.9 uA), so that a secant through zero skew and a run within 10 % of
-* the zero finds it within about 3 % of that step (0.3 % of the zero) of where a secant through
-* two runs beside it does. The charge must rise with skew (slope > 0)
-* and the zero must lie within 2 ns of zero skew, or the measure fails; so does a window that the
-* run does not cover or a current that is not found. A failed measure prints an ERROR line and no
-* figure, and the next lock point is not run.
-* Step and window (scratch runs of this deck's circuit at tt, no mismatch, extraction, against a
-* run with 5 ps steps throughout, q at N = 8's zero and N = 4's): the bound's windows and 25 ps
-* outside them move q by 0.0014 and 0.0006 fC (0.05 and 0.03 ps of skew), 7.5 ps in the windows
-* by 0.0020 fC, 10 ps by 0.0053; windows that start 0.2 ns after the edge in place of 0.2 ns
-* before moved it by 0.061 fC (2 ps); 40 ps outside by 0.012 fC (0.4 ps) at N = 8, 50 ps by
-* 0.007 fC (0.33 ps) at N = 4; 50 ps before the first window by 0.012 fC in the first cycle (the
-* ring's phase at 10 ns); a first REF edge at 2 ns in place of 5 ns by 0.008 fC: none of these is
-* taken. Later (cycles of edges 2 and 3, scratch runs of this deck at tt with mismatch): 50 ps
-* outside the windows at N = 4 (50 steps a period at 400 MHz) moved q at the zero by 0.0002 fC in
-* sample 4 but by 0.012 fC (0.8 ps) in sample 1, and 7.5 ps in the windows with it by 0.008 fC in
-* sample 4; 7.5 ps in the windows alone by 0.0018 fC at N = 8 (sample 1): none taken. Earlier: 10 ps steps throughout against 5 ps moved the zero by 0.4 ps. The cycles of
-* edges 1 to 4 agree within 0.0014 fC (N = 4).
+* at N = 8 (sigma 1.3), 16 uA at N = 4 (sigma 0.7); at least 2 ps and at most 2 ns from zero), then
+* secant steps on the last two runs until a step is under 0.5 ps or under 10 % of the zero (pq_rel),
+* whichever is larger; at most 6 runs. The charge is linear in the skew on the zero's side within a
+* few %: scratch runs at tt, sample 1 at N = 8 (skews 0, 15, 29, 31.3, 34 ps: secants 29.7, 28.8,
+* 28.9, 27.9 uA) and sample 4 at N = 4 (0, -60, -110, -115, -120 ps: 14.6, 14.7, 14.3, 14.9 uA), so
+* that a secant through zero skew and a run within 10 % of the zero finds it within about 3 % of
+* that step (0.3 % of the zero) of where a secant through two runs beside it does. The charge must
+* rise with skew (slope > 0) and the zero must lie within 2 ns of zero skew, or the measure fails;
+* so does a window that the run does not cover or a current that is not found. A failed measure
+* prints an ERROR line and no figure, and the next lock point is not run.
+* Step and window (scratch runs of this deck's circuit at tt, no mismatch, extraction, against a run
+* with 5 ps steps throughout, q at N = 8's zero and N = 4's): the bound's windows and 25 ps outside
+* them move q by 0.0014 and 0.0006 fC (0.05 and 0.03 ps of skew), 7.5 ps in the windows by
+* 0.0020 fC, 10 ps by 0.0053; windows that start 0.2 ns after the edge in place of 0.2 ns before
+* moved it by 0.061 fC (2 ps); 40 ps outside by 0.012 fC (0.4 ps) at N = 8, 50 ps by 0.007 fC
+* (0.33 ps) at N = 4; 50 ps before the first window by 0.012 fC in the first cycle (the ring's phase
+* at 10 ns); a first REF edge at 2 ns in place of 5 ns by 0.008 fC: none of these is taken. Later
+* (cycles of edges 2 and 3, scratch runs of this deck at tt with mismatch): 50 ps outside the
+* windows at N = 4 (50 steps a period at 400 MHz) moved q at the zero by 0.0002 fC in sample 4 but
+* by 0.012 fC (0.8 ps) in sample 1, and 7.5 ps in the windows with it by 0.008 fC in sample 4;
+* 7.5 ps in the windows alone by 0.0018 fC at N = 8 (sample 1): none taken. Earlier: 10 ps steps
+* throughout against 5 ps moved the zero by 0.4 ps. The cycles of edges 1 to 4 agree within
+* 0.0014 fC (N = 4).
+* Runs continued in place of restarted (stop, FB's skew changed with alter, resume; scratch runs of
+* sample 1 at tt): the first cycle after a change of skew went 12 % (N = 8) and 17 % (N = 4) past
+* the change in charge, the next fell 2.5 % and 1.2 % short, and a zero found so lay 0.8 and 0.65 ps
+* from the zero of restarted runs: not taken; each run starts from its .ic.
 * Sign: skew = t(FB's source edge) - t(REF's source edge), positive when FB lags REF (the loop
 * bench's sign of the REF-to-FB offset); the loop settles where the integral pump's net charge
 * per cycle is zero, so skew_zero is the static phase error that the PFD and pumps give the loop
