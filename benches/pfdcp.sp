@@ -115,20 +115,32 @@
 *                       run, fC
 *   f_nN_mhz, band_nN, vint_nN_v, vc_nN_v, trials_nN   the lock point: its frequency (MHz), band,
 *                       VINT (the held source's value), VC (the mean over the frequency window, V)
-*                       and search trials
+*                       and search trials (those that ended at their pause included)
 *   runs_nN             the runs of the charge search, the trial that held included
 * No measure is expected to fail (may_fail empty): every trial lies in the control range.
-* Tolerance against this bench before (N = 8 alone, commit 7f58336, 5 ps throughout, three
-* trials): offset_ps within 0.25 ps (tt, ss, ff without mismatch +0.01, +0.16, +0.01 ps; samples
-* 1, 2, 11 and 13 -0.03 to +0.24 ps; the 20 samples' mean +0.10 ps): the trial that holds lies
-* elsewhere in the 0.2 % window and starts from another .ic. slope_nN_ua is the last secant over
-* runs now a few ps apart, and scatters by a few uA.
-* Run time on one core, extraction, processor time on a loaded machine (commit 00a7078): the 20
-* samples at tt 57.6 s each on average (46 to 69 s of wall time each, two side by side; 6 to 8
-* transients: 1 or 2 lock trials and 1 or 2 charge runs at each point; 19.2 minutes in all, 9.8 on
-* two cores); without mismatch tt 38.7 s (5 transients), ss 122 s (16: N = 8 in band 0 after 8
-* trials), ff 113 s (12). Before, N = 8 alone (commit 7f58336): 110 to 190 s a run (6 transients:
-* 3 trials and 3 charge runs at 5 ps).
+* Tolerance against this bench before (commit b23ccea: its CI run's 20 samples at tt,
+* build/signoff/pll/spec/pfdcp; after: build/me/pfd-e20, commit 9d2d040, the same seeds): offset_ps
+* within 2 ps at N = 8 (at most 1.79 ps, sample 14; 17 of 20 within 1 ps) and within 1.5 % at N = 4
+* (at most 1.27 ps and 1.39 %, sample 6; 19 of 20 within 1 ps or 1 %); the row's worst value
+* 114.93 ps against 115.82 (sample 13, N = 4). Without mismatch (one run each, hand runs of the
+* bench before's deck at the same corner, build/me/timing/old-tt0, old-ss, old-ff; after:
+* build/me/pfd-tt0, pfd-ss, pfd-ff): tt 21.13 and 70.53 ps against 21.07 and 70.68, ss 23.11 and
+* 78.04 against 22.23 and 77.98, ff 6.12 and 69.01 against 5.90 and 69.07 (N = 8, N = 4). The
+* differences follow the held trial's place in the 0.2 % window, in either bench: the ring runs free
+* near N x 100 MHz (FB comes from the bench) and the charge of the measured cycles depends on its
+* phase at their REF edges; over the 20 samples the change in skew_zero goes with the change in the
+* held VINT at 1.55 ps/mV at N = 8 (correlation 0.47; the bench before held its trials near
+* 798.9 MHz, this one near 800) and -1.55 ps/mV at N = 4 (correlation -0.89), and the window spans
+* about 2 mV at N = 8 and 1 mV at N = 4. slope_nN_ua is the last secant, mostly through zero skew
+* and a run near the zero.
+* Run time, extraction, processor time on the shared 8-core machine: the 20 samples at tt 1075 s,
+* 53.8 s a sample (build/me/pfd-e20, two at a time; 103 transients, 4 to 6 a sample: at each point
+* the held trial and one charge run, and about one trial a sample that ends at its pause), against
+* 2160 s, 108 s a sample (81.5 to 125.9 s, 9 transients each) for the bench before in commit
+* b23ccea's CI run; the decks of samples 5 and 9 of both benches run two at a time on the same
+* machine: 127.4 s against 222.7 s (0.57). Without mismatch (one at a time beside another run): tt
+* 50.1 s (4 transients) against 89.6 s (9), ss 124.9 s against 159.5 s (N = 8 in band 1 after 6
+* trials), ff 180.6 s against 194.5 s (N = 4 in band 4 after 6 trials).
 
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice
