@@ -584,7 +584,8 @@ while ipt < npt
 * In: pq_tref (s, REF's first rising source edge), pq_per (s, REF's period), pq_k0 (the first
 * measured REF edge, counted from 0), pq_nc (cycles), pq_g0 (A, the first guess of the slope),
 * pq_s1min (s, the least first step), pq_smax (s, the largest first step and the largest zero
-* accepted), pq_tol (s, the step under which the search ends), pq_settle (C, the largest
+* accepted), pq_tol (s) and pq_rel (a fraction of the zero): the search ends at a secant step
+* under the larger of pq_tol and pq_rel times the zero, pq_settle (C, the largest
 * difference between the cycles of one run: settled), pq_maxrun, pq_have0 (1: the current plot
 * is the run at skew 0, made by the caller with the same circuit and tran; 0: the block makes
 * it), and the strings pq_tstep, pq_tstop, pq_tmax (each run's tran). Runs the circuit at skews
