@@ -19,32 +19,42 @@
 * regulator's gates, ebb_lpf's off switch and bleed).
 * Time step: trap; every run is bounded by benches/pfdcp_step.va (compiled by openvaf into the
 * run's folder at the start, loaded by pre_osdi; one terminal on ground, no current): 5 ps from
-* 0.2 ns before each measured REF edge (15 and 25 ns) to 1.5 ns after it, widened by the skew on
+* 0.2 ns before each measured REF edge (25 and 35 ns) to 1.5 ns after it, widened by the skew on
 * its side (FB's edge, the PFD's and both pumps' pulses and their recovery), 25 ps elsewhere (the
 * ring: 50 steps a period at 800 MHz), a step before a window ending at its start. Only the
 * vectors that the control section reads are kept (.save).
 *
 * Sequence: the same two steps at each lock point, N = 8 first, then N = 4, in one run (one
 * mismatch sample).
-* 1. the lock point. The band and VINT at which the ring runs at N x 100 MHz within 0.2 %, found
-* as the duty cycle bench finds them: the first of bands 3, 2, 4, 1, 5, 0, 6, 7 that holds the
-* target over the control range (VINT from 0.9 V to VDD - 0.45 V), one direction only, each trial
-* one transient at one band and VINT, the next VINT a secant step from the last two trials in the
-* same band (a first step with the point's slope at tt: 1515 MHz/V at N = 8, 1610 at N = 4), held
-* to the range; a trial at an end of the range that still misses moves the band; at most 10
-* trials. The first trial at N = 8 is at N = 8's lock VINT at tt (1.2266 V, band 3); the first at
-* N = 4 is at N = 4's (0.9714 V) moved by as much as N = 8's lock moved from its first trial (when
-* both are in band 3): the sample's mismatch moves both alike. Every trial is the charge measure's
-* run at zero skew (the same circuit, .ic and tran), so the trial that holds is that run. Each
-* trial starts from an operating point with an .ic that holds VC at VINT less the offset the last
-* trial measured (at first the point's tt offset, 63.3 mV at N = 8, 40.4 mV at N = 4, N = 4's moved
-* as N = 8's), P1, P2, P3 at 0, VC, 0 (the ring starts at once) and NB near its operating point,
-* released at time 0; a trial that holds the target but whose .ic offset lies more than 1 mV
-* (dvtol) from the offset it measured is run again at the same band and VINT with the measured
-* one (a first trial that holds, mostly), so that the run taken is started as the earlier trials'
-* are. Each trial runs to 40.1 ns (the charge measure's run) or longer where its frequency window
-* needs it: 12 ns and fm_n + 1.5 periods at 0.8 times the lower of the last trial's frequency and
-* the target.
+* 1. the lock point. The band and VINT at which the ring runs at N x 100 MHz within 0.2 %, found as
+* the duty cycle bench finds them: the first of bands 3, 2, 4, 1, 5, 0, 6, 7 that holds the target
+* over the control range (VINT from 0.9 V to VDD - 0.45 V), one direction only, each trial one
+* transient at one band and VINT, the next VINT a secant step from the last two trials in the same
+* band (a first step with the point's slope: 1550 MHz/V at N = 8, 1610 at N = 4), held to the range;
+* a trial at an end of the range that still misses moves the band; at most 10 trials. The first
+* trial at N = 8 is at the mean of the 20 tt samples' lock VINTs (each the held trial's moved to the
+* target by its slope: 1.1942 V, band 3, sigma 1.8 mV; build/me/pfd-d20 of commit b6ced03, this
+* bench's search with first guesses 0.7 mV lower); the first at N = 4 at the mean of theirs
+* (0.9342 V) moved by as much as N = 8's lock moved from its first trial (when both are in band 3;
+* N = 8's held VINT first moved to its target by the slope, as the held trial lies anywhere in the
+* 0.2 % window): the sample's mismatch moves both alike (VINT at N = 8 less VINT at N = 4 over those
+* 20 samples: 260.02 mV, sigma 0.36 mV). Every trial is the charge measure's run at zero skew (the
+* same circuit, .ic and tran), so the trial that holds is that run. Each trial starts from an
+* operating point with an .ic that holds VC at VINT less the offset the last trial measured (at
+* first the mean of those samples' offsets, 21.0 mV at N = 8 (sigma 1.7 mV), 2.5 mV at N = 4,
+* N = 4's moved as N = 8's (sigma 0.37 mV)), P1, P2, P3 at 0, VC, 0 (the ring starts at once) and NB
+* near its operating point, released at time 0; a trial that holds the target but whose .ic offset
+* lies more than 1 mV (dvtol) from the offset it measured is run again at the same band and VINT
+* with the measured one, so that the run taken is started as the earlier trials' are (an .ic 2.3 mV
+* off gave cycles 0.28 fC apart at N = 8, sample 1). Each trial's transient is set to end at 40.1 ns
+* (the charge measure's run), or later where its frequency window needs it (12 ns and fm_n + 1.5
+* periods at 0.8 times the lower of the last trial's frequency and the target), and pauses (stop)
+* where that window has ended at the lower of the two with a period to spare (12 ns and fm_n + 2.5
+* periods: 27.6 ns at N = 8, 30.75 ns at N = 4), or runs on first when CLK_OUT's first period after
+* 12 ns says the window is not over; only the trial that holds runs on (resume) to its end, and a
+* trial that misses ends there. A pause leaves the run as it was (scratch runs: sample 1 at N = 4
+* paused at 28.25 ns moved q by 0.0006 fC at zero skew and 0.0003 fC at the zero; sample 1 at N = 8
+* paused at 30 ns, under 1e-7 fC).
 * Frequency measure (the lines between "frequency measure: begin" and "end", which
 * tests/test_pfdcp.tcl runs on known signals): fm_n whole periods of CLK_OUT (10 at 800 MHz, 5 at
 * 400 MHz: 12.5 ns) from its first rising VDD/2 crossing after 12 ns (VC settled: the duty cycle
@@ -60,21 +70,35 @@
 * edges 2 and 3 by at most 0.022 fC and 3 and 4 by 0.005 fC in the worst of them, its offset 130.2
 * and 129.3 ps), divided by 2; the two cycles must agree within
 * 0.05 fC (settled), or the measure fails. Runs: skew 0 (q0: the trial that held, pq_have0 = 1),
-* then skew -q0 / g0 (g0 a first guess of the charge's slope, the point's at tt: 31 uA at N = 8,
-* 18 uA at N = 4; at least 20 ps and at most 2 ns from zero), then secant steps on the last two
-* runs until a step is under 0.5 ps; at most 6 runs. The charge must rise with skew (slope > 0)
-* and the zero must lie within 2 ns of zero skew, or the measure fails; so does a window that the
-* run does not cover or a current that is not found. A failed measure prints an ERROR line and no
-* figure, and the next lock point is not run.
-* Step and window (scratch runs of this deck's circuit at tt, no mismatch, extraction, against a
-* run with 5 ps steps throughout, q at N = 8's zero and N = 4's): the bound's windows and 25 ps
-* outside them move q by 0.0014 and 0.0006 fC (0.05 and 0.03 ps of skew), 7.5 ps in the windows
-* by 0.0020 fC, 10 ps by 0.0053; windows that start 0.2 ns after the edge in place of 0.2 ns
-* before moved it by 0.061 fC (2 ps); 40 ps outside by 0.012 fC (0.4 ps) at N = 8, 50 ps by
-* 0.007 fC (0.33 ps) at N = 4; 50 ps before the first window by 0.012 fC in the first cycle (the
-* ring's phase at 10 ns); a first REF edge at 2 ns in place of 5 ns by 0.008 fC: none of these is
-* taken. Earlier: 10 ps steps throughout against 5 ps moved the zero by 0.4 ps. The cycles of
-* edges 1 to 4 agree within 0.0014 fC (N = 4).
+* then skew -q0 / g0 (g0 a first guess of the charge's slope, the mean of -q0 / skew_zero over the
+* 20 tt samples of the bench before (commit b23ccea's CI run, build/signoff/pll/spec/pfdcp): 30 uA
+* at N = 8 (sigma 1.3), 16 uA at N = 4 (sigma 0.7); at least 2 ps and at most 2 ns from zero), then
+* secant steps on the last two runs until a step is under 0.5 ps or under 10 % of the zero (pq_rel),
+* whichever is larger; at most 6 runs. The charge is linear in the skew on the zero's side within a
+* few %: scratch runs at tt, sample 1 at N = 8 (skews 0, 15, 29, 31.3, 34 ps: secants 29.7, 28.8,
+* 28.9, 27.9 uA) and sample 4 at N = 4 (0, -60, -110, -115, -120 ps: 14.6, 14.7, 14.3, 14.9 uA), so
+* that a secant through zero skew and a run within 10 % of the zero finds it within about 3 % of
+* that step (0.3 % of the zero) of where a secant through two runs beside it does. The charge must
+* rise with skew (slope > 0) and the zero must lie within 2 ns of zero skew, or the measure fails;
+* so does a window that the run does not cover or a current that is not found. A failed measure
+* prints an ERROR line and no figure, and the next lock point is not run.
+* Step and window (scratch runs of this deck's circuit at tt, no mismatch, extraction, against a run
+* with 5 ps steps throughout, q at N = 8's zero and N = 4's): the bound's windows and 25 ps outside
+* them move q by 0.0014 and 0.0006 fC (0.05 and 0.03 ps of skew), 7.5 ps in the windows by
+* 0.0020 fC, 10 ps by 0.0053; windows that start 0.2 ns after the edge in place of 0.2 ns before
+* moved it by 0.061 fC (2 ps); 40 ps outside by 0.012 fC (0.4 ps) at N = 8, 50 ps by 0.007 fC
+* (0.33 ps) at N = 4; 50 ps before the first window by 0.012 fC in the first cycle (the ring's phase
+* at 10 ns); a first REF edge at 2 ns in place of 5 ns by 0.008 fC: none of these is taken. Later
+* (cycles of edges 2 and 3, scratch runs of this deck at tt with mismatch): 50 ps outside the
+* windows at N = 4 (50 steps a period at 400 MHz) moved q at the zero by 0.0002 fC in sample 4 but
+* by 0.012 fC (0.8 ps) in sample 1, and 7.5 ps in the windows with it by 0.008 fC in sample 4;
+* 7.5 ps in the windows alone by 0.0018 fC at N = 8 (sample 1): none taken. Earlier: 10 ps steps
+* throughout against 5 ps moved the zero by 0.4 ps. The cycles of edges 1 to 4 agree within
+* 0.0014 fC (N = 4).
+* Runs continued in place of restarted (stop, FB's skew changed with alter, resume; scratch runs of
+* sample 1 at tt): the first cycle after a change of skew went 12 % (N = 8) and 17 % (N = 4) past
+* the change in charge, the next fell 2.5 % and 1.2 % short, and a zero found so lay 0.8 and 0.65 ps
+* from the zero of restarted runs: not taken; each run starts from its .ic.
 * Sign: skew = t(FB's source edge) - t(REF's source edge), positive when FB lags REF (the loop
 * bench's sign of the REF-to-FB offset); the loop settles where the integral pump's net charge
 * per cycle is zero, so skew_zero is the static phase error that the PFD and pumps give the loop
@@ -91,20 +115,32 @@
 *                       run, fC
 *   f_nN_mhz, band_nN, vint_nN_v, vc_nN_v, trials_nN   the lock point: its frequency (MHz), band,
 *                       VINT (the held source's value), VC (the mean over the frequency window, V)
-*                       and search trials
+*                       and search trials (those that ended at their pause included)
 *   runs_nN             the runs of the charge search, the trial that held included
 * No measure is expected to fail (may_fail empty): every trial lies in the control range.
-* Tolerance against this bench before (N = 8 alone, commit 7f58336, 5 ps throughout, three
-* trials): offset_ps within 0.25 ps (tt, ss, ff without mismatch +0.01, +0.16, +0.01 ps; samples
-* 1, 2, 11 and 13 -0.03 to +0.24 ps; the 20 samples' mean +0.10 ps): the trial that holds lies
-* elsewhere in the 0.2 % window and starts from another .ic. slope_nN_ua is the last secant over
-* runs now a few ps apart, and scatters by a few uA.
-* Run time on one core, extraction, processor time on a loaded machine (commit 00a7078): the 20
-* samples at tt 57.6 s each on average (46 to 69 s of wall time each, two side by side; 6 to 8
-* transients: 1 or 2 lock trials and 1 or 2 charge runs at each point; 19.2 minutes in all, 9.8 on
-* two cores); without mismatch tt 38.7 s (5 transients), ss 122 s (16: N = 8 in band 0 after 8
-* trials), ff 113 s (12). Before, N = 8 alone (commit 7f58336): 110 to 190 s a run (6 transients:
-* 3 trials and 3 charge runs at 5 ps).
+* Tolerance against this bench before (commit b23ccea: its CI run's 20 samples at tt,
+* build/signoff/pll/spec/pfdcp; after: build/me/pfd-e20, commit 9d2d040, the same seeds): offset_ps
+* within 2 ps at N = 8 (at most 1.79 ps, sample 14; 17 of 20 within 1 ps) and within 1.5 % at N = 4
+* (at most 1.27 ps and 1.39 %, sample 6; 19 of 20 within 1 ps or 1 %); the row's worst value
+* 114.93 ps against 115.82 (sample 13, N = 4). Without mismatch (one run each, hand runs of the
+* bench before's deck at the same corner, build/me/timing/old-tt0, old-ss, old-ff; after:
+* build/me/pfd-tt0, pfd-ss, pfd-ff): tt 21.13 and 70.53 ps against 21.07 and 70.68, ss 23.11 and
+* 78.04 against 22.23 and 77.98, ff 6.12 and 69.01 against 5.90 and 69.07 (N = 8, N = 4). The
+* differences follow the held trial's place in the 0.2 % window, in either bench: the ring runs free
+* near N x 100 MHz (FB comes from the bench) and the charge of the measured cycles depends on its
+* phase at their REF edges; over the 20 samples the change in skew_zero goes with the change in the
+* held VINT at 1.55 ps/mV at N = 8 (correlation 0.47; the bench before held its trials near
+* 798.9 MHz, this one near 800) and -1.55 ps/mV at N = 4 (correlation -0.89), and the window spans
+* about 2 mV at N = 8 and 1 mV at N = 4. slope_nN_ua is the last secant, mostly through zero skew
+* and a run near the zero.
+* Run time, extraction, processor time on the shared 8-core machine: the 20 samples at tt 1075 s,
+* 53.8 s a sample (build/me/pfd-e20, two at a time; 103 transients, 4 to 6 a sample: at each point
+* the held trial and one charge run, and about one trial a sample that ends at its pause), against
+* 2160 s, 108 s a sample (81.5 to 125.9 s, 9 transients each) for the bench before in commit
+* b23ccea's CI run; the decks of samples 5 and 9 of both benches run two at a time on the same
+* machine: 127.4 s against 222.7 s (0.57). Without mismatch (one at a time beside another run): tt
+* 50.1 s (4 transients) against 89.6 s (9), ss 124.9 s against 159.5 s (N = 8 in band 1 after 6
+* trials), ff 180.6 s against 194.5 s (N = 4 in band 4 after 6 trials).
 
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice
@@ -273,6 +309,8 @@ let nheld = 0
 let done = 0
 let vddc = 1.8
 let trun = 40.1e-9
+let tpause = 0
+let paused = 0
 * frequency measure: inputs and outputs
 let fm_n = 10
 let tstop = 40.1e-9
@@ -283,15 +321,19 @@ let fm_f = -1
 let fm_t1 = -1
 let fm_tn = -1
 let fm_np = 0
+let fm_ck1 = -1
+let fm_ck2 = -1
+let fm_need = 0
 * charge measure: inputs and outputs
 let pq_tref = 5e-9
 let pq_per = 10e-9
 let pq_k0 = 2
 let pq_nc = 2
 let pq_g0 = 31e-6
-let pq_s1min = 20e-12
+let pq_s1min = 2e-12
 let pq_smax = 2e-9
 let pq_tol = 0.5e-12
+let pq_rel = 0.1
 let pq_settle = 0.05e-15
 let pq_maxrun = 6
 let pq_have0 = 1
@@ -316,19 +358,19 @@ while ipt < npt
       let pn = 8
       let picpi = 7
       let picpp = 9
-      let pv0 = 1.2266
-      let pdv0 = 0.0633
-      let ps0 = 1515
-      let pg0 = 31e-6
+      let pv0 = 1.1942
+      let pdv0 = 0.0210
+      let ps0 = 1550
+      let pg0 = 30e-6
       let pfmn = 10
     else
       let pn = 4
       let picpi = 9
       let picpp = 8
-      let pv0 = 0.9714
-      let pdv0 = 0.0404
+      let pv0 = 0.9342
+      let pdv0 = 0.0025
       let ps0 = 1610
-      let pg0 = 18e-6
+      let pg0 = 16e-6
       let pfmn = 5
     end
 * ---- lock points: end
@@ -381,10 +423,39 @@ while ipt < npt
           let tstop = trun
         end
         set tstops = $&tstop
+* the run pauses where the frequency window ends at fnext, with a period to spare (fm_n + 2.5
+* periods after fm_from); it runs on to tstop when the window has not ended by then (CLK_OUT's
+* first period after fm_from times fm_n + 1 from its first edge, a period to spare) and when the
+* trial holds (the charge measure's run)
+        let tpause = fm_from + (fm_n + 2.5)/(fnext*1e6)
+        set tps = $&tpause
+        delete all
+        save v(clk_out) v(vc) i(vvint) v(vdd_ip)
+        stop when time > $tps
         tran $pq_tstep $tstops 0 $pq_tmax
+        let paused = 1
         let vddc = v(vdd_ip)[0]
         let vhi = vddc - vtop
         let fm_vth = vddc/2
+        let fm_ck1 = -1
+        let fm_ck2 = -1
+        set fm_th = $&fm_vth
+        set fm_t0 = $&fm_from
+        meas tran fm_ck1 when v(clk_out)=$fm_th rise=1 from=$fm_t0
+        meas tran fm_ck2 when v(clk_out)=$fm_th rise=2 from=$fm_t0
+        let fm_need = fm_ck1 + (fm_n + 1)*(fm_ck2 - fm_ck1)
+        if fm_ck1 < fm_from
+          let fm_need = tstop
+        end
+        if fm_ck2 <= fm_ck1
+          let fm_need = tstop
+        end
+        if fm_need > time[length(time) - 1]
+          delete all
+          save v(clk_out) v(vc) i(vvint) v(vdd_ip)
+          resume
+          let paused = 0
+        end
 * ---- frequency measure: begin
 * In: fm_from (s), fm_n (whole periods), fm_vth (V). Out: fm_ok (1 when both edges were found),
 * fm_f (MHz), fm_t1 and fm_tn (the first and last rising edge). Rising crossings r1 and r(n+1)
@@ -434,6 +505,12 @@ while ipt < npt
             if abs(dvcv - dvcu) <= dvtol
               let done = 1
               let nheld = ntry
+              if paused = 1
+                delete all
+                save v(clk_out) v(vc) i(vvint) v(vdd_ip)
+                resume
+                let paused = 0
+              end
             end
           else
             if b = bp
@@ -507,7 +584,8 @@ while ipt < npt
 * In: pq_tref (s, REF's first rising source edge), pq_per (s, REF's period), pq_k0 (the first
 * measured REF edge, counted from 0), pq_nc (cycles), pq_g0 (A, the first guess of the slope),
 * pq_s1min (s, the least first step), pq_smax (s, the largest first step and the largest zero
-* accepted), pq_tol (s, the step under which the search ends), pq_settle (C, the largest
+* accepted), pq_tol (s) and pq_rel (a fraction of the zero): the search ends at a secant step
+* under the larger of pq_tol and pq_rel times the zero, pq_settle (C, the largest
 * difference between the cycles of one run: settled), pq_maxrun, pq_have0 (1: the current plot
 * is the run at skew 0, made by the caller with the same circuit and tran; 0: the block makes
 * it), and the strings pq_tstep, pq_tstop, pq_tmax (each run's tran). Runs the circuit at skews
@@ -542,6 +620,7 @@ while ipt < npt
       let pq_s = 0
       let pq_spread = 0
       let pq_old = 0
+      let pq_w = 0
       while pq_runs < pq_maxrun
         if pq_done = 0
           if pq_ok = 1
@@ -628,7 +707,11 @@ while ipt < npt
                     echo "ERROR: charge measure: the charge's zero lies beyond the skews searched"
                     let pq_ok = 0
                   end
-                  if abs(pq_z - pq_s) < pq_tol
+                  let pq_w = pq_rel*abs(pq_z)
+                  if pq_w < pq_tol
+                    let pq_w = pq_tol
+                  end
+                  if abs(pq_z - pq_s) < pq_w
                     let pq_done = 1
                     let pq_zero = pq_z
                   end
@@ -671,12 +754,14 @@ while ipt < npt
         let pok = 1
       end
     end
-* the shift of this point's lock from its first trial's values (band 3 only): the next point's
+* the shift of this point's lock from its first trial's values (band 3 only): the next point's;
+* the VINT is the held trial's moved to the target by the point's slope (the held trial lies
+* anywhere in the 0.2 % window)
     let pshift = 0
     let pdshift = 0
     if pok = 1
       if b = 3
-        let pshift = vt - pv0
+        let pshift = vt + (ftgt - fm_f)/slope - pv0
         let pdshift = vt - vcm - pdv0
       end
     end
