@@ -138,7 +138,10 @@
 # answers): 5.7 minutes, 7.0 processor minutes, the three ISF runs 3.8 of them (their CLK_OUT
 # loaded by the divider and the root buffer, whose fast edges set most of their time steps: a
 # capacitor in their place cut them to a quarter and was not taken, since every block here is
-# loaded by its next stage), the characterisation (scripts/char.tcl) about 2.3, op 0.9.
+# loaded by its next stage), the characterisation (scripts/char.tcl) about 2.3, op 0.9. With the
+# root buffer's parallel devices joined (join_parallel; build/me/noise-j, the machine lightly
+# loaded): 4.4 minutes, 5.5 processor minutes, every printed figure the same to its last digit
+# (jitter_rms_ps 2.4163, gamma_rms 0.6439, isf_linearity_pct 3.69).
 
 import math
 import os
