@@ -35,9 +35,16 @@
 * step's rule, and the loop is still settling when the window opens (note "Loop and supply decks:
 * the step cannot be left free outside the windows that are read"). The deck saves only the
 * vectors that it and the figures read.
-* Tolerance: none is taken; the figures are this deck's own at the bound above (hand runs of the tt
-* and ss decks, build/me/tt_base and ss_base, read locked, static_phase_error_ps, period_pkpk_ps,
-* ref_spur_dbc and power_mw of the reference run of commit c0152f7 to the printed digit).
+* Tolerance: the offsets within 0.01 ps and fout within 0.01 ppm of the deck with the kit's
+* 40-device root buffer, every other figure the same to its printed digit: with the buffer's
+* parallel devices joined (the same circuit, roundoff apart), the bench at tt (signoff sim,
+* build/me/loop-tt) read static_phase_error_ps 23.310 against 23.313, offset_spread_ps 4.852
+* against 4.851, fout_err_ppm 13.291 against 13.289, and period_pkpk_ps, ref_spur_dbc, power_mw,
+* phase_step_err_pct and n_step_err_pct the same; 504 s of processor time for the whole bench (the
+* characterisation, the deck and the model; the machine lightly loaded). Before it, hand runs of
+* the tt and ss decks (build/me/tt_base and ss_base) read locked, static_phase_error_ps,
+* period_pkpk_ps, ref_spur_dbc and power_mw of the reference run of commit c0152f7 to the printed
+* digit.
 * Options: the values below are the loop bench's. scripts/loop_deck.tcl makes this deck with other
 * values of a few of them (the pump words, N from the main run's start and after t_nstep, REF's
 * lead, tstop, tmeas, a step of the IP's supply, a grid that bounds the time step in given windows)
