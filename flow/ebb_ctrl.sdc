@@ -20,16 +20,18 @@
 # fb's period: the fastest that any state of the controller allows, band 0 at the top of the
 # control range (VINT = VDD - 0.45 V) with N = 4 (a lock timeout can leave VINT there; the
 # divider's smallest N is 4). Source: the oscillator bench (bench vco, figure fmax_mhz: band 0 at
-# VINT = VDD - 0.45 V; extraction of ebb_vco) of the two-core CI run of commit 1a3b2cb, run
-# folders build/signoff/pll/spec/vco/CORNER_temp_T/run.log:
+# VINT = VDD - 0.45 V; extraction of ebb_vco) of the 8-core `make times` run of commit b23ccea
+# (the oscillator as it is now), run folders build/signoff/pll/spec/vco/CORNER_temp_T/run.log:
 #   corner  band 0, -40 C  band 0, 125 C  fastest fb (N = 4)  with 5% margin      fb timed  fb2
-#   ss      1055.2 MHz     874.5 MHz      263.8 MHz, 3.79 ns  277.0 MHz, 3.61 ns  3.60 ns   7.20 ns
-#   ff      1809.6 MHz     1346.6 MHz     452.4 MHz, 2.21 ns  475.0 MHz, 2.11 ns  2.10 ns   4.20 ns
-# (tt: 1428.0 and 1108.5 MHz; the flow times no tt corner). The fastest at each corner is at
+#   ss      1259.78 MHz    923.43 MHz     314.9 MHz, 3.18 ns  330.7 MHz, 3.02 ns  3.00 ns   6.00 ns
+#   ff      1973.66 MHz    1357.04 MHz    493.4 MHz, 2.03 ns  518.1 MHz, 1.93 ns  1.90 ns   3.80 ns
+# (tt: 1599.26 and 1138.06 MHz; the flow times no tt corner). The fastest at each corner is at
 # -40 C. Margin: 5% on the frequency (N / (1.05 fmax)), for what the bench does not hold: VINT a
 # little past the control range's top when the loop pulls against it (the pumps' compliance
 # reaches 1.45 V or more, the top is 1.44 V at ff), and the extraction's and the other blocks'
-# estimated wires against silicon; then rounded down to 50 ps (see fb_period).
+# estimated wires against silicon; then rounded down to 50 ps (see fb_period). (Before the
+# oscillator's redraw, the two-core CI run of commit 1a3b2cb gave 1055.2 MHz at ss and 1809.6 MHz
+# at ff, and fb was timed at 3.60 and 2.10 ns.)
 # Which period: flow/sta.tcl times one corner at a time and sets ::ebb_liberty_corner to the
 # Liberty's name (sky130_fd_sc_hd__ss_n40C_1v60 and so on): its process letters pick the row, so
 # that each corner is timed at its own oscillator's fastest fb. Both slow Liberty corners
@@ -47,10 +49,11 @@
 
 source /opt/signoff/sdc.tcl
 
-# ---- fb's fastest period by oscillator corner (ns), from the figures above
+# ---- fb's fastest period by oscillator corner (ns), from the figures above (this block, to its
+# end marker, is evaluated alone by tests/test_flow.tcl)
 namespace eval ::ebb_sdc {
     # band 0's frequency at the control range's top, -40 C (MHz), and the margin on it
-    variable fmax_mhz {ss 1055.2 ff 1809.6}
+    variable fmax_mhz {ss 1259.78 ff 1973.66}
     variable margin 1.05
     variable n_min 4
 }
@@ -88,6 +91,7 @@ proc ::ebb_sdc::period {} {
     }
     return [tcl::mathfunc::min {*}$all]
 }
+# ---- fb's period: end
 
 # Exactly one object, or the read stops: a constraint never silently matches nothing.
 proc ::ebb_sdc::one {what objects} {

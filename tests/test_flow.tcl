@@ -77,13 +77,15 @@ proc tests::test_flow_worst_slack_lines {} {
     fails "*unparsed*" {flowrun::worst_slack "worst slack max 0.1 ns\n" max} "a line with a unit after it"
 }
 
-# ---- clocks: fb at each corner's own period, fb2 generated at twice it
+# ---- clocks: fb at each corner's own period, fb2 generated at twice it (the cases were timed
+# with the SDC of commit eef2a89, whose oscillator figures gave fb 3.6 ns at ss and 2.1 ns at ff;
+# test_flow_sdc_periods has the SDC's periods as they are now)
 
 proc tests::test_flow_clocks {} {
     set c [flowrun::clocks [flow_text sta_ss_n40c.rpt]]
     equal [lsort [dict keys $c]] {clk_ref fb fb2} "the clocks"
     near [dict get $c clk_ref period] 10.0 1e-9 "clk_ref's period"
-    near [dict get $c fb period] 3.6 1e-9 "fb's period at ss (ss -40 C's fastest fb, 5% margin)"
+    near [dict get $c fb period] 3.6 1e-9 "fb's period at ss in the case (its SDC's ss row)"
     near [dict get $c fb2 period] 7.2 1e-9 "fb2's period at ss"
     equal [dict get $c fb2 generated] 1 "fb2 generated"
     equal [dict get $c fb generated] 0 "fb not generated"
@@ -126,6 +128,80 @@ proc tests::test_flow_bad_clocks {} {
     } "a clock line cut short"
     fails "*no single clocks section*" {flowrun::clocks [flow_text sta_old_format.rpt]} \
         "a report without the section"
+}
+
+# ---- the SDC's fb periods (flow/ebb_ctrl.sdc's period block, evaluated alone)
+
+# A fresh interpreter holding the SDC's block from "# ---- fb's fastest period" to "# ---- fb's
+# period: end" (each marker once), with FMAX in place of its fmax_mhz table when given, and
+# ::ebb_liberty_corner set to LIB unless LIB is "-".
+proc tests::sdc_period_interp {lib {fmax {}}} {
+    set text [flowrun::read_text [file join [root] flow ebb_ctrl.sdc] "the SDC"]
+    set a [string first "# ---- fb's fastest period" $text]
+    set b [string first "# ---- fb's period: end" $text]
+    if {$a < 0 || $b < $a || [string first "# ---- fb's fastest period" $text [expr {$a + 1}]] >= 0
+        || [string first "# ---- fb's period: end" $text [expr {$b + 1}]] >= 0} {
+        error "the SDC has no single period block"
+    }
+    set i [interp create]
+    $i eval [string range $text $a [expr {$b - 1}]]
+    if {$fmax ne ""} {
+        $i eval [list set ::ebb_sdc::fmax_mhz $fmax]
+    }
+    if {$lib ne "-"} {
+        $i eval [list set ::ebb_liberty_corner $lib]
+    }
+    return $i
+}
+
+proc tests::sdc_period {lib {fmax {}}} {
+    set i [sdc_period_interp $lib $fmax]
+    set code [catch {$i eval ::ebb_sdc::period} r]
+    interp delete $i
+    if {$code} {
+        error $r
+    }
+    return $r
+}
+
+# By hand: 4 / (1.05 x 1259.78 MHz) = 3.024 ns, down to 50 ps 3.00; 4 / (1.05 x 1973.66 MHz) =
+# 1.930 ns, down to 1.90 (rounding to the nearest would give 1.95).
+proc tests::test_flow_sdc_periods {} {
+    near [sdc_period sky130_fd_sc_hd__ss_n40C_1v60] 3.00 1e-9 "fb at ss -40 C"
+    near [sdc_period sky130_fd_sc_hd__ss_100C_1v60] 3.00 1e-9 "fb at ss 100 C: ss's row"
+    near [sdc_period sky130_fd_sc_hd__ff_n40C_1v95] 1.90 1e-9 "fb at ff (rounded down)"
+    near [sdc_period -] 1.90 1e-9 "no corner named: the tightest, ff's"
+    near [sdc_period ""] 1.90 1e-9 "an empty corner: the tightest"
+    # the tightest whichever row is first and whichever is faster
+    near [sdc_period - {ff 1973.66 ss 1259.78}] 1.90 1e-9 "rows the other way round"
+    near [sdc_period - {ss 1973.66 ff 1259.78}] 1.90 1e-9 "ss the faster: its row"
+    near [sdc_period sky130_fd_sc_hd__ff_n40C_1v95 {ss 1973.66 ff 1259.78}] 3.00 1e-9 \
+        "ff's own row, not the tightest"
+    fails "*no fb period for the Liberty corner \"sky130_fd_sc_hd__tt_025C_1v80\"*" {
+        sdc_period sky130_fd_sc_hd__tt_025C_1v80
+    } "a corner without a row"
+    fails "*no fb period for the Liberty corner \"ss_n40C\"*" {sdc_period ss_n40C} \
+        "a name that is not a Liberty corner's"
+}
+
+# The header's table gives, for each row of fmax_mhz, the same frequency and the period that
+# fb_period gives, and fb2 at twice it.
+proc tests::test_flow_sdc_table {} {
+    set text [flowrun::read_text [file join [root] flow ebb_ctrl.sdc] "the SDC"]
+    set i [sdc_period_interp -]
+    set fmax [$i eval {set ::ebb_sdc::fmax_mhz}]
+    equal [lsort [dict keys $fmax]] {ff ss} "the SDC's rows"
+    dict for {c f} $fmax {
+        set rows [regexp -all -inline -line "^#\\s+$c\\s+(\\S+) MHz .* (\\S+) ns\\s+(\\S+) ns\\s*\$" $text]
+        if {[llength $rows] != 4} {
+            error "the SDC's header has no single table row for $c"
+        }
+        lassign $rows -> head timed fb2
+        near $head $f 1e-9 "the header's band 0 at $c"
+        near $timed [$i eval [list ::ebb_sdc::fb_period $c]] 1e-9 "the header's fb timed at $c"
+        near $fb2 [expr {2.0 * $timed}] 1e-9 "the header's fb2 at $c"
+    }
+    interp delete $i
 }
 
 # ---- slack by clock: launching > capturing clock

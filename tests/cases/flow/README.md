@@ -3,12 +3,15 @@
 tests/test_flow.tcl holds their answers. The `sta_*.rpt` files are reports that flow/sta.tcl wrote
 (openroad, commit eef2a89) on the final layout of a flow run (6_final.odb and 6_final.spef of the
 working-tree run build/flow/RUN1, `signoff sim signoff/pll.toml flow --corner tt -j 1`), with the
-Liberty and the SDC that each file's first line names; `sta_old_format.rpt` is a report of the
-earlier flow/sta.tcl (before its clocks, slack by clock and crossings sections) on the layout of
-build/flow/run1. The `route_*.log` files are an excerpt of that earlier run's detailed-router log
-(5_2_route.log: its last optimisation iterations to the end of detailed_route). Hand edits are
-named in the first line of each file; the tests make further edits of the text in memory (a
-clock, a slack by clock or a crossing changed, removed or doubled), each named in the test.
+Liberty and the SDC that each file's first line names (flow/ebb_ctrl.sdc as it was at that commit:
+fb at 3.6 ns at ss and 2.1 ns at ff, from the oscillator figures of commit 1a3b2cb; the SDC's
+periods as they are now are tested on the SDC itself, test_flow_sdc_periods); `sta_old_format.rpt`
+is a report of the earlier flow/sta.tcl (before its clocks, slack by clock and crossings sections)
+on the layout of build/flow/run1. The `route_*.log` files are an excerpt of that earlier run's
+detailed-router log (5_2_route.log: its last optimisation iterations to the end of detailed_route).
+Hand edits are named in the first line of each file; the tests make further edits of the text in
+memory (a clock, a slack by clock or a crossing changed, removed or doubled), each named in the
+test.
 
 | file | what | answer |
 |---|---|---|
