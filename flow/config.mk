@@ -59,7 +59,9 @@ export ADDER_MAP_FILE =
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
-# Timing repair after the tree runs in the hook, after the SDC is read again with the tree built.
+# Timing repair after the tree runs in the hook, after the SDC is read again with the tree built;
+# the hook then gives the divider flop's clear one buf_1 of delay if the repair left its hold slack
+# under HOLD_SLACK_MARGIN (note "Flow: the divider flop's clear left under the hold margin").
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(EBB_FLOW_DIR)/post_cts.tcl
 

@@ -25,3 +25,7 @@ margin. In the 8-core CI run of commit 4c494f6 (a layout two cells smaller) it i
 ss -40 C and 0.0636 ns at ff: met, but by 10 ps. Not looked into further; a delay on the fb reset
 synchroniser's output into the divider flop's clear, or a hold repair aimed at that pin, is where
 to start.
+
+**Since.** flow/post_cts.tcl gives that clear one buf_1 of delay when the repair leaves it under
+the margin: 0.485 ns at ss -40 C and 0.126 ns at ff in the run build/me/flow-hold (note "Flow:
+the divider flop's clear left under the hold margin").
