@@ -31,7 +31,7 @@
 //      REF cycle. The band search and the lock detector add up fb_delta over their windows and
 //      compare the sums with half the window's length. The count is never cleared: no control
 //      crosses from clk_ref into the fb domain. The divide-by-2 keeps the count's carry chain at
-//      half of fb's rate, and fb's fastest (452 MHz: band 0 at the top of the control range,
+//      half of fb's rate, and fb's fastest (493 MHz: band 0 at the top of the control range,
 //      N = 4, ff -40 C) within what the flow times (ebb_gray_cnt's header, flow/ebb_ctrl.sdc).
 //   2. rst_n -> clk_ref: asynchronous assertion, release through a two-flop reset synchroniser
 //      clocked by clk_ref (ebb_sync); every clk_ref flop resets from its output.

@@ -15,13 +15,14 @@
 // Why the divide-by-2: the count's incrementer is a CW-bit carry chain; the toggle flop is one
 // flop and an inverter. The fastest fb that any state of the controller allows is band 0 at the
 // top of the control range with N = 4: at ff, 1.89 V, -40 C the oscillator bench gives band 0
-// 1809.6 MHz at VINT = VDD - 0.45 V (run folder build/signoff/pll/spec/vco/ff_temp_-40 of the
-// two-core CI run of commit 1a3b2cb, extraction), so fb 452 MHz (2.21 ns) and fb2 226 MHz
-// (4.42 ns). At ss, 1.71 V the fastest is at -40 C, band 0 1055.2 MHz, fb 264 MHz (3.79 ns),
-// fb2 132 MHz (7.58 ns). Without the divider the carry chain would have to run at 452 MHz at the
-// fast corner and 264 MHz at the slow one, the rate that the band search's old timing of 3.3 ns
-// (303 MHz) did not cover once the loop is released (a lock timeout with VINT at the top of its
-// range). flow/ebb_ctrl.sdc times fb at each corner's fastest period and fb2 as the clock that it
+// 1973.66 MHz at VINT = VDD - 0.45 V (run folder build/signoff/pll/spec/vco/ff_temp_-40 of the
+// 8-core make times run of commit b23ccea, extraction; 1809.6 MHz in the two-core CI run of
+// commit 1a3b2cb, before the ring's redraw), so fb 493.4 MHz (2.03 ns) and fb2 246.7 MHz
+// (4.05 ns). At ss, 1.71 V the fastest is at -40 C, band 0 1259.78 MHz, fb 314.9 MHz (3.18 ns),
+// fb2 157.5 MHz (6.35 ns). Without the divider the carry chain would have to run at 493 MHz at
+// the fast corner and 315 MHz at the slow one, above the band search's old timing of 3.3 ns
+// (303 MHz), which did not cover the loop once released (a lock timeout with VINT at the top of
+// its range). flow/ebb_ctrl.sdc times fb at each corner's fastest period and fb2 as the clock that it
 // generates (divide by 2).
 //
 // Reset: rst_n (the chip's reset pin, not a clk_ref signal) asserts asynchronously and is released
@@ -30,8 +31,8 @@
 //
 // Parameters: CW, the count's width (bits, default 6). The count wraps modulo 2^CW; clk_ref must
 // sample it at least once per 2^CW - 1 fb2 edges, i.e. fb below 2 (2^CW - 1) times clk_ref's
-// frequency (126 times at CW = 6; at most about 18 times in any state: REF at 25 MHz, the
-// logic bench's lowest, and fb at 452 MHz).
+// frequency (126 times at CW = 6; at most about 20 times in any state: REF at 25 MHz, the
+// logic bench's lowest, and fb at 493 MHz).
 `timescale 1ns/1ps
 
 module ebb_gray_cnt #(

@@ -50,10 +50,12 @@
 //                  new search, locked again in the band nearest, LOL_COUNT 1.
 //   lol_saturate   auto-restart off: 300 losses of lock in a row (each a window of a 10% error
 //                  after a relock): LOL_COUNT reads 255 (0xFF) after them, never 0 in between.
-//   fastest_fb     N = 4, band 0 forced, VINT at V_HI with f_0 = 1809.6 MHz (ff -40 C's band 0
-//                  at the top of the control range): fb at 452 MHz; the search's window counts
-//                  64 x 452.4 / 100 / 2 = 144.8: SCNT reads 144 or 145 at REF 100 MHz, and 579
-//                  or 580 in a window at REF 25 MHz (fb2 at 226 MHz, 9 a REF cycle).
+//   fastest_fb     N = 4, band 0 forced, VINT at V_HI with f_0 = 1973.66 MHz (ff -40 C's band 0
+//                  at the top of the control range, bench vco on the extraction: the 8-core
+//                  make times run of commit b23ccea, whose circuits are this cut's): fb at
+//                  493.4 MHz; the search's window counts 64 x 493.4 / 100 / 2 = 157.9: SCNT reads
+//                  157 or 158 at REF 100 MHz, and 631 or 632 in a window at REF 25 MHz (fb2 at
+//                  246.7 MHz, about 10 a REF cycle).
 // Prints "directed: case NAME PASS" or "directed: case NAME FAIL: why" for each case, then
 //     directed_cases = C
 //     directed_failures = F
@@ -444,14 +446,14 @@ module directed_tb;
         rd(4'h7, d); expect_(d == 8'hFF, $sformatf("LOL_COUNT 0x%02h, not 0xFF", d));
         verdict("lol_saturate");
 
-        // -------- fastest_fb: every band at 1809.6 MHz at the reset VINT, N = 4: fb at 452.4 MHz
+        // -------- fastest_fb: every band at 1973.66 MHz at the reset VINT, N = 4: fb at 493.4 MHz
         for (int k = 0; k < 2; k++) begin
             real fr;
             int c, lo_c, hi_c;
             logic [7:0] lo;
             fr = (k == 0) ? 100.0 : 25.0;
             V_LO = 0.9; V_HI = 1.44; V_RST = 1.44;
-            bands(1809.6, 1.0);
+            bands(1973.66, 1.0);
             reset_dut(fr);
             wr(4'h0, 8'd4);
             wait_state(3'd2, 1000, ok);
@@ -459,8 +461,8 @@ module directed_tb;
             rd(4'hA, d);
             rd(4'h9, lo);
             c = {d[3:0], lo};
-            // 64 REF cycles of fb/2 at 452.4 / 2 MHz
-            lo_c = int'($floor(64.0 * 1809.6 / 4.0 / fr / 2.0));
+            // 64 REF cycles of fb/2 at 493.4 / 2 MHz
+            lo_c = int'($floor(64.0 * 1973.66 / 4.0 / fr / 2.0));
             hi_c = lo_c + 1;
             expect_(c >= lo_c && c <= hi_c, $sformatf("REF %0.0f MHz: SCNT %0d, not %0d or %0d", fr, c, lo_c, hi_c));
             $display("directed: fastest_fb: REF %0.0f MHz, SCNT %0d (expected %0d or %0d)", fr, c, lo_c, hi_c);
