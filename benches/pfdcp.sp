@@ -258,7 +258,7 @@ Nstep 0 pfdcp_stepm
 * only the vectors that the control section reads
 .save v(clk_out) v(vc) i(vvint) v(vdd_ip)
 
-.options method=trap noopiter
+.options method=trap noopiter klu
 .tran 5p 40.1n 0 25p
 
 .control

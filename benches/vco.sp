@@ -169,7 +169,7 @@ Istep 0 vc pwl(0 0 {tstep} 0 {tstep + 0.1n} {istep})
 * which the bias's start-up bench judges; here the buffer must run from the first window on
 .ic v(vint)={vk} v(vc)={vck} v(p1)=0 v(p2)={vck} v(p3)=0 v(nb)=0.8
 
-.options method=trap
+.options method=trap klu
 * what the measurements read, and nothing else
 .save v(clk_out) v(vc) v(vint) i(vvco)
 

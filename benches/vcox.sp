@@ -77,7 +77,7 @@ XJ3 a_110_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u m=4
 
 .ic v(vint)={vtop} v(vc)={vtop - 0.06} v(p1)=0 v(p2)={vtop - 0.06} v(p3)=0
 .nodeset v(nb)=0.87
-.options method=trap
+.options method=trap klu
 .tran 5p 24n 0 5p
 
 .control

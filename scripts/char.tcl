@@ -936,7 +936,7 @@ proc char::deck_rst {ctx} {
     append s [core_bench $ctx]
     append s "* VINT_RST: a DC source (high for the operating point, then 0) in series with a step at 1 ns\n"
     append s "Vrsta rsts rstm 0\nVrstb rstm 0 pwl(0 0 1n 0 1.1n [fmt $vdd])\nRrst rsts vint_rst 1k\n"
-    append s ".ic v(vint)=0\n.options method=trap\n"
+    append s ".ic v(vint)=0\n.options method=trap klu\n"
     append s ".control\nset num_threads=1\n"
     append s "alter vrsta dc = [fmt $vdd]\nop\nlet vr = v(vint)\nset vrs = \$&vr\necho vint_rst \$vrs > rst.txt\n"
     append s "* the run stops once VINT passes rst_stop of its level (past the 63.2% that tau_rst reads)\n"
@@ -956,7 +956,7 @@ proc char::deck_cint {ctx} {
     append s "Vrsts rsts 0 0\nRrst rsts vint_rst 1k\n"
     append s "* 800 uA into VINT from 4 ns to 9 ns (0.1 ns edges): 4 pC\n"
     append s "Iint 0 vint pwl(0 0 4n 0 4.1n 800u 9n 800u 9.1n 0)\n"
-    append s ".ic v(vint)=[fmt $v0] v(xdut.p1)=0\n.options method=trap\n"
+    append s ".ic v(vint)=[fmt $v0] v(xdut.p1)=0\n.options method=trap klu\n"
     append s ".control\nset num_threads=1\ntran 25p 15n 0 25p\n"
     append s "set wr_singlescale\nset wr_vecnames\nwrdata cint_wave.txt v(vint)\n.endc\n.end\n"
     return $s
@@ -983,7 +983,7 @@ proc char::deck_core {ctx} {
     append s "Vrsta rsts rstm 0\nVrstb rstm 0 pwl(0 0 {trs} 0 {trs + 0.1n} [fmt $vdd])\nRrst rsts vint_rst 1k\n"
     append s "* iis into VINT from tis for 5 ns (0.1 ns edges): 4 pC at 800 uA\n"
     append s "Iint 0 vint pwl(0 0 {tis} 0 {tis + 0.1n} {iis} {tis + 5n} {iis} {tis + 5.1n} 0)\n"
-    append s ".ic v(vint)={vic} v(xdut.p1)=0\n.options method=trap\n"
+    append s ".ic v(vint)={vic} v(xdut.p1)=0\n.options method=trap klu\n"
     append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append s "* the reset run\n"
     append s "alter vrsta dc = [fmt $vdd]\nop\nlet vr = v(vint)\nset vrs = \$&vr\necho vint_rst \$vrs > rst.txt\n"
@@ -1065,7 +1065,7 @@ proc char::deck_ops {ctx specs} {
     append s "xdiv vdd_ip 0 clk_out n0 n1 n2 n3 fb ebb_div\nCfb fb 0 5f\n"
     append s "xroot clk_out 0 0 vddb vddb tree char_clkbuf_16_joined\nCtree tree 0 200f\n"
     append s "Istep 0 vc pwl(0 0 {tsp} 0 {tsp + 0.1n} {isp})\n"
-    append s ".ic v(vc)={vc0} v(p1)=0\n.options method=trap\n.save v(clk_out) v(vc) v(vint) i(vvco)\n"
+    append s ".ic v(vc)={vc0} v(p1)=0\n.options method=trap klu\n.save v(clk_out) v(vc) v(vint) i(vvco)\n"
     append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     set first 1
     foreach r $runs {
@@ -1186,7 +1186,7 @@ proc char::deck_pfds {ctx specs {icpi {}} {icpp {}} {tstop {}} {tmax {}}} {
     append s [bit_sources i {icpi0 icpi1 icpi2 icpi3} $icpi $vdd]
     append s [bit_sources p {icpp0 icpp1 icpp2 icpp3} $icpp $vdd]
     append s "xp vdd_ip 0 ref fb pfd_en vint vc icpi0 icpi1 icpi2 icpi3 icpp0 icpp1 icpp2 icpp3 char_pfd\n"
-    append s ".options method=trap trtol=[fmt $pfd_trtol]\n"
+    append s ".options method=trap klu trtol=[fmt $pfd_trtol]\n"
     append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     set first 1
     foreach sp $specs {

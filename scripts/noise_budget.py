@@ -631,7 +631,7 @@ def deck_op(b, band, v0, slope):
     # NB (the buffer's bias) from the operating point, steered to the bias's running state by a
     # .nodeset, not held by the .ic: held at 0.8 V it crept to its level over the whole run
     s += ".ic v(vint)={vop} v(vc)={vop - dvc} v(p1)=0 v(p2)={vop - dvc} v(p3)=0\n.nodeset v(nb)=0.87\n"
-    s += ".options method=trap\n.tran 5p 62n 0 5p\n"
+    s += ".options method=trap klu\n.tran 5p 62n 0 5p\n"
     s += ".save v(p1) v(p2) v(p3) v(vc) v(clk_out) v(nb) v(vint)\n"
     s += f"""
 .control
@@ -749,7 +749,7 @@ def deck_isf(b, band, vint, vc, period, sign):
         pts += [f"{fmt(ts)} 0", f"{fmt(ts + KICK_RAMP)} {i}", f"{fmt(ts + KICK_RAMP + KICK_FLAT)} {i}", f"{fmt(te)} 0"]
     s += "Ikick 0 p1 pwl(" + "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4)) + ")\n"
     s += f".ic v(vint)={fmt(vint)} v(vc)={fmt(vc)} v(p1)=0 v(p2)={fmt(vc)} v(p3)=0\n.nodeset v(nb)=0.87\n"
-    s += f".options method=trap\n.tran 1p {fmt(tstop)} 0 {fmt(tmax)}\n"
+    s += f".options method=trap klu\n.tran 1p {fmt(tstop)} 0 {fmt(tmax)}\n"
     s += ".control\nset num_threads=1\nsave v(p1)\nrun\nset wr_singlescale\nset wr_vecnames\n"
     s += "wrdata isf_wave.txt v(p1)\n.endc\n.end\n"
     return s, kicks
