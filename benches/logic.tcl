@@ -194,9 +194,10 @@
 #   reset_unknown_outputs = N   the reset test's count
 # Any tool failure (a missing tool or input, an ngspice, Verilator or Icarus error, a missing or
 # garbled output) prints an ERROR line and exits non-zero.
-# Runs: the model runs two at a time (each a child tclsh of this script, --run, that runs one
-# ngspice), the bench reading a finished run's waveform while at most one other runs, so that no
-# more than two processes work at once. Run time on the loaded 8-core machine (build/logic/RUN2,
+# Runs: the model runs two at a time (three on a machine of 6 cores or more; each a child tclsh
+# of this script, --run, that runs one ngspice), the bench reading a finished run's waveform while
+# at most one other runs (two on the wider pool), so that no more than two (three) processes work
+# at once. Run time on the loaded 8-core machine (build/logic/RUN2,
 # commit 1d52abf): 5.6 processor minutes (ngspice 214 s over the 38 runs, the longest 12 s; reading
 # and judging the waveforms 103 s; the build and Icarus the rest), 3.1 minutes wall; under the
 # planted band_search_compare, whose runs go to their bounds, 7.1 processor minutes. On the
@@ -263,7 +264,9 @@ namespace eval lb {
     variable finished {}
     variable units {}        ;# list of {jobs eval}
     variable wake 0
-    variable max_jobs 2
+    # the pool's width: two runs at once, three on a machine of 6 cores or more (nproc: a taskset
+    # counts), where a planted slip's rerun of this bench otherwise ends the sign-off alone
+    variable max_jobs [expr {[catch {exec nproc} ncores] || ![string is integer -strict $ncores] || $ncores < 6 ? 2 : 3}]
     variable judge_ms 0
 }
 
