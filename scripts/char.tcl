@@ -133,8 +133,13 @@
 # 0.1% (the reset run now starts with P1 held at 0 V as the C_INT run does: 2.9048 against
 # 2.907 ns at tt); q0_i (pfd and q0_K) within 0.001 fC and q0_p within 0.02 fC (0.04% of the
 # table's largest, 51 fC at ss; 0.0003 and 0.012 fC seen), pfd_t_rst within 1e-4, the skews
-# within 1e-3 (edge 1's cycle alone in place of the mean of edges 1 and 2). The model bench's
-# figures from these: benches/model.tcl's header.
+# within 1e-3 (edge 1's cycle alone in place of the mean of edges 1 and 2). With KLU in place of
+# the sparse solver in every transient deck (the same circuits; build/me/k-model-tt and ff against
+# the 8-core CI dry run of commit 6a4a4f4): the operating points within 5e-4 (f_n4 400.125
+# against 399.976 MHz at ff: the search stops at another trial inside its window), q0_i within
+# 0.002 fC and q0_p within 0.05 fC (13.319 against 13.292 fC at tt), pfd_t_rst and the skews
+# within 0.02 ps, the rest as above; every figure of the model bench the same to its printed
+# digit at tt and ff. The model bench's figures from these: benches/model.tcl's header.
 # Run time (processor time; a loaded 8-core machine, load average 12 to 19): the model bench, of
 # which this is all but about 11 s, at tt 121 s against 148 s for commit c0152f7 run just before
 # it, ss 104 against 124 s, ff 185 against 223 s (benches/model.tcl's header). The tt run's decks
