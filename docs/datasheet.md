@@ -454,7 +454,8 @@ while the output inverter's pull-up on VDD brings CLK_OUT's rising edge earlier.
 "ebb_outbuf: the buffer's delay followed VDD", "ebb_outbuf: a native follower at L = 0.5 passed a
 fifth of the step" and "ebb_outbuf: the PMOS pair's tail on VDD followed the step".
 
-The buffer alone against its old form, in a scratch bench (schematic of the buffer, ebb_bias and
+The buffer alone against its old form, in a scratch bench on the cell of commit 3789767 (its
+sizes unchanged since; schematic of the buffer, ebb_bias and
 the divider on a supply stepped by 5% in 1 ns at 15 ns and back at 30 ns; the extracted ring on a
 supply of its own at 845 to 866 MHz; CLK_OUT into the divider and a clkbuf_16 on the bench supply;
 2 ps steps; runs build/me/scr/W9_* and b0_*, not part of the project). Delay: from INP = INN to
@@ -472,27 +473,51 @@ current: the buffer's mean supply current before the step.
 | ff 1.89 V -40 C | 295.6 (237.9) | +1.32 (-16.23) | 1.39 (9.36) | 50.09 (50.18) | 160.2 (191.9) | 1.576 |
 
 In brackets, the buffer before this change (every stage on VDD) at the same point. In the duty bench
-(the extracted ring at 800 MHz) CLK_OUT's duty is 50.21 to 52.64% over the corners and temperatures
-and 47.90 to 52.88% under mismatch at tt (section "Output duty cycle"). Power at 800 MHz:
-0.27 / 0.25 / 0.30 mW at tt / ss / ff (0.31 / 0.27 / 0.36 mW before). The price is delay: 50 to
-126 ps more, from the inverters' lower supply; in the locked loop a constant delay moves only where
-the ring's edges fall against REF's (section "Supply step": at ss this puts more of the proportional
+(the extracted ring at 800 MHz) CLK_OUT's duty is 50.15 to 52.32% over the corners and temperatures
+and 47.69 to 52.39% under mismatch at tt in this cut's CI run (commit c8a6477; section "Output duty
+cycle"); with the buffer's change alone, on the regulator before the second cut (working-tree runs
+of commit 2b620c7's sources), it was 50.21 to 52.64% and 47.90 to 52.88%. Power at 800 MHz: 0.27 /
+0.25 / 0.30 mW at tt / ss / ff (0.31 / 0.27 / 0.36 mW before). The price is delay: 50 to 126 ps
+more, from the inverters' lower supply; in the locked loop a constant delay moves only where the
+ring's edges fall against REF's (section "Supply step": at ss this puts more of the proportional
 pump's kick into one period). The buffer's own device noise is not in the noise budget (section
-"Noise budget"). The loop bench at tt on these sources (`signoff sim signoff/pll.toml loop --corner tt -j 1
---out build/me/loop-tt`; the regulated ring as extracted): locked, static phase error 31.00 ps,
-power 10.43 mW, the model within 7.95% (phase step) and 6.56% (N step), period_pkpk 4.42 ps,
-ref_spur -50.01 dBc (the CI run of e207fd3: 31.07 ps, 10.48 mW, 9.06 and 6.58%, 4.78 ps, -49.49 dBc).
-The loop was not run at ss and ff with it (the supply bench's lock criterion holds at all three);
-with every part of this cut, the CI run of commit 10b3337 ran it at all three (section "Loop
-results").
+"Noise budget"). The loop bench at tt on the buffer's change alone (`signoff sim signoff/pll.toml
+loop --corner tt -j 1 --out build/me/loop-tt`; the regulated ring as extracted): locked, static
+phase error 31.00 ps, power 10.43 mW, the model within 7.95% (phase step) and 6.56% (N step),
+period_pkpk 4.42 ps, ref_spur -50.01 dBc (the CI run of e207fd3: 31.07 ps, 10.48 mW, 9.06 and 6.58%,
+4.78 ps, -49.49 dBc). The loop was not run at ss and ff with it (the supply bench's lock criterion
+holds at all three); with every part of the second cut, the CI run of commit 10b3337 ran it at all
+three (section "Loop results").
 
 ## Output duty cycle (bench `duty`, extraction)
 
-**This cut** (the 8-core CI run of commit 10b3337, the summary's rows): duty_corners 50.91 to
-51.69% at tt, 50.81 to 52.32% at ss and 50.15 to 51.35% at ff (-40 and 125 C), duty_mismatch
-47.71 to 52.39% over the 20 samples at tt; both rows met with at least 7.6 points to spare. The
-tables below are of the working-tree runs named with them (the buffer's change, on the regulator
-before).
+**This cut** (the 8-core CI run of commit c8a6477, the summary's rows; folders
+build/signoff/pll/spec/duty/C_temp_T and tt_sample_K, each run.log): duty_corners 50.91 to 51.69% at
+tt, 50.81 to 52.32% at ss and 50.15 to 51.34% at ff (-40 and 125 C), duty_mismatch 47.69 to 52.39%
+over the 20 samples at tt; both rows met with at least 7.6 points to spare. The bench since this
+cut: the search's first trial at the seven points that the rows run (tt, ss, ff at -40 and 125 C,
+and tt 25 C for the samples) is the operating point that the run of commit b23ccea held (its band,
+VINT, VINT - VC and gain), elsewhere as before; a trial pauses at the fourth rising CLK_OUT edge
+after the settle and runs on only when it holds 800 MHz within 0.5%; KLU. The bench's header states
+its tolerance: duty_pct within 0.05 points of the search before the table (the 26 runs within 0.025
+points of that run's, the band the same at all 26; the trial that holds may lie anywhere in the 0.5%
+window).
+
+| corner | duty_pct | f (MHz) | band, VINT | NB (V) | trials |
+| --- | --- | --- | --- | --- | --- |
+| tt -40 C | 51.69 | 798.7 | 3, 1.1446 V | 0.883 | 1 |
+| tt 125 C | 50.91 | 799.5 | 3, 1.2761 V | 0.870 | 1 |
+| ss -40 C | 52.32 | 796.9 | 3, 1.2232 V | 0.893 | 1 |
+| ss 125 C | 50.81 | 799.7 | 1, 1.2376 V | 0.876 | 2 |
+| ff -40 C | 50.15 | 798.4 | 3, 1.0788 V | 0.875 | 1 |
+| ff 125 C | 51.34 | 799.9 | 3, 1.1896 V | 0.866 | 1 |
+
+Under mismatch (this cut's run): 47.69 to 52.39%, mean 50.78%, sigma 1.01% (sample 7 the lowest, 3
+the highest); band 3 in every sample, VINT 1.191 to 1.198 V, NB 0.856 to 0.891 V, 1.20 trials a
+sample on average.
+
+The tables below are of the working-tree runs named with them (the buffer's change, on the
+regulator before the second cut; and before it), with the bench as it then was.
 
 CLK_OUT's duty cycle at 800 MHz (benches/duty.sp): the regulated ring as extracted and its output
 buffer, CLK_OUT loaded by the divider and the clock tree's root buffer; the buffer's bias (an
@@ -569,11 +594,25 @@ tracks carry 30.0 / 30.3 / 30.9 fF.
 
 ## PFD and pump offset (bench `pfdcp`, extraction)
 
-**This cut** (the 8-core CI run of commit 10b3337, the bench's charge cycles of REF edges 2 and 3
-as benches/pfdcp.sp now has them, I_P at 22/32): over the 20 samples at tt the worst offset_ps is
-115.82 ps at N = 4 (sample 13; row pfd_cp_offset met with 84 ps to spare), and at N = 8 at most
-6.79 ps (58.48 ps before). The tables and figures below are of the cut before (commit 00a7078's
-working-tree runs), not rerun here without mismatch.
+**This cut** (the 8-core CI run of commit c8a6477; folders build/signoff/pll/spec/pfdcp/tt_sample_K,
+each run.log; the charge cycles of REF edges 2 and 3, 20 to 40 ns, I_P at 22/32): over the 20
+samples at tt the worst offset_ps is 114.91 ps (sample 13) at N = 4 (row pfd_cp_offset met with 85.1
+ps to spare), and at N = 8 at most 51.00 ps (sample 15). Over the 20: N = 8 offset_ps 0.58 to 51.00
+ps, mean 20.01, sigma 13.69; skew_zero positive (FB lags) in 16 samples, negative in 4; charge at
+zero skew -1.51 to +0.21 fC; slope 25.7 to 31.1 uA; VINT 1.1904 to 1.1975 V, band 3; 1.85 lock
+trials and 2.10 charge runs a sample; N = 4 offset_ps 30.73 to 114.91 ps, mean 76.12, sigma 23.61;
+skew_zero positive (FB lags) in 0 samples, negative in 20; charge at zero skew +0.52 to +1.74 fC;
+slope 14.7 to 17.4 uA; VINT 0.9304 to 0.9375 V, band 3; 1.15 lock trials and 2.05 charge runs a
+sample. The two points' zeros move together (correlation 0.96 of the signed zeros); N = 4's lies 81
+to 108 ps (mean 93 ps) below N = 8's. The bench since this cut: the first trial at each point from
+the 20 tt samples' lock points of the bench before (N = 8 at 1.1942 V, N = 4 260.02 mV below N = 8's
+lock), a lock trial that misses ends at its frequency window, the charge search ends when the
+secant's step is under 0.5 ps or 10% of the zero, KLU; its header states the tolerance, offset_ps
+within 2 ps at N = 8 and 1.5% at N = 4 of the bench before (the CI run of commit b23ccea, the same
+circuits: 115.82 ps at N = 4 there, sample 13, as in the 8-core CI run of commit 10b3337), and a run
+time of about 0.9 processor-minutes a sample against 1.8. The tables and figures below are of an
+earlier cut, before the second cut (commit 00a7078's working-tree runs, the bench as it then was),
+not rerun here without mismatch.
 
 The REF-to-FB skew at which the integral pump's net charge per REF cycle is zero, untrimmed, at two
 lock points in one run (one mismatch sample): N = 8 (800 MHz from 100 MHz, the pump table's ICPI =
@@ -624,26 +663,27 @@ ps at N = 4 at tt / ss / ff against this bench's -47.0 / -60.3 / -51.1 ps, and +
 ps at N = 8 against +29.7 / +10.9 / +14.1 (the loop bench reads the locked loop's edges, this bench
 the zero of the charge with VINT held; the difference was not analysed further).
 
-**Tolerance, before to after (N = 8).** Without mismatch: tt 29.71 to 29.72 ps, ss 10.79 to 10.95,
-ff 14.13 to 14.14. The samples that were run with the deck of commit 7f58336 too (the same seeds,
-extraction; build/pfdcp/old-mc2 for 1 and 2, hand runs of that folder's sample-2 deck with the seed
-changed for 11 and 13, build/pfdcp/old-seed11 and old-seed13): sample 1 39.67 to 39.64 ps, 2 0.70 to
-0.85, 11 10.11 to 10.31, 13 3.15 to 3.39. Over the 20: 0.70 to 58.35 ps, mean 25.68, sigma 16.86
-before; 0.85 to 58.48, mean 25.78, sigma 16.85 after. The bench states a tolerance of 0.25 ps on
-offset_ps: its trial that holds lies elsewhere in the 0.2% window than the old deck's (VINT 0.78 and
-0.87 mV lower in samples 11 and 13; a scratch step of VINT by 10 mV at tt moved the charge by about
-0.009 fC a mV, 0.3 ps), and it starts from another .ic. The charge at zero skew agrees within 0.007
-fC, the lock VINT within 1 mV. The charge slope is the last secant of the search: with the first
-slope guess now each point's tt slope, the last two runs lie within a few ps of each other and the
-secant scatters more (24.9 to 33.6 uA at N = 8, 28.0 to 33.1 before); it is a reading, not a limit.
+**Tolerance, before to after (N = 8), the bench of commit 00a7078 against that of 7f58336.** Without
+mismatch: tt 29.71 to 29.72 ps, ss 10.79 to 10.95, ff 14.13 to 14.14. The samples that were run with
+the deck of commit 7f58336 too (the same seeds, extraction; build/pfdcp/old-mc2 for 1 and 2, hand
+runs of that folder's sample-2 deck with the seed changed for 11 and 13, build/pfdcp/old-seed11 and
+old-seed13): sample 1 39.67 to 39.64 ps, 2 0.70 to 0.85, 11 10.11 to 10.31, 13 3.15 to 3.39. Over
+the 20: 0.70 to 58.35 ps, mean 25.68, sigma 16.86 before; 0.85 to 58.48, mean 25.78, sigma 16.85
+after. The bench states a tolerance of 0.25 ps on offset_ps: its trial that holds lies elsewhere in
+the 0.2% window than the old deck's (VINT 0.78 and 0.87 mV lower in samples 11 and 13; a scratch
+step of VINT by 10 mV at tt moved the charge by about 0.009 fC a mV, 0.3 ps), and it starts from
+another .ic. The charge at zero skew agrees within 0.007 fC, the lock VINT within 1 mV. The charge
+slope is the last secant of the search: with the first slope guess now each point's tt slope, the
+last two runs lie within a few ps of each other and the secant scatters more (24.9 to 33.6 uA at N =
+8, 28.0 to 33.1 before); it is a reading, not a limit.
 
-**Run time** (processor time, `/usr/bin/time`, a loaded machine): the 20 samples at tt, both points,
-1152 s in all (57.6 s, 0.96 minutes a sample; 9:47 wall on two cores; 6 to 8 transients a sample,
-6.8 on average: N = 8 1.85 lock trials and 2.85 charge runs, N = 4 1.25 and 2.85, the trial that
-held counted in both); without mismatch tt 38.7 s (5 transients), ss 122.1 s (16: ss's N = 8 point
-is in band 0, 8 trials), ff 113.1 s (12). Before, N = 8 alone (commit 7f58336): tt without mismatch
-188.6 s (6 transients, the baseline run), samples 1 and 2 131.7 s each (build/pfdcp/old-mc2), 11 and
-13 110 and 118 s; the 20 samples took 28.5 minutes on two cores.
+**Run time of the bench of commit 00a7078** (processor time, `/usr/bin/time`, a loaded machine): the
+20 samples at tt, both points, 1152 s in all (57.6 s, 0.96 minutes a sample; 9:47 wall on two cores;
+6 to 8 transients a sample, 6.8 on average: N = 8 1.85 lock trials and 2.85 charge runs, N = 4 1.25
+and 2.85, the trial that held counted in both); without mismatch tt 38.7 s (5 transients), ss 122.1
+s (16: ss's N = 8 point is in band 0, 8 trials), ff 113.1 s (12). Before, N = 8 alone (commit
+7f58336): tt without mismatch 188.6 s (6 transients, the baseline run), samples 1 and 2 131.7 s each
+(build/pfdcp/old-mc2), 11 and 13 110 and 118 s; the 20 samples took 28.5 minutes on two cores.
 
 ## Divider (bench `div`, schematic)
 
@@ -691,6 +731,15 @@ sources: `signoff sim signoff/pll.toml div --corner C -j 1 --out build/me/div2-C
 -40 and 125 C at least 2000 MHz (a bound) and at most 50 MHz (a bound), as above; ss -40 C 1545 MHz
 (1554 failing, N = 6), as above; ss 125 C 1635 MHz (1643 failing, N = 6; 1619 above) and at most 50 MHz.
 ff was not run with it.
+
+**This cut** (the 8-core CI run of commit c8a6477, folders build/signoff/pll/spec/div/C_temp_T, each
+run.log; the circuits of the second cut): fmax at least 2000 MHz (a bound; 2 trials) at tt -40 C, tt
+125 C, ff -40 C, ff 125 C, 1545 MHz and 1635 MHz at ss -40 C and ss 125 C (N = 6 the first to fail;
+9 trials), fmin at most 50 MHz (a bound) at every point. The bench since this cut pauses each
+transient at FB's first edge after the settle and leaves it once measured, does not run again in the
+bisection an N that divided at a higher frequency of the same search, and runs under KLU: the same
+trials and figures (its header's tolerance), in 6.4 processor-minutes for its six runs (the run's
+own time table, printed at the end of its log).
 
 Row divider_fmax (at least 960 MHz, 20% above the top of the range) is met at every point, 61% over
 its limit at ss -40 C, the least; row divider_fmin (at most 150 MHz, below the slowest band's low
