@@ -1339,21 +1339,29 @@ KLU; the deck saves only the eight vectors that it and the figures read.
 
 ## Loop results (bench `loop`: extraction, and the model beside it)
 
-The 8-core CI run of commit 10b3337 (`tclsh scripts/tables.tcl loop tt=F ss=F ff=F`, F its
-build/signoff/pll; the transistors with ebb_vco extracted, the model beside them). Before this cut:
-the table as it stood (`signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1`, tt on
-commit 43512ff and ss and ff on 51d4369, the circuits of commit abc9efd and the deck as now; the
-two-core CI run of commit e207fd3 gave the same figures within the bench's tolerances but
-phase_step_err_pct and n_step_err_pct, 9.06 / 14.44 / 11.76 and 6.58 / 6.43 / 4.32, with the
-characterisation of that run).
+The 8-core CI run of commit c8a6477, this cut (`tclsh scripts/tables.tcl loop tt=F ss=F ff=F`, F its
+build/signoff/pll; the transistors with ebb_vco extracted, the model beside them). The deck since
+this cut loads CLK_OUT with the clock tree's root buffer with its parallel devices joined (the same
+circuit; the bench at tt: static_phase_error_ps 23.310 against 23.313 in the 8-core CI run of commit
+10b3337, the second cut's, whose figures otherwise agree with these to the last printed digit
+(static_phase_error_ps 23.310 against 23.313; offset_mean_ps 23.310 against 23.313; offset_spread_ps
+4.852 against 4.851; offset_spread_ps 82.954 against 82.953; offset_spread_ps 0.657 against 0.656;
+fout_mhz 800.010633 against 800.010631; fout_mhz 800.142210 against 800.142209; fout_mhz 800.002818
+against 800.002817)), and keeps its bound of 25 ps a step through the whole run: a step left free
+before the window moved the figures by up to 9 ps (note "Loop and supply decks: the step cannot be
+left free outside the windows that are read"). Before the second cut: the table as it stood
+(`signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1`, tt on commit 43512ff and
+ss and ff on 51d4369, the circuits of commit abc9efd and the deck as now; the two-core CI run of
+commit e207fd3 gave the same figures within the bench's tolerances but phase_step_err_pct and
+n_step_err_pct, 9.06 / 14.44 / 11.76 and 6.58 / 6.43 / 4.32, with the characterisation of that run).
 
-| figure | tt | ss | ff | before this cut: tt / ss / ff |
+| figure | tt | ss | ff | before the second cut: tt / ss / ff |
 | --- | --- | --- | --- | --- |
 | locked | 1 | 1 | 1 | 1 / 1 / 1 |
-| static_phase_error_ps | 23.313 | 53.840 | 9.061 | 31.073 / 13.422 / 16.357 |
-| offset_mean_ps | 23.313 | 53.840 | 9.061 | 31.073 / 13.422 / 16.357 |
-| offset_spread_ps | 4.851 | 82.953 | 0.656 | 0.045 / 13.756 / 1.140 |
-| fout_mhz | 800.010631 | 800.142209 | 800.002817 | 800.003423 / 800.023376 / 800.002255 |
+| static_phase_error_ps | 23.310 | 53.840 | 9.061 | 31.073 / 13.422 / 16.357 |
+| offset_mean_ps | 23.310 | 53.840 | 9.061 | 31.073 / 13.422 / 16.357 |
+| offset_spread_ps | 4.852 | 82.954 | 0.657 | 0.045 / 13.756 / 1.140 |
+| fout_mhz | 800.010633 | 800.142210 | 800.002818 | 800.003423 / 800.023376 / 800.002255 |
 | power_mw | 5.7742 | 4.1801 | 5.5344 | 10.4827 / 7.6725 / 10.1896 |
 | period_pkpk_ps | 2.485 | 9.413 | 1.775 | 4.778 / 5.438 / 5.511 |
 | ref_spur_dbc | -54.19 | -42.57 | -57.93 | -49.49 / -45.26 / -57.20 |
@@ -1370,67 +1378,72 @@ N = 8 in the model, 1.17 / 1.30 / 0.96 before): at ss its slow tail still moves 
 13.8 ps before), the mean offset over the window is 53.8 ps while the last REF edge's is 22.1 ps,
 and f_out is 178 ppm above 800 MHz (the criterion's bound 500 ppm). The lock at ss therefore holds
 with less margin than before; the row lock_all is met (note "Loop bench: at ss the N step's tail
-still moved in the window with the pump table's words" has the same effect with the cut before).
+still moved in the window with the pump table's words" has the same effect before the second cut).
 
 The static phase error (23.3 / 53.8 / 9.1 ps at tt / ss / ff, FB late; at ss mostly the tail above)
 is the pump's zero-skew charge per cycle over I_I at the lock's VINT; with ebb_cp's compensation
 capacitor MCN that charge crosses zero near 1.06 V at tt (note "ebb_cp: the zero-charge point sat
 above the loop's operating region"). **Power at tt, 5.774 mW** (12 mW allowed; the stretch row
-power_goal, 6 mW, met by 0.23 mW; 10.48 mW before): the ring and regulator draw 2.231 mW at the
-800 MHz point at tt 25 C (oscillator table) against 5.483 mW before, and the proportional pump's static mirror
-current (about 2 I_P) is 22/32 of before at the same words; section "Power by block" has the split.
+power_goal, 6 mW, met by 0.23 mW; 10.48 mW before the second cut): the ring and regulator draw 2.231
+mW at the 800 MHz point at tt 25 C (oscillator table) against 5.483 mW before, and the proportional
+pump's static mirror current (about 2 I_P) is 22/32 of before at the same words; section "Power by
+block" has the split.
 
 **Deterministic jitter** (noiseless runs; never random jitter, which is the noise budget's
 estimate, section "Noise budget"): CLK_OUT's periods over the last 50 REF cycles spread by 2.49 /
-9.41 / 1.78 ps (tt / ss / ff; 4.78 / 5.44 / 5.51 before), and the time-interval error's component
-at the reference rate is -54.2 / -42.6 / -57.9 dBc (-49.5 / -45.3 / -57.2 before): the proportional
+9.41 / 1.78 ps (tt / ss / ff, this cut's CI run; 4.78 / 5.44 / 5.51 before the second cut), and the
+time-interval error's component at the reference rate is -54.2 / -42.6 / -57.9 dBc (-49.5 / -45.3 /
+-57.2 before): the proportional
 pump's kick on VC at every REF edge, which now decays with R_OP C_DEC over 3 to 4 ns at tt and ss
 (tau_n8 of the characterisation) where it did over 1.4 to 1.8 ns. The stretch rows period_spread
 (at most 3 ps) and ref_spur (at most -60 dBc) are met at tt and ff and missed at ss for the first,
 and missed at every corner for the second.
 
-**The model against the transistors** (rows model_phase_step and model_n_step): in the 8-core CI
-run of commit 10b3337 the model from the same preset follows the transistors within 5.78 / 8.35 /
-10.54% on the phase step and 6.55 / 7.08 / 8.84% on the N step's frequency response at tt / ss /
-ff (20% allowed; 9.06 / 14.44 / 11.76% and 6.58 / 6.43 / 4.32% in the two-core CI run of commit
-e207fd3). `docs/plots/model_vs_loop_tt.png` is this run's tt folder: the model's N-step offset peaks 14%
-higher than the transistors' (4.34 against 3.81 ns; 8% on the cut before, 4.71 against 4.38 ns),
-and its frequency overshoots to 812.4 MHz against 810.2.
-The phase-step figure at ss was 10.66% on the cut before with the characterisation of commit
-7f58336 and 14.44% with the settled oscillator sweep (note "Loop bench: the model's phase-step
-agreement at ss moved from 10.7% to 14.4% with the new sweep").
+**The model against the transistors** (rows model_phase_step and model_n_step): in this cut's CI run
+(commit c8a6477) the model from the same preset follows the transistors within 5.78 / 8.35 / 10.54%
+on the phase step and 6.55 / 7.08 / 8.84% on the N step's frequency response at tt / ss / ff (20%
+allowed; the same in the 8-core CI run of commit 10b3337; 9.06 / 14.44 / 11.76% and 6.58 / 6.43 /
+4.32% in the two-core CI run of commit e207fd3). `docs/plots/model_vs_loop_tt.png` is the tt folder
+of the 8-core CI run of commit 10b3337 (the second cut's; not redrawn on this cut): the model's
+N-step offset peaks 14% higher than the transistors' (4.34 against 3.81 ns; 8% before the second
+cut, 4.71 against 4.38 ns), and its frequency overshoots to 812.4 MHz against 810.2. The phase-step
+figure at ss was 10.66% before the second cut with the characterisation of commit 7f58336 and 14.44%
+with the settled oscillator sweep (note "Loop bench: the model's phase-step agreement at ss moved
+from 10.7% to 14.4% with the new sweep").
 
-Run times of the loop bench: in the two-core CI run (README, section "Run time": every bench's runs,
-wall and processor minutes) 10.6 minutes of wall time at its longest corner and 31.1
-processor-minutes for its three corners (the transistor deck on one core, the characterisation's
-two decks beside it). The transistor deck alone, the new tt deck and the old one run by hand at
-once on the same inputs (build/loop/P1 and P0, the machine lightly loaded): 6.4 against 7.8
-minutes of processor time, 18% less; the deck's cost moves by a factor of two with the machine's
-load, so that only runs side by side compare. Before this deck and the characterisation were cut,
-the CI run of commit 508f401 (8 cores, every bench side by side) took the loop bench 14.7 / 15.3 /
-16.2 minutes at tt / ss / ff and `make test` 2671 s.
+Run times of the loop bench: in this cut's 8-core CI run (its time table, printed at the end of its
+log) 7.8 minutes of wall time at its longest corner and 24.4 processor-minutes for its three corners
+(the transistor deck on one core, the characterisation's two decks beside it). In the two-core CI
+run of commit 1a3b2cb: 10.6 minutes of wall time at its longest corner and 31.1 processor-minutes
+for its three corners. The transistor deck alone, the new tt deck and the old one run by hand at
+once on the same inputs (build/loop/P1 and P0, the machine lightly loaded): 6.4 against 7.8 minutes
+of processor time, 18% less; the deck's cost moves by a factor of two with the machine's load, so
+that only runs side by side compare. Before this deck and the characterisation were cut, the CI run
+of commit 508f401 (8 cores, every bench side by side) took the loop bench 14.7 / 15.3 / 16.2 minutes
+at tt / ss / ff and `make test` 2671 s.
 
 ## Power by block (make power: extraction)
 
 The IP's supply power at tt (1.8 V, 25 C), locked at 800 MHz (N = 8), by block: `make power`
-(scripts/power_table.tcl; its generated record docs/power.md gives the method, every device read
-and the closures). The loop bench's deck as the supply bench makes it (N = 8 from the start with
-the pump table's words, the deck's own preset, REF on the feedback edge), run to 0.8 us, with each
-block's VDD pin on a bench source of its own at the same voltage; each row is VDD times its
-source's mean current over the last 40 whole REF cycles (0.4 to 0.8 us; locked by the loop bench's
-criterion, static phase error 33.8 ps, f_out 800.0258 MHz). The drawn block has one VDD pin for
-the ring and the regulator: the ring's row is its current from VC, read from the extraction's
-device currents (the kit's channel currents signed by each device's drain-source voltage: note
-"Power table: the kit's device current id does not turn with the device"), charged at VDD, and
-the regulator's row the rest of ebb_vco's VDD current; the proportional pump's static mirror and
-switched source likewise from its cell's devices. Source: extraction (ebb_vco as drawn, the other
-blocks as their schematics). Before: the circuits of commit abc9efd (`tclsh scripts/power_table.tcl
-run --loop-mw 10.48 ...` on commit c1333bb, which changes no circuit; run folder
-build/power/runs, 2.9 minutes on one core). After: this cut, the circuits of commit 10b3337 (`make
-netlists layout pex`, then `make power POWER_LOOP=F` with F the 8-core CI run's build/signoff/pll,
-whose loop bench's power_mw the sum is checked against; run folder build/power/runs, 3.5 minutes
-on one core; docs/power.md as that run wrote it: band 3 and VINT 1.1937 V from the deck's passes,
-locked, static phase error 23.8 ps, f_out 800.0164 MHz).
+(scripts/power_table.tcl; its generated record docs/power.md gives the method, every device read and
+the closures). The loop bench's deck as the supply bench makes it (N = 8 from the start with the
+pump table's words, the deck's own preset, REF on the feedback edge), run to 0.8 us, with each
+block's VDD pin on a bench source of its own at the same voltage; each row is VDD times its source's
+mean current over the last 40 whole REF cycles (0.4 to 0.8 us; locked by the loop bench's criterion,
+static phase error 33.8 ps, f_out 800.0258 MHz). The drawn block has one VDD pin for the ring and
+the regulator: the ring's row is its current from VC, read from the extraction's device currents
+(the kit's channel currents signed by each device's drain-source voltage: note "Power table: the
+kit's device current id does not turn with the device"), charged at VDD, and the regulator's row the
+rest of ebb_vco's VDD current; the proportional pump's static mirror and switched source likewise
+from its cell's devices. Source: extraction (ebb_vco as drawn, the other blocks as their
+schematics). Before: the circuits of commit abc9efd (`tclsh scripts/power_table.tcl run --loop-mw
+10.48 ...` on commit c1333bb, which changes no circuit; run folder build/power/runs, 2.9 minutes on
+one core). After: the second cut, the circuits of commit 10b3337 (this cut's circuits) (`make
+netlists layout pex`, then `make power POWER_LOOP=F` with F the 8-core CI run of commit 10b3337's
+build/signoff/pll, whose loop bench's power_mw the sum is checked against; run folder
+build/power/runs, 3.5 minutes on one core; docs/power.md as that run wrote it: band 3 and VINT
+1.1937 V from the deck's passes, locked, static phase error 23.8 ps, f_out 800.0164 MHz). Not rerun
+on this cut, whose circuits are the same: its CI run's loop bench gives power_mw 5.774 at tt.
 
 | block | before (mW) | share | after (mW) | share |
 | --- | --- | --- | --- | --- |
@@ -1461,7 +1474,7 @@ proportional pump's static mirror is its two legs of I_P (1.032 and 1.028 mA: th
 that the DAC sinks, and the leg that feeds the sink's mirror), which conduct all the time; its
 switched source carries 0.094 mA on average. The regulator and that mirror are 78% of the sum.
 
-After this cut: 5.774 mW, 45% less. The regulator's row fell from 4.467 to 1.152 mW (the
+After the second cut: 5.774 mW, 45% less. The regulator's row fell from 4.467 to 1.152 mW (the
 feed-forward device MFF supplies 0.534 mA of the ring's 0.600 mA, at the cost of that current, and
 the amplifier's tail is about 0.3 of the ring's current), the proportional pump's static mirror
 from 3.710 to 2.338 mW (its two legs 0.650 and 0.649 mA: I_P at 22/32 of before, and a lower VINT
@@ -1476,35 +1489,46 @@ The locked loop under a 5% step of the IP's supply with a 1 ns rise (benches/sup
 bench): the whole transistor loop deck of the loop bench (benches/loop.sp: ebb_pll_core with every
 analog block on transistors and the drawn regulated ring ebb_vco as extracted, REF through 50 ohm
 with 80 ps edges, control pins through 1 kohm, CLK_OUT loaded by the divider and the clock tree's
-root buffer with 200 fF), made a deck of the run by scripts/loop_deck.tcl with N = 8 from the start
-and the pump table's words for N = 8 (7, 9). It starts at the lock point that the loop deck's own
-open-loop passes find (the preset band, VINT for 800 MHz, VC from the operating point, REF placed on
-the feedback edge), closes the loop about 45 ns in, steps the IP's supply from VDD to 1.05 VDD at
-0.5 us (a 1 ns linear ramp) and back to VDD at 1.0 us (1 ns), and ends at 1.25 us. The bench's own
-supply (drivers, root buffer) does not step. Both directions are in the one run: the worse is the
-row's figure. The time step is at most 5 ps from 1.5 ns before each ramp's start to 3 ns after its
-end (a grid of breakpoints, loop_deck.tcl's fine_step and fine_windows: the period that holds the
-ramp and the two or three after it), 25 ps elsewhere.
+root buffer with 200 fF, its parallel devices joined since this cut: the same circuit), made a deck
+of the run by scripts/loop_deck.tcl with N = 8 from the start and the pump table's words for N = 8
+(7, 9). It starts at the lock point that the loop deck's own open-loop passes find (the preset band,
+VINT for 800 MHz, VC from the operating point, REF placed on the feedback edge), closes the loop
+about 45 ns in, steps the IP's supply from VDD to 1.05 VDD at 0.5 us (a 1 ns linear ramp) and back
+to VDD at 1.0 us (1 ns), and ends at 1.15 us (1.25 us before this cut). The bench's own supply
+(drivers, root buffer) does not step. Both directions are in the one run: the worse is the row's
+figure. The time step is at most 5 ps from 1.5 ns before each ramp's start to 3 ns after its end (a
+grid of breakpoints, loop_deck.tcl's fine_step and fine_windows: the period that holds the ramp and
+the two or three after it), 25 ps elsewhere.
 
 **Method** (scripts/supply_figures.tcl): CLK_OUT's rising crossings of VDD/2 of the corner's nominal
 VDD (where the root buffer, on its own supply, switches), by linear interpolation; a period belongs
 to a window when its ending edge lies in it. The locked mean, period_locked_ps, is the mean period
 over 0.3 to 0.5 us (both edges inside; about 160 periods, 20 REF cycles); the loop bench's lock
 criterion holds over the same 20 REF cycles before the step (locked_before_step = 1 at every corner),
-or the bench fails. The windows after the steps are (0.5, 0.75] us and (1.0, 1.25] us: the period
-in which the supply starts to move is counted. **period_dev_ps** is the largest magnitude of a
+or the bench fails. The windows after the steps are (0.5, 0.65] us and (1.0, 1.15] us since this
+cut (150 ns; 250 ns before, (0.5, 0.75] and (1.0, 1.25] us): the period in which the supply starts
+to move is counted. The bench fails, with no period figure, when a window's worst period ends within
+30 ns of the window's end, so that a later worst is not cut off. The shorter windows read the same
+run up to its end: in the reference run of the 250 ns form (commit c0152f7, tt, ss and ff) every
+window's worst ended within 104 ns of its step, from 150 to 250 ns after a step no period came
+within 1.9 ps of its window's worst, and hand runs of the 150 ns form's deck gave every printed
+figure of that run at tt, ss and ff (note "Supply bench: the last 100 ns of the run were read for
+nothing"). **period_dev_ps** is the largest magnitude of a
 period's deviation from the locked mean over both windows; period_dev_sign is +1 for a longer
 period, -1 for a shorter one; period_dev_up_ps and period_dev_down_ps are each window's worst,
 signed, with the time of that period's ending edge. The run is noiseless: these are deterministic.
-The windows held 500 ns before; every corner's worst then lay within 104 ns of its step, and at tt
+Earlier the windows held 500 ns; every corner's worst then lay within 104 ns of its step, and at tt
 the periods 250 to 500 ns after a step were within 9.1 ps of the locked mean (the worst 20 to 25
 ps; a run of the bench on commit 7f58336 at tt, 25 ps steps).
 
 | corner | band, VINT preset | period_locked_ps (spread) | period_dev_up_ps (at) | period_dev_down_ps (at) | **period_dev_ps** | sign | run folder |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt 1.8 V 25 C, this cut | 3, 1.1937 V | 1249.949 (3.245) | +7.469 (603.818 ns) | +10.559 (1002.642 ns) | **10.559** | +1 (down step) | CI run of 10b3337 |
-| ss 1.71 V 125 C, this cut | 0, 1.1621 V | 1249.539 (14.121) | -8.582 (505.654 ns) | +9.930 (1004.374 ns) | **9.930** | +1 (down step) | CI run of 10b3337 |
-| ff 1.89 V -40 C, this cut | 3, 1.0791 V | 1249.994 (2.888) | -12.589 (502.452 ns) | +11.577 (1002.486 ns) | **12.589** | -1 (up step) | CI run of 10b3337 |
+| tt 1.8 V 25 C, this cut | 3, 1.1937 V | 1249.949 (3.245) | +7.469 (603.818 ns) | +10.559 (1002.642 ns) | **10.559** | +1 (down step) | CI run of c8a6477 |
+| ss 1.71 V 125 C, this cut | 0, 1.1621 V | 1249.539 (14.121) | -8.227 (505.655 ns) | +10.114 (1004.374 ns) | **10.114** | +1 (down step) | CI run of c8a6477 |
+| ff 1.89 V -40 C, this cut | 3, 1.0791 V | 1249.994 (2.888) | -12.601 (502.452 ns) | +11.581 (1002.486 ns) | **12.601** | -1 (up step) | CI run of c8a6477 |
+| tt 1.8 V 25 C, the second cut | 3, 1.1937 V | 1249.949 (3.245) | +7.469 (603.818 ns) | +10.559 (1002.642 ns) | **10.559** | +1 (down step) | CI run of 10b3337 |
+| ss 1.71 V 125 C, the second cut | 0, 1.1621 V | 1249.539 (14.121) | -8.582 (505.654 ns) | +9.930 (1004.374 ns) | **9.930** | +1 (down step) | CI run of 10b3337 |
+| ff 1.89 V -40 C, the second cut | 3, 1.0791 V | 1249.994 (2.888) | -12.589 (502.452 ns) | +11.577 (1002.486 ns) | **12.589** | -1 (up step) | CI run of 10b3337 |
 | tt 1.8 V 25 C | 3, 1.2256 V | 1249.9 (5.679) | +17.046 (582.38 ns) | -16.133 (1132.7 ns) | **17.046** | +1 (up step) | build/me/sup2-tt |
 | ss 1.71 V 125 C | 0, 1.2019 V | 1249.8 (5.639) | +26.292 (592.73 ns) | -17.636 (1143.1 ns) | **26.292** | +1 (up step) | build/me/sup2-ss |
 | ff 1.89 V -40 C | 3, 1.116 V | 1250.0 (3.308) | +19.268 (593.48 ns) | -27.355 (1073.8 ns) | **27.355** | -1 (down step) | build/me/sup2-ff |
@@ -1516,39 +1540,48 @@ ps; a run of the bench on commit 7f58336 at tt, 25 ps steps).
 | older deck: ss | 0, 1.2023 V | 1249.855 (5.431) | +24.321 (592.679 ns) | +21.671 (1001.603 ns) | **24.321** | +1 (up step) | build/supply/run-ss |
 | older deck: ff | 3, 1.1163 V | 1250.013 (7.613) | +22.827 (603.425 ns) | -27.033 (1073.684 ns) | **27.033** | -1 (down step) | build/supply/run-ff |
 
-**This cut** (the first three rows: the 8-core CI run of commit 10b3337, folders
-build/signoff/pll/spec/supply/C; the feed-forward regulator, I_P at 22/32, the buffer's inner stages
-on vq, the redrawn ebb_vco): 10.56 / 9.93 / 12.59 ps at tt / ss / ff, the stretch row supply_step
-(25 ps) met at every corner and supply_step_goal (10 ps) met at ss alone. The worst period is now,
+**This cut** (the first three rows: the 8-core CI run of commit c8a6477, folders
+build/signoff/pll/spec/supply/C, command.log; the 150 ns windows, the root buffer's devices joined,
+the circuits of the second cut): 10.559 / 10.114 / 12.601 ps at tt / ss / ff, the stretch row
+supply_step (25 ps) met at every corner and supply_step_goal (10 ps) missed at every corner. Against
+the second cut's CI run (commit 10b3337, rows 4 to 6: 250 ns windows, the root buffer's devices
+apart): ss up -8.227 against -8.582, down +10.114 against +9.930 ps; ff up -12.601 against -12.589,
+down +11.581 against +11.577 ps (every other figure the same). The windows' length moves no figure
+(hand runs of the 150 ns form's deck gave the 250 ns form's figures, note "Supply bench: the last
+100 ns of the run were read for nothing"); the deck's other change since the second cut's run is the
+root buffer's joined devices, and what moved these figures was not taken apart. The worst period is,
 at every corner, one of the periods that hold a ramp (ending 2.5 to 4.4 ns after the ramp's start,
 inside the 5 ps grid), no longer the proportional pump's kick 70 to 130 ns later: the smaller I_P
-and the longer R_OP C_DEC made the kick smaller (at tt the up window's worst, +7.47 ps at 603.8 ns,
-is such a kick). What is left of the ramp periods was not taken apart in this run (the VDD-to-VC
-path through the regulator, -35 dB at 1 MHz in the noise bench's `.ac`, and the buffer's output
-inverter on VDD). At ss the loop had not wholly settled when the step came: the locked mean's
-periods spread by 14.1 ps and the static phase error before the step is 117.5 ps (27.8 / 6.9 ps at
-tt / ff), with f_out 390 ppm above 800 MHz; the bench's lock criterion held (within 500 ppm).
+and the longer R_OP C_DEC of the second cut made the kick smaller (at tt the up window's worst,
++7.47 ps at 603.8 ns, is such a kick). What is left of the ramp periods was not taken apart in this
+run (the VDD-to-VC path through the regulator, -35 dB at 1 MHz in the noise bench's `.ac`, and the
+buffer's output inverter on VDD). At ss the loop had not wholly settled when the step came: the
+locked mean's periods spread by 14.1 ps and the static phase error before the step is 27.8 / 117.5 /
+6.9 ps at tt / ss / ff, with f_out 390 ppm above 800 MHz at ss; the bench's lock criterion held
+(within 500 ppm).
 
-The rows after them: with the output buffer's inner stages on their own supply alone, on the
-regulator before (section "Output buffer"; rows 4 to 6): `signoff sim signoff/pll.toml supply --corner C -j 1 --out build/me/sup2-C` on commit 3789767's
-sources (schematic of ebb_outbuf as frozen; the regulated ring as extracted), 4 to 5 minutes of
-processor time a corner; the seventh row is the same bench on the sources before the change (commit
-abc9efd, in a copy under build/base), run the same hour. The buffer no longer moves the periods that
-hold the ramps: at tt those read -7.91 / -8.38 ps (up) and +5.23 / +6.64 ps (down) where the ring's
-node P1 reads -6.18 / -8.28 and +7.28 / +6.39 ps, and at ss the up ramp's largest is -5.34 ps
-(-18.88 ps with the buffer on VDD, P1 -8.70 ps). Every corner's figure is now the proportional pump's
-kick, 74 to 133 ns after a step; the phase that the loop takes back is as before (REF-to-FB offset
-from its locked value: -205 / -241 / -193 ps at tt / ss / ff after the up step; -238 ps at ss with the
-buffer on VDD). The kick's figure depends on where the ring's edges fall against the pump's pulse, and
-the buffer's delay moves them (in the locked loop CLK_OUT keeps its place against REF, so more delay
-from P1 to CLK_OUT puts the ring's edges earlier against the pulse: at ss 543 against 495 ps, and the
-next P1 edge comes 343 against 410 ps after the pulse's start): at ss the kick's shift of the ring's
-phase now falls more wholly in one CLK_OUT period (-4.8 / +26.3 ps in the two periods after the pulse,
-against -3.8 / +24.3 ps with the buffer on VDD), at ff less wholly with the buffer's first sizes
-(-24.7 / -10.2 ps, 33 ps more delay) than with the final ones (-27.4 / -8.2 ps), and at tt the kick
-is split (+10.3 / +17.0 ps) (note "Supply bench: the pump's kick lands by the buffer's delay").
-So on those sources tt met the 25 ps row and ss and ff missed it; the goal (10 ps) was missed at every corner, by the
-kick alone.
+The next three rows are the second cut's (the 8-core CI run of commit 10b3337, its 250 ns windows
+and the root buffer's 40 devices apart). The rows after those: with the output buffer's inner stages
+on their own supply alone, on the regulator before (section "Output buffer"; rows 7 to 9): `signoff
+sim signoff/pll.toml supply --corner C -j 1 --out build/me/sup2-C` on commit 3789767's sources
+(schematic of ebb_outbuf as frozen; the regulated ring as extracted), 4 to 5 minutes of processor
+time a corner; the tenth row is the same bench on the sources before the change (commit abc9efd, in
+a copy under build/base), run the same hour. The buffer no longer moves the periods that hold the
+ramps: at tt those read -7.91 / -8.38 ps (up) and +5.23 / +6.64 ps (down) where the ring's node P1
+reads -6.18 / -8.28 and +7.28 / +6.39 ps, and at ss the up ramp's largest is -5.34 ps (-18.88 ps
+with the buffer on VDD, P1 -8.70 ps). Every corner's figure is now the proportional pump's kick, 74
+to 133 ns after a step; the phase that the loop takes back is as before (REF-to-FB offset from its
+locked value: -205 / -241 / -193 ps at tt / ss / ff after the up step; -238 ps at ss with the buffer
+on VDD). The kick's figure depends on where the ring's edges fall against the pump's pulse, and the
+buffer's delay moves them (in the locked loop CLK_OUT keeps its place against REF, so more delay
+from P1 to CLK_OUT puts the ring's edges earlier against the pulse: at ss 543 against 495 ps, and
+the next P1 edge comes 343 against 410 ps after the pulse's start): at ss the kick's shift of the
+ring's phase now falls more wholly in one CLK_OUT period (-4.8 / +26.3 ps in the two periods after
+the pulse, against -3.8 / +24.3 ps with the buffer on VDD), at ff less wholly with the buffer's
+first sizes (-24.7 / -10.2 ps, 33 ps more delay) than with the final ones (-27.4 / -8.2 ps), and at
+tt the kick is split (+10.3 / +17.0 ps) (note "Supply bench: the pump's kick lands by the buffer's
+delay"). So on those sources tt met the 25 ps row and ss and ff missed it; the goal (10 ps) was
+missed at every corner, by the kick alone.
 
 Runs: `signoff sim signoff/pll.toml supply --corner C -j 1 --out build/loop/sup2_C` on commit
 2f6b2c0, 4.0 / 5.0 / 5.1 minutes of processor time at tt / ss / ff (ss runs nine open-loop passes
@@ -1585,17 +1618,17 @@ hundredths of a picosecond. A 5 ps bound over the 150 ns after each step, where 
 would cost about five times the run. The locked means moved by 0.015 to 0.019 ps (the last locked
 periods now on the grid).
 
-**What set it with the buffer on VDD** (note "Supply bench: the 5% step moves a CLK_OUT period by 24 to 27 ps"; a scratch
-reading of the old runs' ring node P1 and CLK_OUT edges, at 25 ps steps): the output buffer runs on
-VDD, and its delay (421 / 495 / 370 ps at tt / ss / ff) moves by about 5% of itself (20.6 / 23.4 /
-17.6 ps) with the step, once, in the period or two that hold the ramp: the worst at tt (+24.5 ps
-on the down step now; +25.3 then: the buffer +22.0, the ring +3.3). The regulator passes 1.8 to 2.5
-mV of the 85 to 95 mV step onto VC over the first REF cycle (about -31 to -35 dB), which shortens
-the ring's periods by 6 to 8 ps until the loop pulls VC back; the phase that the clock gains
-meanwhile (REF-to-FB offset to -156 to -215 ps) comes back as the proportional pump's pulse on VC
-at each REF edge, which lengthens (or, after the down step, shortens) one period of each REF
-cycle: the worst at ss (+24.3 ps, 93 ns after the up step) and ff (-26.9 ps, 74 ns after the down
-step).
+**What set it with the buffer on VDD** (note "Supply bench: the 5% step moves a CLK_OUT period by 24
+to 27 ps"; a scratch reading of the old runs' ring node P1 and CLK_OUT edges, at 25 ps steps): the
+output buffer runs on VDD, and its delay (421 / 495 / 370 ps at tt / ss / ff) moves by about 5% of
+itself (20.6 / 23.4 / 17.6 ps) with the step, once, in the period or two that hold the ramp: the
+worst at tt (+24.5 ps on the down step now; +25.3 then: the buffer +22.0, the ring +3.3). The
+regulator passes 1.8 to 2.5 mV of the 85 to 95 mV step onto VC over the first REF cycle (about -31
+to -35 dB), which shortens the ring's periods by 6 to 8 ps until the loop pulls VC back; the phase
+that the clock gains meanwhile (REF-to-FB offset to -156 to -215 ps) comes back as the proportional
+pump's pulse on VC at each REF edge, which lengthens (or, after the down step, shortens) one period
+of each REF cycle: the worst at ss (+24.3 ps, 93 ns after the up step) and ff (-26.9 ps, 74 ns after
+the down step).
 
 ## Loop by N on transistors (make sweep-n)
 
@@ -1604,8 +1637,8 @@ extracted) at every N from 4 to 8, each from preset codes with a 1 ns phase erro
 table's words for that N, target N x 100 MHz, no N step, to 2.0 us, and records each point,
 failures too, in the generated docs/sweep_n.md (the command, the run folders and the commit are
 at its top). Run: `make sweep-n SWEEP_CORNERS=tt,ss,ff SWEEP_JOBS=8` on the clean clone of commit
-508f401 after its CI run (15 points, 17 minutes on 8 cores), the circuits before this cut; not
-rerun on this cut's circuits. Every point locked. Source:
+508f401 after its CI run (15 points, 17 minutes on 8 cores), the circuits before the second cut; not
+rerun on the second cut's circuits (this cut's). Every point locked. Source:
 transistors, ebb_vco extracted; not the model. Not part of CI.
 
 | N | static phase error tt / ss / ff (ps) | power tt / ss / ff (mW) | preset band tt / ss / ff |
@@ -1618,25 +1651,29 @@ transistors, ebb_vco extracted; not the model. Not part of CI.
 
 FB comes before REF at N = 4 and 5 at every corner (negative mean offset; docs/sweep_n.md gives
 the signs). At ss N = 8 the sweep's static phase error (4.7 ps: no N step, the window ending at
-2.0 us) is not the loop bench's (13.8 ps then: after the N step from 7 at 0.6 us, the window
-ending at 2.6 us; 13.42 ps now, the N step at 0.3 us and the window ending at 2.3 us); the two runs
-start and end differently, and the difference was not analysed further. The sweep was not rerun
+2.0 us) is not the loop bench's on the same circuits (13.8 ps: after the N step from 7 at 0.6
+us, the window ending at 2.6 us; 13.42 ps with the N step at 0.3 us and the window ending at 2.3 us,
+the loop bench before the second cut, section "Loop results"); the two runs start and end
+differently, and the difference was not analysed further. On this cut's circuits the loop bench
+gives 53.840 ps at ss (this cut's CI run); the sweep was not rerun on them. The sweep was not rerun
 after the loop deck's passes and run length were cut (scripts/sweep_n.tcl writes its decks with the
 N step after the run's end: checked dry, decks written for N = 4 to 8, not run).
 
 ## Noise budget (bench `noise`: estimates)
 
 Phase noise and random jitter at 800 MHz, N = 8, ss 1.71 V 125 C, with the regulated ring as
-extracted and every other block as its schematic. These are **estimates from simulated
-sensitivities and device noise**: ngspice has no periodic noise analysis and its devices are silent
-in transient, so none of these figures is a measured random jitter, and the deterministic jitter of
-the noiseless loop run (section above) is not random jitter. Run: the 8-core CI run of commit
-10b3337 (bench noise at ss, its decks two at a time; folder build/signoff/pll/spec/noise/ss). The
+extracted and every other block as its schematic. These are **estimates from simulated sensitivities
+and device noise**: ngspice has no periodic noise analysis and its devices are silent in transient,
+so none of these figures is a measured random jitter, and the deterministic jitter of the noiseless
+loop run (section above) is not random jitter. Run: the 8-core CI run of commit c8a6477, this cut
+(bench noise at ss, its decks two at a time; folder build/signoff/pll/spec/noise/ss, command.log).
+Since this cut the bench's runs load CLK_OUT with the clock tree's root buffer with its parallel
+devices joined (the same circuit; every figure below the same to its printed digit (jitter_pump_i_ps
+0.6613, 0.66 in the table below) as in the 8-core CI run of commit 10b3337, the second cut's). The
 same conversion, `python3 scripts/noise_budget.py convert FOLDER`, recomputes every figure below
-from that run folder's files. Before this cut: `signoff sim signoff/pll.toml noise --corner ss -j 1
---out build/me/nb2-ss` on commit b54bef6 (the circuits of commit abc9efd), in brackets below where
-a figure moved. The other corners: docs/noise_corners.md (`make noise-corners`, not
-in CI).
+from that run folder's files. Before the second cut: `signoff sim signoff/pll.toml noise --corner ss
+-j 1 --out build/me/nb2-ss` on commit b54bef6 (the circuits of commit abc9efd), in brackets below
+where a figure moved. The other corners: docs/noise_corners.md (`make noise-corners`, not in CI).
 
 Method (scripts/noise_budget.py, with scripts/noise_model.tcl):
 - The blocks are measured at the corner (scripts/char.tcl), and the 800 MHz point found in the
@@ -1665,16 +1702,19 @@ Method (scripts/noise_budget.py, with scripts/noise_model.tcl):
   ps for the continuous-time one** (3.60 against 3.53 ps before); where in frequency the sampled
   loop passes more was not taken apart.
 - Integrated 10 kHz to 50 MHz: jitter = sqrt(2 integral L(f) df) / (2 pi f0).
-- The code's tests (tests/test_noise.tcl): a synthetic run folder whose ISF, device noise, pumps and
-  supply have a phase noise known in closed form, each part tight enough to catch a factor of 2
-  (the three stages, the on-time factor, the VC path's sign, the ring's VC noise kept out of the
-  regulator's, the supply's factor); the worse loop picked in both orders; missing and garbled
-  inputs fail.
+- The code's tests (tests/test_noise.tcl): known answers for every source (ring, regulator, bias,
+  integral and proportional pumps, DAC, REF input and PFD, supply), free-running and closed loop,
+  at offsets below, inside and above the loop's bandwidth, from a run folder written for the test
+  (tests/cases/noise/known: every column of the budget by source at every offset and each printed
+  figure from hand formulas; the VDD-to-VC transfer with a 60 degree phase, so that a sign shows);
+  the worse loop picked in both orders; missing and garbled inputs fail. 71 planted single-line
+  errors (a factor of 2 and a sign in every source's line, and the seven of the note "Noise budget:
+  its tests let six of seven planted errors pass"), each in a copy of the code, each failed a test.
 
-By source, device noise (the row jitter; ss, the 8-core CI run of commit 10b3337). The free-running columns are the
-oscillator-side sources without the loop; for the in-loop sources (pumps, DAC, REF) the figure in
-parentheses is the source referred to the PFD input times N squared, its level in band. Closed loop:
-the sampled loop.
+By source, device noise (the row jitter; ss, the 8-core CI run of commit c8a6477, this cut; the
+bench's printed figures). The free-running columns are the oscillator-side sources without the loop;
+for the in-loop sources (pumps, DAC, REF) the figure in parentheses is the source referred to the
+PFD input times N squared, its level in band. Closed loop: the sampled loop.
 
 | source | white at 1 MHz, free-running (dBc/Hz) | flicker at 1 MHz, free-running (dBc/Hz) | closed loop at 1 MHz (dBc/Hz) | jitter, white part (ps rms) | jitter, flicker part (ps rms) | jitter (ps rms) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -1685,9 +1725,9 @@ the sampled loop.
 | REF input, PFD | (-133.8) | (white: the edge's sampled noise) | -133.3 | 0.17 | - | 0.17 |
 | bias (NB into the buffer) | -157.3 | -158.8 | -168.2 | 0.01 | 0.00 | 0.01 |
 | pump DAC | (-144.0) | (-154.5) | -148.0 | 0.03 | 0.01 | 0.03 |
-| **total** | -95.1 (the oscillator-side sources) | | **-108.0** | | | **2.42** (continuous-time loop 2.37; row jitter: at most 10; stretch rows 8 and 3 (jitter_goal), both met) |
+| **total** | -95.1 (the oscillator-side sources) | | **-108.0** | | | **2.42** (continuous-time loop 2.37; row jitter: at most 10, met; jitter_stretch (at most 8, stretch) met; jitter_goal (at most 3, binding since this cut) met; jitter_aim (at most 2, stretch, new in this cut) **not met**) |
 
-Before this cut (build/me/nb2-ss): the ring 2.73 ps (its flicker part 2.35), the regulator 2.20 ps
+Before the second cut (build/me/nb2-ss): the ring 2.73 ps (its flicker part 2.35), the regulator 2.20 ps
 (flicker 2.04), the integral pump 0.75, the proportional pump 0.28, NB 0.08, total 3.60 ps. The
 regulator's line fell by half and is now mostly white (its long bias devices, R_M = 2); the
 ring's fell (its larger nfets, and the higher loop bandwidth: 6.0 against 4.5 MHz at N = 8, ss);
@@ -1700,29 +1740,41 @@ The ring's **1/f^3 corner**, where its flicker part meets its white part: **7.5 
 the total, then the regulator's white part; of the in-loop sources the integral pump's is the
 largest in band.
 
-**The supply** (its own line, not in the row jitter). The estimate takes a supply noise that the
-IP may meet in a many-core processor: a white density of **1 uV/sqrt(Hz)** (10 mV rms from 10 kHz
-to 100 MHz: the cores' switching noise as it reaches a shared 1.8 V rail after the package's
-decoupling), and **10 uV/sqrt(Hz) from 1 to 10 MHz** (30 mV rms: the band of the package-to-board
-resonance of a processor's power delivery, where its droops sit, and which straddles this loop's
-bandwidth, 6.0 MHz at N = 8 at ss (model bench, the 8-core CI run of commit 10b3337), where the
-loop rejects the oscillator's noise least). The whole, 32 mV rms, puts three standard deviations
-(96 mV) at about the specification's supply tolerance of 5% (90 mV). Two paths
-are counted, added as complex numbers and shaped as the oscillator's sources: the regulator, from
-its supply to VC (`.ac` at the 24 bias points, VC free, their mean): **-35.0 dB** at 10 kHz and
-1 MHz, -33.9 dB at 10 MHz, -27.4 dB at 50 MHz, through K_V (-29.6 dB to 10 MHz before); and the
-output buffer's delay against its VDD, **-0.026 ps/mV** (a 10 mV step of its supply in the op run;
--0.259 ps/mV before, the buffer's inner stages then on VDD). With that spectrum: **28.5 ps rms**
-(the regulator's path 28.3, the buffer's 0.69; 61.6 ps before, 61.3 and 7.3), -74.3 dBc/Hz
-free-running and -87.6 dBc/Hz closed-loop at 1 MHz; with the device noise, 28.6 ps. A quieter supply scales it: the jitter is proportional to the supply's noise amplitude.
-Not counted: the supply's path into the pumps, the DAC, the bias, the divider and the PFD.
+**The supply** (its own line, not in the row jitter). The supply's noise spectrum is an
+**assumption**, neither specified nor measured: a white density of **1 uV/sqrt(Hz)** (10 mV rms
+from 10 kHz to 100 MHz) and **10 uV/sqrt(Hz) from 1 to 10 MHz** (30 mV rms), taken as what a
+shared 1.8 V rail of a many-core processor might carry after its package's decoupling, with a
+package-to-board resonance that straddles this loop's bandwidth (6.0 MHz at N = 8 at ss, model
+bench, this cut's CI run), where the loop rejects the oscillator's noise least. The whole, 32 mV
+rms, puts three standard deviations (96 mV) at about the specification's supply tolerance of 5% (90
+mV). Two paths are counted, added as complex numbers and shaped as the oscillator's sources: the
+regulator, from its supply to VC (`.ac` at the 24 bias points from 10 kHz to 1.2 GHz, VC free,
+their mean): **-35.0 dB** at 1 MHz (-35.0 at 10 kHz, -33.9 at 10 MHz, -27.4 at
+50 MHz, -35.4 at 1 GHz), its least rejection **-27.0 dB near 71 MHz**, through
+K_V (-29.6 dB to 10 MHz before the second cut); and the output buffer's delay against its VDD,
+**-0.026 ps/mV** (a 10 mV step of its supply in the op run; -0.259 ps/mV before the second cut,
+the buffer's inner stages then on VDD). On the assumed spectrum: **28.46 ps rms** (the
+regulator's path 28.32, the buffer's 0.69; 61.6 ps before the second cut, 61.3 and
+7.3), -74.3 dBc/Hz free-running and -87.6 dBc/Hz closed-loop at 1 MHz; with the device
+noise, 28.56 ps. So that another spectrum can be weighed, the bench prints the jitter per 1
+uV/sqrt(Hz) of white supply noise in each decade (supply_sens_*, closed loop; ps rms, estimates):
 
-**At every corner** (docs/noise_corners.md, generated by `make noise-corners NOISE_JOBS=2` from
-build/noise_corners/tt, ss and ff after the CI run, on this branch's commits of 10b3337's circuits
+| decade | 10 to 100 kHz | 0.1 to 1 MHz | 1 to 10 MHz | 10 to 100 MHz | 0.1 to 1 GHz |
+| --- | --- | --- | --- | --- | --- |
+| ps rms per 1 uV/sqrt(Hz), ss | 0.0625 | 0.933 | 2.82 | 3.08 | 1.12 |
+
+A density of D uV/sqrt(Hz) over a decade gives D times its figure; decades add as squares. Each
+figure is over its own decade only: the two above 50 MHz lie beyond the band of the row jitter
+(10 kHz to 50 MHz). The jitter is proportional to the supply's noise amplitude. Not counted: the
+supply's path into the pumps, the DAC, the bias, the divider and the PFD.
+
+**At every corner, the second cut's record** (docs/noise_corners.md as generated then, not rerun on
+this cut; `make noise-corners NOISE_JOBS=2` from build/noise_corners/tt, ss and ff after the CI run
+of commit 10b3337, on commits of 10b3337's circuits
 (only the docs and scripts/plots.tcl differ), one corner after the other with the bench's decks two
 at a time: 5.8 to 6.7 minutes of wall time a corner; not in CI, whose bench runs at ss alone; the
 ss figures equal the CI run's to the digit): jitter_rms_ps **2.63 / 2.42 / 2.09 ps** at tt / ss /
-ff (estimates; 4.01 / 3.60 / 3.47 ps before this cut, commit 71045e2), the sampled loop the worse
+ff (estimates; 4.01 / 3.60 / 3.47 ps before the second cut, commit 71045e2), the sampled loop the worse
 at each (the continuous-time loop's 2.56 / 2.37 / 2.02 ps); the ring's share 2.18 / 1.99 / 1.72
 ps, mostly flicker (1.88 / 1.65 / 1.53), and the regulator's 1.26 / 1.10 / 1.02 ps, mostly white
 (1.15 / 1.03 / 0.86); the ring's 1/f^3 corner 11.5 / 7.5 / 17.6 MHz; the supply line 25.8 / 28.5 /
@@ -1740,30 +1792,45 @@ build/signoff/pll/spec/noise/ss; estimates); its closed-loop total is the sample
 ## What is not met
 
 Every binding row of the specification has a bench and is met at every corner and temperature it
-names in the 8-core CI run of commit 10b3337. `signoff/pending` holds the parts and the stretch
-rows (printed by signoff, gating nothing) that are not met, each with its figures: the second drawn
-block (the pump group, signoff/pump.limits.toml) is not drawn yet; supply_step_goal (at most 10 ps)
-is missed at tt (10.56 ps) and ff (12.59 ps) and met at ss (9.93 ps); period_spread (at most 3
-ps) is missed at ss (9.41 ps; 2.49 / 1.78 ps at tt / ff) and ref_spur (at most -60 dBc) at every
-corner (-54.2 / -42.6 / -57.9 dBc), both the proportional pump's kick on VC at each REF edge, which
-decays with R_OP C_DEC (3 to 4 ns at tt and ss since this cut's regulator). The stretch rows
-range_high_margin (923.4 MHz at ss 125 C, 800 MHz inside bands 0 and 1 there), range_low_margin
-(335.1 MHz at ff 125 C), power_goal (5.774 mW at tt), supply_step (12.59 ps at worst, ff),
-jitter_stretch and jitter_goal (2.416 ps at ss, an estimate) are met.
+names in the 8-core CI run of commit c8a6477 (this cut), range_high_margin, range_low_margin and
+jitter_goal among them (binding since this cut). `signoff/pending` holds the parts and the stretch
+rows (printed by signoff, gating nothing) that are not met; with this run's figures:
 
-The binding rows' thinnest margins in that run: lock_all at ss (the offsets spread by 83.0 ps
-over the lock window against the criterion's 100 ps: the N step's slow tail, zeta 1.86 at N = 8;
-section "Loop results"), bw_n4 at ff (7.314 against 8 MHz) and pfd_cp_offset (115.8 against 200
-ps, N = 4).
+- **pump**: the second drawn block, the pump group (signoff/pump.limits.toml, row
+  drawn_pump_offset), is not drawn yet: no layout, no SPICE level of it and no configuration.
+- **supply_step_goal** (at most 10 ps): missed at tt, ss and ff: period_dev_ps 10.559 / 10.114 /
+  12.601 ps at tt / ss / ff, bench supply (section "Supply step": the worst period is the one that
+  holds a ramp).
+- **period_spread** (at most 3 ps): missed at ss, 9.413 ps (2.485 / 1.775 ps at tt / ff, met), bench
+  loop: the proportional pump's kick on VC at each REF edge, which decays with R_OP C_DEC (3 to 4 ns
+  at tt and ss since the second cut's regulator), at ss with the N step's slow tail still in the
+  window (section "Loop results").
+- **ref_spur** (at most -60 dBc): missed at every corner, -54.19 / -42.57 / -57.93 dBc at tt / ss /
+  ff, bench loop (the same kick).
+- **jitter_aim** (at most 2 ps at ss, new in this cut): missed, 2.416 ps at ss (an estimate from
+  .noise and the impulse sensitivity function), bench noise (section "Noise budget").
+- **damping_n4** (model.zeta_n4 from 0.8 to 1.3, new in this cut): missed at tt and ss, 1.374 /
+  1.897 / 1.276 at tt / ss / ff (met at ff), bench model (section "Loop by N and corner").
+- **damping_n8** (model.zeta_n8 from 0.8 to 1.3, new in this cut): missed at tt and ss, 1.594 /
+  1.857 / 1.127 at tt / ss / ff (met at ff), bench model.
 
-**Outside the specification's corners** (`make skew`, not in CI, and not run on this cut's
-circuits: docs/skew.md, the model on the blocks measured at each point, commit 280b00b, the same
-figures as on 5f83e54, the cut before): at sf, -40 C, 1.71 V the bandwidth at N = 4 is
-8.128 MHz, above the bw_n4 row's 8 MHz (every other figure of the five points within its row's
-limits, and every cold start locks). The pump table's N = 4 words were chosen at tt, ss and ff;
-there 400 MHz is taken in a lightly loaded band near the bottom of the control range, where the
-oscillator's gain is 1.6 times tt's. A scratch calculation with the model's response (no bench
-run) gives ICPI 9, ICPP 7 at N = 4 within 4.15 to 7.10 MHz and 1.66 dB at worst over those five
-points and tt, ss and ff; the table is unchanged until a bench run of that row (note "Model: the
-bandwidth at N = 4 above 8 MHz at sf, -40 C, 1.71 V"). At fs, -40 C the static phase error
+The other stretch rows are met: power_goal (5.774 mW at tt), supply_step (12.601 ps, ff at worst),
+jitter_stretch (2.416 ps at ss, an estimate).
+
+The binding rows' thinnest margins in that run: lock_all at ss (the offsets spread by 83.0
+ps over the lock window against the criterion's 100 ps: the N step's slow tail, zeta 1.86 at
+N = 8; section "Loop results"), bw_n4 at ff (7.314 MHz against 8 MHz), jitter_goal (2.416
+against 3 ps, an estimate), the flow's hold slack at ff (0.1094 ns) and pfd_cp_offset
+(114.91 ps (sample 13) against 200 ps, N = 4).
+
+**Outside the specification's corners: the earlier cut's record** (commit 280b00b, `make skew` as it
+then was: the model bench alone, on the blocks measured at each point; not in CI, and not run on the
+second cut's circuits; the same figures as on 5f83e54, the cut before it): at sf, -40 C, 1.71 V the
+bandwidth at N = 4 is 8.128 MHz, above the bw_n4 row's 8 MHz (every other figure of the five points
+within its row's limits, and every cold start locks). The pump table's N = 4 words were chosen at
+tt, ss and ff; there 400 MHz is taken in a lightly loaded band near the bottom of the control range,
+where the oscillator's gain is 1.6 times tt's. A scratch calculation with the model's response (no
+bench run) gives ICPI 9, ICPP 7 at N = 4 within 4.15 to 7.10 MHz and 1.66 dB at worst over those
+five points and tt, ss and ff; the table is unchanged until a bench run of that row (note "Model:
+the bandwidth at N = 4 above 8 MHz at sf, -40 C, 1.71 V"). At fs, -40 C the static phase error
 estimate at N = 4 is 149.8 ps, against the 150 ps to which the table's rows were chosen.
