@@ -146,8 +146,8 @@ supplied the whole of the ring's current through a class-A amplifier (R_M = 1, i
 the ring's current, 4.6 times that current from VDD); the feed-forward one draws about twice the
 ring's current from VDD, at about twice the R_OP: at the 800 MHz point at tt 25 C (band 3, the
 extraction; ebb_vreg's operating point, run build/me/merge-x1) ring and regulator draw 1.24 mA
-against the ring's 0.60 mA, and R_OP is 196.8 ohm (104.2 ohm before, oscillator table of the cut
-before). The bias devices are long (MB1 L = 6 um, the pfet units L = 1 um, the tail
+against the ring's 0.60 mA, and R_OP is 196.8 ohm (104.2 ohm before the second cut, oscillator
+table below). The bias devices are long (MB1 L = 6 um, the pfet units L = 1 um, the tail
 mirror L = 2 um) for their flicker noise, which reaches VC through MFF and the tail (notes "ebb_vreg:
 the feed-forward current put its bias chain's noise on VC" and "ebb_vreg: a long law device follows
 the ring's current poorly; VC above VINT when cold").
@@ -249,7 +249,7 @@ most 360 MHz), binding rows since this cut (stretch rows before): fmax at ss 125
 bands, band 1 at VINT = 1.2379 V (22 mV under the top of the control range; band 1 reaches 825.5 MHz
 at the top) and band 0 (923.4 MHz at the top); fmin at ff 125 C is 335.1 MHz (16% under 400 MHz,
 24.9 MHz under 360). The ring and regulator draw 1.8 to 2.5 mW at the 800 MHz point against 4.0 to
-6.1 mW before this cut (the feed-forward regulator: section "Oscillator control range"), and R_OP
+6.1 mW before the second cut (the feed-forward regulator: section "Oscillator control range"), and R_OP
 there is 161 to 278 ohm against 92 to 150. VC lies up to 21.0 mV above VINT at ss -40 C (at the
 bottom of the range, where the feed-forward current exceeds the ring's) and up to 84 mV under it at
 ff 125 C (the top). The bands overlap by about 90% of their span: the bank's unit is small against
@@ -1342,18 +1342,16 @@ KLU; the deck saves only the eight vectors that it and the figures read.
 The 8-core CI run of commit c8a6477, this cut (`tclsh scripts/tables.tcl loop tt=F ss=F ff=F`, F its
 build/signoff/pll; the transistors with ebb_vco extracted, the model beside them). The deck since
 this cut loads CLK_OUT with the clock tree's root buffer with its parallel devices joined (the same
-circuit; the bench at tt: static_phase_error_ps 23.310 against 23.313 in the 8-core CI run of commit
-10b3337, the second cut's, whose figures otherwise agree with these to the last printed digit
-(static_phase_error_ps 23.310 against 23.313; offset_mean_ps 23.310 against 23.313; offset_spread_ps
-4.852 against 4.851; offset_spread_ps 82.954 against 82.953; offset_spread_ps 0.657 against 0.656;
-fout_mhz 800.010633 against 800.010631; fout_mhz 800.142210 against 800.142209; fout_mhz 800.002818
-against 800.002817)), and keeps its bound of 25 ps a step through the whole run: a step left free
-before the window moved the figures by up to 9 ps (note "Loop and supply decks: the step cannot be
-left free outside the windows that are read"). Before the second cut: the table as it stood
-(`signoff sim signoff/pll.toml loop --corner C -j 1 --out build/loop/C1`, tt on commit 43512ff and
-ss and ff on 51d4369, the circuits of commit abc9efd and the deck as now; the two-core CI run of
-commit e207fd3 gave the same figures within the bench's tolerances but phase_step_err_pct and
-n_step_err_pct, 9.06 / 14.44 / 11.76 and 6.58 / 6.43 / 4.32, with the characterisation of that run).
+circuit; the bench at tt: static_phase_error_ps (and offset_mean_ps) 23.310 against 23.313 in the
+8-core CI run of commit 10b3337, the second cut's, whose other figures agree with these to the
+printed digit but offset_spread_ps and fout_mhz, one unit of their last digit at each corner), and
+keeps its bound of 25 ps a step through the whole run: a step left free before the window moved the
+figures by up to 9 ps (note "Loop and supply decks: the step cannot be left free outside the windows
+that are read"). Before the second cut: the table as it stood (`signoff sim signoff/pll.toml loop
+--corner C -j 1 --out build/loop/C1`, tt on commit 43512ff and ss and ff on 51d4369, the circuits of
+commit abc9efd and the deck as now; the two-core CI run of commit e207fd3 gave the same figures
+within the bench's tolerances but phase_step_err_pct and n_step_err_pct, 9.06 / 14.44 / 11.76 and
+6.58 / 6.43 / 4.32, with the characterisation of that run).
 
 | figure | tt | ss | ff | before the second cut: tt / ss / ff |
 | --- | --- | --- | --- | --- |
