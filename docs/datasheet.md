@@ -796,6 +796,25 @@ times to start and currents (within 0.01 ns and 0.001 uA) and start_en_ns 0.06 t
 the kit resistor's corner (-10% at ss, +12% at ff; note "ebb_bias: a plain beta multiplier misses
 +-30% over the corners").
 
+**This cut** (the 8-core CI run of commit c8a6477, folders build/signoff/pll/spec/bias/C_temp_T, each
+run.log; the bench as above, the circuits of the second cut, whose output buffer takes NB through
+its 100 kohm and 0.85 pF filter):
+
+| corner | started | time to start (us, from the ramp's start) | NB reading (uA) | PB reading (uA) | su_frac | EN after the supply: started, ns after EN, su_frac_en |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt -40 C | 1 | 0.843 | 20.65 | 19.14 | 1.3e-11 | 1, 40.8, 1.3e-11 |
+| tt 125 C | 1 | 0.808 | 20.44 | 19.45 | 5.1e-07 | 1, 90.1, 5.1e-07 |
+| ss -40 C | 1 | 0.903 | 18.72 | 16.94 | 7.6e-12 | 1, 64.8, 7.6e-12 |
+| ss 125 C | 1 | 0.873 | 18.54 | 17.42 | 4.0e-07 | 1, 123.5, 4.0e-07 |
+| ff -40 C | 1 | 0.788 | 23.11 | 21.72 | 2.4e-11 | 1, 23.6, 2.4e-11 |
+| ff 125 C | 1 | 0.751 | 22.84 | 21.93 | 7.0e-07 | 1, 64.5, 7.0e-07 |
+
+started = 1 at every point, and the start-up branch at most 7.0e-7 of the bias current. The
+currents and the times from the ramp are those of the table above within 0.01 uA and 0.025 us; the
+second copy's start after EN takes 23.6 to 123.5 ns against 8.5 to 69.0 ns there (the cause, with
+the buffer's NB filter on NB since then among the changes, not taken apart here). The table above is of commit 19bdaa4's working tree,
+before the second cut.
+
 **A start-up device left half on** (a scratch copy of the tree at commit 35bf973, not a product
 switch: MNs2's gate wired to PC in place of ST, a diode from PC to SX; `make netlists` and
 `signoff sim` of the bias bench at each corner there): started = 0 at tt 125 C, ss 125 C, ff -40 C
