@@ -46,10 +46,15 @@
 # after a step (the datasheet's section "Supply step"): the bench fails, with no period figure,
 # when a window's worst period ends within 30 ns of the window's end (supplyfig::settled), so that
 # a worst pushed later asks for longer windows rather than being cut off.
-# Tolerance: none is taken; the figures are this deck's own at the bounds above. Hand runs of this
-# deck at tt, ss and ff (build/me/sup_C_150, the run folders' start-up file) printed every figure
-# of the reference run of the 250 ns form, digit for digit (period_dev_ps 10.559 / 9.930 / 12.589);
-# note "Supply bench: the last 100 ns of the run were read for nothing".
+# Tolerance: the periods that hold or follow a ramp within 0.4 ps, every other figure to its
+# printed digit. Hand runs of this deck at tt, ss and ff (build/me/sup_C_150, the run folders'
+# start-up file) printed every figure of the reference run of the 250 ns form, digit for digit
+# (period_dev_ps 10.559 / 9.930 / 12.589; note "Supply bench: the last 100 ns of the run were read
+# for nothing"). With the clock tree's root buffer's parallel devices joined (the same circuit;
+# the 8-core CI run of commit c8a6477) the ramps' periods moved by up to 0.36 ps: at ss up -8.227
+# against -8.582 and down 10.114 against 9.930 ps, at ff 12.601 against 12.589, at tt the same;
+# the locked mean, its spread and the lock before the step the same to their digits (note
+# "Supply bench: the ramps' periods move with the solver's rounding").
 # Prints (scripts/supply_figures.tcl for the definitions; edges at VDD/2 of the nominal VDD):
 #   period_dev_ps          the larger magnitude of the two windows' worst deviation of a CLK_OUT
 #                          period from the locked mean (the row's figure)
