@@ -10,11 +10,11 @@ c8a6477 against the `make times` run of commit b23ccea, /work/base). The locked 
 digits; in the loop bench the same change moved the static phase error by 3 fs (23.313 to 23.310
 ps at tt).
 
-**Cause.** Not taken apart. The periods read are those that hold a 1 ns supply ramp, resolved by
+**Cause.** Not taken apart; what follows is a reading, not a measured cause. The periods read are those that hold a 1 ns supply ramp, resolved by
 the 5 ps grid of PWL corners around it; a grid corner is a breakpoint, after which ngspice cuts
 the step, and the truncation control then sets the points between the corners. The join changes
-the matrix's order and so the rounding of each point, which moves the time points inside the
-grid; at the ramps, where the ring's supply and the buffer's edges move fastest, that reads as a
+the matrix's order and so the rounding of each point, which would move the time points inside the
+grid; at the ramps, where the ring's supply and the buffer's edges move fastest, that could read as a
 few tenths of a picosecond (the grid's own entry leaves about 1 ps: note "Loop and supply decks:
 the step cannot be left free outside the windows that are read").
 
