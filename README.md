@@ -34,18 +34,17 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the 8-core CI run of commit 10b3337 (`.ci/run` on a clean clone, empty HOME):
-**SIGNOFF PASS** on `signoff/pll.toml` (every binding row met at every corner and temperature it
-names, its three planted slips caught); its `signoff/vco.toml` failed on one vcox run (below), and
-after the vcox bench's fix (commit 713f12b) the 8-core CI run of commit cffe47a (`make test` 2139 s;
-section "Run time" below) ended **SIGNOFF PASS** on both configurations, every figure of
-`signoff/pll.toml` the same to its last digit as 10b3337's. The rows that run at -40 and 125 C (range,
-overlap, duty, divider, bias) give the worse of the two, or the span of both for a row with two
-limits; a figure printed "at least" or "at most" is the end of its bench's search, a bound (the
-divider divides at the top of its fmax search, 2000 MHz, and at the floor of its fmin search, 50
-MHz). pfd_cp_offset is the worst of the N = 8 and N = 4 lock points over the 20 samples (115.8 ps
-at N = 4, sample 13; at most 6.8 ps at N = 8). Source: **extraction of ebb_vco, schematic of the
-other blocks** is the transistors with the drawn regulated ring as extracted from its layout (`make
+each corner, from the 8-core CI run of commit c8a6477 (`.ci/run` on a clean clone, empty HOME;
+section "Run time"): **SIGNOFF PASS** on `signoff/pll.toml` (every binding row met at every corner
+and temperature it names, its three planted slips caught) and on `signoff/vco.toml`. The two-core
+run of the same sources (commit aa4f40c, README only after c8a6477; section "Run time") is the
+final run of this cut. The rows that run at -40 and 125 C (range, overlap, duty, divider, bias)
+give the worse of the two, or the span of both for a row with two limits; a figure printed "at
+least" or "at most" is the end of its bench's search, a bound (the divider divides at the top of
+its fmax search, 2000 MHz, and at the floor of its fmin search, 50 MHz). pfd_cp_offset is the
+worst of the N = 8 and N = 4 lock points over the 20 samples (114.9 ps at N = 4, sample 13; at
+most 51.0 ps at N = 8, sample 15). Source: **extraction of ebb_vco, schematic of the other
+blocks** is the transistors with the drawn regulated ring as extracted from its layout (`make
 pex`) and every other block as its leaf cells' xschem netlists with the kit's junction areas and
 estimated wire loads; **schematic** is the leaf cells alone; **model** is model/ with its
 parameters measured by the same run at the same corner, on the same netlists; the jitter rows are
@@ -55,31 +54,53 @@ scripts/tables.tcl results build/signoff/pll` on that run (the datasheet's summa
 table); signoff's own notes label the rows "on the schematic" for a kind-models run, while the
 benches that hold ebb_vco simulate its extraction (`signoff/pll.toml`'s layout key).
 
-Stretch rows (the design's aims beyond the binding rows) are printed in the table and gate nothing.
-Met in this run: range_high_margin (923.4 MHz at ss 125 C against 880), range_low_margin (335.1
-MHz at ff 125 C against 360), power_goal (5.774 against 6 mW at tt), supply_step (10.56 / 9.93 /
-12.59 ps against 25 at tt / ss / ff), jitter_stretch and jitter_goal (2.416 ps at ss, an
-estimate, against 8 and 3). Not met, each on `signoff/pending`: supply_step_goal (10 ps: missed at
-tt by 0.56 ps and at ff by 2.59 ps, met at ss; the worst periods are now those that hold the
-supply's ramps: datasheet, "Supply step"), period_spread (3 ps: 9.41 ps at ss, met at tt and ff)
-and ref_spur (-60 dBc: -54.2 / -42.6 / -57.9 dBc), both the proportional pump's kick on VC at each
-REF edge (datasheet, "Loop results"). The binding
-rows' thinnest margins in this run: lock_all at ss, where the N step's slow tail (zeta 1.86) leaves
-the offsets spread by 83.0 ps over the lock window against the criterion's 100 ps; bw_n4 at ff,
-7.314 against 8 MHz; pfd_cp_offset, 115.8 against 200 ps. The logic bench lists 10 cases as known
-misses (benches/logic/known_misses.txt: a target just beyond a band's end is held at the range's
-end by the proportional pump with a static phase error that the edge-counting lock detector reads
-as locked; datasheet, "The controller"), which it prints and does not count as failures. The
-flow's figures equal those of the 8-core CI run of commit 4c494f6 (rtl/ and flow/ unchanged since).
+This cut changed no circuit: it made the sign-off cheaper (section "Run time"), put the skewed
+corners under signoff (`make skew`), moved the logic bench onto block figures of these circuits,
+gave the noise budget tests that catch a factor of 2 or a sign in any one of its lines, and timed
+the controller's divided clock at the current oscillator's fastest rate. Against the 8-core CI run
+of commit 10b3337 (the same circuits), every figure is the same to its last printed digit except:
+the duty (within 0.025 points), the PFD and pump offsets (within 1.3 ps: the search now holds its
+lock trial elsewhere in its 0.2 % window; worst 114.9 against 115.8 ps), the supply step's ramp
+periods (10.114 against 9.930 ps at ss, 12.601 against 12.589 at ff: note "Supply bench: the
+ramps' periods move with the solver's rounding"), the static phase error at tt (23.310 against
+23.313 ps) and the flow's slacks (fb now timed at 3.00 / 1.90 ns at ss / ff, from 3.60 / 2.10:
+datasheet, "The controller through the stock OpenROAD flow"). Each bench states in its header the
+tolerance that its figures keep.
+
+Since this cut the range's margins (range_high_margin, 880 MHz; range_low_margin, 360 MHz) and
+jitter_goal (3 ps at ss) are binding rows: met (923.4 MHz at ss 125 C, 335.1 MHz at ff 125 C,
+2.416 ps). Stretch rows (the design's aims beyond the binding rows) are printed in the table and
+gate nothing. Met: power_goal (5.774 against 6 mW at tt), supply_step (10.56 / 10.11 / 12.60 ps
+against 25 at tt / ss / ff), jitter_stretch (2.416 ps at ss, an estimate, against 8). Not met, each
+on `signoff/pending` with its cause: supply_step_goal (10 ps: 10.56 / 10.11 / 12.60 ps; the
+worst periods are those that hold the supply's ramps: datasheet, "Supply step"), period_spread (3
+ps: 9.41 ps at ss, met at tt and ff) and ref_spur (-60 dBc: -54.2 / -42.6 / -57.9 dBc), both the
+proportional pump's kick on VC at each REF edge (datasheet, "Loop results"), jitter_aim (2 ps:
+2.416 ps at ss, an estimate), and damping_n4 and damping_n8 (the model's damping factor from 0.8
+to 1.3: 1.374 / 1.897 / 1.276 at N = 4 and 1.594 / 1.857 / 1.127 at N = 8, met at ff alone). The
+jitter row's figure leaves out the supply: on an assumed supply spectrum (1 uV/rtHz white plus 10
+uV/rtHz from 1 to 10 MHz, neither specified nor measured) the budget's supply line is 28.46 ps at
+ss (`jitter_supply_ps`, an estimate); for another supply the bench prints the jitter per 1 uV/rtHz
+of white supply noise in each decade (`supply_sens_*`): 0.062, 0.93, 2.82, 3.08 and 1.12 ps rms at
+ss for 10-100 kHz, 0.1-1, 1-10, 10-100 MHz and 0.1-1 GHz (the decades add as squares; each over
+its own decade's offsets, so above 50 MHz beyond the jitter row's band), and the regulator rejects
+its supply least near 71 MHz (-27.0 dB; datasheet, "Noise budget"). The binding rows' thinnest
+margins in this run: lock_all at ss, where the N step's slow tail (zeta 1.86) leaves the offsets
+spread by 83.0 ps over the lock window against the criterion's 100 ps; bw_n4 at ff, 7.314 against
+8 MHz; pfd_cp_offset, 114.9 against 200 ps; flow_hold_fast, 0.109 ns. The logic bench lists 10
+cases as known misses (benches/logic/known_misses.txt: a target just beyond a band's end is held at
+the range's end by the proportional pump with a static phase error that the edge-counting lock
+detector reads as locked; datasheet, "The controller"), which it prints and does not count as
+failures.
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
 | range_low | vco.fmin_mhz | <= 400 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
 | range_high | vco.fmax_mhz | >= 800 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
 | band_overlap | vco.overlap_min_pct | >= 10 % | 92.27 (125 C) | 89.14 (125 C) | 94.18 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.71 to 52.39 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| duty_corners | duty.duty_pct | 40 to 60 % | 50.91 to 51.69 (2 values) | 50.81 to 52.32 (2 values) | 50.15 to 51.35 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 115.8 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
+| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.69 to 52.39 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| duty_corners | duty.duty_pct | 40 to 60 % | 50.91 to 51.69 (2 values) | 50.81 to 52.32 (2 values) | 50.15 to 51.34 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 114.9 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
 | divider_fmax | div.fmax_mhz | >= 960 MHz | at least 2000 (-40 C) | 1545 (-40 C) | at least 2000 (-40 C) | schematic, bench div |
 | divider_fmin | div.fmin_mhz | <= 150 MHz | at most 50 (-40 C) | at most 50 (-40 C) | at most 50 (-40 C) | schematic, bench div |
 | bias_startup | bias.started | >= 1 | 1 (-40 C) | 1 (-40 C) | 1 (-40 C) | schematic, bench bias |
@@ -89,7 +110,7 @@ flow's figures equal those of the 8-core CI run of commit 4c494f6 (rtl/ and flow
 | power | loop.power_mw | <= 12 mW (tt) | 5.774 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | model_phase_step | loop.phase_step_err_pct | <= 20 % | 5.78 | 8.35 | 10.54 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
 | model_n_step | loop.n_step_err_pct | <= 20 % | 6.55 | 7.08 | 8.84 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 10.56 | 9.93 | 12.59 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 10.56 | 10.11 | 12.6 | extraction of ebb_vco, schematic of the other blocks, bench supply |
 | bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 6.447 | 6.851 | 7.314 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 6.384 | 6.044 | 6.324 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | peaking_n4 | model.peaking_n4_db | <= 2 dB | 0.815 | 0.478 | 0.924 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
@@ -101,35 +122,34 @@ flow's figures equal those of the 8-core CI run of commit 4c494f6 (rtl/ and flow
 | logic_cases | logic.cases | >= 6 (tt) | 68 |  |  | controller around the model, and Icarus; bench logic |
 | logic_unreachable | logic.unreachable_flagged | >= 1 (tt) | 1 |  |  | controller around the model, and Icarus; bench logic |
 | logic_reset | logic.reset_unknown_outputs | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
-| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.5208 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.0103 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | 1.47 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.0636 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.5461 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.1619 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | 1.271 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.1094 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_derate | flow.derate_pct | >= 5 % (tt) | 5 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_routed | flow.route_violations | <= 0 (tt) | 0 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| range_high_margin (stretch) | vco.fmax_mhz | >= 880 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| range_low_margin (stretch) | vco.fmin_mhz | <= 360 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_high_margin | vco.fmax_mhz | >= 880 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_low_margin | vco.fmin_mhz | <= 360 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
 | power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 5.774 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 10.56 | 9.93 | 12.59 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 10.56 | 10.11 | 12.6 | extraction of ebb_vco, schematic of the other blocks, bench supply |
 | period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 2.485 | 9.413 | 1.775 | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -54.19 | -42.57 | -57.93 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| jitter_goal (stretch) | noise.jitter_rms_ps | <= 3 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter_goal | noise.jitter_rms_ps | <= 3 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter_aim (stretch) | noise.jitter_rms_ps | <= 2 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| damping_n4 (stretch) | model.zeta_n4 | 0.8 to 1.3 | 1.374 | 1.897 | 1.276 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| damping_n8 (stretch) | model.zeta_n8 | 0.8 to 1.3 | 1.594 | 1.857 | 1.127 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 
 The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
-`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the 8-core CI run of commit cffe47a:
+`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the 8-core CI run of commit c8a6477:
 **SIGNOFF PASS**): zero DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched,
 lef and pex passed, the planted slip caught, area 74.6 x 105.5 um = 7,870 um2 (ebb_vco.area_um2 =
-7870.3; 12,252 um2 before the redraw), and its one row met at all six points (table below). In
-the CI run of commit 10b3337 the vcox run at ss -40 C had printed "ERROR vcox: no CLK_OUT crossing
-after 12 ns": the bench's `.ic v(nb)=0.8` held the output buffer's filtered tail bias (about 90 ns
-behind NB since this cut) at 0.8 V through its 24 ns run. The bench now solves NB with a `.nodeset`
-(commit 713f12b; note "vcox bench: NB held by the .ic starved the output buffer at ss -40 C").
+7870.3; 12,252 um2 before the redraw), and its one row met at all six points (table below).
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
 | drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1142 (125 C) | 927.0 (125 C) | 1359 (125 C) | extraction of ebb_vco, bench vcox |
 
-The row's figures are the worse of -40 and 125 C at each corner, from the CI run of commit cffe47a
+The row's figures are the worse of -40 and 125 C at each corner, from the same run
 (build/signoff/vco/spec/values.csv: 1597.7 / 1141.5, 1227.7 / 927.0 and 1977.9 / 1359.3 MHz at
 tt, ss and ff, -40 / 125 C).
 
@@ -137,7 +157,7 @@ The redrawn ring runs at 0.79 to 0.84 of its schematic on bench vcox (0.76 to 0.
 before; the datasheet's table by corner and temperature, working-tree runs of commit 03bee33's
 layout).
 
-### The second cut against commit 7f58336
+### The regulated ring's second cut (commit 10b3337, the circuits of this cut) against commit 7f58336
 
 The regulated ring's second cut (the feed-forward regulator, the ring's larger nfets and the
 banks' larger MIM unit, the proportional DAC's legs at 22/32, the output buffer's inner stages on
