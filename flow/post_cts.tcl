@@ -2,7 +2,7 @@
 # With the tree built, the SDC is read again so that the port budgets count from the mean clock
 # arrival at the registers (flow/ebb_ctrl.sdc), then setup and hold are repaired at the slow and
 # fast corners and the cells legalised again (the step's own repair is off:
-# SKIP_CTS_REPAIR_TIMING = 1). Both corners are loaded in this session, so no Liberty corner is
+# SKIP_CTS_REPAIR_TIMING = 1). Both corners are loaded in this OpenROAD run, so no Liberty corner is
 # named to the SDC (::ebb_liberty_corner unset): fb gets the tightest of its periods, the fast
 # corner's, at both (the SDC's header).
 #
@@ -11,7 +11,7 @@
 # kit buf_1 of delay when its hold slack is still under HOLD_SLACK_MARGIN. The stock hold repair
 # leaves it there: its hold buffer is refused because that buffer's delay at the slow corner
 # exceeds the pin's recovery slack less the setup margin, and that recovery slack is small only
-# because this session times the slow corner at the fast corner's fb period (note "Flow: the
+# because this OpenROAD run times the slow corner at the fast corner's fb period (note "Flow: the
 # divider flop's clear left under the hold margin").
 set ::clock_tree_built 1
 unset -nocomplain ::ebb_liberty_corner
