@@ -217,116 +217,83 @@ in cal_fail.
 
 ## Run time
 
-**This cut on 8 cores.** The 8-core CI run of commit 8efd0c6 (the docs of this cut on cffe47a's
-sources; `.ci/run` on a clean clone, empty HOME, nothing else running on the machine): `make test`
-**1812 s (30.2 minutes)**, both configurations SIGNOFF PASS (`signoff run signoff/pll.toml`: spec
-1371 s, planted slips 302 s; `signoff run signoff/vco.toml`: spec 27 s, its slip 10 s), every figure
-the same to its last digit as cffe47a's. The 8-core CI run of commit cffe47a (`.ci/run` on a clean clone, empty
-HOME; other runs shared the machine: `make noise-corners` with two decks at a time and `make power`
-ran beside it for about its first 25 minutes): `make test` **2139 s (35.7 minutes)**, both
-configurations SIGNOFF PASS (`signoff run signoff/pll.toml`: spec 1714 s, planted slips 291 s;
-`signoff run signoff/vco.toml`: spec 27 s, its slip 7 s). The CI run of commit 10b3337 just before
-it (the same benches but vcox, one other ngspice run beside it) stopped after about 1830 s (30.5
-minutes, the log's file times, 09:59:37 to 10:30:10 UTC, with `apt-get`'s check) at
-`signoff/vco.toml`'s failure (section "Results"): the build, the project's tests and the synthesis
-check 1.6 minutes, `signoff run signoff/pll.toml` 28.3 minutes (its spec check 1431 s, the planted
-slips 268 s), `signoff run signoff/vco.toml` 0.6 minute. Both are over the 25 minutes aimed at on 8
-cores: the 8-core CI run of commit 4c494f6 took 1604 s (26.7 minutes) for `make test`, and this cut
-adds chiefly the PFD and pump bench's longer samples (its charge cycles at REF edges 2 and 3, runs
-to 40.1 ns: about 1.8 processor-minutes a sample against 0.96). No processor time was taken in
-either run (no GNU time, no `make times`). Each bench's runs and wall times in the run of commit
-10b3337, from the run folders' file times (a run from signoff's first file in its folder to its last; processor time not
-measured):
+**Two cores, the final run of this cut.** `.ci/run` on a clean clone of commit aa4f40c under
+`taskset -c 0,1` (so `signoff run -j 2`), empty HOME, nothing else running on the machine (18:11 to
+18:57 UTC): green; `make test` **2727 s (45.5 minutes)**, 87.4 processor-minutes (GNU time over
+`make test`: 5180 s user, 66 s system, the Tcl and Python between the tools included); the whole
+`.ci/run` 2730 s. Both configurations SIGNOFF PASS: `signoff run signoff/pll.toml` spec 34 of 34
+in 2289 s, planted slips 3 of 3 in 340 s; `signoff run signoff/vco.toml` spec 2 of 2 in 31 s, its
+slip in 6 s. Every figure of its `values.csv` is the 8-core run's, digit for digit.
 
-| bench | runs | longest wall, 8 cores (min) | wall, summed, 8 cores (min) | wall, summed, `make times` of d423413 (min) |
-| --- | --- | --- | --- | --- |
-| bias | 6 | 0.1 | 0.5 | 0.4 |
-| div | 6 | 3.6 | 15.3 | 12.3 |
-| duty | 26 | 0.6 | 8.5 | 5.3 |
-| fault band_search_compare (bench logic) | 1 | 3.4 | 3.4 | 4.9 |
-| fault bias_startup_left_out (bench bias) | 6 | 0.1 | 0.3 | 0.2 |
-| fault dac_prop_msb_leg (bench model) | 3 | 1.8 | 5.0 | 5.7 |
-| flow | 1 | 7.4 | 7.4 | 7.8 |
-| logic | 1 | 4.8 | 4.8 | 4.9 |
-| loop | 3 | 13.6 | 38.9 | 34.3 |
-| model | 3 | 3.2 | 8.5 | 6.3 |
-| noise | 1 | 6.1 | 6.1 | 5.2 |
-| pfdcp | 20 | 2.3 | 40.9 | 19.2 |
-| supply | 3 | 9.4 | 26.0 | 21.8 |
-| vco | 6 | 1.5 | 6.9 | 4.7 |
-| vcox (`signoff/vco.toml`) | 6 | 0.3 | 1.6 | 1.4 |
-| all of the above |  |  | 174.1 | 134.4 |
+**Eight cores.** `.ci/run` on a clean clone of commit c8a6477 (the same sources: aa4f40c adds
+README only), empty HOME, the machine otherwise idle but for a reader of files: green; `make test`
+**1035 s (17.3 minutes)**, 96.3 processor-minutes (GNU time: 5700 s user, 76 s system); pll's spec
+check 764 s and planted slips 186 s, vco's 15 s and 6 s; SIGNOFF PASS on both.
 
-**The two-core run was not repeated for this commit.** An estimate of it: the pfdcp bench's
-samples now run their charge cycles on REF edges 2 and 3, to 40.1 ns, and take about 1.8 minutes
-of one core a sample (`signoff/pll.toml`'s comment on the bench; 2.05 minutes of wall time on
-average in this run) against 0.96 before, about 17 processor-minutes more for the 20 samples.
-With that alone, the two-core run of commit e207fd3 (74.9 minutes, 144.2 processor-minutes) would
-take about 84 minutes; the other benches' summed wall times in this run are 16% above `make
-times`'s of commit d423413 (131.6 against 113.8 minutes, pfdcp and vcox left out), a share of it
-the machine's other load, which cannot be told apart from file times: were all of it the benches'
-own, about 94 minutes. So about 84 to 94 minutes on two cores, over the 75 minutes recorded
-before; a timed run (`make times`, or `.ci/run` under `taskset -c 0,1`) would settle it. Each
-bench's `minutes` in `signoff/pll.toml` stays at least twice its longest wall in this run (pfdcp
-40 against 2.3, loop 60 against 13.6, supply 25 against 9.4).
+**Before this cut.** A review's two-core run of commit b23ccea (`.ci/run` under `taskset -c 0,1`,
+other simulations on the machine's other six cores): 8805 s (146.8 minutes) for `make test`,
+277.6 processor-minutes. The 8-core CI run of commit 8efd0c6 (the same sources as cffe47a):
+1812 s (30.2 minutes). The earlier two-core record, commit e207fd3: 4491 s (74.9 minutes).
 
-**Before this commit.** CI must fit a 2-core machine: the recorded run is the two-core one, `.ci/run` on a clean clone of
-commit e207fd3 with an empty HOME under `taskset -c 0,1` (`make signoff` runs `signoff run
--j $(nproc)`, here 2): `make test` **4491 s (74.9 minutes)**, the whole `.ci/run` 74.9 minutes and
-144.2 processor-minutes (user and system, GNU time over `.ci/run`): the build, the project's tests
-and the synthesis check 1.3 minutes, `signoff run signoff/pll.toml` 72.6 minutes (its spec check
-3799 s, the planted slips 558 s), `signoff run signoff/vco.toml` 1.0 minute (from the run folders'
-and logs' file times). On 8 cores, `make times` on a clean clone of commit d423413 (the same
-benches; the project's tests untimed, then the sign-off with every simulator and tool under GNU
-time) took **25.6 minutes** and 147.3 processor-minutes (GNU time over the target), a little over
-the 25 minutes aimed at; the 8-core figure of the commit that lands is the CI run that follows it.
-Against the two-core run of commit 1a3b2cb (66.3 minutes, 125.9 processor-minutes; 23.1 minutes on
-8 cores), the controller's rework added the logic bench's cases (68 from 16, two model runs at a
-time) and the flow's larger controller.
+What made it cheaper (each bench's header states the tolerance that its figures keep, and the
+closing figures are in section "Results"): the clock tree's root buffer, a bench load, with its 40
+parallel devices joined into 4 of the same multiplicity in the characterisation and in the
+oscillator, drawn-block, loop, supply and noise decks (the same circuit; the mismatch benches keep
+the kit's cell, whose devices each draw their own mismatch); KLU in place of the sparse solver in
+the oscillator, drawn-block, PFD-and-pump, duty, divider and characterisation decks; the PFD and
+pump bench's first guesses from its own 20 samples, lock trials that miss ended at their frequency
+window, and its charge search ended at a step under 0.5 ps or 10 % of the zero (0.9 against 1.8
+processor-minutes a sample); the duty bench's search from a table of its points' operating points,
+its trials paused at their fourth edge; the divider bench's transients paused once measured, and no
+N run twice in a bisection; the characterisation's PFD runs to REF edge 1's cycle and three fewer
+decks; the supply bench's windows of 150 ns (every figure of the 250 ns ones') and its run to
+1.15 us; three logic-bench model runs at once on a machine of 6 cores or more. What was tried and
+not taken: the loop and supply decks with their time step left free outside the windows that are
+read (the ring's period moves with the step: figures off by up to 9 ps; note "Loop and supply
+decks: the step cannot be left free outside the windows that are read"), a capacitor in place of
+the noise bench's CLK_OUT loads (every block here is loaded by its next stage), the controller in
+Icarus in place of Verilator for the model (the specification's model runs the Verilated logic).
 
-Each bench, from `make times`'s table on 8 cores (`tclsh scripts/run_times.tcl table
-build/signoff/pll LOG`: every ngspice, OpenVAF, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen
-and KLayout run under GNU time by the wrappers that `scripts/run_times.tcl wrap` writes; wall time
-of a run from the first to the last change of the files in its folder: the deck or command line
-that signoff writes first, the log last), and the longest wall of each bench in the two-core run
-(the same file times in its run folders). A run is one corner and temperature (or one mismatch
-sample); a planted slip reruns its bench. Processor minutes count the simulators and tools alone,
-not the Tcl and Python between them; the flow's own OpenROAD and Yosys runs start from the flow's
-install path, outside the wrappers, so its line counts only its timing and KLayout runs (its wall
-time is about one core's, two while routing).
+Each bench in both runs (`tclsh scripts/run_times.tcl table build/signoff/pll build/times/tools.log`,
+which `make test` prints after each verdict: every ngspice, OpenVAF, Verilator, Icarus, Yosys,
+OpenROAD, Magic, Netgen and KLayout run under GNU time by the wrappers that `scripts/run_times.tcl
+wrap` writes; the wall time of a run from the first to the last change of the files in its
+folder). A run is one corner and temperature (or one mismatch sample); a planted slip reruns its
+bench. Processor minutes count the simulators and tools alone, not the Tcl and Python between
+them; the flow's own OpenROAD and Yosys runs start from the flow's install path, outside the
+wrappers, so its line counts only its timing and KLayout runs (its wall time is about one core's,
+two while routing). The last column is the 8-core CI run of commit 10b3337's wall time summed
+(this README before this cut; the same circuits).
 
-| bench | runs | longest wall, 2 cores (min) | longest wall, 8 cores (min) | wall, summed, 8 cores (min) | processor, 8 cores (min) |
-| --- | --- | --- | --- | --- | --- |
-| bias | 6 | 0.1 | 0.1 | 0.4 | 0.3 |
-| div | 6 | 2.4 | 2.9 | 12.3 | 9.8 |
-| duty | 26 | 0.4 | 0.3 | 5.3 | 5.2 |
-| fault band_search_compare (bench logic) | 1 | 7.9 | 4.9 | 4.9 | 6.1 |
-| fault bias_startup_left_out (bench bias) | 6 | 0.2 | 0.1 | 0.2 | 0.2 |
-| fault dac_prop_msb_leg (bench model) | 3 | 6.3 | 2.6 | 5.7 | 7.8 |
-| flow | 1 | 6.7 | 7.8 | 7.8 | 0.3 |
-| logic | 1 | 6.0 | 4.9 | 4.9 | 5.5 |
-| loop | 3 | 12.8 | 12.2 | 34.3 | 36.6 |
-| model | 3 | 2.7 | 2.2 | 6.3 | 7.6 |
-| noise | 1 | 6.4 | 5.2 | 5.2 | 6.2 |
-| pfdcp | 20 | 1.7 | 1.1 | 19.2 | 19.2 |
-| supply | 3 | 5.6 | 7.8 | 21.8 | 18.2 |
-| vco | 6 | 0.9 | 1.0 | 4.7 | 4.7 |
-| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  |  | 0.1 |
-| all of the above |  |  |  |  | 127.7 |
+| bench | runs | longest wall, 2 cores (min) | wall, summed, 2 cores (min) | processor, 2 cores (min) | longest wall, 8 cores (min) | processor, 8 cores (min) | wall, summed, 8 cores, before (min) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| bias | 6 | 0.1 | 0.3 | 0.3 | 0.1 | 0.3 | 0.5 |
+| div | 6 | 1.2 | 5.6 | 5.6 | 1.9 | 6.4 | 15.3 |
+| duty | 26 | 0.1 | 1.7 | 1.7 | 0.1 | 2.1 | 8.5 |
+| fault band_search_compare (bench logic) | 1 | 4.1 | 4.1 | 3.3 | 2.8 | 3.3 | 3.4 |
+| fault bias_startup_left_out (bench bias) | 6 | 0.1 | 0.5 | 0.2 | 0.1 | 0.2 | 0.3 |
+| fault dac_prop_msb_leg (bench model) | 3 | 4.0 | 9.4 | 4.8 | 1.8 | 4.8 | 5.0 |
+| flow | 1 | 4.9 | 4.9 | 0.2 | 5.2 | 0.2 | 7.4 |
+| logic | 1 | 3.5 | 3.5 | 2.5 | 2.7 | 2.8 | 4.8 |
+| loop | 3 | 7.7 | 22.0 | 22.9 | 7.8 | 24.4 | 38.9 |
+| model | 3 | 1.9 | 4.4 | 4.4 | 1.9 | 4.8 | 8.5 |
+| noise | 1 | 3.6 | 3.6 | 3.5 | 3.4 | 3.9 | 6.1 |
+| pfdcp | 20 | 0.7 | 12.0 | 12.0 | 0.9 | 14.2 | 40.9 |
+| supply | 3 | 4.3 | 11.8 | 11.0 | 4.8 | 11.6 | 26.0 |
+| vco | 6 | 0.6 | 2.9 | 2.9 | 0.7 | 3.4 | 6.9 |
+| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  | 0.1 |  | 0.1 |  |
+| all of the above |  |  |  | 75.4 |  | 82.4 | 174.1 (with vcox) |
 
-`signoff/vco.toml` (the drawn block alone):
-
-| bench | runs | longest wall, 2 cores (min) | longest wall, 8 cores (min) | wall, summed, 8 cores (min) | processor, 8 cores (min) |
-| --- | --- | --- | --- | --- | --- |
-| vcox | 6 | 0.3 | 0.3 | 1.4 | 1.4 |
-| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  |  | 0.4 |
-| all of the above |  |  |  |  | 1.8 |
+`signoff/vco.toml` (the drawn block alone): vcox, 6 runs, longest 0.1 minute on 2 cores (0.2 on
+8), 0.8 processor-minutes; signoff's extraction, DRC and LVS 0.2 (0.3 on 8).
 
 Each bench's `minutes` in `signoff/pll.toml` and `signoff/vco.toml` is at least twice its longest
-run above (loop 60 against 12.8, supply 25 against 7.8, noise 35 against 6.4, model 30 against 6.3
-under its planted slip, flow 45 against 7.8, logic 30 against 7.9 under its planted slip, div 12
-against 2.9, pfdcp 40 against 1.7 (since its charge cycles moved to REF edges 2 and 3), vco 6 against 1.0, duty 4 against 0.4, bias 2 against 0.2,
-vcox 5 against 0.3), so that a busy machine slows CI without failing it.
+run on two cores above (loop 60 against 7.7, supply 25 against 4.3, noise 35 against 3.6, model 30
+against 4.0 under its planted slip, flow 45 against 4.9, logic 30 against 4.1 under its planted
+slip, div 6 against 1.2, pfdcp 6 against 0.7 (one sample's run), vco 4 against 0.6, duty 2 against
+0.1, bias 2 against 0.1, vcox 5 against 0.1), so that a busy machine slows CI without failing it.
+On two cores the sign-off leaves 14.5 of CI's 60 minutes for the extractions of the blocks still
+to be drawn.
 
 ## Set-up and the commands
 
@@ -357,16 +324,15 @@ ends, generated by `scripts/logic_params.tcl` from named runs of the characteris
 against the build's netlists), its directed cases and its reset test in Icarus; `make synth` the controller through Yosys; `make
 plots` redraws the committed plots from fresh runs (or from run folders named on its command
 line); `make times` runs the project's tests, then the sign-off with its simulators and tools
-timed, and writes the run-time tables above (build/times/). In the two-core run the loop bench took 12.8 minutes of wall time at
-its longest corner (about 10 processor-minutes a corner: the transistor deck on one core, the
-characterisation beside it); `make run` alone took 7.7 minutes (a working-tree `signoff sim` of the
-loop bench at tt on a loaded 8-core machine). `make test` ran
-`signoff/pll.toml` and `signoff/vco.toml` to SIGNOFF PASS on commit cffe47a (every row of the
-specification measured and every binding row met; the stretch rows printed, those unmet listed on
-`signoff/pending`; the planted slips caught) in 35.7 minutes on 8 cores shared with other runs (75
-minutes on 2 cores for commit e207fd3, both SIGNOFF PASS, not repeated for this cut; section "Run
+timed, and writes the run-time tables above (build/times/). In the two-core run of commit aa4f40c the loop bench took 7.7 minutes of wall time at
+its longest corner (the transistor deck on one core, the characterisation beside it); `make run`
+alone took 6.7 minutes (`signoff sim` of the loop bench at tt, build/me/loop-tt, the machine lightly
+loaded; 504 s of processor time). `make test` ran `signoff/pll.toml` and `signoff/vco.toml` to
+SIGNOFF PASS on that commit (every row of the specification measured and every binding row met; the
+stretch rows printed, those unmet listed on `signoff/pending`; the planted slips caught) in 45.5
+minutes on 2 cores and, on commit c8a6477 (the same sources), 17.3 minutes on 8 (section "Run
 time"). `make
-flow` takes about 7 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes for
+flow` takes about 5 to 6 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes for
 tt, ss and ff on 8 cores, measured before the loop deck's run was shortened).
 
 The project needs `signoff`, its sign-off tool: `make test` ends with `signoff run` on
