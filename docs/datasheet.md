@@ -22,7 +22,10 @@ loop, supply-step and noise benches) simulates its extraction. Corners: tt 1.8 V
 test` 1035 s of wall time, 5776 s of processor time; `signoff run signoff/pll.toml` SIGNOFF PASS,
 spec 34 of 34 items passed in 764 s, faults 3 of 3 passed in 186 s; `signoff run signoff/vco.toml`
 SIGNOFF PASS; run folders build/signoff/pll and build/signoff/vco of that clone) made the summary
-table below and every table and figure that is named "this cut". This cut changed no circuit (the
+table below and every table and figure that is named "this cut". The two-core CI run of commit
+aa4f40c (the same sources, README only after c8a6477; `.ci/run` under `taskset -c 0,1`, empty HOME:
+`make test` 2727 s, SIGNOFF PASS on both configurations) gave every figure of its values.csv the
+same, digit for digit. This cut changed no circuit (the
 schematics, the layout and the controller's logic are those of commit 10b3337): its benches were
 made cheaper on the same circuits, each bench's header stating the tolerance that its figures keep;
 the locked limits made range_high_margin, range_low_margin and jitter_goal binding rows and added
