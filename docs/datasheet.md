@@ -206,7 +206,9 @@ after rst_n, in band 0. The earlier cut's record (commit 280b00b, `make skew` as
 model bench alone, on the extraction of ebb_vco and the schematic of the other blocks; docs/skew.md
 of that commit) locked the same cold start in band 0 at VINT 1.146 V in 9.065 us, and likewise at
 the other reset-level extreme points (fs, -40 C: 0.886 V; sf, 125 C: 1.228 V). That point is
-outside the rows' corners (the model rows run at ss 125 C).
+not a corner of CI's rows (the model rows run there at ss 125 C); it is the skewed corners'
+ss_cold, which `make skew` has signoff judge: on commit c577478 (docs/skew.md) its cold start locks
+in 9.0651 us, and every binding row of the skewed corners' file is met there.
 
 ## Oscillator (bench `vco`, extraction)
 
@@ -1833,6 +1835,9 @@ rows (printed by signoff, gating nothing) that are not met; with this run's figu
   1.897 / 1.276 at tt / ss / ff (met at ff), bench model (section "Loop by N and corner").
 - **damping_n8** (model.zeta_n8 from 0.8 to 1.3, new in this cut): missed at tt and ss, 1.594 /
   1.857 / 1.127 at tt / ss / ff (met at ff), bench model.
+- **skew-bw_n4** (the skewed corners' bw_n4, 3 to 8 MHz; `make skew`, not in CI): missed at sf,
+  -40 C, 1.71 V (8.791 MHz) and sf, 125 C, 1.89 V (8.019 MHz), model, the `make skew` run of commit
+  c577478 (docs/skew.md).
 
 The other stretch rows are met: power_goal (5.774 mW at tt), supply_step (12.601 ps, ff at worst),
 jitter_stretch (2.416 ps at ss, an estimate).
@@ -1842,6 +1847,18 @@ ps over the lock window against the criterion's 100 ps: the N step's slow tail, 
 N = 8; section "Loop results"), bw_n4 at ff (7.314 MHz against 8 MHz), jitter_goal (2.416
 against 3 ps, an estimate), the flow's hold slack at ff (0.1094 ns) and pfd_cp_offset
 (114.91 ps (sample 13) against 200 ps, N = 4).
+
+**At the skewed corners** (`make skew`, not in CI: signoff's spec check of the locked
+signoff/skew.limits.toml, sf and fs at -40 C, 1.71 V and 125 C, 1.89 V, ss at -40 C, 1.71 V; run
+folder build/signoff/skew of commit c577478, docs/skew.md, generated from it): SIGNOFF FAIL, spec
+11 of 12 items. bw_n4 is missed at sf -40 C (8.791 MHz) and sf 125 C (8.019 MHz) and met at the
+other three (5.631 to 6.711 MHz); every other binding row is met at all five: the oscillator's
+range (fmin 176.3 to 278.7 MHz, fmax 1204.1 to 1370.8 MHz) and overlap (92.46 % at least), lock
+on transistors with a static phase error of 4.3 to 124.9 ps (the largest at sf -40 C), the model
+within 14.77 % on the phase step and 16.57 % on the N step (both at sf -40 C), bw_n8 5.205 to
+7.781 MHz, peaking at most 0.856 dB, cold lock 7.145 to 9.065 us; the damping rows (stretch) are
+missed at all five (zeta_n4 1.519 to 1.832, zeta_n8 1.319 to 1.748). Sources: extraction of
+ebb_vco with the other blocks' schematics for vco and loop; model for the model bench.
 
 **Outside the specification's corners: the earlier cut's record** (commit 280b00b, `make skew` as it
 then was: the model bench alone, on the blocks measured at each point; not in CI, and not run on the
