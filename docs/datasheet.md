@@ -1790,12 +1790,11 @@ figure is over its own decade only: the two above 50 MHz lie beyond the band of 
 (10 kHz to 50 MHz). The jitter is proportional to the supply's noise amplitude. Not counted: the
 supply's path into the pumps, the DAC, the bias, the divider and the PFD.
 
-**At every corner, the second cut's record** (docs/noise_corners.md as generated then, not rerun on
-this cut; `make noise-corners NOISE_JOBS=2` from build/noise_corners/tt, ss and ff after the CI run
-of commit 10b3337, on commits of 10b3337's circuits
-(only the docs and scripts/plots.tcl differ), one corner after the other with the bench's decks two
-at a time: 5.8 to 6.7 minutes of wall time a corner; not in CI, whose bench runs at ss alone; the
-ss figures equal the CI run's to the digit): jitter_rms_ps **2.63 / 2.42 / 2.09 ps** at tt / ss /
+**At every corner** (docs/noise_corners.md: `make noise-corners NOISE_JOBS=2` on a clean clone of
+commit c577478, the sources of this cut's runs, one corner after the other with the bench's decks
+two at a time: 3.6 to 4.0 minutes of wall time a corner; not in CI, whose bench runs at ss alone;
+the ss figures equal the CI run's to the digit, and every figure quoted here equals the second
+cut's record of commits of 10b3337's circuits to its printed digit): jitter_rms_ps **2.63 / 2.42 / 2.09 ps** at tt / ss /
 ff (estimates; 4.01 / 3.60 / 3.47 ps before the second cut, commit 71045e2), the sampled loop the worse
 at each (the continuous-time loop's 2.56 / 2.37 / 2.02 ps); the ring's share 2.18 / 1.99 / 1.72
 ps, mostly flicker (1.88 / 1.65 / 1.53), and the regulator's 1.26 / 1.10 / 1.02 ps, mostly white
