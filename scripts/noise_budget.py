@@ -34,7 +34,8 @@
 #     the model's block laws at the corner, params.tcl. Its N = 8 operating point gives the band
 #     (the controller's rule: nearest the reset VINT) and the first VINT.
 #  2. Deck op: the 800 MHz operating point at N = 8 in that band, the ring loaded as in the core
-#     (ebb_outbuf, ebb_div at N = 8, the clock tree's root buffer sky130_fd_sc_hd__clkbuf_16, its parallel devices joined (join_parallel), and
+#     (ebb_outbuf, ebb_div at N = 8, the clock tree's root buffer sky130_fd_sc_hd__clkbuf_16, its parallel devices joined (the
+#     characterisation's char_clkbuf_16_joined), and
 #     200 fF), VINT from a bench source through 1 kohm; VINT moved by secant steps (as the duty
 #     bench does) until CLK_OUT is within 0.05% of 800 MHz (at most 6 trials of 30 ns, trap, 5 ps
 #     steps; each stopped at 30 ns). The trial that gets there goes on to 62 ns (ngspice's stop and
@@ -139,7 +140,7 @@
 # loaded by the divider and the root buffer, whose fast edges set most of their time steps: a
 # capacitor in their place cut them to a quarter and was not taken, since every block here is
 # loaded by its next stage), the characterisation (scripts/char.tcl) about 2.3, op 0.9. With the
-# root buffer's parallel devices joined (join_parallel; build/me/noise-j, the machine lightly
+# root buffer's parallel devices joined (build/me/noise-j, the machine lightly
 # loaded): 4.4 minutes, 5.5 processor minutes, every printed figure the same to its last digit
 # (jitter_rms_ps 2.4163, gamma_rms 0.6439, isf_linearity_pct 3.69).
 
@@ -392,59 +393,14 @@ def fmt(v):
     return f"{v:.8g}"
 
 
-# The clock tree's root buffer (a bench load on the bench's own supply): the kit's
-# sky130_fd_sc_hd__clkbuf_16 with each group of its parallel devices (one model, width and length,
-# the same gate and bulk, the channel between the same two nets) joined into one device of that
-# multiplicity, as scripts/char.tcl's char::join_parallel joins it (tests/test_noise.tcl compares
-# the two): the same circuit with 4 devices to evaluate in place of 40. The kit models' m scales
-# each current, charge and noise source; the noise runs are at corners, with no mismatch.
-CLKBUF_JOINED = "noise_clkbuf_16_joined"
-
-
-def join_parallel(block, name):
-    """The .subckt BLOCK with its parallel devices joined, as subckt NAME (char::join_parallel)."""
-    lines = block.strip().split("\n")
-    head = re.match(r"(?i)^\.subckt\s+(\S+)\s+(.*)$", lines[0].strip())
-    if not head:
-        raise Fail(f'join: the block does not start with a .subckt line: "{lines[0]}"')
-    cell, ports = head.group(1), head.group(2)
-    if not re.match(r"(?i)^\.ends", lines[-1].strip()):
-        raise Fail(f"join: the block of {cell} does not end with .ends")
-    groups, order = {}, []
-    for line in lines[1:-1]:
-        l = line.strip()
-        if not l or l.startswith("*"):
-            continue
-        if l.startswith("+"):
-            raise Fail(f'join: {cell} has a continued line "{l}"')
-        w = l.split()
-        mw = re.match(r"^w=(\S+)$", w[6]) if len(w) == 8 else None
-        ml = re.match(r"^l=(\S+)$", w[7]) if len(w) == 8 else None
-        if len(w) != 8 or not w[0].lower().startswith("x") or not re.match(r"^sky130_fd_pr__[np]fet_\w+$", w[5]) or not mw or not ml:
-            raise Fail(f'join: {cell}: "{l}" is not a device line "Xname d g s b model w=W l=L"')
-        dev, d, g, src, b, model = w[:6]
-        key = (model, mw.group(1), ml.group(1), g, b) + tuple(sorted([d, src]))
-        if key not in groups:
-            order.append(key)
-            groups[key] = {"d": d, "s": src, "devs": []}
-        groups[key]["devs"].append(dev)
-    if not order:
-        raise Fail(f"join: {cell} has no device")
-    out = f"* {cell} with each group of its parallel devices joined (scripts/noise_budget.py, join_parallel)\n"
-    out += f".subckt {name} {ports}\n"
-    for k, key in enumerate(order):
-        model, wv, lv, g, b = key[:5]
-        grp = groups[key]
-        out += f"* {', '.join(grp['devs'])}\n"
-        out += f"XJ{k} {grp['d']} {g} {grp['s']} {b} {model} w={wv} l={lv} m={len(grp['devs'])}\n"
-    out += f".ends {name}\n"
-    return out
-
-
-def cmd_joinbuf(path, name):
-    """Prints the .subckt block in PATH with its parallel devices joined as NAME (for the tests)."""
-    print(join_parallel(read_text(path, "the block"), name), end="")
-    return 0
+# The clock tree's root buffer (a bench load on the bench's own supply): the characterisation's
+# copy of the kit's sky130_fd_sc_hd__clkbuf_16 (scripts/char.tcl, char::copy_clkbuf, in the run's
+# char/ folder), whose subckt char_clkbuf_16_joined has each group of the cell's parallel devices
+# joined into one device of that multiplicity (char::join_parallel, tested in tests/test_char.tcl):
+# the same circuit with 4 devices to evaluate in place of 40. The kit models' m scales each current,
+# charge and noise source; the noise runs are at corners, with no mismatch.
+CLKBUF_FILE = "sky130_fd_sc_hd__clkbuf_16.spice"
+CLKBUF_JOINED = "char_clkbuf_16_joined"
 
 
 class Bench:
@@ -463,22 +419,22 @@ class Bench:
             raise Fail("SIGNOFF_VDD is not a number")
         self.corner = env("SIGNOFF_CORNER")
         os.makedirs(self.dir, exist_ok=True)
-        self.clkbuf = self.copy_clkbuf()
+        self.clkbuf = None   # the characterisation's copy (use_clkbuf), once it has run
+        self.kitlib = self.read_kitlib()
         self.check_netlist()
         self.ref_node = ref_node(read_text(self.netlist, "the netlist"), self.kitlib)
 
-    def copy_clkbuf(self):
+    def read_kitlib(self):
         lib = os.path.join(env("PDK_ROOT"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
-        text = read_text(lib, "the kit's standard-cell library")
-        self.kitlib = text
-        m = re.search(r"(?ms)^\.subckt sky130_fd_sc_hd__clkbuf_16 .*?^\.ends[^\n]*", text)
-        if not m:
-            raise Fail(f"{lib}: no .subckt sky130_fd_sc_hd__clkbuf_16 block")
-        path = os.path.join(self.dir, "sky130_fd_sc_hd__clkbuf_16.spice")
-        with open(path, "w") as f:
-            f.write(f"* sky130_fd_sc_hd__clkbuf_16, copied from {lib} (the clock tree's root buffer: a bench load)\n{m.group(0)}\n")
-            f.write(join_parallel(m.group(0), CLKBUF_JOINED))
-        return path
+        return read_text(lib, "the kit's standard-cell library")
+
+    def use_clkbuf(self, chardir):
+        """The root buffer of every deck: the characterisation's copy in CHARDIR (CLKBUF_FILE),
+        which must hold the joined subckt CLKBUF_JOINED."""
+        path = os.path.join(chardir, CLKBUF_FILE)
+        if not re.search(rf"(?m)^\.subckt {CLKBUF_JOINED} ", read_text(path, "the characterisation's root buffer")):
+            raise Fail(f"{path}: no .subckt {CLKBUF_JOINED}")
+        self.clkbuf = path
 
     def check_netlist(self):
         """No fully-on nfet_g5v0d10v5 (its negative thermal noise) in any noise run; the ring
@@ -502,6 +458,8 @@ class Bench:
                         self.ring_devices.add(w[0].lower())
 
     def includes(self, levels=()):
+        if self.clkbuf is None:
+            raise Fail("a deck before the characterisation's root buffer (use_clkbuf)")
         s = f".include {self.header}\n.include {self.netlist}\n.include {self.clkbuf}\n"
         for l in levels:
             s += f".include {os.path.join(ROOT, 'spice', l)}\n"
@@ -1017,6 +975,7 @@ def bench():
     if not m:
         raise Fail("the characterisation printed no params path")
     params_path = m.group(1)
+    b.use_clkbuf(chardir)
     ptxt = read_text(params_path, "params.tcl")
     op = {}
     for key in ("op_n", "op_b", "op_vint"):
@@ -1600,9 +1559,7 @@ def main(argv):
             return cmd_integrate(argv[1], argv[2])
         if argv[0] == "shape" and len(argv) == 3:
             return cmd_shape(argv[1], argv[2])
-        if argv[0] == "joinbuf" and len(argv) == 3:
-            return cmd_joinbuf(argv[1], argv[2])
-        print("usage: noise_budget.py [convert DIR | refnode NETLIST KITLIB | isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL | joinbuf BLOCK NAME]", file=sys.stderr)
+        print("usage: noise_budget.py [convert DIR | refnode NETLIST KITLIB | isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL]", file=sys.stderr)
         return 2
     except Fail as e:
         print(f"ERROR: {e}", flush=True)

@@ -823,35 +823,42 @@ proc tests::test_noise_known_supply {} {
     if {![string match "*ERROR: *hvc_2.txt*sensitivity per decade*" $o3] || [regexp -line {^jitter_rms_ps} $o3]} { error "a VDD-to-VC sweep to 100 MHz: $o3" }
 }
 
-# The root buffer's joined devices (noise_budget.py joinbuf, join_parallel): the kit's
-# sky130_fd_sc_hd__clkbuf_16 joined line for line as scripts/char.tcl's char::join_parallel joins
-# it (4 devices of multiplicity 16, 16, 4 and 4, 40 in all); a block with a continued line or
-# without its .ends fails.
-proc tests::test_noise_root_buffer_joined {} {
+# The root buffer of the noise decks: the characterisation's copy (char::copy_clkbuf's file in the
+# run's char/ folder) with its joined subckt char_clkbuf_16_joined, which every deck's root buffer
+# names; a copy without that subckt, or no copy, fails (Bench.use_clkbuf).
+proc tests::test_noise_root_buffer_from_char {} {
     source [file join [root] scripts char.tcl]
-    set lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set f [open $lib]; set text [read $f]; close $f
-    if {![regexp {(?w)^\.subckt sky130_fd_sc_hd__clkbuf_16 .*?^\.ends[^\n]*} $text block]} {
-        error "no clkbuf_16 block in the kit's library"
-    }
     set dir [tmpdir]
-    set path [file join $dir block.spice]
-    set f [open $path w]; puts $f $block; close $f
-    lassign [noise_py joinbuf $path noise_clkbuf_16_joined] code out
-    equal $code 0 "joinbuf's exit"
-    set py [regexp -all -inline -line {^XJ.*$} $out]
-    set tcl [regexp -all -inline -line {^XJ.*$} [char::join_parallel $block noise_clkbuf_16_joined]]
-    equal $py $tcl "the joined devices against char::join_parallel's"
-    set ms {}
-    foreach l $py { regexp {m=(\d+)$} $l -> m; lappend ms $m }
-    equal $ms {16 16 4 4} "the groups' multiplicities"
-    if {![regexp -line {^\.subckt noise_clkbuf_16_joined A VGND VNB VPB VPWR X$} $out] || ![regexp -line {^\.ends noise_clkbuf_16_joined$} $out]} {
-        error "joinbuf: no .subckt or .ends line of the new name: $out"
-    }
-    set f [open $path w]; puts $f [regsub {\n\.ends[^\n]*$} $block ""]; close $f
-    lassign [noise_py joinbuf $path j] code out
-    if {$code == 0 || ![string match "*does not end with .ends*" $out]} { error "a block without .ends did not fail: $out" }
-    set f [open $path w]; puts $f [regsub {\n(X1 )} $block "\n+ w=1\n\\1"]; close $f
-    lassign [noise_py joinbuf $path j] code out
-    if {$code == 0 || ![string match "*continued line*" $out]} { error "a continued line did not fail: $out" }
+    set old [pwd]
+    cd $dir
+    set path [char::copy_clkbuf $dir]
+    cd $old
+    set py {
+import sys
+sys.path.insert(0, sys.argv[1])
+import noise_budget as nb
+b = nb.Bench.__new__(nb.Bench)
+b.clkbuf = None
+try:
+    b.includes()
+    print("no error before the copy")
+except nb.Fail as e:
+    print("before:", e)
+b.use_clkbuf(sys.argv[2])
+print("clkbuf", b.clkbuf)
+print("joined", nb.CLKBUF_JOINED)
+open(sys.argv[3] + "/sky130_fd_sc_hd__clkbuf_16.spice", "w").write(".subckt sky130_fd_sc_hd__clkbuf_16 A VGND VNB VPB VPWR X\n.ends\n")
+try:
+    b.use_clkbuf(sys.argv[3])
+    print("no error on a copy without the joined subckt")
+except nb.Fail as e:
+    print("without:", e)
+}
+    set bad [file join $dir bad]
+    file mkdir $bad
+    set out [exec python3 -c $py [file join [root] scripts] $dir $bad 2>@1]
+    if {![string match "*before: a deck before the characterisation's root buffer*" $out]} { error "a deck before the copy did not fail: $out" }
+    if {![regexp -line "^clkbuf $path$" $out]} { error "the copy in the char folder was not taken: $out" }
+    if {![regexp -line {^joined char_clkbuf_16_joined$} $out]} { error "the decks' root buffer is not char_clkbuf_16_joined: $out" }
+    if {![string match "*without: *no .subckt char_clkbuf_16_joined*" $out]} { error "a copy without the joined subckt did not fail: $out" }
 }
