@@ -8,10 +8,10 @@
 # parameters written to $SIGNOFF_DIR/params.tcl; the model (model/: the Verilog-A oscillator and
 # filter by OpenVAF, the XSPICE PFD, the controller, rtl/*.sv in its d_cosim wrapper, Verilated
 # through ngspice's vlnggen, as the specification has it) is built in the run folder. Nothing is
-# read from another bench or an earlier run. (model::build -cosim icarus builds the controller in
-# Icarus in under 0.1 s of processor time against about 9 s, and the cold starts printed the same
-# figures to the last digit either way, build/me/mb-ivl against mb-vl at tt; the benches keep the
-# Verilated logic. The loop bench's model run, logic 0, does not use the controller.)
+# read from another bench or an earlier run. (A build of the controller in Icarus, tried in a
+# working tree, took under 0.1 s of processor time against about 9 s and printed the same cold-start
+# figures; not taken: the specification's model runs the Verilated logic. The loop bench's model
+# run, logic 0, does not use the controller.)
 #
 # Bench model prints, from the model:
 #   cold_lock_us   from reset with every node at its power-up value (VINT = VC = 0): the

@@ -9,25 +9,19 @@
 #                       output impedance R_OP(VC), and C_DEC
 #   XSPICE              the tristate PFD (two d_dff, the AND of UP and DN through a d_buffer as the
 #                       reset delay), every gate and bridge with its delay stated
-#   d_cosim             the controller (model/ebb_ctrl_cosim.v around rtl/*.sv), logic 1: Verilated,
-#                       or in Icarus (OPTS cosim icarus)
+#   d_cosim             the Verilated controller (model/ebb_ctrl_cosim.v around rtl/*.sv), logic 1
 # The model is not the IP: its sources, integrators and gates are ideal, and say so.
 #
 # Procs (namespace model):
 #   model::load_params FILE      -> the dict of a params.tcl (plain `set NAME VALUE` lines, read in a
 #                                   safe interpreter)
-#   model::build DIR ?-wrapper FILE? ?-rtl FILES? ?-cosim verilator|icarus?
+#   model::build DIR ?-wrapper FILE? ?-rtl FILES?
 #                                -> compiles model/ebb_osc.va and model/ebb_filt.va with openvaf into
 #                                   DIR/ebb_osc.osdi and DIR/ebb_filt.osdi and, when the wrapper
 #                                   (default model/ebb_ctrl_cosim.v) and rtl/*.sv exist, Verilates
 #                                   them into DIR/ebb_ctrl_cosim.so (ngspice vlnggen, run in DIR,
-#                                   +1800-2017ext+v, the C++ at -O0; 9 s of processor time) or,
-#                                   with -cosim icarus, compiles them with iverilog -g2012 into
-#                                   DIR/ebb_ctrl_cosim.vvp (under 0.1 s; the model bench's cold
-#                                   starts print the same figures to the last digit as with the
-#                                   Verilated build, build/me/mb-ivl and mb-vl, with the parameters
-#                                   of build/me/model-2 at tt). Returns the list of files built; raises on any
-#                                   failure.
+#                                   +1800-2017ext+v, the C++ at -O0). Returns the list of files
+#                                   built; raises on any failure.
 #   model::run DIR NAME PARAMS OPTS
 #                                -> DIR/NAME.txt. Writes DIR/NAME.sp, runs `ngspice -b` in DIR (log
 #                                   DIR/NAME.log) and raises on any error line, an aborted run or an
@@ -74,8 +68,6 @@
 #            initial frequency before and after it: the first one when t_fb0 is within one period)
 #   logic 1: case (0..15); VINT = VC = 0, phi = 0, the divided phase a quarter of a cycle before
 #            its rising edge (FB low), rst_n rises at 20 ns
-#   optional for logic 1: cosim (verilator, the default: DIR/ebb_ctrl_cosim.so; icarus:
-#            DIR/ebb_ctrl_cosim.vvp through ngspice's ivlng)
 #   optional for both: h_edge (the step bound at a FB rising edge, default 0.2 ps), h_ramp (the
 #            step bound while UP or DN ramps, default 1 ps, a tenth of the pump bridges' ramps;
 #            those bridges post a breakpoint at the start and at the end of every ramp, so that
@@ -599,10 +591,6 @@ proc model::deck {params opts} {
     if {$tref < 0.5*$t_ref_edge} {
         fail "OPTS: tref = $tref s is earlier than half of REF's edge ([expr {0.5*$t_ref_edge}] s)"
     }
-    set cosim [expr {[dict exists $opts cosim] ? [dict get $opts cosim] : "verilator"}]
-    if {$cosim ni {verilator icarus}} {
-        fail "OPTS: cosim = \"$cosim\" is neither verilator nor icarus"
-    }
     set h_edge [expr {[dict exists $opts h_edge] ? [opt $opts h_edge] : 0.2e-12}]
     if {$h_edge <= 0} {
         fail "OPTS: h_edge must be positive"
@@ -853,7 +841,7 @@ proc model::deck {params opts} {
         append d ".model adc_end adc_bridge(in_low=0.999999 in_high=0.999999 rise_delay=[g $t_adc] fall_delay=[g $t_adc])\n"
         append d "\n"
     } else {
-        append d "* control (logic 1): the controller ([expr {$cosim eq "icarus" ? "in Icarus" : "Verilated"}]) through d_cosim; case bits and rst_n from\n"
+        append d "* control (logic 1): the Verilated controller through d_cosim; case bits and rst_n from\n"
         append d "* sources (rst_n's bridge fires at the end of its ramp, at 20 ns)\n"
         foreach k {3 2 1 0} {
             append d "Vcase$k case${k}_a 0 dc [bit $case $k]\n"
@@ -866,11 +854,7 @@ proc model::deck {params opts} {
         set outs {}
         foreach nd $ctrl_nodes { lappend outs d_$nd }
         append d [wrap "Actrl \[d_case3 d_case2 d_case1 d_case0 d_rstn d_fb d_ref\] \[$outs\] ctrl"] "\n"
-        if {$cosim eq "icarus"} {
-            append d ".model ctrl d_cosim(simulation=\"ivlng\" sim_args=\[\"ebb_ctrl_cosim.vvp\"\] delay=[g $t_gate])\n"
-        } else {
-            append d ".model ctrl d_cosim(simulation=\"./ebb_ctrl_cosim.so\" delay=[g $t_gate])\n"
-        }
+        append d ".model ctrl d_cosim(simulation=\"./ebb_ctrl_cosim.so\" delay=[g $t_gate])\n"
         append d "* the controller's outputs as 0/1 V nodes (ideal dac_bridges, [expr {$t_ctrl*$ps}] ps ramps)\n"
         append d [wrap "Actrl_dac \[$outs\] \[$ctrl_nodes\] dac_ctrl"] "\n"
         append d ".model dac_ctrl dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=[g $t_ctrl] t_fall=[g $t_ctrl])\n"
@@ -981,16 +965,11 @@ proc model::build {dir args} {
     set wrapper [file join $root model ebb_ctrl_cosim.v]
     set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
     set explicit 0
-    set cosim verilator
     foreach {k v} $args {
         switch -- $k {
             -wrapper { set wrapper [file normalize $v]; set explicit 1 }
             -rtl { set rtl {}; foreach f $v { lappend rtl [file normalize $f] } }
-            -cosim {
-                if {$v ni {verilator icarus}} { fail "model::build: -cosim $v is neither verilator nor icarus" }
-                set cosim $v
-            }
-            default { fail "model::build: unknown option $k (-wrapper FILE, -rtl FILES, -cosim verilator|icarus)" }
+            default { fail "model::build: unknown option $k (-wrapper FILE, -rtl FILES)" }
         }
     }
     if {[auto_execok openvaf] eq ""} {
@@ -1012,21 +991,7 @@ proc model::build {dir args} {
     if {$explicit && ![file exists $wrapper]} {
         fail "model::build: no such wrapper $wrapper"
     }
-    if {[file exists $wrapper] && ($explicit || [llength $rtl] > 0) && $cosim eq "icarus"} {
-        # Icarus (iverilog -g2012): DIR/ebb_ctrl_cosim.vvp, which
-        # d_cosim runs through ngspice's ivlng (OPTS cosim icarus)
-        if {[auto_execok iverilog] eq ""} {
-            fail "model::build: iverilog is not on PATH"
-        }
-        set target [file join $dir ebb_ctrl_cosim.vvp]
-        file delete -force $target
-        # the wrapper's module (the root): ebb_ctrl_cosim, whatever its file's name
-        if {[catch {exec iverilog -g2012 -s ebb_ctrl_cosim -o $target $wrapper {*}$rtl 2>@1} msg] || ![file exists $target]} {
-            fail "model::build: iverilog failed on $wrapper: $msg"
-        }
-        set f [open [file join $dir iverilog.log] w]; puts $f $msg; close $f
-        lappend built $target
-    } elseif {[file exists $wrapper] && ($explicit || [llength $rtl] > 0)} {
+    if {[file exists $wrapper] && ($explicit || [llength $rtl] > 0)} {
         if {[auto_execok ngspice] eq ""} {
             fail "model::build: ngspice is not on PATH"
         }
@@ -1181,10 +1146,9 @@ proc model::run {dir name params opts} {
             fail "model::run: $dir/$f is missing (run model::build $dir first)"
         }
     }
-    set ctrl [expr {[dict exists $opts cosim] && [dict get $opts cosim] eq "icarus" ? "ebb_ctrl_cosim.vvp" : "ebb_ctrl_cosim.so"}]
     if {[dict exists $opts logic] && [dict get $opts logic] == 1 &&
-        ![file exists [file join $dir $ctrl]]} {
-        fail "model::run: $dir/$ctrl is missing: logic 1 needs the controller (model::build with model/ebb_ctrl_cosim.v and rtl/*.sv[expr {$ctrl eq "ebb_ctrl_cosim.vvp" ? ", -cosim icarus" : ""}])"
+        ![file exists [file join $dir ebb_ctrl_cosim.so]]} {
+        fail "model::run: $dir/ebb_ctrl_cosim.so is missing: logic 1 needs the Verilated controller (model::build with model/ebb_ctrl_cosim.v and rtl/*.sv)"
     }
     set text [string map [list @NAME@ $name] [deck $params $opts]]
     set sp [file join $dir $name.sp]

@@ -1133,8 +1133,7 @@ reference's scale), model/ebb_filt.va (the integral pump into C_INT, the proport
 through R_OP and C_DEC, the follower VC_b(VINT), the DAC's law for both pump currents against VINT
 and word, the zero-skew charge per cycle q0 delivered in the reset overlap), both by OpenVAF; the
 tristate PFD in XSPICE (two d_dff and the reset delay, every delay stated); the controller Verilated
-through d_cosim, the specification's way, in every bench (model::build -cosim icarus builds it in
-Icarus instead: an option, tested, that no bench uses). Its equations are in model/model.tcl's deck
+through d_cosim, the specification's way, in every bench. Its equations are in model/model.tcl's deck
 header, with the reference's names. The model is not the IP: its sources, integrators and gates are
 ideal.
 

@@ -32,9 +32,9 @@ compare them with the kit's cell joined). The N = 8 operating point: the same 73
 to 7 digits, 2.3 against 3.2 s. The PFD and q0 runs to 18 ns, edge 1's cycle. Decks: core (reset
 and C_INT runs), op1 (first passes and the R_OP points at fixed VINT), op (second passes and the
 rop_target point, none where op_8 is that point). The model bench's and the loop bench's
-controller compiled by iverilog (under 0.1 s) and run through ngspice's ivlng (model::build -cosim
-icarus, OPTS cosim icarus); the cold starts print the same figures to the last digit
-(build/me/mb-ivl against mb-vl). Commit c0152f7 and this one in turn on the loaded machine
+controller compiled by iverilog (under 0.1 s) and run through ngspice's ivlng printed the same
+cold-start figures to the last digit (build/me/mb-ivl against mb-vl), and was not kept: the
+specification's model runs the Verilated controller, and no bench used the option. Commit c0152f7 and this one in turn on the loaded machine
 (signoff sim, -j 1, processor time, load average 7 to 19; build/me/P-base-*, P-new-*): the
 oscillator bench's two runs a corner 80.9 against 101.3 s at tt, 86.3 against 100.5 s at ss, 91.5
 against 113.4 s at ff, every figure within 1.7e-5 (kv_b3 at ss 125 C; the rest within 2e-7);
