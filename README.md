@@ -236,7 +236,14 @@ slip in 6 s. Every figure of its `values.csv` is the 8-core run's, digit for dig
 **Eight cores.** `.ci/run` on a clean clone of commit c8a6477 (the same sources: aa4f40c adds
 README only), empty HOME, the machine otherwise idle but for a reader of files: green; `make test`
 **1035 s (17.3 minutes)**, 96.3 processor-minutes (GNU time: 5700 s user, 76 s system); pll's spec
-check 764 s and planted slips 186 s, vco's 15 s and 6 s; SIGNOFF PASS on both.
+check 764 s and planted slips 186 s, vco's 15 s and 6 s; SIGNOFF PASS on both. A later 8-core
+`.ci/run` on a clean clone of commit c8e8e36 (the final sources: the noise bench's root buffer
+taken from the characterisation's copy and an unused Icarus build of the model's controller
+removed, every figure of its values.csv the same as the runs above) took **1220 s (20.3
+minutes)** for the same work, 110.6 processor-minutes (GNU time: 6535 s user, 100 s system), with
+nothing else of this project running: the same runs cost 15% more processor time on the machine
+then, and 8 cores land either side of the 20 minutes aimed at (spec check 867 s, planted slips
+208 s).
 
 **Before this cut.** A review's two-core run of commit b23ccea (`.ci/run` under `taskset -c 0,1`,
 other simulations on the machine's other six cores): 8805 s (146.8 minutes) for `make test`,
