@@ -334,7 +334,8 @@ proc bench::main {argv} {
     try {
         set dir [file normalize [env SIGNOFF_DIR]]
         if {[lindex $argv 0] eq "model"} {
-            set params [char::run $dir]
+            # the characterisation with its kick runs (their figures printed with the rest)
+            set params [char::run $dir 2 kick]
             puts [char::figures $params]
             model::build $dir
             model_bench $dir $params

@@ -192,6 +192,13 @@ namespace eval char {
     # VINT_RST at every corner), or at rst_tstop
     variable rst_stop 0.8
     variable rst_tstop 40e-9
+    # the kick runs (char::run's optional measurement kick): at the N = kick_n operating point,
+    # pulses of +-I_P (the proportional pump's current at N = kick_n's words) into VC, kick_width
+    # long between their mid-edges, edges kick_edge; VC's mean over the last kick_win of the top
+    variable kick_n 8
+    variable kick_width 10e-9
+    variable kick_edge 0.1e-9
+    variable kick_win 2e-9
     variable pool_event {}
 }
 
@@ -1050,9 +1057,22 @@ proc char::deck_ops {ctx specs} {
                 set i 0
             }
             set wave [expr {$name eq {} ? "op_wave.txt" : "${name}_op_wave.txt"}]
-            lappend runs [dict create n $n b $b v0 $v0 vc0 $vc0 ts $ts i $i te $te tmax $tmax wave $wave]
+            set run [dict create n $n b $b v0 $v0 vc0 $vc0 ts $ts i $i te $te tmax $tmax wave $wave tk 1.0 ik 0]
+            if {[info exists kick]} {
+                # a kick run (char::kick_spec): no step; the pulse at the step's time, the run to
+                # the end of its falling edge
+                if {$step || !([string is double -strict $kick] && $kick != 0)} {
+                    fail "operating-point run $name: a kick of \"$kick\" A with step $step (a nonzero current and no step expected)"
+                }
+                lassign [kick_times $f] - tk te
+                dict set run tk $tk
+                dict set run ik $kick
+                dict set run te $te
+            }
+            lappend runs $run
         }
     }
+    set kicks [llength [lsearch -all -not -exact [lmap r $runs {expr {[dict get $r ik] != 0}}] 0]]
     set r0 [lindex $runs 0]
     set s "* char: operating point[expr {[llength $runs] > 1 ? "s" : ""}]"
     foreach r $runs {
@@ -1070,12 +1090,26 @@ proc char::deck_ops {ctx specs} {
     append s "xdiv vdd_ip 0 clk_out n0 n1 n2 n3 fb ebb_div\nCfb fb 0 5f\n"
     append s "xroot clk_out 0 0 vddb vddb tree char_clkbuf_16_joined\nCtree tree 0 200f\n"
     append s "Istep 0 vc pwl(0 0 {tsp} 0 {tsp + 0.1n} {isp})\n"
+    if {$kicks} {
+        # the kick pulses' bench source (none in a deck without a kick run: that deck is as before)
+        variable kick_width
+        variable kick_edge
+        set e [fmt $kick_edge]
+        set top [fmt $kick_width]
+        set fall [fmt [expr {$kick_width + $kick_edge}]]
+        append s ".param tkp=[fmt [dict get $r0 tk]] ikp=[fmt [dict get $r0 ik]]\n"
+        append s "Ikick 0 vc pwl(0 0 {tkp} 0 {tkp + $e} {ikp} {tkp + $top} {ikp} {tkp + $fall} 0)\n"
+    }
     append s ".ic v(vc)={vc0} v(p1)=0\n.options method=trap klu\n.save v(clk_out) v(vc) v(vint) i(vvco)\n"
     append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     set first 1
     foreach r $runs {
         if {!$first} {
-            foreach {p k} {v0 v0 vc0 vc0 tsp ts isp i} {
+            set pk {v0 v0 vc0 vc0 tsp ts isp i}
+            if {$kicks} {
+                lappend pk tkp tk ikp ik
+            }
+            foreach {p k} $pk {
                 append s "alterparam $p = [fmt [dict get $r $k]]\n"
             }
             append s "reset\n"
@@ -1579,6 +1613,11 @@ proc char::parse_op {n ctx dir results} {
     set w [edges::read_wrdata [file join $dir op_wave.txt]]
     lassign [op_times [dict get $p1 target]] ta ts te
     set r [op_figures $w [dict get $ctx vdd] $ta $ts [expr {$ts + 0.05e-9}] $istep]
+    variable kick_n
+    if {$n == $kick_n} {
+        # the kick runs' measure on this run's 50 uA step (the same window after its edge)
+        dict set r kick_ss [dict get [kick_figures $w [dict get $ctx vdd] $ta $ts $istep] r]
+    }
     return [dict merge [dict create band [dict get $p1 band] target [dict get $p1 target] \
         vint $v2 vint1 [dict get $p1 vint] f1 [dict get $p1 f]] $r]
 }
@@ -1801,6 +1840,130 @@ proc char::parse_rop {k ctx dir results} {
     return [dict merge $pt [op_figures $w [dict get $ctx vdd] $ta $ts [expr {$ts + 0.05e-9}] $istep]]
 }
 
+# ---------------------------------------------------------------- the kick runs
+
+# The times of a kick run at frequency F: {A TK TE}: the cycles before the pulse from A to TK
+# (op_times's, as the operating point's step), the pulse rising at TK, the run's end TE at the end
+# of its falling edge (TK + kick_width + kick_edge).
+proc char::kick_times {f} {
+    variable kick_width
+    variable kick_edge
+    lassign [op_times $f] a tk -
+    set te [expr {round(($tk + $kick_width + $kick_edge) * 1e11) / 1e11}]
+    return [list $a $tk $te]
+}
+
+# The window over which VC is averaged for a pulse (or step) whose edge rises from TK (to TK +
+# kick_edge): {W0 W1}, the last kick_win of the pulse's top, which ends at TK + kick_width (where
+# the falling edge starts; the mid-edges lie kick_width apart).
+proc char::kick_window {tk} {
+    variable kick_width
+    variable kick_win
+    return [list [expr {$tk + $kick_width - $kick_win}] [expr {$tk + $kick_width}]]
+}
+
+# The pump words {ICPI ICPP} of N in the controller's table (rtl/ebb_pump_table.sv, or PATH):
+# its row "4'dN: begin icpi = 4'dI; icpp = 4'dP; end", exactly once.
+proc char::pump_words {n {path {}}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root rtl ebb_pump_table.sv]
+    }
+    set text [read_text $path "the pump table"]
+    set rows [regexp -all -inline "4'd$n\\s*:\\s*begin\\s*icpi\\s*=\\s*4'd(\[0-9\]+)\\s*;\\s*icpp\\s*=\\s*4'd(\[0-9\]+)\\s*;\\s*end" $text]
+    if {[llength $rows] != 3} {
+        fail "$path: [expr {[llength $rows] / 3}] rows for N = $n (one expected)"
+    }
+    set out [lmap x [lrange $rows 1 2] {scan $x %d}]
+    foreach w $out {
+        if {$w < 1 || $w > 15} {
+            fail "$path: N = $n: word $w is not 1..15"
+        }
+    }
+    return $out
+}
+
+# I_P, the kick's amplitude (A): the mean of the proportional pump's up and down currents at word
+# ICPP from the pump sweep P (parse_pumps's dict: magnitudes), each by linear interpolation in VINT
+# at V.
+proc char::kick_amp {p icpp v} {
+    set vs [dict get $p dac_vint]
+    set s 0.0
+    foreach dir {up dn} {
+        set key pump_p_${dir}_w$icpp
+        if {![dict exists $p $key]} {
+            fail "kick amplitude: the pump sweep has no $key"
+        }
+        set s [expr {$s + abs([interp $vs [dict get $p $key] $v "proportional pump $dir at word $icpp, $v V"])}]
+    }
+    set ip [expr {$s / 2.0}]
+    if {!($ip > 0)} {
+        fail "kick amplitude: the proportional pump gives no current at word $icpp, VINT = $v V"
+    }
+    return $ip
+}
+
+# The large-signal resistance of a pulse (or step) of I (A, signed: + into VC) rising from TK,
+# from a run's wrdata W: VC before (op_pre's: the time mean over the whole CLK_OUT cycles in [A,
+# TK]) and VC's time mean over char::kick_window (a fixed window: both signs and the small step
+# weigh the response alike); R = (window mean - VC before) / I. A dict: r, vc (before), vc_win, f
+# (before). R not positive (VC moved against the current) fails.
+proc char::kick_figures {w vdd a tk i} {
+    if {![string is double -strict $i] || $i == 0} {
+        fail "kick: current \"$i\" A is not a nonzero number"
+    }
+    set pre [op_pre $w $vdd $a $tk]
+    lassign [kick_window $tk] w0 w1
+    set ts [edges::column $w time]
+    if {[lindex $ts end] < $w1} {
+        fail "kick: the run ends at [lindex $ts end] s, before the window's end at $w1 s"
+    }
+    set vw [window_mean $ts [edges::column $w v(vc)] $w0 $w1]
+    set vcb [dict get $pre vc]
+    set r [expr {($vw - $vcb) / $i}]
+    if {!($r > 0)} {
+        fail "kick: VC moved by [expr {$vw - $vcb}] V under [expr {$i * 1e6}] uA (R = $r ohm): against the current"
+    }
+    return [dict create r $r vc $vcb vc_win $vw f [dict get $pre f]]
+}
+
+# The worse of |R_UP / REF - 1| and |R_DN / REF - 1|, in percent (REF > 0).
+proc char::kick_dev {r_up r_dn ref} {
+    foreach {what v} [list R_up $r_up R_dn $r_dn reference $ref] {
+        if {![string is double -strict $v] || !($v > 0)} {
+            fail "kick deviation: $what \"$v\" ohm is not a positive number"
+        }
+    }
+    return [expr {100.0 * max(abs(double($r_up) / $ref - 1.0), abs(double($r_dn) / $ref - 1.0))}]
+}
+
+# I_P at the kick's operating point: N = kick_n's ICPP word (char::pump_words), VINT op_spec's
+# (the second pass's, as set by the bench source), from the pump sweep.
+proc char::kick_ip {ctx results} {
+    variable kick_n
+    lassign [pump_words $kick_n] - icpp
+    set sp [op_spec $kick_n $ctx $results]
+    return [kick_amp [dict get $results pumps] $icpp [dict get $sp v0]]
+}
+
+# A kick run in the second passes' deck: op_kick_n's run (op_spec: band, VINT, VC start, times)
+# with no step and a pulse of SIGN x I_P.
+proc char::kick_spec {sign ctx results} {
+    variable kick_n
+    set sp [op_spec $kick_n $ctx $results]
+    return [dict replace $sp step 0 kick [expr {$sign * [kick_ip $ctx $results]}]]
+}
+
+proc char::parse_kick {sign ctx dir results} {
+    variable kick_n
+    set sp [op_spec $kick_n $ctx $results]
+    set ip [kick_ip $ctx $results]
+    set w [edges::read_wrdata [file join $dir op_wave.txt]]
+    lassign [kick_times [dict get $sp f]] a tk -
+    set r [kick_figures $w [dict get $ctx vdd] $a $tk [expr {$sign * $ip}]]
+    return [dict merge $r [dict create i_p $ip vint [dict get $sp v0] band [dict get $sp b]]]
+}
+
 # The PFD run of q0 at VINT = q0_vints(K): VC at band_loop's sweep law for that VINT (char::vc_law,
 # as the pump sweep), words q0_icpi, q0_icpp.
 proc char::q0_point {k ctx results} {
@@ -1989,8 +2152,16 @@ proc char::context {dir} {
     return $ctx
 }
 
-# width: how many of the characterisation's decks run side by side (char::pool), 2 unless given
-proc char::run {dir {width 2}} {
+# width: how many of the characterisation's decks run side by side (char::pool), 2 unless given;
+# extra: the optional measurements to make besides the rest, a list of: kick (the kick runs, in
+# the second passes' deck; the model bench's alone)
+proc char::run {dir {width 2} {extra {}}} {
+    foreach m $extra {
+        if {$m ni {kick}} {
+            fail "char::run: no optional measurement \"$m\" (kick is the one)"
+        }
+    }
+    set kick [expr {"kick" in $extra}]
     set ctx [context $dir]
     set jobs [list \
         [list core {} {char::const deck_core} char::parse_core {rst cint}] \
@@ -2027,11 +2198,25 @@ proc char::run {dir {width 2}} {
     set p2 {}
     foreach n $ns m $m2 { lappend p2 [list $m char::parse_op $n] }
     lappend p2 [list rop_$k char::parse_rop $k]
-    lappend jobs [list op [concat sweep $m1] [list char::make_entries ops $e2] \
-        [list char::parse_op_group $p2] [concat $m2 rop_$k]]
+    set needs [concat sweep $m1]
+    set mk {}
+    if {$kick} {
+        # the kick runs after op_8 (their amplitude from the pump sweep)
+        foreach m {kick_up kick_dn} sign {1 -1} {
+            lappend e2 [list $m char::kick_spec $sign]
+            lappend p2 [list $m char::parse_kick $sign]
+            lappend mk $m
+        }
+        lappend needs pumps
+    }
+    lappend jobs [list op $needs [list char::make_entries ops $e2] \
+        [list char::parse_op_group $p2] [concat $m2 rop_$k $mk]]
     lappend jobs [list pfd {op_8} char::make_pfd char::parse_pfd]
     set r [pool $ctx $jobs $width]
     set p [assemble $ctx $r]
+    if {$kick} {
+        set p [dict merge $p [kick_results $r]]
+    }
     write_params [file join [dict get $ctx dir] params.tcl] $p
     return $p
 }
@@ -2114,6 +2299,33 @@ proc char::assemble {ctx r} {
     dict set p r_rst [expr {[dict get $r rst tau_rst] / $c_int}]
     dict set p fref $fref
     return $p
+}
+
+# The kick runs' figures from the stages' results R (kick_up, kick_dn and op_N of N = kick_n):
+# rop_kick_up, rop_kick_dn (R of each sign, ohm), rop_kick_i (I_P, A), rop_kick_dev (percent,
+# against op_N's R_OP), rop_kick_ss (the same measure on op_N's 50 uA step, ohm), rop_kick_ss_dev
+# (percent, against that), rop_kick_rop (op_N's R_OP).
+proc char::kick_results {r} {
+    variable kick_n
+    foreach m [list kick_up kick_dn op_$kick_n] {
+        if {![dict exists $r $m]} {
+            fail "kick: no result for $m"
+        }
+    }
+    set up [dict get $r kick_up]
+    set dn [dict get $r kick_dn]
+    set op [dict get $r op_$kick_n]
+    foreach {what d k} [list kick_up $up r kick_dn $dn r op_$kick_n $op rop op_$kick_n $op kick_ss kick_up $up i_p] {
+        if {![dict exists $d $k]} {
+            fail "kick: $what has no $k"
+        }
+    }
+    set ru [dict get $up r]
+    set rd [dict get $dn r]
+    set rop [dict get $op rop]
+    set ss [dict get $op kick_ss]
+    return [dict create rop_kick_up $ru rop_kick_dn $rd rop_kick_i [dict get $up i_p] rop_kick_rop $rop \
+        rop_kick_dev [kick_dev $ru $rd $rop] rop_kick_ss $ss rop_kick_ss_dev [kick_dev $ru $rd $ss]]
 }
 
 # The R_OP points POINTS (dicts with band, vint_meas, vc, f, rop and tau: the operating points' and
@@ -2300,6 +2512,15 @@ proc char::figures {p} {
     append s "pump_ratio = [format %.5g [dict get $p pump_ratio]]\n"
     append s "dac_ratio = [format %.5g [dict get $p dac_ratio]]\n"
     append s "fol_gain = [format %.5g [dict get $p fol_gain]]\n"
+    if {[dict exists $p rop_kick_up]} {
+        # the kick runs (char::run's optional kick)
+        append s "rop_kick_up_ohm = [format %.5g [dict get $p rop_kick_up]]\n"
+        append s "rop_kick_dn_ohm = [format %.5g [dict get $p rop_kick_dn]]\n"
+        append s "rop_kick_ua = [format %.5g [expr {[dict get $p rop_kick_i] * 1e6}]]\n"
+        append s "rop_kick_dev_pct = [format %.4g [dict get $p rop_kick_dev]]\n"
+        append s "rop_kick_ss_ohm = [format %.5g [dict get $p rop_kick_ss]]\n"
+        append s "rop_kick_ss_dev_pct = [format %.4g [dict get $p rop_kick_ss_dev]]\n"
+    }
     return $s
 }
 
@@ -2324,7 +2545,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             }
             puts "tau_rst_ns = [format %.5g [expr {[dict get $r tau_rst] * 1e9}]]"
         } elseif {$::argv eq ""} {
-            set p [char::run [char::env SIGNOFF_DIR]]
+            set p [char::run [char::env SIGNOFF_DIR] 2 kick]
             puts -nonewline [char::figures $p]
         } else {
             error "usage: tclsh scripts/char.tcl ?rst?"

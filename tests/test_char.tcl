@@ -625,13 +625,18 @@ proc tests::test_char_committed_params {} {
     }
 }
 
-proc tests::test_char_figures {} {
-    set p [dict create op_n {4 8} op_kv {1.5e9 2.0e9} op_rop {160 149} op_tau {2e-9 1.7e-9} op_i_u {1e-6 2.5e-6} \
+# A result dict with every key char::figures prints (the kick runs' aside).
+proc tests::char_figures_params {} {
+    return [dict create op_n {4 8} op_kv {1.5e9 2.0e9} op_rop {160 149} op_tau {2e-9 1.7e-9} op_i_u {1e-6 2.5e-6} \
         op_b {7 0} op_vint {1.0 1.04} op_vc {0.96 0.99} op_f {400e6 800e6} op_i_vco {1e-3 1.7e-3} \
         c_dec 11.3e-12 c_int 40.6e-12 vint_rst 1.046 tau_rst 2.84e-9 r_rst 70 pfd_t_rst 5.02e-10 \
         pfd_up_skew 3.85e-11 pfd_dn_skew -2.9e-11 q0_i 3.28e-15 q0_p 1.158e-13 pump_ratio 25.4 \
         dac_ratio 0.79375 fol_gain 0.92 rop_vc {0.91 0.99 1.11} rop_ohm {190 149 116.5} rop_tau {2.1e-9 1.7e-9 1.3e-9} \
         rop_b {3 0 3} rop_vint {0.95 1.04 1.167} q0_vint {0.95 1.25} q0_i_list {3.9e-15 -8e-17} q0_p_list {1.3e-13 2.8e-14}]
+}
+
+proc tests::test_char_figures {} {
+    set p [char_figures_params]
     set text [char::figures $p]
     set got {}
     foreach line [split [string trim $text] "\n"] {
@@ -917,4 +922,206 @@ proc tests::test_char_op_groups {} {
     set f [open [file join $d op_8_op_wave.txt] w]; puts $f x; close $f
     fails {*to skip*} {char::parse_op_group [list [list op_8 [list apply [list {n ctx dir results} [list return $op8]]] 8] \
         {rop_3 char::parse_rop 3}] $ctx $d $res} "a wave of the skipped point"
+}
+
+# ---- the kick runs (char::run's optional kick: pulses of +-I_P into VC at the N = 8 point)
+
+# The worse of the two deviations, in percent, whichever sign is the worse and in either order.
+proc tests::test_char_kick_dev {} {
+    # up worse: |300/270 - 1| = 11.11%, |250/270 - 1| = 7.41%
+    near [char::kick_dev 300 250 270] 11.1111 1e-3 "up the worse"
+    near [char::kick_dev 250 300 270] 11.1111 1e-3 "the same values in the other order"
+    # down worse: |280/270 - 1| = 3.70%, |230/270 - 1| = 14.81%
+    near [char::kick_dev 280 230 270] 14.8148 1e-3 "down the worse"
+    near [char::kick_dev 230 280 270] 14.8148 1e-3 "down the worse, other order"
+    near [char::kick_dev 270 270 270] 0.0 1e-12 "equal: no deviation"
+    # against another reference (the small step's window value): 300/250 - 1 = 20%
+    near [char::kick_dev 300 250 250] 20.0 1e-9 "against 250 ohm"
+    fails {*reference "0"*} {char::kick_dev 300 250 0} "a zero reference"
+    fails {*R_dn "x"*} {char::kick_dev 300 x 270} "a garbled R"
+    fails {*R_up "-300"*} {char::kick_dev -300 250 270} "a negative R"
+    fails {*R_dn ""*} {char::kick_dev 300 {} 270} "a missing R"
+}
+
+proc tests::test_char_kick_times {} {
+    # 800 MHz: the pulse at op_times's step time (18 ns), the run to its falling edge's end
+    lassign [char::kick_times 800e6] a tk te
+    near $a 8e-9 1e-15 "cycles before from 8 ns"
+    near $tk 18e-9 1e-15 "pulse at 18 ns"
+    near $te 28.1e-9 1e-15 "end at 28.1 ns"
+    lassign [char::kick_times 400e6] a tk te
+    near $tk 28e-9 1e-15 "pulse at 28 ns at 400 MHz"
+    near $te 38.1e-9 1e-15 "end at 38.1 ns at 400 MHz"
+    # the last 2 ns of the top: 8 to 10 ns after the rise starts
+    lassign [char::kick_window 18e-9] w0 w1
+    near $w0 26e-9 1e-15 "window start"
+    near $w1 28e-9 1e-15 "window end"
+}
+
+proc tests::test_char_pump_words {} {
+    equal [char::pump_words 8 [char_case pump_table_good.sv]] {6 13} "N = 8"
+    equal [char::pump_words 5 [char_case pump_table_good.sv]] {10 7} "N = 5"
+    fails {*2 rows for N = 8*} {char::pump_words 8 [char_case pump_table_twice.sv]} "two rows for N = 8"
+    fails {*0 rows for N = 8*} {char::pump_words 8 [char_case pump_table_garbled.sv]} "a garbled word"
+    fails {*word 0 is not 1..15*} {char::pump_words 8 [char_case pump_table_zero.sv]} "a zero word"
+    fails {*no readable file*} {char::pump_words 8 [char_case no_such_table.sv]} "a missing table"
+    # the project's table: two words 1..15 for every N of the loop
+    foreach n {4 5 6 7 8} {
+        lassign [char::pump_words $n] i p
+        if {!($i >= 1 && $i <= 15 && $p >= 1 && $p <= 15)} {
+            error "rtl/ebb_pump_table.sv: N = $n gives \"$i $p\""
+        }
+    }
+}
+
+proc tests::test_char_kick_amp {} {
+    # up 300 -> 400 uA and down 320 -> 420 uA between 1.0 and 1.1 V: at 1.05 V (350 + 370) / 2
+    set p [dict create dac_vint {1.0 1.1} pump_p_up_w9 {300e-6 400e-6} pump_p_dn_w9 {320e-6 420e-6} \
+        pump_p_up_w8 {1e-6 1e-6} pump_p_dn_w8 {1e-6 1e-6}]
+    near [char::kick_amp $p 9 1.05] 360e-6 1e-12 "the mean of up and down at 1.05 V"
+    near [char::kick_amp $p 9 1.1] 410e-6 1e-12 "at the sweep's end"
+    near [char::kick_amp $p 8 1.05] 1e-6 1e-15 "another word's row"
+    fails {*no pump_p_up_w7*} {char::kick_amp $p 7 1.05} "a word the sweep lacks"
+    fails {*outside*} {char::kick_amp $p 9 1.2} "VINT beyond the sweep"
+    dict set p pump_p_dn_w9 {320e-6 4x0e-6}
+    fails {*not a number*} {char::kick_amp $p 9 1.05} "a garbled current"
+    set z [dict create dac_vint {1.0 1.1} pump_p_up_w9 {0 0} pump_p_dn_w9 {0 0}]
+    fails {*no current*} {char::kick_amp $z 9 1.05} "a pump that gives nothing"
+}
+
+# An operating-point wave with a pulse: CLK_OUT a square of period PER, VC at 1.0 V and, from
+# the pulse's mid-edge TK + 0.05 ns to TOFF, 1.0 + DV (1 - exp(-(t - TK - 0.05 ns) / TAU)), plus
+# a ripple of 4 mV at the clock's period; VINT 1.05 V, the ring's supply -2 mA; to TEND.
+proc tests::char_kick_wave {path per tk dv tau tend {cols {time v(clk_out) v(vc) v(vint) i(vvco)}}} {
+    set rows {}
+    set dt 5e-12
+    set tm [expr {$tk + 0.05e-9}]
+    set n [expr {int(round($tend / $dt))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set t [expr {$i * $dt}]
+        set u [expr {fmod($t, $per) / $per}]
+        set clk [expr {$u < 0.05 ? 1.8 * $u / 0.05 : ($u < 0.5 ? 1.8 : ($u < 0.55 ? 1.8 * (0.55 - $u) / 0.05 : 0.0))}]
+        set vc [expr {$t < $tm ? 1.0 : 1.0 + $dv * (1.0 - exp(-($t - $tm) / $tau))}]
+        set vc [expr {$vc + 0.004 * sin(2.0 * acos(-1) * $t / $per)}]
+        lappend rows [list $t $clk $vc 1.05 -2e-3]
+    }
+    write_wrdata $path $cols $rows
+}
+
+proc tests::test_char_kick_figures {} {
+    set d [tmpdir]
+    set p [file join $d op_wave.txt]
+    # 1 GHz clock (2 whole ripple periods in the 2 ns window), pulse at 18 ns: +400 uA raising VC
+    # towards 108 mV (270 ohm) with tau = 3 ns. The window 26..28 ns is 7.95..9.95 ns after the
+    # mid-edge: R = 270 (1 - (3/2) (exp(-7.95/3) - exp(-9.95/3))) = 256.08 ohm (a 4 ns window
+    # would give 249.48, the settled value 270)
+    set tau 3e-9
+    set want [expr {270.0 * (1.0 - $tau / 2e-9 * (exp(-7.95e-9 / $tau) - exp(-9.95e-9 / $tau)))}]
+    near $want 256.08 0.01 "the test's own answer"
+    char_kick_wave $p 1e-9 18e-9 0.108 $tau 28.1e-9
+    set r [char::kick_figures [edges::read_wrdata $p] 1.8 8e-9 18e-9 400e-6]
+    near [dict get $r r] $want 0.05 "R of the up pulse"
+    near [dict get $r vc] 1.0 1e-5 "VC before"
+    near [dict get $r f] 1e9 1e6 "frequency before"
+    # down: -400 uA lowering VC by the same law: the same positive R
+    char_kick_wave $p 1e-9 18e-9 -0.108 $tau 28.1e-9
+    near [dict get [char::kick_figures [edges::read_wrdata $p] 1.8 8e-9 18e-9 -400e-6] r] $want 0.05 "R of the down pulse"
+    # a larger swing at half the current: twice the R
+    char_kick_wave $p 1e-9 18e-9 0.108 $tau 28.1e-9
+    near [dict get [char::kick_figures [edges::read_wrdata $p] 1.8 8e-9 18e-9 200e-6] r] [expr {2.0 * $want}] 0.1 "half the current"
+    # VC falling under a current into it (a swapped sign) fails
+    fails {*against the current*} {char::kick_figures [edges::read_wrdata $p] 1.8 8e-9 18e-9 -400e-6} "a swapped sign"
+    fails {*not a nonzero number*} {char::kick_figures [edges::read_wrdata $p] 1.8 8e-9 18e-9 0} "no current"
+    fails {*not a nonzero number*} {char::kick_figures [edges::read_wrdata $p] 1.8 8e-9 18e-9 4e-4x} "a garbled current"
+    # a run that stops before the window's end
+    char_kick_wave $p 1e-9 18e-9 0.108 $tau 27e-9
+    fails {*before the window's end*} {char::kick_figures [edges::read_wrdata $p] 1.8 8e-9 18e-9 400e-6} "a short run"
+    # no VC column; no file
+    char_kick_wave $p 1e-9 18e-9 0.108 $tau 28.1e-9 {time v(clk_out) v(vcx) v(vint) i(vvco)}
+    fails {*no column "v(vc)"*} {char::kick_figures [edges::read_wrdata $p] 1.8 8e-9 18e-9 400e-6} "a missing column"
+}
+
+# The kick runs in the second passes' deck: the pulse source and its parameters, the amplitude
+# from the pump sweep at the N = 8 words, and a deck without kick runs as before.
+proc tests::test_char_kick_deck {} {
+    set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8]
+    set osc [char::read_table [char_case vco_table_good.txt]]
+    # the pump sweep: the proportional pump's word w gives up w x 40 uA and down w x 42 uA at
+    # every VINT, so that I_P = 41 uA x ICPP of N = 8 whatever the table's row
+    set vints [char::dac_vints [dict create vint_lo 0.9 vint_hi 1.35]]
+    set pumps [dict create dac_vint $vints]
+    for {set w 1} {$w <= 15} {incr w} {
+        dict set pumps pump_p_up_w$w [lmap v $vints {expr {$w * 40e-6}}]
+        dict set pumps pump_p_dn_w$w [lmap v $vints {expr {$w * 42e-6}}]
+    }
+    lassign [char::pump_words 8] - icpp
+    set ip [expr {$icpp * 41e-6}]
+    set res [dict create sweep $osc rst [dict create vint_rst 1.0] pumps $pumps \
+        op1_8 [dict create band 0 vint 1.0 target 800e6 f 795e6]]
+    near [char::kick_ip $ctx $res] $ip 1e-12 "I_P from the pump sweep at N = 8's ICPP"
+    set sp [char::kick_spec -1 $ctx $res]
+    near [dict get $sp kick] [expr {-$ip}] 1e-12 "the down kick's current"
+    equal [dict get $sp step] 0 "no step in a kick run"
+    equal [dict get $sp v0] [dict get [char::op_spec 8 $ctx $res] v0] "op_8's VINT"
+    set e [list {op_8 char::op_spec 8} {kick_up char::kick_spec 1} {kick_dn char::kick_spec -1}]
+    set deck [char::make_entries ops $e $ctx $res]
+    equal [regexp -all -line {^tran } $deck] 3 "three runs"
+    if {![regexp -line {^\.param tkp=1 ikp=0$} $deck]
+        || ![regexp -line {^Ikick 0 vc pwl\(0 0 \{tkp\} 0 \{tkp \+ 1e-10\} \{ikp\} \{tkp \+ 1e-08\} \{ikp\} \{tkp \+ 1.01e-08\} 0\)$} $deck]} {
+        error "no pulse source of 10 ns with 0.1 ns edges, off in the first run:\n$deck"
+    }
+    foreach want [list "alterparam tkp = 1.8e-08" "alterparam ikp = [char::fmt $ip]" "alterparam ikp = [char::fmt [expr {-$ip}]]" \
+                      "tran 10p 2.81e-08 0 2.5e-11" "wrdata kick_up_op_wave.txt " "wrdata kick_dn_op_wave.txt "] {
+        if {[string first $want $deck] < 0} {
+            error "the kick deck lacks \"$want\":\n$deck"
+        }
+    }
+    # the kick runs carry no step
+    if {[regexp -all -line {^alterparam isp = 0$} $deck] != 2} {
+        error "the kick runs are to have no step:\n$deck"
+    }
+    # a deck without a kick run has no pulse source
+    set d0 [char::make_entries ops [list {op_8 char::op_spec 8}] $ctx $res]
+    if {[regexp {Ikick|tkp|ikp} $d0]} {
+        error "a deck without kick runs has the pulse source:\n$d0"
+    }
+    fails {*a nonzero current and no step*} {char::deck_ops $ctx [list [dict merge [char::op_spec 8 $ctx $res] {name k kick 4e-4}]]} "a kick with a step"
+    # the kick run's wave: missing, or garbled, fails; a good one gives the pulse's R at I_P
+    set d [tmpdir]
+    fails {*no such file*} {char::parse_kick 1 $ctx $d $res} "a kick run's missing wave"
+    set p [file join $d op_wave.txt]
+    char_kick_wave $p 1e-9 18e-9 [expr {-270.0 * $ip}] 3e-9 28.1e-9
+    set r [char::parse_kick -1 $ctx $d $res]
+    near [dict get $r r] 256.08 0.05 "the down run's R (270 ohm, tau 3 ns, in the window)"
+    near [dict get $r i_p] $ip 1e-12 "its amplitude"
+    set f [open $p a]; puts $f " 2.9e-08 1.8 1.0x 1.05 -0.002"; close $f
+    fails {*1.0x*} {char::parse_kick -1 $ctx $d $res} "a garbled value in the wave"
+    fails {*a nonzero current and no step*} {char::deck_ops $ctx [list [dict merge [char::op_spec 8 $ctx $res] {name k step 0 kick 0}]]} "a kick of nothing"
+}
+
+proc tests::test_char_kick_results {} {
+    set r [dict create kick_up [dict create r 300.0 i_p 417e-6] kick_dn [dict create r 264.0 i_p 417e-6] \
+        op_8 [dict create rop 270.0 kick_ss 252.0]]
+    set k [char::kick_results $r]
+    near [dict get $k rop_kick_up] 300.0 1e-12 "R up"
+    near [dict get $k rop_kick_dn] 264.0 1e-12 "R down"
+    near [dict get $k rop_kick_dev] [expr {100.0 * 30.0 / 270.0}] 1e-9 "worst against R_OP: up"
+    near [dict get $k rop_kick_ss_dev] [expr {100.0 * 48.0 / 252.0}] 1e-9 "worst against the small step's window"
+    # the figures' lines
+    set got [printed_figures [char::figures [dict merge [char_figures_params] $k]] \
+        {rop_kick_up_ohm rop_kick_dn_ohm rop_kick_ua rop_kick_dev_pct rop_kick_ss_ohm rop_kick_ss_dev_pct}]
+    near [dict get $got rop_kick_up_ohm] 300 1e-9 "printed R up"
+    near [dict get $got rop_kick_dn_ohm] 264 1e-9 "printed R down"
+    near [dict get $got rop_kick_ua] 417 1e-9 "printed I_P in uA"
+    near [dict get $got rop_kick_dev_pct] 11.11 1e-9 "printed deviation in percent"
+    near [dict get $got rop_kick_ss_ohm] 252 1e-9 "printed small-step window R"
+    near [dict get $got rop_kick_ss_dev_pct] 19.05 1e-9 "printed deviation against it"
+    # without the kick runs, no kick lines
+    if {[string first rop_kick [char::figures [char_figures_params]]] >= 0} {
+        error "kick figures printed without the kick runs"
+    }
+    fails {*no result for kick_dn*} {char::kick_results [dict remove $r kick_dn]} "a missing run"
+    fails {*op_8 has no kick_ss*} {char::kick_results [dict set r op_8 [dict create rop 270.0]]} "op_8 without its window R"
+    fails {*reference "x"*} {char::kick_results [dict set r op_8 [dict create rop x kick_ss 252.0]]} "a garbled R_OP"
+    fails {*bogus*} {char::run /nonexistent 2 bogus} "an unknown optional measurement"
 }

@@ -52,3 +52,10 @@ start, the controller's cal_fail at N = 8), and ff, 125 C, 1.89 V, the highest (
 Generated files, committed as test inputs of the calibration at those ends: do not edit. Their keys
 are those of params_tt.tcl; tests/test_skew.tcl (test_skew_committed_params) checks their corner,
 supply, temperature, reset level and that each band's sweep holds the reset level.
+
+## Pump tables (rtl/ebb_pump_table.sv's form), read by char::pump_words
+- `pump_table_good.sv`: rows N = 4..8 with words that differ by row and pump: N = 8 gives ICPI 6,
+  ICPP 13; N = 5 gives 10, 7.
+- Each of these must fail for N = 8: `pump_table_twice.sv` (the N = 5 row relabelled N = 8: two
+  rows), `pump_table_garbled.sv` (N = 8's ICPP written `4'dx`: no row), `pump_table_zero.sv`
+  (N = 8's ICPP 0, outside 1..15).
