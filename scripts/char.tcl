@@ -112,6 +112,43 @@
 #          of a 2 ps bound, closer than the 5 ps bound of before); the charges in the REF cycle of
 #          edge 1, as the pfd run's, give q0_i_list and q0_p_list (the charge shared by the
 #          pumps' switch nodes moves with the output's voltage: C_PS (VDD - OUT) - C_NS OUT).
+#   kick   (char::run's optional measurement kick, which the model bench asks for; the loop and
+#          noise benches' characterisations run without it) two more runs in the second passes'
+#          deck, after op_8 (char::kick_spec, char::parse_kick): op_8's set-up (its band, its VINT
+#          as the bench source sets it, VC started at the sweep's VC, the divider at N = 8, the
+#          cycles before from 8 ns to t_step) with no step, and a current pulse into VC from a
+#          second bench current source (Ikick, on the bench outside ebb_vco as Istep is; no kit
+#          resistor or ideal element is added inside any block) of +I_P (kick_up) or -I_P
+#          (kick_dn): rising at t_step, 0.1 ns edges, 10 ns between its mid-edges, the run to the
+#          end of its falling edge (char::kick_times). I_P is measured, not computed: the mean of
+#          the proportional pump's up and down currents of the pumps measurement at the ICPP word
+#          of N = 8's row of the controller's pump table (rtl/ebb_pump_table.sv, read by
+#          char::pump_words), by linear interpolation in VINT at op_8's VINT as set (the model's
+#          i_p_n8_ua, ICPP times its quadratic fit of the unit current over every dac_vint at the
+#          cold start's VINT, reads within 0.8% of it: 416.8 against 419.25 uA at tt). For each
+#          sign R = (VC's time mean over the last kick_win = 2 ns of the pulse's top, 8 to 10 ns
+#          after its rise starts, less VC before: the time mean over the whole CLK_OUT cycles from
+#          8 ns to t_step) / (+-I_P) (char::kick_figures; a fixed window, so that both signs and
+#          the small step weigh the response alike: VC's ring ripple, 1.2 to 3 mV peak to peak,
+#          moves the mean by under 0.3%); rop_kick_dev = 100 x the worse of |R_up / R_OP - 1| and
+#          |R_dn / R_OP - 1| (char::kick_dev), R_OP op_8's (its step fit's asymptote); rop_kick_ss
+#          the same window measure on op_8's own 50 uA step (parse_op; no run of its own), and
+#          rop_kick_ss_dev the same worse-of against it. 10 ns is too short for VC to settle
+#          (tau 3.1 ns at tt, 4.0 ns at ss): a linear output gives R under R_OP in the window
+#          (rop_kick_ss 257.4 against R_OP 270.1 ohm at tt, 169.1 against 168.2 at ff, whose step
+#          overshoots a little), so rop_kick_dev holds the settling as well as the large-signal
+#          change; rop_kick_ss_dev compares like with like. Printed: rop_kick_up_ohm,
+#          rop_kick_dn_ohm, rop_kick_ua (I_P), rop_kick_dev_pct, rop_kick_ss_ohm,
+#          rop_kick_ss_dev_pct. Before the regulator's redesign (model bench, signoff sim -j 1,
+#          the extraction of ebb_vco with the other blocks' schematics; build/me/kick-tt at commit
+#          TT_COMMIT, kick-ss and kick-ff at commit 49d38a1, whose measurement is this one):
+#            corner  I_P (uA)  R_OP   R_up   R_dn   dev (%)  R_ss   ss_dev (%)   (R in ohm)
+#            tt      TT_ROW
+#            ss      468.63    328.04 295.53 343.6   9.912   293.63 17.02
+#            ff      640.84    168.19 196.3  229.8  36.63    169.12 35.88
+#          R_dn (current drawn out of VC) lies above R_OP at every corner and, at ff, R_up as well:
+#          the regulator's output does not carry I_P linearly. At tt the same runs at half the
+#          largest step (12.5 ps) gave R_up and R_dn within 0.03% (build/me/prof/half).
 #   From these: c_dec = mean of tau / R_OP over the R_OP points; kv (dF/dVC) at each operating point and fol_gain
 #   (dVC/dVINT) at the 800 MHz point, each the slope there of the quadratic through the three
 #   sweep points of its band nearest it (VC or VINT as the abscissa).
@@ -120,7 +157,9 @@
 #   drift over the cycles before the step), tau_rst, pump_ratio, dac_ratio, pfd_dn_skew, the
 #   skews of each edge (pfd_up_skew_rise/_fall, pfd_dn_skew_rise/_fall), pfd_t_rst_dn, and the
 #   charge of each cycle (q_i_cycles, q_p_cycles), rop_f (each R_OP point's frequency), and for
-#   the q0 runs q0_vc_list (VC held) and q0_t_rst_list (their reset pulses).
+#   the q0 runs q0_vc_list (VC held) and q0_t_rst_list (their reset pulses); with the kick runs,
+#   rop_kick_up, rop_kick_dn, rop_kick_i, rop_kick_dev, rop_kick_ss, rop_kick_ss_dev and
+#   rop_kick_rop (op_8's R_OP), none of them in params.tcl.
 #
 # Tolerance kept (against commit c0152f7, the characterisation with the kit's 40-device root
 # buffer, PFD runs to 28 ns and a deck for each of rst, cint, op1, op, rop and rop_3; the runs
