@@ -13,7 +13,11 @@
 # figures; not taken: the specification's model runs the Verilated logic. The loop bench's model
 # run, logic 0, does not use the controller.)
 #
-# Bench model prints, from the model:
+# Bench model prints the characterisation's figures first (char::figures), the kick runs'
+# among them (char::run's optional kick, which this bench alone asks for: rop_kick_up_ohm,
+# rop_kick_dn_ohm, rop_kick_ua, rop_kick_dev_pct, rop_kick_ss_ohm, rop_kick_ss_dev_pct, the
+# regulator's large-signal output resistance under pulses of +-I_P at N = 8, scripts/char.tcl's
+# header), then, from the model:
 #   cold_lock_us   from reset with every node at its power-up value (VINT = VC = 0): the
 #                  controller's VINT reset, band search, release and pull-in at N = 8 (800 MHz),
 #                  to the time the controller asserts locked; the loop bench's lock criterion
@@ -60,7 +64,13 @@
 # 123.9 s, ff 185.3 against 223.1 s; 123 s at tt for commit c0152f7 with the machine at load
 # average 7 (build/me/model-base). Of the tt run's ngspice decks rerun one by one: the sweep
 # 35.1 s, the passes' decks 19.5 and 21.7 s, q0 9.3 s, the core's 6.0 s, pfd 2.5 s, pumps 1.2 s;
-# the model's part about 11 s.
+# the model's part about 11 s. The kick runs add two runs to the second passes' deck: 6.9 / 6.5 /
+# 8.3 s of processor time at tt / ss / ff for a deck of the two alone, rerun by hand from
+# build/me/kick-CORNER (build/me/prof/CORNER-only); the whole bench at tt 116.1 s (build/me/kick-tt,
+# a working tree before commit 49d38a1) and 109.6 s (build/me/kick2-tt, commit 1a23d95) against
+# 111.6 s without them (build/me/base-tt, commit 7e53852), run in turn on the loaded machine (load
+# average 6 to 12), every other figure the same (scripts/char.tcl's header); ss 127.8 s, ff 148.1 s
+# with them (build/me/kick-ss, kick-ff, commit 49d38a1).
 #
 # Any failed simulation, missing file or unparsed line ends the bench with an ERROR line and a
 # non-zero exit.

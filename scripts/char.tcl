@@ -140,10 +140,10 @@
 #          change; rop_kick_ss_dev compares like with like. Printed: rop_kick_up_ohm,
 #          rop_kick_dn_ohm, rop_kick_ua (I_P), rop_kick_dev_pct, rop_kick_ss_ohm,
 #          rop_kick_ss_dev_pct. Before the regulator's redesign (model bench, signoff sim -j 1,
-#          the extraction of ebb_vco with the other blocks' schematics; build/me/kick-tt at commit
-#          TT_COMMIT, kick-ss and kick-ff at commit 49d38a1, whose measurement is this one):
+#          the extraction of ebb_vco with the other blocks' schematics; build/me/kick2-tt at commit
+#          1a23d95, kick-ss and kick-ff at commit 49d38a1, whose measurement is this one):
 #            corner  I_P (uA)  R_OP   R_up   R_dn   dev (%)  R_ss   ss_dev (%)   (R in ohm)
-#            tt      TT_ROW
+#            tt      419.25    270.10 267.04 302.54 12.01    257.44 17.52
 #            ss      468.63    328.04 295.53 343.6   9.912   293.63 17.02
 #            ff      640.84    168.19 196.3  229.8  36.63    169.12 35.88
 #          R_dn (current drawn out of VC) lies above R_OP at every corner and, at ff, R_up as well:
@@ -178,7 +178,13 @@
 # against 399.976 MHz at ff: the search stops at another trial inside its window), q0_i within
 # 0.002 fC and q0_p within 0.05 fC (13.319 against 13.292 fC at tt), pfd_t_rst and the skews
 # within 0.02 ps, the rest as above; every figure of the model bench the same to its printed
-# digit at tt and ff. The model bench's figures from these: benches/model.tcl's header.
+# digit at tt and ff. With the kick runs in the second passes' deck (their bench source off, its
+# breakpoints past the end, in the other runs): the operating points' and rop_3's waves byte for
+# byte the same as the deck's without them at ss and ff (build/me/prof/CORNER-kick against
+# CORNER-base, the decks of build/me/kick-CORNER by hand), and every figure of the model bench the
+# same at tt (build/me/kick2-tt, commit 1a23d95, against base-tt, commit 7e53852). The kick's figures: R_up and R_dn
+# within 0.03% at half the largest step (tt); the window's mean within 0.3% of a whole-cycle mean
+# where VC has settled. The model bench's figures from these: benches/model.tcl's header.
 # Run time (processor time; a loaded 8-core machine, load average 12 to 19): the model bench, of
 # which this is all but about 11 s, at tt 121 s against 148 s for commit c0152f7 run just before
 # it, ss 104 against 124 s, ff 185 against 223 s (benches/model.tcl's header). The tt run's decks
@@ -187,7 +193,12 @@
 # c0152f7's, the two run side by side (build/me/prof/ab). Before: 93 to 115 s at tt, 93 s at ss and
 # 123 s at ff on a less loaded machine (commit 2adc1cf), 5.5, 4.6 and 6.9 minutes before that. What
 # each deck took before and what cut it: notes "Characterisation: run time, deck by deck" and
-# "Characterisation and oscillator benches: the root buffer's parallel devices".
+# "Characterisation and oscillator benches: the root buffer's parallel devices". The kick runs
+# (the model bench's alone): 6.9 / 6.5 / 8.3 s at tt / ss / ff for a deck of the two runs alone
+# (build/me/prof/CORNER-only, the decks of build/me/kick-CORNER by hand); in the second passes'
+# deck they added 7.4, 2.6 and 11.0 s (the deck with and without them side by side,
+# build/me/prof/kick against prof/base at tt, CORNER-kick against CORNER-base: the load moves
+# such pairs by seconds).
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 
@@ -1117,7 +1128,7 @@ proc char::deck_ops {ctx specs} {
     foreach r $runs {
         append s " N = [dict get $r n] (band [dict get $r b], VINT = [fmt [dict get $r v0]] V);"
     }
-    append s " f, VC, R_OP and tau from a 50 uA step into VC\n"
+    append s " f, VC, R_OP and tau from a 50 uA step into VC[expr {$kicks ? "; the kick runs: a pulse of +-I_P into VC, no step" : ""}]\n"
     append s [includes $ctx]
     append s ".param v0=[fmt [dict get $r0 v0]] vc0=[fmt [dict get $r0 vc0]] tsp=[fmt [dict get $r0 ts]] isp=[fmt [dict get $r0 i]]\n"
     append s "Vvco vdd_vco 0 {vdd}\nVip vdd_ip 0 {vdd}\nVbench vddb 0 {vdd}\n"
