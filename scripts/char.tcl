@@ -1,8 +1,10 @@
 # ebb-anchor: block characterisation for the behavioural model, at one sign-off corner.
 #
-#   source scripts/char.tcl; char::run DIR      -> dict of the figures; writes DIR/params.tcl
-#   tclsh scripts/char.tcl                      (a command bench: char::run $SIGNOFF_DIR, then prints
-#                                                char::figures as "name = value" lines)
+#   source scripts/char.tcl; char::run DIR ?WIDTH? ?EXTRA?
+#                                               -> dict of the figures; writes DIR/params.tcl
+#                                                (EXTRA: optional measurements, kick: the kick runs)
+#   tclsh scripts/char.tcl                      (a command bench: char::run $SIGNOFF_DIR 2 kick, then
+#                                                prints char::figures as "name = value" lines)
 #   tclsh scripts/char.tcl rst                  (the reset run alone, char::run_rst: vint_rst,
 #                                                tau_rst_ns, the control range's ends vint_lo and
 #                                                vint_hi, and the sweep's low end sweep_lo)
