@@ -64,8 +64,8 @@
 # 123.9 s, ff 185.3 against 223.1 s; 123 s at tt for commit c0152f7 with the machine at load
 # average 7 (build/me/model-base). Of the tt run's ngspice decks rerun one by one: the sweep
 # 35.1 s, the passes' decks 19.5 and 21.7 s, q0 9.3 s, the core's 6.0 s, pfd 2.5 s, pumps 1.2 s;
-# the model's part about 11 s. The kick runs add two runs to the second passes' deck: 6.9 / 6.5 /
-# 8.3 s of processor time at tt / ss / ff for a deck of the two alone, rerun by hand from
+# the model's part about 11 s. The kick runs add two runs to the second passes' deck: 7.2 / 6.8 /
+# 8.4 s of processor time at tt / ss / ff for a deck of the two alone, rerun by hand from
 # build/me/kick-CORNER (build/me/prof/CORNER-only); the whole bench at tt 116.1 s (build/me/kick-tt,
 # a working tree before commit 49d38a1) and 109.6 s (build/me/kick2-tt, commit 1a23d95) against
 # 111.6 s without them (build/me/base-tt, commit 7e53852), run in turn on the loaded machine (load

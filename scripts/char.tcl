@@ -196,7 +196,7 @@
 # 123 s at ff on a less loaded machine (commit 2adc1cf), 5.5, 4.6 and 6.9 minutes before that. What
 # each deck took before and what cut it: notes "Characterisation: run time, deck by deck" and
 # "Characterisation and oscillator benches: the root buffer's parallel devices". The kick runs
-# (the model bench's alone): 6.9 / 6.5 / 8.3 s at tt / ss / ff for a deck of the two runs alone
+# (the model bench's alone): 7.2 / 6.8 / 8.4 s at tt / ss / ff for a deck of the two runs alone
 # (build/me/prof/CORNER-only, the decks of build/me/kick-CORNER by hand); in the second passes'
 # deck they added 7.4, 2.6 and 11.0 s (the deck with and without them side by side,
 # build/me/prof/kick against prof/base at tt, CORNER-kick against CORNER-base: the load moves
