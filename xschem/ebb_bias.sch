@@ -5,133 +5,192 @@ V {}
 S {}
 E {}
 T {ebb_bias: supply-independent current reference with start-up and enable, I = 20 uA a unit.
-Core: beta multiplier (constant-gm type, self-biased). MN1 = 4 units of nfet W=2 L=1 in parallel
-(mult), diode: its gate is NB. MN2 = 8 units of W=2 L=8 with the kit poly resistor R1 in its source.
-MP1 (diode, PC) feeds MN2 with I; MP2 (4 times MP1) feeds MN1 with 4*I, so every MN1 unit carries I:
-VGS(W=2 L=1 at I) - VGS(MN2 at I/8) = I*R1 sets I, first order independent of VDD.
-NB is the VGS of a W=2 L=1 unit at I: by construction the gate voltage at which a user's nfet W=2 L=1
-(source VSS) sinks I. PB: MN3 (one W=2 L=1 unit at NB) draws I through MP3 (pfet W=4 L=1, diode): PB is
-the gate voltage at which a user's pfet W=4 L=1 (source VDD) sources I.
-Why L=8 for MN2: in a plain beta multiplier (MN2 at L=1) I goes as 1/(mu R1^2) and rose by 1.37 at
-ss 125 C and fell to 0.75 at ff -40 C; with MN2 long, the difference of threshold between the L=8 and
-L=1 devices carries most of I*R1 (about 30 mV) and its temperature and process drift cancels that of
-the overdrive term: I is within a few percent over the transistors' three corners with the resistor
-typical; the kit resistor's own corner (high at ss, low at ff) then moves I to 20.55 / 18.54 / 23.11 uA
-(tt / ss / ff, bias bench, note "ebb_bias: a plain beta multiplier misses +-30% over the corners").
+Core: beta multiplier (self-biased). MN1 = 4 units of nfet W=2 L=1 in parallel (mult), diode: its gate is NB.
+MN2 = 8 units of W=2.7 L=8 with the kit n-diffusion resistor R1 in its source. MP1 (diode, PC) feeds MN2 with I;
+MP2 (4 times MP1) feeds MN1 with 4*I, so every MN1 unit carries I: VGS(W=2 L=1 at I) - VGS(MN2 at I/8) = I*R1 sets I,
+first order independent of VDD. NB is the VGS of a W=2 L=1 unit at I: by construction the gate voltage at which a
+user's nfet W=2 L=1 (source VSS) sinks I. PB: MN3 (one W=2 L=1 unit at NB) draws I through MP3 (pfet W=4 L=1,
+diode): PB is the gate voltage at which a user's pfet W=4 L=1 (source VDD) sources I.
+Why MN2 long: the threshold difference between the L=8 and L=1 devices carries most of I*R1, and its drift
+with temperature and with the nfet's corner cancels that of the overdrive (note "ebb_bias: a plain beta multiplier
+misses +-30% over the corners"). Why W=2.7 (MN2's W/L 1.35 times MN1's per unit of current): a small overdrive term
+that rises with temperature, sized to cancel the n-diffusion resistor's temperature coefficient (+1.4e-3/K), and
+I*R1 = 68 mV (30 mV with W=2), so a millivolt of MN2's drain-voltage effect moves I by 1.5 % (3 % before).
+Why R1 n-diffusion (res_generic_nd): its corner is +-10 % (the poly resistors' +-14 to 15 %); the pfet corner
+moves I the other way at ss and ff (slow pfet: I up), so ss with the resistor high and ff with it low land within
+2.5 % of tt at the same supply and temperature (note "ebb_bias: the resistor's corner moved the current by up to 15.5 %").
 Why 4 units in MN1: I*R1 is small, so the VT mismatch of MN1 sets the spread of I; 4 units halve it.
 Enable: EN high runs. EN low: MNd1 pulls NB to VSS, MPd1 pulls PC to VDD, MPd2 pulls PB to VDD;
 every branch is then off (no current), and the start-up branch is cut by MNs3 (gate EN).
 Start-up: MPs1/MNs1 is an inverter on NB (long weak pfet) giving ST; while NB is low ST is high and
 MNs2 pulls PC down, which turns MP1/MP2 on and charges NB; once NB is at its running level (about
 0.87 V) MNs1 holds ST at VSS and MNs2 is off: the start-up turns itself off. It works on a supply
-ramp with every node at 0 V and when EN rises after the supply.} -1400 -1900 0 0 0.3 0.3 {}
-C {iopin.sym} -1300 -700 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -1300 -660 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -1300 -620 0 0 {name=p3 lab=EN}
-C {opin.sym} -1300 -580 0 0 {name=p4 lab=NB}
-C {opin.sym} -1300 -540 0 0 {name=p5 lab=PB}
-T {Core: MN1 4 x (W=2 L=1), the NB contract unit; MN2 8 x (W=2 L=8); R1 res_high_po_1p41 L=5.0 um (about 1.5 kohm) sets I = 20 uA (I goes about as 1/R1 here). MP1 2 units of pfet W=4 L=1, MP2 8 units: half the PB current density, for the headroom of MN2 at ss 1.71 V. Change I: R1 only (the corner flatness holds near 20 uA).} -1300 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=1 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 70 2 0 {name=l1 lab=NB}
-C {lab_pin.sym} -20 100 0 0 {name=l2 lab=NB}
-C {lab_pin.sym} 20 130 2 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 100 2 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 100 0 0 {name=MN2 L=8.0 W=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 70 2 0 {name=l5 lab=PC}
-C {lab_pin.sym} 240 100 0 0 {name=l6 lab=NB}
-C {lab_pin.sym} 280 130 2 0 {name=l7 lab=NR}
-C {lab_pin.sym} 280 100 2 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 520 100 0 0 {name=R1 L=5.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 70 2 0 {name=l9 lab=NR}
-C {lab_pin.sym} 520 130 2 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 500 100 0 0 {name=l11 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=MP1 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 70 2 0 {name=l12 lab=VDD}
-C {lab_pin.sym} 760 100 0 0 {name=l13 lab=PC}
-C {lab_pin.sym} 800 130 2 0 {name=l14 lab=PC}
-C {lab_pin.sym} 800 100 2 0 {name=l15 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 100 0 0 {name=MP2 L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 70 2 0 {name=l16 lab=VDD}
-C {lab_pin.sym} 1020 100 0 0 {name=l17 lab=PC}
-C {lab_pin.sym} 1060 130 2 0 {name=l18 lab=NB}
-C {lab_pin.sym} 1060 100 2 0 {name=l19 lab=VDD}
-T {PB branch: MN3 is the NB device again (W=2 L=1), MP3 the PB contract device (pfet W=4 L=1, diode).} -1300 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MN3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 390 2 0 {name=l20 lab=PB}
-C {lab_pin.sym} -20 420 0 0 {name=l21 lab=NB}
-C {lab_pin.sym} 20 450 2 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 20 420 2 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 260 420 0 0 {name=MP3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 390 2 0 {name=l24 lab=VDD}
-C {lab_pin.sym} 240 420 0 0 {name=l25 lab=PB}
-C {lab_pin.sym} 280 450 2 0 {name=l26 lab=PB}
-C {lab_pin.sym} 280 420 2 0 {name=l27 lab=VDD}
-T {Enable: ENB inverter and the three off switches, minimum size (they carry no current when on: they only hold gate nodes).} -1300 600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 740 0 0 {name=MPi L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 710 2 0 {name=l28 lab=VDD}
-C {lab_pin.sym} -20 740 0 0 {name=l29 lab=EN}
-C {lab_pin.sym} 20 770 2 0 {name=l30 lab=ENB}
-C {lab_pin.sym} 20 740 2 0 {name=l31 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 740 0 0 {name=MNi L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 710 2 0 {name=l32 lab=ENB}
-C {lab_pin.sym} 240 740 0 0 {name=l33 lab=EN}
-C {lab_pin.sym} 280 770 2 0 {name=l34 lab=VSS}
-C {lab_pin.sym} 280 740 2 0 {name=l35 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 740 0 0 {name=MNd1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 710 2 0 {name=l36 lab=NB}
-C {lab_pin.sym} 500 740 0 0 {name=l37 lab=ENB}
-C {lab_pin.sym} 540 770 2 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 540 740 2 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 740 0 0 {name=MPd1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 710 2 0 {name=l40 lab=VDD}
-C {lab_pin.sym} 760 740 0 0 {name=l41 lab=EN}
-C {lab_pin.sym} 800 770 2 0 {name=l42 lab=PC}
-C {lab_pin.sym} 800 740 2 0 {name=l43 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 740 0 0 {name=MPd2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 710 2 0 {name=l44 lab=VDD}
-C {lab_pin.sym} 1020 740 0 0 {name=l45 lab=EN}
-C {lab_pin.sym} 1060 770 2 0 {name=l46 lab=PB}
-C {lab_pin.sym} 1060 740 2 0 {name=l47 lab=VDD}
-T {Start-up: MPs1 W=0.42 L=4 (weak, so that its leakage with NB at 0.8 V is small) against MNs1 W=1 L=0.5; MNs2 W=0.42 L=1 injects a few uA-tens of uA into PC only while ST is high; MNs3 cuts it when EN is low.} -1300 920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1060 0 0 {name=MPs1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1030 2 0 {name=l48 lab=VDD}
-C {lab_pin.sym} -20 1060 0 0 {name=l49 lab=NB}
-C {lab_pin.sym} 20 1090 2 0 {name=l50 lab=ST}
-C {lab_pin.sym} 20 1060 2 0 {name=l51 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1060 0 0 {name=MNs1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 1030 2 0 {name=l52 lab=ST}
-C {lab_pin.sym} 240 1060 0 0 {name=l53 lab=NB}
-C {lab_pin.sym} 280 1090 2 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 280 1060 2 0 {name=l55 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1060 0 0 {name=MNs2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1030 2 0 {name=l56 lab=PC}
-C {lab_pin.sym} 500 1060 0 0 {name=l57 lab=ST}
-C {lab_pin.sym} 540 1090 2 0 {name=l58 lab=SX}
-C {lab_pin.sym} 540 1060 2 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1060 0 0 {name=MNs3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 1030 2 0 {name=l60 lab=SX}
-C {lab_pin.sym} 760 1060 0 0 {name=l61 lab=EN}
-C {lab_pin.sym} 800 1090 2 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 800 1060 2 0 {name=l63 lab=VSS}
-T {Estimated wire loads: NB and PB leave the cell toward their users (route load counted by the user); inside the cell NB, PB, PC cross the cell (about 20 um, 2 fF); ST, NR, ENB, SX local (1 fF).} -1300 1240 0 0 0.25 0.25 {}
-C {capa.sym} 0 1320 0 0 {name=Cwire_NB value=2f m=1}
-C {lab_pin.sym} 0 1290 2 0 {name=l64 lab=NB}
-C {lab_pin.sym} 0 1350 2 0 {name=l65 lab=VSS}
-C {capa.sym} 200 1320 0 0 {name=Cwire_PB value=2f m=1}
-C {lab_pin.sym} 200 1290 2 0 {name=l66 lab=PB}
-C {lab_pin.sym} 200 1350 2 0 {name=l67 lab=VSS}
-C {capa.sym} 400 1320 0 0 {name=Cwire_PC value=2f m=1}
-C {lab_pin.sym} 400 1290 2 0 {name=l68 lab=PC}
-C {lab_pin.sym} 400 1350 2 0 {name=l69 lab=VSS}
-C {capa.sym} 600 1320 0 0 {name=Cwire_NR value=1f m=1}
-C {lab_pin.sym} 600 1290 2 0 {name=l70 lab=NR}
-C {lab_pin.sym} 600 1350 2 0 {name=l71 lab=VSS}
-C {capa.sym} 800 1320 0 0 {name=Cwire_ST value=1f m=1}
-C {lab_pin.sym} 800 1290 2 0 {name=l72 lab=ST}
-C {lab_pin.sym} 800 1350 2 0 {name=l73 lab=VSS}
-C {capa.sym} 1000 1320 0 0 {name=Cwire_ENB value=1f m=1}
-C {lab_pin.sym} 1000 1290 2 0 {name=l74 lab=ENB}
-C {lab_pin.sym} 1000 1350 2 0 {name=l75 lab=VSS}
-C {capa.sym} 1200 1320 0 0 {name=Cwire_SX value=1f m=1}
-C {lab_pin.sym} 1200 1290 2 0 {name=l76 lab=SX}
-C {lab_pin.sym} 1200 1350 2 0 {name=l77 lab=VSS}
+ramp with every node at 0 V and when EN rises after the supply.
+Drawn wired: VDD on top, VSS at the bottom; left to right the enable inverter, the start-up inverter and the start-up
+chain on PC, the core (MP1/MN2/R1 and MP2/MN1), the PB branch. EN and ENB reach their switches' gates by label.} -760 -1560 0 0 0.3 0.3 {}
+T {Sizes: MN1 4 x (W=2 L=1), the NB contract unit; MN2 8 x (W=2.7 L=8); R1 res_generic_nd W=1 L=28.4 um (120 ohm/sq,
+about 3.4 kohm) sets I = 20 uA (I goes about as 1/R1 here). MP1 2 units of pfet W=4 L=1, MP2 8 units: half the PB
+current density, for the headroom of MN2 at ss 1.71 V (MN2's V_DS 0.26 V at ss -40 C 1.71 V). Change I: R1's length
+only (the corner flatness holds near 20 uA; MN2's W moves the temperature coefficient, about 1 % of I from -40 to 125 C per 0.1 um).
+PB branch: MN3 is the NB device again (W=2 L=1), MP3 the PB contract device (pfet W=4 L=1, diode).
+Enable: ENB inverter and the three off switches, minimum size (they carry no current when on: they only hold gate nodes).
+Start-up: MPs1 W=0.42 L=4 (weak, so that its leakage with NB at 0.8 V is small) against MNs1 W=1 L=0.5; MNs2 W=0.42
+L=1 injects a few uA-tens of uA into PC only while ST is high; MNs3 cuts it when EN is low.
+Estimated wire loads (the capacitors above, joined by label): NB and PB leave the cell toward their users (route load
+counted by the user); inside the cell NB, PB, PC cross the cell (about 20 um, 2 fF); ST, NR, ENB, SX local (1 fF).} -760 440 0 0 0.25 0.25 {}
+T {Operating point, tt 25 C 1.8 V, schematic, NB loaded by one W=2 L=1 nfet into 0.9 V (an .op of the netlist of this
+drawing, the scratch deck of the run that the note names; I, gm/Id, V_DS - V_DSAT):
+  MN1  4 x 20.1 uA  gm/Id 6.7 /V  0.63 V    (NB 0.873 V)      MN2  20.3 uA  gm/Id 7.6 /V  0.25 V  (PC 0.538 V, NR 0.068 V)
+  MP1  20.3 uA      gm/Id 7.2 /V  1.01 V                      MP2  80.4 uA  gm/Id 7.2 /V  0.68 V
+  MN3  19.1 uA      gm/Id 6.6 /V  0.19 V    (PB 0.433 V)      MP3  19.1 uA  gm/Id 5.3 /V  1.03 V
+  start-up: ST 0.2 mV, MNs2 off (pA), MPs1 and MNs1 0.02 uA.
+NB's reading in the bias bench (signoff sim, schematic): 18.71 to 21.13 uA over tt, ss (res high), ff (res low),
+sf and fs (res typical) at 1.71 and 1.89 V, -40 and 125 C (runs build/me/bias-A-grid and build/me/bias-A-skewgrid).} -760 760 0 0 0.25 0.25 {}
+N -760 -500 -630 -500 {lab=VDD}
+N -630 -500 -400 -500 {lab=VDD}
+N -400 -500 -180 -500 {lab=VDD}
+N -180 -500 20 -500 {lab=VDD}
+N 20 -500 320 -500 {lab=VDD}
+N 320 -500 620 -500 {lab=VDD}
+N 620 -500 720 -500 {lab=VDD}
+N 720 -500 820 -500 {lab=VDD}
+N -760 0 -630 0 {lab=VSS}
+N -630 0 -400 0 {lab=VSS}
+N -400 0 -180 0 {lab=VSS}
+N -180 0 20 0 {lab=VSS}
+N 20 0 140 0 {lab=VSS}
+N 140 0 320 0 {lab=VSS}
+N 320 0 620 0 {lab=VSS}
+N 620 0 820 0 {lab=VSS}
+N -630 -500 -630 -430 {lab=VDD}
+N -400 -500 -400 -430 {lab=VDD}
+N -180 -500 -180 -430 {lab=VDD}
+N 20 -500 20 -430 {lab=VDD}
+N 320 -500 320 -430 {lab=VDD}
+N 620 -500 620 -430 {lab=VDD}
+N 720 -500 720 -430 {lab=VDD}
+N -630 -170 -630 0 {lab=VSS}
+N -400 -170 -400 0 {lab=VSS}
+N -180 -70 -180 0 {lab=VSS}
+N 320 -170 320 0 {lab=VSS}
+N 620 -170 620 0 {lab=VSS}
+N 140 -90 140 0 {lab=VSS}
+N -670 -400 -690 -400 {lab=EN}
+N -690 -400 -690 -300 {lab=EN}
+N -690 -300 -690 -200 {lab=EN}
+N -690 -200 -670 -200 {lab=EN}
+N -760 -300 -690 -300 {lab=EN}
+N -630 -370 -630 -230 {lab=ENB}
+N -440 -400 -460 -400 {lab=NB}
+N -460 -400 -460 -260 {lab=NB}
+N -460 -260 -460 -200 {lab=NB}
+N -460 -200 -440 -200 {lab=NB}
+N -400 -370 -400 -230 {lab=ST}
+N -180 -370 -180 -340 {lab=PC}
+N -180 -340 -40 -340 {lab=PC}
+N 20 -370 20 -340 {lab=PC}
+N 20 -340 20 -230 {lab=PC}
+N 20 -340 -40 -340 {lab=PC}
+N -40 -340 -40 -400 {lab=PC}
+N -40 -400 -20 -400 {lab=PC}
+N 20 -340 260 -340 {lab=PC}
+N 260 -340 260 -400 {lab=PC}
+N 260 -400 280 -400 {lab=PC}
+N 20 -170 20 -130 {lab=NR}
+N 20 -70 20 0 {lab=VSS}
+N 320 -370 320 -260 {lab=NB}
+N 320 -260 320 -230 {lab=NB}
+N 280 -200 260 -200 {lab=NB}
+N 260 -200 260 -260 {lab=NB}
+N -460 -260 -40 -260 {lab=NB}
+N -40 -260 140 -260 {lab=NB}
+N 140 -260 260 -260 {lab=NB}
+N 260 -260 320 -260 {lab=NB}
+N 320 -260 540 -260 {lab=NB}
+N 540 -260 540 -200 {lab=NB}
+N 540 -200 580 -200 {lab=NB}
+N -20 -200 -40 -200 {lab=NB}
+N -40 -200 -40 -260 {lab=NB}
+N 140 -150 140 -260 {lab=NB}
+N 540 -200 540 -120 {lab=NB}
+N 540 -120 820 -120 {lab=NB}
+N 620 -370 620 -300 {lab=PB}
+N 620 -300 620 -230 {lab=PB}
+N 580 -400 560 -400 {lab=PB}
+N 560 -400 560 -300 {lab=PB}
+N 560 -300 620 -300 {lab=PB}
+N 620 -300 720 -300 {lab=PB}
+N 720 -300 820 -300 {lab=PB}
+N 720 -370 720 -300 {lab=PB}
+C {sky130_fd_pr/pfet_01v8.sym} -650 -400 0 0 {name=MPi L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -630 -400 2 0 {name=l1 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -650 -200 0 0 {name=MNi L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -630 -200 2 0 {name=l2 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -420 -400 0 0 {name=MPs1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -400 -400 2 0 {name=l3 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -420 -200 0 0 {name=MNs1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -400 -200 2 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -400 0 0 {name=MPd1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -400 2 0 {name=l5 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=MNs3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -100 2 0 {name=l7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP1 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -400 2 0 {name=l8 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN2 L=8 W=2.7 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -200 2 0 {name=l9 lab=VSS}
+C {sky130_fd_pr/res_generic_nd.sym} 20 -100 0 0 {name=R1 W=1 L=28.4 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -100 0 0 {name=l10 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MP2 L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -400 2 0 {name=l11 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MN1 L=1 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -200 2 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -120 0 0 {name=MNd1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 -120 2 0 {name=l13 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -400 2 0 {name=l14 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MN3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -200 2 0 {name=l15 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPd2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -400 2 0 {name=l16 lab=VDD}
+C {lab_pin.sym} -630 -300 2 0 {name=l17 lab=ENB}
+C {lab_pin.sym} -400 -300 2 0 {name=l18 lab=ST}
+C {lab_pin.sym} 20 -300 2 0 {name=l19 lab=PC}
+C {lab_pin.sym} 20 -150 2 0 {name=l20 lab=NR}
+C {lab_pin.sym} -180 -150 2 0 {name=l21 lab=SX}
+C {lab_pin.sym} -220 -400 0 0 {name=l22 lab=EN}
+C {lab_pin.sym} -220 -100 0 0 {name=l23 lab=EN}
+C {lab_pin.sym} 680 -400 0 0 {name=l24 lab=EN}
+C {lab_pin.sym} 100 -120 0 0 {name=l25 lab=ENB}
+C {iopin.sym} -760 -500 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -760 0 2 0 {name=p2 lab=VSS}
+C {ipin.sym} -760 -300 0 0 {name=p3 lab=EN}
+C {opin.sym} 820 -120 0 0 {name=p4 lab=NB}
+C {opin.sym} 820 -300 0 0 {name=p5 lab=PB}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -200 0 0 {name=MNs2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -200 2 0 {name=l6 lab=VSS}
+N -180 -340 -180 -230 {lab=PC}
+N -400 -300 -240 -300 {lab=ST}
+N -240 -300 -240 -200 {lab=ST}
+N -240 -200 -220 -200 {lab=ST}
+N -180 -170 -180 -130 {lab=SX}
+C {capa.sym} -700 320 0 0 {name=Cwire_NB value=2f m=1}
+C {lab_pin.sym} -700 290 2 0 {name=l26 lab=NB}
+C {lab_pin.sym} -700 350 2 0 {name=l27 lab=VSS}
+C {capa.sym} -540 320 0 0 {name=Cwire_PB value=2f m=1}
+C {lab_pin.sym} -540 290 2 0 {name=l28 lab=PB}
+C {lab_pin.sym} -540 350 2 0 {name=l29 lab=VSS}
+C {capa.sym} -380 320 0 0 {name=Cwire_PC value=2f m=1}
+C {lab_pin.sym} -380 290 2 0 {name=l30 lab=PC}
+C {lab_pin.sym} -380 350 2 0 {name=l31 lab=VSS}
+C {capa.sym} -220 320 0 0 {name=Cwire_NR value=1f m=1}
+C {lab_pin.sym} -220 290 2 0 {name=l32 lab=NR}
+C {lab_pin.sym} -220 350 2 0 {name=l33 lab=VSS}
+C {capa.sym} -60 320 0 0 {name=Cwire_ST value=1f m=1}
+C {lab_pin.sym} -60 290 2 0 {name=l34 lab=ST}
+C {lab_pin.sym} -60 350 2 0 {name=l35 lab=VSS}
+C {capa.sym} 100 320 0 0 {name=Cwire_ENB value=1f m=1}
+C {lab_pin.sym} 100 290 2 0 {name=l36 lab=ENB}
+C {lab_pin.sym} 100 350 2 0 {name=l37 lab=VSS}
+C {capa.sym} 260 320 0 0 {name=Cwire_SX value=1f m=1}
+C {lab_pin.sym} 260 290 2 0 {name=l38 lab=SX}
+C {lab_pin.sym} 260 350 2 0 {name=l39 lab=VSS}
