@@ -26,10 +26,12 @@
 *
 * Measurement (the lines between "bias measure: begin" and "end", which tests/test_bias.tcl runs
 * on known signals): the bias has started when its reading stays within bs_tol = 25 % of the
-* design value bs_ides = 20 uA (the cell's reference current; this bench reads 20.5 uA at tt,
-* 18.5 uA at ss and 23.1 uA at ff, the resistor's corner with the transistors') from bs_tj to the
-* end of the run, and its start-up device is then off. bs_tj is 1 us after the supply has settled
-* (at 2 us) for copy A, 1 us after EN has risen (at 2.5 us) for copy B. The time to start is the
+* design value bs_ides = 20 uA (the cell's reference current; this bench reads 19.7 to 19.9 uA at
+* tt, 17.9 to 18.0 uA at ss and 22.0 to 22.2 uA at ff, the resistor's corner with the transistors',
+* and 17.9 to 22.2 uA over tt, ss, ff, sf and fs at 1.71 and 1.89 V, -40 and 125 C: note "ebb_bias:
+* the resistor's corner moved the current by up to 15.5 %") from bs_tj to the end of the run, and
+* its start-up device is then off. bs_tj is 1 us after the supply has settled (at 2 us) for copy A,
+* 1 us after EN has risen (at 2.5 us) for copy B. The time to start is the
 * time from which the reading stays within the band to the end, the boundary crossing found by
 * linear interpolation between time points. The settled current is the reading's time average
 * from bs_tj to the end. A circuit that stays off reads about zero and so started = 0: the
@@ -41,14 +43,16 @@
 * A missing device or vector is an ngspice error, and the measurement fails too (ERROR, no figure);
 * with MNs2 left out of the cell (tests/faults/bias_startup_left_out.patch) MNs3 is still there,
 * carries no current, and the reading, off, reads started = 0.
-* Why 1e-3: after the start the cell's start-up branch carries 8e-12 to 7.0e-7 of the bias current
+* Why 1e-3: after the start the cell's start-up branch carries 8e-12 to 7.2e-7 of the bias current
 * at the six points (tt, ss, ff at -40 and 125 C: most at ff 125 C, 16 pA, subthreshold leakage with
-* ST at VSS). A current that the start-up device feeds into PC is amplified about five times into
-* the bias current (the beta multiplier's loop: scratch variants of the cell, e.g. MNs2's gate on
-* PC in place of ST at tt 125 C, start-up branch 2.6 % of the bias current, bias current +13 %
-* and still inside the band), so 1e-3 holds its effect on the bias current to about 0.5 %, and it
-* is 1400 times the cell's largest leakage: a start-up device left partly on fails (note
-* "ebb_bias: the start-up device judged off, not only the current").
+* ST at VSS; build/me/bias-B, the cell with R1 L = 5.3 um), and at most 1.4e-6 at sf and fs at
+* 1.71 and 1.89 V (sf 125 C; build/me/bias-B-skewgrid). A current that the start-up device feeds
+* into PC is amplified about five times into the bias current (the beta multiplier's loop: scratch
+* variants of the cell, e.g. MNs2's gate on PC in place of ST at tt 125 C, start-up branch 2.6 % of
+* the bias current, bias current +13 % and still inside the band), so 1e-3 holds its effect on the
+* bias current to about 0.5 %, and it is 1400 times the cell's largest leakage at the six points: a
+* start-up device left partly on fails (note "ebb_bias: the start-up device judged off, not only
+* the current").
 * Figures:
 *   started      copy A (EN tied to VDD, as in the core), NB's reading in its band and the
 *                start-up device off: 1 = started, 0 = not

@@ -5,20 +5,21 @@ V {}
 S {}
 E {}
 T {ebb_bias: supply-independent current reference with start-up and enable, I = 20 uA a unit.
-Core: beta multiplier (self-biased). MN1 = 4 units of nfet W=2 L=1 in parallel (mult), diode: its gate is NB.
-MN2 = 8 units of W=2.7 L=8 with the kit n-diffusion resistor R1 in its source. MP1 (diode, PC) feeds MN2 with I;
-MP2 (4 times MP1) feeds MN1 with 4*I, so every MN1 unit carries I: VGS(W=2 L=1 at I) - VGS(MN2 at I/8) = I*R1 sets I,
-first order independent of VDD. NB is the VGS of a W=2 L=1 unit at I: by construction the gate voltage at which a
-user's nfet W=2 L=1 (source VSS) sinks I. PB: MN3 (one W=2 L=1 unit at NB) draws I through MP3 (pfet W=4 L=1,
-diode): PB is the gate voltage at which a user's pfet W=4 L=1 (source VDD) sources I.
-Why MN2 long: the threshold difference between the L=8 and L=1 devices carries most of I*R1, and its drift
-with temperature and with the nfet's corner cancels that of the overdrive (note "ebb_bias: a plain beta multiplier
-misses +-30% over the corners"). Why W=2.7 (MN2's W/L 1.35 times MN1's per unit of current): a small overdrive term
-that rises with temperature, sized to cancel the n-diffusion resistor's temperature coefficient (+1.4e-3/K), and
-I*R1 = 68 mV (30 mV with W=2), so a millivolt of MN2's drain-voltage effect moves I by 1.5 % (3 % before).
-Why R1 n-diffusion (res_generic_nd): its corner is +-10 % (the poly resistors' +-14 to 15 %); the pfet corner
-moves I the other way at ss and ff (slow pfet: I up), so ss with the resistor high and ff with it low land within
-2.5 % of tt at the same supply and temperature (note "ebb_bias: the resistor's corner moved the current by up to 15.5 %").
+Core: beta multiplier (constant-gm type, self-biased). MN1 = 4 units of nfet W=2 L=1 in parallel (mult), diode: its gate
+is NB. MN2 = 8 units of W=2 L=8 with the kit poly resistor R1 in its source. MP1 (diode, PC) feeds MN2 with I; MP2 (4 times
+MP1) feeds MN1 with 4*I, so every MN1 unit carries I: VGS(W=2 L=1 at I) - VGS(MN2 at I/8) = I*R1 sets I, first order
+independent of VDD. NB is the VGS of a W=2 L=1 unit at I: by construction the gate voltage at which a user's nfet W=2 L=1
+(source VSS) sinks I. PB: MN3 (one W=2 L=1 unit at NB) draws I through MP3 (pfet W=4 L=1, diode): PB is the gate voltage
+at which a user's pfet W=4 L=1 (source VDD) sources I.
+Why L=8 for MN2: in a plain beta multiplier (MN2 at L=1) I goes as 1/(mu R1^2) and rose by 1.37 at ss 125 C and fell to
+0.75 at ff -40 C; with MN2 long (its W/L per unit of current that of MN1), the difference of threshold between the L=8 and
+L=1 devices carries most of I*R1 (about 30 mV) and its temperature and process drift cancels that of the overdrive term:
+with the resistor typical, I is within 4.5 % of tt over the five process corners (note "ebb_bias: a plain beta multiplier
+misses +-30% over the corners"). What moves I is then the resistor's own corner (I goes as 1/R1: -10 % with it high,
++13 % with it low), partly offset at ss and ff by the process (slow pfet: I up), and the supply (+5 % from 1.71 to 1.89 V:
+the mirror MP1/MP2's channel-length modulation and MN2's drain voltage, both following VDD, each shifting VGS by a
+millivolt against the 30 mV of I*R1). R1's length puts the middle of that spread at 20 uA: 17.9 to 22.2 uA over tt, ss,
+ff, sf and fs at 1.71 and 1.89 V, -40 and 125 C (note "ebb_bias: the resistor's corner moved the current by up to 15.5 %").
 Why 4 units in MN1: I*R1 is small, so the VT mismatch of MN1 sets the spread of I; 4 units halve it.
 Enable: EN high runs. EN low: MNd1 pulls NB to VSS, MPd1 pulls PC to VDD, MPd2 pulls PB to VDD;
 every branch is then off (no current), and the start-up branch is cut by MNs3 (gate EN).
@@ -28,24 +29,24 @@ MNs2 pulls PC down, which turns MP1/MP2 on and charges NB; once NB is at its run
 ramp with every node at 0 V and when EN rises after the supply.
 Drawn wired: VDD on top, VSS at the bottom; left to right the enable inverter, the start-up inverter and the start-up
 chain on PC, the core (MP1/MN2/R1 and MP2/MN1), the PB branch. EN and ENB reach their switches' gates by label.} -760 -1560 0 0 0.3 0.3 {}
-T {Sizes: MN1 4 x (W=2 L=1), the NB contract unit; MN2 8 x (W=2.7 L=8); R1 res_generic_nd W=1 L=28.4 um (120 ohm/sq,
-about 3.4 kohm) sets I = 20 uA (I goes about as 1/R1 here). MP1 2 units of pfet W=4 L=1, MP2 8 units: half the PB
-current density, for the headroom of MN2 at ss 1.71 V (MN2's V_DS 0.26 V at ss -40 C 1.71 V). Change I: R1's length
-only (the corner flatness holds near 20 uA; MN2's W moves the temperature coefficient, about 1 % of I from -40 to 125 C per 0.1 um).
+T {Sizes: MN1 4 x (W=2 L=1), the NB contract unit; MN2 8 x (W=2 L=8); R1 res_high_po_1p41 L=5.3 um (about 1.5 kohm) sets
+I = 20 uA (I goes about as 1/R1 here; L=5.0 read 18.5 to 23.1 uA over the same points, the middle 3.5 % high). MP1 2 units of
+pfet W=4 L=1, MP2 8 units: half the PB current density, for the headroom of MN2 at 1.71 V (MN2's V_DS 0.31 V at sf
+-40 C 1.71 V). Change I: R1 only (the corner flatness holds near 20 uA).
 PB branch: MN3 is the NB device again (W=2 L=1), MP3 the PB contract device (pfet W=4 L=1, diode).
 Enable: ENB inverter and the three off switches, minimum size (they carry no current when on: they only hold gate nodes).
 Start-up: MPs1 W=0.42 L=4 (weak, so that its leakage with NB at 0.8 V is small) against MNs1 W=1 L=0.5; MNs2 W=0.42
 L=1 injects a few uA-tens of uA into PC only while ST is high; MNs3 cuts it when EN is low.
 Estimated wire loads (the capacitors above, joined by label): NB and PB leave the cell toward their users (route load
 counted by the user); inside the cell NB, PB, PC cross the cell (about 20 um, 2 fF); ST, NR, ENB, SX local (1 fF).} -760 440 0 0 0.25 0.25 {}
-T {Operating point, tt 25 C 1.8 V, schematic, NB loaded by one W=2 L=1 nfet into 0.9 V (an .op of the netlist of this
-drawing, the scratch deck of the run that the note names; I, gm/Id, V_DS - V_DSAT):
-  MN1  4 x 20.1 uA  gm/Id 6.7 /V  0.63 V    (NB 0.873 V)      MN2  20.3 uA  gm/Id 7.6 /V  0.25 V  (PC 0.538 V, NR 0.068 V)
-  MP1  20.3 uA      gm/Id 7.2 /V  1.01 V                      MP2  80.4 uA  gm/Id 7.2 /V  0.68 V
-  MN3  19.1 uA      gm/Id 6.6 /V  0.19 V    (PB 0.433 V)      MP3  19.1 uA  gm/Id 5.3 /V  1.03 V
+T {Operating point, tt 25 C 1.8 V, schematic, NB loaded by one W=2 L=1 nfet into 0.9 V (an .op of this drawing's netlist,
+the scratch deck of the run that the note names; I, gm/Id, V_DS - V_DSAT):
+  MN1  4 x 19.7 uA  gm/Id 6.8 /V  0.63 V    (NB 0.871 V)      MN2  19.9 uA  gm/Id 6.5 /V  0.25 V  (PC 0.540 V, NR 0.030 V)
+  MP1  19.9 uA      gm/Id 7.3 /V  1.01 V                      MP2  79.0 uA  gm/Id 7.3 /V  0.68 V
+  MN3  18.8 uA      gm/Id 6.7 /V  0.20 V    (PB 0.437 V)      MP3  18.8 uA  gm/Id 5.3 /V  1.03 V
   start-up: ST 0.2 mV, MNs2 off (pA), MPs1 and MNs1 0.02 uA.
-NB's reading in the bias bench (signoff sim, schematic): 18.71 to 21.13 uA over tt, ss (res high), ff (res low),
-sf and fs (res typical) at 1.71 and 1.89 V, -40 and 125 C (runs build/me/bias-A-grid and build/me/bias-A-skewgrid).} -760 760 0 0 0.25 0.25 {}
+NB's reading in the bias bench (signoff sim, schematic): 17.86 to 22.23 uA over tt, ss (res high), ff (res low), sf and fs
+(res typical) at 1.71 and 1.89 V, -40 and 125 C (runs build/me/bias-B-grid and build/me/bias-B-skewgrid).} -760 760 0 0 0.25 0.25 {}
 N -760 -500 -630 -500 {lab=VDD}
 N -630 -500 -400 -500 {lab=VDD}
 N -400 -500 -180 -500 {lab=VDD}
@@ -136,9 +137,9 @@ C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=MNs3 L=0.15 W=0.42 nf=1 mult=
 C {lab_pin.sym} -180 -100 2 0 {name=l7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP1 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -400 2 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN2 L=8 W=2.7 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN2 L=8 W=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -200 2 0 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_generic_nd.sym} 20 -100 0 0 {name=R1 W=1 L=28.4 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 20 -100 0 0 {name=R1 L=5.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -100 0 0 {name=l10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MP2 L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -400 2 0 {name=l11 lab=VDD}
