@@ -52,7 +52,7 @@
 #   wiring          a small deck of its own (benches/logic/wiring.sp: ideal REF 100 MHz, FB 75 MHz,
 #                   host case 3, 3.5 us): the controller says case 3; its first band-search window
 #                   (band 4) counts 0.75 W/2 (24) +-1; the band columns read 4 then 2 in the first two
-#                   windows; n, icpi, icpp read 8, 7, 9 at the end; each PUMP read equals the icpi
+#                   windows; n, icpi, icpp read 8, 6, 9 at the end; each PUMP read equals the icpi
 #                   and icpp columns at that time. (A swapped bit order, REF and FB, the fb/2
 #                   count read as fb's, or the case wiring changes one of these.)
 #   start_up        (case 0, N = 8, 100 MHz: 800 MHz; to locked + 60 cycles, bound 20 us after
@@ -167,8 +167,8 @@
 #                   then a new search (at least 4 windows), locked rises once; the band rule for
 #                   800 MHz; phase lock at the end.
 #   pump table      (pump_table above expects the logic's table, restated here on purpose so that a
-#                   change of the table is a change of its test): N 4: 9, 8; 5: 9, 8; 6: 9, 9;
-#                   7: 8, 9; 8: 7, 9 (ICPI, ICPP).
+#                   change of the table is a change of its test): N 4: 6, 8; 5: 6, 8; 6: 6, 9;
+#                   7: 6, 9; 8: 6, 9 (ICPI, ICPP).
 #
 # (b) Icarus (iverilog -g2012 with rtl/*.sv), in $SIGNOFF_DIR/reset and $SIGNOFF_DIR/directed:
 #   reset_tb.sv     its count of output bits ever unknown after reset (the figure
@@ -243,7 +243,7 @@ namespace eval lb {
     variable TLOCK_W {}
     variable T_RST {}
     # the pump table, restated (ICPI ICPP by N)
-    variable table {4 {9 8} 5 {9 8} 6 {9 9} 7 {8 9} 8 {7 9}}
+    variable table {4 {6 8} 5 {6 8} 6 {6 9} 7 {6 9} 8 {6 9}}
     variable t_rstn 20e-9
     # the model's step settings for every run (model/model.tcl's OPTS): steps of up to 2 ns; FB
     # rising edges within 10 ps (the checks read REF-to-FB offsets to 1 ns and their spread to
@@ -637,7 +637,7 @@ proc lb::case_wiring {} {
         }
     }
     set tend [lindex $refs end]
-    foreach cols [list $n_cols $icpi_cols $icpp_cols] want {8 7 9} what {n icpi icpp} {
+    foreach cols [list $n_cols $icpi_cols $icpp_cols] want {8 6 9} what {n icpi icpp} {
         set v [word $r $cols $tend]
         if {$v != $want} {
             lappend probs "$what columns read $v at the end ($want expected)"

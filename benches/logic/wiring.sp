@@ -14,7 +14,7 @@
 * Known answers (checked by benches/logic.tcl from this deck's output): the controller prints
 * case 3; its first band-search window (band 4) counts 24 edges of fb/2 (the controller divides
 * FB by 2 ahead of its count) against 64 REF cycles (75/100 of 32, +-1); from 40 cycles on
-* n = 8, icpi = 7, icpp = 9 (the pump table's N = 8 row); band = 4 (100) during the first window
+* n = 8, icpi = 6, icpp = 9 (the pump table's N = 8 row); band = 4 (100) during the first window
 * and 2 (010) during the second (24 is under the target's 32: bit 2 cleared, bit 1 tried). A
 * swapped bit order, a swapped REF and FB, FB's edges counted without the divide-by-2 (48) or a
 * wrong case wiring each changes one of these.
