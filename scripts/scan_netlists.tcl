@@ -16,6 +16,9 @@
 #   - an X instance of a subcircuit that one of the scanned files defines, node count checked;
 #   - an estimated wire load: a capacitor whose name starts with Cwire_, with one node VSS and
 #     the other a net that is not VSS.
+# A kit resistor (sky130_fd_pr__res_*) whose mult or m is not 1 fails as well: the kit's combined
+# models, which every bench reads, ignore both on a resistor (res_high_po_1p41 L = 2.66 reads 890 ohm
+# at mult 1, 2 and 4 alike; note "Kit resistors: mult is ignored"), so one resistor is one line.
 # Everything else fails, with its file, line and element: V and I sources, E F G H controlled
 # sources, B behavioural sources, S and W switches, A (XSPICE) elements, N (OSDI) devices, T O U
 # Y P lines and delays, R resistors and L inductors (the kit's resistors are subcircuits), K
@@ -170,6 +173,17 @@ proc scan::defined_in {files pattern} {
 }
 
 # The kit's devices and standard cells, from the kit under pdk_root.
+# The words NAME=VALUE among WS whose NAME is mult or m (any case) and whose VALUE is not 1: the
+# first such "NAME=VALUE", or "" when there is none.
+proc scan::mult_not_one {ws} {
+    foreach w $ws {
+        if {[regexp -nocase {^(mult|m)=(.*)$} $w -> k v] && [string trim $v {'"}] ne "1"} {
+            return "$k=$v"
+        }
+    }
+    return ""
+}
+
 proc scan::kit {pdk_root} {
     variable kit_cache
     if {[info exists kit_cache($pdk_root)]} {
@@ -338,6 +352,13 @@ proc scan::scan_files {files kit} {
                     if {$nodes ni $ports} {
                         lappend faults "$lineno: $first: $nodes nodes on $sub, which has [join [lsort -unique $ports] { or }] ports"
                         continue
+                    }
+                    if {$kind eq "device" && [string match sky130_fd_pr__res_* $lsub]} {
+                        set bad [mult_not_one [lrange $ws 1 end]]
+                        if {$bad ne ""} {
+                            lappend faults "$lineno: $first: $bad on the kit resistor $sub: the kit's combined models ignore a resistor's mult and m (one resistor a line)"
+                            continue
+                        }
                     }
                     dict incr counts $kind
                 }

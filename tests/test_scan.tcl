@@ -90,6 +90,14 @@ proc tests::test_scan_resistor {} {
     scan_fails_once resistor.spice 4 R1 "resistor element*"
 }
 
+# A kit resistor at mult 2 fails (the combined models ignore it); at mult 1 it passes; m alone too.
+proc tests::test_scan_resistor_mult {} {
+    scan_fails_once resistor_mult.spice 5 XR1 "mult=2 on the kit resistor*"
+    foreach {w want} {{L=1 mult=1 m=1} {} {L=1 m=4} m=4 {L=1 MULT='3'} MULT='3' {L=1} {}} {
+        equal [scan::mult_not_one $w] $want "mult_not_one of $w"
+    }
+}
+
 # The A line fails, and so does the .model line that serves it.
 proc tests::test_scan_xspice {} {
     set faults [scan_faults xspice.spice]
