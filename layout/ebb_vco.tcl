@@ -72,12 +72,13 @@ snap internal
 set S(pl1)   {w 4 l 1}            ;# ebb_vreg MB2 MFF MB3: pfet_01v8_lvt W 8 L 1 nf 2, a unit 2 fingers
 set S(n_mb2) 12 ; set S(n_mff) 30 ; set S(n_mb3) 3
 set S(pl05)  {w 4 l 0.5 nf 10}    ;# ebb_vreg M3 M4 M5: pfet_01v8_lvt W 40 L 0.5 nf 10; MO n_mo of them
-set S(n_mo)  2
+set S(n_mo)  4                      ;# MO in two rows: half in PD beside M3, half in PE over it
 set S(pair)  {w 5 l 0.5 nf 48}    ;# ebb_vreg M1 M2: nfet_01v8 W 240 L 0.5 nf 48
 set S(nl2)   {w 4 l 2}            ;# ebb_vreg MB4 (one unit) and MT: nfet_01v8 W 16 L 2 nf 4
-set S(n_mt)  3
-set S(nl4)   {w 4 l 4}            ;# ebb_vreg M6 M7: nfet_01v8 W 4 L 4 nf 1
-set S(n_m6)  2 ; set S(n_m7) 4
+set S(n_mt)  6                      ;# in two rows (NC, NC2), each MT MB4 MT with half of MB4
+set S(nl1)   {w 4 l 1}            ;# ebb_vreg M6 M7: nfet_01v8 W 4 L 1 nf 1
+set S(n_m6)  2 ; set S(n_m7) 8
+set S(rs)    {w 1.41 l 2.66}      ;# ebb_vreg RS1 RS2: res_high_po_1p41 L 2.66 um (the generator's w and l)
 set S(mb1)   {w 4.5 l 6 nf 6}     ;# ebb_vreg MB1: nfet_01v8 W 27 L 6 nf 6
 set S(ring_n) {w 2.35 l 0.35 nf 4} ;# ebb_ring MN1..MN3: nfet_01v8 W 9.4 L 0.35 nf 4 (the pfets MP1..MP3,
                                    ;# pfet_01v8_lvt W 32 L 0.35 nf 8, are drawn at that size below)
@@ -557,6 +558,42 @@ namespace eval vco_reg {
         dict set D dum $dum
         return $D
     }
+    # a row of separate devices, one diffusion each with a dummy finger at both ends (segs: tag
+    # fingers ...), gap um between two diffusions, from x (the first diffusion's left edge);
+    # returns {tag dict tag dict ...}, each dict as mrow's with segs {tag 0 fingers}
+    proc prow {C name model w l x y gates segs gap} {
+        set out {} ; set i 0
+        foreach {t k} $segs {
+            set D [dev $C ${name}_$i $model $w $l $k $x $y $gates b]
+            dict set D segs [list $t 0 $k]
+            dict set D dum b
+            lappend out $t $D
+            set x [expr {[dict get $D x1] + $gap}]
+            incr i
+        }
+        return $out
+    }
+    # met2 strip for net at y0..y1 over the devices of a prow row tagged t, to the net's riser:
+    # via1 onto their drains (kind o) or their sources and dummies' outer columns (kind e)
+    proc pstrip {R net t kind y0 y1} {
+        variable XR
+        set cs {}
+        foreach {tt D} $R {
+            if {$tt ne $t} continue
+            lappend cs {*}[cols $D $kind]
+            if {$kind eq "e"} { lappend cs [dict get $D dcl] [dict get $D dcr] }
+        }
+        set cs [lsort -real $cs]
+        lassign $XR($net) rx0 rx1
+        set a [expr {min([lindex $cs 0] - 0.19, $rx0 - 0.1)}]
+        set b [expr {max([lindex $cs end] + 0.19, $rx1 + 0.1)}]
+        r m2 $a $y0 $b $y1
+        foreach c $cs {
+            r m1 [expr {$c - 0.13}] [expr {$y0 - 0.03}] [expr {$c + 0.13}] [expr {$y1 + 0.03}]
+            r via1 [expr {$c - 0.13}] $y0 [expr {$c + 0.13}] $y1
+        }
+        rvia $net $y0 $y1
+    }
     # x extent of a row (its diffusion, dummies included) for a count of fingers, centred on xc
     proc rowx {xc nfing l} { expr {$xc - (($nfing + 2) * ($l + 0.29) + 0.29) / 2.0} }
     # the drain columns of every segment tagged t
@@ -691,32 +728,41 @@ namespace eval vco_reg {
         load ebb_vco_reg
         set C ebb_vco_reg
         set pf sky130_fd_pr__pfet_01v8_lvt ; set nf sky130_fd_pr__nfet_01v8
-        foreach k {pl1 pl05 pair nl2 nl4 mb1} { foreach q {w l} { set $k$q [dict get $S($k) $q] } }
+        foreach k {pl1 pl05 pair nl2 nl1 mb1} { foreach q {w l} { set $k$q [dict get $S($k) $q] } }
         # units of 2 fingers: the L = 1 um group in rows PA, PB, PC (PB and PC of one width)
         set U [expr {$S(n_mb2) + $S(n_mff) + $S(n_mb3)}]
         set ub [expr {($U + 2) / 3}] ; set ua [expr {$U - 2 * $ub}]
         set lrows [spread [list $ua $ub $ub] [list MB2 $S(n_mb2) MB3 $S(n_mb3) MFF $S(n_mff)]]
-        # PD: MO M3 MO | M5 M4 M5 in fingers (M3 M4 M5: pl05 nf each; MO n_mo of them)
+        # PD: MO M3 MO | M5 M4 M5 in fingers (M3 M4 M5: pl05 nf each; MO n_mo of them, half here,
+        # the other half in PE, a row of MO alone over M3 and centred on it)
         set f05 [dict get $S(pl05) nf] ; set fmo [expr {$S(n_mo) * $f05}]
-        set mo1 [expr {2 * (($fmo / 2 + 1) / 2)}] ; set mo2 [expr {$fmo - $mo1}]
+        set fpe [expr {2 * ($fmo / 4)}] ; set fpd [expr {$fmo - $fpe}]
+        set mo1 [expr {2 * (($fpd / 2 + 1) / 2)}] ; set mo2 [expr {$fpd - $mo1}]
         set m5a [expr {2 * (($f05 / 2 + 1) / 2)}] ; set m5b [expr {$f05 - $m5a}]
         set pdsegs [list MO $mo1 M3 $f05 MO $mo2 M5 $m5a M4 $f05 M5 $m5b]
-        set pdn [expr {$fmo + 3 * $f05}]
-        # NA, NB: the pair, each device's fingers in four quarters
+        set pdn [expr {$fpd + 3 * $f05}]
+        # NA, NB: the pair, each device's fingers in four quarters; each row three diffusions
+        # (M1's source s1 and M2's s2 are apart: no stripe is shared between M1 and M2), each with
+        # its own dummy finger at both ends
         set pq [expr {[dict get $S(pair) nf] / 4}]
-        # NC: MT's units either side of MB4's
-        set ft [expr {4 * $S(n_mt)}] ; set mta [expr {4 * (($S(n_mt) + 1) / 2)}] ; set mtb [expr {$ft - $mta}]
+        set PG 0.5                                      ;# between two diffusions of a row
+        set pairx [expr {(4 * $pq + 6) * ($pairl + 0.29) + 3 * 0.29 + 2 * $PG}]
+        # NC, NC2: in each, MT's units either side of half of MB4's fingers
+        set ft [expr {2 * $S(n_mt)}] ; set mta [expr {2 * (($ft / 2 + 1) / 2)}] ; set mtb [expr {$ft - $mta}]
+        # RS1, RS2 (between NB and NA, side by side, the same orientation, centred on the pair's axis)
+        set rsw [dict get $S(rs) w] ; set rsl [dict get $S(rs) l]
         # ND: M7 M6 M7 (one finger a unit)
         set m7a [expr {2 * (($S(n_m7) / 2 + 1) / 2)}] ; set m7b [expr {$S(n_m7) - $m7a}]
         # widths: the widest row sets the cell (P rows 2.86 um in from each side, N rows 1.5)
         set wp [expr {max(($pdn + 2) * ($pl05l + 0.29), (2 * $ub + 2) * ($pl1l + 0.29)) + 0.29}]
-        set wn [expr {max((2 * $pq * 2 + 2) * ($pairl + 0.29), ($ft + 6) * ($nl2l + 0.29), \
-                          ($S(n_m6) + $S(n_m7) + 2) * ($nl4l + 0.29), [dict get $S(mb1) nf] * ($mb1l + 0.29)) + 0.29}]
+        set wn [expr {max($pairx - 0.29, ($ft + 4) * ($nl2l + 0.29), \
+                          ($S(n_m6) + $S(n_m7) + 2) * ($nl1l + 0.29), [dict get $S(mb1) nf] * ($mb1l + 0.29)) + 0.29}]
         set W [expr {max($wp + 5.84, $wn + 3.0)}]
         set xc [expr {$W / 2.0}]
-        # the risers (met3): x extents, VC wider (it carries MFF's and MO's current)
+        # the risers (met3): x extents, VC wider (it carries MFF's, MO's and M7's current); s1 and
+        # s2 (the pair's sources to RS1 and RS2) at both ends
         set k 0
-        foreach {net wd} {VINT 0.4 nb1 0.4 nb2 0.4 tail 0.4 VC 1.0 d3 0.4 d1 0.4 d2 0.4} {
+        foreach {net wd} {s1 0.4 VINT 0.4 nb1 0.4 nb2 0.4 tail 0.4 VC 1.6 d3 0.4 d1 0.4 d2 0.4 s2 0.4} {
             set x [expr {$xc - 3.6 + $k}]
             set XR($net) [list $x [expr {$x + $wd}]]
             set k [expr {$k + $wd + 0.4}]
@@ -724,12 +770,13 @@ namespace eval vco_reg {
         # rows in y
         set yNE 3.6
         set yND [expr {$yNE + $mb1w + 2.0}]
-        set yT1 [expr {$yND + $nl4w + 0.45}]            ;# p+ tap rail ND / NC
+        set yT1 [expr {$yND + $nl1w + 0.45}]            ;# p+ tap rail ND / NC
         set yNC [expr {$yT1 + 0.95}]
-        set yT2 [expr {$yNC + $nl2w + 1.1}]             ;# p+ tap strip NC / NB
+        set yNC2 [expr {$yNC + $nl2w + 1.9}]            ;# NC2, gates facing NC's
+        set yT2 [expr {$yNC2 + $nl2w + 0.45}]           ;# p+ tap strip NC2 / NB
         set yNB [expr {$yT2 + 2.1}]
-        set yTl [expr {$yNB + $pairw + 0.45}]           ;# tail rail
-        set yNA [expr {$yTl + 0.95}]
+        set yRS [expr {$yNB + $pairw + 0.75 + 3.41}]    ;# RS1 and RS2's centres (poly ends 0.75 from the pair)
+        set yNA [expr {$yRS + 3.41 + 0.75}]
         set yT3 [expr {$yNA + $pairw + 1.65}]           ;# p+ tap strip over NA
         set yNW [expr {$yT3 + 1.7}]                     ;# n-well's lower edge
         set rb  [expr {$yNW + 0.2}]                     ;# n-tap ring's lower edge
@@ -739,7 +786,8 @@ namespace eval vco_reg {
         set yPC [expr {$yPB + $pl1w + 1.9}]
         set yR2 [expr {$yPC + $pl1w + 0.45}]            ;# n-tap rail PC / PD
         set yPD [expr {$yR2 + 0.95}]
-        set rt  [expr {$yPD + $pl05w + 2.3}]            ;# n-tap ring's upper edge
+        set yPE [expr {$yPD + $pl05w + 2.0}]            ;# PE, gates facing PD's
+        set rt  [expr {$yPE + $pl05w + 1.15}]           ;# n-tap ring's upper edge (PE's VDD rail)
         set H   [expr {$rt + 1.4}]
 
         # --- rings, wells, rails -------------------------------------------------------------
@@ -751,7 +799,7 @@ namespace eval vco_reg {
         label VSS c m4
         r nwell 1.65 $yNW [expr {$W-1.77}] [expr {$rt+0.2}]
         ring nsd 1.85 $rb [expr {$W-1.97}] $rt
-        # the n-tap ring's top and bottom sides widened on met1 and met2 (VDD rails of PA and PD)
+        # the n-tap ring's top and bottom sides widened on met1 and met2 (VDD rails of PA and PE)
         foreach {a b} [list [expr {$rb-0.15}] [expr {$rb+0.7}] [expr {$rt-0.7}] [expr {$rt+0.15}]] {
             r m1 1.85 $a [expr {$W-1.97}] $b ; r m2 1.85 $a [expr {$W-1.97}] $b
             r via1 2.3 [expr {$a+0.15}] [expr {$W-2.4}] [expr {$b-0.15}]
@@ -770,8 +818,9 @@ namespace eval vco_reg {
         set ytop [expr {$yPD + $pl05w}]
         foreach {net y0 y1} [list VINT [expr {$yNE+$mb1w}] [expr {$yNA+$pairw+1.0}] \
                                   nb1 $yNE [expr {$yPC+$pl1w}] nb2 $yNC [expr {$yPC+$pl1w}] \
-                                  tail $yNC [expr {$yTl+0.5}] VC $yND $H d3 [expr {$yND-1.0}] $ytop \
-                                  d1 $yNB [expr {$ytop+1.35}] d2 $yNB [expr {$ytop+1.35}]] {
+                                  tail $yNC [expr {$yRS-2.0}] VC $yND $H d3 [expr {$yND-1.0}] $ytop \
+                                  d1 $yNB [expr {$ytop+1.35}] d2 $yNB [expr {$ytop+1.35}] \
+                                  s1 $yNB [expr {$yNA+$pairw}] s2 $yNB [expr {$yNA+$pairw}]] {
             lassign $XR($net) x0 x1
             r m3 $x0 $y0 $x1 $y1
         }
@@ -791,55 +840,80 @@ namespace eval vco_reg {
         set vint [list [expr {$g0+0.1}] [expr {$g0+0.5}]]
 
         # --- ND: M7 M6 M7 ---------------------------------------------------------------------
-        set D [mrow $C XND $nf $nl4w $nl4l [rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl4l] $yND bot \
+        set D [mrow $C XND $nf $nl1w $nl1l [rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl1l] $yND bot \
                   [list M7 $m7a M6 $S(n_m6) M7 $m7b]]
         srcs $D [expr {$yT1+0.25}] ; dtie $D bot
-        set ym [expr {$yND + $nl4w / 2.0}]
+        set ym [expr {$yND + $nl1w / 2.0}]
         dstrip $D d3 M6 [expr {$ym-0.65}] [expr {$ym-0.15}]
         dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+0.65}]
         set b1 [dict get $D by1]
         set s1 [gstrapt $D {M7 M6} [expr {$b1-0.6}] $b1]
         gline d3 [list $s1] [expr {$b1-0.5}] [expr {$b1-0.1}]
 
-        # --- NC: MT MB4 MT --------------------------------------------------------------------
-        set D [mrow $C XNC $nf $nl2w $nl2l [rowx $xc [expr {$ft+4}] $nl2l] $yNC top [list MT $mta MB4 4 MT $mtb]]
-        srcs $D [expr {$yT1+0.25}] ; dtie $D top
-        set ym [expr {$yNC + $nl2w / 2.0}]
-        dstrip $D tail MT [expr {$ym-0.65}] [expr {$ym-0.15}]
-        dstrip $D nb2 MB4 [expr {$ym+0.15}] [expr {$ym+0.65}]
-        set g0 [dict get $D gy0]
-        set s1 [gstrapt $D {MT MB4} $g0 [expr {$g0+0.6}]]
-        gline nb2 [list $s1] [expr {$g0+0.1}] [expr {$g0+0.5}]
-
-        # --- NB (gates down) and NA (gates up): the pair, sources on the tail rail between ------
-        set xp [rowx $xc [expr {4*$pq}] $pairl]
-        set DB [mrow $C XNB $nf $pairw $pairl $xp $yNB bot [list M2 $pq M1 [expr {2*$pq}] M2 $pq]]
-        set DA [mrow $C XNA $nf $pairw $pairl $xp $yNA top [list M1 $pq M2 [expr {2*$pq}] M1 $pq]]
-        r m1 $xp $yTl [expr {[dict get $DA x1]}] [expr {$yTl+0.5}]
-        lassign $XR(tail) x0 x1
-        via via1 [expr {$x0+0.05}] [expr {$yTl+0.1}] [expr {$x1-0.05}] [expr {$yTl+0.4}]
-        via via2 [expr {$x0+0.05}] [expr {$yTl+0.1}] [expr {$x1-0.05}] [expr {$yTl+0.4}]
-        srcs $DB [expr {$yTl+0.25}] ; srcs $DA [expr {$yTl+0.25}]
-        dtie $DB bot ; dtie $DA top
-        foreach D [list $DB $DA] y0 [list $yNB $yNA] {
-            set ym [expr {$y0 + $pairw / 2.0}]
-            dstrip $D d1 M1 [expr {$ym-0.65}] [expr {$ym-0.15}]
-            dstrip $D d2 M2 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        # --- NC, NC2: MT MB4 MT each (half of MB4 in each), gates facing: one nb2 strap ----------
+        set nx [rowx $xc [expr {$ft+2}] $nl2l]
+        set segs [list MT $mta MB4 2 MT $mtb]
+        set C1 [mrow $C XNC $nf $nl2w $nl2l $nx $yNC top $segs]
+        set C2 [mrow $C XNC2 $nf $nl2w $nl2l $nx $yNC2 bot $segs]
+        srcs $C1 [expr {$yT1+0.25}] ; srcs $C2 [expr {$yT2+0.25}]
+        foreach D [list $C1 $C2] y0 [list $yNC $yNC2] {
+            set ym [expr {$y0 + $nl2w / 2.0}]
+            dstrip $D tail MT [expr {$ym-0.65}] [expr {$ym-0.15}]
+            dstrip $D nb2 MB4 [expr {$ym+0.15}] [expr {$ym+0.65}]
         }
-        # NB's band: straps from by1 down; the VC line (the outer M2 quarters) and the VINT line
-        set b1 [dict get $DB by1]
-        set sg [dict get $DB segs]
-        set sl [gstrapt [dict replace $DB segs [lrange $sg 0 2]] M2 [expr {$b1-1.1}] $b1]
-        set sr [gstrapt [dict replace $DB segs [lrange $sg 6 8]] M2 [expr {$b1-1.1}] $b1]
-        set sm [gstrapt $DB M1 [expr {$b1-1.1}] $b1]
+        set s1 [gstrapt $C1 {MT MB4} [dict get $C1 gy0] [dict get $C2 by1]]
+        set gm [expr {([dict get $C1 gy1] + [dict get $C2 by0]) / 2.0}]
+        gline nb2 [list $s1] [expr {$gm-0.25}] [expr {$gm+0.25}]
+        dtie2 $C1 $C2
+
+        # --- NB (gates down) and NA (gates up): the pair, three diffusions a row; RS1 and RS2 between
+        set xp [expr {$xc - $pairx / 2.0}]
+        set DB [prow $C XNB $nf $pairw $pairl $xp $yNB bot [list M2 $pq M1 [expr {2*$pq}] M2 $pq] $PG]
+        set DA [prow $C XNA $nf $pairw $pairl $xp $yNA top [list M1 $pq M2 [expr {2*$pq}] M1 $pq] $PG]
+        foreach {t D} $DB { dtie $D bot }
+        foreach {t D} $DA { dtie $D top }
+        # in each row: d1 and d2 (drains), s1 and s2 (sources and the dummies' outer columns), each
+        # a met2 strip across the row to its riser
+        foreach R [list $DB $DA] y0 [list $yNB $yNA] {
+            set ym [expr {$y0 + $pairw / 2.0}]
+            pstrip $R d1 M1 o [expr {$ym-0.65}] [expr {$ym-0.15}]
+            pstrip $R d2 M2 o [expr {$ym+0.15}] [expr {$ym+0.65}]
+            pstrip $R s1 M1 e [expr {$ym-1.45}] [expr {$ym-0.95}]
+            pstrip $R s2 M2 e [expr {$ym+0.95}] [expr {$ym+1.45}]
+        }
+        # RS1 (s1 - tail) and RS2 (s2 - tail): the kit's generator, W 1.41 um, L 2.66 um, side by
+        # side 2.0 um apart on the pair's axis, the same orientation; each top end (met1 pad) by via1
+        # onto a met2 line to its source riser (s1 to the left, s2 to the right), both bottom ends on
+        # one met2 line with via2 onto the tail riser
+        foreach n {RS1 RS2} xr [list [expr {$xc - 1.0}] [expr {$xc + 1.0}]] net {s1 s2} {
+            set g [gen sky130_fd_pr__res_high_po_1p41 w $rsw l $rsl guard 0]
+            box values 0 0 0 0
+            getcell $g child 0 0 parent [g $xr]um [g $yRS]um
+            identify $n
+            select clear
+            foreach y0 [list [expr {$yRS + 1.9}] [expr {$yRS - 2.75}]] {
+                r via1 [expr {$xr - 0.45}] $y0 [expr {$xr + 0.45}] [expr {$y0 + 0.85}]
+            }
+            lassign $XR($net) rx0 rx1
+            set a [expr {$net eq "s1" ? $rx0 - 0.1 : $xr - 0.55}]
+            set b [expr {$net eq "s1" ? $xr + 0.55 : $rx1 + 0.1}]
+            r m2 $a [expr {$yRS + 1.84}] $b [expr {$yRS + 2.81}]
+            rvia $net [expr {$yRS + 1.84}] [expr {$yRS + 2.81}]
+        }
+        r m2 [expr {$xc - 1.55}] [expr {$yRS - 2.81}] [expr {$xc + 1.55}] [expr {$yRS - 1.84}]
+        rvia tail [expr {$yRS - 2.81}] [expr {$yRS - 1.84}]
+        # NB's band: straps from by1 down; the VC line (the outer M2 devices) and the VINT line
+        set b1 [dict get [lindex $DB 1] by1]
+        set sl [gstrapt [lindex $DB 1] M2 [expr {$b1-1.1}] $b1]
+        set sr [gstrapt [lindex $DB 5] M2 [expr {$b1-1.1}] $b1]
+        set sm [gstrapt [lindex $DB 3] M1 [expr {$b1-1.1}] $b1]
         gline VC [list $sl $sr] [expr {$b1-1.05}] [expr {$b1-0.65}]
         gline VINT [list $sm] [expr {$b1-0.45}] [expr {$b1-0.05}]
-        # NA's band: straps from gy0 up; the VINT line (outer M1 quarters) and the VC line
-        set g0 [dict get $DA gy0]
-        set sg [dict get $DA segs]
-        set sl [gstrapt [dict replace $DA segs [lrange $sg 0 2]] M1 $g0 [expr {$g0+1.1}]]
-        set sr [gstrapt [dict replace $DA segs [lrange $sg 6 8]] M1 $g0 [expr {$g0+1.1}]]
-        set sm [gstrapt $DA M2 $g0 [expr {$g0+1.1}]]
+        # NA's band: straps from gy0 up; the VINT line (outer M1 devices) and the VC line
+        set g0 [dict get [lindex $DA 1] gy0]
+        set sl [gstrapt [lindex $DA 1] M1 $g0 [expr {$g0+1.1}]]
+        set sr [gstrapt [lindex $DA 5] M1 $g0 [expr {$g0+1.1}]]
+        set sm [gstrapt [lindex $DA 3] M2 $g0 [expr {$g0+1.1}]]
         gline VINT [list $sl $sr] [expr {$g0+0.05}] [expr {$g0+0.45}]
         gline VC [list $sm] [expr {$g0+0.65}] [expr {$g0+1.05}]
 
@@ -896,6 +970,23 @@ namespace eval vco_reg {
             r m3 $a [expr {$ym+0.95}] $b $H
             via via2 [expr {$a+0.05}] [expr {$ym+1.01}] [expr {$b-0.05}] [expr {$ym+1.39}]
         }
+
+        # --- PE: the other half of MO, a row of its own over M3 and centred on it, gates down into
+        # PD's gate band: its gate strap reaches down onto PD's MO/M3 strap (d1); sources up to the
+        # n-tap ring's top side (VDD); its drains (VC) by via2 onto a met3 plate up to the VC pad
+        set xm3 [expr {[dict get $D c0] + ($mo1 + $f05 / 2.0) * [dict get $D p]}]
+        set E [mrow $C XPE $pf $pl05w $pl05l [rowx $xm3 $fpe $pl05l] $yPE bot [list MO $fpe]]
+        if {[dict get $E by0] < $g0 + 1.24} { error "ebb_vco_reg: PE's gate contacts within 0.14 um of PD's strap" }
+        lassign $s1 sa sb
+        set e1 [gstrapt $E MO [expr {$g0+0.6}] [dict get $E by1]]
+        if {[lindex $e1 0] < $sa || [lindex $e1 1] > $sb} { error "ebb_vco_reg: PE's gate strap beyond PD's MO/M3 strap" }
+        srcs $E [expr {$rt-0.35}] ; dtie $E bot
+        set ym [expr {$yPE + $pl05w / 2.0}]
+        dstrip $E VC MO [expr {$ym-0.25}] [expr {$ym+0.25}]
+        set cs [tagcols $E MO]
+        set a [expr {[lindex $cs 0] - 0.2}] ; set b [expr {[lindex $cs end] + 0.2}]
+        r m3 $a [expr {$ym-0.25}] $b $H
+        via via2 [expr {$a+0.05}] [expr {$ym-0.19}] [expr {$b-0.05}] [expr {$ym+0.19}]
 
         select clear
         units {*}$u
@@ -1080,6 +1171,10 @@ pin VC 10 m3 [expr {$XREG - $SW}] [expr {$YA - 1.6}] [expr {$XREG - $SW + 1.5}] 
 select top cell
 set bb [box values]
 puts "ebb_vco bbox (um): [expr {[lindex $bb 0]/200.0}] [expr {[lindex $bb 1]/200.0}] [expr {[lindex $bb 2]/200.0}] [expr {[lindex $bb 3]/200.0}]"
+# the GDS before Magic's own DRC: after `drc check` in drc(full), Magic 8.3 writes the kit's
+# high-po resistor cells without their RPM layer (86/20), and the extraction then reads RS1 and RS2
+# as res_generic_po (a single resistor cell in a scratch run: RPM written before the check, none after)
+gds write ebb_vco.gds
 drc style drc(full)
 drc check
 drc catchup
@@ -1095,5 +1190,4 @@ foreach {n use cls} {VDD power inout VSS ground inout VINT signal input B0 signa
 }
 property LEFclass BLOCK
 lef write ebb_vco.lef
-gds write ebb_vco.gds
 quit -noprompt

@@ -10,8 +10,8 @@
 # nf = the number of fingers and w = their sum, the form that the schematics use (the kit's models
 # choose their bin by w/nf, which is unchanged). Each end's diffusion area and perimeter is the sum
 # of what the fingers put on that net, so the junction capacitance on every net is the
-# extraction's. Every other line (the capacitors, the MIM devices, the .subckt and .ends lines) is
-# copied unchanged. It fails on a continued (+) line, a device line it cannot read, or a device
+# extraction's. Every other line (the capacitors, the MIM devices, the kit's resistors with their
+# body as a third terminal, the .subckt and .ends lines) is copied unchanged. It fails on a continued (+) line, a device line it cannot read, or a device
 # with no w, l, ad, as, pd or ps.
 # The output says at its top that it is generated, by this script, from which file.
 
@@ -69,7 +69,8 @@ proc merge {in out} {
             dict set groups $key $gr
             continue
         }
-        if {[string match {X*} $line] && ![string match {sky130_fd_pr__*} [lindex $w 3]] && ![string match {sky130_fd_pr__*} $model]} {
+        if {[string match {X*} $line] && ![string match {sky130_fd_pr__*} [lindex $w 3]] && ![string match {sky130_fd_pr__*} $model] \
+                && ![string match {sky130_fd_pr__res_*} [lindex $w 4]]} {
             fail "unknown device line \"$line\""
         }
         if {[string match {.subckt*} $line]} { incr nsub; lappend head $line; continue }
