@@ -86,8 +86,8 @@ set S(mim)    {w 3.0 l 3.0}        ;# ebb_bank C0 C1 C2: cap_mim_m3_1 3.0 x 3.0 
 set MIMX [expr {[dict get $S(mim) w] + 3.06}]   ;# the kit's MIM column pitch (cap_draw: w + 1.86 + 1.2)
 set S(decap) {w 10 l 2}           ;# ebb_decap: nfet_01v8 fingers of 10 um, L 2 um (90 of them)
 # the decoupling's 90 fingers: rows (bottom up) of segments between tap bars
-set DECS_ROWS {{10} {10} {10} {9} {9}}  ;# beside the regulator: 48
-set DECA_ROWS {{7 7} {7 7} {7 7}}       ;# beside the ring: 42
+set DECS_ROWS {{9} {9} {9} {9} {9} {9}}   ;# beside the regulator: 54
+set DECA_ROWS {{6 6} {6 6} {6 6}}       ;# beside the ring: 36
 set SPINE 2.8                           ;# width of the VSS spine (met4) along the left edge
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 
@@ -749,7 +749,7 @@ namespace eval vco_reg {
         set pairx [expr {(4 * $pq + 6) * ($pairl + 0.29) + 3 * 0.29 + 2 * $PG}]
         # NC, NC2: in each, MT's units either side of half of MB4's fingers
         set ft [expr {2 * $S(n_mt)}] ; set mta [expr {2 * (($ft / 2 + 1) / 2)}] ; set mtb [expr {$ft - $mta}]
-        # RS1, RS2 (between NB and NA, side by side, the same orientation, centred on the pair's axis)
+        # RS1, RS2: beside ND (its row is narrow), one over the other, the same orientation
         set rsw [dict get $S(rs) w] ; set rsl [dict get $S(rs) l]
         # ND: M7 M6 M7 (one finger a unit)
         set m7a [expr {2 * (($S(n_m7) / 2 + 1) / 2)}] ; set m7b [expr {$S(n_m7) - $m7a}]
@@ -775,8 +775,7 @@ namespace eval vco_reg {
         set yNC2 [expr {$yNC + $nl2w + 1.9}]            ;# NC2, gates facing NC's
         set yT2 [expr {$yNC2 + $nl2w + 0.45}]           ;# p+ tap strip NC2 / NB
         set yNB [expr {$yT2 + 2.1}]
-        set yRS [expr {$yNB + $pairw + 0.75 + 3.41}]    ;# RS1 and RS2's centres (poly ends 0.75 from the pair)
-        set yNA [expr {$yRS + 3.41 + 0.75}]
+        set yNA [expr {$yNB + $pairw + 1.0}]            ;# NA: sources and drains facing NB's (met2 strips)
         set yT3 [expr {$yNA + $pairw + 1.65}]           ;# p+ tap strip over NA
         set yNW [expr {$yT3 + 1.7}]                     ;# n-well's lower edge
         set rb  [expr {$yNW + 0.2}]                     ;# n-tap ring's lower edge
@@ -818,9 +817,9 @@ namespace eval vco_reg {
         set ytop [expr {$yPD + $pl05w}]
         foreach {net y0 y1} [list VINT [expr {$yNE+$mb1w}] [expr {$yNA+$pairw+1.0}] \
                                   nb1 $yNE [expr {$yPC+$pl1w}] nb2 $yNC [expr {$yPC+$pl1w}] \
-                                  tail $yNC [expr {$yRS-2.0}] VC $yND $H d3 [expr {$yND-1.0}] $ytop \
+                                  tail [expr {$yND+0.7}] [expr {$yNC2+$nl2w}] VC $yND $H d3 [expr {$yND-1.0}] $ytop \
                                   d1 $yNB [expr {$ytop+1.35}] d2 $yNB [expr {$ytop+1.35}] \
-                                  s1 $yNB [expr {$yNA+$pairw}] s2 $yNB [expr {$yNA+$pairw}]] {
+                                  s1 [expr {$yND+0.1}] [expr {$yNA+$pairw}] s2 [expr {$yND+2.9}] [expr {$yNA+$pairw}]] {
             lassign $XR($net) x0 x1
             r m3 $x0 $y0 $x1 $y1
         }
@@ -838,6 +837,7 @@ namespace eval vco_reg {
         # VINT leaves at the block's right edge on this line
         r m2 [lindex $XR(VINT) 0] [expr {$g0+0.1}] $W [expr {$g0+0.5}]
         set vint [list [expr {$g0+0.1}] [expr {$g0+0.5}]]
+        set gNE [dict get $D gy1]
 
         # --- ND: M7 M6 M7 ---------------------------------------------------------------------
         set D [mrow $C XND $nf $nl1w $nl1l [rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl1l] $yND bot \
@@ -849,6 +849,43 @@ namespace eval vco_reg {
         set b1 [dict get $D by1]
         set s1 [gstrapt $D {M7 M6} [expr {$b1-0.6}] $b1]
         gline d3 [list $s1] [expr {$b1-0.5}] [expr {$b1-0.1}]
+
+        # --- RS1 (s1 - tail) and RS2 (s2 - tail), beside ND at its right: the kit's generator (W 1.41,
+        # L 2.66 um), turned a quarter (the resistor along x), one over the other 2.01 um apart, the
+        # same orientation and the same wiring. Left ends: RS1's by a met2 jog onto the s1 line, RS2's
+        # onto the s2 line; right ends: one met2 bar over both, onto the tail line. The three lines
+        # cross ND's row (met2 over its columns, clear of its d3 and VC strips) to the risers.
+        set xrs [expr {$xc + 13.5}]
+        set yr1 [expr {$gNE + 1.305}] ; set yr2 [expr {$yr1 + 2.01}]
+        foreach n {RS1 RS2} yr [list $yr1 $yr2] {
+            set g [gen sky130_fd_pr__res_high_po_1p41 w $rsw l $rsl guard 0]
+            box values 0 0 0 0
+            getcell $g 90 child 0 0 parent [g $xrs]um [g $yr]um
+            identify $n
+            select clear
+        }
+        # via1 onto the four ends (each within its met1 end and its met2 jog or bar)
+        set va [expr {$yND + 1.36}]
+        foreach {x0 y0 y1} [list [expr {$xrs - 3.28}] [expr {$yr1 - 0.5}] [expr {min($yr1 + 0.5, $yND + 0.44)}] \
+                                 [expr {$xrs - 3.28}] [expr {max($yr2 - 0.5, $va)}] [expr {$yr2 + 0.5}] \
+                                 [expr {$xrs + 1.375}] [expr {$yr1 - 0.5}] [expr {$yr1 + 0.5}] \
+                                 [expr {$xrs + 1.375}] [expr {$yr2 - 0.5}] [expr {$yr2 + 0.5}]] {
+            if {$y1 - $y0 < 0.5} { error "ebb_vco_reg: a via1 onto RS1/RS2 is [expr {$y1 - $y0}] um tall" }
+            r via1 $x0 $y0 [expr {$x0 + 1.905}] $y1
+        }
+        set pl0 [expr {$xrs - 3.38}] ; set pl1 [expr {$xrs - 1.275}]
+        # s1: RS1's left end up to the line at yND+0.1..0.5
+        r m2 $pl0 [expr {$yr1 - 0.56}] $pl1 [expr {$yND + 0.5}]
+        r m2 [expr {[lindex $XR(s1) 0] - 0.1}] [expr {$yND + 0.1}] $pl1 [expr {$yND + 0.5}]
+        rvia s1 [expr {$yND + 0.1}] [expr {$yND + 0.5}]
+        # s2: RS2's left end up to the line at yND+2.9..3.3
+        r m2 $pl0 [expr {$yND + 1.3}] $pl1 [expr {$yND + 3.3}]
+        r m2 [expr {[lindex $XR(s2) 0] - 0.1}] [expr {$yND + 2.9}] $pl1 [expr {$yND + 3.3}]
+        rvia s2 [expr {$yND + 2.9}] [expr {$yND + 3.3}]
+        # tail: both right ends, on to the line at yND+0.7..1.1
+        r m2 [expr {$xrs + 1.275}] [expr {$yr1 - 0.56}] [expr {$xrs + 3.38}] [expr {$yr2 + 0.56}]
+        r m2 [expr {[lindex $XR(tail) 0] - 0.1}] [expr {$yND + 0.7}] [expr {$xrs + 3.38}] [expr {$yND + 1.1}]
+        rvia tail [expr {$yND + 0.7}] [expr {$yND + 1.1}]
 
         # --- NC, NC2: MT MB4 MT each (half of MB4 in each), gates facing: one nb2 strap ----------
         set nx [rowx $xc [expr {$ft+2}] $nl2l]
@@ -881,27 +918,6 @@ namespace eval vco_reg {
             pstrip $R s1 M1 e [expr {$ym-1.45}] [expr {$ym-0.95}]
             pstrip $R s2 M2 e [expr {$ym+0.95}] [expr {$ym+1.45}]
         }
-        # RS1 (s1 - tail) and RS2 (s2 - tail): the kit's generator, W 1.41 um, L 2.66 um, side by
-        # side 2.0 um apart on the pair's axis, the same orientation; each top end (met1 pad) by via1
-        # onto a met2 line to its source riser (s1 to the left, s2 to the right), both bottom ends on
-        # one met2 line with via2 onto the tail riser
-        foreach n {RS1 RS2} xr [list [expr {$xc - 1.0}] [expr {$xc + 1.0}]] net {s1 s2} {
-            set g [gen sky130_fd_pr__res_high_po_1p41 w $rsw l $rsl guard 0]
-            box values 0 0 0 0
-            getcell $g child 0 0 parent [g $xr]um [g $yRS]um
-            identify $n
-            select clear
-            foreach y0 [list [expr {$yRS + 1.9}] [expr {$yRS - 2.75}]] {
-                r via1 [expr {$xr - 0.45}] $y0 [expr {$xr + 0.45}] [expr {$y0 + 0.85}]
-            }
-            lassign $XR($net) rx0 rx1
-            set a [expr {$net eq "s1" ? $rx0 - 0.1 : $xr - 0.55}]
-            set b [expr {$net eq "s1" ? $xr + 0.55 : $rx1 + 0.1}]
-            r m2 $a [expr {$yRS + 1.84}] $b [expr {$yRS + 2.81}]
-            rvia $net [expr {$yRS + 1.84}] [expr {$yRS + 2.81}]
-        }
-        r m2 [expr {$xc - 1.55}] [expr {$yRS - 2.81}] [expr {$xc + 1.55}] [expr {$yRS - 1.84}]
-        rvia tail [expr {$yRS - 2.81}] [expr {$yRS - 1.84}]
         # NB's band: straps from by1 down; the VC line (the outer M2 devices) and the VINT line
         set b1 [dict get [lindex $DB 1] by1]
         set sl [gstrapt [lindex $DB 1] M2 [expr {$b1-1.1}] $b1]
