@@ -513,28 +513,39 @@ namespace eval lr {
 # ---------------------------------------------------------------------------------------------
 # ebb_vco_reg: the regulator (ebb_vreg), its size from the device counts at the script's top.
 # Rows of the kit's generator cells, each row one diffusion whose stripes are shared by the
-# devices in it: sources (VDD, VSS or the tail) on the outer stripes and every second one, so that
+# devices in it: sources (VDD or VSS) on the outer stripes and every second one, so that
 # a row holds devices of one source net side by side, each device an even number of fingers; a
 # dummy finger at each end of every row (the generator drawing one finger more at each end), its
-# gate tied to its outer stripe, which is on the row's source rail: a dummy is all VDD, all VSS
-# or all tail, a shorted device, and the row's end fingers see the same neighbours as the inner
-# ones. Bottom to top:
+# gate tied to its outer stripe, which is on the row's source rail: a dummy is all VDD or all
+# VSS, a shorted device, and the row's end fingers see the same neighbours as the inner ones.
+# The pair's rows are the exception: M1's source (s1) and M2's (s2) are apart, so no stripe may
+# be shared between them; each of the two rows is three diffusions 0.5 um apart, one device each
+# with a dummy finger at both of its ends, the dummy all s1 or all s2. Bottom to top:
 #   y 0..3     VSS rail (the guard ring's bottom side; met1 to met4, the met4 on to the spine)
 #   NE         MB1 (VINT), gates up; sources down to the rail
-#   ND         M7 M6 M7 (d3), gates down; sources up to a p+ tap rail shared with NC
-#   NC         MT MB4 MT (nb2: MT's units either side of the diode), gates up
-#   (p+ tap strip)
-#   NB         M2 M1 M1 M2 (pair, gates down) } sources on one tail rail between them: the pair
-#   NA         M1 M2 M2 M1 (pair, gates up)   } common-centroid over two rows
+#   ND         M7 M6 M7 (d3), gates down; sources up to a p+ tap rail shared with NC (met1 and
+#              met2); RS1 and RS2 beside it at its right (ND is 15.8 um wide)
+#   NC         MT MB4 MT (nb2: MT's units either side of half of the diode's fingers), gates up
+#   NC2        the same, gates facing NC's: one nb2 strap between them; sources up to a p+ strip
+#   NB         M2 | M1 | M2 (pair, gates down) } three diffusions a row; sources and drains on met2
+#   NA         M1 | M2 | M1 (pair, gates up)   } strips (d1 d2 s1 s2): common-centroid over two rows
 #   (p+ tap strip, then the n-well on VDD with its n-tap ring)
 #   PA         MFF MB2 MB3 MB2 MFF (nb1), gates down; sources up to an n-tap rail shared with PB
 #   PB, PC     the same mix, gates facing: one nb1 strap between them
-#   PD         MO M3 MO (d1) and M5 M4 M5 (d2), gates up; sources down to an n-tap rail with PC
+#   PD         MO M3 MO (d1; half of MO) and M5 M4 M5 (d2), gates up; sources down to an n-tap
+#              rail with PC
+#   PE         the other half of MO, over M3 and centred on it, gates down into PD's gate band
+#              (its strap joins PD's MO/M3 strap); sources up to the n-tap ring's top side
 #   top        VC pad (met3) along the top edge, fed by MO's drains
+# RS1 and RS2 (res_high_po_1p41, W 1.41 um, L 2.66 um): the kit's generator, turned a quarter (the
+# resistor along x), one over the other 2.01 um apart, the same orientation and the same wiring;
+# their left ends go to s1 and s2, their right ends to one tail bar. They sit beside ND rather
+# than between the pair's rows: there the 6.8 um of each resistor would have added 7 um to the
+# cell's height; s1 and s2 come down to them on two risers (about 25 um of met3 each).
 # Each row's drains of one net share a met2 strip across the row (one height a net); each gate
 # net has a met1 strap over its devices' contacts and a met2 line in the gate band. The nets
-# cross rows on eight met3 risers side by side at the middle of the block (VINT nb1 nb2 tail VC
-# d3 d1 d2), each strip and line running to its riser.
+# cross rows on ten met3 risers side by side at the middle of the block (s1 VINT nb1 nb2 tail VC
+# d3 d1 d2 s2), each strip and line running to its riser.
 namespace eval vco_reg {
     namespace import ::lr::*
     variable XR ; array set XR {}
@@ -762,7 +773,7 @@ namespace eval vco_reg {
         # the risers (met3): x extents, VC wider (it carries MFF's, MO's and M7's current); s1 and
         # s2 (the pair's sources to RS1 and RS2) at both ends
         set k 0
-        foreach {net wd} {s1 0.4 VINT 0.4 nb1 0.4 nb2 0.4 tail 0.4 VC 1.6 d3 0.4 d1 0.4 d2 0.4 s2 0.4} {
+        foreach {net wd} {s1 0.8 VINT 0.4 nb1 1.2 nb2 0.4 tail 0.8 VC 1.6 d3 0.8 d1 1.2 d2 1.2 s2 0.8} {
             set x [expr {$xc - 3.6 + $k}]
             set XR($net) [list $x [expr {$x + $wd}]]
             set k [expr {$k + $wd + 0.4}]
@@ -784,7 +795,7 @@ namespace eval vco_reg {
         set yPB [expr {$yR1 + 0.95}]
         set yPC [expr {$yPB + $pl1w + 1.9}]
         set yR2 [expr {$yPC + $pl1w + 0.45}]            ;# n-tap rail PC / PD
-        set yPD [expr {$yR2 + 0.95}]
+        set yPD [expr {$yR2 + 1.45}]                    ;# (the rail 1.0 um: PD's sources carry half of MO)
         set yPE [expr {$yPD + $pl05w + 2.0}]            ;# PE, gates facing PD's
         set rt  [expr {$yPE + $pl05w + 1.15}]           ;# n-tap ring's upper edge (PE's VDD rail)
         set H   [expr {$rt + 1.4}]
@@ -792,6 +803,9 @@ namespace eval vco_reg {
         # --- rings, wells, rails -------------------------------------------------------------
         ring psd 0.2 0.2 [expr {$W-0.2}] [expr {$H-0.2}]
         r m1 0 0 0.8 $H ; r m1 [expr {$W-0.8}] 0 $W $H ; r m1 0 [expr {$H-0.8}] $W $H
+        # the guard ring's sides 1.3 um wide on met1 up to the n-well: the p+ rails' current (M7's
+        # among it) goes down them to the VSS rail
+        r m1 0 0 1.3 $yNW ; r m1 [expr {$W-1.3}] 0 $W $yNW
         # VSS rail: met1 to met4 along the foot (the met4 runs on to the block's spine)
         r m1 0 0 $W 3.0 ; r m2 0 0.2 $W 2.8 ; r m3 0 0.2 $W 2.8 ; r m4 0 0 $W 3.0
         r via1 0.3 0.4 [expr {$W-0.3}] 2.6 ; r via2 0.3 0.4 [expr {$W-0.3}] 2.6 ; r via3 0.3 0.4 [expr {$W-0.3}] 2.6
@@ -811,15 +825,20 @@ namespace eval vco_reg {
         r via1 1.91 [expr {$rb+0.3}] 2.2 [expr {$rt-0.4}]
         r via1 [expr {$W-2.34}] [expr {$rb+0.3}] [expr {$W-2.03}] [expr {$rt-0.4}]
         # the p+ tap strips (VSS, to the guard ring's sides) and n-tap rails (VDD, to the ring's)
-        foreach y [list $yT1 $yT2 $yT3] { tstrip psd 0.2 $y [expr {$W-0.2}] [expr {$y+0.5}] }
+        # (yT1 on met2 too: ND's and NC's sources, M7's current among them, reach the guard ring's
+        # sides along it)
+        tstrip psd 0.2 $yT1 [expr {$W-0.2}] [expr {$yT1+0.5}] 1
+        foreach y [list $yT2 $yT3] { tstrip psd 0.2 $y [expr {$W-0.2}] [expr {$y+0.5}] }
         foreach y [list $yR1 $yR2] { tstrip nsd 1.85 $y [expr {$W-1.97}] [expr {$y+0.5}] 1 }
+        r m1 1.85 $yR2 [expr {$W-1.97}] [expr {$yR2+1.0}] ; r m2 1.85 $yR2 [expr {$W-1.97}] [expr {$yR2+1.0}]
+        r via1 2.3 [expr {$yR2+0.55}] [expr {$W-2.4}] [expr {$yR2+0.85}]
         # the risers (met3), each over the rows its net joins
         set ytop [expr {$yPD + $pl05w}]
         foreach {net y0 y1} [list VINT [expr {$yNE+$mb1w}] [expr {$yNA+$pairw+1.0}] \
                                   nb1 $yNE [expr {$yPC+$pl1w}] nb2 $yNC [expr {$yPC+$pl1w}] \
-                                  tail [expr {$yND+0.7}] [expr {$yNC2+$nl2w}] VC $yND $H d3 [expr {$yND-1.0}] $ytop \
+                                  VC $yND $H d3 [expr {$yND-1.0}] $ytop \
                                   d1 $yNB [expr {$ytop+1.35}] d2 $yNB [expr {$ytop+1.35}] \
-                                  s1 [expr {$yND+0.1}] [expr {$yNA+$pairw}] s2 [expr {$yND+2.9}] [expr {$yNA+$pairw}]] {
+                                  s1 [expr {$yND+3.8}] [expr {$yNA+$pairw}] s2 [expr {$yND+3.8}] [expr {$yNA+$pairw}]] {
             lassign $XR($net) x0 x1
             r m3 $x0 $y0 $x1 $y1
         }
@@ -830,7 +849,7 @@ namespace eval vco_reg {
         set D [mrow $C XNE $nf $mb1w $mb1l [rowx $xc [expr {$n1-2}] $mb1l] $yNE top [list MB1 $n1] ""]
         srcs $D 2.9 ; dtie $D top
         set ym [expr {$yNE + $mb1w / 2.0}]
-        dstrip $D nb1 MB1 [expr {$ym-0.25}] [expr {$ym+0.25}]
+        dstrip $D nb1 MB1 [expr {$ym-0.65}] [expr {$ym+0.65}]   ;# 1.3 um: MB1's current on three drain stripes
         set g0 [dict get $D gy0]
         set s1 [gstrapt $D MB1 $g0 [expr {$g0+0.6}]]
         gline VINT [list $s1] [expr {$g0+0.1}] [expr {$g0+0.5}]
@@ -844,17 +863,18 @@ namespace eval vco_reg {
                   [list M7 $m7a M6 $S(n_m6) M7 $m7b]]
         srcs $D [expr {$yT1+0.25}] ; dtie $D bot
         set ym [expr {$yND + $nl1w / 2.0}]
-        dstrip $D d3 M6 [expr {$ym-0.65}] [expr {$ym-0.15}]
-        dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        dstrip $D d3 M6 [expr {$ym-1.45}] [expr {$ym-0.15}]   ;# 1.3 um: M5's current into M6's one drain stripe
+        dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+1.05}]   ;# 0.9 um: M7's current, two rows of via2
         set b1 [dict get $D by1]
         set s1 [gstrapt $D {M7 M6} [expr {$b1-0.6}] $b1]
         gline d3 [list $s1] [expr {$b1-0.5}] [expr {$b1-0.1}]
 
         # --- RS1 (s1 - tail) and RS2 (s2 - tail), beside ND at its right: the kit's generator (W 1.41,
         # L 2.66 um), turned a quarter (the resistor along x), one over the other 2.01 um apart, the
-        # same orientation and the same wiring. Left ends: RS1's by a met2 jog onto the s1 line, RS2's
-        # onto the s2 line; right ends: one met2 bar over both, onto the tail line. The three lines
-        # cross ND's row (met2 over its columns, clear of its d3 and VC strips) to the risers.
+        # same orientation and the same wiring. Each end: via1 to via3 stacked over its met1 end
+        # (1.9 x 1.0 um of each cut layer); the left ends on met4 lines to the s1 and s2 risers, the
+        # right ends on one met4 bar and a line over RS2 to the tail riser, each line landing on its
+        # riser by via3 (met4 is free over the regulator's rows).
         set xrs [expr {$xc + 13.5}]
         set yr1 [expr {$gNE + 1.305}] ; set yr2 [expr {$yr1 + 2.01}]
         foreach n {RS1 RS2} yr [list $yr1 $yr2] {
@@ -863,29 +883,26 @@ namespace eval vco_reg {
             getcell $g 90 child 0 0 parent [g $xrs]um [g $yr]um
             identify $n
             select clear
+            foreach x0 [list [expr {$xrs - 3.28}] [expr {$xrs + 1.375}]] {
+                foreach v {via1 via2 via3} { via $v $x0 [expr {$yr - 0.5}] [expr {$x0 + 1.905}] [expr {$yr + 0.5}] }
+            }
         }
-        # via1 onto the four ends (each within its met1 end and its met2 jog or bar)
-        set va [expr {$yND + 1.36}]
-        foreach {x0 y0 y1} [list [expr {$xrs - 3.28}] [expr {$yr1 - 0.5}] [expr {min($yr1 + 0.5, $yND + 0.44)}] \
-                                 [expr {$xrs - 3.28}] [expr {max($yr2 - 0.5, $va)}] [expr {$yr2 + 0.5}] \
-                                 [expr {$xrs + 1.375}] [expr {$yr1 - 0.5}] [expr {$yr1 + 0.5}] \
-                                 [expr {$xrs + 1.375}] [expr {$yr2 - 0.5}] [expr {$yr2 + 0.5}]] {
-            if {$y1 - $y0 < 0.5} { error "ebb_vco_reg: a via1 onto RS1/RS2 is [expr {$y1 - $y0}] um tall" }
-            r via1 $x0 $y0 [expr {$x0 + 1.905}] $y1
+        set pl1 [expr {$xrs - 1.275}]
+        # (each line's landing runs along its riser, so that it holds 4 to 7 via3 cuts: s1's up from
+        # its line, s2's down to 0.3 um over s1's line, the tail's up from its line)
+        foreach net {s1 s2} yr [list $yr1 $yr2] a [list [expr {$yr1 - 0.5}] [expr {$yr1 + 0.92}]] \
+                b [list [expr {$yr1 + 2.5}] [expr {$yr2 + 0.5}]] {
+            lassign $XR($net) rx0 rx1
+            r m4 [expr {$rx0 - 0.1}] [expr {$yr - 0.56}] $pl1 [expr {$yr + 0.56}]
+            via via3 [expr {$rx0 + 0.05}] $a [expr {$rx1 - 0.05}] $b
+            r m3 $rx0 [expr {min($a, $yr - 0.5) - 0.06}] $rx1 [expr {$yND + 3.8}]
         }
-        set pl0 [expr {$xrs - 3.38}] ; set pl1 [expr {$xrs - 1.275}]
-        # s1: RS1's left end up to the line at yND+0.1..0.5
-        r m2 $pl0 [expr {$yr1 - 0.56}] $pl1 [expr {$yND + 0.5}]
-        r m2 [expr {[lindex $XR(s1) 0] - 0.1}] [expr {$yND + 0.1}] $pl1 [expr {$yND + 0.5}]
-        rvia s1 [expr {$yND + 0.1}] [expr {$yND + 0.5}]
-        # s2: RS2's left end up to the line at yND+2.9..3.3
-        r m2 $pl0 [expr {$yND + 1.3}] $pl1 [expr {$yND + 3.3}]
-        r m2 [expr {[lindex $XR(s2) 0] - 0.1}] [expr {$yND + 2.9}] $pl1 [expr {$yND + 3.3}]
-        rvia s2 [expr {$yND + 2.9}] [expr {$yND + 3.3}]
-        # tail: both right ends, on to the line at yND+0.7..1.1
+        lassign $XR(tail) rx0 rx1
         r m2 [expr {$xrs + 1.275}] [expr {$yr1 - 0.56}] [expr {$xrs + 3.38}] [expr {$yr2 + 0.56}]
-        r m2 [expr {[lindex $XR(tail) 0] - 0.1}] [expr {$yND + 0.7}] [expr {$xrs + 3.38}] [expr {$yND + 1.1}]
-        rvia tail [expr {$yND + 0.7}] [expr {$yND + 1.1}]
+        r m4 [expr {$xrs + 1.275}] [expr {$yr1 - 0.56}] [expr {$xrs + 3.38}] [expr {$yr2 + 1.7}]
+        r m4 [expr {$rx0 - 0.1}] [expr {$yr2 + 0.9}] [expr {$xrs + 3.38}] [expr {$yr2 + 1.7}]
+        via via3 [expr {$rx0 + 0.05}] [expr {$yr2 + 0.96}] [expr {$rx1 - 0.05}] [expr {$yr2 + 3.9}]
+        r m3 $rx0 [expr {$yr2 + 0.9}] $rx1 [expr {$yNC2 + $nl2w}]
 
         # --- NC, NC2: MT MB4 MT each (half of MB4 in each), gates facing: one nb2 strap ----------
         set nx [rowx $xc [expr {$ft+2}] $nl2l]
