@@ -6,19 +6,20 @@
 # VDD VSS VINT B0 B1 B2 P1 P2 P3 VC. Devices are the kit's generator cells, sized as the schematics
 # (ebb_ring, ebb_bank, ebb_vreg, ebb_decap; the sizes as parameters below); wires are painted here.
 #
-# Area: 74.6 um x 105.5 um = 7870 um2 (the written layout's bounding box; signoff's figure
-# ebb_vco.area_um2). The layout before was 134.2 x 91.3 um = 12252 um2, 42% of its box empty,
-# with a regulator of less than half the gate area of today's (about 420 against 1090 um2).
+# Area: 71.48 um x 115.7 um = 8270 um2 (the written layout's bounding box; signoff's figure
+# ebb_vco.area_um2). Before the regulator's third cut (the pair's source resistors RS1 and RS2, MO
+# 4 units, MT 6, M6/M7 at L = 1 um with 8 units of M7) it was 74.6 x 105.5 um = 7870 um2; before
+# the redraw of the second cut, 134.2 x 91.3 um = 12252 um2, 42% of its box empty.
 #
 # Floorplan (x to the right, y up):
-#   - Lower part, 63.95 um: the decoupling's first cell (48 fingers, 26.24 um wide) at the left
-#     and the regulator (47.41 um wide) at the right, their top edges level. Upper part: the rest
-#     of the decoupling (42 fingers, 37.3 um) at the left and the ring (36.4 um, three columns
-#     with their banks) at the right, at the block's right edge, where the ring nodes and band
-#     bits leave. The ring with the decoupling's second cell beside it sets the width (74.6 um;
-#     the lower part is 73.65 um, the 0.95 um left over lies under the VSS spine at the left
-#     edge), the ring the height; the decoupling's two cells take the 90 fingers in the shapes
-#     left over, so no part of the box is empty beyond the spacing between cells.
+#   - Lower part, 74.15 um: the decoupling's first cell (54 fingers in six rows of 9, 23.95 um
+#     wide, 74.1 um high) at the left and the regulator (47.53 x 74.15 um) at the right, their top
+#     edges level; the two set the width (71.48 um). Upper part: the rest of the decoupling (36
+#     fingers, 32.72 um) at the left and the ring (36.4 um, three columns with their banks) at the
+#     right, at the block's right edge, where the ring nodes and band bits leave; 2.36 um lie
+#     between them (the ring's ground bus crosses there), and the ring sets the height. The
+#     decoupling's two cells take the 90 fingers in the shapes left over: the first cell's height
+#     matches the regulator's within 0.05 um.
 #   - VC: the regulator's output devices (MFF, MO) are its top rows and its VC pad is its top
 #     edge (met3), on which the ring's VC strap (met3 + met4, its foot) stands: the ring's supply
 #     comes straight from the regulator's output. Both decoupling cells meet the same edge with
@@ -42,6 +43,16 @@
 #     about 18 via3 cuts (0.056 mA each), each stage's source plate about 15 via2 cuts and its three
 #     source stripes six via1 cuts (0.06 mA each at a third of the current); the ground return
 #     before (0.5 um of met1) carried it at about 1.3 mA/um.
+#     The regulator at the same point (ff 125 C, vcox's deck on the extraction of commit 653b4c9's
+#     layout, device currents averaged from 12 to 24 ns, build/me/cur; the block 2.96 mA from VDD):
+#     MO 1.11 mA, M7 0.87, MFF 0.77, MT 0.47, M1 = M3 0.28, M6 0.22 mA. The paths these widened
+#     for, each rail's current taken as split between its two ends (an estimate from the currents,
+#     not a resistance extraction): M7's VC strip (met2, 0.9 um) 0.48 mA/um, PD's VDD rail (1.0 um
+#     of met1 and of met2) 0.43, the p+ rail over ND (0.5 um of met1 and of met2) 0.69, the guard
+#     ring's sides below the n-well (1.3 um of met1) 0.64, the VC riser (met3, 1.6 um) 0.66. Cuts: M7's twelve via1 0.072 mA each, its eight via2 onto the VC
+#     riser 0.11; two or three via2 at each riser crossing (s1, tail, d3 0.8 um wide; nb1, d1, d2
+#     1.2 um), at most 0.12 mA each; RS1 and RS2's ends on met4, 4 to 7 via3 on each riser (the cuts
+#     counted in commit 82420d3's GDS with KLayout, scratch script build/me/cuts.py).
 #   - The ring: three equal columns, one per stage. From the bottom: the VC strap, the pfet row
 #     (one n-well on VC, n-taps along its foot, the pfet sources straight down onto the strap),
 #     the three ring-node tracks, the nfet row, the VSS bar, the bank switches, the band-bit lines
