@@ -4,12 +4,14 @@
   drawn-block row, but its wiring had been sized for the currents before. The device currents at
   the worst point of the layout script's current-density rule (ff 125 C, vcox's top of the range;
   vcox's deck from build/me/vco-lay on that commit's extraction, averaged over 12 to 24 ns,
-  build/me/cur) were MO 1.11 mA, M7 0.87, MT 0.47, M1 = M3 0.28, M6 0.22 mA. Counted in the GDS
-  (KLayout), the tail reached its riser by one via3, s1 and s2 by two, the 0.4 um risers took one
-  via2 a crossing (the PD row's d1 and d2 strips each M3's or M4's whole current, 0.28 mA),
-  M6's one drain stripe one via1 (0.22 mA), against the script's derated 0.134 mA a via2 or via3
-  and 0.081 mA a via1 at 125 C; the p+ rail under ND (0.5 um of met1) and the guard ring's sides
-  (0.8 um) carried M7's current at about 1.4 and 1.0 mA/um against 0.78.
+  build/me/cur) were MO 1.11 mA, M7 0.87, MT 0.47, M1 = M3 0.28, M6 0.22 mA. A 0.5 um strip or
+  line crossing a 0.4 um riser holds one via2 (counted in the GDS with KLayout on the risers that
+  stayed 0.4 um): the tail line reached its riser by one via2 (0.47 mA), s1 and s2 by one each
+  (0.28 mA), the PD row's d1 and d2 strips took M3's or M4's whole current through one each, and
+  M6's one drain stripe had one via1 (0.22 mA), against the script's derated 0.134 mA a via2 or
+  via3 and 0.081 mA a via1 at 125 C; the p+ rail under ND (0.5 um of met1) and the guard ring's
+  sides (0.8 um) carried M7's current at about 1.4 and 1.0 mA/um against 0.78. A first met4
+  landing of the tail line on a 0.8 um riser (0.7 x 0.7 um) still held one via3.
 - Cause: M7 now sinks four times M6's current from a tail twice as large, MO sources the same,
   and RS1/RS2 put the tail current on three new nets; the riser widths (0.4 um) and strip
   heights were those of the currents before.
