@@ -1,7 +1,7 @@
 # ebb_vco layout: the pair's source resistors extracted as generic poly
 
 - Seen: the first draw of the regulator with RS1 and RS2 (the kit's res_high_po_1p41 generator,
-  W 1.41 um, L 2.66 um; layout/ebb_vco.tcl of commit 4aac98e before its last change) passed
+  W 1.41 um, L 2.66 um; the draw committed as 4aac98e, before this fix in it) passed
   Magic's DRC in the script, and `make pex` (signoff extract) failed: "res_generic_po: 2 in the
   layout, 0 in the schematic; res_high_po: 0 in the layout, 2 in the schematic". The GDS that
   `make layout` wrote held no RPM shape (86/20) in the resistor cell, only a 0.19 um sliver
