@@ -6,19 +6,20 @@
 # VDD VSS VINT B0 B1 B2 P1 P2 P3 VC. Devices are the kit's generator cells, sized as the schematics
 # (ebb_ring, ebb_bank, ebb_vreg, ebb_decap; the sizes as parameters below); wires are painted here.
 #
-# Area: 74.6 um x 105.5 um = 7870 um2 (the written layout's bounding box; signoff's figure
-# ebb_vco.area_um2). The layout before was 134.2 x 91.3 um = 12252 um2, 42% of its box empty,
-# with a regulator of less than half the gate area of today's (about 420 against 1090 um2).
+# Area: 71.48 um x 115.7 um = 8270 um2 (the written layout's bounding box; signoff's figure
+# ebb_vco.area_um2). Before the regulator's third cut (the pair's source resistors RS1 and RS2, MO
+# 4 units, MT 6, M6/M7 at L = 1 um with 8 units of M7) it was 74.6 x 105.5 um = 7870 um2; before
+# the redraw of the second cut, 134.2 x 91.3 um = 12252 um2, 42% of its box empty.
 #
 # Floorplan (x to the right, y up):
-#   - Lower part, 63.95 um: the decoupling's first cell (48 fingers, 26.24 um wide) at the left
-#     and the regulator (47.41 um wide) at the right, their top edges level. Upper part: the rest
-#     of the decoupling (42 fingers, 37.3 um) at the left and the ring (36.4 um, three columns
-#     with their banks) at the right, at the block's right edge, where the ring nodes and band
-#     bits leave. The ring with the decoupling's second cell beside it sets the width (74.6 um;
-#     the lower part is 73.65 um, the 0.95 um left over lies under the VSS spine at the left
-#     edge), the ring the height; the decoupling's two cells take the 90 fingers in the shapes
-#     left over, so no part of the box is empty beyond the spacing between cells.
+#   - Lower part, 74.15 um: the decoupling's first cell (54 fingers in six rows of 9, 23.95 um
+#     wide, 74.1 um high) at the left and the regulator (47.53 x 74.15 um) at the right, their top
+#     edges level; the two set the width (71.48 um). Upper part: the rest of the decoupling (36
+#     fingers, 32.72 um) at the left and the ring (36.4 um, three columns with their banks) at the
+#     right, at the block's right edge, where the ring nodes and band bits leave; 2.36 um lie
+#     between them (the ring's ground bus crosses there), and the ring sets the height. The
+#     decoupling's two cells take the 90 fingers in the shapes left over: the first cell's height
+#     matches the regulator's within 0.05 um.
 #   - VC: the regulator's output devices (MFF, MO) are its top rows and its VC pad is its top
 #     edge (met3), on which the ring's VC strap (met3 + met4, its foot) stands: the ring's supply
 #     comes straight from the regulator's output. Both decoupling cells meet the same edge with
@@ -42,6 +43,16 @@
 #     about 18 via3 cuts (0.056 mA each), each stage's source plate about 15 via2 cuts and its three
 #     source stripes six via1 cuts (0.06 mA each at a third of the current); the ground return
 #     before (0.5 um of met1) carried it at about 1.3 mA/um.
+#     The regulator at the same point (ff 125 C, vcox's deck on the extraction of commit 653b4c9's
+#     layout, device currents averaged from 12 to 24 ns, build/me/cur; the block 2.96 mA from VDD):
+#     MO 1.11 mA, M7 0.87, MFF 0.77, MT 0.47, M1 = M3 0.28, M6 0.22 mA. The paths these widened
+#     for, each rail's current taken as split between its two ends (an estimate from the currents,
+#     not a resistance extraction): M7's VC strip (met2, 0.9 um) 0.48 mA/um, PD's VDD rail (1.0 um
+#     of met1 and of met2) 0.43, the p+ rail over ND (0.5 um of met1 and of met2) 0.69, the guard
+#     ring's sides below the n-well (1.3 um of met1) 0.64, the VC riser (met3, 1.6 um) 0.66. Cuts: M7's twelve via1 0.072 mA each, its eight via2 onto the VC
+#     riser 0.11; two or three via2 at each riser crossing (s1, tail, d3 0.8 um wide; nb1, d1, d2
+#     1.2 um), at most 0.12 mA each; RS1 and RS2's ends on met4, 4 to 7 via3 on each riser (the cuts
+#     counted in commit 82420d3's GDS with KLayout, scratch script build/me/cuts.py).
 #   - The ring: three equal columns, one per stage. From the bottom: the VC strap, the pfet row
 #     (one n-well on VC, n-taps along its foot, the pfet sources straight down onto the strap),
 #     the three ring-node tracks, the nfet row, the VSS bar, the bank switches, the band-bit lines
@@ -72,12 +83,13 @@ snap internal
 set S(pl1)   {w 4 l 1}            ;# ebb_vreg MB2 MFF MB3: pfet_01v8_lvt W 8 L 1 nf 2, a unit 2 fingers
 set S(n_mb2) 12 ; set S(n_mff) 30 ; set S(n_mb3) 3
 set S(pl05)  {w 4 l 0.5 nf 10}    ;# ebb_vreg M3 M4 M5: pfet_01v8_lvt W 40 L 0.5 nf 10; MO n_mo of them
-set S(n_mo)  2
+set S(n_mo)  4                      ;# MO in two rows: half in PD beside M3, half in PE over it
 set S(pair)  {w 5 l 0.5 nf 48}    ;# ebb_vreg M1 M2: nfet_01v8 W 240 L 0.5 nf 48
 set S(nl2)   {w 4 l 2}            ;# ebb_vreg MB4 (one unit) and MT: nfet_01v8 W 16 L 2 nf 4
-set S(n_mt)  3
-set S(nl4)   {w 4 l 4}            ;# ebb_vreg M6 M7: nfet_01v8 W 4 L 4 nf 1
-set S(n_m6)  2 ; set S(n_m7) 4
+set S(n_mt)  6                      ;# in two rows (NC, NC2), each MT MB4 MT with half of MB4
+set S(nl1)   {w 4 l 1}            ;# ebb_vreg M6 M7: nfet_01v8 W 4 L 1 nf 1
+set S(n_m6)  2 ; set S(n_m7) 8
+set S(rs)    {w 1.41 l 2.66}      ;# ebb_vreg RS1 RS2: res_high_po_1p41 L 2.66 um (the generator's w and l)
 set S(mb1)   {w 4.5 l 6 nf 6}     ;# ebb_vreg MB1: nfet_01v8 W 27 L 6 nf 6
 set S(ring_n) {w 2.35 l 0.35 nf 4} ;# ebb_ring MN1..MN3: nfet_01v8 W 9.4 L 0.35 nf 4 (the pfets MP1..MP3,
                                    ;# pfet_01v8_lvt W 32 L 0.35 nf 8, are drawn at that size below)
@@ -85,8 +97,8 @@ set S(mim)    {w 3.0 l 3.0}        ;# ebb_bank C0 C1 C2: cap_mim_m3_1 3.0 x 3.0 
 set MIMX [expr {[dict get $S(mim) w] + 3.06}]   ;# the kit's MIM column pitch (cap_draw: w + 1.86 + 1.2)
 set S(decap) {w 10 l 2}           ;# ebb_decap: nfet_01v8 fingers of 10 um, L 2 um (90 of them)
 # the decoupling's 90 fingers: rows (bottom up) of segments between tap bars
-set DECS_ROWS {{10} {10} {10} {9} {9}}  ;# beside the regulator: 48
-set DECA_ROWS {{7 7} {7 7} {7 7}}       ;# beside the ring: 42
+set DECS_ROWS {{9} {9} {9} {9} {9} {9}}   ;# beside the regulator: 54
+set DECA_ROWS {{6 6} {6 6} {6 6}}       ;# beside the ring: 36
 set SPINE 2.8                           ;# width of the VSS spine (met4) along the left edge
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 
@@ -512,28 +524,39 @@ namespace eval lr {
 # ---------------------------------------------------------------------------------------------
 # ebb_vco_reg: the regulator (ebb_vreg), its size from the device counts at the script's top.
 # Rows of the kit's generator cells, each row one diffusion whose stripes are shared by the
-# devices in it: sources (VDD, VSS or the tail) on the outer stripes and every second one, so that
+# devices in it: sources (VDD or VSS) on the outer stripes and every second one, so that
 # a row holds devices of one source net side by side, each device an even number of fingers; a
 # dummy finger at each end of every row (the generator drawing one finger more at each end), its
-# gate tied to its outer stripe, which is on the row's source rail: a dummy is all VDD, all VSS
-# or all tail, a shorted device, and the row's end fingers see the same neighbours as the inner
-# ones. Bottom to top:
+# gate tied to its outer stripe, which is on the row's source rail: a dummy is all VDD or all
+# VSS, a shorted device, and the row's end fingers see the same neighbours as the inner ones.
+# The pair's rows are the exception: M1's source (s1) and M2's (s2) are apart, so no stripe may
+# be shared between them; each of the two rows is three diffusions 0.5 um apart, one device each
+# with a dummy finger at both of its ends, the dummy all s1 or all s2. Bottom to top:
 #   y 0..3     VSS rail (the guard ring's bottom side; met1 to met4, the met4 on to the spine)
 #   NE         MB1 (VINT), gates up; sources down to the rail
-#   ND         M7 M6 M7 (d3), gates down; sources up to a p+ tap rail shared with NC
-#   NC         MT MB4 MT (nb2: MT's units either side of the diode), gates up
-#   (p+ tap strip)
-#   NB         M2 M1 M1 M2 (pair, gates down) } sources on one tail rail between them: the pair
-#   NA         M1 M2 M2 M1 (pair, gates up)   } common-centroid over two rows
+#   ND         M7 M6 M7 (d3), gates down; sources up to a p+ tap rail shared with NC (met1 and
+#              met2); RS1 and RS2 beside it at its right (ND is 15.8 um wide)
+#   NC         MT MB4 MT (nb2: MT's units either side of half of the diode's fingers), gates up
+#   NC2        the same, gates facing NC's: one nb2 strap between them; sources up to a p+ strip
+#   NB         M2 | M1 | M2 (pair, gates down) } three diffusions a row; sources and drains on met2
+#   NA         M1 | M2 | M1 (pair, gates up)   } strips (d1 d2 s1 s2): common-centroid over two rows
 #   (p+ tap strip, then the n-well on VDD with its n-tap ring)
 #   PA         MFF MB2 MB3 MB2 MFF (nb1), gates down; sources up to an n-tap rail shared with PB
 #   PB, PC     the same mix, gates facing: one nb1 strap between them
-#   PD         MO M3 MO (d1) and M5 M4 M5 (d2), gates up; sources down to an n-tap rail with PC
+#   PD         MO M3 MO (d1; half of MO) and M5 M4 M5 (d2), gates up; sources down to an n-tap
+#              rail with PC
+#   PE         the other half of MO, over M3 and centred on it, gates down into PD's gate band
+#              (its strap joins PD's MO/M3 strap); sources up to the n-tap ring's top side
 #   top        VC pad (met3) along the top edge, fed by MO's drains
+# RS1 and RS2 (res_high_po_1p41, W 1.41 um, L 2.66 um): the kit's generator, turned a quarter (the
+# resistor along x), one over the other 2.01 um apart, the same orientation and the same wiring;
+# their left ends go to s1 and s2, their right ends to one tail bar. They sit beside ND rather
+# than between the pair's rows: there the 6.8 um of each resistor would have added 7 um to the
+# cell's height; s1 and s2 come down to them on two risers (about 25 um of met3 each).
 # Each row's drains of one net share a met2 strip across the row (one height a net); each gate
 # net has a met1 strap over its devices' contacts and a met2 line in the gate band. The nets
-# cross rows on eight met3 risers side by side at the middle of the block (VINT nb1 nb2 tail VC
-# d3 d1 d2), each strip and line running to its riser.
+# cross rows on ten met3 risers side by side at the middle of the block (s1 VINT nb1 nb2 tail VC
+# d3 d1 d2 s2), each strip and line running to its riser.
 namespace eval vco_reg {
     namespace import ::lr::*
     variable XR ; array set XR {}
@@ -556,6 +579,42 @@ namespace eval vco_reg {
         dict set D segs $sg
         dict set D dum $dum
         return $D
+    }
+    # a row of separate devices, one diffusion each with a dummy finger at both ends (segs: tag
+    # fingers ...), gap um between two diffusions, from x (the first diffusion's left edge);
+    # returns {tag dict tag dict ...}, each dict as mrow's with segs {tag 0 fingers}
+    proc prow {C name model w l x y gates segs gap} {
+        set out {} ; set i 0
+        foreach {t k} $segs {
+            set D [dev $C ${name}_$i $model $w $l $k $x $y $gates b]
+            dict set D segs [list $t 0 $k]
+            dict set D dum b
+            lappend out $t $D
+            set x [expr {[dict get $D x1] + $gap}]
+            incr i
+        }
+        return $out
+    }
+    # met2 strip for net at y0..y1 over the devices of a prow row tagged t, to the net's riser:
+    # via1 onto their drains (kind o) or their sources and dummies' outer columns (kind e)
+    proc pstrip {R net t kind y0 y1} {
+        variable XR
+        set cs {}
+        foreach {tt D} $R {
+            if {$tt ne $t} continue
+            lappend cs {*}[cols $D $kind]
+            if {$kind eq "e"} { lappend cs [dict get $D dcl] [dict get $D dcr] }
+        }
+        set cs [lsort -real $cs]
+        lassign $XR($net) rx0 rx1
+        set a [expr {min([lindex $cs 0] - 0.19, $rx0 - 0.1)}]
+        set b [expr {max([lindex $cs end] + 0.19, $rx1 + 0.1)}]
+        r m2 $a $y0 $b $y1
+        foreach c $cs {
+            r m1 [expr {$c - 0.13}] [expr {$y0 - 0.03}] [expr {$c + 0.13}] [expr {$y1 + 0.03}]
+            r via1 [expr {$c - 0.13}] $y0 [expr {$c + 0.13}] $y1
+        }
+        rvia $net $y0 $y1
     }
     # x extent of a row (its diffusion, dummies included) for a count of fingers, centred on xc
     proc rowx {xc nfing l} { expr {$xc - (($nfing + 2) * ($l + 0.29) + 0.29) / 2.0} }
@@ -691,32 +750,41 @@ namespace eval vco_reg {
         load ebb_vco_reg
         set C ebb_vco_reg
         set pf sky130_fd_pr__pfet_01v8_lvt ; set nf sky130_fd_pr__nfet_01v8
-        foreach k {pl1 pl05 pair nl2 nl4 mb1} { foreach q {w l} { set $k$q [dict get $S($k) $q] } }
+        foreach k {pl1 pl05 pair nl2 nl1 mb1} { foreach q {w l} { set $k$q [dict get $S($k) $q] } }
         # units of 2 fingers: the L = 1 um group in rows PA, PB, PC (PB and PC of one width)
         set U [expr {$S(n_mb2) + $S(n_mff) + $S(n_mb3)}]
         set ub [expr {($U + 2) / 3}] ; set ua [expr {$U - 2 * $ub}]
         set lrows [spread [list $ua $ub $ub] [list MB2 $S(n_mb2) MB3 $S(n_mb3) MFF $S(n_mff)]]
-        # PD: MO M3 MO | M5 M4 M5 in fingers (M3 M4 M5: pl05 nf each; MO n_mo of them)
+        # PD: MO M3 MO | M5 M4 M5 in fingers (M3 M4 M5: pl05 nf each; MO n_mo of them, half here,
+        # the other half in PE, a row of MO alone over M3 and centred on it)
         set f05 [dict get $S(pl05) nf] ; set fmo [expr {$S(n_mo) * $f05}]
-        set mo1 [expr {2 * (($fmo / 2 + 1) / 2)}] ; set mo2 [expr {$fmo - $mo1}]
+        set fpe [expr {2 * ($fmo / 4)}] ; set fpd [expr {$fmo - $fpe}]
+        set mo1 [expr {2 * (($fpd / 2 + 1) / 2)}] ; set mo2 [expr {$fpd - $mo1}]
         set m5a [expr {2 * (($f05 / 2 + 1) / 2)}] ; set m5b [expr {$f05 - $m5a}]
         set pdsegs [list MO $mo1 M3 $f05 MO $mo2 M5 $m5a M4 $f05 M5 $m5b]
-        set pdn [expr {$fmo + 3 * $f05}]
-        # NA, NB: the pair, each device's fingers in four quarters
+        set pdn [expr {$fpd + 3 * $f05}]
+        # NA, NB: the pair, each device's fingers in four quarters; each row three diffusions
+        # (M1's source s1 and M2's s2 are apart: no stripe is shared between M1 and M2), each with
+        # its own dummy finger at both ends
         set pq [expr {[dict get $S(pair) nf] / 4}]
-        # NC: MT's units either side of MB4's
-        set ft [expr {4 * $S(n_mt)}] ; set mta [expr {4 * (($S(n_mt) + 1) / 2)}] ; set mtb [expr {$ft - $mta}]
+        set PG 0.5                                      ;# between two diffusions of a row
+        set pairx [expr {(4 * $pq + 6) * ($pairl + 0.29) + 3 * 0.29 + 2 * $PG}]
+        # NC, NC2: in each, MT's units either side of half of MB4's fingers
+        set ft [expr {2 * $S(n_mt)}] ; set mta [expr {2 * (($ft / 2 + 1) / 2)}] ; set mtb [expr {$ft - $mta}]
+        # RS1, RS2: beside ND (its row is narrow), one over the other, the same orientation
+        set rsw [dict get $S(rs) w] ; set rsl [dict get $S(rs) l]
         # ND: M7 M6 M7 (one finger a unit)
         set m7a [expr {2 * (($S(n_m7) / 2 + 1) / 2)}] ; set m7b [expr {$S(n_m7) - $m7a}]
         # widths: the widest row sets the cell (P rows 2.86 um in from each side, N rows 1.5)
         set wp [expr {max(($pdn + 2) * ($pl05l + 0.29), (2 * $ub + 2) * ($pl1l + 0.29)) + 0.29}]
-        set wn [expr {max((2 * $pq * 2 + 2) * ($pairl + 0.29), ($ft + 6) * ($nl2l + 0.29), \
-                          ($S(n_m6) + $S(n_m7) + 2) * ($nl4l + 0.29), [dict get $S(mb1) nf] * ($mb1l + 0.29)) + 0.29}]
+        set wn [expr {max($pairx - 0.29, ($ft + 4) * ($nl2l + 0.29), \
+                          ($S(n_m6) + $S(n_m7) + 2) * ($nl1l + 0.29), [dict get $S(mb1) nf] * ($mb1l + 0.29)) + 0.29}]
         set W [expr {max($wp + 5.84, $wn + 3.0)}]
         set xc [expr {$W / 2.0}]
-        # the risers (met3): x extents, VC wider (it carries MFF's and MO's current)
+        # the risers (met3): x extents, VC wider (it carries MFF's, MO's and M7's current); s1 and
+        # s2 (the pair's sources to RS1 and RS2) at both ends
         set k 0
-        foreach {net wd} {VINT 0.4 nb1 0.4 nb2 0.4 tail 0.4 VC 1.0 d3 0.4 d1 0.4 d2 0.4} {
+        foreach {net wd} {s1 0.8 VINT 0.4 nb1 1.2 nb2 0.4 tail 0.8 VC 1.6 d3 0.8 d1 1.2 d2 1.2 s2 0.8} {
             set x [expr {$xc - 3.6 + $k}]
             set XR($net) [list $x [expr {$x + $wd}]]
             set k [expr {$k + $wd + 0.4}]
@@ -724,12 +792,12 @@ namespace eval vco_reg {
         # rows in y
         set yNE 3.6
         set yND [expr {$yNE + $mb1w + 2.0}]
-        set yT1 [expr {$yND + $nl4w + 0.45}]            ;# p+ tap rail ND / NC
+        set yT1 [expr {$yND + $nl1w + 0.45}]            ;# p+ tap rail ND / NC
         set yNC [expr {$yT1 + 0.95}]
-        set yT2 [expr {$yNC + $nl2w + 1.1}]             ;# p+ tap strip NC / NB
+        set yNC2 [expr {$yNC + $nl2w + 1.9}]            ;# NC2, gates facing NC's
+        set yT2 [expr {$yNC2 + $nl2w + 0.45}]           ;# p+ tap strip NC2 / NB
         set yNB [expr {$yT2 + 2.1}]
-        set yTl [expr {$yNB + $pairw + 0.45}]           ;# tail rail
-        set yNA [expr {$yTl + 0.95}]
+        set yNA [expr {$yNB + $pairw + 1.0}]            ;# NA: sources and drains facing NB's (met2 strips)
         set yT3 [expr {$yNA + $pairw + 1.65}]           ;# p+ tap strip over NA
         set yNW [expr {$yT3 + 1.7}]                     ;# n-well's lower edge
         set rb  [expr {$yNW + 0.2}]                     ;# n-tap ring's lower edge
@@ -738,20 +806,24 @@ namespace eval vco_reg {
         set yPB [expr {$yR1 + 0.95}]
         set yPC [expr {$yPB + $pl1w + 1.9}]
         set yR2 [expr {$yPC + $pl1w + 0.45}]            ;# n-tap rail PC / PD
-        set yPD [expr {$yR2 + 0.95}]
-        set rt  [expr {$yPD + $pl05w + 2.3}]            ;# n-tap ring's upper edge
+        set yPD [expr {$yR2 + 1.45}]                    ;# (the rail 1.0 um: PD's sources carry half of MO)
+        set yPE [expr {$yPD + $pl05w + 2.0}]            ;# PE, gates facing PD's
+        set rt  [expr {$yPE + $pl05w + 1.15}]           ;# n-tap ring's upper edge (PE's VDD rail)
         set H   [expr {$rt + 1.4}]
 
         # --- rings, wells, rails -------------------------------------------------------------
         ring psd 0.2 0.2 [expr {$W-0.2}] [expr {$H-0.2}]
         r m1 0 0 0.8 $H ; r m1 [expr {$W-0.8}] 0 $W $H ; r m1 0 [expr {$H-0.8}] $W $H
+        # the guard ring's sides 1.3 um wide on met1 up to the n-well: the p+ rails' current (M7's
+        # among it) goes down them to the VSS rail
+        r m1 0 0 1.3 $yNW ; r m1 [expr {$W-1.3}] 0 $W $yNW
         # VSS rail: met1 to met4 along the foot (the met4 runs on to the block's spine)
         r m1 0 0 $W 3.0 ; r m2 0 0.2 $W 2.8 ; r m3 0 0.2 $W 2.8 ; r m4 0 0 $W 3.0
         r via1 0.3 0.4 [expr {$W-0.3}] 2.6 ; r via2 0.3 0.4 [expr {$W-0.3}] 2.6 ; r via3 0.3 0.4 [expr {$W-0.3}] 2.6
         label VSS c m4
         r nwell 1.65 $yNW [expr {$W-1.77}] [expr {$rt+0.2}]
         ring nsd 1.85 $rb [expr {$W-1.97}] $rt
-        # the n-tap ring's top and bottom sides widened on met1 and met2 (VDD rails of PA and PD)
+        # the n-tap ring's top and bottom sides widened on met1 and met2 (VDD rails of PA and PE)
         foreach {a b} [list [expr {$rb-0.15}] [expr {$rb+0.7}] [expr {$rt-0.7}] [expr {$rt+0.15}]] {
             r m1 1.85 $a [expr {$W-1.97}] $b ; r m2 1.85 $a [expr {$W-1.97}] $b
             r via1 2.3 [expr {$a+0.15}] [expr {$W-2.4}] [expr {$b-0.15}]
@@ -764,14 +836,20 @@ namespace eval vco_reg {
         r via1 1.91 [expr {$rb+0.3}] 2.2 [expr {$rt-0.4}]
         r via1 [expr {$W-2.34}] [expr {$rb+0.3}] [expr {$W-2.03}] [expr {$rt-0.4}]
         # the p+ tap strips (VSS, to the guard ring's sides) and n-tap rails (VDD, to the ring's)
-        foreach y [list $yT1 $yT2 $yT3] { tstrip psd 0.2 $y [expr {$W-0.2}] [expr {$y+0.5}] }
+        # (yT1 on met2 too: ND's and NC's sources, M7's current among them, reach the guard ring's
+        # sides along it)
+        tstrip psd 0.2 $yT1 [expr {$W-0.2}] [expr {$yT1+0.5}] 1
+        foreach y [list $yT2 $yT3] { tstrip psd 0.2 $y [expr {$W-0.2}] [expr {$y+0.5}] }
         foreach y [list $yR1 $yR2] { tstrip nsd 1.85 $y [expr {$W-1.97}] [expr {$y+0.5}] 1 }
+        r m1 1.85 $yR2 [expr {$W-1.97}] [expr {$yR2+1.0}] ; r m2 1.85 $yR2 [expr {$W-1.97}] [expr {$yR2+1.0}]
+        r via1 2.3 [expr {$yR2+0.55}] [expr {$W-2.4}] [expr {$yR2+0.85}]
         # the risers (met3), each over the rows its net joins
         set ytop [expr {$yPD + $pl05w}]
         foreach {net y0 y1} [list VINT [expr {$yNE+$mb1w}] [expr {$yNA+$pairw+1.0}] \
                                   nb1 $yNE [expr {$yPC+$pl1w}] nb2 $yNC [expr {$yPC+$pl1w}] \
-                                  tail $yNC [expr {$yTl+0.5}] VC $yND $H d3 [expr {$yND-1.0}] $ytop \
-                                  d1 $yNB [expr {$ytop+1.35}] d2 $yNB [expr {$ytop+1.35}]] {
+                                  VC $yND $H d3 [expr {$yND-1.0}] $ytop \
+                                  d1 $yNB [expr {$ytop+1.35}] d2 $yNB [expr {$ytop+1.35}] \
+                                  s1 [expr {$yND+3.8}] [expr {$yNA+$pairw}] s2 [expr {$yND+3.8}] [expr {$yNA+$pairw}]] {
             lassign $XR($net) x0 x1
             r m3 $x0 $y0 $x1 $y1
         }
@@ -782,64 +860,104 @@ namespace eval vco_reg {
         set D [mrow $C XNE $nf $mb1w $mb1l [rowx $xc [expr {$n1-2}] $mb1l] $yNE top [list MB1 $n1] ""]
         srcs $D 2.9 ; dtie $D top
         set ym [expr {$yNE + $mb1w / 2.0}]
-        dstrip $D nb1 MB1 [expr {$ym-0.25}] [expr {$ym+0.25}]
+        dstrip $D nb1 MB1 [expr {$ym-0.65}] [expr {$ym+0.65}]   ;# 1.3 um: MB1's current on three drain stripes
         set g0 [dict get $D gy0]
         set s1 [gstrapt $D MB1 $g0 [expr {$g0+0.6}]]
         gline VINT [list $s1] [expr {$g0+0.1}] [expr {$g0+0.5}]
         # VINT leaves at the block's right edge on this line
         r m2 [lindex $XR(VINT) 0] [expr {$g0+0.1}] $W [expr {$g0+0.5}]
         set vint [list [expr {$g0+0.1}] [expr {$g0+0.5}]]
+        set gNE [dict get $D gy1]
 
         # --- ND: M7 M6 M7 ---------------------------------------------------------------------
-        set D [mrow $C XND $nf $nl4w $nl4l [rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl4l] $yND bot \
+        set D [mrow $C XND $nf $nl1w $nl1l [rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl1l] $yND bot \
                   [list M7 $m7a M6 $S(n_m6) M7 $m7b]]
         srcs $D [expr {$yT1+0.25}] ; dtie $D bot
-        set ym [expr {$yND + $nl4w / 2.0}]
-        dstrip $D d3 M6 [expr {$ym-0.65}] [expr {$ym-0.15}]
-        dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        set ym [expr {$yND + $nl1w / 2.0}]
+        dstrip $D d3 M6 [expr {$ym-1.45}] [expr {$ym-0.15}]   ;# 1.3 um: M5's current into M6's one drain stripe
+        dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+1.05}]   ;# 0.9 um: M7's current, two rows of via2
         set b1 [dict get $D by1]
         set s1 [gstrapt $D {M7 M6} [expr {$b1-0.6}] $b1]
         gline d3 [list $s1] [expr {$b1-0.5}] [expr {$b1-0.1}]
 
-        # --- NC: MT MB4 MT --------------------------------------------------------------------
-        set D [mrow $C XNC $nf $nl2w $nl2l [rowx $xc [expr {$ft+4}] $nl2l] $yNC top [list MT $mta MB4 4 MT $mtb]]
-        srcs $D [expr {$yT1+0.25}] ; dtie $D top
-        set ym [expr {$yNC + $nl2w / 2.0}]
-        dstrip $D tail MT [expr {$ym-0.65}] [expr {$ym-0.15}]
-        dstrip $D nb2 MB4 [expr {$ym+0.15}] [expr {$ym+0.65}]
-        set g0 [dict get $D gy0]
-        set s1 [gstrapt $D {MT MB4} $g0 [expr {$g0+0.6}]]
-        gline nb2 [list $s1] [expr {$g0+0.1}] [expr {$g0+0.5}]
-
-        # --- NB (gates down) and NA (gates up): the pair, sources on the tail rail between ------
-        set xp [rowx $xc [expr {4*$pq}] $pairl]
-        set DB [mrow $C XNB $nf $pairw $pairl $xp $yNB bot [list M2 $pq M1 [expr {2*$pq}] M2 $pq]]
-        set DA [mrow $C XNA $nf $pairw $pairl $xp $yNA top [list M1 $pq M2 [expr {2*$pq}] M1 $pq]]
-        r m1 $xp $yTl [expr {[dict get $DA x1]}] [expr {$yTl+0.5}]
-        lassign $XR(tail) x0 x1
-        via via1 [expr {$x0+0.05}] [expr {$yTl+0.1}] [expr {$x1-0.05}] [expr {$yTl+0.4}]
-        via via2 [expr {$x0+0.05}] [expr {$yTl+0.1}] [expr {$x1-0.05}] [expr {$yTl+0.4}]
-        srcs $DB [expr {$yTl+0.25}] ; srcs $DA [expr {$yTl+0.25}]
-        dtie $DB bot ; dtie $DA top
-        foreach D [list $DB $DA] y0 [list $yNB $yNA] {
-            set ym [expr {$y0 + $pairw / 2.0}]
-            dstrip $D d1 M1 [expr {$ym-0.65}] [expr {$ym-0.15}]
-            dstrip $D d2 M2 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        # --- RS1 (s1 - tail) and RS2 (s2 - tail), beside ND at its right: the kit's generator (W 1.41,
+        # L 2.66 um), turned a quarter (the resistor along x), one over the other 2.01 um apart, the
+        # same orientation and the same wiring. Each end: via1 to via3 stacked over its met1 end
+        # (1.9 x 1.0 um of each cut layer); the left ends on met4 lines to the s1 and s2 risers, the
+        # right ends on one met4 bar and a line over RS2 to the tail riser, each line landing on its
+        # riser by via3 (met4 is free over the regulator's rows).
+        set xrs [expr {$xc + 13.5}]
+        set yr1 [expr {$gNE + 1.305}] ; set yr2 [expr {$yr1 + 2.01}]
+        foreach n {RS1 RS2} yr [list $yr1 $yr2] {
+            set g [gen sky130_fd_pr__res_high_po_1p41 w $rsw l $rsl guard 0]
+            box values 0 0 0 0
+            getcell $g 90 child 0 0 parent [g $xrs]um [g $yr]um
+            identify $n
+            select clear
+            foreach x0 [list [expr {$xrs - 3.28}] [expr {$xrs + 1.375}]] {
+                foreach v {via1 via2 via3} { via $v $x0 [expr {$yr - 0.5}] [expr {$x0 + 1.905}] [expr {$yr + 0.5}] }
+            }
         }
-        # NB's band: straps from by1 down; the VC line (the outer M2 quarters) and the VINT line
-        set b1 [dict get $DB by1]
-        set sg [dict get $DB segs]
-        set sl [gstrapt [dict replace $DB segs [lrange $sg 0 2]] M2 [expr {$b1-1.1}] $b1]
-        set sr [gstrapt [dict replace $DB segs [lrange $sg 6 8]] M2 [expr {$b1-1.1}] $b1]
-        set sm [gstrapt $DB M1 [expr {$b1-1.1}] $b1]
+        set pl1 [expr {$xrs - 1.275}]
+        # (each line's landing runs along its riser, so that it holds 4 to 7 via3 cuts: s1's up from
+        # its line, s2's down to 0.3 um over s1's line, the tail's up from its line)
+        foreach net {s1 s2} yr [list $yr1 $yr2] a [list [expr {$yr1 - 0.5}] [expr {$yr1 + 0.92}]] \
+                b [list [expr {$yr1 + 2.5}] [expr {$yr2 + 0.5}]] {
+            lassign $XR($net) rx0 rx1
+            r m4 [expr {$rx0 - 0.1}] [expr {$yr - 0.56}] $pl1 [expr {$yr + 0.56}]
+            via via3 [expr {$rx0 + 0.05}] $a [expr {$rx1 - 0.05}] $b
+            r m3 $rx0 [expr {min($a, $yr - 0.5) - 0.06}] $rx1 [expr {$yND + 3.8}]
+        }
+        lassign $XR(tail) rx0 rx1
+        r m2 [expr {$xrs + 1.275}] [expr {$yr1 - 0.56}] [expr {$xrs + 3.38}] [expr {$yr2 + 0.56}]
+        r m4 [expr {$xrs + 1.275}] [expr {$yr1 - 0.56}] [expr {$xrs + 3.38}] [expr {$yr2 + 1.7}]
+        r m4 [expr {$rx0 - 0.1}] [expr {$yr2 + 0.9}] [expr {$xrs + 3.38}] [expr {$yr2 + 1.7}]
+        via via3 [expr {$rx0 + 0.05}] [expr {$yr2 + 0.96}] [expr {$rx1 - 0.05}] [expr {$yr2 + 3.9}]
+        r m3 $rx0 [expr {$yr2 + 0.9}] $rx1 [expr {$yNC2 + $nl2w}]
+
+        # --- NC, NC2: MT MB4 MT each (half of MB4 in each), gates facing: one nb2 strap ----------
+        set nx [rowx $xc [expr {$ft+2}] $nl2l]
+        set segs [list MT $mta MB4 2 MT $mtb]
+        set C1 [mrow $C XNC $nf $nl2w $nl2l $nx $yNC top $segs]
+        set C2 [mrow $C XNC2 $nf $nl2w $nl2l $nx $yNC2 bot $segs]
+        srcs $C1 [expr {$yT1+0.25}] ; srcs $C2 [expr {$yT2+0.25}]
+        foreach D [list $C1 $C2] y0 [list $yNC $yNC2] {
+            set ym [expr {$y0 + $nl2w / 2.0}]
+            dstrip $D tail MT [expr {$ym-0.65}] [expr {$ym-0.15}]
+            dstrip $D nb2 MB4 [expr {$ym+0.15}] [expr {$ym+0.65}]
+        }
+        set s1 [gstrapt $C1 {MT MB4} [dict get $C1 gy0] [dict get $C2 by1]]
+        set gm [expr {([dict get $C1 gy1] + [dict get $C2 by0]) / 2.0}]
+        gline nb2 [list $s1] [expr {$gm-0.25}] [expr {$gm+0.25}]
+        dtie2 $C1 $C2
+
+        # --- NB (gates down) and NA (gates up): the pair, three diffusions a row; RS1 and RS2 between
+        set xp [expr {$xc - $pairx / 2.0}]
+        set DB [prow $C XNB $nf $pairw $pairl $xp $yNB bot [list M2 $pq M1 [expr {2*$pq}] M2 $pq] $PG]
+        set DA [prow $C XNA $nf $pairw $pairl $xp $yNA top [list M1 $pq M2 [expr {2*$pq}] M1 $pq] $PG]
+        foreach {t D} $DB { dtie $D bot }
+        foreach {t D} $DA { dtie $D top }
+        # in each row: d1 and d2 (drains), s1 and s2 (sources and the dummies' outer columns), each
+        # a met2 strip across the row to its riser
+        foreach R [list $DB $DA] y0 [list $yNB $yNA] {
+            set ym [expr {$y0 + $pairw / 2.0}]
+            pstrip $R d1 M1 o [expr {$ym-0.65}] [expr {$ym-0.15}]
+            pstrip $R d2 M2 o [expr {$ym+0.15}] [expr {$ym+0.65}]
+            pstrip $R s1 M1 e [expr {$ym-1.45}] [expr {$ym-0.95}]
+            pstrip $R s2 M2 e [expr {$ym+0.95}] [expr {$ym+1.45}]
+        }
+        # NB's band: straps from by1 down; the VC line (the outer M2 devices) and the VINT line
+        set b1 [dict get [lindex $DB 1] by1]
+        set sl [gstrapt [lindex $DB 1] M2 [expr {$b1-1.1}] $b1]
+        set sr [gstrapt [lindex $DB 5] M2 [expr {$b1-1.1}] $b1]
+        set sm [gstrapt [lindex $DB 3] M1 [expr {$b1-1.1}] $b1]
         gline VC [list $sl $sr] [expr {$b1-1.05}] [expr {$b1-0.65}]
         gline VINT [list $sm] [expr {$b1-0.45}] [expr {$b1-0.05}]
-        # NA's band: straps from gy0 up; the VINT line (outer M1 quarters) and the VC line
-        set g0 [dict get $DA gy0]
-        set sg [dict get $DA segs]
-        set sl [gstrapt [dict replace $DA segs [lrange $sg 0 2]] M1 $g0 [expr {$g0+1.1}]]
-        set sr [gstrapt [dict replace $DA segs [lrange $sg 6 8]] M1 $g0 [expr {$g0+1.1}]]
-        set sm [gstrapt $DA M2 $g0 [expr {$g0+1.1}]]
+        # NA's band: straps from gy0 up; the VINT line (outer M1 devices) and the VC line
+        set g0 [dict get [lindex $DA 1] gy0]
+        set sl [gstrapt [lindex $DA 1] M1 $g0 [expr {$g0+1.1}]]
+        set sr [gstrapt [lindex $DA 5] M1 $g0 [expr {$g0+1.1}]]
+        set sm [gstrapt [lindex $DA 3] M2 $g0 [expr {$g0+1.1}]]
         gline VINT [list $sl $sr] [expr {$g0+0.05}] [expr {$g0+0.45}]
         gline VC [list $sm] [expr {$g0+0.65}] [expr {$g0+1.05}]
 
@@ -896,6 +1014,23 @@ namespace eval vco_reg {
             r m3 $a [expr {$ym+0.95}] $b $H
             via via2 [expr {$a+0.05}] [expr {$ym+1.01}] [expr {$b-0.05}] [expr {$ym+1.39}]
         }
+
+        # --- PE: the other half of MO, a row of its own over M3 and centred on it, gates down into
+        # PD's gate band: its gate strap reaches down onto PD's MO/M3 strap (d1); sources up to the
+        # n-tap ring's top side (VDD); its drains (VC) by via2 onto a met3 plate up to the VC pad
+        set xm3 [expr {[dict get $D c0] + ($mo1 + $f05 / 2.0) * [dict get $D p]}]
+        set E [mrow $C XPE $pf $pl05w $pl05l [rowx $xm3 $fpe $pl05l] $yPE bot [list MO $fpe]]
+        if {[dict get $E by0] < $g0 + 1.24} { error "ebb_vco_reg: PE's gate contacts within 0.14 um of PD's strap" }
+        lassign $s1 sa sb
+        set e1 [gstrapt $E MO [expr {$g0+0.6}] [dict get $E by1]]
+        if {[lindex $e1 0] < $sa || [lindex $e1 1] > $sb} { error "ebb_vco_reg: PE's gate strap beyond PD's MO/M3 strap" }
+        srcs $E [expr {$rt-0.35}] ; dtie $E bot
+        set ym [expr {$yPE + $pl05w / 2.0}]
+        dstrip $E VC MO [expr {$ym-0.25}] [expr {$ym+0.25}]
+        set cs [tagcols $E MO]
+        set a [expr {[lindex $cs 0] - 0.2}] ; set b [expr {[lindex $cs end] + 0.2}]
+        r m3 $a [expr {$ym-0.25}] $b $H
+        via via2 [expr {$a+0.05}] [expr {$ym-0.19}] [expr {$b-0.05}] [expr {$ym+0.19}]
 
         select clear
         units {*}$u
@@ -1080,6 +1215,10 @@ pin VC 10 m3 [expr {$XREG - $SW}] [expr {$YA - 1.6}] [expr {$XREG - $SW + 1.5}] 
 select top cell
 set bb [box values]
 puts "ebb_vco bbox (um): [expr {[lindex $bb 0]/200.0}] [expr {[lindex $bb 1]/200.0}] [expr {[lindex $bb 2]/200.0}] [expr {[lindex $bb 3]/200.0}]"
+# the GDS before Magic's own DRC: after `drc check` in drc(full), Magic 8.3 writes the kit's
+# high-po resistor cells without their RPM layer (86/20), and the extraction then reads RS1 and RS2
+# as res_generic_po (a single resistor cell in a scratch run: RPM written before the check, none after)
+gds write ebb_vco.gds
 drc style drc(full)
 drc check
 drc catchup
@@ -1095,5 +1234,4 @@ foreach {n use cls} {VDD power inout VSS ground inout VINT signal input B0 signa
 }
 property LEFclass BLOCK
 lef write ebb_vco.lef
-gds write ebb_vco.gds
 quit -noprompt
