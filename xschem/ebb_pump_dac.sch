@@ -15,7 +15,10 @@ replica alone gives 0.002 uA; as ND rises its VSG falls, and at 1.05 V it adds 2
 (measured with MF and MND a quarter of their present size; scaling both by 4 left I_u at 0.5 V and 1.05 V
 the same to four digits, scratch deck, schematic).
 Legs: every leg is a mult of the one unit nfet (W=2 L=2, gate ND, source VSS) under a series nfet switch
-(gate = the word bit, a 0/VDD level) to its IREF pin. IREF_I = ICPI * I_u (legs of 1, 2, 4, 8 units);
+(gate = the word bit, a 0/VDD level) to its IREF pin. IREF_I = 2 * ICPI * I_u (legs of 2, 4, 8, 16 units, twice
+the 1, 2, 4, 8 of before, so that the pump table's ICPI = 6 at every N gives I_I = 12 I_u, where ICPI = 9 to 7 gave 9 to
+7 I_u: zeta goes as 1 / sqrt(I_I) and the natural frequency as sqrt(I_I); with the degenerated regulator this set zeta
+0.91 to 1.24 at N = 4 and 8, tt, ss, ff, model bench, schematic, runs build/me/op-model-tt, -ss, -ff at commit f26f43e);
 IREF_P = 22 * ICPP * I_u (legs of 22, 44, 88, 176 units; the proportional pump is thirty-two unit cells, each
 thus carrying 22/32 ICPP * I_u). The proportional legs were 32, 64, 128 and 256 units until the regulator's output
 impedance R_OP rose 1.8 to 2.7 times (ebb_vreg's feed-forward cut, its tail a third of before): the loop's
@@ -24,24 +27,29 @@ proportional pump's static mirror current (about 2 I_P) with it. Halved legs (16
 1.84 dB at ff, N = 8 (model bench, schematic, build/me/model-ff-c); 22 units a step keep the bandwidth up (the
 oscillator's flicker noise is suppressed inside it) within the 8 MHz row at ff, N = 4: at 20 units bw 6.92 / 5.65 MHz
 and peaking 0.93 / 1.36 dB at N = 4 / 8, ff (build/me/model-ff-f), and the jitter estimate at ss 3.30 ps at 18 units,
-3.11 ps at 20 (noise bench, schematic, build/me/noise-ss-e, noise-ss-f).
-Both pins' legs are the same device, so IREF_P / IREF_I = 22 ICPP / ICPI by matching: with the legs at 32 to 256
+3.11 ps at 20 (noise bench, schematic, build/me/noise-ss-e, noise-ss-f). The degenerated regulator kept them (its R_OP at the
+N = 8 lock 0.82, 0.75 and 1.04 times the cut before's at tt, ss, ff: runs build/me/op-model-tt, -ss, -ff against build/me/m-base).
+Both pins' legs are the same device, so IREF_P / IREF_I = 11 ICPP / ICPI by matching: at the N = 8 words (ICPI = 6,
+ICPP = 9) 16.57, 16.58, 16.58 against 16.5 at tt, ss, ff (the DAC into both pumps as in the core, at each corner's N = 8
+lock; runs build/me/op/tt, ss, ff), and over words 1 to 15 at the pumps' outputs 11.27, 11.31, 11.34 against 11 (the
+model bench's pump_ratio, the same model-bench runs). With the proportional legs at 32 to 256 and the integral at 1 to 8
 units it measured 0.999 to 1.003 of 32 ICPP / ICPI at VINT = 0.9, 1.0, 1.05, 1.16 and 1.3 V, words ICPI, ICPP = 10, 12 and 12, 9 and 15, 15, at tt, ss
 and ff (scratch deck, schematic: the DAC into ebb_cp m=1 on IREF_I and m=32 on IREF_P as in the core, pumps
 idle). The model bench's characterisation (scripts/char.tcl) measures both pumps' currents over VINT at each
-corner; the figures on this cell are the scratch deck's.
+corner; the figures on this cell are the scratch decks' and those runs'.
 Both pins SINK their current. I_u = 2.01 uA at VINT = 1.05 V at tt (1.64 ss, 2.53 ff), into the pumps' diodes.
 To change I_u: W of MR (I_u about proportional to W, e.g. W=0.85 -> 1.7 um doubles it; keep W >= 0.85 so the
 replica stays a wide device) or the mult of MR (integer steps); nothing else needs to change.
 The legs' overdrive is set by ND (about 0.2 V) and not by VINT: at VINT = 1.16 V, IREF pins at VDD - 0.9 V
 give 99.6 to 99.7% of the current at VDD - 0.6 V, and at VDD - 1.15 V 98.2 to 98.5% (tt, ss, ff; scratch).
-A bit at 0 turns its switch off: the leg's drain falls to VSS and the leg carries nothing (leak under 1 nA at 125 C).} -200 -1195 0 0 0.3 0.3 {}
-T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-x1/op: band 3 and VINT =
-1.1940 V from the vco bench run build/me/merge-x1/tree/build/vco-tt25, held; this cell on its
-schematic, the regulated ring on the extraction of ebb_vco; means over 16 periods): words ICPI = 7
-(legs MUI0, MUI1, MUI2 on), ICPP = 9 (legs MUP0, MUP3 on), the N = 8 words; I_u = 3.28 uA a unit;
-IREF_I = 22.9 uA, IREF_P = 649 uA (into ebb_cp m = 1 and m = 32). Each device: current, gm/Id, V_DS
-- V_DSAT.} -200 -523 0 0 0.25 0.25 {}
+A bit at 0 turns its switch off: the leg's drain falls to VSS and the leg carries nothing (leak under 1 nA at 125 C).} -200 -1435 0 0 0.3 0.3 {}
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/op/tt, commit f26f43e: band 1 and VINT =
+1.0308 V, band_n8 and vint_n8 of the model bench run build/me/op-model-tt, held; this cell and both pumps on
+their schematics as in the core, pumps idle, the regulated ring on its schematic; means over 16 periods):
+words ICPI = 6 (legs MUI1, MUI2 on), ICPP = 9 (legs MUP0, MUP3 on), the N = 8 words; I_u = 1.854 uA a unit
+(1.862 on the proportional legs); IREF_I = 22.2 uA (12 units), IREF_P = 369 uA (198 units), into ebb_cp
+m = 1 and m = 32. At the ss and ff locks (runs build/me/op/ss, ff; VINT = 1.0585, 1.1218 V): I_u = 1.696,
+3.334 uA, IREF_I = 20.4, 40.0 uA, IREF_P = 337, 663 uA. Each device: current, gm/Id, V_DS - V_DSAT.} -200 -545 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -400 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 300 0 0 {name=p3 lab=VINT}
@@ -240,38 +248,40 @@ to VINT = VDD - 0.45 V; MPD at 8 units so that the replica can be a
 wide device. MND = 8 leg units and MF 4 x (W=0.42 L=8, the floor), so
 that ND's pole is short against the loop's settling: ND carried the
 gates of 503 units (about 11 to 12.7 pF) with the proportional legs at
-32 to 256 units, now 353 units (about 0.7 of the capacitance), and the
+32 to 256 units, now 368 units (30 integral, 330 proportional and MND's
+8: about 0.73 of the capacitance), and the
 pole tau = C_ND / g_m (g_m of MND with MF and MPM's output) is 84 ns
 at VINT = 0.9 V to 35 ns at 1.3 V at tt (ss 109 to 47 ns, ff 67 to 26
 ns; scratch deck, schematic: an AC current into ND, the -3 dB point of
 its impedance). With MND at 2 units it was 332 ns (tt) and 428 ns (ss)
-at 0.9 V. These tau figures are for the 503 units; with 353 the pole
-is shorter.} -200 460 0 0 0.25 0.25 {}
-T {Legs: one unit nfet W=2 L=2 on both pins (mult = weight: 1, 2, 4, 8 on IREF_I; 22, 44, 88, 176 on IREF_P);
-switch nfet L=0.15, W=0.5 um per two units on IREF_I (at least one W=0.5) and W=2 um per eight units on IREF_P
+at 0.9 V. These tau figures are for the 503 units; with 368 the pole
+is shorter (not re-measured).} -200 460 0 0 0.25 0.25 {}
+T {Legs: one unit nfet W=2 L=2 on both pins (mult = weight: 2, 4, 8, 16 on IREF_I; 22, 44, 88, 176 on IREF_P);
+switch nfet L=0.15, W=0.5 um per two units on IREF_I (switch mult 2, 2, 4, 8: MSI0 keeps one W=0.5 a unit, as the
+1-unit leg of before had) and W=2 um per eight units on IREF_P
 (W=2.75 um per eleven units since the legs are 22 to 176 units: switch mult 2, 4, 8, 16), the same current per
-um. Their drop at the top of the control range (VINT = VDD - 0.45 V), every bit on, pins at VDD - 0.9 V: up to
+um. At the tt N = 8 lock the switches drop 17 mV (IREF_I) and 15 mV (IREF_P) (run build/me/op/tt). Measured with
+the integral legs at 1 to 8 units and half today's switches (the same current per um), their drop at the top of the control range (VINT = VDD - 0.45 V), every bit on, pins at VDD - 0.9 V: up to
 138 mV on IREF_I (its source near 0.76 V raises its threshold) and 108 mV on IREF_P at tt (ss 115 and 84, ff
 162 and 125 mV); the legs' VDS stays 0.7 to 0.86 V against a VDSAT near 0.2 V. A proportional unit of W=4 L=1
 (four times the W/L at the same gate area, a quarter of the ND load) gave 0.70 to 0.86 of 32 ICPP / ICPI,
 moving with VINT and corner (the shorter device's threshold): hence the one unit for both pins (scratch deck,
 schematic).} 900 460 0 0 0.25 0.25 {}
-T {Estimated wire loads: ND runs along every leg row (the 353 units of W=2 L=2, about 1410
+T {Estimated wire loads: ND runs along every leg row (the 368 units of W=2 L=2, about 1470
 um2 of gate, folded into rows of about 60 um: at most 120 um, 12 fF, the estimate kept
 from the 503 units before, small against the 7 pF or so of gates on ND); IREF_I leaves the
 cell toward the pumps (counted with the pumps) and runs along its row, about 30 um, 3 fF;
 IREF_P runs along the proportional rows, about 60 um, 6 fF; PD local, 1 fF; leg nodes X
 local, 1 fF.} 2340 460 0 0 0.25 0.25 {}
 T {Operating point (above):
-  MR 52.3 uA, gm/Id 3.2 /V, V_DS - V_DSAT 0.34 V
-  MPD 52.3 uA, gm/Id 13.9 /V, V_DS - V_DSAT 0.94 V
-  MPM 26.2 uA, gm/Id 13.9 /V, V_DS - V_DSAT 0.96 V
-  MND 26.4 uA, gm/Id 11.4 /V, V_DS - V_DSAT 0.57 V
-  MF 0.244 uA, gm/Id 9.5 /V, V_DS - V_DSAT 0.90 V} -200 840 0 0 0.25 0.25 {}
+  MR 28.8 uA, gm/Id 4.6 /V, V_DS - V_DSAT 0.48 V
+  MPD 28.8 uA, gm/Id 15.6 /V, V_DS - V_DSAT 0.93 V
+  MPM 14.5 uA, gm/Id 15.6 /V, V_DS - V_DSAT 1.03 V
+  MND 14.9 uA, gm/Id 14.3 /V, V_DS - V_DSAT 0.56 V
+  MF 0.361 uA, gm/Id 8.1 /V, V_DS - V_DSAT 0.92 V} -200 840 0 0 0.25 0.25 {}
 T {Operating point (above), legs on:
-  MUI0 3.28 uA, gm/Id 11.5 /V, V_DS - V_DSAT 0.47 V; MSI0 V_DS 14 mV (triode)
-  MUI1 6.55 uA, gm/Id 11.5 /V, V_DS - V_DSAT 0.45 V; MSI1 V_DS 28 mV (triode)
-  MUI2 13.1 uA, gm/Id 11.5 /V, V_DS - V_DSAT 0.45 V; MSI2 V_DS 28 mV (triode)
-  MUP0 72.1 uA, gm/Id 11.5 /V, V_DS - V_DSAT 0.47 V; MSP0 V_DS 22 mV (triode)
-  MUP3 577 uA, gm/Id 11.5 /V, V_DS - V_DSAT 0.47 V; MSP3 V_DS 22 mV (triode)
-  off: MUI3, MUP1, MUP2 (their drains at VSS, no current)} 900 660 0 0 0.25 0.25 {}
+  MUI1 7.41 uA, gm/Id 14.3 /V, V_DS - V_DSAT 0.50 V; MSI1 V_DS 17 mV (triode)
+  MUI2 14.8 uA, gm/Id 14.3 /V, V_DS - V_DSAT 0.50 V; MSI2 V_DS 17 mV (triode)
+  MUP0 41.0 uA, gm/Id 14.3 /V, V_DS - V_DSAT 0.56 V; MSP0 V_DS 15 mV (triode)
+  MUP3 328 uA, gm/Id 14.3 /V, V_DS - V_DSAT 0.56 V; MSP3 V_DS 15 mV (triode)
+  off: MUI0, MUI3, MUP1, MUP2 (their drains at VSS, no current)} 900 675 0 0 0.25 0.25 {}
