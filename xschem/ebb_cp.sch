@@ -6,7 +6,9 @@ S {}
 E {}
 T {ebb_cp: unit charge pump (used as m=1 into VINT on C_INT and m=32 into VC). The figures in this cell's texts were
 measured with the proportional DAC's legs at 32 to 256 units (each proportional unit then carried ICPP * I_u); since the
-regulator's second cut they are 22 to 176 units (22/32 of that current a unit), not re-measured here.
+regulator's second cut they are 22 to 176 units (22/32 of that current a unit), and since its third cut the integral legs
+are 2 to 16 units (the integral pump at 2 ICPI I_u, twice a word's current of before); not re-measured here but for the
+operating point.
 Topology: IREF is the pin the DAC sinks its current from. MP0 is a diode-connected PMOS (source VDD)
 that carries it; MP1 mirrors it 1:1 as the UP current source; MP2 mirrors it 1:1 into the NMOS diode
 MN0, which MN1 mirrors 1:1 as the DN current sink: Iup = Idn = I(IREF) in each unit cell.
@@ -29,7 +31,7 @@ both pumps, ICPI = ICPP = 12, VINT held) the integral pump's net charge per REF 
 0.95 to 1.2 V runs from +0.77 to -1.42 fC at tt, +1.31 to -0.68 fC at ss, +0.55 to -1.73 fC at ff
 (-4.2 to -4.6 fC at 1.3 V): a static phase error q0 / I_I of at most 51, 100 and 34 ps over that
 range (-86, -123 and -63 ps at 1.3 V). A capacitor on PS steepens the slope and one on NS only
-shifts it; the cure is a dump branch held at OUT by a unity-gain buffer.} -200 -1084 0 0 0.4 0.4 {}
+shifts it; the cure is a dump branch held at OUT by a unity-gain buffer.} -200 -1142 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -400 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 400 2 0 {name=p2 lab=VSS}
 C {ipin.sym} 920 -100 0 0 {name=p3 lab=UP}
@@ -148,14 +150,14 @@ integral pump's net charge per REF cycle before / after at OUT = 0.95, 1.05, 1.2
 (no DC path); charge against skew still linear over -50 to +50 ps at OUT = 1.05 V (0.75 / 0.59 / 0.97 fC per 25 ps at tt / ss / ff, within 0.02 fC of
 a line). A pfet capacitor (gate on NS, source, drain and body on VDD, 0.42 / 1.25 um, the same zero point) left up to 0.18 fC more at the ends of the
 range (0.02 fC less only at ss 1.2 V).} -200 800 0 0 0.25 0.25 {}
-T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/merge-x1/op: band 3 and VINT =
-1.1940 V from the vco bench run build/me/merge-x1/tree/build/vco-tt25, held; the pumps static
-between REF edges (UP, DN low), ICPI 7, ICPP 9 (the N = 8 words); this cell on its schematic, the
-regulated ring on the extraction of ebb_vco; means over 16 periods): the integral pump (m = 1) at
-IREF = 22.9 uA, the proportional one (m = 32) at 20.3 uA a cell (649 uA in all). Per cell, current,
-gm/Id, V_DS - V_DSAT:
-  MP0 22.9 uA, gm/Id 10.9 /V, V_DS - V_DSAT 1.00 V (integral); 20.3 uA, 11.3 /V, 1.00 V (proportional, a cell)
-  MP2 22.9 uA, gm/Id 10.9 /V, V_DS - V_DSAT 0.91 V (integral); 20.3 uA, 11.3 /V, 0.93 V (proportional, a cell)
-  MN0 22.9 uA, gm/Id 12.1 /V, V_DS - V_DSAT 0.59 V (integral); 20.3 uA, 12.7 /V, 0.59 V (proportional, a cell)
+T {Operating point at the 800 MHz lock, tt, 25 C, 1.8 V (run build/me/op/tt, commit f26f43e: band 1 and VINT =
+1.0308 V, band_n8 and vint_n8 of the model bench run build/me/op-model-tt, held; the pumps static
+between REF edges (UP, DN low), ICPI 6, ICPP 9 (the N = 8 words); this cell and the DAC on their
+schematics as in the core, the regulated ring on its schematic; means over 16 periods): the integral
+pump (m = 1) at IREF = 22.2 uA, the proportional one (m = 32) at 11.5 uA a cell (369 uA in all). Per
+cell, current, gm/Id, V_DS - V_DSAT:
+  MP0 22.2 uA, gm/Id 11.0 /V, V_DS - V_DSAT 1.00 V (integral); 11.5 uA, 13.4 /V, 0.98 V (proportional, a cell)
+  MP2 22.2 uA, gm/Id 11.0 /V, V_DS - V_DSAT 0.91 V (integral); 11.5 uA, 13.4 /V, 1.00 V (proportional, a cell)
+  MN0 22.2 uA, gm/Id 12.3 /V, V_DS - V_DSAT 0.59 V (integral); 11.5 uA, 15.3 /V, 0.57 V (proportional, a cell)
 MP1 and MN1 carry under 1 nA: with MSP and MSN off, PS sits at VDD and NS at VSS. Static current
-from VDD, 2 x IREF a cell: 45.9 uA (integral), 1.3 mA (proportional).} 1400 -380 0 0 0.25 0.25 {}
+from VDD, 2 x IREF a cell: 44.4 uA (integral), 0.74 mA (proportional).} 1400 -380 0 0 0.25 0.25 {}
