@@ -42,3 +42,18 @@ the change of that current over the change of VC between the two side runs (1.40
 the ac deck replaces the ring by that conductance to the voltage that carries the same current,
 and its DC point lands on the transient's means within 0.2 mV. Node poles are the -3 dB points of
 each node's transfer from the node that drives it (d3 from d2, d1 from the tail).
+
+**Still open: the noise.** The noise bench at ss on the schematic (signoff sim signoff/pll.toml
+noise --corner ss --schematic -j 1, run build/me/op-noise-ss, the netlists of commit f26f43e)
+gives a jitter estimate of 3.730 ps, over the 3 ps of the row jitter_goal; the regulator's line
+2.272 ps (white 1.802, flicker 1.384), the ring's 2.810 ps. The cell before on the same bench (a
+copy of commit 7e53852, run build/me/oldtree/build/me/noise-ss-old): 2.969 ps, the regulator
+1.385 ps (white 1.305, flicker 0.464), the ring 2.452 ps; 284 and 269 processor seconds. The ac
+deck's .noise (runs build/me/op/noise_tt, noise_ss, noise_old_tt, noise_old_ss; the ring as a
+noiseless conductance, the bench resistors left out) puts VC's noise at 1 MHz at 16.8 / 18.7
+nV/rtHz at tt / ss against 8.4 / 11.1 before: M6 and M7 (flicker at L = 1 um, their current
+mirrored 1:4 into VC) 62 / 53 % of it, RS1 and RS2 5.5 / 7 %. M6 and M7 at the same W/L but larger
+in the same deck (runs build/me/op/var_*): 6/1.5 um 14.6 / 16.7 nV/rtHz with d3's pole at 188 /
+145 MHz; 8/2 um 13.5 / 15.7 nV/rtHz, 112 / 86 MHz; 12/3 um 12.5 / 15.0 nV/rtHz, 52 / 40 MHz with
+|Z(VC)| peaking 0.2 dB. Even at 12/3 um VC's noise stays above the cell before's: R_M = 4 carries
+the loads' noise into VC four times.
