@@ -27,8 +27,8 @@ proportional pump's static mirror current (about 2 I_P) with it. Halved legs (16
 1.84 dB at ff, N = 8 (model bench, schematic, build/me/model-ff-c); 22 units a step keep the bandwidth up (the
 oscillator's flicker noise is suppressed inside it) within the 8 MHz row at ff, N = 4: at 20 units bw 6.92 / 5.65 MHz
 and peaking 0.93 / 1.36 dB at N = 4 / 8, ff (build/me/model-ff-f), and the jitter estimate at ss 3.30 ps at 18 units,
-3.11 ps at 20 (noise bench, schematic, build/me/noise-ss-e, noise-ss-f). The degenerated regulator kept them (its R_OP at the
-N = 8 lock 0.82, 0.75 and 1.04 times the cut before's at tt, ss, ff: runs build/me/op-model-tt, -ss, -ff against build/me/m-base).
+3.11 ps at 20 (noise bench, schematic, build/me/noise-ss-e, noise-ss-f). The degenerated regulator kept them (its R_OP at
+the N = 8 lock 0.82, 0.75 and 1.04 times the cut before's at tt, ss, ff: runs build/me/op-model-tt, -ss, -ff against build/me/m-base).
 Both pins' legs are the same device, so IREF_P / IREF_I = 11 ICPP / ICPI by matching: at the N = 8 words (ICPI = 6,
 ICPP = 9) 16.57, 16.58, 16.58 against 16.5 at tt, ss, ff (the DAC into both pumps as in the core, at each corner's N = 8
 lock; runs build/me/op/tt, ss, ff), and over words 1 to 15 at the pumps' outputs 11.27, 11.31, 11.34 against 11 (the
