@@ -6,19 +6,20 @@
 *     xcpi (m = 1)  the integral pump, into VINT on C_INT (ebb_lpf, reset to VDD - Vt by VINT_RST)
 *     xcpp (m = 32) the proportional pump, into VC: its current flows into the regulator's output
 *                   impedance 1/g_mOP, the loop's stabilising resistor (Figure 6-(b))
-*   ebb_pump_dac, driven from VINT, sinks IREF_I = ICPI * I_u and IREF_P = 32 * ICPP * I_u, so that
-*     both pump currents follow the ring's current law and the bandwidth tracks the oscillator
+*   ebb_pump_dac, driven from VINT, sinks IREF_I = 2 * ICPI * I_u and IREF_P = 22 * ICPP * I_u, so
+*     that both pump currents follow the ring's current law and the bandwidth tracks the oscillator
 *     while the damping stays constant (equations 5, 9 and 10)
 *   ebb_vco: the regulator follows VINT onto VC, the ring's virtual supply, decoupled by C_DEC;
 *     three ebb_bank loads set the band B2..B0
 *   ebb_outbuf turns the ring's swing into CLK_OUT; ebb_div divides CLK_OUT by N3..N0 into FB
 *   ebb_bias (always enabled here) biases the output buffer
 * The proportional pump is the same cell as the integral one with the instance multiplier 32
-* (thirty-two unit cells in parallel): the regulator's output impedance R_OP is low (92 to 231
-* ohm at the operating points, the model bench's characterisation), so damping near 1 asks I_P
-* R_OP of about 0.1 V, I_P of 0.4 to 1 mA: at the pump table's words (ICPP = 8 or 9) 376 to
-* 954 uA over N and corner, against I_I of 12 to 27 uA (ICPI = 7 to 9); the DAC's proportional leg
-* is 32 times its integral leg (the ratio measures 32.02 to 32.07 at the three corners).
+* (thirty-two unit cells in parallel): the regulator's output impedance R_OP is low (179 to 322
+* ohm at the N = 4 and N = 8 operating points at tt, ss and ff, the model bench's characterisation
+* on the schematics), so damping near 1 asks I_P R_OP of about 0.1 V: at the pump table's words
+* (ICPP = 8 or 9) I_P is 246 to 646 uA at N = 4 and 8 over the corners, against I_I of 17 to 39 uA
+* (ICPI = 6); the DAC's proportional legs are 11 times its integral legs a word step (22 units
+* against 2; the model bench's pump_ratio, the measured (I_P/ICPP)/(I_I/ICPI), is 11.27 to 11.34).
 *
 * Estimated wire loads between the blocks (basis: docs/conventions.md, about 0.1 fF per um of
 * routed met1/met2 with its neighbours):

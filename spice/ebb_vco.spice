@@ -16,9 +16,11 @@
 *            dummy of the output buffer's input gates (P1 and P2 drive the buffer)
 *   bank     unit MIM 3.0 um x 3.0 um (19.8 fF), bits x1 x2 x4; nfet switches W = 2, 4, 8 um L = 0.15 um
 *   vreg     feed-forward pfet MFF (30 units of pfet_01v8_lvt 8/1 um) into VC from the VINT-driven bias
-*            (law device nfet 18/6 um), which supplies most of the ring's current; the amplifier:
-*            pair nfet 240/0.5 um, loads pfet_01v8_lvt 40/0.5 um, M_O twice that (R_M = 2), tail
-*            3 x nfet 16/2 um, about 0.3 of the ring's current
+*            (law device nfet 27/6 um), which supplies most of the ring's current; the amplifier:
+*            pair nfet 240/0.5 um, each source through a kit resistor (res_high_po_1p41, L = 2.66 um,
+*            about 890 ohm at tt) to the tail, loads pfet_01v8_lvt 40/0.5 um, M_O four times that
+*            (R_M = 4), the sink side's ratio of 4 in the pfet mirror (M5) and the nfet mirror
+*            M6 = M7 (4 x 8/2 um), tail 6 x nfet 16/2 um
 *   decap    10 x nfet_01v8 W = 90 um (9 fingers of 10 um), L = 2 um: C_DEC about 14 pF, short gates for a
 *            small series resistance
 *
