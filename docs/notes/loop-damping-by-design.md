@@ -35,10 +35,10 @@ from the sixth on, at the skewed corners sf -40 C 1.71 V and sf 125 C 1.89 V; ze
 4. The DAC's replica a ring-like device (the ring's pfet, pfet_01v8_lvt L = 0.35 um), behind a
    follower that holds a node at VINT (a five-transistor amplifier and a pass pfet, its pole set
    by a 0.29 pF MIM): the pfet alone (source on the follower's node, gate at VSS) gave at sf,
-   -40 C, 1.71 V a unit current of 0.74 uA at 0.955 V against 1.35 at tt (its V_SD under 0.4 V
+   -40 C, 1.71 V a unit current of 0.74 uA at 0.955 V against 1.38 at tt (its V_SD under 0.4 V
    leaves it in triode, where the cold threshold weighs more); the series of the ring's pfet and
    nfet, both on (the ring's on-resistance law), tracked the ring (3.80 uA at sf -40 C against 2.98
-   at tt, 1.0 V) but widened I_P's spread over the corners' lock points (ff / ss 1.95 against 1.78)
+   at tt, 1.0 V) but widened I_P's spread over the corners' lock points at N = 8 (ff / ss 2.31 against 1.96)
    and left zeta's ratio where it was (1.33 against 1.36): not kept. The replica that zeta needs
    is not the ring's law: with R_OP near flat, zeta^2 follows I_P K_V, which the ring's own law
    makes vary by 2 between ss band 0 and ff band 6.
