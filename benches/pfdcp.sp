@@ -57,8 +57,17 @@
 * paused at 30 ns, under 1e-7 fC).
 * Frequency measure (the lines between "frequency measure: begin" and "end", which
 * tests/test_pfdcp.tcl runs on known signals): fm_n whole periods of CLK_OUT (10 at 800 MHz, 5 at
-* 400 MHz: 12.5 ns) from its first rising VDD/2 crossing after 12 ns (VC settled: the duty cycle
-* bench's 12 ns), f = fm_n over their time; an edge not found fails.
+* 400 MHz: 12.5 ns) from its first rising VDD/2 crossing not before 12 ns (VC settled: the duty
+* cycle bench's 12 ns), f = fm_n over their time; an edge not found fails. The crossings are
+* counted by meas from 0.1 ns (fm_pre, four steps of 25 ps) before 12 ns, and the first of them
+* not before 12 ns is the first edge (the pause's check counts the same way): meas misplaces a
+* crossing that lies within about two steps after its from (up to a step early, before the from,
+* or passed over; note "PFD and pump offset bench: CLK_OUT's first edge reported before the
+* frequency window"): counting from 12 ns itself, the measure before failed one sample of a run
+* at sf, 1.71 V, -40 C on a first edge reported 2.9 ps before 12 ns (that run's folder not kept;
+* the 20 samples of commit 7e53852 there, build/me/sfc-before, met no such edge). Every figure at
+* tt the same as commit 7e53852's (5 samples, build/me/tt5-before and build/me/tt5-t1, the same
+* seeds).
 * 2. the zero-charge skew, at that band and VINT (charge measure: the lines between "charge
 * measure: begin" and "end", tested the same way). Each run is a transient at one skew from the
 * same .ic to 40.1 ns; REF's first rising edge at 5 ns; the charge per cycle is the integral of
@@ -324,6 +333,11 @@ let fm_np = 0
 let fm_ck1 = -1
 let fm_ck2 = -1
 let fm_need = 0
+let fm_pre = 0.1e-9
+let fm_fa = 11.9e-9
+let fm_k = 0
+let fm_j = 0
+let fm_r = -1
 * charge measure: inputs and outputs
 let pq_tref = 5e-9
 let pq_per = 10e-9
@@ -440,9 +454,27 @@ while ipt < npt
         let fm_ck1 = -1
         let fm_ck2 = -1
         set fm_th = $&fm_vth
-        set fm_t0 = $&fm_from
-        meas tran fm_ck1 when v(clk_out)=$fm_th rise=1 from=$fm_t0
-        meas tran fm_ck2 when v(clk_out)=$fm_th rise=2 from=$fm_t0
+        let fm_fa = fm_from - fm_pre
+        set fm_t0 = $&fm_fa
+        let fm_k = 0
+        let fm_j = 1
+        while fm_j <= 3
+          if fm_k = 0
+            let fm_r = -1
+            set fm_js = $&fm_j
+            meas tran fm_r when v(clk_out)=$fm_th rise=$fm_js from=$fm_t0
+            if fm_r >= fm_from
+              let fm_k = fm_j
+              let fm_ck1 = fm_r
+            end
+          end
+          let fm_j = fm_j + 1
+        end
+        if fm_k > 0
+          let fm_np = fm_k + 1
+          set fm_ns = $&fm_np
+          meas tran fm_ck2 when v(clk_out)=$fm_th rise=$fm_ns from=$fm_t0
+        end
         let fm_need = fm_ck1 + (fm_n + 1)*(fm_ck2 - fm_ck1)
         if fm_ck1 < fm_from
           let fm_need = tstop
@@ -457,25 +489,45 @@ while ipt < npt
           let paused = 0
         end
 * ---- frequency measure: begin
-* In: fm_from (s), fm_n (whole periods), fm_vth (V). Out: fm_ok (1 when both edges were found),
-* fm_f (MHz), fm_t1 and fm_tn (the first and last rising edge). Rising crossings r1 and r(n+1)
-* of v(clk_out) at fm_vth after fm_from; f = n / (r(n+1) - r1). A failed meas keeps its old
-* value: each is set to -1 first, and a value not after fm_from fails.
+* In: fm_from (s), fm_n (whole periods), fm_vth (V), fm_pre (s, under a period). Out: fm_ok (1
+* when both edges were found), fm_f (MHz), fm_t1 and fm_tn (the first and last rising edge).
+* The rising crossings of v(clk_out) at fm_vth are counted by meas from fm_from - fm_pre; r1 is
+* the first of the first three that is not before fm_from, r(n+1) the n-th after it; f = n /
+* (r(n+1) - r1). (meas counts from the step that holds its from: a crossing inside that step
+* may lie up to a step before it, which from fm_from itself would be taken as r1 and fail; from
+* fm_pre earlier, the crossing it then takes is passed over and the next one counted.) A failed
+* meas keeps its old value: each is set to -1 first; none of the three not before fm_from, or an
+* r(n+1) not after r1, fails.
         let fm_ok = 1
         let fm_f = -1
         let fm_t1 = -1
         let fm_tn = -1
-        let fm_np = fm_n + 1
         set fm_th = $&fm_vth
-        set fm_t0 = $&fm_from
-        set fm_ns = $&fm_np
-        meas tran fm_t1 when v(clk_out)=$fm_th rise=1 from=$fm_t0
-        meas tran fm_tn when v(clk_out)=$fm_th rise=$fm_ns from=$fm_t0
-        if fm_t1 < fm_from
-          let fm_ok = 0
+        let fm_fa = fm_from - fm_pre
+        set fm_t0 = $&fm_fa
+        let fm_k = 0
+        let fm_j = 1
+        while fm_j <= 3
+          if fm_k = 0
+            let fm_r = -1
+            set fm_js = $&fm_j
+            meas tran fm_r when v(clk_out)=$fm_th rise=$fm_js from=$fm_t0
+            if fm_r >= fm_from
+              let fm_k = fm_j
+              let fm_t1 = fm_r
+            end
+          end
+          let fm_j = fm_j + 1
         end
-        if fm_tn <= fm_t1
+        if fm_k = 0
           let fm_ok = 0
+        else
+          let fm_np = fm_k + fm_n
+          set fm_ns = $&fm_np
+          meas tran fm_tn when v(clk_out)=$fm_th rise=$fm_ns from=$fm_t0
+          if fm_tn <= fm_t1
+            let fm_ok = 0
+          end
         end
         if fm_ok = 1
           let fm_f = fm_n/(fm_tn - fm_t1)/1e6

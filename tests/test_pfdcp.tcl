@@ -154,6 +154,26 @@ proc tests::test_pfdcp_freq_625 {} {
     near [dict get $r f_mhz] 625.0 0.01 "clock_625.sp: f_mhz"
 }
 
+# A rising crossing in the output step just after the window's start: the crossing at 12.005 ns,
+# between the points at 12.000 and 12.020 ns, with fm_from = 11.995 ns. meas from fm_from reports
+# it at 11.990 ns, before its from (the measure before failed on it: no figure); counted from
+# fm_pre earlier it is found at 12.005 ns and is the first edge. The next edge follows 1.0 ns
+# later, then every 1.25 ns, so 10 periods from it read 816.33 MHz; the edge passed over (10
+# periods from 13.005 ns) reads 800 MHz.
+proc tests::test_pfdcp_freq_straddle {} {
+    set r [pfdcp_freq clock_straddle.sp]
+    equal [dict get $r errors] {} "clock_straddle.sp: ERROR lines"
+    near [dict get $r f_mhz] 816.3265 0.01 "clock_straddle.sp: f_mhz"
+}
+
+# A rising crossing 50 ps before fm_from, inside the search's fm_pre: passed over, 800 MHz from the
+# next one (816.33 MHz if it were taken).
+proc tests::test_pfdcp_freq_before {} {
+    set r [pfdcp_freq clock_before.sp]
+    equal [dict get $r errors] {} "clock_before.sp: ERROR lines"
+    near [dict get $r f_mhz] 800.0 0.01 "clock_before.sp: f_mhz"
+}
+
 proc tests::pfdcp_freq_bad {case} {
     set r [pfdcp_freq $case]
     if {![llength [lsearch -all -glob [dict get $r errors] "ERROR: frequency measure:*"]]} {

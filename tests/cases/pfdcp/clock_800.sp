@@ -7,6 +7,7 @@ tran 5p 30n 0 5p
 let fm_n = 10
 let fm_from = 12e-9
 let fm_vth = 0.9
+let fm_pre = 0.1e-9
 * @PFDCP_FREQUENCY@
 if fm_ok = 1
   let f_mhz = fm_f

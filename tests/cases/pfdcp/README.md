@@ -40,7 +40,8 @@ reads 33.3 ps.
 ## Frequency measure
 
 A known clock on the node clk_out (1 kohm load), a 30 ns transient (5 ps steps at most), and the
-bench's inputs: 10 whole periods from the first rising 0.9 V crossing after 12 ns.
+bench's inputs: 10 whole periods from the first rising 0.9 V crossing not before 12 ns, the
+crossings counted from fm_pre = 0.1 ns before it.
 
 | file | signal | answer |
 |---|---|---|
@@ -48,5 +49,7 @@ bench's inputs: 10 whole periods from the first rising 0.9 V crossing after 12 n
 | `clock_625.sp` | 625 MHz, 50 ps edges, 200 ps flat top | f_mhz = 625 |
 | `clock_flat.sp` | 0 V throughout | ERROR, no figure |
 | `clock_stops.sp` | the 800 MHz clock until 20 ns (a PWL), then 0 V: 6 rising edges after 12 ns | ERROR, no figure (11 needed) |
+| `clock_straddle.sp` | rising crossings (50 ps edges, a PWL) at 12.005 ns, 13.005 ns and then every 1.25 ns; output points every 20 ps (`.options interp`: 12.000 and 12.020 ns around the first), fm_from = 11.995 ns, where `meas ... from=` reports the first crossing at 11.990 ns, before its from | f_mhz = 10 / (24.255 - 12.005 ns) = 816.33 (the first edge at 12.005 ns); 800 if that edge is passed over; the measure that counted from fm_from itself printed ERROR |
+| `clock_before.sp` | rising crossings at 11.95 ns (inside fm_pre, before fm_from = 12 ns), 12.95 ns and then every 1.25 ns | f_mhz = 800 (from 12.95 ns); 816.33 if the crossing at 11.95 ns is taken |
 
 A period counted twice or half reads 400 or 1600 MHz (312.5 or 1250 MHz).
