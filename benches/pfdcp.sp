@@ -1,7 +1,8 @@
 * ebb-anchor PFD and pump offset bench: the REF-to-FB skew at which the integral pump's net charge per REF cycle is zero, at the N = 8 and N = 4 lock points (800 and 400 MHz), untrimmed
 *
 * Drives: REF and FB, 100 MHz from 50 ohm bench sources (0 to VDD, 80 ps edges), FB's source
-* delayed by the parameter skew from REF's; PFD_EN high, VINT_RST low, N3..N0 (the parameter nn)
+* delayed by the parameter skew from REF's; PFD_EN high and VINT_RST low (low and high for the
+* operating point of VINT's reset level: the parameters pen, prst), N3..N0 (the parameter nn)
 * and each N's pump words from the pump table (rtl/ebb_pump_table.sv: N = 8: ICPI = 7, ICPP = 9,
 * N3..N0 = 1000; N = 4: ICPI = 9, ICPP = 8, N3..N0 = 0100) and the band bits B2..B0, each as data
 * from a bench source through 1 kohm; supplies from {vdd}: Vsup feeds the IP, Vbench the clock
@@ -14,9 +15,9 @@
 * hand run), the output buffer, its bias, the divider and the core's wire loads. Only the divider's
 * output is not FB: it is the net fbdiv, loaded by 5 fF, so that FB comes from the bench source.
 * Loads: CLK_OUT drives the clock tree's root buffer (sky130_fd_sc_hd__clkbuf_16 on the bench
-* supply) and 200 fF of tree, as in the loop bench; VINT is held by the bench source Vvint, whose
-* current is the net current into VINT (both pumps' integral output, the DAC's and the
-* regulator's gates, ebb_lpf's off switch and bleed).
+* supply) and 200 fF of tree, as in the loop bench; VINT is held by the bench source Vvint
+* through Rvint (1 mohm; the parameter rvs), whose current is the net current into VINT (both
+* pumps' integral output, the DAC's and the regulator's gates, ebb_lpf's off switch and bleed).
 * Time step: trap; every run is bounded by benches/pfdcp_step.va (compiled by openvaf into the
 * run's folder at the start, loaded by pre_osdi; one terminal on ground, no current): 5 ps from
 * 0.2 ns before each measured REF edge (25 and 35 ns) to 1.5 ns after it, widened by the skew on
@@ -26,27 +27,43 @@
 *
 * Sequence: the same two steps at each lock point, N = 8 first, then N = 4, in one run (one
 * mismatch sample).
-* 1. the lock point. The band and VINT at which the ring runs at N x 100 MHz within 0.2 %, found as
-* the duty cycle bench finds them: the first of bands 3, 2, 4, 1, 5, 0, 6, 7 that holds the target
-* over the control range (VINT from 0.9 V to VDD - 0.45 V), one direction only, each trial one
-* transient at one band and VINT, the next VINT a secant step from the last two trials in the same
-* band (a first step with the point's slope: 1550 MHz/V at N = 8, 1610 at N = 4), held to the range;
-* a trial at an end of the range that still misses moves the band; at most 10 trials. The first
-* trial at N = 8 is at the mean of the 20 tt samples' lock VINTs (each the held trial's moved to the
-* target by its slope: 1.1942 V, band 3, sigma 1.8 mV; build/me/pfd-d20 of commit b6ced03, this
-* bench's search with first guesses 0.7 mV lower); the first at N = 4 at the mean of theirs
-* (0.9342 V) moved by as much as N = 8's lock moved from its first trial (when both are in band 3;
-* N = 8's held VINT first moved to its target by the slope, as the held trial lies anywhere in the
-* 0.2 % window): the sample's mismatch moves both alike (VINT at N = 8 less VINT at N = 4 over those
-* 20 samples: 260.02 mV, sigma 0.36 mV). Every trial is the charge measure's run at zero skew (the
-* same circuit, .ic and tran), so the trial that holds is that run. Each trial starts from an
-* operating point with an .ic that holds VC at VINT less the offset the last trial measured (at
-* first the mean of those samples' offsets, 21.0 mV at N = 8 (sigma 1.7 mV), 2.5 mV at N = 4,
-* N = 4's moved as N = 8's (sigma 0.37 mV)), P1, P2, P3 at 0, VC, 0 (the ring starts at once) and NB
-* near its operating point, released at time 0; a trial that holds the target but whose .ic offset
-* lies more than 1 mV (dvtol) from the offset it measured is run again at the same band and VINT
-* with the measured one, so that the run taken is started as the earlier trials' are (an .ic 2.3 mV
-* off gave cycles 0.28 fC apart at N = 8, sample 1). Each trial's transient is set to end at 40.1 ns
+* 1. the lock point, where the controller takes it. The band and VINT at which the ring runs at
+* N x 100 MHz within 0.2 %. VINT's reset level first, once a sample (before N = 8's point): an
+* operating point with VINT_RST high, PFD_EN low and VINT's bench source opened (Rvint, 1 mohm in
+* series with Vvint in every run, 1e9 ohm in this one), so that ebb_lpf's reset follower and bleed
+* set VINT, as they hold it while the controller's band search runs (printed as vint_rst_v). The
+* band: the one whose frequency at that level lies nearest the target, the lower code of two
+* equally near: the controller's search (ebb_band_search: the slowest band at or above the target
+* at the reset level, then the nearer of it and the next slower band; band 0 when the target lies
+* above band 0, band 7 when it lies at or below band 7) and the characterisation's op_N rule. Its
+* trials run at VINT = the reset level: first in the band the point takes at tt (N = 8: band 0,
+* N = 4: band 7), then one band at a time towards the target (a slower band while the band is at
+* or above it, else a faster one) until two neighbours lie on either side of it, or an end band
+* misses it; their frequencies are compared. The controller compares counts of FB over 64 REF
+* cycles (a step of 3.1 % of the target), the bench the frequencies: the two can differ only where
+* the two bands lie within a count of equally near. The band trials run as every trial (PFD_EN
+* high, REF and FB together, the pumps' zero-skew pulses on VC); the controller's search runs with
+* the PFD off. At tt every sample took one band trial at each point (build/me/tt20-new). Then VINT
+* in that band: from the chosen band's trial at the reset level, secant
+* steps on the last two trials in the band (the first step with the point's slope in the band it
+* takes at tt: 2000 MHz/V at N = 8, 1160 at N = 4, from the secant of sample 1's first two trials
+* there at tt, 2012 and 1160 MHz/V, build/me/t2a-s1), held to the control range (VINT from 0.9 V to VDD - 0.45 V); a trial
+* at an end of the range that still misses moves the band by one, one direction only (the
+* sequencer's retry after its lock timeout); at most 16 trials in all, the band trials included.
+* No figure of a drawn block's size is in the search: the reset level, every band's frequency and
+* the slopes are measured in the run (the first guesses only set where it starts).
+* Every trial is the charge measure's run at zero skew (the same circuit, .ic and tran), so the
+* trial that holds is that run. Each trial starts from an operating point with an .ic that holds
+* VC at VINT less an offset: the offset the last trial measured, moved along VINT by the offset's
+* slope over the band's last two trials (0.07 before two: the regulator's VINT - VC grows with
+* VINT; 0.066 to 0.070 at tt, sample 1); the first trial's 13.3 mV (tt, band 0 at the reset
+* level, samples 1 and 2: 14.4 and 12.2 mV), N = 4's first that of N = 8's last trial; P1, P2, P3
+* at 0, VC, 0 (the ring starts at once) and NB near its operating point, released at time 0. A
+* trial that holds the target but whose .ic offset lies more than 1 mV (dvtol) from the offset it
+* measured is run again at the same band and VINT with the measured one, so that the run taken is
+* started as the earlier trials' are (an .ic 2.3 mV off gave cycles 0.28 fC apart at N = 8, sample
+* 1, in band 3); so is a chosen band's trial at the reset level that holds when a later band trial
+* has replaced it as the current plot. Each trial's transient is set to end at 40.1 ns
 * (the charge measure's run), or later where its frequency window needs it (12 ns and fm_n + 1.5
 * periods at 0.8 times the lower of the last trial's frequency and the target), and pauses (stop)
 * where that window has ended at the lower of the two with a period to spare (12 ns and fm_n + 2.5
@@ -80,11 +97,12 @@
 * and 129.3 ps), divided by 2; the two cycles must agree within
 * 0.05 fC (settled), or the measure fails. Runs: skew 0 (q0: the trial that held, pq_have0 = 1),
 * then skew -q0 / g0 (g0 a first guess of the charge's slope, the mean of -q0 / skew_zero over the
-* 20 tt samples of the bench before (commit b23ccea's CI run, build/signoff/pll/spec/pfdcp): 30 uA
-* at N = 8 (sigma 1.3), 16 uA at N = 4 (sigma 0.7); at least 2 ps and at most 2 ns from zero), then
+* 20 tt samples of this search with first guesses of 23 and 24 uA (build/me/tt20-t2): 20 uA at
+* N = 8 (20.1, sigma 1.7), 23 uA at N = 4 (23.0, sigma 1.0); at least 2 ps and at most 2 ns from
+* zero), then
 * secant steps on the last two runs until a step is under 0.5 ps or under 10 % of the zero (pq_rel),
 * whichever is larger; at most 6 runs. The charge is linear in the skew on the zero's side within a
-* few %: scratch runs at tt, sample 1 at N = 8 (skews 0, 15, 29, 31.3, 34 ps: secants 29.7, 28.8,
+* few %: scratch runs at tt at the lock points of the bench before (band 3), sample 1 at N = 8 (skews 0, 15, 29, 31.3, 34 ps: secants 29.7, 28.8,
 * 28.9, 27.9 uA) and sample 4 at N = 4 (0, -60, -110, -115, -120 ps: 14.6, 14.7, 14.3, 14.9 uA), so
 * that a secant through zero skew and a run within 10 % of the zero finds it within about 3 % of
 * that step (0.3 % of the zero) of where a secant through two runs beside it does. The charge must
@@ -92,7 +110,8 @@
 * so does a window that the run does not cover or a current that is not found. A failed measure
 * prints an ERROR line and no figure, and the next lock point is not run.
 * Step and window (scratch runs of this deck's circuit at tt, no mismatch, extraction, against a run
-* with 5 ps steps throughout, q at N = 8's zero and N = 4's): the bound's windows and 25 ps outside
+* with 5 ps steps throughout, q at N = 8's zero and N = 4's, at the lock points of the bench before,
+* band 3; not run again at the controller's bands): the bound's windows and 25 ps outside
 * them move q by 0.0014 and 0.0006 fC (0.05 and 0.03 ps of skew), 7.5 ps in the windows by
 * 0.0020 fC, 10 ps by 0.0053; windows that start 0.2 ns after the edge in place of 0.2 ns before
 * moved it by 0.061 fC (2 ps); 40 ps outside by 0.012 fC (0.4 ps) at N = 8, 50 ps by 0.007 fC
@@ -124,32 +143,52 @@
 *                       run, fC
 *   f_nN_mhz, band_nN, vint_nN_v, vc_nN_v, trials_nN   the lock point: its frequency (MHz), band,
 *                       VINT (the held source's value), VC (the mean over the frequency window, V)
-*                       and search trials (those that ended at their pause included)
+*                       and search trials (those that ended at their pause and the band trials
+*                       included)
+*   band_trials_nN      the trials of the band choice (at VINT's reset level)
 *   runs_nN             the runs of the charge search, the trial that held included
-* No measure is expected to fail (may_fail empty): every trial lies in the control range.
-* Tolerance against this bench before (commit b23ccea: its CI run's 20 samples at tt,
-* build/signoff/pll/spec/pfdcp; after: build/me/pfd-e20, commit 9d2d040, the same seeds): offset_ps
-* within 2 ps at N = 8 (at most 1.79 ps, sample 14; 17 of 20 within 1 ps) and within 1.5 % at N = 4
-* (at most 1.27 ps and 1.39 %, sample 6; 19 of 20 within 1 ps or 1 %); the row's worst value
-* 114.93 ps against 115.82 (sample 13, N = 4). Without mismatch (one run each, hand runs of the
-* bench before's deck at the same corner, build/me/timing/old-tt0, old-ss, old-ff; after:
-* build/me/pfd-tt0, pfd-ss, pfd-ff): tt 21.13 and 70.53 ps against 21.07 and 70.68, ss 23.11 and
-* 78.04 against 22.23 and 77.98, ff 6.12 and 69.01 against 5.90 and 69.07 (N = 8, N = 4). The
-* differences follow the held trial's place in the 0.2 % window, in either bench: the ring runs free
-* near N x 100 MHz (FB comes from the bench) and the charge of the measured cycles depends on its
-* phase at their REF edges; over the 20 samples the change in skew_zero goes with the change in the
-* held VINT at 1.55 ps/mV at N = 8 (correlation 0.47; the bench before held its trials near
-* 798.9 MHz, this one near 800) and -1.55 ps/mV at N = 4 (correlation -0.89), and the window spans
-* about 2 mV at N = 8 and 1 mV at N = 4. slope_nN_ua is the last secant, mostly through zero skew
-* and a run near the zero.
-* Run time, extraction, processor time on the shared 8-core machine: the 20 samples at tt 1075 s,
-* 53.8 s a sample (build/me/pfd-e20, two at a time; 103 transients, 4 to 6 a sample: at each point
-* the held trial and one charge run, and about one trial a sample that ends at its pause), against
-* 2160 s, 108 s a sample (81.5 to 125.9 s, 9 transients each) for the bench before in commit
-* b23ccea's CI run; the decks of samples 5 and 9 of both benches run two at a time on the same
-* machine: 127.4 s against 222.7 s (0.57). Without mismatch (one at a time beside another run): tt
-* 50.1 s (4 transients) against 89.6 s (9), ss 124.9 s against 159.5 s (N = 8 in band 1 after 6
-* trials), ff 180.6 s against 194.5 s (N = 4 in band 4 after 6 trials).
+*   vint_rst_v          VINT's reset level, V (printed once a sample, before N = 8's figures)
+* No measure is expected to fail (may_fail empty): every lock trial lies in the control range (a
+* band trial at the reset level may lie outside it).
+* Against this bench before (commit 7e53852's deck, band 3 at both points: `signoff sim
+* signoff/pll.toml pfdcp --corner tt --samples 20 -j 2`, build/me/tt20-old; after: build/me/tt20-new,
+* this deck, the same seeds; extraction of ebb_vco): the lock points moved to where the controller
+* takes them, so the figures move with them and no tolerance against the bench before applies.
+* The reset level 1.0427 to 1.0504 V; every sample in band 0 at N = 8 (VINT 1.0579 to 1.0654 V
+* against 1.1904 to 1.1975 V in band 3) and band 7 at N = 4 (1.0257 to 1.0331 V against 0.9304 to
+* 0.9375 V). offset_ps at N = 8: mean 22.02 ps, at most 51.40 (sample 13) against 20.01 and 51.00
+* (sample 15); at N = 4: mean 27.90 ps, at most 56.12 (sample 13) against 76.12 and 114.91 (sample
+* 13); the row's worst value 56.12 ps against 114.91. skew_zero is negative (FB leads) in 19 of 20
+* samples at each point. The same search with the charge's first slopes at 23 and 24 uA
+* (build/me/tt20-t2: a different path of the charge search, the same lock trials) gave offset_ps
+* within 0.44 ps at N = 8 and 0.15 ps at N = 4 of these. As before, a figure moves with the held
+* trial's place in the 0.2 % window (the ring runs free near N x 100 MHz: FB comes from the bench,
+* and the charge of the measured cycles depends on its phase at their REF edges): up to about
+* 1.5 ps in band 3 (note "PFD and pump offset bench: first guesses of an older cut, nine transients
+* a sample"), not measured in bands 0 and 7. The frequency measure's change alone left every figure of 5 samples at tt the
+* same (build/me/tt5-before, tt5-t1). Without mismatch (one run each, `--samples 0`, this deck):
+* ss 5.42 ps (band 0, VINT 1.1665 V) and 57.50 ps (band 4, 1.0365 V), ff 12.73 ps (band 4,
+* 1.1119 V: the band trial at the reset level held) and 32.99 ps (band 7, 0.9544 V) (N = 8,
+* N = 4; build/me/t2f-ss, t2f-ff), against ss 23.11 and 78.04 ps, ff 6.12 and 69.01 ps for the
+* bench before (its header's runs of commit 9d2d040, build/me/pfd-ss, pfd-ff, not run again; the
+* reset level 1.0158 V at ss and 1.1119 V at ff, the characterisation's to the digit). At ss N = 4
+* takes band 4, where the model's cold start locks in band 3: at the reset level band 3 runs 422.2
+* MHz and band 4 380.5 MHz, 22.2 above and 19.5 below 400 MHz, within a count of equally near for
+* the controller's windows (note "PFD and pump offset bench: the lock points were not where the
+* controller locks").
+* Run time, extraction, processor time on the shared 8-core machine: the 20 samples at tt 1171.4 s,
+* 58.6 s a sample (build/me/tt20-new, two at a time; 123 transients, 6 or 7 a sample: at each point
+* one band trial at the reset level, which ends at its pause, the held trial and one charge run,
+* a second charge run at N = 8 in 3 samples), against 1074.4 s, 53.7 s a sample (103 transients)
+* for the bench before in build/me/tt20-old on the same machine the same hour: 97 s more in all,
+* 4.9 s (9 %) a sample; the longest sample 82 s of wall time two at a time (73 s before). The
+* reset level's operating point is one op a sample. At sf, 1.71 V, -40 C (`-D spec=skew --corner
+* sf_cold`, 2 samples, build/me/sfc-new): 278.1 s, 139 s a sample (N = 8 in band 0 after one band
+* trial; N = 4 in band 3, the bench before's band, after 5 band trials, bands 7 to 3), against
+* 96.8 s a sample for the bench before (build/me/sfc-before, 20 samples). Without mismatch,
+* one at a time beside another run: ss 137.3 s (N = 4 after 5 band trials, bands 7 to 3, and 2 in
+* band 4), ff 174.8 s (N = 8 after 5 band trials, bands 0 to 4), against 124.9 s and 180.6 s for
+* the bench before (its header).
 
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice
@@ -164,6 +203,8 @@
 .param fref=100e6 tedge=80p tref=5n
 * the trial's VINT, the offset VINT - VC for the .ic, the band code (B2..B0), FB's skew
 .param vop=1.2265 dvc=0.05 bnd=3 skew=0
+* VINT's source's series resistance (1e9 opens it: VINT's reset level), PFD_EN and VINT_RST (0, 1)
+.param rvs=1m pen=1 prst=0
 * the lock point's N (N3..N0) and its pump words, set by the control section for each point
 .param nn=8 icpi=7 icpp=9
 * the time step's bound (benches/pfdcp_step.va): the first measured REF edge, the windows' count,
@@ -209,9 +250,9 @@ Vfbs fbs 0 pulse(0 {vdd} {tref + skew} {tedge} {tedge} {0.5/fref - tedge} {1/fre
 Rfb fbs fb 50
 
 * data pins through 1 kohm: PFD_EN high, VINT_RST low, N, the band, the pump words
-Ven ens 0 {vdd}
+Ven ens 0 {vdd*pen}
 Ren ens pfd_en 1k
-Vrst rsts 0 0
+Vrst rsts 0 {vdd*prst}
 Rrst rsts vint_rst 1k
 Vn0 n0s 0 {vdd*(nn - 2*floor(nn/2))}
 Vn1 n1s 0 {vdd*(floor(nn/2) - 2*floor(nn/4))}
@@ -244,8 +285,10 @@ Rp1 p1s icpp1 1k
 Rp2 p2s icpp2 1k
 Rp3 p3s icpp3 1k
 
-* VINT held at the trial's value: its current is the net current into VINT
-Vvint vint 0 {vop}
+* VINT held at the trial's value: its current is the net current into VINT (1 mohm in series;
+* opened for the operating point that finds VINT's reset level)
+Vvint vints 0 {vop}
+Rvint vints vint {rvs}
 
 * the device under test
 xc vdd_ip 0 ref fb pfd_en vint_rst n0 n1 n2 n3 b0 b1 b2
@@ -283,13 +326,23 @@ let pok = 1
 let pn = 8
 let picpi = 7
 let picpp = 9
-let pv0 = 1.2266
+let pb0 = 3
 let pdv0 = 0.0633
 let ps0 = 1515
 let pg0 = 31e-6
 let pfmn = 10
-let pshift = 0
-let pdshift = 0
+* the band choice at VINT's reset level: the level (vr), each band's frequency there and its
+* VINT - VC (-1: not run), the phase (0: the band choice, 1: VINT in the chosen band), the band
+* chosen, the trials it took, and whether the current plot is the chosen band's trial
+let vr = -1
+let vint_rst_v = -1
+let fbv = vector(8)*0 - 1
+let dvb = vector(8)*0
+let phase = 0
+let bsel = -1
+let nband = 0
+let notcur = 0
+let kb = 0
 * the lock point search
 let ftgt = 800
 let ftol = 1.6
@@ -302,6 +355,9 @@ let b = 3
 let dvcv = 0.05
 let dvcu = 0.05
 let dvtol = 1e-3
+let dvkt = 0.07
+let dvk = 0.07
+let dvp = 0
 let dirb = 0
 let vp = -1
 let fp = -1
@@ -313,7 +369,7 @@ let sn = 0
 let vn = 0
 let bn = 0
 let ntry = 0
-let maxtry = 10
+let maxtry = 16
 let nheld = 0
 let done = 0
 let vddc = 1.8
@@ -364,36 +420,30 @@ alterparam gov_nw = $gns
 while ipt < npt
   if pok = 1
 * ---- lock points: begin
-* For each lock point: N (N3..N0), its pump words ICPI and ICPP (rtl/ebb_pump_table.sv), the first
-* trial's VINT (V), VINT - VC (V, for the .ic) and slope (MHz/V), the point's in band 3 at tt
-* without mismatch, the charge's first slope guess (A), and the frequency measure's periods
-* (12.5 ns of CLK_OUT at the target).
+* For each lock point: N (N3..N0), its pump words ICPI and ICPP (rtl/ebb_pump_table.sv), the band
+* whose trial the band choice runs first (the band it takes at tt), the first VINT step's slope
+* in that band (MHz/V), the first trial's VINT - VC (V, for the .ic: N = 8's; N = 4 starts from
+* the offset of N = 8's last trial), the charge's first slope guess (A), and the frequency
+* measure's periods (12.5 ns of CLK_OUT at the target).
     if ipt = 0
       let pn = 8
       let picpi = 7
       let picpp = 9
-      let pv0 = 1.1942
-      let pdv0 = 0.0210
-      let ps0 = 1550
-      let pg0 = 30e-6
+      let pb0 = 0
+      let pdv0 = 0.0133
+      let ps0 = 2000
+      let pg0 = 20e-6
       let pfmn = 10
     else
       let pn = 4
       let picpi = 9
       let picpp = 8
-      let pv0 = 0.9342
-      let pdv0 = 0.0025
-      let ps0 = 1610
-      let pg0 = 16e-6
+      let pb0 = 7
+      let ps0 = 1160
+      let pg0 = 23e-6
       let pfmn = 5
     end
 * ---- lock points: end
-* The second point starts where the first one's mismatch moved it: its VINT and VINT - VC moved as
-* the first point's moved from their tt values (both in band 3; in another band, from tt's).
-    if ipt = 1
-      let pv0 = pv0 + pshift
-      let pdv0 = pdv0 + pdshift
-    end
     let ftgt = pn*100
     let ftol = 0.002*ftgt
     let pq_g0 = pg0
@@ -404,11 +454,41 @@ while ipt < npt
     set ns = $&picpp
     alterparam icpp = $ns
     alterparam skew = 0
+* ---- 0. VINT's reset level (once a sample, at the first point): an operating point with
+* VINT_RST high, PFD_EN low and VINT's source opened (1e9 ohm), as the controller holds VINT
+* for its band search: the reset follower and its bleed set VINT
+    if ipt = 0
+      alterparam rvs = 1e9
+      alterparam pen = 0
+      alterparam prst = 1
+      reset
+      delete all
+      save v(vint)
+      let vr = -1
+      op
+      let vr = v(vint)
+      alterparam rvs = 1m
+      alterparam pen = 1
+      alterparam prst = 0
+      let vint_rst_v = vr
+      print vint_rst_v
+      let dvcv = pdv0
+    end
     let fm_n = pfmn
     let slope = ps0
-    let vt = pv0
-    let b = 3
-    let dvcv = pdv0
+    let vt = vr
+    let b = pb0
+    let kb = 0
+    while kb < 8
+      set kbs = $&kb
+      let fbv[$kbs] = -1
+      let dvb[$kbs] = 0
+      let kb = kb + 1
+    end
+    let phase = 0
+    let bsel = -1
+    let nband = 0
+    let notcur = 0
     let dirb = 0
     let vp = -1
     let fp = -1
@@ -418,6 +498,10 @@ while ipt < npt
     let ntry = 0
     let nheld = 0
     let done = 0
+    if vr < 0.3
+      echo "ERROR: pfdcp bench: VINT's reset level not found; no figures printed"
+      let done = 5
+    end
     let fnext = ftgt
 * ---- 1. the lock point
     while ntry < maxtry
@@ -551,17 +635,107 @@ while ipt < npt
           if f > ftgt
             let fnext = ftgt
           end
+          let notcur = 0
+          if phase = 0
+            set bs = $&b
+            let dvb[$bs] = dvcv
+* ---- band choice: begin
+* In: b (the band of the trial just run at VINT's reset level), f (its frequency, MHz), ftgt (MHz),
+* fbv (each band's frequency at the reset level, MHz; -1 where not run). Out: fbv[b] = f, bsel
+* (the band chosen; -1 while none is, -2 on an input that is not a band or a frequency) and bn
+* (the next band to run while none is). The next band is one towards the target (slower, b + 1,
+* while f is at or above it; else faster) until two neighbours lie on either side of the target,
+* or an end band misses it (0 below it, 7 at or above it); then the nearer of the two, the lower
+* code (the faster band) when equally near, as the controller's search takes it.
+            let bsel = -1
+            let bn = -1
+            if b < 0
+              let bsel = -2
+            end
+            if b > 7
+              let bsel = -2
+            end
+            if f <= 0
+              let bsel = -2
+            end
+            if bsel = -2
+              echo "ERROR: band choice: not a band (0 to 7) or a frequency"
+            else
+              set bs = $&b
+              let fbv[$bs] = f
+              if f >= ftgt
+                if b = 7
+                  let bsel = 7
+                else
+                  if fbv[b + 1] > 0
+                    let bsel = b
+                    if f - ftgt > ftgt - fbv[b + 1]
+                      let bsel = b + 1
+                    end
+                  else
+                    let bn = b + 1
+                  end
+                end
+              else
+                if b = 0
+                  let bsel = 0
+                else
+                  if fbv[b - 1] > 0
+                    let bsel = b - 1
+                    if fbv[b - 1] - ftgt > ftgt - f
+                      let bsel = b
+                    end
+                  else
+                    let bn = b - 1
+                  end
+                end
+              end
+            end
+* ---- band choice: end
+            if bsel = -2
+              let done = 6
+            end
+            if bsel = -1
+              let b = bn
+            end
+            if bsel >= 0
+* chosen: the search for VINT starts from the chosen band's trial at the reset level (the current
+* plot when it was the last trial run)
+              let phase = 1
+              let nband = ntry
+              let notcur = 1
+              if bsel = b
+                let notcur = 0
+              end
+              if notcur = 1
+                let b = bsel
+                set bs = $&b
+                let f = fbv[b]
+                let dvcv = dvb[b]
+                let fnext = f
+                if f > ftgt
+                  let fnext = ftgt
+                end
+              end
+            end
+          end
+        end
+        if done = 0
+          if phase = 1
           if abs(f - ftgt) <= ftol
 * held; its run is the charge measure's run at zero skew only when its .ic held VC within dvtol
-* of where the trial found it; else the same band and VINT again, with the offset just measured
+* of where the trial found it and it is the current plot; else the same band and VINT again,
+* with the offset just measured
             if abs(dvcv - dvcu) <= dvtol
-              let done = 1
-              let nheld = ntry
-              if paused = 1
-                delete all
-                save v(clk_out) v(vc) i(vvint) v(vdd_ip)
-                resume
-                let paused = 0
+              if notcur = 0
+                let done = 1
+                let nheld = ntry
+                if paused = 1
+                  delete all
+                  save v(clk_out) v(vc) i(vvint) v(vdd_ip)
+                  resume
+                  let paused = 0
+                end
               end
             end
           else
@@ -603,11 +777,28 @@ while ipt < npt
                 end
               end
             end
+* the next trial's .ic offset: this one's moved along VINT by the offset's slope over the last two
+* trials of the band (dvkt, 0.07, before two; the regulator's VINT - VC grows with VINT), so that
+* the trial that holds was started near its own offset
+            let dvk = dvkt
+            if b = bp
+              if abs(vt - vp) > 1e-3
+                let dvk = (dvcv - dvp)/(vt - vp)
+                if abs(dvk) > 0.5
+                  let dvk = dvkt
+                end
+              end
+            end
+            let dvp = dvcv
+            if bn = b
+              let dvcv = dvcv + dvk*(vn - vt)
+            end
             let vp = vt
             let fp = f
             let bp = b
             let vt = vn
             let b = bn
+          end
           end
         end
       else
@@ -621,7 +812,10 @@ while ipt < npt
       echo "ERROR: pfdcp bench: a trial's CLK_OUT edges were not found; no figures printed"
     end
     if done = 0
-      echo "ERROR: pfdcp bench: the target within 0.2 % not found in 10 trials; no figures printed"
+      echo "ERROR: pfdcp bench: the target within 0.2 % not found in 16 trials; no figures printed"
+    end
+    if done = 6
+      echo "ERROR: pfdcp bench: the band choice failed; no figures printed"
     end
     if vcm <= 0
       if done = 1
@@ -806,17 +1000,6 @@ while ipt < npt
         let pok = 1
       end
     end
-* the shift of this point's lock from its first trial's values (band 3 only): the next point's;
-* the VINT is the held trial's moved to the target by the point's slope (the held trial lies
-* anywhere in the 0.2 % window)
-    let pshift = 0
-    let pdshift = 0
-    if pok = 1
-      if b = 3
-        let pshift = vt + (ftgt - fm_f)/slope - pv0
-        let pdshift = vt - vcm - pdv0
-      end
-    end
 * ---- figures: begin
     if pok = 1
       if pn = 8
@@ -830,6 +1013,7 @@ while ipt < npt
         let vint_n8_v = vt
         let vc_n8_v = vcm
         let trials_n8 = nheld
+        let band_trials_n8 = nband
         let runs_n8 = pq_runs
         print offset_n8_ps
         print skew_zero_n8_ps
@@ -841,6 +1025,7 @@ while ipt < npt
         print vint_n8_v
         print vc_n8_v
         print trials_n8
+        print band_trials_n8
         print runs_n8
       end
       if pn = 4
@@ -854,6 +1039,7 @@ while ipt < npt
         let vint_n4_v = vt
         let vc_n4_v = vcm
         let trials_n4 = nheld
+        let band_trials_n4 = nband
         let runs_n4 = pq_runs
         print offset_n4_ps
         print skew_zero_n4_ps
@@ -865,6 +1051,7 @@ while ipt < npt
         print vint_n4_v
         print vc_n4_v
         print trials_n4
+        print band_trials_n4
         print runs_n4
       end
     else

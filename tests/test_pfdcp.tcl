@@ -1,6 +1,7 @@
 # Tests of the PFD and pump offset bench (benches/pfdcp.sp): its two measurements, the lines
 # from "charge measure: begin" to "charge measure: end" and from "frequency measure: begin" to
-# "frequency measure: end", run by ngspice on known signals (tests/cases/pfdcp/, whose README
+# "frequency measure: end", and its band choice (from "band choice: begin" to "band choice: end"),
+# run by ngspice on known signals and known band frequencies (tests/cases/pfdcp/, whose README
 # gives each answer), with cases that must fail with an ERROR line and no figure; the time step's
 # bound (benches/pfdcp_step.va, compiled by openvaf) on a known circuit, with the bench's own
 # lines; the bench's circuit against the core's lines; its lock points' N and pump words against
@@ -190,6 +191,76 @@ proc tests::test_pfdcp_freq_flat {} {
 
 proc tests::test_pfdcp_freq_stops {} {
     pfdcp_freq_bad clock_stops.sp
+}
+
+proc tests::pfdcp_band {case} {
+    return [pfdcp_figures [pfdcp_run $case "band choice" "* @PFDCP_BAND@"] {band_sel band_trials}]
+}
+
+proc tests::pfdcp_band_good {case band trials} {
+    set r [pfdcp_band $case]
+    equal [dict get $r errors] {} "$case: ERROR lines"
+    foreach name {band_sel band_trials} {
+        if {![dict exists $r $name]} {
+            error "$case: no $name printed"
+        }
+    }
+    equal [expr {int([dict get $r band_sel])}] $band "$case: band_sel"
+    equal [expr {int([dict get $r band_trials])}] $trials "$case: band_trials"
+}
+
+proc tests::pfdcp_band_bad {case} {
+    set r [pfdcp_band $case]
+    if {![llength [lsearch -all -glob [dict get $r errors] "ERROR: band choice:*"]]} {
+        error "$case: no ERROR line from the band choice"
+    }
+    if {[dict exists $r band_sel]} {
+        error "$case: band_sel = [dict get $r band_sel] printed for an input that is not a band or a frequency"
+    }
+}
+
+# The band choice (the lines between "band choice: begin" and "end"), walked over known band
+# frequencies at the reset level (tests/cases/pfdcp/band_*.sp, whose README gives each answer):
+# the band nearest the target, the lower code when equally near, reached one band at a time from
+# the first. The target above band 0 or at or below band 7 takes the end band; bands 3 and 4 at
+# 22.2 MHz above and 19.5 below take band 4, and with the distances swapped band 3 (a comparison
+# turned round or a walk in the wrong direction reads the other band or more trials).
+proc tests::test_pfdcp_band_above0 {} {
+    pfdcp_band_good band_above0.sp 0 1
+}
+
+proc tests::test_pfdcp_band_walk_to0 {} {
+    pfdcp_band_good band_walk_to0.sp 0 4
+}
+
+proc tests::test_pfdcp_band_below7 {} {
+    pfdcp_band_good band_below7.sp 7 3
+}
+
+proc tests::test_pfdcp_band_walk_slower {} {
+    pfdcp_band_good band_walk_slower.sp 4 5
+}
+
+proc tests::test_pfdcp_band_nearer_slow {} {
+    pfdcp_band_good band_walk_faster.sp 4 5
+}
+
+proc tests::test_pfdcp_band_nearer_fast {} {
+    pfdcp_band_good band_walk_faster_swapped.sp 3 5
+}
+
+proc tests::test_pfdcp_band_tie {} {
+    pfdcp_band_good band_tie_from_slow.sp 3 5
+    pfdcp_band_good band_tie_from_fast.sp 3 5
+}
+
+# A first band that is not one (8), and a frequency that is not one (0 MHz): each fails, no figure.
+proc tests::test_pfdcp_band_bad_band {} {
+    pfdcp_band_bad band_bad_band.sp
+}
+
+proc tests::test_pfdcp_band_bad_freq {} {
+    pfdcp_band_bad band_bad_freq.sp
 }
 
 # The lines of ebb_pll_core's body, trimmed, without comments and blank lines, with continuation

@@ -53,3 +53,28 @@ crossings counted from fm_pre = 0.1 ns before it.
 | `clock_before.sp` | rising crossings at 11.95 ns (inside fm_pre, before fm_from = 12 ns), 12.95 ns and then every 1.25 ns | f_mhz = 800 (from 12.95 ns); 816.33 if the crossing at 11.95 ns is taken |
 
 A period counted twice or half reads 400 or 1600 MHz (312.5 or 1250 MHz).
+
+## Band choice
+
+Each deck holds a known frequency for each band at the reset level (the vector tab, MHz), the
+target and the first band, and walks as the bench does: a trial in band b reads tab[b], the
+bench's lines from "band choice: begin" to "band choice: end" (in place of the line
+`* @PFDCP_BAND@`) give the next band or the band chosen; the deck prints band_sel and
+band_trials (the bands read) once a band is chosen. Each deck runs an operating point of its
+resistor first (ngspice in batch mode fails a deck with no analysis).
+
+| file | bands (0 to 7, MHz), target, first band | answer |
+|---|---|---|
+| `band_above0.sp` | 764.5, 700, ... 460; 800; 0 | band_sel = 0, band_trials = 1 (the target above band 0) |
+| `band_walk_to0.sp` | 790, 760, ... 580; 800; 3 | band_sel = 0, band_trials = 4 (bands 3, 2, 1, 0) |
+| `band_below7.sp` | 700, ... 480, 450, 420; 400; 5 | band_sel = 7, band_trials = 3 (the target below band 7) |
+| `band_walk_slower.sp` | 900, 870, 840, 815, 799.6, 770, 740, 710; 800; 0 | band_sel = 4 (0.4 MHz below against band 3's 15 above), band_trials = 5 |
+| `band_walk_faster.sp` | 550, 500, 460, 422.2, 380.5, 350.7, 323.0, 303.2; 400; 7 | band_sel = 4 (19.5 MHz below against band 3's 22.2 above), band_trials = 5 |
+| `band_walk_faster_swapped.sp` | bands 3 and 4 at 419.5 and 377.8 (the distances swapped); 400; 7 | band_sel = 3, band_trials = 5 |
+| `band_tie_from_slow.sp` | bands 3 and 4 at 410 and 390 (equally near); 400; 7 | band_sel = 3 (the lower code), band_trials = 5 |
+| `band_tie_from_fast.sp` | the same bands; 400; 0 | band_sel = 3, band_trials = 5 |
+| `band_bad_band.sp` | first band 8 | ERROR, no figure |
+| `band_bad_freq.sp` | band 2 at 0 MHz, first band 2 | ERROR, no figure |
+
+A comparison turned round reads band 3 for `band_walk_faster.sp` and 4 for the swapped deck; a
+walk in the wrong direction reads more trials or another band.
