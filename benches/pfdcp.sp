@@ -3,8 +3,8 @@
 * Drives: REF and FB, 100 MHz from 50 ohm bench sources (0 to VDD, 80 ps edges), FB's source
 * delayed by the parameter skew from REF's; PFD_EN high and VINT_RST low (low and high for the
 * operating point of VINT's reset level: the parameters pen, prst), N3..N0 (the parameter nn)
-* and each N's pump words from the pump table (rtl/ebb_pump_table.sv: N = 8: ICPI = 7, ICPP = 9,
-* N3..N0 = 1000; N = 4: ICPI = 9, ICPP = 8, N3..N0 = 0100) and the band bits B2..B0, each as data
+* and each N's pump words from the pump table (rtl/ebb_pump_table.sv: N = 8: ICPI = 6, ICPP = 9,
+* N3..N0 = 1000; N = 4: ICPI = 6, ICPP = 8, N3..N0 = 0100) and the band bits B2..B0, each as data
 * from a bench source through 1 kohm; supplies from {vdd}: Vsup feeds the IP, Vbench the clock
 * tree's root buffer.
 * Device under test: the subcircuit pfdcp_core below holds the lines of spice/ebb_pll_core.spice
@@ -98,8 +98,11 @@
 * 0.05 fC (settled), or the measure fails. Runs: skew 0 (q0: the trial that held, pq_have0 = 1),
 * then skew -q0 / g0 (g0 a first guess of the charge's slope, the mean of -q0 / skew_zero over the
 * 20 tt samples of this search with first guesses of 23 and 24 uA (build/me/tt20-t2): 20 uA at
-* N = 8 (20.1, sigma 1.7), 23 uA at N = 4 (23.0, sigma 1.0); at least 2 ps and at most 2 ns from
-* zero), then
+* N = 8 (20.1, sigma 1.7), 23 uA at N = 4 (23.0, sigma 1.0), with the integral pump at ICPI = 7
+* and 9 on legs of 1, 2, 4, 8 units; since the integral legs are 2, 4, 8, 16 units and ICPI = 6 at
+* both, the guesses are those scaled by the model bench's I_I (21.8 against 12.8 uA at N = 8, 19.0
+* against 14.3 uA at N = 4, tt, schematic): 34 and 31 uA, a first guess only (it moves the cost,
+* not the zero); at least 2 ps and at most 2 ns from zero), then
 * secant steps on the last two runs until a step is under 0.5 ps or under 10 % of the zero (pq_rel),
 * whichever is larger; at most 6 runs. The charge is linear in the skew on the zero's side within a
 * few %: scratch runs at tt at the lock points of the bench before (band 3), sample 1 at N = 8 (skews 0, 15, 29, 31.3, 34 ps: secants 29.7, 28.8,
@@ -206,7 +209,7 @@
 * VINT's source's series resistance (1e9 opens it: VINT's reset level), PFD_EN and VINT_RST (0, 1)
 .param rvs=1m pen=1 prst=0
 * the lock point's N (N3..N0) and its pump words, set by the control section for each point
-.param nn=8 icpi=7 icpp=9
+.param nn=8 icpi=6 icpp=9
 * the time step's bound (benches/pfdcp_step.va): the first measured REF edge, the windows' count,
 * their start and end after each edge (widened by the skew), the steps inside and outside them
 .param gov_t0=15n gov_nw=2 gov_wa=-0.2n gov_wb=1.5n gov_fine=5p gov_coarse=25p
@@ -324,7 +327,7 @@ let ipt = 0
 let npt = 2
 let pok = 1
 let pn = 8
-let picpi = 7
+let picpi = 6
 let picpp = 9
 let pb0 = 3
 let pdv0 = 0.0633
@@ -427,20 +430,20 @@ while ipt < npt
 * measure's periods (12.5 ns of CLK_OUT at the target).
     if ipt = 0
       let pn = 8
-      let picpi = 7
+      let picpi = 6
       let picpp = 9
       let pb0 = 0
       let pdv0 = 0.0133
       let ps0 = 2000
-      let pg0 = 20e-6
+      let pg0 = 34e-6
       let pfmn = 10
     else
       let pn = 4
-      let picpi = 9
+      let picpi = 6
       let picpp = 8
       let pb0 = 7
       let ps0 = 1160
-      let pg0 = 23e-6
+      let pg0 = 31e-6
       let pfmn = 5
     end
 * ---- lock points: end
