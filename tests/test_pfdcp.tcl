@@ -382,7 +382,7 @@ proc tests::test_pfdcp_pump_words {} {
     }
     equal [lrange $rows 1 3] [concat 8 [dict get $t 8]] "the deck's default N and words"
     # a block with N = 4's words swapped reads as such (the comparison above would fail on it)
-    set bad [string map {"let picpi = 9\n      let picpp = 8" "let picpi = 8\n      let picpp = 9"} [pfdcp_block "lock points"]]
+    set bad [string map {"let picpi = 6\n      let picpp = 8" "let picpi = 8\n      let picpp = 6"} [pfdcp_block "lock points"]]
     set swapped [pfdcp_points $bad]
     if {[lrange [lindex $swapped 1] 1 2] eq [dict get $t 4]} {
         error "the lock points' reader does not see N = 4's words swapped"
