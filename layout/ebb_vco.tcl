@@ -82,13 +82,13 @@ snap internal
 # Per finger: w (um), l (um). A unit is one schematic device (nf fingers); n_X its multiplier.
 set S(pl1)   {w 4 l 1}            ;# ebb_vreg MB2 MFF MB3: pfet_01v8_lvt W 8 L 1 nf 2, a unit 2 fingers
 set S(n_mb2) 12 ; set S(n_mff) 30 ; set S(n_mb3) 3
-set S(pl05)  {w 4 l 0.5 nf 10}    ;# ebb_vreg M3 M4 M5: pfet_01v8_lvt W 40 L 0.5 nf 10; MO n_mo of them
-set S(n_mo)  4                      ;# MO in two rows: half in PD beside M3, half in PE over it
+set S(pl05)  {w 4 l 0.5 nf 10}    ;# ebb_vreg M3 M4 M5 MO: pfet_01v8_lvt W 40 L 0.5 nf 10; MO n_mo, M5 n_m5 of them
+set S(n_mo)  4 ; set S(n_m5) 4      ;# MO and M5 each in two rows: part in PD beside M3 / M4, the rest in PE
 set S(pair)  {w 5 l 0.5 nf 48}    ;# ebb_vreg M1 M2: nfet_01v8 W 240 L 0.5 nf 48
 set S(nl2)   {w 4 l 2}            ;# ebb_vreg MB4 (one unit) and MT: nfet_01v8 W 16 L 2 nf 4
 set S(n_mt)  6                      ;# in two rows (NC, NC2), each MT MB4 MT with half of MB4
-set S(nl1)   {w 4 l 1}            ;# ebb_vreg M6 M7: nfet_01v8 W 4 L 1 nf 1
-set S(n_m6)  2 ; set S(n_m7) 8
+set S(nl1)   {w 8 l 2}            ;# ebb_vreg M6 M7: nfet_01v8 W 8 L 2 nf 1
+set S(n_m6)  4 ; set S(n_m7) 4
 set S(rs)    {w 1.41 l 2.66}      ;# ebb_vreg RS1 RS2: res_high_po_1p41 L 2.66 um (the generator's w and l)
 set S(mb1)   {w 4.5 l 6 nf 6}     ;# ebb_vreg MB1: nfet_01v8 W 27 L 6 nf 6
 set S(ring_n) {w 2.35 l 0.35 nf 4} ;# ebb_ring MN1..MN3: nfet_01v8 W 9.4 L 0.35 nf 4 (the pfets MP1..MP3,
@@ -741,6 +741,35 @@ namespace eval vco_reg {
         return $rows
     }
 
+    # PD's and PE's split of MO's (fmo) and M5's (fm5) fingers: PD MO a | M3 | MO b | M5 c | M4 |
+    # M5 d and PE MO e | M5 f under PE's x extent being PD's (a + b + c + d = (fmo + fm5) / 2 - f05);
+    # each part even and at least 2; the split with the least worse centroid error (in fingers) of
+    # MO against M3 and of M5 against M4. Returns {a b c d e f}.
+    proc pdsplit {f05 fmo fm5} {
+        set x [expr {($fmo + $fm5) / 2 - $f05}]
+        if {$x % 2 || $x < 8} { error "ebb_vco_reg: no PD/PE split of MO $fmo and M5 $fm5 fingers" }
+        set best {} ; set be 1e9
+        for {set a 2} {$a <= $x - 6} {incr a 2} {
+            for {set b 2} {$a + $b <= $x - 4} {incr b 2} {
+                for {set c 2} {$a + $b + $c <= $x - 2} {incr c 2} {
+                    set d [expr {$x - $a - $b - $c}]
+                    set e [expr {$fmo - $a - $b}] ; set f [expr {$fm5 - $c - $d}]
+                    if {$e < 2 || $f < 2} continue
+                    set m3 [expr {$a + $f05 / 2.0}]
+                    set mo [expr {($a * $a / 2.0 + $b * ($a + $f05 + $b / 2.0) + $e * $e / 2.0) / $fmo}]
+                    set c5 [expr {$a + $b + $f05}]
+                    set m4 [expr {$c5 + $c + $f05 / 2.0}]
+                    set m5 [expr {($c * ($c5 + $c / 2.0) + $d * ($c5 + $c + $f05 + $d / 2.0) \
+                                  + $f * ($e + ($f / 2.0))) / $fm5}]
+                    set er [expr {max(abs($mo - $m3), abs($m5 - $m4)) + 0.001 * abs($a - $b)}]
+                    if {$er < $be} { set be $er ; set best [list $a $b $c $d $e $f] }
+                }
+            }
+        }
+        if {$best eq ""} { error "ebb_vco_reg: no PD/PE split of MO $fmo and M5 $fm5 fingers" }
+        return $best
+    }
+
     proc draw {} {
         variable XR
         global S
@@ -755,14 +784,14 @@ namespace eval vco_reg {
         set U [expr {$S(n_mb2) + $S(n_mff) + $S(n_mb3)}]
         set ub [expr {($U + 2) / 3}] ; set ua [expr {$U - 2 * $ub}]
         set lrows [spread [list $ua $ub $ub] [list MB2 $S(n_mb2) MB3 $S(n_mb3) MFF $S(n_mff)]]
-        # PD: MO M3 MO | M5 M4 M5 in fingers (M3 M4 M5: pl05 nf each; MO n_mo of them, half here,
-        # the other half in PE, a row of MO alone over M3 and centred on it)
-        set f05 [dict get $S(pl05) nf] ; set fmo [expr {$S(n_mo) * $f05}]
-        set fpe [expr {2 * ($fmo / 4)}] ; set fpd [expr {$fmo - $fpe}]
-        set mo1 [expr {2 * (($fpd / 2 + 1) / 2)}] ; set mo2 [expr {$fpd - $mo1}]
-        set m5a [expr {2 * (($f05 / 2 + 1) / 2)}] ; set m5b [expr {$f05 - $m5a}]
+        # PD: MO M3 MO | M5 M4 M5 in fingers (M3 M4: pl05 nf each; MO n_mo and M5 n_m5 of them),
+        # PE over it: MO | M5, the rest of MO's and M5's fingers; the two rows of one length. The
+        # split (each part an even number of fingers, at least 2) puts MO's centroid in x on M3's
+        # and M5's on M4's as near as the fingers allow: pdsplit below picks it.
+        set f05 [dict get $S(pl05) nf] ; set fmo [expr {$S(n_mo) * $f05}] ; set fm5 [expr {$S(n_m5) * $f05}]
+        lassign [pdsplit $f05 $fmo $fm5] mo1 mo2 m5a m5b pemo pem5
         set pdsegs [list MO $mo1 M3 $f05 MO $mo2 M5 $m5a M4 $f05 M5 $m5b]
-        set pdn [expr {$fpd + 3 * $f05}]
+        set pdn [expr {$mo1 + $mo2 + $m5a + $m5b + 2 * $f05}]
         # NA, NB: the pair, each device's fingers in four quarters; each row three diffusions
         # (M1's source s1 and M2's s2 are apart: no stripe is shared between M1 and M2), each with
         # its own dummy finger at both ends
@@ -839,6 +868,10 @@ namespace eval vco_reg {
         # (yT1 on met2 too: ND's and NC's sources, M7's current among them, reach the guard ring's
         # sides along it)
         tstrip psd 0.2 $yT1 [expr {$W-0.2}] [expr {$yT1+0.5}] 1
+        r m1 0.2 [expr {$yT1-0.25}] [expr {$W-0.2}] [expr {$yT1+0.75}] ; r m2 0.2 [expr {$yT1-0.25}] [expr {$W-0.2}] [expr {$yT1+0.75}]
+        r via1 0.5 [expr {$yT1-0.15}] [expr {$W-0.5}] [expr {$yT1+0.65}]
+        # (and the guard ring's sides 2.5 um wide from the VSS rail up to it: ND's and NC's sources)
+        r m1 0 0 2.5 [expr {$yT1+0.75}] ; r m1 [expr {$W-2.5}] 0 $W [expr {$yT1+0.75}]
         foreach y [list $yT2 $yT3] { tstrip psd 0.2 $y [expr {$W-0.2}] [expr {$y+0.5}] }
         foreach y [list $yR1 $yR2] { tstrip nsd 1.85 $y [expr {$W-1.97}] [expr {$y+0.5}] 1 }
         r m1 1.85 $yR2 [expr {$W-1.97}] [expr {$yR2+1.0}] ; r m2 1.85 $yR2 [expr {$W-1.97}] [expr {$yR2+1.0}]
@@ -847,7 +880,7 @@ namespace eval vco_reg {
         set ytop [expr {$yPD + $pl05w}]
         foreach {net y0 y1} [list VINT [expr {$yNE+$mb1w}] [expr {$yNA+$pairw+1.0}] \
                                   nb1 $yNE [expr {$yPC+$pl1w}] nb2 $yNC [expr {$yPC+$pl1w}] \
-                                  VC $yND $H d3 [expr {$yND-1.0}] $ytop \
+                                  VC $yND $H d3 [expr {$yND-1.0}] [expr {$yPE+$pl05w/2.0}] \
                                   d1 $yNB [expr {$ytop+1.35}] d2 $yNB [expr {$ytop+1.35}] \
                                   s1 [expr {$yND+3.8}] [expr {$yNA+$pairw}] s2 [expr {$yND+3.8}] [expr {$yNA+$pairw}]] {
             lassign $XR($net) x0 x1
@@ -870,12 +903,15 @@ namespace eval vco_reg {
         set gNE [dict get $D gy1]
 
         # --- ND: M7 M6 M7 ---------------------------------------------------------------------
-        set D [mrow $C XND $nf $nl1w $nl1l [rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl1l] $yND bot \
+        # (1 um left of the centre: RS1 and RS2 at its right)
+        set D [mrow $C XND $nf $nl1w $nl1l [expr {[rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl1l] - 1.0}] $yND bot \
                   [list M7 $m7a M6 $S(n_m6) M7 $m7b]]
         srcs $D [expr {$yT1+0.25}] ; dtie $D bot
         set ym [expr {$yND + $nl1w / 2.0}]
-        dstrip $D d3 M6 [expr {$ym-1.45}] [expr {$ym-0.15}]   ;# 1.3 um: M5's current into M6's one drain stripe
-        dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+1.05}]   ;# 0.9 um: M7's current, two rows of via2
+        # strips 2.5 um high: M5's current into M6's two drain stripes and M7's out of VC on its
+        # two, each stripe's via1 a column of cuts the strip's height
+        dstrip $D d3 M6 [expr {$ym-2.65}] [expr {$ym-0.15}]
+        dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+2.65}]
         set b1 [dict get $D by1]
         set s1 [gstrapt $D {M7 M6} [expr {$b1-0.6}] $b1]
         gline d3 [list $s1] [expr {$b1-0.5}] [expr {$b1-0.1}]
@@ -886,7 +922,7 @@ namespace eval vco_reg {
         # (1.9 x 1.0 um of each cut layer); the left ends on met4 lines to the s1 and s2 risers, the
         # right ends on one met4 bar and a line over RS2 to the tail riser, each line landing on its
         # riser by via3 (met4 is free over the regulator's rows).
-        set xrs [expr {$xc + 13.5}]
+        set xrs [expr {$xc + 15.8}]
         set yr1 [expr {$gNE + 1.305}] ; set yr2 [expr {$yr1 + 2.01}]
         foreach n {RS1 RS2} yr [list $yr1 $yr2] {
             set g [gen sky130_fd_pr__res_high_po_1p41 w $rsw l $rsl guard 0]
@@ -1015,22 +1051,28 @@ namespace eval vco_reg {
             via via2 [expr {$a+0.05}] [expr {$ym+1.01}] [expr {$b-0.05}] [expr {$ym+1.39}]
         }
 
-        # --- PE: the other half of MO, a row of its own over M3 and centred on it, gates down into
-        # PD's gate band: its gate strap reaches down onto PD's MO/M3 strap (d1); sources up to the
-        # n-tap ring's top side (VDD); its drains (VC) by via2 onto a met3 plate up to the VC pad
-        set xm3 [expr {[dict get $D c0] + ($mo1 + $f05 / 2.0) * [dict get $D p]}]
-        set E [mrow $C XPE $pf $pl05w $pl05l [rowx $xm3 $fpe $pl05l] $yPE bot [list MO $fpe]]
+        # --- PE: MO | M5, the rest of MO and of M5, a row of PD's x extent over it, gates down into
+        # PD's gate band: MO's gate strap reaches down onto PD's MO/M3 strap (d1), M5's (along its
+        # contacts) down onto PD's M5/M4 strap (d2) where the two overlap; sources up to the n-tap
+        # ring's top side (VDD); MO's drains (VC) by via2 onto a met3 plate up to the VC pad, M5's
+        # (d3) on a 1.3 um strip to the d3 riser (three quarters of M5's current)
+        set E [mrow $C XPE $pf $pl05w $pl05l [rowx $xc $pdn $pl05l] $yPE bot [list MO $pemo M5 $pem5]]
         if {[dict get $E by0] < $g0 + 1.24} { error "ebb_vco_reg: PE's gate contacts within 0.14 um of PD's strap" }
-        lassign $s1 sa sb
+        lassign $s1 sa sb ; lassign $s2 sc sd
         set e1 [gstrapt $E MO [expr {$g0+0.6}] [dict get $E by1]]
-        if {[lindex $e1 0] < $sa || [lindex $e1 1] > $sb} { error "ebb_vco_reg: PE's gate strap beyond PD's MO/M3 strap" }
+        if {[lindex $e1 0] < $sa || [lindex $e1 1] > $sb} { error "ebb_vco_reg: PE's MO gate strap beyond PD's MO/M3 strap" }
+        set e2 [gstrapt $E M5 [dict get $E by0] [dict get $E by1]]
+        set l0 [expr {max([lindex $e2 0], $sc)}] ; set l1 [expr {min([lindex $e2 1], $sd)}]
+        if {$l1 - $l0 < 1.0 || $l0 - [lindex $e1 1] < 0.3} { error "ebb_vco_reg: PE's M5 gate strap does not land on PD's M5/M4 strap alone" }
+        r m1 $l0 [expr {$g0+0.6}] $l1 [dict get $E by1]
         srcs $E [expr {$rt-0.35}] ; dtie $E bot
         set ym [expr {$yPE + $pl05w / 2.0}]
-        dstrip $E VC MO [expr {$ym-0.25}] [expr {$ym+0.25}]
+        dstrip $E d3 M5 [expr {$ym-1.45}] [expr {$ym-0.15}]
+        dstrip $E VC MO [expr {$ym+0.15}] [expr {$ym+1.05}]
         set cs [tagcols $E MO]
         set a [expr {[lindex $cs 0] - 0.2}] ; set b [expr {[lindex $cs end] + 0.2}]
-        r m3 $a [expr {$ym-0.25}] $b $H
-        via via2 [expr {$a+0.05}] [expr {$ym-0.19}] [expr {$b-0.05}] [expr {$ym+0.19}]
+        r m3 $a [expr {$ym+0.15}] $b $H
+        via via2 [expr {$a+0.05}] [expr {$ym+0.21}] [expr {$b-0.05}] [expr {$ym+0.99}]
 
         select clear
         units {*}$u
