@@ -6,20 +6,23 @@
 # VDD VSS VINT B0 B1 B2 P1 P2 P3 VC. Devices are the kit's generator cells, sized as the schematics
 # (ebb_ring, ebb_bank, ebb_vreg, ebb_decap; the sizes as parameters below); wires are painted here.
 #
-# Area: 71.48 um x 115.7 um = 8270 um2 (the written layout's bounding box; signoff's figure
-# ebb_vco.area_um2). Before the regulator's third cut (the pair's source resistors RS1 and RS2, MO
-# 4 units, MT 6, M6/M7 at L = 1 um with 8 units of M7) it was 74.6 x 105.5 um = 7870 um2; before
-# the redraw of the second cut, 134.2 x 91.3 um = 12252 um2, 42% of its box empty.
+# Area: 71.48 um x 119.70 um = 8556 um2 (the written layout's bounding box; signoff's figure
+# ebb_vco.area_um2). With M5 at one unit and M6/M7 nfet W 4 L 1 (2 and 8 units) it was 71.48 x
+# 115.7 um = 8270 um2: the 4 um added are ND's fingers (8 um, were 4). Before the regulator's third
+# cut (the pair's source resistors RS1 and RS2, MO 4 units, MT 6, M6/M7 at L = 1 um with 8 units
+# of M7) it was 74.6 x 105.5 um = 7870 um2; before the redraw of the second cut, 134.2 x 91.3 um =
+# 12252 um2, 42% of its box empty.
 #
 # Floorplan (x to the right, y up):
-#   - Lower part, 74.15 um: the decoupling's first cell (54 fingers in six rows of 9, 23.95 um
-#     wide, 74.1 um high) at the left and the regulator (47.53 x 74.15 um) at the right, their top
-#     edges level; the two set the width (71.48 um). Upper part: the rest of the decoupling (36
+#   - Lower part, 78.15 um: the decoupling's first cell (54 fingers in six rows of 9, 23.95 um
+#     wide, 74.1 um high) at the left and the regulator (47.53 x 78.15 um) at the right, their top
+#     edges level (4.05 um lie under the decoupling's cell, where the regulator's VSS rail runs on
+#     to the spine); the two set the width (71.48 um). Upper part: the rest of the decoupling (36
 #     fingers, 32.72 um) at the left and the ring (36.4 um, three columns with their banks) at the
 #     right, at the block's right edge, where the ring nodes and band bits leave; 2.36 um lie
 #     between them (the ring's ground bus crosses there), and the ring sets the height. The
-#     decoupling's two cells take the 90 fingers in the shapes left over: the first cell's height
-#     matches the regulator's within 0.05 um.
+#     decoupling's two cells take the 90 fingers in the shapes left over (a seventh row in the
+#     first cell would need 85.7 um).
 #   - VC: the regulator's output devices (MFF, MO) are its top rows and its VC pad is its top
 #     edge (met3), on which the ring's VC strap (met3 + met4, its foot) stands: the ring's supply
 #     comes straight from the regulator's output. Both decoupling cells meet the same edge with
@@ -43,16 +46,24 @@
 #     about 18 via3 cuts (0.056 mA each), each stage's source plate about 15 via2 cuts and its three
 #     source stripes six via1 cuts (0.06 mA each at a third of the current); the ground return
 #     before (0.5 um of met1) carried it at about 1.3 mA/um.
-#     The regulator at the same point (ff 125 C, vcox's deck on the extraction of commit 653b4c9's
-#     layout, device currents averaged from 12 to 24 ns, build/me/cur; the block 2.96 mA from VDD):
-#     MO 1.11 mA, M7 0.87, MFF 0.77, MT 0.47, M1 = M3 0.28, M6 0.22 mA. The paths these widened
-#     for, each rail's current taken as split between its two ends (an estimate from the currents,
-#     not a resistance extraction): M7's VC strip (met2, 0.9 um) 0.48 mA/um, PD's VDD rail (1.0 um
-#     of met1 and of met2) 0.43, the p+ rail over ND (0.5 um of met1 and of met2) 0.69, the guard
-#     ring's sides below the n-well (1.3 um of met1) 0.64, the VC riser (met3, 1.6 um) 0.66. Cuts: M7's twelve via1 0.072 mA each, its eight via2 onto the VC
-#     riser 0.11; two or three via2 at each riser crossing (s1, tail, d3 0.8 um wide; nb1, d1, d2
-#     1.2 um), at most 0.12 mA each; RS1 and RS2's ends on met4, 4 to 7 via3 on each riser (the cuts
-#     counted in commit 82420d3's GDS with KLayout, scratch script build/me/cuts.py).
+#     The regulator at the same point (ff 125 C, vcox's deck on the extraction of this layout
+#     with M5 = 4 x M4 and M6 = M7 at W 8 L 2 x 4, device currents averaged from 12 to 24 ns,
+#     build/me/cur; the block 3.50 mA from VDD): MO 1.07 mA, M5 = M6 0.82, M7 0.82, MFF 0.75, MT
+#     0.47, M1 = M3 0.27 mA (the layout before: M6 0.22, M7 0.87 mA, the block 2.96 mA). The paths
+#     these set, each rail's current taken as split between its two ends (an estimate from the
+#     currents, not a resistance extraction): the d3 riser (met3, 0.8 um) 1.03 mA/um; ND's d3 and
+#     VC strips (met2, 2.5 um) 0.33; ND's source columns (met1, 1.0 um, two fingers' current)
+#     0.41; the p+ rail over ND (1.0 um of met1 and of met2; M6, M7 and NC's half of MT, 1.88 mA)
+#     0.47; the guard ring's sides below it (2.5 um of met1) 0.38; PE's d3 strip (1.3 um, three
+#     quarters of M5) 0.28; PD's VDD rail (1.0 um of met1 and of met2, 1.29 mA) 0.32, PE's (the
+#     n-tap ring's top side, 0.85 um of met1 and of met2, 1.16 mA) 0.34; the guard ring's sides
+#     from yT1 to the n-well (1.3 um of met1, NC2's half of MT) 0.09; the VC riser (met3, 1.6 um)
+#     0.67. Cuts (counted in the GDS with KLayout, scratch script build/me/cuts2.py): eight via1 on
+#     each of M6's and M7's drain stripes (0.051 mA each), twelve via2 from ND's d3 strip and 24
+#     from its VC strip onto their risers (0.069, 0.034 mA), six via2 from PE's d3 strip and two
+#     from PD's onto the d3 riser (0.10 mA each); two or three via2 at each other riser crossing
+#     (s1, tail 0.8 um wide; nb1, d1, d2 1.2 um), at most 0.12 mA each; RS1 and RS2's ends on
+#     met4, 4 to 7 via3 on each riser.
 #   - The ring: three equal columns, one per stage. From the bottom: the VC strap, the pfet row
 #     (one n-well on VC, n-taps along its foot, the pfet sources straight down onto the strap),
 #     the three ring-node tracks, the nfet row, the VSS bar, the bank switches, the band-bit lines
@@ -534,8 +545,10 @@ namespace eval lr {
 # with a dummy finger at both of its ends, the dummy all s1 or all s2. Bottom to top:
 #   y 0..3     VSS rail (the guard ring's bottom side; met1 to met4, the met4 on to the spine)
 #   NE         MB1 (VINT), gates up; sources down to the rail
-#   ND         M7 M6 M7 (d3), gates down; sources up to a p+ tap rail shared with NC (met1 and
-#              met2); RS1 and RS2 beside it at its right (ND is 15.8 um wide)
+#   ND         M7 M6 M7 (d3; M7 2 | M6 4 | M7 2 fingers of 8 um), gates down; sources up to a p+
+#              tap rail shared with NC (1.0 um of met1 and of met2; the guard ring's sides 2.5 um
+#              wide below it); RS1 and RS2 beside it at its right (ND is 23.2 um wide, 1 um left
+#              of the centre)
 #   NC         MT MB4 MT (nb2: MT's units either side of half of the diode's fingers), gates up
 #   NC2        the same, gates facing NC's: one nb2 strap between them; sources up to a p+ strip
 #   NB         M2 | M1 | M2 (pair, gates down) } three diffusions a row; sources and drains on met2
@@ -543,16 +556,19 @@ namespace eval lr {
 #   (p+ tap strip, then the n-well on VDD with its n-tap ring)
 #   PA         MFF MB2 MB3 MB2 MFF (nb1), gates down; sources up to an n-tap rail shared with PB
 #   PB, PC     the same mix, gates facing: one nb1 strap between them
-#   PD         MO M3 MO (d1; half of MO) and M5 M4 M5 (d2), gates up; sources down to an n-tap
-#              rail with PC
-#   PE         the other half of MO, over M3 and centred on it, gates down into PD's gate band
-#              (its strap joins PD's MO/M3 strap); sources up to the n-tap ring's top side
+#   PD         MO M3 MO (d1) and M5 M4 M5 (d2), fingers MO 8 | M3 10 | MO 12 | M5 2 | M4 10 |
+#              M5 8, gates up; sources down to an n-tap rail with PC
+#   PE         the rest of MO and M5 (MO 20 | M5 30), PD's x extent, gates down into PD's gate
+#              band (MO's strap joins PD's MO/M3 strap, M5's its M5/M4 strap); sources up to the
+#              n-tap ring's top side. With PD, MO's centroid in x lies on M3's and M5's on M4's
+#              (the split from proc pdsplit, in fingers)
 #   top        VC pad (met3) along the top edge, fed by MO's drains
 # RS1 and RS2 (res_high_po_1p41, W 1.41 um, L 2.66 um): the kit's generator, turned a quarter (the
 # resistor along x), one over the other 2.01 um apart, the same orientation and the same wiring;
 # their left ends go to s1 and s2, their right ends to one tail bar. They sit beside ND rather
 # than between the pair's rows: there the 6.8 um of each resistor would have added 7 um to the
 # cell's height; s1 and s2 come down to them on two risers (about 25 um of met3 each).
+# d3 (M5's drains in PD and PE, M6's) on one riser from PE down to ND.
 # Each row's drains of one net share a met2 strip across the row (one height a net); each gate
 # net has a met1 strap over its devices' contacts and a met2 line in the gate band. The nets
 # cross rows on ten met3 risers side by side at the middle of the block (s1 VINT nb1 nb2 tail VC
@@ -907,6 +923,9 @@ namespace eval vco_reg {
         set D [mrow $C XND $nf $nl1w $nl1l [expr {[rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl1l] - 1.0}] $yND bot \
                   [list M7 $m7a M6 $S(n_m6) M7 $m7b]]
         srcs $D [expr {$yT1+0.25}] ; dtie $D bot
+        # the source columns 1.0 um wide on met1 up to the rail: an inner one takes two fingers'
+        # current (0.41 mA at ff 125 C, vcox's top), 1.8 mA/um on the generator's 0.23 um
+        foreach c [cols $D e] { r m1 [expr {$c-0.5}] [dict get $D yb] [expr {$c+0.5}] [expr {$yT1+0.25}] }
         set ym [expr {$yND + $nl1w / 2.0}]
         # strips 2.5 um high: M5's current into M6's two drain stripes and M7's out of VC on its
         # two, each stripe's via1 a column of cuts the strip's height
