@@ -6,20 +6,23 @@
 # VDD VSS VINT B0 B1 B2 P1 P2 P3 VC. Devices are the kit's generator cells, sized as the schematics
 # (ebb_ring, ebb_bank, ebb_vreg, ebb_decap; the sizes as parameters below); wires are painted here.
 #
-# Area: 71.48 um x 115.7 um = 8270 um2 (the written layout's bounding box; signoff's figure
-# ebb_vco.area_um2). Before the regulator's third cut (the pair's source resistors RS1 and RS2, MO
-# 4 units, MT 6, M6/M7 at L = 1 um with 8 units of M7) it was 74.6 x 105.5 um = 7870 um2; before
-# the redraw of the second cut, 134.2 x 91.3 um = 12252 um2, 42% of its box empty.
+# Area: 71.48 um x 119.70 um = 8556 um2 (the written layout's bounding box; signoff's figure
+# ebb_vco.area_um2). With M5 at one unit and M6/M7 nfet W 4 L 1 (2 and 8 units) it was 71.48 x
+# 115.7 um = 8270 um2: the 4 um added are ND's fingers (8 um, were 4). Before the regulator's third
+# cut (the pair's source resistors RS1 and RS2, MO 4 units, MT 6, M6/M7 at L = 1 um with 8 units
+# of M7) it was 74.6 x 105.5 um = 7870 um2; before the redraw of the second cut, 134.2 x 91.3 um =
+# 12252 um2, 42% of its box empty.
 #
 # Floorplan (x to the right, y up):
-#   - Lower part, 74.15 um: the decoupling's first cell (54 fingers in six rows of 9, 23.95 um
-#     wide, 74.1 um high) at the left and the regulator (47.53 x 74.15 um) at the right, their top
-#     edges level; the two set the width (71.48 um). Upper part: the rest of the decoupling (36
+#   - Lower part, 78.15 um: the decoupling's first cell (54 fingers in six rows of 9, 23.95 um
+#     wide, 74.1 um high) at the left and the regulator (47.53 x 78.15 um) at the right, their top
+#     edges level (4.05 um lie under the decoupling's cell, where the regulator's VSS rail runs on
+#     to the spine); the two set the width (71.48 um). Upper part: the rest of the decoupling (36
 #     fingers, 32.72 um) at the left and the ring (36.4 um, three columns with their banks) at the
 #     right, at the block's right edge, where the ring nodes and band bits leave; 2.36 um lie
 #     between them (the ring's ground bus crosses there), and the ring sets the height. The
-#     decoupling's two cells take the 90 fingers in the shapes left over: the first cell's height
-#     matches the regulator's within 0.05 um.
+#     decoupling's two cells take the 90 fingers in the shapes left over (a seventh row in the
+#     first cell would need 85.7 um).
 #   - VC: the regulator's output devices (MFF, MO) are its top rows and its VC pad is its top
 #     edge (met3), on which the ring's VC strap (met3 + met4, its foot) stands: the ring's supply
 #     comes straight from the regulator's output. Both decoupling cells meet the same edge with
@@ -43,16 +46,24 @@
 #     about 18 via3 cuts (0.056 mA each), each stage's source plate about 15 via2 cuts and its three
 #     source stripes six via1 cuts (0.06 mA each at a third of the current); the ground return
 #     before (0.5 um of met1) carried it at about 1.3 mA/um.
-#     The regulator at the same point (ff 125 C, vcox's deck on the extraction of commit 653b4c9's
-#     layout, device currents averaged from 12 to 24 ns, build/me/cur; the block 2.96 mA from VDD):
-#     MO 1.11 mA, M7 0.87, MFF 0.77, MT 0.47, M1 = M3 0.28, M6 0.22 mA. The paths these widened
-#     for, each rail's current taken as split between its two ends (an estimate from the currents,
-#     not a resistance extraction): M7's VC strip (met2, 0.9 um) 0.48 mA/um, PD's VDD rail (1.0 um
-#     of met1 and of met2) 0.43, the p+ rail over ND (0.5 um of met1 and of met2) 0.69, the guard
-#     ring's sides below the n-well (1.3 um of met1) 0.64, the VC riser (met3, 1.6 um) 0.66. Cuts: M7's twelve via1 0.072 mA each, its eight via2 onto the VC
-#     riser 0.11; two or three via2 at each riser crossing (s1, tail, d3 0.8 um wide; nb1, d1, d2
-#     1.2 um), at most 0.12 mA each; RS1 and RS2's ends on met4, 4 to 7 via3 on each riser (the cuts
-#     counted in commit 82420d3's GDS with KLayout, scratch script build/me/cuts.py).
+#     The regulator at the same point (ff 125 C, vcox's deck on the extraction of this layout
+#     with M5 = 4 x M4 and M6 = M7 at W 8 L 2 x 4, device currents averaged from 12 to 24 ns,
+#     build/me/cur; the block 3.50 mA from VDD): MO 1.07 mA, M5 = M6 0.82, M7 0.82, MFF 0.75, MT
+#     0.47, M1 = M3 0.27 mA (the layout before: M6 0.22, M7 0.87 mA, the block 2.96 mA). The paths
+#     these set, each rail's current taken as split between its two ends (an estimate from the
+#     currents, not a resistance extraction): the d3 riser (met3, 0.8 um) 1.03 mA/um; ND's d3 and
+#     VC strips (met2, 2.5 um) 0.33; ND's source columns (met1, 1.0 um, two fingers' current)
+#     0.41; the p+ rail over ND (1.0 um of met1 and of met2; M6, M7 and NC's half of MT, 1.88 mA)
+#     0.47; the guard ring's sides below it (2.5 um of met1) 0.38; PE's d3 strip (1.3 um, three
+#     quarters of M5) 0.28; PD's VDD rail (1.0 um of met1 and of met2, 1.29 mA) 0.32, PE's (the
+#     n-tap ring's top side, 0.85 um of met1 and of met2, 1.16 mA) 0.34; the guard ring's sides
+#     from yT1 to the n-well (1.3 um of met1, NC2's half of MT) 0.09; the VC riser (met3, 1.6 um)
+#     0.67. Cuts (counted in the GDS with KLayout, scratch script build/me/cuts2.py): eight via1 on
+#     each of M6's and M7's drain stripes (0.051 mA each), twelve via2 from ND's d3 strip and 24
+#     from its VC strip onto their risers (0.069, 0.034 mA), six via2 from PE's d3 strip and two
+#     from PD's onto the d3 riser (0.10 mA each); two or three via2 at each other riser crossing
+#     (s1, tail 0.8 um wide; nb1, d1, d2 1.2 um), at most 0.12 mA each; RS1 and RS2's ends on
+#     met4, 4 to 7 via3 on each riser.
 #   - The ring: three equal columns, one per stage. From the bottom: the VC strap, the pfet row
 #     (one n-well on VC, n-taps along its foot, the pfet sources straight down onto the strap),
 #     the three ring-node tracks, the nfet row, the VSS bar, the bank switches, the band-bit lines
@@ -82,13 +93,13 @@ snap internal
 # Per finger: w (um), l (um). A unit is one schematic device (nf fingers); n_X its multiplier.
 set S(pl1)   {w 4 l 1}            ;# ebb_vreg MB2 MFF MB3: pfet_01v8_lvt W 8 L 1 nf 2, a unit 2 fingers
 set S(n_mb2) 12 ; set S(n_mff) 30 ; set S(n_mb3) 3
-set S(pl05)  {w 4 l 0.5 nf 10}    ;# ebb_vreg M3 M4 M5: pfet_01v8_lvt W 40 L 0.5 nf 10; MO n_mo of them
-set S(n_mo)  4                      ;# MO in two rows: half in PD beside M3, half in PE over it
+set S(pl05)  {w 4 l 0.5 nf 10}    ;# ebb_vreg M3 M4 M5 MO: pfet_01v8_lvt W 40 L 0.5 nf 10; MO n_mo, M5 n_m5 of them
+set S(n_mo)  4 ; set S(n_m5) 4      ;# MO and M5 each in two rows: part in PD beside M3 / M4, the rest in PE
 set S(pair)  {w 5 l 0.5 nf 48}    ;# ebb_vreg M1 M2: nfet_01v8 W 240 L 0.5 nf 48
 set S(nl2)   {w 4 l 2}            ;# ebb_vreg MB4 (one unit) and MT: nfet_01v8 W 16 L 2 nf 4
 set S(n_mt)  6                      ;# in two rows (NC, NC2), each MT MB4 MT with half of MB4
-set S(nl1)   {w 4 l 1}            ;# ebb_vreg M6 M7: nfet_01v8 W 4 L 1 nf 1
-set S(n_m6)  2 ; set S(n_m7) 8
+set S(nl1)   {w 8 l 2}            ;# ebb_vreg M6 M7: nfet_01v8 W 8 L 2 nf 1
+set S(n_m6)  4 ; set S(n_m7) 4
 set S(rs)    {w 1.41 l 2.66}      ;# ebb_vreg RS1 RS2: res_high_po_1p41 L 2.66 um (the generator's w and l)
 set S(mb1)   {w 4.5 l 6 nf 6}     ;# ebb_vreg MB1: nfet_01v8 W 27 L 6 nf 6
 set S(ring_n) {w 2.35 l 0.35 nf 4} ;# ebb_ring MN1..MN3: nfet_01v8 W 9.4 L 0.35 nf 4 (the pfets MP1..MP3,
@@ -534,8 +545,10 @@ namespace eval lr {
 # with a dummy finger at both of its ends, the dummy all s1 or all s2. Bottom to top:
 #   y 0..3     VSS rail (the guard ring's bottom side; met1 to met4, the met4 on to the spine)
 #   NE         MB1 (VINT), gates up; sources down to the rail
-#   ND         M7 M6 M7 (d3), gates down; sources up to a p+ tap rail shared with NC (met1 and
-#              met2); RS1 and RS2 beside it at its right (ND is 15.8 um wide)
+#   ND         M7 M6 M7 (d3; M7 2 | M6 4 | M7 2 fingers of 8 um), gates down; sources up to a p+
+#              tap rail shared with NC (1.0 um of met1 and of met2; the guard ring's sides 2.5 um
+#              wide below it); RS1 and RS2 beside it at its right (ND is 23.2 um wide, 1 um left
+#              of the centre)
 #   NC         MT MB4 MT (nb2: MT's units either side of half of the diode's fingers), gates up
 #   NC2        the same, gates facing NC's: one nb2 strap between them; sources up to a p+ strip
 #   NB         M2 | M1 | M2 (pair, gates down) } three diffusions a row; sources and drains on met2
@@ -543,16 +556,19 @@ namespace eval lr {
 #   (p+ tap strip, then the n-well on VDD with its n-tap ring)
 #   PA         MFF MB2 MB3 MB2 MFF (nb1), gates down; sources up to an n-tap rail shared with PB
 #   PB, PC     the same mix, gates facing: one nb1 strap between them
-#   PD         MO M3 MO (d1; half of MO) and M5 M4 M5 (d2), gates up; sources down to an n-tap
-#              rail with PC
-#   PE         the other half of MO, over M3 and centred on it, gates down into PD's gate band
-#              (its strap joins PD's MO/M3 strap); sources up to the n-tap ring's top side
+#   PD         MO M3 MO (d1) and M5 M4 M5 (d2), fingers MO 8 | M3 10 | MO 12 | M5 2 | M4 10 |
+#              M5 8, gates up; sources down to an n-tap rail with PC
+#   PE         the rest of MO and M5 (MO 20 | M5 30), PD's x extent, gates down into PD's gate
+#              band (MO's strap joins PD's MO/M3 strap, M5's its M5/M4 strap); sources up to the
+#              n-tap ring's top side. With PD, MO's centroid in x lies on M3's and M5's on M4's
+#              (the split from proc pdsplit, in fingers)
 #   top        VC pad (met3) along the top edge, fed by MO's drains
 # RS1 and RS2 (res_high_po_1p41, W 1.41 um, L 2.66 um): the kit's generator, turned a quarter (the
 # resistor along x), one over the other 2.01 um apart, the same orientation and the same wiring;
 # their left ends go to s1 and s2, their right ends to one tail bar. They sit beside ND rather
 # than between the pair's rows: there the 6.8 um of each resistor would have added 7 um to the
 # cell's height; s1 and s2 come down to them on two risers (about 25 um of met3 each).
+# d3 (M5's drains in PD and PE, M6's) on one riser from PE down to ND.
 # Each row's drains of one net share a met2 strip across the row (one height a net); each gate
 # net has a met1 strap over its devices' contacts and a met2 line in the gate band. The nets
 # cross rows on ten met3 risers side by side at the middle of the block (s1 VINT nb1 nb2 tail VC
@@ -741,6 +757,35 @@ namespace eval vco_reg {
         return $rows
     }
 
+    # PD's and PE's split of MO's (fmo) and M5's (fm5) fingers: PD MO a | M3 | MO b | M5 c | M4 |
+    # M5 d and PE MO e | M5 f under PE's x extent being PD's (a + b + c + d = (fmo + fm5) / 2 - f05);
+    # each part even and at least 2; the split with the least worse centroid error (in fingers) of
+    # MO against M3 and of M5 against M4. Returns {a b c d e f}.
+    proc pdsplit {f05 fmo fm5} {
+        set x [expr {($fmo + $fm5) / 2 - $f05}]
+        if {$x % 2 || $x < 8} { error "ebb_vco_reg: no PD/PE split of MO $fmo and M5 $fm5 fingers" }
+        set best {} ; set be 1e9
+        for {set a 2} {$a <= $x - 6} {incr a 2} {
+            for {set b 2} {$a + $b <= $x - 4} {incr b 2} {
+                for {set c 2} {$a + $b + $c <= $x - 2} {incr c 2} {
+                    set d [expr {$x - $a - $b - $c}]
+                    set e [expr {$fmo - $a - $b}] ; set f [expr {$fm5 - $c - $d}]
+                    if {$e < 2 || $f < 2} continue
+                    set m3 [expr {$a + $f05 / 2.0}]
+                    set mo [expr {($a * $a / 2.0 + $b * ($a + $f05 + $b / 2.0) + $e * $e / 2.0) / $fmo}]
+                    set c5 [expr {$a + $b + $f05}]
+                    set m4 [expr {$c5 + $c + $f05 / 2.0}]
+                    set m5 [expr {($c * ($c5 + $c / 2.0) + $d * ($c5 + $c + $f05 + $d / 2.0) \
+                                  + $f * ($e + ($f / 2.0))) / $fm5}]
+                    set er [expr {max(abs($mo - $m3), abs($m5 - $m4)) + 0.001 * abs($a - $b)}]
+                    if {$er < $be} { set be $er ; set best [list $a $b $c $d $e $f] }
+                }
+            }
+        }
+        if {$best eq ""} { error "ebb_vco_reg: no PD/PE split of MO $fmo and M5 $fm5 fingers" }
+        return $best
+    }
+
     proc draw {} {
         variable XR
         global S
@@ -755,14 +800,14 @@ namespace eval vco_reg {
         set U [expr {$S(n_mb2) + $S(n_mff) + $S(n_mb3)}]
         set ub [expr {($U + 2) / 3}] ; set ua [expr {$U - 2 * $ub}]
         set lrows [spread [list $ua $ub $ub] [list MB2 $S(n_mb2) MB3 $S(n_mb3) MFF $S(n_mff)]]
-        # PD: MO M3 MO | M5 M4 M5 in fingers (M3 M4 M5: pl05 nf each; MO n_mo of them, half here,
-        # the other half in PE, a row of MO alone over M3 and centred on it)
-        set f05 [dict get $S(pl05) nf] ; set fmo [expr {$S(n_mo) * $f05}]
-        set fpe [expr {2 * ($fmo / 4)}] ; set fpd [expr {$fmo - $fpe}]
-        set mo1 [expr {2 * (($fpd / 2 + 1) / 2)}] ; set mo2 [expr {$fpd - $mo1}]
-        set m5a [expr {2 * (($f05 / 2 + 1) / 2)}] ; set m5b [expr {$f05 - $m5a}]
+        # PD: MO M3 MO | M5 M4 M5 in fingers (M3 M4: pl05 nf each; MO n_mo and M5 n_m5 of them),
+        # PE over it: MO | M5, the rest of MO's and M5's fingers; the two rows of one length. The
+        # split (each part an even number of fingers, at least 2) puts MO's centroid in x on M3's
+        # and M5's on M4's as near as the fingers allow: pdsplit below picks it.
+        set f05 [dict get $S(pl05) nf] ; set fmo [expr {$S(n_mo) * $f05}] ; set fm5 [expr {$S(n_m5) * $f05}]
+        lassign [pdsplit $f05 $fmo $fm5] mo1 mo2 m5a m5b pemo pem5
         set pdsegs [list MO $mo1 M3 $f05 MO $mo2 M5 $m5a M4 $f05 M5 $m5b]
-        set pdn [expr {$fpd + 3 * $f05}]
+        set pdn [expr {$mo1 + $mo2 + $m5a + $m5b + 2 * $f05}]
         # NA, NB: the pair, each device's fingers in four quarters; each row three diffusions
         # (M1's source s1 and M2's s2 are apart: no stripe is shared between M1 and M2), each with
         # its own dummy finger at both ends
@@ -839,6 +884,10 @@ namespace eval vco_reg {
         # (yT1 on met2 too: ND's and NC's sources, M7's current among them, reach the guard ring's
         # sides along it)
         tstrip psd 0.2 $yT1 [expr {$W-0.2}] [expr {$yT1+0.5}] 1
+        r m1 0.2 [expr {$yT1-0.25}] [expr {$W-0.2}] [expr {$yT1+0.75}] ; r m2 0.2 [expr {$yT1-0.25}] [expr {$W-0.2}] [expr {$yT1+0.75}]
+        r via1 0.5 [expr {$yT1-0.15}] [expr {$W-0.5}] [expr {$yT1+0.65}]
+        # (and the guard ring's sides 2.5 um wide from the VSS rail up to it: ND's and NC's sources)
+        r m1 0 0 2.5 [expr {$yT1+0.75}] ; r m1 [expr {$W-2.5}] 0 $W [expr {$yT1+0.75}]
         foreach y [list $yT2 $yT3] { tstrip psd 0.2 $y [expr {$W-0.2}] [expr {$y+0.5}] }
         foreach y [list $yR1 $yR2] { tstrip nsd 1.85 $y [expr {$W-1.97}] [expr {$y+0.5}] 1 }
         r m1 1.85 $yR2 [expr {$W-1.97}] [expr {$yR2+1.0}] ; r m2 1.85 $yR2 [expr {$W-1.97}] [expr {$yR2+1.0}]
@@ -847,7 +896,7 @@ namespace eval vco_reg {
         set ytop [expr {$yPD + $pl05w}]
         foreach {net y0 y1} [list VINT [expr {$yNE+$mb1w}] [expr {$yNA+$pairw+1.0}] \
                                   nb1 $yNE [expr {$yPC+$pl1w}] nb2 $yNC [expr {$yPC+$pl1w}] \
-                                  VC $yND $H d3 [expr {$yND-1.0}] $ytop \
+                                  VC $yND $H d3 [expr {$yND-1.0}] [expr {$yPE+$pl05w/2.0}] \
                                   d1 $yNB [expr {$ytop+1.35}] d2 $yNB [expr {$ytop+1.35}] \
                                   s1 [expr {$yND+3.8}] [expr {$yNA+$pairw}] s2 [expr {$yND+3.8}] [expr {$yNA+$pairw}]] {
             lassign $XR($net) x0 x1
@@ -870,12 +919,18 @@ namespace eval vco_reg {
         set gNE [dict get $D gy1]
 
         # --- ND: M7 M6 M7 ---------------------------------------------------------------------
-        set D [mrow $C XND $nf $nl1w $nl1l [rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl1l] $yND bot \
+        # (1 um left of the centre: RS1 and RS2 at its right)
+        set D [mrow $C XND $nf $nl1w $nl1l [expr {[rowx $xc [expr {$S(n_m6)+$S(n_m7)}] $nl1l] - 1.0}] $yND bot \
                   [list M7 $m7a M6 $S(n_m6) M7 $m7b]]
         srcs $D [expr {$yT1+0.25}] ; dtie $D bot
+        # the source columns 1.0 um wide on met1 up to the rail: an inner one takes two fingers'
+        # current (0.41 mA at ff 125 C, vcox's top), 1.8 mA/um on the generator's 0.23 um
+        foreach c [cols $D e] { r m1 [expr {$c-0.5}] [dict get $D yb] [expr {$c+0.5}] [expr {$yT1+0.25}] }
         set ym [expr {$yND + $nl1w / 2.0}]
-        dstrip $D d3 M6 [expr {$ym-1.45}] [expr {$ym-0.15}]   ;# 1.3 um: M5's current into M6's one drain stripe
-        dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+1.05}]   ;# 0.9 um: M7's current, two rows of via2
+        # strips 2.5 um high: M5's current into M6's two drain stripes and M7's out of VC on its
+        # two, each stripe's via1 a column of cuts the strip's height
+        dstrip $D d3 M6 [expr {$ym-2.65}] [expr {$ym-0.15}]
+        dstrip $D VC M7 [expr {$ym+0.15}] [expr {$ym+2.65}]
         set b1 [dict get $D by1]
         set s1 [gstrapt $D {M7 M6} [expr {$b1-0.6}] $b1]
         gline d3 [list $s1] [expr {$b1-0.5}] [expr {$b1-0.1}]
@@ -886,7 +941,7 @@ namespace eval vco_reg {
         # (1.9 x 1.0 um of each cut layer); the left ends on met4 lines to the s1 and s2 risers, the
         # right ends on one met4 bar and a line over RS2 to the tail riser, each line landing on its
         # riser by via3 (met4 is free over the regulator's rows).
-        set xrs [expr {$xc + 13.5}]
+        set xrs [expr {$xc + 15.8}]
         set yr1 [expr {$gNE + 1.305}] ; set yr2 [expr {$yr1 + 2.01}]
         foreach n {RS1 RS2} yr [list $yr1 $yr2] {
             set g [gen sky130_fd_pr__res_high_po_1p41 w $rsw l $rsl guard 0]
@@ -1015,22 +1070,28 @@ namespace eval vco_reg {
             via via2 [expr {$a+0.05}] [expr {$ym+1.01}] [expr {$b-0.05}] [expr {$ym+1.39}]
         }
 
-        # --- PE: the other half of MO, a row of its own over M3 and centred on it, gates down into
-        # PD's gate band: its gate strap reaches down onto PD's MO/M3 strap (d1); sources up to the
-        # n-tap ring's top side (VDD); its drains (VC) by via2 onto a met3 plate up to the VC pad
-        set xm3 [expr {[dict get $D c0] + ($mo1 + $f05 / 2.0) * [dict get $D p]}]
-        set E [mrow $C XPE $pf $pl05w $pl05l [rowx $xm3 $fpe $pl05l] $yPE bot [list MO $fpe]]
+        # --- PE: MO | M5, the rest of MO and of M5, a row of PD's x extent over it, gates down into
+        # PD's gate band: MO's gate strap reaches down onto PD's MO/M3 strap (d1), M5's (along its
+        # contacts) down onto PD's M5/M4 strap (d2) where the two overlap; sources up to the n-tap
+        # ring's top side (VDD); MO's drains (VC) by via2 onto a met3 plate up to the VC pad, M5's
+        # (d3) on a 1.3 um strip to the d3 riser (three quarters of M5's current)
+        set E [mrow $C XPE $pf $pl05w $pl05l [rowx $xc $pdn $pl05l] $yPE bot [list MO $pemo M5 $pem5]]
         if {[dict get $E by0] < $g0 + 1.24} { error "ebb_vco_reg: PE's gate contacts within 0.14 um of PD's strap" }
-        lassign $s1 sa sb
+        lassign $s1 sa sb ; lassign $s2 sc sd
         set e1 [gstrapt $E MO [expr {$g0+0.6}] [dict get $E by1]]
-        if {[lindex $e1 0] < $sa || [lindex $e1 1] > $sb} { error "ebb_vco_reg: PE's gate strap beyond PD's MO/M3 strap" }
+        if {[lindex $e1 0] < $sa || [lindex $e1 1] > $sb} { error "ebb_vco_reg: PE's MO gate strap beyond PD's MO/M3 strap" }
+        set e2 [gstrapt $E M5 [dict get $E by0] [dict get $E by1]]
+        set l0 [expr {max([lindex $e2 0], $sc)}] ; set l1 [expr {min([lindex $e2 1], $sd)}]
+        if {$l1 - $l0 < 1.0 || $l0 - [lindex $e1 1] < 0.3} { error "ebb_vco_reg: PE's M5 gate strap does not land on PD's M5/M4 strap alone" }
+        r m1 $l0 [expr {$g0+0.6}] $l1 [dict get $E by1]
         srcs $E [expr {$rt-0.35}] ; dtie $E bot
         set ym [expr {$yPE + $pl05w / 2.0}]
-        dstrip $E VC MO [expr {$ym-0.25}] [expr {$ym+0.25}]
+        dstrip $E d3 M5 [expr {$ym-1.45}] [expr {$ym-0.15}]
+        dstrip $E VC MO [expr {$ym+0.15}] [expr {$ym+1.05}]
         set cs [tagcols $E MO]
         set a [expr {[lindex $cs 0] - 0.2}] ; set b [expr {[lindex $cs end] + 0.2}]
-        r m3 $a [expr {$ym-0.25}] $b $H
-        via via2 [expr {$a+0.05}] [expr {$ym-0.19}] [expr {$b-0.05}] [expr {$ym+0.19}]
+        r m3 $a [expr {$ym+0.15}] $b $H
+        via via2 [expr {$a+0.05}] [expr {$ym+0.21}] [expr {$b-0.05}] [expr {$ym+0.99}]
 
         select clear
         units {*}$u
