@@ -74,7 +74,7 @@
 .param vdd=1.8
 .param fref=100e6 tedge=80p
 * preset codes: band and pump words (ICPI, ICPP); VINT's preset is found by passes 1 to 3
-.param band=3 icpi=7 icpp=9
+.param band=3 icpi=6 icpp=9
 .param vint_pre=1.0
 * N on N3..N0: n_now until t_nstep, n_end after it; the control block sets both before each run
 * (the passes at N = 7, the main run from nstart_c to nend_c)
