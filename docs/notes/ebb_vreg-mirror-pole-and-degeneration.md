@@ -43,7 +43,7 @@ the ac deck replaces the ring by that conductance to the voltage that carries th
 and its DC point lands on the transient's means within 0.2 mV. Node poles are the -3 dB points of
 each node's transfer from the node that drives it (d3 from d2, d1 from the tail).
 
-**Still open: the noise.** The noise bench at ss on the schematic (signoff sim signoff/pll.toml
+**Then: the noise.** The noise bench at ss on the schematic (signoff sim signoff/pll.toml
 noise --corner ss --schematic -j 1, run build/me/op-noise-ss, the netlists of commit f26f43e)
 gives a jitter estimate of 3.730 ps, over the 3 ps of the row jitter_goal; the regulator's line
 2.272 ps (white 1.802, flicker 1.384), the ring's 2.810 ps. The cell before on the same bench (a
@@ -57,3 +57,36 @@ in the same deck (runs build/me/op/var_*): 6/1.5 um 14.6 / 16.7 nV/rtHz with d3'
 145 MHz; 8/2 um 13.5 / 15.7 nV/rtHz, 112 / 86 MHz; 12/3 um 12.5 / 15.0 nV/rtHz, 52 / 40 MHz with
 |Z(VC)| peaking 0.2 dB. Even at 12/3 um VC's noise stays above the cell before's: R_M = 4 carries
 the loads' noise into VC four times.
+
+**For the noise: the sink side's ratio moved into the pfet mirror** (commit 2b679bb). M5 = 4 x M4
+(4 units of the pfet_01v8_lvt W = 40 um, L = 0.5 um), M6 and M7 equal, nfet W = 8 um, L = 2 um,
+4 units each (64 um2 a device against 8 and 32 um2): M6's noise no longer reaches VC times 4, and
+both are long for their flicker. The same decks on the new sink side (scratch, build/me/op2: the
+scripts above with lock.sh, which takes band_n8 and the first vint_n8 from the model bench run, and
+nosplit.py, which groups the .noise by device with the kit resistors' own lines; commit efa767f,
+the netlists of 2b679bb, make netlists' ebb_vreg.spice the same byte for byte before and after the
+texts were rewritten):
+- Noise bench at ss on the schematic (EBB_NOISE_JOBS = 1, run build/me/op2-noise-ss, 273
+  processor seconds): jitter estimate 3.392 ps against 3.730 ps with f26f43e's sink side and
+  2.969 ps for the cell of 7e53852; the regulator's line 1.700 ps (white 1.541, flicker 0.719)
+  against 2.272 (1.802, 1.384); the ring 2.783 ps. Still over the 3 ps of jitter_goal on the
+  schematic; the row is judged on the extraction of ebb_vco, which for the cell of 7e53852 read
+  2.416 ps, 0.81 of its schematic figure (the 8-core CI run of commit 10b3337, the same circuits).
+  This cut has no extraction yet: make pex at efa767f fails its LVS on XM5, XM6 and XM7, whose
+  layout keeps f26f43e's sizes.
+- The ac deck's .noise (runs build/me/op2/noise_tt, noise_ss, noise_ff): VC's noise at 1 MHz
+  11.2 / 13.4 / 10.0 nV/rtHz at tt / ss / ff (16.8 / 18.7 at tt / ss before, 8.4 / 11.1 for the
+  cell of 7e53852), spread with no device leading: M3 and M4 23 / 24 / 24 %, M6 and M7 21 / 15 /
+  26 %, M1 and M2 19 / 18 / 16 %, RS1 and RS2 12 / 13 / 9 %, MB1 9 %.
+- Poles (runs build/me/op2/tt, ss, ff): VC 59.6 / 48.6 / 77.8 MHz, d1 183 / 149 / 273 MHz, d2 (M4
+  now with M5's 4 units of gate) 271 / 206 / 411 MHz, d3 387 / 284 / 604 MHz (M6 at 4 times its
+  current); |Z(VC)| monotonic at all three, 247.0 / 308.2 / 178.8 ohm at 1 MHz.
+- Model bench (runs build/me/op2-model-tt, -ss, -ff, schematic): zeta 1.023 / 1.092, 1.183 /
+  1.252, 0.914 / 0.911 at N = 4 / 8; R_OP at the N = 8 lock 248.2 / 309.0 / 179.2 ohm; the kick's
+  R within 4.8, 7.8 and 2.8 % of R_OP.
+- Range ends (run build/me/op2/ends, band 3, 5 corners): every device saturated, MT with the least
+  margin (60 mV, ss -40 C, top of the range); M5 at least 208 mV (ff 125 C, top), M6 and M7 at
+  least 475 mV.
+- The cost: M5 and M6 carry 4 times their current, and ring and regulator draw 1.469 / 1.302 /
+  2.522 mA at the N = 8 lock at tt / ss / ff against 1.197 / 1.069 / 2.066 mA (0.738 / 0.662 /
+  1.272 mA for the cell of 7e53852). The loop bench's power at tt was not rerun.
