@@ -389,10 +389,10 @@ proc tests::test_char_q0_deck {} {
             error "the q0 deck lacks \"[string trim [subst -nocommands -novariables $want]]\":\n$deck"
         }
     }
-    # the N = 8 deck keeps the loop's words (ICPI 7 = 0111, ICPP 9 = 1001); its run as the q0
+    # the N = 8 deck keeps the loop's words (ICPI 6 = 0110, ICPP 9 = 1001); its run as the q0
     # runs': 18 ns, the step bounded by trtol = 0.01 (100 ps at most)
     set d8 [char::deck_pfd $ctx 1.03 0.98]
-    foreach want {"Vi0 icpi0_s 0 1.8\n" "Vi1 icpi1_s 0 1.8\n" "Vi3 icpi3_s 0 0\n" "Vp0 icpp0_s 0 1.8\n" "Vp2 icpp2_s 0 0\n" "Vp3 icpp3_s 0 1.8\n" "tran 2p 1.8e-08 0 1e-10\n" ".options method=trap klu trtol=0.01\n"} {
+    foreach want {"Vi0 icpi0_s 0 0\n" "Vi1 icpi1_s 0 1.8\n" "Vi2 icpi2_s 0 1.8\n" "Vi3 icpi3_s 0 0\n" "Vp0 icpp0_s 0 1.8\n" "Vp2 icpp2_s 0 0\n" "Vp3 icpp3_s 0 1.8\n" "tran 2p 1.8e-08 0 1e-10\n" ".options method=trap klu trtol=0.01\n"} {
         if {[string first [subst -nocommands -novariables $want] $d8] < 0} {
             error "the N = 8 PFD deck lacks \"[string trim [subst -nocommands -novariables $want]]\""
         }

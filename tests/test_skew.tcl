@@ -276,8 +276,8 @@ proc tests::test_skew_run_signoff {} {
 
 # The committed parameter files at the reset level's two ends: the corner, supply, temperature and
 # reset level of their runs (0.8856 and 1.2321 V), every band's sweep holding the reset level, the
-# 800 MHz point, and band 0's frequency at the reset level at ss, -40 C (about 355 MHz, by linear
-# interpolation of its sweep).
+# 800 MHz point, and band 0's frequency at the reset level at ss, -40 C (about 342 MHz with the
+# regulator's degenerated pair, 355 MHz before; by linear interpolation of its sweep).
 proc tests::test_skew_committed_params {} {
     foreach {file corner vdd temp vrst} {params_ss_m40.tcl ss 1.71 -40 0.8856 params_ff_125.tcl ff 1.89 125 1.2321} {
         set p [char::read_params [file join [root] tests cases char $file]]
@@ -292,6 +292,6 @@ proc tests::test_skew_committed_params {} {
         near [lindex [dict get $p op_f] end] 800e6 4e6 "$file: the 800 MHz point"
     }
     set p [char::read_params [file join [root] tests cases char params_ss_m40.tcl]]
-    near [char::interp [dict get $p osc_b0_vint] [dict get $p osc_b0_f] [dict get $p vint_rst]] 355e6 10e6 "params_ss_m40.tcl: band 0 at the reset level"
+    near [char::interp [dict get $p osc_b0_vint] [dict get $p osc_b0_f] [dict get $p vint_rst]] 342e6 10e6 "params_ss_m40.tcl: band 0 at the reset level"
     near [lindex [dict get $p osc_b0_vint] 0] 0.8806 1e-4 "params_ss_m40.tcl: the sweep from 5 mV under the reset level"
 }
