@@ -109,8 +109,10 @@
 #                       VDD/2 nearest) - t(UP's crossing): positive when UPB crosses after UP;
 #                       pfd_dn_skew the same for DN and DNB
 #   q0_K   K = 0..4: the same PFD deck with VINT held at 0.95, 1.025, 1.1, 1.175 and 1.25 V (q0_vint)
-#          and VC at band 3's sweep law for that VINT (as the pump sweep's VC), words ICPI = 12,
-#          ICPP = 12, run to 18 ns with the pfd run's step (trtol = 0.01, 100 ps at most; within 0.1%
+#          and VC at band 3's sweep law for that VINT (as the pump sweep's VC), the loop's words
+#          (benches/loop.sp's preset, the pump table's N = 8 row: ICPI = 6, ICPP = 9; they were
+#          ICPI = ICPP = 12, which since the integral legs doubled ran the integral pump at twice
+#          the loop's current, where its up source leaves saturation at ss above 1.1 V), run to 18 ns with the pfd run's step (trtol = 0.01, 100 ps at most; within 0.1%
 #          of a 2 ps bound, closer than the 5 ps bound of before); the charges in the REF cycle of
 #          edge 1, as the pfd run's, give q0_i_list and q0_p_list (the charge shared by the
 #          pumps' switch nodes moves with the output's voltage: C_PS (VDD - OUT) - C_NS OUT).
@@ -228,8 +230,10 @@ namespace eval char {
     # the PFD runs of q0 against VINT: VINT points (V), the words, the run's end and largest step
     # (s) and the REF cycles measured
     variable q0_vints {0.95 1.025 1.1 1.175 1.25}
-    variable q0_icpi 12
-    variable q0_icpp 12
+    # (q0_icpi, q0_icpp: the loop's words, set below from benches/loop.sp; ICPI = ICPP = 12 until
+    # the integral legs doubled, when ICPI 12 ran the integral pump at twice the loop's current)
+    variable q0_icpi
+    variable q0_icpp
     variable q0_tstop 18e-9
     variable q0_tmax 100e-12
     variable q0_cycles {1 1}
@@ -273,6 +277,10 @@ set char::icpp_loop [char::loop_param icpp]
 foreach char::w [list $char::band_loop $char::icpi_loop $char::icpp_loop] {
     if {![string is integer -strict $char::w]} { error "char: benches/loop.sp's preset code \"$char::w\" is not a whole number" }
 }
+# the q0 runs at the loop's words (the pump table's N = 8 row, which benches/loop.sp presets): the
+# model's zero-skew charges are those of the pumps at the currents that the loop runs
+set char::q0_icpi $char::icpi_loop
+set char::q0_icpp $char::icpp_loop
 
 proc char::fail {msg} {
     return -code error -errorcode {CHAR FAULT} "char: $msg"

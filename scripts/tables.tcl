@@ -3,6 +3,8 @@
 #   tclsh scripts/tables.tcl model CORNER=FOLDER ...    the model bench's figures by N and corner
 #   tclsh scripts/tables.tcl char CORNER=FOLDER ...     the characterisation's block figures
 #   tclsh scripts/tables.tcl loop CORNER=FOLDER ...     the loop bench's figures (transistors, model)
+#   tclsh scripts/tables.tcl compare BEFORE AFTER        two whole runs side by side (the README's
+#                                                        comparison: damping, bandwidth, static phase error)
 #   tclsh scripts/tables.tcl results FOLDER [CONFIG]     the README's results table: every row of
 #                                                        signoff/pll.limits.toml with its figure at each
 #                                                        corner, from FOLDER/spec/values.csv of a whole
@@ -185,7 +187,53 @@ proc results {folder {config signoff/pll.toml}} {
     }
 }
 
+# The README's comparison of two whole runs (signoff run folders, e.g. build/signoff/pll of two
+# commits): the damping, bandwidth, peaking and static phase error (the model's estimate and the
+# transistor loop's figure) at tt, ss and ff, each corner's BEFORE beside its AFTER. A figure of
+# the list NEW (printed by the benches since the loop's third cut) that BEFORE's run does not have
+# is written "not printed"; any other missing figure is an error.
+proc compare {before after} {
+    set items {
+        model zeta_n4 {} model zeta_n8 {} model bw_n4_mhz {} model bw_n8_mhz {}
+        model peaking_n4_db {} model peaking_n8_db {} model band_n4 {} model band_n8 {}
+        model r_op_n4_ohm {} model r_op_n8_ohm {} model spe_n4_ps {} model spe_n8_ps {}
+        loop static_phase_error_ps {} loop static_phase_error_n8_ps new loop static_phase_error_n4_ps new
+        loop band_preset {} loop band_n4 new loop power_mw {}
+    }
+    set cols [list figure]
+    foreach c {tt ss ff} { lappend cols "$c before" "$c after" }
+    puts [row $cols]
+    puts [row [lrepeat [llength $cols] ---]]
+    foreach {bench name new} $items {
+        set cells [list "$bench.$name"]
+        foreach c {tt ss ff} {
+            foreach folder [list $before $after] which {before after} {
+                set d [figures $bench $c $folder]
+                if {[dict exists $d $name]} {
+                    lappend cells [dict get $d $name]
+                } elseif {$new eq "new" && $which eq "before"} {
+                    lappend cells "not printed"
+                } else {
+                    fail "no figure $name at $c in $folder"
+                }
+            }
+        }
+        puts [row $cells]
+    }
+    set cells [list noise.jitter_rms_ps]
+    foreach folder [list $before $after] { lappend cells [get [figures noise ss $folder] jitter_rms_ps ss] }
+    puts ""
+    puts [row [list figure "ss before" "ss after"]]
+    puts [row {--- --- ---}]
+    puts [row $cells]
+}
+
 set which [lindex $argv 0]
+if {$which eq "compare"} {
+    if {[llength $argv] != 3} { fail "usage: tclsh scripts/tables.tcl compare BEFORE AFTER" }
+    compare {*}[lrange $argv 1 end]
+    exit 0
+}
 if {$which eq "results"} {
     if {[llength $argv] ni {2 3}} { fail "usage: tclsh scripts/tables.tcl results FOLDER [CONFIG]" }
     results {*}[lrange $argv 1 end]

@@ -380,10 +380,11 @@ proc tests::test_char_rop_lists {} {
 proc tests::test_char_q0_deck {} {
     set ctx [dict create header /h/h.spice netlist /h/c.spice clkbuf /h/b.spice vdd 1.8]
     set res [dict create sweep [char::read_table [char_case vco_table_good.txt]]]
-    # point 0: VINT 0.95 V, VC from band 3's law (0.95 - 0.04 - 0.001 = 0.909 V); words 12 = 1100
+    # point 0: VINT 0.95 V, VC from band 3's law (0.95 - 0.04 - 0.001 = 0.909 V); the loop's words,
+    # ICPI 6 = 0110 and ICPP 9 = 1001
     set deck [char::make_q0 0 $ctx $res]
-    foreach want {"Vvint vint 0 0.95\n" "Vvc vc 0 0.909\n" "Vi0 icpi0_s 0 0\n" "Vi1 icpi1_s 0 0\n"
-                  "Vi2 icpi2_s 0 1.8\n" "Vi3 icpi3_s 0 1.8\n" "Vp0 icpp0_s 0 0\n" "Vp2 icpp2_s 0 1.8\n"
+    foreach want {"Vvint vint 0 0.95\n" "Vvc vc 0 0.909\n" "Vi0 icpi0_s 0 0\n" "Vi1 icpi1_s 0 1.8\n"
+                  "Vi2 icpi2_s 0 1.8\n" "Vi3 icpi3_s 0 0\n" "Vp0 icpp0_s 0 1.8\n" "Vp2 icpp2_s 0 0\n"
                   "Vp3 icpp3_s 0 1.8\n" "tran 2p 1.8e-08 0 1e-10\n" ".options method=trap klu trtol=0.01\n"} {
         if {[string first [subst -nocommands -novariables $want] $deck] < 0} {
             error "the q0 deck lacks \"[string trim [subst -nocommands -novariables $want]]\":\n$deck"
