@@ -10,13 +10,26 @@
 * from the bench's own supply, which is kept apart from the IP's, so that power_mw is the IP's
 * alone.
 *
-* Sequence, all in the one deck:
-*   pass 1 and 2  open loop (PFD_EN low), N = 7, band 3, VINT held on C_INT at 1.05 V and at 1.15 V:
-*                 the feedback frequency at each gives the VINT preset for 100 MHz by interpolation;
-*                 where band 3 would put 800 MHz above the control range (or 700 MHz below it) the
-*                 preset band moves to the next faster (or slower) band, as far as it must, and
-*                 passes 1 and 2 are made again in each
-*   pass 3        open loop at that preset: the time of a feedback edge, so that REF can be placed
+* Sequence, all in the one deck (the band and VINT where the controller's band search and retries
+* put the loop, at the corner; the controller's rule from its band-search and sequencer blocks):
+*   reset level   an operating point with VINT_RST high: VINT where the reset follower holds it
+*                 while the controller searches (vint_reset; the characterisation's vint_rst)
+*   band search   the controller's: a three-step SAR from band 4 keeping each bit while the band's
+*                 frequency is at or above the target (nend_c x 100 MHz), then the band b found
+*                 against b + 1, the nearer the target kept, b on a tie (band 0 when even band 0 is
+*                 below the target, band 7 when band 7 is at or above it): the characterisation's
+*                 rule for its operating points, "the band whose sweep frequency at vint_rst is
+*                 nearest the target, the lower code on a tie". Each band tried has one open-loop
+*                 pass (PFD_EN low) with VINT_RST high, VINT starting at the reset level, N = 4:
+*                 the ring's frequency is 4 x FB's (3 or 4 passes)
+*   pass 1 and 2  open loop, VINT_RST low, N = 4, in the search's band, VINT held on C_INT at
+*                 1.05 V and at 1.15 V: the feedback frequency at each gives the VINT preset for
+*                 nstart_c and nend_c x 100 MHz (vint_start, vint_end) by interpolation; where
+*                 vint_end lies above the control range (or below it) the preset band moves to the
+*                 next faster (or slower) band, as far as it must, and passes 1 and 2 are made again
+*                 in each: the controller's retries (its sequencer steps the band by one when the
+*                 loop has not locked in it, in the first retry's direction only)
+*   pass 3        open loop at vint_start: the time of a feedback edge, so that REF can be placed
 *                 ref_lead (1 ns) ahead of it
 *                 Each pass reads FB's second and fourth rising edges and stops at the fourth (the
 *                 control block's stop conditions, an edge at a time), never later than its 80 ns
@@ -76,6 +89,8 @@
 * preset codes: band and pump words (ICPI, ICPP); VINT's preset is found by passes 1 to 3
 .param band=3 icpi=7 icpp=9
 .param vint_pre=1.0
+* VINT_RST: 1 holds the reset (the band search's passes), 0 releases it
+.param vrst=0
 * N on N3..N0: n_now until t_nstep, n_end after it; the control block sets both before each run
 * (the passes at N = 7, the main run from nstart_c to nend_c)
 .param n_now=7 n_end=8
@@ -136,7 +151,7 @@ Rn2 n2s n2 1k
 Rn3 n3s n3 1k
 Ven ens 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
 Ren ens pfd_en 1k
-Vrst rsts 0 0
+Vrst rsts 0 {vdd*vrst}
 Rrst rsts vint_rst 1k
 
 xdut vdd_ip 0 ref pfd_en vint_rst n0 n1 n2 n3 b0 b1 b2
@@ -174,48 +189,173 @@ let ten_c = 40e-9
 let tstop_c = 2.3e-6
 let tmeas_c = 500e-9
 set tstop_s = $&tstop_c
-* N: in the open-loop passes 1 and 2 (npass_c), from the main run's start (and in pass 3: nstart_c)
-* and after t_nstep (nend_c, at least nstart_c)
-let npass_c = 7
+* the bound on the time step, every pass and the main run: 50 steps of the 800 MHz cycle here
+* (loop_deck.tcl's option tstep: 50 ps, 50 steps of the 400 MHz cycle, for a run at N = 4)
+let tstep_c = 25e-12
+set tstep_s = $&tstep_c
+* N: in the open-loop passes of the band search and passes 1 and 2 (npass_c: the divider's
+* fastest FB, so that the slowest band's fourth FB edge comes soonest; the ring's frequency is
+* npass_c times FB's), from the main run's start (and in pass 3: nstart_c) and after t_nstep
+* (nend_c, at least nstart_c)
+let npass_c = 4
 let nstart_c = 7
 let nend_c = 8
 set npass_s = $&npass_c
 set nstart_s = $&nstart_c
 set nend_s = $&nend_c
-* the two VINT points of the open-loop passes
+* the two VINT points of the open-loop passes 1 and 2
 let va_c = 1.05
 let vb_c = 1.15
 set va_s = $&va_c
 set vb_s = $&vb_c
-* passes 1 and 2: open loop at N = 7 in a band at two VINT values, the feedback frequency at each;
-* VINT for nstart_c x 100 MHz (vint_start: 700 MHz in the loop bench) and for nend_c x 100 MHz
-* (vint_end: 800 MHz) by linear interpolation. The preset band: band 3
-* unless its vint_end lies above the control range (then the next faster band, and so on
-* down to band 0) or its vint_start below it (then the next slower one, up to band 7), as the
-* band search of the start-up sequence would choose; passes 1 and 2 are made again in each band
-* tried, in one direction only. Each pass runs until the fourth feedback edge, at most 80 ns: the
-* second and fourth feedback edges at N = 7 when the ring runs at 420 MHz (band 3 at 1.05 V at ss,
-* 125 C, extraction). The first stop (time > 0) gives VDD for the edges' threshold; then the pass
-* runs on from stop to stop, FB below vth, above, below ... until its fourth rising edge, where it
-* is left (a new pass or the main run starts afresh after reset). A stop moves no time point: the
-* points up to it are those of the whole pass. A pass that reaches its end first is not resumed,
-* and its measures fail.
-alterparam t_en=1
-alterparam n_now=$npass_s
-alterparam n_end=$npass_s
-let band_preset = 3
+* vectors that live through every pass (made here, in the constants' plot, before any analysis:
+* a vector first made after an analysis belongs to that analysis's plot and is lost with it)
+let ftgt = fref_c*nend_c
+let fband = vector(8)*0 - 1
+let sb = 4
+let code = 0
+let phase = 0
+let bsel = -1
+let btry = 0
+let nsrch = 0
+let pdone = 0
+let band_preset = 0
+let vlo_c = 0
+let vhi_c = 0
 let bdir = 0
 let searching = 1
 let ntry = 0
+alterparam t_en=1
+alterparam n_now=$npass_s
+alterparam n_end=$npass_s
+* The reset level: an operating point with VINT_RST high, where nothing but the reset follower and
+* its bleed sets VINT (the controller holds VINT there through its band search); .ic holds only the
+* transient's starting point, so the op is the circuit's own level. VDD for the edges' threshold.
+alterparam vrst=1
+reset
+op
+let vint_reset = v(vint)
+print vint_reset
+set vrl_s = $&vint_reset
+let vth = v(vdd_ip)/2
+set vth_s = $&vth
+* The band search, the controller's (its band-search block: a three-step SAR from band 4 keeping
+* each bit while the band is at or above the target, the slowest band that is; then that band b
+* against b + 1, the one nearer the target, b on a tie; band 0 when even band 0 is below it, band 7
+* when band 7 is at or above it), on the ring's frequency at the reset level: each band tried has
+* an open-loop pass, PFD_EN low, VINT_RST high (VINT starting at vint_reset, held there by the
+* reset follower), N = npass_c, FB's second to fourth rising edges; each band once (fband, -1
+* until measured). The target is nend_c x 100 MHz. Each pass runs until FB's fourth rising edge,
+* at most 80 ns (the second and fourth edges at N = 4 with the ring at 210 MHz). The first stop
+* (time > 0) sets the later stops; then the pass runs on from stop to stop, FB below vth, above,
+* below ... until its fourth rising edge, where it is left (a new pass or the main run starts
+* afresh after reset). A stop moves no time point: the points up to it are those of the whole
+* pass. A pass that reaches its end first is not resumed, and its measures fail.
+* ---- band search: begin
+while bsel < 0
+  if phase = 0
+    let btry = code + sb
+  end
+  if phase = 1
+    let btry = code
+  end
+  if phase = 2
+    let btry = code + 1
+  end
+  if fband[btry] < 0
+* ---- band pass: begin
+    set bt_s = $&btry
+    alterparam band=$bt_s
+    alterparam vint_pre=$vrl_s
+    reset
+    stop when time > 0
+    tran $tstep_s 80n
+    let tpass_c = 80e-9
+    set tpass_s = $&tpass_c
+* ---- pass 0 stops: begin
+    let nrise = 0
+    while nrise < 4
+      delete all
+      stop when v(fb) < $vth_s
+      if time[length(time)-1] < $tpass_s*0.999
+        resume
+      end
+      delete all
+      stop when v(fb) > $vth_s
+      if time[length(time)-1] < $tpass_s*0.999
+        resume
+      end
+      let nrise = nrise + 1
+    end
+    delete all
+* ---- pass 0 stops: end
+    meas tran fs_t1 when v(fb)=$vth_s rise=2
+    meas tran fs_t2 when v(fb)=$vth_s rise=4
+    let fband[btry] = npass_c*2/(fs_t2 - fs_t1)
+    let nsrch = nsrch + 1
+    let fbr = fband[btry]/1e6
+    set fr_s = $&fbr
+    echo search_f_mhz_b$bt_s = $fr_s
+* ---- band pass: end
+  end
+  if phase = 2
+    let bsel = btry
+    if abs(fband[code] - ftgt) <= abs(fband[btry] - ftgt)
+      let bsel = code
+    end
+  end
+  if phase = 1
+    let pdone = 0
+    if code = 7
+      let pdone = 1
+    end
+    if code = 0
+      if fband[code] < ftgt
+        let pdone = 1
+      end
+    end
+    if pdone = 1
+      let bsel = code
+    else
+      let phase = 2
+    end
+  end
+  if phase = 0
+    if fband[btry] >= ftgt
+      let code = btry
+    end
+    let sb = sb/2
+    if sb < 1
+      let phase = 1
+    end
+  end
+  if nsrch > 8
+    let bsel = code
+  end
+end
+* the ring's frequency at the reset level in each band tried (Hz; -1: not tried), and the band
+print fband
+print nsrch
+let band_search = bsel
+print band_search
+* ---- band search: end
+* Passes 1 and 2: open loop (VINT_RST low, VINT held on C_INT) at N = npass_c in the preset band
+* at two VINT values, the feedback frequency at each; VINT for nstart_c x 100 MHz (vint_start: 700
+* MHz in the loop bench) and for nend_c x 100 MHz (vint_end: 800 MHz) by linear interpolation. The
+* preset band starts at the search's; where its vint_end lies above the control range the next
+* faster band is tried (and so on down to band 0), where below it the next slower one (up to
+* band 7): the controller's retries, which step the band by one when the loop has not locked in
+* the band, in the direction of the first retry only; passes 1 and 2 are made again in each band
+* tried. vint_start is printed, not judged here. The passes' stops as the search's.
+alterparam vrst=0
+let band_preset = bsel
 while searching = 1
   set bp_s = $&band_preset
   alterparam band=$bp_s
   alterparam vint_pre=$va_s
   reset
   stop when time > 0
-  tran 25p 80n
-  let vth = v(vdd_ip)[0]/2
-  set vth_s = $&vth
+  tran $tstep_s 80n
   let tpass_c = 80e-9
   set tpass_s = $&tpass_c
 * ---- pass 1 stops: begin
@@ -248,7 +388,7 @@ while searching = 1
   alterparam vint_pre=$vb_s
   reset
   stop when time > 0
-  tran 25p 80n
+  tran $tstep_s 80n
 * ---- pass 2 stops: begin
   let nrise = 0
   while nrise < 4
@@ -282,7 +422,7 @@ while searching = 1
       end
     end
   end
-  if vint_start < $vlo_s
+  if vint_end < $vlo_s
     if band_preset < 7
       if bdir > -1
         let band_preset = band_preset + 1
@@ -298,12 +438,16 @@ end
 * one vector a print, so that each is printed as "name = value" (vectors of several plots in one
 * print are named plot.name)
 print band_preset
+print ntry
 print fb2
 print vint_start
 print vint_end
+print vlo_c
+print vhi_c
 set vp_s = $&vint_start
-* pass 3: open loop at the preset, at N = nstart_c; REF leads the first feedback edge after the
-* enable by ref_lead
+set ve_s = $&vint_end
+* pass 3: open loop at the preset, at N = nstart_c, VINT at vint_start; REF leads the first
+* feedback edge after the enable by ref_lead
 alterparam vint_pre=$vp_s
 alterparam n_now=$nstart_s
 alterparam n_end=$nend_s
@@ -311,7 +455,7 @@ reset
 let tpass_c = 60e-9
 set tpass_s = $&tpass_c
 stop when time > 0
-tran 25p 60n
+tran $tstep_s 60n
 * ---- pass 3 stops: begin
 let nrise = 0
 while nrise < 4
@@ -346,7 +490,7 @@ set ten_s = $&ten_main
 alterparam t_en=$ten_s
 alterparam tref=$tr_s
 reset
-tran 25p $tstop_s
+tran $tstep_s $tstop_s
 set wr_singlescale
 set wr_vecnames
 * the edges and voltages that the figures read; P1 (the ring node that drives the output buffer)

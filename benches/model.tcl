@@ -259,11 +259,36 @@ proc bench::model_bench {dir params} {
 
 # ---- the transistor loop
 
-# benches/loop.sp as a deck of this run (scripts/loop_deck.tcl with no options: the header, the
-# cells of $SIGNOFF_NETLIST and the root buffer's kit cell in place of its .include lines of the
-# leaf cells, the corner's vdd from the header in place of its own).
-proc bench::loop_deck {dir} {
-    return [loopdeck::write [file join $dir loop.sp] [char::context $dir] {}]
+# The loop bench's two transistor runs (benches/loop.sp made a deck by scripts/loop_deck.tcl),
+# each in the band that the controller's band search and retries reach (the deck's own passes at
+# the reset level) and locked from a preset VINT with REF leading by 1 ns:
+#   n8  N step 7 to 8 at 0.3 us (loop.sp's own values: no options), to 2.3 us, at most 25 ps a
+#       step; in the run folder itself (loop.sp, loop.log, loop_edges.txt): the figures of N = 8,
+#       the power, the deterministic jitter and the model comparison
+#   n4  N = 4 throughout (400 MHz; the N step put after the run), the pump table's words for N = 4,
+#       to n4_tstop, at most 50 ps a step (50 steps of the 400 MHz cycle); in the folder loop_n4
+#       of the run folder; its lock figures and the others with the suffix _n4
+namespace eval bench {
+    variable n4_tstop 1.3e-6
+    variable n4_tstep 50e-12
+}
+
+# The N = 4 run's options for loopdeck (the words from the pump table).
+proc bench::loop_n4_options {} {
+    variable n4_tstop
+    variable n4_tstep
+    lassign [dict get [pump_table] 4] icpi icpp
+    return [dict create icpi $icpi icpp $icpp n_start 4 n_end 4 t_nstep 10e-6 tstop $n4_tstop \
+        tmeas 500e-9 tstep $n4_tstep]
+}
+
+# benches/loop.sp as a deck of this run (scripts/loop_deck.tcl: the header, the cells of
+# $SIGNOFF_NETLIST and the root buffer's kit cell in place of its .include lines of the leaf
+# cells, the corner's vdd from the header in place of its own): the N = 8 run in DIR/loop.sp
+# (no options), or with OPTIONS in PATH.
+proc bench::loop_deck {dir {path {}} {options {}}} {
+    if {$path eq ""} { set path [file join $dir loop.sp] }
+    return [loopdeck::write $path [char::context $dir] $options]
 }
 
 # name = value lines that ngspice printed
@@ -282,37 +307,149 @@ proc bench::require_printed {log name} {
     return $v
 }
 
+# ngspice -b DECK started in DIR, its output to LOG (both file names in DIR): the channel to
+# finish_deck.
+proc bench::start_deck {dir deck log} {
+    return [open "|sh -c {cd '$dir' && exec ngspice -b '$deck' > '$log' 2>&1}" r]
+}
+
+# The run of CHAN ended; its log judged as the characterisation judges its own transistor decks
+# (char::log_errors): a failed run or an error line fails.
+proc bench::finish_deck {chan log what} {
+    if {[catch {close $chan} msg]} { fail "$what's ngspice run failed: $msg; see $log" }
+    foreach err [char::log_errors [char::read_text $log "$what's log"]] { fail "$what: $err" }
+    return $log
+}
+
+# The worse of the two runs' figures: the lower of LOCKED values (0 fails), the larger of
+# magnitudes. KIND locked or max; A and B numbers.
+proc bench::worse {kind a b} {
+    foreach v [list $a $b] {
+        if {![string is double -strict $v]} { fail "worse: \"$v\" is not a number" }
+    }
+    switch -- $kind {
+        locked { return [expr {min($a, $b)}] }
+        max    { return [expr {max($a, $b)}] }
+        default { fail "worse: unknown kind \"$kind\" (locked or max)" }
+    }
+}
+
+# The time mean of column NAME of DATA over [T0, T1] (trapezoids over the samples, the parts cut
+# by T0 and T1 interpolated): the transistor runs' steps are not uniform.
+proc bench::time_mean {data name t0 t1} {
+    if {!($t1 > $t0)} { fail "time_mean: the window $t0 to $t1 is empty" }
+    set ts [edges::column $data time]
+    set vs [edges::column $data $name]
+    if {$t0 < [lindex $ts 0] || $t1 > [lindex $ts end]} {
+        fail "time_mean: the window $t0 to $t1 s is not within the run's [lindex $ts 0] to [lindex $ts end] s"
+    }
+    set sum 0.0
+    for {set i 1} {$i < [llength $ts]} {incr i} {
+        set ta [lindex $ts [expr {$i - 1}]]; set tb [lindex $ts $i]
+        if {$tb <= $t0 || $ta >= $t1 || $tb <= $ta} { continue }
+        set va [lindex $vs [expr {$i - 1}]]; set vb [lindex $vs $i]
+        set a [expr {max($ta, $t0)}]; set b [expr {min($tb, $t1)}]
+        set ya [expr {$va + ($vb - $va) * ($a - $ta) / ($tb - $ta)}]
+        set yb [expr {$va + ($vb - $va) * ($b - $ta) / ($tb - $ta)}]
+        set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
+    }
+    return [expr {$sum / ($t1 - $t0)}]
+}
+
+# One run's figures (scripts/loop_figures.tcl over the last 50 REF cycles, in DIR) and what its
+# deck's passes chose: a dict of the lock figures, band_search, band, vint_reset, vint_preset
+# (vint_end, VINT for the target), vint_start, vint_lock (VINT's time mean over the window),
+# power_mw, and data (the edge file's columns).
+proc bench::loop_run_figures {dir log target_mhz} {
+    set vdd [env SIGNOFF_VDD]
+    set fig [loopfig::from_dir $dir $vdd $target_mhz 100 50]
+    foreach {key name} {band_search band_search band band_preset vint_reset vint_reset
+                        vint_preset vint_end vint_start vint_start power_mw power_mw} {
+        dict set fig $key [require_printed $log $name]
+    }
+    set data [edges::read_wrdata [file join $dir loop_edges.txt]]
+    dict set fig vint_lock [time_mean $data v(vint) [dict get $fig window_t0] [dict get $fig window_t1]]
+    dict set fig data $data
+    return $fig
+}
+
+# The figures of both runs: N = 8's under their own names (the meaning that they have always had:
+# period_pkpk_ps, ref_spur_dbc, power_mw, the offsets and fout), the rows' locked and
+# static_phase_error_ps as the worse of the two runs, and each run's with the suffix _n8 or _n4.
+proc bench::emit_loop {f8 f4} {
+    foreach {n f} [list 8 $f8 4 $f4] {
+        emit band_search_n$n [expr {int(round([dict get $f band_search]))}] %d
+        emit band_n$n [expr {int(round([dict get $f band]))}] %d
+        emit vint_reset_n$n [dict get $f vint_reset] %.4f
+        emit vint_preset_n$n [dict get $f vint_preset] %.4f
+        emit vint_lock_n$n [dict get $f vint_lock] %.4f
+        emit locked_n$n [dict get $f locked] %d
+        emit static_phase_error_n${n}_ps [dict get $f static_phase_error_ps] %.3f
+    }
+    emit vint_start_n8 [dict get $f8 vint_start] %.4f
+    emit locked [worse locked [dict get $f8 locked] [dict get $f4 locked]] %d
+    emit static_phase_error_ps [worse max [dict get $f8 static_phase_error_ps] [dict get $f4 static_phase_error_ps]] %.3f
+    foreach name {offset_mean_ps offset_spread_ps offset_abs_max_ps} {
+        emit $name [dict get $f8 $name] %.3f
+    }
+    emit fout_mhz [dict get $f8 fout_mhz] %.6f
+    emit fout_err_ppm [dict get $f8 fout_err_ppm] %.3f
+    # deterministic jitter of the noiseless runs (never random jitter)
+    emit period_pkpk_ps [dict get $f8 period_pkpk_ps] %.3f
+    emit ref_spur_dbc [dict get $f8 ref_spur_dbc] %.2f
+    emit power_mw [dict get $f8 power_mw] %.4f
+    foreach {name fmt} {offset_mean_ps %.3f offset_spread_ps %.3f offset_abs_max_ps %.3f} {
+        emit [string map {_ps _n4_ps} $name] [dict get $f4 $name] $fmt
+    }
+    emit fout_n4_mhz [dict get $f4 fout_mhz] %.6f
+    emit fout_err_n4_ppm [dict get $f4 fout_err_ppm] %.3f
+    emit period_pkpk_n4_ps [dict get $f4 period_pkpk_ps] %.3f
+    emit ref_spur_n4_dbc [dict get $f4 ref_spur_dbc] %.2f
+    emit power_n4_mw [dict get $f4 power_mw] %.4f
+}
+
 proc bench::loop_bench {dir} {
     variable root
-    set deck [loop_deck $dir]
-    # the transistor loop runs beside the characterisation (two ngspice runs, one thread each)
-    set log [file join $dir loop.log]
-    set chan [open "|sh -c {cd '$dir' && exec ngspice -b loop.sp > loop.log 2>&1}" r]
-    set params [char::run $dir]
+    set deck8 [loop_deck $dir]
+    set dir4 [file join $dir loop_n4]
+    file mkdir $dir4
+    set deck4 [loop_deck $dir [file join $dir4 loop.sp] [loop_n4_options]]
+    # two ngspice runs at a time at most: the N = 8 run beside the characterisation (one deck at a
+    # time) and the model's build, then beside the N = 4 run and the model's comparison run
+    set log8 [file join $dir loop.log]
+    set log4 [file join $dir4 loop.log]
+    set chan8 [start_deck $dir loop.sp loop.log]
+    set params [char::run $dir 1]
     model::build $dir
-    if {[catch {close $chan} msg]} { fail "the transistor loop's ngspice run failed: $msg; see $log" }
-    # judged as the characterisation judges its own transistor decks (char::log_errors)
-    foreach err [char::log_errors [char::read_text $log "the transistor loop's log"]] { fail "the transistor loop: $err" }
-    # its figures (the same script as the first loop bench's post)
-    set out [exec tclsh [file join $root scripts loop_figures.tcl] --target-mhz 800 --ref-mhz 100 --cycles 50]
-    puts $out
-    emit power_mw [require_printed $log power_mw] %.4f
-    # the preset that the transistor deck's passes chose
-    set band [require_printed $log band_preset]
-    set vp [require_printed $log vint_start]
-    set tref [require_printed $log tr]
-    set ten [require_printed $log ten_main]
+    set chan4 [start_deck $dir4 loop.sp loop.log]
+    finish_deck $chan8 $log8 "the transistor loop at N = 8"
+    set f8 [loop_run_figures $dir $log8 800]
+    # the model from the N = 8 run's preset
+    set band [dict get $f8 band]
+    set vp [dict get $f8 vint_start]
+    set tref [require_printed $log8 tr]
+    set ten [require_printed $log8 ten_main]
     lassign [loop_words] icpi icpp t_nstep tstop tedge
     # the deck's REF pulse starts at tr; its VDD/2 crossing, which the model's tref names, is half
     # an edge later
     set tref [expr {$tref + $tedge / 2.0}]
-    set data [edges::read_wrdata [file join $dir loop_edges.txt]]
     set th [expr {[env SIGNOFF_VDD] / 2.0}]
-    set tfb [first_rise $data v(fb) $th $ten]
-    if {$tfb eq ""} { fail "the transistor loop has no FB edge after the enable" }
+    set tfb [first_rise [dict get $f8 data] v(fb) $th $ten]
+    if {$tfb eq ""} { fail "the transistor loop at N = 8 has no FB edge after the enable" }
     set mfile [model::run $dir model_loop $params [dict create logic 0 tstop $tstop fref [dict get $params fref] \
         tref $tref band [expr {int($band)}] n 7 n2 8 t_n2 $t_nstep t_en $ten icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
     set cmp [compare::compare [file join $dir loop_edges.txt] $mfile $ten $t_nstep [env SIGNOFF_VDD] [file join $dir loop_vs_model.txt]]
+    finish_deck $chan4 $log4 "the transistor loop at N = 4"
+    set f4 [loop_run_figures $dir4 $log4 400]
+    emit_loop $f8 $f4
+    # the characterisation's choice by the same rule (scripts/char.tcl's operating points: the
+    # band whose sweep frequency at its reset level is nearest the target), beside the deck's
+    emit vint_reset_char [dict get $params vint_rst] %.4f
+    foreach n {8 4} {
+        set k [lsearch -exact [dict get $params op_n] $n]
+        if {$k < 0} { fail "the characterisation has no operating point for N = $n" }
+        emit band_char_n$n [lindex [dict get $params op_b] $k] %d
+    }
     emit phase_step_err_pct [dict get $cmp phase_step_err_pct] %.2f
     emit n_step_err_pct [dict get $cmp n_step_err_pct] %.2f
 }

@@ -15,9 +15,12 @@
 # load are on the bench's own supply, which does not step.
 # Loads: CLK_OUT drives the divider inside the core and the clock tree's root buffer
 # (sky130_fd_sc_hd__clkbuf_16 on the bench supply) with 200 fF of tree, as in the loop bench.
-# Sequence (all loop.sp's): open-loop passes 1 and 2 at N = 7 find the preset band and the VINT
-# for 800 MHz (vint_end), pass 3 at N = 8 from that VINT finds the feedback's phase (each pass
-# stopped at FB's fourth rising edge), and REF is placed with no lead on that feedback edge
+# Sequence (all loop.sp's): the controller's band search at the VINT reset level (an operating
+# point with VINT_RST high, then one open-loop pass at N = 4 in each band that the SAR tries, 3 or
+# 4) finds the band for 800 MHz, open-loop passes 1 and 2 at N = 4 in it find the VINT for 800 MHz
+# (vint_end; the band moved as the controller's retries move it when that lies outside the control
+# range), pass 3 at N = 8 from that VINT finds the feedback's phase (each pass stopped at FB's
+# fourth rising edge), and REF is placed with no lead on that feedback edge
 # (ref_lead = 0); the main run starts at that lock point (VINT on C_INT, VC from the operating
 # point), enables the PFD 48 to 51 ns in (2 ns before the REF edge that pass 3 placed) and runs
 # closed-loop to 1.15 us: about 450 ns before the first step, 500 ns from the up step to the down
@@ -66,7 +69,9 @@
 #   locked_before_step, static_phase_error_before_ps, fout_before_mhz   the loop bench's lock
 #                          criterion (scripts/loop_figures.tcl) over the 20 REF cycles before
 #                          t_up; the bench fails, with no period figure, when it is not locked
-#   band_preset, vint_preset   the preset that the passes chose
+#   band_preset, vint_preset   the preset that the passes chose (the band that the controller's
+#                          search and retries reach at 800 MHz: band 0 at tt since the loop deck's
+#                          band search, band 3 before it)
 # Run time: one ngspice run, 1.15 us of the whole loop after the passes (0.12 to 0.46 us of open
 # loop: three passes at tt and ff, nine at ss). The deck and its 1.25 us form run by hand side by
 # side at tt on the loaded machine: 310 and 339 s of processor time (build/me/sbs_tt_150 and

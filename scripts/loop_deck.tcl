@@ -29,6 +29,10 @@
 #   ref_lead                 .param ref_lead, let lead_c  REF's lead on the feedback edge (s)
 #   tstop, tmeas             .param tstop, tmeas and let tstop_c, tmeas_c   (s)
 #   dvdd, t_vup, t_vdown, t_vrise   .param                the step of the IP's supply
+#   tstep                    let tstep_c                  the bound on the time step (s) of every
+#                                                          pass and the main run (loop.sp's 25 ps:
+#                                                          50 steps of the 800 MHz cycle); above 0,
+#                                                          at most 100 ps
 #   fine_step, fine_windows  the line "* grid: none"      a bound on the time step in windows:
 #                                                          a bench-only source Vgrid (0 V, on a
 #                                                          node of its own) whose PWL has a corner
@@ -62,6 +66,7 @@ namespace eval loopdeck {
         t_vup    {t_vup {}}
         t_vdown  {t_vdown {}}
         t_vrise  {t_vrise {}}
+        tstep    {{} tstep_c}
     }
 }
 
@@ -126,6 +131,9 @@ proc loopdeck::apply {text options} {
             if {![string is integer -strict $value]} {
                 fail "option $name: \"$value\" is not a whole number"
             }
+        }
+        if {$name eq "tstep" && !($value > 0 && $value <= 100e-12)} {
+            fail "option tstep: $value s is not a step bound above 0 and at most 100 ps"
         }
         if {$name in {n_start n_end} && ($value < 4 || $value > 8)} {
             fail "option $name: $value is outside the divider's 4 to 8"

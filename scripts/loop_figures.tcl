@@ -266,6 +266,8 @@ proc loopfig::figures {ref fb clk tend target_mhz ref_mhz cycles} {
         fout_mhz $fout_mhz \
         fout_err_ppm $err_ppm \
         window_ref_edges $cycles \
+        window_t0 $t0 \
+        window_t1 $t1 \
         period_pkpk_ps [dict get $jit period_pkpk_ps] \
         ref_spur_dbc [dict get $jit ref_spur_dbc] \
         tie_ref_ps [dict get $jit tie_ref_ps] \
@@ -277,6 +279,13 @@ proc loopfig::run {argv} {
     set opts [options $argv]
     set dir [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
+    return [from_dir $dir $vdd [dict get $opts target_mhz] [dict get $opts ref_mhz] [dict get $opts cycles]]
+}
+
+# The figures of the run whose edge file is DIR/loop_edges.txt, edges at VDD / 2; writes
+# DIR/loop_offsets.txt (the loop bench reads its runs at N = 8 and N = 4 here, each in its own
+# folder).
+proc loopfig::from_dir {dir vdd target_mhz ref_mhz cycles} {
     if {![string is double -strict $vdd] || !($vdd > 0)} {
         fail "SIGNOFF_VDD \"$vdd\" is not a positive number"
     }
@@ -289,9 +298,8 @@ proc loopfig::run {argv} {
     set fb [edges::rising $data v(fb) $th]
     set clk [edges::rising $data v(clk_out) $th]
     set tend [lindex [edges::column $data time] end]
-    edges::require [dict get $opts cycles] $ref "REF"
-    set fig [figures $ref $fb $clk $tend \
-                 [dict get $opts target_mhz] [dict get $opts ref_mhz] [dict get $opts cycles]]
+    edges::require $cycles $ref "REF"
+    set fig [figures $ref $fb $clk $tend $target_mhz $ref_mhz $cycles]
     set f [open [file join $dir loop_offsets.txt] w]
     foreach tr $ref o [dict get $fig offsets] {
         puts $f [format "%.9e %.9e" $tr $o]
