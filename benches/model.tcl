@@ -385,6 +385,7 @@ proc bench::emit_loop {f8 f4} {
         emit vint_lock_n$n [dict get $f vint_lock] %.4f
         emit locked_n$n [dict get $f locked] %d
         emit static_phase_error_n${n}_ps [dict get $f static_phase_error_ps] %.3f
+        emit offset_drift_n${n}_ps [dict get $f offset_drift_ps] %.3f
     }
     emit vint_start_n8 [dict get $f8 vint_start] %.4f
     emit locked [worse locked [dict get $f8 locked] [dict get $f4 locked]] %d

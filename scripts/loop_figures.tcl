@@ -21,6 +21,9 @@
 #   - offset_mean_ps: the mean of the window's offsets, signed; static_phase_error_ps: its
 #     magnitude; offset_spread_ps: the largest offset less the smallest, over the window;
 #     offset_abs_max_ps: the largest magnitude of an offset over the window.
+#   - offset_drift_ps (returned to the loop bench, not printed here): the mean of the window's
+#     last fifth of offsets (10 of 50) less the mean of its first fifth, signed: how far the
+#     offsets still move across the window (a loop that has settled reads a few tenths of a ps).
 #   - fout_mhz: the mean output frequency over the window, (count - 1) / (last - first) for the
 #     CLK_OUT edges from the window's first REF edge to its last; fout_err_ppm: (fout_mhz -
 #     target) / target * 1e6, signed, for the target --target-mhz.
@@ -255,6 +258,14 @@ proc loopfig::figures {ref fb clk tend target_mhz ref_mhz cycles} {
     }
     set mean [expr {$sum / $cycles}]
     set spread [expr {$hi - $lo}]
+    # the drift across the window: the mean of its last fifth of offsets less that of its first
+    # fifth (signed; near 0 when the loop has settled, the size of the tail when it has not)
+    set m5 [expr {max(1, $cycles / 5)}]
+    set d0 0.0
+    set d1 0.0
+    foreach o [lrange $woff 0 [expr {$m5 - 1}]] { set d0 [expr {$d0 + $o}] }
+    foreach o [lrange $woff end-[expr {$m5 - 1}] end] { set d1 [expr {$d1 + $o}] }
+    set drift [expr {($d1 - $d0) / $m5}]
     set locked [expr {$absmax <= 1e-9 && $spread < 100e-12 && abs($err_ppm) <= 500.0}]
     set jit [jitter $wclk [expr {$ref_mhz * 1e6}] [expr {$t1 - $t0}]]
     return [dict create \
@@ -263,6 +274,7 @@ proc loopfig::figures {ref fb clk tend target_mhz ref_mhz cycles} {
         offset_mean_ps [expr {$mean * 1e12}] \
         offset_spread_ps [expr {$spread * 1e12}] \
         offset_abs_max_ps [expr {$absmax * 1e12}] \
+        offset_drift_ps [expr {$drift * 1e12}] \
         fout_mhz $fout_mhz \
         fout_err_ppm $err_ppm \
         window_ref_edges $cycles \

@@ -154,3 +154,24 @@ proc tests::test_loop_n4_options {} {
     fails "*not a step bound*" { loopdeck::apply $text {tstep 1e-9} } "a step of 1 ns"
     fails "*is not a number*" { loopdeck::apply $text {tstep 50p} } "a suffix"
 }
+
+# The window's drift (scripts/loop_figures.tcl's offset_drift_ps): offsets rising 120 ps across
+# the window read +97.96 ps (the last ten's mean less the first ten's: 44.5 and 4.5 steps of
+# 120/49 ps), falling ones -97.96 ps; alternating offsets, settled, read 0 (one offset 10 ps
+# higher among the last ten: 1 ps).
+proc tests::test_loop_offset_drift_both_orders {} {
+    set up {}
+    set down {}
+    for {set k 0} {$k < 60} {incr k} {
+        set x [expr {$k < 10 ? 0 : ($k - 10) * 120e-12 / 49}]
+        lappend up [expr {10e-12 + $x}]
+        lappend down [expr {130e-12 - $x}]
+    }
+    near [dict get [figs $up 800] offset_drift_ps] [expr {40 * 120.0 / 49}] 1e-6 "rising"
+    near [dict get [figs $down 800] offset_drift_ps] [expr {-40 * 120.0 / 49}] 1e-6 "falling"
+    set alt {}
+    for {set k 0} {$k < 60} {incr k} { lappend alt [expr {$k % 2 ? 47e-12 : 27e-12}] }
+    near [dict get [figs $alt 800] offset_drift_ps] 0 1e-6 "settled, alternating"
+    lset alt 59 [expr {[lindex $alt 59] + 10e-12}]
+    near [dict get [figs $alt 800] offset_drift_ps] 1.0 1e-6 "one late edge 10 ps off"
+}
