@@ -409,6 +409,46 @@ proc bench::emit_loop {f8 f4} {
     emit power_n4_mw [dict get $f4 power_mw] %.4f
 }
 
+# The model's REF-to-FB offset means (ps, signed) over the last 50 REF cycles before each time of
+# ENDS, in the model run FILE (columns v(ref), v(fb), v(phi); edges at VDD / 2): how far a window
+# at the transistor run's end still lies from the settled value, from the model.
+proc bench::model_offsets {file vdd ends target_mhz} {
+    set data [edges::read_wrdata $file]
+    set th [expr {$vdd / 2.0}]
+    set ref [edges::rising $data v(ref) $th]
+    set fb [edges::rising $data v(fb) $th]
+    set out {}
+    foreach tend $ends {
+        set r {}
+        foreach t $ref { if {$t <= $tend} { lappend r $t } }
+        if {[llength $r] < 52} { fail "$file: [llength $r] REF edges before $tend s" }
+        set clk [edges::phase_edges $data v(phi) [lindex $r end-51] $tend]
+        set fig [loopfig::figures $r $fb $clk $tend $target_mhz 100 50]
+        lappend out [dict get $fig offset_mean_ps]
+    }
+    return $out
+}
+
+# The model from a transistor run's preset (its log LOG, its edges in DATA; N from N0 to N1 at
+# T_N1), run to the settle time: the model's offset mean over the run's window (the run's end TEND)
+# and over the last 50 REF cycles before model_settle.
+namespace eval bench { variable model_settle 5.3e-6 }
+proc bench::model_tail {dir name params log data n0 n1 t_n1 tend icpi icpp target_mhz} {
+    variable model_settle
+    set vdd [dict get $params vdd]
+    set band [require_printed $log band_preset]
+    set vp [require_printed $log vint_start]
+    set tr [require_printed $log tr]
+    set ten [require_printed $log ten_main]
+    lassign [loop_words] - - - - tedge
+    set tfb [first_rise $data v(fb) [expr {$vdd / 2.0}] $ten]
+    if {$tfb eq ""} { fail "$log: no FB edge after the enable" }
+    set f [model::run $dir $name $params [dict create logic 0 tstop $model_settle fref [dict get $params fref] \
+        tref [expr {$tr + $tedge / 2.0}] band [expr {int($band)}] n $n0 n2 $n1 t_n2 $t_n1 t_en $ten \
+        icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
+    return [model_offsets $f $vdd [list $tend $model_settle] $target_mhz]
+}
+
 proc bench::loop_bench {dir} {
     variable root
     set deck8 [loop_deck $dir]
@@ -422,6 +462,13 @@ proc bench::loop_bench {dir} {
     set chan8 [start_deck $dir loop.sp loop.log]
     set params [char::run $dir 1]
     model::build $dir
+    # the model's cold starts with the controller (bench model's), for the band and VINT where the
+    # controller's own counts put the loop: printed beside the deck's choice (a few seconds of the
+    # model, before the N = 4 run starts)
+    set cold [dict create]
+    foreach {n case} {8 0 4 1} {
+        dict set cold $n [cold_start $dir $params $case $n [expr {100.0 * $n}] 20e-6]
+    }
     set chan4 [start_deck $dir4 loop.sp loop.log]
     finish_deck $chan8 $log8 "the transistor loop at N = 8"
     set f8 [loop_run_figures $dir $log8 800]
@@ -440,9 +487,18 @@ proc bench::loop_bench {dir} {
     set mfile [model::run $dir model_loop $params [dict create logic 0 tstop $tstop fref [dict get $params fref] \
         tref $tref band [expr {int($band)}] n 7 n2 8 t_n2 $t_nstep t_en $ten icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
     set cmp [compare::compare [file join $dir loop_edges.txt] $mfile $ten $t_nstep [env SIGNOFF_VDD] [file join $dir loop_vs_model.txt]]
+    # the model run on from the N = 8 preset to model_settle, while the N = 4 run goes on
+    set tail8 [model_tail $dir model_tail_n8 $params $log8 [dict get $f8 data] 7 8 $t_nstep $tstop $icpi $icpp 800]
     finish_deck $chan4 $log4 "the transistor loop at N = 4"
     set f4 [loop_run_figures $dir4 $log4 400]
+    set o4 [loop_n4_options]
+    set tail4 [model_tail $dir model_tail_n4 $params $log4 [dict get $f4 data] 4 4 [dict get $o4 t_nstep] \
+        [dict get $o4 tstop] [dict get $o4 icpi] [dict get $o4 icpp] 400]
     emit_loop $f8 $f4
+    foreach {n t} [list 8 $tail8 4 $tail4] {
+        emit model_offset_end_n${n}_ps [lindex $t 0] %.3f
+        emit model_offset_settled_n${n}_ps [lindex $t 1] %.3f
+    }
     # the characterisation's choice by the same rule (scripts/char.tcl's operating points: the
     # band whose sweep frequency at its reset level is nearest the target), beside the deck's
     emit vint_reset_char [dict get $params vint_rst] %.4f
@@ -450,6 +506,8 @@ proc bench::loop_bench {dir} {
         set k [lsearch -exact [dict get $params op_n] $n]
         if {$k < 0} { fail "the characterisation has no operating point for N = $n" }
         emit band_char_n$n [lindex [dict get $params op_b] $k] %d
+        emit band_model_n$n [dict get $cold $n band] %d
+        emit vint_model_n$n [dict get $cold $n vint] %.4f
     }
     emit phase_step_err_pct [dict get $cmp phase_step_err_pct] %.2f
     emit n_step_err_pct [dict get $cmp n_step_err_pct] %.2f

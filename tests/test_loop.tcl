@@ -175,3 +175,28 @@ proc tests::test_loop_offset_drift_both_orders {} {
     lset alt 59 [expr {[lindex $alt 59] + 10e-12}]
     near [dict get [figs $alt 800] offset_drift_ps] 1.0 1e-6 "one late edge 10 ps off"
 }
+
+# The model's offset means at two window ends (bench::model_offsets): REF every 10 ns, FB 40 ps
+# after each REF edge up to 1 us and 15 ps before it after, phi at 800 MHz: a window ending at
+# 0.9 us reads +40 ps, one ending at 2 us -15 ps (the order kept); a window with too few REF edges
+# fails. Samples every 0.1 ns, so that each crossing lies between two samples of its 1 ns ramp.
+proc tests::test_loop_model_offsets {} {
+    set dir [tmpdir]
+    set rows {}
+    set h 0.1e-9
+    for {set k 0} {$k <= 21000} {incr k} {
+        set t [expr {$k * $h}]
+        # REF rises through 0.9 V at m x 10 ns + 0.5 ns: 0 V to 1.8 V over 1 ns
+        set ph [expr {fmod($t, 10e-9)}]
+        set vref [expr {$ph < 1e-9 ? 1.8 * $ph / 1e-9 : ($ph < 5e-9 ? 1.8 : 0.0)}]
+        set d [expr {$t < 1e-6 ? 40e-12 : -15e-12}]
+        set pf [expr {fmod($t - $d + 10e-9, 10e-9)}]
+        set vfb [expr {$pf < 1e-9 ? 1.8 * $pf / 1e-9 : ($pf < 5e-9 ? 1.8 : 0.0)}]
+        lappend rows [list $t $vref $vfb [expr {$t * 800e6}]]
+    }
+    write_wrdata [file join $dir m.txt] {time v(ref) v(fb) v(phi)} $rows
+    lassign [bench::model_offsets [file join $dir m.txt] 1.8 {0.9e-6 2.0e-6} 800] a b
+    near $a 40 0.5 "the window ending at 0.9 us"
+    near $b -15 0.5 "the window ending at 2 us"
+    fails "*REF edges before*" { bench::model_offsets [file join $dir m.txt] 1.8 {0.3e-6} 800 } "a window before 52 REF edges"
+}
