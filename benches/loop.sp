@@ -1,4 +1,5 @@
-* ebb-anchor loop bench: the whole PLL on transistors, from preset codes to lock at 800 MHz
+* ebb-anchor loop bench: the whole PLL on transistors, from preset codes to lock at N x 100 MHz (800 MHz
+* here; 400 MHz in the loop bench's second run)
 *
 * ebb_pll_core with every analog block as transistors (the drawn regulated ring ebb_vco as
 * extracted from its layout, the other blocks as their leaf cells' xschem netlists with the kit's
@@ -39,40 +40,46 @@
 *                 largest departure comes about 0.1 us in);
 *                 at t_nstep = 0.3 us N0..N3 step from 0111 to 1000 (N = 7 to 8) by 100 ps data
 *                 edges, and the loop settles at 800 MHz until tstop = 2.3 us: the figures' window,
-*                 the last 50 REF cycles, opens 1.5 us after the N step (the slow tail at ss: note
-*                 "Loop bench: at ss the N step's tail still moved in the window with the pump
-*                 table's words")
+*                 the last 50 REF cycles, opens 1.5 us after the N step. In the band that the
+*                 controller reaches (band 0 at tt and ss) the N step's tail is slow (zeta 1.6 and
+*                 1.9 at N = 8): the window's offsets still drift by -16.5 ps at tt and -64.7 ps at
+*                 ss across it, and the model from the same preset reads 2.2 ps at 2.3 us against
+*                 -15.0 ps settled at tt, 83.5 against -9.1 ps at ss (note "Loop bench: judged in
+*                 the band where the controller locks")
+* The loop bench's second run (benches/model.tcl, bench::loop_n4_options): N = 4 throughout (the N
+* step after the run), the pump table's words for N = 4, tstop 1.3 us, at most 50 ps a step (the
+* option tstep: 50 steps of the 400 MHz cycle); the same band search, passes and 1 ns lead.
 * Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle, through every pass and the whole main
-* run. A step left to the truncation-error control before the figures' window (bounded in it
-* alone) moved the window's figures by up to 9 ps at tt: the ring's simulated period follows the
-* step's rule, and the loop is still settling when the window opens (note "Loop and supply decks:
-* the step cannot be left free outside the windows that are read"). The deck saves only the
-* vectors that it and the figures read.
-* Tolerance: the offsets within 0.01 ps and fout within 0.01 ppm of the deck with the kit's
-* 40-device root buffer, every other figure the same to its printed digit: with the buffer's
-* parallel devices joined (the same circuit, roundoff apart), the bench at tt (signoff sim,
-* build/me/loop-tt) read static_phase_error_ps 23.310 against 23.313, offset_spread_ps 4.852
-* against 4.851, fout_err_ppm 13.291 against 13.289, and period_pkpk_ps, ref_spur_dbc, power_mw,
-* phase_step_err_pct and n_step_err_pct the same; 504 s of processor time for the whole bench (the
-* characterisation, the deck and the model; the machine lightly loaded). Before it, hand runs of
-* the tt and ss decks (build/me/tt_base and ss_base) read locked, static_phase_error_ps,
-* period_pkpk_ps, ref_spur_dbc and power_mw of the reference run of commit c0152f7 to the printed
-* digit.
-* Options: the values below are the loop bench's. scripts/loop_deck.tcl makes this deck with other
-* values of a few of them (the pump words, N from the main run's start and after t_nstep, REF's
-* lead, tstop, tmeas, a step of the IP's supply, a grid that bounds the time step in given windows)
-* for the supply bench (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl); passes 1
-* and 2 run at N = 7 whatever the options.
-* The post script scripts/loop_figures.tcl reads loop_edges.txt and prints locked and
-* static_phase_error_ps over the last 50 REF cycles; this deck prints power_mw over the same window.
-* Run time: 6.4 minutes of one core at tt, against 7.8 for this deck before its passes stopped at
-* their edges, it saved only what it reads and the N step moved from 0.6 to 0.3 us (the run from
-* 2.6 to 2.3 us): the two run by hand side by side on the same inputs, the machine lightly loaded
-* (/usr/bin/time). In signoff sim, the machine loaded, 7.6 / 8.2 / 7.7 minutes of wall time at tt /
-* ss / ff; the cost moves by up to a factor of two with the machine's load. Hand runs of the deck
-* (SPICE_USERINIT_DIR the run folders', the machine loaded): 477 s of processor time at tt and
-* 517 s at ss (build/me/tt_base, build/me/ss_base), the passes 27 s and 84 s of them (nine passes
-* at ss, where the band search walks from band 3 to band 0).
+* run (tstep_c; every tran reads it). A step left to the truncation-error control before the
+* figures' window (bounded in it alone) moved the window's figures by up to 9 ps at tt: the ring's
+* simulated period follows the step's rule, and the loop is still settling when the window opens
+* (note "Loop and supply decks: the step cannot be left free outside the windows that are read").
+* The deck saves only the vectors that it and the figures read.
+* Tolerance: the deck before its band search (band 3 preset at every corner, passes 1 and 2 at N = 7)
+* gave at ss, where its walk also ended in band 0, static_phase_error_ps 53.840, offset_spread_ps
+* 82.953, period_pkpk_ps 9.413, ref_spur_dbc -42.57, power_mw 4.1801, phase_step_err_pct 8.35 and
+* n_step_err_pct 7.08 (the reference run of commit b23ccea); this deck at ss 53.876, 82.998, 9.396,
+* -42.57, 4.1801, 8.37 and 7.05 (signoff sim, build/me/loop-new-ss, commit bb85855): the same band,
+* the preset from passes at N = 4 in place of N = 7. Extraction of ebb_vco with the other blocks'
+* schematics. With the kit's 40-device root buffer (before it was joined, the same circuit) the
+* offsets within 0.01 ps and fout within 0.01 ppm.
+* Options: the values below are the loop bench's N = 8 run. scripts/loop_deck.tcl makes this deck
+* with other values of a few of them (the pump words, N from the main run's start and after
+* t_nstep, REF's lead, tstop, tmeas, the step bound tstep, a step of the IP's supply, a grid that
+* bounds the time step in given windows) for the loop bench's N = 4 run, the supply bench
+* (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl); the band search and passes 1
+* and 2 run at N = 4 whatever the options, the search's target nend_c x 100 MHz.
+* The loop bench reads loop_edges.txt (scripts/loop_figures.tcl: locked and static_phase_error_ps
+* over the last 50 REF cycles); this deck prints power_mw over the same window, and the band
+* search's and passes' choices: vint_reset, search_f_mhz_bB (the ring's frequency at the reset
+* level in each band tried), band_search, band_preset, vint_start, vint_end.
+* Run time (processor, /usr/bin/time of signoff sim, -j 1, the machine loaded): the whole loop bench
+* at tt 554 s before the band search (build/me/loop-base-tt, commit 7e53852: band 3, three passes),
+* 768 s with it and the N = 4 run (build/me/loop-new-tt, commit b3e6868: this deck at N = 8 in
+* band 0 with an operating point and seven passes, the N = 4 run in band 7 with six); 673 s at ss
+* (build/me/loop-new-ss). The N = 4 deck by hand at tt to 2.0 us: 231 s (build/me/n4try). Before:
+* 6.4 minutes of one core at tt for this deck, hand runs of 477 s at tt and 517 s at ss
+* (build/me/tt_base, build/me/ss_base, the passes 27 s and 84 s of them) on earlier commits.
 
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice

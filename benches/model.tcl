@@ -37,14 +37,29 @@
 #                  estimate: the PFD and integral pump's net charge per cycle at zero skew, q0_i
 #                  at that VINT, over I_I); N = 5, 6 and 7 at the band that the search's rule picks
 #                  (scripts/char.tcl's operating points) rather than from a model run
-# Bench loop goes on to the corner's whole transistor deck (benches/loop.sp: every analog block
-# on transistors, from preset codes with a 1 ns phase error, N step 7 to 8 at 0.3 us, to 2.3 us;
-# its open-loop passes stop at their edges and it saves only the vectors that it reads), started
-# beside the characterisation, prints its figures (scripts/loop_figures.tcl: locked,
-# static_phase_error_ps, the deterministic period_pkpk_ps and ref_spur_dbc; power_mw), runs the
-# model from the same preset (band, VINT, pump words, REF and enable times, the first FB edge
-# after the enable) and compares the two (scripts/compare.tcl): phase_step_err_pct and
-# n_step_err_pct, with the table loop_vs_model.txt for the overlay plot.
+# Bench loop goes on to the corner's whole transistor loop (benches/loop.sp: every analog block on
+# transistors), twice, each in the band that the controller's band search and retries reach at the
+# corner (the deck's own passes: an operating point at the VINT reset level, the band-search block's
+# SAR on open-loop passes with VINT_RST high, a band step where the VINT for the target lies
+# outside the control range) and from a preset VINT with a 1 ns phase error: N = 8 (N step 7 to 8
+# at 0.3 us, to 2.3 us, at most 25 ps a step; its passes stop at their edges and it saves only the
+# vectors that it reads), started beside the characterisation (one characterisation deck at a
+# time, so that two ngspice runs go at once), and N = 4 (400 MHz, the pump table's words, to
+# 1.3 us, at most 50 ps a step, in the folder loop_n4), started once the characterisation, the
+# model's build and its two cold starts are done. It prints (scripts/loop_figures.tcl over the last
+# 50 REF cycles of each run) locked and static_phase_error_ps as the worse of the two runs
+# (bench::worse) and each run's as locked_n8, locked_n4, static_phase_error_n8_ps,
+# static_phase_error_n4_ps, with offset_drift_nN_ps, band_search_nN, band_nN, vint_reset_nN,
+# vint_preset_nN and vint_lock_nN (VINT's time mean over the window); the N = 8 run's figures
+# under the names they have always had (the offsets, fout, the deterministic period_pkpk_ps and
+# ref_spur_dbc, power_mw) and the N = 4 run's with _n4; the characterisation's band by the same
+# rule (band_char_nN) and the model's cold start with the controller (band_model_nN,
+# vint_model_nN); runs the model from the N = 8 run's preset (band, VINT, pump words, REF and
+# enable times, the first FB edge after the enable) and compares the two (scripts/compare.tcl):
+# phase_step_err_pct and n_step_err_pct, with the table loop_vs_model.txt for the overlay plot;
+# and runs the model on from each run's preset to 5.3 us: model_offset_end_nN_ps (the model's
+# offset mean over the run's window) beside model_offset_settled_nN_ps (over the last 50 REF
+# cycles before 5.3 us), how far each window still lies from the static value.
 #
 # Tolerance kept against commit c0152f7 (the characterisation with the kit's 40-device root buffer,
 # PFD runs to 28 ns and more decks, the controller Verilated; its tolerances: scripts/char.tcl's
