@@ -23,7 +23,8 @@
 *                 nearest the target, the lower code on a tie". Each band tried has one open-loop
 *                 pass (PFD_EN low) with VINT_RST high, VINT starting at the reset level, N = 4:
 *                 the ring's frequency is 4 x FB's (3 or 4 passes)
-*   pass 1 and 2  open loop, VINT_RST low, N = 4, in the search's band, VINT held on C_INT at
+*   pass 1 and 2  open loop, VINT_RST low, N = nend_c (FB near 100 MHz at the target), in the
+*                 search's band, VINT held on C_INT at
 *                 1.05 V and at 1.15 V: the feedback frequency at each gives the VINT preset for
 *                 nstart_c and nend_c x 100 MHz (vint_start, vint_end) by interpolation; where
 *                 vint_end lies above the control range (or below it) the preset band moves to the
@@ -67,8 +68,8 @@
 * with other values of a few of them (the pump words, N from the main run's start and after
 * t_nstep, REF's lead, tstop, tmeas, the step bound tstep, a step of the IP's supply, a grid that
 * bounds the time step in given windows) for the loop bench's N = 4 run, the supply bench
-* (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl); the band search and passes 1
-* and 2 run at N = 4 whatever the options, the search's target nend_c x 100 MHz.
+* (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl); the band search runs at N = 4
+* whatever the options, its target nend_c x 100 MHz, and passes 1 and 2 at N = nend_c.
 * The loop bench reads loop_edges.txt (scripts/loop_figures.tcl: locked and static_phase_error_ps
 * over the last 50 REF cycles); this deck prints power_mw over the same window, and the band
 * search's and passes' choices: vint_reset, search_f_mhz_bB (the ring's frequency at the reset
@@ -200,10 +201,11 @@ set tstop_s = $&tstop_c
 * (loop_deck.tcl's option tstep: 50 ps, 50 steps of the 400 MHz cycle, for a run at N = 4)
 let tstep_c = 25e-12
 set tstep_s = $&tstep_c
-* N: in the open-loop passes of the band search and passes 1 and 2 (npass_c: the divider's
-* fastest FB, so that the slowest band's fourth FB edge comes soonest; the ring's frequency is
-* npass_c times FB's), from the main run's start (and in pass 3: nstart_c) and after t_nstep
-* (nend_c, at least nstart_c)
+* N: in the open-loop passes of the band search (npass_c: the divider's fastest FB, so that the
+* slowest band's fourth FB edge comes soonest; the ring's frequency is npass_c times FB's), from
+* the main run's start (and in pass 3: nstart_c) and after t_nstep (nend_c, at least nstart_c; also
+* in passes 1 and 2, where FB then runs near 100 MHz at the target, its second to fourth edges
+* 20 to 40 ns in)
 let npass_c = 4
 let nstart_c = 7
 let nend_c = 8
@@ -346,15 +348,21 @@ print nsrch
 let band_search = bsel
 print band_search
 * ---- band search: end
-* Passes 1 and 2: open loop (VINT_RST low, VINT held on C_INT) at N = npass_c in the preset band
+* Passes 1 and 2: open loop (VINT_RST low, VINT held on C_INT) at N = nend_c in the preset band
 * at two VINT values, the feedback frequency at each; VINT for nstart_c x 100 MHz (vint_start: 700
-* MHz in the loop bench) and for nend_c x 100 MHz (vint_end: 800 MHz) by linear interpolation. The
+* MHz in the loop bench) and for nend_c x 100 MHz (vint_end: 800 MHz) by linear interpolation. At
+* N = 4 with the ring near 800 MHz (FB's edges 10 to 20 ns in, the ring and its regulator not yet
+* settled from the operating point) the passes read FB about 1.8% fast at tt in band 0, and the
+* supply bench's loop was not locked by its step (note "Loop bench: judged in the band where the
+* controller locks"). The
 * preset band starts at the search's; where its vint_end lies above the control range the next
 * faster band is tried (and so on down to band 0), where below it the next slower one (up to
 * band 7): the controller's retries, which step the band by one when the loop has not locked in
 * the band, in the direction of the first retry only; passes 1 and 2 are made again in each band
 * tried. vint_start is printed, not judged here. The passes' stops as the search's.
 alterparam vrst=0
+alterparam n_now=$nend_s
+alterparam n_end=$nend_s
 let band_preset = bsel
 while searching = 1
   set bp_s = $&band_preset
@@ -416,8 +424,8 @@ while searching = 1
   meas tran fb_t1 when v(fb)=$vth_s rise=2
   meas tran fb_t2 when v(fb)=$vth_s rise=4
   let fb2 = 2/(fb_t2 - fb_t1)
-  let vint_start = $va_s + (fref_c*nstart_c/npass_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
-  let vint_end = $va_s + (fref_c*nend_c/npass_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+  let vint_start = $va_s + (fref_c*nstart_c/nend_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+  let vint_end = $va_s + (fref_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
   let searching = 0
   let ntry = ntry + 1
   if vint_end > $vhi_s

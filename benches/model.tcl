@@ -285,7 +285,7 @@ proc bench::model_bench {dir params} {
 #       of the run folder; its lock figures and the others with the suffix _n4
 namespace eval bench {
     variable n4_tstop 1.3e-6
-    variable n4_tstep 50e-12
+    variable n4_tstep 25e-12
 }
 
 # The N = 4 run's options for loopdeck (the words from the pump table).

@@ -17,7 +17,7 @@
 # (sky130_fd_sc_hd__clkbuf_16 on the bench supply) with 200 fF of tree, as in the loop bench.
 # Sequence (all loop.sp's): the controller's band search at the VINT reset level (an operating
 # point with VINT_RST high, then one open-loop pass at N = 4 in each band that the SAR tries, 3 or
-# 4) finds the band for 800 MHz, open-loop passes 1 and 2 at N = 4 in it find the VINT for 800 MHz
+# 4) finds the band for 800 MHz, open-loop passes 1 and 2 at N = 8 in it find the VINT for 800 MHz
 # (vint_end; the band moved as the controller's retries move it when that lies outside the control
 # range), pass 3 at N = 8 from that VINT finds the feedback's phase (each pass stopped at FB's
 # fourth rising edge), and REF is placed with no lead on that feedback edge

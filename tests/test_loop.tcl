@@ -138,7 +138,7 @@ proc tests::test_loop_n4_options {} {
         "^\\.param band=3 icpi=$icpi icpp=$icpp\$" "pump words" \
         {^let nstart_c = 4$} "N from the start" \
         {^let nend_c = 4$} "N after" \
-        {^let tstep_c = 5e-11$} "the step bound" \
+        {^let tstep_c = 2.5e-11$} "the step bound" \
         {^\.param t_en=40n t_nstep=1e-05 tstop=1.3e-06 tmeas=5e-07$} "no N step in the run, tstop, tmeas"] {
         if {![regexp -line $pattern $out]} { error "$what: no line matching $pattern" }
     }
