@@ -48,8 +48,12 @@
 *                 -15.0 ps settled at tt, 83.5 against -9.1 ps at ss (note "Loop bench: judged in
 *                 the band where the controller locks")
 * The loop bench's second run (benches/model.tcl, bench::loop_n4_options): N = 4 throughout (the N
-* step after the run), the pump table's words for N = 4, tstop 1.3 us, at most 50 ps a step (the
-* option tstep: 50 steps of the 400 MHz cycle); the same band search, passes and 1 ns lead.
+* step after the run), the pump table's words for N = 4, tstop 1.3 us, at most 25 ps a step as
+* here; the same band search, passes and 1 ns lead. The step's bound is set by the PFD's and pumps'
+* edges, not by the ring's cycle: hand runs of that deck at tt (build/me/n4step50, n4step25,
+* n4step12) read static_phase_error_ps 30.599 / 25.569 / 22.219 and offset_spread_ps 20.07 / 2.80 /
+* 3.61 at 50 / 25 / 12.5 ps, 149 / 217 / 422 s of processor time: the figure moves by 3.4 ps from 25
+* to 12.5 ps, which the bench does not pay for (nor at N = 8, not run at 12.5 ps).
 * Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle, through every pass and the whole main
 * run (tstep_c; every tran reads it). A step left to the truncation-error control before the
 * figures' window (bounded in it alone) moved the window's figures by up to 9 ps at tt: the ring's
@@ -198,7 +202,8 @@ let tstop_c = 2.3e-6
 let tmeas_c = 500e-9
 set tstop_s = $&tstop_c
 * the bound on the time step, every pass and the main run: 50 steps of the 800 MHz cycle here
-* (loop_deck.tcl's option tstep: 50 ps, 50 steps of the 400 MHz cycle, for a run at N = 4)
+* (loop_deck.tcl's option tstep sets another; the loop bench's N = 4 run keeps 25 ps: at 50 ps its
+* figures moved by 5 ps, see above)
 let tstep_c = 25e-12
 set tstep_s = $&tstep_c
 * N: in the open-loop passes of the band search (npass_c: the divider's fastest FB, so that the

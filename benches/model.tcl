@@ -45,7 +45,7 @@
 # at 0.3 us, to 2.3 us, at most 25 ps a step; its passes stop at their edges and it saves only the
 # vectors that it reads), started beside the characterisation (one characterisation deck at a
 # time, so that two ngspice runs go at once), and N = 4 (400 MHz, the pump table's words, to
-# 1.3 us, at most 50 ps a step, in the folder loop_n4), started once the characterisation, the
+# 1.3 us, at most 25 ps a step, in the folder loop_n4), started once the characterisation, the
 # model's build and its two cold starts are done. It prints (scripts/loop_figures.tcl over the last
 # 50 REF cycles of each run) locked and static_phase_error_ps as the worse of the two runs
 # (bench::worse) and each run's as locked_n8, locked_n4, static_phase_error_n8_ps,
@@ -281,7 +281,8 @@ proc bench::model_bench {dir params} {
 #       step; in the run folder itself (loop.sp, loop.log, loop_edges.txt): the figures of N = 8,
 #       the power, the deterministic jitter and the model comparison
 #   n4  N = 4 throughout (400 MHz; the N step put after the run), the pump table's words for N = 4,
-#       to n4_tstop, at most 50 ps a step (50 steps of the 400 MHz cycle); in the folder loop_n4
+#       to n4_tstop, at most n4_tstep a step (25 ps, as at N = 8: at 50 ps, 50 steps of the 400 MHz
+#       cycle, the static phase error read 5 ps more at tt); in the folder loop_n4
 #       of the run folder; its lock figures and the others with the suffix _n4
 namespace eval bench {
     variable n4_tstop 1.3e-6
