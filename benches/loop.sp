@@ -43,9 +43,9 @@
 *                 edges, and the loop settles at 800 MHz until tstop = 2.3 us: the figures' window,
 *                 the last 50 REF cycles, opens 1.5 us after the N step. In the band that the
 *                 controller reaches (band 0 at tt and ss) the N step's tail is slow (zeta 1.6 and
-*                 1.9 at N = 8): the window's offsets still drift by -16.5 ps at tt and -64.7 ps at
-*                 ss across it, and the model from the same preset reads 2.2 ps at 2.3 us against
-*                 -15.0 ps settled at tt, 83.5 against -9.1 ps at ss (note "Loop bench: judged in
+*                 1.9 at N = 8): the window's offsets still drift by -15.2 ps at tt and -63.6 ps at
+*                 ss across it, and the model from the same preset reads 1.3 ps at 2.3 us against
+*                 -15.0 ps settled at tt, 82.3 against -9.1 ps at ss (note "Loop bench: judged in
 *                 the band where the controller locks")
 * The loop bench's second run (benches/model.tcl, bench::loop_n4_options): N = 4 throughout (the N
 * step after the run), the pump table's words for N = 4, tstop 1.3 us, at most 25 ps a step as
@@ -60,14 +60,15 @@
 * simulated period follows the step's rule, and the loop is still settling when the window opens
 * (note "Loop and supply decks: the step cannot be left free outside the windows that are read").
 * The deck saves only the vectors that it and the figures read.
-* Tolerance: the deck before its band search (band 3 preset at every corner, passes 1 and 2 at N = 7)
-* gave at ss, where its walk also ended in band 0, static_phase_error_ps 53.840, offset_spread_ps
-* 82.953, period_pkpk_ps 9.413, ref_spur_dbc -42.57, power_mw 4.1801, phase_step_err_pct 8.35 and
-* n_step_err_pct 7.08 (the reference run of commit b23ccea); this deck at ss 53.876, 82.998, 9.396,
-* -42.57, 4.1801, 8.37 and 7.05 (signoff sim, build/me/loop-new-ss, commit bb85855): the same band,
-* the preset from passes at N = 4 in place of N = 7. Extraction of ebb_vco with the other blocks'
-* schematics. With the kit's 40-device root buffer (before it was joined, the same circuit) the
-* offsets within 0.01 ps and fout within 0.01 ppm.
+* Tolerance: where the band is unchanged (ss: band 0 before and after) the figures moved by the
+* preset alone (passes 1 and 2 at N = 8 in place of 7): the reference run of commit b23ccea (band 3
+* preset, its walk to band 0) read static_phase_error_ps 53.840, offset_spread_ps 82.953,
+* period_pkpk_ps 9.413, ref_spur_dbc -42.57, power_mw 4.1801, phase_step_err_pct 8.35,
+* n_step_err_pct 7.08; this deck 52.805 (N = 8's; the row's figure is N = 8's there), 81.780,
+* 9.658, -42.67, 4.1802, 7.87, 6.42 (signoff sim loop --corner ss, build/me/loop-fin-ss, commit
+* c9cde16). Extraction of ebb_vco with the other blocks' schematics. With the kit's 40-device root
+* buffer (before it was joined, the same circuit) the offsets within 0.01 ps and fout within
+* 0.01 ppm.
 * Options: the values below are the loop bench's N = 8 run. scripts/loop_deck.tcl makes this deck
 * with other values of a few of them (the pump words, N from the main run's start and after
 * t_nstep, REF's lead, tstop, tmeas, the step bound tstep, a step of the IP's supply, a grid that
@@ -79,13 +80,13 @@
 * search's and passes' choices: vint_reset, search_f_mhz_bB (the ring's frequency at the reset
 * level in each band tried), band_search, band_preset, vint_start, vint_end.
 * Run time (processor, /usr/bin/time of signoff sim, -j 1, the machine loaded): the whole loop bench
-* at tt 554 s before the band search (build/me/loop-base-tt, commit 7e53852: band 3, three passes),
-* 768 s with it and the N = 4 run (build/me/loop-new-tt, commit b3e6868: this deck at N = 8 in
-* band 0 with an operating point and seven passes, the N = 4 run in band 7 with six); 673 s at ss
-* (build/me/loop-new-ss). The N = 4 deck by hand at tt to 2.0 us: 231 s (build/me/n4try). Before:
-* 6.4 minutes of one core at tt for this deck, hand runs of 477 s at tt and 517 s at ss
-* (build/me/tt_base, build/me/ss_base, the passes 27 s and 84 s of them) on earlier commits.
-
+* at tt 554 s before the band search (build/me/loop-base-tt, commit 7e53852: band 3, three passes)
+* and 845 s with it and the N = 4 run (build/me/loop-fin2-tt, commit 9e3b6b8: this deck at N = 8
+* in band 0 with an operating point and seven passes, the N = 4 run in band 7 with six, the model's
+* cold starts and its runs on to 5.3 us); 775 s at ss (build/me/loop-fin-ss); wall 486 and 441 s.
+* The N = 4 deck by hand at tt, two side by side: 217 s at 25 ps, 149 s at 50 ps (build/me/n4step25,
+* n4step50). Before: 6.4 minutes of one core at tt for this deck, hand runs of 477 s at tt and 517 s
+* at ss (build/me/tt_base, build/me/ss_base, the passes 27 s and 84 s of them) on earlier commits.
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice
 .include $ROOT/build/xschem/ebb_pump_dac.spice

@@ -72,8 +72,15 @@
 #   band_preset, vint_preset   the preset that the passes chose (the band that the controller's
 #                          search and retries reach at 800 MHz: band 0 at tt since the loop deck's
 #                          band search, band 3 before it)
+# Since the loop deck's band search (the controller's band, band 0 at tt, where band 3 was
+# preset before): signoff sim supply --corner tt (build/me/supply-fin-tt, commit c9cde16) read
+# band_preset 0, vint_preset 1.0615, locked before the step, static_phase_error_before_ps 11.873,
+# period_locked_pkpk_ps 6.682, period_dev_up_ps -10.491, period_dev_down_ps 14.552, period_dev_ps
+# 14.552 (band 3 in the reference run of commit b23ccea: 27.765, 3.245, 7.469, 10.559, 10.559), in
+# 268 s of processor time (an operating point and seven passes before the 1.15 us run); ss and ff
+# not run since. Extraction of ebb_vco with the other blocks' schematics.
 # Run time: one ngspice run, 1.15 us of the whole loop after the passes (0.12 to 0.46 us of open
-# loop: three passes at tt and ff, nine at ss). The deck and its 1.25 us form run by hand side by
+# loop: three passes at tt and ff, nine at ss, before the band search). The deck and its 1.25 us form run by hand side by
 # side at tt on the loaded machine: 310 and 339 s of processor time (build/me/sbs_tt_150 and
 # sbs_tt_250), 8.5% less; the 1.25 us form took 391 / 448 / 445 s at tt / ss / ff in the reference
 # run (signoff sim, six benches at once). Before that: 4.0, 5.0 and 5.1 minutes of processor time

@@ -18,27 +18,42 @@ band by one when the loop does not lock in it.
 **Fix.** The loop deck applies the controller's rule itself: an operating point with VINT_RST high
 gives the reset level (1.0460 V at tt, the characterisation's vint_rst to 4 digits), the SAR runs
 on open-loop passes with VINT_RST high at N = 4 (the ring's frequency is 4 x FB's), each band
-tried once; passes 1 and 2 in the band found give the VINT preset, and a vint_end outside the
-control range steps the band as the retries do. The bench runs the deck twice: N = 8 as before, and
-N = 4 (400 MHz, the pump table's words, to 1.3 us at 50 ps a step); locked and
-static_phase_error_ps are the worse of the two. signoff sim loop --corner tt (build/me/loop-new-tt,
-commit b3e6868): N = 8 in band 0 (782.5 MHz at the reset level; 701.6 in band 1), locked, VINT over
-the window 1.0618 V (the model's cold start 1.0627 V), static_phase_error_n8_ps 2.711; N = 4 in band
-7 (419.7 MHz at the reset level), locked, VINT 1.0301 V (the model's 1.0300 V),
-static_phase_error_n4_ps 30.599; the row's figure 30.599 ps. The characterisation's rule gives the
-same bands at tt and ss (band_char_nN).
+tried once; passes 1 and 2 in the band found, at the target's N, give the VINT preset, and a
+vint_end outside the control range steps the band as the retries do. The bench runs the deck twice:
+N = 8 as before, and N = 4 (400 MHz, the pump table's words, to 1.3 us at 25 ps a step); locked and
+static_phase_error_ps are the worse of the two. signoff sim loop --corner tt (build/me/loop-fin2-tt,
+commit 9e3b6b8): N = 8 in band 0 (782.5 MHz at the reset level; 701.6 in band 1), locked, VINT over
+the window 1.0618 V (the model's cold start 1.0627 V), static_phase_error_n8_ps 3.654; N = 4 in band
+7 (419.8 MHz at the reset level), locked, VINT 1.0301 V (the model's 1.0300 V),
+static_phase_error_n4_ps 25.569; the row's figure 25.569 ps. The characterisation's rule and the
+model's cold start give the same bands at tt (band_char_nN, band_model_nN) and ff.
 
-**Open.** Two things the new runs show and the bench does not yet settle:
+Two slips met on the way, each fixed and rerun:
+- Passes 1 and 2 first ran at N = 4 whatever the target. With the ring near 800 MHz FB's second
+  to fourth edges then fall 10 to 20 ns into the pass, before the ring and its regulator have
+  settled from the operating point, and the passes read FB about 1.8% fast: VINT preset 1.0547 V
+  against 1.0618 V at lock (tt, band 0), and the supply bench's loop was not locked by its step
+  (build/me/supply-new-tt: offset spread 154.7 ps, 755 ppm). They now run at the target's N, FB
+  near 100 MHz, its edges 20 to 40 ns in: preset 1.0615 V, and the supply bench locks before its
+  step (build/me/supply-fin-tt, commit c9cde16: period_dev_ps 14.552).
+- The N = 4 run first took at most 50 ps a step (50 steps of its 400 MHz cycle). The bound is set by
+  the PFD's and pumps' edges, not the ring's cycle: hand runs of the N = 4 deck at tt read
+  static_phase_error_ps 30.599 / 25.569 / 22.219 and offset_spread_ps 20.07 / 2.80 / 3.61 at 50 /
+  25 / 12.5 ps (build/me/n4step50, n4step25, n4step12; 149 / 217 / 422 s of processor time). The run
+  keeps 25 ps, as at N = 8; the 3.4 ps that the figure still moves from 25 to 12.5 ps is not paid
+  for (nor studied at N = 8).
+
+**Open.** What the new runs show and the bench does not settle:
 - In the controller's bands the loop is more damped than in band 3 (zeta 1.59 at N = 8, tt) and the
-  windows are still in a tail: at tt the N = 8 offsets drift by -16.5 ps across the window (the
-  model from the same preset reads 2.2 ps there and settles at -15.0 ps by about 3.3 us); at ss
-  -64.7 ps (the model 83.5 against -9.1 ps settled; the same band 0 and nearly the same figures as
-  before, 53.876 against 53.840 ps); the N = 4 window reads within 1.4 ps of its 2.0 us value at tt
-  (30.599 against 29.208 ps, build/me/n4try) but under-reads at ss (50.234 ps, drift -20.9 ps; the
-  model 70.6 at 1.3 us against 86.0 ps settled, 84.7 at 2.3 us). A run to 3.3 us at N = 8, or to
-  2.3 us at N = 4, would read within about 1 ps of the static value by the model, at about 200 s
-  and 115 s more processor time a corner. The bench prints model_offset_end_nN_ps and
-  model_offset_settled_nN_ps so that each corner's tail is on record.
+  windows are still in a tail: at tt the N = 8 offsets drift by -15.2 ps across the window (the
+  model from the same preset reads 1.3 ps there and settles at -15.0 ps by about 3.3 us); at ss
+  the same band 0 as before and nearly the same figures, with the model reading 83.5 ps at the
+  window against -9.1 ps settled (build/me/loop-new-ss); the N = 4 window reads within 1 to 2 ps
+  of the model's settled value at tt and ff but under-reads at ss (model 70.6 ps at 1.3 us against
+  86.0 ps settled, 84.7 at 2.3 us). A run to 3.3 us at N = 8, or to 2.3 us at N = 4, would read
+  within about 1 ps of the static value by the model, at about 200 s and 150 s more processor time
+  a corner. The bench prints model_offset_end_nN_ps and model_offset_settled_nN_ps so that each
+  corner's tail is on record.
 - At ss the deck's search takes band 4 for 400 MHz (382.9 MHz at the reset level against 425.9 in
   band 3: 17.1 MHz away against 25.9), as the characterisation's rule does (band_char_n4 = 4), where
   the model's cold start locked in band 3 (the datasheet's table). The controller compares whole
