@@ -83,7 +83,8 @@
 * at tt 554 s before the band search (build/me/loop-base-tt, commit 7e53852: band 3, three passes)
 * and 845 s with it and the N = 4 run (build/me/loop-fin2-tt, commit 9e3b6b8: this deck at N = 8
 * in band 0 with an operating point and seven passes, the N = 4 run in band 7 with six, the model's
-* cold starts and its runs on to 5.3 us); 775 s at ss (build/me/loop-fin-ss); wall 486 and 441 s.
+* cold starts and its runs on to 5.3 us); 775 s at ss and 857 s at ff (build/me/loop-fin-ss,
+* loop-fin-ff, commit c9cde16); wall 486 / 441 / 486 s.
 * The N = 4 deck by hand at tt, two side by side: 217 s at 25 ps, 149 s at 50 ps (build/me/n4step25,
 * n4step50). Before: 6.4 minutes of one core at tt for this deck, hand runs of 477 s at tt and 517 s
 * at ss (build/me/tt_base, build/me/ss_base, the passes 27 s and 84 s of them) on earlier commits.

@@ -26,7 +26,9 @@ commit 9e3b6b8): N = 8 in band 0 (782.5 MHz at the reset level; 701.6 in band 1)
 the window 1.0618 V (the model's cold start 1.0627 V), static_phase_error_n8_ps 3.654; N = 4 in band
 7 (419.8 MHz at the reset level), locked, VINT 1.0301 V (the model's 1.0300 V),
 static_phase_error_n4_ps 25.569; the row's figure 25.569 ps. The characterisation's rule and the
-model's cold start give the same bands at tt (band_char_nN, band_model_nN) and ff.
+model's cold start give the same bands at tt (band_char_nN, band_model_nN) and ff (build/me/loop-fin-ff,
+commit c9cde16: N = 8 in band 4, VINT 1.1126 V against the model's 1.1121 V, 15.909 ps; N = 4 in
+band 7, 0.9550 V against 0.9540 V, 35.748 ps).
 
 Two slips met on the way, each fixed and rerun:
 - Passes 1 and 2 first ran at N = 4 whatever the target. With the ring near 800 MHz FB's second
