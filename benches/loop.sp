@@ -1,4 +1,5 @@
-* ebb-anchor loop bench: the whole PLL on transistors, from preset codes to lock at 800 MHz
+* ebb-anchor loop bench: the whole PLL on transistors, from preset codes to lock at N x 100 MHz (800 MHz
+* here; 400 MHz in the loop bench's second run)
 *
 * ebb_pll_core with every analog block as transistors (the drawn regulated ring ebb_vco as
 * extracted from its layout, the other blocks as their leaf cells' xschem netlists with the kit's
@@ -10,13 +11,27 @@
 * from the bench's own supply, which is kept apart from the IP's, so that power_mw is the IP's
 * alone.
 *
-* Sequence, all in the one deck:
-*   pass 1 and 2  open loop (PFD_EN low), N = 7, band 3, VINT held on C_INT at 1.05 V and at 1.15 V:
-*                 the feedback frequency at each gives the VINT preset for 100 MHz by interpolation;
-*                 where band 3 would put 800 MHz above the control range (or 700 MHz below it) the
-*                 preset band moves to the next faster (or slower) band, as far as it must, and
-*                 passes 1 and 2 are made again in each
-*   pass 3        open loop at that preset: the time of a feedback edge, so that REF can be placed
+* Sequence, all in the one deck (the band and VINT where the controller's band search and retries
+* put the loop, at the corner; the controller's rule from its band-search and sequencer blocks):
+*   reset level   an operating point with VINT_RST high: VINT where the reset follower holds it
+*                 while the controller searches (vint_reset; the characterisation's vint_rst)
+*   band search   the controller's: a three-step SAR from band 4 keeping each bit while the band's
+*                 frequency is at or above the target (nend_c x 100 MHz), then the band b found
+*                 against b + 1, the nearer the target kept, b on a tie (band 0 when even band 0 is
+*                 below the target, band 7 when band 7 is at or above it): the characterisation's
+*                 rule for its operating points, "the band whose sweep frequency at vint_rst is
+*                 nearest the target, the lower code on a tie". Each band tried has one open-loop
+*                 pass (PFD_EN low) with VINT_RST high, VINT starting at the reset level, N = 4:
+*                 the ring's frequency is 4 x FB's (3 or 4 passes)
+*   pass 1 and 2  open loop, VINT_RST low, N = nend_c (FB near 100 MHz at the target), in the
+*                 search's band, VINT held on C_INT at
+*                 1.05 V and at 1.15 V: the feedback frequency at each gives the VINT preset for
+*                 nstart_c and nend_c x 100 MHz (vint_start, vint_end) by interpolation; where
+*                 vint_end lies above the control range (or below it) the preset band moves to the
+*                 next faster (or slower) band, as far as it must, and passes 1 and 2 are made again
+*                 in each: the controller's retries (its sequencer steps the band by one when the
+*                 loop has not locked in it, in the first retry's direction only)
+*   pass 3        open loop at vint_start: the time of a feedback edge, so that REF can be placed
 *                 ref_lead (1 ns) ahead of it
 *                 Each pass reads FB's second and fourth rising edges and stops at the fourth (the
 *                 control block's stop conditions, an edge at a time), never later than its 80 ns
@@ -26,41 +41,53 @@
 *                 largest departure comes about 0.1 us in);
 *                 at t_nstep = 0.3 us N0..N3 step from 0111 to 1000 (N = 7 to 8) by 100 ps data
 *                 edges, and the loop settles at 800 MHz until tstop = 2.3 us: the figures' window,
-*                 the last 50 REF cycles, opens 1.5 us after the N step (the slow tail at ss: note
-*                 "Loop bench: at ss the N step's tail still moved in the window with the pump
-*                 table's words")
+*                 the last 50 REF cycles, opens 1.5 us after the N step. In the band that the
+*                 controller reaches (band 0 at tt and ss) the N step's tail is slow (zeta 1.6 and
+*                 1.9 at N = 8): the window's offsets still drift by -15.2 ps at tt and -63.6 ps at
+*                 ss across it, and the model from the same preset reads 1.3 ps at 2.3 us against
+*                 -15.0 ps settled at tt, 82.3 against -9.1 ps at ss (note "Loop bench: judged in
+*                 the band where the controller locks")
+* The loop bench's second run (benches/model.tcl, bench::loop_n4_options): N = 4 throughout (the N
+* step after the run), the pump table's words for N = 4, tstop 1.3 us, at most 25 ps a step as
+* here; the same band search, passes and 1 ns lead. The step's bound is set by the PFD's and pumps'
+* edges, not by the ring's cycle: hand runs of that deck at tt (build/me/n4step50, n4step25,
+* n4step12) read static_phase_error_ps 30.599 / 25.569 / 22.219 and offset_spread_ps 20.07 / 2.80 /
+* 3.61 at 50 / 25 / 12.5 ps, 149 / 217 / 422 s of processor time: the figure moves by 3.4 ps from 25
+* to 12.5 ps, which the bench does not pay for (nor at N = 8, not run at 12.5 ps).
 * Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle, through every pass and the whole main
-* run. A step left to the truncation-error control before the figures' window (bounded in it
-* alone) moved the window's figures by up to 9 ps at tt: the ring's simulated period follows the
-* step's rule, and the loop is still settling when the window opens (note "Loop and supply decks:
-* the step cannot be left free outside the windows that are read"). The deck saves only the
-* vectors that it and the figures read.
-* Tolerance: the offsets within 0.01 ps and fout within 0.01 ppm of the deck with the kit's
-* 40-device root buffer, every other figure the same to its printed digit: with the buffer's
-* parallel devices joined (the same circuit, roundoff apart), the bench at tt (signoff sim,
-* build/me/loop-tt) read static_phase_error_ps 23.310 against 23.313, offset_spread_ps 4.852
-* against 4.851, fout_err_ppm 13.291 against 13.289, and period_pkpk_ps, ref_spur_dbc, power_mw,
-* phase_step_err_pct and n_step_err_pct the same; 504 s of processor time for the whole bench (the
-* characterisation, the deck and the model; the machine lightly loaded). Before it, hand runs of
-* the tt and ss decks (build/me/tt_base and ss_base) read locked, static_phase_error_ps,
-* period_pkpk_ps, ref_spur_dbc and power_mw of the reference run of commit c0152f7 to the printed
-* digit.
-* Options: the values below are the loop bench's. scripts/loop_deck.tcl makes this deck with other
-* values of a few of them (the pump words, N from the main run's start and after t_nstep, REF's
-* lead, tstop, tmeas, a step of the IP's supply, a grid that bounds the time step in given windows)
-* for the supply bench (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl); passes 1
-* and 2 run at N = 7 whatever the options.
-* The post script scripts/loop_figures.tcl reads loop_edges.txt and prints locked and
-* static_phase_error_ps over the last 50 REF cycles; this deck prints power_mw over the same window.
-* Run time: 6.4 minutes of one core at tt, against 7.8 for this deck before its passes stopped at
-* their edges, it saved only what it reads and the N step moved from 0.6 to 0.3 us (the run from
-* 2.6 to 2.3 us): the two run by hand side by side on the same inputs, the machine lightly loaded
-* (/usr/bin/time). In signoff sim, the machine loaded, 7.6 / 8.2 / 7.7 minutes of wall time at tt /
-* ss / ff; the cost moves by up to a factor of two with the machine's load. Hand runs of the deck
-* (SPICE_USERINIT_DIR the run folders', the machine loaded): 477 s of processor time at tt and
-* 517 s at ss (build/me/tt_base, build/me/ss_base), the passes 27 s and 84 s of them (nine passes
-* at ss, where the band search walks from band 3 to band 0).
-
+* run (tstep_c; every tran reads it). A step left to the truncation-error control before the
+* figures' window (bounded in it alone) moved the window's figures by up to 9 ps at tt: the ring's
+* simulated period follows the step's rule, and the loop is still settling when the window opens
+* (note "Loop and supply decks: the step cannot be left free outside the windows that are read").
+* The deck saves only the vectors that it and the figures read.
+* Tolerance: where the band is unchanged (ss: band 0 before and after) the figures moved by the
+* preset alone (passes 1 and 2 at N = 8 in place of 7): the reference run of commit b23ccea (band 3
+* preset, its walk to band 0) read static_phase_error_ps 53.840, offset_spread_ps 82.953,
+* period_pkpk_ps 9.413, ref_spur_dbc -42.57, power_mw 4.1801, phase_step_err_pct 8.35,
+* n_step_err_pct 7.08; this deck 52.805 (N = 8's; the row's figure is N = 8's there), 81.780,
+* 9.658, -42.67, 4.1802, 7.87, 6.42 (signoff sim loop --corner ss, build/me/loop-fin-ss, commit
+* c9cde16). Extraction of ebb_vco with the other blocks' schematics. With the kit's 40-device root
+* buffer (before it was joined, the same circuit) the offsets within 0.01 ps and fout within
+* 0.01 ppm.
+* Options: the values below are the loop bench's N = 8 run. scripts/loop_deck.tcl makes this deck
+* with other values of a few of them (the pump words, N from the main run's start and after
+* t_nstep, REF's lead, tstop, tmeas, the step bound tstep, a step of the IP's supply, a grid that
+* bounds the time step in given windows) for the loop bench's N = 4 run, the supply bench
+* (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl); the band search runs at N = 4
+* whatever the options, its target nend_c x 100 MHz, and passes 1 and 2 at N = nend_c.
+* The loop bench reads loop_edges.txt (scripts/loop_figures.tcl: locked and static_phase_error_ps
+* over the last 50 REF cycles); this deck prints power_mw over the same window, and the band
+* search's and passes' choices: vint_reset, search_f_mhz_bB (the ring's frequency at the reset
+* level in each band tried), band_search, band_preset, vint_start, vint_end.
+* Run time (processor, /usr/bin/time of signoff sim, -j 1, the machine loaded): the whole loop bench
+* at tt 554 s before the band search (build/me/loop-base-tt, commit 7e53852: band 3, three passes)
+* and 845 s with it and the N = 4 run (build/me/loop-fin2-tt, commit 9e3b6b8: this deck at N = 8
+* in band 0 with an operating point and seven passes, the N = 4 run in band 7 with six, the model's
+* cold starts and its runs on to 5.3 us); 775 s at ss and 857 s at ff (build/me/loop-fin-ss,
+* loop-fin-ff, commit c9cde16); wall 486 / 441 / 486 s.
+* The N = 4 deck by hand at tt, two side by side: 217 s at 25 ps, 149 s at 50 ps (build/me/n4step25,
+* n4step50). Before: 6.4 minutes of one core at tt for this deck, hand runs of 477 s at tt and 517 s
+* at ss (build/me/tt_base, build/me/ss_base, the passes 27 s and 84 s of them) on earlier commits.
 .include $ROOT/build/xschem/ebb_pfd.spice
 .include $ROOT/build/xschem/ebb_cp.spice
 .include $ROOT/build/xschem/ebb_pump_dac.spice
@@ -76,6 +103,8 @@
 * preset codes: band and pump words (ICPI, ICPP); VINT's preset is found by passes 1 to 3
 .param band=3 icpi=6 icpp=9
 .param vint_pre=1.0
+* VINT_RST: 1 holds the reset (the band search's passes), 0 releases it
+.param vrst=0
 * N on N3..N0: n_now until t_nstep, n_end after it; the control block sets both before each run
 * (the passes at N = 7, the main run from nstart_c to nend_c)
 .param n_now=7 n_end=8
@@ -136,7 +165,7 @@ Rn2 n2s n2 1k
 Rn3 n3s n3 1k
 Ven ens 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
 Ren ens pfd_en 1k
-Vrst rsts 0 0
+Vrst rsts 0 {vdd*vrst}
 Rrst rsts vint_rst 1k
 
 xdut vdd_ip 0 ref pfd_en vint_rst n0 n1 n2 n3 b0 b1 b2
@@ -174,48 +203,181 @@ let ten_c = 40e-9
 let tstop_c = 2.3e-6
 let tmeas_c = 500e-9
 set tstop_s = $&tstop_c
-* N: in the open-loop passes 1 and 2 (npass_c), from the main run's start (and in pass 3: nstart_c)
-* and after t_nstep (nend_c, at least nstart_c)
-let npass_c = 7
+* the bound on the time step, every pass and the main run: 50 steps of the 800 MHz cycle here
+* (loop_deck.tcl's option tstep sets another; the loop bench's N = 4 run keeps 25 ps: at 50 ps its
+* figures moved by 5 ps, see above)
+let tstep_c = 25e-12
+set tstep_s = $&tstep_c
+* N: in the open-loop passes of the band search (npass_c: the divider's fastest FB, so that the
+* slowest band's fourth FB edge comes soonest; the ring's frequency is npass_c times FB's), from
+* the main run's start (and in pass 3: nstart_c) and after t_nstep (nend_c, at least nstart_c; also
+* in passes 1 and 2, where FB then runs near 100 MHz at the target, its second to fourth edges
+* 20 to 40 ns in)
+let npass_c = 4
 let nstart_c = 7
 let nend_c = 8
 set npass_s = $&npass_c
 set nstart_s = $&nstart_c
 set nend_s = $&nend_c
-* the two VINT points of the open-loop passes
+* the two VINT points of the open-loop passes 1 and 2
 let va_c = 1.05
 let vb_c = 1.15
 set va_s = $&va_c
 set vb_s = $&vb_c
-* passes 1 and 2: open loop at N = 7 in a band at two VINT values, the feedback frequency at each;
-* VINT for nstart_c x 100 MHz (vint_start: 700 MHz in the loop bench) and for nend_c x 100 MHz
-* (vint_end: 800 MHz) by linear interpolation. The preset band: band 3
-* unless its vint_end lies above the control range (then the next faster band, and so on
-* down to band 0) or its vint_start below it (then the next slower one, up to band 7), as the
-* band search of the start-up sequence would choose; passes 1 and 2 are made again in each band
-* tried, in one direction only. Each pass runs until the fourth feedback edge, at most 80 ns: the
-* second and fourth feedback edges at N = 7 when the ring runs at 420 MHz (band 3 at 1.05 V at ss,
-* 125 C, extraction). The first stop (time > 0) gives VDD for the edges' threshold; then the pass
-* runs on from stop to stop, FB below vth, above, below ... until its fourth rising edge, where it
-* is left (a new pass or the main run starts afresh after reset). A stop moves no time point: the
-* points up to it are those of the whole pass. A pass that reaches its end first is not resumed,
-* and its measures fail.
-alterparam t_en=1
-alterparam n_now=$npass_s
-alterparam n_end=$npass_s
-let band_preset = 3
+* vectors that live through every pass (made here, in the constants' plot, before any analysis:
+* a vector first made after an analysis belongs to that analysis's plot and is lost with it)
+let ftgt = fref_c*nend_c
+let fband = vector(8)*0 - 1
+let sb = 4
+let code = 0
+let phase = 0
+let bsel = -1
+let btry = 0
+let nsrch = 0
+let pdone = 0
+let band_preset = 0
+let vlo_c = 0
+let vhi_c = 0
 let bdir = 0
 let searching = 1
 let ntry = 0
+alterparam t_en=1
+alterparam n_now=$npass_s
+alterparam n_end=$npass_s
+* The reset level: an operating point with VINT_RST high, where nothing but the reset follower and
+* its bleed sets VINT (the controller holds VINT there through its band search); .ic holds only the
+* transient's starting point, so the op is the circuit's own level. VDD for the edges' threshold.
+alterparam vrst=1
+reset
+op
+let vint_reset = v(vint)
+print vint_reset
+set vrl_s = $&vint_reset
+let vth = v(vdd_ip)/2
+set vth_s = $&vth
+* The band search, the controller's (its band-search block: a three-step SAR from band 4 keeping
+* each bit while the band is at or above the target, the slowest band that is; then that band b
+* against b + 1, the one nearer the target, b on a tie; band 0 when even band 0 is below it, band 7
+* when band 7 is at or above it), on the ring's frequency at the reset level: each band tried has
+* an open-loop pass, PFD_EN low, VINT_RST high (VINT starting at vint_reset, held there by the
+* reset follower), N = npass_c, FB's second to fourth rising edges; each band once (fband, -1
+* until measured). The target is nend_c x 100 MHz. Each pass runs until FB's fourth rising edge,
+* at most 80 ns (the second and fourth edges at N = 4 with the ring at 210 MHz). The first stop
+* (time > 0) sets the later stops; then the pass runs on from stop to stop, FB below vth, above,
+* below ... until its fourth rising edge, where it is left (a new pass or the main run starts
+* afresh after reset). A stop moves no time point: the points up to it are those of the whole
+* pass. A pass that reaches its end first is not resumed, and its measures fail.
+* ---- band search: begin
+while bsel < 0
+  if phase = 0
+    let btry = code + sb
+  end
+  if phase = 1
+    let btry = code
+  end
+  if phase = 2
+    let btry = code + 1
+  end
+  if fband[btry] < 0
+* ---- band pass: begin
+    set bt_s = $&btry
+    alterparam band=$bt_s
+    alterparam vint_pre=$vrl_s
+    reset
+    stop when time > 0
+    tran $tstep_s 80n
+    let tpass_c = 80e-9
+    set tpass_s = $&tpass_c
+* ---- pass 0 stops: begin
+    let nrise = 0
+    while nrise < 4
+      delete all
+      stop when v(fb) < $vth_s
+      if time[length(time)-1] < $tpass_s*0.999
+        resume
+      end
+      delete all
+      stop when v(fb) > $vth_s
+      if time[length(time)-1] < $tpass_s*0.999
+        resume
+      end
+      let nrise = nrise + 1
+    end
+    delete all
+* ---- pass 0 stops: end
+    meas tran fs_t1 when v(fb)=$vth_s rise=2
+    meas tran fs_t2 when v(fb)=$vth_s rise=4
+    let fband[btry] = npass_c*2/(fs_t2 - fs_t1)
+    let nsrch = nsrch + 1
+    let fbr = fband[btry]/1e6
+    set fr_s = $&fbr
+    echo search_f_mhz_b$bt_s = $fr_s
+* ---- band pass: end
+  end
+  if phase = 2
+    let bsel = btry
+    if abs(fband[code] - ftgt) <= abs(fband[btry] - ftgt)
+      let bsel = code
+    end
+  end
+  if phase = 1
+    let pdone = 0
+    if code = 7
+      let pdone = 1
+    end
+    if code = 0
+      if fband[code] < ftgt
+        let pdone = 1
+      end
+    end
+    if pdone = 1
+      let bsel = code
+    else
+      let phase = 2
+    end
+  end
+  if phase = 0
+    if fband[btry] >= ftgt
+      let code = btry
+    end
+    let sb = sb/2
+    if sb < 1
+      let phase = 1
+    end
+  end
+  if nsrch > 8
+    let bsel = code
+  end
+end
+* the ring's frequency at the reset level in each band tried (Hz; -1: not tried), and the band
+print fband
+print nsrch
+let band_search = bsel
+print band_search
+* ---- band search: end
+* Passes 1 and 2: open loop (VINT_RST low, VINT held on C_INT) at N = nend_c in the preset band
+* at two VINT values, the feedback frequency at each; VINT for nstart_c x 100 MHz (vint_start: 700
+* MHz in the loop bench) and for nend_c x 100 MHz (vint_end: 800 MHz) by linear interpolation. At
+* N = 4 with the ring near 800 MHz (FB's edges 10 to 20 ns in, the ring and its regulator not yet
+* settled from the operating point) the passes read FB about 1.8% fast at tt in band 0, and the
+* supply bench's loop was not locked by its step (note "Loop bench: judged in the band where the
+* controller locks"). The
+* preset band starts at the search's; where its vint_end lies above the control range the next
+* faster band is tried (and so on down to band 0), where below it the next slower one (up to
+* band 7): the controller's retries, which step the band by one when the loop has not locked in
+* the band, in the direction of the first retry only; passes 1 and 2 are made again in each band
+* tried. vint_start is printed, not judged here. The passes' stops as the search's.
+alterparam vrst=0
+alterparam n_now=$nend_s
+alterparam n_end=$nend_s
+let band_preset = bsel
 while searching = 1
   set bp_s = $&band_preset
   alterparam band=$bp_s
   alterparam vint_pre=$va_s
   reset
   stop when time > 0
-  tran 25p 80n
-  let vth = v(vdd_ip)[0]/2
-  set vth_s = $&vth
+  tran $tstep_s 80n
   let tpass_c = 80e-9
   set tpass_s = $&tpass_c
 * ---- pass 1 stops: begin
@@ -248,7 +410,7 @@ while searching = 1
   alterparam vint_pre=$vb_s
   reset
   stop when time > 0
-  tran 25p 80n
+  tran $tstep_s 80n
 * ---- pass 2 stops: begin
   let nrise = 0
   while nrise < 4
@@ -269,8 +431,8 @@ while searching = 1
   meas tran fb_t1 when v(fb)=$vth_s rise=2
   meas tran fb_t2 when v(fb)=$vth_s rise=4
   let fb2 = 2/(fb_t2 - fb_t1)
-  let vint_start = $va_s + (fref_c*nstart_c/npass_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
-  let vint_end = $va_s + (fref_c*nend_c/npass_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+  let vint_start = $va_s + (fref_c*nstart_c/nend_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+  let vint_end = $va_s + (fref_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
   let searching = 0
   let ntry = ntry + 1
   if vint_end > $vhi_s
@@ -282,7 +444,7 @@ while searching = 1
       end
     end
   end
-  if vint_start < $vlo_s
+  if vint_end < $vlo_s
     if band_preset < 7
       if bdir > -1
         let band_preset = band_preset + 1
@@ -298,12 +460,16 @@ end
 * one vector a print, so that each is printed as "name = value" (vectors of several plots in one
 * print are named plot.name)
 print band_preset
+print ntry
 print fb2
 print vint_start
 print vint_end
+print vlo_c
+print vhi_c
 set vp_s = $&vint_start
-* pass 3: open loop at the preset, at N = nstart_c; REF leads the first feedback edge after the
-* enable by ref_lead
+set ve_s = $&vint_end
+* pass 3: open loop at the preset, at N = nstart_c, VINT at vint_start; REF leads the first
+* feedback edge after the enable by ref_lead
 alterparam vint_pre=$vp_s
 alterparam n_now=$nstart_s
 alterparam n_end=$nend_s
@@ -311,7 +477,7 @@ reset
 let tpass_c = 60e-9
 set tpass_s = $&tpass_c
 stop when time > 0
-tran 25p 60n
+tran $tstep_s 60n
 * ---- pass 3 stops: begin
 let nrise = 0
 while nrise < 4
@@ -346,7 +512,7 @@ set ten_s = $&ten_main
 alterparam t_en=$ten_s
 alterparam tref=$tr_s
 reset
-tran 25p $tstop_s
+tran $tstep_s $tstop_s
 set wr_singlescale
 set wr_vecnames
 * the edges and voltages that the figures read; P1 (the ring node that drives the output buffer)

@@ -41,14 +41,29 @@
 #                  estimate: the PFD and integral pump's net charge per cycle at zero skew, q0_i
 #                  at that VINT, over I_I); N = 5, 6 and 7 at the band that the search's rule picks
 #                  (scripts/char.tcl's operating points) rather than from a model run
-# Bench loop goes on to the corner's whole transistor deck (benches/loop.sp: every analog block
-# on transistors, from preset codes with a 1 ns phase error, N step 7 to 8 at 0.3 us, to 2.3 us;
-# its open-loop passes stop at their edges and it saves only the vectors that it reads), started
-# beside the characterisation, prints its figures (scripts/loop_figures.tcl: locked,
-# static_phase_error_ps, the deterministic period_pkpk_ps and ref_spur_dbc; power_mw), runs the
-# model from the same preset (band, VINT, pump words, REF and enable times, the first FB edge
-# after the enable) and compares the two (scripts/compare.tcl): phase_step_err_pct and
-# n_step_err_pct, with the table loop_vs_model.txt for the overlay plot.
+# Bench loop goes on to the corner's whole transistor loop (benches/loop.sp: every analog block on
+# transistors), twice, each in the band that the controller's band search and retries reach at the
+# corner (the deck's own passes: an operating point at the VINT reset level, the band-search block's
+# SAR on open-loop passes with VINT_RST high, a band step where the VINT for the target lies
+# outside the control range) and from a preset VINT with a 1 ns phase error: N = 8 (N step 7 to 8
+# at 0.3 us, to 2.3 us, at most 25 ps a step; its passes stop at their edges and it saves only the
+# vectors that it reads), started beside the characterisation (one characterisation deck at a
+# time, so that two ngspice runs go at once), and N = 4 (400 MHz, the pump table's words, to
+# 1.3 us, at most 25 ps a step, in the folder loop_n4), started once the characterisation, the
+# model's build and its two cold starts are done. It prints (scripts/loop_figures.tcl over the last
+# 50 REF cycles of each run) locked and static_phase_error_ps as the worse of the two runs
+# (bench::worse) and each run's as locked_n8, locked_n4, static_phase_error_n8_ps,
+# static_phase_error_n4_ps, with offset_drift_nN_ps, band_search_nN, band_nN, vint_reset_nN,
+# vint_preset_nN and vint_lock_nN (VINT's time mean over the window); the N = 8 run's figures
+# under the names they have always had (the offsets, fout, the deterministic period_pkpk_ps and
+# ref_spur_dbc, power_mw) and the N = 4 run's with _n4; the characterisation's band by the same
+# rule (band_char_nN) and the model's cold start with the controller (band_model_nN,
+# vint_model_nN); runs the model from the N = 8 run's preset (band, VINT, pump words, REF and
+# enable times, the first FB edge after the enable) and compares the two (scripts/compare.tcl):
+# phase_step_err_pct and n_step_err_pct, with the table loop_vs_model.txt for the overlay plot;
+# and runs the model on from each run's preset to 5.3 us: model_offset_end_nN_ps (the model's
+# offset mean over the run's window) beside model_offset_settled_nN_ps (over the last 50 REF
+# cycles before 5.3 us), how far each window still lies from the static value.
 #
 # Tolerance kept against commit c0152f7 (the characterisation with the kit's 40-device root buffer,
 # PFD runs to 28 ns and more decks, the controller Verilated; its tolerances: scripts/char.tcl's
@@ -269,11 +284,37 @@ proc bench::model_bench {dir params} {
 
 # ---- the transistor loop
 
-# benches/loop.sp as a deck of this run (scripts/loop_deck.tcl with no options: the header, the
-# cells of $SIGNOFF_NETLIST and the root buffer's kit cell in place of its .include lines of the
-# leaf cells, the corner's vdd from the header in place of its own).
-proc bench::loop_deck {dir} {
-    return [loopdeck::write [file join $dir loop.sp] [char::context $dir] {}]
+# The loop bench's two transistor runs (benches/loop.sp made a deck by scripts/loop_deck.tcl),
+# each in the band that the controller's band search and retries reach (the deck's own passes at
+# the reset level) and locked from a preset VINT with REF leading by 1 ns:
+#   n8  N step 7 to 8 at 0.3 us (loop.sp's own values: no options), to 2.3 us, at most 25 ps a
+#       step; in the run folder itself (loop.sp, loop.log, loop_edges.txt): the figures of N = 8,
+#       the power, the deterministic jitter and the model comparison
+#   n4  N = 4 throughout (400 MHz; the N step put after the run), the pump table's words for N = 4,
+#       to n4_tstop, at most n4_tstep a step (25 ps, as at N = 8: at 50 ps, 50 steps of the 400 MHz
+#       cycle, the static phase error read 5 ps more at tt); in the folder loop_n4
+#       of the run folder; its lock figures and the others with the suffix _n4
+namespace eval bench {
+    variable n4_tstop 1.3e-6
+    variable n4_tstep 25e-12
+}
+
+# The N = 4 run's options for loopdeck (the words from the pump table).
+proc bench::loop_n4_options {} {
+    variable n4_tstop
+    variable n4_tstep
+    lassign [dict get [pump_table] 4] icpi icpp
+    return [dict create icpi $icpi icpp $icpp n_start 4 n_end 4 t_nstep 10e-6 tstop $n4_tstop \
+        tmeas 500e-9 tstep $n4_tstep]
+}
+
+# benches/loop.sp as a deck of this run (scripts/loop_deck.tcl: the header, the cells of
+# $SIGNOFF_NETLIST and the root buffer's kit cell in place of its .include lines of the leaf
+# cells, the corner's vdd from the header in place of its own): the N = 8 run in DIR/loop.sp
+# (no options), or with OPTIONS in PATH.
+proc bench::loop_deck {dir {path {}} {options {}}} {
+    if {$path eq ""} { set path [file join $dir loop.sp] }
+    return [loopdeck::write $path [char::context $dir] $options]
 }
 
 # name = value lines that ngspice printed
@@ -292,37 +333,208 @@ proc bench::require_printed {log name} {
     return $v
 }
 
-proc bench::loop_bench {dir} {
-    variable root
-    set deck [loop_deck $dir]
-    # the transistor loop runs beside the characterisation (two ngspice runs, one thread each)
-    set log [file join $dir loop.log]
-    set chan [open "|sh -c {cd '$dir' && exec ngspice -b loop.sp > loop.log 2>&1}" r]
-    set params [char::run $dir]
-    model::build $dir
-    if {[catch {close $chan} msg]} { fail "the transistor loop's ngspice run failed: $msg; see $log" }
-    # judged as the characterisation judges its own transistor decks (char::log_errors)
-    foreach err [char::log_errors [char::read_text $log "the transistor loop's log"]] { fail "the transistor loop: $err" }
-    # its figures (the same script as the first loop bench's post)
-    set out [exec tclsh [file join $root scripts loop_figures.tcl] --target-mhz 800 --ref-mhz 100 --cycles 50]
-    puts $out
-    emit power_mw [require_printed $log power_mw] %.4f
-    # the preset that the transistor deck's passes chose
+# ngspice -b DECK started in DIR, its output to LOG (both file names in DIR): the channel to
+# finish_deck.
+proc bench::start_deck {dir deck log} {
+    return [open "|sh -c {cd '$dir' && exec ngspice -b '$deck' > '$log' 2>&1}" r]
+}
+
+# The run of CHAN ended; its log judged as the characterisation judges its own transistor decks
+# (char::log_errors): a failed run or an error line fails.
+proc bench::finish_deck {chan log what} {
+    if {[catch {close $chan} msg]} { fail "$what's ngspice run failed: $msg; see $log" }
+    foreach err [char::log_errors [char::read_text $log "$what's log"]] { fail "$what: $err" }
+    return $log
+}
+
+# The worse of the two runs' figures: the lower of LOCKED values (0 fails), the larger of
+# magnitudes. KIND locked or max; A and B numbers.
+proc bench::worse {kind a b} {
+    foreach v [list $a $b] {
+        if {![string is double -strict $v]} { fail "worse: \"$v\" is not a number" }
+    }
+    switch -- $kind {
+        locked { return [expr {min($a, $b)}] }
+        max    { return [expr {max($a, $b)}] }
+        default { fail "worse: unknown kind \"$kind\" (locked or max)" }
+    }
+}
+
+# The time mean of column NAME of DATA over [T0, T1] (trapezoids over the samples, the parts cut
+# by T0 and T1 interpolated): the transistor runs' steps are not uniform.
+proc bench::time_mean {data name t0 t1} {
+    if {!($t1 > $t0)} { fail "time_mean: the window $t0 to $t1 is empty" }
+    set ts [edges::column $data time]
+    set vs [edges::column $data $name]
+    if {$t0 < [lindex $ts 0] || $t1 > [lindex $ts end]} {
+        fail "time_mean: the window $t0 to $t1 s is not within the run's [lindex $ts 0] to [lindex $ts end] s"
+    }
+    set sum 0.0
+    for {set i 1} {$i < [llength $ts]} {incr i} {
+        set ta [lindex $ts [expr {$i - 1}]]; set tb [lindex $ts $i]
+        if {$tb <= $t0 || $ta >= $t1 || $tb <= $ta} { continue }
+        set va [lindex $vs [expr {$i - 1}]]; set vb [lindex $vs $i]
+        set a [expr {max($ta, $t0)}]; set b [expr {min($tb, $t1)}]
+        set ya [expr {$va + ($vb - $va) * ($a - $ta) / ($tb - $ta)}]
+        set yb [expr {$va + ($vb - $va) * ($b - $ta) / ($tb - $ta)}]
+        set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
+    }
+    return [expr {$sum / ($t1 - $t0)}]
+}
+
+# One run's figures (scripts/loop_figures.tcl over the last 50 REF cycles, in DIR) and what its
+# deck's passes chose: a dict of the lock figures, band_search, band, vint_reset, vint_preset
+# (vint_end, VINT for the target), vint_start, vint_lock (VINT's time mean over the window),
+# power_mw, and data (the edge file's columns).
+proc bench::loop_run_figures {dir log target_mhz} {
+    set vdd [env SIGNOFF_VDD]
+    set fig [loopfig::from_dir $dir $vdd $target_mhz 100 50]
+    foreach {key name} {band_search band_search band band_preset vint_reset vint_reset
+                        vint_preset vint_end vint_start vint_start power_mw power_mw} {
+        dict set fig $key [require_printed $log $name]
+    }
+    set data [edges::read_wrdata [file join $dir loop_edges.txt]]
+    dict set fig vint_lock [time_mean $data v(vint) [dict get $fig window_t0] [dict get $fig window_t1]]
+    dict set fig data $data
+    return $fig
+}
+
+# The figures of both runs: N = 8's under their own names (the meaning that they have always had:
+# period_pkpk_ps, ref_spur_dbc, power_mw, the offsets and fout), the rows' locked and
+# static_phase_error_ps as the worse of the two runs, and each run's with the suffix _n8 or _n4.
+proc bench::emit_loop {f8 f4} {
+    foreach {n f} [list 8 $f8 4 $f4] {
+        emit band_search_n$n [expr {int(round([dict get $f band_search]))}] %d
+        emit band_n$n [expr {int(round([dict get $f band]))}] %d
+        emit vint_reset_n$n [dict get $f vint_reset] %.4f
+        emit vint_preset_n$n [dict get $f vint_preset] %.4f
+        emit vint_lock_n$n [dict get $f vint_lock] %.4f
+        emit locked_n$n [dict get $f locked] %d
+        emit static_phase_error_n${n}_ps [dict get $f static_phase_error_ps] %.3f
+        emit offset_drift_n${n}_ps [dict get $f offset_drift_ps] %.3f
+    }
+    emit vint_start_n8 [dict get $f8 vint_start] %.4f
+    emit locked [worse locked [dict get $f8 locked] [dict get $f4 locked]] %d
+    emit static_phase_error_ps [worse max [dict get $f8 static_phase_error_ps] [dict get $f4 static_phase_error_ps]] %.3f
+    foreach name {offset_mean_ps offset_spread_ps offset_abs_max_ps} {
+        emit $name [dict get $f8 $name] %.3f
+    }
+    emit fout_mhz [dict get $f8 fout_mhz] %.6f
+    emit fout_err_ppm [dict get $f8 fout_err_ppm] %.3f
+    # deterministic jitter of the noiseless runs (never random jitter)
+    emit period_pkpk_ps [dict get $f8 period_pkpk_ps] %.3f
+    emit ref_spur_dbc [dict get $f8 ref_spur_dbc] %.2f
+    emit power_mw [dict get $f8 power_mw] %.4f
+    foreach {name fmt} {offset_mean_ps %.3f offset_spread_ps %.3f offset_abs_max_ps %.3f} {
+        emit [string map {_ps _n4_ps} $name] [dict get $f4 $name] $fmt
+    }
+    emit fout_n4_mhz [dict get $f4 fout_mhz] %.6f
+    emit fout_err_n4_ppm [dict get $f4 fout_err_ppm] %.3f
+    emit period_pkpk_n4_ps [dict get $f4 period_pkpk_ps] %.3f
+    emit ref_spur_n4_dbc [dict get $f4 ref_spur_dbc] %.2f
+    emit power_n4_mw [dict get $f4 power_mw] %.4f
+}
+
+# The model's REF-to-FB offset means (ps, signed) over the last 50 REF cycles before each time of
+# ENDS, in the model run FILE (columns v(ref), v(fb), v(phi); edges at VDD / 2): how far a window
+# at the transistor run's end still lies from the settled value, from the model.
+proc bench::model_offsets {file vdd ends target_mhz} {
+    set data [edges::read_wrdata $file]
+    set th [expr {$vdd / 2.0}]
+    set ref [edges::rising $data v(ref) $th]
+    set fb [edges::rising $data v(fb) $th]
+    set out {}
+    foreach tend $ends {
+        set r {}
+        foreach t $ref { if {$t <= $tend} { lappend r $t } }
+        if {[llength $r] < 52} { fail "$file: [llength $r] REF edges before $tend s" }
+        set clk [edges::phase_edges $data v(phi) [lindex $r end-51] $tend]
+        set fig [loopfig::figures $r $fb $clk $tend $target_mhz 100 50]
+        lappend out [dict get $fig offset_mean_ps]
+    }
+    return $out
+}
+
+# The model from a transistor run's preset (its log LOG, its edges in DATA; N from N0 to N1 at
+# T_N1), run to the settle time: the model's offset mean over the run's window (the run's end TEND)
+# and over the last 50 REF cycles before model_settle.
+namespace eval bench { variable model_settle 5.3e-6 }
+proc bench::model_tail {dir name params log data n0 n1 t_n1 tend icpi icpp target_mhz} {
+    variable model_settle
+    set vdd [dict get $params vdd]
     set band [require_printed $log band_preset]
     set vp [require_printed $log vint_start]
-    set tref [require_printed $log tr]
+    set tr [require_printed $log tr]
     set ten [require_printed $log ten_main]
+    lassign [loop_words] - - - - tedge
+    set tfb [first_rise $data v(fb) [expr {$vdd / 2.0}] $ten]
+    if {$tfb eq ""} { fail "$log: no FB edge after the enable" }
+    set f [model::run $dir $name $params [dict create logic 0 tstop $model_settle fref [dict get $params fref] \
+        tref [expr {$tr + $tedge / 2.0}] band [expr {int($band)}] n $n0 n2 $n1 t_n2 $t_n1 t_en $ten \
+        icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
+    return [model_offsets $f $vdd [list $tend $model_settle] $target_mhz]
+}
+
+proc bench::loop_bench {dir} {
+    variable root
+    set deck8 [loop_deck $dir]
+    set dir4 [file join $dir loop_n4]
+    file mkdir $dir4
+    set deck4 [loop_deck $dir [file join $dir4 loop.sp] [loop_n4_options]]
+    # two ngspice runs at a time at most: the N = 8 run beside the characterisation (one deck at a
+    # time) and the model's build, then beside the N = 4 run and the model's comparison run
+    set log8 [file join $dir loop.log]
+    set log4 [file join $dir4 loop.log]
+    set chan8 [start_deck $dir loop.sp loop.log]
+    set params [char::run $dir 1]
+    model::build $dir
+    # the model's cold starts with the controller (bench model's), for the band and VINT where the
+    # controller's own counts put the loop: printed beside the deck's choice (a few seconds of the
+    # model, before the N = 4 run starts)
+    set cold [dict create]
+    foreach {n case} {8 0 4 1} {
+        dict set cold $n [cold_start $dir $params $case $n [expr {100.0 * $n}] 20e-6]
+    }
+    set chan4 [start_deck $dir4 loop.sp loop.log]
+    finish_deck $chan8 $log8 "the transistor loop at N = 8"
+    set f8 [loop_run_figures $dir $log8 800]
+    # the model from the N = 8 run's preset
+    set band [dict get $f8 band]
+    set vp [dict get $f8 vint_start]
+    set tref [require_printed $log8 tr]
+    set ten [require_printed $log8 ten_main]
     lassign [loop_words] icpi icpp t_nstep tstop tedge
     # the deck's REF pulse starts at tr; its VDD/2 crossing, which the model's tref names, is half
     # an edge later
     set tref [expr {$tref + $tedge / 2.0}]
-    set data [edges::read_wrdata [file join $dir loop_edges.txt]]
     set th [expr {[env SIGNOFF_VDD] / 2.0}]
-    set tfb [first_rise $data v(fb) $th $ten]
-    if {$tfb eq ""} { fail "the transistor loop has no FB edge after the enable" }
+    set tfb [first_rise [dict get $f8 data] v(fb) $th $ten]
+    if {$tfb eq ""} { fail "the transistor loop at N = 8 has no FB edge after the enable" }
     set mfile [model::run $dir model_loop $params [dict create logic 0 tstop $tstop fref [dict get $params fref] \
         tref $tref band [expr {int($band)}] n 7 n2 8 t_n2 $t_nstep t_en $ten icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
     set cmp [compare::compare [file join $dir loop_edges.txt] $mfile $ten $t_nstep [env SIGNOFF_VDD] [file join $dir loop_vs_model.txt]]
+    # the model run on from the N = 8 preset to model_settle, while the N = 4 run goes on
+    set tail8 [model_tail $dir model_tail_n8 $params $log8 [dict get $f8 data] 7 8 $t_nstep $tstop $icpi $icpp 800]
+    finish_deck $chan4 $log4 "the transistor loop at N = 4"
+    set f4 [loop_run_figures $dir4 $log4 400]
+    set o4 [loop_n4_options]
+    set tail4 [model_tail $dir model_tail_n4 $params $log4 [dict get $f4 data] 4 4 [dict get $o4 t_nstep] \
+        [dict get $o4 tstop] [dict get $o4 icpi] [dict get $o4 icpp] 400]
+    emit_loop $f8 $f4
+    foreach {n t} [list 8 $tail8 4 $tail4] {
+        emit model_offset_end_n${n}_ps [lindex $t 0] %.3f
+        emit model_offset_settled_n${n}_ps [lindex $t 1] %.3f
+    }
+    # the characterisation's choice by the same rule (scripts/char.tcl's operating points: the
+    # band whose sweep frequency at its reset level is nearest the target), beside the deck's
+    emit vint_reset_char [dict get $params vint_rst] %.4f
+    foreach n {8 4} {
+        set k [lsearch -exact [dict get $params op_n] $n]
+        if {$k < 0} { fail "the characterisation has no operating point for N = $n" }
+        emit band_char_n$n [lindex [dict get $params op_b] $k] %d
+        emit band_model_n$n [dict get $cold $n band] %d
+        emit vint_model_n$n [dict get $cold $n vint] %.4f
+    }
     emit phase_step_err_pct [dict get $cmp phase_step_err_pct] %.2f
     emit n_step_err_pct [dict get $cmp n_step_err_pct] %.2f
 }
