@@ -198,7 +198,7 @@ proc compare {before after} {
         model peaking_n4_db {} model peaking_n8_db {} model band_n4 {} model band_n8 {}
         model r_op_n4_ohm {} model r_op_n8_ohm {} model spe_n4_ps {} model spe_n8_ps {}
         loop static_phase_error_ps {} loop static_phase_error_n8_ps new loop static_phase_error_n4_ps new
-        loop band_preset {} loop band_n4 new loop power_mw {}
+        loop band_preset {} loop vint_lock_n8 new loop band_n4 new loop vint_lock_n4 new loop power_mw {}
     }
     set cols [list figure]
     foreach c {tt ss ff} { lappend cols "$c before" "$c after" }

@@ -147,3 +147,51 @@ proc tests::test_tables_bad_bound {} {
     tables_log $dir div tt_temp_-40 "fmax_bound = 1\nfmax_bound = 0"
     fails "*printed fmax_bound 2 times*" { tables_run $dir } "a bound flag printed twice"
 }
+
+# The comparison of two whole runs (tables.tcl compare): each corner's BEFORE beside its AFTER, in
+# that order (unequal values, both ways round); a figure new since the loop's third cut that BEFORE
+# lacks reads "not printed"; the same figure missing from AFTER, or an old one from either, fails.
+proc tests::compare_run {dir scale {new 1}} {
+    foreach c {tt ss ff} k {1 2 3} {
+        set m [file join $dir spec model $c]; file mkdir $m
+        set f [open [file join $m command.log] w]
+        foreach n {zeta_n4 zeta_n8 bw_n4_mhz bw_n8_mhz peaking_n4_db peaking_n8_db band_n4 band_n8 r_op_n4_ohm r_op_n8_ohm spe_n4_ps spe_n8_ps} {
+            puts $f "$n = [expr {$scale * $k}]"
+        }
+        close $f
+        set l [file join $dir spec loop $c]; file mkdir $l
+        set f [open [file join $l command.log] w]
+        puts $f "static_phase_error_ps = [expr {10 * $scale * $k}]"
+        puts $f "band_preset = $k"
+        puts $f "power_mw = 5"
+        if {$new} {
+            foreach n {static_phase_error_n8_ps vint_lock_n8 band_n4 vint_lock_n4 static_phase_error_n4_ps} { puts $f "$n = [expr {100 * $scale + $k}]" }
+        }
+        close $f
+    }
+    set s [file join $dir spec noise ss]; file mkdir $s
+    set f [open [file join $s command.log] w]; puts $f "jitter_rms_ps = [expr {2 * $scale}]"; close $f
+}
+
+proc tests::compare_out {before after} {
+    set here [pwd]; cd [root]
+    try { return [exec tclsh scripts/tables.tcl compare $before $after 2>@1] } finally { cd $here }
+}
+
+proc tests::test_tables_compare {} {
+    set b [tmpdir]; set a [tmpdir]
+    compare_run $b 1 0
+    compare_run $a 2
+    set out [compare_out $b $a]
+    if {![regexp -line {^\| model\.zeta_n4 \| 1 \| 2 \| 2 \| 4 \| 3 \| 6 \|$} $out]} { error "zeta_n4 is not before, after at each corner:\n$out" }
+    if {![regexp -line {^\| loop\.static_phase_error_ps \| 10 \| 20 \| 20 \| 40 \| 30 \| 60 \|$} $out]} { error "the loop's static phase error is not before, after" }
+    if {![regexp -line {^\| loop\.band_n4 \| not printed \| 201 \| not printed \| 202 \| not printed \| 203 \|$} $out]} { error "a new figure missing before is not said to be unprinted" }
+    if {![regexp -line {^\| noise\.jitter_rms_ps \| 2 \| 4 \|$} $out]} { error "the jitter is not before, after" }
+    # swapped: the larger run first
+    set out [compare_out $a $a]
+    if {![regexp -line {^\| model\.zeta_n8 \| 2 \| 2 \|} $out]} { error "the same run twice" }
+    # a new figure missing from AFTER fails, and so does an old one missing from BEFORE
+    if {![catch {compare_out $a $b} msg] || ![string match "*no figure static_phase_error_n8_ps*" $msg]} { error "a new figure missing after did not fail: $msg" }
+    file delete [file join $b spec model ss command.log]
+    if {![catch {compare_out $b $a} msg] || ![string match "*no *model/ss/command.log*" $msg]} { error "a missing log did not fail: $msg" }
+}
