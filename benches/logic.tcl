@@ -130,7 +130,7 @@
 #                   end; no band-search window; pfd_en rises once, before the host's cycle 200;
 #                   BAND_OVR reads 0x83 and BAND 0x43 (band 3 at the core, the search's 4 untouched).
 #   pump_override   (case 6, 0.5 us) PUMP reads 0x5A with the override on and the icpi, icpp
-#                   columns read 5 and 10; with it off PUMP reads 0x79 and the columns 7 and 9.
+#                   columns read 5 and 10; with it off PUMP reads 0x69 and the columns 6 and 9.
 #   restart         (case 7: at its cycle 1000 the host writes N = 4, a restart by itself, and at
 #                   1002 CTRL 0x81, the restart command; bound: the latest relock, K + 2 windows
 #                   after the latest enable) locked before the write of N; vint_rst rises within 5
@@ -1087,7 +1087,7 @@ proc lb::case_pump_override {r} {
     if {[llength $pr] != 2} {
         lappend probs "[llength $pr] PUMP reads (2 expected)"
     } else {
-        foreach d $pr want {0x5A 0x79} wi {5 7} wp {10 9} {
+        foreach d $pr want {0x5A 0x69} wi {5 6} wp {10 9} {
             set t [tcyc $r [dict get $d cycle]]
             if {[dict get $d data] != $want || [word $r $icpi_cols $t] != $wi || [word $r $icpp_cols $t] != $wp} {
                 lappend probs "PUMP reads [hex [dict get $d data]], columns [word $r $icpi_cols $t], [word $r $icpp_cols $t] ($want, $wi, $wp expected)"

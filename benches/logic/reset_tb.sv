@@ -28,7 +28,7 @@
 //
 // Then the clocks stop (both held low from cycle CHECK_CYCLES on) and rst_n falls with no clock
 // edge: an asynchronous assertion. 2 ns later every output must hold its reset value (reg_rdata
-// 0x00, n 8, band 4, icpi 7, icpp 9, vint_rst 1, pfd_en 0, locked 0, lol 0, cal_fail 0); the
+// 0x00, n 8, band 4, icpi 6, icpp 9, vint_rst 1, pfd_en 0, locked 0, lol 0, cal_fail 0); the
 // bits that do not are counted and named, and the line
 //     reset_clocks_stopped_wrong = COUNT
 // is printed before the last line. The clocks then start again with rst_n low for 20 REF
@@ -84,7 +84,7 @@ module reset_tb;
     endfunction
 
     // the reset values, in the order of outs
-    wire [NBITS-1:0] reset_values = {8'h00, 4'd8, 3'd4, 4'd7, 4'd9, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
+    wire [NBITS-1:0] reset_values = {8'h00, 4'd8, 3'd4, 4'd6, 4'd9, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
 
     logic [NBITS-1:0] ever_unknown = '0;
     logic             checking = 1'b0;
