@@ -198,7 +198,7 @@ proc compare {before after} {
         model peaking_n4_db {} model peaking_n8_db {} model band_n4 {} model band_n8 {}
         model r_op_n4_ohm {} model r_op_n8_ohm {} model spe_n4_ps {} model spe_n8_ps {}
         loop static_phase_error_ps {} loop static_phase_error_n8_ps new loop static_phase_error_n4_ps new
-        loop band_preset {} loop vint_lock_n8 new loop band_n4 new loop vint_lock_n4 new loop power_mw {}
+        loop band_n8 new loop vint_lock_n8 new loop band_n4 new loop vint_lock_n4 new loop power_mw {}
     }
     set cols [list figure]
     foreach c {tt ss ff} { lappend cols "$c before" "$c after" }
@@ -220,8 +220,15 @@ proc compare {before after} {
         }
         puts [row $cells]
     }
+    # the noise bench prints "name = number  what it is": the number is the line's third word
     set cells [list noise.jitter_rms_ps]
-    foreach folder [list $before $after] { lappend cells [get [figures noise ss $folder] jitter_rms_ps ss] }
+    foreach folder [list $before $after] {
+        set log [file join $folder spec noise ss command.log]
+        if {![file readable $log]} { fail "no $log" }
+        set f [open $log]; set text [read $f]; close $f
+        if {![regexp -line {^jitter_rms_ps = (\S+)(?:\s|$)} $text -> v] || ![string is double -strict $v]} { fail "no figure jitter_rms_ps at ss in $folder" }
+        lappend cells $v
+    }
     puts ""
     puts [row [list figure "ss before" "ss after"]]
     puts [row {--- --- ---}]

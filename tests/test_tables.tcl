@@ -162,15 +162,15 @@ proc tests::compare_run {dir scale {new 1}} {
         set l [file join $dir spec loop $c]; file mkdir $l
         set f [open [file join $l command.log] w]
         puts $f "static_phase_error_ps = [expr {10 * $scale * $k}]"
-        puts $f "band_preset = $k"
+        puts $f "power_mw = 5"
         puts $f "power_mw = 5"
         if {$new} {
-            foreach n {static_phase_error_n8_ps vint_lock_n8 band_n4 vint_lock_n4 static_phase_error_n4_ps} { puts $f "$n = [expr {100 * $scale + $k}]" }
+            foreach n {static_phase_error_n8_ps band_n8 vint_lock_n8 band_n4 vint_lock_n4 static_phase_error_n4_ps} { puts $f "$n = [expr {100 * $scale + $k}]" }
         }
         close $f
     }
     set s [file join $dir spec noise ss]; file mkdir $s
-    set f [open [file join $s command.log] w]; puts $f "jitter_rms_ps = [expr {2 * $scale}]"; close $f
+    set f [open [file join $s command.log] w]; puts $f "jitter_rms_ps = [expr {2 * $scale}]  estimate: integrated"; close $f
 }
 
 proc tests::compare_out {before after} {
