@@ -290,6 +290,7 @@ while bsel < 0
     set tpass_s = $&tpass_c
 * ---- pass 0 stops: begin
     let nrise = 0
+    let nseen = 0
     while nrise < 4
       delete all
       stop when v(fb) < $vth_s
@@ -301,13 +302,23 @@ while bsel < 0
       if time[length(time)-1] < $tpass_s*0.999
         resume
       end
+      if time[length(time)-1] < $tpass_s*0.999
+        let nseen = nseen + 1
+      end
       let nrise = nrise + 1
     end
     delete all
 * ---- pass 0 stops: end
-    meas tran fs_t1 when v(fb)=$vth_s rise=2
-    meas tran fs_t2 when v(fb)=$vth_s rise=4
-    let fband[btry] = npass_c*2/(fs_t2 - fs_t1)
+* A band whose FB gives fewer than four rising edges in the pass (FB under about 40 MHz: the VINT
+* reset level below the control range, as at ss, -40 C, 1.71 V, in a slow band) reads 0 MHz: slow,
+* as the controller's count of the few edges that arrive reads it; measuring its edges would fail
+    if nseen >= 4
+      meas tran fs_t1 when v(fb)=$vth_s rise=2
+      meas tran fs_t2 when v(fb)=$vth_s rise=4
+      let fband[btry] = npass_c*2/(fs_t2 - fs_t1)
+    else
+      let fband[btry] = 0
+    end
     let nsrch = nsrch + 1
     let fbr = fband[btry]/1e6
     set fr_s = $&fbr
@@ -382,6 +393,7 @@ while searching = 1
   set tpass_s = $&tpass_c
 * ---- pass 1 stops: begin
   let nrise = 0
+  let nseen = 0
   while nrise < 4
     delete all
     stop when v(fb) < $vth_s
@@ -392,6 +404,9 @@ while searching = 1
     stop when v(fb) > $vth_s
     if time[length(time)-1] < $tpass_s*0.999
       resume
+    end
+    if time[length(time)-1] < $tpass_s*0.999
+      let nseen = nseen + 1
     end
     let nrise = nrise + 1
   end
@@ -413,6 +428,7 @@ while searching = 1
   tran $tstep_s 80n
 * ---- pass 2 stops: begin
   let nrise = 0
+  let nseen = 0
   while nrise < 4
     delete all
     stop when v(fb) < $vth_s
@@ -423,6 +439,9 @@ while searching = 1
     stop when v(fb) > $vth_s
     if time[length(time)-1] < $tpass_s*0.999
       resume
+    end
+    if time[length(time)-1] < $tpass_s*0.999
+      let nseen = nseen + 1
     end
     let nrise = nrise + 1
   end
@@ -480,6 +499,7 @@ stop when time > 0
 tran $tstep_s 60n
 * ---- pass 3 stops: begin
 let nrise = 0
+let nseen = 0
 while nrise < 4
   delete all
   stop when v(fb) < $vth_s
@@ -490,6 +510,9 @@ while nrise < 4
   stop when v(fb) > $vth_s
   if time[length(time)-1] < $tpass_s*0.999
     resume
+  end
+  if time[length(time)-1] < $tpass_s*0.999
+    let nseen = nseen + 1
   end
   let nrise = nrise + 1
 end
