@@ -34,123 +34,106 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the 8-core CI run of commit c8a6477 (`.ci/run` on a clean clone, empty HOME;
-section "Run time"): **SIGNOFF PASS** on `signoff/pll.toml` (every binding row met at every corner
-and temperature it names, its three planted slips caught) and on `signoff/vco.toml`. The two-core
-run of the same sources (commit aa4f40c, README only after c8a6477; section "Run time") is the
-final run of this cut. The rows that run at -40 and 125 C (range, overlap, duty, divider, bias)
-give the worse of the two, or the span of both for a row with two limits; a figure printed "at
-least" or "at most" is the end of its bench's search, a bound (the divider divides at the top of
-its fmax search, 2000 MHz, and at the floor of its fmin search, 50 MHz). pfd_cp_offset is the
-worst of the N = 8 and N = 4 lock points over the 20 samples (114.9 ps at N = 4, sample 13; at
-most 51.0 ps at N = 8, sample 15). Source: **extraction of ebb_vco, schematic of the other
-blocks** is the transistors with the drawn regulated ring as extracted from its layout (`make
-pex`) and every other block as its leaf cells' xschem netlists with the kit's junction areas and
-estimated wire loads; **schematic** is the leaf cells alone; **model** is model/ with its
-parameters measured by the same run at the same corner, on the same netlists; the jitter rows are
-**estimates** from simulated sensitivities and device noise (ngspice has no periodic noise
-analysis); the flow rows are the controller's routed layout. The table is the output of `tclsh
-scripts/tables.tcl results build/signoff/pll` on that run (the datasheet's summary is the same
-table); signoff's own notes label the rows "on the schematic" for a kind-models run, while the
-benches that hold ebb_vco simulate its extraction (`signoff/pll.toml`'s layout key).
+each corner, from the two-core CI run of commit a695db0, the loop's third cut (`.ci/run` on a clean
+clone under `taskset -c 0,1`, empty HOME; section "Run time"): **SIGNOFF PASS** on
+`signoff/pll.toml` (every binding row met at every corner and temperature it names, its three
+planted slips caught) and on `signoff/vco.toml`; every figure of its values.csv is that of the
+8-core CI run of commit c3fdcfd but the logic bench's (that run failed it on the pump table's old
+words, which commit 4600ed3 fixed). The rows that run at -40 and
+125 C (range, overlap, duty, divider, bias) give the worse of the two, or the span of both for a
+row with two limits; a figure printed "at least" or "at most" is the end of its bench's search, a
+bound. pfd_cp_offset is the worst of the N = 8 and N = 4 lock points over the 20 samples, each
+point where the controller locks. static_phase_error and lock_all are the worse of the loop
+bench's N = 8 and N = 4 runs, each in the band that the controller's search reaches. Source:
+**extraction of ebb_vco, schematic of the other blocks** is the transistors with the drawn regulated
+ring as extracted from its layout (`make pex`) and every other block as its leaf cells' xschem
+netlists with the kit's junction areas and estimated wire loads; **schematic** is the leaf cells
+alone; **model** is model/ with its parameters measured by the same run at the same corner, on the
+same netlists; the jitter rows are **estimates** from simulated sensitivities and device noise
+(ngspice has no periodic noise analysis); the flow rows are the controller's routed layout. The
+table is the output of `tclsh scripts/tables.tcl results build/signoff/pll` on that run (the
+datasheet's summary is the same table); signoff's own notes label the rows "on the schematic" for a
+kind-models run, while the benches that hold ebb_vco simulate its extraction (`signoff/pll.toml`'s
+layout key).
 
-This cut changed no circuit: it made the sign-off cheaper (section "Run time"), put the skewed
-corners under signoff (`make skew`), moved the logic bench onto block figures of these circuits,
-gave the noise budget tests that catch a factor of 2 or a sign in any one of its lines, and timed
-the controller's divided clock at the current oscillator's fastest rate. Against the 8-core CI run
-of commit 10b3337 (the same circuits), every figure is the same to its last printed digit except:
-the duty (within 0.025 points), the PFD and pump offsets (within 1.3 ps: the search now holds its
-lock trial elsewhere in its 0.2 % window; worst 114.9 against 115.8 ps), the supply step's ramp
-periods (10.114 against 9.930 ps at ss, 12.601 against 12.589 at ff: note "Supply bench: the
-ramps' periods move with the solver's rounding"), the static phase error at tt (23.310 against
-23.313 ps) and the flow's slacks (fb now timed at 3.00 / 1.90 ns at ss / ff, from 3.60 / 2.10:
-datasheet, "The controller through the stock OpenROAD flow"). Each bench states in its header the
-tolerance that its figures keep.
-
-Since this cut the range's margins (range_high_margin, 880 MHz; range_low_margin, 360 MHz) and
-jitter_goal (3 ps at ss) are binding rows: met (923.4 MHz at ss 125 C, 335.1 MHz at ff 125 C,
-2.416 ps). Stretch rows (the design's aims beyond the binding rows) are printed in the table and
-gate nothing. Met: power_goal (5.774 against 6 mW at tt), supply_step (10.56 / 10.11 / 12.60 ps
-against 25 at tt / ss / ff), jitter_stretch (2.416 ps at ss, an estimate, against 8). Not met, each
-on `signoff/pending` with its cause: supply_step_goal (10 ps: 10.56 / 10.11 / 12.60 ps; the
-worst periods are those that hold the supply's ramps: datasheet, "Supply step"), period_spread (3
-ps: 9.41 ps at ss, met at tt and ff) and ref_spur (-60 dBc: -54.2 / -42.6 / -57.9 dBc), both the
-proportional pump's kick on VC at each REF edge (datasheet, "Loop results"), jitter_aim (2 ps:
-2.416 ps at ss, an estimate), and damping_n4 and damping_n8 (the model's damping factor from 0.8
-to 1.3: 1.374 / 1.897 / 1.276 at N = 4 and 1.594 / 1.857 / 1.127 at N = 8, met at ff alone). The
-jitter row's figure leaves out the supply: on an assumed supply spectrum (1 uV/rtHz white plus 10
-uV/rtHz from 1 to 10 MHz, neither specified nor measured) the budget's supply line is 28.46 ps at
-ss (`jitter_supply_ps`, an estimate); for another supply the bench prints the jitter per 1 uV/rtHz
-of white supply noise in each decade (`supply_sens_*`): 0.062, 0.93, 2.82, 3.08 and 1.12 ps rms at
-ss for 10-100 kHz, 0.1-1, 1-10, 10-100 MHz and 0.1-1 GHz (the decades add as squares; each over
-its own decade's offsets, so above 50 MHz beyond the jitter row's band), and the regulator rejects
-its supply least near 71 MHz (-27.0 dB; datasheet, "Noise budget"). The binding rows' thinnest
-margins in this run: lock_all at ss, where the N step's slow tail (zeta 1.86) leaves the offsets
-spread by 83.0 ps over the lock window against the criterion's 100 ps; bw_n4 at ff, 7.314 against
-8 MHz; pfd_cp_offset, 114.9 against 200 ps; flow_hold_fast, 0.109 ns. The logic bench lists 10
-cases as known misses (benches/logic/known_misses.txt: a target just beyond a band's end is held at
-the range's end by the proportional pump with a static phase error that the edge-counting lock
-detector reads as locked; datasheet, "The controller"), which it prints and does not count as
+This cut, the loop's third, changed the circuits (section "The loop's third cut" below): the
+damping rows damping_n4 and damping_n8 (stretch) are met at every corner (0.903 to 1.224), the
+bandwidth rows within 4.913 to 7.306 MHz, and the transistor loop is judged where the controller
+locks, at N = 8 and N = 4. Stretch rows gate nothing; those not met are on `signoff/pending` with
+their causes: supply_step_goal (10 ps: 12.27 / 13.67 / 11.38 ps at tt / ss / ff), period_spread (3
+ps: 4.51 / 4.42 ps at tt / ss, met at ff), ref_spur (-60 dBc: -48.3 / -50.0 / -58.2 dBc) and
+jitter_aim (2 ps: 2.608 ps at ss, an estimate). Met: power_goal (5.595 against 6 mW at tt),
+supply_step (25 ps), jitter_stretch (8 ps). The jitter row's figure leaves out the supply (the
+budget's supply line on an assumed spectrum, and the jitter per 1 uV/rtHz of white supply noise in
+each decade, are printed by the noise bench: datasheet, "Noise budget"). The binding rows' thinnest
+margins in this run: jitter_goal (2.608 against 3 ps at ss, an estimate), bw_n8 at ff (7.306 against
+8 MHz), peaking_n4 at ff (1.604 against 2 dB), range_high_margin at ss 125 C (918.0 against 880
+MHz), range_low_margin at ff 125 C (344.6 against 360 MHz), flow_hold_fast. The logic bench lists 7
+cases as known misses (benches/logic/known_misses.txt: a target just beyond a band's end held at
+the range's end by the proportional pump, which the edge-counting lock detector reads as locked;
+the three cases "below" no longer miss since this cut), which it prints and does not count as
 failures.
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_low | vco.fmin_mhz | <= 400 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| range_high | vco.fmax_mhz | >= 800 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| band_overlap | vco.overlap_min_pct | >= 10 % | 92.27 (125 C) | 89.14 (125 C) | 94.18 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 47.69 to 52.39 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| duty_corners | duty.duty_pct | 40 to 60 % | 50.91 to 51.69 (2 values) | 50.81 to 52.32 (2 values) | 50.15 to 51.34 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 114.9 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
-| divider_fmax | div.fmax_mhz | >= 960 MHz | at least 2000 (-40 C) | 1545 (-40 C) | at least 2000 (-40 C) | schematic, bench div |
+| range_low | vco.fmin_mhz | <= 400 MHz | 275.3 (125 C) | 214.6 (125 C) | 344.6 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_high | vco.fmax_mhz | >= 800 MHz | 1130 (125 C) | 918 (125 C) | 1344 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| band_overlap | vco.overlap_min_pct | >= 10 % | 91.93 (125 C) | 88.83 (125 C) | 93.89 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 49.29 to 52.47 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| duty_corners | duty.duty_pct | 40 to 60 % | 50.75 to 51.33 (2 values) | 50.61 to 51.82 (2 values) | 49.93 to 51.29 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
+| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 47.85 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
+| divider_fmax | div.fmax_mhz | >= 960 MHz | at least 2000 (-40 C) | 1537 (-40 C) | at least 2000 (-40 C) | schematic, bench div |
 | divider_fmin | div.fmin_mhz | <= 150 MHz | at most 50 (-40 C) | at most 50 (-40 C) | at most 50 (-40 C) | schematic, bench div |
 | bias_startup | bias.started | >= 1 | 1 (-40 C) | 1 (-40 C) | 1 (-40 C) | schematic, bench bias |
 | lock_tt | loop.locked | >= 1 (tt) | 1 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | lock_all | loop.locked | >= 1 | 1 | 1 | 1 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 23.31 | 53.84 | 9.061 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| power | loop.power_mw | <= 12 mW (tt) | 5.774 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| model_phase_step | loop.phase_step_err_pct | <= 20 % | 5.78 | 8.35 | 10.54 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| model_n_step | loop.n_step_err_pct | <= 20 % | 6.55 | 7.08 | 8.84 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 10.56 | 10.11 | 12.6 | extraction of ebb_vco, schematic of the other blocks, bench supply |
-| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 6.447 | 6.851 | 7.314 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 6.384 | 6.044 | 6.324 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| peaking_n4 | model.peaking_n4_db | <= 2 dB | 0.815 | 0.478 | 0.924 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| peaking_n8 | model.peaking_n8_db | <= 2 dB | 0.63 | 0.485 | 1.112 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 17.29 | 63.21 | 23.38 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| power | loop.power_mw | <= 12 mW (tt) | 5.595 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| model_phase_step | loop.phase_step_err_pct | <= 20 % | 11.88 | 10.81 | 8.97 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| model_n_step | loop.n_step_err_pct | <= 20 % | 6.02 | 5.19 | 4.96 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
+| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 12.27 | 13.67 | 11.38 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 5.722 | 4.913 | 6.472 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 5.99 | 5.256 | 7.306 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n4 | model.peaking_n4_db | <= 2 dB | 1.338 | 1.016 | 1.604 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| peaking_n8 | model.peaking_n8_db | <= 2 dB | 1.198 | 0.977 | 1.561 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | cold_lock | model.cold_lock_us | <= 20 us | 7.145 | 7.785 | 7.955 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
-| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter | noise.jitter_rms_ps | <= 10 ps (ss) |  | 2.608 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter_stretch (stretch) | noise.jitter_rms_ps | <= 8 ps (ss) |  | 2.608 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 | logic_bench | logic.failures | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
 | logic_cases | logic.cases | >= 6 (tt) | 68 |  |  | controller around the model, and Icarus; bench logic |
 | logic_unreachable | logic.unreachable_flagged | >= 1 (tt) | 1 |  |  | controller around the model, and Icarus; bench logic |
 | logic_reset | logic.reset_unknown_outputs | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
-| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.5461 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.1619 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | 1.271 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.1094 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.5239 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.137 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | 1.28 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.0769 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_derate | flow.derate_pct | >= 5 % (tt) | 5 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_routed | flow.route_violations | <= 0 (tt) | 0 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| range_high_margin | vco.fmax_mhz | >= 880 MHz | 1138 (125 C) | 923.4 (125 C) | 1357 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| range_low_margin | vco.fmin_mhz | <= 360 MHz | 270.1 (125 C) | 212.3 (125 C) | 335.1 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 5.774 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 10.56 | 10.11 | 12.6 | extraction of ebb_vco, schematic of the other blocks, bench supply |
-| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 2.485 | 9.413 | 1.775 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -54.19 | -42.57 | -57.93 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| jitter_goal | noise.jitter_rms_ps | <= 3 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
-| jitter_aim (stretch) | noise.jitter_rms_ps | <= 2 ps (ss) |  | 2.416 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
-| damping_n4 (stretch) | model.zeta_n4 | 0.8 to 1.3 | 1.374 | 1.897 | 1.276 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
-| damping_n8 (stretch) | model.zeta_n8 | 0.8 to 1.3 | 1.594 | 1.857 | 1.127 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| range_high_margin | vco.fmax_mhz | >= 880 MHz | 1130 (125 C) | 918 (125 C) | 1344 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| range_low_margin | vco.fmin_mhz | <= 360 MHz | 275.3 (125 C) | 214.6 (125 C) | 344.6 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
+| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 5.595 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 12.27 | 13.67 | 11.38 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 4.506 | 4.415 | 2.884 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -48.29 | -49.97 | -58.18 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| jitter_goal | noise.jitter_rms_ps | <= 3 ps (ss) |  | 2.608 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| jitter_aim (stretch) | noise.jitter_rms_ps | <= 2 ps (ss) |  | 2.608 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
+| damping_n4 (stretch) | model.zeta_n4 | 0.8 to 1.3 | 1.01 | 1.197 | 0.903 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| damping_n8 (stretch) | model.zeta_n8 | 0.8 to 1.3 | 1.083 | 1.224 | 0.921 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 
 The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
-`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the 8-core CI run of commit c8a6477:
+`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the two-core CI run of commit a695db0:
 **SIGNOFF PASS**): zero DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched,
-lef and pex passed, the planted slip caught, area 74.6 x 105.5 um = 7,870 um2 (ebb_vco.area_um2 =
-7870.3; 12,252 um2 before the redraw), and its one row met at all six points (table below).
+lef and pex passed, the planted slip caught, area 71.48 x 119.70 um = 8,556 um2 (ebb_vco.area_um2 =
+8556.2; 7,870 um2 before the loop's third cut: the regulator's degeneration resistors, its doubled
+tail, MO and M5 at four units and M6, M7 at 8/2 um), and its one row met at all six points (table
+below).
 
 | row | figure | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1142 (125 C) | 927.0 (125 C) | 1359 (125 C) | extraction of ebb_vco, bench vcox |
+| drawn_range_high | vcox.fmax_mhz | >= 800 MHz | 1132 (125 C) | 920.8 (125 C) | 1348 (125 C) | extraction of ebb_vco, bench vcox |
 
 The row's figures are the worse of -40 and 125 C at each corner, from the same run
-(build/signoff/vco/spec/values.csv: 1597.7 / 1141.5, 1227.7 / 927.0 and 1977.9 / 1359.3 MHz at
+(build/signoff/vco/spec/values.csv: 1572.3 / 1132.3, 1216.4 / 920.8 and 1934.9 / 1348.1 MHz at
 tt, ss and ff, -40 / 125 C).
 
 The redrawn ring runs at 0.79 to 0.84 of its schematic on bench vcox (0.76 to 0.83 on the layout
@@ -169,7 +152,8 @@ the CI run of commit b23ccea (the second cut's circuits; the same figures as the
 commit c8a6477, build/signoff/pll of /work/base's run); after: the 8-core CI run of commit c3fdcfd
 (`.ci/run` on a clean clone, empty HOME; its logic bench failed on expectations written for the pump
 table before this cut, which commit 4600ed3 fixed: the bench rerun on that run's build with commit
-4600ed3's files read `failures = 0`; every other figure as printed). Both on the extraction of
+4600ed3's files read `failures = 0`; every other figure as printed, and the same in the two-core
+run of commit a695db0). Both on the extraction of
 ebb_vco with the other blocks' schematics; model figures are the model bench's, from blocks
 measured in the same run. `tclsh scripts/tables.tcl compare BEFORE AFTER` (the two run folders)
 prints the table; "not printed" marks a figure that the bench before did not print (the loop bench
@@ -242,8 +226,7 @@ What each figure shows:
   the current by up to 15.5 %".
 - **The drawn block:** ebb_vco 71.48 x 119.70 um = 8,556 um2 (7,870 before): the area aim of 8000
   um2 is missed by 7 % (the regulator's sink mirror at 8/2 um and its doubled tail); its row
-  drawn_range_high met (920.8 MHz at ss 125 C in the block's own sign-off, working-tree run of the
-  redraw; the CI run's figures in the table below).
+  drawn_range_high met (920.8 MHz at ss 125 C, the two-core CI run of commit a695db0).
 
 **The scaling.** The datasheet's claim of before, "I_u per mA of ring and regulator constant within
 5 %", compared two VINT-driven nfets (the DAC's and the regulator's bias device): it showed the pumps
@@ -312,44 +295,50 @@ corners of the locked `signoff/skew.limits.toml`) are judged by signoff: `signof
 signoff/pll.toml -D spec=skew --only spec` (benches vco, model and loop, five runs each, run folder
 build/signoff/skew). `docs/skew.md`, generated by that target from the run folder, gives
 signoff's verdict, status, words and values for every row and corner, failures and open rows too;
-the project judges nothing there. On commit c577478 (the sources of this cut's runs and docs;
-9.0 minutes on 8 cores, 48.4 processor-minutes): **SIGNOFF FAIL**, spec 11 of 12 items: bw_n4
-missed at sf, -40 C, 1.71 V (8.791 MHz) and at sf, 125 C, 1.89 V (8.019 MHz) against 8 MHz, on
-`signoff/pending` as the project's row skew-bw_n4 (the damping's work: the bandwidth rises where
-N = 4 locks low in the control range); every other binding row met at all five, lock among them
-(static phase error at most 124.9 ps, at sf -40 C; the model within 14.8 % on the phase step and
-16.6 % on the N step, at sf -40 C; cold lock at most 9.07 us, at ss -40 C); the damping rows
-(stretch) missed at all five (1.32 to 1.83). Before this cut `make skew` ran the model bench alone
-and judged its rows itself (commit 280b00b: bw_n4 8.128 MHz at sf, -40 C).
+the project judges nothing there. On commit a695db0 (the sources of this cut's final run; 11.0
+minutes on 8 cores, 79.4 processor-minutes): **every row met at all five corners** (SIGNOFF PARTIAL,
+`--only spec`: no sign-off), bw_n4 4.458 to 6.852 MHz and bw_n8 5.344 to 7.464 MHz (bw_n4 was
+8.791 MHz at sf -40 C and 8.019 at sf 125 C on commit c577478, the row skew-bw_n4 of before),
+peaking at most 1.447 dB, cold lock at most 8.43 us, the damping rows (stretch) met at all five
+(0.953 to 1.170); the transistor loop locked at all five where the controller locks, at N = 8 and
+N = 4, with a static phase error of at most 101.2 ps (sf -40 C, N = 8 in band 0) and the model
+within 15.2 % on the phase step and 7.8 % on the N step. The run before on commit d829fdc erred:
+the loop bench's band search failed a pass at ss -40 C (note "Loop bench: a band pass with fewer
+than four FB edges ended the run").
 
 ## Run time
 
-**Two cores, the final run of this cut.** `.ci/run` on a clean clone of commit aa4f40c under
-`taskset -c 0,1` (so `signoff run -j 2`), empty HOME, nothing else running on the machine (18:11 to
-18:57 UTC): green; `make test` **2727 s (45.5 minutes)**, 87.4 processor-minutes (GNU time over
-`make test`: 5180 s user, 66 s system, the Tcl and Python between the tools included); the whole
-`.ci/run` 2730 s. Both configurations SIGNOFF PASS: `signoff run signoff/pll.toml` spec 34 of 34
-in 2289 s, planted slips 3 of 3 in 340 s; `signoff run signoff/vco.toml` spec 2 of 2 in 31 s, its
-slip in 6 s. Every figure of its `values.csv` is the 8-core run's, digit for digit.
+**Two cores, the final run of this cut.** `.ci/run` on a clean clone of commit a695db0 under
+`taskset -c 0,1` (so `signoff run -j 2`), empty HOME, nothing else running on the machine (23:02
+to 00:11 UTC): green; `make test` **4109 s (68.5 minutes)**, 132.2 processor-minutes (GNU time over
+`make test`: 7843 s user, 88 s system). Both configurations SIGNOFF PASS: `signoff run
+signoff/pll.toml` spec 34 of 34 in 3592 s, planted slips 3 of 3 in 402 s; `signoff run
+signoff/vco.toml` SIGNOFF PASS. **This misses the 60 minutes that CI aims at on two cores, by 8.5
+minutes** (the cut before took 45.5 minutes): the loop bench now runs twice a corner, N = 8 and
+N = 4, each in the band that the controller's search reaches (its own band-search passes at the
+VINT reset level before the presets), at most 25 ps a step in both (46.7 processor-minutes against
+22.9); the supply bench runs the same band search (14.3 against 11.0); the PFD and pump bench finds
+the controller's band in each sample (18.4 against 12.0); the regulator's and DAC's new devices cost
+a little in every bench that holds them. Not yet cut: the N = 4 run's step bound (50 ps read its
+static phase error 5 ps off, the deck's header), a shorter N = 8 run (its window 1.0 us after the N
+step read the offsets' spread 38.9 ps at ss against 3.5: working-tree runs build/me/loop-t18-tt,
+-ss of a clone of commit c3fdcfd, not kept), sharing one band search between the loop and supply
+benches (each bench reads nothing of another's).
 
-**Eight cores.** `.ci/run` on a clean clone of commit c8a6477 (the same sources: aa4f40c adds
-README only), empty HOME, the machine otherwise idle but for a reader of files: green; `make test`
-**1035 s (17.3 minutes)**, 96.3 processor-minutes (GNU time: 5700 s user, 76 s system); pll's spec
-check 764 s and planted slips 186 s, vco's 15 s and 6 s; SIGNOFF PASS on both. A later 8-core
-`.ci/run` on a clean clone of commit c8e8e36 (the final sources: the noise bench's root buffer
-taken from the characterisation's copy and an unused Icarus build of the model's controller
-removed, every figure of its values.csv the same as the runs above) took **1220 s (20.3
-minutes)** for the same work, 110.6 processor-minutes (GNU time: 6535 s user, 100 s system), with
-nothing else of this project running: the same runs cost 15% more processor time on the machine
-then, and 8 cores land either side of the 20 minutes aimed at (spec check 867 s, planted slips
-208 s).
+**Eight cores.** `.ci/run` on a clean clone of commit c3fdcfd (the same circuits and benches as
+a695db0 but for the logic bench's expectations of the pump table and the loop bench's band pass,
+both fixed since), empty HOME: red, its logic bench failing on the pump table's old words (and with
+it the planted slip band_search_compare, which needs the bench to pass without it); `make test`
+stopped after `signoff run signoff/pll.toml` (spec 33 of 34 in 1049 s, slips 2 of 3 in 268 s), so
+`signoff/vco.toml` did not run: **1383 s (23.1 minutes)**, 134.8 processor-minutes, over the 20
+minutes aimed at. The logic bench alone, rerun on that build with commit 4600ed3's bench files:
+`failures = 0`.
 
-**Before this cut.** A review's two-core run of commit b23ccea (`.ci/run` under `taskset -c 0,1`,
-other simulations on the machine's other six cores): 8805 s (146.8 minutes) for `make test`,
-277.6 processor-minutes. The 8-core CI run of commit 8efd0c6 (the same sources as cffe47a):
-1812 s (30.2 minutes). The earlier two-core record, commit e207fd3: 4491 s (74.9 minutes).
+**Before this cut.** The two-core run of commit aa4f40c (the second cut's circuits): 2727 s (45.5
+minutes), 87.4 processor-minutes; the 8-core runs of commits c8a6477 and c8e8e36: 1035 s and 1220 s.
+A review's two-core run of commit b23ccea: 8805 s (146.8 minutes).
 
-What made it cheaper (each bench's header states the tolerance that its figures keep, and the
+In the cut before this one, what made the sign-off cheaper (each bench's header states the tolerance that its figures keep, and the
 closing figures are in section "Results"): the clock tree's root buffer, a bench load, with its 40
 parallel devices joined into 4 of the same multiplicity in the characterisation and in the
 oscillator, drawn-block, loop, supply and noise decks (the same circuit; the mismatch benches keep
@@ -375,39 +364,40 @@ wrap` writes; the wall time of a run from the first to the last change of the fi
 folder). A run is one corner and temperature (or one mismatch sample); a planted slip reruns its
 bench. Processor minutes count the simulators and tools alone, not the Tcl and Python between
 them; the flow's own OpenROAD and Yosys runs start from the flow's install path, outside the
-wrappers, so its line counts only its timing and KLayout runs (its wall time is about one core's,
-two while routing). The last column is the 8-core CI run of commit 10b3337's wall time summed
-(this README before this cut; the same circuits).
+wrappers. The last column is the two-core run of commit aa4f40c (the cut before). The 8-core
+columns are commit c3fdcfd's red run (its logic bench and the slip that reruns it ran as they do
+when they pass).
 
-| bench | runs | longest wall, 2 cores (min) | wall, summed, 2 cores (min) | processor, 2 cores (min) | longest wall, 8 cores (min) | processor, 8 cores (min) | wall, summed, 8 cores, before (min) |
+| bench | runs | longest wall, 2 cores (min) | wall, summed, 2 cores (min) | processor, 2 cores (min) | longest wall, 8 cores (min) | processor, 8 cores (min) | processor, 2 cores, before (min) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| bias | 6 | 0.1 | 0.3 | 0.3 | 0.1 | 0.3 | 0.5 |
-| div | 6 | 1.2 | 5.6 | 5.6 | 1.9 | 6.4 | 15.3 |
-| duty | 26 | 0.1 | 1.7 | 1.7 | 0.1 | 2.1 | 8.5 |
-| fault band_search_compare (bench logic) | 1 | 4.1 | 4.1 | 3.3 | 2.8 | 3.3 | 3.4 |
-| fault bias_startup_left_out (bench bias) | 6 | 0.1 | 0.5 | 0.2 | 0.1 | 0.2 | 0.3 |
-| fault dac_prop_msb_leg (bench model) | 3 | 4.0 | 9.4 | 4.8 | 1.8 | 4.8 | 5.0 |
-| flow | 1 | 4.9 | 4.9 | 0.2 | 5.2 | 0.2 | 7.4 |
-| logic | 1 | 3.5 | 3.5 | 2.5 | 2.7 | 2.8 | 4.8 |
-| loop | 3 | 7.7 | 22.0 | 22.9 | 7.8 | 24.4 | 38.9 |
-| model | 3 | 1.9 | 4.4 | 4.4 | 1.9 | 4.8 | 8.5 |
-| noise | 1 | 3.6 | 3.6 | 3.5 | 3.4 | 3.9 | 6.1 |
-| pfdcp | 20 | 0.7 | 12.0 | 12.0 | 0.9 | 14.2 | 40.9 |
-| supply | 3 | 4.3 | 11.8 | 11.0 | 4.8 | 11.6 | 26.0 |
-| vco | 6 | 0.6 | 2.9 | 2.9 | 0.7 | 3.4 | 6.9 |
-| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  | 0.1 |  | 0.1 |  |
-| all of the above |  |  |  | 75.4 |  | 82.4 | 174.1 (with vcox) |
+| bias | 6 | 0.1 | 0.3 | 0.3 | 0.1 | 0.3 | 0.3 |
+| div | 6 | 2.1 | 8.4 | 8.0 | 1.9 | 6.6 | 5.6 |
+| duty | 26 | 0.1 | 2.8 | 2.8 | 0.1 | 2.8 | 1.7 |
+| fault band_search_compare (bench logic) | 1 | 4.2 | 4.2 | 3.4 | 3.7 | 4.4 | 3.3 |
+| fault bias_startup_left_out (bench bias) | 6 | 0.1 | 0.5 | 0.3 | 0.1 | 0.3 | 0.2 |
+| fault dac_prop_msb_leg (bench model) | 3 | 4.4 | 11.0 | 5.8 | 2.7 | 7.0 | 4.8 |
+| flow | 1 | 5.7 | 5.7 | 0.2 | 6.8 | 0.3 | 0.2 |
+| logic | 1 | 4.4 | 4.4 | 3.0 | 3.7 | 3.4 | 2.5 |
+| loop | 3 | 16.6 | 42.9 | 46.7 | 12.0 | 45.9 | 22.9 |
+| model | 3 | 2.4 | 5.8 | 6.0 | 3.9 | 6.7 | 4.4 |
+| noise | 1 | 4.5 | 4.5 | 4.0 | 5.7 | 5.0 | 3.5 |
+| pfdcp | 20 | 1.3 | 18.4 | 18.4 | 1.0 | 16.9 | 12.0 |
+| supply | 3 | 8.3 | 18.1 | 14.3 | 8.0 | 15.8 | 11.0 |
+| vco | 6 | 0.7 | 3.4 | 3.4 | 0.8 | 3.5 | 2.9 |
+| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  |  | 0.1 |  | 0.1 | 0.1 |
+| all of the above |  |  |  | 116.8 |  | 118.9 | 75.4 |
 
-`signoff/vco.toml` (the drawn block alone): vcox, 6 runs, longest 0.1 minute on 2 cores (0.2 on
-8), 0.8 processor-minutes; signoff's extraction, DRC and LVS 0.2 (0.3 on 8).
+
+`signoff/vco.toml` (the drawn block alone), two-core run: vcox, 6 runs, longest 0.2 minute, 0.9
+processor-minutes; signoff's extraction, DRC and LVS 0.3.
 
 Each bench's `minutes` in `signoff/pll.toml` and `signoff/vco.toml` is at least twice its longest
-run on two cores above (loop 60 against 7.7, supply 25 against 4.3, noise 35 against 3.6, model 30
-against 4.0 under its planted slip, flow 45 against 4.9, logic 30 against 4.1 under its planted
-slip, div 6 against 1.2, pfdcp 6 against 0.7 (one sample's run), vco 4 against 0.6, duty 2 against
-0.1, bias 2 against 0.1, vcox 5 against 0.1), so that a busy machine slows CI without failing it.
-On two cores the sign-off leaves 14.5 of CI's 60 minutes for the extractions of the blocks still
-to be drawn.
+run on two cores above (loop 60 against 16.6, supply 25 against 8.3, noise 35 against 4.5, model 30
+against 4.4 under its planted slip, flow 45 against 5.7, logic 30 against 4.4, div 6 against 2.1,
+pfdcp 6 against 1.3 (one sample's run), vco 4 against 0.7, duty 2 against 0.1, bias 2 against 0.1),
+so that a busy machine slows CI without failing it. On two cores the sign-off now leaves none of
+CI's 60 minutes for the extractions of the blocks still to be drawn: the run's cost is the next
+work before the pump group is drawn.
 
 ## Set-up and the commands
 
