@@ -148,8 +148,8 @@ resistors, R_M = 4, the sink side's ratio of 4 in the pfet mirror, the tail doub
 DAC's integral legs doubled and one integral word for every N (ICPI = 6), the loop and PFD-and-pump
 benches at the band and VINT that the controller's band search and retries reach at each corner
 (N = 8 and N = 4), the bias re-centred (R1 L = 5.3 um), ebb_vco redrawn to the new regulator. Before:
-the CI run of commit b23ccea (the second cut's circuits; the same figures as the 8-core CI run of
-commit c8a6477, build/signoff/pll of /work/base's run); after: the 8-core CI run of commit c3fdcfd
+the `make times` run of commit b23ccea (/work/base, build/signoff/pll: the second cut's circuits,
+the same figures as the 8-core CI run of commit c8a6477); after: the 8-core CI run of commit c3fdcfd
 (`.ci/run` on a clean clone, empty HOME; its logic bench failed on expectations written for the pump
 table before this cut, which commit 4600ed3 fixed: the bench rerun on that run's build with commit
 4600ed3's files read `failures = 0`; every other figure as printed, and the same in the two-core
