@@ -119,21 +119,9 @@ proc bench::emit {name value {fmt %.6g}} {
 }
 
 # The pump words by N, as the controller's table (rtl/ebb_pump_table.sv, or PATH) states them:
-# every N from 4 to 8 exactly once, or an error.
+# every N from 4 to 8 exactly once, or an error (char::pump_table, the table's one reader).
 proc bench::pump_table {{path {}}} {
-    variable root
-    if {$path eq ""} { set path [file join $root rtl ebb_pump_table.sv] }
-    if {![file readable $path]} { fail "cannot read $path" }
-    set f [open $path]; set text [read $f]; close $f
-    set table {}
-    foreach {- n i p} [regexp -all -inline {4'd([0-9])\s*:\s*begin\s*icpi\s*=\s*4'd([0-9]+)\s*;\s*icpp\s*=\s*4'd([0-9]+)\s*;\s*end} $text] {
-        if {[dict exists $table $n]} { fail "$path: N = $n is in the table twice" }
-        dict set table $n [list $i $p]
-    }
-    foreach n {4 5 6 7 8} {
-        if {![dict exists $table $n]} { fail "$path: no row for N = $n" }
-    }
-    return $table
+    return [char::pump_table $path]
 }
 
 # The loop's linear operating point at band B and VINT V with the words ICPI, ICPP, for

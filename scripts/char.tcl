@@ -1922,25 +1922,39 @@ proc char::kick_window {tk} {
     return [list [expr {$tk + $kick_width - $kick_win}] [expr {$tk + $kick_width}]]
 }
 
-# The pump words {ICPI ICPP} of N in the controller's table (rtl/ebb_pump_table.sv, or PATH):
-# its row "4'dN: begin icpi = 4'dI; icpp = 4'dP; end", exactly once.
-proc char::pump_words {n {path {}}} {
+# The controller's pump table (rtl/ebb_pump_table.sv, or PATH) as a dict N -> {ICPI ICPP}: its
+# rows "4'dN: begin icpi = 4'dI; icpp = 4'dP; end", every N from 4 to 8 exactly once, each word 1 to
+# 15, or an error. The one reader of the table: bench::pump_table (benches/model.tcl) returns it.
+proc char::pump_table {{path {}}} {
     variable root
     if {$path eq ""} {
         set path [file join $root rtl ebb_pump_table.sv]
     }
-    set text [read_text $path "the pump table"]
-    set rows [regexp -all -inline "4'd$n\\s*:\\s*begin\\s*icpi\\s*=\\s*4'd(\[0-9\]+)\\s*;\\s*icpp\\s*=\\s*4'd(\[0-9\]+)\\s*;\\s*end" $text]
-    if {[llength $rows] != 3} {
-        fail "$path: [expr {[llength $rows] / 3}] rows for N = $n (one expected)"
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "the pump table: no readable file $path (cannot read it)"
     }
-    set out [lmap x [lrange $rows 1 2] {scan $x %d}]
-    foreach w $out {
-        if {$w < 1 || $w > 15} {
-            fail "$path: N = $n: word $w is not 1..15"
+    set text [read_text $path "the pump table"]
+    set table {}
+    set count {}
+    foreach {- n i p} [regexp -all -inline {4'd([0-9])\s*:\s*begin\s*icpi\s*=\s*4'd([0-9]+)\s*;\s*icpp\s*=\s*4'd([0-9]+)\s*;\s*end} $text] {
+        dict incr count $n
+        dict set table $n [lmap x [list $i $p] {scan $x %d}]
+    }
+    dict for {n k} $count {
+        if {$k > 1} { fail "$path: N = $n is in the table twice ($k rows for N = $n, one expected)" }
+    }
+    foreach n {4 5 6 7 8} {
+        if {![dict exists $table $n]} { fail "$path: no row for N = $n (0 rows for N = $n, one expected)" }
+        foreach w [dict get $table $n] {
+            if {$w < 1 || $w > 15} { fail "$path: N = $n: word $w is not 1..15" }
         }
     }
-    return $out
+    return $table
+}
+
+# The pump words {ICPI ICPP} of N in the controller's table (char::pump_table of PATH).
+proc char::pump_words {n {path {}}} {
+    return [dict get [pump_table $path] $n]
 }
 
 # I_P, the kick's amplitude (A): the mean of the proportional pump's up and down currents at word
