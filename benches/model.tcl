@@ -45,24 +45,26 @@
 # transistors), twice, each in the band that the controller's band search and retries reach at the
 # corner (the deck's own passes: an operating point at the VINT reset level, the band-search block's
 # SAR on open-loop passes with VINT_RST high, a band step where the VINT for the target lies
-# outside the control range) and from a preset VINT with a 1 ns phase error: N = 8 (N step 7 to 8
-# at 0.3 us, to 2.3 us, at most 25 ps a step; its passes stop at their edges and it saves only the
+# outside the control range) and from a preset VINT with a 1 ns phase error: N = 8 (its figures'
+# window the last 50 REF cycles before the N step at 1.3 us, then N = 7 to 1.6 us for the model
+# comparison's N step, at most 25 ps a step; its passes stop at their edges and it saves only the
 # vectors that it reads), started beside the characterisation (one characterisation deck at a
 # time, so that two ngspice runs go at once), and N = 4 (400 MHz, the pump table's words, to
 # 1.3 us, at most 25 ps a step, in the folder loop_n4), started once the characterisation, the
 # model's build and its two cold starts are done. It prints (scripts/loop_figures.tcl over the last
-# 50 REF cycles of each run) locked and static_phase_error_ps as the worse of the two runs
+# 50 REF cycles before N = 8's N step and before N = 4's end) locked and static_phase_error_ps as the worse of the two runs
 # (bench::worse) and each run's as locked_n8, locked_n4, static_phase_error_n8_ps,
 # static_phase_error_n4_ps, with offset_drift_nN_ps, band_search_nN, band_nN, vint_reset_nN,
-# vint_preset_nN and vint_lock_nN (VINT's time mean over the window); the N = 8 run's figures
+# vint_preset_nN and vint_lock_nN (VINT's time mean over the window), vint_nstep_n8 (the passes'
+# VINT for N = 7, after the N step, printed, not judged); the N = 8 run's figures
 # under the names they have always had (the offsets, fout, the deterministic period_pkpk_ps and
 # ref_spur_dbc, power_mw) and the N = 4 run's with _n4; the characterisation's band by the same
 # rule (band_char_nN) and the model's cold start with the controller (band_model_nN,
 # vint_model_nN); runs the model from the N = 8 run's preset (band, VINT, pump words, REF and
 # enable times, the first FB edge after the enable) and compares the two (scripts/compare.tcl):
 # phase_step_err_pct and n_step_err_pct, with the table loop_vs_model.txt for the overlay plot;
-# and runs the model on from each run's preset to 5.3 us: model_offset_end_nN_ps (the model's
-# offset mean over the run's window) beside model_offset_settled_nN_ps (over the last 50 REF
+# and runs the model on from each run's preset to 5.3 us at the run's N (N = 8 held, with no N
+# step): model_offset_end_nN_ps (the model's offset mean over the run's window) beside model_offset_settled_nN_ps (over the last 50 REF
 # cycles before 5.3 us), how far each window still lies from the static value.
 #
 # Tolerance kept against commit c0152f7 (the characterisation with the kit's 40-device root buffer,
@@ -275,8 +277,8 @@ proc bench::model_bench {dir params} {
 # The loop bench's two transistor runs (benches/loop.sp made a deck by scripts/loop_deck.tcl),
 # each in the band that the controller's band search and retries reach (the deck's own passes at
 # the reset level) and locked from a preset VINT with REF leading by 1 ns:
-#   n8  N step 7 to 8 at 0.3 us (loop.sp's own values: no options), to 2.3 us, at most 25 ps a
-#       step; in the run folder itself (loop.sp, loop.log, loop_edges.txt): the figures of N = 8,
+#   n8  N = 8 to the N step at 1.3 us, the figures' window the 50 REF cycles before it, then N = 7
+#       to 1.6 us (loop.sp's own values: no options), at most 25 ps a step; in the run folder itself (loop.sp, loop.log, loop_edges.txt): the figures of N = 8,
 #       the power, the deterministic jitter and the model comparison
 #   n4  N = 4 throughout (400 MHz; the N step put after the run), the pump table's words for N = 4,
 #       to n4_tstop, at most n4_tstep a step (25 ps, as at N = 8: at 50 ps, 50 steps of the 400 MHz
@@ -374,11 +376,11 @@ proc bench::time_mean {data name t0 t1} {
 # deck's passes chose: a dict of the lock figures, band_search, band, vint_reset, vint_preset
 # (vint_end, VINT for the target), vint_start, vint_lock (VINT's time mean over the window),
 # power_mw, and data (the edge file's columns).
-proc bench::loop_run_figures {dir log target_mhz} {
+proc bench::loop_run_figures {dir log target_mhz {tend ""}} {
     set vdd [env SIGNOFF_VDD]
-    set fig [loopfig::from_dir $dir $vdd $target_mhz 100 50]
+    set fig [loopfig::from_dir $dir $vdd $target_mhz 100 50 $tend]
     foreach {key name} {band_search band_search band band_preset vint_reset vint_reset
-                        vint_preset vint_end vint_start vint_start power_mw power_mw} {
+                        vint_preset vint_start vint_nstep vint_end power_mw power_mw} {
         dict set fig $key [require_printed $log $name]
     }
     set data [edges::read_wrdata [file join $dir loop_edges.txt]]
@@ -401,7 +403,7 @@ proc bench::emit_loop {f8 f4} {
         emit static_phase_error_n${n}_ps [dict get $f static_phase_error_ps] %.3f
         emit offset_drift_n${n}_ps [dict get $f offset_drift_ps] %.3f
     }
-    emit vint_start_n8 [dict get $f8 vint_start] %.4f
+    emit vint_nstep_n8 [dict get $f8 vint_nstep] %.4f
     emit locked [worse locked [dict get $f8 locked] [dict get $f4 locked]] %d
     emit static_phase_error_ps [worse max [dict get $f8 static_phase_error_ps] [dict get $f4 static_phase_error_ps]] %.3f
     foreach name {offset_mean_ps offset_spread_ps offset_abs_max_ps} {
@@ -465,6 +467,7 @@ proc bench::model_tail {dir name params log data n0 n1 t_n1 tend icpi icpp targe
 
 proc bench::loop_bench {dir} {
     variable root
+    variable model_settle
     set deck8 [loop_deck $dir]
     set dir4 [file join $dir loop_n4]
     file mkdir $dir4
@@ -485,13 +488,14 @@ proc bench::loop_bench {dir} {
     }
     set chan4 [start_deck $dir4 loop.sp loop.log]
     finish_deck $chan8 $log8 "the transistor loop at N = 8"
-    set f8 [loop_run_figures $dir $log8 800]
+    lassign [loop_words] icpi icpp t_nstep tstop tedge n_now n_end
+    # the figures' window ends at the N step, which comes after it
+    set f8 [loop_run_figures $dir $log8 800 $t_nstep]
     # the model from the N = 8 run's preset
     set band [dict get $f8 band]
-    set vp [dict get $f8 vint_start]
+    set vp [dict get $f8 vint_preset]
     set tref [require_printed $log8 tr]
     set ten [require_printed $log8 ten_main]
-    lassign [loop_words] icpi icpp t_nstep tstop tedge
     # the deck's REF pulse starts at tr; its VDD/2 crossing, which the model's tref names, is half
     # an edge later
     set tref [expr {$tref + $tedge / 2.0}]
@@ -499,10 +503,12 @@ proc bench::loop_bench {dir} {
     set tfb [first_rise [dict get $f8 data] v(fb) $th $ten]
     if {$tfb eq ""} { fail "the transistor loop at N = 8 has no FB edge after the enable" }
     set mfile [model::run $dir model_loop $params [dict create logic 0 tstop $tstop fref [dict get $params fref] \
-        tref $tref band [expr {int($band)}] n 7 n2 8 t_n2 $t_nstep t_en $ten icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
+        tref $tref band [expr {int($band)}] n $n_now n2 $n_end t_n2 $t_nstep t_en $ten icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
     set cmp [compare::compare [file join $dir loop_edges.txt] $mfile $ten $t_nstep [env SIGNOFF_VDD] [file join $dir loop_vs_model.txt]]
     # the model run on from the N = 8 preset to model_settle, while the N = 4 run goes on
-    set tail8 [model_tail $dir model_tail_n8 $params $log8 [dict get $f8 data] 7 8 $t_nstep $tstop $icpi $icpp 800]
+    # (N = 8 held: the model's offset over the run's window, which ends at the N step, against
+    # the model settled at N = 8)
+    set tail8 [model_tail $dir model_tail_n8 $params $log8 [dict get $f8 data] $n_now $n_now $model_settle $t_nstep $icpi $icpp 800]
     finish_deck $chan4 $log4 "the transistor loop at N = 4"
     set f4 [loop_run_figures $dir4 $log4 400]
     set o4 [loop_n4_options]
@@ -530,7 +536,7 @@ proc bench::loop_bench {dir} {
 # The loop deck's pump words, its N-step and stop times and REF's edge time, from its own .param
 # lines.
 proc bench::loop_words {} {
-    foreach name {icpi icpp t_nstep tstop tedge} {
+    foreach name {icpi icpp t_nstep tstop tedge n_now n_end} {
         lappend out [model::spice_number [char::loop_param $name]]
     }
     return $out
