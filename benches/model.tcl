@@ -50,7 +50,8 @@
 # comparison's N step, at most 25 ps a step; its passes stop at their edges and it saves only the
 # vectors that it reads), started beside the characterisation (one characterisation deck at a
 # time, so that two ngspice runs go at once), and N = 4 (400 MHz, the pump table's words, to
-# 1.3 us, at most 25 ps a step, in the folder loop_n4), started once the characterisation, the
+# 1.0 us from its lock point, REF on the feedback edge, at most 25 ps a step, in the folder
+# loop_n4), started once the characterisation, the
 # model's build and its two cold starts are done. It prints (scripts/loop_figures.tcl over the last
 # 50 REF cycles before N = 8's N step and before N = 4's end) locked and static_phase_error_ps as the worse of the two runs
 # (bench::worse) and each run's as locked_n8, locked_n4, static_phase_error_n8_ps,
@@ -276,16 +277,22 @@ proc bench::model_bench {dir params} {
 
 # The loop bench's two transistor runs (benches/loop.sp made a deck by scripts/loop_deck.tcl),
 # each in the band that the controller's band search and retries reach (the deck's own passes at
-# the reset level) and locked from a preset VINT with REF leading by 1 ns:
-#   n8  N = 8 to the N step at 1.3 us, the figures' window the 50 REF cycles before it, then N = 7
-#       to 1.6 us (loop.sp's own values: no options), at most 25 ps a step; in the run folder itself (loop.sp, loop.log, loop_edges.txt): the figures of N = 8,
+# the reset level) and locked from a preset VINT:
+#   n8  REF leading by 1 ns (the model comparison's phase step), N = 8 to the N step at 1.3 us, the
+#       figures' window the 50 REF cycles before it, then N = 7 to 1.6 us (loop.sp's own values: no
+#       options), at most 25 ps a step; in the run folder itself (loop.sp, loop.log, loop_edges.txt): the figures of N = 8,
 #       the power, the deterministic jitter and the model comparison
 #   n4  N = 4 throughout (400 MHz; the N step put after the run), the pump table's words for N = 4,
-#       to n4_tstop, at most n4_tstep a step (25 ps, as at N = 8: at 50 ps, 50 steps of the 400 MHz
-#       cycle, the static phase error read 5 ps more at tt); in the folder loop_n4
-#       of the run folder; its lock figures and the others with the suffix _n4
+#       REF on the feedback edge (no lead: no comparison reads this run, so it starts at its lock
+#       point, as the supply bench's run does), to n4_tstop = 1.0 us, the window 0.5 to 1.0 us, at
+#       most n4_tstep a step (25 ps, as at N = 8: at 50 ps, 50 steps of the 400 MHz cycle, the static
+#       phase error read 5 ps more at tt); in the folder loop_n4 of the run folder; its lock figures
+#       and the others with the suffix _n4. With REF 1 ns ahead and the run to 1.3 us, as before,
+#       the window's offsets still drifted by 2.0 / 7.3 / 1.2 ps at tt / ss / ff; from the lock point
+#       to 1.0 us they drift by 1.9 / 0.9 / 0.9 ps (note "Loop bench: the N = 4 run from its lock
+#       point")
 namespace eval bench {
-    variable n4_tstop 1.3e-6
+    variable n4_tstop 1.0e-6
     variable n4_tstep 25e-12
 }
 
@@ -294,8 +301,8 @@ proc bench::loop_n4_options {} {
     variable n4_tstop
     variable n4_tstep
     lassign [dict get [pump_table] 4] icpi icpp
-    return [dict create icpi $icpi icpp $icpp n_start 4 n_end 4 t_nstep 10e-6 tstop $n4_tstop \
-        tmeas 500e-9 tstep $n4_tstep]
+    return [dict create icpi $icpi icpp $icpp n_start 4 n_end 4 t_nstep 10e-6 ref_lead 0 \
+        tstop $n4_tstop tmeas 500e-9 tstep $n4_tstep]
 }
 
 # benches/loop.sp as a deck of this run (scripts/loop_deck.tcl: the header, the cells of

@@ -125,8 +125,8 @@ proc tests::test_loop_band_pass_stops_same {} {
 }
 
 # The N = 4 run's deck: N = 4 from the start and after (no N step within the run), the pump
-# table's words for N = 4, the run's end and window, the step bound of 50 ps on the control line
-# that every tran of the deck reads; a step bound out of range fails.
+# table's words for N = 4, REF with no lead, the run's end and window, the step bound of 25 ps on
+# the control line that every tran of the deck reads; a step bound out of range fails.
 proc tests::test_loop_n4_options {} {
     set f [open [file join [root] benches loop.sp]]; set text [read $f]; close $f
     set o [bench::loop_n4_options]
@@ -139,7 +139,9 @@ proc tests::test_loop_n4_options {} {
         {^let nstart_c = 4$} "N from the start" \
         {^let nend_c = 4$} "N after" \
         {^let tstep_c = 2.5e-11$} "the step bound" \
-        {^\.param t_en=40n t_nstep=1e-05 tstop=1.3e-06 tmeas=5e-07$} "no N step in the run, tstop, tmeas"] {
+        {^\.param tref=5n ref_lead=0$} "REF on the feedback edge (.param)" \
+        {^let lead_c = 0$} "REF on the feedback edge (control)" \
+        {^\.param t_en=40n t_nstep=1e-05 tstop=1e-06 tmeas=5e-07$} "no N step in the run, tstop, tmeas"] {
         if {![regexp -line $pattern $out]} { error "$what: no line matching $pattern" }
     }
     if {!([dict get $o t_nstep] > [dict get $o tstop])} { error "the N step within the N = 4 run" }
