@@ -1,5 +1,6 @@
-* ebb-anchor loop bench: the whole PLL on transistors, from preset codes to lock at N x 100 MHz (800 MHz
-* here; 400 MHz in the loop bench's second run)
+* ebb-anchor loop bench: the whole PLL on transistors, from preset codes to lock at N x 100 MHz (here
+* the model comparison's run: the phase step at N = 7 and the N step from 7 to 8; the loop bench's
+* lock runs at N = 8 and N = 4 are this deck with options)
 *
 * ebb_pll_core with every analog block as transistors (the drawn regulated ring ebb_vco as
 * extracted from its layout, the other blocks as their leaf cells' xschem netlists with the kit's
@@ -16,43 +17,41 @@
 *   reset level   an operating point with VINT_RST high: VINT where the reset follower holds it
 *                 while the controller searches (vint_reset; the characterisation's vint_rst)
 *   band search   the controller's: a three-step SAR from band 4 keeping each bit while the band's
-*                 frequency is at or above the target (nstart_c x 100 MHz), then the band b found
+*                 frequency is at or above the target (nend_c x 100 MHz), then the band b found
 *                 against b + 1, the nearer the target kept, b on a tie (band 0 when even band 0 is
 *                 below the target, band 7 when band 7 is at or above it): the characterisation's
 *                 rule for its operating points, "the band whose sweep frequency at vint_rst is
 *                 nearest the target, the lower code on a tie". Each band tried has one open-loop
 *                 pass (PFD_EN low) with VINT_RST high, VINT starting at the reset level, N = 4:
 *                 the ring's frequency is 4 x FB's (3 or 4 passes)
-*   pass 1 and 2  open loop, VINT_RST low, N = nstart_c (the N whose lock the run judges: FB near
-*                 100 MHz at the target), in the search's band, VINT held on C_INT at
+*   pass 1 and 2  open loop, VINT_RST low, N = nend_c (FB near 100 MHz at the target), in the
+*                 search's band, VINT held on C_INT at
 *                 1.05 V and at 1.15 V: the feedback frequency at each gives the VINT preset for
 *                 nstart_c and nend_c x 100 MHz (vint_start, vint_end) by interpolation; where
-*                 vint_start lies above the control range (or below it) the preset band moves to
-*                 the next faster (or slower) band, as far as it must, and passes 1 and 2 are made
-*                 again in each: the controller's retries (its sequencer steps the band by one when
-*                 the loop has not locked in it, in the first retry's direction only)
-*   pass 3        open loop at vint_start, N = nstart_c: the time of a feedback edge, so that REF
-*                 can be placed ref_lead (1 ns) ahead of it
+*                 vint_end lies above the control range (or below it) the preset band moves to the
+*                 next faster (or slower) band, as far as it must, and passes 1 and 2 are made again
+*                 in each: the controller's retries (its sequencer steps the band by one when the
+*                 loop has not locked in it, in the first retry's direction only)
+*   pass 3        open loop at vint_start: the time of a feedback edge, so that REF can be placed
+*                 ref_lead (1 ns) ahead of it
 *                 Each pass reads FB's second and fourth rising edges and stops at the fourth (the
 *                 control block's stop conditions, an edge at a time), never later than its 80 ns
 *                 (60 ns for pass 3); what it computes is that of the whole pass, point for point.
-*   main run      the same start, N = 8; PFD_EN rises 2 ns before that REF edge (about 45 ns in)
-*                 and the loop pulls in the 1 ns phase error (the model comparison's largest
-*                 departure comes about 0.1 us in) and settles at 800 MHz: the figures' window is
-*                 the last 50 REF cycles before t_nstep = 1.3 us, 1.25 us after the enable, as in
-*                 the N = 4 run; power_mw is read over the same window. At t_nstep N0..N3 step from
-*                 1000 to 0111 (N = 8 to 7) by 100 ps data edges, and the run ends 0.3 us later
-*                 (tstop = 1.6 us): the model comparison's N step, whose largest departure comes
-*                 within 20 ns of the step (in the runs of the step from 7 to 8 at 0.3 us that this
-*                 order replaced, the departure over 0.3 us after the step equalled that over the
-*                 whole 2 us after it at tt, ss and ff: the two-core CI run of commit a695db0).
-*                 The order (the window before the N step, not 1.5 us after it) takes 0.7 us off
-*                 the run (note "Loop bench: the N = 8 run's window before its N step").
-* The loop bench's second run (benches/model.tcl, bench::loop_n4_options): N = 4 throughout (the N
-* step after the run), the pump table's words for N = 4, tstop 1.3 us, at most 25 ps a step as
-* here; the same band search, passes and 1 ns lead. The step's bound is set by the PFD's and pumps'
-* edges, not by the ring's cycle: hand runs of that deck at tt (build/me/n4step50, n4step25,
-* n4step12) read static_phase_error_ps 30.599 / 25.569 / 22.219 and offset_spread_ps 20.07 / 2.80 /
+*   main run      the same start; PFD_EN rises 2 ns before that REF edge (about 45 ns in) and the
+*                 loop pulls in the 1 ns phase error (over by about 0.15 us: the model comparison's
+*                 largest departure comes about 0.1 us in); at t_nstep = 0.3 us N0..N3 step from
+*                 0111 to 1000 (N = 7 to 8) by 100 ps data edges, and the run ends at tstop =
+*                 0.6 us: the model comparison's N step, whose largest departure comes within 20 ns
+*                 of the step (in the two-core CI run of commit a695db0, where this run went on to
+*                 2.3 us for the lock's figures, the departure over the 0.3 us after the step
+*                 equalled that over the whole 2 us after it at tt, ss and ff: n_step_err_pct 6.02 /
+*                 5.19 / 4.96). Up to 0.6 us the run is that run, point for point.
+* The loop bench's lock runs (benches/model.tcl, bench::loop_lock_options): N = 8 and N = 4
+* throughout (the N step after the run), the pump table's words for that N, REF on the feedback edge
+* (ref_lead 0), tstop 1.0 us, at most 25 ps a step as here; the same band search and passes. The
+* step's bound is set by the PFD's and pumps' edges, not by the ring's cycle: hand runs of the N = 4
+* deck at tt (build/me/n4step50, n4step25, n4step12; then with REF 1 ns ahead and the run to
+* 1.3 us) read static_phase_error_ps 30.599 / 25.569 / 22.219 and offset_spread_ps 20.07 / 2.80 /
 * 3.61 at 50 / 25 / 12.5 ps, 149 / 217 / 422 s of processor time: the figure moves by 3.4 ps from 25
 * to 12.5 ps, which the bench does not pay for (nor at N = 8, not run at 12.5 ps).
 * Trap, at most 25 ps a step: 50 steps of the 800 MHz cycle, through every pass and the whole main
@@ -61,7 +60,9 @@
 * simulated period follows the step's rule, and the loop is still settling when the window opens
 * (note "Loop and supply decks: the step cannot be left free outside the windows that are read").
 * The deck saves only the vectors that it and the figures read.
-* Tolerance: where the band is unchanged (ss: band 0 before and after) the figures moved by the
+* Tolerance (of the deck as it was, to 2.3 us, its figures then the N = 8 lock's; since, see
+* benches/model.tcl and the note "Loop bench: the lock judged in runs of its own"): where the band
+* is unchanged (ss: band 0 before and after) the figures moved by the
 * preset alone (passes 1 and 2 at N = 8 in place of 7): the reference run of commit b23ccea (band 3
 * preset, its walk to band 0) read static_phase_error_ps 53.840, offset_spread_ps 82.953,
 * period_pkpk_ps 9.413, ref_spur_dbc -42.57, power_mw 4.1801, phase_step_err_pct 8.35,
@@ -70,20 +71,19 @@
 * c9cde16). Extraction of ebb_vco with the other blocks' schematics. With the kit's 40-device root
 * buffer (before it was joined, the same circuit) the offsets within 0.01 ps and fout within
 * 0.01 ppm.
-* Options: the values below are the loop bench's N = 8 run. scripts/loop_deck.tcl makes this deck
-* with other values of a few of them (the pump words, N from the main run's start and after
+* Options: the values below are the loop bench's comparison run. scripts/loop_deck.tcl makes this
+* deck with other values of a few of them (the pump words, N from the main run's start and after
 * t_nstep, REF's lead, tstop, tmeas, the step bound tstep, a step of the IP's supply, a grid that
-* bounds the time step in given windows) for the loop bench's N = 4 run, the supply bench
-* (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl), each with N the same from the
-* start and after its step (N = nstart_c = nend_c); the band search runs at N = 4 whatever the
-* options, its target nstart_c x 100 MHz, and passes 1 to 3 at N = nstart_c.
-* The loop bench reads loop_edges.txt (scripts/loop_figures.tcl: locked and static_phase_error_ps
-* over the last 50 REF cycles before t_nstep, or before the run's end where t_nstep lies after it);
-* this deck prints power_mw over the same time (tmeas before t_nstep or tstop), and the band
+* bounds the time step in given windows) for the loop bench's lock runs, the supply bench
+* (benches/supply.tcl) and the sweep over N (scripts/sweep_n.tcl); the band search runs at N = 4
+* whatever the options, its target nend_c x 100 MHz, and passes 1 and 2 at N = nend_c.
+* The loop bench reads each lock run's loop_edges.txt (scripts/loop_figures.tcl: locked and
+* static_phase_error_ps over the last 50 REF cycles) and the comparison run's (scripts/compare.tcl);
+* the deck prints power_mw over the last tmeas of the run (a lock run's window), and the band
 * search's and passes' choices: vint_reset, search_f_mhz_bB (the ring's frequency at the reset
 * level in each band tried), band_search, band_preset, vint_start, vint_end.
-* Run time (processor, /usr/bin/time of signoff sim, -j 1, the machine loaded): the whole loop bench
-* at tt 554 s before the band search (build/me/loop-base-tt, commit 7e53852: band 3, three passes)
+* Run time (processor, /usr/bin/time of signoff sim, -j 1, the machine loaded), of the bench as it
+* was with this deck to 2.3 us and the N = 4 run to 1.3 us: the whole loop bench at tt 554 s before the band search (build/me/loop-base-tt, commit 7e53852: band 3, three passes)
 * and 845 s with it and the N = 4 run (build/me/loop-fin2-tt, commit 9e3b6b8: this deck at N = 8
 * in band 0 with an operating point and seven passes, the N = 4 run in band 7 with six, the model's
 * cold starts and its runs on to 5.3 us); 775 s at ss and 857 s at ff (build/me/loop-fin-ss,
@@ -109,11 +109,11 @@
 * VINT_RST: 1 holds the reset (the band search's passes), 0 releases it
 .param vrst=0
 * N on N3..N0: n_now until t_nstep, n_end after it; the control block sets both before each run
-* (passes 1 to 3 at nstart_c, the main run from nstart_c to nend_c)
-.param n_now=8 n_end=7
+* (the passes at N = 7, the main run from nstart_c to nend_c)
+.param n_now=7 n_end=8
 * REF's first edge (set by pass 3), its lead on the feedback, the enable and the N step
 .param tref=5n ref_lead=1n
-.param t_en=40n t_nstep=1.3u tstop=1.6u tmeas=500n
+.param t_en=40n t_nstep=0.3u tstop=0.6u tmeas=500n
 * a step of the IP's supply: by the fraction dvdd of vdd at t_vup, rising in t_vrise, and back at
 * t_vdown; none here (dvdd = 0, and both times after tstop)
 .param dvdd=0 t_vup=10u t_vdown=20u t_vrise=1n
@@ -198,14 +198,12 @@ Ctree tree 0 200f
 
 .control
 set num_threads=1
-* the control language cannot read .param values: these repeat fref, ref_lead, t_en, tstop,
-* t_nstep, tmeas (scripts/loop_deck.tcl sets lead_c, tstop_c, tnstep_c and tmeas_c with the .param
-* values that they repeat)
+* the control language cannot read .param values: these repeat fref, ref_lead, t_en, tstop, tmeas
+* (scripts/loop_deck.tcl sets lead_c, tstop_c and tmeas_c with the .param values that they repeat)
 let fref_c = 100e6
 let lead_c = 1e-9
 let ten_c = 40e-9
-let tstop_c = 1.6e-6
-let tnstep_c = 1.3e-6
+let tstop_c = 0.6e-6
 let tmeas_c = 500e-9
 set tstop_s = $&tstop_c
 * the bound on the time step, every pass and the main run: 50 steps of the 800 MHz cycle here
@@ -215,12 +213,12 @@ let tstep_c = 25e-12
 set tstep_s = $&tstep_c
 * N: in the open-loop passes of the band search (npass_c: the divider's fastest FB, so that the
 * slowest band's fourth FB edge comes soonest; the ring's frequency is npass_c times FB's), from
-* the main run's start (nstart_c, the N whose lock the run judges: also in passes 1 to 3, where FB
-* then runs near 100 MHz at the target, its second to fourth edges 20 to 40 ns in) and after
-* t_nstep (nend_c: the model comparison's N step, after the figures' window)
+* the main run's start (and in pass 3: nstart_c) and after t_nstep (nend_c, at least nstart_c; also
+* in passes 1 and 2, where FB then runs near 100 MHz at the target, its second to fourth edges
+* 20 to 40 ns in)
 let npass_c = 4
-let nstart_c = 8
-let nend_c = 7
+let nstart_c = 7
+let nend_c = 8
 set npass_s = $&npass_c
 set nstart_s = $&nstart_c
 set nend_s = $&nend_c
@@ -231,7 +229,7 @@ set va_s = $&va_c
 set vb_s = $&vb_c
 * vectors that live through every pass (made here, in the constants' plot, before any analysis:
 * a vector first made after an analysis belongs to that analysis's plot and is lost with it)
-let ftgt = fref_c*nstart_c
+let ftgt = fref_c*nend_c
 let fband = vector(8)*0 - 1
 let sb = 4
 let code = 0
@@ -266,7 +264,7 @@ set vth_s = $&vth
 * when band 7 is at or above it), on the ring's frequency at the reset level: each band tried has
 * an open-loop pass, PFD_EN low, VINT_RST high (VINT starting at vint_reset, held there by the
 * reset follower), N = npass_c, FB's second to fourth rising edges; each band once (fband, -1
-* until measured). The target is nstart_c x 100 MHz. Each pass runs until FB's fourth rising edge,
+* until measured). The target is nend_c x 100 MHz. Each pass runs until FB's fourth rising edge,
 * at most 80 ns (the second and fourth edges at N = 4 with the ring at 210 MHz). The first stop
 * (time > 0) sets the later stops; then the pass runs on from stop to stop, FB below vth, above,
 * below ... until its fourth rising edge, where it is left (a new pass or the main run starts
@@ -371,21 +369,21 @@ print nsrch
 let band_search = bsel
 print band_search
 * ---- band search: end
-* Passes 1 and 2: open loop (VINT_RST low, VINT held on C_INT) at N = nstart_c in the preset band
-* at two VINT values, the feedback frequency at each; VINT for nstart_c x 100 MHz (vint_start: 800
-* MHz in the loop bench) and for nend_c x 100 MHz (vint_end: 700 MHz) by linear interpolation. At
+* Passes 1 and 2: open loop (VINT_RST low, VINT held on C_INT) at N = nend_c in the preset band
+* at two VINT values, the feedback frequency at each; VINT for nstart_c x 100 MHz (vint_start: 700
+* MHz in the loop bench) and for nend_c x 100 MHz (vint_end: 800 MHz) by linear interpolation. At
 * N = 4 with the ring near 800 MHz (FB's edges 10 to 20 ns in, the ring and its regulator not yet
 * settled from the operating point) the passes read FB about 1.8% fast at tt in band 0, and the
 * supply bench's loop was not locked by its step (note "Loop bench: judged in the band where the
 * controller locks"). The
-* preset band starts at the search's; where its vint_start lies above the control range the next
+* preset band starts at the search's; where its vint_end lies above the control range the next
 * faster band is tried (and so on down to band 0), where below it the next slower one (up to
 * band 7): the controller's retries, which step the band by one when the loop has not locked in
 * the band, in the direction of the first retry only; passes 1 and 2 are made again in each band
-* tried. vint_end is printed, not judged here. The passes' stops as the search's.
+* tried. vint_start is printed, not judged here. The passes' stops as the search's.
 alterparam vrst=0
-alterparam n_now=$nstart_s
-alterparam n_end=$nstart_s
+alterparam n_now=$nend_s
+alterparam n_end=$nend_s
 let band_preset = bsel
 while searching = 1
   set bp_s = $&band_preset
@@ -455,11 +453,11 @@ while searching = 1
   meas tran fb_t1 when v(fb)=$vth_s rise=2
   meas tran fb_t2 when v(fb)=$vth_s rise=4
   let fb2 = 2/(fb_t2 - fb_t1)
-  let vint_start = $va_s + (fref_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
-  let vint_end = $va_s + (fref_c*nend_c/nstart_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+  let vint_start = $va_s + (fref_c*nstart_c/nend_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
+  let vint_end = $va_s + (fref_c - $fa_s)*($vb_s - $va_s)/(fb2 - $fa_s)
   let searching = 0
   let ntry = ntry + 1
-  if vint_start > $vhi_s
+  if vint_end > $vhi_s
     if band_preset > 0
       if bdir < 1
         let band_preset = band_preset - 1
@@ -468,7 +466,7 @@ while searching = 1
       end
     end
   end
-  if vint_start < $vlo_s
+  if vint_end < $vlo_s
     if band_preset < 7
       if bdir > -1
         let band_preset = band_preset + 1
@@ -546,14 +544,9 @@ set wr_vecnames
 * the edges and voltages that the figures read; P1 (the ring node that drives the output buffer)
 * and the IP's supply besides, for the supply bench's reading of the buffer's delay
 wrdata loop_edges.txt v(ref) v(fb) v(clk_out) v(vint) v(xdut.vc) v(xdut.p1) v(vdd_ip)
-let tw1 = tstop_c
-if tnstep_c < tstop_c
-  let tw1 = tnstep_c
-end
-let tm1 = tw1 - tmeas_c
+let tm1 = tstop_c - tmeas_c
 set tm1_s = $&tm1
-set tw1_s = $&tw1
-meas tran ivdd avg i(vsup) from=$tm1_s to=$tw1_s
+meas tran ivdd avg i(vsup) from=$tm1_s to=$tstop_s
 let power_mw = -ivdd*v(vdd_ip)[0]*1000
 print power_mw
 .endc

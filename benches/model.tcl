@@ -42,31 +42,35 @@
 #                  at that VINT, over I_I); N = 5, 6 and 7 at the band that the search's rule picks
 #                  (scripts/char.tcl's operating points) rather than from a model run
 # Bench loop goes on to the corner's whole transistor loop (benches/loop.sp: every analog block on
-# transistors), twice, each in the band that the controller's band search and retries reach at the
-# corner (the deck's own passes: an operating point at the VINT reset level, the band-search block's
-# SAR on open-loop passes with VINT_RST high, a band step where the VINT for the target lies
-# outside the control range) and from a preset VINT with a 1 ns phase error: N = 8 (its figures'
-# window the last 50 REF cycles before the N step at 1.3 us, then N = 7 to 1.6 us for the model
-# comparison's N step, at most 25 ps a step; its passes stop at their edges and it saves only the
-# vectors that it reads), started beside the characterisation (one characterisation deck at a
-# time, so that two ngspice runs go at once), and N = 4 (400 MHz, the pump table's words, to
-# 1.0 us from its lock point, REF on the feedback edge, at most 25 ps a step, in the folder
-# loop_n4), started once the characterisation, the
-# model's build and its two cold starts are done. It prints (scripts/loop_figures.tcl over the last
-# 50 REF cycles before N = 8's N step and before N = 4's end) locked and static_phase_error_ps as the worse of the two runs
-# (bench::worse) and each run's as locked_n8, locked_n4, static_phase_error_n8_ps,
-# static_phase_error_n4_ps, with offset_drift_nN_ps, band_search_nN, band_nN, vint_reset_nN,
-# vint_preset_nN and vint_lock_nN (VINT's time mean over the window), vint_nstep_n8 (the passes'
-# VINT for N = 7, after the N step, printed, not judged); the N = 8 run's figures
-# under the names they have always had (the offsets, fout, the deterministic period_pkpk_ps and
-# ref_spur_dbc, power_mw) and the N = 4 run's with _n4; the characterisation's band by the same
-# rule (band_char_nN) and the model's cold start with the controller (band_model_nN,
-# vint_model_nN); runs the model from the N = 8 run's preset (band, VINT, pump words, REF and
-# enable times, the first FB edge after the enable) and compares the two (scripts/compare.tcl):
-# phase_step_err_pct and n_step_err_pct, with the table loop_vs_model.txt for the overlay plot;
-# and runs the model on from each run's preset to 5.3 us at the run's N (N = 8 held, with no N
-# step): model_offset_end_nN_ps (the model's offset mean over the run's window) beside model_offset_settled_nN_ps (over the last 50 REF
-# cycles before 5.3 us), how far each window still lies from the static value.
+# transistors), in three runs, each in the band that the controller's band search and retries reach
+# at the corner (the deck's own passes: an operating point at the VINT reset level, the band-search
+# block's SAR on open-loop passes with VINT_RST high, a band step where the VINT for the target lies
+# outside the control range; each pass stops at its edges, and each run saves only the vectors that
+# it reads), at most 25 ps a step:
+#   the lock runs, N = 8 (800 MHz, folder loop_n8) and N = 4 (400 MHz, folder loop_n4), each with
+#       the pump table's words for its N, from its lock point (REF on the feedback edge that the
+#       passes find) to 1.0 us, its window the last 50 REF cycles (0.5 to 1.0 us): N = 8's started
+#       beside the characterisation (one characterisation deck at a time, so that two ngspice runs
+#       go at once), N = 4's once it has ended;
+#   the comparison run (loop.sp's own values, in the run folder itself): REF 1 ns ahead of the
+#       feedback at N = 7 in the band for 800 MHz, the N step from 7 to 8 at 0.3 us, the run to
+#       0.6 us (the specification's phase step and N step in the one run), started once the
+#       characterisation, the model's build and its two cold starts are done.
+# It prints (scripts/loop_figures.tcl over each lock run's window) locked and static_phase_error_ps
+# as the worse of the two lock runs (bench::worse) and each run's as locked_n8, locked_n4,
+# static_phase_error_n8_ps, static_phase_error_n4_ps, with offset_drift_nN_ps, band_search_nN,
+# band_nN, vint_reset_nN, vint_preset_nN and vint_lock_nN (VINT's time mean over the window); the
+# N = 8 run's figures under the names they have always had (the offsets, fout, the deterministic
+# period_pkpk_ps and ref_spur_dbc, power_mw) and the N = 4 run's with _n4; the characterisation's
+# band by the same rule (band_char_nN) and the model's cold start with the controller
+# (band_model_nN, vint_model_nN); runs the model from the comparison run's preset (band_cmp,
+# vint_cmp_start, pump words, REF and enable times, the first FB edge after the enable) and
+# compares the two (scripts/compare.tcl): phase_step_err_pct and n_step_err_pct, with the table
+# loop_vs_model.txt for the overlay plot (and loop_offsets.txt, the comparison run's offset at each
+# REF edge, for the lock-transient plot); and runs the model on from each lock run's preset to
+# 5.3 us at its N: model_offset_end_nN_ps (the model's offset mean over the run's window) beside
+# model_offset_settled_nN_ps (over the last 50 REF cycles before 5.3 us), how far each window
+# still lies from the static value (note "Loop bench: the lock judged in runs of its own").
 #
 # Tolerance kept against commit c0152f7 (the characterisation with the kit's 40-device root buffer,
 # PFD runs to 28 ns and more decks, the controller Verilated; its tolerances: scripts/char.tcl's
@@ -275,34 +279,42 @@ proc bench::model_bench {dir params} {
 
 # ---- the transistor loop
 
-# The loop bench's two transistor runs (benches/loop.sp made a deck by scripts/loop_deck.tcl),
-# each in the band that the controller's band search and retries reach (the deck's own passes at
-# the reset level) and locked from a preset VINT:
-#   n8  REF leading by 1 ns (the model comparison's phase step), N = 8 to the N step at 1.3 us, the
-#       figures' window the 50 REF cycles before it, then N = 7 to 1.6 us (loop.sp's own values: no
-#       options), at most 25 ps a step; in the run folder itself (loop.sp, loop.log, loop_edges.txt): the figures of N = 8,
-#       the power, the deterministic jitter and the model comparison
-#   n4  N = 4 throughout (400 MHz; the N step put after the run), the pump table's words for N = 4,
-#       REF on the feedback edge (no lead: no comparison reads this run, so it starts at its lock
-#       point, as the supply bench's run does), to n4_tstop = 1.0 us, the window 0.5 to 1.0 us, at
-#       most n4_tstep a step (25 ps, as at N = 8: at 50 ps, 50 steps of the 400 MHz cycle, the static
-#       phase error read 5 ps more at tt); in the folder loop_n4 of the run folder; its lock figures
-#       and the others with the suffix _n4. With REF 1 ns ahead and the run to 1.3 us, as before,
-#       the window's offsets still drifted by 2.0 / 7.3 / 1.2 ps at tt / ss / ff; from the lock point
-#       to 1.0 us they drift by 1.9 / 0.9 / 0.9 ps (note "Loop bench: the N = 4 run from its lock
-#       point")
+# The loop bench's lock runs (benches/loop.sp made a deck by scripts/loop_deck.tcl), each in the
+# band that the controller's band search and retries reach (the deck's own passes at the reset
+# level): N the same throughout (the N step put after the run), the pump table's words for N, REF
+# on the feedback edge (no lead: the comparison reads the comparison run alone, so each lock run
+# starts at its lock point, as the supply bench's run does), to lock_tstop = 1.0 us, the window 0.5
+# to 1.0 us, at most lock_tstep a step (25 ps: at 50 ps, 50 steps of the 400 MHz cycle, the N = 4
+# run's static phase error read 5 ps more at tt). The comparison run is loop.sp's own (no options).
+# Before, the N = 8 figures came from the comparison run itself, run on to 2.3 us so that its
+# window opened 1.5 us after the N step, and N = 4's from a run with REF 1 ns ahead to 1.3 us: the
+# windows' offsets still drifted there (N = 4: 2.0 / 7.3 / 1.2 ps at tt / ss / ff; from the lock
+# point to 1.0 us: 1.9 / 0.9 / 0.9 ps; note "Loop bench: the N = 4 run from its lock point").
 namespace eval bench {
-    variable n4_tstop 1.0e-6
-    variable n4_tstep 25e-12
+    variable lock_tstop 1.0e-6
+    variable lock_tstep 25e-12
 }
 
-# The N = 4 run's options for loopdeck (the words from the pump table).
-proc bench::loop_n4_options {} {
-    variable n4_tstop
-    variable n4_tstep
-    lassign [dict get [pump_table] 4] icpi icpp
-    return [dict create icpi $icpi icpp $icpp n_start 4 n_end 4 t_nstep 10e-6 ref_lead 0 \
-        tstop $n4_tstop tmeas 500e-9 tstep $n4_tstep]
+# A lock run's options for loopdeck at N (4 or 8; the words from the pump table).
+proc bench::loop_lock_options {n} {
+    variable lock_tstop
+    variable lock_tstep
+    if {$n ni {4 8}} { fail "loop_lock_options: N = $n is not 4 or 8" }
+    lassign [dict get [pump_table] $n] icpi icpp
+    return [dict create icpi $icpi icpp $icpp n_start $n n_end $n t_nstep 10e-6 ref_lead 0 \
+        tstop $lock_tstop tmeas 500e-9 tstep $lock_tstep]
+}
+
+# The comparison run's REF-to-FB offset at each REF edge, for the lock-transient plot
+# (DIR/loop_offsets.txt: "t_ref_s offset_s", as scripts/loop_figures.tcl writes it for a run).
+proc bench::step_offsets {dir data th} {
+    set ref [edges::rising $data v(ref) $th]
+    set fb [edges::rising $data v(fb) $th]
+    set f [open [file join $dir loop_offsets.txt] w]
+    foreach tr $ref o [loopfig::offsets $ref $fb] {
+        puts $f [format "%.9e %.9e" $tr $o]
+    }
+    close $f
 }
 
 # benches/loop.sp as a deck of this run (scripts/loop_deck.tcl: the header, the cells of
@@ -383,11 +395,11 @@ proc bench::time_mean {data name t0 t1} {
 # deck's passes chose: a dict of the lock figures, band_search, band, vint_reset, vint_preset
 # (vint_end, VINT for the target), vint_start, vint_lock (VINT's time mean over the window),
 # power_mw, and data (the edge file's columns).
-proc bench::loop_run_figures {dir log target_mhz {tend ""}} {
+proc bench::loop_run_figures {dir log target_mhz} {
     set vdd [env SIGNOFF_VDD]
-    set fig [loopfig::from_dir $dir $vdd $target_mhz 100 50 $tend]
+    set fig [loopfig::from_dir $dir $vdd $target_mhz 100 50]
     foreach {key name} {band_search band_search band band_preset vint_reset vint_reset
-                        vint_preset vint_start vint_nstep vint_end power_mw power_mw} {
+                        vint_preset vint_end vint_start vint_start power_mw power_mw} {
         dict set fig $key [require_printed $log $name]
     }
     set data [edges::read_wrdata [file join $dir loop_edges.txt]]
@@ -410,7 +422,6 @@ proc bench::emit_loop {f8 f4} {
         emit static_phase_error_n${n}_ps [dict get $f static_phase_error_ps] %.3f
         emit offset_drift_n${n}_ps [dict get $f offset_drift_ps] %.3f
     }
-    emit vint_nstep_n8 [dict get $f8 vint_nstep] %.4f
     emit locked [worse locked [dict get $f8 locked] [dict get $f4 locked]] %d
     emit static_phase_error_ps [worse max [dict get $f8 static_phase_error_ps] [dict get $f4 static_phase_error_ps]] %.3f
     foreach name {offset_mean_ps offset_spread_ps offset_abs_max_ps} {
@@ -474,54 +485,67 @@ proc bench::model_tail {dir name params log data n0 n1 t_n1 tend icpi icpp targe
 
 proc bench::loop_bench {dir} {
     variable root
-    variable model_settle
-    set deck8 [loop_deck $dir]
-    set dir4 [file join $dir loop_n4]
-    file mkdir $dir4
-    set deck4 [loop_deck $dir [file join $dir4 loop.sp] [loop_n4_options]]
-    # two ngspice runs at a time at most: the N = 8 run beside the characterisation (one deck at a
-    # time) and the model's build, then beside the N = 4 run and the model's comparison run
-    set log8 [file join $dir loop.log]
-    set log4 [file join $dir4 loop.log]
-    set chan8 [start_deck $dir loop.sp loop.log]
+    # the model comparison's run (loop.sp's own values) in the run folder itself; the lock runs at
+    # N = 8 and N = 4 in their folders
+    set deckc [loop_deck $dir]
+    foreach n {8 4} {
+        set dirn($n) [file join $dir loop_n$n]
+        file mkdir $dirn($n)
+        loop_deck $dir [file join $dirn($n) loop.sp] [loop_lock_options $n]
+        set logn($n) [file join $dirn($n) loop.log]
+    }
+    set logc [file join $dir loop.log]
+    # two ngspice runs at a time at most: the N = 8 lock run beside the characterisation (one deck
+    # at a time), the model's build and its cold starts, then beside the comparison run; the N = 4
+    # lock run once the N = 8 one has ended
+    set chan8 [start_deck $dirn(8) loop.sp loop.log]
     set params [char::run $dir 1]
     model::build $dir
     # the model's cold starts with the controller (bench model's), for the band and VINT where the
     # controller's own counts put the loop: printed beside the deck's choice (a few seconds of the
-    # model, before the N = 4 run starts)
+    # model)
     set cold [dict create]
     foreach {n case} {8 0 4 1} {
         dict set cold $n [cold_start $dir $params $case $n [expr {100.0 * $n}] 20e-6]
     }
-    set chan4 [start_deck $dir4 loop.sp loop.log]
-    finish_deck $chan8 $log8 "the transistor loop at N = 8"
-    lassign [loop_words] icpi icpp t_nstep tstop tedge n_now n_end
-    # the figures' window ends at the N step, which comes after it
-    set f8 [loop_run_figures $dir $log8 800 $t_nstep]
-    # the model from the N = 8 run's preset
-    set band [dict get $f8 band]
-    set vp [dict get $f8 vint_preset]
-    set tref [require_printed $log8 tr]
-    set ten [require_printed $log8 ten_main]
+    set chanc [start_deck $dir loop.sp loop.log]
+    finish_deck $chan8 $logn(8) "the transistor loop at N = 8"
+    set chan4 [start_deck $dirn(4) loop.sp loop.log]
+    set f8 [loop_run_figures $dirn(8) $logn(8) 800]
+    finish_deck $chanc $logc "the transistor loop's phase and N steps"
+    # the model from the comparison run's preset
+    set band [require_printed $logc band_preset]
+    set vp [require_printed $logc vint_start]
+    set tref [require_printed $logc tr]
+    set ten [require_printed $logc ten_main]
+    lassign [loop_words] icpi icpp t_nstep tstop tedge
     # the deck's REF pulse starts at tr; its VDD/2 crossing, which the model's tref names, is half
     # an edge later
     set tref [expr {$tref + $tedge / 2.0}]
     set th [expr {[env SIGNOFF_VDD] / 2.0}]
-    set tfb [first_rise [dict get $f8 data] v(fb) $th $ten]
-    if {$tfb eq ""} { fail "the transistor loop at N = 8 has no FB edge after the enable" }
+    set datac [edges::read_wrdata [file join $dir loop_edges.txt]]
+    step_offsets $dir $datac $th
+    set tfb [first_rise $datac v(fb) $th $ten]
+    if {$tfb eq ""} { fail "the transistor loop's phase and N steps: no FB edge after the enable" }
     set mfile [model::run $dir model_loop $params [dict create logic 0 tstop $tstop fref [dict get $params fref] \
-        tref $tref band [expr {int($band)}] n $n_now n2 $n_end t_n2 $t_nstep t_en $ten icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
+        tref $tref band [expr {int($band)}] n 7 n2 8 t_n2 $t_nstep t_en $ten icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
     set cmp [compare::compare [file join $dir loop_edges.txt] $mfile $ten $t_nstep [env SIGNOFF_VDD] [file join $dir loop_vs_model.txt]]
-    # the model run on from the N = 8 preset to model_settle, while the N = 4 run goes on
-    # (N = 8 held: the model's offset over the run's window, which ends at the N step, against
-    # the model settled at N = 8)
-    set tail8 [model_tail $dir model_tail_n8 $params $log8 [dict get $f8 data] $n_now $n_now $model_settle $t_nstep $icpi $icpp 800]
-    finish_deck $chan4 $log4 "the transistor loop at N = 4"
-    set f4 [loop_run_figures $dir4 $log4 400]
-    set o4 [loop_n4_options]
-    set tail4 [model_tail $dir model_tail_n4 $params $log4 [dict get $f4 data] 4 4 [dict get $o4 t_nstep] \
-        [dict get $o4 tstop] [dict get $o4 icpi] [dict get $o4 icpp] 400]
+    # the model run on from each lock run's preset to model_settle, at the run's N
+    foreach n {8 4} {
+        set o [loop_lock_options $n]
+        if {$n == 4} {
+            finish_deck $chan4 $logn(4) "the transistor loop at N = 4"
+            set f4 [loop_run_figures $dirn(4) $logn(4) 400]
+        }
+        set f [set f$n]
+        set tail$n [model_tail $dir model_tail_n$n $params $logn($n) [dict get $f data] $n $n [dict get $o t_nstep] \
+            [dict get $o tstop] [dict get $o icpi] [dict get $o icpp] [expr {100 * $n}]]
+    }
     emit_loop $f8 $f4
+    # the comparison run's preset: its band (the same search and passes as the N = 8 lock run's)
+    # and VINT for 700 MHz, where its N = 7 starts
+    emit band_cmp [expr {int(round($band))}] %d
+    emit vint_cmp_start $vp %.4f
     foreach {n t} [list 8 $tail8 4 $tail4] {
         emit model_offset_end_n${n}_ps [lindex $t 0] %.3f
         emit model_offset_settled_n${n}_ps [lindex $t 1] %.3f
@@ -543,7 +567,7 @@ proc bench::loop_bench {dir} {
 # The loop deck's pump words, its N-step and stop times and REF's edge time, from its own .param
 # lines.
 proc bench::loop_words {} {
-    foreach name {icpi icpp t_nstep tstop tedge n_now n_end} {
+    foreach name {icpi icpp t_nstep tstop tedge} {
         lappend out [model::spice_number [char::loop_param $name]]
     }
     return $out

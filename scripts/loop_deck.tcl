@@ -19,14 +19,10 @@
 # Each option sets the lines of loop.sp named here, and each of those must be found exactly once
 # (a .param value by its name on a .param line, a control vector by its "let NAME = VALUE" line):
 #   icpi, icpp               .param icpi, icpp            the pump words
-#   n_start                  let nstart_c                 N from the main run's start, the N
-#                                                          whose lock the deck presets and judges
-#                                                          (the band search's target, passes 1 to
-#                                                          3); a whole number, 4 to 8
-#   n_end                    let nend_c                   N after t_nstep; a whole number, 4 to 8
-#   t_nstep                  .param t_nstep, let tnstep_c the N step's time (s): the figures'
-#                                                          window and power_mw end there when it
-#                                                          comes before tstop; a deck with no N
+#   n_start                  let nstart_c                 N from the main run's start (and in
+#                                                          pass 3); a whole number, 4 to 8
+#   n_end                    let nend_c                   N after t_nstep; 4 to 8, at least n_start
+#   t_nstep                  .param t_nstep               the N step's time (s); a deck with no N
 #                                                          step puts it after tstop, so that the N
 #                                                          pins' PWL corners (breakpoints) fall
 #                                                          outside the run
@@ -62,7 +58,7 @@ namespace eval loopdeck {
         icpp     {icpp {}}
         n_start  {{} nstart_c}
         n_end    {{} nend_c}
-        t_nstep  {t_nstep tnstep_c}
+        t_nstep  {t_nstep {}}
         ref_lead {ref_lead lead_c}
         tstop    {tstop tstop_c}
         tmeas    {tmeas tmeas_c}
@@ -152,6 +148,17 @@ proc loopdeck::apply {text options} {
     }
     if {[dict size $grid] > 0} {
         set text [set_grid $text $grid]
+    }
+    # the deck's N from the main run's start and after t_nstep, as now set
+    foreach vec {nstart_c nend_c} {
+        if {![regexp -line "^let $vec = (\\S+)\\s*\$" $text - n($vec)]} {
+            fail "benches/loop.sp: no control line \"let $vec = ...\""
+        }
+    }
+    set ns $n(nstart_c)
+    set ne $n(nend_c)
+    if {$ne < $ns} {
+        fail "n_end ($ne) is below n_start ($ns): the deck's band rule takes n_end's VINT as the higher"
     }
     return $text
 }

@@ -296,9 +296,8 @@ proc loopfig::run {argv} {
 
 # The figures of the run whose edge file is DIR/loop_edges.txt, edges at VDD / 2; writes
 # DIR/loop_offsets.txt (the loop bench reads its runs at N = 8 and N = 4 here, each in its own
-# folder). TEND, when given, ends the window there in place of the run's end (the loop bench's
-# N = 8 run: its N step after the window); it must lie within the run.
-proc loopfig::from_dir {dir vdd target_mhz ref_mhz cycles {tend ""}} {
+# folder).
+proc loopfig::from_dir {dir vdd target_mhz ref_mhz cycles} {
     if {![string is double -strict $vdd] || !($vdd > 0)} {
         fail "SIGNOFF_VDD \"$vdd\" is not a positive number"
     }
@@ -310,12 +309,7 @@ proc loopfig::from_dir {dir vdd target_mhz ref_mhz cycles {tend ""}} {
     set ref [edges::rising $data v(ref) $th]
     set fb [edges::rising $data v(fb) $th]
     set clk [edges::rising $data v(clk_out) $th]
-    set tlast [lindex [edges::column $data time] end]
-    if {$tend eq ""} {
-        set tend $tlast
-    } elseif {![string is double -strict $tend] || !($tend > 0) || $tend > $tlast} {
-        fail "the window's end \"$tend\" is not a time within the run (which ends at $tlast s)"
-    }
+    set tend [lindex [edges::column $data time] end]
     edges::require $cycles $ref "REF"
     set fig [figures $ref $fb $clk $tend $target_mhz $ref_mhz $cycles]
     set f [open [file join $dir loop_offsets.txt] w]

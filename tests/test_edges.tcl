@@ -679,37 +679,3 @@ proc tests::test_edges_phase_edges_known {} {
     fails "*do not cover*" { edges::phase_edges $data v(phi) 1e-9 25e-9 } "a window past the rows"
     fails "*no column*" { edges::phase_edges $data v(phase) 1e-9 19e-9 } "a missing column"
 }
-
-# FB at REF + 37 ps up to 555 ns, then at REF + 77 ps (a generator for tests::grid).
-proc tests::sq_two_delays {t} {
-    if {$t < 555e-9} {
-        return [square $t 10e-9 [expr {5e-9 + 37e-12}] 0.3 60e-12 1.8]
-    }
-    return [square $t 10e-9 [expr {5e-9 + 77e-12}] 0.3 60e-12 1.8]
-}
-
-# The window's end (loopfig::from_dir's TEND, the loop bench's N = 8 run: its window before the N
-# step): with TEND at 555 ns the window is the 50 REF edges from 55 to 545 ns (37 ps each); with
-# no TEND, the run's last 50 before its end at 805 ns (from 305 to 795 ns: 25 of 37 ps and 25 of
-# 77 ps, mean 57 ps); a TEND after the run, at 0 or not a number fails.
-proc tests::test_loop_from_dir_window_end {} {
-    set dir [tmpdir]
-    write_wrdata [file join $dir loop_edges.txt] {time v(ref) v(fb) v(clk_out)} \
-        [grid 805e-9 20e-12 [list \
-             [list tests::sq 10e-9 5e-9 0.3 60e-12] \
-             tests::sq_two_delays \
-             [list tests::sq 1.25e-9 0.4e-9 0.45 60e-12]]]
-    set w [loopfig::from_dir $dir 1.8 800 100 50 555e-9]
-    near [dict get $w offset_mean_ps] 37 0.01 "the window before 555 ns: offset_mean_ps"
-    near [dict get $w offset_spread_ps] 0 0.01 "the window before 555 ns: offset_spread_ps"
-    near [dict get $w window_t0] 55.03e-9 1e-13 "the window before 555 ns: its first REF edge"
-    near [dict get $w window_t1] 545.03e-9 1e-13 "the window before 555 ns: its last REF edge"
-    set a [loopfig::from_dir $dir 1.8 800 100 50]
-    near [dict get $a offset_mean_ps] 57 0.01 "the run's end: offset_mean_ps"
-    near [dict get $a offset_spread_ps] 40 0.01 "the run's end: offset_spread_ps"
-    near [dict get $a window_t1] 795.03e-9 1e-13 "the run's end: the last REF edge"
-    fails "*not a time within the run*" { loopfig::from_dir $dir 1.8 800 100 50 900e-9 } "an end after the run"
-    fails "*not a time within the run*" { loopfig::from_dir $dir 1.8 800 100 50 0 } "an end at 0"
-    fails "*not a time within the run*" { loopfig::from_dir $dir 1.8 800 100 50 1.3u } "an end with a SPICE suffix"
-    fails "*fewer than the window's 50*" { loopfig::from_dir $dir 1.8 800 100 50 300e-9 } "an end too early for 50 cycles"
-}

@@ -124,27 +124,31 @@ proc tests::test_loop_band_pass_stops_same {} {
     equal [lindex $blocks 0] [lindex $blocks 1] "the band pass's stops and pass 1's"
 }
 
-# The N = 4 run's deck: N = 4 from the start and after (no N step within the run), the pump
-# table's words for N = 4, REF with no lead, the run's end and window, the step bound of 25 ps on
-# the control line that every tran of the deck reads; a step bound out of range fails.
-proc tests::test_loop_n4_options {} {
+# The lock runs' decks: N from the start and after (no N step within the run), the pump table's
+# words for that N, REF with no lead, the run's end and window, the step bound of 25 ps on the
+# control line that every tran of the deck reads; an N other than 4 and 8 and a step bound out of
+# range fail.
+proc tests::test_loop_lock_options {} {
     set f [open [file join [root] benches loop.sp]]; set text [read $f]; close $f
-    set o [bench::loop_n4_options]
-    lassign [dict get [bench::pump_table] 4] icpi icpp
-    equal [dict get $o icpi] $icpi "ICPI: the table's N = 4 word"
-    equal [dict get $o icpp] $icpp "ICPP: the table's N = 4 word"
-    set out [loopdeck::apply $text $o]
-    foreach {pattern what} [list \
-        "^\\.param band=3 icpi=$icpi icpp=$icpp\$" "pump words" \
-        {^let nstart_c = 4$} "N from the start" \
-        {^let nend_c = 4$} "N after" \
-        {^let tstep_c = 2.5e-11$} "the step bound" \
-        {^\.param tref=5n ref_lead=0$} "REF on the feedback edge (.param)" \
-        {^let lead_c = 0$} "REF on the feedback edge (control)" \
-        {^\.param t_en=40n t_nstep=1e-05 tstop=1e-06 tmeas=5e-07$} "no N step in the run, tstop, tmeas"] {
-        if {![regexp -line $pattern $out]} { error "$what: no line matching $pattern" }
+    foreach n {4 8} {
+        set o [bench::loop_lock_options $n]
+        lassign [dict get [bench::pump_table] $n] icpi icpp
+        equal [dict get $o icpi] $icpi "N = $n: ICPI, the table's word"
+        equal [dict get $o icpp] $icpp "N = $n: ICPP, the table's word"
+        set out [loopdeck::apply $text $o]
+        foreach {pattern what} [list \
+            "^\\.param band=3 icpi=$icpi icpp=$icpp\$" "pump words" \
+            "^let nstart_c = $n\$" "N from the start" \
+            "^let nend_c = $n\$" "N after" \
+            {^let tstep_c = 2.5e-11$} "the step bound" \
+            {^\.param tref=5n ref_lead=0$} "REF on the feedback edge (.param)" \
+            {^let lead_c = 0$} "REF on the feedback edge (control)" \
+            {^\.param t_en=40n t_nstep=1e-05 tstop=1e-06 tmeas=5e-07$} "no N step in the run, tstop, tmeas"] {
+            if {![regexp -line $pattern $out]} { error "N = $n, $what: no line matching $pattern" }
+        }
+        if {!([dict get $o t_nstep] > [dict get $o tstop])} { error "the N step within the N = $n run" }
     }
-    if {!([dict get $o t_nstep] > [dict get $o tstop])} { error "the N step within the N = 4 run" }
+    fails "*is not 4 or 8*" { bench::loop_lock_options 7 } "N = 7"
     # every tran of the deck takes its step bound from tstep_s, none its own
     set trans [regexp -all -inline -line {^\s*tran\s+\S+} $text]
     if {[llength $trans] < 5} { error "benches/loop.sp: [llength $trans] tran lines" }

@@ -120,8 +120,8 @@ proc tests::test_supply_arguments {} {
 }
 
 # The loop deck's options: each sets its lines of the committed benches/loop.sp once, and
-# nothing else changes; an unknown option, a value that is not a number, an N out of range and a
-# line found twice fail; N falling is taken.
+# nothing else changes; an unknown option, a value that is not a number, an N out of range, N
+# falling, and a line found twice fail.
 proc tests::test_supply_loop_deck_options {} {
     set f [open [file join [root] benches loop.sp]]; set text [read $f]; close $f
     set out [loopdeck::apply $text {icpi 9 icpp 8 n_start 4 n_end 4 t_nstep 1e-5 ref_lead 0 tstop 2e-6 tmeas 5e-7 dvdd 0.05 t_vup 5e-7 t_vdown 1e-6 t_vrise 1e-9}]
@@ -133,7 +133,6 @@ proc tests::test_supply_loop_deck_options {} {
         {^let lead_c = 0$} "REF's lead (control)"
         {^\.param t_en=40n t_nstep=1e-05 tstop=2e-06 tmeas=5e-07$} "the N step's time, tstop and tmeas (.param)"
         {^let tstop_c = 2e-06$} "tstop (control)"
-        {^let tnstep_c = 1e-05$} "the N step's time (control)"
         {^let tmeas_c = 5e-07$} "tmeas (control)"
         {^\.param dvdd=0.05 t_vup=5e-07 t_vdown=1e-06 t_vrise=1e-09$} "the supply step"
     } {
@@ -145,17 +144,12 @@ proc tests::test_supply_loop_deck_options {} {
     equal [llength $b] [llength $a] "line count"
     set changed 0
     foreach x $a y $b { if {$x ne $y} { incr changed } }
-    equal $changed 10 "lines changed"
+    equal $changed 9 "lines changed"
     equal [loopdeck::apply $text {}] $text "no options"
     fails "*unknown option \"n\"*" { loopdeck::apply $text {n 8} } "an unknown option"
     fails "*is not a number*" { loopdeck::apply $text {tstop 2u} } "a value with a SPICE suffix"
     fails "*outside the divider's 4 to 8*" { loopdeck::apply $text {n_start 3} } "N = 3"
-    # N falling after the window (the loop bench's N = 8 run: 8, then 7 for the N step) is a deck
-    # like any other: the band rule reads the VINT of N from the start
-    set down [loopdeck::apply $text {n_start 8 n_end 7}]
-    if {![regexp -line {^let nstart_c = 8$} $down] || ![regexp -line {^let nend_c = 7$} $down]} {
-        error "N falling: the deck does not hold N = 8, then 7"
-    }
+    fails "*is below n_start*" { loopdeck::apply $text {n_start 8 n_end 7} } "N falling"
     fails "*is not a whole number*" { loopdeck::apply $text {icpi 7.5} } "a word that is not whole"
     fails "*2 control lines \"let lead_c*" { loopdeck::apply "$text\nlet lead_c = 1e-9\n" {ref_lead 0} } "a line twice"
     fails "*0 .param lines hold dvdd=*" { loopdeck::apply [string map {dvdd=0 dv=0} $text] {dvdd 0.05} } "a .param missing"

@@ -10,7 +10,7 @@ processor-seconds a corner there, a quarter of the loop bench.
 **Cause.** The 1 ns lead is the model comparison's phase step, and the comparison reads the N = 8
 run alone; at N = 4 the lead only adds a pull-in whose slow tail the window then has to wait out
 (at ss the slowest: the transistor loop's tail there is slower than the model's, note "Loop
-bench: the N = 8 run's window before its N step").
+bench: the lock judged in runs of its own").
 
 **Fix (the bench).** The N = 4 run places REF on the feedback edge (ref_lead 0, as the supply
 bench's run does: the passes leave the feedback within about 0.3 % of 100 MHz) and runs to

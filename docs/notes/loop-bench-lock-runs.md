@@ -1,0 +1,30 @@
+# Loop bench: the lock judged in runs of its own
+
+**Seen.** The two-core CI run of commit a695db0 (`.ci/run` on a clean clone under `taskset -c
+0,1`) took 68.5 minutes, over the 60 that CI aims at on two cores. The loop bench was 46.7 of its
+132 processor-minutes, and its N = 8 transistor run the largest single part of it: 481 to 541
+processor-seconds a corner (the run's tools log), a run to 2.3 us at most 25 ps a step.
+
+**Cause.** One run served two purposes. The model comparison needs the specification's phase
+step and N step from 7 to 8 in one run: REF 1 ns ahead at N = 7, N to 8 at 0.3 us. The lock's
+figures (locked, the static phase error, the power, the deterministic jitter at 800 MHz) were read
+from the same run over the last 50 REF cycles before 2.3 us, 1.5 us after the N step, because the
+step's slow tail needs that long to die out (a 12.5 % step of FB's frequency; at ss the window's
+offsets still drifted by -2.7 ps). The comparison itself needs far less: its largest departure
+after the step came within 20 ns of it, and the figure over the 0.3 us after the step equalled that
+over the whole 2 us at tt, ss and ff (n_step_err_pct 6.02 / 5.19 / 4.96, that run's
+loop_vs_model.txt read both ways).
+
+**Tried first, not kept.** The N = 8 run held at 8 from the start with its window before the N
+step (1.3 us) and the step after it, from 8 to 7, to 1.6 us: the same saving, but the
+specification's N step is from 7 to 8 (its use case 3 and the row model_n_step), and the window,
+1.25 us after a 1 ns phase step, still drifted by 3.3 / 7.7 ps at tt / ss (working-tree runs
+build/me/l8-tt, l8-ss, l8-ff of commit d840240, reverted).
+
+**Fix (the bench).** Three runs a corner, each with the deck's own band search and passes: the
+comparison run, loop.sp's own values, ends 0.3 us after its N step (0.6 us: up to there the run of
+before, point for point); the lock is judged in two lock runs, N = 8 and N = 4, each from its lock
+point (REF on the feedback edge that the passes find, as the supply bench's run starts) to 1.0 us,
+the window 0.5 to 1.0 us (the N = 4 run's change and its figures: note "Loop bench: the N = 4 run
+from its lock point"). The runs' simulated time a corner falls from 3.6 us to 2.6 us; the lock
+runs' windows are the better settled. Figures: the closing CI run (README, "Run time").
