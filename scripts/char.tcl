@@ -30,7 +30,10 @@
 #          benches/loop.sp: 3, 7 and 9; N = 8) with VINT at 0 V and P1 at 0 V (the .ic; the ring
 #          is off at VINT = 0) and VINT_RST rising at 1 ns (1 kohm from a bench source, 100 ps
 #          edge), in one deck with the cint run after it (char::deck_core), the run stopping once
-#          VINT passes 80% of vint_rst (rst_stop; at rst_tstop, 40 ns, at the latest):
+#          VINT passes 70% of vint_rst (rst_stop, past the 63.2% that tau_rst reads; at rst_tstop,
+#          40 ns, at the latest; the stop ends the run at the first time point past it, and every
+#          point before is that of the run to 80% of before, build/me/prof/ex against build/me/
+#          ch-base-tt, commit d840240):
 #          vint_rst is VINT's DC value with VINT_RST high (an operating point: nothing but the reset
 #          follower and its bleed sets VINT's DC value), tau_rst the time from VINT_RST's crossing
 #          of VDD/2 to VINT's reaching 63.2% of vint_rst; r_rst = tau_rst / c_int (the resistance of
@@ -95,10 +98,13 @@
 #          PFD_EN high, REF and FB from equal 50-ohm sources (0 to VDD, 80 ps edges, 100 MHz, first
 #          rising edge at 2 ns: zero skew), words ICPI and ICPP of the loop bench (benches/loop.sp:
 #          7 and 9, N = 8's), VINT held at op_vint of N = 8 and VC at op_vc of N = 8 by bench
-#          sources; run to 18 ns, its step bounded by the local truncation error with trtol = 0.01
-#          (100 ps at most: fine steps at the edges alone, where a 2 ps bound over the whole run
-#          took 12 times as long and gave the same figures within 0.16%). Over the REF cycle of
-#          edge 1 (from 5 ns before the edge to 5 ns after; edge 0 at 2 ns, from the operating
+#          sources; run to 17.02 ns (20 ps into the REF and FB falling edges at 17 ns, where edge
+#          1's cycle ends: every time point to 17 ns is that of the run to 18 ns of before, the
+#          q0 runs' waves of build/me/prof/ex against build/me/ch-base-tt at tt, commit d840240,
+#          and nothing after 17 ns is read), its step bounded by the local truncation error with
+#          trtol = 0.01 (100 ps at most: fine steps at the edges alone, where a 2 ps bound over the
+#          whole run took 12 times as long and gave the same figures within 0.16%). Over the REF
+#          cycle of edge 1 (from 5 ns before the edge to 5 ns after; edge 0 at 2 ns, from the operating
 #          point, sets the switch nodes' charge; the runs to 28 ns of before read the mean of the
 #          cycles of edges 1 and 2, which agree with edge 1's within 4e-4 of q0_i, 1e-3 of q0_p
 #          (0.3 and 6 aC), 2e-5 of the reset pulse and 2e-4 of the skews at tt, the runs of
@@ -112,8 +118,9 @@
 #          and VC at band 3's sweep law for that VINT (as the pump sweep's VC), the loop's words
 #          (benches/loop.sp's preset, the pump table's N = 8 row: ICPI = 6, ICPP = 9; they were
 #          ICPI = ICPP = 12, which since the integral legs doubled ran the integral pump at twice
-#          the loop's current, where its up source leaves saturation at ss above 1.1 V), run to 18 ns with the pfd run's step (trtol = 0.01, 100 ps at most; within 0.1%
-#          of a 2 ps bound, closer than the 5 ps bound of before); the charges in the REF cycle of
+#          the loop's current, where its up source leaves saturation at ss above 1.1 V), run to
+#          17.02 ns with the pfd run's step (trtol = 0.01, 100 ps at most; within 0.1% of a 2 ps
+#          bound, closer than the 5 ps bound of before); the charges in the REF cycle of
 #          edge 1, as the pfd run's, give q0_i_list and q0_p_list (the charge shared by the
 #          pumps' switch nodes moves with the output's voltage: C_PS (VDD - OUT) - C_NS OUT).
 #   kick   (char::run's optional measurement kick, which the model bench asks for; the loop and
@@ -123,10 +130,12 @@
 #          cycles before from 8 ns to t_step) with no step, and a current pulse into VC from a
 #          second bench current source (Ikick, on the bench outside ebb_vco as Istep is; no kit
 #          resistor or ideal element is added inside any block) of +I_P (kick_up) or -I_P
-#          (kick_dn): rising at t_step, 0.1 ns edges, 10 ns between its mid-edges, the run to the
-#          end of its falling edge (char::kick_times). I_P is measured, not computed: the mean of
-#          the proportional pump's up and down currents of the pumps measurement at the ICPP word
-#          of N = 8's row of the controller's pump table (rtl/ebb_pump_table.sv, read by
+#          (kick_dn): rising at t_step, 0.1 ns edges, 10 ns between its mid-edges, the run to
+#          20 ps into its falling edge (char::kick_times: kick_past past the window's end, where the
+#          edge starts; every time point to there that of the run to the edge's end of before).
+#          I_P is measured, not computed: the mean of the proportional pump's up and down
+#          currents of the pumps measurement at the ICPP word of N = 8's row of the controller's
+#          pump table (rtl/ebb_pump_table.sv, read by
 #          char::pump_words), by linear interpolation in VINT at op_8's VINT as set (the model's
 #          i_p_n8_ua, ICPP times its quadratic fit of the unit current over every dac_vint at the
 #          cold start's VINT, reads within 0.8% of it: 416.8 against 419.25 uA at tt). For each
@@ -202,7 +211,22 @@
 # (build/me/prof/CORNER-only, the decks of build/me/kick-CORNER by hand); in the second passes'
 # deck they added 7.4, 2.6 and 11.0 s (the deck with and without them side by side,
 # build/me/prof/kick against prof/base at tt, CORNER-kick against CORNER-base: the load moves
-# such pairs by seconds).
+# such pairs by seconds). The runs' ends and saves (the working tree on commit d840240 with them:
+# the PFD and q0 runs to 17.02 ns, the reset run to 70%, the kick runs 20 ps into their falling
+# edge, the core and PFD decks' .save; every figure of the model bench the same to its printed digit at tt, ss and ff,
+# build/me/ch-f-CORNER against the CI run of commit a695db0): each changed deck beside its form of
+# before, the two at once (build/me/prof/pair-CORNER; core, q0, pfd, op, in seconds):
+#   tt  core 6.8 -> 5.4   q0 12.4 -> 9.0   pfd 3.1 -> 1.9   op 30.8 -> 29.3
+#   ss  core 5.7 -> 4.2   q0 7.6 -> 7.0    pfd 1.9 -> 1.7   op 26.9 -> 28.5
+#   ff  core 14.8 -> 13.6 q0 10.2 -> 9.8   pfd 2.8 -> 2.4   op 50.7 -> 45.7
+# (ss's op pair: the same deck but for the kick runs' last 80 ps, so the load's spread between two
+# processes at once, several percent). The sweep, op1 and pumps decks are unchanged. The model
+# bench, signoff sim -j 1, user + system: 133 / 131 / 175 s at tt / ss / ff (build/me/ch-f-CORNER,
+# the machine loaded, load average 7 to 9), 107 / 116 / 239 s for commit d840240 earlier the same
+# night (build/me/ch-base-CORNER): single runs that the load moved by up to 1.5 times (the ff
+# sweep's deck 39 to 67 s in three runs of the same deck), so the pairs above are the measure.
+# What was tried and not taken (source stepping for the operating points): note
+# "Characterisation: runs past their last read, and operating points dearer than their runs".
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 
@@ -234,19 +258,19 @@ namespace eval char {
     # the integral legs doubled, when ICPI 12 ran the integral pump at twice the loop's current)
     variable q0_icpi
     variable q0_icpp
-    variable q0_tstop 18e-9
+    variable q0_tstop 17.02e-9
     variable q0_tmax 100e-12
     variable q0_cycles {1 1}
     # the PFD run at the loop's words: its end, largest step and REF cycles (first and last: edge
     # 1 alone, as the q0 runs); both PFD decks bound their step by the local truncation error with
     # trtol = pfd_trtol, so that the steps are fine at the edges alone
-    variable pfd_tstop 18e-9
+    variable pfd_tstop 17.02e-9
     variable pfd_tmax 100e-12
     variable pfd_cycles {1 1}
     variable pfd_trtol 0.01
     # the reset run: it stops once VINT passes rst_stop of its level (63.2% comes within 6 ns of
     # VINT_RST at every corner), or at rst_tstop
-    variable rst_stop 0.8
+    variable rst_stop 0.7
     variable rst_tstop 40e-9
     # the kick runs (char::run's optional measurement kick): at the N = kick_n operating point,
     # pulses of +-I_P (the proportional pump's current at N = kick_n's words) into VC, kick_width
@@ -255,6 +279,9 @@ namespace eval char {
     variable kick_width 10e-9
     variable kick_edge 0.1e-9
     variable kick_win 2e-9
+    # the kick run ends kick_past into the pulse's falling edge, past the window's end (where that
+    # edge starts): the wave up to there is that of a run to the edge's end
+    variable kick_past 0.02e-9
     variable pool_event {}
 }
 
@@ -1009,6 +1036,7 @@ proc char::deck_rst {ctx} {
     append s "* VINT_RST: a DC source (high for the operating point, then 0) in series with a step at 1 ns\n"
     append s "Vrsta rsts rstm 0\nVrstb rstm 0 pwl(0 0 1n 0 1.1n [fmt $vdd])\nRrst rsts vint_rst 1k\n"
     append s ".ic v(vint)=0\n.options method=trap klu\n"
+    append s "* what the run reads, and nothing else\n.save v(vint) v(vint_rst)\n"
     append s ".control\nset num_threads=1\n"
     append s "alter vrsta dc = [fmt $vdd]\nop\nlet vr = v(vint)\nset vrs = \$&vr\necho vint_rst \$vrs > rst.txt\n"
     append s "* the run stops once VINT passes rst_stop of its level (past the 63.2% that tau_rst reads)\n"
@@ -1056,6 +1084,7 @@ proc char::deck_core {ctx} {
     append s "* iis into VINT from tis for 5 ns (0.1 ns edges): 4 pC at 800 uA\n"
     append s "Iint 0 vint pwl(0 0 {tis} 0 {tis + 0.1n} {iis} {tis + 5n} {iis} {tis + 5.1n} 0)\n"
     append s ".ic v(vint)={vic} v(xdut.p1)=0\n.options method=trap klu\n"
+    append s "* what the runs read, and nothing else\n.save v(vint) v(vint_rst)\n"
     append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append s "* the reset run\n"
     append s "alter vrsta dc = [fmt $vdd]\nop\nlet vr = v(vint)\nset vrs = \$&vr\necho vint_rst \$vrs > rst.txt\n"
@@ -1120,7 +1149,7 @@ proc char::deck_ops {ctx specs} {
             set run [dict create n $n b $b v0 $v0 vc0 $vc0 ts $ts i $i te $te tmax $tmax wave $wave tk 1.0 ik 0]
             if {[info exists kick]} {
                 # a kick run (char::kick_spec): no step; the pulse at the step's time, the run to
-                # the end of its falling edge
+                # kick_past into its falling edge
                 if {$step || !([string is double -strict $kick] && $kick != 0)} {
                     fail "operating-point run $name: a kick of \"$kick\" A with step $step (a nonzero current and no step expected)"
                 }
@@ -1286,6 +1315,7 @@ proc char::deck_pfds {ctx specs {icpi {}} {icpp {}} {tstop {}} {tmax {}}} {
     append s [bit_sources p {icpp0 icpp1 icpp2 icpp3} $icpp $vdd]
     append s "xp vdd_ip 0 ref fb pfd_en vint vc icpi0 icpi1 icpi2 icpi3 icpp0 icpp1 icpp2 icpp3 char_pfd\n"
     append s ".options method=trap klu trtol=[fmt $pfd_trtol]\n"
+    append s "* what the runs read, and nothing else\n.save v(xp.up) v(xp.upb) v(xp.dn) v(xp.dnb) i(vvint) i(vvc) v(ref)\n"
     append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     set first 1
     foreach sp $specs {
@@ -1903,13 +1933,15 @@ proc char::parse_rop {k ctx dir results} {
 # ---------------------------------------------------------------- the kick runs
 
 # The times of a kick run at frequency F: {A TK TE}: the cycles before the pulse from A to TK
-# (op_times's, as the operating point's step), the pulse rising at TK, the run's end TE at the end
-# of its falling edge (TK + kick_width + kick_edge).
+# (op_times's, as the operating point's step), the pulse rising at TK, the run's end TE kick_past
+# into its falling edge (TK + kick_width + kick_past; the figures read to TK + kick_width, where
+# the edge starts, a breakpoint of the pulse source: the run's points to there do not depend on
+# where after it the run ends).
 proc char::kick_times {f} {
     variable kick_width
-    variable kick_edge
+    variable kick_past
     lassign [op_times $f] a tk -
-    set te [expr {round(($tk + $kick_width + $kick_edge) * 1e11) / 1e11}]
+    set te [expr {round(($tk + $kick_width + $kick_past) * 1e11) / 1e11}]
     return [list $a $tk $te]
 }
 

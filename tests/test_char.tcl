@@ -385,21 +385,29 @@ proc tests::test_char_q0_deck {} {
     set deck [char::make_q0 0 $ctx $res]
     foreach want {"Vvint vint 0 0.95\n" "Vvc vc 0 0.909\n" "Vi0 icpi0_s 0 0\n" "Vi1 icpi1_s 0 1.8\n"
                   "Vi2 icpi2_s 0 1.8\n" "Vi3 icpi3_s 0 0\n" "Vp0 icpp0_s 0 1.8\n" "Vp2 icpp2_s 0 0\n"
-                  "Vp3 icpp3_s 0 1.8\n" "tran 2p 1.8e-08 0 1e-10\n" ".options method=trap klu trtol=0.01\n"} {
+                  "Vp3 icpp3_s 0 1.8\n" "tran 2p 1.702e-08 0 1e-10\n" ".options method=trap klu trtol=0.01\n"} {
         if {[string first [subst -nocommands -novariables $want] $deck] < 0} {
             error "the q0 deck lacks \"[string trim [subst -nocommands -novariables $want]]\":\n$deck"
         }
     }
     # the N = 8 deck keeps the loop's words (ICPI 6 = 0110, ICPP 9 = 1001); its run as the q0
-    # runs': 18 ns, the step bounded by trtol = 0.01 (100 ps at most)
+    # runs': 17.02 ns (20 ps past the end of edge 1's cycle), the step bounded by trtol = 0.01 (100 ps at most)
     set d8 [char::deck_pfd $ctx 1.03 0.98]
-    foreach want {"Vi0 icpi0_s 0 0\n" "Vi1 icpi1_s 0 1.8\n" "Vi2 icpi2_s 0 1.8\n" "Vi3 icpi3_s 0 0\n" "Vp0 icpp0_s 0 1.8\n" "Vp2 icpp2_s 0 0\n" "Vp3 icpp3_s 0 1.8\n" "tran 2p 1.8e-08 0 1e-10\n" ".options method=trap klu trtol=0.01\n"} {
+    foreach want {"Vi0 icpi0_s 0 0\n" "Vi1 icpi1_s 0 1.8\n" "Vi2 icpi2_s 0 1.8\n" "Vi3 icpi3_s 0 0\n" "Vp0 icpp0_s 0 1.8\n" "Vp2 icpp2_s 0 0\n" "Vp3 icpp3_s 0 1.8\n" "tran 2p 1.702e-08 0 1e-10\n" ".options method=trap klu trtol=0.01\n"} {
         if {[string first [subst -nocommands -novariables $want] $d8] < 0} {
             error "the N = 8 PFD deck lacks \"[string trim [subst -nocommands -novariables $want]]\""
         }
     }
     # point 4: VINT 1.25 V
     if {![regexp {Vvint vint 0 1.25\n} [char::make_q0 4 $ctx $res]]} { error "q0 point 4 is not at 1.25 V" }
+    # both decks save the seven vectors that they write and nothing else; the run ends past the
+    # end of edge 1's cycle (17 ns), which the figures read to
+    foreach dk [list $deck $d8] {
+        equal [regexp -all -line {^\.save v\(xp\.up\) v\(xp\.upb\) v\(xp\.dn\) v\(xp\.dnb\) i\(vvint\) i\(vvc\) v\(ref\)$} $dk] 1 "the PFD deck's .save line"
+    }
+    if {!($char::q0_tstop > 2e-9 + 1.5e-8) || !($char::pfd_tstop > 2e-9 + 1.5e-8)} {
+        error "a PFD run ends at or before the end of edge 1's cycle"
+    }
 }
 
 proc tests::test_char_pump_at {} {
@@ -871,9 +879,17 @@ proc tests::test_char_deck_core {} {
         {^Iint 0 vint pwl\(0 0 \{tis\} 0 \{tis \+ 0\.1n\} \{iis\} \{tis \+ 5n\} \{iis\} \{tis \+ 5\.1n\} 0\)$}
         {^\.ic v\(vint\)=\{vic\} v\(xdut\.p1\)=0$}
         {^xroot clk_out 0 0 vddb vddb tree char_clkbuf_16_joined$}
+        {^let vst = 0\.7\*vr$}
+        {^\.save v\(vint\) v\(vint_rst\)$}
     } {
         if {![regexp -line $want $d]} { error "the core deck lacks /$want/:\n$d" }
     }
+    # the reset run stops past the 63.2% that tau_rst reads, at 70% of the level; the deck of the
+    # reset run alone (char::run_rst's) the same
+    foreach want {{^let vst = 0\.7\*vr$} {^\.save v\(vint\) v\(vint_rst\)$}} {
+        if {![regexp -line $want [char::deck_rst $ctx]]} { error "the reset run's own deck lacks /$want/" }
+    }
+    equal [regexp -all -line {^\.save } $d] 1 "one .save line in the core deck"
     # in order: the reset level, the stopped reset run, its wave, then the C_INT run at 1.075 V
     set order {}
     foreach line [split $d "\n"] {
@@ -945,14 +961,14 @@ proc tests::test_char_kick_dev {} {
 }
 
 proc tests::test_char_kick_times {} {
-    # 800 MHz: the pulse at op_times's step time (18 ns), the run to its falling edge's end
+    # 800 MHz: the pulse at op_times's step time (18 ns), the run to 20 ps into its falling edge
     lassign [char::kick_times 800e6] a tk te
     near $a 8e-9 1e-15 "cycles before from 8 ns"
     near $tk 18e-9 1e-15 "pulse at 18 ns"
-    near $te 28.1e-9 1e-15 "end at 28.1 ns"
+    near $te 28.02e-9 1e-15 "end at 28.02 ns"
     lassign [char::kick_times 400e6] a tk te
     near $tk 28e-9 1e-15 "pulse at 28 ns at 400 MHz"
-    near $te 38.1e-9 1e-15 "end at 38.1 ns at 400 MHz"
+    near $te 38.02e-9 1e-15 "end at 38.02 ns at 400 MHz"
     # the last 2 ns of the top: 8 to 10 ns after the rise starts
     lassign [char::kick_window 18e-9] w0 w1
     near $w0 26e-9 1e-15 "window start"
@@ -1072,7 +1088,7 @@ proc tests::test_char_kick_deck {} {
         error "no pulse source of 10 ns with 0.1 ns edges, off in the first run:\n$deck"
     }
     foreach want [list "alterparam tkp = 1.8e-08" "alterparam ikp = [char::fmt $ip]" "alterparam ikp = [char::fmt [expr {-$ip}]]" \
-                      "tran 10p 2.81e-08 0 2.5e-11" "wrdata kick_up_op_wave.txt " "wrdata kick_dn_op_wave.txt "] {
+                      "tran 10p 2.802e-08 0 2.5e-11" "wrdata kick_up_op_wave.txt " "wrdata kick_dn_op_wave.txt "] {
         if {[string first $want $deck] < 0} {
             error "the kick deck lacks \"$want\":\n$deck"
         }
