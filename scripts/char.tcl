@@ -215,12 +215,15 @@
 # the PFD and q0 runs to 17.02 ns, the reset run to 70%, the kick runs 20 ps into their falling
 # edge, the core and PFD decks' .save; every figure of the model bench the same to its printed digit at tt, ss and ff,
 # build/me/ch-f-CORNER against the CI run of commit a695db0): each changed deck beside its form of
-# before, the two at once (build/me/prof/pair-CORNER; core, q0, pfd, op, in seconds):
-#   tt  core 6.8 -> 5.4   q0 12.4 -> 9.0   pfd 3.1 -> 1.9   op 30.8 -> 29.3
-#   ss  core 5.7 -> 4.2   q0 7.6 -> 7.0    pfd 1.9 -> 1.7   op 26.9 -> 28.5
-#   ff  core 14.8 -> 13.6 q0 10.2 -> 9.8   pfd 2.8 -> 2.4   op 50.7 -> 45.7
-# (ss's op pair: the same deck but for the kick runs' last 80 ps, so the load's spread between two
-# processes at once, several percent). The sweep, op1 and pumps decks are unchanged. The model
+# before, the two at once (build/me/prof/pair-CORNER, and pair2-CORNER for q0 and op a second
+# time on a lighter load; core, q0, pfd, op, in seconds):
+#   tt  core 6.8 -> 5.4   q0 12.4 -> 9.0, 8.7 -> 7.8   pfd 3.1 -> 1.9   op 30.8 -> 29.3, 23.2 -> 22.1
+#   ss  core 5.7 -> 4.2   q0 7.6 -> 7.0, 8.1 -> 7.0    pfd 1.9 -> 1.7   op 26.9 -> 28.5, 22.0 -> 20.6
+#   ff  core 14.8 -> 13.6 q0 10.2 -> 9.8, 9.7 -> 7.5   pfd 2.8 -> 2.4   op 50.7 -> 45.7, 38.1 -> 36.0
+# (ss's first op pair: the same deck but for the kick runs' ends, so the load's spread between two
+# processes at once, several percent): about 6, 2.5 and 6.5 s of the 96, 91 and 205 s that the
+# decks took before (the CI run at tt; build/me/ch-base-ss and -ff). The sweep, op1 and pumps
+# decks are unchanged. The model
 # bench, signoff sim -j 1, user + system: 133 / 131 / 175 s at tt / ss / ff (build/me/ch-f-CORNER,
 # the machine loaded, load average 7 to 9), 107 / 116 / 239 s for commit d840240 earlier the same
 # night (build/me/ch-base-CORNER): single runs that the load moved by up to 1.5 times (the ff

@@ -27,8 +27,8 @@ waves to 17 ns and the reset wave to its stop the same, line for line, as the ru
 (build/me/prof/ex against build/me/ch-base-tt), and every line of the model bench's command.log
 the same as the two-core CI run's of commit a695db0 at tt, ss and ff (build/me/ch-f-CORNER: the
 working tree on commit d840240 with these changes). The decks that changed, each beside its old
-form (build/me/prof/pair-CORNER): scripts/char.tcl's header; about 7 s at tt, 2 s at ss and 7 s at
-ff of the characterisation's 100 to 200, far short of a third.
+form (build/me/prof/pair-CORNER and pair2-CORNER): scripts/char.tcl's header; about 6, 2.5 and
+6.5 s of the 96, 91 and 205 s that the decks took at tt, ss and ff, far short of a third.
 
 **Tried, not taken.** Source stepping for the operating points (`.options gminsteps=0`: the first
 Newton try, then source stepping): at ff 592 iterations in place of 2436 for the same point, VC
