@@ -104,9 +104,9 @@
 #          and nothing after 17 ns is read), its step bounded by the local truncation error with
 #          trtol = 0.01 (100 ps at most: fine steps at the edges alone, where a 2 ps bound over the
 #          whole run took 12 times as long and gave the same figures within 0.16%). Over the REF
-#          cycle of edge 1 (from 5 ns before the edge to 5 ns after; edge 0 at 2 ns, from the operating
-#          point, sets the switch nodes' charge; the runs to 28 ns of before read the mean of the
-#          cycles of edges 1 and 2, which agree with edge 1's within 4e-4 of q0_i, 1e-3 of q0_p
+#          cycle of edge 1 (from 5 ns before the edge to 5 ns after; edge 0 at 2 ns, from the
+#          operating point, sets the switch nodes' charge; the runs to 28 ns of before read the mean
+#          of the cycles of edges 1 and 2, which agree with edge 1's within 4e-4 of q0_i, 1e-3 of q0_p
 #          (0.3 and 6 aC), 2e-5 of the reset pulse and 2e-4 of the skews at tt, the runs of
 #          build/me/model-base, commit c0152f7):
 #          q0_i, q0_p   the charge in that cycle into the VINT and VC sources (signed, + into the node)
