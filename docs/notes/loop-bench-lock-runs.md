@@ -27,4 +27,21 @@ before, point for point); the lock is judged in two lock runs, N = 8 and N = 4, 
 point (REF on the feedback edge that the passes find, as the supply bench's run starts) to 1.0 us,
 the window 0.5 to 1.0 us (the N = 4 run's change and its figures: note "Loop bench: the N = 4 run
 from its lock point"). The runs' simulated time a corner falls from 3.6 us to 2.6 us; the lock
-runs' windows are the better settled. Figures: the closing CI run (README, "Run time").
+runs' windows are the better settled at N = 4; at N = 8 the lock run's window still drifts by
+3.3 / 2.9 / 0.1 ps at tt / ss / ff (against -0.2 / -2.7 / -0.0 ps 1.5 us after the N step before),
+where the model from the same preset is within 0.5 / 4.6 / 0.0 ps of its settled value: the
+transistor loop drifts for longer than the model at tt and ss, a cause not taken apart here.
+
+| figure, working-tree runs build/me/l10-CORNER (commit 4736dc2) against the two-core CI run of commit a695db0 | tt | ss | ff |
+|---|---|---|---|
+| static_phase_error_ps (the row: the worse of the two lock runs, N = 4's at all three) | 17.193 / 17.285 | 59.771 / 63.214 | 23.281 / 23.376 |
+| static_phase_error_n8_ps | 9.986 / 7.467 | 16.412 / 10.537 | 16.702 / 16.796 |
+| offset_drift_n8_ps | 3.318 / -0.212 | 2.852 / -2.742 | 0.108 / -0.016 |
+| period_pkpk_ps (N = 8) | 4.830 / 4.506 | 4.295 / 4.415 | 2.304 / 2.884 |
+| ref_spur_dbc (N = 8) | -49.15 / -48.29 | -50.38 / -49.97 | -58.55 / -58.18 |
+| power_mw | 5.5959 / 5.5945 | 5.6635 / 5.6612 | 8.5228 / 8.5231 |
+| phase_step_err_pct | 11.88 / 11.88 | 10.81 / 10.81 | 8.97 / 8.97 |
+| n_step_err_pct | 6.02 / 6.02 | 5.19 / 5.19 | 4.96 / 4.96 |
+
+Extraction of ebb_vco with the other blocks' schematics. Every run locks; the comparison's
+figures are the run of before's to the digit.

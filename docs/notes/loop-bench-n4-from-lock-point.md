@@ -29,7 +29,10 @@ of ebb_vco with the other blocks' schematics), against the 1.3 us run with the 1
 The shorter run is the better settled at every corner: at ss the window's offsets drift by
 0.9 ps where they drifted by 7.3, and the static phase error reads 60.2 ps, 3.0 ps less, the part
 of the old figure that was the pull-in's tail. 0.3 us of the 1.3 us run is gone. The bench itself
-at ss (signoff sim loop, build/me/l9-ss, commit c2b3bc3) read static_phase_error_n4_ps 59.771,
-offset_drift_n4_ps 0.919 and offset_spread_n4_ps 1.125 from the same deck: 0.40 ps from the hand
-run of it (a hand run of the CI run's own N = 4 deck at ss read 63.547 against the CI run's 63.214,
-the same deck; at tt both read 17.285).
+(signoff sim loop, build/me/l10-tt, l10-ss, l10-ff, commit 4736dc2) read static_phase_error_n4_ps
+17.193 / 59.771 / 23.281, offset_drift_n4_ps 1.854 / 0.919 / 0.887 from the same decks: at tt the
+hand run's figures to the digit, at ss and ff 0.40 and 0.84 ps from them, the decks differing only
+in lines that these runs do not reach (the deck's defaults before the control block sets them,
+and the power measure after the run). Loop runs this long amplify a difference in the last digits
+of a step: a hand run of the CI run's own N = 4 deck at ss read 63.547 against the CI run's 63.214,
+the same deck; at tt both read 17.285.
