@@ -1337,13 +1337,15 @@ seconds a corner in place of about 80. The loop bench's model run keeps the fine
 ## Loop figures: definitions
 
 The loop bench (benches/model.tcl loop: the transistor deck benches/loop.sp with
-scripts/loop_figures.tcl) judges the last 50 REF cycles of its run:
+scripts/loop_figures.tcl) judges the last 50 REF cycles of each of its two lock runs (N = 8 and
+N = 4; locked and static_phase_error_ps are the worse of the two, the other figures N = 8's unless
+named _n4):
 - **REF-to-FB offset** of a REF rising edge: the time from that edge to the nearest FB rising
   edge, both taken at VDD/2 by linear interpolation between time points; positive when FB comes
   after REF.
 - **locked** = 1 when every offset in the window is within 1 ns, their spread (largest less
   smallest) is under 100 ps, and the mean output frequency (CLK_OUT rising edges: their count
-  less one over the time from the first to the last) is within 0.05% of 800 MHz; else 0.
+  less one over the time from the first to the last) is within 0.05% of N x 100 MHz; else 0.
 - **static_phase_error_ps**: the magnitude of the mean offset over the window.
 - **power_mw**: the mean current drawn from the IP's VDD over the window times VDD. The bench's
   REF driver, control-pin sources and the clock tree's root buffer have a supply of their own
@@ -1359,14 +1361,19 @@ scripts/loop_figures.tcl) judges the last 50 REF cycles of its run:
   output frequency by REF cycle (the oscillator's phase advance over the cycle) over the
   transistors' largest change from the cycle before the N step, after it.
 
-The run: open-loop passes (PFD_EN low) find the VINT preset for 700 MHz at N = 7 in the preset band
-(3, or the next faster band, as far as needed, where band 3 would put 800 MHz above the control
-range, or the next slower where it would put 700 MHz below it), each stopped at the fourth FB
-rising edge that it reads; the main
-transient starts there with the pump table's N = 8 words (7, 9), REF 1 ns ahead of the feedback,
-enables the PFD 2 ns before that REF edge, steps N from 7 to 8 at 0.3 us by 100 ps data edges on
-N0..N3, and ends at 2.3 us: the window opens 1.5 us after the N step. Trap, at most 25 ps a step,
-KLU; the deck saves only the eight vectors that it and the figures read.
+The runs, each in the band where the controller's band search and retries put the loop at the
+corner (the deck's own passes: an operating point with VINT_RST high for the VINT reset level, the
+band-search block's SAR on open-loop passes at that level, passes at two VINT values for the
+preset, each pass stopped at the fourth FB rising edge that it reads): the lock runs, N = 8 and
+N = 4 with the pump table's words for each, start at their lock point (REF on the feedback edge
+that the passes find, PFD_EN rising 2 ns before it) and run to 1.0 us, the window 0.5 to 1.0 us;
+the comparison run starts at the VINT for 700 MHz at N = 7 in the band for 800 MHz with REF 1 ns
+ahead of the feedback, enables the PFD 2 ns before that REF edge, steps N from 7 to 8 at 0.3 us by
+100 ps data edges on N0..N3, and ends at 0.6 us. Trap, at most 25 ps a step, KLU; each deck saves
+only the vectors that it and the figures read. Until the cut that made CI fit two cores, the N = 8
+figures came from the comparison run itself, run on to 2.3 us (the window opened 1.5 us after the
+N step), and N = 4's from a run with REF 1 ns ahead to 1.3 us (note "Loop bench: the lock judged
+in runs of its own"); the tables below that name older runs are of that form.
 
 ## Loop results (bench `loop`: extraction, and the model beside it)
 
