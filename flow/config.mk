@@ -66,9 +66,46 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(EBB_FLOW_DIR)/post_cts.tcl
 
 # Floorplan: a small block (1261 cells, 11640 um2 after synthesis, 45% of it flops) with 44 pins;
-# 35% utilisation in a square core (a die of about 186 um a side) leaves room for the repair
+# 35% utilisation in a square core (a die of about 191 um a side) leaves room for the repair
 # buffers and the tree (about 42% at the end) and for the pins along the edge.
+#
+# Placement, set for the router's processor time (the flow bench's largest share): the cells are
+# spread wider (PLACE_DENSITY 0.50; it was 0.60) and kept apart by padding, one site each side in
+# global placement and two in detailed placement (so in the clock-tree step's and global routing's
+# legalisation too), so that no two cells abut: global routing's pin access found 1426 rows of one
+# cell each in build/me/flow-new2 (831 rows before, build/me/base2, many of them of several
+# abutting cells) and so checked no pairs of neighbours' access patterns against each other: 80
+# processor seconds against 131 in build/me/base2. The detailed router then starts with fewer
+# shorts on met1 between neighbouring cells' pins and needs fewer passes: 315, 101, 63, 0
+# violations in build/me/flow-new2 (741, 370, 315, 66, 0 with 0.60 and no padding in
+# build/me/flow-base and base2, as in the 2-core CI run of commit a695db0). With the detailed
+# router's own pin access dropped as well (below), the flow bench took 4.4 processor minutes and
+# 3.2 minutes of wall time in build/me/flow-new2, against 10.4 and 6.5 for the settings before in
+# build/me/base2, both on a machine loaded to about 7 of its 8 cores (6.9 and 4.2 on a quiet one,
+# build/me/flow-base). Every slack of the flow rows moved up but the divider toggle's setup (fb2 >
+# fb at u_gray.fb2's D): 1.2799 to 1.2705 ns at ff (of its 1.90 ns) and 1.4801 to 1.4504 ns at ss
+# 100 C (not the worst at ss). Setup / hold in flow-new2: 0.6304 / 0.3234 ns at ss -40 C (0.5239 /
+# 0.1370 before), 1.4504 / 0.3301 ns at ss 100 C (1.4801 / 0.2708) and 1.2705 / 0.0973 ns at ff
+# (1.2799 / 0.0769). Three sites of detailed-placement padding (build/me/exp/d50p13) spread the
+# REF logic further and cut the setup slack at ss -40 C to 0.246 ns: not taken. Raising global
+# routing's met1 adjustment (0.5 and 0.7 against the platform's 0.2) or routing on met1 to met4
+# only gave the detailed router more passes or its slow whole-design pass for stubborn tiles
+# (build/me/exp/r_m1, r_m1b, r_m4): not taken either.
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
+# Detailed routing: the stock arguments (those the stock detailed-routing script passes when
+# DETAILED_ROUTE_ARGS is empty: -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5) and
+# -no_pin_access, so that the router uses the access points that global routing's pin access
+# stored in the database (kept up to date there through global routing's repairs and
+# legalisation) instead of computing them all again. The same global routing result
+# (build/me/flow-base's 5_1_grt.odb) routed with and without -no_pin_access gave the same DEF,
+# line for line, and the router's own pin access had taken 91 of its 256 processor seconds
+# (build/me/exp/drt_nopa). If the antenna repair after routing ever inserts diodes, the reroute
+# runs with the same arguments; a diode the router cannot reach ends the step with unrouted nets
+# or shows in the router's violations, which the bench reads.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
