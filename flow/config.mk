@@ -81,16 +81,19 @@ export POST_CTS_TCL           = $(EBB_FLOW_DIR)/post_cts.tcl
 # build/me/flow-base and base2, as in the 2-core CI run of commit a695db0). With the detailed
 # router's own pin access dropped as well (below), the flow bench took 4.4 processor minutes and
 # 3.2 minutes of wall time in build/me/flow-new2, against 10.4 and 6.5 for the settings before in
-# build/me/base2, both on a machine loaded to about 7 of its 8 cores (6.9 and 4.2 on a quiet one,
-# build/me/flow-base). Every slack of the flow rows moved up but the divider toggle's setup (fb2 >
-# fb at u_gray.fb2's D): 1.2799 to 1.2705 ns at ff (of its 1.90 ns) and 1.4801 to 1.4504 ns at ss
-# 100 C (not the worst at ss). Setup / hold in flow-new2: 0.6304 / 0.3234 ns at ss -40 C (0.5239 /
-# 0.1370 before), 1.4504 / 0.3301 ns at ss 100 C (1.4801 / 0.2708) and 1.2705 / 0.0973 ns at ff
-# (1.2799 / 0.0769). Three sites of detailed-placement padding (build/me/exp/d50p13) spread the
-# REF logic further and cut the setup slack at ss -40 C to 0.246 ns: not taken. Raising global
-# routing's met1 adjustment (0.5 and 0.7 against the platform's 0.2) or routing on met1 to met4
-# only gave the detailed router more passes or its slow whole-design pass for stubborn tiles
-# (build/me/exp/r_m1, r_m1b, r_m4): not taken either.
+# build/me/base2, both on a machine loaded to about 7 of its 8 cores (4.6 and 3.1 in
+# build/me/flow-new3, the same layout and figures, at a load of about 5; 6.9 and 4.2 for the
+# settings before on a quiet machine, build/me/flow-base). Every slack of the flow rows moved up
+# but the divider toggle's setup (fb2 > fb at u_gray.fb2's D): 1.2799 to 1.2705 ns at ff (of its
+# 1.90 ns) and 1.4801 to 1.4504 ns at ss 100 C (not the worst at ss). Setup / hold in flow-new2:
+# 0.6304 / 0.3234 ns at ss -40 C (0.5239 / 0.1370 before), 1.4504 / 0.3301 ns at ss 100 C (1.4801
+# / 0.2708) and 1.2705 / 0.0973 ns at ff (1.2799 / 0.0769). Three sites of detailed-placement
+# padding (build/me/exp/d50p13) spread the REF logic further and cut the setup slack at ss -40 C
+# to 0.246 ns: not taken. PLACE_DENSITY 0.55 with the same padding (build/me/exp/d55p12) gave the
+# router five passes (413, 98, 124, 3, 0) and a hold slack of 0.1287 ns at ss -40 C: not taken.
+# Raising global routing's met1 adjustment (0.5 and 0.7 against the platform's 0.2) or routing on
+# met1 to met4 only gave the detailed router more passes or its slow whole-design pass for
+# stubborn tiles (build/me/exp/r_m1, r_m1b, r_m4): not taken either.
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
