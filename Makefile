@@ -116,9 +116,15 @@ synth: setup
 flow: setup
 	tclsh flow/run.tcl
 
-# The project's own tests: the measurement's known answers and the scan of the IP's netlists.
+# The project's own tests: the measurement's known answers and the scan of the IP's netlists. The
+# tests run in two parts side by side (tests/run.tcl --part K/2: every other test; about a minute
+# of one core in all), each part's log printed whole once both have ended; either part failing
+# fails the target.
 unit: setup netlists layout pex
-	tclsh tests/run.tcl
+	@rm -f build/unit-1.log build/unit-2.log build/unit-1.rc build/unit-2.rc
+	@for k in 1 2; do ( tclsh tests/run.tcl --part $$k/2 > build/unit-$$k.log 2>&1; echo $$? > build/unit-$$k.rc ) & done; wait; \
+	  cat build/unit-1.log build/unit-2.log; \
+	  test "$$(cat build/unit-1.rc)" = 0 && test "$$(cat build/unit-2.rc)" = 0 || { echo "unit: tests failed"; exit 1; }
 	tclsh scripts/scan_netlists.tcl $(NETLISTS) spice/*.spice
 	TMPDIR=/tmp tclsh scripts/synth_check.tcl
 

@@ -1,6 +1,8 @@
 # ebb-anchor: the project's own tests.
 #
 #   tclsh tests/run.tcl
+#   tclsh tests/run.tcl --part K/N     (the K-th of N parts: every N-th test from the K-th, in the
+#                                       order below; `make unit` runs its parts side by side)
 #
 # Sources every tests/test_*.tcl, runs each proc ::tests::test_* that it defines (in name
 # order), and prints one line a test: "PASS NAME", "FAIL NAME: why", or "MISS NAME: why" for a
@@ -213,9 +215,26 @@ proc tests::known_misses {path} {
     return [list $misses $bad]
 }
 
-proc tests::main {} {
+# The part K/N of the command line ({1 1} with no option): K and N whole, 1 <= K <= N.
+proc tests::part {argv} {
+    if {[llength $argv] == 0} { return {1 1} }
+    if {[llength $argv] != 2 || [lindex $argv 0] ne "--part" ||
+        ![regexp {^([0-9]+)/([0-9]+)$} [lindex $argv 1] -> k n] || $n < 1 || $k < 1 || $k > $n} {
+        error "usage: tclsh tests/run.tcl ?--part K/N? (K and N whole, 1 <= K <= N; got: $argv)"
+    }
+    return [list [scan $k %d] [scan $n %d]]
+}
+
+proc tests::main {argv} {
     set root [root]
     cd $root
+    if {[catch {part $argv} kn]} {
+        puts "FAIL $kn"
+        puts "0 passed, 1 failed"
+        return 1
+    }
+    lassign $kn pk pn
+    set index 0
     lassign [known_misses [file join $root tests known_misses.txt]] misses bad
     set passed 0
     set failed 0
@@ -246,6 +265,9 @@ proc tests::main {} {
         foreach p [lsort $new] {
             set name [namespace tail $p]
             dict set seen $name 1
+            # in part K of N, every N-th test from the K-th
+            incr index
+            if {($index - $pk) % $pn != 0} { continue }
             set code [catch {$p} msg]
             cleanup
             cd $root
@@ -279,4 +301,4 @@ proc tests::main {} {
     return [expr {$failed > 0}]
 }
 
-exit [tests::main]
+exit [tests::main $argv]
