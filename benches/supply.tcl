@@ -10,8 +10,8 @@
 # through 1 kohm from the bench's own supply, N = 8 from the start with the pump table's words for
 # N = 8 (rtl/ebb_pump_table.sv, read by bench::pump_table; the deck's N step put after the run, so
 # that the N pins' PWL corners fall outside it), and the IP's supply Vsup stepped from
-# VDD to 1.05 VDD at t_up = 0.5 us with a 1 ns rise (a linear ramp) and back to VDD at t_down =
-# 1.0 us with a 1 ns fall: a 5% step in each direction in the one run. The bench's drivers and the
+# VDD to 1.05 VDD at t_up = 0.4 us with a 1 ns rise (a linear ramp) and back to VDD at t_down =
+# 0.9 us with a 1 ns fall: a 5% step in each direction in the one run. The bench's drivers and the
 # load are on the bench's own supply, which does not step.
 # Loads: CLK_OUT drives the divider inside the core and the clock tree's root buffer
 # (sky130_fd_sc_hd__clkbuf_16 on the bench supply) with 200 fF of tree, as in the loop bench.
@@ -23,48 +23,89 @@
 # fourth rising edge), and REF is placed with no lead on that feedback edge
 # (ref_lead = 0); the main run starts at that lock point (VINT on C_INT, VC from the operating
 # point), enables the PFD 48 to 51 ns in (2 ns before the REF edge that pass 3 placed) and runs
-# closed-loop to 1.15 us: about 450 ns before the first step, 500 ns from the up step to the down
+# closed-loop to 1.05 us: about 350 ns before the first step, 500 ns from the up step to the down
 # step, 150 ns after the down step. The passes' preset leaves the feedback within 0.31% of 100 MHz
-# (pass 3's period at tt, ss and ff), so the loop is close to lock from the start.
-# Time step: at most 5 ps from 1.5 ns before each ramp's start to 3 ns after its end (the grid of
+# (pass 3's period at tt, ss and ff), so the loop is close to lock from the start, but it has not
+# settled. In the two-core CI run of commit a695db0 (steps at 0.5 and 1.0 us, the run to 1.15 us,
+# /work/ci2c/build/signoff/pll/spec/supply/C, its loop_edges.txt read by loopfig::offsets) the lock
+# criterion held over the 20 REF cycles before 0.3 us at every corner (offset spread 10 / 6 / 8 ps,
+# -24 / +19 / -38 ppm at tt / ss / ff), and the REF-to-FB offset had settled within 2 ps by 0.35 us
+# at ss and ff; at tt it moved by about 0.9 ps every 20 ns up to the step (-20.5 ps at 0.35 us,
+# -13.7 ps at 0.5 us). 500 ns after the up step it stood at -24 / -44 / +12 ps against -14 / -18 /
+# +17 ps before it, still moving by 0.9 / 1.3 / 0.4 ps every 20 ns. The windows' worst periods
+# read that state (the pump's pulse at the REF edge in or after each ramp is as long as the offset
+# there), so the steps stay 500 ns apart (350 ns moved the down window's worst at ss by 2.4 ps), the
+# up step comes no earlier than 0.4 us (at 0.35 us the up window's worst at tt moved by 0.41 ps),
+# and each step lies a whole number of REF periods from 0.5 and 1.0 us, so that REF's edge falls at
+# the same place in each ramp (note "Supply bench: the down step reads the loop's tail after the up
+# step"; tests/test_supply.tcl keeps the spacing and the alignment).
+# Time step: at most 10 ps from 1.5 ns before each ramp's start to 3 ns after its end (the grid of
 # loop_deck.tcl's fine_step and fine_windows: the period that holds the ramp and the two or three
-# after it), so that those edges are resolved to a few hundredths of a picosecond (a 2 ps grid read
-# the tt periods within 0.03 ps); at most 25 ps elsewhere (loop.sp's 50 steps of the 800 MHz
-# cycle), where the loop's correction kicks, the worst at ss and ff 73 to 93 ns after a step, read
-# 1 to 2 ps off (note "Supply bench: at 25 ps a step the periods around the ramps were about 1 ps
-# off"). Both bounds hold through the whole run: a grid of XSPICE temporary breakpoints in place of
-# the PWL corners moved the periods in it by 3 to 5 ps (period_dev_ps 13.54 against 10.56 at tt),
-# and in the loop bench a step left free before its window moved the window's figures by up to
-# 9 ps (note "Loop and supply decks: the step cannot be left free outside the windows that are
-# read").
-# Windows: each step's window holds the 150 ns after it (250 ns before; the run then went on to
-# 1.25 us). In the reference run of the 250 ns windows (signoff sim at tt, ss and ff, commit
-# c0152f7, /work/base/build/signoff/pll/spec/supply/C) every window's worst period ended within
-# 104 ns of its step (2.5 to 5.7 ns, the ramp's period, at ss and ff and in tt's down window;
-# 103.8 ns in tt's up window, the correction kick), and no period from 150 to 250 ns after a step
-# came within 1.9 ps of its window's worst (tt: 5.5 against 7.5 ps up, 5.9 against 10.6 down; ss:
-# 5.4 against 8.6, 4.6 against 9.9; ff: 8.0 against 12.6, 5.5 against 11.6): the 150 ns windows
-# give every printed figure of the 250 ns ones, digit for digit (the run to 1.15 us is the same
-# run, point for point, up to its end). Earlier cuts of the design had their worst up to 143 ns
-# after a step (the datasheet's section "Supply step"): the bench fails, with no period figure,
-# when a window's worst period ends within 30 ns of the window's end (supplyfig::settled), so that
-# a worst pushed later asks for longer windows rather than being cut off.
-# Tolerance: the periods that hold or follow a ramp within 0.4 ps, every other figure to its
-# printed digit. Hand runs of this deck at tt, ss and ff (build/me/sup_C_150, the run folders'
+# after it; ngspice cuts the step to a tenth after each corner, so that the points there lie about
+# 2.5 ps apart), so that those edges are resolved to under a tenth of a picosecond: the 5 ps grid of
+# the runs before read each window's worst within 0.07 ps of the 10 ps grid's at tt, ss and ff
+# (signoff sim, each pair of runs on one timeline, commit 6f425c8 with this bench's options: tt
+# 9.413 / 12.302 against 9.436 / 12.288 ps up / down, build/me/sup-B-tt and sup-G10-tt, steps at
+# 0.35 and 0.85 us; ss 13.967 / 10.653 against 13.972 / 10.615, sup-B-ss and sup-G10-ss; ff -10.716
+# / -11.322 against -10.745 / -11.389, sup-CG5-ff and sup-CG10b-ff, this timeline), with 2,200
+# points a ramp beyond the 25 ps step's against 4,700, and 6.6% less processor time at ff
+# (sup-CG5-ff and sup-CG10b-ff side by side: 397 against 371 s); a 20 ps grid read tt's down window
+# 0.085 ps off (sup-CG20-tt), and a 2 ps grid the tt periods within 0.03 ps of the 5 ps one. At most
+# 25 ps elsewhere (loop.sp's 50 steps of the 800 MHz cycle), where the loop's correction kicks, the
+# worst of tt's and ss's up windows and of ff's down window 44 to 63 ns after their steps, read 1 to
+# 2 ps off (note "Supply bench: at 25 ps a step the periods around the ramps were about 1 ps off").
+# Both bounds hold through the whole run: a grid of XSPICE temporary breakpoints in place of the PWL
+# corners moved the periods in it by 3 to 5 ps (period_dev_ps 13.54 against 10.56 at tt), and in the
+# loop bench a step left free before its window moved the window's figures by up to 9 ps (note "Loop
+# and supply decks: the step cannot be left free outside the windows that are read").
+# Windows: each step's window holds the 150 ns after it (250 ns before; the run then went on to 1.25
+# us). In the reference run of the 250 ns windows (signoff sim at tt, ss and ff, commit c0152f7,
+# /work/base/build/signoff/pll/spec/supply/C) every window's worst period ended within 104 ns of its
+# step (2.5 to 5.7 ns, the ramp's period, at ss and ff and in tt's down window; 103.8 ns in tt's up
+# window, the correction kick), and no period from 150 to 250 ns after a step came within 1.9 ps of
+# its window's worst (tt: 5.5 against 7.5 ps up, 5.9 against 10.6 down; ss: 5.4 against 8.6, 4.6
+# against 9.9; ff: 8.0 against 12.6, 5.5 against 11.6): the 150 ns windows give every printed figure
+# of the 250 ns ones, digit for digit (the run to 1.15 us was the same run, point for point, up to
+# its end). In this bench's runs (build/me/sup-P-new-C) each window's worst ended 1.9 to 63.1 ns
+# after its step (up / down: tt 51.8 / 1.9, ss 63.1 / 3.2, ff 2.8 / 44.1 ns), within 0.003 ns of the
+# CI run's. Earlier cuts of the design had their worst up to 143 ns after a step (the datasheet's
+# section "Supply step"): the bench fails, with no period figure, when a window's worst period ends
+# within 30 ns of the window's end (supplyfig::settled), so that a worst pushed later asks for
+# longer windows rather than being cut off.
+# Tolerance: the periods that hold or follow a ramp within 0.4 ps, every other figure to its printed
+# digit but the lock figures before the step, whose tolerance is what the loop's tail moves them by
+# (below). Hand runs of the 1.15 us deck at tt, ss and ff (build/me/sup_C_150, the run folders'
 # start-up file) printed every figure of the reference run of the 250 ns form, digit for digit
 # (period_dev_ps 10.559 / 9.930 / 12.589; note "Supply bench: the last 100 ns of the run were read
-# for nothing"). With the clock tree's root buffer's parallel devices joined (the same circuit;
-# the 8-core CI run of commit c8a6477) the ramps' periods moved by up to 0.36 ps: at ss up -8.227
-# against -8.582 and down 10.114 against 9.930 ps, at ff 12.601 against 12.589, at tt the same;
-# the locked mean, its spread and the lock before the step the same to their digits (note
-# "Supply bench: the ramps' periods move with the solver's rounding").
+# for nothing"). With the clock tree's root buffer's parallel devices joined (the same circuit; the
+# 8-core CI run of commit c8a6477) the ramps' periods moved by up to 0.36 ps: at ss up -8.227
+# against -8.582 and down 10.114 against 9.930 ps, at ff 12.601 against 12.589, at tt the same; the
+# locked mean, its spread and the lock before the step the same to their digits (note "Supply bench:
+# the ramps' periods move with the solver's rounding"). This timeline and grid against the two-core
+# CI run of commit a695db0 (steps at 0.5 and 1.0 us, the 5 ps grid;
+# /work/ci2c/build/signoff/pll/spec/supply/C), signoff sim at tt, ss and ff (build/me/sup-P-new-C,
+# commit 6f425c8 with this bench; the bench before, run beside each on the same sources,
+# build/me/sup-P-base-C, printed the CI run's figures digit for digit): period_dev_up_ps 9.373 /
+# 13.897 / -10.745 against 9.025 / 13.672 / -10.733, period_dev_down_ps 12.269 / 10.574 / -11.389
+# against 12.270 / 10.550 / -11.384, period_dev_ps 12.269 / 13.897 / 11.389 against 12.270 / 13.672
+# / 11.384: within 0.35 ps (the most at tt's up window, the kick 52 ns after the step, which reads
+# the start's tail); each worst the same time after its step within 0.003 ns; band_preset,
+# vint_preset, locked_before_step and period_dev_sign the same. The lock figures before the step are
+# read 0.1 us earlier on the loop's tail (the 20 REF cycles and the locked window before t_up), and
+# move with it: static_phase_error_before_ps 22.250 / 17.684 / 16.652 against 18.033 / 18.445 /
+# 16.632 (within 4.3 ps), fout_before_mhz 799.978960 / 800.013498 / 800.008785 against 799.981602 /
+# 800.000732 / 800.003299 (within 20 ppm), period_locked_ps 1250.043 / 1249.967 / 1249.979 against
+# 1250.040 / 1249.987 / 1249.978 (within 0.03 ps), period_locked_pkpk_ps 6.745 / 5.310 / 4.328
+# against 6.447 / 5.253 / 3.633 (within 0.8 ps: its smallest period is the locked window's last,
+# inside the grid, 1.3 to 2.5 ps shorter than its neighbours; note "Loop and supply decks: the step
+# cannot be left free outside the windows that are read").
 # Prints (scripts/supply_figures.tcl for the definitions; edges at VDD/2 of the nominal VDD):
 #   period_dev_ps          the larger magnitude of the two windows' worst deviation of a CLK_OUT
 #                          period from the locked mean (the row's figure)
 #   period_dev_sign        +1 when that period is longer than the locked mean, -1 when shorter
 #   period_dev_up_ps, period_dev_down_ps   each window's worst deviation, signed
 #   t_worst_up_ns, t_worst_down_ns         the ending edge of each window's worst period
-#   period_locked_ps       the mean CLK_OUT period over the locked window, 0.3 to 0.5 us
+#   period_locked_ps       the mean CLK_OUT period over the locked window, 0.2 to 0.4 us
 #   period_locked_pkpk_ps  its spread (deterministic: the pumps' kick at the reference rate)
 #   locked_before_step, static_phase_error_before_ps, fout_before_mhz   the loop bench's lock
 #                          criterion (scripts/loop_figures.tcl) over the 20 REF cycles before
@@ -72,23 +113,27 @@
 #   band_preset, vint_preset   the preset that the passes chose (the band that the controller's
 #                          search and retries reach at 800 MHz: band 0 at tt since the loop deck's
 #                          band search, band 3 before it)
-# Since the loop deck's band search (the controller's band, band 0 at tt, where band 3 was
-# preset before): signoff sim supply --corner tt (build/me/supply-fin-tt, commit c9cde16) read
-# band_preset 0, vint_preset 1.0615, locked before the step, static_phase_error_before_ps 11.873,
-# period_locked_pkpk_ps 6.682, period_dev_up_ps -10.491, period_dev_down_ps 14.552, period_dev_ps
-# 14.552 (band 3 in the reference run of commit b23ccea: 27.765, 3.245, 7.469, 10.559, 10.559), in
-# 268 s of processor time (an operating point and seven passes before the 1.15 us run); ss and ff
-# not run since. Extraction of ebb_vco with the other blocks' schematics.
-# Run time: one ngspice run, 1.15 us of the whole loop after the passes (0.12 to 0.46 us of open
-# loop: three passes at tt and ff, nine at ss, before the band search). The deck and its 1.25 us form run by hand side by
-# side at tt on the loaded machine: 310 and 339 s of processor time (build/me/sbs_tt_150 and
-# sbs_tt_250), 8.5% less; the 1.25 us form took 391 / 448 / 445 s at tt / ss / ff in the reference
-# run (signoff sim, six benches at once). Before that: 4.0, 5.0 and 5.1 minutes of processor time
-# at tt, ss and ff (signoff sim, the machine loaded; build/loop/sup2_C). Before the grid, the
-# 250 ns windows and the passes' stops (a run to 1.5 us at 25 ps throughout, every node saved):
-# 7.7, 10.0 and 9.9 minutes at tt, ss and ff (signoff sim, two corners side by side, a loaded
-# machine); at tt 4.6 minutes of processor time against that deck's 3.9, the two run by hand side
-# by side.
+# The two-core CI run of commit a695db0 (the bench before: steps at 0.5 and 1.0 us) read band_preset
+# 0 / 0 / 4 and vint_preset 1.0621 / 1.1664 / 1.1143 at tt / ss / ff, locked before the step at
+# each (the other figures in the tolerance above). Extraction of ebb_vco with the other blocks'
+# schematics.
+# Run time: one ngspice run, 1.05 us of the whole loop after the passes (an operating point and
+# seven short open-loop passes at tt and ss, six at ff). This bench and the one before (steps at 0.5
+# and 1.0 us, the run to 1.15 us, the 5 ps grid) side by side, signoff sim -j 1 on the loaded
+# machine (build/me/sup-P-new-C and sup-P-base-C, commit 6f425c8 with each bench; /usr/bin/time,
+# user + system): 272 against 303 s of processor time at tt, 346 against 379 s at ss, 371 against
+# 415 s at ff (10.2, 8.8 and 10.7% less; the main run's points 47,792 against 56,751 at tt). The
+# bench before took 278 / 264 / 317 s in the two-core CI run of commit a695db0, and 204 s at tt on a
+# lighter load (build/me/sup-base-tt) beside a run with the steps at 0.35 and 0.70 us and the run to
+# 0.85 us (build/me/sup-A-tt), 164 s, a timeline that moves the down window's figures (above).
+# Before: the 1.15 us deck and its 1.25 us form run by hand side by side at tt on the loaded
+# machine: 310 and 339 s of processor time (build/me/sbs_tt_150 and sbs_tt_250), 8.5% less; the 1.25
+# us form took 391 / 448 / 445 s at tt / ss / ff in the reference run (signoff sim, six benches at
+# once). Before that: 4.0, 5.0 and 5.1 minutes of processor time at tt, ss and ff (signoff sim, the
+# machine loaded; build/loop/sup2_C). Before the grid, the 250 ns windows and the passes' stops (a
+# run to 1.5 us at 25 ps throughout, every node saved): 7.7, 10.0 and 9.9 minutes at tt, ss and ff
+# (signoff sim, two corners side by side, a loaded machine); at tt 4.6 minutes of processor time
+# against that deck's 3.9, the two run by hand side by side.
 #
 # Any failed simulation, missing file or unparsed line ends the bench with an ERROR line and a
 # non-zero exit.
@@ -100,24 +145,36 @@ source [file join $root scripts supply_figures.tcl]
 
 namespace eval supply {
     variable n 8
-    variable t_up 0.5e-6
-    variable t_down 1.0e-6
+    # the steps: 500 ns apart, as in the runs before (the down window reads the loop as it stands
+    # 500 ns after the up step, still settling: 350 ns moved the down window's worst at ss by
+    # 2.4 ps; note "Supply bench: the down step reads the loop's tail after the up step"), and each
+    # a whole number of REF periods from those runs' 0.5 and 1.0 us, so that REF's edge falls at the
+    # same place in each ramp; the up step 0.1 us earlier than there (at 0.35 us the up window's
+    # worst at tt moved 0.41 ps, over the tolerance: the loop's tail before the step)
+    variable t_up 0.4e-6
+    variable t_down 0.9e-6
     variable t_rise 1e-9
     variable step 0.05
     # the locked window before t_up and the windows after each step; the run ends with the down
-    # window
+    # window (supply::run_end)
     variable pre 200e-9
     variable post 150e-9
     # each window's worst period must end this long before the window's end, or the bench fails
     # (supplyfig::settled): the windows must then be made longer
     variable settle_margin 30e-9
-    variable tstop 1.15e-6
     variable lock_cycles 20
     # the time step is at most fine_step from fine_before ahead of each ramp's start to fine_after
     # after its end (loop_deck.tcl's grid), 25 ps elsewhere
-    variable fine_step 5e-12
+    variable fine_step 10e-12
     variable fine_before 1.5e-9
     variable fine_after 3e-9
+}
+
+# The run's end: the down window's end.
+proc supply::run_end {} {
+    variable t_down
+    variable post
+    return [expr {$t_down + $post}]
 }
 
 # The grid's windows: one around each ramp, from fine_before ahead of its start to fine_after
@@ -141,13 +198,13 @@ proc supply::main {} {
     variable t_down
     variable t_rise
     variable step
-    variable tstop
     variable pre
     variable post
     variable lock_cycles
     variable settle_margin
     variable fine_step
     try {
+        set tstop [run_end]
         set dir [file normalize [bench::env SIGNOFF_DIR]]
         set vdd [bench::env SIGNOFF_VDD]
         set ctx [char::context $dir]

@@ -2,10 +2,12 @@
 # (tests/cases/supply/, whose README gives each answer: ngspice decks whose CLK_OUT periods step
 # by known amounts), a window with no edges, a clock that stops, and a missing signal, which must
 # fail; of the options that make the transistor loop deck (scripts/loop_deck.tcl) for the supply
-# bench and the sweep over N; and of the sweep's reader of a point's figures (scripts/sweep_n.tcl).
+# bench and the sweep over N; of the sweep's reader of a point's figures (scripts/sweep_n.tcl); and
+# of the supply bench's timeline (benches/supply.tcl: its grid windows, its end, the steps' spacing).
 
 source [file join [tests::root] scripts supply_figures.tcl]
 source [file join [tests::root] scripts sweep_n.tcl]
+source [file join [tests::root] benches supply.tcl]
 
 namespace eval tests {}
 
@@ -309,4 +311,44 @@ proc tests::test_supply_grid_options {} {
     fails "*not a positive number*" { loopdeck::apply $text {fine_step 0 fine_windows {1e-9 2e-9}} } "a zero step"
     fails "*2 lines \"\\* grid: none\"*" { loopdeck::apply "$text\n* grid: none\n" {fine_step 5e-12 fine_windows {1e-9 2e-9}} } "the line twice"
     fails "*given twice*" { loopdeck::apply $text {fine_step 5e-12 fine_step 4e-12 fine_windows {1e-9 2e-9}} } "an option twice"
+}
+
+# The bench's timeline. Its grid windows and its end from given steps (20 and 40 ns, 1 ns rises:
+# 18.5 to 24 ns and 38.5 to 44 ns, the end at 55 ns with 15 ns windows; a step's time taken for
+# the other's, or the rise left out, reads otherwise). Then the committed timeline: the steps
+# 500 ns apart (the down window reads the loop 500 ns after the up step, still settling: note
+# "Supply bench: the down step reads the loop's tail after the up step"), each a whole number of
+# REF periods (10 ns) from 0.5 and 1.0 us, where the tolerance was measured, the locked window
+# starting 0.2 us or more into the run, and the run ending with the down window.
+proc tests::test_supply_timeline {} {
+    set saved {}
+    foreach v {t_up t_down t_rise post fine_before fine_after} { lappend saved $v [set supply::$v] }
+    try {
+        set supply::t_up 20e-9
+        set supply::t_down 40e-9
+        set supply::t_rise 1e-9
+        set supply::post 15e-9
+        set supply::fine_before 1.5e-9
+        set supply::fine_after 3e-9
+        set ws [supply::fine_windows]
+        equal [llength $ws] 4 "two windows"
+        foreach w $ws x {18.5e-9 24e-9 38.5e-9 44e-9} what {"up start" "up end" "down start" "down end"} {
+            near $w $x 1e-18 "grid window's $what"
+        }
+        near [supply::run_end] 55e-9 1e-18 "the run's end"
+    } finally {
+        foreach {v x} $saved { set supply::$v $x }
+    }
+    near [expr {$supply::t_down - $supply::t_up}] 500e-9 1e-15 "the steps' spacing"
+    foreach t [list $supply::t_up $supply::t_down] t0 {0.5e-6 1.0e-6} {
+        set k [expr {($t0 - $t) / 10e-9}]
+        near $k [expr {round($k)}] 1e-6 "step at $t s: whole REF periods from $t0 s"
+    }
+    if {!($supply::t_up - $supply::pre >= 0.2e-6 - 1e-15)} {
+        error "the locked window starts at [expr {$supply::t_up - $supply::pre}] s, before 0.2 us"
+    }
+    near [supply::run_end] [expr {$supply::t_down + $supply::post}] 1e-18 "the run ends with the down window"
+    set ws [supply::fine_windows]
+    near [lindex $ws 0] [expr {$supply::t_up - 1.5e-9}] 1e-18 "the up grid's start"
+    near [lindex $ws 3] [expr {$supply::t_down + 4e-9}] 1e-18 "the down grid's end"
 }
