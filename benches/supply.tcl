@@ -23,8 +23,8 @@
 # fourth rising edge), and REF is placed with no lead on that feedback edge
 # (ref_lead = 0); the main run starts at that lock point (VINT on C_INT, VC from the operating
 # point), enables the PFD 48 to 51 ns in (2 ns before the REF edge that pass 3 placed) and runs
-# closed-loop to 1.05 us: about 350 ns before the first step, 500 ns from the up step to the down
-# step, 150 ns after the down step. The passes' preset leaves the feedback within 0.31% of 100 MHz
+# closed-loop to 1.0 us: about 350 ns before the first step, 500 ns from the up step to the down
+# step, 100 ns after the down step. The passes' preset leaves the feedback within 0.31% of 100 MHz
 # (pass 3's period at tt, ss and ff), so the loop is close to lock from the start, but it has not
 # settled. In the two-core CI run of commit a695db0 (steps at 0.5 and 1.0 us, the run to 1.15 us,
 # /work/ci2c/build/signoff/pll/spec/supply/C, its loop_edges.txt read by loopfig::offsets) the lock
@@ -58,20 +58,28 @@
 # corners moved the periods in it by 3 to 5 ps (period_dev_ps 13.54 against 10.56 at tt), and in the
 # loop bench a step left free before its window moved the window's figures by up to 9 ps (note "Loop
 # and supply decks: the step cannot be left free outside the windows that are read").
-# Windows: each step's window holds the 150 ns after it (250 ns before; the run then went on to 1.25
-# us). In the reference run of the 250 ns windows (signoff sim at tt, ss and ff, commit c0152f7,
+# Windows: the up step's window holds the 150 ns after it, the down step's the 100 ns after it
+# (150 ns each before, the run then to 1.15 us; 250 ns each before that, the run to 1.25 us). In the
+# reference run of the 250 ns windows (signoff sim at tt, ss and ff, commit c0152f7,
 # /work/base/build/signoff/pll/spec/supply/C) every window's worst period ended within 104 ns of its
 # step (2.5 to 5.7 ns, the ramp's period, at ss and ff and in tt's down window; 103.8 ns in tt's up
 # window, the correction kick), and no period from 150 to 250 ns after a step came within 1.9 ps of
 # its window's worst (tt: 5.5 against 7.5 ps up, 5.9 against 10.6 down; ss: 5.4 against 8.6, 4.6
-# against 9.9; ff: 8.0 against 12.6, 5.5 against 11.6): the 150 ns windows give every printed figure
-# of the 250 ns ones, digit for digit (the run to 1.15 us was the same run, point for point, up to
-# its end). In this bench's runs (build/me/sup-P-new-C) each window's worst ended 1.9 to 63.1 ns
-# after its step (up / down: tt 51.8 / 1.9, ss 63.1 / 3.2, ff 2.8 / 44.1 ns), within 0.003 ns of the
-# CI run's. Earlier cuts of the design had their worst up to 143 ns after a step (the datasheet's
-# section "Supply step"): the bench fails, with no period figure, when a window's worst period ends
-# within 30 ns of the window's end (supplyfig::settled), so that a worst pushed later asks for
-# longer windows rather than being cut off.
+# against 9.9; ff: 8.0 against 12.6, 5.5 against 11.6): the 150 ns windows gave every printed
+# figure of the 250 ns ones, digit for digit (the run to 1.15 us was the same run, point for point,
+# up to its end). In the two-core CI run of commit a695db0 and in this timeline's runs
+# (build/me/sup-P-new-C, the down window of 150 ns) every window's worst ended 1.9 to 63.1 ns after
+# its step (up / down: tt 51.8 / 1.9, ss 63.1 / 3.2, ff 2.8 / 44.1 ns, the same in both within
+# 0.003 ns), and no period from 100 to 150 ns after the down step came within 3.7 ps of the down
+# window's worst (tt -7.0 and -7.1 against 12.3 ps, ss -6.8 and -6.8 against 10.6, ff -7.2 and -7.2
+# against -11.4): the 100 ns down window gives every printed figure of the 150 ns one, digit for
+# digit (build/me/sup-D-C against sup-P-new-C; the run to 1.0 us is the same run, point for point,
+# up to its end). The up window keeps 150 ns: at ss its kicks 63, 73 and 113 ns after the step read
+# 13.672, 13.660 and 13.374 ps in the CI run, a plateau that a shorter window would cut. Earlier
+# cuts of the design had their worst up to 143 ns after a step (the datasheet's section "Supply
+# step"): the bench fails, with no period figure, when a window's worst period ends within 30 ns of
+# the window's end (supplyfig::settled), so that a worst pushed later asks for longer windows rather
+# than being cut off.
 # Tolerance: the periods that hold or follow a ramp within 0.4 ps, every other figure to its printed
 # digit but the lock figures before the step, whose tolerance is what the loop's tail moves them by
 # (below). Hand runs of the 1.15 us deck at tt, ss and ff (build/me/sup_C_150, the run folders'
@@ -83,22 +91,23 @@
 # locked mean, its spread and the lock before the step the same to their digits (note "Supply bench:
 # the ramps' periods move with the solver's rounding"). This timeline and grid against the two-core
 # CI run of commit a695db0 (steps at 0.5 and 1.0 us, the 5 ps grid;
-# /work/ci2c/build/signoff/pll/spec/supply/C), signoff sim at tt, ss and ff (build/me/sup-P-new-C,
-# commit 6f425c8 with this bench; the bench before, run beside each on the same sources,
-# build/me/sup-P-base-C, printed the CI run's figures digit for digit): period_dev_up_ps 9.373 /
-# 13.897 / -10.745 against 9.025 / 13.672 / -10.733, period_dev_down_ps 12.269 / 10.574 / -11.389
-# against 12.270 / 10.550 / -11.384, period_dev_ps 12.269 / 13.897 / 11.389 against 12.270 / 13.672
-# / 11.384: within 0.35 ps (the most at tt's up window, the kick 52 ns after the step, which reads
-# the start's tail); each worst the same time after its step within 0.003 ns; band_preset,
-# vint_preset, locked_before_step and period_dev_sign the same. The lock figures before the step are
-# read 0.1 us earlier on the loop's tail (the 20 REF cycles and the locked window before t_up), and
-# move with it: static_phase_error_before_ps 22.250 / 17.684 / 16.652 against 18.033 / 18.445 /
-# 16.632 (within 4.3 ps), fout_before_mhz 799.978960 / 800.013498 / 800.008785 against 799.981602 /
-# 800.000732 / 800.003299 (within 20 ppm), period_locked_ps 1250.043 / 1249.967 / 1249.979 against
-# 1250.040 / 1249.987 / 1249.978 (within 0.03 ps), period_locked_pkpk_ps 6.745 / 5.310 / 4.328
-# against 6.447 / 5.253 / 3.633 (within 0.8 ps: its smallest period is the locked window's last,
-# inside the grid, 1.3 to 2.5 ps shorter than its neighbours; note "Loop and supply decks: the step
-# cannot be left free outside the windows that are read").
+# /work/ci2c/build/signoff/pll/spec/supply/C), signoff sim at tt, ss and ff (build/me/sup-D-C,
+# commit 6f425c8 with this bench, the same figures as sup-P-new-C with a 150 ns down window; the
+# bench before, run beside them on the same sources, build/me/sup-P-base-C and sup-P2-base-C,
+# printed the CI run's figures digit for digit): period_dev_up_ps 9.373 / 13.897 / -10.745 against
+# 9.025 / 13.672 / -10.733, period_dev_down_ps 12.269 / 10.574 / -11.389 against 12.270 / 10.550 /
+# -11.384, period_dev_ps 12.269 / 13.897 / 11.389 against 12.270 / 13.672 / 11.384: within 0.35 ps
+# (the most at tt's up window, the kick 52 ns after the step, which reads the start's tail); each
+# worst the same time after its step within 0.003 ns; band_preset, vint_preset, locked_before_step
+# and period_dev_sign the same. The lock figures before the step are read 0.1 us earlier on the
+# loop's tail (the 20 REF cycles and the locked window before t_up), and move with it:
+# static_phase_error_before_ps 22.250 / 17.684 / 16.652 against 18.033 / 18.445 / 16.632 (within 4.3
+# ps), fout_before_mhz 799.978960 / 800.013498 / 800.008785 against 799.981602 / 800.000732 /
+# 800.003299 (within 20 ppm), period_locked_ps 1250.043 / 1249.967 / 1249.979 against 1250.040 /
+# 1249.987 / 1249.978 (within 0.03 ps), period_locked_pkpk_ps 6.745 / 5.310 / 4.328 against 6.447 /
+# 5.253 / 3.633 (within 0.8 ps: its smallest period is the locked window's last, inside the grid,
+# 1.3 to 2.5 ps shorter than its neighbours; note "Loop and supply decks: the step cannot be left
+# free outside the windows that are read").
 # Prints (scripts/supply_figures.tcl for the definitions; edges at VDD/2 of the nominal VDD):
 #   period_dev_ps          the larger magnitude of the two windows' worst deviation of a CLK_OUT
 #                          period from the locked mean (the row's figure)
@@ -117,15 +126,19 @@
 # 0 / 0 / 4 and vint_preset 1.0621 / 1.1664 / 1.1143 at tt / ss / ff, locked before the step at
 # each (the other figures in the tolerance above). Extraction of ebb_vco with the other blocks'
 # schematics.
-# Run time: one ngspice run, 1.05 us of the whole loop after the passes (an operating point and
-# seven short open-loop passes at tt and ss, six at ff). This bench and the one before (steps at 0.5
-# and 1.0 us, the run to 1.15 us, the 5 ps grid) side by side, signoff sim -j 1 on the loaded
-# machine (build/me/sup-P-new-C and sup-P-base-C, commit 6f425c8 with each bench; /usr/bin/time,
-# user + system): 272 against 303 s of processor time at tt, 346 against 379 s at ss, 371 against
-# 415 s at ff (10.2, 8.8 and 10.7% less; the main run's points 47,792 against 56,751 at tt). The
-# bench before took 278 / 264 / 317 s in the two-core CI run of commit a695db0, and 204 s at tt on a
-# lighter load (build/me/sup-base-tt) beside a run with the steps at 0.35 and 0.70 us and the run to
-# 0.85 us (build/me/sup-A-tt), 164 s, a timeline that moves the down window's figures (above).
+# Run time: one ngspice run, 1.0 us of the whole loop after the passes (an operating point and seven
+# short open-loop passes at tt and ss, six at ff). This bench and the one before (steps at 0.5 and
+# 1.0 us, the run to 1.15 us, 150 ns windows, the 5 ps grid) side by side, signoff sim -j 1 on the
+# loaded machine, commit 6f425c8 with each bench, /usr/bin/time (user + system): 234 against 285 s
+# of processor time at tt (build/me/sup-D2-tt, sup-P2-base-tt), 223 against 262 s at ss (sup-D2-ss,
+# sup-P2-base-ss), 264 against 297 s at ff (sup-D-ff, sup-P2-base-ff): 17.8, 15.0 and 11.0% less;
+# the main run's points 45,730 against 56,751 at tt (19.4% fewer). With the down window of 150 ns
+# (the run to 1.05 us): 272 / 346 / 371 s against 303 / 379 / 415 s at tt / ss / ff, side by side
+# (build/me/sup-P-new-C, sup-P-base-C). One run's processor time moves by a third with the machine's
+# load (the bench before: 204, 285 and 303 s at tt in three of these runs); it took 278 / 264 / 317
+# s in the two-core CI run of commit a695db0. A run with the steps at 0.35 and 0.70 us and the run
+# to 0.85 us (build/me/sup-A-tt) took 164 s beside the bench before's 204 s (build/me/sup-base-tt),
+# a timeline that moves the down window's figures (above).
 # Before: the 1.15 us deck and its 1.25 us form run by hand side by side at tt on the loaded
 # machine: 310 and 339 s of processor time (build/me/sbs_tt_150 and sbs_tt_250), 8.5% less; the 1.25
 # us form took 391 / 448 / 445 s at tt / ss / ff in the reference run (signoff sim, six benches at
@@ -155,10 +168,14 @@ namespace eval supply {
     variable t_down 0.9e-6
     variable t_rise 1e-9
     variable step 0.05
-    # the locked window before t_up and the windows after each step; the run ends with the down
-    # window (supply::run_end)
+    # the locked window before t_up and the windows after each step, {up down}; the run ends with
+    # the down window (supply::run_end). The down window holds 100 ns: in the CI run of commit
+    # a695db0 and in this bench's runs no period from 100 to 150 ns after the down step came within
+    # 3.7 ps of the window's worst, which ends 1.9 to 44.1 ns after the step (the length check asks
+    # 70 ns or less); the up window keeps 150 ns (at ss its kicks 63, 73 and 113 ns after the step
+    # lie within 0.3 ps of one another)
     variable pre 200e-9
-    variable post 150e-9
+    variable post {150e-9 100e-9}
     # each window's worst period must end this long before the window's end, or the bench fails
     # (supplyfig::settled): the windows must then be made longer
     variable settle_margin 30e-9
@@ -174,7 +191,7 @@ namespace eval supply {
 proc supply::run_end {} {
     variable t_down
     variable post
-    return [expr {$t_down + $post}]
+    return [expr {$t_down + [lindex $post end]}]
 }
 
 # The grid's windows: one around each ramp, from fine_before ahead of its start to fine_after
@@ -223,7 +240,7 @@ proc supply::main {} {
         set fb [edges::rising $data v(fb) $th]
         set clk [edges::rising $data v(clk_out) $th]
         set tend [lindex [edges::column $data time] end]
-        if {$tend < $t_down + $post} { bench::fail "$file ends at $tend s, before the down window's end" }
+        if {$tend < [run_end]} { bench::fail "$file ends at $tend s, before the down window's end" }
         # locked before the step: the loop bench's criterion over the REF cycles before t_up
         set before {}
         foreach t $clk { if {$t <= $t_up} { lappend before $t } }

@@ -6,6 +6,8 @@
 #                                                 -> the same from a wrdata file (scripts/edges.tcl)
 #   supplyfig::settled FIG T_UP T_DOWN POST MARGIN -> an error unless each window's worst period
 #                                                 ends MARGIN or more before the window's end
+# POST is the step windows' length, one number for both, or two, {POST_UP POST_DOWN}, one for
+# each.
 #
 # Definitions (the datasheet quotes these):
 #   - An edge is a rising crossing of CLK_OUT through the threshold TH (VDD / 2 of the corner's
@@ -17,20 +19,22 @@
 #   - The locked window is [T_UP - PRE, T_UP]: the periods with both edges in it. Its mean is
 #     period_locked_ps; period_locked_pkpk_ps is its largest period less its smallest (the
 #     deterministic kick of the pumps at the reference rate, in a noiseless run).
-#   - The step windows are (T_UP, T_UP + POST] and (T_DOWN, T_DOWN + POST]: the periods that end
-#     in them, so that the period in which the supply starts to move is counted. In each, the
-#     deviation of a period is its length less period_locked_ps; the window's worst is the
-#     deviation of largest magnitude (the first of equal ones): period_dev_up_ps and
-#     period_dev_down_ps, signed (positive: a longer period), with the time of its ending edge.
+#   - The step windows are (T_UP, T_UP + POST_UP] and (T_DOWN, T_DOWN + POST_DOWN] (both POST
+#     when POST is one number): the periods that end in them, so that the period in which the
+#     supply starts to move is counted. In each, the deviation of a period is its length less
+#     period_locked_ps; the window's worst is the deviation of largest magnitude (the first of
+#     equal ones): period_dev_up_ps and period_dev_down_ps, signed (positive: a longer period),
+#     with the time of its ending edge.
 #   - period_dev_ps: the larger magnitude of the two windows' worst (the up window's on a tie);
 #     period_dev_sign: +1 when that period is longer than the locked mean, -1 when shorter;
 #     worst_step: up or down, the window that holds it.
 #
 # Errors (SUPPLYFIG FAULT, or EDGES FAULT from the file's reader), with no figures: times that
-# are not numbers; PRE or POST not positive; T_UP - PRE before 0; T_UP + POST after T_DOWN (the
-# windows overlap); edges out of time order; a window that holds no period; and a clock that stops
-# inside a window (its last edge at or before the window's end more than two locked mean periods
-# before that end). A missing file, a missing CLK column or a garbled row fails in the reader.
+# are not numbers; PRE or a window's length not positive; POST not one number or two; T_UP - PRE
+# before 0; T_UP + POST_UP after T_DOWN (the windows overlap); edges out of time order; a window
+# that holds no period; and a clock that stops inside a window (its last edge at or before the
+# window's end more than two locked mean periods before that end). A missing file, a missing CLK
+# column or a garbled row fails in the reader.
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 
@@ -86,13 +90,27 @@ proc supplyfig::running {clk b mean what} {
     }
 }
 
+# POST as {POST_UP POST_DOWN}: one number for both windows, or one for each; each a number.
+proc supplyfig::post_pair {post} {
+    if {[catch {llength $post} n] || $n < 1 || $n > 2} {
+        fail "POST \"$post\" is not one window length or two"
+    }
+    foreach x $post {
+        if {![string is double -strict $x]} { fail "POST \"$x\" is not a number" }
+    }
+    return [expr {$n == 1 ? [list $post $post] : $post}]
+}
+
 proc supplyfig::figures {clk t_up t_down pre post} {
-    foreach {name x} [list T_UP $t_up T_DOWN $t_down PRE $pre POST $post] {
+    foreach {name x} [list T_UP $t_up T_DOWN $t_down PRE $pre] {
         if {![string is double -strict $x]} { fail "$name \"$x\" is not a number" }
     }
-    if {!($pre > 0) || !($post > 0)} { fail "the windows' lengths PRE ($pre) and POST ($post) must be positive" }
+    lassign [post_pair $post] post_up post_down
+    if {!($pre > 0) || !($post_up > 0) || !($post_down > 0)} {
+        fail "the windows' lengths PRE ($pre) and POST ($post) must be positive"
+    }
     if {$t_up - $pre < 0} { fail "the locked window starts before 0 (T_UP $t_up, PRE $pre)" }
-    if {$t_up + $post > $t_down} { fail "the up window (T_UP + POST = [expr {$t_up + $post}]) runs past T_DOWN ($t_down)" }
+    if {$t_up + $post_up > $t_down} { fail "the up window (T_UP + POST = [expr {$t_up + $post_up}]) runs past T_DOWN ($t_down)" }
     set prev {}
     foreach t $clk {
         if {![string is double -strict $t]} { fail "edge time \"$t\" is not a number" }
@@ -117,8 +135,8 @@ proc supplyfig::figures {clk t_up t_down pre post} {
     running $clk $t_up $mean locked
     set fig [dict create period_locked_ps [expr {$mean * 1e12}] \
         period_locked_pkpk_ps [expr {($hi - $lo) * 1e12}] locked_periods [llength $locked]]
-    foreach {dir t0} [list up $t_up down $t_down] {
-        set t1 [expr {$t0 + $post}]
+    foreach {dir t0 len} [list up $t_up $post_up down $t_down $post_down] {
+        set t1 [expr {$t0 + $len}]
         set ps [periods_in $clk $t0 $t1 1]
         if {[llength $ps] == 0} {
             fail [format "no CLK_OUT period ends in the %s window %.6g to %.6g ns" $dir [expr {$t0 * 1e9}] [expr {$t1 * 1e9}]]
@@ -142,16 +160,19 @@ proc supplyfig::figures {clk t_up t_down pre post} {
 # The windows are long enough only while each one's worst period ends MARGIN (s) or more before
 # its end: an error otherwise (the worst may then lie beyond the window). FIG is figures' dict.
 proc supplyfig::settled {fig t_up t_down post margin} {
-    foreach {name x} [list T_UP $t_up T_DOWN $t_down POST $post MARGIN $margin] {
+    foreach {name x} [list T_UP $t_up T_DOWN $t_down MARGIN $margin] {
         if {![string is double -strict $x]} { fail "$name \"$x\" is not a number" }
     }
-    if {!($margin >= 0) || !($margin < $post)} { fail "MARGIN ($margin) must lie from 0 to under POST ($post)" }
-    foreach {dir t0} [list up $t_up down $t_down] {
+    lassign [post_pair $post] post_up post_down
+    foreach len [list $post_up $post_down] {
+        if {!($margin >= 0) || !($margin < $len)} { fail "MARGIN ($margin) must lie from 0 to under POST ($len)" }
+    }
+    foreach {dir t0 len} [list up $t_up $post_up down $t_down $post_down] {
         if {![dict exists $fig t_worst_${dir}_ns]} { fail "the figures hold no t_worst_${dir}_ns" }
         set after [expr {[dict get $fig t_worst_${dir}_ns] * 1e-9 - $t0}]
-        if {$after > $post - $margin} {
+        if {$after > $len - $margin} {
             fail [format "the %s window's worst period ends %.3f ns after its step, within %.6g ns of the window's end (%.6g ns): the window is too short to hold the worst" \
-                      $dir [expr {$after * 1e9}] [expr {$margin * 1e9}] [expr {$post * 1e9}]]
+                      $dir [expr {$after * 1e9}] [expr {$margin * 1e9}] [expr {$len * 1e9}]]
         }
     }
 }

@@ -81,6 +81,39 @@ proc tests::test_supply_windows_hold_the_worst {} {
     fails "*is not a number*" { supplyfig::settled $g 20e-9 40e-9 15e-9 1n } "a margin with a suffix"
 }
 
+# A window length for each step, POST_UP then POST_DOWN. step_down_worst with a 5 ns down window:
+# the -30 ps period (ending 5.643 ns after the step) falls outside, the +10 ps one (1.89 ns) is
+# the down window's worst, and the up window's +15 ps the figure; with the two lengths the other
+# way round the up window (20, 25] ns holds only the -12 ps period, and the down window's -30 ps
+# is the figure. The length check takes each window's own: a margin of 2.5 ns cuts off the down
+# window's worst in an 8 ns down window (up 15 ns), the up window's in an 8 ns up window, and 2 ns
+# does neither. Three lengths, a length that is not a number or not positive, and a margin of the
+# shorter window fail.
+proc tests::test_supply_window_per_step {} {
+    set file [supply_case step_down_worst]
+    set g [supplyfig::from_file $file v(clk_out) 0.9 20e-9 40e-9 10e-9 {15e-9 5e-9}]
+    near [dict get $g period_dev_up_ps] 15.0 0.1 "up window's worst, 15 ns"
+    near [dict get $g period_dev_down_ps] 10.0 0.1 "down window's worst, 5 ns"
+    near [expr {[dict get $g t_worst_down_ns] - 40.0}] 1.893 0.01 "its period's ending edge, after the step"
+    near [dict get $g period_dev_ps] 15.0 0.1 "period_dev_ps"
+    equal [dict get $g period_dev_sign] 1 "sign of the worst"
+    equal [dict get $g worst_step] up "window of the worst"
+    set h [supplyfig::from_file $file v(clk_out) 0.9 20e-9 40e-9 10e-9 {5e-9 15e-9}]
+    near [dict get $h period_dev_up_ps] -12.0 0.1 "up window's worst, 5 ns"
+    near [dict get $h period_dev_down_ps] -30.0 0.1 "down window's worst, 15 ns"
+    equal [dict get $h worst_step] down "window of the worst, the lengths turned round"
+    set one [supplyfig::from_file $file v(clk_out) 0.9 20e-9 40e-9 10e-9 15e-9]
+    equal [supplyfig::from_file $file v(clk_out) 0.9 20e-9 40e-9 10e-9 {15e-9 15e-9}] $one "two equal lengths as one"
+    supplyfig::settled $one 20e-9 40e-9 {15e-9 8e-9} 2e-9
+    fails "*down window's worst period ends 5.643*(8 ns)*" { supplyfig::settled $one 20e-9 40e-9 {15e-9 8e-9} 2.5e-9 } "the down window's own length"
+    fails "*up window's worst period ends 5.503*(8 ns)*" { supplyfig::settled $one 20e-9 40e-9 {8e-9 15e-9} 2.5e-9 } "the up window's own length"
+    supplyfig::settled $one 20e-9 40e-9 {8e-9 15e-9} 2e-9
+    fails "*not one window length or two*" { supplyfig::figures {1e-9 2e-9} 20e-9 40e-9 10e-9 {15e-9 5e-9 5e-9} } "three lengths"
+    fails "*POST \"5n\" is not a number*" { supplyfig::figures {1e-9 2e-9} 20e-9 40e-9 10e-9 {15e-9 5n} } "a length with a suffix"
+    fails "*must be positive*" { supplyfig::figures {1e-9 2e-9} 20e-9 40e-9 10e-9 {15e-9 0} } "a down window of 0"
+    fails "*must lie from 0 to under POST (5e-9)*" { supplyfig::settled $one 20e-9 40e-9 {15e-9 5e-9} 5e-9 } "a margin of the shorter window"
+}
+
 # No edge after 19.2 ns: the up window holds no period.
 proc tests::test_supply_window_without_edges {} {
     set file [supply_case stops_before_up]
@@ -314,12 +347,14 @@ proc tests::test_supply_grid_options {} {
 }
 
 # The bench's timeline. Its grid windows and its end from given steps (20 and 40 ns, 1 ns rises:
-# 18.5 to 24 ns and 38.5 to 44 ns, the end at 55 ns with 15 ns windows; a step's time taken for
-# the other's, or the rise left out, reads otherwise). Then the committed timeline: the steps
+# 18.5 to 24 ns and 38.5 to 44 ns; the end at 50 ns with windows of 15 and 10 ns; a step's time
+# taken for the other's, the rise left out, or the up window's length for the down one's, reads
+# otherwise). Then the committed timeline: the steps
 # 500 ns apart (the down window reads the loop 500 ns after the up step, still settling: note
 # "Supply bench: the down step reads the loop's tail after the up step"), each a whole number of
 # REF periods (10 ns) from 0.5 and 1.0 us, where the tolerance was measured, the locked window
-# starting 0.2 us or more into the run, and the run ending with the down window.
+# starting 0.2 us or more into the run, the up window of 150 ns, and the run ending with the down
+# window.
 proc tests::test_supply_timeline {} {
     set saved {}
     foreach v {t_up t_down t_rise post fine_before fine_after} { lappend saved $v [set supply::$v] }
@@ -327,7 +362,7 @@ proc tests::test_supply_timeline {} {
         set supply::t_up 20e-9
         set supply::t_down 40e-9
         set supply::t_rise 1e-9
-        set supply::post 15e-9
+        set supply::post {15e-9 10e-9}
         set supply::fine_before 1.5e-9
         set supply::fine_after 3e-9
         set ws [supply::fine_windows]
@@ -335,7 +370,7 @@ proc tests::test_supply_timeline {} {
         foreach w $ws x {18.5e-9 24e-9 38.5e-9 44e-9} what {"up start" "up end" "down start" "down end"} {
             near $w $x 1e-18 "grid window's $what"
         }
-        near [supply::run_end] 55e-9 1e-18 "the run's end"
+        near [supply::run_end] 50e-9 1e-18 "the run's end, the down window's"
     } finally {
         foreach {v x} $saved { set supply::$v $x }
     }
@@ -347,7 +382,8 @@ proc tests::test_supply_timeline {} {
     if {!($supply::t_up - $supply::pre >= 0.2e-6 - 1e-15)} {
         error "the locked window starts at [expr {$supply::t_up - $supply::pre}] s, before 0.2 us"
     }
-    near [supply::run_end] [expr {$supply::t_down + $supply::post}] 1e-18 "the run ends with the down window"
+    near [supply::run_end] [expr {$supply::t_down + [lindex $supply::post 1]}] 1e-18 "the run ends with the down window"
+    near [lindex $supply::post 0] 150e-9 1e-18 "the up window's length"
     set ws [supply::fine_windows]
     near [lindex $ws 0] [expr {$supply::t_up - 1.5e-9}] 1e-18 "the up grid's start"
     near [lindex $ws 3] [expr {$supply::t_down + 4e-9}] 1e-18 "the down grid's end"
