@@ -2,10 +2,12 @@
 # (tests/cases/supply/, whose README gives each answer: ngspice decks whose CLK_OUT periods step
 # by known amounts), a window with no edges, a clock that stops, and a missing signal, which must
 # fail; of the options that make the transistor loop deck (scripts/loop_deck.tcl) for the supply
-# bench and the sweep over N; and of the sweep's reader of a point's figures (scripts/sweep_n.tcl).
+# bench and the sweep over N; of the sweep's reader of a point's figures (scripts/sweep_n.tcl); and
+# of the supply bench's timeline (benches/supply.tcl: its grid windows, its end, the steps' spacing).
 
 source [file join [tests::root] scripts supply_figures.tcl]
 source [file join [tests::root] scripts sweep_n.tcl]
+source [file join [tests::root] benches supply.tcl]
 
 namespace eval tests {}
 
@@ -77,6 +79,39 @@ proc tests::test_supply_windows_hold_the_worst {} {
     fails "*must lie from 0 to under POST*" { supplyfig::settled $g 20e-9 40e-9 15e-9 15e-9 } "a margin of the whole window"
     fails "*hold no t_worst_down_ns*" { supplyfig::settled [dict remove $g t_worst_down_ns] 20e-9 40e-9 15e-9 1e-9 } "a missing figure"
     fails "*is not a number*" { supplyfig::settled $g 20e-9 40e-9 15e-9 1n } "a margin with a suffix"
+}
+
+# A window length for each step, POST_UP then POST_DOWN. step_down_worst with a 5 ns down window:
+# the -30 ps period (ending 5.643 ns after the step) falls outside, the +10 ps one (1.89 ns) is
+# the down window's worst, and the up window's +15 ps the figure; with the two lengths the other
+# way round the up window (20, 25] ns holds only the -12 ps period, and the down window's -30 ps
+# is the figure. The length check takes each window's own: a margin of 2.5 ns cuts off the down
+# window's worst in an 8 ns down window (up 15 ns), the up window's in an 8 ns up window, and 2 ns
+# does neither. Three lengths, a length that is not a number or not positive, and a margin of the
+# shorter window fail.
+proc tests::test_supply_window_per_step {} {
+    set file [supply_case step_down_worst]
+    set g [supplyfig::from_file $file v(clk_out) 0.9 20e-9 40e-9 10e-9 {15e-9 5e-9}]
+    near [dict get $g period_dev_up_ps] 15.0 0.1 "up window's worst, 15 ns"
+    near [dict get $g period_dev_down_ps] 10.0 0.1 "down window's worst, 5 ns"
+    near [expr {[dict get $g t_worst_down_ns] - 40.0}] 1.893 0.01 "its period's ending edge, after the step"
+    near [dict get $g period_dev_ps] 15.0 0.1 "period_dev_ps"
+    equal [dict get $g period_dev_sign] 1 "sign of the worst"
+    equal [dict get $g worst_step] up "window of the worst"
+    set h [supplyfig::from_file $file v(clk_out) 0.9 20e-9 40e-9 10e-9 {5e-9 15e-9}]
+    near [dict get $h period_dev_up_ps] -12.0 0.1 "up window's worst, 5 ns"
+    near [dict get $h period_dev_down_ps] -30.0 0.1 "down window's worst, 15 ns"
+    equal [dict get $h worst_step] down "window of the worst, the lengths turned round"
+    set one [supplyfig::from_file $file v(clk_out) 0.9 20e-9 40e-9 10e-9 15e-9]
+    equal [supplyfig::from_file $file v(clk_out) 0.9 20e-9 40e-9 10e-9 {15e-9 15e-9}] $one "two equal lengths as one"
+    supplyfig::settled $one 20e-9 40e-9 {15e-9 8e-9} 2e-9
+    fails "*down window's worst period ends 5.643*(8 ns)*" { supplyfig::settled $one 20e-9 40e-9 {15e-9 8e-9} 2.5e-9 } "the down window's own length"
+    fails "*up window's worst period ends 5.503*(8 ns)*" { supplyfig::settled $one 20e-9 40e-9 {8e-9 15e-9} 2.5e-9 } "the up window's own length"
+    supplyfig::settled $one 20e-9 40e-9 {8e-9 15e-9} 2e-9
+    fails "*not one window length or two*" { supplyfig::figures {1e-9 2e-9} 20e-9 40e-9 10e-9 {15e-9 5e-9 5e-9} } "three lengths"
+    fails "*POST \"5n\" is not a number*" { supplyfig::figures {1e-9 2e-9} 20e-9 40e-9 10e-9 {15e-9 5n} } "a length with a suffix"
+    fails "*must be positive*" { supplyfig::figures {1e-9 2e-9} 20e-9 40e-9 10e-9 {15e-9 0} } "a down window of 0"
+    fails "*must lie from 0 to under POST (5e-9)*" { supplyfig::settled $one 20e-9 40e-9 {15e-9 5e-9} 5e-9 } "a margin of the shorter window"
 }
 
 # No edge after 19.2 ns: the up window holds no period.
@@ -309,4 +344,47 @@ proc tests::test_supply_grid_options {} {
     fails "*not a positive number*" { loopdeck::apply $text {fine_step 0 fine_windows {1e-9 2e-9}} } "a zero step"
     fails "*2 lines \"\\* grid: none\"*" { loopdeck::apply "$text\n* grid: none\n" {fine_step 5e-12 fine_windows {1e-9 2e-9}} } "the line twice"
     fails "*given twice*" { loopdeck::apply $text {fine_step 5e-12 fine_step 4e-12 fine_windows {1e-9 2e-9}} } "an option twice"
+}
+
+# The bench's timeline. Its grid windows and its end from given steps (20 and 40 ns, 1 ns rises:
+# 18.5 to 24 ns and 38.5 to 44 ns; the end at 50 ns with windows of 15 and 10 ns; a step's time
+# taken for the other's, the rise left out, or the up window's length for the down one's, reads
+# otherwise). Then the committed timeline: the steps
+# 500 ns apart (the down window reads the loop 500 ns after the up step, still settling: note
+# "Supply bench: the down step reads the loop's tail after the up step"), each a whole number of
+# REF periods (10 ns) from 0.5 and 1.0 us, where the tolerance was measured, the locked window
+# starting 0.2 us or more into the run, the up window of 150 ns, and the run ending with the down
+# window.
+proc tests::test_supply_timeline {} {
+    set saved {}
+    foreach v {t_up t_down t_rise post fine_before fine_after} { lappend saved $v [set supply::$v] }
+    try {
+        set supply::t_up 20e-9
+        set supply::t_down 40e-9
+        set supply::t_rise 1e-9
+        set supply::post {15e-9 10e-9}
+        set supply::fine_before 1.5e-9
+        set supply::fine_after 3e-9
+        set ws [supply::fine_windows]
+        equal [llength $ws] 4 "two windows"
+        foreach w $ws x {18.5e-9 24e-9 38.5e-9 44e-9} what {"up start" "up end" "down start" "down end"} {
+            near $w $x 1e-18 "grid window's $what"
+        }
+        near [supply::run_end] 50e-9 1e-18 "the run's end, the down window's"
+    } finally {
+        foreach {v x} $saved { set supply::$v $x }
+    }
+    near [expr {$supply::t_down - $supply::t_up}] 500e-9 1e-15 "the steps' spacing"
+    foreach t [list $supply::t_up $supply::t_down] t0 {0.5e-6 1.0e-6} {
+        set k [expr {($t0 - $t) / 10e-9}]
+        near $k [expr {round($k)}] 1e-6 "step at $t s: whole REF periods from $t0 s"
+    }
+    if {!($supply::t_up - $supply::pre >= 0.2e-6 - 1e-15)} {
+        error "the locked window starts at [expr {$supply::t_up - $supply::pre}] s, before 0.2 us"
+    }
+    near [supply::run_end] [expr {$supply::t_down + [lindex $supply::post 1]}] 1e-18 "the run ends with the down window"
+    near [lindex $supply::post 0] 150e-9 1e-18 "the up window's length"
+    set ws [supply::fine_windows]
+    near [lindex $ws 0] [expr {$supply::t_up - 1.5e-9}] 1e-18 "the up grid's start"
+    near [lindex $ws 3] [expr {$supply::t_down + 4e-9}] 1e-18 "the down grid's end"
 }
