@@ -193,6 +193,107 @@ proc tests::test_pfdcp_freq_stops {} {
     pfdcp_freq_bad clock_stops.sp
 }
 
+proc tests::pfdcp_trial {case} {
+    return [pfdcp_figures [pfdcp_run $case "trial run" "* @PFDCP_TRIAL@"] \
+        {trial_paused trial_need_ns trial_end_ns trial_ck1_ns trial_ck2_ns}]
+}
+
+# {paused need end}: the trial run's pause state, its second pause (ns) and the run's last time
+# point (ns), each printed once.
+proc tests::pfdcp_trial_read {case} {
+    set r [pfdcp_trial $case]
+    equal [dict get $r errors] {} "$case: ERROR lines"
+    foreach name {trial_paused trial_need_ns trial_end_ns trial_ck1_ns trial_ck2_ns} {
+        if {![dict exists $r $name]} {
+            error "$case: no $name printed"
+        }
+    }
+    return $r
+}
+
+# The trial run (the lines between "trial run: begin" and "end") on known clocks
+# (tests/cases/pfdcp/trial_*.sp, whose README gives each answer). 800 MHz, rising crossings at
+# 0.125 ns + k 1.25 ns: the first two not before 12 ns at 12.625 and 13.875 ns, the second pause
+# at 12.625 + 10.2 x 1.25 = 25.375 ns, after the window's last edge (25.125 ns) and before the next
+# (26.375); the run stays paused there (within a step of 25 ps). A period taken twice reads a pause
+# at 38.1 ns, half of one 18.99 ns (before the window's end: the run would go on to 40.1 ns).
+proc tests::test_pfdcp_trial_800 {} {
+    set r [pfdcp_trial_read trial_800.sp]
+    equal [expr {int([dict get $r trial_paused])}] 1 "trial_800.sp: paused"
+    near [dict get $r trial_ck1_ns] 12.625 0.002 "trial_800.sp: first edge"
+    near [dict get $r trial_ck2_ns] 13.875 0.002 "trial_800.sp: second edge"
+    near [dict get $r trial_need_ns] 25.375 0.003 "trial_800.sp: second pause"
+    set t [dict get $r trial_end_ns]
+    if {$t < 25.375 || $t > 25.401} {
+        error "trial_800.sp: the run paused at $t ns (25.375 to 25.4 expected)"
+    }
+}
+
+# A clock that slows after its first period (1.25 ns, then 1.30 ns): the second pause at 25.375
+# ns comes before the window's last edge (25.575 ns), so the run goes on to its end (40.1 ns),
+# not paused.
+proc tests::test_pfdcp_trial_slows {} {
+    set r [pfdcp_trial_read trial_slows.sp]
+    near [dict get $r trial_need_ns] 25.375 0.003 "trial_slows.sp: second pause"
+    equal [expr {int([dict get $r trial_paused])}] 0 "trial_slows.sp: paused"
+    near [dict get $r trial_end_ns] 40.1 0.001 "trial_slows.sp: the run's end"
+}
+
+# No first period by the first pause (400 MHz with fnext = 800: the second edge not before 12 ns
+# at 16.375 ns, after the first pause at 15.75 ns) and no edge at all (CLK_OUT flat): the run goes
+# on to its end, the second pause read as tstop.
+proc tests::test_pfdcp_trial_no_period {} {
+    foreach case {trial_slow.sp trial_flat.sp} {
+        set r [pfdcp_trial_read $case]
+        equal [expr {int([dict get $r trial_paused])}] 0 "$case: paused"
+        near [dict get $r trial_need_ns] 40.1 0.001 "$case: second pause"
+        near [dict get $r trial_end_ns] 40.1 0.001 "$case: the run's end"
+    }
+    set r [pfdcp_trial_read trial_flat.sp]
+    near [dict get $r trial_ck1_ns] -1e9 1 "trial_flat.sp: first edge (none: -1 s)"
+}
+
+# A run that ends (tstop 20 ns) before the window's end (25.375 ns): it runs to 20 ns, not paused,
+# the second pause read as tstop.
+proc tests::test_pfdcp_trial_short {} {
+    set r [pfdcp_trial_read trial_short.sp]
+    equal [expr {int([dict get $r trial_paused])}] 0 "trial_short.sp: paused"
+    near [dict get $r trial_need_ns] 20.0 0.001 "trial_short.sp: second pause"
+    near [dict get $r trial_end_ns] 20.0 0.001 "trial_short.sp: the run's end"
+}
+
+proc tests::pfdcp_guess {case} {
+    return [pfdcp_figures [pfdcp_run $case "second guess" "* @PFDCP_GUESS@"] {guess_ua guess_ref_ua guess_ok}]
+}
+
+# N = 4's first slope guess (the lines between "second guess: begin" and "end";
+# tests/cases/pfdcp/guess_*.sp): N = 8's secant 28.5 uA times 31/34 reads 25.985 uA (the ratio
+# turned round reads 31.26, the secant left out 31); at N = 8 the point's own guess is kept and
+# taken as the reference; N = 8's secant missing (-1) or not a slope (0) fails with an ERROR.
+proc tests::test_pfdcp_guess_n4 {} {
+    set r [pfdcp_guess guess_n4.sp]
+    equal [dict get $r errors] {} "guess_n4.sp: ERROR lines"
+    near [dict get $r guess_ua] 25.9853 0.001 "guess_n4.sp: guess_ua"
+    equal [expr {int([dict get $r guess_ok])}] 1 "guess_n4.sp: guess_ok"
+}
+
+proc tests::test_pfdcp_guess_n8 {} {
+    set r [pfdcp_guess guess_n8.sp]
+    equal [dict get $r errors] {} "guess_n8.sp: ERROR lines"
+    near [dict get $r guess_ua] 34.0 0.001 "guess_n8.sp: guess_ua"
+    near [dict get $r guess_ref_ua] 34.0 0.001 "guess_n8.sp: guess_ref_ua"
+}
+
+proc tests::test_pfdcp_guess_missing {} {
+    foreach case {guess_missing.sp guess_zero.sp} {
+        set r [pfdcp_guess $case]
+        if {![llength [lsearch -all -glob [dict get $r errors] "ERROR: second guess:*"]]} {
+            error "$case: no ERROR line from the second guess"
+        }
+        equal [expr {int([dict get $r guess_ok])}] 0 "$case: guess_ok"
+    }
+}
+
 proc tests::pfdcp_band {case} {
     return [pfdcp_figures [pfdcp_run $case "band choice" "* @PFDCP_BAND@"] {band_sel band_trials}]
 }
@@ -507,7 +608,7 @@ proc tests::pfdcp_step_times {skew} {
 }
 
 # The bench's bound on known windows: REF's edges at 15 and 25 ns (the measured ones, gov_t0 and
-# gov_nw), each window from 0.2 ns before the edge to 1.5 ns after, widened by the skew. Every
+# gov_nw), each window from 0.1 ns before the edge to 1.5 ns after, widened by the skew. Every
 # step that overlaps a window is at most 5 ps; outside, the steps reach 25 ps and none exceeds
 # it, also at 5 and 35 ns (the edges before and after the measured ones, coarse); a window with
 # its skew's side left out would show steps of 25 ps there.
@@ -516,7 +617,7 @@ proc tests::pfdcp_step_check {skew} {
     set s [expr {$skew * 1e-12}]
     set wins {}
     foreach t0 {15e-9 25e-9} {
-        lappend wins [list [expr {$t0 - 0.2e-9 + min(0.0, $s)}] [expr {$t0 + 1.5e-9 + max(0.0, $s)}]]
+        lappend wins [list [expr {$t0 - 0.1e-9 + min(0.0, $s)}] [expr {$t0 + 1.5e-9 + max(0.0, $s)}]]
     }
     set maxin 0
     set maxout 0

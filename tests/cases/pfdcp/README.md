@@ -78,3 +78,42 @@ resistor first (ngspice in batch mode fails a deck with no analysis).
 
 A comparison turned round reads band 3 for `band_walk_faster.sp` and 4 for the swapped deck; a
 walk in the wrong direction reads more trials or another band.
+
+## Trial run
+
+A known clock on the node clk_out (1 kohm load), with the nodes that the bench's trial saves
+(vdd_ip at 1.8 V, vc, vint through the source Vvint), and the bench's inputs: fm_from = 12 ns,
+fm_n = 10, fm_pre = 0.1 ns, fnext = 800 MHz, the run to tstop = 40.1 ns (`tran 5p 40.1n 0 25p`).
+The bench's lines from "trial run: begin" to "trial run: end" (in place of the line
+`* @PFDCP_TRIAL@`) start the run, pause it 3 periods at fnext after fm_from (15.75 ns), and from
+CLK_OUT's first period after fm_from pause it again at its first edge and fm_n + 0.2 of those
+periods, or run it on to tstop; the deck prints trial_paused, trial_need_ns (the second pause),
+trial_end_ns (the run's last time point), trial_ck1_ns and trial_ck2_ns (the first two rising
+0.9 V crossings not before fm_from).
+
+| file | signal | answer |
+|---|---|---|
+| `trial_800.sp` | 800 MHz, rising crossings at 0.125 ns + k 1.25 ns | ck1 = 12.625, ck2 = 13.875, need = 12.625 + 10.2 x 1.25 = 25.375 ns, paused = 1, the last point 25.375 to 25.4 ns (after the window's last edge, 25.125 ns) |
+| `trial_slows.sp` | crossings every 1.25 ns to 13.875 ns, then every 1.30 ns (a PWL) | need = 25.375 ns, before the window's last edge (25.575 ns): paused = 0, the run to 40.1 ns |
+| `trial_slow.sp` | 400 MHz, crossings at 1.375 ns + k 2.5 ns: the second after fm_from at 16.375 ns, after the first pause | need = 40.1 ns (tstop), paused = 0, the run to 40.1 ns |
+| `trial_flat.sp` | 0 V throughout | ck1 = -1 (none), need = 40.1 ns, paused = 0, the run to 40.1 ns |
+| `trial_short.sp` | `trial_800.sp`'s clock, tstop = 20 ns (before the window's end) | need = 20 ns, paused = 0, the run to 20 ns |
+
+A period taken twice reads a pause at 38.1 ns, half of one 18.99 ns.
+
+## Second guess
+
+N = 4's first slope guess from the sample's N = 8 point: the bench's lines from "second guess:
+begin" to "second guess: end" (in place of the line `* @PFDCP_GUESS@`), with the lock points'
+guesses (N = 8: 34 uA, N = 4: 31 uA) and the reference pg0r; the deck prints guess_ua (pg0 after
+the block, uA), guess_ref_ua (pg0r) and guess_ok (pgok). Each deck runs an operating point of a
+resistor first.
+
+| file | inputs | answer |
+|---|---|---|
+| `guess_n4.sp` | ipt = 1, N = 8's secant g8m = 28.5 uA, pg0r = 34 uA | guess_ua = 28.5 x 31 / 34 = 25.985, guess_ok = 1 |
+| `guess_n8.sp` | ipt = 0, pg0 = 34 uA, pg0r = 1 uA before the block | guess_ua = 34, guess_ref_ua = 34 |
+| `guess_missing.sp` | ipt = 1, g8m = -1 (not measured) | ERROR, guess_ok = 0 |
+| `guess_zero.sp` | ipt = 1, g8m = 0 | ERROR, guess_ok = 0 |
+
+The ratio turned round reads 31.26 uA, N = 8's secant left out 31.
