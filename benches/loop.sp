@@ -41,11 +41,12 @@
 *                 loop pulls in the 1 ns phase error (over by about 0.15 us: the model comparison's
 *                 largest departure comes about 0.1 us in); at t_nstep = 0.3 us N0..N3 step from
 *                 0111 to 1000 (N = 7 to 8) by 100 ps data edges, and the run ends at tstop =
-*                 0.6 us: the model comparison's N step, whose largest departure comes within 20 ns
-*                 of the step (in the two-core CI run of commit a695db0, where this run went on to
-*                 2.3 us for the lock's figures, the departure over the 0.3 us after the step
-*                 equalled that over the whole 2 us after it at tt, ss and ff: n_step_err_pct 6.02 /
-*                 5.19 / 4.96). Up to 0.6 us the run is that run, point for point.
+*                 0.55 us: the model comparison's N step, whose largest departure comes within 20 ns
+*                 of the step and the transistors' largest change within 0.2 us of it (in the
+*                 two-core CI run of commit a695db0, where this run went on to 2.3 us for the lock's
+*                 figures, n_step_err_pct over the 0.2, 0.25 and 0.3 us after the step equalled that
+*                 over the whole 2 us after it at tt, ss and ff: 6.02 / 5.19 / 4.96; over 0.15 us
+*                 it read 6.04 / 5.31 / 4.96). Up to 0.55 us the run is that run, point for point.
 * The loop bench's lock runs (benches/model.tcl, bench::loop_lock_options): N = 8 and N = 4
 * throughout (the N step after the run), the pump table's words for that N, REF on the feedback edge
 * (ref_lead 0), tstop 1.0 us, at most 25 ps a step as here; the same band search and passes. The
@@ -113,7 +114,7 @@
 .param n_now=7 n_end=8
 * REF's first edge (set by pass 3), its lead on the feedback, the enable and the N step
 .param tref=5n ref_lead=1n
-.param t_en=40n t_nstep=0.3u tstop=0.6u tmeas=500n
+.param t_en=40n t_nstep=0.3u tstop=0.55u tmeas=500n
 * a step of the IP's supply: by the fraction dvdd of vdd at t_vup, rising in t_vrise, and back at
 * t_vdown; none here (dvdd = 0, and both times after tstop)
 .param dvdd=0 t_vup=10u t_vdown=20u t_vrise=1n
@@ -203,7 +204,7 @@ set num_threads=1
 let fref_c = 100e6
 let lead_c = 1e-9
 let ten_c = 40e-9
-let tstop_c = 0.6e-6
+let tstop_c = 0.55e-6
 let tmeas_c = 500e-9
 set tstop_s = $&tstop_c
 * the bound on the time step, every pass and the main run: 50 steps of the 800 MHz cycle here

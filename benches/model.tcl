@@ -54,7 +54,7 @@
 #       go at once), N = 4's once it has ended;
 #   the comparison run (loop.sp's own values, in the run folder itself): REF 1 ns ahead of the
 #       feedback at N = 7 in the band for 800 MHz, the N step from 7 to 8 at 0.3 us, the run to
-#       0.6 us (the specification's phase step and N step in the one run), started once the
+#       0.55 us (the specification's phase step and N step in the one run), started once the
 #       characterisation, the model's build and its two cold starts are done.
 # It prints (scripts/loop_figures.tcl over each lock run's window) locked and static_phase_error_ps
 # as the worse of the two lock runs (bench::worse) and each run's as locked_n8, locked_n4,

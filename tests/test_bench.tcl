@@ -86,9 +86,9 @@ proc tests::test_bench_word_columns {} {
 
 # The loop deck's .param values, read once for the characterisation and the loop bench.
 proc tests::test_bench_loop_param {} {
-    equal [char::loop_param tstop] 0.6u "the loop deck's tstop as written"
+    equal [char::loop_param tstop] 0.55u "the loop deck's tstop as written"
     lassign [bench::loop_words] - - t_nstep tstop
     near $t_nstep 0.3e-6 1e-18 "t_nstep as a number"
-    near $tstop 0.6e-6 1e-18 "tstop as a number"
+    near $tstop 0.55e-6 1e-18 "tstop as a number"
     fails "*0 .param values of no_such*" { char::loop_param no_such } "a name the deck does not set"
 }

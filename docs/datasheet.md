@@ -1369,7 +1369,7 @@ N = 4 with the pump table's words for each, start at their lock point (REF on th
 that the passes find, PFD_EN rising 2 ns before it) and run to 1.0 us, the window 0.5 to 1.0 us;
 the comparison run starts at the VINT for 700 MHz at N = 7 in the band for 800 MHz with REF 1 ns
 ahead of the feedback, enables the PFD 2 ns before that REF edge, steps N from 7 to 8 at 0.3 us by
-100 ps data edges on N0..N3, and ends at 0.6 us. Trap, at most 25 ps a step, KLU; each deck saves
+100 ps data edges on N0..N3, and ends at 0.55 us. Trap, at most 25 ps a step, KLU; each deck saves
 only the vectors that it and the figures read. Until the cut that made CI fit two cores, the N = 8
 figures came from the comparison run itself, run on to 2.3 us (the window opened 1.5 us after the
 N step), and N = 4's from a run with REF 1 ns ahead to 1.3 us (note "Loop bench: the lock judged

@@ -11,9 +11,10 @@ figures (locked, the static phase error, the power, the deterministic jitter at 
 from the same run over the last 50 REF cycles before 2.3 us, 1.5 us after the N step, because the
 step's slow tail needs that long to die out (a 12.5 % step of FB's frequency; at ss the window's
 offsets still drifted by -2.7 ps). The comparison itself needs far less: its largest departure
-after the step came within 20 ns of it, and the figure over the 0.3 us after the step equalled that
-over the whole 2 us at tt, ss and ff (n_step_err_pct 6.02 / 5.19 / 4.96, that run's
-loop_vs_model.txt read both ways).
+after the step came within 20 ns of it and the transistors' largest change within 0.2 us, and the
+figure over the 0.2, 0.25 or 0.3 us after the step equalled that over the whole 2 us at tt, ss and
+ff (n_step_err_pct 6.02 / 5.19 / 4.96; over 0.15 us 6.04 / 5.31 / 4.96: that run's
+loop_vs_model.txt read for each span).
 
 **Tried first, not kept.** The N = 8 run held at 8 from the start with its window before the N
 step (1.3 us) and the step after it, from 8 to 7, to 1.6 us: the same saving, but the
@@ -22,11 +23,11 @@ specification's N step is from 7 to 8 (its use case 3 and the row model_n_step),
 build/me/l8-tt, l8-ss, l8-ff of commit d840240, reverted).
 
 **Fix (the bench).** Three runs a corner, each with the deck's own band search and passes: the
-comparison run, loop.sp's own values, ends 0.3 us after its N step (0.6 us: up to there the run of
+comparison run, loop.sp's own values, ends 0.25 us after its N step (0.55 us: up to there the run of
 before, point for point); the lock is judged in two lock runs, N = 8 and N = 4, each from its lock
 point (REF on the feedback edge that the passes find, as the supply bench's run starts) to 1.0 us,
 the window 0.5 to 1.0 us (the N = 4 run's change and its figures: note "Loop bench: the N = 4 run
-from its lock point"). The runs' simulated time a corner falls from 3.6 us to 2.6 us; the lock
+from its lock point"). The runs' simulated time a corner falls from 3.6 us to 2.55 us; the lock
 runs' windows are the better settled at N = 4; at N = 8 the lock run's window still drifts by
 3.3 / 2.9 / 0.1 ps at tt / ss / ff (against -0.2 / -2.7 / -0.0 ps 1.5 us after the N step before),
 where the model from the same preset is within 0.5 / 4.6 / 0.0 ps of its settled value: the
