@@ -112,7 +112,7 @@ synth: setup
 	TMPDIR=/tmp tclsh scripts/synth_check.tcl
 
 # The controller through the kit's stock OpenROAD flow, then its final layout timed one corner at a
-# time (about 6 minutes: one core, two while routing); run folder build/flow/work.
+# time (about 3 to 5 minutes: one core, two while routing); run folder build/flow/work.
 flow: setup
 	tclsh flow/run.tcl
 

@@ -34,17 +34,17 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the two-core CI run of commit a695db0, the loop's third cut (`.ci/run` on a clean
-clone under `taskset -c 0,1`, empty HOME; section "Run time"): **SIGNOFF PASS** on
-`signoff/pll.toml` (every binding row met at every corner and temperature it names, its three
-planted slips caught) and on `signoff/vco.toml`; every figure of its values.csv is that of the
-8-core CI run of commit c3fdcfd but the logic bench's (that run failed it on the pump table's old
-words, which commit 4600ed3 fixed). The rows that run at -40 and
+each corner, from the two-core CI run of commit 0e2775a, the loop's third cut with the sign-off cut
+to fit two cores (`.ci/run` on a clean clone under `taskset -c 0,1`, empty HOME; section "Run
+time"): **SIGNOFF PASS** on `signoff/pll.toml` (every binding row met at every corner and
+temperature it names, its three planted slips caught) and on `signoff/vco.toml`; every figure of
+its values.csv is that of the 8-core CI run of the same commit. The rows that run at -40 and
 125 C (range, overlap, duty, divider, bias) give the worse of the two, or the span of both for a
 row with two limits; a figure printed "at least" or "at most" is the end of its bench's search, a
 bound. pfd_cp_offset is the worst of the N = 8 and N = 4 lock points over the 20 samples, each
 point where the controller locks. static_phase_error and lock_all are the worse of the loop
-bench's N = 8 and N = 4 runs, each in the band that the controller's search reaches. Source:
+bench's N = 8 and N = 4 lock runs, each in the band that the controller's search reaches and from
+its lock point (the model comparison has a run of its own: section "Run time"). Source:
 **extraction of ebb_vco, schematic of the other blocks** is the transistors with the drawn regulated
 ring as extracted from its layout (`make pex`) and every other block as its leaf cells' xschem
 netlists with the kit's junction areas and estimated wire loads; **schematic** is the leaf cells
@@ -60,9 +60,9 @@ This cut, the loop's third, changed the circuits (section "The loop's third cut"
 damping rows damping_n4 and damping_n8 (stretch) are met at every corner (0.903 to 1.224), the
 bandwidth rows within 4.913 to 7.306 MHz, and the transistor loop is judged where the controller
 locks, at N = 8 and N = 4. Stretch rows gate nothing; those not met are on `signoff/pending` with
-their causes: supply_step_goal (10 ps: 12.27 / 13.67 / 11.38 ps at tt / ss / ff), period_spread (3
-ps: 4.51 / 4.42 ps at tt / ss, met at ff), ref_spur (-60 dBc: -48.3 / -50.0 / -58.2 dBc) and
-jitter_aim (2 ps: 2.608 ps at ss, an estimate). Met: power_goal (5.595 against 6 mW at tt),
+their causes: supply_step_goal (10 ps: 12.27 / 13.90 / 11.39 ps at tt / ss / ff), period_spread (3
+ps: 4.83 / 4.30 ps at tt / ss, met at ff), ref_spur (-60 dBc: -49.2 / -50.4 / -58.6 dBc) and
+jitter_aim (2 ps: 2.608 ps at ss, an estimate). Met: power_goal (5.596 against 6 mW at tt),
 supply_step (25 ps), jitter_stretch (8 ps). The jitter row's figure leaves out the supply (the
 budget's supply line on an assumed spectrum, and the jitter per 1 uV/rtHz of white supply noise in
 each decade, are printed by the noise bench: datasheet, "Noise budget"). The binding rows' thinnest
@@ -81,17 +81,17 @@ failures.
 | band_overlap | vco.overlap_min_pct | >= 10 % | 91.93 (125 C) | 88.83 (125 C) | 93.89 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
 | duty_mismatch | duty.duty_pct | 40 to 60 % (tt) | 49.29 to 52.47 (20 values) |  |  | extraction of ebb_vco, schematic of the other blocks, bench duty |
 | duty_corners | duty.duty_pct | 40 to 60 % | 50.75 to 51.33 (2 values) | 50.61 to 51.82 (2 values) | 49.93 to 51.29 (2 values) | extraction of ebb_vco, schematic of the other blocks, bench duty |
-| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 47.85 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
+| pfd_cp_offset | pfdcp.offset_ps | <= 200 ps (tt) | 47.69 |  |  | extraction of ebb_vco, schematic of the other blocks, bench pfdcp |
 | divider_fmax | div.fmax_mhz | >= 960 MHz | at least 2000 (-40 C) | 1537 (-40 C) | at least 2000 (-40 C) | schematic, bench div |
 | divider_fmin | div.fmin_mhz | <= 150 MHz | at most 50 (-40 C) | at most 50 (-40 C) | at most 50 (-40 C) | schematic, bench div |
 | bias_startup | bias.started | >= 1 | 1 (-40 C) | 1 (-40 C) | 1 (-40 C) | schematic, bench bias |
 | lock_tt | loop.locked | >= 1 (tt) | 1 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | lock_all | loop.locked | >= 1 | 1 | 1 | 1 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 17.29 | 63.21 | 23.38 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| power | loop.power_mw | <= 12 mW (tt) | 5.595 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| static_phase_error | loop.static_phase_error_ps | <= 150 ps | 17.19 | 59.77 | 23.28 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| power | loop.power_mw | <= 12 mW (tt) | 5.596 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | model_phase_step | loop.phase_step_err_pct | <= 20 % | 11.88 | 10.81 | 8.97 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
 | model_n_step | loop.n_step_err_pct | <= 20 % | 6.02 | 5.19 | 4.96 | model against the transistors (extraction of ebb_vco, schematic of the other blocks), bench loop |
-| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 12.27 | 13.67 | 11.38 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| supply_step (stretch) | supply.period_dev_ps | <= 25 ps | 12.27 | 13.9 | 11.39 | extraction of ebb_vco, schematic of the other blocks, bench supply |
 | bw_n4 | model.bw_n4_mhz | 3 to 8 MHz | 5.722 | 4.913 | 6.472 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | bw_n8 | model.bw_n8_mhz | 3 to 8 MHz | 5.99 | 5.256 | 7.306 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | peaking_n4 | model.peaking_n4_db | <= 2 dB | 1.338 | 1.016 | 1.604 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
@@ -103,18 +103,18 @@ failures.
 | logic_cases | logic.cases | >= 6 (tt) | 68 |  |  | controller around the model, and Icarus; bench logic |
 | logic_unreachable | logic.unreachable_flagged | >= 1 (tt) | 1 |  |  | controller around the model, and Icarus; bench logic |
 | logic_reset | logic.reset_unknown_outputs | <= 0 (tt) | 0 |  |  | controller around the model, and Icarus; bench logic |
-| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.5239 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.137 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | 1.28 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
-| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.0769 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_setup_slow | flow.setup_slack_ss_ns | >= 0 ns (tt) | 0.6304 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_slow | flow.hold_slack_ss_ns | >= 0 ns (tt) | 0.3234 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_setup_fast | flow.setup_slack_ff_ns | >= 0 ns (tt) | 1.27 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
+| flow_hold_fast | flow.hold_slack_ff_ns | >= 0 ns (tt) | 0.0973 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_derate | flow.derate_pct | >= 5 % (tt) | 5 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | flow_routed | flow.route_violations | <= 0 (tt) | 0 |  |  | the routed layout of the controller (stock OpenROAD flow, sky130hd), bench flow |
 | range_high_margin | vco.fmax_mhz | >= 880 MHz | 1130 (125 C) | 918 (125 C) | 1344 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
 | range_low_margin | vco.fmin_mhz | <= 360 MHz | 275.3 (125 C) | 214.6 (125 C) | 344.6 (125 C) | extraction of ebb_vco, schematic of the other blocks, bench vco |
-| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 5.595 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 12.27 | 13.67 | 11.38 | extraction of ebb_vco, schematic of the other blocks, bench supply |
-| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 4.506 | 4.415 | 2.884 | extraction of ebb_vco, schematic of the other blocks, bench loop |
-| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -48.29 | -49.97 | -58.18 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| power_goal (stretch) | loop.power_mw | <= 6 mW (tt) | 5.596 |  |  | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| supply_step_goal (stretch) | supply.period_dev_ps | <= 10 ps | 12.27 | 13.9 | 11.39 | extraction of ebb_vco, schematic of the other blocks, bench supply |
+| period_spread (stretch) | loop.period_pkpk_ps | <= 3 ps | 4.83 | 4.295 | 2.304 | extraction of ebb_vco, schematic of the other blocks, bench loop |
+| ref_spur (stretch) | loop.ref_spur_dbc | <= -60 dBc | -49.15 | -50.38 | -58.55 | extraction of ebb_vco, schematic of the other blocks, bench loop |
 | jitter_goal | noise.jitter_rms_ps | <= 3 ps (ss) |  | 2.608 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 | jitter_aim (stretch) | noise.jitter_rms_ps | <= 2 ps (ss) |  | 2.608 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 | damping_n4 (stretch) | model.zeta_n4 | 0.8 to 1.3 | 1.01 | 1.197 | 0.903 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
@@ -140,7 +140,7 @@ The redrawn ring runs at 0.79 to 0.84 of its schematic on bench vcox (0.76 to 0.
 before; the datasheet's table by corner and temperature, working-tree runs of commit 03bee33's
 layout).
 
-### The loop's third cut (commit c3fdcfd's circuits) against commit b23ccea
+### The loop's third cut (commit c3fdcfd's circuits, commit 0e2775a's benches) against commit b23ccea
 
 The loop's damping and bandwidth made constant by design and the loop judged where it locks: the
 regulator's pair degenerated by a kit resistor in each source (its g_m set mostly by the
@@ -149,11 +149,10 @@ DAC's integral legs doubled and one integral word for every N (ICPI = 6), the lo
 benches at the band and VINT that the controller's band search and retries reach at each corner
 (N = 8 and N = 4), the bias re-centred (R1 L = 5.3 um), ebb_vco redrawn to the new regulator. Before:
 the `make times` run of commit b23ccea (/work/base, build/signoff/pll: the second cut's circuits,
-the same figures as the 8-core CI run of commit c8a6477); after: the 8-core CI run of commit c3fdcfd
-(`.ci/run` on a clean clone, empty HOME; its logic bench failed on expectations written for the pump
-table before this cut, which commit 4600ed3 fixed: the bench rerun on that run's build with commit
-4600ed3's files read `failures = 0`; every other figure as printed, and the same in the two-core
-run of commit a695db0). Both on the extraction of
+the same figures as the 8-core CI run of commit c8a6477); after: the two-core CI run of commit
+0e2775a (`.ci/run` on a clean clone, empty HOME; the same circuits as commit c3fdcfd, the loop
+bench's lock judged in lock runs of its own since: section "Run time"; its figures the same as the
+8-core CI run of that commit). Both on the extraction of
 ebb_vco with the other blocks' schematics; model figures are the model bench's, from blocks
 measured in the same run. `tclsh scripts/tables.tcl compare BEFORE AFTER` (the two run folders)
 prints the table; "not printed" marks a figure that the bench before did not print (the loop bench
@@ -173,14 +172,14 @@ judged N = 8 alone, in band 3 at every corner).
 | model.r_op_n8_ohm | 268.22 | 235.67 | 325.23 | 273.58 | 167.51 | 176.15 |
 | model.spe_n4_ps | 27.1 | 20.5 | 117.4 | 90.4 | 43.9 | 32.1 |
 | model.spe_n8_ps | 15.0 | 8.9 | 9.7 | 6.3 | 29.6 | 17.9 |
-| loop.static_phase_error_ps | 23.313 | 17.285 | 53.840 | 63.214 | 9.061 | 23.376 |
-| loop.static_phase_error_n8_ps | not printed | 7.467 | not printed | 10.537 | not printed | 16.796 |
-| loop.static_phase_error_n4_ps | not printed | 17.285 | not printed | 63.214 | not printed | 23.376 |
+| loop.static_phase_error_ps | 23.313 | 17.193 | 53.840 | 59.771 | 9.061 | 23.281 |
+| loop.static_phase_error_n8_ps | not printed | 9.986 | not printed | 16.412 | not printed | 16.702 |
+| loop.static_phase_error_n4_ps | not printed | 17.193 | not printed | 59.771 | not printed | 23.281 |
 | loop.band_n8 | not printed | 0 | not printed | 0 | not printed | 4 |
-| loop.vint_lock_n8 | not printed | 1.0617 | not printed | 1.1662 | not printed | 1.1144 |
+| loop.vint_lock_n8 | not printed | 1.0618 | not printed | 1.1664 | not printed | 1.1144 |
 | loop.band_n4 | not printed | 7 | not printed | 4 | not printed | 7 |
 | loop.vint_lock_n4 | not printed | 1.0296 | not printed | 1.0340 | not printed | 0.9549 |
-| loop.power_mw | 5.7742 | 5.5945 | 4.1801 | 5.6612 | 5.5344 | 8.5231 |
+| loop.power_mw | 5.7742 | 5.5959 | 4.1801 | 5.6635 | 5.5344 | 8.5228 |
 
 | figure | ss before | ss after |
 | --- | --- | --- |
@@ -198,10 +197,15 @@ What each figure shows:
   most 1.604 dB at ff, N = 4 (against 2 dB; 1.112 dB before).
 - **Where the controller locks.** The loop bench's N = 8 runs lock in bands 0 / 0 / 4 at tt / ss /
   ff (band 3 before at tt and ff), and a second run at N = 4 locks in bands 7 / 4 / 7. The row's
-  static phase error is the worse of the two: 17.285 / 63.214 / 23.376 ps (23.313 / 53.840 / 9.061
-  before, N = 8 in band 3); at N = 8 alone 7.467 / 10.537 / 16.796 ps. The N step's slow tail is
-  gone from the window (the offsets' drift over it 0.21 / 2.74 / 0.02 ps; at ss the offsets spread
-  by 3.5 ps against the lock criterion's 100, 83.0 before).
+  static phase error is the worse of the two lock runs: 17.193 / 59.771 / 23.281 ps (23.313 /
+  53.840 / 9.061 before, N = 8 in band 3); at N = 8 alone 9.986 / 16.412 / 16.702 ps. Each lock run
+  starts at its lock point and is read 0.5 to 1.0 us in: the offsets still drift across the window
+  by 3.32 / 2.85 / 0.11 ps at N = 8 and 1.85 / 0.92 / 0.89 ps at N = 4 (at ss the N = 8 offsets
+  spread by 3.4 ps against the lock criterion's 100, 83.0 before, when the window followed the N
+  step's slow tail). Until the sign-off was cut to two cores the N = 8 figures came from the model
+  comparison's run, read 1.5 us after its N step (7.467 / 10.537 / 16.796 ps, drift 0.21 / 2.74 /
+  0.02 ps), and N = 4's from a run with REF 1 ns ahead to 1.3 us (17.285 / 63.214 / 23.376 ps, drift
+  2.05 / 7.32 / 1.20 ps).
 - **The model's static phase error estimate** (the zero-skew charge over I_I) falls with I_I
   doubled: at most 90.4 ps (N = 4, ss; 117.4 before). Its q0 runs now use the loop's words (ICPI =
   12 on the doubled legs ran the integral pump at twice the loop's current, where its up source
@@ -214,12 +218,13 @@ What each figure shows:
 - **Noise and power.** jitter_goal (3 ps at ss, binding): 2.608 ps (an estimate; 2.416 before): the
   ring's part rose with the lower bandwidth at ss and the regulator's with its load mirrors' noise
   (the resistors themselves 9 to 13 % of VC's noise at 1 MHz); jitter_aim (2 ps, stretch) stays
-  missed. Power at tt 5.595 mW (power_goal, 6 mW, met): the regulator draws more (ring and
+  missed. Power at tt 5.596 mW (power_goal, 6 mW, met): the regulator draws more (ring and
   regulator 1.653 mA at the N = 8 lock at tt against 0.836, i_vco_n8_ma), and the loop bench now
   locks at tt in band 0, whose ring draws less than band 3's of before (docs/power.md, `make power`,
   is not rerun on this cut).
-- **The PFD and pump offset** (pfd_cp_offset, at most 200 ps): 47.85 ps at worst over the 20
-  samples (114.9 before, both lock points in band 3 then).
+- **The PFD and pump offset** (pfd_cp_offset, at most 200 ps): 47.69 ps at worst over the 20
+  samples (114.9 before, both lock points in band 3 then; 47.85 with the bench's trials before it
+  was cut to two cores).
 - **The bias** (bias_startup and its band): NB's current 17.86 to 22.23 uA over tt, ss, ff, sf and
   fs at 1.71 and 1.89 V, -40 and 125 C (18.54 to 23.11 before, 25.04 uA with fs and the resistor
   low, a pairing outside signoff's corners; now 24.07): note "ebb_bias: the resistor's corner moved
@@ -436,7 +441,7 @@ SIGNOFF PASS on that commit (every row of the specification measured and every b
 stretch rows printed, those unmet listed on `signoff/pending`; the planted slips caught) in 45.5
 minutes on 2 cores and, on commit c8a6477 (the same sources), 17.3 minutes on 8 (section "Run
 time"). `make
-flow` takes about 5 to 6 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes for
+flow` takes about 3 to 5 minutes; `make sweep-n` about 27 minutes at tt on two cores (17 minutes for
 tt, ss and ff on 8 cores, measured before the loop deck's run was shortened).
 
 The project needs `signoff`, its sign-off tool: `make test` ends with `signoff run` on
