@@ -33,8 +33,8 @@ table, the loop bench's figures (sections "Loop figures: definitions" and "Loop 
 section "What is not met"; the 8-core CI run of the same commit gave the same values.csv.
 Regenerated for this cut from the run of commit c3fdcfd: section "Loop by N and corner" (with the
 damping) and the characterisation's block figures (section "The model", the same figures in the
-run of commit 0e2775a); and the skewed
-corners' record (`make skew`). The other sections keep the figures of the runs that they name, the
+run of commit 0e2775a); and the skewed corners' record (`make skew` on commit 0e2775a). The other
+sections keep the figures of the runs that they name, the
 second cut's among them: the 8-core CI run of commit c8a6477 (the second cut's circuits, which made
 this page's tables until this cut; `make test` 1035 s; SIGNOFF PASS on both configurations) and
 the runs it names in turn; a figure there describes the circuits of that run, not this cut's, and
@@ -1945,10 +1945,11 @@ hold slack at ff (0.0973 ns), and the static phase error at ss, N = 4 (59.8 agai
 
 **At the skewed corners** (`make skew`, not in CI: signoff's spec check of the locked
 signoff/skew.limits.toml, sf and fs at -40 C, 1.71 V and 125 C, 1.89 V, ss at -40 C, 1.71 V; run
-folder build/signoff/skew of commit a695db0, docs/skew.md, generated from it): every row met at
+folder build/signoff/skew of commit 0e2775a, docs/skew.md, generated from it): every row met at
 all five (SIGNOFF PARTIAL, `--only spec`): the oscillator's range (fmin 170.0 to 279.9 MHz, fmax
 1189.6 to 1363.7 MHz) and overlap (92.23 % at least), lock on transistors at N = 8 and N = 4 where
-the controller locks, with a static phase error of 44.5 to 101.2 ps (the largest at sf -40 C), the
+the controller locks, with a static phase error of 44.6 to 101.1 ps (the largest at sf -40 C, the
+N = 8 lock run; 44.5 to 101.2 ps on commit a695db0), the
 model within 15.23 % on the phase step and 7.8 % on the N step, bw_n4 4.458 to 6.852 MHz, bw_n8
 5.344 to 7.464 MHz, peaking at most 1.447 dB, cold lock 7.145 to 8.425 us, and the damping rows
 (stretch) met at all five (zeta_n4 0.953 to 1.135, zeta_n8 0.962 to 1.170). On commit c577478 (the
