@@ -306,15 +306,17 @@ proc bench::loop_lock_options {n} {
 }
 
 # The comparison run's REF-to-FB offset at each REF edge, for the lock-transient plot
-# (DIR/loop_offsets.txt: "t_ref_s offset_s", as scripts/loop_figures.tcl writes it for a run).
+# (DIR/loop_offsets.txt, written as scripts/loop_figures.tcl writes it for a lock run).
 proc bench::step_offsets {dir data th} {
     set ref [edges::rising $data v(ref) $th]
-    set fb [edges::rising $data v(fb) $th]
-    set f [open [file join $dir loop_offsets.txt] w]
-    foreach tr $ref o [loopfig::offsets $ref $fb] {
-        puts $f [format "%.9e %.9e" $tr $o]
-    }
-    close $f
+    loopfig::write_offsets $dir $ref [loopfig::offsets $ref [edges::rising $data v(fb) $th]]
+}
+
+# The model run on from lock run N's preset (its log LOG, its figures F) to model_settle at N.
+proc bench::lock_tail {dir n params log f} {
+    set o [loop_lock_options $n]
+    return [model_tail $dir model_tail_n$n $params $log [dict get $f data] $n $n [dict get $o t_nstep] \
+        [dict get $o tstop] [dict get $o icpi] [dict get $o icpp] [expr {100 * $n}]]
 }
 
 # benches/loop.sp as a deck of this run (scripts/loop_deck.tcl: the header, the cells of
@@ -487,7 +489,7 @@ proc bench::loop_bench {dir} {
     variable root
     # the model comparison's run (loop.sp's own values) in the run folder itself; the lock runs at
     # N = 8 and N = 4 in their folders
-    set deckc [loop_deck $dir]
+    loop_deck $dir
     foreach n {8 4} {
         set dirn($n) [file join $dir loop_n$n]
         file mkdir $dirn($n)
@@ -530,17 +532,12 @@ proc bench::loop_bench {dir} {
     set mfile [model::run $dir model_loop $params [dict create logic 0 tstop $tstop fref [dict get $params fref] \
         tref $tref band [expr {int($band)}] n 7 n2 8 t_n2 $t_nstep t_en $ten icpi $icpi icpp $icpp vint0 $vp t_fb0 $tfb]]
     set cmp [compare::compare [file join $dir loop_edges.txt] $mfile $ten $t_nstep [env SIGNOFF_VDD] [file join $dir loop_vs_model.txt]]
-    # the model run on from each lock run's preset to model_settle, at the run's N
-    foreach n {8 4} {
-        set o [loop_lock_options $n]
-        if {$n == 4} {
-            finish_deck $chan4 $logn(4) "the transistor loop at N = 4"
-            set f4 [loop_run_figures $dirn(4) $logn(4) 400]
-        }
-        set f [set f$n]
-        set tail$n [model_tail $dir model_tail_n$n $params $logn($n) [dict get $f data] $n $n [dict get $o t_nstep] \
-            [dict get $o tstop] [dict get $o icpi] [dict get $o icpp] [expr {100 * $n}]]
-    }
+    # the model run on from each lock run's preset to model_settle, at the run's N (N = 8's while
+    # the N = 4 run goes on)
+    set tail8 [lock_tail $dir 8 $params $logn(8) $f8]
+    finish_deck $chan4 $logn(4) "the transistor loop at N = 4"
+    set f4 [loop_run_figures $dirn(4) $logn(4) 400]
+    set tail4 [lock_tail $dir 4 $params $logn(4) $f4]
     emit_loop $f8 $f4
     # the comparison run's preset: its band (the same search and passes as the N = 8 lock run's)
     # and VINT for 700 MHz, where its N = 7 starts

@@ -312,12 +312,18 @@ proc loopfig::from_dir {dir vdd target_mhz ref_mhz cycles} {
     set tend [lindex [edges::column $data time] end]
     edges::require $cycles $ref "REF"
     set fig [figures $ref $fb $clk $tend $target_mhz $ref_mhz $cycles]
+    write_offsets $dir $ref [dict get $fig offsets]
+    return $fig
+}
+
+# DIR/loop_offsets.txt for the lock-transient plot: one line per REF edge, "t_ref_s offset_s"
+# (REF's edges and their offsets, as lists of equal length).
+proc loopfig::write_offsets {dir ref offsets} {
     set f [open [file join $dir loop_offsets.txt] w]
-    foreach tr $ref o [dict get $fig offsets] {
+    foreach tr $ref o $offsets {
         puts $f [format "%.9e %.9e" $tr $o]
     }
     close $f
-    return $fig
 }
 
 proc loopfig::main {argv} {
