@@ -27,7 +27,7 @@
 #
 # The measurements (each made once; the reset run first, for the sweep starts from its level):
 #   rst    the whole core (spice/ebb_pll_core.spice, PFD_EN low, band and words of the loop bench,
-#          benches/loop.sp: 3, 7 and 9; N = 8) with VINT at 0 V and P1 at 0 V (the .ic; the ring
+#          benches/loop.sp: 3, 6 and 9; N = 8) with VINT at 0 V and P1 at 0 V (the .ic; the ring
 #          is off at VINT = 0) and VINT_RST rising at 1 ns (1 kohm from a bench source, 100 ps
 #          edge), in one deck with the cint run after it (char::deck_core), the run stopping once
 #          VINT passes 70% of vint_rst (rst_stop, past the 63.2% that tau_rst reads; at rst_tstop,
@@ -97,7 +97,7 @@
 #   pfd    ebb_pfd with the DAC and both pumps, wired as in spice/ebb_pll_core.spice (its lines),
 #          PFD_EN high, REF and FB from equal 50-ohm sources (0 to VDD, 80 ps edges, 100 MHz, first
 #          rising edge at 2 ns: zero skew), words ICPI and ICPP of the loop bench (benches/loop.sp:
-#          7 and 9, N = 8's), VINT held at op_vint of N = 8 and VC at op_vc of N = 8 by bench
+#          6 and 9, N = 8's), VINT held at op_vint of N = 8 and VC at op_vc of N = 8 by bench
 #          sources; run to 17.02 ns (20 ps into the REF and FB falling edges at 17 ns, where edge
 #          1's cycle ends: every time point to 17 ns is that of the run to 18 ns of before, the
 #          q0 runs' waves of build/me/prof/ex against build/me/ch-base-tt at tt, commit d840240,

@@ -600,7 +600,8 @@ tracks carry 30.0 / 30.3 / 30.9 fF.
 
 **This cut** (the loop's third, the sign-off cut to two cores: the two-core CI run of commit
 0e2775a, folders build/signoff/pll/spec/pfdcp/tt_sample_K, each run.log; the same figures in the
-8-core CI run of that commit): each point locked where the controller takes it, band 0 at N = 8
+8-core CI run of that commit): each point with the pump table's words, ICPI = 6 at both, ICPP = 9
+at N = 8 and 8 at N = 4, and locked where the controller takes it, band 0 at N = 8
 (VINT 1.0565 to 1.0649 V) and band 7 at N = 4 (1.0247 to 1.0330 V) in all 20 samples at tt. The worst
 offset_ps is 47.69 ps (sample 4, N = 4; row pfd_cp_offset met with 152 ps to spare). N = 8 offset_ps
 1.20 to 37.65 ps, mean 15.37, sigma 12.95, skew_zero positive (FB lags) in 5 samples; N = 4 1.59 to
@@ -632,11 +633,14 @@ time of about 0.9 processor-minutes a sample against 1.8. The tables and figures
 earlier cut, before the second cut (commit 00a7078's working-tree runs, the bench as it then was),
 not rerun here without mismatch.
 
-The REF-to-FB skew at which the integral pump's net charge per REF cycle is zero, untrimmed, at two
-lock points in one run (one mismatch sample): N = 8 (800 MHz from 100 MHz, the pump table's ICPI =
-7, ICPP = 9, N3..N0 = 1000) and N = 4 (400 MHz, ICPI = 9, ICPP = 8, N3..N0 = 0100), each with its
-own band and VINT (benches/pfdcp.sp). Circuit: ebb_pfd, ebb_pump_dac, the integral pump into VINT
-and the proportional pump (32 unit cells) into VC, with the core's instance lines and wire loads (a
+The bench as it was at commit 00a7078, whose runs give the tables below: the REF-to-FB skew at
+which the integral pump's net charge per REF cycle is zero, untrimmed, at two lock points in one
+run (one mismatch sample): N = 8 (800 MHz from 100 MHz, N3..N0 = 1000) and N = 4 (400 MHz, N3..N0
+= 0100), each with its own band and VINT and with that cut's pump table, ICPI = 7, ICPP = 9 at
+N = 8 and ICPI = 9, ICPP = 8 at N = 4, on integral legs of 1, 2, 4 and 8 units (the bench now: the
+words of paragraph "This cut" above, benches/pfdcp.sp). Circuit: ebb_pfd, ebb_pump_dac, the
+integral pump into VINT and the proportional pump (32 unit cells) into VC, with the core's instance
+lines and wire loads (a
 test compares them line by line with spice/ebb_pll_core.spice); ebb_lpf with its reset off; the
 regulated ring as extracted (its regulator drives VC, the ring loads it); the output buffer with its
 bias; the divider at the point's N, CLK_OUT loaded by the clock tree's root buffer. REF and FB from
@@ -923,14 +927,18 @@ registered):
 | 0x8 | SEQ | r | [2:0] sequencer state (the states table) | 0x00 |
 | 0x9, 0xA | SCNT_LO, SCNT_HI | r | the last search window's count of fb/2 edges (12 bits; the target counts 32) | 0x00 |
 
-**Pump table** (ebb_pump_table): the words that reach the DAC for each N, chosen from the model's
-figures at tt, ss and ff (a scan of both words at each N for the widest margin to 3 and 8 MHz, 2
-dB and 150 ps at all three corners at once, then rows near the scan's best that change little
-from one N to the next; the figures by N and corner are below):
+**Pump table** (ebb_pump_table): the words that reach the DAC for each N, chosen from the model
+(model/response.tcl on the block laws that scripts/char.tcl measures). One integral word for every
+N, ICPI = 6, centres the damping: zeta 0.91 to 1.24 at N = 4 and 8 over tt, ss, ff and sf at -40 C,
+1.71 V and 125 C, 1.89 V, with peaking at most 1.59 dB, where ICPI = 7 gave 0.84 to 1.15 and 1.80 dB
+at ff (model bench on the schematics, working-tree runs of the table; note "Loop: the damping
+followed the corner and the band"). The proportional words are those the table held when that
+word was chosen; ICPP's bit 3, the DAC's largest leg, is on in every row. The figures by N and
+corner on the extraction are in section "Loop by N and corner".
 
 | N | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|
-| ICPI | 9 | 9 | 9 | 8 | 7 |
+| ICPI | 6 | 6 | 6 | 6 | 6 |
 | ICPP | 8 | 8 | 9 | 9 | 9 |
 
 **Logic bench** (bench `logic`, benches/logic.tcl: the controller Verilated into the model with
@@ -1588,7 +1596,7 @@ analog block on transistors and the drawn regulated ring ebb_vco as extracted, R
 with 80 ps edges, control pins through 1 kohm, CLK_OUT loaded by the divider and the clock tree's
 root buffer with 200 fF, its parallel devices joined since this cut: the same circuit), made a deck
 of the run by scripts/loop_deck.tcl with N = 8 from the start and the pump table's words for N = 8
-(7, 9). It starts at the lock point that the loop deck's own open-loop passes find (the preset band,
+(6, 9). It starts at the lock point that the loop deck's own open-loop passes find (the preset band,
 VINT for 800 MHz, VC from the operating point, REF placed on the feedback edge), closes the loop
 about 45 ns in, steps the IP's supply from VDD to 1.05 VDD at 0.4 us (a 1 ns linear ramp) and back
 to VDD at 0.9 us (1 ns), and ends at 1.0 us (until the sign-off was cut to two cores: 0.5, 1.0 and
@@ -1964,6 +1972,7 @@ within its row's limits, and every cold start locks). The pump table's N = 4 wor
 tt, ss and ff; there 400 MHz is taken in a lightly loaded band near the bottom of the control range,
 where the oscillator's gain is 1.6 times tt's. A scratch calculation with the model's response (no
 bench run) gives ICPI 9, ICPP 7 at N = 4 within 4.15 to 7.10 MHz and 1.66 dB at worst over those
-five points and tt, ss and ff; the table is unchanged until a bench run of that row (note "Model:
-the bandwidth at N = 4 above 8 MHz at sf, -40 C, 1.71 V"). At fs, -40 C the static phase error
-estimate at N = 4 is 149.8 ps, against the 150 ps to which the table's rows were chosen.
+five points and tt, ss and ff; the table was not changed on it (note "Model: the bandwidth at N =
+4 above 8 MHz at sf, -40 C, 1.71 V"). At fs, -40 C the static phase error estimate at N = 4 is
+149.8 ps, against the 150 ps to which that cut's table's rows were chosen (the table now: section
+"The controller", "Pump table").
