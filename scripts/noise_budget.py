@@ -27,6 +27,12 @@
 #                                                   synthetic set; prints the bench's figures
 #   python3 scripts/noise_budget.py refnode NETLIST KITLIB
 #                                                   the REF input's node (ref_node), for its test
+#   python3 scripts/noise_budget.py power WAVE VDD FREF
+#                                                   the core's power, CLK_OUT's frequency and the
+#                                                   REF-to-FB offset over a power deck's window, on
+#                                                   its wrdata file (power_figures), for its test
+#   python3 scripts/noise_budget.py fom JITTER_PS POWER_MW
+#                                                   the figure of merit (fom_db), for its test
 #
 # What the bench does (run folder $SIGNOFF_DIR; two ngspice runs at once at most, one where the
 # environment's EBB_NOISE_JOBS is 1, the characterisation's decks too):
@@ -49,11 +55,13 @@
 #     slope of the REF flip-flop's first clock inverter output at VDD/2 (the node read from
 #     ebb_pfd's netlist and the kit's cell: ref_node); .noise of that node,
 #     integrated 1 kHz to 100 GHz, with REF held at the inverter's threshold, found by a 10 mV dc
-#     sweep and a 1 mV sweep around it: threshold_lines) beside deck pumps (step 4). The .noise
+#     sweep and a 1 mV sweep around it: threshold_lines), in step 3's queue. The .noise
 #     runs whose spectra the budget reads sweep 10 kHz to 120 MHz, 10 points a decade
 #     (NOISE_SWEEP: the band integrated and the ring's white part at 100 MHz; a file that does not
 #     span them fails).
-#  3. Decks isf_p, isf_n (side by side), then isf_0: the loaded oscillator alone (ebb_vco,
+#  3. The decks that need the operating point, in one queue, two at a time, the longest first
+#     (Bench.run: isf_p, isf_n, isf_0, power, noise, ref, pumps; the next starts when one ends).
+#     Decks isf_p, isf_n and isf_0: the loaded oscillator alone (ebb_vco,
 #     ebb_bias, ebb_outbuf, CLK_OUT loaded by its next stages, the divider at N = 8 and the clock
 #     tree's root buffer with its 200 fF, as in the core), 24 charge
 #     kicks into P1 from a bench current source (0.5 mA for 3 ps between 1 ps ramps: 2 fC; isf_n
@@ -65,14 +73,25 @@
 #     drift and the time points' own numerical shift); Gamma(x) = dphi q_max / dq, x the kick's
 #     phase after P1's rising crossing. Linearity: the two signs' Gamma at each phase (the -2 fC
 #     run's interpolated to the +2 fC run's phases); the budget takes their mean.
-#  4. Deck noise (.options sparse: KLU breaks .noise; beside isf_0): the ring held at 24 bias points of the
+#  4. Deck noise (.options sparse: KLU breaks .noise): the ring held at 24 bias points of the
 #     cycle (P1, P2, P3 and VC from 0.1-ohm noiseless resistors to bench sources at the values of
 #     the op run's cycle): each device's noise current into P1 (.noise at v(p1) over the node's
 #     impedance from .ac), the thermal and flicker parts apart, and with VC free each device's
 #     noise voltage on VC and the regulator's transfer from its supply (vdd_vco, .ac) to VC. Deck
 #     pumps: the DAC and both pumps (the core's xdac, xcpi, xcpp, with the pump table's N = 8 words), both pumps on (UP and DN high, as during the PFD's reset
 #     pulse), VINT and VC held at the lock point by 0.1-ohm noiseless resistors: the output noise
-#     currents of each pump and of the DAC.
+#     currents of each pump and of the DAC. Deck power (deck_power, power_figures): the core's
+#     supply power at the operating point, for the figure of merit: ebb_pll_core whole on the
+#     IP's supply alone, at the band, N = 8 and the pump table's words, from the op run's VINT and
+#     VC (.ic; C_INT holds VINT, no bench source), REF through 50 ohm with 80 ps edges; an
+#     open-loop pass (PFD_EN low) to 45 ns gives FB's period and edge, the main run puts REF's
+#     edges on FB's (the loop deck's arithmetic, no lead) and raises PFD_EN 2 ns before, and the
+#     power is VDD times Vsup's mean current over the 4 whole REF periods that start 2.5 periods
+#     after that edge (trap, 25 ps steps at most, as the loop deck). CLK_OUT's frequency over the
+#     window must lie within 0.2 % of 800 MHz and the REF-to-FB offset within 0.5 ns, or the bench
+#     fails (not the operating point). At ss (build/me/pw1, a hand run of the deck on the run
+#     folder of build/me/noise-base): 5.6699 to 5.6700 mW in each REF period of the window and the
+#     one before it, 5.460 mW with the PFD held off before the enable; 49 s of processor time.
 #  5. The sources to phase noise:
 #     ring      Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators"
 #               (section on cyclostationary noise sources): for each device d, the effective ISF
@@ -119,9 +138,12 @@
 #     Steps 5 and 6 read their inputs back from the run folder (budget_inputs.txt, the scalars;
 #     ring_devices.txt; isf.txt; noise/, bias/, pumps/): convert, report.
 #  6. jitter = sqrt(2 integral(10^(L/10) df, 10 kHz..50 MHz)) / (2 pi f0), each segment of the
-#     integral a power law between the table's points.
+#     integral a power law between the table's points; the figure of merit fom_db =
+#     10 log10((jitter_rms_ps / 1 s)^2 x (power_mw / 1 mW)), the jitter an estimate and the power
+#     the transistors' (deck power), both at the same operating point.
 # Prints (each line says that it is an estimate): jitter_rms_ps (the worse loop's), both loops'
-# totals and which is the worse, each source's jitter and its white and flicker parts (closed
+# totals and which is the worse, the core's power at the operating point (power_mw, with the power
+# deck's window's CLK_OUT frequency and REF-to-FB offset) and the figure of merit fom_db, each source's jitter and its white and flicker parts (closed
 # loop) and phase noise at 1 MHz (each part free-running, or referred in band for the in-loop
 # sources, and closed loop), the ring's 1/f^3 corner, the phase noise at 1 MHz (closed loop and
 # free-running), the supply's line (the assumed spectrum's jitter, its two paths, VDD-to-VC at
@@ -142,7 +164,11 @@
 # loaded by its next stage), the characterisation (scripts/char.tcl) about 2.3, op 0.9. With the
 # root buffer's parallel devices joined (build/me/noise-j, the machine lightly
 # loaded): 4.4 minutes, 5.5 processor minutes, every printed figure the same to its last digit
-# (jitter_rms_ps 2.4163, gamma_rms 0.6439, isf_linearity_pct 3.69).
+# (jitter_rms_ps 2.4163, gamma_rms 0.6439, isf_linearity_pct 3.69). With the power deck and the
+# decks after op in one queue (`signoff sim signoff/pll.toml noise --corner ss -j 1`, build/me/
+# noise-fom, against build/me/noise-base of the bench before, the machine loaded by another
+# signoff run): 404.9 s of wall time against 409.7, 9.7 processor minutes against 8.8 (the power
+# deck 61 s), every figure of before the same to its last digit (jitter_rms_ps 2.6079).
 
 import math
 import os
@@ -513,22 +539,33 @@ class Bench:
         return d, text
 
     def run(self, decks):
-        """DECKS: list of (name, text), at most two at once (one after the other where
-        EBB_NOISE_JOBS is 1); returns {name: (folder, log text)}."""
-        if len(decks) > 2:
-            raise Fail("more than two decks at once")
+        """DECKS: list of (name, text), started in that order, at most jobs_width() at once (two,
+        or one where EBB_NOISE_JOBS is 1): the next starts when a run ends; returns {name:
+        (folder, log text)}. A failed run fails the whole and ends the runs still going."""
         out = {}
-        groups = [decks] if jobs_width() > 1 else [[d] for d in decks]
-        for group in groups:
-            jobs = [self.start(n, t) for n, t in group]
-            try:
-                for j in jobs:
-                    out[j[0]] = self.finish(j)
-            finally:
-                for j in jobs:
-                    if j[2].poll() is None:
-                        j[2].kill()
-                        j[2].wait()
+        width = jobs_width()
+        queue = list(decks)
+        jobs = []
+        try:
+            while queue or jobs:
+                while queue and len(jobs) < width:
+                    jobs.append(self.start(*queue.pop(0)))
+                done = None
+                while done is None:
+                    done = next((j for j in jobs if j[2].poll() is not None), None)
+                    if done is None:
+                        try:
+                            jobs[0][2].wait(timeout=0.5)
+                        except subprocess.TimeoutExpired:
+                            pass
+                jobs.remove(done)
+                out[done[0]] = self.finish(done)
+        finally:
+            for j in jobs:
+                if j[2].poll() is None:
+                    j[2].kill()
+                    j[2].wait()
+                j[3].close()
         return out
 
 
@@ -785,6 +822,135 @@ def deck_bias(b, vc):
     return s
 
 
+# The power deck (deck_power): the whole core at the operating point, the loop closed from its lock
+# point; POWER_SETTLE REF periods after the REF edge placed on FB's, then the window of POWER_WINDOW
+# whole REF periods, which ends half a period after a REF edge (no window end on an edge).
+POWER_PASS = 45e-9       # s, the open-loop pass: FB's second and fourth rising edges by then
+POWER_TSTEP = 25e-12     # s, the bound on the step: the loop deck's (50 steps of the 800 MHz cycle)
+POWER_SETTLE = 2         # REF periods from the placed edge to the window (R_OP C_DEC 3.4 to 5 ns)
+POWER_WINDOW = 4         # REF periods, the window
+POWER_FTOL = 2e-3        # CLK_OUT's frequency over the window within 0.2 % of 800 MHz, or it fails
+POWER_OFFSET_MAX = 0.5e-9  # s, the REF-to-FB offset in the window at most this, or it fails
+
+
+def deck_power(b, band, vint, vc, icpi, icpp):
+    """The core's supply power at the operating point: ebb_pll_core whole (spice/ebb_pll_core.spice,
+    every block as the core wires it, on the IP's supply Vsup alone), at BAND, N = 8 and the pump
+    words ICPI, ICPP, from the op run's VINT and VC (.ic; nothing holds VINT: C_INT does), REF
+    through 50 ohm with 80 ps edges, the data pins through 1 kohm and CLK_OUT loaded by the root
+    buffer and 200 fF on the bench's supply, as in the loop bench. Pass 1: open loop (PFD_EN low)
+    to POWER_PASS: FB's second and fourth rising edges give its period and the first FB edge at or
+    after POWER_PASS, by the loop deck's arithmetic (its pass 3). The main run: the same start,
+    REF's edges on that FB edge (as the loop bench's lock runs: no lead), PFD_EN rising 2 ns before
+    it, to POWER_SETTLE + POWER_WINDOW + 1/2 REF periods after it; it writes power_wave.txt (REF,
+    FB, CLK_OUT, Vsup's current), which power_figures reads. Until PFD_EN rises the two runs are
+    the same circuit from the same start, so FB's edges are those of pass 1."""
+    vdd = b.vdd
+    fref = 1e8
+    s = "* noise: the core's supply power at the operating point (the whole core, the loop closed from its lock point)\n"
+    s += b.includes(["ebb_pll_core.spice"])
+    s += "Vsup vdd_ip 0 {vdd}\nVbench vddb 0 {vdd}\n"
+    s += ".param tref=5n ten=1\n"
+    s += f"Vrefs refs 0 pulse(0 {fmt(vdd)} {{tref}} 80p 80p {fmt(0.5 / fref - 80e-12)} {fmt(1 / fref)})\nRref refs ref 50\n"
+    s += b.bits("b", ["b0", "b1", "b2"], band)
+    s += b.bits("i", ["icpi0", "icpi1", "icpi2", "icpi3"], icpi)
+    s += b.bits("p", ["icpp0", "icpp1", "icpp2", "icpp3"], icpp)
+    s += b.bits("n", ["n0", "n1", "n2", "n3"], N_DIV)
+    s += f"Vens ens 0 pwl(0 0 {{ten}} 0 {{ten + 100p}} {fmt(vdd)})\nRen ens pfd_en 1k\n"
+    s += "Vrsts rsts 0 0\nRrst rsts vint_rst 1k\n"
+    s += "xdut vdd_ip 0 ref pfd_en vint_rst n0 n1 n2 n3 b0 b1 b2\n"
+    s += "+ icpi0 icpi1 icpi2 icpi3 icpp0 icpp1 icpp2 icpp3 clk_out fb vint ebb_pll_core\n"
+    s += f"xroot clk_out 0 0 vddb vddb tree {CLKBUF_JOINED}\nCtree tree 0 200f\nCfb fb 0 5f\n"
+    # the op run's start (its .ic and NB's .nodeset), with the core's node names
+    s += f".ic v(vint)={fmt(vint)} v(xdut.vc)={fmt(vc)} v(xdut.p1)=0 v(xdut.p2)={fmt(vc)} v(xdut.p3)=0\n"
+    s += ".nodeset v(xdut.nb)=0.87\n"
+    s += f".options method=trap klu\n.save v(ref) v(fb) v(clk_out) i(vsup)\n"
+    ts = fmt(POWER_TSTEP)
+    s += f"""
+.control
+set num_threads=1
+tran {ts} {fmt(POWER_PASS)} 0 {ts}
+let pw_t2 = -1
+let pw_t4 = -1
+meas tran pw_t2 when v(fb)={fmt(vdd / 2)} rise=2
+meas tran pw_t4 when v(fb)={fmt(vdd / 2)} rise=4
+if pw_t4 > pw_t2
+  if pw_t2 > 0
+    let tper = (pw_t4 - pw_t2)/2
+    let kfirst = ceil(({fmt(POWER_PASS)} - pw_t4)/tper)
+    if kfirst < 0
+      let kfirst = 0
+    end
+    let tfirst = pw_t4 + kfirst*tper
+    let tr = tfirst - floor(tfirst*{fmt(fref)})/{fmt(fref)}
+    let ten_main = tfirst - 2e-9
+    let tstop = tfirst + {POWER_SETTLE + POWER_WINDOW + 0.5:g}/{fmt(fref)}
+    print tper tfirst tr ten_main tstop
+    set tr_s = $&tr
+    set ten_s = $&ten_main
+    set tstop_s = $&tstop
+    alterparam tref = $tr_s
+    alterparam ten = $ten_s
+    reset
+    tran {ts} $tstop_s 0 {ts}
+    set wr_singlescale
+    set wr_vecnames
+    wrdata power_wave.txt v(ref) v(fb) v(clk_out) i(vsup)
+  else
+    echo "ERROR: power: FB's rising edges were not found in the open-loop pass"
+  end
+else
+  echo "ERROR: power: FB's rising edges were not found in the open-loop pass"
+end
+.endc
+.end
+"""
+    return s
+
+
+def power_figures(w, vdd, fref, nwin=POWER_WINDOW):
+    """From the power deck's wave W (read_wrdata: time, v(ref), v(fb), v(clk_out), i(vsup)): the
+    window, the last NWIN whole REF periods of the run (to its last point); the core's supply
+    power over it, VDD times the mean of the current that Vsup delivers (trapezoids, the window's
+    start interpolated), mW; CLK_OUT's frequency from its first to its last rising VDD/2 crossing
+    in the window; the REF-to-FB offset, the mean over the window's REF rising edges of FB's
+    nearest rising edge less REF's (positive when FB lags REF, the loop bench's sign)."""
+    for name in ("v(ref)", "v(fb)", "v(clk_out)", "i(vsup)"):
+        if name not in w:
+            raise Fail(f"power: no {name} in the wave")
+    t = w["time"]
+    t_b = float(t[-1])
+    t_a = t_b - nwin / fref
+    if not t_a > t[0]:
+        raise Fail(f"power: the run ({t[0]:.4g} to {t_b:.4g} s) is shorter than its window of {nwin} REF periods")
+    i = w["i(vsup)"]
+    ia = float(np.interp(t_a, t, i))
+    k = np.nonzero(t > t_a)[0]
+    tt = np.concatenate(([t_a], t[k]))
+    ii = np.concatenate(([ia], i[k]))
+    i_mean = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt))) / (t_b - t_a)
+    p_mw = -vdd * i_mean * 1e3
+    if not p_mw > 0:
+        raise Fail(f"power: the supply delivers {p_mw:.4g} mW to the core over the window, not a positive power")
+    ck, dk = crossings(t, w["v(clk_out)"], vdd / 2)
+    rc = ck[(dk > 0) & (ck >= t_a) & (ck <= t_b)]
+    if len(rc) < 2 * nwin + 1:
+        raise Fail(f"power: {len(rc)} rising CLK_OUT edges in the window, at least {2 * nwin + 1} expected")
+    f = (len(rc) - 1) / (rc[-1] - rc[0])
+    cr, dr = crossings(t, w["v(ref)"], vdd / 2)
+    cf, df = crossings(t, w["v(fb)"], vdd / 2)
+    rr, rf = cr[(dr > 0) & (cr >= t_a) & (cr <= t_b)], cf[df > 0]
+    if len(rr) < nwin or len(rf) == 0:
+        raise Fail(f"power: {len(rr)} rising REF edges in the window ({nwin} expected), {len(rf)} rising FB edges")
+    offs = []
+    for tr in rr:
+        j = int(np.argmin(np.abs(rf - tr)))
+        if abs(rf[j] - tr) > 0.5 / fref:
+            raise Fail(f"power: no FB edge within half a REF period of REF's edge at {tr:.6g} s")
+        offs.append(rf[j] - tr)
+    return {"power_mw": p_mw, "f_hz": f, "offset_s": float(np.mean(offs)), "t_a": t_a, "t_b": t_b}
+
+
 def subckt_lines(text, name, what):
     """The ports and the element lines (continuations joined) of .subckt NAME in TEXT."""
     m = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s([^\n]*(?:\n\+[^\n]*)*)(.*?)^\.ends", text)
@@ -1002,8 +1168,7 @@ def bench():
     ntry = printed(oplog, "op_trials", "op")
     pt = read_keyvals(tcl(["point", params_path, band, vint, N_DIV], "the model's operating point"), "point")
     part = tcl(["part", "pumps"], "the pumps' part of the core")
-    r2 = b.run([("ref", deck_ref(b)), ("pumps", deck_pumps(b, vint, vc, int(pt["icpi"]), int(pt["icpp"]), part))])
-    refdir, reflog = r2["ref"]
+    icpi, icpp = int(pt["icpi"]), int(pt["icpp"])
     w = read_wrdata(os.path.join(opdir, "op_wave.txt"), ["v(p1)", "v(p2)", "v(p3)", "v(vc)", "v(clk_out)", "v(nb)"])
     t = w["time"]
     period = 1 / f0
@@ -1049,13 +1214,23 @@ def bench():
     dv1 = mean_delay(tvd + 3e-9, tvd + 3e-9 + 8 * period)
     k_vdd = (dv1 - dv0) / VDD_STEP
 
-    # 3. the ISF: both signs side by side, then the unkicked reference beside the noise deck
+    # 3. every deck that needs the operating point, two at a time, the longest first: the ISF's
+    # (both signs and the unkicked reference), the core's power (step 4 of the header's list's
+    # last part), the ring's noise, the REF input and the pumps
     decks, kicks = {}, {}
     for name, sign in (("isf_p", 1), ("isf_n", -1), ("isf_0", 0)):
         decks[name], kicks[name] = deck_isf(b, band, vint, vc, period, sign)
-    r3 = b.run([("isf_p", decks["isf_p"]), ("isf_n", decks["isf_n"])])
-    r4 = b.run([("isf_0", decks["isf_0"]), ("noise", deck_noise(b, band, vint, points))])
-    r3.update(r4)
+    r3 = b.run([("isf_p", decks["isf_p"]), ("isf_n", decks["isf_n"]), ("isf_0", decks["isf_0"]),
+                ("power", deck_power(b, band, vint, vc, icpi, icpp)), ("noise", deck_noise(b, band, vint, points)),
+                ("ref", deck_ref(b)), ("pumps", deck_pumps(b, vint, vc, icpi, icpp, part))])
+    refdir, reflog = r3["ref"]
+    pw = power_figures(read_wrdata(os.path.join(r3["power"][0], "power_wave.txt")), b.vdd, pt["fref"])
+    if abs(pw["f_hz"] / F_TARGET - 1) > POWER_FTOL:
+        raise Fail(f"power: CLK_OUT ran at {pw['f_hz'] / 1e6:.3f} MHz over the window, not within "
+                   f"{POWER_FTOL * 100:g} % of {F_TARGET / 1e6:g} MHz: not the operating point")
+    if abs(pw["offset_s"]) > POWER_OFFSET_MAX:
+        raise Fail(f"power: the REF-to-FB offset over the window is {pw['offset_s'] * 1e12:.1f} ps: the loop "
+                   "is not held at its lock point")
     res = {}
     for name in ("isf_p", "isf_n", "isf_0"):
         wv = read_wrdata(os.path.join(r3[name][0], "isf_wave.txt"), ["v(p1)"])
@@ -1079,9 +1254,10 @@ def bench():
             f.write(f"{x_p[i]:.5f} {g_p[i]:.6g} {g_n_at_p[i]:.6g} {g[i]:.6g}\n")
 
     # 4. the conversion's inputs, as files of the run folder (convert reads them back)
-    sl_node = edge_slope(os.path.join(r2["ref"][0], "ref_wave.txt"), "v(" + b.ref_node + ")", b.vdd / 2)
+    sl_node = edge_slope(os.path.join(refdir, "ref_wave.txt"), "v(" + b.ref_node + ")", b.vdd / 2)
     sig_t = printed(reflog, "sig_node", "ref") / sl_node
     inputs = {"f0_hz": f0, "swing_v": swing, "k_nb_s_per_v": k_nb, "k_vdd_s_per_v": k_vdd, "sig_t_s": sig_t,
+              "power_mw": pw["power_mw"], "power_f_hz": pw["f_hz"], "power_offset_s": pw["offset_s"],
               "band": band, "vint_v": vint, "op_trials": ntry}
     for key in LOOP_KEYS + ["pfd_t_rst"]:
         inputs[key] = pt[key]
@@ -1251,10 +1427,10 @@ def convert(d, corner=""):
     """The sources to phase noise and jitter, from the run folder D's files (the bench's, or a
     test's synthetic set). Returns a dict of the figures and the curves."""
     inp = read_keyvals(read_text(os.path.join(d, INPUTS), "the conversion's inputs"), INPUTS)
-    for key in ["f0_hz", "swing_v", "k_nb_s_per_v", "k_vdd_s_per_v", "sig_t_s", "pfd_t_rst"] + LOOP_KEYS:
+    for key in ["f0_hz", "swing_v", "k_nb_s_per_v", "k_vdd_s_per_v", "sig_t_s", "pfd_t_rst", "power_mw"] + LOOP_KEYS:
         if key not in inp:
             raise Fail(f"{INPUTS}: no {key}")
-    for key in ["f0_hz", "swing_v", "sig_t_s", "pfd_t_rst"] + LOOP_KEYS:
+    for key in ["f0_hz", "swing_v", "sig_t_s", "pfd_t_rst", "power_mw"] + LOOP_KEYS:
         if not inp[key] > 0:
             raise Fail(f"{INPUTS}: {key} = {inp[key]} is not positive")
     f0, n = inp["f0_hz"], inp["n"]
@@ -1359,6 +1535,13 @@ def convert(d, corner=""):
             "hvc": hvc, "hvc_s": hvc_s, "fs": fs, "sens": sens, "duty": duty, "inp": inp, "dir": d, "corner": corner}
 
 
+def fom_db(jitter_ps_, power_mw):
+    """The loop's figure of merit, dB: 10 log10((jitter / 1 s)^2 x (power / 1 mW))."""
+    if not (jitter_ps_ > 0 and power_mw > 0):
+        raise Fail(f"the figure of merit of a jitter of {jitter_ps_} ps and a power of {power_mw} mW: both must be positive")
+    return 10 * math.log10((jitter_ps_ * 1e-12) ** 2 * power_mw)
+
+
 def db(x):
     return 10 * np.log10(np.maximum(x, 1e-300))
 
@@ -1414,6 +1597,16 @@ def report(r, say):
     say(f"jitter_rms_sampled_ps = {r['jit']['s']:.4f}  estimate: the same with the sampled loop")
     say(f"jitter_sampled_worse = {1 if r['worse'] == 's' else 0}  the figure's loop: 1 the sampled, 0 the continuous-time "
         "(the larger of jitter_rms_ct_ps and jitter_rms_sampled_ps)")
+    p_mw = r["inp"]["power_mw"]
+    say(f"power_mw = {p_mw:.4f}  the core's supply power at the operating point (transistors: the power deck, the whole "
+        "core locked at 800 MHz, the mean over its window)")
+    say(f"fom_db = {fom_db(jt, p_mw):.2f}  estimate: 10 log10((jitter_rms_ps / 1 s)^2 x (power_mw / 1 mW)), the jitter an "
+        "estimate from simulated sensitivities and device noise, the power the transistors' at the same operating point")
+    if "power_f_hz" in r["inp"]:
+        say(f"power_f_mhz = {r['inp']['power_f_hz'] / 1e6:.3f}  CLK_OUT's frequency over the power deck's window (transistors)")
+    if "power_offset_s" in r["inp"]:
+        say(f"power_offset_ps = {r['inp']['power_offset_s'] * 1e12:.2f}  the REF-to-FB offset over the power deck's window, "
+            "positive when FB lags (transistors)")
     for k in ORDER:
         say(f"jitter_{k}_ps = {jitter_ps(fq, db(cl[k][0] + cl[k][1]), f0):.4f}  estimate: closed loop, {LABEL[k]} alone")
         say(f"jitter_{k}_white_ps = {jitter_ps(fq, db(cl[k][0]), f0):.4f}  estimate: closed loop, {LABEL[k]}, white part")
@@ -1536,6 +1729,20 @@ def cmd_convert(d):
     return 0
 
 
+def cmd_power(wave, vdd, fref):
+    pw = power_figures(read_wrdata(wave), float(vdd), float(fref))
+    print(f"power_mw = {pw['power_mw']:.6f}")
+    print(f"power_f_mhz = {pw['f_hz'] / 1e6:.6f}")
+    print(f"power_offset_ps = {pw['offset_s'] * 1e12:.4f}")
+    print(f"power_window_ns = {pw['t_a'] * 1e9:.4f} {pw['t_b'] * 1e9:.4f}")
+    return 0
+
+
+def cmd_fom(jitter, power):
+    print(f"fom_db = {fom_db(float(jitter), float(power)):.6f}")
+    return 0
+
+
 def cmd_threshold(node, source, vmax, level):
     print(threshold_lines(node, source, float(vmax), float(level)), end="")
     return 0
@@ -1559,7 +1766,11 @@ def main(argv):
             return cmd_integrate(argv[1], argv[2])
         if argv[0] == "shape" and len(argv) == 3:
             return cmd_shape(argv[1], argv[2])
-        print("usage: noise_budget.py [convert DIR | refnode NETLIST KITLIB | isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL]", file=sys.stderr)
+        if argv[0] == "power" and len(argv) == 4:
+            return cmd_power(argv[1], argv[2], argv[3])
+        if argv[0] == "fom" and len(argv) == 3:
+            return cmd_fom(argv[1], argv[2])
+        print("usage: noise_budget.py [convert DIR | refnode NETLIST KITLIB | isf WAVE KICKS | integrate PROFILE F0 | shape POINT FREQ | noisefile PATH | threshold NODE SOURCE VMAX LEVEL | power WAVE VDD FREF | fom JITTER_PS POWER_MW]", file=sys.stderr)
         return 2
     except Fail as e:
         print(f"ERROR: {e}", flush=True)

@@ -198,6 +198,83 @@ proc tests::test_noise_file_span {} {
     if {$code == 0 || ![string match "ERROR:*spans*" $out]} { error "a sweep from 100 kHz was read: $out" }
 }
 
+# ---- the core's supply power (python3 scripts/noise_budget.py power WAVE VDD FREF) on known signals
+#
+# A power deck's wave as ngspice writes it: 10.5 REF periods at 100 MHz, 5 ps a point; REF, FB
+# and CLK_OUT sines through VDD/2, rising through it at known times (REF at 1 ns + k 10 ns, FB
+# DFB after REF, CLK_OUT at F_CLK); Vsup's current -(I0 + I1 cos(2 pi f_ref t + 0.3)), delivered
+# by the source (ngspice's sign), whose mean over whole REF periods is -I0 and over 3.5 of them
+# about 2 % away (so that a window of other than whole periods shows). Writes DIR/wave.txt.
+proc tests::noise_power_wave {dir dfb fclk {i0 2.25e-3} {i1 1e-3} {periods 10.5} {fb_edges 1}} {
+    set pi [expr {acos(-1)}]
+    set vdd 1.71
+    set fref 1e8
+    set rows {}
+    set n [expr {int(round($periods / $fref / 5e-12))}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set t [expr {$k * 5e-12}]
+        set ref [expr {$vdd / 2 * (1 + sin(2 * $pi * $fref * ($t - 1e-9)))}]
+        set fb [expr {$fb_edges ? $vdd / 2 * (1 + sin(2 * $pi * $fref * ($t - 1e-9 - $dfb))) : 0.0}]
+        set clk [expr {$vdd / 2 * (1 + sin(2 * $pi * $fclk * ($t - 0.3e-9)))}]
+        set i [expr {-($i0 + $i1 * cos(2 * $pi * $fref * $t + 0.3))}]
+        lappend rows [list $t $ref $fb $clk $i]
+    }
+    set wave [file join $dir wave.txt]
+    write_wrdata $wave {time v(ref) v(fb) v(clk_out) i(vsup)} $rows
+    return $wave
+}
+
+# Power to 1e-4 (a factor of 2 or a window of 3.5 periods is caught), CLK_OUT's frequency to 1 ppm,
+# the REF-to-FB offset to 0.05 ps with its sign: FB lagging by 25 ps and leading by 40 ps.
+proc tests::test_noise_power_known {} {
+    foreach dfb {25e-12 -40e-12} fclk {800.4e6 799.1e6} {
+        set wave [noise_power_wave [tmpdir] $dfb $fclk]
+        lassign [noise_py power $wave 1.71 1e8] code out
+        equal $code 0 "exit code ($out)"
+        near [noise_value $out power_mw] [expr {1.71 * 2.25}] [expr {1e-4 * 1.71 * 2.25}] "power, FB at $dfb"
+        near [noise_value $out power_f_mhz] [expr {$fclk / 1e6}] [expr {1e-6 * $fclk / 1e6}] "CLK_OUT's frequency"
+        near [noise_value $out power_offset_ps] [expr {$dfb * 1e12}] 0.05 "the REF-to-FB offset, FB at $dfb"
+        if {![regexp -line {^power_window_ns = 65\.0000 105\.0000$} $out]} { error "the window: $out" }
+    }
+}
+
+# A current that the source takes in (a sign), a wave without Vsup's current, a run shorter than
+# its window and an FB without edges: an ERROR line, exit 1, no figure.
+proc tests::test_noise_power_fails {} {
+    foreach {what args pattern} {
+        "the current's sign" {25e-12 800e6 -2.25e-3} "*ERROR: *not a positive power*"
+        "a run shorter than the window" {25e-12 800e6 2.25e-3 1e-3 3.5} "*ERROR: *shorter than its window*"
+        "no FB edge" {25e-12 800e6 2.25e-3 1e-3 10.5 0} "*ERROR: *0 rising FB edges*"
+    } {
+        set wave [noise_power_wave [tmpdir] {*}$args]
+        lassign [noise_py power $wave 1.71 1e8] code out
+        equal $code 1 "$what: exit code"
+        if {![string match $pattern $out] || [regexp -line {^power_mw} $out]} { error "$what: $out" }
+    }
+    set dir [tmpdir]
+    write_wrdata [file join $dir wave.txt] {time v(ref) v(fb) v(clk_out)} {{0 0 0 0} {1e-9 1 1 1} {2e-9 0 0 0}}
+    lassign [noise_py power [file join $dir wave.txt] 1.71 1e8] code out
+    equal $code 1 "no current: exit code"
+    if {![string match "*ERROR: *no i(vsup)*" $out]} { error "no current: $out" }
+}
+
+# The figure of merit, 10 log10((jitter / 1 s)^2 x (power / 1 mW)): a known value; twice the jitter
+# is 6.02 dB more and twice the power 3.01 dB more; a jitter or power that is not positive fails.
+proc tests::test_noise_fom_known {} {
+    set want [expr {20 * log10(2.6e-12) + 10 * log10(5.0)}]
+    foreach {j p w} [list 2.6 5.0 $want 5.2 5.0 [expr {$want + 20 * log10(2)}] 2.6 10 [expr {$want + 10 * log10(2)}]] {
+        lassign [noise_py fom $j $p] code out
+        equal $code 0 "fom $j $p: exit code ($out)"
+        near [noise_value $out fom_db] $w 1e-6 "fom_db of $j ps and $p mW"
+    }
+    near $want -224.7108 1e-4 "the known value itself"
+    foreach {j p} {0 5.0 2.6 -1} {
+        lassign [noise_py fom $j $p] code out
+        equal $code 1 "fom $j $p: exit code"
+        if {![string match "*ERROR: *must be positive*" $out]} { error "fom $j $p: $out" }
+    }
+}
+
 # ---- the conversion (python3 scripts/noise_budget.py convert DIR) on a synthetic run folder
 #
 # A run folder as the bench leaves it, written with known sources: 8 bias points, the ISF of P1
@@ -222,7 +299,7 @@ namespace eval tests {
     variable synth [dict create G0 -0.2 G1 0.8 SN 4e-24 KN 2e-17 SP 3e-24 KP 1.5e-17 pdev pfet \
         SV 1e-16 KVF 1e-11 SI 2e-23 KI 1e-16 SDAC 1e-24 SB 1e-16 KB 1e-12 H0 0.05 \
         kv 1.5e9 rop 200 kvdd 2e-13 knb -3e-13 sig 5e-14 fref 1e8 trst 1e-9 cdec 2e-12 \
-        ii 27e-6 ip 0.94e-3 cint 40.5e-12 n 8 gf 0.9]
+        ii 27e-6 ip 0.94e-3 cint 40.5e-12 n 8 gf 0.9 power 5.0]
 }
 
 proc tests::noise_synth_write {path names rows} {
@@ -242,7 +319,8 @@ proc tests::noise_synth {dir {overrides {}}} {
     set f [open [file join $dir budget_inputs.txt] w]
     puts $f "# a synthetic run folder (tests/test_noise.tcl)"
     foreach {k v} [list f0_hz 8e8 swing_v 1.5 k_nb_s_per_v $knb k_vdd_s_per_v $kvdd sig_t_s $sig \
-        n $n kv_hz_v $kv g_f $gf i_i $ii i_p $ip r_op $rop c_dec $cdec c_int $cint fref $fref pfd_t_rst $trst] {
+        n $n kv_hz_v $kv g_f $gf i_i $ii i_p $ip r_op $rop c_dec $cdec c_int $cint fref $fref pfd_t_rst $trst \
+        power_mw $power] {
         puts $f "$k $v"
     }
     close $f
@@ -374,6 +452,10 @@ proc tests::test_noise_convert_known {} {
     near [noise_value $out jitter_rms_ps] [expr {max($ct, $s)}] 1e-4 "the figure, the worse loop"
     equal $w [expr {$s >= $ct ? 1 : 0}] "the worse loop's flag"
     if {![file exists [file join $dir noise_by_source.txt]]} { error "no noise_by_source.txt written" }
+    # the figure of merit of the printed jitter and the inputs' power (5 mW)
+    near [noise_value $out power_mw] 5.0 1e-9 "the core's power"
+    set jt [noise_value $out jitter_rms_ps]
+    near [noise_value $out fom_db] [expr {20 * log10($jt * 1e-12) + 10 * log10(5.0)}] 0.01 "fom_db"
 }
 
 # The three stages' sum, the on-time factor and the VC path's sign, each moved apart: the ring's
@@ -402,6 +484,8 @@ proc tests::test_noise_convert_fails {} {
         "a missing VC noise file" {file delete [file join $dir noise vc_3.txt]} "*ERROR: *no file*vc_3.txt*"
         "a garbled input" {set f [open [file join $dir budget_inputs.txt] a]; puts $f "r_op two-hundred"; close $f} "*ERROR: *is not a number*"
         "a missing input" {set t [exec grep -v ^kv_hz_v [file join $dir budget_inputs.txt]]; set f [open [file join $dir budget_inputs.txt] w]; puts $f $t; close $f} "*ERROR: *no kv_hz_v*"
+        "a missing power" {set t [exec grep -v ^power_mw [file join $dir budget_inputs.txt]]; set f [open [file join $dir budget_inputs.txt] w]; puts $f $t; close $f} "*ERROR: *no power_mw*"
+        "a power not positive" {set t [exec grep -v ^power_mw [file join $dir budget_inputs.txt]]; set f [open [file join $dir budget_inputs.txt] w]; puts $f $t; puts $f "power_mw -5.0"; close $f} "*ERROR: *power_mw*not positive*"
         "a bias point's impedance missing" {set t [exec grep -v "^zp1 5 " [file join $dir noise noise.log]]; set f [open [file join $dir noise noise.log] w]; puts $f $t; close $f} "*ERROR: *noise.log*"
         "a garbled ISF" {set f [open [file join $dir isf.txt] a]; puts $f "0.5 1e12 x 1e12"; close $f} "*ERROR: *not numbers*"
         "no pump device" {file copy -force [file join $dir bias nb_noise.txt] [file join $dir pumps pump_p.txt]} "*ERROR: *pump_p.txt*"
@@ -756,6 +840,8 @@ proc tests::test_noise_known_figures {} {
         near [noise_value $out $name] $jt [expr {0.005 * $jt}] $name
     }
     near [noise_value $out jitter_free_running_ps] [apply $ps $free] [expr {0.005 * [apply $ps $free]}] "jitter_free_running_ps"
+    # the figure of merit of the known jitter and the folder's 7.5 mW (0.005 of the jitter is 0.04 dB)
+    near [noise_value $out fom_db] [expr {20 * log10($jt * 1e-12) + 10 * log10(7.5)}] 0.05 "fom_db"
     set js [apply $ps [dict get $in cl_supply]]
     near [noise_value $out jitter_supply_ps] $js [expr {0.005 * $js}] "jitter_supply_ps"
     near [noise_value $out jitter_supply_regulator_ps] [apply $ps [dict get $in cl_supply_reg]] [expr {0.005 * [apply $ps [dict get $in cl_supply_reg]]}] "jitter_supply_regulator_ps"

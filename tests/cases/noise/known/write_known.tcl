@@ -35,7 +35,8 @@ file mkdir [file join $dir noise] [file join $dir bias] [file join $dir pumps]
 set f [open [file join $dir budget_inputs.txt] w]
 puts $f "# the known-answer run folder of tests/test_noise.tcl (written by write_known.tcl; README.md gives the answers)"
 foreach {k v} {f0_hz 8e8 swing_v 1.5 k_nb_s_per_v -1e-9 k_vdd_s_per_v 5e-10 sig_t_s 5e-14
-    n 8 kv_hz_v 1.5e9 g_f 0.9 i_i 27e-6 i_p 0.94e-3 r_op 200 c_dec 2e-12 c_int 40.5e-12 fref 1e12 pfd_t_rst 1e-13} {
+    n 8 kv_hz_v 1.5e9 g_f 0.9 i_i 27e-6 i_p 0.94e-3 r_op 200 c_dec 2e-12 c_int 40.5e-12 fref 1e12 pfd_t_rst 1e-13
+    power_mw 7.5} {
     puts $f "$k $v"
 }
 close $f

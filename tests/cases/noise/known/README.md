@@ -13,7 +13,8 @@ or from its loop (model/response.tcl): the loop is written out again from its eq
 budget_inputs.txt: f0 = 800 MHz, N = 8, K_V = 1.5 GHz/V, g_F = 0.9, I_I = 27 uA, I_P = 0.94 mA,
 R_OP = 200 ohm, C_DEC = 2 pF, C_INT = 40.5 pF, f_ref = 1 THz (so that the sampled loop is the
 continuous-time one to 1e-4 dB at 50 MHz; both loops' figures must equal), t_rst = 0.1 ps (on-time
-fraction d = t_rst f_ref = 0.1), swing 1.5 V, k_NB = -1 ps/mV, k_VDD = +0.5 ps/mV, sigma_t = 50 fs.
+fraction d = t_rst f_ref = 0.1), swing 1.5 V, k_NB = -1 ps/mV, k_VDD = +0.5 ps/mV, sigma_t = 50 fs,
+the core's power 7.5 mW (the figure of merit: 10 log10((jitter_rms_ps / 1 s)^2 x 7.5)).
 
 - isf.txt: Gamma(x) = 0.1 + 0.8 cos(2 pi x) at 16 phases, over q_max = C_node x swing = 75 fC.
 - noise/noise.log: four bias points (phases 0, 1/4, 1/2, 3/4), P1's impedance that of
