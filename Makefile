@@ -17,8 +17,11 @@
 #                   simulators and tools timed: each bench's runs, wall and processor minutes
 #   make plots      the committed PNG plots, from fresh runs
 #   make sweep-n    the transistor loop at every N from 4 to 8 (scripts/sweep_n.tcl) -> docs/sweep_n.md
-#   make skew       signoff's spec check at the skewed corners that CI does not run (sf and fs at -40 C
-#                   and 125 C, ss at -40 C; signoff/skew.limits.toml): its verdicts -> docs/skew.md
+#   make skew       signoff's spec check at corners that CI does not run, failures recorded too: the
+#                   skewed corners (sf and fs at -40 C and 125 C, ss at -40 C; signoff/skew.limits.toml)
+#                   -> docs/skew.md, then the passive corners (resistors and MIM capacitors apart from
+#                   the transistors; signoff/passives.limits.toml) -> docs/passives.md; SKEW_SPECS
+#                   chooses
 #   make power      the IP's supply power by block at tt, 800 MHz (scripts/power_table.tcl) -> docs/power.md
 #   make noise-corners  the noise budget (bench noise) at tt, ss and ff, one corner after the other
 #                   (scripts/noise_corners.tcl) -> docs/noise_corners.md; not in CI
@@ -165,20 +168,31 @@ SWEEP_JOBS    ?= 2
 sweep-n: setup netlists layout pex
 	tclsh scripts/sweep_n.tcl run --corners $(SWEEP_CORNERS) --jobs $(SWEEP_JOBS) --out build/sweep_n --doc docs/sweep_n.md
 
-# The specification's oscillator, model and transistor-loop rows at the skewed corners' locked limits
-# (signoff/skew.limits.toml: sf and fs at -40 C 1.71 V and at 125 C 1.89 V, ss at -40 C 1.71 V),
-# judged by signoff: scripts/skew.tcl runs `signoff run signoff/pll.toml -D spec=skew --only spec
-# -j $(SKEW_JOBS) --out build/signoff/skew` (the benches vco, model and loop, five runs each), then
-# writes docs/skew.md from that run folder: signoff's verdict, status, words and values for every row
-# and corner, failures and open rows too; the script judges nothing. Not timed as a whole yet: from
-# the benches' CI runs about 90 processor-minutes (loop about 14 a run, model about 3, vco under 1),
-# so roughly 45 to 60 minutes of wall time on two free cores. SKEW_JOBS: bench runs side by side
-# (signoff's -j); a model run starts up to two ngspice decks at once (the characterisation) and a
-# loop run up to three (its deck beside the characterisation's two), so SKEW_JOBS = 2 may mean six
-# at once. The run's stamp, output and GNU time record: build/skew/. Not part of CI.
-SKEW_JOBS ?= 2
+# The specification's oscillator, model and transistor-loop rows at other corners than CI's, judged by
+# signoff, one record for each locked limits file of SKEW_SPECS, in that order (both by default):
+#   skew      signoff/skew.limits.toml: sf and fs at -40 C 1.71 V and at 125 C 1.89 V, ss at -40 C
+#             1.71 V -> docs/skew.md (run folder build/signoff/skew, stamp build/skew/)
+#   passives  signoff/passives.limits.toml: the resistors' and MIM capacitors' corners apart from the
+#             transistors' (ff 1.89 V with high resistors and low capacitors at -40 C and 125 C, ss
+#             1.71 V with low resistors and high capacitors at 125 C and -40 C, tt 1.8 V 25 C with high
+#             resistors and low capacitors) -> docs/passives.md (build/signoff/passives, build/passives/)
+# For each, scripts/skew.tcl runs `signoff run signoff/pll.toml -D spec=SPEC --only spec -j $(SKEW_JOBS)
+# --out build/signoff/SPEC` (the benches vco, model and loop, five runs each), then writes the record
+# from that run folder: signoff's verdict, status, words and values for every row and corner,
+# failures and open rows too; the script judges nothing. A spec whose run or record fails does not
+# stop the next; the target fails after the last if any did. The skewed corners' run on commit
+# 0e2775a took 7.9 minutes of wall time with -j 6 (54 processor-minutes: docs/skew.md). SKEW_JOBS:
+# bench runs side by side (signoff's -j); a model run starts up to two ngspice decks at once (the
+# characterisation) and a loop run up to three (its deck beside the characterisation's two), so
+# SKEW_JOBS = 2 may mean six at once. Each run's stamp, output and GNU time record: build/SPEC/.
+# Not part of CI. `make skew SKEW_SPECS=passives` runs the passive corners alone.
+SKEW_JOBS  ?= 2
+SKEW_SPECS ?= skew passives
 skew: setup netlists layout pex
-	tclsh scripts/skew.tcl run --jobs $(SKEW_JOBS)
+	@rc=0; for s in $(SKEW_SPECS); do \
+	  echo "== make skew: $$s"; \
+	  tclsh scripts/skew.tcl run --spec $$s --jobs $(SKEW_JOBS) || rc=1; \
+	done; exit $$rc
 
 # The IP's supply power by block at tt, locked at 800 MHz (scripts/power_table.tcl: the loop deck with
 # each block's VDD pin on a bench source of its own, the ring and the regulator apart by the

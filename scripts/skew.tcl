@@ -1,21 +1,30 @@
-# ebb-anchor: the specification's rows at the skewed corners, judged by signoff (make skew), and the
-# generated record of that run (docs/skew.md).
+# ebb-anchor: the specification's rows at the skewed corners and at the passive corners, judged by
+# signoff (make skew), and the generated record of each run (docs/skew.md, docs/passives.md).
 #
-#   tclsh scripts/skew.tcl run [--jobs 2] [--out build/signoff/skew] [--stamp build/skew/run.txt] [--doc docs/skew.md]
-#   tclsh scripts/skew.tcl doc [--run build/signoff/skew] [--stamp build/skew/run.txt] [--doc docs/skew.md]
+#   tclsh scripts/skew.tcl run [--spec skew] [--jobs 2] [--out build/signoff/SPEC] [--stamp build/SPEC/run.txt] [--doc docs/SPEC.md]
+#   tclsh scripts/skew.tcl doc [--spec skew] [--run build/signoff/SPEC] [--stamp build/SPEC/run.txt] [--doc docs/SPEC.md]
 #
-# The rows and corners are those of the skewed corners' locked limits file (signoff/skew.limits.toml,
-# kind models): the specification's oscillator, model and transistor-loop rows at sf and fs at -40 C
-# 1.71 V and at 125 C 1.89 V, and ss at -40 C 1.71 V, none of them CI's. signoff/pll.toml includes
-# "signoff/$spec.limits.toml", so the same configuration runs the same benches against that file.
+# --spec names the locked limits file that the record is of (skew::specs), skew by default; the other
+# options' defaults follow it (SPEC above):
+#   skew      signoff/skew.limits.toml, the skewed corners' (kind models): the specification's
+#             oscillator, model and transistor-loop rows at sf and fs at -40 C 1.71 V and at 125 C
+#             1.89 V, and ss at -40 C 1.71 V, none of them CI's.
+#   passives  signoff/passives.limits.toml, the passive corners' (kind models): the same rows at
+#             corners where the resistors' and MIM capacitors' corners lie apart from the
+#             transistors': ff 1.89 V with high resistors and low capacitors at -40 C and 125 C, ss
+#             1.71 V with low resistors and high capacitors at 125 C and -40 C, tt 1.8 V 25 C with
+#             high resistors and low capacitors; none of them CI's.
+# signoff/pll.toml includes "signoff/$spec.limits.toml", so the same configuration runs the same
+# benches against either file. The two records take one path through this script: the spec's name
+# (the run's name, -D spec=NAME) and its corner list are its only data (skew::use).
 # This script judges nothing: it reads no limit, and every verdict, word and figure of the record is
 # signoff's, copied from the run folder.
 #
 # run: under GNU time (STAMP's folder/time.txt: "%e %U %S %x"), from the project's root,
-#     signoff run signoff/pll.toml -D spec=skew --only spec -j JOBS --out OUT
-# (skew::command; the benches vco, model and loop, one run each at each of the five corners, JOBS
-# runs side by side), its output both printed and written to STAMP's folder/signoff.log; then STAMP
-# (skew::run_signoff: the commit the run started from and whether the tree had changes not yet
+#     signoff run signoff/pll.toml -D spec=SPEC --only spec -j JOBS --out OUT
+# (skew::command; the benches vco, model and loop, one run each at each of the spec's five corners,
+# JOBS runs side by side), its output both printed and written to STAMP's folder/signoff.log; then
+# STAMP (skew::run_signoff: the commit the run started from and whether the tree had changes not yet
 # committed, the command, start and end, the exit status, wall and processor seconds, signoff's last
 # line, the SHA-256 of OUT/report.json), then doc. signoff exits 1 on SIGNOFF FAIL: that is a
 # result of the run, recorded, not a failure of it. The exit status is non-zero when signoff wrote no
@@ -32,11 +41,12 @@
 #                    Status of a stretch row): it names signoff's limit words and status for each row
 #   spec/values.csv  row,where,value,unit,netlist: every value of every measured row at each corner
 # It fails, and writes nothing, on a missing or garbled file, a stamp whose report hash is not that of
-# report.json, a verdict that is not that of signoff's last line, a run that is not named skew, a
-# value at a corner outside the five or a measured row without a value at one of them, and on files
-# that do not agree with one another (items and notes against table.md's rows, measured rows against
-# values.csv, units). When the spec check stopped before it measured (its one item "run"), signoff
-# wrote no tables, and the record gives that item.
+# report.json, a verdict that is not that of signoff's last line, a run that is not named after the
+# spec (skew or passives), a value at a corner outside the spec's five (a corner of the other spec
+# too) or a measured row without a value at one of them, and on files that do not agree with one
+# another (items and notes against table.md's rows, measured rows against values.csv, units). When
+# the spec check stopped before it measured (its one item "run"), signoff wrote no tables, and the
+# record gives that item.
 
 package require json
 package require csv
@@ -46,9 +56,32 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 
 namespace eval skew {
     variable root $::root
-    # the run's name (signoff/pll.toml: name = "$spec") and the record's columns, the five corners of
-    # the skewed corners' limits file in its order; a value at another corner, or a measured row
-    # without one of these, fails
+    # Each record: its spec's name, which is the run's name (signoff/pll.toml: name = "$spec"), and
+    # its columns, the five corners of its limits file (signoff/NAME.limits.toml) in that file's
+    # order; a value at another corner, or a measured row without one of these, fails. title and
+    # about: the record's words for its corners.
+    variable specs {
+        skew {
+            corners {sf_cold sf_hot fs_cold fs_hot ss_cold}
+            title "the skewed corners"
+            about "The rows and corners are those of the skewed corners' limits file (locked; kind models), which
+signoff/pll.toml includes in place of the specification's when `-D spec=skew` is given: the
+specification's oscillator, model and transistor-loop rows at sf and fs at -40 C, 1.71 V and at
+125 C, 1.89 V, and ss at -40 C, 1.71 V, none of them a corner of CI's run."
+        }
+        passives {
+            corners {ff_rhigh_clow_cold ff_rhigh_clow_hot ss_rlow_chigh_hot ss_rlow_chigh_cold tt_rhigh_clow}
+            title "the passive corners"
+            about "The rows and corners are those of the passive corners' limits file (locked; kind models), which
+signoff/pll.toml includes in place of the specification's when `-D spec=passives` is given: the
+specification's oscillator, model and transistor-loop rows at corners where the kit's resistor and
+MIM capacitor corners lie apart from the transistors': ff at 1.89 V with high resistors and low
+capacitors at -40 C and at 125 C, ss at 1.71 V with low resistors and high capacitors at 125 C
+and at -40 C, and tt at 1.8 V, 25 C with high resistors and low capacitors, none of them a corner
+of CI's run (whose ss has high and whose ff low resistors and capacitors)."
+        }
+    }
+    # the record in hand (skew::use): its spec's name and corners
     variable name skew
     variable corners {sf_cold sf_hot fs_cold fs_hot ss_cold}
     variable table_head "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -60,6 +93,18 @@ namespace eval skew {
 
 proc skew::fail {msg} {
     return -code error -errorcode {SKEW FAULT} "skew: $msg"
+}
+
+# The record of spec SPEC (a key of skew::specs) from here on: the run's name and the corners that
+# every reader and the record take.
+proc skew::use {spec} {
+    variable specs
+    variable name
+    variable corners
+    if {![dict exists $specs $spec]} { fail "\"$spec\" is none of the records' specs ([join [dict keys $specs] {, }])" }
+    set name $spec
+    set corners [dict get $specs $spec corners]
+    return $spec
 }
 
 # A path as the project names it: from the root when it lies under it.
@@ -78,7 +123,7 @@ proc skew::read_file {path what} {
     return $text
 }
 
-# ---- the stamp (build/skew/run.txt): a line "KEY VALUE" for each of stamp_keys, each once
+# ---- the stamp (build/SPEC/run.txt): a line "KEY VALUE" for each of stamp_keys, each once
 
 proc skew::stamp_text {stamp} {
     variable stamp_keys
@@ -331,6 +376,13 @@ proc skew::minutes {s} {
     return [format %.1f [expr {$s / 60.0}]]
 }
 
+# The record's words KEY (title, about) for the spec in hand (skew::use).
+proc skew::spec_words {key} {
+    variable specs
+    variable name
+    return [dict get $specs $name $key]
+}
+
 # The record's text from the data of skew::read_run.
 proc skew::doc_text {data} {
     variable corners
@@ -340,15 +392,12 @@ proc skew::doc_text {data} {
     set folder [dict get $st folder]
     set changes [expr {[dict get $st changes] eq "none" ? "" : " ([dict get $st changes])"}]
     set s "<!-- generated by scripts/skew.tcl (make skew); do not edit: run `make skew` again -->\n"
-    append s "# The specification's rows at the skewed corners (generated)\n\n"
+    append s "# The specification's rows at [spec_words title] (generated)\n\n"
     append s "Generated by scripts/skew.tcl (`make skew`) from the run folder `$folder` of\n"
     append s "`[dict get $st command]` (signoff [dict get $rep version]) on the sources of commit\n"
     append s "[dict get $st commit]$changes: started [dict get $st started], ended [dict get $st ended], [minutes [dict get $st wall_s]] minutes of wall\n"
     append s "time and [minutes [dict get $st cpu_s]] processor-minutes (GNU time: signoff and all that it started), signoff's exit status [dict get $st exit].\n\n"
-    append s "The rows and corners are those of the skewed corners' limits file (locked; kind models), which\n"
-    append s "signoff/pll.toml includes in place of the specification's when `-D spec=skew` is given: the\n"
-    append s "specification's oscillator, model and transistor-loop rows at sf and fs at -40 C, 1.71 V and at\n"
-    append s "125 C, 1.89 V, and ss at -40 C, 1.71 V, none of them a corner of CI's run. Every verdict, word\n"
+    append s "[spec_words about] Every verdict, word\n"
     append s "and figure below is signoff's, copied from the folder's report.json (the spec check's items and\n"
     append s "notes, and its figures), spec/table.md (each row's words, limit and status) and spec/values.csv\n"
     append s "(each row's values at each corner, as signoff wrote them); nothing here is judged by the project.\n"
@@ -362,7 +411,7 @@ proc skew::doc_text {data} {
     append s "report.json: verdict [dict get $rep verdict]"
     if {[llength [dict get $rep not_run]]} { append s "; not run: [join [dict get $rep not_run] {, }] (`--only spec`: no sign-off)" }
     append s ".\nA check is open when all that failed in it is covered by rows of signoff/pending (under the key\n"
-    append s "pll, the configuration's file name, which covers this run too, or skew, the run's name); with\n"
+    append s "pll, the configuration's file name, which covers this run too, or [dict get $rep name], the run's name); with\n"
     append s "`--only` the verdict is PARTIAL when every check run passed or is open, FAIL otherwise (signoff's\n"
     append s "help, \"The verdict\").\n\n"
     append s "| check | status | items passed | seconds |\n| --- | --- | --- | --- |\n"
@@ -456,15 +505,24 @@ proc skew::write_doc {dir stamp doc} {
 
 # ---- the run
 
+# The options of run or doc (ALLOWED: their names) as a dict, spec among them (skew unless --spec);
+# the folders' and the record's defaults follow the spec: build/signoff/SPEC, build/SPEC/run.txt,
+# docs/SPEC.md.
 proc skew::options {argv allowed} {
     variable root
-    set opts [dict create jobs 2 out [file join $root build signoff skew] run [file join $root build signoff skew] \
-        stamp [file join $root build skew run.txt] doc [file join $root docs skew.md]]
+    variable specs
     if {[llength $argv] % 2 != 0} { fail "options come in pairs (got: $argv)" }
+    set spec skew
+    if {"spec" in $allowed && [dict exists $argv --spec]} { set spec [dict get $argv --spec] }
+    if {![dict exists $specs $spec]} { fail "--spec \"$spec\" is none of the records' specs ([join [dict keys $specs] {, }])" }
+    set opts [dict create spec $spec jobs 2 out [file join $root build signoff $spec] run [file join $root build signoff $spec] \
+        stamp [file join $root build $spec run.txt] doc [file join $root docs $spec.md]]
     foreach {key value} $argv {
         set k [string range $key 2 end]
         if {[string range $key 0 1] ne "--" || $k ni $allowed} { fail "unknown option \"$key\" (the options are --[join $allowed {, --}])" }
-        if {$k eq "jobs"} {
+        if {$k eq "spec"} {
+            continue
+        } elseif {$k eq "jobs"} {
             if {![string is integer -strict $value] || $value < 1} { fail "--jobs \"$value\" is not a whole number of cores" }
             dict set opts jobs $value
         } else {
@@ -532,13 +590,16 @@ proc skew::run_signoff {cmd out stamp {show stdout}} {
     return $st
 }
 
-# The run that the record is of: the project's configuration against the skewed corners' limits.
+# The run that the record is of: the project's configuration against the limits of the record's spec
+# (skew::use).
 proc skew::command {jobs out} {
-    return [list signoff run signoff/pll.toml -D spec=skew --only spec -j $jobs --out [rel $out]]
+    variable name
+    return [list signoff run signoff/pll.toml -D spec=$name --only spec -j $jobs --out [rel $out]]
 }
 
 proc skew::run {argv} {
-    set opts [options $argv {jobs out stamp doc}]
+    set opts [options $argv {spec jobs out stamp doc}]
+    use [dict get $opts spec]
     set out [dict get $opts out]
     set cmd [command [dict get $opts jobs] $out]
     set st [run_signoff $cmd $out [dict get $opts stamp]]
@@ -548,7 +609,8 @@ proc skew::run {argv} {
 }
 
 proc skew::doc {argv} {
-    set opts [options $argv {run stamp doc}]
+    set opts [options $argv {spec run stamp doc}]
+    use [dict get $opts spec]
     write_doc [dict get $opts run] [dict get $opts stamp] [dict get $opts doc]
     puts "skew: wrote [rel [dict get $opts doc]] from [rel [dict get $opts run]]"
 }
@@ -559,8 +621,8 @@ proc skew::main {argv} {
             run { run [lrange $argv 1 end] }
             doc { doc [lrange $argv 1 end] }
             default {
-                puts stderr "usage: tclsh scripts/skew.tcl run \[--jobs N\] \[--out DIR\] \[--stamp FILE\] \[--doc FILE\]"
-                puts stderr "       tclsh scripts/skew.tcl doc \[--run DIR\] \[--stamp FILE\] \[--doc FILE\]"
+                puts stderr "usage: tclsh scripts/skew.tcl run \[--spec skew|passives\] \[--jobs N\] \[--out DIR\] \[--stamp FILE\] \[--doc FILE\]"
+                puts stderr "       tclsh scripts/skew.tcl doc \[--spec skew|passives\] \[--run DIR\] \[--stamp FILE\] \[--doc FILE\]"
                 return 2
             }
         }

@@ -233,7 +233,8 @@ proc tests::test_skew_command {} {
     fails {*unknown option "--points"*} {skew::options {--points sf_cold} {jobs out stamp doc}} "an option of the old record"
     fails {*unknown option "--jobs"*} {skew::options {--jobs 2} {run stamp doc}} "doc takes no --jobs"
     set mk [skew_read [file join [root] Makefile]]
-    if {![regexp -line {^\ttclsh scripts/skew.tcl run --jobs \$\(SKEW_JOBS\)$} $mk]} { error "the Makefile's skew target" }
+    if {![regexp -line {^\t  tclsh scripts/skew.tcl run --spec \$\$s --jobs \$\(SKEW_JOBS\) \|\| rc=1; \\$} $mk]} { error "the Makefile's skew target" }
+    if {![regexp -line {^SKEW_SPECS \?= skew passives$} $mk]} { error "the Makefile's specs of make skew: skew, then passives" }
 }
 
 proc tests::test_skew_time {} {
