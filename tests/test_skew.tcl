@@ -1,5 +1,5 @@
-# Tests of the record of the skewed corners' sign-off run (scripts/skew.tcl, make skew): a formatter
-# of signoff's run folder, which judges nothing. On the committed folder tests/cases/skew/good (a
+# Tests of the records of the skewed corners' and the passive corners' sign-off runs (scripts/skew.tcl,
+# make skew): a formatter of signoff's run folder, which judges nothing. On the committed folder tests/cases/skew/good (a
 # hand-made report.json, spec/table.md, spec/values.csv and run stamp in signoff's forms; README.md
 # there gives its answers): every row's status, words, pending reason and values at the five corners
 # as the files give them, in table.md's order, a row whose item says pass shown as pass whatever its
@@ -8,6 +8,13 @@
 # (its SHA-256 not the stamp's), a verdict that is not signoff's last line's, files that disagree in
 # their rows, a garbled stamp. Also the signoff command that `make skew` runs, GNU time's line, and
 # the run's wrapper (skew::run_signoff) around a stand-in command: its stamp, and no report.json.
+# The record of good/ is byte for byte tests/cases/skew/good.md, the record that the script wrote
+# before it served the passive corners too. The passive corners' record (--spec passives), on the
+# committed folder tests/cases/skew/passives (hand-made; README.md there gives its answers): its
+# rows at its five corners, and each of these fails: a value at a corner of the skewed corners'
+# spec (and the reverse), a missing corner, a garbled report.json, table.md, values.csv or stamp, a
+# missing file, a run of the other spec. The two specs' corner lists are those of their locked
+# limits files, in their order.
 # Besides, the committed parameter files at the VINT reset level's two ends
 # (tests/cases/char/params_ss_m40.tcl, params_ff_125.tcl), which the logic bench reads: a check of
 # those inputs, not of the record.
@@ -31,14 +38,15 @@ proc tests::skew_write {path text} {
     set f [open $path w]; fconfigure $f -translation binary; puts -nonewline $f $text; close $f
 }
 
-# A copy of the good folder in a fresh folder, edited by EDITS, triples FILE HOW ARG (FILE one of
-# report.json, spec/table.md, spec/values.csv, run.txt): "case CASE" the committed case CASE in its
-# place, "map MAP" its text through the string map MAP, "text TEXT" TEXT in its place, "delete -"
-# removed. The stamp's report hash then follows report.json unless KEEP_HASH. Returns the folder
-# (its stamp: FOLDER/run.txt).
-proc tests::skew_folder {{edits {}} {keep_hash 0}} {
+# A copy of the good folder (or of the committed folder FROM: passives) in a fresh folder, edited by
+# EDITS, triples FILE HOW ARG (FILE one of report.json, spec/table.md, spec/values.csv, run.txt):
+# "case CASE" the committed case CASE in its place, "map MAP" its text through the string map MAP,
+# "text TEXT" TEXT in its place, "delete -" removed. The stamp's report hash then follows
+# report.json unless KEEP_HASH. Returns the folder (its stamp: FOLDER/run.txt).
+proc tests::skew_folder {{edits {}} {keep_hash 0} {from good}} {
     set dir [file join [tmpdir] run]
-    file copy [skew_case good] $dir
+    file delete -force $dir
+    file copy [skew_case $from] $dir
     foreach {file how arg} $edits {
         set path [file join $dir $file]
         switch -- $how {
@@ -273,6 +281,159 @@ proc tests::test_skew_run_signoff {} {
     fails {*wrote no*report.json in this run*} {skew::run_signoff [list sh -c "exit 1"] $out $stamp $show} "an old report"
     close $show
     if {![string match "skew: sh -c *SIGNOFF FAIL skew (not signed off): 0 passed; failed: spec\n*" [skew_read [file join $dir shown.txt]]]} { error "what the run printed" }
+}
+
+# ---- the passive corners' record (skew::use passives), and the two specs apart
+
+# SCRIPT run in the caller with the record of spec SPEC in hand, the skewed corners' after it
+# whatever SCRIPT did.
+proc tests::skew_with {spec script} {
+    skew::use $spec
+    try {
+        uplevel 1 $script
+    } finally {
+        skew::use skew
+    }
+}
+
+# The record of good/ is the one that the script wrote before it served two specs, byte for byte.
+proc tests::test_skew_record_unchanged {} {
+    set dir [skew_folder]
+    equal [skew_doc $dir] [skew_read [skew_case good.md]] "the record of good/ against good.md"
+}
+
+# Each spec's corner list: the [[corner]] names of its locked limits file, in that file's order.
+proc tests::test_skew_spec_corners {} {
+    foreach spec {skew passives} {
+        set names {}
+        set in_corner 0
+        foreach line [split [skew_read [file join [root] signoff $spec.limits.toml]] "\n"] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} { set in_corner [expr {$line eq "\[\[corner\]\]"}]; continue }
+            if {$in_corner && [regexp {^name = "([^"]+)"$} $line - n]} { lappend names $n }
+        }
+        equal [dict get $skew::specs $spec corners] $names "$spec: the corners of signoff/$spec.limits.toml"
+        skew_with $spec { equal $skew::corners $names "$spec: the corners in hand" }
+    }
+    equal [llength [dict get $skew::specs passives corners]] 5 "five passive corners"
+    equal $skew::name skew "the skewed corners' record in hand after"
+    fails {*"pll" is none of the records' specs (skew, passives)*} {skew::use pll} "the specification's own limits"
+    equal $skew::name skew "still the skewed corners' after a refused spec"
+}
+
+proc tests::test_skew_passives_good {} {
+    skew_with passives {
+        set dir [skew_folder {} 0 passives]
+        set d [skew::read_run $dir [file join $dir run.txt]]
+        set t [skew::doc_text $d]
+    }
+    equal [lmap r [dict get $d rows] {dict get $r name}] {range_high static_phase_error damping_n4 bw_n8 cold_lock} "the rows in table.md's order"
+    equal [lmap r [dict get $d rows] {dict get $r stretch}] {0 0 1 0 0} "the stretch row"
+    set lines [split $t "\n"]
+    if {![string match "*generated by scripts/skew.tcl (make skew)*do not edit*" [lindex $lines 0]]} { error "first line: [lindex $lines 0]" }
+    equal [lindex $lines 1] "# The specification's rows at the passive corners (generated)" "the title"
+    foreach want {"*commit*def5678:*" "*run folder `build/signoff/passives`*" "*signoff run signoff/pll.toml -D spec=passives --only spec -j 4*"
+                  "*24.0 minutes of wall*" "*75.0 processor-minutes*" "*passive corners' limits file*`-D spec=passives`*"
+                  "*or passives, the run's name*"} {
+        if {![string match $want $t]} { error "the record lacks $want" }
+    }
+    if {[string match "*skewed*" $t] || [string match "*sf_cold*" $t]} { error "the passive corners' record speaks of the skewed corners" }
+    if {[lsearch -exact $lines "    SIGNOFF FAIL passives (not signed off): 0 passed; failed: spec; not run: lock, logic, liberty, arcs, reference, rebuilt, goals, faults"] < 0} {
+        error "no verdict line"
+    }
+    equal [lsearch -inline -glob $lines "| row | status | worst | at | *"] \
+        "| row | status | worst | at | ff_rhigh_clow_cold | ff_rhigh_clow_hot | ss_rlow_chigh_hot | ss_rlow_chigh_cold | tt_rhigh_clow | unit |" "the passive corners' columns"
+    # the values verbatim, the worst and its corner as report.json and table.md give them
+    equal [skew_row $t range_high] "| range_high | pass | 905.3 | ss_rlow_chigh_hot | 1344.2 | 1190.7 | 905.3 | 1012.8 | 1201.4 | MHz |" "range_high"
+    equal [skew_row $t static_phase_error] "| static_phase_error | fail | 162.8 | ss_rlow_chigh_hot | 12.5 | 31.4 | 162.8 | 88.1 | 20.9 | ps |" "static_phase_error"
+    equal [skew_row $t damping_n4] "| damping_n4 | stretch: met on the schematic | 0.88 | ff_rhigh_clow_hot | 0.91 | 0.88 | 1.21 | 1.17 | 1.02 |  |" "a stretch row"
+    equal [skew_row $t bw_n8] "| bw_n8 | pass | 7.61 | ff_rhigh_clow_cold | 7.61 | 7.12 | 4.95, 4.97 | 5.33 | 6.02 | MHz |" "two values at one corner"
+    equal [skew_row $t cold_lock] "| cold_lock | error |  |  | none | none | none | none | none | us |" "a row not measured"
+    if {![string match "*| spec | fail | 2 of 4 | 1402.7 |*" $t]} { error "the spec check's line" }
+    # the record picks no worst: with range_high's values at two corners swapped in values.csv, the
+    # columns follow the file and the worst and its corner stay report.json's and table.md's
+    skew_with passives {
+        set dir [skew_folder {spec/values.csv map {"range_high,ff_rhigh_clow_cold,1344.2," "range_high,ff_rhigh_clow_cold,905.3,"
+                                                   "range_high,ss_rlow_chigh_hot,905.3," "range_high,ss_rlow_chigh_hot,1344.2,"}} 0 passives]
+        set t [skew_doc $dir]
+    }
+    equal [skew_row $t range_high] "| range_high | pass | 905.3 | ss_rlow_chigh_hot | 905.3 | 1190.7 | 1344.2 | 1012.8 | 1201.4 | MHz |" "range_high, its values swapped"
+}
+
+# A value at a corner of the other spec is refused, either way round.
+proc tests::test_skew_passives_other_spec_corner {} {
+    skew_with passives {
+        set dir [skew_folder {spec/values.csv case values_passives_skew_corner.csv} 0 passives]
+        fails {*line 5: "sf_cold" is none of the record's corners (ff_rhigh_clow_cold, ff_rhigh_clow_hot, ss_rlow_chigh_hot, ss_rlow_chigh_cold, tt_rhigh_clow)*} \
+            {skew_doc $dir} "a skewed corner in the passive corners' run"
+    }
+    set dir [skew_folder {spec/values.csv case values_passive_corner.csv}]
+    fails {*line 5: "ss_rlow_chigh_cold" is none of the record's corners (sf_cold, sf_hot, fs_cold, fs_hot, ss_cold)*} \
+        {skew_doc $dir} "a passive corner in the skewed corners' run"
+    # one spec's whole folder read as the other's: its run's name first
+    set dir [skew_folder {} 0 passives]
+    fails {*the run of "passives", not of skew*} {skew_doc $dir} "the passive corners' run as the skewed corners'"
+    skew_with passives {
+        set dir [skew_folder]
+        fails {*the run of "skew", not of passives*} {skew_doc $dir} "the skewed corners' run as the passive corners'"
+        # with the name changed, its corners are refused
+        set dir [skew_folder {report.json map {{"name": "skew"} {"name": "passives"}} run.txt map {"SIGNOFF FAIL skew" "SIGNOFF FAIL passives"}}]
+        fails {*"sf_cold" is none of the record's corners*} {skew_doc $dir} "the skewed corners' values in a run named passives"
+    }
+}
+
+proc tests::test_skew_passives_missing_or_garbled {} {
+    skew_with passives {
+        set dir [skew_folder {spec/values.csv case values_passives_missing_corner.csv} 0 passives]
+        fails {*row bw_n8 has no value at tt_rhigh_clow*} {skew_doc $dir} "bw_n8 without tt_rhigh_clow"
+        foreach {file what} {report.json report.json spec/table.md spec/table.md spec/values.csv spec/values.csv run.txt "run stamp"} {
+            set dir [skew_folder [list $file delete -] 0 passives]
+            fails "*no $what*" {skew_doc $dir} "no $file"
+        }
+        set dir [skew_folder {report.json map {{"name": "bw_n8",} {"name": "bw_n8"}}} 0 passives]
+        fails {*report.json is not JSON*} {skew_doc $dir} "a report without one of its commas"
+        set dir [skew_folder {spec/table.md map {" | at most 150 |" " |"}} 0 passives]
+        fails {*table.md line 4 is not a row of eight cells*} {skew_doc $dir} "a table line without its limit"
+        set dir [skew_folder {spec/values.csv map {",162.8,ps," ",162.8 ps,ps,"}} 0 passives]
+        fails {*value "162.8 ps" is not a number*} {skew_doc $dir} "a value that is no number"
+        set dir [skew_folder {run.txt map {"exit 1\n" "exit one\n"}} 0 passives]
+        fails {*exit "one" is not a whole number*} {skew_doc $dir} "a garbled stamp"
+        # and nothing written in place of the record before
+        set doc [file join [tmpdir] passives.md]
+        skew_write $doc "the record before\n"
+        set bad [skew_folder {spec/values.csv case values_passives_missing_corner.csv} 0 passives]
+        fails {*no value at tt_rhigh_clow*} {skew::write_doc $bad [file join $bad run.txt] $doc} "a missing corner"
+        equal [skew_read $doc] "the record before\n" "the record before, untouched"
+        equal [file exists $doc.part] 0 "no scratch file"
+    }
+}
+
+# --spec passives: the command, the run's folders and record by default; a spec of no record fails.
+proc tests::test_skew_passives_options {} {
+    set o [skew::options {--spec passives --jobs 4} {spec jobs out stamp doc}]
+    equal [dict get $o spec] passives "--spec passives"
+    equal [dict get $o jobs] 4 "--jobs 4"
+    equal [skew::rel [dict get $o out]] build/signoff/passives "the run folder"
+    equal [skew::rel [dict get $o stamp]] build/passives/run.txt "the stamp"
+    equal [skew::rel [dict get $o doc]] docs/passives.md "the record"
+    set o [skew::options {--spec passives --out build/x --doc /tmp/p.md} {spec jobs out stamp doc}]
+    equal [skew::rel [dict get $o out]] build/x "--out given"
+    equal [dict get $o doc] /tmp/p.md "--doc given"
+    equal [skew::rel [dict get $o stamp]] build/passives/run.txt "the stamp by default beside it"
+    set o [skew::options {--jobs 2} {spec jobs out stamp doc}]
+    equal [dict get $o spec] skew "skew by default"
+    equal [skew::rel [dict get $o stamp]] build/skew/run.txt "the skewed corners' stamp by default"
+    equal [skew::rel [dict get $o doc]] docs/skew.md "the skewed corners' record by default"
+    set o [skew::options {--spec passives} {spec run stamp doc}]
+    equal [skew::rel [dict get $o run]] build/signoff/passives "doc: the run folder"
+    fails {*--spec "pll" is none of the records' specs*} {skew::options {--spec pll} {spec jobs out stamp doc}} "the specification's own limits"
+    fails {*unknown option "--spec"*} {skew::options {--spec passives} {jobs out stamp doc}} "--spec where it is not an option"
+    skew_with passives {
+        equal [skew::command 4 [file join [root] build signoff passives]] \
+            {signoff run signoff/pll.toml -D spec=passives --only spec -j 4 --out build/signoff/passives} "the passive corners' command"
+    }
+    equal [skew::command 2 [file join [root] build signoff skew]] \
+        {signoff run signoff/pll.toml -D spec=skew --only spec -j 2 --out build/signoff/skew} "the skewed corners' after it"
 }
 
 # The committed parameter files at the reset level's two ends: the corner, supply, temperature and
