@@ -179,9 +179,12 @@ sweep-n: setup netlists layout pex
 # For each, scripts/skew.tcl runs `signoff run signoff/pll.toml -D spec=SPEC --only spec -j $(SKEW_JOBS)
 # --out build/signoff/SPEC` (the benches vco, model and loop, five runs each), then writes the record
 # from that run folder: signoff's verdict, status, words and values for every row and corner,
-# failures and open rows too; the script judges nothing. A spec whose run or record fails does not
-# stop the next; the target fails after the last if any did. The skewed corners' run on commit
-# 0e2775a took 7.9 minutes of wall time with -j 6 (54 processor-minutes: docs/skew.md). SKEW_JOBS:
+# failures and open rows too; the script judges nothing. A SIGNOFF FAIL is a result, recorded as a
+# pass is; a spec whose run writes no report.json or whose record can't be written fails, does not
+# stop the next, and fails the target after the last. The skewed corners' run on commit
+# 0e2775a took 7.9 minutes of wall time with -j 6 (54 processor-minutes: docs/skew.md), the passive
+# corners' run on commit 7bb0aba 34.9 minutes with -j 4 on a machine shared with other runs (153.2
+# processor-minutes: docs/passives.md); `make skew` runs one after the other. SKEW_JOBS:
 # bench runs side by side (signoff's -j); a model run starts up to two ngspice decks at once (the
 # characterisation) and a loop run up to three (its deck beside the characterisation's two), so
 # SKEW_JOBS = 2 may mean six at once. Each run's stamp, output and GNU time record: build/SPEC/.
