@@ -143,7 +143,8 @@
 #     the transistors' (deck power), both at the same operating point.
 # Prints (each line says that it is an estimate): jitter_rms_ps (the worse loop's), both loops'
 # totals and which is the worse, the core's power at the operating point (power_mw, with the power
-# deck's window's CLK_OUT frequency and REF-to-FB offset) and the figure of merit fom_db, each source's jitter and its white and flicker parts (closed
+# deck's window's CLK_OUT frequency and REF-to-FB offset) and the figure of merit fom_db, each
+# source's jitter and its white and flicker parts (closed
 # loop) and phase noise at 1 MHz (each part free-running, or referred in band for the in-loop
 # sources, and closed loop), the ring's 1/f^3 corner, the phase noise at 1 MHz (closed loop and
 # free-running), the supply's line (the assumed spectrum's jitter, its two paths, VDD-to-VC at
@@ -166,9 +167,11 @@
 # loaded): 4.4 minutes, 5.5 processor minutes, every printed figure the same to its last digit
 # (jitter_rms_ps 2.4163, gamma_rms 0.6439, isf_linearity_pct 3.69). With the power deck and the
 # decks after op in one queue (`signoff sim signoff/pll.toml noise --corner ss -j 1`, build/me/
-# noise-fom, against build/me/noise-base of the bench before, the machine loaded by another
-# signoff run): 404.9 s of wall time against 409.7, 9.7 processor minutes against 8.8 (the power
-# deck 61 s), every figure of before the same to its last digit (jitter_rms_ps 2.6079).
+# noise-fom, beside another signoff run of four jobs, against build/me/noise-base of the bench
+# before, the machine nearly idle, both on a 2.0 GHz machine slower than that of the runs above):
+# 404.9 s of wall time against 409.7, 9.7 processor minutes against 8.8 (the power deck 61 s there,
+# 49 s in a hand run of it alone, build/me/pw1), every figure of before the same to its last digit
+# (jitter_rms_ps 2.6079).
 
 import math
 import os

@@ -34,11 +34,13 @@ FB ───►└─────┘       └──▲───┘         │ 
 ## Results
 
 Every row of the specification (`signoff/pll.limits.toml`), its limit, and the figure measured at
-each corner, from the two-core CI run of commit 0e2775a, the loop's third cut with the sign-off cut
-to fit two cores (`.ci/run` on a clean clone under `taskset -c 0,1`, empty HOME; section "Run
-time"): **SIGNOFF PASS** on `signoff/pll.toml` (every binding row met at every corner and
-temperature it names, its three planted slips caught) and on `signoff/vco.toml`; every figure of
-its values.csv is that of the 8-core CI run of the same commit. The rows that run at -40 and
+each corner, from the 8-core CI run of commit 3479335 (`.ci/run` on a clean clone, empty HOME, a
+copy of shared/ beside it; section "Run time"): **SIGNOFF PASS** on `signoff/pll.toml` (every
+binding row met at every corner and temperature it names, its three planted slips caught, the
+locked limits' copies equal to the lock's) and on `signoff/vco.toml`. The circuits are the loop's
+third cut, the benches those of the sign-off cut to fit two cores; every figure but the new stretch
+row fom_goal's is, to its printed digit, that of the two-core CI run of commit 0e2775a, which this
+table was before. The rows that run at -40 and
 125 C (range, overlap, duty, divider, bias) give the worse of the two, or the span of both for a
 row with two limits; a figure printed "at least" or "at most" is the end of its bench's search, a
 bound. pfd_cp_offset is the worst of the N = 8 and N = 4 lock points over the 20 samples, each
@@ -62,7 +64,10 @@ bandwidth rows within 4.913 to 7.306 MHz, and the transistor loop is judged wher
 locks, at N = 8 and N = 4. Stretch rows gate nothing; those not met are on `signoff/pending` with
 their causes: supply_step_goal (10 ps: 12.27 / 13.90 / 11.39 ps at tt / ss / ff), period_spread (3
 ps: 4.83 / 4.30 ps at tt / ss, met at ff), ref_spur (-60 dBc: -49.2 / -50.4 / -58.6 dBc) and
-jitter_aim (2 ps: 2.608 ps at ss, an estimate). Met: power_goal (5.596 against 6 mW at tt),
+jitter_aim (2 ps: 2.608 ps at ss, an estimate), and fom_goal (-227 dB: -224.14 dB at ss, an estimate:
+the jitter estimate with the core's supply power at the same 800 MHz point, 5.670 mW on transistors,
+both from the noise bench's run; -227 dB would take 1.88 ps at that power or 2.93 mW at that
+jitter; datasheet, "Noise budget"). Met: power_goal (5.596 against 6 mW at tt),
 supply_step (25 ps), jitter_stretch (8 ps). The jitter row's figure leaves out the supply (the
 budget's supply line on an assumed spectrum, and the jitter per 1 uV/rtHz of white supply noise in
 each decade, are printed by the noise bench: datasheet, "Noise budget"). The binding rows' thinnest
@@ -119,10 +124,11 @@ failures.
 | jitter_aim (stretch) | noise.jitter_rms_ps | <= 2 ps (ss) |  | 2.608 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 | damping_n4 (stretch) | model.zeta_n4 | 0.8 to 1.3 | 1.01 | 1.197 | 0.903 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
 | damping_n8 (stretch) | model.zeta_n8 | 0.8 to 1.3 | 1.083 | 1.224 | 0.921 | model on blocks measured on the extraction of ebb_vco, schematic of the other blocks, bench model |
+| fom_goal (stretch) | noise.fom_db | <= -227 dB (ss) |  | -224.1 |  | estimate from .noise and the impulse sensitivity function (extraction of ebb_vco, schematic of the other blocks), shaped by the model's loop, bench noise |
 
 The drawn block alone (`signoff/vco.toml`, kind analog, its locked limits in
-`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the two-core CI run of commit 0e2775a,
-the same values as commit a695db0's: **SIGNOFF PASS**): zero DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched,
+`signoff/vco.limits.toml`; `signoff run signoff/vco.toml` in the 8-core CI run of commit 3479335,
+the same values as commits 0e2775a's and a695db0's: **SIGNOFF PASS**): zero DRC markers (the kit's KLayout deck and Magic's full rules), LVS matched,
 lef and pex passed, the planted slip caught, area 71.48 x 119.70 um = 8,556 um2 (ebb_vco.area_um2 =
 8556.2; 7,870 um2 before the loop's third cut: the regulator's degeneration resistors, its doubled
 tail, MO and M5 at four units and M6, M7 at 8/2 um), and its one row met at all six points (table
@@ -312,9 +318,83 @@ and 7.8 % on the N step. The run before on commit d829fdc erred:
 the loop bench's band search failed a pass at ss -40 C (note "Loop bench: a band pass with fewer
 than four FB edges ended the run").
 
+The same rows at the passive corners (`make skew` runs them after the skewed corners: the five
+corners of the locked `signoff/passives.limits.toml`, where the kit's resistor and MIM capacitor
+corners lie apart from the transistors': ff at 1.89 V with high resistors and low capacitors at
+-40 C and at 125 C, ss at 1.71 V with low resistors and high capacitors at 125 C and at -40 C, and
+tt with high resistors and low capacitors; `signoff run signoff/pll.toml -D spec=passives --only
+spec`, run folder build/signoff/passives) are recorded in `docs/passives.md`, generated the same
+way. On commit 7bb0aba (this cut's circuits; 34.9 minutes with -j 4, 153.2 processor-minutes):
+**SIGNOFF FAIL, bw_n8 missed at ff_rhigh_clow_cold (ff, -40 C, high resistors, low capacitors):
+8.154 MHz against 8** (4.739 to 6.82 MHz at the other four; on `signoff/pending` as
+passives-bw_n8). At ff_rhigh_clow_cold R_OP at N = 8 is 198.94 ohm against 176.15 at CI's ff (low
+resistors and capacitors; the regulator's degeneration resistors set most of R_OP), with K_V the
+same (2093.2 against 2096.8 MHz/V, band 4 in both). Every other row is met at all five: fmin 342.6 MHz at most,
+fmax 926.3 MHz at least, overlap 88.9 % at least, lock at all five with a static phase error of at
+most 102.1 ps, the model within 16.5 % on the phase step and 7.3 % on the N step, bw_n4 4.523 to
+7.115 MHz, peaking at most 1.357 dB, cold lock at most 8.43 us, and the damping rows (stretch)
+0.997 to 1.132.
+
 ## Run time
 
-**Two cores, the final run of this cut.** `.ci/run` on a clean clone of commit 0e2775a under
+**Eight cores, commit 3479335, on a slower machine.** `.ci/run` on a clean clone of commit 3479335
+(the locked limits' new row fom_goal and the noise bench's power deck for it, on this cut's
+circuits and benches), empty HOME, a copy of shared/ beside it, nothing else running: green;
+`make test` **2325 s (38.7 minutes)**, 246.2 processor-minutes (GNU time over `make test`: 14507 s
+user, 270 s system), **over the 20 minutes that CI aims at on eight cores**. Both configurations
+SIGNOFF PASS: `signoff run signoff/pll.toml` lock 2 of 2, spec 34 of 34 in 1791 s, planted slips 3
+of 3 in 367 s; `signoff run signoff/vco.toml` lock, LVS, DRC, spec and its slip passed. The
+machine (an Intel Xeon at 2.0 GHz, 8 cores of one thread each, little steal time) is slower than
+that of the runs of commit 0e2775a below: each bench's processor time here is 1.6 to 2.7 times that
+of the 8-core run of commit 0e2775a (loop 79.4 against 34.3 minutes, pfdcp 39.7 against 16.4, supply
+29.7 against 12.3, div 16.1 against 6.9, vco 7.0 against 3.9), and 1.1 to 2.8 times that of its
+two-core run in this machine's two-core run (table below; the noise bench 3.1 with its new deck),
+eight runs side by side here each starting up to three ngspice processes; the noise bench's
+unchanged code took 8.8 processor-minutes at ss by hand (`signoff sim`, build/me/noise-base, the
+machine nearly idle) against 4.0 and 3.3 there. What the commit adds costs about a
+processor-minute: the noise bench's power deck, 49 s in a hand run of it alone (build/me/pw1) and
+61 s in a run of the bench beside another signoff run. On this machine three benches' longest
+runs came near their `minutes` (supply 14.9 against 15, div 5.0 against 6, pfdcp 3.0 against 6), a
+time-out within seconds: commit 283c74b gives them 40, 15 and 8, at least 2.5 times those runs
+(note "signoff/pll.toml: three benches' time-outs within seconds of their runs on a slower
+machine").
+
+**Two cores, commit 283c74b, on the same machine.** `.ci/run` on a clean clone of commit 283c74b
+(commit 3479335 with the three benches' `minutes` raised) under `taskset -c 0,1` (so `signoff run
+-j 2`), empty HOME, a copy of shared/ beside it, nothing else running (19:27 to 21:04 UTC): green;
+`make test` **5839 s (97.3 minutes)**, 188.5 processor-minutes (GNU time over `make test`: 11080 s
+user, 232 s system): **over the 60 minutes that CI aims at on two cores by 37 minutes, and 23
+minutes within the 120 past which a run does not land** (on `signoff/pending` as ci-time). Both
+configurations SIGNOFF PASS: `signoff run signoff/pll.toml` spec 34 of 34 in 4950 s, planted slips
+3 of 3 in 690 s; `signoff run signoff/vco.toml` spec in 85 s, its slip in 13 s. Both
+configurations' values.csv equal the 8-core run's, value for value. Each bench in the two runs on
+this machine (`tclsh scripts/run_times.tcl table` of each, as below), and the two-core run of commit
+0e2775a on the faster machine:
+
+| bench | runs | longest wall, 2 cores (min) | wall, summed, 2 cores (min) | processor, 2 cores (min) | longest wall, 8 cores (min) | processor, 8 cores (min) | processor, 2 cores, commit 0e2775a (min) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| bias | 6 | 0.1 | 0.7 | 0.6 | 0.2 | 0.8 | 0.4 |
+| div | 6 | 2.6 | 11.4 | 11.4 | 5.0 | 16.1 | 7.5 |
+| duty | 26 | 0.1 | 3.5 | 3.5 | 0.3 | 5.7 | 3.1 |
+| fault band_search_compare (bench logic) | 1 | 7.3 | 7.3 | 6.5 | 5.0 | 6.9 | 2.8 |
+| fault bias_startup_left_out (bench bias) | 6 | 0.2 | 1.0 | 0.5 | 0.1 | 0.6 | 0.2 |
+| fault dac_prop_msb_leg (bench model) | 3 | 8.2 | 18.1 | 10.3 | 3.3 | 9.6 | 4.7 |
+| flow | 1 | 7.9 | 7.9 | 0.4 | 6.3 | 0.4 | 0.2 |
+| logic | 1 | 8.8 | 8.8 | 6.6 | 6.0 | 6.7 | 2.4 |
+| loop | 3 | 19.9 | 58.0 | 62.3 | 21.9 | 79.4 | 32.9 |
+| model | 3 | 5.9 | 11.6 | 11.1 | 7.3 | 13.9 | 5.1 |
+| noise | 1 | 9.6 | 9.6 | 10.1 | 9.0 | 9.7 | 3.3 |
+| pfdcp | 20 | 1.3 | 20.5 | 20.5 | 3.0 | 39.7 | 17.5 |
+| supply | 3 | 9.8 | 24.3 | 19.7 | 14.9 | 29.7 | 10.0 |
+| vco | 6 | 1.2 | 5.3 | 5.3 | 1.6 | 7.0 | 4.1 |
+| signoff's own runs outside the benches (extraction, DRC, LVS, builds) |  |  | | 0.2 |  | 0.2 | 0.1 |
+| all of the above |  |  |  | 169.1 |  | 226.4 | 94.4 |
+
+`signoff/vco.toml` on this machine: vcox, 6 runs, longest 0.5 minute on two cores (0.4 on eight),
+2.0 processor-minutes; signoff's extraction, DRC and LVS 0.6.
+
+**Two cores, commit 0e2775a, on the faster machine** (the final run of the sign-off's cut to two
+cores). `.ci/run` on a clean clone of commit 0e2775a under
 `taskset -c 0,1` (so `signoff run -j 2`), empty HOME, nothing else running on the machine (03:12 to
 04:08 UTC): green; `make test` **3186 s (53.1 minutes)**, 103.4 processor-minutes (GNU time over
 `make test`: 6127 s user, 76 s system): **within the 60 minutes that CI aims at on two cores, with
@@ -323,7 +403,7 @@ cut). Both configurations SIGNOFF PASS: `signoff run signoff/pll.toml` spec 34 o
 planted slips 3 of 3 in 323 s; `signoff run signoff/vco.toml` SIGNOFF PASS. Its values.csv is the
 8-core run's, value for value.
 
-**Eight cores.** `.ci/run` on a clean clone of the same commit, empty HOME: green; `make test`
+**Eight cores, commit 0e2775a.** `.ci/run` on a clean clone of the same commit, empty HOME: green; `make test`
 **1082 s (18.0 minutes)**, 111.5 processor-minutes, within the 20 aimed at (1383 s and 134.8
 processor-minutes in the red run of commit c3fdcfd before the cut); spec 34 of 34 in 771 s, slips 3
 of 3 in 232 s, both configurations SIGNOFF PASS.
@@ -393,13 +473,18 @@ wrappers. The last column is the two-core run of commit a695db0 (before the cut)
 `signoff/vco.toml` (the drawn block alone), two-core run: vcox, 6 runs, longest 0.2 minute, 0.8
 processor-minutes; signoff's extraction, DRC and LVS 0.3.
 
-Each bench's `minutes` in `signoff/pll.toml` and `signoff/vco.toml` is at least twice its longest
-run on two cores above (loop 60 against 11.1, supply 15 against 4.4, noise 35 against 3.4, model 30
-against 3.5 under its planted slip, flow 20 against 2.9, logic 30 against 3.6 under its slip, div 6
-against 1.8, pfdcp 6 against 1.2 (one sample's run), vco 4 against 0.8, duty 2 against 0.2, bias 2
-against 0.1), so that a busy machine slows CI without failing it. On two cores the sign-off leaves
-6.9 of CI's 60 minutes for the extractions of the blocks still to be drawn: the pump group's
-extraction in every bench is the next cost.
+Each bench's `minutes` in `signoff/pll.toml` and `signoff/vco.toml` is at least 2.5 times its
+longest run on this machine, on two cores or on eight, whichever is longer (loop 60 against 21.9 on
+eight, supply 40 against 14.9 on eight, noise 35 against 9.6 on two, model 30 against 8.2 under its
+planted slip on two, flow 20 against 7.9 on two, logic 30 against 8.8 on two, div 15 against 5.0 on
+eight, pfdcp 8 against 3.0 (one sample's run) on eight, vco 4 against 1.6 on eight, duty 2 against
+0.3, bias 2 against 0.2, vcox 5 against 0.5), so that a busy machine slows CI without failing it;
+supply, div and pfdcp had 15, 6 and 6, twice their runs on the faster machine, and came within
+seconds of a time-out here (note "signoff/pll.toml: three benches' time-outs within seconds of
+their runs on a slower machine"). On this machine the sign-off leaves no room on two cores for the
+extractions of the blocks still to be drawn (97.3 minutes against the 60 aimed at; 53.1 with 6.9
+to spare on the faster machine), and on eight it takes 38.7 of the 20 aimed at: the pump group's
+extraction in every bench is the next cost, and CI's time is on `signoff/pending` (ci-time).
 
 ## Set-up and the commands
 
@@ -413,7 +498,7 @@ make run     # bench loop at the typical corner: the characterisation, the whole
 make test    # the project's own tests and the synthesis check, then `signoff run` on each configuration in signoff/ with its simulators and tools timed, and each bench's runs, wall and processor minutes (what CI runs)
 make flow    # the controller through the kit's stock OpenROAD flow (sky130hd): slack at the slow and fast corners, route violations
 make sweep-n # the transistor loop at every N from 4 to 8 (SWEEP_CORNERS=tt,ss,ff for more corners) -> docs/sweep_n.md
-make skew    # signoff's spec check at the skewed corners CI does not run (sf and fs at -40 C 1.71 V and 125 C 1.89 V, ss at -40 C 1.71 V; benches vco, model and loop, five runs each) -> docs/skew.md
+make skew    # signoff's spec check at corners CI does not run, benches vco, model and loop, five runs each: the skewed corners (sf and fs at -40 C 1.71 V and 125 C 1.89 V, ss at -40 C 1.71 V) -> docs/skew.md, then the passive corners (resistors and MIM capacitors apart from the transistors) -> docs/passives.md (SKEW_SPECS=passives: those alone)
 make power   # the IP's supply power by block at tt, locked at 800 MHz (POWER_LOOP=FOLDER: the loop run whose power_mw it is checked against) -> docs/power.md
 make noise-corners # the noise budget (estimates) at tt, ss and ff, one after the other (the bench's decks two at a time; NOISE_JOBS=1: one ngspice run at once) -> docs/noise_corners.md
 make times   # the same as make test
@@ -462,7 +547,7 @@ check, `signoff/vco.toml`).
 | `benches/` | ngspice decks `vco.sp` (the oscillator bench), `vcox.sp` (the drawn block's top frequency), `duty.sp` (CLK_OUT's duty cycle at 800 MHz), `pfdcp.sp` (the PFD and pump offset at the N = 8 and N = 4 lock points, 800 and 400 MHz, with `pfdcp_step.va`, the Verilog-A element that bounds its time step where the charge is made), `div.sp` (the divider's highest and lowest frequency), `bias.sp` (the bias's start-up, with its start-up device off after it) and `loop.sp` (the whole loop on transistors); the command benches `model.tcl` (benches model and loop), `supply.tcl` (the locked loop under a supply step) and `logic.tcl` with `logic/` (its reset test, directed cases, wiring deck and known misses) |
 | `flow/` | the controller through the kit's stock OpenROAD flow: `config.mk`, the constraints `ebb_ctrl.sdc`, the hook after the clock tree, the per-corner timing of the final layout (`sta.tcl`) and the bench's script `run.tcl` |
 | `model/` | the model proper: `ebb_osc.va`, `ebb_filt.va` (OpenVAF), `model.tcl` (fits the measured laws, writes and runs the deck with the XSPICE PFD and the Verilated controller through `ebb_ctrl_cosim.v`), `response.tcl` (closed-loop response, continuous and sampled) |
-| `scripts/` | Tcl: the block characterisation (`char.tcl`), the logic bench's block parameters from named runs of it (`logic_params.tcl`), the skewed corners' record from signoff's run (`skew.tcl`, `make skew`), the edge measurement and loop figures, the loop deck's run options (`loop_deck.tcl`), the supply step's figures, the N sweep (`sweep_n.tcl`), the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables, the run-time tables (`run_times.tcl`), the power by block (`power_table.tcl`, `make power`), the noise budget at every corner (`noise_corners.tcl`, `make noise-corners`); Python: the noise budget (`noise_budget.py`, with `noise_model.tcl`) and the layout's picture (`layout_png.py`, KLayout's module) |
+| `scripts/` | Tcl: the block characterisation (`char.tcl`), the logic bench's block parameters from named runs of it (`logic_params.tcl`), the skewed and the passive corners' records from signoff's runs (`skew.tcl`, `make skew`), the edge measurement and loop figures, the loop deck's run options (`loop_deck.tcl`), the supply step's figures, the N sweep (`sweep_n.tcl`), the model-against-transistors comparison, the netlist scan, the synthesis check, the extraction's finger merge (`merge_fingers.tcl`), the plots, the datasheet's tables, the run-time tables (`run_times.tcl`), the power by block (`power_table.tcl`, `make power`), the noise budget at every corner (`noise_corners.tcl`, `make noise-corners`); Python: the noise budget (`noise_budget.py`, with `noise_model.tcl`) and the layout's picture (`layout_png.py`, KLayout's module) |
 | `tests/` | the project's own tests (`tclsh tests/run.tcl`), their inputs in `tests/cases/`, the planted slips in `tests/faults/` |
-| `signoff/` | the sign-off configurations (`pll.toml`: every row, its limits file `signoff/$spec.limits.toml` with spec = pll, or skew for `make skew`; `vco.toml`: the drawn block alone, kind analog), the locked limits' copies (`skew.limits.toml`: the skewed corners', for `make skew`; `pump.limits.toml` is the second drawn block's, not drawn yet: on `signoff/pending`) and the pending list |
+| `signoff/` | the sign-off configurations (`pll.toml`: every row, its limits file `signoff/$spec.limits.toml` with spec = pll, or skew and passives for `make skew`; `vco.toml`: the drawn block alone, kind analog), the locked limits' copies (`skew.limits.toml` and `passives.limits.toml`: the skewed and the passive corners', for `make skew`; `pump.limits.toml` is the second drawn block's, not drawn yet: on `signoff/pending`) and the pending list |
 | `docs/` | the datasheet, the netlist conventions, the plots and the design notes (`docs/notes/`) |
